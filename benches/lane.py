@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""The lane bench: PRBS7 through the bench transmitter, the channel and the slice, bits compared.
+
+Run by signoff as the command of bench `lane` (benches/lane.sh), once a corner. It writes the
+corner's lane deck from $SIGNOFF_HEADER (models, .temp, vdd, vddl), $SIGNOFF_NETLIST (the leaf
+blocks as transistors) and the parents (parents/*.sp), runs ngspice with one thread in
+$SIGNOFF_DIR, reads q[31:0] at the word clock, finds the latency once, counts every bit after it
+against the PRBS7 sent, measures the eyes at both summers at their slicers' sampling instants and
+the energy per bit from both supplies, and prints the figures as `name = value`.
+
+The bench, in the deck:
+- victim: PRBS7 (x^7 + x^6 + 1, seed 0x7f), aggressor on the next pair: PRBS9 (x^9 + x^5 + 1,
+  seed 0x1ff), both from bit 0 at the same instant (bit-aligned, edges together), 800 mVppd into
+  100 ohm differential, 30 ps 10-90 % edges, 50 ohm a leg, 200 fF of pad on each leg, AC-coupled
+  by 10 nF a leg; both start from an idle 0 V differential for IDLE_BITS bits;
+- channel: the project's coupled stripline (channel/stripline.sp); the aggressor's far end is
+  terminated in 50 ohm a leg with 200 fF of pad;
+- clocks: ck5i and ck5q, 5 GHz, from 25 ohm a leg (50 ohm differential) sources with 20 ps edges
+  (0-100 %), each leg from vcc - 0.3 V to vcc; ck5q lags ck5i by 50 ps (90 degrees); the phase of
+  ck5i against the data is CK_PHASE_PS (see docs/sweeps.md);
+- codes: every code pin through 1 kohm to vddl (1) or vss (0), the fixed codes of FIXED_CODES;
+- rst_n: low, then rises to vddl at RST_RELEASE through 1 kohm;
+- iref: 100 uA into iref from vcc (counted in the energy);
+- loads: 10 fF on each of q[31:0], e[3:0] and ckw (the logic's inputs).
+"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "py"))
+
+from ilink import energy, eye, prbs, pwl, wave  # noqa: E402
+
+UI = 100e-12
+T_CK = 2 * UI                    # 5 GHz
+IDLE_BITS = 5                    # idle 0 V before bit 0
+RST_RELEASE = 2.0e-9
+SETTLE_WORDS = 3                 # words after reset release not counted
+PARENTS = ["cml_div2", "cml_demux2", "dfe", "clkgen", "deser", "rx_slice"]
+PRBS7_SEED = 0x7F
+PRBS9_SEED = 0x1FF
+
+# Fixed codes until the logic finds them on the model (the README says so). LSB first in the pins.
+# ctle: the mid-boost code of both stages; DACs at mid-scale; the tap code from the recorded sweep
+# in docs/sweeps.md; the level DAC at mid-scale (its slicer's decisions are printed, not used).
+FIXED_CODES = {
+    "c1rs": (3, 4), "c1cs": (3, 4), "c2rs": (3, 4), "c2cs": (3, 4),
+    "os": (7, 64), "tap": (6, 24),
+    "trime": (6, 32), "trimo": (6, 32), "trimx": (6, 32), "lvl": (6, 32),
+}
+CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
+CK_PHASE_PS = 0.0
+
+
+def code_pins(codes):
+    pins = []
+    for bus in CODE_ORDER:
+        width, value = codes[bus]
+        if not 0 <= value < (1 << width):
+            raise ValueError("code %s = %d does not fit %d bits" % (bus, value, width))
+        for k in range(width):
+            pins.append(("%s%d" % (bus, k), (value >> k) & 1))
+    return pins
+
+
+def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=()):
+    """Write the lane deck; returns (t_stop, t_data0)."""
+    t_data0 = IDLE_BITS * UI
+    t_stop = t_data0 + nbits * UI
+    victim = prbs.prbs(7, nbits, PRBS7_SEED)
+    aggressor = prbs.prbs(9, nbits, PRBS9_SEED)
+    d = os.path.dirname(path)
+    for name, bits in (("vic", victim), ("agg", aggressor)):
+        t, ep, en = pwl.transmitter_pwl(bits, t0=0.0)
+        t = np.concatenate(([0.0], t + t_data0))
+        ep = np.concatenate(([0.0], ep))
+        en = np.concatenate(([0.0], en))
+        pwl.write_pwl(os.path.join(d, "tx_%s_p.pwl" % name), t, ep)
+        pwl.write_pwl(os.path.join(d, "tx_%s_n.pwl" % name), t, en)
+    pins = code_pins(codes)
+    q = " ".join("q%d" % i for i in range(32))
+    e = " ".join("e%d" % i for i in range(4))
+    codes_txt = " ".join(p for p, _ in pins)
+    tck = phase_ps * 1e-12
+    lines = [
+        "* ilinkctlerx lane: PRBS7 through the bench transmitter, the channel and the slice",
+        ".include %s" % header,
+        ".include %s" % netlist,
+    ]
+    lines += [".include %s" % f for f in extra_includes]
+    lines += [".include %s/parents/%s.sp" % (ROOT, p) for p in PARENTS]
+    lines += [
+        ".include %s/channel/stripline.sp" % ROOT,
+        "vcc vcc 0 {vdd}",
+        "vddl vddl 0 {vddl}",
+        "iref vcc iref dc 100u",
+        "* bench transmitters (victim PRBS7, aggressor PRBS9): EMF, 50 ohm, 200 fF pad, AC coupling",
+    ]
+    for name in ("vic", "agg"):
+        for leg in ("p", "n"):
+            lines += [
+                "vtx_%s_%s tx_%s_%s_e 0 pwl(" % (name, leg, name, leg),
+                ".include tx_%s_%s.pwl" % (name, leg),
+                "+ )",
+                "rtx_%s_%s tx_%s_%s_e tx_%s_%s 50" % ((name, leg) * 3),
+                "ctx_%s_%s tx_%s_%s 0 200f" % ((name, leg) * 2),
+                "cac_%s_%s tx_%s_%s ch_%s_%s 10n" % ((name, leg) * 3),
+            ]
+    lines += [
+        "xch ch_vic_p ch_vic_n pad_p pad_n ch_agg_p ch_agg_n far_agg_p far_agg_n stripline",
+        "rfa_p far_agg_p 0 50",
+        "rfa_n far_agg_n 0 50",
+        "cfa_p far_agg_p 0 200f",
+        "cfa_n far_agg_n 0 200f",
+        "* clocks: 5 GHz, 25 ohm a leg, 20 ps edges, ck5q 50 ps after ck5i",
+    ]
+    for name, td in (("ck5i", tck), ("ck5q", tck + 50e-12)):
+        td = td % T_CK
+        lines += [
+            "v%s_p %s_pe 0 pulse({vdd-0.3} {vdd} %.4e 20p 20p 80p 200p)" % (name, name, td),
+            "v%s_n %s_ne 0 pulse({vdd} {vdd-0.3} %.4e 20p 20p 80p 200p)" % (name, name, td),
+            "r%s_p %s_pe %s_p 25" % (name, name, name),
+            "r%s_n %s_ne %s_n 25" % (name, name, name),
+        ]
+    lines += ["* codes through 1 kohm"]
+    for p, b in pins:
+        lines.append("rc_%s %s %s 1k" % (p, p, "vddl" if b else "0"))
+    lines += [
+        "vrst rst_e 0 pwl(0 0 %.4e 0 %.4e {vddl})" % (RST_RELEASE, RST_RELEASE + 100e-12),
+        "rrst rst_e rst_n 1k",
+        "xdut pad_p pad_n ck5i_p ck5i_n ck5q_p ck5q_n %s %s ckw" % (q, e),
+        "+ %s" % codes_txt,
+        "+ rst_n iref vcc vddl 0 rx_slice",
+    ]
+    for n in ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]:
+        lines.append("cl_%s %s 0 10f" % (n, n))
+    dig = " ".join("v(q%d)" % i for i in range(32)) + " " + \
+        " ".join("v(e%d)" % i for i in range(4)) + " v(ckw)"
+    ana = ("v(xdut.xdfe.se_p) v(xdut.xdfe.se_n) v(xdut.xdfe.so_p) v(xdut.xdfe.so_n) "
+           "v(ck5i_p) v(ck5i_n) i(vcc) i(vddl) v(pad_p) v(pad_n)")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "save %s %s" % (dig, ana),
+        "tran 10p %.4e 0 2p" % t_stop,
+        "wrdata analog.txt %s" % ana,
+        "linearize %s" % dig,
+        "wrdata digital.txt %s" % dig,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return t_stop, t_data0, victim
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    s = v - level
+    if rising:
+        idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    else:
+        idx = np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def read_words(path, vddl):
+    names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
+    w = wave.read_wrdata(path, names, single_scale=True, header=True)
+    t = w["time"] if "time" in w else w["t"]
+    ckw = w["ckw"]
+    if ckw.max() < 0.8 * vddl or ckw.min() > 0.2 * vddl:
+        raise RuntimeError("the word clock ckw does not toggle (%.3f..%.3f V)" % (ckw.min(), ckw.max()))
+    # sample every q at the falling edge of ckw: q changes just after the rising edge
+    tf = crossings(t, ckw, vddl / 2, rising=False)
+    tf = tf[tf > RST_RELEASE]
+    if tf.size < SETTLE_WORDS + 4:
+        raise RuntimeError("only %d word-clock edges after reset" % tf.size)
+    tf = tf[SETTLE_WORDS:]
+    q = np.array([wave.sample(t, w["q%d" % i], tf) for i in range(32)]).T
+    ev = np.array([wave.sample(t, w["e%d" % i], tf) for i in range(4)]).T
+    for arr, nm in ((q, "q"), (ev, "e")):
+        mid = (arr > 0.3 * vddl) & (arr < 0.7 * vddl)
+        if np.any(mid):
+            raise RuntimeError("%d samples of %s[] are between 30 %% and 70 %% of vddl" % (mid.sum(), nm))
+    return tf, (q > vddl / 2).astype(np.uint8), (ev > vddl / 2).astype(np.uint8)
+
+
+def summer_eye(t, vd, t_clk, bits, t_data0, t_min, t_max):
+    """Eye of one half-rate summer: samples at t_clk, bits found by the best bit offset."""
+    ts = t_clk[(t_clk > t_min) & (t_clk < t_max)]
+    if ts.size < 16:
+        raise RuntimeError("too few sampling instants in the eye window")
+    v = wave.sample(t, vd, ts)
+    best = None
+    n0 = np.round((ts - t_data0) / UI).astype(int)
+    for lag in range(0, 60):
+        idx = n0 - lag
+        if idx.min() < 0 or idx.max() >= bits.size:
+            continue
+        agree = np.mean((v > 0) == (bits[idx] == 1))
+        if best is None or agree > best[0]:
+            best = (agree, lag)
+    if best is None or best[0] < 0.9:
+        raise RuntimeError("the summer's samples do not follow the PRBS (best agreement %s)"
+                           % (None if best is None else "%.2f" % best[0]))
+    lag = best[1]
+    d = bits[n0 - lag]
+    e = eye.eye(t, vd, ts[0], T_CK, d[: ts.size], UI)
+    return e, lag
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--bits", type=int, default=int(os.environ.get("LANE_BITS", "720")))
+    ap.add_argument("--phase-ps", type=float, default=float(os.environ.get("LANE_PHASE_PS", CK_PHASE_PS)))
+    ap.add_argument("--tap", type=int, default=None, help="tap code (default: the fixed code)")
+    ap.add_argument("--extra-include", action="append", default=[],
+                    help="development only: a file included after the netlist")
+    args = ap.parse_args()
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    rundir = os.environ.get("SIGNOFF_DIR")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    vddl = float(os.environ.get("SIGNOFF_VDDL", "nan"))
+    for k, v in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", rundir)):
+        if not v or not os.path.exists(v):
+            print("lane: %s is missing or names no file (%r)" % (k, v), file=sys.stderr)
+            return 2
+    if not (vdd > 0 and vddl > 0):
+        print("lane: SIGNOFF_VDD / SIGNOFF_VDDL not set", file=sys.stderr)
+        return 2
+    codes = dict(FIXED_CODES)
+    if args.tap is not None:
+        codes["tap"] = (6, args.tap)
+    deck = os.path.join(rundir, "lane.sp")
+    t_stop, t_data0, victim = write_deck(deck, header, netlist, args.bits, codes, args.phase_ps,
+                                         args.extra_include)
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+            f.write("osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s.osdi\n"
+                    % (os.environ.get("PDK_ROOT", "/opt/pdk"), osdi))
+    for old in ("analog.txt", "digital.txt"):
+        if os.path.exists(os.path.join(rundir, old)):
+            os.remove(os.path.join(rundir, old))
+    t0 = time.time()
+    with open(os.path.join(rundir, "lane.log"), "w") as log:
+        rc = subprocess.call(["ngspice", "-b", "lane.sp"], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
+    wall = time.time() - t0
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    logtxt = open(os.path.join(rundir, "lane.log"), errors="replace").read()
+    if rc != 0 or not os.path.exists(os.path.join(rundir, "digital.txt")):
+        print("lane: ngspice failed (exit %d); see lane.log" % rc, file=sys.stderr)
+        print("\n".join(logtxt.splitlines()[-30:]), file=sys.stderr)
+        return 1
+    bad = [ln for ln in logtxt.splitlines() if ln.lower().startswith("error") or "timestep too small" in ln]
+    if bad:
+        print("lane: ngspice reported errors: %s" % bad[:5], file=sys.stderr)
+        return 1
+
+    # bits
+    tw, qbits, ebits = read_words(os.path.join(rundir, "digital.txt"), vddl)
+    received = prbs.words_to_bits([int("".join(str(b) for b in row[::-1]), 2) for row in qbits], 32)
+    # the first word sampled after reset: its bit 0 was received at about tw[0] - 32 UI
+    n_first = int(np.round((tw[0] - t_data0) / UI)) - 32
+    # received[i] is sent bit n_first + i - latency_rel: align against the sent PRBS7 from n_first - 126
+    base = n_first - 126
+    if base < 0:
+        pad = np.zeros(-base, dtype=np.uint8)
+        sent_view = np.concatenate((pad, victim))
+    else:
+        sent_view = victim[base:]
+    rx = np.concatenate((np.zeros(126, dtype=np.uint8), received))
+    lat, err_al, n_al = prbs.align(rx, sent_view, 126)
+    first_sent = base + 126 - lat          # sent index of received[0]
+    if first_sent < 0:
+        raise RuntimeError("the first counted word precedes the data (latency %d)" % lat)
+    errors, nbits = prbs.compare(rx, sent_view, lat, start=126)
+    latency_bits = (tw[0] - t_data0) / UI - first_sent
+
+    # eyes at the two summers, at their slicers' sampling instants (ck5i crossings at the pins)
+    a = wave.read_wrdata(os.path.join(rundir, "analog.txt"),
+                         ["se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n"],
+                         single_scale=True, header=True)
+    t = a["time"] if "time" in a else a["t"]
+    ckd = a["ck_p"] - a["ck_n"]
+    t_even = crossings(t, ckd, 0.0, rising=True)
+    t_odd = crossings(t, ckd, 0.0, rising=False)
+    t_min, t_max = RST_RELEASE + 3e-9, t_stop - 1e-9
+    e_even, lag_e = summer_eye(t, a["se_p"] - a["se_n"], t_even, victim, t_data0, t_min, t_max)
+    e_odd, lag_o = summer_eye(t, a["so_p"] - a["so_n"], t_odd, victim, t_data0, t_min, t_max)
+    epb = energy.energy_pj_per_bit(t, a["ivcc"], vdd, t, a["ivddl"], vddl, RST_RELEASE + 3e-9, t_stop, 1.0 / UI)
+    t_win = (t > RST_RELEASE + 3e-9)
+    ivcc_ma = -np.trapezoid(a["ivcc"][t_win], t[t_win]) / (t[t_win][-1] - t[t_win][0]) * 1e3
+    ivddl_ma = -np.trapezoid(a["ivddl"][t_win], t[t_win]) / (t[t_win][-1] - t[t_win][0]) * 1e3
+    np.savez(os.path.join(rundir, "eyes.npz"), t=t, se=a["se_p"] - a["se_n"], so=a["so_p"] - a["so_n"],
+             t_even=t_even, t_odd=t_odd, off_e=e_even.offsets, h_e=e_even.heights,
+             off_o=e_odd.offsets, h_o=e_odd.heights, t_min=t_min, t_max=t_max)
+
+    print("errors = %d" % errors)
+    print("bits = %d" % nbits)
+    print("latency_bits = %.1f" % latency_bits)
+    print("eye_height_even_mv = %.2f" % (e_even.height * 1e3))
+    print("eye_height_odd_mv = %.2f" % (e_odd.height * 1e3))
+    print("eye_width_even_ui = %.3f" % e_even.width_ui)
+    print("eye_width_odd_ui = %.3f" % e_odd.width_ui)
+    print("energy_pj_per_bit = %.3f" % epb)
+    print("ivcc_ma = %.2f" % ivcc_ma)
+    print("ivddl_ma = %.2f" % ivddl_ma)
+    print("bits_simulated = %d" % args.bits)
+    print("cpu_s_per_bit = %.3f" % (cpu / args.bits))
+    print("lane: wall %.0f s, cpu %.0f s, %d bits simulated, %d compared, eye sample lags %d/%d"
+          % (wall, cpu, args.bits, nbits, lag_e, lag_o), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+* dfe: the half-rate one-tap direct-feedback DFE (parent; leaf blocks only).
+* Two summers (even, odd) share the buffer's output. Each summer's tap pair is
+* driven straight from the OTHER path's slicer output: no retiming latch in the
+* loop, so the loop delay is one slicer's clock-to-q plus one summer's settling,
+* within 1 UI (100 ps). The even slicer samples on the rising edge of ck
+* (ck_p above ck_n); the odd slicer gets ck_p and ck_n swapped and samples
+* 100 ps later. The error slicer samples the even summer at the even instant;
+* its threshold is moved by the level DAC and its own trim DAC, both at its trim
+* nodes. Both tap DACs take the one tap code (h1 is the same on both paths).
+* Each slicer has its own trim DAC on its master's load nodes.
+.subckt dfe in_p in_n ck_p ck_n de_p de_n do_p do_n dx_p dx_n
++ tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddl vcc vss
+xsume in_p in_n do_p do_n se_p se_n itape vb vcc vss dfe_sum
+xsumo in_p in_n de_p de_n so_p so_n itapo vb vcc vss dfe_sum
+xtape tap0 tap1 tap2 tap3 tap4 tap5 itape vb vddl vcc vss tap_dac
+xtapo tap0 tap1 tap2 tap3 tap4 tap5 itapo vb vddl vcc vss tap_dac
+xsle se_p se_n ck_p ck_n de_p de_n ite_p ite_n vb vcc vss slicer
+xslo so_p so_n ck_n ck_p do_p do_n ito_p ito_n vb vcc vss slicer
+xslx se_p se_n ck_p ck_n dx_p dx_n itx_p itx_n vb vcc vss slicer
+xtre trime0 trime1 trime2 trime3 trime4 trime5 ite_p ite_n vb vddl vcc vss trim_dac
+xtro trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 ito_p ito_n vb vddl vcc vss trim_dac
+xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 itx_p itx_n vb vddl vcc vss trim_dac
+xlvl lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 itx_p itx_n vb vddl vcc vss lvl_dac
+.ends dfe

@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# The project's test command: signoff run (whole) on each configuration in signoff/, the pending
+# list, then the project's own tests. Any SIGNOFF FAIL or ERROR, or a failing test, fails it.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+PY=${PY:-.venv/bin/python}
+J=${J:-$(nproc)}
+status=0
+
+command -v signoff >/dev/null || { echo "signoff: not found on PATH"; exit 1; }
+command -v ngspice >/dev/null || { echo "ngspice: not found on PATH"; exit 1; }
+
+signoff lock || status=1
+for cfg in signoff/*.toml; do
+  case "$cfg" in *.limits.toml) continue ;; esac
+  echo "== signoff run $cfg"
+  mkdir -p build; signoff run -j "$J" "$cfg" 2>&1 | tee "build/signoff-$(basename "$cfg" .toml).log"
+  rc=${PIPESTATUS[0]}
+  last=$(tail -n 1 "build/signoff-$(basename "$cfg" .toml).log")
+  case "$last" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+    *) echo "signoff run $cfg ended: $last (exit $rc)"; status=1 ;;
+  esac
+  [ "$rc" -eq 0 ] || status=1
+done
+
+echo "== signoff/pending (what is not met or not built yet)"
+cat signoff/pending
+
+echo "== project tests"
+"$PY" -m pytest -q -p no:cacheprovider
+rc=$?
+[ "$rc" -eq 0 ] || status=1
+exit $status
