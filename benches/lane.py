@@ -12,7 +12,8 @@ The bench, in the deck:
 - victim: PRBS7 (x^7 + x^6 + 1, seed 0x7f), aggressor on the next pair: PRBS9 (x^9 + x^5 + 1,
   seed 0x1ff), both from bit 0 at the same instant (bit-aligned, edges together), 800 mVppd into
   100 ohm differential, 30 ps 10-90 % edges, 50 ohm a leg, 200 fF of pad on each leg, AC-coupled
-  by 10 nF a leg; both start from an idle 0 V differential for IDLE_BITS bits;
+  by 10 nF a leg, the EMFs riding on a common mode equal to the pads' (0.86 vcc, ramped with the
+  supplies); both start from an idle 0 V differential for IDLE_BITS bits;
 - channel: the project's coupled stripline (channel/stripline.sp); the aggressor's far end is
   terminated in 50 ohm a leg with 200 fF of pad;
 - clocks: ck5i and ck5q, 5 GHz, from 25 ohm a leg (50 ohm differential) sources with 20 ps edges
@@ -40,8 +41,9 @@ from ilink import energy, eye, prbs, pwl, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
-IDLE_BITS = 5                    # idle 0 V before bit 0
-RST_RELEASE = 2.0e-9
+IDLE_BITS = 80                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
+RST_RELEASE = 12.0e-9
+T_RAMP = 1.0e-9                  # supply ramp from 0
 SETTLE_WORDS = 3                 # words after reset release not counted
 PARENTS = ["cml_div2", "cml_demux2", "dfe", "clkgen", "deser", "rx_slice"]
 PRBS7_SEED = 0x7F
@@ -51,7 +53,7 @@ PRBS9_SEED = 0x1FF
 # ctle: the mid-boost code of both stages; DACs at mid-scale; the tap code from the recorded sweep
 # in docs/sweeps.md; the level DAC at mid-scale (its slicer's decisions are printed, not used).
 FIXED_CODES = {
-    "c1rs": (3, 4), "c1cs": (3, 4), "c2rs": (3, 4), "c2cs": (3, 4),
+    "c1rs": (3, 5), "c1cs": (3, 4), "c2rs": (3, 5), "c2cs": (3, 4),
     "os": (7, 64), "tap": (6, 24),
     "trime": (6, 32), "trimo": (6, 32), "trimx": (6, 32), "lvl": (6, 32),
 }
@@ -98,15 +100,21 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=())
     lines += [".include %s/parents/%s.sp" % (ROOT, p) for p in PARENTS]
     lines += [
         ".include %s/channel/stripline.sp" % ROOT,
-        "vcc vcc 0 {vdd}",
-        "vddl vddl 0 {vddl}",
-        "iref vcc iref dc 100u",
-        "* bench transmitters (victim PRBS7, aggressor PRBS9): EMF, 50 ohm, 200 fF pad, AC coupling",
+        "* supplies and the reference ramp up from 0 over T_RAMP (the run starts from all nodes at 0 V:",
+        "* no DC operating point is solved, see docs/failures.md)",
+        "vcc vcc 0 pwl(0 0 %.4e {vdd})" % T_RAMP,
+        "vddl vddl 0 pwl(0 0 %.4e {vddl})" % T_RAMP,
+        "iref vcc iref pwl(0 0 %.4e 100u)" % T_RAMP,
+        "* bench transmitters (victim PRBS7, aggressor PRBS9): EMF, 50 ohm, 200 fF pad, AC coupling.",
+        "* The EMFs ride on txcm, which ramps with vcc to the pads' common mode (0.86 vcc), so the",
+        "* coupling capacitors start and stay near 0 V (a 10 nF capacitor charged through 100 ohm",
+        "* would take microseconds).",
+        "vtxcm txcm 0 pwl(0 0 %.4e {0.86*vdd})" % T_RAMP,
     ]
     for name in ("vic", "agg"):
         for leg in ("p", "n"):
             lines += [
-                "vtx_%s_%s tx_%s_%s_e 0 pwl(" % (name, leg, name, leg),
+                "vtx_%s_%s tx_%s_%s_e txcm pwl(" % (name, leg, name, leg),
                 ".include tx_%s_%s.pwl" % (name, leg),
                 "+ )",
                 "rtx_%s_%s tx_%s_%s_e tx_%s_%s 50" % ((name, leg) * 3),
@@ -152,7 +160,7 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=())
         "set wr_vecnames",
         "option numdgt=10",
         "save %s %s" % (dig, ana),
-        "tran 10p %.4e 0 2p" % t_stop,
+        "tran 10p %.4e 0 2p uic" % t_stop,
         "wrdata analog.txt %s" % ana,
         "linearize %s" % dig,
         "wrdata digital.txt %s" % dig,
@@ -223,9 +231,10 @@ def summer_eye(t, vd, t_clk, bits, t_data0, t_min, t_max):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--bits", type=int, default=int(os.environ.get("LANE_BITS", "720")))
+    ap.add_argument("--bits", type=int, default=int(os.environ.get("LANE_BITS", "740")))
     ap.add_argument("--phase-ps", type=float, default=float(os.environ.get("LANE_PHASE_PS", CK_PHASE_PS)))
-    ap.add_argument("--tap", type=int, default=None, help="tap code (default: the fixed code)")
+    ap.add_argument("--tap", type=int, default=int(os.environ["LANE_TAP"]) if os.environ.get("LANE_TAP") else None,
+                    help="tap code (default: the fixed code; LANE_TAP in the environment for a sweep)")
     ap.add_argument("--extra-include", action="append", default=[],
                     help="development only: a file included after the netlist")
     args = ap.parse_args()
@@ -266,7 +275,8 @@ def main():
         print("lane: ngspice failed (exit %d); see lane.log" % rc, file=sys.stderr)
         print("\n".join(logtxt.splitlines()[-30:]), file=sys.stderr)
         return 1
-    bad = [ln for ln in logtxt.splitlines() if ln.lower().startswith("error") or "timestep too small" in ln]
+    bad = [ln for ln in logtxt.splitlines()
+           if ln.lower().startswith("error") or "timestep too small" in ln.lower() or "aborted" in ln.lower()]
     if bad:
         print("lane: ngspice reported errors: %s" % bad[:5], file=sys.stderr)
         return 1

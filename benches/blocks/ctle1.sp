@@ -1,0 +1,148 @@
+ctle1 bench: the first CTLE stage over its 64 codes, loaded by ctle2 (schematic)
+* Chain: rx_term -> ctle1 (codes swept) -> ctle2 (mid code 37) -> ugbuf -> the summers' inputs,
+*   as in the ctle bench; bias block from a 100 uA reference; 100 ohm differential source.
+* H1 = v(ctle1 out, differential) / v(pads, differential). Stage code c = rs + 8*cs.
+* Per code: DC gain (1 MHz), gain at 5 GHz, boost; the effective degeneration resistance
+*   Rs = 2 * (RL/A0 - re) follows from the DC gain (printed in the table, RL = 100 ohm, re from
+*   the tail current). Input capacitance of one ctle1 input at 5 GHz (vsense in series).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.param vdd=2.5
+.param vddl=1.2
+.include ../../blocks/ctle1.sp
+.include ../../blocks/ctle2.sp
+.include ../../blocks/ugbuf.sp
+.include ../../blocks/bias.sp
+.include ../../blocks/rx_term.sp
+* supplies: one vcc source per block to read its current
+vcc vcc 0 {vdd}
+vcc1 vcc1 0 {vdd}
+vcc2 vcc2 0 {vdd}
+vcc3 vcc3 0 {vdd}
+vddl vddl 0 {vddl}
+* bias block from its 100 uA reference
+iref vcc iref 100u
+xbias iref vb vcm vcc vddl 0 bias
+* pads and termination
+xterm in_p in_n vcm vcc 0 rx_term
+* source: 100 ohm differential, common mode at vcm
+ecmi cmi 0 vcm 0 1
+vdp sip cmi dc 0 ac 0.5
+edn sin cmi sip cmi -1
+rip sip in_p 50
+rin sin in_n 50
+* codes (set by the control section), each through 1 kohm to its gate
+vc1r0 c1r0s 0 0
+vc1r1 c1r1s 0 0
+vc1r2 c1r2s 0 0
+vc1c0 c1c0s 0 0
+vc1c1 c1c1s 0 0
+vc1c2 c1c2s 0 0
+vc2r0 c2r0s 0 0
+vc2r1 c2r1s 0 0
+vc2r2 c2r2s 0 0
+vc2c0 c2c0s 0 0
+vc2c1 c2c1s 0 0
+vc2c2 c2c2s 0 0
+rc1r0 c1r0s c1r0 1k
+rc1r1 c1r1s c1r1 1k
+rc1r2 c1r2s c1r2 1k
+rc1c0 c1c0s c1c0 1k
+rc1c1 c1c1s c1c1 1k
+rc1c2 c1c2s c1c2 1k
+rc2r0 c2r0s c2r0 1k
+rc2r1 c2r1s c2r1 1k
+rc2r2 c2r2s c2r2 1k
+rc2c0 c2c0s c2c0 1k
+rc2c1 c2c1s c2c1 1k
+rc2c2 c2c2s c2c2 1k
+vsp in_p ip1 0
+vsn in_n in1 0
+xc1 ip1 in1 m_p m_n c1r0 c1r1 c1r2 c1c0 c1c1 c1c2 vb vcc1 vddl 0 ctle1
+xc2 m_p m_n n_p n_n c2r0 c2r1 c2r2 c2c0 c2c1 c2c2 vb vcc2 vddl 0 ctle2
+xbuf n_p n_n o_p o_n vb vcc3 0 ugbuf
+* os_dac stand-in at mid code
+ios_p o_p 0 150u
+ios_n o_n 0 150u
+cos_p o_p 0 10f
+cos_n o_n 0 10f
+* two dfe_sum main-pair inputs (npn13G2 bases) with 10 fF of wire each
+xla1 dca1 o_p lea1 0 npn13G2 Nx=1
+xla2 dca2 o_n lea2 0 npn13G2 Nx=1
+rlaa vcc dca1 200
+rlab vcc dca2 200
+rdega lea1 lea2 200
+xlsa1 lea1 vb lsa1 0 npn13G2 Nx=1
+xlsa2 lea2 vb lsa2 0 npn13G2 Nx=1
+rsa1 lsa1 0 160
+rsa2 lsa2 0 160
+cwa_p o_p 0 10f
+cwa_n o_n 0 10f
+xlb1 dcb1 o_p leb1 0 npn13G2 Nx=1
+xlb2 dcb2 o_n leb2 0 npn13G2 Nx=1
+rlba vcc dcb1 200
+rlbb vcc dcb2 200
+rdegb leb1 leb2 200
+xlsb1 leb1 vb lsb1 0 npn13G2 Nx=1
+xlsb2 leb2 vb lsb2 0 npn13G2 Nx=1
+rsb1 lsb1 0 160
+rsb2 lsb2 0 160
+cwb_p o_p 0 10f
+cwb_n o_n 0 10f
+.control
+op
+let vlx = v(vddl)
+set vlv = $&vlx
+let i1 = -i(vcc1)*1000
+let cm1 = (v(vcc) - (v(m_p)+v(m_n))/2)*1000
+let re = 0.0259*(273.15+27)/300/(i1/2000)
+echo "ctle1_ivcc_ma = $&i1"
+echo "ctle1_out_cm_below_vcc_mv = $&cm1"
+let vce1 = v(m_n)-v(xc1.ep)
+let vce3 = v(xc1.ep)-v(xc1.et1)
+echo "ctle1_vce_pair_v_op = $&vce1"
+echo "ctle1_vce_tail_v_op = $&vce3"
+destroy all
+setplot const
+let vl = $vlv
+* ctle2 at code 37
+let k = 0
+foreach nm r0 r1 r2 c0 c1 c2
+  let b2 = floor(37/2^k) - 2*floor(37/2^(k+1))
+  let v2 = b2*vl
+  alter vc2$nm = $&v2
+  let k = k + 1
+end
+let bmin = 1000
+let bmax = -1000
+let c1 = 0
+while c1 < 64
+  let k = 0
+  foreach nm r0 r1 r2 c0 c1 c2
+    let b1 = floor(c1/2^k) - 2*floor(c1/2^(k+1))
+    let v1 = b1*vl
+    alter vc1$nm = $&v1
+    let k = k + 1
+  end
+  ac lin 3 1e6 5e9
+  let hh = db((v(m_p)-v(m_n))/(v(in_p)-v(in_n)))
+  let yin = i(vsp)/(v(in_p)-v(in_n))*2
+  let cin = imag(yin[2])/(2*pi*5e9)*1e15
+  let a0 = hh[0]
+  let a5 = hh[2]
+  let bb = a5 - a0
+  let rsx = 2*(100/10^(a0/20) - 0.0259/0.0025)
+  set l1 = "$&a0 $&a5 $&bb $&rsx $&cin"
+  destroy all
+  setplot const
+  let rsc = c1 - 8*floor(c1/8)
+  let csc = floor(c1/8)
+  echo "table: code $&c1 rs $&rsc cs $&csc | dc_db 5g_db boost_db rs_ohm cin_ff: $l1"
+  let c1 = c1 + 1
+end
+.endc
+.end

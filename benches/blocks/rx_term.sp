@@ -1,0 +1,60 @@
+rx_term bench: differential input impedance and Sdd11 (100 ohm) from 10 MHz to 10 GHz, alone
+* Port: two AC sources of +0.5 V and -0.5 V, each through 50 ohm, DC at 0.86*vdd (the vcm
+* that bias makes), so Sdd11 = 2*Vd - 1 with Vd = v(pad_p) - v(pad_n).
+* vcm comes from the real bias block (100 uA reference from vcc by an ideal current source).
+* The CTLE's input capacitance is not here: the first CTLE stage's bench adds it.
+* A second copy x2, on an ideal vcm source, takes 1 mA of DC into pad_p to read one leg's
+* resistance.
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.param vdd=2.5
+.param vddl=1.2
+.include ../../blocks/rx_term.sp
+.include ../../blocks/bias.sp
+
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+iref vcc iref dc 100u
+xbias iref vb vcm vcc vddl 0 bias
+xdut pad_p pad_n vcm vcc 0 rx_term
+vsp sp 0 dc {0.86*vdd} ac 0.5
+vsn sn 0 dc {0.86*vdd} ac 0.5 180
+rsp sp pad_p 50
+rsn sn pad_n 50
+
+vcm2 vcm2 0 {0.86*vdd}
+ip2 0 pad_p2 dc 1m
+x2 pad_p2 pad_n2 vcm2 vcc 0 rx_term
+
+.control
+op
+let rleg = (v(pad_p2) - v(vcm2))/1e-3
+echo "rterm_ohm = $&rleg"
+let vpad = v(pad_p)
+echo "vpad_dc_v = $&vpad"
+ac lin 1000 1e7 1e10
+let vd = v(pad_p) - v(pad_n)
+let s = 2*vd - 1
+let sdb = db(s)
+let zd = 100*(1+s)/(1-s)
+let zdm = mag(zd)
+meas ac sdd5 find sdb at=5e9
+meas ac sddmax max sdb from=1e7 to=1e10
+meas ac sddmax5 max sdb from=1e7 to=5e9
+meas ac zd10m find zdm at=1e7
+meas ac zd5g find zdm at=5e9
+if sddmax < 0
+  echo "sdd11_5g_db = $&sdd5"
+  echo "sdd11_max_db = $&sddmax"
+  echo "sdd11_max_to_5g_db = $&sddmax5"
+  echo "zdiff_10meg_ohm = $&zd10m"
+  echo "zdiff_5g_ohm = $&zd5g"
+else
+  echo "sdd11_max_db = failed"
+end
+.endc
+.end

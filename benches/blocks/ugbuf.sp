@@ -1,0 +1,151 @@
+ugbuf bench: unity-gain fT-doubler buffer, gain, flatness, bandwidth, os_dac range (schematic)
+* Source: ctle2's output as a 125 ohm-per-leg source (its load resistor) with 10 fF of wire per
+*   leg, common mode vcc - 0.25 V (ctle2's output level), AC 1 V differential.
+* Load: the os_dac as two current sinks (150 uA each at mid code, 10 fF each; the bench moves
+*   them by +-100 uA for the +-200 uA differential range), and two dfe_sum main-pair inputs
+*   (npn13G2 bases, split tails at 1 mA per side, 200 ohm degeneration, 200 ohm collector
+*   loads) with 10 fF of wire each per input.
+* Bias: the bias block from a 100 uA reference.
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.param vdd=2.5
+.param vddl=1.2
+.param ios=150u
+.param dios=0
+.include ../../blocks/ugbuf.sp
+.include ../../blocks/bias.sp
+vcc vcc 0 {vdd}
+vcc3 vcc3 0 {vdd}
+vddl vddl 0 {vddl}
+iref vcc iref 100u
+xbias iref vb vcm vcc vddl 0 bias
+* source
+vcmi cmi 0 {vdd-0.25}
+vdp sip cmi dc 0 ac 0.5
+edn sin cmi sip cmi -1
+rip sip in_p 125
+rin sin in_n 125
+cwi_p in_p 0 10f
+cwi_n in_n 0 10f
+xbuf in_p in_n o_p o_n vb vcc3 0 ugbuf
+* os_dac stand-in
+ios_p o_p 0 {ios+dios}
+ios_n o_n 0 {ios-dios}
+cos_p o_p 0 10f
+cos_n o_n 0 10f
+* two dfe_sum main-pair inputs with 10 fF of wire each
+xla1 dca1 o_p lea1 0 npn13G2 Nx=1
+xla2 dca2 o_n lea2 0 npn13G2 Nx=1
+rlaa vcc dca1 200
+rlab vcc dca2 200
+rdega lea1 lea2 200
+xlsa1 lea1 vb lsa1 0 npn13G2 Nx=1
+xlsa2 lea2 vb lsa2 0 npn13G2 Nx=1
+rsa1 lsa1 0 160
+rsa2 lsa2 0 160
+cwa_p o_p 0 10f
+cwa_n o_n 0 10f
+xlb1 dcb1 o_p leb1 0 npn13G2 Nx=1
+xlb2 dcb2 o_n leb2 0 npn13G2 Nx=1
+rlba vcc dcb1 200
+rlbb vcc dcb2 200
+rdegb leb1 leb2 200
+xlsb1 leb1 vb lsb1 0 npn13G2 Nx=1
+xlsb2 leb2 vb lsb2 0 npn13G2 Nx=1
+rsb1 lsb1 0 160
+rsb2 lsb2 0 160
+cwb_p o_p 0 10f
+cwb_n o_n 0 10f
+.control
+op
+let i3 = (-i(vcc3)-300e-6)*1000
+let cm3 = (v(vcc) - (v(o_p)+v(o_n))/2)*1000
+let vos0 = v(o_p)-v(o_n)
+set vos0v = $&vos0
+echo "ugbuf_ivcc_ma = $&i3"
+echo "ugbuf_out_cm_below_vcc_mv = $&cm3"
+ac dec 40 1e6 50e9
+let hb = db((v(o_p)-v(o_n))/(v(in_p)-v(in_n)))
+let g1 = -999
+let g5 = -999
+let bw = -1
+meas ac g1 find hb at=1e6
+meas ac g5 find hb at=5e9
+let hbm3 = g1 - 3
+meas ac bw when hb=hbm3 fall=1
+if g1 = -999 or g5 = -999 or bw = -1
+  echo "ERROR: a gain or bandwidth measurement failed"
+  quit 1
+end
+* flatness: the largest deviation from 0 dB up to 5 GHz
+let nf = length(frequency)
+let dev = 0
+let j = 0
+while j < nf
+  if real(frequency[j]) <= 5e9
+    let dj = abs(hb[j])
+    if dj > dev
+      let dev = dj
+    end
+  end
+  let j = j + 1
+end
+let bwg = bw/1e9
+echo "ugbuf_gain_1m_db = $&g1"
+echo "ugbuf_gain_5g_db = $&g5"
+echo "ugbuf_flat_dev_to_5g_db = $&dev"
+echo "ugbuf_bw_ghz = $&bwg"
+destroy all
+* os_dac range: +-100 uA per side = +-200 uA differential
+alterparam dios=100u
+reset
+op
+let vos1 = v(o_p)-v(o_n)
+set vos1v = $&vos1
+alterparam dios=-100u
+reset
+op
+let vos2 = v(o_p)-v(o_n)
+let osr = (vos2 - $vos1v)/2*1000
+let osr = abs(osr)
+echo "ugbuf_os_range_mv = $&osr"
+alterparam dios=0
+reset
+* linear range and Vce: differential sweep at the input to +-0.6 V
+dc vdp 0.0025 0.6 0.0025
+let vid = v(in_p)-v(in_n)
+let vod = v(o_p)-v(o_n)
+let g0 = vod[0]/vid[0]
+let rr = vod/(vid*g0)
+let inlin = rr > 0.891
+let lin = 2000*vecmax(vid*inlin)
+echo "ugbuf_linear_1db_vppd_mv = $&lin"
+dc vdp -0.3 0.3 0.01
+let vce1 = v(o_n)-v(xbuf.e1)
+let vce2 = v(o_p)-v(xbuf.e2)
+let vce3 = v(o_n)-v(xbuf.e3)
+let vce4 = v(o_p)-v(xbuf.e4)
+let vce5 = v(xbuf.ta)-v(xbuf.eta)
+let vce6 = v(xbuf.tb)-v(xbuf.etb)
+let lo = 10
+let hi = -10
+let j = 1
+while j < 7
+  let x = vecmin(vce{$&j})
+  let y = vecmax(vce{$&j})
+  if x < lo
+    let lo = x
+  end
+  if y > hi
+    let hi = y
+  end
+  let j = j + 1
+end
+echo "vce_min_v = $&lo"
+echo "vce_max_v = $&hi"
+.endc
+.end

@@ -1,0 +1,194 @@
+"""The channel model (channel/stripline.sp) and its tools (ilink.channel).
+
+* The ladder's transient pulse response equals the inverse FFT of its AC S21
+  times the pulse spectrum (through and far-end crosstalk), and the same
+  comparison rejects twice the loss and a wrong sign.
+* Known answers: a resistor divider (S21 = 0.5) and an ideal 100 ps delay
+  (S21 = exp(-j w 100 ps)), written here, through the same decks.
+* The 5 GHz figures are within the locked limits, the return loss is above
+  15 dB to 5 GHz, the loss is smooth, and the bench prints the same figures.
+* The wrdata reader fails on a missing, empty, short, long or garbled file.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from ilink import channel as ch
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STRIPLINE = os.path.join(ROOT, "channel", "stripline.sp")
+BENCH = os.path.join(ROOT, "benches", "channel.sp")
+
+# tolerances of transient against IFFT (the two agree to about 1e-4 of the peak)
+PEAK_TOL = 0.03        # relative peak error
+RMS_TOL = 0.02         # RMS difference over 0..3 ns, relative to the peak
+TPEAK_TOL = 5e-12      # peak time, s
+
+
+def within(r):
+    return (abs(r["peak_err"]) < PEAK_TOL and r["rms_err"] < RMS_TOL
+            and abs(r["dt_peak"]) < TPEAK_TOL)
+
+
+@pytest.fixture(scope="module")
+def stripline_runs(tmp_path_factory):
+    wd = str(tmp_path_factory.mktemp("stripline"))
+    return ch.check(STRIPLINE, "stripline", wd, tstop=3e-9, tstep=2e-12)
+
+
+def test_transient_matches_ifft(stripline_runs):
+    ac, tr, res = stripline_runs
+    thru, xt = res["thru"], res["xt"]
+    assert within(thru), thru
+    assert within(xt), xt
+    # the through pulse is positive, after the line's delay, and lossy
+    assert thru["peak_ref"] > 0
+    assert 0.2e-9 < thru["t_peak_ref"] - ch.PULSE_T0 < 0.5e-9
+    assert 0.2 < thru["peak_ref"] < 0.6
+    # far-end crosstalk is the derivative of the pulse: with kL > kC the falling leg ai_n
+    # pulls the adjacent vi_p up, so a positive lobe first (before the through peak),
+    # then a negative one
+    assert xt["peak_ref"] > 0
+    assert xt["t_peak_ref"] < thru["t_peak_ref"]
+    t, y = tr["t"], tr["xt"]
+    assert np.min(y) < -0.3 * xt["peak_ref"]
+    assert t[np.argmin(y)] > xt["t_peak"]
+
+
+def test_comparison_rejects_wrong_loss_and_sign(stripline_runs):
+    ac, tr, _ = stripline_runs
+    s = ac["sdd21"]
+    for wrong in (s * np.abs(s), -s):          # twice the loss in dB (same phase), wrong sign
+        t, y = ch.ifft_pulse(ac["f"], wrong)
+        r = ch.compare_pulses(t, y, tr["t"], tr["thru"])
+        assert not within(r), r
+    t, y = ch.ifft_pulse(ac["f"], -ac["fext"])
+    assert not within(ch.compare_pulses(t, y, tr["t"], tr["xt"]))
+
+
+DIVIDER = """* resistor divider: 100 ohm in series with each leg, no coupling
+.subckt divider vi_p vi_n vo_p vo_n ai_p ai_n ao_p ao_n
+r1 vi_p vo_p 100
+r2 vi_n vo_n 100
+r3 ai_p ao_p 100
+r4 ai_n ao_n 100
+.ends divider
+"""
+
+DELAY = """* ideal matched 100 ps delay in each leg, no coupling
+.subckt delay vi_p vi_n vo_p vo_n ai_p ai_n ao_p ao_n
+t1 vi_p 0 vo_p 0 z0=50 td=100p
+t2 vi_n 0 vo_n 0 z0=50 td=100p
+t3 ai_p 0 ao_p 0 z0=50 td=100p
+t4 ai_n 0 ao_n 0 z0=50 td=100p
+.ends delay
+"""
+
+
+@pytest.mark.parametrize("name,text,gain,delay,s11", [
+    ("divider", DIVIDER, 0.5, 0.0, 0.5),      # Sdd21 = 2 * 50 / (50 + 100 + 50), Zin 150 ohm
+    ("delay", DELAY, 1.0, 100e-12, 0.0),
+])
+def test_known_answer(tmp_path, name, text, gain, delay, s11):
+    sub = tmp_path / (name + ".sp")
+    sub.write_text(text)
+    # up to 500 GHz: the ideal trapezoid's spectrum falls only as 1/f^2
+    ac, tr, res = ch.check(str(sub), name, str(tmp_path / "w"), tstop=1e-9, tstep=1e-12,
+                           df=100e6, fmax=500e9)
+    f = ac["f"]
+    expect = gain * np.exp(-2j * np.pi * f * delay)
+    assert np.max(np.abs(ac["sdd21"] - expect)) < 1e-6
+    assert np.max(np.abs(ac["sdd11"] - s11)) < 1e-6
+    assert np.max(np.abs(ac["fext"])) < 1e-9
+    assert res["xt"] is None
+    assert np.max(np.abs(tr["xt"])) < 1e-9
+    # the IFFT of the exact S21 is the delayed, scaled trapezoid
+    t, y = ch.ifft_pulse(f, expect)
+    ideal = gain * ch.pulse_time(t - delay)
+    sel = t < 1e-9
+    assert np.max(np.abs(y[sel] - ideal[sel])) < 5e-3 * gain
+    # the transient is too, and matches the IFFT of the simulated S21
+    assert np.max(np.abs(tr["thru"] - gain * ch.pulse_time(tr["t"] - delay))) < 2e-3 * gain
+    r = res["thru"]
+    assert within(r), r
+    assert abs(r["peak_ref"] - gain) < 2e-3 * gain
+
+
+def test_figures_within_limits(tmp_path):
+    fig, ac = ch.figures(STRIPLINE, workdir=str(tmp_path / "fig"))
+    assert 15.0 <= fig["loss_5g_db"] <= 15.5, fig
+    assert -30.0 <= fig["fext_5g_db"] <= -29.0, fig
+    assert fig["rl_min_db"] > 15.0, fig          # victim Sdd11 below -15 dB to 5 GHz
+    # smooth loss: within 1 dB of a straight a*sqrt(f) + b*f least-squares fit on a
+    # uniform grid, 10 MHz to 15 GHz
+    lin = ch.run_ac(STRIPLINE, workdir=str(tmp_path / "lin"), sweep="lin 1500 10e6 15e9")
+    il = -20 * np.log10(np.abs(lin["sdd21"]))
+    a = np.c_[np.sqrt(lin["f"] / 1e9), lin["f"] / 1e9]
+    coef, *_ = np.linalg.lstsq(a, il, rcond=None)
+    assert np.max(np.abs(il - a @ coef)) < 1.0
+    assert np.all(np.diff(il) > 0)               # loss rises monotonically
+
+
+def test_bench_prints_the_figures(tmp_path):
+    # the bench as written, beside a copy of the subckt at its relative path
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "channel").mkdir()
+    shutil.copy(BENCH, tmp_path / "benches" / "channel.sp")
+    shutil.copy(STRIPLINE, tmp_path / "channel" / "stripline.sp")
+    (tmp_path / "benches" / ".spiceinit").write_text("set num_threads=1\n")
+    p = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=tmp_path / "benches",
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    got = dict((m.group(1), float(m.group(2))) for m in
+               re.finditer(r"^(\w+) = (\S+)$", p.stdout, re.M))
+    for k in ("loss_5g_db", "fext_5g_db", "next_5g_db", "rl_5g_db", "rl_min_db"):
+        assert k in got, p.stdout
+    fig, _ = ch.figures(STRIPLINE, workdir=str(tmp_path / "fig"))
+    for k in got:
+        assert abs(got[k] - fig[k]) < 0.05, (k, got[k], fig[k])
+    assert "error" not in p.stdout.lower()
+
+
+def _write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_wrdata_reader_fails_loudly(tmp_path):
+    cols = ["time", "thru", "xt"]
+    good = "time thru xt\n0 1 2\n1e-12 1.5 2.5\n"
+    a = ch.read_wrdata(_write(tmp_path / "good.dat", good), cols)
+    assert a.shape == (2, 3) and a[1, 1] == 1.5
+    with pytest.raises(FileNotFoundError):
+        ch.read_wrdata(str(tmp_path / "missing.dat"), cols)
+    bad = {
+        "empty": "",
+        "header only": "time thru xt\n",
+        "wrong header": "time thru\n0 1\n1 2\n",
+        "short line": good + "2e-12 1.0\n",
+        "long line": good + "2e-12 1.0 2.0 3.0\n",
+        "garbled": good + "2e-12 1.0 2.0x\n",
+        "not finite": good + "2e-12 nan 2.0\n",
+        "scale back": good + "0.5e-12 1.0 2.0\n",
+        "no header": "0 1 2\n1e-12 1.5 2.5\n",
+    }
+    for name, text in bad.items():
+        with pytest.raises(ch.WrdataError):
+            ch.read_wrdata(_write(tmp_path / "bad.dat", text), cols)
+
+
+def test_missing_output_raises(tmp_path):
+    # a deck that writes no wrdata file: the run must fail, not return stale data
+    sub = tmp_path / "divider.sp"
+    sub.write_text(DIVIDER)
+    deck = ch.ac_deck(str(sub), "divider").replace("wrdata ac.dat", "echo no data")
+    wd, _ = ch.run_ngspice(deck, str(tmp_path / "w"), "ac")
+    with pytest.raises(FileNotFoundError):
+        ch.read_wrdata(os.path.join(wd, "ac.dat"), ch.AC_COLUMNS)
+    with pytest.raises(ch.SimulationError):
+        ch.run_ngspice("* broken\nr1 a\n.end\n", str(tmp_path / "b"), "broken")

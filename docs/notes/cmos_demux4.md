@@ -1,0 +1,60 @@
+# cmos_demux4
+
+1:4 demultiplexer: d (1.25 Gb/s from cml2cmos) into four 312.5 Mb/s outputs q0..q3, q0 the
+EARLIEST of four consecutive bits. Kit standard cells only: sg13g2_buf_1 on ck and on ck4 (the
+only loads on those nets), a four-stage shift register of sg13g2_dfrbpq_1 on ck, four
+sg13g2_dfrbpq_1 on ck4 (q0 <- s3 oldest ... q3 <- s0 newest). ck2 is a port only and loads
+nothing. 264 MOS in all (8 x 32 + 2 x 4).
+
+## Port behaviour
+- d is sampled on the RISING edge of ck. With cml2cmos converting both clock and data, launch
+  the CML data so that its bit centre is at the rising edge of the CML clock (data changing at
+  the CML clock's falling edge). The data converter is 20..60 ps faster than the clock converter
+  (lighter load, see cml2cmos), which moves the d edges that much earlier relative to ck.
+- Required stable window of d around the rising ck edge (both at the pins, vddl/2), tt:
+  from 21 ps AFTER the edge to 93 ps after it must d be stable (setup_ps = -21, hold_ps = 93,
+  a 71 ps window centred about 57 ps after the pin edge: the sampling clock passes a buffer and
+  the flop's clock inverters). Other corners: see below.
+- q0..q3 change together 0.31 ns (tt) after the rising edge of ck4 at the ck4 pin and hold for
+  the whole ck4 period; sample them with the next rising edge of ck4.
+- The word load: cmos_div4's ck4 reaches the load flops about 0.54 ns after the rising ck edge
+  (tt), 0.29 ns after the shift register's update and 0.51 ns before the next one.
+
+## Bench
+`benches/blocks/cmos_demux4.sp`: the slice's chain: CML clock and CML PRBS7 data sources (375 ohm,
+20 ps edges) through two cml2cmos, the clock into cmos_div4 and the block; the clock net also
+carries eight other demultiplexers' inputs and 40 fF; ck4 carries eight other demultiplexers'
+ck4 inputs, the logic input and 40 fF; q0..q3 drive 10 fF each; rst_n from a 50 ohm PWL through
+two inverters. Part 1 checks every q bit of every word after reset against the PRBS7 sent
+(the expected bit is found from the measured rising ck edge before each ck4 edge). Part 2 moves
+the data phase by bisection (5 runs for each side) and classifies every d edge at the pin.
+
+Run: schematic, ngspice, `cd /work/main && taskset -c 3 signoff sim <dev configuration> cmos_demux4 --corner C`.
+
+| figure | tt |
+|---|---|
+| errors / bits (31 words) | 0 / 124 |
+| tq_min_ps / tq_max_ps (ck4 rise to q at vddl/2) | 307 / 316 |
+| tck4_ps (rising ck to rising ck4 at the pins) | 480 |
+| setup_ps / hold_ps / window_ps | -21 / 93 / 71 |
+| ivddl_ma (block alone) | 0.235 |
+
+The tt figures come from a run in which one clock-to-Q measure of the sweep failed (an edge at
+which s0 had already taken the new bit); signoff voided that run. The guard was added to the
+deck afterwards; the ss_cold, ss_hot and ff_cold runs and a clean tt rerun were not finished
+when this note was written.
+
+## Design failures
+- First version sampled on the falling edge of ck (through an inverter): ck4 from cmos_div4 lags
+  the rising ck edge by about 0.48 ns, so the word load came only 0.14 ns after the shift
+  register's update, a race at slow corners. Now sampling is on rising ck.
+- The part-1 check indexed past the end of the PRBS7 vector for the last word (the source holds
+  its last bit); the expected vector was padded.
+- The window sweep's "old bit kept" test looked from the edge itself and so counted the previous
+  bit's regular change as a glitch (hold came out at 266 ps); it now looks from 110 % of the
+  nominal clock-to-Q.
+- A clock-to-Q measure that found no crossing failed the run; it is now taken only when s0 held
+  the old bit before the edge.
+
+## Not run
+Mismatch; corners other than tt (queued, unfinished); 9 instances together.
