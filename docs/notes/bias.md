@@ -74,3 +74,16 @@ Notes for users:
 
 ## Not run
 - No mismatch samples; no noise analysis of vb; the reference current source itself is ideal (a bench element).
+
+## Change after integration (start-up)
+In the whole lane, which starts from all nodes at 0 V with the supplies ramped (its DC operating point
+does not converge, docs/failures.md), vb took about 95 ns to settle: the 100 uA reference charges the
+5 pF compensation capacitor at 20 mV/ns, and vcm settled with a 36 ns time constant (1.2 kohm, 30 pF).
+cc, cvb and the vcm divider were scaled: cc 0.5 pF, cvb 2.2 pF (the loop's two poles keep their ratio),
+vcm divider 350 ohm / 2.15 kohm (1 mA, Thevenin 300 ohm) with one 3.7 pF capacitor. The block now takes
+1.2 mA from vcc at tt. Bench `bias` at tt after the change (schematic, ngspice,
+`signoff sim <development configuration> bias --corner tt`): vb 1.0399 V, vcm 2.1503 V, 1 mA reference tail
+1.019 mA, droop under the 57 tails 0.37 mV, under 0.5 mA more 1.9 mV; a 0.5 mA step dips vb by 43 mV and it
+settles (1.038 V after it); |Z(vcm)| 302 ohm at 10 MHz, 42 ohm at 1 GHz; ivcc 1.20 mA. Start-up from a
+supply ramp of 1 ns: vb at 90 % after 9.9 ns, vcm at 2.1 V after 4.8 ns (bias alone).
+The figures above this section are from before the change.
