@@ -37,14 +37,15 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import energy, eye, prbs, pwl, wave  # noqa: E402
+from ilink import energy, eye, lanefig, prbs, pwl, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
 IDLE_BITS = 80                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
-RST_RELEASE = 12.0e-9
+RST_RELEASE = 10.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
-SETTLE_WORDS = 3                 # words after reset release not counted
+TMAX = "5p"                      # largest time step
+SETTLE_WORDS = 2                 # words after reset release not counted
 PARENTS = ["cml_div2", "cml_demux2", "dfe", "clkgen", "deser", "rx_slice"]
 PRBS7_SEED = 0x7F
 PRBS9_SEED = 0x1FF
@@ -59,6 +60,13 @@ FIXED_CODES = {
 }
 CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
 CK_PHASE_PS = 0.0
+# The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
+# starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
+# put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
+SEGMENTS = 2
+SEG_BITS = 420
+SEG_VIC_OFFSET = 61
+SEG_AGG_OFFSET = 200
 
 
 def code_pins(codes):
@@ -72,12 +80,12 @@ def code_pins(codes):
     return pins
 
 
-def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=()):
-    """Write the lane deck; returns (t_stop, t_data0)."""
+def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(), vic_offset=0, agg_offset=0):
+    """Write the lane deck; returns (t_stop, t_data0, victim bits)."""
     t_data0 = IDLE_BITS * UI
     t_stop = t_data0 + nbits * UI
-    victim = prbs.prbs(7, nbits, PRBS7_SEED)
-    aggressor = prbs.prbs(9, nbits, PRBS9_SEED)
+    victim = prbs.prbs(7, nbits + vic_offset, PRBS7_SEED)[vic_offset:]
+    aggressor = prbs.prbs(9, nbits + agg_offset, PRBS9_SEED)[agg_offset:]
     d = os.path.dirname(path)
     for name, bits in (("vic", victim), ("agg", aggressor)):
         t, ep, en = pwl.transmitter_pwl(bits, t0=0.0)
@@ -160,7 +168,7 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=())
         "set wr_vecnames",
         "option numdgt=10",
         "save %s %s" % (dig, ana),
-        "tran 10p %.4e 0 2p uic" % t_stop,
+        "tran 10p %.4e 0 %s uic" % (t_stop, TMAX),
         "wrdata analog.txt %s" % ana,
         "linearize %s" % dig,
         "wrdata digital.txt %s" % dig,
@@ -229,9 +237,84 @@ def summer_eye(t, vd, t_clk, bits, t_data0, t_min, t_max):
     return e, lag
 
 
+def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k):
+    """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts)."""
+    os.makedirs(segdir, exist_ok=True)
+    facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, codes, phase_ps, extra,
+                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET)
+    with open(os.path.join(segdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+            f.write("osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s.osdi\n"
+                    % (os.environ.get("PDK_ROOT", "/opt/pdk"), osdi))
+    for old in ("analog.txt", "digital.txt"):
+        if os.path.exists(os.path.join(segdir, old)):
+            os.remove(os.path.join(segdir, old))
+    log = open(os.path.join(segdir, "lane.log"), "w")
+    proc = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=segdir, stdout=log, stderr=subprocess.STDOUT)
+    return proc, log, facts
+
+
+def check_log(segdir, rc):
+    logtxt = open(os.path.join(segdir, "lane.log"), errors="replace").read()
+    if rc != 0 or not os.path.exists(os.path.join(segdir, "digital.txt")):
+        raise RuntimeError("ngspice failed in %s (exit %d):\n%s" % (segdir, rc, "\n".join(logtxt.splitlines()[-30:])))
+    bad = [ln for ln in logtxt.splitlines()
+           if ln.lower().startswith("error") or "timestep too small" in ln.lower() or "aborted" in ln.lower()]
+    if bad:
+        raise RuntimeError("ngspice reported errors in %s: %s" % (segdir, bad[:5]))
+
+
+def analyse_segment(segdir, facts, vdd, vddl):
+    """Bits, eyes and energy of one segment's run."""
+    t_stop, t_data0, victim = facts
+    tw, qbits, ebits = read_words(os.path.join(segdir, "digital.txt"), vddl)
+    received = prbs.words_to_bits([int("".join(str(b) for b in row[::-1]), 2) for row in qbits], 32)
+    # the first word sampled after reset: its bit 0 was received at about tw[0] - 32 UI
+    n_first = int(np.round((tw[0] - t_data0) / UI)) - 32
+    # received[i] is sent bit n_first + i - latency_rel: align against the sent PRBS7 from n_first - 126
+    base = n_first - 126
+    if base < 0:
+        sent_view = np.concatenate((np.zeros(-base, dtype=np.uint8), victim))
+    else:
+        sent_view = victim[base:]
+    rx = np.concatenate((np.zeros(126, dtype=np.uint8), received))
+    lat, _, _ = prbs.align(rx, sent_view, 126)
+    first_sent = base + 126 - lat          # sent index of received[0]
+    if first_sent < 0:
+        raise RuntimeError("the first counted word precedes the data (latency %d)" % lat)
+    errors, nbits = prbs.compare(rx, sent_view, lat, start=126)
+    latency_bits = (tw[0] - t_data0) / UI - first_sent
+
+    a = wave.read_wrdata(os.path.join(segdir, "analog.txt"),
+                         ["se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n"],
+                         single_scale=True, header=True)
+    t = a["t"]
+    ckd = a["ck_p"] - a["ck_n"]
+    t_even = crossings(t, ckd, 0.0, rising=True)
+    t_odd = crossings(t, ckd, 0.0, rising=False)
+    t_min, t_max = RST_RELEASE + 3e-9, t_stop - 1e-9
+    e_even, lag_e = summer_eye(t, a["se_p"] - a["se_n"], t_even, victim, t_data0, t_min, t_max)
+    e_odd, lag_o = summer_eye(t, a["so_p"] - a["so_n"], t_odd, victim, t_data0, t_min, t_max)
+    epb = energy.energy_pj_per_bit(t, a["ivcc"], vdd, t, a["ivddl"], vddl, t_min, t_stop, 1.0 / UI)
+    win = t > t_min
+    span = t[win][-1] - t[win][0]
+    ivcc_ma = -np.trapezoid(a["ivcc"][win], t[win]) / span * 1e3
+    ivddl_ma = -np.trapezoid(a["ivddl"][win], t[win]) / span * 1e3
+    np.savez(os.path.join(segdir, "eyes.npz"), t=t, se=a["se_p"] - a["se_n"], so=a["so_p"] - a["so_n"],
+             t_even=t_even, t_odd=t_odd, off_e=e_even.offsets, h_e=e_even.heights,
+             off_o=e_odd.offsets, h_o=e_odd.heights, t_min=t_min, t_max=t_max)
+    return {"errors": errors, "bits": nbits, "latency_bits": latency_bits,
+            "eye_height_even": e_even.height, "eye_height_odd": e_odd.height,
+            "eye_width_even": e_even.width_ui, "eye_width_odd": e_odd.width_ui,
+            "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (lag_e, lag_o)}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--bits", type=int, default=int(os.environ.get("LANE_BITS", "740")))
+    ap.add_argument("--bits", type=int, default=int(os.environ.get("LANE_BITS", str(SEG_BITS))),
+                    help="bits simulated in each segment")
+    ap.add_argument("--segments", type=int, default=int(os.environ.get("LANE_SEGMENTS", str(SEGMENTS))))
     ap.add_argument("--phase-ps", type=float, default=float(os.environ.get("LANE_PHASE_PS", CK_PHASE_PS)))
     ap.add_argument("--tap", type=int, default=int(os.environ["LANE_TAP"]) if os.environ.get("LANE_TAP") else None,
                     help="tap code (default: the fixed code; LANE_TAP in the environment for a sweep)")
@@ -251,89 +334,54 @@ def main():
     if not (vdd > 0 and vddl > 0):
         print("lane: SIGNOFF_VDD / SIGNOFF_VDDL not set", file=sys.stderr)
         return 2
+    if args.segments < 1:
+        print("lane: --segments must be at least 1", file=sys.stderr)
+        return 2
     codes = dict(FIXED_CODES)
     if args.tap is not None:
         codes["tap"] = (6, args.tap)
-    deck = os.path.join(rundir, "lane.sp")
-    t_stop, t_data0, victim = write_deck(deck, header, netlist, args.bits, codes, args.phase_ps,
-                                         args.extra_include)
-    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-        for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
-            f.write("osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s.osdi\n"
-                    % (os.environ.get("PDK_ROOT", "/opt/pdk"), osdi))
-    for old in ("analog.txt", "digital.txt"):
-        if os.path.exists(os.path.join(rundir, old)):
-            os.remove(os.path.join(rundir, old))
     t0 = time.time()
-    with open(os.path.join(rundir, "lane.log"), "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "lane.sp"], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
+    runs = []
+    for k in range(args.segments):
+        segdir = os.path.join(rundir, "seg%d" % k)
+        runs.append((segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
+                                            args.extra_include, k))
+    results = []
+    failed = []
+    for segdir, proc, log, facts in runs:
+        rc = proc.wait()
+        log.close()
+        try:
+            check_log(segdir, rc)
+            results.append(analyse_segment(segdir, facts, vdd, vddl))
+        except (RuntimeError, ValueError) as exc:
+            failed.append("%s: %s" % (os.path.basename(segdir), exc))
     wall = time.time() - t0
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    logtxt = open(os.path.join(rundir, "lane.log"), errors="replace").read()
-    if rc != 0 or not os.path.exists(os.path.join(rundir, "digital.txt")):
-        print("lane: ngspice failed (exit %d); see lane.log" % rc, file=sys.stderr)
-        print("\n".join(logtxt.splitlines()[-30:]), file=sys.stderr)
+    if failed:
+        print("lane: %d of %d segments failed:\n%s" % (len(failed), args.segments, "\n".join(failed)), file=sys.stderr)
         return 1
-    bad = [ln for ln in logtxt.splitlines()
-           if ln.lower().startswith("error") or "timestep too small" in ln.lower() or "aborted" in ln.lower()]
-    if bad:
-        print("lane: ngspice reported errors: %s" % bad[:5], file=sys.stderr)
-        return 1
-
-    # bits
-    tw, qbits, ebits = read_words(os.path.join(rundir, "digital.txt"), vddl)
-    received = prbs.words_to_bits([int("".join(str(b) for b in row[::-1]), 2) for row in qbits], 32)
-    # the first word sampled after reset: its bit 0 was received at about tw[0] - 32 UI
-    n_first = int(np.round((tw[0] - t_data0) / UI)) - 32
-    # received[i] is sent bit n_first + i - latency_rel: align against the sent PRBS7 from n_first - 126
-    base = n_first - 126
-    if base < 0:
-        pad = np.zeros(-base, dtype=np.uint8)
-        sent_view = np.concatenate((pad, victim))
-    else:
-        sent_view = victim[base:]
-    rx = np.concatenate((np.zeros(126, dtype=np.uint8), received))
-    lat, err_al, n_al = prbs.align(rx, sent_view, 126)
-    first_sent = base + 126 - lat          # sent index of received[0]
-    if first_sent < 0:
-        raise RuntimeError("the first counted word precedes the data (latency %d)" % lat)
-    errors, nbits = prbs.compare(rx, sent_view, lat, start=126)
-    latency_bits = (tw[0] - t_data0) / UI - first_sent
-
-    # eyes at the two summers, at their slicers' sampling instants (ck5i crossings at the pins)
-    a = wave.read_wrdata(os.path.join(rundir, "analog.txt"),
-                         ["se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n"],
-                         single_scale=True, header=True)
-    t = a["time"] if "time" in a else a["t"]
-    ckd = a["ck_p"] - a["ck_n"]
-    t_even = crossings(t, ckd, 0.0, rising=True)
-    t_odd = crossings(t, ckd, 0.0, rising=False)
-    t_min, t_max = RST_RELEASE + 3e-9, t_stop - 1e-9
-    e_even, lag_e = summer_eye(t, a["se_p"] - a["se_n"], t_even, victim, t_data0, t_min, t_max)
-    e_odd, lag_o = summer_eye(t, a["so_p"] - a["so_n"], t_odd, victim, t_data0, t_min, t_max)
-    epb = energy.energy_pj_per_bit(t, a["ivcc"], vdd, t, a["ivddl"], vddl, RST_RELEASE + 3e-9, t_stop, 1.0 / UI)
-    t_win = (t > RST_RELEASE + 3e-9)
-    ivcc_ma = -np.trapezoid(a["ivcc"][t_win], t[t_win]) / (t[t_win][-1] - t[t_win][0]) * 1e3
-    ivddl_ma = -np.trapezoid(a["ivddl"][t_win], t[t_win]) / (t[t_win][-1] - t[t_win][0]) * 1e3
-    np.savez(os.path.join(rundir, "eyes.npz"), t=t, se=a["se_p"] - a["se_n"], so=a["so_p"] - a["so_n"],
-             t_even=t_even, t_odd=t_odd, off_e=e_even.offsets, h_e=e_even.heights,
-             off_o=e_odd.offsets, h_o=e_odd.heights, t_min=t_min, t_max=t_max)
-
-    print("errors = %d" % errors)
-    print("bits = %d" % nbits)
-    print("latency_bits = %.1f" % latency_bits)
-    print("eye_height_even_mv = %.2f" % (e_even.height * 1e3))
-    print("eye_height_odd_mv = %.2f" % (e_odd.height * 1e3))
-    print("eye_width_even_ui = %.3f" % e_even.width_ui)
-    print("eye_width_odd_ui = %.3f" % e_odd.width_ui)
-    print("energy_pj_per_bit = %.3f" % epb)
-    print("ivcc_ma = %.2f" % ivcc_ma)
-    print("ivddl_ma = %.2f" % ivddl_ma)
-    print("bits_simulated = %d" % args.bits)
-    print("cpu_s_per_bit = %.3f" % (cpu / args.bits))
-    print("lane: wall %.0f s, cpu %.0f s, %d bits simulated, %d compared, eye sample lags %d/%d"
-          % (wall, cpu, args.bits, nbits, lag_e, lag_o), file=sys.stderr)
+    fig = lanefig.combine(results)
+    if os.path.exists(os.path.join(rundir, "seg0", "eyes.npz")):
+        import shutil
+        shutil.copy(os.path.join(rundir, "seg0", "eyes.npz"), os.path.join(rundir, "eyes.npz"))
+    nsim = args.bits * args.segments
+    print("errors = %d" % fig["errors"])
+    print("bits = %d" % fig["bits"])
+    print("latency_bits = %.1f" % fig["latency_bits"])
+    print("eye_height_even_mv = %.2f" % (fig["eye_height_even"] * 1e3))
+    print("eye_height_odd_mv = %.2f" % (fig["eye_height_odd"] * 1e3))
+    print("eye_width_even_ui = %.3f" % fig["eye_width_even"])
+    print("eye_width_odd_ui = %.3f" % fig["eye_width_odd"])
+    print("energy_pj_per_bit = %.3f" % fig["energy"])
+    print("ivcc_ma = %.2f" % fig["ivcc_ma"])
+    print("ivddl_ma = %.2f" % fig["ivddl_ma"])
+    print("bits_simulated = %d" % nsim)
+    print("cpu_s_per_bit = %.3f" % (cpu / nsim))
+    print("lane: wall %.0f s, cpu %.0f s, %d segments, %d bits simulated, %d compared; per segment: %s"
+          % (wall, cpu, args.segments, nsim, fig["bits"],
+             "; ".join("%d/%d errors, lags %s" % (r["errors"], r["bits"], r["lags"]) for r in results)),
+          file=sys.stderr)
     return 0
 
 

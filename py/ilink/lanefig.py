@@ -1,0 +1,34 @@
+"""Combining the lane's segments into its figures.
+
+The lane bench runs its PRBS in several segments at once (benches/lane.py). ``combine`` adds up the
+errors and bits, takes the WORST eye height and width of each summer over the segments (the smallest),
+and the mean energy and currents (the segments' windows are equally long). It raises on an empty list,
+on a missing figure, and on segments whose latencies differ by more than half a bit (each segment is the
+same lane: a different latency means a broken alignment).
+"""
+
+KEYS = ("errors", "bits", "latency_bits", "eye_height_even", "eye_height_odd", "eye_width_even",
+        "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma")
+
+
+def combine(results):
+    if not results:
+        raise ValueError("no segment results")
+    for r in results:
+        missing = [k for k in KEYS if k not in r]
+        if missing:
+            raise ValueError("segment result lacks %s" % ", ".join(missing))
+    lats = [r["latency_bits"] for r in results]
+    if max(lats) - min(lats) > 0.5:
+        raise ValueError("segments disagree on the latency: %s" % lats)
+    n = len(results)
+    out = {
+        "errors": sum(int(r["errors"]) for r in results),
+        "bits": sum(int(r["bits"]) for r in results),
+        "latency_bits": lats[0],
+    }
+    for k in ("eye_height_even", "eye_height_odd", "eye_width_even", "eye_width_odd"):
+        out[k] = min(r[k] for r in results)
+    for k in ("energy", "ivcc_ma", "ivddl_ma"):
+        out[k] = sum(r[k] for r in results) / n
+    return out

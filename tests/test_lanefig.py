@@ -1,0 +1,48 @@
+"""Tests of the lane's segment combination (py/ilink/lanefig.py)."""
+import pytest
+
+from ilink import lanefig
+
+
+def seg(errors=0, bits=256, lat=60.0, he=0.08, ho=0.07, we=0.6, wo=0.55, e=15.0, iv=55.0, il=5.0):
+    return {"errors": errors, "bits": bits, "latency_bits": lat, "eye_height_even": he,
+            "eye_height_odd": ho, "eye_width_even": we, "eye_width_odd": wo, "energy": e,
+            "ivcc_ma": iv, "ivddl_ma": il}
+
+
+def test_errors_and_bits_add_up():
+    out = lanefig.combine([seg(errors=1, bits=256), seg(errors=2, bits=250)])
+    assert out["errors"] == 3
+    assert out["bits"] == 506
+
+
+def test_worst_eye_in_both_orders():
+    a = seg(he=0.050, ho=0.090, we=0.40, wo=0.70)
+    b = seg(he=0.080, ho=0.030, we=0.65, wo=0.36)
+    for order in ([a, b], [b, a]):
+        out = lanefig.combine(order)
+        assert out["eye_height_even"] == pytest.approx(0.050)
+        assert out["eye_height_odd"] == pytest.approx(0.030)
+        assert out["eye_width_even"] == pytest.approx(0.40)
+        assert out["eye_width_odd"] == pytest.approx(0.36)
+
+
+def test_closed_eye_is_the_worst():
+    out = lanefig.combine([seg(he=0.05), seg(he=-0.02)])
+    assert out["eye_height_even"] == pytest.approx(-0.02)
+
+
+def test_energy_is_the_mean_not_the_sum():
+    out = lanefig.combine([seg(e=14.0), seg(e=16.0)])
+    assert out["energy"] == pytest.approx(15.0)
+
+
+def test_empty_missing_and_inconsistent_fail():
+    with pytest.raises(ValueError):
+        lanefig.combine([])
+    bad = seg()
+    del bad["eye_width_odd"]
+    with pytest.raises(ValueError):
+        lanefig.combine([seg(), bad])
+    with pytest.raises(ValueError):
+        lanefig.combine([seg(lat=60.0), seg(lat=62.0)])

@@ -7,3 +7,28 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   which from that folder is the bench itself; signoff recursed until the file name was too long.
   Cause: the include path was written relative to `benches/`, not `benches/blocks/`. Fix: block benches
   include `../../blocks/NAME.sp`.
+
+## Integration of the lane
+- **The lane's DC operating point does not converge.** With every leaf block as transistors (and also with
+  the front end alone as transistors and the rest behavioural), ngspice's operating point failed: Newton
+  iteration, dynamic and true gmin stepping, source stepping and its transient operating point ("optran")
+  all failed or ran past 10 minutes; the VBIC self-heating reported NaN while iterating. The same failure
+  remained with self-heating off, with the CMOS deserialiser left out, and with the bias block replaced by
+  ideal sources, so it is not one block's. Fix: the lane starts from all nodes at 0 V (`uic`) with vcc, vddl
+  and the reference current ramped from 0 over 1 ns, and the data start after the slice has settled.
+- **Charged coupling capacitors stopped the start.** The first fix gave the bench's 10 nF coupling
+  capacitors an initial voltage (the pads' common mode); the channel's capacitors start at 0 V, so the two
+  conflicted at the first time point ("timestep too small" at 10 ps). Fix: the transmitters' EMFs ride on a
+  common-mode source that ramps with vcc to 0.86 vcc, so the coupling capacitors start and stay near 0 V.
+- **vb took 95 ns to settle after power-up.** The bias block's 100 uA reference charged its 5 pF
+  compensation capacitor at 20 mV/ns, and vcm settled through 1.2 kohm into 30 pF (36 ns). Fix: cc 0.5 pF and
+  vb's decoupling 2.2 pF (the two poles keep their ratio, the step response stays settled), vcm divider
+  350 ohm / 2.15 kohm into 3.7 pF: vb at 90 % in 9.9 ns. Cost: 0.75 mA more from vcc for the divider.
+- **Half a 1.25 GHz period of hold at the CMOS sampler.** Found on paper before the first lane run: with
+  1:2 demultiplexers whose b output changes at the falling edge, the eight 1.25 Gb/s streams change at four
+  phases, 200 ps apart, each 30 ps after a 1.25 GHz clock edge, and every clock edge available to the CMOS
+  1:4 lies 30 ps before one of them. Fix: cml_demux2 moves b on at the next rising edge (a fifth latch), so
+  a and b change together, all eight streams change together, and the CMOS samples 400 ps from them.
+- **The behavioural-to-transistor swap did not run block by block.** The mixed deck (front end as
+  transistors, the rest behavioural) did not converge either (above); the swap was then made for all blocks
+  at once, with the start from ramped supplies.

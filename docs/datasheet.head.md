@@ -1,0 +1,55 @@
+# ilinkctlerx datasheet
+
+A 10 GBd NRZ receiver slice on IHP SG13G2: pad to 32-bit CMOS word at 312.5 MHz (the final 1:2 to
+64 bits is the logic's, not built yet). Every figure here comes from the schematic netlists in ngspice
+(no block is drawn yet), and names the run that made it.
+
+## Pins (rx_slice)
+| pin | dir | what |
+|---|---|---|
+| pad_p, pad_n | in | line input, 100 ohm differential on die, AC-coupled outside, common mode set on die (vcm = 0.86 vcc) |
+| ck5i_p, ck5i_n | in | 5 GHz clock, CML level A (each leg vcc to vcc - 0.3 V); even slicer samples on its rising edge, odd on its falling edge |
+| ck5q_p, ck5q_n | in | 5 GHz clock a quarter period after ck5i; clocks the divider chain (inverted) |
+| q0..q31 | out | deserialised word, CMOS 0/vddl; q0 the earliest bit; changes after ckw rises, held one ckw period |
+| e0..e3 | out | four error-slicer decisions a word (one every fourth even decision), e0 the earliest |
+| ckw | out | word clock, 312.5 MHz CMOS |
+| c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
+| os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero) |
+| tap0..tap5 | in | DFE tap h1 (both paths), 0 to 1.5 mA tap current |
+| trime0..5, trimo0..5, trimx0..5 | in | trim DACs of the even, odd and error slicers, offset-binary (32 = zero) |
+| lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero) |
+| rst_n | in | resets the CMOS word-clock divider (active low) |
+| iref | in | 100 uA reference current into the slice (the node sits near 1.9 V) |
+| vcc, vddl, vss | supply | 2.5 V +-5 % (CML), 1.2 V +-5 % (CMOS, codes), ground and substrate |
+
+Codes are CMOS levels, one pin a bit, LSB first. vddl must come up with or before vcc (cml2cmos).
+
+## Supplies and current budget (tt)
+Planned against the specification's 18 pJ/bit (180 mW at 10 Gb/s), with each block's bench current at tt
+(benches/blocks, schematic, ngspice; the runs named in the block notes in docs/notes and in the tables below).
+
+| block | count | vcc mA each (bench, tt) | vddl mA each | vcc mA in all |
+|---|---|---|---|---|
+| bias | 1 | 1.20 | 0 | 1.20 |
+| ctle1 | 1 | 5.16 | 0 | 5.16 |
+| ctle2 | 1 | 4.10 | 0 | 4.10 |
+| ugbuf | 1 | 2.53 | 0 | 2.53 |
+| os_dac | 1 | 0.21 | leakage | 0.21 |
+| dfe_sum (main pair) | 2 | 2.0 | 0 | 4.0 |
+| tap_dac (code 24) | 2 | 0.57 | leakage | 1.14 |
+| slicer | 3 | 3.19 | 0 | 9.57 |
+| trim_dac | 3 | 0.07 | leakage | 0.21 |
+| lvl_dac | 1 | 0.31 | leakage | 0.31 |
+| cml_latch in cml_demux2 (5 each) | 30 | 0.73 | 0 | 21.8 |
+| cml_latch in cml_div2 and the error latch | 5 | 0.74 | 0 | 3.70 |
+| cml2cmos | 10 | 0.175 | 0.08 (data) to 0.22 (clock) | 1.75 |
+| cmos_demux4 | 9 | 0 | 0.09 | 0 |
+| cmos_div4 | 1 | 0 | 0.24 | 0 |
+| sum | | | about 2.0 | about 55.7 |
+
+About 139 mW from vcc and 2.4 mW from vddl: about 14.2 pJ/bit by the sum of the block benches; the
+lane's own figure (both supplies, the whole slice) is in the README's table.
+
+## Levels
+See docs/conventions.md: CML level A everywhere (highs at vcc, 0.3 V a side), vb = Vbe(100 uA) + 0.25 V,
+vcm = 0.86 vcc.
