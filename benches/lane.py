@@ -55,7 +55,7 @@ PRBS9_SEED = 0x1FF
 # in docs/sweeps.md; the level DAC at mid-scale (its slicer's decisions are printed, not used).
 FIXED_CODES = {
     "c1rs": (3, 5), "c1cs": (3, 4), "c2rs": (3, 5), "c2cs": (3, 4),
-    "os": (7, 64), "tap": (6, 24),
+    "os": (7, 64), "tap": (6, 8),
     "trime": (6, 32), "trimo": (6, 32), "trimx": (6, 32), "lvl": (6, 32),
 }
 CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
@@ -80,7 +80,8 @@ def code_pins(codes):
     return pins
 
 
-def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(), vic_offset=0, agg_offset=0):
+def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(), vic_offset=0, agg_offset=0,
+               robust=False):
     """Write the lane deck; returns (t_stop, t_data0, victim bits)."""
     t_data0 = IDLE_BITS * UI
     t_stop = t_data0 + nbits * UI
@@ -168,6 +169,7 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
         "set wr_vecnames",
         "option numdgt=10",
         "save %s %s" % (dig, ana),
+        "option method=gear gmin=1e-10" if robust else "* trapezoidal integration, default gmin",
         "tran 10p %.4e 0 %s uic" % (t_stop, TMAX),
         "wrdata analog.txt %s" % ana,
         "linearize %s" % dig,
@@ -237,11 +239,13 @@ def summer_eye(t, vd, t_clk, bits, t_data0, t_min, t_max):
     return e, lag
 
 
-def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k):
-    """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts)."""
+def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k, robust=False):
+    """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
+
+    robust: integrate with Gear's method and gmin = 1e-10 (the retry after a time step collapsed)."""
     os.makedirs(segdir, exist_ok=True)
     facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, codes, phase_ps, extra,
-                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET)
+                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust)
     with open(os.path.join(segdir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
@@ -348,9 +352,20 @@ def main():
                                             args.extra_include, k))
     results = []
     failed = []
-    for segdir, proc, log, facts in runs:
+    retried = []
+    for k, (segdir, proc, log, facts) in enumerate(runs):
         rc = proc.wait()
         log.close()
+        logtxt = open(os.path.join(segdir, "lane.log"), errors="replace").read().lower()
+        if "timestep too small" in logtxt:
+            # ngspice's time step collapsed (seen at random instants on a low-current npn13G2):
+            # the segment runs once more, whole, with Gear's method and gmin = 1e-10; the log says so
+            os.rename(os.path.join(segdir, "lane.log"), os.path.join(segdir, "lane.trap.log"))
+            proc, log, facts = run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
+                                           args.extra_include, k, robust=True)
+            rc = proc.wait()
+            log.close()
+            retried.append(os.path.basename(segdir))
         try:
             check_log(segdir, rc)
             results.append(analyse_segment(segdir, facts, vdd, vddl))
@@ -378,8 +393,9 @@ def main():
     print("ivddl_ma = %.2f" % fig["ivddl_ma"])
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
-    print("lane: wall %.0f s, cpu %.0f s, %d segments, %d bits simulated, %d compared; per segment: %s"
-          % (wall, cpu, args.segments, nsim, fig["bits"],
+    print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method: %s), %d bits simulated, "
+          "%d compared; per segment: %s"
+          % (wall, cpu, args.segments, ", ".join(retried) or "none", nsim, fig["bits"],
              "; ".join("%d/%d errors, lags %s" % (r["errors"], r["bits"], r["lags"]) for r in results)),
           file=sys.stderr)
     return 0

@@ -32,3 +32,8 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - **The behavioural-to-transistor swap did not run block by block.** The mixed deck (front end as
   transistors, the rest behavioural) did not converge either (above); the swap was then made for all blocks
   at once, with the start from ramped supplies.
+- **The lane ran past 45 minutes.** The first whole-lane runs (82 ns, tt) had not finished after signoff's
+  45-minute limit: about 0.2 s a time point with a 2 ps step limit, most of it in the nine standard-cell
+  CMOS 1:4 demultiplexers (2,376 transistors of the lane's ~3,000 MOS). Fix: cmos_demux4 redrawn with C2MOS
+  flip-flops (88 transistors each), a 5 ps step limit, and the lane split into two concurrent runs
+  (segments) of 420 bits, whose errors and bits add up.

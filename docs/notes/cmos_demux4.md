@@ -58,3 +58,16 @@ when this note was written.
 
 ## Not run
 Mismatch; corners other than tt (queued, unfinished); 9 instances together.
+
+## Redesign: C2MOS flip-flops (after integration)
+The standard-cell form (eight sg13g2_dfrbpq_1, 264 transistors) made the nine instances the larger part
+of the lane's simulation time (a 6 ns window of the lane: 115 s without the CMOS deserialiser, over
+270 s with it, tt, one thread). The block now uses eight C2MOS master-slave flip-flops of sg13_lv devices
+and inverter clock and output buffers: 88 transistors. Same ports, same behaviour (d sampled at the rising
+edge of ck, q0..q3 loaded together at the rising edge of ck4, q0 the earliest).
+Bench at tt after the change (schematic, ngspice, `signoff sim <development configuration> cmos_demux4
+--corner tt`): errors 0 of 124 bits, ck4 to q 226 to 269 ps, the data window around the sampling edge of ck
+from 201 ps before to 92 ps after it (293 ps wide; the standard-cell form needed 71 ps), vddl current
+0.089 mA (was 0.235 mA). The window is the price: it fits the 800 ps bit, and the lane samples 400 ps away
+from the streams' transitions. The other corners of the new form are run by the sign-off run, not here.
+The figures above this section are those of the standard-cell form.
