@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ilinkctlerx.toml
 J       ?= $(shell nproc)
 
-.PHONY: all venv lane test signoff pytest channel blocks clean
+.PHONY: all venv lane test signoff pytest channel blocks datasheet clean
 
 all: venv
 
@@ -36,6 +36,15 @@ pytest: venv
 channel: venv
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PY) scripts/plot_channel.py
+
+# One short bench a block at tt (benches/blocks.toml, not a sign-off), then the datasheet's tables.
+BLOCK_BENCHES := blk_bias blk_rx_term blk_ctle1 blk_ugbuf blk_os_dac blk_dfe_sum blk_tap_dac blk_slicer \
+                 blk_trim_dac blk_lvl_dac blk_cml_latch blk_cml_demux2 blk_cml2cmos blk_cmos_div4 blk_cmos_demux4
+blocks: venv
+	$(SIGNOFF) sim benches/blocks.toml $(BLOCK_BENCHES) --corner tt -j $(J) --out build/blocks
+
+datasheet: venv
+	$(PY) scripts/datasheet.py build/blocks/spec "make blocks (signoff sim benches/blocks.toml ... --corner tt)" $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -28,9 +28,17 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 RESULTS_TABLE
 
+Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, from `scripts/plot_channel.py`,
+ngspice AC of the channel model) and the eyes at both summers with their margin scans
+(`docs/plots/eyes_tt.png`, from `scripts/plot_eyes.py` on the lane run named in its title).
+
+![channel](docs/plots/channel_loss.png)
+![eyes](docs/plots/eyes_tt.png)
+
 ## Fresh machine
 
-The main job, the transistor lane at the typical corner with its eye plot (about 20 minutes on one core):
+The main job, the transistor lane at the typical corner with its eye plot (two concurrent ngspice runs of
+50 ns each; about 35 minutes on two cores of this machine with the other corners running beside it):
 
     make venv && make lane
 
@@ -38,6 +46,9 @@ The tests (what CI runs: `signoff run` whole on each configuration in signoff/, 
 project's pytest tests):
 
     make test
+
+The lane's CPU time is printed by the lane bench as `cpu_s_per_bit` (about 5 CPU seconds a bit at tt here).
+A short run proves no low error rate: the lane compares about 500 bits a corner, no more.
 
 ## Tools
 
