@@ -26,7 +26,39 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run of `signoff run signoff/ilinkctlerx.toml` (the CI command) on a clean
+clone at commit 225241a, schematic netlists in ngspice ("transistors" = every block of the data path as
+kit devices; no block is drawn, so none is after extraction). The lane compares about 500 bits a corner
+(a short run: it proves no low error rate); its codes are fixed (CTLE 37/37, DACs at mid-scale, tap 8),
+not yet the logic's.
+
+| row | limit | figure | corner | from | status |
+|---|---|---|---|---|---|
+| channel_loss | 15.0 to 15.5 dB | 15.253 dB (`signoff sim signoff/ilinkctlerx.toml channel --corner tt`, commit afedf27) | every corner (passive: the same at each) | channel model, ngspice AC | met |
+| channel_fext | -30.0 to -29.0 dB | -29.506 dB (same run) | every corner (passive: the same at each) | channel model, ngspice AC | met |
+| prbs_typical | 0 errors | 0 errors | tt | transistors, schematic | met |
+| prbs_typical_bits | >= 500 bits | 512 bits compared (840 simulated in two segments) | tt | transistors, schematic | met |
+| prbs | 0 errors, every corner | tt 0, ss_hot 0; PRBS_OTHER | every corner | transistors, schematic | pending |
+| prbs_bits | >= 500 bits, every corner | tt 512, ss_hot 480 | every corner | transistors, schematic | pending |
+| eye_height_even | >= 40 mV | tt 82.4, ss_hot 58.0 mV; EYE_OTHER | every corner | transistors, schematic | pending |
+| eye_height_odd | >= 40 mV | tt 86.6, ss_hot 59.3 mV | every corner | transistors, schematic | pending |
+| eye_width_even | >= 0.35 UI | tt 0.717, ss_hot 0.694 UI | every corner | transistors, schematic | pending |
+| eye_width_odd | >= 0.35 UI | tt 0.717, ss_hot 0.714 UI | every corner | transistors, schematic | pending |
+| energy | <= 18 pJ/bit | 14.14 pJ/bit (both supplies, whole slice) | tt | transistors, schematic | met |
+| return_loss | <= -10 dB | -13.10 dB (worst, ss_hot) | every corner | transistors, schematic | met |
+| ctle_boost_low | <= 4 dB | 1.31 dB (worst, ss_cold) | every corner | transistors, schematic | met |
+| ctle_boost_high | >= 12 dB | 17.29 dB (worst, ff_cold) | every corner | transistors, schematic | met |
+| ami_agreement | <= 20 % | not measured: no AMI model yet | every corner | model | pending |
+| offset_trimmed | <= 6 mV, 30 seeds | not measured: no offset bench yet | tt | transistors | pending |
+| offset_pretrim | reported | not measured | tt | transistors | stretch |
+| training_time | <= 20 us | not measured: no logic or model yet | every corner | model | pending |
+| margin_1e12 | >= 0.2 UI | not measured | every corner | model | stretch |
+| logic_bench, logic_cal_fail, logic_reset | 0 / >= 1 / 0 | not measured: no logic yet | tt | logic | pending |
+| flow_violations, flow_setup/hold_slow/fast | 0 / >= 0 ns | not measured: no flow yet | tt | flow | pending |
+
+The lane at tt: latency 64.2 bits, 6.9 CPU seconds a bit (two segments of 420 bits simulated, 840 in all),
+vcc and vddl both counted in the energy. `signoff/pending` holds every row above marked pending, with its
+reason, and the blocks and faults not built yet.
 
 Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, from `scripts/plot_channel.py`,
 ngspice AC of the channel model) and the eyes at both summers with their margin scans
