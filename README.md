@@ -38,12 +38,12 @@ not yet the logic's.
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB (same run) | every corner (passive: the same at each) | channel model, ngspice AC | met |
 | prbs_typical | 0 errors | 0 errors | tt | transistors, schematic | met |
 | prbs_typical_bits | >= 500 bits | 512 bits compared (840 simulated in two segments) | tt | transistors, schematic | met |
-| prbs | 0 errors, every corner | tt 0, ss_hot 0; PRBS_OTHER | every corner | transistors, schematic | pending |
-| prbs_bits | >= 500 bits, every corner | tt 512, ss_hot 480 | every corner | transistors, schematic | pending |
-| eye_height_even | >= 40 mV | tt 82.4, ss_hot 58.0 mV; EYE_OTHER | every corner | transistors, schematic | pending |
-| eye_height_odd | >= 40 mV | tt 86.6, ss_hot 59.3 mV | every corner | transistors, schematic | pending |
-| eye_width_even | >= 0.35 UI | tt 0.717, ss_hot 0.694 UI | every corner | transistors, schematic | pending |
-| eye_width_odd | >= 0.35 UI | tt 0.717, ss_hot 0.714 UI | every corner | transistors, schematic | pending |
+| prbs | 0 errors, every corner | 0 errors at tt, ss_hot, ss_cold and ff_cold (fixed codes, not yet the logic's) | every corner | transistors, schematic | met |
+| prbs_bits | >= 500 bits, every corner | 448 (ss_cold); tt 512, ss_hot 480, ff_cold 512 | every corner | transistors, schematic | pending |
+| eye_height_even | >= 40 mV | 58.0 mV (ss_hot); tt 82.4, ss_cold 99.4, ff_cold 108.3 | every corner | transistors, schematic | met (schematic; no extraction yet) |
+| eye_height_odd | >= 40 mV | 59.3 mV (ss_hot); tt 86.6, ss_cold 98.9, ff_cold 112.3 | every corner | transistors, schematic | met (schematic; no extraction yet) |
+| eye_width_even | >= 0.35 UI | 0.694 UI (ss_hot); tt 0.717, ss_cold 0.709, ff_cold 0.712 | every corner | transistors, schematic | met (schematic; no extraction yet) |
+| eye_width_odd | >= 0.35 UI | 0.714 UI (ss_hot); tt 0.717, ss_cold 0.723, ff_cold 0.716 | every corner | transistors, schematic | met (schematic; no extraction yet) |
 | energy | <= 18 pJ/bit | 14.14 pJ/bit (both supplies, whole slice) | tt | transistors, schematic | met |
 | return_loss | <= -10 dB | -13.10 dB (worst, ss_hot) | every corner | transistors, schematic | met |
 | ctle_boost_low | <= 4 dB | 1.31 dB (worst, ss_cold) | every corner | transistors, schematic | met |

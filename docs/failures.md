@@ -37,3 +37,14 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   CMOS 1:4 demultiplexers (2,376 transistors of the lane's ~3,000 MOS). Fix: cmos_demux4 redrawn with C2MOS
   flip-flops (88 transistors each), a 5 ps step limit, and the lane split into two concurrent runs
   (segments) of 420 bits, whose errors and bits add up.
+- **The tap code 24 closed the eye.** The first whole-lane run at tt with tap code 24 (0.57 mA, h1 about
+  114 mV) aligned with 51 errors in 256 bits; the summers' samples agreed with the PRBS only 79 % of the
+  time. Cause: h1 far larger than the first post-cursor left by the CTLE at code 37. Fix: the tap code of
+  the recorded sweep, 8 (docs/sweeps.md): 0 errors, eyes of 104 / 87 mV in that sweep's run.
+- **A time step collapsed on a low-current npn13G2.** One lane segment (tt, tap 24) stopped at 35.3 ns with
+  "timestep too small" on the os_dac's LSB sink (1.5 uA), and a test run with a 10 ps step limit stopped
+  the same way on cml2cmos's 10 uA reference device. Fix in the bench: a segment whose step collapses runs
+  again, whole, with Gear's method and gmin = 1e-10 (the log names it); not seen in the runs that count.
+- **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency puts the word boundary
+  so that each 420-bit segment counts 7.5 words. Not fixed in this landing: the prbs_bits row stays pending
+  (a longer segment, 470 bits, gives about 9 words; it was not run).
