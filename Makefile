@@ -12,8 +12,8 @@ J       ?= $(shell nproc)
 
 all: venv
 
-venv: .venv/bin/python
-.venv/bin/python: requirements.txt
+venv: .venv/.installed
+.venv/.installed: requirements.txt
 	python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
