@@ -64,7 +64,7 @@ CK_PHASE_PS = 0.0
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
 SEGMENTS = 2
-SEG_BITS = 420
+SEG_BITS = 470
 SEG_VIC_OFFSET = 61
 SEG_AGG_OFFSET = 200
 

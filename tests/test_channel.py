@@ -23,6 +23,7 @@ from ilink import channel as ch
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STRIPLINE = os.path.join(ROOT, "channel", "stripline.sp")
 BENCH = os.path.join(ROOT, "benches", "channel.sp")
+BENCH_SH = os.path.join(ROOT, "benches", "channel.sh")
 
 # tolerances of transient against IFFT (the two agree to about 1e-4 of the peak)
 PEAK_TOL = 0.03        # relative peak error
@@ -134,24 +135,48 @@ def test_figures_within_limits(tmp_path):
     assert np.all(np.diff(il) > 0)               # loss rises monotonically
 
 
+def _bench_copy(tmp_path, stripline_text):
+    # the bench script and deck as written, beside a stripline at its relative path
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "channel").mkdir()
+    shutil.copy(BENCH, root / "benches" / "channel.sp")
+    shutil.copy(BENCH_SH, root / "benches" / "channel.sh")
+    (root / "channel" / "stripline.sp").write_text(stripline_text)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    return subprocess.run(["bash", "benches/channel.sh"], cwd=root, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
 def test_bench_prints_the_figures(tmp_path):
-    # the bench as written, beside a copy of the subckt at its relative path
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "channel").mkdir()
-    shutil.copy(BENCH, tmp_path / "benches" / "channel.sp")
-    shutil.copy(STRIPLINE, tmp_path / "channel" / "stripline.sp")
-    (tmp_path / "benches" / ".spiceinit").write_text("set num_threads=1\n")
-    p = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=tmp_path / "benches",
-                       capture_output=True, text=True, timeout=120)
+    with open(STRIPLINE) as f:
+        p = _bench_copy(tmp_path, f.read())
     assert p.returncode == 0, p.stdout + p.stderr
     got = dict((m.group(1), float(m.group(2))) for m in
                re.finditer(r"^(\w+) = (\S+)$", p.stdout, re.M))
-    for k in ("loss_5g_db", "fext_5g_db", "next_5g_db", "rl_5g_db", "rl_min_db"):
-        assert k in got, p.stdout
+    assert sorted(got) == sorted(["loss_5g_db", "fext_5g_db", "next_5g_db", "rl_5g_db",
+                                  "rl_min_db"]), p.stdout
     fig, _ = ch.figures(STRIPLINE, workdir=str(tmp_path / "fig"))
     for k in got:
         assert abs(got[k] - fig[k]) < 0.05, (k, got[k], fig[k])
     assert "error" not in p.stdout.lower()
+
+
+def test_bench_fails_on_a_broken_or_missing_channel(tmp_path):
+    with open(STRIPLINE) as f:
+        text = f.read()
+    # a subcircuit that ngspice can't read: the bench must exit non-zero, printing no figure
+    p = _bench_copy(tmp_path / "garbled", text.replace(".ends", "", 1))
+    assert p.returncode != 0 and "loss_5g_db =" not in p.stdout, p.stdout + p.stderr
+    # the stripline removed
+    root = tmp_path / "missing"
+    p = _bench_copy(root, text)
+    assert p.returncode == 0
+    os.remove(root / "root" / "channel" / "stripline.sp")
+    env = dict(os.environ, SIGNOFF_DIR=str(root / "run2"))
+    p = subprocess.run(["bash", "benches/channel.sh"], cwd=root / "root", env=env,
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode != 0 and "=" not in p.stdout, p.stdout + p.stderr
 
 
 def _write(path, text):
