@@ -8,6 +8,15 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   Cause: the include path was written relative to `benches/`, not `benches/blocks/`. Fix: block benches
   include `../../blocks/NAME.sp`.
 
+- **The sign-off run failed in CI on the channel rows.** The CI run of commit 8cf62ab ended in make's
+  error after 3223 s; `signoff run` (with a stand-in lane command, in a scratch copy, to find it quickly)
+  printed "error channel_loss: the deck of bench channel never uses {vdd}, which this row or its corners
+  set" and the same for channel_fext. Cause: signoff asks every deck to be fed from the corner's {vdd}, and
+  the channel is a board model with no supply; the locked rows carry no reason to say so. Fix: the channel
+  bench is a command (benches/channel.sh, running the same deck benches/channel.sp) with no_corners and its
+  reason, which signoff accepts for a bench that no corner bears on; a pytest runs the script and makes it
+  fail on a garbled or missing stripline.
+
 ## Integration of the lane
 - **The lane's DC operating point does not converge.** With every leaf block as transistors (and also with
   the front end alone as transistors and the rest behavioural), ngspice's operating point failed: Newton
