@@ -7,16 +7,31 @@ clock-to-I delay, swings, supply currents, bias line, worst npn13G2 Vce (from 2 
 usage: python3 scripts/gen_cml_latch_bench.py [OUT]
     run from the project's root; OUT defaults to benches/blocks/cml_latch.sp under the project's
     root, found from this script's own location.
-The deck text is held below as written; the Vce lines of the 36 npn13G2 (four latches) come from
-scripts/benchgen.py. The deck it writes says on its second line that it is generated here: edit
-this file, not the deck.
+The deck text is held below; the lines it shares with the other benches (model libraries,
+supplies, bias line, clock, wire loads, echo lines) and the Vce lines of the 36 npn13G2 (four
+latches) come from scripts/benchgen.py. The deck it writes says on its second line that it is
+generated here: edit this file, not the deck.
 """
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from benchgen import add_generated_line, out_path, write, vce_lines, cml_latch_devs
+from benchgen import deck_libs, supplies, vb_reference, clock_25, wires, echoes
 
-HEAD = """cml_latch bench: two cml_div2 (each two cml_latch), 5 GHz -> 2.5 GHz I/Q -> 1.25 GHz I/Q
+
+def stage(s, cycles, quarter):
+    """ngspice lines of the divider stage with outputs di{s} / dq{s}: f_{s}_ghz from its period over
+    cycles cycles from 3 ns, and quad_{s}_ps, how far Q's first rising crossing after I's lies from
+    quarter (a quarter period) after it."""
+    return f"""meas tran t{s}0 when di{s}=0 rise=1 td=3n
+meas tran t{s}1 when di{s}=0 rise={cycles + 1} td=3n
+let per_{s} = (t{s}1 - t{s}0)/{cycles}
+let f_{s}_ghz = 1e-9/per_{s}
+meas tran tq{s} when dq{s}=0 rise=1 td=$&t{s}0
+let quad_{s}_ps = abs(tq{s} - t{s}0 - {quarter})*1e12"""
+
+
+HEAD = f"""cml_latch bench: two cml_div2 (each two cml_latch), 5 GHz -> 2.5 GHz I/Q -> 1.25 GHz I/Q
 * Clock: 5 GHz CML from a 50 ohm differential source (25 ohm each leg), level A: each leg
 * from vcc down to vcc - 0.3 V (common mode vcc - 0.15 V), 20 ps edges.
 * xa divides the 5 GHz clock; its I output clocks xb (the real next divider), its Q output
@@ -24,53 +39,28 @@ HEAD = """cml_latch bench: two cml_div2 (each two cml_latch), 5 GHz -> 2.5 GHz I
 * Every net between blocks carries an estimated 10 fF wire load cw_*.
 * vb: the conventions' stand-in for the bias block, 100 uA into a diode-connected npn13G2
 * plus 0.25 V (1.04 V at tt, tracking Vbe at the other corners), through 1 kohm with 10 pF.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.param vdd=2.5
-.param vddl=1.2
+{deck_libs()}
 .include ../../blocks/cml_latch.sp
 .include ../../parents/cml_div2.sp
 
 * supplies: one for each divider under test, one for the loads
-vcca vcca 0 {vdd}
-vccb vccb 0 {vdd}
-vccl vccl 0 {vdd}
+{supplies("vcca", "vccb", "vccl")}
 
 * tail bias
-ibr 0 nbr 100u
-xqbr nbr nbr 0 0 npn13G2 Nx=1
-vbo nvb0 nbr 0.25
-rvb nvb0 vb 1k
-cvb vb 0 10p
+{vb_reference()}
 
 * 5 GHz clock, 25 ohm each leg
-vckp sckp 0 pulse({vdd-0.3} {vdd} 0 20p 20p 80p 200p)
-vckn sckn 0 pulse({vdd} {vdd-0.3} 0 20p 20p 80p 200p)
-rckp sckp ck_p 25
-rckn sckn ck_n 25
-cw_ck_p ck_p 0 10f
-cw_ck_n ck_n 0 10f
+{clock_25("ck", 0, "80p", "200p")}
 
 * dividers under test
 xa ck_p ck_n ia_p ia_n qa_p qa_n vb vcca 0 cml_div2
 xb ia_p ia_n ib_p ib_n qb_p qb_n vb vccb 0 cml_div2
 
 * loads: wire estimates and the next stages' real inputs
-cw_ia_p ia_p 0 10f
-cw_ia_n ia_n 0 10f
-cw_qa_p qa_p 0 10f
-cw_qa_n qa_n 0 10f
-cw_ib_p ib_p 0 10f
-cw_ib_n ib_n 0 10f
-cw_qb_p qb_p 0 10f
-cw_qb_n qb_n 0 10f
+{wires("ia", "qa", "ib", "qb")}
 xlqa d1p d1n qa_p qa_n o1p o1n vb vccl 0 cml_latch
-vd1p d1p 0 {vdd}
-vd1n d1n 0 {vdd-0.3}
+vd1p d1p 0 {{vdd}}
+vd1n d1n 0 {{vdd-0.3}}
 xlib ib_p ib_n ck_p ck_n o2p o2n vb vccl 0 cml_latch
 xlqb qb_p qb_n ck_p ck_n o3p o3n vb vccl 0 cml_latch
 
@@ -83,19 +73,9 @@ let dqa = v(qa_p) - v(qa_n)
 let dib = v(ib_p) - v(ib_n)
 let dqb = v(qb_p) - v(qb_n)
 * 2.5 GHz stage: period over 10 cycles, quadrature from I's to Q's rising crossing
-meas tran ta0 when dia=0 rise=1 td=3n
-meas tran ta1 when dia=0 rise=11 td=3n
-let per_a = (ta1 - ta0)/10
-let f_a_ghz = 1e-9/per_a
-meas tran tqa when dqa=0 rise=1 td=$&ta0
-let quad_a_ps = abs(tqa - ta0 - 100p)*1e12
+{stage("a", 10, "100p")}
 * 1.25 GHz stage
-meas tran tb0 when dib=0 rise=1 td=3n
-meas tran tb1 when dib=0 rise=7 td=3n
-let per_b = (tb1 - tb0)/6
-let f_b_ghz = 1e-9/per_b
-meas tran tqb when dqb=0 rise=1 td=$&tb0
-let quad_b_ps = abs(tqb - tb0 - 200p)*1e12
+{stage("b", 6, "200p")}
 * clock to I delay of the first divider (ck 50 % crossing to I's crossing)
 let tdk = ta0 - 150p
 meas tran tck when dck=0 rise=1 td=$&tdk
@@ -115,23 +95,9 @@ let idd_div_b_ma = -iavg_b*1e3
 meas tran vbv avg v(vb) from=2n to=10n
 """
 
-TAIL = """echo "f_a_ghz = $&f_a_ghz"
-echo "quad_a_ps = $&quad_a_ps"
-echo "f_b_ghz = $&f_b_ghz"
-echo "quad_b_ps = $&quad_b_ps"
-echo "ck_to_i_ps = $&ck_to_i_ps"
-echo "swing_a_mv = $&swing_a_mv"
-echo "swing_b_mv = $&swing_b_mv"
-echo "idd_div_ma = $&idd_div_ma"
-echo "idd_latch_ma = $&idd_latch_ma"
-echo "idd_div_b_ma = $&idd_div_b_ma"
-echo "vb_v = $&vbv"
-echo "vce_min = $&vce_min"
-echo "vce_max = $&vce_max"
-echo "vce_tail_min = $&vce_tail_min"
-.endc
-.end
-"""
+TAIL = echoes("f_a_ghz", "quad_a_ps", "f_b_ghz", "quad_b_ps", "ck_to_i_ps", "swing_a_mv",
+              "swing_b_mv", "idd_div_ma", "idd_latch_ma", "idd_div_b_ma", ("vb_v", "vbv"),
+              "vce_min", "vce_max", "vce_tail_min") + "\n.endc\n.end\n"
 
 # the four latches: (instance, its outputs q_p / q_n, its supply)
 LATCHES = [("xa.xm", "ia_p", "ia_n", "vcca"), ("xa.xs", "qa_p", "qa_n", "vcca"),

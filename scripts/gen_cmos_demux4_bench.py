@@ -6,14 +6,18 @@ the data phase is swept through the sampling edge for setup and hold.
 usage: python3 scripts/gen_cmos_demux4_bench.py [OUT]
     run from the project's root; OUT defaults to benches/blocks/cmos_demux4.sp under the
     project's root, found from this script's own location.
-The PRBS7 and PWL helpers are in scripts/benchgen.py. The deck it writes says on its second line
-that it is generated here: edit this file, not the deck.
+The PRBS7 and PWL helpers and the deck lines this bench shares with the others (model libraries,
+supplies, bias stand-in, CML sources, loads, reset chain, echo lines) are in scripts/benchgen.py.
+The deck it writes says on its second line that it is generated here: edit this file, not the
+deck.
 """
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from benchgen import add_generated_line, out_path, write
-from benchgen import prbs7_feedback as prbs7, pwl_bits, pwl_text, wrap_values
+from benchgen import prbs7_feedback as prbs7, cml_data_pts, wrap_values
+from benchgen import deck_libs, supplies, vb_buffered, clock_375, data_375, cell_loads, reset_chain
+from benchgen import echoes
 
 UI = 800e-12
 T0 = 4e-9
@@ -26,8 +30,7 @@ def pwl_param(pts):
     items = ["{%.5gp+dph} %.6g" % (t * 1e12, v) if i else "0 %.6g" % v for i, (t, v) in enumerate(pts)]
     return "\n".join("+ " + " ".join(items[i:i + 5]) for i in range(0, len(items), 5))
 
-p_pts = pwl_bits(bits, T0, UI, 20e-12, -0.3, 0.0, pre=0)
-n_pts = pwl_bits([1 - b for b in bits], T0, UI, 20e-12, -0.3, 0.0, pre=1)
+p_pts, n_pts = cml_data_pts(bits, T0, UI)
 # transitions among the first NW bits, for the window sweep
 NW = 10
 trk, trv = [], []
@@ -59,84 +62,37 @@ deck = f"""cmos_demux4 bench: 1:4 of a PRBS7 stream, clocks from cml2cmos and cm
 *   bit cleanly (on the old side by 110 % of the nominal clock-to-Q and within 20 % of the rail
 *   until 0.45 ns after the edge). Negative hold_ps: d may change that long BEFORE the edge. d must be stable from
 *   setup_ps before to hold_ps after the rising edge of ck (at the block's pins).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=2.5
-.param vddl=1.2
+{deck_libs(stdcell=True)}
 .param dph=0
 .include ../../blocks/cml2cmos.sp
 .include ../../blocks/cmos_div4.sp
 .include ../../blocks/cmos_demux4.sp
 
-vccs vcc_s 0 {{vdd}}
-vccc vcc_c 0 {{vdd}}
-vddlc vddl_c 0 {{vddl}}
-vddlv vddl_v 0 {{vddl}}
-vddlx vddl_x 0 {{vddl}}
-vddll vddl_l 0 {{vddl}}
+{supplies("vcc_s", "vcc_c", "vddl_c", "vddl_v", "vddl_x", "vddl_l")}
 
 * tail-bias emulation for the converters (bench only)
-ibr vcc_s nbd 100u
-xqbd nbd nbd 0 0 npn13G2 Nx=1
-ebv nbv 0 nbd 0 1
-vbofs nbv2 nbv 0.25
-rbv nbv2 vb 1k
-cbv vb 0 10p
+{vb_buffered()}
 
 * CML clock, rising at T0 + k*UI
-vckp sckp vcc_s pulse(-0.3 0 {T0*1e9 + 0.39:.4g}n 20p 20p 380p 800p)
-vckn sckn vcc_s pulse(0 -0.3 {T0*1e9 + 0.39:.4g}n 20p 20p 380p 800p)
-rckp sckp ckp 375
-rckn sckn ckn 375
-cw_ckp ckp 0 10f
-cw_ckn ckn 0 10f
+{clock_375(f"{T0*1e9 + 0.39:.4g}n")}
 xcc ckp ckn ck vb vcc_c vddl_c 0 cml2cmos
-xl0 lk0 ck vddl_l 0 sg13g2_inv_1
-xl1 lk1 ck vddl_l 0 sg13g2_inv_1
-xl2 lk2 ck vddl_l 0 sg13g2_inv_1
-xl3 lk3 ck vddl_l 0 sg13g2_inv_1
-xl4 lk4 ck vddl_l 0 sg13g2_inv_1
-xl5 lk5 ck vddl_l 0 sg13g2_inv_1
-xl6 lk6 ck vddl_l 0 sg13g2_inv_1
-xl7 lk7 ck vddl_l 0 sg13g2_inv_1
+{cell_loads("l", "lk", "ck", "sg13g2_inv_1", range(8))}
 * estimated wire of the clock net
 cw_ck ck 0 40f
 
 * CML PRBS7 data, shifted by dph
-vdp sdp vcc_s pwl(
-{pwl_param(p_pts)} )
-vdn sdn vcc_s pwl(
-{pwl_param(n_pts)} )
-rdp sdp dp 375
-rdn sdn dn 375
-cw_dp dp 0 10f
-cw_dn dn 0 10f
+{data_375(pwl_param(p_pts), pwl_param(n_pts))}
 xcd dp dn dx vb vcc_c vddl_c 0 cml2cmos
 * estimated wire from the converter to the demultiplexer
 cw_dx dx 0 15f
 
 * reset: low until 2 ns
-vrst srst 0 pwl(0 0 2n 0 2.05n {{vddl}})
-rrst srst rst0 50
-xr1 rst1 rst0 vddl_l 0 sg13g2_inv_1
-xr2 rst_n rst1 vddl_l 0 sg13g2_inv_1
+{reset_chain("0 0 2n 0 2.05n {vddl}")}
 
 xdiv ck rst_n ck2 ck4 vddl_v 0 cmos_div4
 * ck4 loads: eight other demultiplexers' ck4 inputs, the logic's input, wire
-xm0 lm0 ck4 vddl_l 0 sg13g2_buf_1
-xm1 lm1 ck4 vddl_l 0 sg13g2_buf_1
-xm2 lm2 ck4 vddl_l 0 sg13g2_buf_1
-xm3 lm3 ck4 vddl_l 0 sg13g2_buf_1
-xm4 lm4 ck4 vddl_l 0 sg13g2_buf_1
-xm5 lm5 ck4 vddl_l 0 sg13g2_buf_1
-xm6 lm6 ck4 vddl_l 0 sg13g2_buf_1
-xm7 lm7 ck4 vddl_l 0 sg13g2_buf_1
-xm8 lm8 ck4 vddl_l 0 sg13g2_inv_1
+{cell_loads("m", "lm", "ck4", "sg13g2_buf_1", range(8))}
+{cell_loads("m", "lm", "ck4", "sg13g2_inv_1", [8])}
 * estimated wire of the ck4 net and of the ck2 net
 cw_ck4 ck4 0 40f
 cw_ck2 ck2 0 20f
@@ -237,12 +193,7 @@ let tq_min_ps = tq_min*1e12
 let tq_max_ps = tq_max*1e12
 let bits = nbits
 let words = nck4
-echo "errors = $&errors"
-echo "bits = $&bits"
-echo "words = $&words"
-echo "tck4_ps = $&tck4_ps"
-echo "tq_min_ps = $&tq_min_ps"
-echo "tq_max_ps = $&tq_max_ps"
+{echoes("errors", "bits", "words", "tck4_ps", "tq_min_ps", "tq_max_ps")}
 * nominal clock-to-Q of s0 (rising ck at the pin to s0 at vddl/2), mean of 8 ck periods with a d change
 let scq = 0
 let ncq = 0
@@ -270,8 +221,7 @@ let dmx = -1
 meas tran dmx avg i(vddlx) from=20n to={20 + 32*UI*1e9:.4g}n
 let ivddl_ma = -dmx*1e3
 let ivcc_ma = 0
-echo "ivddl_ma = $&ivddl_ma"
-echo "ivcc_ma = $&ivcc_ma"
+{echoes("ivddl_ma", "ivcc_ma")}
 destroy all
 
 * ---------------- part 2: sampling window ----------------
@@ -385,14 +335,8 @@ let sweep_from_ps = dmin*1e12
 let sweep_to_ps = dmax*1e12
 * the window is valid only if the sweep reaches beyond it on both sides
 let window_valid = (setup_lo - dmin gt 15p) * (dmax - hold_hi gt 15p)
-echo "setup_ps = $&setup_ps"
-echo "hold_ps = $&hold_ps"
-echo "window_ps = $&window_ps"
-echo "sweep_from_ps = $&sweep_from_ps"
-echo "sweep_to_ps = $&sweep_to_ps"
-echo "window_valid = $&window_valid"
-echo "sweep_edges = $&nedge"
-echo "meas_failures = $&nfail"
+{echoes("setup_ps", "hold_ps", "window_ps", "sweep_from_ps", "sweep_to_ps", "window_valid",
+        ("sweep_edges", "nedge"), ("meas_failures", "nfail"))}
 .endc
 .end
 """

@@ -12,6 +12,8 @@ import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from benchgen import add_generated_line, out_path, write
+from benchgen import deck_libs, supplies, vb_buffered, clock_375, cell_loads, reset_chain, echoes
+from benchgen import guarded_meas
 UI = 800e-12
 T0 = 1e-9
 trel1 = T0 + 2 * UI + 0.65e-9
@@ -19,6 +21,33 @@ tass = T0 + 27 * UI + 0.65e-9
 trel2 = T0 + 32 * UI + 0.65e-9
 tstop = 36e-9
 ns = lambda t: "%.5gn" % (t * 1e9)
+# rst_n's source: low until trel1, low again from tass to trel2, 50 ps edges
+rst_pwl = " ".join(["0 0", ns(trel1 - 25e-12), "0", ns(trel1 + 25e-12), "{vddl}",
+                    ns(tass - 25e-12), "{vddl}", ns(tass + 25e-12), "0",
+                    ns(trel2 - 25e-12), "0", ns(trel2 + 25e-12), "{vddl}"])
+
+
+def edge_loop(n):
+    """ngspice loop over 4 periods of ck{n}, one every 3.2 ns from 8 ns: the delays of its rising and
+    falling edges after the rising ck edge before each (sums s{n}r, s{n}f) and its duty (sum n{n})."""
+    meas = guarded_meas(["a", "b", "c", "d", "e"], [
+        f"meas tran a when v(ck{n})=$&lvl rise=1 td=$&tdk",
+        "let tdk = a - 0.79n",
+        "meas tran b when v(ck)=$&lvl rise=1 td=$&tdk",
+        f"meas tran c when v(ck{n})=$&lvl fall=1 td=$&a",
+        "let tdk = c - 0.79n",
+        "meas tran d when v(ck)=$&lvl rise=1 td=$&tdk",
+        f"meas tran e when v(ck{n})=$&lvl rise=1 td=$&c"])
+    return f"""let k = 0
+while k < 4
+  let tdk = 8n + k*3.2n
+{meas}
+  let s{n}r = s{n}r + (a - b)
+  let s{n}f = s{n}f + (c - d)
+  let n{n} = n{n} + (c - a)/(e - a)
+  let k = k + 1
+end"""
+
 deck = f"""cmos_div4 bench: 1.25 GHz clock from cml2cmos, divide by 2 and 4, reset assert and release
 * ck comes from a cml2cmos block driven by a CML clock (375 ohm sources, 20 ps edges, as from a
 * cml_latch); that converter also carries the ck inputs of nine cmos_demux4 (one sg13g2_inv_1
@@ -31,67 +60,26 @@ deck = f"""cmos_div4 bench: 1.25 GHz clock from cml2cmos, divide by 2 and 4, res
 * against the expected count:
 * 0 while rst_n is low at the edge; after release the n-th edge gives (n - 2) mod 4 for n >= 2
 * (synchronous release through two flops), ck2 = bit 0, ck4 = bit 1.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=2.5
-.param vddl=1.2
+{deck_libs(stdcell=True)}
 .include ../../blocks/cml2cmos.sp
 .include ../../blocks/cmos_div4.sp
 
-vccs vcc_s 0 {{vdd}}
-vccc vcc_c 0 {{vdd}}
-vddlc vddl_c 0 {{vddl}}
-vddlv vddl_v 0 {{vddl}}
-vddll vddl_l 0 {{vddl}}
+{supplies("vcc_s", "vcc_c", "vddl_c", "vddl_v", "vddl_l")}
 
 * tail-bias emulation for the converter (bench only)
-ibr vcc_s nbd 100u
-xqbd nbd nbd 0 0 npn13G2 Nx=1
-ebv nbv 0 nbd 0 1
-vbofs nbv2 nbv 0.25
-rbv nbv2 vb 1k
-cbv vb 0 10p
+{vb_buffered()}
 
-vckp sckp vcc_s pulse(-0.3 0 {ns(T0 - 10e-12)} 20p 20p 380p 800p)
-vckn sckn vcc_s pulse(0 -0.3 {ns(T0 - 10e-12)} 20p 20p 380p 800p)
-rckp sckp ckp 375
-rckn sckn ckn 375
-cw_ckp ckp 0 10f
-cw_ckn ckn 0 10f
+{clock_375(ns(T0 - 10e-12))}
 xcc ckp ckn ck vb vcc_c vddl_c 0 cml2cmos
-xl0 lk0 ck vddl_l 0 sg13g2_inv_1
-xl1 lk1 ck vddl_l 0 sg13g2_inv_1
-xl2 lk2 ck vddl_l 0 sg13g2_inv_1
-xl3 lk3 ck vddl_l 0 sg13g2_inv_1
-xl4 lk4 ck vddl_l 0 sg13g2_inv_1
-xl5 lk5 ck vddl_l 0 sg13g2_inv_1
-xl6 lk6 ck vddl_l 0 sg13g2_inv_1
-xl7 lk7 ck vddl_l 0 sg13g2_inv_1
-xl8 lk8 ck vddl_l 0 sg13g2_inv_1
+{cell_loads("l", "lk", "ck", "sg13g2_inv_1", range(9))}
 * estimated wire of the clock net
 cw_ck ck 0 40f
 
-vrst srst 0 pwl(0 0 {ns(trel1 - 25e-12)} 0 {ns(trel1 + 25e-12)} {{vddl}} {ns(tass - 25e-12)} {{vddl}} {ns(tass + 25e-12)} 0 {ns(trel2 - 25e-12)} 0 {ns(trel2 + 25e-12)} {{vddl}})
-rrst srst rst0 50
-xr1 rst1 rst0 vddl_l 0 sg13g2_inv_1
-xr2 rst_n rst1 vddl_l 0 sg13g2_inv_1
+{reset_chain(rst_pwl)}
 
 xdut ck rst_n ck2 ck4 vddl_v 0 cmos_div4
-xm0 lm0 ck4 vddl_l 0 sg13g2_buf_1
-xm1 lm1 ck4 vddl_l 0 sg13g2_buf_1
-xm2 lm2 ck4 vddl_l 0 sg13g2_buf_1
-xm3 lm3 ck4 vddl_l 0 sg13g2_buf_1
-xm4 lm4 ck4 vddl_l 0 sg13g2_buf_1
-xm5 lm5 ck4 vddl_l 0 sg13g2_buf_1
-xm6 lm6 ck4 vddl_l 0 sg13g2_buf_1
-xm7 lm7 ck4 vddl_l 0 sg13g2_buf_1
-xm8 lm8 ck4 vddl_l 0 sg13g2_buf_1
-xm9 lm9 ck4 vddl_l 0 sg13g2_inv_1
+{cell_loads("m", "lm", "ck4", "sg13g2_buf_1", range(9))}
+{cell_loads("m", "lm", "ck4", "sg13g2_inv_1", [9])}
 * estimated wire of the ck4 and ck2 nets
 cw_ck4 ck4 0 40f
 cw_ck2 ck2 0 20f
@@ -108,52 +96,8 @@ let s4r = 0
 let s4f = 0
 let n2 = 0
 let n4 = 0
-let k = 0
-while k < 4
-  let tdk = 8n + k*3.2n
-  let a = -1
-  let b = -1
-  let c = -1
-  let d = -1
-  let e = -1
-  meas tran a when v(ck4)=$&lvl rise=1 td=$&tdk
-  let tdk = a - 0.79n
-  meas tran b when v(ck)=$&lvl rise=1 td=$&tdk
-  meas tran c when v(ck4)=$&lvl fall=1 td=$&a
-  let tdk = c - 0.79n
-  meas tran d when v(ck)=$&lvl rise=1 td=$&tdk
-  meas tran e when v(ck4)=$&lvl rise=1 td=$&c
-  if a < 0 | b < 0 | c < 0 | d < 0 | e < 0
-    let nfail = nfail + 1
-  end
-  let s4r = s4r + (a - b)
-  let s4f = s4f + (c - d)
-  let n4 = n4 + (c - a)/(e - a)
-  let k = k + 1
-end
-let k = 0
-while k < 4
-  let tdk = 8n + k*3.2n
-  let a = -1
-  let b = -1
-  let c = -1
-  let d = -1
-  let e = -1
-  meas tran a when v(ck2)=$&lvl rise=1 td=$&tdk
-  let tdk = a - 0.79n
-  meas tran b when v(ck)=$&lvl rise=1 td=$&tdk
-  meas tran c when v(ck2)=$&lvl fall=1 td=$&a
-  let tdk = c - 0.79n
-  meas tran d when v(ck)=$&lvl rise=1 td=$&tdk
-  meas tran e when v(ck2)=$&lvl rise=1 td=$&c
-  if a < 0 | b < 0 | c < 0 | d < 0 | e < 0
-    let nfail = nfail + 1
-  end
-  let s2r = s2r + (a - b)
-  let s2f = s2f + (c - d)
-  let n2 = n2 + (c - a)/(e - a)
-  let k = k + 1
-end
+{edge_loop(4)}
+{edge_loop(2)}
 let tsamp = (s2r + s2f)/8 + 0.4n
 let errors = 0
 let nb = 0
@@ -202,8 +146,7 @@ while go > 0
   end
 end
 let bits = nb
-echo "errors = $&errors"
-echo "bits = $&bits"
+{echoes("errors", "bits")}
 
 let tck2_r_ps = s2r/4*1e12
 let tck2_f_ps = s2f/4*1e12
@@ -211,12 +154,7 @@ let tck4_r_ps = s4r/4*1e12
 let tck4_f_ps = s4f/4*1e12
 let duty2_pct = n2/4*100
 let duty4_pct = n4/4*100
-echo "tck2_r_ps = $&tck2_r_ps"
-echo "tck2_f_ps = $&tck2_f_ps"
-echo "tck4_r_ps = $&tck4_r_ps"
-echo "tck4_f_ps = $&tck4_f_ps"
-echo "duty2_pct = $&duty2_pct"
-echo "duty4_pct = $&duty4_pct"
+{echoes("tck2_r_ps", "tck2_f_ps", "tck4_r_ps", "tck4_f_ps", "duty2_pct", "duty4_pct")}
 * asynchronous assertion: rst_n falling (vddl/2) to both outputs below vddl/2
 let ta = -1
 let tz = -1
@@ -243,9 +181,7 @@ let ii = -1
 meas tran ii avg i(vddlv) from=8n to=24n
 let ivddl_ma = -ii*1e3
 let ivcc_ma = 0
-echo "ivddl_ma = $&ivddl_ma"
-echo "ivcc_ma = $&ivcc_ma"
-echo "meas_failures = $&nfail"
+{echoes("ivddl_ma", "ivcc_ma", ("meas_failures", "nfail"))}
 .endc
 .end
 """

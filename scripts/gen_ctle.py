@@ -36,22 +36,6 @@ P = {'ctle1': {'RL': 100,
            'Wn': [8, 16, 32],
            'ngn': [2, 4, 8],
            'cw': {'out_p': 10, 'out_n': 10, 'ep': 4, 'en': 4}},
- 'ctle2': {'RL': 125,
-           'wRL': 5,
-           'nxin': 1,
-           'nxt': 2,
-           'RE': 80,
-           'wRE': 5,
-           'R0': 400,
-           'wR0': 2,
-           'Rb': [1850, 925, 463],
-           'wRb': 2,
-           'Wp': [16, 32, 64],
-           'ngp': [4, 8, 16],
-           'Cu': 3.2e-14,
-           'Wn': [6, 12, 24],
-           'ngn': [2, 4, 8],
-           'cw': {'out_p': 10, 'out_n': 10, 'ep': 4, 'en': 4}},
  'ugbuf': {'RL': 180,
            'wRL': 4,
            'Rm': 5000,
@@ -61,6 +45,10 @@ P = {'ctle1': {'RL': 100,
            'RE': 120,
            'wRE': 4,
            'cw': {'out_p': 5, 'out_n': 5, 'ta': 3, 'tb': 3}}}
+# ctle2 is ctle1's form with its own load, tail, degeneration and switch sizes; the device
+# counts, the rppd widths of rs0 and the branches, the finger counts and the wire loads are ctle1's
+P['ctle2'] = dict(P['ctle1'], RL=125, wRL=5, RE=80, wRE=5, R0=400, Rb=[1850, 925, 463],
+                  Wp=[16, 32, 64], Cu=3.2e-14, Wn=[6, 12, 24])
 
 HEADERS = {
 "ctle1": """* ctle1: first CTLE stage of the ilinkctlerx input, an RC-degenerated npn13G2 pair.

@@ -5,7 +5,9 @@ usage: python3 scripts/gen_dacs.py ROOT [DAC ...]   (ROOT: the project's root, e
 The emitter-resistor lengths come from the tt emitter voltages and the rppd fit tabulated below,
 read from ngspice runs of the kit's models. Each written file says that it is generated here.
 """
-import math, sys
+import math, os, sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchgen import deck_libs
 ALPHA = 0.99866
 VE = {  # emitter voltage at tt (base 1.03996 V, Nx=1) by collector current target
  0.9375e-6: 0.376311, 1.875e-6: 0.357937, 3.75e-6: 0.339534, 7.5e-6: 0.321073,
@@ -170,15 +172,7 @@ def block(name):
     L.append(f".ends {name}")
     return '\n'.join(L) + '\n'
 
-HDR = """.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.param vdd=2.5
-.param vddl=1.2
-"""
+HDR = deck_libs() + "\n"
 
 def bench(name):
     d = DACS[name]

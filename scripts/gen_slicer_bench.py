@@ -8,14 +8,17 @@ supply current, thresholds, gain and linearity, worst npn13G2 Vce (from 2 ns on)
 usage: python3 scripts/gen_slicer_bench.py [OUT]
     run from the project's root; OUT defaults to benches/blocks/slicer.sp under the project's
     root, found from this script's own location.
-The PRBS7, PWL and Vce helpers are in scripts/benchgen.py. The deck it writes says on its second
-line that it is generated here: edit this file, not the deck.
+The PRBS7, PWL and Vce helpers and the deck lines this bench shares with the others (model
+libraries, supplies, bias line, clocks, data legs, wire loads, echo lines) are in
+scripts/benchgen.py. The deck it writes says on its second line that it is generated here: edit
+this file, not the deck.
 """
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from benchgen import add_generated_line, out_path, write, vce_lines
 from benchgen import prbs7_msb as prbs7, pwl_nrz as pwl
+from benchgen import deck_libs, supplies, vb_reference, vb_filters, clock_25, wires, pwl_legs, echoes
 NB = 130
 bits = prbs7(NB)
 UI = 200e-12; T0 = -90e-12          # bit k centred on the clock's rising crossing at 10 ps + k*200 ps
@@ -24,7 +27,7 @@ def legs(name, amp_mv, off_mv, cm='vdd-0.25'):
     hi = (off_mv + amp_mv/2)/1e3; lo = (off_mv - amp_mv/2)/1e3
     p = pwl(bits, T0, UI, 25e-12, f'{{{cm}+{hi/2:.4f}}}', f'{{{cm}+{lo/2:.4f}}}')
     n = pwl(bits, T0, UI, 25e-12, f'{{{cm}-{hi/2:.4f}}}', f'{{{cm}-{lo/2:.4f}}}')
-    return f"v{name}p s{name}p 0 pwl(\n{p} )\nv{name}n s{name}n 0 pwl(\n{n} )\nr{name}p s{name}p {name}_p 300\nr{name}n s{name}n {name}_n 300\n"
+    return pwl_legs(name, p, n) + "\n"
 pat = ' '.join(str(b) for b in bits)
 deck = f"""slicer bench: three slicers at 5 GHz on PRBS7 data, trim and level, clock-to-q, loads
 * Clock: 5 GHz CML from a 50 ohm differential source (25 ohm each leg), level A: each leg from
@@ -47,54 +50,24 @@ deck = f"""slicer bench: three slicers at 5 GHz on PRBS7 data, trim and level, c
 * vb: 100 uA into a diode-connected npn13G2 plus 0.25 V (the conventions' 1.04 V at tt), through
 *   1 kohm with 10 pF; the loads (dfe_sum, cml_demux2) have their own 1 kohm / 10 pF copy, vbl.
 * The DC sweeps run before the transient (a DC sweep after it converged to a wrong state).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.param vdd=2.5
-.param vddl=1.2
+{deck_libs()}
 .include ../../blocks/slicer.sp
 .include ../../blocks/cml_latch.sp
 .include ../../blocks/dfe_sum.sp
 .include ../../parents/cml_demux2.sp
 
-vcc1 vcc1 0 {{vdd}}
-vcc2 vcc2 0 {{vdd}}
-vcc3 vcc3 0 {{vdd}}
-vccl vccl 0 {{vdd}}
+{supplies("vcc1", "vcc2", "vcc3", "vccl")}
 
-ibr 0 nbr 100u
-xqbr nbr nbr 0 0 npn13G2 Nx=1
-vbo nvb0 nbr 0.25
-rvb nvb0 vb 1k
-cvb vb 0 10p
+{vb_reference()}
 * each slicer has its own 1 kohm / 10 pF bias line
-rvb1 nvb0 vb1 1k
-cvb1 vb1 0 10p
-rvb2 nvb0 vb2 1k
-cvb2 vb2 0 10p
-rvb3 nvb0 vb3 1k
-cvb3 vb3 0 10p
-rvb4 nvb0 vb4 1k
-cvb4 vb4 0 10p
+{vb_filters(1, 2, 3, 4)}
 * the loads' own copy of the bias line
-rvbl nvb0 vbl 1k
-cvbl vbl 0 10p
+{vb_filters("l")}
 
 * 5 GHz clock
-vckp sckp 0 pulse({{vdd-0.3}} {{vdd}} 0 20p 20p 80p 200p)
-vckn sckn 0 pulse({{vdd}} {{vdd-0.3}} 0 20p 20p 80p 200p)
-rckp sckp ck_p 25
-rckn sckn ck_n 25
-cw_ck_p ck_p 0 10f
-cw_ck_n ck_n 0 10f
+{clock_25("ck", 0, "80p", "200p")}
 * 2.5 GHz clock of the 1:2 loads, crossings at 140 ps + k * 200 ps
-vc2p sc2p 0 pulse({{vdd-0.3}} {{vdd}} 130p 20p 20p 180p 400p)
-vc2n sc2n 0 pulse({{vdd}} {{vdd-0.3}} 130p 20p 20p 180p 400p)
-rc2p sc2p c2_p 25
-rc2n sc2n c2_n 25
+{clock_25("c2", "130p", "180p", "400p", wire=False)}
 
 * data
 {legs('d1', 200, 0)}{legs('d2', 10, 0)}{legs('d3', 110, 145)}
@@ -113,8 +86,7 @@ xs3 d3_p d3_n ck_p ck_n q3_p q3_n it3_p it3_n vb3 vcc3 0 slicer
 """
 for k in (1, 2, 3):
     deck += f"""* loads of xs{k}
-cw_q{k}_p q{k}_p 0 10f
-cw_q{k}_n q{k}_n 0 10f
+{wires(f"q{k}")}
 xsum{k} sin_p sin_n q{k}_p q{k}_n so{k}_p so{k}_n itap{k} vbl vccl 0 dfe_sum
 itap{k} itap{k} 0 1.5m
 xdmx{k} q{k}_p q{k}_n c2_p c2_n a{k}_p a{k}_n b{k}_p b{k}_n vbl vccl 0 cml_demux2
@@ -133,8 +105,7 @@ vcdn ckdn 0 {{vdd}}
 itdp itd_p 0 30u
 itdn itd_n 0 30u
 xdc xd_p xd_n ckdp ckdn qd_p qd_n itd_p itd_n vb4 vccl 0 slicer
-cw_qd_p qd_p 0 10f
-cw_qd_n qd_n 0 10f
+{wires("qd")}
 """
 
 # (collector, emitter, is_tail) of the 18 npn13G2 of a slicer instance (node names of blocks/slicer.sp)
@@ -149,6 +120,30 @@ devs = []
 for k in (1, 2, 3):
     devs += sl_devs(f'xs{k}', f'q{k}_p', f'q{k}_n', f'vcc{k}')
 vce = vce_lines(devs, " of xs1..xs3 over the run")
+
+
+
+def threshold(th, *alters):
+    """ngspice lines: the alter commands given, a DC sweep of vid on xdc, and the input-referred
+    threshold th in mV kept in the string s_{th} (a failed meas leaves the preset 9 V: 9000 mV)."""
+    return "\n".join([f"alter {a}" for a in alters] + [
+        "dc vid -0.25 0.25 2m", "let vm = v(xdc.mp) - v(xdc.mn)", f"let {th} = 9",
+        f"meas dc {th} when vm=0 cross=1", f"let x = {th}*1e3", f'set s_{th} = "$&x"'])
+
+
+def ck_to_q(k):
+    """ngspice lines: the delay from the clock crossing tc to the crossing of dq{k} (a failure if not
+    after tc), its largest in c2q{k}max."""
+    return f"""    let tq = 0
+    meas tran tq when dq{k}=0 cross=1 td=$&tc
+    let c2q = tq - tc
+    if c2q le 0
+      let fails = fails + 1
+    end
+    if c2q gt c2q{k}max
+      let c2q{k}max = c2q
+    end"""
+
 
 ctl = f"""
 .control
@@ -178,39 +173,12 @@ let x = 100*vp/(0.15*g0)
 set s_compr = "$&x"
 let x = th0
 set s_th0v = "$&x"
-alter itdp dc=330u
-dc vid -0.25 0.25 2m
-let vm = v(xdc.mp) - v(xdc.mn)
-let thp = 9
-meas dc thp when vm=0 cross=1
-let x = thp*1e3
-set s_thp = "$&x"
-alter itdp dc=30u
-alter itdn dc=330u
-dc vid -0.25 0.25 2m
-let vm = v(xdc.mp) - v(xdc.mn)
-let thm = 9
-meas dc thm when vm=0 cross=1
-let x = thm*1e3
-set s_thm = "$&x"
+{threshold("thp", "itdp dc=330u")}
+{threshold("thm", "itdp dc=30u", "itdn dc=330u")}
 let x = ($s_thp - $s_thm)/600
 set s_slope = "$&x"
-alter itdp dc=60u
-alter itdn dc=0
-dc vid -0.25 0.25 2m
-let vm = v(xdc.mp) - v(xdc.mn)
-let tht = 9
-meas dc tht when vm=0 cross=1
-let x = tht*1e3
-set s_tht = "$&x"
-alter itdp dc=390u
-alter itdn dc=0
-dc vid -0.25 0.25 2m
-let vm = v(xdc.mp) - v(xdc.mn)
-let thx = 9
-meas dc thx when vm=0 cross=1
-let x = thx*1e3
-set s_thx = "$&x"
+{threshold("tht", "itdp dc=60u", "itdn dc=0")}
+{threshold("thx", "itdp dc=390u", "itdn dc=0")}
 * transient
 tran 0.5p {NB*0.2 + 0.2:.1f}n 0 1p
 let dck = v(ck_p) - v(ck_n)
@@ -248,38 +216,14 @@ while k < {NB-1}
     let te = 10p + k*200p - 60p
     let tc = 0
     meas tran tc when dck=0 rise=1 td=$&te
-    let tq = 0
-    meas tran tq when dq1=0 cross=1 td=$&tc
-    let c2q = tq - tc
-    if c2q le 0
-      let fails = fails + 1
-    end
-    if c2q gt c2q1max
-      let c2q1max = c2q
-    end
+{ck_to_q(1)}
     if c2q lt c2q1min
       let c2q1min = c2q
     end
     let c2q1sum = c2q1sum + c2q
     let ntr = ntr + 1
-    let tq = 0
-    meas tran tq when dq2=0 cross=1 td=$&tc
-    let c2q = tq - tc
-    if c2q le 0
-      let fails = fails + 1
-    end
-    if c2q gt c2q2max
-      let c2q2max = c2q
-    end
-    let tq = 0
-    meas tran tq when dq3=0 cross=1 td=$&tc
-    let c2q = tq - tc
-    if c2q le 0
-      let fails = fails + 1
-    end
-    if c2q gt c2q3max
-      let c2q3max = c2q
-    end
+{ck_to_q(2)}
+{ck_to_q(3)}
     let tz = 0
     meas tran tz when so1=0 cross=1 td=$&tc
     let t90 = 0
@@ -316,25 +260,10 @@ meas tran i1 avg i(vcc1) from=2n to={NB*0.2:.1f}n
 let idd_ma = -i1*1e3 - 0.06
 meas tran vbv avg v(vb1) from=2n to={NB*0.2:.1f}n
 {vce}
-echo "errors = $&errors"
-echo "bits = $&bits"
-echo "errors_10mv = $&errors_10mv"
-echo "errors_level = $&errors_level"
-echo "meas_fails = $&meas_fails"
-echo "ck_to_q_max_ps = $&ck_to_q_max_ps"
-echo "ck_to_q_min_ps = $&ck_to_q_min_ps"
-echo "ck_to_q_avg_ps = $&ck_to_q_avg_ps"
-echo "ck_to_q_10mv_max_ps = $&ck_to_q_10mv_max_ps"
-echo "ck_to_q_level_max_ps = $&ck_to_q_level_max_ps"
-echo "fb_settle_ps = $&fb_settle_ps"
-echo "fb_step_mv = $&fb_step_mv"
-echo "swing_mv = $&swing_mv"
-echo "master_swing_mv = $&master_swing_mv"
-echo "idd_ma = $&idd_ma"
-echo "vb_v = $&vbv"
-echo "vce_min = $&vce_min"
-echo "vce_max = $&vce_max"
-echo "vce_tail_min = $&vce_tail_min"
+{echoes("errors", "bits", "errors_10mv", "errors_level", "meas_fails", "ck_to_q_max_ps",
+        "ck_to_q_min_ps", "ck_to_q_avg_ps", "ck_to_q_10mv_max_ps", "ck_to_q_level_max_ps",
+        "fb_settle_ps", "fb_step_mv", "swing_mv", "master_swing_mv", "idd_ma", ("vb_v", "vbv"),
+        "vce_min", "vce_max", "vce_tail_min")}
 echo "th_zero_mv = $s_th0"
 echo "th_p300_mv = $s_thp"
 echo "th_m300_mv = $s_thm"
