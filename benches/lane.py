@@ -59,7 +59,7 @@ FIXED_CODES = {
     "trime": (6, 32), "trimo": (6, 32), "trimx": (6, 32), "lvl": (6, 32),
 }
 CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
-CK_PHASE_PS = 0.0
+CK_PHASE_PS = 20.0
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
