@@ -54,6 +54,18 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   "timestep too small" on the os_dac's LSB sink (1.5 uA), and a test run with a 10 ps step limit stopped
   the same way on cml2cmos's 10 uA reference device. Fix in the bench: a segment whose step collapses runs
   again, whole, with Gear's method and gmin = 1e-10 (the log names it); not seen in the runs that count.
-- **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency puts the word boundary
-  so that each 420-bit segment counts 7.5 words. Not fixed in this landing: the prbs_bits row stays pending
-  (a longer segment, 470 bits, gives about 9 words; it was not run).
+- **The time step collapsed at two points of the phase sweep.** `scripts/sweep_lane.sh LANE_PHASE_PS tt 300
+  -40 -20 0 20 40` at commit dd0eb74: at -40 ps the trapezoidal run stopped at 10.18 ns on the os_dac's LSB
+  sink (xdut.xosdac.xqn0, 1.5 uA) and its Gear retry at 15.07 ns on cml2cmos's 10 uA reference device in
+  the deserialiser's clock converter (xdut.xdes.xcck.xqr); at -20 ps at 36.58 ns (os_dac) and 12.49 ns
+  (cml2cmos) the same way. Cause, as far as it was read: the two lowest-current npn13G2 of the slice
+  (1.5 uA and 10 uA, each on a high-value rppd emitter resistor) are where ngspice's step control gives
+  up; which run meets it follows the clock's phase against the data, so it is not one circuit condition
+  seen in the waveforms (the node voltages there were not saved). Not fixed: the lane's phase is 20 ps,
+  where the sweep point at tt and the lane at ss_hot finished (docs/sweeps.md); the fix that removes the
+  cause is a design one (an os_dac whose LSBs are not microampere-level HBTs, a cml2cmos reference at a higher
+  current), left to the blocks' next revision.
+- **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency put the word boundary
+  so that each 420-bit segment counted 7.5 words (480 bits at ss_hot, 448 at ss_cold in the sign-off run at
+  225241a). Fix: segments of 470 bits (+5 ns, about 1.6 words): `signoff sim signoff/ilinkctlerx.toml lane
+  --corner ss_cold` at commit ae65a9d compared 512 bits, and at ss_hot at commit d2308b6 (phase 20 ps) 576.

@@ -19,10 +19,20 @@ cheaper) did not finish within signoff's 45-minute limit at any point: no figure
 is 8. A finer sweep around 8 (4, 12, 16) was not run.
 
 ## Clock phase, tt
-Not swept as a separate run. In the tap-code run above (tap 8, phase 0 ps) the eyes at both summers were
-0.72 UI wide around the slicers' clock edges; the phase of ck5i against the data stays 0 ps. With tap 24
-the best sampling offset of the even summer was +20 ps (agreement with the PRBS 94.5 %, eye closed), read
-from the same run's waveform, not from a sweep of the clock.
+`scripts/sweep_lane.sh LANE_PHASE_PS tt 300 -40 -20 0 20 40` at commit dd0eb74 (CTLE codes 37/37, DACs at
+mid-scale, tap code 8): the phase of ck5i against the data (ck5q 50 ps after it), 300 bits simulated a point,
+one segment a point.
+
+| ck5i phase | errors / bits | eye height even / odd (mV) | eye width even / odd (UI) | energy (pJ/bit) |
+|---|---|---|---|---|
+| -40 ps | the run failed: time step collapsed at 15.07 ns on cml2cmos's reference device in the deserialiser's clock converter (xdut.xdes.xcck.xqr), with the trapezoidal method and again with Gear's | | | |
+| -20 ps | the run failed the same way at 12.49 ns, both methods | | | |
+| 0 ps | 0 / 128 | 104.0 / 86.6 | 0.724 / 0.730 | 14.04 |
+| 20 ps | 0 / 128 | 108.0 / 100.8 | 0.797 / 0.812 | 14.04 |
+| 40 ps | 0 / 128 | 77.1 / 76.9 | 0.658 / 0.677 | 14.04 |
+
+The lane's phase is 20 ps (CK_PHASE_PS in benches/lane.py): the widest and tallest eyes at both summers of
+the five points. The two failed points are in docs/failures.md. A finer sweep (10, 30 ps) was not run.
 
 ## Development deck
 `benches/dev/` (behavioural stand-ins of every leaf block, XSPICE latches and flip-flops, the real channel
