@@ -102,7 +102,12 @@ def block(name):
          f"*   one Iu (a copy of bit 0's sink with its driver held on) on {d['outs'][1]} cancels it.",
          f"*   Cascodes: the sinks of each side join at the emitter of one npn13G2 (Nx=1) cascode",
          f"*   whose collector is the output. Its base, vcas = 0.70 * vcc (1.75 V at tt), comes from",
-         "*   an rhigh divider (75 k / 175 k, 10 uA) decoupled by a 1 pF MIM capacitor. The",
+         "*   an rppd divider (7.5 k / 17.5 k, 100 uA; both rppd, so the ratio holds at every corner)",
+         "*   decoupled by a 0.25 pF MIM capacitor: 5.25 kohm into 0.25 pF, 1.3 ns, so vcas is up",
+         "*   within 1 % about 6 ns after power-up (the bench's vcas_settle_ns; a 75 k / 175 k divider",
+         "*   into 1 pF took 52 ns a time constant and left the sinks saturated for the whole lane run).",
+         "*   A kick from an output through a cascode's Cbc (a few fF) reaches vcas divided by the",
+         "*   0.25 pF, about 2 % of the output's swing. The",
          "*   summing node sits near 0.8 to 1.0 V, so the sinks see 0.4 to 0.6 V of Vce and the",
          "*   cascodes 1.0 to 1.5 V over the level-A load range, at every corner. One small",
          "*   cascode per output also keeps the load node's added capacitance small.",
@@ -138,7 +143,7 @@ def block(name):
      "*   bit, so it scales all bits alike), nmos 0.3u, l = 0.13u, bulk of the pmos on vddl",
      "*   (vddl >= vb at every corner). Code inverters: sg13_lv nmos 0.5u / pmos 1u on vddl.",
      "*   No lv MOS sees more than vddl.",
-     f"* Current: {(2**nb if d['diff'] else 2**nb-1)*iu*1e6:.4g} uA {'constant' if d['diff'] else 'at full code'} from the outputs{' + 10 uA divider from vcc' if d['diff'] else ''}; vddl: leakage only ({'budget' if d['diff'] else 'full scale'} {d['budget']}).",
+     f"* Current: {(2**nb if d['diff'] else 2**nb-1)*iu*1e6:.4g} uA {'constant' if d['diff'] else 'at full code'} from the outputs{' + 100 uA divider from vcc' if d['diff'] else ''}; vddl: leakage only ({'budget' if d['diff'] else 'full scale'} {d['budget']}).",
      *([] if d['diff'] else ["* vcc: not used by this block (the port list is the blocks table's)."]),
      "* Resistor fits (kit rppd, tt): w=0.5u R = 140.2 + 507.8*l[um]; w=1u R = 70.1 + 256.9*l[um];",
      "*   rhigh w=0.5u R = 321 + 3238*l[um].",
@@ -148,9 +153,9 @@ def block(name):
     sides = [('p', d['outs'][0]), ('n', d['outs'][1])] if d['diff'] else [('p', d['outs'][0])]
     if d['diff']:
         L.append("* cascode base divider")
-        L.append("xrca vcc vcas vss rhigh w=0.5u l=23.06u")
-        L.append("xrcb vcas vss vss rhigh w=0.5u l=53.95u")
-        L.append("xccas vcas vss cap_cmim w=26u l=26u")
+        L.append("xrca vcc vcas vss rppd w=0.5u l=14.49u")
+        L.append("xrcb vcas vss vss rppd w=0.5u l=34.19u")
+        L.append("xccas vcas vss cap_cmim w=13u l=13u")
         for tag, out in sides:
             L.append(f"xqc{tag} {out} vcas s{tag} vss npn13G2 Nx=1")
     for k in range(nb):
@@ -256,6 +261,7 @@ def bench(name):
               "let vout_min = vecmin(v(o_p))", "let vout_max = vecmax(v(o_p))",
               "let vsum = v(x1.sp)[0]",
               "let vcas = v(x1.vcas)[0]",
+              "set vcasf = \"$&vcas\"",
               "let vnom = v(vcc)[0] - 0.25",
               "set vnoms = \"$&vnom\"",
               "let vb_v = v(vb)[0]",
@@ -331,8 +337,17 @@ def bench(name):
           "meas tran g1 max e1 from=20n to=215n",
           "echo \"settle_mid_ns = $&ts1\"",
           "echo \"settle_full_ns = $&ts2\"",
-          "echo \"glitch_mid_lsb = $&g1\"",
-          ".endc", ".end"]
+          "echo \"glitch_mid_lsb = $&g1\""]
+    if diff:
+        C += ["* power-up: every node from 0 V (uic), the supplies and the reference as steps at t = 0;",
+              "* vcas_settle_ns: the last time vcas is 1 % away from its DC value",
+              "tran 0.02n 60n uic",
+              "let evc = abs(v(x1.vcas) - $vcasf)/$vcasf",
+              "let tvc = -1",
+              "meas tran tvc when evc=0.01 fall=last",
+              "let tvcn = tvc*1e9",
+              "if tvc > 0\n  echo \"vcas_settle_ns = $&tvcn\"\nelse\n  echo \"vcas_settle_ns = failed\"\nend"]
+    C += [".endc", ".end"]
     return '\n'.join(B) + '\n' + '\n'.join(C) + '\n'
 
 if __name__ == '__main__':
