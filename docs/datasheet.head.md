@@ -34,20 +34,20 @@ Planned against the specification's 18 pJ/bit (180 mW at 10 Gb/s), with each blo
 | ctle1 | 1 | 5.16 | 0 | 5.16 |
 | ctle2 | 1 | 4.10 | 0 | 4.10 |
 | ugbuf | 1 | 2.53 | 0 | 2.53 |
-| os_dac | 1 | 0.21 | leakage | 0.21 |
+| os_dac | 1 | 0.30 | leakage | 0.30 |
 | dfe_sum (main pair) | 2 | 2.0 | 0 | 4.0 |
-| tap_dac (code 24) | 2 | 0.57 | leakage | 1.14 |
+| tap_dac (code 8, the lane's) | 2 | 0.19 | leakage | 0.38 |
 | slicer | 3 | 3.19 | 0 | 9.57 |
-| trim_dac | 3 | 0.07 | leakage | 0.21 |
-| lvl_dac | 1 | 0.31 | leakage | 0.31 |
+| trim_dac | 3 | 0.16 | leakage | 0.48 |
+| lvl_dac | 1 | 0.40 | leakage | 0.40 |
 | cml_latch in cml_demux2 (5 each) | 30 | 0.73 | 0 | 21.8 |
 | cml_latch in cml_div2 and the error latch | 5 | 0.74 | 0 | 3.70 |
 | cml2cmos | 10 | 0.175 | 0.08 (data) to 0.22 (clock) | 1.75 |
 | cmos_demux4 | 9 | 0 | 0.09 | 0 |
 | cmos_div4 | 1 | 0 | 0.24 | 0 |
-| sum | | | about 2.0 | about 55.7 |
+| sum | | | about 2.0 | about 55.4 |
 
-About 139 mW from vcc and 2.4 mW from vddl: about 14.2 pJ/bit by the sum of the block benches; the
+About 139 mW from vcc and 2.4 mW from vddl: about 14.1 pJ/bit by the sum of the block benches; the
 lane's own figure (both supplies, the whole slice) is in the README's table.
 
 ## Levels

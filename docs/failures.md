@@ -58,13 +58,20 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   -40 -20 0 20 40` at commit dd0eb74: at -40 ps the trapezoidal run stopped at 10.18 ns on the os_dac's LSB
   sink (xdut.xosdac.xqn0, 1.5 uA) and its Gear retry at 15.07 ns on cml2cmos's 10 uA reference device in
   the deserialiser's clock converter (xdut.xdes.xcck.xqr); at -20 ps at 36.58 ns (os_dac) and 12.49 ns
-  (cml2cmos) the same way. Cause, as far as it was read: the two lowest-current npn13G2 of the slice
-  (1.5 uA and 10 uA, each on a high-value rppd emitter resistor) are where ngspice's step control gives
-  up; which run meets it follows the clock's phase against the data, so it is not one circuit condition
-  seen in the waveforms (the node voltages there were not saved). Not fixed: the lane's phase is 20 ps,
-  where the sweep point at tt and the lane at ss_hot finished (docs/sweeps.md); the fix that removes the
-  cause is a design one (an os_dac whose LSBs are not microampere-level HBTs, a cml2cmos reference at a higher
-  current), left to the blocks' next revision.
+  (cml2cmos) the same way. The -20 ps point run again with the os_dac's and the converter's nodes saved
+  (a development copy of the lane script, not committed) stopped at the same 36.58 ns; there the os_dac's
+  summing nodes sat at 0.18 / 0.20 V and xqn0's Vce was 6 mV: the sinks were saturated, because the
+  cascodes' base vcas was at 0.86 V, not 1.75 V (next entry). The converter's reference (nr 0.76 V, er
+  0.31 V, Vce 0.45 V) was in its normal state at that instant; its Gear-run stop was not read further.
+- **The DACs' cascode base took 52 ns a time constant to come up.** os_dac, trim_dac and lvl_dac set vcas
+  (0.70 vcc) by a 75 k / 175 k rhigh divider into 1 pF: 52.5 kohm x 1 pF. The block benches start from the
+  DC operating point and never saw it; in the lane (55 ns from power-up) vcas was still at half its value,
+  so the DACs' sinks were saturated for the whole run (at mid-scale codes their net current stays near
+  zero, so the lane's figures moved little, but no DAC worked as drawn). Fix: a 7.5 k / 17.5 k rppd divider
+  (100 uA, both rppd so the ratio tracks) into 0.25 pF: 1.3 ns; the DAC benches measure it from power-up
+  (vcas_settle_ns 5.0 to 7.6 ns over the four corners, `signoff sim benches/blocks.toml blk_os_dac
+  blk_trim_dac blk_lvl_dac --corner CORNER` at commit 5e9ae8e). Cost: 90 uA more from vcc a DAC, five DACs,
+  1.1 mW.
 - **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency put the word boundary
   so that each 420-bit segment counted 7.5 words (480 bits at ss_hot, 448 at ss_cold in the sign-off run at
   225241a). Fix: segments of 470 bits (+5 ns, about 1.6 words): `signoff sim signoff/ilinkctlerx.toml lane

@@ -2,14 +2,14 @@
 
 6-bit offset-binary current DAC (ports `d0..d5 it_p it_n vb vddl vcc vss`) into a slicer's master loads. Differential full scale +-60 uA (LSB 1.875 uA): I(p) - I(n) = (code - 32) x LSB, -32 LSB at code 0, +31 LSB at code 63; a higher code sinks more from the p output.
 
-Each bit has one sink per output (npn13G2 with an rppd emitter resistor, base on vb through a driver); the code switches the bases (drivers are inverters powered from vb, code inverters on vddl), so each bit's current goes to one side or the other and the total is constant. A fixed sink of half an LSB on the n side makes the mid code zero (the steering alone gives +half an LSB there). The sinks of a side meet at the emitter of one npn13G2 cascode (base at 0.70 * vcc from an rhigh divider with 1 pF), whose collector is the output. Upper bits are unit cells of 4 x Iu (Iu = LSB/2) at one current density; the two lower bits are single devices at 1/4 and 1/2 of it.
+Each bit has one sink per output (npn13G2 with an rppd emitter resistor, base on vb through a driver); the code switches the bases (drivers are inverters powered from vb, code inverters on vddl), so each bit's current goes to one side or the other and the total is constant. A fixed sink of half an LSB on the n side makes the mid code zero (the steering alone gives +half an LSB there). The sinks of a side meet at the emitter of one npn13G2 cascode (base at 0.70 * vcc from a 7.5 k / 17.5 k rppd divider with 0.25 pF, up within 1 % 5 to 8 ns after power-up: `vcas_settle_ns`), whose collector is the output. Upper bits are unit cells of 4 x Iu (Iu = LSB/2) at one current density; the two lower bits are single devices at 1/4 and 1/2 of it.
 
 ## Bench
 `benches/blocks/trim_dac.sp`: vb from the real bias block (100 uA reference from vcc by an ideal current source); every code by a DC sweep of a code source whose bits are behavioural bench sources of 0 or vddl driving the block through 1 kohm with 10 fF. Each output through a 0 V ammeter into 300 ohm to vcc with 0.6 mA drawn by an ideal sink (the load block's own current) and 20 fF, so the output nodes sit at vcc - 0.18 to vcc - 0.27 V. A second copy at full code has its output on a swept source (compliance: lowest voltage at which the current is within 1 % of its value at the nominal node; upper limit: the voltage at which the output device's Vce reaches 1.5 V) and an AC source (output capacitance at 5 GHz). A transient steps the code 31 -> 32 (every bit toggles) and 32 -> 63; settling is the time to stay within 0.5 LSB, glitch the largest excursion from the final value after the first step, in LSB.
 
 LSB, DNL and INL (endpoint fit) come from the measured transfer; full scale is the span from code 0 to the top code. `ivcc` is the block's own vcc current (the cascode divider); the output currents come from the load nodes.
 
-Schematic, ngspice, through signoff with a development configuration (kind models, cells `bias trim_dac`, this bench): `cd /work/main && taskset -c 4 signoff sim DEV.toml trim_dac --corner CORNER`, CORNER = tt, ss_cold, ss_hot, ff_cold.
+Schematic, ngspice: `signoff sim benches/blocks.toml blk_os_dac blk_trim_dac blk_lvl_dac --corner CORNER -j 3`, CORNER = tt, ss_cold, ss_hot, ff_cold, at commit 5e9ae8e (the divider of 7.5 k / 17.5 k into 0.25 pF).
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -17,38 +17,39 @@ Schematic, ngspice, through signoff with a development configuration (kind model
 | full_scale_ua | 118 | 109.6 | 122.8 | 114.4 |
 | i_code0_ua | -59.91 | -55.64 | -62.37 | -58.1 |
 | i_codemax_ua | 58.04 | 53.94 | 60.4 | 56.3 |
-| mid_diff_lsb | 0.0001235 | 0.03414 | 0.02052 | 0.01542 |
-| mid_diff_signed_lsb | 0.0001235 | 0.03414 | -0.02052 | 0.01542 |
-| dnl_max_lsb | 0.0002435 | 0.04665 | 0.02799 | 0.02117 |
-| inl_max_lsb | 0.0003041 | 0.04381 | 0.02597 | 0.0195 |
+| mid_diff_lsb | 0.0001253 | 0.03414 | 0.02052 | 0.01542 |
+| mid_diff_signed_lsb | 0.0001253 | 0.03414 | -0.02052 | 0.01542 |
+| dnl_max_lsb | 0.0002466 | 0.04666 | 0.02798 | 0.02117 |
+| inl_max_lsb | 0.000305 | 0.04381 | 0.02597 | 0.0195 |
 | iout_total_max_ua | 59.91 | 55.64 | 62.38 | 58.1 |
-| ivcc_max_ua | 10.05 | 6.578 | 9.726 | 12.03 |
-| ivcc_min_ua | 10.05 | 6.578 | 9.726 | 12.03 |
+| ivcc_max_ua | 100 | 87.27 | 84.97 | 117.5 |
+| ivcc_min_ua | 100 | 87.26 | 84.97 | 117.5 |
 | ivddl_max_ua | 0.0002735 | 2.119e-05 | 0.003258 | 0.0003582 |
 | vout_min_v | 2.302 | 2.179 | 2.177 | 2.428 |
 | vout_max_v | 2.32 | 2.195 | 2.195 | 2.445 |
-| vce_min_v | 0.5953 | 0.4392 | 0.5212 | 0.6796 |
-| vce_max_v | 1.33 | 1.367 | 1.208 | 1.426 |
+| vce_min_v | 0.5986 | 0.4434 | 0.5325 | 0.6794 |
+| vce_max_v | 1.327 | 1.362 | 1.196 | 1.427 |
 | vb_v | 1.04 | 1.132 | 0.9802 | 1.072 |
-| vcas_v | 1.747 | 1.658 | 1.651 | 1.837 |
-| vsum_v | 1.363 | 1.116 | 1.363 | 1.302 |
-| compliance_lo_v | 0.9063 | 0.7395 | 0.9353 | 0.9205 |
-| compliance_hi_v | 2.472 | 2.312 | 2.469 | 2.501 |
+| vcas_v | 1.75 | 1.662 | 1.662 | 1.837 |
+| vsum_v | 1.366 | 1.12 | 1.374 | 1.302 |
+| compliance_lo_v | 0.9426 | 0.7868 | 0.9798 | 0.9483 |
+| compliance_hi_v | 2.475 | 2.316 | 2.481 | 2.501 |
 | i_fullside_ua | 58.98 | 54.79 | 61.38 | 57.2 |
-| cout_ff | 2.854 | 3.115 | 3.205 | 2.549 |
-| settle_mid_ns | 1.755 | 2.267 | 1.317 | 2.193 |
-| settle_full_ns | 7.288 | 5.291 | 4.03 | 1.314 |
-| glitch_mid_lsb | 82.64 | 65.56 | 54.04 | 126.4 |
+| cout_ff | 2.955 | 3.23 | 3.276 | 2.692 |
+| settle_mid_ns | 2.977 | 1.486 | 2.504 | 7.172 |
+| settle_full_ns | 2.974 | 2.728 | 3.325 | 9.681 |
+| glitch_mid_lsb | 92.52 | 63.28 | 59.95 | 127.6 |
+| vcas_settle_ns | 6.252 | 7.486 | 7.572 | 5.063 |
 
 
 ## For users
 
 | corner | LSB uA | full scale uA | DNL max LSB | mid code LSB | output range V (1 %) | total current uA |
 |---|---|---|---|---|---|---|
-| tt | 1.872 | 118 | 0.0002435 | 0.0001235 | 0.9063 to 2.472 | 59.91 + 10.05 from vcc |
-| ss_cold | 1.739 | 109.6 | 0.04665 | 0.03414 | 0.7395 to 2.312 | 55.64 + 6.578 from vcc |
-| ss_hot | 1.949 | 122.8 | 0.02799 | 0.02052 | 0.9353 to 2.469 | 62.38 + 9.726 from vcc |
-| ff_cold | 1.816 | 114.4 | 0.02117 | 0.01542 | 0.9205 to 2.501 | 58.1 + 12.03 from vcc |
+| tt | 1.872 | 118 | 0.0002466 | 0.0001253 | 0.9426 to 2.475 | 59.91 + 100 from vcc |
+| ss_cold | 1.739 | 109.6 | 0.04666 | 0.03414 | 0.7868 to 2.316 | 55.64 + 87.27 from vcc |
+| ss_hot | 1.949 | 122.8 | 0.02798 | 0.02052 | 0.9798 to 2.481 | 62.38 + 84.97 from vcc |
+| ff_cold | 1.816 | 114.4 | 0.02117 | 0.01542 | 0.9483 to 2.501 | 58.1 + 117.5 from vcc |
 
 - Codes: CMOS 0 / vddl, LSB first; the block holds its own code inverters. vddl current is leakage only (pA).
 - The LSB follows the HBT and temperature corner (the table; rppd tracking removes most of the sheet-resistance corner). The bits switch the sinks' bases from vb, so the DAC loads vb only with its sinks' base currents.
