@@ -26,25 +26,27 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-All figures below are from one run of `signoff run signoff/ilinkctlerx.toml` (the CI command) on a clean
-clone at commit 225241a, schematic netlists in ngspice ("transistors" = every block of the data path as
-kit devices; no block is drawn, so none is after extraction). The lane compares about 500 bits a corner
-(a short run: it proves no low error rate); its codes are fixed (CTLE 37/37, DACs at mid-scale, tap 8),
-not yet the logic's.
+The figures below come from one clean-clone run of `.ci/run` (its `signoff run signoff/ilinkctlerx.toml`) at
+commit 4ec9777, schematic netlists in ngspice ("transistors" = every block of the data path as kit devices;
+no block is drawn, so none is after extraction), except where a row names another run. The lane compares
+about 550 bits a corner (a short run: it proves no low error rate); its codes are fixed (CTLE 37/37, DACs at
+mid-scale, tap 8, ck5i 20 ps after the data), not yet the logic's. **The lane at tt does not run through**:
+its second segment stops on a collapsed ngspice time step in cml2cmos (docs/failures.md), so every lane row
+is pending at tt, and the tt figures in the table are those of its first segment alone.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
-| channel_loss | 15.0 to 15.5 dB | 15.253 dB (`signoff sim signoff/ilinkctlerx.toml channel --corner tt`, commit afedf27) | every corner (passive: the same at each) | channel model, ngspice AC | met |
-| channel_fext | -30.0 to -29.0 dB | -29.506 dB (same run) | every corner (passive: the same at each) | channel model, ngspice AC | met |
-| prbs_typical | 0 errors | 0 errors | tt | transistors, schematic | met |
-| prbs_typical_bits | >= 500 bits | 512 bits compared (840 simulated in two segments) | tt | transistors, schematic | met |
-| prbs | 0 errors, every corner | 0 errors at tt, ss_hot, ss_cold and ff_cold (fixed codes, not yet the logic's) | every corner | transistors, schematic | met |
-| prbs_bits | >= 500 bits, every corner | 448 (ss_cold); tt 512, ss_hot 480, ff_cold 512 | every corner | transistors, schematic | pending |
-| eye_height_even | >= 40 mV | 58.0 mV (ss_hot); tt 82.4, ss_cold 99.4, ff_cold 108.3 | every corner | transistors, schematic | met (schematic; no extraction yet) |
-| eye_height_odd | >= 40 mV | 59.3 mV (ss_hot); tt 86.6, ss_cold 98.9, ff_cold 112.3 | every corner | transistors, schematic | met (schematic; no extraction yet) |
-| eye_width_even | >= 0.35 UI | 0.694 UI (ss_hot); tt 0.717, ss_cold 0.709, ff_cold 0.712 | every corner | transistors, schematic | met (schematic; no extraction yet) |
-| eye_width_odd | >= 0.35 UI | 0.714 UI (ss_hot); tt 0.717, ss_cold 0.723, ff_cold 0.716 | every corner | transistors, schematic | met (schematic; no extraction yet) |
-| energy | <= 18 pJ/bit | 14.14 pJ/bit (both supplies, whole slice) | tt | transistors, schematic | met |
+| channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
+| channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
+| prbs_typical | 0 errors | no figure: the second segment stops; the first gives 0 errors in 288 bits (read from its waveforms by the lane's analysis, `signoff sim signoff/ilinkctlerx.toml lane --corner tt` at 4ec9777) | tt | transistors, schematic | pending |
+| prbs_typical_bits | >= 500 bits | no figure (288 in the first segment) | tt | transistors, schematic | pending |
+| prbs | 0 errors, every corner | 0 errors at ss_hot, ss_cold and ff_cold; tt: no figure | every corner | transistors, schematic | pending (tt) |
+| prbs_bits | >= 500 bits, every corner | ss_hot 576, ss_cold 544, ff_cold 576; tt: no figure | every corner | transistors, schematic | pending (tt) |
+| eye_height_even | >= 40 mV | 70.9 mV (ss_hot); ss_cold 114.3, ff_cold 125.8; tt first segment 108.4 | every corner | transistors, schematic | pending (tt) |
+| eye_height_odd | >= 40 mV | 73.1 mV (ss_hot); ss_cold 116.5, ff_cold 127.2; tt first segment 101.1 | every corner | transistors, schematic | pending (tt) |
+| eye_width_even | >= 0.35 UI | 0.757 UI (ff_cold); ss_hot 0.760, ss_cold 0.770; tt first segment 0.779 | every corner | transistors, schematic | pending (tt) |
+| eye_width_odd | >= 0.35 UI | 0.745 UI (ff_cold); ss_hot 0.779, ss_cold 0.781; tt first segment 0.778 | every corner | transistors, schematic | pending (tt) |
+| energy | <= 18 pJ/bit | tt first segment 14.34 pJ/bit (both supplies, whole slice); ss_hot 12.69, ss_cold 13.28, ff_cold 16.10 | tt | transistors, schematic | pending |
 | return_loss | <= -10 dB | -13.10 dB (worst, ss_hot) | every corner | transistors, schematic | met |
 | ctle_boost_low | <= 4 dB | 1.31 dB (worst, ss_cold) | every corner | transistors, schematic | met |
 | ctle_boost_high | >= 12 dB | 17.29 dB (worst, ff_cold) | every corner | transistors, schematic | met |
@@ -56,16 +58,23 @@ not yet the logic's.
 | logic_bench, logic_cal_fail, logic_reset | 0 / >= 1 / 0 | not measured: no logic yet | tt | logic | pending |
 | flow_violations, flow_setup/hold_slow/fast | 0 / >= 0 ns | not measured: no flow yet | tt | flow | pending |
 
-The lane at tt: latency 64.2 bits, 6.9 CPU seconds a bit (two segments of 420 bits simulated, 840 in all),
-vcc and vddl both counted in the energy. `signoff/pending` holds every row above marked pending, with its
-reason, and the blocks and faults not built yet.
+The lane at the other corners: latency 63.1 to 66.6 bits, 4.3 to 5.7 CPU seconds a bit (two segments of 470
+bits simulated a corner, 940 in all, about 40 to 50 minutes of wall time with the four corners side by
+side), vcc and vddl both counted in the energy. An earlier sign-off run (commit 225241a: DACs whose cascode
+base had not come up, phase 0 ps, 420-bit segments) ran through at all four corners, tt included: 0 errors
+in 512 bits at tt, eyes 82.4 / 86.6 mV; that circuit's DACs did not work as drawn (docs/failures.md).
+`signoff/pending` holds every row above marked pending, with its reason, and the blocks and faults not built
+yet.
 
 Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, from `scripts/plot_channel.py`,
-ngspice AC of the channel model) and the eyes at both summers with their margin scans
-(`docs/plots/eyes_tt.png`, from `scripts/plot_eyes.py` on the lane run named in its title).
+ngspice AC of the channel model) and the eyes at both summers with their margin scans, from
+`scripts/plot_eyes.py` on the lane run named in each title: `docs/plots/eyes_ss_hot.png` (the corner with
+the smallest eyes, commit 4ec9777) and `docs/plots/eyes_tt.png` (the earlier run at 225241a, whose DACs had
+not come up).
 
 ![channel](docs/plots/channel_loss.png)
-![eyes](docs/plots/eyes_tt.png)
+![eyes at ss_hot](docs/plots/eyes_ss_hot.png)
+![eyes at tt, 225241a](docs/plots/eyes_tt.png)
 
 ## Fresh machine
 
@@ -73,6 +82,9 @@ The main job, the transistor lane at the typical corner with its eye plot (two c
 55 ns each, one core each; about 40 to 60 minutes here, the longer when the other corners run beside it):
 
     make venv && make lane
+
+(At this commit the tt lane stops in its second segment, see Results: `make lane` then ends in signoff's
+report of the failed run and writes no eye plot.)
 
 The tests (what CI runs: `signoff run` whole on each configuration in signoff/, the pending list, the
 project's pytest tests):
@@ -109,6 +121,6 @@ A short run proves no low error rate: the lane compares about 500 bits a corner,
 
 The lane runs with fixed codes, not yet codes found by the logic: both CTLE stages at code 37
 (rs = 5, cs = 4), the offset DAC and the three trim DACs at mid-scale, the level DAC at mid-scale,
-and the tap code of the recorded sweep (docs/sweeps.md). Not built yet, each a row of
+and the tap code and the clock phase (20 ps) of the recorded sweeps (docs/sweeps.md). Not built yet, each a row of
 `signoff/pending`: the SystemVerilog logic, the C++ model and its AMI library, the OpenROAD flow,
 the drawn first CTLE stage, the offset bench over mismatch, and the four faults.

@@ -63,6 +63,9 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   summing nodes sat at 0.18 / 0.20 V and xqn0's Vce was 6 mV: the sinks were saturated, because the
   cascodes' base vcas was at 0.86 V, not 1.75 V (next entry). The converter's reference (nr 0.76 V, er
   0.31 V, Vce 0.45 V) was in its normal state at that instant; its Gear-run stop was not read further.
+  A clean-clone .ci/run at commit 5df1b72 (these DACs, phase 20 ps) met the same on the os_dac at ff_cold
+  (segment 0, 35.4 ns); that run was stopped for the DAC fix before its retry ended. With the fix (commit
+  4ec9777) ss_hot, ss_cold and ff_cold ran through without a retry.
 - **The DACs' cascode base took 52 ns a time constant to come up.** os_dac, trim_dac and lvl_dac set vcas
   (0.70 vcc) by a 75 k / 175 k rhigh divider into 1 pF: 52.5 kohm x 1 pF. The block benches start from the
   DC operating point and never saw it; in the lane (55 ns from power-up) vcas was still at half its value,
@@ -72,6 +75,25 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   (vcas_settle_ns 5.0 to 7.6 ns over the four corners, `signoff sim benches/blocks.toml blk_os_dac
   blk_trim_dac blk_lvl_dac --corner CORNER` at commit 5e9ae8e). Cost: 90 uA more from vcc a DAC, five DACs,
   1.1 mW.
+- **The lane at tt stops in its second segment (not fixed).** `signoff sim signoff/ilinkctlerx.toml lane
+  --corner tt` at commit 4ec9777 (DACs with the fast cascode base, phase 20 ps): segment 1's trapezoidal run
+  stopped at 46.9 ns and its Gear retry at 15.4 ns, both with "timestep too small" on cml2cmos's reference
+  npn13G2 in the deserialiser's clock converter (xdut.xdes.xcck.xqr); segment 0 ran through (0 errors in
+  288 bits, eyes 108.4 / 101.1 mV and 0.779 / 0.778 UI, 14.34 pJ/bit, read from its waveforms by the lane's
+  own analysis). The same configuration ran through at ss_hot, ss_cold and ff_cold in a clean-clone .ci/run
+  (no retry). A development copy of the lane script (not committed) saved the converter's nodes in a Gear
+  run of segment 0 to 17 ns, which stopped the same way at 13.3 ns. What it showed, read from that run:
+  vb is at 0.09 V until 5 ns and reaches 1.0 V only at 11 ns (the bias block's start from a 100 uA
+  reference); until the converter's reference current is up, its NMOS sinks carry almost nothing, so the
+  level-shifted nodes lp / ln sit at the followers' emitters, 1.5 to 1.8 V, above vddl: the lv PMOS pair is
+  off with 1.3 to 1.6 V across its gate and drain (beyond the 1.32 V the lv devices stand), and the CMOS clock
+  ck1 stays at 0 until after 13 ns. The collapse of that run falls in this start-up; the one at 46.9 ns does
+  not, and was not read further. A 0.5 pF capacitor from the reference's collector node to vddl (a trial in
+  a development copy) did not remove the Gear run's stop (11.6 and 13.6 ns). Cause of the start-up state: a
+  design flaw of cml2cmos (lp / ln have no path below vddl while its reference is off). Fix not made in this
+  landing: a clamp or a start-up path that holds lp / ln under vddl from power-up, and a reference that does
+  not put its npn13G2 at a forward-biased base-collector junction (Vbc 0.28 V at tt); the lane's rows at tt
+  stay in signoff/pending.
 - **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency put the word boundary
   so that each 420-bit segment counted 7.5 words (480 bits at ss_hot, 448 at ss_cold in the sign-off run at
   225241a). Fix: segments of 470 bits (+5 ns, about 1.6 words): `signoff sim signoff/ilinkctlerx.toml lane
