@@ -350,33 +350,42 @@ def main():
         segdir = os.path.join(rundir, "seg%d" % k)
         runs.append((segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
                                             args.extra_include, k))
-    results = []
+    # Wait for every segment at once: a segment whose time step collapsed (ngspice's "timestep too
+    # small", seen at random instants on a low-current npn13G2) runs once more, whole, with Gear's
+    # method and gmin = 1e-10 as soon as its first run ends, while the others go on; the log says so.
+    results = [None] * len(runs)
     failed = []
     retried = []
-    for k, (segdir, proc, log, facts) in enumerate(runs):
-        rc = proc.wait()
-        log.close()
-        logtxt = open(os.path.join(segdir, "lane.log"), errors="replace").read().lower()
-        if "timestep too small" in logtxt:
-            # ngspice's time step collapsed (seen at random instants on a low-current npn13G2):
-            # the segment runs once more, whole, with Gear's method and gmin = 1e-10; the log says so
-            os.rename(os.path.join(segdir, "lane.log"), os.path.join(segdir, "lane.trap.log"))
-            proc, log, facts = run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
-                                           args.extra_include, k, robust=True)
-            rc = proc.wait()
+    pending = list(range(len(runs)))
+    robust = [False] * len(runs)
+    while pending:
+        time.sleep(2.0)
+        for k in list(pending):
+            segdir, proc, log, facts = runs[k]
+            rc = proc.poll()
+            if rc is None:
+                continue
             log.close()
-            retried.append(os.path.basename(segdir))
-        try:
-            check_log(segdir, rc)
-            results.append(analyse_segment(segdir, facts, vdd, vddl))
-        except (RuntimeError, ValueError) as exc:
-            failed.append("%s: %s" % (os.path.basename(segdir), exc))
+            logtxt = open(os.path.join(segdir, "lane.log"), errors="replace").read().lower()
+            if "timestep too small" in logtxt and not robust[k]:
+                os.rename(os.path.join(segdir, "lane.log"), os.path.join(segdir, "lane.trap.log"))
+                runs[k] = (segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
+                                                  args.extra_include, k, robust=True)
+                robust[k] = True
+                retried.append(os.path.basename(segdir))
+                continue
+            pending.remove(k)
+            try:
+                check_log(segdir, rc)
+                results[k] = analyse_segment(segdir, facts, vdd, vddl)
+            except (RuntimeError, ValueError) as exc:
+                failed.append("%s: %s" % (os.path.basename(segdir), exc))
     wall = time.time() - t0
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if failed:
         print("lane: %d of %d segments failed:\n%s" % (len(failed), args.segments, "\n".join(failed)), file=sys.stderr)
         return 1
-    fig = lanefig.combine(results)
+    fig = lanefig.combine([r for r in results if r is not None])
     if os.path.exists(os.path.join(rundir, "seg0", "eyes.npz")):
         import shutil
         shutil.copy(os.path.join(rundir, "seg0", "eyes.npz"), os.path.join(rundir, "eyes.npz"))

@@ -63,16 +63,25 @@ deck = f"""cml2cmos bench: CML level A (375 ohm source, 20 ps edges) to 0..vddl 
 * resistor) from an open-circuit voltage of vcc (high) or vcc - 0.3 V (low), 20 ps linear edges,
 * 10 fF of estimated wire at each input pin.
 * vb: emulates the bias block (vb = Vbe of an npn13G2 at 100 uA + 0.25 V, so it follows
-* temperature as the real line does), through 1 kohm with 10 pF to vss.
+* temperature as the real line does), through 1 kohm with 10 pF to vss; the block itself leaves
+* vb unconnected (its bias comes from vddl), so this only loads nothing.
+*   xpu: a third instance whose vddl (vddl_pu) is held at 0 until 5 ns and ramps up by 6 ns, vcc
+*        (its own vcc_pu) on from the start: its sinks are off until then, which is the state at power-up when
+*        vcc leads vddl. Its level-shifted nodes must stay under vddl meanwhile.
 * Figures: tpd_r_ps / tpd_f_ps (differential input zero crossing to out at vddl/2, clock
 * instance, mean of 8 edges), duty_pct and dcd_pct (|t_high - t_low| / T, clock out), data
 * instance delays, errors / bits (each data output bit at its centre against the PRBS7 sent),
-* supply currents of each instance, worst npn13G2 Vce.
+* supply currents of each instance, worst npn13G2 Vce (the four emitter followers), lp_cm_v
+* (level-shifted common mode), lp_max_v (highest lv PMOS gate, both instances, whole run),
+* tail_vsd_min_v (the input pair's tail PMOS, clock instance, from 20 ns), lp_off_max_v (xpu's
+* lp/ln while its vddl is 0, 0..5 ns) and lp_pu_max_v (xpu's lp/ln from 5 ns on).
 {deck_libs(stdcell=True)}
 .include ../../blocks/cml2cmos.sp
 
 * supplies: one pair for each instance (currents measured apart), one for loads and sources
 {supplies(("vcck", "vcc_ck"), "vddl_ck", "vcc_d", "vddl_d", "vddl_l", "vcc_s")}
+vccpu vcc_pu 0 {{vdd}}
+vddlpu vddl_pu 0 pwl(0 0 5n 0 6n {{vddl}})
 
 * tail-bias emulation (bench only)
 {vb_buffered()}
@@ -92,6 +101,10 @@ xd dp dn dout vb vcc_d vddl_d 0 cml2cmos
 xld lq dlck dout vddl_l vddl_l 0 sg13g2_dfrbpq_1
 vdlck dlck 0 0
 cw_dout dout 0 15f
+
+* power-up instance: the clock input, vddl late; one sg13g2_inv_1 as its load
+xpu ckp ckn pout vb vcc_pu vddl_pu 0 cml2cmos
+xlpu lpu pout vddl_l 0 sg13g2_inv_1
 
 .control
 set noaskquit
@@ -148,16 +161,14 @@ let ivcc_d_ma = -ivccd*1e3
 let ivddl_d_ma = -ivddld*1e3
 {echoes("ivcc_ma", "ivddl_ma", "ivcc_d_ma", "ivddl_d_ma")}
 
-* npn13G2 Vce over the whole run, both instances (emitter followers and bias reference)
+* npn13G2 Vce over the whole run, both instances (the emitter followers: the block's only npn13G2)
 let v1 = v(vcc_ck) - v(xck.ep)
 let v2 = v(vcc_ck) - v(xck.en)
-let v3 = v(xck.nr) - v(xck.er)
-let v4 = v(vcc_d) - v(xd.ep)
-let v5 = v(vcc_d) - v(xd.en)
-let v6 = v(xd.nr) - v(xd.er)
+let v3 = v(vcc_d) - v(xd.ep)
+let v4 = v(vcc_d) - v(xd.en)
 let vce_max_v = vecmax(v1)
 let vce_min_v = vecmin(v1)
-foreach vv v2 v3 v4 v5 v6
+foreach vv v2 v3 v4
   let vmx = vecmax($vv)
   let vmn = vecmin($vv)
   if vmx > vce_max_v
@@ -169,7 +180,39 @@ foreach vv v2 v3 v4 v5 v6
 end
 {echoes("vce_max_v", "vce_min_v")}
 let lp_cm_v = mean(v(xck.lp))
-{echoes("lp_cm_v", ("meas_failures", "nfail"))}
+* the lv PMOS gates (lp/ln) of both instances over the whole run
+let lp_max_v = vecmax(v(xck.lp))
+foreach vv v(xck.ln) v(xd.lp) v(xd.ln)
+  let vmx = vecmax($vv)
+  if vmx > lp_max_v
+    let lp_max_v = vmx
+  end
+end
+* the tail PMOS's source-drain voltage from 20 ns (clock instance)
+let tvsd = v(vddl_ck) - v(xck.pt)
+let tail_vsd_min_v = -1
+meas tran tail_vsd_min_v min tvsd from=20n to=52n
+* power-up instance: lp/ln while its vddl is 0, and after it is up
+let lpa = -1
+let lna = -1
+let lpb = -1
+let lnb = -1
+meas tran lpa max v(xpu.lp) from=0 to=5n
+meas tran lna max v(xpu.ln) from=0 to=5n
+meas tran lpb max v(xpu.lp) from=5n to=52n
+meas tran lnb max v(xpu.ln) from=5n to=52n
+if lpa < 0 | lna < 0 | lpb < 0 | lnb < 0 | tail_vsd_min_v < 0
+  let nfail = nfail + 1
+end
+let lp_off_max_v = lpa
+if lna > lpa
+  let lp_off_max_v = lna
+end
+let lp_pu_max_v = lpb
+if lnb > lpb
+  let lp_pu_max_v = lnb
+end
+{echoes("lp_cm_v", "lp_max_v", "tail_vsd_min_v", "lp_off_max_v", "lp_pu_max_v", ("meas_failures", "nfail"))}
 .endc
 .end
 """
