@@ -7,11 +7,12 @@
 * Topology
 *  1. Emitter followers q1/q2 (npn13G2 Nx=1, collectors on vcc) buffer the cml_latch outputs;
 *     their base current (under 1 uA) does not load the latch's load resistors. Vce = vcc - ep,
-*     0.8 to 1.0 V at every corner (at most 1.05 V with the sinks off at ff_cold).
+*     0.69 to 1.16 V over the four corners (bench).
 *  2. Level shift by a divider with a current sink: rs (rppd, 11.8 kohm) from each emitter ep/en
 *     to lp/ln, rb (rppd, 17.7 kohm = 1.5 rs) from lp/ln to vss, and an lv NMOS sink (ms_p/ms_n,
-*     about 70 uA at tt) at lp/ln. Thevenin: lp = a*ep - Isink*Rth, a = rb/(rs + rb) = 0.6,
-*     Rth = rs*rb/(rs + rb) = 7.1 kohm, so lp's common mode is 0.6*1.57 - 0.50 = 0.44 V at tt.
+*     about 62 uA at tt) at lp/ln. Thevenin: lp = a*ep - Isink*Rth, a = rb/(rs + rb) = 0.6,
+*     Rth = rs*rb/(rs + rb) = 7.1 kohm, so lp's common mode is 0.6*1.57 - 0.44 = 0.50 V at
+*     tt (0.43 to 0.53 V at the four corners, from the bench).
 *     The divider holds lp/ln at 0.6*ep, at most 0.6*1.85 = 1.1 V, whenever the sinks are off
 *     (before vddl is up): under vddl and under the 1.32 V the lv PMOS gates stand.
 *     The swing per side is a*0.3 = 0.18 V (0.36 V differential at the PMOS pair: it switches
@@ -19,11 +20,12 @@
 *     compensated divider: rs*cs = 283 ps against rb*C(lp) = 17.7 kohm * about 12 fF = 212 ps,
 *     so edges pass at slightly over the DC ratio (a small overshoot, faster edges).
 *  3. Bias from vddl alone: rref (rppd, 26.9 kohm) from vddl into the lv NMOS diode mnd gives
-*     Iref = (vddl - Vgs)/rref = 23.5 uA at tt (Vgs 0.57 V). The sinks mirror it 3:1. As rs, rb
-*     and rref are all rppd, Isink*Rth = 3 * (vddl - Vgs) * Rth/rref does not move with the
+*     Iref = (vddl - Vgs)/rref = 23.5 uA at tt (Vgs 0.57 V). The sinks (2.5/0.5 um)
+*     mirror it 2.5:1 (3:1 put lp at 0.41 V and the clock's duty at 45 %, docs/notes/cml2cmos.md).
+*     As rs, rb and rref are all rppd, Isink*Rth = 2.5 * (vddl - Vgs) * Rth/rref does not move with the
 *     resistor corner; it follows vddl - Vgs, which falls at the slow corners (0.51 V against
 *     0.63 V at tt) where the emitters also sit lower (ep 1.37 V at ss_cold), so lp stays between
-*     0.4 and 0.55 V at the four corners. No npn13G2 in the reference: the earlier reference
+*     0.43 and 0.53 V at the four corners. No npn13G2 in the reference: the earlier reference
 *     (npn13G2 on vb into a PMOS diode) sat with its base-collector junction forward-biased and
 *     was where the lane's time step collapsed (docs/failures.md). The reference starts with vddl,
 *     with no start-up circuit: a resistor into a diode has one operating point.
@@ -31,15 +33,18 @@
 *     the tail of the input pair. L = 0.5 um (NMOS) / 0.3 um (PMOS) for mirror accuracy.
 *  4. lv PMOS differential pair mp1/mp2 (4/0.13 um) with an NMOS current-mirror load mn1/mn2
 *     (1/0.13 um): a PMOS pair because lp/ln sit low in the 1.14..1.26 V rail. 4 um (not 2 um) keeps
-*     Vsg near 0.55 V at 30 uA, so the tail keeps its headroom at ss_cold (vddl 1.14 V).
+*     Vsg near 0.55 V at 30 uA for the tail's headroom; at the slow corners (vddl 1.14 V) the tail
+*     still drops to 0.05 V across it while the pair is fully switched, and the pair then works
+*     with a resistive tail (it still switches fully: bench, docs/notes/cml2cmos.md).
 *     Single-ended output o (non-inverting: in_p high -> ln low -> mp2 on -> o high).
 *  5. sg13g2_inv_1 then sg13g2_inv_4 square o up and drive the clock net (ten inv_1 inputs plus
 *     about 40 fF of wire in the slice).
 *
 * Currents (tt, estimated from the sizes; the bench's figures are in docs/notes/cml2cmos.md):
-*   vcc about 0.23 mA (two followers, each (ep - lp)/rs = 95 uA, plus base currents);
-*   vddl static about 0.11 mA (reference 23.5 uA, PMOS-diode branch 11.7 uA, tail 60 uA, and the
-*   inverters' leakage) plus the inverters' switching current.
+*   vcc 0.18 mA (two followers, each (ep - lp)/rs = 90 uA: 62 uA of sink and 28 uA through rb);
+*   vddl static about 0.1 mA (reference 23.5 uA, PMOS-diode branch 11.7 uA, tail 60 uA) plus the
+*   inverters' switching current: 0.24 mA for the clock instance into its load, 0.10 mA for a data
+*   instance (bench, tt).
 * Swing: in 0.3 V per side; lp/ln 0.18 V per side; o about 0.1..1.0 V; out 0..vddl.
 * Voltages: only q1, q2, the resistors rs/rb and the capacitors cs see nodes above vddl; every lv
 *   MOS node stays at or under vddl in operation and under 1.1 V with the sinks off.
@@ -58,7 +63,7 @@ xrbp lp vss vss rppd w=0.5u l=34.6u
 xrbn ln vss vss rppd w=0.5u l=34.6u
 xcsp ep lp cap_cmim w=4u l=4u
 xcsn en ln cap_cmim w=4u l=4u
-* constant-current sinks, 3 x the reference
+* constant-current sinks, 2.5 x the reference
 xmsp lp gb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xmsn ln gb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 * reference from vddl: Iref = (vddl - Vgs(mnd)) / rref, rref = 52.7 um / 0.5 um rppd (26.9 kohm)
