@@ -23,6 +23,9 @@ def ve(i):
             return v
     raise KeyError(i)
 
+RCAS_TOP, RCAS_BOT = 7.5e3, 17.5e3   # cascode-base divider: vcas = 0.70 vcc, 100 uA
+
+
 def rlen(r, w):
     a, b = FIT[w]
     return (r - a) / b
@@ -153,8 +156,10 @@ def block(name):
     sides = [('p', d['outs'][0]), ('n', d['outs'][1])] if d['diff'] else [('p', d['outs'][0])]
     if d['diff']:
         L.append("* cascode base divider")
-        L.append("xrca vcc vcas vss rppd w=0.5u l=14.49u")
-        L.append("xrcb vcas vss vss rppd w=0.5u l=34.19u")
+        # the divider's lengths from its target resistances (7.5 k / 17.5 k) by the rppd fit; the
+        # MIM capacitor 13 x 13 um is the 0.25 pF of the header (about 1.5 fF per um^2)
+        L.append(f"xrca vcc vcas vss rppd w=0.5u l={rlen(RCAS_TOP, 0.5):.2f}u")
+        L.append(f"xrcb vcas vss vss rppd w=0.5u l={rlen(RCAS_BOT, 0.5):.2f}u")
         L.append("xccas vcas vss cap_cmim w=13u l=13u")
         for tag, out in sides:
             L.append(f"xqc{tag} {out} vcas s{tag} vss npn13G2 Nx=1")

@@ -22,7 +22,8 @@ A 10 GBd NRZ receiver slice on IHP SG13G2: pad to 32-bit CMOS word at 312.5 MHz 
 | iref | in | 100 uA reference current into the slice (the node sits near 1.9 V) |
 | vcc, vddl, vss | supply | 2.5 V +-5 % (CML), 1.2 V +-5 % (CMOS, codes), ground and substrate |
 
-Codes are CMOS levels, one pin a bit, LSB first. vddl must come up with or before vcc (cml2cmos).
+Codes are CMOS levels, one pin a bit, LSB first. Either supply may come up first: while vddl is off,
+cml2cmos holds its lv gates at 0.6 of its emitters (at most 1.10 V, its bench's power-up instance).
 
 ## Supplies and current budget (tt)
 Planned against the specification's 18 pJ/bit (180 mW at 10 Gb/s), with each block's bench current at tt
@@ -42,12 +43,12 @@ Planned against the specification's 18 pJ/bit (180 mW at 10 Gb/s), with each blo
 | lvl_dac | 1 | 0.40 | leakage | 0.40 |
 | cml_latch in cml_demux2 (5 each) | 30 | 0.73 | 0 | 21.8 |
 | cml_latch in cml_div2 and the error latch | 5 | 0.74 | 0 | 3.70 |
-| cml2cmos | 10 | 0.175 | 0.08 (data) to 0.22 (clock) | 1.75 |
+| cml2cmos | 10 | 0.18 | 0.10 (data) to 0.24 (clock) | 1.81 |
 | cmos_demux4 | 9 | 0 | 0.09 | 0 |
 | cmos_div4 | 1 | 0 | 0.24 | 0 |
-| sum | | | about 2.0 | about 55.4 |
+| sum | | | about 2.2 | about 55.5 |
 
-About 139 mW from vcc and 2.4 mW from vddl: about 14.1 pJ/bit by the sum of the block benches; the
+About 139 mW from vcc and 2.7 mW from vddl: about 14.1 pJ/bit by the sum of the block benches; the
 lane's own figure (both supplies, the whole slice) is in the README's table.
 
 ## Levels

@@ -33,6 +33,7 @@ PRBS7 sent.
 
 Run: schematic, ngspice, `signoff sim benches/blocks.toml blk_cml2cmos --corner tt,ss_hot,ss_cold,ff_cold
 -j 4` at commit 8173322 (the block and bench of that commit; tran step 5 ps, from the DC operating point).
+The table was copied by hand from that run's printed figures (rounded).
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
