@@ -44,7 +44,8 @@ T_CK = 2 * UI                    # 5 GHz
 IDLE_BITS = 80                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
 RST_RELEASE = 10.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
-TMAX = "5p"                      # largest time step
+TMAX = "4p"                      # largest time step (5 ps met a NaN at tt, docs/failures.md)
+TMAX_RETRY = "3.5p"              # the retry's: another step sequence as well as another method
 SETTLE_WORDS = 2                 # words after reset release not counted
 PARENTS = ["cml_div2", "cml_demux2", "dfe", "clkgen", "deser", "rx_slice"]
 PRBS7_SEED = 0x7F
@@ -109,6 +110,9 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
     lines += [".include %s/parents/%s.sp" % (ROOT, p) for p in PARENTS]
     lines += [
         ".include %s/channel/stripline.sp" % ROOT,
+        "* KLU: the same time points as ngspice's default solver here, a quarter less CPU (no .noise and no",
+        "* DC operating point in this deck, where KLU is known to fail)",
+        ".options klu",
         "* supplies and the reference ramp up from 0 over T_RAMP (the run starts from all nodes at 0 V:",
         "* no DC operating point is solved, see docs/failures.md)",
         "vcc vcc 0 pwl(0 0 %.4e {vdd})" % T_RAMP,
@@ -170,7 +174,7 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
         "option numdgt=10",
         "save %s %s" % (dig, ana),
         "option method=gear gmin=1e-10" if robust else "* trapezoidal integration, default gmin",
-        "tran 10p %.4e 0 %s uic" % (t_stop, TMAX),
+        "tran 10p %.4e 0 %s uic" % (t_stop, TMAX_RETRY if robust else TMAX),
         "wrdata analog.txt %s" % ana,
         "linearize %s" % dig,
         "wrdata digital.txt %s" % dig,
@@ -242,7 +246,8 @@ def summer_eye(t, vd, t_clk, bits, t_data0, t_min, t_max):
 def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k, robust=False):
     """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
 
-    robust: integrate with Gear's method and gmin = 1e-10 (the retry after a time step collapsed)."""
+    robust: integrate with Gear's method, gmin = 1e-10 and the step limit TMAX_RETRY (the retry after a
+    time step collapsed)."""
     os.makedirs(segdir, exist_ok=True)
     facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, codes, phase_ps, extra,
                        vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust)
@@ -351,8 +356,9 @@ def main():
         runs.append((segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
                                             args.extra_include, k))
     # Wait for every segment at once: a segment whose time step collapsed (ngspice's "timestep too
-    # small", seen at random instants on a low-current npn13G2) runs once more, whole, with Gear's
-    # method and gmin = 1e-10 as soon as its first run ends, while the others go on; the log says so.
+    # small": a NaN accepted at one time point, docs/failures.md) runs once more, whole, with Gear's
+    # method, gmin = 1e-10 and a step limit of TMAX_RETRY as soon as its first run ends, while the
+    # others go on; the log says so.
     results = [None] * len(runs)
     failed = []
     retried = []

@@ -75,7 +75,7 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   (vcas_settle_ns 5.0 to 7.6 ns over the four corners, `signoff sim benches/blocks.toml blk_os_dac
   blk_trim_dac blk_lvl_dac --corner CORNER` at commit 5e9ae8e). Cost: 90 uA more from vcc a DAC, five DACs,
   1.1 mW.
-- **The lane at tt stops in its second segment (not fixed).** `signoff sim signoff/ilinkctlerx.toml lane
+- **The lane at tt stops in its second segment (fixed later: the two entries below).** `signoff sim signoff/ilinkctlerx.toml lane
   --corner tt` at commit 4ec9777 (DACs with the fast cascode base, phase 20 ps): segment 1's trapezoidal run
   stopped at 46.9 ns and its Gear retry at 15.4 ns, both with "timestep too small" on cml2cmos's reference
   npn13G2 in the deserialiser's clock converter (xdut.xdes.xcck.xqr); segment 0 ran through (0 errors in
@@ -94,6 +94,39 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   landing: a clamp or a start-up path that holds lp / ln under vddl from power-up, and a reference that does
   not put its npn13G2 at a forward-biased base-collector junction (Vbc 0.28 V at tt); the lane's rows at tt
   stay in signoff/pending.
+- **cml2cmos: a reference at a forward-biased base-collector junction, lv gates above vddl at power-up.**
+  The design review of the first lane found cml2cmos's npn13G2 reference with its base-collector junction
+  forward-biased (Vbc up to 0.51 V at ss_cold) and, while that reference was still off after power-up, the
+  level-shifted nodes lp/ln at 1.5 to 2.0 V on lv PMOS gates rated 1.32 V (previous entry). Cause: the sinks
+  were biased through an npn13G2 on vb, which comes up 11 ns after the supplies, and lp/ln had no path to
+  vss but those sinks. Fix (commit 8173322): the sinks are biased from vddl alone, an rppd resistor into an
+  lv NMOS diode (no npn13G2 in the reference, no start-up circuit), and an rppd resistor from each of lp/ln
+  to vss makes the level shift a divider that holds lp/ln at 0.6 of the emitters, at most 1.10 V, while the
+  sinks are off. Shown by the block bench at the four corners with a third instance whose vddl comes up
+  5 ns after vcc (`signoff sim benches/blocks.toml blk_cml2cmos --corner tt,ss_hot,ss_cold,ff_cold -j 4` at
+  8173322): lp_off_max_v 0.96 to 1.10 V, 0 errors in 127 bits at each corner, the highest lv gate in
+  operation 0.66 V (docs/notes/cml2cmos.md). Two first tries are in the block's notes (sinks at 3:1: duty
+  45 %; an 8 um input pair: slower).
+- **The tt lane still stopped at the same instants with the new cml2cmos: a NaN accepted at one time
+  point.** The clean-clone .ci/run at commit a8c8ce1 (the new cml2cmos; steps up to 5 ps) ran ss_hot,
+  ss_cold and ff_cold through (0 errors in 704, 640 and 704 bits), but tt's segment 1 stopped with
+  "timestep too small" at 46.93 ns (trapezoidal) and at 15.43 ns (its Gear retry): the same instants as
+  with the old cml2cmos, now named on the clock converter's emitter follower (xdut.xdes.xcck.xq2) instead of
+  its old reference. Copies of that segment's deck, run to 16.5 ns with Gear's method (one change each, one
+  core each, outside the repository): the same stop at 15.4325 ns with KLU, with pivrel = 1e-2 and with
+  pivtol = 1e-11; with self-heating switched off on cml2cmos's followers (selft = 0) the same stop at the
+  same instant, now named on the error latch's follower (xdut.xdes.xlx.xqf_n); with a step limit of 4 ps
+  instead of 5 ps, and with cml2cmos's speed-up capacitors taken out, the run went past 16.5 ns. Each stop
+  is preceded by ngspice's "The temperature limiting function received NaN" (not printed in the first
+  0.3 ns of the same deck). The waveforms saved at the converter up to the stop show an ordinary clock edge
+  (the follower on, Vbe 0.78 V, Vce 0.84 V). Reading: one time point of that step sequence is accepted with
+  a NaN in the solution (a NaN passes the convergence test), after which every step fails; the device
+  named is only the first VBIC thermal node to read it. The NaN's source was not found. Fix in the bench:
+  a 4 ps step limit (finer than before) and KLU, which gave the same time points as the default solver and
+  took a quarter less CPU to 15.43 ns (597 s against about 800 s); the retry after a collapse now also
+  changes the step limit (3.5 ps) besides the method. Shown by `signoff sim signoff/ilinkctlerx.toml lane
+  --corner tt` with a 4 ps step limit (default solver) at commit a8c8ce1, and by the sign-off run named in
+  the README.
 - **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency put the word boundary
   so that each 420-bit segment counted 7.5 words (480 bits at ss_hot, 448 at ss_cold in the sign-off run at
   225241a). Fix: segments of 470 bits (+5 ns, about 1.6 words): `signoff sim signoff/ilinkctlerx.toml lane
