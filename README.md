@@ -26,27 +26,27 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` (its `signoff run signoff/ilinkctlerx.toml`) at
-commit 4ec9777, schematic netlists in ngspice ("transistors" = every block of the data path as kit devices;
-no block is drawn, so none is after extraction), except where a row names another run. The lane compares
-about 550 bits a corner (a short run: it proves no low error rate); its codes are fixed (CTLE 37/37, DACs at
-mid-scale, tap 8, ck5i 20 ps after the data), not yet the logic's. **The lane at tt does not run through**:
-its second segment stops on a collapsed ngspice time step in cml2cmos (docs/failures.md), so every lane row
-is pending at tt, and the tt figures in the table are those of its first segment alone.
+The figures below come from one clean-clone run of `.ci/run` (its `signoff run signoff/ilinkctlerx.toml`,
+SIGNOFF OPEN) at commit 940c2ba, schematic netlists in ngspice ("transistors" = every block of the data path
+as kit devices; no block is drawn, so none is after extraction). The lane compares 640 to 704 bits a corner
+(940 simulated, in two segments of 470; a short run: it proves no low error rate); its codes are fixed
+(CTLE 37/37, DACs at mid-scale, tap 8, ck5i 20 ps after the data), not yet the logic's. The prbs row's own
+wording asks for codes found by the logic on the model: signoff judges it met on these fixed codes, and it
+is met as the specification means it only once the logic finds the codes.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
-| prbs_typical | 0 errors | no figure: the second segment stops; the first gives 0 errors in 288 bits (read from its waveforms by the lane's analysis, `signoff sim signoff/ilinkctlerx.toml lane --corner tt` at 4ec9777) | tt | transistors, schematic | pending |
-| prbs_typical_bits | >= 500 bits | no figure (288 in the first segment) | tt | transistors, schematic | pending |
-| prbs | 0 errors, every corner | 0 errors at ss_hot, ss_cold and ff_cold; tt: no figure | every corner | transistors, schematic | pending (tt) |
-| prbs_bits | >= 500 bits, every corner | ss_hot 576, ss_cold 544, ff_cold 576; tt: no figure | every corner | transistors, schematic | pending (tt) |
-| eye_height_even | >= 40 mV | 70.9 mV (ss_hot); ss_cold 114.3, ff_cold 125.8; tt first segment 108.4 | every corner | transistors, schematic | pending (tt) |
-| eye_height_odd | >= 40 mV | 73.1 mV (ss_hot); ss_cold 116.5, ff_cold 127.2; tt first segment 101.1 | every corner | transistors, schematic | pending (tt) |
-| eye_width_even | >= 0.35 UI | 0.757 UI (ff_cold); ss_hot 0.760, ss_cold 0.770; tt first segment 0.779 | every corner | transistors, schematic | pending (tt) |
-| eye_width_odd | >= 0.35 UI | 0.745 UI (ff_cold); ss_hot 0.779, ss_cold 0.781; tt first segment 0.778 | every corner | transistors, schematic | pending (tt) |
-| energy | <= 18 pJ/bit | tt first segment 14.34 pJ/bit (both supplies, whole slice); ss_hot 12.69, ss_cold 13.28, ff_cold 16.10 | tt | transistors, schematic | pending |
+| prbs_typical | 0 errors | 0 errors | tt | transistors, schematic | met |
+| prbs_typical_bits | >= 500 bits | 704 bits | tt | transistors, schematic | met |
+| prbs | 0 errors, every corner | 0 errors at each corner | every corner | transistors, schematic | met (fixed codes, above) |
+| prbs_bits | >= 500 bits, every corner | 640 (ss_cold); tt 704, ss_hot 704, ff_cold 704 | every corner | transistors, schematic | met |
+| eye_height_even | >= 40 mV | 71.2 mV (ss_hot); tt 99.5, ss_cold 114.6, ff_cold 125.6 | every corner | transistors, schematic | met |
+| eye_height_odd | >= 40 mV | 73.5 mV (ss_hot); tt 101.2, ss_cold 116.7, ff_cold 126.7 | every corner | transistors, schematic | met |
+| eye_width_even | >= 0.35 UI | 0.757 UI (ff_cold); tt 0.775, ss_hot 0.762, ss_cold 0.772 | every corner | transistors, schematic | met |
+| eye_width_odd | >= 0.35 UI | 0.745 UI (ff_cold); tt 0.766, ss_hot 0.780, ss_cold 0.782 | every corner | transistors, schematic | met |
+| energy | <= 18 pJ/bit | 14.41 pJ/bit (both supplies, whole slice); ss_hot 12.67, ss_cold 13.29, ff_cold 16.28 | tt | transistors, schematic | met |
 | return_loss | <= -10 dB | -13.10 dB (worst, ss_hot) | every corner | transistors, schematic | met |
 | ctle_boost_low | <= 4 dB | 1.31 dB (worst, ss_cold) | every corner | transistors, schematic | met |
 | ctle_boost_high | >= 12 dB | 17.29 dB (worst, ff_cold) | every corner | transistors, schematic | met |
@@ -58,42 +58,38 @@ is pending at tt, and the tt figures in the table are those of its first segment
 | logic_bench, logic_cal_fail, logic_reset | 0 / >= 1 / 0 | not measured: no logic yet | tt | logic | pending |
 | flow_violations, flow_setup/hold_slow/fast | 0 / >= 0 ns | not measured: no flow yet | tt | flow | pending |
 
-The lane at the other corners: latency 63.1 to 66.6 bits, 4.3 to 5.7 CPU seconds a bit (two segments of 470
-bits simulated a corner, 940 in all, about 40 to 50 minutes of wall time with the four corners side by
-side), vcc and vddl both counted in the energy. An earlier sign-off run (commit 225241a: DACs whose cascode
-base had not come up, phase 0 ps, 420-bit segments) ran through at all four corners, tt included: 0 errors
-in 512 bits at tt, eyes 82.4 / 86.6 mV; that circuit's DACs did not work as drawn (docs/failures.md).
-`signoff/pending` holds every row above marked pending, with its reason, and the blocks and faults not built
-yet.
+The lane in that run: latency 62.7 to 67.1 bits; 4.9 to 6.2 CPU seconds a bit (tt 5.25), with the four
+corners side by side on eight cores, 43 to 53 minutes of wall time a corner (steps up to 4 ps, KLU); no
+segment needed its retry; vcc and vddl both counted in the energy (tt: 56.6 mA from vcc, 2.07 mA from
+vddl). The whole `.ci/run` took 56 minutes. Earlier lanes at tt stopped on a collapsed ngspice time step;
+docs/failures.md has what was found and changed. `signoff/pending` holds every row above marked pending,
+with its reason, and the blocks and faults not built yet.
 
 Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, from `scripts/plot_channel.py`,
 ngspice AC of the channel model) and the eyes at both summers with their margin scans, from
-`scripts/plot_eyes.py` on the lane run named in each title: `docs/plots/eyes_ss_hot.png` (the corner with
-the smallest eyes, commit 4ec9777) and `docs/plots/eyes_tt.png` (the earlier run at 225241a, whose DACs had
-not come up).
+`scripts/plot_eyes.py` on segment 0 of the lane run named in each title (the run above, commit 940c2ba):
+`docs/plots/eyes_tt.png` and `docs/plots/eyes_ss_hot.png` (the corner with the smallest eyes).
 
 ![channel](docs/plots/channel_loss.png)
 ![eyes at ss_hot](docs/plots/eyes_ss_hot.png)
-![eyes at tt, 225241a](docs/plots/eyes_tt.png)
+![eyes at tt](docs/plots/eyes_tt.png)
 
 ## Fresh machine
 
 The main job, the transistor lane at the typical corner with its eye plot (two concurrent ngspice runs of
-55 ns each, one core each; about 40 to 60 minutes here, the longer when the other corners run beside it):
+55 ns each, one core each; about 45 minutes here with the other corners beside it):
 
     make venv && make lane
-
-(At this commit the tt lane stops in its second segment, see Results: `make lane` then ends in signoff's
-report of the failed run and writes no eye plot.)
 
 The tests (what CI runs: `signoff run` whole on each configuration in signoff/, the pending list, the
 project's pytest tests):
 
     make test
 
-The lane's CPU time is printed by the lane bench as `cpu_s_per_bit` (5 to 7 CPU seconds a bit here, the
-more when all eight cores are busy).
-A short run proves no low error rate: the lane compares about 500 bits a corner, no more.
+The lane's CPU time is printed by the lane bench as `cpu_s_per_bit`: 5.25 CPU seconds a bit at tt in the
+run of the Results (all eight cores busy), 7.0 in a tt run with the default
+solver instead of KLU, six to eight cores busy (docs/failures.md).
+A short run proves no low error rate: the lane compares 640 to 704 bits a corner, no more.
 
 ## Tools
 

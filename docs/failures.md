@@ -125,8 +125,12 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   a 4 ps step limit (finer than before) and KLU, which gave the same time points as the default solver and
   took a quarter less CPU to 15.43 ns (597 s against about 800 s); the retry after a collapse now also
   changes the step limit (3.5 ps) besides the method. Shown by `signoff sim signoff/ilinkctlerx.toml lane
-  --corner tt` with a 4 ps step limit (default solver) at commit a8c8ce1, and by the sign-off run named in
-  the README.
+  --corner tt` with a 4 ps step limit (default solver) at commit a8c8ce1, in a copy outside the repository:
+  both segments through, 0 errors in 704 bits, eyes 99.5 / 101.2 mV, 7.0 CPU s a bit; and by the
+  clean-clone .ci/run at commit 940c2ba (4 ps, KLU): all eight segments of the four corners through with no
+  retry, tt the same figures (0 errors in 704 bits, 99.54 / 101.18 mV, 14.41 pJ/bit), 5.25 CPU s a bit at
+  tt. The NaN's source stays unknown: a lane at another step sequence may still meet one, and then the
+  retry (Gear's method, 3.5 ps) runs.
 - **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency put the word boundary
   so that each 420-bit segment counted 7.5 words (480 bits at ss_hot, 448 at ss_cold in the sign-off run at
   225241a). Fix: segments of 470 bits (+5 ns, about 1.6 words): `signoff sim signoff/ilinkctlerx.toml lane
