@@ -5,12 +5,9 @@ frontend bench: differential return loss of rx_term with ctle1's input (schemati
 *   Sdd11 = (Zd - 100)/(Zd + 100) = 2 * v(pads, differential) - 1.
 * Swept 10 MHz to 5 GHz at the codes of least, middle and most boost (0/0, 37/37, 63/63);
 *   sdd11_max_db is the worst over frequency and the three codes.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
+* lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+* and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
 .param vdd=2.5
 .param vddl=1.2
 .include ../blocks/ctle1.sp

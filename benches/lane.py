@@ -255,7 +255,7 @@ def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k, robus
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
             f.write("osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s.osdi\n"
-                    % (os.environ.get("PDK_ROOT", "/opt/pdk"), osdi))
+                    % (os.environ["PDK_ROOT"], osdi))
     for old in ("analog.txt", "digital.txt"):
         if os.path.exists(os.path.join(segdir, old)):
             os.remove(os.path.join(segdir, old))
@@ -340,6 +340,10 @@ def main():
         if not v or not os.path.exists(v):
             print("lane: %s is missing or names no file (%r)" % (k, v), file=sys.stderr)
             return 2
+    if not os.environ.get("PDK_ROOT") or not os.path.isdir(os.environ["PDK_ROOT"]):
+        print("lane: PDK_ROOT is not set or names no folder (the kit's OSDI models are read from it)",
+              file=sys.stderr)
+        return 2
     if not (vdd > 0 and vddl > 0):
         print("lane: SIGNOFF_VDD / SIGNOFF_VDDL not set", file=sys.stderr)
         return 2

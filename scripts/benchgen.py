@@ -121,13 +121,12 @@ def pwl_nrz(bits, t0, ui, tr, vhi, vlo, per_line=6):
 # ---- deck lines shared by the benches -------------------------------------------------------
 
 def deck_libs(stdcell=False):
-    """The kit's model libraries at tt, the standard cells' netlist if stdcell, and the parameters
-    vdd (2.5 V) and vddl (1.2 V)."""
-    lines = [f".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/corner{lib}.lib {sec}"
-             for lib, sec in (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"),
-                              ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", "dio_tt"))]
-    if stdcell:
-        lines.append(".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    """The deck's note on where the models and standard cells come from (signoff's header and netlist;
+    no machine path in a deck), and the parameters vdd (2.5 V) and vddl (1.2 V). stdcell is kept for the
+    generators' calls: the standard cells come with signoff's netlist either way."""
+    lines = ["* Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include",
+             "* lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models",
+             "* and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first."]
     return "\n".join(lines + [".param vdd=2.5", ".param vddl=1.2"])
 
 

@@ -5,12 +5,9 @@ ctle1 bench: the first CTLE stage over its 64 codes, loaded by ctle2 (schematic)
 * Per code: DC gain (1 MHz), gain at 5 GHz, boost; the effective degeneration resistance
 *   Rs = 2 * (RL/A0 - re) follows from the DC gain (printed in the table, RL = 100 ohm, re from
 *   the tail current). Input capacitance of one ctle1 input at 5 GHz (vsense in series).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
+* lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+* and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
 .param vdd=2.5
 .param vddl=1.2
 .include ../../blocks/ctle1.sp

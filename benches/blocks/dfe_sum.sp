@@ -4,12 +4,9 @@
 * edges (a slicer output), the tap current from one npn13G2 sink set to 1.0 mA
 * (a tap_dac stand-in of the same device kind). Load: the slicer's input pair
 * (npn13G2 pair, degenerated, 1 mA tail) on each output.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
+* lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+* and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
 .param vdd=2.5
 .param vddl=1.2
 .include ../../blocks/dfe_sum.sp

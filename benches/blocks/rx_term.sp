@@ -5,12 +5,9 @@ rx_term bench: differential input impedance and Sdd11 (100 ohm) from 10 MHz to 1
 * The CTLE's input capacitance is not here: the first CTLE stage's bench adds it.
 * A second copy x2, on an ideal vcm source, takes 1 mA of DC into pad_p to read one leg's
 * resistance.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
+* lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+* and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
 .param vdd=2.5
 .param vddl=1.2
 .include ../../blocks/rx_term.sp

@@ -6,12 +6,9 @@ ugbuf bench: unity-gain fT-doubler buffer, gain, flatness, bandwidth, os_dac ran
 *   (npn13G2 bases, split tails at 1 mA per side, 200 ohm degeneration, 200 ohm collector
 *   loads) with 10 fF of wire each per input.
 * Bias: the bias block from a 100 uA reference.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
+* lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+* and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
 .param vdd=2.5
 .param vddl=1.2
 .param ios=150u

@@ -23,7 +23,7 @@ def main():
     beh = open(os.path.join(ROOT, "benches/dev/behavioural.sp")).read()
     parts = ["* development netlist: transistors for %s, behavioural for the rest" % (", ".join(real) or "none"),
              ".include %s/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-             % os.environ.get("PDK_ROOT", "/opt/pdk")]
+             % os.environ["PDK_ROOT"]]
     parts += [l for l in beh.splitlines() if l.startswith(".model")]
     for b in LEAVES:
         if b in real:

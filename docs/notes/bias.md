@@ -23,7 +23,7 @@ would put 2.3 V across the device, beyond the model's vce_max), one with an extr
 A reference tail (npn13G2 Nx=1, RE = 160 ohm rppd) reads the tail current.
 
 Schematic, ngspice, through signoff with a development configuration (kind models, cells `bias`, this bench):
-`cd /work/main && taskset -c 4 signoff sim DEV.toml bias --corner CORNER`, CORNER = tt, ss_cold, ss_hot, ff_cold.
+`taskset -c 4 signoff sim DEV.toml bias --corner CORNER`, CORNER = tt, ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|

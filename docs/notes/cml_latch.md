@@ -20,7 +20,7 @@ vcc - 0.29 V per side (0.58 Vppd); at ss_hot 0.27 V.
 
 ## Figures (schematic, ngspice)
 
-Command: `cd /work/main && taskset -c 6 signoff sim /work/runs/latch/dev.toml cml_latch --corner C`
+Command: `taskset -c 6 signoff sim <dev configuration> cml_latch --corner C`
 (bench benches/blocks/cml_latch.sp: 5 GHz clock -> cml_div2 -> 2.5 GHz I/Q -> cml_div2 -> 1.25 GHz
 I/Q, real next-stage loads plus 10 fF wire).
 
@@ -38,7 +38,7 @@ Maximum toggle rate (scratch sweep of one cml_div2 with two latch loads, clock e
 divides correctly to at least 30 GHz at tt (swing 0.27 V) and 22 GHz at ss_hot (0.23 V), about
 4x the 5 GHz it needs.
 
-cml_demux2: `cd /work/main && taskset -c 6 signoff sim /work/runs/latch/dev.toml cml_demux2 --corner C`,
+cml_demux2: `taskset -c 6 signoff sim <dev configuration> cml_demux2 --corner C`,
 bench benches/blocks/cml_demux2.sp: 5 Gb/s PRBS7 (level A, 300 ohm legs) into xd on 2.5 GHz;
 xd's a and b each into a second cml_demux2 on 1.25 GHz I and Q (2.5 Gb/s -> 2 x 1.25 Gb/s), whose
 outputs drive cml_latch inputs; 10 fF wire on every net.

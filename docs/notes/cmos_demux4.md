@@ -29,7 +29,7 @@ two inverters. Part 1 checks every q bit of every word after reset against the P
 (the expected bit is found from the measured rising ck edge before each ck4 edge). Part 2 moves
 the data phase by bisection (5 runs for each side) and classifies every d edge at the pin.
 
-Run: schematic, ngspice, `cd /work/main && taskset -c 3 signoff sim <dev configuration> cmos_demux4 --corner C`.
+Run: schematic, ngspice, `taskset -c 3 signoff sim <dev configuration> cmos_demux4 --corner C`.
 
 | figure | tt |
 |---|---|

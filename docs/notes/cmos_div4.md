@@ -28,7 +28,7 @@ again. At every rising ck edge both outputs are checked against the expected cou
 bits); delays from the rising ck edge at the pin (vddl/2) to each output edge; duty; the time
 from rst_n falling to both outputs low (t_rst_ps); the block's vddl current (8..24 ns).
 
-Run: schematic, ngspice, `cd /work/main && taskset -c 3 signoff sim <dev configuration> cmos_div4 --corner C`.
+Run: schematic, ngspice, `taskset -c 3 signoff sim <dev configuration> cmos_div4 --corner C`.
 
 | figure | tt | ss_cold |
 |---|---|---|

@@ -31,7 +31,7 @@ at code 37 and the buffer with the summers' load behind it. Prints current, outp
 the operating-point Vce, and a table (lines "table:") of DC gain, 5 GHz gain, boost, effective
 Rs and input capacitance per code.
 
-Command: `cd /work/main && taskset -c 5 signoff sim /work/runs/ctle/dev.toml ctle1 --corner C`
+Command: `taskset -c 5 signoff sim <dev configuration> ctle1 --corner C`
 (schematic, ngspice), C = tt, ss_cold, ss_hot, ff_cold.
 
 | corner | ivcc mA | out cm below vcc mV | code 0: dc / 5G / boost dB | code 37 | code 63 |
@@ -51,7 +51,7 @@ whose note is in the ctle2 document; the return loss is in the frontend bench:
 | sdd11_max_db_max | -13.92 | -13.44 | -13.11 | -14.24 |
 | sdd11_max_db | -13.92 | -13.44 | -13.11 | -14.24 |
 
-Command: `cd /work/main && taskset -c 5 signoff sim /work/runs/ctle/dev.toml frontend --corner C`.
+Command: `taskset -c 5 signoff sim <dev configuration> frontend --corner C`.
 
 ## Design failures
 - First sizing gave a DC gain of -10 to -21 dB for both stages and at most -0.7 dB at 5 GHz: Rs

@@ -26,7 +26,7 @@ least, middle (37/37) and most boost: DC and 5 GHz gains, the buffer's gain and 
 1 dB linear range at the pads, the compression at 800 mVppd, and the worst Vce of every npn13G2
 of ctle1, ctle2 and ugbuf over a +-0.4 V differential DC sweep at the pads.
 
-Command: `cd /work/main && taskset -c 5 signoff sim /work/runs/ctle/dev.toml ctle --corner C`
+Command: `taskset -c 5 signoff sim <dev configuration> ctle --corner C`
 (schematic, ngspice), C = tt, ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |

@@ -16,7 +16,7 @@ an ideal vcm takes 1 mA into one pad to read the leg's resistance. The block alo
 capacitance is added by the first CTLE stage's bench.
 
 Schematic, ngspice, through signoff with a development configuration (kind models, cells `bias rx_term`, this
-bench): `cd /work/main && taskset -c 4 signoff sim DEV.toml rx_term --corner CORNER`.
+bench): `taskset -c 4 signoff sim DEV.toml rx_term --corner CORNER`.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|

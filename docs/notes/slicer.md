@@ -27,7 +27,7 @@ clocked at 5 GHz. Ports: `slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss`
 
 ## Figures (schematic, ngspice)
 
-Command: `cd /work/main && taskset -c 6 signoff sim /work/runs/latch/dev.toml slicer --corner C`
+Command: `taskset -c 6 signoff sim <dev configuration> slicer --corner C`
 (benches/blocks/slicer.sp: 5 GHz clock from 25 ohm legs; PRBS7 at 5 Gb/s through 300 ohm legs,
 cm vcc - 0.25 V; each slicer loaded by a real dfe_sum feedback pair with a 1.5 mA tail, a real
 cml_demux2 and 10 fF wire per q net; errors over 124 bits).

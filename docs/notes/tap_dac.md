@@ -7,7 +7,7 @@
 
 LSB, DNL and INL (endpoint fit) come from the measured transfer; full scale is the span from code 0 to the top code. `ivcc` is the block's own vcc current (none); the output current comes from the tap node.
 
-Schematic, ngspice, through signoff with a development configuration (kind models, cells `bias tap_dac`, this bench): `cd /work/main && taskset -c 4 signoff sim DEV.toml tap_dac --corner CORNER`, CORNER = tt, ss_cold, ss_hot, ff_cold.
+Schematic, ngspice, through signoff with a development configuration (kind models, cells `bias tap_dac`, this bench): `taskset -c 4 signoff sim DEV.toml tap_dac --corner CORNER`, CORNER = tt, ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|

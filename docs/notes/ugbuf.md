@@ -23,7 +23,7 @@ as 150 uA sinks with 10 fF per output (moved by +-100 uA for its range), two dfe
 inputs (npn13G2 bases, 1 mA split tails, 200 ohm degeneration) with 10 fF of wire each. Bias
 block from its 100 uA reference.
 
-Command: `cd /work/main && taskset -c 5 signoff sim /work/runs/ctle/dev.toml ugbuf --corner C`
+Command: `taskset -c 5 signoff sim <dev configuration> ugbuf --corner C`
 (schematic, ngspice), C = tt, ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
