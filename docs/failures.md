@@ -131,6 +131,10 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   retry, tt the same figures (0 errors in 704 bits, 99.54 / 101.18 mV, 14.41 pJ/bit), 5.25 CPU s a bit at
   tt. The NaN's source stays unknown: a lane at another step sequence may still meet one, and then the
   retry (Gear's method, 3.5 ps) runs.
+- **A clean-clone .ci/run failed the lock.** The run at commit 8173322 ended `LOCK FAIL`: the shared lock had
+  gained the drawn CTLE stage 1's locked limits (signoff/ctle1.limits.toml) and the project had not copied
+  the lock again. Fix (commit a8c8ce1): `rsync -rl --exclude pending ../shared/lock/ .`; `signoff lock`
+  passes. That run was stopped and started again at a8c8ce1.
 - **ss_hot compared 480 bits, under the 500 of its row.** The ss_hot lane's latency put the word boundary
   so that each 420-bit segment counted 7.5 words (480 bits at ss_hot, 448 at ss_cold in the sign-off run at
   225241a). Fix: segments of 470 bits (+5 ns, about 1.6 words): `signoff sim signoff/ilinkctlerx.toml lane
