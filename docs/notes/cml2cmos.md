@@ -22,7 +22,7 @@ streams and the error stream at 1.25 Gb/s, and the 1.25 GHz clock.
 - `vb` is a port (the blocks-and-ports document's port order) that the block leaves unconnected.
 
 ## Bench
-`benches/blocks/cml2cmos.sp` (written by scripts/gen_cml2cmos_bench.py): three instances. The clock
+`benches/blocks/cml2cmos.sp` (hand-maintained, like every block and bench deck): three instances. The clock
 instance is driven by a 1.25 GHz CML source (375 ohm Thevenin source from vcc / vcc - 0.3 V, 20 ps
 edges, 10 fF wire at each pin) and loaded by ten sg13g2_inv_1 (the cmos_div4 and nine demultiplexer ck
 inputs) plus 40 fF of estimated wire. The data instance carries PRBS7 (127 bits at 1.25 Gb/s) into a
