@@ -110,8 +110,8 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
     lines += [".include %s/parents/%s.sp" % (ROOT, p) for p in PARENTS]
     lines += [
         ".include %s/channel/stripline.sp" % ROOT,
-        "* KLU: the same time points as ngspice's default solver here, a quarter less CPU (no .noise and no",
-        "* DC operating point in this deck, where KLU is known to fail)",
+        "* KLU: in the one copy compared (tt, segment 1, Gear, to 15.4 ns) the same time points as ngspice's",
+        "* default solver and a quarter less CPU; no .noise and no DC operating point here, where KLU fails",
         ".options klu",
         "* supplies and the reference ramp up from 0 over T_RAMP (the run starts from all nodes at 0 V:",
         "* no DC operating point is solved, see docs/failures.md)",
@@ -412,9 +412,10 @@ def main():
     print("ivddl_ma = %.2f" % fig["ivddl_ma"])
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
-    print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method: %s), %d bits simulated, "
+    print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method and a %s step limit: %s), "
+          "%d bits simulated, "
           "%d compared; per segment: %s"
-          % (wall, cpu, args.segments, ", ".join(retried) or "none", nsim, fig["bits"],
+          % (wall, cpu, args.segments, TMAX_RETRY, ", ".join(retried) or "none", nsim, fig["bits"],
              "; ".join("%d/%d errors, lags %s" % (r["errors"], r["bits"], r["lags"]) for r in results)),
           file=sys.stderr)
     return 0
