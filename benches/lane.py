@@ -37,7 +37,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import energy, eye, lanefig, prbs, pwl, wave  # noqa: E402
+from ilink import lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
@@ -187,60 +187,9 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
     return t_stop, t_data0, victim
 
 
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation), rising or falling."""
-    s = v - level
-    if rising:
-        idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
-    else:
-        idx = np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
-
-def read_words(path, vddl):
-    names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
+def read_columns(path, names):
     w = wave.read_wrdata(path, names, single_scale=True, header=True)
-    t = w["time"] if "time" in w else w["t"]
-    ckw = w["ckw"]
-    if ckw.max() < 0.8 * vddl or ckw.min() > 0.2 * vddl:
-        raise RuntimeError("the word clock ckw does not toggle (%.3f..%.3f V)" % (ckw.min(), ckw.max()))
-    # sample every q at the falling edge of ckw: q changes just after the rising edge
-    tf = crossings(t, ckw, vddl / 2, rising=False)
-    tf = tf[tf > RST_RELEASE]
-    if tf.size < SETTLE_WORDS + 4:
-        raise RuntimeError("only %d word-clock edges after reset" % tf.size)
-    tf = tf[SETTLE_WORDS:]
-    q = np.array([wave.sample(t, w["q%d" % i], tf) for i in range(32)]).T
-    ev = np.array([wave.sample(t, w["e%d" % i], tf) for i in range(4)]).T
-    for arr, nm in ((q, "q"), (ev, "e")):
-        mid = (arr > 0.3 * vddl) & (arr < 0.7 * vddl)
-        if np.any(mid):
-            raise RuntimeError("%d samples of %s[] are between 30 %% and 70 %% of vddl" % (mid.sum(), nm))
-    return tf, (q > vddl / 2).astype(np.uint8), (ev > vddl / 2).astype(np.uint8)
-
-
-def summer_eye(t, vd, t_clk, bits, t_data0, t_min, t_max):
-    """Eye of one half-rate summer: samples at t_clk, bits found by the best bit offset."""
-    ts = t_clk[(t_clk > t_min) & (t_clk < t_max)]
-    if ts.size < 16:
-        raise RuntimeError("too few sampling instants in the eye window")
-    v = wave.sample(t, vd, ts)
-    best = None
-    n0 = np.round((ts - t_data0) / UI).astype(int)
-    for lag in range(0, 60):
-        idx = n0 - lag
-        if idx.min() < 0 or idx.max() >= bits.size:
-            continue
-        agree = np.mean((v > 0) == (bits[idx] == 1))
-        if best is None or agree > best[0]:
-            best = (agree, lag)
-    if best is None or best[0] < 0.9:
-        raise RuntimeError("the summer's samples do not follow the PRBS (best agreement %s)"
-                           % (None if best is None else "%.2f" % best[0]))
-    lag = best[1]
-    d = bits[n0 - lag]
-    e = eye.eye(t, vd, ts[0], T_CK, d[: ts.size], UI)
-    return e, lag
+    return (w["time"] if "time" in w else w["t"]), w
 
 
 def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k, robust=False):
@@ -274,49 +223,31 @@ def check_log(segdir, rc):
         raise RuntimeError("ngspice reported errors in %s: %s" % (segdir, bad[:5]))
 
 
-def analyse_segment(segdir, facts, vdd, vddl):
-    """Bits, eyes and energy of one segment's run."""
+def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0):
+    """Bits, eyes, the error slicer's check and energy of one segment's run (py/ilink/lanemeas.py)."""
     t_stop, t_data0, victim = facts
-    tw, qbits, ebits = read_words(os.path.join(segdir, "digital.txt"), vddl)
-    received = prbs.words_to_bits([int("".join(str(b) for b in row[::-1]), 2) for row in qbits], 32)
-    # the first word sampled after reset: its bit 0 was received at about tw[0] - 32 UI
-    n_first = int(np.round((tw[0] - t_data0) / UI)) - 32
-    # received[i] is sent bit n_first + i - latency_rel: align against the sent PRBS7 from n_first - 126
-    base = n_first - 126
-    if base < 0:
-        sent_view = np.concatenate((np.zeros(-base, dtype=np.uint8), victim))
-    else:
-        sent_view = victim[base:]
-    rx = np.concatenate((np.zeros(126, dtype=np.uint8), received))
-    lat, _, _ = prbs.align(rx, sent_view, 126)
-    first_sent = base + 126 - lat          # sent index of received[0]
-    if first_sent < 0:
-        raise RuntimeError("the first counted word precedes the data (latency %d)" % lat)
-    errors, nbits = prbs.compare(rx, sent_view, lat, start=126)
-    latency_bits = (tw[0] - t_data0) / UI - first_sent
+    names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
+    td, cols = read_columns(os.path.join(segdir, "digital.txt"), names)
+    tw, qbits, ebits = lanemeas.sample_words(td, cols, vddl, RST_RELEASE, SETTLE_WORDS)
+    cmp = lanemeas.compare_stream(lanemeas.word_stream(qbits), victim, tw[0], t_data0, UI)
 
-    a = wave.read_wrdata(os.path.join(segdir, "analog.txt"),
-                         ["se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n"],
-                         single_scale=True, header=True)
-    t = a["t"]
-    ckd = a["ck_p"] - a["ck_n"]
-    t_even = crossings(t, ckd, 0.0, rising=True)
-    t_odd = crossings(t, ckd, 0.0, rising=False)
+    t, a = read_columns(os.path.join(segdir, "analog.txt"),
+                        ["se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n"])
     t_min, t_max = RST_RELEASE + 3e-9, t_stop - 1e-9
-    e_even, lag_e = summer_eye(t, a["se_p"] - a["se_n"], t_even, victim, t_data0, t_min, t_max)
-    e_odd, lag_o = summer_eye(t, a["so_p"] - a["so_n"], t_odd, victim, t_data0, t_min, t_max)
-    epb = energy.energy_pj_per_bit(t, a["ivcc"], vdd, t, a["ivddl"], vddl, t_min, t_stop, 1.0 / UI)
-    win = t > t_min
-    span = t[win][-1] - t[win][0]
-    ivcc_ma = -np.trapezoid(a["ivcc"][win], t[win]) / span * 1e3
-    ivddl_ma = -np.trapezoid(a["ivddl"][win], t[win]) / span * 1e3
-    np.savez(os.path.join(segdir, "eyes.npz"), t=t, se=a["se_p"] - a["se_n"], so=a["so_p"] - a["so_n"],
+    se, so = a["se_p"] - a["se_n"], a["so_p"] - a["so_n"]
+    e_even, e_odd, lag_e, lag_o, t_even, t_odd = lanemeas.segment_eyes(
+        t, a["ck_p"], a["ck_n"], se, so, victim, t_data0, t_min, t_max, UI, T_CK)
+    # the error slicer's decisions against the even summer's samples at its threshold
+    ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - 0.5e-9, t_max)
+    epb, ivcc_ma, ivddl_ma = lanemeas.lane_energy(t, a["ivcc"], vdd, a["ivddl"], vddl, t_min, t_stop, UI)
+    np.savez(os.path.join(segdir, "eyes.npz"), t=t, se=se, so=so,
              t_even=t_even, t_odd=t_odd, off_e=e_even.offsets, h_e=e_even.heights,
              off_o=e_odd.offsets, h_o=e_odd.heights, t_min=t_min, t_max=t_max)
-    return {"errors": errors, "bits": nbits, "latency_bits": latency_bits,
+    return {"errors": cmp["errors"], "bits": cmp["bits"], "latency_bits": cmp["latency_bits"],
             "eye_height_even": e_even.height, "eye_height_odd": e_odd.height,
             "eye_width_even": e_even.width_ui, "eye_width_odd": e_odd.width_ui,
-            "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (lag_e, lag_o)}
+            "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (lag_e, lag_o),
+            "e_errors": ec["e_errors"], "e_checked": ec["e_checked"], "e_skipped": ec["e_skipped"]}
 
 
 def main():
@@ -365,7 +296,6 @@ def main():
     # others go on; the log says so.
     results = [None] * len(runs)
     failed = []
-    retried = []
     pending = list(range(len(runs)))
     robust = [False] * len(runs)
     while pending:
@@ -382,7 +312,6 @@ def main():
                 runs[k] = (segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
                                                   args.extra_include, k, robust=True)
                 robust[k] = True
-                retried.append(os.path.basename(segdir))
                 continue
             pending.remove(k)
             try:
@@ -395,28 +324,26 @@ def main():
     if failed:
         print("lane: %d of %d segments failed:\n%s" % (len(failed), args.segments, "\n".join(failed)), file=sys.stderr)
         return 1
-    fig = lanefig.combine([r for r in results if r is not None])
-    if os.path.exists(os.path.join(rundir, "seg0", "eyes.npz")):
-        import shutil
-        shutil.copy(os.path.join(rundir, "seg0", "eyes.npz"), os.path.join(rundir, "eyes.npz"))
+    done = [r for r in results if r is not None]
+    fig = lanefig.combine(done)
+    fig["e_errors"] = sum(r["e_errors"] for r in done)
+    fig["e_checked"] = sum(r["e_checked"] for r in done)
+    # the eye plot's data: the segment whose even eye height is printed
+    worst = fig["worst_segment"]["eye_height_even"]
+    import shutil
+    shutil.copy(os.path.join(rundir, "seg%d" % worst, "eyes.npz"), os.path.join(rundir, "eyes.npz"))
     nsim = args.bits * args.segments
-    print("errors = %d" % fig["errors"])
-    print("bits = %d" % fig["bits"])
-    print("latency_bits = %.1f" % fig["latency_bits"])
-    print("eye_height_even_mv = %.2f" % (fig["eye_height_even"] * 1e3))
-    print("eye_height_odd_mv = %.2f" % (fig["eye_height_odd"] * 1e3))
-    print("eye_width_even_ui = %.3f" % fig["eye_width_even"])
-    print("eye_width_odd_ui = %.3f" % fig["eye_width_odd"])
-    print("energy_pj_per_bit = %.3f" % fig["energy"])
-    print("ivcc_ma = %.2f" % fig["ivcc_ma"])
-    print("ivddl_ma = %.2f" % fig["ivddl_ma"])
+    for line in lanemeas.figure_lines(fig):
+        print(line)
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
     print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method and a %s step limit: %s), "
           "%d bits simulated, "
           "%d compared; per segment: %s"
-          % (wall, cpu, args.segments, TMAX_RETRY, ", ".join(retried) or "none", nsim, fig["bits"],
-             "; ".join("%d/%d errors, lags %s" % (r["errors"], r["bits"], r["lags"]) for r in results)),
+          % (wall, cpu, args.segments, TMAX_RETRY, ", ".join("seg%d" % k for k in range(len(runs)) if robust[k]) or "none", nsim, fig["bits"],
+             "; ".join("%d/%d errors, lags %s, e %d/%d (%d near the threshold not judged)"
+                       % (r["errors"], r["bits"], r["lags"], r["e_errors"], r["e_checked"], r["e_skipped"])
+                       for r in done)) + "; eyes.npz from seg%d" % worst,
           file=sys.stderr)
     return 0
 

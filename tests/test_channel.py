@@ -5,8 +5,9 @@
   comparison rejects twice the loss and a wrong sign.
 * Known answers: a resistor divider (S21 = 0.5) and an ideal 100 ps delay
   (S21 = exp(-j w 100 ps)), written here, through the same decks.
-* The 5 GHz figures are within the locked limits, the return loss is above
-  15 dB to 5 GHz, the loss is smooth, and the bench prints the same figures.
+* The loss is smooth and rises with frequency, and the bench prints the same
+  figures as the module (the 5 GHz figures themselves are judged by signoff,
+  not here).
 * The wrdata reader fails on a missing, empty, short, long or garbled file.
 """
 
@@ -25,10 +26,12 @@ STRIPLINE = os.path.join(ROOT, "channel", "stripline.sp")
 BENCH = os.path.join(ROOT, "benches", "channel.sp")
 BENCH_SH = os.path.join(ROOT, "benches", "channel.sh")
 
-# tolerances of transient against IFFT (the two agree to about 1e-4 of the peak)
-PEAK_TOL = 0.03        # relative peak error
-RMS_TOL = 0.02         # RMS difference over 0..3 ns, relative to the peak
-TPEAK_TOL = 5e-12      # peak time, s
+# Tolerances of transient against IFFT. Measured on channel/stripline.sp (tstep 2 ps, 0..3 ns):
+# through peak error 1.0e-5, RMS 1.4e-4; far-end crosstalk peak error 1.4e-3, RMS 5.9e-4, both peak
+# times equal. Each tolerance is 3 to 4 times the worse of the two.
+PEAK_TOL = 0.005       # relative peak error
+RMS_TOL = 0.002        # RMS difference over 0..3 ns, relative to the peak
+TPEAK_TOL = 3e-12      # peak time, s (1.5 time steps)
 
 
 def within(r):
@@ -70,6 +73,18 @@ def test_comparison_rejects_wrong_loss_and_sign(stripline_runs):
         assert not within(r), r
     t, y = ch.ifft_pulse(ac["f"], -ac["fext"])
     assert not within(ch.compare_pulses(t, y, tr["t"], tr["xt"]))
+
+
+def test_rms_term_alone_rejects_an_echo(stripline_runs):
+    # a 1.5 % echo 1 ns after the pulse leaves the peak and its time as they are (peak error 1e-5):
+    # only the RMS term (3.1e-3 measured) can reject it
+    ac, tr, _ = stripline_runs
+    f, s = ac["f"], ac["sdd21"]
+    t, y = ch.ifft_pulse(f, s * (1 + 0.015 * np.exp(-2j * np.pi * f * 1e-9)))
+    r = ch.compare_pulses(t, y, tr["t"], tr["thru"])
+    assert abs(r["peak_err"]) < PEAK_TOL and abs(r["dt_peak"]) < TPEAK_TOL, r
+    assert r["rms_err"] > RMS_TOL, r
+    assert not within(r)
 
 
 DIVIDER = """* resistor divider: 100 ohm in series with each leg, no coupling
@@ -120,11 +135,7 @@ def test_known_answer(tmp_path, name, text, gain, delay, s11):
     assert abs(r["peak_ref"] - gain) < 2e-3 * gain
 
 
-def test_figures_within_limits(tmp_path):
-    fig, ac = ch.figures(STRIPLINE, workdir=str(tmp_path / "fig"))
-    assert 15.0 <= fig["loss_5g_db"] <= 15.5, fig
-    assert -30.0 <= fig["fext_5g_db"] <= -29.0, fig
-    assert fig["rl_min_db"] > 15.0, fig          # victim Sdd11 below -15 dB to 5 GHz
+def test_loss_is_smooth_and_rising(tmp_path):
     # smooth loss: within 1 dB of a straight a*sqrt(f) + b*f least-squares fit on a
     # uniform grid, 10 MHz to 15 GHz
     lin = ch.run_ac(STRIPLINE, workdir=str(tmp_path / "lin"), sweep="lin 1500 10e6 15e9")

@@ -124,3 +124,17 @@ def test_errors():
         eye(t, v, 10e-12, T, d, UI)                   # scan starts before t[0]
     with pytest.raises(ValueError):
         heights_at(t, v, t_s, T, [0, 1, 2] * 4, [0.0])
+
+
+def test_nan_in_waveform_raises():
+    t, v, t_s, d = half_rate(0.1, 0.2)
+    v = v.copy()
+    v[len(v) // 2] = np.nan
+    with pytest.raises(ValueError):
+        eye(t, v, t_s, T, d, UI)
+    t2 = t.copy()
+    t2[5] = np.nan
+    with pytest.raises(ValueError):
+        eye(t2, half_rate(0.1, 0.2)[1], t_s, T, d, UI)
+    with pytest.raises(ValueError):
+        eye(t, half_rate(0.1, 0.2)[1], float("nan"), T, d, UI)

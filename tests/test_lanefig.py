@@ -46,3 +46,19 @@ def test_empty_missing_and_inconsistent_fail():
         lanefig.combine([seg(), bad])
     with pytest.raises(ValueError):
         lanefig.combine([seg(lat=60.0), seg(lat=62.0)])
+
+
+def test_worst_segment_is_named_in_both_orders():
+    a = seg(he=0.050, ho=0.090)
+    b = seg(he=0.080, ho=0.030)
+    assert lanefig.combine([a, b])["worst_segment"]["eye_height_even"] == 0
+    assert lanefig.combine([b, a])["worst_segment"]["eye_height_even"] == 1
+    assert lanefig.combine([a, b])["worst_segment"]["eye_height_odd"] == 1
+
+
+@pytest.mark.parametrize("key", ["eye_height_even", "energy", "errors"])
+def test_nan_figure_raises(key):
+    bad = seg()
+    bad[key] = float("nan")
+    with pytest.raises(ValueError):
+        lanefig.combine([seg(), bad])

@@ -24,7 +24,7 @@ True on that side).  The width is (right edge - left edge) / UI.  It is 0
 when h(0) <= 0.  The whole scan (offsets, heights) is returned for plots.
 
 v(t) between simulator points is linear interpolation.  Raises ValueError on
-t and v of unequal length, fewer than ``min_samples`` decisions, no one or
+t and v of unequal length, NaN or infinity in t or v, fewer than ``min_samples`` decisions, no one or
 no zero among the d_k, or a scanned instant outside the waveform.
 """
 
@@ -57,6 +57,8 @@ def _prepare(t, v, bits, min_samples):
         raise ValueError("t and v must be 1-D arrays of equal length")
     if t.size < 2:
         raise ValueError("waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("t and v must be finite (NaN or infinity in the waveform)")
     if np.any(np.diff(t) <= 0):
         raise ValueError("t must increase strictly")
     d = np.asarray(bits)
@@ -89,6 +91,8 @@ def heights_at(t, v, t_s, period, bits, offsets, min_samples=8):
 
 def eye(t, v, t_s, period, bits, ui, step=1e-12, half_span_ui=0.5, min_samples=8):
     """Eye height (V) at t_s and eye width (UI) around t_s; returns an Eye."""
+    if not np.isfinite(t_s):
+        raise ValueError("t_s must be finite")
     if not (period > 0 and ui > 0 and step > 0 and half_span_ui > 0):
         raise ValueError("period, ui, step and half_span_ui must be > 0")
     n_half = int(round(half_span_ui * ui / step))

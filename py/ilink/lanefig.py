@@ -2,10 +2,13 @@
 
 The lane bench runs its PRBS in several segments at once (benches/lane.py). ``combine`` adds up the
 errors and bits, takes the WORST eye height and width of each summer over the segments (the smallest),
-and the mean energy and currents (the segments' windows are equally long). It raises on an empty list,
-on a missing figure, and on segments whose latencies differ by more than half a bit (each segment is the
+(and which segment gave it, in "worst_segment", for the plot of the printed eye), and the mean
+energy and currents (the segments' windows are equally long). It raises on an empty list,
+on a missing figure or one that is not a finite number, and on segments whose latencies differ by more than half a bit (each segment is the
 same lane: a different latency means a broken alignment).
 """
+
+import math
 
 KEYS = ("errors", "bits", "latency_bits", "eye_height_even", "eye_height_odd", "eye_width_even",
         "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma")
@@ -18,6 +21,9 @@ def combine(results):
         missing = [k for k in KEYS if k not in r]
         if missing:
             raise ValueError("segment result lacks %s" % ", ".join(missing))
+        bad = [k for k in KEYS if not math.isfinite(float(r[k]))]
+        if bad:
+            raise ValueError("segment result has no number for %s" % ", ".join(bad))
     lats = [r["latency_bits"] for r in results]
     if max(lats) - min(lats) > 0.5:
         raise ValueError("segments disagree on the latency: %s" % lats)
@@ -27,8 +33,11 @@ def combine(results):
         "bits": sum(int(r["bits"]) for r in results),
         "latency_bits": lats[0],
     }
+    out["worst_segment"] = {}
     for k in ("eye_height_even", "eye_height_odd", "eye_width_even", "eye_width_odd"):
-        out[k] = min(r[k] for r in results)
+        worst = min(range(n), key=lambda i: results[i][k])
+        out[k] = results[worst][k]
+        out["worst_segment"][k] = worst
     for k in ("energy", "ivcc_ma", "ivddl_ma"):
         out[k] = sum(r[k] for r in results) / n
     return out

@@ -1,0 +1,208 @@
+"""Tests of the lane's own measurements (py/ilink/lanemeas.py), on signals whose answer is known.
+
+Each test would fail on one slip of the lane's measurement: the even eye taken on the falling edge,
+vddl left out of the energy, the eye height scaled at print, the compare run without its start, q's
+bit order reversed, the error check not looking at the summer."""
+import numpy as np
+import pytest
+
+from ilink import lanemeas as lm
+from ilink import prbs
+
+UI = 100e-12
+T_CK = 200e-12
+VDDL = 1.2
+
+
+def clock(t, t0=37e-12, amp=0.3):
+    """A 5 GHz differential clock, rising through zero at t0 + k*T_CK, falling at t0 + T_CK/2 + k*T_CK."""
+    ph = 2 * np.pi * (t - t0) / T_CK
+    return amp / 2 * np.sin(ph), -amp / 2 * np.sin(ph)
+
+
+def test_crossings_known_times_and_direction():
+    t = np.linspace(0, 2e-9, 20001)
+    ckp, ckn = clock(t)
+    r = lm.crossings(t, ckp - ckn, 0.0, rising=True)
+    f = lm.crossings(t, ckp - ckn, 0.0, rising=False)
+    assert np.allclose(r, 37e-12 + T_CK * np.arange(r.size), atol=0.05e-12)
+    assert np.allclose(f, 137e-12 + T_CK * np.arange(f.size), atol=0.05e-12)
+    ev, od = lm.slicer_instants(t, ckp, ckn)
+    assert ev[0] == pytest.approx(37e-12, abs=0.05e-12) and od[0] == pytest.approx(137e-12, abs=0.05e-12)
+    bad = (ckp - ckn).copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        lm.crossings(t, bad, 0.0)
+
+
+def half_rate_summers(bits, t_data0, lag, a_even, a_odd, t0=37e-12, n_inst=120):
+    """se holds +-a_even at the even instants (rising crossings) and 0 at the odd ones; so holds
+    +-a_odd at the odd instants and 0 at the even ones; linear in between. The bit at instant t is
+    sent bit round((t - t_data0)/UI) - lag."""
+    tk = t0 + UI * np.arange(2 * n_inst)          # even, odd, even, ...
+    n = np.round((tk - t_data0) / UI).astype(int) - lag
+    s = 2.0 * bits[n] - 1.0
+    even = (np.arange(tk.size) % 2) == 0
+    se = np.where(even, a_even * s, 0.0)
+    so = np.where(~even, a_odd * s, 0.0)
+    t = np.arange(tk[0], tk[-1], 0.5e-12)
+    return t, np.interp(t, tk, se), np.interp(t, tk, so)
+
+
+def test_segment_eyes_even_on_rising_odd_on_falling():
+    bits = prbs.prbs(7, 400, 0x7F)
+    t_data0, lag = -3e-9, 12
+    for a_even, a_odd in ((0.10, 0.06), (0.06, 0.10)):        # unequal, both orders
+        t, se, so = half_rate_summers(bits, t_data0, lag, a_even, a_odd)
+        ckp, ckn = clock(t)
+        ee, eo, le, lo, _, _ = lm.segment_eyes(t, ckp, ckn, se, so, bits, t_data0, t[0] + 1e-9,
+                                               t[-1] - 1e-9, UI, T_CK)
+        assert ee.height == pytest.approx(2 * a_even, rel=1e-3)
+        assert eo.height == pytest.approx(2 * a_odd, rel=1e-3)
+        assert le == lag and lo == lag
+        # sampled on the other edge, the even summer shows no eye at all
+        _, t_odd = lm.slicer_instants(t, ckp, ckn)
+        with pytest.raises(ValueError):
+            lm.summer_eye(t, se, t_odd, bits, t_data0, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK)
+
+
+def test_summer_eye_rejects_nan_and_unrelated_signal():
+    bits = prbs.prbs(7, 400, 0x7F)
+    t, se, so = half_rate_summers(bits, -3e-9, 12, 0.1, 0.1)
+    ckp, ckn = clock(t)
+    t_even, _ = lm.slicer_instants(t, ckp, ckn)
+    bad = se.copy()
+    bad[1000] = np.nan
+    with pytest.raises(ValueError):
+        lm.summer_eye(t, bad, t_even, bits, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK)
+    rng = np.random.default_rng(1)
+    noise = rng.normal(0, 0.1, se.size)
+    with pytest.raises(ValueError):
+        lm.summer_eye(t, noise, t_even, bits, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK)
+
+
+def word_columns(words_bits, ebits, t_word0=5e-9, tw=3.2e-9, dt=10e-12):
+    """ckw: high for the first half of each word period; q and e change 100 ps after its rising edge."""
+    n = len(words_bits)
+    t = np.arange(0, t_word0 + (n + 1) * tw, dt)
+    ph = (t - t_word0) % tw
+    cols = {"ckw": np.where((ph < tw / 2) & (t >= t_word0), VDDL, 0.0)}
+    w = np.clip(np.floor((t - t_word0 - 100e-12) / tw).astype(int), 0, n - 1)
+    for i in range(32):
+        cols["q%d" % i] = VDDL * np.asarray(words_bits)[w, i]
+    for i in range(4):
+        cols["e%d" % i] = VDDL * np.asarray(ebits)[w, i]
+    return t, cols
+
+
+def test_sample_words_and_stream_order():
+    rng = np.random.default_rng(7)
+    qb = rng.integers(0, 2, (12, 32)).astype(np.uint8)
+    eb = rng.integers(0, 2, (12, 4)).astype(np.uint8)
+    t, cols = word_columns(qb, eb)
+    tf, q, e = lm.sample_words(t, cols, VDDL, t_after=1e-9, settle_words=2)
+    # falling edges at t_word0 + tw/2 + k*tw (6.6, 9.8, 13.0 ns ...): the first two are dropped
+    assert tf[0] == pytest.approx(5e-9 + 1.6e-9 + 2 * 3.2e-9, abs=6e-12)   # half a 10 ps grid step
+    assert q.shape[0] >= 10
+    assert np.array_equal(q[:10], qb[2:12])
+    assert np.array_equal(e[:10], eb[2:12])
+    s = lm.word_stream(q)
+    assert np.array_equal(s[:32], qb[2])            # q0 first
+    assert s[0] == qb[2, 0] and s[31] == qb[2, 31] and s[32] == qb[3, 0]
+
+
+def test_sample_words_fails_on_bad_input():
+    qb = np.zeros((10, 32), dtype=np.uint8)
+    eb = np.zeros((10, 4), dtype=np.uint8)
+    t, cols = word_columns(qb, eb)
+    mid = dict(cols)
+    mid["q5"] = np.full_like(t, 0.6)                # half of vddl: neither 0 nor 1
+    with pytest.raises(ValueError):
+        lm.sample_words(t, mid, VDDL, 1e-9, 2)
+    flat = dict(cols)
+    flat["ckw"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        lm.sample_words(t, flat, VDDL, 1e-9, 2)
+    gone = dict(cols)
+    del gone["e3"]
+    with pytest.raises(ValueError):
+        lm.sample_words(t, gone, VDDL, 1e-9, 2)
+    with pytest.raises(ValueError):
+        lm.sample_words(t, cols, VDDL, 1e-9, 40)     # too few words
+
+
+def test_compare_stream_counts_from_its_start():
+    sent = prbs.prbs(7, 2000, 0x7F)
+    t_data0 = 8e-9
+    first_sent, latency_ui = 700, 60.0                # word 0 carries sent bits 700 .. 731
+    tw0 = t_data0 + (first_sent + latency_ui) * UI
+    received = sent[first_sent:first_sent + 32 * 30].copy()
+    r = lm.compare_stream(received, sent, tw0, t_data0, UI)
+    assert r["errors"] == 0 and r["bits"] == received.size
+    assert r["first_sent"] == first_sent and r["latency_bits"] == pytest.approx(latency_ui)
+    received[100] ^= 1
+    received[500] ^= 1
+    r = lm.compare_stream(received, sent, tw0, t_data0, UI)
+    assert r["errors"] == 2 and r["bits"] == received.size
+    # reversed bit order within each word is no alignment at all
+    rev = sent[first_sent:first_sent + 32 * 30].reshape(-1, 32)[:, ::-1].reshape(-1)
+    with pytest.raises(ValueError):
+        lm.compare_stream(rev, sent, tw0, t_data0, UI)
+    with pytest.raises(ValueError):
+        lm.compare_stream(received[:20], sent, tw0, t_data0, UI)
+
+
+def test_error_check_follows_the_summer():
+    rng = np.random.default_rng(3)
+    n_even = 400
+    t_even = 1e-9 + T_CK * np.arange(n_even)
+    v = rng.choice([-1.0, 1.0], n_even) * rng.uniform(0.03, 0.15, n_even)
+    t = np.arange(0, t_even[-1] + 1e-9, 1e-12)
+    vd = np.interp(t, t_even, v)
+    thr = 0.05
+    j0 = 7
+    idx = j0 + 4 * np.arange((n_even - j0) // 4 - 1)
+    seq = (v[idx] > thr).astype(np.uint8)
+    words = seq[: (seq.size // 4) * 4].reshape(-1, 4)
+    r = lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12)
+    assert r["e_errors"] == 0 and r["j0"] == j0
+    # near-threshold samples are skipped, not judged
+    assert r["e_skipped"] == int(np.sum(np.abs(v[idx[:words.size]] - thr) <= 0.02))
+    w2 = words.copy()
+    k = np.flatnonzero(np.abs(v[idx[:words.size]] - thr) > 0.02)[5]
+    w2.reshape(-1)[k] ^= 1
+    assert lm.error_check(t, vd, t_even, w2, thr, 0.5e-9, t_even[-1] + 1e-12)["e_errors"] == 1
+    # the wrong threshold sign is a different answer
+    r_neg = lm.error_check(t, vd, t_even, words, -thr, 0.5e-9, t_even[-1] + 1e-12, min_agree=0.0)
+    assert r_neg["e_errors"] > 0
+    with pytest.raises(ValueError):
+        lm.error_check(t, vd, t_even, rng.integers(0, 2, words.shape), thr, 0.5e-9, t_even[-1])
+
+
+def test_energy_counts_both_supplies_in_both_orders():
+    t = np.linspace(0, 10e-9, 1001)
+    for ia, ib in ((50e-3, 10e-3), (10e-3, 50e-3)):
+        epb, ivcc, ivddl = lm.lane_energy(t, np.full_like(t, -ia), 2.5, np.full_like(t, -ib), 1.2,
+                                          1e-9, 9e-9, UI)
+        assert epb == pytest.approx((2.5 * ia + 1.2 * ib) / 10e9 * 1e12, rel=1e-9)
+        assert ivcc == pytest.approx(ia * 1e3) and ivddl == pytest.approx(ib * 1e3)
+    bad = np.full_like(t, -10e-3)
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        lm.lane_energy(t, np.full_like(t, -50e-3), 2.5, bad, 1.2, 1e-9, 9e-9, UI)
+
+
+def test_figure_lines_units():
+    fig = {"errors": 0, "bits": 704, "latency_bits": 61.0, "eye_height_even": 0.0712,
+           "eye_height_odd": 0.0735, "eye_width_even": 0.757, "eye_width_odd": 0.745, "energy": 14.41,
+           "ivcc_ma": 52.0, "ivddl_ma": 8.0, "e_errors": 0, "e_checked": 80}
+    lines = lm.figure_lines(fig)
+    assert "eye_height_even_mv = 71.20" in lines and "eye_height_odd_mv = 73.50" in lines
+    assert "eye_width_even_ui = 0.757" in lines and "energy_pj_per_bit = 14.410" in lines
+    assert "e_errors = 0" in lines
+    bad = dict(fig, eye_height_odd=float("nan"))
+    with pytest.raises(ValueError):
+        lm.figure_lines(bad)
+    del bad["eye_height_odd"]
+    with pytest.raises(ValueError):
+        lm.figure_lines(bad)

@@ -139,3 +139,24 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   so that each 420-bit segment counted 7.5 words (480 bits at ss_hot, 448 at ss_cold in the sign-off run at
   225241a). Fix: segments of 470 bits (+5 ns, about 1.6 words): `signoff sim signoff/ilinkctlerx.toml lane
   --corner ss_cold` at commit ae65a9d compared 512 bits, and at ss_hot at commit d2308b6 (phase 20 ps) 576.
+
+## Measurement code (design review of the first lane)
+- **The lane's own measurement had no test.** The clock crossings, the word sampling and reassembly, the
+  compare with its start, the eye-lag search and the energy call lived in benches/lane.py, where no test
+  reached them: four slips of it (the even eye taken on the falling edge, vddl left out of the energy, the
+  eye height halved at print, the compare run without its start) all passed the project's tests. Cause: the
+  tests covered the library functions (eye, prbs, energy) but not the lane's use of them. Fix: the lane's
+  measurement is py/ilink/lanemeas.py (crossings, sample_words, word_stream, compare_stream,
+  segment_eyes, error_check, lane_energy, figure_lines), which benches/lane.py calls; tests/test_lanemeas.py
+  gives each a signal with a known answer that one of those slips changes (unequal even and odd eyes in
+  both orders, both supplies' currents in both orders, the printed mV of a known height, a compare whose
+  bit count and errors change without its start). The eye, the segment combination and the figure lines
+  raise on NaN. Run: `.venv/bin/python -m pytest -q tests/test_lanemeas.py tests/test_lanefig.py
+  tests/test_eye.py` (27 passed) on the uncommitted tree on top of c8d8db9.
+- **A test asserted the locked channel limits, and the pulse test's tolerances were loose.**
+  tests/test_channel.py held the 5 GHz loss and crosstalk to the locked rows (signoff judges those), and
+  its transient-against-IFFT tolerances (3 % peak, 2 % RMS) were about 100 times the agreement measured
+  (through: peak 1.0e-5, RMS 1.4e-4; crosstalk: peak 1.4e-3, RMS 5.9e-4), with the RMS term never the one
+  that rejected a case. Fix: the limit asserts removed (the smoothness check stays); tolerances 0.5 % peak,
+  0.2 % RMS, 3 ps peak time; a 1.5 % echo 1 ns after the pulse (peak unchanged, RMS 3.1e-3) is rejected
+  by the RMS term alone.
