@@ -38,7 +38,7 @@ channel: venv
 	$(PY) scripts/plot_channel.py
 
 # One short bench a block at tt (benches/blocks.toml, not a sign-off), then the datasheet's tables.
-BLOCK_BENCHES := blk_bias blk_rx_term blk_ctle1 blk_ugbuf blk_os_dac blk_dfe_sum blk_tap_dac blk_slicer \
+BLOCK_BENCHES := blk_bias blk_rx_term blk_ctle1 blk_ctle2 blk_ugbuf blk_os_dac blk_dfe_sum blk_tap_dac blk_slicer \
                  blk_trim_dac blk_lvl_dac blk_cml_latch blk_cml_demux2 blk_cml2cmos blk_cmos_div4 blk_cmos_demux4
 blocks: venv
 	$(SIGNOFF) sim benches/blocks.toml $(BLOCK_BENCHES) --corner tt -j $(J) --out build/blocks

@@ -296,8 +296,8 @@ while ic < 3
   let vce4 = v(xc1.en)-v(xc1.et2)
   let vce5 = v(n_n)-v(xc2.ep)
   let vce6 = v(n_p)-v(xc2.en)
-  let vce7 = v(xc2.ep)-v(xc2.et1)
-  let vce8 = v(xc2.en)-v(xc2.et2)
+  let vce7 = v(xc2.tp)-v(xc2.et1)
+  let vce8 = v(xc2.tn)-v(xc2.et2)
   let vce9 = v(o_n)-v(xbuf.e1)
   let vce10 = v(o_p)-v(xbuf.e2)
   let vce11 = v(o_n)-v(xbuf.e3)

@@ -19,13 +19,17 @@
 *   R = 3.5 + 12.99 * l[um] ohm). Its own capacitance is about 7 fF.
 *   ESD: the 2 kV diodes, about 30 fF each at the pad's reverse bias.
 .subckt rx_term pad_p pad_n vcm vcc vss
+* rterm = 50 ohm, rppd w = 20 um: l = (50 - 3.5)/12.99 um
+.param l_rterm = 3.58u
+* cvcm = 4 pF: s = sqrt(4 pF / 1.5 fF/um2) = 51.6 um, drawn 52 um (4.06 pF)
+.param s_cvcm = 52u
 cpad_p pad_p vss 200f
 cpad_n pad_n vss 200f
 xesdp_vdd vcc pad_p vss diodevdd_2kv
 xesdp_vss vcc pad_p vss diodevss_2kv
 xesdn_vdd vcc pad_n vss diodevdd_2kv
 xesdn_vss vcc pad_n vss diodevss_2kv
-xrterm_p pad_p vcm vss rppd w=20u l=3.58u
-xrterm_n pad_n vcm vss rppd w=20u l=3.58u
-xcvcm vcm vss cap_cmim w=52u l=52u
+xrterm_p pad_p vcm vss rppd w=20u l={l_rterm}
+xrterm_n pad_n vcm vss rppd w=20u l={l_rterm}
+xcvcm vcm vss cap_cmim w={s_cvcm} l={s_cvcm}
 .ends rx_term

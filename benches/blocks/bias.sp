@@ -5,6 +5,11 @@ bias bench: vb, vcm, reference tail current, vb droop under tail load, vcm and v
 * tail's Vce is about 1.1 V as in the slice; a collector straight on vcc would put 2.3 V
 * across it, beyond the model's vce_max, where avalanche reverses the base current),
 * xc loaded by an extra 0.5 mA sink on vb (the largest base current the slice may need).
+* Device check: vce_max_v, vce_min_v and vbc_max_v are the worst of the block's q1 and q2 over
+* the three copies (limits: Vce at most 1.4 V at ff_cold; Vbc at least 0.1 V under the knee
+* below, npn_knee_vbc_v, at the same corner); load_tail_* is one of the bench's tails.
+* iref_headroom_v = vcc - v(iref), the least over the three copies: what the reference source
+* must work with.
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
 * lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 * and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
@@ -205,6 +210,13 @@ rcl57 vcc cl57 1.2k
 xql57 cl57 vb_b el57 0 npn13G2 Nx=1
 xrel57 el57 0 0 rppd w=20u l=12.05u
 
+* saturation knee of the kit's npn13G2 (Nx=1) at this corner: Vbe set for 1 mA at Vce = 1 V,
+* Vce swept down; the knee is the Vbc at which Ic falls 1 % below the straight line through
+* its values at Vce = 0.8 V and 1.2 V (npn_knee_vbc_v, the reference for every bench's Vbc)
+vbk bk 0 0.9
+vck ck 0 1
+xqk ck bk 0 0 npn13G2 Nx=1
+
 .control
 op
 let vbv = v(vb_a)
@@ -216,43 +228,64 @@ let droop_500u = (v(vb_a) - v(vb_c))*1e3
 let itails_total = 0
 let ivcc = i(vmeas_a)*1e3
 let ivddl = i(vmeasl_a)*1e3
+* Vce and Vbc of the block's own devices (q1, q2) in the three copies: no load (a),
+* the 57 tails (b), 0.5 mA more (c); the bench's load tails are printed apart (load_*)
 let vce_q1 = v(xa.nc1) - v(xa.e1)
 let vce_q1b = v(xb.nc1) - v(xb.e1)
+let vce_q1c = v(xc.nc1) - v(xc.e1)
 let vce_q2a = v(xa.nc2) - v(vb_a)
+let vce_q2b = v(xb.nc2) - v(vb_b)
 let vce_q2c = v(xc.nc2) - v(vb_c)
+let vbc_q1a = v(vb_a) - v(xa.nc1)
+let vbc_q1b = v(vb_b) - v(xb.nc1)
+let vbc_q1c = v(vb_c) - v(xc.nc1)
+let vbc_q2a = v(iref_a) - v(xa.nc2)
+let vbc_q2b = v(iref_b) - v(xb.nc2)
+let vbc_q2c = v(iref_c) - v(xc.nc2)
 let vce_tail = v(ctq) - v(et)
 let vce_l1 = v(cl1) - v(el1)
-let vce_max = vecmax(vce_q1)
-if vce_q1b > vce_max
-  let vce_max = vce_q1b
-end
-if vce_q2a > vce_max
-  let vce_max = vce_q2a
-end
-if vce_q2c > vce_max
-  let vce_max = vce_q2c
-end
-if vce_l1 > vce_max
-  let vce_max = vce_l1
-end
+let vbc_l1 = v(vb_b) - v(cl1)
+let vce_max = vce_q1
 let vce_min = vce_q1
-if vce_q1b < vce_min
-  let vce_min = vce_q1b
+foreach nm vce_q1b vce_q1c vce_q2a vce_q2b vce_q2c
+  if $nm > vce_max
+    let vce_max = $nm
+  end
+  if $nm < vce_min
+    let vce_min = $nm
+  end
 end
-if vce_q2a < vce_min
-  let vce_min = vce_q2a
+let vbc_max = vbc_q1a
+foreach nm vbc_q1b vbc_q1c vbc_q2a vbc_q2b vbc_q2c
+  if $nm > vbc_max
+    let vbc_max = $nm
+  end
 end
-if vce_q2c < vce_min
-  let vce_min = vce_q2c
+let vce_q2_max = vce_q2a
+let vce_q2_min = vce_q2a
+foreach nm vce_q2b vce_q2c
+  if $nm > vce_q2_max
+    let vce_q2_max = $nm
+  end
+  if $nm < vce_q2_min
+    let vce_q2_min = $nm
+  end
 end
-if vce_l1 < vce_min
-  let vce_min = vce_l1
+* headroom of the reference source: vcc - v(iref), the least of the three copies
+let hr = v(vcc) - v(iref_a)
+if v(vcc) - v(iref_b) < hr
+  let hr = v(vcc) - v(iref_b)
 end
-let iq2_c = (v(vcc) - v(xc.nc2))/1e3
+if v(vcc) - v(iref_c) < hr
+  let hr = v(vcc) - v(iref_c)
+end
+let viref = v(iref_a)
 let itl = 57*(v(vcc) - v(cl1))/1.2e3*1e3
 echo "vb_v = $&vbv"
 echo "vcm_v = $&vcmv"
 echo "vcc_minus_vcm_v = $&vcm_below"
+echo "iref_node_v = $&viref"
+echo "iref_headroom_v = $&hr"
 echo "itail_ref_ma = $&itail"
 echo "tails_load_ma = $&itl"
 echo "vb_droop_tails_mv = $&droop_tails"
@@ -260,10 +293,13 @@ echo "vb_droop_500u_mv = $&droop_500u"
 echo "ivcc_ma = $&ivcc"
 echo "ivddl_ma = $&ivddl"
 echo "vce_q1_v = $&vce_q1"
-echo "vce_q2_max_v = $&vce_q2a"
-echo "vce_q2_min_v = $&vce_q2c"
+echo "vce_q2_max_v = $&vce_q2_max"
+echo "vce_q2_min_v = $&vce_q2_min"
 echo "vce_max_v = $&vce_max"
 echo "vce_min_v = $&vce_min"
+echo "vbc_max_v = $&vbc_max"
+echo "load_tail_vce_v = $&vce_l1"
+echo "load_tail_vbc_v = $&vbc_l1"
 * impedance of vcm and vb (copy a), 1 A ac current into each node in turn
 alter iac_vcm ac = 1
 ac dec 10 1e6 1e10
@@ -303,5 +339,38 @@ let stepov = (vbmax - vb0)*1e3
 echo "vb_step_dip_mv = $&stepdip"
 echo "vb_step_final_mv = $&stepdc"
 echo "vb_release_peak_mv = $&stepov"
+destroy all
+* the knee: first the Vbe for 1 mA at Vce = 1 V, then Vce from 0 to 1.25 V
+let vbe1m = -1
+dc vbk 0.6 1.1 0.0005
+let ick = -i(vck)
+meas dc vbe1m when ick=1e-3
+if vbe1m < 0
+  echo "ERROR: no 1 mA point for the knee device"
+  quit 1
+end
+alter vbk dc = $&vbe1m
+dc vck 0 1.25 0.005
+let ick = -i(vck)
+let vcek = v(ck)
+let ia = -1
+let ib = -1
+meas dc ia find ick at=0.8
+meas dc ib find ick at=1.2
+if ia < 0 or ib < 0
+  echo "ERROR: knee line not measured"
+  quit 1
+end
+let rk = ick/(ia + (vcek - 0.8)*(ib - ia)/0.4)
+let vkn = -1
+meas dc vkn when rk=0.99 rise=1
+if vkn < 0
+  echo "ERROR: knee not found"
+  quit 1
+end
+let kbc = vbe1m - vkn
+echo "npn_vbe_1ma_v = $&vbe1m"
+echo "npn_knee_vce_v = $&vkn"
+echo "npn_knee_vbc_v = $&kbc"
 .endc
 .end

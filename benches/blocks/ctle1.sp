@@ -2,6 +2,10 @@ ctle1 bench: the first CTLE stage over its 64 codes, loaded by ctle2 (schematic)
 * Chain: rx_term -> ctle1 (codes swept) -> ctle2 (mid code 37) -> ugbuf -> the summers' inputs,
 *   as in the ctle bench; bias block from a 100 uA reference; 100 ohm differential source.
 * H1 = v(ctle1 out, differential) / v(pads, differential). Stage code c = rs + 8*cs.
+* Device check (end of the deck): ctle1 at codes 0, 37 and 63 over a +-0.4 V differential DC sweep
+*   at the pads: worst Vce (limit 1.4 V at ff_cold) and Vbc (limit: 0.1 V under the kit
+*   device's saturation knee that the bias bench prints, 0.62 V at ss_cold) of its npn13G2, and
+*   the largest voltage across two terminals of its sg13_lv_nmos (limit 1.32 V).
 * Per code: DC gain (1 MHz), gain at 5 GHz, boost; the effective degeneration resistance
 *   Rs = 2 * (RL/A0 - re) follows from the DC gain (printed in the table, RL = 100 ohm, re from
 *   the tail current). Input capacitance of one ctle1 input at 5 GHz (vsense in series).
@@ -103,6 +107,8 @@ let vce1 = v(m_n)-v(xc1.ep)
 let vce3 = v(xc1.ep)-v(xc1.et1)
 echo "ctle1_vce_pair_v_op = $&vce1"
 echo "ctle1_vce_tail_v_op = $&vce3"
+let ep1 = v(xc1.ep)
+echo "ctle1_emitter_v_op = $&ep1"
 destroy all
 setplot const
 let vl = $vlv
@@ -141,5 +147,95 @@ while c1 < 64
   echo "table: code $&c1 rs $&rsc cs $&csc | dc_db 5g_db boost_db rs_ohm cin_ff: $l1"
   let c1 = c1 + 1
 end
+* ---- device check: ctle1 at codes 0, 37, 63 (ctle2 at 37), +-0.4 V differential at the pads ----
+* (0.8 Vppd, the transmitter's whole swing with no channel). Vce, Vbc of its four npn13G2 and
+* the largest voltage across any two terminals (bulk at vss) of its three sg13_lv_nmos.
+let vcemax = -10
+let vcemin = 10
+let vbcmax = -10
+let vlvmax = -10
+let loq = 0
+let hiq = 0
+let bcq = 0
+let lvq = 0
+foreach cc 0 37 63
+  let k = 0
+  foreach nm r0 r1 r2 c0 c1 c2
+    let b1 = floor($cc/2^k) - 2*floor($cc/2^(k+1))
+    let v1 = b1*vl
+    alter vc1$nm = $&v1
+    let k = k + 1
+  end
+  dc vdp -0.4 0.4 0.01
+  let vce1 = v(m_n)-v(xc1.ep)
+  let vce2 = v(m_p)-v(xc1.en)
+  let vce3 = v(xc1.ep)-v(xc1.et1)
+  let vce4 = v(xc1.en)-v(xc1.et2)
+  let vbc1 = v(ip1)-v(m_n)
+  let vbc2 = v(in1)-v(m_p)
+  let vbc3 = v(vb)-v(xc1.ep)
+  let vbc4 = v(vb)-v(xc1.en)
+  let lo = 10
+  let hi = -10
+  let bc = -10
+  let j = 1
+  while j < 5
+    let x = vecmin(vce{$&j})
+    let y = vecmax(vce{$&j})
+    let z = vecmax(vbc{$&j})
+    if x < lo
+      let lo = x
+    end
+    if y > hi
+      let hi = y
+    end
+    if z > bc
+      let bc = z
+    end
+    let j = j + 1
+  end
+  let lv = 0
+  let g0 = v(c1c0)
+  let g1 = v(c1c1)
+  let g2 = v(c1c2)
+  foreach q 0 1 2
+    let t1 = vecmax(abs(g$q - v(xc1.ca$q)))
+    let t2 = vecmax(abs(g$q - v(xc1.cc$q)))
+    let t3 = vecmax(abs(v(xc1.ca$q) - v(xc1.cc$q)))
+    let t4 = vecmax(abs(g$q))
+    let t5 = vecmax(abs(v(xc1.ca$q)))
+    let t6 = vecmax(abs(v(xc1.cc$q)))
+    foreach t t1 t2 t3 t4 t5 t6
+      if $t > lv
+        let lv = $t
+      end
+    end
+  end
+  let vdm = 2000*vecmax(v(in_p)-v(in_n))
+  let epo = v(xc1.ep)[40]
+  echo "device check code $cc: vce $&lo to $&hi, vbc max $&bc, lv MOS max $&lv over $&vdm mVppd, emitter at rest $&epo"
+  let const.lvq = lv
+  let const.loq = lo
+  let const.hiq = hi
+  let const.bcq = bc
+  destroy all
+  setplot const
+  if loq < vcemin
+    let vcemin = loq
+  end
+  if hiq > vcemax
+    let vcemax = hiq
+  end
+  if bcq > vbcmax
+    let vbcmax = bcq
+  end
+  if lvq > vlvmax
+    let vlvmax = lvq
+  end
+end
+echo "ctle1_vce_max_v = $&vcemax"
+echo "ctle1_vce_min_v = $&vcemin"
+echo "ctle1_vbc_max_v = $&vbcmax"
+echo "ctle1_lv_mos_max_v = $&vlvmax"
 .endc
 .end

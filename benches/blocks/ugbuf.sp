@@ -6,6 +6,11 @@ ugbuf bench: unity-gain fT-doubler buffer, gain, flatness, bandwidth, os_dac ran
 *   (npn13G2 bases, split tails at 1 mA per side, 200 ohm degeneration, 200 ohm collector
 *   loads) with 10 fF of wire each per input.
 * Bias: the bias block from a 100 uA reference.
+* Device check: vce_max_v, vce_min_v, vbc_max_v are the worst of the buffer's six npn13G2 over a
+*   +-0.4 V differential DC sweep at the input (limits: Vce at most 1.4 V at ff_cold; Vbc at
+*   least 0.1 V under the saturation knee that the bias bench prints for the same corner);
+*   vce_tail_* the two tails alone. ugbuf_re_over_rd is re'/Rd of one input device at 1 MHz
+*   (Rd = 86.8 ohm at tt), the term of the header's gain formula.
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
 * lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 * and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
@@ -67,6 +72,9 @@ echo "ugbuf_ivcc_ma = $&i3"
 echo "ugbuf_out_cm_below_vcc_mv = $&cm3"
 ac dec 40 1e6 50e9
 let hb = db((v(o_p)-v(o_n))/(v(in_p)-v(in_n)))
+* re' / Rd of xq1 at 1 MHz: its base-emitter signal over the signal across its Rd
+let rer = real((v(in_p)-v(xbuf.e1))/(v(xbuf.e1)-v(xbuf.sa)))
+let rer0 = rer[0]
 let g1 = -999
 let g5 = -999
 let bw = -1
@@ -93,6 +101,7 @@ while j < nf
 end
 let bwg = bw/1e9
 echo "ugbuf_gain_1m_db = $&g1"
+echo "ugbuf_re_over_rd = $&rer0"
 echo "ugbuf_gain_5g_db = $&g5"
 echo "ugbuf_flat_dev_to_5g_db = $&dev"
 echo "ugbuf_bw_ghz = $&bwg"
@@ -112,7 +121,7 @@ let osr = abs(osr)
 echo "ugbuf_os_range_mv = $&osr"
 alterparam dios=0
 reset
-* linear range and Vce: differential sweep at the input to +-0.6 V
+* linear range: differential sweep at the input from 0 to 1.2 V (each leg's EMF moved by vdp, to 0.6 V)
 dc vdp 0.0025 0.6 0.0025
 let vid = v(in_p)-v(in_n)
 let vod = v(o_p)-v(o_n)
@@ -121,28 +130,57 @@ let rr = vod/(vid*g0)
 let inlin = rr > 0.891
 let lin = 2000*vecmax(vid*inlin)
 echo "ugbuf_linear_1db_vppd_mv = $&lin"
-dc vdp -0.3 0.3 0.01
+* Vce and Vbc of the buffer's six npn13G2 over +-0.4 V differential at the input (vdp +-0.2 V
+* on each leg's EMF): the buffer's own 1 dB linear range, more than ctle2 delivers with 0.8 Vppd
+* at the pads (0.52 Vppd at tt, 0.6 Vppd at ff_cold at the codes of least boost)
+dc vdp -0.2 0.2 0.005
 let vce1 = v(o_n)-v(xbuf.e1)
 let vce2 = v(o_p)-v(xbuf.e2)
 let vce3 = v(o_n)-v(xbuf.e3)
 let vce4 = v(o_p)-v(xbuf.e4)
 let vce5 = v(xbuf.ta)-v(xbuf.eta)
 let vce6 = v(xbuf.tb)-v(xbuf.etb)
+let vbc1 = v(in_p)-v(o_n)
+let vbc2 = v(xbuf.vmid)-v(o_p)
+let vbc3 = v(xbuf.vmid)-v(o_n)
+let vbc4 = v(in_n)-v(o_p)
+let vbc5 = v(vb)-v(xbuf.ta)
+let vbc6 = v(vb)-v(xbuf.tb)
 let lo = 10
 let hi = -10
+let bc = -10
+let tlo = 10
+let thi = -10
 let j = 1
 while j < 7
   let x = vecmin(vce{$&j})
   let y = vecmax(vce{$&j})
+  let z = vecmax(vbc{$&j})
   if x < lo
     let lo = x
   end
   if y > hi
     let hi = y
   end
+  if z > bc
+    let bc = z
+  end
+  if j > 4
+    if x < tlo
+      let tlo = x
+    end
+    if y > thi
+      let thi = y
+    end
+  end
   let j = j + 1
 end
+let vdm = 2000*vecmax(v(in_p)-v(in_n))
+echo "vce_sweep_vppd_mv = $&vdm"
 echo "vce_min_v = $&lo"
 echo "vce_max_v = $&hi"
+echo "vbc_max_v = $&bc"
+echo "vce_tail_min_v = $&tlo"
+echo "vce_tail_max_v = $&thi"
 .endc
 .end

@@ -1,0 +1,386 @@
+// ilinkctlerx IBIS-AMI receiver model: AMI_Init, AMI_GetWave and AMI_Close around the slice's C++ model
+// (model/params.cpp, model/rx_model.cpp, model/stateye.cpp: the same source as the logic's bench uses).
+//
+// Parameters (AMI_parameters_in, Model_Specific in ilinkctlerx_rx.ami):
+//   params_file  the corner's parameter file (the characterisation's output, format as the model reads it)
+//   corner       the corner that file must name (tt, ss_hot, ss_cold, ff_cold)
+//   ctle1_code, ctle2_code  stage codes rs + 8 cs (0..63); os_code (0..127); trime_code, trimo_code (0..63)
+//   dfe_mode     fixed: h1 = tap_v[tap_code]; off: no feedback
+//   tap_code     0..63
+//
+// AMI_Init: every row of the impulse matrix (the victim first, then one row per aggressor, V/s at
+//   sample_interval) goes through the receiver's linear chain (ctle1, ctle2, ugbuf, the summer's main path,
+//   each at its code), in place (Init_Returns_Impulse). The stages are stepped at sample_interval / k, k the
+//   least integer that makes the internal step at most UI/64; the input is interpolated linearly in between and
+//   the output taken back at the host's samples. From the returned rows the statistical eye at 1e-12 is worked
+//   out with the one-tap DFE, every aggressor row at the host's alignment, and the noise and jitter of the
+//   parameter file: AMI_parameters_out gives eye_height_1e12_mv, margin_1e12_ui, h1_mv, noise_v_rms and
+//   jitter_s_rms. The DFE is not folded into the returned impulse (it is a decision feedback, applied in GetWave).
+// AMI_GetWave: the pad waveform through the same chain, then the half-rate DFE: at each sampling instant
+//   t_j = (j + phi) UI (phi: the main cursor's phase in the equalised victim impulse), the even (j even) or odd
+//   summer is sliced; its feedback from the other path settles as in the model (slicer_ckq_s, dfe_loop_s).
+//   The returned waveform is the input of the slicer of the nearest instant, its threshold removed:
+//     w(t) = y_main(t) + sum_k (os_v[os] + off_buf_v) - h1 g_other(t) + sum_k off_path - trim_v[trim_path],
+//   so a host's eye about 0 V at the clock times is the slicer's. clock_times: t_j - UI/2, ended by -1.
+//   No noise or jitter is added (the host adds its own; the model's assumption is in AMI_Init's output).
+// Every failure returns 0 with a message in msg (AMI_Init) or AMI_parameters_out (AMI_GetWave); nothing throws
+// across the C boundary.
+#include <cctype>
+#include <cmath>
+#include <cstring>
+#include <exception>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "../model/params.h"
+#include "../model/rx_model.h"
+#include "../model/stateye.h"
+
+namespace {
+
+const char* kRoot = "ilinkctlerx_rx";
+
+struct Model {
+    rx::Params p;
+    rx::Codes c;
+    bool dfe = true;
+    double ui = 0, dt = 0;     // host's bit time and sample interval
+    int k = 1;                 // internal steps per host sample
+    rx::Chain chain;
+    double h1 = 0, shift = 0, thr[2] = {0, 0}, tau_fb = 1e-15;
+    double phi = 0;            // sampling phase, s in [0, UI)
+    // GetWave state
+    long n_in = 0;             // host samples consumed
+    double x_prev = 0;         // previous input sample
+    double y_prev = 0;         // previous internal output
+    long next_j = 0;           // next sampling instant index
+    struct Fb { double ts, target, g0; };
+    std::vector<Fb> fb[2];
+    std::string msg, out;
+};
+
+thread_local std::string g_msg;   // messages of a call that has no model memory
+
+void set_msg(char** msg, std::string& store, const std::string& text) {
+    store = text;
+    if (msg) *msg = const_cast<char*>(store.c_str());
+}
+
+// ---- AMI_parameters_in: (root (name value) ...) ----------------------------------------------------------
+struct Tok { int kind; std::string s; };  // 0 '(' 1 ')' 2 atom
+
+bool lex(const char* in, std::vector<Tok>& t, std::string& err) {
+    const char* s = in;
+    while (*s) {
+        unsigned char ch = static_cast<unsigned char>(*s);
+        if (std::isspace(ch)) { ++s; continue; }
+        if (ch == '(') { t.push_back({0, "("}); ++s; continue; }
+        if (ch == ')') { t.push_back({1, ")"}); ++s; continue; }
+        if (ch == '"') {
+            const char* e = std::strchr(s + 1, '"');
+            if (!e) { err = "unterminated string"; return false; }
+            t.push_back({2, std::string(s + 1, e)});
+            s = e + 1;
+            continue;
+        }
+        if (ch < 32 || ch > 126) { err = "a character that is not printable ASCII"; return false; }
+        const char* b = s;
+        while (*s && !std::isspace(static_cast<unsigned char>(*s)) && *s != '(' && *s != ')' && *s != '"') ++s;
+        t.push_back({2, std::string(b, s)});
+        if (t.size() > 100000) { err = "parameter string too long"; return false; }
+    }
+    return true;
+}
+
+bool parse_params_in(const char* in, std::map<std::string, std::string>& kv, std::string& err) {
+    if (!in) { err = "no parameter string"; return false; }
+    if (std::strlen(in) > 65536) { err = "parameter string longer than 64 kB"; return false; }
+    std::vector<Tok> t;
+    if (!lex(in, t, err)) { err = "AMI_parameters_in: " + err; return false; }
+    size_t i = 0;
+    if (t.size() < 3 || t[0].kind != 0 || t[1].kind != 2) { err = "AMI_parameters_in must start '(ilinkctlerx_rx'"; return false; }
+    if (t[1].s != kRoot) { err = "AMI_parameters_in: root '" + t[1].s + "' is not '" + kRoot + "'"; return false; }
+    i = 2;
+    while (i < t.size() && t[i].kind == 0) {
+        if (i + 3 >= t.size() || t[i + 1].kind != 2 || t[i + 2].kind != 2 || t[i + 3].kind != 1) {
+            err = "AMI_parameters_in: expected (name value) at item " + std::to_string(i);
+            return false;
+        }
+        if (kv.count(t[i + 1].s)) { err = "AMI_parameters_in: '" + t[i + 1].s + "' given twice"; return false; }
+        kv[t[i + 1].s] = t[i + 2].s;
+        i += 4;
+    }
+    if (i + 1 != t.size() || t[i].kind != 1) { err = "AMI_parameters_in: unbalanced or trailing text after the parameters"; return false; }
+    return true;
+}
+
+bool get_int(const std::map<std::string, std::string>& kv, const char* name, int lo, int hi, int& v, std::string& err) {
+    auto it = kv.find(name);
+    if (it == kv.end()) return true;   // the .ami's default stands
+    char* end;
+    long x = std::strtol(it->second.c_str(), &end, 10);
+    if (it->second.empty() || *end || x < lo || x > hi) {
+        err = std::string("parameter ") + name + " = '" + it->second + "' is not an integer in " + std::to_string(lo) +
+              ".." + std::to_string(hi);
+        return false;
+    }
+    v = static_cast<int>(x);
+    return true;
+}
+
+// ---- the chain at an internal step, stepped with linearly interpolated input --------------------------------
+void run_row(Model& m, double* row, long n) {
+    rx::Chain ch;
+    ch.set(m.p, m.c, m.dt / m.k);
+    ch.os_in = 0;
+    double xp = 0;
+    for (long i = 0; i < n; ++i) {
+        double x = row[i], y = 0;
+        for (int s = 1; s <= m.k; ++s) y = ch.step(xp + (x - xp) * s / m.k);
+        xp = x;
+        row[i] = y;
+    }
+}
+
+double fb_value(const Model& m, int path, double t) {
+    const auto& ev = m.fb[path];
+    for (auto it = ev.rbegin(); it != ev.rend(); ++it)
+        if (it->ts <= t) return it->target + (it->g0 - it->target) * std::exp(-(t - it->ts) / m.tau_fb);
+    return 0.0;
+}
+
+void fb_event(Model& m, int path, double ts, double target) {
+    auto& ev = m.fb[path];
+    if (!ev.empty() && ts < ev.back().ts) ts = ev.back().ts;
+    double g0 = fb_value(m, path, ts);
+    ev.push_back({ts, target, g0});
+    if (ev.size() > 8) ev.erase(ev.begin());
+}
+
+long init_impl(double* imp, long row_size, long aggressors, double sample_interval, double bit_time,
+               const char* params_in, char** params_out, void** handle, char** msg) {
+    if (!msg) return 0;
+    if (!handle) { set_msg(msg, g_msg, "AMI_Init: no memory handle pointer"); return 0; }
+    *handle = nullptr;
+    if (!imp) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix is empty (null)"); return 0; }
+    if (row_size < 2) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix is empty (row_size " + std::to_string(row_size) + ")"); return 0; }
+    if (row_size > 10000000) { set_msg(msg, g_msg, "AMI_Init: row_size " + std::to_string(row_size) + " is absurd (more than 1e7 samples)"); return 0; }
+    if (aggressors < 0 || aggressors > 64) { set_msg(msg, g_msg, "AMI_Init: aggressors = " + std::to_string(aggressors) + " is outside 0..64"); return 0; }
+    if (!(sample_interval > 0) || !std::isfinite(sample_interval)) { set_msg(msg, g_msg, "AMI_Init: the sample interval must be > 0"); return 0; }
+    if (!(bit_time > 0) || !std::isfinite(bit_time) || bit_time > 1e-6) { set_msg(msg, g_msg, "AMI_Init: the bit time must be > 0 and at most 1 us"); return 0; }
+    double spb = bit_time / sample_interval;
+    if (spb < 2 || std::fabs(spb - std::round(spb)) > 1e-6 * spb) {
+        set_msg(msg, g_msg, "AMI_Init: the bit time must be an integer number (>= 2) of sample intervals");
+        return 0;
+    }
+    std::map<std::string, std::string> kv;
+    std::string err;
+    if (!parse_params_in(params_in, kv, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
+    static const char* known[] = {"params_file", "corner", "ctle1_code", "ctle2_code", "os_code", "trime_code",
+                                  "trimo_code", "dfe_mode", "tap_code"};
+    for (auto& e : kv) {
+        bool ok = false;
+        for (auto* n : known) ok = ok || e.first == n;
+        if (!ok) { set_msg(msg, g_msg, "AMI_Init: unknown parameter '" + e.first + "'"); return 0; }
+    }
+    if (!kv.count("params_file")) { set_msg(msg, g_msg, "AMI_Init: params_file (the corner's parameter file) is not given"); return 0; }
+    std::unique_ptr<Model> m(new Model());
+    if (!rx::read_params(kv["params_file"], m->p, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
+    if (kv.count("corner") && kv["corner"] != m->p.corner) {
+        set_msg(msg, g_msg, "AMI_Init: corner '" + kv["corner"] + "' asked, but " + kv["params_file"] + " is corner '" + m->p.corner + "'");
+        return 0;
+    }
+    if (std::fabs(bit_time - m->p.ui_s) > 1e-3 * m->p.ui_s) {
+        set_msg(msg, g_msg, "AMI_Init: bit time " + std::to_string(bit_time) + " s is not the model's UI " + std::to_string(m->p.ui_s) + " s");
+        return 0;
+    }
+    int c1 = m->c.ctle1(), c2 = m->c.ctle2();
+    if (!get_int(kv, "ctle1_code", 0, 63, c1, err) || !get_int(kv, "ctle2_code", 0, 63, c2, err) ||
+        !get_int(kv, "os_code", 0, 127, m->c.os, err) || !get_int(kv, "trime_code", 0, 63, m->c.trime, err) ||
+        !get_int(kv, "trimo_code", 0, 63, m->c.trimo, err) || !get_int(kv, "tap_code", 0, 63, m->c.tap, err)) {
+        set_msg(msg, g_msg, "AMI_Init: " + err);
+        return 0;
+    }
+    m->c.c1rs = c1 % 8; m->c.c1cs = c1 / 8; m->c.c2rs = c2 % 8; m->c.c2cs = c2 / 8;
+    if (kv.count("dfe_mode")) {
+        if (kv["dfe_mode"] == "off") m->dfe = false;
+        else if (kv["dfe_mode"] != "fixed") { set_msg(msg, g_msg, "AMI_Init: dfe_mode '" + kv["dfe_mode"] + "' is not fixed or off"); return 0; }
+    }
+    for (long i = 0; i < row_size * (aggressors + 1); ++i)
+        if (!std::isfinite(imp[i])) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix holds a non-finite number at " + std::to_string(i)); return 0; }
+
+    Model& M = *m;
+    M.ui = bit_time;
+    M.dt = sample_interval;
+    long S0 = std::lround(spb);
+    M.k = static_cast<int>((64 + S0 - 1) / S0);
+    const rx::Params& p = M.p;
+    M.h1 = M.dfe ? p.tap_v[M.c.tap] : 0.0;
+    M.shift = p.sum_k * (p.os_v[M.c.os] + p.off_buf_v);
+    M.thr[0] = p.trim_v[M.c.trime] - p.sum_k * p.off_even_v;
+    M.thr[1] = p.trim_v[M.c.trimo] - p.sum_k * p.off_odd_v;
+    M.tau_fb = (p.dfe_loop_s - p.slicer_ckq_s) / std::log(10.0);
+    if (!(M.tau_fb > 1e-15)) M.tau_fb = 1e-15;
+
+    // Statistical eye from the rows at the internal step (pulse = the integral of the impulse over one UI).
+    rx::EyeInput in;
+    in.ui = bit_time;
+    in.dt = sample_interval / M.k;
+    long S = S0 * M.k;
+    // Internal sample m of a row is at t = (m + 1 - k) h: the host's sample i (t = i dt) is m = i k + k - 1.
+    auto pulse_of = [&](const double* row) {
+        std::vector<double> fine(static_cast<size_t>(row_size) * M.k);
+        rx::Chain ch;
+        ch.set(p, M.c, in.dt);
+        ch.os_in = 0;
+        double xp = 0;
+        for (long i = 0; i < row_size; ++i) {
+            for (int s = 1; s <= M.k; ++s) fine[i * M.k + s - 1] = ch.step(xp + (row[i] - xp) * s / M.k);
+            xp = row[i];
+        }
+        std::vector<double> pulse(fine.size());
+        double acc = 0;
+        for (size_t i = 0; i < fine.size(); ++i) {
+            acc += fine[i] * in.dt;
+            if (i >= static_cast<size_t>(S)) acc -= fine[i - S] * in.dt;
+            pulse[i] = acc;
+        }
+        return pulse;
+    };
+    in.h_v = pulse_of(imp);
+    for (long a = 1; a <= aggressors; ++a) in.h_agg.push_back(pulse_of(imp + a * row_size));
+    size_t kmax = 0;
+    for (size_t i = 1; i < in.h_v.size(); ++i)
+        if (in.h_v[i] > in.h_v[kmax]) kmax = i;
+    in.t_cursor = static_cast<double>(kmax) * in.dt;   // on the internal grid (origin (1 - k) h)
+    double t_peak = (static_cast<double>(kmax) + 1 - M.k) * in.dt;
+    if (kmax > 0 && kmax + 1 < in.h_v.size()) {       // parabolic refinement between the internal steps
+        double den = in.h_v[kmax - 1] - 2 * in.h_v[kmax] + in.h_v[kmax + 1];
+        if (den < 0) t_peak += in.dt * 0.5 * (in.h_v[kmax - 1] - in.h_v[kmax + 1]) / den;
+    }
+    M.phi = std::fmod(std::max(t_peak, 0.0), bit_time);
+    in.h1 = M.h1;
+    in.fb_resid = std::exp(-std::max(0.0, bit_time - p.slicer_ckq_s) / M.tau_fb);
+    in.noise_rms = p.sum_k * p.noise_in_v_rms;
+    in.jitter_rms = p.jitter_rms_s;
+    in.sens = p.slicer_sens_v;
+    in.thr[0] = M.thr[0] - M.shift;
+    in.thr[1] = M.thr[1] - M.shift;
+    in.n_edge = 1;
+    in.n_bitphase = 1;
+    rx::EyeResult r = rx::stat_eye(in);
+
+    // The equalised rows, in place.
+    for (long a = 0; a <= aggressors; ++a) run_row(M, imp + a * row_size, row_size);
+
+    M.chain.set(p, M.c, M.dt / M.k);
+    M.chain.os_in = 0;
+    std::ostringstream o;
+    o << "(" << kRoot << " (eye_height_1e12_mv " << r.height_v * 1e3 << ")(eye_height_pd_mv " << r.height_pd_v * 1e3
+      << ")(margin_1e12_ui " << r.margin_ui
+      << ")(h1_mv " << M.h1 * 1e3 << ")(noise_v_rms " << p.noise_in_v_rms << ")(jitter_s_rms " << p.jitter_rms_s
+      << ")(aggressors " << aggressors << "))";
+    M.out = o.str();
+    if (params_out) *params_out = const_cast<char*>(M.out.c_str());
+    set_msg(msg, M.msg, "ilinkctlerx_rx: corner " + p.corner + ", ctle1 " + std::to_string(c1) + ", ctle2 " +
+                            std::to_string(c2) + ", dfe " + (M.dfe ? "fixed" : "off") + ", tap " + std::to_string(M.c.tap) +
+                            ", " + std::to_string(aggressors) + " aggressor row(s) equalised and in the eye");
+    *handle = m.release();
+    return 1;
+}
+
+long getwave_impl(double* wave, long n, double* clock_times, char** params_out, void* handle) {
+    if (!handle) { g_msg = "(ilinkctlerx_rx (error \"AMI_GetWave: no model memory (AMI_Init failed or was not called)\"))"; if (params_out) *params_out = const_cast<char*>(g_msg.c_str()); return 0; }
+    Model& M = *static_cast<Model*>(handle);
+    auto fail = [&](const std::string& why) {
+        M.out = "(" + std::string(kRoot) + " (error \"" + why + "\"))";
+        if (params_out) *params_out = const_cast<char*>(M.out.c_str());
+        return 0L;
+    };
+    if (!wave || n < 0) return fail("AMI_GetWave: no waveform");
+    if (n > 100000000) return fail("AMI_GetWave: wave_size absurd");
+    const rx::Params& p = M.p;
+    const double h = M.dt / M.k;
+    long nclk = 0;
+    // At most one instant a UI: ceil(n dt / UI) of them, then the -1 (wave_size / samples per bit + 1 entries).
+    long max_clk = static_cast<long>(std::ceil(n * M.dt / M.ui - 1e-9));
+    for (long i = 0; i < n; ++i) {
+        double x = wave[i];
+        if (!std::isfinite(x)) return fail("AMI_GetWave: a non-finite sample at " + std::to_string(i));
+        double y = 0;
+        for (int s = 1; s <= M.k; ++s) {
+            double t = static_cast<double>(M.n_in * M.k - M.k + s) * h;   // wave[i] is at t = i dt; steps in between
+            y = M.chain.step(M.x_prev + (x - M.x_prev) * s / M.k);
+            // Sampling instants in (t - h, t]: slice the summer of that instant.
+            for (;;) {
+                double tj = (M.next_j + M.phi / M.ui) * M.ui;
+                if (tj > t) break;
+                double f = (tj - (t - h)) / h;
+                double ym = M.y_prev + (y - M.y_prev) * f;
+                int path = static_cast<int>(M.next_j & 1);
+                double v = ym + M.shift - M.h1 * fb_value(M, 1 - path, tj) - M.thr[path];
+                double ckq = p.slicer_ckq_s;
+                if (std::fabs(v) < p.slicer_sens_v && p.slicer_sens_v > 0)
+                    ckq += p.slicer_tau_s * std::log(p.slicer_sens_v / std::max(std::fabs(v), 1e-12));
+                ckq = std::min(ckq, 2 * M.ui);
+                fb_event(M, path, tj + ckq, v > 0 ? 1.0 : -1.0);
+                if (clock_times && nclk < max_clk) clock_times[nclk++] = tj - M.ui / 2;
+                ++M.next_j;
+            }
+            M.y_prev = y;
+        }
+        M.x_prev = x;
+        double t = static_cast<double>(M.n_in) * M.dt;
+        ++M.n_in;
+        // The slicer whose instant is nearest: j = round((t - phi) / UI).
+        long j = std::lround((t - M.phi) / M.ui);
+        int path = static_cast<int>(((j % 2) + 2) % 2);
+        wave[i] = y + M.shift - M.h1 * fb_value(M, 1 - path, t) - M.thr[path];
+    }
+    if (clock_times) clock_times[nclk] = -1.0;
+    M.out = "(" + std::string(kRoot) + " (h1_mv " + std::to_string(M.h1 * 1e3) + "))";
+    if (params_out) *params_out = const_cast<char*>(M.out.c_str());
+    return 1;
+}
+
+}  // namespace
+
+extern "C" {
+
+__attribute__((visibility("default")))
+long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
+              char* AMI_parameters_in, char** AMI_parameters_out, void** AMI_memory_handle, char** msg) {
+    try {
+        return init_impl(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in,
+                         AMI_parameters_out, AMI_memory_handle, msg);
+    } catch (const std::exception& e) {
+        set_msg(msg, g_msg, std::string("AMI_Init: ") + e.what());
+    } catch (...) {
+        set_msg(msg, g_msg, "AMI_Init: internal error");
+    }
+    if (AMI_memory_handle) *AMI_memory_handle = nullptr;
+    return 0;
+}
+
+__attribute__((visibility("default")))
+long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out, void* AMI_memory) {
+    try {
+        return getwave_impl(wave, wave_size, clock_times, AMI_parameters_out, AMI_memory);
+    } catch (...) {
+        g_msg = "(ilinkctlerx_rx (error \"AMI_GetWave: internal error\"))";
+        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(g_msg.c_str());
+        return 0;
+    }
+}
+
+__attribute__((visibility("default")))
+long AMI_Close(void* AMI_memory) {
+    if (!AMI_memory) return 0;
+    delete static_cast<Model*>(AMI_memory);
+    return 1;
+}
+
+}  // extern "C"

@@ -1,0 +1,104 @@
+// ilinkctlerx model: rx_stateye, the statistical eye at 1e-12 with the DFE, the aggressor, noise and jitter.
+//   rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] [--trime N] [--trimo N] [--trimx N]
+//              [--edges N] [--ber X]
+// --c1/--c2: a stage's 6-bit code rs + 8 cs (default 36 = mid-scale rs 4, cs 4); the DACs default to mid-scale.
+// Prints the worst aggressor alignment found (agg_bit_phase, agg_edge_offset_ps), margin_1e12_ui (the narrower
+// path's open width at the error rate, the slicer's sensitivity counted), eye_height_1e12_mv (the inner
+// height at the summer at the error rate) and the noise and jitter it assumed.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+
+#include "params.h"
+#include "rx_model.h"
+#include "stateye.h"
+
+static int usage(const std::string& m) {
+    std::fprintf(stderr, "rx_stateye: %s\nusage: rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] "
+                         "[--trime N] [--trimo N] [--trimx N] [--edges N] [--ber X]\n", m.c_str());
+    return 2;
+}
+
+int main(int argc, char** argv) {
+    if (argc < 2) return usage("no parameter file");
+    rx::Codes c;
+    int c1 = c.ctle1(), c2 = c.ctle2(), edges = 16;
+    double ber = 1e-12;
+    for (int i = 2; i < argc; i += 2) {
+        std::string a = argv[i];
+        if (i + 1 >= argc) return usage(a + " needs a value");
+        char* end;
+        if (a == "--ber") {
+            ber = std::strtod(argv[i + 1], &end);
+            if (*end || !(ber > 0 && ber < 0.5)) return usage("--ber must be a number in (0, 0.5)");
+            continue;
+        }
+        long v = std::strtol(argv[i + 1], &end, 10);
+        if (*end || !*argv[i + 1]) return usage(a + " needs an integer");
+        if (a == "--c1") c1 = v;
+        else if (a == "--c2") c2 = v;
+        else if (a == "--tap") c.tap = v;
+        else if (a == "--lvl") c.lvl = v;
+        else if (a == "--os") c.os = v;
+        else if (a == "--trime") c.trime = v;
+        else if (a == "--trimo") c.trimo = v;
+        else if (a == "--trimx") c.trimx = v;
+        else if (a == "--edges") edges = v;
+        else return usage("unknown argument " + a);
+    }
+    if (c1 < 0 || c1 > 63 || c2 < 0 || c2 > 63) return usage("--c1 and --c2 are 0..63 (rs + 8 cs)");
+    if (edges < 1 || edges > 128) return usage("--edges is 1..128");
+    c.c1rs = c1 % 8; c.c1cs = c1 / 8; c.c2rs = c2 % 8; c.c2cs = c2 / 8;
+    std::string bad = rx::check_codes(c);
+    if (!bad.empty()) return usage(bad);
+    rx::Params p;
+    std::string err;
+    if (!rx::read_params(argv[1], p, err)) {
+        std::fprintf(stderr, "rx_stateye: %s\n", err.c_str());
+        return 1;
+    }
+    rx::EyeInput in;
+    in.ui = p.ui_s;
+    in.dt = p.ui_s / 128;
+    size_t n = static_cast<size_t>(((p.pulse_victim_v.size() - 1) * p.pulse_dt_s + 20 * p.ui_s) / in.dt);
+    in.h_v = rx::chain_pulse(p, c, in.dt, false, 0.0, n);
+    in.h_agg.push_back(rx::chain_pulse(p, c, in.dt, true, 0.0, n));
+    in.t_cursor = rx::cursor_time(p, c, in.dt);
+    in.h1 = p.tap_v[c.tap];
+    double tau_fb = (p.dfe_loop_s - p.slicer_ckq_s) / std::log(10.0);
+    in.fb_resid = tau_fb > 0 ? std::exp(-std::max(0.0, p.ui_s - p.slicer_ckq_s) / tau_fb) : (p.ui_s > p.slicer_ckq_s ? 0 : 1);
+    in.noise_rms = p.sum_k * p.noise_in_v_rms;
+    in.jitter_rms = p.jitter_rms_s;
+    in.sens = p.slicer_sens_v;
+    // Thresholds against the linear waveform: the decision is y_lin + sum_k (os_v + off_buf) + sum_k off_path > trim_v.
+    double shift = p.sum_k * (p.os_v[c.os] + p.off_buf_v);
+    in.thr[0] = p.trim_v[c.trime] - p.sum_k * p.off_even_v - shift;
+    in.thr[1] = p.trim_v[c.trimo] - p.sum_k * p.off_odd_v - shift;
+    in.ber = ber;
+    in.n_edge = edges;
+    in.n_bitphase = 2;
+    rx::EyeResult r = rx::stat_eye(in);
+    std::printf("# rx_stateye %s (corner %s), codes c1 %d c2 %d tap %d os %d trime %d trimo %d, error rate %.3g\n",
+                argv[1], p.corner.c_str(), c1, c2, c.tap, c.os, c.trime, c.trimo, ber);
+    std::printf("# the aggressor's bits are independent of the victim's: its bit phase moves no statistical eye "
+                "(ties go to phase 0); its edge offset is swept over one UI in %d steps\n", edges);
+    std::printf("agg_bit_phase = %d\n", r.agg_bit_phase);
+    std::printf("agg_edge_offset_ps = %.3f\n", r.agg_edge_offset_s * 1e12);
+    std::printf("width_even_1e12_ui = %.4f\n", r.width_ui[0]);
+    std::printf("width_odd_1e12_ui = %.4f\n", r.width_ui[1]);
+    std::printf("margin_1e12_ui = %.4f\n", r.margin_ui);
+    std::printf("eye_height_1e12_mv = %.3f\n", r.height_v * 1e3);
+    std::printf("best_phase_ps = %.2f\n", r.t_best * 1e12);
+    std::printf("eye_height_pd_mv = %.3f\n", r.height_pd_v * 1e3);
+    std::printf("h1_mv = %.3f\n", in.h1 * 1e3);
+    std::printf("# victim cursors at the summer (mV), k = -1 .. 5 UI from the main one at %.2f ps:", in.t_cursor * 1e12);
+    for (int k = -1; k <= 5; ++k) {
+        long i = std::lround((in.t_cursor + k * p.ui_s) / in.dt);
+        std::printf(" %.2f", (i >= 0 && i < static_cast<long>(in.h_v.size()) ? in.h_v[i] : 0.0) * 1e3);
+    }
+    std::printf("\n");
+    std::printf("assumed_noise_v_rms = %.4g\n", p.noise_in_v_rms);
+    std::printf("assumed_jitter_s_rms = %.4g\n", p.jitter_rms_s);
+    return 0;
+}

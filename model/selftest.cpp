@@ -1,0 +1,150 @@
+// ilinkctlerx model: a small self-test of the model's parts (make -C model selftest).
+// Its inputs are test values written here (an ideal channel, flat stages), not figures of a circuit.
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <string>
+
+#include "params.h"
+#include "rx_model.h"
+
+static int failures = 0;
+#define CHECK(cond, what)                                                     \
+    do {                                                                      \
+        if (!(cond)) { std::printf("FAIL %s\n", what); ++failures; }          \
+        else std::printf("ok   %s\n", what);                                  \
+    } while (0)
+
+static std::string list(int n, double v) {
+    std::ostringstream s;
+    for (int i = 0; i < n; ++i) s << (i ? " " : "") << v;
+    return s.str();
+}
+
+// An ideal channel (a one-UI rectangle at the pads), flat stages, linear DACs.
+static std::string flat_text() {
+    std::ostringstream t;
+    std::ostringstream pv, pf;
+    for (int i = 0; i < 200; ++i) { pv << (i ? " " : "") << (i < 50 ? 1.0 : 0.0); pf << (i ? " " : "") << 0.0; }
+    t << "corner = test\nui_s = 1e-10\ntx_amp_v = 0.1\npulse_dt_s = 2e-12\n";
+    t << "pulse_victim_v = " << pv.str() << "\npulse_fext_v = " << pf.str() << "\n";
+    for (const char* s : {"ctle1", "ctle2"}) {
+        t << s << "_k = " << list(64, 1) << "\n" << s << "_z_hz = " << list(64, 1e15) << "\n";
+        t << s << "_p1_hz = " << list(64, 1e15) << "\n" << s << "_p2_hz = " << list(64, 1e15) << "\n";
+        t << s << "_fit_err_db = " << list(64, 0) << "\n";
+    }
+    t << "buf_k = 1\nbuf_p_hz = 1e15\nsum_k = 1\nsum_p_hz = 1e15\n";
+    t << "os_v = " << list(128, 0) << "\ntap_v = " << list(64, 0) << "\ntrim_v = " << list(64, 0) << "\n";
+    t << "lvl_v = " << list(64, 0) << "\n";
+    t << "slicer_sens_v = 1e-3\nslicer_ckq_s = 17e-12\nslicer_tau_s = 3e-12\ndfe_loop_s = 60e-12\n";
+    t << "noise_in_v_rms = 0\njitter_rms_s = 0\noff_buf_v = 0\noff_even_v = 0\noff_odd_v = 0\noff_err_v = 0\n";
+    t << "e_pos = 0\nagg_bit_phase = 0\nagg_edge_offset_s = 0\n";
+    return t.str();
+}
+
+int main() {
+    // Bilinear sections: DC gain exact, a zero on its pole is flat.
+    {
+        rx::Section s;
+        rx::Params p;
+        std::string err;
+        bool ok = rx::parse_params(flat_text(), "flat", p, err);
+        CHECK(ok, "the flat test file parses");
+        rx::Codes c;
+        rx::Chain ch;
+        p.ctle1_k[c.ctle1()] = 2.0;
+        p.ctle1_z_hz[c.ctle1()] = 1e9;
+        p.ctle1_p1_hz[c.ctle1()] = 4e9;
+        ch.set(p, c, 1e-10 / 32);
+        ch.os_in = 0;
+        double y = 0;
+        for (int i = 0; i < 20000; ++i) y = ch.step(1.0);
+        CHECK(std::fabs(y - 2.0) < 1e-9, "a stage's DC gain is its k");
+    }
+    // A stage's response against its H(s): a 5 GHz sine through ctle1 alone (zero 1 GHz, poles 4 and 20 GHz,
+    // k = 0.5) settles to |H(j w)| = 0.5 |1 + j5| / (|1 + j1.25| |1 + j0.25|) = 1.545; swapping the zero and
+    // the first pole would give 0.152. Code 43 = rs 3 + 8 cs 5 is the entry used.
+    {
+        rx::Params p;
+        std::string err;
+        rx::parse_params(flat_text(), "flat", p, err);
+        rx::Codes c;
+        c.c1rs = 3;
+        c.c1cs = 5;
+        p.ctle1_k[43] = 0.5;
+        p.ctle1_z_hz[43] = 1e9;
+        p.ctle1_p1_hz[43] = 4e9;
+        p.ctle1_p2_hz[43] = 20e9;
+        rx::Chain ch;
+        const double dt = 1e-10 / 32, w = 2 * 3.14159265358979 * 5e9;
+        ch.set(p, c, dt);
+        ch.os_in = 0;
+        double amp = 0;
+        for (int i = 0; i < 64000; ++i) {
+            double y = ch.step(std::sin(w * i * dt));
+            if (i > 32000) amp = std::max(amp, std::fabs(y));
+        }
+        double h = 0.5 * std::hypot(1, 5) / (std::hypot(1, 1.25) * std::hypot(1, 0.25));
+        std::printf("     5 GHz gain %.4f, H(s) %.4f\n", amp, h);
+        CHECK(std::fabs(amp / h - 1) < 0.01, "ctle1 at code rs + 8 cs follows k (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) at 5 GHz");
+        // A one-pole summer (5 GHz): the step response at 100 ps is 1 - exp(-2 pi 5e9 1e-10) = 0.9568.
+        rx::Params q;
+        rx::parse_params(flat_text(), "flat", q, err);
+        q.sum_p_hz = 5e9;
+        rx::Chain cs;
+        cs.set(q, rx::Codes(), dt);
+        cs.os_in = 0;
+        double y = 0;
+        for (int i = 0; i < 32; ++i) y = cs.step(1.0);
+        // the bilinear map's step response at t = 32 dt, from a step at t = 0 (half a sample of delay)
+        double ref = 1 - std::exp(-2 * 3.14159265358979 * 5e9 * (32 - 0.5) * dt);
+        CHECK(std::fabs(y - ref) < 0.01, "the summer's pole: the step response at 1 UI is 1 - exp(-t wp)");
+    }
+    // PRBS7: period 127, 64 ones; PRBS9: 256 ones.
+    {
+        auto a = rx::prbs_period(7, 0x7f), b = rx::prbs_period(9, 0x1ff);
+        int ones7 = 0, ones9 = 0;
+        for (int x : a) ones7 += x;
+        for (int x : b) ones9 += x;
+        CHECK(a.size() == 127 && ones7 == 64, "PRBS7 has 64 ones in 127");
+        CHECK(b.size() == 511 && ones9 == 256, "PRBS9 has 256 ones in 511");
+        // b[n] = b[n-7] xor b[n-6] with the all-ones seed: the first zero is b[0] = 1 xor 1.
+        CHECK(a[0] == 0 && a[5] == 0 && a[6] == 1, "PRBS7 starts 0000001 (all-ones seed)");
+    }
+    // The flat channel gives the PRBS back, q0 the earliest bit.
+    {
+        rx::Params p;
+        std::string err;
+        rx::parse_params(flat_text(), "flat", p, err);
+        rx::Model m;
+        m.open(p, 3, err);
+        auto pr = rx::prbs_period(7, 0x7f);
+        int errors = 0;
+        for (int w = 0; w < 16; ++w) {
+            uint32_t q, e;
+            m.word(q, e);
+            for (int i = 0; i < 32; ++i) {
+                long slot = 32L * w + i;
+                if (w > 0 && (int)((q >> i) & 1) != pr[(slot + m.bit_offset()) % 127]) ++errors;
+                if (i % 8 == 0 && w > 0 && (int)((e >> (i / 8)) & 1) != ((q >> i) & 1)) ++errors;
+            }
+        }
+        CHECK(errors == 0, "an ideal channel and flat stages give the PRBS7 back (q and e)");
+    }
+    // Garbled files fail with the key's name.
+    {
+        rx::Params p;
+        std::string err, t = flat_text();
+        std::string bad = t;
+        bad.replace(bad.find("sum_k = 1"), 9, "sum_k = x");
+        CHECK(!rx::parse_params(bad, "bad", p, err) && err.find("sum_k") != std::string::npos, "a non-number is refused");
+        bad = t + "extra_key = 1\n";
+        CHECK(!rx::parse_params(bad, "bad", p, err) && err.find("extra_key") != std::string::npos, "an unknown key is refused");
+        bad = t;
+        bad.replace(bad.find("e_pos = 0\n"), 10, "");
+        CHECK(!rx::parse_params(bad, "bad", p, err) && err.find("e_pos") != std::string::npos, "a missing key is refused");
+    }
+    std::printf("%s: %d failure(s)\n", failures ? "FAIL" : "PASS", failures);
+    return failures ? 1 : 0;
+}

@@ -1,0 +1,330 @@
+"""The IBIS-AMI receiver (ami/): the library built from the model's source, its .ami and .ibs parsed by
+pyibis-ami with no message, AMI_Init and AMI_GetWave on a PRBS7 through the project's channel (the pulse
+responses of the parameter file), and bad calls that must return an error with a message, never crash.
+
+The channel and the receiver's figures come from the stand-in parameter file in tests/cases/model/ (a
+hand-written test input until the characterisation writes the corner's file).
+"""
+import ctypes
+import logging
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from ilink.prbs import prbs
+
+# PyPI pyibis-ami. Without it the tests that host the model through it fail (they are not skipped), and the
+# ctypes tests still run.
+try:
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+    from pyibisami.ami.parser import parse_ami_file_contents
+    from pyibisami.ibis.file import IBISModel
+    PYIBISAMI_ERROR = None
+except ImportError as exc:                      # reported by the fixture below
+    PYIBISAMI_ERROR = exc
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+AMI = os.path.join(ROOT, "ami")
+BUILD = os.path.join(AMI, "build")
+LIB = os.path.join(BUILD, "ilinkctlerx_rx.so")
+STANDIN = os.path.join(ROOT, "tests", "cases", "model", "standin_tt.params")
+UI = 100e-12
+SPB = 32
+TS = UI / SPB
+ROW = 1600                       # 5 ns of impulse at 3.125 ps
+
+
+@pytest.fixture(scope="module", autouse=True)
+def build():
+    subprocess.run(["make", "-s", "-C", AMI], check=True, capture_output=True)
+    subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "model")], check=True, capture_output=True)
+
+
+@pytest.fixture
+def pyibis():
+    if PYIBISAMI_ERROR is not None:
+        pytest.fail("pyibis-ami is not installed (pip install pyibis-ami, see requirements.txt): %s" % PYIBISAMI_ERROR)
+
+
+def read_params(path):
+    p = {}
+    for line in open(path):
+        line = line.split("#")[0].strip()
+        if line:
+            k, v = [x.strip() for x in line.split("=", 1)]
+            p[k] = v
+    return p
+
+
+P = read_params(STANDIN)
+TX_AMP = float(P["tx_amp_v"])
+PDT = float(P["pulse_dt_s"])
+
+
+def pulse(key):
+    """A parameter file's pad pulse (unit EMF) resampled at TS, ROW samples."""
+    v = np.array([float(x) for x in P[key].split()])
+    return np.interp(np.arange(ROW) * TS, np.arange(v.size) * PDT, v, right=0.0)
+
+
+def impulse(key):
+    """V/s impulse whose one-UI integral is tx_amp times the pulse: the derivative of the step response."""
+    p = TX_AMP * pulse(key)
+    step = np.zeros(ROW)
+    for k in range(0, ROW, SPB):
+        step[k:] += p[:ROW - k]
+    return np.diff(np.concatenate(([0.0], step))) / TS
+
+
+def params(**over):
+    d = {"root_name": "ilinkctlerx_rx", "params_file": STANDIN, "corner": "tt", "ctle1_code": 36,
+         "ctle2_code": 36, "dfe_mode": "fixed", "tap_code": 24, "os_code": 64, "trime_code": 32, "trimo_code": 32}
+    d.update(over)
+    return d
+
+
+def init(rows, **over):
+    m = AMIModel(LIB)
+    h = np.concatenate(rows)
+    ini = AMIModelInitializer(params(**over), channel_response=(ctypes.c_double * h.size)(*h), row_size=ROW,
+                              num_aggressors=len(rows) - 1, sample_interval=ctypes.c_double(TS),
+                              bit_time=ctypes.c_double(UI))
+    m.initialize(ini)
+    return m
+
+
+def out_params(m):
+    s = m.ami_params_out
+    s = s.decode() if isinstance(s, bytes) else str(s)
+    return {k: float(v) for k, v in re.findall(r"\((\w+) ([-+0-9.eE]+)\)", s)}
+
+
+# ---- files parsed by pyibis-ami ------------------------------------------------------------------------
+def test_ami_file_parses_without_message(pyibis, caplog):
+    text = open(os.path.join(AMI, "ilinkctlerx_rx.ami")).read()
+    with caplog.at_level(logging.INFO):
+        errors, warnings, root, _desc, reserved, specific = parse_ami_file_contents(text)
+        cfg = AMIParamConfigurator(text)
+    assert errors == [] and warnings == []
+    assert root == "ilinkctlerx_rx"
+    assert list(reserved)[:1] == ["AMI_Version"]
+    assert "Use_Init_Output" not in reserved
+    assert reserved["Max_Init_Aggressors"].pvalue == 1
+    for k in ("params_file", "corner", "ctle1_code", "ctle2_code", "dfe_mode", "tap_code"):
+        assert k in specific
+    assert cfg.input_ami_params["ctle1_code"] == 36
+    assert not [r for r in caplog.records if r.levelno >= logging.WARNING]
+    # Reserved_Parameters first
+    assert text.index("(Reserved_Parameters") < text.index("(Model_Specific")
+
+
+def test_ibs_file_parses_without_message(pyibis, caplog):
+    with caplog.at_level(logging.INFO):
+        ibis = IBISModel(os.path.join(BUILD, "ilinkctlerx_rx.ibs"))
+    assert not [r for r in caplog.records if r.levelno >= logging.WARNING]
+    model = ibis._models["ilinkctlerx_rx"]
+    assert model.mtype.lower() == "input"
+    text = open(os.path.join(AMI, "ilinkctlerx_rx.ibs")).read()
+    assert "Executable linux_gcc4.1.2_64  ilinkctlerx_rx.so  ilinkctlerx_rx.ami" in text
+    assert "[Voltage Range]" in text and text.rstrip().endswith("[End]")
+
+
+# ---- AMI_Init and AMI_GetWave through pyibis-ami -------------------------------------------------------
+def test_init_equalises_victim_and_aggressor(pyibis):
+    hv, hf = impulse("pulse_victim_v"), impulse("pulse_fext_v")
+    m = init([hv, hf])
+    out = np.array(m.initOut[:]).reshape(2, ROW)
+    assert "aggressor" in (m.msg.decode() if isinstance(m.msg, bytes) else str(m.msg))
+    # The aggressor row is equalised too: it equals the victim row of a call given the aggressor as victim.
+    m1 = init([hf])
+    alone = np.array(m1.initOut[:ROW])
+    assert not np.allclose(out[1], hf)
+    assert np.allclose(out[1], alone, rtol=1e-9, atol=1e-6 * np.abs(alone).max())
+    # and it closes the eye by some: the eye with it is lower than without it
+    with_agg = out_params(m)["eye_height_1e12_mv"]
+    without = out_params(init([hv]))["eye_height_1e12_mv"]
+    assert 0 < with_agg < without
+
+
+def test_init_eye_agrees_with_rx_stateye(pyibis):
+    hv, hf = impulse("pulse_victim_v"), impulse("pulse_fext_v")
+    f = out_params(init([hv, hf]))
+    r = subprocess.run([os.path.join(ROOT, "model", "build", "rx_stateye"), STANDIN, "--c1", "36", "--c2", "36",
+                        "--tap", "24", "--edges", "1"], capture_output=True, text=True, check=True)
+    ref = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M)}
+    assert f["h1_mv"] == pytest.approx(ref["h1_mv"])
+    assert f["eye_height_1e12_mv"] == pytest.approx(ref["eye_height_1e12_mv"], rel=0.05)
+    assert f["eye_height_pd_mv"] == pytest.approx(ref["eye_height_pd_mv"], rel=0.05)
+    assert f["noise_v_rms"] == pytest.approx(ref["assumed_noise_v_rms"])
+
+
+def prbs_wave(nbits):
+    """The pad waveform of a PRBS7 victim (tx_amp, unit-EMF pulses of the parameter file) and a PRBS9 aggressor."""
+    a = 2.0 * prbs(7, nbits, 0x7F) - 1
+    b = 2.0 * prbs(9, nbits, 0x1FF) - 1
+    pv, pf = pulse("pulse_victim_v"), pulse("pulse_fext_v")
+    n = nbits * SPB
+    w = np.zeros(n + ROW)
+    for k in range(nbits):
+        w[k * SPB:k * SPB + ROW] += TX_AMP * (a[k] * pv + b[k] * pf)
+    return w[:n], a
+
+
+@pytest.mark.parametrize("bits_per_call", [1016, 127])
+def test_getwave_prbs7_through_the_channel(pyibis, bits_per_call):
+    hv, hf = impulse("pulse_victim_v"), impulse("pulse_fext_v")
+    m = init([hv, hf])
+    nbits = 1016
+    wave, a = prbs_wave(nbits)
+    out, clocks, _ = m.getWave(wave, bits_per_call=bits_per_call)
+    assert out.size == wave.size and np.all(np.isfinite(out))
+    # The clock times (sampling instant - UI/2) of the first call: one a UI.
+    if bits_per_call == nbits:
+        c = np.array(clocks)
+        c = c[c > 0]
+        assert np.allclose(np.diff(c), UI, rtol=1e-9)
+        t_s = c + UI / 2
+    else:
+        t_s = None
+    # Decisions at the sampling phase of the instants: the PRBS7 sent, at some latency.
+    phase = (float(np.array(clocks)[0]) + UI / 2) % UI if t_s is None else t_s[0] % UI
+    t = np.arange(out.size) * TS
+    ts = np.arange(phase, t[-1], UI)
+    d = (np.interp(ts, t, out) > 0).astype(int)
+    sent = ((a + 1) / 2).astype(int)
+    best = None
+    for lat in range(0, 12):
+        rx = d[lat + 40:lat + 40 + 800]
+        tx = sent[40:40 + 800]
+        if rx.size == tx.size:
+            e = int(np.count_nonzero(rx != tx))
+            best = e if best is None else min(best, e)
+    assert best == 0
+
+
+def test_dfe_mode_changes_the_wave(pyibis):
+    hv = impulse("pulse_victim_v")
+    wave, _ = prbs_wave(254)
+    o1, _, _ = init([hv]).getWave(wave.copy(), bits_per_call=254)
+    o2, _, _ = init([hv], dfe_mode="off").getWave(wave.copy(), bits_per_call=254)
+    assert np.max(np.abs(o1 - o2)) > 5e-3
+
+
+# ---- bad calls through ctypes: an error with a message, never a crash -----------------------------------
+def lib():
+    L = ctypes.CDLL(LIB)
+    L.AMI_Init.restype = ctypes.c_long
+    L.AMI_Init.argtypes = [ctypes.c_void_p, ctypes.c_long, ctypes.c_long, ctypes.c_double, ctypes.c_double,
+                           ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p), ctypes.POINTER(ctypes.c_void_p),
+                           ctypes.POINTER(ctypes.c_char_p)]
+    L.AMI_GetWave.restype = ctypes.c_long
+    L.AMI_GetWave.argtypes = [ctypes.c_void_p, ctypes.c_long, ctypes.c_void_p, ctypes.POINTER(ctypes.c_char_p),
+                              ctypes.c_void_p]
+    L.AMI_Close.restype = ctypes.c_long
+    L.AMI_Close.argtypes = [ctypes.c_void_p]
+    return L
+
+
+def call_init(L, h, row, aggr, ts, ui, s):
+    out, handle, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
+    buf = None if h is None else (ctypes.c_double * len(h))(*h)
+    rc = L.AMI_Init(buf, row, aggr, ts, ui, s.encode() if isinstance(s, str) else s, ctypes.byref(out),
+                    ctypes.byref(handle), ctypes.byref(msg))
+    return rc, (msg.value or b"").decode(), handle
+
+
+GOOD = '(ilinkctlerx_rx (params_file "%s")(ctle1_code 36)(ctle2_code 36)(tap_code 24))' % STANDIN
+
+
+@pytest.mark.parametrize("case, args, word", [
+    ("garbled string", dict(s='(ilinkctlerx_rx (ctle1_code 36'), "AMI_parameters_in"),
+    ("garbled string 2", dict(s='ilinkctlerx_rx ctle1_code 36)'), "AMI_parameters_in"),
+    ("wrong root", dict(s='(other (ctle1_code 36))'), "root"),
+    ("unknown parameter", dict(s=GOOD[:-1] + '(bogus 1))'), "bogus"),
+    ("code out of range", dict(s=GOOD.replace("(ctle1_code 36)", "(ctle1_code 99)")), "ctle1_code"),
+    ("no parameter file", dict(s='(ilinkctlerx_rx (ctle1_code 36))'), "params_file"),
+    ("missing parameter file", dict(s=GOOD.replace(STANDIN, "/nonexistent.params")), "cannot open"),
+    ("wrong corner", dict(s=GOOD[:-1] + '(corner "ss_hot"))'), "corner"),
+    ("zero sample interval", dict(ts=0.0), "sample interval"),
+    ("empty impulse", dict(h=None), "empty"),
+    ("zero rows", dict(row=0), "empty"),
+    ("absurd row size", dict(row=10 ** 12), "absurd"),
+    ("negative aggressors", dict(aggr=-3), "aggressors"),
+    ("bit time not the UI", dict(ui=2 * UI, ts=TS), "bit time"),
+    ("a null string", dict(s=None), "parameter string"),
+])
+def test_bad_init_returns_an_error(case, args, word):
+    L = lib()
+    a = dict(h=list(impulse("pulse_victim_v")), row=ROW, aggr=0, ts=TS, ui=UI, s=GOOD)
+    a.update(args)
+    rc, msg, handle = call_init(L, a["h"], a["row"], a["aggr"], a["ts"], a["ui"], a["s"])
+    assert rc == 0, case
+    assert word in msg, (case, msg)
+    assert not handle.value
+
+
+def test_garbled_parameter_file_returns_an_error(tmp_path):
+    bad = tmp_path / "bad.params"
+    bad.write_text(open(STANDIN).read().replace("sum_k = 1.2", "sum_k = 1.2.3"))
+    rc, msg, _ = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD.replace(STANDIN, str(bad)))
+    assert rc == 0 and "sum_k" in msg
+
+
+def test_good_init_then_bad_getwave_and_close():
+    L = lib()
+    rc, msg, handle = call_init(L, list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD)
+    assert rc == 1, msg
+    out = ctypes.c_char_p()
+    w = (ctypes.c_double * 64)(*([0.1] * 64))
+    clk = (ctypes.c_double * 16)()
+    assert L.AMI_GetWave(w, 64, clk, ctypes.byref(out), handle) == 1
+    assert clk[2] == -1.0 or clk[3] == -1.0          # two or three instants in 2 UI, then the end mark
+    assert L.AMI_GetWave(None, 64, clk, ctypes.byref(out), handle) == 0
+    assert b"no waveform" in out.value
+    nan = (ctypes.c_double * 4)(0.0, float("nan"), 0.0, 0.0)
+    assert L.AMI_GetWave(nan, 4, clk, ctypes.byref(out), handle) == 0
+    assert L.AMI_GetWave(w, 64, clk, ctypes.byref(out), None) == 0
+    assert b"no model memory" in out.value
+    assert L.AMI_Close(handle) == 1
+    assert L.AMI_Close(None) == 0
+
+
+def test_getwave_agrees_with_the_time_domain_model(pyibis, tmp_path):
+    """The same source in both: with no noise and no jitter, AMI_GetWave's slicer input at the sampling
+    instants equals the DPI model's (rx_run's trace) for the same pad waveform, codes and DFE."""
+    quiet = tmp_path / "quiet.params"
+    text = open(STANDIN).read()
+    text = re.sub(r"^noise_in_v_rms = .*$", "noise_in_v_rms = 0", text, flags=re.M)
+    text = re.sub(r"^jitter_rms_s = .*$", "jitter_rms_s = 0", text, flags=re.M)
+    quiet.write_text(text)
+    trace = tmp_path / "trace.txt"
+    r = subprocess.run([os.path.join(ROOT, "model", "build", "rx_run"), str(quiet), "4", "20", "--codes",
+                        "4", "4", "4", "4", "64", "24", "32", "32", "32", "32", "--trace", str(trace)],
+                       capture_output=True, text=True, check=True)
+    boff = int(re.search(r"^bit_offset = (\d+)$", r.stdout, re.M).group(1))
+    tr = np.loadtxt(trace)
+    tr = tr[tr[:, 1] < 2]                                   # data slicers
+    nbits = 640
+    a = 2.0 * prbs(7, nbits + boff, 0x7F)[boff:] - 1        # slot j carries PRBS7 bit j + bit_offset
+    b = 2.0 * prbs(9, nbits, 0x1FF) - 1
+    pv, pf = pulse("pulse_victim_v"), pulse("pulse_fext_v")
+    w = np.zeros(nbits * SPB + ROW)
+    for k in range(nbits):
+        w[k * SPB:k * SPB + ROW] += TX_AMP * (a[k] * pv + b[k] * pf)
+    m = AMIModel(LIB)
+    h = np.concatenate([impulse("pulse_victim_v"), impulse("pulse_fext_v")])
+    ini = AMIModelInitializer(params(params_file=str(quiet)), channel_response=(ctypes.c_double * h.size)(*h),
+                              row_size=ROW, num_aggressors=1, sample_interval=ctypes.c_double(TS),
+                              bit_time=ctypes.c_double(UI))
+    m.initialize(ini)
+    out, _, _ = m.getWave(w[:nbits * SPB], bits_per_call=nbits)
+    t = np.arange(out.size) * TS
+    sel = (tr[:, 0] > 20) & (tr[:, 0] < nbits - 20)
+    v_ami = np.interp(tr[sel, 2], t, out)
+    v_dpi = tr[sel, 5]
+    assert np.max(np.abs(v_ami - v_dpi)) < 1.5e-3
+    assert np.array_equal(v_ami > 0, v_dpi > 0)

@@ -3,87 +3,107 @@
 Tail-bias line `vb` and input common mode `vcm` for the slice (ports `iref vb vcm vcc vddl vss`).
 
 - **vb** = Vbe(npn13G2 Nx=1 at 100 uA) + 0.25 V. A reference npn13G2 (Nx=1) with 2.5 kohm rppd in its
-  emitter takes the 100 uA forced into `iref`; an npn13G2 (Nx=2) emitter follower from its collector node
+  emitter takes the 100 uA forced into `iref`; an npn13G2 (Nx=2) emitter follower q2 from its collector node
   drives `vb` (beta helper), so the tails' base currents come from vcc through the follower. A 5 kohm
-  resistor in the reference's collector and 1 kohm in the follower's keep both Vce under 1.5 V; a 10 kohm
-  bleed keeps the follower on with no load; 5 pF on the `iref` node is the loop's dominant pole; about
-  22 pF of MIM decouples `vb`.
-- **vcm** = 0.86 * vcc from an rppd divider (1.4 k / 8.6 k, 0.25 mA), decoupled by about 30 pF of MIM.
-- **iref**: the bench gives 100 uA from vcc by an ideal current source. The `iref` node sits near 1.9 V
-  (vb + Vbe), so a real reference source needs about 0.5 V of headroom below vcc.
+  resistor in the reference's collector keeps its Vce at Vbe1 + Vbe2 - 0.5 V; a 10 kohm bleed keeps the
+  follower on with no load; 0.5 pF on the `iref` node is the loop's dominant pole; 2.2 pF of MIM decouples `vb`.
+- **q2's collector**: 500 ohm to vcc, and 8 kohm from the collector node to vss. The 0.3 mA of that resistor and
+  the 0.1 mA bleed drop 0.2 V across the 500 ohm with no load, so q2's Vce is vcc - vb - 0.2 V (1.34 V at
+  ff_cold); a load of 0.5 mA on vb adds only 0.25 V of drop (q2 keeps 0.80 V at ss_cold).
+- **vcm** = 0.86 * vcc from an rppd divider (350 ohm / 2.15 kohm, 1 mA, Thevenin 300 ohm), decoupled by 3.7 pF
+  of MIM plus rx_term's 4 pF.
+- **iref**: the node sits at vb + Vbe(q2), 1.65 V (ss_hot) to 1.98 V (ss_cold). The reference source has
+  vcc - v(iref) of headroom: at least 0.35 V, at ss_cold with 0.5 mA more on vb (0.64 V at tt).
 - A tail (npn13G2, base on vb, RE rppd) carries I = (vb - Vbe(I))/RE; RE = 160 ohm gives 1 mA. Because the
   reference's 2.5 kohm and every RE are rppd, a tail's current does not follow the sheet-resistance corner.
+- Sizes that follow from a formula are `.param` lines in the block, each with its formula (resistor length from
+  R and the kit's rppd fit, MIM side from C).
 - `vddl` is not used.
+
+## Device limits used in these notes
+npn13G2: Vce at most 1.4 V at ff_cold (BVCEO), and out of saturation: Vbc at least 0.1 V below the
+saturation knee of the kit's device at the same corner. The knee is printed by this block's bench
+(`npn_knee_vbc_v`): one npn13G2 Nx=1 with its Vbe set for 1 mA at Vce = 1 V, Vce swept; the knee is the Vbc
+at which Ic falls 1 % below the straight line through its values at Vce = 0.8 and 1.2 V. sg13_lv MOS: at most
+1.32 V across any two terminals.
 
 ## Bench
 `benches/blocks/bias.sp`: three copies of the block, each on its own 100 uA source: one unloaded (figures,
 impedances, a 0 -> 0.5 mA load step on vb), one loaded by 57 tails of 1 mA (npn13G2 Nx=1, base on vb,
-160 ohm rppd RE, 1.2 kohm collector resistor to vcc so Vce is about 1.1 V as in the slice; a collector on vcc
-would put 2.3 V across the device, beyond the model's vce_max), one with an extra 0.5 mA sink on vb.
-A reference tail (npn13G2 Nx=1, RE = 160 ohm rppd) reads the tail current.
+160 ohm rppd RE, 1.2 kohm collector resistor to vcc so Vce is about 1.1 V as in the slice), one with an extra
+0.5 mA sink on vb. A reference tail reads the tail current. `vce_max_v`, `vce_min_v`, `vbc_max_v` are the worst
+of the block's q1 and q2 over the three copies; `load_tail_*` one of the bench's own tails; `iref_headroom_v`
+the least vcc - v(iref) of the three copies; `npn_*` the knee device.
 
-Schematic, ngspice, through signoff with a development configuration (kind models, cells `bias`, this bench):
-`taskset -c 4 signoff sim DEV.toml bias --corner CORNER`, CORNER = tt, ss_cold, ss_hot, ff_cold.
+Schematic, ngspice, uncommitted tree on top of c8d8db9:
+`taskset -c 3 signoff sim benches/blocks.toml blk_bias --corner tt,ss_hot,ss_cold,ff_cold -j 1`
 
-| figure | tt | ss_cold | ss_hot | ff_cold |
+| figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| vb_v | 1.04 | 1.132 | 0.9801 | 1.072 |
-| vcm_v | 2.15 | 2.043 | 2.045 | 2.255 |
-| vcc_minus_vcm_v | 0.3502 | 0.3324 | 0.3304 | 0.3703 |
-| itail_ref_ma | 1.019 | 1.066 | 0.9448 | 1.09 |
-| tails_load_ma | 58.01 | 60.68 | 53.15 | 62.11 |
-| vb_droop_tails_mv | 0.3657 | 0.3358 | 3.244 | 0.03317 |
-| vb_droop_500u_mv | 1.944 | 1.849 | 6.451 | 0.5727 |
-| ivcc_ma | 0.4556 | 0.4236 | 0.4043 | 0.5141 |
+| vb_v | 1.04 | 0.9801 | 1.132 | 1.072 |
+| vcm_v | 2.15 | 2.047 | 2.043 | 2.252 |
+| vcc_minus_vcm_v | 0.3502 | 0.3281 | 0.3321 | 0.3728 |
+| iref_node_v | 1.811 | 1.651 | 1.978 | 1.908 |
+| iref_headroom_v | 0.6374 | 0.6555 | 0.3535 | 0.6795 |
+| itail_ref_ma | 1.019 | 0.9447 | 1.066 | 1.09 |
+| tails_load_ma | 58.01 | 53.16 | 60.68 | 62.1 |
+| vb_droop_tails_mv | 0.3485 | 3.197 | 0.3342 | 0.03005 |
+| vb_droop_500u_mv | 1.921 | 6.429 | 1.861 | 0.5347 |
+| ivcc_ma | 1.493 | 1.288 | 1.328 | 1.729 |
 | ivddl_ma | 0 | 0 | 0 | 0 |
-| vce_q1_v | 1.062 | 1.162 | 0.8152 | 1.236 |
-| vce_q2_max_v | 1.354 | 1.128 | 1.293 | 1.445 |
-| vce_q2_min_v | 0.8588 | 0.5884 | 0.7534 | 0.9942 |
-| vce_max_v | 1.354 | 1.177 | 1.293 | 1.445 |
-| vce_min_v | 0.8588 | 0.5884 | 0.7534 | 0.9942 |
-| zvcm_10meg_ohm | 484.6 | 451.9 | 452.9 | 516.8 |
-| zvcm_100meg_ohm | 52.88 | 48.11 | 48.08 | 58.73 |
-| zvcm_1g_ohm | 5.293 | 4.814 | 4.811 | 5.881 |
-| zvb_lf_ohm | 3.261 | 3.249 | 11.67 | 0.6994 |
-| zvb_10meg_ohm | 220.1 | 186.8 | 382.8 | 124.7 |
-| zvb_peak_ohm | 265.3 | 215.3 | 391 | 183.9 |
-| vb_step_dip_mv | 45.77 | 39.92 | 62.6 | 33.95 |
-| vb_step_final_mv | 1.951 | 1.855 | 6.512 | 0.573 |
-| vb_release_peak_mv | 37.42 | 33.42 | 46.35 | 29.41 |
+| vce_q1_v | 1.062 | 0.8153 | 1.162 | 1.236 |
+| vce_q2_max_v | 1.264 | 1.211 | 1.05 | 1.344 |
+| vce_q2_min_v | 1.032 | 0.9644 | 0.7977 | 1.13 |
+| vce_max_v | 1.264 | 1.211 | 1.211 | 1.344 |
+| vce_min_v | 1.032 | 0.8153 | 0.7977 | 1.13 |
+| vbc_max_v | -0.2073 | -0.1145 | 0.0933 | -0.2558 |
+| load_tail_vce_v | 1.116 | 1.088 | 0.9116 | 1.162 |
+| load_tail_vbc_v | -0.2392 | -0.2791 | 0.03457 | -0.2462 |
+| zvcm_10meg_ohm | 300.5 | 331.2 | 326.3 | 272.6 |
+| zvcm_100meg_ohm | 245.4 | 251.5 | 249.4 | 236.1 |
+| zvcm_1g_ohm | 41.91 | 38.21 | 38.23 | 46.33 |
+| zvb_lf_ohm | 3.127 | 11.37 | 3.22 | 0.6096 |
+| zvb_10meg_ohm | 26.07 | 49.98 | 24.46 | 14.33 |
+| zvb_peak_ohm | 270.1 | 397.3 | 219.6 | 187.9 |
+| vb_step_dip_mv | 42.2 | 61.34 | 37.38 | 29.34 |
+| vb_step_final_mv | 1.927 | 6.491 | 1.867 | 0.536 |
+| vb_release_peak_mv | 36.3 | 45.81 | 32.73 | 26.97 |
+| npn_vbe_1ma_v | 0.8854 | 0.8239 | 0.9507 | 0.9223 |
+| npn_knee_vce_v | 0.2485 | 0.3117 | 0.2349 | 0.2035 |
+| npn_knee_vbc_v | 0.6369 | 0.5122 | 0.7157 | 0.7188 |
 
-Supply: 0.46 mA from vcc at tt (0.1 mA reference, 0.1 mA bleed, 0.25 mA divider; 0.51 mA at ff_cold's
-2.625 V), none from vddl. The tails' base currents (58 mA / beta, about 0.07 mA at tt) pass through the
-follower on top of that. Worst Vce: 0.59 V (follower, ss_cold with the 0.5 mA load) to 1.45 V (follower,
-ff_cold, no load).
+Device check per corner (the block's q1 and q2 over the three copies):
+
+| corner | Vce max (limit) | Vce min | Vbc max (limit = knee - 0.1 V) | currents |
+|---|---|---|---|---|
+| tt | 1.264 V | 1.032 V | -0.21 V (0.54 V) | 1.49 mA vcc, 0 vddl; tail 1.019 mA |
+| ss_hot | 1.211 V | 0.815 V | -0.11 V (0.41 V) | 1.29 mA vcc; tail 0.945 mA |
+| ss_cold | 1.211 V | 0.798 V | 0.09 V (0.62 V) | 1.33 mA vcc; tail 1.066 mA |
+| ff_cold | 1.344 V (1.4 V) | 1.130 V | -0.26 V (0.62 V) | 1.73 mA vcc; tail 1.090 mA |
+
+Supply: 1.49 mA from vcc at tt (0.1 mA reference, 0.1 mA bleed, 0.3 mA through q2's collector divider, 1 mA
+vcm divider; 1.73 mA at ff_cold's 2.625 V), none from vddl. The tails' base currents (58 mA / beta) pass
+through the follower on top of that.
 
 Notes for users:
 - vcm is 0.86 * vcc, so vcc - vcm runs from 0.33 V (2.375 V supply) to 0.37 V (2.625 V).
-- |Z(vcm)| is the divider's 1.2 kohm at DC, about 0.5 kohm at 10 MHz, 50 ohm at 100 MHz, 5 ohm at
-  1 GHz (with rx_term's 4 pF it is lower still above 100 MHz). A common-mode current at low frequency
-  moves vcm by 1.2 kohm times that current.
-- vb: 3.3 ohm at low frequency at tt (12 ohm at ss_hot); between 1 and 30 MHz it rises to the
-  follower's 1/gm (about 260 ohm at tt) before the decoupling takes over; a 0.5 mA step with 1 ns edges
-  dips vb by 46 mV at tt (63 mV at ss_hot) for about 100 ns. The slice's tails draw a steady base current.
+- |Z(vcm)| is the divider's 300 ohm up to about 10 MHz, 42 ohm at 1 GHz at tt (lower still with rx_term's 4 pF).
+- vb: 3.1 ohm at low frequency at tt (11 ohm at ss_hot); between 1 and 30 MHz it rises to the follower's
+  1/gm (about 270 ohm at tt) before the decoupling takes over; a 0.5 mA step with 1 ns edges dips vb by 42 mV
+  at tt (61 mV at ss_hot). The slice's tails draw a steady base current.
+- A reference source must work with 0.35 V of headroom at ss_cold.
 
 ## Design failures
 - A first include of the block as `../blocks/bias.sp` from `benches/blocks/` named the bench itself
   (same file name) and signoff recursed: includes are `../../blocks/NAME.sp`.
-- The follower's collector resistor at 500 ohm left 1.50 V of Vce at ff_cold unloaded; at 1.5 kohm the
-  follower saturated (Vce 0.26 V) at ss_cold with a 0.6 mA load; 1 kohm holds 0.59 to 1.45 V.
+- The follower's collector resistor at 500 ohm alone left 1.50 V of Vce at ff_cold unloaded; at 1.5 kohm the
+  follower saturated (Vce 0.26 V) at ss_cold with a 0.6 mA load; 1 kohm held 0.59 to 1.45 V, still over 1.4 V
+  at ff_cold. Fixed by 500 ohm plus the 8 kohm to vss beside q2 (0.80 to 1.34 V, see the design-failures log).
 - Without a resistor in the reference's collector its Vce would be Vbe1 + Vbe2, about 1.6 V (5 kohm added).
+- Start-up: 5 pF, 22 pF and a 1.2 kohm divider first kept vb from settling for about 95 ns in the whole lane;
+  scaled to 0.5 pF, 2.2 pF and 350 ohm / 2.15 kohm (the design-failures log has that run). The start-up was not
+  run again after the change of q2's collector (the loop's capacitors and divider are unchanged).
+- The header first said the reference source needs about 0.5 V of headroom; the bench shows 0.35 V at ss_cold.
 
 ## Not run
 - No mismatch samples; no noise analysis of vb; the reference current source itself is ideal (a bench element).
-
-## Change after integration (start-up)
-In the whole lane, which starts from all nodes at 0 V with the supplies ramped (its DC operating point
-does not converge, docs/failures.md), vb took about 95 ns to settle: the 100 uA reference charges the
-5 pF compensation capacitor at 20 mV/ns, and vcm settled with a 36 ns time constant (1.2 kohm, 30 pF).
-cc, cvb and the vcm divider were scaled: cc 0.5 pF, cvb 2.2 pF (the loop's two poles keep their ratio),
-vcm divider 350 ohm / 2.15 kohm (1 mA, Thevenin 300 ohm) with one 3.7 pF capacitor. The block now takes
-1.2 mA from vcc at tt. Bench `bias` at tt after the change (schematic, ngspice,
-`signoff sim <development configuration> bias --corner tt`): vb 1.0399 V, vcm 2.1503 V, 1 mA reference tail
-1.019 mA, droop under the 57 tails 0.37 mV, under 0.5 mA more 1.9 mV; a 0.5 mA step dips vb by 43 mV and it
-settles (1.038 V after it); |Z(vcm)| 302 ohm at 10 MHz, 42 ohm at 1 GHz; ivcc 1.20 mA. Start-up from a
-supply ramp of 1 ns: vb at 90 % after 9.9 ns, vcm at 2.1 V after 4.8 ns (bias alone).
-The figures above this section are from before the change.

@@ -5,7 +5,7 @@ Pad, ESD and the 100 ohm differential on-die termination (ports `pad_p pad_n vcm
 Each pad: `cpad_p` / `cpad_n` = 200 fF to vss (an explicit capacitor: the kit's bondpad model is an empty
 placeholder), `diodevdd_2kv` and `diodevss_2kv` from the kit's ESD library (about 30 fF each), and a 50 ohm
 rppd resistor (w = 20 um, l = 3.58 um, heads included) to `vcm`. A 52 x 52 um MIM capacitor (about 4 pF) from
-vcm to vss is the termination's common-mode AC ground beside the bias block's 30 pF. rppd was chosen over
+vcm to vss is the termination's common-mode AC ground beside the bias block's 3.7 pF. rppd was chosen over
 rsil for its corner spread (+-10 % against +-14 %) and temperature coefficient (170 against 3100 ppm/K).
 The block draws no current; the pads sit at vcm.
 
@@ -15,18 +15,18 @@ The block draws no current; the pads sit at vcm.
 an ideal vcm takes 1 mA into one pad to read the leg's resistance. The block alone: the CTLE's input
 capacitance is added by the first CTLE stage's bench.
 
-Schematic, ngspice, through signoff with a development configuration (kind models, cells `bias rx_term`, this
-bench): `taskset -c 4 signoff sim DEV.toml rx_term --corner CORNER`.
+Schematic, ngspice, uncommitted tree on top of c8d8db9:
+`taskset -c 3 signoff sim benches/blocks.toml blk_rx_term --corner tt,ss_hot,ss_cold,ff_cold -j 1`
 
-| figure | tt | ss_cold | ss_hot | ff_cold |
+| figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| rterm_ohm | 50.01 | 54.4 | 55.39 | 45.18 |
-| vpad_dc_v | 2.15 | 2.042 | 2.043 | 2.257 |
-| sdd11_5g_db | -14.23 | -13.77 | -13.49 | -14.44 |
-| sdd11_max_db | -8.681 | -8.382 | -8.178 | -9.069 |
-| sdd11_max_to_5g_db | -14.23 | -13.77 | -13.49 | -14.44 |
-| zdiff_10meg_ohm | 100 | 108.8 | 110.8 | 90.36 |
-| zdiff_5g_ohm | 92.96 | 99.98 | 101.2 | 85.15 |
+| rterm_ohm | 50.01 | 55.39 | 54.4 | 45.18 |
+| vpad_dc_v | 2.15 | 2.043 | 2.043 | 2.257 |
+| sdd11_5g_db | -14.23 | -13.49 | -13.77 | -14.44 |
+| sdd11_max_db | -8.681 | -8.178 | -8.382 | -9.069 |
+| sdd11_max_to_5g_db | -14.23 | -13.49 | -13.77 | -14.44 |
+| zdiff_10meg_ohm | 100 | 110.8 | 108.8 | 90.36 |
+| zdiff_5g_ohm | 92.96 | 101.2 | 99.98 | 85.15 |
 
 `sdd11_max_db` is the worst point from 10 MHz to 10 GHz (at 10 GHz); `sdd11_max_to_5g_db` the worst up to
 5 GHz, the specification's band. Supply current: none (ESD diodes reverse biased).
@@ -38,6 +38,9 @@ Notes for users:
   locally) Sdd11 at 5 GHz reads -11.5 dB at tt and -10.9 dB at ss_hot; with 150 fF, -10.4 and -9.9 dB. About
   140 fF a side is left at the slow hot corner.
 - No HBT in the block.
+
+Sizes that follow from a formula are `.param` lines in the block: the resistor's length from 50 ohm and the
+kit's fit, the MIM side from 4 pF (the values are those used before; the figures above did not move).
 
 ## Design failures
 - The first Sdd11 sweep (50 points a decade) had no point at 5 GHz, so the worst value "to 5 GHz" read

@@ -1,0 +1,151 @@
+# rx_model: the C++ model of the ilinkctlerx slice
+
+One model of the receiver slice, pads to `q[31:0]` and `e[3:0]`, whose every figure comes from a parameter
+file written from the corner's block simulations. It serves three users:
+the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_stateye`) and the IBIS-AMI library
+(`ami/`, built from the same source). C++17, the standard library only.
+
+| file | what |
+|---|---|
+| `params.h`, `params.cpp` | the parameter file's reader |
+| `rx_model.h`, `rx_model.cpp` | the channel, the linear chain, the DFE, the slicers, the deserialiser's bit order |
+| `stateye.h`, `stateye.cpp` | the statistical eye (shared with the AMI library) |
+| `rx_dpi.h`, `rx_dpi.cpp` | the DPI entry points (C linkage) |
+| `rx_stateye_main.cpp` | the `rx_stateye` executable |
+| `rx_run.cpp` | a command-line run of the model (tests, traces) |
+| `selftest.cpp` | the self-test |
+
+## Build and run
+- `make -C model` builds `model/build/librx_model.a` (params, rx_model, stateye and rx_dpi objects, `-fPIC`),
+  `model/build/rx_stateye`, `model/build/rx_run` and `model/build/rx_selftest` with
+  `g++ -std=c++17 -O2 -Wall -Wextra -fPIC` (no `-march=native`). `make -C model selftest` runs the self-test.
+- The Verilator bench: `#include "rx_dpi.h"` (from `model/`), link `model/build/librx_model.a` and the C++
+  runtime (`-lstdc++ -lm` when the linker is not g++).
+- `model/build/rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] [--trime N] [--trimo N]
+  [--trimx N] [--edges N] [--ber X]`: `--c1`/`--c2` are a stage's 6-bit code rs + 8 cs (default 36, rs 4 cs 4);
+  every DAC defaults to mid-scale; `--edges` the aggressor edge offsets swept over one UI (16); `--ber` 1e-12.
+  Prints `agg_bit_phase`, `agg_edge_offset_ps`, `width_even_1e12_ui`, `width_odd_1e12_ui`,
+  `margin_1e12_ui`, `eye_height_1e12_mv`, `best_phase_ps`, `eye_height_pd_mv`, `h1_mv`, `assumed_noise_v_rms`,
+  `assumed_jitter_s_rms`, and a comment line with the victim's cursors at the summer. About 2.5 s.
+- `model/build/rx_run PARAMS SEED NWORDS [--codes c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl] [--idle]
+  [--offset WHICH VOLTS] [--trace FILE]`: `bit_offset`, `sample_time_s`, then `word = I q = 0x.. e = 0x..`
+  a word; the trace has one line a decision (slot, path 0 even / 1 odd / 2 error, time, main-path output,
+  summer output, slicer input less its threshold, decision).
+
+## The parameter file
+Plain text, `key = value` lines; a value is one number, a word, or numbers separated by spaces; `#` starts a
+comment, and the leading comment lines name the run that wrote it (`# run:`, `# corner:`, `# commit:`).
+Units SI. A stage code is `rs + 8*cs`. The reader refuses, with a message naming the file, the line and the
+key: an unknown key, a missing key, a key given twice, a list of the wrong length (64 or 128 where fixed; the
+two pulse lists at least 2 long and equally long), a non-number, a value out of its range (gains, corner
+frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 0; `e_pos` even, 0 to 30;
+`pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI).
+
+| key | what the model does with it |
+|---|---|
+| `corner` | named in messages; the AMI library checks it against its `corner` parameter |
+| `ui_s` | the bit time; the step is `ui_s/32` (DPI) or `ui_s/128` (statistical eye) |
+| `tx_amp_v` | the transmitter's EMF amplitude: the pads see `tx_amp_v * sum_k a_k p(t - k UI)` |
+| `pulse_dt_s`, `pulse_victim_v`, `pulse_fext_v` | the victim's and the aggressor's pad pulse, interpolated linearly onto the step |
+| `ctle1_k`, `ctle1_z_hz`, `ctle1_p1_hz`, `ctle1_p2_hz` | stage 1 at its code: `k (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))` |
+| `ctle2_*` | stage 2, the same form |
+| `ctle1_fit_err_db`, `ctle2_fit_err_db` | read and checked, not used (the fit's quality, for the report) |
+| `buf_k`, `buf_p_hz` | ugbuf: `buf_k / (1 + s/wb)` |
+| `sum_k`, `sum_p_hz` | a summer's main path: `sum_k / (1 + s/ws)`; `sum_k` also refers the summer-input offsets and noise to the slicer |
+| `os_v` | added at the summer input per os code |
+| `tap_v` | h1 at the summer output per tap code |
+| `trim_v` | a slicer's threshold per its trim code |
+| `lvl_v` | the error slicer's level per lvl code (added to its trim) |
+| `slicer_sens_v` | below it a decision is a seeded coin toss (DPI) or an error (statistical eye) |
+| `slicer_ckq_s`, `slicer_tau_s` | when the feedback starts: `t_edge + slicer_ckq_s (+ slicer_tau_s ln(sens/|v|) below sens)` |
+| `dfe_loop_s` | the feedback settles as `exp(-t/tau_fb)`, `tau_fb = (dfe_loop_s - slicer_ckq_s) / ln 10` (10 % left at `dfe_loop_s`) |
+| `noise_in_v_rms` | Gaussian noise at the summer input, `sum_k * noise_in_v_rms` at the slicers, one draw a sampling instant |
+| `jitter_rms_s` | Gaussian random jitter of each sampling instant |
+| `off_buf_v`, `off_even_v`, `off_odd_v`, `off_err_v` | offsets at the summer input; the DPI's `rx_model_add_offset` adds to them |
+| `e_pos` | `e[k]` is the error slicer's decision at bit `8k + e_pos` of the stream counted from the word's q0 (10: bit 2 of the next 8-bit group, so e[3] comes from the next word's bit 2) |
+| `agg_bit_phase`, `agg_edge_offset_s` | the aggressor's alignment in the time-domain model (rx_stateye finds the worst) |
+
+## The DPI entry points (`rx_dpi.h`, C linkage)
+```
+int  rx_model_open(const char* param_path, int seed);   // 0 = ok; else prints the reason on stderr
+void rx_model_close(void);
+void rx_model_set_codes(int c1rs, int c1cs, int c2rs, int c2cs, int os, int tap, int trime, int trimo, int trimx, int lvl);
+void rx_model_set_idle(int idle);                       // 1: transmitter idle (0 V differential), 0: PRBS7 + PRBS9 aggressor
+void rx_model_add_offset(int which, double volts);      // drift of an offset: 0 buffer, 1 even, 2 odd, 3 error slicer
+void rx_model_word(unsigned int* q, unsigned int* e);   // one word clock (32 UI): q[31:0] (q0 the earliest bit), e[3:0] (e0 earliest)
+```
+Codes take effect from the next word (when e_pos >= 8, the first e_pos - 6 bits of a word were decided
+with the previous word, which needed them for its last error bit); a code out of range is refused with a message (the previous codes
+stay). Idle silences both transmitters (the pads at 0 V differential). The victim is PRBS7 (x^7 + x^6 + 1,
+seed 0x7f) and the aggressor PRBS9 (x^9 + x^5 + 1, seed 0x1ff), in the convention of the project's PRBS module (`ilink.prbs`).
+The seed sets the PRBS7's bit offset against the word boundary (the dividers start in any phase), the
+noise, the jitter and the coin tosses (`std::mt19937_64`). A call before a successful open prints its reason
+and does nothing (`rx_model_word` returns zeros).
+
+## Equations, stage by stage
+- Channel: `v_pad(t) = tx_amp_v [ sum_k a_k p_v(t - k UI) + sum_k b_k p_f(t - k UI - agg_edge_offset_s) ]`,
+  `a_k` the victim's bits (+-1), `b_k` the aggressor's shifted by `agg_bit_phase` bits, both 0 in idle.
+- ctle1 (`ctle1_*[c1rs + 8 c1cs]`) and ctle2 (`ctle2_*[c2rs + 8 c2cs]`): `H(s) = k (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))`.
+- ugbuf: `buf_k / (1 + s/wb)`; summer input `u = ugbuf out + os_v[os] + off_buf_v`.
+- Summer main path: `y_main = sum_k / (1 + s/ws) u`, the same for both summers.
+- Summers: `y_e(t) = y_main(t) - tap_v[tap] g_odd(t)`, `y_o(t) = y_main(t) - tap_v[tap] g_even(t)`; `g` a
+  slicer's output (-1..+1), which after a decision `d` at clock edge `t_c` moves from its value `g0` as
+  `g(t) = d + (g0 - d) exp(-(t - t_c - ckq) / tau_fb)` for `t > t_c + ckq`.
+- Slicers: bit slot `j` (slot `i` of word `w` is `j = 32 w + i`) is sampled at `t_j = j UI + t_cursor + jitter`;
+  even slots by the even path, odd slots by the odd path:
+  `q = [y_path + n + sum_k off_path - trim_v[trim_path] > 0]`; error slicer at the even instant:
+  `e = [y_e + n + sum_k off_err - (lvl_v[lvl] + trim_v[trimx]) > 0]` at the even slots `j = e_pos (mod 8)`;
+  `e[k]` of word `w` is its decision at slot `32 w + 8k + e_pos`.
+  `|input| < slicer_sens_v`: a coin toss, and the clock-to-q grows by `slicer_tau_s ln(sens/|input|)` (at most 2 UI).
+- Sampling phase `t_cursor`: the peak of the chain's victim pulse response at the CTLE codes in use (the middle
+  of a flat top). The slice has no clock recovery; this places the bench clock at the main cursor for each
+  CTLE setting, and is recomputed when a CTLE code changes.
+
+## Time step and filters
+Each first-order factor of every `H(s)` is one section mapped by the bilinear transform with its corner
+prewarped, `1 + s/w -> ((1 + a) + (1 - a) z^-1) / (1 + z^-1)`, `a = cot(w dt / 2)`; a corner at or above the
+Nyquist frequency gives `a = 0`, a flat factor. The DC gain is exact; the poles and zeros sit at the fitted
+frequencies. Steps: UI/32 = 3.125 ps for the DPI (the summer's waveform at every step, slicers sampling by
+linear interpolation between steps); UI/128 for `rx_stateye`; in the AMI library the host's sample interval
+divided into steps of at most UI/64. Self-test: a zero-pole stage at 5 GHz within 0.1 % of `|H(jw)|`.
+
+## The statistical eye
+At a phase `tau` the summer's value for a bit `a0` is `a0 c0 + X`, `X = sum_(k != 0) a_k c_k + sum_k b_k c'_k + n`
+with `c_k = h_v(tau + k UI)` (k = 1 the previous bit), the DFE folded in as `c_1 -= h1 (1 - r)`, `c_3 -= h1 r`
+(`r = exp(-(UI - ckq)/tau_fb)` the unsettled fraction), `c'_k = h_f(tau + k UI - delta)`, every bit an
+independent equiprobable +-1 (decisions right, as at 1e-12), and Gaussian noise. X's distribution is built on
+a 2048-bin grid, one two-point convolution a cursor (split between the two nearest bins) and one Gaussian
+convolution. `BER = (F(thr + sens - c0) + F(-thr + sens - c0)) / 2`, F the CDF of X; jitter mixes phases with
+Gaussian weights. `width` is the longest run of phases with BER <= 1e-12 at each path's threshold (trim, offsets,
+sensitivity counted); `margin_1e12_ui` is the narrower path's width; `eye_height_1e12_mv` is the inner height,
+`2 v` at the best phase with `v` the level the ones undershoot with probability 1e-12; `eye_height_pd_mv` is the
+peak-distortion height `2 (c0 - sum |c_k| - sum |c'_k|)` (no noise, no jitter) at its best phase. The aggressor's edge
+offset is swept over one UI and its bit phase over 0 and 1; the worst (least margin, then least height) is
+printed. Because the aggressor's bits are independent of the victim's, a whole-bit shift moves no statistical
+eye: both bit phases give the same figures and the tie is printed as 0.
+
+## Tests
+- `make -C model selftest`: 11 checks (bilinear DC gain, a stage at 5 GHz against `|H(jw)|`, the summer's pole,
+  PRBS7/PRBS9, an ideal channel gives the PRBS back in q and e, garbled text refused).
+- `.venv/bin/python -m pytest -q tests/test_model.py`: an ideal channel and flat stages give the PRBS7 back
+  (and the words read with q31 earliest do not); `e[k]` is bit `8k + e_pos` for e_pos 0, 2, 6, 10 (the other order
+  and a neighbouring bit are caught); the error slicer's level sign; twice `tap_v` changes the summer by twice,
+  a previous 1 lowers it; trims and offset drift move the even decisions only; idle gives noise; seeded runs
+  repeat; garbled files (non-number, missing key, short lists, an unknown key, ui_s = 0, two words) fail in both
+  executables with the key's name; the statistical eye's known answers (no ISI with 1 and 2 mV of noise,
+  a 30 % post-cursor with no, half, full and wrong-signed tap, two post-cursors in peak distortion and at 1e-12,
+  the worst aggressor edge for a blip at three places); the DPI entry points from a C program (34 tests).
+
+## Figures
+Model, stand-in parameter file `tests/cases/model/standin_tt.params` (a hand-written test input, not a
+characterisation), uncommitted tree on top of eb0d17c:
+`model/build/rx_stateye tests/cases/model/standin_tt.params --c1 36 --c2 36 --tap 24`: h1 -12.0 mV,
+agg_edge_offset_ps 68.75, margin_1e12_ui 0.2891, eye_height_1e12_mv 25.2, eye_height_pd_mv 33.6, noise 1 mV rms,
+jitter 0.5 ps rms.
+These say nothing of the slice until the characterisation writes the corner's file.
+
+## Not done
+- No parameter file from the block runs yet: every figure above is from the stand-in.
+- The statistical eye ignores error propagation in the DFE, and treats an input under the slicer's
+  sensitivity as an error.
+- The model has no clock recovery: its sampling phase follows the CTLE codes' main cursor.
