@@ -5,15 +5,27 @@
 *   emitter resistor) with a degeneration resistor rdeg between the emitters, so
 *   the pair stays linear for the buffer's full swing. in_p drives the device
 *   whose collector is out_n, so out = +A * in (non-inverting overall).
-*   Tap pair (qt1, qt2): bases on fb_p/fb_n straight from the OTHER path's slicer
-*   output (no retiming in the loop), emitters joined at itap, whose current the
+*   Feedback shifters (one a side): fb_p/fb_n come straight from the OTHER path's slicer
+*   (level A, vcc to vcc - 0.3 V; no retiming in the loop). Each drives an emitter follower
+*   qe (collector vcc) over a tail qse on vb; from its emitter fe a divider rd / ru to vcc
+*   gives the tap base node t = vcc - k * (vcc - fe), k = ru / (ru + rd) = 0.5: at fb high
+*   t sits k * Vbe(qe) below vcc (0.39 V at 125 C to 0.47 V at -40 C), and the 0.3 V swing
+*   of fb becomes 0.15 V at t (DC; cff across rd passes the edge whole). The level follows
+*   Vbe, as the two limits on it do: the tap pair must stay out of saturation where the
+*   summer's output is lowest (full tap plus the signal), and its off device's Vce (out
+*   minus the tail) must stay under 1.4 V at ff_cold; a whole Vbe of shift breaks the
+*   second at ff_cold and leaves the tap_dac no headroom at ss_cold.
+*   Tap pair (qt1, qt2): bases on t_p/t_n, emitters joined at itap, whose current the
 *   tap_dac sinks. fb_p's device has its collector on out_p: a previous 1 pulls
 *   out_p down by itap * RL, so the summer subtracts h1 * d(n-1) with
-*   h1 = itap * RL (differential, per side of the decision).
-* Bias: main pair 2 x 1.0 mA at tt (vb = 1.04 V, RE = 160 ohm); tap 0..1.5 mA
-*   from tap_dac (not in this file).
-* Swing: gain about 1.5 (2 RL / (rdeg + 2 re)); linear to +-0.2 V differential
-*   at the input; tap range +-itap * RL = +-0.3 V differential at 1.5 mA.
+*   h1 = itap * RL (differential, per side of the decision). With 0.15 V at t the pair
+*   steers 97.5 % (125 C) to 99.5 % (27 C) of itap; the bench prints h1 per code.
+* Bias: main pair 2 x 1.0 mA at tt (vb = 1.04 V, RE = 160 ohm); followers 2 x 0.75 mA
+*   (rd and ru carry 0.35 to 0.5 mA of it); tap 0..1.5 mA from tap_dac (not in this file).
+*   vcc current 3.5 mA + itap at tt.
+* Swing: gain 1.2 to 1.3 in the benches (2 RL / (rdeg + 2 re) = 1.5, less the next stage's and the
+*   tap pair's loading); linear to +-0.2 V differential at the input; tap range +-0.96 * itap * RL:
+*   +-0.29 V at tt with the tap_dac at code 63 (+-0.23 V at ss_hot to +-0.36 V at ff_cold).
 *   Output common mode vcc - (1.0 mA + itap/2) * RL: vcc - 0.2 V at zero tap,
 *   vcc - 0.35 V at full tap (level A, linear path).
 * Sizes:
@@ -22,13 +34,28 @@
 *     common mode within 0.35 V of vcc at full tap.
 *   rdeg = 200 ohm (rppd 2 um x 1.3 um): linear range +-(1 mA * 200 ohm).
 *   RE = 160 ohm (rppd 2 um x 1.0 um): 1 mA per side at vb = 1.04 V.
+*   ru = rd = 1.2 kohm (rppd 1 um: l = (1200 - 70.1)/256.9 um): k = 0.5; their current
+*     Vbe / 2.4 kohm = 0.35 to 0.5 mA, so t's DC source is 0.6 kohm, and cff carries the edge.
+*   rse: the follower tail, (vb - Vbe) / 0.75 mA = 223 ohm (rppd 2 um: l = (223 - 26.7)/133.3 um):
+*     0.75 mA leaves the follower 0.25 to 0.4 mA above the divider's current.
+*   rcs = 560 ohm (rppd 2 um) in the follower tail's collector: takes 0.42 V off its Vce
+*     (fe - 0.17 V would be 1.5 V at ff_cold); at ss_cold with fb low it keeps 0.5 V.
+*   cff 40 fF (cap_cmim 5.2 x 5.2 um): rd * cff = ru * C(t) with C(t) = the tap device's
+*     base (about 25 fF on at 0.75 mA) plus wire, a little over-compensated, so t moves
+*     as fast as fe.
 *   npn13G2 Nx=1 everywhere: 1 mA is near the fT peak region of one emitter
-*     (about 300 GHz); a larger emitter would only add capacitance.
-*   Tap devices Nx=1: up to 0.75 mA each side at full tap, fully switched by the
-*     slicer's 0.6 Vppd output.
+*     (about 300 GHz); a larger emitter would only add capacitance. Followers Nx=1 at
+*     0.25 to 0.4 mA load the slicer output with a few fF instead of the tap device's base.
+*   Tap devices Nx=1: up to 1.5 mA in the on device at full tap.
 * Wire loads (estimates): 12 fF on each output (to the slicer(s) next to it),
-*   4 fF on each emitter node.
+*   4 fF on each emitter node, 3 fF on each tap base node.
 .subckt dfe_sum in_p in_n fb_p fb_n out_p out_n itap vb vcc vss
+.param lrdiv = {(1200 - 70.1)/256.9*1u}
+* lrdiv: ru = rd = 1.2 kohm, rppd w=1u
+.param lrse = {(223 - 26.7)/133.3*1u}
+* lrse: follower tail RE = (vb - Vbe)/0.75 mA = 223 ohm, rppd w=2u
+.param lrcs = {(560 - 26.7)/133.3*1u}
+* lrcs: 560 ohm in the follower tail's collector, 0.42 V at 0.75 mA (tail Vce under 1.4 V)
 * loads
 xrl_p vcc out_p vss rppd w=2u l=1.3u
 xrl_n vcc out_n vss rppd w=2u l=1.3u
@@ -40,13 +67,30 @@ xqs1 em1 vb es1 vss npn13G2 Nx=1
 xqs2 em2 vb es2 vss npn13G2 Nx=1
 xre1 es1 vss vss rppd w=2u l=1.0u
 xre2 es2 vss vss rppd w=2u l=1.0u
-* tap pair: direct feedback from the other path's slicer
-xqt1 out_p fb_p itap vss npn13G2 Nx=1
-xqt2 out_n fb_n itap vss npn13G2 Nx=1
+* feedback shifters: follower, divider to vcc, feed-forward capacitor
+xqe_p vcc fb_p fe_p vss npn13G2 Nx=1
+xqe_n vcc fb_n fe_n vss npn13G2 Nx=1
+xrcs_p fe_p cse_p vss rppd w=2u l={lrcs}
+xrcs_n fe_n cse_n vss rppd w=2u l={lrcs}
+xqse_p cse_p vb ese_p vss npn13G2 Nx=1
+xqse_n cse_n vb ese_n vss npn13G2 Nx=1
+xrse_p ese_p vss vss rppd w=2u l={lrse}
+xrse_n ese_n vss vss rppd w=2u l={lrse}
+xrd_p t_p fe_p vss rppd w=1u l={lrdiv}
+xrd_n t_n fe_n vss rppd w=1u l={lrdiv}
+xru_p vcc t_p vss rppd w=1u l={lrdiv}
+xru_n vcc t_n vss rppd w=1u l={lrdiv}
+xcff_p t_p fe_p cap_cmim w=5.2u l=5.2u
+xcff_n t_n fe_n cap_cmim w=5.2u l=5.2u
+* tap pair: feedback from the other path's slicer, shifted
+xqt1 out_p t_p itap vss npn13G2 Nx=1
+xqt2 out_n t_n itap vss npn13G2 Nx=1
 * estimated wire loads
 cw_outp out_p vss 12f
 cw_outn out_n vss 12f
 cw_em1 em1 vss 4f
 cw_em2 em2 vss 4f
 cw_itap itap vss 4f
+cw_tp t_p vss 3f
+cw_tn t_n vss 3f
 .ends dfe_sum

@@ -1,87 +1,146 @@
-* tap_dac: 6-bit binary-weighted HBT current-sink DAC of the ilinkctlerx slice.
+* tap_dac: 6-bit tap-weight DAC of the ilinkctlerx slice: an lv NMOS binary DAC at 1/12 scale,
+* its sum filtered and mirrored x12 into one lv NMOS output under one npn13G2 cascode.
 *
 * Ports: d0 d1 d2 d3 d4 d5 itap vb vddl vcc vss
-*   d0..d5: code, CMOS 0 / vddl, LSB first.
-*   itap: current sink from the tail node of a dfe_sum tap pair (about 1.4 to 1.6 V).
-*   I(itap) = code * LSB, LSB = 23.81 uA at tt, 0 at code 0, 1.5 mA at code 63.
+*   d0..d5: code, CMOS 0 / vddl, LSB first (the lane drives them through 1 kohm, 30 ps edges).
+*   itap: current sink from the tail node of a dfe_sum tap pair (0.9 to 1.2 V over the corners
+*     with the summer's feedback shifters; up to about 1.6 V at code 0, where nothing flows).
+*   I(itap) = code * LSB, LSB = K * Iu = 24 uA at tt: 0 at code 0, about 1.5 mA at code 63.
+*   vb: not used (the port list is the blocks table's; the reference is ratiometric to the
+*     summer's load instead, see Reference).
 *
-* Topology: bit k is a sink of 2^k units of Iu: an npn13G2 with its base on a bit
-*   driver and an rppd emitter resistor to vss; its collector is itap. The code switches
-*   the bases: the driver is an inverter powered from vb (its pmos passes vb to the
-*   base, its nmos pulls the base to vss). Unused current is switched off, not steered
-*   to vcc: the block draws code * LSB and nothing else (settling after a code step is
-*   measured by the bench). No MOS carries the DAC current. No cascode: the sinks' Vce
-*   is itap - 0.29 V, 1.1 to 1.35 V on the 1.4 to 1.6 V tap tail node.
-* Units: bits below 2 are single npn13G2 Nx=1 at lower current density (their own
-*   rppd resistors, sized at tt); bit k >= 2 is npn13G2 of Nx = 2^(k-2) in all (one
-*   device up to Nx=8, parallel Nx=8 devices above) on 2^(k-2) identical cell resistors
-*   in parallel from their common emitter, so the upper bits have exactly the
-*   cell's current density (95.24 uA per Nx) and ratio. Cell RE = 2.633 kohm (rppd w=1.0u);
-*   RE = (vb - Vbe(I)) / I with vb = Vbe(100 uA) + 0.25 V; RE is rppd like the bias block's
-*   reference resistor, so the currents do not follow the sheet-resistance corner; the
-*   lower bits run at 1/4 to 1/2 of the cell's density; the PTAT part of that Vbe
-*   difference moves their weight by a few % of a bit from -40 to 125 C (the cell density
-*   ratio of 4 gives the bench's figures).
-* Drivers: pmos w = 1.0u per cell (base current times on-resistance equal for every
-*   bit, so it scales all bits alike), nmos 0.3u, l = 0.13u, bulk of the pmos on vddl
-*   (vddl >= vb at every corner). Code inverters: sg13_lv nmos 0.5u / pmos 1u on vddl.
-*   No lv MOS sees more than vddl.
-* Current: 1500 uA at full code from the outputs; vddl: leakage only (full scale 1.5 mA).
-* vcc: not used by this block (the port list is the blocks table's).
-* Resistor fits (kit rppd, tt): w=0.5u R = 140.2 + 507.8*l[um]; w=1u R = 70.1 + 256.9*l[um];
-*   rhigh w=0.5u R = 321 + 3238*l[um].
+* Topology:
+*   Reference: rref (rppd) from vcc into the diode-connected lv nmos mr: Iref = (vcc - Vgs)/rref
+*     = about 64 Iu = 150 uA. It charges the 127 unit gates on vbn (about 0.6 pF) from 0 to Vth in
+*     about 2 ns after power-up (with 32 uA into 1.4 pF of L = 2 um gates it took some 17 ns).
+*     rref is rppd like the summer's load RL, so h1 = I(itap) * RL follows vcc only
+*     (+-6 % over the corners), not the sheet-resistance corner.
+*   Binary cells: bit k is an lv nmos source of 2^k units (m = 2^k unit devices, gate on vbn, the
+*     mirror of mr) steered by two lv nmos switches: to pf (gate dt_k = the code bit through two
+*     inverters on vddl) or to the dump pz (gate db_k, its complement after one inverter). pf is
+*     the diode-connected lv pmos mpd on vddl, pz its replica mpz: each cell's drain stays at
+*     one level whichever way it is steered, so switching draws no charge from pf. mpd carries
+*     I_dac = code * Iu. No HBT carries a small current.
+*   Filter and output: mpd's gate node pf carries a MIM capacitor cpf to vss; mpo (4 x mpd)
+*     copies 4 I_dac into the diode-connected lv nmos mnd, whose gate gno drives the output lv
+*     nmos mno (3 times mnd): K = 12. So the output is a low-pass copy of the binary sum: two
+*     poles, cpf / gm(mpd) and C(gno) / gm(mnd), near 0.3 to 1 ns at the upper codes (slower at
+*     the lowest codes, where the diodes' gm is small). A binary major-carry step, whose cells
+*     switch within some 20 ps of each other, makes a short spike of up to 31 LSB in I_dac;
+*     the poles spread it to the bench's glitch figure. The transfer is monotonic by
+*     construction: the binary cells add exactly and the two mirrors are monotonic.
+*   Cascode: xqc, npn13G2 Nx=4, base on vcas, emitter on mno's drain (node ce), collector itap.
+*     It keeps every lv MOS below vddl and holds ce near 0.3 V whatever itap does. vcas =
+*     Vbe(qr) + Ir * rb from rr (rppd, vcc) into the diode-connected npn13G2 qr (Nx=1) over rb
+*     (rppd), so vcas tracks Vbe: ce = vcas - Vbe(xqc) = Ir*rb - Vt*ln(I(itap)/(4*Ir)), about
+*     0.3 V at full code. cvas (0.2 pF MIM) holds vcas: rr || (rb + 1/gm) is about 2.7 kohm,
+*     0.55 ns, so vcas is up within a few ns of power-up.
+* Bias current (tt): Iref 150 uA and vcas 100 uA from vcc; from vddl 126 uA (mpd + mpz, constant)
+*   plus 4 I_dac (mpo, up to 0.5 mA); itap up to 1.5 mA (from the summer). Swing: none (a DC bias
+*   that steps with the code); the output's own node is the summer's tap tail.
+* Device voltages: every lv MOS sits between vss and vddl (ce <= vcas - 0.4 V at code 0);
+*   the cascode sees Vce = itap - ce, about 0.6 to 0.9 V.
+* Sizes (L = 1 um on the sources, for low lambda at a small gate area):
+*   iu = 2 uA, K = 12: LSB = 24 uA, full scale 63 * 24 uA = 1.51 mA (the summer's +-0.3 V).
+*   Cells wu = 0.5 um per unit at L = 1 um: Iu = 2 uA at about 0.2 V of overdrive.
+*   Switches 4 um, L = 0.13 um, the same for every bit: one gate load, so every bit switches at
+*     the same instant; bit 5's 64 uA drops a few tens of mV.
+*   mpd, mpz w = 16 um L = 1 um: 126 uA at about 0.2 V of overdrive, pf about vddl - 0.6 V,
+*     so the cells' drains sit near 0.5 V; mpo = 4 units of them.
+*   mnd 4 x 8 um, mno 12 x 8 um, L = 0.25 um: 1.5 mA at about 0.15 V of overdrive, saturated
+*     at ce = 0.3 V; gno (about 0.25 pF) is the second pole's capacitor. With L = 0.5 um and a
+*     1:1 mpo, gno (1 pF) charged by I_dac alone took over 15 ns to come up at code 8 after
+*     power-up; mpo = 4 mpd and the short L make it about 16 times faster.
+*   cpf 0.5 pF (cap_cmim 18 x 18 um): first pole 0.5 pF / gm(mpd); with 0.3 pF and no dump the
+*     31 <-> 32 glitch was 5 LSB. It goes to vss, not vddl: tied to vddl it rose with vddl at
+*     power-up, held mpd off, and pf came down only by I_dac (some 17 ns at code 8); from vss
+*     pf starts low and mpd pulls it up at once.
+*   xqc Nx=4: 1.5 mA at 0.37 mA per emitter, near the fT peak, low Vbe for ce's headroom.
+*   rref = 13.8 kohm (rppd w=0.5u: R = 140.2 + 507.8*l[um]): (vdd - 0.45 V)/(64 iu) = 16 kohm
+*     scaled by 259/300 so that h1 = 0.3 V at code 63 at tt.
+*   rb = (0.3 V + Vt*ln(1.5 mA/(4*Ir))) / Ir = 3.3 kohm, rr = (vdd - 1.12 V)/Ir = 13.8 kohm,
+*     Ir = 100 uA (rppd w=0.5u).
+* Inverters: lv nmos 0.5u / pmos 1u, L = 0.13 um, on vddl.
 .subckt tap_dac d0 d1 d2 d3 d4 d5 itap vb vddl vcc vss
-* bit 0
-xinv0n db0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv0p db0 d0 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp0p bp0 db0 vb vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp0n bp0 db0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp0 itap bp0 ep0 vss npn13G2 Nx=1
-xrep0 ep0 vss vss rppd w=1.0u l=47.074u
-* bit 1
-xinv1n db1 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv1p db1 d1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp1p bp1 db1 vb vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp1n bp1 db1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp1 itap bp1 ep1 vss npn13G2 Nx=1
-xrep1 ep1 vss vss rppd w=1.0u l=21.843u
-* bit 2
-xinv2n db2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv2p db2 d2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp2p bp2 db2 vb vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp2n bp2 db2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp2 itap bp2 ep2 vss npn13G2 Nx=1
-xrep2_0 ep2 vss vss rppd w=1.0u l=9.976u
-* bit 3
-xinv3n db3 d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv3p db3 d3 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp3p bp3 db3 vb vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdrvp3n bp3 db3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp3 itap bp3 ep3 vss npn13G2 Nx=2
-xrep3_0 ep3 vss vss rppd w=1.0u l=9.976u
-xrep3_1 ep3 vss vss rppd w=1.0u l=9.976u
-* bit 4
-xinv4n db4 d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv4p db4 d4 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp4p bp4 db4 vb vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xdrvp4n bp4 db4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp4 itap bp4 ep4 vss npn13G2 Nx=4
-xrep4_0 ep4 vss vss rppd w=1.0u l=9.976u
-xrep4_1 ep4 vss vss rppd w=1.0u l=9.976u
-xrep4_2 ep4 vss vss rppd w=1.0u l=9.976u
-xrep4_3 ep4 vss vss rppd w=1.0u l=9.976u
-* bit 5
-xinv5n db5 d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv5p db5 d5 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp5p bp5 db5 vb vddl sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xdrvp5n bp5 db5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp5 itap bp5 ep5 vss npn13G2 Nx=8
-xrep5_0 ep5 vss vss rppd w=1.0u l=9.976u
-xrep5_1 ep5 vss vss rppd w=1.0u l=9.976u
-xrep5_2 ep5 vss vss rppd w=1.0u l=9.976u
-xrep5_3 ep5 vss vss rppd w=1.0u l=9.976u
-xrep5_4 ep5 vss vss rppd w=1.0u l=9.976u
-xrep5_5 ep5 vss vss rppd w=1.0u l=9.976u
-xrep5_6 ep5 vss vss rppd w=1.0u l=9.976u
-xrep5_7 ep5 vss vss rppd w=1.0u l=9.976u
+* iu = 2 uA, K = 12 (LSB = K*iu = 24 uA)
+.param wu = 0.5u
+* wu: cell width per unit at L = 1 um (2 uA at ~0.2 V overdrive; small gates so that vbn comes up fast)
+.param wsw = 4u
+* wsw: switch width, the same for every bit (equal gate loads, so every bit switches at the same instant);
+* wide enough that bit 5's 64 uA drops only a few tens of mV (a 1 um switch cost bit 5 3 %, a DNL of -1)
+.param mpm = 4
+* mpm: mpo = 4 x mpd, so gno is charged and held by 4 x I_dac (start-up and settling 4 times faster)
+.param wo = 8u
+* wo: unit of mnd (mpm units) and mno (kmir units): 12 x 8 um at L = 0.25 um carry 1.5 mA at ~0.15 V
+* overdrive; the short L keeps gno's capacitance to about 0.25 pF
+.param kmir = 12
+* kmir: mno units; K = (mpo/mpd) * (mno/mnd) = mpm * kmir / mpm = 12
+.param lref = {(13.8k - 140.2)/507.8*1u}
+* lref: rref = 13.8 kohm, rppd w=0.5u: (vdd - 0.45)/(64*iu) = 16 kohm gave h1 = 259 mV at code 63 (tt,
+* the bow of the output mirror and 96 % steering in the summer), so 16 k * 259/300 for 0.3 V
+.param lrb = {(3.3k - 140.2)/507.8*1u}
+* lrb: rb = 3.3 kohm (Ir*rb = 0.33 V)
+.param lrr = {(13.8k - 140.2)/507.8*1u}
+* lrr: rr = (vdd - 1.12)/100u = 13.8 kohm
+* ---- reference ----
+xrref vcc vbn vss rppd w=0.5u l={lref}
+xmr vbn vbn vss vss sg13_lv_nmos w={wu} l=1u ng=1 m=64 ad={wu*0.34u} as={wu*0.34u} pd={2*(wu+0.34u)} ps={2*(wu+0.34u)}
+* ---- code buffers (two inverters a bit) ----
+xi0an db0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi0ap db0 d0 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi0bn dt0 db0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi0bp dt0 db0 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1an db1 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi1ap db1 d1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1bn dt1 db1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi1bp dt1 db1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi2an db2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi2ap db2 d2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi2bn dt2 db2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi2bp dt2 db2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi3an db3 d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi3ap db3 d3 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi3bn dt3 db3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi3bp dt3 db3 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi4an db4 d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi4ap db4 d4 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi4bn dt4 db4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi4bp dt4 db4 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi5an db5 d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi5ap db5 d5 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi5bn dt5 db5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi5bp dt5 db5 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* ---- binary cells: source (2^k units on vbn) steered by two switches: to pf (gate dt_k) or to the dump pz (gate db_k) ----
+xc0 sc0 vbn vss vss sg13_lv_nmos w={wu} l=1u ng=1 m=1 ad={wu*0.34u} as={wu*0.34u} pd={2*(wu+0.34u)} ps={2*(wu+0.34u)}
+xs0 pf dt0 sc0 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xz0 pz db0 sc0 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xc1 sc1 vbn vss vss sg13_lv_nmos w={wu} l=1u ng=1 m=2 ad={wu*0.34u} as={wu*0.34u} pd={2*(wu+0.34u)} ps={2*(wu+0.34u)}
+xs1 pf dt1 sc1 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xz1 pz db1 sc1 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xc2 sc2 vbn vss vss sg13_lv_nmos w={wu} l=1u ng=1 m=4 ad={wu*0.34u} as={wu*0.34u} pd={2*(wu+0.34u)} ps={2*(wu+0.34u)}
+xs2 pf dt2 sc2 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xz2 pz db2 sc2 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xc3 sc3 vbn vss vss sg13_lv_nmos w={wu} l=1u ng=1 m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*(wu+0.34u)} ps={2*(wu+0.34u)}
+xs3 pf dt3 sc3 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xz3 pz db3 sc3 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xc4 sc4 vbn vss vss sg13_lv_nmos w={wu} l=1u ng=1 m=16 ad={wu*0.34u} as={wu*0.34u} pd={2*(wu+0.34u)} ps={2*(wu+0.34u)}
+xs4 pf dt4 sc4 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xz4 pz db4 sc4 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xc5 sc5 vbn vss vss sg13_lv_nmos w={wu} l=1u ng=1 m=32 ad={wu*0.34u} as={wu*0.34u} pd={2*(wu+0.34u)} ps={2*(wu+0.34u)}
+xs5 pf dt5 sc5 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+xz5 pz db5 sc5 vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m=1 ad={wsw*0.34u} as={wsw*0.34u} pd={2*(wsw+0.34u)} ps={2*(wsw+0.34u)}
+* ---- filter and x12 output mirror ----
+xmpd pf pf vddl vddl sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* dump: the replica of mpd takes the cells that are off, so each cell's drain stays at one level
+xmpz pz pz vddl vddl sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xcpf pf vss cap_cmim w=18u l=18u
+xmpo gno pf vddl vddl sg13_lv_pmos w=16u l=1u ng=1 m={mpm} ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnd gno gno vss vss sg13_lv_nmos w={wo} l=0.25u ng=1 m={mpm} ad={wo*0.34u} as={wo*0.34u} pd={2*(wo+0.34u)} ps={2*(wo+0.34u)}
+xmno ce gno vss vss sg13_lv_nmos w={wo} l=0.25u ng=1 m={kmir} ad={wo*0.34u} as={wo*0.34u} pd={2*(wo+0.34u)} ps={2*(wo+0.34u)}
+* ---- cascode and its base ----
+xqc itap vcas ce vss npn13G2 Nx=4
+xrr vcc vcas vss rppd w=0.5u l={lrr}
+xqr vcas vcas er vss npn13G2 Nx=1
+xrb er vss vss rppd w=0.5u l={lrb}
+xcvas vcas vss cap_cmim w=11.5u l=11.5u
 .ends tap_dac

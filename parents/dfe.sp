@@ -8,6 +8,11 @@
 * its threshold is moved by the level DAC and its own trim DAC, both at its trim
 * nodes. Both tap DACs take the one tap code (h1 is the same on both paths).
 * Each slicer has its own trim DAC on its master's load nodes.
+* Wire loads (estimates, no layout yet): 18 fF on each leg of de, do and dx, the slicer
+* outputs that run to the other path's summer (the feedback nets de and do) and to the 1:2
+* tree or the error latch; 15 fF on each leg of the summer outputs se and so, the nets from
+* each summer to its slicer(s) (on top of the 12 fF inside dfe_sum, which is the summer's own
+* output wiring).
 .subckt dfe in_p in_n ck_p ck_n de_p de_n do_p do_n dx_p dx_n
 + tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddl vcc vss
 xsume in_p in_n do_p do_n se_p se_n itape vb vcc vss dfe_sum
@@ -21,4 +26,15 @@ xtre trime0 trime1 trime2 trime3 trime4 trime5 ite_p ite_n vb vddl vcc vss trim_
 xtro trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 ito_p ito_n vb vddl vcc vss trim_dac
 xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 itx_p itx_n vb vddl vcc vss trim_dac
 xlvl lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 itx_p itx_n vb vddl vcc vss lvl_dac
+* estimated wire loads between blocks
+cw_de_p de_p vss 18f
+cw_de_n de_n vss 18f
+cw_do_p do_p vss 18f
+cw_do_n do_n vss 18f
+cw_dx_p dx_p vss 18f
+cw_dx_n dx_n vss 18f
+cw_se_p se_p vss 15f
+cw_se_n se_n vss 15f
+cw_so_p so_p vss 15f
+cw_so_n so_n vss 15f
 .ends dfe

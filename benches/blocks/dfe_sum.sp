@@ -1,58 +1,63 @@
-* dfe_sum bench: gain, bandwidth, tap step and feedback settling (schematic)
-* Sources: the input from a 150 ohm-per-leg source (the unity-gain buffer's
-* output resistance), the feedback from a 375 ohm-per-leg CML source with 20 ps
-* edges (a slicer output), the tap current from one npn13G2 sink set to 1.0 mA
-* (a tap_dac stand-in of the same device kind). Load: the slicer's input pair
-* (npn13G2 pair, degenerated, 1 mA tail) on each output.
+* dfe_sum bench: gain, bandwidth, tap step, feedback settling and device voltages (schematic)
+* Sources: the input from a 150 ohm-per-leg source (the unity-gain buffer's output resistance);
+* the feedback from a 333 ohm-per-leg CML source (the slicer's output resistance) with 20 ps
+* edges, vcc to vcc - 0.3 V, plus 18 fF a leg (the feedback net's estimated wire, as in the dfe
+* parent). The tap current from the real tap_dac at code 42 (about 1 mA), its code through
+* 1 kohm from 0 / vddl. vb from the real bias block. Load: the slicer's input pair on the outputs and 15 fF a leg (the
+* parent's estimated wire).
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
-* lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-* and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
-.param vdd=2.5
-.param vddl=1.2
+* lines); the corner's vdd, vddl and temperature come from that header (no .param here overrides them).
 .include ../../blocks/dfe_sum.sp
+.include ../../blocks/tap_dac.sp
+.include ../../blocks/bias.sp
 .param vcmin={vdd-0.25}
 vcc vcc 0 {vdd}
-* tail bias as the bias block gives it, through its output resistance
-vvb vbs 0 1.04
-rvb vbs vb 1k
-cvb vb 0 10p
+vddl vddl 0 {vddl}
+vmcc vcc vccs 0
+iref vcc iref dc 100u
+xbias iref vb vcm vcc vddl 0 bias
 * input: differential source with AC 1, 150 ohm per leg
-vip sip 0 dc {vcmin} ac 0.5 pulse({vcmin} {vcmin} 0 1p 1p 1 2)
+vip sip 0 dc {vcmin} ac 0.5
 vin sin 0 dc {vcmin} ac -0.5
 rip sip in_p 150
 rin sin in_n 150
-* feedback: slicer-like source, 375 ohm per leg, 20 ps edges, starts at fb = 0
+* feedback: slicer-like source, 333 ohm per leg, 20 ps edges, starts at fb = -1, +1 from 200 ps
 vfp sfp 0 pulse({vdd-0.3} {vdd} 200p 20p 20p 400p 1n)
 vfn sfn 0 pulse({vdd} {vdd-0.3} 200p 20p 20p 400p 1n)
-rfp sfp fb_p 375
-rfn sfn fb_n 375
-* tap_dac stand-in: one npn13G2 sink at 1.0 mA
-xqtap itap vb etap 0 npn13G2 Nx=1
-xretap etap 0 0 rppd w=2u l=1.0u
-xdut in_p in_n fb_p fb_n out_p out_n itap vb vcc 0 dfe_sum
-* next stage: slicer input pair (degenerated npn13G2 pair)
-xl1 vcc out_p le1 0 npn13G2 Nx=1
-xl2 vcc out_n le2 0 npn13G2 Nx=1
-rldeg le1 le2 300
-xls1 le1 vb ls1 0 npn13G2 Nx=1
-xls2 le2 vb ls2 0 npn13G2 Nx=1
-rls1 ls1 0 320
-rls2 ls2 0 320
+rfp sfp fb_p 333
+rfn sfn fb_n 333
+cwfp fb_p 0 18f
+cwfn fb_n 0 18f
+* tap_dac at code 42 (101010)
+vlo lo 0 0
+vhi hi 0 {vddl}
+rc0 lo c0 1k
+rc1 hi c1 1k
+rc2 lo c2 1k
+rc3 hi c3 1k
+rc4 lo c4 1k
+rc5 hi c5 1k
+xtap c0 c1 c2 c3 c4 c5 itap vb vddl vcc 0 tap_dac
+xdut in_p in_n fb_p fb_n out_p out_n itap vb vccs 0 dfe_sum
+* next stage: the slicer's input pair (degenerated npn13G2 pair on vb tails, as in the slicer; a
+* whole slicer with its clock held is a latch whose operating point is hard to find) and the
+* parent's wire estimate
+cwop out_p 0 15f
+cwon out_n 0 15f
+xlp vcc out_p lp 0 npn13G2 Nx=1
+xln vcc out_n ln 0 npn13G2 Nx=1
+rl lp ln 584
+xtp lp vb ltp 0 npn13G2 Nx=1
+xtn ln vb ltn 0 npn13G2 Nx=1
+xrtp ltp 0 0 rppd w=4u l=5.12u
+xrtn ltn 0 0 rppd w=4u l=5.12u
+* a simulator aid: 1 Gohm from every node to ground (the tap_dac's mirrors)
+.options rshunt=1e9
 .control
 op
-let ivcc = -i(vcc)
-let vce_m1 = v(out_n) - v(xdut.em1)
-let vce_m2 = v(out_p) - v(xdut.em2)
-let vce_s1 = v(xdut.em1) - v(xdut.es1)
-let vce_t1 = v(out_p) - v(itap)
-let vce_t2 = v(out_n) - v(itap)
-let vcemax = vecmax(vce_m1)
-let vcemin = vecmin(vce_s1)
+let isum = i(vmcc)*1000
+echo "i_vcc_sum_ma = $&isum"
 echo "cm_out_v = $&v(out_p)"
-echo "vce_main_v = $&vce_m1"
-echo "vce_tail_v = $&vce_s1"
-echo "vce_tap_v = $&vce_t2"
-let itail = i(vcc)
 ac dec 20 1e6 50e9
 let g = vdb(out_p,out_n)
 meas ac gdc find g at=1e7
@@ -64,13 +69,62 @@ echo "bw_ghz = $&bwg"
 tran 0.5p 800p
 let vod = v(out_p) - v(out_n)
 meas tran v0 avg vod from=100p to=190p
-meas tran v1 avg vod from=400p to=590p
+meas tran v1 avg vod from=500p to=590p
 let step = v1 - v0
 let tapmv = abs(step)*1000/2
 echo "tap_h1_mv = $&tapmv"
 let v90 = v0 + 0.9*step
-meas tran t90 when vod=v90 cross=1
+meas tran t90 when vod=v90 cross=last from=200p to=590p
 let tset = (t90 - 210p)*1e12
 echo "fb_settle_90_ps = $&tset"
+* device voltages over the transient (both feedback states)
+let vce_qm1 = v(out_n) - v(xdut.em1)
+let vce_qm2 = v(out_p) - v(xdut.em2)
+let vce_qs1 = v(xdut.em1) - v(xdut.es1)
+let vce_qs2 = v(xdut.em2) - v(xdut.es2)
+let vce_qep = v(vccs) - v(xdut.fe_p)
+let vce_qen = v(vccs) - v(xdut.fe_n)
+let vce_qsp = v(xdut.cse_p) - v(xdut.ese_p)
+let vce_qsn = v(xdut.cse_n) - v(xdut.ese_n)
+let vce_qt1 = v(out_p) - v(itap)
+let vce_qt2 = v(out_n) - v(itap)
+let vbc_qm1 = v(in_p) - v(out_n)
+let vbc_qm2 = v(in_n) - v(out_p)
+let vbc_qs1 = v(vb) - v(xdut.em1)
+let vbc_qs2 = v(vb) - v(xdut.em2)
+let vbc_qep = v(fb_p) - v(vccs)
+let vbc_qen = v(fb_n) - v(vccs)
+let vbc_qsp = v(vb) - v(xdut.cse_p)
+let vbc_qsn = v(vb) - v(xdut.cse_n)
+let vbc_qt1 = v(xdut.t_p) - v(out_p)
+let vbc_qt2 = v(xdut.t_n) - v(out_n)
+let vcemax = vecmax(vce_qm1)
+let vcemin = vecmin(vce_qm1)
+set vcename = vce_qm1
+foreach dv vce_qm2 vce_qs1 vce_qs2 vce_qep vce_qen vce_qsp vce_qsn vce_qt1 vce_qt2
+  let a = vecmax($dv)
+  let b = vecmin($dv)
+  if a > vcemax
+    let vcemax = a
+    set vcename = $dv
+  end
+  if b < vcemin
+    let vcemin = b
+  end
+end
+let vbcmax = vecmax(vbc_qm1)
+set vbcname = vbc_qm1
+foreach dv vbc_qm2 vbc_qs1 vbc_qs2 vbc_qep vbc_qen vbc_qsp vbc_qsn vbc_qt1 vbc_qt2
+  let a = vecmax($dv)
+  if a > vbcmax
+    let vbcmax = a
+    set vbcname = $dv
+  end
+end
+echo "vce_max_v = $&vcemax"
+echo "vce_max_device: $vcename"
+echo "vce_min_v = $&vcemin"
+echo "vbc_max_v = $&vbcmax"
+echo "vbc_max_device: $vbcname"
 .endc
 .end
