@@ -1,148 +1,321 @@
-* lvl_dac: 6-bit binary-weighted HBT current-sink DAC of the ilinkctlerx slice.
+* lvl_dac: 6-bit segmented lv NMOS current-steering DAC under npn13G2 cascodes: the error
+* slicer's data level.
 *
 * Ports: d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
-*   d0..d5: code, CMOS 0 / vddl, LSB first.
-*   it_p, it_n: current sinks from level-A load nodes (vcc - 0.15 to vcc - 0.35 V).
-*   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 9.375 uA
-*   differential at tt (full scale +-300 uA: -32 LSB at code 0, +31 LSB at code 63).
-*   A higher code sinks more from it_p.
+*   d0..d5: code, CMOS 0 / vddl, LSB first. Each port drives one inverter (2 to 4 fF).
+*   it_p, it_n: current sinks from the error slicer's master nodes (its it_p / it_n pins, level
+*   A, vcc - 0.1 to vcc - 0.17 V in the block bench), beside that slicer's trim_dac.
+*   vb: not used (the DAC's reference comes from vcc through an rppd resistor, see Bias).
+*   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 9.375 uA differential
+*   at the design value (range -300 uA at code 0 to +290.6 uA at code 63). With the slicer's
+*   threshold shift (rdg + 2 Vt/iin, about 0.38 mV/uA at tt, and 116 mV at 300 uA) that is a
+*   level of about +-110 mV at the summer output at tt (the bench prints lvl_v per code).
+*   A higher code sinks more from it_p and raises the error slicer's threshold.
+*   The slicer's input tail must exceed the largest one-sided trim-plus-level current (its
+*   header: 0.36 mA = this DAC's 300 uA plus trim_dac's 60 uA), so the range is kept at 300 uA.
 *
-* Topology: every bit k has two sinks, one for each output, of 2^k units of
-*   Iu = 4.6875 uA (Iu = LSB/2). A sink is an npn13G2 with its base on a bit driver
-*   and an rppd emitter resistor to vss. The code switches the bases, not the collector
-*   current: the driver of the selected side is an inverter powered from vb (its pmos
-*   passes vb to the base, its nmos pulls the base to vss), so the selected sink runs
-*   exactly as a tail on vb and the other is off; each bit's current goes to one output
-*   or the other and the total, 300 uA, is constant. No MOS carries the DAC current,
-*   so no switch resistance or headroom enters the LSB.
-*   Mid-code zero: the steering alone gives +Iu (half an LSB) at code 32; a fixed sink of
-*   one Iu (a copy of bit 0's sink with its driver held on) on it_n cancels it.
-*   Cascodes: the sinks of each side join at the emitter of one npn13G2 (Nx=1) cascode
-*   whose collector is the output. Its base, vcas = 0.70 * vcc (1.75 V at tt), comes from
-*   an rppd divider (7.5 k / 17.5 k, 100 uA; both rppd, so the ratio holds at every corner)
-*   decoupled by a 0.25 pF MIM capacitor: 5.25 kohm into 0.25 pF, 1.3 ns, so vcas is up
-*   within 1 % about 6 ns after power-up (the bench's vcas_settle_ns; a 75 k / 175 k divider
-*   into 1 pF took 52 ns a time constant and left the sinks saturated for the whole lane run).
-*   A kick from an output through a cascode's Cbc (a few fF) reaches vcas divided by the
-*   0.25 pF, about 2 % of the output's swing. The
-*   summing node sits near 0.8 to 1.0 V, so the sinks see 0.4 to 0.6 V of Vce and the
-*   cascodes 1.0 to 1.5 V over the level-A load range, at every corner. One small
-*   cascode per output also keeps the load node's added capacitance small.
-* Units: bits below 2 are single npn13G2 Nx=1 at lower current density (their own
-*   rppd resistors, sized at tt); bit k >= 2 is npn13G2 of Nx = 2^(k-2) in all (one
-*   device up to Nx=8, parallel Nx=8 devices above) on 2^(k-2) identical cell resistors
-*   in parallel from their common emitter, so the upper bits have exactly the
-*   cell's current density (18.75 uA per Nx) and ratio. Cell RE = 15.79 kohm (rppd w=1.0u);
-*   RE = (vb - Vbe(I)) / I with vb = Vbe(100 uA) + 0.25 V; RE is rppd like the bias block's
-*   reference resistor, so the currents do not follow the sheet-resistance corner; the
-*   lower bits run at 1/4 to 1/2 of the cell's density; the PTAT part of that Vbe
-*   difference moves their weight by a few % of a bit from -40 to 125 C (a cell density
-*   ratio of 8 gave 0.15 LSB of DNL at -40 C; this one gives the bench's figures).
-* Drivers: pmos w = 0.3u per cell (base current times on-resistance equal for every
-*   bit, so it scales all bits alike), nmos 0.3u, l = 0.13u, bulk of the pmos on vddl
-*   (vddl >= vb at every corner). Code inverters: sg13_lv nmos 0.5u / pmos 1u on vddl.
-*   No lv MOS sees more than vddl.
-* Current: 300 uA constant from the outputs + 100 uA divider from vcc; vddl: leakage only (budget 0.35 mA).
-* Resistor fits (kit rppd, tt): w=0.5u R = 140.2 + 507.8*l[um]; w=1u R = 70.1 + 256.9*l[um];
-*   rhigh w=0.5u R = 321 + 3238*l[um].
+* Topology: 64 units of Iu = 4.6875 uA, each always on; the code steers each unit to it_p or
+*   it_n, so I(it_p) + I(it_n) = 64 Iu = 300 uA at every code. Segmented:
+*   - d0..d2 binary: elements of 1, 2 and 4 units;
+*   - d3..d5 thermometer: 7 identical elements of 8 units, t1..t7 (t_k = (d5 d4 d3 >= k)),
+*     so the largest current that swaps at a major carry is 8 units against 7 (31 -> 32);
+*   - one fixed unit on it_n (a source and an always-on switch) cancels the half LSB that the
+*     steering alone leaves at code 32, so the mid code gives zero.
+*   Element: an lv NMOS current source (m = units) whose drain x is steered by an lv NMOS
+*   pair (drains sp, sn) to the emitters of two npn13G2 cascodes (Nx=1), whose collectors are
+*   it_p and it_n. The MOS see only the emitter nodes (1.0 to 1.3 V), never the level-A nodes.
+*   Switch drive: every element (binary or thermometer) has the same switch pair and the same
+*   driver: its decoder output g -> inverter u (true) -> inverter ub (complement). Each switch
+*   gate (dp from u, dn from ub) is the midpoint of rdrv = 60 kohm from its inverter and rup =
+*   120 kohm to vddl (rhigh, so the ratio holds), with cdrv (3.2 x 3.2 um MIM, about 15 fF,
+*   plus the switch gate) to vss: the gate swings from vddl/3 to vddl with a 40 kohm x 16 fF,
+*   about 0.65 ns, edge. Every element therefore turns on the same slow, matched edge; the 40
+*   to 70 ps by which the decoder paths differ are about a tenth of it, and a decoder hazard
+*   of a few ps is filtered out. The gates of a pair cross near 2/3 vddl, high enough that
+*   the element's source node x stays up and its source in saturation while the current
+*   changes side; an off switch's gate at vddl/3 stays 0.2 V or more below its source x.
+*   (With the gates swinging to vss, x fell to 0.1 V at each crossing and the charge that
+*   recharged it came through the newly-on switch: 25 LSB of overshoot on trim_dac's
+*   full-scale step. A separate low rail for the inverters failed: an lv NMOS with its source
+*   on a 0.67 V rail and its bulk on vss did not turn on.)
+*   Decoder: after two input inverters per bit (those of d3..d5 larger: they drive four to
+*   seven gate inputs), one single-stage CMOS gate per element (NOR3, NOR2, AOI21, INV, OAI21,
+*   NAND2, NAND3 for t1..t7; INV for d0..d2), so every path has three gates before the driver.
+* Bias: the unit sources mirror mref (8 units, diode-connected) fed from vcc by rref:
+*   8 Iu = (vcc - Vgs(mref)) / rref. rref is rppd like the slicer's degeneration and loads, so
+*   the threshold step (current times rppd) holds against the resistor corner; the DAC's
+*   current rises with vcc and at ff, where the slicer's shift per uA is smallest. cref (1 pF
+*   MIM) holds vbn against the x nodes' kicks through the sources' Cgd. vb is not used, so the
+*   DAC comes up with vcc and vddl alone.
+* Cascode base: vcas = 0.787 * vcc from an rppd divider (both rppd, the ratio holds at every
+*   corner), 100 uA, with 0.25 pF (about 1 ns). 0.787 puts the emitter nodes at 1.2 to 1.29 V
+*   at ff_cold, so the cascode's Vce (load node less emitter) stays under 1.4 V with the load
+*   node at vcc - 0.03 V and the lv switches' drains under 1.32 V; at ss_cold vcas stays
+*   below the lowest load node (Vbc < 0: forward active).
+*   rbl (100 kohm rhigh) from each emitter node to vss holds that node below 1.3 V while its
+*   side carries no steered current (code 0 or 63, or at power-up before vbn is up).
+* Current: 300 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
+*   and 37.5 uA reference from vcc; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
+*   the drivers' switching.
+* Swing: none of its own; the outputs are current sinks into the slicer's master nodes.
+* Sizes:
+*   iu = 4.6875 uA = 300 uA / 64 (the range above).
+*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 1u: about 0.49 V of Vgs at tt, long
+*     for output resistance and matching.
+*   Switches w = 1u, l = 0.13u: 37.5 uA (8 units) with x near 0.6 V at vddl = 1.14 V, so the
+*     source keeps 0.3 V or more of Vds; small, so the gate edges feed little charge (Cgd)
+*     into the emitter nodes.
+*   rref = (2.5 V - 0.47 V) / (8 iu) = 54.1 kohm (0.47 V: Vgs of mref at tt, first estimate;
+*     the tt run reads 0.49 V).
+*   rdrv 60 kohm, rup 120 kohm, cdrv 15 fF: the edge above; each element draws vddl / 180 kohm
+*     (about 6.7 uA) from vddl through the divider of its low gate.
+*   Resistor fits (kit, tt): rppd w=0.5u R = 140.2 + 507.8*l[um]; rhigh w=0.5u R = 321 +
+*   3238*l[um]; cap_cmim about 1.5 fF/um^2.
+* Estimated wire loads: 5 fF on each emitter node (cw_sp, cw_sn).
 .subckt lvl_dac d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
-* cascode base divider
-xrca vcc vcas vss rppd w=0.5u l=14.49u
-xrcb vcas vss vss rppd w=0.5u l=34.19u
+* l = (R - 140.2)/507.8 um, R = (2.5 - 0.47)/(8*4.6875u) = 54.13 kohm
+.param lref = 106.32u
+* unit source length: 1u * 4.6875u / iu, iu = 4.6875 uA
+.param lu = 1u
+* gate divider: rdrv 60 kohm from the driver, rup 120 kohm to vddl (rhigh): l = (R - 321)/3238 um
+.param ldrv = 18.43u
+.param lup = 36.96u
+* divider 0.787: R1 = 0.213 * 25 kohm = 5.325 k, R2 = 0.787 * 25 kohm = 19.675 k; l = (R - 140.2)/507.8 um
+.param lca = 10.21u
+.param lcb = 38.47u
+* bleed rhigh 100 kohm: l = (100k - 321)/3238 um
+.param lbl = 30.78u
+* ---- cascodes and their base ----
+xrca vcc vcas vss rppd w=0.5u l={lca}
+xrcb vcas vss vss rppd w=0.5u l={lcb}
 xccas vcas vss cap_cmim w=13u l=13u
 xqcp it_p vcas sp vss npn13G2 Nx=1
 xqcn it_n vcas sn vss npn13G2 Nx=1
-* bit 0
-xinv0n db0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv0p db0 d0 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp0p bp0 db0 vb vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrvp0n bp0 db0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp0 sp bp0 ep0 vss npn13G2 Nx=1
-xrep0 ep0 vss vss rppd w=1.0u l=276.381u
-xdrvn0p bn0 d0 vb vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrvn0n bn0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqn0 sn bn0 en0 vss npn13G2 Nx=1
-xren0 en0 vss vss rppd w=1.0u l=276.381u
-* bit 1
-xinv1n db1 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv1p db1 d1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp1p bp1 db1 vb vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrvp1n bp1 db1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp1 sp bp1 ep1 vss npn13G2 Nx=1
-xrep1 ep1 vss vss rppd w=1.0u l=130.387u
-xdrvn1p bn1 d1 vb vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrvn1n bn1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqn1 sn bn1 en1 vss npn13G2 Nx=1
-xren1 en1 vss vss rppd w=1.0u l=130.387u
-* bit 2
-xinv2n db2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv2p db2 d2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp2p bp2 db2 vb vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrvp2n bp2 db2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp2 sp bp2 ep2 vss npn13G2 Nx=1
-xrep2_0 ep2 vss vss rppd w=1.0u l=61.194u
-xdrvn2p bn2 d2 vb vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrvn2n bn2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqn2 sn bn2 en2 vss npn13G2 Nx=1
-xren2_0 en2 vss vss rppd w=1.0u l=61.194u
-* bit 3
-xinv3n db3 d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv3p db3 d3 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp3p bp3 db3 vb vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xdrvp3n bp3 db3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp3 sp bp3 ep3 vss npn13G2 Nx=2
-xrep3_0 ep3 vss vss rppd w=1.0u l=61.194u
-xrep3_1 ep3 vss vss rppd w=1.0u l=61.194u
-xdrvn3p bn3 d3 vb vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xdrvn3n bn3 d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqn3 sn bn3 en3 vss npn13G2 Nx=2
-xren3_0 en3 vss vss rppd w=1.0u l=61.194u
-xren3_1 en3 vss vss rppd w=1.0u l=61.194u
-* bit 4
-xinv4n db4 d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv4p db4 d4 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp4p bp4 db4 vb vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xdrvp4n bp4 db4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp4 sp bp4 ep4 vss npn13G2 Nx=4
-xrep4_0 ep4 vss vss rppd w=1.0u l=61.194u
-xrep4_1 ep4 vss vss rppd w=1.0u l=61.194u
-xrep4_2 ep4 vss vss rppd w=1.0u l=61.194u
-xrep4_3 ep4 vss vss rppd w=1.0u l=61.194u
-xdrvn4p bn4 d4 vb vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xdrvn4n bn4 d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqn4 sn bn4 en4 vss npn13G2 Nx=4
-xren4_0 en4 vss vss rppd w=1.0u l=61.194u
-xren4_1 en4 vss vss rppd w=1.0u l=61.194u
-xren4_2 en4 vss vss rppd w=1.0u l=61.194u
-xren4_3 en4 vss vss rppd w=1.0u l=61.194u
-* bit 5
-xinv5n db5 d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinv5p db5 d5 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrvp5p bp5 db5 vb vddl sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xdrvp5n bp5 db5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqp5 sp bp5 ep5 vss npn13G2 Nx=8
-xrep5_0 ep5 vss vss rppd w=1.0u l=61.194u
-xrep5_1 ep5 vss vss rppd w=1.0u l=61.194u
-xrep5_2 ep5 vss vss rppd w=1.0u l=61.194u
-xrep5_3 ep5 vss vss rppd w=1.0u l=61.194u
-xrep5_4 ep5 vss vss rppd w=1.0u l=61.194u
-xrep5_5 ep5 vss vss rppd w=1.0u l=61.194u
-xrep5_6 ep5 vss vss rppd w=1.0u l=61.194u
-xrep5_7 ep5 vss vss rppd w=1.0u l=61.194u
-xdrvn5p bn5 d5 vb vddl sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xdrvn5n bn5 d5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqn5 sn bn5 en5 vss npn13G2 Nx=8
-xren5_0 en5 vss vss rppd w=1.0u l=61.194u
-xren5_1 en5 vss vss rppd w=1.0u l=61.194u
-xren5_2 en5 vss vss rppd w=1.0u l=61.194u
-xren5_3 en5 vss vss rppd w=1.0u l=61.194u
-xren5_4 en5 vss vss rppd w=1.0u l=61.194u
-xren5_5 en5 vss vss rppd w=1.0u l=61.194u
-xren5_6 en5 vss vss rppd w=1.0u l=61.194u
-xren5_7 en5 vss vss rppd w=1.0u l=61.194u
-* fixed half-LSB sink (one Iu) on the n side: copy of bit 0, driver held on
-xdrvhp bh vss vb vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrvhn bh vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xqh0 sn bh eh0 vss npn13G2 Nx=1
-xreh0 eh0 vss vss rppd w=1.0u l=276.381u
+xrblp sp vss vss rhigh w=0.5u l={lbl}
+xrbln sn vss vss rhigh w=0.5u l={lbl}
+* estimated wire loads
+cw_sp sp vss 5f
+cw_sn sn vss 5f
+* ---- reference ----
+xrref vcc vbn vss rppd w=0.5u l={lref}
+xmref vbn vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcref vbn vss cap_cmim w=26u l=26u
+* ---- input inverters: d -> nb -> nt ----
+xi1n0 nb0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi1p0 nb0 d0 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi2n0 nt0 nb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi2p0 nt0 nb0 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1n1 nb1 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi1p1 nb1 d1 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi2n1 nt1 nb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi2p1 nt1 nb1 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1n2 nb2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi1p2 nb2 d2 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi2n2 nt2 nb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xi2p2 nt2 nb2 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1n3 nb3 d3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1p3 nb3 d3 vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xi2n3 a nb3 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xi2p3 a nb3 vddl vddl sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xi1n4 nb4 d4 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1p4 nb4 d4 vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xi2n4 b nb4 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xi2p4 b nb4 vddl vddl sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xi1n5 nb5 d5 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xi1p5 nb5 d5 vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xi2n5 c nb5 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xi2p5 c nb5 vddl vddl sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* ---- decoder: g_k is the complement of element k's steering bit ----
+* binary elements 0..2: g = not d
+xgn0 g0 nt0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgp0 g0 nt0 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgn1 g1 nt1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgp1 g1 nt1 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgn2 g2 nt2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgp2 g2 nt2 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* t1 = c|b|a: g3 = NOR3(a, b, c)
+xg3na g3 a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg3nb g3 b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg3nc g3 c vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg3pc g3k1 c vddl vddl sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xg3pb g3k2 b g3k1 vddl sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xg3pa g3 a g3k2 vddl sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* t2 = c|b: g4 = NOR2(b, c)
+xg4nb g4 b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg4nc g4 c vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg4pc g4k1 c vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xg4pb g4 b g4k1 vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* t3 = c|(b&a): g5 = AOI21
+xg5nc g5 c vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg5nb g5 b g5m vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg5na g5m a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg5pa g5k a vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xg5pb g5k b vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xg5pc g5 c g5k vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* t4 = c: g6 = INV(c)
+xg6n g6 c vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg6p g6 c vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* t5 = c&(b|a): g7 = OAI21
+xg7nc g7 c g7m vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg7na g7m a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg7nb g7m b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg7pc g7 c vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg7pa g7k a vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xg7pb g7 b g7k vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* t6 = c&b: g8 = NAND2(b, c)
+xg8nc g8 c g8m vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg8nb g8m b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg8pb g8 b vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg8pc g8 c vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* t7 = c&b&a: g9 = NAND3(a, b, c)
+xg9nc g9 c g9m1 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xg9nb g9m1 b g9m2 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xg9na g9m2 a vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xg9pa g9 a vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg9pb g9 b vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xg9pc g9 c vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* ---- elements 0..9: driver (g -> u -> ub), gate divider and RC edges, switch pair, source (m = units) ----
+* element 0 (d0, 1 unit)
+xun0 u0 g0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup0 u0 g0 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn0 ub0 u0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp0 ub0 u0 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp0 u0 dp0 vss rhigh w=0.5u l={ldrv}
+xrup0 vddl dp0 vss rhigh w=0.5u l={lup}
+xrdn0 ub0 dn0 vss rhigh w=0.5u l={ldrv}
+xrun0 vddl dn0 vss rhigh w=0.5u l={lup}
+xcdp0 dp0 vss cap_cmim w=3.2u l=3.2u
+xcdn0 dn0 vss cap_cmim w=3.2u l=3.2u
+xsp0 sp dp0 x0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn0 sn dn0 x0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs0 x0 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 1 (d1, 2 units)
+xun1 u1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup1 u1 g1 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn1 ub1 u1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp1 ub1 u1 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp1 u1 dp1 vss rhigh w=0.5u l={ldrv}
+xrup1 vddl dp1 vss rhigh w=0.5u l={lup}
+xrdn1 ub1 dn1 vss rhigh w=0.5u l={ldrv}
+xrun1 vddl dn1 vss rhigh w=0.5u l={lup}
+xcdp1 dp1 vss cap_cmim w=3.2u l=3.2u
+xcdn1 dn1 vss cap_cmim w=3.2u l=3.2u
+xsp1 sp dp1 x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn1 sn dn1 x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs1 x1 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 2 (d2, 4 units)
+xun2 u2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup2 u2 g2 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn2 ub2 u2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp2 ub2 u2 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp2 u2 dp2 vss rhigh w=0.5u l={ldrv}
+xrup2 vddl dp2 vss rhigh w=0.5u l={lup}
+xrdn2 ub2 dn2 vss rhigh w=0.5u l={ldrv}
+xrun2 vddl dn2 vss rhigh w=0.5u l={lup}
+xcdp2 dp2 vss cap_cmim w=3.2u l=3.2u
+xcdn2 dn2 vss cap_cmim w=3.2u l=3.2u
+xsp2 sp dp2 x2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn2 sn dn2 x2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs2 x2 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 3 (t1, 8 units)
+xun3 u3 g3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup3 u3 g3 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn3 ub3 u3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp3 ub3 u3 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp3 u3 dp3 vss rhigh w=0.5u l={ldrv}
+xrup3 vddl dp3 vss rhigh w=0.5u l={lup}
+xrdn3 ub3 dn3 vss rhigh w=0.5u l={ldrv}
+xrun3 vddl dn3 vss rhigh w=0.5u l={lup}
+xcdp3 dp3 vss cap_cmim w=3.2u l=3.2u
+xcdn3 dn3 vss cap_cmim w=3.2u l=3.2u
+xsp3 sp dp3 x3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn3 sn dn3 x3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs3 x3 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 4 (t2, 8 units)
+xun4 u4 g4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup4 u4 g4 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn4 ub4 u4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp4 ub4 u4 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp4 u4 dp4 vss rhigh w=0.5u l={ldrv}
+xrup4 vddl dp4 vss rhigh w=0.5u l={lup}
+xrdn4 ub4 dn4 vss rhigh w=0.5u l={ldrv}
+xrun4 vddl dn4 vss rhigh w=0.5u l={lup}
+xcdp4 dp4 vss cap_cmim w=3.2u l=3.2u
+xcdn4 dn4 vss cap_cmim w=3.2u l=3.2u
+xsp4 sp dp4 x4 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn4 sn dn4 x4 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs4 x4 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 5 (t3, 8 units)
+xun5 u5 g5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup5 u5 g5 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn5 ub5 u5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp5 ub5 u5 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp5 u5 dp5 vss rhigh w=0.5u l={ldrv}
+xrup5 vddl dp5 vss rhigh w=0.5u l={lup}
+xrdn5 ub5 dn5 vss rhigh w=0.5u l={ldrv}
+xrun5 vddl dn5 vss rhigh w=0.5u l={lup}
+xcdp5 dp5 vss cap_cmim w=3.2u l=3.2u
+xcdn5 dn5 vss cap_cmim w=3.2u l=3.2u
+xsp5 sp dp5 x5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn5 sn dn5 x5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs5 x5 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 6 (t4, 8 units)
+xun6 u6 g6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup6 u6 g6 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn6 ub6 u6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp6 ub6 u6 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp6 u6 dp6 vss rhigh w=0.5u l={ldrv}
+xrup6 vddl dp6 vss rhigh w=0.5u l={lup}
+xrdn6 ub6 dn6 vss rhigh w=0.5u l={ldrv}
+xrun6 vddl dn6 vss rhigh w=0.5u l={lup}
+xcdp6 dp6 vss cap_cmim w=3.2u l=3.2u
+xcdn6 dn6 vss cap_cmim w=3.2u l=3.2u
+xsp6 sp dp6 x6 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn6 sn dn6 x6 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs6 x6 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 7 (t5, 8 units)
+xun7 u7 g7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup7 u7 g7 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn7 ub7 u7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp7 ub7 u7 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp7 u7 dp7 vss rhigh w=0.5u l={ldrv}
+xrup7 vddl dp7 vss rhigh w=0.5u l={lup}
+xrdn7 ub7 dn7 vss rhigh w=0.5u l={ldrv}
+xrun7 vddl dn7 vss rhigh w=0.5u l={lup}
+xcdp7 dp7 vss cap_cmim w=3.2u l=3.2u
+xcdn7 dn7 vss cap_cmim w=3.2u l=3.2u
+xsp7 sp dp7 x7 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn7 sn dn7 x7 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs7 x7 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 8 (t6, 8 units)
+xun8 u8 g8 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup8 u8 g8 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn8 ub8 u8 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp8 ub8 u8 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp8 u8 dp8 vss rhigh w=0.5u l={ldrv}
+xrup8 vddl dp8 vss rhigh w=0.5u l={lup}
+xrdn8 ub8 dn8 vss rhigh w=0.5u l={ldrv}
+xrun8 vddl dn8 vss rhigh w=0.5u l={lup}
+xcdp8 dp8 vss cap_cmim w=3.2u l=3.2u
+xcdn8 dn8 vss cap_cmim w=3.2u l=3.2u
+xsp8 sp dp8 x8 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn8 sn dn8 x8 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs8 x8 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* element 9 (t7, 8 units)
+xun9 u9 g9 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xup9 u9 g9 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbn9 ub9 u9 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp9 ub9 u9 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdp9 u9 dp9 vss rhigh w=0.5u l={ldrv}
+xrup9 vddl dp9 vss rhigh w=0.5u l={lup}
+xrdn9 ub9 dn9 vss rhigh w=0.5u l={ldrv}
+xrun9 vddl dn9 vss rhigh w=0.5u l={lup}
+xcdp9 dp9 vss cap_cmim w=3.2u l=3.2u
+xcdn9 dn9 vss cap_cmim w=3.2u l=3.2u
+xsp9 sp dp9 x9 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn9 sn dn9 x9 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcs9 x9 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* ---- fixed unit on it_n (mid-code zero) ----
+xswh sn vddl xh vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcsh xh vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends lvl_dac

@@ -1,17 +1,40 @@
-lvl_dac bench: every code, LSB, DNL, INL, mid code, currents, compliance, settling
-* vb from the real bias block (100 uA reference from vcc by an ideal current source).
-* Code: a swept source 'code' (0..63); each bit is a behavioural bench source of 0 or
-* vddl, driving the block through 1 kohm with 10 fF, so bit edges are RC edges.
-* Loads: each output through a 0 V ammeter into 300 ohm to vcc with 0.6 mA drawn by an
-* ideal sink (the load block's own current) and 20 fF: the node sits at vcc - 0.18 to
-* vcc - 0.27 V, the level-A range. LSB = differential step I(p) - I(n) per code.
-* Copy x2 (all bits high) has its output(s) on swept sources for the compliance run.
+lvl_dac bench: transfer over every code into a real error slicer, major-carry and full-scale steps, device voltages
+* vb from the real bias block (100 uA reference from vcc by an ideal current source); the DAC
+*   does not use vb, the slicer does.
+* Load: the real slicer (its next stage, the error slicer) with its real trim_dac (x2) at the mid
+*   code on the same nodes (both DACs' currents through the master's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
+*   through 25 ohm: the master follows d, the hold pair's tail goes to its dump), data inputs
+*   at vcc - 0.25 V (the summer's common mode) through 300 ohm per leg, 10 fF of wire on each
+*   q. it_p / it_n reach the slicer through 0 V ammeters (vmp, vmn), so the figures in uA are
+*   the DAC's currents and those in mV the slicer's master load nodes (its it_p / it_n pins).
+* Codes: every bit a behavioural bench source of 0 or vddl with 30 ps linear edges, through
+*   1 kohm with 5 fF of wire (cw_d*, estimate) into the block, as the lane drives codes.
+*   bit_k = vddl * (bit_k(ca) * (1 - ph) + bit_k(cb) * ph): ph ramps 0 -> 1 or 1 -> 0 over
+*   30 ps at each step, and ca (cb) changes only while its weight is zero, so every bit that
+*   changes at a step moves on the same 30 ps edge.
+* DC: ph = 0, ca swept 0..63: the transfer. lvl_v = -(v(it_p) - v(it_n)) / A, A = the master's
+*   tracking gain d(v(it_p) - v(it_n))/d(vin) at code 32: the level at the summer output (the
+*   slicer's input) that the code sets (positive it_p - it_n raises the threshold).
+* Transient: codes 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0, a step every 4 ns from 4 ns:
+*   every major carry both ways, the LSB step 1 -> 0 and the full-scale steps 0 -> 63 -> 0.
+*   glitch = the excursion of v(it_p) - v(it_n) outside the band between its values before and
+*   after the step (so a monotonic step gives 0), in LSB of the node's DC step; glitch_i the
+*   same on the ammeters' current I(it_p) - I(it_n) (it includes the cascodes' Cbc currents);
+*   settle = time from the step until the node stays within 0.5 LSB of its final value.
+* Device voltages: every npn13G2 of the DAC (the two cascodes): Vce = it - emitter node,
+*   Vbc = vcas - it; lv MOS: the largest Vds (switches: emitter node - x; sources: x), the
+*   largest Vgs and the largest drain-to-gate / drain-to-bulk voltage (the emitter nodes
+*   against an off switch's grounded gate), over the DC sweep and the transient, and the
+*   emitter nodes' maximum in a power-up run (supplies stepped at t = 0, uic: the lv switches'
+*   drains while the reference and the cascode base come up).
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
 * lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 * and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
 .param vdd=2.5
 .param vddl=1.2
 .include ../../blocks/lvl_dac.sp
+.include ../../blocks/trim_dac.sp
+.include ../../blocks/slicer.sp
 .include ../../blocks/bias.sp
 
 vcc vcc 0 {vdd}
@@ -20,160 +43,364 @@ vmcc vcc vcc1 0
 vmdl vddl vddl1 0
 iref vcc iref dc 100u
 xbias iref vb vcm vcc vddl 0 bias
-vcode code 0 dc 0 pwl(0 31 20n 31 20.1n 32 220n 32 220.1n 63)
-bd0 ds0 0 v = {vddl} * (floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+
+* ---- codes ----
+vca ca 0 dc 0 pwl(0 31 14n 31 14.001n 16 22n 16 22.001n 7 38n 7 38.001n 4
++ 46n 4 46.001n 1 62n 1 62.001n 63)
+vcb cb 0 dc 0 pwl(0 32 10n 32 10.001n 15 26n 15 26.001n 8 34n 8 34.001n 3
++ 50n 3 50.001n 2 58n 2 58.001n 0)
+vph ph 0 dc 0 pwl(0 0 4n 0 4.03n 1 8n 1 8.03n 0 12n 0 12.03n 1 16n 1 16.03n 0 20n 0 20.03n 1 24n 1
++ 24.03n 0 28n 0 28.03n 1 32n 1 32.03n 0 36n 0 36.03n 1 40n 1 40.03n 0 44n 0 44.03n 1 48n 1 48.03n 0
++ 52n 0 52.03n 1 56n 1 56.03n 0 60n 0 60.03n 1 64n 1 64.03n 0 68n 0 68.03n 1)
+bd0 ds0 0 v = {vddl} * ((floor((v(ca)+0.5)/1) - 2*floor((v(ca)+0.5)/2))*(1-v(ph)) + (floor((v(cb)+0.5)/1) - 2*floor((v(cb)+0.5)/2))*v(ph))
+bd1 ds1 0 v = {vddl} * ((floor((v(ca)+0.5)/2) - 2*floor((v(ca)+0.5)/4))*(1-v(ph)) + (floor((v(cb)+0.5)/2) - 2*floor((v(cb)+0.5)/4))*v(ph))
+bd2 ds2 0 v = {vddl} * ((floor((v(ca)+0.5)/4) - 2*floor((v(ca)+0.5)/8))*(1-v(ph)) + (floor((v(cb)+0.5)/4) - 2*floor((v(cb)+0.5)/8))*v(ph))
+bd3 ds3 0 v = {vddl} * ((floor((v(ca)+0.5)/8) - 2*floor((v(ca)+0.5)/16))*(1-v(ph)) + (floor((v(cb)+0.5)/8) - 2*floor((v(cb)+0.5)/16))*v(ph))
+bd4 ds4 0 v = {vddl} * ((floor((v(ca)+0.5)/16) - 2*floor((v(ca)+0.5)/32))*(1-v(ph)) + (floor((v(cb)+0.5)/16) - 2*floor((v(cb)+0.5)/32))*v(ph))
+bd5 ds5 0 v = {vddl} * ((floor((v(ca)+0.5)/32) - 2*floor((v(ca)+0.5)/64))*(1-v(ph)) + (floor((v(cb)+0.5)/32) - 2*floor((v(cb)+0.5)/64))*v(ph))
 rd0 ds0 d0 1k
-cd0 d0 0 10f
-bd1 ds1 0 v = {vddl} * (floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 rd1 ds1 d1 1k
-cd1 d1 0 10f
-bd2 ds2 0 v = {vddl} * (floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 rd2 ds2 d2 1k
-cd2 d2 0 10f
-bd3 ds3 0 v = {vddl} * (floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 rd3 ds3 d3 1k
-cd3 d3 0 10f
-bd4 ds4 0 v = {vddl} * (floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 rd4 ds4 d4 1k
-cd4 d4 0 10f
-bd5 ds5 0 v = {vddl} * (floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 rd5 ds5 d5 1k
-cd5 d5 0 10f
-x1 d0 d1 d2 d3 d4 d5 o_p o_n vb vddl1 vcc1 0 lvl_dac
-vmp lp o_p 0
-rlp vcc lp 300
-ilp lp 0 dc 0.6m
-clp lp 0 20f
-vmn ln o_n 0
-rln vcc ln 300
-iln ln 0 dc 0.6m
-cln ln 0 20f
-* compliance copy, all bits high (code 63)
-vhi hi 0 {vddl}
-x2 hi hi hi hi hi hi c_p c_n vb vddl vcc 0 lvl_dac
-vcp c_p 0 dc {vdd-0.25} ac 1
-vcn c_n 0 dc {vdd-0.25}
+cw_d0 d0 0 5f
+cw_d1 d1 0 5f
+cw_d2 d2 0 5f
+cw_d3 d3 0 5f
+cw_d4 d4 0 5f
+cw_d5 d5 0 5f
+
+* ---- the DAC ----
+x1 d0 d1 d2 d3 d4 d5 it_p it_n vb vddl1 vcc1 0 lvl_dac
+* the error slicer's trim_dac at code 32 (d5 high), its codes through 1 kohm
+rt0 0 td0 1k
+rt1 0 td1 1k
+rt2 0 td2 1k
+rt3 0 td3 1k
+rt4 0 td4 1k
+rt5 vddl td5 1k
+x2 td0 td1 td2 td3 td4 td5 it2_p it2_n vb vddl vcc 0 trim_dac
+vtp sit_p it2_p 0
+vtn sit_n it2_n 0
+vmp sit_p it_p 0
+vmn sit_n it_n 0
+cw_it_p it_p 0 10f
+cw_it_n it_n 0 10f
+
+* ---- the load: a slicer in tracking ----
+vckp sckp 0 {vdd-0.3}
+vckn sckn 0 {vdd}
+rckp sckp ck_p 25
+rckn sckn ck_n 25
+vdp sdp0 0 {vdd-0.25}
+vin sdp sdp0 0
+vdn sdn 0 {vdd-0.25}
+rdp sdp s_dp 300
+rdn sdn s_dn 300
+xsl s_dp s_dn ck_p ck_n q_p q_n sit_p sit_n vb vcc 0 slicer
+cw_q_p q_p 0 10f
+cw_q_n q_n 0 10f
+
 .control
-dc vcode 0 63 1
+set nc = 64
+set nm = 32
+* ---- tracking gain at the mid code ----
+alter vca dc = 32
+dc vin -0.01 0.01 0.01
+let vdg = v(sit_p) - v(sit_n)
+let again = (vdg[2] - vdg[0])/0.02
+set agains = "$&again"
+echo "track_gain = $&again"
+* ---- transfer over every code ----
+dc vca 0 63 1
+let n = 64
 let ip = i(vmp)*1e6
 let in = i(vmn)*1e6
 let idf = ip - in
-let n = 64
+let vdf = (v(sit_p) - v(sit_n))*1e3
+
+let thr = -vdf/$agains
 let fs = idf[n-1] - idf[0]
 let lsb = fs/(n-1)
+let lsbv = (vdf[n-1] - vdf[0])/(n-1)
 let dnl = (idf[1,n-1] - idf[0,n-2])/lsb - 1
 let k = vector(n)
 let inl = (idf - idf[0] - k*lsb)/lsb
 let dnlmax = vecmax(abs(dnl))
 let inlmax = vecmax(abs(inl))
-let ivcc = i(vmcc)*1e6
-let ivddl = i(vmdl)*1e6
-let ivccmax = vecmax(ivcc)
-let ivccmin = vecmin(ivcc)
-let ivddlmax = vecmax(abs(ivddl))
-let iz = idf[0]
-let ifs = idf[n-1]
+let stepmin = vecmin(idf[1,n-1] - idf[0,n-2])
+* monotonic = 1 only when every step is positive (a missing sweep leaves 0)
+let mono = 0
+if stepmin gt 0
+  let mono = 1
+end
+let stepminl = stepmin/lsb
 let mid = idf[32]/lsb
 let midabs = abs(mid)
-let vce_cp = v(o_p) - v(x1.sp)
-let vce_cn = v(o_n) - v(x1.sn)
-let vcemax = vecmax(vce_cp)
-let t = vecmax(vce_cn)
-if t > vcemax
-  let vcemax = t
-end
-let vce_sp = v(x1.sp) - v(x1.ep0)
-let vce_sn = v(x1.sn) - v(x1.en0)
-let vcemin = vecmin(vce_sp)
-let t = vecmin(vce_sn)
-if t < vcemin
-  let vcemin = t
-end
-let t = vecmin(vce_cp)
-if t < vcemin
-  let vcemin = t
-end
-let t = vecmin(vce_cn)
-if t < vcemin
-  let vcemin = t
-end
-let vout_min = vecmin(v(o_p))
-let vout_max = vecmax(v(o_p))
-let vsum = v(x1.sp)[0]
-let vcas = v(x1.vcas)[0]
-set vcasf = "$&vcas"
-let vnom = v(vcc)[0] - 0.25
-set vnoms = "$&vnom"
-let vb_v = v(vb)[0]
+let iz = idf[0]
+let ifs = idf[n-1]
+let thr0 = thr[0]
+let thrmax = thr[n-1]
 let itot = ip + in
 let itotmax = vecmax(itot)
+let itotmin = vecmin(itot)
+let ivcc = i(vmcc)*1e6
+let ivccmax = vecmax(ivcc)
+let ivddl = abs(i(vmdl))*1e6
+let ivddlmax = vecmax(ivddl)
+set lsbvs = "$&lsbv"
 set lsbs = "$&lsb"
 echo "lsb_ua = $&lsb"
+echo "lsb_load_mv = $&lsbv"
 echo "full_scale_ua = $&fs"
 echo "i_code0_ua = $&iz"
 echo "i_codemax_ua = $&ifs"
+echo "lvl_code0_mv = $&thr0"
+echo "lvl_codemax_mv = $&thrmax"
 echo "mid_diff_lsb = $&midabs"
 echo "mid_diff_signed_lsb = $&mid"
 echo "dnl_max_lsb = $&dnlmax"
 echo "inl_max_lsb = $&inlmax"
+echo "step_min_lsb = $&stepminl"
+echo "monotonic = $&mono"
 echo "iout_total_max_ua = $&itotmax"
+echo "iout_total_min_ua = $&itotmin"
 echo "ivcc_max_ua = $&ivccmax"
-echo "ivcc_min_ua = $&ivccmin"
 echo "ivddl_max_ua = $&ivddlmax"
-echo "vout_min_v = $&vout_min"
-echo "vout_max_v = $&vout_max"
-echo "vce_min_v = $&vcemin"
+* device voltages over the sweep
+let vcep = v(it_p) - v(x1.sp)
+let vcen = v(it_n) - v(x1.sn)
+let dcvcemax = vecmax(vcep)
+let t = vecmax(vcen)
+if t > dcvcemax
+  let dcvcemax = t
+end
+let dcvcemin = vecmin(vcep)
+let t = vecmin(vcen)
+if t < dcvcemin
+  let dcvcemin = t
+end
+let dcvbcmax = vecmax(v(x1.vcas) - v(it_p))
+let t = vecmax(v(x1.vcas) - v(it_n))
+if t > dcvbcmax
+  let dcvbcmax = t
+end
+let dcvd = vecmax(v(x1.sp))
+let t = vecmax(v(x1.sn))
+if t > dcvd
+  let dcvd = t
+end
+let dcvds = vecmax(v(x1.sp) - v(x1.xh))
+let t = vecmax(v(x1.sn) - v(x1.xh))
+if t > dcvds
+  let dcvds = t
+end
+let dcvgs = vecmax(v(vddl))
+foreach kk 0 1 2 3 4 5 6 7 8 9
+  let t = vecmax(v(x1.sp) - v(x1.x$kk))
+  if t > dcvds
+    let dcvds = t
+  end
+  let t = vecmax(v(x1.sn) - v(x1.x$kk))
+  if t > dcvds
+    let dcvds = t
+  end
+  let t = vecmax(v(x1.x$kk))
+  if t > dcvds
+    let dcvds = t
+  end
+  let t = vecmax(v(x1.dp$kk) - v(x1.x$kk))
+  if t > dcvgs
+    let dcvgs = t
+  end
+end
+let vcasv = v(x1.vcas)[32]
+let vsum = v(x1.sp)[32]
+let vbnv = v(x1.vbn)[32]
+set s_vcemax = "$&dcvcemax"
+set s_vcemin = "$&dcvcemin"
+set s_vbcmax = "$&dcvbcmax"
+set s_vds = "$&dcvds"
+set s_vgs = "$&dcvgs"
+set s_vd = "$&dcvd"
+let voutmin = vecmin(v(it_p))
+let voutmax = vecmax(v(it_p))
+echo "vcas_v = $&vcasv"
+echo "vsum_mid_v = $&vsum"
+echo "vbn_v = $&vbnv"
+echo "vout_min_v = $&voutmin"
+echo "vout_max_v = $&voutmax"
+* the transfer, one row per code (the model's lvl_v per code)
+echo "transfer: code, I(it_p)-I(it_n) uA, v(it_p)-v(it_n) mV, lvl_v mV (level at the summer output)"
+let kk = 0
+while kk < n
+  let a1 = idf[kk]
+  let a2 = vdf[kk]
+  let a3 = thr[kk]
+  echo "xfer $&kk $&a1 $&a2 $&a3"
+  let kk = kk + 1
+end
+* ---- steps ----
+tran 5p 72n 0 10p
+let vd = (v(sit_p) - v(sit_n))*1e3
+let id = (i(vmp) - i(vmn))*1e6
+let trvcemax = vecmax(v(it_p) - v(x1.sp))
+let t = vecmax(v(it_n) - v(x1.sn))
+if t > trvcemax
+  let trvcemax = t
+end
+let trvcemin = vecmin(v(it_p) - v(x1.sp))
+let t = vecmin(v(it_n) - v(x1.sn))
+if t < trvcemin
+  let trvcemin = t
+end
+let trvbcmax = vecmax(v(x1.vcas) - v(it_p))
+let t = vecmax(v(x1.vcas) - v(it_n))
+if t > trvbcmax
+  let trvbcmax = t
+end
+let trvd = vecmax(v(x1.sp))
+let t = vecmax(v(x1.sn))
+if t > trvd
+  let trvd = t
+end
+let trvds = 0
+let trvgs = vecmax(v(vddl))
+foreach kk 0 1 2 3 4 5 6 7 8 9
+  let t = vecmax(v(x1.sp) - v(x1.x$kk))
+  if t > trvds
+    let trvds = t
+  end
+  let t = vecmax(v(x1.sn) - v(x1.x$kk))
+  if t > trvds
+    let trvds = t
+  end
+  let t = vecmax(v(x1.dp$kk) - v(x1.x$kk))
+  if t > trvgs
+    let trvgs = t
+  end
+  let t = vecmax(v(x1.dn$kk) - v(x1.x$kk))
+  if t > trvgs
+    let trvgs = t
+  end
+end
+let dcvcemax = $s_vcemax
+let dcvcemin = $s_vcemin
+let dcvbcmax = $s_vbcmax
+let dcvds = $s_vds
+let dcvgs = $s_vgs
+let dcvd = $s_vd
+let vcemax = dcvcemax
+if trvcemax > vcemax
+  let vcemax = trvcemax
+end
+let vcemin = dcvcemin
+if trvcemin < vcemin
+  let vcemin = trvcemin
+end
+let vbcmax = dcvbcmax
+if trvbcmax > vbcmax
+  let vbcmax = trvbcmax
+end
+let mosvds = dcvds
+if trvds > mosvds
+  let mosvds = trvds
+end
+let mosvgs = dcvgs
+if trvgs > mosvgs
+  let mosvgs = trvgs
+end
+let mosvdg = dcvd
+if trvd > mosvdg
+  let mosvdg = trvd
+end
 echo "vce_max_v = $&vcemax"
-echo "vb_v = $&vb_v"
-echo "vcas_v = $&vcas"
-echo "vsum_v = $&vsum"
-* compliance: x2 at full code, its (p) output swept; nominal at the level-A node
-dc vcp 0.2 2.7 0.01
-let ic = i(vcp)*(-1e6)
-meas dc inom find ic at=$vnoms
-let ratio = ic/inom
-meas dc vlo when ratio=0.99 rise=1
-let vcas2 = v(x2.vcas)
-let vsum2 = v(x2.sp)
-meas dc vsn find vsum2 at=$vnoms
-let vhi = vsn + 1.5
-if vlo > 0
-  echo "compliance_lo_v = $&vlo"
-else
-  echo "compliance_lo_v = failed"
+echo "vce_min_v = $&vcemin"
+echo "vbc_max_v = $&vbcmax"
+echo "mos_vds_max_v = $&mosvds"
+echo "mos_vgs_max_v = $&mosvgs"
+echo "mos_vdg_max_v = $&mosvdg"
+linearize vd id
+let cfrom = vector(17)
+let cto = vector(17)
+compose cfrom values 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63
+compose cto values 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0
+let gmax = 0
+let gimax = 0
+let gcarry = 0
+let smax = 0
+let j = 0
+while j < 17
+  let t0 = 4n + j*4n
+  let i0 = floor(t0/5p + 0.5)
+  let ib = i0 - 4
+  let ie = i0 + 780
+  let vs = vd[ib]
+  let vf = vd[ie]
+  let hi = vs
+  let lo = vf
+  if vf > vs
+    let hi = vf
+    let lo = vs
+  end
+  let wmax = vecmax(vd[i0,ie])
+  let wmin = vecmin(vd[i0,ie])
+  let g = wmax - hi
+  if lo - wmin > g
+    let g = lo - wmin
+  end
+  let g = g/abs($lsbvs)
+  let cs = id[ib]
+  let cf = id[ie]
+  let hi = cs
+  let lo = cf
+  if cf > cs
+    let hi = cf
+    let lo = cs
+  end
+  let wmax = vecmax(id[i0,ie])
+  let wmin = vecmin(id[i0,ie])
+  let gi = wmax - hi
+  if lo - wmin > gi
+    let gi = lo - wmin
+  end
+  let gi = gi/abs($lsbs)
+* settling: the last sample more than 0.5 LSB from the final value
+  let e = abs(vd[i0,ie] - vf)/abs($lsbvs)
+  let ts = 0
+  let m = length(e) - 1
+  while m > 0
+    if e[m] > 0.5
+      let ts = m*5p*1e9
+      let m = 0
+    end
+    let m = m - 1
+  end
+  let c1 = cfrom[j]
+  let c2 = cto[j]
+  echo "step $&c1 -> $&c2: glitch $&g LSB (current $&gi LSB), settle $&ts ns"
+  if g > gmax
+    let gmax = g
+  end
+  if gi > gimax
+    let gimax = gi
+  end
+  if ts > smax
+    let smax = ts
+  end
+  let j = j + 1
 end
-echo "compliance_hi_v = $&vhi"
-echo "i_fullside_ua = $&inom"
-* output capacitance of x2's (p) output at full code, 5 GHz
-ac lin 1 5e9 5e9
-let cout = abs(imag(i(vcp)))/(2*3.14159265*5e9)*1e15
-echo "cout_ff = $&cout"
-* settling: code mid-1 -> mid at 20 ns (every bit toggles), then mid -> max at 220 ns
-tran 0.1n 420n
-let idt = (i(vmp) - i(vmn))*1e6
-meas tran f1 find idt at=215n
-meas tran f2 find idt at=415n
-let e1 = abs(idt - f1)/$lsbs
-let e2 = abs(idt - f2)/$lsbs
-meas tran t1 when e1=0.5 fall=last from=20n to=215n
-meas tran t2 when e2=0.5 fall=last from=220n to=415n
-let ts1 = (t1 - 20.05n)*1e9
-let ts2 = (t2 - 220.05n)*1e9
-meas tran g1 max e1 from=20n to=215n
-echo "settle_mid_ns = $&ts1"
-echo "settle_full_ns = $&ts2"
-echo "glitch_mid_lsb = $&g1"
-* power-up: every node from 0 V (uic), the supplies and the reference as steps at t = 0;
-* vcas_settle_ns: the last time vcas is 1 % away from its DC value
-tran 0.02n 60n uic
-let evc = abs(v(x1.vcas) - $vcasf)/$vcasf
-let tvc = -1
-meas tran tvc when evc=0.01 fall=last
-let tvcn = tvc*1e9
-if tvc > 0
-  echo "vcas_settle_ns = $&tvcn"
-else
-  echo "vcas_settle_ns = failed"
+echo "glitch_max_lsb = $&gmax"
+echo "glitch_i_max_lsb = $&gimax"
+echo "settle_max_ns = $&smax"
+* ---- power-up: supplies and reference stepped at t = 0 from 0 V (uic), code 31 ----
+tran 5p 15n 0 20p uic
+let pvd = vecmax(v(x1.sp))
+let t = vecmax(v(x1.sn))
+if t > pvd
+  let pvd = t
 end
+echo "powerup_mos_vdg_max_v = $&pvd"
 .endc
 .end

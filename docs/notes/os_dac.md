@@ -1,68 +1,82 @@
 # os_dac
 
-7-bit offset-binary current DAC (ports `d0..d6 iout_p iout_n vb vddl vcc vss`) into the unity-gain buffer (ugbuf) output loads. Differential full scale +-200 uA (LSB 3.125 uA): I(p) - I(n) = (code - 64) x LSB, -64 LSB at code 0, +63 LSB at code 127; a higher code sinks more from the p output.
+7-bit offset-binary current DAC (ports `d0..d6 iout_p iout_n vb vddl vcc vss`) into the unity-gain buffer's (ugbuf's) output loads. Range at the design value: I(iout_p) - I(iout_n) = (code - 64) x LSB, LSB = 3.125 uA, -200 uA at code 0 to +196.9 uA at code 127; mid code 64 gives zero differential current. Through ugbuf's 180 ohm loads that is about +-36 mV differential at the buffer's output at tt (the bench's `os_code0_mv` / `os_codemax_mv`, and `os_v` per code); a higher code sinks more from iout_p and moves out_p - out_n negative.
 
-Each bit has one sink per output (npn13G2 with an rppd emitter resistor, base on vb through a driver); the code switches the bases (drivers are inverters powered from vb, code inverters on vddl), so each bit's current goes to one side or the other and the total is constant. A fixed sink of half an LSB on the n side makes the mid code zero (the steering alone gives +half an LSB there). The sinks of a side meet at the emitter of one npn13G2 cascode (base at 0.70 * vcc from a 7.5 k / 17.5 k rppd divider with 0.25 pF, up within 1 % 5 to 8 ns after power-up: `vcas_settle_ns`), whose collector is the output. Upper bits are unit cells of 4 x Iu (Iu = LSB/2) at one current density; the two lower bits are single devices at 1/4 and 1/2 of it.
+## Circuit
+- 128 units of 1.5625 uA, each always on and steered to iout_p or iout_n, so the total (200 uA) is constant. d0..d3 are binary elements of 1, 2, 4 and 8 units; d4..d6 are thermometer-decoded into 7 identical elements of 16 units, so the major carry (63 -> 64) swaps 16 units against 15, not 64 against 63. One fixed unit on iout_n cancels the half LSB at code 64.
+- An element is an lv NMOS current source (w 0.5u, l 3u, m = units) under an lv NMOS switch pair (w 1u) whose drains are the emitters of two npn13G2 cascodes (Nx=1); their collectors are the outputs. No MOS sees a level-A node; no HBT carries less than the 12 uA of bleed (the old LSB sinks of 1.5 uA were where the lane's time steps collapsed).
+- Every element has the same switches and driver; each switch gate is the midpoint of 60 kohm from its inverter and 120 kohm to vddl (rhigh) with 15 fF of MIM: vddl/3 to vddl on a 0.65 ns edge, the pair's gates crossing near 2/3 vddl (trim_dac's notes give the steps that led here).
+- A 16-unit mirror diode fed from vcc by rppd (the current tracks rppd like ugbuf's loads); vcas = 0.787 vcc from an rppd divider; 100 kohm rhigh bleeds on the emitter nodes. vb is not used.
 
 ## Bench
-`benches/blocks/os_dac.sp`: vb from the real bias block (100 uA reference from vcc by an ideal current source); every code by a DC sweep of a code source whose bits are behavioural bench sources of 0 or vddl driving the block through 1 kohm with 10 fF. Each output through a 0 V ammeter into 300 ohm to vcc with 0.6 mA drawn by an ideal sink (the load block's own current) and 20 fF, so the output nodes sit at vcc - 0.18 to vcc - 0.27 V. A second copy at full code has its output on a swept source (compliance: lowest voltage at which the current is within 1 % of its value at the nominal node; upper limit: the voltage at which the output device's Vce reaches 1.5 V) and an AC source (output capacitance at 5 GHz). A transient steps the code 63 -> 64 (every bit toggles) and 64 -> 127; settling is the time to stay within 0.5 LSB, glitch the largest excursion from the final value after the first step, in LSB.
+`benches/blocks/os_dac.sp`: vb from the real bias block; the real ugbuf as load, its inputs at vcc - 0.25 V through 125 ohm per leg, 40 fF on each output for the two summers' inputs and wire (estimate); the DAC's outputs into ugbuf's outputs through 0 V ammeters. Codes: each bit a bench source of 0 / vddl with 30 ps edges through 1 kohm (5 fF wire). DC over all 128 codes (transfer, LSB, DNL, INL, monotonicity, os_v = v(out_p) - v(out_n)), the transfer printed one row per code (`xfer code I_uA os_v_mV`) for the model's os_v; then a transient of every major carry both ways (63/64, 31/32, 15/16, 7/8, 3/4, 1/2), the LSB step 1 -> 0 and both full-scale steps (a step every 4 ns); then a power-up from 0 V. glitch = excursion of the buffer's differential output outside the band between its values before and after the step (0 for a monotonic step), in LSB of the output's DC step; glitch_i the same on the ammeters' current.
 
-LSB, DNL and INL (endpoint fit) come from the measured transfer; full scale is the span from code 0 to the top code. `ivcc` is the block's own vcc current (the cascode divider); the output currents come from the load nodes.
+## Figures (schematic, ngspice)
+Command: `signoff sim benches/blocks.toml blk_os_dac --corner tt,ss_hot,ss_cold,ff_cold -j 1`, uncommitted tree on top of c8d8db9 (ugbuf as it stood in that tree at the run). The table was copied from the run's logs by a script outside the repository.
 
-Schematic, ngspice: `signoff sim benches/blocks.toml blk_os_dac blk_trim_dac blk_lvl_dac --corner CORNER -j 3`, CORNER = tt, ss_cold, ss_hot, ff_cold, at commit 5e9ae8e (the divider of 7.5 k / 17.5 k into 0.25 pF). The table below was copied from those four runs' logs by a script that is not in the repository (not by scripts/datasheet.py), and is not regenerated by any target here.
-
-| figure | tt | ss_cold | ss_hot | ff_cold |
+| figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lsb_ua | 3.12 | 2.927 | 3.228 | 3.039 |
-| full_scale_ua | 396.3 | 371.7 | 410 | 386 |
-| i_code0_ua | -199.7 | -187.3 | -206.6 | -194.5 |
-| i_codemax_ua | 196.6 | 184.4 | 203.3 | 191.5 |
-| mid_diff_lsb | 3.065e-05 | 0.03621 | 0.02275 | 0.0164 |
-| mid_diff_signed_lsb | -3.065e-05 | 0.03621 | -0.02275 | 0.0164 |
-| dnl_max_lsb | 0.0002108 | 0.04923 | 0.03111 | 0.02246 |
-| inl_max_lsb | 0.000403 | 0.04773 | 0.02903 | 0.02114 |
-| iout_total_max_ua | 199.7 | 187.3 | 206.7 | 194.5 |
-| ivcc_max_ua | 100.2 | 87.37 | 85.36 | 117.6 |
-| ivcc_min_ua | 100.2 | 87.37 | 85.34 | 117.6 |
-| ivddl_max_ua | 0.0003198 | 2.525e-05 | 0.004439 | 0.0004267 |
-| vout_min_v | 2.261 | 2.139 | 2.134 | 2.387 |
-| vout_max_v | 2.32 | 2.195 | 2.195 | 2.445 |
-| vce_min_v | 0.5758 | 0.4239 | 0.4997 | 0.6629 |
-| vce_max_v | 1.331 | 1.364 | 1.208 | 1.427 |
-| vb_v | 1.04 | 1.132 | 0.9802 | 1.072 |
-| vcas_v | 1.749 | 1.662 | 1.659 | 1.836 |
-| vsum_v | 1.357 | 1.113 | 1.351 | 1.296 |
-| compliance_lo_v | 0.9093 | 0.7628 | 0.9349 | 0.922 |
-| compliance_hi_v | 2.439 | 2.286 | 2.429 | 2.474 |
-| i_fullside_ua | 198.1 | 185.9 | 205 | 193 |
-| cout_ff | 3.302 | 3.606 | 3.576 | 3.057 |
-| settle_mid_ns | 1.366 | 1.905 | 2.122 | 0.9018 |
-| settle_full_ns | 4.1 | 2.957 | 4.538 | 2.158 |
-| glitch_mid_lsb | 86.68 | 76.06 | 55.61 | 130 |
-| vcas_settle_ns | 6.186 | 7.406 | 7.31 | 5.051 |
+| lsb_ua | 3.193 | 2.6 | 2.61 | 3.924 |
+| full_scale_ua | 405.5 | 330.2 | 331.4 | 498.3 |
+| os_code0_mv | 36.3 | 32.61 | 32.22 | 40.44 |
+| os_codemax_mv | -35.72 | -32.09 | -31.7 | -39.79 |
+| dnl_max_lsb | 0.2357 | 0.2356 | 0.2794 | 0.236 |
+| inl_max_lsb | 0.1696 | 0.1553 | 0.2147 | 0.1793 |
+| step_min_lsb | 0.7643 | 0.7644 | 0.7206 | 0.764 |
+| monotonic | 1 | 1 | 1 | 1 |
+| mid_diff_lsb | 0.1314 | 0.1312 | 0.156 | 0.1317 |
+| glitch_max_lsb | 2.912 | 5.008 | 3.544 | 2.792 |
+| glitch_i_max_lsb | 2.873 | 4.884 | 3.485 | 2.752 |
+| settle_max_ns | 2.1 | 2.7 | 2.355 | 1.655 |
+| vce_max_v | 1.086 | 0.9681 | 1.093 | 1.178 |
+| vce_min_v | 1.025 | 0.8847 | 1.042 | 1.135 |
+| vbc_max_v | -0.268 | -0.2381 | -0.2146 | -0.2984 |
+| mos_vds_max_v | 0.975 | 0.9936 | 0.9091 | 0.9687 |
+| mos_vgs_max_v | 1.2 | 1.14 | 1.14 | 1.26 |
+| mos_vdg_max_v | 1.247 | 1.258 | 1.075 | 1.27 |
+| powerup_mos_vdg_max_v | 1.237 | 1.244 | 1.066 | 1.259 |
+| iout_total_max_ua | 229 | 191.4 | 181.7 | 279.9 |
+| ivcc_max_ua | 125.6 | 106.4 | 108.8 | 148.2 |
+| ivddl_max_ua | 72.74 | 69.37 | 47.64 | 87.46 |
+| vout_min_v | 2.236 | 2.109 | 2.085 | 2.364 |
+| vout_max_v | 2.272 | 2.142 | 2.117 | 2.404 |
+| vcas_v | 1.966 | 1.867 | 1.868 | 2.064 |
+| vsum_mid_v | 1.173 | 1.168 | 1.01 | 1.209 |
+| vbn_v | 0.4594 | 0.4793 | 0.4988 | 0.4317 |
+| buffer_gain | 1.088 | 1.009 | 1.146 | 1.152 |
 
+| step | tt glitch LSB / settle ns | ss_hot glitch LSB / settle ns | ss_cold glitch LSB / settle ns | ff_cold glitch LSB / settle ns |
+|---|---|---|---|---|
+| 63 -> 64 | 1.851 / 1.075 | 2.187 / 1.215 | 2.103 / 1.685 | 1.849 / 0.865 |
+| 64 -> 63 | 1.81 / 1.06 | 2.176 / 1.475 | 2.121 / 1.7 | 1.74 / 0.86 |
+| 63 -> 31 | 0.5488 / 1.38 | 2.156 / 1.945 | 1.29 / 1.87 | 0.5165 / 1.075 |
+| 31 -> 32 | 1.704 / 1.045 | 2.111 / 1.52 | 1.198 / 1.755 | 1.79 / 0.84 |
+| 32 -> 31 | 2.633 / 1.145 | 3.004 / 1.245 | 3.158 / 1.5 | 2.526 / 0.95 |
+| 31 -> 15 | 0.2371 / 1.05 | 0.973 / 1.635 | 0.534 / 1.745 | 0.2208 / 0.835 |
+| 15 -> 16 | 1.537 / 1.025 | 2.043 / 1.575 | 1.176 / 1.81 | 1.595 / 0.82 |
+| 16 -> 15 | 2.912 / 1.25 | 3.253 / 1.28 | 3.544 / 1.54 | 2.792 / 1.08 |
+| 15 -> 7 | 0.1571 / 0.925 | 0.3041 / 1.045 | 0.04369 / 1.31 | 0.1591 / 0.735 |
+| 7 -> 8 | 0.1525 / 0.635 | 0.1881 / 0.725 | 0.9541 / 1.19 | 0.1684 / 0.51 |
+| 8 -> 7 | 0.06706 / 0.995 | 0.01591 / 1.07 | 0.2264 / 1.355 | 0.08613 / 0.815 |
+| 7 -> 3 | 0.116 / 0.86 | 0.1581 / 0.98 | 0.04139 / 1.225 | 0.1177 / 0.685 |
+| 3 -> 4 | 0.06863 / 0.695 | 0.0711 / 0.79 | 0.2913 / 0.96 | 0.1016 / 0.56 |
+| 4 -> 3 | 0.006254 / 0.705 | 0.008096 / 0.785 | 0.04602 / 1.035 | 0.004415 / 0.565 |
+| 3 -> 1 | 0.09397 / 0.81 | 0.1149 / 0.925 | 0.04821 / 1.15 | 0.1215 / 0.645 |
+| 1 -> 2 | 0.0725 / 0.735 | 0.07217 / 0.835 | 0.05658 / 1.03 | 0.09012 / 0.59 |
+| 2 -> 1 | 0.003434 / 0.73 | 0.0367 / 0.82 | 0.004504 / 1.06 | 0.004652 / 0.585 |
+| 1 -> 0 | 0.1557 / 0.775 | 0.1518 / 0.895 | 0.1035 / 1.085 | 0.1809 / 0.62 |
+| 0 -> 127 | 1.067 / 2.1 | 4.415 / 2.7 | 0.728 / 2.18 | 0.8241 / 1.655 |
+| 127 -> 0 | 0.8817 / 1.845 | 5.008 / 2.61 | 1.086 / 2.355 | 0.5741 / 1.235 |
 
-## For users
+Worst glitch of a one-LSB (major-carry or LSB) step: tt 2.91, ss_hot 3.25, ss_cold 3.54, ff_cold 2.79 LSB, each at the carry 16 -> 15 (the down carries are the larger: the binary elements turning on lag the thermometer element turning off by a few % of the edge); every step is monotonic within that excursion. This meets the 4 LSB asked for with little margin at ss_cold. The full-scale steps overshoot by 0.6 to 1.1 LSB at tt, ss_cold and ff_cold and by 4.4 / 5.0 LSB at ss_hot (of a 127-LSB step), and settle within 0.5 LSB in 1.2 to 2.7 ns; a one-LSB step settles in 0.5 to 1.9 ns.
 
-| corner | LSB uA | full scale uA | DNL max LSB | mid code LSB | output range V (1 %) | total current uA |
-|---|---|---|---|---|---|---|
-| tt | 3.12 | 396.3 | 0.0002108 | 3.065e-05 | 0.9093 to 2.439 | 199.7 + 100.2 from vcc |
-| ss_cold | 2.927 | 371.7 | 0.04923 | 0.03621 | 0.7628 to 2.286 | 187.3 + 87.37 from vcc |
-| ss_hot | 3.228 | 410 | 0.03111 | 0.02275 | 0.9349 to 2.429 | 206.7 + 85.36 from vcc |
-| ff_cold | 3.039 | 386 | 0.02246 | 0.0164 | 0.922 to 2.474 | 194.5 + 117.6 from vcc |
-
-- Codes: CMOS 0 / vddl, LSB first; the block holds its own code inverters. vddl current is leakage only (pA).
-- The LSB follows the HBT and temperature corner (the table; rppd tracking removes most of the sheet-resistance corner). The bits switch the sinks' bases from vb, so the DAC loads vb only with its sinks' base currents.
-- Settling after a code step is a few ns; at the major carry the output glitches by the figure `glitch_mid_lsb` (a doublet, both signs, within about 0.2 ns of the edge in the transient, then settled within the `settle_*` figures); change codes while the data are not needed, as the calibration loops do.
-- Why the LSB moves with temperature: the cells run at 1/16 of the bias reference's current density, so a cell's emitter-resistor drop is 0.25 V plus the PTAT VT ln(density ratio); the tap DAC's cells run at the reference's density and its LSB holds within 0.5 %.
-- Output range: the output cascode holds the current from the compliance figure up to vcc; above the upper figure its Vce passes 1.5 V (the conventions' limit), so keep the load nodes at level A (vcc - 0.15 to vcc - 0.35 V). Added capacitance on each load node: the figure `cout_ff` (one small cascode collector).
+- Range and LSB: 2.60 uA (ss_hot, ss_cold) to 3.92 uA (ff_cold) a step; the offset at the buffer's output is +32.2 / -31.7 mV at ss_cold, +36.3 / -35.7 mV at tt and +40.4 / -39.8 mV at ff_cold. The current follows (vcc - Vgs) / rref: -19 % at ss, +23 % at ff_cold around the design value (the old HBT design moved +-4 %).
+- DNL at most 0.28 LSB, INL 0.21 LSB, the mid code within 0.16 LSB of zero; monotonic at every corner (the smallest step 0.72 LSB).
+- Device voltages (worst over DC and transient): npn13G2 Vce 0.88 to 1.18 V (ff_cold the highest), Vbc at most -0.21 V (ss_cold: forward active); lv MOS Vds at most 0.99 V, Vgs at most vddl, drain-to-gate/bulk at most 1.27 V (under 1.32 V), 1.26 V during power-up.
+- Current: 200 uA at the design value (182 uA ss_cold to 280 uA ff_cold, with the 24 uA of bleeds) from ugbuf's outputs, 106 to 148 uA from vcc (divider and reference), 48 to 87 uA from vddl (gate dividers).
 
 ## Design failures
-- Steering the current with sg13_lv nmos switches at the sinks' collectors had no headroom: with the gate at vddl = 1.14 V (ss_cold) the switch's source must stay near 0.6 V for the sink's Vce, which left about 0.54 V of Vgs, some 1 uA per 4 um of width. The bases are switched instead (drivers powered from vb); no MOS carries the DAC current.
-- The kit's npn13G2 allows Nx up to 10: bits above Nx = 8 are parallel Nx = 8 devices on a common emitter.
-- ngspice vectors of one analysis are not visible in the next plot: the LSB and the nominal node are kept as variables (`set`) for the later analyses.
-- A cell of 8 units (the lower three bits at 1/8 to 1/2 of the cell's current density) gave 0.15 LSB of DNL and 0.09 LSB at the mid code at -40 C (PTAT part of the Vbe difference); a cell of 4 units gives under 0.06 LSB.
-- The compliance sweep first started at 0.6 V and missed the 1 % point at ss_cold (below 0.6 V); it starts at 0.2 V.
+- The HBT-sink DAC (every bit switching a sink's base from vb) glitched 56 to 130 LSB at the major carry, and its 1.5 uA LSB sinks were where ngspice's time steps collapsed in the lane; its cascodes reached 1.50 V of Vce at ff_cold. Replaced by the steered lv NMOS design; trim_dac's notes give the intermediate failures (decoder skew, the source node collapsing at the crossing, a low rail that left the drivers' NMOS off).
 
 ## Not run
-- No mismatch samples (the kit's mismatch corners were not used); no noise run; the real load blocks (ugbuf) are not in the bench, a resistive model stands in.
+- No mismatch samples; no noise run; the summers on ugbuf's outputs are a capacitance, not the real dfe_sum pair.
