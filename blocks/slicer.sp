@@ -1,85 +1,135 @@
-* slicer: npn13G2 CML master-slave flip-flop, the DFE's data (and error) slicer at 5 GHz
+* slicer: npn13G2 CML master-slave flip-flop with a trimmed preamplifier, the DFE's data (and error)
+* slicer at 5 GHz
 *
 * Ports: d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss
 * Topology:
-*   Clock: emitter followers qf_p/qf_n (Nx=2, pull-down rf_p/rf_n, rppd) shared by both
-*     latches, so ck_p/ck_n are level A; the clock pairs sit one Vbe lower.
-*   Master: loads rlm to vcc on nodes mp/mn. The degenerated input pair qi_p/qi_n (rdg to the
-*     common node ei, own tail qti) is ALWAYS on: it tracks d at every instant. The
-*     cross-coupled hold pair qh_p/qh_n gets its tail (qtm) through qm_h while ck_p > ck_n;
-*     while ck_p < ck_n the clock pair's other side qm_d dumps that current into vcc through
-*     the diode-connected qdd (which keeps qm_d's Vce near one Vbe). So the master tracks while
-*     ck is low and regenerates/holds while ck is high, with the hold current (1.3 mA) above
-*     the input pair's whole tail (0.9 mA) plus the trim.
-*     Because the input pair and the trim currents are both present before and during the
-*     regeneration, the threshold at speed equals the DC (tracking) threshold; with a clocked
-*     input pair the trim acted alone during the clock crossing and the 5 GHz threshold was
-*     1.3 to 2 times the DC one, varying with the corner.
+*   Preamplifier (always on): the degenerated pair qp_p/qp_n (rdg to the common node ep, tail
+*     qtp) with loads rlp to vcc on its two output nodes, which are the ports it_p and it_n
+*     themselves (it_p rises with d_p). The trim and level DACs sink their currents there, so
+*     the threshold is set in this stage and the master never sees the trim.
+*   Master: loads rlm on mp/mn; an undegenerated input pair qi_p/qi_n on it_p/it_n, always on,
+*     with its own small tail qti; a cross-coupled hold pair qh_p/qh_n whose tail (qtm) a clock
+*     pair switches in (qm_h) while ck_p > ck_n, and dumps into vcc (qm_d, through the
+*     diode-connected qdd, which keeps qm_d's Vce near one Vbe) while ck_p < ck_n. So the
+*     master tracks while ck is low and regenerates/holds while ck is high.
+*   Why a limiting stage ahead of the master, not only a larger hold tail: in the half-rate DFE
+*     the next 10 Gb/s bit reaches d half-way through the hold, and everything that feeds the
+*     master's nodes then pulls against the held state. With the trim in the master's loads that
+*     was the whole input tail plus up to 0.37 mA of trim and level, and the held difference has
+*     to stay under about 0.3 V (it is the hold pair's forward base-collector voltage), so a hold
+*     tail of twice that (about 2.6 mA) left the hold pair too little difference to stay switched
+*     at 125 C (a DC hold test at ss_hot: it held only 0.2 mA beyond the opposing input). Here the
+*     preamplifier takes the trim, and the master's input pair is a limiter: fully switched by a
+*     few tens of mV, it can never pull more than its own 0.25 mA against the hold, whatever the
+*     input or the trim; the 2.0 mA hold tail is eight times that (the rule ih >= 2 * (opposing
+*     current) with a wide margin, because the hold pair's usable strength at ss_hot is only
+*     about 0.3 * ih). The preamplifier adds about 5 ps (200 ohm into about 25 fF) to the
+*     DFE loop; its linear range covers the summer's +-0.3 V and the trim.
+*     The input stages are always on, so the threshold at speed equals the DC (tracking)
+*     threshold; with a clocked input pair the trim acted alone during the clock crossing and
+*     the 5 GHz threshold was 1.3 to 2 times the DC one.
 *   Slave (transparent while ck_p > ck_n, holds while ck_p < ck_n): loads rls on q_p/q_n;
 *     data pair qs_p/qs_n on mp/mn, hold pair qk_p/qk_n, clock pair qs_t/qs_h, tail qts.
 *   So q takes the value of d at the rising edge of ck (ck_p rising above ck_n), a
 *     clock-to-q after it, and holds it one clock period. Non-inverting: d_p > d_n gives
 *     q_p > q_n.
-*   Trim: it_p sinks current from mp (the master's q_p-side load node), it_n from mn.
-*     q = 1 when (d_p - d_n) > Vth, Vth = +(it_p - it_n) * (rdg + re + ...), about +0.39 mV
-*     per uA at tt (0.33 at ff_cold to 0.49 at ss_hot, following rppd and Vt): a positive
-*     it_p - it_n raises the threshold; +-300 uA moves it about +-115 mV at tt.
-*     Common-mode trim current (it_p + it_n) lowers the master's levels by 0.23 V per mA.
+*   Trim: I(it_p) lowers it_p, I(it_n) lowers it_n. q = 1 when (d_p - d_n) > Vth, with
+*     Vth = (I(it_p) - I(it_n)) * (rdg + 2 Vt / ipre) near zero (292 + 58 ohm at tt); at
+*     300 uA, Vth = 300 uA * rdg + Vt ln((ipre + 300 uA)/(ipre - 300 uA)), about 116 mV at tt,
+*     as before this stage existed: about 0.39 mV per uA at tt over +-300 uA (the bench prints
+*     it per corner). A positive I(it_p) - I(it_n) raises the
+*     threshold. The bench prints it at +-300 uA, +60 uA and +-360 uA, and the slope.
+*     Common-mode trim current (I(it_p) + I(it_n)) lowers it_p/it_n by rlp per mA (0.2 V/mA).
 *   Neutralisation: qs_p's Cbc couples q_n into mp (qs_n's q_p into mn); as the slave turns
 *     transparent its outputs move toward the middle and would push the master toward the
-*     previous bit. The same capacitance (xcn, cap_cmim) from q_p to mp and q_n to mn
-*     cancels it.
-* Bias current (tt): input pair 0.9 mA, hold 1.3 mA, slave 0.9 mA, followers 2 x 0.15 mA:
-*   about 3.4 mA.
-* Swing: q_p/q_n from vcc down to about vcc - 0.3 V (0.6 Vppd, level A); the master's nodes
-*   hold about 0.3 V differential plus the input pair's signal.
-* Sizes:
-*   rlm rppd w=2u l=1.52u (230 ohm): 1.3 mA * 230 ohm = 0.3 V held on the master; low enough
-*       that the hold pair's Vce (Vbe less the held difference) stays above 0.3 V at ss_hot.
-*   rdg rppd w=2u l=2.0u (292 ohm per side): with re (about 58 ohm at 0.45 mA) gives about
-*       0.39 kohm: 150 mV moves about 0.37 mA of the 0.9 mA tail (incremental gain at
-*       150 mV within 5 % of that at 0), and 300 uA of level moves the threshold ~115 mV.
-*   rei, res rppd w=4u l=2.56u (182 ohm): 0.9 mA tails; rem rppd w=4u l=1.52u (115 ohm):
-*       1.3 mA hold tail; all at vb = 1.04 V.
-*   rls rppd w=2u l=2.32u (333 ohm): 0.9 mA * 333 ohm = 0.3 V; with about 50 fF of load (the
-*       other path's feedback pair, the 1:2 tree's input and wire) the output time constant
-*       is about 17 ps.
-*   rf  rppd w=0.5u l=19u (9.8 kohm): 0.15 mA per follower.
-*   qf, qm_h, qm_d, qs_t, qs_h npn13G2 Nx=2: lower Vbe in the clock path keeps the tails'
-*       Vce above 0.3 V at ss_cold at the clock's crossing (as in cml_latch).
+*     previous bit. The same capacitance (xcn, cap_cmim) from q_p to mp and q_n to mn cancels it.
+* Bias current (tt, vb = 1.04 V): preamplifier 0.9 mA, master input 0.25 mA, hold 2.0 mA,
+*   slave 0.9 mA, followers 2 x 0.15 mA: about 4.35 mA (the DACs' currents come on top,
+*   through rlp).
+* Swing: q_p/q_n from vcc down to about vcc - 0.3 V (0.6 Vppd, level A). it_p/it_n: up to
+*   ipre * rlp = 0.18 V of differential, level A, common mode lowered by the trim. Master:
+*   (ih + iin) * rlm = 0.28 V held with the input, (ih - iin) * rlm = 0.22 V against it.
+* Sizes (rppd from the kit's fit at tt: w = 1 um: R = 70.1 + 256.9*l[um] ohm; w = 2 um:
+*   R = 35.05 + 128.45*l[um] ohm; w = 4 um: R = 17.5 + 64.2*l[um] ohm):
+*   ipre 0.9 mA, rdg 292 ohm per side (w=2u l=2.0u): Vth per uA = rdg + 2 Vt/ipre, the same
+*       trim range as before; ipre is 2.4 times the largest one-sided trim plus level
+*       (0.37 mA), so the pair stays in its steering range there.
+*   rep 182 ohm (w=4u l=2.56u): (vb - Vbe(0.9 mA)) / ipre = (1.04 - 0.876) / 0.9 mA.
+*   rlp 200 ohm: up to (ipre + 0.37 mA) * rlp = 0.25 V below vcc, which keeps qp's Vbc under
+*       0.3 V with d at vcc - 0.25 V +- 0.175 V; output pole with about 25 fF near 30 GHz.
+*   iin 0.25 mA, rei = (vb - Vbe(0.25 mA)) / iin = (1.04 - 0.814) / 0.25 mA = 904 ohm:
+*       the master's input tail, the only current that can oppose the hold.
+*   rci 1.2 kohm in the master input tail's collector: 0.3 V at 0.25 mA. The pair's emitters
+*       sit one Vbe under level A, so without it the tail saw 1.46 V of Vce at tt (over the
+*       1.4 V limit); with it about 1.2 V at ff_cold and still 0.7 V at ss_cold.
+*   ih 2.0 mA, rem = (vb - Vbe(0.5 mA per emitter)) / ih = (1.04 - 0.862) / 2.0 mA = 89 ohm,
+*       qtm Nx=4 (a low current density keeps vb - Vbe, and ih, up at 125 C).
+*   rlm 124 ohm = 0.28 V / (ih + iin): the hold pair's Vbc stays under 0.3 V (0.3 V / 2.25 mA
+*       gave 0.315 V at tt); held against the input the difference is still
+*       (ih - iin) * rlm = 0.22 V.
+*   qh Nx=2: 1 to 2 mA per device; two emitters halve the series resistance that weakens
+*       the hold (Nx=1 held 30 % less against an opposing current in the DC hold test).
+*   rls 320 ohm = 0.29 V / 0.9 mA: the swing that is also the slave pairs' Vbc (333 ohm gave
+*       0.312 V at tt); with about 55 fF of load (the
+*       other path's feedback input, the 1:2 tree's input and 15 fF of wire) the output time
+*       constant is about 18 ps.
+*   res 182 ohm (w=4u l=2.56u): 0.9 mA slave tail.
+*   rf  9.8 kohm (w=0.5u l=19u): 0.15 mA per follower.
+*   qm_h, qm_d Nx=4 (0.5 mA per emitter), qdd Nx=2; qf, qs_t, qs_h Nx=2: a lower Vbe in the
+*       clock path keeps the tails' Vce up at ss_cold at the clock's crossing (as in cml_latch).
 *   xcn cap_cmim 1.14 x 1.14 um (about 2 fF): the Cbc of one Nx=1 npn13G2 (cbco + cjc +
 *       cjep, about 1.9 fF at zero bias).
-*   other npn13G2 Nx=1: 0.45 to 1.3 mA per device is near the fT peak of one emitter.
+*   other npn13G2 Nx=1: 0.25 to 0.9 mA per device.
 .subckt slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss
+* preamplifier load: rlp = 200 ohm, l = (rlp - 35.05)/128.45 um at w = 2 um
+.param rlp_l = {(200 - 35.05)/128.45*1e-6}
+* master input tail: rei = (1.04 - 0.814)/0.25 mA; l = (rei - 70.1)/256.9 um at w = 1 um
+.param rei_r = {(1.04 - 0.814)/0.25e-3}
+.param rei_l = {(rei_r - 70.1)/256.9*1e-6}
+* master input tail's collector resistor: rci = 0.3 V / 0.25 mA = 1.2 kohm; l = (rci - 70.1)/256.9 um at w = 1 um
+.param rci_l = {(0.3/0.25e-3 - 70.1)/256.9*1e-6}
+* hold tail: rem = (1.04 - 0.862)/2.0 mA; l = (rem - 17.5)/64.2 um at w = 4 um
+.param rem_r = {(1.04 - 0.862)/2.0e-3}
+.param rem_l = {(rem_r - 17.5)/64.2*1e-6}
+* master load: rlm = 0.28 V/(ih + iin) = 0.28/2.25 mA; l = (rlm - 35.05)/128.45 um at w = 2 um
+.param rlm_r = {0.28/2.25e-3}
+.param rlm_l = {(rlm_r - 35.05)/128.45*1e-6}
+* slave load: rls = 0.29 V / 0.9 mA = 320 ohm; l = (rls - 35.05)/128.45 um at w = 2 um
+.param rls_l = {(0.29/0.9e-3 - 35.05)/128.45*1e-6}
 * clock followers (shared)
 xqf_p vcc ck_p ckf_p vss npn13G2 Nx=2
 xqf_n vcc ck_n ckf_n vss npn13G2 Nx=2
 xrf_p ckf_p vss vss rppd w=0.5u l=19u
 xrf_n ckf_n vss vss rppd w=0.5u l=19u
+* ---- preamplifier: its output nodes are it_p and it_n, where the trim DACs sink ----
+xrlp_p vcc it_p vss rppd w=2u l={rlp_l}
+xrlp_n vcc it_n vss rppd w=2u l={rlp_l}
+xqp_p it_n d_p ep_p vss npn13G2 Nx=1
+xqp_n it_p d_n ep_n vss npn13G2 Nx=1
+xrdg_p ep_p ep vss rppd w=2u l=2.0u
+xrdg_n ep_n ep vss rppd w=2u l=2.0u
+xqtp ep vb erp vss npn13G2 Nx=1
+xrep erp vss vss rppd w=4u l=2.56u
 * ---- master ----
-xrlm_p vcc mp vss rppd w=2u l=1.52u
-xrlm_n vcc mn vss rppd w=2u l=1.52u
-* trim: it_p and it_n are sinks (the trim DAC pulls current out of mp and mn)
-vtp mp it_p 0
-vtn mn it_n 0
-* degenerated input pair, always on
-xqi_p mn d_p ei_p vss npn13G2 Nx=1
-xqi_n mp d_n ei_n vss npn13G2 Nx=1
-xrdg_p ei_p ei vss rppd w=2u l=2.0u
-xrdg_n ei_n ei vss rppd w=2u l=2.0u
-xqti ei vb eri vss npn13G2 Nx=1
-xrei eri vss vss rppd w=4u l=2.56u
+xrlm_p vcc mp vss rppd w=2u l={rlm_l}
+xrlm_n vcc mn vss rppd w=2u l={rlm_l}
+* input pair, always on, undegenerated (a limiter: at most iin against the hold)
+xqi_p mn it_p ei vss npn13G2 Nx=1
+xqi_n mp it_n ei vss npn13G2 Nx=1
+xrci ei eci vss rppd w=1u l={rci_l}
+xqti eci vb eri vss npn13G2 Nx=1
+xrei eri vss vss rppd w=1u l={rei_l}
 * hold pair, switched on while ck_p > ck_n
-xqh_p mn mp eh vss npn13G2 Nx=1
-xqh_n mp mn eh vss npn13G2 Nx=1
-xqm_h eh ckf_p etm vss npn13G2 Nx=2
-xqm_d edd ckf_n etm vss npn13G2 Nx=2
-xqdd vcc vcc edd vss npn13G2 Nx=1
-xqtm etm vb erm vss npn13G2 Nx=1
-xrem erm vss vss rppd w=4u l=1.52u
+xqh_p mn mp eh vss npn13G2 Nx=2
+xqh_n mp mn eh vss npn13G2 Nx=2
+xqm_h eh ckf_p etm vss npn13G2 Nx=4
+xqm_d edd ckf_n etm vss npn13G2 Nx=4
+xqdd vcc vcc edd vss npn13G2 Nx=2
+xqtm etm vb erm vss npn13G2 Nx=4
+xrem erm vss vss rppd w=4u l={rem_l}
 * ---- slave ----
-xrls_p vcc q_p vss rppd w=2u l=2.32u
-xrls_n vcc q_n vss rppd w=2u l=2.32u
+xrls_p vcc q_p vss rppd w=2u l={rls_l}
+xrls_n vcc q_n vss rppd w=2u l={rls_l}
 xqs_p q_n mp es vss npn13G2 Nx=1
 xqs_n q_p mn es vss npn13G2 Nx=1
 xqk_p q_n q_p ek vss npn13G2 Nx=1

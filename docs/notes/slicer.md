@@ -1,80 +1,133 @@
 # slicer
 
-CML master-slave flip-flop of npn13G2 for the half-rate DFE (even, odd and error slicers),
-clocked at 5 GHz. Ports: `slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss`.
+CML master-slave flip-flop of npn13G2 with a trimmed preamplifier, for the half-rate DFE (even,
+odd and error slicers), clocked at 5 GHz. Ports: `slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss`
+(unchanged).
 
 - Sampling: q takes d at the rising edge of ck (ck_p going above ck_n), non-inverting
   (d_p > d_n gives q_p > q_n), a clock-to-q later, and holds it one clock period. The master
   tracks while ck_p < ck_n and regenerates/holds while ck_p > ck_n; the slave is transparent
   while ck_p > ck_n.
-- Master: 230 ohm rppd loads on mp/mn; an always-on input pair with 292 ohm emitter
-  degeneration per side (0.9 mA tail; incremental gain at +-150 mV is 96 % of that at 0 at tt,
-  92 % at ss_hot); a cross-coupled hold pair whose 1.3 mA tail a clock pair switches in while
-  ck is high and dumps into vcc (through a diode-connected npn13G2) while ck is low.
-- Slave: 333 ohm loads, 0.9 mA. Clock followers (Nx=2, 9.8 kohm) shared by both latches.
-- Levels: every port level A; q swings from vcc to about vcc - 0.3 V per side.
-- Trim: it_p sinks current from mp (the master's q_p-side load node), it_n from mn.
-  q = 1 when d_p - d_n > Vth, Vth = +k * (it_p - it_n): a positive it_p - it_n raises the
-  threshold. k = 0.39 mV/uA at tt (0.41 ss_cold, 0.49 ss_hot, see the table for ff_cold);
-  +-300 uA moves the threshold +-117 mV at tt, +-148 mV at ss_hot; +390 uA (level plus full
-  trim) +153 mV at tt. The trim's common mode (it_p + it_n) lowers the master's levels by
-  0.23 V per mA.
-- Because the input pair stays on, the threshold at 5 GHz equals the DC one (scratch check
-  with DC inputs and a running clock: at tt, ss_cold and ff_cold the 5 GHz threshold for 60,
-  150 and 300 uA fell within the 10 to 20 mV steps of the DC value; at ss_hot it lay 10 to
-  30 % above it).
-- Neutralisation: 2 fF cap_cmim from q_p to mp and q_n to mn cancel the slave data pair's Cbc.
+- Preamplifier (always on): a degenerated pair (292 ohm a side, 0.9 mA tail) into 200 ohm loads.
+  Its two output nodes are the ports it_p and it_n themselves (no 0 V ammeters): the trim and
+  level DACs sink there, so the threshold is set in this stage.
+- Master: 124 ohm loads; an undegenerated input pair on it_p/it_n with a 0.25 mA tail (always on)
+  acts as a limiter: whatever the input and the trim, it can pull no more than 0.25 mA against the
+  held state; a cross-coupled hold pair (Nx=2) whose 2.0 mA tail a clock pair switches in while
+  ck is high and dumps into vcc (through a diode-connected npn13G2) while ck is low. The hold tail
+  is eight times the only current that opposes it (the rule "hold tail at least twice the input
+  tail plus the trim that reaches the master" with margin; at 125 C the hold pair's usable strength
+  is only about 0.3 of its tail).
+- Slave: 320 ohm loads, 0.9 mA. Clock followers (Nx=2, 9.8 kohm) shared by both latches.
+  2 fF cap_cmim from q_p to mp and q_n to mn cancel the slave data pair's Cbc.
+- Levels: every port level A; q swings from vcc to about vcc - 0.3 V per side; it_p/it_n from
+  vcc to about vcc - 0.25 V (the preamplifier's 0.9 mA plus up to 0.37 mA of trim and level).
+- Trim: it_p lowers it_p, it_n lowers it_n; q = 1 when d_p - d_n > Vth, Vth rising with
+  I(it_p) - I(it_n). Near zero the slope is rdg + 2 Vt / 0.9 mA (the table's th_mv_per_ua is the
+  mean over +-300 uA); the range is as wide as before this stage existed (+-116 mV at tt for
+  +-300 uA before, see the table for now). For trim_dac and lvl_dac: V per uA = th_mv_per_ua below,
+  per corner; the largest one-sided trim-plus-level current the input stage is sized for is
+  0.37 mA (the preamplifier's 0.9 mA tail balances it with margin).
+- Current: about 4.4 mA at tt from vcc (3.4 mA before), the DACs' currents on top.
 
 ## Figures (schematic, ngspice)
 
-Command: `taskset -c 6 signoff sim <dev configuration> slicer --corner C`
-(benches/blocks/slicer.sp: 5 GHz clock from 25 ohm legs; PRBS7 at 5 Gb/s through 300 ohm legs,
-cm vcc - 0.25 V; each slicer loaded by a real dfe_sum feedback pair with a 1.5 mA tail, a real
-cml_demux2 and 10 fF wire per q net; errors over 124 bits).
+Command: `signoff sim benches/blocks.toml blk_slicer --corner tt,ss_hot,ss_cold,ff_cold -j 1`
+(pinned to one core), on the uncommitted tree on top of c8d8db9 (the loads dfe_sum, cml_latch and
+cml_demux2 as they stood in that tree, with dfe_sum's new feedback followers).
 
-| figure | tt | ss_cold | ss_hot | ff_cold |
+Bench (benches/blocks/slicer.sp): 5 GHz clock from 25 ohm legs, 20 ps edges; data through 300 ohm
+legs at common mode vcc - 0.25 V, 25 ps edges; each slicer loaded by a real dfe_sum feedback input
+(1.5 mA tap), a real cml_demux2 and 15 fF of estimated wire per q net; ideal sinks stand in for
+trim_dac and lvl_dac at their worst-corner full scale (63 uA, 306 + 63 = 369 uA) with their output
+capacitance. The half-rate pattern is the 10 Gb/s stream 1 0 0 1 repeated: every sampled bit is
+followed, half-way through its hold, by its opposite. 13 decisions a case (k = 2 .. 14), read at
+130 ps after the clock's crossing, right only with the right sign and at least 0.15 V of q_p - q_n.
+
+The table was copied from the four corners' logs of that one run (build folder spec/blk_slicer/CORNER/run.log)
+by a small script that is not in the repository.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| errors / bits | 0 / 124 | 0 / 124 | 0 / 124 | 0 / 124 |
-| errors_10mv | 0 | 0 | 0 | 0 |
-| errors_level | 0 | 0 | 0 | 0 |
-| clock-to-q max ps (min) | 16.7 (16.6) | 18.0 (17.9) | 24.4 (24.3) | 12.4 (12.3) |
-| clock-to-q at 10 mV, max ps | 23.0 | 24.0 | 39.4 | 15.4 |
-| clock-to-q of the level case, max ps | 18.8 | 19.4 | 27.1 | 14.8 |
-| other path's summer settles (90 %), ps | 33.3 | 36.0 | 55.6 | 24.4 |
-| q swing per side, mV | 311 | 328 | 243 | 349 |
-| master swing, mV | 372 | 392 | 284 | 426 |
-| idd from vcc, mA | 3.19 | 3.05 | 2.29 | 3.98 |
-| Vce min / max, V | 0.399 / 1.143 | 0.342 / 1.160 | 0.366 / 1.174 | 0.426 / 1.176 |
-| tails' Vce min, V | 0.604 | 0.342 | 0.717 | 0.583 |
-| threshold at +-300 uA, mV | +-116.7 | +-123.1 | +-147.8 | +-98.8 |
-| threshold at +60 uA, mV | 23.2 | 24.5 | 28.9 | 19.7 |
-| threshold at +390 uA, mV | 152.6 | 160.7 | 196.6 | 128.7 |
-| shift per uA, mV/uA | 0.389 | 0.410 | 0.493 | 0.329 |
-| tracking gain | 0.598 | 0.615 | 0.525 | 0.645 |
-| gain at 150 mV / at 0 | 96.1 % | 97.3 % | 92.0 % | 97.6 % |
-| vb, V | 1.024 | 1.098 | 0.903 | 1.093 |
+| wrong / decisions, a0 (trim mid), +-0.35 V | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, trim + (63 uA on it_p) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, trim - (63 uA on it_n) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, level + (369 uA on it_p) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, level - (369 uA on it_n) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, +-10 mV | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| smallest input resolved right, mV | 0.2 | 0.5 | 0.05 | 0.5 |
+| clock-to-q at 10 mV, max (min), ps | 23.9 (23.5) | 39.6 (39.1) | 24.5 (24.2) | 16.2 (15.9) |
+| clock-to-q at +-0.35 V, max (min), ps | 19.0 (19.0) | 27.6 (27.5) | 20.3 (20.2) | 14.0 (14.0) |
+| clock-to-q, level + case, max, ps | 19.1 | 28.8 | 20.3 | 14.0 |
+| other summer settled (90 %), ps | 41.8 | 75.4 | 42.7 | 27.0 |
+| setup, ps | -7.5 | -7.5 | -7.5 | -5.0 |
+| DFE loop (settle + setup), ps (<= 100) | 34.3 | 67.9 | 35.2 | 22.0 |
+| q swing per side, mV | 303 | 260 | 314 | 330 |
+| master held difference, with the input / least against it (level cases), mV | 294 / 229 | 253 / 199 | 304 / 240 | 326 / 250 |
+| idd from vcc (trim sinks excluded), mA | 4.43 | 3.66 | 4.19 | 5.21 |
+| Vce max / min, V | 1.181 / 0.401 | 1.158 / 0.342 | 1.254 / 0.321 | 1.249 / 0.438 |
+| tails' Vce min, V | 0.576 | 0.662 | 0.321 | 0.562 |
+| worst Vbc, switching devices / tails, V | 0.294 / 0.271 | 0.254 / 0.104 | 0.304 / 0.590 | 0.326 / 0.334 |
+| threshold at 0 uA, mV | 0.01 | 0.01 | 0.01 | 0.01 |
+| threshold at +300 / -300 uA, mV | 115.0 / -115.0 | 141.4 / -141.4 | 122.2 / -122.2 | 96.1 / -96.0 |
+| threshold at +60 uA, mV | 22.7 | 27.8 | 24.2 | 19.0 |
+| threshold at +360 / -360 uA, mV | 138.5 / -138.5 | 171.1 / -171.0 | 147.0 / -147.0 | 115.5 / -115.5 |
+| threshold per uA (mean over +-300 uA), mV/uA | 0.383 | 0.471 | 0.407 | 0.320 |
+| tracking gain (d to master) | 0.247 | 0.156 | 0.312 | 0.361 |
+| vb, V | 1.034 | 0.937 | 1.105 | 1.096 |
+| measurement failures | 0 | 0 | 0 | 0 |
 
+Reading the table:
+- Every decision right in every case at every corner: the hold survives the next bit at +-0.35 V
+  with the trim at full scale either way and with the error slicer's full level plus trim either
+  way, and at +-10 mV.
+- DFE loop: 68 ps at ss_hot (clock-to-q at 10 mV 39.6 ps inside the 75 ps to the other summer's
+  90 % point, then -7.5 ps of setup), within the 100 ps.
+- Vce: at most 1.25 V (ss_cold, ff_cold), under 1.4 V. Vbc: the switching devices reach 0.30 V at
+  ss_cold (the hold pair, at the master's largest held difference) and 0.33 V at ff_cold; the
+  tails of the two clocked stacks reach 0.59 V forward (Vce 0.32 V) at ss_cold at the clock's
+  crossing: with vcc at 2.375 V, a clock pair one Vbe under the clock and a tail base at vb (1.1 V)
+  the stack leaves no more (the old design and cml_latch are the same there); not met for the tails,
+  and said so.
+- Trim, for trim_dac and lvl_dac: the threshold moves by the table's mV per uA (mean slope over
+  +-300 uA): 0.38 at tt, 0.47 at ss_hot, 0.41 at ss_cold, 0.32 at ff_cold; +-300 uA gives
+  +-115 mV at tt (+-116.7 mV before), +-96 mV at ff_cold (+-98.8 mV before).
 
-errors: 200 mV differential input; errors_10mv: 10 mV differential (sensitivity); errors_level:
-it_p - it_n = +300 uA with +90 mV / +200 mV input. Clock-to-q: 50 % crossing of q_p - q_n from
-the clock's crossing at the slicer's pins, every transition of the run. fb settle: the other
-path's dfe_sum output reaching 90 % of its step, from the clock's crossing (the loop needs it
-within 100 ps). idd excludes the 60 uA of trim sinks. Vce from 2 ns on.
+Cases: a0 trim at mid; trim + / - = trim_dac full scale (63 uA) on it_p / it_n; level + / - =
+the error slicer with lvl_dac's full level plus full trim on one side (369 uA on it_p / it_n,
+about +-140 to +-180 mV of threshold); all at +-0.35 V. 10 mV: the same pattern at +-10 mV.
+Smallest input: decisions at falling amplitudes (10, 7, 5, 3, 2, 1.5, 1, 0.7, 0.5, 0.3, 0.2, 0.1,
+0.05 mV, signs alternating); the figure is the smallest amplitude at and above which every decision
+was right. Clock-to-q: from the clock's crossing at the slicer's pins to q_p - q_n crossing zero.
+Summer settling: the other path's dfe_sum output within 10 % of its step, from the clock's
+crossing (the larger of the +-0.35 V and the 10 mV case). Setup: a 0.2 V step to +-0.1 V whose
+25 ps edge ends delta before the clock's crossing, delta stepped by 5 ps; the smallest delta from
+which on every decision is right (negative: the input may still move at the crossing). Loop =
+summer settling + setup, to be within 100 ps (the other master samples 100 ps after this clock
+edge). Vce, Vbc: every npn13G2 of the mid, level + and level - slicers from 0.5 ns on; "tails" are
+the four current-source devices on vb, whose collectors sit under a stack; Vbc positive = forward.
+Thresholds: slicers with the clock held low (master tracking) on short triangles of input about
+each threshold, the mean of the rising and falling crossings (checked at tt against a DC sweep:
+within 1 mV at +300 uA).
 
 ## Design failures
-- Stuck at the previous bit with 10 mV in: the slave data pair's Cbc coupled its output move
-  into the master during regeneration. Fix: cross-coupled 2 fF cap_cmim neutralisation.
-- With the input pair clocked (off in hold) the trim currents acted alone during the clock's
-  crossing: the 5 GHz threshold was 1.3 to 2 times the DC one and varied with the corner
-  (+300 uA read a +150 mV input as 0 at tt, +220 mV at ss_hot). Fix: always-on input pair and
-  a separately switched, stronger hold pair.
-- A dump transistor with its collector on vcc would see 1.6 V Vce: a diode-connected npn13G2
-  holds its collector one Vbe down.
-- A DC sweep after the transient converged to a wrong state: the DC sweeps run first.
-- One shared 1 kohm vb line for every tail in the bench dropped vb by 30 mV: each slicer and
-  the loads have their own line.
-- 0.45 mV/uA with 340 ohm degeneration: cut to 292 ohm for about 0.4 mV/uA.
+- Hold lost to the next bit (design review of the first lane): the master's always-on input pair
+  (0.9 mA) and up to 0.36 mA of trim and level in the master's loads overpowered the 1.3 mA hold
+  pair when the next 10 Gb/s bit, opposite, arrived mid-hold. Fix: see the failures log; the
+  trim moved into a preamplifier and the master's input pair became a 0.25 mA limiter.
+- First try of the fix, a larger hold tail only (2.1 mA, 95 ohm loads, Nx=1 hold pair, trim
+  still in the master): the held state was lost at tt against the input alone (0.6 mA); a DC
+  hold test (clock held high, opposing current swept) showed the hold pair at 2 mA holding only
+  0.2 to 0.5 mA at ss_hot, far below the ideal tanh estimate, because the held difference must
+  stay under 0.3 V (the hold pair's Vbc) and Vt is 30 % larger at 125 C.
+- The master input tail first had its collector one Vbe under level A: 1.46 V of Vce at tt.
+  Fix: 1.2 kohm in its collector (0.3 V).
+- Bench: the unbuffered diode reference for vb was starved by nine slicers' base currents (vb
+  0.994 V instead of 1.03 V at tt); now buffered. A nested DC sweep of the whole deck stalled at
+  ss_hot in gmin stepping, and a slow triangle read 8 mV of thermal history as offset: the
+  thresholds now come from short triangles in the transient. Six tracking slicers on one 300 ohm
+  source shifted each other's inputs by their base currents: each has its own legs.
 
-Not run: mismatch samples (the offset rows), the real trim_dac / lvl_dac / bias blocks, the
-10 Gb/s half-rate pattern (a new bit in mid-hold: the 1.3 mA hold tail exceeds the input
-pair's whole 0.9 mA plus 0.36 mA of trim, but that margin was not simulated).
+Not run: mismatch samples (the offset rows), the real trim_dac / lvl_dac / bias blocks (ideal
+sinks and a buffered diode reference stand in), a PRBS pattern (the pattern here alternates, so
+every decision is a transition).
