@@ -53,21 +53,29 @@
 * Resistor lengths from the kit's rppd fit at tt (w = 0.5 um: R = 140.2 + 507.8*l[um] ohm):
 *   rs 11.8 kohm -> l = 23 um; rb 17.7 kohm -> l = 34.6 um; rref 26.9 kohm -> l = 52.7 um.
 .subckt cml2cmos in_p in_n out vb vcc vddl vss
+* rppd at w = 0.5 um: l = (R - 140.2)/507.8 um
+* level shift: rs 11.82 kohm; rb = 1.5*rs (a = rb/(rs + rb) = 0.6); reference rref 26.9 kohm
+.param rs_r = 11.82k
+.param rb_r = {1.5*rs_r}
+.param rref_r = 26.9k
+.param rs_l = {(rs_r - 140.2)/507.8*1e-6}
+.param rb_l = {(rb_r - 140.2)/507.8*1e-6}
+.param rref_l = {(rref_r - 140.2)/507.8*1e-6}
 * emitter followers
 xq1 vcc in_p ep vss npn13G2 Nx=1
 xq2 vcc in_n en vss npn13G2 Nx=1
 * level-shift dividers rs (11.8 kohm) / rb (17.7 kohm) with speed-up capacitors across rs
-xrsp ep lp vss rppd w=0.5u l=23u
-xrsn en ln vss rppd w=0.5u l=23u
-xrbp lp vss vss rppd w=0.5u l=34.6u
-xrbn ln vss vss rppd w=0.5u l=34.6u
+xrsp ep lp vss rppd w=0.5u l={rs_l}
+xrsn en ln vss rppd w=0.5u l={rs_l}
+xrbp lp vss vss rppd w=0.5u l={rb_l}
+xrbn ln vss vss rppd w=0.5u l={rb_l}
 xcsp ep lp cap_cmim w=4u l=4u
 xcsn en ln cap_cmim w=4u l=4u
 * constant-current sinks, 2.5 x the reference
 xmsp lp gb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xmsn ln gb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 * reference from vddl: Iref = (vddl - Vgs(mnd)) / rref, rref = 52.7 um / 0.5 um rppd (26.9 kohm)
-xrref vddl gb vss rppd w=0.5u l=52.7u
+xrref vddl gb vss rppd w=0.5u l={rref_l}
 xmnd gb gb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * PMOS bias: mnt sinks Iref/2 from the PMOS diode mpr; mpt mirrors it 5:1 as the pair's tail
 xmnt nr gb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -1,4 +1,8 @@
-cml_latch bench: two cml_div2 (each two cml_latch), 5 GHz -> 2.5 GHz I/Q -> 1.25 GHz I/Q
+cml_latch bench: two cml_div2 (each two cml_latch_r), 5 GHz -> 2.5 GHz I/Q -> 1.25 GHz I/Q
+* The dividers are made of cml_latch_r (cml_latch with its reset branch); the loads are cml_latch.
+* Reset: rst_n (CMOS, 0 .. vddl) through 1 kohm, low at the DC operating point and until 1 ns, then
+*   high: the run starts from the reset operating point (both dividers at i = q = 1), which the op
+*   figures print (op_*), and the dividers start after the release.
 * Clock: 5 GHz CML from a 50 ohm differential source (25 ohm each leg), level A: each leg
 * from vcc down to vcc - 0.3 V (common mode vcc - 0.15 V), 20 ps edges.
 * xa divides the 5 GHz clock; its I output clocks xb (the real next divider), its Q output
@@ -12,6 +16,7 @@ cml_latch bench: two cml_div2 (each two cml_latch), 5 GHz -> 2.5 GHz I/Q -> 1.25
 .param vdd=2.5
 .param vddl=1.2
 .include ../../blocks/cml_latch.sp
+.include ../../blocks/cml_latch_r.sp
 .include ../../parents/cml_div2.sp
 
 * supplies: one for each divider under test, one for the loads
@@ -34,9 +39,13 @@ rckn sckn ck_n 25
 cw_ck_p ck_p 0 10f
 cw_ck_n ck_n 0 10f
 
+* reset
+vrst srst 0 pwl(0 0 1n 0 1.1n {vddl})
+rrst srst rst_n 1k
+
 * dividers under test
-xa ck_p ck_n ia_p ia_n qa_p qa_n vb vcca 0 cml_div2
-xb ia_p ia_n ib_p ib_n qb_p qb_n vb vccb 0 cml_div2
+xa ck_p ck_n ia_p ia_n qa_p qa_n rst_n vb vcca 0 cml_div2
+xb ia_p ia_n ib_p ib_n qb_p qb_n rst_n vb vccb 0 cml_div2
 
 * loads: wire estimates and the next stages' real inputs
 cw_ia_p ia_p 0 10f
@@ -54,7 +63,51 @@ xlib ib_p ib_n ck_p ck_n o2p o2n vb vccl 0 cml_latch
 xlqb qb_p qb_n ck_p ck_n o3p o3n vb vccl 0 cml_latch
 
 .control
+set num_threads=1
 set noaskquit
+set devs = ( )
+foreach p xa.xm xa.xs xb.xm xb.xs
+  foreach d xqd_p xqd_n xqh_p xqh_n xqc_p xqc_n xqt xqf_p xqf_n xqr xqrc
+    set devs = ( $devs {$p}.{$d} )
+  end
+end
+foreach p xlqa xlib xlqb
+  foreach d xqd_p xqd_n xqh_p xqh_n xqc_p xqc_n xqt xqf_p xqf_n
+    set devs = ( $devs {$p}.{$d} )
+  end
+end
+foreach d $devs
+  save @q.{$d}.qnpn13g2[vbe] @q.{$d}.qnpn13g2[vbc]
+end
+save all
+op
+let op_ia = v(ia_p) - v(ia_n)
+let op_qa = v(qa_p) - v(qa_n)
+let op_ib = v(ib_p) - v(ib_n)
+let op_qb = v(qb_p) - v(qb_n)
+let op_vce_max = -10
+let op_vce_min = 10
+let op_vbc_max = -10
+foreach d $devs
+  let vbcj = @q.{$d}.qnpn13g2[vbc]
+  let vcej = @q.{$d}.qnpn13g2[vbe] - vbcj
+  if vcej > op_vce_max
+    let op_vce_max = vcej
+  end
+  if vcej < op_vce_min
+    let op_vce_min = vcej
+  end
+  if vbcj > op_vbc_max
+    let op_vbc_max = vbcj
+  end
+end
+echo "op_ia_v = $&op_ia"
+echo "op_qa_v = $&op_qa"
+echo "op_ib_v = $&op_ib"
+echo "op_qb_v = $&op_qb"
+echo "op_vce_min = $&op_vce_min"
+echo "op_vce_max = $&op_vce_max"
+echo "op_vbc_max = $&op_vbc_max"
 tran 0.5p 10n 0 1p
 let dck = v(ck_p) - v(ck_n)
 let dia = v(ia_p) - v(ia_n)
@@ -92,91 +145,37 @@ let idd_div_ma = -iavg_a*1e3
 let idd_latch_ma = -iavg_a*0.5e3
 let idd_div_b_ma = -iavg_b*1e3
 meas tran vbv avg v(vb) from=2n to=10n
-* worst Vce of the 36 npn13G2 over the whole run, from 2 ns on (the
-* operating point at t = 0 has the clock stopped, where an off hold pair's emitter floats up)
+* worst junction voltages of the dividers' 44 npn13G2 and the three load latches' 27 (internal
+* junctions: Vce = vbe - vbc; Vbc positive = forward), from 2 ns on (the dividers running) and at
+* the reset operating point (op_*)
 let win = 10*(time lt 2n)
-let vmn = vector(36)
-let vmx = vector(36)
-let vtl = vector(4)
-let vmn[0] = vecmin(v(ia_n) - v(xa.xm.ed) + win)
-let vmx[0] = vecmax(v(ia_n) - v(xa.xm.ed) - win)
-let vmn[1] = vecmin(v(ia_p) - v(xa.xm.ed) + win)
-let vmx[1] = vecmax(v(ia_p) - v(xa.xm.ed) - win)
-let vmn[2] = vecmin(v(ia_n) - v(xa.xm.eh) + win)
-let vmx[2] = vecmax(v(ia_n) - v(xa.xm.eh) - win)
-let vmn[3] = vecmin(v(ia_p) - v(xa.xm.eh) + win)
-let vmx[3] = vecmax(v(ia_p) - v(xa.xm.eh) - win)
-let vmn[4] = vecmin(v(xa.xm.ed) - v(xa.xm.et) + win)
-let vmx[4] = vecmax(v(xa.xm.ed) - v(xa.xm.et) - win)
-let vmn[5] = vecmin(v(xa.xm.eh) - v(xa.xm.et) + win)
-let vmx[5] = vecmax(v(xa.xm.eh) - v(xa.xm.et) - win)
-let vmn[6] = vecmin(v(xa.xm.et) - v(xa.xm.er) + win)
-let vmx[6] = vecmax(v(xa.xm.et) - v(xa.xm.er) - win)
-let vmn[7] = vecmin(v(vcca) - v(xa.xm.ckf_p) + win)
-let vmx[7] = vecmax(v(vcca) - v(xa.xm.ckf_p) - win)
-let vmn[8] = vecmin(v(vcca) - v(xa.xm.ckf_n) + win)
-let vmx[8] = vecmax(v(vcca) - v(xa.xm.ckf_n) - win)
-let vmn[9] = vecmin(v(qa_n) - v(xa.xs.ed) + win)
-let vmx[9] = vecmax(v(qa_n) - v(xa.xs.ed) - win)
-let vmn[10] = vecmin(v(qa_p) - v(xa.xs.ed) + win)
-let vmx[10] = vecmax(v(qa_p) - v(xa.xs.ed) - win)
-let vmn[11] = vecmin(v(qa_n) - v(xa.xs.eh) + win)
-let vmx[11] = vecmax(v(qa_n) - v(xa.xs.eh) - win)
-let vmn[12] = vecmin(v(qa_p) - v(xa.xs.eh) + win)
-let vmx[12] = vecmax(v(qa_p) - v(xa.xs.eh) - win)
-let vmn[13] = vecmin(v(xa.xs.ed) - v(xa.xs.et) + win)
-let vmx[13] = vecmax(v(xa.xs.ed) - v(xa.xs.et) - win)
-let vmn[14] = vecmin(v(xa.xs.eh) - v(xa.xs.et) + win)
-let vmx[14] = vecmax(v(xa.xs.eh) - v(xa.xs.et) - win)
-let vmn[15] = vecmin(v(xa.xs.et) - v(xa.xs.er) + win)
-let vmx[15] = vecmax(v(xa.xs.et) - v(xa.xs.er) - win)
-let vmn[16] = vecmin(v(vcca) - v(xa.xs.ckf_p) + win)
-let vmx[16] = vecmax(v(vcca) - v(xa.xs.ckf_p) - win)
-let vmn[17] = vecmin(v(vcca) - v(xa.xs.ckf_n) + win)
-let vmx[17] = vecmax(v(vcca) - v(xa.xs.ckf_n) - win)
-let vmn[18] = vecmin(v(ib_n) - v(xb.xm.ed) + win)
-let vmx[18] = vecmax(v(ib_n) - v(xb.xm.ed) - win)
-let vmn[19] = vecmin(v(ib_p) - v(xb.xm.ed) + win)
-let vmx[19] = vecmax(v(ib_p) - v(xb.xm.ed) - win)
-let vmn[20] = vecmin(v(ib_n) - v(xb.xm.eh) + win)
-let vmx[20] = vecmax(v(ib_n) - v(xb.xm.eh) - win)
-let vmn[21] = vecmin(v(ib_p) - v(xb.xm.eh) + win)
-let vmx[21] = vecmax(v(ib_p) - v(xb.xm.eh) - win)
-let vmn[22] = vecmin(v(xb.xm.ed) - v(xb.xm.et) + win)
-let vmx[22] = vecmax(v(xb.xm.ed) - v(xb.xm.et) - win)
-let vmn[23] = vecmin(v(xb.xm.eh) - v(xb.xm.et) + win)
-let vmx[23] = vecmax(v(xb.xm.eh) - v(xb.xm.et) - win)
-let vmn[24] = vecmin(v(xb.xm.et) - v(xb.xm.er) + win)
-let vmx[24] = vecmax(v(xb.xm.et) - v(xb.xm.er) - win)
-let vmn[25] = vecmin(v(vccb) - v(xb.xm.ckf_p) + win)
-let vmx[25] = vecmax(v(vccb) - v(xb.xm.ckf_p) - win)
-let vmn[26] = vecmin(v(vccb) - v(xb.xm.ckf_n) + win)
-let vmx[26] = vecmax(v(vccb) - v(xb.xm.ckf_n) - win)
-let vmn[27] = vecmin(v(qb_n) - v(xb.xs.ed) + win)
-let vmx[27] = vecmax(v(qb_n) - v(xb.xs.ed) - win)
-let vmn[28] = vecmin(v(qb_p) - v(xb.xs.ed) + win)
-let vmx[28] = vecmax(v(qb_p) - v(xb.xs.ed) - win)
-let vmn[29] = vecmin(v(qb_n) - v(xb.xs.eh) + win)
-let vmx[29] = vecmax(v(qb_n) - v(xb.xs.eh) - win)
-let vmn[30] = vecmin(v(qb_p) - v(xb.xs.eh) + win)
-let vmx[30] = vecmax(v(qb_p) - v(xb.xs.eh) - win)
-let vmn[31] = vecmin(v(xb.xs.ed) - v(xb.xs.et) + win)
-let vmx[31] = vecmax(v(xb.xs.ed) - v(xb.xs.et) - win)
-let vmn[32] = vecmin(v(xb.xs.eh) - v(xb.xs.et) + win)
-let vmx[32] = vecmax(v(xb.xs.eh) - v(xb.xs.et) - win)
-let vmn[33] = vecmin(v(xb.xs.et) - v(xb.xs.er) + win)
-let vmx[33] = vecmax(v(xb.xs.et) - v(xb.xs.er) - win)
-let vmn[34] = vecmin(v(vccb) - v(xb.xs.ckf_p) + win)
-let vmx[34] = vecmax(v(vccb) - v(xb.xs.ckf_p) - win)
-let vmn[35] = vecmin(v(vccb) - v(xb.xs.ckf_n) + win)
-let vmx[35] = vecmax(v(vccb) - v(xb.xs.ckf_n) - win)
-let vtl[0] = vecmin(v(xa.xm.et) - v(xa.xm.er) + win)
-let vtl[1] = vecmin(v(xa.xs.et) - v(xa.xs.er) + win)
-let vtl[2] = vecmin(v(xb.xm.et) - v(xb.xm.er) + win)
-let vtl[3] = vecmin(v(xb.xs.et) - v(xb.xs.er) + win)
-let vce_min = vecmin(vmn)
-let vce_max = vecmax(vmx)
-let vce_tail_min = vecmin(vtl)
+let vce_max = -10
+let vce_min = 10
+let vbc_max = -10
+let vtl = 10
+foreach d $devs
+  let vbcj = @q.{$d}.qnpn13g2[vbc]
+  let vcej = @q.{$d}.qnpn13g2[vbe] - vbcj
+  let m1 = vecmax(vcej - win)
+  let m2 = vecmin(vcej + win)
+  let m3 = vecmax(vbcj - win)
+  if m1 > vce_max
+    let vce_max = m1
+  end
+  if m2 < vce_min
+    let vce_min = m2
+  end
+  if m3 > vbc_max
+    let vbc_max = m3
+  end
+end
+foreach p xa.xm xa.xs xb.xm xb.xs
+  let m2 = vecmin(v({$p}.et) - v({$p}.er) + win)
+  if m2 < vtl
+    let vtl = m2
+  end
+end
+let vce_tail_min = vtl
 echo "f_a_ghz = $&f_a_ghz"
 echo "quad_a_ps = $&quad_a_ps"
 echo "f_b_ghz = $&f_b_ghz"
@@ -191,5 +190,6 @@ echo "vb_v = $&vbv"
 echo "vce_min = $&vce_min"
 echo "vce_max = $&vce_max"
 echo "vce_tail_min = $&vce_tail_min"
+echo "vbc_max = $&vbc_max"
 .endc
 .end

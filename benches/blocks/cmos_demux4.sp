@@ -5,7 +5,8 @@ cmos_demux4 bench: 1:4 of a PRBS7 stream, clocks from cml2cmos and cmos_div4
 * other demultiplexers (one sg13g2_inv_1 each) and 40 fF of estimated wire; ck4 also carries the
 * eight other demultiplexers' ck4 inputs (one sg13g2_buf_1 each), the logic's word-clock input
 * (one sg13g2_inv_1) and 40 fF of estimated wire. Each q output drives 10 fF (logic inputs).
-* rst_n comes from a 50 ohm PWL source (50 ps edge) through two sg13g2_inv_1.
+* rst_n comes from a 50 ohm PWL source (50 ps edge) through two sg13g2_inv_1 and goes to cmos_div4
+* and to the demultiplexer's reset.
 * CML data bit k spans T0 + k*UI + dph .. T0 + (k+1)*UI + dph; the CML clock rises at
 * T0 + (k+0.5)*UI, so with dph = 0 the data changes at the clock's falling edge and the bit
 * centre is at its rising edge, where the demultiplexer samples.
@@ -146,7 +147,7 @@ xm8 lm8 ck4 vddl_l 0 sg13g2_inv_1
 cw_ck4 ck4 0 40f
 cw_ck2 ck2 0 20f
 
-xdut dx ck ck2 ck4 q0 q1 q2 q3 vddl_x 0 cmos_demux4
+xdut dx ck ck2 ck4 rst_n q0 q1 q2 q3 vddl_x 0 cmos_demux4
 * the logic's inputs
 cq0 q0 0 10f
 cq1 q1 0 10f

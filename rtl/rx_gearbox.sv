@@ -1,0 +1,82 @@
+// rx_gearbox: the final 1:2 of the deserialiser, q[31:0] at ckw (312.5 MHz) to data[63:0] at
+// 156.25 MHz, with word alignment. One clock (ckw): data changes every second ckw cycle (data_vld high
+// for the cycle after the change) and data_ck, a register at 156.25 MHz, rises one ckw cycle after each
+// change and falls with the next one, so its rising edge sits in the middle of the word's 6.4 ns.
+//
+// The last three q words form a 96-bit window w (w[31:0] the oldest word, q0 the earliest bit of each
+// word). A word is data = w[off +: 64] on every second cycle: 64 consecutive bits in time order,
+// data[0] the earliest. Any framing of the serial stream is one (off, phase) pair, 64 in all.
+// Alignment (armed by `align`): the PRBS7 period holds one run of seven ones; the bit after it is the
+// period's first bit b[0] (the lane bench's convention, seed 0x7f: b[-7..-1] = 1). The first time the
+// pattern 1111111 0 is found, off and the phase are set so that the next word starts at that b[0];
+// later words follow contiguously, and `aligned` is set. Any divider phase (any bit offset of the
+// q words in the stream) is one of the 64 framings, so it is found within one PRBS period.
+module rx_gearbox (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [31:0] q,
+    input  logic        align,      // pulse: find the framing again
+    output logic [63:0] data,
+    output logic        data_vld,   // one ckw cycle with each new word
+    output logic        data_ck,
+    output logic        aligned,
+    output logic        first       // with data_vld: the first word of a new framing
+);
+    logic [95:0] w, w_next;
+    logic [4:0]  off;
+    logic        tog, armed, new_frame;
+    logic        found;
+    logic [4:0]  pos;               // marker position p - 32 (p = index of b[0] in w, 32..63)
+
+    assign w_next = {q, w[95:32]};
+
+    always_comb begin
+        found = 1'b0;
+        pos   = '0;
+        for (int i = 31; i >= 0; i--) begin
+            // b[0] at w[32+i]: w[25+i .. 31+i] all ones, w[32+i] zero
+            if (w[25 + i +: 7] == 7'h7f && !w[32 + i]) begin
+                found = 1'b1;
+                pos   = 5'(i);
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            w        <= '0;
+            off      <= '0;
+            tog      <= 1'b0;
+            armed    <= 1'b0;
+            aligned  <= 1'b0;
+            new_frame <= 1'b0;
+            first    <= 1'b0;
+            data     <= '0;
+            data_vld <= 1'b0;
+            data_ck  <= 1'b0;
+        end else begin
+            w <= w_next;
+            data_vld <= 1'b0;
+            first    <= 1'b0;
+            data_ck  <= ~tog;
+            if (tog) begin
+                data      <= w[{2'b0, off} +: 64];
+                data_vld  <= 1'b1;
+                first     <= new_frame;
+                new_frame <= 1'b0;
+            end
+            tog <= ~tog;
+            if (align) begin
+                armed   <= 1'b1;
+                aligned <= 1'b0;
+            end else if (armed && found) begin
+                // next cycle that b[0] sits at w[pos]; the word emitted then starts there
+                off     <= pos;
+                tog     <= 1'b1;
+                new_frame <= 1'b1;
+                armed   <= 1'b0;
+                aligned <= 1'b1;
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,171 @@
+// rx_offset_loop: offset calibration of the slice with the transmitter idle (0 V differential).
+//
+// With no signal at the pads each slicer sees only its offset and noise, so the fraction of ones it
+// decides says on which side of its threshold the offset lies. Four up/down counters:
+//   os    (7 bits, os_dac at the buffer): first; it finds the code that balances the even slicer
+//         (from the even bits, 16 a word), then the code that balances the odd slicer (odd bits), and
+//         settles at the midpoint of the two, so that the even and odd trims share the difference
+//         (counting both paths' ones together would not do: with unequal slicer offsets the sum is
+//         balanced over the whole span between them);
+//   trime (6 bits, even slicer)  from the even bits of q (q[0], q[2], ..., 16 a word),
+//   trimo (6 bits, odd slicer)   from the odd bits of q (16 a word),
+//   trimx (6 bits, error slicer) from e[3:0] (4 a word), the level DAC held at its zero code,
+// the three trims together, after os. Offset-binary codes, mid code = zero offset. For every DAC a
+// higher code moves the slicer towards deciding 0 (os_dac sinks more from the buffer's p output;
+// a trim raises its slicer's threshold), so "more ones than zeros" steps the code up.
+// The caller holds the DFE tap at zero while this runs (the other path's decisions are noise).
+// The os direction is the circuit's (os_dac's higher code sinks more from the buffer's p output); if
+// the os counter rails on its first (even) run, the direction is taken as reversed once and os
+// restarts from mid code (a second rail stands: the offset is beyond the DAC's range).
+// Limit: each data slicer's own total offset (buffer plus slicer) must lie within os_dac's range, and
+// half the difference between the even and odd slicers' offsets within the trims' range.
+//
+// Each counter steps at the end of a window of samples taken after its last step has settled, and
+// shifts gear: its step starts at STEP0 and halves at each change of direction down to 1; at step 1
+// it counts changes of direction (or windows with as many ones as zeros) and is settled after NREV
+// of them. A counter at the end of its range that is asked to go further for RAILN windows is
+// flagged railed and never settles, so the sequencer's time-out ends the phase with a fail.
+module rx_offset_loop #(
+    parameter int SETTLE = 4          // words skipped after a step (code to DAC to model word to q)
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,        // pulse: run os (unless held) then the trims (unless held)
+    input  logic        rerun,        // with start: a rerun in idle, counters start in fine gear
+    input  logic        hold_os,      // os from the register (override): not run, its counter kept
+    input  logic        hold_trim,    // trims from the register (override): not run
+    input  logic [31:0] q,
+    input  logic [3:0]  e,
+    output logic [6:0]  os,
+    output logic [5:0]  trime,
+    output logic [5:0]  trimo,
+    output logic [5:0]  trimx,
+    output logic        busy,
+    output logic        done,         // level: the last run finished with every counter settled
+    output logic [3:0]  railed        // {trimx, trimo, trime, os}
+);
+    // ones counts of this word
+    logic [5:0] n_even, n_odd;
+    logic [2:0] n_err;
+    always_comb begin
+        n_even = '0;
+        n_odd  = '0;
+        for (int i = 0; i < 16; i++) begin
+            n_even = n_even + {5'd0, q[2*i]};
+            n_odd  = n_odd  + {5'd0, q[2*i+1]};
+        end
+        n_err = {2'd0, e[0]} + {2'd0, e[1]} + {2'd0, e[2]} + {2'd0, e[3]};
+    end
+
+    localparam logic [2:0] P_IDLE = 3'd0, P_OSE = 3'd1, P_OSO = 3'd2, P_OSM = 3'd3, P_TRIM = 3'd4;
+    logic [2:0] ph;
+    logic       fine_r;
+    logic       st_os, st_tr;
+    logic       cv_os, cv_te, cv_to, cv_tx;
+    logic       rl_os, rl_te, rl_to, rl_tx;
+    logic       os_pol, os_flipped, os_flip_go;
+    logic [6:0] os_e;               // the code that balances the even slicer
+    logic [6:0] os_mid;
+    logic       os_load;
+    logic [5:0] os_n;
+    logic [6:0] os_ones;
+    assign os_n    = (ph == P_OSO) ? n_odd : n_even;
+    assign os_ones = os_pol ? 7'd16 - {1'b0, os_n} : {1'b0, os_n};
+    assign os_mid  = 7'(({1'b0, os_e} + {1'b0, os} + 8'd1) >> 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ph     <= P_IDLE;
+            fine_r <= 1'b0;
+            os_pol <= 1'b0;
+            os_flipped <= 1'b0;
+            os_flip_go <= 1'b0;
+            os_e   <= 7'd64;
+            os_load <= 1'b0;
+            done   <= 1'b0;
+            st_os  <= 1'b0;
+            st_tr  <= 1'b0;
+        end else begin
+            st_os <= 1'b0;
+            st_tr <= 1'b0;
+            os_load <= 1'b0;
+            os_flip_go <= 1'b0;   // with st_os after a flip: restart os from mid code
+            case (ph)
+                P_IDLE: if (start) begin
+                    done   <= 1'b0;
+                    fine_r <= rerun;
+                    if (!rerun) begin
+                        os_pol     <= 1'b0;
+                        os_flipped <= 1'b0;
+                    end
+                    if (!hold_os) begin
+                        ph    <= P_OSE;
+                        st_os <= 1'b1;
+                    end else if (!hold_trim) begin
+                        ph    <= P_TRIM;
+                        st_tr <= 1'b1;
+                    end else begin
+                        done <= 1'b1;
+                    end
+                end
+                P_OSE: if (rl_os && !os_flipped && !st_os) begin
+                    os_pol     <= ~os_pol;
+                    os_flipped <= 1'b1;
+                    os_flip_go <= 1'b1;
+                    st_os      <= 1'b1;
+                end else if (cv_os && !st_os) begin
+                    os_e  <= os;
+                    ph    <= P_OSO;
+                    st_os <= 1'b1;
+                end
+                P_OSO: if (cv_os && !st_os) begin
+                    ph      <= P_OSM;
+                    os_load <= 1'b1;
+                end
+                P_OSM: begin
+                    if (!hold_trim) begin
+                        ph    <= P_TRIM;
+                        st_tr <= 1'b1;
+                    end else begin
+                        ph   <= P_IDLE;
+                        done <= 1'b1;
+                    end
+                end
+                P_TRIM: if (cv_te && cv_to && cv_tx && !st_tr) begin
+                    ph   <= P_IDLE;
+                    done <= 1'b1;
+                end
+                default: ph <= P_IDLE;
+            endcase
+            // a new start while running restarts the run
+            if (start && ph != P_IDLE) begin
+                ph     <= P_IDLE;
+                done   <= 1'b0;
+            end
+        end
+    end
+    assign busy = (ph != P_IDLE) || start;
+
+    rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_os (
+        .clk, .rst_n, .start(st_os), .fine(1'b0), .to_mid(os_flip_go), .run(ph == P_OSE || ph == P_OSO),
+        .ones(os_ones), .cnt(7'd16), .load(os_load), .load_code(os_mid),
+        .mid(7'd64),
+        .code(os), .settled(cv_os), .railed(rl_os));
+    rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_te (
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph == P_TRIM), .load(1'b0), .load_code('0),
+        .ones({1'b0, n_even}), .cnt(7'd16),
+        .mid(6'd32),
+        .code(trime), .settled(cv_te), .railed(rl_te));
+    rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_to (
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph == P_TRIM), .load(1'b0), .load_code('0),
+        .ones({1'b0, n_odd}), .cnt(7'd16),
+        .mid(6'd32),
+        .code(trimo), .settled(cv_to), .railed(rl_to));
+    rx_updn #(.W(6), .STEP0(4), .NMIN_C(16), .NMIN_F(64), .SETTLE(SETTLE)) u_tx (
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph == P_TRIM), .load(1'b0), .load_code('0),
+        .ones({4'b0, n_err}), .cnt(7'd4),
+        .mid(6'd32),
+        .code(trimx), .settled(cv_tx), .railed(rl_tx));
+
+    assign railed = {rl_tx, rl_to, rl_te, rl_os};
+endmodule

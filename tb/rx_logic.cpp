@@ -1,0 +1,403 @@
+// rx_logic CASE...: the logic's self-checking bench. Each case file drives rx_digital around the model
+// (tb_top, DPI) and checks what the logic did. It ends with train_us_<case> = X for each trained case
+// and one line `summary: cases N checks N failures N cal_fail_caught N` (cal_fail_caught: cases where
+// calibration can't succeed that ended in the offset phase's time-out with the fail status), which
+// benches/logic.sh turns into its figures.
+// Exit status 0 when every case ran (whatever its checks said), 1 when a case could not run (a missing
+// or unreadable case or parameter file, an unknown line, a model that did not open).
+//
+// Case file: lines `key = value`, `#` comments. Keys, in any order except that `step` lines run in order:
+//   name = WORD
+//   params = FILE          parameter file, relative to the case file's folder
+//   seed = N               the model's seed (bit offset of the word boundary, noise)
+//   offset = WHICH X UNIT  an offset added when the model opens (rx_model_add_offset), WHICH = buf, even,
+//                          odd, err; UNIT = V (volts at the summer input), or os / trim: the offset that
+//                          the DAC cancels at X of its half range from mid code (X = -1 .. 1), from the
+//                          file's tables (os_v for buf; trim_v and sum_k for even, odd and err); for
+//                          |X| > 1, |X| times the offset of the DAC's end code (beyond its range)
+//   cal_fail = 0|1         1: calibration can't succeed here; `train` must end in fail, in the offset
+//                          phase, by its time-out
+//   step = reg ADDR VALUE  register write (before `train`: 4 word clocks after its reset release)
+//   step = train           reset with the link out of idle, then run to done or fail
+//   step = link N          N word clocks of data: the gearbox aligned, the PRBS checker locked with no
+//                          error, and the bench's own comparison of data[63:0] with the PRBS7 sent
+//   step = idle 0|1
+//   step = drift WHICH X UNIT   an offset added now (as `offset`)
+//   step = rerun           after idle 1: the offset loop reruns and holds (idle hold), residuals checked
+//   step = retrain         after idle 0: LMS again, to done
+//   step = expect_code BUS N     a code bus's value now (BUS = c1rs ... lvl, or ctle1 / ctle2 = rs + 8 cs)
+// At the end of every offset run that succeeds, the residual offset of each slicer is checked against
+// two trim steps plus 0.3 mV: r = sum_k (off_buf + os_v[os] + off_slicer) - threshold(trim, lvl).
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "bench.h"
+
+namespace {
+
+constexpr long T_OFF = 1536;        // rx_train_seq's offset time-out (word clocks)
+constexpr long TRAIN_LIMIT = 12500; // 40 us: past every time-out of the sequencer
+
+struct Result {
+    int checks = 0;
+    int failures = 0;
+};
+
+struct Case {
+    std::string path, dir, name, params;
+    long seed = 1;
+    bool cal_fail = false;
+    std::vector<std::vector<std::string>> offsets;   // WHICH X UNIT
+    std::vector<std::vector<std::string>> steps;
+};
+
+std::vector<std::string> split(const std::string& s) {
+    std::istringstream is(s);
+    std::vector<std::string> v;
+    std::string t;
+    while (is >> t) v.push_back(t);
+    return v;
+}
+
+bool parse_case(const std::string& path, Case& c, std::string& err) {
+    std::ifstream f(path);
+    if (!f) { err = "cannot open case file " + path; return false; }
+    c.path = path;
+    auto sl = path.find_last_of('/');
+    c.dir = sl == std::string::npos ? "." : path.substr(0, sl);
+    std::string line;
+    int ln = 0;
+    while (std::getline(f, line)) {
+        ++ln;
+        auto h = line.find('#');
+        if (h != std::string::npos) line = line.substr(0, h);
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        auto eq = line.find('=');
+        if (eq == std::string::npos) { err = path + ":" + std::to_string(ln) + ": no '='"; return false; }
+        std::string k = line.substr(0, eq);
+        k.erase(0, k.find_first_not_of(" \t"));
+        k.erase(k.find_last_not_of(" \t") + 1);
+        auto v = split(line.substr(eq + 1));
+        if (v.empty()) { err = path + ":" + std::to_string(ln) + ": empty value of " + k; return false; }
+        if (k == "name") c.name = v[0];
+        else if (k == "params") c.params = c.dir + "/" + v[0];
+        else if (k == "seed") c.seed = std::strtol(v[0].c_str(), nullptr, 0);
+        else if (k == "cal_fail") c.cal_fail = v[0] == "1";
+        else if (k == "offset") {
+            if (v.size() != 3) { err = path + ":" + std::to_string(ln) + ": offset needs WHICH X UNIT"; return false; }
+            c.offsets.push_back(v);
+        } else if (k == "step") c.steps.push_back(v);
+        else { err = path + ":" + std::to_string(ln) + ": unknown key '" + k + "'"; return false; }
+    }
+    if (c.name.empty() || c.params.empty()) { err = path + ": name and params are required"; return false; }
+    return true;
+}
+
+class Runner {
+public:
+    Runner(const Case& c, const tb::Tables& t, Result& r) : c_(c), t_(t), r_(r) {
+        b_.watch = [this] { watch(); };
+    }
+
+    bool run(std::string& err) {
+        if (rx_model_open(c_.params.c_str(), static_cast<int>(c_.seed)) != 0) {
+            err = "the model did not open " + c_.params;
+            return false;
+        }
+        for (const auto& o : c_.offsets)
+            if (!apply_offset(o, err)) return false;
+        std::vector<std::vector<std::string>> pre_regs;
+        for (const auto& s : c_.steps) {
+            const std::string& op = s[0];
+            if (op == "reg") {
+                if (s.size() != 3) { err = "reg needs ADDR VALUE"; return false; }
+                if (!trained_once_) pre_regs.push_back(s);
+                else b_.reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
+            } else if (op == "train") {
+                train(pre_regs);
+                trained_once_ = true;
+            } else if (op == "link" && s.size() == 2) {
+                link(std::strtol(s[1].c_str(), nullptr, 0));
+            } else if (op == "idle" && s.size() == 2) {
+                b_.set_idle(s[1] == "1");
+            } else if (op == "drift" && s.size() == 4) {
+                std::vector<std::string> o(s.begin() + 1, s.end());
+                if (!apply_offset(o, err)) return false;
+            } else if (op == "rerun") {
+                rerun();
+            } else if (op == "retrain") {
+                retrain();
+            } else if (op == "expect_code" && s.size() == 3) {
+                expect_code(s[1], std::strtol(s[2].c_str(), nullptr, 0));
+            } else {
+                err = "unknown step '" + op + "' or wrong number of arguments";
+                return false;
+            }
+        }
+        rx_model_close();
+        return true;
+    }
+
+    bool cal_fail_caught = false;
+    double train_us = -1;
+
+private:
+    const Case& c_;
+    const tb::Tables& t_;
+    Result& r_;
+    tb::Bench b_;
+    bool trained_once_ = false;
+    double off_[4] = {0, 0, 0, 0};   // offsets added, V at the summer input
+    // the bench's own PRBS comparison of data[63:0]
+    std::vector<int> prbs_ = tb::prbs7_period();
+    bool was_aligned_ = false;
+    long pidx_ = -1;
+    long cmp_bits_ = 0, cmp_errs_ = 0;
+    // error-slicer statistics while trained (done, loops held): d_k = 1 samples by d_(k-1), e_k = 1 counts
+    int epos_ = 0;
+    uint32_t q_prev_ = 0;
+    long st_n[2] = {0, 0}, st_e[2] = {0, 0};
+    int last_phase_ = -1;
+
+    void check(bool ok, const std::string& what) {
+        ++r_.checks;
+        if (!ok) ++r_.failures;
+        std::printf("  %s: %s\n", ok ? "pass" : "FAIL", what.c_str());
+    }
+
+    bool apply_offset(const std::vector<std::string>& o, std::string& err) {
+        static const char* names[] = {"buf", "even", "odd", "err"};
+        int which = -1;
+        for (int i = 0; i < 4; ++i)
+            if (o[0] == names[i]) which = i;
+        if (which < 0) { err = "offset: unknown WHICH '" + o[0] + "'"; return false; }
+        double x = std::strtod(o[1].c_str(), nullptr);
+        double v;
+        if (o[2] == "V") {
+            v = x;
+        } else if (o[2] == "os" && which == 0) {
+            // balanced when off_buf + os_v[code] = 0; past an end (|X| > 1) the end's value times |X|
+            if (std::fabs(x) <= 1) {
+                int code = x >= 0 ? 64 + static_cast<int>(std::lround(x * 63)) : 64 + static_cast<int>(std::lround(x * 64));
+                v = -t_.os_v[code];
+            } else {
+                v = -std::fabs(x) * (x > 0 ? t_.os_v[127] : t_.os_v[0]);
+            }
+        } else if (o[2] == "trim" && which > 0) {
+            // balanced when sum_k off = trim_v[code]
+            if (std::fabs(x) <= 1) {
+                int code = x >= 0 ? 32 + static_cast<int>(std::lround(x * 31)) : 32 + static_cast<int>(std::lround(x * 32));
+                v = t_.trim_v[code] / t_.sum_k;
+            } else {
+                v = std::fabs(x) * (x > 0 ? t_.trim_v[63] : t_.trim_v[0]) / t_.sum_k;
+            }
+        } else {
+            err = "offset: unit '" + o[2] + "' does not fit '" + o[0] + "'";
+            return false;
+        }
+        rx_model_add_offset(which, v);
+        off_[which] += v;
+        std::printf("  offset %s %+.2f mV (summer input)\n", names[which], v * 1e3);
+        return true;
+    }
+
+    void step() { b_.step(); }
+
+    // After every word clock: the PRBS comparison and the residual check at the end of each offset run.
+    void watch() {
+        bool al = b_.top->aligned;
+        if (al && !was_aligned_) pidx_ = 0;
+        if (!al) pidx_ = -1;
+        was_aligned_ = al;
+        if (al && b_.top->data_vld && pidx_ >= 0) {
+            uint64_t d = b_.top->data;
+            for (int i = 0; i < 64; ++i) {
+                int bit = (d >> i) & 1;
+                cmp_errs_ += bit != prbs_[pidx_];
+                pidx_ = (pidx_ + 1) % 127;
+            }
+            cmp_bits_ += 64;
+        }
+        uint32_t qw = b_.top->q_word;
+        if (b_.top->done) {
+            for (int k = 0; k < 4; ++k) {
+                int bi = 8 * k + epos_;
+                int dk = (qw >> bi) & 1;
+                int dm = bi == 0 ? (q_prev_ >> 31) & 1 : (qw >> (bi - 1)) & 1;
+                if (dk) {
+                    ++st_n[dm];
+                    st_e[dm] += (b_.top->e_word >> k) & 1;
+                }
+            }
+        }
+        q_prev_ = qw;
+        int ph = b_.top->phase;
+        if (last_phase_ == tb::P_OFFSET && ph != tb::P_OFFSET && ph != tb::P_FAIL) residuals();
+        last_phase_ = ph;
+    }
+
+    void residuals() {
+        tb::Codes k = b_.codes();
+        double sk = t_.sum_k;
+        double u = off_[0] + t_.os_v[k.os];
+        double re = sk * (u + off_[1]) - t_.trim_v[k.trime];
+        double ro = sk * (u + off_[2]) - t_.trim_v[k.trimo];
+        double rx = sk * (u + off_[3]) - (t_.trim_v[k.trimx] + t_.lvl_v[32]);
+        double tol = 2 * t_.trim_lsb() + 0.3e-3;
+        char buf[256];
+        std::snprintf(buf, sizeof buf,
+                      "offset run at %.2f us: residual even %+.2f odd %+.2f error %+.2f mV (limit %.2f; os %d trime %d "
+                      "trimo %d trimx %d)", b_.word * tb::WORD_S * 1e6, re * 1e3, ro * 1e3, rx * 1e3, tol * 1e3, k.os,
+                      k.trime, k.trimo, k.trimx);
+        check(std::fabs(re) <= tol && std::fabs(ro) <= tol && std::fabs(rx) <= tol, buf);
+    }
+
+    void train(const std::vector<std::vector<std::string>>& pre_regs) {
+        b_.reset(false);
+        last_phase_ = -1;
+        for (int i = 0; i < 4; ++i) step();   // the reset's release through its two flops
+        for (const auto& s : pre_regs)
+            b_.reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
+        while (b_.word < TRAIN_LIMIT && !b_.top->done && !b_.top->fail) step();
+        long w = b_.word;
+        int st = b_.reg_read(0x08);
+        int fph = (st >> 5) & 7;
+        int rails = (st >> 8) & 0x3f;
+        char buf[256];
+        if (c_.cal_fail) {
+            bool ok = b_.top->fail && !b_.top->done && fph == tb::P_OFFSET && w >= T_OFF && w < T_OFF + 16;
+            std::snprintf(buf, sizeof buf, "calibration can't succeed: %s at word %ld (%.2f us), fail phase %s, "
+                          "rails 0x%02x (time-out at word %ld)", b_.top->fail ? "fail" : (b_.top->done ? "done" : "neither"),
+                          w, w * tb::WORD_S * 1e6, tb::phase_name(fph), rails, T_OFF);
+            check(ok, buf);
+            cal_fail_caught = ok;
+        } else {
+            bool ok = b_.top->done && !b_.top->fail;
+            train_us = w * tb::WORD_S * 1e6;
+            tb::Codes k = b_.codes();
+            std::snprintf(buf, sizeof buf, "trained: %s at %.3f us (ctle1 %d ctle2 %d tap %d lvl %d, e_pos %d)",
+                          ok ? "done" : (b_.top->fail ? "fail" : "neither"), train_us, k.c1rs + 8 * k.c1cs,
+                          k.c2rs + 8 * k.c2cs, k.tap, k.lvl, 2 * ((b_.reg_read(0x09) >> 2) & 3));
+            check(ok, buf);
+            if (!ok) std::printf("  fail phase %s, status 0x%04x\n", tb::phase_name(fph), st);
+        }
+    }
+
+    void link(long n) {
+        long b0 = cmp_bits_, e0 = cmp_errs_;
+        epos_ = 2 * ((b_.reg_read(0x09) >> 2) & 3);
+        st_n[0] = st_n[1] = st_e[0] = st_e[1] = 0;
+        b_.reg_write(0x00, b_.reg_read(0x00) | 0x400);   // clear the checker's counters
+        for (long i = 0; i < n; ++i) step();
+        int el = b_.reg_read(0x10), eh = b_.reg_read(0x11), bl = b_.reg_read(0x12), bh = b_.reg_read(0x13);
+        long derr = (static_cast<long>(eh) << 16) | el, dbits = (static_cast<long>(bh) << 16) | bl;
+        long bits = cmp_bits_ - b0, errs = cmp_errs_ - e0;
+        long need = (n - 200) * 32;
+        char buf[256];
+        std::snprintf(buf, sizeof buf, "link %ld words: aligned %d, checker lock %d errors %ld of %ld bits; bench "
+                      "comparison %ld errors of %ld bits", n, b_.top->aligned, b_.top->prbs_lock, derr, dbits, errs, bits);
+        check(b_.top->aligned && b_.top->prbs_lock && derr == 0 && dbits >= need && errs == 0 && bits >= need, buf);
+        // The loops' end points, from the error slicer's decisions at the held codes (samples decided 1):
+        // the level at the data level, P(e = 1) near 1/2; no residual h1 of the tap's sign, the difference
+        // P(e = 1 | previous 1) - P(e = 1 | previous 0) near 0 (below 0 allowed at tap 0: a negative h1
+        // is beyond a magnitude DAC).
+        tb::Codes k = b_.codes();
+        if (st_n[0] < 100 || st_n[1] < 100) {
+            check(false, "error-slicer statistics: too few samples");
+            return;
+        }
+        double p1 = double(st_e[1]) / st_n[1], p0 = double(st_e[0]) / st_n[0];
+        double pe = double(st_e[0] + st_e[1]) / (st_n[0] + st_n[1]);
+        double c = p1 - p0;
+        std::snprintf(buf, sizeof buf, "level at the data level: P(e=1 | d=1) = %.3f (0.2 to 0.8; lvl %d)", pe, k.lvl);
+        check(pe >= 0.2 && pe <= 0.8, buf);
+        std::snprintf(buf, sizeof buf, "tap: P(e=1 | previous 1) - P(e=1 | previous 0) = %+.3f (within 0.3%s; tap %d)", c,
+                      k.tap == 0 ? ", or below at tap 0" : "", k.tap);
+        check(k.tap == 0 ? c <= 0.3 : std::fabs(c) <= 0.3, buf);
+    }
+
+    void rerun() {
+        long w0 = b_.word;
+        while (b_.word - w0 < T_OFF + 64 && b_.top->phase != tb::P_IHOLD && !b_.top->fail) step();
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "offset rerun in idle: phase %s after %.2f us", tb::phase_name(b_.top->phase),
+                      (b_.word - w0) * tb::WORD_S * 1e6);
+        check(b_.top->phase == tb::P_IHOLD && !b_.top->fail, buf);
+    }
+
+    void retrain() {
+        long w0 = b_.word;
+        while (b_.word - w0 < TRAIN_LIMIT && !b_.top->done && !b_.top->fail) step();
+        char buf[160];
+        tb::Codes k = b_.codes();
+        std::snprintf(buf, sizeof buf, "retrained after idle exit: %s after %.2f us (tap %d lvl %d)",
+                      b_.top->done ? "done" : "not done", (b_.word - w0) * tb::WORD_S * 1e6, k.tap, k.lvl);
+        check(b_.top->done && !b_.top->fail, buf);
+    }
+
+    void expect_code(const std::string& bus, long v) {
+        tb::Codes k = b_.codes();
+        long got = -1;
+        if (bus == "c1rs") got = k.c1rs;
+        else if (bus == "c1cs") got = k.c1cs;
+        else if (bus == "c2rs") got = k.c2rs;
+        else if (bus == "c2cs") got = k.c2cs;
+        else if (bus == "ctle1") got = k.c1rs + 8 * k.c1cs;
+        else if (bus == "ctle2") got = k.c2rs + 8 * k.c2cs;
+        else if (bus == "os") got = k.os;
+        else if (bus == "tap") got = k.tap;
+        else if (bus == "trime") got = k.trime;
+        else if (bus == "trimo") got = k.trimo;
+        else if (bus == "trimx") got = k.trimx;
+        else if (bus == "lvl") got = k.lvl;
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "code %s = %ld (expected %ld)", bus.c_str(), got, v);
+        check(got == v, buf);
+    }
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: rx_logic CASE...\n");
+        return 1;
+    }
+    Result total;
+    int caught = 0;
+    int ran = 0;
+    std::vector<std::pair<std::string, double>> times;
+    for (int i = 1; i < argc; ++i) {
+        Case c;
+        std::string err;
+        if (!parse_case(argv[i], c, err)) {
+            std::fprintf(stderr, "rx_logic: %s\n", err.c_str());
+            return 1;
+        }
+        tb::Tables t;
+        if (!t.read(c.params, err)) {
+            std::fprintf(stderr, "rx_logic: case %s: %s\n", c.name.c_str(), err.c_str());
+            return 1;
+        }
+        std::printf("case %s (%s, seed %ld)\n", c.name.c_str(), c.params.c_str(), c.seed);
+        Result r;
+        Runner run(c, t, r);
+        if (!run.run(err)) {
+            std::fprintf(stderr, "rx_logic: case %s: %s\n", c.name.c_str(), err.c_str());
+            return 1;
+        }
+        std::printf("case %s: %d checks, %d failed\n", c.name.c_str(), r.checks, r.failures);
+        total.checks += r.checks;
+        total.failures += r.failures;
+        if (c.cal_fail && run.cal_fail_caught) ++caught;
+        if (run.train_us >= 0) times.push_back({c.name, run.train_us});
+        ++ran;
+    }
+    for (const auto& t : times) std::printf("train_us_%s = %.3f\n", t.first.c_str(), t.second);
+    std::printf("summary: cases %d checks %d failures %d cal_fail_caught %d\n", ran, total.checks, total.failures, caught);
+    return 0;
+}

@@ -1,0 +1,93 @@
+"""The logic bench's case files (tests/cases/logic/*.case) are complete and name a recorded parameter set.
+
+These tests read files only (no build, no simulation): each case names itself and a parameter file that
+exists beside it and says which run wrote it; every key and step is one the case runner (tb/rx_logic.cpp)
+knows, with its number of arguments; at least one case is a calibration that can't succeed; every
+trained case checks a link. A case that names an unknown step would stop the bench, which then prints
+no figures; this finds it before the build.
+"""
+import pathlib
+
+import pytest
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "logic"
+KEYS = {"name", "params", "seed", "cal_fail", "offset", "step"}
+# step name -> number of arguments after it
+STEPS = {"reg": 2, "train": 0, "link": 1, "idle": 1, "drift": 3, "rerun": 0, "retrain": 0, "expect_code": 2}
+WHICH = {"buf", "even", "odd", "err"}
+
+
+def parse(path):
+    """Return (keys, offsets, steps) of a case file; raise ValueError on a line the runner would refuse."""
+    keys, offsets, steps = {}, [], []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if "=" not in line:
+            raise ValueError("%s:%d: no '='" % (path.name, n))
+        k, v = (x.strip() for x in line.split("=", 1))
+        if k not in KEYS:
+            raise ValueError("%s:%d: unknown key %r" % (path.name, n, k))
+        words = v.split()
+        if not words:
+            raise ValueError("%s:%d: empty value" % (path.name, n))
+        if k == "step":
+            if words[0] not in STEPS or len(words) - 1 != STEPS[words[0]]:
+                raise ValueError("%s:%d: bad step %r" % (path.name, n, v))
+            steps.append(words)
+        elif k == "offset":
+            if len(words) != 3 or words[0] not in WHICH or words[2] not in {"V", "os", "trim"}:
+                raise ValueError("%s:%d: bad offset %r" % (path.name, n, v))
+            float(words[1])
+            offsets.append(words)
+        else:
+            keys[k] = words[0]
+    for k in ("name", "params"):
+        if k not in keys:
+            raise ValueError("%s: no %s" % (path.name, k))
+    return keys, offsets, steps
+
+
+def case_files():
+    return sorted(CASES.glob("*.case"))
+
+
+def test_there_are_cases():
+    assert len(case_files()) >= 5
+
+
+@pytest.mark.parametrize("path", case_files(), ids=lambda p: p.name)
+def test_case_is_complete(path):
+    keys, _, steps = parse(path)
+    params = CASES / keys["params"]
+    assert params.is_file(), "%s names %s, which is missing" % (path.name, keys["params"])
+    head = [l for l in params.read_text().splitlines()[:20] if l.startswith("#")]
+    assert any(l.startswith("# run:") for l in head), "%s: no '# run:' line in its header" % params.name
+    assert any(s[0] == "train" for s in steps)
+    if keys.get("cal_fail") != "1":
+        assert any(s[0] == "link" for s in steps), "%s trains but checks no link" % path.name
+
+
+def test_a_calibration_that_cannot_succeed():
+    flagged = [p for p in case_files() if parse(p)[0].get("cal_fail") == "1"]
+    assert flagged, "no case with cal_fail = 1"
+
+
+def test_names_are_unique():
+    names = [parse(p)[0]["name"] for p in case_files()]
+    assert len(names) == len(set(names))
+
+
+def test_parser_refuses_garbled_lines(tmp_path):
+    good = "name = x\nparams = tt.params\nstep = train\n"
+    (tmp_path / "a.case").write_text(good)
+    assert parse(tmp_path / "a.case")[0]["name"] == "x"
+    for bad in ("step = link\n", "step = fly 3\n", "offset = even 0.5\n", "offset = mid 0.5 V\n",
+                "colour = red\n", "step train\n"):
+        (tmp_path / "b.case").write_text(good + bad)
+        with pytest.raises(ValueError):
+            parse(tmp_path / "b.case")
+    (tmp_path / "c.case").write_text("name = x\nstep = train\n")
+    with pytest.raises(ValueError):
+        parse(tmp_path / "c.case")

@@ -160,3 +160,319 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   that rejected a case. Fix: the limit asserts removed (the smoothness check stays); tolerances 0.5 % peak,
   0.2 % RMS, 3 ps peak time; a 1.5 % echo 1 ns after the pulse (peak unchanged, RMS 3.1e-3) is rejected
   by the RMS term alone.
+
+## The C++ model and the AMI library
+- **The statistical eye's DFE cancelled the wrong cursor.** With the stand-in parameter file (a hand-written
+  test input) at CTLE codes 36/36, the victim's first post-cursor at the summer is -12.0 mV; a tap of h1 =
+  -12 mV closed the eye at 1e-12 instead of opening it. Cause: the cursor of bit k was taken at tau - k UI,
+  so k = 1, the bit the DFE feeds back, was the pre-cursor. Fix: c_k = h_v(tau + k UI); the same run gives
+  margin_1e12_ui 0.2891 and eye_height_1e12_mv 25.2 against 0.2188 and 17.1 with no tap
+  (`model/build/rx_stateye tests/cases/model/standin_tt.params --c1 36 --c2 36 --tap 24`, model, uncommitted
+  tree on top of c8d8db9). tests/test_model.py::test_stateye_dfe holds the known answers (no, half, full and
+  wrong-signed tap on a 30 % post-cursor).
+- **The AMI library crashed its Python host on a garbled parameter file.** AMI_Init segfaulted inside
+  std::ostream while it built the error message. Cause: the library linked libstdc++ statically
+  (-static-libstdc++) and was loaded into a process that already held the system's libstdc++; the two copies'
+  locale facets mixed. Fix: libstdc++ linked dynamically (ami/Makefile); tests/test_ami.py
+  (test_garbled_parameter_file_returns_an_error and 15 bad AMI_Init calls) returns errors with messages.
+
+## Front end and bias: device voltages and headers
+Runs: schematic, ngspice, uncommitted tree on top of c8d8db9, `taskset -c 3 signoff sim benches/blocks.toml
+blk_NAME --corner tt,ss_hot,ss_cold,ff_cold -j 1`. Limits: npn13G2 Vce at most 1.4 V at ff_cold, and out of
+saturation: Vbc at least 0.1 V under the kit device's saturation knee at the same corner, which the bias bench
+now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active line: 0.64 V tt, 0.51 V ss_hot,
+0.72 V ss_cold, 0.72 V ff_cold); sg13_lv MOS at most 1.32 V.
+- **bias: the follower q2 at 1.44 V of Vce at ff_cold.** Seen in blk_bias at ff_cold (no load on vb). Cause:
+  q2's collector had 1 kohm to vcc and carried only its 0.1 mA bleed, so Vce = vcc - vb - 0.1 V; a larger
+  resistor saturates q2 at ss_cold under the 0.5 mA test load. Fix: 500 ohm to vcc plus 8 kohm from q2's
+  collector to vss, whose 0.3 mA (drawn beside q2, so its Vbe and the iref node do not move) makes the
+  no-load drop 0.2 V while a load adds only 0.5 kohm per mA. blk_bias: q1/q2 Vce 0.80 (ss_cold, 0.5 mA load)
+  to 1.34 V (ff_cold), Vbc at most 0.09 V; the block takes 1.49 mA from vcc at tt (was 1.20 mA).
+- **bias: the header promised about 0.5 V of headroom for the reference source.** The bench now prints
+  vcc - v(iref): 0.35 V at ss_cold, the least (0.5 mA more on vb; 0.40 V without it), 0.64 V at tt. Cause: the
+  figure was taken at tt. Fix: the header and note give the four corners' figures from the bench.
+- **ugbuf: the tails at 1.47 V of Vce at ff_cold.** Seen in blk_ugbuf at ff_cold. Cause: the tail's collector
+  sat on the pair's common node, vcc - 0.25 V - Vbe - Rd*I, so Vce was about vcc - vb - 0.1 V and more at the
+  sweep's extremes. Fix: Rt = 100 ohm between each common node and its tail's collector (DC only: the tail is
+  a current source). blk_ugbuf: tails at most 1.26 V at ff_cold, buffer Vce 0.44 to 1.26 V, Vbc at most 0.44 V
+  (ss_cold), gain, bandwidth and os_dac range within 0.01 dB, 0.02 GHz and 0.05 mV of before.
+- **ugbuf: the bench's device sweep was twice what its note said.** The note said +-0.3 V differential, the
+  deck swept each leg's EMF by +-0.3 V, +-0.6 V differential (1.17 Vppd, beyond the buffer's 0.75 to 0.9 Vppd
+  linear range); there the input devices' Vbc reached 0.58 V at ss_cold and 0.53 V at ss_hot (ss_hot's knee:
+  0.51 V). Fix: the device check sweeps +-0.4 V differential (0.78 Vppd, the buffer's linear range, 1.3 times
+  the most ctle2 gives it with 0.8 Vppd at the pads) and the note says so.
+- **ctle2: its tails at 1.415 V of Vce at ff_cold, unseen.** ctle2 had no block bench, and the ctle bench reads
+  Vce only at equal code pairs (0/0, 37/37, 63/63). The new blk_ctle2 puts ctle1 at code 0 (the largest swing
+  into ctle2) and ctle2 at 0, 37, 63: the tail reached 1.415 V at codes 0 / 63 at ff_cold. Cause: each emitter
+  follows its own base, and the tail's collector sat on the emitter at 1.42 V at rest. Fix: Rt = 50 ohm between
+  each emitter and its tail's collector (0.1 V at 2 mA). blk_ctle2: Vce 0.63 to 1.315 V, Vbc at most 0.35 V;
+  the response per code moved by at most 0.006 dB at DC and 0.063 dB at 5 GHz over 64 codes and four corners.
+  The ctle bench still reads ctle2's tails as v(ep) - v(et1), which now holds Rt's drop (1.397 V at ff_cold,
+  no device's Vce): its tail lines need v(xc2.tp) and v(xc2.tn). `signoff sim signoff/ilinkctlerx.toml ctle
+  --corner tt,ss_hot,ss_cold,ff_cold -j 1` on the same tree: boost 1.04 to 1.33 dB least, 17.33 to 19.64 dB most
+  (rows met); frontend at ss_hot -13.10 dB (row met).
+- **ctle1: its input device at 1.395 V of Vce at ff_cold.** Seen by the device check now in blk_ctle1 (code 0,
+  0.76 Vppd at the pads): under the 1.4 V limit by 5 mV. Cause: vcc - vcm (0.37 V at ff_cold) + Vbe + the pad's
+  swing. Not changed: no size of ctle1 lowers it without moving the response or vcm; written down as a small
+  margin in the note.
+- **Headers that disagreed with their netlists.** ugbuf's gain formula used re = 1/gm (42 ohm) and gave 1.4,
+  against the bench's 1.04: the device's emitter-side resistance is 83 ohm at 0.63 mA (kit emitter resistance
+  28.5 ohm at Nx=1, high injection), now printed by the bench as re'/Rd = 0.957 at tt. ctle1's header called
+  its rhigh resistors about 20 kohm: they are 26.2 kohm. ctle1's emitters were said to reach about 1.35 V at
+  ff_cold: 1.29 V at rest by the bench. Fix: the headers say what the netlists and benches give; every size
+  that follows from a formula is a `.param` line with the formula beside it (bias, ugbuf, ctle1, ctle2,
+  rx_term).
+
+## Logic: the offset loop's os counter fed by the even and odd decisions together
+- Seen: with the even slicer at +10 mV and the odd at -11 mV (summer input), a buffer offset that os_dac could cancel ended with os anywhere in a wide span and a trim railed (logic bench, stand-in parameter set, uncommitted tree on top of c8d8db9).
+- Cause: with the two slicers' offsets apart by more than the noise, the sum of their ones is 16 of 32 over the whole span between their two balance points, so the os counter saw "balanced" everywhere there.
+- Fix: rx_offset_loop finds the os code that balances the even slicer, then the one that balances the odd slicer, and settles at their midpoint; the trims share the difference. Its limit, written in the module: each data slicer's own total offset must lie within os_dac's range.
+
+## Logic: sign-sign LMS never "settled" with a coarse level DAC
+- Seen: training ran into the LMS phase's time-out with the level steady at the data level (logic bench, stand-in parameter set, 4 mV a level step, uncommitted tree on top of c8d8db9).
+- Cause: the settling test counted changes of direction; with the data level inside one DAC step the vote sum is a random walk that seldom reaches its threshold, so there were none.
+- Fix: the LMS phase runs a fixed number of word clocks (coarse gear first) and ends unless a loop is railed; a railed loop still runs into the time-out and the fail status.
+
+## Logic: gearbox word one word late after alignment; PRBS checker counted the realignment
+- Seen: the bench's own comparison of data[63:0] with the PRBS7 found half the bits wrong after alignment, and the checker counted 3 to 5 errors right after it (logic bench, uncommitted tree on top of c8d8db9).
+- Cause: the aligned word was cut from the window's next value (one more word shifted in) rather than its present one; the framing change breaks the checker's seven-bit history once.
+- Fix: data is taken from the present window; the gearbox flags the first word of a new framing and the checker only refills its history from it (and clears its counters).
+
+## Logic: CTLE codes from a one-dimensional ladder of boost
+- Seen: the search along rs = cs on both stages chose codes with a 14 mV eye at 1e-12 where other codes gave 70 mV (rx_stateye on the stand-in parameter set; rx_train, uncommitted tree on top of c8d8db9).
+- Cause: the best codes had rs and cs far apart (a low zero with little degeneration), off the ladder; the score's first form (the level's 1/8 quantile with a tap that had not caught up) was also too flat to tell codes apart.
+- Fix: a 4 x 4 grid of both stages alike, then coordinate steps of 2 and 1 on each of the four fields; the tap adapts longer before each score, the grid starts at the most boost (the tap grows from 0), and the score is the level's 1/16 quantile.
+- **Clocks driven straight from the bench, no wire loads on the slicer outputs, latch outputs and clocks.**
+  The design review of the first lane found the bench's 25 ohm clock sources driving the three slicers and
+  the first divider directly, the divider outputs driving up to 21 latch clock inputs and a converter, and
+  no estimated wire load on the slicer outputs, the latch outputs or the five clock nets. Cause: the
+  parents had no clock buffers and no cw_ capacitors. Fix: a CML clock buffer leaf, clkbuf (one pair, 1 mA,
+  300 ohm loads, level A in and out); rx_slice puts one on ck5i (to the slicers) and one on ck5q (to
+  clkgen), clkgen one on each divider output that drives the deserialiser (c25i, c25q, c125q); cw_
+  capacitors (estimates) on every net between blocks in cml_div2, cml_demux2, clkgen, deser and rx_slice.
+  ck5q now enters clkgen without the inversion: with the buffers' delay the inverted clock would have
+  put the 2.5 GHz edges about 30 ps before the end of the slicers' bits (the non-inverted one puts them
+  about 30 ps before their middle). Shown by `signoff sim benches/blocks.toml blk_clkbuf --corner
+  tt,ss_hot,ss_cold,ff_cold -j 1` (uncommitted tree on top of c8d8db9): 7 to 11 ps into three slicers at
+  5 GHz, 19 to 29 ps into twenty latch clock inputs at 1.25 GHz, duty 49.9 to 50.0 % (docs/notes/clkbuf.md).
+- **The lane had no DC operating point.** The review found 41 regenerative latches with three solutions
+  each, C2MOS slave nodes tri-stated while the clock stands still, and the dividers with no reset; the
+  lane ran from uic with ramped supplies. Fix: the dividers are made of cml_latch_r, a cml_latch with a
+  reset branch (a cascoded npn13G2 that takes the tail into q_n while rst_n is low) and its own level
+  shifter from the CMOS rst_n (a resistor divider of vcc switched by an hv NMOS); cml_div2, clkgen and
+  rx_slice carry rst_n; cmos_demux4 got rst_n and eight NMOS that clear its slave nodes while rst_n is low
+  (the clocks stand still during the reset, ck = 0 and ck4 = 0, so those are the undriven nodes); the
+  latches of the 1:2 tree that hold while the clocks stand still get .nodeset lines in the deck. Shown by
+  `signoff sim benches/blocks.toml blk_cml_latch --corner tt,ss_hot,ss_cold,ff_cold -j 1` (uncommitted
+  tree on top of c8d8db9): the reset operating point found at the four corners with every divider output
+  forced to +0.24 .. +0.29 V, and the dividers running after the release. Not met: an operating point of
+  clkgen with the whole deser. Scratch op runs at tt (decks in the run folder): clkgen alone, clkgen with
+  the CML 1:2 tree and error path, and with the ten cml2cmos added, converge (gmin stepping); the three
+  CMOS blocks alone from ideal CML sources converge; the CML part together with cmos_div4 or with the nine
+  cmos_demux4 does not (dynamic and true gmin stepping and source stepping fail, the transient-op
+  fallback did not finish within 100 to 150 s), the same with gmin = 1e-10, itl1 = 1000, KLU, rshunt =
+  1e10, noopiter, and with the npn13G2's self-heating switched off in a copy. Also seen: the .nodeset
+  lines had no effect on a single cml_demux2's operating point (it found the balanced solution of its
+  holding latches with or without them). Cause not found; open.
+- **The error path's single latch left the CMOS -1 to +39 ps of setup margin.** Cause: xlx, a latch
+  transparent while c125i is high, changed e 400 ps away from the data streams. Fix: two master-slave
+  flip-flops of cml_latch on the path of the even stream eaa (c25i, then c125q), so e changes with the
+  eight data streams; e_k is the error decision at bit 8k+6 of the word (E = 6, deser's header).
+- **cml_latch's header said 667 ohm, the netlist has 651 ohm.** Fix: header and netlist agree (651 ohm,
+  a .param with the length formula; the kit's rppd gives 650.7 ohm at w = 1 um, l = 2.26 um).
+- **The tails of every CML latch sit at the edge of saturation at ss_cold.** Seen in the cml_latch bench
+  with the internal junction voltages printed (uncommitted tree on top of c8d8db9, ss_cold): each latch's
+  tail at the clock's crossing: terminal Vce 0.305 V, internal Vce 0.245 V, base-collector 0.64 V
+  forward (tt 0.36 V). Cause: vb (1.11 V at -40 C) against the clock pair's common emitter one Vbe
+  under the follower's crossing level. Not fixed (it needs vb or the clock pair's level moved).
+- **The tap pair saturated at full tap, so the tap range could not be used.** Seen (a design review of
+  the first lane): at the lane's tap code 8 itap sat at 1.7 V and the tap_dac's sinks saw 1.44 to 1.76 V
+  of Vce; at full tap at ss_hot the tap pair's on device had Vce 0.26 V and its base-collector junction
+  forward by 0.61 V, and the main pair saturated too. Cause: the feedback came from the slicer at level A
+  (its high level is vcc) straight onto the tap pair's bases, while the summer's output, the tap device's
+  collector, goes down to vcc - 0.65 V at full tap and full signal. Fix: dfe_sum drives the tap bases from
+  an emitter follower and a divider to vcc (the base at vcc - Vbe/2: a whole Vbe would put the off tap
+  device above 1.4 V of Vce at ff_cold and leave the tap_dac no headroom at ss_cold), and tap_dac is an
+  lv NMOS DAC under an npn13G2 cascode. Run: `taskset -c 1 signoff sim benches/blocks.toml blk_tap_dac
+  --corner tt,ss_hot,ss_cold,ff_cold -j 1` (vce/vbc figures over all codes), uncommitted tree on top of
+  c8d8db9, schematic.
+- **A major-carry step of the tap code glitched 31 LSB.** Seen (the same review): tap changes during
+  data (SS-LMS), and the HBT sink DAC switched at its bases glitched 31 LSB at 31 -> 32 (about 150 mV at
+  the summer); its 1.5 uA sinks were where ngspice's time steps collapsed. Cause: binary sinks that turn
+  on and off at slightly different instants, nothing to smooth the sum. Fix: tap_dac redrawn as a steered
+  lv NMOS binary DAC at 1/12 scale into a diode with 0.5 pF, mirrored x12 (a two-pole low-pass copy) into
+  one output NMOS under one npn13G2 cascode. On the way: switching the cells off (no dump) left 5.2 to
+  5.8 LSB at 31 <-> 32 (the off cells' drains collapsed and drew charge from the filter node on turn-on);
+  cells sized by width gave a 42 uA LSB and a DNL of 9 (narrow-width effect; unit devices with m = 2^k
+  fixed it); one 1 um switch for every bit cost bit 5 3 % and a non-monotonic step (4 um fixed it). Run:
+  the blk_tap_dac command above (glitch_carry_max_lsb, monotonic), uncommitted tree on top of c8d8db9.
+- **The new tap_dac took over 15 ns to come up after power-up.** Seen in blk_dfe_loop (supplies ramped
+  from 0): h1 at 15 ns was 1 mV instead of about 50 mV at code 8. Causes, one after the other: the
+  reference's 32 uA charging 1.4 pF of L = 2 um gates (about 17 ns); the output diode's 1 pF charged by
+  I_dac alone; the filter capacitor tied to vddl, which rose with vddl, held the pmos diode off and let
+  the node come down only by I_dac. Fix: 150 uA reference into 0.6 pF of L = 1 um gates, the output
+  mirror at 4 x I_dac with L = 0.25 um, the filter capacitor to vss. Run: `taskset -c 1 signoff sim
+  benches/blocks.toml blk_dfe_loop --corner tt` (h1_mv), uncommitted tree on top of c8d8db9.
+- **A supposed slip: block benches at the typical supplies (withdrawn).** Seen: a deck's own
+  `.param vdd=2.5` and `.param vddl=1.2` come after signoff's header, and in ngspice the last `.param`
+  wins (a two-line deck printed 2.5 V with 2.375 V defined first); this was first read as every block
+  bench running its corners at 2.5 V and 1.2 V. Checked afterwards: signoff writes the corner's
+  `.param vdd` and `.param vddl` once more after the deck's last line (before `.end`; seen in the
+  frontend deck at ss_hot of a signoff run, lines 133 and 134), and a three-line deck (2.375, 2.5, 2.375)
+  prints 2.375 V. So every deck ran at its corner's supplies; the earlier corner figures stand. The three
+  benches of the DFE tap path no longer carry the lines (nothing else changed by it).
+- **The DFE loop has no DC operating point.** Seen: op of the dfe parent (or of its loop with the
+  slicers) fails through gmin and source stepping and ngspice's transient op ran for minutes without an
+  answer; a whole slicer with its clock held made the tap_dac bench's DC sweep fail at ss_hot and
+  collapsed its time step at tt. Fix: blk_dfe_loop starts from 0 V with ramped supplies (uic), as the
+  lane does, and takes its input levels from calibration copies during the run; the tap_dac and dfe_sum
+  benches load the summer with the slicer's input pair. The tap_dac bench needs `.options rshunt=1e9`
+  (1 Gohm to ground on every node) for the operating point at code 1, where its mirrors are in weak
+  inversion.
+- **A slicer resolved a 9 mV decision as the previous bit after a long run of that bit.** Seen in the
+  first blk_dfe_loop runs: at tt the odd slicer, at ss_hot the even one, held at +1 for 15 to 18 ns,
+  resolved -9 mV at its input as +1 (its master tracked -1.8 mV, then regenerated to +0.2 V); the same
+  slicers resolved every later +-9 mV toggle. Cause not found (a slow, history-dependent offset of some
+  10 mV in the slicer: its bench's territory). Workaround in the loop bench: the start windows alternate
+  +-50 mV, so no 10 mV toggle follows a long run of one bit. Run: `taskset -c 1 signoff sim
+  benches/blocks.toml blk_dfe_loop --corner tt` and `--corner ss_hot` on the earlier pattern,
+  uncommitted tree on top of c8d8db9 (toggles_ok_o2e = 0 at tt, toggles_ok_e2o = 0 at ss_hot).
+
+## Characterisation: per-code operating points too slow in the whole dfe
+- Seen: an operating point of the front end with the whole dfe (three slicers, their DACs, the deserialiser's first stage) took 23 s at tt (7 s without the first stage), and a DC sweep of a DAC code fell back to gmin stepping at nearly every code, about 1 s a point even for a DAC alone (benches/charac.py decks dc_os, dacs, uncommitted tree on top of c8d8db9; 358 s for the four DACs' codes).
+- Cause: each code step is a jump of the DAC's switches that Newton's method from the previous point does not follow; the bistable latches make each fresh operating point slow.
+- Fix: each DAC alone gives its output current at every code in one transient (code pins stepped through 1 kohm, its outputs held at the voltages of its loads); the real chain gives the figure at three or four codes; each code's figure is interpolated through its current. The CTLE's AC sweep runs on the chain up to both summers (no slicers), 1.4 s a code.
+
+## Characterisation: a code step in a transient collapsed the time step
+- Seen: "Timestep too small ... trouble with xbias.xq1" (or xbuf.xq2) at the first code change of a transient of the front end with the dfe, with the trapezoidal rule and with Gear at reltol 1e-3 (benches/charac.py, uncommitted tree on top of c8d8db9); ngspice also prints "The temperature limiting function received NaN" at the operating point.
+- Fix: Gear, reltol 1e-4 and gmin 1e-10 in the transients that step codes; not understood further (the VBIC self-heating node is the suspect).
+
+## Characterisation: .nodeset left the held slicer metastable
+- Seen: with the odd slicer's master held (static clock) and a .nodeset on its trim nodes for +1 or -1, the operating point (after gmin stepping) had q_p - q_n = 3e-8 V: the balanced, metastable state, and h1 came out zero (benches/charac.py dc_tap_p, uncommitted tree on top of c8d8db9).
+- Fix: the odd slicer's own trim DAC at code 0 or 63 tips the held master to one side; the held decision is read at every point (a large tap current can still flip it, which the h1 arithmetic takes into account).
+
+## Characterisation: the DFE loop-time test locked up
+- Seen: at tap code 63 with +-0.15 V at the pads the odd decision never changed and no feedback step reached the even summer (benches/charac.py slicer deck, uncommitted tree on top of c8d8db9).
+- Cause: h1 (about 0.3 V at code 63) exceeded the main path's swing at the summer, so each path's feedback decided the other's slicer (error propagation), not the input.
+- Fix: the loop-time test runs at tap code 32 with +-0.25 V at the pads; it fails with a message when no feedback step is seen.
+
+## Offset, trim and level DACs (design review of the first lane)
+- **A major-carry step of os_dac and trim_dac glitched 56 to 130 LSB; the DACs' smallest HBT sinks stalled ngspice.**
+  Seen by the review in the old block benches (glitch_mid_lsb 55.6 to 130 on os_dac, 59.9 to 127.6 on
+  trim_dac, 16 to 33 on lvl_dac, at commit 5e9ae8e) and in the lane, whose time steps collapsed on os_dac's
+  1.5 uA LSB sink. Cause: every bit switched its own HBT sink's base, from a driver sized to the bit, so the
+  bits turned at different instants and the full binary weight swapped at the carry; the lowest bits were
+  single HBTs at 1 to 5 uA. Fix: an lv NMOS current-steering DAC under one npn13G2 cascode per side, the
+  upper three bits thermometer-decoded into seven identical elements, every element with the same switch
+  pair and driver, each switch gate on a 0.65 ns divider edge (vddl/3 to vddl). Shown by
+  `signoff sim benches/blocks.toml blk_lvl_dac --corner tt,ss_hot,ss_cold,ff_cold -j 1` (and blk_os_dac,
+  blk_trim_dac the same), uncommitted tree on top of c8d8db9: worst one-LSB step glitch 0.88 to 1.09 LSB
+  (lvl_dac), 0.66 to 1.10 LSB (trim_dac) at tt, ss_cold and ff_cold, 2.79 to 3.54 LSB (os_dac) at all four corners;
+  monotonic over every code.
+- **The DACs' cascodes over 1.4 V of Vce at ff_cold.** Seen by the review: os_dac's cascodes 1.50 V, trim_dac's
+  and lvl_dac's 1.55 V at ff_cold with a load node near vcc. Cause: vcas = 0.70 vcc put the emitter nodes
+  near 1.0 V. Fix: vcas = 0.787 vcc, the emitter nodes at 1.2 to 1.27 V at ff_cold (just under the lv
+  switches' 1.32 V), with 100 kohm bleeds that hold them there while a side carries no current. Shown by
+  the same runs: Vce at most 1.29 V (lvl_dac), 1.30 V (trim_dac), 1.18 V (os_dac) at ff_cold; Vbc at most
+  -0.27 V at every corner run (forward active at ss_cold); lv MOS at most 1.27 V.
+- **Thermometer elements 110 ps late, 4 to 6 LSB at the carries.** In the first lv version (gates driven
+  0 to vddl through 10 kohm into 10 fF) the decoder's input inverters drove up to seven gate inputs, and
+  the thermometer elements switched about 110 ps after the binary ones (a development copy of the trim
+  bench at tt). Fix: larger input inverters on the decoded bits and a slower, matched gate edge.
+- **A full-scale step overshot by 25 LSB.** trim_dac at tt, gates swinging to vss: each element's source
+  node fell to 0.1 V where its two gates crossed, and the charge that brought it back came through the
+  newly-on switch. Fix: each gate is a divider to vddl, swinging vddl/3 to vddl, so the pair crosses near
+  2/3 vddl and the source stays in saturation: 3.0 LSB of overshoot on trim_dac at tt, 0.05 on lvl_dac.
+- **A low rail for the gate drivers left them off.** A 0.67 V rail (lv NMOS diode) under the drivers' NMOS
+  (bulk on vss) gave them too little Vgs: the gates never switched, which showed only as 3 ns of settling
+  and glitches of 0 in the trim and lvl benches; a waveform of os_dac (development copy) showed the
+  driver's output standing at vddl. Replaced by the divider above.
+- **No operating point at ss_hot with the slicer as load.** The trim and lvl benches' DC analyses at ss_hot
+  end in "Transient op failed, timestep too small" (the bias block's or the vb stand-in's device named),
+  in the same runs; a plain `op` of the same deck converges, and `rshunt`, the conventions' vb stand-in and
+  rppd gate dividers did not help (copies of the deck outside the repository). The os_dac bench (ugbuf as
+  load) converges at ss_hot. Cause not found; ss_hot has no trim or lvl figure.
+- Correction to the cascode entry above: the largest Vbc of those runs is -0.21 V (os_dac at ss_cold), not
+  -0.27 V; every cascode stays forward active.
+- **A uic start with the clock sources at their full level puts the clkbuf's input pair at 2.2 V of
+  forward bias.** Seen in scratch copies of the start-up bench (tt, uncommitted tree on top of c8d8db9):
+  with uic, vcc ramped from 0 and the 5 GHz source at vdd - 0.3 .. vdd from t = 0 (as the lane deck
+  drives its clocks), the transient stopped at its initial time point ("trouble with xbq.xqi_p"); the
+  same with the sources referenced to the vcc ramp (stopped at xbq.xqi_p), and earlier at the vb
+  stand-in's diode (xqbr) when its 100 uA started at t = 0. Cause: under uic every node starts at 0 V
+  while the sources do not. A lane that keeps uic needs its clock sources to ramp with vcc; the point
+  of the reset is to start from the operating point instead (still open, entry above).
+- **slicer: a sampled bit lost to the next one during the hold.** The design review of the first lane
+  found the slicer's master flipping to the following (opposite) 10 Gb/s bit half-way through its
+  hold: with +-0.3 V at the input (the summer's own range) 13 of 13 decisions came out as the next
+  bit at tt, ss_hot and ff_cold; at +-0.25 V 7 of 13 failed at ss_hot with +60 uA of trim; the error
+  slicer (trim_dac and lvl_dac on it_p/it_n) failed 7 of 13 at +-0.2 V with its level at +70 mV.
+  Cause: the master's always-on input pair (0.9 mA) and the trim and level currents (up to 0.36 mA,
+  sunk from the master's own nodes) pulled against a 1.3 mA hold pair, whose held difference is
+  capped near 0.3 V by its own base-collector junction. A first fix with only a larger hold tail
+  (2.1 mA, 95 ohm, trim still in the master) still lost the held state at tt against the input
+  alone, and a DC hold test put the hold pair's usable strength at about 0.3 of its tail at ss_hot.
+  Fix: a limiting stage ahead of the master. The trim and level now sink from the outputs of an
+  always-on degenerated preamplifier (0.9 mA, 292 ohm a side, 200 ohm loads; it_p/it_n are those
+  nodes, the 0 V ammeters are gone), which keeps the threshold per uA (0.38 mV/uA at tt, +-115 mV
+  for +-300 uA); the master's input pair is undegenerated with a 0.25 mA tail, so nothing can pull
+  more than 0.25 mA against the 2.0 mA hold tail (Nx=2 hold pair, 124 ohm loads). Shown by
+  `signoff sim benches/blocks.toml blk_slicer --corner tt,ss_hot,ss_cold,ff_cold -j 1` on the
+  uncommitted tree on top of c8d8db9 (the bench drives the half-rate pattern 1 0 0 1 at +-0.35 V
+  with trim_dac's full scale on either side and the error slicer's full level plus trim on either
+  side): 0 wrong of 13 decisions in every case at all four corners, also at +-10 mV; clock-to-q at
+  10 mV 39.6 ps and the DFE loop 68 ps at ss_hot (the slicer's notes). Cost: 4.4 mA at tt from vcc
+  instead of 3.4 mA. Left: the clocked stacks' tails reach 0.59 V of forward Vbc at ss_cold at the
+  clock's crossing (the switching devices 0.30 V).
+- **slicer bench: a starved bias reference, a stalled DC sweep and a thermal offset.** Met while
+  redesigning the slicer: the diode reference for vb, unbuffered, lost a third of its 100 uA to nine
+  slicers' base currents (vb 0.994 V instead of 1.03 V at tt); a nested DC sweep of the whole deck
+  stalled in gmin stepping at ss_hot for over 9 minutes; the thresholds read on a slow 0.6 V
+  triangle in the transient carried 8 mV of self-heating history as offset at tt (a DC sweep gave
+  0.004 mV); and six tracking slicers on one 300 ohm source shifted each other's inputs by their
+  base currents. Fix: a buffered reference; thresholds from short triangles about each threshold,
+  from an operating point near it (within 1 mV of a DC sweep at +300 uA at tt, 0.01 mV at zero trim
+  at every corner); each tracking slicer on its own legs. Same run as the entry above.
+
+## Logic on the typical-corner parameter set: the level DAC does not reach the data level
+- Seen: `bash benches/logic.sh` on tests/cases/logic/tt.params (charac.py's development run at tt, model, uncommitted tree on top of c8d8db9): every case trains (done at 6.5 to 6.9 us) and every link is error-free, but the level ends at code 63 with P(e = 1 | d = 1) = 0.99 to 1.00 in 7 checks (failures = 7).
+- Cause: lvl_v reaches +111 mV at code 63, and at the chosen CTLE codes nearly every sample decided 1 lies above that at the even summer. With the level below the whole upper eye the error slicer says 1 whatever the previous bit, so the tap's sign-sign LMS has no gradient (its tap is where the CTLE search left it) and the CTLE score saturates at the top code, so the search cannot tell good codes apart.
+- Fix: not made. It needs a level range above the data level (lvl_dac's full scale, or the error slicer's trim added to the level), or a smaller summer swing; the bench's check stays and fails until then.
+
+## DFE loop, odd slicer -> even summer at ss_hot: "not closed" was a slicer decision after a 16 ns run of one bit
+- Seen: in blk_dfe_loop at ss_hot (one transient, the even slicer toggling first, then the odd one, uncommitted
+  tree on top of 5d3ea48), toggles_ok_o2e = 0. The waveforms (the bench's own deck at ss_hot with a `write` of the
+  slicer, summer and feedback nodes) show that the first wrong decision was the odd slicer's, at its first 10 mV
+  toggle (18.1 ns): its summer's output was -11.2 mV and settled at the sampling instant (its preamplifier's output
+  -5 mV, its master -2 mV), and it resolved +1; the odd slicer had held +1 for 16 ns through the first phase.
+  The even summer's settling was not the cause.
+- Cause: the slicer's history-dependent offset (the earlier entry "a slicer resolved a 9 mV decision as the
+  previous bit"): the npn13G2's self-heating (Nx=1: rth 11.3 kK/W, cth 0.43 pF, about 5 ns) leaves a slicer that
+  held one bit for many time constants with an offset toward that bit. A 16 ns (160-bit) run is no part of the
+  data; the slicer's bench does not measure this offset.
+- Fix: blk_dfe_loop runs two transients, one a direction (the second with the clock's legs swapped, so the odd
+  slicer samples at the even slicer's instants); in each the toggling slicer toggles on +-50 mV from 1 ns on before
+  its 10 mV decisions. Run: `taskset -c 1 signoff sim benches/blocks.toml blk_dfe_loop --corner ss_hot`
+  (toggles_ok_o2e = 1, margin_ps_o2e = 45.8), uncommitted tree on top of 6b1c21f. Open for the slicer: its offset
+  after a long run of one bit at ss_hot.
+
+## DFE loop at ss_hot: a 70 ps loop figure from the other slicer's output dip, through the tap pair
+- Seen: blk_dfe_loop at ss_hot, loop_ps_e2o = 70 ps, while the odd summer's output was within 10 % of its step
+  47 ps after the clock edge; 100 ps after the edge it moved again by 4 to 5 mV (the waveforms as above).
+- Cause: when the even slicer's slave closes at the next clock edge (100 ps after its decision, the odd slicer's
+  sampling instant) its output de dips by 30 to 45 mV. cff passes the dip to the tap base t, which swung only
+  0.15 V (k = 0.5): the tap pair's steering moved by 4 % at 125 C, the summer's output by 4 to 5 mV while the odd
+  slicer resolved, and the bench's final-value window (125 to 145 ps) fell in the dip.
+- Fix: divider ratio k = 0.6 (rd 0.96 kohm, ru 1.44 kohm, the same 2.4 kohm): 0.18 V at t, the pair deeper in
+  its limiting range. Run: `taskset -c 1 signoff sim benches/blocks.toml blk_dfe_loop --corner ss_hot`,
+  loop_ps_e2o = 53.0, loop_ps_o2e = 54.2, uncommitted tree on top of 6b1c21f. A smaller cff (25 fF at k = 0.5)
+  only slowed the loop by 4 ps (a scratch copy of the same deck).
+
+## dfe_sum: follower tails in saturation at ss_cold
+- Seen: blk_dfe_sum and blk_dfe_loop at ss_cold (uncommitted tree on top of c8d8db9): the follower tail qse at
+  Vbc 0.44 to 0.48 V with its feedback input low.
+- Cause: rcs = 560 ohm in its collector took 0.42 V at 0.75 mA; with fb low at vcc - 0.3 V and Vbe at -40 C the
+  collector sat under vb.
+- Fix: rcs = 330 ohm (0.25 V). 400 ohm still left 0.31 V. Run: `taskset -c 1 signoff sim benches/blocks.toml
+  blk_dfe_sum --corner ss_cold,ff_cold -j 1`: Vbc 0.25 V at ss_cold, Vce 1.33 V at ff_cold (the same tail), uncommitted
+  tree on top of 6b1c21f.

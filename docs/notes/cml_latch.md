@@ -1,6 +1,7 @@
 # cml_latch (and its parents cml_div2, cml_demux2)
 
-npn13G2 CML D latch: resistor loads (rppd, 650 ohm) to vcc, data pair and cross-coupled hold
+npn13G2 CML D latch: resistor loads (rppd, 651 ohm: the header and netlist agree; an op run of the
+kit's rppd at w = 1 um, l = 2.26 um gives 650.7 ohm; 667 ohm was the first value) to vcc, data pair and cross-coupled hold
 pair on top, clock pair (Nx=2) below, tail npn13G2 (base on vb, 470 ohm rppd to vss, 0.45 mA).
 The clock pair is driven through the latch's own emitter followers (Nx=2, 9.8 kohm rppd
 pull-down, about 0.15 mA each), so every port is level A.
@@ -9,30 +10,64 @@ Ports and polarity: `cml_latch d_p d_n ck_p ck_n q_p q_n vb vcc vss`. Transparen
 ck_p > ck_n (q follows d, non-inverting), holds while ck_p < ck_n. q swings from vcc to about
 vcc - 0.29 V per side (0.58 Vppd); at ss_hot 0.27 V.
 
-- `cml_div2 ck_p ck_n i_p i_n q_p q_n vb vcc vss`: master (transparent while ck high) drives i,
-  slave (transparent while ck low) drives q, q fed back crossed. i changes a latch delay after
-  each rising clock edge, q a latch delay after each falling edge: q lags i by half a clock
-  period (a quarter of the output period). No reset; it starts in either state.
+- `cml_div2 ck_p ck_n i_p i_n q_p q_n rst_n vb vcc vss`: two cml_latch_r; master (transparent
+  while ck high) drives i, slave (transparent while ck low) drives q, q fed back crossed. i
+  changes a latch delay after each rising clock edge, q a latch delay after each falling edge: q
+  lags i by half a clock period (a quarter of the output period). rst_n low forces i = q = 1
+  (a state of the count 11 -> 01 -> 00 -> 10), with the clock running or stopped.
 - `cml_demux2 d_p d_n ck_p ck_n a_p a_n b_p b_n vb vcc vss`: a = the bit at the rising edge of
   ck (master-slave xam/xas), b = the bit at the falling edge (xbm/xbs), half a clock period
   later. Each output changes one latch delay (about 20 ps at tt) after its sampling edge and
   holds for a full clock period.
 
+## cml_latch_r (the dividers' latch)
+
+cml_latch plus a reset branch and its level shifter, ports `d_p d_n ck_p ck_n q_p q_n rst_n vb vcc
+vss`. qr (Nx=2, emitter on the clock pair's emitters) under a cascode qrc (base on vcc, collector on
+q_n) takes the tail current while its base rb is above the high clock follower output: q_n = vcc -
+I*RL, q_p = vcc. rb comes from rst_n through a resistor divider of vcc (rhigh 44 k / 156 k, 0.78
+vcc in reset) with an hv NMOS switch and 35 k in parallel with the lower resistor (0.40 vcc in run).
+The cascode keeps qr's Vce near one Vbe (qr on q_n would see 1.7 V at ff_cold); a 300 kohm rhigh
+from the cascode's emitter to vss keeps it biased (5 to 6 uA) while qr is off.
+
+Scratch op and transient of one cml_div2 (5 GHz clock running, rst_n released at 2 ns), uncommitted
+tree on top of c8d8db9, kit models at each corner (a scratch deck in the run folder, not a bench):
+
+| corner | rb in reset V | rb in run V | i, q forced mV | qr Vce in reset V | qr Vbc in reset V | first i edge after rst_n |
+|---|---|---|---|---|---|---|
+| tt | 1.93 | 0.97 | 280 / 280 | 0.54 | 0.27 | 0.24 ns |
+| ss_hot | 1.81 | 0.96 | 265 / 265 | 0.54 | 0.19 | 0.25 ns |
+| ss_cold | 1.83 | 0.91 | 289 / 289 | 0.52 | 0.36 | 0.28 ns |
+| ff_cold | 2.04 | 1.01 | 291 / 291 | 0.56 | 0.31 | 0.23 ns |
+
 ## Figures (schematic, ngspice)
 
-Command: `taskset -c 6 signoff sim <dev configuration> cml_latch --corner C`
-(bench benches/blocks/cml_latch.sp: 5 GHz clock -> cml_div2 -> 2.5 GHz I/Q -> cml_div2 -> 1.25 GHz
-I/Q, real next-stage loads plus 10 fF wire).
+Command: `taskset -c 4 signoff sim benches/blocks.toml blk_cml_latch --corner tt,ss_hot,ss_cold,ff_cold
+-j 1 --out <run folder>`, uncommitted tree on top of c8d8db9 (bench benches/blocks/cml_latch.sp: 5 GHz
+clock -> cml_div2 -> 2.5 GHz I/Q -> cml_div2 -> 1.25 GHz I/Q, the dividers of cml_latch_r, real
+next-stage loads (cml_latch) plus 10 fF wire; rst_n low at the DC operating point, released at 1 ns).
 
-| corner | f_a GHz | f_b GHz | quad_a ps | quad_b ps | ck to i ps | swing a/b mV | mA/latch | Vce min | tail Vce min | Vce max |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.500 | 1.250 | 1.9 | 0.0 | 21.2 | 291 / 294 | 0.739 | 0.386 | 0.581 | 1.080 |
-| ss_cold | 2.500 | 1.250 | 2.2 | 0.0 | 23.0 | 301 / 306 | 0.658 | 0.315 | 0.315 | 1.147 |
-| ss_hot | 2.500 | 1.250 | 2.5 | 0.0 | 28.7 | 266 / 276 | 0.634 | 0.307 | 0.674 | 0.982 |
-| ff_cold | 2.500 | 1.250 | 1.5 | 0.0 | 16.4 | 304 / 304 | 0.853 | 0.445 | 0.569 | 1.144 |
+| corner | f_a GHz | f_b GHz | quad_a ps | quad_b ps | ck to i ps | swing a/b mV | mA/latch | Vce min | tail Vce min | Vce max | Vbc max |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.500 | 1.250 | 1.8 | 0.7 | 21.9 | 290 / 292 | 0.779 | 0.385 | 0.580 | 1.071 | 0.359 |
+| ss_hot | 2.500 | 1.250 | 2.3 | 1.1 | 29.6 | 264 / 274 | 0.672 | 0.307 | 0.674 | 0.973 | 0.329 |
+| ss_cold | 2.500 | 1.250 | 2.0 | 0.5 | 23.9 | 300 / 304 | 0.685 | 0.245 | 0.305 | 1.139 | 0.641 |
+| ff_cold | 2.500 | 1.250 | 1.4 | 0.6 | 16.9 | 305 / 302 | 0.902 | 0.443 | 0.564 | 1.135 | 0.377 |
 
+The reset operating point (the same runs, op figures): every divider output forced to +0.24 to
++0.29 V (i = q = 1) at all four corners; op Vce max 0.97 to 1.14 V; op Vce min 0.07 (tt) to 0.21 V:
+data or hold devices that carry no current in reset (the reset branch has the tail), Vbc 0 to
+0.29 V; op Vbc max 0.30 (ss_hot) to 0.51 V (ss_cold, the tails).
+
+Vce and Vbc: the model's internal junction voltages (vce = vbe - vbc) of all 71 npn13G2 (the
+dividers' 44 and the three load latches' 27), from 2 ns on; "tail Vce min" is the terminal
+voltage et - er of the dividers' tails, as before. mA/latch is half a divider's supply current,
+which now includes the reset shifters (31 uA each in run) and the cascode bias (6 uA).
 quad: |I-to-Q delay - a quarter of the output period|; ck to i: clock crossing to I's crossing.
-The worst Vce at ss_cold is the tail's, at the clock's crossing.
+The worst Vce and Vbc at ss_cold are the tails' (every latch's qt), at the clock's crossing: the
+terminal Vce 0.305 V (as before), the internal 0.245 V with the base-collector junction 0.64 V
+forward at -40 C. Not met as asked ("out of saturation at ss_cold"): the tail sits at the edge;
+a fix moves vb or the clock pair's level (the bias block and the latch), not made here.
 
 Maximum toggle rate (scratch sweep of one cml_div2 with two latch loads, clock edges T/10):
 divides correctly to at least 30 GHz at tt (swing 0.27 V) and 22 GHz at ss_hot (0.23 V), about

@@ -71,3 +71,29 @@ from 201 ps before to 92 ps after it (293 ps wide; the standard-cell form needed
 0.089 mA (was 0.235 mA). The window is the price: it fits the 800 ps bit, and the lane samples 400 ps away
 from the streams' transitions. The other corners of the new form are run by the sign-off run, not here.
 The figures above this section are those of the standard-cell form.
+
+## Reset (rst_n) and the .param sizes
+The block now has a rst_n port (`cmos_demux4 d ck ck2 ck4 rst_n q0 q1 q2 q3 vddl vss`): one
+inverter makes rst, which gates eight minimum NMOS that pull the slave nodes s0..s3 and o0..o3 to 0
+while rst_n is low. During the reset the CML dividers stand still with c125q high, so ck (c125q
+inverted) is 0 and cmos_div4 holds ck4 at 0: the masters are enabled and driven, the slaves are the
+nodes that nothing drives; cleared, every node has one DC solution. 98 transistors. Sizes are
+`.param` lines (lm 0.13 um, wn 0.42 um, wp = 2 wn, junctions w * 0.34 um). The deserialiser passes
+its rst_n.
+
+Bench after the change (benches/blocks/cmos_demux4.sp, rst_n also on the block's new pin):
+`taskset -c 4 signoff sim benches/blocks.toml blk_cmos_demux4 --corner tt,ss_hot,ss_cold,ff_cold -j 1`,
+uncommitted tree on top of c8d8db9:
+
+| corner | errors / bits | ck to ck4 ps | q after ck4 ps (min / max) | s0 clock-to-q ps | vddl mA | setup / hold ps (window_valid) |
+|---|---|---|---|---|---|---|
+| tt | 0 / 124 | 482 | 231 / 274 | 175 | 0.090 | 265 / 75 (0) |
+| ss_hot | 0 / 124 | 665 | 327 / 388 | 246 | 0.084 | 260 / 81 (0) |
+| ss_cold | 0 / 124 | 664 | 324 / 377 | 243 | 0.083 | not finished |
+| ff_cold | 0 / 124 | 347 | 165 / 198 | 127 | 0.097 | not finished |
+
+Part 1 (every q bit of every word after the reset against the PRBS7) passes where it ran. Part 2's
+setup search is not valid after the change (window_valid = 0: the earliest edge of the sweep already
+counts as a failure, so setup_ps is the sweep's end, not a measurement); before the change it gave
+-21 / 93 ps at tt. Not investigated in this landing; the setup and hold figures stand unmeasured.
+Part 2 at ss_cold and ff_cold had not finished when these notes were written.
