@@ -1,0 +1,1009 @@
+#!/usr/bin/env python3
+"""Characterisation of the slice's blocks at one corner: the model's parameter file.
+
+Run by the `model` bench (benches/model.sh) at each corner, in $SIGNOFF_DIR. Every deck includes
+$SIGNOFF_HEADER (the corner's models, .temp, .param vdd, .param vddl), $SIGNOFF_NETLIST (the leaf
+blocks as transistors) and the parents it needs from parents/; each is a short ngspice run with
+one thread. The decks are written here (a command bench's own decks) and kept in the run folder
+with their logs.
+
+The bench around the blocks, in every deck unless said otherwise:
+- supplies vcc = {vdd}, vddl = {vddl}; 100 uA from vcc into the bias block's iref; vb and vcm from
+  the bias block;
+- input: the pads (rx_term) driven from a 100 ohm differential source (50 ohm a leg) whose common
+  mode follows vcm, as in the front-end and CTLE benches; ctle1 -> ctle2 -> ugbuf (+ os_dac at its
+  outputs) -> dfe (both summers, three slicers, tap, trim and level DACs);
+- the slicers' outputs loaded by the deserialiser's first stage (cml_demux2 on the even and odd
+  outputs, the error path's cml_latch), clocked like the rest;
+- codes: every code pin through 1 kohm from a source at 0 or vddl;
+- clocks: ck (the slicers' 5 GHz) and the first stage's clocks from 25 ohm a leg, each leg
+  between vcc - 0.3 V and vcc; held static in the AC, noise and DC decks (ck_p low: the even and
+  error slicers' masters track, the odd slicer's master holds and its slave is transparent),
+  running with 20 ps edges in the transient decks.
+
+Decks and what they give (the parameter file's keys, see the contract in the model's docs):
+- ac: both CTLE stages at each code (AC 10 MHz..15 GHz, the chain up to both summers) -> ctle1_*, ctle2_*
+  (fits in py/ilink/fit.py);
+- noise: .noise at the even summer's output (whole dfe, no KLU) for CTLE codes 0/0, 36/36 and 63/63, referred
+  to the summer input with the summer's own AC gain, integrated 1 MHz .. 20 GHz -> noise_in_v_rms (worst);
+  its AC at 36/36 -> buf_*, sum_* (one-pole fits);
+- dc_os: ugbuf's output at os codes 1, 64, 127; dc_tap_p / dc_tap_n: the even summer's output at tap codes
+  0, 21, 42, 63 with the odd slicer's decision held (tipped by its own trim DAC), and (dc_tap_p) the even
+  and error slicers' thresholds at d at trim / level codes 1, 32, 63 (DC sweep of the pads, tracking
+  masters); dacs: each DAC alone, its output current at every code (one transient); the per-code lists
+  are the run codes' figures interpolated through the current -> os_v, tap_v, trim_v, lvl_v;
+- pulse: the channel's pulse responses at the pads (transient, the lane's transmitter) -> pulse_*;
+- slicer: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s; then
+  the odd slicer's decision changes with the input held -> dfe_loop_s (even summer settled within 10 %).
+e_pos comes from the deserialiser's structure (parents), jitter_rms_s is assumed (see JITTER_*).
+
+Every run is checked (exit code, error lines, each measurement, each output file, every value
+finite and present); any failure ends the script with a message and exit code 1.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "py"))
+
+from ilink import charac, charac_ng as ng, fit, prbs, pwl  # noqa: E402,F401
+
+UI = 100e-12
+T_CK = 200e-12
+MID_CTLE = 36                   # rs = 4, cs = 4: the other stage's code while one stage is swept
+F_FIT = (10e6, 15e9)            # the contract's fit band
+F_NOISE = (1e6, 20e9)
+PULSE_DT = 5e-12
+PULSE_LEN = 64 * UI             # pulse list length from the pulse's start
+SLOT = 8e-9                     # one pulse slot of the pulse deck (response decays within it)
+TX_AMP = 2 * pwl.TX_LEG_EMF     # differential EMF amplitude of the bench transmitter (0.8 V)
+# Assumed random jitter of the sampling clock: the bench clocks are noiseless sources and no
+# clock path of the slice has been characterised for phase noise; 0.3 ps rms is what a clean
+# 5 GHz LC-PLL clock distributed in CML typically shows. The model's figures state it.
+JITTER_RMS = 0.3e-12
+JITTER_REASON = ("assumed: the bench clocks are noiseless and the slice's clock path has no phase-noise "
+                 "run; 0.3 ps rms is typical of a clean 5 GHz LC-PLL clock distributed in CML")
+BUSES = [("c1rs", 3), ("c1cs", 3), ("c2rs", 3), ("c2cs", 3), ("os", 7), ("tap", 6),
+         ("trime", 6), ("trimo", 6), ("trimx", 6), ("lvl", 6)]
+MID = {"c1rs": 4, "c1cs": 4, "c2rs": 4, "c2cs": 4, "os": 64, "tap": 0,
+       "trime": 32, "trimo": 32, "trimx": 32, "lvl": 32}
+
+
+def code_lines(codes, swept=None):
+    """Code sources and their 1 kohm resistors: vc_<pin> at 0 or vddl.
+
+    swept: {bus: name}: that bus's pins come from behavioural sources at 0 or vddl that decode the
+    code held by the source vcode_<name> (a DC sweep steps it through the codes)."""
+    swept = swept or {}
+    out = ["* codes: each pin through 1 kohm from a source at 0 or vddl (the control section alters them)"]
+    for name in sorted(set(swept.values())):
+        buses = [b for b in swept if swept[b] == name]
+        out += ["* the code of %s, decoded to its pins by behavioural sources (0 or vddl at each code)"
+                % " and ".join(buses),
+                "vcode_%s ncode_%s 0 dc %d" % (name, name, codes[buses[0]])]
+    for bus, width in BUSES:
+        v = codes[bus]
+        for k in range(width):
+            if bus in swept:
+                n = "ncode_%s" % swept[bus]
+                out.append("bc_%s%d s_%s%d 0 v = {vddl} * (floor((v(%s)+0.5)/%d) - 2*floor((v(%s)+0.5)/%d))"
+                           % (bus, k, bus, k, n, 1 << k, n, 2 << k))
+            else:
+                b = (v >> k) & 1
+                out.append("vc_%s%d s_%s%d 0 %s" % (bus, k, bus, k, "{vddl}" if b else "0"))
+            out.append("rc_%s%d s_%s%d %s%d 1k" % (bus, k, bus, k, bus, k))
+    return out
+
+
+def pins(bus):
+    return " ".join("%s%d" % (bus, k) for k in range(dict(BUSES)[bus]))
+
+
+def frontend(header, netlist, codes, clocks, title, extra=(), dfe="full", src="dc 0 ac 0.5", swept=None):
+    """The deck's circuit part: source, pads, chain, dfe and the slicers' loads.
+
+    dfe: "full" (dfe and the deserialiser's first stage on the slicers' outputs), "noload" (dfe
+    without the first stage: the static decks, which measure nothing at the slicers' outputs
+    but the held decision's level), "sums" (the two summers with their tap DACs at code 0, their
+    feedback inputs held at vcc through 333 ohm, the slicer's output load: the CTLE sweep, whose
+    figures stop at the buffer)."""
+    lines = [
+        "* ilinkctlerx characterisation: %s" % title,
+        ".include %s" % header,
+        ".include %s" % netlist,
+        ".include %s/parents/dfe.sp" % ROOT,
+        ".include %s/parents/cml_demux2.sp" % ROOT,
+        "* supplies and the bias block from its 100 uA reference",
+        "vcc vcc 0 {vdd}",
+        "vddl vddl 0 {vddl}",
+        "iref vcc iref 100u",
+        "xbias iref vb vcm vcc vddl 0 bias",
+        "* pads and termination",
+        "xterm pad_p pad_n vcm vcc 0 rx_term",
+        "* source: 100 ohm differential (50 ohm a leg), common mode following vcm",
+        "ecmi cmi 0 vcm 0 1",
+        "vdp sip cmi %s" % src,
+        "edn sin cmi sip cmi -1",
+        "rip sip pad_p 50",
+        "rin sin pad_n 50",
+    ]
+    lines += code_lines(codes, swept)
+    lines += [
+        "* the chain",
+        "xc1 pad_p pad_n c1_p c1_n %s %s vb vcc vddl 0 ctle1" % (pins("c1rs"), pins("c1cs")),
+        "xc2 c1_p c1_n c2_p c2_n %s %s vb vcc vddl 0 ctle2" % (pins("c2rs"), pins("c2cs")),
+        "xbuf c2_p c2_n bo_p bo_n vb vcc 0 ugbuf",
+        "xos %s bo_p bo_n vb vddl vcc 0 os_dac" % pins("os"),
+    ]
+    if dfe == "sums":
+        lines += [
+            "* the two summers (tap DACs at code 0: no tap current), feedback inputs held at vcc through",
+            "* 333 ohm (a slicer's output load) in place of the slicers",
+            "xsume bo_p bo_n fbe_p fbe_n se_p se_n itape vb vcc 0 dfe_sum",
+            "xsumo bo_p bo_n fbo_p fbo_n so_p so_n itapo vb vcc 0 dfe_sum",
+            "xtape %s itape vb vddl vcc 0 tap_dac" % pins("tap"),
+            "xtapo %s itapo vb vddl vcc 0 tap_dac" % pins("tap"),
+            "rfbe_p vcc fbe_p 333", "rfbe_n vcc fbe_n 333", "rfbo_p vcc fbo_p 333", "rfbo_n vcc fbo_n 333",
+        ]
+        lines = [l for l in lines if not l.startswith(("vc_trim", "rc_trim", "vc_lvl", "rc_lvl"))]
+        return lines
+    lines += [
+        "xdfe bo_p bo_n ck_p ck_n de_p de_n do_p do_n dx_p dx_n",
+        "+ %s %s %s %s %s vb vddl vcc 0 dfe" % (pins("tap"), pins("trime"), pins("trimo"), pins("trimx"),
+                                                 pins("lvl")),
+    ]
+    if dfe == "full":
+        lines += [
+            "* the slicers' loads: the deserialiser's first stage (1:2 on the even and odd outputs, the",
+            "* error path's latch), on their own bench clocks",
+            "xs1e de_p de_n k25i_p k25i_n ea_p ea_n eb_p eb_n vb vcc 0 cml_demux2",
+            "xs1o do_p do_n k25q_p k25q_n oa_p oa_n ob_p ob_n vb vcc 0 cml_demux2",
+            "xlx dx_p dx_n k125_p k125_n xl_p xl_n vb vcc 0 cml_latch",
+        ]
+    else:
+        lines += ["* (the deserialiser's first stage is left out: nothing here is measured at the slicers' outputs",
+                  "* but the level of a held decision, which its inputs' base currents hardly load)"]
+    kl = ("k25i", "k25q", "k125") if dfe == "full" else ()
+    if clocks == "static":
+        lines += [
+            "* clocks held: ck_p low (even and error masters track; odd master holds, odd slave transparent)",
+            "vck_p ck_pe 0 {vdd-0.3}",
+            "vck_n ck_ne 0 {vdd}",
+        ]
+        for nm in kl:
+            lines += ["v%s_p %s_pe 0 {vdd-0.3}" % (nm, nm), "v%s_n %s_ne 0 {vdd}" % (nm, nm)]
+    else:
+        # running clocks: ck rising crossings at CK0 + k*200 ps; the loads' 2.5 GHz clocks cross in the
+        # middle of the slicers' output bits, the 1.25 GHz one likewise
+        td = clocks
+        lines += [
+            "* clocks: 5 GHz, 20 ps edges (0-100 %%), rising crossing of ck at %.1f ps + k * 200 ps" % (td * 1e12),
+            "vck_p ck_pe 0 pulse({vdd-0.3} {vdd} %.4e 20p 20p 80p 200p)" % (td - 10e-12),
+            "vck_n ck_ne 0 pulse({vdd} {vdd-0.3} %.4e 20p 20p 80p 200p)" % (td - 10e-12),
+        ]
+        for nm, per, dl in [c for c in (("k25i", 400e-12, td + 100e-12), ("k25q", 400e-12, td + 200e-12),
+                                         ("k125", 800e-12, td + 100e-12)) if c[0] in kl]:
+            lines += [
+                "v%s_p %s_pe 0 pulse({vdd-0.3} {vdd} %.4e 20p 20p %.4e %.4e)" % (nm, nm, dl - 10e-12,
+                                                                                 per / 2 - 20e-12, per),
+                "v%s_n %s_ne 0 pulse({vdd} {vdd-0.3} %.4e 20p 20p %.4e %.4e)" % (nm, nm, dl - 10e-12,
+                                                                                 per / 2 - 20e-12, per),
+            ]
+    lines += ["rck_p ck_pe ck_p 25", "rck_n ck_ne ck_n 25"]
+    for nm in kl:
+        lines += ["r%s_p %s_pe %s_p 25" % (nm, nm, nm), "r%s_n %s_ne %s_n 25" % (nm, nm, nm)]
+    lines += list(extra)
+    return lines
+
+
+# ngspice control fragments --------------------------------------------------------------------
+
+SET_CODE = """  let k = 0
+  while k < {width}
+    let bb = floor({var}/2^k) - 2*floor({var}/2^(k+1))
+    let vv = bb*vl
+    set kk = $&k
+    alter vc_{bus}$kk = $&vv
+    let k = k + 1
+  end"""
+
+
+def set_code(bus, var):
+    return SET_CODE.format(width=dict(BUSES)[bus], var=var, bus=bus)
+
+
+def control_head():
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=10",
+        "op",
+        "let vlx = v(vddl)",
+        "set vlv = $&vlx",
+        "destroy all",
+        "setplot const",
+        "let vl = $vlv",
+    ]
+
+
+def control_tail():
+    return ["echo DONE", "quit", ".endc", ".end"]
+
+
+# decks ----------------------------------------------------------------------------------------
+
+def deck_ac(env):
+    """Both CTLE stages per code (the two stages at the same code), 10 MHz to 15 GHz."""
+    codes = dict(MID)
+    lines = frontend(env["header"], env["netlist"], codes, "static",
+                     "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums")
+    c = control_head()
+    c += [
+        "let code = 0",
+        "while code < 64",
+        "  let crs = code - 8*floor(code/8)",
+        "  let ccs = floor(code/8)",
+        set_code("c1rs", "crs"), set_code("c1cs", "ccs"),
+        set_code("c2rs", "crs"), set_code("c2cs", "ccs"),
+        "  ac dec 20 %.4e %.4e" % F_FIT,
+        "  let h1 = (v(c1_p)-v(c1_n))/(v(pad_p)-v(pad_n))",
+        "  let h2 = (v(c2_p)-v(c2_n))/(v(c1_p)-v(c1_n))",
+        "  set tag = $&code",
+        "  wrdata ac_$tag h1 h2",
+        "  destroy all",
+        "  setplot const",
+        "  let code = code + 1",
+        "end",
+    ]
+    outputs = ["ac_%d" % i for i in range(64)]
+    return "\n".join(lines + c + control_tail()) + "\n", outputs
+
+
+def deck_noise(env):
+    codes = dict(MID)
+    lines = frontend(env["header"], env["netlist"], codes, "static",
+                     "noise at the even summer's output referred to its input; buffer and summer AC",
+                     dfe="noload")
+    c = control_head()
+    for tag, code in (("min", 0), ("mid", MID_CTLE), ("max", 63)):
+        c += [
+            "* ---- CTLE codes %d / %d ----" % (code, code),
+            "let cc = %d" % code,
+            "let crs = cc - 8*floor(cc/8)",
+            "let ccs = floor(cc/8)",
+            set_code("c1rs", "crs"), set_code("c1cs", "ccs"),
+            set_code("c2rs", "crs"), set_code("c2cs", "ccs"),
+            "noise v(xdfe.se_p,xdfe.se_n) vdp dec 20 %.4e %.4e" % F_NOISE,
+            "setplot previous",
+            "wrdata noise_%s onoise_spectrum" % tag,
+            "destroy all",
+            "setplot const",
+            "ac dec 20 %.4e %.4e" % F_NOISE,
+            "let hs = (v(xdfe.se_p)-v(xdfe.se_n))/(v(bo_p)-v(bo_n))",
+            "let hb = (v(bo_p)-v(bo_n))/(v(c2_p)-v(c2_n))",
+            "let ho = (v(xdfe.so_p)-v(xdfe.so_n))/(v(bo_p)-v(bo_n))",
+            "wrdata nsum_%s hs hb ho" % tag,
+            "destroy all",
+            "setplot const",
+        ]
+    outs = ["noise_%s" % t for t in ("min", "mid", "max")] + ["nsum_%s" % t for t in ("min", "mid", "max")]
+    return "\n".join(lines + c + control_tail()) + "\n", outs
+
+
+# measurements ---------------------------------------------------------------------------------
+
+def meas_ac(env, rd, log):
+    text, outs = deck_ac(env)
+    txt, wall = ng.run(rd, "ac", text, outs)
+    log("ac", wall)
+    out = {}
+    for st in ("1", "2"):
+        for k in ("k", "z_hz", "p1_hz", "p2_hz", "fit_err_db"):
+            out["ctle%s_%s" % (st, k)] = []
+    for code in range(64):
+        a = ng.read_table(os.path.join(rd, "ac_%d" % code), 5, 20)
+        fr = a[:, 0]
+        for st, col in (("1", 1), ("2", 3)):
+            h = a[:, col] + 1j * a[:, col + 1]
+            try:
+                r = fit.fit_ctle(fr, h)
+            except ValueError as exc:
+                raise ng.RunError("ctle%s code %d: %s" % (st, code, exc)) from None
+            out["ctle%s_k" % st].append(r.k)
+            out["ctle%s_z_hz" % st].append(r.fz)
+            out["ctle%s_p1_hz" % st].append(r.fp1)
+            out["ctle%s_p2_hz" % st].append(r.fp2)
+            out["ctle%s_fit_err_db" % st].append(r.err_db)
+    out["_notes"] = ["ctle*: AC 10 MHz..15 GHz (20 points a decade), both stages at the code swept (ctle1 loaded by "
+                     "ctle2, ctle2 by ugbuf with os_dac and both summers), pads from a 100 ohm source; fit of "
+                     "k (1+s/wz)/((1+s/wp1)(1+s/wp2)) to the magnitude in dB (py/ilink/fit.py); a pole beyond "
+                     "150 GHz is out of the data's reach and reported at 150 GHz"]
+    return out
+
+
+def meas_noise(env, rd, log):
+    text, outs = deck_noise(env)
+    txt, wall = ng.run(rd, "noise", text, outs)
+    log("noise", wall)
+    vals = {}
+    out = {}
+    notes = []
+    for tag in ("min", "mid", "max"):
+        n = ng.read_table(os.path.join(rd, "noise_%s" % tag), 2, 20)
+        a = ng.read_table(os.path.join(rd, "nsum_%s" % tag), 7, 20)
+        if abs(n[0, 0] / a[0, 0] - 1) > 0.01 or abs(n[-1, 0] / a[-1, 0] - 1) > 0.01:
+            raise ng.RunError("noise and AC frequency ranges differ at %s" % tag)
+        # ngspice's noise and AC grids differ slightly: the summer's power gain interpolated (log f)
+        hs2 = np.interp(np.log(n[:, 0]), np.log(a[:, 0]), a[:, 1] ** 2 + a[:, 2] ** 2)
+        vals[tag] = charac.integrate_noise(n[:, 0], n[:, 1], hs2)
+        if tag == "mid":
+            band = (a[:, 0] >= F_FIT[0] * 0.999) & (a[:, 0] <= F_FIT[1] * 1.001)
+            fr = a[band, 0]
+            rb = fit.fit_pole(fr, a[band, 3] + 1j * a[band, 4])
+            rs = fit.fit_pole(fr, a[band, 1] + 1j * a[band, 2])
+            ro = fit.fit_pole(fr, a[band, 5] + 1j * a[band, 6])
+            out["buf_k"], out["buf_p_hz"] = rb.k, rb.fp1
+            out["sum_k"], out["sum_p_hz"] = rs.k, rs.fp1
+            notes.append("buf_*, sum_*: AC at CTLE codes %d/%d, 10 MHz..15 GHz, one-pole fits: buffer error %.2f dB, "
+                         "even summer (loaded by the even and error slicers) %.2f dB; the odd summer (one slicer) "
+                         "k %.4f, pole %.3e Hz, not used" % (MID_CTLE, MID_CTLE, rb.err_db, rs.err_db, ro.k, ro.fp1))
+    out["noise_in_v_rms"] = max(vals.values())
+    notes.append("noise_in_v_rms: .noise at the even summer's output (slicers connected) referred to the summer input "
+                 "by the summer's own AC gain, 1 MHz..20 GHz; the worst of CTLE codes 0/0 %.3e, %d/%d %.3e, 63/63 %.3e "
+                 "V rms" % (vals["min"], MID_CTLE, MID_CTLE, vals["mid"], vals["max"]))
+    out["_notes"] = notes
+    return out
+
+
+THR_LEVELS = np.round(np.arange(-0.3, 0.3001, 0.05), 4)   # pad levels (V differential) of the threshold sweep
+OS_CODES = (1, 64, 127)          # os codes run in the chain (dc vcode_os 1 127 63)
+THR_CODES = (1, 32, 63)          # trim / level codes run at the slicers (dc ... vcode_thr 1 63 31)
+TAP_CODES = (0, 21, 42, 63)      # tap codes run at the summer (dc vcode_tap 0 63 21)
+
+
+def deck_os(env):
+    codes = dict(MID)
+    lines = frontend(env["header"], env["netlist"], codes, "static", "os_dac at ugbuf's output, pads at 0 V",
+                     dfe="sums", swept={"os": "os"})
+    c = control_head() + [
+        "let vbp = v(bo_p)",
+        "let vbn = v(bo_n)",
+        "echo \"R vnode 0 $&vbp $&vbn\"",
+        "destroy all",
+        "dc vcode_os %d %d %d" % (OS_CODES[0], OS_CODES[-1], OS_CODES[1] - OS_CODES[0]),
+        "wrdata dc_os.txt v(bo_p)-v(bo_n) v(ncode_os)",
+    ]
+    # control_head ends in setplot const after op: redo an op for the node voltages
+    c.insert(c.index("let vbp = v(bo_p)"), "op")
+    return "\n".join(lines + c + control_tail()) + "\n", ["dc_os.txt"]
+
+
+T_EDGE = 150e-12
+T_THR_SETTLE = 0.5e-9
+T_THR_LEVEL = 0.3e-9
+T_TAP = 1.0e-9
+T_DEC = 1.2e-9
+
+
+class Pwl:
+    """Piecewise-linear source built in time order, each change a T_EDGE ramp."""
+
+    def __init__(self, v0, edge=None):
+        self.t = [0.0]
+        self.v = [v0]
+        self.edge = edge or T_EDGE
+
+    def set(self, t, v):
+        if v == self.v[-1]:
+            return
+        if t <= self.t[-1]:
+            raise ValueError("pwl: time does not increase")
+        self.t += [t, t + self.edge]
+        self.v += [self.v[-1], v]
+
+    def text(self, vexpr):
+        return "pwl(%s)" % " ".join("%.5e %s" % (t, vexpr(v)) for t, v in zip(self.t, self.v))
+
+
+def static_schedule():
+    """Slots of the static transient: (kind, index, t0, t1, codes, pad level)."""
+    slots = []
+    t = 0.3e-9
+    for cd in THR_CODES:
+        for j, lev in enumerate(THR_LEVELS):
+            t1 = t + (T_THR_SETTLE if j == 0 else 0.0) + T_THR_LEVEL
+            slots.append(("thr", (cd, j), t, t1, {"trime": cd, "lvl": cd}, float(lev)))
+            t = t1
+    for sign in (1, -1):
+        slots.append(("dec", sign, t, t + T_DEC, {}, 0.2 * sign))
+        t += T_DEC
+        for cd in TAP_CODES:
+            slots.append(("tap", (sign, cd), t, t + T_TAP, {"tap": cd}, 0.0))
+            t += T_TAP
+    return slots, t
+
+
+def deck_tap(env, sign, thr):
+    """h1 at TAP_CODES with the odd decision held at sign; with thr, also the threshold sweeps (DC)."""
+    codes = dict(MID)
+    # the odd slicer's own trim DAC at an end of its range tips its held master to one side
+    # (trim current on mp lowers mp: q = -1); the decision is checked on its outputs
+    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "trimo": 0 if sign > 0 else 63})
+    swept = {"tap": "tap"}
+    if thr:
+        swept.update({"trime": "thr", "lvl": "thr"})
+    lines = frontend(env["header"], env["netlist"], codes, "static",
+                     "h1 with the odd decision held at %+d (odd trim code %d)%s" % (
+                         sign, codes["trimo"], "; slicer thresholds per trim and level code" if thr else ""),
+                     dfe="noload", swept=swept)
+    name = "p" if sign > 0 else "n"
+    c = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=10",
+        "op",
+        "let a1 = v(xdfe.itape)",
+        "let a2 = v(xdfe.ite_p)",
+        "let a3 = v(xdfe.ite_n)",
+        "let a4 = v(xdfe.itx_p)",
+        "let a5 = v(xdfe.itx_n)",
+        "echo \"R vnode 1 $&a1 $&a2 $&a3 $&a4 $&a5\"",
+        "destroy all",
+        "dc vcode_tap %d %d %d" % (TAP_CODES[0], TAP_CODES[-1], TAP_CODES[1] - TAP_CODES[0]),
+        "wrdata dc_tap_%s.txt v(xdfe.se_p)-v(xdfe.se_n) v(do_p)-v(do_n) v(ncode_tap)" % name,
+    ]
+    outs = ["dc_tap_%s.txt" % name]
+    if thr:
+        c += [
+            "destroy all",
+            "* thresholds: the pads (inner) at each code (outer), tap code 0; the even slicer's trim DAC and",
+            "* the level DAC of the error slicer (its trim DAC at mid code) take the same code",
+            "dc vdp %.4f %.4f 0.05 vcode_thr %d %d %d" % (THR_LEVELS[0], THR_LEVELS[-1], THR_CODES[0],
+                                                        THR_CODES[-1], THR_CODES[1] - THR_CODES[0]),
+            "wrdata dc_thr.txt v(xdfe.se_p)-v(xdfe.se_n) v(xdfe.ite_p)-v(xdfe.ite_n) v(xdfe.itx_p)-v(xdfe.itx_n) "
+            "v(ncode_thr) v(pad_p)-v(pad_n)",
+        ]
+        outs.append("dc_thr.txt")
+    return "\n".join(lines + c + control_tail()) + "\n", outs
+
+
+def deck_static(env):
+    """Thresholds per trim / level code and h1 per tap code, in one transient with the clocks held."""
+    slots, t_stop = static_schedule()
+    codes = dict(MID)
+    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0})
+    bits = {}
+    for bus, width in BUSES:
+        for k in range(width):
+            bits["%s%d" % (bus, k)] = Pwl((codes[bus] >> k) & 1)
+    pad = Pwl(0.0)
+    ck = Pwl(0, edge=20e-12)
+    for kind, idx, t0, t1, cset, lev in slots:
+        for bus in ("trime", "lvl", "tap"):
+            cd = cset.get(bus, MID[bus])
+            for k in range(dict(BUSES)[bus]):
+                bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
+        pad.set(t0, lev)
+        if kind == "dec":
+            ck.set(t0 + 0.4e-9, 1)           # one clock pulse: the odd slicer samples the input
+            ck.set(t0 + 0.5e-9, 0)
+            pad.set(t0 + 0.7e-9, 0.0)
+    lines = frontend(env["header"], env["netlist"], codes, "static",
+                     "slicer thresholds per trim / level code and h1 per tap code (clocks held, one pulse sets "
+                     "the odd decision)", dfe="noload", src="pwl(0 0)")
+    out = []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0].startswith("vc_") and f[0][3:] in bits:
+            pin = f[0][3:]
+            out.append("vc_%s s_%s 0 %s" % (pin, pin, bits[pin].text(lambda b: "{vddl}" if b else "0")))
+        elif f and f[0] == "vdp":
+            out.append("vdp sip cmi " + pad.text(lambda v: "%.4f" % v))
+        elif f and f[0] == "vck_p":
+            out.append("vck_p ck_pe 0 " + ck.text(lambda b: "{vdd}" if b else "{vdd-0.3}"))
+        elif f and f[0] == "vck_n":
+            out.append("vck_n ck_ne 0 " + ck.text(lambda b: "{vdd-0.3}" if b else "{vdd}"))
+        else:
+            out.append(ln)
+    nodes = ("v(xdfe.se_p)-v(xdfe.se_n) v(xdfe.ite_p)-v(xdfe.ite_n) v(xdfe.itx_p)-v(xdfe.itx_n) v(do_p)-v(do_n) "
+             "v(xdfe.itape) v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.itx_p) v(xdfe.itx_n)")
+    c = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=10",
+        "* Gear, reltol 1e-4 and gmin 1e-10: the trapezoidal rule, and Gear without the gmin, met a collapsed",
+        "* time step at a code change",
+        "option method=gear reltol=1e-4 gmin=1e-10",
+        "save v(xdfe.se_p) v(xdfe.se_n) v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.itx_p) v(xdfe.itx_n) v(do_p) v(do_n) "
+        "v(xdfe.itape)",
+        "tran 10p %.4e 0 50p" % t_stop,
+        "wrdata static.txt %s" % nodes,
+    ]
+    return "\n".join(out + c + control_tail()) + "\n", ["static.txt"], slots
+
+
+def _last(t, v, t0, t1, frac=0.3):
+    w = (t >= t1 - frac * (t1 - t0)) & (t <= t1 - 5e-12)
+    if not np.any(w):
+        return float(np.interp(t1 - 10e-12, t, v))
+    return float(np.mean(v[w]))
+
+
+T_DAC = 2.2e-9                  # one code's slot in the DAC transient (a carry settles in about 2 ns)
+
+
+def deck_dacs(env, vn):
+    """Each DAC alone, its outputs held at the voltages its loads give it (from the chain decks), every
+    code in one transient: slot j holds os code j and tap, trim and level code min(j, 63)."""
+    codes = dict(MID)
+    n = 128
+    bits = {}
+    for bus in ("os", "tap", "trime", "lvl"):
+        for k in range(dict(BUSES)[bus]):
+            bits["%s%d" % (bus, k)] = Pwl((0 >> k) & 1, edge=30e-12)
+    for j in range(n):
+        t0 = 0.2e-9 + j * T_DAC
+        for bus in ("os", "tap", "trime", "lvl"):
+            cd = j if bus == "os" else min(j, 63)
+            for k in range(dict(BUSES)[bus]):
+                bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
+    t_stop = 0.2e-9 + n * T_DAC
+    lines = [
+        "* ilinkctlerx characterisation: the DACs' output currents per code, stepped in one transient",
+        "* (outputs held by bench sources at the load voltages found in the chain decks; code pins",
+        "* through 1 kohm from sources stepping between 0 and vddl with 30 ps edges)",
+        ".include %s" % env["header"],
+        ".include %s" % env["netlist"],
+        "vcc vcc 0 {vdd}",
+        "vddl vddl 0 {vddl}",
+        "iref vcc iref 100u",
+        "xbias iref vb vcm vcc vddl 0 bias",
+    ]
+    for pin, pw in bits.items():
+        lines += ["vc_%s s_%s 0 %s" % (pin, pin, pw.text(lambda b: "{vddl}" if b else "0")),
+                  "rc_%s s_%s %s 1k" % (pin, pin, pin)]
+    lines += [
+        "xos %s nop non vb vddl vcc 0 os_dac" % pins("os"),
+        "vop nop 0 %.6f" % vn["bo_p"],
+        "von non 0 %.6f" % vn["bo_n"],
+        "xtap %s ntap vb vddl vcc 0 tap_dac" % pins("tap"),
+        "vtp ntap 0 %.6f" % vn["itap"],
+        "xtr %s ntrp ntrn vb vddl vcc 0 trim_dac" % pins("trime"),
+        "vtrp ntrp 0 %.6f" % vn["ite_p"],
+        "vtrn ntrn 0 %.6f" % vn["ite_n"],
+        "xlv %s nlvp nlvn vb vddl vcc 0 lvl_dac" % pins("lvl"),
+        "vlvp nlvp 0 %.6f" % vn["itx_p"],
+        "vlvn nlvn 0 %.6f" % vn["itx_n"],
+    ]
+    c = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=10",
+        "option method=gear gmin=1e-10",
+        "tran 5p %.4e 0 200p" % t_stop,
+        "wrdata dacs.txt i(von)-i(vop) i(vtp) i(vtrn)-i(vtrp) i(vlvn)-i(vlvp)",
+    ]
+    return "\n".join(lines + c + control_tail()) + "\n", ["dacs.txt"], t_stop
+
+
+def _codes_col(a, codes, name):
+    if a.shape[0] != len(codes) or not np.allclose(a[:, -1], codes, atol=1e-6):
+        raise ng.RunError("%s: the points are not the codes %s" % (name, list(codes)))
+
+
+def meas_codes(env, rd, log):
+    vn = {}
+    text, outs = deck_os(env)
+    txt, wall = ng.run(rd, "dc_os", text, outs)
+    log("dc_os", wall)
+    v = ng.need(ng.results(txt, "vnode"), 1, "vnode")[0]
+    vn["bo_p"], vn["bo_n"] = v
+    a = ng.read_table(os.path.join(rd, "dc_os.txt"), 3, 1)
+    _codes_col(a, OS_CODES, "dc_os")
+    os_run = a[:, 1]
+    tap = {}
+    for sign in (1, -1):
+        name = "p" if sign > 0 else "n"
+        text, outs = deck_tap(env, sign, thr=sign > 0)
+        txt, wall = ng.run(rd, "dc_tap_%s" % name, text, outs)
+        log("dc_tap_%s" % name, wall)
+        if sign > 0:
+            r = ng.results(txt, "vnode")
+            if 1 not in r or len(r[1]) != 5:
+                raise ng.RunError("dc_tap_p: the load voltages were not printed")
+            vn["itap"], vn["ite_p"], vn["ite_n"], vn["itx_p"], vn["itx_n"] = r[1]
+        a = ng.read_table(os.path.join(rd, "dc_tap_%s.txt" % name), 4, 1)
+        _codes_col(a, TAP_CODES, "dc_tap_%s" % name)
+        q = np.abs(a[:, 2])
+        if q.min() < 0.3 * q.max() or q.min() < 0.05:
+            raise ng.RunError("dc_tap_%s: the odd slicer's decision is not a held full swing (q %.4f..%.4f V)"
+                              % (name, a[:, 2].min(), a[:, 2].max()))
+        tap[sign] = (a[:, 1], np.sign(a[:, 2]))
+        if sign > 0:
+            qswing = float(q.min())
+            nl = THR_LEVELS.size
+            th = ng.read_table(os.path.join(rd, "dc_thr.txt"), 6, nl * len(THR_CODES))
+            if th.shape[0] != nl * len(THR_CODES):
+                raise ng.RunError("dc_thr: %d points, expected %d" % (th.shape[0], nl * len(THR_CODES)))
+            th = th.reshape(len(THR_CODES), nl, 6)            # [code, pad level, column]
+            if not np.allclose(th[:, :, 4], np.array(THR_CODES)[:, None], atol=1e-6):
+                raise ng.RunError("dc_thr: the code column is not %s" % (THR_CODES,))
+            thr_run = {}
+            for key, col in (("trim", 2), ("lvl", 3)):
+                vals = []
+                for j, cd in enumerate(THR_CODES):
+                    try:
+                        vals.append(charac.zero_crossing(th[j, :, 1], th[j, :, col]))
+                    except ValueError as exc:
+                        raise ng.RunError("dc_thr: %s code %d: %s" % (key, cd, exc)) from None
+                thr_run[key] = np.array(vals)
+            gain = np.polyfit(th[1, :, 1], th[1, :, 2], 1)[0]
+    h1_run = charac.h1_from_runs(tap[1][0], tap[1][1], tap[-1][0], tap[-1][1])
+    text, outs, _ = deck_dacs(env, vn)
+    txt, wall = ng.run(rd, "dacs", text, outs)
+    log("dacs", wall)
+    a = ng.read_table(os.path.join(rd, "dacs.txt"), 5, 100)
+    t = a[:, 0]
+    cur = {"os": [], "tap": [], "trim": [], "lvl": []}
+    settle = 0.0
+    for j in range(128):
+        t0 = 0.2e-9 + j * T_DAC
+        t1 = t0 + T_DAC
+        for key, col, sg in (("os", 1, 1), ("tap", 2, -1), ("trim", 3, 1), ("lvl", 4, 1)):
+            if key != "os" and j >= 64:
+                continue
+            v = sg * _last(t, a[:, col], t0, t1, frac=0.1)
+            mid = sg * float(np.interp(t0 + 0.7 * T_DAC, t, a[:, col]))
+            lsb = (np.max(np.abs(a[:, col])) + 1e-12) / 64
+            settle = max(settle, abs(v - mid) / lsb)
+            cur[key].append(v)
+    if settle > 0.5:
+        raise ng.RunError("dacs: a DAC's current moved by %.2f of an LSB over the last 30 %% of its %.1f ns slot"
+                          % (settle, T_DAC * 1e9))
+    cur = {k: np.array(v) for k, v in cur.items()}
+    res = {
+        "os_v": list(charac.through(cur["os"][list(OS_CODES)], os_run, cur["os"])),
+        "tap_v": list(charac.through(cur["tap"][list(TAP_CODES)], h1_run, cur["tap"])),
+    }
+    for key in ("trim", "lvl"):
+        thr = charac.through(cur[key][list(THR_CODES)], thr_run[key], cur[key])
+        res[key + "_v"] = list(thr - thr[32])
+    res["_notes"] = [
+        "os_v, tap_v, trim_v, lvl_v: each DAC alone (dacs deck) gives its output current at every code with its "
+        "outputs held at the voltages of its loads; the real chain gives the figure at a few codes (os %s: ugbuf's "
+        "output, pads at 0 V, CTLE %d/%d; tap %s: the even summer's output with the odd slicer's decision held "
+        "(tipped toward +1 and -1 by its own trim DAC at code 0 / 63; the held decision read at each point), "
+        "h1 = -(v - v at tap 0) / decision, half the difference where the two runs hold opposite decisions (q held at %.3f V or more); trim/lvl %s: the threshold at d, the "
+        "summer output where the tracking master's nodes cross, from a DC sweep of the pads over %d levels, "
+        "tap 0, CTLE 0/0); each code's figure is the run codes' figure interpolated through its current "
+        "(polynomial in the current, degree = codes - 1)" % (list(OS_CODES), MID_CTLE, MID_CTLE, list(TAP_CODES),
+                                                              qswing, list(THR_CODES), THR_LEVELS.size),
+        "os_v at codes %s in the chain: %s V; h1 at tap codes %s: %s V" % (
+            list(OS_CODES), ", ".join("%.4e" % x for x in os_run), list(TAP_CODES),
+            ", ".join("%.4e" % x for x in h1_run)),
+        "thresholds at trim codes %s: %s V (even slicer; the mid code's is systematic and left out of trim_v); "
+        "at level codes %s (error slicer, trim at mid): %s V; master's tracking gain %.3f; the 5 GHz threshold "
+        "is taken equal to this DC one (the slicer's input pair stays on while it regenerates)" % (
+            list(THR_CODES), ", ".join("%.4e" % x for x in thr_run["trim"]), list(THR_CODES),
+            ", ".join("%.4e" % x for x in thr_run["lvl"]), gain),
+    ]
+    return res
+
+
+PULSE_SLOTS = (("vic", 1, 1.0e-9), ("agg", 1, 1.0e-9 + SLOT))
+
+
+def deck_pulse(env):
+    """The channel's pulse responses at the pads: one-UI pulses of the bench transmitter."""
+    ramp = pwl.TX_EDGE_10_90 / 0.8
+    t_stop = PULSE_SLOTS[-1][2] + PULSE_LEN + 0.2e-9
+    pts = {"vic": [(0.0, 0.0)], "agg": [(0.0, 0.0)]}
+    for line, sign, t0 in PULSE_SLOTS:
+        a = sign * TX_AMP / 2
+        pts[line] += [(t0 - ramp / 2, 0.0), (t0 + ramp / 2, a), (t0 + UI - ramp / 2, a), (t0 + UI + ramp / 2, 0.0)]
+    for line in pts:
+        pts[line].append((t_stop + 1e-9, 0.0))      # the last corner past the run's end (a breakpoint at
+                                                    # the end itself met a collapsed time step)
+    codes = dict(MID)
+    lines = frontend(env["header"], env["netlist"], codes, "static",
+                     "pulse responses of the channel at the pads (victim and far-end crosstalk)", dfe="sums")
+    # the pads are driven by the channel here, not by the port source
+    lines = [ln for ln in lines if not ln.split() or ln.split()[0] not in ("ecmi", "vdp", "edn", "rip", "rin")]
+    lines = [ln for ln in lines if not ln.startswith("* source:")]
+    lines += [
+        ".include %s/channel/stripline.sp" % ROOT,
+        "* bench transmitters as in the lane bench: leg EMFs on txcm (the pads' common mode, 0.86 vcc),",
+        "* 50 ohm a leg, 200 fF of pad a leg, 10 nF AC coupling a leg; one-UI pulses of %.2f V differential" % TX_AMP,
+        "* EMF on the victim, then on the aggressor, %.0f ns apart, 30 ps 10-90 %% edges" % (SLOT * 1e9),
+        "vtxcm txcm 0 {0.86*vdd}",
+    ]
+    for line in ("vic", "agg"):
+        for leg, sg in (("p", 1), ("n", -1)):
+            pw = " ".join("%.6e %.6e" % (t, sg * v) for t, v in pts[line])
+            lines += [
+                "vtx_%s_%s tx_%s_%s_e txcm pwl(%s)" % (line, leg, line, leg, pw),
+                "rtx_%s_%s tx_%s_%s_e tx_%s_%s 50" % ((line, leg) * 3),
+                "ctx_%s_%s tx_%s_%s 0 200f" % ((line, leg) * 2),
+                "cac_%s_%s tx_%s_%s ch_%s_%s 10n" % ((line, leg) * 3),
+            ]
+    lines += [
+        "xch ch_vic_p ch_vic_n pad_p pad_n ch_agg_p ch_agg_n far_agg_p far_agg_n stripline",
+        "* the aggressor's far end: 50 ohm a leg and 200 fF of pad",
+        "rfa_p far_agg_p 0 50", "rfa_n far_agg_n 0 50", "cfa_p far_agg_p 0 200f", "cfa_n far_agg_n 0 200f",
+    ]
+    c = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=10",
+        "save v(pad_p) v(pad_n) v(c1_p) v(c1_n) v(bo_p) v(bo_n)",
+        "* the run ends on a whole ns: ending it at 15.6 or 15.9 ns met a collapsed final time step",
+        "tran 1p %.4e 0 2.5p" % (np.ceil((t_stop + 0.3e-9) / 1e-9) * 1e-9),
+        "wrdata pulse.txt v(pad_p)-v(pad_n) v(c1_p)-v(c1_n) v(bo_p)-v(bo_n)",
+    ]
+    return "\n".join(lines + c + control_tail()) + "\n", ["pulse.txt"]
+
+
+def meas_pulse(env, rd, log):
+    text, outs = deck_pulse(env)
+    try:
+        txt, wall = ng.run(rd, "pulse", text, outs)
+    except ng.RunError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        # the retry (the lane bench's): Gear's method, gmin 1e-10, another step limit
+        print("charac: pulse: the time step collapsed; rerun with Gear's method", file=sys.stderr)
+        text = text.replace("tran 1p", "option method=gear gmin=1e-10\ntran 1p").replace(" 0 2.5p\n", " 0 2p\n")
+        txt, wall = ng.run(rd, "pulse_gear", text, outs)
+    log("pulse", wall)
+    a = ng.read_table(os.path.join(rd, "pulse.txt"), 4, 1000)
+    t, vpad = a[:, 0], a[:, 1]
+    tpos = {ln: t0 for ln, sg, t0 in PULSE_SLOTS if sg > 0}
+    vic = charac.pulse_from_slots(t, vpad, tpos["vic"], None, TX_AMP, PULSE_DT, PULSE_LEN)
+    ext = charac.pulse_from_slots(t, vpad, tpos["agg"], None, TX_AMP, PULSE_DT, PULSE_LEN)
+    pk = float(np.max(np.abs(vic)))
+    tail = float(np.max(np.abs(vic[-20:])))
+    if tail > 0.02 * pk:
+        raise ng.RunError("pulse: the victim's response has not decayed within %.1f ns (%.3g of its peak)"
+                          % (PULSE_LEN * 1e9, tail / pk))
+    x = np.arange(vic.size) * PULSE_DT
+    ipk = int(np.argmax(vic))
+    return {"pulse_dt_s": PULSE_DT, "pulse_victim_v": list(vic), "pulse_fext_v": list(ext), "tx_amp_v": TX_AMP,
+            "_notes": ["pulse_*: transient of the channel with the lane's transmitter (one-UI pulses of %.2f V "
+                       "differential EMF from idle, per volt of EMF; a +/- pair differed by under 1e-4 V/V at tt), at the pads with rx_term "
+                       "and ctle1 (loaded by ctle2, ugbuf, os_dac and both summers), from the pulse's 50 %% start "
+                       "every %.0f ps for %.1f ns; victim peak %.4f V/V at %.0f ps, FEXT peak %.4f V/V; tail in the "
+                       "last 100 ps %.2e V/V"
+                       % (TX_AMP, PULSE_DT * 1e12, PULSE_LEN * 1e9, pk, x[ipk] * 1e12,
+                          float(np.max(np.abs(ext))), tail)]}
+
+
+CK0 = 0.3e-9                     # first rising crossing of ck in the slicer deck
+SENS_AMPS = (0.03, 0.01, 0.003, 0.001)   # pad amplitudes (V differential) of the sensitivity test
+SENS_N = 2                       # decisions an amplitude, alternating in sign
+LOOP_AMP = 0.25                  # pad amplitude of the loop-time test (the main path must outweigh h1)
+LOOP_N = 4                       # decision changes in the loop-time test
+TAP_LOOP = 32                    # tap code of the loop-time test (mid-scale: h1 below the main path's swing)
+
+
+def slicer_schedule():
+    """Pad PWL points, the even edges of the sensitivity test, the odd edges of the loop test, t_tap, t_stop."""
+    pts = [(0.0, 0.0)]
+    ramp = 20e-12
+
+    def step(t, v):
+        pts.append((t - ramp / 2, pts[-1][1]))
+        pts.append((t + ramp / 2, v))
+
+    k = 3                          # first even edge used
+    sens = []
+    for a in SENS_AMPS:
+        for j in range(SENS_N):
+            te = CK0 + k * T_CK
+            v = a * (1 if j % 2 == 0 else -1)
+            step(te - T_CK / 2, v)          # the symbol spans the even edge, changes at the odd edges
+            sens.append((te, a))
+            k += 1
+    step(CK0 + k * T_CK - T_CK / 2, 0.0)
+    t_tap = CK0 + k * T_CK + 0.05e-9
+    k += 6                         # 1.2 ns for the tap DAC to settle at the loop test's code
+    loop = []
+    for j in range(LOOP_N):
+        so = CK0 + k * T_CK + T_CK / 2      # an odd edge
+        v = LOOP_AMP * (1 if j % 2 == 0 else -1)
+        step(so + 50e-12, v)                # input changes just after this odd edge
+        loop.append(so + T_CK)              # the next odd edge decides it; the summer sees only fb then
+        k += 2
+    t_stop = CK0 + k * T_CK + 0.1e-9
+    pts.append((t_stop, pts[-1][1]))
+    return pts, sens, loop, t_tap, t_stop
+
+
+def deck_slicer(env):
+    pts, sens, loop, t_tap, t_stop = slicer_schedule()
+    codes = dict(MID)
+    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": 0})
+    src = "pwl(%s)" % " ".join("%.6e %.6e" % p for p in pts)
+    lines = frontend(env["header"], env["netlist"], codes, CK0,
+                     "slicer sensitivity, clock-to-q and regeneration; the DFE loop time", dfe="full", src=src)
+    out = []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0].startswith("vc_tap"):
+            k = int(f[0][6:])
+            b = (TAP_LOOP >> k) & 1
+            if b:
+                out.append("vc_tap%d s_tap%d 0 pwl(0 0 %.5e 0 %.5e {vddl})" % (k, k, t_tap, t_tap + 50e-12))
+            else:
+                out.append(ln)
+        else:
+            out.append(ln)
+    c = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=10",
+        "* tight tolerances: the smallest input is %.1f mV at the pads" % (min(SENS_AMPS) * 1e3),
+        "option method=gear reltol=1e-4",
+        "save v(ck_p) v(ck_n) v(xdfe.se_p) v(xdfe.se_n) v(de_p) v(de_n)",
+        "tran 1p %.4e 0 2p" % t_stop,
+        "wrdata slicer.txt v(ck_p)-v(ck_n) v(xdfe.se_p)-v(xdfe.se_n) v(de_p)-v(de_n)",
+    ]
+    return "\n".join(out + c + control_tail()) + "\n", ["slicer.txt"]
+
+
+def meas_slicer(env, rd, log):
+    text, outs = deck_slicer(env)
+    txt, wall = ng.run(rd, "slicer", text, outs)
+    log("slicer", wall)
+    a = ng.read_table(os.path.join(rd, "slicer.txt"), 4, 1000)
+    t, ck, se, q = (a[:, i] for i in range(4))
+    _, sens, loop, t_tap, t_stop = slicer_schedule()
+    rising = charac.crossings(t, ck, 0.0, rising=True)
+    falling = charac.crossings(t, ck, 0.0, rising=False)
+
+    def nearest(arr, x):
+        i = int(np.argmin(np.abs(arr - x)))
+        if abs(arr[i] - x) > 40e-12:
+            raise ng.RunError("slicer: no clock crossing near %.3e s" % x)
+        return float(arr[i])
+
+    edges = [nearest(rising, te) for te, _ in sens]
+    # the full swing: q settled at the end of the period after the largest inputs
+    big = [e for e, (te, amp) in zip(edges, sens) if amp == max(SENS_AMPS)]
+    swing = float(np.median([abs(np.interp(e + T_CK - 5e-12, t, q)) for e in big]))
+    dec = charac.decisions(t, ck, se, q, edges, T_CK, swing)
+    rows = []
+    for (te, amp), e, (d, ckq, q_end) in zip(sens, edges, dec):
+        q_half = float(np.interp(e + T_CK / 2, t, q)) * (1 if d > 0 else -1)
+        ok = bool(q_half > 0 and q_end >= 0.9 and np.isfinite(ckq))
+        rows.append((amp, abs(d), ckq, ok))
+    amps = sorted(set(r[0] for r in rows), reverse=True)
+    passing = [a for a in amps if all(r[3] for r in rows if r[0] == a)]
+    if not passing or passing[0] != amps[0]:
+        raise ng.RunError("slicer: decisions wrong at the largest test input (%s)" % rows)
+    # the smallest amplitude from which every larger one passes too
+    sens_amp = amps[0]
+    for am in amps:
+        if am in passing:
+            sens_amp = am
+        else:
+            break
+    sel = [r for r in rows if r[0] == sens_amp]
+    sens_v = min(r[1] for r in sel)
+    ckq_sens = max(r[2] for r in sel)
+    # regeneration time constant: clock-to-q against ln(1/|d|) over the three smallest amplitudes passed
+    small = [r for r in rows if r[0] in passing[-3:]]
+    if len(set(r[0] for r in small)) < 2:
+        raise ng.RunError("slicer: fewer than two amplitudes passed, no regeneration slope")
+    x = np.log(1.0 / np.array([r[1] for r in small]))
+    y = np.array([r[2] for r in small])
+    tau = float(np.polyfit(x, y, 1)[0])
+    if not tau > 0:
+        raise ng.RunError("slicer: clock-to-q does not grow as the input falls (slope %.3g s)" % tau)
+    bound = " (the smallest amplitude tried: a bound)" if sens_amp == amps[-1] else ""
+    # loop time: the odd slicer's edge (ck falling at the dfe's pins) to the even summer settled within 10 %
+    # loop time: each loop event changes the input just after an odd edge; the first clock edge (either
+    # polarity: the edge is found, not assumed) after the input has reached the summer, after which the
+    # summer's output steps by the feedback, starts the loop time; the summer must be settled within 10 %
+    # before the next input change
+    edges_all = np.sort(np.concatenate((rising, falling)))
+    loops = []
+    steps = []
+    kinds = []
+    for ev in loop:
+        t_in = ev - T_CK + 50e-12           # the input's change at the pads
+        found = None
+        for e in edges_all[(edges_all > t_in + 30e-12) & (edges_all < ev + 10e-12)]:
+            step0 = float(np.mean(se[(t >= e + 150e-12) & (t <= e + 230e-12)]) - np.interp(e, t, se))
+            still = abs(np.interp(e, t, se) - np.interp(e - 20e-12, t, se)) < 0.25 * abs(step0)   # input settled
+            starts = abs(np.interp(e + 40e-12, t, se) - np.interp(e, t, se)) >= 0.3 * abs(step0)  # right after it
+            if abs(step0) >= 0.05 and still and starts:
+                found = e
+                break
+        if found is None:
+            raise ng.RunError("loop: no feedback step after the input change at %.3e s" % t_in)
+        dt, step = charac.settle_time(t, se, found, found + 150e-12, found + 230e-12, 0.10)
+        loops.append(dt)
+        steps.append(step)
+        kinds.append("odd-slicer" if np.min(np.abs(falling - found)) < 1e-15 else "even-slicer")
+    res = {"slicer_sens_v": sens_v, "slicer_ckq_s": ckq_sens, "slicer_tau_s": tau, "dfe_loop_s": max(loops)}
+    res["_notes"] = [
+        "slicer_*: the even slicer in the whole dfe (deserialiser's first stage on its outputs), 5 GHz clock from 25 ohm "
+        "legs with 20 ps edges, inputs from the pads through the chain (CTLE 0/0, tap 0), alternating in sign at "
+        "each decision; resolved right = q on the right side half a period after the edge and at 90 %% of its "
+        "swing by the period's end. Per amplitude (|d| V, clock-to-q ps, right): %s. Sensitivity %.3e V%s; "
+        "tau = slope of clock-to-q against ln(1/|d|) over the smallest amplitudes"
+        % ("; ".join("%.2e %.1f %s" % (r[1], r[2] * 1e12, "y" if r[3] else "n") for r in rows), sens_v, bound),
+        "dfe_loop_s: from the clock edge to the even summer's output within 10 %% of its step (tap code "
+        "%d, the input held meanwhile), worst of %d changes: %s ps; steps %s V; the edge that started each "
+        "(found from the step, not assumed): %s (ck falling = the odd slicer's own rising edge)" % (
+            TAP_LOOP, len(loops), ", ".join("%.1f" % (x * 1e12) for x in loops), ", ".join("%.3f" % x for x in steps),
+            ", ".join("ck " + ("falling" if k == "odd-slicer" else "rising") for k in kinds)),
+    ]
+    return res
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=None, help="parameter file (default $SIGNOFF_DIR/params.txt)")
+    ap.add_argument("--only", default="", help="development: comma-separated measurement names")
+    args = ap.parse_args()
+    env = charac.environment()
+    rd = env["dir"]
+    ng.spiceinit(rd, env["pdk"])
+    t0 = time.time()
+    timings = []
+
+    def log(name, wall):
+        timings.append((name, wall))
+        print("charac: %s done in %.1f s" % (name, wall), file=sys.stderr, flush=True)
+
+    steps = [("ac", meas_ac), ("noise", meas_noise), ("codes", meas_codes),
+             ("pulse", meas_pulse), ("slicer", meas_slicer)]
+    only = [s for s in args.only.split(",") if s]
+    vals = {}
+    notes = []
+    try:
+        for name, fn in steps:
+            if only and name not in only:
+                continue
+            r = fn(env, rd, log)
+            notes += r.pop("_notes", [])
+            vals.update(r)
+    except (ng.RunError, ValueError, OSError) as exc:
+        print("charac: FAILED: %s" % exc, file=sys.stderr)
+        return 1
+    vals["e_pos"], epos_note = charac.e_pos()
+    notes.append(epos_note)
+    vals["jitter_rms_s"] = JITTER_RMS
+    notes.append("jitter_rms_s " + JITTER_REASON)
+    if only:
+        for k, v in vals.items():
+            print(k, v if np.isscalar(v) else ("%d values, %s .. %s" % (len(v), min(v), max(v))))
+        for n in notes:
+            print("#", n)
+        return 0
+    out = args.out or os.path.join(rd, "params.txt")
+    try:
+        charac.write_params(out, env, vals, notes, timings, time.time() - t0)
+        charac.read_params(out)
+    except (ValueError, OSError) as exc:
+        print("charac: FAILED writing the parameter file: %s" % exc, file=sys.stderr)
+        return 1
+    print("charac: wrote %s in %.0f s" % (out, time.time() - t0), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""The model bench: characterise the corner, build the model and the logic's bench, train, print.
+
+Run by signoff as the command of bench `model` (benches/model.sh), once a corner, from the project's
+root, in $SIGNOFF_DIR:
+1. benches/charac.py writes the corner's parameter file ($SIGNOFF_DIR/params.txt) from short
+   ngspice runs of the blocks ($SIGNOFF_HEADER, $SIGNOFF_NETLIST);
+2. `make -C model B=$SIGNOFF_DIR/model_build` and `make -C tb OBJ=$SIGNOFF_DIR/tb_obj
+   MODEL_B=$SIGNOFF_DIR/model_build` build the model and the logic's Verilator bench from their
+   sources into fresh folders of the run: nothing is taken from an earlier build;
+3. rx_train PARAMS SEED (the logic from idle exit around the model) gives train_us, status and
+   the codes found (code_<bus>);
+4. rx_stateye PARAMS with those codes (--c1 --c2 --tap --lvl --os --trime --trimo --trimx) gives margin_1e12_ui, eye_height_1e12_mv and the noise
+   and jitter it assumed.
+Everything it prints is `name = value`. It exits non-zero when a step fails, or when a figure is
+missing or not a number.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NUM = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
+BUSES = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
+WIDTH = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 6, "trimo": 6, "trimx": 6,
+         "lvl": 6}
+SEED = 1
+
+
+def fail(msg, code=1):
+    print("model: %s" % msg, file=sys.stderr)
+    sys.exit(code)
+
+
+def figures(text):
+    out = {}
+    for ln in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", ln)
+        if m:
+            out[m.group(1)] = m.group(2)
+    return out
+
+
+def number(figs, key, who):
+    v = figs.get(key)
+    if v is None:
+        fail("%s printed no '%s = ...'" % (who, key))
+    if not NUM.match(v):
+        fail("%s printed %s = %r, not a number" % (who, key, v))
+    return float(v)
+
+
+def run(cmd, cwd, log, timeout):
+    t0 = time.time()
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               timeout=timeout)
+        except subprocess.TimeoutExpired:
+            fail("%s ran longer than %d s" % (" ".join(cmd), timeout))
+        except OSError as exc:
+            fail("%s could not start: %s" % (" ".join(cmd), exc))
+        f.write(p.stdout)
+    return p.returncode, p.stdout, time.time() - t0
+
+
+def tail(text, n=20):
+    return "\n".join(text.splitlines()[-n:])
+
+
+def main():
+    rundir = os.environ.get("SIGNOFF_DIR")
+    if not rundir or not os.path.isdir(rundir):
+        fail("SIGNOFF_DIR is not set or names no folder", 2)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    params = os.path.join(rundir, "params.txt")
+    t_all = time.time()
+
+    # 1. characterisation
+    env = dict(os.environ)
+    env.setdefault("CHARAC_RUN_CMD", "signoff sim signoff/ilinkctlerx.toml model --corner %s" % corner)
+    t0 = time.time()
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "charac.py"), "--out", params], cwd=ROOT,
+                       env=env)
+    if p.returncode != 0:
+        fail("the characterisation failed (exit %d)" % p.returncode)
+    if not os.path.isfile(params):
+        fail("the characterisation wrote no parameter file")
+    t_charac = time.time() - t0
+    print("charac_s = %.1f" % t_charac)
+
+    # 2. build the model and the logic's bench from their sources into the run folder (both Makefiles take
+    #    an output folder: the model's B, the bench's OBJ and MODEL_B), so that nothing of an earlier build
+    #    is used and the source tree is left untouched
+    for d in ("model", "tb"):
+        if not os.path.isfile(os.path.join(ROOT, d, "Makefile")):
+            fail("%s/ not built: %s/Makefile does not exist yet (the parameter file is %s)" % (d, d, params))
+    mb = os.path.join(rundir, "model_build")
+    tb = os.path.join(rundir, "tb_obj")
+    for d in (mb, tb):
+        if os.path.exists(d):
+            shutil.rmtree(d)
+    for d, cmd in (("model", ["make", "-C", os.path.join(ROOT, "model"), "B=%s" % mb]),
+                   ("tb", ["make", "-C", os.path.join(ROOT, "tb"), "OBJ=%s" % tb, "MODEL_B=%s" % mb])):
+        rc, out, wall = run(cmd, ROOT, os.path.join(rundir, "make_%s.log" % d), 1200)
+        if rc != 0:
+            fail("make -C %s failed (exit %d), see make_%s.log:\n%s" % (d, rc, d, tail(out)))
+        print("build_%s_s = %.1f" % (d, wall))
+    stateye = os.path.join(mb, "rx_stateye")
+    train = os.path.join(tb, "rx_train")
+    for exe in (stateye, train):
+        if not os.access(exe, os.X_OK):
+            fail("%s was not built" % exe)
+
+    # 3. training: the logic around the model from idle exit
+    rc, out, wall = run([train, params, str(SEED), os.path.join(rundir, "rx_train_trace.txt")], rundir,
+                        os.path.join(rundir, "rx_train.log"), 900)
+    if rc != 0:
+        fail("rx_train failed (exit %d):\n%s" % (rc, tail(out)))
+    figs = figures(out)
+    status = figs.get("status")
+    if status not in ("done", "fail"):
+        fail("rx_train printed no status = done|fail (got %r)" % status)
+    train_us = number(figs, "train_us", "rx_train")
+    codes = {}
+    for bus in BUSES:
+        v = number(figs, "code_%s" % bus, "rx_train")
+        if not v.is_integer() or not 0 <= v < (1 << WIDTH[bus]):
+            fail("rx_train: code_%s = %s is not a %d-bit code" % (bus, v, WIDTH[bus]))
+        codes[bus] = int(v)
+    print("train_us = %.4f" % train_us)
+    print("train_done = %d" % (1 if status == "done" else 0))
+    for bus in BUSES:
+        print("code_%s = %d" % (bus, codes[bus]))
+    print("train_s = %.1f" % wall)
+    if status != "done":
+        fail("the training ended in status fail")
+
+    # 4. statistical eye at the codes found
+    c1 = codes["c1rs"] + 8 * codes["c1cs"]
+    c2 = codes["c2rs"] + 8 * codes["c2cs"]
+    cmd = [stateye, params, "--c1", str(c1), "--c2", str(c2)]
+    for bus in ("tap", "lvl", "os", "trime", "trimo", "trimx"):
+        cmd += ["--%s" % bus, str(codes[bus])]
+    rc, out, wall = run(cmd, rundir, os.path.join(rundir, "rx_stateye.log"), 900)
+    if rc != 0:
+        fail("rx_stateye failed (exit %d):\n%s" % (rc, tail(out)))
+    figs = figures(out)
+    for key, fmt in (("margin_1e12_ui", "%.4f"), ("eye_height_1e12_mv", "%.3f"), ("assumed_noise_v_rms", "%.4e"),
+                     ("assumed_jitter_s_rms", "%.4e")):
+        print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
+    print("stateye_s = %.1f" % wall)
+    print("model_bench_s = %.1f" % (time.time() - t_all))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

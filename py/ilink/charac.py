@@ -1,0 +1,340 @@
+"""The characterisation's arithmetic and its parameter file (the model's input).
+
+- ``environment()``: the signoff variables the characterisation needs, checked.
+- ``integrate_noise(f, onoise, hs2)``: rms of an output noise density (V/sqrt(Hz)) referred to an
+  input through the power gain hs2, trapezoid over f.
+- ``pulse_from_slots(t, v, starts, amp, dt, length)``: a pulse response per unit amplitude from a
+  positive and a negative pulse: (v(t0+ + x) - v(t0- + x)) / (2 amp), sampled every dt from each
+  pulse's start, less the level just before each pulse.
+- ``decisions(...)``: clock-to-q and settled level of each decision of a slicer run.
+- ``dfe_loop(...)``: from a clock edge to a waveform settled within a fraction of its step.
+- ``e_pos()``: which bit of each 8-bit group of q the error decision e_k is, from the
+  deserialiser's structure.
+- ``write_params`` / ``read_params``: the parameter file (keys, list lengths, numbers checked).
+"""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+# key -> list length (0: one number, -1: a word)
+KEYS = {
+    "corner": -1, "ui_s": 0, "tx_amp_v": 0,
+    "pulse_dt_s": 0, "pulse_victim_v": None, "pulse_fext_v": None,
+    "ctle1_k": 64, "ctle1_z_hz": 64, "ctle1_p1_hz": 64, "ctle1_p2_hz": 64, "ctle1_fit_err_db": 64,
+    "ctle2_k": 64, "ctle2_z_hz": 64, "ctle2_p1_hz": 64, "ctle2_p2_hz": 64, "ctle2_fit_err_db": 64,
+    "buf_k": 0, "buf_p_hz": 0, "sum_k": 0, "sum_p_hz": 0,
+    "os_v": 128, "tap_v": 64, "trim_v": 64, "lvl_v": 64,
+    "slicer_sens_v": 0, "slicer_ckq_s": 0, "slicer_tau_s": 0, "dfe_loop_s": 0,
+    "noise_in_v_rms": 0, "jitter_rms_s": 0,
+    "off_buf_v": 0, "off_even_v": 0, "off_odd_v": 0, "off_err_v": 0,
+    "e_pos": 0, "agg_bit_phase": 0, "agg_edge_offset_s": 0,
+}
+ORDER = list(KEYS)
+
+
+def environment():
+    env = {}
+    for key, name in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"), ("dir", "SIGNOFF_DIR")):
+        v = os.environ.get(name)
+        if not v or not os.path.exists(v):
+            raise SystemExit("charac: %s is missing or names nothing (%r)" % (name, v))
+        env[key] = os.path.abspath(v)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not os.path.isdir(pdk):
+        raise SystemExit("charac: PDK_ROOT is not set or names no folder (the kit's OSDI models are read from it)")
+    env["pdk"] = pdk
+    env["corner"] = os.environ.get("SIGNOFF_CORNER") or ""
+    if not re.match(r"^[A-Za-z0-9_]+$", env["corner"]):
+        raise SystemExit("charac: SIGNOFF_CORNER is missing or not a word (%r)" % env["corner"])
+    for key, name in (("vdd", "SIGNOFF_VDD"), ("vddl", "SIGNOFF_VDDL")):
+        try:
+            env[key] = float(os.environ.get(name, ""))
+        except ValueError:
+            raise SystemExit("charac: %s is not a number" % name) from None
+    return env
+
+
+def integrate_noise(f, onoise, hs2):
+    f = np.asarray(f, dtype=float)
+    onoise = np.asarray(onoise, dtype=float)
+    hs2 = np.asarray(hs2, dtype=float)
+    if not (f.ndim == onoise.ndim == hs2.ndim == 1 and f.size == onoise.size == hs2.size and f.size >= 2):
+        raise ValueError("noise: arrays of unequal length or too short")
+    if np.any(np.diff(f) <= 0) or np.any(f <= 0):
+        raise ValueError("noise: frequencies must be positive and increasing")
+    if not (np.all(np.isfinite(onoise)) and np.all(np.isfinite(hs2))) or np.any(onoise < 0) or np.any(hs2 <= 0):
+        raise ValueError("noise: density must be finite and >= 0, gain finite and > 0")
+    return float(np.sqrt(np.trapezoid(onoise ** 2 / hs2, f)))
+
+
+def pulse_from_slots(t, v, t_pos, t_neg, amp, dt, length, pre=50e-12):
+    """Pulse response per unit amplitude from a +amp pulse starting at t_pos and a -amp one at t_neg
+    (t_neg None: the +amp pulse alone, less the level just before it)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size != v.size or t.size < 4 or np.any(np.diff(t) <= 0):
+        raise ValueError("pulse: bad waveform")
+    if not amp > 0 or not dt > 0 or not length > dt:
+        raise ValueError("pulse: bad amplitude, step or length")
+    n = int(round(length / dt))
+    x = np.arange(n) * dt
+    if t_neg is None:
+        if t_pos - pre < t[0] or t_pos + x[-1] > t[-1]:
+            raise ValueError("pulse: the slot at %.3e s is outside the waveform" % t_pos)
+        return (np.interp(t_pos + x, t, v) - np.interp(t_pos - pre, t, v)) / amp
+    for t0 in (t_pos, t_neg):
+        if t0 - pre < t[0] or t0 + x[-1] > t[-1]:
+            raise ValueError("pulse: the slot at %.3e s is outside the waveform" % t0)
+    bp = np.interp(t_pos - pre, t, v)
+    bn = np.interp(t_neg - pre, t, v)
+    vp = np.interp(t_pos + x, t, v) - bp
+    vn = np.interp(t_neg + x, t, v) - bn
+    return (vp - vn) / (2 * amp)
+
+
+def crossings(t, v, level=0.0, rising=True):
+    s = np.asarray(v, dtype=float) - level
+    t = np.asarray(t, dtype=float)
+    if rising:
+        idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    else:
+        idx = np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def decisions(t, ck, d, q, t_edges, period, swing):
+    """For each clock edge in t_edges: (d at the edge, clock-to-q, q at the end of the period).
+
+    clock-to-q: from the edge to q's last zero crossing into the sign of d within the period
+    (nan when q ends the period on the other side, 0 when it never left the right side); q_end: q just before the next edge (edge + period - 5 ps),
+    as a fraction of swing, signed by d (1: full swing the right way)."""
+    t = np.asarray(t, dtype=float)
+    out = []
+    for te in t_edges:
+        de = float(np.interp(te, t, d))
+        sgn = 1.0 if de > 0 else -1.0
+        w = (t >= te) & (t <= te + period)
+        tw = t[w]
+        qw = q[w] * sgn
+        cr = crossings(tw, qw, 0.0, rising=True)
+        if not qw.size or qw[-1] <= 0:
+            ckq = float("nan")                 # q ends the period on the wrong side
+        elif cr.size:
+            ckq = float(cr[-1] - te)           # the last crossing into the right side
+        else:
+            ckq = 0.0                          # no transition: q was already right
+        q_end = float(np.interp(te + period - 5e-12, t, q)) * sgn / swing
+        out.append((de, ckq, q_end))
+    return out
+
+
+def settle_time(t, v, t_edge, t_final0, t_final1, frac):
+    """Time from t_edge until v stays within frac of its step (final: mean over [t_final0, t_final1])."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    v0 = float(np.interp(t_edge, t, v))
+    w = (t >= t_final0) & (t <= t_final1)
+    if not np.any(w):
+        raise ValueError("settle: empty final window")
+    vf = float(np.mean(v[w]))
+    step = vf - v0
+    if abs(step) <= 0:
+        raise ValueError("settle: no step")
+    m = (t >= t_edge) & (t <= t_final1)
+    tm = t[m]
+    out = np.abs(v[m] - vf) > frac * abs(step)
+    if not np.any(out):
+        return 0.0, step
+    last = int(np.flatnonzero(out)[-1])
+    if last + 1 >= tm.size:
+        raise ValueError("settle: not settled within the window")
+    # interpolate the crossing of the band between the last point outside and the next inside
+    va, vb = abs(v[m][last] - vf), abs(v[m][last + 1] - vf)
+    band = frac * abs(step)
+    ta = tm[last] + (va - band) / (va - vb) * (tm[last + 1] - tm[last])
+    return float(ta - t_edge), step
+
+
+def e_pos(deser_path=None):
+    """Which serial bit of each word's 8-bit group the error decision e_k is: e_k is bit 8k + e_pos.
+
+    Read from the deserialiser's header ("... bit 8k+N ..."); when the header does not say, the value
+    derived from its structure at the time this was written (10) is returned, and the note says so."""
+    if deser_path is None:
+        deser_path = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                                  "parents", "deser.sp")
+    hdr = ""
+    if os.path.isfile(deser_path):
+        hdr = "\n".join(ln for ln in open(deser_path) if ln.startswith("*"))
+    m = re.findall(r"bit\s+8k\s*\+\s*(\d+)", hdr)
+    if m:
+        vals = sorted(set(int(x) for x in m))
+        if len(vals) != 1:
+            raise ValueError("the deserialiser's header names more than one e_pos: %s" % vals)
+        return vals[0], ("e_pos: from the deserialiser's header (parents), which says e_k is the error slicer's "
+                         "decision at bit 8k+%d of the word" % vals[0])
+    note = ("e_pos: the deserialiser's header does not say which bit e_k is; derived from its structure (the "
+            "error latch on c125i, the data's stage 2 on c125q, both read by the CMOS on c125q's falling edge): "
+            "e_k is bit 8k+10; not from a run")
+    return 10, note
+
+
+def _fmt(v):
+    if isinstance(v, str):
+        return v
+    if np.isscalar(v):
+        return "%.6e" % float(v) if not float(v).is_integer() or abs(v) > 1e6 else "%d" % int(v)
+    return " ".join("%.6e" % float(x) for x in v)
+
+
+def write_params(path, env, vals, notes, timings, total_s, run_cmd=None, commit=None):
+    vals = dict(vals)
+    vals.setdefault("corner", env["corner"])
+    vals.setdefault("ui_s", 100e-12)
+    for k in ("off_buf_v", "off_even_v", "off_odd_v", "off_err_v", "agg_bit_phase", "agg_edge_offset_s"):
+        vals.setdefault(k, 0)
+    missing = [k for k in ORDER if k not in vals]
+    if missing:
+        raise ValueError("parameter file: no value for %s" % ", ".join(missing))
+    extra = [k for k in vals if k not in KEYS]
+    if extra:
+        raise ValueError("parameter file: unknown keys %s" % ", ".join(extra))
+    if commit is None:
+        try:
+            commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True,
+                                    cwd=os.path.dirname(os.path.dirname(os.path.dirname(
+                                        os.path.abspath(__file__))))).stdout.strip() or "unknown"
+            dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True,
+                                   cwd=os.path.dirname(os.path.dirname(os.path.dirname(
+                                       os.path.abspath(__file__))))).stdout.strip()
+            if dirty:
+                commit = "uncommitted tree on top of %s" % commit
+        except OSError:
+            commit = "unknown"
+    if run_cmd is None:
+        run_cmd = os.environ.get("CHARAC_RUN_CMD") or (
+            "signoff sim signoff/ilinkctlerx.toml model --corner %s" % env["corner"])
+    lines = [
+        "# run: %s" % run_cmd,
+        "# corner: %s" % env["corner"],
+        "# commit: %s" % commit,
+        "# generated by benches/charac.py",
+        "# schematic: every figure from ngspice runs of the leaf blocks as transistors at this corner",
+        "# (vdd %.4g V, vddl %.4g V); decks and logs in the run folder; %.0f s in all (%s)"
+        % (env["vdd"], env["vddl"], total_s, ", ".join("%s %.0f s" % t for t in timings)),
+    ]
+    lines += ["# " + n for n in notes]
+    for k in ORDER:
+        lines.append("%s = %s" % (k, _fmt(vals[k])))
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    os.replace(tmp, path)
+
+
+def read_params(path):
+    """Read and check a parameter file; returns {key: str | float | np.ndarray}."""
+    out = {}
+    with open(path) as f:
+        for no, ln in enumerate(f, 1):
+            s = ln.split("#", 1)[0].strip()
+            if not s:
+                continue
+            if "=" not in s:
+                raise ValueError("%s:%d: not 'key = value'" % (path, no))
+            k, v = (x.strip() for x in s.split("=", 1))
+            if k not in KEYS:
+                raise ValueError("%s:%d: unknown key %s" % (path, no, k))
+            if k in out:
+                raise ValueError("%s:%d: key %s twice" % (path, no, k))
+            n = KEYS[k]
+            if n == -1:
+                if not re.match(r"^[A-Za-z0-9_]+$", v):
+                    raise ValueError("%s: %s must be a word" % (path, k))
+                out[k] = v
+                continue
+            try:
+                arr = np.array([float(x) for x in v.split()])
+            except ValueError:
+                raise ValueError("%s: %s holds a non-number" % (path, k)) from None
+            if arr.size == 0 or not np.all(np.isfinite(arr)):
+                raise ValueError("%s: %s is empty or not finite" % (path, k))
+            if n == 0:
+                if arr.size != 1:
+                    raise ValueError("%s: %s must be one number" % (path, k))
+                out[k] = float(arr[0])
+            else:
+                if n is not None and arr.size != n:
+                    raise ValueError("%s: %s has %d values, expected %d" % (path, k, arr.size, n))
+                out[k] = arr
+    missing = [k for k in KEYS if k not in out]
+    if missing:
+        raise ValueError("%s: missing %s" % (path, ", ".join(missing)))
+    if out["pulse_victim_v"].size != out["pulse_fext_v"].size:
+        raise ValueError("%s: pulse_victim_v and pulse_fext_v differ in length" % path)
+    return out
+
+
+def zero_crossing(x, y):
+    """x where y crosses zero, from points (x, y) ordered by x: a cubic through the four points
+    around the (single) sign change, linear when fewer points; raises when y never changes sign."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.size != y.size or x.size < 2 or np.any(np.diff(x) <= 0):
+        raise ValueError("zero crossing: x must increase, equal lengths, at least 2 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("zero crossing: non-finite input")
+    sc = np.flatnonzero(np.sign(y[:-1]) != np.sign(y[1:]))
+    if sc.size != 1:
+        raise ValueError("zero crossing: y changes sign %d times" % sc.size)
+    i = int(sc[0])
+    xl = x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+    lo, hi = max(0, i - 1), min(x.size, i + 3)
+    if hi - lo < 4:
+        return float(xl)
+    c = np.polyfit(x[lo:hi], y[lo:hi], 3)
+    r = np.roots(c)
+    r = r[np.isreal(r)].real
+    r = r[(r >= x[i]) & (r <= x[i + 1])]
+    return float(r[0]) if r.size == 1 else float(xl)
+
+
+def through(x_run, y_run, x_all):
+    """y at every x_all from a few runs (x_run, y_run): a polynomial of degree len - 1 in x.
+
+    Used for a DAC's figure at every code from its output current (every code) and the figure of the
+    real loads at a few codes. Raises when the run points do not spread in x or are not finite."""
+    x_run = np.asarray(x_run, dtype=float)
+    y_run = np.asarray(y_run, dtype=float)
+    x_all = np.asarray(x_all, dtype=float)
+    if x_run.ndim != 1 or x_run.size != y_run.size or x_run.size < 2:
+        raise ValueError("through: need at least two run points of equal length")
+    if not (np.all(np.isfinite(x_run)) and np.all(np.isfinite(y_run)) and np.all(np.isfinite(x_all))):
+        raise ValueError("through: non-finite input")
+    span = np.ptp(x_all) if x_all.size > 1 else abs(x_all[0])
+    if np.min(np.abs(np.diff(np.sort(x_run)))) < 1e-3 * max(span, 1e-30):
+        raise ValueError("through: the run points do not spread over the currents")
+    c = np.polyfit(x_run, y_run, x_run.size - 1)
+    return np.polyval(c, x_all)
+
+
+def h1_from_runs(v_a, d_a, v_b, d_b):
+    """h1 per code from two runs of the summer's output v with the other path's decision d (+1/-1).
+
+    The output is v = m - h1 * d (a previous 1 lowers it; m the main path's part, the same in both
+    runs). Where the two runs hold opposite decisions, h1 = (v(d=-1) - v(d=+1)) / 2; where they hold
+    the same one, m is taken from the first code (tap code 0, no tap current: v = m there)."""
+    v_a, d_a, v_b, d_b = (np.asarray(x, dtype=float) for x in (v_a, d_a, v_b, d_b))
+    if not (v_a.shape == d_a.shape == v_b.shape == d_b.shape) or v_a.ndim != 1 or v_a.size < 2:
+        raise ValueError("h1: runs of unequal length")
+    if not np.all(np.isin(d_a, (-1, 1))) or not np.all(np.isin(d_b, (-1, 1))):
+        raise ValueError("h1: decisions must be +1 or -1")
+    m = (v_a[0] + v_b[0]) / 2
+    v_minus = np.where(d_a < 0, v_a, v_b)
+    v_plus = np.where(d_a < 0, v_b, v_a)
+    opposite = (v_minus - v_plus) / 2
+    same = -((v_a + v_b) / 2 - m) * d_a
+    return np.where(d_a != d_b, opposite, same)

@@ -1,0 +1,112 @@
+"""Running ngspice for the characterisation and checking every run.
+
+``run(rundir, name, text, outputs)`` writes the deck ``name.sp`` in ``rundir`` (with a .spiceinit
+that sets one thread and loads the kit's OSDI models), runs ``ngspice -b`` there, and raises
+``RunError`` when the run failed: a non-zero exit, an error line in the log, a time step that
+collapsed, a deck line reporting ``FAIL`` (the decks print one when a measurement failed: ngspice's
+meas keeps an old value), or a missing or empty output file. It returns the log's text.
+
+``results(log, key)`` reads the lines ``R <key> <index> <value> ...`` a deck printed, as a dict
+index -> list of floats; ``need(res, n, key)`` checks that indices 0..n-1 are all there.
+"""
+
+import os
+import re
+import subprocess
+import time
+
+import numpy as np
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def spiceinit(rundir, pdk_root):
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+            f.write("osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s.osdi\n" % (pdk_root, osdi))
+
+
+BAD = re.compile(r"^(error|.*timestep too small|.*aborted|.*no convergence"
+                 r"|.*could not find|.*unknown subckt|.*fatal|.*doanalyses)", re.I)
+
+
+def run(rundir, name, text, outputs=(), timeout_s=1500):
+    deck = os.path.join(rundir, name + ".sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    for o in outputs:
+        p = os.path.join(rundir, o)
+        if os.path.exists(p):
+            os.remove(p)
+    t0 = time.time()
+    with open(os.path.join(rundir, name + ".log"), "w") as log:
+        try:
+            rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+        except subprocess.TimeoutExpired:
+            raise RunError("%s: ngspice ran longer than %d s" % (name, timeout_s)) from None
+    wall = time.time() - t0
+    txt = open(os.path.join(rundir, name + ".log"), errors="replace").read()
+    tail = "\n".join(txt.splitlines()[-25:])
+    if rc != 0:
+        raise RunError("%s: ngspice exited %d:\n%s" % (name, rc, tail))
+    bad = [ln for ln in txt.splitlines() if BAD.match(ln.strip())]
+    if bad:
+        raise RunError("%s: ngspice reported: %s" % (name, "; ".join(bad[:5])))
+    fails = [ln for ln in txt.splitlines() if ln.startswith("FAIL")]
+    if fails:
+        raise RunError("%s: the deck reported: %s" % (name, "; ".join(fails[:5])))
+    if "DONE" not in txt.split():
+        raise RunError("%s: the deck did not reach its end (no DONE line):\n%s" % (name, tail))
+    for o in outputs:
+        p = os.path.join(rundir, o)
+        if not os.path.isfile(p) or os.path.getsize(p) == 0:
+            raise RunError("%s: output %s is missing or empty" % (name, o))
+    return txt, wall
+
+
+def results(log, key):
+    out = {}
+    for ln in log.splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0] == "R" and f[1] == key:
+            try:
+                idx = int(float(f[2]))
+                vals = [float(x) for x in f[3:]]
+            except ValueError:
+                raise RunError("garbled result line: %r" % ln) from None
+            if not all(np.isfinite(vals)):
+                raise RunError("non-finite result: %r" % ln)
+            out[idx] = vals
+    return out
+
+
+def need(res, n, key):
+    missing = [i for i in range(n) if i not in res]
+    if missing:
+        raise RunError("results %s: %d of %d missing (first %s)" % (key, len(missing), n, missing[:5]))
+    return [res[i] for i in range(n)]
+
+
+def read_table(path, ncol, min_rows=2):
+    """A wrdata table (single scale, no header) with exactly ncol columns; raises otherwise."""
+    if not os.path.isfile(path):
+        raise RunError("no table %s" % path)
+    rows = []
+    for ln in open(path):
+        if not ln.strip():
+            continue
+        f = ln.split()
+        if len(f) != ncol:
+            raise RunError("%s: %d columns, expected %d" % (path, len(f), ncol))
+        try:
+            rows.append([float(x) for x in f])
+        except ValueError:
+            raise RunError("%s: not a number in %r" % (path, ln)) from None
+    a = np.array(rows)
+    if a.shape[0] < min_rows or not np.all(np.isfinite(a)):
+        raise RunError("%s: %d rows or a non-finite value" % (path, a.shape[0]))
+    return a
