@@ -2,15 +2,27 @@
 #   make lane    the main job: the transistor lane at tt through signoff, then the eye plot
 #   make test    the test command: signoff run (whole), the pending list, the project's tests
 #   make venv    the Python environment the scripts use (.venv, from requirements.txt)
+#   make all     venv, the C++ model (model/build), the AMI library (ami/build), the logic's bench (tb/obj)
 # Longer sweeps are their own targets; their results are recorded in docs/.
 PY      ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/ilinkctlerx.toml
 J       ?= $(shell nproc)
 
-.PHONY: all venv lane test signoff pytest channel blocks datasheet clean
+.PHONY: all venv model ami tb lane test signoff pytest channel blocks datasheet clean
 
-all: venv
+# Build everything from source: the Python environment, the C++ model and its tools, the AMI library,
+# the logic's Verilator training bench (the benches build their own copies again in their run folders).
+all: venv model ami tb
+
+model:
+	$(MAKE) -C model
+
+ami:
+	$(MAKE) -C ami
+
+tb: model
+	$(MAKE) -C tb
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -47,4 +59,4 @@ datasheet: venv
 	$(PY) scripts/datasheet.py build/blocks/spec "make blocks (signoff sim benches/blocks.toml ... --corner tt)" $$(git rev-parse --short HEAD)
 
 clean:
-	rm -rf build
+	rm -rf build model/build ami/build tb/obj

@@ -17,7 +17,8 @@ The bench, in the deck:
 - channel: the project's coupled stripline (channel/stripline.sp); the aggressor's far end is
   terminated in 50 ohm a leg with 200 fF of pad;
 - clocks: ck5i and ck5q, 5 GHz, from 25 ohm a leg (50 ohm differential) sources with 20 ps edges
-  (0-100 %), each leg from vcc - 0.3 V to vcc; ck5q lags ck5i by 50 ps (90 degrees); the phase of
+  (0-100 %), each leg from vcc - 0.3 V to vcc (the level ramps with vcc); the slicers' sampling
+  instants are read at their clock buffer's outputs (rx_slice's k5i_p/k5i_n); ck5q lags ck5i by 50 ps (90 degrees); the phase of
   ck5i against the data is CK_PHASE_PS (see docs/sweeps.md);
 - codes: every code pin through 1 kohm to vddl (1) or vss (0), the fixed codes of FIXED_CODES;
 - rst_n: low, then rises to vddl at RST_RELEASE through 1 kohm;
@@ -37,7 +38,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
+from ilink import amicmp, lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
@@ -82,15 +83,16 @@ def code_pins(codes):
 
 
 def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(), vic_offset=0, agg_offset=0,
-               robust=False):
-    """Write the lane deck; returns (t_stop, t_data0, victim bits)."""
+               robust=False, agg_delay=0.0):
+    """Write the lane deck; returns (t_stop, t_data0, victim bits). agg_delay (s, 0 .. UI): the
+    aggressor's edges that much after the victim's (the model's worst alignment)."""
     t_data0 = IDLE_BITS * UI
     t_stop = t_data0 + nbits * UI
     victim = prbs.prbs(7, nbits + vic_offset, PRBS7_SEED)[vic_offset:]
     aggressor = prbs.prbs(9, nbits + agg_offset, PRBS9_SEED)[agg_offset:]
     d = os.path.dirname(path)
     for name, bits in (("vic", victim), ("agg", aggressor)):
-        t, ep, en = pwl.transmitter_pwl(bits, t0=0.0)
+        t, ep, en = pwl.transmitter_pwl(bits, t0=agg_delay if name == "agg" else 0.0)
         t = np.concatenate(([0.0], t + t_data0))
         ep = np.concatenate(([0.0], ep))
         en = np.concatenate(([0.0], en))
@@ -140,13 +142,16 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
         "rfa_n far_agg_n 0 50",
         "cfa_p far_agg_p 0 200f",
         "cfa_n far_agg_n 0 200f",
-        "* clocks: 5 GHz, 25 ohm a leg, 20 ps edges, ck5q 50 ps after ck5i",
+        "* clocks: 5 GHz, 25 ohm a leg, 20 ps edges, ck5q 50 ps after ck5i; each leg swings from its",
+        "* level down by 0.3 V, the level ckdc ramping with vcc (a clock at full level while vcc is still",
+        "* at 0 V stopped the transient at its first time point on the clock buffers' input pairs)",
+        "vckdc ckdc 0 pwl(0 0 %.4e {vdd})" % T_RAMP,
     ]
     for name, td in (("ck5i", tck), ("ck5q", tck + 50e-12)):
         td = td % T_CK
         lines += [
-            "v%s_p %s_pe 0 pulse({vdd-0.3} {vdd} %.4e 20p 20p 80p 200p)" % (name, name, td),
-            "v%s_n %s_ne 0 pulse({vdd} {vdd-0.3} %.4e 20p 20p 80p 200p)" % (name, name, td),
+            "v%s_p %s_pe ckdc pulse(-0.3 0 %.4e 20p 20p 80p 200p)" % (name, name, td),
+            "v%s_n %s_ne ckdc pulse(0 -0.3 %.4e 20p 20p 80p 200p)" % (name, name, td),
             "r%s_p %s_pe %s_p 25" % (name, name, name),
             "r%s_n %s_ne %s_n 25" % (name, name, name),
         ]
@@ -165,7 +170,7 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
     dig = " ".join("v(q%d)" % i for i in range(32)) + " " + \
         " ".join("v(e%d)" % i for i in range(4)) + " v(ckw)"
     ana = ("v(xdut.xdfe.se_p) v(xdut.xdfe.se_n) v(xdut.xdfe.so_p) v(xdut.xdfe.so_n) "
-           "v(ck5i_p) v(ck5i_n) i(vcc) i(vddl) v(pad_p) v(pad_n)")
+           "v(xdut.k5i_p) v(xdut.k5i_n) i(vcc) i(vddl) v(pad_p) v(pad_n)")
     lines += [
         ".control",
         "set num_threads=1",
@@ -192,14 +197,15 @@ def read_columns(path, names):
     return (w["time"] if "time" in w else w["t"]), w
 
 
-def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k, robust=False):
+def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k, robust=False, agg_delay=0.0):
     """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
 
     robust: integrate with Gear's method, gmin = 1e-10 and the step limit TMAX_RETRY (the retry after a
     time step collapsed)."""
     os.makedirs(segdir, exist_ok=True)
     facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, codes, phase_ps, extra,
-                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust)
+                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust,
+                       agg_delay=agg_delay)
     with open(os.path.join(segdir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
@@ -223,7 +229,7 @@ def check_log(segdir, rc):
         raise RuntimeError("ngspice reported errors in %s: %s" % (segdir, bad[:5]))
 
 
-def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0):
+def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0, ami=None, codes=None):
     """Bits, eyes, the error slicer's check and energy of one segment's run (py/ilink/lanemeas.py)."""
     t_stop, t_data0, victim = facts
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
@@ -237,6 +243,20 @@ def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0):
     se, so = a["se_p"] - a["se_n"], a["so_p"] - a["so_n"]
     e_even, e_odd, lag_e, lag_o, t_even, t_odd = lanemeas.segment_eyes(
         t, a["ck_p"], a["ck_n"], se, so, victim, t_data0, t_min, t_max, UI, T_CK)
+    # the AMI model on this segment's own pad waveform (py/ilink/amicmp.py): its summers' eyes over the
+    # same bits; a failure there leaves the lane's other figures standing and the AMI figure unprinted
+    ami_fig = {"ami_eye_height_even": float("nan"), "ami_eye_height_odd": float("nan"),
+               "ami_eye_error_pct": float("nan"), "ami_offset_even_ps": float("nan"), "ami_note": "not run"}
+    if ami is not None:
+        try:
+            r_ami = amicmp.ami_summer_eyes(ami[0], ami[1], {k: v for k, (_, v) in codes.items()}, t,
+                                           a["pad_p"] - a["pad_n"], victim, t_data0, UI, t_min, t_max, t_even,
+                                           corner=os.environ.get("SIGNOFF_CORNER"))
+            ami_fig = {"ami_eye_height_even": r_ami["height_even"], "ami_eye_height_odd": r_ami["height_odd"],
+                       "ami_eye_error_pct": amicmp.eye_error_pct(r_ami, (e_even.height, e_odd.height)),
+                       "ami_offset_even_ps": r_ami["offset_even_s"] * 1e12, "ami_note": "ok"}
+        except (RuntimeError, ValueError) as exc:
+            ami_fig["ami_note"] = "failed: %s" % exc
     # the error slicer's decisions against the even summer's samples at its threshold
     ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - 0.5e-9, t_max)
     epb, ivcc_ma, ivddl_ma = lanemeas.lane_energy(t, a["ivcc"], vdd, a["ivddl"], vddl, t_min, t_stop, UI)
@@ -247,7 +267,46 @@ def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0):
             "eye_height_even": e_even.height, "eye_height_odd": e_odd.height,
             "eye_width_even": e_even.width_ui, "eye_width_odd": e_odd.width_ui,
             "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (lag_e, lag_o),
-            "e_errors": ec["e_errors"], "e_checked": ec["e_checked"], "e_skipped": ec["e_skipped"]}
+            "e_errors": ec["e_errors"], "e_checked": ec["e_checked"], "e_skipped": ec["e_skipped"],
+            **ami_fig}
+
+
+def run_model_bench(mdir):
+    """benches/model.py with SIGNOFF_DIR = mdir: returns (its figures, the parameter file) or None."""
+    os.makedirs(mdir, exist_ok=True)
+    env = dict(os.environ, SIGNOFF_DIR=mdir)
+    with open(os.path.join(mdir, "model.out"), "w") as out:
+        p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], cwd=ROOT, env=env,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        out.write(p.stdout)
+    if p.returncode != 0:
+        print("lane: the model bench failed (exit %d):\n%s" % (p.returncode, "\n".join(p.stdout.splitlines()[-20:])),
+              file=sys.stderr)
+        return None
+    fig = {}
+    for ln in p.stdout.splitlines():
+        parts = ln.split(" = ")
+        if len(parts) == 2 and parts[0].strip().replace("_", "").isalnum():
+            fig[parts[0].strip()] = parts[1].strip()
+    need = ["code_" + b for b in CODE_ORDER] + ["train_us", "margin_1e12_ui", "agg_edge_offset_ps"]
+    missing = [k for k in need if k not in fig]
+    if missing:
+        print("lane: the model bench printed no %s" % ", ".join(missing), file=sys.stderr)
+        return None
+    params = os.path.join(mdir, "params.txt")
+    if not os.path.isfile(params):
+        print("lane: the model bench wrote no parameter file", file=sys.stderr)
+        return None
+    return fig, params
+
+
+def error_threshold(params, codes):
+    """The error slicer's threshold at the summer (V): the level DAC's and its trim's shifts at their codes,
+    from the corner's parameter file (lvl_v, trim_v)."""
+    sys.path.insert(0, os.path.join(ROOT, "py"))
+    from ilink import charac
+    p = charac.read_params(params)
+    return float(p["lvl_v"][codes["lvl"][1]]) + float(p["trim_v"][codes["trimx"][1]])
 
 
 def main():
@@ -258,6 +317,8 @@ def main():
     ap.add_argument("--phase-ps", type=float, default=float(os.environ.get("LANE_PHASE_PS", CK_PHASE_PS)))
     ap.add_argument("--tap", type=int, default=int(os.environ["LANE_TAP"]) if os.environ.get("LANE_TAP") else None,
                     help="tap code (default: the fixed code; LANE_TAP in the environment for a sweep)")
+    ap.add_argument("--fixed-codes", action="store_true",
+                    help="development only: the fixed codes of FIXED_CODES instead of the model bench's")
     ap.add_argument("--extra-include", action="append", default=[],
                     help="development only: a file included after the netlist")
     args = ap.parse_args()
@@ -281,15 +342,44 @@ def main():
     if args.segments < 1:
         print("lane: --segments must be at least 1", file=sys.stderr)
         return 2
+    t0 = time.time()
     codes = dict(FIXED_CODES)
+    agg_delay = 0.0
+    e_threshold = 0.0
+    params = None
+    ami = None
+    if not args.fixed_codes:
+        # the model bench in a folder of this run: characterise the corner, build, train, statistical eye
+        model = run_model_bench(os.path.join(rundir, "model"))
+        if model is None:
+            return 1
+        mfig, params = model
+        for bus in CODE_ORDER:
+            codes[bus] = (codes[bus][0], int(mfig["code_" + bus]))
+        agg_delay = float(mfig["agg_edge_offset_ps"]) * 1e-12
+        if not 0.0 <= agg_delay < UI:
+            print("lane: the model's worst aggressor edge offset %.3g s is not within one UI" % agg_delay,
+                  file=sys.stderr)
+            return 1
+        e_threshold = error_threshold(params, codes)
+        ami_b = os.path.join(rundir, "ami_build")
+        p = subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "ami"), "B=%s" % ami_b], capture_output=True,
+                           text=True)
+        if p.returncode != 0:
+            print("lane: make -C ami failed:\n%s%s" % (p.stdout[-2000:], p.stderr[-2000:]), file=sys.stderr)
+            return 1
+        ami = (os.path.join(ami_b, "ilinkctlerx_rx.so"), params)
+        for k in ("train_us", "margin_1e12_ui", "agg_edge_offset_ps"):
+            print("model_%s = %s" % (k, mfig[k]))
     if args.tap is not None:
         codes["tap"] = (6, args.tap)
-    t0 = time.time()
+    for bus in CODE_ORDER:
+        print("code_%s = %d" % (bus, codes[bus][1]))
     runs = []
     for k in range(args.segments):
         segdir = os.path.join(rundir, "seg%d" % k)
         runs.append((segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
-                                            args.extra_include, k))
+                                            args.extra_include, k, agg_delay=agg_delay))
     # Wait for every segment at once: a segment whose time step collapsed (ngspice's "timestep too
     # small": a NaN accepted at one time point, docs/failures.md) runs once more, whole, with Gear's
     # method, gmin = 1e-10 and a step limit of TMAX_RETRY as soon as its first run ends, while the
@@ -310,13 +400,13 @@ def main():
             if "timestep too small" in logtxt and not robust[k]:
                 os.rename(os.path.join(segdir, "lane.log"), os.path.join(segdir, "lane.trap.log"))
                 runs[k] = (segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
-                                                  args.extra_include, k, robust=True)
+                                                  args.extra_include, k, robust=True, agg_delay=agg_delay)
                 robust[k] = True
                 continue
             pending.remove(k)
             try:
                 check_log(segdir, rc)
-                results[k] = analyse_segment(segdir, facts, vdd, vddl)
+                results[k] = analyse_segment(segdir, facts, vdd, vddl, e_threshold, ami, codes)
             except (RuntimeError, ValueError) as exc:
                 failed.append("%s: %s" % (os.path.basename(segdir), exc))
     wall = time.time() - t0
@@ -335,6 +425,15 @@ def main():
     nsim = args.bits * args.segments
     for line in lanemeas.figure_lines(fig):
         print(line)
+    ami_ok = [r for r in done if np.isfinite(r["ami_eye_error_pct"])]
+    if ami and len(ami_ok) == len(done):
+        wa = max(range(len(done)), key=lambda i: done[i]["ami_eye_error_pct"])
+        print("ami_eye_error_pct = %.2f" % done[wa]["ami_eye_error_pct"])
+        print("ami_eye_height_even_mv = %.2f" % (done[wa]["ami_eye_height_even"] * 1e3))
+        print("ami_eye_height_odd_mv = %.2f" % (done[wa]["ami_eye_height_odd"] * 1e3))
+        print("ami_offset_even_ps = %.1f" % done[wa]["ami_offset_even_ps"])
+    else:
+        print("lane: no AMI comparison: %s" % "; ".join(r["ami_note"] for r in done), file=sys.stderr)
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
     print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method and a %s step limit: %s), "

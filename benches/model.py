@@ -151,7 +151,7 @@ def main():
         fail("rx_stateye failed (exit %d):\n%s" % (rc, tail(out)))
     figs = figures(out)
     for key, fmt in (("margin_1e12_ui", "%.4f"), ("eye_height_1e12_mv", "%.3f"), ("assumed_noise_v_rms", "%.4e"),
-                     ("assumed_jitter_s_rms", "%.4e")):
+                     ("assumed_jitter_s_rms", "%.4e"), ("agg_bit_phase", "%d"), ("agg_edge_offset_ps", "%.3f")):
         print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
     print("stateye_s = %.1f" % wall)
     print("model_bench_s = %.1f" % (time.time() - t_all))
