@@ -5,16 +5,17 @@
 *   d0..d5: code, CMOS 0 / vddl, LSB first (the lane drives them through 1 kohm, 30 ps edges).
 *   itap: current sink from the tail node of a dfe_sum tap pair (0.9 to 1.2 V over the corners
 *     with the summer's feedback shifters; up to about 1.6 V at code 0, where nothing flows).
-*   I(itap) = code * LSB, LSB = K * Iu = 24 uA at tt: 0 at code 0, about 1.5 mA at code 63.
+*   I(itap) = code * LSB, LSB = K * Iu = 25 uA at tt: 0 at code 0, about 1.6 mA at code 63.
 *   vb: not used (the port list is the blocks table's; the reference is ratiometric to the
 *     summer's load instead, see Reference).
 *
 * Topology:
 *   Reference: rref (rppd) from vcc into the diode-connected lv nmos mr: Iref = (vcc - Vgs)/rref
-*     = about 64 Iu = 150 uA. It charges the 127 unit gates on vbn (about 0.6 pF) from 0 to Vth in
+*     = about 64 Iu = 160 uA. It charges the 127 unit gates on vbn (about 0.6 pF) from 0 to Vth in
 *     about 2 ns after power-up (with 32 uA into 1.4 pF of L = 2 um gates it took some 17 ns).
-*     rref is rppd like the summer's load RL, so h1 = I(itap) * RL follows vcc only
-*     (+-6 % over the corners), not the sheet-resistance corner.
+*     rref is rppd like the summer's load RL, so h1 = I(itap) * RL does not follow the
+*     sheet-resistance corner; it follows vcc - Vgs(mr) and the output mirror's bow: h1 per LSB
+*     4.0 to 5.9 mV over the corners (the LSB itself 19 to 32 uA; the bench prints both).
 *   Binary cells: bit k is an lv nmos source of 2^k units (m = 2^k unit devices, gate on vbn, the
 *     mirror of mr) steered by two lv nmos switches: to pf (gate dt_k = the code bit through two
 *     inverters on vddl) or to the dump pz (gate db_k, its complement after one inverter). pf is
@@ -36,18 +37,19 @@
 *     0.3 V at full code. cvas (0.2 pF MIM) holds vcas: rr || (rb + 1/gm) is about 2.7 kohm,
 *     0.55 ns, so vcas is up within a few ns of power-up.
 * Bias current (tt): Iref 150 uA and vcas 100 uA from vcc; from vddl 126 uA (mpd + mpz, constant)
-*   plus 4 I_dac (mpo, up to 0.5 mA); itap up to 1.5 mA (from the summer). Swing: none (a DC bias
+*   plus 4 I_dac (mpo, up to 0.55 mA); itap up to 1.6 mA (from the summer). Swing: none (a DC bias
 *   that steps with the code); the output's own node is the summer's tap tail.
 * Device voltages: every lv MOS sits between vss and vddl (ce <= vcas - 0.4 V at code 0);
 *   the cascode sees Vce = itap - ce, about 0.6 to 0.9 V.
 * Sizes (L = 1 um on the sources, for low lambda at a small gate area):
-*   iu = 2 uA, K = 12: LSB = 24 uA, full scale 63 * 24 uA = 1.51 mA (the summer's +-0.3 V).
-*   Cells wu = 0.5 um per unit at L = 1 um: Iu = 2 uA at about 0.2 V of overdrive.
+*   iu = 2.1 uA, K = 12: LSB = 25 uA, full scale 63 * 25 uA = 1.6 mA (the summer's +-0.3 V at tt,
+*     +-0.24 V at ss_hot).
+*   Cells wu = 0.5 um per unit at L = 1 um: Iu = 2.1 uA at about 0.2 V of overdrive.
 *   Switches 4 um, L = 0.13 um, the same for every bit: one gate load, so every bit switches at
 *     the same instant; bit 5's 64 uA drops a few tens of mV.
 *   mpd, mpz w = 16 um L = 1 um: 126 uA at about 0.2 V of overdrive, pf about vddl - 0.6 V,
 *     so the cells' drains sit near 0.5 V; mpo = 4 units of them.
-*   mnd 4 x 8 um, mno 12 x 8 um, L = 0.25 um: 1.5 mA at about 0.15 V of overdrive, saturated
+*   mnd 4 x 8 um, mno 12 x 8 um, L = 0.25 um: 1.6 mA (2.0 mA at ff_cold) at about 0.15 V of overdrive, saturated
 *     at ce = 0.3 V; gno (about 0.25 pF) is the second pole's capacitor. With L = 0.5 um and a
 *     1:1 mpo, gno (1 pF) charged by I_dac alone took over 15 ns to come up at code 8 after
 *     power-up; mpo = 4 mpd and the short L make it about 16 times faster.
@@ -55,14 +57,15 @@
 *     31 <-> 32 glitch was 5 LSB. It goes to vss, not vddl: tied to vddl it rose with vddl at
 *     power-up, held mpd off, and pf came down only by I_dac (some 17 ns at code 8); from vss
 *     pf starts low and mpd pulls it up at once.
-*   xqc Nx=4: 1.5 mA at 0.37 mA per emitter, near the fT peak, low Vbe for ce's headroom.
-*   rref = 13.8 kohm (rppd w=0.5u: R = 140.2 + 507.8*l[um]): (vdd - 0.45 V)/(64 iu) = 16 kohm
-*     scaled by 259/300 so that h1 = 0.3 V at code 63 at tt.
+*   xqc Nx=4: 1.6 mA at 0.4 mA per emitter, near the fT peak, low Vbe for ce's headroom.
+*   rref = 13.1 kohm (rppd w=0.5u: R = 140.2 + 507.8*l[um]): (vdd - 0.45 V)/(64 iu) = 16 kohm
+*     scaled by 259/300 so that h1 = 0.3 V at code 63 at tt (13.8 kohm), then by 0.95, because
+*     13.8 kohm left h1 at code 63 at 0.228 V at ss_hot, under the 0.23 V the loop needs.
 *   rb = (0.3 V + Vt*ln(1.5 mA/(4*Ir))) / Ir = 3.3 kohm, rr = (vdd - 1.12 V)/Ir = 13.8 kohm,
 *     Ir = 100 uA (rppd w=0.5u).
 * Inverters: lv nmos 0.5u / pmos 1u, L = 0.13 um, on vddl.
 .subckt tap_dac d0 d1 d2 d3 d4 d5 itap vb vddl vcc vss
-* iu = 2 uA, K = 12 (LSB = K*iu = 24 uA)
+* iu = 2.1 uA, K = 12 (LSB = K*iu = 25 uA)
 .param wu = 0.5u
 * wu: cell width per unit at L = 1 um (2 uA at ~0.2 V overdrive; small gates so that vbn comes up fast)
 .param wsw = 4u
@@ -75,9 +78,10 @@
 * overdrive; the short L keeps gno's capacitance to about 0.25 pF
 .param kmir = 12
 * kmir: mno units; K = (mpo/mpd) * (mno/mnd) = mpm * kmir / mpm = 12
-.param lref = {(13.8k - 140.2)/507.8*1u}
-* lref: rref = 13.8 kohm, rppd w=0.5u: (vdd - 0.45)/(64*iu) = 16 kohm gave h1 = 259 mV at code 63 (tt,
-* the bow of the output mirror and 96 % steering in the summer), so 16 k * 259/300 for 0.3 V
+.param lref = {(13.1k - 140.2)/507.8*1u}
+* lref: rref = 13.1 kohm, rppd w=0.5u: (vdd - 0.45)/(64*iu) = 16 kohm gave h1 = 259 mV at code 63 (tt,
+* the bow of the output mirror and 96 % steering in the summer), so 16 k * 259/300 = 13.8 k for 0.3 V;
+* times 0.95 for h1 at code 63 of at least 0.23 V at ss_hot (0.228 V with 13.8 k)
 .param lrb = {(3.3k - 140.2)/507.8*1u}
 * lrb: rb = 3.3 kohm (Ir*rb = 0.33 V)
 .param lrr = {(13.8k - 140.2)/507.8*1u}

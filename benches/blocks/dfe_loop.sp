@@ -3,20 +3,30 @@ dfe_loop bench: the direct-feedback loop, clock edge to the other summer settled
 * Loads: a real cml_latch (clock held, transparent) on each of de, do and dx, the input of the
 * 1:2 tree and of the error latch.
 * Clock: 5 GHz from 25 ohm a leg, 20 ps edges, each leg vcc - 0.3 V to vcc (as in the lane); the even
-*   slicer samples at its rising crossings, the odd slicer at its falling ones.
+*   slicer samples at the rising crossings of ck_p - ck_n, the odd slicer at the falling ones.
 * Input: the buffer's output stand-in, 150 ohm a leg around vcc - 0.25 V, held for 200 ps windows
 *   with 20 ps edges, so that the sampling slicer decides on +-10 mV at its summer's output and
-*   toggles every edge while the other slicer stays at +1 (its summer sees h1 +- 10 mV - h1 * d).
-*   Phase 1: the even slicer decides, the loop is even slicer -> odd summer (e2o); phase 2, 100 ps
-*   later in the pattern: odd slicer -> even summer (o2e, the heavier summer: it also drives the
-*   error slicer).
-*   The input levels come from two calibration copies (dfe_sum + tap_dac, feedback held at +1, the
-*   same tap code) whose outputs give the summer's offset (-h1) and gain while the run goes.
+*   toggles every edge while the other slicer stays at +1 (its summer sees h1 +- 10 mV - h1 * d, so
+*   it too decides on about +10 mV, 100 ps after each toggle).
+*   Two transients from power-up, one a direction:
+*   run 1 (e2o): the even slicer toggles, the loop is even slicer -> odd summer;
+*   run 2 (o2e): the clock's legs are swapped (vinv = 1), so the odd slicer samples at the same
+*   instants and toggles, and the loop is odd slicer -> even summer (the heavier summer: it also
+*   drives the error slicer).
+*   Why two runs and not one after the other in one: each slicer that toggles is first made to
+*   toggle on +-50 mV from 1 ns on. In one run the second phase's slicer had held +1 for 16 ns
+*   before its first 10 mV toggle and resolved -11 mV (settled, at its input) as +1: the npn13G2's
+*   self-heating (Nx=1: rth 11.3 kK/W, cth 0.43 pF, about 5 ns) leaves a slicer that held one bit
+*   for many time constants with an offset toward that bit (the slicer's; Design failures, "DFE loop,
+*   odd slicer -> even summer at ss_hot"). A run of 16 ns (160 bits) is no part of the data; the loop's timing is.
 * Loop: from the clock's crossing to the time after which the other summer's output stays within
 *   10 % of its step (final value: the average from 125 to 145 ps after the edge, while the input is
-*   still held). margin = 100 ps - loop; eight toggling edges a phase, the worst is printed.
+*   still held). margin = 100 ps - loop; eight toggling edges a direction, the worst is printed;
+*   margin_ps is the worse direction. other_min_mv: the other summer's output 100 ps after each edge
+*   (the other slicer's input at its own sampling instant, where it must still decide +1; about
+*   +10 mV when settled). toggles_ok = 0 when a feedback step is missing (the pattern broke).
 * Code: tap 8 (the lane's). Time step limit 4 ps (the clock and data edges are 20 ps).
-* Device voltages: worst Vce and Vbc of the summers' and tap DACs' npn13G2 over the run from 14 ns
+* Device voltages: worst Vce and Vbc of the summers' and tap DACs' npn13G2 over both runs from 14 ns
 *   (the full-tap case is the tap_dac bench's, over every code at DC).
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
 * lines); the corner's vdd, vddl and temperature come from that header (no .param here overrides them).
@@ -32,7 +42,7 @@ vcc vcc 0 pwl(0 0 1n {vdd})
 vddl vddl 0 pwl(0 0 1n {vddl})
 iref vcc iref pwl(0 0 1n 100u)
 xbias iref vb vcm vcc vddl 0 bias
-* ---- codes: tap from the swept or altered source vtc; trims and level at 32 ----
+* ---- codes: tap from the source vtc (code 8); the trim and level DACs are left out (below) ----
 vtc tc 0 dc 8
 bt0 ts0 0 v = v(vddl) * (floor((v(tc)+0.5)/1) - 2*floor((v(tc)+0.5)/2))
 bt1 ts1 0 v = v(vddl) * (floor((v(tc)+0.5)/2) - 2*floor((v(tc)+0.5)/4))
@@ -49,37 +59,31 @@ rt5 ts5 tap5 1k
 * ---- clock ----
 * raw clock 0/1, rising crossings at 15 ns + n * 200 ps (and every 200 ps before); the legs ride
 * on the ramping vcc
+* vinv = 0: as is; vinv = 1: the legs swapped (run 2)
 vckr ckr 0 pulse(0 1 -10p 20p 20p 80p 200p)
-bckp ckps 0 v = v(vcc)*(1 - 0.3/{vdd}*(1 - v(ckr)))
-bckn ckns 0 v = v(vcc)*(1 - 0.3/{vdd}*v(ckr))
+vinv inv 0 dc 0
+bckp ckps 0 v = v(vcc)*(1 - 0.3/{vdd}*(1 - abs(v(inv) - v(ckr))))
+bckn ckns 0 v = v(vcc)*(1 - 0.3/{vdd}*abs(v(inv) - v(ckr)))
 rckp ckps ckp 25
 rckn ckns ckn 25
 * ---- input: window selectors (0/1, 20 ps edges) and their levels ----
-* Phase 1 (even slicer samples, pol = 1 edges at t_e(n) = T0 + n * 200 ps, T0 = 15 ns): windows
-* [t_e - 50 ps, t_e + 150 ps]: before n = 3 alternating +-50 mV (the even slicer toggles, the odd one
-* stays at +1), n = 3..11 alternating +10 / -10 mV (n odd: +10), so the even slicer toggles at n = 4..11.
-* Phase 2 (the odd slicer samples at the clock's falling crossings t_o(m) = 17.5 ns + m * 200 ps):
-* windows shifted by 100 ps, +50 / -50 / +50 mV from 17.35 ns to m = 1, m = 2..10 alternating (m even: +10),
-* so the odd slicer toggles at m = 3..10.
-* Target at the sampling summer's output: tg = 0.05*(ws*s1 + ws2*s2) + 0.01*wp - 0.01*wm.
+* The sampling slicer samples at t_e(n) = T0 + n * 200 ps, T0 = 15 ns (in run 2 the odd slicer, whose
+* clock legs are then the even slicer's): windows [t_e - 50 ps, t_e + 150 ps]; before n = 3 alternating
+* +-50 mV from 1.14 ns on (the sampling slicer toggles, the other stays at +1), n = 3..11 alternating
+* +10 / -10 mV (n odd: +10), so the sampling slicer toggles at n = 4..11.
+* Target at the sampling summer's output: tg = 0.05*ws*s1 + 0.01*wp - 0.01*wm.
 vws ws 0 pwl(0 1 15.54n 1 15.56n 0)
-vws2 ws2 0 pwl(0 0 17.34n 0 17.36n 1 17.84n 1 17.86n 0)
-* the +-50 mV start windows alternate (s1 for phase 1, s2 for phase 2), so that neither slicer makes
-* its first 10 mV toggle after a long run of one bit (after 15 ns of +1 a slicer resolved -9 mV as +1)
+* the +-50 mV start windows alternate, so that the sampling slicer's first 10 mV toggle does not
+* follow a long run of one bit
 vs1 s1 0 pulse(-1 1 1.14n 20p 20p 180p 400p)
-vs2 s2 0 pulse(1 -1 17.44n 20p 20p 180p 400p)
 vwp wp 0 pwl(0 0 15.54n 0 15.56n 1 15.74n 1 15.76n 0 15.94n 0 15.96n 1 16.14n 1 16.16n 0 16.34n 0 16.36n 1
-+ 16.54n 1 16.56n 0 16.74n 0 16.76n 1 16.94n 1 16.96n 0 17.14n 0 17.16n 1 17.34n 1 17.36n 0
-+ 17.84n 0 17.86n 1 18.04n 1 18.06n 0 18.24n 0 18.26n 1 18.44n 1 18.46n 0 18.64n 0 18.66n 1
-+ 18.84n 1 18.86n 0 19.04n 0 19.06n 1 19.24n 1 19.26n 0 19.44n 0 19.46n 1 19.64n 1 19.66n 0)
++ 16.54n 1 16.56n 0 16.74n 0 16.76n 1 16.94n 1 16.96n 0 17.14n 0 17.16n 1 17.34n 1 17.36n 0)
 vwm wm 0 pwl(0 0 15.74n 0 15.76n 1 15.94n 1 15.96n 0 16.14n 0 16.16n 1 16.34n 1 16.36n 0 16.54n 0 16.56n 1
-+ 16.74n 1 16.76n 0 16.94n 0 16.96n 1 17.14n 1 17.16n 0
-+ 18.04n 0 18.06n 1 18.24n 1 18.26n 0 18.44n 0 18.46n 1 18.64n 1 18.66n 0
-+ 18.84n 0 18.86n 1 19.04n 1 19.06n 0 19.24n 0 19.26n 1 19.44n 1 19.46n 0 19.64n 0 19.66n 1)
++ 16.74n 1 16.76n 0 16.94n 0 16.96n 1 17.14n 1 17.16n 0)
 * the input that puts the target at the summer's output, from the two calibration copies:
 * offset a = vod(copy A, input 0), gain = (vod(copy B, input 20 mV) - a) / 20 mV (limited while the
 * supplies ramp: gain * 20 mV at least 10 mV, the input within +-0.3 V)
-bvid vid 0 v = min(max((0.05*(v(ws)*v(s1) + v(ws2)*v(s2)) + 0.01*v(wp) - 0.01*v(wm) - (v(ca_p) - v(ca_n))) * 0.02 / max((v(cb_p) - v(cb_n)) - (v(ca_p) - v(ca_n)), 0.01), -0.3), 0.3)
+bvid vid 0 v = min(max((0.05*v(ws)*v(s1) + 0.01*v(wp) - 0.01*v(wm) - (v(ca_p) - v(ca_n))) * 0.02 / max((v(cb_p) - v(cb_n)) - (v(ca_p) - v(ca_n)), 0.01), -0.3), 0.3)
 bip ips 0 v = v(vcc)*(1 - 0.25/{vdd}) + 0.5*v(vid)*v(vcc)/{vdd}
 bin ins 0 v = v(vcc)*(1 - 0.25/{vdd}) - 0.5*v(vid)*v(vcc)/{vdd}
 rip ips in_p 150
@@ -136,9 +140,20 @@ xctb tap0 tap1 tap2 tap3 tap4 tap5 cbitap vb vddl vcc 0 tap_dac
 .control
 set mmin = 1000
 set worst = 1
-foreach code 8
-  alter vtc dc = $code
-  tran 4p 19.66n 0 4p uic
+set vcemaxs = 0
+set vcemins = 10
+set vbcmaxs = -10
+set vcename = none
+set vbcname = none
+foreach run 1 2
+  if $run = 1
+    alter vinv dc = 0
+    set dir = "_e2o"
+  else
+    alter vinv dc = 1
+    set dir = "_o2e"
+  end
+  tran 4p 17.35n 0 4p uic
   * the calibration: the summer's offset with fb = +1 is -h1 at input 0
   meas tran caf avg v(ca_p) from=14n to=15n
   meas tran can avg v(ca_n) from=14n to=15n
@@ -146,153 +161,150 @@ foreach code 8
   meas tran cbn avg v(cb_n) from=14n to=15n
   let h1mv = -(caf - can)*1000
   let gain = ((cbf - cbn) - (caf - can))/0.02
-  echo "h1_mv = $&h1mv"
-  echo "gain = $&gain"
+  if $run = 1
+    echo "h1_mv = $&h1mv"
+    echo "gain = $&gain"
+  end
   set h1s = "$&h1mv"
   let vck = v(ckp) - v(ckn)
-  foreach ph 1 2
-    if $ph = 1
-      let vs = v(so_p) - v(so_n)
-      let vsamp = v(se_p) - v(se_n)
-      set dir = "_e2o"
-      let n = 4
-      let nend = 12
-      let t0 = 15n
+  if $run = 1
+    let vs = v(so_p) - v(so_n)
+    let vsamp = v(se_p) - v(se_n)
+  else
+    let vs = v(se_p) - v(se_n)
+    let vsamp = v(so_p) - v(so_n)
+  end
+  let n = 4
+  let lmax = 0
+  let smin = 1
+  let smax = 0
+  let omin = 1
+  let ok = 1
+  while n < 12
+    let te = 15n + n*200p
+    let tda = te - 30p
+    if $run = 1
+      meas tran tck when vck=0 rise=1 td=$&tda
     else
-      let vs = v(se_p) - v(se_n)
-      let vsamp = v(so_p) - v(so_n)
-      set dir = "_o2e"
-      let n = 3
-      let nend = 11
-      let t0 = 17.5n
+      meas tran tck when vck=0 fall=1 td=$&tda
     end
-    let lmax = 0
-    let smin = 1
-    let smax = 0
-    let ok = 1
-    while n < nend
-      let te = t0 + n*200p
-      let tda = te - 30p
-      if $ph = 1
-        meas tran tck when vck=0 rise=1 td=$&tda
-      else
-        meas tran tck when vck=0 fall=1 td=$&tda
-      end
-      let tfa = tck + 125p
-      let tfb = tck + 145p
-      meas tran vbef find vs at=$&tck
-      meas tran vfin avg vs from=$&tfa to=$&tfb
-      let tsa = tck - 1p
-      meas tran vsm find vsamp at=$&tsa
-      let stp = vfin - vbef
-      let err = abs(vs - vfin)/abs(stp)
-      meas tran t90 when err=0.1 cross=last from=$&tck to=$&tfb
-      let lp = (t90 - tck)*1e12
-      if lp > lmax
-        let lmax = lp
-      end
-      if abs(stp)*1000 < 1.5*$h1s
-        let ok = 0
-      end
-      if abs(vsm) < smin
-        let smin = abs(vsm)
-      end
-      if abs(vsm) > smax
-        let smax = abs(vsm)
-      end
-      let n = n + 1
+    let tfa = tck + 125p
+    let tfb = tck + 145p
+    let toth = tck + 100p
+    meas tran vbef find vs at=$&tck
+    meas tran vfin avg vs from=$&tfa to=$&tfb
+    meas tran voth find vs at=$&toth
+    let tsa = tck - 1p
+    meas tran vsm find vsamp at=$&tsa
+    let stp = vfin - vbef
+    let err = abs(vs - vfin)/abs(stp)
+    meas tran t90 when err=0.1 cross=last from=$&tck to=$&tfb
+    let lp = (t90 - tck)*1e12
+    if lp > lmax
+      let lmax = lp
     end
-    let mg = 100 - lmax
-    let sminmv = smin*1000
-    let smaxmv = smax*1000
-    let stpmv = abs(stp)*1000
-    echo "loop_ps$dir = $&lmax"
-    echo "margin_ps$dir = $&mg"
-    echo "toggles_ok$dir = $&ok"
-    echo "sample_min_mv$dir = $&sminmv"
-    echo "sample_max_mv$dir = $&smaxmv"
-    echo "step_mv$dir = $&stpmv"
-    if $&mg < $mmin
-      set mmin = "$&mg"
+    if abs(stp)*1000 < 1.5*$h1s
+      let ok = 0
     end
-    if $&ok < $worst
-      set worst = "$&ok"
+    if abs(vsm) < smin
+      let smin = abs(vsm)
+    end
+    if abs(vsm) > smax
+      let smax = abs(vsm)
+    end
+    * the other slicer's input at its own sampling instant, 100 ps after this edge (it stays at +1)
+    if voth < omin
+      let omin = voth
+    end
+    let n = n + 1
+  end
+  let mg = 100 - lmax
+  let sminmv = smin*1000
+  let smaxmv = smax*1000
+  let ominmv = omin*1000
+  let stpmv = abs(stp)*1000
+  echo "loop_ps$dir = $&lmax"
+  echo "margin_ps$dir = $&mg"
+  echo "toggles_ok$dir = $&ok"
+  echo "sample_min_mv$dir = $&sminmv"
+  echo "sample_max_mv$dir = $&smaxmv"
+  echo "other_min_mv$dir = $&ominmv"
+  echo "step_mv$dir = $&stpmv"
+  if $&mg < $mmin
+    set mmin = "$&mg"
+  end
+  if $&ok < $worst
+    set worst = "$&ok"
+  end
+  * ---- device voltages from 14 ns on (supplies and bias settled): both summers, both tap DAC cascodes ----
+  let vce_e_qm1 = v(se_n) - v(xsume.em1)
+  let vce_e_qm2 = v(se_p) - v(xsume.em2)
+  let vce_e_qs1 = v(xsume.em1) - v(xsume.es1)
+  let vce_e_qs2 = v(xsume.em2) - v(xsume.es2)
+  let vce_e_qe_p = v(vcc) - v(xsume.fe_p)
+  let vce_e_qe_n = v(vcc) - v(xsume.fe_n)
+  let vce_e_qse_p = v(xsume.cse_p) - v(xsume.ese_p)
+  let vce_e_qse_n = v(xsume.cse_n) - v(xsume.ese_n)
+  let vce_e_qt1 = v(se_p) - v(itape)
+  let vce_e_qt2 = v(se_n) - v(itape)
+  let vce_e_qc = v(itape) - v(xtape.ce)
+  let vbc_e_qm1 = v(in_p) - v(se_n)
+  let vbc_e_qm2 = v(in_n) - v(se_p)
+  let vbc_e_qs1 = v(vb) - v(xsume.em1)
+  let vbc_e_qs2 = v(vb) - v(xsume.em2)
+  let vbc_e_qe_p = v(do_p) - v(vcc)
+  let vbc_e_qe_n = v(do_n) - v(vcc)
+  let vbc_e_qse_p = v(vb) - v(xsume.cse_p)
+  let vbc_e_qse_n = v(vb) - v(xsume.cse_n)
+  let vbc_e_qt1 = v(xsume.t_p) - v(se_p)
+  let vbc_e_qt2 = v(xsume.t_n) - v(se_n)
+  let vbc_e_qc = v(xtape.vcas) - v(itape)
+  let vce_o_qm1 = v(so_n) - v(xsumo.em1)
+  let vce_o_qm2 = v(so_p) - v(xsumo.em2)
+  let vce_o_qs1 = v(xsumo.em1) - v(xsumo.es1)
+  let vce_o_qs2 = v(xsumo.em2) - v(xsumo.es2)
+  let vce_o_qe_p = v(vcc) - v(xsumo.fe_p)
+  let vce_o_qe_n = v(vcc) - v(xsumo.fe_n)
+  let vce_o_qse_p = v(xsumo.cse_p) - v(xsumo.ese_p)
+  let vce_o_qse_n = v(xsumo.cse_n) - v(xsumo.ese_n)
+  let vce_o_qt1 = v(so_p) - v(itapo)
+  let vce_o_qt2 = v(so_n) - v(itapo)
+  let vce_o_qc = v(itapo) - v(xtapo.ce)
+  let vbc_o_qm1 = v(in_p) - v(so_n)
+  let vbc_o_qm2 = v(in_n) - v(so_p)
+  let vbc_o_qs1 = v(vb) - v(xsumo.em1)
+  let vbc_o_qs2 = v(vb) - v(xsumo.em2)
+  let vbc_o_qe_p = v(de_p) - v(vcc)
+  let vbc_o_qe_n = v(de_n) - v(vcc)
+  let vbc_o_qse_p = v(vb) - v(xsumo.cse_p)
+  let vbc_o_qse_n = v(vb) - v(xsumo.cse_n)
+  let vbc_o_qt1 = v(xsumo.t_p) - v(so_p)
+  let vbc_o_qt2 = v(xsumo.t_n) - v(so_n)
+  let vbc_o_qc = v(xtapo.vcas) - v(itapo)
+  foreach dv vce_e_qm1 vce_e_qm2 vce_e_qs1 vce_e_qs2 vce_e_qe_p vce_e_qe_n vce_e_qse_p vce_e_qse_n vce_e_qt1 vce_e_qt2 vce_e_qc vce_o_qm1 vce_o_qm2 vce_o_qs1 vce_o_qs2 vce_o_qe_p vce_o_qe_n vce_o_qse_p vce_o_qse_n vce_o_qt1 vce_o_qt2 vce_o_qc
+    meas tran a max $dv from=14n to=17.35n
+    meas tran b min $dv from=14n to=17.35n
+    if $&a > $vcemaxs
+      set vcemaxs = "$&a"
+      set vcename = $dv$dir
+    end
+    if $&b < $vcemins
+      set vcemins = "$&b"
     end
   end
-  if $code = 8
-    * ---- device voltages from 14 ns on (supplies and bias settled): both summers, both tap DAC cascodes ----
-    let vce_e_qm1 = v(se_n) - v(xsume.em1)
-    let vce_e_qm2 = v(se_p) - v(xsume.em2)
-    let vce_e_qs1 = v(xsume.em1) - v(xsume.es1)
-    let vce_e_qs2 = v(xsume.em2) - v(xsume.es2)
-    let vce_e_qe_p = v(vcc) - v(xsume.fe_p)
-    let vce_e_qe_n = v(vcc) - v(xsume.fe_n)
-    let vce_e_qse_p = v(xsume.cse_p) - v(xsume.ese_p)
-    let vce_e_qse_n = v(xsume.cse_n) - v(xsume.ese_n)
-    let vce_e_qt1 = v(se_p) - v(itape)
-    let vce_e_qt2 = v(se_n) - v(itape)
-    let vce_e_qc = v(itape) - v(xtape.ce)
-    let vbc_e_qm1 = v(in_p) - v(se_n)
-    let vbc_e_qm2 = v(in_n) - v(se_p)
-    let vbc_e_qs1 = v(vb) - v(xsume.em1)
-    let vbc_e_qs2 = v(vb) - v(xsume.em2)
-    let vbc_e_qe_p = v(do_p) - v(vcc)
-    let vbc_e_qe_n = v(do_n) - v(vcc)
-    let vbc_e_qse_p = v(vb) - v(xsume.cse_p)
-    let vbc_e_qse_n = v(vb) - v(xsume.cse_n)
-    let vbc_e_qt1 = v(xsume.t_p) - v(se_p)
-    let vbc_e_qt2 = v(xsume.t_n) - v(se_n)
-    let vbc_e_qc = v(xtape.vcas) - v(itape)
-    let vce_o_qm1 = v(so_n) - v(xsumo.em1)
-    let vce_o_qm2 = v(so_p) - v(xsumo.em2)
-    let vce_o_qs1 = v(xsumo.em1) - v(xsumo.es1)
-    let vce_o_qs2 = v(xsumo.em2) - v(xsumo.es2)
-    let vce_o_qe_p = v(vcc) - v(xsumo.fe_p)
-    let vce_o_qe_n = v(vcc) - v(xsumo.fe_n)
-    let vce_o_qse_p = v(xsumo.cse_p) - v(xsumo.ese_p)
-    let vce_o_qse_n = v(xsumo.cse_n) - v(xsumo.ese_n)
-    let vce_o_qt1 = v(so_p) - v(itapo)
-    let vce_o_qt2 = v(so_n) - v(itapo)
-    let vce_o_qc = v(itapo) - v(xtapo.ce)
-    let vbc_o_qm1 = v(in_p) - v(so_n)
-    let vbc_o_qm2 = v(in_n) - v(so_p)
-    let vbc_o_qs1 = v(vb) - v(xsumo.em1)
-    let vbc_o_qs2 = v(vb) - v(xsumo.em2)
-    let vbc_o_qe_p = v(de_p) - v(vcc)
-    let vbc_o_qe_n = v(de_n) - v(vcc)
-    let vbc_o_qse_p = v(vb) - v(xsumo.cse_p)
-    let vbc_o_qse_n = v(vb) - v(xsumo.cse_n)
-    let vbc_o_qt1 = v(xsumo.t_p) - v(so_p)
-    let vbc_o_qt2 = v(xsumo.t_n) - v(so_n)
-    let vbc_o_qc = v(xtapo.vcas) - v(itapo)
-    let vcemax = 0
-    let vcemin = 10
-    let vbcmax = -10
-    foreach dv vce_e_qm1 vce_e_qm2 vce_e_qs1 vce_e_qs2 vce_e_qe_p vce_e_qe_n vce_e_qse_p vce_e_qse_n vce_e_qt1 vce_e_qt2 vce_e_qc vce_o_qm1 vce_o_qm2 vce_o_qs1 vce_o_qs2 vce_o_qe_p vce_o_qe_n vce_o_qse_p vce_o_qse_n vce_o_qt1 vce_o_qt2 vce_o_qc
-      meas tran a max $dv from=14n to=19.66n
-      meas tran b min $dv from=14n to=19.66n
-      if a > vcemax
-        let vcemax = a
-        set vcename = $dv
-      end
-      if b < vcemin
-        let vcemin = b
-      end
+  foreach dv vbc_e_qm1 vbc_e_qm2 vbc_e_qs1 vbc_e_qs2 vbc_e_qe_p vbc_e_qe_n vbc_e_qse_p vbc_e_qse_n vbc_e_qt1 vbc_e_qt2 vbc_e_qc vbc_o_qm1 vbc_o_qm2 vbc_o_qs1 vbc_o_qs2 vbc_o_qe_p vbc_o_qe_n vbc_o_qse_p vbc_o_qse_n vbc_o_qt1 vbc_o_qt2 vbc_o_qc
+    meas tran a max $dv from=14n to=17.35n
+    if $&a > $vbcmaxs
+      set vbcmaxs = "$&a"
+      set vbcname = $dv$dir
     end
-    foreach dv vbc_e_qm1 vbc_e_qm2 vbc_e_qs1 vbc_e_qs2 vbc_e_qe_p vbc_e_qe_n vbc_e_qse_p vbc_e_qse_n vbc_e_qt1 vbc_e_qt2 vbc_e_qc vbc_o_qm1 vbc_o_qm2 vbc_o_qs1 vbc_o_qs2 vbc_o_qe_p vbc_o_qe_n vbc_o_qse_p vbc_o_qse_n vbc_o_qt1 vbc_o_qt2 vbc_o_qc
-      meas tran a max $dv from=14n to=19.66n
-      if a > vbcmax
-        let vbcmax = a
-        set vbcname = $dv
-      end
-    end
-    echo "vce_max_v = $&vcemax"
-    echo "vce_max_device: $vcename"
-    echo "vce_min_v = $&vcemin"
-    echo "vbc_max_v = $&vbcmax"
-    echo "vbc_max_device: $vbcname"
   end
 end
+echo "vce_max_v = $vcemaxs"
+echo "vce_max_device: $vcename"
+echo "vce_min_v = $vcemins"
+echo "vbc_max_v = $vbcmaxs"
+echo "vbc_max_device: $vbcname"
 echo "margin_ps = $mmin"
 echo "loop_toggles_ok = $worst"
 .endc

@@ -476,3 +476,19 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
 - Fix: rcs = 330 ohm (0.25 V). 400 ohm still left 0.31 V. Run: `taskset -c 1 signoff sim benches/blocks.toml
   blk_dfe_sum --corner ss_cold,ff_cold -j 1`: Vbc 0.25 V at ss_cold, Vce 1.33 V at ff_cold (the same tail), uncommitted
   tree on top of 6b1c21f.
+
+## tap_dac: h1 at code 63 under 0.23 V at ss_hot
+- Seen: blk_tap_dac at ss_hot (uncommitted tree on top of c8d8db9): h1_fs_mv = 227.8, under the +-0.23 V the DFE's
+  tap range needs at every corner (the LSB 18.9 uA there against 24.1 uA at tt).
+- Cause: the reference is ratiometric to RL (rref and RL are both rppd), but the LSB still falls with vcc - Vgs of
+  the reference diode and with the output mirror's bow at ss_hot; rref had been set for 0.3 V at tt alone.
+- Fix: rref 13.8 -> 13.1 kohm (LSB 25 uA at tt). Run: `taskset -c 1 signoff sim benches/blocks.toml blk_tap_dac
+  --corner tt,ss_hot,ss_cold,ff_cold -j 1`: h1_fs_mv 310.7 / 251.9 / 256.3 / 373.9 (tt / ss_hot / ss_cold / ff_cold),
+  uncommitted tree on top of 6b1c21f. The LSB's spread (18.8 to 32.3 uA) is not narrowed.
+
+## Correction to the two DFE loop entries above (odd slicer -> even summer at ss_hot; the 70 ps loop figure)
+- Their ss_hot figures (toggles_ok_o2e = 1, margin_ps_o2e = 45.8, loop_ps_e2o = 53.0, loop_ps_o2e = 54.2) came from
+  a run with k = 0.6 but rcs = 400 ohm and rref = 13.8 kohm, uncommitted tree on top of 5d3ea48, not 6b1c21f. The
+  final design (rcs = 330 ohm, rref = 13.1 kohm) gives at ss_hot margin_ps_e2o = 46.9 and margin_ps_o2e = 45.7
+  (`taskset -c 1 signoff sim benches/blocks.toml blk_dfe_loop --corner tt,ss_hot,ss_cold,ff_cold -j 1`, uncommitted
+  tree on top of 6b1c21f; the four corners are in the dfe_sum note).

@@ -3,33 +3,69 @@
 Half-rate DFE summer (ports `in_p in_n fb_p fb_n out_p out_n itap vb vcc vss`), one per path. A
 degenerated main pair (2 x 1 mA, RL = 200 ohm, gain about 1.25) and a tap pair on the same loads,
 whose tail itap is sunk by the tap_dac: h1 = I(itap) * RL, subtracted according to the other path's
-last decision, which comes straight from that path's slicer (no retiming in the loop).
+last decision, which comes straight from that path's slicer (no retiming in the loop). The feedback
+reaches the tap pair through an emitter follower and a divider a side (tap base t = vcc - 0.6 Vbe at
+fb high, 0.18 V of swing at t).
 
-## What changed, and why
+## This revision: the loop closes at every corner in both directions
+- **Why the odd slicer -> even summer loop "did not close" at ss_hot.** It was not the even summer's
+  settling, nor the error slicer's load on se. The waveforms of the loop bench's deck at ss_hot
+  (signoff's deck for the single-run blk_dfe_loop, uncommitted tree on top of 5d3ea48, run by ngspice
+  with a `write` of the slicer, summer and feedback nodes added; read from the waveforms) show the first
+  wrong decision of that phase to be the odd slicer's own, at its first 10 mV toggle: its summer's output
+  was -11.2 mV and settled at the sampling instant, and it resolved +1. That slicer had held +1 for 16 ns
+  through the first phase; the npn13G2's self-heating (Nx=1: rth 11.3 kK/W, cth 0.43 pF, about 5 ns)
+  leaves a slicer that held one bit for many time constants with an offset toward it (the slicer's; its
+  bench does not measure it). The loop bench now runs one transient a direction, the toggling slicer
+  toggling on +-50 mV from 1 ns on in each (the odd one by swapping the clock's legs in the second run).
+- **Why the even -> odd loop read 70 ps at ss_hot.** The odd summer was within 10 % of its step 47 ps
+  after the clock edge; then, at the next clock edge, the even slicer's slave closed and its output dipped
+  by 30 to 45 mV. cff passes that dip to t, whose swing was 0.15 V (k = 0.5): the tap pair's steering moved
+  by 4 % at 125 C and the summer's output by 4 to 5 mV just as the odd slicer resolved its own 10 mV
+  decision, and the bench's final-value window (125 to 145 ps) fell in the dip.
+  Fix: divider k = ru / (ru + rd) = 0.6 (rd 0.96 kohm, ru 1.44 kohm, the same 2.4 kohm in all): 0.18 V at
+  t, the tap pair deeper in its limiting range (tanh(V(t) / 2 Vt): 98.9 % steered at 125 C instead of 97.5 %). cff stays
+  40 fF, which with rd = ru / 1.5 now about compensates the divider (rd cff = ru C(t)); 25 fF at k = 0.5
+  only slowed the loop (the same deck with its transient cut at 16.6 ns, read from the waveforms: the
+  odd summer within 10 % 51 ps after the edge instead of 47 ps, and the same 4 mV after 100 ps).
+  The tap pair's off device and the tap_dac's headroom, the two limits on the level of t, are in the
+  tap_dac note's table (vce_tap_off_max_v at most 1.28 V, itap_node_min_v at least 0.88 V, ce_min_v at
+  least 0.25 V).
+- **The error slicer on se** costs 0.1 to 1.2 ps (o2e against e2o at tt, ss_hot and ff_cold; at
+  ss_cold o2e is the faster one): its input is a degenerated pair. No change to the dfe parent was
+  needed.
+- **Follower tail out of saturation at ss_cold:** rcs 560 -> 330 ohm (0.25 V at 0.75 mA). 400 ohm still
+  left Vbc 0.31 V at ss_cold; with 330 ohm Vbc is 0.25 V there and the tail's Vce 1.33 V at ff_cold.
+- **tap_dac: h1 at code 63 at least 0.23 V at every corner.** With the old reference h1 at code 63 was
+  0.228 V at ss_hot; rref 13.8 -> 13.1 kohm (LSB 24 -> 25 uA at tt) gives 0.25 V there (the tap_dac note).
+- Not changed, and why: RL (200 ohm) and the main pair's current. With the dip out of the way the
+  summer's own settling is not what limits the loop (the feedback step is within 10 % some 53 ps after
+  the clock edge at ss_hot, of which the slicer's output takes about 35 ps to cross zero, read from the
+  waveforms above); a lower RL with more current would cost 0.7 mA a summer and a new tap_dac scale
+  for a few ps.
+
+## Earlier changes (kept for the record)
 - **Feedback level.** The slicer's outputs are level A (vcc to vcc - 0.3 V). Driven straight onto the
   tap pair, the on device's base sat at vcc while its collector (the summer's output) went down to
   vcc - 0.65 V at full tap and full signal: at ss_hot the tap pair saturated (Vce 0.26 V, Vbc +0.61 V)
-  and so did the main pair, so the header's +-0.3 V tap range could not be used. Each feedback leg
-  now drives an emitter follower (qe, 0.75 mA tail with 560 ohm in the tail's collector), and the tap
-  base t is taken from a divider between the follower's emitter and vcc (ru = rd = 1.2 kohm, a 40 fF
-  MIM capacitor across rd passes the edge whole): t = vcc - Vbe/2 at fb high. A whole Vbe of shift
-  would put the tap pair's off device above 1.4 V of Vce at ff_cold and leave the tap_dac no
-  headroom at ss_cold (itap at 0.47 V); half a Vbe sits between the two limits and follows them
-  with temperature. The fb swing at t is 0.15 V (DC), which steers 96 % of itap (the bench's
-  h1_over_itap_rl).
+  and so did the main pair. Each feedback leg drives an emitter follower (qe, 0.75 mA tail), and the tap
+  base t is taken from a divider between the follower's emitter and vcc with a 40 fF MIM capacitor across
+  rd. A whole Vbe of shift would put the tap pair's off device above 1.4 V of Vce at ff_cold and leave the
+  tap_dac no headroom at ss_cold; k = 0.5 to 0.6 of a Vbe sits between the two limits and follows them
+  with temperature.
 - **The followers also unload the slicer's outputs**: the tap device's base (tens of fF when on) is no
   longer on the feedback net; the follower's input is a few fF.
 - **Wire loads.** The dfe parent carries estimated cw_ capacitors: 18 fF a leg on de, do and dx (the
   feedback nets and the slicer outputs), 15 fF a leg on se and so (on top of the 12 fF inside
   dfe_sum). All are estimates; no layout exists.
-- **tap_dac** is redesigned (its note): an lv NMOS DAC under one npn13G2 cascode, filtered, so a code
-  step during data moves h1 smoothly.
+- **tap_dac** is an lv NMOS DAC under one npn13G2 cascode, filtered, so a code step during data moves h1
+  smoothly (its note).
 
 ## Benches
 - `benches/blocks/dfe_sum.sp` (`blk_dfe_sum`): input from 150 ohm a leg, feedback from a 333 ohm
-  CML source with 20 ps edges and 18 fF a leg, the real tap_dac at code 42, the real bias block, a
-  real slicer and 15 fF a leg as load. Gain, bandwidth, h1, the 90 % settling after a feedback edge,
-  worst Vce and Vbc of the summer's devices.
+  CML source with 20 ps edges and 18 fF a leg, the real tap_dac at code 42, the real bias block, the
+  slicer's input pair and 15 fF a leg as load. Gain, bandwidth, h1, the 90 % settling after a feedback
+  edge, worst Vce and Vbc of the summer's devices.
 - `benches/blocks/tap_dac.sp` (`blk_tap_dac`): h1 per code at the summer (`tap_v_c0` to
   `tap_v_c63`, differential volts, the model's table) and the device voltages over every code,
   full tap included.
@@ -38,90 +74,97 @@ last decision, which comes straight from that path's slicer (no retiming in the 
   cml_latch loads on de, do and dx, the real bias block, 5 GHz clock from 25 ohm a leg with 20 ps
   edges, supplies ramped from 0 (uic: the whole DFE has no DC operating point ngspice finds). The
   input is held in 200 ps windows so that the sampling slicer decides on +-10 mV and toggles each
-  edge; the loop is the time from the clock's crossing to the other summer's output staying within
-  10 % of its step; margin = 100 ps - loop, worst of eight edges in each direction (e2o: even slicer
-  -> odd summer; o2e: odd slicer -> even summer, which also drives the error slicer). Tap code 8.
+  edge, while the other slicer decides +1 on about +10 mV 100 ps later (other_min_mv: its summer's
+  output at that instant). Two transients: e2o (the even slicer toggles; loop even slicer -> odd
+  summer) and o2e (the clock's legs swapped, the odd slicer toggles; loop odd slicer -> even summer,
+  which also drives the error slicer). The loop is the time from the clock's crossing to the other
+  summer's output staying within 10 % of its step; margin = 100 ps - loop, the worst of eight edges a
+  direction; margin_ps is the worse direction. Tap code 8.
 
-## Figures (schematic, ngspice, uncommitted tree on top of c8d8db9)
+## Figures (schematic, ngspice, uncommitted tree on top of 6b1c21f)
 
-`taskset -c 1 signoff sim benches/blocks.toml blk_dfe_sum --corner tt,ss_hot,ss_cold,ff_cold -j 1`
-(summer with the real tap_dac at code 42; the corner's own supplies, which signoff sets after the
-deck's last line):
-
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| i_vcc_sum_ma | 4.624 | 4.238 | 4.51 | 5.06 |
-| cm_out_v | 2.292 | 2.156 | 2.142 | 2.427 |
-| gain_db | 1.623 | 1.01 | 1.763 | 2.149 |
-| bw_ghz | 20.62 | 17.66 | 18.98 | 23.67 |
-| tap_h1_mv | 206.2 | 167.2 | 169.6 | 250.1 |
-| fb_settle_90_ps | 20.99 | 22.21 | 21.12 | 20 |
-| vce_max_v | 1.209 | 1.144 | 1.196 | 1.303 |
-| vce_max_device | vce_qs2 | vce_qs2 | vce_qen | vce_qs2 |
-| vce_min_v | 0.7117 | 0.6714 | 0.4888 | 0.7176 |
-| vbc_max_v | 0.1659 | 0.1414 | 0.4435 | 0.1982 |
-| vbc_max_device | vbc_qm2 | vbc_qm2 | vbc_qsn | vbc_qm2 |
+The loop runs started after ab65f88 was committed; every file they simulate other than dfe_sum and
+tap_dac was the same on disk under both commits, and the block files' later edits were comments only.
 
 `taskset -c 1 signoff sim benches/blocks.toml blk_dfe_loop --corner tt,ss_hot,ss_cold,ff_cold -j 1`
-(tap code 8, +-10 mV decisions, wire loads in; h1_mv and gain from the calibration copies at 14 to
-15 ns after power-up):
+(tap code 8, +-10 mV decisions, wire loads in, one transient a direction; h1_mv and gain from the
+calibration copies at 14 to 15 ns after power-up, run 1; the corner's own supplies, which signoff sets
+after the deck's last line):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| h1_mv | 53.17 | 49.87 | 40.49 | 59.38 |
+| h1_mv | 55.43 | 52.65 | 42.02 | 61.76 |
 | gain | 1.244 | 1.145 | 1.253 | 1.334 |
-| loop_ps_e2o | 35.46 | 70.25 | 57.1 | 26.42 |
-| margin_ps_e2o | 64.54 | 29.75 | 42.9 | 73.58 |
+| loop_ps_e2o | 37.35 | 53.13 | 57.35 | 28.44 |
+| margin_ps_e2o | 62.65 | 46.87 | 42.65 | 71.56 |
 | toggles_ok_e2o | 1 | 1 | 1 | 1 |
-| sample_min_mv_e2o | 9.302 | 8.589 | 9.023 | 9.213 |
-| sample_max_mv_e2o | 9.998 | 10.79 | 10.23 | 10.15 |
-| step_mv_e2o | 102.1 | 92.92 | 76.7 | 116.6 |
-| loop_ps_o2e | 40.53 | 138.6 | 57.58 | 29.9 |
-| margin_ps_o2e | 59.47 | -38.59 | 42.42 | 70.1 |
-| toggles_ok_o2e | 1 | 0 | 1 | 1 |
-| sample_min_mv_o2e | 9.155 | 11.15 | 8.94 | 8.937 |
-| sample_max_mv_o2e | 10.19 | 104.3 | 10.39 | 10.4 |
-| step_mv_o2e | 100.1 | 4.416 | 74.8 | 115.3 |
-| margin_ps | 59.47 | -38.59 | 42.42 | 70.1 |
-| loop_toggles_ok | 1 | 0 | 1 | 1 |
-| vce_max_v | 1.237 | 1.179 | 1.24 | 1.331 |
-| vce_max_device | vce_e_qs1 | vce_e_qs1 | vce_o_qe_n | vce_e_qs1 |
-| vce_min_v | 0.7724 | 0.6817 | 0.4526 | 0.8396 |
-| vbc_max_v | 0.09409 | 0.1166 | 0.4823 | 0.0931 |
-| vbc_max_device | vbc_o_qse_n | vbc_e_qse_n | vbc_o_qse_n | vbc_o_qm1 |
+| sample_min_mv_e2o | 9.203 | 8.728 | 9.018 | 9.085 |
+| sample_max_mv_e2o | 10.1 | 10.65 | 10.27 | 10.29 |
+| other_min_mv_e2o | 9.646 | 8.091 | 9.963 | 9.099 |
+| step_mv_e2o | 107.3 | 98.51 | 80.33 | 121.9 |
+| loop_ps_o2e | 38.49 | 54.29 | 53.86 | 28.58 |
+| margin_ps_o2e | 61.51 | 45.71 | 46.14 | 71.42 |
+| toggles_ok_o2e | 1 | 1 | 1 | 1 |
+| sample_min_mv_o2e | 9.241 | 8.853 | 9.068 | 9.081 |
+| sample_max_mv_o2e | 10.17 | 10.72 | 10.36 | 10.34 |
+| other_min_mv_o2e | 9.639 | 8.014 | 9.917 | 9.134 |
+| step_mv_o2e | 107.1 | 98.1 | 80.19 | 121.8 |
+| margin_ps | 61.51 | 45.71 | 42.65 | 71.42 |
+| loop_toggles_ok | 1 | 1 | 1 | 1 |
+| vce_max_v | 1.243 | 1.183 | 1.31 | 1.346 |
+| vce_max_device | vce_e_qse_p_e2o | vce_e_qse_p_e2o | vce_e_qt1_o2e | vce_e_qse_p_o2e |
+| vce_min_v | 0.7794 | 0.7355 | 0.5842 | 0.8106 |
+| vbc_max_v | 0.09637 | 0.09588 | 0.2829 | 0.09758 |
+| vbc_max_device | vbc_o_qm1_e2o | vbc_o_qm1_e2o | vbc_o_qse_n_o2e | vbc_o_qm1_e2o |
+
+`taskset -c 1 signoff sim benches/blocks.toml blk_dfe_sum --corner tt,ss_hot,ss_cold,ff_cold -j 1`
+(summer with the real tap_dac at code 42):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| i_vcc_sum_ma | 4.678 | 4.28 | 4.555 | 5.128 |
+| cm_out_v | 2.294 | 2.16 | 2.142 | 2.428 |
+| gain_db | 1.621 | 1.008 | 1.763 | 2.149 |
+| bw_ghz | 20.8 | 17.88 | 19.03 | 23.75 |
+| tap_h1_mv | 220.7 | 183.5 | 178.9 | 263.8 |
+| fb_settle_90_ps | 23.35 | 25.19 | 23.1 | 21.86 |
+| vce_max_v | 1.229 | 1.153 | 1.292 | 1.334 |
+| vce_max_device | vce_qsp | vce_qsp | vce_qt2 | vce_qsp |
+| vce_min_v | 0.7011 | 0.6637 | 0.684 | 0.705 |
+| vbc_max_v | 0.1766 | 0.1492 | 0.2471 | 0.2108 |
+| vbc_max_device | vbc_qm2 | vbc_qm2 | vbc_qsn | vbc_qm2 |
 
 Reading the tables:
-- **Loop margin (100 ps - clock edge to the other summer within 10 %), tap 8, wire loads in:** even
-  slicer -> odd summer 64.5 ps (tt), 29.8 ps (ss_hot), 42.9 ps (ss_cold), 73.6 ps (ff_cold); odd
-  slicer -> even summer 59.5 ps (tt), 42.4 ps (ss_cold), 70.1 ps (ff_cold), and **at ss_hot not
-  measured: the loop did not toggle as the pattern asks** (toggles_ok_o2e = 0). In that phase the even
-  slicer makes 10 mV decisions of its own 100 ps after each odd decision, on the even summer's output
-  while it is still settling from the odd slicer's feedback step (about 93 mV; the e2o loop at ss_hot
-  is 70 ps, so 100 ps after the edge some mV of the step are still left), and it resolved one of them
-  wrongly; from then on the pattern no longer holds. At ss_hot the loop with the wire loads in is
-  therefore not shown to close with 10 mV decisions on both paths; this is an open item (below).
-- The review's ss_hot budget was 39 ps clock-to-q + 31 ps summer settling (about 70 ps before the
-  other master's 25 ps), without wire loads; the e2o figure, 70 ps with 18 fF on each feedback leg and
-  15 fF on each summer output, is about the same: the followers (which take the tap devices' bases off
-  the slicer's output) pay for the wire loads, they do not win time back at ss_hot.
-- Device voltages: every npn13G2 of the summers and tap DACs at or under 1.33 V Vce at ff_cold
-  (the main pair's tail, vce_e_qs1). Out of saturation everywhere except **the follower tails (qse) at
-  ss_cold, Vbc 0.44 to 0.48 V** with fb low: their 560 ohm collector resistor is too large at ss_cold;
-  400 ohm (0.3 V) would keep Vbc near 0.3 V and their Vce near 1.23 V at ff_cold (not run).
-- h1 at tap 8: 53 mV (tt), 50 (ss_hot), 40 (ss_cold), 59 (ff_cold) in the loop bench at 15 ns, against
-  48 / 42 / 36 / 56 mV in the tap_dac bench's DC table: the tap_dac is still settling down from its
-  power-up overshoot at 15 ns at the low codes (its mirrors' gm is small there).
-- Current: a summer with its followers draws 4.2 to 5.1 mA from vcc at tap 42 (3.5 mA + 1.5 mA of
-  followers + itap); the followers add 1.5 mA a summer (3 mA for both, about 0.75 pJ/bit at tt).
+- **Loop margin (100 ps - clock edge to the other summer within 10 %), tap 8, wire loads in, 10 mV
+  decisions on both paths:** even slicer -> odd summer 62.7 ps (tt), 46.9 ps (ss_hot), 42.7 ps
+  (ss_cold), 71.6 ps (ff_cold); odd slicer -> even summer 61.5 / 45.7 / 46.1 / 71.4 ps. Every toggle as
+  the pattern asks (toggles_ok = 1), the sampling slicer at 8.7 to 10.7 mV, the other slicer's input
+  8.0 to 10.0 mV at its own sampling instant 100 ps later, every one resolved +1. Before this revision:
+  64.5 / 29.8 / 42.9 / 73.6 ps and 59.5 / not closed / 42.4 / 70.1 ps (the previous revision of this
+  note, uncommitted tree on top of c8d8db9).
+- The two directions differ by 0.1 to 1.2 ps at tt, ss_hot and ff_cold (o2e slower: the error
+  slicer's input on se); at ss_cold o2e is 3.5 ps faster than e2o (not looked into).
+- Summer (code 42): gain, bandwidth and output common mode as before (the main pair is unchanged: gain
+  1.01 to 2.15 dB, 17.9 to 23.7 GHz; linear range +-0.2 V at the input as before); h1 at code 42 up by
+  4 to 9 % (k = 0.6 steers more of itap, and the tap_dac's LSB is 5 % larger). fb_settle_90_ps, the
+  90 % settling after an ideal 20 ps feedback edge, is 22 to 25 ps (21 to 22 ps with k = 0.5): the
+  larger swing at t costs 1 to 3 ps there, and wins the dip back in the loop.
+- h1 range (the tap_dac bench, code 63): +-0.31 V (tt), +-0.25 V (ss_hot), +-0.26 V (ss_cold),
+  +-0.37 V (ff_cold): at least +-0.23 V at every corner.
+- Device voltages: every npn13G2 of the summers and tap DACs at or under 1.35 V Vce (ff_cold, the
+  follower tail qse; 1.33 V in the summer bench); at ss_cold the worst Vbc is 0.28 V (loop bench,
+  follower tail) and 0.27 V (tap_dac bench, the cascode at code 63): every npn13G2 out of saturation
+  at ss_cold. Worst Vbc anywhere 0.32 V at ff_cold (main pair qm2 at full tap and full input, the
+  tap_dac bench).
+- Current: a summer with its followers draws 4.3 to 5.1 mA from vcc at tap 42 (2 mA main pair, 1.5 mA
+  of followers and dividers, itap); unchanged but for itap.
 
 ## Open items
-- ss_hot, odd slicer -> even summer: the loop bench's pattern breaks (above). Options not run: a lower
-  follower swing or smaller summer loads to settle faster, or moving the error slicer off the even
-  summer's output node.
-- The follower tails' collector resistor (560 -> 400 ohm) for Vbc at ss_cold.
-- A slicer resolved a 9 mV decision as the previous bit after 15 to 18 ns of that bit (the design-failures log);
-  the loop bench's start windows alternate to stay clear of it.
-
+- The slicer's offset after a long run of one bit at ss_hot (above): the loop bench works around it
+  with one transient a direction; the slicer's own bench does not measure it.
+- The slicer's output dip when its slave closes (30 to 45 mV at ss_hot) still reaches the other
+  summer, now attenuated by the tap pair's limiting; the slicer is where it would be removed.
+- The LSB's spread over the corners (the tap_dac note).
 
 ## Not run, and limits
 - The loop bench leaves out the trim and level DACs (a common-mode trim current of tens of uA at
@@ -129,4 +172,6 @@ Reading the tables:
 - The slicer's own timing (clock-to-q) is its block's; the margin printed is 100 ps minus the loop
   (clock edge to the other summer settled within 10 %); the other slicer's master then needs its
   own setup time out of what is left.
+- The loop bench runs at tap code 8 only; at higher codes the feedback step is larger in proportion
+  and the slicer's output dip is attenuated the same way (not run in the loop bench).
 - No mismatch samples; no noise run; no layout, so every wire load is an estimate.

@@ -1,12 +1,12 @@
 # tap_dac
 
 6-bit current DAC for the DFE tap weight h1 (ports `d0..d5 itap vb vddl vcc vss`): sinks code x LSB
-from the tail of a dfe_sum tap pair, 0 at code 0 to about 1.5 mA at code 63, monotonic, and moves
+from the tail of a dfe_sum tap pair, 0 at code 0 to about 1.6 mA at code 63 (tt), monotonic, and moves
 smoothly when the code steps while data flows (the sign-sign LMS changes the tap one LSB at a time
 during data).
 
 ## Topology
-- An lv NMOS binary DAC at 1/12 scale (unit 2 uA, bit k = 2^k unit sources, m = 2^k, L = 2 um, on the
+- An lv NMOS binary DAC at 1/12 scale (unit 2.1 uA, bit k = 2^k unit sources, m = 2^k, L = 2 um, on the
   gate vbn of a reference diode fed from vcc by an rppd resistor). Each bit's current is **steered**
   by two equal switches (W = 4 um for every bit, so every bit's gate load and switching instant are
   the same) either into the diode-connected lv pmos `mpd` (node pf) or into its replica `mpz` (the
@@ -20,7 +20,10 @@ during data).
   0.3 V); its base vcas = Vbe + Ir * rb from vcc through rr into a diode-connected npn13G2, so
   ce holds its headroom as Vbe moves with temperature. Every lv MOS sits between vss and vddl.
 - vb is not used (the port stays for the blocks table): the reference is ratiometric to the
-  summer's load instead (rref and RL are both rppd), so h1 = I(itap) * RL moves with vcc only.
+  summer's load instead (rref and RL are both rppd), so h1 = I(itap) * RL does not follow the sheet
+  resistance; it still follows vcc - Vgs of the reference diode and the output mirror's bow (below).
+- rref = 13.1 kohm (was 13.8): at 13.8 kohm h1 at code 63 was 0.228 V at ss_hot, under the 0.23 V
+  the DFE needs at every corner; 0.95 times the resistor gives 0.25 V there (LSB 25 uA at tt).
 - Transfer: monotonic by construction (binary cells that add exactly, then two monotonic mirrors);
   the INL (up to about 3 LSB, a bow) comes from the output mirror's drain voltages (mnd's Vds is its
   Vgs, mno's is ce). The bench prints h1 per code at the summer, the table the model takes.
@@ -40,71 +43,78 @@ codes at DC; lv MOS: the highest node voltage in the DAC.
 
 Schematic, ngspice, through signoff with the project's block-bench configuration:
 `taskset -c 1 signoff sim benches/blocks.toml blk_tap_dac --corner tt,ss_hot,ss_cold,ff_cold -j 1`,
-uncommitted tree on top of c8d8db9 (from the schematic). The corner's vdd and vddl are signoff's
-(it sets them after the deck's last line).
+uncommitted tree on top of 6b1c21f (from the schematic; the summer with k = 0.6 and rcs = 330 ohm, see
+the dfe_sum note). The corner's vdd and vddl are signoff's (it sets them after the deck's last line).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lsb_ua | 24.07 | 18.92 | 17.99 | 30.98 |
-| full_scale_ua | 1516 | 1192 | 1134 | 1952 |
-| i_code0_ua | 0.126 | 0.3627 | 0.06763 | 0.1112 |
+| lsb_ua | 25.08 | 19.64 | 18.81 | 32.29 |
+| full_scale_ua | 1580 | 1237 | 1185 | 2034 |
+| i_code0_ua | 0.1256 | 0.3624 | 0.06726 | 0.1109 |
 | monotonic | 1 | 1 | 1 | 1 |
-| min_step_ua | 15.55 | 12.33 | 9.414 | 18.95 |
-| dnl_max_lsb | 0.6191 | 0.8087 | 0.4768 | 0.541 |
-| inl_max_lsb | 2.961 | 3.834 | 1.989 | 2.671 |
-| h1_fs_mv | 289.3 | 227.8 | 242.6 | 355 |
-| h1_lsb_mv | 4.591 | 3.615 | 3.85 | 5.635 |
-| h1_over_itap_rl | 0.9536 | 0.9554 | 1.07 | 0.9095 |
-| glitch_carry_max_lsb | 1.651 | 1.329 | 2.014 | 1.817 |
-| glitch_fullscale_max_lsb | 2.319 | 2.129 | 2.414 | 2.115 |
-| settle_31_32_ns | 0.305 | 0.4189 | 0.3547 | 0.2365 |
-| settle_0_63_ns | 9.21 | 9.475 | 9.262 | 8.63 |
-| sum_glitch_31_32_mv | 7.169 | 4.804 | 7.461 | 8.397 |
-| vce_max_v | 1.207 | 1.143 | 1.195 | 1.3 |
-| vce_max_device | vce_qs1 | vce_qs1 | vce_qen | vce_qs1 |
-| vce_min_v | 0.6279 | 0.6107 | 0.4949 | 0.6133 |
-| vbc_max_v | 0.2515 | 0.2034 | 0.439 | 0.305 |
-| vbc_max_device | vbc_qm2 | vbc_qm2 | vbc_qsn | vbc_qm2 |
-| vce_cascode_min_v | 0.8953 | 0.9051 | 0.7158 | 0.929 |
-| vce_cascode_max_v | 0.9231 | 0.9229 | 0.7444 | 0.9595 |
-| vbc_cascode_max_v | -0.06214 | -0.1584 | 0.1733 | -0.04116 |
-| vce_tap_off_max_v | 1.111 | 0.9874 | 1.169 | 1.19 |
-| vbc_tap_on_max_v | 0.08058 | 0.06558 | 0.02297 | 0.1129 |
-| itap_node_min_v | 1.176 | 1.161 | 0.9711 | 1.234 |
-| itap_node_max_v | 1.469 | 1.494 | 1.212 | 1.475 |
-| ce_min_v | 0.2812 | 0.2561 | 0.2553 | 0.3055 |
+| min_step_ua | 16.27 | 12.84 | 9.945 | 19.86 |
+| dnl_max_lsb | 0.62 | 0.8133 | 0.4712 | 0.5418 |
+| inl_max_lsb | 3.003 | 3.93 | 2.032 | 2.704 |
+| h1_fs_mv | 310.7 | 251.9 | 256.3 | 373.9 |
+| h1_lsb_mv | 4.931 | 3.997 | 4.068 | 5.935 |
+| h1_over_itap_rl | 0.9832 | 1.017 | 1.081 | 0.919 |
+| glitch_carry_max_lsb | 1.62 | 1.329 | 2.018 | 1.736 |
+| glitch_fullscale_max_lsb | 2.256 | 2.058 | 2.315 | 2.078 |
+| settle_31_32_ns | 0.3018 | 0.4168 | 0.3518 | 0.2352 |
+| settle_0_63_ns | 9.17 | 9.458 | 9.226 | 8.551 |
+| sum_glitch_31_32_mv | 7.766 | 5.37 | 7.924 | 8.892 |
+| vce_max_v | 1.225 | 1.149 | 1.264 | 1.329 |
+| vce_max_device | vce_qsp | vce_qsp | vce_qt2 | vce_qsp |
+| vce_min_v | 0.6109 | 0.5938 | 0.6243 | 0.5962 |
+| vbc_max_v | 0.2687 | 0.2205 | 0.2665 | 0.3221 |
+| vbc_max_device | vbc_qm2 | vbc_qm2 | vbc_qc | vbc_qm2 |
+| vce_cascode_min_v | 0.8102 | 0.8249 | 0.6243 | 0.8416 |
+| vce_cascode_max_v | 0.839 | 0.8445 | 0.6534 | 0.872 |
+| vbc_cascode_max_v | 0.02482 | -0.07618 | 0.2665 | 0.04794 |
+| vce_tap_off_max_v | 1.203 | 1.077 | 1.264 | 1.281 |
+| vbc_tap_on_max_v | 0.01345 | 0.004247 | -0.05565 | 0.04258 |
+| itap_node_min_v | 1.089 | 1.078 | 0.8777 | 1.145 |
+| itap_node_max_v | 1.385 | 1.416 | 1.122 | 1.388 |
+| ce_min_v | 0.279 | 0.2535 | 0.2534 | 0.3037 |
 | lvmos_node_max_v | 1.2 | 1.14 | 1.14 | 1.26 |
-| ivcc_dac_max_ma | 0.2513 | 0.2148 | 0.2079 | 0.297 |
-| ivddl_dac_max_ma | 0.7191 | 0.5816 | 0.5708 | 0.8985 |
-| ivddl_dac_min_ma | 0.1446 | 0.1173 | 0.1153 | 0.18 |
+| ivcc_dac_max_ma | 0.259 | 0.2212 | 0.2144 | 0.3063 |
+| ivddl_dac_max_ma | 0.751 | 0.6063 | 0.597 | 0.9386 |
+| ivddl_dac_min_ma | 0.1511 | 0.1224 | 0.1207 | 0.1881 |
 
 h1 per code, `tap_v_cN` (differential V at the summer's output, per side of the decision), a few codes:
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1 | 0.00776 | 0.00721 | 0.00531 | 0.00881 |
-| 8 | 0.0481 | 0.0421 | 0.0358 | 0.0562 |
-| 16 | 0.0886 | 0.0756 | 0.0684 | 0.105 |
-| 32 | 0.163 | 0.135 | 0.130 | 0.195 |
-| 63 | 0.289 | 0.228 | 0.243 | 0.355 |
+| 1 | 0.008135 | 0.007665 | 0.005553 | 0.009201 |
+| 8 | 0.0505 | 0.04489 | 0.03754 | 0.05868 |
+| 16 | 0.09334 | 0.08114 | 0.07177 | 0.1094 |
+| 32 | 0.1724 | 0.146 | 0.1369 | 0.204 |
+| 63 | 0.3107 | 0.2519 | 0.2563 | 0.3739 |
 
 Reading the table:
 - Monotonic over all 64 codes at every corner; the worst glitch of a one-LSB major-carry step
   (31 <-> 32, 15 <-> 16, 7 <-> 8, 3 <-> 4, 1 <-> 2) is 1.3 to 2.0 LSB (under 4); full-scale steps
-  2.1 to 2.4 LSB. At the summer the 31 -> 32 step moves the output by the figure sum_glitch_31_32_mv.
-- **h1 range: +-0.29 V at tt, +-0.23 (ss_hot) to +-0.36 V (ff_cold)** at code 63: the LSB moves with
-  the corner (18 to 31 uA), more than the ratiometric reference was meant to allow (vcc +-5 % and the
-  Vgs of the reference diode, and the output mirror's bow, which is 2 to 3.8 LSB of INL). The LMS finds
-  the code; the model takes the table per corner. The old HBT DAC's LSB held within 0.5 %.
+  2.1 to 2.3 LSB. At the summer the 31 -> 32 step moves the output by sum_glitch_31_32_mv (5.4 to 8.9 mV).
+- **h1 range: +-0.31 V at tt, +-0.25 (ss_hot) to +-0.37 V (ff_cold)** at code 63, at least +-0.23 V at
+  every corner.
+- **LSB spread, not narrowed in this revision:** 18.8 to 32.3 uA over the corners (h1 per LSB 4.0 to
+  5.9 mV). The reference is ratiometric to RL, so the spread in uA includes the sheet resistance on
+  purpose; what reaches h1 is vcc (+-5 %), the reference diode's Vgs (the reference is (vcc - Vgs) /
+  rref) and the output mirror's bow (2 to 3.9 LSB of INL). A reference from vb, (vb - Vbe) / R as the
+  tails are biased, would take vcc out of it, but needs a second mirror (an npn13G2 sink on vb into an
+  lv pmos diode on vddl) ahead of mr, and a new start-up check: not cheap enough for this revision. The
+  LMS finds the code; the model takes the table per corner.
 - Settling: 0.24 to 0.42 ns to 0.5 LSB after 31 -> 32; about 9 ns after 63 -> 0 (the mirrors' gm is
   small at the lowest codes).
-- Device voltages (summer 1 and DAC 1, every code at DC): every npn13G2 at or under 1.30 V Vce at
-  ff_cold; the cascode sees 0.72 to 0.96 V. Worst Vbc: 0.44 V at ss_cold on the summer's follower tail
-  (qse, `vbc_qsn`): its 560 ohm collector resistor drops too much there with fb low; 400 ohm would
-  keep it near 0.29 V and its Vce at ff_cold near 1.23 V (not run). Every lv MOS node stays at or under
-  vddl (1.26 V at ff_cold).
-- Currents: vcc 0.21 to 0.30 mA (reference and vcas), vddl 0.12 to 0.18 mA at code 0 up to 0.58 to
-  0.90 mA at code 63 (the filter mirror at 4 x I_dac), besides the tap current itself.
+- Device voltages (summer 1 and DAC 1, every code at DC, full tap included): every npn13G2 at or under
+  1.33 V Vce (ff_cold, the summer's follower tail qse). Worst Vbc 0.32 V at ff_cold on the summer's
+  main pair (qm2) at full tap and full input, 0.27 V at ss_cold (the cascode, at code 63, with the tap
+  node at 0.88 V: k = 0.6 puts the tap node about 0.09 V lower than k = 0.5 did, which is the tap_dac's
+  headroom; the cascode keeps 0.62 V of Vce and ce 0.25 V there). The follower tail's 0.44 V at ss_cold
+  is gone (0.25 V, rcs 330 ohm). Every lv MOS node stays at or under vddl (1.26 V at ff_cold).
+- Currents: vcc 0.21 to 0.31 mA (reference and vcas), vddl 0.12 to 0.19 mA at code 0 up to 0.60 to
+  0.94 mA at code 63 (the filter mirror at 4 x I_dac), besides the tap current itself (up to 2.0 mA
+  at ff_cold).
 
 
 ## Design failures
@@ -121,9 +131,8 @@ Reading the table:
 ## Not run
 - No mismatch samples; no noise run.
 - Start-up is not measured in this bench. The loop bench (supplies ramped from 0) reads h1 at code 8
-  15 ns after power-up 5 to 19 % above this bench's DC table (53 / 50 / 40 / 59 mV against
-  48 / 42 / 36 / 56 mV at tt / ss_hot / ss_cold / ff_cold): the output is still coming down from its
-  power-up overshoot at that low code. A lane that starts comparing bits earlier than some 20 ns sees
-  a larger h1 at first.
-- The LSB's spread over the corners (18 to 31 uA) is larger than the old HBT DAC's; a reference that
-  tracks the bias block's vb would narrow it (not tried).
+  15 ns after power-up above this bench's DC table (the dfe_sum note's loop table against tap_v_c8
+  here): the output is still coming down from its power-up overshoot at that low code. A lane that
+  starts comparing bits earlier than some 20 ns sees a larger h1 at first.
+- The LSB's spread over the corners (18.8 to 32.3 uA) is larger than the old HBT DAC's; a reference
+  that tracks the bias block's vb would narrow h1's part of it (not tried, above).
