@@ -492,3 +492,13 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   final design (rcs = 330 ohm, rref = 13.1 kohm) gives at ss_hot margin_ps_e2o = 46.9 and margin_ps_o2e = 45.7
   (`taskset -c 1 signoff sim benches/blocks.toml blk_dfe_loop --corner tt,ss_hot,ss_cold,ff_cold -j 1`, uncommitted
   tree on top of 6b1c21f; the four corners are in the dfe_sum note).
+
+## The lane with today's blocks: the time step collapsed again at 4 ps
+- **Both tt segments stopped at 15.55 ns.** Seen in `signoff sim signoff/ilinkctlerx.toml lane --corner tt`
+  (fixed codes, the blocks of 6a8a228 to 5d3ea48 with the clock buffers and resettable dividers): "Timestep
+  too small; time = 1.5546e-08 ... trouble with xdut.xdes.xcck.xq2" (the follower of the CMOS clock's
+  cml2cmos), trapezoidal, 4 ps step limit, in both segments. Copies of segment 0's deck run to 16.5 ns, one
+  change each: with reltol 2e-4 it stopped at 16.45 ns at the same device; with a 3 ps step limit it ran
+  through. Cause, as before (the first lane's NaN entry above): a bad time point that ngspice accepts at a
+  follower's edge, seen only with the larger step limits; not found further. Fix: the lane's step limit is
+  3 ps, its retry's 2.5 ps.
