@@ -4,18 +4,27 @@
 * Ports: d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
 *   d0..d5: code, CMOS 0 / vddl, LSB first. Each port drives one inverter (2 to 4 fF).
 *   it_p, it_n: current sinks from the error slicer's master nodes (its it_p / it_n pins, level
-*   A, vcc - 0.1 to vcc - 0.17 V in the block bench), beside that slicer's trim_dac.
-*   vb: not used (the DAC's reference comes from vcc through an rppd resistor, see Bias).
-*   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 9.375 uA differential
-*   at the design value (range -300 uA at code 0 to +290.6 uA at code 63). With the slicer's
-*   threshold shift (rdg + 2 Vt/iin, about 0.38 mV/uA at tt, and 116 mV at 300 uA) that is a
-*   level of about +-110 mV at the summer output at tt (the bench prints lvl_v per code).
+*   A, vcc - 0.14 to vcc - 0.33 V in the block bench), beside that slicer's trim_dac.
+*   vb: the bias block's tail line; the DAC's reference is a tail of the same kind (see Bias).
+*   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 21.9 uA differential
+*   at the design value (range -700 uA at code 0 to +678 uA at code 63).
+* Range: the level must reach the data level at the summer output, about +-250 mV or more at
+*   every corner. The slicer's preamplifier (rdg = 292 ohm a side, tail ipre about 0.9 mA)
+*   moves its threshold by Vth = rdg*I + Vt ln((ipre + I)/(ipre - I)) for a differential
+*   current I on its loads: +-250 mV needs I = 0.68 mA at tt, three quarters of ipre, so the
+*   preamplifier's pair still steers (0.1 mA on its weak side at the top code) and the
+*   threshold stays monotonic, its slope rising from 0.35 to about 0.45 mV/uA at the ends.
+*   Because I must stay a fixed fraction of ipre at every corner, the reference is a copy of
+*   the slicer's tails (npn13G2 from vb with an rppd emitter resistor, see Bias), not a
+*   resistor from vcc (that one moved 1.55 times from ss_cold to ff_cold).
 *   A higher code sinks more from it_p and raises the error slicer's threshold.
-*   The slicer's input tail must exceed the largest one-sided trim-plus-level current (its
-*   header: 0.36 mA = this DAC's 300 uA plus trim_dac's 60 uA), so the range is kept at 300 uA.
+*   The steered total is constant (64 Iu = 0.70 mA), so at the threshold the slicer's preamp
+*   loads carry (ipre + 0.70 mA)/2 each whatever the code: its output common mode sits
+*   0.07 V lower than with no level current, and at the data's extremes (the pair and the
+*   DAC on one load) that load is 0.32 V below vcc (the bench prints the slicer's headroom).
 *
-* Topology: 64 units of Iu = 4.6875 uA, each always on; the code steers each unit to it_p or
-*   it_n, so I(it_p) + I(it_n) = 64 Iu = 300 uA at every code. Segmented:
+* Topology: 64 units of Iu = 10.9375 uA, each always on; the code steers each unit to it_p or
+*   it_n, so I(it_p) + I(it_n) = 64 Iu = 700 uA at every code. Segmented:
 *   - d0..d2 binary: elements of 1, 2 and 4 units;
 *   - d3..d5 thermometer: 7 identical elements of 8 units, t1..t7 (t_k = (d5 d4 d3 >= k)),
 *     so the largest current that swaps at a major carry is 8 units against 7 (31 -> 32);
@@ -41,12 +50,16 @@
 *   Decoder: after two input inverters per bit (those of d3..d5 larger: they drive four to
 *   seven gate inputs), one single-stage CMOS gate per element (NOR3, NOR2, AOI21, INV, OAI21,
 *   NAND2, NAND3 for t1..t7; INV for d0..d2), so every path has three gates before the driver.
-* Bias: the unit sources mirror mref (8 units, diode-connected) fed from vcc by rref:
-*   8 Iu = (vcc - Vgs(mref)) / rref. rref is rppd like the slicer's degeneration and loads, so
-*   the threshold step (current times rppd) holds against the resistor corner; the DAC's
-*   current rises with vcc and at ff, where the slicer's shift per uA is smallest. cref (1 pF
-*   MIM) holds vbn against the x nodes' kicks through the sources' Cgd. vb is not used, so the
-*   DAC comes up with vcc and vddl alone.
+* Bias: the unit sources mirror mref (8 units, diode-connected), fed with 8 Iu = 87.5 uA by the
+*   hv PMOS mirror mpd/mpo (1:1, from vcc) from qref: an npn13G2 with its base on vb and
+*   rer (rppd) in its emitter, like the bias block's own reference (vb = Vbe(100 uA) + 0.25 V
+*   with 2.5 kohm rppd), so 8 Iu = (vb - Vbe)/rer tracks the slicer's tails (also (vb - Vbe)
+*   over rppd) in the resistor corner, and I/ipre moves only with the Vbe difference between
+*   87.5 uA and 0.9 mA a device. rcr (2.5 kohm) in qref's collector takes 0.22 V off its Vce
+*   (1.0 V at tt, 1.23 V at ff_cold) while its Vbc stays about 0.1 V at ss_cold (low vcc, high Vsg). The PMOS are hv
+*   (their drains see vcc - 1 V and 0.5 V), wide and 1 um long (Vsg about 1.0 V at tt; at
+*   w = 4u l = 2u the diode needed 2.1 V and left qref saturated). cref (1 pF MIM) holds vbn
+*   against the x nodes' kicks through the sources' Cgd.
 * Cascode base: vcas = 0.787 * vcc from an rppd divider (both rppd, the ratio holds at every
 *   corner), 100 uA, with 0.25 pF (about 1 ns). 0.787 puts the emitter nodes at 1.2 to 1.29 V
 *   at ff_cold, so the cascode's Vce (load node less emitter) stays under 1.4 V with the load
@@ -54,29 +67,37 @@
 *   below the lowest load node (Vbc < 0: forward active).
 *   rbl (100 kohm rhigh) from each emitter node to vss holds that node below 1.3 V while its
 *   side carries no steered current (code 0 or 63, or at power-up before vbn is up).
-* Current: 300 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
-*   and 37.5 uA reference from vcc; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
+* Current: 700 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
+*   and 2 x 87.5 uA reference from vcc, about 1 uA of base current from vb; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
 *   the drivers' switching.
 * Swing: none of its own; the outputs are current sinks into the slicer's master nodes.
 * Sizes:
-*   iu = 4.6875 uA = 300 uA / 64 (the range above).
-*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 1u: about 0.49 V of Vgs at tt, long
+*   iu = 10.9375 uA = 700 uA / 64 (the range above).
+*   Unit source w = wu = 0.5u * iu / 4.6875 uA = 1.17u, l = 1u: the current density of the
+*     trim_dac's units, about 0.49 V of Vgs at tt, long
 *     for output resistance and matching.
-*   Switches w = 1u, l = 0.13u: 37.5 uA (8 units) with x near 0.6 V at vddl = 1.14 V, so the
+*   Switches w = 2u, l = 0.13u: 87.5 uA (8 units) with x near 0.6 V at vddl = 1.14 V, so the
 *     source keeps 0.3 V or more of Vds; small, so the gate edges feed little charge (Cgd)
 *     into the emitter nodes.
-*   rref = (2.5 V - 0.47 V) / (8 iu) = 54.1 kohm (0.47 V: Vgs of mref at tt, first estimate;
-*     the tt run reads 0.49 V).
+*   rer = (vb - Vbe(qref)) / (8 iu) = 0.2535 V / 87.5 uA = 2.90 kohm (rppd w = 1u).
+*   mpd, mpo: sg13_hv_pmos w = 40u (ng = 4) l = 1u.
 *   rdrv 60 kohm, rup 120 kohm, cdrv 15 fF: the edge above; each element draws vddl / 180 kohm
 *     (about 6.7 uA) from vddl through the divider of its low gate.
 *   Resistor fits (kit, tt): rppd w=0.5u R = 140.2 + 507.8*l[um]; rhigh w=0.5u R = 321 +
 *   3238*l[um]; cap_cmim about 1.5 fF/um^2.
 * Estimated wire loads: 5 fF on each emitter node (cw_sp, cw_sn).
 .subckt lvl_dac d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
-* l = (R - 140.2)/507.8 um, R = (2.5 - 0.47)/(8*4.6875u) = 54.13 kohm
-.param lref = 106.32u
-* unit source length: 1u * 4.6875u / iu, iu = 4.6875 uA
+* unit current iu = 10.9375 uA (64 iu = 0.70 mA, see Range); the unit source keeps the
+* current density of w = 0.5u, l = 1u at 4.6875 uA: wu = 0.5u * iu / 4.6875 uA
+.param iu = 10.9375u
+.param wu = {0.5u*iu/4.6875u}
 .param lu = 1u
+* reference emitter resistor: rer = (vb - Vbe(qref)) / (8 iu) = 0.2535 V / 87.5 uA = 2.897 kohm
+* (vb - Vbe(100 uA) = 0.25 V, bias block; 3.5 mV more at 87.5 uA), rppd w = 1 um:
+* l = (R - 70.1)/256.9 um
+.param lrer = {(0.2535/(8*iu) - 70.1)/256.9*1e-6}
+* reference collector resistor: 2.5 kohm (0.22 V at 87.5 uA), rppd w = 1 um: l = (2500 - 70.1)/256.9 um
+.param lrcr = 9.46u
 * gate divider: rdrv 60 kohm from the driver, rup 120 kohm to vddl (rhigh): l = (R - 321)/3238 um
 .param ldrv = 18.43u
 .param lup = 36.96u
@@ -97,8 +118,12 @@ xrbln sn vss vss rhigh w=0.5u l={lbl}
 cw_sp sp vss 5f
 cw_sn sn vss 5f
 * ---- reference ----
-xrref vcc vbn vss rppd w=0.5u l={lref}
-xmref vbn vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xqref nrc vb eref vss npn13G2 Nx=1
+xrer eref vss vss rppd w=1u l={lrer}
+xrcr nrc nrd vss rppd w=1u l={lrcr}
+xmpd nrd nrd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=9.1p as=9.1p pd=53.6u ps=53.6u
+xmpo vbn nrd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=9.1p as=9.1p pd=53.6u ps=53.6u
+xmref vbn vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 xcref vbn vss cap_cmim w=26u l=26u
 * ---- input inverters: d -> nb -> nt ----
 xi1n0 nb0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -186,9 +211,9 @@ xrdn0 ub0 dn0 vss rhigh w=0.5u l={ldrv}
 xrun0 vddl dn0 vss rhigh w=0.5u l={lup}
 xcdp0 dp0 vss cap_cmim w=3.2u l=3.2u
 xcdn0 dn0 vss cap_cmim w=3.2u l=3.2u
-xsp0 sp dp0 x0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn0 sn dn0 x0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs0 x0 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp0 sp dp0 x0 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn0 sn dn0 x0 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs0 x0 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 1 (d1, 2 units)
 xun1 u1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup1 u1 g1 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -200,9 +225,9 @@ xrdn1 ub1 dn1 vss rhigh w=0.5u l={ldrv}
 xrun1 vddl dn1 vss rhigh w=0.5u l={lup}
 xcdp1 dp1 vss cap_cmim w=3.2u l=3.2u
 xcdn1 dn1 vss cap_cmim w=3.2u l=3.2u
-xsp1 sp dp1 x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn1 sn dn1 x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs1 x1 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp1 sp dp1 x1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn1 sn dn1 x1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs1 x1 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=2 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 2 (d2, 4 units)
 xun2 u2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup2 u2 g2 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -214,9 +239,9 @@ xrdn2 ub2 dn2 vss rhigh w=0.5u l={ldrv}
 xrun2 vddl dn2 vss rhigh w=0.5u l={lup}
 xcdp2 dp2 vss cap_cmim w=3.2u l=3.2u
 xcdn2 dn2 vss cap_cmim w=3.2u l=3.2u
-xsp2 sp dp2 x2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn2 sn dn2 x2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs2 x2 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp2 sp dp2 x2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn2 sn dn2 x2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs2 x2 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=4 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 3 (t1, 8 units)
 xun3 u3 g3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup3 u3 g3 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -228,9 +253,9 @@ xrdn3 ub3 dn3 vss rhigh w=0.5u l={ldrv}
 xrun3 vddl dn3 vss rhigh w=0.5u l={lup}
 xcdp3 dp3 vss cap_cmim w=3.2u l=3.2u
 xcdn3 dn3 vss cap_cmim w=3.2u l=3.2u
-xsp3 sp dp3 x3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn3 sn dn3 x3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs3 x3 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp3 sp dp3 x3 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn3 sn dn3 x3 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs3 x3 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 4 (t2, 8 units)
 xun4 u4 g4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup4 u4 g4 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -242,9 +267,9 @@ xrdn4 ub4 dn4 vss rhigh w=0.5u l={ldrv}
 xrun4 vddl dn4 vss rhigh w=0.5u l={lup}
 xcdp4 dp4 vss cap_cmim w=3.2u l=3.2u
 xcdn4 dn4 vss cap_cmim w=3.2u l=3.2u
-xsp4 sp dp4 x4 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn4 sn dn4 x4 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs4 x4 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp4 sp dp4 x4 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn4 sn dn4 x4 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs4 x4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 5 (t3, 8 units)
 xun5 u5 g5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup5 u5 g5 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -256,9 +281,9 @@ xrdn5 ub5 dn5 vss rhigh w=0.5u l={ldrv}
 xrun5 vddl dn5 vss rhigh w=0.5u l={lup}
 xcdp5 dp5 vss cap_cmim w=3.2u l=3.2u
 xcdn5 dn5 vss cap_cmim w=3.2u l=3.2u
-xsp5 sp dp5 x5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn5 sn dn5 x5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs5 x5 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp5 sp dp5 x5 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn5 sn dn5 x5 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs5 x5 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 6 (t4, 8 units)
 xun6 u6 g6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup6 u6 g6 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -270,9 +295,9 @@ xrdn6 ub6 dn6 vss rhigh w=0.5u l={ldrv}
 xrun6 vddl dn6 vss rhigh w=0.5u l={lup}
 xcdp6 dp6 vss cap_cmim w=3.2u l=3.2u
 xcdn6 dn6 vss cap_cmim w=3.2u l=3.2u
-xsp6 sp dp6 x6 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn6 sn dn6 x6 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs6 x6 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp6 sp dp6 x6 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn6 sn dn6 x6 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs6 x6 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 7 (t5, 8 units)
 xun7 u7 g7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup7 u7 g7 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -284,9 +309,9 @@ xrdn7 ub7 dn7 vss rhigh w=0.5u l={ldrv}
 xrun7 vddl dn7 vss rhigh w=0.5u l={lup}
 xcdp7 dp7 vss cap_cmim w=3.2u l=3.2u
 xcdn7 dn7 vss cap_cmim w=3.2u l=3.2u
-xsp7 sp dp7 x7 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn7 sn dn7 x7 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs7 x7 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp7 sp dp7 x7 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn7 sn dn7 x7 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs7 x7 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 8 (t6, 8 units)
 xun8 u8 g8 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup8 u8 g8 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -298,9 +323,9 @@ xrdn8 ub8 dn8 vss rhigh w=0.5u l={ldrv}
 xrun8 vddl dn8 vss rhigh w=0.5u l={lup}
 xcdp8 dp8 vss cap_cmim w=3.2u l=3.2u
 xcdn8 dn8 vss cap_cmim w=3.2u l=3.2u
-xsp8 sp dp8 x8 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn8 sn dn8 x8 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs8 x8 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp8 sp dp8 x8 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn8 sn dn8 x8 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs8 x8 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * element 9 (t7, 8 units)
 xun9 u9 g9 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xup9 u9 g9 vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -312,10 +337,10 @@ xrdn9 ub9 dn9 vss rhigh w=0.5u l={ldrv}
 xrun9 vddl dn9 vss rhigh w=0.5u l={lup}
 xcdp9 dp9 vss cap_cmim w=3.2u l=3.2u
 xcdn9 dn9 vss cap_cmim w=3.2u l=3.2u
-xsp9 sp dp9 x9 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn9 sn dn9 x9 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcs9 x9 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp9 sp dp9 x9 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsn9 sn dn9 x9 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs9 x9 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 * ---- fixed unit on it_n (mid-code zero) ----
-xswh sn vddl xh vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcsh xh vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xswh sn vddl xh vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcsh xh vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 .ends lvl_dac

@@ -1,10 +1,11 @@
 lvl_dac bench: transfer over every code into a real error slicer, major-carry and full-scale steps, device voltages
-* vb from the real bias block (100 uA reference from vcc by an ideal current source); the DAC
-*   does not use vb, the slicer does.
+* vb from the real bias block (100 uA reference from vcc by an ideal current source), shared by
+*   the DAC's reference and the slicer's tails.
 * Load: the real slicer (its next stage, the error slicer) with its real trim_dac (x2) at the mid
 *   code on the same nodes (both DACs' currents through the master's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
 *   through 25 ohm: the master follows d, the hold pair's tail goes to its dump), data inputs
-*   at vcc - 0.25 V (the summer's common mode) through 300 ohm per leg, 10 fF of wire on each
+*   at vcc - 0.25 V (the summer's common mode, vin split evenly on the two legs by bench
+*   sources) through 300 ohm per leg, 10 fF of wire on each
 *   q. it_p / it_n reach the slicer through 0 V ammeters (vmp, vmn), so the figures in uA are
 *   the DAC's currents and those in mV the slicer's master load nodes (its it_p / it_n pins).
 * Codes: every bit a behavioural bench source of 0 or vddl with 30 ps linear edges, through
@@ -12,9 +13,18 @@ lvl_dac bench: transfer over every code into a real error slicer, major-carry an
 *   bit_k = vddl * (bit_k(ca) * (1 - ph) + bit_k(cb) * ph): ph ramps 0 -> 1 or 1 -> 0 over
 *   30 ps at each step, and ca (cb) changes only while its weight is zero, so every bit that
 *   changes at a step moves on the same 30 ps edge.
-* DC: ph = 0, ca swept 0..63: the transfer. lvl_v = -(v(it_p) - v(it_n)) / A, A = the master's
-*   tracking gain d(v(it_p) - v(it_n))/d(vin) at code 32: the level at the summer output (the
-*   slicer's input) that the code sets (positive it_p - it_n raises the threshold).
+* DC: ph = 0, ca swept 0..63: the transfer. lvl_code*_mv = -(v(it_p) - v(it_n)) / A, A = the
+*   preamplifier's tracking gain d(v(it_p) - v(it_n))/d(vin) at code 32: a linear estimate.
+*   The level itself (lvl_v per code, level_*): a bench servo (bsrv, on only for that sweep)
+*   moves the differential input until v(it_p) = v(it_n) at each code, and the level is the
+*   slicer's d input v(s_dp) - v(s_dn) there: the real threshold at the summer output, with
+*   the preamplifier's compression at large level currents included (the linear estimate
+*   misses it by 3 to 5 % at the ends). level_lsb_* are its steps (mean, largest,
+*   smallest); level_monotonic = 1 when every step is positive.
+*   Slicer headroom (the DAC's 0.70 mA lowers the preamplifier's loads): at every code's
+*   threshold and at d = +-0.35 V at codes 0 and 63: pre_vbc_max (preamplifier pair, d - it),
+*   pre_tail_vce_min, min_tail_vce_min (the master input tail qti), min_vbc_max (master input
+*   pair, it - master node), it_min (the lowest it_p / it_n). qref_*: the DAC's reference.
 * Transient: codes 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0, a step every 4 ns from 4 ns:
 *   every major carry both ways, the LSB step 1 -> 0 and the full-scale steps 0 -> 63 -> 0.
 *   glitch = the excursion of v(it_p) - v(it_n) outside the band between its values before and
@@ -93,9 +103,14 @@ vckp sckp 0 {vdd-0.3}
 vckn sckn 0 {vdd}
 rckp sckp ck_p 25
 rckn sckn ck_n 25
-vdp sdp0 0 {vdd-0.25}
-vin sdp sdp0 0
-vdn sdn 0 {vdd-0.25}
+* the summer's output: common mode vdd - 0.25 V, differential vin split evenly on the legs
+vin vinx 0 0
+bdp sdp 0 v = {vdd-0.25} + (v(vinx) + v(srv))/2
+bdn sdn 0 v = {vdd-0.25} - (v(vinx) + v(srv))/2
+* threshold servo (bench only, off unless ven = 1): moves d until v(it_p) = v(it_n), loop gain
+* about 5000 (residual under 0.1 mV at 300 mV), limited to +-0.6 V
+ven en 0 0
+bsrv srv 0 v = v(en) * 0.6 * tanh(-1e4 * (v(sit_p) - v(sit_n)) / 0.6)
 rdp sdp s_dp 300
 rdn sdn s_dn 300
 xsl s_dp s_dn ck_p ck_n q_p q_n sit_p sit_n vb vcc 0 slicer
@@ -231,16 +246,154 @@ echo "vsum_mid_v = $&vsum"
 echo "vbn_v = $&vbnv"
 echo "vout_min_v = $&voutmin"
 echo "vout_max_v = $&voutmax"
-* the transfer, one row per code (the model's lvl_v per code)
-echo "transfer: code, I(it_p)-I(it_n) uA, v(it_p)-v(it_n) mV, lvl_v mV (level at the summer output)"
+* reference and slicer headroom at the codes' extremes (vin = 0)
+let qrvce = vecmin(v(x1.nrc) - v(x1.eref))
+let qrvbc = vecmax(v(vb) - v(x1.nrc))
+let qrvcex = vecmax(v(x1.nrc) - v(x1.eref))
+echo "qref_vce_min_v = $&qrvce"
+echo "qref_vce_max_v = $&qrvcex"
+echo "qref_vbc_max_v = $&qrvbc"
+* ---- the real threshold at every code: the servo holds v(it_p) = v(it_n) ----
+* swept up and down: a swept point can settle with one code bit at the wrong level (seen once,
+* code 2 at ff_cold with d1 low), so each code takes the sweep whose DAC current matches the
+* transfer's (dc2) at that code; level_bad_codes counts codes where neither is within 0.5 LSB
+alter ven dc = 1
+dc vca 0 63 1
+let lup = (v(s_dp) - v(s_dn))*1e3
+let iup = (i(vmp) - i(vmn))*1e6
+dc vca 63 0 -1
+let ldn = (v(s_dp) - v(s_dn))*1e3
+let idn = (i(vmp) - i(vmn))*1e6
+let lvl = vector(64)
+let bad = 0
 let kk = 0
-while kk < n
-  let a1 = idf[kk]
-  let a2 = vdf[kk]
-  let a3 = thr[kk]
+while kk < 64
+  let eu = abs(dc3.iup[kk] - dc2.idf[kk])
+  let ed = abs(idn[63-kk] - dc2.idf[kk])
+  if eu <= ed
+    let lvl[kk] = dc3.lup[kk]
+    let em = eu
+  else
+    let lvl[kk] = ldn[63-kk]
+    let em = ed
+  end
+  if em > 0.5*$lsbs
+    let bad = bad + 1
+  end
+  let kk = kk + 1
+end
+let vres = vecmax(abs(v(sit_p) - v(sit_n)))*1e3
+echo "level_bad_codes = $&bad"
+let lstep = lvl[1,63] - lvl[0,62]
+let lsbmax = vecmax(lstep)
+let lsbmin = vecmin(lstep)
+let lsbmean = (lvl[63] - lvl[0])/63
+let lmono = 0
+if lsbmin gt 0
+  let lmono = 1
+end
+let l0 = lvl[0]
+let l63 = lvl[63]
+let lmid = lvl[32]
+echo "level_code0_mv = $&l0"
+echo "level_code32_mv = $&lmid"
+echo "level_codemax_mv = $&l63"
+echo "level_lsb_mean_mv = $&lsbmean"
+echo "level_lsb_max_mv = $&lsbmax"
+echo "level_lsb_min_mv = $&lsbmin"
+echo "level_monotonic = $&lmono"
+echo "servo_residual_mv = $&vres"
+* slicer headroom at the threshold of every code (the master's input common mode is lowest there)
+let pvbc = vecmax(v(s_dp) - v(sit_n))
+let t = vecmax(v(s_dn) - v(sit_p))
+if t > pvbc
+  let pvbc = t
+end
+let tvce = vecmin(v(xsl.ep) - v(xsl.erp))
+let ivce = vecmin(v(xsl.eci) - v(xsl.eri))
+let mvbc = vecmax(v(sit_p) - v(xsl.mn))
+let t = vecmax(v(sit_n) - v(xsl.mp))
+if t > mvbc
+  let mvbc = t
+end
+let itmin = vecmin(v(sit_p))
+let t = vecmin(v(sit_n))
+if t < itmin
+  let itmin = t
+end
+alter ven dc = 0
+* the same at the data's extremes: d = +-0.35 V at codes 0 and 63
+set h1 = "$&pvbc"
+set h2 = "$&tvce"
+set h3 = "$&ivce"
+set h4 = "$&mvbc"
+set h5 = "$&itmin"
+foreach vv 0.35 -0.35
+  alter vin dc = $vv
+  dc vca 0 63 63
+  let pvbc = $h1
+  let tvce = $h2
+  let ivce = $h3
+  let mvbc = $h4
+  let itmin = $h5
+  let t = vecmax(v(s_dp) - v(sit_n))
+  if t > pvbc
+    let pvbc = t
+  end
+  let t = vecmax(v(s_dn) - v(sit_p))
+  if t > pvbc
+    let pvbc = t
+  end
+  let t = vecmin(v(xsl.ep) - v(xsl.erp))
+  if t < tvce
+    let tvce = t
+  end
+  let t = vecmin(v(xsl.eci) - v(xsl.eri))
+  if t < ivce
+    let ivce = t
+  end
+  let t = vecmax(v(sit_p) - v(xsl.mn))
+  if t > mvbc
+    let mvbc = t
+  end
+  let t = vecmax(v(sit_n) - v(xsl.mp))
+  if t > mvbc
+    let mvbc = t
+  end
+  let t = vecmin(v(sit_p))
+  if t < itmin
+    let itmin = t
+  end
+  let t = vecmin(v(sit_n))
+  if t < itmin
+    let itmin = t
+  end
+  set h1 = "$&pvbc"
+  set h2 = "$&tvce"
+  set h3 = "$&ivce"
+  set h4 = "$&mvbc"
+  set h5 = "$&itmin"
+end
+alter vin dc = 0
+echo "pre_vbc_max_v = $&pvbc"
+echo "pre_tail_vce_min_v = $&tvce"
+echo "min_tail_vce_min_v = $&ivce"
+echo "min_vbc_max_v = $&mvbc"
+echo "it_min_v = $&itmin"
+* the transfer, one row per code (the model's lvl_v per code: the real threshold above)
+echo "transfer: code, I(it_p)-I(it_n) uA, v(it_p)-v(it_n) mV at d = 0, lvl_v mV (level at the summer output)"
+let kk = 0
+while kk < 64
+  let a1 = dc2.idf[kk]
+  let a2 = dc2.vdf[kk]
+  let a3 = dc4.lvl[kk]
   echo "xfer $&kk $&a1 $&a2 $&a3"
   let kk = kk + 1
 end
+* a transient straight after the servo sweeps found no start (timestep too small at 63 ps): reset
+reset
+alter ven dc = 0
+alter vin dc = 0
 * ---- steps ----
 tran 5p 72n 0 10p
 let vd = (v(sit_p) - v(sit_n))*1e3

@@ -502,3 +502,62 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   through. Cause, as before (the first lane's NaN entry above): a bad time point that ngspice accepts at a
   follower's edge, seen only with the larger step limits; not found further. Fix: the lane's step limit is
   3 ps, its retry's 2.5 ps.
+
+## Offset deck (and the noise deck's operating point): no DC operating point at tt and ss_hot
+- Seen: the offset deck's netlist (`signoff sim signoff/ilinkctlerx.toml offset --corner C --samples 0`, its control
+  section cut to one `op`, ngspice-45 on one core, schematic, uncommitted trees on top of 6a633fd and of 302b4f0):
+  dynamic gmin, true gmin and source stepping all fail at tt and ss_hot and the transient op does not end within 60 to
+  90 s; at ss_cold and ff_cold the same op converges by dynamic gmin in 13.1 s and 14.5 s. Not helped: `.options
+  gminsteps=50`, `gminsteps=0 srcsteps=50`, `itl1=1000`, `gmin=1e-10`, `gshunt=1e-7`, `gminfactor=100` (all fail at
+  tt), `gmin=1e-11 pivrel=1e-2` (13.0 s at tt, fails at ss_hot), `.nodeset` of all six slicer outputs and of the odd
+  master's mp/mn in a latched state (converges at tt in 25 s but back at the symmetric point: the nodesets are let go
+  at the first large-gmin step, where no latch has gain), a transient op of 3 ns in 10 ps steps (not done in 90 s).
+- Cause: the slicers' regenerative pairs. With static clocks the even and error slicers' slaves and the odd slicer's
+  master hold, and each is a bistable with no defined DC state; every converged solution found sits at the symmetric
+  (metastable) point of all three, which the gmin and source homotopies reach only through the pitchfork where each
+  latch's loop gain passes 1. Bisection at tt, one block back at its c8d8db9 version in the current netlist: the old
+  slicer converges (12.3 s), and so, by a narrow margin, do the old dfe_sum (9.0 s), the old ctle2 (12.5 s) and the
+  old front end as a whole; at ss_hot the old slicer alone does not, the four old DACs together do (15.2 s). Taking
+  the slicer's two regenerative pairs out (xqh_p/n and xqk_p/n, a diagnostic copy only) makes the op converge at every
+  corner: tt 7.8 s, ss_hot 12.1 s, ss_cold 7.2 s, ff_cold 10.1 s; at tt either pair out is enough (xqk out 7.4 s, xqh
+  out 13.1 s), at ss_hot xqk out alone is not, xqh out is (14.8 s), and both pairs out of the odd slicer alone are
+  not. A mismatch sample does not break the tie: tt_sample_1 converges (12.6 s), tt_sample_2 does not (`--samples 2`).
+  No DC-floating node was found to be the cause: a 10 Mohm keep-alive on tap_dac's pf or ce (its chain is without
+  current at code 0) did not help, nor did 500 kohm from each slicer's tail nodes eh, ek and es to vss (off in one
+  clock phase or the other), tt and ss_hot; the HICUM "temperature limiting function received NaN" message comes in
+  converged and failed runs alike. m = v(ite_p) - v(ite_n) is the same with and without the regenerative pairs (67.022
+  and 67.024 uV at tt), so the figure does not depend on which state the latches take.
+- Fix: none found within a block's DC path or the deck's options and nodeset lines. An op from a full nodeset of a
+  converged solution (all 1483 nodes, written by a scratch script) is plain Newton in 7.5 s at tt, but the tt values
+  fail at ss_hot and take 49.6 s at ff_cold: it would need one set a corner. Open: a way for the slicer or the deck to
+  give the holding latches a state at DC.
+
+## lvl_dac: level range +-110 mV, short of the data level
+- Seen: the model with the typical corner's characterised parameters railed the error slicer's level at code 63 (+111 mV at tt) with 99 to 100 % of the decided 1s above it: sign-sign LMS got no information. The DAC steered 300 uA (0.38 mV/uA through the slicer's preamplifier).
+- Cause: the range was held at 300 uA for an input-tail budget (0.36 mA) of the slicer before its degenerated preamplifier existed; the preamplifier steers up to its 0.9 mA tail. Its reference (rppd from vcc) also moved the current 1.55 times from ss_cold to ff_cold.
+- Fix: 64 units of 10.94 uA (0.70 mA steered, three quarters of the preamplifier's tail); reference copied from the slicer's tails (npn13G2 on vb, rppd emitter resistor, hv PMOS mirror), so the current tracks the preamplifier's tail over the corners. Slicer unchanged.
+- Run: `signoff sim benches/blocks.toml blk_lvl_dac --corner tt,ss_hot,ss_cold,ff_cold -j 1`, uncommitted tree on top of ab65f88 (figures in the lvl_dac notes).
+
+## lvl_dac: hv PMOS reference mirror too small
+- Seen: first try, 482 uA instead of 700 uA steered; the PMOS diode sat at 2.1 V of Vsg and left qref saturated (Vce 0.01 V).
+- Cause: sg13_hv_pmos w = 4u l = 2u is far too weak for 87.5 uA.
+- Fix: w = 40u (ng = 4), l = 1u: Vsg about 1.0 V at tt.
+- Run: probe op at code 63, tt, uncommitted tree on top of ab65f88.
+
+## lvl_dac bench: servo sweep settled one code with a bit at the wrong level
+- Seen: with the threshold servo on, a DC sweep over the codes at ff_cold gave code 2 the level of code 0 (a -9 mV step, then +27 mV), though the servo's residual was 0.03 mV.
+- Cause: at that swept point the DAC's d1 input (bench bit source with floor()) settled low; the DAC current equalled code 0's.
+- Fix (bench): the servo sweep runs up and down and each code takes the sweep whose DAC current matches the plain transfer's; level_bad_codes counts codes where neither does. A fresh op at each code instead did not converge (no operating point without the sweep's continuation).
+- Run: stand-alone ngspice of the bench's DC part at ff_cold, uncommitted tree on top of ab65f88.
+
+## lvl_dac bench: still no DC operating point at ss_hot
+- Seen: "Transient op failed, timestep too small" on the first DC analysis at ss_hot, with `.options rshunt=1e9` as well (gmin and source stepping fail first).
+- Cause: not found in the time; a plain op of the same circuit (code 63, no servo) converged at ss_hot in a stand-alone run.
+- Fix: none yet; next to try: a .nodeset of the slave's outputs, or the transfer from a short transient from ramped supplies.
+- Run: `signoff sim benches/blocks.toml blk_lvl_dac --corner tt,ss_hot,ss_cold,ff_cold -j 1`, uncommitted tree on top of ab65f88 (the ss_hot ngspice process was stopped after its first DC analysis failed).
+
+## lvl_dac bench: transient finds no start after the servo was added
+- Seen: with bench sources on the summer's legs (the differential input split evenly, plus a threshold servo that is off outside its sweeps), the step transient stops at 63 ps ("Timestep too small", in the slicer's clock follower or the bias block's reference) at tt, with or without `.options rshunt=1e9`, with the servo sweeps before or after it, and with a `reset` before it; the step figures then read 0.
+- Cause: not found in the time. The bench before the servo (plain voltage sources on the legs) ran the same transient (worst one-LSB glitch 1.08 LSB at tt).
+- Fix: none yet; the DC figures (transfer, level, headroom) are valid. Next to try: plain voltage sources on the legs for the transient (the servo in a second deck), or the servo's B-sources removed before the transient.
+- Run: `signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, uncommitted tree on top of ab65f88.

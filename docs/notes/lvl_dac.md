@@ -1,79 +1,107 @@
 # lvl_dac
 
-6-bit offset-binary current DAC (ports `d0..d5 it_p it_n vb vddl vcc vss`) into the error slicer's master nodes (its it_p / it_n pins), beside that slicer's trim_dac. Range at the design value: I(it_p) - I(it_n) = (code - 32) x LSB, LSB = 9.375 uA, -300 uA at code 0 to +290.6 uA at code 63; mid code 32 gives zero differential current. A higher code sinks more from it_p and raises the error slicer's threshold, the data level it compares against: about +-92 to +-95 mV at ss_cold, +-109 to +-113 mV at tt and +-118 to +-122 mV at ff_cold at the summer output (the slicer's input) (the bench's `lvl_code0_mv` / `lvl_codemax_mv`, and `lvl_v` per code).
+6-bit offset-binary current DAC (ports `d0..d5 it_p it_n vb vddl vcc vss`) into the error slicer's preamplifier loads (its it_p / it_n pins), beside that slicer's trim_dac. A higher code sinks more from it_p and raises the error slicer's threshold, the data level it compares against. At the design value I(it_p) - I(it_n) = (code - 32) x LSB, LSB = 2 Iu = 21.9 uA: -700 uA at code 0 to +678 uA at code 63, 0.70 mA steered in all.
 
-The level asked for is about +-150 mV at the summer output. The DAC alone reaches about +-110 mV at tt; with the error slicer's trim_dac at its full scale in the same direction (+60 uA) about +-140 mV. More current is not available here: the slicer's input tail must exceed the largest one-sided trim-plus-level current (its header budgets 0.36 mA = this DAC's 300 uA plus the trim's 60 uA). Reaching +-150 mV needs about 390 uA at tt (0.38 mV/uA), i.e. a larger input tail in the slicer or more degeneration; the range is kept at 300 uA until the slicer changes.
+## Range
+The level must reach the data level at the summer output (the median of the summer's samples for a decided 1) at every corner, with margin: about +-250 mV or more, an LSB of about 8 mV. The slicer's preamplifier (degenerated pair, rdg = 292 ohm a side, tail ipre about 0.9 mA, 200 ohm loads) moves its threshold by Vth = rdg I + Vt ln((ipre + I)/(ipre - I)) for a differential current I on its loads. +-250 mV needs I = 0.68 mA at tt, three quarters of ipre: the pair still steers (about 0.1 mA on its weak side at the end codes), the threshold stays monotonic, and its slope rises from 0.35 mV/uA at mid code to about 0.45 mV/uA at the ends (the larger steps at the ends below).
+
+The old reference (rppd from vcc) moved the DAC's current 1.55 times from ss_cold to ff_cold, so a current large enough at ss_cold would have exceeded the preamplifier's tail at ff_cold (no threshold at all for the top codes). The reference is now a copy of the slicer's tails: an npn13G2 on vb with an rppd emitter resistor (as the bias block's own reference), mirrored by hv PMOS into the NMOS mirror diode, so I / ipre holds over the resistor corner and moves only with Vbe and Vt. With it the steered current is 0.67 to 0.76 mA over the corners (the bench's iout_total).
+
+The slicer is unchanged (no error-slicer leaf): the preamplifier steers the larger current within its tail, and the bench checks its headroom with the DAC's 0.70 mA on its loads (pre_vbc_max, pre_tail_vce_min, min_tail_vce_min, min_vbc_max, it_min, below). The trim_dac is unchanged; its range is that of the slicer's preamplifier at mid level code (the steered total only moves the preamp's output common mode, not the threshold's slope at zero). The 6-bit code cannot give both +-250 mV at every corner and 8 mV steps everywhere (500 mV / 63 steps is 7.9 mV with no spread and no compression): the mean step is 8 to 9 mV, the largest (the end codes) 9 to 10 mV at tt. A 7-bit level code would need a port and the logic's code width to change.
 
 ## Circuit
-As trim_dac (see its notes), with units of 4.6875 uA: 64 units steered to it_p or it_n (total 300 uA constant); d0..d2 binary elements of 1, 2 and 4 units, d3..d5 thermometer-decoded into 7 identical elements of 8 units; one fixed unit on it_n for the mid-code zero. Unit sources w 0.5u, l 1u (the same current density as trim_dac's); switches w 1u; an 8-unit mirror diode fed from vcc by rppd; the same gate divider (vddl/3 to vddl, 0.65 ns edge), cascodes (npn13G2 Nx=1, base at 0.787 vcc) and emitter-node bleeds.
+64 units of Iu = 10.94 uA (lv NMOS, w = 1.17u, l = 1u, the trim_dac's current density), each always on, steered to it_p or it_n; d0..d2 binary elements of 1, 2 and 4 units, d3..d5 thermometer-decoded into 7 identical elements of 8 units; one fixed unit on it_n for the mid-code zero. Switches lv NMOS w = 2u, l = 0.13u (87.5 uA an element); the same gate divider (vddl/3 to vddl, 0.65 ns edge), cascodes (npn13G2 Nx=1, base at 0.787 vcc) and emitter-node bleeds as before. Reference: qref (npn13G2 Nx=1, base vb, rer = 2.90 kohm rppd) -> rcr 2.5 kohm -> sg13_hv_pmos diode (w 40u ng 4, l 1u) -> 1:1 hv PMOS mirror -> the 8-unit NMOS diode (87.5 uA).
 
 ## Bench
-`benches/blocks/lvl_dac.sp`: as trim_dac's bench, with the real error-slicer load and its real trim_dac at code 32 on the same nodes (both DACs' currents through the master's loads, as in dfe). lvl_v = -(v(it_p) - v(it_n)) / tracking gain, printed one row per code (`xfer code I_uA v_mV lvl_v_mV`), for the model's lvl_v. Steps: every major carry both ways (31/32, 15/16, 7/8, 3/4, 1/2), the LSB step 1 -> 0 and both full-scale steps, a step every 4 ns; codes through 1 kohm from 0 / vddl with 30 ps edges.
+`benches/blocks/lvl_dac.sp`: the real error slicer (clock held in tracking) and its real trim_dac at code 32 on the same nodes, vb from the real bias block, the summer's output through 300 ohm a leg with the differential input split evenly on the two legs. Figures:
+- The transfer at d = 0 (`lsb_ua`, `dnl`, `inl`, `monotonic` on the current; `lvl_code*_mv`: the linear estimate -(v(it_p) - v(it_n)) / tracking gain).
+- The level itself: a bench servo moves d until v(it_p) = v(it_n) at each code (swept up and down; each code takes the sweep whose DAC current matches the transfer's), and the level is the slicer's d input there: `level_code0_mv`, `level_codemax_mv`, `level_lsb_mean/max/min_mv`, `level_monotonic`, `level_bad_codes` (codes where neither sweep's current matched within 0.5 LSB), `servo_residual_mv`. The per-code rows `xfer code I_uA v_mV lvl_v` keep their format; lvl_v is now this real threshold (it was the linear estimate).
+- Slicer headroom at every code's threshold and at d = +-0.35 V at codes 0 and 63; the reference's qref Vce / Vbc.
+- Steps: every major carry both ways (31/32, 15/16, 7/8, 3/4, 1/2), the LSB step 1 -> 0 and both full-scale steps, a step every 4 ns; glitch in LSB of the node's DC step; device voltages over DC and transient; a power-up run.
+- `.options rshunt=1e9` was tried for ss_hot's DC operating point; it did not help and is not in the deck.
 
 ## Figures (schematic, ngspice)
-Command: `signoff sim benches/blocks.toml blk_lvl_dac --corner tt,ss_hot,ss_cold,ff_cold -j 1`, uncommitted tree on top of c8d8db9 (the slicer as it stood in that tree at the run). The table was copied from the run's logs by a script outside the repository.
+Schematic (transistor) figures, not the model; the tables were copied from the runs' logs by a script outside the repository. The four-corner run (`--corner tt,ss_hot,ss_cold,ff_cold -j 1`) was started and stopped: ss_hot found no DC operating point and the transient of the bench at that stage failed; its tt and the stand-alone ss_cold and ff_cold DC figures are given below.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| lsb_ua | 9.216 | - | 7.358 | 11.42 |
-| full_scale_ua | 580.6 | - | 463.6 | 719.3 |
-| lvl_code0_mv | -112.9 | - | -94.74 | -121.5 |
-| lvl_codemax_mv | 109.2 | - | 91.6 | 117.5 |
-| dnl_max_lsb | 0.1727 | - | 0.1992 | 0.1701 |
-| inl_max_lsb | 0.1374 | - | 0.1638 | 0.1388 |
-| step_min_lsb | 0.8273 | - | 0.8008 | 0.8299 |
-| monotonic | 1 | - | 1 | 1 |
-| mid_diff_lsb | 0.1051 | - | 0.1213 | 0.1036 |
-| glitch_max_lsb | 0.9553 | - | 1.092 | 0.8827 |
-| glitch_i_max_lsb | 0.9522 | - | 1.088 | 0.8794 |
-| settle_max_ns | 1.915 | - | 2.89 | 1.575 |
-| vce_max_v | 1.208 | - | 1.236 | 1.294 |
-| vce_min_v | 1.152 | - | 1.188 | 1.256 |
-| vbc_max_v | -0.3712 | - | -0.342 | -0.3912 |
-| mos_vds_max_v | 0.9974 | - | 0.9277 | 0.9923 |
-| mos_vgs_max_v | 1.2 | - | 1.14 | 1.26 |
-| mos_vdg_max_v | 1.246 | - | 1.074 | 1.268 |
-| powerup_mos_vdg_max_v | 1.221 | - | 1.065 | 1.244 |
-| iout_total_max_ua | 319.7 | - | 250.2 | 394.3 |
-| ivcc_max_ua | 137.4 | - | 118.6 | 162.5 |
-| ivddl_max_ua | 66.12 | - | 43.31 | 79.51 |
-| vout_min_v | 2.338 | - | 2.211 | 2.457 |
-| vout_max_v | 2.397 | - | 2.262 | 2.523 |
-| vcas_v | 1.966 | - | 1.868 | 2.064 |
-| vsum_mid_v | 1.162 | - | 1.003 | 1.201 |
-| vbn_v | 0.4916 | - | 0.5387 | 0.4618 |
-| track_gain | 0.5237 |  | 0.5405 | 0.5557 |
+Final bench at tt (`signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, uncommitted tree on top of ab65f88, schematic). Its transient found no start (below), so the step figures (glitch, settle, and the transient's share of the device voltages) of this run are not valid and are left out; the DC figures are:
 
-| step | tt glitch LSB / settle ns | ss_hot glitch LSB / settle ns | ss_cold glitch LSB / settle ns | ff_cold glitch LSB / settle ns |
-|---|---|---|---|---|
-| 31 -> 32 | 0.4418 / 1.025 | - | 0.4698 / 1.5 | 0.4333 / 0.815 |
-| 32 -> 31 | 0.4441 / 1.02 | - | 0.5065 / 1.455 | 0.4011 / 0.81 |
-| 31 -> 15 | 0.02037 / 1.175 | - | 0.02505 / 1.805 | 0.01501 / 0.93 |
-| 15 -> 16 | 0.3844 / 1.01 | - | 0.3417 / 1.4 | 0.4118 / 0.8 |
-| 16 -> 15 | 0.8124 / 1.06 | - | 0.9215 / 1.52 | 0.7542 / 0.845 |
-| 15 -> 7 | 0.01274 / 1.085 | - | 0.01473 / 1.625 | 0.01097 / 0.86 |
-| 7 -> 8 | 0.3002 / 1 | - | 0.3133 / 1.375 | 0.3156 / 0.79 |
-| 8 -> 7 | 0.9553 / 1.08 | - | 1.092 / 1.55 | 0.8827 / 0.86 |
-| 7 -> 3 | 0.00571 / 0.905 | - | 0.004795 / 1.295 | 0.008926 / 0.725 |
-| 3 -> 4 | 0.02652 / 0.605 | - | 0.1397 / 0.845 | 0.04834 / 0.49 |
-| 4 -> 3 | 0.02681 / 0.87 | - | 0.02799 / 1.25 | 0.04533 / 0.7 |
-| 3 -> 1 | 0.006529 / 0.82 | - | 0.002495 / 1.17 | 0.01391 / 0.655 |
-| 1 -> 2 | 0.01512 / 0.7 | - | 0.007406 / 0.97 | 0.02573 / 0.56 |
-| 2 -> 1 | 0.002146 / 0.755 | - | 0.003377 / 1.09 | 0.002796 / 0.61 |
-| 1 -> 0 | 0.03669 / 0.745 | - | 0.02054 / 1.07 | 0.04647 / 0.6 |
-| 0 -> 63 | 0.02343 / 1.915 | - | 0.02132 / 2.89 | 0.0314 / 1.575 |
-| 63 -> 0 | 0.04685 / 1.905 | - | 0.1032 / 2.84 | 0.03532 / 1.56 |
+| figure | tt |
+|---|---|
+| track_gain | 0.5233 |
+| lsb_ua | 21.89 |
+| lsb_load_mv | -4.386 |
+| full_scale_ua | 1379 |
+| i_code0_ua | -700.8 |
+| i_codemax_ua | 678.2 |
+| lvl_code0_mv | -268.4 |
+| lvl_codemax_mv | 259.7 |
+| mid_diff_lsb | 0.1144 |
+| mid_diff_signed_lsb | -0.1144 |
+| dnl_max_lsb | 0.1878 |
+| inl_max_lsb | 0.1563 |
+| monotonic | 1 |
+| iout_total_max_ua | 725.4 |
+| iout_total_min_ua | 725.1 |
+| ivcc_max_ua | 276.5 |
+| ivddl_max_ua | 66.12 |
+| vcas_v | 1.964 |
+| vsum_mid_v | 1.133 |
+| vbn_v | 0.4926 |
+| vout_min_v | 2.258 |
+| vout_max_v | 2.396 |
+| qref_vce_min_v | 1.008 |
+| qref_vce_max_v | 1.008 |
+| qref_vbc_max_v | -0.2217 |
+| level_bad_codes | 0 |
+| level_code0_mv | -280.6 |
+| level_code32_mv | -0.9901 |
+| level_codemax_mv | 270.2 |
+| level_lsb_mean_mv | 8.742 |
+| level_lsb_max_mv | 10.35 |
+| level_lsb_min_mv | 6.8 |
+| level_monotonic | 1 |
+| servo_residual_mv | 0.03047 |
+| pre_vbc_max_v | 0.2522 |
+| pre_tail_vce_min_v | 1.105 |
+| min_tail_vce_min_v | 1.014 |
+| min_vbc_max_v | 0.01059 |
+| it_min_v | 2.172 |
+| vce_max_v | 1.207 |
+| vce_min_v | 1.151 |
+| vbc_max_v | -0.293 |
+| mos_vds_max_v | 0.7635 |
+| mos_vgs_max_v | 1.2 |
+| mos_vdg_max_v | 1.231 |
+| powerup_mos_vdg_max_v | 1.172 |
+|---|---|
+| 31 -> 32 | 0 / 0 |
+| 32 -> 31 | 0 / 0 |
+| 31 -> 15 | 0 / 0 |
+| 15 -> 16 | 0 / 0 |
+| 16 -> 15 | 0 / 0 |
+| 15 -> 7 | 0 / 0 |
+| 7 -> 8 | 0 / 0 |
+| 8 -> 7 | 0 / 0 |
+| 7 -> 3 | 0 / 0 |
+| 3 -> 4 | 0 / 0 |
+| 4 -> 3 | 0 / 0 |
+| 3 -> 1 | 0 / 0 |
+| 1 -> 2 | 0 / 0 |
+| 2 -> 1 | 0 / 0 |
+| 1 -> 0 | 0 / 0 |
+| 0 -> 63 | 0 / 0 |
+| 63 -> 0 | 0 / 0 |
 
-Worst glitch of a one-LSB (major-carry or LSB) step: tt 0.96, ss_cold 1.09, ff_cold 0.88 LSB (step 8 -> 7 at each); every step is monotonic within that excursion. The full-scale steps overshoot by at most 0.10 LSB and settle within 0.5 LSB in 1.6 to 2.9 ns; a one-LSB step settles in 0.5 to 1.6 ns (the SS-LMS loop moves the code at most once a word clock, 3.2 ns).
+### Earlier runs of this design (for the corners the final run did not reach)
+- Stand-alone ngspice of the bench's DC part (models from the kit's corner libraries, same deck up to the transient), uncommitted tree on top of ab65f88, schematic:
+  - ss_cold (rcr then 4 kohm; the level does not depend on rcr): level -270.2 mV (code 0) / +260.7 mV (code 63), mean step 8.43 mV, largest 9.35 mV, smallest 6.39 mV, monotonic; preamplifier Vbc at most 0.271 V, preamplifier tail Vce at least 0.873 V, master input tail Vce at least 0.750 V; qref Vce 0.62 V, Vbc +0.24 V (hence rcr 2.5 kohm: the final run reads qref Vce 0.76 V at ss_cold).
+  - ff_cold (rcr 2.5 kohm; one servo sweep, upward only): level -251.3 / +242.0 mV, mean step 7.83 mV; code 2 settled with d1 low (the bench fault now handled by the up/down sweeps), so its step figures are not valid; preamplifier Vbc at most 0.244 V, tails' Vce at least 1.13 V; qref Vce 1.22 V.
+- `signoff sim benches/blocks.toml blk_lvl_dac --corner tt` with the bench before its servo (rcr then 4 kohm), uncommitted tree on top of ab65f88: steered 725 uA, linear level estimate -268.3 / +259.6 mV, worst one-LSB glitch 1.08 LSB (the LSB there is the node's 4.38 mV step), DNL 0.19 LSB, cascode Vce 1.14 to 1.21 V, Vbc at most -0.29 V, lv MOS Vds at most 0.98 V, drain-to-gate at most 1.255 V.
 
-- ss_hot: not met. The DC analyses find no operating point ("Transient op failed, timestep too small"), as in trim_dac's bench, so ss_hot has no figure; in the run above that ngspice process was stopped once its DC analyses had failed. The cause was not found in the time (trim_dac's notes list what was tried).
-- Range and LSB: 7.36 uA (ss_cold) to 11.42 uA (ff_cold) a step; the level at the summer output is -94.7 / +91.6 mV at ss_cold, -112.9 / +109.2 mV at tt and -121.5 / +117.5 mV at ff_cold. At ff_cold the DAC's one-sided current reaches 366 uA, above the slicer's 0.36 mA budget for level plus trim (with the trim at full scale, 440 uA): the slicer's hold and input-tail margins at ff_cold must be checked against that, or rref raised.
-- DNL at most 0.20 LSB, INL 0.16 LSB, the mid code within 0.12 LSB of zero (the binary elements' sources sit at a slightly higher drain voltage than the thermometer elements').
-- Device voltages (worst over DC and transient): npn13G2 Vce 1.15 to 1.29 V (ff_cold the highest, under 1.4 V), Vbc at most -0.34 V (ss_cold: forward active); lv MOS Vds at most 1.00 V, Vgs at most vddl, drain-to-gate/bulk at most 1.27 V (under 1.32 V), 1.24 V during power-up.
-- Current: 300 uA at the design value (250 uA ss_cold to 394 uA ff_cold, with the bleeds) from the slicer's nodes, 119 to 162 uA from vcc (divider and reference), 43 to 80 uA from vddl (gate dividers).
-
-## Design failures
-See trim_dac's notes: the same steps (HBT-sink DAC with 86 to 130 LSB carry glitches and 4.7 uA HBT sinks; decoder skew; source node collapsing at the crossing; a low rail that left the drivers' NMOS off) led to the same circuit.
-
-## Not run
-- No mismatch samples; no noise run; ss_hot has no figures (the DC analyses find no operating point, as in trim_dac's bench). The slicer's clock is held in tracking: the cascodes' Vce with the clock running was not simulated.
+## Not met / not run
+- ss_hot: no DC operating point ("Transient op failed, timestep too small" on the first DC analysis), as in trim_dac's bench; `.options rshunt=1e9` did not help. That ngspice process was stopped once its first DC analysis had failed, so ss_hot has no figure. Next to try: a .nodeset of the slave's outputs, or the transfer from a short transient from ramped supplies.
+- LSB: the mean step is 7.8 to 8.7 mV and the end codes' steps reach about 10 mV at tt (the preamplifier's compression): above the 8 mV asked for at the ends. With 6 bits, +-250 mV at every corner leaves no room for it; 7 bits would need the port list and the logic's level code to change.
+- The ff_cold range is the smallest (about -251 / +242 mV in the earlier run): +242 mV is just under +250 mV at the top code there.
+- No mismatch samples; no noise run. The slicer's clock is held in tracking in this bench: the slicer's own bench (its clock-to-q, the DFE loop) was not rerun with 0.70 mA of level current on its loads.
+- The slicer is unchanged, so its figures stand as its notes give them; its bench's +-360 uA trim-plus-level point is below the 0.70 mA this DAC now steers.
+- The delivered bench's transient fails at its start at tt ("Timestep too small" at 63 ps, in the clock followers or the bias block's reference), with or without rshunt and with a reset after the servo sweeps; the bench before the servo (plain sources on the summer's legs) ran it. Cause not found in the time: the step figures above come from that earlier bench; the four-corner run of the final bench was not made.
