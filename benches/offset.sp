@@ -1,4 +1,4 @@
-offset bench: the three slicers' input-referred offsets before and after the offset loop (schematic, mismatch)
+* offset bench: the three slicers' input-referred offsets before and after the offset loop (schematic, mismatch)
 * One mismatch sample a run (signoff's samples at the typical corner; a run keeps its mismatch across
 * alter). Every block from the pads to the three slicers, as the lane has them: bias, rx_term,
 * ctle1, ctle2, ugbuf with os_dac at its outputs, and the dfe parent (both summers, the even, odd
@@ -25,10 +25,28 @@ offset bench: the three slicers' input-referred offsets before and after the off
 * after the loop), in mV at the pads, and each slicer's figures and final codes.
 * CTLE code: c1 37 (rs 5, cs 4) and c2 37, the lane's code.
 * Codes are pins through 1 kohm from bench sources at 0 or vddl (set by alter).
+* Run as a command bench (benches/offset.sh), three ngspice runs a sample on the same netlist (the
+* same mismatch draw: signoff's header, its netlist, parents/dfe.sp, then this file), the pass chosen
+* by -D offset_pass=N:
+*   1 settle: a 20 ns transient from uic, supplies, reference, clock levels and code pins ramped from
+*     0 over 1 ns (static clocks, mid codes); the latches take a state; wrnodev writes every node.
+*   2 loop: the DC operating point at mid codes from a .nodeset of every node of pass 1 (plain
+*     Newton from near its answer: with static clocks three latches hold and gmin/source stepping do
+*     not pass their metastable point, see the failures record), the gains and pretrim figures from
+*     DC points at -delta, 0, +delta; then the offset loop on one transient from that operating
+*     point: at each step the code sources are altered and the transient resumes for TS = 3 ns, and
+*     m is read at its end (a code step from a DC point is a jump of the DAC switches that Newton's
+*     method does not follow; the transient does). A decision already taken at a code is not
+*     simulated again (DC has no memory). After the loop the codes found settle for 15 ns and
+*     wrnodev writes every node again.
+*   3 final: the DC operating point at the codes found, from a .nodeset of pass 2's last state: the
+*     trimmed figures (exact DC), over the gains of pass 2.
+* Transient readings against DC (tt, sample 1, os 64 -> 65): 5 uV at 2 ns, 10 uV at 4 ns, 3 uV at
+* 20 ns (self-heating tail), against 377 uV a code step of m: the loop's decisions are those of DC
+* except within a few percent of an LSB of a tie.
 * Models and standard cells: signoff's header and netlist.
 .param vdd=2.5
 .param vddl=1.2
-.include ../parents/dfe.sp
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 iref vcc iref 100u
@@ -152,39 +170,124 @@ cdx_p dx_p 0 20f
 cdx_n dx_n 0 20f
 .control
 set num_threads=1
-* KLU, and no plain Newton attempt before gmin stepping: each operating point in 3.3 s instead of
-* 7.2 s (tt, the same solution within 5 nV at the trim nodes)
-* option klu
-* option noopiter
-op
-let vl = v(vddl)
-let ckh = v(vcc)
-let ckl = v(vcc) - 0.3
-set vls = "$&vl"
-set ckhs = "$&ckh"
-set ckls = "$&ckl"
-* ---- gains at mid codes: the pad input at -delta, 0, +delta ----
-set mes = ""
-set mxs = ""
-set mos = ""
-alter vckp dc = $ckls
-alter vckn dc = $ckhs
-foreach dv -0.002 0 0.002
-  alter vin dc = $dv
+option method=gear
+if $offset_pass = 1
+  * ---- pass 1: settle from ramped supplies (uic), mid codes, static clocks ----
+  option klu
+  alter @vcc[pwl] = [ 0 0 1e-9 2.5 ]
+  alter @vddl[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @iref[pwl] = [ 0 0 1e-9 100e-6 ]
+  alter @vckp[pwl] = [ 0 0 1e-9 2.2 ]
+  alter @vckn[pwl] = [ 0 0 1e-9 2.5 ]
+  alter @vc1r0[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vc1r2[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vc1c2[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vc2r0[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vc2r2[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vc2c2[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vos6[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vte5[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vto5[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vtx5[pwl] = [ 0 0 1e-9 1.2 ]
+  save v(xdfe.ite_p) v(xdfe.ite_n) v(vcc) v(os6) v(vb)
+  stop when time = 20n
+  tran 10p 21n 0 100p uic
+  let n = length(time)
+  let vcc_end = v(vcc)[n-1]
+  let os6_end = v(os6)[n-1]
+  let vb_end = v(vb)[n-1]
+  echo "settle_vcc = $&vcc_end"
+  echo "settle_os6 = $&os6_end"
+  echo "settle_vb = $&vb_end"
+  wrnodev offset_settle.ic
+  echo "DONE"
+  quit
+end
+if $offset_pass = 3
+  * ---- pass 3: DC at the codes found (from -D), trimmed figures ----
+  let cset = $code_os
+  let k = 0
+  foreach bt 0 1 2 3 4 5 6
+    let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
+    let vv = bit * 1.2
+    alter vos$bt dc = $&vv
+    let k = k + 1
+  end
+  let cset = $code_trime
+  let k = 0
+  foreach bt 0 1 2 3 4 5
+    let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
+    let vv = bit * 1.2
+    alter vte$bt dc = $&vv
+    let k = k + 1
+  end
+  let cset = $code_trimo
+  let k = 0
+  foreach bt 0 1 2 3 4 5
+    let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
+    let vv = bit * 1.2
+    alter vto$bt dc = $&vv
+    let k = k + 1
+  end
+  let cset = $code_trimx
+  let k = 0
+  foreach bt 0 1 2 3 4 5
+    let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
+    let vv = bit * 1.2
+    alter vtx$bt dc = $&vv
+    let k = k + 1
+  end
   op
   let a = v(xdfe.ite_p) - v(xdfe.ite_n)
   let b = v(xdfe.itx_p) - v(xdfe.itx_n)
   let c = v(xdfe.ito_p) - v(xdfe.ito_n)
-  set mes = ( $mes $&a )
-  set mxs = ( $mxs $&b )
-  set mos = ( $mos $&c )
+  let post_e = abs(a / $gain_even) * 1000
+  let post_o = abs(c / $gain_odd) * 1000
+  let post_x = abs(b / $gain_err) * 1000
+  let post = post_e
+  if post_o > post
+    let post = post_o
+  end
+  if post_x > post
+    let post = post_x
+  end
+  echo "trimmed_even_mv = $&post_e"
+  echo "trimmed_odd_mv = $&post_o"
+  echo "trimmed_err_mv = $&post_x"
+  echo "trimmed_mv = $&post"
+  echo "DONE"
+  quit
 end
+* ---- pass 2: DC gains and pretrim at mid codes, then the loop on one transient ----
+alter vin dc = -0.002
+op
+let a = v(xdfe.ite_p) - v(xdfe.ite_n)
+let b = v(xdfe.itx_p) - v(xdfe.itx_n)
+let c = v(xdfe.ito_p) - v(xdfe.ito_n)
+set me1 = "$&a"
+set mx1 = "$&b"
+set mo1 = "$&c"
+alter vin dc = 0.002
+op
+let a = v(xdfe.ite_p) - v(xdfe.ite_n)
+let b = v(xdfe.itx_p) - v(xdfe.itx_n)
+let c = v(xdfe.ito_p) - v(xdfe.ito_n)
+set me3 = "$&a"
+set mx3 = "$&b"
+set mo3 = "$&c"
 alter vin dc = 0
+op
+let a = v(xdfe.ite_p) - v(xdfe.ite_n)
+let b = v(xdfe.itx_p) - v(xdfe.itx_n)
+let c = v(xdfe.ito_p) - v(xdfe.ito_n)
+set me2 = "$&a"
+set mx2 = "$&b"
+set mo2 = "$&c"
 destroy all
 setplot const
-let g_even = ($mes[3] - $mes[1]) / 0.004
-let g_odd = ($mos[3] - $mos[1]) / 0.004
-let g_err = ($mxs[3] - $mxs[1]) / 0.004
+let g_even = ($me3 - $me1) / 0.004
+let g_odd = ($mo3 - $mo1) / 0.004
+let g_err = ($mx3 - $mx1) / 0.004
 if abs(g_even) < 1e-6
   echo "ERROR: even slicer gain is zero"
   quit 1
@@ -197,9 +300,9 @@ if abs(g_err) < 1e-6
   echo "ERROR: error slicer gain is zero"
   quit 1
 end
-let pre_e = abs($mes[2] / g_even) * 1000
-let pre_o = abs($mos[2] / g_odd) * 1000
-let pre_x = abs($mxs[2] / g_err) * 1000
+let pre_e = abs($me2 / g_even) * 1000
+let pre_o = abs($mo2 / g_odd) * 1000
+let pre_x = abs($mx2 / g_err) * 1000
 let pre = pre_e
 if pre_o > pre
   let pre = pre_o
@@ -213,17 +316,25 @@ echo "gain_err = $&g_err"
 echo "pretrim_even_mv = $&pre_e"
 echo "pretrim_odd_mv = $&pre_o"
 echo "pretrim_err_mv = $&pre_x"
-set pres = "$&pre"
+echo "pretrim_mv = $&pre"
 set gev = "$&g_even"
 set gov = "$&g_odd"
 set gxv = "$&g_err"
-* ---- the offset loop: five runs of one gear-shifting up/down counter (rx_updn's rule) ----
-* job 1: os on the even slicer (from mid-code), job 2: os on the odd slicer (from job 1's code), then
-* os = (os_even + os_odd + 1) / 2; jobs 3, 4, 5: trime, trimo, trimx on their own slicers (from
-* mid-code). A decision of 1 at zero input (more ones than zeros) steps the code up, which moves the
-* slicer toward deciding 0. The step starts at 8 codes (os) or 4 (trims), halves at each change of
-* direction down to 1, and the counter is settled after 4 changes of direction at step 1; a counter
-* pushed past an end stops there (railed: the logic's time-out would end in a fail).
+* the loop's transient: one stop every TS; at most NST steps
+let ts = 3e-9
+let nst = 220
+let kk = 1
+while kk <= nst
+  let tk = kk * ts
+  stop when time = $&tk
+  let kk = kk + 1
+end
+let tstop = (nst + 1) * ts
+set tstops = "$&tstop"
+save v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.ito_p) v(xdfe.ito_n) v(xdfe.itx_p) v(xdfe.itx_n)
+let started = 0
+let nsim = 0
+let ncached = 0
 let os_e = 64
 let os_o = 64
 let os_f = 64
@@ -231,8 +342,9 @@ let c_e = 32
 let c_o = 32
 let c_x = 32
 let rails = 0
-let nops = 0
+let minmargin = 1
 foreach job 1 2 3 4 5
+  let cache = vector(128) * 0
   let cmax = 63
   let step = 4
   let code = 32
@@ -251,67 +363,82 @@ foreach job 1 2 3 4 5
   let rev = 0
   let done = 0
   while done = 0
-    let k = 0
-    if $job < 3
-      foreach bt 0 1 2 3 4 5 6
-        let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-        let vv = bit * $vls
-        alter vos$bt dc = $&vv
-        let k = k + 1
+    let ci = code
+    if cache[ci] = 0
+      let k = 0
+      if $job < 3
+        foreach bt 0 1 2 3 4 5 6
+          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+          let vv = bit * 1.2
+          alter vos$bt dc = $&vv
+          let k = k + 1
+        end
       end
-    end
-    if $job = 3
-      foreach bt 0 1 2 3 4 5
-        let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-        let vv = bit * $vls
-        alter vte$bt dc = $&vv
-        let k = k + 1
+      if $job = 3
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+          let vv = bit * 1.2
+          alter vte$bt dc = $&vv
+          let k = k + 1
+        end
       end
-    end
-    if $job = 4
-      foreach bt 0 1 2 3 4 5
-        let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-        let vv = bit * $vls
-        alter vto$bt dc = $&vv
-        let k = k + 1
+      if $job = 4
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+          let vv = bit * 1.2
+          alter vto$bt dc = $&vv
+          let k = k + 1
+        end
       end
-    end
-    if $job = 5
-      foreach bt 0 1 2 3 4 5
-        let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-        let vv = bit * $vls
-        alter vtx$bt dc = $&vv
-        let k = k + 1
+      if $job = 5
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+          let vv = bit * 1.2
+          alter vtx$bt dc = $&vv
+          let k = k + 1
+        end
       end
-    end
-    op
-    let a = v(xdfe.ite_p) - v(xdfe.ite_n)
-    if $job = 2
-      let a = v(xdfe.ito_p) - v(xdfe.ito_n)
-    end
-    if $job = 4
-      let a = v(xdfe.ito_p) - v(xdfe.ito_n)
-    end
-    if $job = 5
-      let a = v(xdfe.itx_p) - v(xdfe.itx_n)
-    end
-    set as = "$&a"
-    destroy all
-    setplot const
-    let nops = nops + 1
-    * decision 1 at zero input: the threshold -m/g is below zero
-    let gj = $gev
-    if $job = 2
-      let gj = $gov
-    end
-    if $job = 4
-      let gj = $gov
-    end
-    if $job = 5
-      let gj = $gxv
+      if nsim >= nst - 2
+        echo "ERROR: the loop needs more than $&nst steps"
+        quit 1
+      end
+      if started = 0
+        tran 10p $tstops 0 100p
+        let started = 1
+      else
+        resume
+      end
+      let nsim = nsim + 1
+      let n = length(time)
+      let a = v(xdfe.ite_p)[n-1] - v(xdfe.ite_n)[n-1]
+      let gj = $gev
+      if $job = 2
+        let a = v(xdfe.ito_p)[n-1] - v(xdfe.ito_n)[n-1]
+        let gj = $gov
+      end
+      if $job = 4
+        let a = v(xdfe.ito_p)[n-1] - v(xdfe.ito_n)[n-1]
+        let gj = $gov
+      end
+      if $job = 5
+        let a = v(xdfe.itx_p)[n-1] - v(xdfe.itx_n)[n-1]
+        let gj = $gxv
+      end
+      * decision 1 at zero input: the threshold -m/g is below zero
+      let marg = abs(a / gj) * 1000
+      if marg < minmargin
+        let minmargin = marg
+      end
+      if a / gj > 0
+        let cache[ci] = 1
+      else
+        let cache[ci] = -1
+      end
+    else
+      let ncached = ncached + 1
     end
     let up = 0
-    if $as / gj > 0
+    if cache[ci] > 0
       let up = 1
     end
     if havel = 1
@@ -356,21 +483,54 @@ foreach job 1 2 3 4 5
     let k = 0
     foreach bt 0 1 2 3 4 5 6
       let bit = floor(os_f / 2^k) - 2 * floor(os_f / 2^(k+1))
-      let vv = bit * $vls
+      let vv = bit * 1.2
       alter vos$bt dc = $&vv
       let k = k + 1
     end
   end
   if $job = 3
     let c_e = code
+    let k = 0
+    foreach bt 0 1 2 3 4 5
+      let bit = floor(c_e / 2^k) - 2 * floor(c_e / 2^(k+1))
+      let vv = bit * 1.2
+      alter vte$bt dc = $&vv
+      let k = k + 1
+    end
   end
   if $job = 4
     let c_o = code
+    let k = 0
+    foreach bt 0 1 2 3 4 5
+      let bit = floor(c_o / 2^k) - 2 * floor(c_o / 2^(k+1))
+      let vv = bit * 1.2
+      alter vto$bt dc = $&vv
+      let k = k + 1
+    end
   end
   if $job = 5
     let c_x = code
+    let k = 0
+    foreach bt 0 1 2 3 4 5
+      let bit = floor(c_x / 2^k) - 2 * floor(c_x / 2^(k+1))
+      let vv = bit * 1.2
+      alter vtx$bt dc = $&vv
+      let k = k + 1
+    end
   end
 end
+* the codes found settle for five steps, then every node is written for pass 3
+foreach st 1 2 3 4 5
+  resume
+end
+let n = length(time)
+let a = v(xdfe.ite_p)[n-1] - v(xdfe.ite_n)[n-1]
+let b = v(xdfe.itx_p)[n-1] - v(xdfe.itx_n)[n-1]
+let c = v(xdfe.ito_p)[n-1] - v(xdfe.ito_n)[n-1]
+let tr_e = abs(a / $gev) * 1000
+let tr_o = abs(c / $gov) * 1000
+let tr_x = abs(b / $gxv) * 1000
+wrnodev offset_loop.ic
 echo "code_os_even = $&os_e"
 echo "code_os_odd = $&os_o"
 echo "code_os = $&os_f"
@@ -378,31 +538,13 @@ echo "code_trime = $&c_e"
 echo "code_trimo = $&c_o"
 echo "code_trimx = $&c_x"
 echo "dac_rails = $&rails"
-echo "operating_points = $&nops"
-* ---- residual at the codes found: the preamplifiers at zero input, over the gains at mid codes ----
-op
-let a = v(xdfe.ite_p) - v(xdfe.ite_n)
-let b = v(xdfe.itx_p) - v(xdfe.itx_n)
-let c = v(xdfe.ito_p) - v(xdfe.ito_n)
-set as = "$&a"
-set bs = "$&b"
-set cs = "$&c"
-destroy all
-setplot const
-let post_e = abs($as / $gev) * 1000
-let post_o = abs($cs / $gov) * 1000
-let post_x = abs($bs / $gxv) * 1000
-let post = post_e
-if post_o > post
-  let post = post_o
-end
-if post_x > post
-  let post = post_x
-end
-echo "trimmed_even_mv = $&post_e"
-echo "trimmed_odd_mv = $&post_o"
-echo "trimmed_err_mv = $&post_x"
-echo "pretrim_mv = $pres"
-echo "trimmed_mv = $&post"
+echo "loop_steps_simulated = $&nsim"
+echo "loop_steps_cached = $&ncached"
+echo "loop_min_margin_mv = $&minmargin"
+echo "loop_tran_even_mv = $&tr_e"
+echo "loop_tran_odd_mv = $&tr_o"
+echo "loop_tran_err_mv = $&tr_x"
+echo "DONE"
+quit
 .endc
 .end
