@@ -61,6 +61,10 @@ FIXED_CODES = {
     "trime": (6, 32), "trimo": (6, 32), "trimx": (6, 32), "lvl": (6, 32),
 }
 CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
+# The lane's codes: from the model bench (characterise, train the logic on the model) when True. False
+# while the model bench has not yet run through at every corner in one sign-off run (docs/failures.md,
+# "The model bench in the lane"): the lane then runs on FIXED_CODES and prints no AMI comparison.
+CODES_FROM_MODEL = False
 CK_PHASE_PS = 20.0
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
@@ -348,7 +352,7 @@ def main():
     e_threshold = 0.0
     params = None
     ami = None
-    if not args.fixed_codes:
+    if CODES_FROM_MODEL and not args.fixed_codes:
         # the model bench in a folder of this run: characterise the corner, build, train, statistical eye
         model = run_model_bench(os.path.join(rundir, "model"))
         if model is None:
