@@ -27,14 +27,21 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
 - noise: .noise at the even summer's output (whole dfe, no KLU) for CTLE codes 0/0, 36/36 and 63/63, referred
   to the summer input with the summer's own AC gain, integrated 1 MHz .. 20 GHz -> noise_in_v_rms (worst);
   its AC at 36/36 -> buf_*, sum_* (one-pole fits);
-- dc_os: ugbuf's output at os codes 1, 64, 127; dc_tap_p / dc_tap_n: the even summer's output at tap codes
-  0, 21, 42, 63 with the odd slicer's decision held (tipped by its own trim DAC), and (dc_tap_p) the even
-  and error slicers' thresholds at d at trim / level codes 1, 32, 63 (DC sweep of the pads, tracking
-  masters); dacs: each DAC alone, its output current at every code (one transient); the per-code lists
-  are the run codes' figures interpolated through the current -> os_v, tap_v, trim_v, lvl_v;
+- dc_os: ugbuf's output at os codes 1, 64, 127 (no slicers: a DC sweep);
+- static: one transient of the whole dfe with the clocks held: h1 at tap code TAP_H1 (the odd slicer's decision
+  set to +1, -1, +1 by single clock pulses and held), then the even and error slicers' thresholds at d at trim /
+  level codes 1, 32, 63 (pad levels held in turn);
+- dacs: each DAC alone, its output current at every code (one transient); the per-code lists are the run
+  codes' figures interpolated through the current (tap: h1 at TAP_H1 scaled by the current) -> os_v, tap_v,
+  trim_v, lvl_v;
 - pulse: the channel's pulse responses at the pads (transient, the lane's transmitter) -> pulse_*;
-- slicer: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s; then
-  the odd slicer's decision changes with the input held -> dfe_loop_s (even summer settled within 10 %).
+- slicer_sens: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s;
+  slicer_loop (tap code TAP_LOOP from the start): the odd slicer's decision changes with the input held ->
+  dfe_loop_s (even summer settled within 10 %).
+The noise, static and slicer decks need a DC operating point of the whole dfe with its clocks held, where three
+latches hold and gmin / source stepping find none: each first runs a settling pass (deck_settle: the same circuit
+from zero, supplies ramped, one clock pulse on a tip level at the pads so that every latch holds a decision,
+25 ns), whose node voltages at its end are the .nodeset of every node of the deck proper (run_settled).
 e_pos comes from the deserialiser's structure (parents), jitter_rms_s is assumed (see JITTER_*).
 
 Every run is checked (exit code, error lines, each measurement, each output file, every value
@@ -43,6 +50,7 @@ finite and present); any failure ends the script with a message and exit code 1.
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -237,6 +245,96 @@ def control_tail():
     return ["echo DONE", "quit", ".endc", ".end"]
 
 
+# the settling pass ------------------------------------------------------------------------------
+# With the clocks held, three latches of the dfe hold (the even and error slicers' slaves, the odd
+# slicer's master), each a bistable with no defined DC state: gmin and source stepping find no
+# operating point of the whole dfe at tt and ss_hot. A deck that needs one first runs a settling pass:
+# the same circuit, every pulse/pwl source at its t = 0 value, the supplies and the bias reference
+# ramped from 0 over T_RAMP, a transient from zero (uic) to T_SETTLE, whose node voltages at its end
+# (ngspice's wrnodev) become a .nodeset of every node of the deck proper. The nodeset is the corner's
+# own (the pass runs in the same header, codes and mismatch), so the latches start in the state the
+# circuit itself settled in and the operating point is found by plain Newton.
+SUPPLIES = {"vcc": "{vdd}", "vddl": "{vddl}", "iref": "100u"}
+T_RAMP = 1.0e-9
+# the bias block's reference node (0.5 pF of cc) charges slowly from 100 uA: the settling pass's iref
+# gives 1 mA from 0.2 to 0.6 ns, then 100 uA (the bias is up by 2 ns instead of beyond 30 ns)
+IREF_KICK = "pwl(0 0 0.2n 1m 0.6n 1m 0.8n 100u)"
+T_SETTLE = 25e-9                # the HBTs' self-heating (about 5 ns) settled within 1 %
+T_TIP = (2.5e-9, 3.0e-9)        # one clock pulse (ck_p high) while the pads hold the tip level
+T_TIP_END = 3.5e-9              # the pads go back to the deck's level (40 ps ramp)
+
+
+def deck_settle(text, name, tip=None):
+    """The deck's settling pass. tip (V at the pads, or None): the pads hold tip until T_TIP_END and
+    ck_p is high over T_TIP, so the even and error slicers' slaves take the masters' decision on it and the
+    odd master decides it at the falling edge (a latch not tipped would stay at its symmetric, metastable
+    point: the transient of a symmetric circuit keeps it there)."""
+    lines = text.split("\n")
+    if ".control" not in lines:
+        raise ng.RunError("%s: the deck has no control section" % name)
+    sup = dict(SUPPLIES)
+    circ = charac.settle_circuit(lines[:lines.index(".control")], sup, T_RAMP)
+    out = []
+    for ln in circ:
+        f = ln.split()
+        if f and f[0] == "iref":
+            ln = "%s %s %s %s" % (f[0], f[1], f[2], IREF_KICK)
+        elif tip is not None and f and f[0] in ("vck_p", "vck_n"):
+            lo, hi = ("{vdd-0.3}", "{vdd}") if f[0] == "vck_p" else ("{vdd}", "{vdd-0.3}")
+            ln = "%s %s %s pwl(0 %s %.4e %s %.4e %s %.4e %s %.4e %s)" % (
+                f[0], f[1], f[2], lo, T_TIP[0], lo, T_TIP[0] + 20e-12, hi, T_TIP[1], hi, T_TIP[1] + 20e-12, lo)
+        elif tip is not None and f and f[0] == "vdp":
+            if len(f) < 5 or f[3].lower() != "dc":
+                raise ng.RunError("%s: the pad source is not a dc source: %r" % (name, ln))
+            v0 = float(f[4])
+            ln = "vdp %s %s pwl(0 %.4f %.4e %.4f %.4e %.4f)" % (f[1], f[2], tip, T_TIP_END, tip,
+                                                             T_TIP_END + 40e-12, v0)
+        out.append(ln)
+    out.insert(1, "* settling pass: sources held at their t = 0 values, supplies ramped over %.1f ns (iref %s), %s"
+                  "transient from zero to %.0f ns, node voltages at its end written for the deck's .nodeset"
+               % (T_RAMP * 1e9, IREF_KICK, ("pads at %.3f V and one clock pulse to tip the latches, " % tip)
+                  if tip is not None else "", T_SETTLE * 1e9))
+    c = [
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        "save v(vcc)",
+        "tran 20p %.4e 0 100p uic" % T_SETTLE,
+        "wrnodev %s.ic" % name,
+    ]
+    return "\n".join(out + c + control_tail()) + "\n"
+
+
+def run_settled(rd, name, text, outputs, log, tip=None):
+    """The settling pass, then the deck with a .nodeset of every node from it."""
+    st = deck_settle(text, name + "_settle", tip)
+    try:
+        txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
+    except ng.RunError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        # seen at ss_hot (at lvl_dac's reference HBT, 0.2 ns after the tip's end): the retry of the decks that
+        # step codes (reltol 1e-4, gmin 1e-10) with a smaller step limit
+        print("charac: %s_settle: the time step collapsed; rerun with reltol 1e-4, gmin 1e-10, 50 ps steps" % name,
+              file=sys.stderr)
+        st = st.replace("option method=gear\n", "option method=gear reltol=1e-4 gmin=1e-10\n").replace(
+            " 0 100p uic\n", " 0 50p uic\n")
+        txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
+    log(name + "_settle", wall)
+    try:
+        ns = charac.nodeset_from_ic(open(os.path.join(rd, name + "_settle.ic")).read())
+    except ValueError as exc:
+        raise ng.RunError("%s: %s" % (name, exc)) from None
+    inc = name + "_nodeset.inc"
+    with open(os.path.join(rd, inc), "w") as f:
+        f.write("* .nodeset of every node, from the settling pass %s_settle (generated data)\n" % name)
+        f.write("\n".join(ns) + "\n")
+    lines = text.split("\n")
+    i = lines.index(".control")
+    lines.insert(i, ".include %s" % os.path.join(rd, inc))
+    return ng.run(rd, name, "\n".join(lines), outputs)
+
+
 # decks ----------------------------------------------------------------------------------------
 
 def deck_ac(env):
@@ -328,9 +426,12 @@ def meas_ac(env, rd, log):
     return out
 
 
+NOISE_TIP = 0.05                 # pads (V) while the settling pass tips the latches: each holds a decision
+
+
 def meas_noise(env, rd, log):
     text, outs = deck_noise(env)
-    txt, wall = ng.run(rd, "noise", text, outs)
+    txt, wall = run_settled(rd, "noise", text, outs, log, tip=NOISE_TIP)
     log("noise", wall)
     vals = {}
     out = {}
@@ -362,10 +463,17 @@ def meas_noise(env, rd, log):
     return out
 
 
-THR_LEVELS = np.round(np.arange(-0.3, 0.3001, 0.05), 4)   # pad levels (V differential) of the threshold sweep
+THR_LEVELS = np.round(np.arange(-0.45, 0.4501, 0.05), 4)  # pad levels (V differential) of the threshold sweep
 OS_CODES = (1, 64, 127)          # os codes run in the chain (dc vcode_os 1 127 63)
 THR_CODES = (1, 32, 63)          # trim / level codes run at the slicers (dc ... vcode_thr 1 63 31)
-TAP_CODES = (0, 21, 42, 63)      # tap codes run at the summer (dc vcode_tap 0 63 21)
+# h1 is measured at one tap code, TAP_H1, held from the deck's start (its settling pass brings the tap DAC up):
+# the tap DAC follows a code step only over several ns (at tt, after 1 ns at code 0 no h1 at all within 3 ns at
+# codes 21 to 63; from code 1 up to 63 in 1.5 ns steps still moving by 10 %% a slot), so h1 per code is h1 at TAP_H1
+# scaled by the DAC's own current per code (h1 = I_tap * RL times the tap pair's steering, linear in the current)
+TAP_H1 = 32
+TAP_IDLE = 0                     # the tap code while the thresholds are measured (no feedback)
+DEC_AMP = 0.45                   # pads (V) while a clock pulse sets the odd decision (main path > h1 at TAP_H1)
+T_TAP_OFF = 6e-9                 # from TAP_H1 to TAP_IDLE before the first threshold
 
 
 def deck_os(env):
@@ -388,7 +496,7 @@ def deck_os(env):
 T_EDGE = 150e-12
 T_THR_SETTLE = 0.5e-9
 T_THR_LEVEL = 0.3e-9
-T_TAP = 1.0e-9
+T_TAP = 1.5e-9
 T_DEC = 1.2e-9
 
 
@@ -413,73 +521,32 @@ class Pwl:
 
 
 def static_schedule():
-    """Slots of the static transient: (kind, index, t0, t1, codes, pad level)."""
+    """Slots of the static transient: (kind, index, t0, t1, codes, pad level).
+
+    First h1 at tap code TAP_H1 (the deck's code from its start, so the settling pass brings the tap DAC
+    up): the odd decision set to +1, -1, +1 by one clock pulse each with +-DEC_AMP at the pads (the main
+    path outweighs h1), each held for T_TAP with the pads at 0. Then the tap code goes to TAP_IDLE and,
+    after T_TAP_OFF, the thresholds: per trim / level code the pad levels THR_LEVELS."""
     slots = []
     t = 0.3e-9
-    for cd in THR_CODES:
-        for j, lev in enumerate(THR_LEVELS):
-            t1 = t + (T_THR_SETTLE if j == 0 else 0.0) + T_THR_LEVEL
-            slots.append(("thr", (cd, j), t, t1, {"trime": cd, "lvl": cd}, float(lev)))
-            t = t1
-    for sign in (1, -1):
-        slots.append(("dec", sign, t, t + T_DEC, {}, 0.2 * sign))
+    for k, sign in enumerate((1, -1, 1)):
+        slots.append(("dec", (k, sign), t, t + T_DEC, {}, DEC_AMP * sign))
         t += T_DEC
-        for cd in TAP_CODES:
-            slots.append(("tap", (sign, cd), t, t + T_TAP, {"tap": cd}, 0.0))
-            t += T_TAP
+        slots.append(("tap", (k, sign), t, t + T_TAP, {}, 0.0))
+        t += T_TAP
+    for i, cd in enumerate(THR_CODES):
+        for j, lev in enumerate(THR_LEVELS):
+            t1 = t + (T_THR_SETTLE if j == 0 else 0.0) + (T_TAP_OFF if i == j == 0 else 0.0) + T_THR_LEVEL
+            slots.append(("thr", (cd, j), t, t1, {"trime": cd, "lvl": cd, "tap": TAP_IDLE}, float(lev)))
+            t = t1
     return slots, t
-
-
-def deck_tap(env, sign, thr):
-    """h1 at TAP_CODES with the odd decision held at sign; with thr, also the threshold sweeps (DC)."""
-    codes = dict(MID)
-    # the odd slicer's own trim DAC at an end of its range tips its held master to one side
-    # (trim current on mp lowers mp: q = -1); the decision is checked on its outputs
-    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "trimo": 0 if sign > 0 else 63})
-    swept = {"tap": "tap"}
-    if thr:
-        swept.update({"trime": "thr", "lvl": "thr"})
-    lines = frontend(env["header"], env["netlist"], codes, "static",
-                     "h1 with the odd decision held at %+d (odd trim code %d)%s" % (
-                         sign, codes["trimo"], "; slicer thresholds per trim and level code" if thr else ""),
-                     dfe="noload", swept=swept)
-    name = "p" if sign > 0 else "n"
-    c = [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "option numdgt=10",
-        "op",
-        "let a1 = v(xdfe.itape)",
-        "let a2 = v(xdfe.ite_p)",
-        "let a3 = v(xdfe.ite_n)",
-        "let a4 = v(xdfe.itx_p)",
-        "let a5 = v(xdfe.itx_n)",
-        "echo \"R vnode 1 $&a1 $&a2 $&a3 $&a4 $&a5\"",
-        "destroy all",
-        "dc vcode_tap %d %d %d" % (TAP_CODES[0], TAP_CODES[-1], TAP_CODES[1] - TAP_CODES[0]),
-        "wrdata dc_tap_%s.txt v(xdfe.se_p)-v(xdfe.se_n) v(do_p)-v(do_n) v(ncode_tap)" % name,
-    ]
-    outs = ["dc_tap_%s.txt" % name]
-    if thr:
-        c += [
-            "destroy all",
-            "* thresholds: the pads (inner) at each code (outer), tap code 0; the even slicer's trim DAC and",
-            "* the level DAC of the error slicer (its trim DAC at mid code) take the same code",
-            "dc vdp %.4f %.4f 0.05 vcode_thr %d %d %d" % (THR_LEVELS[0], THR_LEVELS[-1], THR_CODES[0],
-                                                        THR_CODES[-1], THR_CODES[1] - THR_CODES[0]),
-            "wrdata dc_thr.txt v(xdfe.se_p)-v(xdfe.se_n) v(xdfe.ite_p)-v(xdfe.ite_n) v(xdfe.itx_p)-v(xdfe.itx_n) "
-            "v(ncode_thr) v(pad_p)-v(pad_n)",
-        ]
-        outs.append("dc_thr.txt")
-    return "\n".join(lines + c + control_tail()) + "\n", outs
 
 
 def deck_static(env):
     """Thresholds per trim / level code and h1 per tap code, in one transient with the clocks held."""
     slots, t_stop = static_schedule()
     codes = dict(MID)
-    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0})
+    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": TAP_H1})
     bits = {}
     for bus, width in BUSES:
         for k in range(width):
@@ -488,7 +555,7 @@ def deck_static(env):
     ck = Pwl(0, edge=20e-12)
     for kind, idx, t0, t1, cset, lev in slots:
         for bus in ("trime", "lvl", "tap"):
-            cd = cset.get(bus, MID[bus])
+            cd = cset.get(bus, codes[bus])
             for k in range(dict(BUSES)[bus]):
                 bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
         pad.set(t0, lev)
@@ -538,22 +605,34 @@ def _last(t, v, t0, t1, frac=0.3):
     return float(np.mean(v[w]))
 
 
-T_DAC = 2.2e-9                  # one code's slot in the DAC transient (a carry settles in about 2 ns)
+T_DAC = 2.8e-9                  # one slot of the DAC transient: one os code; a tap, trim or level code holds two
+# (at ss_cold a level DAC's major carry still moved by 2.3 LSB, an os carry by 1.1 LSB, over the last 30 % of a
+# 2.2 ns code)
+
+
+def dac_code(bus, j):
+    """The code of slot j in the dacs deck: os 0..127; tap, trim and level j // 2 (two slots a code: from code 0,
+    where no current flows, the tap DAC comes up slowly: codes 11 to 15 still moved by up to 2.1 LSB at the end of
+    2.2 ns slots at tt; swept downwards instead, its current fell to zero so slowly that code 0 read 7 % of full
+    scale, which put a false h1 of 22 mV at tap code 0 and failed the logic's offset phase)."""
+    if bus == "os":
+        return j
+    return j // 2
 
 
 def deck_dacs(env, vn):
     """Each DAC alone, its outputs held at the voltages its loads give it (from the chain decks), every
-    code in one transient: slot j holds os code j and tap, trim and level code min(j, 63)."""
+    code in one transient: slot j holds os code j and tap, trim and level code j // 2."""
     codes = dict(MID)
     n = 128
     bits = {}
     for bus in ("os", "tap", "trime", "lvl"):
         for k in range(dict(BUSES)[bus]):
-            bits["%s%d" % (bus, k)] = Pwl((0 >> k) & 1, edge=30e-12)
+            bits["%s%d" % (bus, k)] = Pwl((dac_code(bus, 0) >> k) & 1, edge=30e-12)
     for j in range(n):
         t0 = 0.2e-9 + j * T_DAC
         for bus in ("os", "tap", "trime", "lvl"):
-            cd = j if bus == "os" else min(j, 63)
+            cd = dac_code(bus, j)
             for k in range(dict(BUSES)[bus]):
                 bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
     t_stop = 0.2e-9 + n * T_DAC
@@ -601,6 +680,11 @@ def _codes_col(a, codes, name):
         raise ng.RunError("%s: the points are not the codes %s" % (name, list(codes)))
 
 
+# pads (V) while the tap decks' settling pass tips the latches: the even and error slicers decide it (a latch
+# left metastable kept Newton from the operating point), the odd slicer's own trim (+-22 mV at d) outweighs it
+TAP_TIP = 0.004
+
+
 def meas_codes(env, rd, log):
     vn = {}
     text, outs = deck_os(env)
@@ -611,44 +695,55 @@ def meas_codes(env, rd, log):
     a = ng.read_table(os.path.join(rd, "dc_os.txt"), 3, 1)
     _codes_col(a, OS_CODES, "dc_os")
     os_run = a[:, 1]
-    tap = {}
-    for sign in (1, -1):
-        name = "p" if sign > 0 else "n"
-        text, outs = deck_tap(env, sign, thr=sign > 0)
-        txt, wall = ng.run(rd, "dc_tap_%s" % name, text, outs)
-        log("dc_tap_%s" % name, wall)
-        if sign > 0:
-            r = ng.results(txt, "vnode")
-            if 1 not in r or len(r[1]) != 5:
-                raise ng.RunError("dc_tap_p: the load voltages were not printed")
-            vn["itap"], vn["ite_p"], vn["ite_n"], vn["itx_p"], vn["itx_n"] = r[1]
-        a = ng.read_table(os.path.join(rd, "dc_tap_%s.txt" % name), 4, 1)
-        _codes_col(a, TAP_CODES, "dc_tap_%s" % name)
-        q = np.abs(a[:, 2])
-        if q.min() < 0.3 * q.max() or q.min() < 0.05:
-            raise ng.RunError("dc_tap_%s: the odd slicer's decision is not a held full swing (q %.4f..%.4f V)"
-                              % (name, a[:, 2].min(), a[:, 2].max()))
-        tap[sign] = (a[:, 1], np.sign(a[:, 2]))
-        if sign > 0:
-            qswing = float(q.min())
-            nl = THR_LEVELS.size
-            th = ng.read_table(os.path.join(rd, "dc_thr.txt"), 6, nl * len(THR_CODES))
-            if th.shape[0] != nl * len(THR_CODES):
-                raise ng.RunError("dc_thr: %d points, expected %d" % (th.shape[0], nl * len(THR_CODES)))
-            th = th.reshape(len(THR_CODES), nl, 6)            # [code, pad level, column]
-            if not np.allclose(th[:, :, 4], np.array(THR_CODES)[:, None], atol=1e-6):
-                raise ng.RunError("dc_thr: the code column is not %s" % (THR_CODES,))
-            thr_run = {}
-            for key, col in (("trim", 2), ("lvl", 3)):
-                vals = []
-                for j, cd in enumerate(THR_CODES):
-                    try:
-                        vals.append(charac.zero_crossing(th[j, :, 1], th[j, :, col]))
-                    except ValueError as exc:
-                        raise ng.RunError("dc_thr: %s code %d: %s" % (key, cd, exc)) from None
-                thr_run[key] = np.array(vals)
-            gain = np.polyfit(th[1, :, 1], th[1, :, 2], 1)[0]
-    h1_run = charac.h1_from_runs(tap[1][0], tap[1][1], tap[-1][0], tap[-1][1])
+    # thresholds per trim / level code and h1 per tap code: one transient with the clocks held (a DC sweep
+    # of the whole dfe found no point: each code step is a jump that Newton's method does not follow from
+    # the point before, and gmin / source stepping lose the holding latches' states)
+    text, outs, slots = deck_static(env)
+    txt, wall = run_settled(rd, "static", text, outs, log, tip=TAP_TIP)
+    log("static", wall)
+    a = ng.read_table(os.path.join(rd, "static.txt"), 10, 100)
+    t = a[:, 0]
+    se, ite, itx, qo = a[:, 1], a[:, 2], a[:, 3], a[:, 4]
+    t_op = slots[0][2] - 10e-12           # before the first slot: the operating point (tap 0, trims at mid)
+    for key, col in (("itap", 5), ("ite_p", 6), ("ite_n", 7), ("itx_p", 8), ("itx_n", 9)):
+        vn[key] = float(np.interp(t_op, t, a[:, col]))
+    nl = THR_LEVELS.size
+    th = np.zeros((len(THR_CODES), nl, 3))              # [code, level, (se, trim nodes, level nodes)]
+    holds = []
+    decs = {}
+    for kind, idx, t0, t1, cset, lev in slots:
+        if kind == "thr":
+            j = THR_CODES.index(idx[0])
+            th[j, idx[1]] = [_last(t, se, t0, t1), _last(t, ite, t0, t1), _last(t, itx, t0, t1)]
+        elif kind == "dec":
+            decs[idx] = _last(t, qo, t0, t1, frac=0.2)
+        else:
+            holds.append((idx[1], _last(t, se, t0, t1), _last(t, qo, t0, t1),
+                          float(np.interp(t0 + 0.7 * (t1 - t0), t, se))))
+    for (k, sign), q in decs.items():
+        if abs(q) < 0.05 or np.sign(q) != sign:
+            raise ng.RunError("static: the odd slicer's decision after the %+.2f V pulse is %.3f V, not %+d"
+                              % (DEC_AMP * sign, q, sign))
+    q = np.array([h[2] for h in holds])
+    if np.any(np.sign(q) != np.array([h[0] for h in holds])) or np.min(np.abs(q)) < 0.05:
+        raise ng.RunError("static: the odd slicer's decision is not held (q %s V)" % ", ".join("%.3f" % x for x in q))
+    qswing = float(np.min(np.abs(q)))
+    # v = m - h1 d: the two +1 holds (before and after the -1 one) averaged, so a slow drift cancels
+    v_plus = (holds[0][1] + holds[2][1]) / 2
+    h1_at = (holds[1][1] - v_plus) / 2
+    drift = max(abs(h[1] - h[3]) for h in holds)
+    thr_run = {}
+    for key, col in (("trim", 1), ("lvl", 2)):
+        vals = []
+        for j, cd in enumerate(THR_CODES):
+            x = th[j, :, 0]
+            o = np.argsort(x)
+            try:
+                vals.append(charac.zero_crossing(x[o], th[j, o, col]))
+            except ValueError as exc:
+                raise ng.RunError("static: %s code %d: %s" % (key, cd, exc)) from None
+        thr_run[key] = np.array(vals)
+    gain = np.polyfit(th[1, :, 0], th[1, :, 1], 1)[0]
     text, outs, _ = deck_dacs(env, vn)
     txt, wall = ng.run(rd, "dacs", text, outs)
     log("dacs", wall)
@@ -656,24 +751,27 @@ def meas_codes(env, rd, log):
     t = a[:, 0]
     cur = {"os": [], "tap": [], "trim": [], "lvl": []}
     settle = 0.0
-    for j in range(128):
-        t0 = 0.2e-9 + j * T_DAC
-        t1 = t0 + T_DAC
-        for key, col, sg in (("os", 1, 1), ("tap", 2, -1), ("trim", 3, 1), ("lvl", 4, 1)):
-            if key != "os" and j >= 64:
-                continue
+    worst = (0.0, "", 0)
+    for key, col, sg in (("os", 1, 1), ("tap", 2, -1), ("trim", 3, 1), ("lvl", 4, 1)):
+        per = 1 if key == "os" else 2                 # slots a code
+        lsb = (np.max(np.abs(a[:, col])) + 1e-12) / 64
+        for j in range(128 // per):
+            t0 = 0.2e-9 + j * per * T_DAC
+            t1 = t0 + per * T_DAC
             v = sg * _last(t, a[:, col], t0, t1, frac=0.1)
-            mid = sg * float(np.interp(t0 + 0.7 * T_DAC, t, a[:, col]))
-            lsb = (np.max(np.abs(a[:, col])) + 1e-12) / 64
-            settle = max(settle, abs(v - mid) / lsb)
+            mid = sg * float(np.interp(t0 + 0.7 * per * T_DAC, t, a[:, col]))
+            m = abs(v - mid) / lsb
+            if m > worst[0]:
+                worst = (m, key, dac_code(key if key != "trim" else "trime", j * per))
             cur[key].append(v)
+    settle = worst[0]
     if settle > 0.5:
-        raise ng.RunError("dacs: a DAC's current moved by %.2f of an LSB over the last 30 %% of its %.1f ns slot"
-                          % (settle, T_DAC * 1e9))
+        raise ng.RunError("dacs: %s's current moved by %.2f of an LSB over the last 30 %% of code %d's slot (%.1f ns)"
+                          % (worst[1], settle, worst[2], T_DAC * (1 if worst[1] == "os" else 2) * 1e9))
     cur = {k: np.array(v) for k, v in cur.items()}
     res = {
         "os_v": list(charac.through(cur["os"][list(OS_CODES)], os_run, cur["os"])),
-        "tap_v": list(charac.through(cur["tap"][list(TAP_CODES)], h1_run, cur["tap"])),
+        "tap_v": list(h1_at * cur["tap"] / cur["tap"][TAP_H1]),
     }
     for key in ("trim", "lvl"):
         thr = charac.through(cur[key][list(THR_CODES)], thr_run[key], cur[key])
@@ -681,19 +779,22 @@ def meas_codes(env, rd, log):
     res["_notes"] = [
         "os_v, tap_v, trim_v, lvl_v: each DAC alone (dacs deck) gives its output current at every code with its "
         "outputs held at the voltages of its loads; the real chain gives the figure at a few codes (os %s: ugbuf's "
-        "output, pads at 0 V, CTLE %d/%d; tap %s: the even summer's output with the odd slicer's decision held "
-        "(tipped toward +1 and -1 by its own trim DAC at code 0 / 63; the held decision read at each point), "
-        "h1 = -(v - v at tap 0) / decision, half the difference where the two runs hold opposite decisions (q held at %.3f V or more); trim/lvl %s: the threshold at d, the "
-        "summer output where the tracking master's nodes cross, from a DC sweep of the pads over %d levels, "
-        "tap 0, CTLE 0/0); each code's figure is the run codes' figure interpolated through its current "
-        "(polynomial in the current, degree = codes - 1)" % (list(OS_CODES), MID_CTLE, MID_CTLE, list(TAP_CODES),
-                                                              qswing, list(THR_CODES), THR_LEVELS.size),
-        "os_v at codes %s in the chain: %s V; h1 at tap codes %s: %s V" % (
-            list(OS_CODES), ", ".join("%.4e" % x for x in os_run), list(TAP_CODES),
-            ", ".join("%.4e" % x for x in h1_run)),
+        "output, pads at 0 V, CTLE %d/%d; tap: h1 at code %d, half the difference of the even summer's output between the odd "
+        "slicer's decision held at -1 and at +1 (the mean of the +1 holds before and after), each set by one clock pulse "
+        "with +-%.2f V at the pads and held with the clocks static and the pads at 0 (q held at %.3f V or more; the output "
+        "moved by %.2f mV at most over a hold's last 30 %%); tap_v = that h1 times the DAC's current per code over its "
+        "current at code %d; trim/lvl %s: the threshold at d, the "
+        "summer output where the slicer's preamplifier outputs (its trim nodes) cross, from %d pad levels held %.1f ns each "
+        "(the mean of each level's last 30 %%), tap 0, CTLE 0/0; all in one transient with the clocks held, from an "
+        "operating point found from the settling pass; each code's figure is the run codes' figure interpolated through its current "
+        "(polynomial in the current, degree = codes - 1)" % (list(OS_CODES), MID_CTLE, MID_CTLE, TAP_H1, DEC_AMP,
+                                                              qswing, drift * 1e3, TAP_H1, list(THR_CODES),
+                                                              THR_LEVELS.size, T_THR_LEVEL * 1e9),
+        "os_v at codes %s in the chain: %s V; h1 at tap code %d: %.4e V" % (
+            list(OS_CODES), ", ".join("%.4e" % x for x in os_run), TAP_H1, h1_at),
         "thresholds at trim codes %s: %s V (even slicer; the mid code's is systematic and left out of trim_v); "
-        "at level codes %s (error slicer, trim at mid): %s V; master's tracking gain %.3f; the 5 GHz threshold "
-        "is taken equal to this DC one (the slicer's input pair stays on while it regenerates)" % (
+        "at level codes %s (error slicer, trim at mid): %s V; preamplifier's gain %.3f; the 5 GHz threshold "
+        "is taken equal to this static one (the slicer's preamplifier stays on while it regenerates)" % (
             list(THR_CODES), ", ".join("%.4e" % x for x in thr_run["trim"]), list(THR_CODES),
             ", ".join("%.4e" % x for x in thr_run["lvl"]), gain),
     ]
@@ -756,8 +857,10 @@ def deck_pulse(env):
 
 def meas_pulse(env, rd, log):
     text, outs = deck_pulse(env)
+    t_end = float(re.search(r"^tran 1p (\S+) 0 2.5p$", text, re.M).group(1))
     try:
-        txt, wall = ng.run(rd, "pulse", text, outs)
+        # the time step collapsing at the run's very end (seen at tt) leaves the waveform whole: accepted
+        txt, wall = ng.run(rd, "pulse", text, outs, end_s=t_end)
     except ng.RunError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
@@ -796,8 +899,12 @@ LOOP_N = 4                       # decision changes in the loop-time test
 TAP_LOOP = 32                    # tap code of the loop-time test (mid-scale: h1 below the main path's swing)
 
 
-def slicer_schedule():
-    """Pad PWL points, the even edges of the sensitivity test, the odd edges of the loop test, t_tap, t_stop."""
+def slicer_schedule(part):
+    """Pad PWL points, the even edges of the sensitivity test, the odd edges of the loop test, t_stop.
+
+    part "sens": the sensitivity test alone (tap code 0); "loop": the loop-time test alone (tap code
+    TAP_LOOP from the start: the tap DAC comes up from code 0 only over several ns, so the loop test
+    has its own deck whose settling pass brings it up)."""
     pts = [(0.0, 0.0)]
     ramp = 20e-12
 
@@ -807,47 +914,42 @@ def slicer_schedule():
 
     k = 3                          # first even edge used
     sens = []
-    for a in SENS_AMPS:
-        for j in range(SENS_N):
-            te = CK0 + k * T_CK
-            v = a * (1 if j % 2 == 0 else -1)
-            step(te - T_CK / 2, v)          # the symbol spans the even edge, changes at the odd edges
-            sens.append((te, a))
-            k += 1
-    step(CK0 + k * T_CK - T_CK / 2, 0.0)
-    t_tap = CK0 + k * T_CK + 0.05e-9
-    k += 6                         # 1.2 ns for the tap DAC to settle at the loop test's code
     loop = []
-    for j in range(LOOP_N):
-        so = CK0 + k * T_CK + T_CK / 2      # an odd edge
-        v = LOOP_AMP * (1 if j % 2 == 0 else -1)
-        step(so + 50e-12, v)                # input changes just after this odd edge
-        loop.append(so + T_CK)              # the next odd edge decides it; the summer sees only fb then
-        k += 2
+    if part == "sens":
+        for a in SENS_AMPS:
+            for j in range(SENS_N):
+                te = CK0 + k * T_CK
+                v = a * (1 if j % 2 == 0 else -1)
+                step(te - T_CK / 2, v)          # the symbol spans the even edge, changes at the odd edges
+                sens.append((te, a))
+                k += 1
+        step(CK0 + k * T_CK - T_CK / 2, 0.0)
+        k += 1
+    elif part == "loop":
+        # a first change to -LOOP_AMP primes the odd decision at -1 (its state before is whatever the first
+        # clock cycles left), so that each measured change flips it
+        for j in range(LOOP_N + 1):
+            so = CK0 + k * T_CK + T_CK / 2      # an odd edge
+            v = LOOP_AMP * (-1 if j % 2 == 0 else 1)
+            step(so + 50e-12, v)                # input changes just after this odd edge
+            if j > 0:
+                loop.append(so + T_CK)          # the next odd edge decides it; the summer sees only fb then
+            k += 2
+    else:
+        raise ValueError("slicer schedule: part %r" % part)
     t_stop = CK0 + k * T_CK + 0.1e-9
     pts.append((t_stop, pts[-1][1]))
-    return pts, sens, loop, t_tap, t_stop
+    return pts, sens, loop, t_stop
 
 
-def deck_slicer(env):
-    pts, sens, loop, t_tap, t_stop = slicer_schedule()
+def deck_slicer(env, part):
+    pts, sens, loop, t_stop = slicer_schedule(part)
     codes = dict(MID)
-    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": 0})
+    codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": 0 if part == "sens" else TAP_LOOP})
     src = "pwl(%s)" % " ".join("%.6e %.6e" % p for p in pts)
     lines = frontend(env["header"], env["netlist"], codes, CK0,
-                     "slicer sensitivity, clock-to-q and regeneration; the DFE loop time", dfe="full", src=src)
-    out = []
-    for ln in lines:
-        f = ln.split()
-        if f and f[0].startswith("vc_tap"):
-            k = int(f[0][6:])
-            b = (TAP_LOOP >> k) & 1
-            if b:
-                out.append("vc_tap%d s_tap%d 0 pwl(0 0 %.5e 0 %.5e {vddl})" % (k, k, t_tap, t_tap + 50e-12))
-            else:
-                out.append(ln)
-        else:
-            out.append(ln)
+                     "slicer sensitivity, clock-to-q and regeneration" if part == "sens" else
+                     "the DFE loop time (tap code %d)" % TAP_LOOP, dfe="full", src=src)
     c = [
         ".control",
         "set num_threads=1",
@@ -857,18 +959,18 @@ def deck_slicer(env):
         "option method=gear reltol=1e-4",
         "save v(ck_p) v(ck_n) v(xdfe.se_p) v(xdfe.se_n) v(de_p) v(de_n)",
         "tran 1p %.4e 0 2p" % t_stop,
-        "wrdata slicer.txt v(ck_p)-v(ck_n) v(xdfe.se_p)-v(xdfe.se_n) v(de_p)-v(de_n)",
+        "wrdata slicer_%s.txt v(ck_p)-v(ck_n) v(xdfe.se_p)-v(xdfe.se_n) v(de_p)-v(de_n)" % part,
     ]
-    return "\n".join(out + c + control_tail()) + "\n", ["slicer.txt"]
+    return "\n".join(lines + c + control_tail()) + "\n", ["slicer_%s.txt" % part]
 
 
 def meas_slicer(env, rd, log):
-    text, outs = deck_slicer(env)
-    txt, wall = ng.run(rd, "slicer", text, outs)
-    log("slicer", wall)
-    a = ng.read_table(os.path.join(rd, "slicer.txt"), 4, 1000)
+    text, outs = deck_slicer(env, "sens")
+    txt, wall = run_settled(rd, "slicer_sens", text, outs, log)
+    log("slicer_sens", wall)
+    a = ng.read_table(os.path.join(rd, "slicer_sens.txt"), 4, 1000)
     t, ck, se, q = (a[:, i] for i in range(4))
-    _, sens, loop, t_tap, t_stop = slicer_schedule()
+    _, sens, _, _ = slicer_schedule("sens")
     rising = charac.crossings(t, ck, 0.0, rising=True)
     falling = charac.crossings(t, ck, 0.0, rising=False)
 
@@ -917,6 +1019,14 @@ def meas_slicer(env, rd, log):
     # polarity: the edge is found, not assumed) after the input has reached the summer, after which the
     # summer's output steps by the feedback, starts the loop time; the summer must be settled within 10 %
     # before the next input change
+    text, outs = deck_slicer(env, "loop")
+    txt, wall = run_settled(rd, "slicer_loop", text, outs, log)
+    log("slicer_loop", wall)
+    a = ng.read_table(os.path.join(rd, "slicer_loop.txt"), 4, 200)
+    t, ck, se, q = (a[:, i] for i in range(4))
+    _, _, loop, _ = slicer_schedule("loop")
+    rising = charac.crossings(t, ck, 0.0, rising=True)
+    falling = charac.crossings(t, ck, 0.0, rising=False)
     edges_all = np.sort(np.concatenate((rising, falling)))
     loops = []
     steps = []

@@ -170,3 +170,45 @@ def test_e_pos_from_header(tmp_path):
     p.write_text("* bit 8k+6 here and bit 8k+4 there\n")
     with pytest.raises(ValueError):
         charac.e_pos(str(p))
+
+
+def test_settle_circuit():
+    lines = ["* t", "vcc vcc 0 {vdd}", "iref vcc iref 100u", "vck_p ck_pe 0 pulse({vdd-0.3} {vdd} 2.9e-10 20p 20p 80p 200p)",
+             "vdp sip cmi pwl(0 0.25 1n 0.25 2n -0.1)", "vc_tap0 s_tap0 0 pwl(0 0 1e-9 0 1.05e-9 {vddl})",
+             "r1 a b 1k", "vx x 0 dc 0 ac 0.5"]
+    out = charac.settle_circuit(lines, {"vcc": "{vdd}", "iref": "100u"}, 1e-9)
+    assert out[1] == "vcc vcc 0 pwl(0 0 1.0000e-09 {vdd})"
+    assert out[2] == "iref vcc iref pwl(0 0 1.0000e-09 100u)"
+    assert out[3] == "vck_p ck_pe 0 dc {vdd-0.3}"          # a pulse's first value, not its second
+    assert out[4] == "vdp sip cmi dc 0.25"                   # a pwl's value at its first point, not its time
+    assert out[5] == "vc_tap0 s_tap0 0 dc 0"
+    assert out[6:] == lines[6:]
+    with pytest.raises(ValueError):
+        charac.settle_circuit(lines, {"vddl": "{vddl}"}, 1e-9)           # a supply that is not there
+    with pytest.raises(ValueError):
+        charac.settle_circuit(lines + [".control"], {"vcc": "{vdd}"}, 1e-9)
+
+
+def test_nodeset_from_ic():
+    text = ("* Intermediate Transient Solution\n* Circuit: x\n.ic v(a) = 1\n.ic v(xdfe.xsle.q_p) = 2.49978\n"
+            ".ic v(b) = -0.0123\n")
+    out = charac.nodeset_from_ic(text)
+    assert out == [".nodeset v(a)=1", ".nodeset v(xdfe.xsle.q_p)=2.49978", ".nodeset v(b)=-0.0123"]
+    assert charac.nodeset_from_ic(text, skip=("B",)) == out[:2]
+    for bad in ("", "* only a comment\n", ".ic v(a) = 1\n.ic v(a) = 2\n", ".ic v(a) = x\n",
+                ".ic v(a) = nan\n", ".ic a = 1\n", ".ic v(a) = 1\n.nodeset v(b)=2\n"):
+        with pytest.raises(ValueError):
+            charac.nodeset_from_ic(bad)
+
+
+def test_end_collapse_only():
+    from ilink import charac_ng as ng
+    end = ['doAnalyses: TRAN:  Timestep too small; time = 1.6e-08, timestep = 3.125e-24: trouble with node "x"',
+           "tran simulation(s) aborted"]
+    assert ng.end_collapse_only(end, 16e-9)
+    assert not ng.end_collapse_only(end, 15e-9)                 # collapsed before the end: a failure
+    assert not ng.end_collapse_only(end, None)
+    assert not ng.end_collapse_only(end[1:], 16e-9)             # aborted without the end's collapse
+    assert not ng.end_collapse_only(end + ["Error: no convergence"], 16e-9)
+    early = ['doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1e-22: trouble', end[1]]
+    assert not ng.end_collapse_only(early, 16e-9)

@@ -338,3 +338,74 @@ def h1_from_runs(v_a, d_a, v_b, d_b):
     opposite = (v_minus - v_plus) / 2
     same = -((v_a + v_b) / 2 - m) * d_a
     return np.where(d_a != d_b, opposite, same)
+
+
+# the settling pass (a DC operating point of the whole dfe with its clocks held) ----------------
+
+_SRC_WAVE = re.compile(r"^(\s*[vViI]\S*\s+\S+\s+\S+\s+)(pulse|pwl)\s*\(\s*([^\s)]+)\s+([^\s)]+)", re.I)
+
+
+def settle_circuit(lines, supplies, ramp_s):
+    """The circuit of a deck made a settling pass's: every pulse/pwl source held at its value at
+    t = 0 (pulse: its first value; pwl: the value of its first point), and each supply source named in
+    supplies ({element name: value expression}) ramped from 0 over ramp_s.
+
+    lines: the deck's circuit lines (no control section). Raises when a supply is not found, or when
+    a line names a control section (the pass adds its own)."""
+    out = []
+    seen = set()
+    for ln in lines:
+        if ln.strip().lower().startswith(".control"):
+            raise ValueError("settle: the circuit holds a control section")
+        f = ln.split()
+        if f and f[0] in supplies:
+            if len(f) < 3:
+                raise ValueError("settle: supply line %r too short" % ln)
+            out.append("%s %s %s pwl(0 0 %.4e %s)" % (f[0], f[1], f[2], ramp_s, supplies[f[0]]))
+            seen.add(f[0])
+            continue
+        m = _SRC_WAVE.match(ln)
+        if m:
+            v0 = m.group(3) if m.group(2).lower() == "pulse" else m.group(4)
+            out.append("%sdc %s" % (m.group(1), v0))
+            continue
+        out.append(ln)
+    missing = sorted(set(supplies) - seen)
+    if missing:
+        raise ValueError("settle: supply %s not in the circuit" % ", ".join(missing))
+    return out
+
+
+_IC_LINE = re.compile(r"^\s*\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def nodeset_from_ic(text, skip=()):
+    """ngspice's wrnodev file (`.ic v(node) = value` lines, `*` comments) as `.nodeset` lines, one a
+    node; nodes in skip (lower case) are left out. Raises on a garbled line, a non-finite value, a
+    node given twice or an empty file."""
+    out = []
+    seen = set()
+    skip = set(s.lower() for s in skip)
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        m = _IC_LINE.match(s)
+        if not m:
+            raise ValueError("nodeset: garbled line %r" % ln)
+        node = m.group(1).lower()
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise ValueError("nodeset: not a number in %r" % ln) from None
+        if not np.isfinite(v):
+            raise ValueError("nodeset: non-finite value in %r" % ln)
+        if node in seen:
+            raise ValueError("nodeset: node %s twice" % node)
+        seen.add(node)
+        if node in skip:
+            continue
+        out.append(".nodeset v(%s)=%.9g" % (node, v))
+    if not out:
+        raise ValueError("nodeset: no node in the settling pass's file")
+    return out

@@ -3,7 +3,7 @@
 ``run(rundir, name, text, outputs)`` writes the deck ``name.sp`` in ``rundir`` (with a .spiceinit
 that sets one thread and loads the kit's OSDI models), runs ``ngspice -b`` there, and raises
 ``RunError`` when the run failed: a non-zero exit, an error line in the log, a time step that
-collapsed, a deck line reporting ``FAIL`` (the decks print one when a measurement failed: ngspice's
+collapsed (unless ``end_s`` is given and the step collapsed at the run's end, ``end_s``), a deck line reporting ``FAIL`` (the decks print one when a measurement failed: ngspice's
 meas keeps an old value), or a missing or empty output file. It returns the log's text.
 
 ``results(log, key)`` reads the lines ``R <key> <index> <value> ...`` a deck printed, as a dict
@@ -33,7 +33,33 @@ BAD = re.compile(r"^(error|.*timestep too small|.*aborted|.*no convergence"
                  r"|.*could not find|.*unknown subckt|.*fatal|.*doanalyses)", re.I)
 
 
-def run(rundir, name, text, outputs=(), timeout_s=1500):
+_END_COLLAPSE = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+
+
+def end_collapse_only(bad, end_s):
+    """True when every bad line is a time step that collapsed at the run's very end (within 1 ps of end_s):
+    the waveform is complete; ngspice's last step to its stop time shrank to nothing."""
+    if end_s is None or not bad:
+        return False
+    collapses = [ln for ln in bad if _END_COLLAPSE.search(ln)]
+    if not collapses:
+        return False
+    for ln in bad:
+        if ln.strip().lower() == "tran simulation(s) aborted":
+            continue
+        m = _END_COLLAPSE.search(ln)
+        if not m:
+            return False
+        try:
+            t = float(m.group(1))
+        except ValueError:
+            return False
+        if abs(t - end_s) > 1e-12:
+            return False
+    return True
+
+
+def run(rundir, name, text, outputs=(), timeout_s=1500, end_s=None):
     deck = os.path.join(rundir, name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
@@ -54,6 +80,8 @@ def run(rundir, name, text, outputs=(), timeout_s=1500):
     if rc != 0:
         raise RunError("%s: ngspice exited %d:\n%s" % (name, rc, tail))
     bad = [ln for ln in txt.splitlines() if BAD.match(ln.strip())]
+    if bad and end_collapse_only(bad, end_s):
+        bad = []
     if bad:
         raise RunError("%s: ngspice reported: %s" % (name, "; ".join(bad[:5])))
     fails = [ln for ln in txt.splitlines() if ln.startswith("FAIL")]

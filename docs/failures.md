@@ -561,3 +561,79 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
 - Cause: not found in the time. The bench before the servo (plain voltage sources on the legs) ran the same transient (worst one-LSB glitch 1.08 LSB at tt).
 - Fix: none yet; the DC figures (transfer, level, headroom) are valid. Next to try: plain voltage sources on the legs for the transient (the servo in a second deck), or the servo's B-sources removed before the transient.
 - Run: `signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, uncommitted tree on top of ab65f88.
+
+## Characterisation: an operating point of the whole dfe from a settling pass (the noise, static and slicer decks)
+- Seen: the noise deck, the DC sweeps of the tap, trim and level codes and the slicer transient's operating point
+  (benches/charac.py, the whole dfe with the clocks held) found no DC operating point at tt (the entry "Offset deck
+  (and the noise deck's operating point): no DC operating point at tt and ss_hot" above). Tries of a settling pass
+  (a transient from zero with `uic`, its end written by ngspice's `wrnodev`, as a `.nodeset` of every node of the
+  deck proper), tt, uncommitted tree on top of f66581a: 4 ns and 8 ns with the supplies and iref ramped over 1 ns:
+  the bias block not up (vb 0.65 V at 8 ns: 100 uA charges the reference's 0.5 pF and the loads on vb slowly) and
+  Newton failed from the nodeset; 30 ns: the bias up, but every latch stayed at its symmetric, metastable point (a
+  transient of a symmetric circuit keeps it there); with a 1 mA kick on iref for 0.4 ns and 25 ns the same; the
+  nodeset from a symmetric state converged by plain Newton (6.4 s) but is not the circuit's held state.
+- Fix: the settling pass gives iref 1 mA from 0.2 to 0.6 ns (the bias up by 2 ns), holds the pads at a tip level
+  (50 mV for the noise deck, 4 mV for the static deck, so that the odd slicer's own decision comes from its pulse) with
+  one clock pulse at 2.5 to 3.0 ns, and runs 25 ns (the HBTs' self-heating settled): every latch holds a decision
+  (de, do, dx at +-0.29 V) and the deck's operating points converge by plain Newton: the noise deck's three
+  (CTLE codes 0/0, 36/36, 63/63) with no gmin stepping, 38 s with the noise and AC runs; the settling pass takes
+  15 to 27 s a deck. The nodeset is generated data of the corner's own first pass, so it is the corner's at every
+  corner and sample.
+- Also seen: from such an operating point, a `dc` sweep of a code (vcode_tap 0 63 21) fell into gmin and source
+  stepping at its first point and did not end within 90 s, and an `op` at tap code 32 from the tap-0 nodeset failed
+  Newton too: each code step is a jump of the DAC's switches. The h1 and threshold figures now come from one
+  transient with the clocks held (the static deck: one clock pulse a held odd decision, pad levels held 0.3 ns each).
+
+## tap_dac in the dfe: a code step takes several ns (found by the characterisation)
+- Seen: in the static deck (tt, uncommitted tree on top of f66581a) after 1 ns at code 0 the even summer showed no
+  h1 at all within 3 ns at codes 21, 42 and 63 (itap node unmoved at 1.435 V); from code 1 in 1.5 ns steps to 21, 42,
+  63 the summer's output still moved by 10 to 20 % of h1 over each step's last 0.45 ns (h1 at code 63 reached 0.14 V
+  of its 0.3 V); from 63 back to 1 the same slow tail; in the slicer deck a step 0 -> 32 at 2.55 ns gave no feedback
+  step at all by 3.9 ns, so the loop-time test failed ("loop: no feedback step").
+- Cause: not analysed here (the tap DAC's block bench owns it): the output mirror's gates (pf, gno) charge from the
+  code's own current, and from code 0 none flows (its header: "slower at the lowest codes").
+- Workaround in the characterisation: h1 at one code (32) held from the deck's start (the settling pass brings the DAC
+  up), tap_v per code scaled by the DAC's current per code; the loop-time test in its own deck at tap code 32 from the
+  start. Open for tap_dac: the logic changes the tap code by one LSB a step, which this does not exercise.
+
+## Offset bench: a full .nodeset gives the operating point at mid codes, not after a code step
+- Seen (tt, sample 1, schematic, ngspice-45 on one core, uncommitted tree on top of f66581a, scratch decks on the offset
+  bench's netlist): a .nodeset of every node taken from the end of a 20 ns transient from ramped supplies (static clocks,
+  mid codes) gives the DC operating point by plain Newton in 21 iterations (the latches in the state the transient left:
+  m = v(ite_p) - v(ite_n) = -30.2529 mV, against -30.2557 mV at the symmetric point that gmin stepping finds for this
+  sample). The same op after one code step (os 64 to 65, one `alter`) fails Newton and falls into gmin and source
+  stepping, which fail; a DC sweep that moves the code pins from mid code to the target code (a homotopy) follows a
+  single bit but fails where bits 0 and 4 switch together, with steps of 2 % of vddl; with KLU a .nodeset on a node
+  that only voltage sources touch (the pad source's common mode) is refused ("KLU mode cannot create a new element").
+  The transient after the settling pass was 6 mV of m away from DC at 20 ns: the HBTs' self-heating (node t, some
+  15 K short of its DC rise in ctle1's pair) settles over tens of ns.
+- Cause: each code step switches DAC sinks, a jump that Newton's method from the old point does not follow (the entry
+  on per-code operating points above); the self-heating nodes make a transient slow to reach DC.
+- Fix: the offset bench is a command (benches/offset.sh), three ngspice runs of benches/offset.sp a sample on the
+  same netlist: a 20 ns settling transient writes every node (wrnodev); the DC operating point at mid codes from that
+  .nodeset gives the gains and pretrim figures; the offset loop runs on one transient from that point (alter, resume
+  3 ns, read m; a code already decided is not simulated again); the codes found settle 15 ns and every node is written
+  again; the DC operating point at the codes found, from that .nodeset, gives the trimmed figures. Transient against
+  DC after a code step (os 64 to 65): 5 uV of m at 2 ns, 10 uV at 4 ns, 3 uV at 20 ns (the self-heating tail), a
+  code step being 377 uV of m. Run: `cd /work/main && taskset -c 4 bash benches/offset.sh` on signoff's tt_sample_1
+  header and netlist (settle 12 s, loop 82 s, final 5 s; 30 steps simulated, 10 from the cache; trimmed_mv 1.062 by DC,
+  1.056 from the transient), uncommitted tree on top of f66581a, schematic.
+- Seen with it, not fixed (design, not bench): tt sample 1 has pretrim_mv = 108.4 (gain from the pads to the trim
+  nodes 0.285 V/V); os_dac railed at code 0 on both slicers (dac_rails = 2), and the trims brought it to 1.06 mV.
+
+## Characterisation: the DACs deck at ss_cold, and a tap sweep run downwards
+- Seen: at ss_cold (`taskset -c 1 signoff sim signoff/ilinkctlerx.toml model --corner ss_cold`, uncommitted tree on
+  top of f66581a) the dacs deck stopped: the level DAC's major carries (codes 56, 40, 48, 24) still moved by 1.7 to
+  2.3 LSB, an os carry (112) by 1.1 LSB, over the last 30 % of their 2.2 ns slots (tt: 0.2 LSB). At tt the tap DAC,
+  swept upwards from code 0, still moved by 2.1 LSB at codes 11 to 15. Swept downwards (63 to 0) instead, its current
+  at code 0 read 7 % of full scale (the fall to zero current is slower still), tap_v[0] came out 22 mV, and the logic's
+  offset phase failed on that parameter file (status fail in the offset phase at 4.93 us, os at 63, tap 0): with a
+  false h1 at tap code 0 the idle decisions follow the feedback, not the offset. The same file with tap_v made linear
+  through zero trained (done at 6.0 us; a diagnostic copy, not used).
+- Fix: 2.8 ns slots, one os code a slot, each tap, trim and level code two slots (5.6 ns), every DAC swept upwards
+  from code 0 (where the tap DAC's current is zero by construction).
+- Then (the same fix, `signoff sim signoff/ilinkctlerx.toml model --corner tt` and `--corner ss_cold`, uncommitted
+  tree on top of d0a137b): the tap DAC swept upwards still moved by 0.79 LSB (code 7, tt) and 0.73 LSB (code 8,
+  ss_cold) over the last 30 % of a 5.6 ns code, over the 0.5 LSB the deck allows; the characterisation stops there.
+  Open: the tap DAC's current per code from a DC sweep of the DAC alone (no latch in that deck), or a faster tap DAC
+  at its low codes.
