@@ -13,3 +13,7 @@ script runs it in place of `$SIGNOFF_NETLIST`, with the corner's header:
       .venv/bin/python benches/lane.py --bits 300
 
 What it showed is recorded in docs/sweeps.md (section "Development deck").
+
+Not updated since the clock buffers and the resets came in: `behavioural.sp` has no stand-in for
+`clkbuf` or `cml_latch_r`, and its `cmos_demux4` keeps the old ports (no `rst_n`). A mix with today's
+parents needs those three first; it was not run since.
