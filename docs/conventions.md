@@ -18,9 +18,10 @@ conventions of the blocks-and-ports document (ports, supplies, codes).
 | bcs 125 C | 0.68 V | 0.78 V |
 
 fT is about 300 GHz at 1 mA for Nx=1 and peaks near 2.5 mA; at 0.3 mA it is still above 120 GHz.
-Vce of every npn13G2 stays between 0.3 V and 1.5 V at every corner (the model's vce_max is 1.6 V;
-BVCEO is 1.4 V open-base, the bases here are driven from low impedance). Each block bench prints
-its worst Vce.
+Vce of every npn13G2 stays at or under 1.4 V at ff_cold (BVCEO, open base, is 1.4 V; the model's
+vce_max is 1.6 V) and the device stays out of saturation at ss_cold. Each block bench prints its worst
+Vce and Vbc. Written down where it is not met: the clocked stacks' tails of the slicer and of every
+cml_latch sit at the edge of saturation at the clock's crossing at ss_cold (docs/failures.md).
 
 ## Tail bias `vb`
 `bias` produces `vb` = Vbe(npn13G2 Nx=1 at 100 uA) + 0.25 V, about 1.04 V at tt, 1.11 V at -40 C
@@ -67,6 +68,21 @@ uses the real `bias` block, it drives `vb` from a 1.04 V source through 1 kohm w
 | cmos_demux4 | 9 | 0 | 0.3 |
 | cmos_div4 | 1 | 0 | 0.3 |
 Sum: about 57 mA at 2.5 V and 7 mA at 1.2 V, 150 mW, 15 pJ/bit, leaving 3 pJ/bit of margin.
+
+That was the first plan. The repairs of the first lane's design review (the slicer's preamplifier, the
+summers' feedback followers, five clock buffers, the lv NMOS DACs and their references) raised the vcc
+current: the tt lane drew 71.9 mA from vcc and 3.0 mA from vddl, 18.35 pJ/bit, over the specification's
+18 (the README's results, and signoff/pending). Each block's own current is in its note (docs/notes).
+
+## Leaf blocks added to the blocks-and-ports table
+| block | ports | function |
+|---|---|---|
+| clkbuf | in_p in_n out_p out_n vb vcc vss | CML clock buffer between a clock pin and its loads (ck5i to the slicers, ck5q to clkgen, the dividers' outputs to the 1:2 tree) |
+| cml_latch_r | d_p d_n ck_p ck_n q_p q_n rst_n vb vcc vss | cml_latch with a reset: rst_n low forces q = 1 (the dividers, cml_div2) |
+
+cmos_demux4's ports are now `d ck ck2 ck4 rst_n q0 q1 q2 q3 vddl vss`: rst_n low clears its slave
+nodes. cml_div2 and clkgen take rst_n before vb. Device limits used in every bench: npn13G2 Vce at or
+under 1.4 V at ff_cold and out of saturation at ss_cold; lv MOS under 1.32 V.
 
 ## Benches
 - One bench a block, `benches/blocks/NAME.sp`: a plain ngspice deck with a title line, the corner's
