@@ -1,24 +1,31 @@
 # ilinkctlerx datasheet
 
-A 10 GBd NRZ receiver slice on IHP SG13G2: pad to 32-bit CMOS word at 312.5 MHz (the final 1:2 to
-64 bits is the logic's, not built yet). Every figure here comes from the schematic netlists in ngspice
-(no block is drawn yet), and names the run that made it.
+A 10 GBd NRZ receiver slice on IHP SG13G2: pad to 32-bit CMOS word at 312.5 MHz, and the logic's
+final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer, the offset loop and
+sign-sign LMS). Every figure here comes from the schematic netlists in ngspice (no block is drawn yet),
+and names the run that made it.
+
+**The block tables under "Bench figures" are from `make blocks` at 62a1a45, before the repairs of the
+first lane's design review** (slicer, DACs, tap path, clock buffers, resets, device voltages): they
+describe the earlier blocks. Today's figures of each block, at all four corners with their commands,
+are in its note in docs/notes; `make blocks` was not rerun on today's tree (the session's cores went to
+the sign-off run).
 
 ## Pins (rx_slice)
 | pin | dir | what |
 |---|---|---|
 | pad_p, pad_n | in | line input, 100 ohm differential on die, AC-coupled outside, common mode set on die (vcm = 0.86 vcc) |
 | ck5i_p, ck5i_n | in | 5 GHz clock, CML level A (each leg vcc to vcc - 0.3 V); even slicer samples on its rising edge, odd on its falling edge |
-| ck5q_p, ck5q_n | in | 5 GHz clock a quarter period after ck5i; clocks the divider chain (inverted) |
+| ck5q_p, ck5q_n | in | 5 GHz clock a quarter period after ck5i; clocks the divider chain through its clock buffer |
 | q0..q31 | out | deserialised word, CMOS 0/vddl; q0 the earliest bit; changes after ckw rises, held one ckw period |
-| e0..e3 | out | four error-slicer decisions a word (one every fourth even decision), e0 the earliest |
+| e0..e3 | out | four error-slicer decisions a word (one every fourth even decision), e0 the earliest; e_k is the decision at bit 8k+6 of the word |
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
 | os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero) |
-| tap0..tap5 | in | DFE tap h1 (both paths), 0 to 1.5 mA tap current |
+| tap0..tap5 | in | DFE tap h1 (both paths), 0 at code 0 to +-0.25 V (ss_hot) .. +-0.37 V (ff_cold) at the summer at code 63 |
 | trime0..5, trimo0..5, trimx0..5 | in | trim DACs of the even, odd and error slicers, offset-binary (32 = zero) |
-| lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero) |
-| rst_n | in | resets the CMOS word-clock divider (active low) |
+| lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), about -280 to +270 mV at the summer at tt |
+| rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
 | iref | in | 100 uA reference current into the slice (the node sits near 1.9 V) |
 | vcc, vddl, vss | supply | 2.5 V +-5 % (CML), 1.2 V +-5 % (CMOS, codes), ground and substrate |
 
