@@ -637,3 +637,22 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   ss_cold) over the last 30 % of a 5.6 ns code, over the 0.5 LSB the deck allows; the characterisation stops there.
   Open: the tap DAC's current per code from a DC sweep of the DAC alone (no latch in that deck), or a faster tap DAC
   at its low codes.
+
+## The lane after the repairs
+- **Energy over the specification's 18 pJ/bit at tt.** The tt lane with today's blocks (fixed codes, 704
+  bits compared, 0 errors; `benches/lane.py --fixed-codes` with signoff's tt header and netlist of the
+  tree at f66581a, two segments) drew 71.9 mA from vcc and 3.0 mA from vddl: 18.35 pJ/bit, where the
+  first lane drew 56.6 mA and 2.1 mA (14.41 pJ/bit). Cause: the repairs added current: three slicer
+  preamplifiers (about 1 mA each more), four feedback followers (0.75 mA each), five clock buffers
+  (about 1 mA each), the DACs' references. Not yet fixed: the row is pending. Where to win it back,
+  not run: the 20 latches of the 1:2 tree's second stage run at 2.5 Gb/s and could run at a lower
+  current with larger loads (about 0.3 mA each, 6 mA in all), and the clock buffer of ck5q drives two
+  latches only.
+- **The model bench in the lane.** The lane was written to take its codes from the model bench
+  (characterise, train, statistical eye) and to compare the AMI model's eyes with its own on each
+  segment's pad waveform. The model bench did not run through in time: its noise deck found no DC
+  operating point (the dfe's latches are bistable at DC with static clocks); the two-pass operating point
+  (a settling transient's every node as the .nodeset) fixed that, and the characterisation then ran
+  through at tt in 626 s, but the tap DAC's slow code steps failed the DAC deck's settling check at tt
+  and ss_cold. So the lane runs on FIXED_CODES (CODES_FROM_MODEL = False in benches/lane.py), the model
+  bench is not declared in the sign-off configuration, and training_time and ami_agreement stay pending.
