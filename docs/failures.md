@@ -656,3 +656,16 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   through at tt in 626 s, but the tap DAC's slow code steps failed the DAC deck's settling check at tt
   and ss_cold. So the lane runs on FIXED_CODES (CODES_FROM_MODEL = False in benches/lane.py), the model
   bench is not declared in the sign-off configuration, and training_time and ami_agreement stay pending.
+
+## Offset over mismatch: the first 30-sample run
+- **Attempt 1: one sample of 30 left 7.27 mV after trim.** Run: the clean-clone `.ci/run` at 4b8cca5
+  (`signoff run`, offset bench, 30 fixed-seed mismatch samples at tt, schematic). 29 samples ended at
+  0.40 to 2.69 mV at the pads; sample 15 at 7.27 mV (the odd slicer), over the specification's 6 mV. Its
+  offsets before trim were 86 (even), 139 (odd) and 85 mV (error), referred to the pads through a DC gain
+  of about 0.28 from the pads to the slicers' trim nodes; os ran to code 0 on both data slicers and the odd
+  trim to code 0: the offset is beyond os_dac's range. Pretrim offsets over the 30 samples: 18 to 139 mV at
+  the pads, far more than the first lane's blocks suggested. Cause not yet separated: the candidates are
+  the new lv NMOS DACs (the trim and level DACs' current sources mismatch into the slicer's preamplifier
+  loads; os_dac's into the buffer's), and the CTLE's low DC gain, which refers every later offset to the
+  pads at three to four times its size. Next: the mismatch of each block alone (its bench with samples),
+  then a wider os range or larger DAC devices.
