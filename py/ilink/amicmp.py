@@ -40,20 +40,14 @@ import re
 
 import numpy as np
 
-from . import charac
+from . import charac, lanemeas
 
 CODE_KEYS = ("c1rs", "c1cs", "c2rs", "c2cs", "tap", "os", "trime", "trimo")
 CODE_RANGE = {"c1rs": 8, "c1cs": 8, "c2rs": 8, "c2cs": 8, "tap": 64, "os": 128, "trime": 64, "trimo": 64}
 ROOT_NAME = "ilinkctlerx_rx"
 
 
-def _finite(name, *arrays):
-    for a in arrays:
-        a = np.asarray(a, dtype=float)
-        if a.size == 0:
-            raise ValueError("%s: empty input" % name)
-        if not np.all(np.isfinite(a)):
-            raise ValueError("%s: input holds NaN or infinity" % name)
+_finite = lanemeas._finite      # raises on empty input and on NaN or infinity
 
 
 def _file(path, what):
