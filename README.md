@@ -36,8 +36,9 @@ The figures below come from one clean-clone run of `.ci/run` at commit 4b8cca5 (
 signoff/ilinkctlerx.toml`), schematic netlists in ngspice ("transistors" = every block of the data path as
 kit devices; no block is drawn, so none is after extraction). The lane compares 704 bits a corner (940
 simulated, in two segments of 470; a short run: it proves no low error rate) on fixed codes (below). That
-run's verdict was SIGNOFF FAIL on one row, offset_trimmed (one sample of 30 over the limit), which was
-then added to `signoff/pending` (commit after 4b8cca5); every other failing row was already pending.
+run's verdict was SIGNOFF FAIL on one row, offset_trimmed (one sample over the limit, one sample whose
+transient aborted), which was then added to `signoff/pending` (commit after 4b8cca5); every other failing
+row was already pending.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
@@ -53,7 +54,7 @@ then added to `signoff/pending` (commit after 4b8cca5); every other failing row 
 | return_loss | <= -10 dB | -13.10 dB (worst, ss_hot); tt -13.92, ss_cold -13.44, ff_cold -14.24 | every corner | transistors, schematic | met |
 | ctle_boost_low | <= 4 dB | 1.33 dB (worst, ss_cold); tt 1.04 | every corner | transistors, schematic | met |
 | ctle_boost_high | >= 12 dB | 17.33 dB (worst, ff_cold); tt 18.52 | every corner | transistors, schematic | met |
-| offset_trimmed | <= 6 mV, 30 samples | 7.27 mV worst (sample 15); 29 samples 0.40 to 2.69 mV | tt | transistors, schematic | **unmet, pending** |
+| offset_trimmed | <= 6 mV, 30 samples | 7.27 mV worst (sample 15); 28 others 0.40 to 2.69 mV; sample 3: transient aborted, no value | tt | transistors, schematic | **unmet, pending** |
 | offset_pretrim | reported | 18 to 139 mV at the pads | tt | transistors, schematic | stretch |
 | ami_agreement | <= 20 % | not measured: the lane is on fixed codes and runs no AMI comparison | every corner | model | pending |
 | training_time | <= 20 us | not measured in the sign-off run (no model bench there); 6.7 us on the recorded tt set, `tb/obj/rx_train` | every corner | model | pending |
@@ -143,8 +144,8 @@ A short run proves no low error rate: the lane compares 704 bits a corner (640 a
   settling check; it is not in the sign-off run, so training_time is pending and margin_1e12 unmeasured.
 - **Energy** went over the specification's 18 pJ/bit at tt with the repairs (18.35 pJ/bit in the run
   before the sign-off run; the sign-off run's figure is in the table).
-- **Offset**: 29 of 30 mismatch samples trim to 2.7 mV or less; one ends at 7.27 mV, beyond os_dac's
-  range (docs/failures.md, the first 30-sample run).
+- **Offset**: 28 of 30 mismatch samples trim to 2.7 mV or less; one ends at 7.27 mV, beyond os_dac's
+  range, and one (sample 3) gave no value: its transient aborted (docs/failures.md, the first 30-sample run).
 - **The logic bench** fails 7 of 45 checks on the recorded typical parameter set, whose level DAC still
   topped out at +111 mV (the level DAC now spans about +-250 to +-280 mV; the set has not been
   recharacterised).

@@ -659,8 +659,8 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
 
 ## Offset over mismatch: the first 30-sample run
 - **Attempt 1: one sample of 30 left 7.27 mV after trim.** Run: the clean-clone `.ci/run` at 4b8cca5
-  (`signoff run`, offset bench, 30 fixed-seed mismatch samples at tt, schematic). 29 samples ended at
-  0.40 to 2.69 mV at the pads; sample 15 at 7.27 mV (the odd slicer), over the specification's 6 mV. Its
+  (`signoff run`, offset bench, 30 fixed-seed mismatch samples at tt, schematic). 28 samples ended at
+  0.40 to 2.69 mV at the pads; sample 3 gave no value (its transient aborted: not yet looked into); sample 15 at 7.27 mV (the odd slicer), over the specification's 6 mV. Its
   offsets before trim were 86 (even), 139 (odd) and 85 mV (error), referred to the pads through a DC gain
   of about 0.28 from the pads to the slicers' trim nodes; os ran to code 0 on both data slicers and the odd
   trim to code 0: the offset is beyond os_dac's range. Pretrim offsets over the 30 samples: 18 to 139 mV at
