@@ -615,7 +615,7 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   3 ns, read m; a code already decided is not simulated again); the codes found settle 15 ns and every node is written
   again; the DC operating point at the codes found, from that .nodeset, gives the trimmed figures. Transient against
   DC after a code step (os 64 to 65): 5 uV of m at 2 ns, 10 uV at 4 ns, 3 uV at 20 ns (the self-heating tail), a
-  code step being 377 uV of m. Run: `cd /work/main && taskset -c 4 bash benches/offset.sh` on signoff's tt_sample_1
+  code step being 377 uV of m. Run: `taskset -c 4 bash benches/offset.sh` (from the project root) on signoff's tt_sample_1
   header and netlist (settle 12 s, loop 82 s, final 5 s; 30 steps simulated, 10 from the cache; trimmed_mv 1.062 by DC,
   1.056 from the transient), uncommitted tree on top of f66581a, schematic.
 - Seen with it, not fixed (design, not bench): tt sample 1 has pretrim_mv = 108.4 (gain from the pads to the trim
