@@ -38,7 +38,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import amicmp, lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
+from ilink import amicmp, charac, lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
@@ -307,8 +307,6 @@ def run_model_bench(mdir):
 def error_threshold(params, codes):
     """The error slicer's threshold at the summer (V): the level DAC's and its trim's shifts at their codes,
     from the corner's parameter file (lvl_v, trim_v)."""
-    sys.path.insert(0, os.path.join(ROOT, "py"))
-    from ilink import charac
     p = charac.read_params(params)
     return float(p["lvl_v"][codes["lvl"][1]]) + float(p["trim_v"][codes["trimx"][1]])
 
