@@ -1,10 +1,13 @@
 // ilinkctlerx model: rx_stateye, the statistical eye at 1e-12 with the DFE, the aggressor, noise and jitter.
 //   rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] [--trime N] [--trimo N] [--trimx N]
-//              [--edges N] [--ber X]
+//              [--edges N] [--ber X] [--bathtub FILE]
 // --c1/--c2: a stage's 6-bit code rs + 8 cs (default 36 = mid-scale rs 4, cs 4); the DACs default to mid-scale.
 // Prints the worst aggressor alignment found (agg_bit_phase, agg_edge_offset_ps), margin_1e12_ui (the narrower
 // path's open width at the error rate, the slicer's sensitivity counted), eye_height_1e12_mv (the inner
-// height at the summer at the error rate) and the noise and jitter it assumed.
+// height at the summer at the error rate) and the noise and jitter it assumed. --bathtub writes the worst
+// alignment's error rate against the sampling phase, both paths, to FILE (columns: phase from the main cursor in
+// UI, even, odd; a rate under 1e-300 is written as 1e-300).
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -16,7 +19,7 @@
 
 static int usage(const std::string& m) {
     std::fprintf(stderr, "rx_stateye: %s\nusage: rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] "
-                         "[--trime N] [--trimo N] [--trimx N] [--edges N] [--ber X]\n", m.c_str());
+                         "[--trime N] [--trimo N] [--trimx N] [--edges N] [--ber X] [--bathtub FILE]\n", m.c_str());
     return 2;
 }
 
@@ -25,10 +28,16 @@ int main(int argc, char** argv) {
     rx::Codes c;
     int c1 = c.ctle1(), c2 = c.ctle2(), edges = 16;
     double ber = 1e-12;
+    std::string tub_path;
     for (int i = 2; i < argc; i += 2) {
         std::string a = argv[i];
         if (i + 1 >= argc) return usage(a + " needs a value");
         char* end;
+        if (a == "--bathtub") {
+            tub_path = argv[i + 1];
+            if (tub_path.empty()) return usage("--bathtub needs a file name");
+            continue;
+        }
         if (a == "--ber") {
             ber = std::strtod(argv[i + 1], &end);
             if (*end || !(ber > 0 && ber < 0.5)) return usage("--ber must be a number in (0, 0.5)");
@@ -98,6 +107,24 @@ int main(int argc, char** argv) {
         std::printf(" %.2f", (i >= 0 && i < static_cast<long>(in.h_v.size()) ? in.h_v[i] : 0.0) * 1e3);
     }
     std::printf("\n");
+    if (!tub_path.empty()) {
+        std::FILE* f = std::fopen(tub_path.c_str(), "w");
+        if (!f) {
+            std::fprintf(stderr, "rx_stateye: cannot write %s\n", tub_path.c_str());
+            return 1;
+        }
+        std::fprintf(f, "# rx_stateye bathtub (model): %s, corner %s, worst aggressor alignment (bit phase %d, edge "
+                        "offset %.3f ps), noise %.4g V rms at the summer input, jitter %.4g s rms\n"
+                        "# phase_ui ber_even ber_odd\n", argv[1], p.corner.c_str(), r.agg_bit_phase,
+                     r.agg_edge_offset_s * 1e12, p.noise_in_v_rms, p.jitter_rms_s);
+        for (size_t k = 0; k < r.tub_phase_ui.size(); ++k)
+            std::fprintf(f, "%.5f %.4e %.4e\n", r.tub_phase_ui[k], std::max(1e-300, r.tub_ber[0][k]),
+                         std::max(1e-300, r.tub_ber[1][k]));
+        if (std::fclose(f) != 0) {
+            std::fprintf(stderr, "rx_stateye: writing %s failed\n", tub_path.c_str());
+            return 1;
+        }
+    }
     std::printf("assumed_noise_v_rms = %.4g\n", p.noise_in_v_rms);
     std::printf("assumed_jitter_s_rms = %.4g\n", p.jitter_rms_s);
     return 0;

@@ -150,7 +150,9 @@ EyeResult stat_eye(const EyeInput& in) {
             EyeResult r;
             r.agg_bit_phase = bp;
             r.agg_edge_offset_s = ie * in.ui / std::max(1, in.n_edge);
-            // Widths at each path's threshold.
+            // Widths at each path's threshold; the error rate at each phase is kept as the bathtub.
+            for (long n = nc - span; n <= nc + span; ++n)
+                r.tub_phase_ui.push_back(static_cast<double>(n - nc) / S);
             for (int path = 0; path < 2; ++path) {
                 long run = 0, best = 0;
                 for (long n = nc - span; n <= nc + span; ++n) {
@@ -161,6 +163,7 @@ EyeResult stat_eye(const EyeInput& in) {
                         double p0 = cdf_at(F[ip], -in.thr[path] + in.sens - c0[ip], dv);
                         ber += w[m + jt] * 0.5 * (p1 + p0);
                     }
+                    r.tub_ber[path].push_back(ber);
                     run = ber <= in.ber ? run + 1 : 0;
                     best = std::max(best, run);
                 }

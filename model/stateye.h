@@ -30,6 +30,8 @@ struct EyeResult {
     double height_pd_v = 0;      // peak-distortion height: 2 (c0 - sum |cursors|), no noise or jitter, best phase, V
     int agg_bit_phase = 0;       // the worst aggressor alignment found
     double agg_edge_offset_s = 0;
+    std::vector<double> tub_phase_ui;  // the bathtub's phases: UI from the victim's main cursor
+    std::vector<double> tub_ber[2];    // each path's error rate at each of those phases (even, odd)
 };
 
 // Sweeps the aggressor's alignment and returns the worst eye (the least margin, then the least height).

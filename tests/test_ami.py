@@ -14,6 +14,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from ilink import amicmp
 from ilink.prbs import prbs
 
 # PyPI pyibis-ami. Without it the tests that host the model through it fail (they are not skipped), and the
@@ -216,17 +217,7 @@ def test_dfe_mode_changes_the_wave(pyibis):
 
 # ---- bad calls through ctypes: an error with a message, never a crash -----------------------------------
 def lib():
-    L = ctypes.CDLL(LIB)
-    L.AMI_Init.restype = ctypes.c_long
-    L.AMI_Init.argtypes = [ctypes.c_void_p, ctypes.c_long, ctypes.c_long, ctypes.c_double, ctypes.c_double,
-                           ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p), ctypes.POINTER(ctypes.c_void_p),
-                           ctypes.POINTER(ctypes.c_char_p)]
-    L.AMI_GetWave.restype = ctypes.c_long
-    L.AMI_GetWave.argtypes = [ctypes.c_void_p, ctypes.c_long, ctypes.c_void_p, ctypes.POINTER(ctypes.c_char_p),
-                              ctypes.c_void_p]
-    L.AMI_Close.restype = ctypes.c_long
-    L.AMI_Close.argtypes = [ctypes.c_void_p]
-    return L
+    return amicmp.load_library(LIB)
 
 
 def call_init(L, h, row, aggr, ts, ui, s):

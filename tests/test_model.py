@@ -309,3 +309,38 @@ def test_dpi_open_fails_with_reason(dpi_driver, tmp_path):
     bad.write_text(re.sub(r"^e_pos = .*\n", "", open(STANDIN).read(), flags=re.M))
     r = subprocess.run([dpi_driver, str(bad), "1", "4"], capture_output=True, text=True)
     assert "open = 1" in r.stdout and "e_pos" in r.stderr and r.returncode == 1
+
+
+def test_stateye_bathtub(tmp_path):
+    """No ISI, 1 mV of noise at the summer input against a 100 mV cursor: inside the UI the bathtub is under
+    1e-12 on both paths, and its phases under 1e-12 add up to the printed widths. With the even path's
+    threshold at +95 mV (trim code 40), 4 sigma under the cursor, the even column reads about 1.6e-5 there
+    while the odd column stays under 1e-12 (a swapped column or a lost threshold shows)."""
+    tub = tmp_path / "tub.txt"
+
+    def rows_of(f):
+        return [list(map(float, ln.split())) for ln in tub.read_text().splitlines() if not ln.startswith("#")]
+
+    f = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3)), "--edges", 1, "--bathtub", tub)
+    rows = rows_of(f)
+    assert rows and all(len(r) == 3 for r in rows)
+    ph = [r[0] for r in rows]
+    assert ph == sorted(ph) and ph[0] < -0.5 < 0.5 < ph[-1]
+    step = ph[1] - ph[0]
+    for path, key in ((1, "width_even_1e12_ui"), (2, "width_odd_1e12_ui")):
+        assert sum(1 for r in rows if r[path] <= 1e-12) * step == pytest.approx(f[key], abs=0.5 * step)
+    inside = [r for r in rows if abs(r[0]) < 0.1]
+    assert inside and all(r[1] < 1e-12 and r[2] < 1e-12 for r in inside)
+    trim = [0.0] * 64
+    trim[40] = 0.095
+    f = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3, trim_v=trim)), "--edges", 1, "--trime", 40,
+                "--bathtub", tub)
+    inside = [r for r in rows_of(f) if abs(r[0]) < 0.1]
+    assert all(5e-6 < r[1] < 5e-5 and r[2] < 1e-12 for r in inside)
+    assert f["width_even_1e12_ui"] == 0.0 and f["width_odd_1e12_ui"] > 0.9
+
+
+def test_stateye_bathtub_bad_file_fails(tmp_path):
+    r = subprocess.run([os.path.join(BUILD, "rx_stateye"), write(tmp_path, flat_params()), "--bathtub",
+                        str(tmp_path / "no" / "such" / "dir" / "tub.txt")], capture_output=True, text=True)
+    assert r.returncode != 0 and "cannot write" in r.stderr

@@ -105,7 +105,8 @@ def _samples_per_bit(ui, ts):
     return int(round(spb))
 
 
-def _load(lib_path):
+def load_library(lib_path):
+    """The AMI library through ctypes, its three entry points typed; a missing or foreign file raises ValueError."""
     _file(lib_path, "AMI library")
     try:
         L = ctypes.CDLL(os.path.abspath(lib_path))
@@ -144,7 +145,7 @@ def run_ami(lib_path, params_string, rows, ts, ui, wave):
     """AMI_Init with the impulse rows (victim first) at ts, then one AMI_GetWave on wave (sample 0 at
     t = 0), then AMI_Close. Returns (output wave, clock times (t_j - UI/2, the -1 end mark removed),
     AMI_Init's parameters out)."""
-    L = _load(lib_path)
+    L = load_library(lib_path)
     rows = np.ascontiguousarray(np.atleast_2d(np.asarray(rows, dtype=float)))
     w = np.ascontiguousarray(np.array(wave, dtype=float))
     _finite("run_ami", rows, w)
