@@ -31,10 +31,13 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
 - static: one transient of the whole dfe with the clocks held: h1 at tap code TAP_H1 (the odd slicer's decision
   set to +1, -1, +1 by single clock pulses and held), then the even and error slicers' thresholds at d at trim /
   level codes 1, 32, 63 (pad levels held in turn);
-- dacs: each DAC alone, its output current at every code (one transient); the per-code lists are the run
-  codes' figures interpolated through the current (tap: h1 at TAP_H1 scaled by the current) -> os_v, tap_v,
-  trim_v, lvl_v;
-- pulse: the channel's pulse responses at the pads (transient, the lane's transmitter) -> pulse_*;
+- dacs_os, dacs_trim_lvl, dc_tap: each DAC alone, its outputs held at its loads' voltages, its output current at
+  every code: os, trim and level codes stepped in transients (each holds a code 2.8 / 5.6 ns and its settling is
+  checked), the tap DAC in a DC sweep (DC_DACS: from no current its code steps settle over many ns); the per-code
+  lists are the run codes' figures interpolated through the current (tap: h1 at TAP_H1 scaled by the current)
+  -> os_v, tap_v, trim_v, lvl_v;
+- pulse: the channel's pulse responses at the pads (transient, the lane's transmitter; the pads, ctle1 and ctle2
+  as its load) -> pulse_*;
 - slicer_sens: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s;
   slicer_loop (tap code TAP_LOOP from the start): the odd slicer's decision changes with the input held ->
   dfe_loop_s (even summer settled within 10 %).
@@ -44,15 +47,19 @@ from zero, supplies ramped, one clock pulse on a tip level at the pads so that e
 25 ns), whose node voltages at its end are the .nodeset of every node of the deck proper (run_settled).
 e_pos comes from the deserialiser's structure (parents), jitter_rms_s is assumed (see JITTER_*).
 
-Every run is checked (exit code, error lines, each measurement, each output file, every value
-finite and present); any failure ends the script with a message and exit code 1.
+The measurements are independent and run side by side, at most two ngspice runs (one thread each) at a time, and
+no more than the CPUs this process may use (CHARAC_JOBS sets another count); the log gives each run's wall and CPU
+seconds. Every run is checked (exit code, error lines, each measurement, each output file, every value finite and
+present); any failure ends the script with a message and exit code 1.
 """
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -120,7 +127,8 @@ def frontend(header, netlist, codes, clocks, title, extra=(), dfe="full", src="d
     without the first stage: the static decks, which measure nothing at the slicers' outputs
     but the held decision's level), "sums" (the two summers with their tap DACs at code 0, their
     feedback inputs held at vcc through 333 ohm, the slicer's output load: the CTLE sweep, whose
-    figures stop at the buffer)."""
+    figures stop at the buffer), "ctle" (the pads, ctle1 and ctle2 as its load, nothing after: the pulse
+    deck, whose figure is at the pads)."""
     lines = [
         "* ilinkctlerx characterisation: %s" % title,
         ".include %s" % header,
@@ -149,6 +157,15 @@ def frontend(header, netlist, codes, clocks, title, extra=(), dfe="full", src="d
         "xbuf c2_p c2_n bo_p bo_n vb vcc 0 ugbuf",
         "xos %s bo_p bo_n vb vddl vcc 0 os_dac" % pins("os"),
     ]
+    if dfe == "ctle":
+        lines += [
+            "* (nothing past ctle2: ctle2 is ctle1's load; the figure is taken at the pads, where ugbuf, os_dac and",
+            "* the summers behind ctle2 changed the pulse response by under 1e-7 V/V at tt)",
+        ]
+        lines = [l for l in lines if not l.startswith(("xbuf", "xos"))]
+        lines = [l for l in lines if not l.split() or l.split()[0][3:].rstrip("0123456789") not in
+                 ("os", "tap", "trime", "trimo", "trimx", "lvl") or not l.startswith(("vc_", "rc_"))]
+        return lines
     if dfe == "sums":
         lines += [
             "* the two summers (tap DACs at code 0: no tap current), feedback inputs held at vcc through",
@@ -208,6 +225,45 @@ def frontend(header, netlist, codes, clocks, title, extra=(), dfe="full", src="d
         lines += ["r%s_p %s_pe %s_p 25" % (nm, nm, nm), "r%s_n %s_ne %s_n 25" % (nm, nm, nm)]
     lines += list(extra)
     return lines
+
+
+def parallel(funcs):
+    """Run the callables side by side, each in its own thread (at most ng.jobs() ngspice runs go at once: each run
+    holds a slot while it runs); returns their results in order. When any raises, the first exception (in the
+    callables' order) is raised after all have ended."""
+    if ng.jobs() == 1 or len(funcs) == 1:
+        return [f() for f in funcs]
+    out = [None] * len(funcs)
+    err = [None] * len(funcs)
+    prio = ng.priority()
+
+    def wrap(i, f):
+        ng.set_priority(prio)                 # the caller's priority for the runs of each part
+        try:
+            out[i] = f()
+        except BaseException as exc:          # noqa: B902 (passed on to the caller)
+            err[i] = exc
+    th = [threading.Thread(target=wrap, args=(i, f)) for i, f in enumerate(funcs)]
+    for x in th:
+        x.start()
+    for x in th:
+        x.join()
+    for e in err:
+        if e is not None:
+            raise e
+    return out
+
+
+def default_jobs():
+    """ngspice runs at once: CHARAC_JOBS when set, else two, and never more than the CPUs this process may use."""
+    n = os.environ.get("CHARAC_JOBS", "2")
+    if not re.match(r"^[1-9][0-9]*$", n):
+        raise SystemExit("charac: CHARAC_JOBS must be a positive whole number (%r)" % n)
+    try:
+        cpus = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        cpus = os.cpu_count() or 1
+    return max(1, min(int(n), cpus))
 
 
 # ngspice control fragments --------------------------------------------------------------------
@@ -305,8 +361,24 @@ def deck_settle(text, name, tip=None):
     return "\n".join(out + c + control_tail()) + "\n"
 
 
-def run_settled(rd, name, text, outputs, log, tip=None):
-    """The settling pass, then the deck with a .nodeset of every node from it."""
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
+STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from the settling pass's end state)
+# the start from the settling pass's end state against the operating point, at tt (`charac.py --only codes
+# --start ic` on the tt model bench run's header and netlist, one core): a node of the slicers' trim paths still
+# relaxes over tens of ns from the pass's end
+IC_EFFECT = {("static", "uic"): "h1 within 0.13 mV, level thresholds within 0.3 mV, trim thresholds within 2.4 mV "
+                                "(trim code 1, the first after the start; 0.8 mV at code 63)"}
+
+
+T_UIC_WAIT = 15e-9              # the static deck's first slot after a start with uic (see run_settled)
+
+
+def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None):
+    """The settling pass, then the deck with a .nodeset of every node from it. When no operating point is
+    found from it and ic_deck is given (a function giving the deck's text for a start with uic: the static deck,
+    its first slot T_UIC_WAIT later), that deck runs from the pass's end state (.ic of every node, uic) instead.
+    STARTS says which start each deck had ("op" or "uic")."""
     st = deck_settle(text, name + "_settle", tip)
     try:
         txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
@@ -331,8 +403,43 @@ def run_settled(rd, name, text, outputs, log, tip=None):
         f.write("\n".join(ns) + "\n")
     lines = text.split("\n")
     i = lines.index(".control")
-    lines.insert(i, ".include %s" % os.path.join(rd, inc))
-    return ng.run(rd, name, "\n".join(lines), outputs)
+    t0 = time.time()
+    if not (ic_deck is not None and FORCE_IC):
+        try:
+            res = ng.run(rd, name, "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc)] + lines[i:]),
+                         outputs)
+            STARTS[name] = "op"
+            return res
+        except ng.RunError as exc:
+            if ic_deck is None or not OP_FAILED.search(str(exc)):
+                raise
+        ng.CPU[name + "_noop"] = ng.CPU.pop(name, float("nan"))
+        log(name + "_noop", time.time() - t0)
+    # seen at ss_hot (static) and ss_cold (slicer_sens): Newton from the nodeset met a NaN in an HBT's
+    # self-heating ("temperature limiting function received NaN", at the bias block's q1), and gmin and source
+    # stepping failed. The static deck then starts from the settling pass's end state itself (the note names the
+    # deck and the start's effect at tt). Not the slicer decks: at ss_cold the sensitivity deck started from that
+    # state (every node held for the initial solution, released at t = 0) showed an offset of some 7 mV at the even
+    # slicer's input growing over its first ns (0.2 mV at tt from the operating point), and its regeneration slope
+    # came out negative; they stop with the operating point's message
+    print("charac: %s: no operating point from the nodeset; the transient starts from the settling pass's end "
+          "state (.ic of every node)" % name, file=sys.stderr, flush=True)
+    ic = charac.nodeset_from_ic(open(os.path.join(rd, name + "_settle.ic")).read(), kind="ic")
+    inc = name + "_ic.inc"
+    with open(os.path.join(rd, inc), "w") as f:
+        f.write("* .ic of every node, from the settling pass %s_settle (generated data)\n" % name)
+        f.write("\n".join(ic) + "\n")
+    # seen at ss_hot (static): from the .ic start without uic (its initial solution with every node held) the
+    # time step collapsed at 0.32 ns at lvl_dac's reference HBT; with uic the transient ran through, but the
+    # devices' internal nodes start at zero, a jolt that settles over about 10 ns (at tt the tap DAC's output
+    # node was 6 mV off at 8 ns, 0.4 mV at 12 ns): the deck's first slot comes T_UIC_WAIT later
+    lines = ic_deck().split("\n")
+    i = lines.index(".control")
+    STARTS[name] = "uic"
+    res = ng.run(rd, name + "_ic", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc)] + lines[i:]),
+                 outputs)
+    ng.CPU[name] = ng.CPU.pop(name + "_ic")       # logged by the caller under the deck's name
+    return res
 
 
 # decks ----------------------------------------------------------------------------------------
@@ -465,7 +572,11 @@ def meas_noise(env, rd, log):
 
 THR_LEVELS = np.round(np.arange(-0.45, 0.4501, 0.05), 4)  # pad levels (V differential) of the threshold sweep
 OS_CODES = (1, 64, 127)          # os codes run in the chain (dc vcode_os 1 127 63)
-THR_CODES = (1, 32, 63)          # trim / level codes run at the slicers (dc ... vcode_thr 1 63 31)
+THR_CODES = (1, 32, 63)          # trim codes run at the even slicer
+# level codes run at the error slicer, in the same slots as THR_CODES: at ss_hot the threshold at level code 63 lay
+# beyond the summer's output swing (-0.30 .. +0.26 V with +-0.45 V at the pads), so that no pad level crossed it;
+# codes 8 and 56 stay within it (about +-0.21 V at tt), the codes beyond come from the DAC's current
+LVL_CODES = (8, 32, 56)
 # h1 is measured at one tap code, TAP_H1, held from the deck's start (its settling pass brings the tap DAC up):
 # the tap DAC follows a code step only over several ns (at tt, after 1 ns at code 0 no h1 at all within 3 ns at
 # codes 21 to 63; from code 1 up to 63 in 1.5 ns steps still moving by 10 %% a slot), so h1 per code is h1 at TAP_H1
@@ -520,7 +631,7 @@ class Pwl:
         return "pwl(%s)" % " ".join("%.5e %s" % (t, vexpr(v)) for t, v in zip(self.t, self.v))
 
 
-def static_schedule():
+def static_schedule(t_first=0.3e-9):
     """Slots of the static transient: (kind, index, t0, t1, codes, pad level).
 
     First h1 at tap code TAP_H1 (the deck's code from its start, so the settling pass brings the tap DAC
@@ -528,7 +639,7 @@ def static_schedule():
     path outweighs h1), each held for T_TAP with the pads at 0. Then the tap code goes to TAP_IDLE and,
     after T_TAP_OFF, the thresholds: per trim / level code the pad levels THR_LEVELS."""
     slots = []
-    t = 0.3e-9
+    t = t_first
     for k, sign in enumerate((1, -1, 1)):
         slots.append(("dec", (k, sign), t, t + T_DEC, {}, DEC_AMP * sign))
         t += T_DEC
@@ -537,14 +648,15 @@ def static_schedule():
     for i, cd in enumerate(THR_CODES):
         for j, lev in enumerate(THR_LEVELS):
             t1 = t + (T_THR_SETTLE if j == 0 else 0.0) + (T_TAP_OFF if i == j == 0 else 0.0) + T_THR_LEVEL
-            slots.append(("thr", (cd, j), t, t1, {"trime": cd, "lvl": cd, "tap": TAP_IDLE}, float(lev)))
+            slots.append(("thr", (i, j), t, t1, {"trime": cd, "lvl": LVL_CODES[i], "tap": TAP_IDLE}, float(lev)))
             t = t1
     return slots, t
 
 
-def deck_static(env):
-    """Thresholds per trim / level code and h1 per tap code, in one transient with the clocks held."""
-    slots, t_stop = static_schedule()
+def deck_static(env, t_first=0.3e-9, uic=False):
+    """Thresholds per trim / level code and h1 per tap code, in one transient with the clocks held (uic: from the
+    initial conditions the deck is given, the first slot at t_first)."""
+    slots, t_stop = static_schedule(t_first)
     codes = dict(MID)
     codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": TAP_H1})
     bits = {}
@@ -592,7 +704,7 @@ def deck_static(env):
         "option method=gear reltol=1e-4 gmin=1e-10",
         "save v(xdfe.se_p) v(xdfe.se_n) v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.itx_p) v(xdfe.itx_n) v(do_p) v(do_n) "
         "v(xdfe.itape)",
-        "tran 10p %.4e 0 50p" % t_stop,
+        "tran 10p %.4e 0 50p%s" % (t_stop, " uic" if uic else ""),
         "wrdata static.txt %s" % nodes,
     ]
     return "\n".join(out + c + control_tail()) + "\n", ["static.txt"], slots
@@ -605,9 +717,50 @@ def _last(t, v, t0, t1, frac=0.3):
     return float(np.mean(v[w]))
 
 
-T_DAC = 2.8e-9                  # one slot of the DAC transient: one os code; a tap, trim or level code holds two
+T_DAC = 2.8e-9                  # one slot of the DAC transient: one os code; a trim or level code holds two
 # (at ss_cold a level DAC's major carry still moved by 2.3 LSB, an os carry by 1.1 LSB, over the last 30 % of a
 # 2.2 ns code)
+
+# The DACs alone: key -> (code bus, codes, instance and output-source lines from the load voltages vn, the current
+# (ngspice expression), its sign: positive is the direction the DAC's figure takes positive)
+DAC_BUS = {"os": "os", "tap": "tap", "trim": "trime", "lvl": "lvl"}
+DAC_CODES = {"os": 128, "tap": 64, "trim": 64, "lvl": 64}
+DAC_CUR = {"os": ("i(von)-i(vop)", 1), "tap": ("i(vtp)", -1), "trim": ("i(vtrn)-i(vtrp)", 1),
+           "lvl": ("i(vlvn)-i(vlvp)", 1)}
+
+
+def dac_lines(key, vn):
+    """The DAC's instance and the bench sources that hold its outputs at its loads' voltages (vn)."""
+    if key == "os":
+        return ["xos %s nop non vb vddl vcc 0 os_dac" % pins("os"),
+                "vop nop 0 %.6f" % vn["bo_p"], "von non 0 %.6f" % vn["bo_n"]]
+    if key == "tap":
+        return ["xtap %s ntap vb vddl vcc 0 tap_dac" % pins("tap"), "vtp ntap 0 %.6f" % vn["itap"]]
+    if key == "trim":
+        return ["xtr %s ntrp ntrn vb vddl vcc 0 trim_dac" % pins("trime"),
+                "vtrp ntrp 0 %.6f" % vn["ite_p"], "vtrn ntrn 0 %.6f" % vn["ite_n"]]
+    if key == "lvl":
+        return ["xlv %s nlvp nlvn vb vddl vcc 0 lvl_dac" % pins("lvl"),
+                "vlvp nlvp 0 %.6f" % vn["itx_p"], "vlvn nlvn 0 %.6f" % vn["itx_n"]]
+    raise ValueError("no DAC %r" % key)
+
+
+# DACs whose current per code comes from a DC sweep of the DAC alone (deck dc_<key>) instead of the dacs
+# transient, and why. The tap DAC, swept upwards from code 0 in 5.6 ns codes, still moved by 0.79 LSB (code 7, tt)
+# and 0.73 LSB (code 8, ss_cold) over the last 30 % of a code (its output mirror's gates charge from the code's own
+# current, slow at the low codes), over the 0.5 LSB the transient's settling check allows; swept downwards, its
+# current fell to zero so slowly that code 0 read 7 % of full scale. Its per-code figure is a static one (tap_v:
+# h1 with the decision held), which a DC sweep gives exactly; the DAC alone has no latch, so its DC converges.
+DC_DACS = {"tap": "swept upwards from code 0 in the dacs transient (5.6 ns a code) it still moved by 0.79 LSB over "
+                  "a code's last 30 % at code 7 (tt), and against this DC sweep it read no current at all at codes 1 "
+                  "to 6 (7.9 LSB low at code 6, tt), which the settling check could not see: from no current its "
+                  "output mirror's gates charge from the code's own current, over many ns at the low codes"}
+TRAN_DACS = tuple(k for k in ("os", "tap", "trim", "lvl") if k not in DC_DACS)
+# the transient's decks: os alone (a code every 2.8 ns) and the trim and level DACs together (every 5.6 ns), side by
+# side; the same per-code currents (within 0.001 LSB at tt) as one deck of all three, 53 CPU s instead of 72
+TRAN_GROUPS = tuple(g for g in (tuple(k for k in ("os",) if k in TRAN_DACS),
+                                tuple(k for k in ("tap", "trim", "lvl") if k in TRAN_DACS)) if g)
+DC_NODES = {"os": ("bo_p", "bo_n"), "tap": ("itap",), "trim": ("ite_p", "ite_n"), "lvl": ("itx_p", "itx_n")}
 
 
 def dac_code(bus, j):
@@ -620,26 +773,9 @@ def dac_code(bus, j):
     return j // 2
 
 
-def deck_dacs(env, vn):
-    """Each DAC alone, its outputs held at the voltages its loads give it (from the chain decks), every
-    code in one transient: slot j holds os code j and tap, trim and level code j // 2."""
-    codes = dict(MID)
-    n = 128
-    bits = {}
-    for bus in ("os", "tap", "trime", "lvl"):
-        for k in range(dict(BUSES)[bus]):
-            bits["%s%d" % (bus, k)] = Pwl((dac_code(bus, 0) >> k) & 1, edge=30e-12)
-    for j in range(n):
-        t0 = 0.2e-9 + j * T_DAC
-        for bus in ("os", "tap", "trime", "lvl"):
-            cd = dac_code(bus, j)
-            for k in range(dict(BUSES)[bus]):
-                bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
-    t_stop = 0.2e-9 + n * T_DAC
-    lines = [
-        "* ilinkctlerx characterisation: the DACs' output currents per code, stepped in one transient",
-        "* (outputs held by bench sources at the load voltages found in the chain decks; code pins",
-        "* through 1 kohm from sources stepping between 0 and vddl with 30 ps edges)",
+def dac_head(env, title):
+    return [
+        "* ilinkctlerx characterisation: %s" % title,
         ".include %s" % env["header"],
         ".include %s" % env["netlist"],
         "vcc vcc 0 {vdd}",
@@ -647,22 +783,32 @@ def deck_dacs(env, vn):
         "iref vcc iref 100u",
         "xbias iref vb vcm vcc vddl 0 bias",
     ]
+
+
+def deck_dacs(env, vn, keys=TRAN_DACS, out="dacs.txt"):
+    """The DACs in keys alone, their outputs held at the voltages their loads give them (from the chain decks), every
+    code in one transient: slot j holds os code j and tap, trim and level code j // 2."""
+    n = 128
+    bits = {}
+    buses = [DAC_BUS[k] for k in keys]
+    for bus in buses:
+        for k in range(dict(BUSES)[bus]):
+            bits["%s%d" % (bus, k)] = Pwl((dac_code(bus, 0) >> k) & 1, edge=30e-12)
+    for j in range(n):
+        t0 = 0.2e-9 + j * T_DAC
+        for bus in buses:
+            cd = dac_code(bus, j)
+            for k in range(dict(BUSES)[bus]):
+                bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
+    t_stop = 0.2e-9 + n * T_DAC
+    lines = dac_head(env, "the output currents of %s per code, stepped in one transient" % ", ".join(keys))
+    lines += ["* (outputs held by bench sources at the load voltages found in the chain decks; code pins",
+              "* through 1 kohm from sources stepping between 0 and vddl with 30 ps edges)"]
     for pin, pw in bits.items():
         lines += ["vc_%s s_%s 0 %s" % (pin, pin, pw.text(lambda b: "{vddl}" if b else "0")),
                   "rc_%s s_%s %s 1k" % (pin, pin, pin)]
-    lines += [
-        "xos %s nop non vb vddl vcc 0 os_dac" % pins("os"),
-        "vop nop 0 %.6f" % vn["bo_p"],
-        "von non 0 %.6f" % vn["bo_n"],
-        "xtap %s ntap vb vddl vcc 0 tap_dac" % pins("tap"),
-        "vtp ntap 0 %.6f" % vn["itap"],
-        "xtr %s ntrp ntrn vb vddl vcc 0 trim_dac" % pins("trime"),
-        "vtrp ntrp 0 %.6f" % vn["ite_p"],
-        "vtrn ntrn 0 %.6f" % vn["ite_n"],
-        "xlv %s nlvp nlvn vb vddl vcc 0 lvl_dac" % pins("lvl"),
-        "vlvp nlvp 0 %.6f" % vn["itx_p"],
-        "vlvn nlvn 0 %.6f" % vn["itx_n"],
-    ]
+    for k in keys:
+        lines += dac_lines(k, vn)
     c = [
         ".control",
         "set num_threads=1",
@@ -670,9 +816,37 @@ def deck_dacs(env, vn):
         "option numdgt=10",
         "option method=gear gmin=1e-10",
         "tran 5p %.4e 0 200p" % t_stop,
-        "wrdata dacs.txt i(von)-i(vop) i(vtp) i(vtrn)-i(vtrp) i(vlvn)-i(vlvp)",
+        "wrdata %s %s" % (out, " ".join(DAC_CUR[k][0] for k in keys)),
     ]
-    return "\n".join(lines + c + control_tail()) + "\n", ["dacs.txt"], t_stop
+    return "\n".join(lines + c + control_tail()) + "\n", [out], t_stop
+
+
+def deck_dac_dc(env, vn, key):
+    """One DAC alone, its outputs held at its loads' voltages (vn), its output current at every code from a DC
+    sweep of the code (the code's pins decoded from vcode_<bus> by behavioural sources at 0 or vddl, each through
+    1 kohm, as in the chain decks' swept codes). No latch in the deck: each point converges from the one before."""
+    bus = DAC_BUS[key]
+    n = DAC_CODES[key]
+    lines = dac_head(env, "the output current of %s per code, a DC sweep of the DAC alone" % key)
+    lines += ["* the DAC's output(s) held by bench sources at the voltages of its real loads (the chain decks'",
+              "* operating point)"]
+    lines += code_lines(dict(MID, **{bus: 0}), swept={bus: bus})
+    keep = []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0][:3] in ("vc_", "rc_", "bc_") and not f[0][3:].rstrip("0123456789") == bus:
+            continue
+        keep.append(ln)
+    keep += dac_lines(key, vn)
+    c = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=10",
+        "dc vcode_%s 0 %d 1" % (bus, n - 1),
+        "wrdata dc_%s.txt %s v(ncode_%s)" % (key, DAC_CUR[key][0], bus),
+    ]
+    return "\n".join(keep + c + control_tail()) + "\n", ["dc_%s.txt" % key]
 
 
 def _codes_col(a, codes, name):
@@ -699,12 +873,15 @@ def meas_codes(env, rd, log):
     # of the whole dfe found no point: each code step is a jump that Newton's method does not follow from
     # the point before, and gmin / source stepping lose the holding latches' states)
     text, outs, slots = deck_static(env)
-    txt, wall = run_settled(rd, "static", text, outs, log, tip=TAP_TIP)
+    txt, wall = run_settled(rd, "static", text, outs, log, tip=TAP_TIP,
+                            ic_deck=lambda: deck_static(env, t_first=T_UIC_WAIT, uic=True)[0])
     log("static", wall)
+    if STARTS["static"] == "uic":
+        slots = static_schedule(T_UIC_WAIT)[0]
     a = ng.read_table(os.path.join(rd, "static.txt"), 10, 100)
     t = a[:, 0]
     se, ite, itx, qo = a[:, 1], a[:, 2], a[:, 3], a[:, 4]
-    t_op = slots[0][2] - 10e-12           # before the first slot: the operating point (tap 0, trims at mid)
+    t_op = slots[0][2] - 10e-12           # before the first slot: the operating point (tap TAP_H1, trims at mid)
     for key, col in (("itap", 5), ("ite_p", 6), ("ite_n", 7), ("itx_p", 8), ("itx_n", 9)):
         vn[key] = float(np.interp(t_op, t, a[:, col]))
     nl = THR_LEVELS.size
@@ -713,7 +890,7 @@ def meas_codes(env, rd, log):
     decs = {}
     for kind, idx, t0, t1, cset, lev in slots:
         if kind == "thr":
-            j = THR_CODES.index(idx[0])
+            j = idx[0]
             th[j, idx[1]] = [_last(t, se, t0, t1), _last(t, ite, t0, t1), _last(t, itx, t0, t1)]
         elif kind == "dec":
             decs[idx] = _last(t, qo, t0, t1, frac=0.2)
@@ -733,9 +910,9 @@ def meas_codes(env, rd, log):
     h1_at = (holds[1][1] - v_plus) / 2
     drift = max(abs(h[1] - h[3]) for h in holds)
     thr_run = {}
-    for key, col in (("trim", 1), ("lvl", 2)):
+    for key, col, codes_run in (("trim", 1, THR_CODES), ("lvl", 2, LVL_CODES)):
         vals = []
-        for j, cd in enumerate(THR_CODES):
+        for j, cd in enumerate(codes_run):
             x = th[j, :, 0]
             o = np.argsort(x)
             try:
@@ -744,41 +921,72 @@ def meas_codes(env, rd, log):
                 raise ng.RunError("static: %s code %d: %s" % (key, cd, exc)) from None
         thr_run[key] = np.array(vals)
     gain = np.polyfit(th[1, :, 0], th[1, :, 1], 1)[0]
-    text, outs, _ = deck_dacs(env, vn)
-    txt, wall = ng.run(rd, "dacs", text, outs)
-    log("dacs", wall)
-    a = ng.read_table(os.path.join(rd, "dacs.txt"), 5, 100)
-    t = a[:, 0]
-    cur = {"os": [], "tap": [], "trim": [], "lvl": []}
+    # the DACs' transients (TRAN_GROUPS, one deck each) and each DAC of DC_DACS in its own DC sweep: independent
+    # runs, side by side
+    def tran(keys):
+        def f():
+            name = "dacs_" + "_".join(keys)
+            text, outs, _ = deck_dacs(env, vn, keys, out=name + ".txt")
+            txt, wall = ng.run(rd, name, text, outs)
+            log(name, wall)
+            return ng.read_table(os.path.join(rd, outs[0]), 1 + len(keys), 100)
+        return f
+
+    def dc(key):
+        def f():
+            text, outs = deck_dac_dc(env, vn, key)
+            txt, wall = ng.run(rd, "dc_" + key, text, outs)
+            log("dc_" + key, wall)
+            return ng.read_table(os.path.join(rd, outs[0]), 3, DAC_CODES[key])
+        return f
+    tabs = parallel([tran(g) for g in TRAN_GROUPS] + [dc(k) for k in DC_DACS])
+    cur = {}
     settle = 0.0
     worst = (0.0, "", 0)
-    for key, col, sg in (("os", 1, 1), ("tap", 2, -1), ("trim", 3, 1), ("lvl", 4, 1)):
-        per = 1 if key == "os" else 2                 # slots a code
-        lsb = (np.max(np.abs(a[:, col])) + 1e-12) / 64
-        for j in range(128 // per):
-            t0 = 0.2e-9 + j * per * T_DAC
-            t1 = t0 + per * T_DAC
-            v = sg * _last(t, a[:, col], t0, t1, frac=0.1)
-            mid = sg * float(np.interp(t0 + 0.7 * per * T_DAC, t, a[:, col]))
-            m = abs(v - mid) / lsb
-            if m > worst[0]:
-                worst = (m, key, dac_code(key if key != "trim" else "trime", j * per))
-            cur[key].append(v)
+    for keys, a in zip(TRAN_GROUPS, tabs):
+        t = a[:, 0]
+        for col, key in enumerate(keys, 1):
+            sg = DAC_CUR[key][1]
+            cur[key] = []
+            per = 1 if key == "os" else 2                 # slots a code
+            lsb = (np.max(np.abs(a[:, col])) + 1e-12) / 64
+            for j in range(128 // per):
+                t0 = 0.2e-9 + j * per * T_DAC
+                t1 = t0 + per * T_DAC
+                v = sg * _last(t, a[:, col], t0, t1, frac=0.1)
+                mid = sg * float(np.interp(t0 + 0.7 * per * T_DAC, t, a[:, col]))
+                m = abs(v - mid) / lsb
+                if m > worst[0]:
+                    worst = (m, key, dac_code(DAC_BUS[key], j * per))
+                cur[key].append(v)
+            cur[key] = np.array(cur[key])
     settle = worst[0]
     if settle > 0.5:
         raise ng.RunError("dacs: %s's current moved by %.2f of an LSB over the last 30 %% of code %d's slot (%.1f ns)"
                           % (worst[1], settle, worst[2], T_DAC * (1 if worst[1] == "os" else 2) * 1e9))
-    cur = {k: np.array(v) for k, v in cur.items()}
+    dc_notes = []
+    for key, tab in zip(DC_DACS, tabs[len(TRAN_GROUPS):]):
+        try:
+            cur[key] = charac.dac_sweep(tab, DAC_CODES[key], DAC_CUR[key][1], monotonic_lsb=0.1)
+        except ValueError as exc:
+            raise ng.RunError("dc_%s: %s" % (key, exc)) from None
+        c = cur[key]
+        dc_notes.append("%s: current per code from a DC sweep of the DAC alone (deck dc_%s, outputs held at %s), not "
+                        "from the dacs transient, because %s; %.4e A at code 0, %.4e A at code 1, %.4e A at code %d, "
+                        "%.4e A at code %d" % (key, key, ", ".join("%.4f V" % vn[n] for n in DC_NODES[key]),
+                                               DC_DACS[key], c[0], c[1], c[len(c) // 2], len(c) // 2, c[-1],
+                                               len(c) - 1))
     res = {
         "os_v": list(charac.through(cur["os"][list(OS_CODES)], os_run, cur["os"])),
-        "tap_v": list(h1_at * cur["tap"] / cur["tap"][TAP_H1]),
+        "tap_v": list(charac.scale_by_current(h1_at, cur["tap"], TAP_H1)),
     }
     for key in ("trim", "lvl"):
-        thr = charac.through(cur[key][list(THR_CODES)], thr_run[key], cur[key])
+        thr = charac.through(cur[key][list(THR_CODES if key == "trim" else LVL_CODES)], thr_run[key], cur[key])
         res[key + "_v"] = list(thr - thr[32])
     res["_notes"] = [
-        "os_v, tap_v, trim_v, lvl_v: each DAC alone (dacs deck) gives its output current at every code with its "
-        "outputs held at the voltages of its loads; the real chain gives the figure at a few codes (os %s: ugbuf's "
+        "os_v, tap_v, trim_v, lvl_v: each DAC alone gives its output current at every code with its outputs held at "
+        "the voltages of its loads (%s: in transients, decks %s, each code held %s ns, the current the mean "
+        "of a code's last 10 %%, which moved by %.2f LSB at most over its last 30 %%; the others by DC, below); the real chain gives the figure at a few codes (os %s: ugbuf's "
         "output, pads at 0 V, CTLE %d/%d; tap: h1 at code %d, half the difference of the even summer's output between the odd "
         "slicer's decision held at -1 and at +1 (the mean of the +1 holds before and after), each set by one clock pulse "
         "with +-%.2f V at the pads and held with the clocks static and the pads at 0 (q held at %.3f V or more; the output "
@@ -787,17 +995,20 @@ def meas_codes(env, rd, log):
         "summer output where the slicer's preamplifier outputs (its trim nodes) cross, from %d pad levels held %.1f ns each "
         "(the mean of each level's last 30 %%), tap 0, CTLE 0/0; all in one transient with the clocks held, from an "
         "operating point found from the settling pass; each code's figure is the run codes' figure interpolated through its current "
-        "(polynomial in the current, degree = codes - 1)" % (list(OS_CODES), MID_CTLE, MID_CTLE, TAP_H1, DEC_AMP,
-                                                              qswing, drift * 1e3, TAP_H1, list(THR_CODES),
+        "(polynomial in the current, degree = codes - 1)" % (
+            ", ".join(TRAN_DACS), ", ".join("dacs_" + "_".join(g) for g in TRAN_GROUPS), "/".join("%.1f" % (T_DAC * (1 if k == "os" else 2) * 1e9) for k in TRAN_DACS),
+            settle, list(OS_CODES), MID_CTLE, MID_CTLE, TAP_H1, DEC_AMP,
+                                                              qswing, drift * 1e3, TAP_H1,
+                                                              "%s / %s" % (list(THR_CODES), list(LVL_CODES)),
                                                               THR_LEVELS.size, T_THR_LEVEL * 1e9),
         "os_v at codes %s in the chain: %s V; h1 at tap code %d: %.4e V" % (
             list(OS_CODES), ", ".join("%.4e" % x for x in os_run), TAP_H1, h1_at),
         "thresholds at trim codes %s: %s V (even slicer; the mid code's is systematic and left out of trim_v); "
         "at level codes %s (error slicer, trim at mid): %s V; preamplifier's gain %.3f; the 5 GHz threshold "
         "is taken equal to this static one (the slicer's preamplifier stays on while it regenerates)" % (
-            list(THR_CODES), ", ".join("%.4e" % x for x in thr_run["trim"]), list(THR_CODES),
+            list(THR_CODES), ", ".join("%.4e" % x for x in thr_run["trim"]), list(LVL_CODES),
             ", ".join("%.4e" % x for x in thr_run["lvl"]), gain),
-    ]
+    ] + dc_notes
     return res
 
 
@@ -817,7 +1028,7 @@ def deck_pulse(env):
                                                     # the end itself met a collapsed time step)
     codes = dict(MID)
     lines = frontend(env["header"], env["netlist"], codes, "static",
-                     "pulse responses of the channel at the pads (victim and far-end crosstalk)", dfe="sums")
+                     "pulse responses of the channel at the pads (victim and far-end crosstalk)", dfe="ctle")
     # the pads are driven by the channel here, not by the port source
     lines = [ln for ln in lines if not ln.split() or ln.split()[0] not in ("ecmi", "vdp", "edn", "rip", "rin")]
     lines = [ln for ln in lines if not ln.startswith("* source:")]
@@ -847,10 +1058,10 @@ def deck_pulse(env):
         "set num_threads=1",
         "set wr_singlescale",
         "option numdgt=10",
-        "save v(pad_p) v(pad_n) v(c1_p) v(c1_n) v(bo_p) v(bo_n)",
+        "save v(pad_p) v(pad_n) v(c1_p) v(c1_n)",
         "* the run ends on a whole ns: ending it at 15.6 or 15.9 ns met a collapsed final time step",
         "tran 1p %.4e 0 2.5p" % (np.ceil((t_stop + 0.3e-9) / 1e-9) * 1e-9),
-        "wrdata pulse.txt v(pad_p)-v(pad_n) v(c1_p)-v(c1_n) v(bo_p)-v(bo_n)",
+        "wrdata pulse.txt v(pad_p)-v(pad_n) v(c1_p)-v(c1_n)",
     ]
     return "\n".join(lines + c + control_tail()) + "\n", ["pulse.txt"]
 
@@ -869,7 +1080,7 @@ def meas_pulse(env, rd, log):
         text = text.replace("tran 1p", "option method=gear gmin=1e-10\ntran 1p").replace(" 0 2.5p\n", " 0 2p\n")
         txt, wall = ng.run(rd, "pulse_gear", text, outs)
     log("pulse", wall)
-    a = ng.read_table(os.path.join(rd, "pulse.txt"), 4, 1000)
+    a = ng.read_table(os.path.join(rd, "pulse.txt"), 3, 1000)
     t, vpad = a[:, 0], a[:, 1]
     tpos = {ln: t0 for ln, sg, t0 in PULSE_SLOTS if sg > 0}
     vic = charac.pulse_from_slots(t, vpad, tpos["vic"], None, TX_AMP, PULSE_DT, PULSE_LEN)
@@ -884,7 +1095,8 @@ def meas_pulse(env, rd, log):
     return {"pulse_dt_s": PULSE_DT, "pulse_victim_v": list(vic), "pulse_fext_v": list(ext), "tx_amp_v": TX_AMP,
             "_notes": ["pulse_*: transient of the channel with the lane's transmitter (one-UI pulses of %.2f V "
                        "differential EMF from idle, per volt of EMF; a +/- pair differed by under 1e-4 V/V at tt), at the pads with rx_term "
-                       "and ctle1 (loaded by ctle2, ugbuf, os_dac and both summers), from the pulse's 50 %% start "
+                       "and ctle1 (loaded by ctle2; nothing past ctle2: ugbuf, os_dac and the summers behind it moved the pads' "
+                       "pulse by under 1e-7 V/V at tt), from the pulse's 50 %% start "
                        "every %.0f ps for %.1f ns; victim peak %.4f V/V at %.0f ps, FEXT peak %.4f V/V; tail in the "
                        "last 100 ps %.2e V/V"
                        % (TX_AMP, PULSE_DT * 1e12, PULSE_LEN * 1e9, pk, x[ipk] * 1e12,
@@ -965,10 +1177,15 @@ def deck_slicer(env, part):
 
 
 def meas_slicer(env, rd, log):
-    text, outs = deck_slicer(env, "sens")
-    txt, wall = run_settled(rd, "slicer_sens", text, outs, log)
-    log("slicer_sens", wall)
-    a = ng.read_table(os.path.join(rd, "slicer_sens.txt"), 4, 1000)
+    # the sensitivity and the loop-time decks are independent: side by side
+    def part(name, rows):
+        def f():
+            text, outs = deck_slicer(env, name)
+            txt, wall = run_settled(rd, "slicer_" + name, text, outs, log)
+            log("slicer_" + name, wall)
+            return ng.read_table(os.path.join(rd, "slicer_%s.txt" % name), 4, rows)
+        return f
+    a, a_loop = parallel([part("sens", 1000), part("loop", 200)])
     t, ck, se, q = (a[:, i] for i in range(4))
     _, sens, _, _ = slicer_schedule("sens")
     rising = charac.crossings(t, ck, 0.0, rising=True)
@@ -1019,11 +1236,7 @@ def meas_slicer(env, rd, log):
     # polarity: the edge is found, not assumed) after the input has reached the summer, after which the
     # summer's output steps by the feedback, starts the loop time; the summer must be settled within 10 %
     # before the next input change
-    text, outs = deck_slicer(env, "loop")
-    txt, wall = run_settled(rd, "slicer_loop", text, outs, log)
-    log("slicer_loop", wall)
-    a = ng.read_table(os.path.join(rd, "slicer_loop.txt"), 4, 200)
-    t, ck, se, q = (a[:, i] for i in range(4))
+    t, ck, se, q = (a_loop[:, i] for i in range(4))
     _, _, loop, _ = slicer_schedule("loop")
     rising = charac.crossings(t, ck, 0.0, rising=True)
     falling = charac.crossings(t, ck, 0.0, rising=False)
@@ -1068,32 +1281,58 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=None, help="parameter file (default $SIGNOFF_DIR/params.txt)")
     ap.add_argument("--only", default="", help="development: comma-separated measurement names")
+    ap.add_argument("--start", default="op", choices=("op", "ic"),
+                    help="development: ic starts the static deck from its settling pass's end state (uic)")
     args = ap.parse_args()
+    global FORCE_IC
+    FORCE_IC = args.start == "ic"
     env = charac.environment()
     rd = env["dir"]
     ng.spiceinit(rd, env["pdk"])
+    ng.set_jobs(default_jobs())
     t0 = time.time()
     timings = []
+    lock = threading.Lock()
 
     def log(name, wall):
-        timings.append((name, wall))
-        print("charac: %s done in %.1f s" % (name, wall), file=sys.stderr, flush=True)
+        with lock:
+            timings.append((name, wall))
+            print("charac: %s done in %.1f s (%.1f CPU s)" % (name, wall, ng.CPU.get(name, float("nan"))),
+                  file=sys.stderr, flush=True)
 
-    steps = [("ac", meas_ac), ("noise", meas_noise), ("codes", meas_codes),
-             ("pulse", meas_pulse), ("slicer", meas_slicer)]
+    # the measurements are independent of each other: they run side by side (ng.jobs() ngspice runs at once); a
+    # run waiting for a slot goes in this order of its measurement, the longest chain (codes: dc_os, static, then
+    # the DACs) first
+    steps = [("codes", meas_codes), ("slicer", meas_slicer), ("pulse", meas_pulse), ("ac", meas_ac),
+             ("noise", meas_noise)]
     only = [s for s in args.only.split(",") if s]
     vals = {}
     notes = []
+    run = [(name, fn) for name, fn in steps if not only or name in only]
     try:
-        for name, fn in steps:
-            if only and name not in only:
-                continue
-            r = fn(env, rd, log)
-            notes += r.pop("_notes", [])
-            vals.update(r)
+        got = parallel([(lambda fn=fn, i=i: (ng.set_priority(i), fn(env, rd, log))[1])
+                        for i, (name, fn) in enumerate(run)])
     except (ng.RunError, ValueError, OSError) as exc:
         print("charac: FAILED: %s" % exc, file=sys.stderr)
         return 1
+    order = ["ac", "noise", "codes", "pulse", "slicer"]          # the notes in the parameter file's order
+    for name, r in sorted(zip([n for n, _ in run], got), key=lambda x: order.index(x[0])):
+        notes += r.pop("_notes", [])
+        vals.update(r)
+    ic = sorted(k for k, v in STARTS.items() if v != "op")
+    if ic:
+        notes.append("start: no DC operating point was found from the settling pass's nodeset for deck%s %s; %s "
+                     "transient%s started from the pass's end state instead (.ic of every node: %s); that start "
+                     "against the operating point's, the same decks at tt: %s" % (
+                         "s" if len(ic) > 1 else "", ", ".join(ic), "their" if len(ic) > 1 else "its",
+                         "s" if len(ic) > 1 else "",
+                         "; ".join("%s with uic, the first slot %.0f ns later" % (k, T_UIC_WAIT * 1e9) for k in ic),
+                         "; ".join("%s: %s" % (k, IC_EFFECT.get((k, STARTS[k]), "not compared")) for k in ic)))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = cpu.ru_utime + cpu.ru_stime
+    print("charac: %d ngspice runs, %.0f CPU s in all, %.0f s wall, %d at once" % (
+        len(ng.CPU), cpu_s, time.time() - t0, ng.jobs()), file=sys.stderr, flush=True)
+    timings = [(n, w, ng.CPU.get(n, float("nan"))) for n, w in timings]
     vals["e_pos"], epos_note = charac.e_pos()
     notes.append(epos_note)
     vals["jitter_rms_s"] = JITTER_RMS
@@ -1106,7 +1345,7 @@ def main():
         return 0
     out = args.out or os.path.join(rd, "params.txt")
     try:
-        charac.write_params(out, env, vals, notes, timings, time.time() - t0)
+        charac.write_params(out, env, vals, notes, timings, time.time() - t0, cpu_s=cpu_s, jobs=ng.jobs())
         charac.read_params(out)
     except (ValueError, OSError) as exc:
         print("charac: FAILED writing the parameter file: %s" % exc, file=sys.stderr)

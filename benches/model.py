@@ -11,13 +11,17 @@ root, in $SIGNOFF_DIR:
 3. rx_train PARAMS SEED (the logic from idle exit around the model) gives train_us, status and
    the codes found (code_<bus>);
 4. rx_stateye PARAMS with those codes (--c1 --c2 --tap --lvl --os --trime --trimo --trimx) gives margin_1e12_ui, eye_height_1e12_mv and the noise
-   and jitter it assumed.
+   and jitter it assumed, and writes the bathtub ($SIGNOFF_DIR/bathtub.txt, for scripts/plot_bathtub.py).
+A training that ends in the sequencer's fail status is a figure, not a crash: train_us is then printed as
+rx_train's whole run (its time-out, which the time to done exceeds), train_done = 0, and the statistical eye
+is taken at the codes the failed training left.
 Everything it prints is `name = value`. It exits non-zero when a step fails, or when a figure is
 missing or not a number.
 """
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -91,7 +95,9 @@ def main():
     if not os.path.isfile(params):
         fail("the characterisation wrote no parameter file")
     t_charac = time.time() - t0
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)       # the characterisation and its ngspice runs
     print("charac_s = %.1f" % t_charac)
+    print("charac_cpu_s = %.1f" % (ru.ru_utime + ru.ru_stime))
 
     # 2. build the model and the logic's bench from their sources into the run folder (both Makefiles take
     #    an output folder: the model's B, the bench's OBJ and MODEL_B), so that nothing of an earlier build
@@ -126,19 +132,28 @@ def main():
     if status not in ("done", "fail"):
         fail("rx_train printed no status = done|fail (got %r)" % status)
     train_us = number(figs, "train_us", "rx_train")
+    limit_us = number(figs, "train_limit_us", "rx_train")
     codes = {}
     for bus in BUSES:
         v = number(figs, "code_%s" % bus, "rx_train")
         if not v.is_integer() or not 0 <= v < (1 << WIDTH[bus]):
             fail("rx_train: code_%s = %s is not a %d-bit code" % (bus, v, WIDTH[bus]))
         codes[bus] = int(v)
-    print("train_us = %.4f" % train_us)
+    if status == "done":
+        print("train_us = %.4f" % train_us)
+    else:
+        # The loops never finished: the time to done is not a number. The figure printed is the length of
+        # the run that rx_train allows (its time-out), which the time to done exceeds, so the row fails as
+        # it should; the phase and the instant of the fail status are printed beside it.
+        print("# the training ended in status fail in phase %s at %.3f us: the offset loop and the tap's LMS "
+              "never both finished; train_us is printed as rx_train's whole run, %.3f us, which the time "
+              "to done exceeds" % (figs.get("fail_phase", "?"), train_us, limit_us))
+        print("train_us = %.4f" % limit_us)
+        print("train_fail_at_us = %.4f" % train_us)
     print("train_done = %d" % (1 if status == "done" else 0))
     for bus in BUSES:
         print("code_%s = %d" % (bus, codes[bus]))
     print("train_s = %.1f" % wall)
-    if status != "done":
-        fail("the training ended in status fail")
 
     # 4. statistical eye at the codes found
     c1 = codes["c1rs"] + 8 * codes["c1cs"]
@@ -146,6 +161,7 @@ def main():
     cmd = [stateye, params, "--c1", str(c1), "--c2", str(c2)]
     for bus in ("tap", "lvl", "os", "trime", "trimo", "trimx"):
         cmd += ["--%s" % bus, str(codes[bus])]
+    cmd += ["--bathtub", os.path.join(rundir, "bathtub.txt")]
     rc, out, wall = run(cmd, rundir, os.path.join(rundir, "rx_stateye.log"), 900)
     if rc != 0:
         fail("rx_stateye failed (exit %d):\n%s" % (rc, tail(out)))

@@ -1,10 +1,15 @@
 #!/usr/bin/env bash
 # Bench `offset` (a signoff command bench, once a sample): the three slicers' offsets before and after
-# the offset loop, in three ngspice runs of benches/offset.sp on the sample's netlist (the deck's
-# header says what each pass does). Each run deck is signoff's header, its netlist, parents/dfe.sp,
-# the node set of the previous pass (written by ngspice's wrnodev in this run folder, .ic lines read
-# as .nodeset), then benches/offset.sp; the pass is chosen by -D offset_pass=N.
-# Prints the figures as `name = value`; exits non-zero when any run fails.
+# the offset loop, at each slicer's tracking master (benches/offset.sp's header says what is measured
+# and what each pass does), in seven ngspice runs of benches/offset.sp on the sample's netlist: settle
+# at ck 0 and ck 1 (the two static clock levels), pretrim at ck 0 (even and error slicers) and ck 1
+# (odd slicer), the loop, trimmed at ck 0 and ck 1. Each run deck is signoff's header, its netlist,
+# parents/dfe.sp, the node set of the pass it starts from (written by ngspice's wrnodev in this run
+# folder, .ic lines read as .nodeset), then benches/offset.sp; the pass is chosen by -D offset_pass=N,
+# the clock level by -D offset_ck=0|1.
+# A pass whose transient's time step collapsed ("timestep too small") runs once more with another step
+# limit and solver (-D offset_robust=1); offset_retries counts those reruns. Prints the figures as
+# `name = value`; exits non-zero when any run fails, a retried one included.
 set -euo pipefail
 ROOT=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
@@ -26,16 +31,33 @@ deck() {  # deck NAME NODESET-FILE-OR-EMPTY
   } > "$1.sp"
 }
 
-run() {  # run NAME ARGS...
-  local name=$1; shift
-  local t0=$SECONDS
-  if ! ngspice -b "$@" "$name.sp" > "$name.log" 2>&1; then
-    echo "offset: ngspice $name failed:" >&2; tail -25 "$name.log" >&2; exit 1
-  fi
+bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run
   # (a stop of the loop's transient prints "doAnalyses: pause requested": not a failure)
-  local bad
-  bad=$(grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*singular matrix|.*gmin stepping failed)' "$name.log" \
-        | grep -v 'doAnalyses: pause requested' || true)
+  grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*singular matrix|.*gmin stepping failed)' "$1" \
+    | grep -v 'doAnalyses: pause requested' || true
+}
+
+retries=0
+run() {  # run NAME ARGS...: one pass; a transient whose time step collapsed is run once more, whole,
+         # with -D offset_robust=1 (benches/offset.sp's header); any other failure, or a second one, exits 1
+  local name=$1; shift
+  local t0=$SECONDS robust=0 rc bad
+  while :; do
+    rc=0
+    ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
+    bad=$(bad_lines "$name.log")
+    if [ $robust = 0 ] && grep -qi 'timestep too small' "$name.log"; then
+      echo "offset: $name: time step too small; run again with a 20 ps step limit (the first log is $name.trap.log):" >&2
+      echo "$bad" | head -3 >&2
+      mv "$name.log" "$name.trap.log"
+      robust=1; retries=$((retries + 1))
+      continue
+    fi
+    break
+  done
+  if [ $rc != 0 ]; then
+    echo "offset: ngspice $name failed (exit $rc):" >&2; tail -25 "$name.log" >&2; exit 1
+  fi
   if [ -n "$bad" ]; then
     echo "offset: ngspice $name reported:" >&2
     echo "$bad" | head -5 >&2
@@ -52,26 +74,55 @@ fig() {  # fig LOG NAME: the value printed as `NAME = value`, or fail
   echo "$v"
 }
 
-rm -f offset_settle.ic offset_loop.ic
-deck settle ""
-run settle -D offset_pass=1
-[ -s offset_settle.ic ] || { echo "offset: settle wrote no node set" >&2; exit 1; }
-sed -n 's/^\.ic /.nodeset /p' offset_settle.ic > nodeset_settle.inc
-deck loop nodeset_settle.inc
-run loop -D offset_pass=2
-[ -s offset_loop.ic ] || { echo "offset: loop wrote no node set" >&2; exit 1; }
-sed -n 's/^\.ic /.nodeset /p' offset_loop.ic > nodeset_loop.inc
+nodeset() {  # nodeset IC-FILE INC-FILE: wrnodev's .ic lines as .nodeset lines
+  [ -s "$1" ] || { echo "offset: no node set $1" >&2; exit 1; }
+  sed -n 's/^\.ic /.nodeset /p' "$1" > "$2"
+  [ -s "$2" ] || { echo "offset: node set $1 has no .ic line" >&2; exit 1; }
+}
+
+rm -f offset_settle_ck0.ic offset_settle_ck1.ic offset_loop_ck0.ic offset_loop_ck1.ic
+for c in 0 1; do
+  deck settle$c ""
+  run settle$c -D offset_pass=1 -D offset_ck=$c
+  nodeset offset_settle_ck$c.ic nodeset_settle_ck$c.inc
+  deck pre$c nodeset_settle_ck$c.inc
+  run pre$c -D offset_pass=2 -D offset_ck=$c
+done
+val() {  # val LOG NAME: the figure, or exit 1 (set -e: a failed substitution in an assignment exits)
+  local v
+  v=$(fig "$1" "$2")
+  echo "$v"
+}
+ge=$(val pre0.log gain_even); gx=$(val pre0.log gain_err); go=$(val pre1.log gain_odd)
+deck loop nodeset_settle_ck0.inc
+run loop -D offset_pass=3 -D offset_ck=0 -D gain_even=$ge -D gain_err=$gx -D gain_odd=$go
 args=()
-for n in code_os code_trime code_trimo code_trimx gain_even gain_odd gain_err; do
-  args+=(-D "$n=$(fig loop.log $n)")
+for n in code_os code_trime code_trimo code_trimx; do
+  v=$(val loop.log $n)
+  args+=(-D "$n=$v")
 done
-deck final nodeset_loop.inc
-run final -D offset_pass=3 "${args[@]}"
-for n in gain_even gain_odd gain_err pretrim_even_mv pretrim_odd_mv pretrim_err_mv code_os_even code_os_odd \
-         code_os code_trime code_trimo code_trimx dac_rails loop_steps_simulated loop_steps_cached \
-         loop_min_margin_mv loop_tran_even_mv loop_tran_odd_mv loop_tran_err_mv pretrim_mv; do
-  echo "$n = $(fig loop.log $n)"
+for c in 0 1; do
+  nodeset offset_loop_ck$c.ic nodeset_loop_ck$c.inc
+  deck final$c nodeset_loop_ck$c.inc
+  run final$c -D offset_pass=4 -D offset_ck=$c "${args[@]}"
 done
-for n in trimmed_even_mv trimmed_odd_mv trimmed_err_mv trimmed_mv; do
-  echo "$n = $(fig final.log $n)"
-done
+out() {  # out LOG NAME...: print each figure as `NAME = value`
+  local log=$1 n v; shift
+  for n in "$@"; do v=$(val "$log" "$n"); echo "$n = $v"; done
+}
+worst() {  # worst A B C: the largest of three figures
+  printf '%s\n' "$@" | awk 'NR == 1 || $1 > m {m = $1} END {print m}'
+}
+out pre0.log gain_even gain_err pretrim_even_mv pretrim_err_mv pretrim_even_signed_mv pretrim_err_signed_mv \
+  preamp_pretrim_even_mv preamp_pretrim_err_mv
+out pre1.log gain_odd pretrim_odd_mv pretrim_odd_signed_mv preamp_pretrim_odd_mv
+out loop.log code_os_even code_os_odd code_os code_trime code_trimo code_trimx dac_rails loop_steps_simulated \
+  loop_steps_cached loop_clock_changes loop_min_margin_mv loop_tran_even_mv loop_tran_odd_mv loop_tran_err_mv
+out final0.log trimmed_even_mv trimmed_err_mv trimmed_even_signed_mv trimmed_err_signed_mv preamp_trimmed_even_mv \
+  preamp_trimmed_err_mv
+out final1.log trimmed_odd_mv trimmed_odd_signed_mv preamp_trimmed_odd_mv
+pe=$(val pre0.log pretrim_even_mv); po=$(val pre1.log pretrim_odd_mv); px=$(val pre0.log pretrim_err_mv)
+te=$(val final0.log trimmed_even_mv); to=$(val final1.log trimmed_odd_mv); tx=$(val final0.log trimmed_err_mv)
+echo "pretrim_mv = $(worst "$pe" "$po" "$px")"
+echo "trimmed_mv = $(worst "$te" "$to" "$tx")"
+echo "offset_retries = $retries"

@@ -4,46 +4,69 @@
 * ctle1, ctle2, ugbuf with os_dac at its outputs, and the dfe parent (both summers, the even, odd
 * and error slicers, the tap DACs, the three trim DACs and the level DAC).
 *
-* What is measured (DC): each slicer's always-on preamplifier has its outputs on the trim nodes
-* it_p/it_n (where the trim and level DACs sink their currents), so m = v(it_p) - v(it_n) follows the
-* slicer's input whatever the clock does, and the decision at the clock edge is the sign of m. The
-* slicer's threshold referred to the pads is
-*     vth = -m(0) / g,   g = (m(+delta) - m(-delta)) / (2 delta),
-* with the pad input at 0 and +-delta (2 mV differential): the offset of the whole path (CTLE,
-* buffer, summer and the slicer's preamplifier) at the CTLE code below. The clock is held static
-* (ck_p low). Not in this figure: the mismatch of the master's limiting pair, hold pair and slave,
-* which is divided by the preamplifier's gain and acts only while the master regenerates.
+* What is measured (DC): each slicer's decision is the state of its master latch when the clock
+* edge comes, and the master tracks its input while its clock is low (the hold tail dumped, the
+* input pair on the preamplifier's outputs it_p/it_n into the loads on mp/mn). So a slicer's
+* threshold is the pad input at which its TRACKING master's nodes cross:
+*     vth: m(vth) = 0,   m = v(mp) - v(mn) of that slicer's master,
+* with its clock held at the level where its master tracks: ck_p low for the even and error
+* slicers, ck_p high for the odd slicer (its clock pins are swapped in the dfe). The clock levels
+* are two operating points, each from its own settling pass's node set (the master that does not
+* track holds, a bistable with no DC state of its own). vth is found by secant steps on the pad
+* input from 0 and -m(0)/g, g = (m(+delta) - m(-delta)) / (2 delta) (2 mV differential), each
+* step an operating point, until two steps lie within 5 uV (the master is a limiter, so the
+* linear figure -m(0)/g is not the crossing when the offset is large). This takes in the whole
+* path (CTLE, buffer, summer, the preamplifier and the master's input pair and loads) at the CTLE
+* code below. Not in it: the hold pair's and the slave's mismatch (they act after the edge, on
+* the master's tracked difference), and noise. The preamplifier's threshold (its outputs it_p /
+* it_n crossing, linear from +-delta) is printed as well (preamp_*), for comparison only.
 *
 * The offset loop (the steps of rx_offset_loop and its counter rx_updn, with the transmitter idle and
 * the tap at zero), on the decisions at zero input: os_dac balances the even slicer, then the odd
 * slicer, and takes the midpoint of the two codes; then each trim DAC balances its own slicer (the
 * error slicer's level DAC at mid-code, zero level). Each counter shifts gear as rx_updn does (see
-* the control section). Here a decision is the sign of m at zero input: the loop's window of idle
-* samples counts the same sign when noise is small against the offset, and dithers about the same
-* code when it is not.
+* the control section). Here a decision is the sign of m at zero input, the slicer's clock at its
+* tracking level: the loop's window of idle samples counts the same sign when noise is small
+* against the offset, and dithers about the same code when it is not. The trims are run in the
+* order odd, even, error (the logic's order is even, odd, error): each trim DAC sinks into its
+* own slicer only, so the codes do not depend on the order, and the clock changes level twice,
+* not four times.
 * Printed: pretrim_mv (the worst of the three |vth| at mid codes) and trimmed_mv (the worst |vth|
 * after the loop), in mV at the pads, and each slicer's figures and final codes.
 * CTLE code: c1 37 (rs 5, cs 4) and c2 37, the lane's code.
 * Codes are pins through 1 kohm from bench sources at 0 or vddl (set by alter).
-* Run as a command bench (benches/offset.sh), three ngspice runs a sample on the same netlist (the
+* Run as a command bench (benches/offset.sh), seven ngspice runs a sample on the same netlist (the
 * same mismatch draw: signoff's header, its netlist, parents/dfe.sp, then this file), the pass chosen
-* by -D offset_pass=N:
-*   1 settle: a 20 ns transient from uic, supplies, reference, clock levels and code pins ramped from
-*     0 over 1 ns (static clocks, mid codes); the latches take a state; wrnodev writes every node.
-*   2 loop: the DC operating point at mid codes from a .nodeset of every node of pass 1 (plain
-*     Newton from near its answer: with static clocks three latches hold and gmin/source stepping do
-*     not pass their metastable point, see the failures record), the gains and pretrim figures from
-*     DC points at -delta, 0, +delta; then the offset loop on one transient from that operating
-*     point: at each step the code sources are altered and the transient resumes for TS = 3 ns, and
-*     m is read at its end (a code step from a DC point is a jump of the DAC switches that Newton's
-*     method does not follow; the transient does). A decision already taken at a code is not
-*     simulated again (DC has no memory). After the loop the codes found settle for 15 ns and
-*     wrnodev writes every node again.
-*   3 final: the DC operating point at the codes found, from a .nodeset of pass 2's last state: the
-*     trimmed figures (exact DC), over the gains of pass 2.
-* Transient readings against DC (tt, sample 1, os 64 -> 65): 5 uV at 2 ns, 10 uV at 4 ns, 3 uV at
-* 20 ns (self-heating tail), against 377 uV a code step of m: the loop's decisions are those of DC
-* except within a few percent of an LSB of a tie.
+* by -D offset_pass=N and the clock level by -D offset_ck=0 (ck_p low) or 1 (ck_p high):
+*   1 settle (twice, ck 0 and ck 1): a 20 ns transient from uic, supplies, reference, clock levels
+*     and code pins ramped from 0 over 1 ns (static clocks, mid codes); the latches take a state;
+*     wrnodev writes every node.
+*   2 pretrim (twice, ck 0 and ck 1): the DC operating point at mid codes from a .nodeset of every
+*     node of that level's pass 1 (plain Newton from near its answer: with static clocks the holding
+*     latches are bistable and gmin/source stepping do not pass their metastable point, see the
+*     failures record), then the thresholds of the slicers that track at that level, as above.
+*   3 loop: the offset loop on one transient from the ck 0 operating point at mid codes: at each
+*     step the code sources are altered and the transient resumes for TS = 3 ns, and m of the
+*     slicer being balanced is read at its end (a code step from a DC point is a jump of the DAC
+*     switches that Newton's method does not follow; the transient does). When a step needs the
+*     other clock level the clock sources are altered and the transient resumes NSW steps before the
+*     next decision (the hold tails change path: their self-heating settles). A decision already
+*     taken at a code is not simulated again (DC has no memory). After the loop the codes found
+*     settle for 15 ns at ck 0 and wrnodev writes every node, then the same at ck 1.
+*   4 trimmed (twice, ck 0 and ck 1): the DC operating point at the codes found, from a .nodeset of
+*     that level's last state of pass 3: the trimmed thresholds, as in pass 2.
+* The clock is a pair of static sources through 25 ohm a leg; a change of level in pass 3 is a step
+* of the sources (an operating-point change, not a clock edge that is measured: the decision is read
+* NSW steps later).
+* Retry (benches/offset.sh): a pass whose transient stops with "timestep too small" runs once more,
+* whole, with -D offset_robust=1: a largest step of 20 ps in place of 100 ps, and pass 1 on the sparse
+* solver in place of KLU (another step sequence and another solver). A pass that fails again, or fails
+* otherwise, fails the run: no figure comes from a failed transient. (tt sample 3: a NaN in the
+* self-heating of lvl_dac's reference HBT at 8.53 ns of pass 1, as vb came up; the failures record.)
+* Transient readings against DC (tt, sample 1, os 64 -> 65, at the preamplifier's outputs): 5 uV at
+* 2 ns, 10 uV at 4 ns, 3 uV at 20 ns (self-heating tail), against 377 uV a code step of m: the
+* loop's decisions are those of DC except within a few percent of an LSB of a tie. Pass 3 prints its
+* own readings after the loop (loop_tran_*) next to pass 4's DC figures.
 * Models and standard cells: signoff's header and netlist.
 .param vdd=2.5
 .param vddl=1.2
@@ -58,7 +81,8 @@ vin sip cmi dc 0
 ein sin cmi sip cmi -1
 rsp sip pad_p 50
 rsn sin pad_n 50
-* clock: static, 25 ohm a leg, ck_p low
+* clock: static, 25 ohm a leg, ck_p low (the even and error masters track); pass 2 and 4 at
+* -D offset_ck=1 and pass 3 between its jobs alter it to ck_p high (the odd master tracks)
 vckp ckp_e 0 {vdd-0.3}
 vckn ckn_e 0 {vdd}
 rckp ckp_e ck_p 25
@@ -171,14 +195,32 @@ cdx_n dx_n 0 20f
 .control
 set num_threads=1
 option method=gear
+* the transients' largest step: 100 ps; 20 ps on the retry (-D offset_robust=1, see the header)
+set tmx = 100p
+if $offset_robust = 1
+  set tmx = 20p
+end
+* the clock's two static levels, from the sources' values: ck_p low (ck_lo on ck_p, ck_hi on ck_n)
+* or high (swapped)
+let ck_lo = @vckp[dc]
+let ck_hi = @vckn[dc]
+let ckp_end = ck_lo
+let ckn_end = ck_hi
+if $offset_ck = 1
+  let ckp_end = ck_hi
+  let ckn_end = ck_lo
+end
 if $offset_pass = 1
-  * ---- pass 1: settle from ramped supplies (uic), mid codes, static clocks ----
-  option klu
+  * ---- pass 1: settle from ramped supplies (uic), mid codes, static clocks at level offset_ck ----
+  * KLU (the sparse solver on the retry)
+  if $offset_robust = 0
+    option klu
+  end
   alter @vcc[pwl] = [ 0 0 1e-9 2.5 ]
   alter @vddl[pwl] = [ 0 0 1e-9 1.2 ]
   alter @iref[pwl] = [ 0 0 1e-9 100e-6 ]
-  alter @vckp[pwl] = [ 0 0 1e-9 2.2 ]
-  alter @vckn[pwl] = [ 0 0 1e-9 2.5 ]
+  alter @vckp[pwl] = [ 0 0 1e-9 $&ckp_end ]
+  alter @vckn[pwl] = [ 0 0 1e-9 $&ckn_end ]
   alter @vc1r0[pwl] = [ 0 0 1e-9 1.2 ]
   alter @vc1r2[pwl] = [ 0 0 1e-9 1.2 ]
   alter @vc1c2[pwl] = [ 0 0 1e-9 1.2 ]
@@ -189,22 +231,305 @@ if $offset_pass = 1
   alter @vte5[pwl] = [ 0 0 1e-9 1.2 ]
   alter @vto5[pwl] = [ 0 0 1e-9 1.2 ]
   alter @vtx5[pwl] = [ 0 0 1e-9 1.2 ]
-  save v(xdfe.ite_p) v(xdfe.ite_n) v(vcc) v(os6) v(vb)
+  save v(xdfe.ite_p) v(xdfe.ite_n) v(vcc) v(os6) v(vb) v(ck_p) v(ck_n)
   stop when time = 20n
-  tran 10p 21n 0 100p uic
+  tran 10p 21n 0 $tmx uic
   let n = length(time)
   let vcc_end = v(vcc)[n-1]
   let os6_end = v(os6)[n-1]
   let vb_end = v(vb)[n-1]
+  let ck_end = v(ck_p)[n-1] - v(ck_n)[n-1]
   echo "settle_vcc = $&vcc_end"
   echo "settle_os6 = $&os6_end"
   echo "settle_vb = $&vb_end"
-  wrnodev offset_settle.ic
+  echo "settle_ck = $&ck_end"
+  if $offset_ck = 1
+    wrnodev offset_settle_ck1.ic
+  else
+    wrnodev offset_settle_ck0.ic
+  end
   echo "DONE"
   quit
 end
 if $offset_pass = 3
-  * ---- pass 3: DC at the codes found (from -D), trimmed figures ----
+  * ---- pass 3: the loop on one transient from the ck 0 operating point at mid codes ----
+  set gev = "$gain_even"
+  set gov = "$gain_odd"
+  set gxv = "$gain_err"
+  * the loop's transient: one stop every TS; at most NST steps; NSW steps after a change of clock level
+  let ts = 3e-9
+  let nst = 260
+  let nsw = 2
+  let kk = 1
+  while kk <= nst
+    let tk = kk * ts
+    stop when time = $&tk
+    let kk = kk + 1
+  end
+  let tstop = (nst + 1) * ts
+  set tstops = "$&tstop"
+  save v(xdfe.xsle.mp) v(xdfe.xsle.mn) v(xdfe.xslo.mp) v(xdfe.xslo.mn) v(xdfe.xslx.mp) v(xdfe.xslx.mn)
+  let started = 0
+  let nsim = 0
+  let ncached = 0
+  let nswitch = 0
+  let cklev = 0
+  let os_e = 64
+  let os_o = 64
+  let os_f = 64
+  let c_e = 32
+  let c_o = 32
+  let c_x = 32
+  let rails = 0
+  let minmargin = 1
+  * jobs: 1 os on the even slicer (ck 0), 2 os on the odd slicer (ck 1), 4 the odd trim (ck 1),
+  * 3 the even trim (ck 0), 5 the error trim (ck 0)
+  foreach job 1 2 4 3 5
+    let cache = vector(128) * 0
+    let cmax = 63
+    let step = 4
+    let code = 32
+    if $job < 3
+      let cmax = 127
+      let step = 8
+    end
+    if $job = 1
+      let code = 64
+    end
+    if $job = 2
+      let code = os_e
+    end
+    * the clock level where this job's slicer tracks
+    let want = 0
+    if $job = 2
+      let want = 1
+    end
+    if $job = 4
+      let want = 1
+    end
+    if started = 1
+      if want = cklev
+        let dummy = 0
+      else
+        if want = 1
+          alter vckp dc = $&ck_hi
+          alter vckn dc = $&ck_lo
+        else
+          alter vckp dc = $&ck_lo
+          alter vckn dc = $&ck_hi
+        end
+        let cklev = want
+        let nswitch = nswitch + 1
+        foreach st 1 2
+          resume
+        end
+      end
+    end
+    let havel = 0
+    let lastup = 0
+    let rev = 0
+    let done = 0
+    while done = 0
+      let ci = code
+      if cache[ci] = 0
+        let k = 0
+        if $job < 3
+          foreach bt 0 1 2 3 4 5 6
+            let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+            let vv = bit * 1.2
+            alter vos$bt dc = $&vv
+            let k = k + 1
+          end
+        end
+        if $job = 3
+          foreach bt 0 1 2 3 4 5
+            let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+            let vv = bit * 1.2
+            alter vte$bt dc = $&vv
+            let k = k + 1
+          end
+        end
+        if $job = 4
+          foreach bt 0 1 2 3 4 5
+            let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+            let vv = bit * 1.2
+            alter vto$bt dc = $&vv
+            let k = k + 1
+          end
+        end
+        if $job = 5
+          foreach bt 0 1 2 3 4 5
+            let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+            let vv = bit * 1.2
+            alter vtx$bt dc = $&vv
+            let k = k + 1
+          end
+        end
+        if nsim + nsw * nswitch >= nst - 12
+          echo "ERROR: the loop needs more than $&nst steps"
+          quit 1
+        end
+        if started = 0
+          tran 10p $tstops 0 $tmx
+          let started = 1
+        else
+          resume
+        end
+        let nsim = nsim + 1
+        let n = length(time)
+        let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
+        let gj = $gev
+        if $job = 2
+          let a = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
+          let gj = $gov
+        end
+        if $job = 4
+          let a = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
+          let gj = $gov
+        end
+        if $job = 5
+          let a = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
+          let gj = $gxv
+        end
+        * decision 1 at zero input (the master's mp above mn): the threshold is below zero
+        let marg = abs(a / gj) * 1000
+        if marg < minmargin
+          let minmargin = marg
+        end
+        if a / gj > 0
+          let cache[ci] = 1
+        else
+          let cache[ci] = -1
+        end
+      else
+        let ncached = ncached + 1
+      end
+      let up = 0
+      if cache[ci] > 0
+        let up = 1
+      end
+      if havel = 1
+        if up = lastup
+          let dummy = 0
+        else
+          if step = 1
+            let rev = rev + 1
+          else
+            let step = floor(step / 2)
+          end
+        end
+      end
+      let havel = 1
+      let lastup = up
+      if rev >= 4
+        let done = 1
+      else
+        if up = 1
+          let code = code + step
+        else
+          let code = code - step
+        end
+        if code < 0
+          let code = 0
+          let rails = rails + 1
+          let done = 1
+        end
+        if code > cmax
+          let code = cmax
+          let rails = rails + 1
+          let done = 1
+        end
+      end
+    end
+    if $job = 1
+      let os_e = code
+    end
+    if $job = 2
+      let os_o = code
+      let os_f = floor((os_e + os_o + 1) / 2)
+      let k = 0
+      foreach bt 0 1 2 3 4 5 6
+        let bit = floor(os_f / 2^k) - 2 * floor(os_f / 2^(k+1))
+        let vv = bit * 1.2
+        alter vos$bt dc = $&vv
+        let k = k + 1
+      end
+    end
+    if $job = 3
+      let c_e = code
+      let k = 0
+      foreach bt 0 1 2 3 4 5
+        let bit = floor(c_e / 2^k) - 2 * floor(c_e / 2^(k+1))
+        let vv = bit * 1.2
+        alter vte$bt dc = $&vv
+        let k = k + 1
+      end
+    end
+    if $job = 4
+      let c_o = code
+      let k = 0
+      foreach bt 0 1 2 3 4 5
+        let bit = floor(c_o / 2^k) - 2 * floor(c_o / 2^(k+1))
+        let vv = bit * 1.2
+        alter vto$bt dc = $&vv
+        let k = k + 1
+      end
+    end
+    if $job = 5
+      let c_x = code
+      let k = 0
+      foreach bt 0 1 2 3 4 5
+        let bit = floor(c_x / 2^k) - 2 * floor(c_x / 2^(k+1))
+        let vv = bit * 1.2
+        alter vtx$bt dc = $&vv
+        let k = k + 1
+      end
+    end
+  end
+  * the codes found settle for five steps at ck 0 (the last job's level), every node is written for
+  * pass 4 at ck 0; then the same at ck 1
+  if cklev = 1
+    echo "ERROR: the last job is not at ck 0"
+    quit 1
+  end
+  foreach st 1 2 3 4 5
+    resume
+  end
+  let n = length(time)
+  let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
+  let b = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
+  let tr_e = abs(a / $gev) * 1000
+  let tr_x = abs(b / $gxv) * 1000
+  wrnodev offset_loop_ck0.ic
+  alter vckp dc = $&ck_hi
+  alter vckn dc = $&ck_lo
+  foreach st 1 2 3 4 5
+    resume
+  end
+  let n = length(time)
+  let c = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
+  let tr_o = abs(c / $gov) * 1000
+  wrnodev offset_loop_ck1.ic
+  echo "code_os_even = $&os_e"
+  echo "code_os_odd = $&os_o"
+  echo "code_os = $&os_f"
+  echo "code_trime = $&c_e"
+  echo "code_trimo = $&c_o"
+  echo "code_trimx = $&c_x"
+  echo "dac_rails = $&rails"
+  echo "loop_steps_simulated = $&nsim"
+  echo "loop_steps_cached = $&ncached"
+  echo "loop_clock_changes = $&nswitch"
+  echo "loop_min_margin_mv = $&minmargin"
+  echo "loop_tran_even_mv = $&tr_e"
+  echo "loop_tran_odd_mv = $&tr_o"
+  echo "loop_tran_err_mv = $&tr_x"
+  echo "DONE"
+  quit
+end
+* ---- passes 2 and 4: DC thresholds of the slicers whose masters track at level offset_ck ----
+if $offset_pass = 4
+  * the codes found (from -D)
   let cset = $code_os
   let k = 0
   foreach bt 0 1 2 3 4 5 6
@@ -237,313 +562,174 @@ if $offset_pass = 3
     alter vtx$bt dc = $&vv
     let k = k + 1
   end
+end
+alter vckp dc = $&ckp_end
+alter vckn dc = $&ckn_end
+* slot a: the even slicer (ck 0) or the odd slicer (ck 1); slot b: the error slicer (ck 0 only).
+* stage 1: pads at -delta, 2: +delta, 3: 0 (the gains), 4: secant steps of slot a, then of slot b
+let dlt = 0.002
+let nslot = 2
+if $offset_ck = 1
+  let nslot = 1
+end
+let stage = 1
+let slot = 1
+let xv = 0 - dlt
+let xq = 0
+let rq = 0
+let it = 0
+let nops = 0
+let fin = 0
+let tha = 0
+let thb = 0
+let ita = 0
+let itb = 0
+while fin = 0
+  alter vin dc = $&xv
   op
-  let a = v(xdfe.ite_p) - v(xdfe.ite_n)
-  let b = v(xdfe.itx_p) - v(xdfe.itx_n)
-  let c = v(xdfe.ito_p) - v(xdfe.ito_n)
-  let post_e = abs(a / $gain_even) * 1000
-  let post_o = abs(c / $gain_odd) * 1000
-  let post_x = abs(b / $gain_err) * 1000
-  let post = post_e
-  if post_o > post
-    let post = post_o
+  let ta = v(xdfe.xsle.mp) - v(xdfe.xsle.mn)
+  let tb = v(xdfe.xslx.mp) - v(xdfe.xslx.mn)
+  let ua = v(xdfe.ite_p) - v(xdfe.ite_n)
+  let ub = v(xdfe.itx_p) - v(xdfe.itx_n)
+  if $offset_ck = 1
+    let ta = v(xdfe.xslo.mp) - v(xdfe.xslo.mn)
+    let ua = v(xdfe.ito_p) - v(xdfe.ito_n)
   end
-  if post_x > post
-    let post = post_x
-  end
-  echo "trimmed_even_mv = $&post_e"
-  echo "trimmed_odd_mv = $&post_o"
-  echo "trimmed_err_mv = $&post_x"
-  echo "trimmed_mv = $&post"
-  echo "DONE"
-  quit
-end
-* ---- pass 2: DC gains and pretrim at mid codes, then the loop on one transient ----
-alter vin dc = -0.002
-op
-let a = v(xdfe.ite_p) - v(xdfe.ite_n)
-let b = v(xdfe.itx_p) - v(xdfe.itx_n)
-let c = v(xdfe.ito_p) - v(xdfe.ito_n)
-set me1 = "$&a"
-set mx1 = "$&b"
-set mo1 = "$&c"
-alter vin dc = 0.002
-op
-let a = v(xdfe.ite_p) - v(xdfe.ite_n)
-let b = v(xdfe.itx_p) - v(xdfe.itx_n)
-let c = v(xdfe.ito_p) - v(xdfe.ito_n)
-set me3 = "$&a"
-set mx3 = "$&b"
-set mo3 = "$&c"
-alter vin dc = 0
-op
-let a = v(xdfe.ite_p) - v(xdfe.ite_n)
-let b = v(xdfe.itx_p) - v(xdfe.itx_n)
-let c = v(xdfe.ito_p) - v(xdfe.ito_n)
-set me2 = "$&a"
-set mx2 = "$&b"
-set mo2 = "$&c"
-destroy all
-setplot const
-let g_even = ($me3 - $me1) / 0.004
-let g_odd = ($mo3 - $mo1) / 0.004
-let g_err = ($mx3 - $mx1) / 0.004
-if abs(g_even) < 1e-6
-  echo "ERROR: even slicer gain is zero"
-  quit 1
-end
-if abs(g_odd) < 1e-6
-  echo "ERROR: odd slicer gain is zero"
-  quit 1
-end
-if abs(g_err) < 1e-6
-  echo "ERROR: error slicer gain is zero"
-  quit 1
-end
-let pre_e = abs($me2 / g_even) * 1000
-let pre_o = abs($mo2 / g_odd) * 1000
-let pre_x = abs($mx2 / g_err) * 1000
-let pre = pre_e
-if pre_o > pre
-  let pre = pre_o
-end
-if pre_x > pre
-  let pre = pre_x
-end
-echo "gain_even = $&g_even"
-echo "gain_odd = $&g_odd"
-echo "gain_err = $&g_err"
-echo "pretrim_even_mv = $&pre_e"
-echo "pretrim_odd_mv = $&pre_o"
-echo "pretrim_err_mv = $&pre_x"
-echo "pretrim_mv = $&pre"
-set gev = "$&g_even"
-set gov = "$&g_odd"
-set gxv = "$&g_err"
-* the loop's transient: one stop every TS; at most NST steps
-let ts = 3e-9
-let nst = 220
-let kk = 1
-while kk <= nst
-  let tk = kk * ts
-  stop when time = $&tk
-  let kk = kk + 1
-end
-let tstop = (nst + 1) * ts
-set tstops = "$&tstop"
-save v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.ito_p) v(xdfe.ito_n) v(xdfe.itx_p) v(xdfe.itx_n)
-let started = 0
-let nsim = 0
-let ncached = 0
-let os_e = 64
-let os_o = 64
-let os_f = 64
-let c_e = 32
-let c_o = 32
-let c_x = 32
-let rails = 0
-let minmargin = 1
-foreach job 1 2 3 4 5
-  let cache = vector(128) * 0
-  let cmax = 63
-  let step = 4
-  let code = 32
-  if $job < 3
-    let cmax = 127
-    let step = 8
-  end
-  if $job = 1
-    let code = 64
-  end
-  if $job = 2
-    let code = os_e
-  end
-  let havel = 0
-  let lastup = 0
-  let rev = 0
-  let done = 0
-  while done = 0
-    let ci = code
-    if cache[ci] = 0
-      let k = 0
-      if $job < 3
-        foreach bt 0 1 2 3 4 5 6
-          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-          let vv = bit * 1.2
-          alter vos$bt dc = $&vv
-          let k = k + 1
-        end
+  set sta = "$&ta"
+  set stb = "$&tb"
+  set sua = "$&ua"
+  set sub = "$&ub"
+  destroy all
+  setplot const
+  let ra = $sta
+  let rb = $stb
+  let pa = $sua
+  let pb = $sub
+  let nops = nops + 1
+  if stage = 4
+    let r = ra
+    if slot = 2
+      let r = rb
+    end
+    let it = it + 1
+    if abs(r - rq) < 1e-12
+      echo "ERROR: slot $&slot: the master's difference did not move between secant steps"
+      quit 1
+    end
+    let xn = xv - r * (xv - xq) / (r - rq)
+    if abs(xn) > 0.4
+      echo "ERROR: slot $&slot: the threshold lies beyond +-0.4 V at the pads (secant step to $&xn V)"
+      quit 1
+    end
+    if it > 12
+      echo "ERROR: slot $&slot: no threshold within 12 secant steps"
+      quit 1
+    end
+    let xq = xv
+    let rq = r
+    let xv = xn
+    if abs(xn - xq) < 5e-6
+      if slot = 1
+        let tha = xn
+        let ita = it
+      else
+        let thb = xn
+        let itb = it
       end
-      if $job = 3
-        foreach bt 0 1 2 3 4 5
-          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-          let vv = bit * 1.2
-          alter vte$bt dc = $&vv
-          let k = k + 1
-        end
+      let slot = slot + 1
+      let it = 0
+      if slot > nslot
+        let fin = 1
+      else
+        * slot b from its own start: 0 and -m(0)/g
+        let xq = 0
+        let rq = rb0
+        let xv = 0 - rb0 / gb
       end
-      if $job = 4
-        foreach bt 0 1 2 3 4 5
-          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-          let vv = bit * 1.2
-          alter vto$bt dc = $&vv
-          let k = k + 1
-        end
-      end
-      if $job = 5
-        foreach bt 0 1 2 3 4 5
-          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-          let vv = bit * 1.2
-          alter vtx$bt dc = $&vv
-          let k = k + 1
-        end
-      end
-      if nsim >= nst - 2
-        echo "ERROR: the loop needs more than $&nst steps"
+    end
+  end
+  if stage = 3
+    let ra0 = ra
+    let rb0 = rb
+    let pa0 = pa
+    let pb0 = pb
+    let ga = (ra2 - ra1) / (2 * dlt)
+    let gb = (rb2 - rb1) / (2 * dlt)
+    let gpa = (pa2 - pa1) / (2 * dlt)
+    let gpb = (pb2 - pb1) / (2 * dlt)
+    * a master whose gain is not positive is wired the wrong way round (or stuck): no decision
+    if ga < 0.005
+      echo "ERROR: slot a: the master's gain from the pads is $&ga, not positive"
+      quit 1
+    end
+    if nslot = 2
+      if gb < 0.005
+        echo "ERROR: slot b: the master's gain from the pads is $&gb, not positive"
         quit 1
       end
-      if started = 0
-        tran 10p $tstops 0 100p
-        let started = 1
-      else
-        resume
-      end
-      let nsim = nsim + 1
-      let n = length(time)
-      let a = v(xdfe.ite_p)[n-1] - v(xdfe.ite_n)[n-1]
-      let gj = $gev
-      if $job = 2
-        let a = v(xdfe.ito_p)[n-1] - v(xdfe.ito_n)[n-1]
-        let gj = $gov
-      end
-      if $job = 4
-        let a = v(xdfe.ito_p)[n-1] - v(xdfe.ito_n)[n-1]
-        let gj = $gov
-      end
-      if $job = 5
-        let a = v(xdfe.itx_p)[n-1] - v(xdfe.itx_n)[n-1]
-        let gj = $gxv
-      end
-      * decision 1 at zero input: the threshold -m/g is below zero
-      let marg = abs(a / gj) * 1000
-      if marg < minmargin
-        let minmargin = marg
-      end
-      if a / gj > 0
-        let cache[ci] = 1
-      else
-        let cache[ci] = -1
-      end
-    else
-      let ncached = ncached + 1
     end
-    let up = 0
-    if cache[ci] > 0
-      let up = 1
-    end
-    if havel = 1
-      if up = lastup
-        let dummy = 0
-      else
-        if step = 1
-          let rev = rev + 1
-        else
-          let step = floor(step / 2)
-        end
-      end
-    end
-    let havel = 1
-    let lastup = up
-    if rev >= 4
-      let done = 1
-    else
-      if up = 1
-        let code = code + step
-      else
-        let code = code - step
-      end
-      if code < 0
-        let code = 0
-        let rails = rails + 1
-        let done = 1
-      end
-      if code > cmax
-        let code = cmax
-        let rails = rails + 1
-        let done = 1
-      end
-    end
+    let stage = 4
+    let xq = 0
+    let rq = ra0
+    let xv = 0 - ra0 / ga
   end
-  if $job = 1
-    let os_e = code
+  if stage = 2
+    let ra2 = ra
+    let rb2 = rb
+    let pa2 = pa
+    let pb2 = pb
+    let stage = 3
+    let xv = 0
   end
-  if $job = 2
-    let os_o = code
-    let os_f = floor((os_e + os_o + 1) / 2)
-    let k = 0
-    foreach bt 0 1 2 3 4 5 6
-      let bit = floor(os_f / 2^k) - 2 * floor(os_f / 2^(k+1))
-      let vv = bit * 1.2
-      alter vos$bt dc = $&vv
-      let k = k + 1
-    end
-  end
-  if $job = 3
-    let c_e = code
-    let k = 0
-    foreach bt 0 1 2 3 4 5
-      let bit = floor(c_e / 2^k) - 2 * floor(c_e / 2^(k+1))
-      let vv = bit * 1.2
-      alter vte$bt dc = $&vv
-      let k = k + 1
-    end
-  end
-  if $job = 4
-    let c_o = code
-    let k = 0
-    foreach bt 0 1 2 3 4 5
-      let bit = floor(c_o / 2^k) - 2 * floor(c_o / 2^(k+1))
-      let vv = bit * 1.2
-      alter vto$bt dc = $&vv
-      let k = k + 1
-    end
-  end
-  if $job = 5
-    let c_x = code
-    let k = 0
-    foreach bt 0 1 2 3 4 5
-      let bit = floor(c_x / 2^k) - 2 * floor(c_x / 2^(k+1))
-      let vv = bit * 1.2
-      alter vtx$bt dc = $&vv
-      let k = k + 1
-    end
+  if stage = 1
+    let ra1 = ra
+    let rb1 = rb
+    let pa1 = pa
+    let pb1 = pb
+    let stage = 2
+    let xv = dlt
   end
 end
-* the codes found settle for five steps, then every node is written for pass 3
-foreach st 1 2 3 4 5
-  resume
+let tha_mv = abs(tha) * 1000
+let thb_mv = abs(thb) * 1000
+let tha_s = tha * 1000
+let thb_s = thb * 1000
+let pra_mv = abs(pa0 / gpa) * 1000
+let prb_mv = abs(pb0 / gpb) * 1000
+echo "dc_ops = $&nops"
+if $offset_pass = 2
+  if $offset_ck = 1
+    echo "gain_odd = $&ga"
+    echo "pretrim_odd_mv = $&tha_mv"
+    echo "pretrim_odd_signed_mv = $&tha_s"
+    echo "pretrim_odd_steps = $&ita"
+    echo "preamp_pretrim_odd_mv = $&pra_mv"
+  else
+    echo "gain_even = $&ga"
+    echo "gain_err = $&gb"
+    echo "pretrim_even_mv = $&tha_mv"
+    echo "pretrim_err_mv = $&thb_mv"
+    echo "pretrim_even_signed_mv = $&tha_s"
+    echo "pretrim_err_signed_mv = $&thb_s"
+    echo "pretrim_even_steps = $&ita"
+    echo "pretrim_err_steps = $&itb"
+    echo "preamp_pretrim_even_mv = $&pra_mv"
+    echo "preamp_pretrim_err_mv = $&prb_mv"
+  end
+else
+  if $offset_ck = 1
+    echo "trimmed_odd_mv = $&tha_mv"
+    echo "trimmed_odd_signed_mv = $&tha_s"
+    echo "preamp_trimmed_odd_mv = $&pra_mv"
+  else
+    echo "trimmed_even_mv = $&tha_mv"
+    echo "trimmed_err_mv = $&thb_mv"
+    echo "trimmed_even_signed_mv = $&tha_s"
+    echo "trimmed_err_signed_mv = $&thb_s"
+    echo "preamp_trimmed_even_mv = $&pra_mv"
+    echo "preamp_trimmed_err_mv = $&prb_mv"
+  end
 end
-let n = length(time)
-let a = v(xdfe.ite_p)[n-1] - v(xdfe.ite_n)[n-1]
-let b = v(xdfe.itx_p)[n-1] - v(xdfe.itx_n)[n-1]
-let c = v(xdfe.ito_p)[n-1] - v(xdfe.ito_n)[n-1]
-let tr_e = abs(a / $gev) * 1000
-let tr_o = abs(c / $gov) * 1000
-let tr_x = abs(b / $gxv) * 1000
-wrnodev offset_loop.ic
-echo "code_os_even = $&os_e"
-echo "code_os_odd = $&os_o"
-echo "code_os = $&os_f"
-echo "code_trime = $&c_e"
-echo "code_trimo = $&c_o"
-echo "code_trimx = $&c_x"
-echo "dac_rails = $&rails"
-echo "loop_steps_simulated = $&nsim"
-echo "loop_steps_cached = $&ncached"
-echo "loop_min_margin_mv = $&minmargin"
-echo "loop_tran_even_mv = $&tr_e"
-echo "loop_tran_odd_mv = $&tr_o"
-echo "loop_tran_err_mv = $&tr_x"
 echo "DONE"
 quit
 .endc

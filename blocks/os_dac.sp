@@ -5,14 +5,20 @@
 *   d0..d6: code, CMOS 0 / vddl, LSB first. Each port drives one inverter (2 to 4 fF).
 *   iout_p, iout_n: current sinks from ugbuf's out_p / out_n (level A, about vcc - 0.25 V).
 *   vb: not used (the DAC's reference comes from vcc through an rppd resistor, see Bias).
-*   Offset binary: I(iout_p) - I(iout_n) = (code - 64) * LSB, LSB = 2*Iu = 3.125 uA
-*   differential at the design value (range -200 uA at code 0 to +196.9 uA at code 127).
-*   Through ugbuf's 180 ohm loads that is about +-36 mV differential at the buffer's output
-*   at tt (the bench prints os_v per code). A higher code sinks more from iout_p and moves
-*   out_p - out_n negative.
+*   Offset binary: I(iout_p) - I(iout_n) = (code - 64) * LSB, LSB = 2*Iu = 6.25 uA
+*   differential at the design value (range -400 uA at code 0 to +393.75 uA at code 127).
+*   Through ugbuf's 180 ohm loads that is about +-72 mV differential at the buffer's output
+*   at tt (the bench prints os_v per code), about +-168 mV referred to the pads through the
+*   CTLE at code 37/37 (DC gain about 0.43 from the pads to the buffer's output), 2.6 mV a
+*   step there. A higher code sinks more from iout_p and moves out_p - out_n negative.
+*   Range: the offset that os_dac cancels is the CTLE's, the buffer's and the mean of the two
+*   summer paths' (the loop sets os at the midpoint of the even and odd slicers' codes); over
+*   29 of signoff's 30 tt mismatch samples that target was 53.5 mV rms at the pads, 113 mV at
+*   most (the failures record, attempt 2 of the offset row): the old +-84 mV railed. +-168 mV
+*   is 3.1 sigma of it at tt and 2.5 sigma at ss (-19 %), with the trims' range on top.
 *
-* Topology: 128 units of Iu = 1.5625 uA, each always on; the code steers each unit to
-*   iout_p or iout_n, so I(iout_p) + I(iout_n) = 128 Iu = 200 uA at every code. Segmented:
+* Topology: 128 units of Iu = 3.125 uA, each always on; the code steers each unit to
+*   iout_p or iout_n, so I(iout_p) + I(iout_n) = 128 Iu = 400 uA at every code. Segmented:
 *   - d0..d3 binary: elements of 1, 2, 4 and 8 units;
 *   - d4..d6 thermometer: 7 identical elements of 16 units, t1..t7 (t_k = (d6 d5 d4 >= k)),
 *     so the largest current that swaps at a major carry is 16 units against 15 (63 -> 64);
@@ -52,27 +58,35 @@
 *   below the lowest load node (Vbc < 0: forward active).
 *   rbl (100 kohm rhigh) from each emitter node to vss holds that node below 1.3 V while its
 *   side carries no steered current (code 0 or 127, or at power-up before vbn is up).
-* Current: 200 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
-*   and 25 uA reference from vcc; vddl: 11 x 6.7 uA = 74 uA in the gate dividers
-*   plus the drivers' switching.
+* Current: 400 uA steered plus about 24 uA of bleed, both from the load nodes (212 uA a side
+*   at mid code: ugbuf's outputs sit 18 mV lower than with the old 200 uA); 100 uA divider
+*   and 50 uA reference from vcc; vddl: 11 x 6.7 uA = 74 uA in the gate dividers plus the
+*   drivers' switching. The doubling costs about 0.56 mW (0.06 pJ/bit at 10 Gb/s).
 * Swing: none of its own; the outputs are current sinks into ugbuf's loads.
 * Sizes:
-*   iu = 1.5625 uA = 200 uA / 128 (the range above).
-*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 3u: the current density of lvl_dac's
-*     unit (about 0.49 V of Vgs at tt), long for output resistance and matching.
-*   Switches w = 1u, l = 0.13u: 25 uA (16 units) with x near 0.65 V at vddl = 1.14 V; small,
-*     so the gate edges feed little charge (Cgd) into the emitter nodes.
-*   rref = (2.5 V - 0.49 V) / (16 iu) = 80.4 kohm (0.49 V: Vgs of the mirror at tt).
+*   iu = 3.125 uA = 400 uA / 128 (the range above).
+*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 1.5u: the current density of
+*     lvl_dac's unit (about 0.48 V of Vgs at tt). Its mismatch does not matter here: with
+*     mismatch in os_dac alone the offset at mid code was 0.1 to 0.8 mV at the pads (l = 3u,
+*     4 samples), against 16 to 22 mV rms from each of ctle1, ctle2 and ugbuf.
+*   Switches w = ws = 1u * (16 iu) / 25 uA = 2u, l = 0.13u: 50 uA (16 units) at the density of
+*     the first sizing (25 uA a um: x near 0.65 V at vddl = 1.14 V); small, so the gate edges
+*     feed little charge (Cgd) into the emitter nodes.
+*   rref = (2.5 V - 0.49 V) / (16 iu) = 40.2 kohm (0.49 V: Vgs of the mirror at tt).
 *   rdrv 60 kohm, rup 120 kohm, cdrv 15 fF: the edge above; each element draws vddl / 180 kohm
 *     (about 6.7 uA) from vddl through the divider of its low gate.
 *   Resistor fits (kit, tt): rppd w=0.5u R = 140.2 + 507.8*l[um]; rhigh w=0.5u R = 321 +
 *   3238*l[um]; cap_cmim about 1.5 fF/um^2.
 * Estimated wire loads: 5 fF on each emitter node (cw_sp, cw_sn).
 .subckt os_dac d0 d1 d2 d3 d4 d5 d6 iout_p iout_n vb vddl vcc vss
-* l = (R - 140.2)/507.8 um, R = (2.5 - 0.49)/(16*1.5625u) = 80.4 kohm
-.param lref = 158.05u
-* unit source length: 1u * 4.6875u / iu, iu = 1.5625 uA
-.param lu = 3u
+* unit current: 400 uA / 128 (the range, see Sizes)
+.param iu = 3.125u
+* reference: R = (2.5 - 0.49)/(16*iu) = 40.2 kohm (0.49 V: Vgs of the mirror at tt); l = (R - 140.2)/507.8 um
+.param lref = {((2.5 - 0.49)/(16*iu) - 140.2)/507.8*1e-6}
+* unit source length: 1u * 4.6875u / iu (lvl_dac's current density), 1.5 um
+.param lu = {1u*4.6875u/iu}
+* switch width: 1u * (16*iu) / 25u (25 uA a um: x near 0.65 V at vddl = 1.14 V), 2 um
+.param ws = {1u*16*iu/25u}
 * gate divider: rdrv 60 kohm from the driver, rup 120 kohm to vddl (rhigh): l = (R - 321)/3238 um
 .param ldrv = 18.43u
 .param lup = 36.96u
@@ -188,8 +202,8 @@ xrdn0 ub0 dn0 vss rhigh w=0.5u l={ldrv}
 xrun0 vddl dn0 vss rhigh w=0.5u l={lup}
 xcdp0 dp0 vss cap_cmim w=3.2u l=3.2u
 xcdn0 dn0 vss cap_cmim w=3.2u l=3.2u
-xsp0 sp dp0 x0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn0 sn dn0 x0 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp0 sp dp0 x0 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn0 sn dn0 x0 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs0 x0 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 1 (d1, 2 units)
 xun1 u1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -202,8 +216,8 @@ xrdn1 ub1 dn1 vss rhigh w=0.5u l={ldrv}
 xrun1 vddl dn1 vss rhigh w=0.5u l={lup}
 xcdp1 dp1 vss cap_cmim w=3.2u l=3.2u
 xcdn1 dn1 vss cap_cmim w=3.2u l=3.2u
-xsp1 sp dp1 x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn1 sn dn1 x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp1 sp dp1 x1 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn1 sn dn1 x1 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs1 x1 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 2 (d2, 4 units)
 xun2 u2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -216,8 +230,8 @@ xrdn2 ub2 dn2 vss rhigh w=0.5u l={ldrv}
 xrun2 vddl dn2 vss rhigh w=0.5u l={lup}
 xcdp2 dp2 vss cap_cmim w=3.2u l=3.2u
 xcdn2 dn2 vss cap_cmim w=3.2u l=3.2u
-xsp2 sp dp2 x2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn2 sn dn2 x2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp2 sp dp2 x2 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn2 sn dn2 x2 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs2 x2 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 3 (d3, 8 units)
 xun3 u3 g3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -230,8 +244,8 @@ xrdn3 ub3 dn3 vss rhigh w=0.5u l={ldrv}
 xrun3 vddl dn3 vss rhigh w=0.5u l={lup}
 xcdp3 dp3 vss cap_cmim w=3.2u l=3.2u
 xcdn3 dn3 vss cap_cmim w=3.2u l=3.2u
-xsp3 sp dp3 x3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn3 sn dn3 x3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp3 sp dp3 x3 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn3 sn dn3 x3 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs3 x3 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 4 (t1, 16 units)
 xun4 u4 g4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -244,8 +258,8 @@ xrdn4 ub4 dn4 vss rhigh w=0.5u l={ldrv}
 xrun4 vddl dn4 vss rhigh w=0.5u l={lup}
 xcdp4 dp4 vss cap_cmim w=3.2u l=3.2u
 xcdn4 dn4 vss cap_cmim w=3.2u l=3.2u
-xsp4 sp dp4 x4 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn4 sn dn4 x4 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp4 sp dp4 x4 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn4 sn dn4 x4 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs4 x4 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 5 (t2, 16 units)
 xun5 u5 g5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -258,8 +272,8 @@ xrdn5 ub5 dn5 vss rhigh w=0.5u l={ldrv}
 xrun5 vddl dn5 vss rhigh w=0.5u l={lup}
 xcdp5 dp5 vss cap_cmim w=3.2u l=3.2u
 xcdn5 dn5 vss cap_cmim w=3.2u l=3.2u
-xsp5 sp dp5 x5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn5 sn dn5 x5 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp5 sp dp5 x5 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn5 sn dn5 x5 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs5 x5 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 6 (t3, 16 units)
 xun6 u6 g6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -272,8 +286,8 @@ xrdn6 ub6 dn6 vss rhigh w=0.5u l={ldrv}
 xrun6 vddl dn6 vss rhigh w=0.5u l={lup}
 xcdp6 dp6 vss cap_cmim w=3.2u l=3.2u
 xcdn6 dn6 vss cap_cmim w=3.2u l=3.2u
-xsp6 sp dp6 x6 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn6 sn dn6 x6 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp6 sp dp6 x6 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn6 sn dn6 x6 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs6 x6 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 7 (t4, 16 units)
 xun7 u7 g7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -286,8 +300,8 @@ xrdn7 ub7 dn7 vss rhigh w=0.5u l={ldrv}
 xrun7 vddl dn7 vss rhigh w=0.5u l={lup}
 xcdp7 dp7 vss cap_cmim w=3.2u l=3.2u
 xcdn7 dn7 vss cap_cmim w=3.2u l=3.2u
-xsp7 sp dp7 x7 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn7 sn dn7 x7 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp7 sp dp7 x7 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn7 sn dn7 x7 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs7 x7 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 8 (t5, 16 units)
 xun8 u8 g8 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -300,8 +314,8 @@ xrdn8 ub8 dn8 vss rhigh w=0.5u l={ldrv}
 xrun8 vddl dn8 vss rhigh w=0.5u l={lup}
 xcdp8 dp8 vss cap_cmim w=3.2u l=3.2u
 xcdn8 dn8 vss cap_cmim w=3.2u l=3.2u
-xsp8 sp dp8 x8 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn8 sn dn8 x8 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp8 sp dp8 x8 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn8 sn dn8 x8 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs8 x8 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 9 (t6, 16 units)
 xun9 u9 g9 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -314,8 +328,8 @@ xrdn9 ub9 dn9 vss rhigh w=0.5u l={ldrv}
 xrun9 vddl dn9 vss rhigh w=0.5u l={lup}
 xcdp9 dp9 vss cap_cmim w=3.2u l=3.2u
 xcdn9 dn9 vss cap_cmim w=3.2u l=3.2u
-xsp9 sp dp9 x9 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn9 sn dn9 x9 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp9 sp dp9 x9 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn9 sn dn9 x9 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs9 x9 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 10 (t7, 16 units)
 xun10 u10 g10 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -328,10 +342,10 @@ xrdn10 ub10 dn10 vss rhigh w=0.5u l={ldrv}
 xrun10 vddl dn10 vss rhigh w=0.5u l={lup}
 xcdp10 dp10 vss cap_cmim w=3.2u l=3.2u
 xcdn10 dn10 vss cap_cmim w=3.2u l=3.2u
-xsp10 sp dp10 x10 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsn10 sn dn10 x10 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsp10 sp dp10 x10 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn10 sn dn10 x10 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs10 x10 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * ---- fixed unit on iout_n (mid-code zero) ----
-xswh sn vddl xh vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xswh sn vddl xh vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcsh xh vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends os_dac

@@ -6,16 +6,25 @@
 *   it_p, it_n: current sinks from a slicer's master nodes (its it_p / it_n pins, level A,
 *   about vcc - 0.1 V in the block bench).
 *   vb: not used (the DAC's reference comes from vcc through an rppd resistor, see Bias).
-*   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 1.875 uA differential
-*   at the design value (range -60 uA at code 0 to +58.1 uA at code 63). With the slicer's
-*   threshold shift (about 0.38 mV/uA at tt) that is about +-23 mV of threshold at the
-*   slicer's input at tt, 0.7 mV a step (the bench prints trim_v per code). A higher code
-*   sinks more from it_p and raises the slicer's threshold.
-*   The range is the slicer's budget: its input tail must exceed the largest one-sided
-*   trim-plus-level current (its header: 0.36 mA = lvl_dac's 300 uA plus this DAC's 60 uA).
+*   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 2.8125 uA differential
+*   at the design value (range -90 uA at code 0 to +87.2 uA at code 63). With the slicer's
+*   threshold shift (about 0.38 mV/uA at tt) that is about +-35 mV of threshold at the
+*   slicer's input at tt, 1.1 mV a step (the bench prints trim_v per code), about +-65 mV
+*   and 2.0 mV a step referred to the pads (0.54 V/V from the pads to the slicer's input at
+*   CTLE code 37/37). A higher code sinks more from it_p and raises the slicer's threshold.
+*   Range: the trim takes what os_dac leaves on its slicer, half the difference of the two
+*   summer paths (dfe_sum and slicer preamplifier mismatch) on the data slicers, and that
+*   plus the error slicer's own preamplifier on the error slicer: 16.5 and 20.6 mV rms at the
+*   pads over 29 of signoff's 30 tt mismatch samples, 40 mV at most (the failures record,
+*   attempt 2 of the offset row), where the old +-60 uA reached +-44 mV. +-90 uA is 3.2 sigma
+*   of the error slicer's share and 3.9 sigma of a data slicer's, with a step (2.0 mV at the
+*   pads) that leaves the trimmed offset well under the 6 mV asked for. On the error slicer
+*   the trim adds to lvl_dac's 0.70 mA on the same loads: with both at their end codes the
+*   same way the preamplifier's weak side keeps (ipre - I)/2, about 0.065 mA of its 0.9 mA
+*   tail at tt (0.08 mA with the old trim range; an estimate, not simulated).
 *
-* Topology: 64 units of Iu = 0.9375 uA, each always on; the code steers each unit to it_p or
-*   it_n, so I(it_p) + I(it_n) = 64 Iu = 60 uA at every code. Segmented:
+* Topology: 64 units of Iu = 1.40625 uA, each always on; the code steers each unit to it_p or
+*   it_n, so I(it_p) + I(it_n) = 64 Iu = 90 uA at every code. Segmented:
 *   - d0..d2 binary: elements of 1, 2 and 4 units;
 *   - d3..d5 thermometer: 7 identical elements of 8 units, t1..t7 (t_k = (d5 d4 d3 >= k)),
 *     so the largest current that swaps at a major carry is 8 units against 7 (31 -> 32);
@@ -54,18 +63,20 @@
 *   below the lowest load node (Vbc < 0: forward active).
 *   rbl (100 kohm rhigh) from each emitter node to vss holds that node below 1.3 V while its
 *   side carries no steered current (code 0 or 63, or at power-up before vbn is up).
-* Current: 60 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
-*   and 30 uA reference from vcc; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
-*   the drivers' switching.
+* Current: 90 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
+*   and 45 uA reference from vcc; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
+*   the drivers' switching. The wider range costs 45 uA from vcc a DAC (0.11 mW).
 * Swing: none of its own; the outputs are current sinks into the slicer's master nodes.
 * Sizes:
-*   iu = 0.9375 uA = 60 uA / 64 (the range above).
-*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 5u: the current density of lvl_dac's
-*     unit (about 0.49 V of Vgs at tt), long for output resistance and matching.
-*   Switches w = 0.5u, l = 0.13u: 7.5 uA (8 units) with x near 0.7 V at vddl = 1.14 V; the
-*     smallest switch, so the gate edges feed the least charge (Cgd) into the emitter nodes
-*     against this DAC's small LSB.
-*   rref = (2.5 V - 0.49 V) / (32 iu) = 67.0 kohm (0.49 V: Vgs of the mirror at tt, read from
+*   iu = 1.40625 uA = 90 uA / 64 (the range above).
+*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 3.33u: the current density of
+*     lvl_dac's unit (about 0.49 V of Vgs at tt). Its mismatch does not matter here: with
+*     mismatch in trim_dac alone the offset at mid code was under 0.7 mV at the pads (l = 5u,
+*     4 samples), against 23 mV rms from a dfe_sum and 11 mV from a slicer.
+*   Switches w = ws = 0.5u * (8 iu) / 7.5 uA = 0.75u, l = 0.13u: 11.25 uA (8 units) at the
+*     density of the first sizing (x near 0.7 V at vddl = 1.14 V); small, so the gate edges
+*     feed little charge (Cgd) into the emitter nodes against this DAC's small LSB.
+*   rref = (2.5 V - 0.49 V) / (32 iu) = 44.7 kohm (0.49 V: Vgs of the mirror at tt, read from
 *     the bench's vbn_v).
 *   rdrv 60 kohm, rup 120 kohm, cdrv 15 fF: the edge above; each element draws vddl / 180 kohm
 *     (about 6.7 uA) from vddl through the divider of its low gate.
@@ -73,10 +84,14 @@
 *   3238*l[um]; cap_cmim about 1.5 fF/um^2.
 * Estimated wire loads: 5 fF on each emitter node (cw_sp, cw_sn).
 .subckt trim_dac d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
-* l = (R - 140.2)/507.8 um, R = (2.5 - 0.49)/(32*0.9375u) = 67.0 kohm
-.param lref = 131.66u
-* unit source length: 1u * 4.6875u / iu, iu = 0.9375 uA
-.param lu = 5u
+* unit current: 90 uA / 64 (the range, see Sizes)
+.param iu = 1.40625u
+* reference: R = (2.5 - 0.49)/(32*iu) = 44.7 kohm (0.49 V: Vgs of the mirror at tt); l = (R - 140.2)/507.8 um
+.param lref = {((2.5 - 0.49)/(32*iu) - 140.2)/507.8*1e-6}
+* unit source length: 1u * 4.6875u / iu (lvl_dac's current density), 3.33 um
+.param lu = {1u*4.6875u/iu}
+* switch width: 0.5u * (8*iu) / 7.5u (15 uA a um, as in the first sizing), 0.75 um
+.param ws = {0.5u*8*iu/7.5u}
 * gate divider: rdrv 60 kohm from the driver, rup 120 kohm to vddl (rhigh): l = (R - 321)/3238 um
 .param ldrv = 18.43u
 .param lup = 36.96u
@@ -186,8 +201,8 @@ xrdn0 ub0 dn0 vss rhigh w=0.5u l={ldrv}
 xrun0 vddl dn0 vss rhigh w=0.5u l={lup}
 xcdp0 dp0 vss cap_cmim w=3.2u l=3.2u
 xcdn0 dn0 vss cap_cmim w=3.2u l=3.2u
-xsp0 sp dp0 x0 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn0 sn dn0 x0 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp0 sp dp0 x0 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn0 sn dn0 x0 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs0 x0 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 1 (d1, 2 units)
 xun1 u1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -200,8 +215,8 @@ xrdn1 ub1 dn1 vss rhigh w=0.5u l={ldrv}
 xrun1 vddl dn1 vss rhigh w=0.5u l={lup}
 xcdp1 dp1 vss cap_cmim w=3.2u l=3.2u
 xcdn1 dn1 vss cap_cmim w=3.2u l=3.2u
-xsp1 sp dp1 x1 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn1 sn dn1 x1 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp1 sp dp1 x1 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn1 sn dn1 x1 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs1 x1 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 2 (d2, 4 units)
 xun2 u2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -214,8 +229,8 @@ xrdn2 ub2 dn2 vss rhigh w=0.5u l={ldrv}
 xrun2 vddl dn2 vss rhigh w=0.5u l={lup}
 xcdp2 dp2 vss cap_cmim w=3.2u l=3.2u
 xcdn2 dn2 vss cap_cmim w=3.2u l=3.2u
-xsp2 sp dp2 x2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn2 sn dn2 x2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp2 sp dp2 x2 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn2 sn dn2 x2 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs2 x2 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 3 (t1, 8 units)
 xun3 u3 g3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -228,8 +243,8 @@ xrdn3 ub3 dn3 vss rhigh w=0.5u l={ldrv}
 xrun3 vddl dn3 vss rhigh w=0.5u l={lup}
 xcdp3 dp3 vss cap_cmim w=3.2u l=3.2u
 xcdn3 dn3 vss cap_cmim w=3.2u l=3.2u
-xsp3 sp dp3 x3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn3 sn dn3 x3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp3 sp dp3 x3 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn3 sn dn3 x3 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs3 x3 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 4 (t2, 8 units)
 xun4 u4 g4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -242,8 +257,8 @@ xrdn4 ub4 dn4 vss rhigh w=0.5u l={ldrv}
 xrun4 vddl dn4 vss rhigh w=0.5u l={lup}
 xcdp4 dp4 vss cap_cmim w=3.2u l=3.2u
 xcdn4 dn4 vss cap_cmim w=3.2u l=3.2u
-xsp4 sp dp4 x4 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn4 sn dn4 x4 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp4 sp dp4 x4 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn4 sn dn4 x4 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs4 x4 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 5 (t3, 8 units)
 xun5 u5 g5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -256,8 +271,8 @@ xrdn5 ub5 dn5 vss rhigh w=0.5u l={ldrv}
 xrun5 vddl dn5 vss rhigh w=0.5u l={lup}
 xcdp5 dp5 vss cap_cmim w=3.2u l=3.2u
 xcdn5 dn5 vss cap_cmim w=3.2u l=3.2u
-xsp5 sp dp5 x5 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn5 sn dn5 x5 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp5 sp dp5 x5 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn5 sn dn5 x5 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs5 x5 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 6 (t4, 8 units)
 xun6 u6 g6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -270,8 +285,8 @@ xrdn6 ub6 dn6 vss rhigh w=0.5u l={ldrv}
 xrun6 vddl dn6 vss rhigh w=0.5u l={lup}
 xcdp6 dp6 vss cap_cmim w=3.2u l=3.2u
 xcdn6 dn6 vss cap_cmim w=3.2u l=3.2u
-xsp6 sp dp6 x6 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn6 sn dn6 x6 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp6 sp dp6 x6 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn6 sn dn6 x6 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs6 x6 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 7 (t5, 8 units)
 xun7 u7 g7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -284,8 +299,8 @@ xrdn7 ub7 dn7 vss rhigh w=0.5u l={ldrv}
 xrun7 vddl dn7 vss rhigh w=0.5u l={lup}
 xcdp7 dp7 vss cap_cmim w=3.2u l=3.2u
 xcdn7 dn7 vss cap_cmim w=3.2u l=3.2u
-xsp7 sp dp7 x7 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn7 sn dn7 x7 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp7 sp dp7 x7 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn7 sn dn7 x7 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs7 x7 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 8 (t6, 8 units)
 xun8 u8 g8 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -298,8 +313,8 @@ xrdn8 ub8 dn8 vss rhigh w=0.5u l={ldrv}
 xrun8 vddl dn8 vss rhigh w=0.5u l={lup}
 xcdp8 dp8 vss cap_cmim w=3.2u l=3.2u
 xcdn8 dn8 vss cap_cmim w=3.2u l=3.2u
-xsp8 sp dp8 x8 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn8 sn dn8 x8 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp8 sp dp8 x8 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn8 sn dn8 x8 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs8 x8 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * element 9 (t7, 8 units)
 xun9 u9 g9 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -312,10 +327,10 @@ xrdn9 ub9 dn9 vss rhigh w=0.5u l={ldrv}
 xrun9 vddl dn9 vss rhigh w=0.5u l={lup}
 xcdp9 dp9 vss cap_cmim w=3.2u l=3.2u
 xcdn9 dn9 vss cap_cmim w=3.2u l=3.2u
-xsp9 sp dp9 x9 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsn9 sn dn9 x9 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp9 sp dp9 x9 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xsn9 sn dn9 x9 vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcs9 x9 vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * ---- fixed unit on it_n (mid-code zero) ----
-xswh sn vddl xh vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xswh sn vddl xh vss sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
 xcsh xh vbn vss vss sg13_lv_nmos w=0.5u l={lu} m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends trim_dac

@@ -59,6 +59,7 @@ int main(int argc, char** argv) {
     if (t_done < 0) t_done = b.word;
     std::printf("train_us = %.3f\n", t_done * tb::WORD_S * 1e6);
     std::printf("train_words = %ld\n", t_done);
+    std::printf("train_limit_us = %.3f\n", limit * tb::WORD_S * 1e6);
     std::printf("status = %s\n", ok ? "done" : "fail");
     if (!ok) std::printf("fail_phase = %s\n", tb::phase_name((st >> 5) & 7));
     tb::Codes c = b.codes();

@@ -212,3 +212,142 @@ def test_end_collapse_only():
     assert not ng.end_collapse_only(end + ["Error: no convergence"], 16e-9)
     early = ['doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1e-22: trouble', end[1]]
     assert not ng.end_collapse_only(early, 16e-9)
+
+
+def _sweep(cur, n=None):
+    n = len(cur) if n is None else n
+    c = np.arange(n, dtype=float)
+    return np.column_stack((c, cur, c))
+
+
+def test_dac_sweep_known_answer_and_sign():
+    lsb = 25e-6
+    cur = -lsb * np.arange(64) * (1 + 0.002 * np.arange(64))        # the sink's current reads negative
+    out = charac.dac_sweep(_sweep(cur), 64, -1, monotonic_lsb=0.1)
+    assert np.allclose(out, -cur)
+    assert out[63] == pytest.approx(63 * lsb * 1.126)
+    # the wrong sign: the current falls from code 0 to 63, so the monotonic check refuses it
+    with pytest.raises(ValueError):
+        charac.dac_sweep(_sweep(cur), 64, 1, monotonic_lsb=0.1)
+    # without the check it is just the table times the sign
+    assert np.allclose(charac.dac_sweep(_sweep(cur), 64, 1), cur)
+
+
+def test_dac_sweep_garbled_fails():
+    cur = 25e-6 * np.arange(64)
+    good = _sweep(cur)
+    with pytest.raises(ValueError):
+        charac.dac_sweep(good[:63], 64, 1)                              # a code missing
+    swapped = good.copy()
+    swapped[[5, 6]] = swapped[[6, 5]]
+    with pytest.raises(ValueError):
+        charac.dac_sweep(swapped, 64, 1)                                # codes out of order
+    bad = good.copy()
+    bad[10, 1] = np.nan
+    with pytest.raises(ValueError):
+        charac.dac_sweep(bad, 64, 1)
+    with pytest.raises(ValueError):
+        charac.dac_sweep(good[:, :2], 64, 1)                            # a column missing
+    dip = good.copy()
+    dip[20, 1] -= 1.5 * 25e-6                                           # a fall of 0.5 LSB from code 19 to 20
+    with pytest.raises(ValueError):
+        charac.dac_sweep(dip, 64, 1, monotonic_lsb=0.1)
+    with pytest.raises(ValueError):
+        charac.dac_sweep(good, 64, 0.5)
+
+
+def test_scale_by_current():
+    cur = 25e-6 * np.arange(64) * (1 - 0.003 * np.arange(64))
+    h = charac.scale_by_current(0.15, cur, 32)
+    assert h[32] == pytest.approx(0.15)
+    assert h[0] == 0.0
+    assert h[63] / h[32] == pytest.approx(cur[63] / cur[32])
+    assert charac.scale_by_current(0.30, cur, 32)[10] == pytest.approx(2 * h[10])     # a factor of 2
+    assert charac.scale_by_current(-0.15, cur, 32)[40] == pytest.approx(-h[40])       # a sign
+    with pytest.raises(ValueError):
+        charac.scale_by_current(0.15, cur, 0)          # no current at code 0: nothing to scale by
+    with pytest.raises(ValueError):
+        charac.scale_by_current(0.15, cur, 64)
+    bad = cur.copy()
+    bad[3] = np.inf
+    with pytest.raises(ValueError):
+        charac.scale_by_current(0.15, bad, 32)
+
+
+def test_parallel_runs_and_raises():
+    import importlib.util
+    import os
+    spec = importlib.util.spec_from_file_location(
+        "charac_bench", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
+                                     "charac.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    from ilink import charac_ng as ng
+    ng.set_jobs(2)
+    try:
+        assert bench.parallel([lambda: 1, lambda: 2, lambda: 3]) == [1, 2, 3]
+
+        def boom():
+            raise ng.RunError("x")
+        with pytest.raises(ng.RunError):
+            bench.parallel([lambda: 1, boom])
+    finally:
+        ng.set_jobs(1)
+    with pytest.raises(ValueError):
+        ng.set_jobs(0)
+
+
+def test_write_params_timings(tmp_path):
+    p = str(tmp_path / "p.txt")
+    charac.write_params(p, ENV, _vals(), [], [("ac", 10.0, 9.5), ("noise", 3.0)], 20.0, run_cmd="x",
+                        commit="abc", cpu_s=12.5, jobs=2)
+    txt = open(p).read()
+    assert "20 s in all (12 CPU s), 2 ngspice runs at once (wall, CPU s: ac 10 s 10, noise 3 s)" in txt
+    charac.read_params(p)
+
+
+def test_slots_priority():
+    import threading
+    import time
+    from ilink import charac_ng as ng
+    sl = ng._Slots(1)
+    sl.acquire(0)
+    order = []
+
+    def waiter(p, tag):
+        sl.acquire(p)
+        order.append(tag)
+        sl.release()
+    th = []
+    for p, tag in ((5, "late"), (1, "first"), (3, "mid")):
+        x = threading.Thread(target=waiter, args=(p, tag))
+        x.start()
+        th.append(x)
+        time.sleep(0.05)
+    sl.release()
+    for x in th:
+        x.join()
+    assert order == ["first", "mid", "late"]
+
+
+def test_ic_from_wrnodev():
+    text = "* Intermediate Transient Solution\n.ic v(a) = 1\n.ic v(xdfe.xsle.q_p) = 2.49978\n"
+    assert charac.nodeset_from_ic(text, kind="ic") == [".ic v(a)=1", ".ic v(xdfe.xsle.q_p)=2.49978"]
+    with pytest.raises(ValueError):
+        charac.nodeset_from_ic(text, kind="tran")
+    with pytest.raises(ValueError):
+        charac.nodeset_from_ic(".ic v(a) = 1\n.ic v(a) = 2\n", kind="ic")
+
+
+def test_op_failed_pattern():
+    import importlib.util
+    import os
+    spec = importlib.util.spec_from_file_location(
+        "charac_bench2", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
+                                      "charac.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    seen = ("static: ngspice reported: Error: Transient op failed, timestep too small; Error: The operating point "
+            "could not be simulated successfully.")
+    assert bench.OP_FAILED.search(seen)
+    assert not bench.OP_FAILED.search("static: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 1e-8")

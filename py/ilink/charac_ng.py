@@ -6,13 +6,20 @@ that sets one thread and loads the kit's OSDI models), runs ``ngspice -b`` there
 collapsed (unless ``end_s`` is given and the step collapsed at the run's end, ``end_s``), a deck line reporting ``FAIL`` (the decks print one when a measurement failed: ngspice's
 meas keeps an old value), or a missing or empty output file. It returns the log's text.
 
+At most ``jobs()`` ngspice runs go at once (``set_jobs(n)``; 1 unless set): the characterisation runs its
+independent decks from threads, each ngspice run holding one slot while it runs; a run waiting for a slot
+goes before the others when its thread's priority number (``set_priority``) is lower. ``CPU[name]`` holds each
+run's CPU seconds (user + system, from the kernel's accounting of the ngspice process).
+
 ``results(log, key)`` reads the lines ``R <key> <index> <value> ...`` a deck printed, as a dict
 index -> list of floats; ``need(res, n, key)`` checks that indices 0..n-1 are all there.
 """
 
+import heapq
 import os
 import re
 import subprocess
+import threading
 import time
 
 import numpy as np
@@ -20,6 +27,78 @@ import numpy as np
 
 class RunError(RuntimeError):
     pass
+
+
+class _Slots:
+    """n slots for ngspice runs; a waiting run of a lower priority number goes first (then first come)."""
+
+    def __init__(self, n):
+        self.free = n
+        self.cv = threading.Condition()
+        self.waiting = []
+        self.seq = 0
+
+    def acquire(self, prio):
+        with self.cv:
+            self.seq += 1
+            me = (prio, self.seq)
+            heapq.heappush(self.waiting, me)
+            while not (self.free > 0 and self.waiting[0] == me):
+                self.cv.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.cv.notify_all()
+
+    def release(self):
+        with self.cv:
+            self.free += 1
+            self.cv.notify_all()
+
+
+_JOBS = [1]
+_SLOTS = [_Slots(1)]
+_LOCAL = threading.local()
+CPU = {}
+
+
+def set_jobs(n):
+    """At most n ngspice runs at once (n >= 1)."""
+    n = int(n)
+    if n < 1:
+        raise ValueError("jobs: at least one ngspice run at a time")
+    _JOBS[0] = n
+    _SLOTS[0] = _Slots(n)
+
+
+def jobs():
+    return _JOBS[0]
+
+
+def set_priority(p):
+    """The priority of this thread's ngspice runs when they wait for a slot (lower goes first; default 0)."""
+    _LOCAL.prio = p
+
+
+def priority():
+    return getattr(_LOCAL, "prio", 0)
+
+
+def _ngspice(cmd, cwd, log, timeout_s):
+    """Run cmd; returns (exit code, CPU seconds of the process, timed out)."""
+    p = subprocess.Popen(cmd, cwd=cwd, stdout=log, stderr=subprocess.STDOUT)
+    killed = []
+
+    def kill():
+        killed.append(1)
+        p.kill()
+    timer = threading.Timer(timeout_s, kill)
+    timer.start()
+    try:
+        _, status, ru = os.wait4(p.pid, 0)
+    finally:
+        timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    return p.returncode, ru.ru_utime + ru.ru_stime, bool(killed)
 
 
 def spiceinit(rundir, pdk_root):
@@ -67,14 +146,18 @@ def run(rundir, name, text, outputs=(), timeout_s=1500, end_s=None):
         p = os.path.join(rundir, o)
         if os.path.exists(p):
             os.remove(p)
-    t0 = time.time()
-    with open(os.path.join(rundir, name + ".log"), "w") as log:
-        try:
-            rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout_s).returncode
-        except subprocess.TimeoutExpired:
-            raise RunError("%s: ngspice ran longer than %d s" % (name, timeout_s)) from None
-    wall = time.time() - t0
+    slots = _SLOTS[0]
+    slots.acquire(priority())
+    try:
+        t0 = time.time()
+        with open(os.path.join(rundir, name + ".log"), "w") as log:
+            rc, cpu, late = _ngspice(["ngspice", "-b", name + ".sp"], rundir, log, timeout_s)
+        wall = time.time() - t0
+    finally:
+        slots.release()
+    CPU[name] = cpu
+    if late:
+        raise RunError("%s: ngspice ran longer than %d s" % (name, timeout_s))
     txt = open(os.path.join(rundir, name + ".log"), errors="replace").read()
     tail = "\n".join(txt.splitlines()[-25:])
     if rc != 0:

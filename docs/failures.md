@@ -669,3 +669,124 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   loads; os_dac's into the buffer's), and the CTLE's low DC gain, which refers every later offset to the
   pads at three to four times its size. Next: the mismatch of each block alone (its bench with samples),
   then a wider os range or larger DAC devices.
+
+## Offset bench: sample 3's settling transient aborted
+- Seen: `signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 3 -j 2` (schematic, uncommitted tree on
+  top of 015dded): samples 1 and 2 trimmed, sample 3 gave no value: pass 1 (the 20 ns settling transient from ramped
+  supplies, KLU, 100 ps step limit) stopped at 8.53 ns with "Timestep too small ... trouble with
+  xdfe.xlvl.xqref" after "The temperature limiting function received NaN": a NaN in the self-heating node of
+  lvl_dac's reference HBT in a Newton iteration while vb came up (0.75 V of its 1.04 V at that instant).
+- Cause: numerical, not the circuit: the same deck of the same sample (a copy of the run's files) ran through with
+  the sparse solver, with a step limit of 20 ps or 50 ps, with trapezoidal integration or with gmin = 1e-10, each
+  change alone.
+- Fix: benches/offset.sh runs a pass whose log says "timestep too small" once more, whole, with
+  -D offset_robust=1 (benches/offset.sp: 20 ps step limit on the transients, pass 1 on the sparse solver); a second
+  failure, or any other, still exits 1, and offset_retries counts the reruns. The figures come from pass 2's and
+  pass 3's DC operating points (Newton from the settled node set), so the retried settle does not move them.
+  Checked with a stand-in ngspice that always reports a collapsed step (one rerun, then exit 1) and one that exits 1
+  (no rerun, exit 1). Run: benches/offset.sh by hand on that run's sample-3 header and netlist, core 2: settle
+  retried (61 s), pretrim 19.48 mV, trimmed 0.41 mV, offset_retries = 1; uncommitted tree on top of 015dded,
+  schematic. In the 30-sample run of attempt 2 below (other DAC sizes, so another numerical path) no pass needed it.
+
+## Offset over mismatch: attempt 2 (offset_trimmed row), the DACs' ranges
+- **Where the pretrim offset comes from.** The kit's HBT mismatch is one area factor a device, qarea =
+  agauss(1, 0.1) whatever Nx (the hbt mismatch library): 10 % of Is (2.4 mV of Vbe at a fixed current, measured
+  over 40 devices) and, through the emitter resistance that scales with it, more at high current; rppd's is about
+  1.5 %/sqrt(area in um2) (0.42 % at 6 x 2 um, measured). DC operating points at mid codes with mismatch in one
+  block only (mm_ok = 0 on every other block's kit devices, scratch copies of the bench's netlist, 4 to 6 seeds a
+  block, tt) gave, rms at the pads: ctle1 16 mV, ctle2 22 mV, ugbuf 21 mV (common to the three slicers), dfe_sum
+  19 to 27 mV (each summer: its path's slicers), slicer 7 to 16 mV (each slicer), and under 1 mV each from os_dac,
+  trim_dac, lvl_dac, rx_term and bias (the error slicer keeps its 2.0 mV without mismatch). The lv NMOS DACs are
+  not the cause; the HBT pairs at 1 to 2.5 mA and the split tails (one per side, 0.15 V across RE) of the CTLE
+  stages and the summer are, referred to the pads through a DC gain of 0.43 (pads to buffer output).
+- **What each DAC must cover** (the same 30 draws, signed, from the same DC operating points with all blocks'
+  mismatch, 29 samples; sample 3 from its retried run): os_dac cancels the mean of the even and odd slicers'
+  offsets, 53.5 mV rms and 113 mV at most at the pads (sample 15), against a range of +-84 mV; each trim takes
+  what is left on its slicer, 16.5 mV rms (data slicers, 35 mV at most) and 20.6 mV rms (error slicer, 40 mV at
+  most, sample 17), against +-44 mV. Sample 15 railed os; sample 17's error slicer sat at 90 % of its trim range.
+- Fix: os_dac 400 uA steered (was 200 uA): +-72 mV at the buffer's output, +-168 mV at the pads (3.1 sigma of the
+  os target), 2.6 mV a step; trim_dac 90 uA (was 60 uA): +-35 mV at the slicer's input, +-65 mV at the pads (3.2
+  sigma of the error slicer's share, 3.9 of a data slicer's), 2.0 mV a step. The code widths are unchanged, and so
+  are the instance counts (unit length and switch width follow the current), so the 30 samples are the same draws.
+  Cost: about 0.56 mW (os_dac) and 3 x 0.11 mW (trims) from vcc, 0.09 pJ/bit.
+- Result: `signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 30 -j 2` (cores 2 and 3, 31 min
+  wall, schematic, uncommitted tree on top of 9bbc3dc, which is 015dded and a commit of the model's files only):
+  trimmed 0.58 to 2.26 mV (sample 12, error slicer), pretrim 17.7 to 139.8 mV, dac_rails 0 in every sample, os
+  codes 21 to 101, trim codes 13 to 49, no pass rerun. The per-sample table is in os_dac's notes.
+- **Not in the figure, and not small: the master latch.** The bench decides on the preamplifier's output (the
+  trim nodes); its header leaves out the master's input pair and hold pair as divided by the preamplifier's gain,
+  but that gain is about 0.5, so they are multiplied. Seen: the DC operating point at the codes the loop found, with
+  the master tracking (clock held, even and error slicers; the odd slicer's master holds under that clock), in 13
+  of the 30 samples of the run above (scratch copies of pass 3, core 3): the threshold at the master's nodes
+  (mp - mn against the pad input) lies 16.7 mV rms (even) and 14.6 mV rms (error) from the trimmed one, 33 mV
+  at most (sample 17, even), where the trimmed figure was under 2.3 mV. Cause: the kit's 10 % area mismatch of the
+  master's undegenerated input pair (0.125 mA a device) and of its loads, at the trim nodes, 0.28 V/V from the pads.
+  Not fixed: the chip's loop trims on real decisions, which include it (and the hold pair's, not measured here), so
+  the trims need that much more range (the error slicer's share would be about 25 mV rms, the +-65 mV range 2.6
+  sigma of it), and the bench should decide on the master's state: the odd slicer needs the other clock level
+  for that, with its own operating points. The row's figure stands as the preamplifier's threshold until then.
+
+## Characterisation: the tap DAC's transient read no current at codes 1 to 6; its current per code now from a DC sweep
+- Seen: `taskset -c 0 signoff sim signoff/ilinkctlerx.toml model --corner tt` (the `model` bench newly declared in
+  the sign-off configuration, the characterisation otherwise as committed, uncommitted tree on top of 015dded,
+  schematic) stopped in the dacs deck as before: "tap's current moved by 0.79 of an LSB over the last 30 % of code
+  7's slot (5.6 ns)". Against a DC sweep of the tap DAC alone (itap held at 1.1268 V, the static deck's operating
+  point; codes through 1 kohm) that transient was far worse than its settling check said: codes 1 to 6 read the
+  code-0 leak (0.02 uA) where DC gives 40.7 uA at code 1 and 197.5 uA at code 6 (1.6 to 7.9 LSB low), code 7 read
+  4.0 LSB low, code 8 2.0, codes 16 to 63 0.1 to 0.4 LSB low. A DAC that has not started does not move either, so
+  a check of the movement over a code's last 30 % cannot see it.
+- Cause: from code 0 (no current) the tap DAC's mirror gates (pf, gno) charge from the code's own current (its
+  header: slower at the lowest codes); at codes 1 to 6 they do not come up within 5.6 ns.
+- Fix (benches/charac.py): the tap DAC's current per code from a DC sweep of the DAC alone (deck dc_tap, 64
+  points in about 3 s; no latch in the deck, every point converged); tap_v = h1 at tap code 32 (static deck) times
+  I(code) / I(32). The os, trim and level DACs keep the transient and its 0.5 LSB check (at tt they moved by 0.13
+  LSB at most; their transient currents agree with DC sweeps of each DAC alone within 0.05, 0.01 and 0.04 LSB, but
+  those DC sweeps cost 27 to 63 s each in gmin stepping, more than the transient).
+- Then: `taskset -c 0,1 signoff sim signoff/ilinkctlerx.toml model --corner tt`, uncommitted tree on top of
+  9bbc3dc at 22:28 UTC (schematic; the tree also held others' uncommitted edits of cml_latch, cml_demux2 and
+  deser): ran through: train_us 7.245 (status done), margin_1e12_ui 0.4609, eye height 71.4 mV, codes c1 48, c2 56,
+  os 64, tap 6, trims 33/33/32, lvl 53. Again at 23:24 UTC with the final characterisation (`taskset -c 0 ...
+  --corner tt`; the tree by then also held others' uncommitted redesign of trim_dac and an edited tb/rx_train.cpp):
+  train_us 6.496 (done), margin_1e12_ui 0.5703, eye height 164.1 mV, codes c1 58, c2 58, os 65, tap 2, trims
+  30/30/30, lvl 53; the logic bench on that parameter set (tests/cases/logic/tt.params): 45 checks, 0 failures.
+- Open for tap_dac (its owner): the INL at the low codes (code 1 is 1.6 of the average LSB; the lane's tap code 6
+  sits there) and the slow start from code 0, which the model does not carry (it takes each code's DC figure).
+
+## Characterisation at the other corners: no operating point from the settling pass's nodeset (static at ss_hot, slicer_sens at ss_cold)
+- Seen: `taskset -c 0 signoff sim signoff/ilinkctlerx.toml model --corner ss_hot` and `taskset -c 1 ... --corner
+  ss_cold` (uncommitted tree on top of 9bbc3dc, schematic): the DACs now pass, but the decks that start from an
+  operating point found from the settling pass's .nodeset did not find one: at ss_hot the static deck, at ss_cold
+  the slicer sensitivity deck (the static deck at ss_cold, both slicer decks at ff_cold and every deck at tt found
+  theirs by plain Newton). ngspice: "The temperature limiting function received NaN" (an HBT's self-heating), then
+  dynamic and true gmin stepping, source stepping and the transient op failed ("trouble with xbias.xq1"), after
+  290 s (ss_hot, static) and 111 s (ss_cold, slicer_sens) of CPU.
+- Tried: the transient started from the settling pass's end state, every node held for the initial solution (.ic
+  without uic): at ss_hot the static deck's time step then collapsed at 0.32 ns (lvl_dac's reference HBT); at
+  ss_cold the sensitivity deck ran, but an offset of some 7 mV grew at the even slicer's input over its first ns
+  (0.2 mV at tt from the operating point), and the regeneration slope came out negative ("clock-to-q does not grow
+  as the input falls"): not used for the slicer decks. At tt the same start moved the static deck's trim thresholds
+  by up to 2.7 mV (a node of the trim path relaxes over tens of ns from the pass's end).
+- Fix for the static deck only (benches/charac.py): when its operating point fails, it runs from the settling
+  pass's end state with uic, its first slot 15 ns later (the devices' internal nodes start at zero; the jolt
+  settles within about 12 ns); at tt that start against the operating point's: h1 within 0.13 mV, level thresholds
+  within 0.3 mV, trim thresholds within 2.4 mV (trim code 1, 11 % of trim_v at code 0; 0.8 mV at code 63); the
+  parameter file's comment says so when it is used. The slicer decks stop with the operating point's message.
+- Then (the final characterisation, uncommitted tree on top of 9bbc3dc, 23:21 and 23:35 UTC): ss_hot ran its
+  static deck so (after 266 s of the failed operating point) and its DACs, then stopped at slicer_sens: no
+  operating point (about 390 s of CPU in the attempt); ss_cold stopped at slicer_sens the same way. Neither
+  reached the pulse, AC and noise decks, the training or the statistical eye.
+- Open: the operating point itself at ss_hot and ss_cold (the bias block's q1 in the NaN; not analysed further).
+  The failed attempts cost 4 to 6.5 min of CPU a deck; with `option gminsteps=0 srcsteps=0` the ss_hot
+  slicer_sens attempt failed after 94 s (only ngspice's transient op left), and every deck that found its
+  operating point at tt, ss_cold and ff_cold found it by plain Newton: a candidate, not applied (not rerun at
+  the corners that pass).
+
+## Characterisation at ss_hot: the level threshold at code 63 beyond the summer's swing
+- Seen: the static deck at ss_hot (`charac.py --only codes --start ic` on the header and netlist of the ss_hot run
+  above): "lvl code 63: zero crossing: y changes sign 0 times": with +-0.45 V at the pads the even summer's output
+  spanned -0.30 to +0.26 V (tt: -0.37 to +0.34 V) and the error slicer's threshold at level code 63 lay beyond it.
+- Cause: the level DAC's range (about +-0.28 V at the summer at tt) reaches past the summer's output swing at
+  ss_hot: at the top level codes the error slicer cannot trip at ss_hot (a design figure for lvl_dac and dfe_sum,
+  not changed here).
+- Fix (benches/charac.py): the level thresholds are run at codes 8, 32 and 56 (within the swing), the other codes
+  through the DAC's current as before.
