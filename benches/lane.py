@@ -16,11 +16,14 @@ The bench, in the deck:
   supplies); both start from an idle 0 V differential for IDLE_BITS bits;
 - channel: the project's coupled stripline (channel/stripline.sp); the aggressor's far end is
   terminated in 50 ohm a leg with 200 fF of pad;
-- clocks: ck5i and ck5q, 5 GHz, from 25 ohm a leg (50 ohm differential) sources with 20 ps edges
-  (0-100 %), each leg from vcc - 0.3 V to vcc (the level ramps with vcc); the slicers' sampling
+- clocks: ck5i and ck5q, 5 GHz sines from 25 ohm a leg (50 ohm differential) sources, each leg
+  from vcc - 0.3 V to vcc (the level ramps with vcc), the clock buffers square them (a pulse
+  source's corners are breakpoints at which ngspice restarts its step small: 40 a ns from the two
+  clocks, 28 % of the time points; docs/failures.md); the slicers' sampling
   instants are read at their clock buffer's outputs (rx_slice's k5i_p/k5i_n); ck5q lags ck5i by 50 ps (90 degrees); the phase of
   ck5i against the data is CK_PHASE_PS (see docs/sweeps.md);
-- codes: every code pin through 1 kohm to vddl (1) or vss (0), the fixed codes of FIXED_CODES;
+- codes: every code pin through 1 kohm to vddl (1) or vss (0): the codes that the logic found on the
+  model of this corner (the model bench, run first), or FIXED_CODES with --fixed-codes (development);
 - rst_n: low, then rises to vddl at RST_RELEASE through 1 kohm;
 - iref: 100 uA into iref from vcc (counted in the energy);
 - loads: 10 fF on each of q[31:0], e[3:0] and ckw (the logic's inputs).
@@ -38,21 +41,26 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import amicmp, charac, lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
+from ilink import amicmp, charac, figlines, lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
 IDLE_BITS = 80                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
+# The reset release: the bias block's vb is at 0.94 V (90 %) at 10 ns at tt (its 100 uA reference charges
+# the iref node); released at 6 ns the dividers still started with vb (first word clock edge at 14.3 ns
+# against 15.1 ns) and the eye window (from RST_RELEASE + 3 ns) would open in the bias's start-up.
 RST_RELEASE = 10.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
-TMAX = "3p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md)
+TMAX = "3p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
+#                                  with the sine clocks 4 ps saved 3 % of the CPU and 5 ps met it again)
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
-SETTLE_WORDS = 2                 # words after reset release not counted
+SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong
+#                                  bits; the second was right at all four corners (docs/failures.md)
 PARENTS = ["cml_div2", "cml_demux2", "dfe", "clkgen", "deser", "rx_slice"]
 PRBS7_SEED = 0x7F
 PRBS9_SEED = 0x1FF
 
-# Fixed codes until the logic finds them on the model (the README says so). LSB first in the pins.
+# Fixed codes for development runs (--fixed-codes); the bench itself takes the logic's. LSB first in the pins.
 # ctle: the mid-boost code of both stages; DACs at mid-scale; the tap code from the recorded sweep
 # in docs/sweeps.md; the level DAC at mid-scale (its slicer's decisions are printed, not used).
 FIXED_CODES = {
@@ -61,16 +69,19 @@ FIXED_CODES = {
     "trime": (6, 32), "trimo": (6, 32), "trimx": (6, 32), "lvl": (6, 32),
 }
 CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
-# The lane's codes: from the model bench (characterise, train the logic on the model) when True. False
-# while the model bench has not yet run through at every corner in one sign-off run (docs/failures.md,
-# "The model bench in the lane"): the lane then runs on FIXED_CODES and prints no AMI comparison.
-CODES_FROM_MODEL = False
+# The lane's codes: from the model bench (characterise the corner, train the logic on the model, the
+# statistical eye's worst aggressor alignment), then the AMI comparison on each segment's pad waveform.
+# --fixed-codes (development only) runs FIXED_CODES and prints no AMI comparison.
+CODES_FROM_MODEL = True
 CK_PHASE_PS = 20.0
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
+# SEG_BITS: the second word after the reset release is sampled at 18.1 (ff_cold) to 20.1 ns (ss_cold);
+# nine words from there end by 45.7 ns, and t_stop = (IDLE_BITS + SEG_BITS) * UI = 47 ns leaves 1.3 ns
+# of margin: 9 words a segment, 576 bits compared at each corner (the row needs 500; 540 asked).
 SEGMENTS = 2
-SEG_BITS = 470
+SEG_BITS = 390
 SEG_VIC_OFFSET = 61
 SEG_AGG_OFFSET = 200
 
@@ -91,7 +102,9 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
     """Write the lane deck; returns (t_stop, t_data0, victim bits). agg_delay (s, 0 .. UI): the
     aggressor's edges that much after the victim's (the model's worst alignment)."""
     t_data0 = IDLE_BITS * UI
-    t_stop = t_data0 + nbits * UI
+    # rounded as the deck writes it (%.4e): a t_stop a rounding error past the last time point put the
+    # energy's window outside the data
+    t_stop = float("%.4e" % (t_data0 + nbits * UI))
     victim = prbs.prbs(7, nbits + vic_offset, PRBS7_SEED)[vic_offset:]
     aggressor = prbs.prbs(9, nbits + agg_offset, PRBS9_SEED)[agg_offset:]
     d = os.path.dirname(path)
@@ -146,16 +159,18 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
         "rfa_n far_agg_n 0 50",
         "cfa_p far_agg_p 0 200f",
         "cfa_n far_agg_n 0 200f",
-        "* clocks: 5 GHz, 25 ohm a leg, 20 ps edges, ck5q 50 ps after ck5i; each leg swings from its",
+        "* clocks: 5 GHz sines, 25 ohm a leg, ck5q 50 ps after ck5i; each leg swings from its",
         "* level down by 0.3 V, the level ckdc ramping with vcc (a clock at full level while vcc is still",
         "* at 0 V stopped the transient at its first time point on the clock buffers' input pairs)",
         "vckdc ckdc 0 pwl(0 0 %.4e {vdd})" % T_RAMP,
     ]
     for name, td in (("ck5i", tck), ("ck5q", tck + 50e-12)):
-        td = td % T_CK
+        # the p leg's rising crossing (ck_p above ck_n) at td + 10 ps, where the 20 ps edge of the
+        # pulse source these replace crossed: the phase of CK_PHASE_PS is unchanged
+        td = (td + 10e-12) % T_CK
         lines += [
-            "v%s_p %s_pe ckdc pulse(-0.3 0 %.4e 20p 20p 80p 200p)" % (name, name, td),
-            "v%s_n %s_ne ckdc pulse(0 -0.3 %.4e 20p 20p 80p 200p)" % (name, name, td),
+            "v%s_p %s_pe ckdc sin(-0.15 0.15 5e9 %.4e)" % (name, name, td),
+            "v%s_n %s_ne ckdc sin(-0.15 -0.15 5e9 %.4e)" % (name, name, td),
             "r%s_p %s_pe %s_p 25" % (name, name, name),
             "r%s_n %s_ne %s_n 25" % (name, name, name),
         ]
@@ -275,27 +290,41 @@ def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0, ami=None, codes=N
             **ami_fig}
 
 
-def run_model_bench(mdir):
-    """benches/model.py with SIGNOFF_DIR = mdir: returns (its figures, the parameter file) or None."""
-    os.makedirs(mdir, exist_ok=True)
-    env = dict(os.environ, SIGNOFF_DIR=mdir)
-    with open(os.path.join(mdir, "model.out"), "w") as out:
-        p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], cwd=ROOT, env=env,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        out.write(p.stdout)
-    if p.returncode != 0:
-        print("lane: the model bench failed (exit %d):\n%s" % (p.returncode, "\n".join(p.stdout.splitlines()[-20:])),
-              file=sys.stderr)
+def run_model_bench(mdir, reuse=False):
+    """benches/model.py with SIGNOFF_DIR = mdir: returns (its figures, the parameter file) or None.
+    reuse (development only, --model-dir): read the output (command.log or model.out) and params.txt of a
+    model bench that already ran in mdir instead of running it."""
+    if reuse:
+        outs = [f for f in ("model.out", "command.log") if os.path.isfile(os.path.join(mdir, f))]
+        if not outs:
+            print("lane: %s holds no model bench output (model.out, command.log)" % mdir, file=sys.stderr)
+            return None
+        text = open(os.path.join(mdir, outs[0]), errors="replace").read()
+    else:
+        os.makedirs(mdir, exist_ok=True)
+        env = dict(os.environ, SIGNOFF_DIR=mdir)
+        with open(os.path.join(mdir, "model.out"), "w") as out:
+            p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], cwd=ROOT, env=env,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            out.write(p.stdout)
+        if p.returncode != 0:
+            print("lane: the model bench failed (exit %d):\n%s"
+                  % (p.returncode, "\n".join(p.stdout.splitlines()[-20:])), file=sys.stderr)
+            return None
+        text = p.stdout
+    try:
+        fig = figlines.parse(text)
+    except ValueError as exc:
+        print("lane: the model bench's output: %s" % exc, file=sys.stderr)
         return None
-    fig = {}
-    for ln in p.stdout.splitlines():
-        parts = ln.split(" = ")
-        if len(parts) == 2 and parts[0].strip().replace("_", "").isalnum():
-            fig[parts[0].strip()] = parts[1].strip()
-    need = ["code_" + b for b in CODE_ORDER] + ["train_us", "margin_1e12_ui", "agg_edge_offset_ps"]
+    need = ["code_" + b for b in CODE_ORDER] + ["train_us", "train_done", "margin_1e12_ui", "agg_edge_offset_ps"]
     missing = [k for k in need if k not in fig]
     if missing:
         print("lane: the model bench printed no %s" % ", ".join(missing), file=sys.stderr)
+        return None
+    if fig["train_done"] != "1":
+        print("lane: the model bench's training ended in its fail status: no codes to run the lane on",
+              file=sys.stderr)
         return None
     params = os.path.join(mdir, "params.txt")
     if not os.path.isfile(params):
@@ -321,6 +350,9 @@ def main():
                     help="tap code (default: the fixed code; LANE_TAP in the environment for a sweep)")
     ap.add_argument("--fixed-codes", action="store_true",
                     help="development only: the fixed codes of FIXED_CODES instead of the model bench's")
+    ap.add_argument("--model-dir", default=None,
+                    help="development only: the run folder of a model bench that already ran at this corner "
+                         "(its codes, alignment and parameter file), instead of running it here")
     ap.add_argument("--extra-include", action="append", default=[],
                     help="development only: a file included after the netlist")
     args = ap.parse_args()
@@ -352,7 +384,8 @@ def main():
     ami = None
     if CODES_FROM_MODEL and not args.fixed_codes:
         # the model bench in a folder of this run: characterise the corner, build, train, statistical eye
-        model = run_model_bench(os.path.join(rundir, "model"))
+        model = (run_model_bench(args.model_dir, reuse=True) if args.model_dir
+                 else run_model_bench(os.path.join(rundir, "model")))
         if model is None:
             return 1
         mfig, params = model

@@ -13,14 +13,18 @@
 * DC: with the clock standing still, the latches that hold (two or three of the five, by the
 *   clock's level) are bistable; a deck that needs one operating point gives them a .nodeset (the
 *   deserialiser's notes list the lane's).
-* Current: five latches (see cml_latch).
+* Parameters: itail, ifol, vsw, passed to its five latches (cml_latch's; the defaults are the
+*   latch's full-speed setting). deser sets its second stage (2.5 Gb/s data on 1.25 GHz) to the
+*   low-current setting, itail 0.2 mA, ifol 0.1 mA, vsw 0.28 V.
+* Current: five latches (see cml_latch): 3.7 mA at the full-speed setting, 2.0 mA at the
+*   low-current one (tt).
 * Wire loads (estimates): 3 fF on each leg of the three local nets between latches.
-.subckt cml_demux2 d_p d_n ck_p ck_n a_p a_n b_p b_n vb vcc vss
-xam d_p d_n ck_n ck_p am_p am_n vb vcc vss cml_latch
-xas am_p am_n ck_p ck_n a_p a_n vb vcc vss cml_latch
-xbm d_p d_n ck_p ck_n bm_p bm_n vb vcc vss cml_latch
-xbs bm_p bm_n ck_n ck_p bs_p bs_n vb vcc vss cml_latch
-xbr bs_p bs_n ck_p ck_n b_p b_n vb vcc vss cml_latch
+.subckt cml_demux2 d_p d_n ck_p ck_n a_p a_n b_p b_n vb vcc vss params: itail=0.45m ifol=0.15m vsw=0.293
+xam d_p d_n ck_n ck_p am_p am_n vb vcc vss cml_latch itail={itail} ifol={ifol} vsw={vsw}
+xas am_p am_n ck_p ck_n a_p a_n vb vcc vss cml_latch itail={itail} ifol={ifol} vsw={vsw}
+xbm d_p d_n ck_p ck_n bm_p bm_n vb vcc vss cml_latch itail={itail} ifol={ifol} vsw={vsw}
+xbs bm_p bm_n ck_n ck_p bs_p bs_n vb vcc vss cml_latch itail={itail} ifol={ifol} vsw={vsw}
+xbr bs_p bs_n ck_p ck_n b_p b_n vb vcc vss cml_latch itail={itail} ifol={ifol} vsw={vsw}
 * estimated wire loads (local nets)
 cw_am_p am_p vss 3f
 cw_am_n am_n vss 3f

@@ -6,7 +6,10 @@
 * Stage 1 (cml_demux2, aligned outputs; b is the earlier bit): the even path on c25i, the odd path
 *   on c25q (a quarter of the 2.5 GHz period later, as the odd decisions are 100 ps later).
 * Stage 2: all four 2.5 Gb/s streams on c125q, so all eight 1.25 Gb/s streams change together,
-*   one latch delay after each rising edge of c125q, and hold for 800 ps.
+*   one latch delay after each rising edge of c125q, and hold for 800 ps. Its latches run at
+*   cml_latch's low-current setting (itail 0.2 mA, ifol 0.1 mA, vsw 0.28 V: 0.4 mA a latch
+*   against 0.74 mA; 400 ps bits leave room for the 1.4 kohm loads), as do the error path's
+*   xx3/xx4 (the same 2.5 Gb/s on c125q): 22 latches, 7.3 mA less from vcc at tt.
 * Stream order: after each rising edge of c125q the eight streams hold eight consecutive serial bits;
 *   earliest first they are ebb, obb, eab, oab, eba, oba, eaa, oaa (e/o: even/odd path; first letter
 *   after it: stage-1 output; last: stage-2 output). Stream s (0..7) feeds cml2cmos s and
@@ -37,15 +40,15 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 e0 e1 e2 e3 ckw rst_n vb vcc vddl vss
 xs1e de_p de_n c25i_p c25i_n ea_p ea_n eb_p eb_n vb vcc vss cml_demux2
 xs1o do_p do_n c25q_p c25q_n oa_p oa_n ob_p ob_n vb vcc vss cml_demux2
-xs2ea ea_p ea_n c125q_p c125q_n eaa_p eaa_n eab_p eab_n vb vcc vss cml_demux2
-xs2eb eb_p eb_n c125q_p c125q_n eba_p eba_n ebb_p ebb_n vb vcc vss cml_demux2
-xs2oa oa_p oa_n c125q_p c125q_n oaa_p oaa_n oab_p oab_n vb vcc vss cml_demux2
-xs2ob ob_p ob_n c125q_p c125q_n oba_p oba_n obb_p obb_n vb vcc vss cml_demux2
+xs2ea ea_p ea_n c125q_p c125q_n eaa_p eaa_n eab_p eab_n vb vcc vss cml_demux2 itail=0.2m ifol=0.1m vsw=0.28
+xs2eb eb_p eb_n c125q_p c125q_n eba_p eba_n ebb_p ebb_n vb vcc vss cml_demux2 itail=0.2m ifol=0.1m vsw=0.28
+xs2oa oa_p oa_n c125q_p c125q_n oaa_p oaa_n oab_p oab_n vb vcc vss cml_demux2 itail=0.2m ifol=0.1m vsw=0.28
+xs2ob ob_p ob_n c125q_p c125q_n oba_p oba_n obb_p obb_n vb vcc vss cml_demux2 itail=0.2m ifol=0.1m vsw=0.28
 * error path: flip-flop on the rising edge of c25i, then flip-flop on the rising edge of c125q
 xxx1 dx_p dx_n c25i_n c25i_p x1_p x1_n vb vcc vss cml_latch
 xxx2 x1_p x1_n c25i_p c25i_n x2_p x2_n vb vcc vss cml_latch
-xxx3 x2_p x2_n c125q_n c125q_p x3_p x3_n vb vcc vss cml_latch
-xxx4 x3_p x3_n c125q_p c125q_n xl_p xl_n vb vcc vss cml_latch
+xxx3 x2_p x2_n c125q_n c125q_p x3_p x3_n vb vcc vss cml_latch itail=0.2m ifol=0.1m vsw=0.28
+xxx4 x3_p x3_n c125q_p c125q_n xl_p xl_n vb vcc vss cml_latch itail=0.2m ifol=0.1m vsw=0.28
 xcc0 ebb_p ebb_n s0 vb vcc vddl vss cml2cmos
 xcc1 obb_p obb_n s1 vb vcc vddl vss cml2cmos
 xcc2 eab_p eab_n s2 vb vcc vddl vss cml2cmos

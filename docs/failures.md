@@ -790,3 +790,64 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   not changed here).
 - Fix (benches/charac.py): the level thresholds are run at codes 8, 32 and 56 (within the swing), the other codes
   through the DAC's current as before.
+
+## The lane's energy and cost: attempt 1 after the repairs
+- **Attempt 1 of the energy row after the repairs: 18.35 pJ/bit at tt (71.9 mA from vcc, 3.0 mA from
+  vddl), over the 18 pJ/bit of the specification.** Cause (the entry "The lane after the repairs"): the
+  repairs' current, with all 34 cml_latch of the deserialiser at 0.745 mA, also the 22 that run at
+  2.5 Gb/s on the 1.25 GHz c125q. Fix: cml_latch takes instance parameters (itail, ifol, vsw; the
+  defaults are the old latch), and deser runs stage 2 (xs2ea, xs2eb, xs2oa, xs2ob) and the error
+  path's xxx3/xxx4 at 0.2 mA tail, 0.1 mA followers, 0.28 V swing: 0.411 mA a latch against 0.745 mA
+  (op at tt), 7.3 mA less from vcc. Shown by the lane at tt with the tree's blocks and the lane settings below (`benches/lane.py --fixed-codes`,
+  two segments of 390 bits, signoff's tt header and netlist of the uncommitted tree on top of 015dded,
+  schematic): 0 errors in 576 bits, eyes 80.09 / 75.76 mV and 0.762 / 0.743 UI, 64.97 mA from vcc and
+  3.02 mA from vddl: 16.61 pJ/bit (was 18.35; the eyes were 79.82 / 77.05 mV, 0.763 / 0.743 UI).
+- **The lane's CPU: 28 % of its time points were breakpoints of the clock sources.** The step sizes of
+  a tt segment of the clean-clone .ci/run at 4b8cca5 (28,118 time points in 55 ns): 13,544 steps at
+  the 3 ps limit (74 % of the time), 14,574 shorter ones, 8,313 of them under 1 ps. ngspice makes
+  every corner of a pulse source a breakpoint and restarts its step there small and at first order:
+  the two 5 GHz clocks put 40 breakpoints in each ns. The same 20 ns of the lane (tt, one segment,
+  --bits 120, a development copy of the lane script outside the repository, one core each): pulse
+  clocks 9,910 time points and 1,050 CPU s; 5 GHz sine sources (the same levels, source impedance and
+  crossing instants) 7,173 points and 818 CPU s, 95 % of the time at the step limit; the summers'
+  eyes over 13 to 19 ns 100.3 / 114.4 mV (pulse) against 99.7 / 113.9 mV (sine). Fix: the lane's
+  clocks are sines (the clock buffers square them).
+- **A larger step limit met the NaN again.** With the sine clocks (tt, 33 ns, same copy): 5 ps stopped
+  at 12.95 ns (trapezoidal) and, with Gear's method, at 11.75 ns, both "timestep too small" on
+  xdut.xdes.xcck.xq2 after "The temperature limiting function received NaN", the device of the
+  earlier entries; 4 ps ran through (9,422 points, 1,307 CPU s for 33 ns: 39.6 s a ns against about
+  41 s at 3 ps, the Newton iterations grow with the step); ss_hot at 5 ps ran through (31.5 s a ns).
+  reltol = 2e-3 changed the CPU by 1 % (828 against 835 s, 20 ns). Not fixed: the NaN's source; the
+  lane stays at 3 ps, its retry at 2.5 ps with Gear's method.
+- **Short development runs gave no figures.** A segment of 120 bits (t_stop 20 ns) holds two word-clock
+  edges after the reset release, under the six the analysis needs ("only 2 word-clock edges"); the
+  first 33 ns runs stopped in the analysis on "window ... is outside the data": t_stop = (80 + 250) *
+  100 ps came out a rounding error past the deck's %.4e stop time. Fix: write_deck returns the
+  stop time as the deck writes it; a development run needs 250 bits or more.
+- **The start-up is set by the bias.** vb rises from 5 ns and reaches 0.94 V at 10 ns and 1.02 V at
+  12 ns at tt (the bias block's 100 uA charging its iref node); with the reset released at 6 ns
+  instead of 10 ns the first word-clock edge came at 14.3 ns instead of 15.1 ns and its word held 4
+  wrong bits. The first word after the release held 3 to 7 wrong bits at tt, ss_hot and ff_cold in
+  both segments of the clean-clone .ci/run at 4b8cca5 (none at ss_cold); the second was right at
+  all four corners in both segments, and in the runs above. Fix: SETTLE_WORDS 1 (was 2), the reset
+  release stays at 10 ns; SEG_BITS 390 (was 470): t_stop 47 ns, nine words a segment from the second
+  word (18.1 ns at ff_cold to 20.1 ns at ss_cold), 576 bits compared at each corner. Shown by the same tt run: 4,069 CPU s for 780 bits simulated (5.22 CPU s a bit; 7.1 a bit compared),
+  wall 2,043 s, no retry; the run at 4b8cca5 took 6,163 CPU s (6.56 a bit, 8.75 a bit compared) and
+  3,638 s. Not met: the 3 CPU s a bit aimed at (see "what remains" below).
+- **ss_hot with the same settings (two segments, the same tree):** 0 errors in 576 bits, eyes 61.64 /
+  57.73 mV and 0.752 / 0.742 UI (were 61.22 / 59.01 mV, 0.747 / 0.745 UI), 60.29 mA from vcc (66.85 at
+  4b8cca5) and 2.56 mA from vddl: 14.61 pJ/bit; 4,189 CPU s (5.37 a bit), wall 2,101 s, no retry.
+  The tree of these runs also carried other uncommitted changes (os_dac, trim_dac); the lane figures
+  are the whole tree's.
+- **Wall and CPU a corner, not yet at the aim.** ss_cold, segment 0 alone (`--segments 1`, the same
+  settings and tree): 0 errors in 288 bits (nine words, as planned), eyes 139.4 / 129.2 mV and 0.784 /
+  0.810 UI, 63.25 mA from vcc (70.13 at 4b8cca5), 2,396 CPU s and 2,403 s wall for the segment (6.14
+  CPU s a bit), so about 40 minutes a corner there, over the 35 asked; tt took 34 minutes. What
+  remains, by size: the bias start (vb settles about 12 ns after power-up, so each 47 ns segment
+  spends 18 to 20 ns before its first counted word; a faster start of the bias block would let the
+  reset release move earlier); the NaN at step limits over 4 ps (5 ps would save about a quarter);
+  the CMOS 1:4 (882 of the lane's about 1,900 MOS). Three segments of 293 bits would bring the wall
+  under 35 minutes at every corner for about 19 % more CPU; not chosen, the CPU is the CI's limit.
+- Correction to the step-size count above: the 28,118 time points in 55 ns are those of a tt segment of
+  the lane run at f66581a quoted in "The lane after the repairs" (the 18.35 pJ/bit run), not of the
+  clean-clone .ci/run at 4b8cca5.

@@ -104,3 +104,49 @@ followers' resistor pull-downs follow vcc).
   nothing.
 
 Not run: mismatch samples, layout, the real bias block (not present in the tree when tested).
+
+## Low-current setting (the 1:2 tree's second stage)
+
+cml_latch takes three instance parameters, `itail` (tail current), `ifol` (each clock follower's
+current) and `vsw` (swing per side); its resistors follow from them by the formulas in its header
+(rl = vsw/itail, re = (0.212 V + Vt ln(0.45 mA/itail))/itail, rf = 1.4683 V/ifol). The defaults
+(0.45 mA, 0.15 mA, 0.293 V) give the values above to a tenth of an ohm, so every bench that does not
+set them sees the same latch. cml_demux2 passes the same three parameters to its five latches. deser
+sets its second stage (xs2ea, xs2eb, xs2oa, xs2ob: 2.5 Gb/s data on the 1.25 GHz c125q) and the error
+path's second flip-flop (xxx3, xxx4: the same rate and clock) to itail 0.2 mA, ifol 0.1 mA, vsw
+0.28 V: rl 1400 ohm, re 1165 ohm, rf 14.7 kohm. The first stage (5 Gb/s on 2.5 GHz) and the error
+path's first flip-flop keep the defaults.
+
+An op of one latch at tt (scratch deck, kit models, uncommitted tree on top of 015dded): 0.745 mA at
+the defaults, 0.411 mA at the low-current setting; one cml_demux2 3.73 / 2.05 mA.
+
+Block benches after the change (uncommitted tree on top of 015dded, schematic):
+- `taskset -c 6 signoff sim benches/blocks.toml blk_cml_latch --corner ss_cold --out <run folder>`:
+  the figures of the table above at ss_cold unchanged (f 2.500 / 1.250 GHz, quad 2.0 / 0.5 ps, ck to
+  i 23.9 ps, swing 300 / 304 mV, 0.685 mA a latch, Vce min 0.245, tail Vce min 0.305, Vce max 1.139,
+  Vbc max 0.641).
+- `taskset -c 6 signoff sim benches/blocks.toml blk_cml_demux2 --corner ss_hot --out <run folder>`
+  (defaults): 0 / 124 and 0 / 116 errors, ck to a 28.5 ps, swing 280 mV, 3.04 mA for the first
+  cml_demux2 and 6.07 mA for the two second ones, Vce min 0.278, tail Vce min 0.691, Vce max 1.026.
+  (The mA column of the cml_demux2 table above predates the Nx=2 followers: 3.04 mA is 0.61 mA a
+  latch at ss_hot.)
+- The cml_demux2 bench with its second stage (x2a, x2b) at the low-current setting: a copy of
+  benches/blocks/cml_demux2.sp in the run folder with the three parameters on x2a and x2b, run by
+  `taskset -c 6 ngspice -b` with signoff's header of the corner and netlist (schematic, not a
+  committed bench):
+
+| corner | errors / bits (5 -> 2.5) | errors / bits (2.5 -> 1.25) | ck to a ps | swing mV | mA two second-stage demux | Vce min | tail Vce min | Vce max |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 124 | 0 / 116 | 20.3 | 311 | 4.06 | 0.346 | 0.583 | 1.097 |
+| ss_hot | 0 / 124 | 0 / 116 | 28.0 | 286 | 3.50 (6.07 at the defaults) | 0.236 | 0.680 | 1.004 |
+| ss_cold | 0 / 124 | 0 / 116 | 22.1 | 325 | 3.53 | 0.318 | 0.318 | 1.149 |
+| ff_cold | 0 / 124 | 0 / 116 | 15.5 | 321 | 4.68 | 0.425 | 0.569 | 1.149 |
+
+  Not shown: which device gives the 0.236 V at ss_hot. The bench's minimum is taken over every data
+  and hold device including the off ones (an off pair's emitter floats up behind its input, the
+  0.267 V entry above); whether a conducting device of the low-current latch goes under 0.3 V was
+  not separated. Not run: mismatch.
+- In the lane (`benches/lane.py --fixed-codes`, two segments of 390 bits, signoff's header and netlist,
+  uncommitted tree on top of 015dded, schematic): tt 0 errors in 576 bits, eyes 80.09 / 75.76 mV,
+  64.97 mA from vcc (71.93 before), 16.61 pJ/bit; ss_hot 0 errors in 576 bits, eyes 61.64 / 57.73 mV,
+  60.29 mA (66.85 before) (Design failures, "The lane's energy and cost: attempt 1 after the repairs").

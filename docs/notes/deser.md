@@ -19,6 +19,9 @@ unchanged; c125i is kept and loads nothing).
   400 ps away from them). **e_k is the error slicer's decision at the even instant of bit 8k+6 of the
   word: E = 6** (the decision that stream eaa carries to q[8k+6]). The contract's e_pos is 6.
 - rst_n goes to cmos_div4 and the nine cmos_demux4 (their slave nodes cleared while it is low).
+- Current: the 20 latches of stage 2 and the error path's xxx3/xxx4 (2.5 Gb/s on c125q) run at
+  cml_latch's low-current setting (itail 0.2 mA, ifol 0.1 mA, vsw 0.28 V: 0.41 mA a latch at tt
+  against 0.745 mA), stage 1 and xxx1/xxx2 at the defaults; the cml_latch notes give the figures.
 - Estimated wire loads: 10 fF a leg on the stage-1 outputs and on the stage-2 and error outputs, 5 fF
   a leg on the error path's local nets, 15 fF on s0..s7 and sx, 40 fF on ck1 and ckw, 20 fF on ck2.
 
