@@ -74,9 +74,10 @@ fig() {  # fig LOG NAME: the value printed as `NAME = value`, or fail
   echo "$v"
 }
 
-nodeset() {  # nodeset IC-FILE INC-FILE: wrnodev's .ic lines as .nodeset lines
+nodeset() {  # nodeset IC-FILE INC-FILE: wrnodev's .ic lines as .nodeset lines, but the pads' common
+             # mode cmi (only voltage sources touch it: KLU refuses a .nodeset there, benches/offset.sp)
   [ -s "$1" ] || { echo "offset: no node set $1" >&2; exit 1; }
-  sed -n 's/^\.ic /.nodeset /p' "$1" > "$2"
+  sed -n 's/^\.ic /.nodeset /p' "$1" | grep -v '^\.nodeset v(cmi) ' > "$2"
   [ -s "$2" ] || { echo "offset: node set $1 has no .ic line" >&2; exit 1; }
 }
 
@@ -88,41 +89,52 @@ for c in 0 1; do
   deck pre$c nodeset_settle_ck$c.inc
   run pre$c -D offset_pass=2 -D offset_ck=$c
 done
-val() {  # val LOG NAME: the figure, or exit 1 (set -e: a failed substitution in an assignment exits)
+val() {  # val LOG NAME: the figure, or exit 1 (a command substitution does not inherit set -e: each
+         # one that reads a figure ends in `|| exit 1`)
   local v
-  v=$(fig "$1" "$2")
+  v=$(fig "$1" "$2") || exit 1
   echo "$v"
 }
-ge=$(val pre0.log gain_even); gx=$(val pre0.log gain_err); go=$(val pre1.log gain_odd)
+ge=$(val pre0.log gain_even) || exit 1
+gx=$(val pre0.log gain_err) || exit 1
+go=$(val pre1.log gain_odd) || exit 1
 deck loop nodeset_settle_ck0.inc
 run loop -D offset_pass=3 -D offset_ck=0 -D gain_even=$ge -D gain_err=$gx -D gain_odd=$go
+pe=$(val pre0.log pgain_even) || exit 1
+px=$(val pre0.log pgain_err) || exit 1
+po=$(val pre1.log pgain_odd) || exit 1
+gains=(-D gain_even=$ge -D gain_err=$gx -D gain_odd=$go -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=$po)
 args=()
 for n in code_os code_trime code_trimo code_trimx; do
-  v=$(val loop.log $n)
+  v=$(val loop.log $n) || exit 1
   args+=(-D "$n=$v")
 done
 for c in 0 1; do
   nodeset offset_loop_ck$c.ic nodeset_loop_ck$c.inc
   deck final$c nodeset_loop_ck$c.inc
-  run final$c -D offset_pass=4 -D offset_ck=$c "${args[@]}"
+  run final$c -D offset_pass=4 -D offset_ck=$c "${args[@]}" "${gains[@]}"
 done
 out() {  # out LOG NAME...: print each figure as `NAME = value`
   local log=$1 n v; shift
-  for n in "$@"; do v=$(val "$log" "$n"); echo "$n = $v"; done
+  for n in "$@"; do v=$(val "$log" "$n") || exit 1; echo "$n = $v"; done
 }
 worst() {  # worst A B C: the largest of three figures
   printf '%s\n' "$@" | awk 'NR == 1 || $1 > m {m = $1} END {print m}'
 }
-out pre0.log gain_even gain_err pretrim_even_mv pretrim_err_mv pretrim_even_signed_mv pretrim_err_signed_mv \
+out pre0.log gain_even gain_err pgain_even pgain_err pretrim_even_mv pretrim_err_mv pretrim_even_signed_mv pretrim_err_signed_mv \
   preamp_pretrim_even_mv preamp_pretrim_err_mv
-out pre1.log gain_odd pretrim_odd_mv pretrim_odd_signed_mv preamp_pretrim_odd_mv
+out pre1.log gain_odd pgain_odd pretrim_odd_mv pretrim_odd_signed_mv preamp_pretrim_odd_mv
 out loop.log code_os_even code_os_odd code_os code_trime code_trimo code_trimx dac_rails loop_steps_simulated \
   loop_steps_cached loop_clock_changes loop_min_margin_mv loop_tran_even_mv loop_tran_odd_mv loop_tran_err_mv
 out final0.log trimmed_even_mv trimmed_err_mv trimmed_even_signed_mv trimmed_err_signed_mv preamp_trimmed_even_mv \
   preamp_trimmed_err_mv
 out final1.log trimmed_odd_mv trimmed_odd_signed_mv preamp_trimmed_odd_mv
-pe=$(val pre0.log pretrim_even_mv); po=$(val pre1.log pretrim_odd_mv); px=$(val pre0.log pretrim_err_mv)
-te=$(val final0.log trimmed_even_mv); to=$(val final1.log trimmed_odd_mv); tx=$(val final0.log trimmed_err_mv)
+pe=$(val pre0.log pretrim_even_mv) || exit 1
+po=$(val pre1.log pretrim_odd_mv) || exit 1
+px=$(val pre0.log pretrim_err_mv) || exit 1
+te=$(val final0.log trimmed_even_mv) || exit 1
+to=$(val final1.log trimmed_odd_mv) || exit 1
+tx=$(val final0.log trimmed_err_mv) || exit 1
 echo "pretrim_mv = $(worst "$pe" "$po" "$px")"
 echo "trimmed_mv = $(worst "$te" "$to" "$tx")"
 echo "offset_retries = $retries"

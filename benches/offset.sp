@@ -54,19 +54,22 @@
 *     taken at a code is not simulated again (DC has no memory). After the loop the codes found
 *     settle for 15 ns at ck 0 and wrnodev writes every node, then the same at ck 1.
 *   4 trimmed (twice, ck 0 and ck 1): the DC operating point at the codes found, from a .nodeset of
-*     that level's last state of pass 3: the trimmed thresholds, as in pass 2.
+*     that level's last state of pass 3: the trimmed thresholds, as in pass 2 but the secant steps
+*     start from pass 2's gains (-D gain_*, pgain_*), not from new points at +-delta.
 * The clock is a pair of static sources through 25 ohm a leg; a change of level in pass 3 is a step
 * of the sources (an operating-point change, not a clock edge that is measured: the decision is read
 * NSW steps later).
 * Retry (benches/offset.sh): a pass whose transient stops with "timestep too small" runs once more,
-* whole, with -D offset_robust=1: a largest step of 20 ps in place of 100 ps, and pass 1 on the sparse
-* solver in place of KLU (another step sequence and another solver). A pass that fails again, or fails
+* whole, with -D offset_robust=1: a largest step of 20 ps in place of 100 ps, and the sparse solver in
+* place of KLU (another step sequence and another solver). A pass that fails again, or fails
 * otherwise, fails the run: no figure comes from a failed transient. (tt sample 3: a NaN in the
-* self-heating of lvl_dac's reference HBT at 8.53 ns of pass 1, as vb came up; the failures record.)
+* self-heating of lvl_dac's reference HBT at 8.53 ns of pass 1, as vb came up; tt samples 2 and 3: the
+* same HBT in pass 3 just after a change of clock level, with the 4 pF below; the failures record.)
 * Transient readings against DC (tt, sample 1, os 64 -> 65, at the preamplifier's outputs): 5 uV at
 * 2 ns, 10 uV at 4 ns, 3 uV at 20 ns (self-heating tail), against 377 uV a code step of m: the
 * loop's decisions are those of DC except within a few percent of an LSB of a tie. Pass 3 prints its
-* own readings after the loop (loop_tran_*) next to pass 4's DC figures.
+* own readings after the loop (loop_tran_*: |m| over pass 2's gain at mid codes, an estimate) next to
+* pass 4's DC figures.
 * Models and standard cells: signoff's header and netlist.
 .param vdd=2.5
 .param vddl=1.2
@@ -87,6 +90,11 @@ vckp ckp_e 0 {vdd-0.3}
 vckn ckn_e 0 {vdd}
 rckp ckp_e ck_p 25
 rckn ckn_e ck_n 25
+* the bench's edge for pass 3's changes of level: 4 pF a leg with the 25 ohm, a 100 ps time constant
+* (a step of the sources into the slicers' clock inputs alone collapsed the time step at lvl_dac's
+* reference HBT at a change of level: tt sample 15, the failures record); no DC effect
+cckp ck_p 0 4p
+cckn ck_n 0 4p
 * CTLE codes 37 / 37 (rs = 5, cs = 4), fixed
 vc1r0 c1r0s 0 {vddl}
 vc1r1 c1r1s 0 0
@@ -195,6 +203,13 @@ cdx_n dx_n 0 20f
 .control
 set num_threads=1
 option method=gear
+* KLU, every pass (the sparse solver on the retry): with a .nodeset KLU refuses one on a node that
+* only voltage sources touch (the pad source's common mode cmi), so benches/offset.sh leaves that
+* node out of the node sets (its value is set by ecm alone). KLU against the sparse solver on tt
+* sample 15's loop pass: the same codes and readings to six digits, 110 s against 165 s
+if $offset_robust = 0
+  option klu
+end
 * the transients' largest step: 100 ps; 20 ps on the retry (-D offset_robust=1, see the header)
 set tmx = 100p
 if $offset_robust = 1
@@ -212,10 +227,6 @@ if $offset_ck = 1
 end
 if $offset_pass = 1
   * ---- pass 1: settle from ramped supplies (uic), mid codes, static clocks at level offset_ck ----
-  * KLU (the sparse solver on the retry)
-  if $offset_robust = 0
-    option klu
-  end
   alter @vcc[pwl] = [ 0 0 1e-9 2.5 ]
   alter @vddl[pwl] = [ 0 0 1e-9 1.2 ]
   alter @iref[pwl] = [ 0 0 1e-9 100e-6 ]
@@ -575,6 +586,21 @@ end
 let stage = 1
 let slot = 1
 let xv = 0 - dlt
+if $offset_pass = 4
+  * the gains of pass 2 (from -D) start the secant steps: pads at 0 first
+  let stage = 3
+  let xv = 0
+  let ga = $gain_even
+  let gb = $gain_err
+  let gpa = $pgain_even
+  let gpb = $pgain_err
+  if $offset_ck = 1
+    let ga = $gain_odd
+    let gb = $gain_odd
+    let gpa = $pgain_odd
+    let gpb = $pgain_odd
+  end
+end
 let xq = 0
 let rq = 0
 let it = 0
@@ -653,10 +679,12 @@ while fin = 0
     let rb0 = rb
     let pa0 = pa
     let pb0 = pb
-    let ga = (ra2 - ra1) / (2 * dlt)
-    let gb = (rb2 - rb1) / (2 * dlt)
-    let gpa = (pa2 - pa1) / (2 * dlt)
-    let gpb = (pb2 - pb1) / (2 * dlt)
+    if $offset_pass = 2
+      let ga = (ra2 - ra1) / (2 * dlt)
+      let gb = (rb2 - rb1) / (2 * dlt)
+      let gpa = (pa2 - pa1) / (2 * dlt)
+      let gpb = (pb2 - pb1) / (2 * dlt)
+    end
     * a master whose gain is not positive is wired the wrong way round (or stuck): no decision
     if ga < 0.005
       echo "ERROR: slot a: the master's gain from the pads is $&ga, not positive"
@@ -700,6 +728,7 @@ echo "dc_ops = $&nops"
 if $offset_pass = 2
   if $offset_ck = 1
     echo "gain_odd = $&ga"
+    echo "pgain_odd = $&gpa"
     echo "pretrim_odd_mv = $&tha_mv"
     echo "pretrim_odd_signed_mv = $&tha_s"
     echo "pretrim_odd_steps = $&ita"
@@ -707,6 +736,8 @@ if $offset_pass = 2
   else
     echo "gain_even = $&ga"
     echo "gain_err = $&gb"
+    echo "pgain_even = $&gpa"
+    echo "pgain_err = $&gpb"
     echo "pretrim_even_mv = $&tha_mv"
     echo "pretrim_err_mv = $&thb_mv"
     echo "pretrim_even_signed_mv = $&tha_s"

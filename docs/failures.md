@@ -851,3 +851,79 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
 - Correction to the step-size count above: the 28,118 time points in 55 ns are those of a tt segment of
   the lane run at f66581a quoted in "The lane after the repairs" (the 18.35 pJ/bit run), not of the
   clean-clone .ci/run at 4b8cca5.
+
+## Characterisation at ss_hot and ss_cold: the thermal nodes in the nodeset; ss_hot's slicer decks still without an operating point
+- Seen: the slicer sensitivity deck at ss_cold and the static and both slicer decks at ss_hot found no DC operating
+  point from the settling pass's .nodeset ("The temperature limiting function received NaN", then gmin stepping,
+  source stepping and ngspice's transient op failed, "trouble with xbias.xq1"). Runs: `signoff sim
+  signoff/ilinkctlerx.toml model --corner ss_hot` and `--corner ss_cold`, uncommitted tree on top of 9bbc3dc,
+  schematic.
+- Cause, ss_cold: the nodeset pinned the kit devices' thermal nodes (t of every npn13G2, dt of every r3_cmc resistor,
+  632 of the 1849 nodes) while each HBT's internal nodes start Newton at zero. The op alone from the same nodeset
+  without those nodes converged by plain Newton in 11 s (one core, the ss_cold run's files); the sparse solver
+  instead of KLU changed nothing (ngspice already used Sparse 1.3 in these decks, and Newton from the full nodeset
+  failed on it too), nor did gmin = 1e-10.
+- Fix (benches/charac.py, py/ilink/charac.py thermal_nodes): the nodeset leaves out the thermal nodes, and the decks
+  started from it run with `.options gminsteps=0 srcsteps=0` (Newton, then only the transient op: a failed
+  operating point now costs 65 to 96 s of CPU a deck at ss_hot, was 266 to 390 s). At tt every figure stayed the
+  same but the slicer's, which moved by under 1e-4 of their value (slicer_sens_v 1.086747 against 1.086800 mV):
+  `taskset -c 1 signoff sim signoff/ilinkctlerx.toml model --corner tt` (uncommitted tree on top of 660986b,
+  schematic): train_us 6.496, margin_1e12_ui 0.5703, as before. ss_cold (`taskset -c 1 ... --corner ss_cold`, same
+  tree) ran through with every deck from its operating point: train_us 7.194 (done), margin_1e12_ui 0.5625.
+- Not fixed, ss_hot: the static deck and both slicer decks still meet the NaN without the thermal nodes, also with
+  s1 left out, with gmin = 1e-10, and with a nodeset of the dfe's and the deserialiser's nodes only (op alone, the
+  ss_hot run's files). The static deck keeps its start with uic. The slicer decks started the same way (uic, clocks
+  held for 15 ns, then the deck's schedule) ran, but the even slicer's input sat 25 mV off at the first decision
+  with no input (162 mV at 1 ns, 40 mV at 10 ns, still falling; 0.2 mV at tt from the operating point) and the
+  regeneration check failed ("clock-to-q does not grow as the input falls (slope 0 s)"): that start was withdrawn;
+  the slicer decks at ss_hot stop with the operating point's message. Run: `taskset -c 0 signoff sim
+  signoff/ilinkctlerx.toml model --corner ss_hot`, uncommitted tree on top of 660986b, schematic. Open: an
+  operating point at ss_hot (the bias block's q1 in the NaN at 125 C); candidates not run: a settling pass whose
+  end state is written with the devices' internal nodes (ngspice's savesnap / loadsnap), or a slicer start with
+  uic and a settle of some 60 ns (six times the deck's CPU).
+
+## Offset bench: the figure was the preamplifier's, not the slicer's decision
+- Seen: the offset bench decided on, and measured at, each slicer's preamplifier outputs (the trim nodes); the
+  slicer's decision is the state of its master latch at the clock edge, and the master's own input pair and loads
+  were left out. At the codes the loop had found (attempt 2 above), the tracking masters' thresholds lay 16.7 mV rms
+  (even) and 14.6 mV rms (error) from the trimmed figure, 33 mV at most. The odd slicer's master holds under the
+  bench's static clock (its clock pins are swapped in the dfe), so it was not measured at all.
+- Cause: the bench's design (a decision on a node that follows the input whatever the clock does), not the circuit.
+- Fix (benches/offset.sp and benches/offset.sh): each slicer's threshold is the pad input at which its TRACKING
+  master's nodes cross (m = v(mp) - v(mn) = 0), with its clock held at its tracking level: ck_p low for the even
+  and error slicers, ck_p high for the odd slicer, each level an operating point from its own settling pass's
+  .nodeset (seven ngspice runs a sample: settle, pretrim and trimmed at each level, and the loop). The threshold is
+  found by secant steps of DC operating points from 0 and -m(0)/g, to 5 uV (the master is a limiter, so -m(0)/g is
+  not the crossing when the offset is large). The offset loop's up/down counters run on the sign of the
+  same masters' m at zero input, on one transient whose clock sources change level between the jobs (os on the
+  even slicer at ck 0, os on the odd slicer and the odd trim at ck 1, the even and error trims at ck 0; each trim
+  sinks into its own slicer only, so the order does not change the codes), two 3 ns steps after each change before
+  the next decision; the loop's node sets for the trimmed passes are written at both levels. The preamplifier's
+  figures are still printed (preamp_*), for comparison. The retry of a collapsed time step is kept; a master whose
+  gain from the pads is not positive, a secant that leaves +-0.4 V or does not converge in 12 steps, and any missing
+  figure end the run with exit 1.
+- Also fixed: benches/offset.sh's figure reader failed inside command substitutions, which do not inherit set -e:
+  a missing figure printed an empty value and the bench went on to exit 0. Each substitution that reads a figure
+  now ends in `|| exit 1`. Checked with a stand-in ngspice that prints each pass's figures: the worst of three taken
+  in every order (1 2 3, 3 2 1, 2 3.5 1, 10.5 9 2), and one dropped figure of each pass (eight names, a garbled
+  value too) exits 1 naming it; the stand-in also checks that the gains reach the loop and trimmed passes.
+- Seen with it (numerical): at a change of clock level (a step of the bench's clock sources) the loop's transient
+  lost its time step at lvl_dac's reference HBT ("The temperature limiting function received NaN", as in the
+  settling pass of sample 3 before) in tt samples 2 and 3 (sample 2 at the first change, 18 ns; sample 3 at the
+  second, 60 ns, as the codes found say) with 4 pF a leg on the clock nodes (a 100 ps time constant with the 25 ohm;
+  without them sample 15 failed the same way at its second change, 63 ns, its retry too, and passed with them). The retry (20 ps step, sparse solver) ran both through; a sample so retried took
+  7.6 min in place of 3.7 (samples 2 and 1 of the run below). Not fixed: a slower change of level (a ramp of the sources, which an `alter` of a
+  DC value is not) was not tried.
+- Speed: KLU in every pass (the sparse solver on the retry): KLU refuses a .nodeset on the pads' common-mode node
+  cmi, which only voltage sources touch, so that node is left out of the node sets; on sample 15's loop pass KLU and
+  the sparse solver gave the same codes and readings to six digits (110 s against 165 s).
+- Result (partial): `signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 30 -j 2` (cores 2 and 3,
+  schematic, uncommitted tree on top of 9bbc3dc), 15 samples with figures after 37 min, when this was written:
+  trimmed 0.59 to 2.03 mV (worst sample 12, even slicer) against the 6 mV asked for, so not a third failed attempt
+  of the offset_trimmed row on these samples; pretrim at the masters 21.7 to 128.9 mV (sample 1, odd); no DAC
+  railed, but trim codes reach 4 (sample 13, even) and 54 (sample 13, odd) of 0 to 63. Samples 8, 14 and 17
+  gave NO figure: their loop pass lost its time step after a change of clock level on the first run (KLU, 100 ps)
+  and on the retry (sparse, 20 ps); sample 17 had run through by hand on the sparse solver with the 100 ps step
+  (trimmed 1.15 mV). So the row has no 30-sample figure from this bench yet. Next: a ramped change of clock level
+  in pass 3 (or the loop's jobs split by clock level into transients of their own), then the 30 samples again.
+  The per-sample table is in os_dac's notes.

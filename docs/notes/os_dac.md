@@ -78,42 +78,35 @@ Worst glitch of a one-LSB (major-carry or LSB) step: tt 3.10, ss_hot 3.27, ss_co
 - Current: 400 uA at the design value (343 uA ss_cold to 530 uA ff_cold with the bleeds) from ugbuf's outputs, 128 to 178 uA from vcc (divider and reference), 48 to 87 uA from vddl (gate dividers).
 
 ## Offset over mismatch (the offset bench, with trim_dac's range)
-Command: `signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 30 -j 2` (cores 2 and 3, 31 min wall), schematic, uncommitted tree on top of 9bbc3dc, with this DAC at 400 uA and trim_dac at 90 uA. mV at the pads, |threshold| of each slicer at mid codes (pretrim) and at the codes the loop found (trimmed, DC). dac_rails was 0 and no pass was rerun in every sample. The table was copied from the run's logs by a script outside the repository.
+What is measured (the offset bench's header): each slicer's threshold is that of its real decision, the pad input at which its master latch's nodes cross while the master tracks (the even and error slicers with ck_p held low, the odd slicer with ck_p held high, each clock level an operating point from its own settling pass), found by secant steps of DC operating points; the offset loop decides on the same masters' states, each slicer with its clock at its tracking level. Until this change the bench decided on the slicers' preamplifier outputs (the trim nodes), which leaves out the masters' input pairs and loads (the failures record, offset over mismatch, attempt 2, and the entry after it); the columns "at the preamplifier" are the same operating points read there (linear from +-2 mV at the pads), for comparison.
+Command: `signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 30 -j 2` (cores 2 and 3), schematic, uncommitted tree on top of 9bbc3dc, with this DAC at 400 uA and trim_dac at 90 uA. 15 of the 30 samples had given figures when this table was written (samples 1,2,3,4,5,6,7,9,10,11,12,13,15,16,18); the rest of that run was still going and is not in this file. mV at the pads; pretrim at mid codes, trimmed at the codes the loop found (DC). The table was copied from the run's logs by a script outside the repository.
 
-| sample | pretrim even / odd / err | os | trim e / o / x | trimmed even / odd / err | trimmed (worst) |
-|---|---|---|---|---|---|
-| 1 | 106.4 / 101.2 / 108.6 | 26 | 31 / 33 / 30 | 0.77 / 0.74 / 1.22 | 1.22 |
-| 2 | 0.4 / 0.0 / 22.3 | 65 | 31 / 31 / 41 | 0.68 / 0.65 / 1.19 | 1.19 |
-| 3 | 13.6 / 19.4 / 8.5 | 71 | 29 / 32 / 19 | 0.02 / 0.07 / 1.85 | 1.85 |
-| 4 | 27.1 / 29.4 / 25.0 | 53 | 32 / 32 / 33 | 1.56 / 0.75 / 1.60 | 1.60 |
-| 5 | 82.4 / 61.5 / 65.7 | 36 | 27 / 37 / 35 | 0.72 / 0.08 / 0.13 | 0.72 |
-| 6 | 34.0 / 21.7 / 13.4 | 66 | 44 / 20 / 24 | 1.64 / 0.85 / 1.38 | 1.64 |
-| 7 | 76.8 / 47.2 / 81.4 | 89 | 38 / 24 / 41 | 1.35 / 0.49 / 0.39 | 1.35 |
-| 8 | 17.1 / 22.6 / 45.7 | 72 | 30 / 32 / 43 | 0.42 / 1.32 / 1.81 | 1.81 |
-| 9 | 0.6 / 4.8 / 17.7 | 66 | 30 / 32 / 22 | 1.21 / 0.81 / 1.80 | 1.80 |
-| 10 | 63.3 / 55.9 / 26.1 | 86 | 33 / 30 / 16 | 0.49 / 0.48 / 0.83 | 0.83 |
-| 11 | 50.9 / 19.6 / 5.9 | 70 | 49 / 15 / 28 | 0.08 / 1.93 / 1.91 | 1.93 |
-| 12 | 127.2 / 84.9 / 139.4 | 101 | 40 / 23 / 45 | 1.63 / 0.97 / 2.26 | 2.26 |
-| 13 | 35.5 / 79.5 / 45.2 | 86 | 20 / 41 / 25 | 0.35 / 0.58 / 0.44 | 0.58 |
-| 14 | 56.0 / 55.5 / 25.3 | 44 | 32 / 32 / 45 | 1.20 / 0.59 / 1.62 | 1.62 |
-| 15 | 86.5 / 139.8 / 84.9 | 21 | 45 / 21 / 47 | 1.76 / 1.43 / 0.08 | 1.76 |
-| 16 | 32.7 / 28.8 / 29.2 | 52 | 32 / 33 / 33 | 1.30 / 0.59 / 0.17 | 1.30 |
-| 17 | 48.9 / 18.6 / 55.0 | 58 | 15 / 48 / 13 | 0.07 / 1.81 / 0.78 | 1.81 |
-| 18 | 27.9 / 10.3 / 23.3 | 71 | 36 / 28 / 33 | 0.46 / 0.85 / 1.94 | 1.94 |
-| 19 | 87.4 / 72.4 / 115.1 | 34 | 29 / 35 / 14 | 1.98 / 0.72 / 0.33 | 1.98 |
-| 20 | 69.2 / 55.5 / 77.2 | 88 | 34 / 28 / 38 | 0.72 / 1.03 / 0.40 | 1.03 |
-| 21 | 107.6 / 64.1 / 87.9 | 97 | 42 / 22 / 32 | 0.37 / 1.72 / 1.54 | 1.72 |
-| 22 | 31.7 / 27.0 / 25.5 | 53 | 31 / 32 / 33 | 1.27 / 1.77 / 1.15 | 1.77 |
-| 23 | 23.3 / 31.2 / 12.5 | 75 | 29 / 32 / 24 | 0.11 / 1.28 / 0.98 | 1.28 |
-| 24 | 29.5 / 25.6 / 2.8 | 63 | 18 / 45 / 32 | 0.78 / 0.42 / 1.81 | 1.81 |
-| 25 | 0.4 / 15.5 / 20.6 | 60 | 36 / 30 / 46 | 0.55 / 1.43 / 0.38 | 1.43 |
-| 26 | 49.4 / 47.3 / 53.2 | 82 | 32 / 32 / 34 | 0.81 / 1.29 / 0.46 | 1.29 |
-| 27 | 1.9 / 24.7 / 30.2 | 59 | 37 / 27 / 25 | 1.40 / 1.11 / 2.07 | 2.07 |
-| 28 | 34.0 / 32.2 / 30.2 | 64 | 48 / 17 / 46 | 1.77 / 0.23 / 1.26 | 1.77 |
-| 29 | 62.2 / 56.0 / 37.0 | 87 | 32 / 30 / 20 | 0.74 / 1.47 / 0.52 | 1.47 |
-| 30 | 46.1 / 26.6 / 43.5 | 50 | 27 / 36 / 29 | 0.56 / 1.01 / 1.93 | 1.93 |
+| sample | pretrim at the master even / odd / err | pretrim at the preamplifier even / odd / err | os | trim e / o / x | trimmed even / odd / err | the preamplifier's at those codes even / odd / err | trimmed (worst) | retries |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 99.7 / 128.9 / 115.8 | 106.4 / 101.2 / 108.6 | 21 | 40 / 27 / 32 | 1.50 / 1.78 / 1.43 | 4.9 / 26.3 / 9.0 | 1.78 (odd) | 0 |
+| 2 | 20.7 / 23.8 / 28.3 | 0.4 / 0.0 / 22.3 | 64 | 22 / 43 / 45 | 0.98 / 0.58 / 1.53 | 20.2 / 23.2 / 4.5 | 1.53 (err) | 1 |
+| 3 | 21.7 / 18.0 / 14.0 | 13.6 / 19.5 / 8.5 | 65 | 41 / 22 / 37 | 0.40 / 1.00 / 0.88 | 7.7 / 36.4 / 21.6 | 1.00 (odd) | 1 |
+| 4 | 4.7 / 44.8 / 38.9 | 27.1 / 29.4 / 25.0 | 54 | 42 / 23 / 26 | 0.66 / 0.60 / 0.37 | 21.7 / 14.8 / 13.5 | 0.66 (even) | 0 |
+| 5 | 74.2 / 67.6 / 59.6 | 82.4 / 61.5 / 65.7 | 36 | 31 / 33 / 38 | 0.37 / 1.99 / 0.36 | 8.4 / 8.2 / 5.7 | 1.99 (odd) | 0 |
+| 6 | 35.0 / 26.4 / 18.2 | 34.0 / 21.7 / 13.4 | 65 | 46 / 19 / 23 | 1.35 / 0.37 / 1.40 | 0.3 / 4.3 / 3.3 | 1.40 (err) | 0 |
+| 7 | 98.5 / 30.1 / 95.9 | 76.8 / 47.2 / 81.4 | 90 | 49 / 14 / 48 | 0.15 / 0.59 / 0.51 | 22.2 / 16.5 / 15.4 | 0.59 (odd) | 0 |
+| 8 | no figure: the loop pass failed twice (time step), exit 1 |
+| 9 | 7.0 / 23.0 / 22.5 | 0.6 / 4.8 / 17.7 | 70 | 28 / 34 / 14 | 1.88 / 1.46 / 0.78 | 8.3 / 16.7 / 4.0 | 1.88 (even) | 0 |
+| 10 | 65.8 / 60.4 / 39.1 | 63.3 / 55.9 / 26.1 | 88 | 32 / 30 / 19 | 0.37 / 1.51 / 0.21 | 3.0 / 6.2 / 12.8 | 1.51 (odd) | 0 |
+| 11 | 29.4 / 4.0 / 1.5 | 50.9 / 19.6 / 5.9 | 69 | 40 / 24 / 25 | 0.27 / 1.53 / 0.42 | 21.2 / 17.1 / 6.9 | 1.53 (odd) | 0 |
+| 12 | 118.0 / 99.3 / 116.9 | 127.2 / 84.9 / 139.4 | 103 | 34 / 27 / 34 | 2.03 / 1.22 / 0.98 | 10.4 / 16.1 / 22.6 | 2.03 (even) | 0 |
+| 13 | 13.2 / 118.4 / 35.8 | 35.5 / 79.5 / 45.2 | 90 | 4 / 54 / 15 | 1.31 / 1.34 / 0.05 | 20.9 / 37.9 / 9.4 | 1.34 (odd) | 1 |
+| 14 | no figure: the loop pass failed twice (time step), exit 1 |
+| 15 | 81.3 / 117.2 / 77.1 | 86.5 / 139.8 / 84.9 | 26 | 41 / 25 / 44 | 1.29 / 1.57 / 0.14 | 3.8 / 23.7 / 7.7 | 1.57 (odd) | 0 |
+| 16 | 43.2 / 30.7 / 44.0 | 32.7 / 28.8 / 29.2 | 50 | 29 / 34 / 29 | 0.76 / 1.92 / 1.70 | 9.8 / 3.8 / 13.2 | 1.92 (odd) | 0 |
+| 17 | no figure: the loop pass failed twice (time step), exit 1 |
+| 18 | 30.5 / 2.7 / 12.9 | 27.9 / 10.3 / 23.3 | 69 | 40 / 25 / 32 | 0.70 / 1.95 / 0.67 | 1.9 / 11.1 / 9.7 | 1.95 (odd) | 0 |
+| 19 | no figure: not ended when the table was written |
+| 20 | no figure: not ended when the table was written |
 
-Worst trimmed 2.26 mV (sample 12, error slicer) against the 6 mV asked for; pretrim 17.7 to 139.8 mV (sample 15, odd). os codes 21 to 101 of 0 to 127, trim codes 13 to 49 of 0 to 63. With the first ranges (200 uA, 60 uA) the same draws left sample 15 at 7.27 mV (os at code 0) and sample 17's error slicer needed 90 % of its trim range (the failures record, offset over mismatch, attempts 1 and 2).
+Over these samples: worst trimmed 2.03 mV (sample 12) against the 6 mV asked for; pretrim at the masters 21.7 to 128.9 mV; os codes 21 to 103 of 0 to 127, trim codes 4 to 54 of 0 to 63, dac_rails 0 in all. Samples 8, 14 and 17 gave no figure: their loop pass lost its time step at lvl_dac's reference HBT after a change of clock level and lost it again on the retry (the bench exited 1, as it must; sample 17 ran through by hand, below, on the sparse solver with the 100 ps step, before KLU was made the first solver). Loop passes rerun (retries 1: the time step collapsed at lvl_dac's reference HBT just after a change of clock level, then the pass ran through with the 20 ps step and the sparse solver; the failures record): samples 2,3,13.
+The three worst samples of the preamplifier-based run, by hand (`bash benches/offset.sh` from the project root on signoff's tt sample headers and the same run's netlist, cores 2 and 3; sample 15's loop and trimmed passes run by hand with the same decks), at the masters: sample 15 pretrim 81.3 / 117.2 / 77.1 mV (even / odd / err), os 26, trims 41 / 25 / 44, trimmed 1.29 / 1.57 / 0.14 mV; sample 17 pretrim 16.0 / 29.7 / 46.4 mV, os 67, trims 20 / 42 / 5, trimmed 1.15 / 0.92 / 0.36 mV; sample 12 pretrim 118.0 / 99.3 / 116.9 mV, os 103, trims 34 / 27 / 34, trimmed 2.03 / 1.22 / 0.98 mV. Sample 17's error trim sits at code 5 and sample 13's even trim at code 4 (27 and 28 of the 32 codes below mid, about 55 mV at the pads), sample 13's odd trim at 54: with the masters' offsets in, the trims' +-65 mV is nearly used up in the worst draws; no trim railed.
+With the preamplifier's decision (the same 30 draws, the run of attempt 2) the figures were: trimmed 0.58 to 2.26 mV, pretrim 17.7 to 139.8 mV, os codes 21 to 101, trim codes 13 to 49.
 
 ## Design failures
 - The HBT-sink DAC (every bit switching a sink's base from vb) glitched 56 to 130 LSB at the major carry, and its 1.5 uA LSB sinks were where ngspice's time steps collapsed in the lane; its cascodes reached 1.50 V of Vce at ff_cold. Replaced by the steered lv NMOS design; trim_dac's notes give the intermediate failures (decoder skew, the source node collapsing at the crossing, a low rail that left the drivers' NMOS off).

@@ -72,7 +72,7 @@ Worst glitch of a one-LSB (major-carry or LSB) step: tt 0.88, ss_hot 0.92, ss_co
 - The LSB follows the current reference: 2.35 uA at ss_hot to 3.55 uA at ff_cold, and the slicer's shift per uA moves the other way, so the threshold range holds at +-30 to +-38 mV at the slicer's input.
 - Current: 90 uA at the design value (90 uA ss_cold to 142 uA ff_cold with the bleeds) from the slicer's nodes, 123 to 173 uA from vcc (divider and reference), 43 to 80 uA from vddl (gate dividers).
 - Device voltages (worst over DC and transient): npn13G2 Vce 1.02 to 1.30 V (ff_cold the highest, under 1.4 V), Vbc at most -0.38 V (forward active); lv MOS Vds at most 0.98 V, Vgs at most vddl, drain-to-gate/bulk at most 1.27 V (under 1.32 V), 1.25 V during power-up.
-- Offset over mismatch with this range: os_dac's notes (the 30-sample table).
+- Offset over mismatch with this range: os_dac's notes (the table). Since the offset bench decides on each slicer's tracking master (not on the preamplifier's outputs, the failures record), each trim also takes its master's own offset (the master's undegenerated input pair and loads, after the preamplifier's gain of about 0.5): at the codes found, the preamplifier's threshold now lies up to 38 mV at the pads from the trimmed one (tt sample 13, odd slicer). The range was not changed for it: over the samples run the trim codes stay within the range (4 to 54), the nearest to an end being sample 13's even trim at code 4 and sample 17's error trim at code 5 (28 and 27 of the 32 codes below mid, about 55 mV at the pads), so the trims' range is nearly used up in the worst draws at tt, and more so at the other corners (the range at the slicer's input is +-30 mV at its smallest corner against +-35 mV at tt, above; the offset bench runs at tt only).
 
 ## Design failures
 - The HBT-sink DAC (every bit switching a sink's base) glitched 64 to 128 LSB at the major carry and its 0.94 uA sinks were where ngspice's time steps collapsed. Replaced by the steered lv NMOS design above.
