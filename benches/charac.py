@@ -361,6 +361,7 @@ def deck_settle(text, name, tip=None):
     return "\n".join(out + c + control_tail()) + "\n"
 
 
+OP_OPTIONS = ".options gminsteps=0 srcsteps=0"
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
 STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from the settling pass's end state)
@@ -394,13 +395,18 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None):
         txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
     log(name + "_settle", wall)
     try:
-        ns = charac.nodeset_from_ic(open(os.path.join(rd, name + "_settle.ic")).read())
+        ictext = open(os.path.join(rd, name + "_settle.ic")).read()
+        ns = charac.nodeset_from_ic(ictext, skip=charac.thermal_nodes(ictext))
     except ValueError as exc:
         raise ng.RunError("%s: %s" % (name, exc)) from None
     inc = name + "_nodeset.inc"
     with open(os.path.join(rd, inc), "w") as f:
-        f.write("* .nodeset of every node, from the settling pass %s_settle (generated data)\n" % name)
+        f.write("* .nodeset of every node but the kit devices' thermal nodes, from the settling pass %s_settle "
+                "(generated data)\n" % name)
         f.write("\n".join(ns) + "\n")
+        # Newton from the nodeset finds the operating point or nothing: gmin and source stepping never found one
+        # where it failed (ss_hot, ss_cold) and cost 2 to 4 min of CPU a deck; ngspice's transient op is left
+        f.write(OP_OPTIONS + "\n")
     lines = text.split("\n")
     i = lines.index(".control")
     t0 = time.time()
@@ -418,10 +424,10 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None):
     # seen at ss_hot (static) and ss_cold (slicer_sens): Newton from the nodeset met a NaN in an HBT's
     # self-heating ("temperature limiting function received NaN", at the bias block's q1), and gmin and source
     # stepping failed. The static deck then starts from the settling pass's end state itself (the note names the
-    # deck and the start's effect at tt). Not the slicer decks: at ss_cold the sensitivity deck started from that
-    # state (every node held for the initial solution, released at t = 0) showed an offset of some 7 mV at the even
-    # slicer's input growing over its first ns (0.2 mV at tt from the operating point), and its regeneration slope
-    # came out negative; they stop with the operating point's message
+    # deck and the start's effect at tt). Not the slicer decks (see meas_slicer): from that state their input
+    # offsets had not settled (7 mV at ss_cold without uic; 25 mV at ss_hot with uic after 15 ns). Without the
+    # thermal nodes in the nodeset (thermal_nodes) ss_cold found its operating points; ss_hot's slicer decks still
+    # met the NaN
     print("charac: %s: no operating point from the nodeset; the transient starts from the settling pass's end "
           "state (.ic of every node)" % name, file=sys.stderr, flush=True)
     ic = charac.nodeset_from_ic(open(os.path.join(rd, name + "_settle.ic")).read(), kind="ic")
@@ -1111,12 +1117,13 @@ LOOP_N = 4                       # decision changes in the loop-time test
 TAP_LOOP = 32                    # tap code of the loop-time test (mid-scale: h1 below the main path's swing)
 
 
-def slicer_schedule(part):
+def slicer_schedule(part, ck0=None):
     """Pad PWL points, the even edges of the sensitivity test, the odd edges of the loop test, t_stop.
 
     part "sens": the sensitivity test alone (tap code 0); "loop": the loop-time test alone (tap code
     TAP_LOOP from the start: the tap DAC comes up from code 0 only over several ns, so the loop test
     has its own deck whose settling pass brings it up)."""
+    ck0 = CK0 if ck0 is None else ck0
     pts = [(0.0, 0.0)]
     ramp = 20e-12
 
@@ -1130,18 +1137,18 @@ def slicer_schedule(part):
     if part == "sens":
         for a in SENS_AMPS:
             for j in range(SENS_N):
-                te = CK0 + k * T_CK
+                te = ck0 + k * T_CK
                 v = a * (1 if j % 2 == 0 else -1)
                 step(te - T_CK / 2, v)          # the symbol spans the even edge, changes at the odd edges
                 sens.append((te, a))
                 k += 1
-        step(CK0 + k * T_CK - T_CK / 2, 0.0)
+        step(ck0 + k * T_CK - T_CK / 2, 0.0)
         k += 1
     elif part == "loop":
         # a first change to -LOOP_AMP primes the odd decision at -1 (its state before is whatever the first
         # clock cycles left), so that each measured change flips it
         for j in range(LOOP_N + 1):
-            so = CK0 + k * T_CK + T_CK / 2      # an odd edge
+            so = ck0 + k * T_CK + T_CK / 2      # an odd edge
             v = LOOP_AMP * (-1 if j % 2 == 0 else 1)
             step(so + 50e-12, v)                # input changes just after this odd edge
             if j > 0:
@@ -1149,17 +1156,20 @@ def slicer_schedule(part):
             k += 2
     else:
         raise ValueError("slicer schedule: part %r" % part)
-    t_stop = CK0 + k * T_CK + 0.1e-9
+    t_stop = ck0 + k * T_CK + 0.1e-9
     pts.append((t_stop, pts[-1][1]))
     return pts, sens, loop, t_stop
 
 
-def deck_slicer(env, part):
-    pts, sens, loop, t_stop = slicer_schedule(part)
+def deck_slicer(env, part, uic=False):
+    """uic: the start from the initial conditions the deck is given, the clocks held (ck_p low, as in the settling
+    pass) until T_UIC_WAIT + CK0 - 10 ps and every time of the schedule T_UIC_WAIT later."""
+    ck0 = CK0 + (T_UIC_WAIT if uic else 0.0)
+    pts, sens, loop, t_stop = slicer_schedule(part, ck0)
     codes = dict(MID)
     codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": 0 if part == "sens" else TAP_LOOP})
     src = "pwl(%s)" % " ".join("%.6e %.6e" % p for p in pts)
-    lines = frontend(env["header"], env["netlist"], codes, CK0,
+    lines = frontend(env["header"], env["netlist"], codes, ck0,
                      "slicer sensitivity, clock-to-q and regeneration" if part == "sens" else
                      "the DFE loop time (tap code %d)" % TAP_LOOP, dfe="full", src=src)
     c = [
@@ -1170,10 +1180,15 @@ def deck_slicer(env, part):
         "* tight tolerances: the smallest input is %.1f mV at the pads" % (min(SENS_AMPS) * 1e3),
         "option method=gear reltol=1e-4",
         "save v(ck_p) v(ck_n) v(xdfe.se_p) v(xdfe.se_n) v(de_p) v(de_n)",
-        "tran 1p %.4e 0 2p" % t_stop,
+        "tran 1p %.4e 0 2p%s" % (t_stop, " uic" if uic else ""),
         "wrdata slicer_%s.txt v(ck_p)-v(ck_n) v(xdfe.se_p)-v(xdfe.se_n) v(de_p)-v(de_n)" % part,
     ]
     return "\n".join(lines + c + control_tail()) + "\n", ["slicer_%s.txt" % part]
+
+
+def slicer_ck0(name):
+    """The first rising crossing of ck in the slicer deck name, after the start it had (STARTS)."""
+    return CK0 + (T_UIC_WAIT if STARTS.get(name) == "uic" else 0.0)
 
 
 def meas_slicer(env, rd, log):
@@ -1181,13 +1196,17 @@ def meas_slicer(env, rd, log):
     def part(name, rows):
         def f():
             text, outs = deck_slicer(env, name)
+            # no start from the settling pass's end state (ic_deck): at ss_hot, with uic and the clocks held for
+            # T_UIC_WAIT, the even slicer's input still sat 25 mV off at the first decision (162 mV at 1 ns, still
+            # falling) and the regeneration check failed (slope 0 s); the deck stops with the operating point's
+            # message instead (deck_slicer's uic stays for that comparison)
             txt, wall = run_settled(rd, "slicer_" + name, text, outs, log)
             log("slicer_" + name, wall)
             return ng.read_table(os.path.join(rd, "slicer_%s.txt" % name), 4, rows)
         return f
     a, a_loop = parallel([part("sens", 1000), part("loop", 200)])
     t, ck, se, q = (a[:, i] for i in range(4))
-    _, sens, _, _ = slicer_schedule("sens")
+    _, sens, _, _ = slicer_schedule("sens", slicer_ck0("slicer_sens"))
     rising = charac.crossings(t, ck, 0.0, rising=True)
     falling = charac.crossings(t, ck, 0.0, rising=False)
 
@@ -1237,7 +1256,7 @@ def meas_slicer(env, rd, log):
     # summer's output steps by the feedback, starts the loop time; the summer must be settled within 10 %
     # before the next input change
     t, ck, se, q = (a_loop[:, i] for i in range(4))
-    _, _, loop, _ = slicer_schedule("loop")
+    _, _, loop, _ = slicer_schedule("loop", slicer_ck0("slicer_loop"))
     rising = charac.crossings(t, ck, 0.0, rising=True)
     falling = charac.crossings(t, ck, 0.0, rising=False)
     edges_all = np.sort(np.concatenate((rising, falling)))

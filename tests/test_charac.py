@@ -201,6 +201,39 @@ def test_nodeset_from_ic():
             charac.nodeset_from_ic(bad)
 
 
+def test_thermal_nodes():
+    text = ("* x\n.ic v(xbias.xq1.s1) = 7.7e-09\n.ic v(xbias.xq1.t) = 1.09\n.ic v(xbias.xr1.dt) = 0\n"
+            ".ic v(xbias.nc1) = 1.44\n.ic v(xc1.t) = 0.5\n.ic v(t) = 2\n.ic v(xdfe.xsle.q_p) = 2.5\n")
+    th = charac.thermal_nodes(text)
+    # an HBT's t (its s1 beside it) and a resistor's dt; a node t without s1 beside it, or at the top, is kept
+    assert th == {"xbias.xq1.t", "xbias.xr1.dt"}
+    out = charac.nodeset_from_ic(text, skip=th)
+    assert out == [".nodeset v(xbias.xq1.s1)=7.7e-09", ".nodeset v(xbias.nc1)=1.44", ".nodeset v(xc1.t)=0.5",
+                   ".nodeset v(t)=2", ".nodeset v(xdfe.xsle.q_p)=2.5"]
+    assert charac.thermal_nodes("") == set()
+
+
+def test_slicer_schedule_shift():
+    import importlib.util
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spec = importlib.util.spec_from_file_location("charac_bench", os.path.join(root, "benches", "charac.py"))
+    cb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cb)
+    for part in ("sens", "loop"):
+        p0, s0, l0, t0 = cb.slicer_schedule(part)
+        p1, s1, l1, t1 = cb.slicer_schedule(part, cb.CK0 + 15e-9)
+        assert abs(t1 - t0 - 15e-9) < 1e-18
+        assert all(abs(a[0] - b[0] - 15e-9) < 1e-18 and a[1] == b[1] for a, b in zip(s1, s0))
+        assert all(abs(a - b - 15e-9) < 1e-18 for a, b in zip(l1, l0))
+        assert [v for _, v in p1] == [v for _, v in p0]
+    cb.STARTS.clear()
+    assert cb.slicer_ck0("slicer_sens") == cb.CK0
+    cb.STARTS["slicer_sens"] = "uic"
+    assert abs(cb.slicer_ck0("slicer_sens") - cb.CK0 - cb.T_UIC_WAIT) < 1e-18
+    cb.STARTS.clear()
+
+
 def test_end_collapse_only():
     from ilink import charac_ng as ng
     end = ['doAnalyses: TRAN:  Timestep too small; time = 1.6e-08, timestep = 3.125e-24: trouble with node "x"',

@@ -426,6 +426,27 @@ def nodeset_from_ic(text, skip=(), kind="nodeset"):
     return out
 
 
+def thermal_nodes(text):
+    """The kit devices' self-heating nodes in ngspice's wrnodev file (`.ic v(node) = value` lines): the
+    thermal node t of each npn13G2 (its subcircuit's nodes s1 and t, both inside the instance) and the thermal
+    node dt of each r3_cmc resistor (rsil, rppd, rhigh). A .nodeset on them is left out: with one, Newton from
+    the nodeset met a NaN in an HBT's temperature limiting at ss_cold (the device's internal nodes start at
+    zero while its thermal node is pinned), without one it converged in 11 s. Returns the nodes (lower case)."""
+    nodes = set()
+    for ln in text.splitlines():
+        m = _IC_LINE.match(ln.strip())
+        if m:
+            nodes.add(m.group(1).lower())
+    out = set()
+    for n in nodes:
+        head, _, last = n.rpartition(".")
+        if not head:
+            continue
+        if last == "dt" or (last == "t" and head + ".s1" in nodes):
+            out.add(n)
+    return out
+
+
 def dac_sweep(a, n, sign=1.0, monotonic_lsb=None):
     """A DAC's output current at codes 0..n-1 from a DC sweep of its code (rows: the swept value, the current,
     the code as the deck echoes it), times sign (the direction the DAC's figure takes as positive).
