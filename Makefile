@@ -55,8 +55,15 @@ BLOCK_BENCHES := blk_bias blk_rx_term blk_ctle1 blk_ctle2 blk_ugbuf blk_os_dac b
 blocks: venv
 	$(SIGNOFF) sim benches/blocks.toml $(BLOCK_BENCHES) --corner tt -j $(J) --out build/blocks
 
+# The datasheet's tables: the sign-off run's figures (SPEC, the spec folder of a `signoff run`, with the
+# command and commit that made it) and the block benches' (make blocks, build/blocks/spec).
+SPEC        ?= build/signoff/ilinkctlerx/spec
+SPEC_RUN    ?= make test (signoff run -j $(J) $(CONFIG))
+SPEC_COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet: venv
-	$(PY) scripts/datasheet.py build/blocks/spec "make blocks (signoff sim benches/blocks.toml ... --corner tt)" $$(git rev-parse --short HEAD)
+	$(PY) scripts/datasheet.py docs/datasheet.md "Sign-off run" $(SPEC) "$(SPEC_RUN)" $(SPEC_COMMIT) \
+	  "Block benches (tt)" build/blocks/spec "make blocks (signoff sim benches/blocks.toml ... --corner tt)" \
+	  $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build model/build ami/build tb/obj

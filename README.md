@@ -85,8 +85,9 @@ above (commit 4b8cca5): `docs/plots/eyes_ss_hot.png` (the corner with the smalle
 
 ## Fresh machine
 
-The main job, the transistor lane at the typical corner with its eye plot (two concurrent ngspice runs of
-55 ns each, one core each; about 55 minutes here):
+The main job, the transistor lane at the typical corner with its eye plot: the model bench first (the
+characterisation's short ngspice runs, two at a time, about 9 minutes here), then two concurrent ngspice
+runs of 47 ns each (one core each; about 35 minutes here):
 
     make venv && make lane
 
@@ -99,7 +100,11 @@ project's pytest tests):
 
     make test
 
-A short run proves no low error rate: the lane compares 704 bits a corner (640 at the slowest), no more.
+The datasheet's tables from a sign-off run and the block benches (`make blocks` first):
+
+    make datasheet SPEC=build/signoff/ilinkctlerx/spec SPEC_RUN="..." SPEC_COMMIT=...
+
+A short run proves no low error rate: the lane compares 576 bits a corner, no more.
 
 ## Tools
 
@@ -119,7 +124,7 @@ A short run proves no low error rate: the lane compares 704 bits a corner (640 a
 |---|---|
 | `blocks/` | the leaf blocks, one `.subckt` a file, kit devices only, with a header: topology, bias, swing, sizes (formulas as `.param` lines) |
 | `parents/` | cml_div2, cml_demux2, dfe, clkgen, deser, rx_slice: leaf blocks joined, no devices of their own |
-| `benches/` | `channel.sh` with its deck `channel.sp`, `ctle.sp`, `frontend.sp`, `lane.py` (the lane), `offset.sh` with `offset.sp`, `logic.sh`, `charac.py` and `model.py` (the model bench, not yet in the sign-off run), `blocks/` (one bench a block), `dev/` (the behavioural development deck) |
+| `benches/` | `channel.sh` with its deck `channel.sp`, `ctle.sp`, `frontend.sp`, `lane.py` (the lane), `offset.sh` with `offset.sp`, `logic.sh`, `charac.py` and `model.py` (the model bench: characterisation, training on the model, statistical eye), `blocks/` (one bench a block), `dev/` (the behavioural development deck) |
 | `rtl/` | the SystemVerilog logic: rx_digital, rx_train_seq, rx_offset_loop, rx_updn, rx_sslms, rx_gearbox, rx_prbs_check, rx_regs |
 | `tb/` | the logic's Verilator bench around the model (cases of tests/cases/logic), the training executable, the Icarus reset test |
 | `model/` | the C++ model of the slice (rx_model), its DPI entry points and its statistical eye |
@@ -132,22 +137,21 @@ A short run proves no low error rate: the lane compares 704 bits a corner (640 a
 
 ## What is fixed, and what is not done yet
 
-- **The lane's codes are fixed**, not yet the logic's: both CTLE stages at code 37 (rs = 5, cs = 4), the
-  offset DAC and the three trim DACs at mid-scale, the level DAC at mid-scale, tap code 8 and ck5i 20 ps
-  after the data (docs/sweeps.md). `benches/lane.py` is written to take the codes and the aggressor's worst
-  alignment from the model bench and to compare the AMI model's eyes with its own on each segment's pad
-  waveform (`py/ilink/amicmp.py`); that path is off (`CODES_FROM_MODEL = False`) until the model bench runs
-  through at every corner. The prbs row's own wording asks for the logic's codes: signoff judges it met on
-  the fixed codes, and it is met as the specification means it only once the logic finds them.
-- **The model bench** (`benches/model.py`: characterisation by `benches/charac.py`, the logic trained on the
-  model, the statistical eye) runs its characterisation through at tt in 626 s, but fails the tap DAC's
-  settling check; it is not in the sign-off run, so training_time is pending and margin_1e12 unmeasured.
-- **Energy** went over the specification's 18 pJ/bit at tt with the repairs (18.35 pJ/bit in the run
-  before the sign-off run; the sign-off run's figure is in the table).
-- **Offset**: 28 of 30 mismatch samples trim to 2.7 mV or less; one ends at 7.27 mV, beyond os_dac's
-  range, and one (sample 3) gave no value: its transient aborted (docs/failures.md, the first 30-sample run).
-- **The logic bench** fails 7 of 45 checks on the recorded typical parameter set, whose level DAC still
-  topped out at +111 mV (the level DAC now spans about +-250 to +-280 mV; the set has not been
-  recharacterised).
-- Not built: the OpenROAD flow, the drawn first CTLE stage, the circuit fault that moves a model row, the
-  layout fault. Each of these is a row or key of `signoff/pending`, with its reason.
+- **The lane runs on the logic's codes.** `benches/lane.py` first runs the model bench at its corner
+  (characterise the blocks, build the model and the logic's Verilator bench, train from idle exit, the
+  statistical eye with the aggressor's worst edge offset), then the transistor lane on the codes found,
+  with the aggressor delayed by the model's worst edge offset, then the AMI library's eyes on each segment's
+  own pad waveform (`ami_eye_error_pct`). `--fixed-codes` and `--model-dir` are for development only.
+- **ss_hot has no model yet.** At ss_hot the characterisation finds no DC operating point of its slicer
+  decks (an HBT self-heating node goes NaN from the settling pass's nodeset; docs/failures.md), so the model
+  bench and with it the lane run no bits there: the lane's rows and training_time are pending for that
+  corner. At ss_hot the lane ran on the earlier fixed codes (0 errors in 576 bits; eyes 61.6/57.7 mV;
+  `benches/lane.py --fixed-codes`, uncommitted tree on top of 015dded), which is not the row's condition.
+- **Offset** is judged at each slicer's master latch while it tracks (two clock levels), and the loop
+  decides on the master: three samples of the 30 (8, 14 and 17) give no value, because the loop's
+  transient collapses its time step at lvl_dac's reference HBT when the clock level changes, on the retry too.
+- **Energy** is met at tt after the deserialiser's 2.5 Gb/s latches went to 0.2 mA.
+- **CI time** is over the 60 minutes asked for (the lane's model bench plus about 35 to 45 minutes of
+  transient a corner, the 30 offset samples at seven ngspice runs each).
+- Not built: the OpenROAD flow, the drawn first CTLE stage and its layout fault. Each open item is a row or
+  key of `signoff/pending`, with its reason.
