@@ -8,6 +8,8 @@ and jitter assumed, then `phase_ui ber_even ber_odd` rows. The rates are estimat
 simulated bit counts. LABEL names the run (command, corner, commit). A file with no rows, a row of the
 wrong length or a rate outside (0, 1] stops the script with a message.
 """
+import os
+import re
 import sys
 import textwrap
 
@@ -52,7 +54,9 @@ def main():
     ax.set_ylabel("estimated error rate (model)")
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=8)
-    sub = textwrap.fill(head[0], 110) if head else ""
+    # the header names the parameter file by the path it had in its run: keep its file name only
+    sub = re.sub(r"(/[^\s,]+)", lambda m: os.path.basename(m.group(1)), head[0]) if head else ""
+    sub = textwrap.fill(sub, 110)
     fig.suptitle("Bathtub of the model's statistical eye\n%s\n%s" % (sub, textwrap.fill(sys.argv[3], 110)),
                  fontsize=7)
     fig.tight_layout()

@@ -927,3 +927,91 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   (trimmed 1.15 mV). So the row has no 30-sample figure from this bench yet. Next: a ramped change of clock level
   in pass 3 (or the loop's jobs split by clock level into transients of their own), then the 30 samples again.
   The per-sample table is in os_dac's notes.
+
+## The lane on the logic's codes at tt: the error-slicer check stopped the bench (3 of 24 decisions)
+- Seen: the clean-clone `.ci/run` at 06b9058 (`signoff run`, lane at tt, schematic): the model bench
+  trained the logic to CTLE 58/58, os 65, tap 2, trims 30, lvl 53 (the level at the data level, as the
+  sign-sign LMS puts it); the transistor lane then ran both segments through, but the bench exited 1 on
+  segment 0: "the error slicer's decisions do not follow the summer (best agreement 0.88)". The other
+  figures of that segment, read again from its own waveforms with the bench's analysis (a development
+  script outside the project, the same functions of benches/lane.py and py/ilink/lanemeas.py, the
+  error check's result set aside): 0 errors in 288 bits, eyes 252.2 / 233.9 mV and 0.793 / 0.809 UI,
+  16.51 pJ/bit (64.65 mA from vcc, 2.88 mA from vddl), ami_eye_error_pct 6.3; segment 1: 0 errors in
+  288 bits, eyes 229.5 / 234.1 mV, 0.776 / 0.752 UI, AMI 8.2 %. The error check of segment 0 disagreed on
+  3 of the 24 decisions that lie more than 20 mV from the threshold the model gives (180.4 mV at the
+  summer: lvl_v[53] + trim_v[30] of the corner's parameter file), segment 1 on 0 of 22. Moving that
+  threshold by -15 mV in the same check gives 1 of 24 and 0 of 24: the error slicer's real threshold at
+  lvl 53 lies about 10 to 20 mV under the model's, and one decision in segment 0 disagrees at any
+  threshold.
+- Cause: not separated yet. Candidates: the level DAC's threshold per code comes from three codes (8, 32,
+  56) interpolated through the DAC's current, and the slicer's threshold is not linear in the level
+  current near the top of its range (the lvl_dac header: the slope rises from 0.35 to 0.45 mV/uA); with
+  the level at the data level half of the summer's samples lie within a few tens of mV of the
+  threshold, where the error slicer resolves slowly, and 36 decisions a segment leave few clear ones.
+- Not fixed in this run: the check's gate (agreement 0.9) stands; the tt rows of the lane (prbs_typical,
+  prbs_typical_bits, energy) are pending with this reason. Next: the level's threshold at the codes the
+  training finds measured in the characterisation (not interpolated), and more error decisions a run.
+
+## Characterisation at ss_hot: the slicer decks start from .ic with the tap DACs' filter nodes left to the operating point
+- Seen: at ss_hot the slicer sensitivity and loop-time decks found no DC operating point from the settling pass's
+  .nodeset ("The temperature limiting function received NaN", then "Transient op failed ... trouble with xbias.xq1").
+  Started instead with uic from the pass's end state (clocks held 15 ns), the even slicer's input sat 25 mV off and
+  the regeneration check failed. Runs: `taskset -c 0 signoff sim signoff/ilinkctlerx.toml model --corner ss_hot`,
+  committed tree 9ddd172, schematic; and single decks run by hand with ngspice from that run's files (one core).
+- Measured while looking for the cause (single decks, ss_hot, schematic):
+  - The NaN message is not the failure. It also shows in the tt and ss_cold logs of decks that converge (ac, dacs_os,
+    dacs_trim_lvl, dc_os, dc_tap). "trouble with xbias.xq1" just names the first npn13G2 in the device list: by the end
+    of the failed transient op every node is NaN. The bias block's nodes at ss_hot (iref 1.687 V, vb 0.978 V, q1's Vce
+    0.86 V, q1's temperature rise 0.82 K) match the block's header; nothing in the bias block is wrong.
+  - The settling pass has not settled at ss_hot by 25 ns. A pass run to 60 ns and one to 120 ns showed:
+    - the HBTs' self-heating has a time constant of about 10 ns, not 5: ctle1's pair is 22.8 K up at 25 ns and 26.1 K
+      at 60 ns;
+    - ctle1's capacitor nodes ca2/cc2 are at 0.146 V at 25 ns and 0.004 V at 60 ns;
+    - the trim DACs' vbn is at 0.430 V at 25 ns and 0.476 V at 60 ns;
+    - above all, each tap DAC's filter node pf and mirror gate gno at tap code 0: pf 0.754 V at 25 ns and 0.871 V at
+      120 ns, gno 0.255 V and 0.166 V, still moving (only subthreshold currents move them). The tap DAC's own operating
+      point at code 0 (the block alone, ss_hot) is pf 1.138 V and gno 0.010 V, sinking 0.27 uA.
+    The slicer's input in the pass stays at 0.19 mV only because the pass's slaves sit at their symmetric point (d = 0).
+  - Newton still found no operating point (op alone, default gmin stepping off as in the decks, stopped once
+    ngspice's transient op began) from any of these: the 60 ns pass's nodeset, with or without the thermal nodes; the
+    nodeset without the tap DACs' nodes; the nodeset with pf and gno at their DC. So what stops Newton at ss_hot is
+    still not found. ngspice-45 as installed has no savesnap / loadsnap (neither string is in the binary).
+  - From .ic of every node without uic (ngspice's initial operating point with every node held: dynamic gmin
+    stepping completed) the deck ran through in 4.0 min. Once the slave resolved, the even slicer's input sat 13 mV
+    off: the tap DAC's h1 at code 0 in the held state (se -13 mV with d = -1, 0.01 mV at tt from the operating point),
+    and the 10, 3 and 1 mV decisions were wrong.
+  - From .ic of every node but the tap DACs' pf, its MIM plate and gno (six nodes, which the initial operating point
+    then puts at their DC): 4.6 min, and the decisions at 30, 10 and 3 mV came out right. |d| was 20.5 / 22.8, 8.8 / 8.1
+    and 3.1 / 2.8 mV; clock-to-q grew from 35 to 43 ps. One of the two 1 mV decisions was wrong (d +0.41 / -1.10 mV: a
+    residual near -0.35 mV, against 0.2 mV at tt from the operating point).
+  - Freeing every node that moved more than 1 mV (363) or 5 mV (134, thermal nodes held) over the pass's last 5 ns:
+    the initial operating point did not finish within 5.5 min.
+- Cause (of the withdrawn uic start's residual, and of the 13 mV with .ic): the settling pass leaves the tap DACs at
+  code 0 far from their DC. A start held at that state gives the DFE an h1 of about 13 mV at tap code 0. The uic start
+  adds the jolt of the devices' internal nodes, which start at zero. What stops Newton from the nodeset at ss_hot is
+  still not known (see above).
+- Tried in a copy of the tree, NOT in the project's benches/charac.py (the trial stopped at the noise deck, so it is not taken in yet): IC_FREE, run_settled(ic_start=True) for the slicer decks: when no operating point is found,
+  the slicer deck itself starts from .ic of the settling pass's end state. Every node is held except IC_FREE (each tap
+  DAC's pf, xcpf.1 and gno). The start uses no uic, and the deck's schedule and every check are unchanged. The
+  characterisation's note names the start. The static deck keeps its uic start. At tt, ss_cold and ff_cold the decks
+  still start from the operating point, so nothing changes there.
+- Run: `taskset -c 0 signoff sim signoff/ilinkctlerx.toml model --corner ss_hot`, uncommitted tree on top
+  of 9ddd172, schematic: both slicer decks ran from that start. slicer_sens took 302 s and slicer_loop
+  314 s, after 100 s and 101 s spent on the failed operating points; meas_slicer's checks passed, and pulse and ac
+  followed. |d| per amplitude: 20.5 / 22.8, 8.8 / 8.1, 3.1 / 2.8 mV, then 0.41 / 1.10 mV with the first 1 mV
+  decision wrong. So the sensitivity is at the 3 mV amplitude (about 2.8 mV), against 1.09 mV at tt. The run then
+  stopped at the noise deck: it too found no operating point from its nodeset ("Transient op started"), and it has no
+  fallback (.noise needs a DC operating point). The deck was stopped by hand after 3.5 min, so train_us, status,
+  codes and margin_1e12_ui at ss_hot are still not measured. tt was not rerun with the change; its decks take the
+  operating point's path, which the change does not touch.
+- Open: the noise deck's operating point at ss_hot; what stops Newton at ss_hot; the remaining -0.35 mV at the slicer
+  (the trim DACs' vbn and the thermal nodes are still held at the 25 ns values); a short test of IC_FREE's selection.
+
+## The lane on the logic's codes at ss_cold: the same error-slicer check (agreement 0.83)
+- Seen: the same clean-clone `.ci/run` at 06b9058, lane at ss_cold (codes found: CTLE stage 1 56, stage 2
+  48, os 64, tap 2, trims 33/32/32, lvl 57): segment 0 stopped the bench, "best agreement 0.83". Read
+  again from its own waveforms as at tt: both segments 0 errors in 288 bits; eyes 281.9 / 276.5 mV and
+  269.1 / 278.5 mV, widths 0.780 / 0.771 and 0.788 / 0.773 UI; 15.23 pJ/bit; ami_eye_error_pct 6.8 and
+  8.2. Segment 0's error decisions disagree on 3 to 4 of about 25 clear ones at every threshold from
+  -25 mV to +5 mV around the model's 212.8 mV, segment 1's on 0 of 26 at -15 mV: not a threshold offset
+  alone, so some error decisions (or their bit positions) are wrong. Not analysed yet; same next steps.
