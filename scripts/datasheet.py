@@ -23,7 +23,8 @@ import sys
 
 UNITS = ("_ps", "_ns", "_mv", "_v", "_ma", "_ua", "_db", "_ghz", "_ui", "_ohm", "_pct", "_lsb",
          "_pj_per_bit", "_mv_per_ua", "_s_per_bit", "_ff", "_us")
-COUNTS = ("errors", "bits", "errors_2", "bits_2", "bits_simulated", "latency_bits")
+COUNTS = ("errors", "bits", "errors_2", "bits_2", "bits_simulated", "latency_bits", "e_errors", "e_checked", "failures",
+          "checks", "cal_fail_caught", "reset_unknown_outputs", "offset_retries", "dac_rails")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -32,56 +32,62 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 4b8cca5 (its `signoff run
+The figures below come from one clean-clone run of `.ci/run` at commit 06b9058 (its `signoff run
 signoff/ilinkctlerx.toml`), schematic netlists in ngspice ("transistors" = every block of the data path as
-kit devices; no block is drawn, so none is after extraction). The lane compares 704 bits a corner (940
-simulated, in two segments of 470; a short run: it proves no low error rate) on fixed codes (below). That
-run's verdict was SIGNOFF FAIL on one row, offset_trimmed (one sample over the limit, one sample whose
-transient aborted), which was then added to `signoff/pending` (commit after 4b8cca5); every other failing
-row was already pending.
+kit devices; no block is drawn, so none is after extraction), and the model where the row says so (the
+C++ model of the corner's own characterisation, with the logic in Verilator). That run's verdict:
+SIGNOFF FAIL: the tt lane bench stopped, and its tt-only rows (prbs_typical, prbs_typical_bits,
+energy) were not on the pending list at 06b9058; they are now (the commit after it), with the reason. The lane takes its codes from the logic trained on the model of its corner and runs two
+segments of 390 bits (576 to 640 compared a corner when both segments give figures; a short run: it proves no low
+error rate). At tt and ss_cold the lane bench stopped on its own error-slicer check (below); the figures in
+brackets for those corners were read again from the same run's saved waveforms by the bench's own analysis
+functions with that check set aside (a development script, not part of the project), so they are not
+signed-off figures.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
-| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 704 bits | tt | transistors, schematic | met |
-| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | tt 0/704, ss_hot 0/704, ss_cold 0/640, ff_cold 0/704 | every corner | transistors, schematic | met (fixed codes) |
-| eye_height_even | >= 40 mV | 61.2 mV (ss_hot); tt 79.8, ss_cold 128.4, ff_cold 82.8 | every corner | transistors, schematic | met |
-| eye_height_odd | >= 40 mV | 59.0 mV (ss_hot); tt 77.1, ss_cold 122.6, ff_cold 81.7 | every corner | transistors, schematic | met |
-| eye_width_even | >= 0.35 UI | 0.726 UI (ff_cold); tt 0.763, ss_hot 0.747, ss_cold 0.780 | every corner | transistors, schematic | met |
-| eye_width_odd | >= 0.35 UI | 0.723 UI (ff_cold); tt 0.743, ss_hot 0.745, ss_cold 0.784 | every corner | transistors, schematic | met |
-| energy | <= 18 pJ/bit | 18.35 pJ/bit at tt (71.9 mA from vcc, 3.0 mA from vddl, both counted); ss_hot 16.17, ss_cold 16.93, ff_cold 20.67 | tt | transistors, schematic | **unmet, pending** |
+| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | bench stopped on its error-slicer check (segment 0: agreement 0.88); [0 errors in 576 bits] | tt | transistors, schematic | **pending** |
+| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | tt as above; ss_cold stopped (agreement 0.83) [0 errors in 576]; ff_cold 0 errors in 640 bits (met there); ss_hot: no model, no bits | every corner | transistors, schematic | **pending** |
+| eye_height_even / odd | >= 40 mV | tt [252.2 / 233.9 and 229.5 / 234.1 mV]; ss_cold [281.9 / 276.5, 269.1 / 278.5]; ff_cold 222.8 / 232.6 mV; ss_hot none | every corner | transistors, schematic | **pending** |
+| eye_width_even / odd | >= 0.35 UI | tt [0.793 / 0.809, 0.776 / 0.752 UI]; ss_cold [0.780 / 0.771, 0.788 / 0.773]; ff_cold 0.778 / 0.762 UI; ss_hot none | every corner | transistors, schematic | **pending** |
+| energy | <= 18 pJ/bit | tt [16.51 pJ/bit: 64.65 mA from vcc, 2.88 mA from vddl]; ss_cold [15.23]; ff_cold 18.65 (69.36 mA, 3.51 mA; the row binds tt only) | tt | transistors, schematic | **pending** (the tt bench stopped) |
+| ami_agreement | <= 20 % | tt [6.3, 8.2 %]; ss_cold [6.8, 8.2 %]; ff_cold 4.59 % | every corner | model against transistors | **pending** |
 | return_loss | <= -10 dB | -13.10 dB (worst, ss_hot); tt -13.92, ss_cold -13.44, ff_cold -14.24 | every corner | transistors, schematic | met |
-| ctle_boost_low | <= 4 dB | 1.33 dB (worst, ss_cold); tt 1.04 | every corner | transistors, schematic | met |
-| ctle_boost_high | >= 12 dB | 17.33 dB (worst, ff_cold); tt 18.52 | every corner | transistors, schematic | met |
-| offset_trimmed | <= 6 mV, 30 samples | 7.27 mV worst (sample 15); 28 others 0.40 to 2.69 mV; sample 3: transient aborted, no value | tt | transistors, schematic | **unmet, pending** |
-| offset_pretrim | reported | 18 to 139 mV at the pads | tt | transistors, schematic | stretch |
-| ami_agreement | <= 20 % | not measured: the lane is on fixed codes and runs no AMI comparison | every corner | model | pending |
-| training_time | <= 20 us | not measured in the sign-off run (no model bench there); 6.7 us on the recorded tt set, `tb/obj/rx_train` | every corner | model | pending |
-| margin_1e12 | >= 0.2 UI | not measured in the sign-off run | every corner | model | stretch |
-| logic_bench | 0 failed checks | 7 of 45 (the recorded set's level range) | tt | logic, model | pending |
+| ctle_boost_low | <= 4 dB | 1.33 dB (worst, ss_cold); tt 1.04, ss_hot 1.07, ff_cold 1.14 | every corner | transistors, schematic | met |
+| ctle_boost_high | >= 12 dB | 17.33 dB (worst, ff_cold); tt 18.52, ss_hot 19.12, ss_cold 19.64 | every corner | transistors, schematic | met |
+| offset_trimmed | <= 6 mV, 30 samples | 24 samples 0.59 to 2.03 mV (at each slicer's master); samples 8, 14, 17, 21, 22, 28 gave no value (time step collapsed on the retry too) | tt | transistors, schematic | **pending** |
+| offset_pretrim | reported | 21.7 to 135.7 mV at the pads (24 samples) | tt | transistors, schematic | stretch |
+| training_time | <= 20 us | tt 6.50 us, ss_cold 7.19, ff_cold 6.50; ss_hot: the characterisation finds no operating point of its slicer decks | every corner | model | **pending** |
+| margin_1e12 | >= 0.2 UI | 0.523 UI (ff_cold); tt 0.570, ss_cold 0.563; ss_hot not measured; assumed noise 1.4 to 1.5 mV rms at the summer input (the corner's .noise run), jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| logic_bench | 0 failed checks | 0 of 45 | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
-| logic_reset | 0 unknown outputs | 0 (24033 samples of 165 output bits, Icarus) | tt | logic | met |
+| logic_reset | 0 unknown outputs | 0 | tt | logic | met |
 | flow_* | 0 / >= 0 ns | not measured: no flow yet | tt | flow | pending |
 
-The lane in that run: latency 62.0 to 66.9 bits; the error slicer's decisions checked
-against the even summer's samples: 0 wrong of 80 to 88 a corner; 6.56 CPU seconds a bit at tt (6.29 to 8.52 over the corners)
-(the four corners and the offset samples side by side on eight cores, about an hour of wall time a
-corner, steps up to 3 ps, KLU); no segment needed its retry. The whole `.ci/run` took about 80 minutes (the lanes about 60 to 70 minutes of wall time a corner, ss_cold and ff_cold the slowest at 8.0 and 8.5 CPU seconds a bit).
+The codes the logic found on the model: tt CTLE 58 / 58 (rs + 8 cs), os 65, tap 2, trims 30 / 30 / 30, lvl
+53; ss_cold 56 / 48, os 64, tap 2, trims 33 / 32 / 32, lvl 57; ff_cold 58 / 58, os 65, tap 4, trims 30 / 30 /
+30, lvl 57; the aggressor's worst edge offset from the model's sweep: 6.25 ps (tt), 93.75 ps (ss_cold),
+81.25 ps (ff_cold), at which the lane's aggressor runs. The CTLE codes that the training chooses give
+eyes three times those of the fixed mid-boost codes of the previous runs (80 mV at tt).
 
-Faults (`[[fault]]`, each planted by signoff in a copy): rx_term's termination sized for 100 ohm a leg
-fails return_loss (-6.7 dB at ss_hot in a planted copy, `signoff run --only faults` earlier today); the
-SS-LMS sign slip in rx_sslms is pending while the logic bench already fails.
+Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): rx_term's termination sized for
+100 ohm a leg (return_loss), the SS-LMS sign slip in rx_sslms (logic_bench: 18 of 45 checks failed in a
+planted copy run by hand) and the even trim DAC's outputs crossed in the dfe (training_time: the training
+ends in its fail status, 40 us printed, in a planted copy at tt run by hand). FF_FAULTRESULT
 
-Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, from `scripts/plot_channel.py`,
-ngspice AC of the channel model) and the eyes at both summers with their margin scans, from
-`scripts/plot_eyes.py` on the segment whose eye height is printed, of the lane runs in the sign-off run
-above (commit 4b8cca5): `docs/plots/eyes_ss_hot.png` (the corner with the smallest eyes) and
-`docs/plots/eyes_tt.png`. No training trace or bathtub yet: the model bench is not in the sign-off run.
+Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`); the
+training trace at tt (`docs/plots/training_tt.png`, `scripts/plot_training.py` on the model bench's trace of
+the run above) and the bathtub of the model's statistical eye at ff_cold, the corner of the least margin
+(`docs/plots/bathtub_ff_cold.png`, `scripts/plot_bathtub.py`; an estimate of the model, with the noise and
+jitter it assumed in its title). The eye plots are still those of the run at 4b8cca5 on the fixed codes
+(`docs/plots/eyes_ss_hot.png`, `docs/plots/eyes_tt.png`): no eye plot is drawn from a bench that stopped.
 
 ![channel](docs/plots/channel_loss.png)
-![eyes at ss_hot](docs/plots/eyes_ss_hot.png)
-![eyes at tt](docs/plots/eyes_tt.png)
+![training at tt](docs/plots/training_tt.png)
+![bathtub at ff_cold](docs/plots/bathtub_ff_cold.png)
+![eyes at ss_hot, fixed codes, run at 4b8cca5](docs/plots/eyes_ss_hot.png)
 
 ## Fresh machine
 
@@ -143,15 +149,27 @@ A short run proves no low error rate: the lane compares 576 bits a corner, no mo
   with the aggressor delayed by the model's worst edge offset, then the AMI library's eyes on each segment's
   own pad waveform (`ami_eye_error_pct`). `--fixed-codes` and `--model-dir` are for development only.
 - **ss_hot has no model yet.** At ss_hot the characterisation finds no DC operating point of its slicer
-  decks (an HBT self-heating node goes NaN from the settling pass's nodeset; docs/failures.md), so the model
-  bench and with it the lane run no bits there: the lane's rows and training_time are pending for that
-  corner. At ss_hot the lane ran on the earlier fixed codes (0 errors in 576 bits; eyes 61.6/57.7 mV;
-  `benches/lane.py --fixed-codes`, uncommitted tree on top of 015dded), which is not the row's condition.
+  decks (docs/failures.md: not the bias block; the settling pass is not settled by 25 ns at 125 C, and a
+  start from its state with the tap DACs' filter nodes left free got the slicer decks through in a trial
+  outside the project, then the noise deck stopped), so the model bench and with it the lane run no bits
+  there: the lane's rows and training_time are pending for that corner. At ss_hot the lane ran on the
+  earlier fixed codes (0 errors in 576 bits; eyes 61.6/57.7 mV; `benches/lane.py --fixed-codes`,
+  uncommitted tree on top of 015dded), which is not the row's condition.
+- **The lane's error-slicer check** stopped the tt and ss_cold lanes: with the level at the data level
+  (where the sign-sign LMS puts it) 3 of 24 (tt) and 4 of 24 (ss_cold) clear error decisions of one segment
+  disagree with the even summer's samples at the model's threshold; the data itself had 0 errors there.
+  Not separated yet (the level DAC's interpolated threshold, the error slicer near its threshold);
+  docs/failures.md.
 - **Offset** is judged at each slicer's master latch while it tracks (two clock levels), and the loop
-  decides on the master: three samples of the 30 (8, 14 and 17) give no value, because the loop's
-  transient collapses its time step at lvl_dac's reference HBT when the clock level changes, on the retry too.
-- **Energy** is met at tt after the deserialiser's 2.5 Gb/s latches went to 0.2 mA.
-- **CI time** is over the 60 minutes asked for (the lane's model bench plus about 35 to 45 minutes of
-  transient a corner, the 30 offset samples at seven ngspice runs each).
+  decides on the master: the samples with figures trim to 0.59 to 2.03 mV, but signoff took 10 of the 30 as
+  giving no value: six (8, 14, 17, 21, 22, 28) stop when the loop's transient collapses its time step at
+  lvl_dac's reference HBT on the clock-level change, also on the retry, and retried samples print the first
+  pass's message.
+- **Energy**: the deserialiser's 2.5 Gb/s latches went to 0.2 mA (7 mA less from vcc); the tt figure from
+  the stopped bench's waveforms is 16.51 pJ/bit, but the row is pending while the tt lane bench stops.
+- **CI time** is over the 60 minutes asked for: the lane at ff_cold took 78 minutes of wall time in the
+  sign-off run (its model bench, then two segments at 8.0 CPU seconds a bit with every core busy), the
+  30 offset samples run seven ngspice passes each, and the model bench at ss_hot runs to its 30-minute
+  time-out.
 - Not built: the OpenROAD flow, the drawn first CTLE stage and its layout fault. Each open item is a row or
   key of `signoff/pending`, with its reason.

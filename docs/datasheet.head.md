@@ -2,14 +2,15 @@
 
 A 10 GBd NRZ receiver slice on IHP SG13G2: pad to 32-bit CMOS word at 312.5 MHz, and the logic's
 final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer, the offset loop and
-sign-sign LMS). Every figure here comes from the schematic netlists in ngspice (no block is drawn yet),
-and names the run that made it.
+sign-sign LMS). Every figure here comes from the schematic netlists in ngspice (no block is drawn yet) or, where it says
+so, from the model, and names the run that made it.
 
-**The block tables under "Bench figures" are from `make blocks` at 62a1a45, before the repairs of the
-first lane's design review** (slicer, DACs, tap path, clock buffers, resets, device voltages): they
-describe the earlier blocks. Today's figures of each block, at all four corners with their commands,
-are in its note in docs/notes; `make blocks` was not rerun on today's tree (the session's cores went to
-the sign-off run).
+**The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 06b9058** (every bench
+of the sign-off run at every corner it ran; the model bench's figures are the model's). The lane benches at tt
+and ss_cold stopped on their error-slicer check and the lane and model benches at ss_hot found no operating
+point, so those tables hold only the figures printed before the stop (docs/failures.md). Each block's own
+bench figures at all four corners, with their commands, are in its note in docs/notes (`make blocks` was not
+rerun on today's tree).
 
 ## Pins (rx_slice)
 | pin | dir | what |

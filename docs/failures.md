@@ -1015,3 +1015,15 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   8.2. Segment 0's error decisions disagree on 3 to 4 of about 25 clear ones at every threshold from
   -25 mV to +5 mV around the model's 212.8 mV, segment 1's on 0 of 26 at -15 mV: not a threshold offset
   alone, so some error decisions (or their bit positions) are wrong. Not analysed yet; same next steps.
+
+## Offset bench in the sign-off run: retried samples counted as giving no value
+- Seen: the clean-clone `.ci/run` at 06b9058 (`signoff run`, offset, 30 tt samples, schematic): signoff
+  reported "10 of 30 runs gave no value", naming sample 3, whose output holds its figures (pretrim 21.7
+  mV, trimmed 1.00 mV, offset_retries = 1) and also the message of its first pass ("doAnalyses: TRAN:
+  Timestep too small ... xdfe.xlvl.xqref"), which the bench prints before it reruns that pass. Six
+  samples (8, 14, 17, 21, 22, 28) gave no figure at all: their retry collapsed too.
+- Cause: the time step collapses at lvl_dac's reference HBT (a NaN in its self-heating) when the loop's
+  transient changes the clock level; signoff takes a simulator failure printed by the command as the
+  run's failure, whatever follows it.
+- Not fixed in this session: the collapse itself is the thing to remove (a gentler clock-level change, or
+  one transient per clock level, as the bench's entry above proposes), so that no pass needs its retry.
