@@ -75,7 +75,10 @@ eyes three times those of the fixed mid-boost codes of the previous runs (80 mV 
 Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): rx_term's termination sized for
 100 ohm a leg (return_loss), the SS-LMS sign slip in rx_sslms (logic_bench: 18 of 45 checks failed in a
 planted copy run by hand) and the even trim DAC's outputs crossed in the dfe (training_time: the training
-ends in its fail status, 40 us printed, in a planted copy at tt run by hand). FF_FAULTRESULT
+ends in its fail status, 40 us printed, in a planted copy at tt run by hand). In the sign-off run signoff found the first
+two caught; the trim fault could catch nothing there, because training_time already fails at ss_hot without
+it (no model at ss_hot), so it is pending. The whole `.ci/run` took about 116 minutes (00:45 to 02:41 UTC
+here), under CI's 120 but far over the 60 asked for.
 
 Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`); the
 training trace at tt (`docs/plots/training_tt.png`, `scripts/plot_training.py` on the model bench's trace of
@@ -167,7 +170,7 @@ A short run proves no low error rate: the lane compares 576 bits a corner, no mo
   pass's message.
 - **Energy**: the deserialiser's 2.5 Gb/s latches went to 0.2 mA (7 mA less from vcc); the tt figure from
   the stopped bench's waveforms is 16.51 pJ/bit, but the row is pending while the tt lane bench stops.
-- **CI time** is over the 60 minutes asked for: the lane at ff_cold took 78 minutes of wall time in the
+- **CI time** is about 116 minutes, over the 60 asked for: the lane at ff_cold took 78 minutes of wall time in the
   sign-off run (its model bench, then two segments at 8.0 CPU seconds a bit with every core busy), the
   30 offset samples run seven ngspice passes each, and the model bench at ss_hot runs to its 30-minute
   time-out.
