@@ -28,6 +28,8 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "py"))
+from ilink import figlines  # noqa: E402
 NUM = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 BUSES = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
 WIDTH = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 6, "trimo": 6, "trimx": 6,
@@ -38,15 +40,6 @@ SEED = 1
 def fail(msg, code=1):
     print("model: %s" % msg, file=sys.stderr)
     sys.exit(code)
-
-
-def figures(text):
-    out = {}
-    for ln in text.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", ln)
-        if m:
-            out[m.group(1)] = m.group(2)
-    return out
 
 
 def number(figs, key, who):
@@ -127,7 +120,7 @@ def main():
                         os.path.join(rundir, "rx_train.log"), 900)
     if rc != 0:
         fail("rx_train failed (exit %d):\n%s" % (rc, tail(out)))
-    figs = figures(out)
+    figs = figlines.parse(out)
     status = figs.get("status")
     if status not in ("done", "fail"):
         fail("rx_train printed no status = done|fail (got %r)" % status)
@@ -165,7 +158,7 @@ def main():
     rc, out, wall = run(cmd, rundir, os.path.join(rundir, "rx_stateye.log"), 900)
     if rc != 0:
         fail("rx_stateye failed (exit %d):\n%s" % (rc, tail(out)))
-    figs = figures(out)
+    figs = figlines.parse(out)
     for key, fmt in (("margin_1e12_ui", "%.4f"), ("eye_height_1e12_mv", "%.3f"), ("assumed_noise_v_rms", "%.4e"),
                      ("assumed_jitter_s_rms", "%.4e"), ("agg_bit_phase", "%d"), ("agg_edge_offset_ps", "%.3f")):
         print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))

@@ -307,7 +307,8 @@ def test_scale_by_current():
         charac.scale_by_current(0.15, bad, 32)
 
 
-def test_parallel_runs_and_raises():
+def _bench():
+    """benches/charac.py as a module (it is a script, not a package member)."""
     import importlib.util
     import os
     spec = importlib.util.spec_from_file_location(
@@ -315,6 +316,11 @@ def test_parallel_runs_and_raises():
                                      "charac.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def test_parallel_runs_and_raises():
+    bench = _bench()
     from ilink import charac_ng as ng
     ng.set_jobs(2)
     try:
@@ -373,13 +379,7 @@ def test_ic_from_wrnodev():
 
 
 def test_op_failed_pattern():
-    import importlib.util
-    import os
-    spec = importlib.util.spec_from_file_location(
-        "charac_bench2", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
-                                      "charac.py"))
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    bench = _bench()
     seen = ("static: ngspice reported: Error: Transient op failed, timestep too small; Error: The operating point "
             "could not be simulated successfully.")
     assert bench.OP_FAILED.search(seen)
