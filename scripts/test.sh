@@ -24,8 +24,18 @@ for cfg in signoff/*.toml; do
   [ "$rc" -eq 0 ] || status=1
 done
 
+echo "== wall and CPU seconds of each bench (scripts/bench_times.py on the runs above)"
+for cfg in signoff/*.toml; do
+  case "$cfg" in *.limits.toml) continue ;; esac
+  spec="build/signoff/$(basename "$cfg" .toml)/spec"
+  "$PY" scripts/bench_times.py "$spec" || { echo "bench times of $spec could not be read"; status=1; }
+done
+
 echo "== signoff/pending (what is not met or not built yet)"
 cat signoff/pending
+
+echo "== the sign-off runs' wall: ${SECONDS} s; CPU of this shell and its children (user, system; bash's times):"
+times
 
 echo "== project tests"
 "$PY" -m pytest -q -p no:cacheprovider

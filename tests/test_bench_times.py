@@ -1,0 +1,52 @@
+"""scripts/bench_times.py: known walls from set file times, CPU from the bench's own line, holes fail."""
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _mod():
+    spec = importlib.util.spec_from_file_location("bench_times", os.path.join(ROOT, "scripts", "bench_times.py"))
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+def _run(folder, cmd, log, t0, t1, text=""):
+    os.makedirs(folder, exist_ok=True)
+    for name, t, body in ((cmd, t0, "cmd\n"), (log, t1, text)):
+        p = os.path.join(folder, name)
+        with open(p, "w") as f:
+            f.write(body)
+        os.utime(p, (t, t))
+
+
+def test_walls_and_cpu(tmp_path):
+    m = _mod()
+    spec = tmp_path / "run" / "spec"
+    _run(str(spec / "lane" / "tt"), "command.log.cmd", "command.log", 1000.0, 1600.0, "cpu_s = 1200\n")
+    _run(str(spec / "lane" / "ss_hot"), "command.log.cmd", "command.log", 1000.0, 1300.0, "cpu_s = 500\n")
+    _run(str(spec / "ctle" / "tt"), "run.log.cmd", "run.log", 50.0, 80.0)
+    rows = {r[1]: r for r in m.table([str(spec)])}
+    assert rows["lane"][2] == 2 and rows["lane"][4] == pytest.approx(900.0) and rows["lane"][5] == pytest.approx(1700.0)
+    assert "ss_hot 300" in rows["lane"][3] and "tt 600" in rows["lane"][3]
+    assert rows["ctle"][4] == pytest.approx(30.0) and rows["ctle"][5] is None
+    assert "| lane | 2 |" in m.markdown(m.table([str(spec)]))
+
+
+def test_holes_fail(tmp_path):
+    m = _mod()
+    spec = tmp_path / "spec"
+    os.makedirs(spec / "offset" / "tt_sample_1")
+    with pytest.raises(ValueError):
+        m.table([str(spec)])
+    _run(str(spec / "offset" / "tt_sample_1"), "command.log.cmd", "command.log", 100.0, 50.0)
+    with pytest.raises(ValueError):
+        m.table([str(spec)])
+    _run(str(spec / "offset" / "tt_sample_1"), "command.log.cmd", "command.log", 100.0, 150.0, "cpu_s = nan\n")
+    with pytest.raises(ValueError):
+        m.table([str(spec)])
+    with pytest.raises(ValueError):
+        m.table([str(tmp_path / "missing")])
