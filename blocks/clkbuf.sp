@@ -16,9 +16,10 @@
 *   0.6 Vppd, common mode vcc - 0.15 V (level A).
 * Sizes (rppd from the kit's fit at tt: w = 2 um: R = 35 + 128.5*l[um] ohm, the w = 1 um fit
 *   R = 70.1 + 256.9*l[um] scaled by the width):
-*   rl 300 ohm: swing 0.3 V at 1 mA. The load a buffer drives is at most twenty latch clock
-*       inputs (Nx=2 follower bases) and 20 fF of wire, about 120 fF: 300 ohm * 120 fF = 36 ps,
-*       edges under 80 ps (20-80 %) at 1.25 GHz; three slicers at 5 GHz are about 50 fF (15 ps).
+*   rl 300 ohm: swing 0.3 V at 1 mA. The largest load a buffer drives is c125q's: 22 latch
+*       clock inputs (Nx=2 follower bases), a cml2cmos's two follower bases and 20 fF of wire,
+*       about 130 fF: 300 ohm * 130 fF = 39 ps, 36 to 55 ps 20-80 % at 1.25 GHz over the four
+*       corners (block bench with that load); three slicers at 5 GHz are about 50 fF (15 ps).
 *   re 160 ohm: (vb - Vbe(1 mA)) / 1 mA, the conventions' tail rule.
 *   rh 300 ohm: 0.3 V at 1 mA (see above); tail Vce at ss_cold about 0.8 V.
 *   qi Nx=2: 0.5 mA each at the crossing, near the fT peak density of Nx=1 at 1 mA; smaller

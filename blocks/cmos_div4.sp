@@ -20,7 +20,9 @@
 *    (ck2, ck4) = 00, 10, 01, 11, so ck4 rises together with a falling edge of ck2, at every
 *    fourth rising edge of ck, and falls two ck periods later.
 *  - Outputs: ck2 through sg13g2_buf_2, ck4 through sg13g2_buf_4 (ck4 drives nine cmos_demux4
-*    ck4 inputs, one sg13g2_buf_1 each, the logic's word-clock input and the wire between them).
+*    ck4 inputs, each the first of that block's two hand-drawn lv inverters, nmos 0.84/0.13 um and
+*    pmos 1.68/0.13 um, the logic's word-clock input and the wire between them; the block bench
+*    stands in a sg13g2_buf_1 for each of the nine).
 * Delays (tt, bench loads): rising ck (vddl/2) to ck2 rise/fall 0.44/0.41 ns, to ck4 rise/fall
 *   0.48/0.43 ns. Current (tt): 0.24 mA from vddl at 1.25 GHz with the bench loads.
 .subckt cmos_div4 ck rst_n ck2 ck4 vddl vss

@@ -10,8 +10,10 @@
 *     summer's load instead, see Reference).
 *
 * Topology:
-*   Reference: rref (rppd) from vcc into the diode-connected lv nmos mr: Iref = (vcc - Vgs)/rref
-*     = about 64 Iu = 160 uA. It charges the 127 unit gates on vbn (about 0.6 pF) from 0 to Vth in
+*   Reference: rref (rppd) from vcc into the diode-connected lv nmos mr (64 unit devices):
+*     Iref = (vcc - Vgs)/rref = 159 uA at tt (an op run: vbn 0.42 V, vcc draws 259 uA with vcas's
+*     100 uA), 2.5 uA in each of mr's units; the cells' units deliver Iu = 2.1 uA at itap through
+*     the x12 mirror's bow (1.58 mA at code 63, itap at 1.0 V). It charges the 127 unit gates on vbn (about 0.6 pF) from 0 to Vth in
 *     about 2 ns after power-up (with 32 uA into 1.4 pF of L = 2 um gates it took some 17 ns).
 *     rref is rppd like the summer's load RL, so h1 = I(itap) * RL does not follow the
 *     sheet-resistance corner; it follows vcc - Vgs(mr) and the output mirror's bow: h1 per LSB
@@ -36,7 +38,7 @@
 *     (rppd), so vcas tracks Vbe: ce = vcas - Vbe(xqc) = Ir*rb - Vt*ln(I(itap)/(4*Ir)), about
 *     0.3 V at full code. cvas (0.2 pF MIM) holds vcas: rr || (rb + 1/gm) is about 2.7 kohm,
 *     0.55 ns, so vcas is up within a few ns of power-up.
-* Bias current (tt): Iref 150 uA and vcas 100 uA from vcc; from vddl 126 uA (mpd + mpz, constant)
+* Bias current (tt): Iref 159 uA and vcas 100 uA from vcc (259 uA, op run); from vddl 126 uA (mpd + mpz, constant)
 *   plus 4 I_dac (mpo, up to 0.55 mA); itap up to 1.6 mA (from the summer). Swing: none (a DC bias
 *   that steps with the code); the output's own node is the summer's tap tail.
 * Device voltages: every lv MOS sits between vss and vddl (ce <= vcas - 0.4 V at code 0);

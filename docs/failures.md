@@ -1027,3 +1027,13 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   run's failure, whatever follows it.
 - Not fixed in this session: the collapse itself is the thing to remove (a gentler clock-level change, or
   one transient per clock level, as the bench's entry above proposes), so that no pass needs its retry.
+
+- **clkbuf: 0.25 V a side at ss_hot was the bench's bias stand-in, not the buffer.** Seen: the
+  1.25 GHz buffer's bench read 0.71 mA of tail and 0.25 V a side at ss_hot, with 20 full-speed latches
+  as its load where c125q drives 22 low-current latches and a cml2cmos. Run: `signoff sim
+  benches/blocks.toml blk_clkbuf --corner C` at the four corners, uncommitted tree on top of 5195792,
+  schematic. Cause: the bench's vb stand-in (an ideal 0.25 V over a diode at 100 uA) does not follow
+  the wcs rppd of the tail's 160 ohm, while the bias block's r1 is rppd. Fix: the bench takes vb from
+  the real bias block and carries the real load (22 cml_latch at itail 0.2 mA, the CMOS clock's
+  cml2cmos with its ten inverters); it reads 0.97 mA and 321 mV a side at ss_hot, 294 to 352 mV at the
+  four corners, and splits a load latch's clock pair by at least 8.9 Vt; the buffer is unchanged.

@@ -16,8 +16,10 @@ clock input, sg13g2_buf_2 (ck2) and sg13g2_buf_4 (ck4) at the outputs.
   rising ck edge after rst_n rises (rst_n must rise about 0.1 ns before an edge for that edge to
   count, otherwise everything moves one edge later). Which of the four ck phases ck4 takes is
   therefore set by the release; the logic's word alignment absorbs it.
-- Loads: the ck pin is one sg13g2_inv_1; ck4 is buffered for nine demultiplexer ck4 inputs (one
-  sg13g2_buf_1 each), the logic's word-clock input and about 40 fF of wire.
+- Loads: the ck pin is one sg13g2_inv_1; ck4 is buffered for nine demultiplexer ck4 inputs (each
+  the first of cmos_demux4's two hand-drawn lv inverters on ck4, nmos 0.84/0.13 um and pmos
+  1.68/0.13 um), the logic's word-clock input and about 40 fF of wire. The bench below stands in a
+  sg13g2_buf_1 for each of the nine demultiplexer inputs.
 
 ## Bench
 `benches/blocks/cmos_div4.sp`: ck from a real cml2cmos driven by a CML clock source (375 ohm,

@@ -6,7 +6,7 @@ smoothly when the code steps while data flows (the sign-sign LMS changes the tap
 during data).
 
 ## Topology
-- An lv NMOS binary DAC at 1/12 scale (unit 2.1 uA, bit k = 2^k unit sources, m = 2^k, L = 2 um, on the
+- An lv NMOS binary DAC at 1/12 scale (unit 2.1 uA, bit k = 2^k unit sources, m = 2^k, L = 1 um, on the
   gate vbn of a reference diode fed from vcc by an rppd resistor). Each bit's current is **steered**
   by two equal switches (W = 4 um for every bit, so every bit's gate load and switching instant are
   the same) either into the diode-connected lv pmos `mpd` (node pf) or into its replica `mpz` (the
