@@ -14,10 +14,12 @@
 //   least integer that makes the internal step at most UI/64; the input is interpolated linearly in between and
 //   the output taken back at the host's samples. From the returned rows the statistical eye at 1e-12 is worked
 //   out with the one-tap DFE, every aggressor row at the host's alignment, and the noise and jitter of the
-//   parameter file: AMI_parameters_out gives eye_height_1e12_mv, margin_1e12_ui, h1_mv, noise_v_rms and
-//   jitter_s_rms. The DFE is not folded into the returned impulse (it is a decision feedback, applied in GetWave).
+//   parameter file: AMI_parameters_out gives eye_height_1e12_mv (at the sampling phase), margin_1e12_ui,
+//   sample_phase_ps, cursor_phase_ps, h1_mv, noise_v_rms and jitter_s_rms. The DFE is not folded into the returned impulse (it is a decision feedback, applied in GetWave).
 // AMI_GetWave: the pad waveform through the same chain, then the half-rate DFE: at each sampling instant
-//   t_j = (j + phi) UI (phi: the main cursor's phase in the equalised victim impulse), the even (j even) or odd
+//   t_j = j UI + phi (phi: the statistical eye's sampling phase modulo UI, the centre of the opening common to
+//   both paths, as rx_stateye prints it; AMI_parameters_out gives it, sample_phase_ps, beside the main
+//   cursor's, cursor_phase_ps), the even (j even) or odd
 //   summer is sliced; its feedback from the other path settles as in the model (slicer_ckq_s, dfe_loop_s).
 //   The returned waveform is the input of the slicer of the nearest instant, its threshold removed:
 //     w(t) = y_main(t) + sum_k (os_v[os] + off_buf_v) - h1 g_other(t) + sum_k off_path - trim_v[trim_path],
@@ -261,7 +263,6 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
         double den = in.h_v[kmax - 1] - 2 * in.h_v[kmax] + in.h_v[kmax + 1];
         if (den < 0) t_peak += in.dt * 0.5 * (in.h_v[kmax - 1] - in.h_v[kmax + 1]) / den;
     }
-    M.phi = std::fmod(std::max(t_peak, 0.0), bit_time);
     in.h1 = M.h1;
     in.fb_resid = std::exp(-std::max(0.0, bit_time - p.slicer_ckq_s) / M.tau_fb);
     in.noise_rms = p.sum_k * p.noise_in_v_rms;
@@ -272,15 +273,19 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     in.n_edge = 1;
     in.n_bitphase = 1;
     rx::EyeResult r = rx::stat_eye(in);
-
-    // The equalised rows, in place.
+    // GetWave samples at the statistical eye's sampling phase (the centre of the opening common to both paths,
+    // as rx_stateye and the lane's clocks: one phase for the model and the lane), on the host's time axis; the
+    // main cursor's phase (t_peak) is given beside it.
+    double t_sample = r.t_sample + (1.0 - M.k) * in.dt;
+    M.phi = std::fmod(std::max(t_sample, 0.0), bit_time);
     for (long a = 0; a <= aggressors; ++a) run_row(M, imp + a * row_size, row_size);
 
     M.chain.set(p, M.c, M.dt / M.k);
     M.chain.os_in = 0;
     std::ostringstream o;
     o << "(" << kRoot << " (eye_height_1e12_mv " << r.height_v * 1e3 << ")(eye_height_pd_mv " << r.height_pd_v * 1e3
-      << ")(margin_1e12_ui " << r.margin_ui
+      << ")(margin_1e12_ui " << r.margin_ui << ")(sample_phase_ps " << t_sample * 1e12
+      << ")(cursor_phase_ps " << t_peak * 1e12
       << ")(h1_mv " << M.h1 * 1e3 << ")(noise_v_rms " << p.noise_in_v_rms << ")(jitter_s_rms " << p.jitter_rms_s
       << ")(aggressors " << aggressors << "))";
     M.out = o.str();

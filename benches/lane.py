@@ -21,9 +21,12 @@ The bench, in the deck:
   source's corners are breakpoints at which ngspice restarts its step small: 40 a ns from the two
   clocks, 28 % of the time points; docs/failures.md); the slicers' sampling
   instants are read at their clock buffer's outputs (rx_slice's k5i_p/k5i_n); ck5q lags ck5i by 50 ps (90 degrees); the phase of
-  ck5i against the data is CK_PHASE_PS (see docs/sweeps.md);
+  ck5i against the data puts the even slicers' instants at the model's sampling phase (CK_PATH_PS below);
 - codes: every code pin through 1 kohm to vddl (1) or vss (0): the codes that the logic found on the
   model of this corner (the model bench, run first), or FIXED_CODES with --fixed-codes (development);
+- development settings (--dev-dir, --bits, --segments, --phase-ps, --tap, --fixed-codes, --model-dir,
+  --extra-include and LANE_BITS, LANE_SEGMENTS, LANE_PHASE_PS, LANE_TAP in the environment) are refused when
+  SIGNOFF_DIR is set: a signed run is the committed bench, whatever the environment holds;
 - rst_n: low, then rises to vddl at RST_RELEASE through 1 kohm;
 - iref: 100 uA into iref from vcc (counted in the energy);
 - loads: 10 fF on each of q[31:0], e[3:0] and ckw (the logic's inputs).
@@ -41,7 +44,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import amicmp, charac, figlines, lanefig, lanemeas, prbs, pwl, wave  # noqa: E402
+from ilink import amicmp, charac, figlines, lanebench, lanefig, lanemeas, pwl, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
@@ -73,7 +76,17 @@ CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "tr
 # statistical eye's worst aggressor alignment), then the AMI comparison on each segment's pad waveform.
 # --fixed-codes (development only) runs FIXED_CODES and prints no AMI comparison.
 CODES_FROM_MODEL = True
+# The slicers' clock: the lane puts the even slicers' instants at the model's sampling phase (the model bench's
+# sample_phase_ps: the centre of its statistical eye's widest opening at the codes found, ps after a bit's
+# start at the transmitter, modulo UI) by the delay of the ck5i source (lanebench.clock_delay_ps): the
+# source's rising crossing is CK_SRC_PS after its delay, the slicers' clock k5i crosses CK_PATH_PS after the
+# pins' (the clock buffer), so the instants sit at delay + CK_SRC_PS + CK_PATH_PS. CK_PATH_PS is an estimate
+# (docs/failures.md); each run measures the path's delay and where its even instants fell (ck_path_ps,
+# lane_phase_ps, lane_phase_error_ps). CK_PHASE_PS is the source's delay of a development run on the fixed
+# codes (docs/sweeps.md).
 CK_PHASE_PS = 20.0
+CK_SRC_PS = 10.0
+CK_PATH_PS = 15.0
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
@@ -87,39 +100,29 @@ SEG_AGG_OFFSET = 200
 
 
 def code_pins(codes):
-    pins = []
-    for bus in CODE_ORDER:
-        width, value = codes[bus]
-        if not 0 <= value < (1 << width):
-            raise ValueError("code %s = %d does not fit %d bits" % (bus, value, width))
-        for k in range(width):
-            pins.append(("%s%d" % (bus, k), (value >> k) & 1))
-    return pins
+    """The code pins, LSB first (py/ilink/lanebench.py)."""
+    return lanebench.code_pins(codes, CODE_ORDER)
 
 
-def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(), vic_offset=0, agg_offset=0,
-               robust=False, agg_delay=0.0):
-    """Write the lane deck; returns (t_stop, t_data0, victim bits). agg_delay (s, 0 .. UI): the
-    aggressor's edges that much after the victim's (the model's worst alignment)."""
+def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset=0, agg_offset=0, robust=False):
+    """Write the lane deck; returns (t_stop, t_data0, victim bits). plan: {"codes" (bus: (width, code)),
+    "agg_delay_s" (0 .. UI: the aggressor's edges that much after the victim's, the model's worst alignment),
+    "ck_delay_ps" (the ck5i source's delay, lanebench.clock_delay_ps)}."""
     t_data0 = IDLE_BITS * UI
     # rounded as the deck writes it (%.4e): a t_stop a rounding error past the last time point put the
     # energy's window outside the data
     t_stop = float("%.4e" % (t_data0 + nbits * UI))
-    victim = prbs.prbs(7, nbits + vic_offset, PRBS7_SEED)[vic_offset:]
-    aggressor = prbs.prbs(9, nbits + agg_offset, PRBS9_SEED)[agg_offset:]
+    waves, victim = lanebench.tx_waves(nbits, vic_offset, agg_offset, plan["agg_delay_s"], t_data0, UI,
+                                       PRBS7_SEED, PRBS9_SEED)
     d = os.path.dirname(path)
-    for name, bits in (("vic", victim), ("agg", aggressor)):
-        t, ep, en = pwl.transmitter_pwl(bits, t0=agg_delay if name == "agg" else 0.0)
-        t = np.concatenate(([0.0], t + t_data0))
-        ep = np.concatenate(([0.0], ep))
-        en = np.concatenate(([0.0], en))
+    for name, (t, ep, en) in waves.items():
         pwl.write_pwl(os.path.join(d, "tx_%s_p.pwl" % name), t, ep)
         pwl.write_pwl(os.path.join(d, "tx_%s_n.pwl" % name), t, en)
-    pins = code_pins(codes)
+    pins = code_pins(plan["codes"])
     q = " ".join("q%d" % i for i in range(32))
     e = " ".join("e%d" % i for i in range(4))
     codes_txt = " ".join(p for p, _ in pins)
-    tck = phase_ps * 1e-12
+    tck = plan["ck_delay_ps"] * 1e-12
     lines = [
         "* ilinkctlerx lane: PRBS7 through the bench transmitter, the channel and the slice",
         ".include %s" % header,
@@ -165,9 +168,9 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
         "vckdc ckdc 0 pwl(0 0 %.4e {vdd})" % T_RAMP,
     ]
     for name, td in (("ck5i", tck), ("ck5q", tck + 50e-12)):
-        # the p leg's rising crossing (ck_p above ck_n) at td + 10 ps, where the 20 ps edge of the
-        # pulse source these replace crossed: the phase of CK_PHASE_PS is unchanged
-        td = (td + 10e-12) % T_CK
+        # the p leg's rising crossing (ck_p above ck_n) at td + CK_SRC_PS, where the 20 ps edge of the
+        # pulse source these replace crossed
+        td = (td + CK_SRC_PS * 1e-12) % T_CK
         lines += [
             "v%s_p %s_pe ckdc sin(-0.15 0.15 5e9 %.4e)" % (name, name, td),
             "v%s_n %s_ne ckdc sin(-0.15 -0.15 5e9 %.4e)" % (name, name, td),
@@ -189,7 +192,7 @@ def write_deck(path, header, netlist, nbits, codes, phase_ps, extra_includes=(),
     dig = " ".join("v(q%d)" % i for i in range(32)) + " " + \
         " ".join("v(e%d)" % i for i in range(4)) + " v(ckw)"
     ana = ("v(xdut.xdfe.se_p) v(xdut.xdfe.se_n) v(xdut.xdfe.so_p) v(xdut.xdfe.so_n) "
-           "v(xdut.k5i_p) v(xdut.k5i_n) i(vcc) i(vddl) v(pad_p) v(pad_n)")
+           "v(xdut.k5i_p) v(xdut.k5i_n) i(vcc) i(vddl) v(pad_p) v(pad_n) v(ck5i_p) v(ck5i_n)")
     lines += [
         ".control",
         "set num_threads=1",
@@ -216,15 +219,14 @@ def read_columns(path, names):
     return (w["time"] if "time" in w else w["t"]), w
 
 
-def run_segment(segdir, header, netlist, nbits, codes, phase_ps, extra, k, robust=False, agg_delay=0.0):
+def run_segment(segdir, header, netlist, nbits, plan, extra, k, robust=False):
     """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
 
     robust: integrate with Gear's method, gmin = 1e-10 and the step limit TMAX_RETRY (the retry after a
     time step collapsed)."""
     os.makedirs(segdir, exist_ok=True)
-    facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, codes, phase_ps, extra,
-                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust,
-                       agg_delay=agg_delay)
+    facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, plan, extra,
+                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust)
     with open(os.path.join(segdir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
@@ -248,27 +250,28 @@ def check_log(segdir, rc):
         raise RuntimeError("ngspice reported errors in %s: %s" % (segdir, bad[:5]))
 
 
-def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0, ami=None, codes=None):
-    """Bits, eyes, the error slicer's check and energy of one segment's run (py/ilink/lanemeas.py)."""
+def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
+    """Bits, eyes, the error slicer's agreement, the sampling phase and the energy of one segment's run
+    (py/ilink/lanemeas.py, py/ilink/lanebench.py)."""
     t_stop, t_data0, victim = facts
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
     td, cols = read_columns(os.path.join(segdir, "digital.txt"), names)
     tw, qbits, ebits = lanemeas.sample_words(td, cols, vddl, RST_RELEASE, SETTLE_WORDS)
     cmp = lanemeas.compare_stream(lanemeas.word_stream(qbits), victim, tw[0], t_data0, UI)
 
-    t, a = read_columns(os.path.join(segdir, "analog.txt"),
-                        ["se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n"])
+    t, a = read_columns(os.path.join(segdir, "analog.txt"), list(lanebench.ANALOG) + ["ckpin_p", "ckpin_n"])
     t_min, t_max = RST_RELEASE + 3e-9, t_stop - 1e-9
-    se, so = a["se_p"] - a["se_n"], a["so_p"] - a["so_n"]
-    e_even, e_odd, lag_e, lag_o, t_even, t_odd = lanemeas.segment_eyes(
-        t, a["ck_p"], a["ck_n"], se, so, victim, t_data0, t_min, t_max, UI, T_CK)
+    r = lanebench.analyse_analog(t, a, victim, ebits, plan["e_threshold"], t_data0, t_min, t_max, UI, T_CK)
+    e_even, e_odd, t_even, ec = r["even"], r["odd"], r["t_even"], r["echeck"]
+    ph = lanebench.sampling_phase(t, a["ckpin_p"], a["ckpin_n"], t_even, t_data0, UI, plan["sample_phase_ps"],
+                                  t_min, t_max)
     # the AMI model on this segment's own pad waveform (py/ilink/amicmp.py): its summers' eyes over the
     # same bits; a failure there leaves the lane's other figures standing and the AMI figure unprinted
     ami_fig = {"ami_eye_height_even": float("nan"), "ami_eye_height_odd": float("nan"),
                "ami_eye_error_pct": float("nan"), "ami_offset_even_ps": float("nan"), "ami_note": "not run"}
     if ami is not None:
         try:
-            r_ami = amicmp.ami_summer_eyes(ami[0], ami[1], {k: v for k, (_, v) in codes.items()}, t,
+            r_ami = amicmp.ami_summer_eyes(ami[0], ami[1], {k: v for k, (_, v) in plan["codes"].items()}, t,
                                            a["pad_p"] - a["pad_n"], victim, t_data0, UI, t_min, t_max, t_even,
                                            corner=os.environ.get("SIGNOFF_CORNER"))
             ami_fig = {"ami_eye_height_even": r_ami["height_even"], "ami_eye_height_odd": r_ami["height_odd"],
@@ -276,18 +279,17 @@ def analyse_segment(segdir, facts, vdd, vddl, e_threshold=0.0, ami=None, codes=N
                        "ami_offset_even_ps": r_ami["offset_even_s"] * 1e12, "ami_note": "ok"}
         except (RuntimeError, ValueError) as exc:
             ami_fig["ami_note"] = "failed: %s" % exc
-    # the error slicer's decisions against the even summer's samples at its threshold
-    ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - 0.5e-9, t_max)
     epb, ivcc_ma, ivddl_ma = lanemeas.lane_energy(t, a["ivcc"], vdd, a["ivddl"], vddl, t_min, t_stop, UI)
-    np.savez(os.path.join(segdir, "eyes.npz"), t=t, se=se, so=so,
-             t_even=t_even, t_odd=t_odd, off_e=e_even.offsets, h_e=e_even.heights,
+    np.savez(os.path.join(segdir, "eyes.npz"), t=t, se=r["se"], so=r["so"],
+             t_even=t_even, t_odd=r["t_odd"], off_e=e_even.offsets, h_e=e_even.heights,
              off_o=e_odd.offsets, h_o=e_odd.heights, t_min=t_min, t_max=t_max)
     return {"errors": cmp["errors"], "bits": cmp["bits"], "latency_bits": cmp["latency_bits"],
             "eye_height_even": e_even.height, "eye_height_odd": e_odd.height,
             "eye_width_even": e_even.width_ui, "eye_width_odd": e_odd.width_ui,
-            "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (lag_e, lag_o),
-            "e_errors": ec["e_errors"], "e_checked": ec["e_checked"], "e_skipped": ec["e_skipped"],
-            **ami_fig}
+            "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (r["lag_even"], r["lag_odd"]),
+            "e_agree": ec["e_agree"], "e_errors": ec["e_errors"], "e_checked": ec["e_checked"],
+            "e_skipped": ec["e_skipped"], "ck_path_ps": ph["ck_path_ps"], "phase_ps": ph["phase_ps"],
+            "phase_error_ps": ph["phase_error_ps"], **ami_fig}
 
 
 def run_model_bench(mdir, reuse=False):
@@ -314,55 +316,48 @@ def run_model_bench(mdir, reuse=False):
         text = p.stdout
     try:
         fig = figlines.parse(text)
+        plan = lanebench.model_plan(fig, CODE_ORDER, {b: FIXED_CODES[b][0] for b in CODE_ORDER}, UI)
     except ValueError as exc:
         print("lane: the model bench's output: %s" % exc, file=sys.stderr)
-        return None
-    need = ["code_" + b for b in CODE_ORDER] + ["train_us", "train_done", "margin_1e12_ui", "agg_edge_offset_ps"]
-    missing = [k for k in need if k not in fig]
-    if missing:
-        print("lane: the model bench printed no %s" % ", ".join(missing), file=sys.stderr)
-        return None
-    if fig["train_done"] != "1":
-        print("lane: the model bench's training ended in its fail status: no codes to run the lane on",
-              file=sys.stderr)
         return None
     params = os.path.join(mdir, "params.txt")
     if not os.path.isfile(params):
         print("lane: the model bench wrote no parameter file", file=sys.stderr)
         return None
-    return fig, params
-
-
-def error_threshold(params, codes):
-    """The error slicer's threshold at the summer (V): the level DAC's and its trim's shifts at their codes,
-    from the corner's parameter file (lvl_v, trim_v)."""
-    p = charac.read_params(params)
-    return float(p["lvl_v"][codes["lvl"][1]]) + float(p["trim_v"][codes["trimx"][1]])
+    return fig, params, plan
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--bits", type=int, default=int(os.environ.get("LANE_BITS", str(SEG_BITS))),
-                    help="bits simulated in each segment")
-    ap.add_argument("--segments", type=int, default=int(os.environ.get("LANE_SEGMENTS", str(SEGMENTS))))
-    ap.add_argument("--phase-ps", type=float, default=float(os.environ.get("LANE_PHASE_PS", CK_PHASE_PS)))
-    ap.add_argument("--tap", type=int, default=int(os.environ["LANE_TAP"]) if os.environ.get("LANE_TAP") else None,
-                    help="tap code (default: the fixed code; LANE_TAP in the environment for a sweep)")
+    dev = "development only (refused when SIGNOFF_DIR is set, a signed run; needs --dev-dir): "
+    ap.add_argument("--dev-dir", default=None,
+                    help=dev + "the run folder of a development run (SIGNOFF_DIR unset; SIGNOFF_HEADER, "
+                         "SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VDDL and SIGNOFF_CORNER set by hand)")
+    ap.add_argument("--bits", type=int, default=None, help=dev + "bits simulated in each segment (LANE_BITS)")
+    ap.add_argument("--segments", type=int, default=None, help=dev + "segments (LANE_SEGMENTS)")
+    ap.add_argument("--phase-ps", type=float, default=None,
+                    help=dev + "the ck5i source's delay in ps instead of the model's sampling phase (LANE_PHASE_PS)")
+    ap.add_argument("--tap", type=int, default=None, help=dev + "tap code (LANE_TAP)")
     ap.add_argument("--fixed-codes", action="store_true",
-                    help="development only: the fixed codes of FIXED_CODES instead of the model bench's")
+                    help=dev + "the fixed codes of FIXED_CODES instead of the model bench's")
     ap.add_argument("--model-dir", default=None,
-                    help="development only: the run folder of a model bench that already ran at this corner "
-                         "(its codes, alignment and parameter file), instead of running it here")
+                    help=dev + "the run folder of a model bench that already ran at this corner "
+                         "(its codes, alignment, sampling phase and parameter file), instead of running it here")
     ap.add_argument("--extra-include", action="append", default=[],
-                    help="development only: a file included after the netlist")
+                    help=dev + "a file included after the netlist")
     args = ap.parse_args()
 
+    refused = lanebench.signed_run_refusals(os.environ, vars(args))
+    if refused:
+        print("lane: SIGNOFF_DIR is set (a signed run), so the development settings %s are refused: the "
+              "environment and the command line can't change a signed run" % ", ".join(refused), file=sys.stderr)
+        return 2
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    rundir = os.environ.get("SIGNOFF_DIR")
+    rundir = os.environ.get("SIGNOFF_DIR") or args.dev_dir
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "nan"))
-    for k, v in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", rundir)):
+    for k, v in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR (or --dev-dir)", rundir)):
         if not v or not os.path.exists(v):
             print("lane: %s is missing or names no file (%r)" % (k, v), file=sys.stderr)
             return 2
@@ -373,14 +368,22 @@ def main():
     if not (vdd > 0 and vddl > 0):
         print("lane: SIGNOFF_VDD / SIGNOFF_VDDL not set", file=sys.stderr)
         return 2
-    if args.segments < 1:
+    try:
+        # a development run's settings: the option, else the environment's LANE_* (never in a signed run)
+        nbits = lanebench.dev_setting(args.bits, "LANE_BITS", SEG_BITS, int)
+        nseg = lanebench.dev_setting(args.segments, "LANE_SEGMENTS", SEGMENTS, int)
+        phase_ps = lanebench.dev_setting(args.phase_ps, "LANE_PHASE_PS", None, float)
+        tap = lanebench.dev_setting(args.tap, "LANE_TAP", None, int)
+    except ValueError as exc:
+        print("lane: %s" % exc, file=sys.stderr)
+        return 2
+    if nseg < 1:
         print("lane: --segments must be at least 1", file=sys.stderr)
         return 2
     t0 = time.time()
-    codes = dict(FIXED_CODES)
-    agg_delay = 0.0
-    e_threshold = 0.0
-    params = None
+    ck_offset_ps = CK_SRC_PS + CK_PATH_PS
+    plan = {"codes": dict(FIXED_CODES), "agg_delay_s": 0.0, "e_threshold": 0.0,
+            "sample_phase_ps": float("nan"), "ck_delay_ps": float("nan")}
     ami = None
     if CODES_FROM_MODEL and not args.fixed_codes:
         # the model bench in a folder of this run: characterise the corner, build, train, statistical eye
@@ -388,15 +391,9 @@ def main():
                  else run_model_bench(os.path.join(rundir, "model")))
         if model is None:
             return 1
-        mfig, params = model
-        for bus in CODE_ORDER:
-            codes[bus] = (codes[bus][0], int(mfig["code_" + bus]))
-        agg_delay = float(mfig["agg_edge_offset_ps"]) * 1e-12
-        if not 0.0 <= agg_delay < UI:
-            print("lane: the model's worst aggressor edge offset %.3g s is not within one UI" % agg_delay,
-                  file=sys.stderr)
-            return 1
-        e_threshold = error_threshold(params, codes)
+        mfig, params, mplan = model
+        plan.update(mplan)
+        plan["e_threshold"] = lanebench.error_threshold(charac.read_params(params), plan["codes"])
         ami_b = os.path.join(rundir, "ami_build")
         p = subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "ami"), "B=%s" % ami_b], capture_output=True,
                            text=True)
@@ -404,17 +401,27 @@ def main():
             print("lane: make -C ami failed:\n%s%s" % (p.stdout[-2000:], p.stderr[-2000:]), file=sys.stderr)
             return 1
         ami = (os.path.join(ami_b, "ilinkctlerx_rx.so"), params)
-        for k in ("train_us", "margin_1e12_ui", "agg_edge_offset_ps"):
+        for k in ("train_us", "margin_1e12_ui", "agg_edge_offset_ps", "sample_phase_ps"):
             print("model_%s = %s" % (k, mfig[k]))
-    if args.tap is not None:
-        codes["tap"] = (6, args.tap)
+    if phase_ps is None and np.isfinite(plan["sample_phase_ps"]):
+        # the slicers' sampling instants at the model's sampling phase (the centre of its statistical eye's
+        # widest opening at these codes), as a recovered clock would put them
+        plan["ck_delay_ps"] = lanebench.clock_delay_ps(plan["sample_phase_ps"], ck_offset_ps, UI)
+    else:
+        # development: the ck5i source's delay as given (or CK_PHASE_PS with the fixed codes); the phase it
+        # is expected to sample at follows from the same clock offset
+        plan["ck_delay_ps"] = CK_PHASE_PS if phase_ps is None else phase_ps
+        plan["sample_phase_ps"] = (plan["ck_delay_ps"] + ck_offset_ps) % (UI * 1e12)
+    if tap is not None:
+        plan["codes"]["tap"] = (6, tap)
     for bus in CODE_ORDER:
-        print("code_%s = %d" % (bus, codes[bus][1]))
+        print("code_%s = %d" % (bus, plan["codes"][bus][1]))
+    print("sample_phase_ps = %.2f" % plan["sample_phase_ps"])
+    print("ck5i_delay_ps = %.2f" % plan["ck_delay_ps"])
     runs = []
-    for k in range(args.segments):
+    for k in range(nseg):
         segdir = os.path.join(rundir, "seg%d" % k)
-        runs.append((segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
-                                            args.extra_include, k, agg_delay=agg_delay))
+        runs.append((segdir,) + run_segment(segdir, header, netlist, nbits, plan, args.extra_include, k))
     # Wait for every segment at once: a segment whose time step collapsed (ngspice's "timestep too
     # small": a NaN accepted at one time point, docs/failures.md) runs once more, whole, with Gear's
     # method, gmin = 1e-10 and a step limit of TMAX_RETRY as soon as its first run ends, while the
@@ -434,49 +441,51 @@ def main():
             logtxt = open(os.path.join(segdir, "lane.log"), errors="replace").read().lower()
             if "timestep too small" in logtxt and not robust[k]:
                 os.rename(os.path.join(segdir, "lane.log"), os.path.join(segdir, "lane.trap.log"))
-                runs[k] = (segdir,) + run_segment(segdir, header, netlist, args.bits, codes, args.phase_ps,
-                                                  args.extra_include, k, robust=True, agg_delay=agg_delay)
+                runs[k] = (segdir,) + run_segment(segdir, header, netlist, nbits, plan, args.extra_include, k,
+                                                  robust=True)
                 robust[k] = True
                 continue
             pending.remove(k)
             try:
                 check_log(segdir, rc)
-                results[k] = analyse_segment(segdir, facts, vdd, vddl, e_threshold, ami, codes)
+                results[k] = analyse_segment(segdir, facts, vdd, vddl, plan, ami)
             except (RuntimeError, ValueError) as exc:
                 failed.append("%s: %s" % (os.path.basename(segdir), exc))
     wall = time.time() - t0
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if failed:
-        print("lane: %d of %d segments failed:\n%s" % (len(failed), args.segments, "\n".join(failed)), file=sys.stderr)
+        print("lane: %d of %d segments failed:\n%s" % (len(failed), nseg, "\n".join(failed)), file=sys.stderr)
         return 1
     done = [r for r in results if r is not None]
-    fig = lanefig.combine(done)
-    fig["e_errors"] = sum(r["e_errors"] for r in done)
-    fig["e_checked"] = sum(r["e_checked"] for r in done)
+    try:
+        fig = lanefig.combine(done)
+        lines = lanemeas.figure_lines(fig) + lanebench.phase_lines(done)
+    except ValueError as exc:
+        print("lane: %s" % exc, file=sys.stderr)
+        return 1
     # the eye plot's data: the segment whose even eye height is printed
     worst = fig["worst_segment"]["eye_height_even"]
     import shutil
     shutil.copy(os.path.join(rundir, "seg%d" % worst, "eyes.npz"), os.path.join(rundir, "eyes.npz"))
-    nsim = args.bits * args.segments
-    for line in lanemeas.figure_lines(fig):
+    nsim = nbits * nseg
+    for line in lines:
         print(line)
-    ami_ok = [r for r in done if np.isfinite(r["ami_eye_error_pct"])]
-    if ami and len(ami_ok) == len(done):
-        wa = max(range(len(done)), key=lambda i: done[i]["ami_eye_error_pct"])
-        print("ami_eye_error_pct = %.2f" % done[wa]["ami_eye_error_pct"])
-        print("ami_eye_height_even_mv = %.2f" % (done[wa]["ami_eye_height_even"] * 1e3))
-        print("ami_eye_height_odd_mv = %.2f" % (done[wa]["ami_eye_height_odd"] * 1e3))
-        print("ami_offset_even_ps = %.1f" % done[wa]["ami_offset_even_ps"])
-    else:
-        print("lane: no AMI comparison: %s" % "; ".join(r["ami_note"] for r in done), file=sys.stderr)
+    if ami:
+        try:
+            for line in lanebench.ami_lines(done):
+                print(line)
+        except ValueError as exc:
+            print("lane: no AMI comparison: %s" % exc, file=sys.stderr)
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
     print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method and a %s step limit: %s), "
           "%d bits simulated, "
           "%d compared; per segment: %s"
-          % (wall, cpu, args.segments, TMAX_RETRY, ", ".join("seg%d" % k for k in range(len(runs)) if robust[k]) or "none", nsim, fig["bits"],
-             "; ".join("%d/%d errors, lags %s, e %d/%d (%d near the threshold not judged)"
-                       % (r["errors"], r["bits"], r["lags"], r["e_errors"], r["e_checked"], r["e_skipped"])
+          % (wall, cpu, nseg, TMAX_RETRY, ", ".join("seg%d" % k for k in range(len(runs)) if robust[k]) or "none", nsim, fig["bits"],
+             "; ".join("%d/%d errors, lags %s, e %d/%d disagree (%d near the threshold not judged), even instants "
+                       "%.1f ps from the phase asked for, clock path %.1f ps"
+                       % (r["errors"], r["bits"], r["lags"], r["e_errors"], r["e_checked"], r["e_skipped"],
+                          r["phase_error_ps"], r["ck_path_ps"])
                        for r in done)) + "; eyes.npz from seg%d" % worst,
           file=sys.stderr)
     return 0

@@ -162,6 +162,10 @@ def main():
     for key, fmt in (("margin_1e12_ui", "%.4f"), ("eye_height_1e12_mv", "%.3f"), ("assumed_noise_v_rms", "%.4e"),
                      ("assumed_jitter_s_rms", "%.4e"), ("agg_bit_phase", "%d"), ("agg_edge_offset_ps", "%.3f")):
         print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
+    # the sampling phase (the centre of the statistical eye's opening common to both paths; the lane's clocks
+    # follow it) and the heights at it and at the best phase
+    for key in ("sample_phase_ps", "best_phase_ps", "eye_height_best_1e12_mv"):
+        print("%s = %.3f" % (key, number(figs, key, "rx_stateye")))
     print("stateye_s = %.1f" % wall)
     print("model_bench_s = %.1f" % (time.time() - t_all))
     return 0

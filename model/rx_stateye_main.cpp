@@ -2,7 +2,8 @@
 //   rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] [--trime N] [--trimo N] [--trimx N]
 //              [--edges N] [--ber X] [--bathtub FILE]
 // --c1/--c2: a stage's 6-bit code rs + 8 cs (default 36 = mid-scale rs 4, cs 4); the DACs default to mid-scale.
-// Prints the worst aggressor alignment found (agg_bit_phase, agg_edge_offset_ps), margin_1e12_ui (the narrower
+// Prints the worst aggressor alignment found (agg_bit_phase, agg_edge_offset_ps), sample_phase_ps (the centre of the
+// opening common to both paths, from a victim bit's start at the transmitter), margin_1e12_ui (the narrower
 // path's open width at the error rate, the slicer's sensitivity counted), eye_height_1e12_mv (the inner
 // height at the summer at the error rate) and the noise and jitter it assumed. --bathtub writes the worst
 // alignment's error rate against the sampling phase, both paths, to FILE (columns: phase from the main cursor in
@@ -97,8 +98,14 @@ int main(int argc, char** argv) {
     std::printf("width_even_1e12_ui = %.4f\n", r.width_ui[0]);
     std::printf("width_odd_1e12_ui = %.4f\n", r.width_ui[1]);
     std::printf("margin_1e12_ui = %.4f\n", r.margin_ui);
+    std::printf("# the sampling phase: the centre of the longest run of phases open at the error rate on both paths "
+                "(a recovered clock's, one for both slicers), ps from a victim bit's start at the transmitter (the "
+                "pulse's 50 %% point: the channel's delay included); %.2f ps from the main cursor (the pulse's peak, "
+                "where the logic's model samples); the height is the one there\n", (r.t_sample - in.t_cursor) * 1e12);
+    std::printf("sample_phase_ps = %.2f\n", r.t_sample * 1e12);
     std::printf("eye_height_1e12_mv = %.3f\n", r.height_v * 1e3);
     std::printf("best_phase_ps = %.2f\n", r.t_best * 1e12);
+    std::printf("eye_height_best_1e12_mv = %.3f\n", r.height_best_v * 1e3);
     std::printf("eye_height_pd_mv = %.3f\n", r.height_pd_v * 1e3);
     std::printf("h1_mv = %.3f\n", in.h1 * 1e3);
     std::printf("# victim cursors at the summer (mV), k = -1 .. 5 UI from the main one at %.2f ps:", in.t_cursor * 1e12);

@@ -11,7 +11,9 @@
 //     P(a 1 wrong) = F(thr + sens - c0),   P(a 0 wrong) = F(-thr + sens - c0),   BER = (P1 + P0) / 2.
 // Jitter mixes phases: BER(tau) = sum_m w_m BER_0(tau + m dt), w_m a sampled N(0, jitter_rms^2).
 // The open width is the longest run of phases with BER <= ber; the inner height at a phase is 2 v, with v the
-// level that the jitter-mixed ones' distribution undershoots with probability ber. The peak-distortion
+// level that the jitter-mixed ones' distribution undershoots with probability ber. The sampling phase is the
+// centre of the longest run of phases open on both paths (a recovered clock's, one for both slicers); the
+// height printed is the one there (the best phase's beside it). The peak-distortion
 // height 2 (c0 - sum |c_k| - sum |c'_k|) (no noise or jitter) is given beside it, at its best phase.
 // The aggressor's bit phase is swept as a whole-bit delay; with its bits independent of the victim's it
 // moves no statistical eye (the tie goes to the lowest phase). Its edge offset is swept over one UI.
@@ -170,7 +172,38 @@ EyeResult stat_eye(const EyeInput& in) {
                 r.width_ui[path] = best > 0 ? static_cast<double>(best) / S : 0.0;
             }
             r.margin_ui = std::min(r.width_ui[0], r.width_ui[1]);
-            // Inner height: the level v that the ones undershoot with probability ber, at each phase.
+            // The sampling phase, as a recovered clock would put it: the centre of the longest run of phases
+            // open on both paths at once (one clock for both slicers: the odd one samples the same phase of
+            // its own bits); with no phase open on both, the phase of the least error rate of the worse path
+            // (the first such, then the middle of a tie's run).
+            {
+                const long np_ = 2 * span + 1;
+                long run = 0, best = 0, best_end = -1;
+                for (long i = 0; i < np_; ++i) {
+                    bool open = r.tub_ber[0][i] <= in.ber && r.tub_ber[1][i] <= in.ber;
+                    run = open ? run + 1 : 0;
+                    if (run > best) { best = run; best_end = i; }
+                }
+                double centre;
+                if (best > 0) {
+                    centre = best_end - 0.5 * (best - 1);
+                } else {
+                    long i0 = 0, i1 = 0;
+                    double lo_ber = 2;
+                    for (long i = 0; i < np_; ++i) {
+                        double b = std::max(r.tub_ber[0][i], r.tub_ber[1][i]);
+                        if (b < lo_ber) { lo_ber = b; i0 = i1 = i; }
+                        else if (b == lo_ber && i1 == i - 1) i1 = i;
+                    }
+                    centre = 0.5 * (i0 + i1);
+                }
+                r.n_sample = (nc - span) + centre;
+                r.t_sample = r.n_sample * in.dt;
+            }
+            // Inner height: the level v that the ones undershoot with probability ber, at each phase; the
+            // figure is the height at the sampling phase (the mean of the two phases beside it when it falls
+            // between two), the best phase's is given beside it.
+            std::vector<double> hs;
             for (long n = nc - span; n <= nc + span; ++n) {
                 double vlo = -R, vhi = R;
                 for (int it = 0; it < 40; ++it) {
@@ -182,10 +215,16 @@ EyeResult stat_eye(const EyeInput& in) {
                     (g > in.ber ? vhi : vlo) = v;
                 }
                 double h = 2 * 0.5 * (vlo + vhi);
-                if (h > r.height_v || n == nc - span) {
-                    r.height_v = h;
+                hs.push_back(h);
+                if (h > r.height_best_v || n == nc - span) {
+                    r.height_best_v = h;
                     r.t_best = n * in.dt;
                 }
+            }
+            {
+                double u = r.n_sample - (nc - span);
+                long a = static_cast<long>(std::floor(u)), b = static_cast<long>(std::ceil(u));
+                r.height_v = 0.5 * (hs[a] + hs[b]);
             }
             // Peak distortion: every cursor against the main one at once, no noise, no jitter.
             for (long n = nc - span; n <= nc + span; ++n) {

@@ -25,8 +25,12 @@ struct EyeInput {
 struct EyeResult {
     double margin_ui = 0;        // the narrower path's open width at ber (|y - thr| > sens), UI
     double width_ui[2] = {0, 0}; // even, odd
-    double height_v = 0;         // the eye's inner height at ber (per polarity), at its best phase, V
-    double t_best = 0;           // the phase of that height, s from the victim pulse's start
+    double height_v = 0;         // the eye's inner height at ber (per polarity), at the sampling phase t_sample, V
+    double t_sample = 0;         // the sampling phase: the centre of the longest run of phases open on both paths
+                                 // (see stateye.cpp), s from the victim pulse's start (the transmitter's 50 % point)
+    double n_sample = 0;         // the same in steps of dt (a half step when the run is even)
+    double height_best_v = 0;    // the inner height at its best phase t_best, V
+    double t_best = 0;           // that phase, s from the victim pulse's start
     double height_pd_v = 0;      // peak-distortion height: 2 (c0 - sum |cursors|), no noise or jitter, best phase, V
     int agg_bit_phase = 0;       // the worst aggressor alignment found
     double agg_edge_offset_s = 0;

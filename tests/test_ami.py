@@ -161,6 +161,17 @@ def test_init_eye_agrees_with_rx_stateye(pyibis):
     assert f["eye_height_1e12_mv"] == pytest.approx(ref["eye_height_1e12_mv"], rel=0.05)
     assert f["eye_height_pd_mv"] == pytest.approx(ref["eye_height_pd_mv"], rel=0.05)
     assert f["noise_v_rms"] == pytest.approx(ref["assumed_noise_v_rms"])
+    # one sampling phase: the AMI's is rx_stateye's (modulo UI), and GetWave's clock times sit there
+    d = (f["sample_phase_ps"] - ref["sample_phase_ps"] + 50) % 100 - 50
+    assert abs(d) < 1.0
+    m = init([hv, hf])
+    wave, _ = prbs_wave(64)
+    _, clocks, _ = m.getWave(wave, bits_per_call=64)
+    c = np.array(clocks)
+    c = c[c > 0]
+    ph = ((c + UI / 2) % UI) * 1e12
+    assert np.allclose((ph - f["sample_phase_ps"] + 50) % 100 - 50, 0.0, atol=0.05)
+    assert abs((f["sample_phase_ps"] - f["cursor_phase_ps"] + 50) % 100 - 50) < 20
 
 
 def prbs_wave(nbits):

@@ -4,10 +4,11 @@ import pytest
 from ilink import lanefig
 
 
-def seg(errors=0, bits=256, lat=60.0, he=0.08, ho=0.07, we=0.6, wo=0.55, e=15.0, iv=55.0, il=5.0):
+def seg(errors=0, bits=256, lat=60.0, he=0.08, ho=0.07, we=0.6, wo=0.55, e=15.0, iv=55.0, il=5.0,
+        ea=1.0, ee=0, ec=24):
     return {"errors": errors, "bits": bits, "latency_bits": lat, "eye_height_even": he,
             "eye_height_odd": ho, "eye_width_even": we, "eye_width_odd": wo, "energy": e,
-            "ivcc_ma": iv, "ivddl_ma": il}
+            "ivcc_ma": iv, "ivddl_ma": il, "e_agree": ea, "e_errors": ee, "e_checked": ec}
 
 
 def test_errors_and_bits_add_up():
@@ -56,7 +57,21 @@ def test_worst_segment_is_named_in_both_orders():
     assert lanefig.combine([a, b])["worst_segment"]["eye_height_odd"] == 1
 
 
-@pytest.mark.parametrize("key", ["eye_height_even", "energy", "errors"])
+def test_error_slicer_agreement_is_the_worse_segments_in_both_orders():
+    a = seg(ea=21 / 24, ee=3, ec=24)
+    b = seg(ea=22 / 22, ee=0, ec=22)
+    for order, worst in (([a, b], 0), ([b, a], 1)):
+        out = lanefig.combine(order)
+        assert out["e_agree"] == pytest.approx(21 / 24)
+        assert out["worst_segment"]["e_agree"] == worst
+        assert out["e_errors"] == 3 and out["e_checked"] == 46
+    bad = seg()
+    del bad["e_agree"]
+    with pytest.raises(ValueError):
+        lanefig.combine([seg(), bad])
+
+
+@pytest.mark.parametrize("key", ["eye_height_even", "energy", "errors", "e_agree"])
 def test_nan_figure_raises(key):
     bad = seg()
     bad[key] = float("nan")

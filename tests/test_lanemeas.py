@@ -152,31 +152,102 @@ def test_compare_stream_counts_from_its_start():
         lm.compare_stream(received[:20], sent, tw0, t_data0, UI)
 
 
-def test_error_check_follows_the_summer():
-    rng = np.random.default_rng(3)
-    n_even = 400
+def even_summer(n_even=400, seed=3):
+    rng = np.random.default_rng(seed)
     t_even = 1e-9 + T_CK * np.arange(n_even)
     v = rng.choice([-1.0, 1.0], n_even) * rng.uniform(0.03, 0.15, n_even)
     t = np.arange(0, t_even[-1] + 1e-9, 1e-12)
-    vd = np.interp(t, t_even, v)
+    return t, np.interp(t, t_even, v), t_even, v
+
+
+def error_words(v, thr, j0, n=None):
+    """The error decisions of a right error slicer from even instant j0 on, every fourth, as words x 4."""
+    idx = j0 + 4 * np.arange((v.size - j0) // 4 if n is None else n)
+    seq = (v[idx] > thr).astype(np.uint8)
+    return seq[: (seq.size // 4) * 4].reshape(-1, 4), idx[: (seq.size // 4) * 4]
+
+
+def test_error_check_follows_the_summer():
+    t, vd, t_even, v = even_summer()
     thr = 0.05
     j0 = 7
-    idx = j0 + 4 * np.arange((n_even - j0) // 4 - 1)
-    seq = (v[idx] > thr).astype(np.uint8)
-    words = seq[: (seq.size // 4) * 4].reshape(-1, 4)
+    words, idx = error_words(v, thr, j0)
     r = lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12)
-    assert r["e_errors"] == 0 and r["j0"] == j0
+    assert r["e_errors"] == 0 and r["j0"] == j0 and r["e_agree"] == 1.0
     # near-threshold samples are skipped, not judged
-    assert r["e_skipped"] == int(np.sum(np.abs(v[idx[:words.size]] - thr) <= 0.02))
+    assert r["e_skipped"] == int(np.sum(np.abs(v[idx] - thr) <= 0.02))
+    assert r["e_checked"] == idx.size - r["e_skipped"]
     w2 = words.copy()
-    k = np.flatnonzero(np.abs(v[idx[:words.size]] - thr) > 0.02)[5]
+    k = np.flatnonzero(np.abs(v[idx] - thr) > 0.02)[5]
     w2.reshape(-1)[k] ^= 1
-    assert lm.error_check(t, vd, t_even, w2, thr, 0.5e-9, t_even[-1] + 1e-12)["e_errors"] == 1
+    r2 = lm.error_check(t, vd, t_even, w2, thr, 0.5e-9, t_even[-1] + 1e-12)
+    assert r2["e_errors"] == 1 and r2["e_agree"] == pytest.approx(1 - 1 / r2["e_checked"])
     # the wrong threshold sign is a different answer
-    r_neg = lm.error_check(t, vd, t_even, words, -thr, 0.5e-9, t_even[-1] + 1e-12, min_agree=0.0)
-    assert r_neg["e_errors"] > 0
+    r_neg = lm.error_check(t, vd, t_even, words, -thr, 0.5e-9, t_even[-1] + 1e-12)
+    assert r_neg["e_errors"] > 0 and r_neg["e_agree"] < 0.95
+
+
+def test_error_check_returns_a_low_agreement():
+    """Decisions that do not follow the summer are a figure (a low agreement), not a stop."""
+    t, vd, t_even, v = even_summer()
+    rng = np.random.default_rng(11)
+    words = rng.integers(0, 2, (24, 4)).astype(np.uint8)
+    r = lm.error_check(t, vd, t_even, words, 0.05, 0.5e-9, t_even[-1] + 1e-12)
+    assert 0.4 < r["e_agree"] < 0.9
+    assert r["e_errors"] == round((1 - r["e_agree"]) * r["e_checked"])
+    # 3 of 24 clear decisions flipped: 87.5 %, returned
+    thr = 0.0
+    words, idx = error_words(v, thr, 3, n=24)
+    assert np.all(np.abs(v[idx]) > 0.02)
+    flip = words.copy()
+    flip.reshape(-1)[[2, 9, 17]] ^= 1
+    r = lm.error_check(t, vd, t_even, flip, thr, 0.5e-9, t_even[-1] + 1e-12)
+    assert r["e_checked"] == 24 and r["e_errors"] == 3 and r["e_agree"] == pytest.approx(21 / 24)
+
+
+def test_error_check_judges_inside_its_window_only():
+    """Decisions whose instants lie past t_max (or before t_min) are not judged: there the summer is
+    garbled (its sign reversed), so judging them would count errors."""
+    t, vd, t_even, v = even_summer()
+    thr = 0.0
+    j0 = 10
+    words, idx = error_words(v, thr, j0, n=60)
+    t_max = t_even[idx[40]] + 1e-12            # decisions 0 .. 40 inside, 41 .. 59 past the end
+    bad = vd.copy()
+    bad[t > t_max] *= -1
+    r = lm.error_check(t, bad, t_even, words, thr, t_even[j0] - 1e-12, t_max)
+    assert r["e_errors"] == 0 and r["j0"] == j0
+    assert r["e_checked"] + r["e_skipped"] == 41
+    # the same window's start: decisions before t_min (the summer garbled there) are left out too
+    t_min = t_even[idx[0]] - 1e-12
+    bad2 = vd.copy()
+    bad2[t < t_min] *= -1
+    r = lm.error_check(t, bad2, t_even, words, thr, t_min, t_max)
+    assert r["e_errors"] == 0 and r["j0"] == j0
+
+
+def test_error_check_fails_on_what_it_cannot_judge():
+    t, vd, t_even, v = even_summer()
+    thr = 0.05
+    words, idx = error_words(v, thr, 7)
+    with pytest.raises(ValueError, match="20 are needed"):
+        lm.error_check(t, vd, t_even, words[:4], thr, 0.5e-9, t_even[-1] + 1e-12)   # 16 decisions
+    few = lm.error_check(t, vd, t_even, words[:4], thr, 0.5e-9, t_even[-1] + 1e-12, min_judged=8)
+    assert few["e_checked"] >= 8
+    nan = vd.copy()
+    nan[500] = np.nan
     with pytest.raises(ValueError):
-        lm.error_check(t, vd, t_even, rng.integers(0, 2, words.shape), thr, 0.5e-9, t_even[-1])
+        lm.error_check(t, nan, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12)
+    with pytest.raises(ValueError):
+        lm.error_check(t, vd, t_even, words, float("nan"), 0.5e-9, t_even[-1] + 1e-12)
+    garbled = words.astype(int)
+    garbled[3, 2] = 2
+    with pytest.raises(ValueError):
+        lm.error_check(t, vd, t_even, garbled, thr, 0.5e-9, t_even[-1] + 1e-12)
+    with pytest.raises(ValueError):
+        lm.error_check(t, vd, t_even, words.reshape(-1, 2), thr, 0.5e-9, t_even[-1] + 1e-12)
+    with pytest.raises(ValueError):
+        lm.error_check(t, vd, t_even, words, thr, 1.0, 2.0)          # no instant in the window
 
 
 def test_energy_counts_both_supplies_in_both_orders():
@@ -195,11 +266,21 @@ def test_energy_counts_both_supplies_in_both_orders():
 def test_figure_lines_units():
     fig = {"errors": 0, "bits": 704, "latency_bits": 61.0, "eye_height_even": 0.0712,
            "eye_height_odd": 0.0735, "eye_width_even": 0.757, "eye_width_odd": 0.745, "energy": 14.41,
-           "ivcc_ma": 52.0, "ivddl_ma": 8.0, "e_errors": 0, "e_checked": 80}
+           "ivcc_ma": 52.0, "ivddl_ma": 8.0, "e_agree": 21 / 24, "e_errors": 3, "e_checked": 46}
     lines = lm.figure_lines(fig)
     assert "eye_height_even_mv = 71.20" in lines and "eye_height_odd_mv = 73.50" in lines
-    assert "eye_width_even_ui = 0.757" in lines and "energy_pj_per_bit = 14.410" in lines
-    assert "e_errors = 0" in lines
+    assert "eye_width_even_ui = 0.757" in lines and "eye_width_odd_ui = 0.745" in lines
+    assert "energy_pj_per_bit = 14.410" in lines
+    assert "ivcc_ma = 52.00" in lines and "ivddl_ma = 8.00" in lines
+    assert "errors = 0" in lines and "bits = 704" in lines and "latency_bits = 61.0" in lines
+    assert "e_agree_pct = 87.5" in lines and "e_errors = 3" in lines and "e_checked = 46" in lines
+    for k in ("e_agree", "e_checked"):
+        gone = dict(fig)
+        del gone[k]
+        with pytest.raises(ValueError):
+            lm.figure_lines(gone)
+    with pytest.raises(ValueError):
+        lm.figure_lines(dict(fig, e_agree=87.5))       # a percentage where a fraction belongs
     bad = dict(fig, eye_height_odd=float("nan"))
     with pytest.raises(ValueError):
         lm.figure_lines(bad)

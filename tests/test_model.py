@@ -344,3 +344,54 @@ def test_stateye_bathtub_bad_file_fails(tmp_path):
     r = subprocess.run([os.path.join(BUILD, "rx_stateye"), write(tmp_path, flat_params()), "--bathtub",
                         str(tmp_path / "no" / "such" / "dir" / "tub.txt")], capture_output=True, text=True)
     assert r.returncode != 0 and "cannot write" in r.stderr
+
+
+def test_stateye_sampling_phase_is_the_centre_of_the_common_opening(tmp_path):
+    """A triangle pulse, rising over 60 ps and falling over 100 ps (0.1 V peak), no noise: a phase tau is open
+    where p(tau) - |p(tau - UI)| - |p(tau + UI)| exceeds the 1 mV sensitivity, 22.9 to 122.1 ps, so the sampling
+    phase is their centre, 72.5 ps, not the peak at 60 ps; the height printed is the one there, 2 x 87.5 mV,
+    and the best phase's (the peak's, 200 mV) beside it."""
+    pv = []
+    for i in range(200):
+        t = 2.0 * i
+        pv.append(t / 60 if t <= 60 else max(0.0, (160 - t) / 100))
+    f = stateye(write(tmp_path, flat_params(pulse_victim_v=pv)), "--edges", 1)
+    assert f["sample_phase_ps"] == pytest.approx(72.5, abs=1.2)
+    assert f["eye_height_1e12_mv"] == pytest.approx(175.0, abs=2.0)
+    assert f["eye_height_best_1e12_mv"] == pytest.approx(200.0, abs=1.0)
+    assert f["best_phase_ps"] == pytest.approx(60.0, abs=1.2)
+    # the mirror image (rising over 100 ps, falling over 60 ps): open 37.9 .. 137.1 ps, centre 87.5 ps, before
+    # the peak at 100 ps
+    pm = []
+    for i in range(200):
+        t = 2.0 * i
+        pm.append(t / 100 if t <= 100 else max(0.0, (160 - t) / 60))
+    g = stateye(write(tmp_path, flat_params(pulse_victim_v=pm)), "--edges", 1)
+    assert g["sample_phase_ps"] == pytest.approx(87.5, abs=1.2)
+    assert g["best_phase_ps"] == pytest.approx(100.0, abs=1.2)
+
+
+def _open_centre(p_of, level, ui=100.0):
+    """Centre (ps) of the phases tau where p(tau) - |p(tau - UI)| - |p(tau + UI)| > level (peak distortion)."""
+    tau = np.arange(0.0, 200.0, 0.05)
+    g = p_of(tau) - np.abs(p_of(tau - ui)) - np.abs(p_of(tau + ui))
+    op = tau[g > level]
+    return 0.5 * (op.min() + op.max())
+
+
+def test_stateye_sampling_phase_serves_both_paths(tmp_path):
+    """A linear rise over 30 ps and a cubic fall to 160 ps: the opening's centre depends on the level it is cut
+    at (52.6 ps at 1 mV, 41.5 ps at 31 mV). With the odd path's threshold 30 mV up (trim code 40), that path
+    needs p - isi > 31 mV, the even one > 1 mV; the phase is the centre of the opening common to both (the odd
+    one's), not the even path's alone."""
+    def p_of(t):
+        t = np.asarray(t, dtype=float)
+        return np.where(t < 0, 0.0, np.where(t <= 30, t / 30, np.maximum(0.0, 1 - (t - 30) / 130) ** 3))
+    pv = list(p_of(2.0 * np.arange(200)))
+    trim = [0.0] * 64
+    trim[40] = 0.03
+    f = stateye(write(tmp_path, flat_params(pulse_victim_v=pv, trim_v=trim)), "--edges", 1, "--trimo", 40)
+    both = _open_centre(p_of, 0.31)
+    even_only = _open_centre(p_of, 0.01)
+    assert abs(both - even_only) > 5.0
+    assert f["sample_phase_ps"] == pytest.approx(both, abs=1.5)

@@ -2,7 +2,8 @@
 
 The lane bench runs its PRBS in several segments at once (benches/lane.py). ``combine`` adds up the
 errors and bits, takes the WORST eye height and width of each summer over the segments (the smallest),
-(and which segment gave it, in "worst_segment", for the plot of the printed eye), and the mean
+and the worst agreement of the error slicer with the even summer (e_agree, the smallest; e_errors and
+e_checked add up), with which segment gave each, in "worst_segment" (for the plot of the printed eye), and the mean
 energy and currents (the segments' windows are equally long). It raises on an empty list,
 on a missing figure or one that is not a finite number, and on segments whose latencies differ by more than half a bit (each segment is the
 same lane: a different latency means a broken alignment).
@@ -11,7 +12,7 @@ same lane: a different latency means a broken alignment).
 import math
 
 KEYS = ("errors", "bits", "latency_bits", "eye_height_even", "eye_height_odd", "eye_width_even",
-        "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma")
+        "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma", "e_agree", "e_errors", "e_checked")
 
 
 def combine(results):
@@ -34,10 +35,14 @@ def combine(results):
         "latency_bits": lats[0],
     }
     out["worst_segment"] = {}
-    for k in ("eye_height_even", "eye_height_odd", "eye_width_even", "eye_width_odd"):
+    for k in ("eye_height_even", "eye_height_odd", "eye_width_even", "eye_width_odd", "e_agree"):
         worst = min(range(n), key=lambda i: results[i][k])
         out[k] = results[worst][k]
         out["worst_segment"][k] = worst
+    # the error slicer's decisions: judged and disagreeing ones add up (the agreement printed is the worse
+    # segment's, above)
+    out["e_errors"] = sum(int(r["e_errors"]) for r in results)
+    out["e_checked"] = sum(int(r["e_checked"]) for r in results)
     for k in ("energy", "ivcc_ma", "ivddl_ma"):
         out[k] = sum(r[k] for r in results) / n
     return out

@@ -166,46 +166,59 @@ def segment_eyes(t, ck_p, ck_n, se, so, bits, t_data0, t_min, t_max, ui, period)
     return e_even, e_odd, lag_e, lag_o, t_even, t_odd
 
 
-def error_check(t, vd, t_even, ebits, threshold, t_min, t_max, margin=0.02, min_agree=0.9, step=4):
-    """Check the error slicer's decisions e against the even summer's own samples.
+# The fewest clear error decisions (more than the margin from the threshold) that error_check judges: at 20,
+# two disagreements are 10 % of them, so an agreement of 90 % is resolved by whole decisions.
+MIN_E_JUDGED = 20
+
+
+def error_check(t, vd, t_even, ebits, threshold, t_min, t_max, margin=0.02, step=4, min_judged=MIN_E_JUDGED):
+    """The error slicer's decisions e against the even summer's own samples: their agreement.
 
     Successive e bits (ebits word after word, e0 first) are decisions at the even instants
     t_even[j0], t_even[j0 + step], t_even[j0 + 2*step], ...; a decision should be 1 when the summer's
     sample exceeds the error slicer's threshold (the level DAC and trim in volts at the summer).
-    Samples within margin (V) of the threshold are not judged. j0 is the one of best agreement among
-    the instants inside (t_min, t_max). Returns {"e_errors", "e_checked", "e_skipped", "j0"}. Raises when
-    fewer than 16 decisions can be judged or the best agreement is under min_agree."""
+    Only decisions at instants inside (t_min, t_max) are judged, and of those only the clear ones, whose
+    sample lies more than margin (V) from the threshold. j0 is the one of best agreement among the
+    instants inside (t_min, t_max). Returns {"e_agree" (the fraction of the clear decisions on the
+    summer's side of the threshold), "e_errors" (the clear ones that disagree), "e_checked" (the clear
+    ones), "e_skipped" (those within margin), "j0"}. The agreement is a figure, not a gate: a low one is
+    returned. Raises ValueError on input it can't judge: NaN, ebits not a words x 4 array of 0/1, fewer
+    than min_judged clear decisions at every j0 (the message says how many are needed)."""
     t = np.asarray(t, dtype=float)
     vd = np.asarray(vd, dtype=float)
     t_even = np.asarray(t_even, dtype=float)
-    _finite("error_check", t, vd, t_even, [threshold, margin])
+    _finite("error_check", t, vd, t_even, [threshold, margin, t_min, t_max])
+    if not min_judged >= 1:
+        raise ValueError("error_check: min_judged must be at least 1")
     eb = np.asarray(ebits)
-    if eb.ndim != 2 or eb.size == 0 or np.any((eb != 0) & (eb != 1)):
+    if eb.ndim != 2 or eb.shape[1] != 4 or eb.size == 0 or np.any((eb != 0) & (eb != 1)):
         raise ValueError("error_check: ebits must be a words x 4 array of 0/1")
     seq = eb.reshape(-1).astype(int)
     inside = np.flatnonzero((t_even > t_min) & (t_even < t_max))
-    if inside.size < step * 16:
-        raise ValueError("error_check: too few even instants in the window")
+    if inside.size < 2:
+        raise ValueError("error_check: %d even instants in the window (%.4e, %.4e) s" % (inside.size, t_min, t_max))
     best = None
+    most = 0
     v_all = np.interp(t_even, t, vd) - threshold
     for j0 in range(inside[0], inside[-1] + 1):
         j = j0 + step * np.arange(seq.size)
         ok = j <= inside[-1]
-        if ok.sum() < 16:
+        if not ok.any():
             break
         v = v_all[j[ok]]
         s = seq[ok]
         clear = np.abs(v) > margin
-        if clear.sum() < 16:
+        most = max(most, int(clear.sum()))
+        if clear.sum() < min_judged:
             continue
-        agree = np.mean((v[clear] > 0) == (s[clear] == 1))
+        agree = float(np.mean((v[clear] > 0) == (s[clear] == 1)))
         if best is None or agree > best[0]:
             best = (agree, j0, int(np.sum((v[clear] > 0) != (s[clear] == 1))), int(clear.sum()),
                     int((~clear).sum()))
-    if best is None or best[0] < min_agree:
-        raise ValueError("the error slicer's decisions do not follow the summer (best agreement %s)"
-                         % (None if best is None else "%.2f" % best[0]))
-    return {"e_errors": best[2], "e_checked": best[3], "e_skipped": best[4], "j0": best[1]}
+    if best is None:
+        raise ValueError("error_check: at most %d error decisions lie more than %.0f mV from the threshold in the "
+                         "window; %d are needed to judge the agreement" % (most, margin * 1e3, min_judged))
+    return {"e_agree": best[0], "e_errors": best[2], "e_checked": best[3], "e_skipped": best[4], "j0": best[1]}
 
 
 def lane_energy(t, ivcc, vdd, ivddl, vddl, t_min, t_stop, ui):
@@ -221,9 +234,10 @@ def lane_energy(t, ivcc, vdd, ivddl, vddl, t_min, t_stop, ui):
 
 
 def figure_lines(fig):
-    """The lane's printed figures, `name = value` in the units of the rows (mV, UI, pJ/bit, mA)."""
+    """The lane's printed figures, `name = value` in the units of the rows (mV, UI, pJ/bit, mA, %).
+    fig as lanefig.combine returns it; a figure missing or not a number raises ValueError."""
     for k in ("errors", "bits", "latency_bits", "eye_height_even", "eye_height_odd", "eye_width_even",
-              "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma"):
+              "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma", "e_agree", "e_errors", "e_checked"):
         if k not in fig:
             raise ValueError("figure %s missing" % k)
         if not np.isfinite(float(fig[k])):
@@ -240,7 +254,10 @@ def figure_lines(fig):
         "ivcc_ma = %.2f" % fig["ivcc_ma"],
         "ivddl_ma = %.2f" % fig["ivddl_ma"],
     ]
-    if "e_errors" in fig:
-        lines.append("e_errors = %d" % fig["e_errors"])
-        lines.append("e_checked = %d" % fig["e_checked"])
+    if not 0.0 <= float(fig["e_agree"]) <= 1.0:
+        raise ValueError("figure e_agree %r is not a fraction" % fig["e_agree"])
+    # the error slicer's agreement with the even summer (the worse segment's; lanefig.combine) in %
+    lines.append("e_agree_pct = %.1f" % (100.0 * fig["e_agree"]))
+    lines.append("e_errors = %d" % fig["e_errors"])
+    lines.append("e_checked = %d" % fig["e_checked"])
     return lines

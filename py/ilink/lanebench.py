@@ -1,0 +1,271 @@
+"""The lane bench's plan and its segment analysis: what benches/lane.py decides and measures, each part here
+so that a test reaches it (tests/test_lanebench.py).
+
+- ``code_pins(codes, order)``: the code pins of rx_slice, LSB first (bus0 is the code's bit 0);
+- ``model_plan(fig, order, widths, ui)``: the codes, the aggressor's edge offset and the sampling phase that
+  the model bench printed (benches/model.py), checked: every figure there and a number, the training done
+  (train_done = 1: a failed training leaves no codes to run on), the codes within their widths, the offset
+  within one UI;
+- ``error_threshold(params, codes)``: the error slicer's threshold at the summer, lvl_v[lvl] + trim_v[trimx]
+  of the corner's parameter file (both are threshold shifts at the summer: a positive trim_v raises it);
+- ``clock_delay_ps(phase_ps, ck_offset_ps, ui)``: the delay of the bench's clock source ck5i that puts the
+  slicers' sampling instants at the model's sampling phase;
+- ``tx_waves(nbits, vic_offset, agg_offset, agg_delay, t_data0, ui, vic_seed, agg_seed)``: the two
+  transmitters' leg EMFs (victim PRBS7, aggressor PRBS9 delayed by agg_delay);
+- ``summers(cols)``: the even and odd summers' differential waveforms from the saved columns;
+- ``analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, ui, period)``: both summers'
+  eyes at their slicers' instants and the error check, on the EVEN summer (the error slicer loads it);
+- ``worst_ami(results)`` and ``ami_lines(results)``: the AMI comparison of the segment whose eye error is the
+  largest (the worse segment is the one printed).
+
+Every function raises ValueError on input it can't use; nothing is returned as a silent zero.
+"""
+
+import math
+
+import numpy as np
+
+from . import lanemeas, prbs, pwl
+
+NUM_KEYS = ("margin_1e12_ui", "agg_edge_offset_ps", "train_us")
+
+
+def code_pins(codes, order):
+    """[(pin, bit)] of every code bus in order: codes[bus] = (width, value); pin "bus<k>" carries bit k of
+    the value (LSB first, bus0 = bit 0). Raises on a bus missing or a value that does not fit its width."""
+    pins = []
+    for bus in order:
+        if bus not in codes:
+            raise ValueError("code %s missing" % bus)
+        width, value = codes[bus]
+        if not (isinstance(value, (int, np.integer)) and 0 <= value < (1 << width)):
+            raise ValueError("code %s = %r does not fit %d bits" % (bus, value, width))
+        for k in range(width):
+            pins.append(("%s%d" % (bus, k), (int(value) >> k) & 1))
+    return pins
+
+
+def _number(fig, key):
+    v = fig.get(key)
+    if v is None:
+        raise ValueError("the model bench printed no %s" % key)
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        raise ValueError("the model bench printed %s = %r, not a number" % (key, v)) from None
+    if not math.isfinite(x):
+        raise ValueError("the model bench printed %s = %r, not a finite number" % (key, v))
+    return x
+
+
+def model_plan(fig, order, widths, ui):
+    """The lane's plan from the model bench's figures (figlines.parse of its output).
+
+    Returns {"codes": {bus: (width, code)}, "agg_delay_s", "sample_phase_ps"}. Raises ValueError on a figure
+    missing or not a number, a training that ended in its fail status (train_done other than 1), a code that
+    is not an integer within its width, an aggressor edge offset outside [0, UI) and a sampling phase that
+    is negative."""
+    missing = [k for k in ["code_" + b for b in order] + ["train_done", "sample_phase_ps"] + list(NUM_KEYS)
+               if k not in fig]
+    if missing:
+        raise ValueError("the model bench printed no %s" % ", ".join(missing))
+    for k in NUM_KEYS:
+        _number(fig, k)
+    if fig["train_done"] != "1":
+        raise ValueError("the model bench's training ended in its fail status (train_done = %s): no codes to run "
+                         "the lane on" % fig["train_done"])
+    codes = {}
+    for bus in order:
+        v = _number(fig, "code_" + bus)
+        if not v.is_integer() or not 0 <= v < (1 << widths[bus]):
+            raise ValueError("the model bench's code_%s = %s is not a %d-bit code" % (bus, fig["code_" + bus],
+                                                                                    widths[bus]))
+        codes[bus] = (widths[bus], int(v))
+    agg = _number(fig, "agg_edge_offset_ps") * 1e-12
+    if not 0.0 <= agg < ui:
+        raise ValueError("the model's worst aggressor edge offset %.4g s is not within one UI" % agg)
+    phase = _number(fig, "sample_phase_ps")
+    if phase < 0:
+        raise ValueError("the model's sampling phase %.4g ps is negative" % phase)
+    return {"codes": codes, "agg_delay_s": agg, "sample_phase_ps": phase}
+
+
+def error_threshold(params, codes):
+    """The error slicer's threshold at the summer (V): lvl_v[lvl code] + trim_v[trimx code] of the parameter
+    file (charac.read_params' dict); codes[bus] = (width, value) or value."""
+    def code(bus):
+        c = codes[bus]
+        return int(c[1] if isinstance(c, tuple) else c)
+    lvl, trim = code("lvl"), code("trimx")
+    for key, c in (("lvl_v", lvl), ("trim_v", trim)):
+        arr = np.asarray(params[key], dtype=float)
+        if not 0 <= c < arr.size:
+            raise ValueError("code %d is outside %s (%d codes)" % (c, key, arr.size))
+    thr = float(np.asarray(params["lvl_v"], dtype=float)[lvl] + np.asarray(params["trim_v"], dtype=float)[trim])
+    if not math.isfinite(thr):
+        raise ValueError("the error threshold is not a number")
+    return thr
+
+
+def clock_delay_ps(phase_ps, ck_offset_ps, ui):
+    """The ck5i source's delay (ps, in [0, 2 UI)) that puts the even slicers' instants at phase_ps (mod UI) from
+    a bit's start at the transmitter: the sampling instant of a clock whose source rises at d is
+    d + ck_offset_ps (ck_offset_ps: the source's rising crossing after its delay and the clock path's delay
+    to the slicers' clock, k5i), and the even and odd slicers decide one UI apart, so any instant
+    phase_ps + m UI is the phase. Returns d = (phase_ps - ck_offset_ps) mod UI."""
+    for x in (phase_ps, ck_offset_ps, ui):
+        if not math.isfinite(x):
+            raise ValueError("clock_delay_ps: not a number")
+    ui_ps = ui * 1e12
+    if not ui_ps > 0:
+        raise ValueError("clock_delay_ps: ui must be > 0")
+    return (phase_ps - ck_offset_ps) % ui_ps
+
+
+def tx_waves(nbits, vic_offset, agg_offset, agg_delay, t_data0, ui, vic_seed, agg_seed):
+    """The transmitters' leg EMFs: {"vic": (t, e_p, e_n), "agg": (t, e_p, e_n)} from t = 0 (idle 0 V until
+    t_data0), and the victim's bits. The victim sends PRBS7 from bit vic_offset on, bit n's edge centred at
+    t_data0 + n ui; the aggressor PRBS9 from agg_offset on, its edges agg_delay (0 .. ui) later."""
+    if not 0.0 <= agg_delay < ui:
+        raise ValueError("the aggressor's delay %.4g s is not within one UI" % agg_delay)
+    victim = prbs.prbs(7, nbits + vic_offset, vic_seed)[vic_offset:]
+    aggressor = prbs.prbs(9, nbits + agg_offset, agg_seed)[agg_offset:]
+    out = {}
+    for name, bits, t0 in (("vic", victim, 0.0), ("agg", aggressor, agg_delay)):
+        t, ep, en = pwl.transmitter_pwl(bits, t0=t0)
+        out[name] = (np.concatenate(([0.0], t + t_data0)), np.concatenate(([0.0], ep)),
+                     np.concatenate(([0.0], en)))
+    return out, victim
+
+
+ANALOG = ("se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n")
+
+
+def summers(cols):
+    """(se, so): the even summer's differential output (se_p - se_n) and the odd one's (so_p - so_n)."""
+    missing = [k for k in ANALOG[:4] if k not in cols]
+    if missing:
+        raise ValueError("summers: columns missing: %s" % ", ".join(missing))
+    return (np.asarray(cols["se_p"], dtype=float) - np.asarray(cols["se_n"], dtype=float),
+            np.asarray(cols["so_p"], dtype=float) - np.asarray(cols["so_n"], dtype=float))
+
+
+def analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, ui, period, e_lead=0.5e-9):
+    """Both summers' eyes at their slicers' instants (lanemeas.segment_eyes: even at the rising crossings of
+    ck_p - ck_n, odd at the falling ones) and the error slicer's check against the EVEN summer's samples at
+    the even instants, over (t_min - e_lead, t_max) (the error decisions of the first counted words were
+    made before the eye window). Returns {"even", "odd" (eye.Eye), "lag_even", "lag_odd", "t_even", "t_odd",
+    "se", "so", "echeck" (lanemeas.error_check's dict)}."""
+    se, so = summers(cols)
+    e_even, e_odd, lag_e, lag_o, t_even, t_odd = lanemeas.segment_eyes(
+        t, cols["ck_p"], cols["ck_n"], se, so, victim, t_data0, t_min, t_max, ui, period)
+    ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - e_lead, t_max)
+    return {"even": e_even, "odd": e_odd, "lag_even": lag_e, "lag_odd": lag_o, "t_even": t_even, "t_odd": t_odd,
+            "se": se, "so": so, "echeck": ec}
+
+
+def worst_ami(results):
+    """Index of the segment whose AMI eye error (ami_eye_error_pct) is the largest; raises when a segment has
+    none (not finite) or the list is empty."""
+    if not results:
+        raise ValueError("no segment results")
+    errs = []
+    for i, r in enumerate(results):
+        x = float(r.get("ami_eye_error_pct", float("nan")))
+        if not math.isfinite(x):
+            raise ValueError("segment %d has no AMI comparison (%s)" % (i, r.get("ami_note", "no note")))
+        errs.append(x)
+    return max(range(len(errs)), key=lambda i: errs[i])
+
+
+def ami_lines(results):
+    """The AMI comparison's printed figures, from the segment of the largest eye error (worst_ami)."""
+    r = results[worst_ami(results)]
+    for k in ("ami_eye_height_even", "ami_eye_height_odd", "ami_offset_even_ps"):
+        if not math.isfinite(float(r.get(k, float("nan")))):
+            raise ValueError("the AMI comparison's %s is not a number" % k)
+    return ["ami_eye_error_pct = %.2f" % r["ami_eye_error_pct"],
+            "ami_eye_height_even_mv = %.2f" % (r["ami_eye_height_even"] * 1e3),
+            "ami_eye_height_odd_mv = %.2f" % (r["ami_eye_height_odd"] * 1e3),
+            "ami_offset_even_ps = %.1f" % r["ami_offset_even_ps"]]
+
+
+def _wrap(x, period):
+    """x wrapped into [-period/2, period/2)."""
+    return (np.asarray(x, dtype=float) + period / 2) % period - period / 2
+
+
+def sampling_phase(t, ck_p, ck_n, t_even, t_data0, ui, phase_ps, t_min, t_max):
+    """Where the lane's even slicers sampled, against the phase the lane was asked for.
+
+    t, ck_p, ck_n: the clock at the slice's ck5i pins; t_even: the even slicers' instants (rising crossings of
+    their clock, k5i); phase_ps: the sampling phase asked for, ps after a bit's start at the transmitter (the
+    model's, modulo UI). Over the instants inside (t_min, t_max) returns {"ck_path_ps": the median delay from
+    the pins' rising crossing to the next even instant (the clock path's), "phase_ps": the median phase of the
+    even instants, ps after a bit's start modulo UI, "phase_error_ps": its median distance from phase_ps,
+    wrapped into [-UI/2, UI/2)}."""
+    lanemeas._finite("sampling_phase", t, ck_p, ck_n, t_even, [t_data0, ui, phase_ps, t_min, t_max])
+    t_even = np.asarray(t_even, dtype=float)
+    ts = t_even[(t_even > t_min) & (t_even < t_max)]
+    if ts.size < 4:
+        raise ValueError("sampling_phase: %d even instants in the window" % ts.size)
+    tc = lanemeas.crossings(t, np.asarray(ck_p, dtype=float) - np.asarray(ck_n, dtype=float), 0.0, rising=True)
+    k = np.searchsorted(tc, ts) - 1
+    if tc.size == 0 or np.any(k < 0):
+        raise ValueError("sampling_phase: an even instant has no rising clock crossing at the pins before it")
+    path = ts - tc[k]
+    err = _wrap(ts - t_data0 - phase_ps * 1e-12, ui)
+    e = float(np.median(err))
+    return {"ck_path_ps": float(np.median(path)) * 1e12, "phase_error_ps": e * 1e12,
+            "phase_ps": float((phase_ps * 1e-12 + e) % ui) * 1e12}
+
+
+def phase_lines(results):
+    """The sampling phase's printed figures, from the segment whose even instants lie farthest from the phase
+    asked for: lane_phase_ps (where its even slicers sampled, ps after a bit's start modulo UI),
+    lane_phase_error_ps (their distance from the phase asked for, signed), ck_path_ps (the clock path's delay
+    from the ck5i pins to the slicers' clock)."""
+    if not results:
+        raise ValueError("no segment results")
+    for k in ("phase_ps", "phase_error_ps", "ck_path_ps"):
+        for r in results:
+            if not math.isfinite(float(r.get(k, float("nan")))):
+                raise ValueError("segment figure %s missing or not a number" % k)
+    w = max(range(len(results)), key=lambda i: abs(results[i]["phase_error_ps"]))
+    r = results[w]
+    return ["lane_phase_ps = %.2f" % r["phase_ps"], "lane_phase_error_ps = %.2f" % r["phase_error_ps"],
+            "ck_path_ps = %.2f" % r["ck_path_ps"]]
+
+
+# What a development run may set and a signed run (SIGNOFF_DIR set) may not.
+DEV_ENV = ("LANE_TAP", "LANE_PHASE_PS", "LANE_BITS", "LANE_SEGMENTS")
+DEV_OPTIONS = ("dev_dir", "bits", "segments", "phase_ps", "tap", "fixed_codes", "model_dir", "extra_include")
+
+
+def signed_run_refusals(environ, options):
+    """What a signed run must refuse: with SIGNOFF_DIR set (non-empty) in environ, each of DEV_ENV present
+    in it (even empty) and each of DEV_OPTIONS given in options (argparse's vars(); None, False and [] are
+    not given, 0 is). Returns their names (empty: nothing refused)."""
+    if not environ.get("SIGNOFF_DIR"):
+        return []
+    out = [k for k in DEV_ENV if k in environ]
+    def given(v):
+        return not (v is None or v is False or (isinstance(v, list) and not v))
+    out += ["--" + k.replace("_", "-") for k in DEV_OPTIONS if given(options.get(k))]
+    return out
+
+
+def dev_setting(option, env_name, default, kind, environ=None):
+    """A development run's setting: the option when given, else the environment's env_name when set, else the
+    default. kind converts (int, float); a value it can't read raises ValueError naming it."""
+    import os
+    environ = os.environ if environ is None else environ
+    if option is not None:
+        return option
+    v = environ.get(env_name)
+    if v is None or v == "":
+        return default
+    try:
+        return kind(v)
+    except ValueError:
+        raise ValueError("%s = %r is not a%s %s" % (env_name, v, "n" if kind is int else "", kind.__name__)) from None

@@ -1,0 +1,259 @@
+"""Tests of the lane bench's plan and segment analysis (py/ilink/lanebench.py) and of benches/lane.py's deck.
+
+Each would fail on one slip of the bench: the code pins MSB first, the trim's sign in the error threshold,
+a failed training accepted, the summers swapped, the error check on the odd summer, the best AMI segment
+printed, the aggressor's alignment dropped, the sampling phase's offset or sign, a development setting let
+into a signed run."""
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+from ilink import lanebench as lb
+from ilink import lanemeas as lm
+from ilink import prbs
+
+UI = 100e-12
+T_CK = 200e-12
+ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
+WIDTHS = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 6, "trimo": 6, "trimx": 6,
+          "lvl": 6}
+
+
+def load_lane():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spec = importlib.util.spec_from_file_location("lane_bench", os.path.join(root, "benches", "lane.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_code_pins_lsb_first():
+    pins = dict(lb.code_pins({"tap": (6, 0b000110), "os": (7, 0b1000001)}, ["tap", "os"]))
+    assert [pins["tap%d" % k] for k in range(6)] == [0, 1, 1, 0, 0, 0]
+    assert [pins["os%d" % k] for k in range(7)] == [1, 0, 0, 0, 0, 0, 1]
+    with pytest.raises(ValueError):
+        lb.code_pins({"tap": (6, 64)}, ["tap"])
+    with pytest.raises(ValueError):
+        lb.code_pins({"tap": (6, 3)}, ["tap", "os"])
+
+
+def model_fig(**kw):
+    fig = {"code_%s" % b: "1" for b in ORDER}
+    fig.update({"code_lvl": "53", "code_tap": "2", "code_os": "65", "train_done": "1", "train_us": "6.5",
+                "margin_1e12_ui": "0.57", "agg_edge_offset_ps": "6.250", "sample_phase_ps": "1234.50"})
+    fig.update(kw)
+    return fig
+
+
+def test_model_plan_takes_the_models_codes_alignment_and_phase():
+    p = lb.model_plan(model_fig(), ORDER, WIDTHS, UI)
+    assert p["codes"]["lvl"] == (6, 53) and p["codes"]["os"] == (7, 65) and p["codes"]["tap"] == (6, 2)
+    assert p["agg_delay_s"] == pytest.approx(6.25e-12)
+    assert p["sample_phase_ps"] == pytest.approx(1234.5)
+
+
+@pytest.mark.parametrize("bad", [{"train_done": "0"}, {"code_tap": "64"}, {"code_lvl": "5.5"},
+                                 {"agg_edge_offset_ps": "100.0"}, {"agg_edge_offset_ps": "-1"},
+                                 {"sample_phase_ps": "nan"}, {"margin_1e12_ui": "x"}])
+def test_model_plan_refuses(bad):
+    with pytest.raises(ValueError):
+        lb.model_plan(model_fig(**bad), ORDER, WIDTHS, UI)
+
+
+@pytest.mark.parametrize("key", ["train_done", "code_trimx", "sample_phase_ps", "agg_edge_offset_ps", "train_us"])
+def test_model_plan_refuses_a_missing_figure(key):
+    fig = model_fig()
+    del fig[key]
+    with pytest.raises(ValueError):
+        lb.model_plan(fig, ORDER, WIDTHS, UI)
+
+
+def test_error_threshold_level_plus_trim():
+    params = {"lvl_v": 0.01 * (np.arange(64) - 32), "trim_v": 0.001 * (np.arange(64) - 32)}
+    codes = {"lvl": (6, 53), "trimx": (6, 20)}
+    # lvl_v[53] = +0.21 V, trim_v[20] = -0.012 V: the trim lowers the threshold
+    assert lb.error_threshold(params, codes) == pytest.approx(0.21 - 0.012)
+    assert lb.error_threshold(params, {"lvl": 20, "trimx": 53}) == pytest.approx(-0.12 + 0.021)
+    with pytest.raises(ValueError):
+        lb.error_threshold(params, {"lvl": (6, 64), "trimx": (6, 1)})
+
+
+def test_clock_delay_puts_the_instants_at_the_phase():
+    for phase, offset, want in ((35.0, 25.0, 10.0), (15.0, 25.0, 90.0), (1234.5, 25.0, 9.5)):
+        d = lb.clock_delay_ps(phase, offset, UI)
+        assert d == pytest.approx(want)
+        assert ((d + offset - phase) / 100.0) % 1.0 == pytest.approx(0.0, abs=1e-9)
+
+
+def edges(t, ep, en):
+    """Times where e_p - e_n crosses zero (the transmitter's 50 % points)."""
+    d = np.asarray(ep) - np.asarray(en)
+    return np.sort(np.concatenate((lm.crossings(t, d, 0.0, True), lm.crossings(t, d, 0.0, False))))
+
+
+def test_tx_waves_delay_the_aggressor_only():
+    t_data0 = 8e-9
+    waves, victim = lb.tx_waves(200, 61, 200, 30e-12, t_data0, UI, 0x7F, 0x1FF)
+    assert np.array_equal(victim, prbs.prbs(7, 261, 0x7F)[61:])
+    ev = edges(*waves["vic"])
+    ea = edges(*waves["agg"])
+    ev, ea = ev[ev > t_data0], ea[ea > t_data0]
+    assert np.allclose(((ev - t_data0) / UI) % 1.0, 0.0, atol=1e-6) or \
+        np.allclose(((ev - t_data0) / UI + 0.5) % 1.0 - 0.5, 0.0, atol=1e-6)
+    frac = ((ea - t_data0 - 30e-12) / UI + 0.5) % 1.0 - 0.5
+    assert np.allclose(frac, 0.0, atol=1e-6)
+    with pytest.raises(ValueError):
+        lb.tx_waves(200, 0, 0, UI, t_data0, UI, 0x7F, 0x1FF)
+
+
+def clock(t, t0=37e-12, amp=0.3):
+    ph = 2 * np.pi * (t - t0) / T_CK
+    return amp / 2 * np.sin(ph), -amp / 2 * np.sin(ph)
+
+
+def analog_columns(a_even, a_odd, bits, t_data0=-3e-9, lag=12, t0=37e-12, n_inst=240):
+    """se holds +-a_even (the bit) at the even instants and a fixed 0.05 V at the odd ones; so holds +-a_odd at
+    the odd instants and -0.05 V at the even ones. Returns t, cols, and the even instants' samples."""
+    tk = t0 + UI * np.arange(2 * n_inst)
+    n = np.round((tk - t_data0) / UI).astype(int) - lag
+    s = 2.0 * bits[n] - 1.0
+    even = (np.arange(tk.size) % 2) == 0
+    se = np.where(even, a_even * s, 0.05)
+    so = np.where(~even, a_odd * s, -0.05)
+    t = np.arange(tk[0], tk[-1], 0.5e-12)
+    ckp, ckn = clock(t, t0)
+    cols = {"se_p": np.interp(t, tk, se) / 2, "se_n": -np.interp(t, tk, se) / 2,
+            "so_p": np.interp(t, tk, so) / 2 + 1.0, "so_n": -np.interp(t, tk, so) / 2 + 1.0,
+            "ck_p": ckp, "ck_n": ckn}
+    return t, cols, tk[even], se[even]
+
+
+def test_analyse_analog_even_and_odd_summers_in_both_orders():
+    bits = prbs.prbs(7, 600, 0x7F)
+    thr = 0.0
+    for a_even, a_odd in ((0.10, 0.06), (0.06, 0.10)):
+        t, cols, t_ev, v_ev = analog_columns(a_even, a_odd, bits)
+        # the error slicer's decisions from even instant 5 on, every fourth: right for the EVEN summer
+        idx = 5 + 4 * np.arange(40)
+        ebits = (v_ev[idx] > thr).astype(np.uint8).reshape(-1, 4)
+        r = lb.analyse_analog(t, cols, bits, ebits, thr, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK,
+                              e_lead=2e-9)
+        assert r["even"].height == pytest.approx(2 * a_even, rel=1e-3)
+        assert r["odd"].height == pytest.approx(2 * a_odd, rel=1e-3)
+        assert r["echeck"]["e_errors"] == 0 and r["echeck"]["e_agree"] == 1.0 and r["echeck"]["e_checked"] == 40
+        assert np.allclose(r["se"], cols["se_p"] - cols["se_n"])
+    gone = dict(cols)
+    del gone["so_n"]
+    with pytest.raises(ValueError):
+        lb.analyse_analog(t, gone, bits, ebits, thr, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK)
+
+
+def test_the_error_check_is_on_the_even_summer():
+    """At the even instants the odd summer sits at -0.05 V: judged there, every decision of 1 would disagree."""
+    bits = prbs.prbs(7, 600, 0x7F)
+    t, cols, t_ev, v_ev = analog_columns(0.10, 0.06, bits)
+    idx = 5 + 4 * np.arange(40)
+    ebits = (v_ev[idx] > 0.0).astype(np.uint8).reshape(-1, 4)
+    assert 10 < ebits.sum() < 30
+    r = lb.analyse_analog(t, cols, bits, ebits, 0.0, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK, e_lead=2e-9)
+    assert r["echeck"]["e_agree"] == 1.0
+
+
+def test_worst_ami_in_both_orders():
+    a = {"ami_eye_error_pct": 6.3, "ami_eye_height_even": 0.240, "ami_eye_height_odd": 0.230,
+         "ami_offset_even_ps": -2.0}
+    b = {"ami_eye_error_pct": 8.2, "ami_eye_height_even": 0.210, "ami_eye_height_odd": 0.250,
+         "ami_offset_even_ps": -3.5}
+    assert lb.worst_ami([a, b]) == 1 and lb.worst_ami([b, a]) == 0
+    for order in ([a, b], [b, a]):
+        lines = lb.ami_lines(order)
+        assert lines == ["ami_eye_error_pct = 8.20", "ami_eye_height_even_mv = 210.00",
+                         "ami_eye_height_odd_mv = 250.00", "ami_offset_even_ps = -3.5"]
+    with pytest.raises(ValueError):
+        lb.worst_ami([a, dict(b, ami_eye_error_pct=float("nan"), ami_note="failed: x")])
+    with pytest.raises(ValueError):
+        lb.worst_ami([])
+
+
+def test_sampling_phase_path_and_error():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    t_data0 = 8e-9
+    ckp, ckn = clock(t, t0=30e-12)                      # the pins' rising crossings at 30 ps + k T_CK
+    t_even = 30e-12 + 15e-12 + T_CK * np.arange(1, 90)  # the slicers' clock 15 ps later
+    r = lb.sampling_phase(t, ckp, ckn, t_even, t_data0, UI, 45.0, 10e-9, 19e-9)
+    assert r["ck_path_ps"] == pytest.approx(15.0, abs=0.05)
+    assert r["phase_error_ps"] == pytest.approx(0.0, abs=1e-6) and r["phase_ps"] == pytest.approx(45.0)
+    r = lb.sampling_phase(t, ckp, ckn, t_even, t_data0, UI, 40.0, 10e-9, 19e-9)
+    assert r["phase_error_ps"] == pytest.approx(5.0, abs=1e-6)
+    # wrapped: asked for 1235 ps (35 ps modulo UI), sampled at 45
+    r = lb.sampling_phase(t, ckp, ckn, t_even, t_data0, UI, 1235.0, 10e-9, 19e-9)
+    assert r["phase_error_ps"] == pytest.approx(10.0, abs=1e-6) and r["phase_ps"] == pytest.approx(45.0)
+    r = lb.sampling_phase(t, ckp, ckn, t_even, t_data0, UI, 95.0, 10e-9, 19e-9)
+    assert r["phase_error_ps"] == pytest.approx(-50.0, abs=1e-6) or r["phase_error_ps"] == pytest.approx(50.0)
+    r = lb.sampling_phase(t, ckp, ckn, t_even, t_data0, UI, 135.0, 10e-9, 19e-9)
+    assert r["phase_error_ps"] == pytest.approx(10.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        lb.sampling_phase(t, ckp, ckn, t_even, t_data0, UI, 45.0, 30e-9, 40e-9)
+
+
+def test_phase_lines_the_farthest_segment_in_both_orders():
+    a = {"phase_ps": 47.0, "phase_error_ps": 2.0, "ck_path_ps": 15.0}
+    b = {"phase_ps": 38.0, "phase_error_ps": -7.0, "ck_path_ps": 16.0}
+    for order in ([a, b], [b, a]):
+        assert lb.phase_lines(order) == ["lane_phase_ps = 38.00", "lane_phase_error_ps = -7.00",
+                                         "ck_path_ps = 16.00"]
+    with pytest.raises(ValueError):
+        lb.phase_lines([a, dict(b, ck_path_ps=float("nan"))])
+
+
+def test_a_signed_run_refuses_the_development_settings():
+    opts = {"dev_dir": None, "bits": None, "segments": None, "phase_ps": None, "tap": None, "fixed_codes": False,
+            "model_dir": None, "extra_include": []}
+    signed = {"SIGNOFF_DIR": "/x"}
+    assert lb.signed_run_refusals(signed, opts) == []
+    for k in lb.DEV_ENV:
+        assert lb.signed_run_refusals(dict(signed, **{k: "3"}), opts) == [k]
+        assert lb.signed_run_refusals(dict(signed, **{k: ""}), opts) == [k]
+        assert lb.signed_run_refusals({k: "3"}, opts) == []          # a development run
+    for k, v in (("extra_include", ["x.sp"]), ("fixed_codes", True), ("model_dir", "m"), ("tap", 0),
+                 ("phase_ps", 0.0), ("bits", 100), ("segments", 1), ("dev_dir", "d")):
+        assert lb.signed_run_refusals(signed, dict(opts, **{k: v})) == ["--" + k.replace("_", "-")]
+        assert lb.signed_run_refusals({}, dict(opts, **{k: v})) == []
+
+
+def test_dev_setting():
+    assert lb.dev_setting(None, "LANE_BITS", 390, int, {}) == 390
+    assert lb.dev_setting(None, "LANE_BITS", 390, int, {"LANE_BITS": "100"}) == 100
+    assert lb.dev_setting(50, "LANE_BITS", 390, int, {"LANE_BITS": "100"}) == 50
+    with pytest.raises(ValueError):
+        lb.dev_setting(None, "LANE_BITS", 390, int, {"LANE_BITS": "ten"})
+
+
+def test_lane_deck_pins_aggressor_and_clock(tmp_path):
+    lane = load_lane()
+    codes = dict(lane.FIXED_CODES)
+    codes["tap"] = (6, 0b000110)
+    plan = {"codes": codes, "agg_delay_s": 30e-12, "ck_delay_ps": 37.0}
+    deck = tmp_path / "lane.sp"
+    t_stop, t_data0, victim = lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, vic_offset=61, agg_offset=200)
+    text = deck.read_text().splitlines()
+    assert "rc_tap0 tap0 0 1k" in text and "rc_tap1 tap1 vddl 1k" in text and "rc_tap2 tap2 vddl 1k" in text
+    assert "rc_tap5 tap5 0 1k" in text
+    src = [ln for ln in text if ln.startswith("vck5i_p ")][0]
+    assert float(src.split()[-1].rstrip(")")) == pytest.approx((37.0 + lane.CK_SRC_PS) * 1e-12)
+    srcq = [ln for ln in text if ln.startswith("vck5q_p ")][0]
+    assert float(srcq.split()[-1].rstrip(")")) == pytest.approx((37.0 + 50.0 + lane.CK_SRC_PS) * 1e-12)
+
+    def pwl_edges(name):
+        pts = {}
+        for leg in ("p", "n"):
+            rows = [ln.split()[1:] for ln in (tmp_path / ("tx_%s_%s.pwl" % (name, leg))).read_text().splitlines()]
+            pts[leg] = np.array(rows, dtype=float)
+        return edges(pts["p"][:, 0], pts["p"][:, 1], np.interp(pts["p"][:, 0], pts["n"][:, 0], pts["n"][:, 1]))
+    ev, ea = pwl_edges("vic"), pwl_edges("agg")
+    ev, ea = ev[ev > t_data0], ea[ea > t_data0]
+    assert np.allclose(((ev - t_data0) / UI + 0.5) % 1.0 - 0.5, 0.0, atol=1e-4)
+    assert np.allclose(((ea - t_data0 - 30e-12) / UI + 0.5) % 1.0 - 0.5, 0.0, atol=1e-4)
+    assert np.array_equal(victim, prbs.prbs(7, 181, lane.PRBS7_SEED)[61:])

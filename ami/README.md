@@ -25,13 +25,15 @@ ugbuf and the summer's main path at their codes, in place. The stages run at the
 into steps of at most UI/64, the input interpolated linearly between the host's samples. From the returned rows
 (pulse = the impulse integrated over one UI, one UI of +-1 a bit) the statistical eye at 1e-12 is worked out with
 the DFE, every aggressor row at the host's alignment and the parameter file's noise and jitter;
-AMI_parameters_out: `(ilinkctlerx_rx (eye_height_1e12_mv X)(eye_height_pd_mv X)(margin_1e12_ui X)(h1_mv X)(noise_v_rms X)
-(jitter_s_rms X)(aggressors N))`. The returned impulse holds the linear stages only: the DFE is a decision
+AMI_parameters_out: `(ilinkctlerx_rx (eye_height_1e12_mv X)(eye_height_pd_mv X)(margin_1e12_ui X)(sample_phase_ps X)
+(cursor_phase_ps X)(h1_mv X)(noise_v_rms X)(jitter_s_rms X)(aggressors N))`: the height at the sampling phase, which
+is the statistical eye's (the centre of the opening common to both paths, as rx_stateye's), beside the main
+cursor's phase. The returned impulse holds the linear stages only: the DFE is a decision
 feedback and acts in GetWave.
 
 ## AMI_GetWave
-The pad waveform through the same chain, then the half-rate DFE: at `t_j = (j + phi) UI` (phi the main cursor's
-phase of the equalised victim) the even (j even) or odd summer is sliced, and its decision feeds the other
+The pad waveform through the same chain, then the half-rate DFE: at `t_j = j UI + phi` (phi the statistical
+eye's sampling phase modulo UI, `sample_phase_ps`; it was the main cursor's phase before) the even (j even) or odd summer is sliced, and its decision feeds the other
 summer with the model's timing (slicer_ckq_s, dfe_loop_s). The returned waveform is the input of the slicer of
 the nearest instant less its threshold, `y_main + sum_k (os_v + off_buf_v) - h1 g_other + sum_k off_path -
 trim_v[trim_path]`, so that a host's eye about 0 V at the clock times is the slicer's. clock_times holds

@@ -25,8 +25,9 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
   [--trimx N] [--edges N] [--ber X]`: `--c1`/`--c2` are a stage's 6-bit code rs + 8 cs (default 36, rs 4 cs 4);
   every DAC defaults to mid-scale; `--edges` the aggressor edge offsets swept over one UI (16); `--ber` 1e-12.
   Prints `agg_bit_phase`, `agg_edge_offset_ps`, `width_even_1e12_ui`, `width_odd_1e12_ui`,
-  `margin_1e12_ui`, `eye_height_1e12_mv`, `best_phase_ps`, `eye_height_pd_mv`, `h1_mv`, `assumed_noise_v_rms`,
-  `assumed_jitter_s_rms`, and a comment line with the victim's cursors at the summer. About 2.5 s.
+  `margin_1e12_ui`, `sample_phase_ps`, `eye_height_1e12_mv`, `best_phase_ps`, `eye_height_best_1e12_mv`,
+  `eye_height_pd_mv`, `h1_mv`, `assumed_noise_v_rms`, `assumed_jitter_s_rms`, and a comment line with the
+  victim's cursors at the summer. About 2.5 s.
 - `model/build/rx_run PARAMS SEED NWORDS [--codes c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl] [--idle]
   [--offset WHICH VOLTS] [--trace FILE]`: `bit_offset`, `sample_time_s`, then `word = I q = 0x.. e = 0x..`
   a word; the trace has one line a decision (slot, path 0 even / 1 odd / 2 error, time, main-path output,
@@ -117,8 +118,13 @@ independent equiprobable +-1 (decisions right, as at 1e-12), and Gaussian noise.
 a 2048-bin grid, one two-point convolution a cursor (split between the two nearest bins) and one Gaussian
 convolution. `BER = (F(thr + sens - c0) + F(-thr + sens - c0)) / 2`, F the CDF of X; jitter mixes phases with
 Gaussian weights. `width` is the longest run of phases with BER <= 1e-12 at each path's threshold (trim, offsets,
-sensitivity counted); `margin_1e12_ui` is the narrower path's width; `eye_height_1e12_mv` is the inner height,
-`2 v` at the best phase with `v` the level the ones undershoot with probability 1e-12; `eye_height_pd_mv` is the
+sensitivity counted); `margin_1e12_ui` is the narrower path's width. `sample_phase_ps` is the sampling phase a
+recovered clock would take, one for both slicers: the centre of the longest run of phases open (BER <= 1e-12) on
+both paths at once, or with none open the phase of the least error rate of the worse path; it is counted from a
+victim bit's start at the transmitter (the pulse's 50 % point, the channel's delay included), the time origin
+of the lane's bits, so the lane's clocks take it modulo UI (benches/lane.py). `eye_height_1e12_mv` is the inner
+height `2 v` at that phase, with `v` the level the ones undershoot with probability 1e-12
+(`eye_height_best_1e12_mv` at the best phase `best_phase_ps` beside it); `eye_height_pd_mv` is the
 peak-distortion height `2 (c0 - sum |c_k| - sum |c'_k|)` (no noise, no jitter) at its best phase. The aggressor's edge
 offset is swept over one UI and its bit phase over 0 and 1; the worst (least margin, then least height) is
 printed. Because the aggressor's bits are independent of the victim's, a whole-bit shift moves no statistical
@@ -148,4 +154,7 @@ These say nothing of the slice until the characterisation writes the corner's fi
 - No parameter file from the block runs yet: every figure above is from the stand-in.
 - The statistical eye ignores error propagation in the DFE, and treats an input under the slicer's
   sensitivity as an error.
-- The model has no clock recovery: its sampling phase follows the CTLE codes' main cursor.
+- The time-domain model (the logic's bench, rx_run) has no clock recovery: its sampling phase follows the CTLE
+  codes' main cursor, while rx_stateye, the AMI's GetWave and the lane sample at the statistical eye's
+  `sample_phase_ps` at the codes found (within a few ps of the cursor on the recorded tt parameter set at
+  the codes trained there).
