@@ -99,6 +99,15 @@ SEG_VIC_OFFSET = 61
 SEG_AGG_OFFSET = 200
 
 
+# The analog vectors written to analog.txt, in order, and the names the analysis reads them by: the even
+# summer (se, the error slicer's too), the odd summer (so), the slicers' clock at its buffer's outputs (ck), the
+# supplies' currents, the pads and the clock at the slice's ck5i pins (ckpin).
+ANALOG_VECTORS = [("se_p", "v(xdut.xdfe.se_p)"), ("se_n", "v(xdut.xdfe.se_n)"), ("so_p", "v(xdut.xdfe.so_p)"),
+                  ("so_n", "v(xdut.xdfe.so_n)"), ("ck_p", "v(xdut.k5i_p)"), ("ck_n", "v(xdut.k5i_n)"),
+                  ("ivcc", "i(vcc)"), ("ivddl", "i(vddl)"), ("pad_p", "v(pad_p)"), ("pad_n", "v(pad_n)"),
+                  ("ckpin_p", "v(ck5i_p)"), ("ckpin_n", "v(ck5i_n)")]
+
+
 def code_pins(codes):
     """The code pins, LSB first (py/ilink/lanebench.py)."""
     return lanebench.code_pins(codes, CODE_ORDER)
@@ -191,8 +200,7 @@ def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset
         lines.append("cl_%s %s 0 10f" % (n, n))
     dig = " ".join("v(q%d)" % i for i in range(32)) + " " + \
         " ".join("v(e%d)" % i for i in range(4)) + " v(ckw)"
-    ana = ("v(xdut.xdfe.se_p) v(xdut.xdfe.se_n) v(xdut.xdfe.so_p) v(xdut.xdfe.so_n) "
-           "v(xdut.k5i_p) v(xdut.k5i_n) i(vcc) i(vddl) v(pad_p) v(pad_n) v(ck5i_p) v(ck5i_n)")
+    ana = " ".join(v for _, v in ANALOG_VECTORS)
     lines += [
         ".control",
         "set num_threads=1",
@@ -259,7 +267,7 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
     tw, qbits, ebits = lanemeas.sample_words(td, cols, vddl, RST_RELEASE, SETTLE_WORDS)
     cmp = lanemeas.compare_stream(lanemeas.word_stream(qbits), victim, tw[0], t_data0, UI)
 
-    t, a = read_columns(os.path.join(segdir, "analog.txt"), list(lanebench.ANALOG) + ["ckpin_p", "ckpin_n"])
+    t, a = read_columns(os.path.join(segdir, "analog.txt"), [k for k, _ in ANALOG_VECTORS])
     t_min, t_max = RST_RELEASE + 3e-9, t_stop - 1e-9
     r = lanebench.analyse_analog(t, a, victim, ebits, plan["e_threshold"], t_data0, t_min, t_max, UI, T_CK)
     e_even, e_odd, t_even, ec = r["even"], r["odd"], r["t_even"], r["echeck"]

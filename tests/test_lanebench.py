@@ -213,7 +213,8 @@ def test_a_signed_run_refuses_the_development_settings():
             "model_dir": None, "extra_include": []}
     signed = {"SIGNOFF_DIR": "/x"}
     assert lb.signed_run_refusals(signed, opts) == []
-    for k in lb.DEV_ENV:
+    assert set(lb.DEV_ENV) == {"LANE_TAP", "LANE_PHASE_PS", "LANE_BITS", "LANE_SEGMENTS"}
+    for k in ("LANE_TAP", "LANE_PHASE_PS", "LANE_BITS", "LANE_SEGMENTS"):
         assert lb.signed_run_refusals(dict(signed, **{k: "3"}), opts) == [k]
         assert lb.signed_run_refusals(dict(signed, **{k: ""}), opts) == [k]
         assert lb.signed_run_refusals({k: "3"}, opts) == []          # a development run
@@ -257,3 +258,12 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
     assert np.allclose(((ev - t_data0) / UI + 0.5) % 1.0 - 0.5, 0.0, atol=1e-4)
     assert np.allclose(((ea - t_data0 - 30e-12) / UI + 0.5) % 1.0 - 0.5, 0.0, atol=1e-4)
     assert np.array_equal(victim, prbs.prbs(7, 181, lane.PRBS7_SEED)[61:])
+    # the analog vectors written, in the order the analysis names them
+    wr = [ln for ln in text if ln.startswith("wrdata analog.txt ")][0].split()[2:]
+    names = dict(zip([k for k, _ in lane.ANALOG_VECTORS], wr))
+    assert len(wr) == len(lane.ANALOG_VECTORS)
+    assert names == {"se_p": "v(xdut.xdfe.se_p)", "se_n": "v(xdut.xdfe.se_n)", "so_p": "v(xdut.xdfe.so_p)",
+                     "so_n": "v(xdut.xdfe.so_n)", "ck_p": "v(xdut.k5i_p)", "ck_n": "v(xdut.k5i_n)",
+                     "ivcc": "i(vcc)", "ivddl": "i(vddl)", "pad_p": "v(pad_p)", "pad_n": "v(pad_n)",
+                     "ckpin_p": "v(ck5i_p)", "ckpin_n": "v(ck5i_n)"}
+    assert set(lb.ANALOG) <= set(names)

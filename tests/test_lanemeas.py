@@ -224,6 +224,10 @@ def test_error_check_judges_inside_its_window_only():
     bad2[t < t_min] *= -1
     r = lm.error_check(t, bad2, t_even, words, thr, t_min, t_max)
     assert r["e_errors"] == 0 and r["j0"] == j0
+    # a window that starts after the first decision: no alignment may put a judged decision before its start
+    t_late = t_even[j0] + 1e-12
+    r = lm.error_check(t, vd, t_even, words, thr, t_late, t_max)
+    assert t_even[r["j0"]] > t_late and r["e_agree"] < 0.9
 
 
 def test_error_check_fails_on_what_it_cannot_judge():
@@ -248,6 +252,23 @@ def test_error_check_fails_on_what_it_cannot_judge():
         lm.error_check(t, vd, t_even, words.reshape(-1, 2), thr, 0.5e-9, t_even[-1] + 1e-12)
     with pytest.raises(ValueError):
         lm.error_check(t, vd, t_even, words, thr, 1.0, 2.0)          # no instant in the window
+
+
+def test_compare_stream_latency_window():
+    """The first word's bit 0 was sent at least one word (32 bits) and at most 32 + max_latency (126) bits
+    before the word was sampled: latencies of 40 and 150 UI are found as they are. The window is one PRBS7
+    period long, so a latency is known modulo 127 only: one of 20 UI (under a word, impossible) reads as 147."""
+    sent = prbs.prbs(7, 2000, 0x7F)
+    t_data0 = 8e-9
+    first_sent = 700
+    received = sent[first_sent:first_sent + 32 * 20].copy()
+    for latency_ui in (40.0, 150.0):
+        tw0 = t_data0 + (first_sent + latency_ui) * UI
+        r = lm.compare_stream(received, sent, tw0, t_data0, UI)
+        assert r["first_sent"] == first_sent and r["latency_bits"] == pytest.approx(latency_ui)
+        assert r["errors"] == 0
+    r = lm.compare_stream(received, sent, t_data0 + (first_sent + 20.0) * UI, t_data0, UI)
+    assert r["latency_bits"] == pytest.approx(147.0) and r["errors"] == 0
 
 
 def test_energy_counts_both_supplies_in_both_orders():
