@@ -265,7 +265,7 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     }
     in.h1 = M.h1;
     in.fb_resid = std::exp(-std::max(0.0, bit_time - p.slicer_ckq_s) / M.tau_fb);
-    in.noise_rms = p.sum_k * p.noise_in_v_rms;
+    in.noise_rms = std::hypot(p.sum_k * p.noise_in_v_rms, p.slicer_noise_v_rms);   // the summer's and the slicer's own
     in.jitter_rms = p.jitter_rms_s;
     in.sens = p.slicer_sens_v;
     in.thr[0] = M.thr[0] - M.shift;
@@ -286,7 +286,8 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     o << "(" << kRoot << " (eye_height_1e12_mv " << r.height_v * 1e3 << ")(eye_height_pd_mv " << r.height_pd_v * 1e3
       << ")(margin_1e12_ui " << r.margin_ui << ")(sample_phase_ps " << t_sample * 1e12
       << ")(cursor_phase_ps " << t_peak * 1e12
-      << ")(h1_mv " << M.h1 * 1e3 << ")(noise_v_rms " << p.noise_in_v_rms << ")(jitter_s_rms " << p.jitter_rms_s
+      << ")(h1_mv " << M.h1 * 1e3 << ")(noise_v_rms " << p.noise_in_v_rms << ")(slicer_noise_v_rms " << p.slicer_noise_v_rms
+      << ")(jitter_s_rms " << p.jitter_rms_s
       << ")(aggressors " << aggressors << "))";
     M.out = o.str();
     if (params_out) *params_out = const_cast<char*>(M.out.c_str());

@@ -163,9 +163,12 @@ def main():
                      ("assumed_jitter_s_rms", "%.4e"), ("agg_bit_phase", "%d"), ("agg_edge_offset_ps", "%.3f")):
         print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
     # the sampling phase (the centre of the statistical eye's opening common to both paths; the lane's clocks
-    # follow it) and the heights at it and at the best phase
-    for key in ("sample_phase_ps", "best_phase_ps", "eye_height_best_1e12_mv"):
-        print("%s = %.3f" % (key, number(figs, key, "rx_stateye")))
+    # follow it), the height at the best phase, and the slicer's own noise (counted only when the parameter file
+    # gives it) beside the summer's
+    for key, fmt in (("sample_phase_ps", "%.3f"), ("best_phase_ps", "%.3f"), ("eye_height_best_1e12_mv", "%.3f"),
+                     ("assumed_slicer_noise_v_rms", "%.4e"), ("slicer_noise_counted", "%d"),
+                     ("noise_at_slicer_v_rms", "%.4e")):
+        print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
     print("stateye_s = %.1f" % wall)
     print("model_bench_s = %.1f" % (time.time() - t_all))
     return 0

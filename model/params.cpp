@@ -1,7 +1,7 @@
 // ilinkctlerx model: reader of the parameter file (format: the model's README, "The parameter file").
 // Lines `key = value`; a value is one number, a word, or numbers separated by spaces; `#` starts a comment.
-// A missing key, an unknown key, a repeated key, a list of the wrong length, a non-number or a value out of
-// its physical range is an error whose message names the key.
+// A missing key (slicer_noise_v_rms alone may be absent), an unknown key, a repeated key, a list of the wrong
+// length, a non-number or a value out of its physical range is an error whose message names the key.
 #include "params.h"
 
 #include <cerrno>
@@ -81,6 +81,7 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         {"dfe_loop_s", Kind::Number, 0, 2, nullptr, &p.dfe_loop_s, nullptr, nullptr},
         {"noise_in_v_rms", Kind::Number, 0, 2, nullptr, &p.noise_in_v_rms, nullptr, nullptr},
         {"jitter_rms_s", Kind::Number, 0, 2, nullptr, &p.jitter_rms_s, nullptr, nullptr},
+        {"slicer_noise_v_rms", Kind::Number, 0, 2, nullptr, &p.slicer_noise_v_rms, nullptr, nullptr},
         {"off_buf_v", Kind::Number, 0, 0, nullptr, &p.off_buf_v, nullptr, nullptr},
         {"off_even_v", Kind::Number, 0, 0, nullptr, &p.off_even_v, nullptr, nullptr},
         {"off_odd_v", Kind::Number, 0, 0, nullptr, &p.off_odd_v, nullptr, nullptr},
@@ -159,8 +160,11 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         *k.v = xs;
     }
     lineno = 0;
+    // slicer_noise_v_rms is the one optional key (parameter files written before the characterisation gave it):
+    // absent, no slicer noise is counted and the programs that use it say so
     for (auto& k : keys)
-        if (!seen.count(k.name)) return fail(k.name, "missing");
+        if (!seen.count(k.name) && std::string(k.name) != "slicer_noise_v_rms") return fail(k.name, "missing");
+    p.have_slicer_noise = seen.count("slicer_noise_v_rms") > 0;
     if (p.pulse_victim_v.size() != p.pulse_fext_v.size())
         return fail("pulse_fext_v", "list of " + std::to_string(p.pulse_fext_v.size()) + " numbers, expected " +
                                         std::to_string(p.pulse_victim_v.size()) + " (the length of pulse_victim_v)");

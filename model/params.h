@@ -37,6 +37,8 @@ struct Params {
     double dfe_loop_s = 0;       // slicer clock edge to the other summer settled within 10 %, s
 
     double noise_in_v_rms = 0;   // noise at the summer input, V rms
+    double slicer_noise_v_rms = 0;  // the slicer's own input-referred noise at d, V rms (optional key: absent, none
+    bool have_slicer_noise = false; //   is counted, and rx_stateye says so)
     double jitter_rms_s = 0;     // random jitter of the sampling clock, s rms (assumed)
 
     double off_buf_v = 0, off_even_v = 0, off_odd_v = 0, off_err_v = 0;  // offsets at the summer input, V

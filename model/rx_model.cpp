@@ -321,7 +321,8 @@ int Model::slice(double v, double& ckq) {
 // (q0 the earliest). Even slots by the even path, odd slots by the odd path:
 //   even summer:  y_e(t) = y_main(t) - tap_v[tap] g_odd(t)     (the odd slicer's previous decision)
 //   odd summer:   y_o(t) = y_main(t) - tap_v[tap] g_even(t)
-//   noise:        n ~ N(0, (sum_k noise_in_v_rms)^2) at each sampling instant, shared by the slicers of a summer
+//   noise:        n ~ N(0, (sum_k noise_in_v_rms)^2) at each sampling instant, shared by the slicers of a summer,
+//                 and each slicer's own N(0, slicer_noise_v_rms^2) (drawn only when that is > 0)
 //   jitter:       t_j += N(0, jitter_rms_s^2), shared by the even and the error slicer (one clock edge)
 //   even slicer:  q = [ y_e + n + sum_k off_even - trim_v[trime] > 0 ]
 //   odd slicer:   q = [ y_o + n + sum_k off_odd  - trim_v[trimo] > 0 ]
@@ -339,6 +340,7 @@ void Model::decide_slot(long slot) {
     double ys = ym - h1 * fb_value(1 - path, t);
     double thr = p_.trim_v[path == 0 ? codes_.trime : codes_.trimo];
     double vd = ys + noise + sk * off_[1 + path] - thr;
+    if (p_.slicer_noise_v_rms > 0) vd += p_.slicer_noise_v_rms * gauss_(rng_);   // the slicer's own, its own draw
     double ckq;
     int d = slice(vd, ckq);
     fb_event(path, t + ckq, d ? 1.0 : -1.0);
@@ -346,6 +348,7 @@ void Model::decide_slot(long slot) {
     int de = 0;
     if (path == 0 && ((slot - p_.e_pos) % 8 + 8) % 8 == 0) {
         double ve = ys + noise + sk * off_[3] - (p_.lvl_v[codes_.lvl] + p_.trim_v[codes_.trimx]);
+        if (p_.slicer_noise_v_rms > 0) ve += p_.slicer_noise_v_rms * gauss_(rng_);
         double ckq_e;
         de = slice(ve, ckq_e);
         if (trace) trace->push_back({slot, 2, t, ym, ys, ve, de});

@@ -78,7 +78,9 @@ int main(int argc, char** argv) {
     in.h1 = p.tap_v[c.tap];
     double tau_fb = (p.dfe_loop_s - p.slicer_ckq_s) / std::log(10.0);
     in.fb_resid = tau_fb > 0 ? std::exp(-std::max(0.0, p.ui_s - p.slicer_ckq_s) / tau_fb) : (p.ui_s > p.slicer_ckq_s ? 0 : 1);
-    in.noise_rms = p.sum_k * p.noise_in_v_rms;
+    // the noise at the slicer's input: the summer's (its input's, through its gain) and the slicer's own, in
+    // quadrature
+    in.noise_rms = std::hypot(p.sum_k * p.noise_in_v_rms, p.slicer_noise_v_rms);
     in.jitter_rms = p.jitter_rms_s;
     in.sens = p.slicer_sens_v;
     // Thresholds against the linear waveform: the decision is y_lin + sum_k (os_v + off_buf) + sum_k off_path > trim_v.
@@ -121,9 +123,12 @@ int main(int argc, char** argv) {
             return 1;
         }
         std::fprintf(f, "# rx_stateye bathtub (model): %s, corner %s, worst aggressor alignment (bit phase %d, edge "
-                        "offset %.3f ps), noise %.4g V rms at the summer input, jitter %.4g s rms\n"
+                        "offset %.3f ps), noise %.4g V rms at the summer input and %.4g V rms of the slicer's own%s, "
+                        "%.4g V rms at the slicer, jitter %.4g s rms (assumed)\n"
                         "# phase_ui ber_even ber_odd\n", argv[1], p.corner.c_str(), r.agg_bit_phase,
-                     r.agg_edge_offset_s * 1e12, p.noise_in_v_rms, p.jitter_rms_s);
+                     r.agg_edge_offset_s * 1e12, p.noise_in_v_rms, p.slicer_noise_v_rms,
+                     p.have_slicer_noise ? "" : " (not in the parameter file: not counted)", in.noise_rms,
+                     p.jitter_rms_s);
         for (size_t k = 0; k < r.tub_phase_ui.size(); ++k)
             std::fprintf(f, "%.5f %.4e %.4e\n", r.tub_phase_ui[k], std::max(1e-300, r.tub_ber[0][k]),
                          std::max(1e-300, r.tub_ber[1][k]));
@@ -132,7 +137,16 @@ int main(int argc, char** argv) {
             return 1;
         }
     }
+    std::printf("# noise and jitter behind margin_1e12_ui, the widths, sample_phase_ps, eye_height_1e12_mv and the "
+                "bathtub: %.4g V rms at the summer input (the parameter file's noise_in_v_rms), %.4g V rms of the "
+                "slicer's own (%s), %.4g V rms at the slicer in all; jitter %.4g s rms, the parameter file's "
+                "jitter_rms_s, an assumption (its header gives the reason)\n", p.noise_in_v_rms, p.slicer_noise_v_rms,
+                p.have_slicer_noise ? "the parameter file's slicer_noise_v_rms" : "no slicer_noise_v_rms in the "
+                "parameter file: not counted", in.noise_rms, p.jitter_rms_s);
     std::printf("assumed_noise_v_rms = %.4g\n", p.noise_in_v_rms);
+    std::printf("assumed_slicer_noise_v_rms = %.4g\n", p.slicer_noise_v_rms);
+    std::printf("slicer_noise_counted = %d\n", p.have_slicer_noise ? 1 : 0);
+    std::printf("noise_at_slicer_v_rms = %.4g\n", in.noise_rms);
     std::printf("assumed_jitter_s_rms = %.4g\n", p.jitter_rms_s);
     return 0;
 }

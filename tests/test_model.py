@@ -195,6 +195,8 @@ def test_standin_runs_and_is_seeded(tmp_path):
     (lambda p: p.update(corner="two words"), "corner"),
     (lambda p: p.update(e_pos=3), "e_pos"),
     (lambda p: p.update(e_pos=32), "e_pos"),
+    (lambda p: p.update(slicer_noise_v_rms=-1e-3), "slicer_noise_v_rms"),
+    (lambda p: p.update(slicer_noise_v_rms="1e-3 2e-3"), "slicer_noise_v_rms"),
 ])
 def test_garbled_file_fails(tmp_path, edit, key):
     p = flat_params()
@@ -395,3 +397,33 @@ def test_stateye_sampling_phase_serves_both_paths(tmp_path):
     even_only = _open_centre(p_of, 0.01)
     assert abs(both - even_only) > 5.0
     assert f["sample_phase_ps"] == pytest.approx(both, abs=1.5)
+
+
+def test_stateye_counts_the_slicers_own_noise(tmp_path):
+    """No ISI, 1 mV at the summer input (sum_k 1): height 2 (A - Q sigma), Q(1e-12) = 7.034. With the slicer's
+    own 1 mV the noise at the slicer is sqrt(2) mV: 180.1 mV instead of 185.9 mV; 2 mV of its own, sqrt(5) mV:
+    168.5 mV. Absent from the file, none is counted and the output says so."""
+    f0 = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3)), "--edges", 1)
+    assert f0["slicer_noise_counted"] == 0 and f0["assumed_slicer_noise_v_rms"] == 0.0
+    assert f0["eye_height_1e12_mv"] == pytest.approx(2 * (100 - 7.034), abs=0.5)
+    for sn, sig in ((1e-3, 2 ** 0.5 * 1e-3), (2e-3, 5 ** 0.5 * 1e-3)):
+        f = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3, slicer_noise_v_rms=sn)), "--edges", 1)
+        assert f["slicer_noise_counted"] == 1 and f["assumed_slicer_noise_v_rms"] == pytest.approx(sn)
+        assert f["noise_at_slicer_v_rms"] == pytest.approx(sig, rel=1e-3)
+        assert f["eye_height_1e12_mv"] == pytest.approx(2 * (0.1 - 7.034 * sig) * 1e3, abs=0.5)
+        assert f["assumed_jitter_s_rms"] == 0.0
+
+
+def test_time_domain_slicer_noise(tmp_path):
+    """The slicer's own noise in the time-domain model: 0.1 V rms against a 0.1 V bit turns about 16 % of the
+    decisions (Q(1)), each slicer drawing its own; with none the PRBS comes back whole."""
+    r = run(write(tmp_path, flat_params(slicer_noise_v_rms=0.1)), 5, 20)
+    assert r.returncode == 0, r.stderr
+    q, e, boff = words(r.stdout)
+    got = words_to_bits(q, 32)
+    frac = np.count_nonzero(got != expected_bits(boff, got.size)) / got.size
+    assert 0.10 < frac < 0.22
+    r = run(write(tmp_path, flat_params(slicer_noise_v_rms=0.0), "z.params"), 5, 20)
+    q, e, boff = words(r.stdout)
+    got = words_to_bits(q, 32)
+    assert np.array_equal(got, expected_bits(boff, got.size))

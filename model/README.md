@@ -26,8 +26,9 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
   every DAC defaults to mid-scale; `--edges` the aggressor edge offsets swept over one UI (16); `--ber` 1e-12.
   Prints `agg_bit_phase`, `agg_edge_offset_ps`, `width_even_1e12_ui`, `width_odd_1e12_ui`,
   `margin_1e12_ui`, `sample_phase_ps`, `eye_height_1e12_mv`, `best_phase_ps`, `eye_height_best_1e12_mv`,
-  `eye_height_pd_mv`, `h1_mv`, `assumed_noise_v_rms`, `assumed_jitter_s_rms`, and a comment line with the
-  victim's cursors at the summer. About 2.5 s.
+  `eye_height_pd_mv`, `h1_mv`, `assumed_noise_v_rms`, `assumed_slicer_noise_v_rms`, `slicer_noise_counted`,
+  `noise_at_slicer_v_rms`, `assumed_jitter_s_rms`, a comment line with the victim's cursors at the summer and
+  one that names the noise and jitter behind its figures. About 2.5 s.
 - `model/build/rx_run PARAMS SEED NWORDS [--codes c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl] [--idle]
   [--offset WHICH VOLTS] [--trace FILE]`: `bit_offset`, `sample_time_s`, then `word = I q = 0x.. e = 0x..`
   a word; the trace has one line a decision (slot, path 0 even / 1 odd / 2 error, time, main-path output,
@@ -37,7 +38,7 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
 Plain text, `key = value` lines; a value is one number, a word, or numbers separated by spaces; `#` starts a
 comment, and the leading comment lines name the run that wrote it (`# run:`, `# corner:`, `# commit:`).
 Units SI. A stage code is `rs + 8*cs`. The reader refuses, with a message naming the file, the line and the
-key: an unknown key, a missing key, a key given twice, a list of the wrong length (64 or 128 where fixed; the
+key: an unknown key, a missing key (but `slicer_noise_v_rms`), a key given twice, a list of the wrong length (64 or 128 where fixed; the
 two pulse lists at least 2 long and equally long), a non-number, a value out of its range (gains, corner
 frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 0; `e_pos` even, 0 to 30;
 `pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI).
@@ -61,7 +62,8 @@ frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 
 | `slicer_ckq_s`, `slicer_tau_s` | when the feedback starts: `t_edge + slicer_ckq_s (+ slicer_tau_s ln(sens/|v|) below sens)` |
 | `dfe_loop_s` | the feedback settles as `exp(-t/tau_fb)`, `tau_fb = (dfe_loop_s - slicer_ckq_s) / ln 10` (10 % left at `dfe_loop_s`) |
 | `noise_in_v_rms` | Gaussian noise at the summer input, `sum_k * noise_in_v_rms` at the slicers, one draw a sampling instant |
-| `jitter_rms_s` | Gaussian random jitter of each sampling instant |
+| `slicer_noise_v_rms` | optional (the one key that may be absent): the slicer's own input-referred noise at its input `d`, a draw of its own for each slicer and decision (DPI); added in quadrature to `sum_k * noise_in_v_rms` (statistical eye, AMI). Absent, none is counted, and rx_stateye prints `slicer_noise_counted = 0` beside its figures |
+| `jitter_rms_s` | Gaussian random jitter of each sampling instant: an assumption of the parameter file (its header gives the reason), printed by rx_stateye as `assumed_jitter_s_rms` beside the figures it enters (the widths, margin, sampling phase, heights, bathtub) |
 | `off_buf_v`, `off_even_v`, `off_odd_v`, `off_err_v` | offsets at the summer input; the DPI's `rx_model_add_offset` adds to them |
 | `e_pos` | `e[k]` is the error slicer's decision at bit `8k + e_pos` of the stream counted from the word's q0 (10: bit 2 of the next 8-bit group, so e[3] comes from the next word's bit 2) |
 | `agg_bit_phase`, `agg_edge_offset_s` | the aggressor's alignment in the time-domain model (rx_stateye finds the worst) |
