@@ -77,16 +77,17 @@ CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "tr
 # --fixed-codes (development only) runs FIXED_CODES and prints no AMI comparison.
 CODES_FROM_MODEL = True
 # The slicers' clock: the lane puts the even slicers' instants at the model's sampling phase (the model bench's
-# sample_phase_ps: the centre of its statistical eye's widest opening at the codes found, ps after a bit's
+# sample_phase_ps: the centre of its statistical eye's opening common to both paths at the codes found, ps after a bit's
 # start at the transmitter, modulo UI) by the delay of the ck5i source (lanebench.clock_delay_ps): the
 # source's rising crossing is CK_SRC_PS after its delay, the slicers' clock k5i crosses CK_PATH_PS after the
-# pins' (the clock buffer), so the instants sit at delay + CK_SRC_PS + CK_PATH_PS. CK_PATH_PS is an estimate
-# (docs/failures.md); each run measures the path's delay and where its even instants fell (ck_path_ps,
-# lane_phase_ps, lane_phase_error_ps). CK_PHASE_PS is the source's delay of a development run on the fixed
-# codes (docs/sweeps.md).
+# source's (the 25 ohm legs into the clock buffer, and the buffer), so the instants sit at delay + CK_SRC_PS +
+# CK_PATH_PS. CK_PATH_PS was measured at tt (schematic; the pins 0.4 ps after the source, k5i 10.0 ps after the
+# pins once the bias had settled, 9.8 to 11.8 ns; docs/failures.md); each run measures the path's delay from
+# the pins and where its even instants fell (ck_path_ps, lane_phase_ps, lane_phase_error_ps). CK_PHASE_PS is
+# the source's delay of a development run on the fixed codes (docs/sweeps.md).
 CK_PHASE_PS = 20.0
 CK_SRC_PS = 10.0
-CK_PATH_PS = 15.0
+CK_PATH_PS = 10.4
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
