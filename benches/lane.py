@@ -302,7 +302,8 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
 
 
 def run_model_bench(mdir, reuse=False):
-    """benches/model.py with SIGNOFF_DIR = mdir: returns (its figures, the parameter file) or None.
+    """benches/model.py with SIGNOFF_DIR = mdir: returns (its figures, the parameter file, the lane's plan: the
+    codes, the aggressor's delay, the sampling phase and the error slicer's threshold) or None.
     reuse (development only, --model-dir): read the output (command.log or model.out) and params.txt of a
     model bench that already ran in mdir instead of running it."""
     if reuse:
@@ -333,7 +334,26 @@ def run_model_bench(mdir, reuse=False):
     if not os.path.isfile(params):
         print("lane: the model bench wrote no parameter file", file=sys.stderr)
         return None
+    try:
+        plan["e_threshold"] = lanebench.error_threshold(charac.read_params(params), plan["codes"])
+    except (ValueError, KeyError) as exc:
+        print("lane: the model bench's parameter file: %s" % exc, file=sys.stderr)
+        return None
     return fig, params, plan
+
+
+def clock_plan(plan, phase_ps=None):
+    """The ck5i source's delay (plan["ck_delay_ps"]) and the phase the even slicers are to sample at
+    (plan["sample_phase_ps"]): the model's phase through the clock's offset (CK_SRC_PS + CK_PATH_PS), or in a
+    development run the source's delay phase_ps as given (CK_PHASE_PS on the fixed codes) and the phase that
+    follows from it."""
+    offset = CK_SRC_PS + CK_PATH_PS
+    if phase_ps is None and np.isfinite(plan["sample_phase_ps"]):
+        plan["ck_delay_ps"] = lanebench.clock_delay_ps(plan["sample_phase_ps"], offset, UI)
+    else:
+        plan["ck_delay_ps"] = CK_PHASE_PS if phase_ps is None else phase_ps
+        plan["sample_phase_ps"] = (plan["ck_delay_ps"] + offset) % (UI * 1e12)
+    return plan
 
 
 def main():
@@ -390,7 +410,6 @@ def main():
         print("lane: --segments must be at least 1", file=sys.stderr)
         return 2
     t0 = time.time()
-    ck_offset_ps = CK_SRC_PS + CK_PATH_PS
     plan = {"codes": dict(FIXED_CODES), "agg_delay_s": 0.0, "e_threshold": 0.0,
             "sample_phase_ps": float("nan"), "ck_delay_ps": float("nan")}
     ami = None
@@ -402,7 +421,6 @@ def main():
             return 1
         mfig, params, mplan = model
         plan.update(mplan)
-        plan["e_threshold"] = lanebench.error_threshold(charac.read_params(params), plan["codes"])
         ami_b = os.path.join(rundir, "ami_build")
         p = subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "ami"), "B=%s" % ami_b], capture_output=True,
                            text=True)
@@ -412,15 +430,9 @@ def main():
         ami = (os.path.join(ami_b, "ilinkctlerx_rx.so"), params)
         for k in ("train_us", "margin_1e12_ui", "agg_edge_offset_ps", "sample_phase_ps"):
             print("model_%s = %s" % (k, mfig[k]))
-    if phase_ps is None and np.isfinite(plan["sample_phase_ps"]):
-        # the slicers' sampling instants at the model's sampling phase (the centre of its statistical eye's
-        # widest opening at these codes), as a recovered clock would put them
-        plan["ck_delay_ps"] = lanebench.clock_delay_ps(plan["sample_phase_ps"], ck_offset_ps, UI)
-    else:
-        # development: the ck5i source's delay as given (or CK_PHASE_PS with the fixed codes); the phase it
-        # is expected to sample at follows from the same clock offset
-        plan["ck_delay_ps"] = CK_PHASE_PS if phase_ps is None else phase_ps
-        plan["sample_phase_ps"] = (plan["ck_delay_ps"] + ck_offset_ps) % (UI * 1e12)
+    # the slicers' sampling instants at the model's sampling phase (the centre of its statistical eye's opening
+    # common to both paths at these codes), as a recovered clock would put them
+    clock_plan(plan, phase_ps)
     if tap is not None:
         plan["codes"]["tap"] = (6, tap)
     for bus in CODE_ORDER:

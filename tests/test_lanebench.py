@@ -10,6 +10,7 @@ import os
 import numpy as np
 import pytest
 
+from ilink import charac
 from ilink import lanebench as lb
 from ilink import lanemeas as lm
 from ilink import prbs
@@ -267,3 +268,111 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
                      "ivcc": "i(vcc)", "ivddl": "i(vddl)", "pad_p": "v(pad_p)", "pad_n": "v(pad_n)",
                      "ckpin_p": "v(ck5i_p)", "ckpin_n": "v(ck5i_n)"}
     assert set(lb.ANALOG) <= set(names)
+
+
+def write_table(path, t, cols):
+    with open(path, "w") as f:
+        f.write("time " + " ".join("c%d" % i for i in range(len(cols))) + "\n")
+        a = np.column_stack([t] + list(cols))
+        np.savetxt(f, a, fmt="%.9e")
+
+
+def test_lane_analyse_segment_from_its_files(tmp_path):
+    """benches/lane.py's analyse_segment on written digital.txt and analog.txt of known content: the PRBS in
+    q at a latency of 60 UI, the even summer at +-30 or +-100 mV, the odd one at +-80 mV, e following the even
+    summer at the plan's threshold of 50 mV, the slicers' clock 10 ps after the pins'. The figures come back;
+    the error check uses the plan's threshold (at 0 V, every small one would disagree)."""
+    lane = load_lane()
+    ui, tck, vddl = lane.UI, lane.T_CK, 1.2
+    nbits = 390
+    t_data0 = lane.IDLE_BITS * ui
+    t_stop = t_data0 + nbits * ui
+    victim = prbs.prbs(7, nbits, lane.PRBS7_SEED)
+    lag = 50                               # the summers' (the channel's and the front end's delay)
+    qlat = 60                              # q's: from a bit's start to the sampling of its word
+    rng = np.random.default_rng(5)
+    amp = rng.choice([0.03, 0.1], nbits)
+    # analog: the slicers' clock rises at 47 ps + k T_CK (the pins' 10 ps earlier)
+    t = np.arange(0.0, t_stop + 1e-12, 1e-12)
+    t0 = 47e-12
+    tk = t0 + ui * np.arange(int((t_stop - t0) / ui) + 1)
+    n = np.round((tk - t_data0) / ui).astype(int) - lag
+    ok = n >= 0
+    s = np.where(ok, 2.0 * victim[np.clip(n, 0, nbits - 1)] - 1.0, 0.0)
+    even = np.round((tk - t0) / ui).astype(int) % 2 == 0
+    se_k = np.where(even, amp[np.clip(n, 0, nbits - 1)] * s, 0.0)
+    so_k = np.where(~even, 0.08 * s, 0.0)
+    se, so = np.interp(t, tk, se_k), np.interp(t, tk, so_k)
+    ck = np.sin(2 * np.pi * (t - t0) / tck) * 0.15
+    ckpin = np.sin(2 * np.pi * (t - t0 + 10e-12) / tck) * 0.15
+    cols = {"se_p": se / 2 + 2.0, "se_n": -se / 2 + 2.0, "so_p": so / 2 + 2.0, "so_n": -so / 2 + 2.0,
+            "ck_p": 2.3 + ck, "ck_n": 2.3 - ck, "ivcc": np.full_like(t, -0.060), "ivddl": np.full_like(t, -0.003),
+            "pad_p": np.zeros_like(t), "pad_n": np.zeros_like(t), "ckpin_p": 2.3 + ckpin, "ckpin_n": 2.3 - ckpin}
+    write_table(tmp_path / "analog.txt", t, [cols[k] for k, _ in lane.ANALOG_VECTORS])
+    # the error decisions: every fourth even instant from the first after 12.6 ns, at 50 mV
+    t_ev = tk[even & ok]
+    v_ev = se_k[even & ok]
+    j = np.flatnonzero(t_ev > 12.6e-9)[0] + 4 * np.arange(48)
+    j = j[j < t_ev.size]
+    eseq = np.zeros(48, dtype=np.uint8)
+    eseq[:j.size] = v_ev[j] > 0.05
+    assert 0 < eseq.sum() < j.size and np.any((v_ev[j] > 0) & (v_ev[j] < 0.05))
+    # digital: ckw falls at 15.6 ns + k 3.2 ns (word k holds the sent bits from round(t/ui) - 60 - 32 on)
+    td = np.arange(0.0, t_stop + 1e-12, 10e-12)
+    tw = 3.2e-9
+    ph = (td - 14.0e-9) % tw
+    dig = {"ckw": np.where((td > 14.0e-9) & (ph < tw / 2), vddl, 0.0)}
+    tf = 14.0e-9 + tw / 2 + tw * np.arange(12)
+    widx = np.clip(np.searchsorted(tf, td + 1.5e-9) - 1, 0, 11)     # q changes 1.5 ns before the falling edge
+    first = np.round((tf - t_data0) / ui).astype(int) - qlat - 32
+    for i in range(32):
+        b = np.array([victim[f + i] if 0 <= f + i < nbits else 0 for f in first])
+        dig["q%d" % i] = vddl * b[widx]
+    wordsel = np.clip(np.searchsorted(tf, td + 1.5e-9) - 1 - 1, 0, 11)   # e of word w: decisions 4(w-1)..
+    for k in range(4):
+        e = np.array([eseq[4 * w + k] if 0 <= 4 * w + k < eseq.size else 0 for w in range(12)])
+        dig["e%d" % k] = vddl * e[wordsel]
+    names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
+    write_table(tmp_path / "digital.txt", td, [dig[k] for k in names])
+    plan = {"codes": dict(lane.FIXED_CODES), "e_threshold": 0.05, "sample_phase_ps": 47.0 - 0.0}
+    facts = (t_stop, t_data0, victim)
+    r = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, plan)
+    assert r["errors"] == 0 and r["bits"] > 200
+    assert r["eye_height_even"] == pytest.approx(0.06, rel=1e-2)
+    assert r["eye_height_odd"] == pytest.approx(0.16, rel=1e-2)
+    assert r["e_agree"] == 1.0 and r["e_checked"] >= 25
+    assert r["ck_path_ps"] == pytest.approx(10.0, abs=0.1)
+    assert r["phase_error_ps"] == pytest.approx(0.0, abs=0.1)
+    assert r["energy"] == pytest.approx((2.5 * 0.060 + 1.2 * 0.003) / 10e9 * 1e12, rel=1e-3)
+    assert r["ivcc_ma"] == pytest.approx(60.0) and r["ivddl_ma"] == pytest.approx(3.0)
+    r0 = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, dict(plan, e_threshold=0.0))
+    assert r0["e_agree"] < 0.95
+
+
+def test_lane_plan_from_a_model_bench_folder(tmp_path):
+    """run_model_bench on a model bench's folder (its output and parameter file): the codes, the aggressor's
+    delay, the model's phase and the error threshold lvl_v[lvl] + trim_v[trimx] of that file; the clock's
+    delay from the phase; a failed training gives no plan."""
+    lane = load_lane()
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    params = os.path.join(root, "tests", "cases", "logic", "tt.params")
+    mdir = tmp_path / "model"
+    mdir.mkdir()
+    (mdir / "params.txt").write_text(open(params).read())
+    fig = model_fig(code_lvl="53", code_trimx="20")
+    (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in fig.items()))
+    out = lane.run_model_bench(str(mdir), reuse=True)
+    assert out is not None
+    mfig, ppath, plan = out
+    p = charac.read_params(params)
+    assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trim_v"][20])
+    assert abs(p["trim_v"][20]) > 1e-3                 # the trim's sign shows
+    assert plan["agg_delay_s"] == pytest.approx(6.25e-12) and plan["codes"]["lvl"] == (6, 53)
+    lane.clock_plan(plan)
+    assert plan["ck_delay_ps"] == pytest.approx((1234.5 - lane.CK_SRC_PS - lane.CK_PATH_PS) % 100.0)
+    assert plan["sample_phase_ps"] == pytest.approx(1234.5)
+    dev = lane.clock_plan(dict(plan), 25.0)
+    assert dev["ck_delay_ps"] == 25.0
+    assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + lane.CK_PATH_PS) % 100.0)
+    (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in dict(fig, train_done="0").items()))
+    assert lane.run_model_bench(str(mdir), reuse=True) is None
