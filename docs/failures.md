@@ -1037,3 +1037,108 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   the real bias block and carries the real load (22 cml_latch at itail 0.2 mA, the CMOS clock's
   cml2cmos with its ten inverters); it reads 0.97 mA and 321 mV a side at ss_hot, 294 to 352 mV at the
   four corners, and splits a load latch's clock pair by at least 8.9 Vt; the buffer is unchanged.
+
+## The lane's error-slicer check: a stop of the bench, now the figure of its own row
+- Seen: the clean-clone `.ci/run` at 06b9058 (entries above): py/ilink/lanemeas.py's error_check raised under
+  an agreement of 0.9, so 3 of 24 clear error decisions that disagreed with the even summer's samples stopped
+  the tt and ss_cold lane benches and took the data's figures (0 errors there) with them.
+- Cause: a measurement of the error slicer was written as a gate of the whole bench.
+- Fix: error_check returns the agreement (`e_agree`, the clear decisions, more than 20 mV from the model's
+  threshold lvl_v[lvl] + trim_v[trimx], on the summer's side of it); lanefig.combine keeps the worse
+  segment's, and the lane prints `e_agree_pct` (the row error_slicer_agreement), `e_errors` and `e_checked`
+  (summed). It still raises on what it can't judge: NaN, ebits not words x 4 of 0/1, no instant in the window,
+  and fewer than 20 clear decisions at every alignment (lanemeas.MIN_E_JUDGED; at 20, two disagreements are
+  the 10 % the row allows; the message says how many are needed). tests/test_lanemeas.py: a low agreement
+  returned (3 of 24 flipped: 87.5 %), decisions past the window's end or before its start not judged, the
+  too-few, NaN and garbled cases raising. Uncommitted tree on top of fc3e3a3, then 7e4bac8.
+- Left as it was: the alignment j0 of the e bits is still the best-agreeing one over the window's even
+  instants, not the one the deserialiser's structure gives (e_k at bit 8k + e_pos of the word, e_pos 6); the
+  search can only raise the agreement it reports. With 24 to 26 clear decisions and the level at the data
+  level (e mostly 0), a wrong alignment reaching 90 % is unlikely, but the figure is an upper bound until the
+  alignment is fixed from the word's latency (lanemeas.compare_stream's first_sent and the even summer's lag).
+
+## The lane bench's own code: slips that no test saw
+- Seen: slips in benches/lane.py (the trim's sign in the error threshold, the code pins MSB first, the
+  summers swapped, a failed training accepted, the best AMI segment printed, the aggressor's alignment dropped,
+  the error check on the odd summer) and in py/ilink/lanemeas.py (the first-bit index's sign in
+  compare_stream, the error window's end, the even width printed for the odd, ivddl printed for ivcc) left the
+  project's tests passing.
+- Cause: the lane's plan (codes, threshold, alignment) and its segment analysis lived in benches/lane.py, which
+  no test loaded; lanemeas' compare was tested at one latency only, far from its window's edges, and
+  figure_lines' test read three of its lines.
+- Fix: py/ilink/lanebench.py holds the code pins, the model bench's figures check (model_plan: every figure a
+  number, train_done 1, codes within their widths, the offset within one UI), the error threshold, the
+  transmitters' waveforms, the summers and their analysis (the error check on the even summer), the worst AMI
+  segment, the sampling phase and the refusals of a signed run; benches/lane.py calls them and keeps its
+  analog vectors and their names in one list. tests/test_lanebench.py (27 tests, with benches/lane.py loaded:
+  its deck, analyse_segment on written digital.txt / analog.txt files of known content, run_model_bench on a
+  written model bench folder) and new cases in tests/test_lanemeas.py (latencies 40, 150 and 20 UI against
+  the compare's window, every figure line), test_lanefig.py, test_model.py and test_ami.py. Each of 38 slips,
+  applied one at a time in a copy of the tree, made a test fail (a script outside the project, on the tree
+  of 0b3cda5): the eleven above, the summers swapped in the eye call, the alignment dropped in the plan and
+  in the deck, the error window's start, the best agreement kept instead of the worst, the agreement printed
+  as a fraction, the 0.9 gate put back, the 20-decision minimum dropped, the clock delay's sign, the deck
+  ignoring the plan's clock delay or the source's 10 ps, the phase error's sign, the nearest segment's phase
+  printed, a refused setting dropped (one environment name, one option), ps read as 1e-13 s, the
+  statistical eye's phase from the even path alone, its height at the best phase, the run's end taken as its
+  centre, the AMI sampling at the cursor, and in benches/lane.py the threshold ignored in the analysis or not
+  set, the supplies' currents swapped, the summers' names swapped in the vector list, the phase always the
+  fixed one, the segment's phase measured against the fixed one and the settling word not dropped.
+
+## Development settings could change a signed lane run
+- Seen: LANE_TAP, LANE_PHASE_PS, LANE_BITS and LANE_SEGMENTS in the environment, and --extra-include,
+  --fixed-codes and --model-dir on the command line, changed what `signoff sim ... lane` (SIGNOFF_DIR set)
+  ran: a signed figure could come from another tap, phase, length, netlist or model.
+- Fix: with SIGNOFF_DIR set, benches/lane.py refuses (exit 2, naming them) each of those environment names
+  (even empty) and each development option (--dev-dir, --bits, --segments, --phase-ps, --tap, --fixed-codes,
+  --model-dir, --extra-include); a development run has SIGNOFF_DIR unset and names its folder with --dev-dir
+  (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VDDL, SIGNOFF_CORNER set by hand). scripts/sweep_lane.sh,
+  which sets LANE_* under `signoff sim`, is refused by it now. tests/test_lanebench.py::
+  test_a_signed_run_refuses_the_development_settings.
+
+## The lane's clocks at a fixed phase, the model at each code's pulse peak
+- Seen: the lane's ck5i source sat at CK_PHASE_PS = 20 ps, chosen from a sweep at fixed CTLE codes 37/37
+  (docs/sweeps.md), whatever codes the training found; the model's time-domain run and the AMI sampled at the
+  pulse's peak. On the recorded tt parameter set (tests/cases/logic/tt.params) at the codes trained at tt (CTLE
+  58/58, tap 2, os 65, trims 30, lvl 53) the statistical eye's opening common to both paths is centred 337.5 ps
+  after a victim bit's start at the transmitter (`model/build/rx_stateye tests/cases/logic/tt.params --c1 58
+  --c2 58 --tap 2 --lvl 53 --os 65 --trime 30 --trimo 30 --trimx 30`, model, uncommitted tree on top of
+  fc3e3a3), 1.2 ps before the pulse's peak (338.65 ps).
+- The time axes: the characterisation's pulses start at the transmitter's 50 % point of a one-UI pulse
+  (benches/charac.py deck_pulse: the edges centred on the slot's start; py/ilink/charac.py pulse_from_slots);
+  the lane's bit n has its edges centred on t_data0 + n UI (py/ilink/pwl.py nrz_pwl), t_data0 = 8 ns, a whole
+  number of clock periods. So the model's phase is the lane's, modulo UI. The lane's even slicers decide at
+  the rising crossings of k5i (the clock buffer's outputs in rx_slice): the ck5i source crosses 10 ps after its
+  delay (CK_SRC_PS), the pins 0.4 ps after the source and k5i 10.0 ps after the pins once the bias has
+  settled (9.8 to 11.8 ns; before 8.8 ns, with the bias still rising, k5i crossed 55 to 60 ps after the pins).
+  Run: benches/lane.py's run_segment on the fixed codes, 40 bits (to 12 ns), ck5i delay 20 ps, tt, the header
+  and netlist that `signoff sim signoff/ilinkctlerx.toml lane --corner tt` wrote from the uncommitted tree on
+  top of fc3e3a3 (clkbuf unchanged there but its comments), schematic, `taskset -c 6`, about 4 CPU minutes.
+  With those, the fixed 20 ps put the tt even instants at 40.4 ps modulo UI, 2.9 ps after the model's 37.5 ps;
+  the AMI comparison of the clean-clone run at ff_cold read the AMI's (peak) instants 2.9 ps before the lane's
+  (ami_offset_even_ps -2.9), the same order.
+- Fix: rx_stateye prints `sample_phase_ps` (the centre of the longest run of phases open at 1e-12 on both paths
+  at the worst aggressor alignment, a recovered clock's phase; the height printed is the one there, the best
+  phase's beside it), the model bench prints it, the AMI's GetWave samples there, and the lane sets the ck5i
+  source's delay to (sample_phase_ps - CK_SRC_PS - CK_PATH_PS) modulo UI (CK_PATH_PS 10.4 ps, the tt figure
+  above) and prints `sample_phase_ps`, `ck5i_delay_ps`, then from its own waveforms `ck_path_ps` (pins to k5i),
+  `lane_phase_ps` and `lane_phase_error_ps` (its even instants against the phase asked for; the segment
+  farthest from it). tests/test_model.py (two pulses whose opening is off their peak, an opening that
+  depends on the level it is cut at), tests/test_ami.py, tests/test_lanebench.py.
+- Not done: the logic's time-domain model (rx_run, the training) still samples each code at its pulse peak
+  (a recovered clock would move with the codes while the training runs); CK_PATH_PS is the tt figure, and
+  the other corners' clock paths are read only after their lane runs (ck_path_ps).
+
+## The statistical eye without the slicer's own noise
+- Seen: the statistical eye and the AMI counted the noise at the summer's input (noise_in_v_rms, the
+  characterisation's .noise of the summer with its slicers as loads) and not the slicers' own input-referred
+  noise; the jitter entered as 0.3 ps rms from the parameter file, an assumption its header states.
+- Fix: the parameter file may give `slicer_noise_v_rms` (the one optional key): the statistical eye and the
+  AMI add it in quadrature to sum_k noise_in_v_rms, the time-domain model gives each slicer its own draw a
+  decision; rx_stateye prints `assumed_slicer_noise_v_rms`, `slicer_noise_counted` (0 when the file has no
+  such key), `noise_at_slicer_v_rms`, `assumed_jitter_s_rms` and a comment line naming the figures they enter
+  (the widths, margin, sampling phase, heights, bathtub), and the model bench prints them beside its figures.
+  tests/test_model.py: 1 and 2 mV of slicer noise against 1 mV at the summer give the heights of sqrt(2) and
+  sqrt(5) mV; 0.1 V of it turns about 16 % of the time-domain decisions.
+- Not done: benches/charac.py does not measure or write slicer_noise_v_rms yet (and py/ilink/charac.py's
+  reader does not know the key), so no figure counts the slicer's noise yet (`slicer_noise_counted = 0`).
