@@ -274,6 +274,9 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
     e_even, e_odd, t_even, ec = r["even"], r["odd"], r["t_even"], r["echeck"]
     ph = lanebench.sampling_phase(t, a["ckpin_p"], a["ckpin_n"], t_even, t_data0, UI, plan["sample_phase_ps"],
                                   t_min, t_max)
+    # where the error check aligned the e bits, against the deserialiser's structure (e_k at bit 8k + e_pos)
+    e_align = lanebench.e_alignment_ui(t_even, ec["j0"], cmp["first_sent"], r["lag_even"], plan["e_pos"], t_data0,
+                                       UI)
     # the AMI model on this segment's own pad waveform (py/ilink/amicmp.py): its summers' eyes over the
     # same bits; a failure there leaves the lane's other figures standing and the AMI figure unprinted
     ami_fig = {"ami_eye_height_even": float("nan"), "ami_eye_height_odd": float("nan"),
@@ -297,7 +300,7 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
             "eye_width_even": e_even.width_ui, "eye_width_odd": e_odd.width_ui,
             "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (r["lag_even"], r["lag_odd"]),
             "e_agree": ec["e_agree"], "e_errors": ec["e_errors"], "e_checked": ec["e_checked"],
-            "e_skipped": ec["e_skipped"], "ck_path_ps": ph["ck_path_ps"], "phase_ps": ph["phase_ps"],
+            "e_skipped": ec["e_skipped"], "e_align_ui": e_align, "ck_path_ps": ph["ck_path_ps"], "phase_ps": ph["phase_ps"],
             "phase_error_ps": ph["phase_error_ps"], **ami_fig}
 
 
@@ -335,7 +338,9 @@ def run_model_bench(mdir, reuse=False):
         print("lane: the model bench wrote no parameter file", file=sys.stderr)
         return None
     try:
-        plan["e_threshold"] = lanebench.error_threshold(charac.read_params(params), plan["codes"])
+        pf = charac.read_params(params)
+        plan["e_threshold"] = lanebench.error_threshold(pf, plan["codes"])
+        plan["e_pos"] = int(pf["e_pos"])
     except (ValueError, KeyError) as exc:
         print("lane: the model bench's parameter file: %s" % exc, file=sys.stderr)
         return None
@@ -410,7 +415,7 @@ def main():
         print("lane: --segments must be at least 1", file=sys.stderr)
         return 2
     t0 = time.time()
-    plan = {"codes": dict(FIXED_CODES), "agg_delay_s": 0.0, "e_threshold": 0.0,
+    plan = {"codes": dict(FIXED_CODES), "agg_delay_s": 0.0, "e_threshold": 0.0, "e_pos": charac.e_pos()[0],
             "sample_phase_ps": float("nan"), "ck_delay_ps": float("nan")}
     ami = None
     if CODES_FROM_MODEL and not args.fixed_codes:
@@ -480,7 +485,7 @@ def main():
     done = [r for r in results if r is not None]
     try:
         fig = lanefig.combine(done)
-        lines = lanemeas.figure_lines(fig) + lanebench.phase_lines(done)
+        lines = lanemeas.figure_lines(fig) + lanebench.e_alignment_lines(done) + lanebench.phase_lines(done)
     except ValueError as exc:
         print("lane: %s" % exc, file=sys.stderr)
         return 1
@@ -503,10 +508,10 @@ def main():
           "%d bits simulated, "
           "%d compared; per segment: %s"
           % (wall, cpu, nseg, TMAX_RETRY, ", ".join("seg%d" % k for k in range(len(runs)) if robust[k]) or "none", nsim, fig["bits"],
-             "; ".join("%d/%d errors, lags %s, e %d/%d disagree (%d near the threshold not judged), even instants "
-                       "%.1f ps from the phase asked for, clock path %.1f ps"
+             "; ".join("%d/%d errors, lags %s, e %d/%d disagree (%d near the threshold not judged; aligned %.2f UI "
+                       "from the structure's), even instants %.1f ps from the phase asked for, clock path %.1f ps"
                        % (r["errors"], r["bits"], r["lags"], r["e_errors"], r["e_checked"], r["e_skipped"],
-                          r["phase_error_ps"], r["ck_path_ps"])
+                          r["e_align_ui"], r["phase_error_ps"], r["ck_path_ps"])
                        for r in done)) + "; eyes.npz from seg%d" % worst,
           file=sys.stderr)
     return 0

@@ -309,10 +309,11 @@ def test_lane_analyse_segment_from_its_files(tmp_path):
             "ck_p": 2.3 + ck, "ck_n": 2.3 - ck, "ivcc": np.full_like(t, -0.060), "ivddl": np.full_like(t, -0.003),
             "pad_p": np.zeros_like(t), "pad_n": np.zeros_like(t), "ckpin_p": 2.3 + ckpin, "ckpin_n": 2.3 - ckpin}
     write_table(tmp_path / "analog.txt", t, [cols[k] for k, _ in lane.ANALOG_VECTORS])
-    # the error decisions: every fourth even instant from the first after 12.6 ns, at 50 mV
+    # the error decisions: every fourth even instant at 50 mV, e0 of the first counted word (its q0 is sent bit
+    # 16, below) on sent bit 16 + e_pos (6), decided at t_data0 + (22 + 50) UI + 47 ps = 15.247 ns
     t_ev = tk[even & ok]
     v_ev = se_k[even & ok]
-    j = np.flatnonzero(t_ev > 12.6e-9)[0] + 4 * np.arange(48)
+    j = np.flatnonzero(t_ev > 15.2e-9)[0] + 4 * np.arange(48)
     j = j[j < t_ev.size]
     eseq = np.zeros(48, dtype=np.uint8)
     eseq[:j.size] = v_ev[j] > 0.05
@@ -334,13 +335,16 @@ def test_lane_analyse_segment_from_its_files(tmp_path):
         dig["e%d" % k] = vddl * e[wordsel]
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
     write_table(tmp_path / "digital.txt", td, [dig[k] for k in names])
-    plan = {"codes": dict(lane.FIXED_CODES), "e_threshold": 0.05, "sample_phase_ps": 47.0 - 0.0}
+    plan = {"codes": dict(lane.FIXED_CODES), "e_threshold": 0.05, "sample_phase_ps": 47.0, "e_pos": 6}
     facts = (t_stop, t_data0, victim)
     r = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, plan)
     assert r["errors"] == 0 and r["bits"] > 200
     assert r["eye_height_even"] == pytest.approx(0.06, rel=1e-2)
     assert r["eye_height_odd"] == pytest.approx(0.16, rel=1e-2)
     assert r["e_agree"] == 1.0 and r["e_checked"] >= 25
+    assert r["e_align_ui"] == pytest.approx(0.47, abs=0.01)
+    assert lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, dict(plan, e_pos=4))["e_align_ui"] == \
+        pytest.approx(2.47, abs=0.01)
     assert r["ck_path_ps"] == pytest.approx(10.0, abs=0.1)
     assert r["phase_error_ps"] == pytest.approx(0.0, abs=0.1)
     assert r["energy"] == pytest.approx((2.5 * 0.060 + 1.2 * 0.003) / 10e9 * 1e12, rel=1e-3)
@@ -376,3 +380,18 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + lane.CK_PATH_PS) % 100.0)
     (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in dict(fig, train_done="0").items()))
     assert lane.run_model_bench(str(mdir), reuse=True) is None
+
+
+def test_e_alignment_against_the_structure():
+    t_even = 13.047e-9 + T_CK * np.arange(100)
+    # first counted word's q0: sent bit 16; e_pos 6; the even summer's lag 50: bit 72 at t_data0 + 72 UI
+    assert lb.e_alignment_ui(t_even, 11, 16, 50, 6, 8e-9, UI) == pytest.approx(0.47)
+    assert lb.e_alignment_ui(t_even, 12, 16, 50, 6, 8e-9, UI) == pytest.approx(2.47)
+    assert lb.e_alignment_ui(t_even, 11, 16, 50, 10, 8e-9, UI) == pytest.approx(-3.53)
+    with pytest.raises(ValueError):
+        lb.e_alignment_ui(t_even, 100, 16, 50, 6, 8e-9, UI)
+    a, b = {"e_align_ui": 0.47}, {"e_align_ui": -2.1}
+    for order in ([a, b], [b, a]):
+        assert lb.e_alignment_lines(order) == ["e_align_ui = -2.10"]
+    with pytest.raises(ValueError):
+        lb.e_alignment_lines([a, {"e_align_ui": float("nan")}])

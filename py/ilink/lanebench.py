@@ -269,3 +269,30 @@ def dev_setting(option, env_name, default, kind, environ=None):
         return kind(v)
     except ValueError:
         raise ValueError("%s = %r is not a%s %s" % (env_name, v, "n" if kind is int else "", kind.__name__)) from None
+
+
+def e_alignment_ui(t_even, j0, first_sent, lag_even, e_pos, t_data0, ui):
+    """How far (UI) the error check's alignment lies from the one the deserialiser's structure gives.
+
+    The error check (lanemeas.error_check) aligns the e bits on the even instants where they agree best: its
+    first decision at t_even[j0]. By the structure, e0 of the first counted word is the error slicer's decision
+    on sent bit first_sent + e_pos (first_sent: that word's q0, lanemeas.compare_stream; e_pos: e_k is bit
+    8k + e_pos of the word), and the even summer decides sent bit m at the instant near t_data0 + (m + lag_even)
+    ui (lanemeas.summer_eye's lag). Returns (t_even[j0] - that instant) / ui: 0 when the search found the
+    structure's alignment, a multiple of 2 for another even instant."""
+    t_even = np.asarray(t_even, dtype=float)
+    lanemeas._finite("e_alignment_ui", t_even, [t_data0, ui])
+    if not 0 <= j0 < t_even.size:
+        raise ValueError("e_alignment_ui: j0 %d outside the %d even instants" % (j0, t_even.size))
+    return float((t_even[j0] - (t_data0 + (first_sent + e_pos + lag_even) * ui)) / ui)
+
+
+def e_alignment_lines(results):
+    """e_align_ui of the segment farthest from the structure's alignment (e_alignment_ui)."""
+    if not results:
+        raise ValueError("no segment results")
+    for r in results:
+        if not math.isfinite(float(r.get("e_align_ui", float("nan")))):
+            raise ValueError("segment figure e_align_ui missing or not a number")
+    w = max(range(len(results)), key=lambda i: abs(results[i]["e_align_ui"]))
+    return ["e_align_ui = %.2f" % results[w]["e_align_ui"]]
