@@ -12,7 +12,8 @@ Conventions (those of the slice, see parents/deser.sp and parents/dfe.sp):
 - e0..e3 of a word are four error-slicer decisions, one every fourth even decision (8 UI apart), e0
   the earliest: successive e bits, word after word, are four even instants apart.
 Every function raises ValueError on input it can't measure (NaN, too few points or edges, a clock that
-does not toggle, a signal that does not follow the PRBS); nothing is returned as a silent zero.
+does not toggle, a signal that does not follow the PRBS); nothing is returned as a silent zero. The error
+slicer's agreement with the summer is a figure (error_check returns it, however low), not such a failure.
 """
 
 import numpy as np
