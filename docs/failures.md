@@ -1142,3 +1142,14 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   sqrt(5) mV; 0.1 V of it turns about 16 % of the time-domain decisions.
 - Not done: benches/charac.py does not measure or write slicer_noise_v_rms yet (and py/ilink/charac.py's
   reader does not know the key), so no figure counts the slicer's noise yet (`slicer_noise_counted = 0`).
+
+- **cml2cmos: the input pair's tail PMOS was a resistor at the slow corners.** Seen: 0.039 V of Vsd
+  at ss_cold in an op run of the block with its input balanced (24 uA instead of about 50), 0.05 V in
+  the bench's transient at ss_cold and ss_hot (tail_vsd_min_v). Run: `signoff sim benches/blocks.toml
+  blk_cml2cmos --corner C` at the four corners and op decks of the block (run folder), uncommitted tree
+  on top of 57ba750, schematic. Cause: lp's common mode at 0.43 to 0.53 V left the pair's Vsg and the
+  tail too little of vddl (1.14 V at the slow corners). Attempts: sinks 3.5:1 (Vsd 0.13 V at ss_hot,
+  under the tail's 0.165 V saturation voltage; duty 42 % at ss_cold with the 1:1 mirror); mn1 1.4 um
+  (duty 57.5 %). Fix: sinks 4:1 (lp at 0.20 to 0.26 V) and mn1 1.2 um: tail Vsd at least 0.21 V at
+  every corner (0.22 V at ss_hot against a vdss of 0.17 V), duty 46.0 to 52.5 %, no errors; 45 uA more
+  from vcc an instance at tt (0.45 mA for the slice's ten).
