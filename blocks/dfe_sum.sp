@@ -26,13 +26,22 @@
 *   h1 = itap * RL (differential, per side of the decision). With 0.18 V at t the pair
 *   steers 98.9 % (125 C) to 99.8 % (27 C) of itap; the tap_dac bench prints h1 per code.
 * Bias: main pair 2 x 1.0 mA at tt (vb = 1.04 V, RE = 160 ohm); followers 2 x 0.75 mA
-*   (rd and ru carry 0.3 to 0.4 mA of it); tap 0..1.6 mA from tap_dac at tt (2.0 mA at ff_cold; not in this file).
-*   vcc current 3.5 mA + itap at tt.
+*   (rd and ru carry 0.3 to 0.4 mA of it); tap 0..0.27 mA from tap_dac at tt (0.21 to 0.32 mA at
+*   code 63 over the corners; not in this file). vcc current 3.5 mA + itap at tt.
 * Swing: gain 1.2 to 1.3 in the benches (2 RL / (rdeg + 2 re) = 1.5, less the next stage's and the
 *   tap pair's loading); linear to +-0.2 V differential at the input; tap range +-0.99 * itap * RL:
-*   +-0.31 V at tt with the tap_dac at code 63 (+-0.25 V at ss_hot to +-0.37 V at ff_cold).
+*   +-53 mV at tt with the tap_dac at code 63 (+-45 mV at ss_hot; the tap_dac bench's h1_fs_mv).
 *   Output common mode vcc - (1.0 mA + itap/2) * RL: vcc - 0.2 V at zero tap,
-*   vcc - 0.36 V at full tap at tt (level A, linear path).
+*   vcc - 0.23 V at full tap at tt (level A, linear path).
+* Device limits at the extremes (the bench's DC check: input +-0.2 V x tap code 0, 32, 63 x
+*   feedback +-1): the main pair's conducting device has its base at the input's top (vcc - 0.15 V)
+*   and its collector at the output's bottom, vcc - RL * (1 mA + 0.74 mA + itap), so its internal
+*   Vbc is 0.34 to 0.39 V with no tap and rises by about 1.2 V per V of h1. At ss_hot the rule
+*   (knee - 0.1 V = 0.41 V) leaves room for about 50 mV of h1: that, not this block, sets the
+*   tap_dac's range (its header). With it: Vbc at most 0.39 to 0.43 V (every corner under its
+*   limit, 0.41 / 0.54 / 0.62 / 0.62 V at ss_hot / tt / ss_cold / ff_cold), Vce 0.41 to 1.34 V.
+*   RL is not the lever: the main pair's share RL * (I + dI) is gain * linear range / 2 whatever RL
+*   and I are, and a 0.3 V tap range would need 0.25 V more of it.
 * Sizes:
 *   RL = 200 ohm (rppd 2 um x 1.3 um): sets the gain with rdeg, keeps the output
 *     pole (about 45 fF of collectors, slicer input and wire) near 18 GHz, and the

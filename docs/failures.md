@@ -1153,3 +1153,17 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   (duty 57.5 %). Fix: sinks 4:1 (lp at 0.20 to 0.26 V) and mn1 1.2 um: tail Vsd at least 0.21 V at
   every corner (0.22 V at ss_hot against a vdss of 0.17 V), duty 46.0 to 52.5 %, no errors; 45 uA more
   from vcc an instance at tt (0.45 mA for the slice's ten).
+
+- **dfe_sum at full tap: the main pair 0.2 V beyond its Vbc limit.** Seen: the summer's new device
+  check at the extremes (benches/blocks/dfe_sum.sp, a second summer at DC: input +-0.2 V x tap code 0,
+  32, 63 x feedback +-1) with the tap_dac at K = 12: the main pair's internal Vbc 0.658 / 0.606 / 0.647 /
+  0.713 V at code 63 (tt / ss_hot / ss_cold / ff_cold), limits 0.54 / 0.41 / 0.62 / 0.62 V (knee - 0.1 V);
+  0.50 V already at code 32 at ss_hot; the off tap device's Vce 1.415 V at ff_cold. Run: `signoff sim
+  benches/blocks.toml blk_dfe_sum --corner C` at the four corners, uncommitted tree on top of 57ba750,
+  schematic. Cause: the conducting main device has its base at the input's top (vcc - 0.15 V) and its
+  collector at vcc - RL * (1.74 mA + itap); with no tap it is already at 0.34 to 0.39 V, and h1 adds
+  about 1.2 V per V. A first bench version ran its DC sweeps after the transient and read a false
+  solution (40 mA from the summer's supply): the sweeps now run right after the first operating point.
+  Fix: the tap range, tap_dac K 12 -> 2 (h1 at code 63 0.31 V -> 53 mV at tt, 45 mV at ss_hot), its
+  cascode Nx=4 -> 1: Vbc at most 0.399 / 0.393 / 0.434 / 0.402 V, Vce 0.41 to 1.34 V at every corner.
+  The conventions' stricter 0.3 V is not met by the main pair even at code 0 (0.34 to 0.39 V): open.

@@ -7,6 +7,39 @@ last decision, which comes straight from that path's slicer (no retiming in the 
 reaches the tap pair through an emitter follower and a divider a side (tap base t = vcc - 0.6 Vbe at
 fb high, 0.18 V of swing at t).
 
+## Device check at the extremes (input +-0.2 V, full tap)
+The summer bench (benches/blocks/dfe_sum.sp) now carries a second summer with its own tap_dac, swept at
+DC over input -0.2 .. +0.2 V differential x tap code 0, 32, 63 x feedback +1 / -1, and prints the worst
+internal Vce and Vbc of every npn13G2 of the summer and of the tap_dac's cascode and its diode. Run:
+`taskset -c 7 signoff sim benches/blocks.toml blk_dfe_sum --corner C --out <run folder>` at the four
+corners, uncommitted tree on top of 57ba750, schematic (about 4 CPU s a corner). Limits: Vce at most
+1.4 V; Vbc at most the corner's knee - 0.1 V (0.54 / 0.41 / 0.62 / 0.62 V at tt / ss_hot / ss_cold /
+ff_cold, docs/notes/bias.md).
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tap_dac K = 12 (h1 0.31 V at code 63, tt): ext_vbc_max_v (xqm, code 63) | 0.658 | 0.606 | 0.647 | 0.713 |
+| K = 12: Vbc at code 0 / 32 | 0.345 / 0.518 | 0.347 / 0.496 | 0.391 / 0.527 | 0.339 / 0.542 |
+| K = 12: ext_vce_max_v (the off tap device, code 63) / ext_vce_min_v | 1.325 / 0.210 | 1.186 / 0.198 | 1.391 / 0.270 | 1.415 / 0.196 |
+| K = 2 (h1 53 mV at code 63, tt): ext_vbc_max_v (xqm, code 63) | 0.399 | 0.393 | 0.434 | 0.402 |
+| K = 2: Vbc at code 0 / 32 | 0.345 / 0.374 | 0.347 / 0.373 | 0.391 / 0.414 | 0.339 / 0.373 |
+| K = 2: ext_vce_max_v (the off tap device) / ext_vce_min_v | 1.245 / 0.466 | 1.098 / 0.409 | 1.318 / 0.480 | 1.344 / 0.503 |
+| K = 2: gain_db / bw_ghz / tap_h1_mv (code 42) / fb_settle_90_ps | 1.59 / 21.2 / 37.8 / 17.9 | 0.98 / 18.4 / 32.3 / 20.4 | 1.74 / 19.3 / 30.3 / 16.9 | 2.10 / 24.2 / 44.5 / 16.6 |
+| K = 2: i_vcc_sum_ma (summer at code 42; 4.68 / 4.28 / 4.55 / 5.13 with K = 12) | 3.76 | 3.54 | 3.88 | 3.95 |
+
+The main pair's conducting device takes its base from the input's top (vcc - 0.15 V) and its collector
+from the output's bottom, vcc - RL * (1 mA + 0.74 mA + itap): with no tap its internal Vbc is already
+0.34 to 0.39 V, and it rises about 1.2 V per V of h1. At ss_hot (limit 0.41 V) that leaves about 50 mV
+of h1, so the repair is the tap's range, not this block: tap_dac K 12 -> 2 (LSB 25 -> 4.2 uA at tt, h1 at
+code 63 0.31 V -> 53 mV; its note). With it every npn13G2 is under 1.4 V and under its Vbc limit at every
+corner, the least margin 17 mV at ss_hot. Against the review's stricter 0.3 V the main pair fails
+already at code 0 (0.34 to 0.39 V) at every corner; nothing in this block at these currents meets that
+with a level-A input at vcc - 0.25 V: a lower input common mode (ugbuf's loads) or a level shift ahead
+of the main pair would be the next change. RL is not the lever: the main pair's share of the drop,
+RL * (I + dI), is about gain * linear range / 2 whatever RL and I are. The range chosen covers the
+h1 the lane's training found (10 to 23 mV, codes 2 to 4 of the old LSB) with about twice that to
+spare, and the loop at the old full range did not close at ss_hot (below).
+
 ## This revision: the loop closes at every corner in both directions
 - **Why the odd slicer -> even summer loop "did not close" at ss_hot.** It was not the even summer's
   settling, nor the error slicer's load on se. The waveforms of the loop bench's deck at ss_hot

@@ -31,6 +31,56 @@ during data).
   after 31 -> 32) and slow at the lowest ones (a full-scale step down to 0 takes about 9 ns); an
   LMS step every word clock (3.2 ns) is fine at the codes in use, and the lane's codes are fixed.
 
+## This revision: the range 0.3 V -> about 50 mV (K = 12 -> 2)
+The output mirror mno is 2 units instead of 12 (K = 2: LSB 4.2 uA at tt, 0.26 mA at code 63, h1 53 mV)
+and the cascode xqc Nx=1 instead of 4 (0.26 mA at full code). Why: the summer's device check at the
+extremes (input +-0.2 V with a full tap, the dfe_sum note) put its main pair 0.2 V beyond the Vbc
+limit at ss_hot with h1 = 0.25 V; with no tap the main pair already uses all but about 60 mV of that
+limit, and about 50 mV of h1 fits. The DFE loop bench at ss_hot did not close at code 63 of the old
+range either (the other summer's residual of the wrong sign, the dfe_sum note). The lane's training
+chose h1 of 10 to 23 mV (codes 2 to 4 of the old LSB), which the new range covers at codes of about
+12 to 28, with a finer step (0.7 to 1.0 mV). rref, the cells and mpo are unchanged (mpo's 4 I_dac from
+vddl now feeds a mirror of 1/2: 0.6 to 0.9 mA from vddl at code 63, 0.13 mA at code 15).
+
+Run: `taskset -c 7 signoff sim benches/blocks.toml blk_tap_dac --corner C --out <run folder>`, one corner
+a run, uncommitted tree on top of 57ba750, schematic (19 to 27 CPU s a corner):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lsb_ua | 4.24 | 3.365 | 3.174 | 5.429 |
+| full_scale_ua | 267.1 | 212 | 200 | 342 |
+| i_code0_ua | 0.02684 | 0.06715 | 0.01594 | 0.02423 |
+| monotonic | 1 | 1 | 1 | 1 |
+| min_step_ua | 2.748 | 2.197 | 1.677 | 3.337 |
+| dnl_max_lsb | 0.6206 | 0.7974 | 0.4716 | 0.546 |
+| inl_max_lsb | 2.936 | 3.686 | 1.98 | 2.683 |
+| h1_fs_mv | 53.28 | 45.01 | 43.42 | 63.05 |
+| h1_lsb_mv | 0.8456 | 0.7142 | 0.6891 | 1.001 |
+| h1_over_itap_rl | 0.9972 | 1.061 | 1.085 | 0.9218 |
+| glitch_carry_max_lsb | 2.897 | 2.514 | 3.267 | 3.172 |
+| glitch_fullscale_max_lsb | 3.862 | 3.186 | 3.906 | 4.224 |
+| settle_31_32_ns | 0.2428 | 0.3335 | 0.2906 | 0.1898 |
+| settle_0_63_ns | 9.162 | 9.457 | 9.217 | 8.527 |
+| sum_glitch_31_32_mv | 2.42 | 1.717 | 2.252 | 2.868 |
+| ivcc_dac_max_ma | 0.2586 | 0.2203 | 0.2142 | 0.3061 |
+| ivddl_dac_max_ma | 0.751 | 0.6063 | 0.597 | 0.9386 |
+| vce_max_v | 1.225 | 1.149 | 1.196 | 1.329 |
+| vce_min_v | 0.7901 | 0.6915 | 0.6712 | 0.8513 |
+| vbc_max_v | 0.006951 | 0.004581 | 0.2441 | 0.008566 |
+| vce_cascode_max_v | 0.8776 | 0.897 | 0.6836 | 0.9019 |
+| vce_cascode_min_v | 0.8661 | 0.8889 | 0.6712 | 0.8921 |
+| vce_tap_off_max_v | 1.12 | 0.9841 | 1.191 | 1.211 |
+| itap_node_min_v | 1.176 | 1.181 | 0.9526 | 1.219 |
+| ce_min_v | 0.298 | 0.2837 | 0.2689 | 0.3168 |
+| lvmos_node_max_v | 1.2 | 1.14 | 1.14 | 1.26 |
+| tap_v_c8 | 0.008537 | 0.007653 | 0.006335 | 0.009873 |
+| tap_v_c32 | 0.02923 | 0.02526 | 0.0231 | 0.0343 |
+| tap_v_c63 | 0.05328 | 0.04501 | 0.04342 | 0.06305 |
+
+Monotonic at every corner; DNL at most 0.8 LSB; the major-carry glitch is 2.5 to 3.3 LSB of the smaller
+LSB (14 uA at most, against 50 uA before), 1.7 to 2.9 mV at the summer (5.4 to 8.9 mV before). The
+cascode's ce stays at 0.27 V or more. The tables below are the K = 12 revision's.
+
 ## Bench
 `benches/blocks/tap_dac.sp` (entry `blk_tap_dac`): two tap_dac copies on one code bus (as in the DFE
 parent), each sinking the tail of a real dfe_sum loaded by a real slicer; summer 1 has its feedback
