@@ -568,7 +568,10 @@ def meas_noise(env, rd, log):
             notes.append("buf_*, sum_*: AC at CTLE codes %d/%d, 10 MHz..15 GHz, one-pole fits: buffer error %.2f dB, "
                          "even summer (loaded by the even and error slicers) %.2f dB; the odd summer (one slicer) "
                          "k %.4f, pole %.3e Hz, not used" % (MID_CTLE, MID_CTLE, rb.err_db, rs.err_db, ro.k, ro.fp1))
-    out["noise_in_v_rms"] = max(vals.values())
+    try:
+        out["noise_in_v_rms"], _ = charac.worst_noise(vals)
+    except ValueError as exc:
+        raise ng.RunError(str(exc)) from None
     notes.append("noise_in_v_rms: .noise at the even summer's output (slicers connected) referred to the summer input "
                  "by the summer's own AC gain, 1 MHz..20 GHz; the worst of CTLE codes 0/0 %.3e, %d/%d %.3e, 63/63 %.3e "
                  "V rms" % (vals["min"], MID_CTLE, MID_CTLE, vals["mid"], vals["max"]))
@@ -654,7 +657,7 @@ def static_schedule(t_first=0.3e-9):
     for i, cd in enumerate(THR_CODES):
         for j, lev in enumerate(THR_LEVELS):
             t1 = t + (T_THR_SETTLE if j == 0 else 0.0) + (T_TAP_OFF if i == j == 0 else 0.0) + T_THR_LEVEL
-            slots.append(("thr", (i, j), t, t1, {"trime": cd, "lvl": LVL_CODES[i], "tap": TAP_IDLE}, float(lev)))
+            slots.append(("thr", (i, j), t, t1, {"trime": cd, "trimo": cd, "lvl": LVL_CODES[i], "tap": TAP_IDLE}, float(lev)))
             t = t1
     return slots, t
 
@@ -672,7 +675,7 @@ def deck_static(env, t_first=0.3e-9, uic=False):
     pad = Pwl(0.0)
     ck = Pwl(0, edge=20e-12)
     for kind, idx, t0, t1, cset, lev in slots:
-        for bus in ("trime", "lvl", "tap"):
+        for bus in ("trime", "trimo", "lvl", "tap"):
             cd = cset.get(bus, codes[bus])
             for k in range(dict(BUSES)[bus]):
                 bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
@@ -699,7 +702,8 @@ def deck_static(env, t_first=0.3e-9, uic=False):
         else:
             out.append(ln)
     nodes = ("v(xdfe.se_p)-v(xdfe.se_n) v(xdfe.ite_p)-v(xdfe.ite_n) v(xdfe.itx_p)-v(xdfe.itx_n) v(do_p)-v(do_n) "
-             "v(xdfe.itape) v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.itx_p) v(xdfe.itx_n)")
+             "v(xdfe.itape) v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.itx_p) v(xdfe.itx_n) v(xdfe.so_p)-v(xdfe.so_n) "
+             "v(xdfe.ito_p)-v(xdfe.ito_n)")
     c = [
         ".control",
         "set num_threads=1",
@@ -709,7 +713,7 @@ def deck_static(env, t_first=0.3e-9, uic=False):
         "* time step at a code change",
         "option method=gear reltol=1e-4 gmin=1e-10",
         "save v(xdfe.se_p) v(xdfe.se_n) v(xdfe.ite_p) v(xdfe.ite_n) v(xdfe.itx_p) v(xdfe.itx_n) v(do_p) v(do_n) "
-        "v(xdfe.itape)",
+        "v(xdfe.itape) v(xdfe.so_p) v(xdfe.so_n) v(xdfe.ito_p) v(xdfe.ito_n)",
         "tran 10p %.4e 0 50p%s" % (t_stop, " uic" if uic else ""),
         "wrdata static.txt %s" % nodes,
     ]
@@ -884,20 +888,21 @@ def meas_codes(env, rd, log):
     log("static", wall)
     if STARTS["static"] == "uic":
         slots = static_schedule(T_UIC_WAIT)[0]
-    a = ng.read_table(os.path.join(rd, "static.txt"), 10, 100)
+    a = ng.read_table(os.path.join(rd, "static.txt"), 12, 100)
     t = a[:, 0]
-    se, ite, itx, qo = a[:, 1], a[:, 2], a[:, 3], a[:, 4]
+    se, ite, itx, qo, so, ito = a[:, 1], a[:, 2], a[:, 3], a[:, 4], a[:, 10], a[:, 11]
     t_op = slots[0][2] - 10e-12           # before the first slot: the operating point (tap TAP_H1, trims at mid)
     for key, col in (("itap", 5), ("ite_p", 6), ("ite_n", 7), ("itx_p", 8), ("itx_n", 9)):
         vn[key] = float(np.interp(t_op, t, a[:, col]))
     nl = THR_LEVELS.size
-    th = np.zeros((len(THR_CODES), nl, 3))              # [code, level, (se, trim nodes, level nodes)]
+    th = np.zeros((len(THR_CODES), nl, 5))              # [code, level, (se, trim nodes, level nodes, so, odd trim nodes)]
     holds = []
     decs = {}
     for kind, idx, t0, t1, cset, lev in slots:
         if kind == "thr":
             j = idx[0]
-            th[j, idx[1]] = [_last(t, se, t0, t1), _last(t, ite, t0, t1), _last(t, itx, t0, t1)]
+            th[j, idx[1]] = [_last(t, se, t0, t1), _last(t, ite, t0, t1), _last(t, itx, t0, t1),
+                             _last(t, so, t0, t1), _last(t, ito, t0, t1)]
         elif kind == "dec":
             decs[idx] = _last(t, qo, t0, t1, frac=0.2)
         else:
@@ -912,14 +917,16 @@ def meas_codes(env, rd, log):
         raise ng.RunError("static: the odd slicer's decision is not held (q %s V)" % ", ".join("%.3f" % x for x in q))
     qswing = float(np.min(np.abs(q)))
     # v = m - h1 d: the two +1 holds (before and after the -1 one) averaged, so a slow drift cancels
-    v_plus = (holds[0][1] + holds[2][1]) / 2
-    h1_at = (holds[1][1] - v_plus) / 2
+    try:
+        h1_at = charac.h1_from_holds(holds[0][1], holds[1][1], holds[2][1])
+    except ValueError as exc:
+        raise ng.RunError("static: %s" % exc) from None
     drift = max(abs(h[1] - h[3]) for h in holds)
     thr_run = {}
-    for key, col, codes_run in (("trim", 1, THR_CODES), ("lvl", 2, LVL_CODES)):
+    for key, xcol, col, codes_run in (("trim", 0, 1, THR_CODES), ("lvl", 0, 2, LVL_CODES), ("trimo", 3, 4, THR_CODES)):
         vals = []
         for j, cd in enumerate(codes_run):
-            x = th[j, :, 0]
+            x = th[j, :, xcol]
             o = np.argsort(x)
             try:
                 vals.append(charac.zero_crossing(x[o], th[j, o, col]))
@@ -986,9 +993,11 @@ def meas_codes(env, rd, log):
         "os_v": list(charac.through(cur["os"][list(OS_CODES)], os_run, cur["os"])),
         "tap_v": list(charac.scale_by_current(h1_at, cur["tap"], TAP_H1)),
     }
-    for key in ("trim", "lvl"):
-        thr = charac.through(cur[key][list(THR_CODES if key == "trim" else LVL_CODES)], thr_run[key], cur[key])
-        res[key + "_v"] = list(thr - thr[32])
+    # each slicer's threshold at d per code (the run codes' figures through the DAC's current), absolute: the mid
+    # code's threshold is the slicer's offset (threshold_and_offset, in main with the summer's gain)
+    for key, dac in (("trim", "trim"), ("lvl", "lvl"), ("trimo", "trim")):
+        res["_thr_" + key] = charac.through(cur[dac][list(LVL_CODES if key == "lvl" else THR_CODES)], thr_run[key],
+                                            cur[dac])
     res["_notes"] = [
         "os_v, tap_v, trim_v, lvl_v: each DAC alone gives its output current at every code with its outputs held at "
         "the voltages of its loads (%s: in transients, decks %s, each code held %s ns, the current the mean "
@@ -1009,10 +1018,12 @@ def meas_codes(env, rd, log):
                                                               THR_LEVELS.size, T_THR_LEVEL * 1e9),
         "os_v at codes %s in the chain: %s V; h1 at tap code %d: %.4e V" % (
             list(OS_CODES), ", ".join("%.4e" % x for x in os_run), TAP_H1, h1_at),
-        "thresholds at trim codes %s: %s V (even slicer; the mid code's is systematic and left out of trim_v); "
-        "at level codes %s (error slicer, trim at mid): %s V; preamplifier's gain %.3f; the 5 GHz threshold "
-        "is taken equal to this static one (the slicer's preamplifier stays on while it regenerates)" % (
-            list(THR_CODES), ", ".join("%.4e" % x for x in thr_run["trim"]), list(LVL_CODES),
+        "thresholds at d at trim codes %s: %s V (even slicer), %s V (odd slicer, at the odd summer's output, its own "
+        "trim DAC at the same codes, tap 0); at level codes %s (error slicer, its trim at mid): %s V; the even "
+        "preamplifier's gain %.3f; the 5 GHz threshold is taken equal to this static one (the slicer's preamplifier "
+        "stays on while it regenerates)" % (
+            list(THR_CODES), ", ".join("%.4e" % x for x in thr_run["trim"]),
+            ", ".join("%.4e" % x for x in thr_run["trimo"]), list(LVL_CODES),
             ", ".join("%.4e" % x for x in thr_run["lvl"]), gain),
     ] + dc_notes
     return res
@@ -1091,11 +1102,10 @@ def meas_pulse(env, rd, log):
     tpos = {ln: t0 for ln, sg, t0 in PULSE_SLOTS if sg > 0}
     vic = charac.pulse_from_slots(t, vpad, tpos["vic"], None, TX_AMP, PULSE_DT, PULSE_LEN)
     ext = charac.pulse_from_slots(t, vpad, tpos["agg"], None, TX_AMP, PULSE_DT, PULSE_LEN)
-    pk = float(np.max(np.abs(vic)))
-    tail = float(np.max(np.abs(vic[-20:])))
-    if tail > 0.02 * pk:
-        raise ng.RunError("pulse: the victim's response has not decayed within %.1f ns (%.3g of its peak)"
-                          % (PULSE_LEN * 1e9, tail / pk))
+    try:
+        pk, tail = charac.pulse_decayed(vic, 0.02, 20)
+    except ValueError as exc:
+        raise ng.RunError("%s (victim, within %.1f ns)" % (exc, PULSE_LEN * 1e9)) from None
     x = np.arange(vic.size) * PULSE_DT
     ipk = int(np.argmax(vic))
     return {"pulse_dt_s": PULSE_DT, "pulse_victim_v": list(vic), "pulse_fext_v": list(ext), "tx_amp_v": TX_AMP,
@@ -1226,30 +1236,11 @@ def meas_slicer(env, rd, log):
         q_half = float(np.interp(e + T_CK / 2, t, q)) * (1 if d > 0 else -1)
         ok = bool(q_half > 0 and q_end >= 0.9 and np.isfinite(ckq))
         rows.append((amp, abs(d), ckq, ok))
-    amps = sorted(set(r[0] for r in rows), reverse=True)
-    passing = [a for a in amps if all(r[3] for r in rows if r[0] == a)]
-    if not passing or passing[0] != amps[0]:
-        raise ng.RunError("slicer: decisions wrong at the largest test input (%s)" % rows)
-    # the smallest amplitude from which every larger one passes too
-    sens_amp = amps[0]
-    for am in amps:
-        if am in passing:
-            sens_amp = am
-        else:
-            break
-    sel = [r for r in rows if r[0] == sens_amp]
-    sens_v = min(r[1] for r in sel)
-    ckq_sens = max(r[2] for r in sel)
-    # regeneration time constant: clock-to-q against ln(1/|d|) over the three smallest amplitudes passed
-    small = [r for r in rows if r[0] in passing[-3:]]
-    if len(set(r[0] for r in small)) < 2:
-        raise ng.RunError("slicer: fewer than two amplitudes passed, no regeneration slope")
-    x = np.log(1.0 / np.array([r[1] for r in small]))
-    y = np.array([r[2] for r in small])
-    tau = float(np.polyfit(x, y, 1)[0])
-    if not tau > 0:
-        raise ng.RunError("slicer: clock-to-q does not grow as the input falls (slope %.3g s)" % tau)
-    bound = " (the smallest amplitude tried: a bound)" if sens_amp == amps[-1] else ""
+    try:
+        sens_v, ckq_sens, tau, sens_amp, at_bound = charac.slicer_figures(rows)
+    except ValueError as exc:
+        raise ng.RunError(str(exc)) from None
+    bound = " (the smallest amplitude tried: a bound)" if at_bound else ""
     # loop time: the odd slicer's edge (ck falling at the dfe's pins) to the even summer settled within 10 %
     # loop time: each loop event changes the input just after an odd edge; the first clock edge (either
     # polarity: the edge is found, not assumed) after the input has reached the summer, after which the
@@ -1338,6 +1329,30 @@ def main():
     for name, r in sorted(zip([n for n, _ in run], got), key=lambda x: order.index(x[0])):
         notes += r.pop("_notes", [])
         vals.update(r)
+    if "_thr_trim" in vals:
+        # each slicer's threshold at its mid code kept as its offset (off_*_v, at the summer input), the shift from it
+        # per code as trim_v / lvl_v; the odd slicer's own shift per code is measured but the model takes the even
+        # slicer's trim_v for all three trims
+        thr = {k: vals.pop("_thr_" + k) for k in ("trim", "lvl", "trimo")}
+        if "sum_k" in vals:
+            try:
+                tv, vals["off_even_v"] = charac.threshold_and_offset(thr["trim"], vals["sum_k"])
+                lv, vals["off_err_v"] = charac.threshold_and_offset(thr["lvl"], vals["sum_k"])
+                ov, vals["off_odd_v"] = charac.threshold_and_offset(thr["trimo"], vals["sum_k"])
+            except ValueError as exc:
+                print("charac: FAILED: %s" % exc, file=sys.stderr)
+                return 1
+            vals["trim_v"], vals["lvl_v"] = list(tv), list(lv)
+            notes.append("off_even_v, off_odd_v, off_err_v: each slicer's threshold at d at its mid code (trim 32; the "
+                         "error slicer at level 32, trim 32), %.4e / %.4e / %.4e V at the summer output, kept as its "
+                         "offset at the summer input (-threshold / sum_k); trim_v and lvl_v are the shifts from the mid "
+                         "code's threshold (the even slicer's trim_v stands for all three trims in the model: the odd "
+                         "slicer's own shift differs from it by %.2f mV at most over the codes); off_buf_v 0: os_v is "
+                         "ugbuf's output itself, its own offset included" % (
+                             thr["trim"][32], thr["trimo"][32], thr["lvl"][32], float(np.max(np.abs(ov - tv))) * 1e3))
+        else:
+            for k, v in thr.items():
+                vals["thr_%s_v" % k] = v
     ic = sorted(k for k, v in STARTS.items() if v != "op")
     if ic:
         notes.append("start: no DC operating point was found from the settling pass's nodeset for deck%s %s; %s "
@@ -1352,7 +1367,11 @@ def main():
     print("charac: %d ngspice runs, %.0f CPU s in all, %.0f s wall, %d at once" % (
         len(ng.CPU), cpu_s, time.time() - t0, ng.jobs()), file=sys.stderr, flush=True)
     timings = [(n, w, ng.CPU.get(n, float("nan"))) for n, w in timings]
-    vals["e_pos"], epos_note = charac.e_pos()
+    try:
+        vals["e_pos"], epos_note = charac.e_pos()
+    except ValueError as exc:
+        print("charac: FAILED: %s" % exc, file=sys.stderr)
+        return 1
     notes.append(epos_note)
     vals["jitter_rms_s"] = JITTER_RMS
     notes.append("jitter_rms_s " + JITTER_REASON)

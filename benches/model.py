@@ -12,15 +12,14 @@ root, in $SIGNOFF_DIR:
    the codes found (code_<bus>);
 4. rx_stateye PARAMS with those codes (--c1 --c2 --tap --lvl --os --trime --trimo --trimx) gives margin_1e12_ui, eye_height_1e12_mv and the noise
    and jitter it assumed, and writes the bathtub ($SIGNOFF_DIR/bathtub.txt, for scripts/plot_bathtub.py).
-A training that ends in the sequencer's fail status is a figure, not a crash: train_us is then printed as
-rx_train's whole run (its time-out, which the time to done exceeds), train_done = 0, and the statistical eye
-is taken at the codes the failed training left.
+A training that ends in the sequencer's fail status is not a crash: it prints no train_us (so the row's figure is
+missing and the row fails), train_done = 0, train_fail_at_us and train_limit_us, and the statistical eye is taken
+at the codes the failed training left (py/ilink/modelbench.py reads rx_train's lines).
 Everything it prints is `name = value`. It exits non-zero when a step fails, or when a figure is
 missing or not a number.
 """
 
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -29,11 +28,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
-from ilink import figlines  # noqa: E402
-NUM = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
-BUSES = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
-WIDTH = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 6, "trimo": 6, "trimx": 6,
-         "lvl": 6}
+from ilink import figlines, modelbench  # noqa: E402
 SEED = 1
 
 
@@ -43,12 +38,10 @@ def fail(msg, code=1):
 
 
 def number(figs, key, who):
-    v = figs.get(key)
-    if v is None:
-        fail("%s printed no '%s = ...'" % (who, key))
-    if not NUM.match(v):
-        fail("%s printed %s = %r, not a number" % (who, key, v))
-    return float(v)
+    try:
+        return modelbench.number(figs, key, who)
+    except modelbench.BenchError as exc:
+        fail(str(exc))
 
 
 def run(cmd, cwd, log, timeout):
@@ -121,39 +114,19 @@ def main():
     if rc != 0:
         fail("rx_train failed (exit %d):\n%s" % (rc, tail(out)))
     figs = figlines.parse(out)
-    status = figs.get("status")
-    if status not in ("done", "fail"):
-        fail("rx_train printed no status = done|fail (got %r)" % status)
-    train_us = number(figs, "train_us", "rx_train")
-    limit_us = number(figs, "train_limit_us", "rx_train")
-    codes = {}
-    for bus in BUSES:
-        v = number(figs, "code_%s" % bus, "rx_train")
-        if not v.is_integer() or not 0 <= v < (1 << WIDTH[bus]):
-            fail("rx_train: code_%s = %s is not a %d-bit code" % (bus, v, WIDTH[bus]))
-        codes[bus] = int(v)
-    if status == "done":
-        print("train_us = %.4f" % train_us)
-    else:
-        # The loops never finished: the time to done is not a number. The figure printed is the length of
-        # the run that rx_train allows (its time-out), which the time to done exceeds, so the row fails as
-        # it should; the phase and the instant of the fail status are printed beside it.
-        print("# the training ended in status fail in phase %s at %.3f us: the offset loop and the tap's LMS "
-              "never both finished; train_us is printed as rx_train's whole run, %.3f us, which the time "
-              "to done exceeds" % (figs.get("fail_phase", "?"), train_us, limit_us))
-        print("train_us = %.4f" % limit_us)
-        print("train_fail_at_us = %.4f" % train_us)
-    print("train_done = %d" % (1 if status == "done" else 0))
-    for bus in BUSES:
-        print("code_%s = %d" % (bus, codes[bus]))
+    try:
+        tr = modelbench.training(figs)
+    except modelbench.BenchError as exc:
+        fail(str(exc))
+    codes = tr["codes"]
+    # a training that ended in fail prints no train_us (the row's figure is missing, so it fails), only the
+    # instant of the fail status and rx_train's whole run beside train_done = 0
+    for ln in modelbench.training_lines(tr):
+        print(ln)
     print("train_s = %.1f" % wall)
 
     # 4. statistical eye at the codes found
-    c1 = codes["c1rs"] + 8 * codes["c1cs"]
-    c2 = codes["c2rs"] + 8 * codes["c2cs"]
-    cmd = [stateye, params, "--c1", str(c1), "--c2", str(c2)]
-    for bus in ("tap", "lvl", "os", "trime", "trimo", "trimx"):
-        cmd += ["--%s" % bus, str(codes[bus])]
+    cmd = [stateye, params] + modelbench.stateye_args(codes)
     cmd += ["--bathtub", os.path.join(rundir, "bathtub.txt")]
     rc, out, wall = run(cmd, rundir, os.path.join(rundir, "rx_stateye.log"), 900)
     if rc != 0:

@@ -165,9 +165,18 @@ def test_e_pos_from_header(tmp_path):
     p = tmp_path / "deser.sp"
     p.write_text("* deser\n*   e_k is the error slicer's decision at the even instant of bit 8k+6 of the word\n.subckt x\n")
     assert charac.e_pos(str(p))[0] == 6
+    p.write_text("* deser\n*   e_k ... bit 8k+4 of the word\n")
+    assert charac.e_pos(str(p))[0] == 4
+    # no default: a header that does not say, a file that is not there, or two bits named, all fail
     p.write_text("* deser\n* no word on it\n")
-    assert charac.e_pos(str(p))[0] == 10
+    with pytest.raises(ValueError):
+        charac.e_pos(str(p))
+    with pytest.raises(ValueError):
+        charac.e_pos(str(tmp_path / "nothing.sp"))
     p.write_text("* bit 8k+6 here and bit 8k+4 there\n")
+    with pytest.raises(ValueError):
+        charac.e_pos(str(p))
+    p.write_text("* deser\nx1 a b c bit 8k+6\n")          # not in the header (a comment line)
     with pytest.raises(ValueError):
         charac.e_pos(str(p))
 
@@ -384,3 +393,129 @@ def test_op_failed_pattern():
             "could not be simulated successfully.")
     assert bench.OP_FAILED.search(seen)
     assert not bench.OP_FAILED.search("static: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 1e-8")
+
+
+# the measurements' arithmetic (py/ilink/charac.py), each with a known answer ---------------------------------
+
+def test_h1_from_holds_known_answer_and_sign():
+    m, h1 = 0.012, 0.05
+    # v = m - h1 d: the +1 holds lower the output, the -1 hold raises it
+    assert charac.h1_from_holds(m - h1, m + h1, m - h1) == pytest.approx(h1)
+    assert charac.h1_from_holds(m + h1, m - h1, m + h1) == pytest.approx(-h1)         # a sign slip shows
+    assert charac.h1_from_holds(m - 2 * h1, m + 2 * h1, m - 2 * h1) == pytest.approx(2 * h1)
+    # a slow drift over the three holds cancels (the two +1 holds averaged)
+    assert charac.h1_from_holds(m - h1 - 1e-3, m + h1, m - h1 + 1e-3) == pytest.approx(h1)
+    with pytest.raises(ValueError):
+        charac.h1_from_holds(m - h1, float("nan"), m - h1)
+
+
+def _slicer_rows(order=1):
+    tau, t0 = 3e-12, 12e-12
+    rows = []
+    for amp, ds in ((0.03, (0.020, 0.022)), (0.01, (0.008, 0.0085)), (0.003, (0.0028, 0.0031)),
+                    (0.001, (0.0009, 0.0011))):
+        for d in ds[::order]:
+            rows.append((amp, d, t0 + tau * np.log(1.0 / d), True))
+    return rows
+
+
+def test_slicer_figures_worst_clock_to_q_and_tau():
+    for order in (1, -1):
+        sens, ckq, tau, amp, bound = charac.slicer_figures(_slicer_rows(order))
+        assert amp == 0.001 and bound
+        assert sens == pytest.approx(0.0009)                                   # the least |d| of that amplitude
+        assert ckq == pytest.approx(12e-12 + 3e-12 * np.log(1 / 0.0009))        # the WORST clock-to-q, not the best
+        assert tau == pytest.approx(3e-12, rel=1e-6)
+    # the smallest amplitude fails one decision: the sensitivity is the next one up, not a bound
+    rows = _slicer_rows()
+    rows[-1] = (rows[-1][0], rows[-1][1], float("nan"), False)
+    sens, ckq, tau, amp, bound = charac.slicer_figures(rows)
+    assert amp == 0.003 and not bound and sens == pytest.approx(0.0028)
+    bad = [(a, d, c, False if a == 0.03 else ok) for a, d, c, ok in _slicer_rows()]
+    with pytest.raises(ValueError):
+        charac.slicer_figures(bad)                                              # the largest input wrong
+    flat = [(a, d, 20e-12, ok) for a, d, c, ok in _slicer_rows()]
+    with pytest.raises(ValueError):
+        charac.slicer_figures(flat)                                             # no regeneration slope
+    with pytest.raises(ValueError):
+        charac.slicer_figures([])
+
+
+def test_pulse_decayed():
+    x = np.arange(1280) * 5e-12
+    v = x / 50e-12 * np.exp(-x / 50e-12)
+    pk, tail = charac.pulse_decayed(v)
+    assert pk == pytest.approx(np.exp(-1), rel=1e-3) and tail < 1e-6
+    slow = x / 2e-9 * np.exp(-x / 2e-9)                 # still at 28 % of its peak at the end
+    with pytest.raises(ValueError):
+        charac.pulse_decayed(slow)
+    with pytest.raises(ValueError):
+        charac.pulse_decayed(v[:10])
+    with pytest.raises(ValueError):
+        charac.pulse_decayed(np.zeros(100))
+
+
+def test_worst_noise_is_the_largest():
+    assert charac.worst_noise({"min": 1.1e-3, "mid": 1.3e-3, "max": 1.5e-3}) == (1.5e-3, "max")
+    assert charac.worst_noise({"min": 1.5e-3, "mid": 1.3e-3, "max": 1.1e-3}) == (1.5e-3, "min")
+    with pytest.raises(ValueError):
+        charac.worst_noise({})
+    with pytest.raises(ValueError):
+        charac.worst_noise({"min": 1e-3, "mid": float("nan")})
+
+
+def test_threshold_and_offset_keeps_the_mid_code():
+    codes = np.arange(64)
+    thr = 2.65e-3 + 1.1e-3 * (codes - 32)
+    shift, off = charac.threshold_and_offset(thr, 1.25)
+    assert shift[32] == 0.0 and shift[63] == pytest.approx(1.1e-3 * 31)
+    assert off == pytest.approx(-2.65e-3 / 1.25)                       # kept, at the summer input, the model's sign
+    assert charac.threshold_and_offset(thr, 2.5)[1] == pytest.approx(off / 2)
+    assert charac.threshold_and_offset(-thr, 1.25)[1] == pytest.approx(-off)
+    # the model's even slicer: y + sum_k off - shift > 0 decides at y = thr (the measured threshold itself)
+    assert np.allclose(shift - 1.25 * off, thr)
+    with pytest.raises(ValueError):
+        charac.threshold_and_offset(thr, 0.0)
+    with pytest.raises(ValueError):
+        charac.threshold_and_offset(thr[:20], 1.25)
+    bad = thr.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        charac.threshold_and_offset(bad, 1.25)
+
+
+def test_through_known_answer_order_and_inputs():
+    cur = 1e-5 * np.arange(64) * (1 + 0.004 * np.arange(64))
+    y_all = 0.3 * cur / cur[-1] - 0.02 * (cur / cur[-1]) ** 2 + 1e-3
+    run = [1, 32, 63]
+    out = charac.through(cur[run], y_all[run], cur)
+    assert np.allclose(out, y_all, atol=1e-12)                          # a quadratic through three codes
+    assert np.allclose(charac.through(cur[run[::-1]], y_all[run[::-1]], cur), y_all, atol=1e-12)
+    assert np.allclose(charac.through(cur[run], 2 * y_all[run], cur), 2 * y_all, atol=1e-12)
+    lin = charac.through(cur[[1, 63]], y_all[[1, 63]], cur)             # two codes: a straight line
+    assert lin[1] == pytest.approx(y_all[1]) and lin[63] == pytest.approx(y_all[63])
+    with pytest.raises(ValueError):
+        charac.through(cur[[1]], y_all[[1]], cur)
+    with pytest.raises(ValueError):
+        charac.through(cur[run], y_all[run][:2], cur)
+    with pytest.raises(ValueError):
+        charac.through(cur[[5, 5, 63]], y_all[[5, 5, 63]], cur)         # run points that do not spread
+    with pytest.raises(ValueError):
+        charac.through(cur[run], np.array([1.0, np.nan, 2.0]), cur)
+
+
+def test_pulse_deck_drives_the_lane_transmitter_amplitude(tmp_path):
+    from ilink import pwl
+    bench = _bench()
+    assert bench.TX_AMP == pytest.approx(2 * pwl.TX_LEG_EMF)            # differential EMF, both legs
+    env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice")}
+    text, _ = bench.deck_pulse(env)
+    legs = {}
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0] in ("vtx_vic_p", "vtx_vic_n"):
+            vals = [float(x) for x in ln[ln.index("pwl(") + 4:ln.rindex(")")].split()[1::2]]
+            legs[f[0]] = vals
+    # each leg swings by the lane transmitter's leg EMF, in opposite directions
+    assert max(legs["vtx_vic_p"]) == pytest.approx(pwl.TX_LEG_EMF)
+    assert min(legs["vtx_vic_n"]) == pytest.approx(-pwl.TX_LEG_EMF)

@@ -9,7 +9,9 @@
 - ``decisions(...)``: clock-to-q and settled level of each decision of a slicer run.
 - ``dfe_loop(...)``: from a clock edge to a waveform settled within a fraction of its step.
 - ``e_pos()``: which bit of each 8-bit group of q the error decision e_k is, from the
-  deserialiser's structure.
+  deserialiser's header (no default: a header that does not say fails).
+- ``h1_from_holds``, ``slicer_figures``, ``pulse_decayed``, ``worst_noise``, ``threshold_and_offset``: the
+  figures of the characterisation's decks from their waveforms' readings (benches/charac.py).
 - ``write_params`` / ``read_params``: the parameter file (keys, list lengths, numbers checked).
 - ``dac_sweep(table, n, sign)``: a DAC's current per code from a DC sweep of its code (codes and
   monotonicity checked); ``scale_by_current(fig, cur, code)``: a figure proportional to that current at
@@ -164,25 +166,25 @@ def settle_time(t, v, t_edge, t_final0, t_final1, frac):
 def e_pos(deser_path=None):
     """Which serial bit of each word's 8-bit group the error decision e_k is: e_k is bit 8k + e_pos.
 
-    Read from the deserialiser's header ("... bit 8k+N ..."); when the header does not say, the value
-    derived from its structure at the time this was written (10) is returned, and the note says so."""
+    Read from the deserialiser's header ("... bit 8k+N ..."), the figure its start-up bench
+    (benches/blocks/startup.sp, e_err_s: e_k against q[8k+N] of the same word) checks in simulation.
+    Raises ValueError when the file is missing, or its header names no such bit or more than one: there is
+    no default."""
     if deser_path is None:
         deser_path = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
                                   "parents", "deser.sp")
-    hdr = ""
-    if os.path.isfile(deser_path):
-        hdr = "\n".join(ln for ln in open(deser_path) if ln.startswith("*"))
+    if not os.path.isfile(deser_path):
+        raise ValueError("e_pos: no deserialiser file %s" % deser_path)
+    hdr = "\n".join(ln for ln in open(deser_path) if ln.startswith("*"))
     m = re.findall(r"bit\s+8k\s*\+\s*(\d+)", hdr)
-    if m:
-        vals = sorted(set(int(x) for x in m))
-        if len(vals) != 1:
-            raise ValueError("the deserialiser's header names more than one e_pos: %s" % vals)
-        return vals[0], ("e_pos: from the deserialiser's header (parents), which says e_k is the error slicer's "
-                         "decision at bit 8k+%d of the word" % vals[0])
-    note = ("e_pos: the deserialiser's header does not say which bit e_k is; derived from its structure (the "
-            "error latch on c125i, the data's stage 2 on c125q, both read by the CMOS on c125q's falling edge): "
-            "e_k is bit 8k+10; not from a run")
-    return 10, note
+    if not m:
+        raise ValueError("e_pos: the deserialiser's header (%s) names no bit 8k+N for e_k" % deser_path)
+    vals = sorted(set(int(x) for x in m))
+    if len(vals) != 1:
+        raise ValueError("the deserialiser's header names more than one e_pos: %s" % vals)
+    return vals[0], ("e_pos: from the deserialiser's header (parents), which says e_k is the error slicer's "
+                     "decision at bit 8k+%d of the word (its start-up bench compares e_k with q[8k+%d] in "
+                     "simulation, e_err_s); not from a run of this characterisation" % (vals[0], vals[0]))
 
 
 def _fmt(v):
@@ -205,7 +207,9 @@ def write_params(path, env, vals, notes, timings, total_s, run_cmd=None, commit=
     vals = dict(vals)
     vals.setdefault("corner", env["corner"])
     vals.setdefault("ui_s", 100e-12)
-    for k in ("off_buf_v", "off_even_v", "off_odd_v", "off_err_v", "agg_bit_phase", "agg_edge_offset_s"):
+    # the slicers' offsets are measured (no default); the buffer's is inside os_v; the aggressor's alignment is the
+    # model's own (rx_stateye finds it)
+    for k in ("off_buf_v", "agg_bit_phase", "agg_edge_offset_s"):
         vals.setdefault(k, 0)
     missing = [k for k in ORDER if k not in vals]
     if missing:
@@ -492,3 +496,93 @@ def scale_by_current(fig_at, cur, code):
     if not abs(cur[code]) >= 0.1 * np.max(np.abs(cur)) or cur[code] == 0:
         raise ValueError("scale: the current at code %d (%.4e A) is too small to scale by" % (code, cur[code]))
     return fig_at * cur / cur[code]
+
+
+# the measurements' arithmetic (the bench's decks give the waveforms; these give the figures) ---------------
+
+def h1_from_holds(v_plus_a, v_minus, v_plus_b):
+    """h1 from the even summer's output held with the odd decision at +1, then -1, then +1 again.
+
+    The output is v = m - h1 d (a previous 1 lowers it): h1 = (v(-1) - v(+1)) / 2, with v(+1) the mean of the
+    two +1 holds (a slow drift cancels). Raises on a value that is not finite."""
+    vals = np.array([v_plus_a, v_minus, v_plus_b], dtype=float)
+    if vals.shape != (3,) or not np.all(np.isfinite(vals)):
+        raise ValueError("h1: the three holds must be finite numbers")
+    return float((vals[1] - (vals[0] + vals[2]) / 2) / 2)
+
+
+def slicer_figures(rows):
+    """The slicer's figures from its decisions: rows of (pad amplitude, |d| at the edge, clock-to-q, resolved right).
+
+    The sensitivity is the smallest amplitude from which every larger one resolved right at every decision; its
+    figures are the least |d| among that amplitude's decisions and the WORST (largest) clock-to-q among them. tau is
+    the slope of clock-to-q against ln(1/|d|) over the decisions of the three smallest amplitudes that passed.
+    Returns (sens_v, ckq_s, tau_s, sens_amp, bound): bound is True when the sensitivity is the smallest amplitude
+    tried. Raises when the largest amplitude failed, fewer than two amplitudes passed, a figure is not finite or
+    tau is not positive."""
+    rows = [(float(a), float(d), float(c), bool(ok)) for a, d, c, ok in rows]
+    if not rows:
+        raise ValueError("slicer: no decisions")
+    amps = sorted(set(r[0] for r in rows), reverse=True)
+    passing = [a for a in amps if all(r[3] for r in rows if r[0] == a)]
+    if not passing or passing[0] != amps[0]:
+        raise ValueError("slicer: decisions wrong at the largest test input (%s)" % rows)
+    sens_amp = amps[0]
+    for am in amps:
+        if am in passing:
+            sens_amp = am
+        else:
+            break
+    sel = [r for r in rows if r[0] == sens_amp]
+    sens_v = min(r[1] for r in sel)
+    ckq = max(r[2] for r in sel)
+    small = [r for r in rows if r[0] in passing[-3:]]
+    if len(set(r[0] for r in small)) < 2:
+        raise ValueError("slicer: fewer than two amplitudes passed, no regeneration slope")
+    x = np.log(1.0 / np.array([r[1] for r in small]))
+    y = np.array([r[2] for r in small])
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.isfinite(sens_v) and np.isfinite(ckq)):
+        raise ValueError("slicer: a figure is not finite")
+    tau = float(np.polyfit(x, y, 1)[0])
+    if not tau > 0:
+        raise ValueError("slicer: clock-to-q does not grow as the input falls (slope %.3g s)" % tau)
+    return sens_v, ckq, tau, sens_amp, sens_amp == amps[-1]
+
+
+def pulse_decayed(vic, frac=0.02, n_tail=20):
+    """Checks that a pulse response has decayed: the largest |v| of its last n_tail points is at most frac of its
+    peak |v|. Returns (peak, tail); raises ValueError otherwise, or on a list too short or not finite."""
+    vic = np.asarray(vic, dtype=float)
+    if vic.ndim != 1 or vic.size <= n_tail or not np.all(np.isfinite(vic)):
+        raise ValueError("pulse: the response is too short or not finite")
+    pk = float(np.max(np.abs(vic)))
+    tail = float(np.max(np.abs(vic[-n_tail:])))
+    if not pk > 0:
+        raise ValueError("pulse: the response is zero")
+    if tail > frac * pk:
+        raise ValueError("pulse: the response has not decayed by its end (%.3g of its peak)" % (tail / pk))
+    return pk, tail
+
+
+def worst_noise(vals):
+    """The largest of the input-referred noise figures {tag: V rms} (the worst code), with its tag."""
+    if not vals:
+        raise ValueError("noise: no figures")
+    for k, v in vals.items():
+        if not (np.isfinite(v) and v > 0):
+            raise ValueError("noise: figure %s is %r, not a positive number" % (k, v))
+    tag = max(vals, key=lambda k: vals[k])
+    return float(vals[tag]), tag
+
+
+def threshold_and_offset(thr, sum_k, mid=32):
+    """A slicer's thresholds at d per code (thr, V at the summer output) as the model takes them: the shift from the
+    mid code's threshold per code (thr - thr[mid]), and the mid code's threshold kept as the slicer's offset,
+    referred to the summer input with the sign of the model's off_*_v (the slicer decides y + sum_k * off - shift,
+    so off = -thr[mid] / sum_k). Raises on a non-finite threshold or a summer gain that is not positive."""
+    thr = np.asarray(thr, dtype=float)
+    if thr.ndim != 1 or not 0 <= mid < thr.size or not np.all(np.isfinite(thr)):
+        raise ValueError("threshold: a list of finite thresholds holding the mid code is needed")
+    if not (np.isfinite(sum_k) and sum_k > 0):
+        raise ValueError("threshold: the summer's gain must be positive (%r)" % sum_k)
+    return thr - thr[mid], float(-thr[mid] / sum_k)
