@@ -150,3 +150,30 @@ Block benches after the change (uncommitted tree on top of 015dded, schematic):
   uncommitted tree on top of 015dded, schematic): tt 0 errors in 576 bits, eyes 80.09 / 75.76 mV,
   64.97 mA from vcc (71.93 before), 16.61 pJ/bit; ss_hot 0 errors in 576 bits, eyes 61.64 / 57.73 mV,
   60.29 mA (66.85 before) (Design failures, "The lane's energy and cost: attempt 1 after the repairs").
+
+## Clocked tail with the clocks static (ss_cold)
+An op run of single cml_latch copies, data held at +-0.3 V, clock held high (transparent) and low (hold),
+vb from the real bias block (100 uA at iref) and, beside it, from the benches' stand-in; the kit
+models' internal junctions (run folder decks with signoff's header of each corner, uncommitted tree on
+top of 0b45a2c, schematic):
+
+| corner | qt Vbc full speed / low current | clock pair's on device Vbc | data on device Vbc | hold on device Vbc | tail drop on re, real bias / stand-in (full speed) |
+|---|---|---|---|---|---|
+| tt | 0.184 / 0.125 | 0.075 to 0.188 | 0.321 | 0.277 | 0.201 / 0.201 V |
+| ss_hot | 0.077 / 0.004 | 0.099 | 0.346 | 0.297 to 0.345 | 0.216 / 0.191 V |
+| ss_cold | **0.540 / 0.483** | 0.077 to 0.209 | 0.361 | 0.312 | 0.226 / 0.207 V |
+| ff_cold | 0.200 / 0.151 | 0.057 | 0.294 | 0.255 to 0.294 | 0.186 / 0.209 V |
+
+At ss_cold the tail's collector sits two Vbe (the clock follower's and the clock pair's, about 0.93 V
+each) under the clock's top (vcc = 2.375 V), 0.59 V, while its base is vb = 1.13 V: Vbc 0.54 V. That
+is under the limit these notes use (knee - 0.1 V = 0.62 V at ss_cold, docs/notes/bias.md) and over the
+conventions' 0.3 V. Three HBT levels below a level-A input cannot all keep 0.3 V there: the data
+pair's emitters sit at about vcc - 0.15 - 0.95 = 1.28 V, so a clock pair within 0.3 V has its base at
+most 1.58 V and its emitters at 0.63 V, and an npn13G2 tail needs its base a Vbe plus the emitter
+resistor's drop above ground (about 1.0 V or more at -40 C): 0.37 V at the least. A lower vb for these
+stacks cannot be lower than that, so it does not reach 0.3 V either; what would: a tail that needs no
+Vbe (an lv NMOS source, whose gate bias the latch's ports do not carry today), or one level fewer (the
+clock steering the tail currents). Not changed in this revision.
+The "25 % droop at ss_hot" is mostly the benches' vb stand-in: with the real bias block the full-speed
+tail's drop on re is 0.216 V at ss_hot against 0.201 V at tt (it rises with the wcs rppd as the bias
+block's r1 does), while the stand-in's ideal 0.25 V gives 0.191 V.

@@ -20,9 +20,12 @@ currents enter its loads, so offset is cancelled without touching the CTLE's res
   RL = 180 ohm: 180 / (86.8 + 83) = 1.06 (+0.5 dB); the midpoint resistors take 2.5 % of the
   input from ctle2's 125 ohm, so the bench reads +0.36 dB at tt. re' rises with temperature (1.18 Rd
   at ss_hot, 0.78 Rd at ff_cold), which is the gain's spread over the corners (-0.25 to +0.83 dB).
-- os_dac figure: +-200 uA differential gives +-35 mV differential at the output at tt
-  (+-32 mV at ff_cold with the -10 % resistor corner, +-38.6 mV at ss_hot).
-- Output common mode: vcc - (1.25 mA + 0.15 mA of os_dac) * 180 ohm = vcc - 0.25 V at tt.
+- os_dac figure: the os_dac of that bench run steered +-200 uA differential, which gave +-35 mV
+  differential at the output at tt (+-32 mV at ff_cold with the -10 % resistor corner, +-38.6 mV at
+  ss_hot). Today's os_dac steers 400 uA (+-400 uA differential at codes 0 and 127, 0.21 mA a side at
+  mid code): about +-70 mV at tt by the same ratio (not rerun here).
+- Output common mode: vcc - (1.25 mA + 0.21 mA of os_dac) * 180 ohm = vcc - 0.26 V at tt (vcc - 0.25 V
+  with the 0.15 mA a side of the earlier os_dac).
 - Non-inverting; the delay is a few ps (one pole near 17 GHz).
 - Sizes that follow from a formula are `.param` lines in the block, each with its formula.
 
@@ -65,8 +68,8 @@ corner's saturation knee, which the bias bench prints: 0.64 / 0.51 / 0.72 / 0.72
 | ss_cold | 1.235 V (input pair) | 0.515 V | 0.444 V (0.62 V) | 2.63 mA |
 | ff_cold | 1.260 V (tail; 1.4 V) | 0.542 V | 0.388 V (0.62 V) | 2.68 mA |
 
-Current from vcc: 2.52 mA at tt (2.35 to 2.68 mA over the corners), plus the os_dac's 0.3 mA through
-the loads. The largest Vbc is an input device at the peak of the sweep (base up, its collector down);
+Current from vcc: 2.52 mA at tt (2.35 to 2.68 mA over the corners), plus the os_dac's current through
+the loads (0.3 mA in that run; 0.42 mA with today's os_dac). The largest Vbc is an input device at the peak of the sweep (base up, its collector down);
 ss_hot has the least margin, 26 mV under its limit. In the ctle bench's chain
 (0.8 Vppd at the pads, the buffer sees at most 0.6 Vppd) the tails reach 1.25 V at ff_cold (1.37 V
 before Rt; a copy of the chain deck outside the repository, codes 0/0, 37/37 and 63/63).
