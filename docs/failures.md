@@ -1167,3 +1167,16 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   Fix: the tap range, tap_dac K 12 -> 2 (h1 at code 63 0.31 V -> 53 mV at tt, 45 mV at ss_hot), its
   cascode Nx=4 -> 1: Vbc at most 0.399 / 0.393 / 0.434 / 0.402 V, Vce 0.41 to 1.34 V at every corner.
   The conventions' stricter 0.3 V is not met by the main pair even at code 0 (0.34 to 0.39 V): open.
+
+- **cml_latch: the clocked tail's base-collector junction forward by 0.54 V at ss_cold with the clocks
+  static (not repaired).** Seen: op runs of single cml_latch copies (data and clock held, vb from the
+  real bias block), run folder decks with signoff's header of each corner, uncommitted tree on top of
+  0b45a2c, schematic: qt's internal Vbc 0.540 V (full speed) and 0.483 V (low current) at ss_cold, 0.20 V
+  or less at the other corners; under the knee rule (0.62 V at ss_cold), over the conventions' 0.3 V.
+  Cause: three HBT levels under a level-A input at vcc = 2.375 V and -40 C: the tail's collector is two
+  Vbe (0.93 V each) under the clock's top, its base at vb = 1.13 V; a tail of npn13G2 needs its base a
+  Vbe above its emitter resistor's drop, so no lower vb reaches 0.3 V (0.37 V at the least with the
+  clock pair itself at 0.3 V). The tail current does not droop 25 % at ss_hot with the real bias (re
+  drop 0.216 V against 0.201 V at tt); the benches' vb stand-in gives 0.191 V there. Next step: a tail
+  that needs no Vbe (an lv NMOS source with a gate bias the latch's ports would have to carry) or one
+  level fewer.
