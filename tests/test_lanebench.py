@@ -395,3 +395,21 @@ def test_e_alignment_against_the_structure():
         assert lb.e_alignment_lines(order) == ["e_align_ui = -2.10"]
     with pytest.raises(ValueError):
         lb.e_alignment_lines([a, {"e_align_ui": float("nan")}])
+
+
+@pytest.mark.parametrize("env, args, name", [({"LANE_TAP": "3"}, [], "LANE_TAP"),
+                                             ({"LANE_SEGMENTS": ""}, [], "LANE_SEGMENTS"),
+                                             ({}, ["--extra-include", "x.sp"], "--extra-include"),
+                                             ({}, ["--fixed-codes"], "--fixed-codes"),
+                                             ({}, ["--model-dir", "m"], "--model-dir")])
+def test_lane_bench_refuses_in_a_signed_run(tmp_path, env, args, name):
+    """benches/lane.py itself, with SIGNOFF_DIR set: exit 2 before anything runs, naming what it refused."""
+    import subprocess
+    import sys
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    e = {k: v for k, v in os.environ.items() if not k.startswith("LANE_")}
+    e.update(env, SIGNOFF_DIR=str(tmp_path))
+    p = subprocess.run([sys.executable, os.path.join(root, "benches", "lane.py")] + args, env=e,
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode == 2 and name in p.stderr and "refused" in p.stderr
+    assert os.listdir(tmp_path) == []
