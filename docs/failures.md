@@ -1180,3 +1180,46 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   drop 0.216 V against 0.201 V at tt); the benches' vb stand-in gives 0.191 V there. Next step: a tail
   that needs no Vbe (an lv NMOS source with a gate bias the latch's ports would have to carry) or one
   level fewer.
+
+## Characterisation without the whole-circuit nodeset, and at ss_hot: attempt 3 of the ss_hot model bench (not met)
+- Aim: no deck depends on an operating point found from a whole-circuit .nodeset (a latch that is only a load
+  gets a .nodeset on its two output nodes at a stated decision; the latches and the DFE loop run transients
+  from a stated start), and the model bench runs through at ss_hot. Runs: single decks by hand with ngspice,
+  one core each (cores 2 and 3), each deck written by benches/charac.py's own deck functions at fc3e3a3 on
+  the netlist of `signoff sim signoff/ilinkctlerx.toml model --corner tt` at fc3e3a3 (committed tree,
+  schematic), with that run's header and the same header's lines set to the ss_hot, ss_cold and ff_cold
+  corners of the locked list (models, .temp, vdd, vddl).
+- Seen, the noise deck (whole dfe, clocks held, no deserialiser) with a .nodeset on the three holding
+  latches' outputs alone (the even and error slaves' q at +1, the odd master's mp/mn at +1): no operating
+  point at tt and at ss_hot (plain Newton met "The temperature limiting function received NaN", then dynamic
+  and true gmin stepping, source stepping and ngspice's transient op failed: 5.5 min of CPU a deck).
+- Seen, one slicer alone at ss_hot (its input through 200 ohm from a source at +10 mV, clocks held, output
+  loaded by 5 kohm): with no .nodeset Newton found the held slave at +0.280 V; with a .nodeset on q_p/q_n at
+  either decision (also at the exact values of that solution) Newton ended at the slave's symmetric point
+  (q = -4 uV), the unstable one. So a .nodeset on a latch's outputs alone does not give ngspice 45 the stated
+  decision.
+- Seen, what stops Newton at ss_hot is not a latch: plain Newton (gmin and source stepping off) fails at
+  ss_hot as soon as os_dac sits at ugbuf's outputs (bias, rx_term, ctle1, ctle2, ugbuf alone converge; with
+  os_dac the NaN), and fails there also from a .nodeset of every node at that circuit's own operating point
+  (found by dynamic gmin stepping in 1.9 s). Decks without a latch (ac, dc_os, the DAC decks) converge at
+  ss_hot only by gmin stepping. With a latch that holds, gmin stepping fails at every corner tried (the
+  latch is symmetric at large gmin and the continuation meets its bifurcation as gmin falls), even from
+  the exact operating point with the latches held (the noise deck at ss_hot: 10 min, stopped by hand).
+- Seen, a start with `.ic` on the three holding latches' outputs alone (no uic: ngspice's transient
+  operating point holds those six nodes): the noise deck's circuit found its operating point at ss_hot by
+  dynamic gmin stepping in 26 s, but not at tt (gmin and source stepping and the transient op failed, 44 s;
+  also with noopiter and with gmin 1e-10). The slicer sensitivity deck (the deserialiser's first stage on
+  the outputs: ten latches hold at t = 0, each given `.ic` at +1) found none at tt or at ss_hot ("singular
+  matrix" at the even slave's hold device at tt, 1.7 to 1.9 min each).
+- Cause: ngspice 45's Newton at 125 C meets a NaN in the HBTs' self-heating from any start, so the
+  operating point must come from gmin stepping, which a holding latch stops; no ngspice option tried (itl1
+  1000, rshunt 1e9, gmin 1e-10, noopiter, an optran line) changed that. The linear decks (.ac, .noise) need
+  that operating point, so .noise at the summer with the slicers as its load has no operating point at
+  ss_hot by any start tried.
+- Not fixed: the decks keep the settling pass and its nodeset (tt, ss_cold, ff_cold run through with it);
+  ss_hot's slicer and noise decks still find no operating point, so the model bench and the lane run no
+  bits there (training_time, margin_1e12 and the lane's rows at ss_hot pending). This is the third failed
+  attempt at the ss_hot model bench (after 660986b and 9ddd172, the entries above). Left to try: a noise
+  deck whose slicers' latches are monostable by construction during the continuation (not found with a
+  static clock: every static clock level leaves one latch of each slicer holding); a newer ngspice whose
+  VBIC self-heating survives the first Newton step at 125 C.
