@@ -1070,7 +1070,7 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   number, train_done 1, codes within their widths, the offset within one UI), the error threshold, the
   transmitters' waveforms, the summers and their analysis (the error check on the even summer), the worst AMI
   segment, the sampling phase and the refusals of a signed run; benches/lane.py calls them and keeps its
-  analog vectors and their names in one list. tests/test_lanebench.py (27 tests, with benches/lane.py loaded:
+  analog vectors and their names in one list. tests/test_lanebench.py (with benches/lane.py loaded:
   its deck, analyse_segment on written digital.txt / analog.txt files of known content, run_model_bench on a
   written model bench folder) and new cases in tests/test_lanemeas.py (latencies 40, 150 and 20 UI against
   the compare's window, every figure line), test_lanefig.py, test_model.py and test_ami.py. Each of 38 slips,
@@ -1110,7 +1110,8 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   number of clock periods. So the model's phase is the lane's, modulo UI. The lane's even slicers decide at
   the rising crossings of k5i (the clock buffer's outputs in rx_slice): the ck5i source crosses 10 ps after its
   delay (CK_SRC_PS), the pins 0.4 ps after the source and k5i 10.0 ps after the pins once the bias has
-  settled (9.8 to 11.8 ns; before 8.8 ns, with the bias still rising, k5i crossed 55 to 60 ps after the pins).
+  settled (9.2 to 11.8 ns, k5i at 0.28 V of its 0.3 V swing by 11.5 ns; before 8.5 ns the buffer is not yet
+  biased and its outputs carry 10 mV of the clock fed through, crossing 55 to 60 ps after the pins).
   Run: benches/lane.py's run_segment on the fixed codes, 40 bits (to 12 ns), ck5i delay 20 ps, tt, the header
   and netlist that `signoff sim signoff/ilinkctlerx.toml lane --corner tt` wrote from the uncommitted tree on
   top of fc3e3a3 (clkbuf unchanged there but its comments), schematic, `taskset -c 6`, about 4 CPU minutes.
