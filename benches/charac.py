@@ -29,13 +29,15 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
   its AC at 36/36 -> buf_*, sum_* (one-pole fits);
 - dc_os: ugbuf's output at os codes 1, 64, 127 (no slicers: a DC sweep);
 - static: one transient of the whole dfe with the clocks held: h1 at tap code TAP_H1 (the odd slicer's decision
-  set to +1, -1, +1 by single clock pulses and held), then the even and error slicers' thresholds at d at trim /
-  level codes 1, 32, 63 (pad levels held in turn);
+  set to +1, -1, +1 by single clock pulses and held), then each slicer's threshold at d (pad levels held in turn):
+  the even and odd slicers' at trim codes 1, 16, 32, 48, 63, the error slicer's at level codes 8, 32, 56 and at its
+  own trim codes 1, 32, 63 (THR_GROUPS); each slicer's threshold at its mid code is kept as its offset (off_*_v),
+  the shifts from it per code are trim_v, trimo_v, trimx_v and lvl_v;
 - dacs_os, dacs_trim_lvl, dc_tap: each DAC alone, its outputs held at its loads' voltages, its output current at
   every code: os, trim and level codes stepped in transients (each holds a code 2.8 / 5.6 ns and its settling is
   checked), the tap DAC in a DC sweep (DC_DACS: from no current its code steps settle over many ns); the per-code
   lists are the run codes' figures interpolated through the current (tap: h1 at TAP_H1 scaled by the current)
-  -> os_v, tap_v, trim_v, lvl_v;
+  -> os_v, tap_v, trim_v, trimo_v, trimx_v, lvl_v;
 - pulse: the channel's pulse responses at the pads (transient, the lane's transmitter; the pads, ctle1 and ctle2
   as its load) -> pulse_*;
 - slicer_sens: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s;
@@ -45,7 +47,8 @@ The noise, static and slicer decks need a DC operating point of the whole dfe wi
 latches hold and gmin / source stepping find none: each first runs a settling pass (deck_settle: the same circuit
 from zero, supplies ramped, one clock pulse on a tip level at the pads so that every latch holds a decision,
 25 ns), whose node voltages at its end are the .nodeset of every node of the deck proper (run_settled).
-e_pos comes from the deserialiser's structure (parents), jitter_rms_s is assumed (see JITTER_*).
+e_pos comes from the deserialiser's header (parents; a header that names no bit fails the run), jitter_rms_s is
+assumed (see JITTER_*).
 
 The measurements are independent and run side by side, at most two ngspice runs (one thread each) at a time, and
 no more than the CPUs this process may use (CHARAC_JOBS sets another count); the log gives each run's wall and CPU
@@ -586,6 +589,19 @@ THR_CODES = (1, 32, 63)          # trim codes run at the even slicer
 # beyond the summer's output swing (-0.30 .. +0.26 V with +-0.45 V at the pads), so that no pad level crossed it;
 # codes 8 and 56 stay within it (about +-0.21 V at tt), the codes beyond come from the DAC's current
 LVL_CODES = (8, 32, 56)
+# the threshold slots' codes, a group of pad levels each: the even and odd trims at five codes, the level at
+# LVL_CODES with the error slicer's trim at mid, then the error slicer's own trim at 1 and 63 with the level at mid
+# (each slicer's trim DAC and preamplifier are its own, so the three run side by side in the same slots)
+THR_GROUPS = (
+    {"trime": 1, "trimo": 1, "lvl": LVL_CODES[0], "trimx": 32},
+    {"trime": 32, "trimo": 32, "lvl": LVL_CODES[1], "trimx": 32},
+    {"trime": 63, "trimo": 63, "lvl": LVL_CODES[2], "trimx": 32},
+    {"trime": 16, "trimo": 16, "lvl": 32, "trimx": 1},
+    {"trime": 48, "trimo": 48, "lvl": 32, "trimx": 63},
+)
+# (figure, the groups it is read in, the summer output's column, the slicer's preamplifier column, the bus)
+THR_READS = (("trim", (0, 1, 2, 3, 4), 0, 1, "trime"), ("trimo", (0, 1, 2, 3, 4), 3, 4, "trimo"),
+             ("lvl", (0, 1, 2), 0, 2, "lvl"), ("trimx", (3, 1, 4), 0, 2, "trimx"))
 # h1 is measured at one tap code, TAP_H1, held from the deck's start (its settling pass brings the tap DAC up):
 # the tap DAC follows a code step only over several ns (at tt, after 1 ns at code 0 no h1 at all within 3 ns at
 # codes 21 to 63; from code 1 up to 63 in 1.5 ns steps still moving by 10 %% a slot), so h1 per code is h1 at TAP_H1
@@ -654,10 +670,10 @@ def static_schedule(t_first=0.3e-9):
         t += T_DEC
         slots.append(("tap", (k, sign), t, t + T_TAP, {}, 0.0))
         t += T_TAP
-    for i, cd in enumerate(THR_CODES):
+    for i, grp in enumerate(THR_GROUPS):
         for j, lev in enumerate(THR_LEVELS):
             t1 = t + (T_THR_SETTLE if j == 0 else 0.0) + (T_TAP_OFF if i == j == 0 else 0.0) + T_THR_LEVEL
-            slots.append(("thr", (i, j), t, t1, {"trime": cd, "trimo": cd, "lvl": LVL_CODES[i], "tap": TAP_IDLE}, float(lev)))
+            slots.append(("thr", (i, j), t, t1, dict(grp, tap=TAP_IDLE), float(lev)))
             t = t1
     return slots, t
 
@@ -675,7 +691,7 @@ def deck_static(env, t_first=0.3e-9, uic=False):
     pad = Pwl(0.0)
     ck = Pwl(0, edge=20e-12)
     for kind, idx, t0, t1, cset, lev in slots:
-        for bus in ("trime", "trimo", "lvl", "tap"):
+        for bus in ("trime", "trimo", "trimx", "lvl", "tap"):
             cd = cset.get(bus, codes[bus])
             for k in range(dict(BUSES)[bus]):
                 bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
@@ -895,7 +911,7 @@ def meas_codes(env, rd, log):
     for key, col in (("itap", 5), ("ite_p", 6), ("ite_n", 7), ("itx_p", 8), ("itx_n", 9)):
         vn[key] = float(np.interp(t_op, t, a[:, col]))
     nl = THR_LEVELS.size
-    th = np.zeros((len(THR_CODES), nl, 5))              # [code, level, (se, trim nodes, level nodes, so, odd trim nodes)]
+    th = np.zeros((len(THR_GROUPS), nl, 5))              # [code, level, (se, trim nodes, level nodes, so, odd trim nodes)]
     holds = []
     decs = {}
     for kind, idx, t0, t1, cset, lev in slots:
@@ -923,9 +939,11 @@ def meas_codes(env, rd, log):
         raise ng.RunError("static: %s" % exc) from None
     drift = max(abs(h[1] - h[3]) for h in holds)
     thr_run = {}
-    for key, xcol, col, codes_run in (("trim", 0, 1, THR_CODES), ("lvl", 0, 2, LVL_CODES), ("trimo", 3, 4, THR_CODES)):
+    thr_codes = {}
+    for key, groups, xcol, col, bus in THR_READS:
         vals = []
-        for j, cd in enumerate(codes_run):
+        thr_codes[key] = [THR_GROUPS[g][bus] for g in groups]
+        for j, cd in zip(groups, thr_codes[key]):
             x = th[j, :, xcol]
             o = np.argsort(x)
             try:
@@ -995,9 +1013,8 @@ def meas_codes(env, rd, log):
     }
     # each slicer's threshold at d per code (the run codes' figures through the DAC's current), absolute: the mid
     # code's threshold is the slicer's offset (threshold_and_offset, in main with the summer's gain)
-    for key, dac in (("trim", "trim"), ("lvl", "lvl"), ("trimo", "trim")):
-        res["_thr_" + key] = charac.through(cur[dac][list(LVL_CODES if key == "lvl" else THR_CODES)], thr_run[key],
-                                            cur[dac])
+    for key, dac in (("trim", "trim"), ("lvl", "lvl"), ("trimo", "trim"), ("trimx", "trim")):
+        res["_thr_" + key] = charac.through(cur[dac][thr_codes[key]], thr_run[key], cur[dac])
     res["_notes"] = [
         "os_v, tap_v, trim_v, lvl_v: each DAC alone gives its output current at every code with its outputs held at "
         "the voltages of its loads (%s: in transients, decks %s, each code held %s ns, the current the mean "
@@ -1014,17 +1031,19 @@ def meas_codes(env, rd, log):
             ", ".join(TRAN_DACS), ", ".join("dacs_" + "_".join(g) for g in TRAN_GROUPS), "/".join("%.1f" % (T_DAC * (1 if k == "os" else 2) * 1e9) for k in TRAN_DACS),
             settle, list(OS_CODES), MID_CTLE, MID_CTLE, TAP_H1, DEC_AMP,
                                                               qswing, drift * 1e3, TAP_H1,
-                                                              "%s / %s" % (list(THR_CODES), list(LVL_CODES)),
+                                                              "%s / %s" % (thr_codes["trim"], list(LVL_CODES)),
                                                               THR_LEVELS.size, T_THR_LEVEL * 1e9),
         "os_v at codes %s in the chain: %s V; h1 at tap code %d: %.4e V" % (
             list(OS_CODES), ", ".join("%.4e" % x for x in os_run), TAP_H1, h1_at),
         "thresholds at d at trim codes %s: %s V (even slicer), %s V (odd slicer, at the odd summer's output, its own "
-        "trim DAC at the same codes, tap 0); at level codes %s (error slicer, its trim at mid): %s V; the even "
-        "preamplifier's gain %.3f; the 5 GHz threshold is taken equal to this static one (the slicer's preamplifier "
-        "stays on while it regenerates)" % (
-            list(THR_CODES), ", ".join("%.4e" % x for x in thr_run["trim"]),
+        "trim DAC at the same codes, tap 0); at level codes %s (error slicer, its trim at mid): %s V; at the error "
+        "slicer's own trim codes %s (level at mid): %s V; the even preamplifier's gain %.3f; trimo_v and trimx_v "
+        "through the trim DAC's current as measured at the even slicer's loads; the 5 GHz threshold is taken equal "
+        "to this static one (the slicer's preamplifier stays on while it regenerates)" % (
+            thr_codes["trim"], ", ".join("%.4e" % x for x in thr_run["trim"]),
             ", ".join("%.4e" % x for x in thr_run["trimo"]), list(LVL_CODES),
-            ", ".join("%.4e" % x for x in thr_run["lvl"]), gain),
+            ", ".join("%.4e" % x for x in thr_run["lvl"]), thr_codes["trimx"],
+            ", ".join("%.4e" % x for x in thr_run["trimx"]), gain),
     ] + dc_notes
     return res
 
@@ -1124,6 +1143,10 @@ SENS_AMPS = (0.03, 0.01, 0.003, 0.001)   # pad amplitudes (V differential) of th
 SENS_N = 2                       # decisions an amplitude, alternating in sign
 LOOP_AMP = 0.25                  # pad amplitude of the loop-time test (the main path must outweigh h1)
 LOOP_N = 4                       # decision changes in the loop-time test
+# V: the least feedback step (2 h1 at TAP_LOOP) taken as the loop's step at the summer. Since the tap range is 50 mV
+# (tap_dac K = 2) the step at code 32 is 59 mV at tt and 47 mV at ss_cold, under the 50 mV it was; at code 63 from
+# the start the ss_cold loop deck found no operating point from its settling pass's nodeset
+LOOP_STEP_MIN = 0.03
 TAP_LOOP = 32                    # tap code of the loop-time test (mid-scale: h1 below the main path's swing)
 
 
@@ -1261,7 +1284,7 @@ def meas_slicer(env, rd, log):
             step0 = float(np.mean(se[(t >= e + 150e-12) & (t <= e + 230e-12)]) - np.interp(e, t, se))
             still = abs(np.interp(e, t, se) - np.interp(e - 20e-12, t, se)) < 0.25 * abs(step0)   # input settled
             starts = abs(np.interp(e + 40e-12, t, se) - np.interp(e, t, se)) >= 0.3 * abs(step0)  # right after it
-            if abs(step0) >= 0.05 and still and starts:
+            if abs(step0) >= LOOP_STEP_MIN and still and starts:
                 found = e
                 break
         if found is None:
@@ -1331,25 +1354,26 @@ def main():
         vals.update(r)
     if "_thr_trim" in vals:
         # each slicer's threshold at its mid code kept as its offset (off_*_v, at the summer input), the shift from it
-        # per code as trim_v / lvl_v; the odd slicer's own shift per code is measured but the model takes the even
-        # slicer's trim_v for all three trims
-        thr = {k: vals.pop("_thr_" + k) for k in ("trim", "lvl", "trimo")}
+        # per code as its own list (trim_v the even slicer's, trimo_v the odd's, trimx_v the error slicer's, lvl_v
+        # the level's with the error slicer's trim at mid)
+        thr = {k: vals.pop("_thr_" + k) for k in ("trim", "lvl", "trimo", "trimx")}
         if "sum_k" in vals:
             try:
-                tv, vals["off_even_v"] = charac.threshold_and_offset(thr["trim"], vals["sum_k"])
-                lv, vals["off_err_v"] = charac.threshold_and_offset(thr["lvl"], vals["sum_k"])
-                ov, vals["off_odd_v"] = charac.threshold_and_offset(thr["trimo"], vals["sum_k"])
+                vals["trim_v"], vals["off_even_v"] = charac.threshold_and_offset(thr["trim"], vals["sum_k"])
+                vals["lvl_v"], vals["off_err_v"] = charac.threshold_and_offset(thr["lvl"], vals["sum_k"])
+                vals["trimo_v"], vals["off_odd_v"] = charac.threshold_and_offset(thr["trimo"], vals["sum_k"])
+                vals["trimx_v"], _ = charac.threshold_and_offset(thr["trimx"], vals["sum_k"])
             except ValueError as exc:
                 print("charac: FAILED: %s" % exc, file=sys.stderr)
                 return 1
-            vals["trim_v"], vals["lvl_v"] = list(tv), list(lv)
+            for k in ("trim_v", "lvl_v", "trimo_v", "trimx_v"):
+                vals[k] = list(vals[k])
             notes.append("off_even_v, off_odd_v, off_err_v: each slicer's threshold at d at its mid code (trim 32; the "
                          "error slicer at level 32, trim 32), %.4e / %.4e / %.4e V at the summer output, kept as its "
-                         "offset at the summer input (-threshold / sum_k); trim_v and lvl_v are the shifts from the mid "
-                         "code's threshold (the even slicer's trim_v stands for all three trims in the model: the odd "
-                         "slicer's own shift differs from it by %.2f mV at most over the codes); off_buf_v 0: os_v is "
-                         "ugbuf's output itself, its own offset included" % (
-                             thr["trim"][32], thr["trimo"][32], thr["lvl"][32], float(np.max(np.abs(ov - tv))) * 1e3))
+                         "offset at the summer input (-threshold / sum_k); trim_v, trimo_v, trimx_v and lvl_v are the "
+                         "shifts from the mid code's threshold (trimx_v's and lvl_v's both from the error slicer's "
+                         "threshold at level 32, trim 32); off_buf_v 0: os_v is ugbuf's output itself, its own "
+                         "offset included" % (thr["trim"][32], thr["trimo"][32], thr["lvl"][32]))
         else:
             for k, v in thr.items():
                 vals["thr_%s_v" % k] = v

@@ -1,6 +1,6 @@
 // ilinkctlerx model: reader of the parameter file (format: the model's README, "The parameter file").
 // Lines `key = value`; a value is one number, a word, or numbers separated by spaces; `#` starts a comment.
-// A missing key (slicer_noise_v_rms alone may be absent), an unknown key, a repeated key, a list of the wrong
+// A missing key (slicer_noise_v_rms, trimo_v and trimx_v alone may be absent), an unknown key, a repeated key, a list of the wrong
 // length, a non-number or a value out of its physical range is an error whose message names the key.
 #include "params.h"
 
@@ -74,6 +74,8 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         {"os_v", Kind::List, 128, 0, nullptr, nullptr, nullptr, &p.os_v},
         {"tap_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.tap_v},
         {"trim_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.trim_v},
+        {"trimo_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.trimo_v},
+        {"trimx_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.trimx_v},
         {"lvl_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.lvl_v},
         {"slicer_sens_v", Kind::Number, 0, 2, nullptr, &p.slicer_sens_v, nullptr, nullptr},
         {"slicer_ckq_s", Kind::Number, 0, 2, nullptr, &p.slicer_ckq_s, nullptr, nullptr},
@@ -163,7 +165,13 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
     // slicer_noise_v_rms is the one optional key (parameter files written before the characterisation gave it):
     // absent, no slicer noise is counted and the programs that use it say so
     for (auto& k : keys)
-        if (!seen.count(k.name) && std::string(k.name) != "slicer_noise_v_rms") return fail(k.name, "missing");
+        if (!seen.count(k.name) && std::string(k.name) != "slicer_noise_v_rms" && std::string(k.name) != "trimo_v" &&
+            std::string(k.name) != "trimx_v")
+            return fail(k.name, "missing");
+    // trimo_v and trimx_v (each slicer's own trim transfer) are optional too: absent, the even slicer's trim_v
+    // stands for all three, as in the parameter files written before the characterisation measured them
+    if (!seen.count("trimo_v")) p.trimo_v = p.trim_v;
+    if (!seen.count("trimx_v")) p.trimx_v = p.trim_v;
     p.have_slicer_noise = seen.count("slicer_noise_v_rms") > 0;
     if (p.pulse_victim_v.size() != p.pulse_fext_v.size())
         return fail("pulse_fext_v", "list of " + std::to_string(p.pulse_fext_v.size()) + " numbers, expected " +

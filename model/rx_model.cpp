@@ -325,8 +325,8 @@ int Model::slice(double v, double& ckq) {
 //                 and each slicer's own N(0, slicer_noise_v_rms^2) (drawn only when that is > 0)
 //   jitter:       t_j += N(0, jitter_rms_s^2), shared by the even and the error slicer (one clock edge)
 //   even slicer:  q = [ y_e + n + sum_k off_even - trim_v[trime] > 0 ]
-//   odd slicer:   q = [ y_o + n + sum_k off_odd  - trim_v[trimo] > 0 ]
-//   error slicer: e = [ y_e + n + sum_k off_err  - (lvl_v[lvl] + trim_v[trimx]) > 0 ] at the even slots
+//   odd slicer:   q = [ y_o + n + sum_k off_odd  - trimo_v[trimo] > 0 ]
+//   error slicer: e = [ y_e + n + sum_k off_err  - (lvl_v[lvl] + trimx_v[trimx]) > 0 ] at the even slots
 //                 j = e_pos (mod 8); e[k] of word w is its decision at slot 32 w + 8 k + e_pos (the 1.25 GHz
 //                 latch keeps every fourth even decision; e_pos >= 8 reaches into the next word's first bits).
 // (The slicers' offsets are referred to the summer input, hence the summer's DC gain sum_k.)
@@ -338,7 +338,7 @@ void Model::decide_slot(long slot) {
     double ym = summer_main_at(t);
     double noise = sk * p_.noise_in_v_rms * gauss_(rng_);
     double ys = ym - h1 * fb_value(1 - path, t);
-    double thr = p_.trim_v[path == 0 ? codes_.trime : codes_.trimo];
+    double thr = path == 0 ? p_.trim_v[codes_.trime] : p_.trimo_v[codes_.trimo];
     double vd = ys + noise + sk * off_[1 + path] - thr;
     if (p_.slicer_noise_v_rms > 0) vd += p_.slicer_noise_v_rms * gauss_(rng_);   // the slicer's own, its own draw
     double ckq;
@@ -347,7 +347,7 @@ void Model::decide_slot(long slot) {
     if (trace) trace->push_back({slot, path, t, ym, ys, vd, d});
     int de = 0;
     if (path == 0 && ((slot - p_.e_pos) % 8 + 8) % 8 == 0) {
-        double ve = ys + noise + sk * off_[3] - (p_.lvl_v[codes_.lvl] + p_.trim_v[codes_.trimx]);
+        double ve = ys + noise + sk * off_[3] - (p_.lvl_v[codes_.lvl] + p_.trimx_v[codes_.trimx]);
         if (p_.slicer_noise_v_rms > 0) ve += p_.slicer_noise_v_rms * gauss_(rng_);
         double ckq_e;
         de = slice(ve, ckq_e);

@@ -86,7 +86,7 @@ int main(int argc, char** argv) {
     // Thresholds against the linear waveform: the decision is y_lin + sum_k (os_v + off_buf) + sum_k off_path > trim_v.
     double shift = p.sum_k * (p.os_v[c.os] + p.off_buf_v);
     in.thr[0] = p.trim_v[c.trime] - p.sum_k * p.off_even_v - shift;
-    in.thr[1] = p.trim_v[c.trimo] - p.sum_k * p.off_odd_v - shift;
+    in.thr[1] = p.trimo_v[c.trimo] - p.sum_k * p.off_odd_v - shift;
     in.ber = ber;
     in.n_edge = edges;
     in.n_bitphase = 2;

@@ -167,6 +167,19 @@ def test_offset_and_trim_move_the_decision(tmp_path):
     assert any(w & 0xAAAAAAAA != 0xAAAAAAAA for w in hi)
 
 
+def test_each_slicer_its_own_trim(tmp_path):
+    """trimo_v moves the odd slicer alone, trimx_v the error slicer alone; absent, trim_v stands for both."""
+    up = [0.2] * 64
+    odd = words(run(write(tmp_path, flat_params(trimo_v=up)), 1, 6).stdout)
+    assert all(w & 0xAAAAAAAA == 0 for w in odd[0])                  # every odd bit 0
+    assert any(w & 0x55555555 for w in odd[0])                       # the even bits still follow the data
+    assert any(x for x in odd[1])                                    # the error slicer still follows the data
+    err = words(run(write(tmp_path, flat_params(trimx_v=up), "x.params"), 1, 6).stdout)
+    assert all(x == 0 for x in err[1]) and any(w & 0xAAAAAAAA for w in err[0])
+    both = words(run(write(tmp_path, flat_params(trim_v=up), "t.params"), 1, 6).stdout)
+    assert all(w == 0 for w in both[0][1:]) and all(x == 0 for x in both[1][1:])
+
+
 def test_idle_gives_noise_only(tmp_path):
     path = write(tmp_path, flat_params(noise_in_v_rms=1e-3))
     q, _, _ = words(run(path, 2, 40, "--idle").stdout)

@@ -31,7 +31,7 @@ KEYS = {
     "ctle1_k": 64, "ctle1_z_hz": 64, "ctle1_p1_hz": 64, "ctle1_p2_hz": 64, "ctle1_fit_err_db": 64,
     "ctle2_k": 64, "ctle2_z_hz": 64, "ctle2_p1_hz": 64, "ctle2_p2_hz": 64, "ctle2_fit_err_db": 64,
     "buf_k": 0, "buf_p_hz": 0, "sum_k": 0, "sum_p_hz": 0,
-    "os_v": 128, "tap_v": 64, "trim_v": 64, "lvl_v": 64,
+    "os_v": 128, "tap_v": 64, "trim_v": 64, "trimo_v": 64, "trimx_v": 64, "lvl_v": 64,
     "slicer_sens_v": 0, "slicer_ckq_s": 0, "slicer_tau_s": 0, "dfe_loop_s": 0,
     "noise_in_v_rms": 0, "jitter_rms_s": 0,
     "off_buf_v": 0, "off_even_v": 0, "off_odd_v": 0, "off_err_v": 0,

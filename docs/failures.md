@@ -1224,3 +1224,13 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   deck whose slicers' latches are monostable by construction during the continuation (not found with a
   static clock: every static clock level leaves one latch of each slicer holding); a newer ngspice whose
   VBIC self-heating survives the first Newton step at 125 C.
+
+## Characterisation: the loop-time deck after the tap range went to 50 mV
+- Seen: `taskset -c 2,3 signoff sim signoff/ilinkctlerx.toml model --corner ss_cold` (a clone of 58b7e61 with the
+  characterisation's changes of this entry on top, uncommitted, schematic): "loop: no feedback step after the input
+  change at 1.450e-09 s". The summer's step at each loop event was 47 mV (2 h1 at tap code 32, since tap_dac's K
+  went from 12 to 2 at 0b45a2c), under the 50 mV floor of the step search; at tt it was 59 mV (passed).
+- Tried: tap code 63 from the deck's start (step about 100 mV): the ss_cold loop deck then found no operating point
+  from its settling pass's nodeset ("Transient op failed, timestep too small", the same tree and command).
+- Fix (benches/charac.py): the loop deck stays at tap code 32 and the step search's floor is LOOP_STEP_MIN = 30 mV.
+  The same command then ran through: charac_cpu_s 241.3, train_us 5.888 (done), margin_1e12_ui 0.5859 (model).

@@ -38,7 +38,7 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
 Plain text, `key = value` lines; a value is one number, a word, or numbers separated by spaces; `#` starts a
 comment, and the leading comment lines name the run that wrote it (`# run:`, `# corner:`, `# commit:`).
 Units SI. A stage code is `rs + 8*cs`. The reader refuses, with a message naming the file, the line and the
-key: an unknown key, a missing key (but `slicer_noise_v_rms`), a key given twice, a list of the wrong length (64 or 128 where fixed; the
+key: an unknown key, a missing key (but `slicer_noise_v_rms`, `trimo_v`, `trimx_v`), a key given twice, a list of the wrong length (64 or 128 where fixed; the
 two pulse lists at least 2 long and equally long), a non-number, a value out of its range (gains, corner
 frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 0; `e_pos` even, 0 to 30;
 `pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI).
@@ -56,7 +56,8 @@ frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 
 | `sum_k`, `sum_p_hz` | a summer's main path: `sum_k / (1 + s/ws)`; `sum_k` also refers the summer-input offsets and noise to the slicer |
 | `os_v` | added at the summer input per os code |
 | `tap_v` | h1 at the summer output per tap code |
-| `trim_v` | a slicer's threshold per its trim code |
+| `trim_v` | the even slicer's threshold per its trim code (a shift from its mid code's) |
+| `trimo_v`, `trimx_v` | optional: the odd and the error slicer's own; absent, `trim_v` stands for them |
 | `lvl_v` | the error slicer's level per lvl code (added to its trim) |
 | `slicer_sens_v` | below it a decision is a seeded coin toss (DPI) or an error (statistical eye) |
 | `slicer_ckq_s`, `slicer_tau_s` | when the feedback starts: `t_edge + slicer_ckq_s (+ slicer_tau_s ln(sens/|v|) below sens)` |
@@ -96,8 +97,8 @@ and does nothing (`rx_model_word` returns zeros).
   `g(t) = d + (g0 - d) exp(-(t - t_c - ckq) / tau_fb)` for `t > t_c + ckq`.
 - Slicers: bit slot `j` (slot `i` of word `w` is `j = 32 w + i`) is sampled at `t_j = j UI + t_cursor + jitter`;
   even slots by the even path, odd slots by the odd path:
-  `q = [y_path + n + sum_k off_path - trim_v[trim_path] > 0]`; error slicer at the even instant:
-  `e = [y_e + n + sum_k off_err - (lvl_v[lvl] + trim_v[trimx]) > 0]` at the even slots `j = e_pos (mod 8)`;
+  `q = [y_path + n + sum_k off_path - trim_v[trime] > 0]` (the odd path `trimo_v[trimo]`); error slicer at the even instant:
+  `e = [y_e + n + sum_k off_err - (lvl_v[lvl] + trimx_v[trimx]) > 0]` at the even slots `j = e_pos (mod 8)`;
   `e[k]` of word `w` is its decision at slot `32 w + 8k + e_pos`.
   `|input| < slicer_sens_v`: a coin toss, and the clock-to-q grows by `slicer_tau_s ln(sens/|input|)` (at most 2 UI).
 - Sampling phase `t_cursor`: the peak of the chain's victim pulse response at the CTLE codes in use (the middle
