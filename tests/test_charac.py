@@ -137,6 +137,23 @@ def test_params_errors(tmp_path):
             charac.read_params(p)
 
 
+def test_params_own_trims_optional_on_reading(tmp_path):
+    p = str(tmp_path / "p.txt")
+    v = _vals()
+    v["trim_v"] = list(np.linspace(-0.03, 0.03, 64))
+    v["trimx_v"] = list(np.linspace(-0.05, 0.05, 64))
+    charac.write_params(p, ENV, v, [], [], 0, run_cmd="x", commit="abc")
+    txt = open(p).read()
+    r = charac.read_params(p)
+    assert np.allclose(r["trimx_v"], v["trimx_v"]) and not np.allclose(r["trimx_v"], r["trim_v"])
+    open(p, "w").write("\n".join(ln for ln in txt.splitlines() if not ln.startswith(("trimo_v", "trimx_v"))))
+    r = charac.read_params(p)
+    assert np.allclose(r["trimo_v"], r["trim_v"]) and np.allclose(r["trimx_v"], r["trim_v"])
+    del v["trimo_v"]
+    with pytest.raises(ValueError):                   # the characterisation writes every key
+        charac.write_params(p, ENV, v, [], [], 0, run_cmd="x", commit="abc")
+
+
 def test_h1_from_runs():
     h1 = np.array([0.0, 0.1, 0.2, 0.3])
     m = 0.01

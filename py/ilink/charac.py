@@ -38,6 +38,8 @@ KEYS = {
     "e_pos": 0, "agg_bit_phase": 0, "agg_edge_offset_s": 0,
 }
 ORDER = list(KEYS)
+# keys that a file may leave out on reading (write_params writes every key): key -> the key that stands for it
+OPTIONAL = {"trimo_v": "trim_v", "trimx_v": "trim_v"}
 
 
 def environment():
@@ -287,6 +289,11 @@ def read_params(path):
                 if n is not None and arr.size != n:
                     raise ValueError("%s: %s has %d values, expected %d" % (path, k, arr.size, n))
                 out[k] = arr
+    # each slicer's own trim transfer may be absent (files written before it was measured): trim_v stands for it,
+    # as in the model's reader
+    for k, instead in OPTIONAL.items():
+        if k not in out and instead in out:
+            out[k] = out[instead].copy()
     missing = [k for k in KEYS if k not in out]
     if missing:
         raise ValueError("%s: missing %s" % (path, ", ".join(missing)))
