@@ -1,12 +1,14 @@
 #!/usr/bin/env bash
 # Bench `offset` (a signoff command bench, once a sample): the three slicers' offsets before and after
 # the offset loop, at each slicer's tracking master (benches/offset.sp's header says what is measured
-# and what each pass does), in seven ngspice runs of benches/offset.sp on the sample's netlist: settle
+# and what each pass does), in nine ngspice runs of benches/offset.sp on the sample's netlist: settle
 # at ck 0 and ck 1 (the two static clock levels), pretrim at ck 0 (even and error slicers) and ck 1
-# (odd slicer), the loop, trimmed at ck 0 and ck 1. Each run deck is signoff's header, its netlist,
-# parents/dfe.sp, the node set of the pass it starts from (written by ngspice's wrnodev in this run
-# folder, .ic lines read as .nodeset), then benches/offset.sp; the pass is chosen by -D offset_pass=N,
-# the clock level by -D offset_ck=0|1.
+# (odd slicer), the loop in three parts (A at ck 0: the even os phase; B at ck 1: the odd os phase,
+# the midpoint, the odd trim; C at ck 0: the even and error trims), trimmed at ck 0 and ck 1; no run
+# changes the clock level. Each run deck is signoff's header, its netlist, parents/dfe.sp, the node
+# set of the pass it starts from (written by ngspice's wrnodev in this run folder, .ic lines read as
+# .nodeset), then benches/offset.sp; the pass is chosen by -D offset_pass=N, the clock level by
+# -D offset_ck=0|1, the loop's part by -D loop_part=1|2|3.
 # A pass whose transient's time step collapsed ("timestep too small") runs once more with another step
 # limit and solver (-D offset_robust=1); offset_retries counts those reruns. Prints the figures as
 # `name = value`; exits non-zero when any run fails, a retried one included.
@@ -98,22 +100,54 @@ val() {  # val LOG NAME: the figure, or exit 1 (a command substitution does not 
 ge=$(val pre0.log gain_even) || exit 1
 gx=$(val pre0.log gain_err) || exit 1
 go=$(val pre1.log gain_odd) || exit 1
-deck loop nodeset_settle_ck0.inc
-run loop -D offset_pass=3 -D offset_ck=0 -D gain_even=$ge -D gain_err=$gx -D gain_odd=$go
 pe=$(val pre0.log pgain_even) || exit 1
 px=$(val pre0.log pgain_err) || exit 1
 po=$(val pre1.log pgain_odd) || exit 1
 gains=(-D gain_even=$ge -D gain_err=$gx -D gain_odd=$go -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=$po)
-args=()
-for n in code_os code_trime code_trimo code_trimx; do
-  v=$(val loop.log $n) || exit 1
-  args+=(-D "$n=$v")
-done
-for c in 0 1; do
-  nodeset offset_loop_ck$c.ic nodeset_loop_ck$c.inc
-  deck final$c nodeset_loop_ck$c.inc
-  run final$c -D offset_pass=4 -D offset_ck=$c "${args[@]}" "${gains[@]}"
-done
+# the loop in three parts, each one transient at one clock level from that level's settled node set:
+# A (ck 0) os on the even slicer; B (ck 1) os on the odd slicer from os_e, os at the midpoint, the odd
+# trim; C (ck 0) at that os, the even and error trims (none if the os phases railed: the logic's fail)
+deck loopa nodeset_settle_ck0.inc
+run loopa -D offset_pass=3 -D offset_ck=0 -D loop_part=1 -D code_os_even=64 -D os_pol=0 -D code_os=64 \
+  -D trims_run=1 "${gains[@]}"
+ose=$(val loopa.log code_os_even) || exit 1
+pol=$(val loopa.log os_pol) || exit 1
+sta=$(val loopa.log loop_status) || exit 1
+trims=1
+if [ "$sta" != 0 ]; then
+  # the even os phase railed twice: the logic's run ends there; os stays at os_e, no trim
+  deck loopc nodeset_settle_ck0.inc
+  run loopc -D offset_pass=3 -D offset_ck=0 -D loop_part=3 -D code_os_even=$ose -D os_pol=$pol -D code_os=$ose \
+    -D trims_run=0 "${gains[@]}"
+  deck loopb nodeset_settle_ck1.inc
+  run loopb -D offset_pass=3 -D offset_ck=1 -D loop_part=3 -D code_os_even=$ose -D os_pol=$pol -D code_os=$ose \
+    -D trims_run=0 "${gains[@]}"
+  os=$ose; tre=32; tro=32; trx=32; stb=1
+else
+  deck loopb nodeset_settle_ck1.inc
+  run loopb -D offset_pass=3 -D offset_ck=1 -D loop_part=2 -D code_os_even=$ose -D os_pol=$pol -D code_os=64 \
+    -D trims_run=1 "${gains[@]}"
+  os=$(val loopb.log code_os) || exit 1
+  tro=$(val loopb.log code_trimo) || exit 1
+  stb=$(val loopb.log loop_status) || exit 1
+  [ "$stb" = 0 ] || trims=0
+  deck loopc nodeset_settle_ck0.inc
+  run loopc -D offset_pass=3 -D offset_ck=0 -D loop_part=3 -D code_os_even=$ose -D os_pol=$pol -D code_os=$os \
+    -D trims_run=$trims "${gains[@]}"
+  tre=$(val loopc.log code_trime) || exit 1
+  trx=$(val loopc.log code_trimx) || exit 1
+fi
+stc=$(val loopc.log loop_status) || exit 1
+# each trimmed pass at the codes of the node set it starts from: at ck 0 (part C) the odd trim is at
+# mid code, at ck 1 (part B) the even and error trims are (each trim DAC sinks into its own slicer only)
+nodeset offset_loop_ck0.ic nodeset_loop_ck0.inc
+deck final0 nodeset_loop_ck0.inc
+run final0 -D offset_pass=4 -D offset_ck=0 -D code_os=$os -D code_trime=$tre -D code_trimo=32 -D code_trimx=$trx \
+  "${gains[@]}"
+nodeset offset_loop_ck1.ic nodeset_loop_ck1.inc
+deck final1 nodeset_loop_ck1.inc
+run final1 -D offset_pass=4 -D offset_ck=1 -D code_os=$os -D code_trime=32 -D code_trimo=$tro -D code_trimx=32 \
+  "${gains[@]}"
 out() {  # out LOG NAME...: print each figure as `NAME = value`
   local log=$1 n v; shift
   for n in "$@"; do v=$(val "$log" "$n") || exit 1; echo "$n = $v"; done
@@ -124,8 +158,17 @@ worst() {  # worst A B C: the largest of three figures
 out pre0.log gain_even gain_err pgain_even pgain_err pretrim_even_mv pretrim_err_mv pretrim_even_signed_mv pretrim_err_signed_mv \
   preamp_pretrim_even_mv preamp_pretrim_err_mv
 out pre1.log gain_odd pgain_odd pretrim_odd_mv pretrim_odd_signed_mv preamp_pretrim_odd_mv
-out loop.log code_os_even code_os_odd code_os code_trime code_trimo code_trimx dac_rails loop_steps_simulated \
-  loop_steps_cached loop_clock_changes loop_min_margin_mv loop_tran_even_mv loop_tran_odd_mv loop_tran_err_mv
+out loopa.log code_os_even os_pol os_flipped
+echo "code_os = $os"
+echo "code_trime = $tre"
+echo "code_trimo = $tro"
+echo "code_trimx = $trx"
+echo "loop_status = $(worst "$sta" "$stb" "$stc")"
+for p in loopa loopb loopc; do
+  for n in dac_rails loop_steps_simulated loop_steps_cached loop_steps loop_min_margin_mv; do
+    v=$(val $p.log $n) || exit 1; echo "${p}_$n = $v"
+  done
+done
 out final0.log trimmed_even_mv trimmed_err_mv trimmed_even_signed_mv trimmed_err_signed_mv preamp_trimmed_even_mv \
   preamp_trimmed_err_mv
 out final1.log trimmed_odd_mv trimmed_odd_signed_mv preamp_trimmed_odd_mv

@@ -21,23 +21,30 @@
 * the master's tracked difference), and noise. The preamplifier's threshold (its outputs it_p /
 * it_n crossing, linear from +-delta) is printed as well (preamp_*), for comparison only.
 *
-* The offset loop (the steps of rx_offset_loop and its counter rx_updn, with the transmitter idle and
-* the tap at zero), on the decisions at zero input: os_dac balances the even slicer, then the odd
-* slicer, and takes the midpoint of the two codes; then each trim DAC balances its own slicer (the
-* error slicer's level DAC at mid-code, zero level). Each counter shifts gear as rx_updn does (see
-* the control section). Here a decision is the sign of m at zero input, the slicer's clock at its
-* tracking level: the loop's window of idle samples counts the same sign when noise is small
-* against the offset, and dithers about the same code when it is not. The trims are run in the
-* order odd, even, error (the logic's order is even, odd, error): each trim DAC sinks into its
-* own slicer only, so the codes do not depend on the order, and the clock changes level twice,
-* not four times.
+* The offset loop (rtl/rx_offset_loop.sv and its counters rtl/rx_updn.sv, with the transmitter idle
+* and the tap at zero), on the decisions at zero input, in the logic's order: os on the even slicer
+* (os_e), os on the odd slicer from os_e, os at the midpoint (os_e + os_o + 1) >> 1, then the three
+* trims (the error slicer's level DAC at mid code, zero level). A window's decision is the sign of m
+* at zero input with the slicer's clock at its tracking level: the loop's window of idle samples
+* counts the same sign when noise is small against the offset, and dithers about the same code when
+* it is not; m = 0 exactly is a window of as many ones as zeros. Each counter is rx_updn's: step
+* STEP0 (os 8, trims 4) from mid code (the odd os phase from os_e); at a change of direction after a
+* previous window a step above 1 halves and at step 1 the change is counted; in that same window the
+* code moves by the step it had (the register's old value), clipped to the range; settled at the 4th
+* count (NREV), after that window's move; at an end of the range and asked to go further it counts
+* RAILN = 4 windows and the next one flags it railed, and a railed counter never settles (the
+* logic's time-out and fail status: loop_status = 1). A rail in the even os phase, the first time,
+* flips the os direction and restarts os from mid code, as the logic does. The three trims run
+* side by side in the logic; each trim DAC sinks into its own slicer only, so they are run one after
+* the other here (even and error at ck 0, odd at ck 1) with the same codes.
 * Printed: pretrim_mv (the worst of the three |vth| at mid codes) and trimmed_mv (the worst |vth|
 * after the loop), in mV at the pads, and each slicer's figures and final codes.
 * CTLE code: c1 37 (rs 5, cs 4) and c2 37, the lane's code.
 * Codes are pins through 1 kohm from bench sources at 0 or vddl (set by alter).
-* Run as a command bench (benches/offset.sh), seven ngspice runs a sample on the same netlist (the
+* Run as a command bench (benches/offset.sh), nine ngspice runs a sample on the same netlist (the
 * same mismatch draw: signoff's header, its netlist, parents/dfe.sp, then this file), the pass chosen
-* by -D offset_pass=N and the clock level by -D offset_ck=0 (ck_p low) or 1 (ck_p high):
+* by -D offset_pass=N and the clock level by -D offset_ck=0 (ck_p low) or 1 (ck_p high); no run
+* changes the clock level:
 *   1 settle (twice, ck 0 and ck 1): a 20 ns transient from uic, supplies, reference, clock levels
 *     and code pins ramped from 0 over 1 ns (static clocks, mid codes); the latches take a state;
 *     wrnodev writes every node.
@@ -45,20 +52,21 @@
 *     node of that level's pass 1 (plain Newton from near its answer: with static clocks the holding
 *     latches are bistable and gmin/source stepping do not pass their metastable point, see the
 *     failures record), then the thresholds of the slicers that track at that level, as above.
-*   3 loop: the offset loop on one transient from the ck 0 operating point at mid codes: at each
-*     step the code sources are altered and the transient resumes for TS = 3 ns, and m of the
-*     slicer being balanced is read at its end (a code step from a DC point is a jump of the DAC
-*     switches that Newton's method does not follow; the transient does). When a step needs the
-*     other clock level the clock sources are altered and the transient resumes NSW steps before the
-*     next decision (the hold tails change path: their self-heating settles). A decision already
-*     taken at a code is not simulated again (DC has no memory). After the loop the codes found
-*     settle for 15 ns at ck 0 and wrnodev writes every node, then the same at ck 1.
+*   3 loop, in three parts (-D loop_part), each one transient at one clock level from that level's
+*     pass-1 operating point at mid codes (its first 3 ns step at mid codes): part 1 (ck 0) the even
+*     os phase; part 2 (ck 1) the odd os phase from os_e (-D code_os_even, os_pol), os to the
+*     midpoint, the odd trim; part 3 (ck 0, os from -D code_os) the even and error trims (none with
+*     -D trims_run=0, after a railed os phase). At each new decision the code sources are altered
+*     and the transient resumes for TS = 3 ns, and m of the counter's slicer is read at its end (a
+*     code step from a DC point is a jump of the DAC switches that Newton's method does not follow;
+*     the transient does); after an os change outside a window (os_e, the midpoint) NSW = 2 steps. A
+*     decision already taken at a code in a phase is not simulated again (DC has no memory). At the
+*     part's end its codes settle for 15 ns and wrnodev writes every node.
 *   4 trimmed (twice, ck 0 and ck 1): the DC operating point at the codes found, from a .nodeset of
-*     that level's last state of pass 3: the trimmed thresholds, as in pass 2 but the secant steps
-*     start from pass 2's gains (-D gain_*, pgain_*), not from new points at +-delta.
-* The clock is a pair of static sources through 25 ohm a leg; a change of level in pass 3 is a step
-* of the sources (an operating-point change, not a clock edge that is measured: the decision is read
-* NSW steps later).
+*     that level's part of pass 3 (ck 0: part 3, with the odd trim at mid code; ck 1: part 2, with
+*     the even and error trims at mid code, which sink into the other slicers only): the trimmed
+*     thresholds, as in pass 2 but the secant steps start from pass 2's gains (-D gain_*, pgain_*).
+* The clock is a pair of static sources through 25 ohm a leg, at one level a run.
 * Retry (benches/offset.sh): a pass whose transient stops with "timestep too small" runs once more,
 * whole, with -D offset_robust=1: a largest step of 20 ps in place of 100 ps, and the sparse solver in
 * place of KLU (another step sequence and another solver). A pass that fails again, or fails
@@ -90,9 +98,8 @@ vckp ckp_e 0 {vdd-0.3}
 vckn ckn_e 0 {vdd}
 rckp ckp_e ck_p 25
 rckn ckn_e ck_n 25
-* the bench's edge for pass 3's changes of level: 4 pF a leg with the 25 ohm, a 100 ps time constant
-* (a step of the sources into the slicers' clock inputs alone collapsed the time step at lvl_dac's
-* reference HBT at a change of level: tt sample 15, the failures record); no DC effect
+* 4 pF a leg with the 25 ohm, a 100 ps time constant: no DC effect (the edge the clock had when
+* pass 3 still changed the clock level; no run changes it now)
 cckp ck_p 0 4p
 cckn ck_n 0 4p
 * CTLE codes 37 / 37 (rs = 5, cs = 4), fixed
@@ -263,13 +270,14 @@ if $offset_pass = 1
   quit
 end
 if $offset_pass = 3
-  * ---- pass 3: the loop on one transient from the ck 0 operating point at mid codes ----
+  * ---- pass 3: one part of the offset loop on one transient at one clock level (-D loop_part) ----
   set gev = "$gain_even"
   set gov = "$gain_odd"
   set gxv = "$gain_err"
-  * the loop's transient: one stop every TS; at most NST steps; NSW steps after a change of clock level
+  let part = $loop_part
+  * the transient: one stop every TS; at most NST steps; NSW steps after a change of os outside a window
   let ts = 3e-9
-  let nst = 260
+  let nst = 200
   let nsw = 2
   let kk = 1
   while kk <= nst
@@ -280,261 +288,387 @@ if $offset_pass = 3
   let tstop = (nst + 1) * ts
   set tstops = "$&tstop"
   save v(xdfe.xsle.mp) v(xdfe.xsle.mn) v(xdfe.xslo.mp) v(xdfe.xslo.mn) v(xdfe.xslx.mp) v(xdfe.xslx.mn)
-  let started = 0
   let nsim = 0
   let ncached = 0
-  let nswitch = 0
-  let cklev = 0
+  let nsteps = 0
   let os_e = 64
   let os_o = 64
+  let os_pol = 0
+  let os_flipped = 0
   let os_f = 64
   let c_e = 32
   let c_o = 32
   let c_x = 32
   let rails = 0
+  let loopfail = 0
   let minmargin = 1
-  * jobs: 1 os on the even slicer (ck 0), 2 os on the odd slicer (ck 1), 4 the odd trim (ck 1),
-  * 3 the even trim (ck 0), 5 the error trim (ck 0)
-  foreach job 1 2 4 3 5
-    let cache = vector(128) * 0
-    let cmax = 63
-    let step = 4
-    let code = 32
-    if $job < 3
-      let cmax = 127
-      let step = 8
+  let nwin = 64
+  if part = 2
+    let os_e = $code_os_even
+    let os_pol = $os_pol
+  end
+  if part = 3
+    let os_f = $code_os
+  end
+  * the codes on the circuit (the settling pass's node set is at mid codes)
+  let ap_os = 64
+  let ap_te = 32
+  let ap_to = 32
+  let ap_tx = 32
+  * the clock held at this part's level (the settling pass's), the first step at mid codes (its
+  * operating point from that pass's node set), then the part's os: os_e (part 2) or os (part 3),
+  * NSW steps
+  alter vckp dc = $&ckp_end
+  alter vckn dc = $&ckn_end
+  tran 10p $tstops 0 $tmx
+  let nsteps = 1
+  let osnew = 64
+  if part = 2
+    let osnew = os_e
+  end
+  if part = 3
+    let osnew = os_f
+  end
+  if osnew <> ap_os
+    let k = 0
+    foreach bt 0 1 2 3 4 5 6
+      let bit = floor(osnew / 2^k) - 2 * floor(osnew / 2^(k+1))
+      let vv = bit * 1.2
+      alter vos$bt dc = $&vv
+      let k = k + 1
     end
-    if $job = 1
-      let code = 64
+    let ap_os = osnew
+    foreach st 1 2
+      resume
     end
-    if $job = 2
-      let code = os_e
+    let nsteps = nsteps + nsw
+  end
+  * the part's counter phases: part 1 os on the even slicer (1); part 2 os on the odd slicer from
+  * os_e (2), then the odd trim (4); part 3 the even trim (3), then the error trim (5)
+  set jobs = ( 1 )
+  if part = 2
+    set jobs = ( 2 4 )
+  end
+  if part = 3
+    set jobs = ( 3 5 )
+    if $trims_run = 0
+      set jobs = ( 0 )
     end
-    * the clock level where this job's slicer tracks
-    let want = 0
-    if $job = 2
-      let want = 1
+  end
+  let skip = 0
+  foreach job $jobs
+    if $job = 0
+      let skip = 1
     end
-    if $job = 4
-      let want = 1
-    end
-    if started = 1
-      if want = cklev
-        let dummy = 0
-      else
-        if want = 1
-          alter vckp dc = $&ck_hi
-          alter vckn dc = $&ck_lo
-        else
-          alter vckp dc = $&ck_lo
-          alter vckn dc = $&ck_hi
+    if skip = 0
+      * rx_updn: STEP0 8 (os) or 4 (trims), mid code start (os_e for the odd phase), NREV 4, RAILN 4
+      let cache = vector(128) * 0
+      let cmax = 63
+      let step = 4
+      let code = 32
+      if $job < 3
+        let cmax = 127
+        let step = 8
+        let code = 64
+      end
+      if $job = 2
+        let code = os_e
+      end
+      let havel = 0
+      let lastup = 0
+      let rev = 0
+      let railc = 0
+      let railed = 0
+      let settled = 0
+      let win = 0
+      while settled + railed = 0
+        let win = win + 1
+        if win > nwin
+          echo "ERROR: counter $job not settled within $&nwin windows"
+          quit 1
         end
-        let cklev = want
-        let nswitch = nswitch + 1
-        foreach st 1 2
+        let ci = code
+        if cache[ci] = 0
+          * a new decision: the counter's code on the circuit, one step TS, m of its slicer
+          let k = 0
+          if $job < 3
+            if code <> ap_os
+              foreach bt 0 1 2 3 4 5 6
+                let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+                let vv = bit * 1.2
+                alter vos$bt dc = $&vv
+                let k = k + 1
+              end
+              let ap_os = code
+            end
+          end
+          if $job = 3
+            foreach bt 0 1 2 3 4 5
+              let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+              let vv = bit * 1.2
+              alter vte$bt dc = $&vv
+              let k = k + 1
+            end
+            let ap_te = code
+          end
+          if $job = 4
+            foreach bt 0 1 2 3 4 5
+              let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+              let vv = bit * 1.2
+              alter vto$bt dc = $&vv
+              let k = k + 1
+            end
+            let ap_to = code
+          end
+          if $job = 5
+            foreach bt 0 1 2 3 4 5
+              let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+              let vv = bit * 1.2
+              alter vtx$bt dc = $&vv
+              let k = k + 1
+            end
+            let ap_tx = code
+          end
+          if nsteps >= nst - 12
+            echo "ERROR: the loop's part $&part needs more than $&nst steps"
+            quit 1
+          end
           resume
+          let nsteps = nsteps + 1
+          let nsim = nsim + 1
+          let n = length(time)
+          let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
+          let gj = $gev
+          if $job = 2
+            let a = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
+            let gj = $gov
+          end
+          if $job = 4
+            let a = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
+            let gj = $gov
+          end
+          if $job = 5
+            let a = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
+            let gj = $gxv
+          end
+          * decision 1 at zero input (the master's mp above mn): the threshold is below zero;
+          * m = 0 exactly is the window with as many ones as zeros
+          let marg = abs(a / gj) * 1000
+          if marg < minmargin
+            let minmargin = marg
+          end
+          let cache[ci] = 2
+          if a > 0
+            let cache[ci] = 1
+          end
+          if a < 0
+            let cache[ci] = -1
+          end
+        else
+          let ncached = ncached + 1
+        end
+        * one window of rx_updn (the step the code moves by is the one before a halving)
+        let dd = cache[ci]
+        if dd = 2
+          if step = 1
+            let rev = rev + 1
+            if rev >= 4
+              let settled = 1
+            end
+          else
+            let step = floor(step / 2)
+          end
+        else
+          let up = 0
+          if dd > 0
+            let up = 1
+          end
+          if $job < 3
+            if os_pol = 1
+              let up = 1 - up
+            end
+          end
+          let stp = step
+          if havel = 1
+            if up <> lastup
+              if stp = 1
+                let rev = rev + 1
+                if rev >= 4
+                  let settled = 1
+                end
+              else
+                let step = floor(stp / 2)
+              end
+            end
+          end
+          let havel = 1
+          let lastup = up
+          if up = 1
+            if code = cmax
+              if railc <> 4
+                let railc = railc + 1
+              else
+                let railed = 1
+              end
+            else
+              let railc = 0
+              let code = code + stp
+              if code > cmax
+                let code = cmax
+              end
+            end
+          else
+            if code = 0
+              if railc <> 4
+                let railc = railc + 1
+              else
+                let railed = 1
+              end
+            else
+              let railc = 0
+              let code = code - stp
+              if code < 0
+                let code = 0
+              end
+            end
+          end
+        end
+        * the even os phase railed and not flipped yet: os_pol flips and os restarts at mid code
+        if railed = 1
+          if $job = 1
+            if os_flipped = 0
+              let os_pol = 1 - os_pol
+              let os_flipped = 1
+              let code = 64
+              let step = 8
+              let havel = 0
+              let rev = 0
+              let railc = 0
+              let railed = 0
+            end
+          end
         end
       end
-    end
-    let havel = 0
-    let lastup = 0
-    let rev = 0
-    let done = 0
-    while done = 0
-      let ci = code
-      if cache[ci] = 0
-        let k = 0
-        if $job < 3
+      if railed = 1
+        let rails = rails + 1
+        let loopfail = 1
+      end
+      * the code the counter ends at, on the circuit
+      let k = 0
+      if $job < 3
+        if code <> ap_os
           foreach bt 0 1 2 3 4 5 6
             let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
             let vv = bit * 1.2
             alter vos$bt dc = $&vv
             let k = k + 1
           end
+          let ap_os = code
         end
-        if $job = 3
-          foreach bt 0 1 2 3 4 5
-            let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-            let vv = bit * 1.2
-            alter vte$bt dc = $&vv
-            let k = k + 1
-          end
+      end
+      if $job = 3
+        let c_e = code
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+          let vv = bit * 1.2
+          alter vte$bt dc = $&vv
+          let k = k + 1
         end
-        if $job = 4
-          foreach bt 0 1 2 3 4 5
-            let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-            let vv = bit * 1.2
-            alter vto$bt dc = $&vv
-            let k = k + 1
-          end
+        let ap_te = code
+      end
+      if $job = 4
+        let c_o = code
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+          let vv = bit * 1.2
+          alter vto$bt dc = $&vv
+          let k = k + 1
         end
-        if $job = 5
-          foreach bt 0 1 2 3 4 5
-            let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-            let vv = bit * 1.2
-            alter vtx$bt dc = $&vv
-            let k = k + 1
-          end
+        let ap_to = code
+      end
+      if $job = 5
+        let c_x = code
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+          let vv = bit * 1.2
+          alter vtx$bt dc = $&vv
+          let k = k + 1
         end
-        if nsim + nsw * nswitch >= nst - 12
-          echo "ERROR: the loop needs more than $&nst steps"
-          quit 1
+        let ap_tx = code
+      end
+      if $job = 1
+        let os_e = code
+      end
+      if $job = 2
+        let os_o = code
+        * the logic's load: os at the midpoint of the two phases' codes, before the trims
+        let os_f = floor((os_e + os_o + 1) / 2)
+        if railed = 1
+          * a railed odd phase never settles: the logic's run ends there, os where it stands
+          let os_f = os_o
         end
-        if started = 0
-          tran 10p $tstops 0 $tmx
-          let started = 1
-        else
+        let k = 0
+        foreach bt 0 1 2 3 4 5 6
+          let bit = floor(os_f / 2^k) - 2 * floor(os_f / 2^(k+1))
+          let vv = bit * 1.2
+          alter vos$bt dc = $&vv
+          let k = k + 1
+        end
+        let ap_os = os_f
+        foreach st 1 2
           resume
         end
-        let nsim = nsim + 1
-        let n = length(time)
-        let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
-        let gj = $gev
-        if $job = 2
-          let a = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
-          let gj = $gov
-        end
-        if $job = 4
-          let a = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
-          let gj = $gov
-        end
-        if $job = 5
-          let a = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
-          let gj = $gxv
-        end
-        * decision 1 at zero input (the master's mp above mn): the threshold is below zero
-        let marg = abs(a / gj) * 1000
-        if marg < minmargin
-          let minmargin = marg
-        end
-        if a / gj > 0
-          let cache[ci] = 1
-        else
-          let cache[ci] = -1
-        end
-      else
-        let ncached = ncached + 1
+        let nsteps = nsteps + nsw
       end
-      let up = 0
-      if cache[ci] > 0
-        let up = 1
-      end
-      if havel = 1
-        if up = lastup
-          let dummy = 0
-        else
-          if step = 1
-            let rev = rev + 1
-          else
-            let step = floor(step / 2)
-          end
+      * a railed os phase ends the logic's run: no later phase
+      if loopfail = 1
+        if $job < 3
+          let skip = 1
         end
-      end
-      let havel = 1
-      let lastup = up
-      if rev >= 4
-        let done = 1
-      else
-        if up = 1
-          let code = code + step
-        else
-          let code = code - step
-        end
-        if code < 0
-          let code = 0
-          let rails = rails + 1
-          let done = 1
-        end
-        if code > cmax
-          let code = cmax
-          let rails = rails + 1
-          let done = 1
-        end
-      end
-    end
-    if $job = 1
-      let os_e = code
-    end
-    if $job = 2
-      let os_o = code
-      let os_f = floor((os_e + os_o + 1) / 2)
-      let k = 0
-      foreach bt 0 1 2 3 4 5 6
-        let bit = floor(os_f / 2^k) - 2 * floor(os_f / 2^(k+1))
-        let vv = bit * 1.2
-        alter vos$bt dc = $&vv
-        let k = k + 1
-      end
-    end
-    if $job = 3
-      let c_e = code
-      let k = 0
-      foreach bt 0 1 2 3 4 5
-        let bit = floor(c_e / 2^k) - 2 * floor(c_e / 2^(k+1))
-        let vv = bit * 1.2
-        alter vte$bt dc = $&vv
-        let k = k + 1
-      end
-    end
-    if $job = 4
-      let c_o = code
-      let k = 0
-      foreach bt 0 1 2 3 4 5
-        let bit = floor(c_o / 2^k) - 2 * floor(c_o / 2^(k+1))
-        let vv = bit * 1.2
-        alter vto$bt dc = $&vv
-        let k = k + 1
-      end
-    end
-    if $job = 5
-      let c_x = code
-      let k = 0
-      foreach bt 0 1 2 3 4 5
-        let bit = floor(c_x / 2^k) - 2 * floor(c_x / 2^(k+1))
-        let vv = bit * 1.2
-        alter vtx$bt dc = $&vv
-        let k = k + 1
       end
     end
   end
-  * the codes found settle for five steps at ck 0 (the last job's level), every node is written for
-  * pass 4 at ck 0; then the same at ck 1
-  if cklev = 1
-    echo "ERROR: the last job is not at ck 0"
-    quit 1
-  end
+  * the codes found settle for five steps, then every node is written for pass 4 at this level
   foreach st 1 2 3 4 5
     resume
   end
+  let nsteps = nsteps + 5
   let n = length(time)
   let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
   let b = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
+  let c = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
   let tr_e = abs(a / $gev) * 1000
   let tr_x = abs(b / $gxv) * 1000
-  wrnodev offset_loop_ck0.ic
-  alter vckp dc = $&ck_hi
-  alter vckn dc = $&ck_lo
-  foreach st 1 2 3 4 5
-    resume
-  end
-  let n = length(time)
-  let c = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
   let tr_o = abs(c / $gov) * 1000
-  wrnodev offset_loop_ck1.ic
-  echo "code_os_even = $&os_e"
-  echo "code_os_odd = $&os_o"
-  echo "code_os = $&os_f"
-  echo "code_trime = $&c_e"
-  echo "code_trimo = $&c_o"
-  echo "code_trimx = $&c_x"
+  if $offset_ck = 1
+    wrnodev offset_loop_ck1.ic
+  else
+    wrnodev offset_loop_ck0.ic
+  end
+  echo "loop_part = $&part"
+  echo "loop_status = $&loopfail"
   echo "dac_rails = $&rails"
   echo "loop_steps_simulated = $&nsim"
   echo "loop_steps_cached = $&ncached"
-  echo "loop_clock_changes = $&nswitch"
+  echo "loop_steps = $&nsteps"
   echo "loop_min_margin_mv = $&minmargin"
-  echo "loop_tran_even_mv = $&tr_e"
-  echo "loop_tran_odd_mv = $&tr_o"
-  echo "loop_tran_err_mv = $&tr_x"
+  if part = 1
+    echo "code_os_even = $&os_e"
+    echo "os_pol = $&os_pol"
+    echo "os_flipped = $&os_flipped"
+  end
+  if part = 2
+    echo "code_os_odd = $&os_o"
+    echo "code_os = $&os_f"
+    echo "code_trimo = $&c_o"
+    echo "loop_tran_odd_mv = $&tr_o"
+  end
+  if part = 3
+    echo "code_trime = $&c_e"
+    echo "code_trimx = $&c_x"
+    echo "loop_tran_even_mv = $&tr_e"
+    echo "loop_tran_err_mv = $&tr_x"
+  end
   echo "DONE"
   quit
 end

@@ -1,0 +1,162 @@
+"""benches/offset.sh's own logic, run on a stand-in ngspice (no simulation): the passes it runs and the
+-D values it hands from one pass to the next, the worst of three figures, and a missing, garbled or
+failed pass that must fail the bench."""
+import os
+import pathlib
+import stat
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# The stand-in: prints each pass's figures as benches/offset.sp would, writes the node sets that
+# wrnodev would, and fails (exit 3) when a -D value the bench should have handed over is wrong.
+STANDIN = r'''
+import os, sys
+args = sys.argv[1:]
+d = {}
+i = 0
+while i < len(args):
+    if args[i] == "-D":
+        k, v = args[i + 1].split("=", 1)
+        d[k] = v
+        i += 2
+    else:
+        i += 1
+fig = dict(os.environ.get("STANDIN_FIGS", "") and (kv.split(":") for kv in os.environ["STANDIN_FIGS"].split(",")))
+drop = os.environ.get("STANDIN_DROP", "")
+fail = os.environ.get("STANDIN_FAIL", "")
+p, ck, part = d.get("offset_pass"), d.get("offset_ck"), d.get("loop_part", "")
+tag = "p%s_ck%s%s" % (p, ck, ("_part" + part) if part else "")
+with open("standin_calls.txt", "a") as f:
+    f.write(tag + " " + " ".join("%s=%s" % kv for kv in sorted(d.items())) + "\n")
+if tag == fail:
+    print("Error: stand-in failure")
+    sys.exit(1)
+out = {}
+def need(k, v):
+    if d.get(k) != v:
+        print("STANDIN: %s is %r, not %r" % (k, d.get(k), v))
+        sys.exit(3)
+if p == "1":
+    open("offset_settle_ck%s.ic" % ck, "w").write(".ic v(a)=1\n.ic v(cmi)=0.5\n")
+if p == "2":
+    if ck == "0":
+        out = dict(gain_even=0.142, gain_err=0.147, pgain_even=0.28, pgain_err=0.29, pretrim_even_mv=fig.get("pe", 20.7),
+                   pretrim_err_mv=fig.get("px", 28.3), pretrim_even_signed_mv=20.7, pretrim_err_signed_mv=-28.3,
+                   preamp_pretrim_even_mv=0.4, preamp_pretrim_err_mv=22.3)
+    else:
+        out = dict(gain_odd=0.143, pgain_odd=0.281, pretrim_odd_mv=fig.get("po", 23.8), pretrim_odd_signed_mv=-23.8,
+                   preamp_pretrim_odd_mv=0.01)
+if p == "3":
+    need("gain_even", "0.142"); need("gain_err", "0.147"); need("gain_odd", "0.143")
+    common = dict(loop_status=fig.get("st" + part, 0), dac_rails=0, loop_steps_simulated=6, loop_steps_cached=5,
+                  loop_steps=12, loop_min_margin_mv=0.5)
+    if part == "1":
+        need("offset_ck", "0")
+        out = dict(common, code_os_even=56, os_pol=0, os_flipped=0)
+    elif part == "2":
+        need("offset_ck", "1"); need("code_os_even", "56"); need("os_pol", "0")
+        out = dict(common, code_os_odd=72, code_os=64, code_trimo=44, loop_tran_odd_mv=1.4)
+    else:
+        if d.get("trims_run") == "0":
+            need("code_os", d.get("code_os_even"))
+        else:
+            need("offset_ck", "0"); need("code_os", "64")
+        out = dict(common, code_trime=32 if d.get("trims_run") == "0" else 21,
+                   code_trimx=32 if d.get("trims_run") == "0" else 46, loop_tran_even_mv=1.1, loop_tran_err_mv=0.5)
+    open("offset_loop_ck%s.ic" % ck, "w").write(".ic v(a)=1\n")
+if p == "4":
+    need("gain_odd", "0.143"); need("pgain_even", "0.28")
+    railed = fig.get("st1") == "1"
+    need("code_os", "56" if railed else "64")
+    if ck == "1":
+        need("code_trime", "32"); need("code_trimx", "32"); need("code_trimo", "32" if railed else "44")
+        out = dict(trimmed_odd_mv=fig.get("to", 1.45), trimmed_odd_signed_mv=1.45, preamp_trimmed_odd_mv=25.2)
+    else:
+        need("code_trime", "32" if railed else "21"); need("code_trimx", "32" if railed else "46")
+        need("code_trimo", "32")
+        out = dict(trimmed_even_mv=fig.get("te", 1.16), trimmed_err_mv=fig.get("tx", 0.51), trimmed_even_signed_mv=-1.16,
+                   trimmed_err_signed_mv=0.51, preamp_trimmed_even_mv=22.3, preamp_trimmed_err_mv=6.5)
+for k, v in out.items():
+    if k == drop:
+        continue
+    print("%s = %s" % (k, "garbled" if k == os.environ.get("STANDIN_GARBLE") else v))
+print("DONE")
+'''
+
+
+def _run(tmp_path, **env_extra):
+    bindir = tmp_path / "bin"
+    bindir.mkdir(exist_ok=True)
+    ng = bindir / "ngspice"
+    ng.write_text("#!" + sys.executable + "\n" + STANDIN)
+    ng.chmod(ng.stat().st_mode | stat.S_IEXEC)
+    run = tmp_path / "run"
+    run.mkdir(exist_ok=True)
+    env = dict(os.environ, PATH=str(bindir) + os.pathsep + os.environ["PATH"], SIGNOFF_DIR=str(run),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               PDK_ROOT=str(tmp_path / "pdk"))
+    env.update(env_extra)
+    r = subprocess.run(["bash", "benches/offset.sh"], cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    figs = {}
+    for line in r.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[1] == "=":
+            figs[parts[0]] = parts[2]
+    calls = (run / "standin_calls.txt").read_text().splitlines() if (run / "standin_calls.txt").exists() else []
+    return r, figs, calls
+
+
+def test_passes_and_handover(tmp_path):
+    r, figs, calls = _run(tmp_path)
+    assert r.returncode == 0, r.stderr + r.stdout
+    assert [c.split()[0] for c in calls] == ["p1_ck0", "p2_ck0", "p1_ck1", "p2_ck1", "p3_ck0_part1", "p3_ck1_part2",
+                                             "p3_ck0_part3", "p4_ck0", "p4_ck1"]
+    assert figs["code_os"] == "64" and figs["code_trime"] == "21" and figs["code_trimo"] == "44"
+    assert figs["code_trimx"] == "46" and figs["loop_status"] == "0"
+    assert float(figs["trimmed_mv"]) == pytest.approx(1.45)
+    assert float(figs["pretrim_mv"]) == pytest.approx(28.3)
+    assert figs["offset_retries"] == "0"
+
+
+@pytest.mark.parametrize("vals,worst", [((3.5, 1.0, 2.0), 3.5), ((1.0, 3.5, 2.0), 3.5), ((1.0, 2.0, 3.5), 3.5),
+                                        ((10.5, 9.0, 2.0), 10.5)])
+def test_worst_of_three_in_every_order(tmp_path, vals, worst):
+    te, to, tx = vals
+    r, figs, _ = _run(tmp_path, STANDIN_FIGS="te:%s,to:%s,tx:%s,pe:%s,po:%s,px:%s" % (te, to, tx, tx, te, to))
+    assert r.returncode == 0, r.stderr
+    assert float(figs["trimmed_mv"]) == pytest.approx(worst)
+    assert float(figs["pretrim_mv"]) == pytest.approx(worst)
+
+
+def test_railed_os_phase_skips_the_trims(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_FIGS="st1:1")
+    # the even os phase railed: part B is not run as the odd phase, part C runs without trims
+    assert [c.split()[0] for c in calls][4:7] == ["p3_ck0_part1", "p3_ck0_part3", "p3_ck1_part3"]
+    assert "trims_run=0" in calls[5] and "trims_run=0" in calls[6]
+    # the figures at the codes as they stand (os at os_e, trims at mid code), the loop's fail reported
+    assert r.returncode == 0, r.stderr + r.stdout
+    assert figs["loop_status"] == "1" and figs["code_os"] == "56" and figs["code_trimo"] == "32"
+
+
+@pytest.mark.parametrize("name", ["code_os_even", "code_trimo", "trimmed_odd_mv", "pretrim_err_mv", "loop_status"])
+def test_missing_figure_fails(tmp_path, name):
+    r, figs, _ = _run(tmp_path, STANDIN_DROP=name)
+    assert r.returncode != 0
+    assert name in r.stderr
+    assert "trimmed_mv" not in figs
+
+
+def test_garbled_figure_fails(tmp_path):
+    r, figs, _ = _run(tmp_path, STANDIN_GARBLE="code_trime")
+    assert r.returncode != 0
+    assert "code_trime" in r.stderr
+
+
+def test_failed_pass_fails(tmp_path):
+    r, figs, _ = _run(tmp_path, STANDIN_FAIL="p3_ck1_part2")
+    assert r.returncode != 0
+    assert "trimmed_mv" not in figs
