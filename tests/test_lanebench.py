@@ -72,11 +72,16 @@ def test_model_plan_refuses_a_missing_figure(key):
 
 
 def test_error_threshold_level_plus_trim():
-    params = {"lvl_v": 0.01 * (np.arange(64) - 32), "trim_v": 0.001 * (np.arange(64) - 32)}
+    params = {"lvl_v": 0.01 * (np.arange(64) - 32), "trim_v": 0.001 * (np.arange(64) - 32), "sum_k": 1.25,
+              "off_err_v": 0.0}
     codes = {"lvl": (6, 53), "trimx": (6, 20)}
     # lvl_v[53] = +0.21 V, trim_v[20] = -0.012 V: the trim lowers the threshold
     assert lb.error_threshold(params, codes) == pytest.approx(0.21 - 0.012)
     assert lb.error_threshold(params, {"lvl": 20, "trimx": 53}) == pytest.approx(-0.12 + 0.021)
+    # the error slicer's own trim (trimx_v) where the file has it, not the even slicer's; its offset at the summer
+    # input, off_err_v = +4 mV, lowers the threshold at the summer's output by sum_k * 4 mV = 5 mV
+    own = dict(params, trimx_v=0.002 * (np.arange(64) - 32), off_err_v=0.004)
+    assert lb.error_threshold(own, codes) == pytest.approx(0.21 - 0.024 - 0.005)
     with pytest.raises(ValueError):
         lb.error_threshold(params, {"lvl": (6, 64), "trimx": (6, 1)})
 
@@ -369,7 +374,7 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     assert out is not None
     mfig, ppath, plan = out
     p = charac.read_params(params)
-    assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trim_v"][20])
+    assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][20] - p["sum_k"] * p["off_err_v"])
     assert abs(p["trim_v"][20]) > 1e-3                 # the trim's sign shows
     assert plan["agg_delay_s"] == pytest.approx(6.25e-12) and plan["codes"]["lvl"] == (6, 53)
     lane.clock_plan(plan)

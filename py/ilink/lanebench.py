@@ -6,8 +6,8 @@ so that a test reaches it (tests/test_lanebench.py).
   the model bench printed (benches/model.py), checked: every figure there and a number, the training done
   (train_done = 1: a failed training leaves no codes to run on), the codes within their widths, the offset
   within one UI;
-- ``error_threshold(params, codes)``: the error slicer's threshold at the summer, lvl_v[lvl] + trim_v[trimx]
-  of the corner's parameter file (both are threshold shifts at the summer: a positive trim_v raises it);
+- ``error_threshold(params, codes)``: the error slicer's threshold at the summer, lvl_v[lvl] + trimx_v[trimx]
+  - sum_k off_err_v of the corner's parameter file, as the model decides e (a positive shift raises it);
 - ``clock_delay_ps(phase_ps, ck_offset_ps, ui)``: the delay of the bench's clock source ck5i that puts the
   slicers' sampling instants at the model's sampling phase;
 - ``tx_waves(nbits, vic_offset, agg_offset, agg_delay, t_data0, ui, vic_seed, agg_seed)``: the two
@@ -91,17 +91,22 @@ def model_plan(fig, order, widths, ui):
 
 
 def error_threshold(params, codes):
-    """The error slicer's threshold at the summer (V): lvl_v[lvl code] + trim_v[trimx code] of the parameter
-    file (charac.read_params' dict); codes[bus] = (width, value) or value."""
+    """The error slicer's threshold at the summer's output (V), as the model decides e (model/README.md):
+    lvl_v[lvl code] + trimx_v[trimx code] - sum_k * off_err_v of the parameter file (charac.read_params' dict;
+    trim_v stands for trimx_v in a file without it, and off_err_v, the error slicer's threshold at its mid codes
+    referred to the summer input, counts with the model's sign: the slicer decides y + sum_k off_err - shifts).
+    codes[bus] = (width, value) or value."""
     def code(bus):
         c = codes[bus]
         return int(c[1] if isinstance(c, tuple) else c)
     lvl, trim = code("lvl"), code("trimx")
-    for key, c in (("lvl_v", lvl), ("trim_v", trim)):
+    tkey = "trimx_v" if "trimx_v" in params else "trim_v"
+    for key, c in (("lvl_v", lvl), (tkey, trim)):
         arr = np.asarray(params[key], dtype=float)
         if not 0 <= c < arr.size:
             raise ValueError("code %d is outside %s (%d codes)" % (c, key, arr.size))
-    thr = float(np.asarray(params["lvl_v"], dtype=float)[lvl] + np.asarray(params["trim_v"], dtype=float)[trim])
+    thr = float(np.asarray(params["lvl_v"], dtype=float)[lvl] + np.asarray(params[tkey], dtype=float)[trim]
+                - float(params["sum_k"]) * float(params["off_err_v"]))
     if not math.isfinite(thr):
         raise ValueError("the error threshold is not a number")
     return thr
