@@ -367,14 +367,19 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     params = os.path.join(root, "tests", "cases", "logic", "tt.params")
     mdir = tmp_path / "model"
     mdir.mkdir()
-    (mdir / "params.txt").write_text(open(params).read())
+    # the recorded file (e_pos 6) with an error slicer's offset of 3 mV (0 there): both reach the plan
+    text = open(params).read()
+    assert "\ne_pos = 6\n" in text and "\noff_err_v = 0\n" in text
+    text = text.replace("\noff_err_v = 0\n", "\noff_err_v = 0.003\n")
+    (mdir / "params.txt").write_text(text)
     fig = model_fig(code_lvl="53", code_trimx="20")
     (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in fig.items()))
     out = lane.run_model_bench(str(mdir), reuse=True)
     assert out is not None
     mfig, ppath, plan = out
-    p = charac.read_params(params)
-    assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][20] - p["sum_k"] * p["off_err_v"])
+    p = charac.read_params(str(mdir / "params.txt"))
+    assert p["off_err_v"] == 0.003 and plan["e_pos"] == 6
+    assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][20] - p["sum_k"] * 0.003)
     assert abs(p["trim_v"][20]) > 1e-3                 # the trim's sign shows
     assert plan["agg_delay_s"] == pytest.approx(6.25e-12) and plan["codes"]["lvl"] == (6, 53)
     lane.clock_plan(plan)
