@@ -1234,3 +1234,32 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   from its settling pass's nodeset ("Transient op failed, timestep too small", the same tree and command).
 - Fix (benches/charac.py): the loop deck stays at tap code 32 and the step search's floor is LOOP_STEP_MIN = 30 mV.
   The same command then ran through: charac_cpu_s 241.3, train_us 5.888 (done), margin_1e12_ui 0.5859 (model).
+
+## The lane at tt on the model's sampling phase: the error slicer's row missed, the AMI further off
+- Run: `taskset -c 6 signoff sim signoff/ilinkctlerx.toml lane --corner tt --out RUNFOLDER` from an export
+  (`git archive`) of 0b3cda5, schematic; the model bench 281 s, then both segments on the one core: wall 2692 s,
+  CPU 2667 s, 780 bits simulated (3.4 CPU s a bit).
+- Seen: codes as in the clean-clone run (CTLE 58/58, os 65, tap 2, trims 30, lvl 53); the model's sampling
+  phase 337.50 ps, ck5i's delay 17.10 ps (against the fixed 20 ps before); the even instants fell 0.15 ps after
+  the phase asked for (lane_phase_ps 37.65), the clock path 10.10 ps from the pins. 0 errors in 576 bits;
+  eyes 221.35 / 232.69 mV and 0.776 / 0.752 UI (the worse segments); 16.509 pJ/bit (64.65 mA from vcc,
+  2.89 mA from vddl); e_agree_pct 88.0 (segment 0: 3 of 25 clear decisions disagree, 11 within 20 mV of the
+  threshold not judged; segment 1: 0 of 23), so error_slicer_agreement (at least 90 %) is missed at tt;
+  ami_eye_error_pct 12.42 (AMI 248.84 / 250.52 mV against the lane's 221.35 / 232.69), ami_offset_even_ps -0.1.
+  The same waveforms read again by the analysis of 64fcd29 (a script outside the project): e_align_ui 0.376 in
+  both segments, so the error check's alignment is the deserialiser's (e_k at bit 8k + 6 of the word), and the
+  agreement is not raised by its search.
+- Against the clean-clone run at 06b9058 (ck5i at 20 ps, 2.9 ps later): segment 0's even eye 246.1 mV against
+  252.2, segment 1's 221.3 against 229.5, while the AMI's stayed near 249 mV; the AMI error grew from 6.3 / 8.2
+  % to 12.42 %. The transistors' eye is centred later than the model's: the model's chain has less delay than
+  the transistors' (the CTLE and buffer fits take the magnitude only, so an excess delay of the stages is not
+  in the model), by a few ps here.
+- Not fixed: the error slicer's 3 disagreements (the entries above: the level's threshold near the top of its
+  range); the model's excess delay (it needs a delay in the parameter file, measured by the characterisation
+  from the summer's pulse against the model's, so that the model's phase is the transistors').
+- Also: the error threshold the lane judges against was lvl_v[lvl] + trim_v[trimx]; since the characterisation
+  keeps each slicer's mid-code threshold as its offset and the error slicer's own trim (32018a2, 4681429), the
+  model decides e against lvl_v[lvl] + trimx_v[trimx] - sum_k off_err_v, and lanebench.error_threshold now
+  does too (150eff4; off_err_v was 0 and trimx_v absent in this run's file, so this run's threshold is the same).
+  Four more slips of it made tests fail (the even trim for the error one, the offset's sign, e_pos not taken
+  from the file, e_align's sign): 42 in all.
