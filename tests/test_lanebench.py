@@ -63,6 +63,13 @@ def test_model_plan_refuses(bad):
         lb.model_plan(model_fig(**bad), ORDER, WIDTHS, UI)
 
 
+def test_model_plan_a_failed_training_is_named():
+    fig = model_fig(train_done="0")
+    del fig["train_us"]                      # the model bench prints no train_us after a failed training
+    with pytest.raises(ValueError, match="fail status"):
+        lb.model_plan(fig, ORDER, WIDTHS, UI)
+
+
 @pytest.mark.parametrize("key", ["train_done", "code_trimx", "sample_phase_ps", "agg_edge_offset_ps", "train_us"])
 def test_model_plan_refuses_a_missing_figure(key):
     fig = model_fig()

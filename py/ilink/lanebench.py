@@ -65,15 +65,17 @@ def model_plan(fig, order, widths, ui):
     missing or not a number, a training that ended in its fail status (train_done other than 1), a code that
     is not an integer within its width, an aggressor edge offset outside [0, UI) and a sampling phase that
     is negative."""
-    missing = [k for k in ["code_" + b for b in order] + ["train_done", "sample_phase_ps"] + list(NUM_KEYS)
-               if k not in fig]
+    if "train_done" not in fig:
+        raise ValueError("the model bench printed no train_done")
+    if fig["train_done"] != "1":
+        # (a failed training prints no train_us: its time to done is not a number)
+        raise ValueError("the model bench's training ended in its fail status (train_done = %s): no codes to run "
+                         "the lane on" % fig["train_done"])
+    missing = [k for k in ["code_" + b for b in order] + ["sample_phase_ps"] + list(NUM_KEYS) if k not in fig]
     if missing:
         raise ValueError("the model bench printed no %s" % ", ".join(missing))
     for k in NUM_KEYS:
         _number(fig, k)
-    if fig["train_done"] != "1":
-        raise ValueError("the model bench's training ended in its fail status (train_done = %s): no codes to run "
-                         "the lane on" % fig["train_done"])
     codes = {}
     for bus in order:
         v = _number(fig, "code_" + bus)
