@@ -1263,3 +1263,65 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   does too (150eff4; off_err_v was 0 and trimx_v absent in this run's file, so this run's threshold is the same).
   Four more slips of it made tests fail (the even trim for the error one, the offset's sign, e_pos not taken
   from the file, e_align's sign): 42 in all.
+
+## Error slicer: the level's threshold near the summer's limit at ss_hot, its steps growing at the ends
+- Seen: the error slicer (then the data slicer's sizes: 0.9 mA preamplifier, 292 ohm a side, 200 ohm loads)
+  with the real bias block, lvl_dac and trim_dac on its it_p / it_n, clock held low (master tracking), a
+  bench servo holding v(mp) = v(mn) while the level code is swept (stand-alone ngspice with the corner's
+  .lib lines, uncommitted tree on top of fc3e3a3, schematic; a scratch deck outside the repository):
+  at ss_hot the threshold at level 63 with trim 63 was +349.3 mV and at level 0 with trim 0 -365.4 mV
+  (the summer's swing is +-0.35 V, less at ss_hot), and 7 codes moved it by 65 to 88 mV; at tt one
+  code moved it by 6.8 mV near the middle and 11.9 mV at the ends. The slicer bench's level cases
+  still used 369 uA ideal sinks (lvl_dac's 306 uA of an earlier range plus 63 uA), not today's 0.70 mA
+  plus 90 uA.
+- Cause: the level DAC's 0.70 mA plus the trim's 90 uA (up to 0.82 mA of difference at ff_cold) has
+  to be balanced by the preamplifier's pair, whose tail is 0.9 mA: near the end codes the weak side is
+  nearly off, the threshold's Vt term grows and the gain near the threshold drops.
+- Fix: the error slicer's preamplifier carries 1.6 mA (qtp Nx=2, rep 108 ohm), 300 ohm a side, 120 ohm
+  loads (slicer instance parameters rdg=300 rlp=120 rep=108 ntp=2 in parents/dfe.sp; the data slicers
+  are unchanged). Attempts in the same scratch deck (level codes every 7th, trims 0, 32, 63): rdg 342
+  ohm, rlp 110 ohm: +-0.337 V at ss_hot, too near the summer's limit; rdg 312 ohm, rlp 120 ohm: +313 /
+  -324 mV at ss_hot; rdg 300 ohm: +304.5 / -314.8 mV at ss_hot, +281 / -291 mV at tt, +278 / -288 mV
+  at ss_cold, +263 / -272 mV at ff_cold, 51 to 64 mV per 7 codes. The four-corner figures of the final
+  sizes are in docs/notes/slicer.md and docs/notes/lvl_dac.md.
+- Cost: 0.65 mA more from vcc at tt for the error slicer (the slicer bench's idd_err_added_ma), and 1.6 mA
+  for the dummy of its input stage on the odd summer (epre_dummy, below).
+
+## Slicer bench: the real trim and level DACs on the slicers' nodes leave the deck without an operating point
+- Seen: `signoff sim benches/blocks.toml blk_slicer --corner tt`, uncommitted tree on top of fc3e3a3,
+  schematic, the bench with a real trim_dac (and lvl_dac on the error cases) on each case's it_p / it_n,
+  the real bias block: dynamic gmin stepping, true gmin stepping and source stepping failed and the
+  transient op did not finish within minutes (the runs were stopped). Op-only copies of the deck
+  (stand-alone ngspice, tt): the DACs alone with their outputs held by sources converged at once; the
+  slicers with ideal sinks in place of the DACs converged (true gmin stepping); the DACs held at the
+  slicers' node voltages by bench VCVS, with their currents copied into the slicers by bench CCCS, did
+  not; neither did two DACs on one extra tracking slicer.
+- Cause: not found in the time (the DACs' MOS sources and decoders with the deck's thirty-odd CML
+  latches under gmin stepping).
+- Fix (bench): the slicer bench keeps ideal sinks, now at today's DAC currents at their end codes at
+  the corner where they are largest (ff_cold: trim 126 / 16 uA at code 63, level plus trim 856 / 40 uA
+  at codes 63 / 63), so at the other corners its level cases are harder than the real DACs; the error
+  slicer's threshold at every level code on the real DACs moved to the lvl_dac bench, whose first
+  analyses (servo on) find their operating points at every corner.
+
+## Slicer bench: vector(n) is 0 .. n-1, not zeros
+- Seen: the first run of the new op table (`signoff sim benches/blocks.toml blk_slicer --corner tt`,
+  uncommitted tree on top of fc3e3a3) printed err_vce_max = 21 and err_vbc_max = 12.
+- Cause: ngspice's vector(26) holds 0, 1, .. 25; the table's running maxima started from those.
+- Fix: 0*vector(22) (and +9 / -9 for the minima and the Vbc maxima).
+
+## Fault patch dfe_trime_outputs_crossed: a zero-context hunk
+- Seen: `git apply --check tests/faults/dfe_trime_outputs_crossed.patch` refused its "@@ -25,1 +25,1 @@"
+  hunk (no context lines).
+- Fix: regenerated with three lines of context against the final parents/dfe.sp (the error slicer's
+  parameters and the odd summer's dummy sit just above the crossed line); `git apply --check` passes in
+  a fresh clone carrying that parents/dfe.sp.
+- The three disagreeing decisions of that tt run (segment 0), read again from its waveforms (a script outside
+  the project, lanemeas.error_check's alignment): each was e = 1 with the even summer's sample 49.2, 36.8 and
+  32.1 mV under the model's threshold (180.4 mV), and in each the previous kept decision (8 UI earlier) was 1;
+  the slicer's own previous sample (2 UI earlier) was 350 to 380 mV under the threshold, and the next one was
+  under it too, so neither a held slicer decision nor a neighbouring decision caught by the 1.25 GHz latch
+  explains them. Over both segments, of the 5 samples 20 to 60 mV under the threshold after a kept 0, none
+  gave e = 1; of the 4 after a kept 1, 3 did; every sample more than 20 mV over it gave e = 1 whatever came
+  before. A kept 1 that holds against an input 30 to 50 mV under the threshold points at the error path after
+  the slicer (its retiming flip-flops at 1.25 GHz) rather than at the level DAC's threshold; not run down yet.
