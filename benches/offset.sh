@@ -33,9 +33,10 @@ deck() {  # deck NAME NODESET-FILE-OR-EMPTY
   } > "$1.sp"
 }
 
-bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run
+bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (an operating point from
+               # ngspice's transient op is not a DC one)
   # (a stop of the loop's transient prints "doAnalyses: pause requested": not a failure)
-  grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*singular matrix|.*gmin stepping failed)' "$1" \
+  grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*singular matrix|.*gmin stepping failed|.*transient op)' "$1" \
     | grep -v 'doAnalyses: pause requested' || true
 }
 

@@ -59,7 +59,7 @@
 *     -D trims_run=0, after a railed os phase). At each new decision the code sources are altered
 *     and the transient resumes for TS = 3 ns, and m of the counter's slicer is read at its end (a
 *     code step from a DC point is a jump of the DAC switches that Newton's method does not follow;
-*     the transient does); after an os change outside a window (os_e, the midpoint) NSW = 2 steps. A
+*     the transient does); after an os change outside a window (os_e, the midpoint) NSW = 8 steps. A
 *     decision already taken at a code in a phase is not simulated again (DC has no memory). At the
 *     part's end its codes settle for 15 ns and wrnodev writes every node.
 *   4 trimmed (twice, ck 0 and ck 1): the DC operating point at the codes found, from a .nodeset of
@@ -276,9 +276,11 @@ if $offset_pass = 3
   set gxv = "$gain_err"
   let part = $loop_part
   * the transient: one stop every TS; at most NST steps; NSW steps after a change of os outside a window
+  * (os_e, the midpoint: up to some 60 codes at once, whose self-heating tail moves m by 1 to 3 % of the
+  * step over the first 20 ns: 8 steps, 24 ns, before the next decision)
   let ts = 3e-9
   let nst = 200
-  let nsw = 2
+  let nsw = 8
   let kk = 1
   while kk <= nst
     let tk = kk * ts
@@ -338,8 +340,10 @@ if $offset_pass = 3
       let k = k + 1
     end
     let ap_os = osnew
-    foreach st 1 2
+    let kst = 0
+    while kst < nsw
       resume
+      let kst = kst + 1
     end
     let nsteps = nsteps + nsw
   end
@@ -615,8 +619,10 @@ if $offset_pass = 3
           let k = k + 1
         end
         let ap_os = os_f
-        foreach st 1 2
+        let kst = 0
+        while kst < nsw
           resume
+          let kst = kst + 1
         end
         let nsteps = nsteps + nsw
       end
@@ -674,6 +680,10 @@ if $offset_pass = 3
 end
 * ---- passes 2 and 4: DC thresholds of the slicers whose masters track at level offset_ck ----
 if $offset_pass = 4
+  * Newton's method from the loop's node set, or a clear failure: no gmin or source stepping, and a
+  * pass that falls to ngspice's transient op fails (benches/offset.sh; tt sample 7's ck 1 node set:
+  * a NaN in an HBT's self-heating at Newton's first step, then 6 minutes of homotopies that failed)
+  optran 1 0 0 1e-12 1e-12 0
   * the codes found (from -D)
   let cset = $code_os
   let k = 0

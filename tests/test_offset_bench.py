@@ -35,6 +35,8 @@ with open("standin_calls.txt", "a") as f:
 if tag == fail:
     print("Error: stand-in failure")
     sys.exit(1)
+if tag == os.environ.get("STANDIN_TRANOP"):
+    print("Note: Transient op started")
 out = {}
 def need(k, v):
     if d.get(k) != v:
@@ -160,3 +162,10 @@ def test_failed_pass_fails(tmp_path):
     r, figs, _ = _run(tmp_path, STANDIN_FAIL="p3_ck1_part2")
     assert r.returncode != 0
     assert "trimmed_mv" not in figs
+
+
+def test_transient_op_fails_the_pass(tmp_path):
+    # an operating point from ngspice's transient op is not a DC one: the bench must not take its figures
+    r, figs, _ = _run(tmp_path, STANDIN_TRANOP="p4_ck1")
+    assert r.returncode != 0
+    assert "final1" in r.stderr and "trimmed_mv" not in figs
