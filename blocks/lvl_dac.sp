@@ -9,19 +9,24 @@
 *   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 21.9 uA differential
 *   at the design value (range -700 uA at code 0 to +678 uA at code 63).
 * Range: the level must reach the data level at the summer output, about +-250 mV or more at
-*   every corner. The slicer's preamplifier (rdg = 292 ohm a side, tail ipre about 0.9 mA)
-*   moves its threshold by Vth = rdg*I + Vt ln((ipre + I)/(ipre - I)) for a differential
-*   current I on its loads: +-250 mV needs I = 0.68 mA at tt, three quarters of ipre, so the
-*   preamplifier's pair still steers (0.1 mA on its weak side at the top code) and the
-*   threshold stays monotonic, its slope rising from 0.35 to about 0.45 mV/uA at the ends.
+*   every corner. The error slicer's preamplifier (the slicer block with its error instance
+*   parameters: rdg = 300 ohm a side, tail ipre about 1.6 mA, loads 120 ohm) moves its threshold
+*   by Vth = rdg*I + Vt ln((ipre + I)/(ipre - I)) for a differential current I on its loads:
+*   the 0.68 mA of code 63 gives about +0.25 V at tt, and with the trim at its end code the same
+*   way the threshold stays within about +-0.32 V at every corner. I stays under half of ipre,
+*   so the pair steers linearly (its weak side keeps 0.39 mA or more) and the threshold is
+*   nearly linear in the code (7 to 9.3 mV a code at ss_hot, the lvl_dac bench). With the data
+*   slicer's 0.9 mA preamplifier (before) the same current left 0.1 mA on the weak side and the
+*   slope rose from 0.35 to 0.45 mV/uA at the ends.
 *   Because I must stay a fixed fraction of ipre at every corner, the reference is a copy of
 *   the slicer's tails (npn13G2 from vb with an rppd emitter resistor, see Bias), not a
 *   resistor from vcc (that one moved 1.55 times from ss_cold to ff_cold).
 *   A higher code sinks more from it_p and raises the error slicer's threshold.
-*   The steered total is constant (64 Iu = 0.70 mA), so at the threshold the slicer's preamp
-*   loads carry (ipre + 0.70 mA)/2 each whatever the code: its output common mode sits
-*   0.07 V lower than with no level current, and at the data's extremes (the pair and the
-*   DAC on one load) that load is 0.32 V below vcc (the bench prints the slicer's headroom).
+*   The steered total is constant (64 Iu = 0.70 mA), so at the threshold the error slicer's
+*   preamplifier loads carry (ipre + 0.70 mA)/2 each whatever the code: its output common mode
+*   sits 0.04 V lower than with no level current, and at the data's extremes (the pair and both
+*   DACs on one load, about 2.6 mA) that load is about 0.31 V below vcc (the lvl_dac bench
+*   prints the slicer's headroom).
 *
 * Topology: 64 units of Iu = 10.9375 uA, each always on; the code steers each unit to it_p or
 *   it_n, so I(it_p) + I(it_n) = 64 Iu = 700 uA at every code. Segmented:

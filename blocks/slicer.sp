@@ -2,6 +2,7 @@
 * slicer at 5 GHz
 *
 * Ports: d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss
+* Instance parameters: rdg, rlp, rep, ntp (the preamplifier; defaults: the data slicers' sizes)
 * Topology:
 *   Preamplifier (always on): the degenerated pair qp_p/qp_n (rdg to the common node ep, tail
 *     qtp) with loads rlp to vcc on its two output nodes, which are the ports it_p and it_n
@@ -43,6 +44,33 @@
 *   Neutralisation: qs_p's Cbc couples q_n into mp (qs_n's q_p into mn); as the slave turns
 *     transparent its outputs move toward the middle and would push the master toward the
 *     previous bit. The same capacitance (xcn, cap_cmim) from q_p to mp and q_n to mn cancels it.
+* Error slicer (the dfe's xslx: instance parameters rdg=300 rlp=120 rep=108 ntp=2; everything
+*   after the preamplifier is the data slicer's):
+*   Why: the level DAC steers 0.70 mA and the error slicer's trim 90 uA (up to about 0.82 mA of
+*   difference, 0.87 mA on one side, at ff_cold with both at their end codes) into the
+*   preamplifier's loads. The data slicer's 0.9 mA preamplifier can balance that only with one
+*   side of its pair nearly off: its threshold grew fast near the ends (0.35 to 0.45 mV/uA),
+*   reached +0.35 V of the summer's range at ss_hot and had no threshold at all once the level
+*   plus trim passed the tail, and its gain near the threshold, where the sign-sign LMS puts the
+*   level (about 0.2 V), was compressed. So the error slicer's preamplifier carries 1.6 mA, about
+*   twice the largest one-sided level-plus-trim current, and stays in its linear range (its weak
+*   side keeps at least (1.6 - 0.82)/2 = 0.39 mA): the threshold is rdg * I plus a small Vt term,
+*   nearly linear in the code, 55 to 58 mV per 7 codes at tt.
+*   ipre 1.6 mA: qtp Nx=2 (0.8 mA an emitter, Vbe about 0.867 V at tt), rep = (1.04 - 0.867) /
+*       1.6 mA = 108 ohm (w=4u). The input pair stays Nx=1 (0.4 to 1.2 mA a device), so its input
+*       capacitance stays small (the bench: 3.6 fF a leg against 4.1 fF for the data slicer).
+*   rdg 300 ohm a side: the level's range. Vth = rdg * I + Vt ln((ipre + I)/(ipre - I)): 0.68 mA
+*       gives about 0.25 V at tt (the data level found at tt, 0.18 V, lies near code 55), and the
+*       ends with the trim at its end code the same way stay within about +-0.32 V at every corner
+*       (the summer's swing is +-0.35 V; 342 ohm reached 0.337 V at ss_hot). Trim: rdg + 2 Vt/ipre
+*       = 332 ohm at tt, so trim_dac's +-90 uA moves this slicer's threshold by about +-30 mV
+*       (+-35 mV on a data slicer).
+*   rlp 120 ohm: the loads carry ipre plus the DACs' 0.8 mA; at the data's extremes one side
+*       takes the whole tail plus both DACs (about 2.6 mA), 0.31 V below vcc, which keeps the
+*       input pair's Vbc under 0.3 V with d at vcc - 0.075 V. With rlp/(rdg + re) the
+*       preamplifier's gain is about 0.33 (0.52 for the data slicer) and the tracking gain to the
+*       master about 0.16 at tt, flat over the level range (0.160 at code 56, 0.162 at mid).
+*   Current: 0.7 mA more than a data slicer from vcc (about 5.1 mA at tt, the DACs' currents on top).
 * Bias current (tt, vb = 1.04 V): preamplifier 0.9 mA, master input 0.25 mA, hold 2.0 mA,
 *   slave 0.9 mA, followers 2 x 0.15 mA: about 4.35 mA (the DACs' currents come on top,
 *   through rlp).
@@ -80,9 +108,14 @@
 *   xcn cap_cmim 1.14 x 1.14 um (about 2 fF): the Cbc of one Nx=1 npn13G2 (cbco + cjc +
 *       cjep, about 1.9 fF at zero bias).
 *   other npn13G2 Nx=1: 0.25 to 0.9 mA per device.
-.subckt slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss
-* preamplifier load: rlp = 200 ohm, l = (rlp - 35.05)/128.45 um at w = 2 um
-.param rlp_l = {(200 - 35.05)/128.45*1e-6}
+.subckt slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss params: rdg=291.95 rlp=200 rep=181.85 ntp=1
+* preamplifier (instance parameters; the defaults are the data slicers' sizes, the error slicer's
+* instance sets its own, see Error slicer): load rlp, l = (rlp - 35.05)/128.45 um at w = 2 um;
+* degeneration rdg a side, l = (rdg - 35.05)/128.45 um at w = 2 um (291.95 ohm: l = 2.0 um);
+* tail emitter resistor rep, l = (rep - 17.5)/64.2 um at w = 4 um (181.85 ohm: l = 2.56 um)
+.param rlp_l = {(rlp - 35.05)/128.45*1e-6}
+.param rdg_l = {(rdg - 35.05)/128.45*1e-6}
+.param rep_l = {(rep - 17.5)/64.2*1e-6}
 * master input tail: rei = (1.04 - 0.814)/0.25 mA; l = (rei - 70.1)/256.9 um at w = 1 um
 .param rei_r = {(1.04 - 0.814)/0.25e-3}
 .param rei_l = {(rei_r - 70.1)/256.9*1e-6}
@@ -106,10 +139,10 @@ xrlp_p vcc it_p vss rppd w=2u l={rlp_l}
 xrlp_n vcc it_n vss rppd w=2u l={rlp_l}
 xqp_p it_n d_p ep_p vss npn13G2 Nx=1
 xqp_n it_p d_n ep_n vss npn13G2 Nx=1
-xrdg_p ep_p ep vss rppd w=2u l=2.0u
-xrdg_n ep_n ep vss rppd w=2u l=2.0u
-xqtp ep vb erp vss npn13G2 Nx=1
-xrep erp vss vss rppd w=4u l=2.56u
+xrdg_p ep_p ep vss rppd w=2u l={rdg_l}
+xrdg_n ep_n ep vss rppd w=2u l={rdg_l}
+xqtp ep vb erp vss npn13G2 Nx={ntp}
+xrep erp vss vss rppd w=4u l={rep_l}
 * ---- master ----
 xrlm_p vcc mp vss rppd w=2u l={rlm_l}
 xrlm_n vcc mn vss rppd w=2u l={rlm_l}

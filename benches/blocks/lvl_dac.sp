@@ -83,13 +83,20 @@ cw_d5 d5 0 5f
 
 * ---- the DAC ----
 x1 d0 d1 d2 d3 d4 d5 it_p it_n vb vddl1 vcc1 0 lvl_dac
-* the error slicer's trim_dac at code 32 (d5 high), its codes through 1 kohm
-rt0 0 td0 1k
-rt1 0 td1 1k
-rt2 0 td2 1k
-rt3 0 td3 1k
-rt4 0 td4 1k
-rt5 vddl td5 1k
+* the error slicer's trim_dac, its codes through 1 kohm from static bench sources: code 32 (d5 high)
+* except in the first sweeps (codes 0 and 63)
+vst0 st0 0 0
+vst1 st1 0 0
+vst2 st2 0 0
+vst3 st3 0 0
+vst4 st4 0 0
+vst5 st5 0 {vddl}
+rt0 st0 td0 1k
+rt1 st1 td1 1k
+rt2 st2 td2 1k
+rt3 st3 td3 1k
+rt4 st4 td4 1k
+rt5 st5 td5 1k
 x2 td0 td1 td2 td3 td4 td5 it2_p it2_n vb vddl vcc 0 trim_dac
 vtp sit_p it2_p 0
 vtn sit_n it2_n 0
@@ -107,19 +114,122 @@ rckn sckn ck_n 25
 vin vinx 0 0
 bdp sdp 0 v = {vdd-0.25} + (v(vinx) + v(srv))/2
 bdn sdn 0 v = {vdd-0.25} - (v(vinx) + v(srv))/2
-* threshold servo (bench only, off unless ven = 1): moves d until v(it_p) = v(it_n), loop gain
-* about 5000 (residual under 0.1 mV at 300 mV), limited to +-0.6 V
+* threshold servo (bench only, off unless ven = 1): moves d until the master's nodes are equal
+* (v(mp) = v(mn), the master tracking: the slicer's own threshold), limited to +-0.6 V
 ven en 0 0
-bsrv srv 0 v = v(en) * 0.6 * tanh(-1e4 * (v(sit_p) - v(sit_n)) / 0.6)
+bsrv srv 0 v = v(en) * 0.6 * tanh(-1e3 * (v(xsl.mp) - v(xsl.mn)) / 0.6)
 rdp sdp s_dp 300
 rdn sdn s_dn 300
-xsl s_dp s_dn ck_p ck_n q_p q_n sit_p sit_n vb vcc 0 slicer
+* the error slicer: the slicer block with its error instance parameters (as in parents/dfe.sp)
+xsl s_dp s_dn ck_p ck_n q_p q_n sit_p sit_n vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2
 cw_q_p q_p 0 10f
 cw_q_n q_n 0 10f
 
 .control
+set num_threads=1
 set nc = 64
 set nm = 32
+* ==== first (servo on: at ss_hot only these operating points were found): the error slicer's
+* threshold at every level code, at trim codes 32, 0 and 63 ====
+alter ven dc = 1
+alter vin dc = 0
+set s_lmin = 9999
+set s_lmax = -9999
+set s_lmono = 1
+foreach tcode 32 0 63
+  if $tcode eq 0
+    alter vst5 dc = 0
+  end
+  if $tcode eq 63
+    alter vst0 dc = $s_vddl
+    alter vst1 dc = $s_vddl
+    alter vst2 dc = $s_vddl
+    alter vst3 dc = $s_vddl
+    alter vst4 dc = $s_vddl
+    alter vst5 dc = $s_vddl
+  end
+  dc vca 0 63 1
+  let vl = v(vddl)[0]
+  set s_vddl = "$&vl"
+  let th = (v(s_dp) - v(s_dn))*1e3
+  let nth = length(th)
+  let st = th[1,63] - th[0,62]
+  let smin = vecmin(st)
+  let smax = vecmax(st)
+  let smean = (th[63] - th[0])/63
+  let a0 = th[0]
+  let a32 = th[32]
+  let a63 = th[63]
+  let res = vecmax(abs(v(xsl.mp) - v(xsl.mn)))*1e3
+  echo "thr_trim{$tcode}_code0_mv = $&a0"
+  echo "thr_trim{$tcode}_code32_mv = $&a32"
+  echo "thr_trim{$tcode}_code63_mv = $&a63"
+  echo "thr_trim{$tcode}_lsb_min_mv = $&smin"
+  echo "thr_trim{$tcode}_lsb_max_mv = $&smax"
+  echo "thr_trim{$tcode}_lsb_mean_mv = $&smean"
+  echo "thr_trim{$tcode}_points = $&nth"
+  echo "thr_trim{$tcode}_servo_residual_mv = $&res"
+  if smin le 0
+    set s_lmono = 0
+  end
+  if nth ne 64
+    set s_lmono = 0
+  end
+  let a = vecmin(th)
+  if a lt $s_lmin
+    set s_lmin = "$&a"
+  end
+  let a = vecmax(th)
+  if a gt $s_lmax
+    set s_lmax = "$&a"
+  end
+  let kk = 0
+  while kk < 64
+    let x = th[kk]
+    let ii = (i(vmp)[kk] + i(vtp)[kk] - i(vmn)[kk] - i(vtn)[kk])*1e6
+    echo "thr trim $tcode code $&kk $&x mV $&ii uA"
+    let kk = kk + 1
+  end
+* op rows: every npn13G2 of the error slicer that the level moves (its preamplifier and master input
+* stage; the clocked stacks see only the master's nodes) and the two DACs' cascodes, over the sweep
+  let vce3 = v(sit_n) - v(xsl.ep_p)
+  let vbc3 = v(s_dp) - v(sit_n)
+  let vce4 = v(sit_p) - v(xsl.ep_n)
+  let vbc4 = v(s_dn) - v(sit_p)
+  let vce5 = v(xsl.mn) - v(xsl.ei)
+  let vbc5 = v(sit_p) - v(xsl.mn)
+  let vce6 = v(xsl.mp) - v(xsl.ei)
+  let vbc6 = v(sit_n) - v(xsl.mp)
+  let vce18 = v(xsl.ep) - v(xsl.erp)
+  let vbc18 = v(vb) - v(xsl.ep)
+  let vce19 = v(xsl.eci) - v(xsl.eri)
+  let vbc19 = v(vb) - v(xsl.eci)
+  let vce22 = v(it_p) - v(x1.sp)
+  let vbc22 = v(x1.vcas) - v(it_p)
+  let vce23 = v(it_n) - v(x1.sn)
+  let vbc23 = v(x1.vcas) - v(it_n)
+  let vce24 = v(it2_p) - v(x2.sp)
+  let vbc24 = v(x2.vcas) - v(it2_p)
+  let vce25 = v(it2_n) - v(x2.sn)
+  let vbc25 = v(x2.vcas) - v(it2_n)
+  foreach n 3 4 5 6 18 19 22 23 24 25
+    let a1 = vecmin(vce{$n})
+    let a2 = vecmax(vce{$n})
+    let a3 = vecmax(vbc{$n})
+    echo "op trim $tcode dev $n vce_min $&a1 vce_max $&a2 vbc_max $&a3"
+  end
+end
+echo "thr_min_mv = $s_lmin"
+echo "thr_max_mv = $s_lmax"
+echo "thr_monotonic = $s_lmono"
+echo "op devices: 3 qp_p, 4 qp_n, 5 qi_p, 6 qi_n, 18 qtp, 19 qti, 22/23 lvl_dac qcp/qcn, 24/25 trim_dac qcp/qcn"
+alter ven dc = 0
+alter vst0 dc = 0
+alter vst1 dc = 0
+alter vst2 dc = 0
+alter vst3 dc = 0
+alter vst4 dc = 0
+alter vst5 dc = $s_vddl
 * ---- tracking gain at the mid code ----
 alter vca dc = 32
 dc vin -0.01 0.01 0.01

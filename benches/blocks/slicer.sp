@@ -1,4 +1,4 @@
-slicer bench: hold against the next bit at every trim and level extreme, sensitivity, clock-to-q, setup, loads
+slicer bench: data and error slicers on the real trim and level DACs at their extremes, the error slicer's threshold at every level code, hold, sensitivity, clock-to-q, setup, loads, input capacitance, op table
 * Clock: 5 GHz CML from a 50 ohm differential source (25 ohm each leg), level A: each leg from
 *   vcc down to vcc - 0.3 V, 20 ps edges; rising crossings (ck_p going above ck_n) at
 *   t_k = 10 ps + k * 200 ps. Decision k is read as the sign of q_p - q_n at t_k + 130 ps and
@@ -11,23 +11,30 @@ slicer bench: hold against the next bit at every trim and level extreme, sensiti
 *   the rest of the hold, and the sampled bits alternate (q toggles every clock). It is a
 *   400 ps square wave, +-0.35 V differential (+-0.175 V a leg), edges 25 ps, at
 *   60 ps + k * 200 ps, common mode vcc - 0.25 V (the summer's output), through 300 ohm a leg.
-*   Cases on it (ideal sinks stand in for the DACs, at their full scale at the worst corner in
-*   their notes, with 3.5 fF of DAC output capacitance on each trim node, 7 fF on the error
-*   slicer's):
-*     a0: trim at mid code (30 uA on each side);
-*     ap / an: trim_dac full scale, 63 uA on it_p / on it_n (threshold + / -);
-*     ep / en: the error slicer, lvl_dac's full level plus full trim on the same side,
-*       306 + 63 = 369 uA on it_p / on it_n (about +-140 mV of threshold).
-*   m: the same pattern at +-10 mV (sensitivity and the clock-to-q at 10 mV), trim at mid.
-* s: smallest input resolved: the same edges with the amplitude falling from decision to
-*   decision, 10 mV at k = 2 down to 0.05 mV at k = 14 (the list amp below), signs alternating,
-*   trim at mid; sens_min_mv is the smallest amplitude from which on (and at every larger one)
-*   all decisions are right (99 if the first is wrong).
-* u: setup: a 390 ps square wave of +-0.1 V differential, 25 ps edges, against the 400 ps
-*   clock period, so the end of the edge before decision k lies delta_k = -40 ps + k * 5 ps
-*   before the clock's crossing (-30 ps at k = 2 to +30 ps at k = 14; negative: the input still
-*   moves at the crossing); setup_ps is the smallest delta from which on every decision is right
-*   (99 if the last is wrong).
+* Slicers: the data slicer is the slicer block with its default sizes; the error slicer is the
+*   same block with the error instance parameters of parents/dfe.sp (rdg=300 rlp=120 rep=108
+*   ntp=2: a 1.6 mA preamplifier, the block's header), each on its own real DACs:
+*     a0: data slicer, its trim_dac at code 32 (mid);
+*     ap / an: data slicer, trim_dac at code 63 / 0 (threshold + / -);
+*     ep / en: error slicer, lvl_dac at code 63 and trim_dac at code 63 / both at code 0: the
+*       highest and the lowest threshold the two codes can give (the DACs' real currents at the
+*       corner, level and trim on the same side);
+*     ez: error slicer at level code 56 and trim 32 (the level near the data level, where the
+*       sign-sign LMS puts it): the same pattern, but its two levels are the slicer's own DC
+*       threshold at that code (measured first, below) +20 mV and -20 mV: the error slicer's
+*       decisions 20 mV from its threshold;
+*     m: data slicer at +-10 mV (sensitivity and the clock-to-q at 10 mV), trim 32;
+*     s: smallest input resolved: the same edges with the amplitude falling from decision to
+*       decision, 10 mV at k = 2 down to 0.05 mV at k = 14 (the list amp below), signs
+*       alternating, trim 32; sens_min_mv is the smallest amplitude from which on (and at every
+*       larger one) all decisions are right (99 if the first is wrong);
+*     u: setup: a 390 ps square wave of +-0.1 V differential, 25 ps edges, against the 400 ps
+*       clock period, so the end of the edge before decision k lies delta_k = -40 ps + k * 5 ps
+*       before the clock's crossing (-30 ps at k = 2 to +30 ps at k = 14; negative: the input
+*       still moves at the crossing); setup_ps is the smallest delta from which on every decision
+*       is right (99 if the last is wrong); trim 32.
+*   DAC codes are static CMOS levels (vddl or 0) on the DACs' code pins. Every case's slicer has
+*   its own vcc source (its current) and its own 1 kohm / 10 pF vb line.
 * Loads, each slicer: the other path's real dfe_sum (its feedback input on q; tail 1.5 mA from
 *   an ideal sink standing in for tap_dac, main input at the common mode) and a real cml_demux2
 *   (on a 2.5 GHz clock whose crossings sit in the middle of q's bits), with 15 fF of estimated
@@ -35,14 +42,34 @@ slicer bench: hold against the next bit at every trim and level extreme, sensiti
 * DFE loop: fb_settle_ps is the time from the clock's crossing to the other path's summer
 *   output (the dfe_sum load of a0 and of m) within 10 % of its step; loop_ps = the larger of
 *   the two + setup_ps must stay within 100 ps (the other master samples 100 ps later).
-* Threshold: six slicers with the clock held low (master tracking) on a slow triangle of input
-*   give the input-referred threshold against I(it_p) - I(it_n) and the tracking gain (below).
-* Device voltages: Vce (collector - emitter) and Vbc (base - collector, positive = forward) of
-*   every npn13G2 of a0, ep and en over the transient from 0.5 ns on; vbc_max_sw leaves out the
-*   four tails (qtp, qti, qtm, qts), whose bases sit on vb under a stack, vbc_max_tail is theirs.
-* vb: Vbe of a diode-connected npn13G2 at 100 uA, buffered (an ideal unity-gain source, as the
-*   bias block buffers its output), plus 0.25 V (the conventions' 1.04 V at tt), through 1 kohm
-*   with 10 pF, one line a slicer; the loads have their own copy, vbl.
+* Data slicer's threshold per uA: six data slicers with the clock held low (master tracking) on
+*   short triangles of input give the input-referred threshold against I(it_p) - I(it_n) (ideal
+*   test currents, the figure that trim_dac's notes use) and the tracking gain (below).
+* Error slicer's threshold at every level code (DC, first): the error slicer xlv with its own
+*   lvl_dac (code from behavioural bench bits on the swept source vca, as the lvl_dac bench
+*   does) and trim_dac (code vtc), its clock held low (master tracking), its input through 300
+*   ohm a leg from bench sources at vcc - 0.25 V; a bench servo (on only in these sweeps) moves
+*   the differential input until the master's nodes are equal (v(mp) = v(mn)), and the threshold
+*   is the differential input there. Swept over codes 0..63 at trim 32 (thx_code*, the steps,
+*   monotonic, the range), then codes 0 and 63 at trims 0 and 63 (the extremes). The error
+*   slicer's tracking gain d(v(mp) - v(mn))/d(vid) at its threshold at codes 32 and 56 (servo
+*   off, +-5 mV about the threshold).
+* Input capacitance (AC at 5 GHz, last): a data slicer, an error slicer (both tracking, ideal
+*   test sinks at their mid-code DAC currents) and an epre_dummy, each leg driven straight from
+*   a bench source at vcc - 0.25 V with +-0.5 V of AC in antiphase on the two legs: C of one leg
+*   = Im(I) / (2 pi f * 0.5 V).
+* Op table: Vce (collector - emitter) and Vbc (base - collector, positive = forward) of every
+*   npn13G2 of the error slicer (ep, en, ez over the transient from 0.5 ns on; xlv over the
+*   threshold sweeps) and of its DACs' cascodes (lvl_dac's and trim_dac's qcp/qcn, whose
+*   collectors are the error slicer's it_p/it_n): one row per device, "op DEVICE vce_min vce_max
+*   vbc_max", the worst of the three cases, and "opdc DEVICE ..." over the sweeps. The summary
+*   figures vce_max, vce_min, vbc_max_sw, vbc_max_tail cover a0, ep, en and ez; "tails" are
+*   the four current-source devices on vb (qtp, qti, qtm, qts), whose collectors sit under a stack.
+* vb: the real bias block (100 uA reference from an ideal current source), shared by the slicers
+*   under test and their DACs (the level DAC's reference copies the tails from vb), one 1 kohm /
+*   10 pF line a slicer. The loads (dfe_sum, cml_demux2) take their own line vbl from a
+*   stand-in: Vbe of a diode-connected npn13G2 at 100 uA, buffered (an ideal unity-gain source),
+*   plus 0.25 V, because the bias block is sized for about 0.5 mA of base current.
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
 * lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 * first.
@@ -51,6 +78,10 @@ slicer bench: hold against the next bit at every trim and level extreme, sensiti
 .include ../../blocks/slicer.sp
 .include ../../blocks/cml_latch.sp
 .include ../../blocks/dfe_sum.sp
+.include ../../blocks/trim_dac.sp
+.include ../../blocks/lvl_dac.sp
+.include ../../blocks/bias.sp
+.include ../../blocks/epre_dummy.sp
 .include ../../parents/cml_demux2.sp
 
 vcca0 vcca0 0 {vdd}
@@ -58,15 +89,19 @@ vccap vccap 0 {vdd}
 vccan vccan 0 {vdd}
 vccep vccep 0 {vdd}
 vccen vccen 0 {vdd}
+vccez vccez 0 {vdd}
 vccs vccs 0 {vdd}
 vccl vccl 0 {vdd}
 vccd vccd 0 {vdd}
+vccx vccx 0 {vdd}
+vccc vccc 0 {vdd}
+vccda vccda 0 {vdd}
+vddl hi 0 {vddl}
 
-ibr 0 nbr 100u
-xqbr nbr nbr 0 0 npn13G2 Nx=1
-* buffered (as the bias block is), so the tails' base currents do not starve the reference
-ebr nbrb 0 nbr 0 1
-vbo nvb0 nbrb 0.25
+* ---- bias: the real bias block for the slicers under test and their DACs ----
+vccb vccb 0 {vdd}
+iref vccb iref dc 100u
+xbias iref nvb0 vcm vccb hi 0 bias
 * each slicer its own 1 kohm / 10 pF bias line
 rvba0 nvb0 vba0 1k
 cvba0 vba0 0 10p
@@ -78,12 +113,16 @@ rvbep nvb0 vbep 1k
 cvbep vbep 0 10p
 rvben nvb0 vben 1k
 cvben vben 0 10p
+rvbez nvb0 vbez 1k
+cvbez vbez 0 10p
 rvbm nvb0 vbm 1k
 cvbm vbm 0 10p
 rvbs nvb0 vbs 1k
 cvbs vbs 0 10p
 rvbu nvb0 vbu 1k
 cvbu vbu 0 10p
+rvblv nvb0 vblv 1k
+cvblv vblv 0 10p
 rvbd0 nvb0 vbd0 1k
 cvbd0 vbd0 0 10p
 rvbd1 nvb0 vbd1 1k
@@ -96,8 +135,14 @@ rvbd4 nvb0 vbd4 1k
 cvbd4 vbd4 0 10p
 rvbd5 nvb0 vbd5 1k
 cvbd5 vbd5 0 10p
-* the loads' own copy of the bias line
-rvbl nvb0 vbl 1k
+rvbc nvb0 vbc 1k
+cvbc vbc 0 10p
+* the loads' own line (stand-in: buffered diode reference + 0.25 V)
+ibr 0 nbr 100u
+xqbr nbr nbr 0 0 npn13G2 Nx=1
+ebr nbrb 0 nbr 0 1
+vbo nvbl nbrb 0.25
+rvbl nvbl vbl 1k
 cvbl vbl 0 10p
 
 * 5 GHz clock
@@ -112,10 +157,16 @@ vc2p sc2p 0 pulse({vdd-0.3} {vdd} 130p 20p 20p 180p 400p)
 vc2n sc2n 0 pulse({vdd} {vdd-0.3} 130p 20p 20p 180p 400p)
 rc2p sc2p c2_p 25
 rc2n sc2n c2_n 25
+* static clock (master tracking) of the threshold and capacitance slicers
+vcdp ckdp 0 {vdd-0.3}
+vcdn ckdn 0 {vdd}
 
 * data: the half-rate pattern at +-0.35 V (high first; edges' 50 % at 60 ps + k * 200 ps)
 vdhp sdh_p 0 pulse({vdd-0.25+0.175} {vdd-0.25-0.175} 47.5p 25p 25p 175p 400p)
 vdhn sdh_n 0 pulse({vdd-0.25-0.175} {vdd-0.25+0.175} 47.5p 25p 25p 175p 400p)
+* the same about the error slicer's threshold at code 56, +-20 mV (levels set in .control)
+vdzp sdz_p 0 pulse({vdd-0.25+0.01} {vdd-0.25-0.01} 47.5p 25p 25p 175p 400p)
+vdzn sdz_n 0 pulse({vdd-0.25-0.01} {vdd-0.25+0.01} 47.5p 25p 25p 175p 400p)
 * the same at +-10 mV
 vdmp sdm_p 0 pulse({vdd-0.25+0.005} {vdd-0.25-0.005} 47.5p 25p 25p 175p 400p)
 vdmn sdm_n 0 pulse({vdd-0.25-0.005} {vdd-0.25+0.005} 47.5p 25p 25p 175p 400p)
@@ -143,6 +194,8 @@ rdepp sdh_p dep_p 300
 rdepn sdh_n dep_n 300
 rdenp sdh_p den_p 300
 rdenn sdh_n den_n 300
+rdezp sdz_p dez_p 300
+rdezn sdz_n dez_n 300
 rdmp sdm_p dm_p 300
 rdmn sdm_n dm_n 300
 rdsp sds_p ds_p 300
@@ -150,23 +203,47 @@ rdsn sds_n ds_n 300
 rdup sdu_p du_p 300
 rdun sdu_n du_n 300
 
-* trim / level sinks (ideal, standing in for trim_dac and lvl_dac) and the DACs' output capacitance
-ita0p ta0_p 0 30u
-ita0n ta0_n 0 30u
-itapp tap_p 0 63u
-itapn tap_n 0 0
-itanp tan_p 0 0
-itann tan_n 0 63u
-itepp tep_p 0 369u
-itepn tep_n 0 0
-itenp ten_p 0 0
-itenn ten_n 0 369u
-itmp tm_p 0 30u
-itmn tm_n 0 30u
-itsp ts_p 0 30u
-itsn ts_n 0 30u
-itup tu_p 0 30u
-itun tu_n 0 30u
+* ---- trim and level currents of the cases ----
+* Bench sinks stand in for trim_dac and lvl_dac at their codes, with the currents the real DACs give
+* at the corner (its temperature and vdd select them: 125 C ss_hot, -40 C with 2.625 V ff_cold,
+* -40 C with 2.375 V ss_cold, else tt), with the DACs' output capacitance (3.5 fF a side for a
+* trim_dac, 7 fF with the lvl_dac). The currents (uA, it_p / it_n) come from stand-alone DC runs of
+* the real bias block, lvl_dac and trim_dac on the error slicer at each corner (their difference at
+* level codes 0 and 63 with trim codes 0, 32 and 63; lvl_dac's total 0.526 of its full scale, as its
+* bench gives 725 uA at tt; trim_dac's total with its bleeds from its notes), uncommitted tree on top
+* of fc3e3a3, schematic:
+*                              tt         ss_hot     ss_cold    ff_cold
+*   trim 32 (a0, m, s, u)    59 / 59    50 / 50    45 / 45    71 / 71
+*   trim 63 (ap)            103 / 14    87 / 14    82 / 8    126 / 16
+*   trim 0 (an)              12 / 105   13 / 88     7 / 83    14 / 128
+*   level 63 + trim 63 (ep) 805 / 37   765 / 36   740 / 31   856 / 41
+*   level 0 + trim 0 (en)    25 / 818   24 / 777   19 / 752   27 / 870
+*   level 56 + trim 32 (ez) 684 / 159  654 / 147  631 / 139  721 / 175
+* The real DACs do not hang here: with them on the slicers' nodes (or held at those nodes' voltages
+* and their currents copied) the deck found no DC operating point at tt; the error slicer's threshold
+* at every level code on the real DACs is the lvl_dac bench's.
+vma0p ta0_p sa0_p 0
+vma0n ta0_n sa0_n 0
+bita0p sa0_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bita0n sa0_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitapp tap_p 0 i = (temper > 100) ? 87u : ((temper < 0) ? (({vdd} > 2.5) ? 126u : 82u) : 103u)
+bitapn tap_n 0 i = (temper > 100) ? 14u : ((temper < 0) ? (({vdd} > 2.5) ? 16u : 8u) : 14u)
+bitanp tan_p 0 i = (temper > 100) ? 13u : ((temper < 0) ? (({vdd} > 2.5) ? 14u : 7u) : 12u)
+bitann tan_n 0 i = (temper > 100) ? 88u : ((temper < 0) ? (({vdd} > 2.5) ? 128u : 83u) : 105u)
+bitepp tep_p 0 i = (temper > 100) ? 765u : ((temper < 0) ? (({vdd} > 2.5) ? 856u : 740u) : 805u)
+bitepn tep_n 0 i = (temper > 100) ? 36u : ((temper < 0) ? (({vdd} > 2.5) ? 41u : 31u) : 37u)
+bitenp ten_p 0 i = (temper > 100) ? 24u : ((temper < 0) ? (({vdd} > 2.5) ? 27u : 19u) : 25u)
+bitenn ten_n 0 i = (temper > 100) ? 777u : ((temper < 0) ? (({vdd} > 2.5) ? 870u : 752u) : 818u)
+vmezp tez_p sez_p 0
+vmezn tez_n sez_n 0
+bitezp sez_p 0 i = (temper > 100) ? 654u : ((temper < 0) ? (({vdd} > 2.5) ? 721u : 631u) : 684u)
+bitezn sez_n 0 i = (temper > 100) ? 147u : ((temper < 0) ? (({vdd} > 2.5) ? 175u : 139u) : 159u)
+bitmp tm_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitmn tm_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitsp ts_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitsn ts_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitup tu_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitun tu_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
 cdaca0p ta0_p 0 3.5f
 cdaca0n ta0_n 0 3.5f
 cdacapp tap_p 0 3.5f
@@ -177,6 +254,8 @@ cdacepp tep_p 0 7f
 cdacepn tep_n 0 7f
 cdacenp ten_p 0 7f
 cdacenn ten_n 0 7f
+cdacezp tez_p 0 7f
+cdacezn tez_n 0 7f
 cdacmp tm_p 0 3.5f
 cdacmn tm_n 0 3.5f
 cdacsp ts_p 0 3.5f
@@ -188,8 +267,9 @@ cdacun tu_n 0 3.5f
 xa0 da0_p da0_n ck_p ck_n qa0_p qa0_n ta0_p ta0_n vba0 vcca0 0 slicer
 xap dap_p dap_n ck_p ck_n qap_p qap_n tap_p tap_n vbap vccap 0 slicer
 xan dan_p dan_n ck_p ck_n qan_p qan_n tan_p tan_n vban vccan 0 slicer
-xep dep_p dep_n ck_p ck_n qep_p qep_n tep_p tep_n vbep vccep 0 slicer
-xen den_p den_n ck_p ck_n qen_p qen_n ten_p ten_n vben vccen 0 slicer
+xep dep_p dep_n ck_p ck_n qep_p qep_n tep_p tep_n vbep vccep 0 slicer rdg=300 rlp=120 rep=108 ntp=2
+xen den_p den_n ck_p ck_n qen_p qen_n ten_p ten_n vben vccen 0 slicer rdg=300 rlp=120 rep=108 ntp=2
+xez dez_p dez_n ck_p ck_n qez_p qez_n tez_p tez_n vbez vccez 0 slicer rdg=300 rlp=120 rep=108 ntp=2
 xm dm_p dm_n ck_p ck_n qm_p qm_n tm_p tm_n vbm vccs 0 slicer
 xs ds_p ds_n ck_p ck_n qs_p qs_n ts_p ts_n vbs vccs 0 slicer
 xu du_p du_n ck_p ck_n qu_p qu_n tu_p tu_n vbu vccs 0 slicer
@@ -210,16 +290,16 @@ cw_qan_n qan_n 0 15f
 xsuman sin_p sin_n qan_p qan_n soan_p soan_n itapan vbl vccl 0 dfe_sum
 itapan itapan 0 1.5m
 xdmxan qan_p qan_n c2_p c2_n aan_p aan_n ban_p ban_n vbl vccl 0 cml_demux2
-cw_qep_p qep_p 0 15f
-cw_qep_n qep_n 0 15f
-xsumep sin_p sin_n qep_p qep_n soep_p soep_n itapep vbl vccl 0 dfe_sum
-itapep itapep 0 1.5m
-xdmxep qep_p qep_n c2_p c2_n aep_p aep_n bep_p bep_n vbl vccl 0 cml_demux2
-cw_qen_p qen_p 0 15f
-cw_qen_n qen_n 0 15f
-xsumen sin_p sin_n qen_p qen_n soen_p soen_n itapen vbl vccl 0 dfe_sum
-itapen itapen 0 1.5m
-xdmxen qen_p qen_n c2_p c2_n aen_p aen_n ben_p ben_n vbl vccl 0 cml_demux2
+* the error slicer's load in the dfe: the error path's first cml_latch (deser) and 18 + 15 fF of wire
+cw_qep_p qep_p 0 33f
+cw_qep_n qep_n 0 33f
+xlaep qep_p qep_n c2_n c2_p lep_p lep_n vbl vccl 0 cml_latch
+cw_qen_p qen_p 0 33f
+cw_qen_n qen_n 0 33f
+xlaen qen_p qen_n c2_n c2_p len_p len_n vbl vccl 0 cml_latch
+cw_qez_p qez_p 0 33f
+cw_qez_n qez_n 0 33f
+xlaez qez_p qez_n c2_n c2_p lez_p lez_n vbl vccl 0 cml_latch
 cw_qm_p qm_p 0 15f
 cw_qm_n qm_n 0 15f
 xsumm sin_p sin_n qm_p qm_n som_p som_n itapm vbl vccl 0 dfe_sum
@@ -238,15 +318,57 @@ xdmxu qu_p qu_n c2_p c2_n au_p au_n bu_p bu_n vbl vccl 0 cml_demux2
 vsinp sin_p 0 {vdd-0.25}
 vsinn sin_n 0 {vdd-0.25}
 
-* Threshold, in the transient: six slicers with the clock held low (master tracking), each on
-* its own short triangle of vid about a centre near its threshold (op at the centre, down 55 mV
-* in 75 ps, up 110 mV in 150 ps, down again, 0.73 V/ns), symmetric about vcc - 0.25 V through
-* 300 ohm a leg; the threshold is the mean of vid where mp - mn rises and falls through zero,
-* so the stage's delay cancels. Short ramps from an operating point near the threshold keep the
-* devices' self-heating as it is there (a slow 0.6 V triangle from -0.3 V read 8 mV of
-* thermal history as offset at tt; this one reads +300 uA within 1 mV of a DC sweep at tt).
-* I(it_p) - I(it_n) = 0 (30 uA a side), +300 (330/30), -300 (30/330), +60 (60/0), +360 (360/0)
-* and -360 uA (0/360).
+* ---- the error slicer's threshold at the cases' currents (DC, a bench servo) ----
+* xlv: an error slicer with the clock held low (master tracking), its sinks those of ep, en, ez
+* (vsel = 0, 1, 2) or the mid codes of both DACs (vsel = 3: half of lvl_dac's and trim_dac's totals,
+* 421 / 401 / 385 / 448 uA a side at tt / ss_hot / ss_cold / ff_cold), 7 fF on each node
+vsel sel 0 dc 2
+bitlvp tlv_p 0 i = (v(sel) < 0.5) ? ((temper > 100) ? 765u : ((temper < 0) ? (({vdd} > 2.5) ? 856u : 740u) : 805u)) : ((v(sel) < 1.5) ? ((temper > 100) ? 24u : ((temper < 0) ? (({vdd} > 2.5) ? 27u : 19u) : 25u)) : ((v(sel) < 2.5) ? ((temper > 100) ? 654u : ((temper < 0) ? (({vdd} > 2.5) ? 721u : 631u) : 684u)) : ((temper > 100) ? 401u : ((temper < 0) ? (({vdd} > 2.5) ? 448u : 385u) : 421u))))
+bitlvn tlv_n 0 i = (v(sel) < 0.5) ? ((temper > 100) ? 36u : ((temper < 0) ? (({vdd} > 2.5) ? 41u : 31u) : 37u)) : ((v(sel) < 1.5) ? ((temper > 100) ? 777u : ((temper < 0) ? (({vdd} > 2.5) ? 870u : 752u) : 818u)) : ((v(sel) < 2.5) ? ((temper > 100) ? 147u : ((temper < 0) ? (({vdd} > 2.5) ? 175u : 139u) : 159u)) : ((temper > 100) ? 401u : ((temper < 0) ? (({vdd} > 2.5) ? 448u : 385u) : 421u))))
+cdaclvp tlv_p 0 7f
+cdaclvn tlv_n 0 7f
+* the summer's output: common mode vcc - 0.25 V, the differential input vid = vin + servo split evenly
+vin vinx 0 0
+ven en 0 0
+bxp sxv_p 0 v = {vdd-0.25} + (v(vinx) + v(srv))/2
+bxn sxv_n 0 v = {vdd-0.25} - (v(vinx) + v(srv))/2
+* threshold servo (bench only, off unless ven = 1): moves vid until v(mp) = v(mn) of xlv, limited to +-0.6 V
+bsrv srv 0 v = v(en) * 0.6 * tanh(-1e3 * (v(xlv.mp) - v(xlv.mn)) / 0.6)
+rxvp sxv_p xv_p 300
+rxvn sxv_n xv_n 300
+xlv xv_p xv_n ckdp ckdn qlv_p qlv_n tlv_p tlv_n vblv vccx 0 slicer rdg=300 rlp=120 rep=108 ntp=2
+cw_qlv_p qlv_p 0 10f
+cw_qlv_n qlv_n 0 10f
+
+* ---- input capacitance (AC): each leg straight from a bench source, +-0.5 V of AC in antiphase ----
+vcip cip 0 dc {vdd-0.25} ac 0.5 0
+vcin cin 0 dc {vdd-0.25} ac 0.5 180
+vcep cep 0 dc {vdd-0.25} ac 0.5 0
+vcen cen 0 dc {vdd-0.25} ac 0.5 180
+vcyp cyp 0 dc {vdd-0.25} ac 0.5 0
+vcyn cyn 0 dc {vdd-0.25} ac 0.5 180
+xcd cip cin ckdp ckdn qcd_p qcd_n tcd_p tcd_n vbc vccc 0 slicer
+xce cep cen ckdp ckdn qce_p qce_n tce_p tce_n vbc vccc 0 slicer rdg=300 rlp=120 rep=108 ntp=2
+xcy cyp cyn vbc vccc 0 epre_dummy
+* test sinks at the mid-code DAC currents: trim 45 uA a side; level 350 uA plus trim 45 uA a side
+itcdp tcd_p 0 45u
+itcdn tcd_n 0 45u
+itcep tce_p 0 395u
+itcen tce_n 0 395u
+cw_qcd_p qcd_p 0 10f
+cw_qcd_n qcd_n 0 10f
+cw_qce_p qce_p 0 10f
+cw_qce_n qce_n 0 10f
+
+* ---- data slicer's threshold per uA, in the transient ----
+* six slicers with the clock held low (master tracking), each on its own short triangle of vid
+* about a centre near its threshold (op at the centre, down 55 mV in 75 ps, up 110 mV in 150 ps,
+* down again, 0.73 V/ns), symmetric about vcc - 0.25 V through 300 ohm a leg; the threshold is
+* the mean of vid where mp - mn rises and falls through zero, so the stage's delay cancels.
+* Short ramps from an operating point near the threshold keep the devices' self-heating as it
+* is there (a slow 0.6 V triangle from -0.3 V read 8 mV of thermal history as offset at tt).
+* Ideal test currents I(it_p) - I(it_n) = 0 (30 uA a side), +300 (330/30), -300 (30/330),
+* +60 (60/0), +360 (360/0) and -360 uA (0/360).
 vdcp sdcp 0 {vdd-0.25}
 vtr0 ntr0 0 pwl(0 0 0.3n 0 0.375n -0.055 0.525n 0.055 0.675n -0.055 0.75n 0)
 rtr0 ntr0 0 1meg
@@ -284,8 +406,6 @@ ecp5 sxd5_p sdcp ntr5 0 0.5
 ecn5 sxd5_n sdcp ntr5 0 -0.5
 rxd5p sxd5_p xd5_p 300
 rxd5n sxd5_n xd5_n 300
-vcdp ckdp 0 {vdd-0.3}
-vcdn ckdn 0 {vdd}
 itd0p td0_p 0 30u
 itd0n td0_n 0 30u
 itd1p td1_p 0 330u
@@ -308,8 +428,80 @@ xd5 xd5_p xd5_n ckdp ckdn qd5_p qd5_n td5_p td5_n vbd5 vccd 0 slicer
 .control
 set num_threads=1
 set noaskquit
-* ---- transient ----
+* DC and AC figures are printed at once or kept as strings (each analysis has its own plot)
+* ==== DC: the error slicer's threshold at the currents of ep, en and ez (servo on) ====
+alter ven dc = 1
+set s_xres = 0
+let kc = 0
+foreach cs ep en ez
+  alter vsel dc = $&kc
+  let kc = kc + 1
+  set s_kc = "$&kc"
+  dc vin 0 0.001 0.001
+  let kc = $s_kc
+  let vddv = v(vcca0)[0]
+  set s_vdd = "$&vddv"
+  let x = (v(xv_p)[0] - v(xv_n)[0])*1e3
+  echo "thx_{$cs}_mv = $&x"
+  set s_th{$cs} = "$&x"
+  let xr = abs(v(xlv.mp)[0] - v(xlv.mn)[0])*1e3
+  if xr gt $s_xres
+    set s_xres = "$&xr"
+  end
+* device voltages of xlv at its threshold (rows "opdc"): qp, qi and the two input tails
+  let vce3 = v(tlv_n) - v(xlv.ep_p)
+  let vbc3 = v(xv_p) - v(tlv_n)
+  let vce4 = v(tlv_p) - v(xlv.ep_n)
+  let vbc4 = v(xv_n) - v(tlv_p)
+  let vce5 = v(xlv.mn) - v(xlv.ei)
+  let vbc5 = v(tlv_p) - v(xlv.mn)
+  let vce6 = v(xlv.mp) - v(xlv.ei)
+  let vbc6 = v(tlv_n) - v(xlv.mp)
+  let vce18 = v(xlv.ep) - v(xlv.erp)
+  let vbc18 = v(vblv) - v(xlv.ep)
+  let vce19 = v(xlv.eci) - v(xlv.eri)
+  let vbc19 = v(vblv) - v(xlv.eci)
+  foreach n 3 4 5 6 18 19
+    let a1 = vce{$n}[0]
+    let a3 = vbc{$n}[0]
+    echo "opdc $cs $n $&a1 $&a3"
+  end
+end
+echo "thx_servo_residual_mv = $s_xres"
+* ---- tracking gain at ez's threshold (servo off, +-5 mV about it) ----
+alter ven dc = 0
+let a = $s_thez/1e3 - 0.005
+let b = $s_thez/1e3 + 0.005
+dc vin $&a $&b 0.005
+let gx = v(xlv.mp) - v(xlv.mn)
+let g = (gx[2] - gx[0])/0.01
+echo "gain_track_err_ez = $&g"
+alter vin dc = 0
+alter vsel dc = 3
+dc vin -0.005 0.005 0.005
+let gx = v(xlv.mp) - v(xlv.mn)
+let g = (gx[2] - gx[0])/0.01
+echo "gain_track_err_mid = $&g"
+alter vin dc = 0
+* ==== AC: input capacitance of one leg at 5 GHz ====
+ac lin 1 5g 5g
+let c1 = abs(imag(i(vcip)))/(2*pi*5e9*0.5)*1e15
+let c2 = abs(imag(i(vcep)))/(2*pi*5e9*0.5)*1e15
+let c3 = abs(imag(i(vcyp)))/(2*pi*5e9*0.5)*1e15
+echo "cin_data_ff = $&c1"
+echo "cin_err_ff = $&c2"
+echo "cin_dummy_ff = $&c3"
+* ---- ez: the pattern at its threshold, +-20 mV ----
+let zc = $s_thez/1e3
+let zph = $s_vdd - 0.25 + (zc + 0.02)/2
+let zpl = $s_vdd - 0.25 + (zc - 0.02)/2
+let znh = $s_vdd - 0.25 - (zc + 0.02)/2
+let znl = $s_vdd - 0.25 - (zc - 0.02)/2
+alter @vdzp[pulse] = [ $&zph $&zpl 47.5p 25p 25p 175p 400p ]
+alter @vdzn[pulse] = [ $&znh $&znl 47.5p 25p 25p 175p 400p ]
+* ==== transient ====
 tran 1p 3.0n 0 2p
+let fails = 0
 * thresholds (tracking slicers xd0..xd5): mean of vid at the rising and the falling zero crossing,
 * searched from 0.39 ns (centre - 47 mV, rising) and 0.535 ns (centre + 51 mV, falling), past the
 * start, where the centred slicer xd0 sits at zero
@@ -355,12 +547,12 @@ set s_slope = "$&x"
 let dck = v(ck_p) - v(ck_n)
 * sampled sign of each case at decision k: +1 for k even, -1 for k odd (u: the opposite)
 compose amp values 10 10 10 7 5 3 2 1.5 1 0.7 0.5 0.3 0.2 0.1 0.05
-let nerr = vector(6)
-let ndec = vector(6)
+let nerr = vector(7)
+let ndec = vector(7)
 let okdec = 0.15
-* cases a0 ap an ep en m: wrong decisions out of 20
+* cases a0 ap an ep en m ez: wrong decisions out of 13
 let c = 0
-foreach x a0 ap an ep en m
+foreach x a0 ap an ep en m ez
   let dq = v(q{$x}_p) - v(q{$x}_n)
   let k = 2
   let nwr = 0
@@ -413,12 +605,11 @@ while k > 1
   end
   let k = k - 1
 end
-* clock-to-q: from the clock's crossing to q_p - q_n crossing zero, every decision k = 2..21
-let ckq = vector(3)
-let ckqmin = vector(3)
+* clock-to-q: from the clock's crossing to q_p - q_n crossing zero, every decision k = 2..14
+let ckq = vector(5)
+let ckqmin = vector(5)
 let c = 0
-let fails = 0
-foreach x a0 m ep
+foreach x a0 m ep en ez
   let dq = v(q{$x}_p) - v(q{$x}_n)
   let cmax = 0
   let cmin = 1
@@ -476,16 +667,28 @@ foreach x a0 m
 end
 let fb_settle_ps = vecmax(fbs)
 let loop_ps = fb_settle_ps + setup
-* swings and current (a0)
+* swings and current (a0; ez: its own current, the DACs' currents through its loads taken out)
 meas tran q1max max v(qa0_p) from=0.5n to=2.95n
 meas tran q1min min v(qa0_p) from=0.5n to=2.95n
 let swing_mv = (q1max - q1min)*1e3
+meas tran q2max max v(qez_p) from=0.5n to=2.95n
+meas tran q2min min v(qez_p) from=0.5n to=2.95n
+let swing_err_mv = (q2max - q2min)*1e3
 let dma = v(xa0.mp) - v(xa0.mn)
 meas tran mmax max dma from=0.5n to=2.95n
 meas tran mmin min dma from=0.5n to=2.95n
 let master_peak_mv = 1e3*min(abs(mmax), abs(mmin))
 meas tran i1 avg i(vcca0) from=0.4n to=2.81n
-let idd_ma = -i1*1e3 - 0.06
+let izs = i(vmezp) + i(vmezn)
+meas tran izd avg izs from=0.4n to=2.81n
+meas tran i2 avg i(vccez) from=0.4n to=2.81n
+* the slicers' own current: the sinks' current taken out
+let ia0s = i(vma0p) + i(vma0n)
+meas tran ia0d avg ia0s from=0.4n to=2.81n
+let idd_ma = -i1*1e3 - ia0d*1e3
+let idd_err_ma = -i2*1e3 - izd*1e3
+let idd_added_ma = idd_err_ma - idd_ma
+let izdac_ma = izd*1e3
 meas tran vbv avg v(vba0) from=0.4n to=2.81n
 * held master difference at the clock's fall (end of hold) for ep and en, the weakest hold
 let hmin = 1
@@ -502,75 +705,81 @@ foreach x ep en
   end
 end
 let hold_diff_min_mv = hmin*1e3
-* device voltages of a0, ep, en from 0.5 ns on
+* ---- device voltages from 0.5 ns on: a0 (summary only) and the error slicers ep, en, ez (op rows) ----
 let win = 10*(time lt 0.5n)
 let vcemax = 0
 let vcemin = 9
 let vbcsw = -9
 let vbctl = -9
 let vcetl = 9
-foreach x a0 ep en
-* qf_p
+let rvmin = 0*vector(22)
+let rvmax = 0*vector(22)
+let rbmax = 0*vector(22)
+let cx = 0
+let rvmin = rvmin + 9
+let rbmax = rbmax - 9
+foreach x a0 ep en ez
+* 1 qf_p
   let vce1 = v(vcc{$x}) - v(x{$x}.ckf_p)
   let vbc1 = v(ck_p) - v(vcc{$x})
-* qf_n
+* 2 qf_n
   let vce2 = v(vcc{$x}) - v(x{$x}.ckf_n)
   let vbc2 = v(ck_n) - v(vcc{$x})
-* qp_p
+* 3 qp_p
   let vce3 = v(t{$x}_n) - v(x{$x}.ep_p)
   let vbc3 = v(d{$x}_p) - v(t{$x}_n)
-* qp_n
+* 4 qp_n
   let vce4 = v(t{$x}_p) - v(x{$x}.ep_n)
   let vbc4 = v(d{$x}_n) - v(t{$x}_p)
-* qi_p
+* 5 qi_p
   let vce5 = v(x{$x}.mn) - v(x{$x}.ei)
   let vbc5 = v(t{$x}_p) - v(x{$x}.mn)
-* qi_n
+* 6 qi_n
   let vce6 = v(x{$x}.mp) - v(x{$x}.ei)
   let vbc6 = v(t{$x}_n) - v(x{$x}.mp)
-* qh_p
+* 7 qh_p
   let vce7 = v(x{$x}.mn) - v(x{$x}.eh)
   let vbc7 = v(x{$x}.mp) - v(x{$x}.mn)
-* qh_n
+* 8 qh_n
   let vce8 = v(x{$x}.mp) - v(x{$x}.eh)
   let vbc8 = v(x{$x}.mn) - v(x{$x}.mp)
-* qm_h
+* 9 qm_h
   let vce9 = v(x{$x}.eh) - v(x{$x}.etm)
   let vbc9 = v(x{$x}.ckf_p) - v(x{$x}.eh)
-* qm_d
+* 10 qm_d
   let vce10 = v(x{$x}.edd) - v(x{$x}.etm)
   let vbc10 = v(x{$x}.ckf_n) - v(x{$x}.edd)
-* qdd
+* 11 qdd
   let vce11 = v(vcc{$x}) - v(x{$x}.edd)
   let vbc11 = 0*time
-* qs_p
+* 12 qs_p
   let vce12 = v(q{$x}_n) - v(x{$x}.es)
   let vbc12 = v(x{$x}.mp) - v(q{$x}_n)
-* qs_n
+* 13 qs_n
   let vce13 = v(q{$x}_p) - v(x{$x}.es)
   let vbc13 = v(x{$x}.mn) - v(q{$x}_p)
-* qk_p
+* 14 qk_p
   let vce14 = v(q{$x}_n) - v(x{$x}.ek)
   let vbc14 = v(q{$x}_p) - v(q{$x}_n)
-* qk_n
+* 15 qk_n
   let vce15 = v(q{$x}_p) - v(x{$x}.ek)
   let vbc15 = v(q{$x}_n) - v(q{$x}_p)
-* qs_t
+* 16 qs_t
   let vce16 = v(x{$x}.es) - v(x{$x}.ets)
   let vbc16 = v(x{$x}.ckf_p) - v(x{$x}.es)
-* qs_h
+* 17 qs_h
   let vce17 = v(x{$x}.ek) - v(x{$x}.ets)
   let vbc17 = v(x{$x}.ckf_n) - v(x{$x}.ek)
-* qtp
+* 18 qtp
   let vce18 = v(x{$x}.ep) - v(x{$x}.erp)
   let vbc18 = v(vb{$x}) - v(x{$x}.ep)
-* qti
+* 19 qti
   let vce19 = v(x{$x}.eci) - v(x{$x}.eri)
   let vbc19 = v(vb{$x}) - v(x{$x}.eci)
-* qtm
+* 20 qtm
   let vce20 = v(x{$x}.etm) - v(x{$x}.erm)
   let vbc20 = v(vb{$x}) - v(x{$x}.etm)
-* qts
+* 21 qts
   let vce21 = v(x{$x}.ets) - v(x{$x}.ers)
   let vbc21 = v(vb{$x}) - v(x{$x}.ets)
   foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
@@ -597,28 +806,52 @@ foreach x a0 ep en
       end
     end
   end
+  if cx gt 0
+    foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
+      let a = vecmin(vce{$n} + win)
+      if a lt rvmin[$n]
+        let rvmin[$n] = a
+      end
+      let a = vecmax(vce{$n} - win)
+      if a gt rvmax[$n]
+        let rvmax[$n] = a
+      end
+      let a = vecmax(vbc{$n} - win)
+      if a gt rbmax[$n]
+        let rbmax[$n] = a
+      end
+    end
+  end
+  let cx = cx + 1
 end
 let vbc_max = max(vbcsw, vbctl)
+let ervcemax = vecmax(rvmax[1,21])
+let ervcemin = vecmin(rvmin[1,21])
+let ervbcmax = vecmax(rbmax[1,21])
 let wrong_a0 = nerr[0]
 let wrong_ap = nerr[1]
 let wrong_an = nerr[2]
 let wrong_ep = nerr[3]
 let wrong_en = nerr[4]
 let wrong_10mv = nerr[5]
+let wrong_ez = nerr[6]
 let dec_a0 = ndec[0]
 let dec_ap = ndec[1]
 let dec_an = ndec[2]
 let dec_ep = ndec[3]
 let dec_en = ndec[4]
 let dec_10mv = ndec[5]
+let dec_ez = ndec[6]
 let ck_to_q_max_ps = ckq[0]
 let ck_to_q_min_ps = ckqmin[0]
 let ck_to_q_10mv_max_ps = ckq[1]
 let ck_to_q_10mv_min_ps = ckqmin[1]
-let ck_to_q_level_max_ps = ckq[2]
-let meas_fails = fails
+let ck_to_q_level_max_ps = max(ckq[2], ckq[3])
+let ck_to_q_err20_max_ps = ckq[4]
+let ck_to_q_err20_min_ps = ckqmin[4]
 let sens_min_mv = smin
 let setup_ps = setup
+let meas_fails = fails
 echo "wrong_a0 = $&wrong_a0"
 echo "dec_a0 = $&dec_a0"
 echo "wrong_trim_p = $&wrong_ap"
@@ -629,6 +862,8 @@ echo "wrong_level_p = $&wrong_ep"
 echo "dec_level_p = $&dec_ep"
 echo "wrong_level_n = $&wrong_en"
 echo "dec_level_n = $&dec_en"
+echo "wrong_err_20mv = $&wrong_ez"
+echo "dec_err_20mv = $&dec_ez"
 echo "wrong_10mv = $&wrong_10mv"
 echo "dec_10mv = $&dec_10mv"
 echo "sens_min_mv = $&sens_min_mv"
@@ -638,13 +873,19 @@ echo "ck_to_q_min_ps = $&ck_to_q_min_ps"
 echo "ck_to_q_10mv_max_ps = $&ck_to_q_10mv_max_ps"
 echo "ck_to_q_10mv_min_ps = $&ck_to_q_10mv_min_ps"
 echo "ck_to_q_level_max_ps = $&ck_to_q_level_max_ps"
+echo "ck_to_q_err20_max_ps = $&ck_to_q_err20_max_ps"
+echo "ck_to_q_err20_min_ps = $&ck_to_q_err20_min_ps"
 echo "fb_settle_ps = $&fb_settle_ps"
 echo "setup_ps = $&setup_ps"
 echo "loop_ps = $&loop_ps"
 echo "swing_mv = $&swing_mv"
+echo "swing_err_mv = $&swing_err_mv"
 echo "master_peak_mv = $&master_peak_mv"
 echo "hold_diff_min_mv = $&hold_diff_min_mv"
 echo "idd_ma = $&idd_ma"
+echo "idd_err_ma = $&idd_err_ma"
+echo "idd_err_added_ma = $&idd_added_ma"
+echo "err_dac_current_ma = $&izdac_ma"
 echo "vb_v = $&vbv"
 echo "vce_max = $&vcemax"
 echo "vce_min = $&vcemin"
@@ -652,6 +893,9 @@ echo "vce_tail_min = $&vcetl"
 echo "vbc_max = $&vbc_max"
 echo "vbc_max_sw = $&vbcsw"
 echo "vbc_max_tail = $&vbctl"
+echo "err_vce_max = $&ervcemax"
+echo "err_vce_min = $&ervcemin"
+echo "err_vbc_max = $&ervbcmax"
 echo "th_zero_mv = $s_th0"
 echo "th_p300_mv = $s_thp"
 echo "th_m300_mv = $s_thm"
@@ -660,5 +904,15 @@ echo "th_p360_mv = $s_thx"
 echo "th_m360_mv = $s_thy"
 echo "th_mv_per_ua = $s_slope"
 echo "gain_track = $s_g0"
+* op table of the error slicer (ep, en, ez over the transient, the worst of the three):
+* device, Vce min, Vce max, Vbc max (V)
+let kk = 1
+foreach dv qf_p qf_n qp_p qp_n qi_p qi_n qh_p qh_n qm_h qm_d qdd qs_p qs_n qk_p qk_n qs_t qs_h qtp qti qtm qts
+  let a1 = rvmin[kk]
+  let a2 = rvmax[kk]
+  let a3 = rbmax[kk]
+  echo "op $dv $&a1 $&a2 $&a3"
+  let kk = kk + 1
+end
 .endc
 .end

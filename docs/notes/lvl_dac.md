@@ -105,3 +105,48 @@ Final bench at tt (`signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, un
 - No mismatch samples; no noise run. The slicer's clock is held in tracking in this bench: the slicer's own bench (its clock-to-q, the DFE loop) was not rerun with 0.70 mA of level current on its loads.
 - The slicer is unchanged, so its figures stand as its notes give them; its bench's +-360 uA trim-plus-level point is below the 0.70 mA this DAC now steers.
 - The delivered bench's transient fails at its start at tt ("Timestep too small" at 63 ps, in the clock followers or the bias block's reference), with or without rshunt and with a reset after the servo sweeps; the bench before the servo (plain sources on the summer's legs) ran it. Cause not found in the time: the step figures above come from that earlier bench; the four-corner run of the final bench was not made.
+
+## The error slicer's threshold at every level code, on the error slicer's own preamplifier
+The error slicer is now the slicer block with its error instance parameters (a 1.6 mA preamplifier,
+300 ohm a side, 120 ohm loads; blocks/slicer.sp): the DAC's 0.70 mA plus the trim's 90 uA stay under
+half of its tail, so the threshold is nearly linear in the code. The block itself is unchanged (the
+same 64 units of 10.94 uA, the same reference). The bench's load is that error slicer, and its first
+analyses (before the transfer and the steps) sweep the level code 0..63 with the servo on, at trim
+codes 32, 0 and 63; the servo now holds the master's nodes equal (v(mp) = v(mn), the master tracking),
+so each figure is the slicer's own threshold at the summer's output. Figures `thr_trim{32,0,63}_*`,
+`thr_min_mv`, `thr_max_mv`, `thr_monotonic` (1 when every step of all three sweeps is positive and each
+sweep has 64 points), one row `thr trim T code K mV uA` a code, and `op trim T dev N vce_min vce_max
+vbc_max` rows for the error slicer's preamplifier and master input devices and the two DACs' cascodes
+over each sweep.
+
+Run: stand-alone ngspice of the bench's first part (the deck up to the end of those sweeps, with the
+corner's .lib lines from $PDK_ROOT; the signoff run of the whole bench, with its 72 ns transient, was
+not made in the time), one core, uncommitted tree on top of fc3e3a3 (blocks/slicer.sp with its instance
+parameters), schematic:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| threshold, code 0 / 63 at trim 32, mV | -256.4 / +247.9 | -282.8 / +273.4 | -257.9 / +249.3 | -235.0 / +227.2 |
+| threshold, code 0 at trim 0, mV (the lowest) | -290.8 | -314.8 | -287.8 | -272.1 |
+| threshold, code 63 at trim 63, mV (the highest) | +281.2 | +304.5 | +278.4 | +263.2 |
+| step per code, mean / smallest / largest (trim 32), mV | 8.01 / 6.47 / 8.40 | 8.83 / 6.98 / 9.30 | 8.05 / 6.22 / 8.48 | 7.34 / 5.96 / 7.69 |
+| monotonic, all three sweeps | 1 | 1 | 1 | 1 |
+| servo residual (master nodes), mV | 0.27 to 0.32 | 0.31 to 0.35 | 0.28 to 0.31 | 0.25 to 0.29 |
+| preamplifier pair qp: Vce min..max / Vbc max, V | 0.846..1.084 / 0.042 | 0.772..1.019 / 0.055 | 0.902..1.141 / 0.052 | 0.893..1.123 / 0.031 |
+| master input pair qi: Vce / Vbc max, V | 0.928 / -0.132 | 0.841 / -0.132 | 1.008 / -0.142 | 0.984 / -0.130 |
+| tails qtp, qti: Vce min / Vbc max, V | 0.967, 1.040 / -0.102 | 0.890, 0.954 / -0.093 | 0.719, 0.776 / +0.214 | 1.074, 1.156 / -0.169 |
+| lvl_dac cascodes: Vce min..max / Vbc max, V | 1.122..1.247 / -0.389 | 0.994..1.160 / -0.369 | 1.155..1.270 / -0.350 | 1.223..1.316 / -0.416 |
+| trim_dac cascodes: Vce min..max / Vbc max, V | 1.118..1.177 / -0.385 | 0.981..1.053 / -0.357 | 1.151..1.203 / -0.347 | 1.222..1.269 / -0.415 |
+
+The servo's residual is the master's difference it needs to hold the input (its gain is 1000 V/V), so
+the figures are 0.5 to 0.9 % short of the true threshold (the residual over the tracking gain, 0.11 to
+0.22: 1.5 to 2.8 mV at +-0.3 V).
+
+Reading it: every code's threshold, with the trim at either end code, lies within -315 to +305 mV at
+every corner (inside the summer's +-0.35 V, 35 mV or more to spare at ss_hot, the widest), monotonic,
+with steps of 6 to 9.4 mV; code 63 at mid trim reaches +227 mV at ff_cold (the narrowest), above the
+data levels the training found (180 mV at tt, 213 mV at ss_cold, lvl codes 53 and 57 of the old range).
+Before (the data slicer's 0.9 mA preamplifier, the same scratch deck, uncommitted tree on top of
+fc3e3a3): +349 / -365 mV at ss_hot at the trim's end codes and steps up to 11.9 mV a code at tt (the
+failures log). Every device under 1.4 V of Vce; the only forward base-collector junction is the
+preamplifier tail's at ss_cold (+0.21 V, under the 0.3 V asked for).

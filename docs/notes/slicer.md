@@ -30,6 +30,34 @@ odd and error slicers), clocked at 5 GHz. Ports: `slicer d_p d_n ck_p ck_n q_p q
   0.37 mA (the preamplifier's 0.9 mA tail balances it with margin).
 - Current: about 4.4 mA at tt from vcc (3.4 mA before), the DACs' currents on top.
 
+## Error slicer (instance parameters)
+The dfe's error slicer (xslx) is this block with `rdg=300 rlp=120 rep=108 ntp=2`: only its preamplifier
+differs (the master, the hold pair, the slave and the followers are the data slicer's, so the hold
+property is the same). Its tail is 1.6 mA (Nx=2), 300 ohm a side of degeneration, 120 ohm loads.
+- Why: lvl_dac steers 0.70 mA and the error slicer's trim_dac 90 uA into the preamplifier's loads, up to
+  about 0.82 mA of difference (ff_cold, both at their end codes the same way). The 0.9 mA preamplifier
+  balanced that with one side nearly off: at ss_hot its threshold reached +349 / -365 mV at the trim's
+  end codes, the steps grew to 12 mV a code at the ends, and the gain near the threshold fell where
+  the sign-sign LMS puts the level. With 1.6 mA the weak side keeps 0.39 mA or more, and the threshold
+  (rdg * I plus a small Vt term) is nearly linear in the code.
+- Range (lvl_dac bench, real DACs): -315 to +305 mV at ss_hot over every level code with the trim at
+  either end code, -291 / +281 at tt, -288 / +278 at ss_cold, -272 / +263 at ff_cold; code 63 at mid trim
+  +248 mV at tt and +227 mV at ff_cold; 6 to 9.4 mV a code, monotonic.
+- Trim on the error slicer: rdg + 2 Vt / ipre = 332 ohm at tt, so trim_dac's +-90 uA gives about +-30 mV
+  (+-35 mV on a data slicer).
+- Gain: the tracking gain (input to master) is 0.16 at tt and 0.11 at ss_hot, the same at the level
+  near the data level as at mid (0.160 / 0.162 at tt), against 0.25 / 0.17 for a data slicer: the
+  preamplifier's gain is rlp / (rdg + re), and rlp is held to 120 ohm by the headroom (the loads carry
+  the tail plus both DACs, up to about 2.6 mA on one side at the data's extremes).
+- Input capacitance (one leg, differential drive at 5 GHz, the slicer bench): 3.60 fF at tt, 4.20 fF at
+  ss_hot, against 4.06 / 4.71 fF for a data slicer (the larger degeneration more than cancels the
+  larger current). The even summer carries the even slicer and the error slicer; the odd summer carries
+  the odd slicer and an epre_dummy (the error slicer's input stage as a dummy load, 1.6 mA, outputs on
+  their own loads to vcc): 3.59 fF at tt, 4.17 fF at ss_hot, within 0.03 fF of the error slicer's.
+- Current from vcc: 0.65 mA more than a data slicer at tt (5.06 against 4.42 mA, the slicer bench's
+  idd_err_ma and idd_ma, the DACs' currents out), plus 1.6 mA for the dummy: about 2.2 mA more for
+  the lane at tt, about 0.56 pJ/bit at 10 Gb/s and 2.5 V.
+
 ## Figures (schematic, ngspice)
 
 Command: `signoff sim benches/blocks.toml blk_slicer --corner tt,ss_hot,ss_cold,ff_cold -j 1`
