@@ -25,7 +25,23 @@ dfe_loop bench: the direct-feedback loop, clock edge to the other summer settled
 *   margin_ps is the worse direction. other_min_mv: the other summer's output 100 ps after each edge
 *   (the other slicer's input at its own sampling instant, where it must still decide +1; about
 *   +10 mV when settled). toggles_ok = 0 when a feedback step is missing (the pattern broke).
-* Code: tap 8 (the lane's). Time step limit 4 ps (the clock and data edges are 20 ps).
+* Codes: tap 8, 32 and 63 (the transients above run at each: six runs). Figures per code and
+*   direction end in _cN_e2o / _cN_o2e (h1_mv_cN from the calibration copies); margin_ps,
+*   loop_toggles_ok and other_min_mv are the worst over every code and direction. other_min_mv is the
+*   residual that judges the loop: the other summer's output at the other slicer's sampling instant,
+*   which must keep the sign of the bit it holds (+1): a value at or under 0 is a wrong decision;
+*   other_resid_mv: the largest difference there from its settled value (125 to 145 ps after the
+*   edge). loop_ps (10 % of the step) is relative to the step 2 h1: at a small h1 (code 8, a step
+*   of about 15 mV) its band is 1.5 mV, at a large one (h1 0.25 V) 50 mV, five times the 10 mV
+*   decision, so it says little about the decision either way. loop_a_ps / margin_a_ps: the time
+*   after which the other summer's output stays within a/4 of its settled value (a the decision
+*   amplitude below), and 100 ps less that; margin_a_ps is the worst over codes and directions.
+* Amplitude: the sampling summer's target is +-a with a = min(10 mV, 0.8 h1) (h1 live from the
+*   calibration copy A): the other summer then sees +a or 2 h1 - a, both positive, so at a small
+*   h1 (code 8 is about 7 mV with the tap_dac's 4.2 uA LSB) the other slicer is not driven across
+*   zero by the stimulus itself.
+* Time step limit 4 ps (the clock and data edges are 20 ps); a transient whose time step collapses
+*   is rerun once at 2.5 ps with gmin 1e-10 (retry_cN_dir = 1).
 * Device voltages: worst Vce and Vbc of the summers' and tap DACs' npn13G2 over both runs from 14 ns
 *   (the full-tap case is the tap_dac bench's, over every code at DC).
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
@@ -42,7 +58,7 @@ vcc vcc 0 pwl(0 0 1n {vdd})
 vddl vddl 0 pwl(0 0 1n {vddl})
 iref vcc iref pwl(0 0 1n 100u)
 xbias iref vb vcm vcc vddl 0 bias
-* ---- codes: tap from the source vtc (code 8); the trim and level DACs are left out (below) ----
+* ---- codes: tap from the source vtc (8, 32, 63 in turn); the trim and level DACs are left out (below) ----
 vtc tc 0 dc 8
 bt0 ts0 0 v = v(vddl) * (floor((v(tc)+0.5)/1) - 2*floor((v(tc)+0.5)/2))
 bt1 ts1 0 v = v(vddl) * (floor((v(tc)+0.5)/2) - 2*floor((v(tc)+0.5)/4))
@@ -71,7 +87,7 @@ rckn ckns ckn 25
 * clock legs are then the even slicer's): windows [t_e - 50 ps, t_e + 150 ps]; before n = 3 alternating
 * +-50 mV from 1.14 ns on (the sampling slicer toggles, the other stays at +1), n = 3..11 alternating
 * +10 / -10 mV (n odd: +10), so the sampling slicer toggles at n = 4..11.
-* Target at the sampling summer's output: tg = 0.05*ws*s1 + 0.01*wp - 0.01*wm.
+* Target at the sampling summer's output: tg = 0.05*ws*s1 + a*wp - a*wm, a = min(10 mV, 0.8 h1).
 vws ws 0 pwl(0 1 15.54n 1 15.56n 0)
 * the +-50 mV start windows alternate, so that the sampling slicer's first 10 mV toggle does not
 * follow a long run of one bit
@@ -83,7 +99,8 @@ vwm wm 0 pwl(0 0 15.74n 0 15.76n 1 15.94n 1 15.96n 0 16.14n 0 16.16n 1 16.34n 1 
 * the input that puts the target at the summer's output, from the two calibration copies:
 * offset a = vod(copy A, input 0), gain = (vod(copy B, input 20 mV) - a) / 20 mV (limited while the
 * supplies ramp: gain * 20 mV at least 10 mV, the input within +-0.3 V)
-bvid vid 0 v = min(max((0.05*v(ws)*v(s1) + 0.01*v(wp) - 0.01*v(wm) - (v(ca_p) - v(ca_n))) * 0.02 / max((v(cb_p) - v(cb_n)) - (v(ca_p) - v(ca_n)), 0.01), -0.3), 0.3)
+bta ta 0 v = min(0.01, max(-0.8*(v(ca_p) - v(ca_n)), 0.002))
+bvid vid 0 v = min(max((0.05*v(ws)*v(s1) + v(ta)*v(wp) - v(ta)*v(wm) - (v(ca_p) - v(ca_n))) * 0.02 / max((v(cb_p) - v(cb_n)) - (v(ca_p) - v(ca_n)), 0.01), -0.3), 0.3)
 bip ips 0 v = v(vcc)*(1 - 0.25/{vdd}) + 0.5*v(vid)*v(vcc)/{vdd}
 bin ins 0 v = v(vcc)*(1 - 0.25/{vdd}) - 0.5*v(vid)*v(vcc)/{vdd}
 rip ips in_p 150
@@ -145,15 +162,30 @@ set vcemins = 10
 set vbcmaxs = -10
 set vcename = none
 set vbcname = none
+set ominall = 1000
+set mamin = 1000
+foreach code 8 32 63
+alter vtc dc = $code
 foreach run 1 2
   if $run = 1
     alter vinv dc = 0
-    set dir = "_e2o"
+    set dir = "_c{$code}_e2o"
   else
     alter vinv dc = 1
-    set dir = "_o2e"
+    set dir = "_c{$code}_o2e"
   end
   tran 4p 17.35n 0 4p uic
+  * a run whose time step collapsed (ngspice stops short of the end) is rerun once with a 2.5 ps
+  * step limit and gmin 1e-10 (another step sequence); the retry is printed
+  let tend = time[length(time) - 1]
+  set retry = 0
+  if tend < 17.3n
+    option gmin=1e-10
+    tran 4p 17.35n 0 2.5p uic
+    option gmin=1e-12
+    set retry = 1
+  end
+  echo "retry$dir = $retry"
   * the calibration: the summer's offset with fb = +1 is -h1 at input 0
   meas tran caf avg v(ca_p) from=14n to=15n
   meas tran can avg v(ca_n) from=14n to=15n
@@ -162,8 +194,8 @@ foreach run 1 2
   let h1mv = -(caf - can)*1000
   let gain = ((cbf - cbn) - (caf - can))/0.02
   if $run = 1
-    echo "h1_mv = $&h1mv"
-    echo "gain = $&gain"
+    echo "h1_mv_c{$code} = $&h1mv"
+    echo "gain_c{$code} = $&gain"
   end
   set h1s = "$&h1mv"
   let vck = v(ckp) - v(ckn)
@@ -176,9 +208,16 @@ foreach run 1 2
   end
   let n = 4
   let lmax = 0
+  let amax = 0
+  * the decision amplitude a = min(10 mV, 0.8 h1), as the input source takes it
+  let amp = 0.8*h1mv/1000
+  if amp > 0.01
+    let amp = 0.01
+  end
   let smin = 1
   let smax = 0
   let omin = 1
+  let rmax = 0
   let ok = 1
   while n < 12
     let te = 15n + n*200p
@@ -203,6 +242,14 @@ foreach run 1 2
     if lp > lmax
       let lmax = lp
     end
+    * settling against the decision: within a/4 of the settled value
+    let erra = abs(vs - vfin)/amp
+    let ta4 = tfb
+    meas tran ta4 when erra=0.25 cross=last from=$&tck to=$&tfb
+    let la = (ta4 - tck)*1e12
+    if la > amax
+      let amax = la
+    end
     if abs(stp)*1000 < 1.5*$h1s
       let ok = 0
     end
@@ -216,25 +263,40 @@ foreach run 1 2
     if voth < omin
       let omin = voth
     end
+    * its residual there against its settled value (125 to 145 ps after the edge)
+    if abs(voth - vfin) > rmax
+      let rmax = abs(voth - vfin)
+    end
     let n = n + 1
   end
   let mg = 100 - lmax
+  let mga = 100 - amax
   let sminmv = smin*1000
   let smaxmv = smax*1000
   let ominmv = omin*1000
   let stpmv = abs(stp)*1000
+  let rmaxmv = rmax*1000
   echo "loop_ps$dir = $&lmax"
   echo "margin_ps$dir = $&mg"
+  echo "loop_a_ps$dir = $&amax"
+  echo "margin_a_ps$dir = $&mga"
   echo "toggles_ok$dir = $&ok"
   echo "sample_min_mv$dir = $&sminmv"
   echo "sample_max_mv$dir = $&smaxmv"
   echo "other_min_mv$dir = $&ominmv"
   echo "step_mv$dir = $&stpmv"
+  echo "other_resid_mv$dir = $&rmaxmv"
   if $&mg < $mmin
     set mmin = "$&mg"
   end
+  if $&mga < $mamin
+    set mamin = "$&mga"
+  end
   if $&ok < $worst
     set worst = "$&ok"
+  end
+  if $&ominmv < $ominall
+    set ominall = "$&ominmv"
   end
   * ---- device voltages from 14 ns on (supplies and bias settled): both summers, both tap DAC cascodes ----
   let vce_e_qm1 = v(se_n) - v(xsume.em1)
@@ -300,12 +362,15 @@ foreach run 1 2
     end
   end
 end
+end
 echo "vce_max_v = $vcemaxs"
 echo "vce_max_device: $vcename"
 echo "vce_min_v = $vcemins"
 echo "vbc_max_v = $vbcmaxs"
 echo "vbc_max_device: $vbcname"
 echo "margin_ps = $mmin"
+echo "margin_a_ps = $mamin"
 echo "loop_toggles_ok = $worst"
+echo "other_min_mv = $ominall"
 .endc
 .end

@@ -1325,3 +1325,31 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   gave e = 1; of the 4 after a kept 1, 3 did; every sample more than 20 mV over it gave e = 1 whatever came
   before. A kept 1 that holds against an input 30 to 50 mV under the threshold points at the error path after
   the slicer (its retiming flip-flops at 1.25 GHz) rather than at the level DAC's threshold; not run down yet.
+
+- **Start-up bench: no figures (no operating point), then no tail current at the first release.**
+  Seen: blk_startup as committed tried the DC operating point of clkgen with the whole deser, which
+  ngspice does not find, so it printed nothing; a first version started from 0 V (uic) with the
+  conventions' vb stand-in and released rst_n at 3 ns: the dividers' outputs stood at vcc on both sides
+  and ckw never toggled (224 failed measurements), because the stand-in's 1 kohm into 10 pF charges vb
+  over tens of ns. Run: `signoff sim benches/blocks.toml blk_startup --corner tt`, uncommitted tree on
+  top of 0b45a2c, schematic (545 CPU s). Fix: vb from the real bias block with its reference ramped with
+  the supplies, the first release at 10 ns as in the lane; the odd stream inverted so that each bit of
+  the word is told apart; figures bit_order_s, e_pos_s and the three dividers' start phases. tt: bit
+  order and e_pos = 6 from both starts (the cml_latch note).
+- **clkbuf's tail over 1.4 V of Vce while the bias starts up.** Seen in that run: 1.62 V on the tail of
+  clkgen's c25q buffer at 9.0 ns (vb 0.94 V at 9.9 ns). Cause: rh's headroom drop follows the tail
+  current, which is low while vb rises; a DC sweep puts the crossing of 1.4 V at vb = 0.92 V (tt) and
+  0.98 V (ff_cold). Not repaired (a diode for rh puts the tail's Vbc over its limit at ss_cold); the
+  clkbuf note.
+- **DFE loop bench at ff_cold, tap code 63: the time step collapsed in both transients** (17.1 ns,
+  in the calibration copy's tap_dac diode xqr; 11.5 ns, in the bias block's q1). Run: `signoff sim
+  benches/blocks.toml blk_dfe_loop --corner ff_cold`, uncommitted tree on top of 0b45a2c, schematic.
+  Fix in the bench: a transient that stops short is rerun once at a 2.5 ps step limit with gmin 1e-10
+  (retry_cN_dir = 1); both reruns at ff_cold finished (other_min_mv 9.07 and 9.09 mV at code 63).
+- **DFE loop bench's loop figure at small h1.** With the 4.2 uA LSB, code 8 is h1 = 7 to 10 mV; the
+  bench's loop_ps (within 10 % of the 2 h1 step) read 116 ps at ss_hot and 125 ps at ss_cold (o2e),
+  margin below zero, while the other summer's value at the other slicer's sampling instant kept the
+  right sign (+5.4 mV of a 7.2 mV decision at ss_hot, a residual of 2.5 mV). The tap pair switches more
+  slowly at 34 uA than at the old code 8's 200 uA. The loop is judged by that residual now
+  (other_min_mv, other_resid_mv), and loop_a_ps (within a quarter of the decision) is printed beside
+  it; both windows run to 145 ps and so include the other slicer's own sampling at 100 ps.

@@ -49,3 +49,14 @@ c8d8db9):
 | ss_hot | 11.3 / 29.1 | 254 / 236 | 19.9 / 49.7 | 50.0 / 50.0 | 0.71 / 0.73 | 0.457 | 1.153 | 0.288 |
 | ss_cold | 10.2 / 25.9 | 330 / 309 | 18.4 / 46.0 | 49.9 / 50.0 | 0.93 / 0.94 | 0.515 | 1.023 | 0.374 |
 | ff_cold | 7.4 / 18.6 | 348 / 327 | 13.7 / 33.4 | 49.9 / 50.0 | 1.18 / 1.18 | 0.489 | 1.094 | 0.394 |
+
+## While the bias starts up
+The start-up bench (blk_startup at tt, the cml_latch note) read 1.62 V of Vce on the tail of clkgen's
+c25q buffer at 9.0 ns after power-up, with vb still rising (0.94 V at 9.9 ns against 1.04 V settled).
+A DC sweep of vb on one buffer (its input held at +0.3 V, run folder deck, signoff's header): the tail's
+Vce is 1.05 V at vb = 1.04 V and passes 1.4 V below vb = 0.92 V at tt (below 0.98 V at ff_cold, where
+vb settles at 1.07 V): rh's 0.3 V headroom drop shrinks with the tail current. Once vb is up the buffer
+is inside its limits (the table above); during the bias block's start-up (about 10 ns) it is not.
+Not changed here: a diode in rh's place would hold the drop at low current, but at ss_cold it leaves
+the tail's Vbc at about 0.64 V (over its 0.62 V limit); a bias that comes up faster, or a start-up
+limit for the supplies, are the other ways.

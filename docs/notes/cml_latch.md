@@ -177,3 +177,29 @@ clock steering the tail currents). Not changed in this revision.
 The "25 % droop at ss_hot" is mostly the benches' vb stand-in: with the real bias block the full-speed
 tail's drop on re is 0.216 V at ss_hot against 0.201 V at tt (it rises with the wcs rppd as the bias
 block's r1 does), while the stand-in's ideal 0.25 V gives 0.191 V.
+
+## Start-up bench: bit order, the error bit's place and the dividers' start phases (cml_latch_r)
+benches/blocks/startup.sp (`blk_startup`, clkgen + deser with ck5q's clkbuf, the real bias block;
+supplies ramped from 0 V, uic; the odd stream inverted so that every bit of a word is told apart;
+two releases of rst_n 99 clock periods apart). Run: `taskset -c 7 signoff sim benches/blocks.toml
+blk_startup --corner tt --out <run folder>`, uncommitted tree on top of 5c6d94f, schematic, 746 CPU s
+(1300 s wall beside other runs on the same core); tt only (the other corners not run: about 12 CPU
+minutes each).
+
+| figure | start 1 (release at 10.0 ns) | start 2 (release at 29.8 ns) |
+|---|---|---|
+| bit_order_err / bit_order (96 bits of three words against q0 earliest, consecutive) | 0 / 1 | 0 / 1 |
+| e_pos (e_k = q[8k + e_pos], the only j of 0..7 that fits all twelve e bits) / matches | 6 / 1 | 6 / 1 |
+| prbs_err / pair_err / e_err | 0 / 0 / 0 | 0 / 0 / 0 |
+| offset (PRBS7 index of q0 of the first word) | 78 | 50 |
+| c25i_phase_ps (first divider, modulo 400 ps) | 47.3 | 247.3 |
+| c125q_phase_ps (second divider, modulo 800 ps) | 284.9 | 84.9 |
+| ckw_phase_ps (cmos_div4, modulo 3.2 ns) | 678.6 | 1278.3 |
+| ckw_per_ns | 3.2000 | 3.2000 |
+
+So the first divider took the other 5 GHz edge at the second start (c25i 200 ps later modulo 400 ps),
+the second divider and cmos_div4 followed, and the bit order (q0 earliest, consecutive serial bits) and
+E = 6 are the same from both starts: shown by simulation at tt. Reset held (9.9 ns): both dividers at
+i = q = 1 (+0.16 V differential; vb was still 0.94 V of its 1.04 V), ck1 0.79 V, ckw 0. vcc 28.9 mA and
+vddl 2.36 mA (19 to 28 ns). Every npn13G2 from 9 ns on: Vce 0.30 to 1.62 V, Vbc at most 0.37 V; the
+1.62 V is the tail of clkgen's c25q clock buffer at 9.0 ns, while vb is still rising (the clkbuf note).

@@ -58,3 +58,9 @@ measured mean delay + 0.4 ns (ss_cold above is from that deck). ss_hot, ff_cold 
 ## Not run
 Mismatch; a release of rst_n inside the synchroniser's setup window (metastability); power-up
 without rst_n.
+
+## Start phase from the start-up bench
+blk_startup at tt (the cml_latch note, "Start-up bench", same run): ckw's rising edge against the ck5q
+crossings, modulo 3.2 ns, 678.6 ps after the first release and 1278.3 ps after the second (99 clock
+periods later): cmos_div4 took another of its four ck phases, as its header says a release may; the
+bit order and E were the same from both starts, and ckw's period 3.2000 ns.

@@ -40,6 +40,77 @@ RL * (I + dI), is about gain * linear range / 2 whatever RL and I are. The range
 h1 the lane's training found (10 to 23 mV, codes 2 to 4 of the old LSB) with about twice that to
 spare, and the loop at the old full range did not close at ss_hot (below).
 
+## The DFE loop at tap codes 8, 32 and 63 (tap_dac K = 2)
+benches/blocks/dfe_loop.sp now runs each direction at tap codes 8, 32 and 63 (six transients), the
+decision amplitude a = min(10 mV, 0.8 h1), and judges the loop by the other summer's value at the other
+slicer's sampling instant (other_min_mv: it must keep the held +1's sign; other_resid_mv: its distance
+there from its settled value). Run: `taskset -c 7 signoff sim benches/blocks.toml blk_dfe_loop --corner C
+--out <run folder>`, one corner a run, uncommitted tree on top of 0b45a2c, schematic; 225 to 464 CPU s a
+corner. tt, ss_hot and ss_cold ran before the deck's retry lines were added (they print no retry_*; the
+retry changes nothing in a transient that does not stop short); ff_cold with them, where both code-63
+transients collapsed their time step and were rerun at 2.5 ps.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| h1_mv_c8 | 9.356 | 8.962 | 7.073 | 10.38 |
+| other_min_mv_c8_e2o | 7.24 | 5.493 | 5.39 | 7.833 |
+| other_resid_mv_c8_e2o | 0.3082 | 2.492 | 0.9627 | 0.1486 |
+| margin_a_ps_c8_e2o | 31.8 | -14.28 | 14.7 | 55.62 |
+| margin_ps_c8_e2o | 31.06 | -15.72 | 12.91 | 55.63 |
+| toggles_ok_c8_e2o | 1 | 1 | 1 | 1 |
+| retry_c8_e2o | - | - | - | 0 |
+| other_min_mv_c8_o2e | 7.223 | 5.434 | 5.351 | 7.85 |
+| other_resid_mv_c8_o2e | 0.4385 | 2.59 | 1.112 | 0.1853 |
+| margin_a_ps_c8_o2e | 30.56 | -15.08 | -23.67 | 56.43 |
+| margin_ps_c8_o2e | 29.65 | -16.44 | -24.55 | 56.41 |
+| toggles_ok_c8_o2e | 1 | 1 | 1 | 1 |
+| retry_c8_o2e | - | - | - | 0 |
+| h1_mv_c32 | 29.43 | 25.29 | 23.3 | 34.6 |
+| other_min_mv_c32_e2o | 9.742 | 9.132 | 9.969 | 9.406 |
+| other_resid_mv_c32_e2o | 0.2135 | 1.718 | 0.1319 | 0.09554 |
+| margin_a_ps_c32_e2o | 47.47 | 12.28 | 36.53 | 68.75 |
+| margin_ps_c32_e2o | 62.87 | 47.45 | 63.1 | 71.61 |
+| toggles_ok_c32_e2o | 1 | 1 | 1 | 1 |
+| retry_c32_e2o | - | - | - | 0 |
+| other_min_mv_c32_o2e | 9.741 | 9.075 | 9.949 | 9.412 |
+| other_resid_mv_c32_o2e | 0.2613 | 1.849 | 0.2824 | 0.1316 |
+| margin_a_ps_c32_o2e | 58.82 | 11.53 | 36.13 | 68.14 |
+| margin_ps_c32_o2e | 61.64 | 46.3 | 61.97 | 71.53 |
+| toggles_ok_c32_o2e | 1 | 1 | 1 | 1 |
+| retry_c32_o2e | - | - | - | 0 |
+| h1_mv_c63 | 53.66 | 45.11 | 43.81 | 63.6 |
+| other_min_mv_c63_e2o | 9.439 | 8.802 | 9.783 | 9.074 |
+| other_resid_mv_c63_e2o | 0.1063 | 1.865 | 0.2343 | 0.03214 |
+| margin_a_ps_c63_e2o | 56.17 | 13.68 | 41.83 | 63.07 |
+| margin_ps_c63_e2o | 61.46 | 45.93 | 62.14 | 70.44 |
+| toggles_ok_c63_e2o | 1 | 1 | 1 | 1 |
+| retry_c63_e2o | - | - | - | 1 |
+| other_min_mv_c63_o2e | 9.443 | 8.795 | 9.775 | 9.091 |
+| other_resid_mv_c63_o2e | 0.1659 | 1.889 | 0.2898 | 0.07379 |
+| margin_a_ps_c63_o2e | 53.15 | 16.77 | 56.17 | 59.93 |
+| margin_ps_c63_o2e | 60.13 | 44.68 | 60.82 | 69.11 |
+| toggles_ok_c63_o2e | 1 | 1 | 1 | 1 |
+| retry_c63_o2e | - | - | - | 1 |
+| other_min_mv | 7.223 | 5.434 | 5.351 | 7.833 |
+| margin_a_ps | 30.56 | -15.08 | -23.67 | 55.62 |
+| margin_ps | 29.65 | -16.44 | -24.55 | 55.63 |
+| loop_toggles_ok | 1 | 1 | 1 | 1 |
+| vce_max_v | 1.244 | 1.183 | 1.318 | 1.347 |
+| vce_min_v | 0.8022 | 0.7479 | 0.6076 | 0.8319 |
+| vbc_max_v | 0.09342 | 0.08249 | 0.2831 | 0.101 |
+
+The loop keeps the right sign at every code, corner and direction: other_min_mv at least +5.35 mV
+(code 8, ss_cold, a = 5.7 mV), +8.8 mV at code 63 (a = 10 mV) at ss_hot, where the review's run of the
+earlier range (h1 0.25 V at code 63) read -7.2 mV against a settled +7.7 mV. The residual at the
+sampling instant is at most 2.6 mV (code 8, ss_hot: 35 % of a 7.2 mV decision; 1.9 mV at codes 32 and
+63 there); at the other corners at most 1.1 mV. margin_a_ps / margin_ps are below zero at code 8 at
+ss_hot and ss_cold: the tap pair switches more slowly at 34 uA (code 8 of the 4.2 uA LSB) than the old
+code 8's 200 uA, and both windows run on to 145 ps, past the other slicer's own sampling at 100 ps.
+The device voltages of both summers and tap DACs stay inside their limits (Vce 0.61 to 1.35 V, Vbc at
+most 0.28 V). No change to parents/dfe.sp or the slicer was needed for this range; the slicer's
+output dip (30 to 45 mV as its slave closes) still reaches the tap pair in proportion to h1, and a range
+beyond about 0.1 V would need it flattened or a limiting follower between slicer and tap pair.
+
 ## This revision: the loop closes at every corner in both directions
 - **Why the odd slicer -> even summer loop "did not close" at ss_hot.** It was not the even summer's
   settling, nor the error slicer's load on se. The waveforms of the loop bench's deck at ss_hot
@@ -112,7 +183,11 @@ spare, and the loop at the old full range did not close at ss_hot (below).
   summer) and o2e (the clock's legs swapped, the odd slicer toggles; loop odd slicer -> even summer,
   which also drives the error slicer). The loop is the time from the clock's crossing to the other
   summer's output staying within 10 % of its step; margin = 100 ps - loop, the worst of eight edges a
-  direction; margin_ps is the worse direction. Tap code 8.
+  direction; margin_ps is the worse direction. Tap codes 8, 32 and 63 (six transients), the decision
+  amplitude a = min(10 mV, 0.8 h1), and the loop judged by the other summer's residual at the other
+  slicer's sampling instant (other_min_mv, other_resid_mv) and by loop_a_ps (within a/4 of settled);
+  see the section on the loop at 8, 32 and 63 below. The summer bench also carries the device check
+  at the extremes (above).
 
 ## Figures (schematic, ngspice, uncommitted tree on top of 6b1c21f)
 
