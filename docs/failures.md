@@ -1353,3 +1353,12 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   slowly at 34 uA than at the old code 8's 200 uA. The loop is judged by that residual now
   (other_min_mv, other_resid_mv), and loop_a_ps (within a quarter of the decision) is printed beside
   it; both windows run to 145 ps and so include the other slicer's own sampling at 100 ps.
+- **DFE loop at ss_hot with the earlier tap range: the wrong sign at code 63.** Seen: the loop bench's
+  deck (codes 8, 32, 63) at ss_hot with tap_dac K = 12 and its Nx=4 cascode put back in a copy of the
+  netlist (run folder, `taskset -c 7 ngspice -b`, signoff's header of ss_hot, uncommitted tree on top of
+  1465956 for everything else, schematic), code 63 only: h1 250.6 mV, the other summer at the other
+  slicer's sampling instant -7.19 mV (e2o) and -6.14 mV (o2e) where it holds +1, 18 mV from its settled
+  value, while the bench's old loop figure read 32 ps of margin. Cause: the slicer's output dips as its
+  slave closes, and the dip reaches the other summer through the tap pair in proportion to h1. Fix:
+  the tap range (tap_dac K = 2, h1 45 mV at code 63 at ss_hot): +8.8 mV there, right sign at every
+  code, corner and direction.

@@ -100,8 +100,11 @@ transients collapsed their time step and were rerun at 2.5 ps.
 | vbc_max_v | 0.09342 | 0.08249 | 0.2831 | 0.101 |
 
 The loop keeps the right sign at every code, corner and direction: other_min_mv at least +5.35 mV
-(code 8, ss_cold, a = 5.7 mV), +8.8 mV at code 63 (a = 10 mV) at ss_hot, where the review's run of the
-earlier range (h1 0.25 V at code 63) read -7.2 mV against a settled +7.7 mV. The residual at the
+(code 8, ss_cold, a = 5.7 mV), +8.8 mV at code 63 (a = 10 mV) at ss_hot. The same deck at ss_hot and
+code 63 with the earlier range (tap_dac K = 12 and its Nx=4 cascode in a copy of the netlist, run
+folder, ngspice with signoff's header, 97 CPU s): h1 250.6 mV, other_min_mv -7.19 (e2o) and -6.14 mV
+(o2e), other_resid_mv 18.1 / 17.2 mV, margin_a_ps -42.2 ps, while margin_ps read +32.1 ps: the wrong
+sign at the other slicer's instant, which the 10 %-of-the-step figure did not show. The residual at the
 sampling instant is at most 2.6 mV (code 8, ss_hot: 35 % of a 7.2 mV decision; 1.9 mV at codes 32 and
 63 there); at the other corners at most 1.1 mV. margin_a_ps / margin_ps are below zero at code 8 at
 ss_hot and ss_cold: the tap pair switches more slowly at 34 uA (code 8 of the 4.2 uA LSB) than the old
