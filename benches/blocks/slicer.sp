@@ -13,16 +13,16 @@ slicer bench: data and error slicers on the real trim and level DACs at their ex
 *   60 ps + k * 200 ps, common mode vcc - 0.25 V (the summer's output), through 300 ohm a leg.
 * Slicers: the data slicer is the slicer block with its default sizes; the error slicer is the
 *   same block with the error instance parameters of parents/dfe.sp (rdg=300 rlp=120 rep=108
-*   ntp=2: a 1.6 mA preamplifier, the block's header), each on its own real DACs:
-*     a0: data slicer, its trim_dac at code 32 (mid);
-*     ap / an: data slicer, trim_dac at code 63 / 0 (threshold + / -);
-*     ep / en: error slicer, lvl_dac at code 63 and trim_dac at code 63 / both at code 0: the
-*       highest and the lowest threshold the two codes can give (the DACs' real currents at the
-*       corner, level and trim on the same side);
+*   ntp=2: a 1.6 mA preamplifier, the block's header), each with bench sinks carrying the real
+*   DACs' currents at the corner for its codes (the table at the sinks below):
+*     a0: data slicer, trim code 32 (mid);
+*     ap / an: data slicer, trim code 63 / 0 (threshold + / -);
+*     ep / en: error slicer, level code 63 with trim code 63 / both at code 0: the highest and
+*       the lowest threshold the two codes can give (level and trim on the same side);
 *     ez: error slicer at level code 56 and trim 32 (the level near the data level, where the
 *       sign-sign LMS puts it): the same pattern, but its two levels are the slicer's own DC
-*       threshold at that code (measured first, below) +20 mV and -20 mV: the error slicer's
-*       decisions 20 mV from its threshold;
+*       threshold at those currents (measured first, below) +20 mV and -20 mV: the error
+*       slicer's decisions 20 mV from its threshold;
 *     m: data slicer at +-10 mV (sensitivity and the clock-to-q at 10 mV), trim 32;
 *     s: smallest input resolved: the same edges with the amplitude falling from decision to
 *       decision, 10 mV at k = 2 down to 0.05 mV at k = 14 (the list amp below), signs
@@ -33,8 +33,7 @@ slicer bench: data and error slicers on the real trim and level DACs at their ex
 *       before the clock's crossing (-30 ps at k = 2 to +30 ps at k = 14; negative: the input
 *       still moves at the crossing); setup_ps is the smallest delta from which on every decision
 *       is right (99 if the last is wrong); trim 32.
-*   DAC codes are static CMOS levels (vddl or 0) on the DACs' code pins. Every case's slicer has
-*   its own vcc source (its current) and its own 1 kohm / 10 pF vb line.
+*   Every case's slicer has its own vcc source (its current) and its own 1 kohm / 10 pF vb line.
 * Loads, each slicer: the other path's real dfe_sum (its feedback input on q; tail 1.5 mA from
 *   an ideal sink standing in for tap_dac, main input at the common mode) and a real cml_demux2
 *   (on a 2.5 GHz clock whose crossings sit in the middle of q's bits), with 15 fF of estimated
@@ -45,29 +44,28 @@ slicer bench: data and error slicers on the real trim and level DACs at their ex
 * Data slicer's threshold per uA: six data slicers with the clock held low (master tracking) on
 *   short triangles of input give the input-referred threshold against I(it_p) - I(it_n) (ideal
 *   test currents, the figure that trim_dac's notes use) and the tracking gain (below).
-* Error slicer's threshold at every level code (DC, first): the error slicer xlv with its own
-*   lvl_dac (code from behavioural bench bits on the swept source vca, as the lvl_dac bench
-*   does) and trim_dac (code vtc), its clock held low (master tracking), its input through 300
-*   ohm a leg from bench sources at vcc - 0.25 V; a bench servo (on only in these sweeps) moves
-*   the differential input until the master's nodes are equal (v(mp) = v(mn)), and the threshold
-*   is the differential input there. Swept over codes 0..63 at trim 32 (thx_code*, the steps,
-*   monotonic, the range), then codes 0 and 63 at trims 0 and 63 (the extremes). The error
-*   slicer's tracking gain d(v(mp) - v(mn))/d(vid) at its threshold at codes 32 and 56 (servo
-*   off, +-5 mV about the threshold).
-* Input capacitance (AC at 5 GHz, last): a data slicer, an error slicer (both tracking, ideal
+* Error slicer's threshold at the cases' currents (DC, first): the error slicer xlv, its clock
+*   held low (master tracking), its input through 300 ohm a leg from bench sources at
+*   vcc - 0.25 V, its sinks set in turn to those of ep, en and ez; a bench servo (on only there)
+*   moves the differential input until the master's nodes are equal (v(mp) = v(mn)), and the
+*   threshold (thx_ep_mv, thx_en_mv, thx_ez_mv) is the differential input there (the servo's
+*   residual, 1000 V/V, leaves it 0.5 to 0.9 % short). The threshold at every level code on the
+*   real DACs is the lvl_dac bench's. The error slicer's tracking gain d(v(mp) - v(mn))/d(vid)
+*   at ez's threshold and at the mid codes' currents (servo off, +-5 mV about the threshold).
+* Input capacitance (AC at 5 GHz, after the DC): a data slicer, an error slicer (both tracking,
 *   test sinks at their mid-code DAC currents) and an epre_dummy, each leg driven straight from
 *   a bench source at vcc - 0.25 V with +-0.5 V of AC in antiphase on the two legs: C of one leg
 *   = Im(I) / (2 pi f * 0.5 V).
 * Op table: Vce (collector - emitter) and Vbc (base - collector, positive = forward) of every
-*   npn13G2 of the error slicer (ep, en, ez over the transient from 0.5 ns on; xlv over the
-*   threshold sweeps) and of its DACs' cascodes (lvl_dac's and trim_dac's qcp/qcn, whose
-*   collectors are the error slicer's it_p/it_n): one row per device, "op DEVICE vce_min vce_max
-*   vbc_max", the worst of the three cases, and "opdc DEVICE ..." over the sweeps. The summary
+*   npn13G2 of the error slicer (ep, en, ez over the transient from 0.5 ns on): one row per
+*   device, "op DEVICE vce_min vce_max vbc_max", the worst of the three cases; "opdc CASE N vce
+*   vbc" rows for xlv's preamplifier, master input pair and their tails at each DC threshold
+*   (N: 3, 4 qp_p, qp_n; 5, 6 qi_p, qi_n; 18 qtp; 19 qti); the DACs' cascodes are in the lvl_dac
+*   bench's op rows. The summary
 *   figures vce_max, vce_min, vbc_max_sw, vbc_max_tail cover a0, ep, en and ez; "tails" are
 *   the four current-source devices on vb (qtp, qti, qtm, qts), whose collectors sit under a stack.
 * vb: the real bias block (100 uA reference from an ideal current source), shared by the slicers
-*   under test and their DACs (the level DAC's reference copies the tails from vb), one 1 kohm /
-*   10 pF line a slicer. The loads (dfe_sum, cml_demux2) take their own line vbl from a
+*   under test, one 1 kohm / 10 pF line a slicer. The loads (dfe_sum, cml_demux2) take their own line vbl from a
 *   stand-in: Vbe of a diode-connected npn13G2 at 100 uA, buffered (an ideal unity-gain source),
 *   plus 0.25 V, because the bias block is sized for about 0.5 mA of base current.
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
@@ -78,8 +76,6 @@ slicer bench: data and error slicers on the real trim and level DACs at their ex
 .include ../../blocks/slicer.sp
 .include ../../blocks/cml_latch.sp
 .include ../../blocks/dfe_sum.sp
-.include ../../blocks/trim_dac.sp
-.include ../../blocks/lvl_dac.sp
 .include ../../blocks/bias.sp
 .include ../../blocks/epre_dummy.sp
 .include ../../parents/cml_demux2.sp

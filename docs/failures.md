@@ -1362,3 +1362,16 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   slave closes, and the dip reaches the other summer through the tap pair in proportion to h1. Fix:
   the tap range (tap_dac K = 2, h1 45 mV at code 63 at ss_hot): +8.8 mV there, right sign at every
   code, corner and direction.
+
+## Slicer at ss_cold with the real bias block: the hold and slave pairs at 0.33 V of forward Vbc
+- Seen: `signoff sim benches/blocks.toml blk_slicer --corner ss_cold`, the blocks and bench of 0b1e209,
+  schematic (the bench's vb now from the real bias block, 1.126 V at ss_cold; the old stand-in gave
+  1.105 V): every slicer's hold pair qh at 0.329 V and the slave's pairs qk / qs at 0.328 / 0.311 V of
+  forward base-collector voltage, q swinging 340 mV a side (314 mV with the stand-in); the clocked
+  stacks' tails qtm / qts at 0.61 V forward at the clock's crossing (known, 0.59 V before); at ff_cold
+  the tails reach 0.30 V. Every decision of every case was still right.
+- Cause: the tails follow vb, which the bias block sets higher at ss_cold than the stand-in did; the
+  held swing (ih + iin) * rlm and the slave's 0.9 mA * rls grow with them, and those swings are the
+  hold and slave pairs' Vbc.
+- Not fixed: the master and slave are the three slicers' (a smaller rlm and rls changes the hold margin
+  and the DFE loop of the data path); open for the slicer's next revision.

@@ -58,7 +58,96 @@ property is the same). Its tail is 1.6 mA (Nx=2), 300 ohm a side of degeneration
   idd_err_ma and idd_ma, the DACs' currents out), plus 1.6 mA for the dummy: about 2.2 mA more for
   the lane at tt, about 0.56 pJ/bit at 10 Gb/s and 2.5 V.
 
-## Figures (schematic, ngspice)
+## Figures (schematic, ngspice): the bench with the error slicer
+
+Command: `signoff sim benches/blocks.toml blk_slicer --corner C --out RUNFOLDER` for each of tt, ss_hot,
+ss_cold and ff_cold, one core, on the blocks and bench of commit 0b1e209 (after it only the deck's header comments and two
+.include lines of blocks it no longer instantiates changed; parents/dfe.sp does not enter this bench). The tables were copied from the four
+corners' logs by a small script outside the repository. CPU: 165 s (tt), 245 s (ss_hot), 425 s (ss_cold),
+336 s (ff_cold).
+
+Bench changes since the table further below: the slicers under test take vb from the real bias block
+(vb 1.126 V at ss_cold against the stand-in's 1.105 V); the trim and level sinks carry the real DACs'
+currents at the corner for each case's codes (the bench's header has the table: up to 856 / 41 uA
+for level 63 plus trim 63 at ff_cold, where the old bench had 369 / 0 uA); the error slicer's cases
+(ep, en: level and trim both at their end codes; ez: level 56, trim 32, the input 20 mV either side of
+its own DC threshold) use the error instance parameters and load the error path's first cml_latch with
+33 fF of wire; the error slicer's op table, the input capacitance (AC) and the error slicer's
+thresholds at the cases' currents (DC, servo on its master) were added.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| wrong / decisions, a0 (trim 32), +-0.35 V | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, trim 63 (ap) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, trim 0 (an) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, error slicer level 63 + trim 63 (ep) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, error slicer level 0 + trim 0 (en) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, error slicer at its code-56 threshold +-20 mV (ez) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, +-10 mV (m) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| error slicer threshold at ep / en / ez currents, mV | 282.3 / -291.7 / 192.1 | 308.9 / -319.3 / 213.4 | 278.8 / -288.3 / 193.0 | 263.4 / -272.6 / 175.7 |
+| tracking gain, error slicer at ez / at mid codes | 0.160 / 0.162 | 0.109 / 0.111 | 0.216 / 0.218 | 0.218 / 0.220 |
+| tracking gain, data slicer | 0.246 | 0.173 | 0.335 | 0.325 |
+| input capacitance a leg, data / error slicer / epre_dummy, fF | 4.06 / 3.60 / 3.59 | 4.71 / 4.20 / 4.17 | 4.18 / 3.68 / 3.67 | 3.55 / 3.14 / 3.13 |
+| smallest input resolved (data slicer), mV | 0.20 | 0.50 | 0.20 | 0.50 |
+| clock-to-q max: +-0.35 V (a0) / 10 mV (m), ps | 19.0 / 23.9 | 27.0 / 38.1 | 20.2 / 24.2 | 14.0 / 16.5 |
+| clock-to-q max: error slicer ep/en / ez (20 mV), ps | 23.8 / 25.3 | 41.9 / 39.7 | 24.2 / 25.7 | 16.9 / 18.1 |
+| other summer settled (90 %) / setup / DFE loop, ps | 43.0 / -7.5 / 35.5 | 72.4 / -7.5 / 64.9 | 42.6 / -7.5 / 35.1 | 29.6 / -5.0 / 24.6 |
+| q swing a side, data / error slicer, mV | 302 / 295 | 287 / 282 | 340 / 333 | 294 / 289 |
+| master held difference, least (ep, en), mV | 227 | 220 | 261 | 222 |
+| idd from vcc, data / error slicer (sinks out), mA | 4.42 / 5.06 | 4.03 / 4.59 | 4.55 / 5.23 | 4.66 / 5.35 |
+| error slicer minus data slicer, mA | 0.65 | 0.57 | 0.68 | 0.68 |
+| Vce max / min (a0, ep, en, ez), V | 1.211 / 0.399 | 1.131 / 0.316 | 1.271 / 0.301 | 1.273 / 0.469 |
+| Vbc max, switching devices / tails, V | 0.293 / 0.270 | 0.280 / 0.133 | 0.329 / 0.614 | 0.293 / 0.305 |
+| error slicer: Vce max / min, Vbc max, V | 1.211 / 0.399 / 0.292 | 1.131 / 0.316 / 0.277 | 1.271 / 0.301 / 0.613 | 1.262 / 0.469 / 0.304 |
+| data slicer threshold per uA, mV/uA | 0.384 | 0.459 | 0.403 | 0.326 |
+| vb, V | 1.034 | 0.960 | 1.126 | 1.070 |
+| measurement failures | 0 | 0 | 0 | 0 |
+
+Error slicer's op table (ep, en, ez over the transient from 0.5 ns on, the worst of the three):
+Vce min..max / Vbc max, V:
+
+| device | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| qf_p | 0.758..1.079 / 0.019 | 0.678..0.964 / 0.015 | 0.825..1.139 / 0.018 | 0.813..1.143 / 0.018 |
+| qf_n | 0.776..1.079 / 0.018 | 0.693..0.966 / 0.018 | 0.842..1.140 / 0.018 | 0.839..1.143 / 0.011 |
+| qp_p | 0.717..1.204 / 0.175 | 0.660..1.125 / 0.165 | 0.770..1.265 / 0.189 | 0.751..1.254 / 0.179 |
+| qp_n | 0.724..1.211 / 0.172 | 0.665..1.131 / 0.162 | 0.776..1.271 / 0.186 | 0.758..1.262 / 0.176 |
+| qi_p | 0.566..0.953 / 0.252 | 0.497..0.853 / 0.237 | 0.608..1.037 / 0.277 | 0.613..1.011 / 0.257 |
+| qi_n | 0.569..0.953 / 0.249 | 0.500..0.854 / 0.235 | 0.612..1.037 / 0.274 | 0.618..1.011 / 0.253 |
+| qh_p | 0.595..0.899 / 0.292 | 0.542..0.827 / 0.277 | 0.627..0.969 / 0.329 | 0.633..0.939 / 0.292 |
+| qh_n | 0.595..0.899 / 0.292 | 0.542..0.827 / 0.277 | 0.627..0.969 / 0.329 | 0.633..0.940 / 0.292 |
+| qm_h | 0.637..1.055 / 0.213 | 0.561..0.954 / 0.213 | 0.692..1.092 / 0.224 | 0.700..1.115 / 0.199 |
+| qm_d | 0.743..1.072 / 0.104 | 0.650..0.963 / 0.122 | 0.808..1.112 / 0.103 | 0.812..1.129 / 0.081 |
+| qdd | 0.650..0.882 / 0.000 | 0.574..0.815 / 0.000 | 0.740..0.949 / 0.000 | 0.709..0.921 / 0.000 |
+| qs_p | 0.399..0.945 / 0.275 | 0.317..0.845 / 0.263 | 0.453..1.017 / 0.310 | 0.469..0.994 / 0.273 |
+| qs_n | 0.399..0.946 / 0.278 | 0.316..0.848 / 0.264 | 0.453..1.019 / 0.311 | 0.469..0.995 / 0.275 |
+| qk_p | 0.410..0.876 / 0.286 | 0.338..0.804 / 0.275 | 0.460..0.944 / 0.328 | 0.475..0.919 / 0.282 |
+| qk_n | 0.410..0.876 / 0.283 | 0.336..0.804 / 0.274 | 0.459..0.943 / 0.324 | 0.475..0.919 / 0.277 |
+| qs_t | 0.637..1.051 / 0.205 | 0.561..0.948 / 0.201 | 0.693..1.089 / 0.217 | 0.701..1.111 / 0.193 |
+| qs_h | 0.731..1.038 / 0.111 | 0.624..0.927 / 0.138 | 0.796..1.085 / 0.112 | 0.802..1.107 / 0.087 |
+| qtp | 0.981..0.988 / -0.118 | 0.934..0.942 / -0.143 | 0.733..0.737 / 0.199 | 1.077..1.083 / -0.172 |
+| qti | 1.056..1.141 / -0.239 | 1.006..1.080 / -0.273 | 0.790..0.880 / 0.095 | 1.159..1.254 / -0.291 |
+| qtm | 0.577..0.706 / 0.269 | 0.641..0.736 / 0.131 | 0.301..0.424 / 0.613 | 0.588..0.739 / 0.304 |
+| qts | 0.608..0.738 / 0.263 | 0.679..0.776 / 0.121 | 0.333..0.458 / 0.608 | 0.612..0.765 / 0.301 |
+
+Reading it:
+- Every decision right in every case at every corner, the error slicer's included: at level 63 and
+  trim 63 (threshold +309 mV at ss_hot) and level 0 and trim 0 (-319 mV) against the +-0.35 V
+  pattern, and 20 mV either side of its threshold at level 56 (ez) with the next, opposite bit
+  arriving mid-hold. The hold is the data slicer's: the master and slave are the same devices.
+- The error slicer's thresholds here come from bench sinks (the bench's header); on the real DACs
+  at every level code they are in docs/notes/lvl_dac.md (-315 to +305 mV at ss_hot, monotonic).
+- The error slicer's own devices (qp, qtp) stay under 1.28 V of Vce with at most 0.19 V of forward
+  Vbc (qp) and 0.20 V (qtp at ss_cold).
+- Not met at ss_cold, for every slicer (the master and slave are unchanged): the hold pair (qh) 0.329
+  V and the slave's pairs (qk 0.328 V, qs 0.311 V) of forward Vbc, over the 0.3 V asked, and the
+  clocked stacks' tails (qtm, qts) 0.61 V forward at the clock's crossing (0.59 V in the table below,
+  with the stand-in's lower vb); ff_cold's tails 0.30 V. With the real bias block's vb at ss_cold the
+  tails carry more than with the old stand-in, and the held swings (the hold pair's Vbc) grow with
+  them: q swings 340 mV a side at ss_cold (314 mV before). Not fixed here (it is the data slicers'
+  master and slave: a smaller rlm and rls would change the hold margin and the DFE loop of all three).
+
+## Figures (schematic, ngspice): the data slicer, earlier run
 
 Command: `signoff sim benches/blocks.toml blk_slicer --corner tt,ss_hot,ss_cold,ff_cold -j 1`
 (pinned to one core), on the uncommitted tree on top of c8d8db9 (the loads dfe_sum, cml_latch and
@@ -156,6 +245,15 @@ within 1 mV at +300 uA).
   thresholds now come from short triangles in the transient. Six tracking slicers on one 300 ohm
   source shifted each other's inputs by their base currents: each has its own legs.
 
-Not run: mismatch samples (the offset rows), the real trim_dac / lvl_dac / bias blocks (ideal
-sinks and a buffered diode reference stand in), a PRBS pattern (the pattern here alternates, so
-every decision is a transition).
+- Error slicer (this session): the level DAC's 0.70 mA plus the trim's 90 uA against the 0.9 mA
+  preamplifier put its threshold at +349 / -365 mV at ss_hot at the codes' ends (steps up to 12 mV a
+  code); the error instance now has a 1.6 mA preamplifier (the failures log). The slicer bench with
+  the real trim and level DACs on the slicers' nodes found no DC operating point at tt: the bench keeps
+  sinks at the real DACs' currents of the corner, and the threshold on the real DACs at every level code
+  is the lvl_dac bench's.
+
+Not run: mismatch samples (the offset rows; the error slicer's own offset with its larger
+preamplifier is not measured here), the real trim_dac / lvl_dac on the slicer bench's nodes (bench
+sinks at their currents stand in; the real DACs are on the error slicer in the lvl_dac bench), a PRBS
+pattern (the pattern here alternates, so every decision is a transition), the lane with the new error
+slicer (its error_slicer_agreement row).
