@@ -41,15 +41,16 @@ bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (a
 }
 
 retries=0
-run() {  # run NAME ARGS...: one pass; a transient whose time step collapsed is run once more, whole,
+run() {  # run NAME ARGS...: one pass; a transient (settle*, loop*) whose time step collapsed is run once more, whole,
          # with -D offset_robust=1 (benches/offset.sp's header); any other failure, or a second one, exits 1
   local name=$1; shift
-  local t0=$SECONDS robust=0 rc bad
+  local t0=$SECONDS robust=0 rc bad retry=0
+  case $name in settle*|loop*) retry=1 ;; esac   # a transient's pass; the others are operating points
   while :; do
     rc=0
     ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
     bad=$(bad_lines "$name.log")
-    if [ $robust = 0 ] && grep -qi 'timestep too small' "$name.log"; then
+    if [ $robust = 0 ] && [ "$retry" = 1 ] && grep -qi 'timestep too small' "$name.log"; then
       echo "offset: $name: time step too small; run again with a 20 ps step limit (the first log is $name.trap.log):" >&2
       echo "$bad" | head -3 >&2
       mv "$name.log" "$name.trap.log"

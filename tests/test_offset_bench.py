@@ -35,6 +35,9 @@ with open("standin_calls.txt", "a") as f:
 if tag == fail:
     print("Error: stand-in failure")
     sys.exit(1)
+if tag == os.environ.get("STANDIN_TSTEP") and d.get("offset_robust") == "0":
+    print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in")
+    sys.exit(1)
 if tag == os.environ.get("STANDIN_TRANOP"):
     print("Note: Transient op started")
 out = {}
@@ -169,3 +172,13 @@ def test_transient_op_fails_the_pass(tmp_path):
     r, figs, _ = _run(tmp_path, STANDIN_TRANOP="p4_ck1")
     assert r.returncode != 0
     assert "final1" in r.stderr and "trimmed_mv" not in figs
+
+
+def test_a_transient_pass_is_rerun_once_an_operating_point_pass_is_not(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_TSTEP="p3_ck1_part2")
+    assert r.returncode == 0, r.stderr
+    assert figs["offset_retries"] == "1"
+    assert sum(c.startswith("p3_ck1_part2 ") for c in calls) == 2
+    r, figs, calls = _run(tmp_path / "b" if (tmp_path / "b").mkdir() is None else tmp_path, STANDIN_TSTEP="p4_ck1")
+    assert r.returncode != 0 and "trimmed_mv" not in figs
+    assert sum(c.startswith("p4_ck1 ") for c in calls) == 1
