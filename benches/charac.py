@@ -371,18 +371,37 @@ STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from
 # the start from the settling pass's end state against the operating point, at tt (`charac.py --only codes
 # --start ic` on the tt model bench run's header and netlist, one core): a node of the slicers' trim paths still
 # relaxes over tens of ns from the pass's end
-IC_EFFECT = {("static", "uic"): "h1 within 0.13 mV, level thresholds within 0.3 mV, trim thresholds within 2.4 mV "
+IC_EFFECT = {("slicer_sens", "ic"): "not compared at tt (tt takes the operating point); at ss_hot that start left a "
+                                    "residual near -0.35 mV at the even slicer, one of its two 1 mV decisions wrong "
+                                    "(docs/failures.md)",
+             ("slicer_loop", "ic"): "not compared at tt (tt takes the operating point)",
+             ("static", "uic"): "h1 within 0.13 mV, level thresholds within 0.3 mV, trim thresholds within 2.4 mV "
                                 "(trim code 1, the first after the start; 0.8 mV at code 63)"}
 
 
 T_UIC_WAIT = 15e-9              # the static deck's first slot after a start with uic (see run_settled)
 
 
-def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None):
+def ic_free(nodes):
+    """The nodes of a settling pass's file (lower case) that a start from .ic leaves to the initial operating point:
+    the tap DACs' filter node pf, its MIM plate and the mirror gate gno (IC_FREE), which the pass leaves far from
+    their DC at tap code 0."""
+    return set(n for n in nodes if n.rpartition(".")[0].rpartition(".")[2] in ("xtape", "xtapo") and
+               n.rpartition(".")[2] in IC_FREE or n.endswith((".xtape.xcpf.1", ".xtapo.xcpf.1")))
+
+
+# the tap DACs' nodes that a start from .ic leaves free (see ic_free): pf 0.754 V at the 25 ns pass's end at ss_hot
+# against 1.138 V at DC, gno 0.255 against 0.010 V; held, they gave an h1 of about 13 mV at tap code 0
+IC_FREE = ("pf", "gno")
+
+
+def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=False):
     """The settling pass, then the deck with a .nodeset of every node from it. When no operating point is
     found from it and ic_deck is given (a function giving the deck's text for a start with uic: the static deck,
-    its first slot T_UIC_WAIT later), that deck runs from the pass's end state (.ic of every node, uic) instead.
-    STARTS says which start each deck had ("op" or "uic")."""
+    its first slot T_UIC_WAIT later), that deck runs from the pass's end state (.ic of every node, uic) instead;
+    with ic_start (the slicer decks), the deck itself runs from .ic of every node of the pass but the tap DACs'
+    (ic_free), without uic: ngspice's initial operating point holds those nodes and finds the rest. STARTS says
+    which start each deck had ("op", "uic" or "ic")."""
     st = deck_settle(text, name + "_settle", tip)
     try:
         txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
@@ -420,10 +439,34 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None):
             STARTS[name] = "op"
             return res
         except ng.RunError as exc:
-            if ic_deck is None or not OP_FAILED.search(str(exc)):
+            if (ic_deck is None and not ic_start) or not OP_FAILED.search(str(exc)):
                 raise
         ng.CPU[name + "_noop"] = ng.CPU.pop(name, float("nan"))
         log(name + "_noop", time.time() - t0)
+    if ic_start:
+        # seen at ss_hot (slicer_sens, slicer_loop): no operating point from the nodeset; from .ic of the pass's nodes
+        # but the tap DACs' (IC_FREE) without uic, both decks ran and passed their checks (docs/failures.md)
+        print("charac: %s: no operating point from the nodeset; the deck starts from .ic of the settling pass's nodes "
+              "but the tap DACs' filter nodes, without uic" % name, file=sys.stderr, flush=True)
+        ictext = open(os.path.join(rd, name + "_settle.ic")).read()
+        nodes = set(m.group(1).lower() for m in (charac._IC_LINE.match(ln.strip()) for ln in ictext.splitlines())
+                    if m)
+        free = ic_free(nodes)
+        if len(free) != 6:
+            raise ng.RunError("%s: the tap DACs' free nodes are %s, not six" % (name, sorted(free)))
+        ic = charac.nodeset_from_ic(ictext, skip=free, kind="ic")
+        inc = name + "_ic.inc"
+        with open(os.path.join(rd, inc), "w") as f:
+            f.write("* .ic of every node but the tap DACs' %s, from the settling pass %s_settle (generated data)\n"
+                    % (", ".join(sorted(free)), name))
+            f.write("\n".join(ic) + "\n")
+        lines = text.split("\n")
+        i = lines.index(".control")
+        STARTS[name] = "ic"
+        res = ng.run(rd, name + "_ic", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc)] + lines[i:]),
+                     outputs)
+        ng.CPU[name] = ng.CPU.pop(name + "_ic")
+        return res
     # seen at ss_hot (static) and ss_cold (slicer_sens): Newton from the nodeset met a NaN in an HBT's
     # self-heating ("temperature limiting function received NaN", at the bias block's q1), and gmin and source
     # stepping failed. The static deck then starts from the settling pass's end state itself (the note names the
@@ -547,11 +590,13 @@ NOISE_TIP = 0.05                 # pads (V) while the settling pass tips the lat
 
 def meas_noise(env, rd, log):
     text, outs = deck_noise(env)
+    notes = []
+    # at ss_hot no operating point is found from the nodeset, nor by ngspice's transient op from a start with the
+    # holding latches given by .ic (docs/failures.md): the deck stops there
     txt, wall = run_settled(rd, "noise", text, outs, log, tip=NOISE_TIP)
     log("noise", wall)
     vals = {}
     out = {}
-    notes = []
     for tag in ("min", "mid", "max"):
         n = ng.read_table(os.path.join(rd, "noise_%s" % tag), 2, 20)
         a = ng.read_table(os.path.join(rd, "nsum_%s" % tag), 7, 20)
@@ -1229,11 +1274,12 @@ def meas_slicer(env, rd, log):
     def part(name, rows):
         def f():
             text, outs = deck_slicer(env, name)
-            # no start from the settling pass's end state (ic_deck): at ss_hot, with uic and the clocks held for
-            # T_UIC_WAIT, the even slicer's input still sat 25 mV off at the first decision (162 mV at 1 ns, still
-            # falling) and the regeneration check failed (slope 0 s); the deck stops with the operating point's
-            # message instead (deck_slicer's uic stays for that comparison)
-            txt, wall = run_settled(rd, "slicer_" + name, text, outs, log)
+            # no start with uic from the settling pass's end state (ic_deck): at ss_hot, with uic and the clocks held
+            # for T_UIC_WAIT, the even slicer's input still sat 25 mV off at the first decision (162 mV at 1 ns, still
+            # falling) and the regeneration check failed (slope 0 s); when no operating point is found the deck starts
+            # from .ic of the pass's nodes but the tap DACs' (ic_start), without uic (deck_slicer's uic stays for the
+            # comparison)
+            txt, wall = run_settled(rd, "slicer_" + name, text, outs, log, ic_start=True)
             log("slicer_" + name, wall)
             return ng.read_table(os.path.join(rd, "slicer_%s.txt" % name), 4, rows)
         return f
@@ -1384,7 +1430,9 @@ def main():
                      "against the operating point's, the same decks at tt: %s" % (
                          "s" if len(ic) > 1 else "", ", ".join(ic), "their" if len(ic) > 1 else "its",
                          "s" if len(ic) > 1 else "",
-                         "; ".join("%s with uic, the first slot %.0f ns later" % (k, T_UIC_WAIT * 1e9) for k in ic),
+                         "; ".join(("%s with uic, the first slot %.0f ns later" % (k, T_UIC_WAIT * 1e9)) if
+                                   STARTS[k] == "uic" else ("%s without uic, the tap DACs' %s left to the initial "
+                                                            "operating point" % (k, "/".join(IC_FREE))) for k in ic),
                          "; ".join("%s: %s" % (k, IC_EFFECT.get((k, STARTS[k]), "not compared")) for k in ic)))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = cpu.ru_utime + cpu.ru_stime

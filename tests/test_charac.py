@@ -536,3 +536,36 @@ def test_pulse_deck_drives_the_lane_transmitter_amplitude(tmp_path):
     # each leg swings by the lane transmitter's leg EMF, in opposite directions
     assert max(legs["vtx_vic_p"]) == pytest.approx(pwl.TX_LEG_EMF)
     assert min(legs["vtx_vic_n"]) == pytest.approx(-pwl.TX_LEG_EMF)
+
+
+def test_ic_free_selects_the_tap_dacs_nodes():
+    bench = _bench()
+    nodes = {"xdfe.xtape.pf", "xdfe.xtape.xcpf.1", "xdfe.xtape.gno", "xdfe.xtapo.pf", "xdfe.xtapo.xcpf.1",
+             "xdfe.xtapo.gno", "xdfe.xsle.pf", "xdfe.xtape.pfx", "xdfe.xtape.gn", "xdfe.xtre.gno", "pf", "gno",
+             "xdfe.xtape.xcpf.2", "xdfe.itape"}
+    assert bench.ic_free(nodes) == {"xdfe.xtape.pf", "xdfe.xtape.xcpf.1", "xdfe.xtape.gno", "xdfe.xtapo.pf",
+                                    "xdfe.xtapo.xcpf.1", "xdfe.xtapo.gno"}
+    assert bench.ic_free(set()) == set()
+
+
+def test_run_stops_at_a_failed_operating_point(tmp_path, monkeypatch):
+    """A stand-in ngspice that prints a failed operating point, then keeps running: the run is stopped there and
+    fails with the line (OP_FAILED matches it); one that ends well passes."""
+    import os
+    import stat
+    import time
+    from ilink import charac_ng as ng
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    fake = bindir / "ngspice"
+    fake.write_text("#!/bin/sh\nif grep -q BAD \"$2\"; then\n  echo 'Error: The operating point could not be simulated "
+                    "successfully.'\n  sleep 30\nfi\necho DONE\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", str(bindir) + os.pathsep + os.environ["PATH"])
+    t0 = time.time()
+    with pytest.raises(ng.RunError) as exc:
+        ng.run(str(tmp_path), "bad", "* BAD\n.end\n")
+    assert time.time() - t0 < 10
+    assert _bench().OP_FAILED.search(str(exc.value))
+    txt, _ = ng.run(str(tmp_path), "good", "* fine\n.end\n")
+    assert "DONE" in txt

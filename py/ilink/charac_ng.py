@@ -1,8 +1,8 @@
 """Running ngspice for the characterisation and checking every run.
 
 ``run(rundir, name, text, outputs)`` writes the deck ``name.sp`` in ``rundir`` (with a .spiceinit
-that sets one thread and loads the kit's OSDI models), runs ``ngspice -b`` there, and raises
-``RunError`` when the run failed: a non-zero exit, an error line in the log, a time step that
+that sets one thread and loads the kit's OSDI models), runs ``ngspice -b`` there (stopping it at the first
+failed operating point, STOP), and raises ``RunError`` when the run failed: a non-zero exit, an error line in the log, a time step that
 collapsed (unless ``end_s`` is given and the step collapsed at the run's end, ``end_s``), a deck line reporting ``FAIL`` (the decks print one when a measurement failed: ngspice's
 meas keeps an old value), or a missing or empty output file. It returns the log's text.
 
@@ -83,22 +83,55 @@ def priority():
     return getattr(_LOCAL, "prio", 0)
 
 
-def _ngspice(cmd, cwd, log, timeout_s):
-    """Run cmd; returns (exit code, CPU seconds of the process, timed out)."""
+# a line of the log after which the run is stopped: its operating point failed, and the control section would go on
+# to every later analysis, each failing again (seen at ss_hot: seven failed operating points of the noise deck, 8 min)
+STOP = re.compile(r"operating point could not be simulated", re.I)
+
+
+def _ngspice(cmd, cwd, log, timeout_s, log_path=None):
+    """Run cmd; returns (exit code, CPU seconds of the process, timed out, the stopping line or None). With log_path,
+    the log is read while the run goes and the run is stopped at the first line that STOP matches."""
     p = subprocess.Popen(cmd, cwd=cwd, stdout=log, stderr=subprocess.STDOUT)
     killed = []
+    stopped = []
+    done = threading.Event()
 
     def kill():
         killed.append(1)
         p.kill()
+
+    def watch():
+        pos = 0
+        while not done.wait(0.5):
+            try:
+                with open(log_path, "rb") as f:
+                    f.seek(pos)
+                    chunk = f.read()
+            except OSError:
+                continue
+            nl = chunk.rfind(b"\n")
+            if nl < 0:
+                continue
+            for ln in chunk[:nl].decode("utf-8", errors="replace").splitlines():
+                if STOP.search(ln):
+                    stopped.append(ln.strip())
+                    p.kill()
+                    return
+            pos += nl + 1
     timer = threading.Timer(timeout_s, kill)
     timer.start()
+    watcher = threading.Thread(target=watch) if log_path else None
+    if watcher:
+        watcher.start()
     try:
         _, status, ru = os.wait4(p.pid, 0)
     finally:
         timer.cancel()
+        done.set()
+        if watcher:
+            watcher.join()
     p.returncode = os.waitstatus_to_exitcode(status)
-    return p.returncode, ru.ru_utime + ru.ru_stime, bool(killed)
+    return p.returncode, ru.ru_utime + ru.ru_stime, bool(killed), (stopped[0] if stopped else None)
 
 
 def spiceinit(rundir, pdk_root):
@@ -151,7 +184,8 @@ def run(rundir, name, text, outputs=(), timeout_s=1500, end_s=None):
     try:
         t0 = time.time()
         with open(os.path.join(rundir, name + ".log"), "w") as log:
-            rc, cpu, late = _ngspice(["ngspice", "-b", name + ".sp"], rundir, log, timeout_s)
+            rc, cpu, late, stop = _ngspice(["ngspice", "-b", name + ".sp"], rundir, log, timeout_s,
+                                           os.path.join(rundir, name + ".log"))
         wall = time.time() - t0
     finally:
         slots.release()
@@ -160,6 +194,8 @@ def run(rundir, name, text, outputs=(), timeout_s=1500, end_s=None):
         raise RunError("%s: ngspice ran longer than %d s" % (name, timeout_s))
     txt = open(os.path.join(rundir, name + ".log"), errors="replace").read()
     tail = "\n".join(txt.splitlines()[-25:])
+    if stop is not None:
+        raise RunError("%s: ngspice reported: %s (the run stopped there)" % (name, stop))
     if rc != 0:
         raise RunError("%s: ngspice exited %d:\n%s" % (name, rc, tail))
     bad = [ln for ln in txt.splitlines() if BAD.match(ln.strip())]

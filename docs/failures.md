@@ -1375,3 +1375,25 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   hold and slave pairs' Vbc.
 - Not fixed: the master and slave are the three slicers' (a smaller rlm and rls changes the hold margin
   and the DFE loop of the data path); open for the slicer's next revision.
+
+## Model bench at ss_hot: attempt 4 (the slicer decks run; the noise deck finds no operating point)
+- Runs: `taskset -c 2,3 signoff sim signoff/ilinkctlerx.toml model --corner ss_hot --out <run folder>` twice, in a
+  clone of a03dc57 with the changes of this entry on top (uncommitted there, schematic).
+- Seen: every deck but noise ran through. The static deck took its start with uic (no operating point from its
+  nodeset). The two slicer decks found no operating point from their nodesets and started from .ic of every node of
+  their settling pass but the tap DACs' pf, its MIM plate and gno (no uic; the trial of 9ddd172, taken into the bench:
+  run_settled's ic_start, ic_free), 157 and 155 CPU s; their checks pass: slicer_sens_v 2.12 mV (at the 3 mV step; one
+  of the two 1 mV decisions wrong), slicer_ckq_s 48.4 ps, slicer_tau_s 4.77 ps, dfe_loop_s 48.6 ps (figures of the
+  bench's own analysis on the run's waveforms; the run wrote no parameter file). The noise deck found no operating
+  point from its nodeset. Its failed operating point ran on through all seven analyses of its control section, each
+  failing again (8 min, the first run, stopped by hand).
+- Tried for the noise deck (the second run): ngspice's transient operating point (`optran 0 0 0 0.1n 30n 0`, no
+  Newton, no gmin or source stepping) from .ic of the three holding latches at +1: "Transient op failed, timestep too
+  small" after 5 min. The same deck by hand with 50 ns had not finished its first operating point after 3 min (cores
+  busy); on fc3e3a3's netlist the 50 ns transient op had found one at tt and ss_hot in 45 s, with the tap DACs' pf at
+  0.81 V against 1.14 V at DC (5.4 mV at the summer at tap code 0), and 5 us in 2 ns steps lost its time step. Not
+  taken into the bench.
+- Fix: a run now stops at its first failed operating point (py/ilink/charac_ng.py, STOP): that failure costs one
+  operating point, not seven. The slicer decks' start from .ic (ic_start) stays. Not fixed: the noise deck's operating
+  point at ss_hot, so the model bench still stops there (training_time and margin_1e12 at ss_hot, and the lane's
+  rows there, pending: the fourth failed attempt).
