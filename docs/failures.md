@@ -1397,3 +1397,14 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   operating point, not seven. The slicer decks' start from .ic (ic_start) stays. Not fixed: the noise deck's operating
   point at ss_hot, so the model bench still stops there (training_time and margin_1e12 at ss_hot, and the lane's
   rows there, pending: the fourth failed attempt).
+
+## Characterisation's CPU at ff_cold: at the 6 CPU minutes (attempt to shorten the static deck withdrawn)
+- Seen: `taskset -c 2 signoff sim signoff/ilinkctlerx.toml model --corner ff_cold` (a clean clone of 4681429, one
+  ngspice run at a time, the cores shared part of the time with another run of this work): charac_cpu_s 360.4
+  (slicer_loop 75 s, static 60 s, slicer_sens 59 s, ac 36 s); train_us 6.950 (done), margin_1e12_ui 0.4297 (model).
+  The same bench's CPU moves by a quarter between runs on this shared machine (tt at 3007507: 233 and 310 CPU s).
+- Tried: the threshold groups whose thresholds lie near zero (mid codes, trims 16 and 48, the error trim at 1 and 63)
+  at 7 pad levels (+-0.15 V) in place of 19 (59 slots in place of 95). At tt (`taskset -c 2,3 signoff sim
+  signoff/ilinkctlerx.toml model --corner tt`, a clone of 3007507 with it on top) it failed: "lvl code 32: zero
+  crossing: y changes sign 2 times": the group's first level now lies near the threshold, and the level DAC is still
+  settling from its step 8 -> 32 there. Withdrawn (a longer settle at each group's start would eat the saving).
