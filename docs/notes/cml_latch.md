@@ -197,9 +197,16 @@ minutes each).
 | ckw_phase_ps (cmos_div4, modulo 3.2 ns) | 678.6 | 1278.3 |
 | ckw_per_ns | 3.2000 | 3.2000 |
 
+ss_hot, the same deck (`--corner ss_hot`, 755 CPU s): bit_order 1 and e_pos 6 (one match) from both
+starts, prbs / pair / e errors 0; offsets 66 and 34; c25i_phase_ps 61.1 / 261.1, c125q_phase_ps 311.2 /
+111.1, ckw_phase_ps 1745.8 / 1547.0, ckw_per_ns 3.2005 / 3.2000; vcc 26.7 mA, vddl 2.05 mA; from 9 ns on
+Vce 0.19 to 1.58 V (the 1.58 V again a clock buffer's tail at 9.0 ns, xb125q; the 0.19 V a hold device
+of a second-stage latch, xs2ob.xbr.xqh_p, not separated into on or off), Vbc at most 0.38 V (limit 0.41 V).
+
 So the first divider took the other 5 GHz edge at the second start (c25i 200 ps later modulo 400 ps),
 the second divider and cmos_div4 followed, and the bit order (q0 earliest, consecutive serial bits) and
-E = 6 are the same from both starts: shown by simulation at tt. Reset held (9.9 ns): both dividers at
+E = 6 are the same from both starts: shown by simulation at tt and ss_hot (ss_cold and ff_cold not
+run). Reset held (9.9 ns): both dividers at
 i = q = 1 (+0.16 V differential; vb was still 0.94 V of its 1.04 V), ck1 0.79 V, ckw 0. vcc 28.9 mA and
 vddl 2.36 mA (19 to 28 ns). Every npn13G2 from 9 ns on: Vce 0.30 to 1.62 V, Vbc at most 0.37 V; the
 1.62 V is the tail of clkgen's c25q clock buffer at 9.0 ns, while vb is still rising (the clkbuf note).
