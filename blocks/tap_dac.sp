@@ -97,7 +97,8 @@
 .param lref = {(13.1k - 140.2)/507.8*1u}
 * lref: rref = 13.1 kohm, rppd w=0.5u: (vdd - 0.45)/(64*iu) = 16 kohm gave h1 = 259 mV at code 63 (tt,
 * the bow of the output mirror and 96 % steering in the summer), so 16 k * 259/300 = 13.8 k for 0.3 V;
-* times 0.95 for h1 at code 63 of at least 0.23 V at ss_hot (0.228 V with 13.8 k)
+* times 0.95 for h1 at code 63 of at least 0.23 V at ss_hot (0.228 V with 13.8 k), all with K = 12; kept
+* with K = 2 (h1 at code 63 about 53 mV at tt, 45 mV at ss_hot)
 .param lrb = {(3.3k - 140.2)/507.8*1u}
 * lrb: rb = 3.3 kohm (Ir*rb = 0.33 V)
 .param lrr = {(13.8k - 140.2)/507.8*1u}
