@@ -1,8 +1,8 @@
 lvl_dac bench: transfer over every code into a real error slicer, major-carry and full-scale steps, device voltages
 * vb from the real bias block (100 uA reference from vcc by an ideal current source), shared by
 *   the DAC's reference and the slicer's tails.
-* Load: the real slicer (its next stage, the error slicer) with its real trim_dac (x2) at the mid
-*   code on the same nodes (both DACs' currents through the master's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
+* Load: the real slicer with the error instance parameters of parents/dfe.sp (its next stage, the
+*   error slicer) with its real trim_dac (x2) at the mid code (0 and 63 in the first sweeps) on the same nodes (both DACs' currents through the master's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
 *   through 25 ohm: the master follows d, the hold pair's tail goes to its dump), data inputs
 *   at vcc - 0.25 V (the summer's common mode, vin split evenly on the two legs by bench
 *   sources) through 300 ohm per leg, 10 fF of wire on each
@@ -15,12 +15,17 @@ lvl_dac bench: transfer over every code into a real error slicer, major-carry an
 *   changes at a step moves on the same 30 ps edge.
 * DC: ph = 0, ca swept 0..63: the transfer. lvl_code*_mv = -(v(it_p) - v(it_n)) / A, A = the
 *   preamplifier's tracking gain d(v(it_p) - v(it_n))/d(vin) at code 32: a linear estimate.
+*   First of all (servo on: at ss_hot an operating point was found only that way), thr_*: the
+*   error slicer's threshold at every level code with its trim at codes 32, 0 and 63 (the same
+*   servo; rows "thr trim T code K mV uA"; "op trim T dev N ..." rows of the error slicer's
+*   preamplifier and master input devices and both DACs' cascodes over each sweep).
 *   The level itself (lvl_v per code, level_*): a bench servo (bsrv, on only for that sweep)
-*   moves the differential input until v(it_p) = v(it_n) at each code, and the level is the
-*   slicer's d input v(s_dp) - v(s_dn) there: the real threshold at the summer output, with
-*   the preamplifier's compression at large level currents included (the linear estimate
-*   misses it by 3 to 5 % at the ends). level_lsb_* are its steps (mean, largest,
-*   smallest); level_monotonic = 1 when every step is positive.
+*   moves the differential input until the master's nodes are equal (v(mp) = v(mn), the master
+*   tracking) at each code, and the level is the slicer's d input v(s_dp) - v(s_dn) there: the
+*   real threshold at the summer output, with the preamplifier's compression at large level
+*   currents included. level_lsb_* are its steps (mean, largest, smallest); level_monotonic = 1
+*   when every step is positive. The servo's gain (1000 V/V) leaves the figures 0.5 to 0.9 %
+*   short of the true threshold.
 *   Slicer headroom (the DAC's 0.70 mA lowers the preamplifier's loads): at every code's
 *   threshold and at d = +-0.35 V at codes 0 and 63: pre_vbc_max (preamplifier pair, d - it),
 *   pre_tail_vce_min, min_tail_vce_min (the master input tail qti), min_vbc_max (master input
@@ -363,10 +368,10 @@ let qrvcex = vecmax(v(x1.nrc) - v(x1.eref))
 echo "qref_vce_min_v = $&qrvce"
 echo "qref_vce_max_v = $&qrvcex"
 echo "qref_vbc_max_v = $&qrvbc"
-* ---- the real threshold at every code: the servo holds v(it_p) = v(it_n) ----
+* ---- the real threshold at every code: the servo holds the master's nodes equal (v(mp) = v(mn)) ----
 * swept up and down: a swept point can settle with one code bit at the wrong level (seen once,
 * code 2 at ff_cold with d1 low), so each code takes the sweep whose DAC current matches the
-* transfer's (dc2) at that code; level_bad_codes counts codes where neither is within 0.5 LSB
+* transfer's (dc5, the fifth DC analysis) at that code; level_bad_codes counts codes where neither is within 0.5 LSB
 alter ven dc = 1
 dc vca 0 63 1
 let lup = (v(s_dp) - v(s_dn))*1e3
@@ -378,10 +383,10 @@ let lvl = vector(64)
 let bad = 0
 let kk = 0
 while kk < 64
-  let eu = abs(dc3.iup[kk] - dc2.idf[kk])
-  let ed = abs(idn[63-kk] - dc2.idf[kk])
+  let eu = abs(dc6.iup[kk] - dc5.idf[kk])
+  let ed = abs(idn[63-kk] - dc5.idf[kk])
   if eu <= ed
-    let lvl[kk] = dc3.lup[kk]
+    let lvl[kk] = dc6.lup[kk]
     let em = eu
   else
     let lvl[kk] = ldn[63-kk]
@@ -494,9 +499,9 @@ echo "it_min_v = $&itmin"
 echo "transfer: code, I(it_p)-I(it_n) uA, v(it_p)-v(it_n) mV at d = 0, lvl_v mV (level at the summer output)"
 let kk = 0
 while kk < 64
-  let a1 = dc2.idf[kk]
-  let a2 = dc2.vdf[kk]
-  let a3 = dc4.lvl[kk]
+  let a1 = dc5.idf[kk]
+  let a2 = dc5.vdf[kk]
+  let a3 = dc7.lvl[kk]
   echo "xfer $&kk $&a1 $&a2 $&a3"
   let kk = kk + 1
 end

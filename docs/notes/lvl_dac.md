@@ -150,3 +150,13 @@ Before (the data slicer's 0.9 mA preamplifier, the same scratch deck, uncommitte
 fc3e3a3): +349 / -365 mV at ss_hot at the trim's end codes and steps up to 11.9 mV a code at tt (the
 failures log). Every device under 1.4 V of Vce; the only forward base-collector junction is the
 preamplifier tail's at ss_cold (+0.21 V, under the 0.3 V asked for).
+
+Whole bench at tt with that load: `signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, one core, 298 s
+CPU, the blocks of commit 999cdd8 with this bench (its plot references moved by the three new sweeps),
+schematic: it ran through without an error, its transient included (the start that failed before
+found its operating point this time): lsb 21.89 uA, DNL 0.19 LSB, INL 0.16 LSB, monotonic, 725 uA
+steered; level (servo on the master) -256.4 / +247.9 mV at codes 0 / 63, steps 6.47 to 8.40 mV,
+level_bad_codes 0; preamplifier Vbc at most 0.170 V, its tail's Vce at least 0.967 V, the master
+input tail's at least 1.040 V, the lowest it node 2.254 V; the DAC's cascodes 1.140 to 1.225 V of Vce,
+Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-to-gate at most
+1.255 V (1.173 V at power-up). The other corners of the whole bench were not run in the time.
