@@ -1408,3 +1408,21 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   signoff/ilinkctlerx.toml model --corner tt`, a clone of 3007507 with it on top) it failed: "lvl code 32: zero
   crossing: y changes sign 2 times": the group's first level now lies near the threshold, and the level DAC is still
   settling from its step 8 -> 32 there. Withdrawn (a longer settle at each group's start would eat the saving).
+
+## The lane at ss_cold on the model's sampling phase
+- Run: `taskset -c 6 signoff sim signoff/ilinkctlerx.toml lane --corner ss_cold --out RUNFOLDER` from an export
+  of 150eff4 (with 0b45a2c's tap range of about 50 mV), schematic; the model bench 438 s (characterisation 415 s),
+  then both segments on the one core: wall 3323 s, CPU 3231 s, 780 bits simulated (4.1 CPU s a bit).
+- Seen: codes CTLE 56/56, os 62, tap 11, trims 33 / 33 / 36, lvl 57; the model's sampling phase 341.41 ps,
+  ck5i's delay 21.01 ps; the even instants 1.77 ps after the phase asked for (the clock path 11.69 ps from the
+  pins here, against the 10.4 ps of tt in CK_PATH_PS). 0 errors in 576 bits; eyes 287.37 / 291.81 mV and
+  0.787 / 0.783 UI; 15.337 pJ/bit (63.34 mA from vcc, 2.59 mA from vddl); e_agree_pct 88.5 (segment 0: 3 of
+  26 disagree, segment 1: 1 of 26), e_align_ui 0.43 (the structure's alignment); ami_eye_error_pct 5.92 (AMI
+  304.39 / 307.48 mV), ami_offset_even_ps -0.2. error_slicer_agreement is missed at ss_cold too.
+- The four disagreements, read again as at tt: each is e = 1 with the sample 21.4, 45.7, 59.9 and 32.7 mV under
+  the model's threshold (216.0 mV); the previous kept decision was 1 for one of them only (0 for two, none for
+  the first of a segment), so the tt pattern above does not hold here; other samples 41 to 53 mV under the
+  threshold gave e = 0. At both corners every disagreement is a 1 under the threshold and none a 0 over it:
+  for some decisions the error path decides as if its threshold were 20 to 60 mV lower than the model's. Not
+  run down yet (the error slicer's own threshold at the trained lvl and trimx codes, measured rather than
+  interpolated, and its decision time near the top of the level's range are the next things to measure).
