@@ -1426,7 +1426,8 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   for some decisions the error path decides as if its threshold were 20 to 60 mV lower than the model's. Not
   run down yet (the error slicer's own threshold at the trained lvl and trimx codes, measured rather than
   interpolated, and its decision time near the top of the level's range are the next things to measure).
-- The same at 3007507 (`taskset -c 2,3 signoff sim signoff/ilinkctlerx.toml model --corner ss_hot`, a clean clone,
+- The model bench at ss_hot, attempt 4 above, again at 3007507 (`taskset -c 2,3 signoff sim
+  signoff/ilinkctlerx.toml model --corner ss_hot`, a clean clone,
   schematic): the bench stopped at the noise deck ("The operating point could not be simulated successfully", the run
   stopped there) 11 min after its start, against the 30-minute time-out it ran to before; 721 CPU s in the runs it
   logged (the slicer decks 170 and 175 s from their .ic start, ac 95 s, static 62 s from its uic start).
