@@ -1431,3 +1431,15 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   schematic): the bench stopped at the noise deck ("The operating point could not be simulated successfully", the run
   stopped there) 11 min after its start, against the 30-minute time-out it ran to before; 721 CPU s in the runs it
   logged (the slicer decks 170 and 175 s from their .ic start, ac 95 s, static 62 s from its uic start).
+
+## lvl_dac bench at ss_hot: the servo-off operating points still fail (the servo-on sweeps now run first)
+- Seen: `signoff sim benches/blocks.toml blk_lvl_dac --corner ss_hot`, blocks of 999cdd8 with the bench of
+  65107d4, schematic: the three level sweeps with the threshold servo on (now the bench's first analyses)
+  found every operating point (thr_min_mv -314.8, thr_max_mv +304.5); the following DC analysis with the
+  servo off (tracking gain at code 32) failed (gmin and source stepping), and the transfer's operating
+  point went to ngspice's transient op; the run was stopped there by hand. A scratch deck of the same
+  circuit (bias, lvl_dac, trim_dac, error slicer) behaved the same: servo-on sweeps converge, a
+  servo-off op after them does not.
+- Cause: not found; with the servo on, the master sits at its balance, which Newton finds; with it off
+  at d = 0 the tracking master and the held slave are far from balance at ss_hot.
+- Fix: none yet; the ss_hot threshold figures come from the servo-on sweeps.

@@ -160,3 +160,9 @@ level_bad_codes 0; preamplifier Vbc at most 0.170 V, its tail's Vce at least 0.9
 input tail's at least 1.040 V, the lowest it node 2.254 V; the DAC's cascodes 1.140 to 1.225 V of Vce,
 Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-to-gate at most
 1.255 V (1.173 V at power-up). The other corners of the whole bench were not run in the time.
+- ss_hot, the whole bench (`signoff sim benches/blocks.toml blk_lvl_dac --corner ss_hot`, same tree): the
+  first sweeps (servo on) ran and gave the figures of the table above (thr_min_mv -314.8, thr_max_mv
+  +304.5, monotonic); the next analysis, the tracking gain at code 32 with the servo off, found no
+  operating point (gmin and source stepping failed; track_gain printed empty), and the transfer's
+  operating point then went to ngspice's transient op, where the run was stopped after 6 minutes. So
+  at ss_hot only the servo-on figures exist, as before this load.
