@@ -6,7 +6,12 @@
 * (ck_p above ck_n); the odd slicer gets ck_p and ck_n swapped and samples
 * 100 ps later. The error slicer samples the even summer at the even instant;
 * its threshold is moved by the level DAC and its own trim DAC, both at its trim
-* nodes. Both tap DACs take the one tap code (h1 is the same on both paths).
+* nodes; it is the slicer block with its error instance parameters (a 1.6 mA
+* preamplifier with 300 ohm a side of degeneration and 120 ohm loads, sized for the
+* level DAC's 0.70 mA plus the trim's 90 uA: blocks/slicer.sp). Because it loads the
+* even summer beside the even slicer, the odd summer carries the same input stage as a
+* dummy (epre_dummy, 1.6 mA), so the two summers see the same load.
+* Both tap DACs take the one tap code (h1 is the same on both paths).
 * Each slicer has its own trim DAC on its master's load nodes.
 * Wire loads (estimates, no layout yet): 18 fF on each leg of de, do and dx, the slicer
 * outputs that run to the other path's summer (the feedback nets de and do) and to the 1:2
@@ -21,7 +26,9 @@ xtape tap0 tap1 tap2 tap3 tap4 tap5 itape vb vddl vcc vss tap_dac
 xtapo tap0 tap1 tap2 tap3 tap4 tap5 itapo vb vddl vcc vss tap_dac
 xsle se_p se_n ck_p ck_n de_p de_n ite_p ite_n vb vcc vss slicer
 xslo so_p so_n ck_n ck_p do_p do_n ito_p ito_n vb vcc vss slicer
-xslx se_p se_n ck_p ck_n dx_p dx_n itx_p itx_n vb vcc vss slicer
+xslx se_p se_n ck_p ck_n dx_p dx_n itx_p itx_n vb vcc vss slicer rdg=300 rlp=120 rep=108 ntp=2
+* the error slicer's input stage as a dummy load on the odd summer (the even summer carries the error slicer)
+xdyo so_p so_n vb vcc vss epre_dummy
 xtre trime0 trime1 trime2 trime3 trime4 trime5 ite_p ite_n vb vddl vcc vss trim_dac
 xtro trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 ito_p ito_n vb vddl vcc vss trim_dac
 xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 itx_p itx_n vb vddl vcc vss trim_dac
