@@ -24,9 +24,12 @@ The bench around the blocks, in every deck unless said otherwise:
 Decks and what they give (the parameter file's keys, see the contract in the model's docs):
 - ac: both CTLE stages at each code (AC 10 MHz..15 GHz, the chain up to both summers) -> ctle1_*, ctle2_*
   (fits in py/ilink/fit.py);
-- noise: .noise at the even summer's output (whole dfe, no KLU) for CTLE codes 0/0, 36/36 and 63/63, referred
-  to the summer input with the summer's own AC gain, integrated 1 MHz .. 20 GHz -> noise_in_v_rms (worst);
-  its AC at 36/36 -> buf_*, sum_* (one-pole fits);
+- noise: .noise at the even summer's output (no KLU) for CTLE codes 0/0, 36/36 and 63/63, referred to the summer
+  input with the summer's own AC gain, integrated 1 MHz .. 20 GHz -> noise_in_v_rms (worst); its AC at 36/36 ->
+  buf_*, sum_* (one-pole fits). Its circuit is the dfe's linear part without a latch (frontend's "preamps"): both
+  summers with their tap DACs, the feedback inputs held at a decision through a slicer's output resistance, and
+  on the summers' outputs the slicers' input stages (epre_dummy) in place of the slicers; its operating point
+  comes from ngspice's gmin stepping at every corner (the whole dfe's has none at ss_hot: docs/failures.md);
 - dc_os: ugbuf's output at os codes 1, 64, 127 (no slicers: a DC sweep);
 - static: one transient of the whole dfe with the clocks held: h1 at tap code TAP_H1 (the odd slicer's decision
   set to +1, -1, +1 by single clock pulses and held), then each slicer's threshold at d (pad levels held in turn):
@@ -43,7 +46,7 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
 - slicer_sens: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s;
   slicer_loop (tap code TAP_LOOP from the start): the odd slicer's decision changes with the input held ->
   dfe_loop_s (even summer settled within 10 %).
-The noise, static and slicer decks need a DC operating point of the whole dfe with its clocks held, where three
+The static and slicer decks need a DC operating point of the whole dfe with its clocks held, where three
 latches hold and gmin / source stepping find none: each first runs a settling pass (deck_settle: the same circuit
 from zero, supplies ramped, one clock pulse on a tip level at the pads so that every latch holds a decision,
 25 ns), whose node voltages at its end are the .nodeset of every node of the deck proper (run_settled).
@@ -130,8 +133,11 @@ def frontend(header, netlist, codes, clocks, title, extra=(), dfe="full", src="d
     without the first stage: the static decks, which measure nothing at the slicers' outputs
     but the held decision's level), "sums" (the two summers with their tap DACs at code 0, their
     feedback inputs held at vcc through 333 ohm, the slicer's output load: the CTLE sweep, whose
-    figures stop at the buffer), "ctle" (the pads, ctle1 and ctle2 as its load, nothing after: the pulse
-    deck, whose figure is at the pads)."""
+    figures stop at the buffer), "preamps" (the dfe's linear part, no latch: both summers with their tap DACs at
+    the deck's tap code, each feedback input held at the decision +1 through a slicer's output resistance, the
+    dfe's wire loads, and on each summer's outputs the input stages it carries in the dfe, epre_dummy for each:
+    the noise deck, whose figures are at the summers), "ctle" (the pads, ctle1 and ctle2 as its load, nothing
+    after: the pulse deck, whose figure is at the pads)."""
     lines = [
         "* ilinkctlerx characterisation: %s" % title,
         ".include %s" % header,
@@ -178,6 +184,30 @@ def frontend(header, netlist, codes, clocks, title, extra=(), dfe="full", src="d
             "xtape %s itape vb vddl vcc 0 tap_dac" % pins("tap"),
             "xtapo %s itapo vb vddl vcc 0 tap_dac" % pins("tap"),
             "rfbe_p vcc fbe_p 333", "rfbe_n vcc fbe_n 333", "rfbo_p vcc fbo_p 333", "rfbo_n vcc fbo_n 333",
+        ]
+        lines = [l for l in lines if not l.startswith(("vc_trim", "rc_trim", "vc_lvl", "rc_lvl"))]
+        return lines
+    if dfe == "preamps":
+        lines += [
+            "* the dfe's linear part: both summers with their tap DACs (at the deck's tap code), each feedback",
+            "* input held at the decision +1 like a slicer's output (its rls 320 ohm a leg: fb_p from vcc, fb_n from",
+            "* vcc - 0.29 V, the slave's 0.9 mA through rls), the dfe's wire loads (18 fF a feedback leg, 15 fF a",
+            "* summer output leg), and on each summer's outputs the input stages it carries in the dfe, without",
+            "* the latches behind them: epre_dummy (the error slicer's preamplifier with its loads) for the error",
+            "* slicer and the even data slicer on se, for the odd data slicer and the odd summer's dummy on so (the",
+            "* data slicers' own preamplifier is 0.9 mA, rdg 292 ohm, rlp 200 ohm: see meas_noise's note)",
+            "xsume bo_p bo_n fbe_p fbe_n se_p se_n itape vb vcc 0 dfe_sum",
+            "xsumo bo_p bo_n fbo_p fbo_n so_p so_n itapo vb vcc 0 dfe_sum",
+            "xtape %s itape vb vddl vcc 0 tap_dac" % pins("tap"),
+            "xtapo %s itapo vb vddl vcc 0 tap_dac" % pins("tap"),
+            "vfblo fblo 0 {vdd-0.29}",
+            "rfbe_p vcc fbe_p 320", "rfbe_n fblo fbe_n 320", "rfbo_p vcc fbo_p 320", "rfbo_n fblo fbo_n 320",
+            "cw_fbe_p fbe_p 0 18f", "cw_fbe_n fbe_n 0 18f", "cw_fbo_p fbo_p 0 18f", "cw_fbo_n fbo_n 0 18f",
+            "cw_se_p se_p 0 15f", "cw_se_n se_n 0 15f", "cw_so_p so_p 0 15f", "cw_so_n so_n 0 15f",
+            "xpre_e se_p se_n vb vcc 0 epre_dummy",
+            "xpre_x se_p se_n vb vcc 0 epre_dummy",
+            "xpre_o so_p so_n vb vcc 0 epre_dummy",
+            "xpre_d so_p so_n vb vcc 0 epre_dummy",
         ]
         lines = [l for l in lines if not l.startswith(("vc_trim", "rc_trim", "vc_lvl", "rc_lvl"))]
         return lines
@@ -523,11 +553,17 @@ def deck_ac(env):
     return "\n".join(lines + c + control_tail()) + "\n", outputs
 
 
-def deck_noise(env):
+def deck_noise(env, dfe="preamps"):
+    """.noise at the even summer's output and the AC of the buffer and both summers at three CTLE codes. dfe:
+    "preamps" (the deck's circuit: the summers carry the slicers' input stages, no latch; an operating point by
+    gmin stepping at every corner) or "noload" (the whole dfe with its clocks held, three latches holding: the
+    earlier deck, kept for comparison; it needs run_settled's nodeset and finds no operating point at ss_hot)."""
+    if dfe not in ("preamps", "noload"):
+        raise ValueError("deck_noise: no noise deck with dfe=%r" % dfe)
     codes = dict(MID)
     lines = frontend(env["header"], env["netlist"], codes, "static",
-                     "noise at the even summer's output referred to its input; buffer and summer AC",
-                     dfe="noload")
+                     "noise at the even summer's output referred to its input; buffer and summer AC", dfe=dfe)
+    se, so = ("se", "so") if dfe == "preamps" else ("xdfe.se", "xdfe.so")
     c = control_head()
     for tag, code in (("min", 0), ("mid", MID_CTLE), ("max", 63)):
         c += [
@@ -537,15 +573,15 @@ def deck_noise(env):
             "let ccs = floor(cc/8)",
             set_code("c1rs", "crs"), set_code("c1cs", "ccs"),
             set_code("c2rs", "crs"), set_code("c2cs", "ccs"),
-            "noise v(xdfe.se_p,xdfe.se_n) vdp dec 20 %.4e %.4e" % F_NOISE,
+            "noise v(%s_p,%s_n) vdp dec 20 %.4e %.4e" % ((se, se) + F_NOISE),
             "setplot previous",
             "wrdata noise_%s onoise_spectrum" % tag,
             "destroy all",
             "setplot const",
             "ac dec 20 %.4e %.4e" % F_NOISE,
-            "let hs = (v(xdfe.se_p)-v(xdfe.se_n))/(v(bo_p)-v(bo_n))",
+            "let hs = (v(%s_p)-v(%s_n))/(v(bo_p)-v(bo_n))" % (se, se),
             "let hb = (v(bo_p)-v(bo_n))/(v(c2_p)-v(c2_n))",
-            "let ho = (v(xdfe.so_p)-v(xdfe.so_n))/(v(bo_p)-v(bo_n))",
+            "let ho = (v(%s_p)-v(%s_n))/(v(bo_p)-v(bo_n))" % (so, so),
             "wrdata nsum_%s hs hb ho" % tag,
             "destroy all",
             "setplot const",
@@ -586,14 +622,29 @@ def meas_ac(env, rd, log):
 
 
 NOISE_TIP = 0.05                 # pads (V) while the settling pass tips the latches: each holds a decision
+# the summers' loads as the notes name them, (even, odd), for each noise deck circuit
+LOAD_NOTE = {"preamps": ("loaded by two copies of the error slicer's input stage, epre_dummy, for the even and error "
+                         "slicers, no latch", "two epre_dummy, for the odd slicer and its dummy"),
+             "noload": ("loaded by the even and error slicers", "the odd slicer and epre_dummy")}
+# the preamps circuit against the whole dfe, the same noise deck at tt (docs/failures.md, the ss_hot model bench's
+# attempt 5): the data slicers' own input stage is 0.9 mA, rdg 292 ohm, rlp 200 ohm (epre_dummy's is the error
+# slicer's 1.6 mA, 300 ohm, 120 ohm: its gain to the collectors 0.33 against 0.52, so less Miller capacitance)
+PREAMPS_EFFECT = ("; against the whole dfe (its three latches held) at tt: noise_in_v_rms the same to 6 digits, sum_k "
+                  "-0.01 %, sum_p_hz +2.1 % (19.59 against 19.19 GHz; +0.6 % with a copy of the data slicers' own "
+                  "input stage in place of epre_dummy for them, so 1.5 % is their smaller preamplifier's larger input "
+                  "capacitance), buf_* within 0.1 %")
 
 
-def meas_noise(env, rd, log):
-    text, outs = deck_noise(env)
+def meas_noise(env, rd, log, dfe="preamps"):
+    """The noise deck (deck_noise) and its figures. dfe "preamps" (the figures' circuit: no latch, so its operating
+    point comes from ngspice's own gmin stepping at every corner, with no settling pass) or "noload" (the whole dfe,
+    for comparison: the settling pass and its nodeset, no operating point at ss_hot, docs/failures.md)."""
+    text, outs = deck_noise(env, dfe)
     notes = []
-    # at ss_hot no operating point is found from the nodeset, nor by ngspice's transient op from a start with the
-    # holding latches given by .ic (docs/failures.md): the deck stops there
-    txt, wall = run_settled(rd, "noise", text, outs, log, tip=NOISE_TIP)
+    if dfe == "preamps":
+        txt, wall = ng.run(rd, "noise", text, outs)
+    else:
+        txt, wall = run_settled(rd, "noise", text, outs, log, tip=NOISE_TIP)
     log("noise", wall)
     vals = {}
     out = {}
@@ -614,15 +665,17 @@ def meas_noise(env, rd, log):
             out["buf_k"], out["buf_p_hz"] = rb.k, rb.fp1
             out["sum_k"], out["sum_p_hz"] = rs.k, rs.fp1
             notes.append("buf_*, sum_*: AC at CTLE codes %d/%d, 10 MHz..15 GHz, one-pole fits: buffer error %.2f dB, "
-                         "even summer (loaded by the even and error slicers) %.2f dB; the odd summer (one slicer) "
-                         "k %.4f, pole %.3e Hz, not used" % (MID_CTLE, MID_CTLE, rb.err_db, rs.err_db, ro.k, ro.fp1))
+                         "even summer (%s) %.2f dB; the odd summer (%s) k %.4f, pole %.3e Hz, not "
+                         "used" % (MID_CTLE, MID_CTLE, rb.err_db, LOAD_NOTE[dfe][0], rs.err_db, LOAD_NOTE[dfe][1],
+                                   ro.k, ro.fp1))
     try:
         out["noise_in_v_rms"], _ = charac.worst_noise(vals)
     except ValueError as exc:
         raise ng.RunError(str(exc)) from None
-    notes.append("noise_in_v_rms: .noise at the even summer's output (slicers connected) referred to the summer input "
-                 "by the summer's own AC gain, 1 MHz..20 GHz; the worst of CTLE codes 0/0 %.3e, %d/%d %.3e, 63/63 %.3e "
-                 "V rms" % (vals["min"], MID_CTLE, MID_CTLE, vals["mid"], vals["max"]))
+    notes.append("noise_in_v_rms: .noise at the even summer's output (%s) referred to the summer input by the summer's "
+                 "own AC gain, 1 MHz..20 GHz; the worst of CTLE codes 0/0 %.3e, %d/%d %.3e, 63/63 %.3e V rms%s" % (
+                     LOAD_NOTE[dfe][0], vals["min"], MID_CTLE, MID_CTLE, vals["mid"], vals["max"],
+                     PREAMPS_EFFECT if dfe == "preamps" else ""))
     out["_notes"] = notes
     return out
 

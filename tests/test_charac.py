@@ -569,3 +569,36 @@ def test_run_stops_at_a_failed_operating_point(tmp_path, monkeypatch):
     assert _bench().OP_FAILED.search(str(exc.value))
     txt, _ = ng.run(str(tmp_path), "good", "* fine\n.end\n")
     assert "DONE" in txt
+
+
+def test_noise_deck_has_no_latch_and_the_slicers_input_stages(tmp_path):
+    """The noise deck's circuit (preamps): both summers, their tap DACs, the feedback inputs held at +1 through a
+    slicer's output resistance, two input stages on each summer's outputs, and no slicer, latch or dfe; the noise
+    taken at the even summer's own outputs. The whole-dfe circuit (noload) keeps xdfe; any other circuit fails."""
+    bench = _bench()
+    env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice")}
+    text, outs = bench.deck_noise(env)
+    inst = {}
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][0].lower() in "xrcv" and not ln.startswith("*"):
+            inst[f[0].lower()] = f
+    subckts = [f[-1] for k, f in inst.items() if k.startswith("x")]
+    for bad in ("slicer", "cml_latch", "cml_latch_r", "dfe", "cml_demux2"):
+        assert bad not in subckts
+    assert subckts.count("dfe_sum") == 2 and subckts.count("tap_dac") == 2
+    pre = [f for f in inst.values() if f[-1] == "epre_dummy"]
+    assert sorted((f[1], f[2]) for f in pre) == [("se_p", "se_n")] * 2 + [("so_p", "so_n")] * 2
+    # the even summer's feedback comes from fbe, the odd's from fbo; each held at +1: p from vcc, n from vcc - 0.29 V
+    assert inst["xsume"][3:5] == ["fbe_p", "fbe_n"] and inst["xsumo"][3:5] == ["fbo_p", "fbo_n"]
+    assert inst["vfblo"][3] == "{vdd-0.29}"
+    for s in ("fbe", "fbo"):
+        assert inst["r%s_p" % s][1:] == ["vcc", "%s_p" % s, "320"]
+        assert inst["r%s_n" % s][1:] == ["fblo", "%s_n" % s, "320"]
+    assert "noise v(se_p,se_n) vdp" in text and "xdfe" not in text
+    assert "let hs = (v(se_p)-v(se_n))/(v(bo_p)-v(bo_n))" in text
+    assert outs == ["noise_min", "noise_mid", "noise_max", "nsum_min", "nsum_mid", "nsum_max"]
+    old, _ = bench.deck_noise(env, dfe="noload")
+    assert "noise v(xdfe.se_p,xdfe.se_n) vdp" in old and "epre_dummy" not in old
+    with pytest.raises(ValueError):
+        bench.deck_noise(env, dfe="sums")
