@@ -1,6 +1,6 @@
 // The Verilator harness shared by rx_train and rx_logic: tb_top (rx_digital around the model through
 // DPI), one call of step() a word clock, the register port, and the figures of the parameter file that
-// the checks need (DAC tables, the summer's gain).
+// the checks need (DAC tables, offsets, the summer's gain, the channel's h1).
 #pragma once
 
 #include <cmath>
@@ -16,6 +16,7 @@
 
 #include "Vtb_top.h"
 #include "rx_dpi.h"
+#include "rx_model.h"
 #include "verilated.h"
 
 namespace tb {
@@ -29,52 +30,41 @@ inline const char* phase_name(int p) {
     return (p >= 0 && p < 8) ? n[p] : "?";
 }
 
-// The lists and numbers of a parameter file that the checks use (the file's format: the contract
-// between the characterisation script and the model, section 1).
+// The figures of a parameter file that the checks use, read by the model's own reader (model/params.cpp),
+// so that the bench reads every key as the model does: the DAC tables, each slicer's own trim transfer
+// (trimo_v and trimx_v, trim_v standing for them when absent), the offsets the file keeps at the summer
+// input (off_buf_v, off_even_v, off_odd_v, off_err_v: each slicer's threshold at mid code), the summer's
+// gain and the channel's pulse response.
 struct Tables {
-    std::vector<double> os_v, tap_v, trim_v, lvl_v;
-    double sum_k = 0;
-    bool read(const std::string& path, std::string& err) {
-        std::ifstream f(path);
-        if (!f) { err = "cannot open " + path; return false; }
-        std::string line;
-        std::map<std::string, std::vector<double>> kv;
-        while (std::getline(f, line)) {
-            auto h = line.find('#');
-            if (h != std::string::npos) line = line.substr(0, h);
-            auto eq = line.find('=');
-            if (eq == std::string::npos) continue;
-            std::string k = line.substr(0, eq);
-            k.erase(0, k.find_first_not_of(" \t"));
-            k.erase(k.find_last_not_of(" \t\r") + 1);
-            std::istringstream vs(line.substr(eq + 1));
-            std::vector<double> v;
-            std::string tok;
-            while (vs >> tok) {
-                char* end = nullptr;
-                double x = std::strtod(tok.c_str(), &end);
-                if (end && *end == 0) v.push_back(x);
-            }
-            kv[k] = v;
-        }
-        auto get = [&](const char* k, size_t n, std::vector<double>& out) {
-            auto it = kv.find(k);
-            if (it == kv.end() || it->second.size() != n) {
-                err = std::string("parameter file ") + path + ": " + k + " missing or not " + std::to_string(n) + " numbers";
-                return false;
-            }
-            out = it->second;
-            return true;
-        };
-        std::vector<double> sk;
-        if (!get("os_v", 128, os_v) || !get("tap_v", 64, tap_v) || !get("trim_v", 64, trim_v) ||
-            !get("lvl_v", 64, lvl_v) || !get("sum_k", 1, sk))
-            return false;
-        sum_k = sk[0];
-        return true;
+    rx::Params p;
+    bool read(const std::string& path, std::string& err) { return rx::read_params(path, p, err); }
+    // which: 1 even, 2 odd, 3 error slicer
+    const std::vector<double>& trim_of(int which) const {
+        return which == 2 ? p.trimo_v : (which == 3 ? p.trimx_v : p.trim_v);
     }
-    double trim_lsb() const { return std::fabs(trim_v[63] - trim_v[0]) / 63.0; }
-    double os_lsb() const { return std::fabs(os_v[127] - os_v[0]) / 127.0; }
+    // which: 0 buffer, 1 even, 2 odd, 3 error slicer; V at the summer input
+    double off_of(int which) const {
+        const double o[4] = {p.off_buf_v, p.off_even_v, p.off_odd_v, p.off_err_v};
+        return o[which];
+    }
+    static double lsb(const std::vector<double>& v) { return std::fabs(v.back() - v.front()) / (v.size() - 1); }
+    // h1 at the summer output (V) at CTLE codes c1, c2 (rs + 8 cs): the chain's pulse response one UI after
+    // its main cursor, at the instant the model samples (the pulse's peak), the step the model runs (UI/32).
+    double channel_h1(int c1, int c2) const {
+        rx::Codes c;
+        c.c1rs = c1 % 8;
+        c.c1cs = c1 / 8;
+        c.c2rs = c2 % 8;
+        c.c2cs = c2 / 8;
+        const double dt = p.ui_s / 32;
+        double tc = rx::cursor_time(p, c, dt);
+        size_t n = static_cast<size_t>((tc + 3 * p.ui_s) / dt) + 2;
+        std::vector<double> y = rx::chain_pulse(p, c, dt, false, 0.0, n);
+        double x = (tc + p.ui_s) / dt;
+        size_t i = static_cast<size_t>(std::floor(x));
+        double f = x - i;
+        return y[i] * (1 - f) + y[i + 1] * f;
+    }
 };
 
 struct Codes {

@@ -11,10 +11,12 @@
 //   params = FILE          parameter file, relative to the case file's folder
 //   seed = N               the model's seed (bit offset of the word boundary, noise)
 //   offset = WHICH X UNIT  an offset added when the model opens (rx_model_add_offset), WHICH = buf, even,
-//                          odd, err; UNIT = V (volts at the summer input), or os / trim: the offset that
-//                          the DAC cancels at X of its half range from mid code (X = -1 .. 1), from the
-//                          file's tables (os_v for buf; trim_v and sum_k for even, odd and err); for
-//                          |X| > 1, |X| times the offset of the DAC's end code (beyond its range)
+//                          odd, err; UNIT = V (volts at the summer input, added), or os / trim: an offset
+//                          that makes the total one (the file's off_<which>_v, the offsets added before and
+//                          this) what the DAC cancels at X of its half range from mid code (X = -1 .. 1),
+//                          from the file's tables (os_v for buf; each slicer's own trim table, trim_v,
+//                          trimo_v, trimx_v, and sum_k for even, odd and err); for |X| > 1, |X| times the
+//                          offset of the DAC's end code (beyond its range)
 //   cal_fail = 0|1         1: calibration can't succeed here; `train` must end in fail, in the offset
 //                          phase, by its time-out
 //   step = reg ADDR VALUE  register write (before `train`: 4 word clocks after its reset release)
@@ -27,7 +29,16 @@
 //   step = retrain         after idle 0: LMS again, to done
 //   step = expect_code BUS N     a code bus's value now (BUS = c1rs ... lvl, or ctle1 / ctle2 = rs + 8 cs)
 // At the end of every offset run that succeeds, the residual offset of each slicer is checked against
-// two trim steps plus 0.3 mV: r = sum_k (off_buf + os_v[os] + off_slicer) - threshold(trim, lvl).
+// two steps of its own trim plus 0.3 mV: r = sum_k (off_buf + os_v[os] + off_slicer) - threshold(trim, lvl),
+// the offsets the file's (off_buf_v, off_even_v, off_odd_v, off_err_v) plus those the case added, the
+// thresholds each slicer's own (trim_v[trime]; trimo_v[trimo]; trimx_v[trimx] + lvl_v[32]), as the model
+// decides.
+// After every link the tap is checked twice: by the error slicer's statistics (no residual h1 of the
+// tap's sign: P(e = 1 | previous 1) - P(e = 1 | previous 0) within 0.3), and against the channel's h1 at the
+// held CTLE codes from the file (Tables::channel_h1, the model's sampling instant): the residual
+// h1 - tap_v[tap] within a quarter of that h1 plus two tap steps of tap_v (a tap at half the h1, or of the
+// wrong sign, fails), h1 taken at the DAC's end when it lies beyond tap_v's range.
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -151,7 +162,7 @@ private:
     Result& r_;
     tb::Bench b_;
     bool trained_once_ = false;
-    double off_[4] = {0, 0, 0, 0};   // offsets added, V at the summer input
+    double off_[4] = {0, 0, 0, 0};   // offsets the case added, V at the summer input (the file's apart)
     // the bench's own PRBS comparison of data[63:0]
     std::vector<int> prbs_ = tb::prbs7_period();
     bool was_aligned_ = false;
@@ -180,21 +191,29 @@ private:
         if (o[2] == "V") {
             v = x;
         } else if (o[2] == "os" && which == 0) {
-            // balanced when off_buf + os_v[code] = 0; past an end (|X| > 1) the end's value times |X|
+            // balanced when off_buf + os_v[code] = 0 (off_buf: the file's, those added and this); past an
+            // end (|X| > 1) the end's value times |X|
+            const std::vector<double>& os = t_.p.os_v;
+            double total;
             if (std::fabs(x) <= 1) {
                 int code = x >= 0 ? 64 + static_cast<int>(std::lround(x * 63)) : 64 + static_cast<int>(std::lround(x * 64));
-                v = -t_.os_v[code];
+                total = -os[code];
             } else {
-                v = -std::fabs(x) * (x > 0 ? t_.os_v[127] : t_.os_v[0]);
+                total = -std::fabs(x) * (x > 0 ? os[127] : os[0]);
             }
+            v = total - t_.off_of(0) - off_[0];
         } else if (o[2] == "trim" && which > 0) {
-            // balanced when sum_k off = trim_v[code]
+            // balanced when sum_k off = the slicer's own trim table at the code (off: the file's, those
+            // added and this)
+            const std::vector<double>& tr = t_.trim_of(which);
+            double total;
             if (std::fabs(x) <= 1) {
                 int code = x >= 0 ? 32 + static_cast<int>(std::lround(x * 31)) : 32 + static_cast<int>(std::lround(x * 32));
-                v = t_.trim_v[code] / t_.sum_k;
+                total = tr[code] / t_.p.sum_k;
             } else {
-                v = std::fabs(x) * (x > 0 ? t_.trim_v[63] : t_.trim_v[0]) / t_.sum_k;
+                total = std::fabs(x) * (x > 0 ? tr[63] : tr[0]) / t_.p.sum_k;
             }
+            v = total - t_.off_of(which) - off_[which];
         } else {
             err = "offset: unit '" + o[2] + "' does not fit '" + o[0] + "'";
             return false;
@@ -242,18 +261,21 @@ private:
 
     void residuals() {
         tb::Codes k = b_.codes();
-        double sk = t_.sum_k;
-        double u = off_[0] + t_.os_v[k.os];
-        double re = sk * (u + off_[1]) - t_.trim_v[k.trime];
-        double ro = sk * (u + off_[2]) - t_.trim_v[k.trimo];
-        double rx = sk * (u + off_[3]) - (t_.trim_v[k.trimx] + t_.lvl_v[32]);
-        double tol = 2 * t_.trim_lsb() + 0.3e-3;
-        char buf[256];
+        const rx::Params& p = t_.p;
+        double sk = p.sum_k;
+        double u = t_.off_of(0) + off_[0] + p.os_v[k.os];
+        double re = sk * (u + t_.off_of(1) + off_[1]) - p.trim_v[k.trime];
+        double ro = sk * (u + t_.off_of(2) + off_[2]) - p.trimo_v[k.trimo];
+        double rx = sk * (u + t_.off_of(3) + off_[3]) - (p.trimx_v[k.trimx] + p.lvl_v[32]);
+        double te = 2 * tb::Tables::lsb(p.trim_v) + 0.3e-3;
+        double to = 2 * tb::Tables::lsb(p.trimo_v) + 0.3e-3;
+        double tx = 2 * tb::Tables::lsb(p.trimx_v) + 0.3e-3;
+        char buf[320];
         std::snprintf(buf, sizeof buf,
-                      "offset run at %.2f us: residual even %+.2f odd %+.2f error %+.2f mV (limit %.2f; os %d trime %d "
-                      "trimo %d trimx %d)", b_.word * tb::WORD_S * 1e6, re * 1e3, ro * 1e3, rx * 1e3, tol * 1e3, k.os,
-                      k.trime, k.trimo, k.trimx);
-        check(std::fabs(re) <= tol && std::fabs(ro) <= tol && std::fabs(rx) <= tol, buf);
+                      "offset run at %.2f us: residual even %+.2f odd %+.2f error %+.2f mV (limits %.2f %.2f %.2f; os %d "
+                      "trime %d trimo %d trimx %d)", b_.word * tb::WORD_S * 1e6, re * 1e3, ro * 1e3, rx * 1e3, te * 1e3,
+                      to * 1e3, tx * 1e3, k.os, k.trime, k.trimo, k.trimx);
+        check(std::fabs(re) <= te && std::fabs(ro) <= to && std::fabs(rx) <= tx, buf);
     }
 
     void train(const std::vector<std::vector<std::string>>& pre_regs) {
@@ -318,6 +340,20 @@ private:
         std::snprintf(buf, sizeof buf, "tap: P(e=1 | previous 1) - P(e=1 | previous 0) = %+.3f (within 0.3%s; tap %d)", c,
                       k.tap == 0 ? ", or below at tap 0" : "", k.tap);
         check(k.tap == 0 ? c <= 0.3 : std::fabs(c) <= 0.3, buf);
+        // The tap against the channel's h1 at the held codes (the file's pulse through the file's chain).
+        const std::vector<double>& tv = t_.p.tap_v;
+        int c1 = k.c1rs + 8 * k.c1cs, c2 = k.c2rs + 8 * k.c2cs;
+        double h1 = t_.channel_h1(c1, c2);
+        double lo = std::min(tv.front(), tv.back()), hi = std::max(tv.front(), tv.back());
+        double h1r = std::min(std::max(h1, lo), hi);   // beyond the DAC's range: its end is the best it can do
+        double r = h1r - tv[k.tap];
+        double lsb = tb::Tables::lsb(tv);
+        double tol = 0.25 * std::fabs(h1r) + 2 * lsb;
+        std::snprintf(buf, sizeof buf, "tap against the channel's h1: h1 %.2f mV at ctle %d/%d%s, tap_v[%d] %.2f mV, "
+                      "residual %+.2f mV = %+.1f steps (within %.2f mV: h1/4 + 2 steps of %.3f mV)", h1 * 1e3, c1, c2,
+                      h1r != h1 ? " (beyond the DAC's range)" : "", k.tap, tv[k.tap] * 1e3, r * 1e3, r / lsb, tol * 1e3,
+                      lsb * 1e3);
+        check(std::fabs(r) <= tol, buf);
     }
 
     void rerun() {

@@ -7,6 +7,7 @@ trained case checks a link. A case that names an unknown step would stop the ben
 no figures; this finds it before the build.
 """
 import pathlib
+import re
 
 import pytest
 
@@ -47,6 +48,19 @@ def parse(path):
         if k not in keys:
             raise ValueError("%s: no %s" % (path.name, k))
     return keys, offsets, steps
+
+
+def origin(text):
+    """Return (run, commit) of a recorded parameter set's header: its `# run:` command and its `# commit:`, which
+    must be one commit (40 hex digits), not an uncommitted tree; raise ValueError otherwise."""
+    head = [l for l in text.splitlines()[:20] if l.startswith("#")]
+    runs = [l[len("# run:"):].strip() for l in head if l.startswith("# run:")]
+    commits = [l[len("# commit:"):].strip() for l in head if l.startswith("# commit:")]
+    if len(runs) != 1 or not runs[0].startswith("signoff sim "):
+        raise ValueError("no single '# run: signoff sim ...' line in the header")
+    if len(commits) != 1 or not re.fullmatch(r"[0-9a-f]{40}", commits[0]):
+        raise ValueError("the header's commit is not one committed tree: %r" % (commits,))
+    return runs[0], commits[0]
 
 
 def case_files():
@@ -91,3 +105,21 @@ def test_parser_refuses_garbled_lines(tmp_path):
     (tmp_path / "c.case").write_text("name = x\nstep = train\n")
     with pytest.raises(ValueError):
         parse(tmp_path / "c.case")
+
+
+def test_recorded_sets_come_from_a_committed_run():
+    names = {parse(p)[0]["params"] for p in case_files()}
+    assert names
+    for n in names:
+        run, commit = origin((CASES / n).read_text())
+        assert " --corner " in run, "%s: the run names no corner" % n
+
+
+def test_origin_refuses_an_uncommitted_or_missing_origin():
+    good = "# run: signoff sim signoff/x.toml model --corner tt\n# commit: %s\ncorner = tt\n" % ("a" * 40)
+    assert origin(good) == ("signoff sim signoff/x.toml model --corner tt", "a" * 40)
+    for bad in (good.replace("a" * 40, "uncommitted tree on top of " + "a" * 40),
+                good.replace("a" * 40, "a" * 39), good.replace("# run: signoff sim", "# run: python"),
+                good.split("\n", 1)[1], "corner = tt\n", good + "# commit: %s\n" % ("b" * 40)):
+        with pytest.raises(ValueError):
+            origin(bad)
