@@ -38,8 +38,8 @@ module rx_train_seq #(
     parameter int SUM_W  = 12,
     parameter int MARGIN = 6,
     parameter int C_MAX  = 20,    // stage C: at most this many candidates
-    parameter int LMS_COARSE_W = 32,
-    parameter int LMS_W        = 192,   // LMS run, word clocks (coarse gear for the first LMS_COARSE_W)
+    parameter int LMS_COARSE_W = 128,
+    parameter int LMS_W        = 384,   // LMS run, word clocks (coarse gear for the first LMS_COARSE_W)
     parameter int EPOS_W = 32
 ) (
     input  logic        clk,

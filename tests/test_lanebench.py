@@ -6,6 +6,7 @@ printed, the aggressor's alignment dropped, the sampling phase's offset or sign,
 into a signed run."""
 import importlib.util
 import os
+import re
 
 import numpy as np
 import pytest
@@ -374,10 +375,10 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     params = os.path.join(root, "tests", "cases", "logic", "tt.params")
     mdir = tmp_path / "model"
     mdir.mkdir()
-    # the recorded file (e_pos 6) with an error slicer's offset of 3 mV (0 there): both reach the plan
+    # the recorded file (e_pos 6) with its error slicer's offset set to 3 mV: both reach the plan
     text = open(params).read()
-    assert "\ne_pos = 6\n" in text and "\noff_err_v = 0\n" in text
-    text = text.replace("\noff_err_v = 0\n", "\noff_err_v = 0.003\n")
+    assert "\ne_pos = 6\n" in text and len(re.findall(r"\noff_err_v = \S+\n", text)) == 1
+    text = re.sub(r"\noff_err_v = \S+\n", "\noff_err_v = 0.003\n", text)
     (mdir / "params.txt").write_text(text)
     fig = model_fig(code_lvl="53", code_trimx="20")
     (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in fig.items()))

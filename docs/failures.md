@@ -1484,3 +1484,17 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   (+3.33 mV), every residual 0.8 to 3.9 mV; training 4.2 to 10.5 us (nominal 8.24 us against 5.78 us).
 - Fault tests/faults/logic_sslms_sign.patch on 6a2dbfd (a scratch clone, `git apply`, the same command):
   failures = 16 of 53 (the tap stays at 0 in every trained case: both tap checks fail in each link).
+
+## The logic's LMS run too short for the 50 mV tap range (logic bench 3 of 53 failed)
+- Seen: with the tap DAC's range cut from 0.3 V to about 50 mV (0.81 mV a code at tt, commit 0b45a2c) and the
+  recorded tt set regenerated (6a2dbfd), the logic bench (`signoff sim signoff/ilinkctlerx.toml logic`, tt, model)
+  failed 3 of 53 checks: the override case's tap ended at code 26 where the channel's h1 needs 57, and the nominal
+  case's tap 25 left 10.3 mV of h1 against its 9.86 mV bound (the entry above).
+- Cause: rx_train_seq's LMS phase ran 32 words in the coarse gear and ended at 192 words (LMS_COARSE_W, LMS_W),
+  sized for the old 4.8 mV tap step: at the new step the same h1 needs about six times as many steps, more than
+  the fine gear's one step in about six words gives in 160 words.
+- Fix: LMS_COARSE_W 128 (was 32) and LMS_W 384 (was 192) words; the time-out T_LMS stays at 1024 words. The logic
+  bench then gives 0 failed checks of 53, 2 calibration-failure cases caught, 0 unknown outputs, train_us 6.39
+  (nominal) to 8.68 (os_low) us (`taskset -c 5 signoff sim signoff/ilinkctlerx.toml logic`, uncommitted tree on
+  top of 01256c8, the commit of this entry); with tests/faults/logic_sslms_sign.patch applied in a clone of the
+  same tree, 16 of 53 failed.
