@@ -1498,3 +1498,81 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   (nominal) to 8.68 (os_low) us (`taskset -c 5 signoff sim signoff/ilinkctlerx.toml logic`, uncommitted tree on
   top of 01256c8, the commit of this entry); with tests/faults/logic_sslms_sign.patch applied in a clone of the
   same tree, 16 of 53 failed.
+
+## Offset bench: the loop as DC operating points (attempt), then the loop in three transients at one clock level each
+- Asked: the offset bench in at most 60 CPU s a sample with 30 of 30 samples giving a value, from DC
+  operating points only: the slicers' preamplifiers and master input pairs are always on, so each
+  threshold is a DC one, and the loop's counter steps could be DC points, each from the previous
+  solution, with no transient and no change of clock level.
+- Tried (ngspice-45 on one core; scratch decks outside the repository on signoff's tt sample 2 header
+  and the offset netlist it wrote from the tree on top of fc3e3a3, parents/dfe.sp as committed;
+  schematic):
+  - ngspice's `op` starts each operating point afresh (every junction from its own start value), so
+    "from the previous solution" exists only inside one DC sweep. One `dc` sweep of a dummy source,
+    paused after each segment of points (`stop after 1`, then `step N`), with the bench's sources
+    B-sources of the sweep's count and of bench levels altered between segments, does give every point
+    from the previous one. Each pause costs about 0.37 CPU s whatever the point (ngspice re-evaluates
+    the kit HBT models' `temper` expressions at every resume); a Newton iteration about 5 ms.
+  - The supplies, reference and clocks riding up from 0 over 20 points of the sweep (no transient, no
+    .nodeset) reached the ck 0 operating point at mid codes, and the DC thresholds agreed with the
+    bench's: sample 2 even 20.73 mV, error 28.29 mV at the pads (20.7 and 28.3 in os_dac's notes),
+    3 to 6 secant points each. The readings of m carry a few uV of Newton tolerance (reltol 1e-3; with
+    1e-5 the rise failed at its first point), so the secant stopped at 20 uV at the pads.
+  - A code step does not follow by continuation: one os LSB (d0 to vddl at once) failed Newton, then
+    gmin and source stepping and ngspice's transient op (7 to 25 s lost each time); the pin ramped in
+    0.1 V steps passed for d0 and d3 (up to 16 iterations at the inverter's threshold) but not for d4
+    (a thermometer bit), not in 25 mV steps either (0.600 -> 0.625 V); bits switched one after the
+    other (6 points each) and bits switched at the bottom of a dip of vddl to 10 % failed alike.
+  - A fresh sweep (supplies from 0) at each new code: chain 1 (ck 0: pretrim even and error, the even
+    os phase: os_e 56 in 11 windows, 6 sweeps) ran through in 23 to 43 CPU s, but the rise is not
+    reliable. At ck 1 it fails where the held even and error masters' loop gain passes 1 (60 to 65 % of
+    the supplies, with 20 or 60 points, with +0.2 V at the pads); a move of the clock from ck 0 to ck 1
+    at full supply (30 or 60 points, +0.2 V at the pads) passed at os 64 and failed at the crossing at
+    os 72; rises at ck 0 over 15 os codes (0 to 126) failed 12 of 15, and 4 of 4 in another order (the
+    first point's gmin stepping at zero supply lands in different states); 20 or 100 uA drawn from
+    each slicer's q_n during the rise (a stated decision for the held slaves) did not make it reliable.
+- Cause: the latches a static clock holds are bistable, and a DC continuation through their pitchfork
+  (as the supplies or the clock come up) or through a DAC's switching (as a code pin moves) needs
+  steps that this netlist's PSP and HICUM devices do not take reliably; in a transient the node
+  capacitances do that. No DC-only bench with a value in every sample was found, so the loop stays on
+  transients.
+- Fix taken instead (benches/offset.sp pass 3, benches/offset.sh; a03dc57, 6607e87, 32a50d9): the loop in
+  three transients, each at one clock level from that level's settled node set, so no run changes the
+  clock level (the step of the clock sources was where six samples of the clean-clone run lost their
+  time step, their rerun too): part A (ck 0) the even os phase; part B (ck 1) the odd os phase from
+  os_e, os to the midpoint, the odd trim; part C (ck 0) the even and error trims. Each trimmed pass
+  starts from its level's part (the other level's trims at mid code there: each trim DAC sinks into
+  its own slicer only). The counters follow rtl/rx_updn.sv: the code moves by the step it had in the
+  window that halves it, the settling window's move is taken, RAILN windows before a rail, the even
+  phase's flip of the os direction at its first rail (the old emulation halved first and stopped
+  before the last move, so its end codes were one LSB off the logic's: about 2 mV of trim at the
+  pads). After an os change outside a window (os_e, the midpoint) 8 steps (24 ns) pass before the next
+  decision: with 2, the self-heating tail of sample 5's 28-code os step left the even trim one code
+  off (29, trimmed -3.62 mV; 30 and -1.62 mV with 8). The trimmed passes take Newton's method from the
+  node set or fail at once (no gmin or source stepping; a pass that falls to ngspice's transient op
+  fails), and only a transient's pass is rerun after a collapsed time step.
+  tests/test_offset_bench.py runs benches/offset.sh on a stand-in ngspice: the nine passes in order,
+  the codes handed from part to part and to the trimmed passes, the worst of three in every order, a
+  railed even os phase (no trims, the figures at the codes as they stand, loop_status 1), the rerun of a
+  transient pass and none of an operating-point pass, and a missing, garbled or failed pass or a
+  transient op failing the bench.
+- Result (benches/offset.sh by hand, the committed bench as of 32a50d9 (samples 1 to 7 without the
+  last commit's rerun rule), on signoff's tt header with seeds 1 to 26 and the offset netlist written
+  from the tree on top of fc3e3a3 (parents/dfe.sp and blocks/slicer.sp as committed), core 4, one
+  sample after the other; schematic): 24 of 26 samples gave a value; samples 27 to 30 were not run
+  (the session's end). Trimmed 0.86 to 2.78 mV at the pads (worst sample 12), pretrim 21.7 to
+  137.7 mV (worst sample 21); os codes 22 to 103, trims 4 to 57 (even 4 to 50, odd 14 to 57, error
+  4 to 49), no counter railed, loop_status 0 and no rerun in every sample with a value. CPU a sample
+  (those with a value) 126 s mean, 182 s worst (99 s the least): not the 60 s asked for. Sample 7 gave
+  no value: its ck 1 trimmed pass found no operating point from part B's node set (a NaN in an HBT's
+  self-heating at Newton's first step; the same without the self-heating nodes in the node set), and
+  its rerun then spent 9 minutes in gmin stepping (since 32a50d9 an operating-point pass is not rerun
+  and fails in seconds). Sample 8 gave no value because benches/offset.sh was edited while that run
+  read it (bash: syntax error), not because of the circuit. Against os_dac's table of the old bench
+  (tree on top of 9bbc3dc): the pretrim figures agree to 0.1 mV (same DC pass); the trimmed ones
+  differ by up to about one trim LSB (2.0 mV at the pads: sample 5, even trim 29 -> 30 moves the
+  threshold from -3.62 to -1.62 mV) because the end codes are now the logic's; samples 14 and 17, which
+  the old bench lost at a change of clock level, gave 0.86 and 1.68 mV.
+- Open: the CPU a sample (the nine ngspice runs: settle 6 to 16 s and pretrim 5 to 15 s at each level,
+  loop parts 15 to 50 s, trimmed 3 to 8 s); the trimmed pass that finds no operating point from its
+  node set (sample 7).
