@@ -55,7 +55,11 @@ IDLE_BITS = 80                   # idle 0 V before bit 0 (the supplies and the b
 RST_RELEASE = 10.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
 TMAX = "3p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
-#                                  with the sine clocks 4 ps saved 3 % of the CPU and 5 ps met it again)
+#                                  with the sine clocks 4 ps saved 3 % of the CPU and 5 ps met it again;
+#                                  with today's blocks 5, 6 and 8 ps stop at tt between 9.7 and 13.6 ns, and
+#                                  8 ps also with self-heating off, at 29 ns. The HBT ngspice names there is
+#                                  the netlist's last npn13G2 with self-heating, where the NaN is read, not
+#                                  its source: docs/failures.md, "The lane's step limit")
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
 SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong
 #                                  bits; the second was right at all four corners (docs/failures.md)

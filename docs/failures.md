@@ -1576,3 +1576,96 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
 - Open: the CPU a sample (the nine ngspice runs: settle 6 to 16 s and pretrim 5 to 15 s at each level,
   loop parts 15 to 50 s, trimmed 3 to 8 s); the trimmed pass that finds no operating point from its
   node set (sample 7).
+
+## The lane's step limit: 5, 6 and 8 ps still stop at tt; the HBT named is not the cause
+- Seen: the tt lane deck, segment 0 (390 bits simulated), run by `benches/lane.py --segments 1
+  --model-dir MODEL_RUN` through a development runner outside the repository that sets TMAX (and, where
+  said, one deck option) before `main()`, with signoff's tt header and netlist of `signoff sim
+  signoff/ilinkctlerx.toml model --corner tt` (worktree at fc3e3a3, schematic; codes of that model
+  bench: CTLE 2/7/2/7, os 65, tap 2, trims 30/30/30, lvl 53, aggressor edges 6.25 ps late), one
+  ngspice on core 0 and one on core 1, side by side, the machine otherwise busy (load about 9.5):
+
+  | step, method | core | time points | CPU s | wall | compared | errors | eyes (mV) | widths (UI) | pJ/bit | CPU s a bit |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | 3 ps, trapezoidal (as committed) | 0 | 17,951 | 1,131 | 19.0 min | 288 | 0 | 252.19 / 233.87 | 0.793 / 0.809 | 16.51 | 2.90 |
+  | 5 ps | 0 | stopped at 12.25 ns | 169 | | | | | | | |
+  | 6 ps | 1 | stopped at 10.95 ns | 128 | | | | | | | |
+  | 3 ps, Gear | 0 | | 1,175 | 19.7 min | 288 | 0 | 249.34 / 230.94 | 0.792 / 0.809 | 16.51 | 3.01 |
+  | 3 ps, self-heating off | 1 | | 1,123 | 18.8 min | 288 | 0 | 251.90 / 233.30 | 0.796 / 0.810 | 16.26 | 2.88 |
+  | 8 ps, self-heating off | 0 | stopped at 29.25 ns | 564 | | | | | | | |
+
+  (CPU: user time of the whole run, ngspice, the AMI build and the analysis; "self-heating off": every
+  npn13G2 with selft = 0, from a copy of the kit's HBT library outside the repository, for diagnosis
+  only.) Each stop is "timestep too small", after "The temperature limiting function received NaN"
+  where self-heating is on. The tt runs on these codes also meet the error-slicer check of the entries
+  above (best agreement 0.87 to 0.88); the figures here are read past it by the same runner. The first
+  10 ns do run at 8 ps (the figure that suggested 8 ps); the stops come between 9.7 and 13.6 ns, while vb
+  settles and the dividers leave reset.
+- The HBT that ngspice names is not the source. The fixed-code deck at 8 ps (stops at 10.5468 ns, 1,482 time
+  points, 102 CPU s) was run to 25 ns on core 1 with one change each, self-heating off (selft = 0 on the
+  instances, in a copy of the netlist) in a group of blocks: off in the clock and deserialiser blocks
+  (cml_latch, cml_latch_r, clkbuf, cml2cmos): stop at 9.75 ns, named on lvl_dac's xqref; off in the DACs
+  and bias: 11.65 ns, cml2cmos's xq2 (xdut.xdes.xcck.xq2); off in the front end, summer and slicers:
+  10.75 ns, xq2; on in one group only: 10.45 ns (clock and deserialiser), 13.15 ns (DACs and bias),
+  13.64 ns (front end, summer, slicers; named xdfe.xslx.xqts); off in cml2cmos and lvl_dac only: the same
+  stop as with nothing changed (10.5468 ns, 1,482 points), named xdes.xxx4.xqf_n; off everywhere: through
+  25 ns (but the whole segment then stopped at 29.25 ns, above). In every run the device named is the
+  netlist's last npn13G2 that still has self-heating: rx_slice instantiates the deserialiser last, whose
+  last HBT is xcck's xq2; dfe's last is lvl_dac's xqref. With `set ngdebug` every node is NaN from the
+  first failed iteration on ("node iref is nan"), each retried step starts from that solution, and the
+  first self-heating VBIC that ngspice loads (the netlist's last) is the one that reports the NaN of its
+  thermal node. So the named device is where the NaN is read, not where it starts; the offset bench's
+  stops "at lvl_dac's reference HBT" (entry above) are named the same way.
+- Not removed either, on the 8 ps fixed-code deck (core 1): the default sparse solver instead of KLU (the
+  same stop, 10.5468 ns); `.options rshunt=1e12` (the same) and `rshunt=1e9` (10.75 ns); `itl4=4` and
+  `itl4=3` (the same: no time point before it needed more iterations); cml2cmos without its speed-up
+  capacitors (11.35 ns); all 251 kit resistors of the netlist as linear resistors of their nominal value
+  (a copy, diagnosis only: 9.75 ns), so r3_cmc is not the source. With KLU and `set ngdebug`, the failing
+  iteration prints "KLU Matrix is SINGULAR, Numerical Rank: 1024, Singular Node: 9617" (KLU's own column
+  number, not mapped to a node name by ngspice) and the NaN follows the full refactorisation; the sparse
+  solver reports no singular matrix there, so that iteration's load already holds a NaN or an infinity.
+  Its device (a PSP103 MOSFET or a VBIC, the only nonlinear models left) and why it comes only above about
+  4 ps were not found: ngspice names neither. No block group removes it, so no block change is proposed.
+- Where in time: every one of these stops (5, 6 and 8 ps, both codes, all the variants above) falls
+  45 to 49 ps after a multiple of 100 ps (10.5468, 10.4454, 10.7468, 11.6465, 13.6449, 9.7491, 11.3479,
+  13.1468, 10.9455, 12.2475 and 29.249 ns), the instant at which the buffered ck5i crosses at the slicers
+  (at 10.5468 ns the three slicers' clock followers ckf sit within 9 mV of their crossing, one slicer
+  goes from tracking to latching and another from latching to tracking). A diagnostic copy with
+  breakpoints at those instants (an isolated PWL source, 47 ps after each 100 ps) moved the stop to 13.43 ns,
+  29 ps after a multiple of 100 ps: the source clocks' own crossing, where the clock buffers switch.
+  Reading: a long step across a clock edge where a pair switches over or starts to regenerate; the
+  trapezoidal rule's companion of a regenerating pair becomes singular when the step is about twice its
+  regeneration time constant, which for these latches is a few ps. Not proven (no node is named), and not
+  one block: the step has to stay short across every clock edge, which is all the time at 5 GHz.
+- Fix: none for the step. The lane keeps 3 ps (retry 2.5 ps with Gear's method); benches/lane.py's
+  comment at TMAX says why. Gear's method at 3 ps costs 4 % more CPU and moves the eyes by 3 mV, so the
+  trapezoidal rule stays; self-heating costs no CPU.
+- The other corners at 3 ps, fixed codes (`--fixed-codes --segments 1`, signoff's header and netlist of
+  each corner's lane bench, same runner and tree), one segment of 390 bits each:
+
+  | corner | core | CPU s | wall | compared | errors | eyes (mV) | widths (UI) | pJ/bit | CPU s a bit | error check |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | ss_cold | 1 | 1,342 | 22.5 min | 288 | 0 | 139.41 / 129.15 | 0.784 / 0.810 | 15.30 | 3.44 | 0 of 36 |
+  | ss_hot | 1 | 1,122 | 18.7 min | 288 | 0 | 71.93 / 64.33 | 0.769 / 0.779 | 14.61 | 2.88 | 0 of 36 |
+  | ff_cold | 0 | 1,455 | 24.3 min | stopped at 46.72 ns | | | | | | |
+
+  ff_cold stopped with "timestep too small; time = 4.67187e-08 ... trouble with node c1rs1" (ctle1's
+  code pin rs1, the gate of its resistor switch xmr1, held at 0 through 1 kohm), from the 3 ps limit and
+  with no NaN message: the committed step does not hold there either, and the bench's retry (Gear's
+  method, 2.5 ps) runs that segment again. Its copy with `set ngdebug` (core 1) stopped at the same
+  instant with no NaN and no singular matrix reported: a Newton iteration that does not settle at that
+  gate node down to a 4e-24 s step, not the NaN of the tt stops; not analysed further. The retry's deck
+  alone (Gear, gmin 1e-10, 2.5 ps, core 0) ran through: 0 errors in 320 bits, eyes 89.81 / 84.30 mV,
+  0.760 / 0.769 UI, 18.74 pJ/bit, about 2,100 CPU s (so that segment costs about 3,550 s with its
+  first pass). The same ss_cold
+  segment took 2,396 CPU s in the entry "Wall and
+  CPU a corner" above: the CPU of a run moves by nearly a factor of 2 with the machine's load, so only runs
+  side by side are compared here.
+- What a segment costs at 3 ps (tt, the first run above): 3,422 time points in the idle first 10 ns,
+  3,963 from 10 to 20 ns, then 391 a ns; 88 % of the time at the step limit after 20 ns, about 63 ms a
+  point. So the data alone costs about 24.6 CPU s a ns, 2.46 s a bit at this load: under 2.5 CPU s a bit
+  simulated cannot be reached at 3 ps by any plan of segments, and with every core busy (8.0 s a bit at
+  ff_cold in the sign-off run) not at all. One segment of 17 words (SEG_BITS 646, 72.6 ns, 544 bits
+  compared) would take about 22 % less CPU than two of 390 bits for 576, but about 1.56 times a segment's
+  wall (about 35 minutes at ss_cold on top of its model bench, over the 35 asked); two segments of 8 words
+  (SEG_BITS 358, 512 compared) about 7 % less CPU and a higher CPU a bit simulated. Neither is taken.
