@@ -25,7 +25,8 @@
 *     input or the trim; the 2.0 mA hold tail is eight times that (the rule ih >= 2 * (opposing
 *     current) with a wide margin, because the hold pair's usable strength at ss_hot is only
 *     about 0.3 * ih). The preamplifier adds about 5 ps (200 ohm into about 25 fF) to the
-*     DFE loop; its linear range covers the summer's +-0.3 V and the trim.
+*     DFE loop; its linear range covers the summer's output (+-0.2 V of signal and a tap of at
+*     most about 60 mV, tap_dac's header) and the trim.
 *     The input stages are always on, so the threshold at speed equals the DC (tracking)
 *     threshold; with a clocked input pair the trim acted alone during the clock crossing and
 *     the 5 GHz threshold was 1.3 to 2 times the DC one.
@@ -79,11 +80,12 @@
 *   (ih + iin) * rlm = 0.28 V held with the input, (ih - iin) * rlm = 0.22 V against it.
 * Sizes (rppd from the kit's fit at tt: w = 1 um: R = 70.1 + 256.9*l[um] ohm; w = 2 um:
 *   R = 35.05 + 128.45*l[um] ohm; w = 4 um: R = 17.5 + 64.2*l[um] ohm):
-*   ipre 0.9 mA, rdg 292 ohm per side (w=2u l=2.0u): Vth per uA = rdg + 2 Vt/ipre, the same
-*       trim range as before; ipre is 2.4 times the largest one-sided trim plus level
-*       (0.37 mA), so the pair stays in its steering range there.
+*   ipre 0.9 mA, rdg 292 ohm per side (w=2u l=2.0u): Vth per uA = rdg + 2 Vt/ipre. A data
+*       slicer's preamplifier carries only its trim DAC (90 uA steered, all of it on one side at
+*       code 0 or 63): ipre is ten times that, so the pair stays in its steering range (the
+*       error slicer's instance, sized for the level DAC as well, is described above).
 *   rep 182 ohm (w=4u l=2.56u): (vb - Vbe(0.9 mA)) / ipre = (1.04 - 0.876) / 0.9 mA.
-*   rlp 200 ohm: up to (ipre + 0.37 mA) * rlp = 0.25 V below vcc, which keeps qp's Vbc under
+*   rlp 200 ohm: up to (ipre + 0.09 mA) * rlp = 0.2 V below vcc, which keeps qp's Vbc under
 *       0.3 V with d at vcc - 0.25 V +- 0.175 V; output pole with about 25 fF near 30 GHz.
 *   iin 0.25 mA, rei = (vb - Vbe(0.25 mA)) / iin = (1.04 - 0.814) / 0.25 mA = 904 ohm:
 *       the master's input tail, the only current that can oppose the hold.

@@ -12,7 +12,8 @@
 * even summer beside the even slicer, the odd summer carries the same input stage as a
 * dummy (epre_dummy, 1.6 mA), so the two summers see the same load.
 * Both tap DACs take the one tap code (h1 is the same on both paths).
-* Each slicer has its own trim DAC on its master's load nodes.
+* Each slicer has its own trim DAC on its preamplifier's output nodes (it_p/it_n, ahead of
+* the master: blocks/slicer.sp), not on the master's loads.
 * Wire loads (estimates, no layout yet): 18 fF on each leg of de, do and dx, the slicer
 * outputs that run to the other path's summer (the feedback nets de and do) and to the 1:2
 * tree or the error latch; 15 fF on each leg of the summer outputs se and so, the nets from
