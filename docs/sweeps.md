@@ -4,6 +4,11 @@ Every sweep here ran the transistor lane (schematic netlists, ngspice, one threa
 with `scripts/sweep_lane.sh VAR CORNER BITS VALUE...`, one segment a point (LANE_SEGMENTS=1), so a point
 counts fewer than the 500 bits of the specification's rows: enough to choose a code, not to sign off.
 
+The sweeps below ran with the script as it was at their commits (signoff sim with LANE_TAP or
+LANE_PHASE_PS in the environment). A signed run now refuses those settings, so the script today runs
+benches/lane.py's development mode on a lane run's folder: `scripts/sweep_lane.sh LANE_RUN OPTION BITS
+VALUE...` (its header says how); no sweep has been run with it yet.
+
 ## Tap code (h1), tt
 `scripts/sweep_lane.sh LANE_TAP tt 300 8 24 40` at commit f39164e (CTLE codes 37/37, DACs at mid-scale,
 ck5i phase 0 ps): 300 bits simulated a point.
