@@ -1415,7 +1415,14 @@ def main():
     ap.add_argument("--only", default="", help="development: comma-separated measurement names")
     ap.add_argument("--start", default="op", choices=("op", "ic"),
                     help="development: ic starts the static deck from its settling pass's end state (uic)")
+    ap.add_argument("--run-cmd", default=None,
+                    help="the command that made this run, written into the parameter file (the model bench's)")
     args = ap.parse_args()
+    refused = charac.signed_run_refusals(os.environ, args.only, args.start)
+    if refused:
+        print("charac: SIGNOFF_DIR is set (a signed run), so %s refused: the environment and the command line "
+              "can't change a signed run" % ", ".join(refused), file=sys.stderr)
+        return 2
     global FORCE_IC
     FORCE_IC = args.start == "ic"
     env = charac.environment()
@@ -1508,7 +1515,8 @@ def main():
         return 0
     out = args.out or os.path.join(rd, "params.txt")
     try:
-        charac.write_params(out, env, vals, notes, timings, time.time() - t0, cpu_s=cpu_s, jobs=ng.jobs())
+        charac.write_params(out, env, vals, notes, timings, time.time() - t0, run_cmd=args.run_cmd, cpu_s=cpu_s,
+                            jobs=ng.jobs())
         charac.read_params(out)
     except (ValueError, OSError) as exc:
         print("charac: FAILED writing the parameter file: %s" % exc, file=sys.stderr)

@@ -72,10 +72,9 @@ def main():
 
     # 1. characterisation
     env = dict(os.environ)
-    env.setdefault("CHARAC_RUN_CMD", "signoff sim signoff/ilinkctlerx.toml model --corner %s" % corner)
     t0 = time.time()
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "charac.py"), "--out", params], cwd=ROOT,
-                       env=env)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "charac.py"), "--out", params, "--run-cmd",
+                        "signoff sim signoff/ilinkctlerx.toml model --corner %s" % corner], cwd=ROOT, env=env)
     if p.returncode != 0:
         fail("the characterisation failed (exit %d)" % p.returncode)
     if not os.path.isfile(params):

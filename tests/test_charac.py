@@ -602,3 +602,15 @@ def test_noise_deck_has_no_latch_and_the_slicers_input_stages(tmp_path):
     assert "noise v(xdfe.se_p,xdfe.se_n) vdp" in old and "epre_dummy" not in old
     with pytest.raises(ValueError):
         bench.deck_noise(env, dfe="sums")
+
+
+def test_signed_run_refuses_the_development_settings():
+    """Under SIGNOFF_DIR (a signed run) CHARAC_RUN_CMD, --only and --start ic are refused, each by name; without
+    it nothing is."""
+    from ilink import charac as ch
+    signed = {"SIGNOFF_DIR": "run"}
+    assert ch.signed_run_refusals(signed) == []
+    assert ch.signed_run_refusals(dict(signed, CHARAC_RUN_CMD="")) == ["CHARAC_RUN_CMD"]
+    assert ch.signed_run_refusals(signed, only="ac") == ["--only"]
+    assert ch.signed_run_refusals(signed, start="ic") == ["--start"]
+    assert ch.signed_run_refusals({"CHARAC_RUN_CMD": "x"}, only="ac", start="ic") == []

@@ -203,6 +203,21 @@ def _timing(t):
     return "%s %.0f s %.0f" % (t[0], t[1], t[2])
 
 
+def signed_run_refusals(environ, only="", start="op"):
+    """The development settings that a signed run (SIGNOFF_DIR set) refuses, by name: CHARAC_RUN_CMD in the
+    environment (even empty), --only and --start ic. [] when SIGNOFF_DIR is not set."""
+    if not environ.get("SIGNOFF_DIR"):
+        return []
+    out = []
+    if "CHARAC_RUN_CMD" in environ:
+        out.append("CHARAC_RUN_CMD")
+    if only:
+        out.append("--only")
+    if start != "op":
+        out.append("--start")
+    return out
+
+
 def write_params(path, env, vals, notes, timings, total_s, run_cmd=None, commit=None, cpu_s=None, jobs=1):
     """timings: (name, wall s) or (name, wall s, CPU s) a run; cpu_s: the CPU seconds of all runs (None: not
     known); jobs: ngspice runs at once."""
@@ -232,8 +247,7 @@ def write_params(path, env, vals, notes, timings, total_s, run_cmd=None, commit=
         except OSError:
             commit = "unknown"
     if run_cmd is None:
-        run_cmd = os.environ.get("CHARAC_RUN_CMD") or (
-            "signoff sim signoff/ilinkctlerx.toml model --corner %s" % env["corner"])
+        run_cmd = "benches/charac.py at corner %s (SIGNOFF_* set by hand)" % env["corner"]
     lines = [
         "# run: %s" % run_cmd,
         "# corner: %s" % env["corner"],
