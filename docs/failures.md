@@ -1669,3 +1669,62 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   compared) would take about 22 % less CPU than two of 390 bits for 576, but about 1.56 times a segment's
   wall (about 35 minutes at ss_cold on top of its model bench, over the 35 asked); two segments of 8 words
   (SEG_BITS 358, 512 compared) about 7 % less CPU and a higher CPU a bit simulated. Neither is taken.
+
+## Model bench at ss_hot: attempt 5 (the noise deck without a latch; the bench runs through)
+- Cause met in attempt 4: `.noise` at the even summer needed a DC operating point of the whole dfe, where three
+  latches hold under the static clock; at ss_hot Newton meets the NaN of the HBTs' self-heating and gmin stepping
+  stops at a holding latch. The summer sees of each slicer only its preamplifier's input (an always-on degenerated
+  pair ahead of the master), so the noise deck needs no latch.
+- Fix (benches/charac.py, df56143): the noise deck's circuit is frontend()'s new mode "preamps": the chain (pads,
+  ctle1, ctle2, ugbuf, os_dac), both summers with their tap DACs (code 0, as before), each feedback input held at
+  the decision +1 like a slicer's output (fb_p through 320 ohm from vcc, fb_n through 320 ohm from vcc - 0.29 V:
+  rls and the slave's 0.9 mA), the dfe's wire loads (18 fF a feedback leg, 15 fF a summer output leg), and on each
+  summer's outputs two epre_dummy (the error slicer's input stage with its loads): on se for the even and error
+  slicers, on so for the odd slicer and the odd summer's dummy. No latch, no settling pass and no nodeset: ngspice's
+  dynamic gmin stepping finds every operating point of the deck. The figure is still .noise at the even summer's
+  output referred to its input by the summer's own AC gain. The whole-dfe deck stays as deck_noise(dfe="noload")
+  for comparison.
+- How the load differs: the data slicers' own preamplifier is 0.9 mA, rdg 292 ohm, rlp 200 ohm, tail Nx=1;
+  epre_dummy is the error slicer's 1.6 mA, 300 ohm, 120 ohm, Nx=2 (its gain to the collectors 0.33 against 0.52,
+  so less Miller capacitance: 3.6 against 4.1 fF a leg in the slicer bench). The trim and level DACs' currents on
+  the preamplifiers' outputs are not in the deck either.
+- Measured, the noise deck by hand at tt (one core, `charac.py`'s own deck_noise / meas_noise at df56143 on the
+  model bench's cells with epre_dummy concatenated as the netlist and a header of the locked tt corner,
+  schematic), side by side:
+
+  | circuit | noise_in_v_rms (0/0, 36/36, 63/63) | sum_k | sum_p_hz | buf_k | buf_p_hz | odd summer k, pole | CPU s |
+  |---|---|---|---|---|---|---|---|
+  | whole dfe, three latches held (settling pass + nodeset) | 1.109 / 1.337 / 1.5152022 mV | 1.22417 | 19.19 GHz | 1.07119 | 27.78 GHz | 1.2242, 19.23 GHz | 16 + 20 |
+  | preamps (epre_dummy x 4) | 1.109 / 1.337 / 1.5152026 mV | 1.22403 | 19.59 GHz | 1.07126 | 27.76 GHz | 1.2240, 19.59 GHz | 6 |
+  | preamps, a copy of the data slicers' input stage for them (a run-folder subcircuit, not a block) | 1.109 / 1.337 / 1.5152709 mV | 1.22427 | 19.30 GHz | 1.07126 | 27.77 GHz | 1.2243, 19.30 GHz | 6 |
+
+  The input-referred noise is the same to 6 digits (the summer's output pole divides out when the noise is referred
+  by the summer's own gain); the summer's pole is 2.1 % higher, 1.5 % of it the data slicers' larger preamplifier
+  capacitance, 0.6 % the rest (DAC currents, the latches behind). Not worth a new leaf with the data slicers'
+  input stage.
+- The same deck at the other corners (by hand, same netlist, the locked corners' headers): converged at all four,
+  each operating point by dynamic gmin stepping: noise_in_v_rms 1.601 mV (ss_hot, 17 CPU s), 1.493 mV (ss_cold,
+  7 s), 1.400 mV (ff_cold, 8 s), 1.515 mV (tt, 6 s).
+- Runs of the model bench, `taskset -c 2,3 signoff sim signoff/ilinkctlerx.toml model --corner C --out RUNFOLDER`
+  in a clone of df56143 (committed tree, schematic; the clone's .venv a link to the project's):
+  ss_hot ran to the end: charac_cpu_s 791.2 (the noise deck 16 s; ac 118 s; slicer_sens and slicer_loop 177 and
+  167 s from their .ic start, after 54 and 50 s of a failed nodeset start; static from its uic start), train_us 5.882,
+  train_done 1, codes CTLE 56 / 56, os 63, tap 15, trims 31 / 31 / 33, lvl 50, margin_1e12_ui 0.5391,
+  eye_height_1e12_mv 132.55, assumed noise 1.601 mV rms (wall 475 s, 820 CPU s for the whole bench).
+  tt: charac_cpu_s 227.0, train_us 6.950 (done), codes CTLE 57 / 56, os 63, tap 37, trims 31 / 31 / 32, lvl 56,
+  margin_1e12_ui 0.5156, eye_height_1e12_mv 136.30 (wall 137 s). ss_cold: charac_cpu_s 301.1, train_us 6.938
+  (done), tap 16, margin_1e12_ui 0.6016. ff_cold: charac_cpu_s 277.1, train_us 6.877 (done), tap 57,
+  margin_1e12_ui 0.3750.
+- tt against the tree before (the same command in a clone of e01405d, the whole-dfe noise deck): the parameter
+  files differ only in buf_*, sum_* and noise_in_v_rms as in the table, and in off_even_v / off_odd_v / off_err_v
+  by 0.012 % (the thresholds are referred to the input by sum_k); train_us 6.950 both, margin_1e12_ui 0.5156
+  both, codes the same but tap 35 there against 37 here. eye_height_1e12_mv moved 128.02 -> 136.30: rx_stateye on
+  both parameter files at taps 35 and 37 (the other codes the same) gave 128.02 / 145.67 (before) and 144.49 /
+  136.30 (here), with the worst aggressor edge offset jumping between 0, 81, 87 and 94 ps: that figure moves by
+  up to 14 % between two neighbouring tap codes on the same blocks, because the aggressor's worst edge is found on
+  a 16-step grid; margin_1e12_ui was 0.5156 in all four.
+- ff_cold against the tree before (the same command in a clone of e01405d): the parameter files differ only in
+  buf_*, sum_* (sum_p_hz 21.95 -> 22.40 GHz, +2.0 %), noise_in_v_rms (1.39963 -> 1.39953 mV) and the offsets
+  (0.003 %); train_us 6.877 both, margin_1e12_ui 0.3750 both, tap 56 there against 57 here. So ff_cold's
+  margin_1e12_ui of 0.375 UI (0.523 UI at 06b9058) and its tap code near the top of the range come with the tree
+  of e01405d, not with this deck: not run down here.
