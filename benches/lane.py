@@ -508,6 +508,7 @@ def main():
             print("lane: no AMI comparison: %s" % exc, file=sys.stderr)
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
+    print("cpu_s = %.0f" % cpu)   # every ngspice run and tool of this bench, its model bench included
     print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method and a %s step limit: %s), "
           "%d bits simulated, "
           "%d compared; per segment: %s"

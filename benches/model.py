@@ -143,6 +143,8 @@ def main():
         print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
     print("stateye_s = %.1f" % wall)
     print("model_bench_s = %.1f" % (time.time() - t_all))
+    ru_all = resource.getrusage(resource.RUSAGE_CHILDREN)   # the characterisation, the builds, training, eye
+    print("cpu_s = %.0f" % (ru_all.ru_utime + ru_all.ru_stime))
     return 0
 
 

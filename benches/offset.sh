@@ -183,3 +183,8 @@ tx=$(val final0.log trimmed_err_mv) || exit 1
 echo "pretrim_mv = $(worst "$pe" "$po" "$px")"
 echo "trimmed_mv = $(worst "$te" "$to" "$tx")"
 echo "offset_retries = $retries"
+# the CPU seconds of this sample's ngspice runs (user + system of the waited-for children, bash's times)
+# (written to a file: in a pipeline times would run in a subshell, which has no children)
+times > times.txt
+awk 'NR == 2 { n = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); n += a[1] * 60 + a[2] }
+               printf "cpu_s = %.0f\n", n }' times.txt
