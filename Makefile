@@ -33,7 +33,7 @@ venv: .venv/.installed
 # The main job: the whole transistor lane at the typical corner, then its eye plot.
 lane: venv
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
-	$(PY) scripts/plot_eyes.py build/signoff/ilinkctlerx.sim.lane/spec/lane/tt docs/plots/eyes_tt.png
+	$(PY) scripts/plot_eyes.py build/signoff/ilinkctlerx.sim.lane/spec/lane/tt build/eyes_tt.png
 
 # The test command that CI calls.
 test: venv

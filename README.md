@@ -6,8 +6,8 @@ and the logic. Two cascaded RC-degenerated CTLE stages feed an **fT-doubler unit
 current-steering DAC cancels offset at the buffer's outputs**, so the CTLE's response is untouched
 by the offset correction. A **half-rate one-tap direct-feedback DFE** follows: each path's tap pair is
 driven from the other path's slicer through an emitter follower, with no retiming latch in the loop, so
-the loop closes within one unit interval (100 ps; 43 to 72 ps of margin over the corners, the DFE loop
-bench). Each slicer is an **always-on preamplifier ahead of a limiting master**, so a held bit can't be
+the loop closes within one unit interval (100 ps; at tap codes 8, 32 and 63 the other slicer's input
+keeps the right sign at its sampling instant at every corner, at least +5.35 mV: the DFE loop bench). Each slicer is an **always-on preamplifier ahead of a limiting master**, so a held bit can't be
 overpowered by the next input, with its **own trim DAC at the preamplifier's outputs**; an **error
 slicer** with a level DAC loads the even summer. Clock buffers, resettable CML dividers and a CML 1:2
 tree take each path down to 1.25 Gb/s; CML-to-CMOS converters and CMOS 1:4 demultiplexers give
@@ -32,71 +32,98 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 06b9058 (its `signoff run
-signoff/ilinkctlerx.toml`), schematic netlists in ngspice ("transistors" = every block of the data path as
-kit devices; no block is drawn, so none is after extraction), and the model where the row says so (the
-C++ model of the corner's own characterisation, with the logic in Verilator). That run's verdict:
-SIGNOFF FAIL: the tt lane bench stopped, and its tt-only rows (prbs_typical, prbs_typical_bits,
-energy) were not on the pending list at 06b9058; they are now (the commit after it), with the reason. The lane takes its codes from the logic trained on the model of its corner and runs two
-segments of 390 bits (576 to 640 compared a corner when both segments give figures; a short run: it proves no low
-error rate). At tt and ss_cold the lane bench stopped on its own error-slicer check (below); the figures in
-brackets for those corners were read again from the same run's saved waveforms by the bench's own analysis
-functions with that check set aside (a development script, not part of the project), so they are not
-signed-off figures.
+The figures below come from one clean-clone run of `.ci/run` at commit 40214a4 (its `signoff run
+signoff/ilinkctlerx.toml`, -j 8 on this machine's 8 cores), schematic netlists in ngspice ("transistors" =
+every block of the data path as kit devices; no block is drawn, so none is after extraction), and the model
+where the row says so (the C++ model of the corner's own characterisation, with the logic in Verilator). That
+run's verdict was SIGNOFF FAIL, for two items: the new row error_slicer_agreement, missed at ss_cold and
+ss_hot and not yet on the pending list, and the trim fault's pending row, under which nothing failed any more
+(the fault was caught). The lane rows and training_time, met at every corner, still stood on that commit's
+pending list (signoff flagged only the fault's row). The next commits hold the pending list
+as that run found it (signoff/pending) and add the benches' own CPU lines; a second clean-clone run started
+on them (below). The lane takes its codes and its sampling phase from the logic trained on the model of its
+corner and runs two segments of 390 bits (576 to 640 bits compared a corner; a short run: it proves no low
+error rate).
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
-| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | bench stopped on its error-slicer check (segment 0: agreement 0.88); [0 errors in 576 bits] | tt | transistors, schematic | **pending** |
-| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | tt as above; ss_cold stopped (agreement 0.83) [0 errors in 576]; ff_cold 0 errors in 640 bits (met there); ss_hot: no model, no bits | every corner | transistors, schematic | **pending** |
-| eye_height_even / odd | >= 40 mV | tt [252.2 / 233.9 and 229.5 / 234.1 mV]; ss_cold [281.9 / 276.5, 269.1 / 278.5]; ff_cold 222.8 / 232.6 mV; ss_hot none | every corner | transistors, schematic | **pending** |
-| eye_width_even / odd | >= 0.35 UI | tt [0.793 / 0.809, 0.776 / 0.752 UI]; ss_cold [0.780 / 0.771, 0.788 / 0.773]; ff_cold 0.778 / 0.762 UI; ss_hot none | every corner | transistors, schematic | **pending** |
-| energy | <= 18 pJ/bit | tt [16.51 pJ/bit: 64.65 mA from vcc, 2.88 mA from vddl]; ss_cold [15.23]; ff_cold 18.65 (69.36 mA, 3.51 mA; the row binds tt only) | tt | transistors, schematic | **pending** (the tt bench stopped) |
-| ami_agreement | <= 20 % | tt [6.3, 8.2 %]; ss_cold [6.8, 8.2 %]; ff_cold 4.59 % | every corner | model against transistors | **pending** |
+| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors, schematic | met |
+| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors, schematic | met |
+| eye_height_even / odd | >= 40 mV | 174.8 / 182.5 mV (worst, ff_cold); tt 227.4 / 230.2, ss_hot 213.5 / 211.2, ss_cold 291.4 / 292.7 | every corner | transistors, schematic | met |
+| eye_width_even / odd | >= 0.35 UI | 0.768 / 0.749 UI (worst, tt); ss_hot 0.770 / 0.752, ss_cold 0.796 / 0.794, ff_cold 0.776 / 0.754 | every corner | transistors, schematic | met |
+| energy | <= 18 pJ/bit | 17.32 pJ/bit (67.52 mA from vcc, 3.69 mA from vddl); ss_hot 15.20, ss_cold 15.89, ff_cold 19.68 (the row binds tt only) | tt | transistors, schematic | met |
+| ami_agreement | <= 20 % | 14.49 % (worst, ff_cold); tt 6.04, ss_hot 8.84, ss_cold 6.16 | every corner | model against transistors | met |
+| error_slicer_agreement | >= 90 % | 84.0 % (ss_cold), 87.5 % (ss_hot); tt 91.7, ff_cold 90.0 (the worse segment; 47 to 53 clear decisions a corner) | every corner | transistors, schematic | **pending** |
 | return_loss | <= -10 dB | -13.10 dB (worst, ss_hot); tt -13.92, ss_cold -13.44, ff_cold -14.24 | every corner | transistors, schematic | met |
-| ctle_boost_low | <= 4 dB | 1.33 dB (worst, ss_cold); tt 1.04, ss_hot 1.07, ff_cold 1.14 | every corner | transistors, schematic | met |
-| ctle_boost_high | >= 12 dB | 17.33 dB (worst, ff_cold); tt 18.52, ss_hot 19.12, ss_cold 19.64 | every corner | transistors, schematic | met |
-| offset_trimmed | <= 6 mV, 30 samples | 24 samples 0.59 to 2.03 mV (at each slicer's master); samples 8, 14, 17, 21, 22, 28 gave no value (time step collapsed on the retry too) | tt | transistors, schematic | **pending** |
-| offset_pretrim | reported | 21.7 to 135.7 mV at the pads (24 samples) | tt | transistors, schematic | stretch |
-| training_time | <= 20 us | tt 6.50 us, ss_cold 7.19, ff_cold 6.50; ss_hot: the characterisation finds no operating point of its slicer decks | every corner | model | **pending** |
-| margin_1e12 | >= 0.2 UI | 0.523 UI (ff_cold); tt 0.570, ss_cold 0.563; ss_hot not measured; assumed noise 1.4 to 1.5 mV rms at the summer input (the corner's .noise run), jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
-| logic_bench | 0 failed checks | 0 of 45 | tt | logic, model | met |
+| ctle_boost_low | <= 4 dB | 1.33 dB (worst, ss_cold) | every corner | transistors, schematic | met |
+| ctle_boost_high | >= 12 dB | 17.33 dB (worst, ff_cold) | every corner | transistors, schematic | met |
+| offset_trimmed | <= 6 mV, 30 samples | signoff counts 2 of 30 as giving no value (sample 7: no operating point in its trimmed pass at ck 1; sample 23: its settling pass ran again after a collapsed step, 2.15 mV from the rerun); samples 19 and 28 at 20.8 and 12.0 mV (the error slicer's trim railed); the other 26 at 0.66 to 2.49 mV | tt | transistors, schematic | **pending** |
+| offset_pretrim | reported | 18.1 to 166.4 mV at the pads (29 samples) | tt | transistors, schematic | stretch |
+| training_time | <= 20 us | 7.57 us (worst, tt); ss_hot 6.50, ss_cold 7.55, ff_cold 7.49 | every corner | model | met |
+| margin_1e12 | >= 0.2 UI | 0.375 UI (ff_cold); tt 0.516, ss_hot 0.539, ss_cold 0.602; assumed noise 1.40 to 1.60 mV rms at the summer input (the corner's .noise run, the slicers' input stages as the summers' load) and 1.82 to 1.86 mV rms at the slicer, the slicers' own noise not counted (not characterised yet), jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| logic_bench | 0 failed checks | 0 of 53 | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
 | flow_* | 0 / >= 0 ns | not measured: no flow yet | tt | flow | pending |
 
-The codes the logic found on the model: tt CTLE 58 / 58 (rs + 8 cs), os 65, tap 2, trims 30 / 30 / 30, lvl
-53; ss_cold 56 / 48, os 64, tap 2, trims 33 / 32 / 32, lvl 57; ff_cold 58 / 58, os 65, tap 4, trims 30 / 30 /
-30, lvl 57; the aggressor's worst edge offset from the model's sweep: 6.25 ps (tt), 93.75 ps (ss_cold),
-81.25 ps (ff_cold), at which the lane's aggressor runs. The CTLE codes that the training chooses give
-eyes three times those of the fixed mid-boost codes of the previous runs (80 mV at tt).
+The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error,
+lvl) and the model's sampling phase: tt 1/7, 0/7, 63, 33, 31/31/32, 55; ss_hot 0/7, 0/7, 63, 19, 31/31/33,
+50; ss_cold 1/7, 0/7, 63, 8, 31/30/34, 58; ff_cold 0/7, 0/7, 63, 59, 30/31/31, 62; the sampling phase 337.9
+to 348.4 ps into the model's pulse (ck5i's source delay 17.5 to 28.0 ps in the lane, the even instants within
+0.1 to 3.3 ps of it); the aggressor's worst edge offset 87.5 (tt, ss_cold), 6.25 (ss_hot) and 56.25 ps
+(ff_cold). The os code 63 at every corner is one code under the DAC's mid code (64).
 
-Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): rx_term's termination sized for
-100 ohm a leg (return_loss), the SS-LMS sign slip in rx_sslms (logic_bench: 18 of 45 checks failed in a
-planted copy run by hand) and the even trim DAC's outputs crossed in the dfe (training_time: the training
-ends in its fail status, 40 us printed, in a planted copy at tt run by hand). In the sign-off run signoff found the first
-two caught; the trim fault could catch nothing there, because training_time already fails at ss_hot without
-it (no model at ss_hot), so it is pending. The whole `.ci/run` took about 116 minutes (00:45 to 02:41 UTC
-here), under CI's 120 but far over the 60 asked for.
+Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all three caught. rx_term's
+termination sized for 100 ohm a leg: return_loss -6.72 dB at ss_hot; the SS-LMS sign slip in rx_sslms:
+logic_bench 16 of 53 checks failed; the even trim DAC's outputs crossed in the dfe: the training ends in its
+fail status at all four corners, so no train_us is printed (training_time has no value).
 
-Plots: the channel's loss and crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`); the
-training trace at tt (`docs/plots/training_tt.png`, `scripts/plot_training.py` on the model bench's trace of
-the run above) and the bathtub of the model's statistical eye at ff_cold, the corner of the least margin
-(`docs/plots/bathtub_ff_cold.png`, `scripts/plot_bathtub.py`; an estimate of the model, with the noise and
-jitter it assumed in its title). The eye plots are still those of the run at 4b8cca5 on the fixed codes
-(`docs/plots/eyes_ss_hot.png`, `docs/plots/eyes_tt.png`): no eye plot is drawn from a bench that stopped.
+### What the run cost
+
+The whole `.ci/run` took 55.1 minutes of wall time and 352 CPU minutes (20,999 s user, 98 s system, from
+`/usr/bin/time` around it; 349 of them in the sign-off run, bash's `times` in the test command), 53.8 minutes
+of it in `signoff run`. A machine of 2 cores would need about three hours for the same CPU. By bench (wall
+from signoff's files, `scripts/bench_times.py`; CPU from the benches' own lines where they print it; at that
+commit only the lane and the model bench printed theirs):
+
+| bench | runs | wall s each | CPU s | note |
+|---|---|---|---|---|
+| channel | 4 corners | 1 to 2 | | ngspice AC |
+| frontend | 4 corners | 0 to 2 | | |
+| ctle | 4 corners | 13 to 14; ss_hot 126 | | |
+| logic | 1 | 82 | | Verilator and Icarus |
+| model | 4 corners | tt 376, ss_hot 739, ss_cold 413, ff_cold 388 | characterisation 312 / 851 / 390 / 371 | characterisation, training, statistical eye |
+| lane | 4 corners | tt 2336, ss_hot 2529, ss_cold 2578, ff_cold 2625 | 2846 / 3260 / 3361 / 3493 (its model bench included) | 3.65 to 4.48 CPU s a bit simulated, 780 bits a corner |
+| offset | 30 samples | 165 to 303 (6185 summed) | | nine ngspice runs a sample |
+| faults | 3 | 598 for the three | | the trim fault's model bench at four corners |
+
+Not met of the cost aimed at: the lane's 2.5 CPU s a bit (3.65 to 4.48 with every core busy; 2.9 alone at
+tt: no step limit over 3 ps holds, docs/failures.md), the characterisation's 6 CPU minutes at ss_hot (851 s;
+312 to 390 s at the other corners), the offset bench's 60 CPU s a sample (about 126 s alone, 165 to 303 s of
+wall with every core busy), and the 240 CPU minutes aimed at for the whole run (352).
+
+Plots, each from the run above: the eyes at ff_cold, the corner of the least eye (`docs/plots/eyes_ff_cold.png`,
+`scripts/plot_eyes.py` on the lane's eyes.npz; transistors, schematic), the training trace at tt
+(`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the bathtub of the model's statistical eye
+at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`, `scripts/plot_bathtub.py`; an
+estimate of the model, with the noise and jitter it assumed in its title), and the channel's loss and
+crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`). The eye plot shows the summers'
+widest opening some 15 to 25 ps after the sampling instant the model chose: the model's phase lacks part of
+the transistors' delay (its CTLE fits take the magnitude only; docs/failures.md).
 
 ![channel](docs/plots/channel_loss.png)
+![eyes at ff_cold](docs/plots/eyes_ff_cold.png)
 ![training at tt](docs/plots/training_tt.png)
 ![bathtub at ff_cold](docs/plots/bathtub_ff_cold.png)
-![eyes at ss_hot, fixed codes, run at 4b8cca5](docs/plots/eyes_ss_hot.png)
 
 ## Fresh machine
 
 The main job, the transistor lane at the typical corner with its eye plot: the model bench first (the
-characterisation's short ngspice runs, two at a time, about 9 minutes here), then two concurrent ngspice
-runs of 47 ns each (one core each; about 35 minutes here):
+characterisation's short ngspice runs, two at a time, 6 to 12 minutes here), then two concurrent ngspice
+runs of 47 ns each (one core each; 20 to 40 minutes here, 39 minutes at tt in the run above with every core
+busy):
 
     make venv && make lane
 
@@ -113,7 +140,7 @@ The datasheet's tables from a sign-off run and the block benches (`make blocks` 
 
     make datasheet SPEC=build/signoff/ilinkctlerx/spec SPEC_RUN="..." SPEC_COMMIT=...
 
-A short run proves no low error rate: the lane compares 576 bits a corner, no more.
+A short run proves no low error rate: the lane compares 576 to 640 bits a corner, no more.
 
 ## Tools
 
@@ -146,33 +173,54 @@ A short run proves no low error rate: the lane compares 576 bits a corner, no mo
 
 ## What is fixed, and what is not done yet
 
-- **The lane runs on the logic's codes.** `benches/lane.py` first runs the model bench at its corner
-  (characterise the blocks, build the model and the logic's Verilator bench, train from idle exit, the
-  statistical eye with the aggressor's worst edge offset), then the transistor lane on the codes found,
-  with the aggressor delayed by the model's worst edge offset, then the AMI library's eyes on each segment's
-  own pad waveform (`ami_eye_error_pct`). `--fixed-codes` and `--model-dir` are for development only.
-- **ss_hot has no model yet.** At ss_hot the characterisation finds no DC operating point of its slicer
-  decks (docs/failures.md: not the bias block; the settling pass is not settled by 25 ns at 125 C, and a
-  start from its state with the tap DACs' filter nodes left free got the slicer decks through in a trial
-  outside the project, then the noise deck stopped), so the model bench and with it the lane run no bits
-  there: the lane's rows and training_time are pending for that corner. At ss_hot the lane ran on the
-  earlier fixed codes (0 errors in 576 bits; eyes 61.6/57.7 mV; `benches/lane.py --fixed-codes`,
-  uncommitted tree on top of 015dded), which is not the row's condition.
-- **The lane's error-slicer check** stopped the tt and ss_cold lanes: with the level at the data level
-  (where the sign-sign LMS puts it) 3 of 24 (tt) and 4 of 24 (ss_cold) clear error decisions of one segment
-  disagree with the even summer's samples at the model's threshold; the data itself had 0 errors there.
-  Not separated yet (the level DAC's interpolated threshold, the error slicer near its threshold);
-  docs/failures.md.
-- **Offset** is judged at each slicer's master latch while it tracks (two clock levels), and the loop
-  decides on the master: the samples with figures trim to 0.59 to 2.03 mV, but signoff took 10 of the 30 as
-  giving no value: six (8, 14, 17, 21, 22, 28) stop when the loop's transient collapses its time step at
-  lvl_dac's reference HBT on the clock-level change, also on the retry, and retried samples print the first
-  pass's message.
-- **Energy**: the deserialiser's 2.5 Gb/s latches went to 0.2 mA (7 mA less from vcc); the tt figure from
-  the stopped bench's waveforms is 16.51 pJ/bit, but the row is pending while the tt lane bench stops.
-- **CI time** is about 116 minutes, over the 60 asked for: the lane at ff_cold took 78 minutes of wall time in the
-  sign-off run (its model bench, then two segments at 8.0 CPU seconds a bit with every core busy), the
-  30 offset samples run seven ngspice passes each, and the model bench at ss_hot runs to its 30-minute
-  time-out.
+- **The lane runs on the logic's codes and the model's sampling phase** at all four corners.
+  `benches/lane.py` first runs the model bench at its corner (characterise the blocks, build the model and
+  the logic's Verilator bench, train from idle exit, the statistical eye with the aggressor's worst edge
+  offset and the centre of the opening common to both paths as the sampling phase), then the transistor lane
+  on the codes found, its clocks at that phase (the clock path's 10.4 ps measured at tt), the aggressor at
+  the model's worst edge offset, then the AMI library's eyes on each segment's own pad waveform. Development
+  settings (LANE_*, `--fixed-codes`, `--model-dir`, `--extra-include`, and CHARAC_RUN_CMD, `--only` and
+  `--start` of the characterisation) are refused when SIGNOFF_DIR is set; `--dev-dir` runs them outside a
+  signed run. The lane's measurement (code pins, the error threshold, the summers, the worst AMI segment,
+  the plan from the model bench) is in `py/ilink/lanebench.py` with tests that catch each slip a mutation run
+  of the bench code left alive; the characterisation's arithmetic is in `py/ilink/charac.py` and
+  `py/ilink/modelbench.py`, likewise.
+- **ss_hot has a model.** The noise deck holds no latch (the summers with their tap DACs, the feedback held at
+  a stated decision through a slicer's output resistance, the slicers' input stages as the load), so its
+  operating point comes from gmin stepping at every corner; at tt its noise agrees with the whole-dfe deck's
+  to six digits. The slicer decks at ss_hot start from their settling pass's state. The other decks still
+  start from a settling pass's whole-circuit node set: a .nodeset on a latch's outputs alone lands ngspice
+  45 on the latch's balanced point (docs/failures.md).
+- **The error slicer** has its own preamplifier through the slicer block's instance parameters (1.6 mA tail,
+  300 ohm a side, 120 ohm loads) for the level DAC's 0.70 mA and its trim: its threshold at every level
+  code is inside +-0.35 V and monotonic at four corners (the level DAC bench), every decision of the slicer
+  bench's +-0.35 V pattern right at the DAC extremes. The odd summer carries the same input stage as a dummy
+  (`epre_dummy`). The lane's agreement of e[3:0] with the even summer is the row error_slicer_agreement,
+  a figure and no longer a stop: 84.0 % at ss_cold and 87.5 % at ss_hot, under the 90 % asked; the
+  disagreements are decisions of 1 with the summer's sample 21 to 60 mV under the model's threshold, cause
+  not separated yet. The level's threshold per code is still interpolated from three measured codes in the
+  characterisation (a DC sweep of the chain with the latches holding finds no operating point).
+- **The tap's range** is about 50 mV (was 0.3 V): at full tap the summer's main pair stays under its
+  base-collector limit at every corner, and the DFE loop bench now closes with the right sign at tap codes
+  8, 32 and 63 at four corners (the other slicer's input at its sampling instant at least +5.35 mV, ss_cold
+  code 8). The logic's LMS phase runs 128 words coarse and 384 in all to reach the finer step.
+- **Offset**: the loop runs as the logic's counters in three transients, each at one clock level (no run
+  changes the clock level). 29 of 30 samples give figures, but signoff counts two as giving no value and the
+  error slicer's trim rails in two (see the table): its trim range at the summer with the larger
+  preamplifier is short of its offset. Not met: the 60 CPU s a sample (the DC-only loop was tried: ngspice
+  45 reaches neither the code steps nor the static-clock operating points by DC continuation).
+- **Other repairs**: cml2cmos's input tail a current source at every corner; the 1.25 GHz clock buffer benched
+  with its real load (22 latches and a cml2cmos, vb from the bias block); the start-up bench prints the bit
+  order, e_pos = 6 and the dividers' start phases from both starts (tt, ss_hot); the headers of ugbuf,
+  slicer, dfe, cmos_div4 and tap_dac agree with their netlists. Each slicer keeps its threshold at mid code
+  as its offset, and the odd and error slicers have their own trim tables in the model. A failed training
+  prints no train_us. The recorded tt parameter set of the logic's bench comes from a committed run.
+- **Not repaired**: the clocked tails of the slicer and cml_latch at ss_cold (base-collector forward by 0.48
+  to 0.62 V with the clocks static, over the conventions' 0.3 V: three stacked levels can't keep it at 2.375 V
+  and -40 C), the slicer's thermal memory (not measured again), the clock buffer's Vce while the bias starts
+  (1.62 V at tt around 9 ns), the summer's main pair against the 0.3 V rule (0.34 to 0.39 V at tap code 0),
+  e_pos taken from the deserialiser's header (the start-up bench shows it; the characterisation does not run
+  it), the slicers' own noise (the model takes it; the characterisation does not measure it yet), the lane's
+  step limit (5, 6 and 8 ps stop at tt, cause not found).
 - Not built: the OpenROAD flow, the drawn first CTLE stage and its layout fault. Each open item is a row or
   key of `signoff/pending`, with its reason.
