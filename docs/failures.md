@@ -1728,3 +1728,33 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   (0.003 %); train_us 6.877 both, margin_1e12_ui 0.3750 both, tap 56 there against 57 here. So ff_cold's
   margin_1e12_ui of 0.375 UI (0.523 UI at 06b9058) and its tap code near the top of the range come with the tree
   of e01405d, not with this deck: not run down here.
+
+## The clean-clone run at 40214a4: the lane met at four corners; the error slicer's agreement and the offset row not
+- Run: `.ci/run` on a fresh clone of 40214a4 with the shared folder beside it (`signoff run -j 8
+  signoff/ilinkctlerx.toml`, schematic; 55.1 minutes of wall, 352 CPU minutes in all). The lane ran on the
+  logic's codes and the model's sampling phase at all four corners, ss_hot included (the noise deck without
+  a latch, the entry above): 0 errors in 576 bits (tt, ss_hot, ss_cold) and 640 (ff_cold), eyes 174.8 to
+  292.7 mV and 0.749 to 0.796 UI, 17.32 pJ/bit at tt, AMI within 6.0 to 14.5 %; training 6.50 to 7.57 us at
+  the four corners; the three faults caught.
+- Seen, error_slicer_agreement: 91.7 % (tt), 87.5 % (ss_hot), 84.0 % (ss_cold), 90.0 % (ff_cold), the worse
+  segment; the disagreements (2 to 6 a corner of 47 to 53 clear decisions) are, as in the runs before the
+  error slicer's new preamplifier, error decisions of 1 whose even-summer sample lies 21 to 60 mV under the
+  model's threshold. So the larger preamplifier (0b1e209) did not change the pattern: not the compression
+  near the level's current. Cause not separated yet; candidates: the error slicer's own threshold against
+  the model's (the level's threshold per code is interpolated from three codes, and the error slicer's
+  offset at mid level is taken at mid trim only), its sampling instant against the even slicer's (they share
+  the clock but not the load), and at ff_cold the error check's alignment (its best alignment in segment 0
+  lay 152 UI from the deserialiser's structure). Pending.
+- Seen, offset_trimmed: 29 of 30 samples gave figures, and signoff counts 2 as giving no value: sample 7 (its
+  trimmed pass at ck 1 finds no operating point from the loop's node set, NaN at Newton's first step; it
+  fails from the settling pass's node set too, run by hand on that sample's files) and sample 23 (its
+  settling pass at ck 1 collapsed its time step at 9.08 ns, ran again with the 20 ps limit and gave figures,
+  2.15 mV trimmed, but the bench printed the first pass's message). Samples 19 and 28 trim to 20.8 and
+  12.0 mV: the error slicer's trim DAC railed at code 0 and 63 (pretrim 166.4 and 71.1 mV at the pads for
+  the error slicer, against 78.1 and 10.9 mV for the even slicer). Cause: the error slicer's preamplifier now
+  has 120 ohm loads and a 1.6 mA tail (the level DAC's current), so the same 90 uA trim moves its threshold
+  by about +-30 mV at the summer where it moved +-35 mV, and its own offset (larger devices' mismatch
+  referred through lower gain) can exceed that. Fix, not made in this run: the error slicer's trim DAC
+  sized for its own preamplifier (its current as an instance parameter), or the level DAC's code taking the
+  error slicer's offset during the offset phase. The other 26 samples trim to 0.66 to 2.49 mV. Attempt 3 of
+  the row, not met.
