@@ -1753,8 +1753,8 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   12.0 mV: the error slicer's trim DAC railed at code 0 and 63 (pretrim 166.4 and 71.1 mV at the pads for
   the error slicer, against 78.1 and 10.9 mV for the even slicer). Cause: the error slicer's preamplifier now
   has 120 ohm loads and a 1.6 mA tail (the level DAC's current), so the same 90 uA trim moves its threshold
-  by about +-30 mV at the summer where it moved +-35 mV, and its own offset (larger devices' mismatch
-  referred through lower gain) can exceed that. Fix, not made in this run: the error slicer's trim DAC
+  by about +-30 mV at the summer where it moved +-35 mV, and in these two samples its own offset exceeds
+  that (why its offset grew was not measured). Fix, not made in this run: the error slicer's trim DAC
   sized for its own preamplifier (its current as an instance parameter), or the level DAC's code taking the
   error slicer's offset during the offset phase. The other 26 samples trim to 0.66 to 2.49 mV. Attempt 3 of
   the row, not met.
