@@ -361,27 +361,28 @@ def test_stateye_bathtub_bad_file_fails(tmp_path):
     assert r.returncode != 0 and "cannot write" in r.stderr
 
 
+def _triangle(rise_ps, fall_ps, n=200, step_ps=2.0):
+    """A triangle pulse, 1 at its peak as the file gives it: rising over rise_ps, then falling over fall_ps."""
+    out = []
+    for i in range(n):
+        t = step_ps * i
+        out.append(t / rise_ps if t <= rise_ps else max(0.0, (rise_ps + fall_ps - t) / fall_ps))
+    return out
+
+
 def test_stateye_sampling_phase_is_the_centre_of_the_common_opening(tmp_path):
     """A triangle pulse, rising over 60 ps and falling over 100 ps (0.1 V peak), no noise: a phase tau is open
     where p(tau) - |p(tau - UI)| - |p(tau + UI)| exceeds the 1 mV sensitivity, 22.9 to 122.1 ps, so the sampling
     phase is their centre, 72.5 ps, not the peak at 60 ps; the height printed is the one there, 2 x 87.5 mV,
     and the best phase's (the peak's, 200 mV) beside it."""
-    pv = []
-    for i in range(200):
-        t = 2.0 * i
-        pv.append(t / 60 if t <= 60 else max(0.0, (160 - t) / 100))
-    f = stateye(write(tmp_path, flat_params(pulse_victim_v=pv)), "--edges", 1)
+    f = stateye(write(tmp_path, flat_params(pulse_victim_v=_triangle(60, 100))), "--edges", 1)
     assert f["sample_phase_ps"] == pytest.approx(72.5, abs=1.2)
     assert f["eye_height_1e12_mv"] == pytest.approx(175.0, abs=2.0)
     assert f["eye_height_best_1e12_mv"] == pytest.approx(200.0, abs=1.0)
     assert f["best_phase_ps"] == pytest.approx(60.0, abs=1.2)
     # the mirror image (rising over 100 ps, falling over 60 ps): open 37.9 .. 137.1 ps, centre 87.5 ps, before
     # the peak at 100 ps
-    pm = []
-    for i in range(200):
-        t = 2.0 * i
-        pm.append(t / 100 if t <= 100 else max(0.0, (160 - t) / 60))
-    g = stateye(write(tmp_path, flat_params(pulse_victim_v=pm)), "--edges", 1)
+    g = stateye(write(tmp_path, flat_params(pulse_victim_v=_triangle(100, 60))), "--edges", 1)
     assert g["sample_phase_ps"] == pytest.approx(87.5, abs=1.2)
     assert g["best_phase_ps"] == pytest.approx(100.0, abs=1.2)
 
