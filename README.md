@@ -40,8 +40,9 @@ run's verdict was SIGNOFF FAIL, for two items: the new row error_slicer_agreemen
 ss_hot and not yet on the pending list, and the trim fault's pending row, under which nothing failed any more
 (the fault was caught). The lane rows and training_time, met at every corner, still stood on that commit's
 pending list (signoff flagged only the fault's row). The next commits hold the pending list
-as that run found it (signoff/pending) and add the benches' own CPU lines; a second clean-clone run started
-on them (below). The lane takes its codes and its sampling phase from the logic trained on the model of its
+as that run found it (signoff/pending) and add the benches' own CPU lines; a second clean-clone `.ci/run`
+at 9b2d03f printed the same figures in every row and ended **SIGNOFF OPEN** (everything that failed is on
+the pending list), exit 0, in 54.3 minutes of wall and 369 CPU minutes. The lane takes its codes and its sampling phase from the logic trained on the model of its
 corner and runs two segments of 390 bits (576 to 640 bits compared a corner; a short run: it proves no low
 error rate).
 
@@ -94,9 +95,9 @@ commit only the lane and the model bench printed theirs):
 | frontend | 4 corners | 0 to 2 | | |
 | ctle | 4 corners | 13 to 14; ss_hot 126 | | |
 | logic | 1 | 82 | | Verilator and Icarus |
-| model | 4 corners | tt 376, ss_hot 739, ss_cold 413, ff_cold 388 | characterisation 312 / 851 / 390 / 371 | characterisation, training, statistical eye |
-| lane | 4 corners | tt 2336, ss_hot 2529, ss_cold 2578, ff_cold 2625 | 2846 / 3260 / 3361 / 3493 (its model bench included) | 3.65 to 4.48 CPU s a bit simulated, 780 bits a corner |
-| offset | 30 samples | 165 to 303 (6185 summed) | | nine ngspice runs a sample |
+| model | 4 corners | tt 376, ss_hot 739, ss_cold 413, ff_cold 388 | characterisation 312 / 851 / 390 / 371; at 9b2d03f the whole bench 2173 over the four | characterisation, training, statistical eye |
+| lane | 4 corners | tt 2336, ss_hot 2529, ss_cold 2578, ff_cold 2625 | 2846 / 3260 / 3361 / 3493 (its model bench included); at 9b2d03f 3128 / 3449 / 3629 / 3807 | 3.65 to 4.48 CPU s a bit simulated, 780 bits a corner |
+| offset | 30 samples | 165 to 303 (6185 summed) | at 9b2d03f 137 a sample on average, 157 at most (29 samples; sample 7 stops before its line) | nine ngspice runs a sample |
 | faults | 3 | 598 for the three | | the trim fault's model bench at four corners |
 
 Not met of the cost aimed at: the lane's 2.5 CPU s a bit (3.65 to 4.48 with every core busy; 2.9 alone at
