@@ -11,7 +11,10 @@ root, in $SIGNOFF_DIR:
 3. rx_train PARAMS SEED (the logic from idle exit around the model) gives train_us, status and
    the codes found (code_<bus>);
 4. rx_stateye PARAMS with those codes (--c1 --c2 --tap --lvl --os --trime --trimo --trimx) gives margin_1e12_ui, eye_height_1e12_mv and the noise
-   and jitter it assumed, and writes the bathtub ($SIGNOFF_DIR/bathtub.txt, for scripts/plot_bathtub.py).
+   and jitter it assumed, and writes the bathtub ($SIGNOFF_DIR/bathtub.txt, for scripts/plot_bathtub.py);
+   its sample_phase_ps includes the chain's excess delay at those codes (chain_delay_ps, the characterisation's
+   ctle1_delay_s, ctle2_delay_s, buf_delay_s, sum_delay_s: py/ilink/chaindelay.py), so that the lane's clocks and
+   the AMI's GetWave sample at the transistors' phase; a parameter file without those delays fails the bench.
 A training that ends in the sequencer's fail status is not a crash: it prints no train_us (so the row's figure is
 missing and the row fails), train_done = 0, train_fail_at_us and train_limit_us, and the statistical eye is taken
 at the codes the failed training left (py/ilink/modelbench.py reads rx_train's lines).
@@ -28,7 +31,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
-from ilink import figlines, modelbench  # noqa: E402
+from ilink import charac, figlines, modelbench  # noqa: E402
 SEED = 1
 
 
@@ -141,6 +144,13 @@ def main():
                      ("assumed_slicer_noise_v_rms", "%.4e"), ("slicer_noise_counted", "%d"),
                      ("noise_at_slicer_v_rms", "%.4e")):
         print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
+    # the chain's excess delay (the stages' delay beyond their magnitude fits, py/ilink/chaindelay.py): in the model's
+    # pulse, so sample_phase_ps above is the transistors' phase; one the bench's parameter file must give
+    try:
+        d_ps = modelbench.chain_delay(figs, codes, charac.read_params(params))
+    except (modelbench.BenchError, ValueError) as exc:
+        fail(str(exc))
+    print("chain_delay_ps = %.3f" % d_ps)
     print("stateye_s = %.1f" % wall)
     print("model_bench_s = %.1f" % (time.time() - t_all))
     ru_all = resource.getrusage(resource.RUSAGE_CHILDREN)   # the characterisation, the builds, training, eye

@@ -1,6 +1,6 @@
 // ilinkctlerx model: reader of the parameter file (format: the model's README, "The parameter file").
 // Lines `key = value`; a value is one number, a word, or numbers separated by spaces; `#` starts a comment.
-// A missing key (slicer_noise_v_rms, trimo_v and trimx_v alone may be absent), an unknown key, a repeated key, a list of the wrong
+// A missing key (slicer_noise_v_rms, trimo_v and trimx_v alone may be absent, and the four chain delays together), an unknown key, a repeated key, a list of the wrong
 // length, a non-number or a value out of its physical range is an error whose message names the key.
 #include "params.h"
 
@@ -77,6 +77,10 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         {"trimo_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.trimo_v},
         {"trimx_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.trimx_v},
         {"lvl_v", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.lvl_v},
+        {"ctle1_delay_s", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.ctle1_delay_s},
+        {"ctle2_delay_s", Kind::List, 64, 0, nullptr, nullptr, nullptr, &p.ctle2_delay_s},
+        {"buf_delay_s", Kind::Number, 0, 0, nullptr, &p.buf_delay_s, nullptr, nullptr},
+        {"sum_delay_s", Kind::Number, 0, 0, nullptr, &p.sum_delay_s, nullptr, nullptr},
         {"slicer_sens_v", Kind::Number, 0, 2, nullptr, &p.slicer_sens_v, nullptr, nullptr},
         {"slicer_ckq_s", Kind::Number, 0, 2, nullptr, &p.slicer_ckq_s, nullptr, nullptr},
         {"slicer_tau_s", Kind::Number, 0, 2, nullptr, &p.slicer_tau_s, nullptr, nullptr},
@@ -164,10 +168,32 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
     lineno = 0;
     // slicer_noise_v_rms is the one optional key (parameter files written before the characterisation gave it):
     // absent, no slicer noise is counted and the programs that use it say so
-    for (auto& k : keys)
-        if (!seen.count(k.name) && std::string(k.name) != "slicer_noise_v_rms" && std::string(k.name) != "trimo_v" &&
-            std::string(k.name) != "trimx_v")
+    // the chain's four delay keys are optional as a group: all or none
+    static const char* delay_keys[] = {"ctle1_delay_s", "ctle2_delay_s", "buf_delay_s", "sum_delay_s"};
+    int n_delay = 0;
+    for (auto* d : delay_keys) n_delay += seen.count(d) ? 1 : 0;
+    if (n_delay > 0 && n_delay < 4)
+        for (auto* d : delay_keys)
+            if (!seen.count(d)) return fail(d, "missing (the chain's delays are given in part: all four or none)");
+    p.have_chain_delay = n_delay == 4;
+    for (auto& k : keys) {
+        bool is_delay = false;
+        for (auto* d : delay_keys) is_delay = is_delay || std::string(k.name) == d;
+        if (!seen.count(k.name) && !is_delay && std::string(k.name) != "slicer_noise_v_rms" &&
+            std::string(k.name) != "trimo_v" && std::string(k.name) != "trimx_v")
             return fail(k.name, "missing");
+    }
+    if (!p.have_chain_delay) {
+        p.ctle1_delay_s.assign(64, 0.0);
+        p.ctle2_delay_s.assign(64, 0.0);
+    }
+    // a stage's excess beyond a quarter UI is not a delay of a stage (chaindelay.py refuses it as well)
+    for (auto* v : {&p.ctle1_delay_s, &p.ctle2_delay_s})
+        for (double x : *v)
+            if (std::fabs(x) > p.ui_s / 4)
+                return fail(v == &p.ctle1_delay_s ? "ctle1_delay_s" : "ctle2_delay_s", "a delay beyond a quarter UI");
+    if (std::fabs(p.buf_delay_s) > p.ui_s / 4) return fail("buf_delay_s", "a delay beyond a quarter UI");
+    if (std::fabs(p.sum_delay_s) > p.ui_s / 4) return fail("sum_delay_s", "a delay beyond a quarter UI");
     // trimo_v and trimx_v (each slicer's own trim transfer) are optional too: absent, the even slicer's trim_v
     // stands for all three, as in the parameter files written before the characterisation measured them
     if (!seen.count("trimo_v")) p.trimo_v = p.trim_v;

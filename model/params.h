@@ -26,6 +26,15 @@ struct Params {
     double buf_k = 0, buf_p_hz = 0;   // ugbuf: buf_k / (1 + s/wp)
     double sum_k = 0, sum_p_hz = 0;   // a summer's main path: sum_k / (1 + s/wp)
 
+    // The stages' excess delay against their fits (the fits take the magnitude only; py/ilink/chaindelay.py), s:
+    // ctle1 and ctle2 by code, ugbuf and the summer. The summer's main path is delayed by their sum at the codes in
+    // use (Chain), so that the sampling phase of the model, the AMI library and the lane is the transistors'.
+    // Optional as a group (files written before they were measured): absent, no delay (have_chain_delay false,
+    // and rx_stateye prints chain_delay_counted = 0); given in part, the file is refused.
+    std::vector<double> ctle1_delay_s, ctle2_delay_s;
+    double buf_delay_s = 0, sum_delay_s = 0;
+    bool have_chain_delay = false;
+
     std::vector<double> os_v;    // 128: offset at the summer input per os code, V
     std::vector<double> tap_v;   // 64: h1 at the summer output per tap code, V (positive: a previous 1 lowers it)
     std::vector<double> trim_v;  // 64: slicer threshold shift at d per trim code, V (the even slicer's)

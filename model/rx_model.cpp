@@ -82,10 +82,42 @@ void Chain::set(const Params& p, const Codes& c, double dt) {
     pole(s[4], p.buf_k, p.buf_p_hz, dt);
     pole(s[5], p.sum_k, p.sum_p_hz, dt);
     os_in = p.os_v[c.os];
+    // the excess delay of the transistors' stages against their fits (params.h), at these codes
+    double d = p.ctle1_delay_s.size() == 64 && p.ctle2_delay_s.size() == 64
+                   ? p.ctle1_delay_s[c1] + p.ctle2_delay_s[c2] + p.buf_delay_s + p.sum_delay_s : 0.0;
+    set_delay(*this, d, dt);
+}
+
+// The delay line: a negative sum (an advance, which a causal line can't make) counts as 0. When the codes change
+// the line keeps the outputs it holds (a longer line starts its new places at the latest output).
+void set_delay(Chain& ch, double delay_s, double dt) {
+    ch.delay_s = std::max(0.0, delay_s);
+    double steps = ch.delay_s / dt;
+    size_t i0 = static_cast<size_t>(std::floor(steps));
+    double frac = steps - i0;
+    if (ch.delay_s == 0) {
+        ch.line_.clear();
+        ch.head_ = ch.i0_ = 0;
+        ch.frac_ = 0;
+        return;
+    }
+    size_t n = i0 + 2;
+    if (ch.line_.size() != n) {
+        std::vector<double> old = ch.line_;
+        size_t m = old.size();
+        double last = m ? old[ch.head_] : 0.0;
+        ch.line_.assign(n, last);
+        // the newest outputs kept in order, newest at head 0
+        for (size_t i = 0; i < std::min(m, n); ++i) ch.line_[(n - i) % n] = old[(ch.head_ + m - i) % m];
+        ch.head_ = 0;
+    }
+    ch.i0_ = i0;
+    ch.frac_ = frac;
 }
 
 void Chain::reset() {
     for (auto& x : s) x.x1 = x.y1 = 0;
+    std::fill(line_.begin(), line_.end(), 0.0);
 }
 
 // ---- The channel -----------------------------------------------------------------------------------------

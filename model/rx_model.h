@@ -34,10 +34,16 @@ struct Section {
     }
 };
 
-// The linear chain pads -> ctle1 -> ctle2 -> ugbuf (+ os_dac + buffer offset) -> summer's main path.
+// The linear chain pads -> ctle1 -> ctle2 -> ugbuf (+ os_dac + buffer offset) -> summer's main path -> the
+// chain's excess delay (a delay line of delay_s = ctle1_delay_s[c1] + ctle2_delay_s[c2] + buf_delay_s +
+// sum_delay_s, 0 when that sum is negative, linear interpolation between steps). The delay is part of the chain,
+// so every user of the chain (the DPI model, rx_stateye's pulses and sampling phase, the AMI library's Init and
+// GetWave) takes the same delayed main path: one sampling phase, the transistors', for the model, the AMI and
+// the lane's clocks (which take the model bench's sample_phase_ps).
 struct Chain {
     Section s[6];
     double os_in = 0;   // os_v[os] + off_buf_v, added at the summer input (ugbuf output)
+    double delay_s = 0; // the chain's excess delay at the codes set, s
     void set(const Params& p, const Codes& c, double dt);   // coefficients for these codes; states kept
     void reset();
     double step(double v_pad) {
@@ -46,9 +52,22 @@ struct Chain {
         x = s[2].step(x);                 // ctle2: k2 (1 + s/wz2) / (1 + s/wp21)
         x = s[3].step(x);                 //        1 / (1 + s/wp22)
         x = s[4].step(x);                 // ugbuf: buf_k / (1 + s/wbuf)
-        return s[5].step(x + os_in);      // summer main path: sum_k / (1 + s/wsum)
+        double y = s[5].step(x + os_in);  // summer main path: sum_k / (1 + s/wsum)
+        if (line_.size() < 2) return y;   // no delay
+        head_ = (head_ + 1) % line_.size();
+        line_[head_] = y;                 // line_[head_ - i] is the output i steps ago
+        size_t n = line_.size();
+        return line_[(head_ + n - i0_) % n] * (1 - frac_) + line_[(head_ + n - i0_ - 1) % n] * frac_;
     }
+private:
+    std::vector<double> line_;            // the last i0_ + 2 main-path outputs (empty: no delay)
+    size_t head_ = 0, i0_ = 0;            // delay_s / dt = i0_ + frac_
+    double frac_ = 0;
+    friend void set_delay(Chain& ch, double delay_s, double dt);
 };
+
+// Sets the chain's delay line to delay_s (s, 0 when negative) at step dt (Chain::set calls it with the codes' sum).
+void set_delay(Chain& ch, double delay_s, double dt);
 
 // The pulse response of the chain (no offsets) at step dt for a one-UI pulse of amplitude tx_amp_v on the
 // victim (fext = false) or the aggressor (fext = true) delayed by `delay_s`, n samples from the pulse's start.

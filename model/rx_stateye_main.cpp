@@ -148,5 +148,14 @@ int main(int argc, char** argv) {
     std::printf("slicer_noise_counted = %d\n", p.have_slicer_noise ? 1 : 0);
     std::printf("noise_at_slicer_v_rms = %.4g\n", in.noise_rms);
     std::printf("assumed_jitter_s_rms = %.4g\n", p.jitter_rms_s);
+    // the chain's excess delay at these codes (the summer's main path delayed by it: sample_phase_ps includes it)
+    rx::Chain ch;
+    ch.set(p, c, in.dt);
+    std::printf("# the chain's excess delay against its fits at codes %d/%d: %.2f ps (%s); the pulses, the main "
+                "cursor and sample_phase_ps include it\n", c1, c2, ch.delay_s * 1e12,
+                p.have_chain_delay ? "the parameter file's ctle1_delay_s, ctle2_delay_s, buf_delay_s, sum_delay_s"
+                                   : "no chain delays in the parameter file: none counted");
+    std::printf("chain_delay_ps = %.3f\n", ch.delay_s * 1e12);
+    std::printf("chain_delay_counted = %d\n", p.have_chain_delay ? 1 : 0);
     return 0;
 }

@@ -145,6 +145,50 @@ int main() {
         bad.replace(bad.find("e_pos = 0\n"), 10, "");
         CHECK(!rx::parse_params(bad, "bad", p, err) && err.find("e_pos") != std::string::npos, "a missing key is refused");
     }
+    // The chain's excess delay: a 7.3 ps delay (2.336 steps of UI/32) moves the chain's pulse by that much (its
+    // 50 % crossing), the sampling phase with it; a negative sum counts as 0; given in part, the file is refused.
+    {
+        rx::Params p;
+        std::string err, t = flat_text();
+        // a smooth pulse (ugbuf's and the summer's poles at 8 GHz), so that the line's linear interpolation is close to exact
+        t.replace(t.find("sum_p_hz = 1e15"), 15, "sum_p_hz = 8e9");
+        t.replace(t.find("buf_p_hz = 1e15"), 15, "buf_p_hz = 8e9");
+        rx::parse_params(t, "flat", p, err);
+        CHECK(!p.have_chain_delay, "no chain delays in the file: none counted");
+        std::string td = t + "ctle1_delay_s = " + list(64, 2e-12) + "\nctle2_delay_s = " + list(64, 3e-12) +
+                         "\nbuf_delay_s = 1e-12\nsum_delay_s = 1.3e-12\n";
+        rx::Params pd;
+        bool ok = rx::parse_params(td, "delayed", pd, err);
+        CHECK(ok && pd.have_chain_delay, "the four chain delays parse");
+        rx::Codes c;
+        double dt = 1e-10 / 32;
+        size_t n = 200;
+        auto y0 = rx::chain_pulse(p, c, dt, false, 0.0, n);
+        auto y1 = rx::chain_pulse(pd, c, dt, false, 0.0, n);
+        auto rise = [&](const std::vector<double>& y) {   // the first 50 % crossing of the rising edge
+            double half = 0.5 * *std::max_element(y.begin(), y.end());
+            for (size_t i = 1; i < y.size(); ++i)
+                if (y[i - 1] < half && y[i] >= half) return (i - 1 + (half - y[i - 1]) / (y[i] - y[i - 1])) * dt;
+            return -1.0;
+        };
+        double shift = rise(y1) - rise(y0);
+        CHECK(std::fabs(shift - 7.3e-12) < 0.15e-12, "a 7.3 ps chain delay moves the pulse by 7.3 ps (not 0, not its sign)");
+        double tc = rx::cursor_time(pd, c, dt / 4) - rx::cursor_time(p, c, dt / 4);   // at the statistical eye's step
+        CHECK(std::fabs(tc - 7.3e-12) < 0.3e-12, "and the main cursor's instant with it");
+        std::string tn = t + "ctle1_delay_s = " + list(64, -2e-12) + "\nctle2_delay_s = " + list(64, -3e-12) +
+                         "\nbuf_delay_s = 1e-12\nsum_delay_s = 1.3e-12\n";
+        rx::parse_params(tn, "advance", pd, err);
+        rx::Chain ch;
+        ch.set(pd, c, dt);
+        CHECK(ch.delay_s == 0, "a negative sum (an advance) counts as 0");
+        std::string part = t + "ctle1_delay_s = " + list(64, 2e-12) + "\nbuf_delay_s = 1e-12\nsum_delay_s = 1e-12\n";
+        CHECK(!rx::parse_params(part, "part", pd, err) && err.find("ctle2_delay_s") != std::string::npos,
+              "the chain delays given in part are refused");
+        std::string big = t + "ctle1_delay_s = " + list(64, 30e-12) + "\nctle2_delay_s = " + list(64, 0) +
+                          "\nbuf_delay_s = 0\nsum_delay_s = 0\n";
+        CHECK(!rx::parse_params(big, "big", pd, err) && err.find("ctle1_delay_s") != std::string::npos,
+              "a stage delay beyond a quarter UI is refused");
+    }
     std::printf("%s: %d failure(s)\n", failures ? "FAIL" : "PASS", failures);
     return failures ? 1 : 0;
 }

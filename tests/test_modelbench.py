@@ -66,3 +66,36 @@ def test_stateye_args_rs_and_cs_in_order():
                  "--trimo": "31", "--trimx": "29"}
     with pytest.raises(mb.BenchError):
         mb.stateye_args({k: v for k, v in CODES.items() if k != "tap"})
+
+
+# ---- the chain's excess delay that rx_stateye counted ----------------------------------------------------------
+def delay_params():
+    c1 = [1e-12 + 0.01e-12 * i for i in range(64)]
+    c2 = [2e-12 - 0.02e-12 * i for i in range(64)]
+    return {"ctle1_delay_s": c1, "ctle2_delay_s": c2, "buf_delay_s": 0.25e-12, "sum_delay_s": 0.5e-12}
+
+
+def test_chain_delay_is_the_files_sum_at_the_codes():
+    # CODES: ctle1 2 + 8*7 = 58, ctle2 3 + 8*5 = 43
+    want = (1e-12 + 0.58e-12) + (2e-12 - 0.86e-12) + 0.75e-12
+    f = {"chain_delay_counted": "1", "chain_delay_ps": "%.3f" % (want * 1e12)}
+    assert mb.chain_delay(f, CODES, delay_params()) == pytest.approx(want * 1e12, abs=1e-3)
+    # the sum at the stages' codes swapped (43 into ctle1, 58 into ctle2) is another figure: refused
+    swapped = (1e-12 + 0.43e-12) + (2e-12 - 1.16e-12) + 0.75e-12
+    with pytest.raises(mb.BenchError, match="not the parameter file"):
+        mb.chain_delay({"chain_delay_counted": "1", "chain_delay_ps": "%.3f" % (swapped * 1e12)}, CODES,
+                       delay_params())
+
+
+def test_chain_delay_not_counted_or_garbled_fails():
+    good = {"chain_delay_counted": "1", "chain_delay_ps": "2.470"}
+    for bad in ({"chain_delay_counted": "0", "chain_delay_ps": "0.000"}, {"chain_delay_ps": "2.470"},
+                {"chain_delay_counted": "1"}, {"chain_delay_counted": "1", "chain_delay_ps": "nan"}):
+        with pytest.raises(mb.BenchError):
+            mb.chain_delay(bad, CODES, delay_params())
+    p = delay_params()
+    del p["sum_delay_s"]
+    with pytest.raises(mb.BenchError, match="sum_delay_s"):
+        mb.chain_delay(good, CODES, p)
+    with pytest.raises(mb.BenchError, match="c2cs"):
+        mb.chain_delay(good, {k: v for k, v in CODES.items() if k != "c2cs"}, delay_params())

@@ -31,6 +31,7 @@ KEYS = {
     "ctle1_k": 64, "ctle1_z_hz": 64, "ctle1_p1_hz": 64, "ctle1_p2_hz": 64, "ctle1_fit_err_db": 64,
     "ctle2_k": 64, "ctle2_z_hz": 64, "ctle2_p1_hz": 64, "ctle2_p2_hz": 64, "ctle2_fit_err_db": 64,
     "buf_k": 0, "buf_p_hz": 0, "sum_k": 0, "sum_p_hz": 0,
+    "ctle1_delay_s": 64, "ctle2_delay_s": 64, "buf_delay_s": 0, "sum_delay_s": 0,
     "os_v": 128, "tap_v": 64, "trim_v": 64, "trimo_v": 64, "trimx_v": 64, "lvl_v": 64,
     "slicer_sens_v": 0, "slicer_ckq_s": 0, "slicer_tau_s": 0, "dfe_loop_s": 0,
     "noise_in_v_rms": 0, "jitter_rms_s": 0,
@@ -40,6 +41,9 @@ KEYS = {
 ORDER = list(KEYS)
 # keys that a file may leave out on reading (write_params writes every key): key -> the key that stands for it
 OPTIONAL = {"trimo_v": "trim_v", "trimx_v": "trim_v"}
+# the chain's excess delays (py/ilink/chaindelay.py) may be absent from a file written before they were measured:
+# read_params then leaves them out of its dict (nothing stands for them; the model counts no delay and says so)
+ABSENT_OK = ("ctle1_delay_s", "ctle2_delay_s", "buf_delay_s", "sum_delay_s")
 
 
 def environment():
@@ -308,9 +312,11 @@ def read_params(path):
     for k, instead in OPTIONAL.items():
         if k not in out and instead in out:
             out[k] = out[instead].copy()
-    missing = [k for k in KEYS if k not in out]
+    missing = [k for k in KEYS if k not in out and k not in ABSENT_OK]
     if missing:
         raise ValueError("%s: missing %s" % (path, ", ".join(missing)))
+    if 0 < sum(k in out for k in ABSENT_OK) < len(ABSENT_OK):
+        raise ValueError("%s: the chain's delays are given in part (%s): all or none" % (path, ", ".join(ABSENT_OK)))
     if out["pulse_victim_v"].size != out["pulse_fext_v"].size:
         raise ValueError("%s: pulse_victim_v and pulse_fext_v differ in length" % path)
     return out

@@ -8,6 +8,10 @@
 - ``training_lines(tr)``: what the bench prints for it, in order.
 - ``stateye_args(codes)``: rx_stateye's code options; a CTLE stage's code is rs + 8 * cs (the parameter file's
   lists are indexed so: the characterisation's ac deck sets rs = code mod 8, cs = code div 8).
+- ``chain_delay(figs, codes, params)``: rx_stateye's chain_delay_ps, checked: counted (the characterisation's
+  parameter file gives the chain's excess delays, py/ilink/chaindelay.py), a number, and the sum of the file's
+  four delays at the codes (chaindelay.model_delay) within 0.01 ps. The model's pulse carries that delay, so
+  sample_phase_ps (the lane's clocks, the AMI's GetWave) is the transistors' phase: one phase for all three.
 """
 
 import re
@@ -77,3 +81,26 @@ def stateye_args(codes):
     for bus in ("tap", "lvl", "os", "trime", "trimo", "trimx"):
         args += ["--%s" % bus, str(codes[bus])]
     return args
+
+
+def chain_delay(figs, codes, params):
+    """The chain's excess delay (ps) that rx_stateye counted at the codes found; raises BenchError when it counted
+    none (chain_delay_counted not 1: the parameter file has no delays, so the phase would be the fits' alone), when
+    the figure is missing or not a number, or when it is not the parameter file's sum at these codes."""
+    from . import chaindelay
+    counted = number(figs, "chain_delay_counted", "rx_stateye")
+    if counted != 1:
+        raise BenchError("rx_stateye counted no chain delay (chain_delay_counted = %s): the parameter file gives none, "
+                         "so its sampling phase would lack the stages' excess delay" % figs.get("chain_delay_counted"))
+    d_ps = number(figs, "chain_delay_ps", "rx_stateye")
+    for bus in ("c1rs", "c1cs", "c2rs", "c2cs"):
+        if bus not in codes:
+            raise BenchError("chain delay: no code for %s" % bus)
+    try:
+        want = chaindelay.model_delay(params, codes["c1rs"] + 8 * codes["c1cs"], codes["c2rs"] + 8 * codes["c2cs"])
+    except ValueError as exc:
+        raise BenchError("chain delay: %s" % exc) from None
+    if abs(d_ps - want * 1e12) > 0.01:
+        raise BenchError("rx_stateye's chain_delay_ps %.3f is not the parameter file's %.3f ps at these codes"
+                         % (d_ps, want * 1e12))
+    return d_ps

@@ -27,7 +27,8 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
   Prints `agg_bit_phase`, `agg_edge_offset_ps`, `width_even_1e12_ui`, `width_odd_1e12_ui`,
   `margin_1e12_ui`, `sample_phase_ps`, `eye_height_1e12_mv`, `best_phase_ps`, `eye_height_best_1e12_mv`,
   `eye_height_pd_mv`, `h1_mv`, `assumed_noise_v_rms`, `assumed_slicer_noise_v_rms`, `slicer_noise_counted`,
-  `noise_at_slicer_v_rms`, `assumed_jitter_s_rms`, a comment line with the victim's cursors at the summer and
+  `noise_at_slicer_v_rms`, `assumed_jitter_s_rms`, `chain_delay_ps` and `chain_delay_counted` (the chain's excess
+  delay at the codes, in every figure above), a comment line with the victim's cursors at the summer and
   one that names the noise and jitter behind its figures. About 2.5 s.
 - `model/build/rx_run PARAMS SEED NWORDS [--codes c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl] [--idle]
   [--offset WHICH VOLTS] [--trace FILE]`: `bit_offset`, `sample_time_s`, then `word = I q = 0x.. e = 0x..`
@@ -38,7 +39,7 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
 Plain text, `key = value` lines; a value is one number, a word, or numbers separated by spaces; `#` starts a
 comment, and the leading comment lines name the run that wrote it (`# run:`, `# corner:`, `# commit:`).
 Units SI. A stage code is `rs + 8*cs`. The reader refuses, with a message naming the file, the line and the
-key: an unknown key, a missing key (but `slicer_noise_v_rms`, `trimo_v`, `trimx_v`), a key given twice, a list of the wrong length (64 or 128 where fixed; the
+key: an unknown key, a missing key (but `slicer_noise_v_rms`, `trimo_v`, `trimx_v` and the four chain delays together), a key given twice, a list of the wrong length (64 or 128 where fixed; the
 two pulse lists at least 2 long and equally long), a non-number, a value out of its range (gains, corner
 frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 0; `e_pos` even, 0 to 30;
 `pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI).
@@ -54,6 +55,7 @@ frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 
 | `ctle1_fit_err_db`, `ctle2_fit_err_db` | read and checked, not used (the fit's quality, for the report) |
 | `buf_k`, `buf_p_hz` | ugbuf: `buf_k / (1 + s/wb)` |
 | `sum_k`, `sum_p_hz` | a summer's main path: `sum_k / (1 + s/ws)`; `sum_k` also refers the summer-input offsets and noise to the slicer |
+| `ctle1_delay_s`, `ctle2_delay_s` (64 each), `buf_delay_s`, `sum_delay_s` | optional as a group (all four or none): each stage's excess delay against its fit (the fits take the magnitude only), the group delay of the measured AC over the fit's over 1 to 5 GHz (`py/ilink/chaindelay.py`); the summer's main path is delayed by `ctle1_delay_s[c1] + ctle2_delay_s[c2] + buf_delay_s + sum_delay_s` (0 when negative), so the pulses, the main cursor and `sample_phase_ps` carry it. Absent, no delay, and rx_stateye prints `chain_delay_counted = 0`; each value within a quarter UI |
 | `os_v` | added at the summer input per os code |
 | `tap_v` | h1 at the summer output per tap code |
 | `trim_v` | the even slicer's threshold per its trim code (a shift from its mid code's) |
@@ -91,7 +93,12 @@ and does nothing (`rx_model_word` returns zeros).
   `a_k` the victim's bits (+-1), `b_k` the aggressor's shifted by `agg_bit_phase` bits, both 0 in idle.
 - ctle1 (`ctle1_*[c1rs + 8 c1cs]`) and ctle2 (`ctle2_*[c2rs + 8 c2cs]`): `H(s) = k (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))`.
 - ugbuf: `buf_k / (1 + s/wb)`; summer input `u = ugbuf out + os_v[os] + off_buf_v`.
-- Summer main path: `y_main = sum_k / (1 + s/ws) u`, the same for both summers.
+- Summer main path: `y_main = sum_k / (1 + s/ws) u`, the same for both summers, delayed by the chain's excess delay
+  `ctle1_delay_s[c1] + ctle2_delay_s[c2] + buf_delay_s + sum_delay_s` (0 when that sum is negative; a delay line at
+  the model's step, linear interpolation between steps). The delay is part of `Chain`, so the DPI model, rx_stateye
+  and the AMI library (Init's pulses and sampling phase, GetWave's waveform) take the same delayed main path: one
+  sampling phase, the transistors', for the model, the AMI and the lane's clocks (benches/lane.py takes the model
+  bench's `sample_phase_ps`; its clock conversion is unchanged).
 - Summers: `y_e(t) = y_main(t) - tap_v[tap] g_odd(t)`, `y_o(t) = y_main(t) - tap_v[tap] g_even(t)`; `g` a
   slicer's output (-1..+1), which after a decision `d` at clock edge `t_c` moves from its value `g0` as
   `g(t) = d + (g0 - d) exp(-(t - t_c - ckq) / tau_fb)` for `t > t_c + ckq`.
@@ -134,8 +141,11 @@ printed. Because the aggressor's bits are independent of the victim's, a whole-b
 eye: both bit phases give the same figures and the tie is printed as 0.
 
 ## Tests
-- `make -C model selftest`: 11 checks (bilinear DC gain, a stage at 5 GHz against `|H(jw)|`, the summer's pole,
-  PRBS7/PRBS9, an ideal channel gives the PRBS back in q and e, garbled text refused).
+- `make -C model selftest`: 18 checks (bilinear DC gain, a stage at 5 GHz against `|H(jw)|`, the summer's pole,
+  PRBS7/PRBS9, an ideal channel gives the PRBS back in q and e, garbled text refused; the chain's delay: a 7.3 ps
+  delay moves the pulse's edge and its main cursor by 7.3 ps, a negative sum counts as 0, the delays given in part
+  or beyond a quarter UI refused). `tests/test_chaindelay.py`: the measurement's known answers and rx_stateye's
+  sampling phase moving by the delay at the codes (each stage's list read at its own code).
 - `.venv/bin/python -m pytest -q tests/test_model.py`: an ideal channel and flat stages give the PRBS7 back
   (and the words read with q31 earliest do not); `e[k]` is bit `8k + e_pos` for e_pos 0, 2, 6, 10 (the other order
   and a neighbouring bit are caught); the error slicer's level sign; twice `tap_v` changes the summer by twice,
