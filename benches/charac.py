@@ -1513,6 +1513,15 @@ def main():
         for n in notes:
             print("#", n)
         return 0
+    try:
+        # the chain's excess delay against the fits, from the ac and noise decks' AC (py/ilink/chaindelay.py)
+        from ilink import chaindelay
+        delays, delay_note = chaindelay.from_run(rd, vals)
+    except ValueError as exc:
+        print("charac: FAILED: %s" % exc, file=sys.stderr)
+        return 1
+    vals.update(delays)
+    notes.append(delay_note)
     out = args.out or os.path.join(rd, "params.txt")
     try:
         charac.write_params(out, env, vals, notes, timings, time.time() - t0, run_cmd=args.run_cmd, cpu_s=cpu_s,
