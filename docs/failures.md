@@ -1758,3 +1758,71 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   sized for its own preamplifier (its current as an instance parameter), or the level DAC's code taking the
   error slicer's offset during the offset phase. The other 26 samples trim to 0.66 to 2.49 mV. Attempt 3 of
   the row, not met.
+
+## The error slicer's disagreements at the lane's start, not its sampling instant
+- Read: the saved waveforms of the clean-clone run at 9b2d03f (all four corners, both segments; analog.txt and
+  digital.txt, schematic), by benches/lane.py's own readers and py/ilink/lanebench.py analyse_analog (the error
+  check as the bench makes it, the error threshold from the corner's parameter file) in a script outside the
+  project, read-only.
+- Supposed: the slicers sample 15 to 25 ps before the eye's centre, on the summer's rising slope, and the error
+  slicer samples a few ps later than the even slicer, so it sees a higher value.
+- Seen, the eye's centre: the even summer's widest opening (the highest h) lies 3 to 7 ps after the lane's even
+  instants (tt 5 / 6, ss_hot 5 / 4, ss_cold 4 / 3, ff_cold 7 / 23 ps in segments 0 / 1; ff_cold's segment 1 a flat
+  top), the centre of its open width 2.4 to 9.7 ps after them (tt 8.5 / 9.7, ss_hot 3.3 / 2.4, ss_cold 6.5 /
+  7.6, ff_cold 8.4 / 9.2). With the even instants' own error against the model's phase (lane_phase_error_ps
+  +0.14, +3.32, +1.78, -1.79: CK_PATH_PS is the tt figure), the width's centre lies 5.7 to 9.8 ps after the
+  model's sampling phase, not 15 to 25 ps.
+- Seen, the disagreements (14 of 200 clear decisions over the four corners): 13 are e = 1 with the even summer
+  20 to 58 mV under the threshold, 1 is e = 0 at 57 mV over it (ff_cold). At the instant the summer rises at
+  0.03 to 1.5 mV/ps (so on a rising slope), but within +-40 ps of the instant it never reaches the threshold
+  (its peak there 12 to 55 mV under it): no later sampling instant gives those decisions. Judged with the
+  summer's value 10, 20 or 30 ps later the disagreements are 15, 17, 21 (14 at the instant), earlier 14, 22, 23.
+  So the error slicer's sampling instant is not the cause.
+- Seen, the cause's signature: 12 of the 14 lie between 14.4 and 24.9 ns (the eye window starts at 13 ns, the
+  reset is released at 10 ns), in both segments of every corner but ff_cold, whose data differ: the error
+  slicer's threshold settles after the start. Per 3 ns the decisions bound the error slicer's own threshold
+  against the model's (under the lowest summer sample decided 1, over the highest decided 0): at ss_cold and
+  ss_hot in every 3 ns until 27 ns some e = 1 lies 8 to 58 mV under the model's threshold (the e = 0 there 290
+  to 430 mV under it), at tt until 24 ns; from 27 ns (tt 24 ns) the bounds hold the model's threshold within
+  about -20 .. +20 mV to the window's end (45 ns); at ff_cold from 15 ns. Over
+  26 to 47 ns 2 of 129 clear decisions disagree (the two at ff_cold, one of them e = 1 with the summer 490 mV
+  under the threshold at 36.0 ns: not a threshold's doing either).
+- Not found here: what settles (the level DAC's current or the error slicer's preamplifier after the bias's
+  start, or a thermal transient of its 1.6 mA stage); a check would save the error slicer's preamplifier outputs
+  and the level DAC's current in the lane. The agreement after 26 ns meets the 90 % at every corner; the row
+  counts the whole window.
+
+## The model's sampling phase without the stages' excess delay
+- Seen: the CTLE, ugbuf and summer fits take the AC magnitude only (py/ilink/fit.py), so the model's chain has
+  the phase of those minimum-phase forms and not the transistors' delay beyond it; the lane's summers open widest
+  after the model's phase (the entry above: 5.7 to 9.8 ps for the centre of the width).
+- Measured (the same ac and noise decks' AC, saved in the clean-clone run at 9b2d03f; schematic): the group
+  delay of each stage's measured AC over its fit, 1 to 5 GHz, at the trained codes 57/56: tt ctle1 1.20, ctle2
+  1.74, ugbuf 0.24, summer 0.53 ps (3.04 ps in all); ss_cold 2.36, ss_hot 2.82, ff_cold 3.21 ps in all; over the
+  64 codes ctle1 -0.58 .. 2.72 and ctle2 -0.57 .. 2.57 ps (the four corners); the constant phase under 1.1
+  degrees (a delay, not a polarity). It grows at lower frequencies (tt ctle1 at code 57: 2.21 ps over 0.3 to 1
+  GHz, 1.03 over 2 to 5, 1.63 over 6 to 15). So the stages give about 3 ps of the 6 to 10 ps.
+- Fix: py/ilink/chaindelay.py measures it in the characterisation (benches/charac.py after the decks, from their
+  own tables and fits) and the parameter file carries ctle1_delay_s and ctle2_delay_s (64 codes each),
+  buf_delay_s and sum_delay_s. The model's Chain delays the summer's main path by their sum at the codes in use
+  (0 when negative: at ff_cold codes 0/0 the sum is -0.64 ps), so the DPI model (the training), rx_stateye's
+  pulses and sample_phase_ps, and the AMI library's Init and GetWave all take the one delayed chain, and the lane
+  takes the model bench's sample_phase_ps as before (no change to its clock conversion). The four keys are
+  optional together in the readers (files from before: no delay, rx_stateye prints chain_delay_counted = 0);
+  the model bench fails on a parameter file without them and prints chain_delay_ps, checked against the
+  file's sum at the codes. Tests: tests/test_chaindelay.py (known delays recovered with their sign, the other
+  ratio's sign, a polarity, garbled and missing tables, each stage's list at its own code, rx_stateye's phase
+  moving by the delay), tests/test_modelbench.py, make -C model selftest (18 checks).
+- Run: `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml model --corner tt --out RUNFOLDER` from an export
+  (`git archive`) of 04c3b03, schematic: wall 151 s, CPU 273 s (charac_cpu_s 250.6). The parameter file is the
+  clean-clone run's to every digit but the four new keys; chain_delay_ps 2.731 at the codes found. The training
+  found CTLE 0/7, 0/7 (codes 56/56), os 63, tap 36, trims 31 / 31 / 32, lvl 57 (was 57/56, tap 33, lvl 55; the
+  training samples at the delayed main cursor), train_us 6.534 (7.565 in the clean-clone run's model bench at
+  tt), margin_1e12_ui 0.4922 (0.5156), sample_phase_ps 346.09 (337.89), eye_height_1e12_mv
+  81.50 (136.71), agg_edge_offset_ps 50 (87.5).
+- The height's fall is the aggressor grid's, not the delay's: rx_stateye on that parameter file without the
+  delays at the new codes gives 130.48 mV at edge 93.75 ps with 16 edges, but 91.77 mV (edge 40.6 ps) with 32
+  and 82.92 mV (48.4 ps) with 64; with the delays 81.50 mV at 50 ps for 16, 32 and 64 edges. A delay of 4 model
+  steps (3.125 ps) moves sample_phase_ps by exactly 3.125 ps and nothing else. So the 16-edge sweep of the
+  statistical eye can miss the worst aggressor edge by 50 mV of height (eye_height_1e12_mv is a stretch row's
+  estimate; the margin is the same 0.4922 UI at 16, 32 and 64 edges): not changed here.
