@@ -10,8 +10,10 @@
 # .nodeset), then benches/offset.sp; the pass is chosen by -D offset_pass=N, the clock level by
 # -D offset_ck=0|1, the loop's part by -D loop_part=1|2|3.
 # A pass whose transient's time step collapsed ("timestep too small") runs once more with another step
-# limit and solver (-D offset_robust=1); offset_retries counts those reruns. Prints the figures as
-# `name = value`; exits non-zero when any run fails, a retried one included.
+# limit and solver (-D offset_robust=1); offset_retries counts those reruns. A rerun pass prints only
+# its own outcome (the first try's messages stay in NAME.trap.txt and NAME.trap.log, and are printed
+# only when the rerun fails as well). Prints the figures as `name = value`; exits non-zero when any
+# run fails, a retried one included.
 set -euo pipefail
 ROOT=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
@@ -51,14 +53,20 @@ run() {  # run NAME ARGS...: one pass; a transient (settle*, loop*) whose time s
     ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
     bad=$(bad_lines "$name.log")
     if [ $robust = 0 ] && [ "$retry" = 1 ] && grep -qi 'timestep too small' "$name.log"; then
-      echo "offset: $name: time step too small; run again with a 20 ps step limit (the first log is $name.trap.log):" >&2
-      echo "$bad" | head -3 >&2
+      # the first try's messages go to $name.trap.txt, not to the output: only the pass whose figures
+      # are used speaks there (signoff reads a simulator message in the output as the run's failure);
+      # they are printed after all if the rerun fails too
+      echo "$bad" > "$name.trap.txt"
       mv "$name.log" "$name.trap.log"
       robust=1; retries=$((retries + 1))
       continue
     fi
     break
   done
+  if [ $robust = 1 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
+    echo "offset: $name failed at both tries; the first try (log $name.trap.log) reported:" >&2
+    head -3 "$name.trap.txt" >&2
+  fi
   if [ $rc != 0 ]; then
     echo "offset: ngspice $name failed (exit $rc):" >&2; tail -25 "$name.log" >&2; exit 1
   fi
@@ -68,7 +76,11 @@ run() {  # run NAME ARGS...: one pass; a transient (settle*, loop*) whose time s
     exit 1
   fi
   grep -qx 'DONE' "$name.log" || { echo "offset: $name did not reach its end" >&2; tail -25 "$name.log" >&2; exit 1; }
-  echo "offset: $name took $((SECONDS - t0)) s" >&2
+  if [ $robust = 1 ]; then
+    echo "offset: $name took $((SECONDS - t0)) s (its second try, -D offset_robust=1; the first is $name.trap.log)" >&2
+  else
+    echo "offset: $name took $((SECONDS - t0)) s" >&2
+  fi
 }
 
 fig() {  # fig LOG NAME: the value printed as `NAME = value`, or fail

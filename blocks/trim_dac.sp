@@ -22,6 +22,29 @@
 *   the trim adds to lvl_dac's 0.70 mA on the same loads: with both at their end codes the
 *   same way the preamplifier's weak side keeps (ipre - I)/2, about 0.065 mA of its 0.9 mA
 *   tail at tt (0.08 mA with the old trim range; an estimate, not simulated).
+* Instance parameter: ifs, the full-scale steered current (default 90 uA: the even and odd slicers'
+*   trims, xtre and xtro in parents/dfe.sp, are the design above). The error slicer's instance (xtrx)
+*   sets ifs = 160u. Why: its preamplifier (1.6 mA, rdg 300 ohm, rlp 120 ohm, for the level DAC,
+*   blocks/slicer.sp) moves its threshold by rdg + 2 Vt/ipre = 332 ohm a uA at tt (350 ohm on a data
+*   slicer), so 90 uA reached only about +-30 mV at the summer, +-63 mV at the pads (1.99 mV a code
+*   at the pads, fitted over the 27 samples that did not rail in the clean-clone sign-off run at
+*   9b2d03f, tt, schematic). And its own offset is larger: what its trim has to take (its pretrim
+*   offset less the os correction and the even slicer's residual) spread -82.0 to +73.6 mV at the
+*   pads over the 29 samples of that run with figures, -9.3 mV mean, 33.2 mV sigma; samples 19 and 28
+*   railed at code 0 and 63 and trimmed to 20.8 and 12.0 mV. (A likely reason, not measured: the
+*   master's own input-pair offset reaches the summer divided by the preamplifier's gain, about 0.33
+*   here against 0.52 on a data slicer.) The range asked for: the mean plus 3 sigma, about 109 mV at
+*   the pads, and at least 1.3 times the worst sample; ifs = 90 uA * 110/63 = about 157 uA, taken as
+*   160 uA (iu = 2.5 uA). The block bench (benches/blocks/trim_dac.sp, instance x, into the error
+*   slicer with lvl_dac at mid code) reads -61.0 to +57.3 mV at the slicer's input at tt (-53.5 to
+*   +49.6 mV at ss_cold, the smallest; -66.0 to +62.3 mV at ff_cold), so about -113 to +106 mV at the
+*   pads at tt: 1.38 times sample 19's -82 mV and 1.44 times sample 28's +73.6 mV (about -99 to
+*   +92 mV at ss_cold). A step is about 3.5 mV at the pads, so the loop's end code (within a code of
+*   the best) leaves at most about 1.5 steps, 5.3 mV, under the 6 mV asked for. Every size that follows from iu scales
+*   with it (lu and ws keep the current density, rref keeps 32 iu), so the design is the same one
+*   at another current. On the error slicer's loads: the level's 0.70 mA and 0.16 mA of trim the
+*   same way leave the preamplifier's weak side (1.6 - 0.86)/2 = 0.37 mA (0.41 mA with the old
+*   trim), and the loads carry at most about 2.7 mA, 0.32 V below vcc (an estimate from the currents).
 *
 * Topology: 64 units of Iu = 1.40625 uA, each always on; the code steers each unit to it_p or
 *   it_n, so I(it_p) + I(it_n) = 64 Iu = 90 uA at every code. Segmented:
@@ -63,12 +86,13 @@
 *   below the lowest load node (Vbc < 0: forward active).
 *   rbl (100 kohm rhigh) from each emitter node to vss holds that node below 1.3 V while its
 *   side carries no steered current (code 0 or 63, or at power-up before vbn is up).
-* Current: 90 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
-*   and 45 uA reference from vcc; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
+* Current: 90 uA steered (ifs; 160 uA on the error slicer) plus about 24 uA of bleed, both from the
+*   load nodes; 100 uA divider and 45 uA reference (ifs / 2; 80 uA on the error slicer) from vcc; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
 *   the drivers' switching. The wider range costs 45 uA from vcc a DAC (0.11 mW).
 * Swing: none of its own; the outputs are current sinks into the slicer's master nodes.
 * Sizes:
-*   iu = 1.40625 uA = 90 uA / 64 (the range above).
+*   iu = ifs / 64 = 1.40625 uA at the default 90 uA (the range above); 2.5 uA at 160 uA, where lu is
+*     1.875u, ws 1.33u and rref 25.1 kohm by the same formulas.
 *   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 3.33u: the current density of
 *     lvl_dac's unit (about 0.49 V of Vgs at tt). Its mismatch does not matter here: with
 *     mismatch in trim_dac alone the offset at mid code was under 0.7 mV at the pads (l = 5u,
@@ -83,9 +107,9 @@
 *   Resistor fits (kit, tt): rppd w=0.5u R = 140.2 + 507.8*l[um]; rhigh w=0.5u R = 321 +
 *   3238*l[um]; cap_cmim about 1.5 fF/um^2.
 * Estimated wire loads: 5 fF on each emitter node (cw_sp, cw_sn).
-.subckt trim_dac d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
-* unit current: 90 uA / 64 (the range, see Sizes)
-.param iu = 1.40625u
+.subckt trim_dac d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss params: ifs=90u
+* unit current: ifs / 64 (the range, see Sizes and Instance parameter): 1.40625 uA at the default 90 uA
+.param iu = {ifs/64}
 * reference: R = (2.5 - 0.49)/(32*iu) = 44.7 kohm (0.49 V: Vgs of the mirror at tt); l = (R - 140.2)/507.8 um
 .param lref = {((2.5 - 0.49)/(32*iu) - 140.2)/507.8*1e-6}
 * unit source length: 1u * 4.6875u / iu (lvl_dac's current density), 3.33 um

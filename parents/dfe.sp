@@ -32,7 +32,7 @@ xslx se_p se_n ck_p ck_n dx_p dx_n itx_p itx_n vb vcc vss slicer rdg=300 rlp=120
 xdyo so_p so_n vb vcc vss epre_dummy
 xtre trime0 trime1 trime2 trime3 trime4 trime5 ite_p ite_n vb vddl vcc vss trim_dac
 xtro trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 ito_p ito_n vb vddl vcc vss trim_dac
-xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 itx_p itx_n vb vddl vcc vss trim_dac
+xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 itx_p itx_n vb vddl vcc vss trim_dac ifs=160u
 xlvl lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 itx_p itx_n vb vddl vcc vss lvl_dac
 * estimated wire loads between blocks
 cw_de_p de_p vss 18f

@@ -26,7 +26,6 @@ while i < len(args):
     else:
         i += 1
 fig = dict(os.environ.get("STANDIN_FIGS", "") and (kv.split(":") for kv in os.environ["STANDIN_FIGS"].split(",")))
-drop = os.environ.get("STANDIN_DROP", "")
 fail = os.environ.get("STANDIN_FAIL", "")
 p, ck, part = d.get("offset_pass"), d.get("offset_ck"), d.get("loop_part", "")
 tag = "p%s_ck%s%s" % (p, ck, ("_part" + part) if part else "")
@@ -38,8 +37,14 @@ if tag == fail:
 if tag == os.environ.get("STANDIN_TSTEP") and d.get("offset_robust") == "0":
     print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in")
     sys.exit(1)
+if tag == os.environ.get("STANDIN_TSTEP_BOTH"):
+    print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in, try %s" % d.get("offset_robust"))
+    sys.exit(1)
+if tag == os.environ.get("STANDIN_RERUN_DROP") and d.get("offset_robust") == "1":
+    os.environ["STANDIN_DROP"] = os.environ["STANDIN_RERUN_DROP_NAME"]
 if tag == os.environ.get("STANDIN_TRANOP"):
     print("Note: Transient op started")
+drop = os.environ.get("STANDIN_DROP", "")
 out = {}
 def need(k, v):
     if d.get(k) != v:
@@ -182,3 +187,53 @@ def test_a_transient_pass_is_rerun_once_an_operating_point_pass_is_not(tmp_path)
     r, figs, calls = _run(tmp_path / "b" if (tmp_path / "b").mkdir() is None else tmp_path, STANDIN_TSTEP="p4_ck1")
     assert r.returncode != 0 and "trimmed_mv" not in figs
     assert sum(c.startswith("p4_ck1 ") for c in calls) == 1
+
+
+# what a simulator's failure looks like in the bench's output (signoff takes such a line as the run's failure)
+SIM_MESSAGE = ("timestep too small", "time step too small", "doanalyses", "trouble with")
+
+
+def _sim_messages(r):
+    return [line for line in (r.stdout + r.stderr).splitlines() if any(m in line.lower() for m in SIM_MESSAGE)]
+
+
+def test_a_rerun_pass_prints_only_its_own_outcome(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_TSTEP="p1_ck1")
+    assert r.returncode == 0, r.stderr + r.stdout
+    # the rerun's figures are used, and nothing of the first try reaches the output
+    assert figs["offset_retries"] == "1" and float(figs["trimmed_mv"]) == pytest.approx(1.45)
+    assert _sim_messages(r) == []
+    assert "offset: settle1 took" in r.stderr and "second try" in r.stderr
+    assert [c.split()[0] for c in calls].count("p1_ck1") == 2
+    assert "offset_robust=0" in [c for c in calls if c.startswith("p1_ck1 ")][0]
+    assert "offset_robust=1" in [c for c in calls if c.startswith("p1_ck1 ")][1]
+    # the first try is kept beside the run, its message in NAME.trap.txt
+    run = tmp_path / "run"
+    assert "Timestep too small" in (run / "settle1.trap.log").read_text()
+    assert "Timestep too small" in (run / "settle1.trap.txt").read_text()
+    assert "stand-in" not in (run / "settle1.log").read_text()
+
+
+def test_a_pass_without_a_rerun_prints_no_second_try(tmp_path):
+    r, figs, _ = _run(tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert "second try" not in r.stderr and _sim_messages(r) == []
+    assert not list((tmp_path / "run").glob("*.trap.*"))
+
+
+def test_both_tries_failing_fails_loudly(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_TSTEP_BOTH="p3_ck0_part3")
+    assert r.returncode != 0
+    assert "trimmed_mv" not in figs and "code_trime" not in figs
+    assert [c.split()[0] for c in calls].count("p3_ck0_part3") == 2
+    # both tries' messages are printed: the first from its kept log, the second from the rerun's
+    assert "loopc failed at both tries" in r.stderr
+    assert "try 0" in r.stderr and "try 1" in r.stderr
+
+
+def test_a_rerun_that_misses_a_figure_fails(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_TSTEP="p3_ck1_part2", STANDIN_RERUN_DROP="p3_ck1_part2",
+                          STANDIN_RERUN_DROP_NAME="code_trimo")
+    assert r.returncode != 0
+    assert "code_trimo" in r.stderr and "trimmed_mv" not in figs
+    assert [c.split()[0] for c in calls].count("p3_ck1_part2") == 2

@@ -1,17 +1,26 @@
-trim_dac bench: transfer over every code into a real slicer, major-carry and full-scale steps, device voltages
-* vb from the real bias block (100 uA reference from vcc by an ideal current source); the DAC
-*   does not use vb, the slicer does.
+trim_dac bench: transfer over every code into a real slicer, major-carry and full-scale steps, device voltages (both instances)
+* Two DACs, each with its own load, on the same code sources: instance d (xd, the default ifs = 90 uA:
+*   the even and odd slicers' trim, parents/dfe.sp's xtre and xtro) into a data slicer, and instance x
+*   (xx, ifs = 160 uA: the error slicer's trim, xtrx) into the error slicer (the slicer block with the
+*   error instance parameters rdg=300 rlp=120 rep=108 ntp=2, as in parents/dfe.sp) with the real
+*   lvl_dac on the same nodes at its mid code (its 0.70 mA of common mode through the loads, as in the
+*   dfe; d5 high through 1 kohm from a static bench source). Every figure is printed once for each
+*   instance, its name ending in _d or _x.
+* vb from the real bias block (100 uA reference from vcc by an ideal current source), one for both
+*   instances as one bias feeds the dfe (with a bias block each, the step transient's time step
+*   collapsed at 53 ps in the second one's xq1 at tt); the DAC does not use vb, the slicers (and
+*   lvl_dac) do.
 * Load: the real slicer (its next stage), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
-*   through 25 ohm: the master follows d, the hold pair's tail goes to its dump), data inputs
-*   at vcc - 0.25 V (the summer's common mode) through 300 ohm per leg, 10 fF of wire on each
-*   q. it_p / it_n reach the slicer through 0 V ammeters (vmp, vmn), so the figures in uA are
-*   the DAC's currents and those in mV the slicer's master load nodes (its it_p / it_n pins).
-* Codes: every bit a behavioural bench source of 0 or vddl with 30 ps linear edges, through
-*   1 kohm with 5 fF of wire (cw_d*, estimate) into the block, as the lane drives codes.
+*   through 25 ohm a slicer: the master follows d, the hold pair's tail goes to its dump), data inputs
+*   at vcc - 0.25 V (the summer's common mode) through 300 ohm per leg, 10 fF of wire on each q.
+*   it_p / it_n reach the slicer through 0 V ammeters (vmp*, vmn*), so the figures in uA are the DAC's
+*   currents and those in mV the slicer's preamplifier output nodes (its it_p / it_n pins).
+* Codes: every bit a behavioural bench source of 0 or vddl with 30 ps linear edges, through 1 kohm
+*   with 5 fF of wire (cw_d*, estimate) into each block, as the lane drives codes.
 *   bit_k = vddl * (bit_k(ca) * (1 - ph) + bit_k(cb) * ph): ph ramps 0 -> 1 or 1 -> 0 over
 *   30 ps at each step, and ca (cb) changes only while its weight is zero, so every bit that
 *   changes at a step moves on the same 30 ps edge.
-* DC: ph = 0, ca swept 0..63: the transfer. trim_v = -(v(it_p) - v(it_n)) / A, A = the master's
+* DC: ph = 0, ca swept 0..63: the transfer. trim_v = -(v(it_p) - v(it_n)) / A, A = the slicer's
 *   tracking gain d(v(it_p) - v(it_n))/d(vin) at code 32: the threshold at the slicer's input that
 *   the code sets (positive it_p - it_n raises the threshold).
 * Transient: codes 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0, a step every 4 ns from 4 ns:
@@ -34,15 +43,12 @@ trim_dac bench: transfer over every code into a real slicer, major-carry and ful
 .include ../../blocks/trim_dac.sp
 .include ../../blocks/slicer.sp
 .include ../../blocks/bias.sp
+.include ../../blocks/lvl_dac.sp
 
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
-vmcc vcc vcc1 0
-vmdl vddl vddl1 0
-iref vcc iref dc 100u
-xbias iref vb vcm vcc vddl 0 bias
 
-* ---- codes ----
+* ---- codes (shared by both instances) ----
 vca ca 0 dc 0 pwl(0 31 14n 31 14.001n 16 22n 16 22.001n 7 38n 7 38.001n 4
 + 46n 4 46.001n 1 62n 1 62.001n 63)
 vcb cb 0 dc 0 pwl(0 32 10n 32 10.001n 15 26n 15 26.001n 8 34n 8 34.001n 3
@@ -56,338 +62,440 @@ bd2 ds2 0 v = {vddl} * ((floor((v(ca)+0.5)/4) - 2*floor((v(ca)+0.5)/8))*(1-v(ph)
 bd3 ds3 0 v = {vddl} * ((floor((v(ca)+0.5)/8) - 2*floor((v(ca)+0.5)/16))*(1-v(ph)) + (floor((v(cb)+0.5)/8) - 2*floor((v(cb)+0.5)/16))*v(ph))
 bd4 ds4 0 v = {vddl} * ((floor((v(ca)+0.5)/16) - 2*floor((v(ca)+0.5)/32))*(1-v(ph)) + (floor((v(cb)+0.5)/16) - 2*floor((v(cb)+0.5)/32))*v(ph))
 bd5 ds5 0 v = {vddl} * ((floor((v(ca)+0.5)/32) - 2*floor((v(ca)+0.5)/64))*(1-v(ph)) + (floor((v(cb)+0.5)/32) - 2*floor((v(cb)+0.5)/64))*v(ph))
-rd0 ds0 d0 1k
-rd1 ds1 d1 1k
-rd2 ds2 d2 1k
-rd3 ds3 d3 1k
-rd4 ds4 d4 1k
-rd5 ds5 d5 1k
-cw_d0 d0 0 5f
-cw_d1 d1 0 5f
-cw_d2 d2 0 5f
-cw_d3 d3 0 5f
-cw_d4 d4 0 5f
-cw_d5 d5 0 5f
 
-* ---- the DAC ----
-x1 d0 d1 d2 d3 d4 d5 it_p it_n vb vddl1 vcc1 0 trim_dac
-vmp sit_p it_p 0
-vmn sit_n it_n 0
-cw_it_p it_p 0 10f
-cw_it_n it_n 0 10f
+* ---- one bias block for both instances' slicers (and lvl_dac), as one bias feeds the dfe ----
+iref vcc iref dc 100u
+xbias iref vb vcm vcc vddl 0 bias
 
-* ---- the load: a slicer in tracking ----
+* ---- the slicers' clock and inputs (shared sources; each slicer has its own 25 / 300 ohm) ----
 vckp sckp 0 {vdd-0.3}
 vckn sckn 0 {vdd}
-rckp sckp ck_p 25
-rckn sckn ck_n 25
 vdp sdp0 0 {vdd-0.25}
 vin sdp sdp0 0
 vdn sdn 0 {vdd-0.25}
-rdp sdp s_dp 300
-rdn sdn s_dn 300
-xsl s_dp s_dn ck_p ck_n q_p q_n sit_p sit_n vb vcc 0 slicer
-cw_q_p q_p 0 10f
-cw_q_n q_n 0 10f
+
+* ==== instance d: the default (ifs = 90 uA), into a data slicer ====
+vmccd vcc vcc1d 0
+vmdld vddl vddl1d 0
+rd0d ds0 d0d 1k
+rd1d ds1 d1d 1k
+rd2d ds2 d2d 1k
+rd3d ds3 d3d 1k
+rd4d ds4 d4d 1k
+rd5d ds5 d5d 1k
+cw_d0d d0d 0 5f
+cw_d1d d1d 0 5f
+cw_d2d d2d 0 5f
+cw_d3d d3d 0 5f
+cw_d4d d4d 0 5f
+cw_d5d d5d 0 5f
+xd d0d d1d d2d d3d d4d d5d it_pd it_nd vb vddl1d vcc1d 0 trim_dac
+vmpd sit_pd it_pd 0
+vmnd sit_nd it_nd 0
+cw_it_pd it_pd 0 10f
+cw_it_nd it_nd 0 10f
+rckpd sckp ck_pd 25
+rcknd sckn ck_nd 25
+rdpd sdp s_dpd 300
+rdnd sdn s_dnd 300
+xsld s_dpd s_dnd ck_pd ck_nd q_pd q_nd sit_pd sit_nd vb vcc 0 slicer
+cw_q_pd q_pd 0 10f
+cw_q_nd q_nd 0 10f
+
+* ==== instance x: the error slicer's (ifs = 160 uA, as xtrx in parents/dfe.sp), into the error
+* slicer with lvl_dac at its mid code on the same nodes ====
+vmccx vcc vcc1x 0
+vmdlx vddl vddl1x 0
+rd0x ds0 d0x 1k
+rd1x ds1 d1x 1k
+rd2x ds2 d2x 1k
+rd3x ds3 d3x 1k
+rd4x ds4 d4x 1k
+rd5x ds5 d5x 1k
+cw_d0x d0x 0 5f
+cw_d1x d1x 0 5f
+cw_d2x d2x 0 5f
+cw_d3x d3x 0 5f
+cw_d4x d4x 0 5f
+cw_d5x d5x 0 5f
+xx d0x d1x d2x d3x d4x d5x it_px it_nx vb vddl1x vcc1x 0 trim_dac ifs=160u
+vmpx sit_px it_px 0
+vmnx sit_nx it_nx 0
+cw_it_px it_px 0 10f
+cw_it_nx it_nx 0 10f
+rckpx sckp ck_px 25
+rcknx sckn ck_nx 25
+rdpx sdp s_dpx 300
+rdnx sdn s_dnx 300
+xslx s_dpx s_dnx ck_px ck_nx q_px q_nx sit_px sit_nx vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2
+cw_q_px q_px 0 10f
+cw_q_nx q_nx 0 10f
+* the level DAC at mid code (32: d5 high), its pins through 1 kohm from static bench sources
+vsl0 sl0 0 0
+vsl5 sl5 0 {vddl}
+rl0 sl0 l0 1k
+rl1 sl0 l1 1k
+rl2 sl0 l2 1k
+rl3 sl0 l3 1k
+rl4 sl0 l4 1k
+rl5 sl5 l5 1k
+xlvl l0 l1 l2 l3 l4 l5 sit_px sit_nx vb vddl vcc 0 lvl_dac
 
 .control
 set nc = 64
 set nm = 32
-* ---- tracking gain at the mid code ----
+* ---- tracking gain at the mid code (both slicers share vin) ----
 alter vca dc = 32
 dc vin -0.01 0.01 0.01
-let vdg = v(sit_p) - v(sit_n)
-let again = (vdg[2] - vdg[0])/0.02
-set agains = "$&again"
-echo "track_gain = $&again"
+foreach k 1 2
+  set u = d
+  if $k = 2
+    set u = x
+  end
+  let vdg = v(sit_p{$u}) - v(sit_n{$u})
+  let again = (vdg[2] - vdg[0])/0.02
+  if $k = 1
+    set again_d = "$&again"
+  else
+    set again_x = "$&again"
+  end
+  echo "track_gain_{$u} = $&again"
+end
 * ---- transfer over every code ----
 dc vca 0 63 1
 let n = 64
-let ip = i(vmp)*1e6
-let in = i(vmn)*1e6
-let idf = ip - in
-let vdf = (v(sit_p) - v(sit_n))*1e3
-let thr = -vdf/$agains
-let fs = idf[n-1] - idf[0]
-let lsb = fs/(n-1)
-let lsbv = (vdf[n-1] - vdf[0])/(n-1)
-let dnl = (idf[1,n-1] - idf[0,n-2])/lsb - 1
-let k = vector(n)
-let inl = (idf - idf[0] - k*lsb)/lsb
-let dnlmax = vecmax(abs(dnl))
-let inlmax = vecmax(abs(inl))
-let stepmin = vecmin(idf[1,n-1] - idf[0,n-2])
-* monotonic = 1 only when every step is positive (a missing sweep leaves 0)
-let mono = 0
-if stepmin gt 0
-  let mono = 1
-end
-let stepminl = stepmin/lsb
-let mid = idf[32]/lsb
-let midabs = abs(mid)
-let iz = idf[0]
-let ifs = idf[n-1]
-let thr0 = thr[0]
-let thrmax = thr[n-1]
-let itot = ip + in
-let itotmax = vecmax(itot)
-let itotmin = vecmin(itot)
-let ivcc = i(vmcc)*1e6
-let ivccmax = vecmax(ivcc)
-let ivddl = abs(i(vmdl))*1e6
-let ivddlmax = vecmax(ivddl)
-set lsbvs = "$&lsbv"
-set lsbs = "$&lsb"
-echo "lsb_ua = $&lsb"
-echo "lsb_load_mv = $&lsbv"
-echo "full_scale_ua = $&fs"
-echo "i_code0_ua = $&iz"
-echo "i_codemax_ua = $&ifs"
-echo "trim_code0_mv = $&thr0"
-echo "trim_codemax_mv = $&thrmax"
-echo "mid_diff_lsb = $&midabs"
-echo "mid_diff_signed_lsb = $&mid"
-echo "dnl_max_lsb = $&dnlmax"
-echo "inl_max_lsb = $&inlmax"
-echo "step_min_lsb = $&stepminl"
-echo "monotonic = $&mono"
-echo "iout_total_max_ua = $&itotmax"
-echo "iout_total_min_ua = $&itotmin"
-echo "ivcc_max_ua = $&ivccmax"
-echo "ivddl_max_ua = $&ivddlmax"
-* device voltages over the sweep
-let vcep = v(it_p) - v(x1.sp)
-let vcen = v(it_n) - v(x1.sn)
-let dcvcemax = vecmax(vcep)
-let t = vecmax(vcen)
-if t > dcvcemax
-  let dcvcemax = t
-end
-let dcvcemin = vecmin(vcep)
-let t = vecmin(vcen)
-if t < dcvcemin
-  let dcvcemin = t
-end
-let dcvbcmax = vecmax(v(x1.vcas) - v(it_p))
-let t = vecmax(v(x1.vcas) - v(it_n))
-if t > dcvbcmax
-  let dcvbcmax = t
-end
-let dcvd = vecmax(v(x1.sp))
-let t = vecmax(v(x1.sn))
-if t > dcvd
-  let dcvd = t
-end
-let dcvds = vecmax(v(x1.sp) - v(x1.xh))
-let t = vecmax(v(x1.sn) - v(x1.xh))
-if t > dcvds
-  let dcvds = t
-end
-let dcvgs = vecmax(v(vddl))
-foreach kk 0 1 2 3 4 5 6 7 8 9
-  let t = vecmax(v(x1.sp) - v(x1.x$kk))
+foreach k 1 2
+  set u = d
+  set ag = $again_d
+  if $k = 2
+    set u = x
+    set ag = $again_x
+  end
+  let ip = i(vmp{$u})*1e6
+  let in = i(vmn{$u})*1e6
+  let idf = ip - in
+  let vdf = (v(sit_p{$u}) - v(sit_n{$u}))*1e3
+  let thr = -vdf/$ag
+  let fs = idf[n-1] - idf[0]
+  let lsb = fs/(n-1)
+  let lsbv = (vdf[n-1] - vdf[0])/(n-1)
+  let dnl = (idf[1,n-1] - idf[0,n-2])/lsb - 1
+  let kv = vector(n)
+  let inl = (idf - idf[0] - kv*lsb)/lsb
+  let dnlmax = vecmax(abs(dnl))
+  let inlmax = vecmax(abs(inl))
+  let stepmin = vecmin(idf[1,n-1] - idf[0,n-2])
+  * monotonic = 1 only when every step is positive (a missing sweep leaves 0)
+  let mono = 0
+  if stepmin gt 0
+    let mono = 1
+  end
+  let stepminl = stepmin/lsb
+  let mid = idf[32]/lsb
+  let midabs = abs(mid)
+  let iz = idf[0]
+  let ifs = idf[n-1]
+  let thr0 = thr[0]
+  let thrmax = thr[n-1]
+  let itot = ip + in
+  let itotmax = vecmax(itot)
+  let itotmin = vecmin(itot)
+  let ivcc = i(vmcc{$u})*1e6
+  let ivccmax = vecmax(ivcc)
+  let ivddl = abs(i(vmdl{$u}))*1e6
+  let ivddlmax = vecmax(ivddl)
+  if $k = 1
+    set lsbv_d = "$&lsbv"
+    set lsb_d = "$&lsb"
+  else
+    set lsbv_x = "$&lsbv"
+    set lsb_x = "$&lsb"
+  end
+  echo "lsb_ua_{$u} = $&lsb"
+  echo "lsb_load_mv_{$u} = $&lsbv"
+  echo "full_scale_ua_{$u} = $&fs"
+  echo "i_code0_ua_{$u} = $&iz"
+  echo "i_codemax_ua_{$u} = $&ifs"
+  echo "trim_code0_mv_{$u} = $&thr0"
+  echo "trim_codemax_mv_{$u} = $&thrmax"
+  echo "mid_diff_lsb_{$u} = $&midabs"
+  echo "mid_diff_signed_lsb_{$u} = $&mid"
+  echo "dnl_max_lsb_{$u} = $&dnlmax"
+  echo "inl_max_lsb_{$u} = $&inlmax"
+  echo "step_min_lsb_{$u} = $&stepminl"
+  echo "monotonic_{$u} = $&mono"
+  echo "iout_total_max_ua_{$u} = $&itotmax"
+  echo "iout_total_min_ua_{$u} = $&itotmin"
+  echo "ivcc_max_ua_{$u} = $&ivccmax"
+  echo "ivddl_max_ua_{$u} = $&ivddlmax"
+  * device voltages over the sweep
+  let vcep = v(it_p{$u}) - v(x{$u}.sp)
+  let vcen = v(it_n{$u}) - v(x{$u}.sn)
+  let dcvcemax = vecmax(vcep)
+  let t = vecmax(vcen)
+  if t > dcvcemax
+    let dcvcemax = t
+  end
+  let dcvcemin = vecmin(vcep)
+  let t = vecmin(vcen)
+  if t < dcvcemin
+    let dcvcemin = t
+  end
+  let dcvbcmax = vecmax(v(x{$u}.vcas) - v(it_p{$u}))
+  let t = vecmax(v(x{$u}.vcas) - v(it_n{$u}))
+  if t > dcvbcmax
+    let dcvbcmax = t
+  end
+  let dcvd = vecmax(v(x{$u}.sp))
+  let t = vecmax(v(x{$u}.sn))
+  if t > dcvd
+    let dcvd = t
+  end
+  let dcvds = vecmax(v(x{$u}.sp) - v(x{$u}.xh))
+  let t = vecmax(v(x{$u}.sn) - v(x{$u}.xh))
   if t > dcvds
     let dcvds = t
   end
-  let t = vecmax(v(x1.sn) - v(x1.x$kk))
-  if t > dcvds
-    let dcvds = t
+  let dcvgs = vecmax(v(vddl))
+  foreach kk 0 1 2 3 4 5 6 7 8 9
+    let t = vecmax(v(x{$u}.sp) - v(x{$u}.x$kk))
+    if t > dcvds
+      let dcvds = t
+    end
+    let t = vecmax(v(x{$u}.sn) - v(x{$u}.x$kk))
+    if t > dcvds
+      let dcvds = t
+    end
+    let t = vecmax(v(x{$u}.x$kk))
+    if t > dcvds
+      let dcvds = t
+    end
+    let t = vecmax(v(x{$u}.dp$kk) - v(x{$u}.x$kk))
+    if t > dcvgs
+      let dcvgs = t
+    end
   end
-  let t = vecmax(v(x1.x$kk))
-  if t > dcvds
-    let dcvds = t
+  let vcasv = v(x{$u}.vcas)[32]
+  let vsum = v(x{$u}.sp)[32]
+  let vbnv = v(x{$u}.vbn)[32]
+  if $k = 1
+    set s_vcemax_d = "$&dcvcemax"
+    set s_vcemin_d = "$&dcvcemin"
+    set s_vbcmax_d = "$&dcvbcmax"
+    set s_vds_d = "$&dcvds"
+    set s_vgs_d = "$&dcvgs"
+    set s_vd_d = "$&dcvd"
+  else
+    set s_vcemax_x = "$&dcvcemax"
+    set s_vcemin_x = "$&dcvcemin"
+    set s_vbcmax_x = "$&dcvbcmax"
+    set s_vds_x = "$&dcvds"
+    set s_vgs_x = "$&dcvgs"
+    set s_vd_x = "$&dcvd"
   end
-  let t = vecmax(v(x1.dp$kk) - v(x1.x$kk))
-  if t > dcvgs
-    let dcvgs = t
+  let voutmin = vecmin(v(it_p{$u}))
+  let voutmax = vecmax(v(it_p{$u}))
+  echo "vcas_v_{$u} = $&vcasv"
+  echo "vsum_mid_v_{$u} = $&vsum"
+  echo "vbn_v_{$u} = $&vbnv"
+  echo "vout_min_v_{$u} = $&voutmin"
+  echo "vout_max_v_{$u} = $&voutmax"
+  * the transfer, one row per code (the model's trim_v per code)
+  echo "transfer {$u}: code, I(it_p)-I(it_n) uA, v(it_p)-v(it_n) mV, trim_v mV (threshold at the slicer input)"
+  let kk = 0
+  while kk < n
+    let a1 = idf[kk]
+    let a2 = vdf[kk]
+    let a3 = thr[kk]
+    echo "xfer_{$u} $&kk $&a1 $&a2 $&a3"
+    let kk = kk + 1
   end
-end
-let vcasv = v(x1.vcas)[32]
-let vsum = v(x1.sp)[32]
-let vbnv = v(x1.vbn)[32]
-set s_vcemax = "$&dcvcemax"
-set s_vcemin = "$&dcvcemin"
-set s_vbcmax = "$&dcvbcmax"
-set s_vds = "$&dcvds"
-set s_vgs = "$&dcvgs"
-set s_vd = "$&dcvd"
-let voutmin = vecmin(v(it_p))
-let voutmax = vecmax(v(it_p))
-echo "vcas_v = $&vcasv"
-echo "vsum_mid_v = $&vsum"
-echo "vbn_v = $&vbnv"
-echo "vout_min_v = $&voutmin"
-echo "vout_max_v = $&voutmax"
-* the transfer, one row per code (the model's trim_v per code)
-echo "transfer: code, I(it_p)-I(it_n) uA, v(it_p)-v(it_n) mV, trim_v mV (threshold at the slicer input)"
-let kk = 0
-while kk < n
-  let a1 = idf[kk]
-  let a2 = vdf[kk]
-  let a3 = thr[kk]
-  echo "xfer $&kk $&a1 $&a2 $&a3"
-  let kk = kk + 1
 end
 * ---- steps ----
 tran 5p 72n 0 10p
-let vd = (v(sit_p) - v(sit_n))*1e3
-let id = (i(vmp) - i(vmn))*1e6
-let trvcemax = vecmax(v(it_p) - v(x1.sp))
-let t = vecmax(v(it_n) - v(x1.sn))
-if t > trvcemax
-  let trvcemax = t
-end
-let trvcemin = vecmin(v(it_p) - v(x1.sp))
-let t = vecmin(v(it_n) - v(x1.sn))
-if t < trvcemin
-  let trvcemin = t
-end
-let trvbcmax = vecmax(v(x1.vcas) - v(it_p))
-let t = vecmax(v(x1.vcas) - v(it_n))
-if t > trvbcmax
-  let trvbcmax = t
-end
-let trvd = vecmax(v(x1.sp))
-let t = vecmax(v(x1.sn))
-if t > trvd
-  let trvd = t
-end
-let trvds = 0
-let trvgs = vecmax(v(vddl))
-foreach kk 0 1 2 3 4 5 6 7 8 9
-  let t = vecmax(v(x1.sp) - v(x1.x$kk))
-  if t > trvds
-    let trvds = t
+* linearize (below) makes a new plot current: each instance starts again from the transient's plot
+set tplot = $curplot
+foreach k 1 2
+  setplot $tplot
+  if $k = 1
+    set u = d
+    set lsbvs = $lsbv_d
+    set lsbs = $lsb_d
+    let dcvcemax = $s_vcemax_d
+    let dcvcemin = $s_vcemin_d
+    let dcvbcmax = $s_vbcmax_d
+    let dcvds = $s_vds_d
+    let dcvgs = $s_vgs_d
+    let dcvd = $s_vd_d
+  else
+    set u = x
+    set lsbvs = $lsbv_x
+    set lsbs = $lsb_x
+    let dcvcemax = $s_vcemax_x
+    let dcvcemin = $s_vcemin_x
+    let dcvbcmax = $s_vbcmax_x
+    let dcvds = $s_vds_x
+    let dcvgs = $s_vgs_x
+    let dcvd = $s_vd_x
   end
-  let t = vecmax(v(x1.sn) - v(x1.x$kk))
-  if t > trvds
-    let trvds = t
+  let vd = (v(sit_p{$u}) - v(sit_n{$u}))*1e3
+  let id = (i(vmp{$u}) - i(vmn{$u}))*1e6
+  let trvcemax = vecmax(v(it_p{$u}) - v(x{$u}.sp))
+  let t = vecmax(v(it_n{$u}) - v(x{$u}.sn))
+  if t > trvcemax
+    let trvcemax = t
   end
-  let t = vecmax(v(x1.dp$kk) - v(x1.x$kk))
-  if t > trvgs
-    let trvgs = t
+  let trvcemin = vecmin(v(it_p{$u}) - v(x{$u}.sp))
+  let t = vecmin(v(it_n{$u}) - v(x{$u}.sn))
+  if t < trvcemin
+    let trvcemin = t
   end
-  let t = vecmax(v(x1.dn$kk) - v(x1.x$kk))
-  if t > trvgs
-    let trvgs = t
+  let trvbcmax = vecmax(v(x{$u}.vcas) - v(it_p{$u}))
+  let t = vecmax(v(x{$u}.vcas) - v(it_n{$u}))
+  if t > trvbcmax
+    let trvbcmax = t
   end
-end
-let dcvcemax = $s_vcemax
-let dcvcemin = $s_vcemin
-let dcvbcmax = $s_vbcmax
-let dcvds = $s_vds
-let dcvgs = $s_vgs
-let dcvd = $s_vd
-let vcemax = dcvcemax
-if trvcemax > vcemax
-  let vcemax = trvcemax
-end
-let vcemin = dcvcemin
-if trvcemin < vcemin
-  let vcemin = trvcemin
-end
-let vbcmax = dcvbcmax
-if trvbcmax > vbcmax
-  let vbcmax = trvbcmax
-end
-let mosvds = dcvds
-if trvds > mosvds
-  let mosvds = trvds
-end
-let mosvgs = dcvgs
-if trvgs > mosvgs
-  let mosvgs = trvgs
-end
-let mosvdg = dcvd
-if trvd > mosvdg
-  let mosvdg = trvd
-end
-echo "vce_max_v = $&vcemax"
-echo "vce_min_v = $&vcemin"
-echo "vbc_max_v = $&vbcmax"
-echo "mos_vds_max_v = $&mosvds"
-echo "mos_vgs_max_v = $&mosvgs"
-echo "mos_vdg_max_v = $&mosvdg"
-linearize vd id
-let cfrom = vector(17)
-let cto = vector(17)
-compose cfrom values 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63
-compose cto values 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0
-let gmax = 0
-let gimax = 0
-let gcarry = 0
-let smax = 0
-let j = 0
-while j < 17
-  let t0 = 4n + j*4n
-  let i0 = floor(t0/5p + 0.5)
-  let ib = i0 - 4
-  let ie = i0 + 780
-  let vs = vd[ib]
-  let vf = vd[ie]
-  let hi = vs
-  let lo = vf
-  if vf > vs
-    let hi = vf
-    let lo = vs
+  let trvd = vecmax(v(x{$u}.sp))
+  let t = vecmax(v(x{$u}.sn))
+  if t > trvd
+    let trvd = t
   end
-  let wmax = vecmax(vd[i0,ie])
-  let wmin = vecmin(vd[i0,ie])
-  let g = wmax - hi
-  if lo - wmin > g
-    let g = lo - wmin
-  end
-  let g = g/abs($lsbvs)
-  let cs = id[ib]
-  let cf = id[ie]
-  let hi = cs
-  let lo = cf
-  if cf > cs
-    let hi = cf
-    let lo = cs
-  end
-  let wmax = vecmax(id[i0,ie])
-  let wmin = vecmin(id[i0,ie])
-  let gi = wmax - hi
-  if lo - wmin > gi
-    let gi = lo - wmin
-  end
-  let gi = gi/abs($lsbs)
-* settling: the last sample more than 0.5 LSB from the final value
-  let e = abs(vd[i0,ie] - vf)/abs($lsbvs)
-  let ts = 0
-  let m = length(e) - 1
-  while m > 0
-    if e[m] > 0.5
-      let ts = m*5p*1e9
-      let m = 0
+  let trvds = 0
+  let trvgs = vecmax(v(vddl))
+  foreach kk 0 1 2 3 4 5 6 7 8 9
+    let t = vecmax(v(x{$u}.sp) - v(x{$u}.x$kk))
+    if t > trvds
+      let trvds = t
     end
-    let m = m - 1
+    let t = vecmax(v(x{$u}.sn) - v(x{$u}.x$kk))
+    if t > trvds
+      let trvds = t
+    end
+    let t = vecmax(v(x{$u}.dp$kk) - v(x{$u}.x$kk))
+    if t > trvgs
+      let trvgs = t
+    end
+    let t = vecmax(v(x{$u}.dn$kk) - v(x{$u}.x$kk))
+    if t > trvgs
+      let trvgs = t
+    end
   end
-  let c1 = cfrom[j]
-  let c2 = cto[j]
-  echo "step $&c1 -> $&c2: glitch $&g LSB (current $&gi LSB), settle $&ts ns"
-  if g > gmax
-    let gmax = g
+  let vcemax = dcvcemax
+  if trvcemax > vcemax
+    let vcemax = trvcemax
   end
-  if gi > gimax
-    let gimax = gi
+  let vcemin = dcvcemin
+  if trvcemin < vcemin
+    let vcemin = trvcemin
   end
-  if ts > smax
-    let smax = ts
+  let vbcmax = dcvbcmax
+  if trvbcmax > vbcmax
+    let vbcmax = trvbcmax
   end
-  let j = j + 1
+  let mosvds = dcvds
+  if trvds > mosvds
+    let mosvds = trvds
+  end
+  let mosvgs = dcvgs
+  if trvgs > mosvgs
+    let mosvgs = trvgs
+  end
+  let mosvdg = dcvd
+  if trvd > mosvdg
+    let mosvdg = trvd
+  end
+  echo "vce_max_v_{$u} = $&vcemax"
+  echo "vce_min_v_{$u} = $&vcemin"
+  echo "vbc_max_v_{$u} = $&vbcmax"
+  echo "mos_vds_max_v_{$u} = $&mosvds"
+  echo "mos_vgs_max_v_{$u} = $&mosvgs"
+  echo "mos_vdg_max_v_{$u} = $&mosvdg"
+  linearize vd id
+  let cfrom = vector(17)
+  let cto = vector(17)
+  compose cfrom values 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63
+  compose cto values 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0
+  let gmax = 0
+  let gimax = 0
+  let smax = 0
+  let j = 0
+  while j < 17
+    let t0 = 4n + j*4n
+    let i0 = floor(t0/5p + 0.5)
+    let ib = i0 - 4
+    let ie = i0 + 780
+    let vs = vd[ib]
+    let vf = vd[ie]
+    let hi = vs
+    let lo = vf
+    if vf > vs
+      let hi = vf
+      let lo = vs
+    end
+    let wmax = vecmax(vd[i0,ie])
+    let wmin = vecmin(vd[i0,ie])
+    let g = wmax - hi
+    if lo - wmin > g
+      let g = lo - wmin
+    end
+    let g = g/abs($lsbvs)
+    let cs = id[ib]
+    let cf = id[ie]
+    let hi = cs
+    let lo = cf
+    if cf > cs
+      let hi = cf
+      let lo = cs
+    end
+    let wmax = vecmax(id[i0,ie])
+    let wmin = vecmin(id[i0,ie])
+    let gi = wmax - hi
+    if lo - wmin > gi
+      let gi = lo - wmin
+    end
+    let gi = gi/abs($lsbs)
+  * settling: the last sample more than 0.5 LSB from the final value
+    let e = abs(vd[i0,ie] - vf)/abs($lsbvs)
+    let ts = 0
+    let m = length(e) - 1
+    while m > 0
+      if e[m] > 0.5
+        let ts = m*5p*1e9
+        let m = 0
+      end
+      let m = m - 1
+    end
+    let c1 = cfrom[j]
+    let c2 = cto[j]
+    echo "step {$u} $&c1 -> $&c2: glitch $&g LSB (current $&gi LSB), settle $&ts ns"
+    if g > gmax
+      let gmax = g
+    end
+    if gi > gimax
+      let gimax = gi
+    end
+    if ts > smax
+      let smax = ts
+    end
+    let j = j + 1
+  end
+  echo "glitch_max_lsb_{$u} = $&gmax"
+  echo "glitch_i_max_lsb_{$u} = $&gimax"
+  echo "settle_max_ns_{$u} = $&smax"
 end
-echo "glitch_max_lsb = $&gmax"
-echo "glitch_i_max_lsb = $&gimax"
-echo "settle_max_ns = $&smax"
 * ---- power-up: supplies and reference stepped at t = 0 from 0 V (uic), code 31 ----
 tran 5p 15n 0 20p uic
-let pvd = vecmax(v(x1.sp))
-let t = vecmax(v(x1.sn))
-if t > pvd
-  let pvd = t
+foreach k 1 2
+  set u = d
+  if $k = 2
+    set u = x
+  end
+  let pvd = vecmax(v(x{$u}.sp))
+  let t = vecmax(v(x{$u}.sn))
+  if t > pvd
+    let pvd = t
+  end
+  echo "powerup_mos_vdg_max_v_{$u} = $&pvd"
 end
-echo "powerup_mos_vdg_max_v = $&pvd"
 .endc
 .end
