@@ -40,7 +40,13 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
   every code: os, trim and level codes stepped in transients (each holds a code 2.8 / 5.6 ns and its settling is
   checked), the tap DAC in a DC sweep (DC_DACS: from no current its code steps settle over many ns); the per-code
   lists are the run codes' figures interpolated through the current (tap: h1 at TAP_H1 scaled by the current)
-  -> os_v, tap_v, trim_v, trimo_v, trimx_v, lvl_v;
+  -> os_v, tap_v, trim_v, trimo_v (the error slicer's own trim DAC, with its dfe instance parameters, is a DAC of
+  its own there: trimx);
+- errthr (after the DACs): the error slicer's threshold at every level code and every trim code by DC sweeps of
+  the preamps circuit with a threshold servo on the pads, the real level and error trim DACs at mid on the error
+  slicer's input stage and each code's differential current (the DACs alone) added by a bench source -> lvl_v,
+  trimx_v (as shifts from its mid codes' threshold; off_err_v stays the static deck's); .noise at that stage's
+  outputs less the summer's noise through its gain -> slicer_noise_v_rms (at d); see deck_errthr;
 - pulse: the channel's pulse responses at the pads (transient, the lane's transmitter; the pads, ctle1 and ctle2
   as its load) -> pulse_*;
 - slicer_sens: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s;
@@ -680,6 +686,173 @@ def meas_noise(env, rd, log, dfe="preamps"):
     return out
 
 
+# the error slicer's threshold at every level code and every trim code, and the slicers' own noise: deck errthr --------
+# The preamps circuit (deck_noise's: no latch, an operating point by gmin stepping at every corner) with the error
+# slicer's trim DAC and the level DAC at their mid codes on the load nodes of its input stage on the even summer (xpre_x,
+# epre_dummy: the error slicer's preamplifier device for device; its o_p / o_n are the slicer's it_p / it_n, reached
+# through the instance as xpre_x.o_p / xpre_x.o_n). Two things keep the real codes out of a DC sweep: the real slicer
+# with its DACs and a holding latch finds no operating point (dynamic and true gmin, source stepping and the transient
+# op failed at tt), and a DC sweep of a DAC's code fails Newton's method at almost every code step (55 of 64 points of
+# lvl_dac alone at tt went to gmin stepping; in this circuit each such point cost 2 to 5 s: docs/failures.md). So each
+# code's differential current (I(it_p) - I(it_n) of the DAC alone at every code, from the dacs transient with its
+# outputs held at its loads' voltages) less the mid code's is added on the stage's load nodes by a bench source (bxl for
+# the level, bxt for the trim: half of it from o_p to o_n), its table indexed by a code source that the DC sweep steps;
+# the DACs' common-mode currents are their own. A bench servo (bsrv, in series with the pad source, on only for the
+# sweeps) moves the pads until the stage's outputs are equal, as the lvl_dac bench's servo does at the master's nodes;
+# each point starts from the one before. The threshold at a code is the even summer's output there (where the stage's
+# outputs cross, as the static deck reads it), less the servo's residual (o_p - o_n) over the stage's gain. The master
+# behind the stage (an undegenerated pair on it_p / it_n, its own tail) adds no offset at a corner without mismatch (it
+# is balanced where they cross); its base currents (about 1 uA a side) are left out.
+ERR_SERVO = (1e3, 1.0)                  # the servo's gain (V at the pads per V at the stage's outputs) and its limit (V)
+ERR_CTLE = 0                            # CTLE codes 0/0, as in the static deck
+ERR_STAGE = "xpre_x"                    # the error slicer's input stage in the preamps circuit
+
+
+def current_table(name, x, cur, mid=32):
+    """A bench current source (ngspice B source) from o_p to o_n of the error slicer's input stage carrying half of
+    (cur[code] - cur[mid]) at each whole value of the code node x (linear between codes): so that the difference sunk at
+    o_p less o_n moves by the DAC's own differential current from its mid code's."""
+    cur = np.asarray(cur, dtype=float)
+    if cur.ndim != 1 or cur.size < 2 or not np.all(np.isfinite(cur)) or not 0 <= mid < cur.size:
+        raise ValueError("current_table: %s: the currents must be a finite list holding the mid code" % name)
+    pts = ["%d, %.6e" % (k, (c - cur[mid]) / 2) for k, c in enumerate(cur)]
+    out = ["%s %s.o_p %s.o_n i = pwl(v(%s)," % (name, ERR_STAGE, ERR_STAGE, x)]
+    for i in range(0, len(pts), 8):
+        out.append("+ " + ", ".join(pts[i:i + 8]) + ("," if i + 8 < len(pts) else ")"))
+    return out
+
+
+def deck_errthr(env, cur):
+    """The error slicer's threshold per level and trim code (DC sweeps) and the .noise at its input stage's outputs.
+    cur: {"lvl": the level DAC's I(it_p) - I(it_n) at every code, "trim": the trim DAC's} (A)."""
+    codes = dict(MID)
+    codes.update({"c1rs": ERR_CTLE, "c1cs": ERR_CTLE, "c2rs": ERR_CTLE, "c2cs": ERR_CTLE})
+    lines = frontend(env["header"], env["netlist"], codes, "static",
+                     "the error slicer's threshold at every level and trim code (DC sweeps) and its input stage's "
+                     "own noise", dfe="preamps")
+    o_p, o_n = ERR_STAGE + ".o_p", ERR_STAGE + ".o_n"
+    if not any(l.split()[:1] == [ERR_STAGE] for l in lines):
+        raise ValueError("deck_errthr: the preamps circuit has no %s" % ERR_STAGE)
+    out = []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0] == "vdp":
+            if f[1:3] != ["sip", "cmi"]:
+                raise ValueError("deck_errthr: the pad source is %r" % ln)
+            out += ["* the pad source in series with the threshold servo (bench only, on while ven = 1): it moves the pads",
+                    "* until the error slicer's input stage's outputs are equal, %g V/V, limited to +-%.2f V" % ERR_SERVO,
+                    "vdp sip srv " + " ".join(f[3:]),
+                    "ven en 0 0",
+                    "bsrv srv cmi v = v(en) * %.4f * tanh(-%g * (v(%s) - v(%s)) / %.4f)" % (
+                        ERR_SERVO[1], ERR_SERVO[0], o_p, o_n, ERR_SERVO[1])]
+        else:
+            out.append(ln)
+    lines = out
+    lines += ["* the error slicer's trim DAC and the level DAC (mid codes) on its input stage's load nodes (the slicer's",
+              "* it_p / it_n)",
+              ("xtrx %s %s %s vb vddl vcc 0 trim_dac %s" % (pins("trimx"), o_p, o_n, dfe_params("xtrx"))).rstrip(),
+              ("xlvl %s %s %s vb vddl vcc 0 lvl_dac %s" % (pins("lvl"), o_p, o_n, dfe_params("xlvl"))).rstrip()]
+    lines += [l for l in code_lines(codes) if l.split() and l.split()[0].startswith(
+        ("vc_lvl", "rc_lvl", "vc_trimx", "rc_trimx"))]
+    lines += ["* each code's differential current less the mid code's (the DAC alone, from the dacs transient), indexed",
+              "* by the code sources vcode_lvl and vcode_trimx (the DC sweeps step them)",
+              "vcode_lvl ncode_lvl 0 dc 32", "vcode_trimx ncode_trimx 0 dc 32"]
+    lines += current_table("bxl", "ncode_lvl", cur["lvl"]) + current_table("bxt", "ncode_trimx", cur["trim"])
+    vals = "v(se_p)-v(se_n) v(%s)-v(%s) v(sip)-v(sin)" % (o_p, o_n)
+    c = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
+         "alter ven dc = 1",
+         "* the level code swept, the error slicer's trim at mid; then its trim swept, the level at mid; each from the",
+         "* mid code down and then up (each sweep's first point is an operating point found from nothing: with the",
+         "* servo on it was found at the mid code at ss_hot, not at code 0)"]
+    for bus in ("lvl", "trimx"):
+        c += ["dc vcode_%s 32 0 -1" % bus,
+              "wrdata errthr_%s_dn.txt %s v(ncode_%s)" % (bus, vals, bus),
+              "destroy all",
+              "dc vcode_%s 32 63 1" % bus,
+              "wrdata errthr_%s_up.txt %s v(ncode_%s)" % (bus, vals, bus),
+              "destroy all"]
+    c += ["alter vcode_lvl dc = 32",
+         "alter vcode_trimx dc = 32",
+         "alter ven dc = 0",
+         "* the input stage's own noise: .noise at its outputs and at the even summer's output, pads at 0, codes at mid",
+         "noise v(%s,%s) vdp dec 20 %.4e %.4e" % ((o_p, o_n) + F_NOISE),
+         "setplot previous",
+         "wrdata sln_o onoise_spectrum",
+         "destroy all",
+         "noise v(se_p,se_n) vdp dec 20 %.4e %.4e" % F_NOISE,
+         "setplot previous",
+         "wrdata sln_s onoise_spectrum",
+         "destroy all",
+         "ac dec 20 %.4e %.4e" % F_NOISE,
+         "let hp = (v(%s)-v(%s))/(v(se_p)-v(se_n))" % (o_p, o_n),
+         "wrdata sln_h hp",
+         "destroy all"]
+    outs = ["errthr_lvl_dn.txt", "errthr_lvl_up.txt", "errthr_trimx_dn.txt", "errthr_trimx_up.txt", "sln_o", "sln_s",
+            "sln_h"]
+    return "\n".join(lines + c + control_tail()) + "\n", outs
+
+
+def meas_errthr(env, rd, log, cur):
+    """deck_errthr on the DACs' currents per code (cur: the dacs transient's, keys "lvl" and "trimx"): the error
+    slicer's threshold at d at every level code (its trim at mid) and at every trim code (the level at mid), and the
+    input stage's own noise referred to d (slicer_noise_v_rms)."""
+    text, outs = deck_errthr(env, {"lvl": cur["lvl"], "trim": cur["trimx"]})
+    txt, wall = ng.run(rd, "errthr", text, outs)
+    log("errthr", wall)
+    h = ng.read_table(os.path.join(rd, "sln_h"), 3, 20)
+    hp = float(h[0, 1])               # the stage's gain from d to its outputs at the lowest frequency (real, > 0)
+    if not (hp > 0 and abs(h[0, 2]) < 0.05 * hp):
+        raise ng.RunError("errthr: the input stage's gain at %.3g Hz is %.4g%+.4gj, not a positive real" % (
+            h[0, 0], h[0, 1], h[0, 2]))
+    thr = {}
+    for key in ("lvl", "trimx"):
+        dn = ng.read_table(os.path.join(rd, "errthr_%s_dn.txt" % key), 5, 33)
+        up = ng.read_table(os.path.join(rd, "errthr_%s_up.txt" % key), 5, 32)
+        try:
+            a = charac.join_sweeps(dn, up, 32, 64)
+            thr[key] = charac.servo_thresholds(a, 64, hp, ERR_SERVO[1])
+        except ValueError as exc:
+            raise ng.RunError("errthr: %s: %s" % (key, exc)) from None
+        thr[key + "_res"] = float(np.max(np.abs(a[:, 2])))
+        thr[key + "_pads"] = (float(np.min(a[:, 3])), float(np.max(a[:, 3])))
+    n_o = ng.read_table(os.path.join(rd, "sln_o"), 2, 20)
+    n_s = ng.read_table(os.path.join(rd, "sln_s"), 2, 20)
+    if n_o.shape != n_s.shape or not np.allclose(n_o[:, 0], n_s[:, 0], rtol=1e-6):
+        raise ng.RunError("errthr: the two noise runs' frequencies differ")
+    if abs(n_o[0, 0] / h[0, 0] - 1) > 0.01 or abs(n_o[-1, 0] / h[-1, 0] - 1) > 0.01:
+        raise ng.RunError("errthr: noise and AC frequency ranges differ")
+    h2 = np.interp(np.log(n_o[:, 0]), np.log(h[:, 0]), h[:, 1] ** 2 + h[:, 2] ** 2)
+    try:
+        sln = charac.own_noise(n_o[:, 0], n_o[:, 1], n_s[:, 1], h2)
+        whole = charac.integrate_noise(n_o[:, 0], n_o[:, 1], h2)
+        at_d = charac.integrate_noise(n_o[:, 0], n_s[:, 1], np.ones_like(h2))
+    except ValueError as exc:
+        raise ng.RunError("errthr: %s" % exc) from None
+    res = {"_thr_lvl_dc": thr["lvl"], "_thr_trimx_dc": thr["trimx"], "slicer_noise_v_rms": sln}
+    res["_notes"] = [
+        "errthr (lvl_v, trimx_v): the error slicer's threshold at d at every level code (its trim at mid) and at every "
+        "trim code (the level at mid) from two DC sweeps of the preamps circuit (the noise deck's, CTLE %d/%d, tap 0) "
+        "with the error slicer's input stage (epre_dummy, its preamplifier device for device) carrying the real level "
+        "DAC and the error slicer's trim DAC at their mid codes and, on its load nodes, each code's differential current "
+        "less the mid code's (the DACs alone at every code, the dacs transient) from a bench source; a bench servo "
+        "(%g V/V, +-%.2f V) on the pads holds the stage's outputs equal; threshold = d less the residual over the "
+        "stage's gain %.4f (residual at most %.3f / %.3f mV at the stage's outputs; pads within %.3f .. %.3f V for the "
+        "level); %.4e V at level code 0, %.4e at 32, %.4e at 63; %.4e V at trim code 0, %.4e at 63; the real slicer with "
+        "its DACs and holding latch, and a DC sweep of the DACs' code pins, found no operating points (docs/failures.md)"
+        % (ERR_CTLE, ERR_CTLE, ERR_SERVO[0], ERR_SERVO[1], hp, thr["lvl_res"] * 1e3, thr["trimx_res"] * 1e3,
+           thr["lvl_pads"][0], thr["lvl_pads"][1], thr["lvl"][0], thr["lvl"][32], thr["lvl"][63], thr["trimx"][0],
+           thr["trimx"][63]),
+        "slicer_noise_v_rms: the error slicer's input stage's own noise referred to d (with the level and trim DACs at "
+        "their mid codes on its loads, pads at 0): .noise at its outputs (o_p - o_n) less the even summer's output "
+        "noise carried through the stage's gain, referred back by that gain, integrated %.0e .. %.0e Hz: %.4e V rms "
+        "(the whole output noise referred to d %.4e V rms, the summer's at d %.4e V rms, CTLE %d/%d); taken for every "
+        "slicer: the data slicers' input stage (0.9 mA, rdg 292 ohm, rlp 200 ohm, gain 0.52 against 0.33) is not in "
+        "the deck, nor is the master's input pair behind either stage" % (
+            F_NOISE[0], F_NOISE[1], sln, whole, at_d, ERR_CTLE, ERR_CTLE),
+    ]
+    return res
+
+
 THR_LEVELS = np.round(np.arange(-0.45, 0.4501, 0.05), 4)  # pad levels (V differential) of the threshold sweep
 OS_CODES = (1, 64, 127)          # os codes run in the chain (dc vcode_os 1 127 63)
 THR_CODES = (1, 32, 63)          # trim codes run at the even slicer
@@ -847,10 +1020,21 @@ T_DAC = 2.8e-9                  # one slot of the DAC transient: one os code; a 
 
 # The DACs alone: key -> (code bus, codes, instance and output-source lines from the load voltages vn, the current
 # (ngspice expression), its sign: positive is the direction the DAC's figure takes positive)
-DAC_BUS = {"os": "os", "tap": "tap", "trim": "trime", "lvl": "lvl"}
-DAC_CODES = {"os": 128, "tap": 64, "trim": 64, "lvl": 64}
+DAC_BUS = {"os": "os", "tap": "tap", "trim": "trime", "lvl": "lvl", "trimx": "trimx"}
+DAC_CODES = {"os": 128, "tap": 64, "trim": 64, "lvl": 64, "trimx": 64}
 DAC_CUR = {"os": ("i(von)-i(vop)", 1), "tap": ("i(vtp)", -1), "trim": ("i(vtrn)-i(vtrp)", 1),
+           "trimx": ("i(vtxn)-i(vtxp)", 1),
            "lvl": ("i(vlvn)-i(vlvp)", 1)}
+
+
+def dfe_params(inst):
+    """The instance parameters (name=value words after the subcircuit's name) of instance inst in parents/dfe.sp, as
+    one string ("" when it has none); raises when the dfe has no such instance."""
+    for ln in open(os.path.join(ROOT, "parents", "dfe.sp")):
+        f = ln.split()
+        if f and f[0] == inst:
+            return " ".join(w for w in f[1:] if "=" in w)
+    raise ValueError("parents/dfe.sp has no instance %s" % inst)
 
 
 def dac_lines(key, vn):
@@ -866,6 +1050,10 @@ def dac_lines(key, vn):
     if key == "lvl":
         return ["xlv %s nlvp nlvn vb vddl vcc 0 lvl_dac" % pins("lvl"),
                 "vlvp nlvp 0 %.6f" % vn["itx_p"], "vlvn nlvn 0 %.6f" % vn["itx_n"]]
+    if key == "trimx":
+        # the error slicer's own trim DAC, with the dfe's instance parameters for it (xtrx)
+        return [("xtx %s ntxp ntxn vb vddl vcc 0 trim_dac %s" % (pins("trimx"), dfe_params("xtrx"))).rstrip(),
+                "vtxp ntxp 0 %.6f" % vn["itx_p"], "vtxn ntxn 0 %.6f" % vn["itx_n"]]
     raise ValueError("no DAC %r" % key)
 
 
@@ -879,12 +1067,13 @@ DC_DACS = {"tap": "swept upwards from code 0 in the dacs transient (5.6 ns a cod
                   "a code's last 30 % at code 7 (tt), and against this DC sweep it read no current at all at codes 1 "
                   "to 6 (7.9 LSB low at code 6, tt), which the settling check could not see: from no current its "
                   "output mirror's gates charge from the code's own current, over many ns at the low codes"}
-TRAN_DACS = tuple(k for k in ("os", "tap", "trim", "lvl") if k not in DC_DACS)
+TRAN_DACS = tuple(k for k in ("os", "tap", "trim", "lvl", "trimx") if k not in DC_DACS)
 # the transient's decks: os alone (a code every 2.8 ns) and the trim and level DACs together (every 5.6 ns), side by
 # side; the same per-code currents (within 0.001 LSB at tt) as one deck of all three, 53 CPU s instead of 72
 TRAN_GROUPS = tuple(g for g in (tuple(k for k in ("os",) if k in TRAN_DACS),
-                                tuple(k for k in ("tap", "trim", "lvl") if k in TRAN_DACS)) if g)
-DC_NODES = {"os": ("bo_p", "bo_n"), "tap": ("itap",), "trim": ("ite_p", "ite_n"), "lvl": ("itx_p", "itx_n")}
+                                tuple(k for k in ("tap", "trim", "lvl", "trimx") if k in TRAN_DACS)) if g)
+DC_NODES = {"os": ("bo_p", "bo_n"), "tap": ("itap",), "trim": ("ite_p", "ite_n"), "lvl": ("itx_p", "itx_n"),
+            "trimx": ("itx_p", "itx_n")}
 
 
 def dac_code(bus, j):
@@ -1111,8 +1300,14 @@ def meas_codes(env, rd, log):
     }
     # each slicer's threshold at d per code (the run codes' figures through the DAC's current), absolute: the mid
     # code's threshold is the slicer's offset (threshold_and_offset, in main with the summer's gain)
-    for key, dac in (("trim", "trim"), ("lvl", "lvl"), ("trimo", "trim"), ("trimx", "trim")):
+    for key, dac in (("trim", "trim"), ("lvl", "lvl"), ("trimo", "trim"), ("trimx", "trimx")):
         res["_thr_" + key] = charac.through(cur[dac][thr_codes[key]], thr_run[key], cur[dac])
+    # the error slicer's threshold at every level and trim code and its input stage's own noise (deck errthr), on the
+    # DACs' currents per code
+    err = meas_errthr(env, rd, log, cur)
+    res["_thr_lvl_dc"], res["_thr_trimx_dc"] = err.pop("_thr_lvl_dc"), err.pop("_thr_trimx_dc")
+    res["slicer_noise_v_rms"] = err.pop("slicer_noise_v_rms")
+    errnotes = err.pop("_notes")
     res["_notes"] = [
         "os_v, tap_v, trim_v, lvl_v: each DAC alone gives its output current at every code with its outputs held at "
         "the voltages of its loads (%s: in transients, decks %s, each code held %s ns, the current the mean "
@@ -1135,14 +1330,15 @@ def meas_codes(env, rd, log):
             list(OS_CODES), ", ".join("%.4e" % x for x in os_run), TAP_H1, h1_at),
         "thresholds at d at trim codes %s: %s V (even slicer), %s V (odd slicer, at the odd summer's output, its own "
         "trim DAC at the same codes, tap 0); at level codes %s (error slicer, its trim at mid): %s V; at the error "
-        "slicer's own trim codes %s (level at mid): %s V; the even preamplifier's gain %.3f; trimo_v and trimx_v "
-        "through the trim DAC's current as measured at the even slicer's loads; the 5 GHz threshold is taken equal "
+        "slicer's own trim codes %s (level at mid): %s V; the even preamplifier's gain %.3f; trimo_v through the trim "
+        "DAC's current as measured at the even slicer's loads (the error slicer's own trim DAC, with its dfe instance "
+        "parameters, at its own loads' voltages); the 5 GHz threshold is taken equal "
         "to this static one (the slicer's preamplifier stays on while it regenerates)" % (
             thr_codes["trim"], ", ".join("%.4e" % x for x in thr_run["trim"]),
             ", ".join("%.4e" % x for x in thr_run["trimo"]), list(LVL_CODES),
             ", ".join("%.4e" % x for x in thr_run["lvl"]), thr_codes["trimx"],
             ", ".join("%.4e" % x for x in thr_run["trimx"]), gain),
-    ] + dc_notes
+    ] + dc_notes + errnotes
     return res
 
 
@@ -1472,6 +1668,34 @@ def main():
             except ValueError as exc:
                 print("charac: FAILED: %s" % exc, file=sys.stderr)
                 return 1
+            # the error slicer's level and trim lists from deck errthr's thresholds at every code (their shifts from
+            # its threshold at level 32, trim 32, as lvl_v and trimx_v have always been); off_err_v stays the static
+            # deck's, the error slicer itself in the whole dfe
+            if "_thr_lvl_dc" in vals:
+                thr_dc = {k: np.asarray(vals.pop("_thr_%s_dc" % k)) for k in ("lvl", "trimx")}
+                old = {"lvl": vals["lvl_v"], "trimx": vals["trimx_v"]}
+                try:
+                    vals["lvl_v"], _ = charac.threshold_and_offset(thr_dc["lvl"], vals["sum_k"])
+                    vals["trimx_v"], _ = charac.threshold_and_offset(thr_dc["trimx"], vals["sum_k"])
+                except ValueError as exc:
+                    print("charac: FAILED: %s" % exc, file=sys.stderr)
+                    return 1
+                notes.append("lvl_v, trimx_v: from deck errthr at every code (above), not through the DAC's current from "
+                             "the static deck's codes; against the static deck's thresholds at level codes %s: %s mV, at "
+                             "trim codes %s: %s mV (errthr less static, each as its shift from the mid code's); against "
+                             "the static codes' figures through the current at every code: level %+.2f .. %+.2f mV, "
+                             "trim %+.2f .. %+.2f mV; errthr's threshold at mid %.4e V against the static deck's %.4e V "
+                             "(off_err_v's)" % (
+                                 list(LVL_CODES), ", ".join("%+.2f" % (((thr_dc["lvl"][c] - thr_dc["lvl"][32]) -
+                                                                      (thr["lvl"][c] - thr["lvl"][32])) * 1e3)
+                                                            for c in LVL_CODES),
+                                 [THR_GROUPS[g]["trimx"] for g in (3, 1, 4)],
+                                 ", ".join("%+.2f" % (((thr_dc["trimx"][c] - thr_dc["trimx"][32]) -
+                                                       (thr["trimx"][c] - thr["trimx"][32])) * 1e3)
+                                           for c in [THR_GROUPS[g]["trimx"] for g in (3, 1, 4)]),
+                                 np.min(vals["lvl_v"] - old["lvl"]) * 1e3, np.max(vals["lvl_v"] - old["lvl"]) * 1e3,
+                                 np.min(vals["trimx_v"] - old["trimx"]) * 1e3,
+                                 np.max(vals["trimx_v"] - old["trimx"]) * 1e3, thr_dc["lvl"][32], thr["lvl"][32]))
             for k in ("trim_v", "lvl_v", "trimo_v", "trimx_v"):
                 vals[k] = list(vals[k])
             notes.append("off_even_v, off_odd_v, off_err_v: each slicer's threshold at d at its mid code (trim 32; the "

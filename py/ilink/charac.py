@@ -16,6 +16,11 @@
 - ``dac_sweep(table, n, sign)``: a DAC's current per code from a DC sweep of its code (codes and
   monotonicity checked); ``scale_by_current(fig, cur, code)``: a figure proportional to that current at
   every code from its value at one code.
+- ``servo_thresholds(table, n, gain, limit)``: a slicer's threshold at every code from a DC sweep with a
+  threshold servo (the summer's output less the servo's residual over the stage's gain; codes, the servo's
+  limit and monotonicity checked); ``own_noise(f, out, at_in, h2)``: a stage's own input-referred rms noise,
+  its output noise less its input's noise carried through its gain; ``join_sweeps(down, up, mid, n)``: one
+  table over every code from two sweeps that start at the mid code.
 """
 
 import os
@@ -34,13 +39,16 @@ KEYS = {
     "ctle1_delay_s": 64, "ctle2_delay_s": 64, "buf_delay_s": 0, "sum_delay_s": 0,
     "os_v": 128, "tap_v": 64, "trim_v": 64, "trimo_v": 64, "trimx_v": 64, "lvl_v": 64,
     "slicer_sens_v": 0, "slicer_ckq_s": 0, "slicer_tau_s": 0, "dfe_loop_s": 0,
-    "noise_in_v_rms": 0, "jitter_rms_s": 0,
+    "noise_in_v_rms": 0, "slicer_noise_v_rms": 0, "jitter_rms_s": 0,
     "off_buf_v": 0, "off_even_v": 0, "off_odd_v": 0, "off_err_v": 0,
     "e_pos": 0, "agg_bit_phase": 0, "agg_edge_offset_s": 0,
 }
 ORDER = list(KEYS)
 # keys that a file may leave out on reading (write_params writes every key): key -> the key that stands for it
 OPTIONAL = {"trimo_v": "trim_v", "trimx_v": "trim_v"}
+# the slicers' own noise may be absent from a file written before it was measured: read_params leaves it out (nothing
+# stands for it; the model counts none and prints slicer_noise_counted = 0)
+ABSENT_ALONE = ("slicer_noise_v_rms",)
 # the chain's excess delays (py/ilink/chaindelay.py) may be absent from a file written before they were measured:
 # read_params then leaves them out of its dict (nothing stands for them; the model counts no delay and says so)
 ABSENT_OK = ("ctle1_delay_s", "ctle2_delay_s", "buf_delay_s", "sum_delay_s")
@@ -312,7 +320,7 @@ def read_params(path):
     for k, instead in OPTIONAL.items():
         if k not in out and instead in out:
             out[k] = out[instead].copy()
-    missing = [k for k in KEYS if k not in out and k not in ABSENT_OK]
+    missing = [k for k in KEYS if k not in out and k not in ABSENT_OK and k not in ABSENT_ALONE]
     if missing:
         raise ValueError("%s: missing %s" % (path, ", ".join(missing)))
     if 0 < sum(k in out for k in ABSENT_OK) < len(ABSENT_OK):
@@ -613,3 +621,82 @@ def threshold_and_offset(thr, sum_k, mid=32):
     if not (np.isfinite(sum_k) and sum_k > 0):
         raise ValueError("threshold: the summer's gain must be positive (%r)" % sum_k)
     return thr - thr[mid], float(-thr[mid] / sum_k)
+
+
+def servo_thresholds(a, n, gain, limit, monotonic_lsb=0.5):
+    """A slicer's threshold at d at codes 0..n-1 from a DC sweep of its code with a threshold servo on the pads (deck
+    errthr): rows (the swept code, the summer's output d, the input stage's outputs o_p - o_n, the pads' differential
+    voltage, the code as the deck echoes it). The threshold is d - (o_p - o_n) / gain: the servo's residual referred back
+    by the stage's own gain. The pads are 2 x the servo's output, so a pad voltage at 98 % of 2 x limit or more is the
+    servo at its limit (no threshold within its reach). Raises when the table is not n rows of five finite numbers with
+    the codes 0..n-1 in order in both code columns, when gain or limit is not positive, when the servo is at its limit at
+    any code, or when the threshold falls from one code to the next by more than monotonic_lsb of its mean step (the
+    DACs are monotonic by construction)."""
+    a = np.asarray(a, dtype=float)
+    if a.ndim != 2 or a.shape != (n, 5):
+        raise ValueError("servo sweep: %s rows x columns, expected %d x 5" % ("x".join(map(str, a.shape)), n))
+    if not np.all(np.isfinite(a)):
+        raise ValueError("servo sweep: a value is not finite")
+    codes = np.arange(n)
+    if not (np.allclose(a[:, 0], codes, atol=1e-6) and np.allclose(a[:, 4], codes, atol=1e-6)):
+        raise ValueError("servo sweep: the points are not the codes 0..%d in order" % (n - 1))
+    if not (np.isfinite(gain) and gain > 0 and np.isfinite(limit) and limit > 0):
+        raise ValueError("servo sweep: the stage's gain and the servo's limit must be positive (%r, %r)" % (gain, limit))
+    rail = np.flatnonzero(np.abs(a[:, 3]) >= 0.98 * 2 * limit)
+    if rail.size:
+        raise ValueError("servo sweep: the servo is at its limit at code %d (pads %.4f V): no threshold within its reach"
+                         % (rail[0], a[rail[0], 3]))
+    thr = a[:, 1] - a[:, 2] / gain
+    step = (thr[-1] - thr[0]) / (n - 1)
+    if not step > 0:
+        raise ValueError("servo sweep: the threshold does not rise from code 0 to code %d (%.4e to %.4e V)"
+                         % (n - 1, thr[0], thr[-1]))
+    d = np.diff(thr)
+    k = int(np.argmin(d))
+    if d[k] < -monotonic_lsb * step:
+        raise ValueError("servo sweep: the threshold falls by %.2f mean steps from code %d to %d" % (-d[k] / step, k, k + 1))
+    return thr
+
+
+def own_noise(f, out, at_in, h2, tol=1e-3):
+    """A stage's own noise referred to its input (V rms): its output noise density out (V/sqrt(Hz)) less the noise at
+    its input at_in carried through its power gain h2, referred back by h2 and integrated over f (integrate_noise):
+    sqrt(integral (out^2 - h2 at_in^2) / h2 df). The input's noise (the summer's, with this stage as its load) is so left
+    out. Raises on arrays of unequal length, a gain that is not positive, or where the input's part is more than the
+    whole output noise by more than tol of it (the two runs then do not belong together); a smaller excess counts 0."""
+    f, out, at_in, h2 = (np.asarray(x, dtype=float) for x in (f, out, at_in, h2))
+    if not (f.ndim == out.ndim == at_in.ndim == h2.ndim == 1 and f.size == out.size == at_in.size == h2.size):
+        raise ValueError("own noise: arrays of unequal length")
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(at_in)) and np.all(np.isfinite(h2))):
+        raise ValueError("own noise: a value is not finite")
+    if np.any(h2 <= 0) or np.any(out < 0) or np.any(at_in < 0):
+        raise ValueError("own noise: densities must be >= 0 and the gain > 0")
+    own2 = out ** 2 - h2 * at_in ** 2
+    k = int(np.argmin(own2 + tol * out ** 2))
+    if own2[k] < -tol * out[k] ** 2:
+        raise ValueError("own noise: the input's noise through the gain exceeds the output's at %.4g Hz (%.4g against "
+                         "%.4g V/sqrt(Hz))" % (f[k], np.sqrt(h2[k]) * at_in[k], out[k]))
+    return integrate_noise(f, np.sqrt(np.clip(own2, 0, None)), h2)
+
+
+def join_sweeps(down, up, mid, n, tol=1e-4):
+    """One table over codes 0..n-1 from two DC sweeps that both start at the mid code: down (mid, mid - 1, .., 0) and
+    up (mid, mid + 1, .., n - 1), rows whose first and last columns are the code. The mid code's row is taken from up;
+    both sweeps' first points are the same operating point, so their columns must agree within tol (V) there. Raises
+    on a sweep with other codes or another order, or on mid rows that differ."""
+    down = np.asarray(down, dtype=float)
+    up = np.asarray(up, dtype=float)
+    if down.ndim != 2 or up.ndim != 2 or down.shape[1] != up.shape[1] or down.shape[1] < 2:
+        raise ValueError("join sweeps: tables of unequal width")
+    if not (np.all(np.isfinite(down)) and np.all(np.isfinite(up))):
+        raise ValueError("join sweeps: a value is not finite")
+    want_dn = np.arange(mid, -1, -1)
+    want_up = np.arange(mid, n)
+    for name, a, want in (("down", down, want_dn), ("up", up, want_up)):
+        if a.shape[0] != want.size or not (np.allclose(a[:, 0], want, atol=1e-6) and
+                                            np.allclose(a[:, -1], want, atol=1e-6)):
+            raise ValueError("join sweeps: the %s sweep's points are not the codes %d .. %d" % (name, want[0], want[-1]))
+    if np.max(np.abs(down[0, 1:-1] - up[0, 1:-1])) > tol:
+        raise ValueError("join sweeps: the two sweeps differ at the mid code %d by %.3g V" % (
+            mid, np.max(np.abs(down[0, 1:-1] - up[0, 1:-1]))))
+    return np.vstack([down[:0:-1], up])

@@ -1,0 +1,218 @@
+"""Tests of the error slicer's threshold at every code and the slicers' own noise (py/ilink/charac.py servo_thresholds,
+own_noise; benches/charac.py deck_errthr, current_table, dfe_params; the parameter file's slicer_noise_v_rms)."""
+
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+from ilink import charac
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _bench():
+    spec = importlib.util.spec_from_file_location("charac_bench_errthr", os.path.join(ROOT, "benches", "charac.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def _sweep(thr, gain=0.32, res=None, pads=None):
+    """A servo sweep's table: the summer's output d = thr + res / gain (the residual res at the stage's outputs)."""
+    n = len(thr)
+    thr = np.asarray(thr, dtype=float)
+    res = np.zeros(n) if res is None else np.asarray(res, dtype=float)
+    pads = 2 * thr if pads is None else np.asarray(pads, dtype=float)
+    k = np.arange(n, dtype=float)
+    return np.column_stack([k, thr + res / gain, res, pads, k])
+
+
+def test_servo_thresholds_known_answer():
+    # a level of 8 mV a code with a 2 mV step at the major carry; the residual of 0.3 mV at the stage's outputs
+    # (gain 0.3) put d 1 mV beyond the threshold, which the figure takes off
+    thr = -0.26 + 0.008 * np.arange(64)
+    thr[32:] += 0.002
+    res = np.full(64, 0.3e-3)
+    t = charac.servo_thresholds(_sweep(thr, 0.3, res), 64, 0.3, 1.0)
+    assert t == pytest.approx(thr, abs=1e-12)
+    # a gain off by 2 leaves 0.5 mV of the residual's 1 mV in: seen
+    t2 = charac.servo_thresholds(_sweep(thr, 0.3, res), 64, 0.6, 1.0)
+    assert np.allclose(t2 - thr, 0.5e-3, atol=1e-12)
+    # the residual's sign: d below the threshold by 1 mV when the outputs sit 0.3 mV the other way
+    t3 = charac.servo_thresholds(_sweep(thr, 0.3, -res), 64, 0.3, 1.0)
+    assert t3 == pytest.approx(thr, abs=1e-12)
+
+
+def test_servo_thresholds_fails_on_a_railed_servo_a_falling_code_or_a_garbled_table():
+    thr = -0.25 + 0.008 * np.arange(64)
+    a = _sweep(thr)
+    # the servo at its limit (pads at 2 x 0.99 V) at one code: no threshold within reach
+    b = a.copy()
+    b[63, 3] = 1.98
+    with pytest.raises(ValueError, match="limit"):
+        charac.servo_thresholds(b, 64, 0.32, 1.0)
+    # just under the limit passes
+    b[63, 3] = 1.90
+    charac.servo_thresholds(b, 64, 0.32, 1.0)
+    # falling: a code's threshold one step below the one before (a DAC sign or code slip)
+    c = _sweep(np.where(np.arange(64) == 40, thr[39] - 0.008, thr))
+    with pytest.raises(ValueError, match="falls"):
+        charac.servo_thresholds(c, 64, 0.32, 1.0)
+    # the whole list the wrong way (a swapped DAC output)
+    with pytest.raises(ValueError, match="does not rise"):
+        charac.servo_thresholds(_sweep(thr[::-1]), 64, 0.32, 1.0)
+    # missing rows, a code out of order, a non-finite value, a bad gain
+    with pytest.raises(ValueError):
+        charac.servo_thresholds(a[:63], 64, 0.32, 1.0)
+    d = a.copy()
+    d[[5, 6], 0] = d[[6, 5], 0]
+    with pytest.raises(ValueError, match="codes"):
+        charac.servo_thresholds(d, 64, 0.32, 1.0)
+    e = a.copy()
+    e[10, 1] = np.nan
+    with pytest.raises(ValueError):
+        charac.servo_thresholds(e, 64, 0.32, 1.0)
+    for g in (0.0, -0.3, np.nan):
+        with pytest.raises(ValueError):
+            charac.servo_thresholds(a, 64, g, 1.0)
+
+
+def test_own_noise_known_answer():
+    f = np.linspace(1e6, 20e9, 2001)
+    h2 = np.full(f.size, 0.25)                      # gain 0.5
+    at_in = np.full(f.size, 8e-9)                   # the summer's 8 nV/rtHz at the stage's input
+    own_in = 6e-9                                   # the stage's own, referred to its input
+    out = np.sqrt(h2 * (at_in ** 2 + own_in ** 2))  # 5 nV/rtHz at the output
+    v = charac.own_noise(f, out, at_in, h2)
+    assert v == pytest.approx(own_in * np.sqrt(f[-1] - f[0]), rel=1e-9)
+    # referred with the gain twice too large (power 4x): half the figure, caught
+    v4 = charac.own_noise(f, out, at_in * 0.5, h2 * 4)
+    assert v4 == pytest.approx(0.5 * own_in * np.sqrt(f[-1] - f[0]), rel=1e-9)
+    # no own noise at all: zero, not the summer's
+    assert charac.own_noise(f, np.sqrt(h2) * at_in, at_in, h2) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_own_noise_fails_when_the_input_exceeds_the_output_or_on_garbled_input():
+    f = np.linspace(1e6, 20e9, 50)
+    h2 = np.full(f.size, 0.25)
+    at_in = np.full(f.size, 8e-9)
+    out = np.full(f.size, 3e-9)                     # less than the input's 4 nV/rtHz through the gain
+    with pytest.raises(ValueError, match="exceeds"):
+        charac.own_noise(f, out, at_in, h2)
+    good = np.full(f.size, 5e-9)
+    with pytest.raises(ValueError):
+        charac.own_noise(f[:-1], good, at_in, h2)
+    with pytest.raises(ValueError):
+        charac.own_noise(f, good, at_in, np.zeros(f.size))
+    bad = good.copy()
+    bad[7] = np.inf
+    with pytest.raises(ValueError):
+        charac.own_noise(f, bad, at_in, h2)
+
+
+def test_parameter_file_slicer_noise_written_and_optional(tmp_path):
+    env = {"corner": "tt", "vdd": 2.5, "vddl": 1.2}
+    v = {k: (0.5 if n == 0 else list(np.linspace(0.1, 1, n or 40))) for k, n in charac.KEYS.items() if n != -1}
+    v["slicer_noise_v_rms"] = 1.2e-3
+    p = str(tmp_path / "a.txt")
+    charac.write_params(p, env, v, [], [], 1.0, commit="test")
+    assert charac.read_params(p)["slicer_noise_v_rms"] == pytest.approx(1.2e-3)
+    # a file without it (written before it was measured) reads, without the key
+    lines = [ln for ln in open(p) if not ln.startswith("slicer_noise_v_rms")]
+    q = str(tmp_path / "b.txt")
+    open(q, "w").writelines(lines)
+    assert "slicer_noise_v_rms" not in charac.read_params(q)
+    # a garbled value fails
+    open(q, "w").writelines(lines + ["slicer_noise_v_rms = 1e-3 2e-3\n"])
+    with pytest.raises(ValueError):
+        charac.read_params(q)
+
+
+def test_current_table_carries_half_the_shift_from_mid():
+    bench = _bench()
+    cur = -0.7e-3 + 1.1e-5 * np.arange(64)
+    lines = bench.current_table("bxl", "ncode_lvl", cur)
+    assert lines[0] == "bxl xpre_x.o_p xpre_x.o_n i = pwl(v(ncode_lvl),"
+    nums = [float(x) for x in " ".join(l.lstrip("+ ").rstrip(",)") for l in lines[1:]).replace(",", " ").split()]
+    x, y = np.array(nums[0::2]), np.array(nums[1::2])
+    assert np.array_equal(x, np.arange(64))
+    # from o_p to o_n: half of the shift (I(o_p) - I(o_n) then moves by the whole shift); zero at the mid code
+    assert y == pytest.approx((cur - cur[32]) / 2, rel=1e-6, abs=1e-12)
+    assert y[32] == 0 and y[0] < 0 < y[63]
+    assert lines[-1].endswith(")")
+    with pytest.raises(ValueError):
+        bench.current_table("bxl", "ncode_lvl", np.r_[cur[:10], np.nan, cur[11:]])
+
+
+def test_errthr_deck_circuit(tmp_path):
+    """The deck: the preamps circuit (no latch, no slicer), the real level and error trim DACs on the error slicer's
+    input stage's load nodes with their codes at mid, the code-current tables, the servo in series with the pad source
+    and on only for the two sweeps, the noise at the stage's outputs and at the summer's with the servo off."""
+    bench = _bench()
+    env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice")}
+    cur = {"lvl": -0.7e-3 + 2.2e-5 * np.arange(64), "trim": -0.08e-3 + 2.5e-6 * np.arange(64)}
+    text, outs = bench.deck_errthr(env, cur)
+    inst = {}
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][0].lower() in "xrvb" and not ln.startswith("*"):
+            inst[f[0].lower()] = f
+    for bad in ("slicer", "cml_latch", "dfe", "cml_demux2"):
+        assert bad not in [f[-1] for k, f in inst.items() if k.startswith("x")]
+    # each DAC as the dfe has it: its subcircuit, then the dfe instance's own parameters (the error trim's range)
+    for name, sub in (("xlvl", "lvl_dac"), ("xtrx", "trim_dac")):
+        assert inst[name][7:9] == ["xpre_x.o_p", "xpre_x.o_n"] and inst[name][13] == sub
+        assert inst[name][14:] == bench.dfe_params(name).split()
+    # the DACs' pins at the mid code 32 (bit 5 high)
+    for bus in ("lvl", "trimx"):
+        assert [inst["vc_%s%d" % (bus, k)][3] for k in range(6)] == ["0"] * 5 + ["{vddl}"]
+    assert inst["vdp"][1:3] == ["sip", "srv"] and inst["bsrv"][1:3] == ["srv", "cmi"]
+    assert "tanh(-1000 * (v(xpre_x.o_p) - v(xpre_x.o_n))" in text
+    c = text[text.index(".control"):].splitlines()
+    i_on, i_off = c.index("alter ven dc = 1"), c.index("alter ven dc = 0")
+    dcs = [i for i, l in enumerate(c) if l.startswith("dc ")]
+    noises = [i for i, l in enumerate(c) if l.startswith("noise ")]
+    # each code's sweep from the mid code down, then up (the servo-on operating point is found at the mid code)
+    assert [c[i] for i in dcs] == ["dc vcode_lvl 32 0 -1", "dc vcode_lvl 32 63 1", "dc vcode_trimx 32 0 -1",
+                                   "dc vcode_trimx 32 63 1"]
+    assert all(i_on < i < i_off for i in dcs) and all(i > i_off for i in noises)
+    assert "noise v(xpre_x.o_p,xpre_x.o_n) vdp" in text and "noise v(se_p,se_n) vdp" in text
+    assert outs == ["errthr_lvl_dn.txt", "errthr_lvl_up.txt", "errthr_trimx_dn.txt", "errthr_trimx_up.txt", "sln_o",
+                    "sln_s", "sln_h"]
+
+
+def test_dfe_params_reads_the_instance_and_fails_on_none():
+    bench = _bench()
+    line = [ln for ln in open(os.path.join(ROOT, "parents", "dfe.sp")) if ln.startswith("xslx ")][0]
+    assert bench.dfe_params("xslx").split() == [w for w in line.split() if "=" in w]
+    with pytest.raises(ValueError):
+        bench.dfe_params("xnone")
+
+
+def _half(codes, d0=0.0):
+    k = np.asarray(codes, dtype=float)
+    return np.column_stack([k, d0 + 0.008 * k, np.zeros(k.size), 0.016 * k, k])
+
+
+def test_join_sweeps_known_answer_and_order():
+    dn, up = _half(np.arange(32, -1, -1)), _half(np.arange(32, 64))
+    a = charac.join_sweeps(dn, up, 32, 64)
+    assert a.shape == (64, 5) and np.array_equal(a[:, 0], np.arange(64))
+    assert a[:, 1] == pytest.approx(0.008 * np.arange(64))
+    # the down sweep given as the up one (codes the other way): caught
+    with pytest.raises(ValueError, match="down"):
+        charac.join_sweeps(up, dn, 32, 64)
+    # a missing point
+    with pytest.raises(ValueError):
+        charac.join_sweeps(dn[:-1], up, 32, 64)
+    # the two mid points from different operating points (1 mV apart)
+    dn2 = dn.copy()
+    dn2[0, 1] += 1e-3
+    with pytest.raises(ValueError, match="mid code"):
+        charac.join_sweeps(dn2, up, 32, 64)
+    bad = up.copy()
+    bad[3, 2] = np.nan
+    with pytest.raises(ValueError):
+        charac.join_sweeps(dn, bad, 32, 64)
