@@ -13,7 +13,8 @@ The bench, in the deck:
   seed 0x1ff), both from bit 0 at the same instant (bit-aligned, edges together), 800 mVppd into
   100 ohm differential, 30 ps 10-90 % edges, 50 ohm a leg, 200 fF of pad on each leg, AC-coupled
   by 10 nF a leg, the EMFs riding on a common mode equal to the pads' (0.86 vcc, ramped with the
-  supplies); both start from an idle 0 V differential for IDLE_BITS bits;
+  supplies), each leg's EMF a behavioural source on a pwl of time (no breakpoints at its corners); both
+  start from an idle 0 V differential for IDLE_BITS bits;
 - channel: the project's coupled stripline (channel/stripline.sp); the aggressor's far end is
   terminated in 50 ohm a leg with 200 fF of pad;
 - clocks: ck5i and ck5q, 5 GHz sines from 25 ohm a leg (50 ohm differential) sources, each leg
@@ -28,7 +29,8 @@ The bench, in the deck:
   --extra-include and LANE_BITS, LANE_SEGMENTS, LANE_PHASE_PS, LANE_TAP in the environment) are refused when
   SIGNOFF_DIR is set: a signed run is the committed bench, whatever the environment holds;
 - rst_n: low, then rises to vddl at RST_RELEASE through 1 kohm;
-- iref: 100 uA into iref from vcc (counted in the energy);
+- iref: into iref from vcc, 1 mA from 0.2 to 1.0 ns (the bias block's start, IREF_KICK), then 100 uA
+  (counted in the energy, whose window opens later);
 - loads: 10 fF on each of q[31:0], e[3:0] and ckw (the logic's inputs).
 """
 
@@ -44,15 +46,21 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import amicmp, charac, figlines, lanebench, lanefig, lanemeas, pwl, wave  # noqa: E402
+from ilink import amicmp, charac, figlines, lanebench, lanefig, lanemeas, wave  # noqa: E402
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
-IDLE_BITS = 80                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
-# The reset release: the bias block's vb is at 0.94 V (90 %) at 10 ns at tt (its 100 uA reference charges
-# the iref node); released at 6 ns the dividers still started with vb (first word clock edge at 14.3 ns
-# against 15.1 ns) and the eye window (from RST_RELEASE + 3 ns) would open in the bias's start-up.
-RST_RELEASE = 10.0e-9
+IDLE_BITS = 30                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
+# The bias's start: from 100 uA alone the bias block's iref node (0.5 pF of cc and q2's base) charges so
+# slowly that vb reached 0.94 V (90 %) only at 10 ns at tt; the bench's reference source gives 1 mA from
+# 0.2 to 1.0 ns, then its 100 uA (IREF_KICK, as the characterisation's settling pass does), and vb is at
+# 90 % by about 2.5 ns. The reset release: released while vb still rose, the dividers started with vb
+# (first word clock edge at 14.3 ns against 15.1 ns with the release at 6 ns against 10 ns, from 100 uA).
+IREF_KICK = "pwl(0 0 0.2n 1m 1.0n 1m 1.2n 100u)"
+RST_RELEASE = 4.5e-9
+# the eye and energy window opens EYE_AFTER_DATA after the first bit (and 3 ns after the reset release at
+# least): the channel's and the AC coupling's start behind it
+EYE_AFTER_DATA = 5.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
 TMAX = "3p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
 #                                  with the sine clocks 4 ps saved 3 % of the CPU and 5 ps met it again;
@@ -95,11 +103,16 @@ CK_PATH_PS = 10.4
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
-# SEG_BITS: the second word after the reset release is sampled at 18.1 (ff_cold) to 20.1 ns (ss_cold);
-# nine words from there end by 45.7 ns, and t_stop = (IDLE_BITS + SEG_BITS) * UI = 47 ns leaves 1.3 ns
-# of margin: 9 words a segment, 576 bits compared at each corner (the row needs 500; 540 asked).
+# SEG_BITS: with the bias up by about 2 ns (IREF_KICK) the first word after the reset release was sampled 5.9 ns
+# after it at tt (development run, release at 3 ns: 8.9 ns, then every 3.2 ns); the first word counted is the
+# first whose error decisions fall in the error check's window (from t_data0 + EYE_AFTER_DATA - 0.5 ns = 7.5 ns,
+# so a word sampled at 13.3 ns or later, analyse_segment). With the release at 4.5 ns that is the second word,
+# at about 13.6 ns; nine words end by about 39.2 ns, and t_stop = (IDLE_BITS + SEG_BITS) * UI = 40.5 ns leaves
+# 1.3 ns of margin: 9 words a segment, 576 bits compared at each corner where the words fall as at tt, 8 words
+# (512 bits; the row needs 500) where they fall more than 1.3 ns later. (Was IDLE_BITS 80, a release at 10 ns
+# from 100 uA alone, SEG_BITS 390: 47 ns a segment; docs/failures.md, "The lane's cost: attempt 3".)
 SEGMENTS = 2
-SEG_BITS = 390
+SEG_BITS = 375
 SEG_VIC_OFFSET = 61
 SEG_AGG_OFFSET = 200
 
@@ -130,8 +143,8 @@ def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset
                                        PRBS7_SEED, PRBS9_SEED)
     d = os.path.dirname(path)
     for name, (t, ep, en) in waves.items():
-        pwl.write_pwl(os.path.join(d, "tx_%s_p.pwl" % name), t, ep)
-        pwl.write_pwl(os.path.join(d, "tx_%s_n.pwl" % name), t, en)
+        lanebench.write_emf_pwl(os.path.join(d, "tx_%s_p.pwl" % name), t, ep)
+        lanebench.write_emf_pwl(os.path.join(d, "tx_%s_n.pwl" % name), t, en)
     pins = code_pins(plan["codes"])
     q = " ".join("q%d" % i for i in range(32))
     e = " ".join("e%d" % i for i in range(4))
@@ -153,8 +166,10 @@ def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset
         "* no DC operating point is solved, see docs/failures.md)",
         "vcc vcc 0 pwl(0 0 %.4e {vdd})" % T_RAMP,
         "vddl vddl 0 pwl(0 0 %.4e {vddl})" % T_RAMP,
-        "iref vcc iref pwl(0 0 %.4e 100u)" % T_RAMP,
+        "iref vcc iref %s" % IREF_KICK,
         "* bench transmitters (victim PRBS7, aggressor PRBS9): EMF, 50 ohm, 200 fF pad, AC coupling.",
+        "* Each leg's EMF is a behavioural source on a pwl of time: the same linear 30 ps edges as an",
+        "* independent PWL source, without its breakpoints (each corner of one restarts the step small).",
         "* The EMFs ride on txcm, which ramps with vcc to the pads' common mode (0.86 vcc), so the",
         "* coupling capacitors start and stay near 0 V (a 10 nF capacitor charged through 100 ohm",
         "* would take microseconds).",
@@ -163,9 +178,8 @@ def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset
     for name in ("vic", "agg"):
         for leg in ("p", "n"):
             lines += [
-                "vtx_%s_%s tx_%s_%s_e txcm pwl(" % (name, leg, name, leg),
+                "btx_%s_%s tx_%s_%s_e txcm v = pwl(time," % (name, leg, name, leg),
                 ".include tx_%s_%s.pwl" % (name, leg),
-                "+ )",
                 "rtx_%s_%s tx_%s_%s_e tx_%s_%s 50" % ((name, leg) * 3),
                 "ctx_%s_%s tx_%s_%s 0 200f" % ((name, leg) * 2),
                 "cac_%s_%s tx_%s_%s ch_%s_%s 10n" % ((name, leg) * 3),
@@ -269,12 +283,21 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
     t_stop, t_data0, victim = facts
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
     td, cols = read_columns(os.path.join(segdir, "digital.txt"), names)
-    tw, qbits, ebits = lanemeas.sample_words(td, cols, vddl, RST_RELEASE, SETTLE_WORDS)
-    cmp = lanemeas.compare_stream(lanemeas.word_stream(qbits), victim, tw[0], t_data0, UI)
-
+    t_min, t_max = max(RST_RELEASE + 3e-9, t_data0 + EYE_AFTER_DATA), t_stop - 1e-9
     t, a = read_columns(os.path.join(segdir, "analog.txt"), [k for k, _ in ANALOG_VECTORS])
-    t_min, t_max = RST_RELEASE + 3e-9, t_stop - 1e-9
-    r = lanebench.analyse_analog(t, a, victim, ebits, plan["e_threshold"], t_data0, t_min, t_max, UI, T_CK)
+    # the words counted: from the (SETTLE_WORDS + 1)-th after the reset release, and from the first whose error
+    # decisions fall in the error check's window (t_min - E_LEAD on): the check aligns the e bits on the even
+    # instants inside its window, so a first word decided before it would be aligned on the wrong instants
+    for settle in range(SETTLE_WORDS, SETTLE_WORDS + 4):
+        tw, qbits, ebits = lanemeas.sample_words(td, cols, vddl, RST_RELEASE, settle)
+        cmp = lanemeas.compare_stream(lanemeas.word_stream(qbits), victim, tw[0], t_data0, UI)
+        r = lanebench.analyse_analog(t, a, victim, ebits, plan["e_threshold"], t_data0, t_min, t_max, UI, T_CK)
+        if not lanebench.e_before_window(cmp["first_sent"], plan["e_pos"], r["lag_even"], t_data0, UI,
+                                         t_min - lanebench.E_LEAD):
+            break
+    else:
+        raise ValueError("the first %d words after the reset release are all decided before the error check's "
+                         "window (%.4e s)" % (SETTLE_WORDS + 4, t_min - lanebench.E_LEAD))
     e_even, e_odd, t_even, ec = r["even"], r["odd"], r["t_even"], r["echeck"]
     ph = lanebench.sampling_phase(t, a["ckpin_p"], a["ckpin_n"], t_even, t_data0, UI, plan["sample_phase_ps"],
                                   t_min, t_max)

@@ -264,9 +264,18 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
     def pwl_edges(name):
         pts = {}
         for leg in ("p", "n"):
-            rows = [ln.split()[1:] for ln in (tmp_path / ("tx_%s_%s.pwl" % (name, leg))).read_text().splitlines()]
+            rows = [ln.replace(",", " ").replace(")", " ").split()[1:]
+                    for ln in (tmp_path / ("tx_%s_%s.pwl" % (name, leg))).read_text().splitlines()]
             pts[leg] = np.array(rows, dtype=float)
         return edges(pts["p"][:, 0], pts["p"][:, 1], np.interp(pts["p"][:, 0], pts["n"][:, 0], pts["n"][:, 1]))
+    # each leg's EMF is a behavioural source on its pwl file (no breakpoints), the reference starts with its kick
+    for name in ("vic", "agg"):
+        for leg in ("p", "n"):
+            i = text.index("btx_%s_%s tx_%s_%s_e txcm v = pwl(time," % (name, leg, name, leg))
+            assert text[i + 1] == ".include tx_%s_%s.pwl" % (name, leg)
+            assert (tmp_path / ("tx_%s_%s.pwl" % (name, leg))).read_text().rstrip().endswith(")")
+    assert not [ln for ln in text if ln.startswith("vtx_")]
+    assert "iref vcc iref %s" % lane.IREF_KICK in text
     ev, ea = pwl_edges("vic"), pwl_edges("agg")
     ev, ea = ev[ev > t_data0], ea[ea > t_data0]
     assert np.allclose(((ev - t_data0) / UI + 0.5) % 1.0 - 0.5, 0.0, atol=1e-4)
@@ -299,6 +308,7 @@ def test_lane_analyse_segment_from_its_files(tmp_path):
     ui, tck, vddl = lane.UI, lane.T_CK, 1.2
     nbits = 390
     t_data0 = lane.IDLE_BITS * ui
+    sh = t_data0 - 8e-9                    # the times below are written for a first bit at 8 ns
     t_stop = t_data0 + nbits * ui
     victim = prbs.prbs(7, nbits, lane.PRBS7_SEED)
     lag = 50                               # the summers' (the channel's and the front end's delay)
@@ -323,20 +333,20 @@ def test_lane_analyse_segment_from_its_files(tmp_path):
             "pad_p": np.zeros_like(t), "pad_n": np.zeros_like(t), "ckpin_p": 2.3 + ckpin, "ckpin_n": 2.3 - ckpin}
     write_table(tmp_path / "analog.txt", t, [cols[k] for k, _ in lane.ANALOG_VECTORS])
     # the error decisions: every fourth even instant at 50 mV, e0 of the first counted word (its q0 is sent bit
-    # 16, below) on sent bit 16 + e_pos (6), decided at t_data0 + (22 + 50) UI + 47 ps = 15.247 ns
+    # 16, below) on sent bit 16 + e_pos (6), decided at t_data0 + (22 + 50) UI + 47 ps = 15.247 ns + sh
     t_ev = tk[even & ok]
     v_ev = se_k[even & ok]
-    j = np.flatnonzero(t_ev > 15.2e-9)[0] + 4 * np.arange(48)
+    j = np.flatnonzero(t_ev > 15.2e-9 + sh)[0] + 4 * np.arange(48)
     j = j[j < t_ev.size]
     eseq = np.zeros(48, dtype=np.uint8)
     eseq[:j.size] = v_ev[j] > 0.05
     assert 0 < eseq.sum() < j.size and np.any((v_ev[j] > 0) & (v_ev[j] < 0.05))
-    # digital: ckw falls at 15.6 ns + k 3.2 ns (word k holds the sent bits from round(t/ui) - 60 - 32 on)
+    # digital: ckw falls at 15.6 ns + sh + k 3.2 ns (word k holds the sent bits from round(t/ui) - 60 - 32 on)
     td = np.arange(0.0, t_stop + 1e-12, 10e-12)
     tw = 3.2e-9
-    ph = (td - 14.0e-9) % tw
-    dig = {"ckw": np.where((td > 14.0e-9) & (ph < tw / 2), vddl, 0.0)}
-    tf = 14.0e-9 + tw / 2 + tw * np.arange(12)
+    ph = (td - 14.0e-9 - sh) % tw
+    dig = {"ckw": np.where((td > 14.0e-9 + sh) & (ph < tw / 2), vddl, 0.0)}
+    tf = 14.0e-9 + sh + tw / 2 + tw * np.arange(12)
     widx = np.clip(np.searchsorted(tf, td + 1.5e-9) - 1, 0, 11)     # q changes 1.5 ns before the falling edge
     first = np.round((tf - t_data0) / ui).astype(int) - qlat - 32
     for i in range(32):
@@ -431,3 +441,34 @@ def test_lane_bench_refuses_in_a_signed_run(tmp_path, env, args, name):
                        capture_output=True, text=True, timeout=60)
     assert p.returncode == 2 and name in p.stderr and "refused" in p.stderr
     assert os.listdir(tmp_path) == []
+
+
+def test_write_emf_pwl_points_and_refusals(tmp_path):
+    """The behavioural source's pwl arguments: every point back in order, commas between, the call closed after
+    the last; unequal lengths, one point, a NaN and a time that does not increase are refused."""
+    p = tmp_path / "e.pwl"
+    t = np.array([0.0, 3e-9, 3.0375e-9, 3.1e-9])
+    v = np.array([0.0, -0.4, 0.4, 0.4])
+    lb.write_emf_pwl(str(p), t, v)
+    lines = p.read_text().splitlines()
+    assert len(lines) == 4 and all(ln.startswith("+ ") for ln in lines)
+    assert all(ln.endswith(",") for ln in lines[:-1]) and lines[-1].endswith(")")
+    back = np.array([ln[2:].rstrip(",)").split(", ") for ln in lines], dtype=float)
+    assert np.array_equal(back[:, 0], t) and np.array_equal(back[:, 1], v)
+    for bt, bv in ((t, v[:3]), (t[:1], v[:1]), (t, np.array([0.0, np.nan, 0.4, 0.4])),
+                   (np.array([0.0, 3e-9, 3e-9, 4e-9]), v), (np.array([3e-9, 0.0, 4e-9, 5e-9]), v)):
+        with pytest.raises(ValueError):
+            lb.write_emf_pwl(str(tmp_path / "bad.pwl"), bt, bv)
+
+
+def test_e_before_window_at_the_structures_instant():
+    """The first e decision of the word whose q0 is sent bit 40 (e_pos 6, lag 3): bit 49 from t_data0 = 3 ns,
+    at 7.9 ns: before a window opening at 8.0 ns, not before one at 7.8 ns; the lag and e_pos count (a sign
+    slip or a lag left out moves it by 0.6 ns); a NaN or a zero UI is refused."""
+    assert lb.e_before_window(40, 6, 3, 3e-9, UI, 8.0e-9)
+    assert not lb.e_before_window(40, 6, 3, 3e-9, UI, 7.8e-9)
+    assert not lb.e_before_window(40, 6, 9, 3e-9, UI, 8.0e-9)
+    assert lb.e_before_window(40, 0, 3, 3e-9, UI, 7.8e-9)
+    for bad in ((np.nan, 6, 3, 3e-9, UI, 8e-9), (40, 6, 3, 3e-9, 0.0, 8e-9), (40, 6, 3, 3e-9, UI, np.nan)):
+        with pytest.raises(ValueError):
+            lb.e_before_window(*bad)

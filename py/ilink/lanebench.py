@@ -12,6 +12,10 @@ so that a test reaches it (tests/test_lanebench.py).
   slicers' sampling instants at the model's sampling phase;
 - ``tx_waves(nbits, vic_offset, agg_offset, agg_delay, t_data0, ui, vic_seed, agg_seed)``: the two
   transmitters' leg EMFs (victim PRBS7, aggressor PRBS9 delayed by agg_delay);
+- ``e_before_window(first_sent, e_pos, lag_even, t_data0, ui, t_start)``: whether the first counted word's error decisions
+  precede the error check's window (the word is then not counted);
+- ``write_emf_pwl(path, t, v)``: a leg EMF's points as the arguments of a behavioural source's pwl(time, ...)
+  (no breakpoints at its corners);
 - ``summers(cols)``: the even and odd summers' differential waveforms from the saved columns;
 - ``analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, ui, period)``: both summers'
   eyes at their slicers' instants and the error check, on the EVEN summer (the error slicer loads it);
@@ -145,6 +149,41 @@ def tx_waves(nbits, vic_offset, agg_offset, agg_delay, t_data0, ui, vic_seed, ag
     return out, victim
 
 
+def e_before_window(first_sent, e_pos, lag_even, t_data0, ui, t_start):
+    """True when the first counted word's first error decision falls before t_start (the error check's window
+    opens there). By the deserialiser's structure (e_alignment_ui), e0 of the word whose q0 is sent bit
+    first_sent is the decision on sent bit first_sent + e_pos, made at the even instant near t_data0 +
+    (first_sent + e_pos + lag_even) ui. A word decided before the window can't be aligned by the check (it
+    would align its e bits on later instants); benches/lane.py counts from the first word for which this is
+    False."""
+    lanemeas._finite("e_before_window", [first_sent, e_pos, lag_even, t_data0, ui, t_start])
+    if not ui > 0:
+        raise ValueError("e_before_window: ui must be > 0")
+    return bool(t_data0 + (first_sent + e_pos + lag_even) * ui < t_start)
+
+
+def write_emf_pwl(path, t, v):
+    """Write a transmitter leg's EMF points as the argument list of a behavioural source's pwl(time, ...):
+    continuation lines ``+ t, v,`` and the last point ``+ t, v)``, which close the call. ngspice makes every
+    corner of an independent source's PWL a breakpoint, at which it restarts its step small and at first
+    order (about three more time points a corner, two corners a bit edge, two transmitters); the
+    behavioural source's points are no breakpoints. Raises on unequal lengths, an empty set, a non-finite
+    value or a time that does not increase strictly."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise ValueError("write_emf_pwl: t and v must be 1-D arrays of equal length")
+    if t.size < 2:
+        raise ValueError("write_emf_pwl: fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("write_emf_pwl: non-finite point")
+    if t[0] < 0 or np.any(np.diff(t) <= 0):
+        raise ValueError("write_emf_pwl: times must start at >= 0 and increase strictly")
+    with open(path, "w") as f:
+        for k in range(t.size):
+            f.write("+ %.15e, %.15e%s\n" % (t[k], v[k], "," if k < t.size - 1 else ")"))
+
+
 ANALOG = ("se_p", "se_n", "so_p", "so_n", "ck_p", "ck_n", "ivcc", "ivddl", "pad_p", "pad_n")
 
 
@@ -157,7 +196,10 @@ def summers(cols):
             np.asarray(cols["so_p"], dtype=float) - np.asarray(cols["so_n"], dtype=float))
 
 
-def analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, ui, period, e_lead=0.5e-9):
+E_LEAD = 0.5e-9                    # the error check's window opens this much before the eye window
+
+
+def analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, ui, period, e_lead=E_LEAD):
     """Both summers' eyes at their slicers' instants (lanemeas.segment_eyes: even at the rising crossings of
     ck_p - ck_n, odd at the falling ones) and the error slicer's check against the EVEN summer's samples at
     the even instants, over (t_min - e_lead, t_max) (the error decisions of the first counted words were
