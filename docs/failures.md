@@ -1826,3 +1826,22 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   steps (3.125 ps) moves sample_phase_ps by exactly 3.125 ps and nothing else. So the 16-edge sweep of the
   statistical eye can miss the worst aggressor edge by 50 mV of height (eye_height_1e12_mv is a stretch row's
   estimate; the margin is the same 0.4922 UI at 16, 32 and 64 edges): not changed here.
+
+## The lane at ss_cold on the delayed model's sampling phase
+- Run: `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml lane --corner ss_cold --out RUNFOLDER` from an export
+  (`git archive`) of 04c3b03 (the model with the chain's excess delay, the entry above), schematic: wall 1665 s,
+  CPU 3232 s (the model bench 193 s of wall, 331 CPU s), 780 bits simulated (4.14 CPU s a bit).
+- Seen: chain_delay_ps 2.192 at the codes found; codes CTLE 0/7, 0/7 (56/56), os 63, tap 11, trims 31 / 30 / 34,
+  lvl 58 (the clean-clone run at 9b2d03f: 1/7, 0/7, tap 8, the rest the same); margin_1e12_ui 0.5859 (0.6016),
+  sample_phase_ps 343.75 (339.84), ck5i_delay_ps 23.35 (19.44); lane_phase_error_ps 1.78 (1.78), ck_path_ps 11.70.
+  0 errors in 576 bits; eyes 295.97 / 298.93 mV (291.36 / 292.70) and 0.780 / 0.779 UI (0.796 / 0.794), the worse
+  segments; 15.902 pJ/bit; e_agree_pct 92.0 (84.0): 2 of 25 and 1 of 25 clear decisions disagree (4 of 25 and
+  2 of 28); ami_eye_error_pct 5.92 (6.16), AMI 313.25 / 316.62 mV, ami_offset_even_ps 0.6 (0.6).
+- The even eye's centre against the lane's instants (the same reading as two entries above): widest opening
+  +4 / +2 ps (was +4 / +3), the centre of the width +3.7 / +4.8 ps (was +6.5 / +7.6): about 3 ps nearer, what the
+  delay and the new codes moved the phase by. The 1.8 ps of the even instants past the phase asked for
+  (CK_PATH_PS the tt figure) and about 2 ps more stay.
+- The three disagreements are e = 1 at 15.2, 21.6 and 24.8 ns with the summer 28 to 54 mV under the threshold,
+  its peak within +-40 ps as far under it; after 26 ns 0 of 32 clear decisions disagree. So the error slicer's
+  agreement rose to 92 % with the same start-up signature as before (two entries above): the row is met here
+  by 3 of 50, not repaired; 5 of 50 would miss it.
