@@ -21,7 +21,10 @@ Max_Init_Aggressors 1. No Use_Init_Output.
 
 ## AMI_Init
 Each row of the impulse matrix (the victim first, then one row per aggressor, V/s) goes through ctle1, ctle2,
-ugbuf and the summer's main path at their codes, in place. The stages run at the host's sample interval split
+ugbuf and the summer's main path at their codes, in place, the main path delayed by the chain's excess delay at those
+codes when the parameter file gives it (`ctle1_delay_s`, `ctle2_delay_s`, `buf_delay_s`, `sum_delay_s`: the model's
+`Chain`, model/README.md), so the returned rows, `sample_phase_ps` and GetWave's clock carry the transistors' phase, the
+one the model bench prints and the lane's clocks take. The stages run at the host's sample interval split
 into steps of at most UI/64, the input interpolated linearly between the host's samples. From the returned rows
 (pulse = the impulse integrated over one UI, one UI of +-1 a bit) the statistical eye at 1e-12 is worked out with
 the DFE, every aggressor row at the host's alignment and the parameter file's noise and jitter;
