@@ -404,6 +404,7 @@ OP_OPTIONS = ".options gminsteps=0 srcsteps=0"
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
 STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from the settling pass's end state)
+START_WHY = {}                  # deck -> why it did not start from the operating point (when it did not)
 # the start from the settling pass's end state against the operating point, at tt (`charac.py --only codes
 # --start ic` on the tt model bench run's header and netlist, one core): a node of the slicers' trim paths still
 # relaxes over tens of ns from the pass's end
@@ -475,8 +476,15 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             STARTS[name] = "op"
             return res
         except ng.RunError as exc:
-            if (ic_deck is None and not ic_start) or not OP_FAILED.search(str(exc)):
+            # seen at ss_cold (static, with the error slicer's trim DAC at 160 uA): from the operating point found from
+            # the nodeset the time step collapsed at 0.33 ns at lvl_dac's reference HBT, as the .ic start without uic
+            # did at ss_hot (below): a deck with a start with uic (ic_deck) takes that start then too
+            collapsed = ic_deck is not None and "timestep too small" in str(exc).lower()
+            if (ic_deck is None and not ic_start) or not (OP_FAILED.search(str(exc)) or collapsed):
                 raise
+            START_WHY[name] = ("its transient from the operating point found from the nodeset met a collapsed time "
+                               "step (%s)" % str(exc).split(": ", 1)[-1].split("; tran simulation")[0] if collapsed else
+                               "no DC operating point was found from the settling pass's nodeset")
         ng.CPU[name + "_noop"] = ng.CPU.pop(name, float("nan"))
         log(name + "_noop", time.time() - t0)
     if ic_start:
@@ -510,8 +518,8 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
     # offsets had not settled (7 mV at ss_cold without uic; 25 mV at ss_hot with uic after 15 ns). Without the
     # thermal nodes in the nodeset (thermal_nodes) ss_cold found its operating points; ss_hot's slicer decks still
     # met the NaN
-    print("charac: %s: no operating point from the nodeset; the transient starts from the settling pass's end "
-          "state (.ic of every node)" % name, file=sys.stderr, flush=True)
+    print("charac: %s: %s; the transient starts from the settling pass's end state (.ic of every node)" % (
+        name, START_WHY.get(name, "no operating point from the nodeset")), file=sys.stderr, flush=True)
     ic = charac.nodeset_from_ic(open(os.path.join(rd, name + "_settle.ic")).read(), kind="ic")
     inc = name + "_ic.inc"
     with open(os.path.join(rd, inc), "w") as f:
@@ -1709,10 +1717,12 @@ def main():
                 vals["thr_%s_v" % k] = v
     ic = sorted(k for k, v in STARTS.items() if v != "op")
     if ic:
-        notes.append("start: no DC operating point was found from the settling pass's nodeset for deck%s %s; %s "
+        notes.append("start: %s; %s "
                      "transient%s started from the pass's end state instead (.ic of every node: %s); that start "
                      "against the operating point's, the same decks at tt: %s" % (
-                         "s" if len(ic) > 1 else "", ", ".join(ic), "their" if len(ic) > 1 else "its",
+                         "; ".join("deck %s: %s" % (k, START_WHY.get(k, "no DC operating point was found from the "
+                                                                       "settling pass's nodeset")) for k in ic),
+                         "their" if len(ic) > 1 else "its",
                          "s" if len(ic) > 1 else "",
                          "; ".join(("%s with uic, the first slot %.0f ns later" % (k, T_UIC_WAIT * 1e9)) if
                                    STARTS[k] == "uic" else ("%s without uic, the tap DACs' %s left to the initial "

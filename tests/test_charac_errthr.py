@@ -216,3 +216,46 @@ def test_join_sweeps_known_answer_and_order():
     bad[3, 2] = np.nan
     with pytest.raises(ValueError):
         charac.join_sweeps(dn, bad, 32, 64)
+
+
+def _fake_runs(bench, monkeypatch, fail_with):
+    """ng.run stood in for: the settling pass writes its end state, the deck proper fails with fail_with, the start
+    with uic (name + "_ic") ends well. Returns the names run, in order."""
+    names = []
+
+    def run(rd, name, text, outputs=(), timeout_s=1500, end_s=None):
+        names.append(name)
+        bench.ng.CPU[name] = 1.0
+        if name.endswith("_settle"):
+            with open(os.path.join(rd, name + ".ic"), "w") as f:
+                f.write(".ic v(a) = 1.0\n.ic v(xq.t) = 0.1\n")
+        elif not name.endswith("_ic") and fail_with:
+            raise bench.ng.RunError(fail_with)
+        return "DONE", 1.0
+    monkeypatch.setattr(bench.ng, "run", run)
+    return names
+
+
+DECK = "vcc vcc 0 {vdd}\nvddl vddl 0 {vddl}\niref vcc iref 100u\n.control\ntran 1p 1n\n.endc\n.end\n"
+COLLAPSE = ("static: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 3.26538e-10, timestep = 6.25e-23: "
+            "trouble with xdfe.xlvl.xqref:npn13g2_nx_vbic-instance q.xdfe.xlvl.xqref.qnpn13g2; tran simulation(s) "
+            "aborted")
+
+
+def test_a_collapsed_step_from_the_operating_point_takes_the_start_with_uic(tmp_path, monkeypatch):
+    bench = _bench()
+    names = _fake_runs(bench, monkeypatch, COLLAPSE)
+    bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
+    assert names == ["static_settle", "static", "static_ic"]
+    assert bench.STARTS["static"] == "uic"
+    assert "collapsed time step" in bench.START_WHY["static"] and "xdfe.xlvl.xqref" in bench.START_WHY["static"]
+    # a deck with no start with uic (ic_deck None) fails on it, as before
+    bench2 = _bench()
+    _fake_runs(bench2, monkeypatch, COLLAPSE.replace("static", "pulse", 1))
+    with pytest.raises(bench2.ng.RunError, match="Timestep too small"):
+        bench2.run_settled(str(tmp_path), "pulse", DECK, [], lambda *a: None)
+    # any other failure of the deck proper still fails, with a start with uic to hand
+    bench3 = _bench()
+    _fake_runs(bench3, monkeypatch, "static: ngspice exited 1")
+    with pytest.raises(bench3.ng.RunError, match="exited"):
+        bench3.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
