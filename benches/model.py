@@ -10,7 +10,7 @@ root, in $SIGNOFF_DIR:
    sources into fresh folders of the run: nothing is taken from an earlier build;
 3. rx_train PARAMS SEED (the logic from idle exit around the model) gives train_us, status and
    the codes found (code_<bus>);
-4. rx_stateye PARAMS with those codes (--c1 --c2 --tap --lvl --os --trime --trimo --trimx) gives margin_1e12_ui, eye_height_1e12_mv and the noise
+4. rx_stateye PARAMS with those codes (--c1 --c2 --tap --lvl --os --trime --trimo --trimx, --edges 64) gives margin_1e12_ui, eye_height_1e12_mv and the noise
    and jitter it assumed, and writes the bathtub ($SIGNOFF_DIR/bathtub.txt, for scripts/plot_bathtub.py);
    its sample_phase_ps includes the chain's excess delay at those codes (chain_delay_ps, the characterisation's
    ctle1_delay_s, ctle2_delay_s, buf_delay_s, sum_delay_s: py/ilink/chaindelay.py), so that the lane's clocks and
@@ -33,6 +33,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 from ilink import charac, figlines, modelbench  # noqa: E402
 SEED = 1
+# The aggressor's edge offsets rx_stateye sweeps over one UI for the worst alignment (its default is 16, 6.25 ps
+# apart): on the same parameter file and codes 16 edges missed the worst edge by up to 50 mV of eye_height_1e12_mv
+# and moved sample_phase_ps by 2 to 3 ps against 64 edges (tt and ss_hot, docs/failures.md), as much as the
+# chain's delay; 64 edges (1.56 ps apart) cost about 8 s of one core against 2.3 s
+AGG_EDGES = 64
 
 
 def fail(msg, code=1):
@@ -129,7 +134,7 @@ def main():
 
     # 4. statistical eye at the codes found
     cmd = [stateye, params] + modelbench.stateye_args(codes)
-    cmd += ["--bathtub", os.path.join(rundir, "bathtub.txt")]
+    cmd += ["--edges", str(AGG_EDGES), "--bathtub", os.path.join(rundir, "bathtub.txt")]
     rc, out, wall = run(cmd, rundir, os.path.join(rundir, "rx_stateye.log"), 900)
     if rc != 0:
         fail("rx_stateye failed (exit %d):\n%s" % (rc, tail(out)))
