@@ -1845,3 +1845,24 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   its peak within +-40 ps as far under it; after 26 ns 0 of 32 clear decisions disagree. So the error slicer's
   agreement rose to 92 % with the same start-up signature as before (two entries above): the row is met here
   by 3 of 50, not repaired; 5 of 50 would miss it.
+
+## The statistical eye's aggressor edge on a 16-step grid moves the sampling phase
+- Seen: rx_stateye sweeps the aggressor's edge offset over one UI in 16 steps (6.25 ps) and takes the worst
+  (least margin, then least height); the margin comes on a 1/128 UI grid, so ties are common and the worst edge
+  jumps between neighbours of the grid, and the sampling phase (the centre of the open run at that edge) with it.
+  On the tt parameter file of the model bench at 04c3b03 without its delay keys, codes 56/56, tap 36, lvl 57
+  (`rx_stateye PARAMS --c1 56 --c2 56 --tap 36 --lvl 57 --os 63 --trime 31 --trimo 31 --trimx 32 --edges N`,
+  model): 16 edges: edge 93.75 ps, 130.48 mV, sample_phase_ps 340.62; 32: 40.63 ps, 91.77 mV, 345.31; 64:
+  48.44 ps, 82.92 mV, 343.75; with the delay keys 50.00 ps, 81.50 mV, 346.09 at 16, 32 and 64 edges. At ss_hot
+  (the lane's model bench at 04c3b03, codes 56/56, tap 19, lvl 51) without the delays 16 edges give 348.44 ps and
+  64 give 346.09, with them 348.44 at both: with 16 edges the 2.7 ps of delay did not show in the phase there.
+  margin_1e12_ui the same at 16 and 64 edges in all these (0.4922, 0.5391).
+- Fix: the model bench runs rx_stateye with --edges 64 (1.56 ps; 7.8 s of one core against 2.3 s at 16):
+  benches/model.py AGG_EDGES. A finer sweep can only find an equal or worse alignment, so eye_height_1e12_mv and
+  margin_1e12_ui of the next sign-off run may be lower than the table's; the lane's aggressor takes the edge
+  found.
+- Run: `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml model --corner tt --out RUNFOLDER` from an export of
+  2f6a057 (which also holds the error slicer's threshold characterisation and slicer_noise_v_rms of eff24fa and
+  e87dfc1, so not a comparison of the edges alone), schematic: wall 375 s, CPU 362 s; train_us 6.342, CTLE 56/56,
+  tap 33, lvl 57, margin_1e12_ui 0.4922, eye_height_1e12_mv 73.91 at edge 53.125 ps (slicer noise counted,
+  2.22 mV rms at the slicer), sample_phase_ps 346.09, chain_delay_ps 2.731.
