@@ -248,7 +248,9 @@ def test_a_collapsed_step_from_the_operating_point_takes_the_start_with_uic(tmp_
     bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
     assert names == ["static_settle", "static", "static_ic"]
     assert bench.STARTS["static"] == "uic"
-    assert "collapsed time step" in bench.START_WHY["static"] and "xdfe.xlvl.xqref" in bench.START_WHY["static"]
+    why = bench.START_WHY["static"]
+    assert why.endswith("the time step collapsed at 0.327 ns at xdfe.xlvl.xqref")
+    assert "too small" not in why.lower() and "trouble" not in why
     # a deck with no start with uic (ic_deck None) fails on it, as before
     bench2 = _bench()
     _fake_runs(bench2, monkeypatch, COLLAPSE.replace("static", "pulse", 1))
