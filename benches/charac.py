@@ -720,7 +720,10 @@ def meas_noise(env, rd, log, dfe="preamps"):
 # outputs cross, as the static deck reads it), less the servo's residual (o_p - o_n) over the stage's gain. The master
 # behind the stage (an undegenerated pair on it_p / it_n, its own tail) adds no offset at a corner without mismatch (it
 # is balanced where they cross); its base currents (about 1 uA a side) are left out.
-ERR_SERVO = (1e3, 1.0)                  # the servo's gain (V at the pads per V at the stage's outputs) and its limit (V)
+# the servo's gain (V at the pads per V at the stage's outputs) and its limit (V): at 100 V/V the deck took half the CPU
+# of 1000 V/V at ff_cold (24.5 against 49 s, one core) and every threshold was within 0.09 mV (the residual, up to 1.7 mV
+# at the stage's outputs, is taken off by the stage's gain)
+ERR_SERVO = (100.0, 1.0)
 ERR_CTLE = 0                            # CTLE codes 0/0, as in the static deck
 ERR_STAGE = "xpre_x"                    # the error slicer's input stage in the preamps circuit
 

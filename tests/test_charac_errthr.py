@@ -169,7 +169,7 @@ def test_errthr_deck_circuit(tmp_path):
     for bus in ("lvl", "trimx"):
         assert [inst["vc_%s%d" % (bus, k)][3] for k in range(6)] == ["0"] * 5 + ["{vddl}"]
     assert inst["vdp"][1:3] == ["sip", "srv"] and inst["bsrv"][1:3] == ["srv", "cmi"]
-    assert "tanh(-1000 * (v(xpre_x.o_p) - v(xpre_x.o_n))" in text
+    assert "tanh(-100 * (v(xpre_x.o_p) - v(xpre_x.o_n))" in text
     c = text[text.index(".control"):].splitlines()
     i_on, i_off = c.index("alter ven dc = 1"), c.index("alter ven dc = 0")
     dcs = [i for i, l in enumerate(c) if l.startswith("dc ")]
