@@ -1866,3 +1866,17 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   e87dfc1, so not a comparison of the edges alone), schematic: wall 375 s, CPU 362 s; train_us 6.342, CTLE 56/56,
   tap 33, lvl 57, margin_1e12_ui 0.4922, eye_height_1e12_mv 73.91 at edge 53.125 ps (slicer noise counted,
   2.22 mV rms at the slicer), sample_phase_ps 346.09, chain_delay_ps 2.731.
+
+## The lane at ss_hot on the delayed model
+- Run: `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml lane --corner ss_hot --out RUNFOLDER` from an export of
+  04c3b03 (the model with the chain's delay, rx_stateye at 16 edges), schematic: wall 1856 s, CPU 3229 s, 780
+  bits simulated (4.13 CPU s a bit); signoff exit 1 (error_slicer_agreement missed).
+- Seen: chain_delay_ps 2.708; codes CTLE 56/56, os 63, tap 19, trims 31 / 31 / 33, lvl 51 (the clean-clone run at
+  9b2d03f: lvl 50, the rest the same); the aggressor's worst edge 87.5 ps (6.25); sample_phase_ps 348.44, the
+  same as that run's (the entry above: the 16-edge grid hid the delay here), lane_phase_error_ps 3.31, ck_path_ps
+  13.23. 0 errors in 576 bits; eyes 209.79 / 216.99 mV (213.5 / 211.2) and 0.780 / 0.766 UI (0.770 / 0.752);
+  15.195 pJ/bit; e_agree_pct 87.0 (87.5): 3 of 23 and 1 of 24 disagree; ami_eye_error_pct 5.41 (8.84),
+  ami_offset_even_ps -0.2. The even eye's widest opening at 0 / -1 ps from the lane's instants, the centre of
+  its width +2.6 / +3.9 ps.
+- The four disagreements are e = 1 at 13.7 to 21.7 ns with the summer 20 to 54 mV under the threshold; after
+  26 ns none of the clear decisions disagrees: the error slicer's start-up, as at ss_cold.
