@@ -492,8 +492,8 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             collapsed = ic_deck is not None and "timestep too small" in str(exc).lower()
             if (ic_deck is None and not ic_start) or not (OP_FAILED.search(str(exc)) or collapsed):
                 raise
-            START_WHY[name] = (collapse_why(str(exc)) if collapsed else
-                               "no DC operating point was found from the settling pass's nodeset")
+            START_WHY[name] = ("no DC operating point was found from the settling pass's nodeset"
+                               if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
         ng.CPU[name + "_noop"] = ng.CPU.pop(name, float("nan"))
         log(name + "_noop", time.time() - t0)
     if ic_start:

@@ -251,6 +251,13 @@ def test_a_collapsed_step_from_the_operating_point_takes_the_start_with_uic(tmp_
     why = bench.START_WHY["static"]
     assert why.endswith("the time step collapsed at 0.327 ns at xdfe.xlvl.xqref")
     assert "too small" not in why.lower() and "trouble" not in why
+    # the transient op's failure (no operating point, its message also naming a small time step) says so
+    bench4 = _bench()
+    _fake_runs(bench4, monkeypatch, "static: ngspice reported: Transient op failed, timestep too small; trouble with "
+                                    "xbias.xq1")
+    bench4.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
+    assert bench4.STARTS["static"] == "uic"
+    assert bench4.START_WHY["static"] == "no DC operating point was found from the settling pass's nodeset"
     # a deck with no start with uic (ic_deck None) fails on it, as before
     bench2 = _bench()
     _fake_runs(bench2, monkeypatch, COLLAPSE.replace("static", "pulse", 1))
