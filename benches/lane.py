@@ -62,12 +62,17 @@ RST_RELEASE = 4.5e-9
 # least): the channel's and the AC coupling's start behind it
 EYE_AFTER_DATA = 5.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
-TMAX = "3p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
+TMAX = "4p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
 #                                  with the sine clocks 4 ps saved 3 % of the CPU and 5 ps met it again;
 #                                  with today's blocks 5, 6 and 8 ps stop at tt between 9.7 and 13.6 ns, and
 #                                  8 ps also with self-heating off, at 29 ns. The HBT ngspice names there is
 #                                  the netlist's last npn13G2 with self-heating, where the NaN is read, not
-#                                  its source: docs/failures.md, "The lane's step limit")
+#                                  its source: docs/failures.md, "The lane's step limit"; with the bias's
+#                                  kick 4.5 and 5 ps stop within 6.3 ns, Gear's method at 4 and 5 ps too, each
+#                                  on the first or second step after the slicers' clock crossing, while 4 ps
+#                                  (trapezoidal) ran a whole tt segment with the eyes of 3 ps within 0.3 mV for
+#                                  20 % less CPU: "The lane's cost: attempt 3". A segment whose step collapses
+#                                  still runs again with TMAX_RETRY and Gear's method)
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
 SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong
 #                                  bits; the second was right at all four corners (docs/failures.md)
