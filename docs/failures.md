@@ -1880,3 +1880,77 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   its width +2.6 / +3.9 ps.
 - The four disagreements are e = 1 at 13.7 to 21.7 ns with the summer 20 to 54 mV under the threshold; after
   26 ns none of the clear decisions disagrees: the error slicer's start-up, as at ss_cold.
+
+## Error slicer: the level's threshold at every code measured (not the agreement's cause), and the slicers' own noise
+- Seen before: lvl_v came from the static deck's thresholds at level codes 8, 32 and 56 through the level DAC's
+  current (a quadratic in the current), trimx_v from trim codes 1, 32 and 63 through the even slicer's trim DAC's
+  current; the lane's error_slicer_agreement missed 90 % at ss_cold and ss_hot, every disagreement an e = 1 with
+  the even summer 21 to 60 mV under the model's threshold, at level codes 50 to 62.
+- Attempt 1 (not kept): the preamps circuit (the noise deck's, no latch) with the real error slicer and the even
+  data slicer in place of their epre_dummy copies, their trim DACs and the level DAC on their it nodes, clocks
+  held: dynamic and true gmin stepping, source stepping and then ngspice's transient op failed or did not end at
+  tt and ss_hot, with a .nodeset on the slicers' outputs as well (stand-alone ngspice on the tt and ss_hot headers
+  and cells of the clean-clone run at 9b2d03f, decks from benches/charac.py of the uncommitted tree on top of
+  3465571, schematic; one core each, stopped after 1 to 2 minutes).
+- Attempt 2 (not kept): the level and trim DACs on the error slicer's input stage in the preamps circuit (its load
+  nodes, xpre_x.o_p / o_n) with their code pins swept by the bench in DC (nested with the pad level, then with a
+  threshold servo): almost every code step failed Newton's method and went to gmin stepping, 2 to 5 s a point at
+  tt; pins moved in quarter codes did not help (the DAC's CMOS decoders switch within a step); lvl_dac alone
+  (deck_dac_dc's deck, its outputs held at 2.3 V, tt) sent 55 of its 64 points to gmin stepping.
+- Fix (benches/charac.py deck_errthr / meas_errthr; py/ilink/charac.py servo_thresholds, join_sweeps, own_noise;
+  eff24fa, 0a2b629): the preamps circuit at CTLE 0/0 with the real level DAC and the error slicer's trim DAC (its
+  dfe instance parameters) at their mid codes on the error slicer's input stage (epre_dummy on the even summer),
+  and on its load nodes each code's differential current less the mid code's (each DAC alone at every code, the
+  dacs transient, which now carries the error slicer's own trim DAC as a DAC of its own) from a bench source
+  indexed by a code source; a bench servo (100 V/V, +-1 V) in series with the pad source holds the stage's
+  outputs equal; DC sweeps of the level code (trim at mid) and of the trim code (level at mid), each from the mid
+  code down and then up (with the servo on, the operating point at code 0 was not found at ss_hot; at code 32 it
+  was); the threshold is the summer's output there less the servo's residual over the stage's gain. lvl_v and
+  trimx_v are its shifts from the mid code's threshold; off_err_v stays the static deck's (the error slicer itself
+  in the whole dfe). The master behind the stage is balanced where the stage's outputs cross (no offset at a
+  corner without mismatch) and is not in the deck. At 1000 V/V the deck took 49 s at ff_cold (one core), at 100
+  V/V 24.5 s, every threshold within 0.09 mV.
+- Measured (the model bench, `taskset -c 0,1 signoff sim signoff/ilinkctlerx.toml model --corner C --out
+  RUNFOLDER`, schematic; tt, ff_cold and ss_hot on an export (`git archive`) of 0a2b629, ss_cold of 9d3ab93, the
+  same deck at 1000 V/V): the new lvl_v against the interpolated one of the clean-clone run at 9b2d03f (its lane
+  folders' model parameter files), at the level codes the lane used: tt code 55 -2.51 mV (186.12 against 188.63
+  mV), ss_hot code 50 -1.35 mV (160.20 / 161.55), ss_cold code 58 -4.30 mV (210.32 / 214.62), ff_cold code 62 -3.26 mV (221.91 /
+  225.17); over codes 50 to 63 -1.2 to -5.4 mV at the four corners. Against the static deck's own thresholds (each
+  as its shift from code 32) at level codes 8 / 56: +1.86 / -2.57 mV (tt), +0.91 / -1.49 (ss_hot),
+  +0.38 / -3.90 (ss_cold), +2.23 / -2.83 (ff_cold); the mid-code thresholds themselves (the errthr deck's
+  against the static deck's) differ by 0.2 to 2.6 mV. The level's step is 8.3 mV a code at tt (6.3 mV at the
+  major carry 31 to 32) and 9.3 mV at ss_hot, even to the end codes. So near the logic's codes the measured
+  threshold lies 1 to 5 mV under the interpolated one, not 20 to 60 mV: the interpolation is not the cause of the
+  agreement's misses (they lie before 26 ns of the lane: the entry "The error slicer's disagreements at the
+  lane's start").
+- The slicers' own noise, slicer_noise_v_rms (now written; the model counts it, slicer_noise_counted = 1): the
+  same deck with the servo off, pads at 0, level and trim at mid: .noise at the error slicer's input stage's
+  outputs less the even summer's output noise carried through the stage's gain, referred to d by that gain, 1 MHz
+  to 20 GHz: 1.216 mV rms (tt), 1.520 (ss_hot), 1.134 (ss_cold), 0.987 (ff_cold), against 1.16 to 1.25 mV of the
+  summer's own at d in the same deck. One figure for every slicer: the data slicers' input stage (0.9 mA, 292 ohm,
+  200 ohm) is no block of its own and not in the deck, nor is the master's input pair behind either stage (its
+  noise reaches d divided by the stage's gain, about 0.32). With it at tt: margin_1e12_ui 0.4922 (the same
+  without it at 04c3b03), eye_height_1e12_mv 73.91 (81.50 there), noise_at_slicer_v_rms 2.218 mV.
+- CPU (charac_cpu_s of these runs, on this machine shared by 8 workers; before: the clean-clone run's model
+  folders at 9b2d03f, and 04c3b03's model bench at tt): tt 252.6 s (250.6 / 328), ss_hot 902.2 (892;
+  841.9 at 1000 V/V), ss_cold 381.8 at 1000 V/V (389), ff_cold 425.2 (377). Of it the errthr deck 12 / 30 / 39 (at
+  1000 V/V) / 31 CPU s, and the dacs transient with the third DAC 20 / 31 / 25 / 34 s (20, 20, 19, 18
+  before). The rest moves with the machine's load more than that: the same slicer_sens deck took 159 and 230 CPU s
+  in the two ss_hot runs here.
+
+## Characterisation at ss_cold: the static deck's transient from its operating point stopped at 0.33 ns
+- Seen: `taskset -c 0,1 signoff sim signoff/ilinkctlerx.toml model --corner ss_cold --out RUNFOLDER` in the
+  working tree at eff24fa (other files' changes uncommitted) and again on an export of eff24fa (schematic):
+  charac FAILED at the static deck: its transient from the operating point found from the settling pass's
+  nodeset stopped at 0.327 ns, the time step collapsed at xdfe.xlvl.xqref (lvl_dac's reference HBT) as the pads
+  ramp to the first decision's level. The deck's text is the clean-clone run's at 9b2d03f, which ran at ss_cold;
+  of the cells only trim_dac differs (its ifs parameter, 160 uA on the error slicer's instance: e87dfc1).
+- Fix (benches/charac.py run_settled, 48f1239 and 9d3ab93): a deck that has a start from the settling pass's
+  end state (the static deck) takes it also when its transient from the operating point meets a collapsed time
+  step, as when no operating point is found; the parameter file's start note says why. The first wording quoted
+  ngspice's message, which the sign-off tool read as the bench's failure (the bench ran through, the rows not
+  measured); the reason names the time and the device only now. Run at 9d3ab93 (an export): the static deck
+  started with uic, the bench met both rows: train_us 6.483, margin_1e12_ui 0.5859, charac_cpu_s 381.8 (static
+  13 s of its failed start and 62 s from the pass's end state; 69 s from its operating point at 9b2d03f). The
+  start's effect at tt (the note's IC_EFFECT): h1 within 0.13 mV, level thresholds within 0.3 mV, trim thresholds
+  within 2.4 mV.
