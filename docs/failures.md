@@ -1949,7 +1949,9 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   end state (the static deck) takes it also when its transient from the operating point meets a collapsed time
   step, as when no operating point is found; the parameter file's start note says why. The first wording quoted
   ngspice's message, which the sign-off tool read as the bench's failure (the bench ran through, the rows not
-  measured); the reason names the time and the device only now. Run at 9d3ab93 (an export): the static deck
+  measured); the reason names the time and the device only now, and a failed operating point (ngspice's
+  transient op ending in a small time step, as at ss_hot) is still named as one (104b922; the ss_hot run of
+  0a2b629 above still called it a stopped transient). Run at 9d3ab93 (an export): the static deck
   started with uic, the bench met both rows: train_us 6.483, margin_1e12_ui 0.5859, charac_cpu_s 381.8 (static
   13 s of its failed start and 62 s from the pass's end state; 69 s from its operating point at 9b2d03f). The
   start's effect at tt (the note's IC_EFFECT): h1 within 0.13 mV, level thresholds within 0.3 mV, trim thresholds
