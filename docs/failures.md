@@ -1956,3 +1956,87 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   13 s of its failed start and 62 s from the pass's end state; 69 s from its operating point at 9b2d03f). The
   start's effect at tt (the note's IC_EFFECT): h1 within 0.13 mV, level thresholds within 0.3 mV, trim thresholds
   within 2.4 mV.
+
+## Offset bench: the error slicer's trim range (samples 19 and 28 railed); its trim DAC at 160 uA
+- Seen: the clean-clone runs at 40214a4 and 9b2d03f (offset, 30 tt samples, schematic): samples 19 and 28 trimmed to
+  20.8 and 12.0 mV with the error slicer's trim DAC at code 0 and 63 (the entry of the run at 40214a4 above).
+- Measured (from the printed codes and figures of the run at 9b2d03f, no new simulation): over the 27 samples that
+  did not rail, the error slicer's trim moves its threshold by 1.99 mV a code at the pads (fitted on the trimmed
+  figures against the two slicers' pretrim figures and trim codes, 1.1 mV rms residual); what its trim has to take
+  (its pretrim offset less the os correction and the even slicer's residual) spread from -82.0 mV (sample 19) to
+  +73.6 mV (sample 28) over the 29 samples with figures, mean -9.3 mV, sigma 33.2 mV, against +-64 mV of range.
+- Cause: the error slicer's preamplifier (1.6 mA, rdg 300 ohm, rlp 120 ohm, for the level DAC) turns the same 90 uA
+  into about +-34 mV at its input (block bench, below) and its offset spread is larger than a data slicer's (a likely
+  reason, not measured: the master's own offset reaches the summer through a preamplifier gain of about 0.33 against
+  0.52).
+- Fix (e87dfc1): trim_dac's full-scale current is an instance parameter, ifs (default 90 uA: the even and odd trims
+  unchanged); parents/dfe.sp's error slicer trim is `xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 itx_p itx_n vb
+  vddl vcc vss trim_dac ifs=160u`: the mean plus 3 sigma and 1.3 times the worst sample; the reason in trim_dac's
+  header and docs/notes/trim_dac.md. benches/blocks/trim_dac.sp benches both instances (instance x into the error
+  slicer with lvl_dac at mid code). Runs: `taskset -c 2 signoff sim benches/blocks.toml blk_trim_dac --corner C --out
+  <run folder>`, C = tt, ss_hot, ss_cold, ff_cold, core 2, 124, 199, 112 and 254 s of wall (CPU the same within 3 %),
+  the tree just before e87dfc1 (that commit's netlist and deck), schematic: instance x -61.0 / +57.3 mV at the error
+  slicer's input at tt, -53.5 / +49.6 mV at ss_cold (the smallest), monotonic, DNL at most 0.11 LSB, device voltages
+  within the kit's limits; instance d reads as before. A first version of the two-instance deck, with a bias block
+  for each instance, lost its step transient's time step at 53 ps in the second bias block's xq1 (tt): the deck
+  now has one bias block for both, as the dfe has.
+- Result, samples 19 and 28 by hand (benches/offset.sh of e87dfc1 copied to the run folder, on signoff's tt header with
+  seeds 19 and 28 and the offset netlist signoff wrote from the tree before e87dfc1, core 2, schematic): sample 19 error
+  trim code 7, trimmed 2.13 mV (all three slicers), 112 CPU s; sample 28 error trim code 54, trimmed 2.87 mV, 105 CPU s.
+
+## Offset bench: a rerun pass printed its first try's message (sample 23 counted as giving no value)
+- Seen: the clean-clone run at 40214a4 (and 9b2d03f): sample 23's settling pass at ck 1 collapsed its time step at
+  9.08 ns, ran again with the 20 ps step limit and gave figures (trimmed 2.15 mV, offset_retries = 1), but signoff
+  counted the sample as giving no value: the bench had printed the first try's "doAnalyses: TRAN: Timestep too small"
+  line before the rerun, and signoff takes a simulator message in a command's output as the run's failure.
+- Fix (e87dfc1, benches/offset.sh): a rerun pass prints only its own outcome ("offset: NAME took N s (its second
+  try ...)"); the first try's messages go to NAME.trap.txt beside its log NAME.trap.log, and are printed only when
+  the rerun fails as well, together with the rerun's own failure (exit 1). tests/test_offset_bench.py: a rerun pass
+  leaves no simulator message in the output and its figures are used, the first try kept in its files; a bench with
+  no rerun prints none and leaves no trap file; both tries failing fails, printing both tries' messages; a rerun that
+  misses a figure fails.
+- Result: with the error slicer's 160 uA trim (the entry above) sample 23's settling pass no longer collapses (by hand,
+  as above, and in the 30-sample run below: no rerun, trimmed 2.15 mV). In the 30-sample run below sample 20's
+  settling pass at ck 1 collapsed its step at 8.98 ns (lvl_dac's xqref, the same as before), ran again and gave
+  figures (trimmed 3.12 mV, offset_retries = 1), its output naming only "settle1 took 27 s (its second try ...)":
+  signoff counted it.
+
+## Offset bench: sample 7's trimmed pass at ck 1 (no operating point): localised to os_dac's code at ck 1, not fixed
+- Seen: sample 7 gives no value in every run since the loop's three transients (its ck 1 trimmed pass: "The
+  temperature limiting function received NaN" at Newton's first step, then ngspice's transient op fails, at each of
+  the 12 secant steps). Again by hand with the 160 uA error trim (as in the entry above, seed 7, core 2): the loop's
+  codes os 90, odd trim 13, even trim 50, error trim 45; final0 (ck 0, os 90) converges (even and error trimmed
+  2.18 and 2.56 mV), final1 fails; 177 CPU s.
+- Measured (one-operating-point decks on that sample's files: signoff's header, its netlist, parents/dfe.sp, a node
+  set, benches/offset.sp's circuit; ck 1, pads at 0, KLU, Newton only as in pass 4; scratch decks outside the
+  repository, core 2, 2 to 14 s each):
+  - from the loop's ck 1 node set at its own codes: no operating point; the same with the sparse solver (210 s),
+    with itl1 = 1000, with the pads at -2 mV, with the tap DACs' nodes, the thermal nodes or the CTLE's capacitor nodes
+    left out or taken from the settling pass; leaving out any one block's nodes (each of the 20 groups) does not help;
+    leaving out the top-level analog nodes (bias, pads, clock, the blocks' outputs) removes the NaN message but not
+    the failure. So the NaN is not the cause by itself.
+  - from the settling pass's ck 1 node set at mid codes: converges (as the pretrim pass does); with os 90 alone or the
+    odd trim 13 alone (the DACs' own nodes left at mid code): fails; with the odd trim at 13 and that DAC's nodes from
+    the loop's node set (os at mid code): converges; with os 90 and os_dac's nodes from the loop's node set: fails.
+  - from the loop's node set with os_dac's nodes from the settling pass and os at mid code (the odd trim at 13):
+    converges.
+  So in this sample at ck 1 Newton finds no operating point once os_dac is at code 90, from every start tried, while
+  at ck 0 the same code converges, and at ck 1 mid code converges from both node sets. (An earlier finding at ss_hot,
+  the entry on the characterisation without the whole-circuit nodeset: plain Newton failed as soon as os_dac sat at
+  ugbuf's outputs.)
+- Cause: not found. Not tried: the codes next to 90 (89, 91), which would tell a property of code 90 (its
+  thermometer element t5's switch) from one of the circuit near that offset; a newer ngspice.
+- Not fixed: the offset row's sample 7 stays without a value; no limit or solver setting was eased for it.
+
+## Offset row with the error slicer's 160 uA trim: the 30-sample run (29 of 30 give a value)
+- Run: `taskset -c 2 signoff sim signoff/ilinkctlerx.toml offset --corner tt --out <run folder>`, committed tree at
+  e87dfc1 (no file of the bench's netlist uncommitted), schematic, core 2: 4014 s of wall, 3978 CPU s (user).
+- Seen: signoff counts 29 of 30 samples (the row "not measured: 1 of 30 runs gave no value", sample 7, the entry
+  above). Trimmed (the worst of the three slicers, at the pads) 1.04 to 3.89 mV over the 29 (worst sample 29, its
+  error slicer), every one under the 6 mV asked for; samples 19 and 28 now 2.13 and 2.87 mV. Trim codes: error 7 to
+  54, even 5 to 50, odd 14 to 57; no counter railed (loop_status 0 in all 29). The error slicer's trimmed figure is
+  now the largest in most samples (0.47 to 3.89 mV; it was 0.5 to 2.4 mV with 2.0 mV steps), as its step is 3.5 mV
+  at the pads. One rerun (sample 20's settling pass at ck 1), counted. CPU a sample (the bench's cpu_s) 103 to 168 s,
+  132 s mean (sample 7, which fails at its last pass, about the same).
+- Open: sample 7 (the entry above), so the row's 30 of 30 is not met; the CPU a sample (132 s against the 60 s
+  asked for in an earlier attempt).
