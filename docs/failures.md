@@ -2037,6 +2037,6 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   54, even 5 to 50, odd 14 to 57; no counter railed (loop_status 0 in all 29). The error slicer's trimmed figure is
   now the largest in most samples (0.47 to 3.89 mV; it was 0.5 to 2.4 mV with 2.0 mV steps), as its step is 3.5 mV
   at the pads. One rerun (sample 20's settling pass at ck 1), counted. CPU a sample (the bench's cpu_s) 103 to 168 s,
-  132 s mean (sample 7, which fails at its last pass, about the same).
+  132 s mean (sample 7 fails at its last pass, before the bench prints its CPU).
 - Open: sample 7 (the entry above), so the row's 30 of 30 is not met; the CPU a sample (132 s against the 60 s
   asked for in an earlier attempt).
