@@ -8,7 +8,8 @@
 * its threshold is moved by the level DAC and its own trim DAC, both at its trim
 * nodes; it is the slicer block with its error instance parameters (a 1.6 mA
 * preamplifier with 300 ohm a side of degeneration and 120 ohm loads, sized for the
-* level DAC's 0.70 mA plus the trim's 90 uA: blocks/slicer.sp). Because it loads the
+* level DAC's 0.70 mA plus its own trim DAC's 160 uA (trim_dac ifs=160u; the data
+* slicers' trim DACs carry 90 uA): blocks/slicer.sp, blocks/trim_dac.sp). Because it loads the
 * even summer beside the even slicer, the odd summer carries the same input stage as a
 * dummy (epre_dummy, 1.6 mA), so the two summers see the same load.
 * Both tap DACs take the one tap code (h1 is the same on both paths).
