@@ -107,3 +107,31 @@ Notes for users:
 
 ## Not run
 - No mismatch samples; no noise analysis of vb; the reference current source itself is ideal (a bench element).
+
+## Start-up pair (qsd, qsu)
+- Seen: in the whole lane (ss_hot, started from all nodes at 0 V with the supplies ramped over 1 ns, the blocks of
+  9b2d03f, schematic) vb reached 0.55 V at 8 ns, 0.83 V at 10 ns, 0.93 V at 12 ns and its value (0.978 V) within
+  1 mV only near 18 ns: the 100 uA reference charging cc and the node's 1.9 V by itself. Every tail, and the level
+  DAC's reference (an npn on vb), started that late (docs/failures.md, the error slicer's threshold at the lane's
+  start).
+- Fix: qsu (npn13G2 Nx=1) from vcc into the iref node, its base ns pulled to vcc by rsu (50 kohm rppd) while vb is
+  low; qsd (npn13G2 Nx=1, base vb, 12.5 kohm rppd emitter resistor, 20 uA) pulls ns to vcc - 4 (vb - Vbe) once vb
+  is up, which holds qsu reverse biased (0.30 V at ff_cold to 0.82 V at ss_cold) and out of the reference. qsu lifts
+  the iref node no higher than vcc - Vbe, under its working value, so the loop finishes the start.
+- Block bench (`signoff sim benches/blocks.toml blk_bias --corner C`, one core, 8 to 11 s CPU a corner, commit
+  646293e, schematic), the start-up copy (its supplies ramped over 1 ns, 57 tails of 1 mA in one m=57 instance):
+
+| corner | vb within 10 mV / 1 mV, ns | qsd Vce / Vbc, V | qsu Vbe (held), V | qsd Vce while starting, V | ivcc_ma |
+|---|---|---|---|---|---|
+| tt | 5.68 / 7.52 | 1.057 / -0.299 | -0.473 | 2.35 | 1.517 |
+| ss_hot | 7.26 / 10.67 | 0.740 / -0.064 | -0.607 | 2.11 | 1.311 |
+| ss_cold | 8.46 / 11.01 | 0.858 / -0.023 | -0.823 | 2.38 | 1.351 |
+| ff_cold | 4.64 / 5.77 | 1.352 / -0.533 | -0.303 | 2.51 | 1.752 |
+
+  The block without the pair, in a scratch deck of the same start (outside the repository, the kit's corner
+  libraries, one core): vb within 10 mV after 12.6 (tt), 14.4 (ss_hot), 15.0 (ss_cold) and 11.2 ns (ff_cold), within
+  1 mV after 14.3, 17.7, 17.4 and 12.3 ns. Every other figure of the bench moved by less than 0.1 % but ivcc_ma
+  (+20 uA, qsd) and zvb_peak_ohm (1 to 1.5 % lower); stand-alone runs of the bench with and without the pair at the
+  four corners.
+- While the supplies rise and vb is low, qsd is off with up to 2.5 V across it (ff_cold) and no current, as every
+  tail of the slice is at that moment.
