@@ -130,8 +130,8 @@ Notes for users:
 
   The block without the pair, in a scratch deck of the same start (outside the repository, the kit's corner
   libraries, one core): vb within 10 mV after 12.6 (tt), 14.4 (ss_hot), 15.0 (ss_cold) and 11.2 ns (ff_cold), within
-  1 mV after 14.3, 17.7, 17.4 and 12.3 ns. Every other figure of the bench moved by less than 0.1 % but ivcc_ma
-  (+20 uA, qsd) and zvb_peak_ohm (1 to 1.5 % lower); stand-alone runs of the bench with and without the pair at the
-  four corners.
+  1 mV after 14.3, 17.7, 17.4 and 12.3 ns. The bench's other figures, in stand-alone runs of it with and without the
+  pair at the four corners: the DC ones the same to 5 digits but ivcc_ma (+20 uA, qsd); zvb_peak_ohm 1 to 1.5 %
+  lower; the step's dip and peak 0.5 to 0.7 % lower.
 - While the supplies rise and vb is low, qsd is off with up to 2.5 V across it (ff_cold) and no current, as every
   tail of the slice is at that moment.
