@@ -2040,3 +2040,94 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   132 s mean (sample 7 fails at its last pass, before the bench prints its CPU).
 - Open: sample 7 (the entry above), so the row's 30 of 30 is not met; the CPU a sample (132 s against the 60 s
   asked for in an earlier attempt).
+
+## The lane's cost: attempt 3 (the bias's start kicked, a shorter start, no breakpoints at the transmitters, a 4 ps step)
+- Aim: at most 2.5 CPU s a bit simulated at every corner, the same bits, eyes and energy, at least 500 bits
+  compared a corner. Before (the clean-clone .ci/run at 9b2d03f, every core busy, its model bench counted):
+  4.01 (tt) to 4.88 CPU s a bit (ff_cold), 780 bits simulated, 576 to 640 compared.
+- **Where a segment's CPU goes.** The saved tt segment-0 deck of that run, run again with ngspice's `rusage
+  all` added (paths only changed; core 4, machine load 5 to 9): 1,178 CPU s for 47 ns, 17,941 time points
+  (381.7 a ns; 333 a ns is the 3 ps limit), 66,422 Newton iterations (3.70 a point), of which the devices'
+  load is 969 s (82 %), KLU's factor and solve 113 s, truncation 40 s; everything else, the output included,
+  under 7 %. The deck saves 49 vectors of 18,765 equations, so what is saved is no lever (item (b) of the
+  plan: nothing to gain, not changed). Tolerances: not changed (reltol 2e-3 moved the CPU by 1 % in the
+  entry "The lane's energy and cost: attempt 1"). The first 8 ns, with the bias still down, cost 3.2
+  iterations a point against 3.6 to 4.0 once it runs (12 ns probes of the same deck, `rusage all`).
+- **The step (item (a)): Gear's method and larger limits stop, earlier when the bias starts earlier.** The
+  same deck through benches/lane.py's development mode (ci2's tt header, netlist and model bench; a runner in
+  the run folder sets TMAX and the method; cores 3 and 4): Gear (maxord 2) 5 ps stopped at 12.45 ns
+  (2,808 points, 194 CPU s), Gear 6 ps at 10.55 ns. With the bias's kick below (the deck of a061e9e): trapezoidal
+  5 ps at 6.245 ns, 4.5 ps at 3.043 ns, Gear 5 ps at 1.843 ns, Gear 4 ps at 5.844 ns; trapezoidal 4 ps ran
+  through a whole segment (below). Each is "timestep too small" after "The temperature
+  limiting function received NaN", named on xdut.xdes.xcck.xq2 as before (the netlist's last self-heating
+  HBT, where the NaN is read). The Gear 5 ps deck stops in 43 CPU s, so its state was written (`save all`,
+  16,247 vectors, 388 points): at the last good point (1.8425 ns) no node lies outside the rails (the highest
+  2.506 V, xslo's mn, 6 mV over vcc), the largest change over the last 5 ps step is 0.17 V (the CMOS
+  divider's clock nodes), and the slicers' clock k5i had crossed (rising) at 1.8375 ns: the failing step is
+  the first after the crossing, where the even slicers start to regenerate. All the stops with the kick fall
+  42 to 45 ps after a multiple of 100 ps, the slicers' crossing (as in "The lane's step limit" entry). Reading,
+  not proven: a regenerating pair is a negative conductance -gm across its capacitance C; the integration
+  rule's companion conductance alpha*C/h (alpha 2 trapezoidal, 1.5 Gear-2) cancels it at h = alpha*C/gm, and
+  near there a Newton step is huge, a device overflows and the NaN stays in the solution each smaller retried
+  step starts from. That fits Gear stopping at smaller steps than the trapezoidal rule (its alpha is
+  smaller), a stop only at clock crossings, and the kick bringing the stops earlier (the latches run
+  earlier). By h/alpha the runs split: 1.5 ps (trapezoidal 3 ps), 2.0 ps (trapezoidal 4 ps; Gear 3 ps in the
+  earlier entry) ran, 2.25 ps (trapezoidal 4.5 ps), 2.5, 2.67 and 3.33 ps stopped: C/gm about 2.1 ps, so 4 ps
+  trapezoidal sits close under the edge (the earlier blocks stopped there at 15.55 ns). At cold corners gm
+  is larger for the same current (kT/q smaller), so the margin would be smallest there (below). No device
+  was named: ngspice's debug output gives only "node iref is nan" from the first failed iteration (as
+  before).
+- **Changes (benches/lane.py, py/ilink/lanebench.py, a061e9e):** (1) the bench's reference source gives 1 mA
+  from 0.2 to 1.0 ns, then its 100 uA (IREF_KICK; the characterisation's settling pass does the same): vb at
+  1.015 V at 1.5 ns, its peak 1.056 V at 2.5 ns, 1.041 V at 6 ns against 1.040 V settled (12 ns probe), where
+  100 uA alone reached 0.94 V only at 10 ns; (2) the data from 3 ns (IDLE_BITS 30, was 80), the reset released
+  at 4.5 ns (was 10), the eye and energy window from 5 ns after the first bit (EYE_AFTER_DATA: the same bits
+  as before, 50 to 380 at 390 bits), SEG_BITS 375 (was 390): 40.5 ns a segment (was 47); (3) the transmitters'
+  EMFs are behavioural sources on a pwl of time, the same points, which ngspice does not make breakpoints
+  (an independent PWL source's every corner restarts the step small and at first order: 49 of the 382
+  points a ns); (4) the words are counted from the first whose error decisions fall inside the error check's
+  window (lanebench.e_before_window): with the release at 3 ns the check had aligned its e bits 22.38 UI from
+  the structure's on a first word decided before its window (agreement 81.2 %); counted from the next word,
+  0.38 UI, 92.6 %.
+- **Side by side on segment 0 (the same codes, ci2's tt model bench; the same PRBS bits in the eye window):**
+
+  | run | core | simulated | points | iterations | CPU s | errors | eyes (mV) | widths (UI) | pJ/bit | e agreement |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | before: the clean-clone run's deck (figures from its saved run) | 4 | 47 ns | 17,941 | 66,422 | 1,178 (ngspice) | 0 / 288 | 235.57 / 231.55 | 0.768 / 0.749 | 17.320 | 91.7 % (2 of 24) |
+  | kick, data at 3 ns, release at 3 ns, no breakpoints, 390 bits | 3 | 42 ns | 14,030 | 56,140 | 985 (the whole run) | 0 / 288 | 235.28 / 231.16 | 0.764 / 0.749 | 17.354 | 92.6 % (2 of 27) |
+
+  Eyes within 0.4 mV and 0.004 UI, energy +0.20 % (67.66 against 67.52 mA from vcc), e aligned 0.38 UI in
+  both. CPU a ns 25.1 against 23.3 (points a ns 381.7 against 334.0, iterations a point 3.70 against 4.00):
+  the segment costs 16 % less, 11 % of it the shorter start and the rest the breakpoints.
+- **4 ps against 3 ps, side by side on segment 0 (a061e9e's settings, 375 bits, 40.5 ns; ci2's tt codes; cores 3
+  and 4):**
+
+  | step | points | iterations | CPU s | errors | eyes (mV) | widths (UI) | pJ/bit | e agreement | e aligned |
+  |---|---|---|---|---|---|---|---|---|---|
+  | 3 ps | 13,530 | 53,994 | 993 | 0 / 288 | 235.15 / 231.42 | 0.794 / 0.749 | 17.354 | 100 % (0 of 28) | 0.38 UI |
+  | 4 ps | 10,190 | 44,480 | 789 | 0 / 288 | 235.37 / 231.22 | 0.792 / 0.749 | 17.354 | 100 % (0 of 28) | 0.38 UI |
+
+  The eyes within 0.22 mV and 0.002 UI, the energy the same to 0.01 %, 20.5 % less CPU (iterations a point
+  3.99 against 4.37). The lane's TMAX is 4 ps from 33fd749; a segment whose step collapses runs again whole
+  with Gear's method at 2.5 ps, as before. The reruns of the clean-clone run's deck here reproduce its saved
+  waveforms byte for byte (analog.txt and digital.txt), so the "before" figures are the same run's.
+- **The lane at tt with a061e9e (3 ps):** `taskset -c 3,4 signoff sim signoff/ilinkctlerx.toml lane --corner tt --out
+  RUNFOLDER` (committed tree; schematic; machine load about 6 to 7): every lane row met, 0 errors in 576 bits,
+  eyes 191.22 / 190.40 mV and 0.815 / 0.780 UI, 17.383 pJ/bit (67.76 mA from vcc, 3.68 from vddl), error slicer
+  96.4 % (1 of 54), e aligned 0.47 UI in both segments, AMI 7.8 %; no retry; cpu_s 2,447 (its model bench 312
+  of it), **cpu_s_per_bit 3.263** (750 bits simulated), wall 1,266 s. Without its model bench: 2.85 CPU s a
+  bit. (The model bench at a061e9e found other codes than ci2's, CTLE 0/7, 0/7, lvl 57, sampling phase 346.88
+  ps, so these eyes are not those of the table above.)
+- **The lane at tt with 33fd749 (4 ps):** the same command from an export of 33fd749 (`git archive`, the
+  project's .venv linked; the working tree held other uncommitted block changes), cores 3 and 4: every lane row
+  met, 0 errors in 576 bits, eyes 190.73 / 189.35 mV and 0.819 / 0.779 UI, 17.384 pJ/bit (67.77 mA from vcc,
+  3.68 from vddl), error slicer 96.4 % (1 of 54), e aligned 0.46 UI, AMI 8.38 %; no retry; cpu_s 2,119 (its
+  model bench 378 of it), **cpu_s_per_bit 2.825**, wall 1,105 s; without its model bench 2.32 CPU s a bit
+  (870 s a segment). The model bench of 33fd749 sweeps 64 aggressor edges (2f6a057): sampling phase 346.09 ps
+  against 346.88, so the eyes are not exactly the 3 ps run's; the same codes.
+- **Not met: 2.5 CPU s a bit with the model bench counted (2.825 at tt; 2.32 without it).** What remains, by
+  size: the devices' load (82 % of a segment, about 4.4 iterations a point at 4 ps); the step, which stops
+  over 4 ps at the slicers' regeneration; the model bench counted in the lane's CPU (378 s at tt here, 922 s at
+  ss_hot in the clean-clone run: 0.50 and 1.23 s a bit of the 750); the machine's load. From 4.01 at tt in
+  the clean-clone run (every core busy) and 3.26 with a061e9e, without its model bench the lane is under the aim at tt on
+  a machine at load 6 to 7, and the model bench's share is what is over it.
