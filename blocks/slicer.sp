@@ -97,8 +97,18 @@
 *   rlm 124 ohm = 0.28 V / (ih + iin): the hold pair's Vbc stays under 0.3 V (0.3 V / 2.25 mA
 *       gave 0.315 V at tt); held against the input the difference is still
 *       (ih - iin) * rlm = 0.22 V.
-*   qh Nx=2: 1 to 2 mA per device; two emitters halve the series resistance that weakens
-*       the hold (Nx=1 held 30 % less against an opposing current in the DC hold test).
+*   qh Nx=4: 1 to 2 mA per device (0.25 to 0.5 mA an emitter). Two emitters halved the series
+*       resistance that weakens the hold (Nx=1 held 30 % less against an opposing current in the
+*       DC hold test); four are for the self-heating: the held device carries the hold tail every
+*       hold phase and the other nothing, so after a run of one bit the pair is hotter on the held
+*       side, and its Vbe difference (about 1.5 to 2 mV/K) pulls the regeneration toward that bit.
+*       Referred to the input it is divided by the tracking gain (0.17 at ss_hot), so it was the
+*       largest part of the clocked threshold's shift after a run of one bit (Nx=2: the pair 3.0 K
+*       apart and the threshold 19 mV toward the held bit after 20 ns of it at ss_hot; Nx=4: 1.5 K
+*       and 14 mV, the rest mostly the preamplifier's and the master input pair's own, 7 mV). The
+*       kit's thermal resistance falls as Nx^-0.9 (rth 3.26 kK/W at Nx=4 against 6.08 kK/W at
+*       Nx=2); the cost is the larger capacitance on mp/mn: clock-to-q 0.2 to 2.3 ps longer and
+*       the DFE loop 0.7 to 3.7 ps longer over the four corners (docs/notes/slicer.md), no current.
 *   rls 320 ohm = 0.29 V / 0.9 mA: the swing that is also the slave pairs' Vbc (333 ohm gave
 *       0.312 V at tt); with about 55 fF of load (the
 *       other path's feedback input, the 1:2 tree's input and 15 fF of wire) the output time
@@ -155,8 +165,8 @@ xrci ei eci vss rppd w=1u l={rci_l}
 xqti eci vb eri vss npn13G2 Nx=1
 xrei eri vss vss rppd w=1u l={rei_l}
 * hold pair, switched on while ck_p > ck_n
-xqh_p mn mp eh vss npn13G2 Nx=2
-xqh_n mp mn eh vss npn13G2 Nx=2
+xqh_p mn mp eh vss npn13G2 Nx=4
+xqh_n mp mn eh vss npn13G2 Nx=4
 xqm_h eh ckf_p etm vss npn13G2 Nx=4
 xqm_d edd ckf_n etm vss npn13G2 Nx=4
 xqdd vcc vcc edd vss npn13G2 Nx=2

@@ -1,4 +1,4 @@
-slicer bench: data and error slicers on the real trim and level DACs at their extremes, the error slicer's threshold at every level code, hold, sensitivity, clock-to-q, setup, loads, input capacitance, op table
+slicer bench: data and error slicers on the real trim and level DACs at their extremes, the error slicer's threshold at every level code, hold, sensitivity, clock-to-q, setup, loads, input capacitance, op table, thermal memory
 * Clock: 5 GHz CML from a 50 ohm differential source (25 ohm each leg), level A: each leg from
 *   vcc down to vcc - 0.3 V, 20 ps edges; rising crossings (ck_p going above ck_n) at
 *   t_k = 10 ps + k * 200 ps. Decision k is read as the sign of q_p - q_n at t_k + 130 ps and
@@ -56,6 +56,13 @@ slicer bench: data and error slicers on the real trim and level DACs at their ex
 *   test sinks at their mid-code DAC currents) and an epre_dummy, each leg driven straight from
 *   a bench source at vcc - 0.25 V with +-0.5 V of AC in antiphase on the two legs: C of one leg
 *   = Im(I) / (2 pi f * 0.5 V).
+* Thermal memory (a second transient, after every figure of the first is printed; the netlist and the
+*   .control lines under "thermal memory" below): the data slicer's tracking threshold after a 3 ns and
+*   a 20 ns run of ones and of zeros at +-0.35 V (thermal_shift_3ns_mv, thermal_shift_20ns_mv: half the
+*   difference, positive toward the held bit), the temperature rises of its preamplifier pair, master
+*   input pair and their tails at the end of the run (thermal_rise_k rows, thermal_dt_*_k), and the
+*   clocked decision's threshold after a 3 ns and a 20 ns run of ones against an alternating history
+*   (thermal_clk_shift_3ns_mv, thermal_clk_shift_20ns_mv), with the hold pair's rises.
 * Op table: Vce (collector - emitter) and Vbc (base - collector, positive = forward) of every
 *   npn13G2 of the error slicer (ep, en, ez over the transient from 0.5 ns on): one row per
 *   device, "op DEVICE vce_min vce_max vbc_max", the worst of the three cases; "opdc CASE N vce
@@ -420,6 +427,170 @@ xd2 xd2_p xd2_n ckdp ckdn qd2_p qd2_n td2_p td2_n vbd2 vccd 0 slicer
 xd3 xd3_p xd3_n ckdp ckdn qd3_p qd3_n td3_p td3_n vbd3 vccd 0 slicer
 xd4 xd4_p xd4_n ckdp ckdn qd4_p qd4_n td4_p td4_n vbd4 vccd 0 slicer
 xd5 xd5_p xd5_n ckdp ckdn qd5_p qd5_n td5_p td5_n vbd5 vccd 0 slicer
+
+* ---- thermal memory: the data slicer's tracking threshold after a run of one bit ----
+* Five data slicers with the clock held low (master tracking), each on its own legs (300 ohm) about
+* vcc - 0.25 V, trim-32 sinks of the corner (as a0) with 3.5 fF, their own vb lines from the bias
+* block, 10 fF on each q net. Their inputs stay at 0 V (balanced) through the transient above; before
+* a second transient (below) they are set to: xw3p / xw3n +0.35 V / -0.35 V from 17.0 ns to 20.05 ns
+* (a 3 ns run of ones / zeros after 17 ns balanced), xw20p / xw20n +-0.35 V from 0.1 ns to 20.05 ns
+* (a 20 ns run from the balanced operating point; each run starts with a 100 ps ramp, centred on the
+* start time given), xwb balanced throughout (the reference); then the
+* same read for all five: to -60 mV by 20.1 ns, up to +60 mV by 20.25 ns, down to -60 mV by 20.4 ns
+* (0.8 V/ns). The threshold is the mean of vid where mp - mn rises and where it falls through zero,
+* so the stage's delay cancels. thermal_shift_Nns_mv = (th after zeros - th after ones) / 2, positive
+* when the threshold moves toward the held bit. The HBTs' thermal nodes (t of each npn13G2: its
+* temperature rise, K) of the preamplifier pair, the master input pair and their tails are read at
+* 20.05 ns, the end of the run. The second transient runs with the clocks and the other cases'
+* sources held at their starting levels, so only these five slicers move.
+vtwp3 ntwp3 0 pwl(0 0 1n 0)
+vtwn3 ntwn3 0 pwl(0 0 1n 0)
+vtwp20 ntwp20 0 pwl(0 0 1n 0)
+vtwn20 ntwn20 0 pwl(0 0 1n 0)
+vtwb ntwb 0 pwl(0 0 1n 0)
+rtwp3 ntwp3 0 1meg
+rtwn3 ntwn3 0 1meg
+rtwp20 ntwp20 0 1meg
+rtwn20 ntwn20 0 1meg
+rtwb ntwb 0 1meg
+ecwp3 sxwp3_p sdcp ntwp3 0 0.5
+ecnwp3 sxwp3_n sdcp ntwp3 0 -0.5
+ecwn3 sxwn3_p sdcp ntwn3 0 0.5
+ecnwn3 sxwn3_n sdcp ntwn3 0 -0.5
+ecwp20 sxwp20_p sdcp ntwp20 0 0.5
+ecnwp20 sxwp20_n sdcp ntwp20 0 -0.5
+ecwn20 sxwn20_p sdcp ntwn20 0 0.5
+ecnwn20 sxwn20_n sdcp ntwn20 0 -0.5
+ecwb sxwb_p sdcp ntwb 0 0.5
+ecnwb sxwb_n sdcp ntwb 0 -0.5
+rxwp3p sxwp3_p xwp3_p 300
+rxwp3n sxwp3_n xwp3_n 300
+rxwn3p sxwn3_p xwn3_p 300
+rxwn3n sxwn3_n xwn3_n 300
+rxwp20p sxwp20_p xwp20_p 300
+rxwp20n sxwp20_n xwp20_n 300
+rxwn20p sxwn20_p xwn20_p 300
+rxwn20n sxwn20_n xwn20_n 300
+rxwbp sxwb_p xwb_p 300
+rxwbn sxwb_n xwb_n 300
+bitwp3p twp3_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwp3n twp3_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwn3p twn3_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwn3n twn3_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwp20p twp20_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwp20n twp20_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwn20p twn20_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwn20n twn20_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwbp twb_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitwbn twb_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+cdacwp3p twp3_p 0 3.5f
+cdacwp3n twp3_n 0 3.5f
+cdacwn3p twn3_p 0 3.5f
+cdacwn3n twn3_n 0 3.5f
+cdacwp20p twp20_p 0 3.5f
+cdacwp20n twp20_n 0 3.5f
+cdacwn20p twn20_p 0 3.5f
+cdacwn20n twn20_n 0 3.5f
+cdacwbp twb_p 0 3.5f
+cdacwbn twb_n 0 3.5f
+rvbwp3 nvb0 vbwp3 1k
+cvbwp3 vbwp3 0 10p
+rvbwn3 nvb0 vbwn3 1k
+cvbwn3 vbwn3 0 10p
+rvbwp20 nvb0 vbwp20 1k
+cvbwp20 vbwp20 0 10p
+rvbwn20 nvb0 vbwn20 1k
+cvbwn20 vbwn20 0 10p
+rvbwb nvb0 vbwb 1k
+cvbwb vbwb 0 10p
+xwp3 xwp3_p xwp3_n ckdp ckdn qwp3_p qwp3_n twp3_p twp3_n vbwp3 vccw 0 slicer
+xwn3 xwn3_p xwn3_n ckdp ckdn qwn3_p qwn3_n twn3_p twn3_n vbwn3 vccw 0 slicer
+xwp20 xwp20_p xwp20_n ckdp ckdn qwp20_p qwp20_n twp20_p twp20_n vbwp20 vccw 0 slicer
+xwn20 xwn20_p xwn20_n ckdp ckdn qwn20_p qwn20_n twn20_p twn20_n vbwn20 vccw 0 slicer
+xwb xwb_p xwb_n ckdp ckdn qwb_p qwb_n twb_p twb_n vbwb vccw 0 slicer
+cw_qwp3_p qwp3_p 0 10f
+cw_qwp3_n qwp3_n 0 10f
+cw_qwn3_p qwn3_p 0 10f
+cw_qwn3_n qwn3_n 0 10f
+cw_qwp20_p qwp20_p 0 10f
+cw_qwp20_n qwp20_n 0 10f
+cw_qwn20_p qwn20_p 0 10f
+cw_qwn20_n qwn20_n 0 10f
+cw_qwb_p qwb_p 0 10f
+cw_qwb_n qwb_n 0 10f
+vccw vccw 0 {vdd}
+* The clocked decision after a run (the hold pair's dissipation follows the held bit too): three data
+* slicers on their own 5 GHz clock (25 ohm legs, 10 fF, the same phase as ck; held with ck_p low
+* through the first transient, running in the second), their inputs the same legs as above:
+*   xkp20: +0.35 V from 0.1 ns (a 100 ps ramp) on, every decision a one for 20 ns;
+*   xkp3: the half-rate pattern's alternating decisions (the source vka, +-0.35 V, as vdhp) up to
+*     16.96 ns, then +0.35 V: the fifteen decisions k = 85 .. 99 are ones (a 3 ns run);
+*   xkb: alternating up to decision k = 99 (a one), the reference;
+* then, from the edge before decision k = 100 (19.86 ns) on, all three on a slow ramp from +6 mV
+* down to -30 mV at 24 ns (8.7 mV/ns, 1.74 mV a decision). The decision threshold is the input at the
+* first decision (k = 100 .. 119) that comes out a zero, averaged with the one before (+6 mV for k = 100);
+* thermal_clk_shift_Nns_mv = (reference's threshold - the threshold after the run), positive toward the
+* held bit. While the ramp is read the decisions stay ones, so the hold pair keeps heating on that side,
+* and the preamplifier and master input pair, near balance, cool by about a tenth (their time constant is
+* about 10 ns).
+vckwp sckwp 0 pulse({vdd-0.3} {vdd-0.3} 0 20p 20p 80p 200p)
+vckwn sckwn 0 pulse({vdd} {vdd} 0 20p 20p 80p 200p)
+rckwp sckwp ckw_p 25
+rckwn sckwn ckw_n 25
+cw_ckw_p ckw_p 0 10f
+cw_ckw_n ckw_n 0 10f
+vka nka 0 pulse(-0.35 0.35 47.5p 25p 25p 175p 400p)
+rka nka 0 1meg
+vtkp3 ntkr3 0 pwl(0 0 1n 0)
+vtkp20 ntkp20 0 pwl(0 0 1n 0)
+vtkb ntkrb 0 pwl(0 0 1n 0)
+rtkr3 ntkr3 0 1meg
+rtkp20 ntkp20 0 1meg
+rtkrb ntkrb 0 1meg
+* the selection (bench stimulus only): 0 V through the first transient (ven2 = 0), then the pulse up to
+* the switch time and the run / ramp after it
+ven2 en2 0 0
+btkp3 ntkp3 0 v = v(en2) * ((time < 16.96n) ? v(nka) : v(ntkr3))
+btkb ntkb 0 v = v(en2) * ((time < 19.76n) ? v(nka) : v(ntkrb))
+ecksp3 sxkp3_p sdcp ntkp3 0 0.5
+ecknp3 sxkp3_n sdcp ntkp3 0 -0.5
+ecksp20 sxkp20_p sdcp ntkp20 0 0.5
+ecknp20 sxkp20_n sdcp ntkp20 0 -0.5
+ecksb sxkb_p sdcp ntkb 0 0.5
+ecknb sxkb_n sdcp ntkb 0 -0.5
+rxkp3p sxkp3_p xkp3_p 300
+rxkp3n sxkp3_n xkp3_n 300
+rxkp20p sxkp20_p xkp20_p 300
+rxkp20n sxkp20_n xkp20_n 300
+rxkbp sxkb_p xkb_p 300
+rxkbn sxkb_n xkb_n 300
+bitkp3p tkp3_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitkp3n tkp3_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitkp20p tkp20_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitkp20n tkp20_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitkbp tkb_p 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+bitkbn tkb_n 0 i = (temper > 100) ? 50u : ((temper < 0) ? (({vdd} > 2.5) ? 71u : 45u) : 59u)
+cdackp3p tkp3_p 0 3.5f
+cdackp3n tkp3_n 0 3.5f
+cdackp20p tkp20_p 0 3.5f
+cdackp20n tkp20_n 0 3.5f
+cdackbp tkb_p 0 3.5f
+cdackbn tkb_n 0 3.5f
+rvbkp3 nvb0 vbkp3 1k
+cvbkp3 vbkp3 0 10p
+rvbkp20 nvb0 vbkp20 1k
+cvbkp20 vbkp20 0 10p
+rvbkb nvb0 vbkb 1k
+cvbkb vbkb 0 10p
+xkp3 xkp3_p xkp3_n ckw_p ckw_n qkp3_p qkp3_n tkp3_p tkp3_n vbkp3 vccw 0 slicer
+xkp20 xkp20_p xkp20_n ckw_p ckw_n qkp20_p qkp20_n tkp20_p tkp20_n vbkp20 vccw 0 slicer
+xkb xkb_p xkb_n ckw_p ckw_n qkb_p qkb_n tkb_p tkb_n vbkb vccw 0 slicer
+cw_qkp3_p qkp3_p 0 15f
+cw_qkp3_n qkp3_n 0 15f
+cw_qkp20_p qkp20_p 0 15f
+cw_qkp20_n qkp20_n 0 15f
+cw_qkb_p qkb_p 0 15f
+cw_qkb_n qkb_n 0 15f
 
 .control
 set num_threads=1
@@ -910,5 +1081,151 @@ foreach dv qf_p qf_n qp_p qp_n qi_p qi_n qh_p qh_n qm_h qm_d qdd qs_p qs_n qk_p 
   echo "op $dv $&a1 $&a2 $&a3"
   let kk = kk + 1
 end
+* ==== thermal memory (a second transient, after every figure above is printed) ====
+* the clocks held low (ck_p below ck_n: every master tracking), every other case's input at the
+* common mode, the triangles of xd0..xd5 and the falling amplitude at their starting levels
+let vcmx = $s_vdd - 0.25
+let vckl = $s_vdd - 0.3
+let vckh = $s_vdd
+alter @vckp[pulse] = [ $&vckl $&vckl 0 20p 20p 80p 200p ]
+alter @vckn[pulse] = [ $&vckh $&vckh 0 20p 20p 80p 200p ]
+alter @vc2p[pulse] = [ $&vckl $&vckl 130p 20p 20p 180p 400p ]
+alter @vc2n[pulse] = [ $&vckh $&vckh 130p 20p 20p 180p 400p ]
+alter @vdhp[pulse] = [ $&vcmx $&vcmx 47.5p 25p 25p 175p 400p ]
+alter @vdhn[pulse] = [ $&vcmx $&vcmx 47.5p 25p 25p 175p 400p ]
+alter @vdzp[pulse] = [ $&vcmx $&vcmx 47.5p 25p 25p 175p 400p ]
+alter @vdzn[pulse] = [ $&vcmx $&vcmx 47.5p 25p 25p 175p 400p ]
+alter @vdmp[pulse] = [ $&vcmx $&vcmx 47.5p 25p 25p 175p 400p ]
+alter @vdmn[pulse] = [ $&vcmx $&vcmx 47.5p 25p 25p 175p 400p ]
+alter @vdup[pulse] = [ $&vcmx $&vcmx 25p 25p 25p 170p 390p ]
+alter @vdun[pulse] = [ $&vcmx $&vcmx 25p 25p 25p 170p 390p ]
+alter @vst[pwl] = [ 0 0.01 1n 0.01 ]
+alter @vtr0[pwl] = [ 0 0 1n 0 ]
+alter @vtr1[pwl] = [ 0 0.13 1n 0.13 ]
+alter @vtr2[pwl] = [ 0 -0.13 1n -0.13 ]
+alter @vtr3[pwl] = [ 0 0.028 1n 0.028 ]
+alter @vtr4[pwl] = [ 0 0.156 1n 0.156 ]
+alter @vtr5[pwl] = [ 0 -0.156 1n -0.156 ]
+* the runs (+-0.35 V, 100 ps ramps) and the read triangle
+alter @vtwp3[pwl] = [ 0 0 16.95n 0 17.05n 0.35 20.05n 0.35 20.1n -0.06 20.25n 0.06 20.4n -0.06 20.45n 0 ]
+alter @vtwn3[pwl] = [ 0 0 16.95n 0 17.05n -0.35 20.05n -0.35 20.1n -0.06 20.25n 0.06 20.4n -0.06 20.45n 0 ]
+alter @vtwp20[pwl] = [ 0 0 0.05n 0 0.15n 0.35 20.05n 0.35 20.1n -0.06 20.25n 0.06 20.4n -0.06 20.45n 0 ]
+alter @vtwn20[pwl] = [ 0 0 0.05n 0 0.15n -0.35 20.05n -0.35 20.1n -0.06 20.25n 0.06 20.4n -0.06 20.45n 0 ]
+alter @vtwb[pwl] = [ 0 0 20.05n 0 20.1n -0.06 20.25n 0.06 20.4n -0.06 20.45n 0 ]
+* the clocked cases: their clock running, the runs, the reference and the read ramp
+alter @vckwp[pulse] = [ $&vckl $&vckh 0 20p 20p 80p 200p ]
+alter @vckwn[pulse] = [ $&vckh $&vckl 0 20p 20p 80p 200p ]
+alter ven2 dc = 1
+alter @vtkp20[pwl] = [ 0 0 0.05n 0 0.15n 0.35 19.8475n 0.35 19.8725n 0.006 24n -0.03 ]
+alter @vtkp3[pwl] = [ 0 0.35 19.8475n 0.35 19.8725n 0.006 24n -0.03 ]
+alter @vtkb[pwl] = [ 0 0.35 19.8475n 0.35 19.8725n 0.006 24n -0.03 ]
+* time step at most 5 ps: the read's crossings are within 0.02 mV of a 1 ps run (a stand-alone deck
+* of these slicers at ss_hot); with 8 ps or more this deck lost its time step in the first 0.1 ns at tt
+* (the HBTs' self-heating: "The temperature limiting function received NaN")
+tran 5p 24n 0 5p
+let twfails = 0
+let thw = vector(5)
+let c = 0
+foreach x p3 n3 p20 n20 b
+  let vm = v(xw{$x}.mp) - v(xw{$x}.mn)
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when vm=0 rise=1 td=20.1n
+  meas tran t2 when vm=0 fall=1 td=20.25n
+  if t1 lt 20.1n
+    let twfails = twfails + 1
+  end
+  if t2 lt 20.25n
+    let twfails = twfails + 1
+  end
+  meas tran v1 find v(ntw{$x}) at=$&t1
+  meas tran v2 find v(ntw{$x}) at=$&t2
+  let thw[c] = (v1 + v2)/2*1e3
+  let c = c + 1
+* temperature rise (K) of the preamplifier pair, its tail, the master input pair and its tail
+  let r1 = 0
+  let r2 = 0
+  let r3 = 0
+  let r4 = 0
+  let r5 = 0
+  let r6 = 0
+  meas tran r1 find v(xw{$x}.xqp_p.t) at=20.05n
+  meas tran r2 find v(xw{$x}.xqp_n.t) at=20.05n
+  meas tran r3 find v(xw{$x}.xqtp.t) at=20.05n
+  meas tran r4 find v(xw{$x}.xqi_p.t) at=20.05n
+  meas tran r5 find v(xw{$x}.xqi_n.t) at=20.05n
+  meas tran r6 find v(xw{$x}.xqti.t) at=20.05n
+  echo "thermal_rise_k $x qp_p $&r1 qp_n $&r2 qtp $&r3 qi_p $&r4 qi_n $&r5 qti $&r6"
+  let dpre = r1 - r2
+  let dmin = r4 - r5
+  set s_dpre{$x} = "$&dpre"
+  set s_dmin{$x} = "$&dmin"
+end
+let th_p3 = thw[0]
+let th_n3 = thw[1]
+let th_p20 = thw[2]
+let th_n20 = thw[3]
+let th_b = thw[4]
+let shift3 = (thw[1] - thw[0])/2
+let shift20 = (thw[3] - thw[2])/2
+echo "thermal_th_ones_3ns_mv = $&th_p3"
+echo "thermal_th_zeros_3ns_mv = $&th_n3"
+echo "thermal_th_ones_20ns_mv = $&th_p20"
+echo "thermal_th_zeros_20ns_mv = $&th_n20"
+echo "thermal_th_ref_mv = $&th_b"
+echo "thermal_shift_3ns_mv = $&shift3"
+echo "thermal_shift_20ns_mv = $&shift20"
+echo "thermal_dt_pre_3ns_k = $s_dprep3"
+echo "thermal_dt_pre_20ns_k = $s_dprep20"
+echo "thermal_dt_min_3ns_k = $s_dminp3"
+echo "thermal_dt_min_20ns_k = $s_dminp20"
+* clocked: the first decision k >= 100 (read 130 ps after the crossing t_k = 10 ps + k * 200 ps) that
+* is a zero; the threshold is the mean of the inputs at its crossing and at the crossing before
+let thk = vector(3)
+let c = 0
+foreach x p3 p20 b
+  let dq = v(qk{$x}_p) - v(qk{$x}_n)
+  let kf = 0
+  let k = 100
+  while k < 120
+    let ts = 10p + k*200p + 130p
+    meas tran yq find dq at=$&ts
+    if kf eq 0
+      if yq lt 0
+        let kf = k
+      end
+    end
+    let k = k + 1
+  end
+  if kf eq 0
+    let twfails = twfails + 1
+    let thk[c] = -99
+  else
+    let ta = 10p + kf*200p
+    let tb = ta - 200p
+    meas tran w1 find v(ntk{$x}) at=$&ta
+    meas tran w2 find v(ntk{$x}) at=$&tb
+    if kf eq 100
+      let w2 = 0.006
+    end
+    let thk[c] = (w1 + w2)/2*1e3
+  end
+* the hold pair's temperature rise (K) at the last run decision's hold (19.9 ns)
+  meas tran h1 find v(xk{$x}.xqh_p.t) at=19.9n
+  meas tran h2 find v(xk{$x}.xqh_n.t) at=19.9n
+  echo "thermal_clk_rise_k $x qh_p $&h1 qh_n $&h2 first_zero_k $&kf"
+  let c = c + 1
+end
+let thk_p3 = thk[0]
+let thk_p20 = thk[1]
+let thk_b = thk[2]
+let kshift3 = thk[2] - thk[0]
+let kshift20 = thk[2] - thk[1]
+echo "thermal_clk_th_ones_3ns_mv = $&thk_p3"
+echo "thermal_clk_th_ones_20ns_mv = $&thk_p20"
+echo "thermal_clk_th_ref_mv = $&thk_b"
+echo "thermal_clk_shift_3ns_mv = $&kshift3"
+echo "thermal_clk_shift_20ns_mv = $&kshift20"
+echo "thermal_meas_fails = $&twfails"
 .endc
 .end

@@ -2131,3 +2131,37 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   ss_hot in the clean-clone run: 0.50 and 1.23 s a bit of the 750); the machine's load. From 4.01 at tt in
   the clean-clone run (every core busy) and 3.26 with a061e9e, without its model bench the lane is under the aim at tt on
   a machine at load 6 to 7, and the model bench's share is what is over it.
+
+## The slicer's threshold after a run of one bit: the HBTs' self-heating, the hold pair's above all
+- Seen: after a run of one bit the data slicer's tracking threshold moves toward that bit, 1.96 mV after
+  3 ns and 6.80 mV after 20 ns at ss_hot, 2.34 / 8.12 mV at tt (the slicer bench's new thermal lines, +-0.35 V
+  runs, half the difference between a run of ones and one of zeros). The clocked decision moves further:
+  8.7 mV after 3 ns and 19.2 mV after 20 ns of ones at ss_hot, 8.7 / 20.9 mV at tt (against an alternating
+  history ending in the same bit, read on a slow ramp to 1.74 mV a decision). This is the "history-dependent
+  offset" of the entries "A slicer resolved a 9 mV decision as the previous bit after a long run of that bit"
+  and "DFE loop, odd slicer -> even summer at ss_hot".
+- Run: `taskset -c 7 signoff sim benches/blocks.toml blk_slicer --corner tt --out RUNFOLDER` (uncommitted tree
+  on top of 33153ef, hold pair Nx=2) and `--corner ss_hot` (on top of 2eac70a, hold pair Nx=4), schematic; the
+  other corners, the clocked figures with Nx=2 and the attribution from stand-alone decks of the bench's
+  thermal lines with the bias block (self-heating off per group through the kit's selft parameter on a copy
+  of the block).
+- Cause: each npn13G2 has its own thermal node (rth 11.35 kK/W at Nx=1, 6.08 at Nx=2; a 125 C step response
+  of about 10 ns at Nx=1, 6 ns at Nx=2). In a fully switched pair the conducting device dissipates I * Vce and
+  the other nothing, so the held side runs hotter and its lower Vbe favours the held bit. Tracking, 20 ns at
+  ss_hot: the preamplifier pair 3.76 mV (4.4 K apart), the master input pair 3.06 mV (1.5 K apart, divided by
+  the preamplifier's gain); the tails' power does not depend on the bit. Clocked: the hold pair, whose held
+  device carries the 2 mA hold tail every hold phase (3.0 K apart after 20 ns at ss_hot), and whose offset is
+  divided by the tracking gain (0.17 at ss_hot); with its self-heating off the clocked shift there was 4 to
+  8 mV. No bias point balances a fully switched pair (the idle device dissipates nothing; the conducting one
+  already has its Vbc forward, 0.1 V in the preamplifier), and a cascode can only raise the pair's Vce here.
+- Fix: the hold pair qh Nx=4 (rth halved, no current added): the clocked shift after 3 ns 8.7 -> 5.2 mV at
+  tt and ss_hot, 7.0 -> 5.2 at ss_cold and ff_cold; after 20 ns 20.9 -> 14.0 (tt), 19.2 -> 14.0 (ss_hot),
+  17.4 -> 14.0 (ss_cold), 19.2 -> 15.7 (ff_cold). Cost: no current; clock-to-q 0.2 to 2.3 ps longer, the DFE loop 0.7 to 3.7 ps longer (66.1 ps at ss_hot), setup one
+  2.5 ps step later at tt and ss_cold (the slicer's notes have the table; the bench's first transient run stand-alone
+  with ngspice on each corner's models with only the hold pair changed, uncommitted tree on top of 2eac70a). Every case of the slicer bench right at tt,
+  ss_hot, ss_cold and ff_cold with it.
+- Tried, not taken: the preamplifier pair and the master input pair at Nx=2 took the tracking shift after
+  20 ns from 6.8 to 4.2 mV at ss_hot but after 3 ns only from 1.96 to 1.78 mV (the larger device's thermal
+  rise is faster), at the price of the data slicer's input capacitance and an error-slicer instance parameter.
+- Open: the remaining tracking shift (2 to 2.6 mV after 3 ns, 7 to 9 mV after 20 ns) and about 7 mV of the
+  hold pair's after 20 ns; the error slicer (its 1.6 mA preamplifier) was not measured.

@@ -13,7 +13,7 @@ odd and error slicers), clocked at 5 GHz. Ports: `slicer d_p d_n ck_p ck_n q_p q
   level DACs sink there, so the threshold is set in this stage.
 - Master: 124 ohm loads; an undegenerated input pair on it_p/it_n with a 0.25 mA tail (always on)
   acts as a limiter: whatever the input and the trim, it can pull no more than 0.25 mA against the
-  held state; a cross-coupled hold pair (Nx=2) whose 2.0 mA tail a clock pair switches in while
+  held state; a cross-coupled hold pair (Nx=4, for its self-heating: see Thermal memory) whose 2.0 mA tail a clock pair switches in while
   ck is high and dumps into vcc (through a diode-connected npn13G2) while ck is low. The hold tail
   is eight times the only current that opposes it (the rule "hold tail at least twice the input
   tail plus the trim that reaches the master" with margin; at 125 C the hold pair's usable strength
@@ -59,6 +59,9 @@ property is the same). Its tail is 1.6 mA (Nx=2), 300 ohm a side of degeneration
   the lane at tt, about 0.56 pJ/bit at 10 Gb/s and 2.5 V.
 
 ## Figures (schematic, ngspice): the bench with the error slicer
+
+These tables are of the hold pair at Nx=2; the hold pair is Nx=4 now (Thermal memory, below, has what
+that changed).
 
 Command: `signoff sim benches/blocks.toml blk_slicer --corner C --out RUNFOLDER` for each of tt, ss_hot,
 ss_cold and ff_cold, one core, on the blocks and bench of commit 0b1e209 (after it only the deck's header comments and two
@@ -257,3 +260,95 @@ preamplifier is not measured here), the real trim_dac / lvl_dac on the slicer be
 sinks at their currents stand in; the real DACs are on the error slicer in the lvl_dac bench), a PRBS
 pattern (the pattern here alternates, so every decision is a transition), the lane with the new error
 slicer (its error_slicer_agreement row).
+
+## Thermal memory: the threshold after a run of one bit
+
+Every npn13G2 of the kit has its own thermal node (the VBIC's t; its voltage is the device's
+temperature rise in K): rth = 3.26 kK/W * (4/Nx)^0.9 (11.35 kK/W at Nx=1, 6.08 at Nx=2, 3.26 at Nx=4),
+cth = 1.6 pF * (Nx/4)^0.95, no coupling between devices. A step of power into one device at 125 C
+(hbt_wcs, fixed Vce and Ic, a stand-alone deck) rises with a time constant of about 10 ns at Nx=1 and
+6 ns at Nx=2, not rth * cth (5 ns): a 3 ns run builds only about 30 to 40 % of the final difference.
+In a fully switched pair the device that conducts dissipates I * Vce and the other nothing, so after a
+run of one bit the conducting side is hotter, its Vbe lower (about 1.5 to 2 mV/K), and the stage
+favours the held bit. No bias point balances that: P(0) = 0 while the conducting device keeps
+Vce = Vbe - Vbc >= 0.5 V (its Vbc is already 0.1 V forward in the preamplifier with d at vcc - 0.075 V,
+and 0.02 V in the master input pair), so "each device's power equal in both states" would need
+Vce = 0 (the balance of a quadratic P(I) = I (V0 - I R) between I = 0 and I = 2 I0 is V0 = 2 I0 R, where
+the conducting device's Vce is zero). A cascode can only raise the pair's Vce here (its base would
+have to sit above vcc). What is left: the thermal resistance (a larger emitter) and, for the stages
+after the preamplifier, the gain in front of them.
+
+The bench (benches/blocks/slicer.sp, "thermal memory"; a second transient of 24 ns after every other
+figure) reads
+- the tracking threshold (clock held low) of a data slicer at trim 32 after a 3 ns and a 20 ns run of
+  ones and of zeros at +-0.35 V, from a balanced operating point: thermal_shift_Nns_mv is half the
+  difference, positive toward the held bit; thermal_rise_k rows give the temperature rises at the end
+  of the run;
+- the clocked decision's threshold after a 3 ns and a 20 ns run of ones against an alternating
+  history ending in a one (the same last bit), on a slow ramp (1.74 mV a decision):
+  thermal_clk_shift_Nns_mv, and the hold pair's rises.
+
+Attribution (a stand-alone deck of the bias block and these slicers, self-heating switched off per
+group with the kit's selft instance parameter on a copy of the block, 20 ns run, tracking): at ss_hot
+the preamplifier pair gives 3.76 mV (self-heating off elsewhere), the master input pair 3.06 mV, both
+6.82 mV, none 0; at tt 4.76 and 3.38 mV. The tails (qtp, qti) carry the same power in both states
+(qtp 11.5 K, qti 3.1 K up at tt after either run). At tt after 20 ns of ones the preamplifier pair is
+6.99 / 1.28 K up (5.7 K apart), the master input pair 2.02 / 0.21 K (1.8 K apart, divided by the
+preamplifier's gain when referred to the input). In the clocked decision the hold pair adds more: its
+held device carries the 2 mA hold tail every hold phase, and its offset is divided by the tracking gain
+(0.17 at ss_hot): with Nx=2 it was 3.0 K apart after 20 ns at ss_hot, and with its self-heating off the
+clocked shift fell from about 19 to 4 to 8 mV there.
+
+Change: the hold pair qh Nx=2 -> Nx=4 (rth halved; no current added). Figures (schematic, ngspice):
+tracking from the bench at tt (`signoff sim benches/blocks.toml blk_slicer --corner tt`, uncommitted
+tree on top of 33153ef, qh Nx=2; the hold pair does not enter the tracking threshold) and at ss_hot (`--corner ss_hot`, uncommitted tree on top of 2eac70a, qh Nx=4: 1.96 / 6.80 mV, the same as
+the stand-alone deck's 1.98 / 6.84, and clocked 5.2 / 14.0 mV as there); the other corners and every clocked figure from the stand-alone deck of the
+bench's own thermal lines (bias block and the eight thermal slicers, the block with qh Nx=2 and Nx=4).
+
+| figure, mV | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tracking threshold shift after 3 ns (thermal_shift_3ns_mv) | 2.34 | 1.98 | 2.36 | 2.64 |
+| tracking threshold shift after 20 ns (thermal_shift_20ns_mv) | 8.12 | 6.84 | 8.18 | 9.18 |
+| clocked shift after 3 ns, hold pair Nx=2 / Nx=4 | 8.7 / 5.2 | 8.7 / 5.2 | 7.0 / 5.2 | 7.0 / 5.2 |
+| clocked shift after 20 ns, hold pair Nx=2 / Nx=4 | 20.9 / 14.0 | 19.2 / 14.0 | 17.4 / 14.0 | 19.2 / 15.7 |
+
+The clocked figures are read to one ramp step (1.74 mV). The reference's own clocked threshold (alternating
+history, last decision a one) is +2.2 mV at tt, +0.4 mV at ss_hot, +2.2 mV at ss_cold and ff_cold.
+
+Tried and not taken:
+- Nx=2 for the preamplifier pair and the master input pair (tracking, stand-alone deck): after 20 ns
+  8.12 -> 5.12 mV at tt, 6.82 -> 4.24 at ss_hot, 8.18 -> 5.20 at ss_cold, 9.16 -> 5.82 at ff_cold; after
+  3 ns only 2.34 -> 2.14, 1.96 -> 1.78, 2.36 -> 2.16, 2.64 -> 2.44 (the larger device's faster thermal rise,
+  above). The master input pair alone at Nx=2: 20 ns 6.80 -> 5.68 mV at ss_hot, 3 ns 1.96 -> 1.90. The
+  preamplifier pair at Nx=2 doubles the data slicer's input capacitance share of the pair and would make
+  the error slicer's input differ from epre_dummy's unless the error instance kept Nx=1 (a new instance
+  parameter in parents/dfe.sp); for 10 % at 3 ns that was not taken.
+- Balancing the pairs' dissipation by bias (above): not possible with fully switched pairs.
+
+What the hold pair at Nx=4 costs (the slicer bench's first transient; Nx=2: the tables above, the tt column
+reproduced by the run of 33153ef; ff_cold's Nx=2 column from this tree's deck run the same way as Nx=4 (623 s);
+Nx=4: the same deck with only the hold pair changed, run stand-alone with ngspice on the corner's models, one
+core: tt 226 s, ss_hot 360 s, ss_cold 494 s, ff_cold 537 s of CPU):
+
+| figure (Nx=2 -> Nx=4) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| wrong decisions, every case | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 |
+| clock-to-q max, +-0.35 V / 10 mV, ps | 19.0 / 23.9 -> 19.6 / 25.1 | 27.0 / 38.1 -> 27.6 / 39.5 | 20.2 / 24.2 -> 20.4 / 24.7 | 14.3 / 16.8 -> 14.7 / 17.6 |
+| clock-to-q max, error slicer ep/en / ez, ps | 23.8 / 25.3 -> 24.8 / 26.6 | 41.9 / 39.7 -> 43.4 / 41.2 | 24.2 / 25.7 -> 24.6 / 26.2 | 16.8 / 18.4 -> 17.3 / 19.2 |
+| setup, ps | -7.5 -> -5.0 | -7.5 -> -7.5 | -7.5 -> -5.0 | -5.0 -> -5.0 |
+| DFE loop (settle + setup), ps | 35.5 -> 39.2 | 64.9 -> 66.1 | 35.1 -> 37.9 | 24.9 -> 25.6 |
+| smallest input resolved, mV | 0.20 -> 0.05 | 0.50 -> 0.50 | 0.20 -> 0.20 | 0.50 -> 0.20 |
+| master held difference, least, mV | 227 -> 228 | 220 -> 221 | 261 -> 261 | 221 -> 221 |
+| Vbc max, switching devices, V | 0.293 -> 0.292 | 0.280 -> 0.279 | 0.329 -> 0.330 | 0.291 -> 0.284 |
+| Vbc max, tails, V | 0.270 -> 0.269 | 0.133 -> 0.011 | 0.614 -> 0.493 | 0.425 -> 0.425 |
+
+The tails' Vbc is a peak at the clock's crossing and moves with the deck: at ff_cold this tree's deck gives
+0.425 V with either hold pair against 0.305 V in the older table, so the ss_hot and ss_cold tail columns
+compare two decks, not the two hold pairs. No current is added (the tails are unchanged). The larger hold pair loads mp/mn: clock-to-q 0.2 to 2.3 ps
+longer, setup one 2.5 ps step later at tt and ss_cold, the DFE loop 0.7 to 3.7 ps longer, all well inside
+the 100 ps; the hold is as strong (the held difference) and the smallest input resolved the same or
+smaller.
+
+Cost of the thermal lines in the bench: the second transient (24 ns at 5 ps steps) carries the whole deck,
+about 6 to 13 minutes of one core (1052 s of CPU at ss_hot for the whole bench, 245 s before); the same lines
+in a deck of their own (the bias block and the eight thermal slicers) take 30 to 60 s a corner.
