@@ -2165,3 +2165,39 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   rise is faster), at the price of the data slicer's input capacitance and an error-slicer instance parameter.
 - Open: the remaining tracking shift (2 to 2.6 mV after 3 ns, 7 to 9 mV after 20 ns) and about 7 mV of the
   hold pair's after 20 ns; the error slicer (its 1.6 mA preamplifier) was not measured.
+
+## The error slicer's threshold at the lane's start: the level DAC's reference, started late by the bias
+- Seen (the entry on the error slicer's disagreements at the lane's start): until about 24 to 27 ns the error
+  slicer's decisions put its threshold up to 58 mV under the model's at tt, ss_cold and ss_hot.
+- Run: the saved segment deck of the clean-clone lane at 9b2d03f (ss_hot, segment 0, schematic, its header and
+  netlist of that run), the first 35 ns, with the error slicer's preamplifier outputs, tail and emitters, the level
+  and trim DACs' reference and emitter nodes, vb and the thermal nodes of the error slicer's, the level DAC's and the
+  bias block's npn13G2 saved; ngspice alone, one core each (913 s and 896 s CPU). The threshold is the summer's
+  output where the error slicer's preamplifier outputs (its it_p / it_n) cross, the characterisation's own
+  definition, the median of the crossings in each ns (4 ps of preamplifier delay taken out, the delay at which the
+  rising and falling crossings agree after 25 ns); the model's threshold at the lane's codes (level 50, trim 33) is
+  162.3 mV.
+- Seen, the threshold less the model's: -162 mV at 13 and 14 ns (no level current at all), -155 at 15, -129 at 17,
+  -94 at 19, -59 at 21, -43 at 23, -24 at 25, -17 at 27, -11 at 29, -5 at 31, -2 to -1 mV at 33 to 35 ns. The level
+  DAC's mirror gate vbn: 0.06 V at 12 ns, 0.16 at 14, 0.35 at 18, 0.47 at 22, 0.515 at 26, 0.532 at 30, 0.538 V at
+  35 ns (a slew of about 0.05 V/ns, then a 3.7 ns tail); vb: 0.55 V at 8 ns, 0.83 at 10, 0.93 at 12, 0.974 V at 16 ns.
+- Thermal: the same deck with the error slicer's self-heating off (selft = 0 on its npn13G2 instances, a
+  diagnosis copy only) gives the same threshold within 1.5 mV in every ns from 11 to 35 ns. Its preamplifier pair
+  heats by 6.7 and 6.3 K at 35 ns (0.4 K apart), its tail by 8.5 K (the kit's rth and cth: a 4.9 ns time constant for
+  Nx=1, 5.0 ns for Nx=2). So the error slicer's self-heating is not the cause.
+- Cause: the level DAC's reference. Its 87.5 uA charges vbn (cref 1 pF and the 73 units' gates) and starts only
+  when vb comes up; vb comes up at 8 to 16 ns because the bias block's 100 uA charges its own cc and the iref node
+  to 1.7 to 2.0 V.
+- Fix: the bias block's start-up pair (vb within 10 mV 4.6 to 8.4 ns after the supplies at the four corners,
+  against 11.2 to 15.0 ns; docs/notes/bias.md; commit 646293e) and the level DAC's reference at four times the
+  current into a four times wider diode (350 uA, qref Nx=4, the PMOS mirror 160u, mref 32 units; the unit current
+  and LSB the same to 0.1 % at tt). A start-up deck at ss_hot (scratch, bias and lvl_dac with 57 tails, supplies
+  ramped over 1 ns): the DAC's current within 1 % 35.0 ns after the supplies before, 28.2 ns with the bias fix
+  alone, 12.3 ns with both. The lane's deck of 9b2d03f at ss_hot with those two blocks put in (the first 26 ns, one
+  core, 635 s CPU, schematic): vbn within 2.5 mV of its value at 12 ns, vb within 1 mV at 8 ns, and the error
+  slicer's threshold within 4 mV of the model's in every ns from 13 to 25 ns (2 to 10 crossings a ns).
+- Cost: the level DAC draws 0.80 mA from vcc instead of 0.28 mA (tt), the bias block 20 uA more.
+- Seen beside it, not mended here: the error slicer's trim DAC's vbn (trim_dac, its reference resistor from vcc)
+  still rises at 35 ns (0.29 V at 12 ns, 0.43 V at 26 ns, 0.46 V at 35 ns), so each trim DAC's current settles over
+  tens of ns; at the lane's trim codes (31 to 33) it moves a threshold by well under 1 mV, at a trim code far from
+  mid by more.
