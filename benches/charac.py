@@ -42,11 +42,11 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
   lists are the run codes' figures interpolated through the current (tap: h1 at TAP_H1 scaled by the current)
   -> os_v, tap_v, trim_v, trimo_v (the error slicer's own trim DAC, with its dfe instance parameters, is a DAC of
   its own there: trimx);
-- errthr (after the DACs): the error slicer's threshold at every level code and every trim code by DC sweeps of
-  the preamps circuit with a threshold servo on the pads, the real level and error trim DACs at mid on the error
-  slicer's input stage and each code's differential current (the DACs alone) added by a bench source -> lvl_v,
-  trimx_v (as shifts from its mid codes' threshold; off_err_v stays the static deck's); .noise at that stage's
-  outputs less the summer's noise through its gain -> slicer_noise_v_rms (at d); see deck_errthr;
+- errthr: the error slicer's threshold at every level code and every trim code in one transient of the preamps
+  circuit with a threshold servo on the pads, the real level and error trim DACs on the error slicer's input stage,
+  their code pins stepped through the codes (each held 20 ns and its settling checked) -> lvl_v, trimx_v (as shifts
+  from its mid codes' threshold; off_err_v stays the static deck's); .noise at that stage's outputs less the summer's
+  noise through its gain -> slicer_noise_v_rms (at d); see deck_errthr;
 - pulse: the channel's pulse responses at the pads (transient, the lane's transmitter; the pads, ctle1 and ctle2
   as its load) -> pulse_*;
 - slicer_sens: the even slicer at 5 GHz on inputs of falling amplitude -> slicer_sens_v, _ckq_s, _tau_s;
@@ -705,50 +705,79 @@ def meas_noise(env, rd, log, dfe="preamps"):
 
 # the error slicer's threshold at every level code and every trim code, and the slicers' own noise: deck errthr --------
 # The preamps circuit (deck_noise's: no latch, an operating point by gmin stepping at every corner) with the error
-# slicer's trim DAC and the level DAC at their mid codes on the load nodes of its input stage on the even summer (xpre_x,
-# epre_dummy: the error slicer's preamplifier device for device; its o_p / o_n are the slicer's it_p / it_n, reached
-# through the instance as xpre_x.o_p / xpre_x.o_n). Two things keep the real codes out of a DC sweep: the real slicer
-# with its DACs and a holding latch finds no operating point (dynamic and true gmin, source stepping and the transient
-# op failed at tt), and a DC sweep of a DAC's code fails Newton's method at almost every code step (55 of 64 points of
-# lvl_dac alone at tt went to gmin stepping; in this circuit each such point cost 2 to 5 s: docs/failures.md). So each
-# code's differential current (I(it_p) - I(it_n) of the DAC alone at every code, from the dacs transient with its
-# outputs held at its loads' voltages) less the mid code's is added on the stage's load nodes by a bench source (bxl for
-# the level, bxt for the trim: half of it from o_p to o_n), its table indexed by a code source that the DC sweep steps;
-# the DACs' common-mode currents are their own. A bench servo (bsrv, in series with the pad source, on only for the
-# sweeps) moves the pads until the stage's outputs are equal, as the lvl_dac bench's servo does at the master's nodes;
-# each point starts from the one before. The threshold at a code is the even summer's output there (where the stage's
-# outputs cross, as the static deck reads it), less the servo's residual (o_p - o_n) over the stage's gain. The master
-# behind the stage (an undegenerated pair on it_p / it_n, its own tail) adds no offset at a corner without mismatch (it
-# is balanced where they cross); its base currents (about 1 uA a side) are left out.
-# the servo's gain (V at the pads per V at the stage's outputs) and its limit (V): at 100 V/V the deck took half the CPU
-# of 1000 V/V at ff_cold (24.5 against 49 s, one core) and every threshold was within 0.09 mV (the residual, up to 1.7 mV
-# at the stage's outputs, is taken off by the stage's gain)
+# slicer's trim DAC and the level DAC on the load nodes of its input stage on the even summer (xpre_x, epre_dummy: the
+# error slicer's preamplifier device for device; its o_p / o_n are the slicer's it_p / it_n, reached through the
+# instance as xpre_x.o_p / xpre_x.o_n), their code pins through 1 kohm from sources at 0 or vddl as everywhere. The real
+# slicer with its DACs and a holding latch finds no operating point (dynamic and true gmin, source stepping and the
+# transient op failed at tt), and a DC sweep of a DAC's code fails Newton's method at almost every code step (55 of 64
+# points of lvl_dac alone at tt went to gmin stepping; in this circuit each such point cost 2 to 5 s: docs/failures.md).
+# So the codes are stepped in one transient from the operating point at the mid codes (found by gmin stepping with the
+# servo on): the level code 32, 31 .. 0, back to 32, 33 .. 63 with the error trim at 32, then the trim code likewise
+# with the level at 32 (errthr_schedule); each hold's last 10 % gives its code's figure and its settling is checked
+# (charac.hold_tables). A bench servo (bsrv, in series with the pad source, off for the noise runs) moves the pads
+# until the stage's outputs are equal, as the lvl_dac bench's servo does at the master's nodes. The threshold at a code
+# is the even summer's output there (where the stage's outputs cross, as the static deck reads it), less the servo's
+# residual (o_p - o_n) over the stage's gain. The master behind the stage (an undegenerated pair on it_p / it_n, its own
+# tail) adds no offset at a corner without mismatch (it is balanced where they cross); its base currents (about 1 uA a
+# side) are left out.
+# the servo's DC gain (V at the pads per V at the stage's outputs) and its limit (V): at 100 V/V the DC sweeps this deck
+# once ran took half the CPU of 1000 V/V at ff_cold (24.5 against 49 s, one core) and every threshold was within 0.09 mV
+# (the residual, up to 4 mV at the stage's outputs at ss_hot, is taken off by the stage's gain)
 ERR_SERVO = (100.0, 1.0)
 ERR_CTLE = 0                            # CTLE codes 0/0, as in the static deck
 ERR_STAGE = "xpre_x"                    # the error slicer's input stage in the preamps circuit
 
 
-def current_table(name, x, cur, mid=32):
-    """A bench current source (ngspice B source) from o_p to o_n of the error slicer's input stage carrying half of
-    (cur[code] - cur[mid]) at each whole value of the code node x (linear between codes): so that the difference sunk at
-    o_p less o_n moves by the DAC's own differential current from its mid code's."""
-    cur = np.asarray(cur, dtype=float)
-    if cur.ndim != 1 or cur.size < 2 or not np.all(np.isfinite(cur)) or not 0 <= mid < cur.size:
-        raise ValueError("current_table: %s: the currents must be a finite list holding the mid code" % name)
-    pts = ["%d, %.6e" % (k, (c - cur[mid]) / 2) for k, c in enumerate(cur)]
-    out = ["%s %s.o_p %s.o_n i = pwl(v(%s)," % (name, ERR_STAGE, ERR_STAGE, x)]
-    for i in range(0, len(pts), 8):
-        out.append("+ " + ", ".join(pts[i:i + 8]) + ("," if i + 8 < len(pts) else ")"))
-    return out
+# the transient's holds: each code T_ERR_HOLD, a code after a jump (back to the mid code) T_ERR_JUMP. A slow tail (a
+# level code step's threshold still moving by about 1 % of the step some 10 ns after it, the stages' self-heating) left
+# each code of a walk behind by its predecessors' tails: with 4 ns a code the level's shifts were off the real DACs' DC
+# operating points by up to -0.44 mV (down) and +0.95 mV (up) at tt, with 20 ns within 0.03 mV at the 12 codes checked
+# (docs/failures.md). The code sources step with 300 ps edges (each pin's 1 kohm and its gate's charge are far
+# faster); the servo's pole (ERR_SERVO_TAU) puts the loop's crossover near 0.5 GHz (its DC loop gain about 23 at
+# ss_hot), well under the chain's poles. The figures are read where the circuit has settled, so the time step is let
+# grow (ERR_TRTOL, ERR_MAXSTEP): a settled hold costs a few points, and the whole transient about 2,200 at tt.
+T_ERR_HOLD = 20e-9
+T_ERR_JUMP = 80e-9
+T_ERR_FIRST = 0.3e-9                    # the first hold (mid codes, from the operating point) starts here
+ERR_SERVO_TAU = 5e-9
+ERR_SETTLE_LSB = 0.02                   # a hold's threshold may move by this much of its list's mean step over its last 30 %
+ERR_BACK_V = 0.1e-3                     # the mid code's threshold after the jump back from code 0 against its first (V)
+ERR_EDGE = 300e-12                      # the code sources' edges
+ERR_MAXSTEP = 10e-9                     # the transient's largest time step
+ERR_TRTOL = 40                          # ngspice's truncation error factor (its default 7)
 
 
-def deck_errthr(env, cur):
-    """The error slicer's threshold per level and trim code (DC sweeps) and the .noise at its input stage's outputs.
-    cur: {"lvl": the level DAC's I(it_p) - I(it_n) at every code, "trim": the trim DAC's} (A)."""
+def errthr_schedule():
+    """The errthr transient's codes: the level code 32, 31 .. 0, 32, 33 .. 63 with the error slicer's trim at 32, then
+    the trim code likewise with the level at 32. Returns ({bus: [(code, t0, t1), ..]}, {pin: Pwl}, t_stop)."""
+    bits = {"%s%d" % (bus, k): Pwl((32 >> k) & 1, edge=ERR_EDGE) for bus in ("lvl", "trimx") for k in range(6)}
+    holds = {}
+    t = T_ERR_FIRST
+    cur = {"lvl": 32, "trimx": 32}
+    for bus in ("lvl", "trimx"):
+        holds[bus] = []
+        for code in list(range(32, -1, -1)) + list(range(32, 64)):
+            jump = abs(code - cur[bus]) > 1 or (bus == "trimx" and not holds[bus] and cur["lvl"] != 32)
+            if bus == "trimx" and cur["lvl"] != 32:
+                for k in range(6):
+                    bits["lvl%d" % k].set(t, (32 >> k) & 1)
+                cur["lvl"] = 32
+            for k in range(6):
+                bits["%s%d" % (bus, k)].set(t, (code >> k) & 1)
+            cur[bus] = code
+            dt = T_ERR_JUMP if jump else T_ERR_HOLD
+            holds[bus].append((code, t, t + dt))
+            t += dt
+    return holds, bits, t + 0.1e-9
+
+
+def deck_errthr(env):
+    """The error slicer's threshold per level and trim code (one transient: the real DACs' code pins stepped, a servo on
+    the pads) and the .noise at its input stage's outputs. Returns (text, outputs, holds)."""
     codes = dict(MID)
     codes.update({"c1rs": ERR_CTLE, "c1cs": ERR_CTLE, "c2rs": ERR_CTLE, "c2cs": ERR_CTLE})
     lines = frontend(env["header"], env["netlist"], codes, "static",
-                     "the error slicer's threshold at every level and trim code (DC sweeps) and its input stage's "
+                     "the error slicer's threshold at every level and trim code (one transient) and its input stage's "
                      "own noise", dfe="preamps")
     o_p, o_n = ERR_STAGE + ".o_p", ERR_STAGE + ".o_n"
     if not any(l.split()[:1] == [ERR_STAGE] for l in lines):
@@ -760,39 +789,35 @@ def deck_errthr(env, cur):
             if f[1:3] != ["sip", "cmi"]:
                 raise ValueError("deck_errthr: the pad source is %r" % ln)
             out += ["* the pad source in series with the threshold servo (bench only, on while ven = 1): it moves the pads",
-                    "* until the error slicer's input stage's outputs are equal, %g V/V, limited to +-%.2f V" % ERR_SERVO,
+                    "* until the error slicer's input stage's outputs are equal, %g V/V at DC with one pole (%.1f ns: rsv,"
+                    % (ERR_SERVO[0], ERR_SERVO_TAU * 1e9),
+                    "* csv), limited to +-%.2f V" % ERR_SERVO[1],
                     "vdp sip srv " + " ".join(f[3:]),
-                    "ven en 0 0",
-                    "bsrv srv cmi v = v(en) * %.4f * tanh(-%g * (v(%s) - v(%s)) / %.4f)" % (
-                        ERR_SERVO[1], ERR_SERVO[0], o_p, o_n, ERR_SERVO[1])]
+                    "ven en 0 1",
+                    "bsvi nsv 0 i = %.6g * (v(%s) - v(%s))" % (ERR_SERVO[0] / 1e3, o_p, o_n),
+                    "rsv nsv 0 1k",
+                    "csv nsv 0 %.4gp" % (ERR_SERVO_TAU / 1e3 * 1e12),
+                    "bsrv srv cmi v = v(en) * %.4f * tanh(v(nsv) / %.4f)" % (ERR_SERVO[1], ERR_SERVO[1])]
         else:
             out.append(ln)
     lines = out
-    lines += ["* the error slicer's trim DAC and the level DAC (mid codes) on its input stage's load nodes (the slicer's",
-              "* it_p / it_n)",
+    holds, bits, t_stop = errthr_schedule()
+    lines += ["* the error slicer's trim DAC and the level DAC on its input stage's load nodes (the slicer's it_p / it_n)",
               ("xtrx %s %s %s vb vddl vcc 0 trim_dac %s" % (pins("trimx"), o_p, o_n, dfe_params("xtrx"))).rstrip(),
-              ("xlvl %s %s %s vb vddl vcc 0 lvl_dac %s" % (pins("lvl"), o_p, o_n, dfe_params("xlvl"))).rstrip()]
-    lines += [l for l in code_lines(codes) if l.split() and l.split()[0].startswith(
-        ("vc_lvl", "rc_lvl", "vc_trimx", "rc_trimx"))]
-    lines += ["* each code's differential current less the mid code's (the DAC alone, from the dacs transient), indexed",
-              "* by the code sources vcode_lvl and vcode_trimx (the DC sweeps step them)",
-              "vcode_lvl ncode_lvl 0 dc 32", "vcode_trimx ncode_trimx 0 dc 32"]
-    lines += current_table("bxl", "ncode_lvl", cur["lvl"]) + current_table("bxt", "ncode_trimx", cur["trim"])
+              ("xlvl %s %s %s vb vddl vcc 0 lvl_dac %s" % (pins("lvl"), o_p, o_n, dfe_params("xlvl"))).rstrip(),
+              "* their code pins through 1 kohm from sources at 0 or vddl, stepped through the codes (30 ps edges); at the",
+              "* operating point (t = 0) both at the mid code 32"]
+    for pin, pw in bits.items():
+        lines += ["vc_%s s_%s 0 %s" % (pin, pin, pw.text(lambda b: "{vddl}" if b else "0")),
+                  "rc_%s s_%s %s 1k" % (pin, pin, pin)]
     vals = "v(se_p)-v(se_n) v(%s)-v(%s) v(sip)-v(sin)" % (o_p, o_n)
     c = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
-         "alter ven dc = 1",
-         "* the level code swept, the error slicer's trim at mid; then its trim swept, the level at mid; each from the",
-         "* mid code down and then up (each sweep's first point is an operating point found from nothing: with the",
-         "* servo on it was found at the mid code at ss_hot, not at code 0)"]
-    for bus in ("lvl", "trimx"):
-        c += ["dc vcode_%s 32 0 -1" % bus,
-              "wrdata errthr_%s_dn.txt %s v(ncode_%s)" % (bus, vals, bus),
-              "destroy all",
-              "dc vcode_%s 32 63 1" % bus,
-              "wrdata errthr_%s_up.txt %s v(ncode_%s)" % (bus, vals, bus),
-              "destroy all"]
-    c += ["alter vcode_lvl dc = 32",
-         "alter vcode_trimx dc = 32",
+         "* the level code stepped, the error slicer's trim at mid; then its trim, the level at mid; each from the mid",
+         "* code down, back to mid and up, from the operating point at the mid codes with the servo on",
+         "option method=gear gmin=1e-10 trtol=%g" % ERR_TRTOL,
+         "tran 5p %.6e 0 %.4e" % (t_stop, ERR_MAXSTEP),
+         "wrdata errthr.txt %s" % vals,
+         "destroy all",
          "alter ven dc = 0",
          "* the input stage's own noise: .noise at its outputs and at the even summer's output, pads at 0, codes at mid",
          "noise v(%s,%s) vdp dec 20 %.4e %.4e" % ((o_p, o_n) + F_NOISE),
@@ -807,16 +832,14 @@ def deck_errthr(env, cur):
          "let hp = (v(%s)-v(%s))/(v(se_p)-v(se_n))" % (o_p, o_n),
          "wrdata sln_h hp",
          "destroy all"]
-    outs = ["errthr_lvl_dn.txt", "errthr_lvl_up.txt", "errthr_trimx_dn.txt", "errthr_trimx_up.txt", "sln_o", "sln_s",
-            "sln_h"]
-    return "\n".join(lines + c + control_tail()) + "\n", outs
+    outs = ["errthr.txt", "sln_o", "sln_s", "sln_h"]
+    return "\n".join(lines + c + control_tail()) + "\n", outs, holds
 
 
-def meas_errthr(env, rd, log, cur):
-    """deck_errthr on the DACs' currents per code (cur: the dacs transient's, keys "lvl" and "trimx"): the error
-    slicer's threshold at d at every level code (its trim at mid) and at every trim code (the level at mid), and the
-    input stage's own noise referred to d (slicer_noise_v_rms)."""
-    text, outs = deck_errthr(env, {"lvl": cur["lvl"], "trim": cur["trimx"]})
+def meas_errthr(env, rd, log):
+    """deck_errthr: the error slicer's threshold at d at every level code (its trim at mid) and at every trim code (the
+    level at mid), each hold's settling checked, and the input stage's own noise referred to d (slicer_noise_v_rms)."""
+    text, outs, holds = deck_errthr(env)
     txt, wall = ng.run(rd, "errthr", text, outs)
     log("errthr", wall)
     h = ng.read_table(os.path.join(rd, "sln_h"), 3, 20)
@@ -824,17 +847,18 @@ def meas_errthr(env, rd, log, cur):
     if not (hp > 0 and abs(h[0, 2]) < 0.05 * hp):
         raise ng.RunError("errthr: the input stage's gain at %.3g Hz is %.4g%+.4gj, not a positive real" % (
             h[0, 0], h[0, 1], h[0, 2]))
+    a = ng.read_table(os.path.join(rd, "errthr.txt"), 4, 100)
     thr = {}
     for key in ("lvl", "trimx"):
-        dn = ng.read_table(os.path.join(rd, "errthr_%s_dn.txt" % key), 5, 33)
-        up = ng.read_table(os.path.join(rd, "errthr_%s_up.txt" % key), 5, 32)
         try:
-            a = charac.join_sweeps(dn, up, 32, 64)
-            thr[key] = charac.servo_thresholds(a, 64, hp, ERR_SERVO[1])
+            j, worst, back = charac.hold_tables(a[:, 0], a[:, 1:], holds[key], hp, 32, 64, ERR_SETTLE_LSB, ERR_BACK_V)
+            thr[key] = charac.servo_thresholds(j, 64, hp, ERR_SERVO[1])
         except ValueError as exc:
             raise ng.RunError("errthr: %s: %s" % (key, exc)) from None
-        thr[key + "_res"] = float(np.max(np.abs(a[:, 2])))
-        thr[key + "_pads"] = (float(np.min(a[:, 3])), float(np.max(a[:, 3])))
+        thr[key + "_res"] = float(np.max(np.abs(j[:, 2])))
+        thr[key + "_pads"] = (float(np.min(j[:, 3])), float(np.max(j[:, 3])))
+        thr[key + "_settle"] = worst
+        thr[key + "_back"] = back
     n_o = ng.read_table(os.path.join(rd, "sln_o"), 2, 20)
     n_s = ng.read_table(os.path.join(rd, "sln_s"), 2, 20)
     if n_o.shape != n_s.shape or not np.allclose(n_o[:, 0], n_s[:, 0], rtol=1e-6):
@@ -851,17 +875,23 @@ def meas_errthr(env, rd, log, cur):
     res = {"_thr_lvl_dc": thr["lvl"], "_thr_trimx_dc": thr["trimx"], "slicer_noise_v_rms": sln}
     res["_notes"] = [
         "errthr (lvl_v, trimx_v): the error slicer's threshold at d at every level code (its trim at mid) and at every "
-        "trim code (the level at mid) from two DC sweeps of the preamps circuit (the noise deck's, CTLE %d/%d, tap 0) "
+        "trim code (the level at mid) from one transient of the preamps circuit (the noise deck's, CTLE %d/%d, tap 0) "
         "with the error slicer's input stage (epre_dummy, its preamplifier device for device) carrying the real level "
-        "DAC and the error slicer's trim DAC at their mid codes and, on its load nodes, each code's differential current "
-        "less the mid code's (the DACs alone at every code, the dacs transient) from a bench source; a bench servo "
-        "(%g V/V, +-%.2f V) on the pads holds the stage's outputs equal; threshold = d less the residual over the "
-        "stage's gain %.4f (residual at most %.3f / %.3f mV at the stage's outputs; pads within %.3f .. %.3f V for the "
-        "level); %.4e V at level code 0, %.4e at 32, %.4e at 63; %.4e V at trim code 0, %.4e at 63; the real slicer with "
-        "its DACs and holding latch, and a DC sweep of the DACs' code pins, found no operating points (docs/failures.md)"
-        % (ERR_CTLE, ERR_CTLE, ERR_SERVO[0], ERR_SERVO[1], hp, thr["lvl_res"] * 1e3, thr["trimx_res"] * 1e3,
-           thr["lvl_pads"][0], thr["lvl_pads"][1], thr["lvl"][0], thr["lvl"][32], thr["lvl"][63], thr["trimx"][0],
-           thr["trimx"][63]),
+        "DAC and the error slicer's trim DAC, their code pins through 1 kohm from sources at 0 or vddl stepped through "
+        "the codes (each code from the mid code down, back to mid, then up; %.1f ns a code, %.1f ns after a jump); a "
+        "bench servo (%g V/V at DC, one pole at %.1f ns, +-%.2f V) on the pads holds the stage's outputs equal; each "
+        "code's figure the mean of its hold's last 10 %%, whose threshold moved by at most %.3f / %.3f of a mean step "
+        "(level code %d / trim code %d) over its last 30 %% (%.2f allowed); the mid code read again after the "
+        "code 0 hold within %.3f / %.3f mV; threshold = d less the residual over the stage's gain %.4f (residual at "
+        "most %.3f / %.3f mV at the stage's outputs; pads within %.3f .. %.3f V for the level); %.4e V at level code 0, "
+        "%.4e at 32, %.4e at 63; %.4e V at trim code 0, %.4e at 63; the real slicer with its DACs and holding latch "
+        "found no operating point, and a DC sweep of the DACs' code pins went to gmin stepping at almost every code "
+        "(docs/failures.md)"
+        % (ERR_CTLE, ERR_CTLE, T_ERR_HOLD * 1e9, T_ERR_JUMP * 1e9, ERR_SERVO[0], ERR_SERVO_TAU * 1e9, ERR_SERVO[1],
+           thr["lvl_settle"][0], thr["trimx_settle"][0], thr["lvl_settle"][1], thr["trimx_settle"][1],
+           ERR_SETTLE_LSB, thr["lvl_back"] * 1e3, thr["trimx_back"] * 1e3, hp, thr["lvl_res"] * 1e3,
+           thr["trimx_res"] * 1e3, thr["lvl_pads"][0], thr["lvl_pads"][1], thr["lvl"][0], thr["lvl"][32],
+           thr["lvl"][63], thr["trimx"][0], thr["trimx"][63]),
         "slicer_noise_v_rms: the error slicer's input stage's own noise referred to d (with the level and trim DACs at "
         "their mid codes on its loads, pads at 0): .noise at its outputs (o_p - o_n) less the even summer's output "
         "noise carried through the stage's gain, referred back by that gain, integrated %.0e .. %.0e Hz: %.4e V rms "
@@ -1277,7 +1307,10 @@ def meas_codes(env, rd, log):
             log("dc_" + key, wall)
             return ng.read_table(os.path.join(rd, outs[0]), 3, DAC_CODES[key])
         return f
-    tabs = parallel([tran(g) for g in TRAN_GROUPS] + [dc(k) for k in DC_DACS])
+    # the error slicer's threshold at every level and trim code and its input stage's own noise (deck errthr: the real
+    # DACs, needing nothing from the runs before) beside them
+    runs = parallel([tran(g) for g in TRAN_GROUPS] + [dc(k) for k in DC_DACS] + [lambda: meas_errthr(env, rd, log)])
+    tabs, err = runs[:-1], runs[-1]
     cur = {}
     settle = 0.0
     worst = (0.0, "", 0)
@@ -1322,9 +1355,6 @@ def meas_codes(env, rd, log):
     # code's threshold is the slicer's offset (threshold_and_offset, in main with the summer's gain)
     for key, dac in (("trim", "trim"), ("lvl", "lvl"), ("trimo", "trim"), ("trimx", "trimx")):
         res["_thr_" + key] = charac.through(cur[dac][thr_codes[key]], thr_run[key], cur[dac])
-    # the error slicer's threshold at every level and trim code and its input stage's own noise (deck errthr), on the
-    # DACs' currents per code
-    err = meas_errthr(env, rd, log, cur)
     res["_thr_lvl_dc"], res["_thr_trimx_dc"] = err.pop("_thr_lvl_dc"), err.pop("_thr_trimx_dc")
     res["slicer_noise_v_rms"] = err.pop("slicer_noise_v_rms")
     errnotes = err.pop("_notes")

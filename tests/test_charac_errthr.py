@@ -1,5 +1,6 @@
 """Tests of the error slicer's threshold at every code and the slicers' own noise (py/ilink/charac.py servo_thresholds,
-own_noise; benches/charac.py deck_errthr, current_table, dfe_params; the parameter file's slicer_noise_v_rms)."""
+hold_tables, own_noise; benches/charac.py deck_errthr, errthr_schedule, dfe_params; the parameter file's
+slicer_noise_v_rms)."""
 
 import importlib.util
 import os
@@ -130,34 +131,18 @@ def test_parameter_file_slicer_noise_written_and_optional(tmp_path):
         charac.read_params(q)
 
 
-def test_current_table_carries_half_the_shift_from_mid():
-    bench = _bench()
-    cur = -0.7e-3 + 1.1e-5 * np.arange(64)
-    lines = bench.current_table("bxl", "ncode_lvl", cur)
-    assert lines[0] == "bxl xpre_x.o_p xpre_x.o_n i = pwl(v(ncode_lvl),"
-    nums = [float(x) for x in " ".join(l.lstrip("+ ").rstrip(",)") for l in lines[1:]).replace(",", " ").split()]
-    x, y = np.array(nums[0::2]), np.array(nums[1::2])
-    assert np.array_equal(x, np.arange(64))
-    # from o_p to o_n: half of the shift (I(o_p) - I(o_n) then moves by the whole shift); zero at the mid code
-    assert y == pytest.approx((cur - cur[32]) / 2, rel=1e-6, abs=1e-12)
-    assert y[32] == 0 and y[0] < 0 < y[63]
-    assert lines[-1].endswith(")")
-    with pytest.raises(ValueError):
-        bench.current_table("bxl", "ncode_lvl", np.r_[cur[:10], np.nan, cur[11:]])
-
-
 def test_errthr_deck_circuit(tmp_path):
     """The deck: the preamps circuit (no latch, no slicer), the real level and error trim DACs on the error slicer's
-    input stage's load nodes with their codes at mid, the code-current tables, the servo in series with the pad source
-    and on only for the two sweeps, the noise at the stage's outputs and at the summer's with the servo off."""
+    input stage's load nodes, their code pins through 1 kohm from sources at 0 or vddl stepped in one transient (no
+    bench current source on the stage, no decoded code), the servo in series with the pad source and on for the
+    transient, the noise at the stage's outputs and at the summer's with the servo off."""
     bench = _bench()
     env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice")}
-    cur = {"lvl": -0.7e-3 + 2.2e-5 * np.arange(64), "trim": -0.08e-3 + 2.5e-6 * np.arange(64)}
-    text, outs = bench.deck_errthr(env, cur)
+    text, outs, holds = bench.deck_errthr(env)
     inst = {}
     for ln in text.splitlines():
         f = ln.split()
-        if f and f[0][0].lower() in "xrvb" and not ln.startswith("*"):
+        if f and f[0][0].lower() in "xrvbc" and not ln.startswith("*"):
             inst[f[0].lower()] = f
     for bad in ("slicer", "cml_latch", "dfe", "cml_demux2"):
         assert bad not in [f[-1] for k, f in inst.items() if k.startswith("x")]
@@ -165,22 +150,168 @@ def test_errthr_deck_circuit(tmp_path):
     for name, sub in (("xlvl", "lvl_dac"), ("xtrx", "trim_dac")):
         assert inst[name][7:9] == ["xpre_x.o_p", "xpre_x.o_n"] and inst[name][13] == sub
         assert inst[name][14:] == bench.dfe_params(name).split()
-    # the DACs' pins at the mid code 32 (bit 5 high)
+        assert inst[name][1:7] == ["%s%d" % ("lvl" if name == "xlvl" else "trimx", k) for k in range(6)]
+    # no bench source on the stage's nodes but the DACs, and no behavioural code
+    for k, f in inst.items():
+        if k[0] in "bv" and k not in ("bsrv", "bsvi"):
+            assert not any("xpre_x" in w for w in f[1:3]), f
+    assert "ncode" not in text and "bxl" not in text and "bxt" not in text
+    # each pin: a source stepping between 0 and {vddl} (pwl) through 1 kohm, at the mid code 32 at t = 0 (bit 5 high)
     for bus in ("lvl", "trimx"):
-        assert [inst["vc_%s%d" % (bus, k)][3] for k in range(6)] == ["0"] * 5 + ["{vddl}"]
+        for k in range(6):
+            v = " ".join(inst["vc_%s%d" % (bus, k)][3:])
+            assert v.startswith("pwl(0.00000e+00 %s " % ("{vddl}" if k == 5 else "0")), v
+            assert set(w for w in v[4:-1].split()[1::2]) <= {"0", "{vddl}"}
+            assert inst["rc_%s%d" % (bus, k)][1:] == ["s_%s%d" % (bus, k), "%s%d" % (bus, k), "1k"]
     assert inst["vdp"][1:3] == ["sip", "srv"] and inst["bsrv"][1:3] == ["srv", "cmi"]
-    assert "tanh(-100 * (v(xpre_x.o_p) - v(xpre_x.o_n))" in text
+    assert "i = 0.1 * (v(xpre_x.o_p) - v(xpre_x.o_n))" in text and "rsv nsv 0 1k" in text
+    assert inst["ven"][3] == "1"
     c = text[text.index(".control"):].splitlines()
-    i_on, i_off = c.index("alter ven dc = 1"), c.index("alter ven dc = 0")
-    dcs = [i for i, l in enumerate(c) if l.startswith("dc ")]
+    i_off = c.index("alter ven dc = 0")
+    trans = [i for i, l in enumerate(c) if l.startswith("tran ")]
     noises = [i for i, l in enumerate(c) if l.startswith("noise ")]
-    # each code's sweep from the mid code down, then up (the servo-on operating point is found at the mid code)
-    assert [c[i] for i in dcs] == ["dc vcode_lvl 32 0 -1", "dc vcode_lvl 32 63 1", "dc vcode_trimx 32 0 -1",
-                                   "dc vcode_trimx 32 63 1"]
-    assert all(i_on < i < i_off for i in dcs) and all(i > i_off for i in noises)
+    assert len(trans) == 1 and trans[0] < i_off and all(i > i_off for i in noises)
+    assert not any(l.split()[:1] in (["dc"], ["op"]) for l in c)
+    t_stop = float(c[trans[0]].split()[2])
+    assert t_stop > holds["trimx"][-1][2]
     assert "noise v(xpre_x.o_p,xpre_x.o_n) vdp" in text and "noise v(se_p,se_n) vdp" in text
-    assert outs == ["errthr_lvl_dn.txt", "errthr_lvl_up.txt", "errthr_trimx_dn.txt", "errthr_trimx_up.txt", "sln_o",
-                    "sln_s", "sln_h"]
+    assert outs == ["errthr.txt", "sln_o", "sln_s", "sln_h"]
+
+
+def _pin_level(text, pin, t):
+    """The code source of pin at time t (0 or 1), from its pwl."""
+    ln = [l for l in text.splitlines() if l.startswith("vc_%s " % pin)][0]
+    w = ln[ln.index("pwl(") + 4:-1].split()
+    ts = np.array([float(x) for x in w[0::2]])
+    vs = np.array([1.0 if x == "{vddl}" else 0.0 for x in w[1::2]])
+    return float(np.interp(t, ts, vs))
+
+
+def test_errthr_schedule_walks_the_codes_and_the_pins_follow():
+    bench = _bench()
+    holds, bits, t_stop = bench.errthr_schedule()
+    assert [h[0] for h in holds["lvl"]] == list(range(32, -1, -1)) + list(range(32, 64))
+    assert [h[0] for h in holds["trimx"]] == list(range(32, -1, -1)) + list(range(32, 64))
+    seq = holds["lvl"] + holds["trimx"]
+    assert all(a[2] == pytest.approx(b[1]) for a, b in zip(seq, seq[1:])) and t_stop > seq[-1][2]
+    # a hold after a jump (back to mid, and the trim list's first with the level back from 63) is the long one
+    lens = {(bus, i): h[2] - h[1] for bus in holds for i, h in enumerate(holds[bus])}
+    assert lens[("lvl", 33)] == pytest.approx(bench.T_ERR_JUMP) and lens[("trimx", 0)] == pytest.approx(bench.T_ERR_JUMP)
+    assert lens[("lvl", 5)] == pytest.approx(bench.T_ERR_HOLD) and lens[("trimx", 40)] == pytest.approx(bench.T_ERR_HOLD)
+    text = bench.deck_errthr({"header": "h", "netlist": "n"})[0]
+    # at the end of every hold the pins carry its code, the other bus at 32
+    for bus, other in (("lvl", "trimx"), ("trimx", "lvl")):
+        for code, t0, t1 in holds[bus]:
+            got = sum(int(_pin_level(text, "%s%d" % (bus, k), t1 - 1e-12)) << k for k in range(6))
+            oth = sum(int(_pin_level(text, "%s%d" % (other, k), t1 - 1e-12)) << k for k in range(6))
+            assert (got, oth) == (code, 32), (bus, code)
+
+
+def _holds_run(holds, thr, gain=0.3, tau=None, res=None):
+    """A transient of the holds: each hold's threshold thr[code] reached after its step, at once (tau None) or settling
+    exponentially (tau, s) from the hold before; d = thr + res / gain with the residual res at the stage's outputs."""
+    t = [0.0]
+    v = [thr[holds[0][0]]]
+    for code, t0, t1 in holds:
+        v0 = v[-1]
+        ts = np.linspace(t0, t1, 41)[1:]
+        if tau is None:
+            vs = np.full(ts.size, thr[code])
+        else:
+            vs = thr[code] + (v0 - thr[code]) * np.exp(-(ts - t0) / tau)
+        t += list(ts)
+        v += list(vs)
+    t, v = np.array(t), np.array(v)
+    r = np.zeros(t.size) if res is None else np.full(t.size, res)
+    return t, np.column_stack([v + r / gain, r, 2.9 * v])
+
+
+def test_hold_tables_known_answer():
+    bench = _bench()
+    holds = bench.errthr_schedule()[0]["lvl"]
+    thr = -0.26 + 0.008 * np.arange(64)
+    thr[32:] += 0.002
+    t, a = _holds_run(holds, thr, 0.3, res=0.3e-3)
+    j, worst, back = charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    assert j.shape == (64, 5) and np.array_equal(j[:, 0], np.arange(64)) and np.array_equal(j[:, 4], np.arange(64))
+    # the residual stays in d (servo_thresholds takes it off by the gain): the threshold comes back exactly
+    assert j[:, 1] - j[:, 2] / 0.3 == pytest.approx(thr, abs=1e-12)
+    assert charac.servo_thresholds(j, 64, 0.3, 1.0) == pytest.approx(thr, abs=1e-12)
+    assert j[:, 3] == pytest.approx(2.9 * thr, abs=1e-12) and worst[0] == pytest.approx(0, abs=1e-12) and back == 0
+    # a settling far faster than a hold passes, within the figure's precision
+    t, a = _holds_run(holds, thr, 0.3, tau=0.02 * bench.T_ERR_HOLD)
+    j, worst, back = charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    assert j[:, 1] == pytest.approx(thr, abs=1e-9) and worst[0] < 1e-6
+
+
+def test_hold_tables_fails_on_a_code_not_settled_and_a_mid_code_that_does_not_come_back():
+    bench = _bench()
+    holds = bench.errthr_schedule()[0]["trimx"]
+    thr = -0.06 + 0.0019 * np.arange(64)
+    hold = bench.T_ERR_HOLD
+    # settling with a time constant of a fifth of a hold: each code still moves over its hold's last 30 %: fails
+    t, a = _holds_run(holds, thr, tau=hold / 5)
+    with pytest.raises(ValueError, match="has not settled"):
+        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    # one code alone slow (code 40), the others at once: that code is named
+    t, a = _holds_run(holds, thr)
+    k = [i for i, h in enumerate(holds) if h[0] == 40][0]
+    w = (t > holds[k][1]) & (t <= holds[k][2])
+    a[w, 0] += (thr[39] - thr[40]) * np.exp(-(t[w] - holds[k][1]) / (hold / 4))
+    with pytest.raises(ValueError, match="code 40 has not settled"):
+        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    # the same code moving by 0.01 of a mean step over its last 30 %: passes the check at 0.02, fails it at 0.005
+    t, a = _holds_run(holds, thr)
+    s = (thr[-1] - thr[0]) / 63
+    a[w, 0] += np.clip(0.012 * s * (t[w] - (holds[k][2] - 0.3 * hold)) / (0.3 * hold), 0, None)
+    j, worst, _ = charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    # (the row is the mean of the hold's last 10 %: 0.012 x 0.25 / 0.3 = 0.01 of a step above the 30 % point)
+    assert worst[1] == 40 and worst[0] == pytest.approx(0.01, rel=0.02)
+    with pytest.raises(ValueError, match="code 40 has not settled"):
+        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.005, 1e-4)
+    # the mid code after code 0 0.2 mV off its first reading (a slow tail across the jump): fails at 0.1 mV
+    t, a = _holds_run(holds, thr)
+    k = [i for i, h in enumerate(holds) if h[0] == 32][1]
+    a[(t > holds[k][1]) & (t <= holds[k][2]), 0] += 0.2e-3
+    with pytest.raises(ValueError, match="mid code 32"):
+        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 3e-4)
+
+
+def test_hold_tables_fails_on_a_garbled_run_or_schedule():
+    bench = _bench()
+    holds = bench.errthr_schedule()[0]["lvl"]
+    thr = -0.26 + 0.008 * np.arange(64)
+    t, a = _holds_run(holds, thr)
+    good = (t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    charac.hold_tables(*good)
+    # the run stopped before the last hold's end
+    n = int(np.flatnonzero(t < holds[-1][1] + 1e-9).max())
+    with pytest.raises(ValueError, match="outside"):
+        charac.hold_tables(t[:n], a[:n], *good[2:])
+    # a non-finite value, a column missing, the time not rising
+    b = a.copy()
+    b[100, 1] = np.nan
+    with pytest.raises(ValueError):
+        charac.hold_tables(t, b, *good[2:])
+    with pytest.raises(ValueError):
+        charac.hold_tables(t, a[:, :2], *good[2:])
+    t2 = t.copy()
+    t2[[50, 51]] = t2[[51, 50]]
+    with pytest.raises(ValueError):
+        charac.hold_tables(t2, a, *good[2:])
+    # holds in another order (the up list first), or one missing
+    with pytest.raises(ValueError, match="codes"):
+        charac.hold_tables(t, a, holds[33:] + holds[:33], *good[3:])
+    with pytest.raises(ValueError, match="codes"):
+        charac.hold_tables(t, a, holds[:-1], *good[3:])
+    # the list the wrong way (a swapped DAC output), a bad gain
+    t3, a3 = _holds_run(holds, thr[::-1].copy())
+    with pytest.raises(ValueError, match="does not rise"):
+        charac.hold_tables(t3, a3, *good[2:])
+    for g in (0.0, -0.3, np.nan):
+        with pytest.raises(ValueError):
+            charac.hold_tables(t, a, holds, g, 32, 64, 0.02, 1e-4)
 
 
 def test_dfe_params_reads_the_instance_and_fails_on_none():

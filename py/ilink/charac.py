@@ -700,3 +700,56 @@ def join_sweeps(down, up, mid, n, tol=1e-4):
         raise ValueError("join sweeps: the two sweeps differ at the mid code %d by %.3g V" % (
             mid, np.max(np.abs(down[0, 1:-1] - up[0, 1:-1]))))
     return np.vstack([down[:0:-1], up])
+
+
+def hold_tables(t, a, holds, gain, mid, n, settle_lsb, back_tol, end=0.1, look=0.3):
+    """The servo transient's holds as one table over codes 0..n-1 (deck errthr): a's rows are the transient's points
+    (the summer's output d, the input stage's outputs o_p - o_n, the pads' differential voltage) at times t; holds is
+    the list of (code, t0, t1), in the order run, of one code list: mid, mid - 1, .., 0, then mid again, mid + 1, ..,
+    n - 1. Each hold's row is the mean of its last `end` fraction (at 11 even times, linear between points); its threshold is d - (o_p - o_n) / gain. A hold has
+    settled when its threshold at t1 - look (t1 - t0) is within settle_lsb of the list's mean step (code 0 to n - 1) of
+    its row's, and the mid code's second hold (after code 0) must give the first one's threshold within back_tol (V).
+    Returns (rows (code, d, o_p - o_n, pads, code) for codes 0..n-1, the mid code's row from its first hold; the largest
+    movement in mean steps and its code; the mid code's second threshold less its first). Raises on a garbled table or
+    schedule, a gain that is not positive, a list that does not rise, a hold that has not settled or a mid code that
+    does not come back."""
+    t = np.asarray(t, dtype=float)
+    a = np.asarray(a, dtype=float)
+    if t.ndim != 1 or a.ndim != 2 or a.shape != (t.size, 3) or t.size < 2:
+        raise ValueError("servo holds: %s points against %s rows x columns, expected 3 columns"
+                         % (t.size, "x".join(map(str, a.shape))))
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(a)) and np.all(np.diff(t) > 0)):
+        raise ValueError("servo holds: a value is not finite or the time does not rise")
+    if not (np.isfinite(gain) and gain > 0):
+        raise ValueError("servo holds: the stage's gain must be positive (%r)" % gain)
+    want = list(range(mid, -1, -1)) + list(range(mid, n))
+    if [int(h[0]) for h in holds] != want:
+        raise ValueError("servo holds: the holds are not the codes %d .. 0, then %d .. %d" % (mid, mid, n - 1))
+    rows, moved = [], []
+    for code, t0, t1 in holds:
+        if not (t[0] <= t0 < t1 <= t[-1]):
+            raise ValueError("servo holds: code %d's hold %.4g .. %.4g s lies outside the run" % (code, t0, t1))
+        if np.count_nonzero((t > t0) & (t <= t1)) < 2:
+            raise ValueError("servo holds: code %d's hold has fewer than two points" % code)
+        tw = np.linspace(t1 - end * (t1 - t0), t1, 11)
+        r = np.array([np.mean(np.interp(tw, t, a[:, k])) for k in range(3)])
+        x = np.array([np.interp(t1 - look * (t1 - t0), t, a[:, k]) for k in range(3)])
+        rows.append([code, r[0], r[1], r[2], code])
+        moved.append((r[0] - r[1] / gain) - (x[0] - x[1] / gain))
+    rows = np.array(rows)
+    thr = rows[:, 1] - rows[:, 2] / gain
+    step = (thr[-1] - thr[mid]) / (n - 1)        # code 0 (the down list's last) is at index mid
+    if not step > 0:
+        raise ValueError("servo holds: the threshold does not rise from code 0 to code %d (%.4e to %.4e V)"
+                         % (n - 1, thr[mid], thr[-1]))
+    m = np.abs(np.array(moved)) / step
+    k = int(np.argmax(m))
+    if m[k] > settle_lsb:
+        raise ValueError("servo holds: code %d has not settled: its threshold moved by %.3f of a mean step (%.3g V) over "
+                         "the last %.0f %% of its hold (%.4g .. %.4g s)" % (want[k], m[k], moved[k], 100 * look,
+                                                                             holds[k][1], holds[k][2]))
+    back = float(thr[mid + 1] - thr[0])
+    if not abs(back) <= back_tol:
+        raise ValueError("servo holds: the mid code %d's threshold after code 0 is %.3f mV from its first (%.3f allowed)"
+                         % (mid, back * 1e3, back_tol * 1e3))
+    return np.vstack([rows[mid:0:-1], rows[:1], rows[mid + 2:]]), (float(m[k]), want[k]), back
