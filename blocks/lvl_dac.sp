@@ -55,15 +55,24 @@
 *   Decoder: after two input inverters per bit (those of d3..d5 larger: they drive four to
 *   seven gate inputs), one single-stage CMOS gate per element (NOR3, NOR2, AOI21, INV, OAI21,
 *   NAND2, NAND3 for t1..t7; INV for d0..d2), so every path has three gates before the driver.
-* Bias: the unit sources mirror mref (8 units, diode-connected), fed with 8 Iu = 87.5 uA by the
-*   hv PMOS mirror mpd/mpo (1:1, from vcc) from qref: an npn13G2 with its base on vb and
+* Bias: the unit sources mirror mref (32 units, diode-connected), fed with 32 Iu = 350 uA by the
+*   hv PMOS mirror mpd/mpo (1:1, from vcc) from qref: an npn13G2 Nx=4 with its base on vb and
 *   rer (rppd) in its emitter, like the bias block's own reference (vb = Vbe(100 uA) + 0.25 V
-*   with 2.5 kohm rppd), so 8 Iu = (vb - Vbe)/rer tracks the slicer's tails (also (vb - Vbe)
+*   with 2.5 kohm rppd), so 32 Iu = (vb - Vbe)/rer tracks the slicer's tails (also (vb - Vbe)
 *   over rppd) in the resistor corner, and I/ipre moves only with the Vbe difference between
-*   87.5 uA and 0.9 mA a device. rcr (2.5 kohm) in qref's collector takes 0.22 V off its Vce
+*   87.5 uA an emitter unit (Nx=4 at 350 uA) and 0.9 mA a device.
+*   Why 350 uA and not 87.5 uA: vbn carries cref and the 97 units' gates, and starts only when
+*   vb does; with 87.5 uA (8 units, Nx=1) the DAC's current came within 1 % of its value about
+*   17 ns after vb (the whole lane at ss_hot: the error slicer's threshold 160 mV under its value
+*   at 14 ns, 58 mV at 21 ns, 5 mV at 30 ns; docs/failures.md). Four times the current into a
+*   diode four times as wide slews vbn four times as fast and quarters its impedance: within 1 %
+*   12.3 ns after the supplies, 1.6 ns after vb (28.2 ns with 87.5 uA; a start-up deck at ss_hot
+*   with the bias block's start-up), and the lane's threshold within 4 mV of its value from 13 ns.
+*   rcr (625 ohm, the 2.5 kohm rppd four wide) in qref's collector takes 0.22 V off its Vce
 *   (1.0 V at tt, 1.23 V at ff_cold) while its Vbc stays about 0.1 V at ss_cold (low vcc, high Vsg). The PMOS are hv
-*   (their drains see vcc - 1 V and 0.5 V), wide and 1 um long (Vsg about 1.0 V at tt; at
-*   w = 4u l = 2u the diode needed 2.1 V and left qref saturated). cref (1 pF MIM) holds vbn
+*   (their drains see vcc - 1 V and 0.5 V), wide and 1 um long (w = 160u ng = 16: four times the
+*   87.5 uA design's 40u at the same Vsg, about 1.0 V at tt; at w = 4u l = 2u for 87.5 uA the
+*   diode needed 2.1 V and left qref saturated). cref (1 pF MIM) holds vbn
 *   against the x nodes' kicks through the sources' Cgd.
 * Cascode base: vcas = 0.787 * vcc from an rppd divider (both rppd, the ratio holds at every
 *   corner), 100 uA, with 0.25 pF (about 1 ns). 0.787 puts the emitter nodes at 1.2 to 1.29 V
@@ -73,7 +82,7 @@
 *   rbl (100 kohm rhigh) from each emitter node to vss holds that node below 1.3 V while its
 *   side carries no steered current (code 0 or 63, or at power-up before vbn is up).
 * Current: 700 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
-*   and 2 x 87.5 uA reference from vcc, about 1 uA of base current from vb; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
+*   and 2 x 350 uA reference from vcc, about 4 uA of base current from vb; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
 *   the drivers' switching.
 * Swing: none of its own; the outputs are current sinks into the slicer's master nodes.
 * Sizes:
@@ -84,8 +93,8 @@
 *   Switches w = 2u, l = 0.13u: 87.5 uA (8 units) with x near 0.6 V at vddl = 1.14 V, so the
 *     source keeps 0.3 V or more of Vds; small, so the gate edges feed little charge (Cgd)
 *     into the emitter nodes.
-*   rer = (vb - Vbe(qref)) / (8 iu) = 0.2535 V / 87.5 uA = 2.90 kohm (rppd w = 1u).
-*   mpd, mpo: sg13_hv_pmos w = 40u (ng = 4) l = 1u.
+*   rer = (vb - Vbe(qref)) / (32 iu) = 0.2535 V / 350 uA = 0.71 kohm (rppd w = 1u).
+*   mpd, mpo: sg13_hv_pmos w = 160u (ng = 16) l = 1u.
 *   rdrv 60 kohm, rup 120 kohm, cdrv 15 fF: the edge above; each element draws vddl / 180 kohm
 *     (about 6.7 uA) from vddl through the divider of its low gate.
 *   Resistor fits (kit, tt): rppd w=0.5u R = 140.2 + 507.8*l[um]; rhigh w=0.5u R = 321 +
@@ -97,11 +106,12 @@
 .param iu = 10.9375u
 .param wu = {0.5u*iu/4.6875u}
 .param lu = 1u
-* reference emitter resistor: rer = (vb - Vbe(qref)) / (8 iu) = 0.2535 V / 87.5 uA = 2.897 kohm
-* (vb - Vbe(100 uA) = 0.25 V, bias block; 3.5 mV more at 87.5 uA), rppd w = 1 um:
-* l = (R - 70.1)/256.9 um
-.param lrer = {(0.2535/(8*iu) - 70.1)/256.9*1e-6}
-* reference collector resistor: 2.5 kohm (0.22 V at 87.5 uA), rppd w = 1 um: l = (2500 - 70.1)/256.9 um
+* reference emitter resistor: rer = (vb - Vbe(qref)) / (32 iu) = 0.2535 V / 350 uA = 0.724 kohm
+* (vb - Vbe(100 uA) = 0.25 V, bias block; 3.5 mV more at 87.5 uA an emitter unit, qref Nx=4),
+* rppd w = 1 um: l = (R - 70.1)/256.9 um
+.param lrer = {(0.2535/(32*iu) - 70.1)/256.9*1e-6}
+* reference collector resistor: 625 ohm (0.22 V at 350 uA), rppd w = 4 um with the length of
+* 2.5 kohm at w = 1 um: l = (2500 - 70.1)/256.9 um
 .param lrcr = 9.46u
 * gate divider: rdrv 60 kohm from the driver, rup 120 kohm to vddl (rhigh): l = (R - 321)/3238 um
 .param ldrv = 18.43u
@@ -123,12 +133,12 @@ xrbln sn vss vss rhigh w=0.5u l={lbl}
 cw_sp sp vss 5f
 cw_sn sn vss 5f
 * ---- reference ----
-xqref nrc vb eref vss npn13G2 Nx=1
+xqref nrc vb eref vss npn13G2 Nx=4
 xrer eref vss vss rppd w=1u l={lrer}
-xrcr nrc nrd vss rppd w=1u l={lrcr}
-xmpd nrd nrd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=9.1p as=9.1p pd=53.6u ps=53.6u
-xmpo vbn nrd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ad=9.1p as=9.1p pd=53.6u ps=53.6u
-xmref vbn vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
+xrcr nrc nrd vss rppd w=4u l={lrcr}
+xmpd nrd nrd vcc vcc sg13_hv_pmos w=160u l=1u ng=16 ad=36.4p as=36.4p pd=214.4u ps=214.4u
+xmpo vbn nrd vcc vcc sg13_hv_pmos w=160u l=1u ng=16 ad=36.4p as=36.4p pd=214.4u ps=214.4u
+xmref vbn vbn vss vss sg13_lv_nmos w={wu} l={lu} m=32 ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 xcref vbn vss cap_cmim w=26u l=26u
 * ---- input inverters: d -> nb -> nt ----
 xi1n0 nb0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -166,3 +166,31 @@ Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-
   operating point (gmin and source stepping failed; track_gain printed empty), and the transfer's
   operating point then went to ngspice's transient op, where the run was stopped after 6 minutes. So
   at ss_hot only the servo-on figures exist, as before this load.
+
+## Reference at 350 uA (the lane's start)
+- Seen: in the whole lane (ss_hot, the blocks of 9b2d03f, schematic) the DAC's mirror gate vbn rose from 0.06 V at
+  12 ns to 0.538 V at 35 ns (0.05 V/ns, then a 3.7 ns tail), so the error slicer's threshold sat 160 mV under its
+  value at 14 ns and 58 mV at 21 ns (docs/failures.md, the error slicer's threshold at the lane's start). The 87.5 uA
+  reference charges cref (1 pF) and 73 units' gates, and starts only when vb is up (8 to 16 ns in that run: the bias
+  block's start, now with its own start-up pair).
+- Fix: 32 Iu = 350 uA in the reference: qref Nx=4 (the same current density), rer for 350 uA, rcr the same
+  resistor four wide (625 ohm, the same 0.22 V), mpd / mpo w = 160u ng = 16 (the same Vsg), mref 32 units (the same
+  Vgs). cref and the unit sources are unchanged. Start-up deck at ss_hot (scratch, outside the repository: bias with
+  its start-up pair, this DAC at code 50 into 120 ohm loads, 57 tails of 1 mA on vb, supplies ramped over 1 ns, one
+  core): I(it_p) - I(it_n) within 1 % of its value after 35.0 ns (before, old bias), 28.2 ns (old DAC, new bias),
+  17.1 ns (175 uA, qref Nx=2), 12.3 ns (350 uA, new bias); 12.9 ns with 175 uA and a quarter of cref (not taken:
+  cref holds vbn against the switches' kicks). The lane's deck of 9b2d03f at ss_hot with the new bias and this DAC
+  (the first 26 ns): the error slicer's threshold within 4 mV of the model's in every ns from 13 ns.
+- Cost: 0.80 mA from vcc at tt (ivcc_max_ua 804) instead of 0.28 mA.
+- Block bench, `signoff sim benches/blocks.toml blk_lvl_dac --corner tt` (one core, 285 s CPU, uncommitted tree on
+  top of 82b9fa7: this block and the slicer block as it stood in the working tree, schematic): lsb_ua 21.90, dnl
+  0.19 LSB, inl 0.16 LSB, monotonic, 725.5 to 725.8 uA steered; threshold (servo on the master) -256.6 / +248.1 mV
+  at codes 0 / 63 at mid trim, -290.9 / +281.4 mV at the trim's end codes, steps 6.47 to 8.41 mV, level_bad_codes 0;
+  qref Vce 1.006 V, Vbc -0.22 V; preamplifier Vbc at most 0.170 V, its tail's Vce at least 0.967 V; cascodes 1.140
+  to 1.225 V of Vce, Vbc at most -0.347 V; worst step glitch 0.95 LSB (1.08 before), settling 1.6 ns (2.1 before);
+  lv MOS drain-to-gate at most 1.255 V (1.158 V at power-up).
+- The same at ss_cold (302 s CPU, same tree): lsb_ua 20.57, dnl 0.23 LSB, inl 0.19 LSB, monotonic, 673 uA steered;
+  threshold -258.4 / +249.8 mV at codes 0 / 63 at mid trim (-257.9 / +249.3 before), -288.3 / +278.9 mV at the
+  trim's end codes, steps 6.23 to 8.50 mV, level_bad_codes 0; qref Vce 0.756 V, Vbc +0.101 V; preamplifier Vbc at
+  most 0.184 V, its tail's Vce at least 0.719 V; cascodes 1.177 to 1.249 V, Vbc at most -0.308 V; glitch 1.06 LSB,
+  settling 2.4 ns; ivcc_max_ua 788.
