@@ -12,8 +12,13 @@
 # A pass whose transient's time step collapsed ("timestep too small") runs once more with another step
 # limit and solver (-D offset_robust=1); offset_retries counts those reruns. A rerun pass prints only
 # its own outcome (the first try's messages stay in NAME.trap.txt and NAME.trap.log, and are printed
-# only when the rerun fails as well). Prints the figures as `name = value`; exits non-zero when any
-# run fails, a retried one included.
+# only when the rerun fails as well). A trimmed pass (pass 4) that fails in any way (tt sample 7 at ck 1: no
+# operating point from the loop's node set) runs once more from another start at the same codes: pass 5
+# (-D offset_pass=5, deck NAMEr.sp with the loop's end state as .ic) settles 60 ns from that state and writes
+# every node, then pass 4 runs again (deck NAMEn.sp) from that node set; it counts in offset_retries, prints
+# only its own outcome in the same way, and fails the run with both tries' messages when pass 5 or the second
+# pass 4 fails. Prints the figures as `name = value`; exits non-zero when any run fails, a retried one
+# included.
 set -euo pipefail
 ROOT=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
@@ -43,15 +48,48 @@ bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (a
 }
 
 retries=0
+resettle() {  # resettle NAME ARGS...: pass 5 (deck NAMEr.sp, the loop's end state as .ic) at pass 4's codes and
+              # level, then deck NAMEn.sp with its node set; exits 1 when pass 5 fails
+  local name=$1 ck="" a=() x rc=0 bad; shift
+  for x in "$@"; do
+    case $x in offset_pass=4) x=offset_pass=5 ;; offset_ck=*) ck=${x#offset_ck=} ;; esac
+    a+=("$x")
+  done
+  [[ "$ck" =~ ^[01]$ ]] || { echo "offset: $name: no clock level for its resettling pass" >&2; exit 1; }
+  rm -f "offset_resettle_ck$ck.ic"
+  ngspice -b -D offset_robust=0 "${a[@]}" "${name}r.sp" > "${name}r.log" 2>&1 || rc=$?
+  bad=$(bad_lines "${name}r.log")
+  if [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "${name}r.log"; then
+    echo "offset: $name failed, and so did its resettling pass ${name}r (log ${name}r.log); the first try (log $name.trap.log) reported:" >&2
+    head -3 "$name.trap.txt" >&2
+    echo "offset: ${name}r (exit $rc) reported:" >&2
+    { [ -n "$bad" ] && echo "$bad" || tail -5 "${name}r.log"; } | head -5 >&2
+    exit 1
+  fi
+  nodeset "offset_resettle_ck$ck.ic" "nodeset_resettle_ck$ck.inc"
+  deck "${name}n" "nodeset_resettle_ck$ck.inc"
+}
+
 run() {  # run NAME ARGS...: one pass; a transient (settle*, loop*) whose time step collapsed is run once more, whole,
-         # with -D offset_robust=1 (benches/offset.sp's header); any other failure, or a second one, exits 1
+         # with -D offset_robust=1 (benches/offset.sp's header); a trimmed pass (final*) that fails in any way runs
+         # once more from the node set of its resettling pass (resettle above); any other failure, or a second
+         # one, exits 1
   local name=$1; shift
-  local t0=$SECONDS robust=0 rc bad retry=0
-  case $name in settle*|loop*) retry=1 ;; esac   # a transient's pass; the others are operating points
+  local t0=$SECONDS robust=0 rob rc bad retry=0 deckf=$name.sp
+  case $name in settle*|loop*) retry=1 ;; final*) retry=2 ;; esac   # 1: a transient's pass; 2: a trimmed pass
   while :; do
     rc=0
-    ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
+    rob=$robust; [ "$retry" = 2 ] && rob=0   # a trimmed pass's second try: the same pass from another node set
+    ngspice -b -D offset_robust=$rob "$@" "$deckf" > "$name.log" 2>&1 || rc=$?
     bad=$(bad_lines "$name.log")
+    if [ $robust = 0 ] && [ "$retry" = 2 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
+      # the first try's messages as below; the second try from a node set 60 ns further on at the same codes
+      { [ -n "$bad" ] && echo "$bad" || tail -3 "$name.log"; } > "$name.trap.txt"
+      mv "$name.log" "$name.trap.log"
+      resettle "$name" "$@"
+      deckf=${name}n.sp; robust=1; retries=$((retries + 1))
+      continue
+    fi
     if [ $robust = 0 ] && [ "$retry" = 1 ] && grep -qi 'timestep too small' "$name.log"; then
       # the first try's messages go to $name.trap.txt, not to the output: only the pass whose figures
       # are used speaks there (signoff reads a simulator message in the output as the run's failure);
@@ -76,7 +114,9 @@ run() {  # run NAME ARGS...: one pass; a transient (settle*, loop*) whose time s
     exit 1
   fi
   grep -qx 'DONE' "$name.log" || { echo "offset: $name did not reach its end" >&2; tail -25 "$name.log" >&2; exit 1; }
-  if [ $robust = 1 ]; then
+  if [ $robust = 1 ] && [ "$retry" = 2 ]; then
+    echo "offset: $name took $((SECONDS - t0)) s (its second try, from the node set of ${name}r; the first is $name.trap.log)" >&2
+  elif [ $robust = 1 ]; then
     echo "offset: $name took $((SECONDS - t0)) s (its second try, -D offset_robust=1; the first is $name.trap.log)" >&2
   else
     echo "offset: $name took $((SECONDS - t0)) s" >&2
@@ -94,6 +134,12 @@ nodeset() {  # nodeset IC-FILE INC-FILE: wrnodev's .ic lines as .nodeset lines, 
              # mode cmi (only voltage sources touch it: KLU refuses a .nodeset there, benches/offset.sp)
   [ -s "$1" ] || { echo "offset: no node set $1" >&2; exit 1; }
   sed -n 's/^\.ic /.nodeset /p' "$1" | grep -v '^\.nodeset v(cmi) ' > "$2"
+  [ -s "$2" ] || { echo "offset: node set $1 has no .ic line" >&2; exit 1; }
+}
+
+icset() {  # icset IC-FILE INC-FILE: wrnodev's .ic lines, for a transient from that state with uic (pass 5), but cmi
+  [ -s "$1" ] || { echo "offset: no node set $1" >&2; exit 1; }
+  grep '^\.ic ' "$1" | grep -v '^\.ic v(cmi) ' > "$2" || true
   [ -s "$2" ] || { echo "offset: node set $1 has no .ic line" >&2; exit 1; }
 }
 
@@ -155,11 +201,15 @@ stc=$(val loopc.log loop_status) || exit 1
 # each trimmed pass at the codes of the node set it starts from: at ck 0 (part C) the odd trim is at
 # mid code, at ck 1 (part B) the even and error trims are (each trim DAC sinks into its own slicer only)
 nodeset offset_loop_ck0.ic nodeset_loop_ck0.inc
+icset offset_loop_ck0.ic ic_loop_ck0.inc
 deck final0 nodeset_loop_ck0.inc
+deck final0r ic_loop_ck0.inc
 run final0 -D offset_pass=4 -D offset_ck=0 -D code_os=$os -D code_trime=$tre -D code_trimo=32 -D code_trimx=$trx \
   "${gains[@]}"
 nodeset offset_loop_ck1.ic nodeset_loop_ck1.inc
+icset offset_loop_ck1.ic ic_loop_ck1.inc
 deck final1 nodeset_loop_ck1.inc
+deck final1r ic_loop_ck1.inc
 run final1 -D offset_pass=4 -D offset_ck=1 -D code_os=$os -D code_trime=32 -D code_trimo=$tro -D code_trimx=32 \
   "${gains[@]}"
 out() {  # out LOG NAME...: print each figure as `NAME = value`

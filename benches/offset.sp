@@ -66,6 +66,14 @@
 *     that level's part of pass 3 (ck 0: part 3, with the odd trim at mid code; ck 1: part 2, with
 *     the even and error trims at mid code, which sink into the other slicers only): the trimmed
 *     thresholds, as in pass 2 but the secant steps start from pass 2's gains (-D gain_*, pgain_*).
+*   5 resettle (the retry of a trimmed pass that fails in any way, benches/offset.sh): a 60 ns
+*     transient at the codes found from that level's loop end state (its wrnodev lines as .ic, uic);
+*     wrnodev writes every node, and pass 4 runs once more from that node set (the same DC figures:
+*     only Newton's start differs). tt sample 7 at ck 1 (os 90, odd trim 13): Newton diverges from
+*     the loop's node set (a NaN at its first step) and from the settling pass's at any os code but
+*     64 (66, 68, 80, 89, 91 tried); the part's end state is 15 ns after its last code step, and m
+*     still moves by some 20 uV over the next 100 ns (self-heating); from pass 5's node set it
+*     converges, trimmed odd 1.380 mV (1.380 after 300 ns as well); the failures record.
 * The clock is a pair of static sources through 25 ohm a leg, at one level a run.
 * Retry (benches/offset.sh): a pass whose transient stops with "timestep too small" runs once more,
 * whole, with -D offset_robust=1: a largest step of 20 ps in place of 100 ps, and the sparse solver in
@@ -679,10 +687,12 @@ if $offset_pass = 3
   quit
 end
 * ---- passes 2 and 4: DC thresholds of the slicers whose masters track at level offset_ck ----
-if $offset_pass = 4
+* (pass 5, the trimmed pass's resettling transient, sets the same codes)
+if $offset_pass > 3
   * Newton's method from the loop's node set, or a clear failure: no gmin or source stepping, and a
   * pass that falls to ngspice's transient op fails (benches/offset.sh; tt sample 7's ck 1 node set:
-  * a NaN in an HBT's self-heating at Newton's first step, then 6 minutes of homotopies that failed)
+  * a NaN in an HBT's self-heating at Newton's first step, then 6 minutes of homotopies that failed;
+  * from pass 5's node set it converges, the header)
   optran 1 0 0 1e-12 1e-12 0
   * the codes found (from -D)
   let cset = $code_os
@@ -720,6 +730,26 @@ if $offset_pass = 4
 end
 alter vckp dc = $&ckp_end
 alter vckn dc = $&ckn_end
+if $offset_pass = 5
+  * ---- pass 5: 60 ns at the codes found from the loop's end state (its .ic lines, uic), at this
+  * level; wrnodev writes every node for pass 4's second try ----
+  save v(xdfe.xslo.mp) v(xdfe.xslo.mn) v(xdfe.xsle.mp) v(xdfe.xsle.mn)
+  tran 10p 60n 0 $tmx uic
+  let n = length(time)
+  let tend = time[n-1]
+  if tend < 59.9e-9
+    echo "ERROR: the resettling transient stopped at $&tend s"
+    quit 1
+  end
+  echo "resettle_end_s = $&tend"
+  if $offset_ck = 1
+    wrnodev offset_resettle_ck1.ic
+  else
+    wrnodev offset_resettle_ck0.ic
+  end
+  echo "DONE"
+  quit
+end
 * slot a: the even slicer (ck 0) or the odd slicer (ck 1); slot b: the error slicer (ck 0 only).
 * stage 1: pads at -delta, 2: +delta, 3: 0 (the gains), 4: secant steps of slot a, then of slot b
 let dlt = 0.002

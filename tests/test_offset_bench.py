@@ -29,8 +29,9 @@ fig = dict(os.environ.get("STANDIN_FIGS", "") and (kv.split(":") for kv in os.en
 fail = os.environ.get("STANDIN_FAIL", "")
 p, ck, part = d.get("offset_pass"), d.get("offset_ck"), d.get("loop_part", "")
 tag = "p%s_ck%s%s" % (p, ck, ("_part" + part) if part else "")
+deck = os.path.basename(args[-1]) if args else ""
 with open("standin_calls.txt", "a") as f:
-    f.write(tag + " " + " ".join("%s=%s" % kv for kv in sorted(d.items())) + "\n")
+    f.write(tag + " " + " ".join("%s=%s" % kv for kv in sorted(d.items())) + " deck=" + deck + "\n")
 if tag == fail:
     print("Error: stand-in failure")
     sys.exit(1)
@@ -42,6 +43,12 @@ if tag == os.environ.get("STANDIN_TSTEP_BOTH"):
     sys.exit(1)
 if tag == os.environ.get("STANDIN_RERUN_DROP") and d.get("offset_robust") == "1":
     os.environ["STANDIN_DROP"] = os.environ["STANDIN_RERUN_DROP_NAME"]
+if tag == os.environ.get("STANDIN_OPFAIL_BOTH") or (tag == os.environ.get("STANDIN_OPFAIL") and not deck.endswith("n.sp")):
+    print("Error: The operating point could not be simulated successfully.")
+    print("ERROR: slot 1: no threshold within 12 secant steps")
+    sys.exit(0)
+if p == "4" and deck.endswith("n.sp"):
+    os.environ["STANDIN_DROP"] = os.environ.get("STANDIN_NDECK_DROP", "")
 if tag == os.environ.get("STANDIN_TRANOP"):
     print("Note: Transient op started")
 drop = os.environ.get("STANDIN_DROP", "")
@@ -78,18 +85,30 @@ if p == "3":
         out = dict(common, code_trime=32 if d.get("trims_run") == "0" else 21,
                    code_trimx=32 if d.get("trims_run") == "0" else 46, loop_tran_even_mv=1.1, loop_tran_err_mv=0.5)
     open("offset_loop_ck%s.ic" % ck, "w").write(".ic v(a)=1\n")
-if p == "4":
+if p in ("4", "5"):
     need("gain_odd", "0.143"); need("pgain_even", "0.28")
     railed = fig.get("st1") == "1"
     need("code_os", "56" if railed else "64")
     if ck == "1":
         need("code_trime", "32"); need("code_trimx", "32"); need("code_trimo", "32" if railed else "44")
         out = dict(trimmed_odd_mv=fig.get("to", 1.45), trimmed_odd_signed_mv=1.45, preamp_trimmed_odd_mv=25.2)
+        if deck.endswith("n.sp"):
+            out["trimmed_odd_mv"] = fig.get("to_n", 1.45)
     else:
         need("code_trime", "32" if railed else "21"); need("code_trimx", "32" if railed else "46")
         need("code_trimo", "32")
         out = dict(trimmed_even_mv=fig.get("te", 1.16), trimmed_err_mv=fig.get("tx", 0.51), trimmed_even_signed_mv=-1.16,
                    trimmed_err_signed_mv=0.51, preamp_trimmed_even_mv=22.3, preamp_trimmed_err_mv=6.5)
+if p == "5":
+    # the resettling pass: a transient from the loop's end state (the deck's .ic lines), then wrnodev
+    need("offset_robust", "0")
+    src = [l for l in open(args[-1]).read().split("\n") if l.startswith(".include ic_loop_ck%s.inc" % ck)]
+    if not src:
+        print("STANDIN: deck %s does not start from ic_loop_ck%s.inc" % (deck, ck))
+        sys.exit(3)
+    if not os.environ.get("STANDIN_RESETTLE_NOIC"):
+        open("offset_resettle_ck%s.ic" % ck, "w").write("* wrnodev\n.ic v(a) = 1.5\n.ic v(cmi) = 0.5\n")
+    out = dict(resettle_end_s=6e-08)
 for k, v in out.items():
     if k == drop:
         continue
@@ -186,11 +205,16 @@ def test_a_transient_pass_is_rerun_once_an_operating_point_pass_is_not(tmp_path)
     assert sum(c.startswith("p3_ck1_part2 ") for c in calls) == 2
     r, figs, calls = _run(tmp_path / "b" if (tmp_path / "b").mkdir() is None else tmp_path, STANDIN_TSTEP="p4_ck1")
     assert r.returncode != 0 and "trimmed_mv" not in figs
-    assert sum(c.startswith("p4_ck1 ") for c in calls) == 1
+    # a trimmed pass is not rerun with -D offset_robust=1: its second try is the same pass from the
+    # resettling pass's node set, which fails here as well
+    p4 = [c for c in calls if c.startswith("p4_ck1 ")]
+    assert len(p4) == 2 and all("offset_robust=0" in c for c in p4)
+    assert "final1 failed at both tries" in r.stderr
 
 
 # what a simulator's failure looks like in the bench's output (signoff takes such a line as the run's failure)
-SIM_MESSAGE = ("timestep too small", "time step too small", "doanalyses", "trouble with")
+SIM_MESSAGE = ("timestep too small", "time step too small", "doanalyses", "trouble with", "could not be simulated",
+               "no threshold")
 
 
 def _sim_messages(r):
@@ -237,3 +261,54 @@ def test_a_rerun_that_misses_a_figure_fails(tmp_path):
     assert r.returncode != 0
     assert "code_trimo" in r.stderr and "trimmed_mv" not in figs
     assert [c.split()[0] for c in calls].count("p3_ck1_part2") == 2
+
+
+def test_a_trimmed_pass_without_an_operating_point_runs_again_from_a_resettled_node_set(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_OPFAIL="p4_ck1", STANDIN_FIGS="to_n:2.75")
+    assert r.returncode == 0, r.stderr + r.stdout
+    # the second try's figure is the one used (a known answer unlike the first try's), counted as a retry
+    assert float(figs["trimmed_odd_mv"]) == pytest.approx(2.75) and float(figs["trimmed_mv"]) == pytest.approx(2.75)
+    assert figs["offset_retries"] == "1"
+    tags = [(c.split()[0], c.split()[-1]) for c in calls]
+    assert tags[-3:] == [("p4_ck1", "deck=final1.sp"), ("p5_ck1", "deck=final1r.sp"), ("p4_ck1", "deck=final1n.sp")]
+    # the resettling pass and the second try at the first try's codes
+    strip = lambda c: sorted(w for w in c.split()[1:] if not w.startswith(("deck=", "offset_pass=")))
+    assert strip(calls[-1]) == strip(calls[-3]) == strip(calls[-2])
+    assert "code_trimo=44" in calls[-2] and "offset_pass=5" in calls[-2]
+    run = tmp_path / "run"
+    # pass 5 starts from the loop's end state as .ic lines (no cmi), pass 4 again from pass 5's as .nodeset
+    assert (run / "ic_loop_ck1.inc").read_text() == ".ic v(a)=1\n"
+    assert (run / "nodeset_resettle_ck1.inc").read_text() == ".nodeset v(a) = 1.5\n"
+    assert ".include nodeset_resettle_ck1.inc" in (run / "final1n.sp").read_text()
+    # only the second try speaks; the first is kept beside the run
+    assert _sim_messages(r) == []
+    assert "offset: final1 took" in r.stderr and "second try, from the node set of final1r" in r.stderr
+    assert "could not be simulated" in (run / "final1.trap.log").read_text()
+    assert "could not be simulated" in (run / "final1.trap.txt").read_text()
+
+
+def test_a_trimmed_pass_that_fails_from_both_starts_fails_loudly(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_OPFAIL_BOTH="p4_ck0")
+    assert r.returncode != 0 and "trimmed_mv" not in figs and "trimmed_even_mv" not in figs
+    assert [c.split()[0] for c in calls].count("p4_ck0") == 2 and [c.split()[0] for c in calls].count("p5_ck0") == 1
+    assert "final0 failed at both tries" in r.stderr and "could not be simulated" in r.stderr
+
+
+def test_a_failed_resettling_pass_fails_the_bench(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_OPFAIL="p4_ck1", STANDIN_FAIL="p5_ck1")
+    assert r.returncode != 0 and "trimmed_mv" not in figs
+    assert "resettling pass final1r" in r.stderr and "stand-in failure" in r.stderr
+    assert [c.split()[0] for c in calls].count("p4_ck1") == 1
+
+
+def test_a_resettling_pass_without_its_node_set_fails(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_OPFAIL="p4_ck1", STANDIN_RESETTLE_NOIC="1")
+    assert r.returncode != 0 and "trimmed_mv" not in figs
+    assert "no node set offset_resettle_ck1.ic" in r.stderr
+
+
+@pytest.mark.parametrize("name", ["trimmed_odd_mv", "trimmed_odd_signed_mv"])
+def test_a_second_trimmed_try_that_misses_a_figure_fails(tmp_path, name):
+    r, figs, calls = _run(tmp_path, STANDIN_OPFAIL="p4_ck1", STANDIN_NDECK_DROP=name)
+    assert r.returncode != 0 and "trimmed_mv" not in figs
+    assert name in r.stderr
