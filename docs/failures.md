@@ -2201,3 +2201,42 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   still rises at 35 ns (0.29 V at 12 ns, 0.43 V at 26 ns, 0.46 V at 35 ns), so each trim DAC's current settles over
   tens of ns; at the lane's trim codes (31 to 33) it moves a threshold by well under 1 mV, at a trim code far from
   mid by more.
+
+## Offset bench: sample 7's trimmed pass at ck 1 gives its figure from a second start (pass 5); the cause narrowed
+- Seen: tt sample 7's trimmed pass at ck 1 (os 90, odd trim 13, the other trims at mid code) found no operating point
+  from the loop's ck 1 node set (the entry "sample 7's trimmed pass at ck 1" above; the 30-sample run at e87dfc1).
+- Runs (sample 7's files of that 30-sample run, copied: signoff's tt header with seed 7 and its netlist; scratch decks
+  outside the repository with benches/offset.sp's circuit; core 2 or 3, 2 to 55 CPU s each; schematic):
+  - ngspice's own report of the first try: Newton's first step gives NaN in every node (the "temperature limiting
+    function received NaN" message; the transient op then names xbias.xq1, the bias block's HBT, and a singular
+    matrix at the summer's xrcs_p); the NaN is where Newton lands, not a device at a state of its own.
+  - pass 4 at ck 1 from the settling pass's node set (mid codes) with os alone changed: converges at 64 (odd -30.4 mV),
+    fails at 66, 68, 80, 89, 91 (and 100): not a property of code 90 or of one thermometer element; any os change
+    from a node set at another code fails here (the header's "a code step is a jump Newton does not follow").
+  - a transient from the loop's ck 1 end state (its wrnodev lines as .ic, uic) at the same codes, then pass 4 from
+    that transient's node set: converges after 60 ns (trimmed odd 1.380 mV, signed -1.380) and after 300 ns (the same
+    to six digits). At ck 0 (the codes found, os 90) the masters' m still moves by about 20 uV over the 100 ns after
+    such a start (0.55 mV to 0.36 mV in 300 ns: self-heating tails), while DC gives 0.34 mV. So the loop part's end
+    state, 15 ns after its last code step, is not a DC start close enough for plain Newton at that sample's ck 1;
+    60 ns more at the same codes is. The holding masters in every node set are resolved (about 280 mV), so it is not
+    a metastable latch. Not found: why ck 1 of this sample has the narrower basin (other samples converge from their
+    loop node sets at ck 1; sample 7's os phases are the widest apart, os_e 104 and os_o 76).
+  - tried and dropped: the trimmed pass's secant steps on a transient (the pads stepped inside it, 9 to 15 ns a step,
+    reltol 1e-5): its readings carry those tails, so at ck 0 it crossed near +3.0 mV against DC's +2.18 mV; not a DC
+    figure, not used.
+- Fix (e659af2, benches/offset.sh and benches/offset.sp): a trimmed pass (pass 4) that fails in any way runs once
+  more, for every sample alike: pass 5 (-D offset_pass=5, deck NAMEr.sp) settles 60 ns at pass 4's codes and level
+  from the loop's end state (.ic, uic) and writes every node; pass 4 then runs again, unchanged (plain Newton, the
+  same secant steps and 5 uV), from that node set (deck NAMEn.sp). Counted in offset_retries; only the pass whose
+  figures are used speaks in the output (the first try in NAME.trap.log / NAME.trap.txt); pass 5 failing, its node
+  set missing, or the second pass 4 failing or missing a figure fails the run with both tries' messages.
+  tests/test_offset_bench.py: the retry's calls, codes and decks, its figure used (a known answer unlike the first
+  try's), the node sets' forms, no simulator message in the output, and each of those failures.
+- Results (benches/offset.sh of e659af2 by hand on sample 7's header and netlist, core 2: 199 s of wall, cpu_s 199,
+  schematic): trimmed_mv 2.557 mV (error slicer; even 2.178, odd 1.380), codes os 90, even trim 50, odd trim 13, error
+  trim 45, loop_status 0, offset_retries 1 (final1's second try, its output "final1 took 60 s (its second try, from the
+  node set of final1r ...)", no simulator message). The retry's start checked where the first try converges (pass 5
+  then pass 4 by hand at both levels on the 30-sample run's files, core 3, 19 to 24 CPU s a level): samples 1, 19 and
+  28 give the 30-sample run's trimmed figures to 1e-6 mV (1: even 0.0753, error 3.026, odd 1.823; 19: 0.1005, 2.128,
+  1.325; 28: 1.064, 2.872, 0.798). The other samples do not run pass 5 (their first try converges), so their figures
+  and CPU are unchanged; the 30-sample run itself was not repeated.
