@@ -2211,7 +2211,7 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
     function received NaN" message; the transient op then names xbias.xq1, the bias block's HBT, and a singular
     matrix at the summer's xrcs_p); the NaN is where Newton lands, not a device at a state of its own.
   - pass 4 at ck 1 from the settling pass's node set (mid codes) with os alone changed: converges at 64 (odd -30.4 mV),
-    fails at 66, 68, 80, 89, 91 (and 100): not a property of code 90 or of one thermometer element; any os change
+    fails at 66, 68, 80, 89, 91: not a property of code 90 or of one thermometer element; any os change
     from a node set at another code fails here (the header's "a code step is a jump Newton does not follow").
   - a transient from the loop's ck 1 end state (its wrnodev lines as .ic, uic) at the same codes, then pass 4 from
     that transient's node set: converges after 60 ns (trimmed odd 1.380 mV, signed -1.380) and after 300 ns (the same
@@ -2219,8 +2219,9 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
     such a start (0.55 mV to 0.36 mV in 300 ns: self-heating tails), while DC gives 0.34 mV. So the loop part's end
     state, 15 ns after its last code step, is not a DC start close enough for plain Newton at that sample's ck 1;
     60 ns more at the same codes is. The holding masters in every node set are resolved (about 280 mV), so it is not
-    a metastable latch. Not found: why ck 1 of this sample has the narrower basin (other samples converge from their
-    loop node sets at ck 1; sample 7's os phases are the widest apart, os_e 104 and os_o 76).
+    a metastable latch. Not found: why ck 1 of this sample has the narrower basin (the other 29 converge from their
+    loop node sets at ck 1; sample 7's os phases, os_e 104 and os_o 76, are 28 codes apart, as sample 21's are,
+    and sample 13's 40).
   - tried and dropped: the trimmed pass's secant steps on a transient (the pads stepped inside it, 9 to 15 ns a step,
     reltol 1e-5): its readings carry those tails, so at ck 0 it crossed near +3.0 mV against DC's +2.18 mV; not a DC
     figure, not used.
