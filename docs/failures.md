@@ -2241,3 +2241,13 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   28 give the 30-sample run's trimmed figures to 1e-6 mV (1: even 0.0753, error 3.026, odd 1.823; 19: 0.1005, 2.128,
   1.325; 28: 1.064, 2.872, 0.798). The other samples do not run pass 5 (their first try converges), so their figures
   and CPU are unchanged; the 30-sample run itself was not repeated.
+- **4 ps at the cold corners (the margin read above as smallest there):** one segment each through
+  benches/lane.py's development mode from the export of 33fd749, on the clean-clone run's header, netlist and
+  model bench of the corner (its codes; that netlist's trim_dac has no ifs parameter, so dfe's ifs = 160u is
+  ignored there), one core each. ff_cold (core 4): ran through, no retry, 10,308 points, 62,660 iterations,
+  1,075 CPU s; 0 errors in 256 bits (8 words: the words fall later there, as SEG_BITS's comment allows), eyes
+  217.09 / 205.48 mV and 0.803 / 0.753 UI, 19.71 pJ/bit (the energy row is tt's), e 100 % (0 of 28), aligned
+  0.36 UI. ss_cold (core 3, shared with another run): no stop within its first 854 CPU s (the stops over 4 ps
+  came within 6.3 ns, under 170 s), stopped by hand at the end of the session, so no figures. ss_hot not run
+  (5 ps ran through there in the entry "The lane's energy and cost: attempt 1"). So 4 ps has not been seen to
+  stop at tt or ff_cold on today's blocks; its margin is not measured, and the retry remains the fallback.
