@@ -2241,7 +2241,9 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   28 give the 30-sample run's trimmed figures to 1e-6 mV (1: even 0.0753, error 3.026, odd 1.823; 19: 0.1005, 2.128,
   1.325; 28: 1.064, 2.872, 0.798). The other samples do not run pass 5 (their first try converges), so their figures
   and CPU are unchanged; the 30-sample run itself was not repeated.
-- **4 ps at the cold corners (the margin read above as smallest there):** one segment each through
+
+## The lane's 4 ps step at the cold corners (continues "The lane's cost: attempt 3")
+- **4 ps at the cold corners (the margin read in that entry as smallest there):** one segment each through
   benches/lane.py's development mode from the export of 33fd749, on the clean-clone run's header, netlist and
   model bench of the corner (its codes; that netlist's trim_dac has no ifs parameter, so dfe's ifs = 160u is
   ignored there), one core each. ff_cold (core 4): ran through, no retry, 10,308 points, 62,660 iterations,
