@@ -39,25 +39,14 @@
 *   near 120 MHz); the vb pole (gm2/cvb, above 300 MHz at the 0.1 mA bleed) lies above it.
 *   Decoupling: cvb, one 38x38 um MIM capacitor (about 2.2 pF) from vb to vss, with the tails'
 *   own base capacitance (about 1 pF) beside it.
-*   Start-up: alone, the 100 uA reference would charge cc to about 1.9 V in about 10 ns (vb
-*   within 10 mV of its value 11 to 15 ns after the supplies, the slice's 57 tails on it). The
-*   start-up pair does it in about 1 ns: qsu (npn13G2 Nx=1, collector vcc, emitter on the iref
-*   node) follows ns, which rsu (50 kohm rppd) pulls to vcc while vb is low; once vb is up,
-*   qsd (npn13G2 Nx=1, base vb, rsd = 12.5 kohm rppd in its emitter, 20 uA) holds ns at
-*   vcc - 4 * (vb - Vbe(qsd)), about 1.2 V (ss_hot) to 1.6 V (ff_cold), 0.3 V (ff_cold) to
-*   0.8 V (ss_cold) under the iref node, so qsu is reverse biased and adds nothing to the
-*   reference. qsu can raise the iref node no higher than vcc - Vbe, under its working
-*   value, so the loop itself finishes the start. vb then lies within 10 mV of its value
-*   4.6 to 8.4 ns after the supplies, within 1 mV 5.8 to 11 ns (the block bench's
-*   vb_start_*_ns). qsd's Vce is 0.74 (ss_hot) to 1.35 V (ff_cold), its Vbc negative. While
-*   the supplies rise and vb is still low, qsd is off with up to 2.1 V across it (no current).
-*   The divider settles vcm (with rx_term's 4 pF) with a 2.3 ns time constant.
+*   Start-up: the 100 uA reference charges cc to about 1.9 V in about 10 ns, and the divider
+*   settles vcm (with rx_term's 4 pF) with a 2.3 ns time constant.
 *   Common mode: rppd divider rt = 350 ohm (vcc to vcm), rb = 2.15 kohm (vcm to vss),
 *   1 mA, vcm = rb/(rt + rb) * vcc = 0.86 * vcc; Thevenin 300 ohm, decoupled by cvcm, one
 *   50x50 um MIM capacitor (about 3.7 pF) plus rx_term's 4 pF.
 *
-* Current: 0.1 mA reference + 0.1 mA bleed + 0.3 mA through rx + 1 mA divider + 20 uA
-* through the start-up's qsd = 1.52 mA from vcc at tt (plus the tails' base currents, which pass through q2 and belong to the tails);
+* Current: 0.1 mA reference + 0.1 mA bleed + 0.3 mA through rx + 1 mA divider = 1.5 mA from
+* vcc at tt (plus the tails' base currents, which pass through q2 and belong to the tails);
 * nothing from vddl.
 * Sizes: resistor lengths from R and the kit's rppd fit at tt (R = heads + sheet * l):
 *   w = 0.5 um: R = 140.3 + 507.8 * l[um] ohm; w = 1 um: 70.1 + 256.9 * l[um];
@@ -96,10 +85,4 @@ xcvb vb vss cap_cmim w={s_cvb} l={s_cvb}
 xrt vcc vcm vss rppd w=2u l={l_rt}
 xrb vcm vss vss rppd w=2u l={l_rb}
 xcm vcm vss cap_cmim w={s_cm} l={s_cm}
-* start-up: rsd = 0.25 V / 20 uA = 12.5 kohm, w = 0.5 um: l = (12500 - 140.3)/507.8 um;
-* rsu = 4 * rsd = 50 kohm (ns 1 V under vcc plus the Vbe difference), l = (50000 - 140.3)/507.8 um
-xqsd ns vb esd vss npn13G2 Nx=1
-xrsd esd vss vss rppd w=0.5u l=24.34u
-xrsu vcc ns vss rppd w=0.5u l=98.19u
-xqsu vcc ns iref vss npn13G2 Nx=1
 .ends bias

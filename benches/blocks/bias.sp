@@ -4,9 +4,7 @@ bias bench: vb, vcm, reference tail current, vb droop under tail load, vcm and v
 * (npn13G2 Nx=1, base on vb, 160 ohm rppd RE, 1.2 kohm collector resistor to vcc so each
 * tail's Vce is about 1.1 V as in the slice; a collector straight on vcc would put 2.3 V
 * across it, beyond the model's vce_max, where avalanche reverses the base current),
-* xc loaded by an extra 0.5 mA sink on vb (the largest base current the slice may need),
-* xd started from its own supplies ramped from 0 V over 1 ns (the lane's start), loaded by
-* 57 tails in one instance: vb_start_10mv_ns / vb_start_1mv_ns and the start-up pair's voltages.
+* xc loaded by an extra 0.5 mA sink on vb (the largest base current the slice may need).
 * Device check: vce_max_v, vce_min_v and vbc_max_v are the worst of the block's q1 and q2 over
 * the three copies (limits: Vce at most 1.4 V at ff_cold; Vbc at least 0.1 V under the knee
 * below, npn_knee_vbc_v, at the same corner); load_tail_* is one of the bench's tails.
@@ -212,19 +210,6 @@ rcl57 vcc cl57 1.2k
 xql57 cl57 vb_b el57 0 npn13G2 Nx=1
 xrel57 el57 0 0 rppd w=20u l=12.05u
 
-* start-up copy d: its own supplies and reference ramp from 0 over 1 ns (as in the lane, from all
-* nodes at 0 V), loaded by the slice's 57 tails of 1 mA in one instance (m=57: npn13G2 Nx=1, 160 ohm
-* rppd RE, 1.2 kohm / 57 collector); vb_start_*_ns: the last time vb_d lies 10 mV / 1 mV from its
-* value at 40 ns; su_*: the start-up pair's (qsd, qsu) voltages over the ramp and in copies a..c
-* (the ramp starts at tsu: 1 s, so copy d stays at 0 V in the analyses before its own, 1 ps for it)
-.param tsu=1
-vccd vccd 0 pwl(0 0 {tsu} 0 {tsu+1n} {vdd})
-iref_d vccd iref_d pwl(0 0 {tsu} 0 {tsu+1n} 100u)
-xd iref_d vb_d vcm_d vccd vddl 0 bias
-rcd vccd cd {1.2k/57}
-xqd cd vb_d ed 0 npn13G2 Nx=1 m=57
-xred ed 0 0 rppd w=20u l=12.05u m=57
-
 * saturation knee of the kit's npn13G2 (Nx=1) at this corner: Vbe set for 1 mA at Vce = 1 V,
 * Vce swept down; the knee is the Vbc at which Ic falls 1 % below the straight line through
 * its values at Vce = 0.8 V and 1.2 V (npn_knee_vbc_v, the reference for every bench's Vbc)
@@ -286,35 +271,6 @@ foreach nm vce_q2b vce_q2c
     let vce_q2_min = $nm
   end
 end
-* the start-up pair: qsd's Vce and Vbc, qsu's Vbe (held reverse once vb is up) in the three copies
-let su_vce = v(xa.ns) - v(xa.esd)
-let su_vbc = v(vb_a) - v(xa.ns)
-let su_vbe = v(xa.ns) - v(iref_a)
-if v(xb.ns) - v(xb.esd) > su_vce
-  let su_vce = v(xb.ns) - v(xb.esd)
-end
-if v(xc.ns) - v(xc.esd) > su_vce
-  let su_vce = v(xc.ns) - v(xc.esd)
-end
-let su_vbc_b = v(vb_b) - v(xb.ns)
-let su_vbc_c = v(vb_c) - v(xc.ns)
-let su_vbe_b = v(xb.ns) - v(iref_b)
-let su_vbe_c = v(xc.ns) - v(iref_c)
-if su_vbc_b > su_vbc
-  let su_vbc = su_vbc_b
-end
-if su_vbc_c > su_vbc
-  let su_vbc = su_vbc_c
-end
-if su_vbe_b > su_vbe
-  let su_vbe = su_vbe_b
-end
-if su_vbe_c > su_vbe
-  let su_vbe = su_vbe_c
-end
-echo "su_qsd_vce_max_v = $&su_vce"
-echo "su_qsd_vbc_max_v = $&su_vbc"
-echo "su_qsu_vbe_max_v = $&su_vbe"
 * headroom of the reference source: vcc - v(iref), the least of the three copies
 let hr = v(vcc) - v(iref_a)
 if v(vcc) - v(iref_b) < hr
@@ -416,30 +372,5 @@ let kbc = vbe1m - vkn
 echo "npn_vbe_1ma_v = $&vbe1m"
 echo "npn_knee_vce_v = $&vkn"
 echo "npn_knee_vbc_v = $&kbc"
-destroy all
-* start-up of copy d from its ramped supplies (copies a..c from their operating point)
-alterparam tsu=1p
-reset
-tran 10p 40n 0 10p
-meas tran vbd_end find v(vb_d) at=39.9n
-let dvb = abs(v(vb_d) - vbd_end)
-let t10 = -1
-let t1 = -1
-meas tran t10 when dvb=10e-3 cross=last
-meas tran t1 when dvb=1e-3 cross=last
-if t10 < 0 or t1 < 0
-  echo "ERROR: the start-up's settling not measured"
-  quit 1
-end
-let t10n = t10*1e9
-let t1n = t1*1e9
-let su_vce_tr = vecmax(v(xd.ns) - v(xd.esd))
-let su_vbe_rev = vecmin(v(xd.ns) - v(iref_d))
-let su_vce_qsu_tr = vecmax(v(vccd) - v(iref_d))
-echo "vb_start_10mv_ns = $&t10n"
-echo "vb_start_1mv_ns = $&t1n"
-echo "su_qsd_vce_max_start_v = $&su_vce_tr"
-echo "su_qsu_vbe_min_start_v = $&su_vbe_rev"
-echo "su_qsu_vce_max_start_v = $&su_vce_qsu_tr"
 .endc
 .end
