@@ -66,8 +66,10 @@
 *   17 ns after vb (the whole lane at ss_hot: the error slicer's threshold 160 mV under its value
 *   at 14 ns, 58 mV at 21 ns, 5 mV at 30 ns; docs/failures.md). Four times the current into a
 *   diode four times as wide slews vbn four times as fast and quarters its impedance: within 1 %
-*   12.3 ns after the supplies, 1.6 ns after vb (28.2 ns with 87.5 uA; a start-up deck at ss_hot
-*   with the bias block's start-up), and the lane's threshold within 4 mV of its value from 13 ns.
+*   1.6 ns after vb (12.3 ns after the supplies against 28.2 ns with 87.5 uA, in a start-up deck
+*   at ss_hot with vb started early by a trial start-up in the bias block). With the bias block
+*   as it is, vb itself comes within 1 mV of its value 12 to 18 ns after the supplies, and that
+*   now sets when the level settles.
 *   rcr (625 ohm, the 2.5 kohm rppd four wide) in qref's collector takes 0.22 V off its Vce
 *   (1.0 V at tt, 1.23 V at ff_cold) while its Vbc stays about 0.1 V at ss_cold (low vcc, high Vsg). The PMOS are hv
 *   (their drains see vcc - 1 V and 0.5 V), wide and 1 um long (w = 160u ng = 16: four times the

@@ -108,7 +108,7 @@ Notes for users:
 ## Not run
 - No mismatch samples; no noise analysis of vb; the reference current source itself is ideal (a bench element).
 
-## Start-up pair (qsd, qsu)
+## Start-up pair (qsd, qsu): tried and withdrawn (the block is as before)
 - Seen: in the whole lane (ss_hot, started from all nodes at 0 V with the supplies ramped over 1 ns, the blocks of
   9b2d03f, schematic) vb reached 0.55 V at 8 ns, 0.83 V at 10 ns, 0.93 V at 12 ns and its value (0.978 V) within
   1 mV only near 18 ns: the 100 uA reference charging cc and the node's 1.9 V by itself. Every tail, and the level
@@ -135,3 +135,10 @@ Notes for users:
   lower; the step's dip and peak 0.5 to 0.7 % lower.
 - While the supplies rise and vb is low, qsd is off with up to 2.5 V across it (ff_cold) and no current, as every
   tail of the slice is at that moment.
+- Withdrawn (commit a4ce02c reverts 646293e): the level DAC's block bench at ss_hot (`signoff sim benches/blocks.toml
+  blk_lvl_dac --corner ss_hot`, 758 s CPU, schematic) with the pair failed its transfer's DC sweep at code 61
+  ("Timestep too small ... trouble with xbias.xq1"), so that sweep's figures were wrong (i_codemax_ua 597); the same
+  deck with this block without the pair (ngspice alone on the saved run.sp, one core) passed that sweep (lsb_ua
+  21.40). A start-up that leaves the DC analyses of every bench converging at every corner is still to be found; the
+  lane itself starts from uic and would not see that failure, but the characterisation and the block benches solve
+  operating points.

@@ -194,3 +194,17 @@ Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-
   trim's end codes, steps 6.23 to 8.50 mV, level_bad_codes 0; qref Vce 0.756 V, Vbc +0.101 V; preamplifier Vbc at
   most 0.184 V, its tail's Vce at least 0.719 V; cascodes 1.177 to 1.249 V, Vbc at most -0.308 V; glitch 1.06 LSB,
   settling 2.4 ns; ivcc_max_ua 788.
+- The same at ff_cold (342 s CPU, same tree): lsb_ua 22.51, dnl 0.18 LSB, inl 0.15 LSB, monotonic, 749.5 uA
+  steered; threshold -232.4 / +224.7 mV at codes 0 / 63 at mid trim (-235.0 / +227.2 before), -269.5 / +260.7 mV at
+  the trim's end codes, steps 5.90 to 7.60 mV, level_bad_codes 0; qref Vce 1.221 V, Vbc -0.377 V; preamplifier Vbc
+  at most 0.171 V, its tail's Vce at least 1.074 V; cascodes 1.242 to 1.304 V, Vbc at most -0.375 V; lv MOS
+  drain-to-gate at most 1.280 V (1.203 V at power-up); glitch 0.91 LSB, settling 1.24 ns; ivcc_max_ua 813.
+- The tt, ss_cold and ff_cold runs above had the bias block's trial start-up pair in the tree (commit 646293e, since
+  reverted: docs/notes/bias.md); the pair leaves vb's DC the same to 5 digits, so the DC figures stand; the step
+  figures start from an operating point, not from the ramp.
+- ss_hot, the whole bench with that pair in the tree (758 s CPU): the servo-on sweeps ran (threshold -286.2 /
+  +276.7 mV at codes 0 / 63 at mid trim, -318.3 / +307.8 mV at the trim's end codes, steps 7.06 to 9.48 mV,
+  monotonic) and the tracking gain now finds its operating point (0.3032; it found none before this change); the
+  transfer's DC sweep then failed at code 61 in the bias block's q1, and the later analyses found no operating point
+  (the bench exits non-zero). Without the pair (ngspice alone on the same run.sp, the bias block as committed) that
+  sweep passes (lsb_ua 21.40); the rest of that run is in the report of this change, not here.
