@@ -2253,3 +2253,16 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   came within 6.3 ns, under 170 s), stopped by hand at the end of the session, so no figures. ss_hot not run
   (5 ps ran through there in the entry "The lane's energy and cost: attempt 1"). So 4 ps has not been seen to
   stop at tt or ff_cold on today's blocks; its margin is not measured, and the retry remains the fallback.
+
+## The bias block's start-up pair (the entry above): withdrawn, the ss_hot DC sweep of the level DAC's bench
+- Run: `signoff sim benches/blocks.toml blk_lvl_dac --corner ss_hot`, one core (core 6), 758 s CPU, tree at 0436334's
+  blocks with the bias block's start-up pair of 646293e, schematic.
+- Seen: the transfer's DC sweep stopped at code 61 ("Timestep too small; vca = 61: trouble with xbias.xq1"), its
+  figures wrong (i_codemax_ua 597), the later analyses without an operating point. The same run.sp with the bias
+  block without the pair (ngspice alone, core 6): that sweep passes (lsb_ua 21.40).
+- Cause: not found in the time; the pair (qsu on the iref node, its base node ns set by qsd on vb) adds a second
+  loop around the reference that Newton must solve in every DC analysis.
+- Fix: the pair is reverted (a4ce02c); the level DAC's faster reference (0436334) stays. So in the lane the error
+  slicer's level now settles about 1.6 ns after vb, and vb (the bias block as before) within 1 mV 12 to 18 ns after
+  the supplies in a start-up deck (scratch: tt 14.3, ss_hot 17.7, ss_cold 17.4, ff_cold 12.3 ns; within 10 mV 11.2 to
+  15.0 ns). Open: a start-up for the bias block that leaves every bench's DC analyses converging.
