@@ -2266,3 +2266,8 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   slicer's level now settles about 1.6 ns after vb, and vb (the bias block as before) within 1 mV 12 to 18 ns after
   the supplies in a start-up deck (scratch: tt 14.3, ss_hot 17.7, ss_cold 17.4, ff_cold 12.3 ns; within 10 mV 11.2 to
   15.0 ns). Open: a start-up for the bias block that leaves every bench's DC analyses converging.
+- (The entry above, with the level DAC's faster reference alone, the bias block as committed.) Start-up deck
+  (scratch, ss_hot and the other three corners, one core): the level DAC's current within 1 % 16.8 / 19.3 / 18.9 /
+  15.0 ns after the supplies at tt / ss_hot / ss_cold / ff_cold (29.2 / 35.0 / 31.4 / 24.9 ns before); at ss_hot 41 %
+  of its value at 12 ns, 86 % at 14 ns. So the lane's error threshold still moves in its first 4 to 6 ns of eye
+  window until the bias block starts sooner or the lane's window opens later.

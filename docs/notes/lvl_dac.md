@@ -208,3 +208,10 @@ Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-
   transfer's DC sweep then failed at code 61 in the bias block's q1, and the later analyses found no operating point
   (the bench exits non-zero). Without the pair (ngspice alone on the same run.sp, the bias block as committed) that
   sweep passes (lsb_ua 21.40); the rest of that run is in the report of this change, not here.
+- Start-up deck with the bias block as committed (scratch, outside the repository: bias, this DAC at code 50 into
+  120 ohm loads, 57 tails of 1 mA on vb, supplies and reference ramped over 1 ns from all nodes at 0, uic, the kit's
+  corner libraries, one core): I(it_p) - I(it_n) within 1 % of its value 16.8 (tt), 19.3 (ss_hot), 18.9 (ss_cold) and
+  15.0 ns (ff_cold) after the supplies, against 29.2, 35.0, 31.4 and 24.9 ns with the 87.5 uA reference; within 10 %
+  after 15.0, 16.4, 17.2 and 13.7 ns (24.4, 27.0, 26.3, 20.4 before). At ss_hot the current is 41 % of its value at
+  12 ns and 86 % at 14 ns: the lane's eye window (from 13 ns) still opens before the level has settled; vb's start is
+  what is left.
