@@ -206,8 +206,14 @@ Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-
   +276.7 mV at codes 0 / 63 at mid trim, -318.3 / +307.8 mV at the trim's end codes, steps 7.06 to 9.48 mV,
   monotonic) and the tracking gain now finds its operating point (0.3032; it found none before this change); the
   transfer's DC sweep then failed at code 61 in the bias block's q1, and the later analyses found no operating point
-  (the bench exits non-zero). Without the pair (ngspice alone on the same run.sp, the bias block as committed) that
-  sweep passes (lsb_ua 21.40); the rest of that run is in the report of this change, not here.
+  (the bench exits non-zero). Without the pair (ngspice alone on signoff's run.sp of that run with the bias block as
+  committed put into its netlist, one core, 599 s CPU) the whole bench runs through at ss_hot, its first complete
+  run there: lsb_ua 21.40, dnl 0.21 LSB, inl 0.17 LSB, monotonic, 709.6 to 709.9 uA steered; threshold -286.3 /
+  +276.7 mV at codes 0 / 63 at mid trim (-282.8 / +273.4 before), -318.3 / +307.8 mV at the trim's end codes,
+  steps 7.06 to 9.42 mV, level_bad_codes 0, tracking gain 0.303; qref Vce 0.811 V, Vbc -0.115 V; preamplifier Vbc
+  at most 0.168 V, its tail's Vce at least 0.890 V; cascodes 1.013 to 1.128 V, Vbc at most -0.325 V; lv MOS Vds at
+  most 1.012 V, drain-to-gate at most 1.257 V (1.189 V at power-up); glitch 1.16 LSB, settling 1.9 ns; ivcc_max_ua
+  798.
 - Start-up deck with the bias block as committed (scratch, outside the repository: bias, this DAC at code 50 into
   120 ohm loads, 57 tails of 1 mA on vb, supplies and reference ramped over 1 ns from all nodes at 0, uic, the kit's
   corner libraries, one core): I(it_p) - I(it_n) within 1 % of its value 16.8 (tt), 19.3 (ss_hot), 18.9 (ss_cold) and
