@@ -733,7 +733,7 @@ ERR_STAGE = "xpre_x"                    # the error slicer's input stage in the 
 # each code of a walk behind by its predecessors' tails: with 4 ns a code the level's shifts were off the real DACs' DC
 # operating points by up to -0.44 mV (down) and +0.95 mV (up) at tt, with 20 ns within 0.03 mV at the 12 codes checked
 # (docs/failures.md). The code sources step with 300 ps edges (each pin's 1 kohm and its gate's charge are far
-# faster); the servo's pole (ERR_SERVO_TAU) puts the loop's crossover near 0.5 GHz (its DC loop gain about 23 at
+# faster); the servo's pole (ERR_SERVO_TAU) puts the loop's crossover near 0.7 GHz (its DC loop gain about 23 at
 # ss_hot), well under the chain's poles. The figures are read where the circuit has settled, so the time step is let
 # grow (ERR_TRTOL, ERR_MAXSTEP): a settled hold costs a few points, and the whole transient about 2,200 at tt.
 T_ERR_HOLD = 20e-9

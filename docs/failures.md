@@ -2271,3 +2271,47 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   15.0 ns after the supplies at tt / ss_hot / ss_cold / ff_cold (29.2 / 35.0 / 31.4 / 24.9 ns before); at ss_hot 41 %
   of its value at 12 ns, 86 % at 14 ns. So the lane's error threshold still moves in its first 4 to 6 ns of eye
   window until the bias block starts sooner or the lane's window opens later.
+
+## Error slicer's threshold at every code: the real DACs' code pins stepped in a transient (no bench current source)
+- Seen before: deck errthr (eff24fa, 0a2b629) held the level DAC and the error slicer's trim DAC at code 32 and added
+  each other code's differential current (from the DACs alone, the dacs transient) on the error slicer's input
+  stage's load nodes with a bench current source: an ideal source standing in for the DACs' code steps.
+- Checked against single operating points of the real code pins (a deck of the new circuit with DC code sources,
+  one `op` a code, servo on: level codes 0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63 and trim codes 0, 63; 24 s at tt,
+  51 s at ss_hot, many points through gmin stepping; stand-alone ngspice on the header and cells of the earlier
+  model-bench run folders of 0a2b629 at tt and ss_hot, schematic, one core): the bench-source deck's level shifts
+  (from code 32) lay off them by up to 0.41 mV at tt (code 56) and 1.25 mV at ss_hot (codes 8 and 56: its list's range
+  0.9 % too wide); its trim shifts within 0.01 mV.
+- Attempt 1 (not kept): the same circuit with the real code pins through 1 kohm from pwl sources, one transient from
+  the operating point at the mid codes (level 32, 31 .. 0, 32, 33 .. 63, then the trim likewise), 3 ns a code,
+  a 100 ps largest step, the servo of the DC deck given one pole (5 ns) so the loop crosses near 0.7 GHz: 132 CPU s
+  at tt (5,675 points, 23 ms each, mostly the devices' load), and the level's shifts off by up to -3.2 mV; the mid
+  code read after code 0 lay 2.0 mV from its first reading. Cause: a slow tail. After the jump 0 -> 32 the
+  threshold overshoots by 2.6 mV and decays over some 15 ns (about 1 % of the step); in a walk of single steps each
+  code lags by its predecessors' tails (with 4 ns a code: -0.44 mV down, up to +0.95 mV up at tt against the
+  operating points; 6 ns at ss_hot: -0.24 / +0.66 mV). The settling check over a hold's last 30 % did not see it
+  (0.03 to 0.1 of a step).
+- Fix (benches/charac.py deck_errthr, errthr_schedule, meas_errthr; py/ilink/charac.py hold_tables; 61a1996): 20 ns a
+  code, 80 ns after each jump (back to 32 after code 0, and the trim list's first hold with the level back from 63);
+  code edges 300 ps; the figures are read where the circuit has settled, so the time step may grow (trtol 40, largest
+  step 10 ns): about 2,200 points, the same CPU as 4 ns a code. Each code's figure is the mean of its hold's last
+  10 %; the run fails when a hold's threshold moved by more than 0.02 of its list's mean step over its last 30 %, or
+  when the mid code read after code 0 is more than 0.1 mV from its first reading (the slow tail's own check).
+  Against the operating points above: every checked code within 0.031 mV at tt and 0.028 mV at ss_hot (the same
+  run folders' cells). Against the bench-source deck's lvl_v and trimx_v on the same cells: tt 0.42 mV at most
+  (level), 0.04 (trim); ss_hot 1.26 / 0.04 mV; ff_cold 0.25 / 0.03 mV (errthr alone, stand-alone ngspice, one core:
+  45.4 CPU s at tt, 58.6 at ss_hot, 57.8 at ff_cold, the noise runs included; the DC deck took 12 / 30 / 25 s).
+  errthr needs nothing from the DACs' runs now and runs beside them.
+- Model bench (`taskset -c 0,1 signoff sim signoff/ilinkctlerx.toml model --corner C --out RUNFOLDER`, schematic):
+  tt (uncommitted tree on top of 646293e, this deck and the lvl_dac of 0436334 uncommitted): met, errthr 50.7 CPU s,
+  the bench 715 CPU s, 432 s wall; lvl_v within 0.27 mV, trimx_v within 0.04 mV of the bench-source deck's run at
+  0a2b629. ss_hot (61a1996 with the lvl_dac of 0436334 uncommitted): met, errthr 59.7 CPU s, the bench 831 CPU s, 454
+  s wall; lvl_v -2.29 mV (code 0) to +2.17 mV (code 63) from that run's, trimx_v within 0.04 mV: the level DAC's new
+  reference in these cells (on the same cells as that run this deck gave +1.16 / -1.19 mV there, the paragraph
+  above), not the deck. ss_cold (97be06c): met, errthr 58.5 CPU s, the bench 400 CPU s, 255 s wall; lvl_v within 0.57
+  mV (code 0) and trimx_v within 0.06 mV of the run at 9d3ab93 (the DC deck at 1000 V/V). ff_cold (dffbb21): met,
+  errthr 54.2 CPU s, the bench 448 CPU s, 242 s wall; lvl_v +2.57 (code 0) to -2.52 mV (code 63) from the run at
+  0a2b629, trimx_v within 0.03 mV (on that run's cells this deck gave 0.25 mV at most: the level DAC's reference
+  again). Against operating points of the real code pins on the tt and ss_hot runs' own cells (the check above,
+  stand-alone, one core; 20 / 39 s): every checked code within 0.033 mV (tt) and 0.029 mV (ss_hot). The errthr deck
+  costs 51 to 60 CPU s a corner against the DC deck's 12 to 39 s.
