@@ -296,7 +296,8 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
     for settle in range(SETTLE_WORDS, SETTLE_WORDS + 4):
         tw, qbits, ebits = lanemeas.sample_words(td, cols, vddl, RST_RELEASE, settle)
         cmp = lanemeas.compare_stream(lanemeas.word_stream(qbits), victim, tw[0], t_data0, UI)
-        r = lanebench.analyse_analog(t, a, victim, ebits, plan["e_threshold"], t_data0, t_min, t_max, UI, T_CK)
+        r = lanebench.analyse_analog(t, a, victim, ebits, plan["e_threshold"], t_data0, t_min, t_max, UI, T_CK,
+                                     e_struct=(cmp["first_sent"], plan["e_pos"]))
         if not lanebench.e_before_window(cmp["first_sent"], plan["e_pos"], r["lag_even"], t_data0, UI,
                                          t_min - lanebench.E_LEAD):
             break

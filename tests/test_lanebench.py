@@ -366,8 +366,10 @@ def test_lane_analyse_segment_from_its_files(tmp_path):
     assert r["eye_height_odd"] == pytest.approx(0.16, rel=1e-2)
     assert r["e_agree"] == 1.0 and r["e_checked"] >= 25
     assert r["e_align_ui"] == pytest.approx(0.47, abs=0.01)
-    assert lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, dict(plan, e_pos=4))["e_align_ui"] == \
-        pytest.approx(2.47, abs=0.01)
+    # a wrong e_pos moves the structure's alignment by one even instant: judged there (no search), the
+    # decisions disagree, and the alignment printed is still the structure's
+    r4 = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, dict(plan, e_pos=4))
+    assert r4["e_agree"] < 0.9 and r4["e_align_ui"] == pytest.approx(0.47, abs=0.01)
     assert r["ck_path_ps"] == pytest.approx(10.0, abs=0.1)
     assert r["phase_error_ps"] == pytest.approx(0.0, abs=0.1)
     assert r["energy"] == pytest.approx((2.5 * 0.060 + 1.2 * 0.003) / 10e9 * 1e12, rel=1e-3)
@@ -472,3 +474,39 @@ def test_e_before_window_at_the_structures_instant():
     for bad in ((np.nan, 6, 3, 3e-9, UI, 8e-9), (40, 6, 3, 3e-9, 0.0, 8e-9), (40, 6, 3, 3e-9, UI, np.nan)):
         with pytest.raises(ValueError):
             lb.e_before_window(*bad)
+
+
+def test_e_structure_j0():
+    """The even instant of the first counted word's e0 by the structure: a known answer, e_pos and the lag
+    moving it by whole instants, and no instant near the time failing."""
+    t_even = 13.047e-9 + T_CK * np.arange(100)
+    assert lb.e_structure_j0(t_even, 16, 50, 6, 8e-9, UI) == 11          # 0.47 UI after 15.2 ns
+    assert lb.e_structure_j0(t_even, 16, 50, 10, 8e-9, UI) == 13         # 4 bits later: two instants
+    assert lb.e_structure_j0(t_even, 16, 52, 6, 8e-9, UI) == 12
+    assert lb.e_structure_j0(t_even, 18, 50, 6, 8e-9, UI) == 12
+    assert lb.e_alignment_ui(t_even, lb.e_structure_j0(t_even, 16, 50, 6, 8e-9, UI), 16, 50, 6, 8e-9,
+                             UI) == pytest.approx(0.47)
+    with pytest.raises(ValueError):
+        lb.e_structure_j0(t_even, 16, 500, 6, 8e-9, UI)
+    with pytest.raises(ValueError):
+        lb.e_structure_j0(t_even, 16, 50, 6, float("nan"), UI)
+
+
+def test_analyse_analog_judges_the_error_bits_at_the_structure():
+    """With e_struct the check sits at the structure's instant, whatever alignment would agree best."""
+    bits = prbs.prbs(7, 600, 0x7F)
+    t, cols, t_ev, v_ev = analog_columns(0.10, 0.06, bits)
+    idx = 5 + 4 * np.arange(40)
+    ebits = (v_ev[idx] > 0.0).astype(np.uint8).reshape(-1, 4)
+    free = lb.analyse_analog(t, cols, bits, ebits, 0.0, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK, e_lead=2e-9)
+    lag = free["lag_even"]
+    t_even = free["t_even"]
+    j0 = free["echeck"]["j0"]
+    # the structure's e0 instant put where the search found it, and one instant later
+    for shift, agree_all in ((0, True), (1, False)):
+        jj = j0 + shift
+        first = int(round((t_even[jj] - (-3e-9)) / UI - lag)) - 6
+        r = lb.analyse_analog(t, cols, bits, ebits, 0.0, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK, e_lead=2e-9,
+                              e_struct=(first, 6))
+        assert r["echeck"]["j0"] == jj
+        assert (r["echeck"]["e_agree"] == 1.0) == agree_all

@@ -308,3 +308,28 @@ def test_figure_lines_units():
     del bad["eye_height_odd"]
     with pytest.raises(ValueError):
         lm.figure_lines(bad)
+
+
+def test_error_check_at_a_given_alignment_searches_none():
+    """With j0 given the decisions are judged there only: at the right alignment every clear one agrees; at
+    an alignment one even instant off the agreement is that alignment's (lower), not the best of a search;
+    the decisions before the window are left out; a j0 past the window fails."""
+    t, vd, t_even, v = even_summer()
+    thr = 0.05
+    j0 = 7
+    words, idx = error_words(v, thr, j0)
+    r = lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12, j0=j0)
+    assert r["j0"] == j0 and r["e_errors"] == 0 and r["e_agree"] == 1.0
+    off = lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12, j0=j0 + 1)
+    assert off["j0"] == j0 + 1 and off["e_agree"] < 0.9
+    searched = lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12)
+    assert searched["j0"] == j0 and searched["e_agree"] == 1.0
+    # a window opening after the first decisions: those are left out, the alignment kept
+    t_late = t_even[j0 + 8] - 1e-12
+    late = lm.error_check(t, vd, t_even, words, thr, t_late, t_even[-1] + 1e-12, j0=j0)
+    assert late["j0"] == j0 and late["e_errors"] == 0
+    assert late["e_checked"] + late["e_skipped"] == r["e_checked"] + r["e_skipped"] - 2
+    with pytest.raises(ValueError):
+        lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12, j0=t_even.size + 3)
+    with pytest.raises(ValueError):
+        lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12, j0=-1)

@@ -199,16 +199,20 @@ def summers(cols):
 E_LEAD = 0.5e-9                    # the error check's window opens this much before the eye window
 
 
-def analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, ui, period, e_lead=E_LEAD):
+def analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, ui, period, e_lead=E_LEAD,
+                   e_struct=None):
     """Both summers' eyes at their slicers' instants (lanemeas.segment_eyes: even at the rising crossings of
     ck_p - ck_n, odd at the falling ones) and the error slicer's check against the EVEN summer's samples at
     the even instants, over (t_min - e_lead, t_max) (the error decisions of the first counted words were
-    made before the eye window). Returns {"even", "odd" (eye.Eye), "lag_even", "lag_odd", "t_even", "t_odd",
-    "se", "so", "echeck" (lanemeas.error_check's dict)}."""
+    made before the eye window). e_struct = (first_sent, e_pos): the check judges the e bits at the structure's
+    alignment (e_structure_j0) and searches none; None: at the alignment of best agreement. Returns {"even",
+    "odd" (eye.Eye), "lag_even", "lag_odd", "t_even", "t_odd", "se", "so", "echeck" (lanemeas.error_check's
+    dict)}."""
     se, so = summers(cols)
     e_even, e_odd, lag_e, lag_o, t_even, t_odd = lanemeas.segment_eyes(
         t, cols["ck_p"], cols["ck_n"], se, so, victim, t_data0, t_min, t_max, ui, period)
-    ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - e_lead, t_max)
+    j0 = None if e_struct is None else e_structure_j0(t_even, e_struct[0], lag_e, e_struct[1], t_data0, ui)
+    ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - e_lead, t_max, j0=j0)
     return {"even": e_even, "odd": e_odd, "lag_even": lag_e, "lag_odd": lag_o, "t_even": t_even, "t_odd": t_odd,
             "se": se, "so": so, "echeck": ec}
 
@@ -334,6 +338,23 @@ def e_alignment_ui(t_even, j0, first_sent, lag_even, e_pos, t_data0, ui):
     if not 0 <= j0 < t_even.size:
         raise ValueError("e_alignment_ui: j0 %d outside the %d even instants" % (j0, t_even.size))
     return float((t_even[j0] - (t_data0 + (first_sent + e_pos + lag_even) * ui)) / ui)
+
+
+def e_structure_j0(t_even, first_sent, lag_even, e_pos, t_data0, ui):
+    """The even instant at which, by the deserialiser's structure, the error slicer made e0 of the first counted
+    word: its decision on sent bit first_sent + e_pos (e_alignment_ui), which the even summer shows near
+    t_data0 + (first_sent + e_pos + lag_even) ui. Returns the index of the one even instant within -1 .. +1 UI
+    of that time (they lie 2 UI apart). Raises ValueError when there is none (the instants don't reach it)."""
+    t_even = np.asarray(t_even, dtype=float)
+    lanemeas._finite("e_structure_j0", t_even, [first_sent, lag_even, e_pos, t_data0, ui])
+    if not ui > 0:
+        raise ValueError("e_structure_j0: ui must be > 0")
+    ts = t_data0 + (first_sent + e_pos + lag_even) * ui
+    cand = np.flatnonzero((t_even - ts >= -ui) & (t_even - ts < ui))
+    if cand.size != 1:
+        raise ValueError("e_structure_j0: %d even instants within 1 UI of the structure's e0 instant %.4e s"
+                         % (cand.size, ts))
+    return int(cand[0])
 
 
 def e_alignment_lines(results):

@@ -172,7 +172,8 @@ def segment_eyes(t, ck_p, ck_n, se, so, bits, t_data0, t_min, t_max, ui, period)
 MIN_E_JUDGED = 20
 
 
-def error_check(t, vd, t_even, ebits, threshold, t_min, t_max, margin=0.02, step=4, min_judged=MIN_E_JUDGED):
+def error_check(t, vd, t_even, ebits, threshold, t_min, t_max, margin=0.02, step=4, min_judged=MIN_E_JUDGED,
+                j0=None):
     """The error slicer's decisions e against the even summer's own samples: their agreement.
 
     Successive e bits (ebits word after word, e0 first) are decisions at the even instants
@@ -180,7 +181,10 @@ def error_check(t, vd, t_even, ebits, threshold, t_min, t_max, margin=0.02, step
     sample exceeds the error slicer's threshold (the level DAC and trim in volts at the summer).
     Only decisions at instants inside (t_min, t_max) are judged, and of those only the clear ones, whose
     sample lies more than margin (V) from the threshold. j0 is the one of best agreement among the
-    instants inside (t_min, t_max). Returns {"e_agree" (the fraction of the clear decisions on the
+    instants inside (t_min, t_max), unless j0 is given: then the decisions are judged at that alignment only
+    (the deserialiser's structure's, lanebench.e_structure_j0; no search, so a stream of e bits that follows
+    nothing can't find an alignment that happens to agree), the first decisions before the window left out.
+    Returns {"e_agree" (the fraction of the clear decisions on the
     summer's side of the threshold), "e_errors" (the clear ones that disagree), "e_checked" (the clear
     ones), "e_skipped" (those within margin), "j0"}. The agreement is a figure, not a gate: a low one is
     returned. Raises ValueError on input it can't judge: NaN, ebits not a words x 4 array of 0/1, fewer
@@ -201,9 +205,16 @@ def error_check(t, vd, t_even, ebits, threshold, t_min, t_max, margin=0.02, step
     best = None
     most = 0
     v_all = np.interp(t_even, t, vd) - threshold
-    for j0 in range(inside[0], inside[-1] + 1):
+    if j0 is not None:
+        if not (isinstance(j0, (int, np.integer)) and 0 <= j0 <= inside[-1]):
+            raise ValueError("error_check: the alignment j0 %r is not an even instant at or before the window's "
+                             "last (%d)" % (j0, inside[-1]))
+        starts = [int(j0)]
+    else:
+        starts = range(inside[0], inside[-1] + 1)
+    for j0 in starts:
         j = j0 + step * np.arange(seq.size)
-        ok = j <= inside[-1]
+        ok = (j >= inside[0]) & (j <= inside[-1])
         if not ok.any():
             break
         v = v_all[j[ok]]
