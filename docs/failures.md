@@ -2315,3 +2315,20 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   again). Against operating points of the real code pins on the tt and ss_hot runs' own cells (the check above,
   stand-alone, one core; 20 / 39 s): every checked code within 0.033 mV (tt) and 0.029 mV (ss_hot). The errthr deck
   costs 51 to 60 CPU s a corner against the DC deck's 12 to 39 s.
+
+## The lane's error check found its alignment by search: at ss_hot 24 UI off the structure's
+- Seen: the clean-clone `.ci/run` at 2ec66e9 (schematic): at ss_hot both segments printed e 0/22 disagree
+  (e_agree_pct 100.0) with the check aligned -23.51 and -15.51 UI from the deserialiser's structure (e_k at bit
+  8k + e_pos), where tt and ss_cold lay at 0.40 and 0.46 UI. Read again with the project's own readers on that
+  run's files (a script outside the project, read-only): at ss_hot the e bits held 0 and 1 ones of 32 a segment,
+  so any alignment whose clear summer samples all lay under the threshold agreed 100 %; the search over every
+  even instant of the window (lanemeas.error_check) had found such a one.
+- Cause: the check took the alignment of best agreement, so a stream of e bits that follows nothing could
+  find an alignment that agrees by chance; the alignment was printed (e_align_ui) but not used.
+- Fix (b69bcfc): the lane judges the e bits at the structure's alignment only (lanebench.e_structure_j0: the
+  even instant within 1 UI of the first counted word's e0 by the structure; lanemeas.error_check's j0), and
+  searches none; e_align_ui stays printed (the even instant's place against the structure's time). The same
+  run's files read again with b69bcfc's code: 100 % at tt (28 and 25 clear decisions), ss_hot (21 and 22) and
+  ss_cold (26 and 28), aligned 0.40, 0.49 and 0.46 UI. Tests: a given alignment judged there and not replaced
+  by a better one, the decisions before the window left out, a j0 past the window failing; the structure's
+  instant moving with e_pos, the lag and the first bit; a wrong e_pos now lowering the agreement.
