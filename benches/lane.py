@@ -29,8 +29,7 @@ The bench, in the deck:
   --extra-include and LANE_BITS, LANE_SEGMENTS, LANE_PHASE_PS, LANE_TAP in the environment) are refused when
   SIGNOFF_DIR is set: a signed run is the committed bench, whatever the environment holds;
 - rst_n: low, then rises to vddl at RST_RELEASE through 1 kohm;
-- iref: into iref from vcc, 1 mA from 0.2 to 1.0 ns (the bias block's start, IREF_KICK), then 100 uA
-  (counted in the energy, whose window opens later);
+- iref: 100 uA into iref from vcc, ramped with the supplies (counted in the energy);
 - loads: 10 fF on each of q[31:0], e[3:0] and ckw (the logic's inputs).
 """
 
@@ -50,19 +49,21 @@ from ilink import amicmp, charac, figlines, lanebench, lanefig, lanemeas, wave  
 
 UI = 100e-12
 T_CK = 2 * UI                    # 5 GHz
-IDLE_BITS = 30                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
-# The bias's start: from 100 uA alone the bias block's iref node (0.5 pF of cc and q2's base) charges so
-# slowly that vb reached 0.94 V (90 %) only at 10 ns at tt; the bench's reference source gives 1 mA from
-# 0.2 to 1.0 ns, then its 100 uA (IREF_KICK, as the characterisation's settling pass does), and vb is at
-# 90 % by about 2.5 ns. The reset release: released while vb still rose, the dividers started with vb
-# (first word clock edge at 14.3 ns against 15.1 ns with the release at 6 ns against 10 ns, from 100 uA).
-IREF_KICK = "pwl(0 0 0.2n 1m 1.0n 1m 1.2n 100u)"
-RST_RELEASE = 4.5e-9
+IDLE_BITS = 80                   # idle 0 V before bit 0 (the supplies and the bias settle meanwhile)
+# The reset release: the bias block's vb is at 0.94 V (90 %) at 10 ns at tt (its 100 uA reference charges
+# the iref node); released at 6 ns the dividers still started with vb (first word clock edge at 14.3 ns
+# against 15.1 ns) and the eye window (from RST_RELEASE + 3 ns) would open in the bias's start-up.
+# A bench reference of 1 mA from 0.2 to 1.0 ns (vb at 90 % by about 2.5 ns) with the release at 4.5 ns and
+# the window from 8 ns was tried: at ff_cold both segments' time step collapsed (at 4 ps, and one of them
+# with Gear's method at 2.5 ps), and at ss_cold the summers were not settled by 8 ns (the eye 216 mV
+# against 303 mV from 14 ns on): docs/failures.md, "The lane's shorter start withdrawn".
+IREF_START = "pwl(0 0 %.4e 100u)"
+RST_RELEASE = 10.0e-9
 # the eye and energy window opens EYE_AFTER_DATA after the first bit (and 3 ns after the reset release at
 # least): the channel's and the AC coupling's start behind it
 EYE_AFTER_DATA = 5.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
-TMAX = "4p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
+TMAX = "3p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
 #                                  with the sine clocks 4 ps saved 3 % of the CPU and 5 ps met it again;
 #                                  with today's blocks 5, 6 and 8 ps stop at tt between 9.7 and 13.6 ns, and
 #                                  8 ps also with self-heating off, at 29 ns. The HBT ngspice names there is
@@ -71,8 +72,9 @@ TMAX = "4p"                      # largest time step (5 ps, then 4 ps met a NaN 
 #                                  kick 4.5 and 5 ps stop within 6.3 ns, Gear's method at 4 and 5 ps too, each
 #                                  on the first or second step after the slicers' clock crossing, while 4 ps
 #                                  (trapezoidal) ran a whole tt segment with the eyes of 3 ps within 0.3 mV for
-#                                  20 % less CPU: "The lane's cost: attempt 3". A segment whose step collapses
-#                                  still runs again with TMAX_RETRY and Gear's method)
+#                                  20 % less CPU: "The lane's cost: attempt 3"; but at ff_cold 4 ps stopped
+#                                  both segments: "The lane's shorter start withdrawn". A segment whose step
+#                                  collapses still runs again with TMAX_RETRY and Gear's method)
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
 SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong
 #                                  bits; the second was right at all four corners (docs/failures.md)
@@ -108,16 +110,12 @@ CK_PATH_PS = 10.4
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
-# SEG_BITS: with the bias up by about 2 ns (IREF_KICK) the first word after the reset release was sampled 5.9 ns
-# after it at tt (development run, release at 3 ns: 8.9 ns, then every 3.2 ns); the first word counted is the
-# first whose error decisions fall in the error check's window (from t_data0 + EYE_AFTER_DATA - 0.5 ns = 7.5 ns,
-# so a word sampled at 13.3 ns or later, analyse_segment). With the release at 4.5 ns that is the second word,
-# at about 13.6 ns; nine words end by about 39.2 ns, and t_stop = (IDLE_BITS + SEG_BITS) * UI = 40.5 ns leaves
-# 1.3 ns of margin: 9 words a segment, 576 bits compared at each corner where the words fall as at tt, 8 words
-# (512 bits; the row needs 500) where they fall more than 1.3 ns later. (Was IDLE_BITS 80, a release at 10 ns
-# from 100 uA alone, SEG_BITS 390: 47 ns a segment; docs/failures.md, "The lane's cost: attempt 3".)
+# SEG_BITS: the second word after the reset release is sampled at 18.1 (ff_cold) to 20.1 ns (ss_cold);
+# nine words from there end by 45.7 ns, and t_stop = (IDLE_BITS + SEG_BITS) * UI = 47 ns leaves 1.3 ns
+# of margin: 9 words a segment, 576 bits compared at each corner (the row needs 500; 540 asked). The first
+# word counted is also the first whose error decisions fall in the error check's window (analyse_segment).
 SEGMENTS = 2
-SEG_BITS = 375
+SEG_BITS = 390
 SEG_VIC_OFFSET = 61
 SEG_AGG_OFFSET = 200
 
@@ -171,7 +169,7 @@ def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset
         "* no DC operating point is solved, see docs/failures.md)",
         "vcc vcc 0 pwl(0 0 %.4e {vdd})" % T_RAMP,
         "vddl vddl 0 pwl(0 0 %.4e {vddl})" % T_RAMP,
-        "iref vcc iref %s" % IREF_KICK,
+        "iref vcc iref %s" % (IREF_START % T_RAMP),
         "* bench transmitters (victim PRBS7, aggressor PRBS9): EMF, 50 ohm, 200 fF pad, AC coupling.",
         "* Each leg's EMF is a behavioural source on a pwl of time: the same linear 30 ps edges as an",
         "* independent PWL source, without its breakpoints (each corner of one restarts the step small).",

@@ -275,7 +275,7 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
             assert text[i + 1] == ".include tx_%s_%s.pwl" % (name, leg)
             assert (tmp_path / ("tx_%s_%s.pwl" % (name, leg))).read_text().rstrip().endswith(")")
     assert not [ln for ln in text if ln.startswith("vtx_")]
-    assert "iref vcc iref %s" % lane.IREF_KICK in text
+    assert "iref vcc iref pwl(0 0 %.4e 100u)" % lane.T_RAMP in text
     ev, ea = pwl_edges("vic"), pwl_edges("agg")
     ev, ea = ev[ev > t_data0], ea[ea > t_data0]
     assert np.allclose(((ev - t_data0) / UI + 0.5) % 1.0 - 0.5, 0.0, atol=1e-4)

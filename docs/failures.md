@@ -2332,3 +2332,24 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   ss_cold (26 and 28), aligned 0.40, 0.49 and 0.46 UI. Tests: a given alignment judged there and not replaced
   by a better one, the decisions before the window left out, a j0 past the window failing; the structure's
   instant moving with e_pos, the lag and the first bit; a wrong e_pos now lowering the agreement.
+
+## The lane's shorter start withdrawn (ff_cold's time step, ss_cold's eye)
+- Seen: the clean-clone `.ci/run` at 2ec66e9 (schematic; the lane with the bias reference's 1 mA kick from 0.2
+  to 1.0 ns, the reset released at 4.5 ns, the eye window from 8 ns, 40.5 ns a segment, TMAX 4 ps): at ff_cold
+  both segments' time step collapsed (segment 0 at 4.55 ns, segment 1 at 8.66 ns, "trouble with"
+  xdut.xdes.xcck.xq2, the 1.25 GHz clock's cml2cmos, after "The temperature limiting function received NaN"),
+  and segment 1's retry with Gear's method at 2.5 ps stopped too, at 9.45 ns: no lane figure at ff_cold. At
+  ss_cold the lane ran, but the even summer's eye was 215.9 mV against the AMI model's 332.1 mV
+  (ami_eye_error_pct 56.5): read from that segment's eyes.npz, the smallest +1 / -1 samples were 89 / 126 mV in
+  8 to 14 ns and 147 / 156 mV from 14 ns on (303 mV of eye): the summers had not settled by 8 ns at ss_cold.
+  tt and ss_hot met every row (2.71 and 3.14 CPU s a bit, the model bench included).
+- Runs of segment 1's deck at ff_cold to 14 ns (that run's files, one core each, ngspice alone, schematic): 4 ps
+  as run, stopped at 8.656 ns (227 CPU s); 4 ps with the reset at 10 ns, the same stop at 8.656 ns (so not the
+  release); 4 ps without the kick (100 uA from the start), through (257 s); 3 ps with the kick, through (394 s);
+  3 ps without it, through (319 s). Smaller kicks were started and stopped unfinished.
+- Cause: with the kick, the ff_cold deck meets the NaN at 4 ps and at Gear's 2.5 ps (not found further); the
+  shorter start opened the window before the summers settle at ss_cold.
+- Fix: the lane's start as before (100 uA ramped with the supplies, the reset at 10 ns, the window from 13 ns,
+  390 bits, 47 ns a segment) and TMAX 3 ps; kept from the attempt are the transmitter EMFs as behavioural
+  sources (no breakpoints) and the words counted from the first inside the error check's window. The cost
+  aim of 2.5 CPU s a bit stays unmet (attempt 3 above; 2.71 at tt with the kick, the model bench included).
