@@ -47,9 +47,10 @@
 *     previous bit. The same capacitance (xcn, cap_cmim) from q_p to mp and q_n to mn cancels it.
 * Error slicer (the dfe's xslx: instance parameters rdg=300 rlp=120 rep=108 ntp=2; everything
 *   after the preamplifier is the data slicer's):
-*   Why: the level DAC steers 0.70 mA and the error slicer's trim 90 uA (up to about 0.82 mA of
-*   difference, 0.87 mA on one side, at ff_cold with both at their end codes) into the
-*   preamplifier's loads. The data slicer's 0.9 mA preamplifier can balance that only with one
+*   Why: the level DAC steers 0.70 mA and the error slicer's trim (90 uA when this stage was
+*   sized: up to about 0.82 mA of difference, 0.87 mA on one side, at ff_cold with both at their
+*   end codes; its own trim DAC now carries 160 uA, trim_dac ifs=160u in parents/dfe.sp, about
+*   0.07 mA more at its end codes) into the preamplifier's loads. The data slicer's 0.9 mA preamplifier can balance that only with one
 *   side of its pair nearly off: its threshold grew fast near the ends (0.35 to 0.45 mV/uA),
 *   reached +0.35 V of the summer's range at ss_hot and had no threshold at all once the level
 *   plus trim passed the tail, and its gain near the threshold, where the sign-sign LMS puts the
@@ -64,8 +65,10 @@
 *       gives about 0.25 V at tt (the data level found at tt, 0.18 V, lies near code 55), and the
 *       ends with the trim at its end code the same way stay within about +-0.32 V at every corner
 *       (the summer's swing is +-0.35 V; 342 ohm reached 0.337 V at ss_hot). Trim: rdg + 2 Vt/ipre
-*       = 332 ohm at tt, so trim_dac's +-90 uA moves this slicer's threshold by about +-30 mV
-*       (+-35 mV on a data slicer).
+*       = 332 ohm at tt, so a +-90 uA trim would move this slicer's threshold by about +-30 mV
+*       (+-35 mV on a data slicer): short of the error slicer's own offset in two of 30 offset
+*       samples, so its trim DAC carries 160 uA (-61 / +57 mV at its input at tt, the trim DAC's
+*       block bench: docs/notes/trim_dac.md).
 *   rlp 120 ohm: the loads carry ipre plus the DACs' 0.8 mA; at the data's extremes one side
 *       takes the whole tail plus both DACs (about 2.6 mA), 0.31 V below vcc, which keeps the
 *       input pair's Vbc under 0.3 V with d at vcc - 0.075 V. With rlp/(rdg + re) the
