@@ -330,8 +330,10 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
             "eye_height_even": e_even.height, "eye_height_odd": e_odd.height,
             "eye_width_even": e_even.width_ui, "eye_width_odd": e_odd.width_ui,
             "energy": epb, "ivcc_ma": ivcc_ma, "ivddl_ma": ivddl_ma, "lags": (r["lag_even"], r["lag_odd"]),
-            "e_agree": ec["e_agree"], "e_errors": ec["e_errors"], "e_checked": ec["e_checked"],
-            "e_skipped": ec["e_skipped"], "e_align_ui": e_align, "ck_path_ps": ph["ck_path_ps"], "phase_ps": ph["phase_ps"],
+            **({"e_unjudged": ec["unjudged"]} if "unjudged" in ec else
+               {"e_agree": ec["e_agree"], "e_errors": ec["e_errors"], "e_checked": ec["e_checked"],
+                "e_skipped": ec["e_skipped"]}),
+            "e_align_ui": e_align, "ck_path_ps": ph["ck_path_ps"], "phase_ps": ph["phase_ps"],
             "phase_error_ps": ph["phase_error_ps"], **ami_fig}
 
 
@@ -540,9 +542,12 @@ def main():
           "%d bits simulated, "
           "%d compared; per segment: %s"
           % (wall, cpu, nseg, TMAX_RETRY, ", ".join("seg%d" % k for k in range(len(runs)) if robust[k]) or "none", nsim, fig["bits"],
-             "; ".join("%d/%d errors, lags %s, e %d/%d disagree (%d near the threshold not judged; aligned %.2f UI "
-                       "from the structure's), even instants %.1f ps from the phase asked for, clock path %.1f ps"
-                       % (r["errors"], r["bits"], r["lags"], r["e_errors"], r["e_checked"], r["e_skipped"],
+             "; ".join("%d/%d errors, lags %s, e %s (aligned %.2f UI from the structure's), even instants %.1f ps "
+                       "from the phase asked for, clock path %.1f ps"
+                       % (r["errors"], r["bits"], r["lags"],
+                          ("not judged: %s" % r["e_unjudged"]) if r.get("e_unjudged") else
+                          "%d/%d disagree (%d near the threshold not judged)" % (r["e_errors"], r["e_checked"],
+                                                                                 r["e_skipped"]),
                           r["e_align_ui"], r["phase_error_ps"], r["ck_path_ps"])
                        for r in done)) + "; eyes.npz from seg%d" % worst,
           file=sys.stderr)

@@ -510,3 +510,22 @@ def test_analyse_analog_judges_the_error_bits_at_the_structure():
                               e_struct=(first, 6))
         assert r["echeck"]["j0"] == jj
         assert (r["echeck"]["e_agree"] == 1.0) == agree_all
+
+
+def test_analyse_analog_reports_an_unjudged_error_check():
+    """At the structure's alignment, too few clear decisions give "unjudged" with the reason (the eyes stand);
+    the searched check (no e_struct) still raises."""
+    bits = prbs.prbs(7, 600, 0x7F)
+    t, cols, t_ev, v_ev = analog_columns(0.10, 0.06, bits)
+    idx = 5 + 4 * np.arange(8)
+    ebits = (v_ev[idx] > 0.0).astype(np.uint8).reshape(-1, 4)
+    free_lag = lb.analyse_analog(t, cols, bits, (v_ev[5 + 4 * np.arange(40)] > 0).astype(np.uint8).reshape(-1, 4),
+                                 0.0, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK, e_lead=2e-9)
+    lag, t_even, j0 = free_lag["lag_even"], free_lag["t_even"], free_lag["echeck"]["j0"]
+    first = int(round((t_even[j0] - (-3e-9)) / UI - lag)) - 6
+    r = lb.analyse_analog(t, cols, bits, ebits, 0.0, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK, e_lead=2e-9,
+                          e_struct=(first, 6))
+    assert "unjudged" in r["echeck"] and "needed" in r["echeck"]["unjudged"] and r["echeck"]["j0"] == j0
+    assert r["even"].height > 0
+    with pytest.raises(ValueError):
+        lb.analyse_analog(t, cols, bits, ebits, 0.0, -3e-9, t[0] + 1e-9, t[-1] - 1e-9, UI, T_CK, e_lead=2e-9)

@@ -77,3 +77,22 @@ def test_nan_figure_raises(key):
     bad[key] = float("nan")
     with pytest.raises(ValueError):
         lanefig.combine([seg(), bad])
+
+
+def test_an_unjudged_segment_leaves_no_agreement_in_both_orders():
+    """A segment whose error check had too few clear decisions: no agreement is combined (whatever the other
+    segment's), the reason names the segment; the other figures stand."""
+    a = seg(ea=21 / 24, ee=3, ec=24)
+    b = seg(he=0.05)
+    for k in ("e_agree", "e_errors", "e_checked"):
+        del b[k]
+    b["e_unjudged"] = "at most 18 error decisions lie more than 20 mV from the threshold"
+    for order, i in (([a, b], 1), ([b, a], 0)):
+        out = lanefig.combine(order)
+        assert "e_agree" not in out and "e_errors" not in out
+        assert out["e_unjudged"] == "segment %d: %s" % (i, b["e_unjudged"])
+        assert out["eye_height_even"] == pytest.approx(0.05) and out["worst_segment"]["eye_height_even"] == i
+    for bad_reason in ("", 0, None):
+        c = dict(b, e_unjudged=bad_reason)
+        with pytest.raises(ValueError):
+            lanefig.combine([a, c])

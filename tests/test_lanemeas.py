@@ -333,3 +333,32 @@ def test_error_check_at_a_given_alignment_searches_none():
         lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12, j0=t_even.size + 3)
     with pytest.raises(ValueError):
         lm.error_check(t, vd, t_even, words, thr, 0.5e-9, t_even[-1] + 1e-12, j0=-1)
+
+
+def test_figure_lines_without_a_judged_agreement():
+    fig = {"errors": 0, "bits": 704, "latency_bits": 61.0, "eye_height_even": 0.0712,
+           "eye_height_odd": 0.0735, "eye_width_even": 0.757, "eye_width_odd": 0.745, "energy": 14.41,
+           "ivcc_ma": 52.0, "ivddl_ma": 8.0, "e_unjudged": "segment 1: at most 18 decisions; a = b"}
+    lines = lm.figure_lines(fig)
+    assert "eye_height_even_mv = 71.20" in lines and "errors = 0" in lines
+    assert not [ln for ln in lines if ln.startswith(("e_agree", "e_errors", "e_checked"))]
+    note = [ln for ln in lines if ln.startswith("error slicer's agreement not judged")]
+    assert len(note) == 1 and "=" not in note[0] and "segment 1" in note[0]
+    gone = dict(fig)
+    del gone["eye_width_odd"]
+    with pytest.raises(ValueError):
+        lm.figure_lines(gone)
+
+
+def test_too_few_clear_decisions_is_its_own_failure():
+    """Too few clear decisions raise TooFewDecisions (a ValueError); garbled input a plain ValueError."""
+    t, vd, t_even, v = even_summer()
+    words, idx = error_words(v, 0.05, 7)
+    with pytest.raises(lm.TooFewDecisions):
+        lm.error_check(t, vd, t_even, words[:3], 0.05, 0.5e-9, t_even[-1] + 1e-12, j0=7)
+    try:
+        lm.error_check(t, vd, t_even, words.reshape(-1, 2), 0.05, 0.5e-9, t_even[-1] + 1e-12)
+    except lm.TooFewDecisions:
+        pytest.fail("garbled input reported as too few decisions")
+    except ValueError:
+        pass

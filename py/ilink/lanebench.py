@@ -207,12 +207,19 @@ def analyse_analog(t, cols, victim, ebits, e_threshold, t_data0, t_min, t_max, u
     made before the eye window). e_struct = (first_sent, e_pos): the check judges the e bits at the structure's
     alignment (e_structure_j0) and searches none; None: at the alignment of best agreement. Returns {"even",
     "odd" (eye.Eye), "lag_even", "lag_odd", "t_even", "t_odd", "se", "so", "echeck" (lanemeas.error_check's
-    dict)}."""
+    dict; with e_struct, {"unjudged": reason, "j0"} when too few decisions are clear)}."""
     se, so = summers(cols)
     e_even, e_odd, lag_e, lag_o, t_even, t_odd = lanemeas.segment_eyes(
         t, cols["ck_p"], cols["ck_n"], se, so, victim, t_data0, t_min, t_max, ui, period)
     j0 = None if e_struct is None else e_structure_j0(t_even, e_struct[0], lag_e, e_struct[1], t_data0, ui)
-    ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - e_lead, t_max, j0=j0)
+    try:
+        ec = lanemeas.error_check(t, se, t_even, ebits, e_threshold, t_min - e_lead, t_max, j0=j0)
+    except lanemeas.TooFewDecisions as exc:
+        # too few clear decisions at the structure's alignment (or at any, searched): no agreement, the reason
+        # kept; input the check can't read still raises
+        if j0 is None:
+            raise
+        ec = {"unjudged": str(exc), "j0": j0}
     return {"even": e_even, "odd": e_odd, "lag_even": lag_e, "lag_odd": lag_o, "t_even": t_even, "t_odd": t_odd,
             "se": se, "so": so, "echeck": ec}
 

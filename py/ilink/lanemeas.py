@@ -167,6 +167,11 @@ def segment_eyes(t, ck_p, ck_n, se, so, bits, t_data0, t_min, t_max, ui, period)
     return e_even, e_odd, lag_e, lag_o, t_even, t_odd
 
 
+class TooFewDecisions(ValueError):
+    """error_check found fewer clear error decisions than it needs to judge the agreement (the input itself was
+    good): the agreement has no value, which the lane reports instead of its other figures' failing."""
+
+
 # The fewest clear error decisions (more than the margin from the threshold) that error_check judges: at 20,
 # two disagreements are 10 % of them, so an agreement of 90 % is resolved by whole decisions.
 MIN_E_JUDGED = 20
@@ -228,8 +233,8 @@ def error_check(t, vd, t_even, ebits, threshold, t_min, t_max, margin=0.02, step
             best = (agree, j0, int(np.sum((v[clear] > 0) != (s[clear] == 1))), int(clear.sum()),
                     int((~clear).sum()))
     if best is None:
-        raise ValueError("error_check: at most %d error decisions lie more than %.0f mV from the threshold in the "
-                         "window; %d are needed to judge the agreement" % (most, margin * 1e3, min_judged))
+        raise TooFewDecisions("error_check: at most %d error decisions lie more than %.0f mV from the threshold in "
+                              "the window; %d are needed to judge the agreement" % (most, margin * 1e3, min_judged))
     return {"e_agree": best[0], "e_errors": best[2], "e_checked": best[3], "e_skipped": best[4], "j0": best[1]}
 
 
@@ -247,9 +252,13 @@ def lane_energy(t, ivcc, vdd, ivddl, vddl, t_min, t_stop, ui):
 
 def figure_lines(fig):
     """The lane's printed figures, `name = value` in the units of the rows (mV, UI, pJ/bit, mA, %).
-    fig as lanefig.combine returns it; a figure missing or not a number raises ValueError."""
+    fig as lanefig.combine returns it; a figure missing or not a number raises ValueError. When fig holds
+    e_unjudged (a segment's error check had too few clear decisions), no e_agree_pct, e_errors or e_checked
+    line is printed, but a line that says why (with no '='): the row then has no value, and fails."""
+    unjudged = fig.get("e_unjudged")
+    e_keys = () if unjudged else ("e_agree", "e_errors", "e_checked")
     for k in ("errors", "bits", "latency_bits", "eye_height_even", "eye_height_odd", "eye_width_even",
-              "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma", "e_agree", "e_errors", "e_checked"):
+              "eye_width_odd", "energy", "ivcc_ma", "ivddl_ma") + e_keys:
         if k not in fig:
             raise ValueError("figure %s missing" % k)
         if not np.isfinite(float(fig[k])):
@@ -266,6 +275,9 @@ def figure_lines(fig):
         "ivcc_ma = %.2f" % fig["ivcc_ma"],
         "ivddl_ma = %.2f" % fig["ivddl_ma"],
     ]
+    if unjudged:
+        lines.append("error slicer's agreement not judged: %s" % str(unjudged).replace("=", ":"))
+        return lines
     if not 0.0 <= float(fig["e_agree"]) <= 1.0:
         raise ValueError("figure e_agree %r is not a fraction" % fig["e_agree"])
     # the error slicer's agreement with the even summer (the worse segment's; lanefig.combine) in %
