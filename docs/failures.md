@@ -2353,3 +2353,20 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   390 bits, 47 ns a segment) and TMAX 3 ps; kept from the attempt are the transmitter EMFs as behavioural
   sources (no breakpoints) and the words counted from the first inside the error check's window. The cost
   aim of 2.5 CPU s a bit stays unmet (attempt 3 above; 2.71 at tt with the kick, the model bench included).
+
+## error_slicer_agreement at ss_hot: too few clear decisions at the structure's alignment
+- Seen: the clean-clone `.ci/run` at 910272e (schematic; the lane's start as before, the error check at the
+  deserialiser's structure's alignment): tt 100.0 % (25 and 25 clear decisions), ss_cold 96.0 % (1 of 25 and 0
+  of 27 disagree); at ss_hot segment 1 had 18 clear decisions (20 needed: lanemeas.MIN_E_JUDGED), so its error
+  check raised and the whole lane bench at ss_hot exited 1: no lane row had a value at ss_hot. Segment 0 there
+  agreed 95.2 % (1 of 21), 15 of its 36 decisions within 20 mV of the threshold. Read again with cc4afe4's code on
+  that run's files (a script outside the project): 0 errors in 576 bits, eyes 229.9 / 235.2 mV, 0.810 / 0.796 UI.
+- Cause: the sign-sign LMS sets the level at the +1 data level, so at ss_hot most +1 samples lie within the
+  20 mV margin of the threshold and only the -1 decisions are clear: about 18 to 21 of 36 a segment. The
+  search the check made before (a bug: the entry above) had found alignments with more clear ones.
+- Fix of the bench (cc4afe4): a segment whose check has too few clear decisions leaves the agreement unprinted,
+  with a line that says why, and the lane's other figures stand (the row has no value and fails; input the
+  check can't read still fails the bench). Not fixed: the row at ss_hot needs more error decisions a segment
+  (more words, or longer segments: CPU) or an error slicer whose level the LMS holds off the data's mean; this
+  is the row's attempt 5 (attempts 1 to 4: the larger preamplifier, the threshold at every code measured, the
+  chain's delay in the model's phase, the level DAC's reference settling in 1.6 ns), pending.
