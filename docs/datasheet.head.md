@@ -5,14 +5,15 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the schematic netlists in ngspice (no block is drawn yet) or, where it says
 so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 40214a4** (every bench
-of the sign-off run at every corner it ran; the model bench's figures are the model's; every bench ran
-through at every corner but offset sample 7, which gave no figure). Each block's own bench figures at all
-four corners, with their commands, are in its note in docs/notes (`make blocks` was not rerun on today's
-tree). The current budget below is from the block benches of earlier commits, before the error slicer's
-1.6 mA preamplifier, its dummy on the odd summer and cml2cmos's new tail (about 2.7 mA more from vcc); the
-lane's own figure of the whole slice at tt, 67.52 mA from vcc and 3.69 mA from vddl (17.32 pJ/bit), is in
-the README's table.
+**The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 910272e** (every bench
+of the sign-off run at every corner it ran; the model bench's figures are the model's; the lane at ss_hot
+stopped there, on its error check with too few clear decisions in one segment, so its ss_hot figures are
+missing from these tables: the README gives them from a later run of that bench alone). Each block's own
+bench figures at all four corners, with their commands, are in its note in docs/notes (`make blocks` was not
+rerun on today's tree). The current budget below is from the block benches of earlier commits, before the
+error slicer's 1.6 mA preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's
+350 uA reference (about 3.2 mA more from vcc); the lane's own figure of the whole slice at tt, 68.20 mA from
+vcc and 3.51 mA from vddl (17.47 pJ/bit), is in the README's table.
 
 ## Pins (rx_slice)
 | pin | dir | what |
