@@ -32,87 +32,86 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 40214a4 (its `signoff run
+The figures below come from one clean-clone run of `.ci/run` at commit 910272e (its `signoff run
 signoff/ilinkctlerx.toml`, -j 8 on this machine's 8 cores), schematic netlists in ngspice ("transistors" =
 every block of the data path as kit devices; no block is drawn, so none is after extraction), and the model
 where the row says so (the C++ model of the corner's own characterisation, with the logic in Verilator). That
-run's verdict was SIGNOFF FAIL, for two items: the new row error_slicer_agreement, missed at ss_cold and
-ss_hot and not yet on the pending list, and the trim fault's pending row, under which nothing failed any more
-(the fault was caught). The lane rows and training_time, met at every corner, still stood on that commit's
-pending list (signoff flagged only the fault's row). The next commits hold the pending list
-as that run found it (signoff/pending) and add the benches' own CPU lines; a second clean-clone `.ci/run`
-at 9b2d03f printed the same figures in every row and ended **SIGNOFF OPEN** (everything that failed is on
-the pending list), exit 0, in 54.3 minutes of wall and 369 CPU minutes. The lane takes its codes and its sampling phase from the logic trained on the model of its
-corner and runs two segments of 390 bits (576 to 640 bits compared a corner; a short run: it proves no low
-error rate).
+run's verdict was **SIGNOFF FAIL**: at ss_hot the lane bench exited 1 because one segment's error check had
+18 clear decisions at the deserialiser's structure's alignment (20 needed), so no lane row had a value at
+ss_hot. The next commit (cc4afe4) makes such a segment leave only the error slicer's agreement unprinted; the
+ss_hot lane figures in the table come from `signoff sim signoff/ilinkctlerx.toml lane --corner ss_hot` on an
+export of cc4afe4 (one core pair, 1398 s of wall and 2747 CPU s, 3.52 CPU s a bit; every lane row met there but error_slicer_agreement, which had no value). No clean-clone `.ci/run` was made on cc4afe4 or later. The lane takes its codes and its
+sampling phase from the logic trained on the model of its corner and runs two segments of 390 bits (576 to
+640 bits compared a corner; a short run: it proves no low error rate).
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
 | prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors, schematic | met |
-| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors, schematic | met |
-| eye_height_even / odd | >= 40 mV | 174.8 / 182.5 mV (worst, ff_cold); tt 227.4 / 230.2, ss_hot 213.5 / 211.2, ss_cold 291.4 / 292.7 | every corner | transistors, schematic | met |
-| eye_width_even / odd | >= 0.35 UI | 0.768 / 0.749 UI (worst, tt); ss_hot 0.770 / 0.752, ss_cold 0.796 / 0.794, ff_cold 0.776 / 0.754 | every corner | transistors, schematic | met |
-| energy | <= 18 pJ/bit | 17.32 pJ/bit (67.52 mA from vcc, 3.69 mA from vddl); ss_hot 15.20, ss_cold 15.89, ff_cold 19.68 (the row binds tt only) | tt | transistors, schematic | met |
-| ami_agreement | <= 20 % | 14.49 % (worst, ff_cold); tt 6.04, ss_hot 8.84, ss_cold 6.16 | every corner | model against transistors | met |
-| error_slicer_agreement | >= 90 % | 84.0 % (ss_cold), 87.5 % (ss_hot); tt 91.7, ff_cold 90.0 (the worse segment; 47 to 53 clear decisions a corner) | every corner | transistors, schematic | **pending** |
-| return_loss | <= -10 dB | -13.10 dB (worst, ss_hot); tt -13.92, ss_cold -13.44, ff_cold -14.24 | every corner | transistors, schematic | met |
+| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_cold, ss_hot), 640 (ff_cold) | every corner | transistors, schematic | met at tt, ss_cold, ff_cold in the run; ss_hot from the sim at cc4afe4 |
+| eye_height_even / odd | >= 40 mV | 183.9 / 191.9 mV (worst, ff_cold); tt 226.1 / 230.5, ss_cold 308.6 / 298.0, ss_hot 229.9 / 235.2 | every corner | transistors, schematic | met |
+| eye_width_even / odd | >= 0.35 UI | 0.782 / 0.769 UI (tt); ss_cold 0.777 / 0.788, ff_cold 0.774 / 0.756, ss_hot 0.810 / 0.796 | every corner | transistors, schematic | met |
+| energy | <= 18 pJ/bit | 17.47 pJ/bit (68.20 mA from vcc, 3.51 mA from vddl); ss_hot 15.31, ss_cold 16.06, ff_cold 19.84 (the row binds tt only) | tt | transistors, schematic | met |
+| ami_agreement | <= 20 % | 10.34 % (worst, ff_cold); tt 3.05, ss_cold 5.68, ss_hot 5.97 | every corner | model against transistors | met |
+| error_slicer_agreement | >= 90 % | tt 100.0, ss_cold 96.0, ff_cold 100.0 (the worse segment; 25 to 33 clear decisions a segment); ss_hot no value (segment 1: 18 clear decisions, 20 needed; segment 0 95.2 %) | every corner | transistors, schematic | **pending** |
+| return_loss | <= -10 dB | -13.10 dB (worst, ss_hot) | every corner | transistors, schematic | met |
 | ctle_boost_low | <= 4 dB | 1.33 dB (worst, ss_cold) | every corner | transistors, schematic | met |
 | ctle_boost_high | >= 12 dB | 17.33 dB (worst, ff_cold) | every corner | transistors, schematic | met |
-| offset_trimmed | <= 6 mV, 30 samples | signoff counts 2 of 30 as giving no value (sample 7: no operating point in its trimmed pass at ck 1; sample 23: its settling pass ran again after a collapsed step, 2.15 mV from the rerun); samples 19 and 28 at 20.8 and 12.0 mV (the error slicer's trim railed); the other 26 at 0.66 to 2.49 mV | tt | transistors, schematic | **pending** |
-| offset_pretrim | reported | 18.1 to 166.4 mV at the pads (29 samples) | tt | transistors, schematic | stretch |
-| training_time | <= 20 us | 7.57 us (worst, tt); ss_hot 6.50, ss_cold 7.55, ff_cold 7.49 | every corner | model | met |
-| margin_1e12 | >= 0.2 UI | 0.375 UI (ff_cold); tt 0.516, ss_hot 0.539, ss_cold 0.602; assumed noise 1.40 to 1.60 mV rms at the summer input (the corner's .noise run, the slicers' input stages as the summers' load) and 1.82 to 1.86 mV rms at the slicer, the slicers' own noise not counted (not characterised yet), jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| offset_trimmed | <= 6 mV, 30 samples | 3.86 mV (worst, sample 29); 1.04 to 3.86 mV over 30 of 30 samples (sample 7: 2.55 mV after one retry of its trimmed pass) | tt | transistors, schematic | met |
+| offset_pretrim | reported | 19.3 to 166.9 mV at the pads (30 samples) | tt | transistors, schematic | stretch |
+| training_time | <= 20 us | 8.29 us (worst, ss_hot); tt 7.69, ss_cold 7.45, ff_cold 6.46 | every corner | model | met |
+| margin_1e12 | >= 0.2 UI | 0.367 UI (ff_cold); tt 0.539, ss_hot 0.609, ss_cold 0.594; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
 | logic_bench | 0 failed checks | 0 of 53 | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
 | flow_* | 0 / >= 0 ns | not measured: no flow yet | tt | flow | pending |
 
 The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error,
-lvl) and the model's sampling phase: tt 1/7, 0/7, 63, 33, 31/31/32, 55; ss_hot 0/7, 0/7, 63, 19, 31/31/33,
-50; ss_cold 1/7, 0/7, 63, 8, 31/30/34, 58; ff_cold 0/7, 0/7, 63, 59, 30/31/31, 62; the sampling phase 337.9
-to 348.4 ps into the model's pulse (ck5i's source delay 17.5 to 28.0 ps in the lane, the even instants within
-0.1 to 3.3 ps of it); the aggressor's worst edge offset 87.5 (tt, ss_cold), 6.25 (ss_hot) and 56.25 ps
-(ff_cold). The os code 63 at every corner is one code under the DAC's mid code (64).
+lvl): tt 0/7, 2/7, 63, 24, 31/31/33, 55; ss_hot 2/7, 3/7, 63, 0, 32/32/33, 49; ss_cold 1/7, 0/7, 62, 7,
+32/32/33, 59; ff_cold 0/7, 0/7, 63, 53, 30/31/31, 63 (the level at its end code at ff_cold: the data level
+there lies at the top of the level DAC's range). The model's sampling phase 339.8 to 345.7 ps into its pulse
+(the chain's excess delay 2.4 to 3.4 ps included); the aggressor's worst edge offset 81.3 (tt), 96.9 (ss_hot),
+1.6 (ss_cold) and 51.6 ps (ff_cold).
 
-Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all three caught. rx_term's
-termination sized for 100 ohm a leg: return_loss -6.72 dB at ss_hot; the SS-LMS sign slip in rx_sslms:
-logic_bench 16 of 53 checks failed; the even trim DAC's outputs crossed in the dfe: the training ends in its
-fail status at all four corners, so no train_us is printed (training_time has no value).
+Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all three caught (656 s for the
+three). rx_term's termination sized for 100 ohm a leg; the SS-LMS sign slip in rx_sslms; the even trim DAC's
+outputs crossed in the dfe (the training ends in its fail status at all four corners, so no train_us).
 
 ### What the run cost
 
-The whole `.ci/run` took 55.1 minutes of wall time and 352 CPU minutes (20,999 s user, 98 s system, from
-`/usr/bin/time` around it; 349 of them in the sign-off run, bash's `times` in the test command), 53.8 minutes
-of it in `signoff run`. A machine of 2 cores would need about three hours for the same CPU. By bench (wall
-from signoff's files, `scripts/bench_times.py`; CPU from the benches' own lines where they print it; at that
-commit only the lane and the model bench printed theirs):
+The whole `.ci/run` at 910272e took 52.8 minutes of wall time and 341 CPU minutes (20,403 s user, 98 s
+system, from `/usr/bin/time` around it; 340 of them in the sign-off run, bash's `times` in the test command),
+51.4 minutes of it in `signoff run`. A machine of 2 cores would need about three hours for the same CPU. The
+run before it, at 2ec66e9 (the lane's shorter start, withdrawn since), took 54.1 minutes and 292 CPU minutes.
+By bench (wall from signoff's files, `scripts/bench_times.py`; CPU from the benches' own lines):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
 | channel | 4 corners | 1 to 2 | | ngspice AC |
-| frontend | 4 corners | 0 to 2 | | |
-| ctle | 4 corners | 13 to 14; ss_hot 126 | | |
-| logic | 1 | 82 | | Verilator and Icarus |
-| model | 4 corners | tt 376, ss_hot 739, ss_cold 413, ff_cold 388 | characterisation 312 / 851 / 390 / 371; at 9b2d03f the whole bench 2173 over the four | characterisation, training, statistical eye |
-| lane | 4 corners | tt 2336, ss_hot 2529, ss_cold 2578, ff_cold 2625 | 2846 / 3260 / 3361 / 3493 (its model bench included); at 9b2d03f 3128 / 3449 / 3629 / 3807 | 3.65 to 4.48 CPU s a bit simulated, 780 bits a corner |
-| offset | 30 samples | 165 to 303 (6185 summed) | at 9b2d03f 137 a sample on average, 157 at most (29 samples; sample 7 stops before its line) | nine ngspice runs a sample |
-| faults | 3 | 598 for the three | | the trim fault's model bench at four corners |
+| frontend | 4 corners | 0 to 1 | | |
+| ctle | 4 corners | 9 to 11; ss_hot 100 | | |
+| logic | 1 | 68 | | Verilator and Icarus |
+| model | 4 corners | tt 411, ss_hot 792, ss_cold 442, ff_cold 489 | 395 / 933 / 452 / 506 (characterisation 365 / 905 / 418 / 476) | characterisation, training, statistical eye |
+| lane | 4 corners | tt 2136, ss_hot 2285 (stopped), ss_cold 2347, ff_cold 2426 | 2669 / - / 3176 / 3285 (its model bench included) | 3.42 to 4.21 CPU s a bit simulated, 780 bits a corner |
+| offset | 30 samples | 118 to 299 (5653 summed) | 3831 summed, 128 a sample on average | nine ngspice runs a sample (ten with the retry) |
+| faults | 3 | 656 for the three | | the trim fault's model bench at four corners |
 
-Not met of the cost aimed at: the lane's 2.5 CPU s a bit (3.65 to 4.48 with every core busy; 2.9 alone at
-tt: no step limit over 3 ps holds, docs/failures.md), the characterisation's 6 CPU minutes at ss_hot (851 s;
-312 to 390 s at the other corners), the offset bench's 60 CPU s a sample (about 126 s alone, 165 to 303 s of
-wall with every core busy), and the 240 CPU minutes aimed at for the whole run (352).
+Not met of the cost aimed at: the lane's 2.5 CPU s a bit (3.42 to 4.21 with every core busy; a bias kick,
+a shorter start and a 4 ps step gave 2.71 at tt but failed at ff_cold and ss_cold: docs/failures.md, three
+attempts), the characterisation's 6 CPU minutes at ss_hot (905 s; 365 to 476 s at the other corners), the
+offset bench's 60 CPU s a sample (128 on average), and the 240 CPU minutes aimed at for the whole run (341).
 
 Plots, each from the run above: the eyes at ff_cold, the corner of the least eye (`docs/plots/eyes_ff_cold.png`,
 `scripts/plot_eyes.py` on the lane's eyes.npz; transistors, schematic), the training trace at tt
 (`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the bathtub of the model's statistical eye
 at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`, `scripts/plot_bathtub.py`; an
 estimate of the model, with the noise and jitter it assumed in its title), and the channel's loss and
-crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`). The eye plot shows the summers'
-widest opening some 15 to 25 ps after the sampling instant the model chose: the model's phase lacks part of
-the transistors' delay (its CTLE fits take the magnitude only; docs/failures.md).
+crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`). The eye plot shows the even summer's
+widest opening some 18 ps and the odd's some 7 ps after their slicers' clock edges: the model's chain now
+carries the stages' excess delay against their fits (2.2 to 3.4 ps), and the rest of the offset is not
+explained yet (read at 9b2d03f: the centre of the even summer's open width 5.7 to 9.8 ps after the model's
+phase; docs/failures.md).
 
 ![channel](docs/plots/channel_loss.png)
 ![eyes at ff_cold](docs/plots/eyes_ff_cold.png)
@@ -123,7 +122,7 @@ the transistors' delay (its CTLE fits take the magnitude only; docs/failures.md)
 
 The main job, the transistor lane at the typical corner with its eye plot: the model bench first (the
 characterisation's short ngspice runs, two at a time, 6 to 12 minutes here), then two concurrent ngspice
-runs of 47 ns each (one core each; 20 to 40 minutes here, 39 minutes at tt in the run above with every core
+runs of 47 ns each (one core each; 20 to 40 minutes here, 36 minutes at tt in the run above with every core
 busy):
 
     make venv && make lane
@@ -177,39 +176,47 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
 - **The lane runs on the logic's codes and the model's sampling phase** at all four corners.
   `benches/lane.py` first runs the model bench at its corner (characterise the blocks, build the model and
   the logic's Verilator bench, train from idle exit, the statistical eye with the aggressor's worst edge
-  offset and the centre of the opening common to both paths as the sampling phase), then the transistor lane
-  on the codes found, its clocks at that phase (the clock path's 10.4 ps measured at tt), the aggressor at
-  the model's worst edge offset, then the AMI library's eyes on each segment's own pad waveform. Development
-  settings (LANE_*, `--fixed-codes`, `--model-dir`, `--extra-include`, and CHARAC_RUN_CMD, `--only` and
-  `--start` of the characterisation) are refused when SIGNOFF_DIR is set; `--dev-dir` runs them outside a
-  signed run. The lane's measurement (code pins, the error threshold, the summers, the worst AMI segment,
-  the plan from the model bench) is in `py/ilink/lanebench.py` with tests that catch each slip a mutation run
-  of the bench code left alive; the characterisation's arithmetic is in `py/ilink/charac.py` and
-  `py/ilink/modelbench.py`, likewise.
+  offset, swept at 64 offsets, and the centre of the opening common to both paths as the sampling phase),
+  then the transistor lane on the codes found, its clocks at that phase (the clock path's 10.4 ps measured
+  at tt), the aggressor at the model's worst edge offset, then the AMI library's eyes on each segment's own
+  pad waveform. The error check judges e[3:0] at the deserialiser's structure's alignment (e_k is bit
+  8k + e_pos) and searches none: a segment with too few clear decisions leaves the agreement unprinted (the
+  row then has no value) and the lane's other figures standing. Development settings (LANE_*,
+  `--fixed-codes`, `--model-dir`, `--extra-include`, and CHARAC_RUN_CMD, `--only` and `--start` of the
+  characterisation) are refused when SIGNOFF_DIR is set; `--dev-dir` runs them outside a signed run. The
+  lane's measurement is in `py/ilink/lanebench.py`, `lanemeas.py` and `lanefig.py` with tests; the
+  characterisation's arithmetic in `py/ilink/charac.py`, `chaindelay.py` and `modelbench.py`, likewise.
+- **The model's chain carries the stages' excess delay** against their magnitude fits (the group delay of
+  each stage's measured AC over its fit, 1 to 5 GHz: 2.2 to 3.2 ps at the trained codes), so the sampling
+  phase of the model, the AMI library and the lane is the one delayed chain's; **the slicers' own noise** is
+  measured (the error slicer's input stage at d, 0.99 to 1.52 mV rms at the summer) and counted.
 - **ss_hot has a model.** The noise deck holds no latch (the summers with their tap DACs, the feedback held at
   a stated decision through a slicer's output resistance, the slicers' input stages as the load), so its
-  operating point comes from gmin stepping at every corner; at tt its noise agrees with the whole-dfe deck's
-  to six digits. The slicer decks at ss_hot start from their settling pass's state. The other decks still
-  start from a settling pass's whole-circuit node set: a .nodeset on a latch's outputs alone lands ngspice
-  45 on the latch's balanced point (docs/failures.md).
+  operating point comes from gmin stepping at every corner. The slicer decks at ss_hot start from their
+  settling pass's state. The other decks still start from a settling pass's whole-circuit node set: a
+  .nodeset on a latch's outputs alone lands ngspice 45 on the latch's balanced point (docs/failures.md).
 - **The error slicer** has its own preamplifier through the slicer block's instance parameters (1.6 mA tail,
-  300 ohm a side, 120 ohm loads) for the level DAC's 0.70 mA and its trim: its threshold at every level
-  code is inside +-0.35 V and monotonic at four corners (the level DAC bench), every decision of the slicer
-  bench's +-0.35 V pattern right at the DAC extremes. The odd summer carries the same input stage as a dummy
-  (`epre_dummy`). The lane's agreement of e[3:0] with the even summer is the row error_slicer_agreement,
-  a figure and no longer a stop: 84.0 % at ss_cold and 87.5 % at ss_hot, under the 90 % asked; the
-  disagreements are decisions of 1 with the summer's sample 21 to 60 mV under the model's threshold, cause
-  not separated yet. The level's threshold per code is still interpolated from three measured codes in the
-  characterisation (a DC sweep of the chain with the latches holding finds no operating point).
+  300 ohm a side, 120 ohm loads) and its own trim DAC at 160 uA (trim_dac's ifs; 90 uA on the data
+  slicers). Its threshold at every level and trim code is measured by the characterisation (deck errthr:
+  one transient of the real DACs' code pins, each code held 20 ns, its settling and the mid code's return
+  checked; within 0.03 mV of single operating points), no longer interpolated from three codes. The level
+  DAC's reference carries 350 uA (was 87.5 uA), so its current settles about 1.6 ns after vb instead of
+  about 17 ns: the disagreements of the error slicer at the lane's start came from it (not the sampling
+  instant, not self-heating). The odd summer carries the same input stage as a dummy (`epre_dummy`).
 - **The tap's range** is about 50 mV (was 0.3 V): at full tap the summer's main pair stays under its
   base-collector limit at every corner, and the DFE loop bench now closes with the right sign at tap codes
   8, 32 and 63 at four corners (the other slicer's input at its sampling instant at least +5.35 mV, ss_cold
   code 8). The logic's LMS phase runs 128 words coarse and 384 in all to reach the finer step.
-- **Offset**: the loop runs as the logic's counters in three transients, each at one clock level (no run
-  changes the clock level). 29 of 30 samples give figures, but signoff counts two as giving no value and the
-  error slicer's trim rails in two (see the table): its trim range at the summer with the larger
-  preamplifier is short of its offset. Not met: the 60 CPU s a sample (the DC-only loop was tried: ngspice
-  45 reaches neither the code steps nor the static-clock operating points by DC continuation).
+- **Offset**: the loop runs as the logic's counters in three transients, each at one clock level; a trimmed
+  pass that finds no operating point runs once more from a node set 60 ns further on at the same codes (pass
+  5; the bench prints only the messages of the pass whose figures it uses, and fails when both tries fail).
+  30 of 30 samples give figures, all under the 6 mV (see the table). Not met: the 60 CPU s a sample (about
+  130 s; the DC-only loop was tried: ngspice 45 reaches neither the code steps nor the static-clock
+  operating points by DC continuation).
+- **The slicer's thermal memory** is measured in its bench: the tracking threshold moves 2.0 to 2.6 mV toward
+  a held bit after 3 ns and 6.8 to 9.2 mV after 20 ns (four corners); the clocked decision's shift, where the
+  hold pair dominated, fell from 7.0 to 8.7 / 17.4 to 20.9 mV to 5.2 / 14.0 to 15.7 mV (3 / 20 ns) with the hold
+  pair at Nx=4 (no current added; clock-to-q 0.2 to 2.3 ps longer). The rest stays (docs/notes/slicer.md).
 - **Other repairs**: cml2cmos's input tail a current source at every corner; the 1.25 GHz clock buffer benched
   with its real load (22 latches and a cml2cmos, vb from the bias block); the start-up bench prints the bit
   order, e_pos = 6 and the dividers' start phases from both starts (tt, ss_hot); the headers of ugbuf,
@@ -218,10 +225,14 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   prints no train_us. The recorded tt parameter set of the logic's bench comes from a committed run.
 - **Not repaired**: the clocked tails of the slicer and cml_latch at ss_cold (base-collector forward by 0.48
   to 0.62 V with the clocks static, over the conventions' 0.3 V: three stacked levels can't keep it at 2.375 V
-  and -40 C), the slicer's thermal memory (not measured again), the clock buffer's Vce while the bias starts
+  and -40 C), the rest of the slicer's thermal memory (above), the clock buffer's Vce while the bias starts
   (1.62 V at tt around 9 ns), the summer's main pair against the 0.3 V rule (0.34 to 0.39 V at tap code 0),
-  e_pos taken from the deserialiser's header (the start-up bench shows it; the characterisation does not run
-  it), the slicers' own noise (the model takes it; the characterisation does not measure it yet), the lane's
-  step limit (5, 6 and 8 ps stop at tt, cause not found).
+  the bias block's slow start (vb within 10 mV only 11 to 15 ns after the supplies; a start-up pair was tried
+  and withdrawn: it broke the level DAC bench's DC sweep at ss_hot), e_pos taken from the deserialiser's header
+  (the start-up bench shows it; the lane's error check now judges at that e_pos, so a wrong one would lower
+  the row; the characterisation does not run the start-up bench), the clock path's delay in the lane taken
+  at tt (CK_PATH_PS: the even instants land 1.8 ps late at ss_cold and 3.3 ps at ss_hot), the error slicer's
+  trim DAC in the level DAC's block bench still at 90 uA, and the lane's step limit (3 ps: a bias kick with 4 ps
+  held at tt but stopped both ff_cold segments, docs/failures.md).
 - Not built: the OpenROAD flow, the drawn first CTLE stage and its layout fault. Each open item is a row or
   key of `signoff/pending`, with its reason.
