@@ -327,28 +327,6 @@ def _half(codes, d0=0.0):
     return np.column_stack([k, d0 + 0.008 * k, np.zeros(k.size), 0.016 * k, k])
 
 
-def test_join_sweeps_known_answer_and_order():
-    dn, up = _half(np.arange(32, -1, -1)), _half(np.arange(32, 64))
-    a = charac.join_sweeps(dn, up, 32, 64)
-    assert a.shape == (64, 5) and np.array_equal(a[:, 0], np.arange(64))
-    assert a[:, 1] == pytest.approx(0.008 * np.arange(64))
-    # the down sweep given as the up one (codes the other way): caught
-    with pytest.raises(ValueError, match="down"):
-        charac.join_sweeps(up, dn, 32, 64)
-    # a missing point
-    with pytest.raises(ValueError):
-        charac.join_sweeps(dn[:-1], up, 32, 64)
-    # the two mid points from different operating points (1 mV apart)
-    dn2 = dn.copy()
-    dn2[0, 1] += 1e-3
-    with pytest.raises(ValueError, match="mid code"):
-        charac.join_sweeps(dn2, up, 32, 64)
-    bad = up.copy()
-    bad[3, 2] = np.nan
-    with pytest.raises(ValueError):
-        charac.join_sweeps(dn, bad, 32, 64)
-
-
 def _fake_runs(bench, monkeypatch, fail_with):
     """ng.run stood in for: the settling pass writes its end state, the deck proper fails with fail_with, the start
     with uic (name + "_ic") ends well. Returns the names run, in order."""

@@ -19,8 +19,7 @@
 - ``servo_thresholds(table, n, gain, limit)``: a slicer's threshold at every code from a DC sweep with a
   threshold servo (the summer's output less the servo's residual over the stage's gain; codes, the servo's
   limit and monotonicity checked); ``own_noise(f, out, at_in, h2)``: a stage's own input-referred rms noise,
-  its output noise less its input's noise carried through its gain; ``join_sweeps(down, up, mid, n)``: one
-  table over every code from two sweeps that start at the mid code.
+  its output noise less its input's noise carried through its gain.
 """
 
 import os
@@ -677,29 +676,6 @@ def own_noise(f, out, at_in, h2, tol=1e-3):
         raise ValueError("own noise: the input's noise through the gain exceeds the output's at %.4g Hz (%.4g against "
                          "%.4g V/sqrt(Hz))" % (f[k], np.sqrt(h2[k]) * at_in[k], out[k]))
     return integrate_noise(f, np.sqrt(np.clip(own2, 0, None)), h2)
-
-
-def join_sweeps(down, up, mid, n, tol=1e-4):
-    """One table over codes 0..n-1 from two DC sweeps that both start at the mid code: down (mid, mid - 1, .., 0) and
-    up (mid, mid + 1, .., n - 1), rows whose first and last columns are the code. The mid code's row is taken from up;
-    both sweeps' first points are the same operating point, so their columns must agree within tol (V) there. Raises
-    on a sweep with other codes or another order, or on mid rows that differ."""
-    down = np.asarray(down, dtype=float)
-    up = np.asarray(up, dtype=float)
-    if down.ndim != 2 or up.ndim != 2 or down.shape[1] != up.shape[1] or down.shape[1] < 2:
-        raise ValueError("join sweeps: tables of unequal width")
-    if not (np.all(np.isfinite(down)) and np.all(np.isfinite(up))):
-        raise ValueError("join sweeps: a value is not finite")
-    want_dn = np.arange(mid, -1, -1)
-    want_up = np.arange(mid, n)
-    for name, a, want in (("down", down, want_dn), ("up", up, want_up)):
-        if a.shape[0] != want.size or not (np.allclose(a[:, 0], want, atol=1e-6) and
-                                            np.allclose(a[:, -1], want, atol=1e-6)):
-            raise ValueError("join sweeps: the %s sweep's points are not the codes %d .. %d" % (name, want[0], want[-1]))
-    if np.max(np.abs(down[0, 1:-1] - up[0, 1:-1])) > tol:
-        raise ValueError("join sweeps: the two sweeps differ at the mid code %d by %.3g V" % (
-            mid, np.max(np.abs(down[0, 1:-1] - up[0, 1:-1]))))
-    return np.vstack([down[:0:-1], up])
 
 
 def hold_tables(t, a, holds, gain, mid, n, settle_lsb, back_tol, end=0.1, look=0.3):

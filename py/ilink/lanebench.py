@@ -169,16 +169,12 @@ def write_emf_pwl(path, t, v):
     order (about three more time points a corner, two corners a bit edge, two transmitters); the
     behavioural source's points are no breakpoints. Raises on unequal lengths, an empty set, a non-finite
     value or a time that does not increase strictly."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
-        raise ValueError("write_emf_pwl: t and v must be 1-D arrays of equal length")
+    try:
+        t, v = pwl.checked_points(t, v)
+    except ValueError as exc:
+        raise ValueError("write_emf_pwl: %s" % exc)
     if t.size < 2:
         raise ValueError("write_emf_pwl: fewer than two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("write_emf_pwl: non-finite point")
-    if t[0] < 0 or np.any(np.diff(t) <= 0):
-        raise ValueError("write_emf_pwl: times must start at >= 0 and increase strictly")
     with open(path, "w") as f:
         for k in range(t.size):
             f.write("+ %.15e, %.15e%s\n" % (t[k], v[k], "," if k < t.size - 1 else ")"))

@@ -83,12 +83,9 @@ def nrz_pwl(bits, ui, t_edge_10_90, v_low, v_high, t0=0.0):
     return np.array(t), np.array(v)
 
 
-def write_pwl(path, t, v):
-    """Write points as ``+ t v`` continuation lines for an inline pwl(...).
-
-    Raises on unequal lengths, an empty set, a non-finite value or a time
-    that does not increase strictly.
-    """
+def checked_points(t, v):
+    """t and v as float arrays, checked as a PWL's points: raises on unequal lengths, an empty set, a
+    non-finite value or a time that does not increase strictly (from >= 0)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
@@ -99,6 +96,16 @@ def write_pwl(path, t, v):
         raise ValueError("non-finite point")
     if t[0] < 0 or np.any(np.diff(t) <= 0):
         raise ValueError("times must start at >= 0 and increase strictly")
+    return t, v
+
+
+def write_pwl(path, t, v):
+    """Write points as ``+ t v`` continuation lines for an inline pwl(...).
+
+    Raises on unequal lengths, an empty set, a non-finite value or a time
+    that does not increase strictly.
+    """
+    t, v = checked_points(t, v)
     with open(path, "w") as f:
         for tk, vk in zip(t, v):
             f.write("+ %.15e %.15e\n" % (tk, vk))
