@@ -100,13 +100,24 @@ CODES_FROM_MODEL = True
 # start at the transmitter, modulo UI) by the delay of the ck5i source (lanebench.clock_delay_ps): the
 # source's rising crossing is CK_SRC_PS after its delay, the slicers' clock k5i crosses CK_PATH_PS after the
 # source's (the 25 ohm legs into the clock buffer, and the buffer), so the instants sit at delay + CK_SRC_PS +
-# CK_PATH_PS. CK_PATH_PS was measured at tt (schematic; the pins 0.4 ps after the source, k5i 10.0 ps after the
-# pins once the bias had settled, 9.8 to 11.8 ns; docs/failures.md); each run measures the path's delay from
-# the pins and where its even instants fell (ck_path_ps, lane_phase_ps, lane_phase_error_ps). CK_PHASE_PS is
-# the source's delay of a development run on the fixed codes (docs/sweeps.md).
+# CK_PATH_PS[corner]. CK_PATH_PS is the path's delay at each corner as the lane's own runs measured it from the
+# pins to k5i once the bias had settled (ck_path_ps in the lane's report: the clean-clone sign-off run at
+# 9b2d03f, schematic, both segments alike at each corner; the clock buffer is unchanged since, the slicers'
+# clock pairs too). Until then tt's 10.4 ps (an earlier tt run) stood for every corner: 1.3 ps short of the
+# path at ss_cold, 2.8 ps at ss_hot and 2.2 ps too long at ff_cold (docs/failures.md). Each run still measures
+# the path's delay and where its even instants fell (ck_path_ps, lane_phase_ps, lane_phase_error_ps).
+# CK_PHASE_PS is the source's delay of a development run on the fixed codes (docs/sweeps.md).
 CK_PHASE_PS = 20.0
 CK_SRC_PS = 10.0
-CK_PATH_PS = 10.4
+CK_PATH_PS = {"tt": 10.1, "ss_cold": 11.7, "ss_hot": 13.2, "ff_cold": 8.2}
+
+
+def ck_path_ps(corner):
+    """The clock path's delay (ps, pins to k5i) at the corner; a corner not in CK_PATH_PS raises ValueError."""
+    if corner not in CK_PATH_PS:
+        raise ValueError("lane: no clock path delay for corner %r (CK_PATH_PS has %s)"
+                         % (corner, ", ".join(sorted(CK_PATH_PS))))
+    return CK_PATH_PS[corner]
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
@@ -380,12 +391,12 @@ def run_model_bench(mdir, reuse=False):
     return fig, params, plan
 
 
-def clock_plan(plan, phase_ps=None):
+def clock_plan(plan, corner, phase_ps=None):
     """The ck5i source's delay (plan["ck_delay_ps"]) and the phase the even slicers are to sample at
-    (plan["sample_phase_ps"]): the model's phase through the clock's offset (CK_SRC_PS + CK_PATH_PS), or in a
-    development run the source's delay phase_ps as given (CK_PHASE_PS on the fixed codes) and the phase that
-    follows from it."""
-    offset = CK_SRC_PS + CK_PATH_PS
+    (plan["sample_phase_ps"]): the model's phase through the clock's offset at the corner (CK_SRC_PS +
+    CK_PATH_PS[corner]), or in a development run the source's delay phase_ps as given (CK_PHASE_PS on the
+    fixed codes) and the phase that follows from it."""
+    offset = CK_SRC_PS + ck_path_ps(corner)
     if phase_ps is None and np.isfinite(plan["sample_phase_ps"]):
         plan["ck_delay_ps"] = lanebench.clock_delay_ps(plan["sample_phase_ps"], offset, UI)
     else:
@@ -470,7 +481,11 @@ def main():
             print("model_%s = %s" % (k, mfig[k]))
     # the slicers' sampling instants at the model's sampling phase (the centre of its statistical eye's opening
     # common to both paths at these codes), as a recovered clock would put them
-    clock_plan(plan, phase_ps)
+    try:
+        clock_plan(plan, os.environ.get("SIGNOFF_CORNER"), phase_ps)
+    except ValueError as exc:
+        print(str(exc), file=sys.stderr)
+        return 1
     if tap is not None:
         plan["codes"]["tap"] = (6, tap)
     for bus in CODE_ORDER:

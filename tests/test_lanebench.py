@@ -402,12 +402,21 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][20] - p["sum_k"] * 0.003)
     assert abs(p["trim_v"][20]) > 1e-3                 # the trim's sign shows
     assert plan["agg_delay_s"] == pytest.approx(6.25e-12) and plan["codes"]["lvl"] == (6, 53)
-    lane.clock_plan(plan)
-    assert plan["ck_delay_ps"] == pytest.approx((1234.5 - lane.CK_SRC_PS - lane.CK_PATH_PS) % 100.0)
+    hot = lane.clock_plan(dict(plan), "ss_hot")
+    lane.clock_plan(plan, "ff_cold")
+    assert plan["ck_delay_ps"] == pytest.approx((1234.5 - lane.CK_SRC_PS - lane.CK_PATH_PS["ff_cold"]) % 100.0)
     assert plan["sample_phase_ps"] == pytest.approx(1234.5)
-    dev = lane.clock_plan(dict(plan), 25.0)
+    # each corner's own path: the slower path (ss_hot) starts its source earlier by the difference
+    assert hot["ck_delay_ps"] - plan["ck_delay_ps"] == pytest.approx(
+        lane.CK_PATH_PS["ff_cold"] - lane.CK_PATH_PS["ss_hot"])
+    assert lane.CK_PATH_PS["ss_hot"] > lane.CK_PATH_PS["ff_cold"]
+    dev = lane.clock_plan(dict(plan), "tt", 25.0)
     assert dev["ck_delay_ps"] == 25.0
-    assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + lane.CK_PATH_PS) % 100.0)
+    assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + lane.CK_PATH_PS["tt"]) % 100.0)
+    with pytest.raises(ValueError, match="nokit_corner"):
+        lane.clock_plan(dict(plan), "nokit_corner")
+    with pytest.raises(ValueError):
+        lane.clock_plan(dict(plan), None)
     (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in dict(fig, train_done="0").items()))
     assert lane.run_model_bench(str(mdir), reuse=True) is None
 

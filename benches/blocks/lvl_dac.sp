@@ -2,7 +2,7 @@ lvl_dac bench: transfer over every code into a real error slicer, major-carry an
 * vb from the real bias block (100 uA reference from vcc by an ideal current source), shared by
 *   the DAC's reference and the slicer's tails.
 * Load: the real slicer with the error instance parameters of parents/dfe.sp (its next stage, the
-*   error slicer) with its real trim_dac (x2) at the mid code (0 and 63 in the first sweeps) on the same nodes (both DACs' currents through the master's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
+*   error slicer) with its real trim_dac (x2, ifs=160u as parents/dfe.sp gives the error slicer) at the mid code (0 and 63 in the first sweeps) on the same nodes (both DACs' currents through the master's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
 *   through 25 ohm: the master follows d, the hold pair's tail goes to its dump), data inputs
 *   at vcc - 0.25 V (the summer's common mode, vin split evenly on the two legs by bench
 *   sources) through 300 ohm per leg, 10 fF of wire on each
@@ -102,7 +102,7 @@ rt2 st2 td2 1k
 rt3 st3 td3 1k
 rt4 st4 td4 1k
 rt5 st5 td5 1k
-x2 td0 td1 td2 td3 td4 td5 it2_p it2_n vb vddl vcc 0 trim_dac
+x2 td0 td1 td2 td3 td4 td5 it2_p it2_n vb vddl vcc 0 trim_dac ifs=160u
 vtp sit_p it2_p 0
 vtn sit_n it2_n 0
 vmp sit_p it_p 0
