@@ -2,18 +2,19 @@
 #   make lane    the main job: the transistor lane at tt through signoff, then the eye plot
 #   make test    the test command: signoff run (whole), the pending list, the project's tests
 #   make venv    the Python environment the scripts use (.venv, from requirements.txt)
-#   make all     venv, the C++ model (model/build), the AMI library (ami/build), the logic's bench (tb/obj)
+#   make all     venv, the C++ model (model/build), the AMI library (ami/build), the logic's bench (tb/obj),
+#                the drawn ctle1 (make layout: build/layout/ctle1.gds)
 # Longer sweeps are their own targets; their results are recorded in docs/.
 PY      ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/ilinkctlerx.toml
 J       ?= $(shell nproc)
 
-.PHONY: all venv model ami tb lane test signoff pytest channel blocks datasheet clean
+.PHONY: all venv model ami tb layout lane test signoff pytest channel blocks datasheet clean
 
 # Build everything from source: the Python environment, the C++ model and its tools, the AMI library,
 # the logic's Verilator training bench (the benches build their own copies again in their run folders).
-all: venv model ami tb
+all: venv model ami tb layout
 
 model:
 	$(MAKE) -C model
@@ -30,16 +31,22 @@ venv: .venv/.installed
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
+# The drawn first CTLE stage: layout/ctle1.py places the kit's PCells and writes build/layout/ctle1.gds,
+# which signoff/ctle1.toml judges (KLayout's Python: $(PYTHON_EXE), else python3 with the klayout module).
+layout:
+	@[ -n "$(PYTHON_EXE)" ] || echo "layout: PYTHON_EXE is unset; trying python3, which needs the klayout module"
+	$(or $(PYTHON_EXE),python3) layout/ctle1.py
+
 # The main job: the whole transistor lane at the typical corner, then its eye plot.
 lane: venv
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 	$(PY) scripts/plot_eyes.py build/signoff/ilinkctlerx.sim.lane/spec/lane/tt build/eyes_tt.png
 
 # The test command that CI calls.
-test: venv
+test: venv layout
 	bash scripts/test.sh
 
-signoff: venv
+signoff: venv layout
 	$(SIGNOFF) run -j $(J) $(CONFIG)
 
 pytest: venv

@@ -58,7 +58,10 @@
 *     at rs = 7 the zero moves from above 10 GHz (cs = 0) to about 1.6 GHz (cs = 7).
 *   Capacitor switches sg13_lv_nmos 8/16/32 um: Ron*C corner above 40 GHz.
 *   MOS ad/as/pd/ps: layout estimates for fingers of W/ng (not a design formula).
-* Wire loads (estimates): 10 fF on each output (to ctle2), 4 fF on each emitter node.
+* Wire loads: from the extracted layout (layout/ctle1.py, build/layout/ctle1.gds; signoff's pex netlist
+*   is what the configurations that list the drawn ctle1 simulate). The estimates that stood here before the
+*   drawing, kept for the comparison (scripts/ctle1_caps.py prints both): 10 fF on each output (to ctle2),
+*   4 fF on each emitter node (ideal capacitors cw_outp, cw_outn, cw_ep, cw_en to vss).
 .subckt ctle1 in_p in_n out_p out_n rs0 rs1 rs2 cs0 cs1 cs2 vb vcc vddl vss
 * RL = 100 ohm, w = 6 um: l = (100 - 11.7)/43.24 um
 .param l_rl = 2.040u
@@ -117,9 +120,4 @@ xmc2 ca2 cs2 cc2 vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.680p as=6.680p pd=39.3
 xcb2n en cc2 cap_cmim w={s_cb2} l={s_cb2}
 xrh2a ca2 vss vss rhigh w=0.5u l={l_rh}
 xrh2c cc2 vss vss rhigh w=0.5u l={l_rh}
-* estimated wire loads
-cw_outp out_p vss 10f
-cw_outn out_n vss 10f
-cw_ep ep vss 4f
-cw_en en vss 4f
 .ends ctle1
