@@ -221,3 +221,21 @@ Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-
   after 15.0, 16.4, 17.2 and 13.7 ns (24.4, 27.0, 26.3, 20.4 before). At ss_hot the current is 41 % of its value at
   12 ns and 86 % at 14 ns: the lane's eye window (from 13 ns) still opens before the level has settled; vb's start is
   what is left.
+
+## The bench's error trim at 160 uA (as parents/dfe.sp gives the error slicer)
+The bench's trim_dac (x2) now has `ifs=160u`, the error slicer's own trim current; until then it ran at
+the data slicers' 90 uA, so the trim codes 0 and 63 of the sweeps were narrower than the lane's.
+Run: `signoff sim benches/blocks.toml blk_lvl_dac --corner ss_hot` on an export of 9a17efc, one core, 692 s
+of CPU, schematic; the whole bench ran through (exit 0):
+
+| figure (ss_hot) | value |
+|---|---|
+| threshold, code 0 / 63 at trim 32, mV | -286.3 / +276.7 |
+| threshold, code 0 at trim 0 (the lowest) / code 63 at trim 63 (the highest), mV | -343.2 / +331.8 |
+| step per code, smallest / largest over the three sweeps, mV | 7.06 / 9.54 |
+| monotonic, all three sweeps; servo residual | 1; 0.31 to 0.39 mV |
+| preamplifier pair Vbc max / tail Vce min, V | 0.172 / 0.890 |
+| steps: glitch max / settling max | 1.16 LSB / 1.90 ns |
+
+So at ss_hot the threshold stays inside the summer's +-0.35 V at every level code with the trim at either end.
+The other corners were not rerun with the 160 uA trim.
