@@ -11,31 +11,39 @@ Why it is drawn so:
 - One vertical axis of symmetry (x = 0). The p half (in_p's device xq1, whose collector is out_n, its
   tail xqt1 and RE, the emitter node ep) is on the left, the n half is its mirror image on the right:
   both halves see the same wiring, so the pair's offset and the two emitters' loads match.
-- The pads are below the block, ctle2 above it: in_p and in_n enter at the bottom edge on Metal4 (high
-  above the substrate, over the tails) straight up to the bases; out_n and out_p leave at the top edge on
-  Metal3 from the collector/RL joints, crossing the vcc rail.
+- The emitter nodes' capacitance sets the least boost (the zero at cs = 0), and a wire's fringe to the
+  substrate (30 to 40 aF per um of edge in the extraction, nearly the same on every metal) makes its
+  length what counts. So ep is one short Metal2 bus, 7 um from the axis, that carries no bias current: the
+  pair sits right on top of its tail, its emitter's Metal2 strap (the 2.5 mA) lands on the tail's
+  collector bar, and the bus leaves from there. Along the bus, one row a branch: each switched capacitor
+  branch (2C, sg13_lv_nmos, 2C) with its MIM just outside the bus, the top plate (TopMetal1, the
+  emitter side, as in the schematic) a 4 um stub from it and the bottom plate (Metal5, with its
+  capacitance to the substrate) reaching over the bus to its switch on the axis; rs0 across the axis
+  between the two buses; and the three resistor branch halves (R/2) with their outer heads on the buses.
+  The hv pmos switches lie on the axis below, at the branches' differential virtual ground, reached by
+  Metal3 wires from the halves' inner heads: the long wires of the arrays are all on the switch side,
+  where a branch's two halves meet, mirror images of each other but for the pmos's own height (ra lands
+  on its top comb, rb on its bottom comb).
+- The pads are below the block, ctle2 above it: in_p and in_n enter at the bottom edge on Metal4, outside
+  the arrays (no input wire runs under a MIM's bottom plate), up to the bases; out_n and out_p leave at
+  the top edge on Metal3 from the collector/RL joints, crossing the vcc rail.
 - vcc runs along the top, vss along the bottom, each 4 um wide in Metal1 and Metal2 strapped together:
   the stage draws about 5.2 mA, 2.6 mA each side, well under the width's current at the density assumed
-  here (about 1 mA per um of Metal1 or Metal2; the kit's documents were not read for it).
-- Between the emitters lie the arrays, one row a branch: rs0 alone, then each switched resistor branch
-  (R/2, sg13_hv_pmos, R/2) and each switched capacitor branch (2C, sg13_lv_nmos, 2C). Each row runs from
-  the ep bus (Metal2, left) to the en bus (right) with its switch on the axis, the branch's differential
-  virtual ground: its two halves are the same length. The emitter-side element (the resistor half, the
-  MIM's top plate) sits next to its bus and the long wire of the row is on the switch side, which carries
-  no emitter signal at the branch's centre: the emitter nodes' capacitance, which sets the least boost
-  (the zero at cs = 0), stays small. Each MIM's top plate (TopMetal1) is on the emitter and its bottom
-  plate (Metal5, with its capacitance to the substrate) on the switch node, as in the schematic.
-- Substrate ties (ptap1) beside every device, on the vss net: along the outer vss straps beside the
-  npn13G2s and the RL/RE resistors, under each nmos switch, and between the hv pmos rows on the axis,
-  where a Metal2 vss spine down the axis collects them into the vss rail. Each hv pmos has an ntap1 in
-  its own n-well, tied to its terminal ra (the schematic's body), within the latch-up distance.
+  here (about 1 mA per um of Metal1 or Metal2; the kit's documents were not read for it). RE lies beside
+  its tail, and a 2 um Metal1/Metal2 strap on each outer side takes its 2.5 mA down to the vss rail.
+- Substrate ties (ptap1) beside every device, on the vss net: beside the npn13G2s and RL on the outer
+  straps, under each nmos switch, and between the hv pmos switches on the axis, where a Metal2 vss spine
+  down the axis joins them to the vss rail. Each hv pmos has an ntap1 in its own n-well, tied to its
+  terminal ra (the schematic's body), within the latch-up distance.
 - Every port is labelled on metal in the top cell: in_p/in_n on Metal4 at the bottom edge, out_p/out_n on
   Metal3 at the top edge, vcc/vss on the rails, vb on the Metal3 line that joins the tails' bases, the six
   codes on their switches' gate bars (Metal1), and vddl, which the stage does not draw from, on a Metal1
-  stub of its own at the top edge.
+  stub of its own on the axis above the arrays (an unconnected port: it matches the schematic's).
 - Sizes the kit's 5 nm grid can't hold (the schematic's rppd lengths 2.276, 4.436, 2.083, 0.907 um) are
   drawn at the nearest grid value (2.275, 4.435, 2.085, 0.905 um: at most 0.25% of a length); LVS
   compares within 1%.
+- No PCell here draws a broken device (all fingers are 4 or 5 um, every rppd has b = 0): the kit's
+  PCells are used throughout, and none of sg13g2_pr.gds's fixed cells was needed.
 """
 import os
 import sys
@@ -119,54 +127,22 @@ PMOS_W, PMOS_NG = [20, 40, 80], [4, 8, 16]
 NMOS_W, NMOS_NG = [8, 16, 32], [2, 4, 8]
 S_CB = [7.30, 10.33, 14.61]
 
-XC = -29.0          # centre of the left column (RL, xq1, xqt1, RE)
-XE = -23.5          # the ep bus (Metal2); en at +23.5
-XSTRAP = -36.5      # outer vss strap (Metal1), centre
-XIN = XC - 4.6      # in_p's Metal4 riser
-BUS_W = 0.8
-
-
-# ---- vss rail, tails and emitter resistors ----
-rect("M1", XSTRAP - 1.0, 0, -XSTRAP + 1.0, 4.0)
-rect("M2", XSTRAP - 1.0, 0, -XSTRAP + 1.0, 4.0)
-for i in range(16):
-    stack(XSTRAP + 0.5 + i * 2.3, 2.0, "M1", "M2", 2, 6, mirror=True)
-label("M1", "vss", 0, 2.0)
-re_cell, re_t = device("rppd", {"w": "6u", "l": L_RE}, XC - 3.0, 4.6, mirror=True)
-re_lo, re_hi = boxes(re_cell, re_t[0], "M1")[0], boxes(re_cell, re_t[0], "M1")[-1]
-rect("M1", re_lo.left, 3.5, re_lo.right, re_lo.top, mirror=True)          # RE's lower head into the rail
-yn = 10.2
-qt_cell, qt_t = device("npn13G2", {"Nx": 2}, XC - 0.925, yn, mirror=True)
-qt_m1 = boxes(qt_cell, qt_t[0], "M1")      # base bar, emitter strips, collector bar (bottom to top)
-qt_base, qt_coll = qt_m1[0], qt_m1[-1]
-qt_em = boxes(qt_cell, qt_t[0], "M2")[0]
-# the tail's emitter (Metal2) straight down to RE's upper head
-rect("M2", qt_em.left, re_hi.center().y - 0.25, qt_em.right, qt_em.bottom + 0.3, mirror=True)
-rect("M1", re_hi.left, re_hi.bottom - 0.05, re_hi.right, re_hi.top + 0.05, mirror=True)
-stack(qt_em.center().x, re_hi.center().y, "M1", "M2", 6, 1, mirror=True)
-# the tail's base bar inward to vb's Metal3 line, which crosses the block
-rect("M1", qt_base.left, qt_base.bottom, XE + 0.3, qt_base.top, mirror=True)
-stack(XE, qt_base.center().y, "M1", "M3", 2, 1, mirror=True)
-rect("M3", XE - 0.4, qt_base.center().y - 0.3, -XE + 0.4, qt_base.center().y + 0.3)
-label("M3", "vb", 0, qt_base.center().y)
-# the tail's collector bar inward to the emitter bus
-rect("M1", qt_coll.left, qt_coll.bottom, XE + BUS_W / 2, qt_coll.top, mirror=True)
-stack(XE, qt_coll.center().y, "M1", "M2", 1, 1, mirror=True)
-y_bus_lo = qt_coll.bottom
-
-# ---- the arrays between the emitter buses, bottom to top ----
-spine_taps = []     # (y) of vss ties on the axis, joined by the Metal2 spine
+XB = -7.0           # the ep bus (Metal2, carries no bias current); en's at +7.0
+BUS_W = 0.5
+XT = -12.5          # centre of the tail (Nx=2) and of the pair above it
+XRISE = -27.5       # in_p's Metal4 riser from the bottom edge
+XSTRAP = -30.0      # outer vss strap (Metal1 and Metal2, 2 um)
+XW = 31.0           # the rails' half length
+PTAP = {"w": "0.78u", "l": "0.78u"}
 
 
 def mos_wiring(cell, t, h, gate_label):
-    """Combs of a switch at the axis: even S/D strips to a top comb, odd ones to a bottom comb, and the
-    gate fingers joined by a poly bar below with its contacts and Metal1; returns (top comb y, bottom comb y,
-    the top comb's left end, the bottom comb's right end)."""
-    strips = [b for b in boxes(cell, t, "M1")]
-    fingers = [b for b in boxes(cell, t, "GatPoly")]
+    """Combs of a switch on the axis: even S/D strips to a top comb, odd ones to a bottom comb, and the
+    gate fingers joined by a poly bar below, with its contacts and Metal1 (labelled with the gate's port);
+    returns (top comb y, bottom comb y, the top comb's left end, the bottom comb's right end)."""
+    strips = sorted(boxes(cell, t, "M1"), key=lambda b: b.left)
+    fingers = sorted(boxes(cell, t, "GatPoly"), key=lambda b: b.left)
     y0 = strips[0].bottom
-    strips.sort(key=lambda b: b.left)
-    fingers.sort(key=lambda b: b.left)
     yt, yb = y0 + h + 0.6, y0 - 0.6
     for k, s in enumerate(strips):
         if k % 2 == 0:
@@ -174,7 +150,7 @@ def mos_wiring(cell, t, h, gate_label):
         else:
             rect("M1", s.left, yb - 0.15, s.right, s.bottom + 0.1)
     rect("M1", strips[0].left, yt - 0.15, strips[-1].right, yt + 0.15)
-    rect("M1", strips[1].left, yb - 0.15, strips[-2].right if len(strips) > 3 else strips[1].right, yb + 0.15)
+    rect("M1", strips[1].left, yb - 0.15, strips[-2].right, yb + 0.15)
     for f in fingers:
         rect("GatPoly", f.left, y0 - 1.2, f.right, f.bottom + 0.05)
     yg = y0 - 1.4
@@ -188,142 +164,195 @@ def mos_wiring(cell, t, h, gate_label):
     return yt, yb, strips[0].left, strips[-2].right
 
 
-y = y_bus_lo + 2.0
-rows = []
-for k in (2, 1, 0):                        # capacitor branches, largest at the bottom
+spine_taps = []     # heights of the vss ties on the axis, which the Metal2 spine joins to the vss rail
+
+# ---- vss rail ----
+rect("M1", -XW, 0, XW, 4.0)
+rect("M2", -XW, 0, XW, 4.0)
+for i in range(13):
+    stack(-XW + 1.0 + i * 2.4, 2.0, "M1", "M2", 2, 6, mirror=True)
+label("M1", "vss", 0, 2.0)
+
+# ---- the resistor branches' hv pmos switches, on the axis at the bottom (R2, R1, R0 upward) ----
+# Their switch-side nodes carry no emitter signal at the branch's centre: their long wires are here.
+y = 5.6
+device("ptap1", PTAP, -0.39, y - 0.39)
+spine_taps.append(y)
+y += 1.4
+landing = {}
+for k in (2, 1, 0):
+    ng = PMOS_NG[k]
+    wa = 0.78 * ng + 0.3
+    y_mos = y + 2.0                        # Activ's bottom (Activ 5 um tall); the n-well starts at y
+    p_cell, p_t = device("pmosHV", {"w": f"{PMOS_W[k]}u", "l": "0.4u", "ng": str(ng)}, -wa / 2, y_mos)
+    yt, yb, xl, xr = mos_wiring(p_cell, p_t[0], 5.0, f"rs{k}")
+    # its n-well tie (ntap1) above the top comb, on ra; n-well and thick oxide 0.62 um round it (NW.e1)
+    device("ntap1", {"w": "1u", "l": "1u"}, -0.5, yt + 0.6)
+    rect("M1", -0.42, yt, 0.42, yt + 1.0)
+    rect("NWell", -wa / 2 - 0.62, y, wa / 2 + 0.62, yt + 2.3)
+    rect("TGO", -wa / 2 - 0.62, y, wa / 2 + 0.62, yt + 2.3)
+    # ra (top comb) out to the left landing, rb (bottom comb) out to the right one, 8 + k um off the axis
+    xland = 8.0 + k
+    rect("M1", -xland - 0.25, yt - 0.15, xl + 0.16, yt + 0.15)
+    rect("M1", xr - 0.16, yb - 0.15, xland + 0.25, yb + 0.15)
+    stack(-xland, yt, "M1", "M3")
+    stack(xland, yb, "M1", "M3")
+    landing[k] = (yt, yb)
+    y_ptap = yt + 2.3 + 1.4
+    device("ptap1", PTAP, -0.39, y_ptap - 0.39)
+    spine_taps.append(y_ptap)
+    y = y_ptap + 1.4
+
+# ---- the branch halves next to the emitter buses (rows R0, R1, R2 upward), their switch-side wires down ----
+y += 1.2
+y_bus_lo = y - 1.0
+for k in (0, 1, 2):
+    lb = float(L_RB[k][:-1])
+    xland = 8.0 + k
+    for side in (-1, 1):
+        xs = XB + lb + 0.28 if side < 0 else -XB - 0.28
+        r_cell, r_t = device("rppd", {"w": "2u", "l": L_RB[k]}, xs, y - 1.0, rot=90)
+        hb = sorted(boxes(r_cell, r_t[0], "M1"), key=lambda b: b.left)
+        outer, inner = (hb[0], hb[-1]) if side < 0 else (hb[-1], hb[0])
+        stack(side * -XB, y, "M1", "M2", 1, 3)                       # the outer head on its bus
+        stack(inner.center().x, y, "M1", "M3", 1, 3)                 # the inner head down to its switch
+        if side < 0:
+            rect("M3", -xland - 0.25, y - 0.25, inner.center().x, y + 0.25)
+            rect("M3", -xland - 0.25, landing[k][0], -xland + 0.25, y + 0.25)
+        else:
+            rect("M3", inner.center().x, y - 0.25, xland + 0.25, y + 0.25)
+            rect("M3", xland - 0.25, landing[k][1], xland + 0.25, y + 0.25)
+    y += 3.0
+
+# ---- rs0 across the axis, its short wires to both buses ----
+y += 0.3
+rs_len = float(L_RS0[:-1])
+rs_cell, rs_t = device("rppd", {"w": "2u", "l": L_RS0}, rs_len / 2, y - 1.0, rot=90)
+heads = sorted(boxes(rs_cell, rs_t[0], "M1"), key=lambda b: b.left)
+rect("M1", XB - 0.25, y - 0.25, heads[0].right, y + 0.25)
+rect("M1", heads[-1].left, y - 0.25, -XB + 0.25, y + 0.25)
+stack(XB, y, "M1", "M2", 1, 1, mirror=True)
+y += 1.2 + 1.5
+
+# ---- the capacitor branches (C0, C1, C2 upward): nmos switch and rhigh holders on the axis, the MIMs
+# outside the buses with their top plates (the emitter side) a TopMetal1 stub from the bus ----
+for k in (0, 1, 2):
     s = S_CB[k]
     ng = NMOS_NG[k]
     wa = 0.51 * ng + 0.3
-    plate = s + 1.2
-    height = max(plate, 9.3)
-    yc = y + height / 2                    # row centre
+    height = max(s + 1.2, 9.3)
+    yc = y + height / 2
     y_mos = yc - 0.3                       # the nmos Activ's bottom (Activ 4 um tall)
     n_cell, n_t = device("nmos", {"w": f"{NMOS_W[k]}u", "l": "0.13u", "ng": str(ng)}, -wa / 2, y_mos)
     yt, yb, xl, xr = mos_wiring(n_cell, n_t[0], 4.0, f"cs{k}")
-    x_stack = wa / 2 + 1.0
-    x_rh = wa / 2 + 2.1
+    x_stack, x_rh = wa / 2 + 1.0, wa / 2 + 2.1
     # rhigh holders: upper heads at the top comb's height, lower heads on the row's vss strip
-    rh_cell, rh_t = device("rhigh", {"w": "0.5u", "l": "8u"}, -x_rh - 0.5, yt - 8.28)
+    device("rhigh", {"w": "0.5u", "l": "8u"}, -x_rh - 0.5, yt - 8.28)
     device("rhigh", {"w": "0.5u", "l": "8u"}, x_rh, yt - 8.28)
-    y_vss = yt - 8.28 - 0.28
+    y_vss = yt - 8.56
     rect("M1", -x_rh - 0.5, y_vss - 0.25, x_rh + 0.5, y_vss + 0.25)
-    rect("M1", -x_rh - 0.5, y_vss - 0.25, -x_rh, y_vss + 0.2)
-    # left: ca (top comb) to the stack, the rhigh and the left cap's bottom plate
+    # ca (top comb) to the left rhigh and its stack up to Metal5; cc (bottom comb) to the right ones
     rect("M1", -x_rh - 0.48, yt - 0.15, xl + 0.16, yt + 0.15)
     stack(-x_stack, yt, "M1", "M5")
-    # right: cc (bottom comb) to its stack, up to the right rhigh's upper head
     rect("M1", xr - 0.16, yb - 0.15, x_stack + 0.25, yb + 0.15)
     stack(x_stack, yb, "M1", "M5")
     rect("M1", x_stack - 0.25, yb - 0.15, x_stack + 0.25, yt + 0.15)
     rect("M1", x_stack - 0.25, yt - 0.15, x_rh + 0.48, yt + 0.15)
-    # the nmos's substrate tie, under its gate bar, onto the vss strip
-    tx, ty = -0.39, y_mos - 2.6
-    device("ptap1", {"w": "0.78u", "l": "0.78u"}, tx, ty)
-    rect("M1", -0.25, y_vss, 0.25, ty + 0.5)
+    # the nmos's substrate tie under its gate bar, onto the vss strip
+    device("ptap1", PTAP, -0.39, y_mos - 2.6)
+    rect("M1", -0.25, y_vss, 0.25, y_mos - 2.1)
     spine_taps.append(y_vss)
-    # the caps: MIM outer edge 2.5 um inside the bus; top plate (TopMetal1) to the bus, bottom plate's
-    # Metal5 tab to the switch-side stack
-    x_mim = XE + 2.5 + 0.6                 # left MIM's outer edge
-    c_cell, c_t = device("cmim", {"w": f"{s:.2f}u", "l": f"{s:.2f}u"}, x_mim, yc - s / 2, mirror=True)
-    rect("TM1", XE - 0.82, yc - 0.82, x_mim + 1.0, yc + 0.82, mirror=True)
-    stack(XE, yc, "M2", "TM1", 1, 1, mirror=True)
-    rect("M5", x_mim + s, yt - 0.5, -x_stack + 0.25, yt + 0.5)
-    rect("M5", x_stack - 0.25, yb - 0.5, -(x_mim + s), yb + 0.5)
-    rows.append((f"C{k}", y, y + height))
-    y += height + 1.5
+    # the MIMs: inner edge 3.1 um outside the bus; top plate to the bus by a TopMetal1 stub above the
+    # row's centre, bottom plate (Metal5) by a tab over the bus to the switch-side stack
+    x_mim = XB - 3.1 - s                   # the left MIM's outer edge
+    device("cmim", {"w": f"{s:.2f}u", "l": f"{s:.2f}u"}, x_mim, yc - s / 2, mirror=True)
+    y_tm = yc + 2.0
+    rect("TM1", XB - 0.82, y_tm - 0.82, XB - 4.0, y_tm + 0.82, mirror=True)
+    stack(XB, y_tm, "M2", "TM1", 1, 1, mirror=True)
+    rect("M5", XB - 2.6, yt - 0.5, -x_stack + 0.25, yt + 0.5)
+    rect("M5", x_stack - 0.25, yb - 0.5, -XB + 2.6, yb + 0.5)
+    y_top_c = yc + s / 2 + 0.6
+    y += height + 1.0
 
-# rs0 straddles the axis
-rs_len = float(L_RS0[:-1])
-rs_cell, rs_t = device("rppd", {"w": "2u", "l": L_RS0}, rs_len / 2, y + 0.5, rot=90)
-heads = sorted(boxes(rs_cell, rs_t[0], "M1"), key=lambda b: b.left)
-rect("M1", XE - 0.4, heads[0].bottom, heads[0].right, heads[0].top)
-rect("M1", heads[-1].left, heads[-1].bottom, -XE + 0.4, heads[-1].top)
-stack(XE, heads[0].center().y, "M1", "M2", 1, 3, mirror=True)
-rows.append(("rs0", y, y + 2.4))
-y += 2.4 + 2.5
+# ---- the tails, the input pair above them, their loads and the vcc rail ----
+yn = y_top_c + 0.6 + 3.33 + 0.4
+qt_cell, qt_t = device("npn13G2", {"Nx": 2}, XT - 0.925, yn, mirror=True)
+qt_m1 = boxes(qt_cell, qt_t[0], "M1")      # base bar, emitter strips, collector bar (bottom to top)
+qt_base, qt_coll = qt_m1[0], qt_m1[-1]
+qt_em = boxes(qt_cell, qt_t[0], "M2")[0]
+qt_ring = boxes(qt_cell, qt_t[0], "pSD")[0]
+# the tail's emitter (Metal2) out to RE beside it, RE's outer head to the outer vss strap
+re_x = qt_ring.left - 1.2 - 0.43           # the inner end of RE's body: its head ends 1.2 um from the tail
+re_cell, re_t = device("rppd", {"w": "6u", "l": L_RE}, re_x, yn - 3.0, rot=90, mirror=True)
+re_heads = sorted(boxes(re_cell, re_t[0], "M1"), key=lambda b: b.left)
+re_out, re_in = re_heads[0], re_heads[-1]
+rect("M2", re_in.left, qt_em.bottom, qt_em.left + 0.3, qt_em.top, mirror=True)
+stack(re_in.center().x, yn, "M1", "M2", 1, 8, mirror=True)
+rect("M1", XSTRAP, yn - 1.5, re_out.right, yn + 1.5, mirror=True)
+rect("M2", XSTRAP, yn - 1.5, re_out.right, yn + 1.5, mirror=True)
+stack(re_out.center().x - 1.5, yn, "M1", "M2", 2, 6, mirror=True)
+# the tail's base bar inward to vb's Metal3 line, which crosses the block above the arrays
+x_vb = XB - 0.9
+rect("M1", qt_base.left, qt_base.bottom, x_vb + 0.25, qt_base.top, mirror=True)
+stack(x_vb, qt_base.center().y, "M1", "M3", 1, 1, mirror=True)
+rect("M3", x_vb - 0.4, qt_base.center().y - 0.3, -x_vb + 0.4, qt_base.center().y + 0.3)
+label("M3", "vb", 0, qt_base.center().y)
+# the tail's collector bar inward to the emitter bus, which runs down to the branch halves
+rect("M1", qt_coll.left, qt_coll.bottom, XB + 0.25, qt_coll.top, mirror=True)
+stack(XB, qt_coll.center().y, "M1", "M2", 1, 1, mirror=True)
+rect("M2", XB - BUS_W / 2, y_bus_lo, XB + BUS_W / 2, qt_coll.center().y + 0.25, mirror=True)
 
-for k in (2, 1, 0):                        # resistor branches
-    ng = PMOS_NG[k]
-    wa = 0.78 * ng + 0.3
-    y_mos = y + 2.0                        # Activ's bottom (Activ 5 um tall)
-    p_cell, p_t = device("pmosHV", {"w": f"{PMOS_W[k]}u", "l": "0.4u", "ng": str(ng)}, -wa / 2, y_mos)
-    yt, yb, xl, xr = mos_wiring(p_cell, p_t[0], 5.0, f"rs{k}")
-    # its n-well tie (ntap1) above the top comb, on ra; n-well and thick oxide widened to hold it
-    device("ntap1", {"w": "1u", "l": "1u"}, -0.5, yt + 0.6)
-    rect("M1", -0.42, yt, 0.42, yt + 1.0)
-    rect("NWell", -wa / 2 - 0.62, y_mos - 2.0, wa / 2 + 0.62, yt + 2.3)
-    rect("TGO", -wa / 2 - 0.62, y_mos - 2.0, wa / 2 + 0.62, yt + 2.3)
-    # the branch halves: their outer heads on the buses, the inner ones along the combs' heights
-    lb = float(L_RB[k][:-1])
-    x_out = XE + 0.6                       # left resistor's outer end (its head's outer edge)
-    for side, yr in ((-1, yt), (1, yb)):
-        xs = x_out + 0.43 + lb if side < 0 else -x_out - 0.43
-        r_cell, r_t = device("rppd", {"w": "2u", "l": L_RB[k]}, xs, yr - 1.0, rot=90 if side < 0 else 90)
-        hb = sorted(boxes(r_cell, r_t[0], "M1"), key=lambda b: b.left)
-        outer, inner = (hb[0], hb[-1]) if side < 0 else (hb[-1], hb[0])
-        if side < 0:
-            rect("M1", XE - 0.4, outer.bottom, outer.right, outer.top)
-            rect("M1", inner.left, yr - 0.25, xl + 0.16, yr + 0.25)
-            stack(XE, outer.center().y, "M1", "M2", 1, 3)
-        else:
-            rect("M1", outer.left, outer.bottom, -XE + 0.4, outer.top)
-            rect("M1", xr - 0.16, yr - 0.25, inner.right, yr + 0.25)
-            stack(-XE, outer.center().y, "M1", "M2", 1, 3)
-    y_ptap = yt + 2.3 + 1.4
-    device("ptap1", {"w": "0.78u", "l": "0.78u"}, -0.39, y_ptap - 0.39)
-    spine_taps.append(y_ptap)
-    if k == 2:
-        device("ptap1", {"w": "0.78u", "l": "0.78u"}, -0.39, y_mos - 2.0 - 1.4 - 0.39)
-        spine_taps.append(y_mos - 3.4)
-    rows.append((f"R{k}", y, y_ptap + 0.4))
-    y = y_ptap + 1.4
-
-# the vss spine down the axis
-rect("M2", -0.3, 0.0, 0.3, max(spine_taps) + 0.3)
-for yv in spine_taps:
-    stack(0, yv, "M1", "M2")
-
-# ---- the input pair, its loads and the vcc rail ----
-yp = y + 3.5
-q_cell, q_t = device("npn13G2", {"Nx": 1}, XC, yp, mirror=True)
+# the pair right above its tail: the emitter's Metal2 strap (2.5 mA) down onto the tail's collector bar
+yp = yn + 7.5
+q_cell, q_t = device("npn13G2", {"Nx": 1}, XT, yp, mirror=True)
 q_m1 = boxes(q_cell, q_t[0], "M1")
 q_base, q_coll = q_m1[0], q_m1[-1]
 q_em = boxes(q_cell, q_t[0], "M2")[0]
-# the emitter (Metal2) to the bus, and the bus down to the tail's collector
-rect("M2", q_em.left, q_em.bottom, XE + BUS_W / 2, q_em.top, mirror=True)
-rect("M2", XE - BUS_W / 2, y_bus_lo, XE + BUS_W / 2, q_em.top, mirror=True)
+rect("M2", XT - 1.25, qt_coll.bottom + 0.03, XT + 1.25, q_em.bottom + 0.3, mirror=True)
+for i in range(4):
+    cx = XT - 0.72 + i * 0.48
+    rect("V1", cx - 0.095, qt_coll.center().y - 0.095, cx + 0.095, qt_coll.center().y + 0.095, mirror=True)
 # the base bar outward to the input's Metal4 riser, which runs down to the bottom edge
-rect("M1", XIN - 0.3, q_base.bottom, q_base.right, q_base.top, mirror=True)
-stack(XIN, q_base.center().y, "M1", "M4", mirror=True)
-rect("M4", XIN - 0.4, 0.0, XIN + 0.4, q_base.center().y + 0.3, mirror=True)
-label("M4", "in_p", XIN, 0.3)
-label("M4", "in_n", -XIN, 0.3)
-# RL above: its lower head on the collector, its upper head in the vcc rail
+rect("M1", XRISE - 0.25, q_base.bottom, q_base.right, q_base.top, mirror=True)
+stack(XRISE, q_base.center().y, "M1", "M4", mirror=True)
+rect("M4", XRISE - 0.4, 0.0, XRISE + 0.4, q_base.center().y + 0.3, mirror=True)
+label("M4", "in_p", XRISE, 0.3)
+label("M4", "in_n", -XRISE, 0.3)
+# RL above: its lower head on the collector, its upper head in the vcc rail; the output leaves upward
 yr = yp + 4.8
-rl_cell, rl_t = device("rppd", {"w": "6u", "l": L_RL}, XC - 3.0, yr, mirror=True)
+rl_cell, rl_t = device("rppd", {"w": "6u", "l": L_RL}, XT - 3.0, yr, mirror=True)
 rl_lo, rl_hi = boxes(rl_cell, rl_t[0], "M1")[0], boxes(rl_cell, rl_t[0], "M1")[-1]
 rect("M1", q_coll.left, q_coll.bottom, q_coll.right, rl_lo.top, mirror=True)
 y_out = q_coll.top + 1.0
-stack(XC, y_out, "M1", "M3", 2, 1, mirror=True)
+stack(XT, y_out, "M1", "M3", 2, 1, mirror=True)
 y_vcc = rl_hi.top
-rect("M1", XSTRAP - 1.0, y_vcc - 0.3, -XSTRAP + 1.0, y_vcc + 4.0)
-rect("M2", XSTRAP - 1.0, y_vcc, -XSTRAP + 1.0, y_vcc + 4.0)
-for i in range(16):
-    stack(XSTRAP + 0.5 + i * 2.3, y_vcc + 2.0, "M1", "M2", 2, 6, mirror=True)
+rect("M1", -XW, y_vcc - 0.3, XW, y_vcc + 4.0)
+rect("M2", -XW, y_vcc, XW, y_vcc + 4.0)
+for i in range(13):
+    stack(-XW + 1.0 + i * 2.4, y_vcc + 2.0, "M1", "M2", 2, 6, mirror=True)
 label("M1", "vcc", 0, y_vcc + 2.0)
 y_top = y_vcc + 4.0
-rect("M3", XC - 0.4, y_out, XC + 0.4, y_top, mirror=True)
-label("M3", "out_n", XC, y_top - 0.3)
-label("M3", "out_p", -XC, y_top - 0.3)
-# vddl: not drawn from; a Metal1 stub of its own above the vcc rail
-rect("M1", -1.0, y_top + 0.5, 1.0, y_top + 1.0)
-label("M1", "vddl", 0, y_top + 0.75)
+rect("M3", XT - 0.4, y_out, XT + 0.4, y_top, mirror=True)
+label("M3", "out_n", XT, y_top - 0.3)
+label("M3", "out_p", -XT, y_top - 0.3)
+# vddl: not drawn from; a Metal1 stub of its own on the axis above the arrays
+rect("M1", -1.0, yn + 2.0, 1.0, yn + 2.5)
+label("M1", "vddl", 0, yn + 2.25)
 
-# ---- outer vss straps and the substrate ties beside the column's devices ----
+# ---- outer vss straps, the vss spine and the substrate ties beside the column's devices ----
 rect("M1", XSTRAP - 1.0, 0.0, XSTRAP + 1.0, y_vcc - 1.5, mirror=True)
-for yt_ in (re_hi.center().y - 0.8, yn + 1.5, yn - 1.8, yp + 2.0, yp - 2.6, yr + 0.6):
-    device("ptap1", {"w": "0.78u", "l": "0.78u"}, XSTRAP + 2.0, yt_ - 0.39, mirror=True)
-    rect("M1", XSTRAP, yt_ - 0.25, XSTRAP + 2.4, yt_ + 0.25, mirror=True)
+rect("M2", XSTRAP - 1.0, 0.0, XSTRAP + 1.0, y_vcc - 1.5, mirror=True)
+for yv in range(6, int(y_vcc - 3), 4):
+    stack(XSTRAP, yv, "M1", "M2", 2, 2, mirror=True)
+rect("M2", -0.3, 0.0, 0.3, max(spine_taps) + 0.3)
+for yv in spine_taps:
+    stack(0, yv, "M1", "M2")
+for yv, xdev in ((yn + 4.2, qt_ring.left), (yp, q_base.left - 2.4), (yr + 0.6, XT - 3.2)):
+    device("ptap1", PTAP, xdev - 1.2 - 0.78, yv - 0.39, mirror=True)
+    rect("M1", XSTRAP, yv - 0.25, xdev - 1.2 - 0.39, yv + 0.25, mirror=True)
+for yv in (y_bus_lo + 3.0, y_bus_lo + 25.0):
+    device("ptap1", PTAP, XSTRAP + 1.6, yv - 0.39, mirror=True)
+    rect("M1", XSTRAP, yv - 0.25, XSTRAP + 2.0, yv + 0.25, mirror=True)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
