@@ -26,11 +26,12 @@ if not tops:
 top = tops[0]
 box = top.dbbox()
 commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-title = (f"ctle1 layout, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2): "
-         f"scripts/plot_layout.py from build/layout/ctle1.gds at {commit or 'an unknown commit'}")
-# the title as a text in a layer of its own, in memory only (the GDS is not written back)
+title = [f"ctle1 layout, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)",
+         f"made by scripts/plot_layout.py from build/layout/ctle1.gds at {commit or 'an unknown commit'}"]
+# the title as texts in a layer of its own, in memory only (the GDS is not written back)
 text_layer = layout.layer(db.LayerInfo(250, 0, "title"))
-top.shapes(text_layer).insert(db.DText(title, box.left, box.top + 3.0))
+for n, line in enumerate(title):
+    top.shapes(text_layer).insert(db.DText(line, box.left, box.top + 6.0 - 3.0 * n))
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -45,7 +46,7 @@ node.source = "250/0"
 node.fill_color = node.frame_color = node.text_color = 0x000000
 view.insert_layer(view.end_layers(), node)
 view.max_hier()
-view.zoom_box(db.DBox(box.left - 2, box.bottom - 2, box.right + 2, box.top + 8))
+view.zoom_box(db.DBox(box.left - 2, box.bottom - 2, box.right + 2, box.top + 10))
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
 view.save_image(PNG, 900, 1300)
-print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB) from {GDS}")
+print(f"wrote {os.path.relpath(PNG, ROOT)} ({os.path.getsize(PNG) // 1024} kB) from {os.path.relpath(GDS, ROOT)}")
