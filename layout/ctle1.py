@@ -301,6 +301,11 @@ label("M3", "vb", 0, qt_base.center().y)
 rect("M1", qt_coll.left, qt_coll.bottom, XB + 0.25, qt_coll.top, mirror=True)
 stack(XB, qt_coll.center().y, "M1", "M2", 1, 1, mirror=True)
 rect("M2", XB - BUS_W / 2, y_bus_lo, XB + BUS_W / 2, qt_coll.center().y + 0.25, mirror=True)
+# inner nets that benches probe (v(x.ep), v(x.et1)): labelled too, so a layout fault keeps their names
+label("M2", "ep", XB, y_bus_lo + 0.5)
+label("M2", "en", -XB, y_bus_lo + 0.5)
+label("M2", "et1", re_in.center().x, yn)
+label("M2", "et2", -re_in.center().x, yn)
 
 # the pair right above its tail: the emitter's Metal2 strap (2.5 mA) down onto the tail's collector bar
 yp = yn + 7.5
