@@ -2370,3 +2370,35 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   (more words, or longer segments: CPU) or an error slicer whose level the LMS holds off the data's mean; this
   is the row's attempt 5 (attempts 1 to 4: the larger preamplifier, the threshold at every code measured, the
   chain's delay in the model's phase, the level DAC's reference settling in 1.6 ns), pending.
+
+## ctle1's layout (layout/ctle1.py): DRC and LVS problems met, and the emitter capacitance over its estimate
+- **The schematic's rppd lengths are off the kit's 5 nm grid.** blocks/ctle1.sp asks l = 2.276, 4.436, 2.083
+  and 0.907 um (from R and the rppd fit); the PCell draws a length as given, off the grid. Fix: the layout
+  draws 2.275, 4.435, 2.085 and 0.905 um (at most 0.25 % of a length, inside LVS's 1 %); the schematic keeps
+  its sizes, and the extracted netlist, which the checks simulate, has the drawn ones.
+- **LVS refused the schematic's wire loads** (`signoff run -j 3 signoff/ctle1.toml --only drc,lvs`, cores 0-2,
+  uncommitted tree on top of a87bba6): "the schematic holds ideal elements, which can't be drawn: cw_outp,
+  cw_outn, cw_ep, cw_en". Fix: the estimates left blocks/ctle1.sp (its header keeps them); the extracted
+  layout stands for them.
+- **First DRC of the drawing, four rules** (same run): NW.e1, an ntap1 inside ThickGateOx needs 0.62 um of
+  NWell round it and the PCell draws 0.24 (fix: the hv pmos's n-well and thick oxide drawn 0.62 um round its
+  tie); M1.d, the gate bar of the 2-finger nmos with one contact was 0.07 um2 (fix: the bar's Metal1 spans the
+  poly bar); M1.b, a Metal1 strap narrower than RE's head left notches (fix: the strap takes the head's width);
+  M2.b, separate via stacks at 0.7 um pitch under the tail's emitter strap left 0.05 um notches (fix: one
+  stack of six cuts). After these, drc and lvs passed.
+- **The emitter nodes came out at 22.4 fF of wiring, against the 4 fF estimated** (signoff extract
+  signoff/ctle1.toml ctle1 and scripts/ctle1_caps.py, at e8ca266): the first floor plan ran the ep bus (Metal2)
+  the whole height of the arrays (77 um, one branch a row between the buses at +-23.5 um), rs0's wires 21 um
+  each side, and the bus carried the pair's 2.5 mA to a tail at the bottom. A wire's fringe to the
+  substrate is 30 to 40 aF per um of edge on every metal in the extraction, so length counts, not width:
+  the bus at 0.3 um instead of 0.8 um saved 0.6 fF. Fix (ab37e21): the pair on top of its tail, the bus 7 um
+  from the axis with no bias current, the MIMs outside it, rs0 and the branch halves on it, the pmos switches
+  below: 17.6 fF (11.4 fF to vss, 6.2 fF to other nets, of which 3.5 fF to the branches' own bottom plates).
+  Still 4.4 times the estimate: a scratch variant with the MIMs' top plates cut from the bus read about
+  3.5 fF less to the substrate (the plates' own edges, as Magic extracts them), and 55 um of bus stay.
+  The return loss on the extracted stage is met (worst -12.79 dB at ss_hot); the rows that the emitter
+  capacitance moves (the CTLE's least boost) are judged in signoff/ilinkctlerx.toml only once that
+  configuration takes the drawn ctle1.
+- **pSD.b and EXTB.c after the second floor plan** (`signoff run ... --only drc,lvs`, uncommitted tree on top
+  of 24d3627): the tail's substrate tie lay 0.28 um from RE's pSD and EXTBlock (0.31 needed). Fix: the tie
+  0.3 um higher.
