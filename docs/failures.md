@@ -2394,8 +2394,9 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   the bus at 0.3 um instead of 0.8 um saved 0.6 fF. Fix (ab37e21): the pair on top of its tail, the bus 7 um
   from the axis with no bias current, the MIMs outside it, rs0 and the branch halves on it, the pmos switches
   below: 17.6 fF (11.4 fF to vss, 6.2 fF to other nets, of which 3.5 fF to the branches' own bottom plates).
-  Still 4.4 times the estimate: a scratch variant with the MIMs' top plates cut from the bus read about
-  3.5 fF less to the substrate (the plates' own edges, as Magic extracts them), and 55 um of bus stay.
+  Still 4.4 times the estimate: a scratch variant of the first floor plan with the MIMs' top plates cut from
+  the bus read 3.5 fF less to the substrate (the plates' own edges, as Magic extracts them), and 55 um of
+  bus stay.
   The return loss on the extracted stage is met (worst -12.79 dB at ss_hot); the rows that the emitter
   capacitance moves (the CTLE's least boost) are judged in signoff/ilinkctlerx.toml only once that
   configuration takes the drawn ctle1.
