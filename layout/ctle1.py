@@ -287,6 +287,7 @@ re_cell, re_t = device("rppd", {"w": "6u", "l": L_RE}, re_x, yn - 3.0, rot=90, m
 re_heads = sorted(boxes(re_cell, re_t[0], "M1"), key=lambda b: b.left)
 re_out, re_in = re_heads[0], re_heads[-1]
 rect("M2", re_in.left, qt_em.bottom, qt_em.left + 0.3, qt_em.top, mirror=True)
+rect("M2", re_in.left, yn - 1.5, qt_em.left, yn + 1.5, mirror=True)     # 3 um for its 2.5 mA
 stack(re_in.center().x, yn, "M1", "M2", 1, 8, mirror=True)
 rect("M1", XSTRAP, yn - 1.5, re_out.right, yn + 1.5, mirror=True)
 rect("M2", XSTRAP, yn - 1.5, re_out.right, yn + 1.5, mirror=True)
@@ -328,6 +329,7 @@ yr = yp + 4.8
 rl_cell, rl_t = device("rppd", {"w": "6u", "l": L_RL}, XT - 3.0, yr, mirror=True)
 rl_lo, rl_hi = boxes(rl_cell, rl_t[0], "M1")[0], boxes(rl_cell, rl_t[0], "M1")[-1]
 rect("M1", q_coll.left, q_coll.bottom, q_coll.right, rl_lo.top, mirror=True)
+rect("M1", XT - 1.5, q_coll.top, XT + 1.5, rl_lo.top, mirror=True)     # 3 um for its 2.5 mA
 y_out = q_coll.top + 1.0
 stack(XT, y_out, "M1", "M3", 2, 1, mirror=True)
 y_vcc = rl_hi.top
