@@ -5,7 +5,8 @@ Reads the flat netlist that signoff extracts from build/layout/ctle1.gds (build/
 prints a Markdown table for the datasheet: for every net, the sum of the wiring capacitors (C elements)
 that touch it, to the other nets and to vss (the block's ground), in fF, with the estimates that
 blocks/ctle1.sp held before the drawing (10 fF on out_p and out_n, 4 fF on ep and en). Device
-capacitance (the MIMs, the junctions in the kit's models) is not wiring and is not counted.
+capacitance (the MIMs, the junctions in the kit's models) is not wiring and is not counted. A net that no
+device line names (Magic's pieces for the resistor bodies, tied off by signoff) is marked as such.
 
     python3 scripts/ctle1_caps.py [NETLIST]
 
@@ -46,7 +47,7 @@ def read(path):
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append((number, raw.strip()))
-    ports, caps, inside = None, {}, False
+    ports, caps, inside, on_devices = None, {}, False, set()
     for number, line in lines:
         words = line.split()
         head = words[0].lower()
@@ -76,7 +77,9 @@ def read(path):
             caps.setdefault(b, {}).setdefault(a, 0.0)
             caps[a][b] += farads
             caps[b][a] += farads
-        elif head[0] in "xrmqd":
+        elif head[0] in "xmqd":
+            on_devices.update(w for w in words[1:] if "=" not in w)
+        elif head[0] == "r":
             continue
         else:
             raise NetlistError(f"{path}:{number}: a line of no known kind: {line[:80]}")
@@ -84,10 +87,10 @@ def read(path):
         raise NetlistError(f"{path}: no .subckt ctle1 in it")
     if not caps:
         raise NetlistError(f"{path}: no wiring capacitor in .subckt ctle1 (was it extracted with capacitance?)")
-    return ports, caps
+    return ports, caps, on_devices
 
 
-def table(ports, caps):
+def table(ports, caps, on_devices=None):
     """Markdown rows: the estimated nets first, then the ports, then the inner nets, largest first."""
     def total(net):
         return sum(caps.get(net, {}).values())
@@ -102,7 +105,8 @@ def table(ports, caps):
     for net in named + rest:
         to_ground = caps[net].get(GROUND, 0.0) if net != GROUND else 0.0
         estimate = ESTIMATES_FF.get(net)
-        rows.append(f"| {net} | {total(net) * 1e15:.2f} | {to_ground * 1e15:.2f} | {(total(net) - to_ground) * 1e15:.2f} | "
+        floating = on_devices is not None and net not in on_devices and net not in ports
+        rows.append(f"| {net}{' (no device terminal)' if floating else ''} | {total(net) * 1e15:.2f} | {to_ground * 1e15:.2f} | {(total(net) - to_ground) * 1e15:.2f} | "
                     f"{'' if estimate is None else f'{estimate:g}'} |")
     return rows
 
@@ -121,13 +125,15 @@ def provenance(path):
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/extracted/ctle1.spice"
     try:
-        ports, caps = read(path)
-        rows = table(ports, caps)
+        ports, caps, on_devices = read(path)
+        rows = table(ports, caps, on_devices)
     except NetlistError as error:
         print(f"ctle1_caps: {error}", file=sys.stderr)
         return 1
     print(f"Extracted wiring capacitance of ctle1 (Magic, through signoff), from {path}; {provenance(path)}.")
-    print("Estimates: the ideal wire loads that blocks/ctle1.sp held before the layout.\n")
+    print("Estimates: the ideal wire loads that blocks/ctle1.sp held before the layout. A net with no device terminal")
+    print("is a piece that no device reaches (in Magic's extraction, each resistor's body, which signoff ties off")
+    print("through 1e15 ohm; the kit's resistor models hold their own body capacitance).\n")
     print("\n".join(rows))
     return 0
 

@@ -15,6 +15,7 @@ Cw3 out_n vss 7e-15
 Cw4 en vss 1.5e-15
 +
 Cw5 out_p ep 1e-16
+Cw6 net_1_2 vss 0.8f
 Rfloat0 net_1_2 0 1e15
 .ends ctle1
 """
@@ -50,6 +51,9 @@ def test_known_totals(tmp_path, capsys):
     assert rows["out_p"] == (2.1, 2.0, 0.1, 10.0)
     assert rows["out_n"] == (7.0, 7.0, 0.0, 10.0)
     assert "vss" not in rows
+    # a piece that no device reaches is shown as such, with its own capacitance
+    assert rows["net_1_2 (no device terminal)"] == (0.8, 0.8, 0.0, None)
+    assert "net_1_2" not in rows
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
