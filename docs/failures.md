@@ -2403,3 +2403,22 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
 - **pSD.b and EXTB.c after the second floor plan** (`signoff run ... --only drc,lvs`, uncommitted tree on top
   of 24d3627): the tail's substrate tie lay 0.28 um from RE's pSD and EXTBlock (0.31 needed). Fix: the tie
   0.3 um higher.
+
+## The lane's clock path at each corner; error_slicer_agreement at ss_hot: attempt 6 (not met)
+- Seen before: the lane placed its clocks with the clock path's delay at tt (CK_PATH_PS 10.4 ps) at every
+  corner, so the even instants fell 3.3 ps late at ss_hot and 1.8 ps at ss_cold against the model's sampling
+  phase (the entries "The error slicer's disagreements at the lane's start" and "The lane at ss_hot on the
+  delayed model").
+- Fix (9a17efc): CK_PATH_PS holds each corner's path (tt 10.1, ss_cold 11.7, ss_hot 13.2, ff_cold 8.2 ps: the
+  lane's own ck_path_ps at the clean-clone run of 9b2d03f, schematic); the lane refuses a corner it has no
+  figure for.
+- Run: `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml lane --corner ss_hot` on an export of 9a17efc,
+  schematic (ctle1 with its estimated wire loads): wall 1556 s, CPU 3046 s, 780 bits simulated (3.9 CPU s a
+  bit). Even instants 0.5 ps from the phase asked for (was 3.3), clock path 13.2 ps; codes CTLE 2/7, 3/7, os 63,
+  tap 0, trims 32 / 32 / 33, lvl 49. 0 errors in 576 bits; eyes 232.7 / 238.2 mV, 0.810 / 0.796 UI; AMI 5.36 %;
+  15.31 pJ/bit. Every lane row met but error_slicer_agreement: no value, both segments with too few clear
+  error decisions at the structure's alignment (19 and 18; 20 needed).
+- So attempt 6 of the row at ss_hot (the sampling instant on the model's phase) did not give it a value: the
+  count of clear decisions is set by the segment's length (about 36 error decisions a segment, 4 a word, of
+  which the -1 data give about half and the +1 data, clustered round the level that the LMS sets, few). The
+  row stays pending; more words a segment would cost about a third more of the lane's CPU at every corner.
