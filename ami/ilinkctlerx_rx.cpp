@@ -1,34 +1,43 @@
 // ilinkctlerx IBIS-AMI receiver model: AMI_Init, AMI_GetWave and AMI_Close around the slice's C++ model
 // (model/params.cpp, model/rx_model.cpp, model/stateye.cpp: the same source as the logic's bench uses).
 //
-// Parameters (AMI_parameters_in, Model_Specific in ilinkctlerx_rx.ami):
-//   params_file  the corner's parameter file (the characterisation's output, format as the model reads it)
+// Parameters (AMI_parameters_in, Model_Specific in ilinkctlerx_rx.ami, whose defaults are the codes the logic's
+// training found on the model at tt; a parameter absent from the string takes the model's mid-scale code):
+//   params_file  the corner's parameter file (ilinkctlerx_CORNER.params, shipped beside the library; a relative
+//                path is looked up in the host's working directory, then beside the library)
 //   corner       the corner that file must name (tt, ss_hot, ss_cold, ff_cold)
-//   ctle1_code, ctle2_code  stage codes rs + 8 cs (0..63); os_code (0..127); trime_code, trimo_code (0..63)
+//   ctle1_code, ctle2_code  stage codes rs + 8 cs (0..63); os_code (0..127, offset-binary, 64 the middle);
+//   trime_code, trimo_code (0..63, offset-binary, 32 zero)
 //   dfe_mode     fixed: h1 = tap_v[tap_code]; off: no feedback
-//   tap_code     0..63
+//   tap_code     0..63, unipolar: code 0 is no tap, h1 grows with the code
+//   agg_edges    1..128: the aggressor rows' edge offsets swept over one UI in Init's eye (absent: 1)
 //
 // AMI_Init: every row of the impulse matrix (the victim first, then one row per aggressor, V/s at
 //   sample_interval) goes through the receiver's linear chain (ctle1, ctle2, ugbuf, the summer's main path,
 //   each at its code), in place (Init_Returns_Impulse). The stages are stepped at sample_interval / k, k the
 //   least integer that makes the internal step at most UI/64; the input is interpolated linearly in between and
 //   the output taken back at the host's samples. From the returned rows the statistical eye at 1e-12 is worked
-//   out with the one-tap DFE, every aggressor row at the host's alignment, and the noise and jitter of the
-//   parameter file: AMI_parameters_out gives eye_height_1e12_mv (at the sampling phase), margin_1e12_ui,
-//   sample_phase_ps, cursor_phase_ps, h1_mv, noise_v_rms and jitter_s_rms. The DFE is not folded into the returned impulse (it is a decision feedback, applied in GetWave).
+//   out with the one-tap DFE, every aggressor row's edge offset swept over one UI (agg_edges steps, the worst
+//   kept), each slicer's threshold (its own trim transfer, trim_v or trimo_v, and its measured offset, off_even_v
+//   or off_odd_v), and the noise and jitter of the parameter file: AMI_parameters_out gives eye_height_1e12_mv
+//   (at the sampling phase), margin_1e12_ui, sample_phase_ps, cursor_phase_ps, h1_mv, noise_v_rms and
+//   jitter_s_rms. The DFE is not folded into the returned impulse (it is a decision feedback, applied in GetWave).
 // AMI_GetWave: the pad waveform through the same chain, then the half-rate DFE: at each sampling instant
 //   t_j = j UI + phi (phi: the statistical eye's sampling phase modulo UI, the centre of the opening common to
 //   both paths, as rx_stateye prints it; AMI_parameters_out gives it, sample_phase_ps, beside the main
 //   cursor's, cursor_phase_ps), the even (j even) or odd
 //   summer is sliced; its feedback from the other path settles as in the model (slicer_ckq_s, dfe_loop_s).
 //   The returned waveform is the input of the slicer of the nearest instant, its threshold removed:
-//     w(t) = y_main(t) + sum_k (os_v[os] + off_buf_v) - h1 g_other(t) + sum_k off_path - trim_v[trim_path],
+//     w(t) = y_main(t) + sum_k (os_v[os] + off_buf_v) - h1 g_other(t) + sum_k off_path - trim_path_v[trim_path],
 //   so a host's eye about 0 V at the clock times is the slicer's. clock_times: t_j - UI/2, ended by -1.
 //   No noise or jitter is added (the host adds its own; the model's assumption is in AMI_Init's output).
-// Every failure returns 0 with a message in msg (AMI_Init) or AMI_parameters_out (AMI_GetWave); nothing throws
+// Every failure returns 0 with a message in msg (AMI_Init) or AMI_parameters_out (both), quickly: the inputs are
+// bounded (ami/README.md, "Limits") before any work; the host's buffer (the impulse matrix, the waveform) is
+// zeroed and the reason printed on stderr, so a host that ignores the return code sees no signal. Nothing throws
 // across the C boundary.
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <cstring>
 #include <exception>
 #include <map>
@@ -36,6 +45,9 @@
 #include <sstream>
 #include <string>
 #include <vector>
+
+#include <dlfcn.h>
+#include <sys/stat.h>
 
 #include "../model/params.h"
 #include "../model/rx_model.h"
@@ -162,41 +174,134 @@ void fb_event(Model& m, int path, double ts, double target) {
     if (ev.size() > 8) ev.erase(ev.begin());
 }
 
+// Bounds of AMI_Init's inputs (ami/README.md, "Limits"): samples per bit, the magnitude of an impulse sample
+// (V/s times the sample interval: the step of the response in one sample) and the work of the statistical eye.
+const long kMaxSpb = 1024;
+const double kMaxStepV = 1e3;
+const long kMaxRow = 10000000;
+// work = internal samples of a row x (1 + agg_edges x aggressors), the statistical eye's cursors x phases: 1e6 is
+// about 8 to 15 s of one core (a row whose every cursor counts); with one aggressor swept over 64 edge offsets a
+// row of 15384 internal samples (240 UI, 24 ns, at UI/64), with agg_edges 1 of 250000 (3900 UI), with none 1e6
+const double kMaxWork = 1e6;
+
+// The library's own directory (where the .ami, the .ibs and the corners' parameter files are shipped).
+std::string library_dir() {
+    Dl_info info;
+    if (dladdr(reinterpret_cast<void*>(&library_dir), &info) == 0 || !info.dli_fname) return "";
+    std::string p = info.dli_fname;
+    size_t slash = p.rfind('/');
+    return slash == std::string::npos ? "." : p.substr(0, slash);
+}
+
+// A relative parameter file is looked up in the host's working directory, then beside the library.
+std::string resolve_params(const std::string& name) {
+    if (name.empty() || name[0] == '/') return name;
+    struct stat st;
+    if (stat(name.c_str(), &st) == 0) return name;
+    std::string lib = library_dir();
+    if (!lib.empty()) {
+        std::string beside = lib + "/" + name;
+        if (stat(beside.c_str(), &st) == 0) return beside;
+    }
+    return name;
+}
+
+std::string ps(double s) {
+    char b[64];
+    std::snprintf(b, sizeof b, "%.6g ps", s * 1e12);
+    return b;
+}
+
+// A failed call must not look like a result to a host that ignores the return code (pyibis-ami 10.1 does):
+// the buffer the host gave (the impulse matrix, or the waveform) is zeroed, so the host sees no signal rather
+// than an unequalised one; the reason goes to AMI_parameters_out as (ilinkctlerx_rx (error "...")), and to
+// stderr.
+const long kMaxWave = 100000000;
+thread_local std::string g_out;
+void fail_loudly(const std::string& why, double* buf, long n, char** params_out) {
+    if (buf)
+        for (long i = 0; i < n; ++i) buf[i] = 0.0;
+    std::string q = why;
+    for (auto& ch : q)
+        if (ch == '"') ch = '\'';
+    g_out = "(" + std::string(kRoot) + " (error \"" + q + "\"))";
+    if (params_out) *params_out = const_cast<char*>(g_out.c_str());
+    std::fprintf(stderr, "ilinkctlerx_rx: %s\n", why.c_str());
+}
+
 long init_impl(double* imp, long row_size, long aggressors, double sample_interval, double bit_time,
                const char* params_in, char** params_out, void** handle, char** msg) {
+    (void)params_out;
     if (!msg) return 0;
     if (!handle) { set_msg(msg, g_msg, "AMI_Init: no memory handle pointer"); return 0; }
     *handle = nullptr;
     if (!imp) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix is empty (null)"); return 0; }
     if (row_size < 2) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix is empty (row_size " + std::to_string(row_size) + ")"); return 0; }
-    if (row_size > 10000000) { set_msg(msg, g_msg, "AMI_Init: row_size " + std::to_string(row_size) + " is absurd (more than 1e7 samples)"); return 0; }
+    if (row_size > kMaxRow) { set_msg(msg, g_msg, "AMI_Init: row_size " + std::to_string(row_size) + " is absurd (more than 1e7 samples)"); return 0; }
     if (aggressors < 0 || aggressors > 64) { set_msg(msg, g_msg, "AMI_Init: aggressors = " + std::to_string(aggressors) + " is outside 0..64"); return 0; }
-    if (!(sample_interval > 0) || !std::isfinite(sample_interval)) { set_msg(msg, g_msg, "AMI_Init: the sample interval must be > 0"); return 0; }
     if (!(bit_time > 0) || !std::isfinite(bit_time) || bit_time > 1e-6) { set_msg(msg, g_msg, "AMI_Init: the bit time must be > 0 and at most 1 us"); return 0; }
+    if (!(sample_interval > 0) || !std::isfinite(sample_interval)) { set_msg(msg, g_msg, "AMI_Init: the sample interval must be a number > 0"); return 0; }
+    if (sample_interval > bit_time / 2 || sample_interval < bit_time / kMaxSpb) {
+        set_msg(msg, g_msg, "AMI_Init: the sample interval " + ps(sample_interval) + " is outside the bit time's 1/" +
+                                std::to_string(kMaxSpb) + " to 1/2 (bit time " + ps(bit_time) + ")");
+        return 0;
+    }
     double spb = bit_time / sample_interval;
-    if (spb < 2 || std::fabs(spb - std::round(spb)) > 1e-6 * spb) {
-        set_msg(msg, g_msg, "AMI_Init: the bit time must be an integer number (>= 2) of sample intervals");
+    if (std::fabs(spb - std::round(spb)) > 1e-6 * spb) {
+        set_msg(msg, g_msg, "AMI_Init: the bit time must be an integer number (2 to " + std::to_string(kMaxSpb) +
+                                ") of sample intervals (bit time " + ps(bit_time) + ", sample interval " + ps(sample_interval) + ")");
         return 0;
     }
     std::map<std::string, std::string> kv;
     std::string err;
     if (!parse_params_in(params_in, kv, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
     static const char* known[] = {"params_file", "corner", "ctle1_code", "ctle2_code", "os_code", "trime_code",
-                                  "trimo_code", "dfe_mode", "tap_code"};
+                                  "trimo_code", "dfe_mode", "tap_code", "agg_edges"};
     for (auto& e : kv) {
         bool ok = false;
         for (auto* n : known) ok = ok || e.first == n;
         if (!ok) { set_msg(msg, g_msg, "AMI_Init: unknown parameter '" + e.first + "'"); return 0; }
     }
     if (!kv.count("params_file")) { set_msg(msg, g_msg, "AMI_Init: params_file (the corner's parameter file) is not given"); return 0; }
+    // agg_edges absent from the string: 1, the host's alignment (as the codes absent take the model's mid-scale,
+    // rx_stateye's defaults); a host sends the .ami's value (64, the model bench's sweep)
+    int n_edge = 1;
+    if (!get_int(kv, "agg_edges", 1, 128, n_edge, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
+    // The work, before anything is read or allocated: the chain's steps and the statistical eye's cursors.
+    const long S0 = std::lround(spb);
+    const int k_steps = static_cast<int>((64 + S0 - 1) / S0);
+    {
+        double work = static_cast<double>(row_size) * k_steps * (1.0 + static_cast<double>(n_edge) * aggressors);
+        if (work > kMaxWork) {
+            char b[400];
+            std::snprintf(b, sizeof b, "AMI_Init: %ld rows of %ld samples (%ld a bit, %d internal steps a sample) with "
+                          "%d aggressor edge offsets: work %.3g, beyond the bound %.3g (row_size x steps x (1 + "
+                          "agg_edges x aggressors)); shorten the impulse or lower agg_edges",
+                          aggressors + 1, row_size, S0, k_steps, n_edge, work, kMaxWork);
+            set_msg(msg, g_msg, b);
+            return 0;
+        }
+    }
+    for (long i = 0; i < row_size * (aggressors + 1); ++i) {
+        if (!std::isfinite(imp[i])) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix holds a non-finite number at " + std::to_string(i)); return 0; }
+        if (std::fabs(imp[i]) * sample_interval > kMaxStepV) {
+            char b[200];
+            std::snprintf(b, sizeof b, "AMI_Init: the impulse matrix holds %g V/s at %ld: %g V in one sample interval, "
+                          "beyond %g V (absurd)", imp[i], i, std::fabs(imp[i]) * sample_interval, kMaxStepV);
+            set_msg(msg, g_msg, b);
+            return 0;
+        }
+    }
     std::unique_ptr<Model> m(new Model());
-    if (!rx::read_params(kv["params_file"], m->p, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
+    const std::string pfile = resolve_params(kv["params_file"]);
+    if (!rx::read_params(pfile, m->p, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
     if (kv.count("corner") && kv["corner"] != m->p.corner) {
-        set_msg(msg, g_msg, "AMI_Init: corner '" + kv["corner"] + "' asked, but " + kv["params_file"] + " is corner '" + m->p.corner + "'");
+        set_msg(msg, g_msg, "AMI_Init: corner '" + kv["corner"] + "' asked, but " + pfile + " is corner '" + m->p.corner +
+                                "' (the corner's own file is ilinkctlerx_" + kv["corner"] + ".params)");
         return 0;
     }
     if (std::fabs(bit_time - m->p.ui_s) > 1e-3 * m->p.ui_s) {
-        set_msg(msg, g_msg, "AMI_Init: bit time " + std::to_string(bit_time) + " s is not the model's UI " + std::to_string(m->p.ui_s) + " s");
+        set_msg(msg, g_msg, "AMI_Init: bit time " + ps(bit_time) + " is not the model's UI " + ps(m->p.ui_s));
         return 0;
     }
     int c1 = m->c.ctle1(), c2 = m->c.ctle2();
@@ -211,19 +316,18 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
         if (kv["dfe_mode"] == "off") m->dfe = false;
         else if (kv["dfe_mode"] != "fixed") { set_msg(msg, g_msg, "AMI_Init: dfe_mode '" + kv["dfe_mode"] + "' is not fixed or off"); return 0; }
     }
-    for (long i = 0; i < row_size * (aggressors + 1); ++i)
-        if (!std::isfinite(imp[i])) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix holds a non-finite number at " + std::to_string(i)); return 0; }
 
     Model& M = *m;
     M.ui = bit_time;
     M.dt = sample_interval;
-    long S0 = std::lround(spb);
-    M.k = static_cast<int>((64 + S0 - 1) / S0);
+    M.k = k_steps;
     const rx::Params& p = M.p;
     M.h1 = M.dfe ? p.tap_v[M.c.tap] : 0.0;
     M.shift = p.sum_k * (p.os_v[M.c.os] + p.off_buf_v);
+    // each slicer's threshold: its own trim transfer (trimo_v for the odd one, as the time-domain model and
+    // rx_stateye) and its measured offset (off_even_v, off_odd_v)
     M.thr[0] = p.trim_v[M.c.trime] - p.sum_k * p.off_even_v;
-    M.thr[1] = p.trim_v[M.c.trimo] - p.sum_k * p.off_odd_v;
+    M.thr[1] = p.trimo_v[M.c.trimo] - p.sum_k * p.off_odd_v;
     M.tau_fb = (p.dfe_loop_s - p.slicer_ckq_s) / std::log(10.0);
     if (!(M.tau_fb > 1e-15)) M.tau_fb = 1e-15;
 
@@ -232,6 +336,7 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     in.ui = bit_time;
     in.dt = sample_interval / M.k;
     long S = S0 * M.k;
+    bool finite = true;
     // Internal sample m of a row is at t = (m + 1 - k) h: the host's sample i (t = i dt) is m = i k + k - 1.
     auto pulse_of = [&](const double* row) {
         std::vector<double> fine(static_cast<size_t>(row_size) * M.k);
@@ -249,11 +354,13 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
             acc += fine[i] * in.dt;
             if (i >= static_cast<size_t>(S)) acc -= fine[i - S] * in.dt;
             pulse[i] = acc;
+            finite = finite && std::isfinite(acc);
         }
         return pulse;
     };
     in.h_v = pulse_of(imp);
     for (long a = 1; a <= aggressors; ++a) in.h_agg.push_back(pulse_of(imp + a * row_size));
+    if (!finite) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix gives a non-finite pulse response"); return 0; }
     size_t kmax = 0;
     for (size_t i = 1; i < in.h_v.size(); ++i)
         if (in.h_v[i] > in.h_v[kmax]) kmax = i;
@@ -270,9 +377,16 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     in.sens = p.slicer_sens_v;
     in.thr[0] = M.thr[0] - M.shift;
     in.thr[1] = M.thr[1] - M.shift;
-    in.n_edge = 1;
+    // the aggressor rows' edge offset swept over one UI in agg_edges steps (the model bench's 64 by default;
+    // 1: the host's alignment alone); the bit phase is not swept (the bits are independent: it moves no eye)
+    in.n_edge = aggressors > 0 ? n_edge : 1;
     in.n_bitphase = 1;
     rx::EyeResult r = rx::stat_eye(in);
+    if (!std::isfinite(r.height_v) || !std::isfinite(r.height_pd_v) || !std::isfinite(r.margin_ui) ||
+        !std::isfinite(r.t_sample) || !std::isfinite(t_peak)) {
+        set_msg(msg, g_msg, "AMI_Init: the statistical eye of this impulse matrix is not finite");
+        return 0;
+    }
     // GetWave samples at the statistical eye's sampling phase (the centre of the opening common to both paths,
     // as rx_stateye and the lane's clocks: one phase for the model and the lane), on the host's time axis; the
     // main cursor's phase (t_peak) is given beside it.
@@ -288,26 +402,44 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
       << ")(cursor_phase_ps " << t_peak * 1e12
       << ")(h1_mv " << M.h1 * 1e3 << ")(noise_v_rms " << p.noise_in_v_rms << ")(slicer_noise_v_rms " << p.slicer_noise_v_rms
       << ")(jitter_s_rms " << p.jitter_rms_s
-      << ")(aggressors " << aggressors << "))";
+      << ")(aggressors " << aggressors << ")(agg_edges " << in.n_edge
+      << ")(agg_edge_offset_ps " << r.agg_edge_offset_s * 1e12 << "))";
     M.out = o.str();
     if (params_out) *params_out = const_cast<char*>(M.out.c_str());
-    set_msg(msg, M.msg, "ilinkctlerx_rx: corner " + p.corner + ", ctle1 " + std::to_string(c1) + ", ctle2 " +
-                            std::to_string(c2) + ", dfe " + (M.dfe ? "fixed" : "off") + ", tap " + std::to_string(M.c.tap) +
-                            ", " + std::to_string(aggressors) + " aggressor row(s) equalised and in the eye");
+    std::string from, run, commit;   // the file's run: its header's first `# run:` and `# commit:` lines
+    for (const auto& h : p.header) {
+        if (run.empty() && h.rfind("# run:", 0) == 0) run = "; " + h.substr(2);
+        if (commit.empty() && h.rfind("# commit:", 0) == 0) commit = "; " + h.substr(2);
+    }
+    from = run + commit;
+    set_msg(msg, M.msg, "ilinkctlerx_rx: " + pfile + " (corner " + p.corner + from + "), ctle1 " + std::to_string(c1) +
+                            ", ctle2 " + std::to_string(c2) + ", dfe " + (M.dfe ? "fixed" : "off") + ", tap " +
+                            std::to_string(M.c.tap) + ", os " + std::to_string(M.c.os) + ", trims " +
+                            std::to_string(M.c.trime) + "/" + std::to_string(M.c.trimo) + ", " +
+                            std::to_string(aggressors) + " aggressor row(s) equalised and in the eye (" +
+                            std::to_string(in.n_edge) + " edge offsets)");
     *handle = m.release();
     return 1;
 }
 
 long getwave_impl(double* wave, long n, double* clock_times, char** params_out, void* handle) {
-    if (!handle) { g_msg = "(ilinkctlerx_rx (error \"AMI_GetWave: no model memory (AMI_Init failed or was not called)\"))"; if (params_out) *params_out = const_cast<char*>(g_msg.c_str()); return 0; }
+    const long n_ok = wave && n > 0 && n <= kMaxWave ? n : 0;   // a buffer that may be zeroed on a failure
+    if (!handle) {
+        fail_loudly("AMI_GetWave: no model memory (AMI_Init failed or was not called)", wave, n_ok, params_out);
+        if (clock_times) clock_times[0] = -1.0;
+        return 0;
+    }
     Model& M = *static_cast<Model*>(handle);
     auto fail = [&](const std::string& why) {
-        M.out = "(" + std::string(kRoot) + " (error \"" + why + "\"))";
-        if (params_out) *params_out = const_cast<char*>(M.out.c_str());
+        fail_loudly(why, wave, n_ok, params_out);
+        if (clock_times) clock_times[0] = -1.0;
         return 0L;
     };
     if (!wave || n < 0) return fail("AMI_GetWave: no waveform");
-    if (n > 100000000) return fail("AMI_GetWave: wave_size absurd");
+    if (n > kMaxWave) return fail("AMI_GetWave: wave_size " + std::to_string(n) + " is absurd (more than 1e8 samples)");
+    for (long i = 0; i < n; ++i)
+        if (!std::isfinite(wave[i]) || std::fabs(wave[i]) > kMaxStepV)
+            return fail("AMI_GetWave: sample " + std::to_string(i) + " is not a finite voltage within 1 kV");
     const rx::Params& p = M.p;
     const double h = M.dt / M.k;
     long nclk = 0;
@@ -315,7 +447,6 @@ long getwave_impl(double* wave, long n, double* clock_times, char** params_out, 
     long max_clk = static_cast<long>(std::ceil(n * M.dt / M.ui - 1e-9));
     for (long i = 0; i < n; ++i) {
         double x = wave[i];
-        if (!std::isfinite(x)) return fail("AMI_GetWave: a non-finite sample at " + std::to_string(i));
         double y = 0;
         for (int s = 1; s <= M.k; ++s) {
             double t = static_cast<double>(M.n_in * M.k - M.k + s) * h;   // wave[i] is at t = i dt; steps in between
@@ -359,15 +490,21 @@ extern "C" {
 __attribute__((visibility("default")))
 long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
               char* AMI_parameters_in, char** AMI_parameters_out, void** AMI_memory_handle, char** msg) {
+    long rc = 0;
+    g_msg.clear();
     try {
-        return init_impl(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in,
-                         AMI_parameters_out, AMI_memory_handle, msg);
+        rc = init_impl(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in,
+                       AMI_parameters_out, AMI_memory_handle, msg);
     } catch (const std::exception& e) {
         set_msg(msg, g_msg, std::string("AMI_Init: ") + e.what());
     } catch (...) {
         set_msg(msg, g_msg, "AMI_Init: internal error");
     }
+    if (rc == 1) return 1;
     if (AMI_memory_handle) *AMI_memory_handle = nullptr;
+    fail_loudly(g_msg.empty() ? "AMI_Init failed" : g_msg, impulse_matrix,
+                impulse_matrix && row_size > 0 && row_size <= kMaxRow && aggressors >= 0 && aggressors <= 64
+                    ? row_size * (aggressors + 1) : 0, AMI_parameters_out);
     return 0;
 }
 
@@ -376,8 +513,9 @@ long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_p
     try {
         return getwave_impl(wave, wave_size, clock_times, AMI_parameters_out, AMI_memory);
     } catch (...) {
-        g_msg = "(ilinkctlerx_rx (error \"AMI_GetWave: internal error\"))";
-        if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(g_msg.c_str());
+        fail_loudly("AMI_GetWave: internal error", wave, wave && wave_size > 0 && wave_size <= kMaxWave ? wave_size : 0,
+                    AMI_parameters_out);
+        if (clock_times) clock_times[0] = -1.0;
         return 0;
     }
 }

@@ -2,6 +2,7 @@
 // Lines `key = value`; a value is one number, a word, or numbers separated by spaces; `#` starts a comment.
 // A missing key (slicer_noise_v_rms, trimo_v and trimx_v alone may be absent, and the four chain delays together), an unknown key, a repeated key, a list of the wrong
 // length, a non-number or a value out of its physical range is an error whose message names the key.
+// read_params refuses a file over 4 MiB, a line over 1 MiB, an empty or unreadable file and one holding a NUL byte.
 #include "params.h"
 
 #include <cerrno>
@@ -114,6 +115,7 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
     };
     while (std::getline(in, raw)) {
         ++lineno;
+        if (raw.size() > (size_t(1) << 20)) return fail("", "a line longer than 1 MiB");
         std::string line = raw;
         size_t hash = line.find('#');
         if (hash != std::string::npos) {
@@ -210,14 +212,30 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
 }
 
 bool read_params(const std::string& path, Params& p, std::string& err) {
-    std::ifstream f(path);
+    std::ifstream f(path, std::ios::binary);
     if (!f) {
         err = path + ": cannot open the parameter file";
         return false;
     }
-    std::ostringstream ss;
-    ss << f.rdbuf();
-    return parse_params(ss.str(), path, p, err);
+    // Read at most kMaxFile + 1 bytes (a characterisation's file is about 60 kB): a device (/dev/zero) or a huge
+    // file is refused rather than read without end; an empty, unreadable (a directory) or binary file too.
+    const size_t kMaxFile = size_t(4) << 20;
+    std::string text(kMaxFile + 1, '\0');
+    f.read(&text[0], static_cast<std::streamsize>(text.size()));
+    text.resize(static_cast<size_t>(f.gcount()));
+    if (text.size() > kMaxFile) {
+        err = path + ": more than 4 MiB: not a parameter file";
+        return false;
+    }
+    if (text.empty()) {
+        err = path + ": empty or unreadable: not a parameter file";
+        return false;
+    }
+    if (text.find('\0') != std::string::npos) {
+        err = path + ": holds a NUL byte: not a text parameter file";
+        return false;
+    }
+    return parse_params(text, path, p, err);
 }
 
 }  // namespace rx

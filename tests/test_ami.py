@@ -83,7 +83,8 @@ def impulse(key):
 
 def params(**over):
     d = {"root_name": "ilinkctlerx_rx", "params_file": STANDIN, "corner": "tt", "ctle1_code": 36,
-         "ctle2_code": 36, "dfe_mode": "fixed", "tap_code": 24, "os_code": 64, "trime_code": 32, "trimo_code": 32}
+         "ctle2_code": 36, "dfe_mode": "fixed", "tap_code": 24, "os_code": 64, "trime_code": 32, "trimo_code": 32,
+         "agg_edges": 1}
     d.update(over)
     return d
 
@@ -117,7 +118,16 @@ def test_ami_file_parses_without_message(pyibis, caplog):
     assert reserved["Max_Init_Aggressors"].pvalue == 1
     for k in ("params_file", "corner", "ctle1_code", "ctle2_code", "dfe_mode", "tap_code"):
         assert k in specific
-    assert cfg.input_ami_params["ctle1_code"] == 36
+    # the defaults are the codes the logic's training found on the model at tt, as the shipped tt file's header
+    # states them (scripts/ami_params.py), and its parameter file
+    head = open(os.path.join(AMI, "ilinkctlerx_tt.params")).read().split("\n# run: signoff")[0]
+    trained = dict(re.findall(r"\b(ctle1_code|ctle2_code|tap_code|os_code|trime_code|trimo_code) (\d+)", head))
+    assert len(trained) == 6
+    for k, v in trained.items():
+        assert cfg.input_ami_params[k] == int(v), k
+    assert cfg.input_ami_params["params_file"] == "ilinkctlerx_tt.params"
+    assert cfg.input_ami_params["corner"] == "tt"
+    assert cfg.input_ami_params["agg_edges"] == 64
     assert not [r for r in caplog.records if r.levelno >= logging.WARNING]
     # Reserved_Parameters first
     assert text.index("(Reserved_Parameters") < text.index("(Model_Specific")
@@ -129,6 +139,9 @@ def test_ibs_file_parses_without_message(pyibis, caplog):
     assert not [r for r in caplog.records if r.levelno >= logging.WARNING]
     model = ibis._models["ilinkctlerx_rx"]
     assert model.mtype.lower() == "input"
+    # the host's load of each pad: rx_term's 50 ohm to vcm (100 ohm differential) and the pad with its diodes
+    assert model.zin == pytest.approx(50.0, rel=1e-3)
+    assert model.ccomp[0] == pytest.approx(0.26e-12)
     text = open(os.path.join(AMI, "ilinkctlerx_rx.ibs")).read()
     assert "Executable linux_gcc4.1.2_64  ilinkctlerx_rx.so  ilinkctlerx_rx.ami" in text
     assert "[Voltage Range]" in text and text.rstrip().endswith("[End]")

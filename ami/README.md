@@ -1,23 +1,65 @@
 # ilinkctlerx_rx: the IBIS-AMI receiver
 
 The model's source (`model/params.cpp`, `model/rx_model.cpp`, `model/stateye.cpp`) and `ilinkctlerx_rx.cpp`,
-built by g++ into one shared library: `make -C ami` gives `ami/build/ilinkctlerx_rx.so` with
-`ilinkctlerx_rx.ami` and `ilinkctlerx_rx.ibs` copied beside it (`g++ -std=c++17 -O2 -fPIC -shared
--fvisibility=hidden`, no `-march=native`; only AMI_Init, AMI_GetWave and AMI_Close are exported).
+built by g++ into one shared library: `make -C ami` gives `ami/build/` (`g++ -std=c++17 -O2 -fPIC -shared
+-fvisibility=hidden`, no `-march=native`, libstdc++ linked dynamically; only AMI_Init, AMI_GetWave and AMI_Close are
+exported).
+
+## The package a board team takes: `ami/build/`
+| file | what |
+|---|---|
+| `ilinkctlerx_rx.ibs` | the receiver's pins (`1p`/`1n`, one differential pair), its analog load and the [Algorithmic Model] line |
+| `ilinkctlerx_rx.ami` | the parameters, their defaults (the codes the logic trained at tt) and descriptions |
+| `ilinkctlerx_rx.so` | the library (Linux, x86-64, glibc and the system's libstdc++) |
+| `ilinkctlerx_tt.params`, `ilinkctlerx_ss_hot.params`, `ilinkctlerx_ss_cold.params`, `ilinkctlerx_ff_cold.params` | one parameter file a corner (the model's format) |
+
+Load the .ibs in the host (pyibis-ami, PyBERT or any IBIS-AMI 7.1 host); the defaults run as they are: corner tt,
+its parameter file (found beside the library), its trained codes. For another corner set both `corner` and
+`params_file` (`ilinkctlerx_ss_hot.params` ...) and that corner's codes (the table below, or the file's header).
+
+### The parameter files
+Each is the model bench's `params.txt` of one corner of one sign-off run, copied unchanged after a header that names
+the run: `# run:` (the command, and where in its run folder the file was), `# corner:`, `# commit:` (a committed
+tree) and the codes the logic's training found on the model at that corner (the lane bench's command.log).
+`scripts/ami_params.py REPO COMMAND` writes them (REPO the tree the run was made in, e.g. the clean clone of
+`.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code.
+The shipped files: `.ci/run` of commit 8beda61 (clean clone), the model bench's files under
+`build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt`.
+
+Trained codes (the logic on the model, that run's lane command.log; ctle code = rs + 8 cs):
+
+| corner | ctle1_code | ctle2_code | tap_code | os_code | trime_code | trimo_code |
+|---|---|---|---|---|---|---|
+| tt | 56 | 58 | 24 | 63 | 31 | 31 |
+| ss_hot | 58 | 59 | 0 | 63 | 32 | 32 |
+| ss_cold | 57 | 56 | 7 | 62 | 32 | 32 |
+| ff_cold | 56 | 56 | 53 | 63 | 30 | 31 |
+
+### The .ibs
+`Model_type Input`, one model for both pins of the pair (`[Diff Pin] 1p 1n`). Each leg is rx_term
+(`blocks/rx_term.sp`): 50 ohm (rppd) to the termination's common mode vcm = 0.86 vcc (2.15 V at 2.5 V), so 100 ohm
+differential; the [GND Clamp] table is that line (typ 50 ohm to 2.15 V, min 55 ohm to 2.0425 V, max 45 ohm to
+2.2575 V: rppd +-10 % and vcc 2.375 / 2.625 V); the [Power Clamp] carries no current (the ESD diodes stay off within
+the input's swing). `C_comp` 0.26 pF: the pad's 200 fF (an estimate: the kit's bondpad model is empty) and the two
+ESD diodes' 30 fF each (rx_term's estimate). pyibis-ami reads 50.0 ohm and 0.26 pF from it. The host's channel
+impulse (AMI_Init's input) is the differential voltage at the pads with that load.
 
 ## Parameters (`Model_Specific`, all Usage In)
 | name | format | what |
 |---|---|---|
-| `params_file` | String, default `ilinkctlerx_tt.params` | the corner's parameter file (the model's format), path as the host sees it |
-| `corner` | List tt ss_hot ss_cold ff_cold | the corner the file must name |
-| `ctle1_code`, `ctle2_code` | Range 36 0 63 | stage codes rs + 8 cs |
+| `params_file` | String, default `ilinkctlerx_tt.params` | the corner's parameter file; a relative path is looked up in the host's working directory, then beside the library |
+| `corner` | List tt ss_hot ss_cold ff_cold, default tt | the corner the file must name (a mismatch is refused, naming the corner's own file) |
+| `ctle1_code`, `ctle2_code` | Range 56 0 63, Range 58 0 63 | stage codes rs + 8 cs |
 | `dfe_mode` | List fixed off | fixed: h1 = the file's `tap_v[tap_code]`; off: no feedback |
-| `tap_code` | Range 32 0 63 | the tap DAC code |
-| `os_code` | Range 64 0 127 | the offset DAC code |
-| `trime_code`, `trimo_code` | Range 32 0 63 | the even and odd slicers' trims |
+| `tap_code` | Range 24 0 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (21.8 mV at 24, 51 mV at 63, tt) |
+| `os_code` | Range 63 0 127 | the offset DAC at the buffer: offset-binary, 64 the middle (0.2 mV), code 0 +72 mV, 127 -71 mV at the summer input (tt) |
+| `trime_code`, `trimo_code` | Range 31 0 63 | the even and odd slicers' trims: offset-binary, 32 is zero, code 0 -35 mV, 63 +34.5 mV of threshold (tt) |
+| `agg_edges` | Range 64 1 128 | Init's eye sweeps each aggressor row's edge offset over one UI in this many steps and keeps the worst (the model bench's 64); 1: the host's alignment alone |
 
-Reserved: AMI_Version "7.1" (Info, String), Init_Returns_Impulse True, GetWave_Exists True,
-Max_Init_Aggressors 1. No Use_Init_Output.
+The defaults are the tt codes of the table above (the mV figures: the tt file). A parameter absent from the string
+(a direct caller's; a host sends every one) takes the model's mid-scale code (ctle 36, tap 32, os 64, trims 32, as
+rx_stateye) and agg_edges 1. Reserved: AMI_Version "7.1" (Info, String), Init_Returns_Impulse True,
+GetWave_Exists True, Max_Init_Aggressors 1. No Use_Init_Output.
 
 ## AMI_Init
 Each row of the impulse matrix (the victim first, then one row per aggressor, V/s) goes through ctle1, ctle2,
@@ -26,39 +68,77 @@ codes when the parameter file gives it (`ctle1_delay_s`, `ctle2_delay_s`, `buf_d
 `Chain`, model/README.md), so the returned rows, `sample_phase_ps` and GetWave's clock carry the transistors' phase, the
 one the model bench prints and the lane's clocks take. The stages run at the host's sample interval split
 into steps of at most UI/64, the input interpolated linearly between the host's samples. From the returned rows
-(pulse = the impulse integrated over one UI, one UI of +-1 a bit) the statistical eye at 1e-12 is worked out with
-the DFE, every aggressor row at the host's alignment and the parameter file's noise and jitter;
+(pulse = the impulse integrated over one UI, one UI of +-1 a bit) the statistical eye at 1e-12 is worked out
+(model/stateye.cpp, rx_stateye's) with the DFE, each slicer's threshold (its own trim transfer, `trim_v` or
+`trimo_v`, and its measured offset `off_even_v` or `off_odd_v`, with `os_v` and `off_buf_v`), every aggressor row's
+edge offset swept over one UI in `agg_edges` steps (the worst kept; its bit phase is not swept: the bits are
+independent, it moves no eye) and the parameter file's noise and jitter;
 AMI_parameters_out: `(ilinkctlerx_rx (eye_height_1e12_mv X)(eye_height_pd_mv X)(margin_1e12_ui X)(sample_phase_ps X)
-(cursor_phase_ps X)(h1_mv X)(noise_v_rms X)(jitter_s_rms X)(aggressors N))`: the height at the sampling phase, which
-is the statistical eye's (the centre of the opening common to both paths, as rx_stateye's), beside the main
-cursor's phase. The returned impulse holds the linear stages only: the DFE is a decision
-feedback and acts in GetWave.
+(cursor_phase_ps X)(h1_mv X)(noise_v_rms X)(slicer_noise_v_rms X)(jitter_s_rms X)(aggressors N)(agg_edges N)
+(agg_edge_offset_ps X))`: the height at the sampling phase, which is the statistical eye's (the centre of the
+opening common to both paths, as rx_stateye's), beside the main cursor's phase; the worst edge offset found. msg
+names the parameter file read, its run and commit (its header's first `# run:` and `# commit:`) and the codes.
+The returned impulse holds the linear stages only: the DFE is a decision feedback and acts in GetWave.
 
 ## AMI_GetWave
 The pad waveform through the same chain, then the half-rate DFE: at `t_j = j UI + phi` (phi the statistical
-eye's sampling phase modulo UI, `sample_phase_ps`; it was the main cursor's phase before) the even (j even) or odd summer is sliced, and its decision feeds the other
-summer with the model's timing (slicer_ckq_s, dfe_loop_s). The returned waveform is the input of the slicer of
-the nearest instant less its threshold, `y_main + sum_k (os_v + off_buf_v) - h1 g_other + sum_k off_path -
-trim_v[trim_path]`, so that a host's eye about 0 V at the clock times is the slicer's. clock_times holds
+eye's sampling phase modulo UI, `sample_phase_ps`) the even (j even) or odd summer is sliced, and its decision feeds
+the other summer with the model's timing (slicer_ckq_s, dfe_loop_s). The returned waveform is the input of the slicer
+of the nearest instant less its threshold, `y_main + sum_k (os_v + off_buf_v) - h1 g_other + sum_k off_path -
+trim_path_v[trim_path]`, so that a host's eye about 0 V at the clock times is the slicer's. clock_times holds
 `t_j - UI/2`, ended by -1. No noise or jitter is added (the host adds its own).
 
+## Limits
+Refused before any work is done (each refusal takes well under a second):
+- sample interval: a number, from UI/1024 to UI/2, an integer number of them a bit (1e-6 relative); bit time the
+  parameter file's UI within 0.1 % (100 ps), at most 1 us;
+- impulse matrix: 2 to 1e7 samples a row, 0 to 64 aggressors, every sample finite and at most 1 kV in one sample
+  interval (|h| dt <= 1e3 V); the pulses and the eye worked out from it finite;
+- the work: `row_size x k x (1 + agg_edges x aggressors) <= 1e6`, k the internal steps a host sample
+  (ceil(64 / samples a bit)): at most about 10 s of one core (measured: 7.6 s for 7600 samples at 32 a bit with one
+  aggressor at 64 edges; 10.1 s for 499000 samples with none). At 32 samples a bit that is 24 ns of impulse with one
+  aggressor at agg_edges 64, 390 ns at agg_edges 1, 1.56 us with no aggressor; a longer impulse is refused with the
+  figure and the bound (shorten the impulse or lower agg_edges);
+- the parameter file: at most 4 MiB, each line at most 1 MiB, text (no NUL byte), not empty (model/params.cpp);
+- GetWave: at most 1e8 samples a call, each finite and within 1 kV.
+
 ## Errors
-A garbled parameter string, an unknown or out-of-range parameter, a missing or garbled parameter file, a corner
-that does not match, a zero or non-integer sample interval, a bit time other than the model's UI, an empty
-impulse, an absurd row size (more than 1e7) or aggressor count, or a non-finite sample: AMI_Init returns 0 with
-the reason in `msg` and no memory; AMI_GetWave returns 0 with the reason in AMI_parameters_out; AMI_Close(NULL)
-returns 0. No exception crosses the C boundary.
+A garbled parameter string, an unknown or out-of-range parameter, a missing, empty, binary, oversized or garbled
+parameter file, a corner that does not match, an input beyond the limits above: AMI_Init returns 0 with the reason in
+`msg` and no memory, AMI_GetWave returns 0; both put `(ilinkctlerx_rx (error "..."))` in AMI_parameters_out, print
+the reason on stderr and zero the host's buffer (the impulse matrix; the waveform, and clock_times[0] = -1), so a
+host that ignores the return code (pyibis-ami 10.1 does) sees no signal rather than an unequalised channel.
+AMI_Close(NULL) returns 0. No exception crosses the C boundary. A GetWave call refused leaves the model's state as it
+was.
 
 ## Tests
-`python -m pytest -q tests/test_ami.py` with pyibis-ami 10.1.0 installed (25 tests): the .ami and .ibs parse
-with no message; AMI_Init equalises the aggressor row (equal to the victim row of a call given it as the
-victim) and the eye with it is lower than without; AMI_Init's eye agrees with `rx_stateye --edges 1` within
-5 %; AMI_GetWave on 1016 bits of PRBS7 (with the PRBS9 aggressor) through the parameter file's channel decides
-800 bits with no error, in one call and in calls of 127 bits; dfe_mode off changes the wave; 15 bad AMI_Init
-calls and the bad AMI_GetWave and AMI_Close calls return errors with messages through ctypes; with no noise
-and no jitter, AMI_GetWave's slicer input at the instants is within 1.5 mV of the DPI model's (0.73 mV worst
-over 599 instants; model, stand-in parameter file, uncommitted tree on top of eb0d17c) with the same decisions.
+`python -m pytest -q tests/test_ami.py tests/test_ami_package.py tests/test_ami_params.py` with pyibis-ami 10.1.0
+installed:
+- test_ami.py: the .ami and .ibs parse with no message (the .ami's defaults are the shipped tt file's trained
+  codes; the .ibs gives 50 ohm and 0.26 pF); AMI_Init equalises the aggressor row (equal to the victim row of a call
+  given it as the victim) and the eye with it is lower than without; AMI_Init's eye agrees with `rx_stateye --edges
+  1` within 5 %; AMI_GetWave on 1016 bits of PRBS7 (with the PRBS9 aggressor) through the stand-in parameter file's
+  channel decides 800 bits with no error, in one call and in calls of 127 bits; dfe_mode off changes the wave; 15
+  bad AMI_Init calls and the bad AMI_GetWave and AMI_Close calls; GetWave's slicer input within 1.5 mV of the DPI
+  model's with the same decisions.
+- test_ami_package.py: AMI_Init from the .ami's own defaults (the parameter string pyibis-ami builds) returns 1 with
+  an open eye on a lossy two-pole channel written by the test (and its aggressor), the tt file found beside the
+  library, and the 64-edge sweep no better than the host's alignment; tap code 0 is no tap and h1 grows with the
+  code; each corner's file names its run, corner and commit, holds no machine path and opens the eye with its own
+  codes; the four files come from one run; a corner not the file's is refused naming the corner's file; a relative
+  file in the working directory is taken first; the odd slicer's trimo_v and each slicer's offset move its own
+  path's slicer input by the expected volts and not the other's; 25 bad inputs (sample intervals of 1e-30 s, 0,
+  negative, NaN, inf, 2 UI, 1 UI, a non-integer; a bit time not the UI, in ps; 1e308, -1e308, NaN and inf in the
+  impulse; /dev/zero, missing, empty, a directory, binary, over 4 MiB, a 1.5 MiB line, garbled; 2^18 samples with
+  one aggressor at 64 and at 1 edge, 2^15 samples with 64 aggressors) each return 0 in under a second with the
+  message, the error in AMI_parameters_out and the matrix zeroed; a good call after a failed one is unchanged; bad
+  GetWave samples are refused with the wave zeroed and the state kept.
+- test_ami_params.py: the generator on a run tree made by the test (header, the file unchanged after it, read by
+  AMI_Init; an uncommitted tree, another commit, another corner, a missing file and a missing or bad code refused).
 
 ## Not done
-The shipped corner tables (one parameter file a corner) come from the characterisation runs; until then the
-tests use the stand-in parameter file of tests/cases/model (a hand-written test input).
+- The statistical eye's work grows with the impulse's length: a host that passes a long impulse (hundreds of ns
+  with an aggressor) must shorten it or lower agg_edges (refused with the bound, not run for minutes).
+- The .ibs's analog load is a per-leg 50 ohm to a fixed 2.15 V (vcm's own 300 ohm source and 4 pF are not in it:
+  they carry only the common mode); its C_comp is an estimate (the pad) plus rx_term's estimate of the ESD diodes.
+- The library is built for Linux x86-64 only (no Windows or 32-bit executable in the .ibs).
