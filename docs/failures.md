@@ -2422,3 +2422,37 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
   count of clear decisions is set by the segment's length (about 36 error decisions a segment, 4 a word, of
   which the -1 data give about half and the +1 data, clustered round the level that the LMS sets, few). The
   row stays pending; more words a segment would cost about a third more of the lane's CPU at every corner.
+
+## The AMI package from its own defaults and on bad inputs
+Found by loading `ami/build` in pyibis-ami 10.1 and calling AMI_Init and AMI_GetWave through ctypes (library of
+8beda61, `make -C ami`; stand-in parameter file tests/cases/model/standin_tt.params and the model bench's tt
+params.txt of the clean-clone run of b100dcb, model).
+- **The defaults did not run.** The .ami's default `params_file` (ilinkctlerx_tt.params) was shipped nowhere, so
+  AMI_Init returned 0; pyibis-ami ignores the return code and went on with the channel unequalised. The default
+  tap code 32 was called "zero" (offset-binary), but the tap DAC is unipolar: code 0 is no tap and 32 is 28 mV of
+  h1 in that tt file, the default CTLE codes 36/36 were mid-scale, not the trained ones. Fix: one parameter file a
+  corner in ami/ (scripts/ami_params.py copies the model bench's params.txt of a sign-off run after a header
+  naming the run's command, corner, commit and trained codes), found beside the library; the .ami's defaults
+  are the codes the logic trained at tt; a failed call zeroes the host's buffer, puts the reason in
+  AMI_parameters_out and on stderr. tests/test_ami_package.py::test_defaults_open_the_eye.
+- **Bad inputs crashed or ran without bound.** A sample interval of 1e-30 s passed the integer check (1e20
+  samples a bit) and died of SIGFPE in the statistical eye; 1e308 in the impulse returned 1 with
+  eye_height_pd_mv nan; a parameter file of /dev/zero was still being read after 10 s (the reader read the whole
+  stream); an impulse of 2^18 samples with one aggressor took tens of seconds, and the 1e7 x 65 rows allowed
+  would have run for hours; the bit-time message printed "0.000000 s". Fix: the sample interval bounded to UI/1024
+  .. UI/2 before anything is divided by it; every impulse sample finite and within 1 kV a sample interval, the
+  pulses and the eye finite; the work (row x internal steps x (1 + agg_edges x aggressors)) at most 1e6, about
+  10 s of one core; model/params.cpp reads at most 4 MiB, lines of at most 1 MiB, no NUL byte, not empty (the
+  model's results on good input unchanged: rx_stateye and rx_run byte-identical against 8beda61's on the tt file
+  and the stand-in); times in ps. tests/test_ami_package.py::test_bad_input_fails_quickly_with_a_message (25
+  cases, each under a second).
+- **The odd slicer's threshold in Init and GetWave took the even slicer's trim transfer** (trim_v for both), while
+  the time-domain model and rx_stateye take trimo_v. Fix: trimo_v. The slicers' measured offsets (off_even_v,
+  off_odd_v) were already in. tests/test_ami_package.py::test_slicers_trim_and_offsets_reach_their_own_path.
+- **Init's eye took the host's aggressor alignment only**, while the model bench sweeps 64 edge offsets (16 missed
+  the worst edge by up to 50 mV, see the model bench's entries). Fix: `agg_edges` (default 64 in the .ami; 1
+  absent from the string, as a direct caller had it).
+- **The .ibs held an unterminated input** (zero-current clamps, pyibis-ami's zin 2 Mohm) with C_comp 0.2 pF, while
+  rx_term is 50 ohm a leg to vcm (100 ohm differential) with 200 fF of pad and two ESD diodes a leg. Fix: the
+  GND clamp table is the 50 ohm line to 2.15 V (min/max: rppd +-10 % and vcm at vcc 2.375 / 2.625 V), C_comp 0.26
+  pF; pyibis-ami reads 50.0 ohm (tests/test_ami.py::test_ibs_file_parses_without_message).
