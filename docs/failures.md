@@ -2452,7 +2452,7 @@ params.txt of the clean-clone run of b100dcb, model).
 - **Init's eye took the host's aggressor alignment only**, while the model bench sweeps 64 edge offsets (16 missed
   the worst edge by up to 50 mV, see the model bench's entries). Fix: `agg_edges` (default 64 in the .ami; 1
   absent from the string, as a direct caller had it).
-- **The .ibs held an unterminated input** (zero-current clamps, pyibis-ami's zin 2 Mohm) with C_comp 0.2 pF, while
+- **The .ibs held an unterminated input** (zero-current clamps: pyibis-ami reads zin 5 Mohm, an open input) with C_comp 0.2 pF, while
   rx_term is 50 ohm a leg to vcm (100 ohm differential) with 200 fF of pad and two ESD diodes a leg. Fix: the
   GND clamp table is the 50 ohm line to 2.15 V (min/max: rppd +-10 % and vcm at vcc 2.375 / 2.625 V), C_comp 0.26
   pF; pyibis-ami reads 50.0 ohm (tests/test_ami.py::test_ibs_file_parses_without_message).
