@@ -231,7 +231,6 @@ void fail_loudly(const std::string& why, double* buf, long n, char** params_out)
 
 long init_impl(double* imp, long row_size, long aggressors, double sample_interval, double bit_time,
                const char* params_in, char** params_out, void** handle, char** msg) {
-    (void)params_out;
     if (!msg) return 0;
     if (!handle) { set_msg(msg, g_msg, "AMI_Init: no memory handle pointer"); return 0; }
     *handle = nullptr;

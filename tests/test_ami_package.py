@@ -119,6 +119,39 @@ def test_defaults_open_the_eye(pyibis):
     assert f["eye_height_1e12_mv"] <= g["eye_height_1e12_mv"] and f["margin_1e12_ui"] <= g["margin_1e12_ui"]
 
 
+def test_defaults_through_pyibis_ami_decide_the_prbs(pyibis):
+    """As a host runs it: the .ibs's executable, the .ami's defaults, AMI_Init then AMI_GetWave on a PRBS7 (and a
+    PRBS9 aggressor) through the test's channel; the slicer input's sign at the clock times is the PRBS sent."""
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+    from pyibisami.ibis.file import IBISModel
+    from ilink.prbs import prbs
+    model = IBISModel(os.path.join(BUILD, "ilinkctlerx_rx.ibs"))._models["ilinkctlerx_rx"]
+    dll, ami = model.get_ami_files()             # named relative to the .ibs
+    assert (dll, ami) == ("ilinkctlerx_rx.so", "ilinkctlerx_rx.ami")
+    m = AMIModel(os.path.join(BUILD, dll))
+    r = np.concatenate(rows())
+    m.initialize(AMIModelInitializer(defaults(), channel_response=(ctypes.c_double * r.size)(*r), row_size=ROW,
+                                     num_aggressors=1, sample_interval=ctypes.c_double(TS),
+                                     bit_time=ctypes.c_double(UI)))
+    s = m.ami_params_out
+    assert figures(s.decode() if isinstance(s, bytes) else str(s))["eye_height_1e12_mv"] > 0
+    nbits = 400
+    a = 2.0 * prbs(7, nbits, 0x7F) - 1
+    b = 2.0 * prbs(9, nbits, 0x1FF) - 1
+    pv = np.convolve(channel(), np.ones(SPB))[:ROW] * TS        # the pulse: the impulse over one UI
+    pf = np.convolve(0.05 * channel(delay=1.3), np.ones(SPB))[:ROW] * TS
+    w = np.zeros(nbits * SPB + ROW)
+    for k in range(nbits):
+        w[k * SPB:k * SPB + ROW] += a[k] * pv + b[k] * pf
+    out, clocks, _ = m.getWave(w[:nbits * SPB], bits_per_call=nbits)
+    c = np.array(clocks)
+    c = c[c > 0] + UI / 2
+    d = np.interp(c, np.arange(out.size) * TS, out) > 0
+    sent = a > 0
+    errs = [np.count_nonzero(d[40:340] != sent[40 - lat:340 - lat]) for lat in range(0, 8)]
+    assert min(errs) == 0 and max(errs) > 50
+
+
 def test_tap_code_0_is_no_tap(pyibis):
     """The tap DAC is unipolar: code 0 is no tap and h1 grows with the code."""
     h1 = []
