@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # The logic bench (the `logic` command of the sign-off configuration): the SystemVerilog logic of the
 # slice (rtl/) closed around the C++ model (model/) through DPI in Verilator, on the recorded cases of
-# tests/cases/logic/, then the reset test of rx_digital in Icarus.
+# tests/cases/logic/, then the reset test of rx_digital in Icarus, then the unit checks (tb/tb_units.sv,
+# Icarus: blocks driven where the cases cannot reach).
 # Prints the case runner's report and the figures:
-#   failures = N                (failed checks of the cases)
+#   checks = N, failures = N    (checks and failed checks of the cases and the unit checks)
 #   cal_fail_caught = N         (cases where calibration can't succeed that ended in the time-out's fail)
 #   reset_unknown_outputs = N   (output bits of rx_digital ever X or Z from reset on, Icarus)
 # Exits non-zero when it can't run: a missing tool, a build that fails, no case file or a case that
@@ -73,6 +74,24 @@ if [ $rc -ne 0 ] || ! [[ "$unknown" =~ ^[0-9]+$ ]]; then
   tail -n 20 "$W/reset.log"
   exit 1
 fi
+
+# ---- unit checks (Icarus; the blocks alone)
+if ! make -C tb OBJ="$W/obj" "$W/obj/tb_units.vvp" > "$W/units_build.log" 2>&1; then
+  echo "logic: Icarus build of the unit checks failed:"
+  tail -n 30 "$W/units_build.log"
+  exit 1
+fi
+vvp -n "$W/obj/tb_units.vvp" > "$W/units.log" 2>&1
+rc=$?
+grep -E '^  (pass|FAIL):|^units:' "$W/units.log"
+read -r uchecks ufailures < <(awk '$1 == "units:" && $2 == "checks" && $4 == "failures" {print $3, $5}' "$W/units.log")
+if [ $rc -ne 0 ] || ! [[ "${uchecks:-}" =~ ^[0-9]+$ && "${ufailures:-}" =~ ^[0-9]+$ ]] || [ "$uchecks" -eq 0 ]; then
+  echo "logic: the unit checks did not run through (exit $rc)"
+  tail -n 20 "$W/units.log"
+  exit 1
+fi
+checks=$((checks + uchecks))
+failures=$((failures + ufailures))
 
 echo "checks = $checks"
 echo "failures = $failures"

@@ -64,7 +64,7 @@ module rx_digital (
     end
 
     // ---- registers
-    logic        ovr_ctle, ovr_tap, ovr_lvl, ovr_os, ovr_trim, ovr_epos;
+    logic        ovr_ctle, ovr_tap, ovr_lvl, ovr_os, ovr_trim, ovr_epos, align_hold;
     logic        restart, realign, prbs_clr;
     logic [5:0]  ctle1_ovr, ctle2_ovr, tap_ovr, lvl_ovr, trime_ovr, trimo_ovr, trimx_ovr;
     logic [6:0]  os_ovr;
@@ -116,7 +116,7 @@ module rx_digital (
     logic        vld_g, ck_g, aligned_g, lock_g, first_g;
     logic [31:0] prbs_err, prbs_bits;
     rx_gearbox u_gb (
-        .clk(ckw), .rst_n(rst_s), .q(q_r), .align(align_req | realign),
+        .clk(ckw), .rst_n(rst_s), .q(q_r), .align(align_req | realign), .hold(align_hold),
         .data(data_g), .data_vld(vld_g), .data_ck(ck_g), .aligned(aligned_g), .first(first_g));
     rx_prbs_check u_prbs (
         .clk(ckw), .rst_n(rst_s), .vld(vld_g), .resync(first_g), .data(data_g), .clr(prbs_clr),
@@ -136,7 +136,7 @@ module rx_digital (
             done      <= 1'b0;
             fail      <= 1'b0;
             phase     <= 3'd0;
-            quiet_req <= 1'b1;
+            quiet_req <= 1'b1;     // as the sequencer's: high from reset through the first offset run
             aligned   <= 1'b0;
             prbs_lock <= 1'b0;
         end else begin
@@ -162,7 +162,7 @@ module rx_digital (
 
     rx_regs u_regs (
         .clk(ckw), .rst_n(rst_s), .reg_addr, .reg_wr, .reg_wdata, .reg_rdata,
-        .ovr_ctle, .ovr_tap, .ovr_lvl, .ovr_os, .ovr_trim, .ovr_epos,
+        .ovr_ctle, .ovr_tap, .ovr_lvl, .ovr_os, .ovr_trim, .ovr_epos, .align_hold,
         .restart, .realign, .prbs_clr,
         .ctle1_ovr, .ctle2_ovr, .tap_ovr, .lvl_ovr, .trime_ovr, .trimo_ovr, .trimx_ovr, .os_ovr, .epos_ovr,
         .done(done_s), .fail(fail_s), .aligned(aligned_g), .prbs_lock(lock_g), .quiet_req(quiet_s),

@@ -11,11 +11,21 @@
 // pattern 1111111 0 is found, off and the phase are set so that the next word starts at that b[0];
 // later words follow contiguously, and `aligned` is set. Any divider phase (any bit offset of the
 // q words in the stream) is one of the 64 framings, so it is found within one PRBS period.
-module rx_gearbox (
+// Re-check: while aligned, the gearbox keeps the period index of each word's first bit (64 a word,
+// modulo 127) and checks, in every word that holds the period's first bit, that it sits where the
+// framing puts it (seven ones, then the zero b[0]). MISSN such checks in a row that fail (a slip of the
+// framing by a bit or more: the divider's phase changed, a word lost) re-arm the alignment: `aligned`
+// falls, and the next 1111111 0 frames the words again. One bit error near the marker fails one
+// check only. `hold` (the register's align_hold, for a link that carries other data than PRBS7) keeps
+// the framing as it is: no re-check.
+module rx_gearbox #(
+    parameter int MISSN = 4
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [31:0] q,
     input  logic        align,      // pulse: find the framing again
+    input  logic        hold,       // no re-check of the framing
     output logic [63:0] data,
     output logic        data_vld,   // one ckw cycle with each new word
     output logic        data_ck,
@@ -27,6 +37,19 @@ module rx_gearbox (
     logic        tog, armed, new_frame;
     logic        found;
     logic [4:0]  pos;               // marker position p - 32 (p = index of b[0] in w, 32..63)
+    // re-check
+    logic [6:0]  pidx;              // period index (0..126) of the next word's first bit
+    logic [6:0]  pidx_d;            // the same of the word in `data`
+    logic [6:0]  prev7;             // data[63:57] of the word before
+    logic [1:0]  miss;              // failed checks in a row
+    logic [6:0]  mp;                // where b[0] falls in the word in `data` (in it when below 64)
+    logic [70:0] xm;
+    logic        m_in, m_ok, m_bad;
+    assign mp    = (pidx_d == 7'd0) ? 7'd0 : 7'd127 - pidx_d;
+    assign xm    = {data, prev7};
+    assign m_in  = (mp < 7'd64);
+    assign m_ok  = (xm[mp +: 8] == 8'h7f);   // xm[mp .. mp+6] the ones before b[0], xm[mp+7] = b[0] = 0
+    assign m_bad = data_vld && aligned && !first && !hold && m_in && !m_ok;
 
     assign w_next = {q, w[95:32]};
 
@@ -54,6 +77,10 @@ module rx_gearbox (
             data     <= '0;
             data_vld <= 1'b0;
             data_ck  <= 1'b0;
+            pidx     <= '0;
+            pidx_d   <= '0;
+            prev7    <= '0;
+            miss     <= '0;
         end else begin
             w <= w_next;
             data_vld <= 1'b0;
@@ -64,15 +91,24 @@ module rx_gearbox (
                 data_vld  <= 1'b1;
                 first     <= new_frame;
                 new_frame <= 1'b0;
+                pidx_d    <= pidx;
+                pidx      <= (pidx >= 7'd63) ? pidx - 7'd63 : pidx + 7'd64;   // + 64 modulo 127
             end
             tog <= ~tog;
-            if (align) begin
+            if (data_vld) begin
+                prev7 <= data[63:57];
+                if (m_bad) miss <= miss + 2'd1;
+                else if (m_in) miss <= '0;
+            end
+            if (align || (m_bad && miss == 2'(MISSN - 1))) begin
                 armed   <= 1'b1;
                 aligned <= 1'b0;
+                miss    <= '0;
             end else if (armed && found) begin
                 // next cycle that b[0] sits at w[pos]; the word emitted then starts there
                 off     <= pos;
                 tog     <= 1'b1;
+                pidx    <= '0;
                 new_frame <= 1'b1;
                 armed   <= 1'b0;
                 aligned <= 1'b1;

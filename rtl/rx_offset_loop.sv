@@ -33,7 +33,8 @@ module rx_offset_loop #(
     input  logic        start,        // pulse: run os (unless held) then the trims (unless held)
     input  logic        rerun,        // with start: a rerun in idle, counters start in fine gear
     input  logic        hold_os,      // os from the register (override): not run, its counter kept
-    input  logic        hold_trim,    // trims from the register (override): not run
+    input  logic        hold_trim,    // trims from the register (override): not run (also when set
+                                      // while they run: the run goes on without them)
     input  logic [31:0] q,
     input  logic [3:0]  e,
     output logic [6:0]  os,
@@ -90,35 +91,47 @@ module rx_offset_loop #(
             st_tr <= 1'b0;
             os_load <= 1'b0;
             os_flip_go <= 1'b0;   // with st_os after a flip: restart os from mid code
-            case (ph)
-                P_IDLE: if (start) begin
-                    done   <= 1'b0;
-                    fine_r <= rerun;
-                    if (!rerun) begin
-                        os_pol     <= 1'b0;
-                        os_flipped <= 1'b0;
-                    end
-                    if (!hold_os) begin
-                        ph    <= P_OSE;
-                        st_os <= 1'b1;
-                    end else if (!hold_trim) begin
+            if (start) begin
+                // a start in any phase begins a new run (a start while running restarts it)
+                done   <= 1'b0;
+                fine_r <= rerun;
+                if (!rerun) begin
+                    os_pol     <= 1'b0;
+                    os_flipped <= 1'b0;
+                end
+                if (!hold_os) begin
+                    ph    <= P_OSE;
+                    st_os <= 1'b1;
+                end else if (!hold_trim) begin
+                    ph    <= P_TRIM;
+                    st_tr <= 1'b1;
+                end else begin
+                    ph   <= P_IDLE;
+                    done <= 1'b1;
+                end
+            end else case (ph)
+                P_IDLE: ;
+                P_OSE, P_OSO: if (hold_os) begin
+                    // os taken over by the register while it runs: on to the trims
+                    if (!hold_trim) begin
                         ph    <= P_TRIM;
                         st_tr <= 1'b1;
                     end else begin
+                        ph   <= P_IDLE;
                         done <= 1'b1;
                     end
-                end
-                P_OSE: if (rl_os && !os_flipped && !st_os) begin
-                    os_pol     <= ~os_pol;
-                    os_flipped <= 1'b1;
-                    os_flip_go <= 1'b1;
-                    st_os      <= 1'b1;
-                end else if (cv_os && !st_os) begin
-                    os_e  <= os;
-                    ph    <= P_OSO;
-                    st_os <= 1'b1;
-                end
-                P_OSO: if (cv_os && !st_os) begin
+                end else if (ph == P_OSE) begin
+                    if (rl_os && !os_flipped && !st_os) begin
+                        os_pol     <= ~os_pol;
+                        os_flipped <= 1'b1;
+                        os_flip_go <= 1'b1;
+                        st_os      <= 1'b1;
+                    end else if (cv_os && !st_os) begin
+                        os_e  <= os;
+                        ph    <= P_OSO;
+                        st_os <= 1'b1;
+                    end
+                end else if (cv_os && !st_os) begin   // P_OSO
                     ph      <= P_OSM;
                     os_load <= 1'b1;
                 end
@@ -131,23 +144,18 @@ module rx_offset_loop #(
                         done <= 1'b1;
                     end
                 end
-                P_TRIM: if (cv_te && cv_to && cv_tx && !st_tr) begin
+                P_TRIM: if (hold_trim || (cv_te && cv_to && cv_tx && !st_tr)) begin
                     ph   <= P_IDLE;
                     done <= 1'b1;
                 end
                 default: ph <= P_IDLE;
             endcase
-            // a new start while running restarts the run
-            if (start && ph != P_IDLE) begin
-                ph     <= P_IDLE;
-                done   <= 1'b0;
-            end
         end
     end
     assign busy = (ph != P_IDLE) || start;
 
     rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_os (
-        .clk, .rst_n, .start(st_os), .fine(1'b0), .to_mid(os_flip_go), .run(ph == P_OSE || ph == P_OSO),
+        .clk, .rst_n, .start(st_os), .fine(fine_r), .to_mid(os_flip_go), .run(ph == P_OSE || ph == P_OSO),
         .ones(os_ones), .cnt(7'd16), .load(os_load), .load_code(os_mid),
         .mid(7'd64),
         .code(os), .settled(cv_os), .railed(rl_os));

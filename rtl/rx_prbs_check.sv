@@ -6,6 +6,10 @@
 // One channel error shows as three errors (the bit itself and the two later bits predicted from it).
 // Lock: LOCKN words in a row without an error; unlocked after UNLOCKN words in a row with more than
 // BADN errors each. Counters run while locked and saturate; clr clears them.
+// An all-zero word is never PRBS7 (its longest run of zeros is six), yet predicts itself without an
+// error (the recurrence is linear: zeros give zeros): a dead input or a stuck slicer would lock. So an
+// all-zero word never counts towards lock, counts as a bad word towards unlock, and its bits are not
+// counted (not checked).
 module rx_prbs_check #(
     parameter int LOCKN   = 4,
     parameter int UNLOCKN = 4,
@@ -27,6 +31,7 @@ module rx_prbs_check #(
     logic [63:0] pred, diff;
     logic [6:0]  nerr;
     logic [2:0]  good_run, bad_run;
+    logic        zero_w;           // the word is all zeros: not PRBS7
 
     assign x = {data, hist};
     always_comb begin
@@ -34,6 +39,7 @@ module rx_prbs_check #(
         diff = pred ^ data;
         nerr = '0;
         for (int i = 0; i < 64; i++) nerr = nerr + {6'd0, diff[i]};
+        zero_w = (data == 64'd0);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -52,7 +58,7 @@ module rx_prbs_check #(
             end else if (vld) begin
                 hist <= data[63:57];
                 if (!lock) begin
-                    if (nerr == 0) begin
+                    if (nerr == 0 && !zero_w) begin
                         if (good_run == 3'(LOCKN - 1)) begin
                             lock     <= 1'b1;
                             good_run <= '0;
@@ -63,11 +69,13 @@ module rx_prbs_check #(
                         good_run <= '0;
                     end
                 end else begin
-                    if (bit_cnt <= 32'hffff_ffff - 32'd64) bit_cnt <= bit_cnt + 32'd64;
-                    else bit_cnt <= 32'hffff_ffff;
-                    if (err_cnt <= 32'hffff_ffff - 32'd64) err_cnt <= err_cnt + {25'd0, nerr};
-                    else err_cnt <= 32'hffff_ffff;
-                    if (nerr > 7'(BADN)) begin
+                    if (!zero_w) begin
+                        if (bit_cnt <= 32'hffff_ffff - 32'd64) bit_cnt <= bit_cnt + 32'd64;
+                        else bit_cnt <= 32'hffff_ffff;
+                        if (err_cnt <= 32'hffff_ffff - 32'd64) err_cnt <= err_cnt + {25'd0, nerr};
+                        else err_cnt <= 32'hffff_ffff;
+                    end
+                    if (nerr > 7'(BADN) || zero_w) begin
                         if (bad_run == 3'(UNLOCKN - 1)) begin
                             lock    <= 1'b0;
                             bad_run <= '0;

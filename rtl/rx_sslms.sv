@@ -91,7 +91,7 @@ module rx_sslms #(
             if (clr) begin
                 a_tap <= '0;
                 a_lvl <= '0;
-                                tap_rc <= '0;
+                tap_rc <= '0;
                 lvl_rc <= '0;
                 tap_railed <= 1'b0;
                 lvl_railed <= 1'b0;
@@ -102,8 +102,8 @@ module rx_sslms #(
                         a_tap <= '0;
                         if (n_tap > 0) begin
                             if (tap == 6'd63) begin
-                                if (tap_rc != 4'(RAILN)) tap_rc <= tap_rc + 4'd1;
-                                else tap_railed <= 1'b1;
+                                if (tap_rc >= 4'(RAILN - 1)) tap_railed <= 1'b1;   // the RAILN-th in a row
+                                else tap_rc <= tap_rc + 4'd1;
                             end else begin
                                 tap <= tap + 6'd1;
                                 tap_rc <= '0;
@@ -126,8 +126,8 @@ module rx_sslms #(
                             // the data level above the level DAC's range: a wide-open eye, no failure
                             lvl_rc <= '0;
                         end else if (!(n_lvl > 0) && (lvl == 6'd0)) begin
-                            if (lvl_rc != 4'(RAILN)) lvl_rc <= lvl_rc + 4'd1;
-                            else lvl_railed <= 1'b1;
+                            if (lvl_rc >= 4'(RAILN - 1)) lvl_railed <= 1'b1;   // the RAILN-th in a row
+                            else lvl_rc <= lvl_rc + 4'd1;
                         end else begin
                             lvl <= (n_lvl > 0) ? lvl + 6'd1 : lvl - 6'd1;
                             lvl_rc <= '0;

@@ -5,6 +5,9 @@
 //   EPOS    which even bit of each 8-bit group the error decisions belong to: with the level at zero
 //           the error slicer and the even slicer decide on the same summer output at the same instant,
 //           so e_k agrees with that q bit nearly always and with the other even bits half the time.
+//           A window of EPOS_W words (128 samples a position) is conclusive when the best position
+//           agrees in at least EPOS_MIN samples and in EPOS_GAP more than every other; otherwise the
+//           window is measured again, and the time-out (T_EPOS: three windows) ends in FAIL.
 //   CTLE    the CTLE codes, chosen from what the error slicer sees of the eye (below).
 //   LMS     sign-sign LMS of the tap and the level (rx_sslms) at the chosen codes for LMS_W words
 //           (coarse gear first); it ends there unless a loop is railed, which runs on to the time-out.
@@ -26,11 +29,16 @@
 //   C  coordinate steps from the best: each of c1rs, c1cs, c2rs, c2cs by -2 and +2, taken when it
 //      beats the best by more than MARGIN and then tried again from there; passes over the eight
 //      steps repeat while one pays, then the same with steps of 1; C_MAX candidates at most.
-// 16 + C_MAX candidates at most, SET_W + MED_W + QNT_W words each.
+// 16 + C_MAX candidates at most, SET_W + MED_W + QNT_W words each and one word to the next: about
+// 36 x 53 = 1,908 words, and at most 36 x 53 + 22 x 9 = 2,106 words with every one-word skip and pass
+// of stage C (at most C_MAX + 2 passes of 8 steps and a restart); the time-out T_CTLE (3,072) leaves a
+// margin of 45 % above that bound.
+// Every time-out counts in ptime, whose width follows from the longest time-out (it saturates above
+// every time-out, so none is ever truncated or missed).
 module rx_train_seq #(
     parameter int T_OFF  = 1536,  // time-outs, word clocks
     parameter int T_EPOS = 128,
-    parameter int T_CTLE = 2048,
+    parameter int T_CTLE = 3072,  // the search's bound is about 2,100 (below)
     parameter int T_LMS  = 1024,
     parameter int SET_W  = 4,
     parameter int MED_W  = 24,
@@ -40,7 +48,9 @@ module rx_train_seq #(
     parameter int C_MAX  = 20,    // stage C: at most this many candidates
     parameter int LMS_COARSE_W = 128,
     parameter int LMS_W        = 384,   // LMS run, word clocks (coarse gear for the first LMS_COARSE_W)
-    parameter int EPOS_W = 32
+    parameter int EPOS_W = 32,    // e_pos: words a window (4 samples a word)
+    parameter int EPOS_MIN = 80,  // agreements of the chosen position in a window, at least (5/8 of 128)
+    parameter int EPOS_GAP = 16   // and more than every other position's by at least this (1/8 of 128)
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -97,7 +107,12 @@ module rx_train_seq #(
     localparam logic [1:0] G_A = 2'd0, G_C = 2'd2;
 
     logic [2:0]  st;
-    logic [11:0] ptime;             // word clocks in this phase
+    // ptime: word clocks in this phase, wide enough for the longest time-out (no time-out is truncated)
+    // and saturating at its all-ones, which lies above every time-out
+    localparam int T_MAX = (T_OFF > T_EPOS ? T_OFF : T_EPOS) > (T_CTLE > T_LMS ? T_CTLE : T_LMS) ?
+                           (T_OFF > T_EPOS ? T_OFF : T_EPOS) : (T_CTLE > T_LMS ? T_CTLE : T_LMS);
+    localparam int PW = $clog2(T_MAX + 1) + 1;
+    logic [PW-1:0] ptime;
     logic        trained;           // the CTLE code has been chosen since reset
     logic        tcount;            // train_words counting
     logic [1:0]  wait_cnt;
@@ -174,10 +189,14 @@ module rx_train_seq #(
         end
     end
     logic [1:0] e_arg;
+    logic       e_ok;               // the window is conclusive: one position agrees clearly best
     always_comb begin
         e_arg = 2'd0;
         for (int c = 1; c < 4; c++)
             if (agree[c] > agree[e_arg]) e_arg = 2'(c);
+        e_ok = agree[e_arg] >= 8'(EPOS_MIN);
+        for (int c = 0; c < 4; c++)
+            if (2'(c) != e_arg && {1'b0, agree[c]} + 9'(EPOS_GAP) > {1'b0, agree[e_arg]}) e_ok = 1'b0;
     end
 
     assign phase = st;
@@ -204,7 +223,7 @@ module rx_train_seq #(
             epos         <= '0;
             tap_zero     <= 1'b1;
             lvl_zero     <= 1'b1;
-            quiet_req    <= 1'b0;
+            quiet_req    <= 1'b1;     // as rx_digital's output register: high from reset to the offset run's end
             align_req    <= 1'b0;
             fail_phase   <= '0;
             done         <= 1'b0;
@@ -238,7 +257,7 @@ module rx_train_seq #(
             lms_tap_load <= 1'b0;
             lms_lvl_load <= 1'b0;
             align_req    <= 1'b0;
-            if (ptime != 12'hfff) ptime <= ptime + 12'd1;
+            if (ptime != {PW{1'b1}}) ptime <= ptime + PW'(1);
             if (tcount && train_words != 16'hffff) train_words <= train_words + 16'd1;
 
             case (st)
@@ -282,7 +301,7 @@ module rx_train_seq #(
                             for (int c = 0; c < 4; c++) agree[c] <= '0;
                             tap_zero <= 1'b0;     // the tap starts at 0 anyway
                         end
-                    end else if (ptime >= 12'(T_OFF)) begin
+                    end else if (ptime >= PW'(T_OFF)) begin
                         st         <= S_FAIL;
                         fail       <= 1'b1;
                         fail_phase <= S_OFFSET;
@@ -321,7 +340,7 @@ module rx_train_seq #(
                         ecnt <= ecnt + 6'd1;
                         for (int c = 0; c < 4; c++) agree[c] <= agree[c] + {5'd0, agree_w[c]};
                     end
-                    if (ecnt >= 6'(EPOS_W + 4)) begin
+                    if (ecnt >= 6'(EPOS_W + 4) && (ovr_epos || e_ok)) begin
                         if (!ovr_epos) epos <= e_arg;
                         st       <= S_CTLE;
                         ptime    <= '0;
@@ -336,11 +355,19 @@ module rx_train_seq #(
                         lms_mode <= M_HOLD;
                         lms_fine <= 1'b0;
                         lms_clr  <= 1'b1;
-                    end else if (ptime >= 12'(T_EPOS)) begin
-                        st         <= S_FAIL;
-                        fail       <= 1'b1;
-                        fail_phase <= S_EPOS;
-                        tcount     <= 1'b0;
+                    end else begin
+                        if (ecnt >= 6'(EPOS_W + 4)) begin
+                            // no position agrees clearly best (an error slicer stuck or deciding
+                            // elsewhere): another window, until the time-out
+                            ecnt <= 6'd4;
+                            for (int c = 0; c < 4; c++) agree[c] <= '0;
+                        end
+                        if (ptime >= PW'(T_EPOS)) begin
+                            st         <= S_FAIL;
+                            fail       <= 1'b1;
+                            fail_phase <= S_EPOS;
+                            tcount     <= 1'b0;
+                        end
                     end
                 end
 
@@ -439,7 +466,7 @@ module rx_train_seq #(
                                 endcase
                             end
                         endcase
-                        if (ptime >= 12'(T_CTLE)) begin
+                        if (ptime >= PW'(T_CTLE)) begin
                             st         <= S_FAIL;
                             fail       <= 1'b1;
                             fail_phase <= S_CTLE;
@@ -450,14 +477,14 @@ module rx_train_seq #(
                 end
 
                 S_LMS: begin
-                    if (ptime == 12'(LMS_COARSE_W)) lms_fine <= 1'b1;
-                    if (lms_fine && ptime >= 12'(LMS_W) && (!tap_railed || ovr_tap) && (!lvl_railed || ovr_lvl)) begin
+                    if (ptime == PW'(LMS_COARSE_W)) lms_fine <= 1'b1;
+                    if (lms_fine && ptime >= PW'(LMS_W) && (!tap_railed || ovr_tap) && (!lvl_railed || ovr_lvl)) begin
                         st        <= S_DONE;
                         done      <= 1'b1;
                         tcount    <= 1'b0;
                         lms_mode  <= M_HOLD;
                         align_req <= 1'b1;
-                    end else if (ptime >= 12'(T_LMS)) begin
+                    end else if (ptime >= PW'(T_LMS)) begin
                         st         <= S_FAIL;
                         fail       <= 1'b1;
                         fail_phase <= S_LMS;

@@ -98,8 +98,9 @@ module rx_updn #(
                     last_up   <= up;
                     if (up) begin
                         if (code == CMAX) begin
-                            if (rail_cnt != 3'(RAILN)) rail_cnt <= rail_cnt + 3'd1;
-                            else railed <= 1'b1;
+                            // the RAILN-th window in a row pushing past the end flags the rail
+                            if (rail_cnt >= 3'(RAILN - 1)) railed <= 1'b1;
+                            else rail_cnt <= rail_cnt + 3'd1;
                         end else begin
                             rail_cnt   <= '0;
                             railed     <= 1'b0;
@@ -109,8 +110,9 @@ module rx_updn #(
                         end
                     end else begin
                         if (code == '0) begin
-                            if (rail_cnt != 3'(RAILN)) rail_cnt <= rail_cnt + 3'd1;
-                            else railed <= 1'b1;
+                            // the RAILN-th window in a row pushing past the end flags the rail
+                            if (rail_cnt >= 3'(RAILN - 1)) railed <= 1'b1;
+                            else rail_cnt <= rail_cnt + 3'd1;
                         end else begin
                             rail_cnt   <= '0;
                             railed     <= 1'b0;

@@ -3,6 +3,7 @@
 #                   [TRACE]; the trace defaults to rx_train_trace.txt in the working folder)
 #   make logic      $(OBJ)/rx_logic, the logic bench's case runner (rx_logic CASE...)
 #   make reset      $(OBJ)/tb_reset.vvp, the reset test in Icarus (run: vvp -n $(OBJ)/tb_reset.vvp)
+#   make units      $(OBJ)/tb_units.vvp, the unit checks in Icarus (run: vvp -n $(OBJ)/tb_units.vvp)
 # OBJ (default obj) and the model's build folder MODEL_B (default the model's own, build) can be moved
 # out of the tree, as benches/logic.sh does. No -march=native.
 VERILATOR ?= verilator
@@ -15,7 +16,7 @@ RTL       := $(sort $(wildcard ../rtl/*.sv))
 CFLAGS    := -std=c++17 -O2 -I$(abspath $(MODEL)) -I$(abspath .)
 VFLAGS    := --cc --exe --build -j 1 -O2 --top-module tb_top -Wall -Wno-fatal --x-assign fast --x-initial fast
 
-.PHONY: all logic reset model clean
+.PHONY: all logic reset units model clean
 all: $(OBJ)/rx_train
 logic: $(OBJ)/rx_logic
 
@@ -40,6 +41,11 @@ reset: $(OBJ)/tb_reset.vvp
 $(OBJ)/tb_reset.vvp: tb_reset.sv $(RTL)
 	mkdir -p $(OBJ)
 	$(IVERILOG) -g2012 -o $@ tb_reset.sv $(RTL)
+
+units: $(OBJ)/tb_units.vvp
+$(OBJ)/tb_units.vvp: tb_units.sv $(RTL)
+	mkdir -p $(OBJ)
+	$(IVERILOG) -g2012 -o $@ tb_units.sv $(RTL)
 
 clean:
 	rm -rf $(OBJ)

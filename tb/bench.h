@@ -97,6 +97,10 @@ public:
         top->reg_wr = 0;
         top->reg_addr = 0;
         top->reg_wdata = 0;
+        top->q_flip = 0;
+        top->q_zero = 0;
+        top->e_zero = 0;
+        top->slip = 0;
         top->rst_n = 0;
         for (int i = 0; i < 4; ++i) tick();
         top->rst_n = 1;

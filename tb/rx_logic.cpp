@@ -19,15 +19,36 @@
 //                          offset of the DAC's end code (beyond its range)
 //   cal_fail = 0|1         1: calibration can't succeed here; `train` must end in fail, in the offset
 //                          phase, by its time-out
+//   expect_fail = PHASE    `train` must end in fail, in PHASE (offset, epos, ctle, lms), by that phase's
+//                          time-out (from the word the phase began)
 //   step = reg ADDR VALUE  register write (before `train`: 4 word clocks after its reset release)
-//   step = train           reset with the link out of idle, then run to done or fail
+//   step = at WHEN ACTION  before `train`: ACTION during the training, at word WHEN from the reset release
+//                          or when the phase named WHEN first begins (ACTION: reg ADDR VALUE, or a fault)
+//   step = train           reset with the link out of idle, then run to done or fail; checks that
+//                          quiet_req, from the reset release to the end of the offset phase, never falls
+//                          and is high in every word of the offset phase
+//   step = zero|slip       the bench's faults on the way to the logic (tb_top): `zero q 1|0` (q all
+//                          zeros: a dead input), `zero e 1|0` (a stuck error slicer), `slip` (the stream
+//                          one bit later from now on)
+//   step = run N           N word clocks
+//   step = link_err N K    as `link N`, with one bit inverted every K words from word 60 to N - 60: the
+//                          checker must count three errors a bit (its self-synchronising prediction),
+//                          the bench's comparison one, and stay locked
+//   step = counters N      N word clocks reading PRBS_BITS_LO and _HI back to back (the second half one
+//                          word later, so that one half straddles every step of the counter): every value
+//                          read must follow the one before by 0 to 192 bits (no torn read)
+//   step = expect_sig NAME V     an output now: done, fail, aligned, prbs_lock, quiet_req
+//   step = expect_reg ADDR MASK V   a register's bits now
 //   step = link N          N word clocks of data: the gearbox aligned, the PRBS checker locked with no
 //                          error, and the bench's own comparison of data[63:0] with the PRBS7 sent
 //   step = idle 0|1
 //   step = drift WHICH X UNIT   an offset added now (as `offset`)
-//   step = rerun           after idle 1: the offset loop reruns and holds (idle hold), residuals checked
+//   step = rerun [full]    after idle 1: the offset loop reruns and holds (idle hold), residuals checked;
+//                          `full`: the run is a whole one (a restart came in idle), not in the fine gear
 //   step = retrain         after idle 0: LMS again, to done
 //   step = expect_code BUS N     a code bus's value now (BUS = c1rs ... lvl, or ctle1 / ctle2 = rs + 8 cs)
+// In an offset rerun in idle (`rerun`) the counters run in the fine gear: os may move by more than one
+// code once only (to the midpoint of its even and odd balance codes).
 // At the end of every offset run that succeeds, the residual offset of each slicer is checked against
 // two steps of its own trim plus 0.3 mV: r = sum_k (off_buf + os_v[os] + off_slicer) - threshold(trim, lvl),
 // the offsets the file's (off_buf_v, off_even_v, off_odd_v, off_err_v) plus those the case added, the
@@ -50,7 +71,10 @@
 
 namespace {
 
-constexpr long T_OFF = 1536;        // rx_train_seq's offset time-out (word clocks)
+constexpr long T_OFF = 1536;        // rx_train_seq's time-outs (word clocks): offset, e_pos, CTLE, LMS
+constexpr long T_EPOS = 128;
+constexpr long T_CTLE = 3072;
+constexpr long T_LMS = 1024;
 constexpr long TRAIN_LIMIT = 12500; // 40 us: past every time-out of the sequencer
 
 struct Result {
@@ -62,6 +86,7 @@ struct Case {
     std::string path, dir, name, params;
     long seed = 1;
     bool cal_fail = false;
+    int expect_fail = -1;                             // the phase that training must fail in
     std::vector<std::vector<std::string>> offsets;   // WHICH X UNIT
     std::vector<std::vector<std::string>> steps;
 };
@@ -98,6 +123,15 @@ bool parse_case(const std::string& path, Case& c, std::string& err) {
         else if (k == "params") c.params = c.dir + "/" + v[0];
         else if (k == "seed") c.seed = std::strtol(v[0].c_str(), nullptr, 0);
         else if (k == "cal_fail") c.cal_fail = v[0] == "1";
+        else if (k == "expect_fail") {
+            for (int p = 0; p < 8; ++p)
+                if (v[0] == tb::phase_name(p)) c.expect_fail = p;
+            if (c.expect_fail != tb::P_OFFSET && c.expect_fail != tb::P_EPOS && c.expect_fail != tb::P_CTLE &&
+                c.expect_fail != tb::P_LMS) {
+                err = path + ":" + std::to_string(ln) + ": expect_fail needs offset, epos, ctle or lms";
+                return false;
+            }
+        }
         else if (k == "offset") {
             if (v.size() != 3) { err = path + ":" + std::to_string(ln) + ": offset needs WHICH X UNIT"; return false; }
             c.offsets.push_back(v);
@@ -128,6 +162,35 @@ public:
                 if (s.size() != 3) { err = "reg needs ADDR VALUE"; return false; }
                 if (!trained_once_) pre_regs.push_back(s);
                 else b_.reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
+            } else if (op == "at" && s.size() >= 3 && !trained_once_) {
+                std::vector<std::string> a(s.begin() + 2, s.end());
+                if (!action_ok(a)) { err = "at: unknown action '" + a[0] + "' or wrong number of arguments"; return false; }
+                At t;
+                t.word = -1;
+                t.phase = -1;
+                for (int p = 0; p < 8; ++p)
+                    if (s[1] == tb::phase_name(p)) t.phase = p;
+                if (t.phase < 0) {
+                    char* e = nullptr;
+                    t.word = std::strtol(s[1].c_str(), &e, 0);
+                    if (!e || *e || t.word < 0) { err = "at: WHEN must be a word or a phase, got '" + s[1] + "'"; return false; }
+                }
+                t.action = a;
+                ats_.push_back(t);
+            } else if (action_ok(s) && op != "reg") {
+                act(s);
+            } else if (op == "run" && s.size() == 2) {
+                long n = std::strtol(s[1].c_str(), nullptr, 0);
+                for (long i = 0; i < n; ++i) step();
+            } else if (op == "link_err" && s.size() == 3) {
+                link_err(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
+            } else if (op == "counters" && s.size() == 2) {
+                counters(std::strtol(s[1].c_str(), nullptr, 0));
+            } else if (op == "expect_sig" && s.size() == 3) {
+                if (!expect_sig(s[1], std::strtol(s[2].c_str(), nullptr, 0))) { err = "expect_sig: unknown NAME '" + s[1] + "'"; return false; }
+            } else if (op == "expect_reg" && s.size() == 4) {
+                expect_reg(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0),
+                           std::strtol(s[3].c_str(), nullptr, 0));
             } else if (op == "train") {
                 train(pre_regs);
                 trained_once_ = true;
@@ -138,8 +201,8 @@ public:
             } else if (op == "drift" && s.size() == 4) {
                 std::vector<std::string> o(s.begin() + 1, s.end());
                 if (!apply_offset(o, err)) return false;
-            } else if (op == "rerun") {
-                rerun();
+            } else if (op == "rerun" && s.size() <= 2) {
+                rerun(s.size() == 2 && s[1] == "full");
             } else if (op == "retrain") {
                 retrain();
             } else if (op == "expect_code" && s.size() == 3) {
@@ -157,6 +220,20 @@ public:
     double train_us = -1;
 
 private:
+    struct At {
+        long word;
+        int phase;
+        std::vector<std::string> action;
+        bool done = false;
+    };
+    std::vector<At> ats_;
+    long phase_start_[8] = {-1, -1, -1, -1, -1, -1, -1, -1};   // the word each phase last began
+    bool quiet_watch_ = false;     // from the reset release to the end of the offset phase
+    long quiet_low_ = 0;           // falls of quiet_req, and offset words with it low, in that span
+    bool quiet_prev_ = false;
+    bool rerun_watch_ = false;     // an offset rerun in idle
+    int os_prev_ = -1;
+    long os_big_moves_ = 0;        // os moves of more than one code in it
     const Case& c_;
     const tb::Tables& t_;
     Result& r_;
@@ -226,6 +303,28 @@ private:
 
     void step() { b_.step(); }
 
+    // The actions that `at` and a step share: reg ADDR VALUE, zero q|e 0|1, slip.
+    static bool action_ok(const std::vector<std::string>& a) {
+        if (a.empty()) return false;
+        if (a[0] == "reg") return a.size() == 3;
+        if (a[0] == "zero") return a.size() == 3 && (a[1] == "q" || a[1] == "e");
+        if (a[0] == "slip") return a.size() == 1;
+        return false;
+    }
+    void act(const std::vector<std::string>& a) {
+        if (a[0] == "reg") {
+            b_.reg_write(std::strtol(a[1].c_str(), nullptr, 0), std::strtol(a[2].c_str(), nullptr, 0));
+        } else if (a[0] == "zero") {
+            bool v = a[2] == "1";
+            if (a[1] == "q") b_.top->q_zero = v;
+            else b_.top->e_zero = v;
+            std::printf("  at word %ld: %s all zeros %s\n", b_.word, a[1].c_str(), v ? "from here" : "no more");
+        } else if (a[0] == "slip") {
+            b_.top->slip = 1;
+            std::printf("  at word %ld: the stream slips by one bit\n", b_.word);
+        }
+    }
+
     // After every word clock: the PRBS comparison and the residual check at the end of each offset run.
     void watch() {
         bool al = b_.top->aligned;
@@ -255,6 +354,20 @@ private:
         }
         q_prev_ = qw;
         int ph = b_.top->phase;
+        if (ph != last_phase_) phase_start_[ph] = b_.word;
+        if (quiet_watch_) {
+            // from the reset release to the end of the offset phase: quiet_req never falls, and is high
+            // in every word of the offset phase
+            bool qr = b_.top->quiet_req;
+            if (ph != tb::P_WAIT && ph != tb::P_OFFSET) quiet_watch_ = false;
+            else if ((quiet_prev_ && !qr) || (ph == tb::P_OFFSET && !qr)) ++quiet_low_;
+            quiet_prev_ = qr;
+        }
+        if (rerun_watch_ && ph == tb::P_OFFSET) {
+            int os = b_.top->os;
+            if (os_prev_ >= 0 && std::abs(os - os_prev_) > 1) ++os_big_moves_;
+            os_prev_ = os;
+        }
         if (last_phase_ == tb::P_OFFSET && ph != tb::P_OFFSET && ph != tb::P_FAIL) residuals();
         last_phase_ = ph;
     }
@@ -281,11 +394,33 @@ private:
     void train(const std::vector<std::vector<std::string>>& pre_regs) {
         b_.reset(false);
         last_phase_ = -1;
+        for (auto& p : phase_start_) p = -1;
+        quiet_watch_ = true;
+        quiet_low_ = 0;
+        quiet_prev_ = b_.top->quiet_req;
         for (int i = 0; i < 4; ++i) step();   // the reset's release through its two flops
         for (const auto& s : pre_regs)
             b_.reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
-        while (b_.word < TRAIN_LIMIT && !b_.top->done && !b_.top->fail) step();
+        while (b_.word < TRAIN_LIMIT && !b_.top->done && !b_.top->fail) {
+            for (auto& a : ats_) {
+                if (a.done) continue;
+                if ((a.word >= 0 && b_.word >= a.word) || (a.phase >= 0 && b_.top->phase == a.phase)) {
+                    a.done = true;
+                    std::printf("  at word %ld (phase %s): %s\n", b_.word, tb::phase_name(b_.top->phase),
+                                a.action[0].c_str());
+                    act(a.action);
+                }
+            }
+            step();
+        }
         long w = b_.word;
+        {
+            char qb[160];
+            std::snprintf(qb, sizeof qb, "quiet_req from the reset release to the end of the offset phase: %ld "
+                          "falls or offset words low (none: high from reset to the offset run's end)", quiet_low_);
+            check(quiet_low_ == 0, qb);
+            quiet_watch_ = false;
+        }
         int st = b_.reg_read(0x08);
         int fph = (st >> 5) & 7;
         int rails = (st >> 8) & 0x3f;
@@ -297,6 +432,16 @@ private:
                           w, w * tb::WORD_S * 1e6, tb::phase_name(fph), rails, T_OFF);
             check(ok, buf);
             cal_fail_caught = ok;
+        } else if (c_.expect_fail >= 0) {
+            const long tmo[8] = {0, T_OFF, T_EPOS, T_CTLE, T_LMS, 0, 0, 0};
+            int p = c_.expect_fail;
+            long t0 = phase_start_[p];
+            bool ok = b_.top->fail && !b_.top->done && fph == p && t0 >= 0 && w - t0 >= tmo[p] && w - t0 < tmo[p] + 16;
+            std::snprintf(buf, sizeof buf, "training must fail in %s by its time-out: %s at word %ld, fail phase %s, "
+                          "%ld words after the phase began (time-out %ld), status 0x%04x", tb::phase_name(p),
+                          b_.top->fail ? "fail" : (b_.top->done ? "done" : "neither"), w, tb::phase_name(fph),
+                          t0 >= 0 ? w - t0 : -1, tmo[p], st);
+            check(ok, buf);
         } else {
             bool ok = b_.top->done && !b_.top->fail;
             train_us = w * tb::WORD_S * 1e6;
@@ -356,13 +501,93 @@ private:
         check(std::fabs(r) <= tol, buf);
     }
 
-    void rerun() {
+    void rerun(bool full) {
         long w0 = b_.word;
+        rerun_watch_ = true;
+        os_prev_ = -1;
+        os_big_moves_ = 0;
         while (b_.word - w0 < T_OFF + 64 && b_.top->phase != tb::P_IHOLD && !b_.top->fail) step();
+        rerun_watch_ = false;
         char buf[160];
         std::snprintf(buf, sizeof buf, "offset rerun in idle: phase %s after %.2f us", tb::phase_name(b_.top->phase),
                       (b_.word - w0) * tb::WORD_S * 1e6);
         check(b_.top->phase == tb::P_IHOLD && !b_.top->fail, buf);
+        if (full) return;   // a restart made it a whole run, in the coarse gear
+        std::snprintf(buf, sizeof buf, "offset rerun in the fine gear: %ld os moves of more than one code (at most 1, "
+                      "the move to the midpoint)", os_big_moves_);
+        check(os_big_moves_ <= 1, buf);
+    }
+
+    // A link with bit errors: one bit inverted every k words (a different bit each time).
+    void link_err(long n, long k) {
+        long b0 = cmp_bits_, e0 = cmp_errs_;
+        b_.reg_write(0x00, b_.reg_read(0x00) | 0x400);   // clear the checker's counters
+        long inj = 0;
+        for (long i = 0; i < n; ++i) {
+            if (i >= 60 && i < n - 60 && (i - 60) % k == 0) {
+                b_.top->q_flip = 1u << ((7 * inj + 3) % 32);
+                ++inj;
+            }
+            step();
+            b_.top->q_flip = 0;
+        }
+        int el = b_.reg_read(0x10), eh = b_.reg_read(0x11), bl = b_.reg_read(0x12), bh = b_.reg_read(0x13);
+        long derr = (static_cast<long>(eh) << 16) | el, dbits = (static_cast<long>(bh) << 16) | bl;
+        long bits = cmp_bits_ - b0, errs = cmp_errs_ - e0;
+        char buf[256];
+        std::snprintf(buf, sizeof buf, "link %ld words with %ld bit errors: aligned %d, checker lock %d, errors %ld "
+                      "(3 a bit: %ld) of %ld bits; bench comparison %ld errors of %ld bits", n, inj, b_.top->aligned,
+                      b_.top->prbs_lock, derr, 3 * inj, dbits, errs, bits);
+        check(inj > 0 && b_.top->aligned && b_.top->prbs_lock && derr == 3 * inj && errs == inj &&
+              dbits >= (n - 200) * 32, buf);
+    }
+
+    // The 32-bit bit counter read back to back in halves: a torn read jumps by 65536.
+    void counters(long n) {
+        b_.reg_write(0x00, b_.reg_read(0x00) | 0x400);
+        for (int i = 0; i < 4; ++i) step();   // the clear reaches the counter
+        long prev = -1, bad = 0, reads = 0, first = -1;
+        long w0 = b_.word;
+        for (int half = 0; half < 2; ++half) {
+            if (half == 1) step();   // the other parity of the counter's steps
+            while (b_.word - w0 < (half + 1) * n / 2) {
+                long lo = b_.reg_read(0x12);
+                long hi = b_.reg_read(0x13);
+                long v = (hi << 16) | lo;
+                if (prev >= 0 && (v < prev || v - prev > 192)) {
+                    if (bad < 4) std::printf("  counter read %ld after %ld\n", v, prev);
+                    ++bad;
+                }
+                if (first < 0) first = v;
+                prev = v;
+                ++reads;
+            }
+        }
+        char buf[200];
+        std::snprintf(buf, sizeof buf, "PRBS_BITS read in halves %ld times over %ld words (%ld to %ld): %ld reads "
+                      "out of step", reads, n, first, prev, bad);
+        check(bad == 0 && reads > n / 3 && prev - first >= 64 * (n / 2 - 8), buf);
+    }
+
+    bool expect_sig(const std::string& name, long v) {
+        long got;
+        if (name == "done") got = b_.top->done;
+        else if (name == "fail") got = b_.top->fail;
+        else if (name == "aligned") got = b_.top->aligned;
+        else if (name == "prbs_lock") got = b_.top->prbs_lock;
+        else if (name == "quiet_req") got = b_.top->quiet_req;
+        else return false;
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "%s = %ld (expected %ld) at word %ld", name.c_str(), got, v, b_.word);
+        check(got == v, buf);
+        return true;
+    }
+
+    void expect_reg(int addr, int mask, int v) {
+        int got = b_.reg_read(addr) & mask;
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "register 0x%02x & 0x%04x = 0x%04x (expected 0x%04x)", addr, mask, got, v);
+        check(got == v, buf);
     }
 
     void retrain() {

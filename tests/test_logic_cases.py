@@ -12,9 +12,15 @@ import re
 import pytest
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "logic"
-KEYS = {"name", "params", "seed", "cal_fail", "offset", "step"}
-# step name -> number of arguments after it
-STEPS = {"reg": 2, "train": 0, "link": 1, "idle": 1, "drift": 3, "rerun": 0, "retrain": 0, "expect_code": 2}
+KEYS = {"name", "params", "seed", "cal_fail", "expect_fail", "offset", "step"}
+# step name -> the numbers of arguments after it that the runner takes
+STEPS = {"reg": {2}, "train": {0}, "link": {1}, "idle": {1}, "drift": {3}, "rerun": {0, 1}, "retrain": {0},
+         "expect_code": {2}, "run": {1}, "link_err": {2}, "counters": {1}, "expect_sig": {2}, "expect_reg": {3},
+         "zero": {2}, "slip": {0}, "at": {2, 4}}
+# the actions of `at WHEN ACTION ...` and their numbers of arguments
+ACTIONS = {"reg": 2, "zero": 2, "slip": 0}
+PHASES = {"wait", "offset", "epos", "ctle", "lms", "done", "fail", "idle_hold"}
+FAIL_PHASES = {"offset", "epos", "ctle", "lms"}
 WHICH = {"buf", "even", "odd", "err"}
 
 
@@ -34,8 +40,17 @@ def parse(path):
         if not words:
             raise ValueError("%s:%d: empty value" % (path.name, n))
         if k == "step":
-            if words[0] not in STEPS or len(words) - 1 != STEPS[words[0]]:
+            if words[0] not in STEPS or len(words) - 1 not in STEPS[words[0]]:
                 raise ValueError("%s:%d: bad step %r" % (path.name, n, v))
+            if words[0] == "at":
+                if not (words[1] in PHASES or words[1].isdigit()):
+                    raise ValueError("%s:%d: `at` needs a word or a phase, got %r" % (path.name, n, words[1]))
+                if words[2] not in ACTIONS or len(words) - 3 != ACTIONS[words[2]]:
+                    raise ValueError("%s:%d: bad action %r" % (path.name, n, v))
+            if words[0] == "zero" and words[1] not in {"q", "e"}:
+                raise ValueError("%s:%d: zero needs q or e" % (path.name, n))
+            if words[0] == "rerun" and len(words) == 2 and words[1] != "full":
+                raise ValueError("%s:%d: rerun takes only `full`" % (path.name, n))
             steps.append(words)
         elif k == "offset":
             if len(words) != 3 or words[0] not in WHICH or words[2] not in {"V", "os", "trim"}:
@@ -43,6 +58,8 @@ def parse(path):
             float(words[1])
             offsets.append(words)
         else:
+            if k == "expect_fail" and words[0] not in FAIL_PHASES:
+                raise ValueError("%s:%d: expect_fail needs one of %s" % (path.name, n, sorted(FAIL_PHASES)))
             keys[k] = words[0]
     for k in ("name", "params"):
         if k not in keys:
@@ -79,8 +96,8 @@ def test_case_is_complete(path):
     head = [l for l in params.read_text().splitlines()[:20] if l.startswith("#")]
     assert any(l.startswith("# run:") for l in head), "%s: no '# run:' line in its header" % params.name
     assert any(s[0] == "train" for s in steps)
-    if keys.get("cal_fail") != "1":
-        assert any(s[0] == "link" for s in steps), "%s trains but checks no link" % path.name
+    if keys.get("cal_fail") != "1" and "expect_fail" not in keys:
+        assert any(s[0] in ("link", "link_err") for s in steps), "%s trains but checks no link" % path.name
 
 
 def test_a_calibration_that_cannot_succeed():
@@ -98,7 +115,9 @@ def test_parser_refuses_garbled_lines(tmp_path):
     (tmp_path / "a.case").write_text(good)
     assert parse(tmp_path / "a.case")[0]["name"] == "x"
     for bad in ("step = link\n", "step = fly 3\n", "offset = even 0.5\n", "offset = mid 0.5 V\n",
-                "colour = red\n", "step train\n"):
+                "colour = red\n", "step train\n", "step = at soon reg 0 1\n", "step = at 200 fly 1 2\n",
+                "step = at lms zero e\n", "step = zero x 1\n", "step = rerun half\n", "expect_fail = done\n",
+                "step = counters\n", "step = expect_reg 9 12\n"):
         (tmp_path / "b.case").write_text(good + bad)
         with pytest.raises(ValueError):
             parse(tmp_path / "b.case")

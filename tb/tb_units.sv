@@ -1,0 +1,142 @@
+// tb_units: unit checks of the logic's blocks in Icarus (iverilog -g2012), where the whole bench around the
+// model cannot drive a block to the case (benches/logic.sh runs it after the reset test). Each check prints
+// `pass: ...` or `FAIL: ...`; the last line is `units: checks N failures N`.
+//   1 rx_updn: a counter held at its top code and asked up in every window flags its rail at the end of
+//     the RAILN-th window (RAILN 4: the words from its start are SETTLE + 4 windows of 8 words).
+//   2 rx_sslms: the tap at 63 asked higher, and the level at 0 asked lower, in every word (one threshold
+//     crossing a word in the coarse gear) flag their rails at the RAILN-th crossing (RAILN 8).
+//   3 rx_train_seq with an LMS time-out of 5000 words (beyond 12 bits) and the tap railed: the phase
+//     ends in FAIL 5000 words after it began, not at a truncated time-out.
+//   4 rx_train_seq's CTLE search driven to its longest path: the level (its score) rises with every
+//     candidate, so every step of stage C pays and is tried again, C_MAX candidates; the search must
+//     end (LMS, not FAIL) with at least 20 % of its time-out T_CTLE to spare.
+`timescale 1ns / 1ps
+module tb_units;
+    logic clk = 1'b0;
+    always #1.6 clk = ~clk;
+    int checks = 0, failures = 0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) failures++;
+        $display("  %s: %s", ok ? "pass" : "FAIL", what);
+    endtask
+
+    // ---------------------------------------------------------------- 1: rx_updn's rail
+    logic       u_rst_n, u_start, u_load, u_run;
+    logic [6:0] u_code;
+    logic       u_settled, u_railed;
+    rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(4)) u_updn (
+        .clk, .rst_n(u_rst_n), .start(u_start), .fine(1'b1), .to_mid(1'b0), .load(u_load),
+        .load_code(7'd127), .run(u_run), .ones(7'd16), .cnt(7'd16), .mid(7'd64),
+        .code(u_code), .settled(u_settled), .railed(u_railed));
+
+    // ---------------------------------------------------------------- 2: rx_sslms's rails
+    logic       l_rst_n, l_tap_load, l_lvl_load;
+    logic [31:0] l_q;
+    logic [3:0] l_e;
+    logic [5:0] l_tap, l_lvl;
+    logic       l_tap_railed, l_lvl_railed;
+    rx_sslms u_lms (
+        .clk, .rst_n(l_rst_n), .q(l_q), .q_prev31(1'b1), .e(l_e), .epos(2'd1), .mode(2'd1), .fine(1'b0),
+        .tap_en(1'b1), .lvl_en(1'b1), .clr(1'b0), .tap_load(l_tap_load), .tap_val(6'd63),
+        .lvl_load(l_lvl_load), .lvl_val(6'd0), .tap(l_tap), .lvl(l_lvl), .tap_railed(l_tap_railed),
+        .lvl_railed(l_lvl_railed));
+
+    // ---------------------------------------------------------------- 3 and 4: rx_train_seq
+    // s3: the LMS time-out beyond 12 bits; s4: the CTLE search's longest path
+    logic        s_rst_n;
+    logic [5:0]  s4_lvl;
+    logic [2:0]  s3_phase, s4_phase;
+    logic [1:0]  s4_mode;
+    logic        s3_fail, s4_fail;
+    /* verilator lint_off PINCONNECTEMPTY */
+    rx_train_seq #(.T_LMS(5000)) u_seq3 (
+        .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .q(32'h0), .e(4'h0),
+        .ovr_ctle(1'b1), .ctle1_ovr(6'd36), .ctle2_ovr(6'd36), .ovr_tap(1'b0), .ovr_lvl(1'b0),
+        .ovr_epos(1'b1), .epos_ovr(2'd3), .off_start(), .off_rerun(), .off_busy(1'b0), .off_done(1'b1),
+        .lms_mode(), .lms_fine(), .lms_clr(), .lms_tap_load(), .lms_tap_val(), .lms_lvl_load(), .lms_lvl_val(),
+        .tap(6'd63), .lvl(6'd40), .tap_railed(1'b1), .lvl_railed(1'b0),
+        .ctle1(), .ctle2(), .epos(), .tap_zero(), .lvl_zero(), .quiet_req(), .align_req(),
+        .phase(s3_phase), .fail_phase(), .done(), .fail(s3_fail), .train_words(), .best_score());
+    rx_train_seq u_seq4 (
+        .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .q(32'h0), .e(4'h0),
+        .ovr_ctle(1'b0), .ctle1_ovr(6'd36), .ctle2_ovr(6'd36), .ovr_tap(1'b0), .ovr_lvl(1'b0),
+        .ovr_epos(1'b1), .epos_ovr(2'd3), .off_start(), .off_rerun(), .off_busy(1'b0), .off_done(1'b1),
+        .lms_mode(s4_mode), .lms_fine(), .lms_clr(), .lms_tap_load(), .lms_tap_val(), .lms_lvl_load(),
+        .lms_lvl_val(), .tap(6'd10), .lvl(s4_lvl), .tap_railed(1'b0), .lvl_railed(1'b0),
+        .ctle1(), .ctle2(), .epos(), .tap_zero(), .lvl_zero(), .quiet_req(), .align_req(),
+        .phase(s4_phase), .fail_phase(), .done(), .fail(s4_fail), .train_words(), .best_score());
+    /* verilator lint_on PINCONNECTEMPTY */
+    // the level rises by one with each candidate's quantile step: every candidate scores 13 more
+    logic [1:0] s4_mode_d;
+    int         s4_cands = 0;
+    always @(posedge clk) begin
+        s4_mode_d <= s4_mode;
+        if (s4_mode == 2'd2 && s4_mode_d != 2'd2) s4_cands++;
+    end
+    assign s4_lvl = 6'(8 + s4_cands);
+
+    int w, t0;
+    int ws3, tl3, ws4, tc4, te4;
+    initial begin
+        u_rst_n = 0; u_start = 0; u_load = 0; u_run = 0;
+        l_rst_n = 0; l_tap_load = 0; l_lvl_load = 0; l_q = '1; l_e = 4'h0;
+        s_rst_n = 0;
+        repeat (3) @(posedge clk);
+        #0.5 u_rst_n = 1; l_rst_n = 1;
+
+        // ---- 1
+        u_load = 1;
+        @(posedge clk); #0.5 u_load = 0; u_start = 1;
+        @(posedge clk); #0.5 u_start = 0; u_run = 1;
+        w = 0;
+        while (!u_railed && w < 200) begin @(posedge clk); #0.5 w++; end
+        check(u_code == 7'd127 && u_railed && w == 4 + 4 * 8,
+              $sformatf("rx_updn at its top code asked up: railed after %0d words (SETTLE 4 + RAILN 4 windows of 8 words = 36)", w));
+
+        // ---- 2: tap at 63, every vote up (q ones, e = d_k-1 = 1); then the level at 0, every vote down
+        l_e = 4'hf;
+        l_tap_load = 1;
+        @(posedge clk); #0.5 l_tap_load = 0;
+        w = 0;
+        while (!l_tap_railed && w < 100) begin @(posedge clk); #0.5 w++; end
+        check(l_tap == 6'd63 && l_tap_railed && w == 8,
+              $sformatf("rx_sslms tap at 63 asked higher each word: railed after %0d words (RAILN 8)", w));
+        l_e = 4'h0;
+        l_lvl_load = 1;
+        @(posedge clk); #0.5 l_lvl_load = 0;
+        w = 0;
+        while (!l_lvl_railed && w < 100) begin @(posedge clk); #0.5 w++; end
+        check(l_lvl == 6'd0 && l_lvl_railed && w == 8,
+              $sformatf("rx_sslms level at 0 asked lower each word: railed after %0d words (RAILN 8)", w));
+
+        // ---- 3 and 4 run side by side from the sequencers' reset release
+        t0 = -1;
+        s_rst_n = 1;
+        fork
+            begin
+                ws3 = 0; tl3 = -1;
+                while (!s3_fail && ws3 < 20000) begin
+                    @(posedge clk); #0.5 ws3++;
+                    if (s3_phase == 3'd4 && tl3 < 0) tl3 = ws3;
+                end
+                check(s3_fail && tl3 >= 0 && ws3 - tl3 >= 5000 && ws3 - tl3 <= 5004,
+                      $sformatf("rx_train_seq with T_LMS 5000, tap railed: fail %0d words after the LMS phase began", tl3 >= 0 ? ws3 - tl3 : -1));
+            end
+            begin
+                ws4 = 0; tc4 = -1; te4 = -1;
+                while (te4 < 0 && ws4 < 20000) begin
+                    @(posedge clk); #0.5 ws4++;
+                    if (s4_phase == 3'd3 && tc4 < 0) tc4 = ws4;
+                    if (tc4 >= 0 && s4_phase != 3'd3) te4 = ws4;
+                end
+                check(te4 >= 0 && s4_phase == 3'd4 && !s4_fail && (te4 - tc4) * 5 <= u_seq4.T_CTLE * 4,
+                      $sformatf("CTLE search on its longest path: %0d candidates in %0d words, ended in phase %0d (time-out %0d, 20 %% spare needed)",
+                                s4_cands, te4 >= 0 ? te4 - tc4 : -1, s4_phase, u_seq4.T_CTLE));
+            end
+        join
+        $display("units: checks %0d failures %0d", checks, failures);
+        $finish;
+    end
+endmodule
