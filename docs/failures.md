@@ -2456,3 +2456,61 @@ params.txt of the clean-clone run of b100dcb, model).
   rx_term is 50 ohm a leg to vcm (100 ohm differential) with 200 fF of pad and two ESD diodes a leg. Fix: the
   GND clamp table is the 50 ohm line to 2.15 V (min/max: rppd +-10 % and vcm at vcc 2.375 / 2.625 V), C_comp 0.26
   pF; pyibis-ami reads 50.0 ohm (tests/test_ami.py::test_ibs_file_parses_without_message).
+
+## Logic: functional repairs of rtl/ with the directed cases that guard them
+- Run (every item): `taskset -c 7 obj/rx_logic tests/cases/logic/*.case` (Verilator, the logic around the
+  model, tt.params) with the case runner of c5a8c50 on the logic of 8beda61 (a scratch export; the model
+  of 8beda61) for "before", and on c5a8c50 for "after"; unit checks `vvp -n tb_units.vvp` (Icarus,
+  tb/tb_units.sv) on the same two logics. Before: 160 checks, 37 failed, unit checks 5 of 5 failed.
+  After: `taskset -c 7 bash benches/logic.sh` on c5a8c50: 21 cases, checks = 174, failures = 0,
+  cal_fail_caught = 2, reset_unknown_outputs = 0 (53 s wall, 51 CPU s, core 7).
+- Restart in the offset run. Seen: a register restart at word 200 (restart_offset) ended in fail at
+  4.93 us, in the offset phase; a restart during the rerun in idle (restart_rerun) ended in fail too.
+  Cause: rx_offset_loop took a start while running as "go to idle" and dropped the pulse, so no run
+  followed and the sequencer waited for its time-out. Fix: a start in any phase begins a new run.
+- PRBS lock on zeros. Seen: with q all zeros after a link (dead_input) prbs_lock stayed 1 with 0 errors
+  while the bit counter ran. Cause: the prediction of a zero history is zero. Fix: an all-zero word never
+  counts towards lock, counts as a bad word towards unlock, and its bits are not counted.
+- quiet_req after reset. Seen: quiet_req fell for 2 words after the reset release in every training (the
+  new check in `train`). Cause: rx_train_seq reset it to 0, rx_digital's output register to 1. Fix: both
+  reset to 1 (high from reset to the end of the first offset run). Resetting both to 0 instead kept the
+  training on tests/cases/logic/tt.params word for word but changed it on all four of ami/'s corner sets
+  (the model is told to transmit during the reset); with both at 1 the lane's codes at tt, ss_hot and
+  ff_cold are unchanged (rx_train on ami/ilinkctlerx_{tt,ss_hot,ff_cold}.params, seed 1, model of 8beda61)
+  and ss_cold and the recorded tt.params train elsewhere (below).
+- Torn counter reads. Seen: PRBS_BITS read in halves back to back over 4400 words (counters) gave 2 reads
+  out of step by 65536. Cause: the halves were read live, a carry between them. Fix: the cycle that reads
+  the low half snapshots the high half (rtl/README.md's register map).
+- Word alignment one-shot. Seen: after a one-bit slip of the stream (slip) the gearbox stayed "aligned"
+  and the bench's own comparison found 13028 errors of 25856 bits; with a dead input aligned stayed 1.
+  Cause: no re-check after the first alignment. Fix: the gearbox checks the PRBS7 marker at its expected
+  place in every period; four misses in a row re-arm the alignment (CTRL align_hold keeps the framing).
+- e_pos time-out unreachable. Seen: with the error slicer stuck at 0 from the e_pos phase on (epos_stuck),
+  training went on and failed in the LMS phase, 2344 words after e_pos began. Cause: the phase always
+  ended after 36 words whatever the agreement. Fix: a window is conclusive only when the best position
+  agrees in at least 5/8 of its samples and 1/8 more than every other; else it is measured again, and the
+  time-out (128 words, three windows) ends in FAIL.
+- CTLE time-out margin. Seen: the search driven to its longest path (tb_units: every candidate scores more)
+  took 1920 words against the 2048-word time-out (94 %). Fix: T_CTLE 3072 (62.5 %; the bound with every
+  one-word skip is about 2,100 words).
+- 12-bit ptime. Seen: with T_LMS = 5000 and the tap railed (tb_units) the LMS phase failed after 905
+  words. Cause: 12'(5000) = 904. Fix: ptime's width follows from the longest time-out (13 bits now) and it
+  saturates above every time-out.
+- Rail counts. Seen: rx_updn flagged its rail after 5 windows (44 words from its start, against 36), rx_sslms
+  after 9 crossings (tb_units). Fix: flagged at the RAILN-th (4 windows; 8 crossings), as documented.
+- os in the rerun's coarse gear. Seen: 11 os moves of more than one code in the rerun in idle (rerun).
+  Cause: u_os's fine input was tied to 0. Fix: it takes the rerun's fine gear, as the trims do.
+- Override set during the offset run. Seen: with os_ovr written four words after the reset release
+  (override_os), training failed in the offset phase (4.93 us). Cause: the loop read the holds only at its
+  start and ran os on a counter that no longer drove the DAC. Fix: a hold set while the loop runs is
+  taken at once and the run goes on without that counter.
+- Training at tt on tests/cases/logic/tt.params (rx_train, seed 1): before 6.394 us, CTLE 0/7 and 0/7,
+  os 63, tap 32, trims 31/31/32, lvl 55; after 8.480 us, CTLE 2/7 and 0/7, os 63, tap 24, trims 31/30/32,
+  lvl 54. The difference is the quiet_req repair alone (with only it undone the trace is identical word
+  for word): the model's noise runs on from 2 more idle words, trimo ends one code lower and the CTLE
+  search takes another path. On ami/ilinkctlerx_ss_cold.params: before 7.450 us, CTLE 1/7 and 0/7, os 62,
+  tap 7, trims 32/32/33, lvl 59; after 6.477 us, CTLE 0/7 and 0/7, os 63, tap 12, trims 30/30/33, lvl 59.
+- Mutations (scratch exports of c5a8c50, `bash benches/logic.sh`): the error counter never incrementing,
+  failures = 1 (bit_errors: 0 errors counted of 279); the LMS time-out disabled, failures = 2 (lms_rail:
+  neither done nor fail by word 12500; the unit check of the 5000-word time-out). The fault
+  tests/faults/logic_sslms_sign.patch still applies (`git apply --check`): failures = 44 of 168.
