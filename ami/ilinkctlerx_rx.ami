@@ -20,16 +20,16 @@
             (Description "The corner the parameter file must name (set params_file to that corner's file with it)."))
         (ctle1_code (Usage In) (Type Integer) (Range 56 0 63)
             (Description "CTLE stage 1 code, rs + 8 cs. Default: the code the logic's training found on the model at tt."))
-        (ctle2_code (Usage In) (Type Integer) (Range 58 0 63)
+        (ctle2_code (Usage In) (Type Integer) (Range 56 0 63)
             (Description "CTLE stage 2 code, rs + 8 cs. Default: the trained code at tt."))
         (dfe_mode (Usage In) (Type String) (List "fixed" "off") (Default "fixed")
             (Description "fixed: the DFE tap is tap_code's h1 from the parameter file; off: no feedback."))
-        (tap_code (Usage In) (Type Integer) (Range 24 0 63)
-            (Description "DFE tap DAC code: unipolar, code 0 is no tap and h1 grows with the code (the parameter file's tap_v; about 22 mV at 24 at tt). Default: the trained code at tt."))
+        (tap_code (Usage In) (Type Integer) (Range 33 0 63)
+            (Description "DFE tap DAC code: unipolar, code 0 is no tap and h1 grows with the code (the parameter file's tap_v; 28.8 mV of h1 at 33, 51 mV at 63 at tt). Default: the trained code at tt."))
         (os_code (Usage In) (Type Integer) (Range 63 0 127)
-            (Description "Offset DAC code at the buffer: offset-binary, 64 is the middle (about zero), code 0 about +72 mV and 127 about -71 mV at the summer input at tt (os_v). Default: the trained code at tt."))
+            (Description "Offset DAC code at the buffer: offset-binary, 64 is the middle (about zero), code 0 +72 mV and 127 -71 mV at the summer input at tt (os_v). Default: the trained code at tt."))
         (trime_code (Usage In) (Type Integer) (Range 31 0 63)
-            (Description "Even slicer trim code: offset-binary, 32 is zero, code 0 about -35 mV and 63 about +34 mV of threshold at tt (trim_v). Default: the trained code at tt."))
+            (Description "Even slicer trim code: offset-binary, 32 is zero, code 0 -35 mV and 63 +34.5 mV of threshold at tt (trim_v). Default: the trained code at tt."))
         (trimo_code (Usage In) (Type Integer) (Range 31 0 63)
             (Description "Odd slicer trim code: offset-binary, 32 is zero (trimo_v). Default: the trained code at tt."))
         (agg_edges (Usage In) (Type Integer) (Range 64 1 128)

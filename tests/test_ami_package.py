@@ -188,6 +188,42 @@ def test_each_corner_file_with_its_codes(pyibis, corner):
     assert figures(out)["eye_height_1e12_mv"] > 0
 
 
+def test_init_on_the_files_own_channel_is_the_model_benchs_eye(pyibis):
+    """The shipped tt file's channel (its pad pulses as the host's impulse, 128 samples a bit: the internal step
+    is rx_stateye's UI/128) at its trained codes, 8 edge offsets: AMI_Init's eye is rx_stateye's to its digits."""
+    import subprocess
+    from ilink import charac
+    path = os.path.join(AMI, "ilinkctlerx_tt.params")
+    P = charac.read_params(path)
+    spb, row = 128, 9600
+    ts = UI / spb
+
+    def impulse(key):
+        v = P[key]
+        p = P["tx_amp_v"] * np.interp(np.arange(row) * ts, np.arange(v.size) * P["pulse_dt_s"], v, right=0.0)
+        step = np.zeros(row)
+        for k in range(0, row, spb):
+            step[k:] += p[:row - k]
+        return np.diff(np.concatenate(([0.0], step))) / ts
+
+    codes = {k: int(v) for k, v in header_codes(path).items()}
+    h = np.concatenate([impulse("pulse_victim_v"), impulse("pulse_fext_v")])
+    rc, msg, out, handle, _, _ = call_init(h, row, 1, ts, UI, string(agg_edges=8, **codes))
+    close(handle)
+    assert rc == 1, msg
+    f = figures(out)
+    r = subprocess.run([os.path.join(ROOT, "model", "build", "rx_stateye"), path, "--c1", str(codes["ctle1_code"]),
+                        "--c2", str(codes["ctle2_code"]), "--tap", str(codes["tap_code"]), "--os",
+                        str(codes["os_code"]), "--trime", str(codes["trime_code"]), "--trimo",
+                        str(codes["trimo_code"]), "--edges", "8"], capture_output=True, text=True, check=True)
+    ref = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M)}
+    assert f["eye_height_1e12_mv"] == pytest.approx(ref["eye_height_1e12_mv"], abs=2e-3)
+    assert f["margin_1e12_ui"] == pytest.approx(ref["margin_1e12_ui"], abs=1e-4)
+    assert f["sample_phase_ps"] == pytest.approx(ref["sample_phase_ps"], abs=0.01)
+    assert f["agg_edge_offset_ps"] == pytest.approx(ref["agg_edge_offset_ps"], abs=1e-3)
+    assert f["h1_mv"] == pytest.approx(ref["h1_mv"], abs=1e-3)
+
+
 def test_every_file_from_one_run():
     heads = [open(os.path.join(AMI, "ilinkctlerx_%s.params" % c)).read().splitlines()[1:4:2] for c in CORNERS]
     runs = {(h[0].split(" (")[0], h[1]) for h in heads}

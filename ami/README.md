@@ -23,17 +23,26 @@ the run: `# run:` (the command, and where in its run folder the file was), `# co
 tree) and the codes the logic's training found on the model at that corner (the lane bench's command.log).
 `scripts/ami_params.py REPO COMMAND` writes them (REPO the tree the run was made in, e.g. the clean clone of
 `.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code.
-The shipped files: `.ci/run` of commit 8beda61 (clean clone), the model bench's files under
-`build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt`.
+The shipped files: `.ci/run` of commit 8beda61 (a clean clone, committed tree), the model bench's files under
+`build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run, written by
+`scripts/ami_params.py CLONE .ci/run`.
 
 Trained codes (the logic on the model, that run's lane command.log; ctle code = rs + 8 cs):
 
 | corner | ctle1_code | ctle2_code | tap_code | os_code | trime_code | trimo_code |
 |---|---|---|---|---|---|---|
-| tt | 56 | 58 | 24 | 63 | 31 | 31 |
-| ss_hot | 58 | 59 | 0 | 63 | 32 | 32 |
-| ss_cold | 57 | 56 | 7 | 62 | 32 | 32 |
-| ff_cold | 56 | 56 | 53 | 63 | 30 | 31 |
+| tt | 56 | 56 | 33 | 63 | 31 | 31 |
+| ss_hot | 59 | 57 | 0 | 63 | 31 | 32 |
+| ss_cold | 56 | 56 | 11 | 63 | 30 | 30 |
+| ff_cold | 56 | 40 | 61 | 63 | 31 | 31 |
+
+Agreement with the model bench (model, the shipped files, committed tree of this package on top of 8beda61):
+AMI_Init on each file's own channel (its pad pulses `pulse_victim_v`, `pulse_fext_v` times `tx_amp_v` as the host's
+impulse rows) at its trained codes, agg_edges 64, gives the model bench's rx_stateye figures of that run: at 128
+samples a bit (the internal step UI/128, rx_stateye's) to their printed digits (eye_height_1e12_mv 78.417 tt,
+162.135 ss_hot, 206.129 ss_cold, 25.961 ff_cold; margins 0.4922, 0.6094, 0.5859, 0.2656 UI; sample_phase_ps 346.09,
+344.92, 342.97, 345.70); at 32 samples a bit (internal step UI/64) 75.9, 160.0, 190.0 and 24.9 mV (3.2, 1.3, 7.8 and
+4.1 % lower; ss_cold's sampling phase 4.7 ps apart).
 
 ### The .ibs
 `Model_type Input`, one model for both pins of the pair (`[Diff Pin] 1p 1n`). Each leg is rx_term
@@ -49,9 +58,9 @@ impulse (AMI_Init's input) is the differential voltage at the pads with that loa
 |---|---|---|
 | `params_file` | String, default `ilinkctlerx_tt.params` | the corner's parameter file; a relative path is looked up in the host's working directory, then beside the library |
 | `corner` | List tt ss_hot ss_cold ff_cold, default tt | the corner the file must name (a mismatch is refused, naming the corner's own file) |
-| `ctle1_code`, `ctle2_code` | Range 56 0 63, Range 58 0 63 | stage codes rs + 8 cs |
+| `ctle1_code`, `ctle2_code` | Range 56 0 63 each | stage codes rs + 8 cs |
 | `dfe_mode` | List fixed off | fixed: h1 = the file's `tap_v[tap_code]`; off: no feedback |
-| `tap_code` | Range 24 0 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (21.8 mV at 24, 51 mV at 63, tt) |
+| `tap_code` | Range 33 0 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (28.8 mV at 33, 51.1 mV at 63, tt) |
 | `os_code` | Range 63 0 127 | the offset DAC at the buffer: offset-binary, 64 the middle (0.2 mV), code 0 +72 mV, 127 -71 mV at the summer input (tt) |
 | `trime_code`, `trimo_code` | Range 31 0 63 | the even and odd slicers' trims: offset-binary, 32 is zero, code 0 -35 mV, 63 +34.5 mV of threshold (tt) |
 | `agg_edges` | Range 64 1 128 | Init's eye sweeps each aggressor row's edge offset over one UI in this many steps and keeps the worst (the model bench's 64); 1: the host's alignment alone |
@@ -95,8 +104,9 @@ Refused before any work is done (each refusal takes well under a second):
 - impulse matrix: 2 to 1e7 samples a row, 0 to 64 aggressors, every sample finite and at most 1 kV in one sample
   interval (|h| dt <= 1e3 V); the pulses and the eye worked out from it finite;
 - the work: `row_size x k x (1 + agg_edges x aggressors) <= 1e6`, k the internal steps a host sample
-  (ceil(64 / samples a bit)): at most about 10 s of one core (measured: 7.6 s for 7600 samples at 32 a bit with one
-  aggressor at 64 edges; 10.1 s for 499000 samples with none). At 32 samples a bit that is 24 ns of impulse with one
+  (ceil(64 / samples a bit)): at most about 10 s of one core (measured, CPU s of one core, the tt file, an impulse
+  with a noise floor so that every cursor counts: 6.8 s for 7600 samples at 32 a bit with one aggressor at 64
+  edges, 4.6 s for 124000 samples with one at agg_edges 1, 8.7 s for 499000 samples with none). At 32 samples a bit that is 24 ns of impulse with one
   aggressor at agg_edges 64, 390 ns at agg_edges 1, 1.56 us with no aggressor; a longer impulse is refused with the
   figure and the bound (shorten the impulse or lower agg_edges);
 - the parameter file: at most 4 MiB, each line at most 1 MiB, text (no NUL byte), not empty (model/params.cpp);
@@ -123,8 +133,10 @@ installed:
   model's with the same decisions.
 - test_ami_package.py: AMI_Init from the .ami's own defaults (the parameter string pyibis-ami builds) returns 1 with
   an open eye on a lossy two-pole channel written by the test (and its aggressor), the tt file found beside the
-  library, and the 64-edge sweep no better than the host's alignment; tap code 0 is no tap and h1 grows with the
-  code; each corner's file names its run, corner and commit, holds no machine path and opens the eye with its own
+  library, and the 64-edge sweep no better than the host's alignment; the same through pyibis-ami's host (the .ibs's
+  executable) decides 300 bits of PRBS7 with no error; tap code 0 is no tap and h1 grows with the
+  code; AMI_Init on the tt file's own channel at 128 samples a bit is rx_stateye's eye to its digits (8 edges);
+  each corner's file names its run, corner and commit, holds no machine path and opens the eye with its own
   codes; the four files come from one run; a corner not the file's is refused naming the corner's file; a relative
   file in the working directory is taken first; the odd slicer's trimo_v and each slicer's offset move its own
   path's slicer input by the expected volts and not the other's; 25 bad inputs (sample intervals of 1e-30 s, 0,
