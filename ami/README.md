@@ -36,7 +36,7 @@ Trained codes (the logic on the model, that run's lane command.log; ctle code = 
 | ss_cold | 56 | 56 | 11 | 63 | 30 | 30 |
 | ff_cold | 56 | 40 | 61 | 63 | 31 | 31 |
 
-Agreement with the model bench (model, the shipped files, committed tree of this package on top of 8beda61):
+Agreement with the model bench (model, the shipped files and the library at c81c5d0, against the rx_stateye.log of the run they come from):
 AMI_Init on each file's own channel (its pad pulses `pulse_victim_v`, `pulse_fext_v` times `tx_amp_v` as the host's
 impulse rows) at its trained codes, agg_edges 64, gives the model bench's rx_stateye figures of that run: at 128
 samples a bit (the internal step UI/128, rx_stateye's) to their printed digits (eye_height_1e12_mv 78.417 tt,
