@@ -2,8 +2,9 @@
 pyibis-ami with no message, AMI_Init and AMI_GetWave on a PRBS7 through the project's channel (the pulse
 responses of the parameter file), and bad calls that must return an error with a message, never crash.
 
-The channel and the receiver's figures come from the stand-in parameter file in tests/cases/model/ (a
-hand-written test input until the characterisation writes the corner's file).
+The channel and the receiver's figures here come from the stand-in parameter file in tests/cases/model/ (a
+hand-written test input, whose tap_v is offset-binary, code 32 zero); the package's shipped corner files and its
+defaults are tested in tests/test_ami_package.py.
 """
 import ctypes
 import logging
