@@ -85,7 +85,8 @@ independent, it moves no eye) and the parameter file's noise and jitter;
 AMI_parameters_out: `(ilinkctlerx_rx (eye_height_1e12_mv X)(eye_height_pd_mv X)(margin_1e12_ui X)(sample_phase_ps X)
 (cursor_phase_ps X)(h1_mv X)(noise_v_rms X)(slicer_noise_v_rms X)(jitter_s_rms X)(aggressors N)(agg_edges N)
 (agg_edge_offset_ps X))`: the height at the sampling phase, which is the statistical eye's (the centre of the
-opening common to both paths, as rx_stateye's), beside the main cursor's phase; the worst edge offset found. msg
+opening common to both paths, as rx_stateye's), beside the main cursor's phase; the edge offsets swept (1 with
+no aggressor row) and the worst one found. msg
 names the parameter file read, its run and commit (its header's first `# run:` and `# commit:`) and the codes.
 The returned impulse holds the linear stages only: the DFE is a decision feedback and acts in GetWave.
 
