@@ -2438,7 +2438,8 @@ params.txt of the clean-clone run of b100dcb, model).
 - **Bad inputs crashed or ran without bound.** A sample interval of 1e-30 s passed the integer check (1e20
   samples a bit) and died of SIGFPE in the statistical eye; 1e308 in the impulse returned 1 with
   eye_height_pd_mv nan; a parameter file of /dev/zero was still being read after 10 s (the reader read the whole
-  stream); an impulse of 2^18 samples with one aggressor took tens of seconds, and the 1e7 x 65 rows allowed
+  stream); an impulse of 2^18 samples at 32 a bit with one aggressor took 11.3 CPU s (a noise floor under a
+  lossy pulse, the tt file of 8beda61's run), and the 1e7 x 65 rows allowed
   would have run for hours; the bit-time message printed "0.000000 s". Fix: the sample interval bounded to UI/1024
   .. UI/2 before anything is divided by it; every impulse sample finite and within 1 kV a sample interval, the
   pulses and the eye finite; the work (row x internal steps x (1 + agg_edges x aggressors)) at most 1e6, about
