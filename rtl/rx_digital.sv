@@ -44,24 +44,29 @@ module rx_digital (
 
     // ---- input registers
     logic [31:0] q_r;
-    logic [3:0]  e_r;
     logic        idle_r, idle_rr;
-    logic        q31_prev;
     always_ff @(posedge ckw or negedge rst_s) begin
         if (!rst_s) begin
             q_r      <= '0;
-            e_r      <= '0;
             idle_r   <= 1'b1;
             idle_rr  <= 1'b1;
-            q31_prev <= 1'b0;
         end else begin
             q_r      <= q;
-            e_r      <= e;
             idle_r   <= idle;
             idle_rr  <= idle_r;
-            q31_prev <= q_r[31];
         end
     end
+
+    // ---- the per-word counts of the loops, counted from q and e and registered beside q_r (e itself is
+    //      used only through its counts)
+    logic [5:0]  n_even, n_odd;
+    logic [2:0]  n_err;
+    logic [11:0] agree_n;
+    logic signed [7:0] v_tap_w, v_med_w, v_qnt_w;
+    logic [1:0]  epos;
+    rx_wordstat u_ws (
+        .clk(ckw), .rst_n(rst_s), .q_in(q), .e_in(e), .q_last(q_r[31]), .epos,
+        .n_even, .n_odd, .n_err, .agree(agree_n), .v_tap(v_tap_w), .v_med(v_med_w), .v_qnt(v_qnt_w));
 
     // ---- registers
     logic        ovr_ctle, ovr_tap, ovr_lvl, ovr_os, ovr_trim, ovr_epos, align_hold;
@@ -79,7 +84,6 @@ module rx_digital (
     logic [5:0]  tap_l, lvl_l;
     logic        tap_railed, lvl_railed;
     logic [5:0]  ctle1, ctle2;
-    logic [1:0]  epos;
     logic        tap_zero, lvl_zero, quiet_s, align_req;
     logic [2:0]  phase_s, fail_phase;
     logic        done_s, fail_s;
@@ -87,7 +91,7 @@ module rx_digital (
     logic [9:0]  best_score;
 
     rx_train_seq u_seq (
-        .clk(ckw), .rst_n(rst_s), .idle(idle_rr), .restart, .q(q_r), .e(e_r),
+        .clk(ckw), .rst_n(rst_s), .idle(idle_rr), .restart, .agree_n,
         .ovr_ctle, .ctle1_ovr, .ctle2_ovr, .ovr_tap, .ovr_lvl, .ovr_epos, .epos_ovr,
         .off_start, .off_rerun, .off_busy, .off_done,
         .lms_mode, .lms_fine, .lms_clr, .lms_tap_load, .lms_tap_val, .lms_lvl_load, .lms_lvl_val,
@@ -100,13 +104,13 @@ module rx_digital (
     logic [5:0] trime_l, trimo_l, trimx_l;
     rx_offset_loop u_off (
         .clk(ckw), .rst_n(rst_s), .start(off_start), .rerun(off_rerun),
-        .hold_os(ovr_os), .hold_trim(ovr_trim), .q(q_r), .e(e_r),
+        .hold_os(ovr_os), .hold_trim(ovr_trim), .n_even, .n_odd, .n_err,
         .os(os_l), .trime(trime_l), .trimo(trimo_l), .trimx(trimx_l),
         .busy(off_busy), .done(off_done), .railed(off_railed));
 
     // ---- sign-sign LMS
     rx_sslms u_lms (
-        .clk(ckw), .rst_n(rst_s), .q(q_r), .q_prev31(q31_prev), .e(e_r), .epos,
+        .clk(ckw), .rst_n(rst_s), .v_tap_w, .v_med_w, .v_qnt_w,
         .mode(lms_mode), .fine(lms_fine), .tap_en(~ovr_tap), .lvl_en(~ovr_lvl), .clr(lms_clr),
         .tap_load(lms_tap_load), .tap_val(lms_tap_val), .lvl_load(lms_lvl_load), .lvl_val(lms_lvl_val),
         .tap(tap_l), .lvl(lvl_l), .tap_railed, .lvl_railed);

@@ -35,8 +35,9 @@ module rx_offset_loop #(
     input  logic        hold_os,      // os from the register (override): not run, its counter kept
     input  logic        hold_trim,    // trims from the register (override): not run (also when set
                                       // while they run: the run goes on without them)
-    input  logic [31:0] q,
-    input  logic [3:0]  e,
+    input  logic [5:0]  n_even,       // ones of this word's even bits, odd bits and e[3:0] (rx_wordstat:
+    input  logic [5:0]  n_odd,        // counted a cycle ahead, registered with the word)
+    input  logic [2:0]  n_err,
     output logic [6:0]  os,
     output logic [5:0]  trime,
     output logic [5:0]  trimo,
@@ -45,19 +46,6 @@ module rx_offset_loop #(
     output logic        done,         // level: the last run finished with every counter settled
     output logic [3:0]  railed        // {trimx, trimo, trime, os}
 );
-    // ones counts of this word
-    logic [5:0] n_even, n_odd;
-    logic [2:0] n_err;
-    always_comb begin
-        n_even = '0;
-        n_odd  = '0;
-        for (int i = 0; i < 16; i++) begin
-            n_even = n_even + {5'd0, q[2*i]};
-            n_odd  = n_odd  + {5'd0, q[2*i+1]};
-        end
-        n_err = {2'd0, e[0]} + {2'd0, e[1]} + {2'd0, e[2]} + {2'd0, e[3]};
-    end
-
     localparam logic [2:0] P_IDLE = 3'd0, P_OSE = 3'd1, P_OSO = 3'd2, P_OSM = 3'd3, P_TRIM = 3'd4;
     logic [2:0] ph;
     logic       fine_r;

@@ -10,6 +10,10 @@
 // error (the recurrence is linear: zeros give zeros): a dead input or a stuck slicer would lock. So an
 // all-zero word never counts towards lock, counts as a bad word towards unlock, and its bits are not
 // counted (not checked).
+// Two stages (the words come every second ckw cycle): the prediction, the differences and their count
+// (a balanced adder tree) are registered with the word; the lock and the counters follow one cycle
+// later from the registered count. The counters saturate when their bits 31:6 are all ones (one word
+// adds at most 64).
 module rx_prbs_check #(
     parameter int LOCKN   = 4,
     parameter int UNLOCKN = 4,
@@ -32,33 +36,57 @@ module rx_prbs_check #(
     logic [6:0]  nerr;
     logic [2:0]  good_run, bad_run;
     logic        zero_w;           // the word is all zeros: not PRBS7
+    // stage 2: the word's figures, registered
+    logic        v2, r2, zero2;
+    logic [6:0]  nerr2;
+    // a balanced count of ones
+    function automatic logic [2:0] cnt4(input logic [3:0] b);
+        return {2'd0, b[0]} + {2'd0, b[1]} + {2'd0, b[2]} + {2'd0, b[3]};
+    endfunction
+    function automatic logic [4:0] cnt16(input logic [15:0] b);
+        logic [3:0] s0, s1;
+        s0 = {1'b0, cnt4(b[3:0])} + {1'b0, cnt4(b[7:4])};
+        s1 = {1'b0, cnt4(b[11:8])} + {1'b0, cnt4(b[15:12])};
+        return {1'b0, s0} + {1'b0, s1};
+    endfunction
 
     assign x = {data, hist};
     always_comb begin
         for (int i = 0; i < 64; i++) pred[i] = x[i] ^ x[i + 1];   // b[n-7] ^ b[n-6]
         diff = pred ^ data;
-        nerr = '0;
-        for (int i = 0; i < 64; i++) nerr = nerr + {6'd0, diff[i]};
+        nerr = ({2'd0, cnt16(diff[15:0])} + {2'd0, cnt16(diff[31:16])}) +
+               ({2'd0, cnt16(diff[47:32])} + {2'd0, cnt16(diff[63:48])});
         zero_w = (data == 64'd0);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hist     <= '0;
+            v2       <= 1'b0;
+            r2       <= 1'b0;
+            zero2    <= 1'b0;
+            nerr2    <= '0;
             lock     <= 1'b0;
             err_cnt  <= '0;
             bit_cnt  <= '0;
             good_run <= '0;
             bad_run  <= '0;
         end else begin
-            if (vld && resync) begin
-                hist    <= data[63:57];
+            // stage 1: the word's count of differences
+            v2 <= vld;
+            r2 <= vld && resync;
+            if (vld) begin
+                hist  <= data[63:57];
+                nerr2 <= nerr;
+                zero2 <= zero_w;
+            end
+            // stage 2: lock and counters
+            if (v2 && r2) begin
                 err_cnt <= '0;
                 bit_cnt <= '0;
-            end else if (vld) begin
-                hist <= data[63:57];
+            end else if (v2) begin
                 if (!lock) begin
-                    if (nerr == 0 && !zero_w) begin
+                    if (nerr2 == 0 && !zero2) begin
                         if (good_run == 3'(LOCKN - 1)) begin
                             lock     <= 1'b1;
                             good_run <= '0;
@@ -69,13 +97,13 @@ module rx_prbs_check #(
                         good_run <= '0;
                     end
                 end else begin
-                    if (!zero_w) begin
-                        if (bit_cnt <= 32'hffff_ffff - 32'd64) bit_cnt <= bit_cnt + 32'd64;
+                    if (!zero2) begin
+                        if (!(&bit_cnt[31:6])) bit_cnt <= bit_cnt + 32'd64;
                         else bit_cnt <= 32'hffff_ffff;
-                        if (err_cnt <= 32'hffff_ffff - 32'd64) err_cnt <= err_cnt + {25'd0, nerr};
+                        if (!(&err_cnt[31:6])) err_cnt <= err_cnt + {25'd0, nerr2};
                         else err_cnt <= 32'hffff_ffff;
                     end
-                    if (nerr > 7'(BADN) || zero_w) begin
+                    if (nerr2 > 7'(BADN) || zero2) begin
                         if (bad_run == 3'(UNLOCKN - 1)) begin
                             lock    <= 1'b0;
                             bad_run <= '0;

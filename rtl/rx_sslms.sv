@@ -10,6 +10,7 @@
 //   lvl : median mode, vote s(e_k): lvl settles where half the d=1 samples lie above it (the data level).
 //         quantile mode, vote +1 for e_k = 1 and -QW for e_k = 0: lvl settles where a fraction
 //         1/(QW+1) (1/16) lies below it, the inner edge of the eye's upper half (the CTLE score).
+// The votes of each word are formed a cycle ahead in rx_wordstat (with QW = 15) and registered with it.
 // Votes are summed in an accumulator; a code steps by one when the sum reaches +-T and the sum clears
 // (T from the gear: coarse while acquiring, fine to settle). A tap at 0 asked to go lower stays at 0
 // (no negative h1 on this DAC: zero is the best it can do); a tap at 63 asked higher, or lvl at 0 asked
@@ -22,15 +23,15 @@ module rx_sslms #(
     parameter int LVL_TC = 2,
     parameter int LVL_TF = 12,
     parameter int LVL_TQ = 16,  // threshold in quantile mode
-    parameter int QW     = 15,  // quantile mode weight of a sample below the level (p = 1/16)
     parameter int RAILN  = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [31:0] q,
-    input  logic        q_prev31,   // q[31] of the previous word
-    input  logic [3:0]  e,
-    input  logic [1:0]  epos,       // error decision at bit 8k + 2*epos
+    // this word's votes at the error decisions of bit 8k + 2 epos (rx_wordstat: formed a cycle ahead,
+    // registered with the word): the tap's, the level's in median mode and in quantile mode
+    input  logic signed [7:0] v_tap_w,
+    input  logic signed [7:0] v_med_w,
+    input  logic signed [7:0] v_qnt_w,
     input  logic [1:0]  mode,       // 0 hold, 1 median (tap and level), 2 quantile (level only)
     input  logic        fine,
     input  logic        tap_en,     // 0: tap held (override or offset phase)
@@ -47,26 +48,10 @@ module rx_sslms #(
 );
     localparam logic [1:0] M_MED = 2'd1, M_QNT = 2'd2;   // mode 0: hold
 
-    // votes of this word
+    // votes of this word (the level's by its mode)
     logic signed [7:0] v_tap, v_lvl;
-    logic [3:0] dk, dkm1;
-    always_comb begin
-        for (int k = 0; k < 4; k++) begin
-            dk[k]   = q[8 * k + 2 * epos];
-            dkm1[k] = (k == 0 && epos == 2'd0) ? q_prev31 : q[8 * k + 2 * epos - 1];
-        end
-    end
-    always_comb begin
-        v_tap = '0;
-        v_lvl = '0;
-        for (int k = 0; k < 4; k++) begin
-            if (dk[k]) begin
-                v_tap = v_tap + ((e[k] == dkm1[k]) ? 8'sd1 : -8'sd1);
-                if (mode == M_QNT) v_lvl = v_lvl + (e[k] ? 8'sd1 : -8'(QW));
-                else               v_lvl = v_lvl + (e[k] ? 8'sd1 : -8'sd1);
-            end
-        end
-    end
+    assign v_tap = v_tap_w;
+    assign v_lvl = (mode == M_QNT) ? v_qnt_w : v_med_w;
 
     logic signed [8:0] a_tap, a_lvl, n_tap, n_lvl;
     logic signed [8:0] t_tap, t_lvl;

@@ -56,8 +56,7 @@ module rx_train_seq #(
     input  logic        rst_n,
     input  logic        idle,
     input  logic        restart,
-    input  logic [31:0] q,
-    input  logic [3:0]  e,
+    input  logic [11:0] agree_n,    // e_k agreeing with q[8k + 2c] this word, c at [3c +: 3] (rx_wordstat)
     // overrides
     input  logic        ovr_ctle,
     input  logic [5:0]  ctle1_ovr,
@@ -135,9 +134,10 @@ module rx_train_seq #(
     logic [5:0]  c_evals;           // stage C: candidates evaluated
     logic [9:0]  cand_score;
     logic        cand_better;
+    logic [10:0] best_thr;          // best_score + MARGIN, a register beside best_score
     assign cand_score  = score + {4'd0, lvl};
     assign cand_better = !have_best ||
-                         ((gstage == G_C) ? (cand_score > best_score + 10'(MARGIN)) : (cand_score > best_score));
+                         ((gstage == G_C) ? ({1'b0, cand_score} > best_thr) : (cand_score > best_score));
 
     // the grid's rs and cs values, most boost first
     function automatic logic [2:0] grid(input logic [1:0] i);
@@ -181,22 +181,21 @@ module rx_train_seq #(
 
     // agreement of e with the four even positions this word
     logic [2:0] agree_w [4];
+    always_comb for (int c = 0; c < 4; c++) agree_w[c] = agree_n[3 * c +: 3];
+    // The window is conclusive when one position agrees in at least EPOS_MIN samples and in EPOS_GAP
+    // more than every other: that position is then the only one and the best (all pairs compared at
+    // once, no argmax chain).
+    logic [3:0] e_okc;
+    logic       e_ok;
+    logic [1:0] e_sel;
     always_comb begin
         for (int c = 0; c < 4; c++) begin
-            agree_w[c] = 3'd0;
-            for (int k = 0; k < 4; k++)
-                agree_w[c] = agree_w[c] + {2'd0, ~(e[k] ^ q[8 * k + 2 * c])};
+            e_okc[c] = agree[c] >= 8'(EPOS_MIN);
+            for (int o = 0; o < 4; o++)
+                if (o != c && {1'b0, agree[o]} + 9'(EPOS_GAP) > {1'b0, agree[c]}) e_okc[c] = 1'b0;
         end
-    end
-    logic [1:0] e_arg;
-    logic       e_ok;               // the window is conclusive: one position agrees clearly best
-    always_comb begin
-        e_arg = 2'd0;
-        for (int c = 1; c < 4; c++)
-            if (agree[c] > agree[e_arg]) e_arg = 2'(c);
-        e_ok = agree[e_arg] >= 8'(EPOS_MIN);
-        for (int c = 0; c < 4; c++)
-            if (2'(c) != e_arg && {1'b0, agree[c]} + 9'(EPOS_GAP) > {1'b0, agree[e_arg]}) e_ok = 1'b0;
+        e_ok  = |e_okc;
+        e_sel = e_okc[1] ? 2'd1 : (e_okc[2] ? 2'd2 : (e_okc[3] ? 2'd3 : 2'd0));
     end
 
     assign phase = st;
@@ -246,6 +245,7 @@ module rx_train_seq #(
             med_lvl      <= 6'd32;
             score        <= '0;
             best_score   <= '0;
+            best_thr     <= 11'(MARGIN);
             have_best    <= 1'b0;
             c_improved   <= 1'b0;
             c_evals      <= '0;
@@ -341,7 +341,7 @@ module rx_train_seq #(
                         for (int c = 0; c < 4; c++) agree[c] <= agree[c] + {5'd0, agree_w[c]};
                     end
                     if (ecnt >= 6'(EPOS_W + 4) && (ovr_epos || e_ok)) begin
-                        if (!ovr_epos) epos <= e_arg;
+                        if (!ovr_epos) epos <= e_sel;
                         st       <= S_CTLE;
                         ptime    <= '0;
                         lvl_zero <= 1'b0;
@@ -405,6 +405,7 @@ module rx_train_seq #(
                                     lms_mode <= M_HOLD;
                                     if (cand_better) begin
                                         best_score <= cand_score;
+                                        best_thr   <= {1'b0, cand_score} + 11'(MARGIN);
                                         best1      <= cur1;
                                         best2      <= cur2;
                                         best_tap   <= med_tap;

@@ -33,12 +33,11 @@ module tb_units;
 
     // ---------------------------------------------------------------- 2: rx_sslms's rails
     logic       l_rst_n, l_tap_load, l_lvl_load;
-    logic [31:0] l_q;
-    logic [3:0] l_e;
+    logic signed [7:0] l_v;            // the word's votes (tap and level alike): +4 or -4
     logic [5:0] l_tap, l_lvl;
     logic       l_tap_railed, l_lvl_railed;
     rx_sslms u_lms (
-        .clk, .rst_n(l_rst_n), .q(l_q), .q_prev31(1'b1), .e(l_e), .epos(2'd1), .mode(2'd1), .fine(1'b0),
+        .clk, .rst_n(l_rst_n), .v_tap_w(l_v), .v_med_w(l_v), .v_qnt_w(l_v), .mode(2'd1), .fine(1'b0),
         .tap_en(1'b1), .lvl_en(1'b1), .clr(1'b0), .tap_load(l_tap_load), .tap_val(6'd63),
         .lvl_load(l_lvl_load), .lvl_val(6'd0), .tap(l_tap), .lvl(l_lvl), .tap_railed(l_tap_railed),
         .lvl_railed(l_lvl_railed));
@@ -52,7 +51,7 @@ module tb_units;
     logic        s3_fail, s4_fail;
     /* verilator lint_off PINCONNECTEMPTY */
     rx_train_seq #(.T_LMS(5000)) u_seq3 (
-        .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .q(32'h0), .e(4'h0),
+        .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .agree_n(12'd0),
         .ovr_ctle(1'b1), .ctle1_ovr(6'd36), .ctle2_ovr(6'd36), .ovr_tap(1'b0), .ovr_lvl(1'b0),
         .ovr_epos(1'b1), .epos_ovr(2'd3), .off_start(), .off_rerun(), .off_busy(1'b0), .off_done(1'b1),
         .lms_mode(), .lms_fine(), .lms_clr(), .lms_tap_load(), .lms_tap_val(), .lms_lvl_load(), .lms_lvl_val(),
@@ -60,7 +59,7 @@ module tb_units;
         .ctle1(), .ctle2(), .epos(), .tap_zero(), .lvl_zero(), .quiet_req(), .align_req(),
         .phase(s3_phase), .fail_phase(), .done(), .fail(s3_fail), .train_words(), .best_score());
     rx_train_seq u_seq4 (
-        .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .q(32'h0), .e(4'h0),
+        .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .agree_n(12'd0),
         .ovr_ctle(1'b0), .ctle1_ovr(6'd36), .ctle2_ovr(6'd36), .ovr_tap(1'b0), .ovr_lvl(1'b0),
         .ovr_epos(1'b1), .epos_ovr(2'd3), .off_start(), .off_rerun(), .off_busy(1'b0), .off_done(1'b1),
         .lms_mode(s4_mode), .lms_fine(), .lms_clr(), .lms_tap_load(), .lms_tap_val(), .lms_lvl_load(),
@@ -81,7 +80,7 @@ module tb_units;
     int ws3, tl3, ws4, tc4, te4;
     initial begin
         u_rst_n = 0; u_start = 0; u_load = 0; u_run = 0;
-        l_rst_n = 0; l_tap_load = 0; l_lvl_load = 0; l_q = '1; l_e = 4'h0;
+        l_rst_n = 0; l_tap_load = 0; l_lvl_load = 0; l_v = 8'sd0;
         s_rst_n = 0;
         repeat (3) @(posedge clk);
         #0.5 u_rst_n = 1; l_rst_n = 1;
@@ -95,15 +94,16 @@ module tb_units;
         check(u_code == 7'd127 && u_railed && w == 4 + 4 * 8,
               $sformatf("rx_updn at its top code asked up: railed after %0d words (SETTLE 4 + RAILN 4 windows of 8 words = 36)", w));
 
-        // ---- 2: tap at 63, every vote up (q ones, e = d_k-1 = 1); then the level at 0, every vote down
-        l_e = 4'hf;
+        // ---- 2: tap at 63, every vote up (+4: four samples decided 1, e_k = d_(k-1) = 1); then the
+        // level at 0, every vote down (-4: e_k = 0)
+        l_v = 8'sd4;
         l_tap_load = 1;
         @(posedge clk); #0.5 l_tap_load = 0;
         w = 0;
         while (!l_tap_railed && w < 100) begin @(posedge clk); #0.5 w++; end
         check(l_tap == 6'd63 && l_tap_railed && w == 8,
               $sformatf("rx_sslms tap at 63 asked higher each word: railed after %0d words (RAILN 8)", w));
-        l_e = 4'h0;
+        l_v = -8'sd4;
         l_lvl_load = 1;
         @(posedge clk); #0.5 l_lvl_load = 0;
         w = 0;

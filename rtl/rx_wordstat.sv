@@ -1,0 +1,91 @@
+// rx_wordstat: the per-word counts that the loops accumulate, counted a cycle ahead: from the word at
+// rx_digital's input (q_in, e_in) and registered with it, so that each count is that of the registered
+// word q_r, e_r of the same cycle (the loops see what they saw when they counted q_r themselves, one
+// register stage shorter). Balanced adder trees.
+//   n_even, n_odd  ones among the even bits (q0, q2, ..., 16 a word) and the odd bits of q  (offset loop)
+//   n_err          ones of e[3:0]                                                           (offset loop)
+//   agree[c]       e_k agreeing with q[8k + 2c], k = 0..3, for each position c = 0..3        (e_pos)
+//   v_tap, v_med, v_qnt   the sign-sign LMS votes of the word at the error decisions of bit 8k + 2 epos,
+//                  over the samples decided 1 (d_k = 1): the tap's sum of s(e_k) s(d_(k-1)) (d_(k-1) the
+//                  bit before, q[8k + 2 epos - 1] or the previous word's q[31]), the level's sum of s(e_k)
+//                  (median mode) and of +1 for e_k = 1, -QW for e_k = 0 (quantile mode)     (rx_sslms)
+//                  epos is the sequencer's register of the cycle before: it changes only at the end of
+//                  the e_pos phase, at least SET_W words before the votes are used, so the votes are those
+//                  of the e_pos of their own cycle whenever they are used.
+// Reset: the counts of the all-zero word that rx_digital's input registers reset to.
+module rx_wordstat #(
+    parameter int QW = 15           // rx_sslms's quantile weight
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [31:0] q_in,       // the word that q_r takes at this edge
+    input  logic [3:0]  e_in,
+    input  logic        q_last,     // q_r[31]: the last bit of the word before q_in
+    input  logic [1:0]  epos,
+    output logic [5:0]  n_even,
+    output logic [5:0]  n_odd,
+    output logic [2:0]  n_err,
+    output logic [11:0] agree,      // agree[c] at [3c +: 3]
+    output logic signed [7:0] v_tap,
+    output logic signed [7:0] v_med,
+    output logic signed [7:0] v_qnt
+);
+    function automatic logic [2:0] cnt4(input logic [3:0] b);
+        return ({2'd0, b[0]} + {2'd0, b[1]}) + ({2'd0, b[2]} + {2'd0, b[3]});
+    endfunction
+    function automatic logic [5:0] cnt16(input logic [15:0] b);
+        logic [3:0] s0, s1;
+        s0 = {1'b0, cnt4(b[3:0])} + {1'b0, cnt4(b[7:4])};
+        s1 = {1'b0, cnt4(b[11:8])} + {1'b0, cnt4(b[15:12])};
+        return {2'd0, s0} + {2'd0, s1};
+    endfunction
+
+    logic [15:0] ev, od;
+    logic [11:0] agree_c;
+    logic [3:0]  dk, dm, ek;
+    logic [2:0]  nd, ne0, ndis;
+    logic signed [7:0] vt_c, vm_c, vq_c;
+    always_comb begin
+        for (int i = 0; i < 16; i++) begin
+            ev[i] = q_in[2 * i];
+            od[i] = q_in[2 * i + 1];
+        end
+        for (int c = 0; c < 4; c++) begin
+            logic [3:0] ag;
+            for (int k = 0; k < 4; k++) ag[k] = ~(e_in[k] ^ q_in[8 * k + 2 * c]);
+            agree_c[3 * c +: 3] = cnt4(ag);
+        end
+        // the votes at this e_pos: nd samples decided 1, ne0 of them with e_k = 0, ndis with e_k != d_(k-1)
+        ek = e_in;
+        for (int k = 0; k < 4; k++) begin
+            dk[k] = q_in[8 * k + 2 * epos];
+            dm[k] = (k == 0 && epos == 2'd0) ? q_last : q_in[8 * k + 2 * epos - 1];
+        end
+        nd   = cnt4(dk);
+        ne0  = cnt4(dk & ~ek);
+        ndis = cnt4(dk & (ek ^ dm));
+        vt_c = $signed({5'd0, nd}) - $signed({4'd0, ndis, 1'b0});    // (nd - ndis) - ndis
+        vm_c = $signed({5'd0, nd}) - $signed({4'd0, ne0, 1'b0});     // (nd - ne0) - ne0
+        vq_c = $signed({5'd0, nd}) - $signed(8'(ne0) * 8'(QW + 1));  // (nd - ne0) - QW ne0
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n_even <= '0;
+            n_odd  <= '0;
+            n_err  <= '0;
+            agree  <= {4{3'd4}};   // e = 0 agrees with q = 0 in all four samples
+            v_tap  <= '0;
+            v_med  <= '0;
+            v_qnt  <= '0;
+        end else begin
+            n_even <= cnt16(ev);
+            n_odd  <= cnt16(od);
+            n_err  <= cnt4(e_in);
+            agree  <= agree_c;
+            v_tap  <= vt_c;
+            v_med  <= vm_c;
+            v_qnt  <= vq_c;
+        end
+    end
+endmodule

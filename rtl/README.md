@@ -6,6 +6,7 @@ released through two flops. Every output of `rx_digital` is a register.
 | module | file | what it does |
 |---|---|---|
 | rx_digital | rx_digital.sv | the top: registers q[31:0], e[3:0] and idle; drives every code bus (c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl), data[63:0] with data_vld and data_ck (156.25 MHz), done, fail, phase, quiet_req, aligned, prbs_lock and the register port |
+| rx_wordstat | rx_wordstat.sv | the per-word counts and votes of the loops (ones of the even and odd bits and of e, the e_pos agreements, the LMS votes), counted from the unregistered word and registered beside it |
 | rx_train_seq | rx_train_seq.sv | the sequencer: OFFSET, EPOS, CTLE, LMS, DONE (or FAIL), a time-out a phase, the offset rerun in idle, the CTLE search |
 | rx_offset_loop | rx_offset_loop.sv | up/down counters of os (7 bits) and the three trims (6 bits each), run with the transmitter idle |
 | rx_updn | rx_updn.sv | one gear-shifting up/down counter of the offset loop |
@@ -119,4 +120,4 @@ os_dac's range; the trims then cover half the difference between the even and od
   reads of the 32-bit counters), epos_stuck and lms_rail (each phase's time-out into FAIL),
   override_os, override_trim, override_taplvl, override_epos, and in every training the check that
   quiet_req does not fall before the offset run ends; in `rerun`, that os moves in the fine gear.
-- The logic fault: tests/faults/logic_sslms_sign.patch (the tap vote's sign flipped).
+- The logic fault: tests/faults/logic_sslms_sign.patch (the tap vote's sign flipped, in rx_wordstat).
