@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ilinkctlerx.toml
 J       ?= $(shell nproc)
 
-.PHONY: all venv model ami tb layout lane test signoff pytest channel blocks datasheet clean
+.PHONY: all venv model ami tb layout lane test signoff pytest channel blocks datasheet clean flow
 
 # Build everything from source: the Python environment, the C++ model and its tools, the AMI library,
 # the logic's Verilator training bench (the benches build their own copies again in their run folders).
@@ -71,6 +71,13 @@ datasheet: venv
 	$(PY) scripts/datasheet.py docs/datasheet.md "Sign-off run" $(SPEC) "$(SPEC_RUN)" $(SPEC_COMMIT) \
 	  "Block benches (tt)" build/blocks/spec "make blocks (signoff sim benches/blocks.toml ... --corner tt)" \
 	  $$(git rev-parse --short HEAD)
+
+# The logic (rtl/rx_digital) through the stock OpenROAD flow to the routed design and the flow's final
+# report, in build/flow (flow/Makefile, flow/config.mk; FLOW_CORES threads, at most 4 by default). The
+# flow bench (bash benches/flow.sh) runs it in its own folder and times each corner.
+FLOW_CORES ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+flow:
+	$(MAKE) -f flow/Makefile NUM_CORES=$(FLOW_CORES)
 
 clean:
 	rm -rf build model/build ami/build tb/obj

@@ -1,0 +1,81 @@
+#!/usr/bin/env bash
+# The flow bench (the `flow` command of the sign-off configuration): rx_digital (rtl/) through the stock
+# OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2, flow/Makefile and flow/config.mk) from synthesis to
+# detailed routing, fill and the flow's final report (extraction: 6_final.odb and 6_final.spef), then
+# OpenSTA (flow/sta.tcl) on the routed design once a corner, each session with that corner's Liberty alone
+# and the project's SDC (flow/constraint.sdc, 5% derate), and py/ilink/flowreport.py on the reports.
+# Prints the figures:
+#   route_violations = N                             (the detailed router's markers)
+#   setup_slack_slow_ns, hold_slack_slow_ns = X      (1.08 V 125 C Liberty)
+#   setup_slack_fast_ns, hold_slack_fast_ns = X      (1.32 V -40 C Liberty)
+#   setup_slack_ns, hold_slack_ns, area_um2, cells, power_mw (no rows: the worst corner, the flow's report)
+# and the worst setup paths at the slow corner. Exits non-zero when a tool is missing, a stage of the flow
+# fails, or a report is missing or can't be read.
+# Works in its own folder ($SIGNOFF_DIR when signoff runs it, else a temporary one); the flow's threads
+# are the cores this process may use, at most 4 (FLOW_CORES sets them).
+set -uo pipefail
+cd "$(dirname "$0")/.."
+ROOT=$(pwd)
+
+for t in openroad yosys make python3; do
+  command -v "$t" >/dev/null || { echo "flow: $t not found on PATH"; exit 1; }
+done
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: FLOW_HOME does not name the OpenROAD flow"; exit 1; }
+
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  W="$SIGNOFF_DIR/flow"
+else
+  W=$(mktemp -d)
+fi
+mkdir -p "$W"
+echo "flow: work folder $W"
+
+n=$(nproc)
+[ "$n" -gt 4 ] && n=4
+CORES=${FLOW_CORES:-$n}
+
+# ---- the flow: synthesis to the final report (no GDS stream: the bench times and counts)
+t0=$(date +%s)
+if ! make -f flow/Makefile WORK_HOME="$W/work" NUM_CORES="$CORES" report > "$W/flow.log" 2>&1; then
+  echo "flow: the flow stopped (last lines of its log):"
+  tail -n 30 "$W/flow.log"
+  exit 1
+fi
+t1=$(date +%s)
+echo "flow: synthesis to the final report in $((t1 - t0)) s on $CORES threads"
+
+RES="$W/work/results/ihp-sg13g2/rx_digital/base"
+REP="$W/work/reports/ihp-sg13g2/rx_digital/base"
+LOG="$W/work/logs/ihp-sg13g2/rx_digital/base"
+# the stages' times, from the flow's logs (each ends with its elapsed and CPU time)
+for f in "$LOG"/[1-6]_*.log; do
+  awk -v s="$(basename "$f" .log)" '/^Elapsed time:/ {sub(/\[h:\]min:sec\./, ""); sub(/ Peak memory.*/, "");
+    print "flow: stage " s ": " $0}' "$f"
+done
+
+for f in "$RES/6_final.odb" "$RES/6_final.spef"; do
+  [ -s "$f" ] || { echo "flow: $f is missing (the final report did not extract)"; exit 1; }
+done
+
+# ---- timing, one corner a session
+PLAT="$FLOW_HOME/platforms/ihp-sg13g2/lib"
+for c in slow fast; do
+  case $c in
+    slow) lib="$PLAT/sg13g2_stdcell_slow_1p08V_125C.lib" ;;
+    fast) lib="$PLAT/sg13g2_stdcell_fast_1p32V_m40C.lib" ;;
+  esac
+  if ! STA_LIB="$lib" STA_ODB="$RES/6_final.odb" STA_SPEF="$RES/6_final.spef" STA_SDC="$ROOT/flow/constraint.sdc" \
+       STA_OUT="$W/sta_$c" openroad -exit -no_init -threads 1 flow/sta.tcl > "$W/sta_$c.log" 2>&1; then
+    echo "flow: OpenSTA at the $c corner stopped:"
+    tail -n 20 "$W/sta_$c.log"
+    exit 1
+  fi
+  if grep -q "^\[ERROR" "$W/sta_$c.log"; then
+    echo "flow: OpenSTA at the $c corner reported errors:"
+    grep "^\[ERROR" "$W/sta_$c.log" | head
+    exit 1
+  fi
+done
+
+PYTHONPATH="$ROOT/py" python3 -m ilink.flowreport "$REP/5_route_drc.rpt" "$LOG/5_2_route.json" \
+  "$LOG/6_report.json" "$W/sta_slow.paths" "slow=$W/sta_slow.slack" "fast=$W/sta_fast.slack"
