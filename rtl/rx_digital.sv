@@ -59,14 +59,14 @@ module rx_digital (
 
     // ---- the per-word counts of the loops, counted from q and e and registered beside q_r (e itself is
     //      used only through its counts)
-    logic [5:0]  n_even, n_odd;
-    logic [2:0]  n_err;
+    logic signed [5:0] d_even, d_odd, d_even_n, d_odd_n;
+    logic signed [3:0] d_err;
     logic [11:0] agree_n;
     logic signed [7:0] v_tap_w, v_med_w, v_qnt_w;
     logic [1:0]  epos;
     rx_wordstat u_ws (
         .clk(ckw), .rst_n(rst_s), .q_in(q), .e_in(e), .q_last(q_r[31]), .epos,
-        .n_even, .n_odd, .n_err, .agree(agree_n), .v_tap(v_tap_w), .v_med(v_med_w), .v_qnt(v_qnt_w));
+        .d_even, .d_odd, .d_even_n, .d_odd_n, .d_err, .agree(agree_n), .v_tap(v_tap_w), .v_med(v_med_w), .v_qnt(v_qnt_w));
 
     // ---- registers
     logic        ovr_ctle, ovr_tap, ovr_lvl, ovr_os, ovr_trim, ovr_epos, align_hold;
@@ -104,7 +104,7 @@ module rx_digital (
     logic [5:0] trime_l, trimo_l, trimx_l;
     rx_offset_loop u_off (
         .clk(ckw), .rst_n(rst_s), .start(off_start), .rerun(off_rerun),
-        .hold_os(ovr_os), .hold_trim(ovr_trim), .n_even, .n_odd, .n_err,
+        .hold_os(ovr_os), .hold_trim(ovr_trim), .d_even, .d_odd, .d_even_n, .d_odd_n, .d_err,
         .os(os_l), .trime(trime_l), .trimo(trimo_l), .trimx(trimx_l),
         .busy(off_busy), .done(off_done), .railed(off_railed));
 

@@ -39,30 +39,36 @@ module rx_gearbox #(
     logic [4:0]  pos;               // marker position p - 32 (p = index of b[0] in w, 32..63)
     // re-check
     logic [6:0]  pidx;              // period index (0..126) of the next word's first bit
-    logic [6:0]  pidx_d;            // the same of the word in `data`
+    logic [6:0]  mp_d;              // where b[0] falls in the word in `data` (in it when below 64)
     logic [6:0]  prev7;             // data[63:57] of the word before
     logic [1:0]  miss;              // failed checks in a row
-    logic [6:0]  mp;                // where b[0] falls in the word in `data` (in it when below 64)
     logic [70:0] xm;
-    logic        m_in, m_ok, m_bad;
-    assign mp    = (pidx_d == 7'd0) ? 7'd0 : 7'd127 - pidx_d;
+    logic        m_in, m_ok;
+    logic        c_v, c_ok;         // the check of the word before, registered (a cycle later)
+    logic        m_bad;
     assign xm    = {data, prev7};
-    assign m_in  = (mp < 7'd64);
-    assign m_ok  = (xm[mp +: 8] == 8'h7f);   // xm[mp .. mp+6] the ones before b[0], xm[mp+7] = b[0] = 0
-    assign m_bad = data_vld && aligned && !first && !hold && m_in && !m_ok;
+    assign m_in  = (mp_d < 7'd64);
+    assign m_ok  = (xm[{1'b0, mp_d[5:0]} +: 8] == 8'h7f);   // xm[mp .. mp+6] the ones before b[0], xm[mp+7] = b[0] = 0
+    assign m_bad = c_v && !c_ok && aligned && !hold;
 
     assign w_next = {q, w[95:32]};
 
+    // the marker at each of the 32 places, and the lowest place that holds one (a two-level priority
+    // encoder: groups of four, then the lowest group)
+    logic [31:0] mk;
+    logic [7:0]  g_f;
+    logic [1:0]  g_p [8];
     always_comb begin
-        found = 1'b0;
-        pos   = '0;
-        for (int i = 31; i >= 0; i--) begin
-            // b[0] at w[32+i]: w[25+i .. 31+i] all ones, w[32+i] zero
-            if (w[25 + i +: 7] == 7'h7f && !w[32 + i]) begin
-                found = 1'b1;
-                pos   = 5'(i);
-            end
+        for (int i = 0; i < 32; i++)
+            mk[i] = (w[25 + i +: 7] == 7'h7f) && !w[32 + i];   // b[0] at w[32+i]: w[25+i .. 31+i] ones
+        for (int g = 0; g < 8; g++) begin
+            g_f[g] = |mk[4 * g +: 4];
+            g_p[g] = mk[4 * g] ? 2'd0 : (mk[4 * g + 1] ? 2'd1 : (mk[4 * g + 2] ? 2'd2 : 2'd3));
         end
+        found = |g_f;
+        pos   = g_f[0] ? {3'd0, g_p[0]} : g_f[1] ? {3'd1, g_p[1]} : g_f[2] ? {3'd2, g_p[2]} :
+                g_f[3] ? {3'd3, g_p[3]} : g_f[4] ? {3'd4, g_p[4]} : g_f[5] ? {3'd5, g_p[5]} :
+                g_f[6] ? {3'd6, g_p[6]} : {3'd7, g_p[7]};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -78,7 +84,9 @@ module rx_gearbox #(
             data_vld <= 1'b0;
             data_ck  <= 1'b0;
             pidx     <= '0;
-            pidx_d   <= '0;
+            mp_d     <= '0;
+            c_v      <= 1'b0;
+            c_ok     <= 1'b0;
             prev7    <= '0;
             miss     <= '0;
         end else begin
@@ -91,15 +99,15 @@ module rx_gearbox #(
                 data_vld  <= 1'b1;
                 first     <= new_frame;
                 new_frame <= 1'b0;
-                pidx_d    <= pidx;
+                mp_d      <= (pidx == 7'd0) ? 7'd0 : 7'd127 - pidx;
                 pidx      <= (pidx >= 7'd63) ? pidx - 7'd63 : pidx + 7'd64;   // + 64 modulo 127
             end
             tog <= ~tog;
-            if (data_vld) begin
-                prev7 <= data[63:57];
-                if (m_bad) miss <= miss + 2'd1;
-                else if (m_in) miss <= '0;
-            end
+            if (data_vld) prev7 <= data[63:57];
+            c_v  <= data_vld && aligned && !first && !hold && m_in;
+            c_ok <= m_ok;
+            if (m_bad) miss <= miss + 2'd1;
+            else if (c_v) miss <= '0;
             if (align || (m_bad && miss == 2'(MISSN - 1))) begin
                 armed   <= 1'b1;
                 aligned <= 1'b0;

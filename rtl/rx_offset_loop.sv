@@ -35,9 +35,13 @@ module rx_offset_loop #(
     input  logic        hold_os,      // os from the register (override): not run, its counter kept
     input  logic        hold_trim,    // trims from the register (override): not run (also when set
                                       // while they run: the run goes on without them)
-    input  logic [5:0]  n_even,       // ones of this word's even bits, odd bits and e[3:0] (rx_wordstat:
-    input  logic [5:0]  n_odd,        // counted a cycle ahead, registered with the word)
-    input  logic [2:0]  n_err,
+    // ones minus zeros of this word's even bits, odd bits (and their negatives) and e[3:0] (rx_wordstat:
+    // counted a cycle ahead, registered with the word)
+    input  logic signed [5:0] d_even,
+    input  logic signed [5:0] d_odd,
+    input  logic signed [5:0] d_even_n,
+    input  logic signed [5:0] d_odd_n,
+    input  logic signed [3:0] d_err,
     output logic [6:0]  os,
     output logic [5:0]  trime,
     output logic [5:0]  trimo,
@@ -56,15 +60,20 @@ module rx_offset_loop #(
     logic [6:0] os_e;               // the code that balances the even slicer
     logic [6:0] os_mid;
     logic       os_load;
-    logic [5:0] os_n;
-    logic [6:0] os_ones;
-    assign os_n    = (ph == P_OSO) ? n_odd : n_even;
-    assign os_ones = os_pol ? 7'd16 - {1'b0, os_n} : {1'b0, os_n};
+    // ph decoded into registers of their own, assigned with ph (the loops' selects and enables without
+    // a decode of ph and its fan-out): {odd: P_OSO, os runs: P_OSE or P_OSO, trims run: P_TRIM}
+    logic [2:0] ph_dec;
+    function automatic logic [2:0] dec(input logic [2:0] p);
+        return {p == P_OSO, p == P_OSE || p == P_OSO, p == P_TRIM};
+    endfunction
+    logic signed [5:0] os_d;        // the os counter's ones minus zeros: even or odd bits, its direction
+    assign os_d = ph_dec[2] ? (os_pol ? d_odd_n : d_odd) : (os_pol ? d_even_n : d_even);
     assign os_mid  = 7'(({1'b0, os_e} + {1'b0, os} + 8'd1) >> 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ph     <= P_IDLE;
+            ph_dec <= '0;
             fine_r <= 1'b0;
             os_pol <= 1'b0;
             os_flipped <= 1'b0;
@@ -88,13 +97,13 @@ module rx_offset_loop #(
                     os_flipped <= 1'b0;
                 end
                 if (!hold_os) begin
-                    ph    <= P_OSE;
+                    ph    <= P_OSE; ph_dec <= dec(P_OSE);
                     st_os <= 1'b1;
                 end else if (!hold_trim) begin
-                    ph    <= P_TRIM;
+                    ph    <= P_TRIM; ph_dec <= dec(P_TRIM);
                     st_tr <= 1'b1;
                 end else begin
-                    ph   <= P_IDLE;
+                    ph   <= P_IDLE; ph_dec <= dec(P_IDLE);
                     done <= 1'b1;
                 end
             end else case (ph)
@@ -102,10 +111,10 @@ module rx_offset_loop #(
                 P_OSE, P_OSO: if (hold_os) begin
                     // os taken over by the register while it runs: on to the trims
                     if (!hold_trim) begin
-                        ph    <= P_TRIM;
+                        ph    <= P_TRIM; ph_dec <= dec(P_TRIM);
                         st_tr <= 1'b1;
                     end else begin
-                        ph   <= P_IDLE;
+                        ph   <= P_IDLE; ph_dec <= dec(P_IDLE);
                         done <= 1'b1;
                     end
                 end else if (ph == P_OSE) begin
@@ -116,50 +125,50 @@ module rx_offset_loop #(
                         st_os      <= 1'b1;
                     end else if (cv_os && !st_os) begin
                         os_e  <= os;
-                        ph    <= P_OSO;
+                        ph    <= P_OSO; ph_dec <= dec(P_OSO);
                         st_os <= 1'b1;
                     end
                 end else if (cv_os && !st_os) begin   // P_OSO
-                    ph      <= P_OSM;
+                    ph      <= P_OSM; ph_dec <= dec(P_OSM);
                     os_load <= 1'b1;
                 end
                 P_OSM: begin
                     if (!hold_trim) begin
-                        ph    <= P_TRIM;
+                        ph    <= P_TRIM; ph_dec <= dec(P_TRIM);
                         st_tr <= 1'b1;
                     end else begin
-                        ph   <= P_IDLE;
+                        ph   <= P_IDLE; ph_dec <= dec(P_IDLE);
                         done <= 1'b1;
                     end
                 end
                 P_TRIM: if (hold_trim || (cv_te && cv_to && cv_tx && !st_tr)) begin
-                    ph   <= P_IDLE;
+                    ph   <= P_IDLE; ph_dec <= dec(P_IDLE);
                     done <= 1'b1;
                 end
-                default: ph <= P_IDLE;
+                default: begin ph <= P_IDLE; ph_dec <= dec(P_IDLE); end
             endcase
         end
     end
     assign busy = (ph != P_IDLE) || start;
 
     rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_os (
-        .clk, .rst_n, .start(st_os), .fine(fine_r), .to_mid(os_flip_go), .run(ph == P_OSE || ph == P_OSO),
-        .ones(os_ones), .cnt(7'd16), .load(os_load), .load_code(os_mid),
+        .clk, .rst_n, .start(st_os), .fine(fine_r), .to_mid(os_flip_go), .run(ph_dec[1]),
+        .dw(7'(os_d)), .cnt(7'd16), .load(os_load), .load_code(os_mid),
         .mid(7'd64),
         .code(os), .settled(cv_os), .railed(rl_os));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_te (
-        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph == P_TRIM), .load(1'b0), .load_code('0),
-        .ones({1'b0, n_even}), .cnt(7'd16),
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
+        .dw(7'(d_even)), .cnt(7'd16),
         .mid(6'd32),
         .code(trime), .settled(cv_te), .railed(rl_te));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_to (
-        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph == P_TRIM), .load(1'b0), .load_code('0),
-        .ones({1'b0, n_odd}), .cnt(7'd16),
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
+        .dw(7'(d_odd)), .cnt(7'd16),
         .mid(6'd32),
         .code(trimo), .settled(cv_to), .railed(rl_to));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(16), .NMIN_F(64), .SETTLE(SETTLE)) u_tx (
-        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph == P_TRIM), .load(1'b0), .load_code('0),
-        .ones({4'b0, n_err}), .cnt(7'd4),
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
+        .dw(7'(d_err)), .cnt(7'd4),
         .mid(6'd32),
         .code(trimx), .settled(cv_tx), .railed(rl_tx));
 

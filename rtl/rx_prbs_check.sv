@@ -10,9 +10,10 @@
 // error (the recurrence is linear: zeros give zeros): a dead input or a stuck slicer would lock. So an
 // all-zero word never counts towards lock, counts as a bad word towards unlock, and its bits are not
 // counted (not checked).
-// Two stages (the words come every second ckw cycle): the prediction, the differences and their count
-// (a balanced adder tree) are registered with the word; the lock and the counters follow one cycle
-// later from the registered count. The counters saturate when their bits 31:6 are all ones (one word
+// Pipelined (the words come every second ckw cycle, two in a row only at a change of framing, the second
+// a resync): the prediction, the differences and their counts by sixteen bits are registered with the
+// word; then their sum; then the lock, and the counters' low bits with their carry; the next cycle
+// commits each counter whole (its upper bits plus the carry), so a counter is never seen half-updated. The counters saturate when their bits 31:6 are all ones (one word
 // adds at most 64).
 module rx_prbs_check #(
     parameter int LOCKN   = 4,
@@ -36,9 +37,14 @@ module rx_prbs_check #(
     logic [6:0]  nerr;
     logic [2:0]  good_run, bad_run;
     logic        zero_w;           // the word is all zeros: not PRBS7
-    // stage 2: the word's figures, registered
-    logic        v2, r2, zero2;
+    // stages 2 and 3: the word's figures, registered
+    logic        v1, r1, zero1, v2, r2, zero2;
+    logic [4:0]  c1 [4];
     logic [6:0]  nerr2;
+    // the counters' pending update: low bits and carry, committed the next cycle
+    logic        p_add, p_esat, p_bsat, p_ec, p_bc;
+    logic [7:0]  p_elo;
+    logic [9:0]  p_blo;
     // a balanced count of ones
     function automatic logic [2:0] cnt4(input logic [3:0] b);
         return {2'd0, b[0]} + {2'd0, b[1]} + {2'd0, b[2]} + {2'd0, b[3]};
@@ -54,15 +60,25 @@ module rx_prbs_check #(
     always_comb begin
         for (int i = 0; i < 64; i++) pred[i] = x[i] ^ x[i + 1];   // b[n-7] ^ b[n-6]
         diff = pred ^ data;
-        nerr = ({2'd0, cnt16(diff[15:0])} + {2'd0, cnt16(diff[31:16])}) +
-               ({2'd0, cnt16(diff[47:32])} + {2'd0, cnt16(diff[63:48])});
+        nerr = ({2'd0, c1[0]} + {2'd0, c1[1]}) + ({2'd0, c1[2]} + {2'd0, c1[3]});   // stage 2
         zero_w = (data == 64'd0);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hist     <= '0;
+            v1       <= 1'b0;
+            r1       <= 1'b0;
+            zero1    <= 1'b0;
+            for (int i = 0; i < 4; i++) c1[i] <= '0;
             v2       <= 1'b0;
+            p_add    <= 1'b0;
+            p_esat   <= 1'b0;
+            p_bsat   <= 1'b0;
+            p_ec     <= 1'b0;
+            p_bc     <= 1'b0;
+            p_elo    <= '0;
+            p_blo    <= '0;
             r2       <= 1'b0;
             zero2    <= 1'b0;
             nerr2    <= '0;
@@ -72,15 +88,30 @@ module rx_prbs_check #(
             good_run <= '0;
             bad_run  <= '0;
         end else begin
-            // stage 1: the word's count of differences
-            v2 <= vld;
-            r2 <= vld && resync;
+            // stage 1: the word's differences, counted by sixteen bits
+            v1 <= vld;
+            r1 <= vld && resync;
             if (vld) begin
                 hist  <= data[63:57];
-                nerr2 <= nerr;
-                zero2 <= zero_w;
+                for (int i = 0; i < 4; i++) c1[i] <= cnt16(diff[16 * i +: 16]);
+                zero1 <= zero_w;
             end
-            // stage 2: lock and counters
+            // stage 2: their sum
+            v2 <= v1;
+            r2 <= v1 && r1;
+            if (v1) begin
+                nerr2 <= nerr;
+                zero2 <= zero1;
+            end
+            // the counters' commit (the update of the word before)
+            p_add <= 1'b0;
+            if (p_add) begin
+                if (p_esat) err_cnt <= 32'hffff_ffff;
+                else        err_cnt <= {err_cnt[31:8] + {23'd0, p_ec}, p_elo};
+                if (p_bsat) bit_cnt <= 32'hffff_ffff;
+                else        bit_cnt <= {bit_cnt[31:16] + {15'd0, p_bc}, p_blo, bit_cnt[5:0]};
+            end
+            // stage 3: lock and the counters' low bits
             if (v2 && r2) begin
                 err_cnt <= '0;
                 bit_cnt <= '0;
@@ -98,10 +129,12 @@ module rx_prbs_check #(
                     end
                 end else begin
                     if (!zero2) begin
-                        if (!(&bit_cnt[31:6])) bit_cnt <= bit_cnt + 32'd64;
-                        else bit_cnt <= 32'hffff_ffff;
-                        if (!(&err_cnt[31:6])) err_cnt <= err_cnt + {25'd0, nerr2};
-                        else err_cnt <= 32'hffff_ffff;
+                        // add 64 bits and nerr2 errors; a counter with bits 31:6 all ones saturates
+                        p_add  <= 1'b1;
+                        p_bsat <= &bit_cnt[31:6];
+                        p_esat <= &err_cnt[31:6];
+                        {p_bc, p_blo} <= {1'b0, bit_cnt[15:6]} + 11'd1;
+                        {p_ec, p_elo} <= {1'b0, err_cnt[7:0]} + {2'd0, nerr2};
                     end
                     if (nerr2 > 7'(BADN) || zero2) begin
                         if (bad_run == 3'(UNLOCKN - 1)) begin
@@ -115,9 +148,10 @@ module rx_prbs_check #(
                     end
                 end
             end
-            if (clr) begin
+            if (clr || (v2 && r2)) begin
                 err_cnt <= '0;
                 bit_cnt <= '0;
+                p_add   <= 1'b0;
             end
         end
     end

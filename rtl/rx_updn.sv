@@ -16,7 +16,7 @@ module rx_updn #(
     input  logic         load,    // set the code to load_code (and stop: settled)
     input  logic [W-1:0] load_code,
     input  logic         run,     // count words while high
-    input  logic [6:0]   ones,    // ones among this word's samples
+    input  logic signed [6:0] dw, // ones minus zeros among this word's samples
     input  logic [6:0]   cnt,     // samples in this word
     input  logic [W-1:0] mid,     // reset code (zero offset)
     output logic [W-1:0] code,
@@ -37,7 +37,7 @@ module rx_updn #(
     logic        up;
 
     assign nmin  = (step == 4'd1) ? 9'(NMIN_F) : 9'(NMIN_C);
-    assign d_new = $signed(d_acc) + $signed({3'b0, ones}) + $signed({3'b0, ones}) - $signed({3'b0, cnt});
+    assign d_new = $signed(d_acc) + 10'(dw);
     assign n_new = n_acc + {2'b0, cnt};
     assign up    = (d_new > 0);
 

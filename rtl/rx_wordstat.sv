@@ -2,8 +2,9 @@
 // rx_digital's input (q_in, e_in) and registered with it, so that each count is that of the registered
 // word q_r, e_r of the same cycle (the loops see what they saw when they counted q_r themselves, one
 // register stage shorter). Balanced adder trees.
-//   n_even, n_odd  ones among the even bits (q0, q2, ..., 16 a word) and the odd bits of q  (offset loop)
-//   n_err          ones of e[3:0]                                                           (offset loop)
+//   d_even, d_odd  ones minus zeros among the even bits (q0, q2, ..., 16 a word) and the odd bits of q,
+//                  and their negatives d_even_n, d_odd_n (os with its direction reversed)  (offset loop)
+//   d_err          ones minus zeros of e[3:0]                                               (offset loop)
 //   agree[c]       e_k agreeing with q[8k + 2c], k = 0..3, for each position c = 0..3        (e_pos)
 //   v_tap, v_med, v_qnt   the sign-sign LMS votes of the word at the error decisions of bit 8k + 2 epos,
 //                  over the samples decided 1 (d_k = 1): the tap's sum of s(e_k) s(d_(k-1)) (d_(k-1) the
@@ -22,9 +23,11 @@ module rx_wordstat #(
     input  logic [3:0]  e_in,
     input  logic        q_last,     // q_r[31]: the last bit of the word before q_in
     input  logic [1:0]  epos,
-    output logic [5:0]  n_even,
-    output logic [5:0]  n_odd,
-    output logic [2:0]  n_err,
+    output logic signed [5:0] d_even,
+    output logic signed [5:0] d_odd,
+    output logic signed [5:0] d_even_n,
+    output logic signed [5:0] d_odd_n,
+    output logic signed [3:0] d_err,
     output logic [11:0] agree,      // agree[c] at [3c +: 3]
     output logic signed [7:0] v_tap,
     output logic signed [7:0] v_med,
@@ -41,6 +44,8 @@ module rx_wordstat #(
     endfunction
 
     logic [15:0] ev, od;
+    logic [5:0]  ne, no;
+    logic [2:0]  nx;
     logic [11:0] agree_c;
     logic [3:0]  dk, dm, ek;
     logic [2:0]  nd, ne0, ndis;
@@ -55,6 +60,9 @@ module rx_wordstat #(
             for (int k = 0; k < 4; k++) ag[k] = ~(e_in[k] ^ q_in[8 * k + 2 * c]);
             agree_c[3 * c +: 3] = cnt4(ag);
         end
+        ne = cnt16(ev);
+        no = cnt16(od);
+        nx = cnt4(e_in);
         // the votes at this e_pos: nd samples decided 1, ne0 of them with e_k = 0, ndis with e_k != d_(k-1)
         ek = e_in;
         for (int k = 0; k < 4; k++) begin
@@ -71,17 +79,21 @@ module rx_wordstat #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            n_even <= '0;
-            n_odd  <= '0;
-            n_err  <= '0;
+            d_even   <= -6'sd16;  // the all-zero word: sixteen zeros
+            d_odd    <= -6'sd16;
+            d_even_n <= 6'sd16;
+            d_odd_n  <= 6'sd16;
+            d_err    <= -4'sd4;
             agree  <= {4{3'd4}};   // e = 0 agrees with q = 0 in all four samples
             v_tap  <= '0;
             v_med  <= '0;
             v_qnt  <= '0;
         end else begin
-            n_even <= cnt16(ev);
-            n_odd  <= cnt16(od);
-            n_err  <= cnt4(e_in);
+            d_even   <= 6'($signed({1'b0, ne, 1'b0}) - 8'sd16);   // 2 n - 16, -16 .. 16
+            d_odd    <= 6'($signed({1'b0, no, 1'b0}) - 8'sd16);
+            d_even_n <= 6'(8'sd16 - $signed({1'b0, ne, 1'b0}));
+            d_odd_n  <= 6'(8'sd16 - $signed({1'b0, no, 1'b0}));
+            d_err    <= 4'($signed({1'b0, nx, 1'b0}) - 5'sd4);     // 2 n - 4, -4 .. 4
             agree  <= agree_c;
             v_tap  <= vt_c;
             v_med  <= vm_c;
