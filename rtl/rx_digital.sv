@@ -59,14 +59,16 @@ module rx_digital (
 
     // ---- the per-word counts of the loops, counted from q and e and registered beside q_r (e itself is
     //      used only through its counts)
-    logic signed [5:0] d_even, d_odd, d_even_n, d_odd_n;
+    logic signed [5:0] d_even, d_odd, d_os;
+    logic        os_odd, os_pol;
     logic signed [3:0] d_err;
     logic [11:0] agree_n;
-    logic signed [7:0] v_tap_w, v_med_w, v_qnt_w;
+    logic signed [7:0] v_tap_w, v_lvl_w;
     logic [1:0]  epos;
+    logic [1:0]  lms_mode;
     rx_wordstat u_ws (
-        .clk(ckw), .rst_n(rst_s), .q_in(q), .e_in(e), .q_last(q_r[31]), .epos,
-        .d_even, .d_odd, .d_even_n, .d_odd_n, .d_err, .agree(agree_n), .v_tap(v_tap_w), .v_med(v_med_w), .v_qnt(v_qnt_w));
+        .clk(ckw), .rst_n(rst_s), .q_in(q), .e_in(e), .q_last(q_r[31]), .epos, .mode(lms_mode), .os_odd, .os_pol,
+        .d_even, .d_odd, .d_os, .d_err, .agree(agree_n), .v_tap(v_tap_w), .v_lvl(v_lvl_w));
 
     // ---- registers
     logic        ovr_ctle, ovr_tap, ovr_lvl, ovr_os, ovr_trim, ovr_epos, align_hold;
@@ -78,7 +80,6 @@ module rx_digital (
     // ---- sequencer
     logic        off_start, off_rerun, off_busy, off_done;
     logic [3:0]  off_railed;
-    logic [1:0]  lms_mode;
     logic        lms_fine, lms_clr, lms_tap_load, lms_lvl_load;
     logic [5:0]  lms_tap_val, lms_lvl_val;
     logic [5:0]  tap_l, lvl_l;
@@ -104,13 +105,13 @@ module rx_digital (
     logic [5:0] trime_l, trimo_l, trimx_l;
     rx_offset_loop u_off (
         .clk(ckw), .rst_n(rst_s), .start(off_start), .rerun(off_rerun),
-        .hold_os(ovr_os), .hold_trim(ovr_trim), .d_even, .d_odd, .d_even_n, .d_odd_n, .d_err,
+        .hold_os(ovr_os), .hold_trim(ovr_trim), .d_even, .d_odd, .d_os, .d_err,
         .os(os_l), .trime(trime_l), .trimo(trimo_l), .trimx(trimx_l),
-        .busy(off_busy), .done(off_done), .railed(off_railed));
+        .busy(off_busy), .done(off_done), .railed(off_railed), .os_odd, .os_pol);
 
     // ---- sign-sign LMS
     rx_sslms u_lms (
-        .clk(ckw), .rst_n(rst_s), .v_tap_w, .v_med_w, .v_qnt_w,
+        .clk(ckw), .rst_n(rst_s), .v_tap_w, .v_lvl_w,
         .mode(lms_mode), .fine(lms_fine), .tap_en(~ovr_tap), .lvl_en(~ovr_lvl), .clr(lms_clr),
         .tap_load(lms_tap_load), .tap_val(lms_tap_val), .lvl_load(lms_lvl_load), .lvl_val(lms_lvl_val),
         .tap(tap_l), .lvl(lvl_l), .tap_railed, .lvl_railed);

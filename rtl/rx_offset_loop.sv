@@ -39,8 +39,7 @@ module rx_offset_loop #(
     // counted a cycle ahead, registered with the word)
     input  logic signed [5:0] d_even,
     input  logic signed [5:0] d_odd,
-    input  logic signed [5:0] d_even_n,
-    input  logic signed [5:0] d_odd_n,
+    input  logic signed [5:0] d_os,     // the os counter's: even or odd bits (os_odd), direction (os_pol)
     input  logic signed [3:0] d_err,
     output logic [6:0]  os,
     output logic [5:0]  trime,
@@ -48,7 +47,9 @@ module rx_offset_loop #(
     output logic [5:0]  trimx,
     output logic        busy,
     output logic        done,         // level: the last run finished with every counter settled
-    output logic [3:0]  railed        // {trimx, trimo, trime, os}
+    output logic [3:0]  railed,       // {trimx, trimo, trime, os}
+    output logic        os_odd,       // to rx_wordstat: os runs on the odd bits
+    output logic        os_pol        // to rx_wordstat: os's direction reversed
 );
     localparam logic [2:0] P_IDLE = 3'd0, P_OSE = 3'd1, P_OSO = 3'd2, P_OSM = 3'd3, P_TRIM = 3'd4;
     logic [2:0] ph;
@@ -56,7 +57,7 @@ module rx_offset_loop #(
     logic       st_os, st_tr;
     logic       cv_os, cv_te, cv_to, cv_tx;
     logic       rl_os, rl_te, rl_to, rl_tx;
-    logic       os_pol, os_flipped, os_flip_go;
+    logic       os_flipped, os_flip_go;
     logic [6:0] os_e;               // the code that balances the even slicer
     logic [6:0] os_mid;
     logic       os_load;
@@ -66,8 +67,7 @@ module rx_offset_loop #(
     function automatic logic [2:0] dec(input logic [2:0] p);
         return {p == P_OSO, p == P_OSE || p == P_OSO, p == P_TRIM};
     endfunction
-    logic signed [5:0] os_d;        // the os counter's ones minus zeros: even or odd bits, its direction
-    assign os_d = ph_dec[2] ? (os_pol ? d_odd_n : d_odd) : (os_pol ? d_even_n : d_even);
+    assign os_odd = ph_dec[2];
     assign os_mid  = 7'(({1'b0, os_e} + {1'b0, os} + 8'd1) >> 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -153,7 +153,7 @@ module rx_offset_loop #(
 
     rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_os (
         .clk, .rst_n, .start(st_os), .fine(fine_r), .to_mid(os_flip_go), .run(ph_dec[1]),
-        .dw(7'(os_d)), .cnt(7'd16), .load(os_load), .load_code(os_mid),
+        .dw(7'(d_os)), .cnt(7'd16), .load(os_load), .load_code(os_mid),
         .mid(7'd64),
         .code(os), .settled(cv_os), .railed(rl_os));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_te (

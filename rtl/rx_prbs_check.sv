@@ -11,8 +11,9 @@
 // all-zero word never counts towards lock, counts as a bad word towards unlock, and its bits are not
 // counted (not checked).
 // Pipelined (the words come every second ckw cycle, two in a row only at a change of framing, the second
-// a resync): the prediction, the differences and their counts by sixteen bits are registered with the
-// word; then their sum; then the lock, and the counters' low bits with their carry; the next cycle
+// a resync): the prediction, the differences and their counts by four bits are registered with the word;
+// then the counts by sixteen; then their sum; then the lock, and the counters' low bits with their carry;
+// the next cycle
 // commits each counter whole (its upper bits plus the carry), so a counter is never seen half-updated. The counters saturate when their bits 31:6 are all ones (one word
 // adds at most 64).
 module rx_prbs_check #(
@@ -38,7 +39,8 @@ module rx_prbs_check #(
     logic [2:0]  good_run, bad_run;
     logic        zero_w;           // the word is all zeros: not PRBS7
     // stages 2 and 3: the word's figures, registered
-    logic        v1, r1, zero1, v2, r2, zero2;
+    logic        v0, r0, zero0, v1, r1, zero1, v2, r2, zero2;
+    logic [2:0]  c0 [16];
     logic [4:0]  c1 [4];
     logic [6:0]  nerr2;
     // the counters' pending update: low bits and carry, committed the next cycle
@@ -48,12 +50,6 @@ module rx_prbs_check #(
     // a balanced count of ones
     function automatic logic [2:0] cnt4(input logic [3:0] b);
         return {2'd0, b[0]} + {2'd0, b[1]} + {2'd0, b[2]} + {2'd0, b[3]};
-    endfunction
-    function automatic logic [4:0] cnt16(input logic [15:0] b);
-        logic [3:0] s0, s1;
-        s0 = {1'b0, cnt4(b[3:0])} + {1'b0, cnt4(b[7:4])};
-        s1 = {1'b0, cnt4(b[11:8])} + {1'b0, cnt4(b[15:12])};
-        return {1'b0, s0} + {1'b0, s1};
     endfunction
 
     assign x = {data, hist};
@@ -67,6 +63,10 @@ module rx_prbs_check #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hist     <= '0;
+            v0       <= 1'b0;
+            r0       <= 1'b0;
+            zero0    <= 1'b0;
+            for (int i = 0; i < 16; i++) c0[i] <= '0;
             v1       <= 1'b0;
             r1       <= 1'b0;
             zero1    <= 1'b0;
@@ -88,13 +88,21 @@ module rx_prbs_check #(
             good_run <= '0;
             bad_run  <= '0;
         end else begin
-            // stage 1: the word's differences, counted by sixteen bits
-            v1 <= vld;
-            r1 <= vld && resync;
+            // stage 1: the word's differences, counted by four bits
+            v0 <= vld;
+            r0 <= vld && resync;
             if (vld) begin
                 hist  <= data[63:57];
-                for (int i = 0; i < 4; i++) c1[i] <= cnt16(diff[16 * i +: 16]);
-                zero1 <= zero_w;
+                for (int i = 0; i < 16; i++) c0[i] <= cnt4(diff[4 * i +: 4]);
+                zero0 <= zero_w;
+            end
+            // stage 1b: by sixteen bits
+            v1 <= v0;
+            r1 <= v0 && r0;
+            if (v0) begin
+                for (int i = 0; i < 4; i++)
+                    c1[i] <= ({2'd0, c0[4 * i]} + {2'd0, c0[4 * i + 1]}) + ({2'd0, c0[4 * i + 2]} + {2'd0, c0[4 * i + 3]});
+                zero1 <= zero0;
             end
             // stage 2: their sum
             v2 <= v1;

@@ -28,10 +28,9 @@ module rx_sslms #(
     input  logic        clk,
     input  logic        rst_n,
     // this word's votes at the error decisions of bit 8k + 2 epos (rx_wordstat: formed a cycle ahead,
-    // registered with the word): the tap's, the level's in median mode and in quantile mode
+    // registered with the word): the tap's, and the level's in this mode
     input  logic signed [7:0] v_tap_w,
-    input  logic signed [7:0] v_med_w,
-    input  logic signed [7:0] v_qnt_w,
+    input  logic signed [7:0] v_lvl_w,
     input  logic [1:0]  mode,       // 0 hold, 1 median (tap and level), 2 quantile (level only)
     input  logic        fine,
     input  logic        tap_en,     // 0: tap held (override or offset phase)
@@ -48,10 +47,10 @@ module rx_sslms #(
 );
     localparam logic [1:0] M_MED = 2'd1, M_QNT = 2'd2;   // mode 0: hold
 
-    // votes of this word (the level's by its mode)
+    // votes of this word
     logic signed [7:0] v_tap, v_lvl;
     assign v_tap = v_tap_w;
-    assign v_lvl = (mode == M_QNT) ? v_qnt_w : v_med_w;
+    assign v_lvl = v_lvl_w;
 
     logic signed [8:0] a_tap, a_lvl, n_tap, n_lvl;
     logic signed [8:0] t_tap, t_lvl;

@@ -135,9 +135,13 @@ module rx_train_seq #(
     logic [9:0]  cand_score;
     logic        cand_better;
     logic [10:0] best_thr;          // best_score + MARGIN, a register beside best_score
+    // sc_rel: score less (the score to beat + 1), kept with score through the quantile step (the score to
+    // beat, best_thr in stage C or best_score in stage A, stays put until the candidate is scored), so
+    // that "cand_score beats it" is the sign of sc_rel + lvl
+    logic signed [11:0] sc_rel, sc_sum;
     assign cand_score  = score + {4'd0, lvl};
-    assign cand_better = !have_best ||
-                         ((gstage == G_C) ? ({1'b0, cand_score} > best_thr) : (cand_score > best_score));
+    assign sc_sum      = sc_rel + $signed({6'd0, lvl});
+    assign cand_better = !have_best || !sc_sum[11];
 
     // the grid's rs and cs values, most boost first
     function automatic logic [2:0] grid(input logic [1:0] i);
@@ -244,6 +248,7 @@ module rx_train_seq #(
             med_tap      <= '0;
             med_lvl      <= 6'd32;
             score        <= '0;
+            sc_rel       <= '0;
             best_score   <= '0;
             best_thr     <= 11'(MARGIN);
             have_best    <= 1'b0;
@@ -396,9 +401,13 @@ module rx_train_seq #(
                                 med_tap  <= tap;
                                 med_lvl  <= lvl;
                                 score    <= '0;
+                                sc_rel   <= -$signed({1'b0, (gstage == G_C) ? best_thr : {1'b0, best_score}}) - 12'sd1;
                             end
                             E_QNT: begin
-                                if (ecyc >= 7'(QNT_W - SUM_W)) score <= score + {4'd0, lvl};
+                                if (ecyc >= 7'(QNT_W - SUM_W)) begin
+                                    score  <= score + {4'd0, lvl};
+                                    sc_rel <= sc_sum;
+                                end
                                 if (ecyc == 7'(QNT_W - 1)) begin
                                     // candidate scored: keep it if it is the best so far
                                     estep    <= E_NEXT;

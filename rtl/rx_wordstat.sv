@@ -2,17 +2,22 @@
 // rx_digital's input (q_in, e_in) and registered with it, so that each count is that of the registered
 // word q_r, e_r of the same cycle (the loops see what they saw when they counted q_r themselves, one
 // register stage shorter). Balanced adder trees.
-//   d_even, d_odd  ones minus zeros among the even bits (q0, q2, ..., 16 a word) and the odd bits of q,
-//                  and their negatives d_even_n, d_odd_n (os with its direction reversed)  (offset loop)
+//   d_even, d_odd  ones minus zeros among the even bits (q0, q2, ..., 16 a word) and the odd bits of q
+//                                                                                           (offset loop)
+//   d_os           the os counter's: d_even or d_odd (os_odd), negated when its direction is reversed
+//                  (os_pol); os_odd and os_pol are the offset loop's registers of the cycle before: they
+//                  change only with a start of the os counter, which then skips SETTLE words, so d_os is
+//                  that of its own cycle whenever it is counted                              (offset loop)
 //   d_err          ones minus zeros of e[3:0]                                               (offset loop)
 //   agree[c]       e_k agreeing with q[8k + 2c], k = 0..3, for each position c = 0..3        (e_pos)
-//   v_tap, v_med, v_qnt   the sign-sign LMS votes of the word at the error decisions of bit 8k + 2 epos,
+//   v_tap, v_lvl   the sign-sign LMS votes of the word at the error decisions of bit 8k + 2 epos,
 //                  over the samples decided 1 (d_k = 1): the tap's sum of s(e_k) s(d_(k-1)) (d_(k-1) the
 //                  bit before, q[8k + 2 epos - 1] or the previous word's q[31]), the level's sum of s(e_k)
-//                  (median mode) and of +1 for e_k = 1, -QW for e_k = 0 (quantile mode)     (rx_sslms)
-//                  epos is the sequencer's register of the cycle before: it changes only at the end of
-//                  the e_pos phase, at least SET_W words before the votes are used, so the votes are those
-//                  of the e_pos of their own cycle whenever they are used.
+//                  (median mode) or of +1 for e_k = 1, -QW for e_k = 0 (quantile mode)      (rx_sslms)
+//                  epos and mode are the sequencer's registers of the cycle before. epos changes only at
+//                  the end of the e_pos phase, at least SET_W words before the votes are used; whenever the
+//                  mode becomes median or quantile the sequencer clears rx_sslms in that same cycle, which
+//                  then uses no vote. So whenever a vote is used it is that of its own cycle's e_pos and mode.
 // Reset: the counts of the all-zero word that rx_digital's input registers reset to.
 module rx_wordstat #(
     parameter int QW = 15           // rx_sslms's quantile weight
@@ -23,15 +28,16 @@ module rx_wordstat #(
     input  logic [3:0]  e_in,
     input  logic        q_last,     // q_r[31]: the last bit of the word before q_in
     input  logic [1:0]  epos,
+    input  logic [1:0]  mode,       // rx_sslms's mode: 1 median, 2 quantile
+    input  logic        os_odd,     // the offset loop's os runs on the odd bits
+    input  logic        os_pol,     // the offset loop's os direction reversed
     output logic signed [5:0] d_even,
     output logic signed [5:0] d_odd,
-    output logic signed [5:0] d_even_n,
-    output logic signed [5:0] d_odd_n,
+    output logic signed [5:0] d_os,
     output logic signed [3:0] d_err,
     output logic [11:0] agree,      // agree[c] at [3c +: 3]
     output logic signed [7:0] v_tap,
-    output logic signed [7:0] v_med,
-    output logic signed [7:0] v_qnt
+    output logic signed [7:0] v_lvl
 );
     function automatic logic [2:0] cnt4(input logic [3:0] b);
         return ({2'd0, b[0]} + {2'd0, b[1]}) + ({2'd0, b[2]} + {2'd0, b[3]});
@@ -44,7 +50,7 @@ module rx_wordstat #(
     endfunction
 
     logic [15:0] ev, od;
-    logic [5:0]  ne, no;
+    logic [5:0]  ne, no, ns;
     logic [2:0]  nx;
     logic [11:0] agree_c;
     logic [3:0]  dk, dm, ek;
@@ -62,6 +68,7 @@ module rx_wordstat #(
         end
         ne = cnt16(ev);
         no = cnt16(od);
+        ns = cnt16((os_odd ? od : ev) ^ {16{os_pol}});   // os's bits, inverted when reversed
         nx = cnt4(e_in);
         // the votes at this e_pos: nd samples decided 1, ne0 of them with e_k = 0, ndis with e_k != d_(k-1)
         ek = e_in;
@@ -81,23 +88,19 @@ module rx_wordstat #(
         if (!rst_n) begin
             d_even   <= -6'sd16;  // the all-zero word: sixteen zeros
             d_odd    <= -6'sd16;
-            d_even_n <= 6'sd16;
-            d_odd_n  <= 6'sd16;
+            d_os     <= -6'sd16;
             d_err    <= -4'sd4;
             agree  <= {4{3'd4}};   // e = 0 agrees with q = 0 in all four samples
             v_tap  <= '0;
-            v_med  <= '0;
-            v_qnt  <= '0;
+            v_lvl  <= '0;
         end else begin
             d_even   <= 6'($signed({1'b0, ne, 1'b0}) - 8'sd16);   // 2 n - 16, -16 .. 16
             d_odd    <= 6'($signed({1'b0, no, 1'b0}) - 8'sd16);
-            d_even_n <= 6'(8'sd16 - $signed({1'b0, ne, 1'b0}));
-            d_odd_n  <= 6'(8'sd16 - $signed({1'b0, no, 1'b0}));
+            d_os     <= 6'($signed({1'b0, ns, 1'b0}) - 8'sd16);   // (16 - 2 n when reversed)
             d_err    <= 4'($signed({1'b0, nx, 1'b0}) - 5'sd4);     // 2 n - 4, -4 .. 4
             agree  <= agree_c;
             v_tap  <= vt_c;
-            v_med  <= vm_c;
-            v_qnt  <= vq_c;
+            v_lvl  <= (mode == 2'd2) ? vq_c : vm_c;
         end
     end
 endmodule
