@@ -8,8 +8,9 @@
 //      (the offset loop is running: the transmitter must stay idle), aligned, prbs_lock, reg_rdata.
 // Every output is a register, cleared or set to its mid code by reset.
 //
-// Blocks: rx_train_seq (sequencer), rx_offset_loop (os and trims), rx_sslms (tap and level),
-// rx_gearbox (1:2 and word alignment), rx_prbs_check (PRBS7 checker), rx_regs (registers).
+// Blocks: rx_wordstat (the loops' per-word counts and votes, a cycle ahead), rx_train_seq (sequencer),
+// rx_offset_loop (os and trims), rx_sslms (tap and level), rx_gearbox (1:2, word alignment and its
+// re-check), rx_prbs_check (PRBS7 checker), rx_regs (registers).
 module rx_digital (
     input  logic        ckw,
     input  logic        rst_n,

@@ -2515,3 +2515,27 @@ params.txt of the clean-clone run of b100dcb, model).
   failures = 1 (bit_errors: 0 errors counted of 279); the LMS time-out disabled, failures = 2 (lms_rail:
   neither done nor fail by word 12500; the unit check of the 5000-word time-out). The fault
   tests/faults/logic_sslms_sign.patch still applies (`git apply --check`): failures = 44 of 168.
+
+## Logic timing at 312.5 MHz: one-cycle paths shortened without changing the training (estimate, not closed)
+- Seen: the stock flow placed rx_digital (2f8bee9) with -4.16 ns of setup slack at the slow corner (KNOWN.md).
+  Estimate of the same logic (8beda61's rtl/: `yosys` read_slang, synth, dfflibmap and abc onto
+  sg13g2_stdcell_slow_1p08V_125C with -D 3200, abc's stime, no wires; core 7): longest flop-to-flop path
+  8.05 ns; generic gate depth 49 (abc -g).
+- Cause: in one cycle, the 16- and 64-bit counts of ones written as chains of adds (the offset loop, the
+  PRBS checker), the vote sums and the quantile vote's product ahead of the LMS accumulator, the e_pos
+  argmax chain, the gearbox's 32-place marker search as a chain, the 32-bit counters' add.
+- Fix (84d758d, abff962, 6b2e990): the loops' counts and votes counted a cycle ahead from the unregistered
+  word (rtl/rx_wordstat.sv) and registered beside q_r, with balanced trees; the PRBS checker pipelined and
+  its counters committed whole a cycle after their low bits; the marker search as a two-level priority
+  encoder and its re-check registered; the offset loop's phase decoded into registers; the CTLE decision
+  as the sign of a running difference. rx_train's traces (seed 1, the model of 8beda61) at
+  tests/cases/logic/tt.params and at ami/ilinkctlerx_{tt,ss_hot,ss_cold,ff_cold}.params are identical word
+  for word to c5a8c50's. Estimate after (6b2e990, same run): about 3.1 ns (3.0 to 3.2 from run to run),
+  generic depth 26; 6,526 cells, 1,031 flops, 107,728 um2 (before 5,658, 812, 88,251 um2). Logic bench:
+  checks = 174, failures = 0, cal_fail_caught = 2, reset_unknown_outputs = 0 (47 s wall, 46 CPU s).
+- Not closed: the estimate is above the 2.6 to 2.8 ns that 3.2 ns leaves after clock-to-q and setup. The
+  paths left are one add and its decision in a cycle (the offset counter's window sum, the LMS
+  accumulator, the CTLE score) and the input ports through rx_wordstat (2.9 ns). A cycle of latency in
+  those loops would change when codes move, and so the training at every corner; the other way is to run
+  the loops on every second cycle under a two-cycle constraint. Neither was made. The placed figure
+  needs the flow.

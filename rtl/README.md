@@ -104,6 +104,22 @@ Phase codes: 0 wait, 1 offset, 2 e_pos, 3 ctle, 4 lms, 5 done, 6 fail, 7 idle ho
 The os loop's limit: each data slicer's own total offset (buffer plus slicer) must lie within
 os_dac's range; the trims then cover half the difference between the even and odd slicers.
 
+## Timing (312.5 MHz, every path one cycle)
+The loops' per-word counts and votes are formed a cycle ahead, in rx_wordstat, from the word at
+rx_digital's input, and registered beside q_r, so the accumulators see what they saw when they counted
+q_r themselves: the training is the same word for word (rx_train's trace at tests/cases/logic/tt.params
+and ami/'s four corner sets, before and after). What rx_wordstat takes from the loops' registers (the
+LMS's e_pos and mode, os's phase and direction) changes only where the loop then uses no count (a clear
+or a restart with its settling words). The PRBS checker is pipelined (its words come every second
+cycle) and commits each counter whole. The CTLE decision is the sign of a running score difference;
+the e_pos test compares all pairs at once; the offset loop's phase is decoded into registers of its own.
+Estimate (yosys with read_slang, mapped onto the kit's slow-corner Liberty, 1.08 V 125 C, by abc at
+3.2 ns, no wires): the longest flop-to-flop path 8.05 ns before (the placed flow: -4.16 ns of slack),
+about 3.1 ns now; what is left is one add and its decision in a cycle: the offset counter's window sum,
+the LMS accumulator, the CTLE score. 6,526 cells and 1,031 flops (stock `synth`; 5,658 and 812 before).
+The inputs q and e feed rx_wordstat's counts (about 2.9 ns from the port): the flow's input delay on
+them must leave that.
+
 ## Benches
 - `make -C tb`: `obj/rx_train PARAMS SEED [TRACE]` (training on the model from idle exit; prints
   train_us, status, code_<bus>; the trace, rx_train_trace.txt by default, has time_us, the phase and
