@@ -2539,3 +2539,6 @@ params.txt of the clean-clone run of b100dcb, model).
   those loops would change when codes move, and so the training at every corner; the other way is to run
   the loops on every second cycle under a two-cycle constraint. Neither was made. The placed figure
   needs the flow.
+- At 6b2e990 (scratch exports, `bash benches/logic.sh`): tests/faults/logic_sslms_sign.patch, moved to the
+  tap vote's place in rx_wordstat.sv, applies and gives failures = 43 of 168; the error counter never
+  incrementing, failures = 1 (bit_errors); the LMS time-out disabled, failures = 2 (lms_rail, the unit check).
