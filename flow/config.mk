@@ -36,10 +36,14 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
-# Repair: hold with 50 ps of margin (its misses are at the fast corner), setup to zero (the slow corner).
-export HOLD_SLACK_MARGIN  = 0.05
+# Repair: hold with 100 ps of margin (its misses are at the fast corner), setup to zero (the slow
+# corner), both after the clock tree. No repair after global routing: there the repair crashed (DRT-9419,
+# an instance it had just inserted unknown to the pin access) after cycling for minutes at one WNS
+# (docs/failures.md), so the margin covers the routed wires instead.
+export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 export TNS_END_PERCENT    = 100
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # Fill without the platform's decap cells: only sg13g2_fill_1 and _2 (the kit's closing notes).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
