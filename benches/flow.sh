@@ -12,7 +12,7 @@
 # and the worst setup paths at the slow corner. Exits non-zero when a tool is missing, a stage of the flow
 # fails, or a report is missing or can't be read.
 # Works in its own folder ($SIGNOFF_DIR when signoff runs it, else a temporary one); the flow's threads
-# are the cores this process may use, at most 4 (FLOW_CORES sets them).
+# are nproc's count, at most 4 (FLOW_CORES sets them): one under signoff, which sets OMP_NUM_THREADS=1.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 ROOT=$(pwd)
@@ -30,6 +30,8 @@ fi
 mkdir -p "$W"
 echo "flow: work folder $W"
 
+# Threads: FLOW_CORES, else nproc (the cores this process may use, or OMP_NUM_THREADS where it is set:
+# signoff sets it to the one core it allots a command bench), at most 4.
 n=$(nproc)
 [ "$n" -gt 4 ] && n=4
 CORES=${FLOW_CORES:-$n}
