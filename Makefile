@@ -2,6 +2,7 @@
 #   make lane    the main job: the transistor lane at tt through signoff, then the eye plot
 #   make test    the test command: signoff run (whole), the pending list, the project's tests
 #   make venv    the Python environment the scripts use (.venv, from requirements.txt)
+#   make release signoff run --release on each configuration, then the pending list: what stands between the slice and a release
 #   make all     venv, the C++ model (model/build), the AMI library (ami/build), the logic's bench (tb/obj),
 #                the drawn ctle1 (make layout: build/layout/ctle1.gds)
 # Longer sweeps are their own targets; their results are recorded in docs/.
@@ -10,7 +11,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ilinkctlerx.toml
 J       ?= $(shell nproc)
 
-.PHONY: all venv model ami tb layout lane test signoff pytest channel blocks datasheet clean flow
+.PHONY: all venv model ami tb layout lane test signoff release pytest channel blocks datasheet clean flow
 
 # Build everything from source: the Python environment, the C++ model and its tools, the AMI library,
 # the logic's Verilator training bench (the benches build their own copies again in their run folders).
@@ -48,6 +49,17 @@ test: venv layout
 
 signoff: venv layout
 	$(SIGNOFF) run -j $(J) $(CONFIG)
+
+# What stands between the slice and a release: `signoff run --release` on each configuration (the release
+# bars: nothing may be open), then the pending list. A whole sign-off run each (about an hour for the lane's
+# configuration); it fails while anything stays open, and prints what does.
+release: venv layout
+	@status=0; for cfg in signoff/*.toml; do \
+	  case "$$cfg" in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run --release $$cfg"; \
+	  $(SIGNOFF) run --release -j $(J) $$cfg || status=1; \
+	done; \
+	echo "== signoff/pending (what stays open)"; cat signoff/pending; exit $$status
 
 pytest: venv
 	$(PY) -m pytest -q

@@ -2,8 +2,8 @@
 
 A 10 GBd NRZ receiver slice on IHP SG13G2: pad to 32-bit CMOS word at 312.5 MHz, and the logic's
 final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer, the offset loop and
-sign-sign LMS). Every figure here comes from the schematic netlists in ngspice (no block is drawn yet) or, where it says
-so, from the model, and names the run that made it.
+sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
+layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
 **The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 910272e** (every bench
 of the sign-off run at every corner it ran; the model bench's figures are the model's; the lane at ss_hot
@@ -61,6 +61,48 @@ Planned against the specification's 18 pJ/bit (180 mW at 10 Gb/s), with each blo
 
 About 139 mW from vcc and 2.7 mW from vddl: about 14.1 pJ/bit by the sum of the block benches; the
 lane's own figure (both supplies, the whole slice) is in the README's table.
+
+## The drawn first CTLE stage (ctle1)
+Drawn by `layout/ctle1.py` (`make layout`, KLayout's Python) from the kit's own PCells, the devices and sizes
+of blocks/ctle1.sp (the rppd lengths at the kit's 5 nm grid: 2.275, 4.435, 2.085 and 0.905 um for the
+schematic's 2.276, 4.436, 2.083 and 0.907 um), every wire at its coordinates: the input pair on its tails,
+the two halves mirrored about the block's axis, the emitter buses 7 um from the axis with the capacitor and
+resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
+62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
+
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 8beda61:
+drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
+(Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
+return-loss row on the extracted stage:
+
+| corner | return loss, extracted ctle1 (dB) | limit |
+|---|---|---|
+| tt | -13.58 | at most -10 |
+| ss_hot | -12.79 (the worst) | |
+| ss_cold | -13.11 | |
+| ff_cold | -13.92 | |
+
+On the schematic (with its estimated wire loads, the run at 03d86b6) the worst was -13.10 dB at ss_hot.
+In signoff/ilinkctlerx.toml ctle1 has its layout with parasitics = "c", so every bench there that holds
+ctle1 (the lane, the model bench's characterisation, the ctle, frontend and offset benches) simulates the
+extracted netlist; the other blocks stay schematics.
+
+Extracted wiring capacitance against the wire loads the schematic held before the layout (`python3
+scripts/ctle1_caps.py build/extracted/ctle1.spice` after `signoff extract signoff/ctle1.toml ctle1`, at
+8beda61; extracted layout; the script prints every net):
+
+| net | extracted, total (fF) | of it to vss (fF) | to other nets (fF) | schematic's estimate (fF) |
+|---|---|---|---|---|
+| out_p / out_n | 3.01 / 3.01 | 1.69 / 1.69 | 1.32 / 1.32 | 10 / 10 |
+| ep / en | 17.67 / 17.57 | 11.41 / 11.35 | 6.26 / 6.22 | 4 / 4 |
+| in_p / in_n | 10.71 / 10.71 | 10.12 / 10.12 | 0.59 / 0.59 | none |
+| et1 / et2 | 3.36 / 3.36 | 1.93 / 1.93 | 1.44 / 1.44 | none |
+| vb | 3.28 | 2.12 | 1.16 | none |
+
+The emitter nodes carry 4.4 times the estimate (the 55 um of bus that the branches need, and the MIM top
+plates' edges as Magic extracts them; docs/failures.md); the least boost it sets stays met (the table below).
+
+![ctle1 layout](plots/ctle1_layout.png)
 
 ## Levels
 See docs/conventions.md: CML level A everywhere (highs at vcc, 0.3 V a side), vb = Vbe(100 uA) + 0.25 V,
