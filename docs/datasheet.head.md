@@ -104,6 +104,40 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 
 ![ctle1 layout](plots/ctle1_layout.png)
 
+## The IBIS-AMI package (ami/)
+`make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
+`.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
+file of that corner in the clean-clone `.ci/run` at 8beda61, written by `scripts/ami_params.py`, its header
+naming the run, the corner, the commit and the codes trained there). How a board team uses it:
+- Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
+  beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 33, os 63, trims 31 / 31).
+  For another corner set `corner`, `params_file` and that corner's codes (ami/README.md has the table).
+- The host's impulse is the differential voltage at the pads with the .ibs load: 50 ohm a leg to the
+  termination's common mode (100 ohm differential), C_comp 0.26 pF a leg (the 200 fF pad and the ESD
+  diodes' estimate).
+- Codes as the DACs are: the tap DAC is unipolar (code 0 is no tap, h1 grows with the code); os and the trims
+  are offset-binary (64 and 32 the middle).
+- AMI_Init returns the statistical eye at 1e-12 (the DFE, every aggressor row swept over 64 edge offsets as
+  the model bench does, the file's noise and jitter and the slicers' measured offsets) in its output
+  parameters; GetWave adds the half-rate DFE. From the shipped files, AMI_Init on each corner's own channel
+  gives the model bench's eye of that run (tt 78.4, ss_hot 162.1, ss_cold 206.1, ff_cold 26.0 mV at 128
+  samples a bit; model).
+- Limits: 2 to 1024 samples a bit, an integer number; the bit time is the UI (100 ps); rows x samples x
+  aggressor edges at most 1e6 (about 10 s of one core at most); a parameter file of at most 4 MiB. Any input
+  outside them (a sample interval of 1e-30 s, a non-finite or absurd impulse, /dev/zero as the parameter file,
+  a corner that isn't the file's) returns 0 with a message, and the host's buffer zeroed, within a second
+  (tests/test_ami_package.py runs each in CI).
+
+## The logic (rtl/)
+rx_digital: the 1:2 gearbox to data[63:0] at 156.25 MHz with its framing on the PRBS7 marker (re-checked:
+four misses re-align; CTRL align_hold keeps it), the training sequencer (offset loop, e_pos, CTLE search,
+sign-sign LMS of the tap and the level, each phase with a reachable time-out and a fail status; a start
+in any phase begins a new run), the PRBS7 checker (no lock on all-zero words), and the registers
+(rtl/README.md: the map; a 32-bit counter's low half read first snapshots its high half). Its bench
+(benches/logic.sh: Verilator around the model, 21 cases, and the Icarus reset and unit checks) is the
+logic rows' (the table below). Its timing on the kit's stock OpenROAD flow is in the flow rows below, the
+figures of the flow bench (benches/flow.sh).
+
 ## Levels
 See docs/conventions.md: CML level A everywhere (highs at vcc, 0.3 V a side), vb = Vbe(100 uA) + 0.25 V,
 vcm = 0.86 vcc.
