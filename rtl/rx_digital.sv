@@ -61,14 +61,14 @@ module rx_digital (
     // ---- the per-word counts of the loops, counted from q and e and registered beside q_r (e itself is
     //      used only through its counts)
     logic signed [5:0] d_even, d_odd, d_os;
-    logic        os_odd, os_pol;
+    logic        os_odd;
     logic signed [3:0] d_err;
     logic [11:0] agree_n;
     logic signed [7:0] v_tap_w, v_lvl_w;
     logic [1:0]  epos;
     logic [1:0]  lms_mode;
     rx_wordstat u_ws (
-        .clk(ckw), .rst_n(rst_s), .q_in(q), .e_in(e), .q_last(q_r[31]), .epos, .mode(lms_mode), .os_odd, .os_pol,
+        .clk(ckw), .rst_n(rst_s), .q_in(q), .e_in(e), .q_last(q_r[31]), .epos, .mode(lms_mode), .os_odd,
         .d_even, .d_odd, .d_os, .d_err, .agree(agree_n), .v_tap(v_tap_w), .v_lvl(v_lvl_w));
 
     // ---- registers
@@ -108,7 +108,7 @@ module rx_digital (
         .clk(ckw), .rst_n(rst_s), .start(off_start), .rerun(off_rerun),
         .hold_os(ovr_os), .hold_trim(ovr_trim), .d_even, .d_odd, .d_os, .d_err,
         .os(os_l), .trime(trime_l), .trimo(trimo_l), .trimx(trimx_l),
-        .busy(off_busy), .done(off_done), .railed(off_railed), .os_odd, .os_pol);
+        .busy(off_busy), .done(off_done), .railed(off_railed), .os_odd);
 
     // ---- sign-sign LMS
     rx_sslms u_lms (

@@ -39,7 +39,7 @@ module rx_offset_loop #(
     // counted a cycle ahead, registered with the word)
     input  logic signed [5:0] d_even,
     input  logic signed [5:0] d_odd,
-    input  logic signed [5:0] d_os,     // the os counter's: even or odd bits (os_odd), direction (os_pol)
+    input  logic signed [5:0] d_os,     // the os counter's: even or odd bits (os_odd)
     input  logic signed [3:0] d_err,
     output logic [6:0]  os,
     output logic [5:0]  trime,
@@ -48,8 +48,7 @@ module rx_offset_loop #(
     output logic        busy,
     output logic        done,         // level: the last run finished with every counter settled
     output logic [3:0]  railed,       // {trimx, trimo, trime, os}
-    output logic        os_odd,       // to rx_wordstat: os runs on the odd bits
-    output logic        os_pol        // to rx_wordstat: os's direction reversed
+    output logic        os_odd        // to rx_wordstat: os runs on the odd bits
 );
     localparam logic [2:0] P_IDLE = 3'd0, P_OSE = 3'd1, P_OSO = 3'd2, P_OSM = 3'd3, P_TRIM = 3'd4;
     logic [2:0] ph;
@@ -57,6 +56,7 @@ module rx_offset_loop #(
     logic       st_os, st_tr;
     logic       cv_os, cv_te, cv_to, cv_tx;
     logic       rl_os, rl_te, rl_to, rl_tx;
+    logic       os_pol;             // os's direction reversed (its counter's decisions taken the other way)
     logic       os_flipped, os_flip_go;
     logic [6:0] os_e;               // the code that balances the even slicer
     logic [6:0] os_mid;
@@ -152,22 +152,22 @@ module rx_offset_loop #(
     assign busy = (ph != P_IDLE) || start;
 
     rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_os (
-        .clk, .rst_n, .start(st_os), .fine(fine_r), .to_mid(os_flip_go), .run(ph_dec[1]),
+        .clk, .rst_n, .start(st_os), .fine(fine_r), .to_mid(os_flip_go), .neg(os_pol), .run(ph_dec[1]),
         .dw(7'(d_os)), .cnt(7'd16), .load(os_load), .load_code(os_mid),
         .mid(7'd64),
         .code(os), .settled(cv_os), .railed(rl_os));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_te (
-        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
         .dw(7'(d_even)), .cnt(7'd16),
         .mid(6'd32),
         .code(trime), .settled(cv_te), .railed(rl_te));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_to (
-        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
         .dw(7'(d_odd)), .cnt(7'd16),
         .mid(6'd32),
         .code(trimo), .settled(cv_to), .railed(rl_to));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(16), .NMIN_F(64), .SETTLE(SETTLE)) u_tx (
-        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
+        .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
         .dw(7'(d_err)), .cnt(7'd4),
         .mid(6'd32),
         .code(trimx), .settled(cv_tx), .railed(rl_tx));

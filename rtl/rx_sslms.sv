@@ -47,19 +47,113 @@ module rx_sslms #(
 );
     localparam logic [1:0] M_MED = 2'd1, M_QNT = 2'd2;   // mode 0: hold
 
-    // votes of this word
-    logic signed [7:0] v_tap, v_lvl;
-    assign v_tap = v_tap_w;
-    assign v_lvl = v_lvl_w;
+    // The accumulators stay inside (-T, T) of their largest threshold (a sum that reaches its threshold
+    // clears, and clr clears), so they are held narrow: |a_tap| < 12, |a_lvl| < 16. The votes come from
+    // rx_wordstat in a narrow range too: v_tap in [-4, 4], v_lvl in [-4, 4] (median) or [-32, 4]
+    // (quantile, clamped at -32 there: with |a_lvl| < 16 such a vote steps the level down either way).
+    // The sums are compared with each threshold constant at once and the one of this gear taken, so that
+    // one short add and a constant compare lie between the vote and the code (312.5 MHz).
+    localparam int TT_MAX = TAP_TC > TAP_TF ? TAP_TC : TAP_TF;
+    localparam int TL_MAX0 = LVL_TC > LVL_TF ? LVL_TC : LVL_TF;
+    localparam int TL_MAX = TL_MAX0 > LVL_TQ ? TL_MAX0 : LVL_TQ;
+    localparam int TAW = $clog2(TT_MAX) + 1;      // signed width holding (-TT_MAX, TT_MAX)
+    localparam int LAW = $clog2(TL_MAX) + 1;
+    localparam int VTW = 4, VLW = 6;              // signed widths of the votes' ranges
+    localparam int NTW = (TAW > VTW ? TAW : VTW) + 1;
+    localparam int NLW = (LAW > VLW ? LAW : VLW) + 1;
 
-    logic signed [8:0] a_tap, a_lvl, n_tap, n_lvl;
-    logic signed [8:0] t_tap, t_lvl;
+    logic signed [VTW-1:0] v_tap;
+    logic signed [VLW-1:0] v_lvl;
+    assign v_tap = VTW'(v_tap_w);
+    assign v_lvl = VLW'(v_lvl_w);
+
+    logic signed [TAW-1:0] a_tap;
+    logic signed [LAW-1:0] a_lvl;
+    logic signed [NTW-1:0] n_tap;
+    logic signed [NLW-1:0] n_lvl;
     logic [3:0]        tap_rc, lvl_rc;
+    logic              tap_up, tap_dn, lvl_up, lvl_dn;
 
-    assign n_tap = a_tap + 9'(v_tap);
-    assign n_lvl = a_lvl + 9'(v_lvl);
-    assign t_tap = fine ? 9'(TAP_TF) : 9'(TAP_TC);
-    assign t_lvl = (mode == M_QNT) ? 9'(LVL_TQ) : (fine ? 9'(LVL_TF) : 9'(LVL_TC));
+    // the codes one up and one down, formed beside the sums (bitwise, so that synthesis keeps them apart
+    // from the decision instead of sharing one adder behind it)
+    function automatic logic [5:0] inc6(input logic [5:0] x);
+        logic [5:0] t;
+        t[0] = 1'b1;
+        for (int i = 1; i < 6; i++) t[i] = t[i-1] & x[i-1];
+        return x ^ t;
+    endfunction
+    function automatic logic [5:0] dec6(input logic [5:0] x);
+        logic [5:0] t;
+        t[0] = 1'b1;
+        for (int i = 1; i < 6; i++) t[i] = t[i-1] & ~x[i-1];
+        return x ^ t;
+    endfunction
+    logic [5:0] tap_p1, tap_m1, lvl_p1, lvl_m1;
+    assign tap_p1 = inc6(tap);
+    assign tap_m1 = dec6(tap);
+    assign lvl_p1 = inc6(lvl);
+    assign lvl_m1 = dec6(lvl);
+
+    assign n_tap = NTW'(a_tap) + NTW'(v_tap);
+    assign n_lvl = NLW'(a_lvl) + NLW'(v_lvl);
+    // a step up when the sum reaches +T, down when it reaches -T (T of this gear and mode)
+    assign tap_up = fine ? (n_tap >= NTW'(TAP_TF)) : (n_tap >= NTW'(TAP_TC));
+    assign tap_dn = fine ? (n_tap <= -NTW'(TAP_TF)) : (n_tap <= -NTW'(TAP_TC));
+    assign lvl_up = (mode == M_QNT) ? (n_lvl >= NLW'(LVL_TQ)) :
+                    (fine ? (n_lvl >= NLW'(LVL_TF)) : (n_lvl >= NLW'(LVL_TC)));
+    assign lvl_dn = (mode == M_QNT) ? (n_lvl <= -NLW'(LVL_TQ)) :
+                    (fine ? (n_lvl <= -NLW'(LVL_TF)) : (n_lvl <= -NLW'(LVL_TC)));
+
+    // Next state for each outcome of the compares (up, down, neither), formed from the registers alone,
+    // then taken by the compares' outcome last. The same steps as written out: clr clears the sums, counts
+    // and rails; a sum reaching its threshold clears and steps the code (a tap at 0 asked lower stays; a
+    // tap at 63 asked higher, or a level at 0 asked lower, counts towards the rail, flagged at the
+    // RAILN-th in a row; a level at 63 asked higher stays, no failure); a load sets the code.
+    logic              tap_act, lvl_act;
+    logic [5:0]        tap_u, tap_d, tap_n, lvl_u, lvl_d, lvl_n;
+    logic [3:0]        tap_rc_u, lvl_rc_d;
+    logic              tap_rl_u, lvl_rl_d;
+    logic [5:0]        tap_nx, lvl_nx;
+    logic [3:0]        tap_rc_nx, lvl_rc_nx;
+    logic              tap_rl_nx, lvl_rl_nx;
+    logic signed [TAW-1:0] a_tap_nx;
+    logic signed [LAW-1:0] a_lvl_nx;
+    always_comb begin
+        tap_act = !clr && mode == M_MED && tap_en;
+        lvl_act = !clr && (mode == M_MED || mode == M_QNT) && lvl_en;
+        // tap
+        tap_n    = tap_load ? tap_val : tap;
+        tap_u    = tap_load ? tap_val : ((tap == 6'd63) ? tap : tap_p1);
+        tap_d    = tap_load ? tap_val : ((tap == 6'd0) ? tap : tap_m1);
+        tap_rc_u = (tap == 6'd63) ? ((tap_rc >= 4'(RAILN - 1)) ? tap_rc : tap_rc + 4'd1) : '0;
+        tap_rl_u = (tap == 6'd63) ? ((tap_rc >= 4'(RAILN - 1)) ? 1'b1 : tap_railed) : 1'b0;
+        if (tap_act && tap_up) begin
+            tap_nx = tap_u; tap_rc_nx = tap_rc_u; tap_rl_nx = tap_rl_u; a_tap_nx = '0;
+        end else if (tap_act && tap_dn) begin
+            tap_nx = tap_d; tap_rc_nx = '0; tap_rl_nx = 1'b0; a_tap_nx = '0;
+        end else begin
+            tap_nx    = tap_n;
+            tap_rc_nx = clr ? '0 : tap_rc;
+            tap_rl_nx = clr ? 1'b0 : tap_railed;
+            a_tap_nx  = clr ? '0 : (tap_act ? TAW'(n_tap) : a_tap);   // inside (-T, T)
+        end
+        // level
+        lvl_n    = lvl_load ? lvl_val : lvl;
+        lvl_u    = lvl_load ? lvl_val : ((lvl == 6'd63) ? lvl : lvl_p1);
+        lvl_d    = lvl_load ? lvl_val : ((lvl == 6'd0) ? lvl : lvl_m1);
+        lvl_rc_d = (lvl == 6'd0) ? ((lvl_rc >= 4'(RAILN - 1)) ? lvl_rc : lvl_rc + 4'd1) : '0;
+        lvl_rl_d = (lvl == 6'd0) ? ((lvl_rc >= 4'(RAILN - 1)) ? 1'b1 : lvl_railed) : 1'b0;
+        if (lvl_act && lvl_up) begin
+            lvl_nx = lvl_u; lvl_rc_nx = '0; lvl_rl_nx = (lvl == 6'd63) ? lvl_railed : 1'b0; a_lvl_nx = '0;
+        end else if (lvl_act && lvl_dn) begin
+            lvl_nx = lvl_d; lvl_rc_nx = lvl_rc_d; lvl_rl_nx = lvl_rl_d; a_lvl_nx = '0;
+        end else begin
+            lvl_nx    = lvl_n;
+            lvl_rc_nx = clr ? '0 : lvl_rc;
+            lvl_rl_nx = clr ? 1'b0 : lvl_railed;
+            a_lvl_nx  = clr ? '0 : (lvl_act ? LAW'(n_lvl) : a_lvl);   // inside (-T, T)
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -72,58 +166,14 @@ module rx_sslms #(
             tap_railed <= 1'b0;
             lvl_railed <= 1'b0;
         end else begin
-            if (clr) begin
-                a_tap <= '0;
-                a_lvl <= '0;
-                tap_rc <= '0;
-                lvl_rc <= '0;
-                tap_railed <= 1'b0;
-                lvl_railed <= 1'b0;
-            end else begin
-                // ---- tap (median mode only)
-                if (mode == M_MED && tap_en) begin
-                    if (n_tap >= t_tap || n_tap <= -t_tap) begin
-                        a_tap <= '0;
-                        if (n_tap > 0) begin
-                            if (tap == 6'd63) begin
-                                if (tap_rc >= 4'(RAILN - 1)) tap_railed <= 1'b1;   // the RAILN-th in a row
-                                else tap_rc <= tap_rc + 4'd1;
-                            end else begin
-                                tap <= tap + 6'd1;
-                                tap_rc <= '0;
-                                tap_railed <= 1'b0;
-                            end
-                        end else begin
-                            if (tap != 6'd0) tap <= tap - 6'd1;   // none below 0
-                            tap_rc <= '0;
-                            tap_railed <= 1'b0;
-                        end
-                    end else begin
-                        a_tap <= n_tap;
-                    end
-                end
-                // ---- level (median or quantile mode)
-                if ((mode == M_MED || mode == M_QNT) && lvl_en) begin
-                    if (n_lvl >= t_lvl || n_lvl <= -t_lvl) begin
-                        a_lvl <= '0;
-                        if ((n_lvl > 0) && (lvl == 6'd63)) begin
-                            // the data level above the level DAC's range: a wide-open eye, no failure
-                            lvl_rc <= '0;
-                        end else if (!(n_lvl > 0) && (lvl == 6'd0)) begin
-                            if (lvl_rc >= 4'(RAILN - 1)) lvl_railed <= 1'b1;   // the RAILN-th in a row
-                            else lvl_rc <= lvl_rc + 4'd1;
-                        end else begin
-                            lvl <= (n_lvl > 0) ? lvl + 6'd1 : lvl - 6'd1;
-                            lvl_rc <= '0;
-                            lvl_railed <= 1'b0;
-                        end
-                    end else begin
-                        a_lvl <= n_lvl;
-                    end
-                end
-            end
-            if (tap_load) tap <= tap_val;
-            if (lvl_load) lvl <= lvl_val;
+            tap        <= tap_nx;
+            lvl        <= lvl_nx;
+            a_tap      <= a_tap_nx;
+            a_lvl      <= a_lvl_nx;
+            tap_rc     <= tap_rc_nx;
+            lvl_rc     <= lvl_rc_nx;
+            tap_railed <= tap_rl_nx;
+            lvl_railed <= lvl_rl_nx;
         end
     end
 endmodule

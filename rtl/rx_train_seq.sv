@@ -118,6 +118,12 @@ module rx_train_seq #(
 
     // e_pos detection
     logic [7:0]  agree [4];
+    // adiff[pair(c, o)] = agree[c] - agree[o] for c < o, counted beside agree (so that the window's test
+    // compares registers with constants: no subtract in the cycle that decides)
+    logic signed [8:0] adiff [6];
+    function automatic int pair(input int c, input int o);   // c < o
+        return (c == 0) ? o - 1 : ((c == 1) ? o + 1 : 5);
+    endfunction
     logic [5:0]  ecnt;
 
     // CTLE search
@@ -139,9 +145,28 @@ module rx_train_seq #(
     // beat, best_thr in stage C or best_score in stage A, stays put until the candidate is scored), so
     // that "cand_score beats it" is the sign of sc_rel + lvl
     logic signed [11:0] sc_rel, sc_sum;
-    assign cand_score  = score + {4'd0, lvl};
-    assign sc_sum      = sc_rel + $signed({6'd0, lvl});
-    assign cand_better = !have_best || !sc_sum[11];
+    // x + lvl as a carry select: the low six bits' add, its carry taking the high bits plus one (formed
+    // from the register alone) or not; the same sum as x + lvl
+    function automatic logic [11:0] add_lvl(input logic [11:0] x, input logic [5:0] l);
+        logic [6:0] lo;
+        logic [5:0] hi1;
+        lo  = {1'b0, x[5:0]} + {1'b0, l};
+        hi1 = x[11:6] + 6'd1;
+        return {lo[6] ? hi1 : x[11:6], lo[5:0]};
+    endfunction
+    assign cand_score  = 10'(add_lvl({2'd0, score}, lvl));
+    assign sc_sum      = $signed(add_lvl(sc_rel, lvl));
+    // the sign of sc_rel + lvl from the carry out of its low six bits (the high bits' sign without and
+    // with that carry formed from sc_rel alone): "cand_score beats it" without the whole add before it
+    logic [6:0] sc_lo;
+    logic       sc_neg0, sc_neg1, sc_neg;
+    assign sc_lo   = {1'b0, sc_rel[5:0]} + {1'b0, lvl};
+    assign sc_neg0 = sc_rel[11];
+    assign sc_neg1 = sc_rel[11] ^ (&sc_rel[10:6]);     // the sign of sc_rel[11:6] + 1
+    assign sc_neg  = sc_lo[6] ? sc_neg1 : sc_neg0;
+    assign cand_better = !have_best || !sc_neg;
+    // score_m: score + MARGIN, a register beside score, so that best_thr takes cand_score + MARGIN in one add
+    logic [10:0] score_m;
 
     // the grid's rs and cs values, most boost first
     function automatic logic [2:0] grid(input logic [1:0] i);
@@ -195,8 +220,10 @@ module rx_train_seq #(
     always_comb begin
         for (int c = 0; c < 4; c++) begin
             e_okc[c] = agree[c] >= 8'(EPOS_MIN);
+            // agree[o] + EPOS_GAP > agree[c], i.e. agree[c] - agree[o] < EPOS_GAP
             for (int o = 0; o < 4; o++)
-                if (o != c && {1'b0, agree[o]} + 9'(EPOS_GAP) > {1'b0, agree[c]}) e_okc[c] = 1'b0;
+                if (o > c && adiff[pair(c, o)] < $signed(9'(EPOS_GAP))) e_okc[c] = 1'b0;
+                else if (o < c && adiff[pair(o, c)] > -$signed(9'(EPOS_GAP))) e_okc[c] = 1'b0;
         end
         e_ok  = |e_okc;
         e_sel = e_okc[1] ? 2'd1 : (e_okc[2] ? 2'd2 : (e_okc[3] ? 2'd3 : 2'd0));
@@ -231,7 +258,7 @@ module rx_train_seq #(
             fail_phase   <= '0;
             done         <= 1'b0;
             fail         <= 1'b0;
-            for (int c = 0; c < 4; c++) agree[c] <= '0;
+            for (int c = 0; c < 4; c++) agree[c] <= '0; for (int i = 0; i < 6; i++) adiff[i] <= '0;
             ecnt         <= '0;
             gstage       <= G_A;
             estep        <= E_SET;
@@ -248,6 +275,7 @@ module rx_train_seq #(
             med_tap      <= '0;
             med_lvl      <= 6'd32;
             score        <= '0;
+            score_m      <= 11'(MARGIN);
             sc_rel       <= '0;
             best_score   <= '0;
             best_thr     <= 11'(MARGIN);
@@ -303,7 +331,7 @@ module rx_train_seq #(
                         end else begin
                             st   <= S_EPOS;
                             ecnt <= '0;
-                            for (int c = 0; c < 4; c++) agree[c] <= '0;
+                            for (int c = 0; c < 4; c++) agree[c] <= '0; for (int i = 0; i < 6; i++) adiff[i] <= '0;
                             tap_zero <= 1'b0;     // the tap starts at 0 anyway
                         end
                     end else if (ptime >= PW'(T_OFF)) begin
@@ -330,7 +358,7 @@ module rx_train_seq #(
                         end else begin
                             st   <= S_EPOS;
                             ecnt <= '0;
-                            for (int c = 0; c < 4; c++) agree[c] <= '0;
+                            for (int c = 0; c < 4; c++) agree[c] <= '0; for (int i = 0; i < 6; i++) adiff[i] <= '0;
                         end
                     end
                 end
@@ -344,6 +372,9 @@ module rx_train_seq #(
                     end else if (ecnt < 6'(EPOS_W + 4)) begin
                         ecnt <= ecnt + 6'd1;
                         for (int c = 0; c < 4; c++) agree[c] <= agree[c] + {5'd0, agree_w[c]};
+                        for (int c = 0; c < 3; c++)
+                            for (int o = c + 1; o < 4; o++)
+                                adiff[pair(c, o)] <= adiff[pair(c, o)] + $signed({6'd0, agree_w[c]}) - $signed({6'd0, agree_w[o]});
                     end
                     if (ecnt >= 6'(EPOS_W + 4) && (ovr_epos || e_ok)) begin
                         if (!ovr_epos) epos <= e_sel;
@@ -365,7 +396,7 @@ module rx_train_seq #(
                             // no position agrees clearly best (an error slicer stuck or deciding
                             // elsewhere): another window, until the time-out
                             ecnt <= 6'd4;
-                            for (int c = 0; c < 4; c++) agree[c] <= '0;
+                            for (int c = 0; c < 4; c++) agree[c] <= '0; for (int i = 0; i < 6; i++) adiff[i] <= '0;
                         end
                         if (ptime >= PW'(T_EPOS)) begin
                             st         <= S_FAIL;
@@ -401,11 +432,13 @@ module rx_train_seq #(
                                 med_tap  <= tap;
                                 med_lvl  <= lvl;
                                 score    <= '0;
+                                score_m  <= 11'(MARGIN);
                                 sc_rel   <= -$signed({1'b0, (gstage == G_C) ? best_thr : {1'b0, best_score}}) - 12'sd1;
                             end
                             E_QNT: begin
                                 if (ecyc >= 7'(QNT_W - SUM_W)) begin
-                                    score  <= score + {4'd0, lvl};
+                                    score  <= cand_score;
+                                    score_m <= 11'(add_lvl({1'b0, score_m}, lvl));
                                     sc_rel <= sc_sum;
                                 end
                                 if (ecyc == 7'(QNT_W - 1)) begin
@@ -414,7 +447,7 @@ module rx_train_seq #(
                                     lms_mode <= M_HOLD;
                                     if (cand_better) begin
                                         best_score <= cand_score;
-                                        best_thr   <= {1'b0, cand_score} + 11'(MARGIN);
+                                        best_thr   <= 11'(add_lvl({1'b0, score_m}, lvl));   // cand_score + MARGIN
                                         best1      <= cur1;
                                         best2      <= cur2;
                                         best_tap   <= med_tap;

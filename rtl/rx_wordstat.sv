@@ -1,13 +1,13 @@
 // rx_wordstat: the per-word counts that the loops accumulate, counted a cycle ahead: from the word at
 // rx_digital's input (q_in, e_in) and registered with it, so that each count is that of the registered
 // word q_r, e_r of the same cycle (the loops see what they saw when they counted q_r themselves, one
-// register stage shorter). Balanced adder trees.
+// register stage shorter). Balanced adder trees; each count's sum of bits as one sum.
 //   d_even, d_odd  ones minus zeros among the even bits (q0, q2, ..., 16 a word) and the odd bits of q
 //                                                                                           (offset loop)
-//   d_os           the os counter's: d_even or d_odd (os_odd), negated when its direction is reversed
-//                  (os_pol); os_odd and os_pol are the offset loop's registers of the cycle before: they
-//                  change only with a start of the os counter, which then skips SETTLE words, so d_os is
-//                  that of its own cycle whenever it is counted                              (offset loop)
+//   d_os           the os counter's: d_even or d_odd (os_odd; its reversed direction is taken in its counter,
+//                  rx_updn's neg); os_odd is the offset loop's register of the cycle before: it changes only
+//                  with a start of the os counter, which then skips SETTLE words, so d_os is that of its own
+//                  cycle whenever it is counted                                               (offset loop)
 //   d_err          ones minus zeros of e[3:0]                                               (offset loop)
 //   agree[c]       e_k agreeing with q[8k + 2c], k = 0..3, for each position c = 0..3        (e_pos)
 //   v_tap, v_lvl   the sign-sign LMS votes of the word at the error decisions of bit 8k + 2 epos,
@@ -30,7 +30,6 @@ module rx_wordstat #(
     input  logic [1:0]  epos,
     input  logic [1:0]  mode,       // rx_sslms's mode: 1 median, 2 quantile
     input  logic        os_odd,     // the offset loop's os runs on the odd bits
-    input  logic        os_pol,     // the offset loop's os direction reversed
     output logic signed [5:0] d_even,
     output logic signed [5:0] d_odd,
     output logic signed [5:0] d_os,
@@ -42,20 +41,22 @@ module rx_wordstat #(
     function automatic logic [2:0] cnt4(input logic [3:0] b);
         return ({2'd0, b[0]} + {2'd0, b[1]}) + ({2'd0, b[2]} + {2'd0, b[3]});
     endfunction
+    // the count of sixteen ones as one sum of the bits (synthesis maps it as a carry-save tree of full
+    // adders and one final add)
     function automatic logic [5:0] cnt16(input logic [15:0] b);
-        logic [3:0] s0, s1;
-        s0 = {1'b0, cnt4(b[3:0])} + {1'b0, cnt4(b[7:4])};
-        s1 = {1'b0, cnt4(b[11:8])} + {1'b0, cnt4(b[15:12])};
-        return {2'd0, s0} + {2'd0, s1};
+        logic [5:0] n;
+        n = '0;
+        for (int i = 0; i < 16; i++) n = n + {5'd0, b[i]};
+        return n;
     endfunction
 
     logic [15:0] ev, od;
-    logic [5:0]  ne, no, ns;
+    logic [5:0]  ne, no;
     logic [2:0]  nx;
     logic [11:0] agree_c;
     logic [3:0]  dk, dm, ek;
     logic [2:0]  nd, ne0, ndis;
-    logic signed [7:0] vt_c, vm_c, vq_c;
+    logic signed [7:0] vt_c, vm_c, vq_c, vq_s;
     always_comb begin
         for (int i = 0; i < 16; i++) begin
             ev[i] = q_in[2 * i];
@@ -68,7 +69,6 @@ module rx_wordstat #(
         end
         ne = cnt16(ev);
         no = cnt16(od);
-        ns = cnt16((os_odd ? od : ev) ^ {16{os_pol}});   // os's bits, inverted when reversed
         nx = cnt4(e_in);
         // the votes at this e_pos: nd samples decided 1, ne0 of them with e_k = 0, ndis with e_k != d_(k-1)
         ek = e_in;
@@ -82,6 +82,9 @@ module rx_wordstat #(
         vt_c = $signed({5'd0, nd}) - $signed({4'd0, ndis, 1'b0});    // (nd - ndis) - ndis
         vm_c = $signed({5'd0, nd}) - $signed({4'd0, ne0, 1'b0});     // (nd - ne0) - ne0
         vq_c = $signed({5'd0, nd}) - $signed(8'(ne0) * 8'(QW + 1));  // (nd - ne0) - QW ne0
+        // clamped at -32 (three or more e_k = 0 among the samples decided 1): rx_sslms holds its accumulator
+        // inside (-16, 16), where such a vote steps the level down all the same
+        vq_s = (vq_c < -8'sd32) ? -8'sd32 : vq_c;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,11 +99,12 @@ module rx_wordstat #(
         end else begin
             d_even   <= 6'($signed({1'b0, ne, 1'b0}) - 8'sd16);   // 2 n - 16, -16 .. 16
             d_odd    <= 6'($signed({1'b0, no, 1'b0}) - 8'sd16);
-            d_os     <= 6'($signed({1'b0, ns, 1'b0}) - 8'sd16);   // (16 - 2 n when reversed)
+            // os's: the even or the odd bits' count, taken after the counts
+            d_os     <= os_odd ? 6'($signed({1'b0, no, 1'b0}) - 8'sd16) : 6'($signed({1'b0, ne, 1'b0}) - 8'sd16);
             d_err    <= 4'($signed({1'b0, nx, 1'b0}) - 5'sd4);     // 2 n - 4, -4 .. 4
             agree  <= agree_c;
             v_tap  <= vt_c;
-            v_lvl  <= (mode == 2'd2) ? vq_c : vm_c;
+            v_lvl  <= (mode == 2'd2) ? vq_s : vm_c;
         end
     end
 endmodule
