@@ -2542,3 +2542,47 @@ params.txt of the clean-clone run of b100dcb, model).
 - At 6b2e990 (scratch exports, `bash benches/logic.sh`): tests/faults/logic_sslms_sign.patch, moved to the
   tap vote's place in rx_wordstat.sv, applies and gives failures = 43 of 168; the error counter never
   incrementing, failures = 1 (bit_errors); the LMS time-out disabled, failures = 2 (lms_rail, the unit check).
+
+## The logic's stock OpenROAD flow (flow/, benches/flow.sh)
+- **Setup missed at the slow corner at 8beda61.** Seen: setup slack -3.587 ns at the slow Liberty (1.08 V,
+  125 C) on the routed design, u_gb.data[0] to u_prbs.err_cnt[9], 31 cells deep (the PRBS checker's error
+  count of a 64-bit word in one cycle); also -3.52 ns q_r to u_off.u_os.settled, -3.02 ns q_r to
+  u_lms.lvl, -2.85 ns u_seq.epos to u_lms.a_lvl, -1.99 ns within u_seq. Run: `taskset -c 4,5 make -f
+  flow/Makefile WORK_HOME=<run folder> NUM_CORES=2` on the tree of c24a870 (rtl/ of 8beda61), then
+  flow/sta.tcl at each corner. Cause: one-cycle paths in rtl/ longer than 3.2 ns. Fix: in rtl/ (pipelined
+  at 551db78); after it, -0.449 ns (below).
+- **Global routing's timing repair crashed.** Seen: at 84d758d's rtl/ the repair after global routing
+  cycled for minutes at one WNS (-2.115 ns, u_prbs.nerr2[5], iterations 460 to 540 with the same figures),
+  then stopped the flow with `[ERROR DRT-9419] Inst place3551 not found in insts_set_`. Run: `taskset -c
+  4,5 signoff sim signoff/ilinkctlerx.toml flow` in an export of c24a870. Cause: the incremental global
+  route's parasitics after the repair's own insertions (the flow as installed). Fix: SKIP_INCREMENTAL_REPAIR
+  = 1 (no repair after global routing) and HOLD_SLACK_MARGIN 0.1 instead of 0.05, so the clock tree's repair
+  leaves room for the routed wires (f3baea0): hold at the fast corner 0.093 ns routed.
+- **One thread under signoff.** Seen: the bench ran the flow with NUM_CORES=1; its 30 minutes would not have
+  covered it (stopped by hand during detailed routing). Run: signoff sim in an export of f3baea0. Cause:
+  signoff sets OMP_NUM_THREADS to the one core it allots a command bench, and nproc follows it. Fix: the
+  bench keeps that thread (FLOW_CORES sets others in direct runs) and has 60 minutes (16434fa); it took
+  36.0 minutes there (35.7 CPU minutes), 13.0 minutes on 4 threads with the same results.
+- **Unannotated drivers.** Seen: 93 drivers without parasitics after reading 6_final.spef (the first form of
+  the bench's check, r1 above, failed on it). Cause: three unused register-port inputs (reg_wdata 7, 14,
+  15) and 90 dummy loads of the clock tree drive nothing. Fix: flow/sta.tcl counts only drivers with loads
+  (none).
+- **Reset recovery chased in the floorplan.** Seen: the floorplan's setup repair resized 338 cells for
+  -8.13 ns of recovery on the unbuffered reset (fanout about 810) at 8beda61. Cause: the reset is buffered
+  only in placement's repair_design (fanout 8). Not changed: 26 s; routed, the reset's recovery slack is
+  +0.73 ns (8beda61) and +0.78 ns (551db78) at the slow corner.
+- **Detailed routing is most of the time.** Seen: 3,119 markers after the first pass (Metal2 shorts and
+  spacing), about 1,000 through two passes, 0 after the seventh; 2 antenna violations then repaired with
+  diodes and routed again: 29.6 of 36.0 minutes on one thread (551db78). Tried: CORE_UTILIZATION 40 and
+  PLACE_DENSITY 0.5 (2,636 markers after the first pass, 904 after the third: no faster; stopped),
+  vias in Metal1 pins (VIA_IN_PIN_MIN/MAX_LAYER Metal1: DRT-0073, no access point for sg13g2_nand4_1 A).
+  Kept: 50% utilization, the tracks on the cells' grid and the layer adjustment of 0.3.
+- **Setup still missed at 551db78, by 0.449 ns at the slow corner.** Seen (routed, one corner a session):
+  reg_addr[2] to u_regs.reg_rdata[6] -0.449 ns, 11 cells deep (the read multiplexer from the port, whose
+  input delay is 1.0 ns); u_seq.agree[20] to u_seq.fail_phase[2] -0.365 ns, 15 cells; q[31] to
+  u_ws.d_odd[4] -0.318 ns, 13 cells (from the port, input delay 0.45 ns); u_ws.v_lvl[0] to u_lms.lvl[2]
+  -0.248 ns; u_off.u_te.d_acc[1] to u_off.u_te.code[5] -0.183 ns; u_ws.d_even[2] to u_off.u_te.code[4]
+  -0.171 ns; u_lms.lvl[1] to u_seq.c_improved -0.074 ns. The rest met: hold 0.303 ns (slow) and 0.093 ns
+  (fast), setup 1.104 ns (fast), 0 route violations. Run: `taskset -c 4,5 signoff sim
+  signoff/ilinkctlerx.toml flow --out <run folder>` in an export of 16434fa (rtl/ of 551db78). Cause:
+  one-cycle paths in rtl/, two of them from ports. Not fixed here (rtl/).

@@ -16,6 +16,9 @@ is written under `$FLOW_HOME`.
     make -f flow/Makefile place NUM_CORES=2     one ORFS stage (synth floorplan place cts route ...)
     bash benches/flow.sh                        the bench: the flow in a folder of its own, then each corner
 
+The bench's threads are nproc's count, at most 4 (FLOW_CORES sets them): under signoff one, since signoff
+sets OMP_NUM_THREADS to the one core it allots a command, so there its wall time is its CPU time.
+
 The bench (`flow` in signoff/ilinkctlerx.toml, a command with no_corners) prints route_violations and the
 worst setup and hold slack at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each from an
 OpenSTA session with that corner's Liberty alone, the extracted SPEF (the platform's one RCX rule set) and
@@ -24,7 +27,7 @@ the worst setup paths at the slow corner (py/ilink/flowreport.py reads the repor
 report fails the bench).
 
 ## Clocks and ports (constraint.sdc)
-- ckw, 3.2 ns (312.5 MHz), the one clock of the logic; 50 ps of uncertainty.
+- ckw, 3.2 ns (312.5 MHz), the one clock of the logic, on its port; 50 ps of uncertainty.
 - ckd: data_ck, made in rx_gearbox as a register on ckw, is a generated clock (divide by 2) on its output
   port, after the register and its port buffer. data and data_vld change where data_ck falls, 3.2 ns before
   it rises, and hold 3.2 ns after the rise: output delay -max 1.0 / -min -1.0 against ckd, and one hold
