@@ -183,8 +183,9 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   `benches/lane.py` first runs the model bench at its corner (characterise the blocks, build the model and
   the logic's Verilator bench, train from idle exit, the statistical eye with the aggressor's worst edge
   offset, swept at 64 offsets, and the centre of the opening common to both paths as the sampling phase),
-  then the transistor lane on the codes found, its clocks at that phase (the clock path's 10.4 ps measured
-  at tt), the aggressor at the model's worst edge offset, then the AMI library's eyes on each segment's own
+  then the transistor lane on the codes found, its clocks at that phase (the clock path's delay of the
+  corner: 10.1, 11.7, 13.2 and 8.2 ps at tt, ss_cold, ss_hot and ff_cold, measured by the lane's own runs;
+  its even instants then land within 0.5 ps of the phase asked for), the aggressor at the model's worst edge offset, then the AMI library's eyes on each segment's own
   pad waveform. The error check judges e[3:0] at the deserialiser's structure's alignment (e_k is bit
   8k + e_pos) and searches none: a segment with too few clear decisions leaves the agreement unprinted (the
   row then has no value) and the lane's other figures standing. Development settings (LANE_*,
@@ -236,9 +237,20 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   the bias block's slow start (vb within 10 mV only 11 to 15 ns after the supplies; a start-up pair was tried
   and withdrawn: it broke the level DAC bench's DC sweep at ss_hot), e_pos taken from the deserialiser's header
   (the start-up bench shows it; the lane's error check now judges at that e_pos, so a wrong one would lower
-  the row; the characterisation does not run the start-up bench), the clock path's delay in the lane taken
-  at tt (CK_PATH_PS: the even instants land 1.8 ps late at ss_cold and 3.3 ps at ss_hot), the error slicer's
-  trim DAC in the level DAC's block bench still at 90 uA, and the lane's step limit (3 ps: a bias kick with 4 ps
-  held at tt but stopped both ff_cold segments, docs/failures.md).
-- Not built: the OpenROAD flow, the drawn first CTLE stage and its layout fault. Each open item is a row or
-  key of `signoff/pending`, with its reason.
+  the row; the characterisation does not run the start-up bench),
+  and the lane's step limit (3 ps: a bias kick with 4 ps held at tt but stopped both ff_cold segments,
+  docs/failures.md). The error slicer's agreement at ss_hot is judged on 21 and 22 clear decisions a segment
+  (20 needed): met, with little room in the count.
+- **The first CTLE stage is drawn** (`layout/ctle1.py`, the kit's PCells; 7442.5 um2; DRC clean, LVS match,
+  capacitance extracted; the datasheet's section on it) and every bench of the lane's configuration that
+  holds ctle1 simulates its extracted netlist; a layout fault (a Via1 left out) is caught by lvs.
+- **The logic's repairs**: a start in any phase of the training begins a new run; the PRBS checker does not
+  lock on all-zero words; quiet_req agrees at reset; the 32-bit counters read whole (a snapshot); the framing
+  is re-checked; every phase's time-out can fire; and the loops' per-word counts and votes are formed a cycle
+  ahead (rx_wordstat), with the training traces unchanged word for word on the shipped parameter files but
+  ss_cold's (quiet_req's fix moves its codes). Each has its own case in the logic bench (docs/failures.md).
+- **The AMI package** runs from its own defaults (one parameter file a corner from a named run, the trained
+  tt codes) and refuses bad input with a message (the datasheet's section on it).
+- **The stock OpenROAD flow** on rx_digital (`flow/`, `make flow`; the bench `flow` prints the route's
+  violations and the setup and hold slack at the kit's slow and fast corners, one corner loaded at a time).
+  Each open item is a row or key of `signoff/pending`, with its reason.
