@@ -153,22 +153,22 @@ module rx_offset_loop #(
 
     rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_os (
         .clk, .rst_n, .start(st_os), .fine(fine_r), .to_mid(os_flip_go), .neg(os_pol), .run(ph_dec[1]),
-        .dw(7'(d_os)), .cnt(7'd16), .load(os_load), .load_code(os_mid),
+        .dw(6'(d_os)), .cnt(7'd16), .load(os_load), .load_code(os_mid),
         .mid(7'd64),
         .code(os), .settled(cv_os), .railed(rl_os));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_te (
         .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
-        .dw(7'(d_even)), .cnt(7'd16),
+        .dw(6'(d_even)), .cnt(7'd16),
         .mid(6'd32),
         .code(trime), .settled(cv_te), .railed(rl_te));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_to (
         .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
-        .dw(7'(d_odd)), .cnt(7'd16),
+        .dw(6'(d_odd)), .cnt(7'd16),
         .mid(6'd32),
         .code(trimo), .settled(cv_to), .railed(rl_to));
     rx_updn #(.W(6), .STEP0(4), .NMIN_C(16), .NMIN_F(64), .SETTLE(SETTLE)) u_tx (
         .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
-        .dw(7'(d_err)), .cnt(7'd4),
+        .dw(6'(d_err)), .cnt(7'd4),
         .mid(6'd32),
         .code(trimx), .settled(cv_tx), .railed(rl_tx));
 

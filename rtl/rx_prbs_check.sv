@@ -13,9 +13,9 @@
 // Pipelined (the words come every second ckw cycle, two in a row only at a change of framing, the second
 // a resync): the prediction, the differences and their counts by four bits are registered with the word;
 // then the counts by sixteen; then their sum; then the lock, and the counters' low bits with their carry;
-// the next cycle
-// commits each counter whole (its upper bits plus the carry), so a counter is never seen half-updated. The counters saturate when their bits 31:6 are all ones (one word
-// adds at most 64).
+// the next cycle commits each counter whole (its upper bits plus the carry, taken as flips from flags of
+// its upper bits registered with the low bits), so a counter is never seen half-updated. The counters
+// saturate when their bits 31:6 are all ones (one word adds at most 64).
 module rx_prbs_check #(
     parameter int LOCKN   = 4,
     parameter int UNLOCKN = 4,
@@ -47,11 +47,30 @@ module rx_prbs_check #(
     logic        p_add, p_esat, p_bsat, p_ec, p_bc;
     logic [7:0]  p_elo;
     logic [9:0]  p_blo;
+    logic [3:0]  p_esx;           // err_cnt[31:8]'s sixes all ones
+    logic [3:0]  p_bsx;           // bit_cnt[31:16]'s (in 24 bits, the top ones zero)
     // a balanced count of ones
     function automatic logic [2:0] cnt4(input logic [3:0] b);
         return {2'd0, b[0]} + {2'd0, b[1]} + {2'd0, b[2]} + {2'd0, b[3]};
     endfunction
 
+    // A counter's upper part takes the carry as flips: a bit flips when the carry comes in and every bit
+    // below it in that part is one. "Every bit below" is taken as the bits below in its own six and the
+    // sixes below all ones, those flags registered with the low bits' add (stage 3) from the counter as it
+    // is then, which the commit finds unchanged (the commit follows its word's stage 3 by one cycle, and
+    // the one cycle between them changes a counter only by a clear, which cancels the commit).
+    function automatic logic [23:0] flips24(input logic [23:0] h, input logic [3:0] a, input logic c);
+        logic [23:0] f;
+        for (int i = 0; i < 24; i++) begin
+            f[i] = c;
+            for (int j = 6 * (i / 6); j < i; j++) f[i] = f[i] & h[j];   // the bits below in its six
+            for (int k = 0; k < i / 6; k++) f[i] = f[i] & a[k];         // the sixes below all ones
+        end
+        return f;
+    endfunction
+    function automatic logic [3:0] sixes(input logic [23:0] h);   // each six bits all ones
+        for (int k = 0; k < 4; k++) sixes[k] = &h[6 * k +: 6];
+    endfunction
     assign x = {data, hist};
     always_comb begin
         for (int i = 0; i < 64; i++) pred[i] = x[i] ^ x[i + 1];   // b[n-7] ^ b[n-6]
@@ -79,6 +98,8 @@ module rx_prbs_check #(
             p_bc     <= 1'b0;
             p_elo    <= '0;
             p_blo    <= '0;
+            p_esx    <= '0;
+            p_bsx    <= '0;
             r2       <= 1'b0;
             zero2    <= 1'b0;
             nerr2    <= '0;
@@ -115,9 +136,9 @@ module rx_prbs_check #(
             p_add <= 1'b0;
             if (p_add) begin
                 if (p_esat) err_cnt <= 32'hffff_ffff;
-                else        err_cnt <= {err_cnt[31:8] + {23'd0, p_ec}, p_elo};
+                else        err_cnt <= {err_cnt[31:8] ^ flips24(err_cnt[31:8], p_esx, p_ec), p_elo};
                 if (p_bsat) bit_cnt <= 32'hffff_ffff;
-                else        bit_cnt <= {bit_cnt[31:16] + {15'd0, p_bc}, p_blo, bit_cnt[5:0]};
+                else        bit_cnt <= {bit_cnt[31:16] ^ 16'(flips24({8'd0, bit_cnt[31:16]}, p_bsx, p_bc)), p_blo, bit_cnt[5:0]};
             end
             // stage 3: lock and the counters' low bits
             if (v2 && r2) begin
@@ -143,6 +164,8 @@ module rx_prbs_check #(
                         p_esat <= &err_cnt[31:6];
                         {p_bc, p_blo} <= {1'b0, bit_cnt[15:6]} + 11'd1;
                         {p_ec, p_elo} <= {1'b0, err_cnt[7:0]} + {2'd0, nerr2};
+                        p_esx  <= sixes(err_cnt[31:8]);
+                        p_bsx  <= sixes({8'd0, bit_cnt[31:16]});
                     end
                     if (nerr2 > 7'(BADN) || zero2) begin
                         if (bad_run == 3'(UNLOCKN - 1)) begin

@@ -18,7 +18,7 @@ module rx_updn #(
     input  logic         load,    // set the code to load_code (and stop: settled)
     input  logic [W-1:0] load_code,
     input  logic         run,     // count words while high
-    input  logic signed [6:0] dw, // ones minus zeros among this word's samples
+    input  logic signed [5:0] dw, // ones minus zeros among this word's samples (at most cnt, 16, either way)
     input  logic [6:0]   cnt,     // samples in this word
     input  logic [W-1:0] mid,     // reset code (zero offset)
     output logic [W-1:0] code,
@@ -43,13 +43,29 @@ module rx_updn #(
 
     assign nmin  = (step == 4'd1) ? 9'(NMIN_F) : 9'(NMIN_C);
     assign dwx   = DW'(dw);
-    assign d_new = d_acc + dwx;
+    // d_acc + dw as a carry select: the low five bits' add, its carry and dw's sign taking the high bits
+    // less one, as they are, or plus one (formed from the register alone); the same sum
+    localparam int HW = DW - 5;
+    logic [5:0]    d_lo;
+    logic [HW-1:0] d_hi, d_hi_p1, d_hi_m1, d_hi_new;
+    assign d_lo     = {1'b0, d_acc[4:0]} + {1'b0, dw[4:0]};
+    assign d_hi     = d_acc[DW-1:5];
+    assign d_hi_p1  = d_hi + HW'(1);
+    assign d_hi_m1  = d_hi - HW'(1);
+    assign d_hi_new = dw[5] ? (d_lo[5] ? d_hi : d_hi_m1) : (d_lo[5] ? d_hi_p1 : d_hi);
+    assign d_new    = {d_hi_new, d_lo[4:0]};
     assign n_new = n_acc + {2'b0, cnt};
     // the window's decision: ones minus zeros of the window zero (d_acc + dw == 0 without a carry chain:
     // the sum is zero exactly when each bit of d_acc ^ dw equals the carry (d_acc | dw) of the bit below),
     // else its sign
     assign zero  = ((d_acc ^ dwx) == DW'({(d_acc | dwx), 1'b0}));
-    assign up    = neg ? d_new[DW-1] : (!d_new[DW-1] && !zero);
+    // up (the sign of d_new, or with neg its inverse) for either carry out of the low bits, then taken by it
+    logic sg_c0, sg_c1, up_c0, up_c1;
+    assign sg_c0 = dw[5] ? d_hi_m1[HW-1] : d_hi[HW-1];
+    assign sg_c1 = dw[5] ? d_hi[HW-1] : d_hi_p1[HW-1];
+    assign up_c0 = neg ? sg_c0 : (!sg_c0 && !zero);
+    assign up_c1 = neg ? sg_c1 : (!sg_c1 && !zero);
+    assign up    = d_lo[5] ? up_c1 : up_c0;
 
     // the code a step up and a step down (saturating), formed beside the window's sum
     logic [W-1:0] code_up, code_dn;

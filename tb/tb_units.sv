@@ -28,7 +28,7 @@ module tb_units;
     logic       u_settled, u_railed;
     rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(4)) u_updn (
         .clk, .rst_n(u_rst_n), .start(u_start), .fine(1'b1), .to_mid(1'b0), .neg(1'b0), .load(u_load),
-        .load_code(7'd127), .run(u_run), .dw(7'sd16), .cnt(7'd16), .mid(7'd64),
+        .load_code(7'd127), .run(u_run), .dw(6'sd16), .cnt(7'd16), .mid(7'd64),
         .code(u_code), .settled(u_settled), .railed(u_railed));
 
     // ---------------------------------------------------------------- 2: rx_sslms's rails
