@@ -39,3 +39,16 @@ report fails the bench).
   -min 0 ns; 10 fF on every output.
 - rst_n and idle are asynchronous into two-flop synchronisers: a bound of one period, no hold.
 - set_timing_derate -early 0.95 -late 1.05 (cells and nets).
+
+## Runs (routed, OpenSTA one corner a session; vectorless power at OpenSTA's default activity)
+| rtl/ at | run | route violations | setup slow / fast (ns) | hold slow / fast (ns) | area um2 | cells | wall, CPU |
+|---|---|---|---|---|---|---|---|
+| 8beda61 | `make -f flow/Makefile NUM_CORES=2` (c24a870's flow: repair after global routing, hold margin 50 ps) and flow/sta.tcl | 0 | -3.587 / 0.343 | 0.223 / 0.065 | 127,850 | 8,869 | 20.9 min, 35.5 min (2 threads) |
+| 551db78 | `signoff sim signoff/ilinkctlerx.toml flow` in an export of 16434fa | 0 | -0.449 / 1.104 | 0.303 / 0.093 | 147,057 | 9,595 | 36.0 min, 35.7 min (1 thread) |
+| 0d422ee | `FLOW_CORES=4 bash benches/flow.sh` in an export of 6eb893d | 0 | -0.467 / 1.102 | 0.301 / 0.095 | 145,936 | 9,366 | 10.0 min, 30.0 min (4 threads) |
+
+At 0d422ee, 4 threads: synthesis 16 s, floorplan 9 s, placement 41 s, clock tree 19 s, global routing 44 s,
+detailed routing 7.0 min (1,476 CPU s, most of the CPU time), final report 22 s. The worst setup paths at
+the slow corner there: reg_addr[3] to u_regs.reg_rdata[9] (-0.467 ns, 11 cells), u_off.u_os.d_acc[1] to
+u_off.u_os.rev[1] (-0.431 ns, 12 cells), q[16] to u_ws.d_os[4] (-0.339 ns, 16 cells), u_gb.mp_d[0] to
+u_gb.c_ok (-0.113 ns); the others within 0.05 ns of zero or met.
