@@ -41,13 +41,28 @@ module rx_wordstat #(
     function automatic logic [2:0] cnt4(input logic [3:0] b);
         return ({2'd0, b[0]} + {2'd0, b[1]}) + ({2'd0, b[2]} + {2'd0, b[3]});
     endfunction
-    // the count of sixteen ones as one sum of the bits (synthesis maps it as a carry-save tree of full
-    // adders and one final add)
+    // the count of sixteen ones as a carry-save tree of full adders (weights 1, 2, 4, 8), no add chain
+    function automatic logic [1:0] fa(input logic a, input logic b, input logic c);   // {carry, sum}
+        return {(a & b) | (c & (a ^ b)), a ^ b ^ c};
+    endfunction
     function automatic logic [5:0] cnt16(input logic [15:0] b);
-        logic [5:0] n;
-        n = '0;
-        for (int i = 0; i < 16; i++) n = n + {5'd0, b[i]};
-        return n;
+        logic [1:0] a0, a1, a2, a3, a4, b0, b1, b2, c0, c1, c2, d0, d1, e0, e1;
+        // weight 1: five adders and b[15]; their carries weight 2
+        a0 = fa(b[0], b[1], b[2]);   a1 = fa(b[3], b[4], b[5]);   a2 = fa(b[6], b[7], b[8]);
+        a3 = fa(b[9], b[10], b[11]); a4 = fa(b[12], b[13], b[14]);
+        b0 = fa(a0[0], a1[0], a2[0]); b1 = fa(a3[0], a4[0], b[15]);      // weight 1
+        b2 = fa(a0[1], a1[1], a2[1]);                                     // weight 2 (carry weight 4)
+        // weight 1: b0, b1 (half adder); weight 2: b0 b1 carries, b2 sum, a3 a4 carries
+        c0 = {b0[0] & b1[0], b0[0] ^ b1[0]};                              // bit 0, carry weight 2
+        c1 = fa(b0[1], b1[1], b2[0]);
+        c2 = fa(a3[1], a4[1], c0[1]);
+        // weight 2: c1, c2 sums (half adder); weight 4: b2, c1, c2 carries
+        d0 = {c1[0] & c2[0], c1[0] ^ c2[0]};                              // bit 1, carry weight 4
+        d1 = fa(b2[1], c1[1], c2[1]);
+        // weight 4: d1 sum, d0 carry (half adder); weight 8: d1 carry, and that carry
+        e0 = {d1[0] & d0[1], d1[0] ^ d0[1]};                              // bit 2, carry weight 8
+        e1 = {d1[1] & e0[1], d1[1] ^ e0[1]};                              // bits 3 and 4
+        return {1'b0, e1[1], e1[0], e0[0], d0[0], c0[0]};
     endfunction
 
     logic [15:0] ev, od;
