@@ -109,16 +109,24 @@ The loops' per-word counts and votes are formed a cycle ahead, in rx_wordstat, f
 rx_digital's input, and registered beside q_r, so the accumulators see what they saw when they counted
 q_r themselves: the training is the same word for word (rx_train's trace at tests/cases/logic/tt.params
 and ami/'s four corner sets, before and after). What rx_wordstat takes from the loops' registers (the
-LMS's e_pos and mode, os's phase and direction) changes only where the loop then uses no count (a clear
+LMS's e_pos and mode, os's phase; os's reversed direction is taken in its counter) changes only where the loop then uses no count (a clear
 or a restart with its settling words). The PRBS checker is pipelined (its words come every second
-cycle) and commits each counter whole. The CTLE decision is the sign of a running score difference;
-the e_pos test compares all pairs at once; the offset loop's phase is decoded into registers of its own.
-Estimate (yosys with read_slang, mapped onto the kit's slow-corner Liberty, 1.08 V 125 C, by abc at
-3.2 ns, no wires): the longest flop-to-flop path 8.05 ns before (the placed flow: -4.16 ns of slack),
-about 3.1 ns now; what is left is one add and its decision in a cycle: the offset counter's window sum,
-the LMS accumulator, the CTLE score. 6,526 cells and 1,031 flops (stock `synth`; 5,658 and 812 before).
-The inputs q and e feed rx_wordstat's counts (about 2.9 ns from the port): the flow's input delay on
-them must leave that.
+cycle) and commits each counter whole, a carry into its upper part taken as flips from flags
+registered with the low bits. The CTLE decision is the sign of a running score difference, formed by
+carry select from the low six bits; the e_pos test compares pair differences counted beside the
+agreements with constants; the offset loop's phase is decoded into registers of its own. The decisions
+that remain one add in their cycle are shortened without moving a word: rx_sslms's accumulators held
+inside their largest threshold (so narrow) and compared with each threshold constant, rx_updn's window
+sum by carry select with its zero test free of carries, and in both every register's next value formed
+for each outcome and taken by the decision last. rx_wordstat counts sixteen ones by a carry-save tree.
+Estimate (yosys with read_slang, synth, dfflibmap, abc onto the kit's slow-corner Liberty, 1.08 V 125 C,
+its liberty script and then buffer, upsize and dnsize, abc's stime; no wires): at abc's delay target of
+3.2 ns the longest path is 2.59 ns (3.18 ns before), mapped for the least delay (no target) 2.39 ns
+(2.99 before; 8.05 ns at 8beda61, whose placed flow had -4.16 ns of slack). At the 3.2 ns target abc
+trades delay for area up to the target, so that figure follows the target more than the logic. The
+longest now: the LMS level's vote through its accumulator and compare into the level. 6,841 cells,
+1,093 flops, 112,800 um2 (stock `synth`; 6,526, 1,031 and 107,900 before). The inputs q and e feed
+rx_wordstat's counts (about 2.0 ns from the port, the block alone): the flow's input delay on them must leave that.
 
 ## Benches
 - `make -C tb`: `obj/rx_train PARAMS SEED [TRACE]` (training on the model from idle exit; prints
