@@ -2586,3 +2586,49 @@ params.txt of the clean-clone run of b100dcb, model).
   (fast), setup 1.104 ns (fast), 0 route violations. Run: `taskset -c 4,5 signoff sim
   signoff/ilinkctlerx.toml flow --out <run folder>` in an export of 16434fa (rtl/ of 551db78). Cause:
   one-cycle paths in rtl/, two of them from ports. Not fixed here (rtl/).
+
+## Logic timing at 312.5 MHz: the decisions left one add in their cycle, shortened (estimate; the placed figure is the flow's)
+- Seen: the estimate of the longest path at 869592f's rtl/ (identical to 8beda61's logic entry above) was
+  3.18 ns with abc's delay target at 3.2 ns and 2.99 ns mapped for the least delay (no target), against
+  3.2 ns less clock-to-q, setup, wires and the 5 % derate. Run (core 7): `yosys` with `read_slang rtl/*.sv
+  --top rx_digital; synth -top rx_digital; dfflibmap -liberty LIB; abc -liberty LIB -D 3200 -script S;
+  stat -liberty LIB`, LIB the kit's sg13g2_stdcell_slow_1p08V_125C.lib under $PDK_ROOT, S the liberty
+  script of yosys's abc pass with stime after it: `strash; &get -n; &fraig -x; &put; scorr; dc2; dretime;
+  strash; &get -n; &dch -f; &nf -D 3200; &put; stime; buffer -p; upsize -D 3200; dnsize -D 3200; stime -p`
+  (the same with no -D anywhere for the least delay). Yosys substitutes {D} only in its own scripts, not in
+  a -script file: written as {D} there, the target is silently dropped. Yosys's own `sta` after `abc
+  -liberty` finds no timing paths (the Liberty cells carry no timing for it): the figures are abc's stime.
+- Cause: the longest paths were an add and its compare and the registers' muxes behind it in one cycle:
+  the LMS level's vote into its 9-bit accumulator, its compare with a threshold chosen by the gear, then
+  the level's increment muxed behind the decision (synthesis shared one adder for +1 and -1 behind it);
+  rx_updn's 10-bit window sum, its sign and zero, then the code's step; the CTLE score's 12-bit sign and
+  the 10- and 11-bit sums into best_score and best_thr (best_thr an add behind an add); the e_pos test's
+  twelve 9-bit compares; the PRBS counters' upper 24 and 16 bits plus the carry (a ripple chain); the
+  input ports through rx_wordstat's counts of sixteen ones (a chain of adds).
+- Fix (0d422ee, 04d5f44, ed0d6be): rx_sslms's accumulators held inside their largest threshold (5 bits),
+  the votes in their range (the quantile vote clamped at -32 in rx_wordstat: with the accumulator inside
+  (-16, 16) such a vote is a down-step either way), the sums compared with each threshold constant at once,
+  the codes one up and one down formed bitwise beside the sum, each register's next value formed for each
+  outcome and taken by the compare last; rx_updn's window sum by carry select on dw's six bits, its zero
+  test without a carry chain ((d ^ dw) equal to (d | dw) shifted up one), up formed for either carry, the
+  next values per outcome taken last; os's reversed direction taken in its counter (rx_updn neg, the
+  decision's sense) instead of negating its count in rx_wordstat; rx_train_seq's e_pos pair differences
+  counted beside the agreements (the test compares registers with constants), the CTLE score's sign and
+  sums by carry select from the low six bits, best_thr from a score + MARGIN register; rx_prbs_check's
+  carry into a counter's upper part taken as flips from flags (its sixes all ones) registered with the
+  low bits' add (the counter cannot change in the one cycle between); rx_wordstat's counts of sixteen ones
+  as a carry-save tree of full adders. Checks: rx_train (seed 1, the model as committed) at
+  tests/cases/logic/tt.params and at ami/ilinkctlerx_{tt,ss_hot,ss_cold,ff_cold}.params prints the same
+  lines and writes the same trace, word for word, as at 869592f (diff of both, only the trace file's
+  name differs); the new count against $countones over all 65,536 words (Icarus); the new PRBS checker
+  against 869592f's side by side on 400,000 cycles of PRBS7 with random bit errors, all-zero words,
+  resyncs and clears (Icarus, 237 CPU s): no difference in lock, err_cnt or bit_cnt (err_cnt to 61,870,
+  bit_cnt to 1,522,880). Logic bench at ed0d6be (`bash benches/logic.sh`, core 7, 41 s wall, 40 CPU s):
+  checks = 174, failures = 0, cal_fail_caught = 2, reset_unknown_outputs = 0; with
+  tests/faults/logic_sslms_sign.patch applied to an export of ed0d6be: failures = 43 of 168 (caught).
+- Estimate after (ed0d6be, the runs above): 2.59 ns at the 3.2 ns target, 2.39 ns for the least delay;
+  the longest now the LMS level's vote through its accumulator and compare into the level. 6,841 cells,
+  1,093 flops, 112,800 um2 (before 6,526, 1,031, 107,900). At the 3.2 ns target abc recovers area up to
+  that target, so the first figure follows the target as much as the logic; the second is what the logic
+  allows. Not closed: no wires, no clock tree, no placement; the flow's slack at the slow corner is the
+  figure that counts.
