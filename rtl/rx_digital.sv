@@ -64,7 +64,8 @@ module rx_digital (
     logic        os_odd;
     logic signed [3:0] d_err;
     logic [11:0] agree_n;
-    logic signed [7:0] v_tap_w, v_lvl_w;
+    logic signed [3:0] v_tap_w;
+    logic signed [5:0] v_lvl_w;
     logic [1:0]  epos;
     logic [1:0]  lms_mode;
     rx_wordstat u_ws (

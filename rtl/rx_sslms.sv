@@ -29,8 +29,8 @@ module rx_sslms #(
     input  logic        rst_n,
     // this word's votes at the error decisions of bit 8k + 2 epos (rx_wordstat: formed a cycle ahead,
     // registered with the word): the tap's, and the level's in this mode
-    input  logic signed [7:0] v_tap_w,
-    input  logic signed [7:0] v_lvl_w,
+    input  logic signed [3:0] v_tap_w,   // -4 .. 4
+    input  logic signed [5:0] v_lvl_w,   // -4 .. 4 (median), -32 .. 4 (quantile)
     input  logic [1:0]  mode,       // 0 hold, 1 median (tap and level), 2 quantile (level only)
     input  logic        fine,
     input  logic        tap_en,     // 0: tap held (override or offset phase)
@@ -64,8 +64,8 @@ module rx_sslms #(
 
     logic signed [VTW-1:0] v_tap;
     logic signed [VLW-1:0] v_lvl;
-    assign v_tap = VTW'(v_tap_w);
-    assign v_lvl = VLW'(v_lvl_w);
+    assign v_tap = v_tap_w;
+    assign v_lvl = v_lvl_w;
 
     logic signed [TAW-1:0] a_tap;
     logic signed [LAW-1:0] a_lvl;

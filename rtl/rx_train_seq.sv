@@ -158,12 +158,14 @@ module rx_train_seq #(
     assign sc_sum      = $signed(add_lvl(sc_rel, lvl));
     // the sign of sc_rel + lvl from the carry out of its low six bits (the high bits' sign without and
     // with that carry formed from sc_rel alone): "cand_score beats it" without the whole add before it
-    logic [6:0] sc_lo;
-    logic       sc_neg0, sc_neg1, sc_neg;
-    assign sc_lo   = {1'b0, sc_rel[5:0]} + {1'b0, lvl};
+    function automatic logic carry6(input logic [5:0] x, input logic [5:0] y);
+        return 1'(({1'b0, x} + {1'b0, y}) >> 6);
+    endfunction
+    logic       sc_c6, sc_neg0, sc_neg1, sc_neg;
+    assign sc_c6   = carry6(sc_rel[5:0], lvl);
     assign sc_neg0 = sc_rel[11];
     assign sc_neg1 = sc_rel[11] ^ (&sc_rel[10:6]);     // the sign of sc_rel[11:6] + 1
-    assign sc_neg  = sc_lo[6] ? sc_neg1 : sc_neg0;
+    assign sc_neg  = sc_c6 ? sc_neg1 : sc_neg0;
     assign cand_better = !have_best || !sc_neg;
     // score_m: score + MARGIN, a register beside score, so that best_thr takes cand_score + MARGIN in one add
     logic [10:0] score_m;

@@ -35,8 +35,8 @@ module rx_wordstat #(
     output logic signed [5:0] d_os,
     output logic signed [3:0] d_err,
     output logic [11:0] agree,      // agree[c] at [3c +: 3]
-    output logic signed [7:0] v_tap,
-    output logic signed [7:0] v_lvl
+    output logic signed [3:0] v_tap,      // -4 .. 4
+    output logic signed [5:0] v_lvl       // -4 .. 4 (median), -32 .. 4 (quantile, clamped)
 );
     function automatic logic [2:0] cnt4(input logic [3:0] b);
         return ({2'd0, b[0]} + {2'd0, b[1]}) + ({2'd0, b[2]} + {2'd0, b[3]});
@@ -71,7 +71,10 @@ module rx_wordstat #(
     logic [11:0] agree_c;
     logic [3:0]  dk, dm, ek;
     logic [2:0]  nd, ne0, ndis;
-    logic signed [7:0] vt_c, vm_c, vq_c, vq_s;
+    logic signed [7:0] vm_c, vq_c, vq_s;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [7:0] vt_c;          // -4 .. 4: its register keeps bits 3:0
+    /* verilator lint_on UNUSEDSIGNAL */
     always_comb begin
         for (int i = 0; i < 16; i++) begin
             ev[i] = q_in[2 * i];
@@ -118,8 +121,8 @@ module rx_wordstat #(
             d_os     <= os_odd ? 6'($signed({1'b0, no, 1'b0}) - 8'sd16) : 6'($signed({1'b0, ne, 1'b0}) - 8'sd16);
             d_err    <= 4'($signed({1'b0, nx, 1'b0}) - 5'sd4);     // 2 n - 4, -4 .. 4
             agree  <= agree_c;
-            v_tap  <= vt_c;
-            v_lvl  <= (mode == 2'd2) ? vq_s : vm_c;
+            v_tap  <= 4'(vt_c);
+            v_lvl  <= 6'((mode == 2'd2) ? vq_s : vm_c);
         end
     end
 endmodule

@@ -37,7 +37,7 @@ module tb_units;
     logic [5:0] l_tap, l_lvl;
     logic       l_tap_railed, l_lvl_railed;
     rx_sslms u_lms (
-        .clk, .rst_n(l_rst_n), .v_tap_w(l_v), .v_lvl_w(l_v), .mode(2'd1), .fine(1'b0),
+        .clk, .rst_n(l_rst_n), .v_tap_w(4'(l_v)), .v_lvl_w(6'(l_v)), .mode(2'd1), .fine(1'b0),
         .tap_en(1'b1), .lvl_en(1'b1), .clr(1'b0), .tap_load(l_tap_load), .tap_val(6'd63),
         .lvl_load(l_lvl_load), .lvl_val(6'd0), .tap(l_tap), .lvl(l_lvl), .tap_railed(l_tap_railed),
         .lvl_railed(l_lvl_railed));
