@@ -2632,3 +2632,12 @@ params.txt of the clean-clone run of b100dcb, model).
   that target, so the first figure follows the target as much as the logic; the second is what the logic
   allows. Not closed: no wires, no clock tree, no placement; the flow's slack at the slow corner is the
   figure that counts.
+- At 4c6394f (the votes in their ranges' widths, the Verilator build without lint warnings; the same logic
+  as ed0d6be), same runs: 2.57 ns at the 3.2 ns target, 2.49 ns for the least delay (2.49 ns also at a
+  2.4 ns target, which abc does not meet), from the LMS level's accumulator; 6,846 cells, 1,093 flops,
+  112,700 um2. So abc's figure moves by about 0.1 ns with the netlist's structure alone. Traces identical
+  (the five parameter sets), logic bench failures = 0 (checks 174), the fault failures = 43 of 168.
+- Tried and not kept (uncommitted tree on top of 4c6394f): the level's vote less and plus each threshold
+  formed in rx_wordstat, so that rx_sslms decides on the sign of one add: traces identical, 2.37 ns for the
+  least delay (the tap's path then the longest) but 2.71 ns at the 3.2 ns target (area recovery on the
+  e_pos differences), 1,600 um2 more and a second copy of the thresholds: not a clear gain.

@@ -121,11 +121,12 @@ sum by carry select with its zero test free of carries, and in both every regist
 for each outcome and taken by the decision last. rx_wordstat counts sixteen ones by a carry-save tree.
 Estimate (yosys with read_slang, synth, dfflibmap, abc onto the kit's slow-corner Liberty, 1.08 V 125 C,
 its liberty script and then buffer, upsize and dnsize, abc's stime; no wires): at abc's delay target of
-3.2 ns the longest path is 2.59 ns (3.18 ns before), mapped for the least delay (no target) 2.39 ns
-(2.99 before; 8.05 ns at 8beda61, whose placed flow had -4.16 ns of slack). At the 3.2 ns target abc
-trades delay for area up to the target, so that figure follows the target more than the logic. The
-longest now: the LMS level's vote through its accumulator and compare into the level. 6,841 cells,
-1,093 flops, 112,800 um2 (stock `synth`; 6,526, 1,031 and 107,900 before). The inputs q and e feed
+3.2 ns the longest path is 2.57 ns (3.18 ns before), mapped for the least delay (no target) 2.49 ns
+(2.99 before; 8.05 ns at 8beda61, whose placed flow had -4.16 ns of slack); abc's figures move by about
+0.1 ns with the netlist's structure alone (2.59 and 2.39 ns for the same logic with wider vote ports). At
+the 3.2 ns target abc trades delay for area up to the target, so that figure follows the target more
+than the logic. The longest now: the LMS level's accumulator through its add and compare into the level.
+6,846 cells, 1,093 flops, 112,700 um2 (stock `synth`; 6,526, 1,031 and 107,900 before). The inputs q and e feed
 rx_wordstat's counts (about 2.0 ns from the port, the block alone): the flow's input delay on them must leave that.
 
 ## Benches
