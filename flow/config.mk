@@ -27,7 +27,8 @@ export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.62
 
 # The platform's tracks miss the cells' grid (site 0.48 um wide, rows 3.78 um = 9 x 0.42 um): these
-# tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and FastRoute's layer adjustment at 0.3.
+# tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and FastRoute's layer adjustment at 0.3
+# (Metal2 0.5).
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

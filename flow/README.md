@@ -9,7 +9,7 @@ is written under `$FLOW_HOME`.
 | Makefile | calls `$FLOW_HOME/Makefile` with DESIGN_CONFIG = flow/config.mk, WORK_HOME (default build/flow) and NUM_CORES (default 2; the flow would take every core) |
 | config.mk | the design: sources, SDC, CORNERS = slow fast, floorplan, tracks, clock tree, repair margins, fill |
 | constraint.sdc | the clocks, the port delays and their reasons, the 5% derate |
-| make_tracks.tcl, fastroute.tcl | the tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and FastRoute's layer adjustment of 0.3 |
+| make_tracks.tcl, fastroute.tcl | the tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and FastRoute's layer adjustment of 0.3 (Metal2 0.5) |
 | sta.tcl | OpenSTA on the routed design at one corner: 6_final.odb, 6_final.spef, one Liberty, the SDC |
 
     make flow                                   the routed design and the flow's final report in build/flow
