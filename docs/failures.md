@@ -2641,3 +2641,12 @@ params.txt of the clean-clone run of b100dcb, model).
   formed in rx_wordstat, so that rx_sslms decides on the sign of one add: traces identical, 2.37 ns for the
   least delay (the tap's path then the longest) but 2.71 ns at the 3.2 ns target (area recovery on the
   e_pos differences), 1,600 um2 more and a second copy of the thresholds: not a clear gain.
+- **Metal2 holds the detailed router's markers.** Seen: the markers after each pass stand on Metal2 (shorts
+  and spacing, about 1,000 through the second and third passes), while global routing filled Metal2 to 46%
+  and Metal4 to 5%. Fix: FastRoute's layer adjustment 0.5 on Metal2 (0.3 on the others; 367c7c8): at
+  0d422ee's rtl/ the first three passes left 2,406, 762 and 611 markers instead of 2,992, 1,011 and 1,026,
+  and detailed routing took 975 CPU s instead of 1,476 (4 threads, direct runs); setup at the slow corner
+  -0.492 ns instead of -0.467 ns, the same paths. At a053b10's rtl/ (`taskset -c 0 signoff sim
+  signoff/ilinkctlerx.toml flow` in an export of 367c7c8): 24.8 minutes on one thread, detailed routing 19.1
+  of them; setup -0.195 ns at the slow corner (reg_addr[4] to u_regs.reg_rdata[10], 10 cells deep, from the
+  port), hold 0.029 ns at the fast corner, the rest met.

@@ -46,9 +46,17 @@ report fails the bench).
 | 8beda61 | `make -f flow/Makefile NUM_CORES=2` (c24a870's flow: repair after global routing, hold margin 50 ps) and flow/sta.tcl | 0 | -3.587 / 0.343 | 0.223 / 0.065 | 127,850 | 8,869 | 20.9 min, 35.5 min (2 threads) |
 | 551db78 | `signoff sim signoff/ilinkctlerx.toml flow` in an export of 16434fa | 0 | -0.449 / 1.104 | 0.303 / 0.093 | 147,057 | 9,595 | 36.0 min, 35.7 min (1 thread) |
 | 0d422ee | `FLOW_CORES=4 bash benches/flow.sh` in an export of 6eb893d | 0 | -0.467 / 1.102 | 0.301 / 0.095 | 145,936 | 9,366 | 10.0 min, 30.0 min (4 threads) |
+| 0d422ee | `signoff sim signoff/ilinkctlerx.toml flow` in an export of 6eb893d | 0 | -0.467 / 1.102 | 0.301 / 0.095 | 145,936 | 9,366 | 27.6 min, 27.0 min (1 thread) |
+| a053b10 | `signoff sim signoff/ilinkctlerx.toml flow` in an export of 367c7c8 (Metal2 adjustment 0.5) | 0 | -0.195 / 1.216 | 0.115 / 0.029 | 145,424 | 9,126 | 24.8 min, 24.6 min (1 thread) |
+| a053b10 | `FLOW_CORES=3 bash benches/flow.sh` in an export of 367c7c8 | 0 | -0.195 / 1.216 | 0.115 / 0.029 | 145,424 | 9,126 | 11.0 min, 26.3 min (3 threads) |
 
-At 0d422ee, 4 threads: synthesis 16 s, floorplan 9 s, placement 41 s, clock tree 19 s, global routing 44 s,
+The flow's results do not depend on its threads. At 0d422ee, 4 threads: synthesis 16 s, floorplan 9 s, placement 41 s, clock tree 19 s, global routing 44 s,
 detailed routing 7.0 min (1,476 CPU s, most of the CPU time), final report 22 s. The worst setup paths at
 the slow corner there: reg_addr[3] to u_regs.reg_rdata[9] (-0.467 ns, 11 cells), u_off.u_os.d_acc[1] to
 u_off.u_os.rev[1] (-0.431 ns, 12 cells), q[16] to u_ws.d_os[4] (-0.339 ns, 16 cells), u_gb.mp_d[0] to
 u_gb.c_ok (-0.113 ns); the others within 0.05 ns of zero or met.
+At a053b10 on one thread (signoff): synthesis 22 s, placement 50 s, clock tree 31 s, global routing 144 s,
+detailed routing 19.1 min, final report 35 s; the worst setup path at the slow corner reg_addr[4] to
+u_regs.reg_rdata[10] (-0.195 ns, 10 cells, from the port), then u_lms.a_tap[0] to u_lms.tap[1] (-0.057 ns),
+u_lms.lvl[2] to u_seq.best_thr[4] (-0.053 ns), q[3] to u_ws.v_tap[2] (-0.041 ns), u_seq.f_idx[2] to
+u_seq.cur1[5] (-0.040 ns).
