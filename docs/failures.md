@@ -2650,3 +2650,21 @@ params.txt of the clean-clone run of b100dcb, model).
   signoff/ilinkctlerx.toml flow` in an export of 367c7c8): 24.8 minutes on one thread, detailed routing 19.1
   of them; setup -0.195 ns at the slow corner (reg_addr[4] to u_regs.reg_rdata[10], 10 cells deep, from the
   port), hold 0.029 ns at the fast corner, the rest met.
+
+## The lane's AMI comparison at ss_hot on the codes trained after the logic's repairs: no value (not fixed)
+- Seen: in the clean-clone `.ci/run` at 0ac77a2 (ctle1 extracted, the rest schematic) the lane at ss_hot ran
+  on new codes (CTLE 0/7, 0/7, os 62, tap 18, trims 33 / 34 / 34, lvl 51; at 8beda61 tap 0) with 0 errors in
+  576 bits, eyes 213.5 / 215.6 mV, and printed no ami_eye_error_pct: "segment 0 has no AMI comparison
+  (failed: the AMI's samples (parity 1) do not follow the PRBS (best agreement 0.76))", so ami_agreement has
+  no value at ss_hot.
+- Localised, on that run's saved segment 0 (its pad waveform and model folder, the lane's own
+  analyse_segment called from a script outside the project, core 7): the library of 8beda61 (before the AMI
+  package's changes) fails the same way, so the package's repairs are not the cause. With only the tap code
+  changed the comparison runs: tap 0, 9 and 27 give 4.3, 3.6 and 6.3 % (eyes 207 to 236 mV); os 63 instead of
+  62 gives 3.7 %; trimo 32 instead of 34 still fails. So at exactly these codes the AMI's odd samples (or the
+  comparison's alignment of them in py/ilink/amicmp.py split_eyes) go wrong on this waveform. The corner's
+  dfe_loop_s (48.74 ps) is shorter than its slicer_ckq_s (48.82 ps), which clamps the model's feedback time
+  constant to its floor: a suspect, not shown to be the cause.
+- Not fixed in the session's time: ami_agreement stays pending with this reason (tt 6.53, ss_cold 5.74,
+  ff_cold 7.60 %). Next: print the AMI's odd decisions against the PRBS at tap 18 and see whether the model's
+  feedback or amicmp's parity split is wrong.
