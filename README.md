@@ -32,97 +32,99 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 910272e (its `signoff run
-signoff/ilinkctlerx.toml`, -j 8 on this machine's 8 cores), schematic netlists in ngspice ("transistors" =
-every block of the data path as kit devices; no block is drawn, so none is after extraction), and the model
-where the row says so (the C++ model of the corner's own characterisation, with the logic in Verilator). That
-run's verdict was **SIGNOFF FAIL**: at ss_hot the lane bench exited 1 because one segment's error check had
-18 clear decisions at the deserialiser's structure's alignment (20 needed), so no lane row had a value at
-ss_hot. The next commit (cc4afe4) makes such a segment leave only the error slicer's agreement unprinted; the
-ss_hot lane figures in the table come from `signoff sim signoff/ilinkctlerx.toml lane --corner ss_hot` on an
-export of cc4afe4 (one core pair, 1398 s of wall and 2747 CPU s, 3.52 CPU s a bit; every lane row met there but error_slicer_agreement, which had no value). No clean-clone `.ci/run` was made on cc4afe4 or later. The lane takes its codes and its
-sampling phase from the logic trained on the model of its corner and runs two segments of 390 bits (576 to
-640 bits compared a corner; a short run: it proves no low error rate).
+The figures below come from one clean-clone run of `.ci/run` at commit 0ac77a2 (its `signoff run` of
+`signoff/ctle1.toml` and `signoff/ilinkctlerx.toml`, -j 8 on this machine's 8 cores, nothing else running):
+ngspice on the blocks' netlists ("transistors" = every block of the data path as kit devices: the first
+CTLE stage **extracted from its layout** (capacitance), every other block its schematic with its estimated
+wire loads), and the model where the row says so (the C++ model of the corner's own characterisation, with
+the logic in Verilator). That run's verdict for ilinkctlerx was **SIGNOFF FAIL, on two rows only: ami_agreement (no value at ss_hot) and flow_setup_slow (-0.195 ns); both are now on the pending list (ac7cd89 added the first), so the same run on this tree ends SIGNOFF OPEN, an expectation from the run's deterministic benches, not a run of this tree**; ctle1's was **SIGNOFF PASS**.
+The commits after it change documents only (this README, the datasheet, the plots, docs/failures.md and the
+pending list: the AMI row below). The lane takes its codes and its sampling phase from the logic trained on
+the model of its corner and runs two segments of 390 bits (576 to 640 bits compared a corner; a short run:
+it proves no low error rate).
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
-| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors, schematic | met |
-| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_cold, ss_hot), 640 (ff_cold) | every corner | transistors, schematic | met at tt, ss_cold, ff_cold in the run; ss_hot from the sim at cc4afe4 |
-| eye_height_even / odd | >= 40 mV | 183.9 / 191.9 mV (worst, ff_cold); tt 226.1 / 230.5, ss_cold 308.6 / 298.0, ss_hot 229.9 / 235.2 | every corner | transistors, schematic | met |
-| eye_width_even / odd | >= 0.35 UI | 0.782 / 0.769 UI (tt); ss_cold 0.777 / 0.788, ff_cold 0.774 / 0.756, ss_hot 0.810 / 0.796 | every corner | transistors, schematic | met |
-| energy | <= 18 pJ/bit | 17.47 pJ/bit (68.20 mA from vcc, 3.51 mA from vddl); ss_hot 15.31, ss_cold 16.06, ff_cold 19.84 (the row binds tt only) | tt | transistors, schematic | met |
-| ami_agreement | <= 20 % | 10.34 % (worst, ff_cold); tt 3.05, ss_cold 5.68, ss_hot 5.97 | every corner | model against transistors | met |
-| error_slicer_agreement | >= 90 % | tt 100.0, ss_cold 96.0, ff_cold 100.0 (the worse segment; 25 to 33 clear decisions a segment); ss_hot no value (segment 1: 18 clear decisions, 20 needed; segment 0 95.2 %) | every corner | transistors, schematic | **pending** |
-| return_loss | <= -10 dB | -13.10 dB (worst, ss_hot) | every corner | transistors, schematic | met |
-| ctle_boost_low | <= 4 dB | 1.33 dB (worst, ss_cold) | every corner | transistors, schematic | met |
-| ctle_boost_high | >= 12 dB | 17.33 dB (worst, ff_cold) | every corner | transistors, schematic | met |
-| offset_trimmed | <= 6 mV, 30 samples | 3.86 mV (worst, sample 29); 1.04 to 3.86 mV over 30 of 30 samples (sample 7: 2.55 mV after one retry of its trimmed pass) | tt | transistors, schematic | met |
-| offset_pretrim | reported | 19.3 to 166.9 mV at the pads (30 samples) | tt | transistors, schematic | stretch |
-| training_time | <= 20 us | 8.29 us (worst, ss_hot); tt 7.69, ss_cold 7.45, ff_cold 6.46 | every corner | model | met |
-| margin_1e12 | >= 0.2 UI | 0.367 UI (ff_cold); tt 0.539, ss_hot 0.609, ss_cold 0.594; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
-| logic_bench | 0 failed checks | 0 of 53 | tt | logic, model | met |
+| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors (ctle1 extracted) | met |
+| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors (ctle1 extracted) | met |
+| eye_height_even / odd | >= 40 mV | 188.5 / 192.2 mV (worst, tt); ss_hot 213.5 / 215.6, ss_cold 291.8 / 290.1, ff_cold 189.8 / 195.8 | every corner | transistors (ctle1 extracted) | met |
+| eye_width_even / odd | >= 0.35 UI | 0.779 / 0.765 UI (worst, ss_hot); tt 0.807 / 0.793, ss_cold 0.791 / 0.786, ff_cold 0.807 / 0.790 | every corner | transistors (ctle1 extracted) | met |
+| energy | <= 18 pJ/bit | 17.51 pJ/bit (68.27 mA from vcc, 3.68 mA from vddl); ss_hot 15.37, ss_cold 16.08, ff_cold 19.78 (the row binds tt only) | tt | transistors (ctle1 extracted) | met |
+| ami_agreement | <= 20 % | tt 6.53, ss_cold 5.74, ff_cold 7.60 %; ss_hot no value (segment 0's AMI comparison failed: docs/failures.md) | every corner | model against transistors | **pending** |
+| error_slicer_agreement | >= 90 % | 95.7 % (worst, ss_hot: 2 of 48 clear decisions disagree, 23 and 25 a segment); tt 100.0, ss_cold 96.0, ff_cold 100.0 | every corner | transistors (ctle1 extracted) | met |
+| return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.58, ss_cold -13.11, ff_cold -13.92 | every corner | ctle1 extracted (both configurations) | met |
+| ctle_boost_low | <= 4 dB | 1.48 dB (worst, ss_cold); tt 1.12, ss_hot 1.19, ff_cold 1.19 | every corner | transistors (ctle1 extracted) | met |
+| ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.73, ss_hot 19.29, ss_cold 19.81 | every corner | transistors (ctle1 extracted) | met |
+| offset_trimmed | <= 6 mV, 30 samples | 4.31 mV (worst, sample 17); 1.06 to 4.31 mV over 30 of 30 samples (3 with one retry of a trimmed pass) | tt | transistors (ctle1 extracted) | met |
+| offset_pretrim | reported | 26.5 to 161.0 mV at the pads (30 samples) | tt | transistors (ctle1 extracted) | stretch |
+| training_time | <= 20 us | 7.61 us (worst, ff_cold); tt 6.34, ss_hot 6.39, ss_cold 6.58 | every corner | model | met |
+| margin_1e12 | >= 0.2 UI | 0.477 UI (ff_cold); tt 0.492, ss_hot 0.531, ss_cold 0.586; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| logic_bench | 0 failed checks | 0 of 174 (21 cases and the unit checks) | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
-| flow_* | 0 / >= 0 ns | not measured: no flow yet | tt | flow | pending |
+| flow_violations | 0 | 0 markers | tt (the flow times the kit's slow and fast Liberty) | flow (routed) | met |
+| flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.195 ns, hold +0.115 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
+| flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.216 ns, hold +0.029 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met (hold with 0.029 ns to spare) |
 
 The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error,
-lvl): tt 0/7, 2/7, 63, 24, 31/31/33, 55; ss_hot 2/7, 3/7, 63, 0, 32/32/33, 49; ss_cold 1/7, 0/7, 62, 7,
-32/32/33, 59; ff_cold 0/7, 0/7, 63, 53, 30/31/31, 63 (the level at its end code at ff_cold: the data level
-there lies at the top of the level DAC's range). The model's sampling phase 339.8 to 345.7 ps into its pulse
-(the chain's excess delay 2.4 to 3.4 ps included); the aggressor's worst edge offset 81.3 (tt), 96.9 (ss_hot),
-1.6 (ss_cold) and 51.6 ps (ff_cold).
+lvl): tt 0/7, 0/7, 63, 33, 31/31/32, 57; ss_hot 0/7, 0/7, 62, 18, 33/34/34, 51; ss_cold 0/7, 0/7, 62, 11,
+31/32/35, 59; ff_cold 2/7, 0/7, 63, 41, 31/31/32, 61. The model's sampling phase 339.1 to 348.1 ps into its
+pulse; the lane's even instants land within 0.5 ps of it (the clock path's delay of each corner).
 
-Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all three caught (656 s for the
-three). rx_term's termination sized for 100 ohm a leg; the SS-LMS sign slip in rx_sslms; the even trim DAC's
-outputs crossed in the dfe (the training ends in its fail status at all four corners, so no train_us).
+Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all four caught. rx_term's
+termination sized for 100 ohm a leg (return loss); the SS-LMS sign slip (logic bench); the even trim DAC's
+outputs crossed in the dfe (the training ends in its fail status at every corner); and in ctle1's layout a
+Via1 left out (lvs).
 
 ### What the run cost
 
-The whole `.ci/run` at 910272e took 52.8 minutes of wall time and 341 CPU minutes (20,403 s user, 98 s
-system, from `/usr/bin/time` around it; 340 of them in the sign-off run, bash's `times` in the test command),
-51.4 minutes of it in `signoff run`. A machine of 2 cores would need about three hours for the same CPU. The
-run before it, at 2ec66e9 (the lane's shorter start, withdrawn since), took 54.1 minutes and 292 CPU minutes.
+The whole `.ci/run` at 0ac77a2 took 71.6 minutes of wall time and 380 CPU minutes (22,649 s user, 121 s
+system, from `/usr/bin/time` around it; 378 of them in the sign-off runs, bash's `times` in the test
+command), 70.1 minutes of it in the two `signoff run`s: over the 60 minutes aimed at, because the flow
+bench (23.4 minutes on the one thread that signoff gives a command bench) started only once the lane's
+and the model's benches had their slots, and the faults (11.3 minutes) run after the rows. A machine of 2
+cores would need about three and a quarter hours for the same CPU. The run before it, at 8beda61 (without
+the flow bench, with other jobs on the machine), took 71.8 minutes and 404 CPU minutes; the one at 910272e
+(schematic ctle1, no flow) 52.8 minutes and 341 CPU minutes.
 By bench (wall from signoff's files, `scripts/bench_times.py`; CPU from the benches' own lines):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
-| channel | 4 corners | 1 to 2 | | ngspice AC |
-| frontend | 4 corners | 0 to 1 | | |
-| ctle | 4 corners | 9 to 11; ss_hot 100 | | |
-| logic | 1 | 68 | | Verilator and Icarus |
-| model | 4 corners | tt 411, ss_hot 792, ss_cold 442, ff_cold 489 | 395 / 933 / 452 / 506 (characterisation 365 / 905 / 418 / 476) | characterisation, training, statistical eye |
-| lane | 4 corners | tt 2136, ss_hot 2285 (stopped), ss_cold 2347, ff_cold 2426 | 2669 / - / 3176 / 3285 (its model bench included) | 3.42 to 4.21 CPU s a bit simulated, 780 bits a corner |
-| offset | 30 samples | 118 to 299 (5653 summed) | 3831 summed, 128 a sample on average | nine ngspice runs a sample (ten with the retry) |
-| faults | 3 | 656 for the three | | the trim fault's model bench at four corners |
+| channel | 4 corners | 1 | | ngspice AC |
+| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 0 to 3 | | ctle1 extracted |
+| ctle | 4 corners | 13 to 18; ss_hot 185 | | |
+| logic | 1 | 82 | | Verilator and Icarus, 21 cases |
+| flow | 1 | 1404 | about 1400 (one thread) | the stock OpenROAD flow to the routed design, OpenSTA a corner |
+| model | 4 corners | tt 452, ss_hot 787, ss_cold 473, ff_cold 501 | 2360 summed | characterisation, training, statistical eye |
+| lane | 4 corners | tt 2129, ss_hot 2406, ss_cold 2447, ff_cold 2521 | 2657 / 3110 / 3149 / 3295 (its model bench included) | 3.41 to 4.23 CPU s a bit simulated, 780 bits a corner |
+| offset | 30 samples | 159 to 382 (6389 summed) | 4356 summed, 145 a sample on average | nine ngspice runs a sample (ten with a retry) |
+| faults | 3 (and 1 in ctle1.toml) | 677 for the three; 2 | | the trim fault's model bench at four corners |
 
-Not met of the cost aimed at: the lane's 2.5 CPU s a bit (3.42 to 4.21 with every core busy; a bias kick,
-a shorter start and a 4 ps step gave 2.71 at tt but failed at ff_cold and ss_cold: docs/failures.md, three
-attempts), the characterisation's 6 CPU minutes at ss_hot (905 s; 365 to 476 s at the other corners), the
-offset bench's 60 CPU s a sample (128 on average), and the 240 CPU minutes aimed at for the whole run (341).
+Not met of the cost aimed at: the lane's 2.5 CPU s a bit (3.41 to 4.23; three attempts, docs/failures.md),
+the characterisation's 6 CPU minutes at ss_hot, the offset bench's 60 CPU s a sample (145), the 240 CPU
+minutes aimed at for the whole run (380) and the 60 minutes of wall (71.6).
 
-Plots, each from the run above: the eyes at ff_cold, the corner of the least eye (`docs/plots/eyes_ff_cold.png`,
-`scripts/plot_eyes.py` on the lane's eyes.npz; transistors, schematic), the training trace at tt
+Plots, each from the run above: the eyes at tt, the corner of the least eye height (`docs/plots/eyes_tt.png`,
+`scripts/plot_eyes.py` on the lane's eyes.npz; transistors, ctle1 extracted), the training trace at tt
 (`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the bathtub of the model's statistical eye
 at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`, `scripts/plot_bathtub.py`; an
-estimate of the model, with the noise and jitter it assumed in its title), and the channel's loss and
-crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`). The eye plot shows the even summer's
-widest opening some 18 ps and the odd's some 7 ps after their slicers' clock edges: the model's chain now
-carries the stages' excess delay against their fits (2.2 to 3.4 ps), and the rest of the offset is not
-explained yet (read at 9b2d03f: the centre of the even summer's open width 5.7 to 9.8 ps after the model's
-phase; docs/failures.md).
+estimate of the model, with the noise and jitter it assumed in its title), the channel's loss and crosstalk
+(`docs/plots/channel_loss.png`, `scripts/plot_channel.py`), and the drawn ctle1
+(`docs/plots/ctle1_layout.png`, `scripts/plot_layout.py`).
 
 ![channel](docs/plots/channel_loss.png)
-![eyes at ff_cold](docs/plots/eyes_ff_cold.png)
+![eyes at tt](docs/plots/eyes_tt.png)
 ![training at tt](docs/plots/training_tt.png)
 ![bathtub at ff_cold](docs/plots/bathtub_ff_cold.png)
+![ctle1 layout](docs/plots/ctle1_layout.png)
 
 ## Fresh machine
 
 The main job, the transistor lane at the typical corner with its eye plot: the model bench first (the
 characterisation's short ngspice runs, two at a time, 6 to 12 minutes here), then two concurrent ngspice
-runs of 47 ns each (one core each; 20 to 40 minutes here, 36 minutes at tt in the run above with every core
+runs of 47 ns each (one core each; 20 to 45 minutes here, 35 minutes at tt in the run above with every core
 busy):
 
     make venv && make lane

@@ -5,15 +5,16 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
 layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 910272e** (every bench
-of the sign-off run at every corner it ran; the model bench's figures are the model's; the lane at ss_hot
-stopped there, on its error check with too few clear decisions in one segment, so its ss_hot figures are
-missing from these tables: the README gives them from a later run of that bench alone). Each block's own
-bench figures at all four corners, with their commands, are in its note in docs/notes (`make blocks` was not
-rerun on today's tree). The current budget below is from the block benches of earlier commits, before the
-error slicer's 1.6 mA preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's
-350 uA reference (about 3.2 mA more from vcc); the lane's own figure of the whole slice at tt, 68.20 mA from
-vcc and 3.51 mA from vddl (17.47 pJ/bit), is in the README's table.
+**The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 0ac77a2** (every bench
+of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout in each
+of them; the model bench's figures are the model's; at ss_hot the lane printed no AMI comparison, so that
+corner has no ami_agreement figure: docs/failures.md). Each block's own bench figures at all four corners,
+with their commands, are in its note in docs/notes (`make blocks` was not rerun on today's tree). The current
+budget below is from the block benches of earlier commits, at tt only, before the error slicer's 1.6 mA
+preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's 350 uA reference (about
+3.2 mA more from vcc); the lane's own figures of the whole slice, 68.27 mA from vcc and 3.68 mA from vddl at
+tt (17.51 pJ/bit), 63.33 / 2.93 mA at ss_hot, 66.46 / 2.58 mA at ss_cold and 73.12 / 4.63 mA at ff_cold,
+are in the README's table; the current of each block at each corner is not tabulated.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -70,7 +71,7 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 8beda61:
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 0ac77a2 (and at 8beda61, with the same figures):
 drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
 return-loss row on the extracted stage:

@@ -2,18 +2,19 @@
 
 A 10 GBd NRZ receiver slice on IHP SG13G2: pad to 32-bit CMOS word at 312.5 MHz, and the logic's
 final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer, the offset loop and
-sign-sign LMS). Every figure here comes from the schematic netlists in ngspice (no block is drawn yet) or, where it says
-so, from the model, and names the run that made it.
+sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
+layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 910272e** (every bench
-of the sign-off run at every corner it ran; the model bench's figures are the model's; the lane at ss_hot
-stopped there, on its error check with too few clear decisions in one segment, so its ss_hot figures are
-missing from these tables: the README gives them from a later run of that bench alone). Each block's own
-bench figures at all four corners, with their commands, are in its note in docs/notes (`make blocks` was not
-rerun on today's tree). The current budget below is from the block benches of earlier commits, before the
-error slicer's 1.6 mA preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's
-350 uA reference (about 3.2 mA more from vcc); the lane's own figure of the whole slice at tt, 68.20 mA from
-vcc and 3.51 mA from vddl (17.47 pJ/bit), is in the README's table.
+**The tables under "Sign-off run" are generated from the clean-clone `.ci/run` at 0ac77a2** (every bench
+of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout in each
+of them; the model bench's figures are the model's; at ss_hot the lane printed no AMI comparison, so that
+corner has no ami_agreement figure: docs/failures.md). Each block's own bench figures at all four corners,
+with their commands, are in its note in docs/notes (`make blocks` was not rerun on today's tree). The current
+budget below is from the block benches of earlier commits, at tt only, before the error slicer's 1.6 mA
+preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's 350 uA reference (about
+3.2 mA more from vcc); the lane's own figures of the whole slice, 68.27 mA from vcc and 3.68 mA from vddl at
+tt (17.51 pJ/bit), 63.33 / 2.93 mA at ss_hot, 66.46 / 2.58 mA at ss_cold and 73.12 / 4.63 mA at ff_cold,
+are in the README's table; the current of each block at each corner is not tabulated.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -62,13 +63,89 @@ Planned against the specification's 18 pJ/bit (180 mW at 10 Gb/s), with each blo
 About 139 mW from vcc and 2.7 mW from vddl: about 14.1 pJ/bit by the sum of the block benches; the
 lane's own figure (both supplies, the whole slice) is in the README's table.
 
+## The drawn first CTLE stage (ctle1)
+Drawn by `layout/ctle1.py` (`make layout`, KLayout's Python) from the kit's own PCells, the devices and sizes
+of blocks/ctle1.sp (the rppd lengths at the kit's 5 nm grid: 2.275, 4.435, 2.085 and 0.905 um for the
+schematic's 2.276, 4.436, 2.083 and 0.907 um), every wire at its coordinates: the input pair on its tails,
+the two halves mirrored about the block's axis, the emitter buses 7 um from the axis with the capacitor and
+resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
+62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
+
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 0ac77a2 (and at 8beda61, with the same figures):
+drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
+(Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
+return-loss row on the extracted stage:
+
+| corner | return loss, extracted ctle1 (dB) | limit |
+|---|---|---|
+| tt | -13.58 | at most -10 |
+| ss_hot | -12.79 (the worst) | |
+| ss_cold | -13.11 | |
+| ff_cold | -13.92 | |
+
+On the schematic (with its estimated wire loads, the run at 03d86b6) the worst was -13.10 dB at ss_hot.
+In signoff/ilinkctlerx.toml ctle1 has its layout with parasitics = "c", so every bench there that holds
+ctle1 (the lane, the model bench's characterisation, the ctle, frontend and offset benches) simulates the
+extracted netlist; the other blocks stay schematics.
+
+Extracted wiring capacitance against the wire loads the schematic held before the layout (`python3
+scripts/ctle1_caps.py build/extracted/ctle1.spice` after `signoff extract signoff/ctle1.toml ctle1`, at
+8beda61; extracted layout; the script prints every net):
+
+| net | extracted, total (fF) | of it to vss (fF) | to other nets (fF) | schematic's estimate (fF) |
+|---|---|---|---|---|
+| out_p / out_n | 3.01 / 3.01 | 1.69 / 1.69 | 1.32 / 1.32 | 10 / 10 |
+| ep / en | 17.67 / 17.57 | 11.41 / 11.35 | 6.26 / 6.22 | 4 / 4 |
+| in_p / in_n | 10.71 / 10.71 | 10.12 / 10.12 | 0.59 / 0.59 | none |
+| et1 / et2 | 3.36 / 3.36 | 1.93 / 1.93 | 1.44 / 1.44 | none |
+| vb | 3.28 | 2.12 | 1.16 | none |
+
+The emitter nodes carry 4.4 times the estimate (the 55 um of bus that the branches need, and the MIM top
+plates' edges as Magic extracts them; docs/failures.md); the least boost it sets stays met (the table below).
+
+![ctle1 layout](plots/ctle1_layout.png)
+
+## The IBIS-AMI package (ami/)
+`make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
+`.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
+file of that corner in the clean-clone `.ci/run` at 8beda61, written by `scripts/ami_params.py`, its header
+naming the run, the corner, the commit and the codes trained there). How a board team uses it:
+- Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
+  beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 33, os 63, trims 31 / 31).
+  For another corner set `corner`, `params_file` and that corner's codes (ami/README.md has the table).
+- The host's impulse is the differential voltage at the pads with the .ibs load: 50 ohm a leg to the
+  termination's common mode (100 ohm differential), C_comp 0.26 pF a leg (the 200 fF pad and the ESD
+  diodes' estimate).
+- Codes as the DACs are: the tap DAC is unipolar (code 0 is no tap, h1 grows with the code); os and the trims
+  are offset-binary (64 and 32 the middle).
+- AMI_Init returns the statistical eye at 1e-12 (the DFE, every aggressor row swept over 64 edge offsets as
+  the model bench does, the file's noise and jitter and the slicers' measured offsets) in its output
+  parameters; GetWave adds the half-rate DFE. From the shipped files, AMI_Init on each corner's own channel
+  gives the model bench's eye of that run (tt 78.4, ss_hot 162.1, ss_cold 206.1, ff_cold 26.0 mV at 128
+  samples a bit; model).
+- Limits: 2 to 1024 samples a bit, an integer number; the bit time is the UI (100 ps); rows x samples x
+  aggressor edges at most 1e6 (about 10 s of one core at most); a parameter file of at most 4 MiB. Any input
+  outside them (a sample interval of 1e-30 s, a non-finite or absurd impulse, /dev/zero as the parameter file,
+  a corner that isn't the file's) returns 0 with a message, and the host's buffer zeroed, within a second
+  (tests/test_ami_package.py runs each in CI).
+
+## The logic (rtl/)
+rx_digital: the 1:2 gearbox to data[63:0] at 156.25 MHz with its framing on the PRBS7 marker (re-checked:
+four misses re-align; CTRL align_hold keeps it), the training sequencer (offset loop, e_pos, CTLE search,
+sign-sign LMS of the tap and the level, each phase with a reachable time-out and a fail status; a start
+in any phase begins a new run), the PRBS7 checker (no lock on all-zero words), and the registers
+(rtl/README.md: the map; a 32-bit counter's low half read first snapshots its high half). Its bench
+(benches/logic.sh: Verilator around the model, 21 cases, and the Icarus reset and unit checks) is the
+logic rows' (the table below). Its timing on the kit's stock OpenROAD flow is in the flow rows below, the
+figures of the flow bench (benches/flow.sh).
+
 ## Levels
 See docs/conventions.md: CML level A everywhere (highs at vcc, 0.3 V a side), vb = Vbe(100 uA) + 0.25 V,
 vcm = 0.86 vcc.
 
 ## Sign-off run
 
-Generated by scripts/datasheet.py from the run `clean-clone .ci/run (signoff run -j 8 signoff/ilinkctlerx.toml)` at commit 910272e (schematic netlists, ngspice; no block is drawn yet; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+Generated by scripts/datasheet.py from the run `clean-clone .ci/run (signoff run -j 8 signoff/ilinkctlerx.toml)` at commit 0ac77a2 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
 
 ### channel
 
@@ -90,67 +167,80 @@ Generated by scripts/datasheet.py from the run `clean-clone .ci/run (signoff run
 | ctle1_out_cm_below_vcc_mv | 257.8 | 293.3 | 263.4 | 249.1 |
 | ctle2_out_cm_below_vcc_mv | 254.5 | 289 | 262.6 | 243.3 |
 | ugbuf_out_cm_below_vcc_mv | 253.2 | 286.2 | 261.6 | 243.3 |
-| boost_min_db | 1.04 | 1.33 | 1.065 | 1.138 |
-| boost_max_db | 18.52 | 19.64 | 19.12 | 17.33 |
-| vce_min_v | 0.5808 | 0.6663 | 0.5607 | 0.573 |
+| boost_min_db | 1.12 | 1.476 | 1.188 | 1.192 |
+| boost_max_db | 18.73 | 19.81 | 19.29 | 17.58 |
+| vce_min_v | 0.5807 | 0.6662 | 0.5607 | 0.573 |
 | vce_max_v | 1.332 | 1.362 | 1.25 | 1.395 |
+
+### flow
+
+| figure | tt |
+|---|---|
+| setup_slack_slow_ns | -0.1948 |
+| hold_slack_slow_ns | 0.1154 |
+| setup_slack_fast_ns | 1.216 |
+| hold_slack_fast_ns | 0.0289 |
+| setup_slack_ns | -0.1948 |
+| hold_slack_ns | 0.0289 |
+
+Not run at: ss_cold, ss_hot, ff_cold.
 
 ### frontend
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sdd11_max_db | -13.92 | -13.44 | -13.1 | -14.24 |
+| sdd11_max_db | -13.58 | -13.11 | -12.79 | -13.92 |
 
 ### lane
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model_train_us | 7.693 | 7.45 | 8.288 | 6.458 |
-| model_margin_1e12_ui | 0.5391 | 0.5938 | 0.6094 | 0.3672 |
-| model_agg_edge_offset_ps | 81.25 | 1.562 | 96.88 | 51.56 |
-| model_sample_phase_ps | 339.8 | 344.1 | 345.7 | 344.5 |
-| code_c1rs | 0 | 1 | 2 | 0 |
+| model_train_us | 6.342 | 6.579 | 6.394 | 7.61 |
+| model_margin_1e12_ui | 0.4922 | 0.5859 | 0.5312 | 0.4766 |
+| model_agg_edge_offset_ps | 50 | 85.94 | 89.06 | 53.12 |
+| model_sample_phase_ps | 346.1 | 342.2 | 348.1 | 339.1 |
+| code_c1rs | 0 | 0 | 0 | 2 |
 | code_c1cs | 7 | 7 | 7 | 7 |
-| code_c2rs | 2 | 0 | 3 | 0 |
+| code_c2rs | 0 | 0 | 0 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 62 | 63 | 63 |
-| code_tap | 24 | 7 | 0 | 53 |
-| code_trime | 31 | 32 | 32 | 30 |
-| code_trimo | 31 | 32 | 32 | 31 |
-| code_trimx | 33 | 33 | 33 | 31 |
-| code_lvl | 55 | 59 | 49 | 63 |
-| sample_phase_ps | 339.8 | 344.1 | 345.7 | 344.5 |
-| ck5i_delay_ps | 19.44 | 23.74 | 25.3 | 24.13 |
-| errors | 0 | 0 | not printed | 0 |
-| bits | 576 | 576 | not printed | 640 |
-| latency_bits | 64.1 | 66.5 | not printed | 62.3 |
-| eye_height_even_mv | 226.1 | 308.6 | not printed | 183.9 |
-| eye_height_odd_mv | 230.5 | 298 | not printed | 191.9 |
-| eye_width_even_ui | 0.782 | 0.777 | not printed | 0.774 |
-| eye_width_odd_ui | 0.769 | 0.788 | not printed | 0.756 |
-| energy_pj_per_bit | 17.47 | 16.06 | not printed | 19.84 |
-| ivcc_ma | 68.2 | 66.43 | not printed | 73.24 |
-| ivddl_ma | 3.51 | 2.51 | not printed | 4.89 |
-| e_agree_pct | 100 | 96 | not printed | 100 |
-| e_errors | 0 | 1 | not printed | 0 |
-| e_checked | 50 | 52 | not printed | 65 |
-| e_align_ui | 0.4 | 0.46 | not printed | 0.43 |
-| lane_phase_ps | 39.99 | 45.88 | not printed | 42.74 |
-| lane_phase_error_ps | 0.15 | 1.74 | not printed | -1.79 |
-| ck_path_ps | 10.1 | 11.66 | not printed | 8.19 |
-| ami_eye_error_pct | 3.05 | 5.68 | not printed | 10.34 |
-| ami_eye_height_even_mv | 233 | 320 | not printed | 202.9 |
-| ami_eye_height_odd_mv | 235 | 314.9 | not printed | 209.4 |
-| ami_offset_even_ps | 3 | -1.3 | not printed | -0.6 |
-| bits_simulated | 780 | 780 | not printed | 780 |
-| cpu_s_per_bit | 3.422 | 4.072 | not printed | 4.211 |
+| code_os | 63 | 62 | 62 | 63 |
+| code_tap | 33 | 11 | 18 | 41 |
+| code_trime | 31 | 31 | 33 | 31 |
+| code_trimo | 31 | 32 | 34 | 31 |
+| code_trimx | 32 | 35 | 34 | 32 |
+| code_lvl | 57 | 59 | 51 | 61 |
+| sample_phase_ps | 346.1 | 342.2 | 348.1 | 339.1 |
+| ck5i_delay_ps | 25.99 | 20.49 | 24.85 | 20.86 |
+| errors | 0 | 0 | 0 | 0 |
+| bits | 576 | 576 | 576 | 640 |
+| latency_bits | 64.1 | 66.5 | 66.6 | 62.2 |
+| eye_height_even_mv | 188.5 | 291.8 | 213.5 | 189.8 |
+| eye_height_odd_mv | 192.2 | 290.1 | 215.6 | 195.8 |
+| eye_width_even_ui | 0.807 | 0.791 | 0.779 | 0.807 |
+| eye_width_odd_ui | 0.793 | 0.786 | 0.765 | 0.79 |
+| energy_pj_per_bit | 17.51 | 16.08 | 15.37 | 19.78 |
+| ivcc_ma | 68.27 | 66.46 | 63.33 | 73.12 |
+| ivddl_ma | 3.68 | 2.58 | 2.93 | 4.63 |
+| e_agree_pct | 100 | 96 | 95.7 | 100 |
+| e_errors | 0 | 1 | 2 | 0 |
+| e_checked | 56 | 53 | 48 | 66 |
+| e_align_ui | 0.47 | 0.42 | 0.48 | 0.39 |
+| lane_phase_ps | 46.54 | 42.63 | 48.52 | 39.48 |
+| lane_phase_error_ps | 0.45 | 0.44 | 0.47 | 0.42 |
+| ck_path_ps | 10.1 | 11.66 | 13.19 | 8.19 |
+| ami_eye_error_pct | 6.53 | 5.74 | not printed | 7.6 |
+| ami_eye_height_even_mv | 200.8 | 304.4 | not printed | 204.2 |
+| ami_eye_height_odd_mv | 203.7 | 306.7 | not printed | 208.8 |
+| ami_offset_even_ps | -2 | 1.9 | not printed | -1.2 |
+| bits_simulated | 780 | 780 | 780 | 780 |
+| cpu_s_per_bit | 3.406 | 4.037 | 3.988 | 4.225 |
 
 ### logic
 
 | figure | tt |
 |---|---|
 | reset_unknown_outputs | 0 |
-| checks | 53 |
+| checks | 174 |
 | failures | 0 |
 | cal_fail_caught | 2 |
 
@@ -160,24 +250,24 @@ Not run at: ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| train_us | 7.693 | 7.45 | 8.288 | 6.458 |
-| code_c1rs | 0 | 1 | 2 | 0 |
+| train_us | 6.342 | 6.579 | 6.394 | 7.61 |
+| code_c1rs | 0 | 0 | 0 | 2 |
 | code_c1cs | 7 | 7 | 7 | 7 |
-| code_c2rs | 2 | 0 | 3 | 0 |
+| code_c2rs | 0 | 0 | 0 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 62 | 63 | 63 |
-| code_tap | 24 | 7 | 0 | 53 |
-| code_trime | 31 | 32 | 32 | 30 |
-| code_trimo | 31 | 32 | 32 | 31 |
-| code_trimx | 33 | 33 | 33 | 31 |
-| code_lvl | 55 | 59 | 49 | 63 |
-| margin_1e12_ui | 0.5391 | 0.5938 | 0.6094 | 0.3672 |
-| eye_height_1e12_mv | 132.1 | 226.1 | 172.6 | 49.96 |
-| agg_edge_offset_ps | 81.25 | 1.562 | 96.88 | 51.56 |
-| sample_phase_ps | 339.8 | 344.1 | 345.7 | 344.5 |
-| best_phase_ps | 338.3 | 344.5 | 342.2 | 346.9 |
-| eye_height_best_1e12_mv | 132.4 | 226.1 | 178.5 | 50.54 |
-| chain_delay_ps | 3.407 | 2.358 | 3.438 | 3.222 |
+| code_os | 63 | 62 | 62 | 63 |
+| code_tap | 33 | 11 | 18 | 41 |
+| code_trime | 31 | 31 | 33 | 31 |
+| code_trimo | 31 | 32 | 34 | 31 |
+| code_trimx | 32 | 35 | 34 | 32 |
+| code_lvl | 57 | 59 | 51 | 61 |
+| margin_1e12_ui | 0.4922 | 0.5859 | 0.5312 | 0.4766 |
+| eye_height_1e12_mv | 78.42 | 198.2 | 133.2 | 76.46 |
+| agg_edge_offset_ps | 50 | 85.94 | 89.06 | 53.12 |
+| sample_phase_ps | 346.1 | 342.2 | 348.1 | 339.1 |
+| best_phase_ps | 348.4 | 340.6 | 347.7 | 340.6 |
+| eye_height_best_1e12_mv | 78.9 | 199 | 133.3 | 76.87 |
+| chain_delay_ps | 2.369 | 1.729 | 2.349 | 2.714 |
 
 ### offset
 
@@ -185,33 +275,43 @@ Over 30 mismatch samples (tt); 0 printed no figure.
 
 | figure | samples | least | greatest (sample) |
 |---|---|---|---|
-| pretrim_even_mv | 30 | 1.337 | 137.8 (21) |
-| pretrim_err_mv | 30 | 3.887 | 166.9 (19) |
-| pretrim_even_signed_mv | 30 | -137.8 | 99.88 (1) |
-| pretrim_err_signed_mv | 30 | -105.7 | 166.9 (19) |
-| preamp_pretrim_even_mv | 30 | 0.1689 | 126.3 (12) |
-| preamp_pretrim_err_mv | 30 | 3.176 | 140.4 (12) |
-| pretrim_odd_mv | 30 | 1.646 | 128.7 (1) |
-| pretrim_odd_signed_mv | 30 | -119.5 | 128.7 (1) |
-| preamp_pretrim_odd_mv | 30 | 0.4026 | 139.7 (15) |
-| code_os_even | 30 | 27 | 117 (21) |
-| code_os | 30 | 22 | 103 (21) |
-| code_trime | 30 | 5 | 50 (21) |
-| code_trimo | 30 | 13 | 57 (13) |
-| code_trimx | 30 | 7 | 54 (28) |
-| loopa_loop_min_margin_mv | 30 | 0.1087 | 1 (29) |
-| loopb_loop_min_margin_mv | 30 | 0.00254 | 0.9676 (3) |
-| loopc_loop_min_margin_mv | 30 | 0.03526 | 1 (21) |
-| trimmed_even_mv | 30 | 0.07572 | 2.48 (29) |
-| trimmed_err_mv | 30 | 0.4495 | 3.86 (29) |
-| trimmed_even_signed_mv | 30 | -2.069 | 2.48 (29) |
-| trimmed_err_signed_mv | 30 | -3.86 | 3.398 (3) |
-| preamp_trimmed_even_mv | 30 | 2.005 | 41.26 (22) |
-| preamp_trimmed_err_mv | 30 | 1.97 | 39.14 (3) |
-| trimmed_odd_mv | 30 | 0.08736 | 2.491 (13) |
-| trimmed_odd_signed_mv | 30 | -2.394 | 2.491 (13) |
-| preamp_trimmed_odd_mv | 30 | 1.622 | 41.81 (13) |
-| pretrim_mv | 30 | 19.31 | 166.9 (19) |
-| trimmed_mv | 30 | 1.042 | 3.86 (29) |
-| offset_retries | 30 | 0 | 1 (29) |
+| pretrim_even_mv | 30 | 1.126 | 161 (11) |
+| pretrim_err_mv | 30 | 0.9887 | 156.7 (11) |
+| pretrim_even_signed_mv | 30 | -161 | 104.8 (20) |
+| pretrim_err_signed_mv | 30 | -156.7 | 94.16 (4) |
+| preamp_pretrim_even_mv | 30 | 4.184 | 163.9 (11) |
+| preamp_pretrim_err_mv | 30 | 0.652 | 160.6 (11) |
+| pretrim_odd_mv | 30 | 0.8475 | 114.5 (2) |
+| pretrim_odd_signed_mv | 30 | -114.5 | 97.35 (28) |
+| preamp_pretrim_odd_mv | 30 | 2.096 | 105.6 (11) |
+| code_os_even | 30 | 24 | 123 (11) |
+| code_os | 30 | 37 | 114 (11) |
+| code_trime | 30 | 11 | 57 (25) |
+| code_trimo | 30 | 7 | 50 (20) |
+| code_trimx | 30 | 8 | 54 (19) |
+| loopa_loop_min_margin_mv | 30 | 0.09163 | 1 (30) |
+| loopb_loop_min_margin_mv | 30 | 0.00152 | 1 (11) |
+| loopc_loop_min_margin_mv | 30 | 0.02698 | 0.9744 (7) |
+| trimmed_even_mv | 30 | 0.2991 | 3.149 (5) |
+| trimmed_err_mv | 30 | 0.6026 | 4.31 (17) |
+| trimmed_even_signed_mv | 30 | -3.149 | 2.38 (9) |
+| trimmed_err_signed_mv | 30 | -3.597 | 4.31 (17) |
+| preamp_trimmed_even_mv | 30 | 0.00371 | 41.92 (25) |
+| preamp_trimmed_err_mv | 30 | 0.5916 | 71.6 (17) |
+| trimmed_odd_mv | 30 | 0.142 | 2.241 (25) |
+| trimmed_odd_signed_mv | 30 | -2.241 | 2.191 (2) |
+| preamp_trimmed_odd_mv | 30 | 0.554 | 28.69 (21) |
+| pretrim_mv | 30 | 26.49 | 161 (11) |
+| trimmed_mv | 30 | 1.064 | 4.31 (17) |
+| offset_retries | 30 | 0 | 1 (17) |
+
+## Drawn ctle1 (signoff/ctle1.toml)
+
+Generated by scripts/datasheet.py from the run `clean-clone .ci/run (signoff run -j 8 signoff/ctle1.toml)` at commit 0ac77a2 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+
+### frontend
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sdd11_max_db | -13.58 | -13.11 | -12.79 | -13.92 |
 
