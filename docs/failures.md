@@ -2668,3 +2668,8 @@ params.txt of the clean-clone run of b100dcb, model).
 - Not fixed in the session's time: ami_agreement stays pending with this reason (tt 6.53, ss_cold 5.74,
   ff_cold 7.60 %). Next: print the AMI's odd decisions against the PRBS at tap 18 and see whether the model's
   feedback or amicmp's parity split is wrong.
+- Seen further (the same saved segment, the AMI's GetWave output read at its own instants, a script outside
+  the project): AMI_Init there gives a 143.5 mV eye at 1e-12 and its sampling phase 350 ps; the even
+  samples follow the PRBS at lag 4 (0.976: 3 wrong, at 22.95, 25.95 and 28.95 ns, 3 ns apart), the odd ones
+  best at lag 3 (0.776), their wrong samples 130 to 200 mV from the threshold, spread from 20 to 45 ns. So
+  the odd summer's samples are large and wrong rather than small: not the threshold, not the tap's 15 mV.
