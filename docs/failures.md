@@ -2673,3 +2673,6 @@ params.txt of the clean-clone run of b100dcb, model).
   samples follow the PRBS at lag 4 (0.976: 3 wrong, at 22.95, 25.95 and 28.95 ns, 3 ns apart), the odd ones
   best at lag 3 (0.776), their wrong samples 130 to 200 mV from the threshold, spread from 20 to 45 ns. So
   the odd summer's samples are large and wrong rather than small: not the threshold, not the tap's 15 mV.
+  The odd samples' agreement by lag: 0.776 at lag 3, 0.712 at lag 4, 0.46 to 0.54 at the others: they
+  follow neither bit alone. Next: the model's odd path in GetWave at these codes (its feedback's timing,
+  dfe_loop_s under slicer_ckq_s at this corner), against the lane's odd summer on the same bits.
