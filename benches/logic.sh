@@ -59,12 +59,17 @@ if [ "$ncases" -ne ${#cases[@]} ]; then
   exit 1
 fi
 
+# An Icarus bench of tb/ built into the work folder, or the bench stops: vvp_build NAME WHAT
+vvp_build() {
+  if ! make -C tb OBJ="$W/obj" "$W/obj/$1.vvp" > "$W/${1#tb_}_build.log" 2>&1; then
+    echo "logic: Icarus build of $2 failed:"
+    tail -n 30 "$W/${1#tb_}_build.log"
+    exit 1
+  fi
+}
+
 # ---- reset test (Icarus; rx_digital alone, no model)
-if ! make -C tb OBJ="$W/obj" "$W/obj/tb_reset.vvp" > "$W/reset_build.log" 2>&1; then
-  echo "logic: Icarus build of the reset test failed:"
-  tail -n 30 "$W/reset_build.log"
-  exit 1
-fi
+vvp_build tb_reset "the reset test"
 vvp -n "$W/obj/tb_reset.vvp" > "$W/reset.log" 2>&1
 rc=$?
 grep -E '^(reset_|unknown output)' "$W/reset.log"
@@ -76,11 +81,7 @@ if [ $rc -ne 0 ] || ! [[ "$unknown" =~ ^[0-9]+$ ]]; then
 fi
 
 # ---- unit checks (Icarus; the blocks alone)
-if ! make -C tb OBJ="$W/obj" "$W/obj/tb_units.vvp" > "$W/units_build.log" 2>&1; then
-  echo "logic: Icarus build of the unit checks failed:"
-  tail -n 30 "$W/units_build.log"
-  exit 1
-fi
+vvp_build tb_units "the unit checks"
 vvp -n "$W/obj/tb_units.vvp" > "$W/units.log" 2>&1
 rc=$?
 grep -E '^  (pass|FAIL):|^units:' "$W/units.log"
