@@ -31,6 +31,7 @@
 //     w(t) = y_main(t) + sum_k (os_v[os] + off_buf_v) - h1 g_other(t) + sum_k off_path - trim_path_v[trim_path],
 //   so a host's eye about 0 V at the clock times is the slicer's. clock_times: t_j - UI/2, ended by -1.
 //   No noise or jitter is added (the host adds its own; the model's assumption is in AMI_Init's output).
+//   AMI_parameters_out of GetWave is the root alone, (ilinkctlerx_rx): the figures are Init's.
 // Every failure returns 0 with a message in msg (AMI_Init) or AMI_parameters_out (both), quickly: the inputs are
 // bounded (ami/README.md, "Limits") before any work; the host's buffer (the impulse matrix, the waveform) is
 // zeroed and the reason printed on stderr, so a host that ignores the return code sees no signal. Nothing throws
@@ -73,7 +74,7 @@ struct Model {
     long next_j = 0;           // next sampling instant index
     struct Fb { double ts, target, g0; };
     std::vector<Fb> fb[2];
-    std::string msg, out;
+    std::string msg, out, gw_out;   // out: AMI_Init's output parameters; gw_out: GetWave's
 };
 
 thread_local std::string g_msg;   // messages of a call that has no model memory
@@ -477,8 +478,11 @@ long getwave_impl(double* wave, long n, double* clock_times, char** params_out, 
         wave[i] = y + M.shift - M.h1 * fb_value(M, 1 - path, t) - M.thr[path];
     }
     if (clock_times) clock_times[nclk] = -1.0;
-    M.out = "(" + std::string(kRoot) + " (h1_mv " + std::to_string(M.h1 * 1e3) + "))";
-    if (params_out) *params_out = const_cast<char*>(M.out.c_str());
+    // GetWave's output parameters: the root alone. PyBERT 11.2's GetWave mode reads every entry a GetWave returns as
+    // one of its own adaptive figures and stops on any other (h1_mv did); the model's figures, h1_mv among them, stay
+    // in AMI_Init's output, where both hosts show them. A string of its own, so that Init's stays valid.
+    M.gw_out = "(" + std::string(kRoot) + ")";
+    if (params_out) *params_out = const_cast<char*>(M.gw_out.c_str());
     return 1;
 }
 

@@ -2,7 +2,8 @@
 // Lines `key = value`; a value is one number, a word, or numbers separated by spaces; `#` starts a comment.
 // A missing key (slicer_noise_v_rms, trimo_v and trimx_v alone may be absent, and the four chain delays together), an unknown key, a repeated key, a list of the wrong
 // length, a non-number or a value out of its physical range is an error whose message names the key.
-// read_params refuses a file over 4 MiB, a line over 1 MiB, an empty or unreadable file and one holding a NUL byte.
+// read_params refuses what is not a regular file (a FIFO, a device, a directory), a file over 4 MiB, a line over 1 MiB,
+// an empty or unreadable file and one holding a NUL byte.
 #include "params.h"
 
 #include <cerrno>
@@ -12,6 +13,8 @@
 #include <map>
 #include <set>
 #include <sstream>
+
+#include <sys/stat.h>
 
 namespace rx {
 
@@ -208,17 +211,43 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         return fail("e_pos", "must be an even bit 0 .. 30 (e_k is bit 8k + e_pos of the stream from the word's q0)");
     if (p.pulse_dt_s > p.ui_s / 4) return fail("pulse_dt_s", "coarser than UI/4: the pulse response is under-sampled");
     if (std::fabs(p.agg_edge_offset_s) > p.ui_s) return fail("agg_edge_offset_s", "more than one UI: give whole bits in agg_bit_phase");
+    // Physical ranges of the slicer, the loop, the noise and the jitter (each bound a value no working slice of this
+    // kind reaches, so a unit slip such as ns typed for ps is refused here, before the statistical eye's work, which
+    // grows with the jitter's span in the eye's phase steps, is spent on it):
+    // - the jitter: at most UI/20 rms (5 ps at 10 GBd); at 1e-12 the eye needs about +-7 sigma, so UI/20 alone
+    //   closes 0.7 UI of it; the model's typed-in 0.3 ps is 0.003 UI;
+    // - the input-referred noise of the chain and of a slicer: at most 50 mV rms each; at +-7 sigma that is 0.7 V,
+    //   over the summer's whole +-0.35 V range (the characterisation gives about 1 to 2 mV);
+    // - a slicer's clock-to-q and the DFE loop's settling: at most one UI (the half-rate loop must close within one
+    //   UI to cancel h1); the regeneration time constant: at most UI/2 (one decade of regeneration in about a UI).
+    if (p.jitter_rms_s > p.ui_s / 20) return fail("jitter_rms_s", "more than UI/20 rms: not a slice's jitter (a unit slip?)");
+    if (p.noise_in_v_rms > 0.05) return fail("noise_in_v_rms", "more than 50 mV rms: not the chain's noise (a unit slip?)");
+    if (p.have_slicer_noise && p.slicer_noise_v_rms > 0.05)
+        return fail("slicer_noise_v_rms", "more than 50 mV rms: not a slicer's noise (a unit slip?)");
+    if (p.slicer_ckq_s > p.ui_s) return fail("slicer_ckq_s", "more than one UI: not a slicer's clock-to-q");
+    if (p.dfe_loop_s > p.ui_s) return fail("dfe_loop_s", "more than one UI: the half-rate loop would not close");
+    if (p.slicer_tau_s > p.ui_s / 2) return fail("slicer_tau_s", "more than UI/2: not a latch's regeneration time constant");
     return true;
 }
 
 bool read_params(const std::string& path, Params& p, std::string& err) {
+    // A regular file only: opening a FIFO blocks until a writer comes, and a device is no parameter file.
+    struct stat st;
+    if (stat(path.c_str(), &st) != 0) {
+        err = path + ": cannot open the parameter file";
+        return false;
+    }
+    if (!S_ISREG(st.st_mode)) {
+        err = path + ": not a regular file (a FIFO, a device or a directory): not a parameter file";
+        return false;
+    }
     std::ifstream f(path, std::ios::binary);
     if (!f) {
         err = path + ": cannot open the parameter file";
         return false;
     }
-    // Read at most kMaxFile + 1 bytes (a characterisation's file is about 60 kB): a device (/dev/zero) or a huge
-    // file is refused rather than read without end; an empty, unreadable (a directory) or binary file too.
+    // Read at most kMaxFile + 1 bytes (a characterisation's file is about 60 kB): a huge file is refused rather than
+    // read whole; an empty, unreadable or binary file too.
     const size_t kMaxFile = size_t(4) << 20;
     std::string text(kMaxFile + 1, '\0');
     f.read(&text[0], static_cast<std::streamsize>(text.size()));

@@ -11,6 +11,7 @@ import logging
 import os
 import re
 import subprocess
+import time
 
 import numpy as np
 import pytest
@@ -290,6 +291,63 @@ def test_garbled_parameter_file_returns_an_error(tmp_path):
     assert rc == 0 and "sum_k" in msg
 
 
+# Values out of each key's physical range (model/params.cpp says why each bound): refused with the key named, before
+# any statistical eye is worked out, so in milliseconds. Timed with perf_counter around the call; the bound of one
+# second is the refusal's, and a call that took longer fails the test.
+@pytest.mark.parametrize("key, value", [
+    ("jitter_rms_s", "1e-9"),          # ns typed for ps: ran for minutes before
+    ("jitter_rms_s", "1e-6"),          # asked for about 150 GB before
+    ("noise_in_v_rms", "1"),
+    ("slicer_noise_v_rms", "1"),
+    ("slicer_tau_s", "1"),
+    ("dfe_loop_s", "1"),
+    ("slicer_ckq_s", "1e-9"),
+])
+def test_parameter_out_of_range_is_refused_quickly(tmp_path, key, value):
+    text = open(STANDIN).read()
+    if re.search(r"^%s = " % key, text, flags=re.M):
+        text = re.sub(r"^%s = .*$" % key, "%s = %s" % (key, value), text, flags=re.M)
+    else:                                  # an optional key the stand-in leaves out (slicer_noise_v_rms)
+        text += "%s = %s\n" % (key, value)
+    bad = tmp_path / "bad.params"
+    bad.write_text(text)
+    t0 = time.perf_counter()
+    rc, msg, handle = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD.replace(STANDIN, str(bad)))
+    dt = time.perf_counter() - t0
+    assert rc == 0 and key in msg, msg
+    assert not handle.value
+    assert dt < 1.0, "refused after %.2f s" % dt
+
+
+def test_values_at_the_parameter_files_own_levels_are_accepted():
+    """The stand-in's own values pass the same checks (the bounds are not set below a working slice's)."""
+    rc, msg, handle = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD)
+    assert rc == 1, msg
+    assert lib().AMI_Close(handle) == 1
+
+
+def test_fifo_as_parameter_file_is_refused(tmp_path):
+    """A FIFO as params_file: refused at once (opening one to read would wait for a writer forever). The call runs in
+    a child process, so that a library that blocks fails this test by the child's bound instead of hanging it."""
+    fifo = tmp_path / "params.fifo"
+    os.mkfifo(fifo)
+    code = (
+        "import ctypes, sys; sys.path.insert(0, %r); from ilink import amicmp; L = amicmp.load_library(%r); "
+        "out, h, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p(); imp = (ctypes.c_double * 64)(*([1e9] + [0.0] * 63)); "
+        "rc = L.AMI_Init(imp, 64, 0, %r, %r, %r, ctypes.byref(out), ctypes.byref(h), ctypes.byref(msg)); "
+        "print(rc); print((msg.value or b'').decode())"
+    ) % (os.path.join(ROOT, "py"), LIB, TS, UI,
+         ('(ilinkctlerx_rx (params_file "%s")(ctle1_code 36)(ctle2_code 36)(tap_code 24))' % fifo).encode())
+    try:
+        r = subprocess.run(["python3", "-c", code], capture_output=True, text=True, timeout=30)
+    except subprocess.TimeoutExpired:
+        pytest.fail("AMI_Init blocked on a FIFO as its parameter file")
+    assert r.returncode == 0, r.stderr
+    rc, msg = r.stdout.split("\n", 1)
+    assert rc.strip() == "0"
+    assert "not a regular file" in msg
+
+
 def test_good_init_then_bad_getwave_and_close():
     L = lib()
     rc, msg, handle = call_init(L, list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD)
@@ -298,6 +356,7 @@ def test_good_init_then_bad_getwave_and_close():
     w = (ctypes.c_double * 64)(*([0.1] * 64))
     clk = (ctypes.c_double * 16)()
     assert L.AMI_GetWave(w, 64, clk, ctypes.byref(out), handle) == 1
+    assert out.value == b"(ilinkctlerx_rx)"          # the root alone (a host reads any entry as its own figure)
     assert clk[2] == -1.0 or clk[3] == -1.0          # two or three instants in 2 UI, then the end mark
     assert L.AMI_GetWave(None, 64, clk, ctypes.byref(out), handle) == 0
     assert b"no waveform" in out.value

@@ -429,15 +429,16 @@ def test_stateye_counts_the_slicers_own_noise(tmp_path):
 
 
 def test_time_domain_slicer_noise(tmp_path):
-    """The slicer's own noise in the time-domain model: 0.1 V rms against a 0.1 V bit turns about 16 % of the
-    decisions (Q(1)), each slicer drawing its own; with none the PRBS comes back whole."""
-    r = run(write(tmp_path, flat_params(slicer_noise_v_rms=0.1)), 5, 20)
+    """The slicer's own noise in the time-domain model: 40 mV rms against a 40 mV bit turns about 16 % of the
+    decisions (Q(1)), each slicer drawing its own; with none the PRBS comes back whole. (40 mV: under the parameter
+    file's 50 mV bound on a slicer's noise, model/params.cpp.)"""
+    r = run(write(tmp_path, flat_params(slicer_noise_v_rms=0.04, tx_amp_v=0.04)), 5, 20)
     assert r.returncode == 0, r.stderr
     q, e, boff = words(r.stdout)
     got = words_to_bits(q, 32)
     frac = np.count_nonzero(got != expected_bits(boff, got.size)) / got.size
     assert 0.10 < frac < 0.22
-    r = run(write(tmp_path, flat_params(slicer_noise_v_rms=0.0), "z.params"), 5, 20)
+    r = run(write(tmp_path, flat_params(slicer_noise_v_rms=0.0, tx_amp_v=0.04), "z.params"), 5, 20)
     q, e, boff = words(r.stdout)
     got = words_to_bits(q, 32)
     assert np.array_equal(got, expected_bits(boff, got.size))

@@ -96,7 +96,10 @@ eye's sampling phase modulo UI, `sample_phase_ps`) the even (j even) or odd summ
 the other summer with the model's timing (slicer_ckq_s, dfe_loop_s). The returned waveform is the input of the slicer
 of the nearest instant less its threshold, `y_main + sum_k (os_v + off_buf_v) - h1 g_other + sum_k off_path -
 trim_path_v[trim_path]`, so that a host's eye about 0 V at the clock times is the slicer's. clock_times holds
-`t_j - UI/2`, ended by -1. No noise or jitter is added (the host adds its own).
+`t_j - UI/2`, ended by -1. No noise or jitter is added (the host adds its own). Its AMI_parameters_out is the root
+alone, `(ilinkctlerx_rx)`: PyBERT 11.2's GetWave mode reads every entry a GetWave returns as an adaptive figure of
+its own and stops on any other (it stopped on the `h1_mv` this library returned before), so the model's figures,
+`h1_mv` among them, are AMI_Init's output only. (PyBERT itself is not run here: not in the project's requirements.)
 
 ## Limits
 Refused before any work is done (each refusal takes well under a second):
@@ -110,7 +113,10 @@ Refused before any work is done (each refusal takes well under a second):
   edges, 4.6 s for 124000 samples with one at agg_edges 1, 8.7 s for 499000 samples with none). At 32 samples a bit that is 24 ns of impulse with one
   aggressor at agg_edges 64, 390 ns at agg_edges 1, 1.56 us with no aggressor; a longer impulse is refused with the
   figure and the bound (shorten the impulse or lower agg_edges);
-- the parameter file: at most 4 MiB, each line at most 1 MiB, text (no NUL byte), not empty (model/params.cpp);
+- the parameter file: a regular file (a FIFO, a device such as /dev/zero or a directory is refused without being
+  opened), at most 4 MiB, each line at most 1 MiB, text (no NUL byte), not empty, each value in its physical range
+  (model/README.md, "The parameter file": jitter at most UI/20, noise at most 50 mV, the slicer's and the loop's
+  times at most one UI) (model/params.cpp);
 - GetWave: at most 1e8 samples a call, each finite and within 1 kV.
 
 ## Errors
@@ -130,7 +136,11 @@ installed:
   given it as the victim) and the eye with it is lower than without; AMI_Init's eye agrees with `rx_stateye --edges
   1` within 5 %; AMI_GetWave on 1016 bits of PRBS7 (with the PRBS9 aggressor) through the stand-in parameter file's
   channel decides 800 bits with no error, in one call and in calls of 127 bits; dfe_mode off changes the wave; 15
-  bad AMI_Init calls and the bad AMI_GetWave and AMI_Close calls; GetWave's slicer input within 1.5 mV of the DPI
+  bad AMI_Init calls and the bad AMI_GetWave and AMI_Close calls; seven values out of their range in the parameter
+  file (jitter of 1 ns and 1 us rms, noise of 1 V in the chain and in a slicer, a slicer time constant and a loop of
+  1 s, a clock-to-q of 1 ns), each refused naming its key in under a second, and the stand-in's own values accepted;
+  a FIFO as the parameter file refused at once (the call in a child process, so that a blocking library fails the
+  test rather than hanging it); GetWave's slicer input within 1.5 mV of the DPI
   model's with the same decisions.
 - test_ami_package.py: AMI_Init from the .ami's own defaults (the parameter string pyibis-ami builds) returns 1 with
   an open eye on a lossy two-pole channel written by the test (and its aggressor), the tt file found beside the
@@ -142,7 +152,7 @@ installed:
   file in the working directory is taken first; the odd slicer's trimo_v and each slicer's offset move its own
   path's slicer input by the expected volts and not the other's; 25 bad inputs (sample intervals of 1e-30 s, 0,
   negative, NaN, inf, 2 UI, 1 UI, a non-integer; a bit time not the UI, in ps; 1e308, -1e308, NaN and inf in the
-  impulse; /dev/zero, missing, empty, a directory, binary, over 4 MiB, a 1.5 MiB line, garbled; 2^18 samples with
+  impulse; /dev/zero and a directory (not a regular file), missing, empty, binary, over 4 MiB, a 1.5 MiB line, garbled; 2^18 samples with
   one aggressor at 64 and at 1 edge, 2^15 samples with 64 aggressors) each return 0 in under a second with the
   message, the error in AMI_parameters_out and the matrix zeroed; a good call after a failed one is unchanged; bad
   GetWave samples are refused with the wave zeroed and the state kept.

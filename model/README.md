@@ -42,7 +42,11 @@ Units SI. A stage code is `rs + 8*cs`. The reader refuses, with a message naming
 key: an unknown key, a missing key (but `slicer_noise_v_rms`, `trimo_v`, `trimx_v` and the four chain delays together), a key given twice, a list of the wrong length (64 or 128 where fixed; the
 two pulse lists at least 2 long and equally long), a non-number, a value out of its range (gains, corner
 frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 0; `e_pos` even, 0 to 30;
-`pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI).
+`pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI; `jitter_rms_s` at most UI/20; `noise_in_v_rms`
+and `slicer_noise_v_rms` at most 50 mV; `slicer_ckq_s` and `dfe_loop_s` at most one UI; `slicer_tau_s` at most
+UI/2: bounds no working slice reaches, so that a unit slip such as ns typed for ps is refused before the statistical
+eye's work is spent on it; model/params.cpp gives each bound's reason). `read_params` takes a regular file only (a
+FIFO, a device or a directory is refused without being opened).
 
 | key | what the model does with it |
 |---|---|
