@@ -29,7 +29,7 @@
 //   summer is sliced; its feedback from the other path settles as in the model (slicer_ckq_s, dfe_loop_s).
 //   The returned waveform is the input of the slicer of the nearest instant, its threshold removed:
 //     w(t) = y_main(t) + sum_k (os_v[os] + off_buf_v) - h1 g_other(t) + sum_k off_path - trim_path_v[trim_path],
-//   so a host's eye about 0 V at the clock times is the slicer's. clock_times: t_j - UI/2, ended by -1.
+//   so a host's eye about 0 V at the clock times is the slicer's. clock_times: t_j - UI/2 (those >= 0), ended by -1.
 //   No noise or jitter is added (the host adds its own; the model's assumption is in AMI_Init's output).
 //   AMI_parameters_out of GetWave is the root alone, (ilinkctlerx_rx): the figures are Init's.
 // Every failure returns 0 with a message in msg (AMI_Init) or AMI_parameters_out (both), quickly: the inputs are
@@ -464,7 +464,9 @@ long getwave_impl(double* wave, long n, double* clock_times, char** params_out, 
                     ckq += p.slicer_tau_s * std::log(p.slicer_sens_v / std::max(std::fabs(v), 1e-12));
                 ckq = std::min(ckq, 2 * M.ui);
                 fb_event(M, path, tj + ckq, v > 0 ? 1.0 : -1.0);
-                if (clock_times && nclk < max_clk) clock_times[nclk++] = tj - M.ui / 2;
+                // a clock time is t_j - UI/2; the first instant's is negative when phi < UI/2, and a host reads a
+                // negative entry as the end mark's kin: it is left out (that instant is still sliced)
+                if (clock_times && nclk < max_clk && tj - M.ui / 2 >= 0) clock_times[nclk++] = tj - M.ui / 2;
                 ++M.next_j;
             }
             M.y_prev = y;

@@ -348,6 +348,34 @@ def test_fifo_as_parameter_file_is_refused(tmp_path):
     assert "not a regular file" in msg
 
 
+def test_clock_times_never_negative():
+    """With the sampling phase under UI/2 (the impulse delayed by 75 ps puts it at about 30 ps) the first instant's
+    clock time t_0 - UI/2 would be negative: it is left out, and every clock time before the end mark is >= 0 and one
+    UI after the last. Undelayed (phase about 55 ps) the first is kept: the two cases differ by one entry."""
+    L = lib()
+    got = {}
+    for shift in (0, 24):
+        h = np.concatenate((np.zeros(shift), impulse("pulse_victim_v")[:ROW - shift]))
+        rc, msg, handle = call_init(L, list(h), ROW, 0, TS, UI, GOOD)
+        assert rc == 1, msg
+        out = ctypes.c_char_p()
+        n = SPB * 8
+        w = (ctypes.c_double * n)(*([0.1] * n))
+        clk = (ctypes.c_double * 16)()
+        assert L.AMI_GetWave(w, n, clk, ctypes.byref(out), handle) == 1
+        c = list(clk)
+        c = np.array(c[:c.index(-1.0)])
+        assert c.size >= 6 and np.all(c >= 0), c
+        assert np.allclose(np.diff(c), UI, rtol=1e-9)
+        got[shift] = c
+        assert L.AMI_Close(handle) == 1
+    phi = {k: (v[0] + UI / 2) % UI for k, v in got.items()}          # the sampling phase, instants at j UI + phi
+    assert phi[0] > UI / 2 and phi[24] < UI / 2
+    assert got[0][0] == pytest.approx(phi[0] - UI / 2, abs=1e-15)       # t_0 kept
+    assert got[24][0] == pytest.approx(phi[24] + UI / 2, abs=1e-15)     # t_0 left out: the first is t_1's
+    assert got[0].size == got[24].size + 1
+
+
 def test_good_init_then_bad_getwave_and_close():
     L = lib()
     rc, msg, handle = call_init(L, list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD)

@@ -96,7 +96,8 @@ eye's sampling phase modulo UI, `sample_phase_ps`) the even (j even) or odd summ
 the other summer with the model's timing (slicer_ckq_s, dfe_loop_s). The returned waveform is the input of the slicer
 of the nearest instant less its threshold, `y_main + sum_k (os_v + off_buf_v) - h1 g_other + sum_k off_path -
 trim_path_v[trim_path]`, so that a host's eye about 0 V at the clock times is the slicer's. clock_times holds
-`t_j - UI/2`, ended by -1. No noise or jitter is added (the host adds its own). Its AMI_parameters_out is the root
+`t_j - UI/2`, ended by -1; the first instant's is left out when it would be negative (phi under UI/2), since a host
+reads a negative entry as an end mark (that instant is still sliced). No noise or jitter is added (the host adds its own). Its AMI_parameters_out is the root
 alone, `(ilinkctlerx_rx)`: PyBERT 11.2's GetWave mode reads every entry a GetWave returns as an adaptive figure of
 its own and stops on any other (it stopped on the `h1_mv` this library returned before), so the model's figures,
 `h1_mv` among them, are AMI_Init's output only. (PyBERT itself is not run here: not in the project's requirements.)
@@ -140,7 +141,8 @@ installed:
   file (jitter of 1 ns and 1 us rms, noise of 1 V in the chain and in a slicer, a slicer time constant and a loop of
   1 s, a clock-to-q of 1 ns), each refused naming its key in under a second, and the stand-in's own values accepted;
   a FIFO as the parameter file refused at once (the call in a child process, so that a blocking library fails the
-  test rather than hanging it); GetWave's slicer input within 1.5 mV of the DPI
+  test rather than hanging it); GetWave's output parameters the root alone; no negative clock time with the sampling
+  phase under UI/2 (the impulse delayed by 75 ps; one entry fewer than undelayed); GetWave's slicer input within 1.5 mV of the DPI
   model's with the same decisions.
 - test_ami_package.py: AMI_Init from the .ami's own defaults (the parameter string pyibis-ami builds) returns 1 with
   an open eye on a lossy two-pole channel written by the test (and its aggressor), the tt file found beside the
