@@ -20,7 +20,8 @@
 //   out with the one-tap DFE, every aggressor row's edge offset swept over one UI (agg_edges steps, the worst
 //   kept), each slicer's threshold (its own trim transfer, trim_v or trimo_v, and its measured offset, off_even_v
 //   or off_odd_v), and the noise and jitter of the parameter file: AMI_parameters_out gives eye_height_1e12_mv
-//   (at the sampling phase), margin_1e12_ui, sample_phase_ps, cursor_phase_ps, h1_mv, noise_v_rms and
+//   (the least over the alignments, each at its sampling phase, with its alignment; the height at the margin's
+//   alignment beside it), margin_1e12_ui, sample_phase_ps, cursor_phase_ps, h1_mv, noise_v_rms and
 //   jitter_s_rms. The DFE is not folded into the returned impulse (it is a decision feedback, applied in GetWave).
 // AMI_GetWave: the pad waveform through the same chain, then the half-rate DFE: at each sampling instant
 //   t_j = j UI + phi (phi: the statistical eye's sampling phase modulo UI, the centre of the opening common to
@@ -397,7 +398,9 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     M.chain.set(p, M.c, M.dt / M.k);
     M.chain.os_in = 0;
     std::ostringstream o;
-    o << "(" << kRoot << " (eye_height_1e12_mv " << r.height_v * 1e3 << ")(eye_height_pd_mv " << r.height_pd_v * 1e3
+    o << "(" << kRoot << " (eye_height_1e12_mv " << r.height_least_v * 1e3
+      << ")(eye_height_agg_edge_offset_ps " << r.height_least_agg_edge_offset_s * 1e12
+      << ")(eye_height_margin_alignment_1e12_mv " << r.height_v * 1e3 << ")(eye_height_pd_mv " << r.height_pd_v * 1e3
       << ")(margin_1e12_ui " << r.margin_ui << ")(sample_phase_ps " << t_sample * 1e12
       << ")(cursor_phase_ps " << t_peak * 1e12
       << ")(h1_mv " << M.h1 * 1e3 << ")(noise_v_rms " << p.noise_in_v_rms << ")(slicer_noise_v_rms " << p.slicer_noise_v_rms

@@ -4,8 +4,9 @@
 // --c1/--c2: a stage's 6-bit code rs + 8 cs (default 36 = mid-scale rs 4, cs 4); the DACs default to mid-scale.
 // Prints the worst aggressor alignment found (agg_bit_phase, agg_edge_offset_ps), sample_phase_ps (the centre of the
 // opening common to both paths, from a victim bit's start at the transmitter), margin_1e12_ui (the narrower
-// path's open width at the error rate, the slicer's sensitivity counted), eye_height_1e12_mv (the inner
-// height at the summer at the error rate) and the noise and jitter it assumed. --bathtub writes the worst
+// path's open width at the error rate, the slicer's sensitivity counted), eye_height_1e12_mv (the least inner
+// height at the summer at the error rate over the alignments, with its own alignment; the height at the margin's
+// alignment beside it) and the noise and jitter it assumed. --bathtub writes the worst
 // alignment's error rate against the sampling phase, both paths, to FILE (columns: phase from the main cursor in
 // UI, even, odd; a rate under 1e-300 is written as 1e-300).
 #include <algorithm>
@@ -105,7 +106,13 @@ int main(int argc, char** argv) {
                 "pulse's 50 %% point: the channel's delay included); %.2f ps from the main cursor (the pulse's peak, "
                 "where the logic's model samples); the height is the one there\n", (r.t_sample - in.t_cursor) * 1e12);
     std::printf("sample_phase_ps = %.2f\n", r.t_sample * 1e12);
-    std::printf("eye_height_1e12_mv = %.3f\n", r.height_v * 1e3);
+    std::printf("# eye_height_1e12_mv: the least inner height over every aggressor alignment, each at its own sampling "
+                "phase (its alignment beside it); eye_height_margin_alignment_1e12_mv: the height at the alignment of "
+                "the least margin (agg_bit_phase, agg_edge_offset_ps above)\n");
+    std::printf("eye_height_1e12_mv = %.3f\n", r.height_least_v * 1e3);
+    std::printf("eye_height_agg_bit_phase = %d\n", r.height_least_agg_bit_phase);
+    std::printf("eye_height_agg_edge_offset_ps = %.3f\n", r.height_least_agg_edge_offset_s * 1e12);
+    std::printf("eye_height_margin_alignment_1e12_mv = %.3f\n", r.height_v * 1e3);
     std::printf("best_phase_ps = %.2f\n", r.t_best * 1e12);
     std::printf("eye_height_best_1e12_mv = %.3f\n", r.height_best_v * 1e3);
     std::printf("eye_height_pd_mv = %.3f\n", r.height_pd_v * 1e3);

@@ -5,9 +5,11 @@
 #include <cstdio>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "params.h"
 #include "rx_model.h"
+#include "stateye.h"
 
 static int failures = 0;
 #define CHECK(cond, what)                                                     \
@@ -188,6 +190,57 @@ int main() {
                           "\nbuf_delay_s = 0\nsum_delay_s = 0\n";
         CHECK(!rx::parse_params(big, "big", pd, err) && err.find("ctle1_delay_s") != std::string::npos,
               "a stage delay beyond a quarter UI is refused");
+    }
+    // The statistical eye's least height over the aggressor's alignments: stat_eye with 8 edge offsets against
+    // stat_eye at each offset alone (the aggressor's response delayed by the offset's steps, one alignment).
+    {
+        rx::EyeInput in;
+        in.ui = 1e-10;
+        in.dt = in.ui / 64;
+        const long S = 64, n = 30 * S;
+        in.h_v.assign(n, 0.0);
+        std::vector<double> agg(n, 0.0);
+        for (long i = 0; i < n; ++i) {
+            double t = (i - 4.0 * S) / S;                        // UI from the victim's main cursor
+            in.h_v[i] = 0.10 * std::exp(-t * t / 0.18) + 0.02 * std::exp(-(t - 1) * (t - 1) / 0.3);
+            double ta = (i - 4.3 * S) / S;                       // the aggressor: a bipolar crosstalk pulse
+            agg[i] = -0.03 * ta * std::exp(-ta * ta / 0.08);
+        }
+        in.t_cursor = 4.0 * S * in.dt;
+        in.h1 = 0.02;
+        in.noise_rms = 1e-3;
+        in.jitter_rms = 0.5e-12;
+        in.sens = 1e-3;
+        in.n_bitphase = 1;
+        in.n_edge = 8;
+        in.h_agg = {agg};
+        rx::EyeResult all = rx::stat_eye(in);
+        double least = 1e9, most = -1e9, at_margin = -1;
+        int arg = -1;
+        for (int ie = 0; ie < 8; ++ie) {
+            rx::EyeInput one = in;
+            one.n_edge = 1;
+            long so = ie * S / 8;
+            std::vector<double> d(n, 0.0);
+            for (long i = so; i < n; ++i) d[i] = agg[i - so];
+            one.h_agg = {d};
+            rx::EyeResult r = rx::stat_eye(one);
+            if (r.height_v < least) { least = r.height_v; arg = ie; }
+            most = std::max(most, r.height_v);
+            if (std::fabs(ie * in.ui / 8 - all.agg_edge_offset_s) < 1e-18) at_margin = r.height_v;
+        }
+        std::printf("     least %.4f mV (edge %d), most %.4f mV, all: least %.4f mV at %.2f ps, margin's %.4f mV at %.2f ps (alone %.4f)\n",
+                    least * 1e3, arg, most * 1e3, all.height_least_v * 1e3, all.height_least_agg_edge_offset_s * 1e12,
+                    all.height_v * 1e3, all.agg_edge_offset_s * 1e12, at_margin * 1e3);
+        CHECK(most - least > 1e-3, "the test's alignments differ in height by more than 1 mV");
+        // each call's voltage grid is set by its own cursors' span (2R/2048, about 0.2 mV here; the victim's and the
+        // shifted aggressor's sums peak at other phases), so heights agree to about a grid step, not exactly; the
+        // alignments themselves are compared exactly
+        CHECK(std::fabs(all.height_least_v - least) < 0.5e-3, "the least height is the least of the alignments'");
+        CHECK(std::fabs(all.height_least_agg_edge_offset_s - arg * in.ui / 8) < 1e-18,
+              "the least height's alignment is the one that gives it");
+        CHECK(std::fabs(all.height_v - at_margin) < 0.5e-3, "the height beside the margin is its own alignment's");
+        CHECK(all.height_least_v <= all.height_v + 1e-12, "the least height is at most the margin alignment's");
     }
     std::printf("%s: %d failure(s)\n", failures ? "FAIL" : "PASS", failures);
     return failures ? 1 : 0;

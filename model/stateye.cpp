@@ -13,7 +13,9 @@
 // The open width is the longest run of phases with BER <= ber; the inner height at a phase is 2 v, with v the
 // level that the jitter-mixed ones' distribution undershoots with probability ber. The sampling phase is the
 // centre of the longest run of phases open on both paths (a recovered clock's, one for both slicers); the
-// height printed is the one there (the best phase's beside it). The peak-distortion
+// height printed is the one there (the best phase's beside it). The alignment returned is the one of the least
+// margin (then the least height); the least height over all the alignments, each at its own sampling phase, is
+// returned beside it with its own alignment (the two alignments may differ). The peak-distortion
 // height 2 (c0 - sum |c_k| - sum |c'_k|) (no noise or jitter) is given beside it, at its best phase.
 // The aggressor's bit phase is swept as a whole-bit delay; with its bits independent of the victim's it
 // moves no statistical eye (the tie goes to the lowest phase). Its edge offset is swept over one UI.
@@ -134,6 +136,8 @@ EyeResult stat_eye(const EyeInput& in) {
 
     EyeResult worst;
     bool have = false;
+    double least_h = 0, least_edge = 0;
+    int least_bp = 0;
     std::vector<std::vector<double>> F(np, std::vector<double>(NV));
     for (int bp = 0; bp < std::max(1, in.n_bitphase); ++bp) {
         for (int ie = 0; ie < std::max(1, in.n_edge); ++ie) {
@@ -241,13 +245,22 @@ EyeResult stat_eye(const EyeInput& in) {
                 double hp = 2 * (c - isi);
                 if (hp > r.height_pd_v || n == nc - span) r.height_pd_v = hp;
             }
+            // the least height over the alignments, each at its own sampling phase (the first of a tie)
+            if (!have || r.height_v < least_h) {
+                least_h = r.height_v;
+                least_bp = bp;
+                least_edge = r.agg_edge_offset_s;
+            }
             if (!have || r.margin_ui < worst.margin_ui ||
                 (r.margin_ui == worst.margin_ui && r.height_v < worst.height_v)) {
                 worst = r;
-                have = true;
             }
+            have = true;
         }
     }
+    worst.height_least_v = std::max(0.0, least_h);
+    worst.height_least_agg_bit_phase = least_bp;
+    worst.height_least_agg_edge_offset_s = least_edge;
     if (worst.height_v < 0) worst.height_v = 0;
     if (worst.height_pd_v < 0) worst.height_pd_v = 0;
     return worst;

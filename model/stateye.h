@@ -32,13 +32,17 @@ struct EyeResult {
     double height_best_v = 0;    // the inner height at its best phase t_best, V
     double t_best = 0;           // that phase, s from the victim pulse's start
     double height_pd_v = 0;      // peak-distortion height: 2 (c0 - sum |cursors|), no noise or jitter, best phase, V
-    int agg_bit_phase = 0;       // the worst aggressor alignment found
+    int agg_bit_phase = 0;       // the worst aggressor alignment found (the least margin, then the least height)
     double agg_edge_offset_s = 0;
+    double height_least_v = 0;   // the least inner height over every alignment, each at its own sampling phase, V
+    int height_least_agg_bit_phase = 0;         // the alignment of that least height
+    double height_least_agg_edge_offset_s = 0;
     std::vector<double> tub_phase_ui;  // the bathtub's phases: UI from the victim's main cursor
     std::vector<double> tub_ber[2];    // each path's error rate at each of those phases (even, odd)
 };
 
-// Sweeps the aggressor's alignment and returns the worst eye (the least margin, then the least height).
+// Sweeps the aggressor's alignment and returns the worst eye (the least margin, then the least height), with the
+// least height over the alignments and its alignment beside it.
 EyeResult stat_eye(const EyeInput& in);
 
 }  // namespace rx

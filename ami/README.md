@@ -82,11 +82,13 @@ into steps of at most UI/64, the input interpolated linearly between the host's 
 `trimo_v`, and its measured offset `off_even_v` or `off_odd_v`, with `os_v` and `off_buf_v`), every aggressor row's
 edge offset swept over one UI in `agg_edges` steps (the worst kept; its bit phase is not swept: the bits are
 independent, it moves no eye) and the parameter file's noise and jitter;
-AMI_parameters_out: `(ilinkctlerx_rx (eye_height_1e12_mv X)(eye_height_pd_mv X)(margin_1e12_ui X)(sample_phase_ps X)
+AMI_parameters_out: `(ilinkctlerx_rx (eye_height_1e12_mv X)(eye_height_agg_edge_offset_ps X)
+(eye_height_margin_alignment_1e12_mv X)(eye_height_pd_mv X)(margin_1e12_ui X)(sample_phase_ps X)
 (cursor_phase_ps X)(h1_mv X)(noise_v_rms X)(slicer_noise_v_rms X)(jitter_s_rms X)(aggressors N)(agg_edges N)
-(agg_edge_offset_ps X))`: the height at the sampling phase, which is the statistical eye's (the centre of the
-opening common to both paths, as rx_stateye's), beside the main cursor's phase; the edge offsets swept (1 with
-no aggressor row) and the worst one found. msg
+(agg_edge_offset_ps X))`: the least height over the aggressor's edge offsets, each at its own sampling phase, which
+is the statistical eye's (the centre of the opening common to both paths, as rx_stateye's), with the offset that
+gives it, and the height at the least margin's offset beside it (the two offsets may differ); the main cursor's
+phase; the edge offsets swept (1 with no aggressor row) and the one of the least margin (`agg_edge_offset_ps`). msg
 names the parameter file read, its run and commit (its header's first `# run:` and `# commit:`) and the codes.
 The returned impulse holds the linear stages only: the DFE is a decision feedback and acts in GetWave.
 

@@ -140,8 +140,12 @@ of the lane's bits, so the lane's clocks take it modulo UI (benches/lane.py). `e
 height `2 v` at that phase, with `v` the level the ones undershoot with probability 1e-12
 (`eye_height_best_1e12_mv` at the best phase `best_phase_ps` beside it); `eye_height_pd_mv` is the
 peak-distortion height `2 (c0 - sum |c_k| - sum |c'_k|)` (no noise, no jitter) at its best phase. The aggressor's edge
-offset is swept over one UI and its bit phase over 0 and 1; the worst (least margin, then least height) is
-printed. Because the aggressor's bits are independent of the victim's, a whole-bit shift moves no statistical
+offset is swept over one UI and its bit phase over 0 and 1; the alignment of the least margin (then the least
+height) is printed, and its figures; `eye_height_1e12_mv` is the least height over every alignment (each at its own
+sampling phase), printed with its own alignment (`eye_height_agg_edge_offset_ps`, `eye_height_agg_bit_phase`), and
+the height at the least margin's alignment beside it (`eye_height_margin_alignment_1e12_mv`): the least margin and
+the least height need not fall at one alignment (the model's selftest checks the least against each alignment run
+alone). Because the aggressor's bits are independent of the victim's, a whole-bit shift moves no statistical
 eye: both bit phases give the same figures and the tie is printed as 0.
 
 ## Tests
