@@ -4,7 +4,7 @@
 *        ck2 = ck/2 (625 MHz), ck4 = ck/4 (312.5 MHz, the word clock ckw), vddl vss.
 *
 * Topology (kit standard cells only, all on vddl)
-*  - ck enters one sg13g2_inv_1 (the only load on the ck net) and a second sg13g2_inv_1; ckb2 (ck
+*  - ck enters one sg13g2_inv_1 (the only load on the ck net) and a second sg13g2_inv_1; cki (ck
 *    in phase) clocks every flop, so everything here acts on the RISING edge of ck.
 *  - Reset synchroniser: two sg13g2_dfrbpq_1 (sync1, sync2) with RESET_B = rst_n and D = vddl.
 *    rst_n low clears them at once, and sync2's Q (rsync) clears the counter: ASSERTION IS

@@ -3,7 +3,7 @@
 *
 * Ports: d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
 *   d0..d5: code, CMOS 0 / vddl, LSB first. Each port drives one inverter (2 to 4 fF).
-*   it_p, it_n: current sinks from the error slicer's master nodes (its it_p / it_n pins, level
+*   it_p, it_n: current sinks from the error slicer's preamplifier output nodes (its it_p / it_n pins, level
 *   A, vcc - 0.14 to vcc - 0.33 V in the block bench), beside that slicer's trim_dac.
 *   vb: the bias block's tail line; the DAC's reference is a tail of the same kind (see Bias).
 *   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 21.9 uA differential
@@ -86,7 +86,7 @@
 * Current: 700 uA steered plus about 24 uA of bleed, both from the load nodes; 100 uA divider
 *   and 2 x 350 uA reference from vcc, about 4 uA of base current from vb; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
 *   the drivers' switching.
-* Swing: none of its own; the outputs are current sinks into the slicer's master nodes.
+* Swing: none of its own; the outputs are current sinks into the slicer's preamplifier output nodes (its it_p / it_n).
 * Sizes:
 *   iu = 10.9375 uA = 700 uA / 64 (the range above).
 *   Unit source w = wu = 0.5u * iu / 4.6875 uA = 1.17u, l = 1u: the current density of the

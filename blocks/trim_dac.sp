@@ -3,7 +3,7 @@
 *
 * Ports: d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss
 *   d0..d5: code, CMOS 0 / vddl, LSB first. Each port drives one inverter (2 to 4 fF).
-*   it_p, it_n: current sinks from a slicer's master nodes (its it_p / it_n pins, level A,
+*   it_p, it_n: current sinks from a slicer's preamplifier output nodes (its it_p / it_n pins, level A,
 *   about vcc - 0.1 V in the block bench).
 *   vb: not used (the DAC's reference comes from vcc through an rppd resistor, see Bias).
 *   Offset binary: I(it_p) - I(it_n) = (code - 32) * LSB, LSB = 2*Iu = 2.8125 uA differential
@@ -89,7 +89,7 @@
 * Current: 90 uA steered (ifs; 160 uA on the error slicer) plus about 24 uA of bleed, both from the
 *   load nodes; 100 uA divider and 45 uA reference (ifs / 2; 80 uA on the error slicer) from vcc; vddl: 10 x 6.7 uA = 67 uA in the gate dividers plus
 *   the drivers' switching. The wider range costs 45 uA from vcc a DAC (0.11 mW).
-* Swing: none of its own; the outputs are current sinks into the slicer's master nodes.
+* Swing: none of its own; the outputs are current sinks into the slicer's preamplifier output nodes (its it_p / it_n).
 * Sizes:
 *   iu = ifs / 64 = 1.40625 uA at the default 90 uA (the range above); 2.5 uA at 160 uA, where lu is
 *     1.875u, ws 1.33u and rref 25.1 kohm by the same formulas.

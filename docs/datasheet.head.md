@@ -26,9 +26,9 @@ are in the README's table; the current of each block at each corner is not tabul
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
 | os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero) |
-| tap0..tap5 | in | DFE tap h1 (both paths), 0 at code 0 to +-0.25 V (ss_hot) .. +-0.37 V (ff_cold) at the summer at code 63 |
+| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 41 mV (ss_cold) .. 59 mV (ff_cold) at the summer at code 63 (51 mV at tt; the characterisation's tap_v in the model bench of the clean-clone run at 0567099) |
 | trime0..5, trimo0..5, trimx0..5 | in | trim DACs of the even, odd and error slicers, offset-binary (32 = zero) |
-| lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), about -280 to +270 mV at the summer at tt |
+| lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run) |
 | rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
 | iref | in | 100 uA reference current into the slice (the node sits near 1.9 V) |
 | vcc, vddl, vss | supply | 2.5 V +-5 % (CML), 1.2 V +-5 % (CMOS, codes), ground and substrate |
