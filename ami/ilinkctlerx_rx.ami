@@ -14,24 +14,24 @@
     )
 
     (Model_Specific
-        (params_file (Usage In) (Type String) (Value "ilinkctlerx_tt.params")
-            (Description "The corner's parameter file (the model's format): ilinkctlerx_tt.params, ilinkctlerx_ss_hot.params, ilinkctlerx_ss_cold.params or ilinkctlerx_ff_cold.params, shipped beside the library. A relative path is looked up in the host's working directory, then beside the library."))
+        (params_file (Usage In) (Type String) (Value "")
+            (Description "Empty: the corner's own parameter file, ilinkctlerx_CORNER.params, shipped beside the library (a relative path is looked up in the host's working directory, then beside the library). Another file (the model's format) may be named here; its corner must be the corner parameter's."))
         (corner (Usage In) (Type String) (List "tt" "ss_hot" "ss_cold" "ff_cold") (Default "tt")
-            (Description "The corner the parameter file must name (set params_file to that corner's file with it)."))
-        (ctle1_code (Usage In) (Type Integer) (Range 56 0 63)
-            (Description "CTLE stage 1 code, rs + 8 cs. Default: the code the logic's training found on the model at tt."))
-        (ctle2_code (Usage In) (Type Integer) (Range 56 0 63)
-            (Description "CTLE stage 2 code, rs + 8 cs. Default: the trained code at tt."))
+            (Description "The corner: selects its parameter file, and with the codes at -1 its trained codes. This one parameter switches the corner."))
+        (ctle1_code (Usage In) (Type Integer) (Range -1 -1 63)
+            (Description "CTLE stage 1 code, rs + 8 cs. -1 (the default): the code the logic's training found on the model at the corner (the parameter file's trained codes)."))
+        (ctle2_code (Usage In) (Type Integer) (Range -1 -1 63)
+            (Description "CTLE stage 2 code, rs + 8 cs. -1 (the default): the corner's trained code."))
         (dfe_mode (Usage In) (Type String) (List "fixed" "off") (Default "fixed")
             (Description "fixed: the DFE tap is tap_code's h1 from the parameter file; off: no feedback."))
-        (tap_code (Usage In) (Type Integer) (Range 33 0 63)
-            (Description "DFE tap DAC code: unipolar, code 0 is no tap and h1 grows with the code (the parameter file's tap_v; 28.8 mV of h1 at 33, 51 mV at 63 at tt). Default: the trained code at tt."))
-        (os_code (Usage In) (Type Integer) (Range 63 0 127)
-            (Description "Offset DAC code at the buffer: offset-binary, 64 is the middle (about zero), code 0 +72 mV and 127 -71 mV at the summer input at tt (os_v). Default: the trained code at tt."))
-        (trime_code (Usage In) (Type Integer) (Range 31 0 63)
-            (Description "Even slicer trim code: offset-binary, 32 is zero, code 0 -35 mV and 63 +34.5 mV of threshold at tt (trim_v). Default: the trained code at tt."))
-        (trimo_code (Usage In) (Type Integer) (Range 31 0 63)
-            (Description "Odd slicer trim code: offset-binary, 32 is zero (trimo_v). Default: the trained code at tt."))
+        (tap_code (Usage In) (Type Integer) (Range -1 -1 63)
+            (Description "DFE tap DAC code: unipolar, code 0 is no tap and h1 grows with the code (the parameter file's tap_v; about 51 mV of h1 at 63 at tt, 41 to 59 mV over the corners). -1 (the default): the corner's trained code."))
+        (os_code (Usage In) (Type Integer) (Range -1 -1 127)
+            (Description "Offset DAC code at the buffer: offset-binary, 64 is the middle (about zero), code 0 about +72 mV and 127 about -71 mV at the summer input at tt (os_v). -1 (the default): the corner's trained code."))
+        (trime_code (Usage In) (Type Integer) (Range -1 -1 63)
+            (Description "Even slicer trim code: offset-binary, 32 is zero, code 0 about -35 mV and 63 about +34.5 mV of threshold at tt (trim_v). -1 (the default): the corner's trained code."))
+        (trimo_code (Usage In) (Type Integer) (Range -1 -1 63)
+            (Description "Odd slicer trim code: offset-binary, 32 is zero (trimo_v). -1 (the default): the corner's trained code."))
         (agg_edges (Usage In) (Type Integer) (Range 64 1 128)
             (Description "AMI_Init's statistical eye sweeps each aggressor row's edge offset over one UI in this many steps and keeps the worst, as the model bench (64); 1: the host's alignment alone."))
     )

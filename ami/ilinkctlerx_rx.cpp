@@ -208,6 +208,29 @@ std::string resolve_params(const std::string& name) {
     return name;
 }
 
+// The trained codes of a parameter file's header: the line "# trained codes at this corner ...: ctle1_code 56 (c1rs 0
+// c1cs 7), ctle2_code 40 (...), tap_code 61, os_code 63, trime_code 31, trimo_code 31 (...)"; every "NAME_code N"
+// pair on it. Returns false when there is no such line or it holds no pair.
+bool trained_codes(const std::vector<std::string>& header, std::map<std::string, int>& out) {
+    for (const auto& h : header) {
+        if (h.rfind("# trained codes", 0) != 0) continue;
+        std::istringstream in(h);
+        std::string prev, tok;
+        while (in >> tok) {
+            if (prev.size() > 5 && prev.compare(prev.size() - 5, 5, "_code") == 0) {
+                std::string t = tok;
+                while (!t.empty() && (t.back() == ',' || t.back() == ')')) t.pop_back();
+                char* end;
+                long x = std::strtol(t.c_str(), &end, 10);
+                if (!t.empty() && !*end) out[prev] = static_cast<int>(x);
+            }
+            prev = tok;
+        }
+        return !out.empty();
+    }
+    return false;
+}
+
 std::string ps(double s) {
     char b[64];
     std::snprintf(b, sizeof b, "%.6g ps", s * 1e12);
@@ -263,7 +286,16 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
         for (auto* n : known) ok = ok || e.first == n;
         if (!ok) { set_msg(msg, g_msg, "AMI_Init: unknown parameter '" + e.first + "'"); return 0; }
     }
-    if (!kv.count("params_file")) { set_msg(msg, g_msg, "AMI_Init: params_file (the corner's parameter file) is not given"); return 0; }
+    // params_file empty or absent: the corner's own file, ilinkctlerx_CORNER.params (corner tt when none is given),
+    // so that one parameter, corner, switches the corner (the codes then default to that file's trained codes)
+    static const char* corners[] = {"tt", "ss_hot", "ss_cold", "ff_cold"};
+    if (kv.count("corner")) {
+        bool ok = false;
+        for (auto* c : corners) ok = ok || kv["corner"] == c;
+        if (!ok) { set_msg(msg, g_msg, "AMI_Init: corner '" + kv["corner"] + "' is not tt, ss_hot, ss_cold or ff_cold"); return 0; }
+    }
+    if (!kv.count("params_file") || kv["params_file"].empty())
+        kv["params_file"] = "ilinkctlerx_" + (kv.count("corner") ? kv["corner"] : std::string("tt")) + ".params";
     // agg_edges absent from the string: 1, the host's alignment (as the codes absent take the model's mid-scale,
     // rx_stateye's defaults); a host sends the .ami's value (64, the model bench's sweep)
     int n_edge = 1;
@@ -306,11 +338,30 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
         return 0;
     }
     int c1 = m->c.ctle1(), c2 = m->c.ctle2();
-    if (!get_int(kv, "ctle1_code", 0, 63, c1, err) || !get_int(kv, "ctle2_code", 0, 63, c2, err) ||
-        !get_int(kv, "os_code", 0, 127, m->c.os, err) || !get_int(kv, "trime_code", 0, 63, m->c.trime, err) ||
-        !get_int(kv, "trimo_code", 0, 63, m->c.trimo, err) || !get_int(kv, "tap_code", 0, 63, m->c.tap, err)) {
-        set_msg(msg, g_msg, "AMI_Init: " + err);
-        return 0;
+    // A code of -1 (the .ami's default) is the parameter file's trained code: its header's "# trained codes" line
+    // (scripts/ami_params.py writes it from the run's training); a file without that line refuses -1.
+    std::map<std::string, int> trained;
+    bool have_trained = trained_codes(m->p.header, trained);
+    struct CodeArg { const char* name; int hi; int* v; };
+    CodeArg codes[] = {{"ctle1_code", 63, &c1}, {"ctle2_code", 63, &c2}, {"os_code", 127, &m->c.os},
+                       {"trime_code", 63, &m->c.trime}, {"trimo_code", 63, &m->c.trimo}, {"tap_code", 63, &m->c.tap}};
+    for (auto& a : codes) {
+        int v = *a.v;
+        if (!get_int(kv, a.name, -1, a.hi, v, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
+        if (v == -1) {
+            if (!have_trained || !trained.count(a.name)) {
+                set_msg(msg, g_msg, std::string("AMI_Init: ") + a.name + " = -1 (the trained code) but " + pfile +
+                                        " names no trained " + a.name + " (no \"# trained codes\" header line): give the code");
+                return 0;
+            }
+            v = trained[a.name];
+            if (v < 0 || v > a.hi) {
+                set_msg(msg, g_msg, std::string("AMI_Init: ") + pfile + "'s trained " + a.name + " " + std::to_string(v) +
+                                        " is outside 0.." + std::to_string(a.hi));
+                return 0;
+            }
+        }
+        *a.v = v;
     }
     m->c.c1rs = c1 % 8; m->c.c1cs = c1 / 8; m->c.c2rs = c2 % 8; m->c.c2cs = c2 / 8;
     if (kv.count("dfe_mode")) {

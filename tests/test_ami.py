@@ -120,14 +120,11 @@ def test_ami_file_parses_without_message(pyibis, caplog):
     assert reserved["Max_Init_Aggressors"].pvalue == 1
     for k in ("params_file", "corner", "ctle1_code", "ctle2_code", "dfe_mode", "tap_code"):
         assert k in specific
-    # the defaults are the codes the logic's training found on the model at tt, as the shipped tt file's header
-    # states them (scripts/ami_params.py), and its parameter file
-    head = open(os.path.join(AMI, "ilinkctlerx_tt.params")).read().split("\n# run: signoff")[0]
-    trained = dict(re.findall(r"\b(ctle1_code|ctle2_code|tap_code|os_code|trime_code|trimo_code) (\d+)", head))
-    assert len(trained) == 6
-    for k, v in trained.items():
-        assert cfg.input_ami_params[k] == int(v), k
-    assert cfg.input_ami_params["params_file"] == "ilinkctlerx_tt.params"
+    # the defaults: every code -1 (the corner's trained code, from its file's header: tests/test_ami_package.py runs
+    # them), no parameter file (the corner's own), the corner tt
+    for k in ("ctle1_code", "ctle2_code", "tap_code", "os_code", "trime_code", "trimo_code"):
+        assert cfg.input_ami_params[k] == -1, k
+    assert cfg.input_ami_params["params_file"] == ""
     assert cfg.input_ami_params["corner"] == "tt"
     assert cfg.input_ami_params["agg_edges"] == 64
     assert not [r for r in caplog.records if r.levelno >= logging.WARNING]
@@ -263,7 +260,9 @@ GOOD = '(ilinkctlerx_rx (params_file "%s")(ctle1_code 36)(ctle2_code 36)(tap_cod
     ("wrong root", dict(s='(other (ctle1_code 36))'), "root"),
     ("unknown parameter", dict(s=GOOD[:-1] + '(bogus 1))'), "bogus"),
     ("code out of range", dict(s=GOOD.replace("(ctle1_code 36)", "(ctle1_code 99)")), "ctle1_code"),
-    ("no parameter file", dict(s='(ilinkctlerx_rx (ctle1_code 36))'), "params_file"),
+    ("unknown corner", dict(s='(ilinkctlerx_rx (corner "sf_hot")(ctle1_code 36))'), "corner 'sf_hot'"),
+    ("trained code asked of a file without them", dict(s=GOOD[:-1] + '(os_code -1))'), "names no trained os_code"),
+    ("code below -1", dict(s=GOOD.replace("(tap_code 24)", "(tap_code -2)")), "tap_code"),
     ("missing parameter file", dict(s=GOOD.replace(STANDIN, "/nonexistent.params")), "cannot open"),
     ("wrong corner", dict(s=GOOD[:-1] + '(corner "ss_hot"))'), "corner"),
     ("zero sample interval", dict(ts=0.0), "sample interval"),

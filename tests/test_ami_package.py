@@ -231,15 +231,40 @@ def test_every_file_from_one_run():
 
 
 def test_corner_not_the_file_names_the_corners_file(pyibis):
-    rc, msg, out, handle, m, _ = call_init(channel(), ROW, 0, TS, UI, string(corner="ss_hot"))
+    rc, msg, out, handle, m, _ = call_init(channel(), ROW, 0, TS, UI,
+                                           string(corner="ss_hot", params_file="ilinkctlerx_tt.params"))
     assert rc == 0 and "ilinkctlerx_ss_hot.params" in msg and "corner 'tt'" in msg
     assert not handle.value
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_parameter_switches_the_corner(pyibis, corner):
+    """The .ami's defaults with corner alone changed: that corner's own file, and its trained codes (its header's),
+    as the message names them; the same call with the codes given explicitly gives the same figures."""
+    path = os.path.join(AMI, "ilinkctlerx_%s.params" % corner)
+    codes = {k: int(v) for k, v in header_codes(path).items()}
+    assert len(codes) == 6
+    rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(corner=corner))
+    close(handle)
+    assert rc == 1, msg
+    assert ("ilinkctlerx_%s.params (corner %s;" % (corner, corner)) in msg
+    assert ("ctle1 %d, ctle2 %d," % (codes["ctle1_code"], codes["ctle2_code"])) in msg
+    assert (", tap %d, os %d, trims %d/%d," % (codes["tap_code"], codes["os_code"], codes["trime_code"],
+                                               codes["trimo_code"])) in msg
+    rc2, msg2, out2, handle2, _, _ = call_init(channel(), ROW, 0, TS, UI,
+                                               string(corner=corner, params_file=path, **codes))
+    close(handle2)
+    assert rc2 == 1, msg2
+    assert figures(out2) == figures(out)
 
 
 def test_a_relative_file_in_the_working_directory_first(pyibis, tmp_path, monkeypatch):
     (tmp_path / "ilinkctlerx_tt.params").write_text(open(STANDIN).read())
     monkeypatch.chdir(tmp_path)
-    rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(ctle1_code=36, ctle2_code=36))
+    # the stand-in names no trained codes: every code given
+    rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI,
+                                           string(ctle1_code=36, ctle2_code=36, tap_code=24, os_code=64,
+                                                  trime_code=32, trimo_code=32))
     close(handle)
     assert rc == 1, msg
     assert msg.startswith("ilinkctlerx_rx: ilinkctlerx_tt.params (corner tt; run: python3 tests/cases/model/")

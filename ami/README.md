@@ -14,8 +14,9 @@ exported).
 | `ilinkctlerx_tt.params`, `ilinkctlerx_ss_hot.params`, `ilinkctlerx_ss_cold.params`, `ilinkctlerx_ff_cold.params` | one parameter file a corner (the model's format) |
 
 Load the .ibs in the host (pyibis-ami, PyBERT or any IBIS-AMI 7.1 host); the defaults run as they are: corner tt,
-its parameter file (found beside the library), its trained codes. For another corner set both `corner` and
-`params_file` (`ilinkctlerx_ss_hot.params` ...) and that corner's codes (the table below, or the file's header).
+its parameter file (found beside the library), its trained codes. For another corner set `corner` alone: the
+library then reads that corner's own file and its trained codes (the codes' default, -1, is the file's trained code,
+from its header; the table below). A code set to 0 or more overrides the trained one.
 
 ### The parameter files
 Each is the model bench's `params.txt` of one corner of one sign-off run, copied unchanged after a header that names
@@ -56,18 +57,20 @@ impulse (AMI_Init's input) is the differential voltage at the pads with that loa
 ## Parameters (`Model_Specific`, all Usage In)
 | name | format | what |
 |---|---|---|
-| `params_file` | String, default `ilinkctlerx_tt.params` | the corner's parameter file; a relative path is looked up in the host's working directory, then beside the library |
-| `corner` | List tt ss_hot ss_cold ff_cold, default tt | the corner the file must name (a mismatch is refused, naming the corner's own file) |
-| `ctle1_code`, `ctle2_code` | Range 56 0 63 each | stage codes rs + 8 cs |
+| `params_file` | String, Value "" | empty: the corner's own file `ilinkctlerx_CORNER.params`; another file may be named (a relative path is looked up in the host's working directory, then beside the library) |
+| `corner` | List tt ss_hot ss_cold ff_cold, default tt | the corner: picks its file (when `params_file` is empty), which must name it (a mismatch is refused, naming the corner's own file), and its trained codes |
+| `ctle1_code`, `ctle2_code` | Range -1 -1 63 each | stage codes rs + 8 cs; -1: the file's trained code |
 | `dfe_mode` | List fixed off | fixed: h1 = the file's `tap_v[tap_code]`; off: no feedback |
-| `tap_code` | Range 33 0 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (28.8 mV at 33, 51.1 mV at 63, tt) |
-| `os_code` | Range 63 0 127 | the offset DAC at the buffer: offset-binary, 64 the middle (0.2 mV), code 0 +72 mV, 127 -71 mV at the summer input (tt) |
-| `trime_code`, `trimo_code` | Range 31 0 63 | the even and odd slicers' trims: offset-binary, 32 is zero, code 0 -35 mV, 63 +34.5 mV of threshold (tt) |
+| `tap_code` | Range -1 -1 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (about 51 mV at 63, tt); -1: the trained code |
+| `os_code` | Range -1 -1 127 | the offset DAC at the buffer: offset-binary, 64 the middle (0.2 mV), code 0 +72 mV, 127 -71 mV at the summer input (tt); -1: the trained code |
+| `trime_code`, `trimo_code` | Range -1 -1 63 | the even and odd slicers' trims: offset-binary, 32 is zero, code 0 -35 mV, 63 +34.5 mV of threshold (tt); -1: the trained code |
 | `agg_edges` | Range 64 1 128 | Init's eye sweeps each aggressor row's edge offset over one UI in this many steps and keeps the worst (the model bench's 64); 1: the host's alignment alone |
 
-The defaults are the tt codes of the table above (the mV figures: the tt file). A parameter absent from the string
-(a direct caller's; a host sends every one) takes the model's mid-scale code (ctle 36, tap 32, os 64, trims 32, as
-rx_stateye) and agg_edges 1. Reserved: AMI_Version "7.1" (Info, String), Init_Returns_Impulse True,
+The defaults are -1 for every code, so the corner's trained codes of the table above stand (the mV figures: the tt
+file); a file whose header names no trained codes (one of the user's own) refuses -1 with a message: give the codes.
+A parameter absent from the string (a direct caller's; a host sends every one) takes the model's mid-scale code
+(ctle 36, tap 32, os 64, trims 32, as rx_stateye), params_file the corner's own (tt when no corner is given) and
+agg_edges 1. Reserved: AMI_Version "7.1" (Info, String), Init_Returns_Impulse True,
 GetWave_Exists True, Max_Init_Aggressors 1. No Use_Init_Output.
 
 ## AMI_Init
@@ -152,7 +155,8 @@ installed:
   executable) decides 300 bits of PRBS7 with no error; tap code 0 is no tap and h1 grows with the
   code; AMI_Init on the tt file's own channel at 128 samples a bit is rx_stateye's eye to its digits (8 edges);
   each corner's file names its run, corner and commit, holds no machine path and opens the eye with its own
-  codes; the four files come from one run; a corner not the file's is refused naming the corner's file; a relative
+  codes; the four files come from one run; corner alone switches to that corner's file and trained codes (the same
+  figures as the file and codes given explicitly); a corner not the file's is refused naming the corner's file; a relative
   file in the working directory is taken first; the odd slicer's trimo_v and each slicer's offset move its own
   path's slicer input by the expected volts and not the other's; 25 bad inputs (sample intervals of 1e-30 s, 0,
   negative, NaN, inf, 2 UI, 1 UI, a non-integer; a bit time not the UI, in ps; 1e308, -1e308, NaN and inf in the
