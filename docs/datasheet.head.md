@@ -134,7 +134,8 @@ file of that corner in the clean-clone `.ci/run` at 8beda61, written by `scripts
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
   beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 33, os 63, trims 31 / 31).
-  For another corner set `corner`, `params_file` and that corner's codes (ami/README.md has the table).
+  For another corner set `corner` alone: its own file and its trained codes are taken (the codes' default, -1,
+  is the file's trained code); a code set to 0 or more overrides it (ami/README.md has the table).
 - The host's impulse is the differential voltage at the pads with the .ibs load: 50 ohm a leg to the
   termination's common mode (100 ohm differential), C_comp 0.26 pF a leg (the 200 fF pad and the ESD
   diodes' estimate).
