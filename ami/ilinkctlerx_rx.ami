@@ -1,12 +1,12 @@
 (ilinkctlerx_rx
 
-    (Description "ilinkctlerx 10 GBd NRZ receiver slice: pads, two CTLE stages, unity-gain buffer with offset DAC, half-rate one-tap direct-feedback DFE. Every figure comes from the parameter file of a corner, written from that corner's block simulations. AMI_Init equalises the victim and every aggressor row and returns the statistical eye at 1e-12 (DFE, aggressors, the file's noise and jitter) in its output parameters; AMI_GetWave adds the DFE.")
+    (Description "ilinkctlerx 10 GBd NRZ receiver slice: pads, two CTLE stages, unity-gain buffer with offset DAC, half-rate one-tap direct-feedback DFE. Every figure comes from the parameter file of a corner, written from that corner's block simulations. AMI_Init equalises the victim and every aggressor row and returns the statistical eye at 1e-12 (DFE, aggressors, the file's noise and jitter) in its output parameters; the returned victim row holds the DFE's tap as an ideal decision (the previous bit's h1 taken off the next instant's UI, at the trained or given tap code), for a host that works from Init alone; AMI_GetWave applies the DFE from its own decisions.")
 
     (Reserved_Parameters
         (AMI_Version (Usage Info) (Type String) (Value "7.1")
             (Description "IBIS-AMI version the model follows."))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True)
-            (Description "AMI_Init returns the impulse responses through the CTLE stages, buffer and summer."))
+            (Description "AMI_Init returns the impulse responses through the CTLE stages, buffer and summer; the victim's with the DFE's tap as an ideal decision."))
         (GetWave_Exists (Usage Info) (Type Boolean) (Value True)
             (Description "AMI_GetWave applies the same chain and the half-rate DFE."))
         (Max_Init_Aggressors (Usage Info) (Type Integer) (Value 1)

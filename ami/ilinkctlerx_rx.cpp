@@ -22,7 +22,8 @@
 //   or off_odd_v), and the noise and jitter of the parameter file: AMI_parameters_out gives eye_height_1e12_mv
 //   (the least over the alignments, each at its sampling phase, with its alignment; the height at the margin's
 //   alignment beside it), margin_1e12_ui, sample_phase_ps, cursor_phase_ps, h1_mv, noise_v_rms and
-//   jitter_s_rms. The DFE is not folded into the returned impulse (it is a decision feedback, applied in GetWave).
+//   jitter_s_rms. The returned victim row holds the DFE's tap as an ideal decision (the previous bit's h1 taken off
+//   the next instant's UI), for hosts that work from Init alone; GetWave applies the DFE from its own decisions.
 // AMI_GetWave: the pad waveform through the same chain, then the half-rate DFE: at each sampling instant
 //   t_j = j UI + phi (phi: the statistical eye's sampling phase modulo UI, the centre of the opening common to
 //   both paths, as rx_stateye prints it; AMI_parameters_out gives it, sample_phase_ps, beside the main
@@ -445,6 +446,21 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     double t_sample = r.t_sample + (1.0 - M.k) * in.dt;
     M.phi = std::fmod(std::max(t_sample, 0.0), bit_time);
     for (long a = 0; a <= aggressors; ++a) run_row(M, imp + a * row_size, row_size);
+    // The DFE's tap as an ideal decision in the returned victim row, for a host that works from Init alone (a
+    // statistical eye: it has no decisions to feed back). The previous bit's decision takes h1 (1 - r) off the summer
+    // at the next instant and h1 r at the third (r: the feedback not yet settled, as in the statistical eye): an
+    // impulse of area -h1 (1 - r) at t_sample + UI/2 lowers the host's pulse response (the impulse's integral over
+    // one UI) by that over [t_sample + UI/2, t_sample + 3 UI/2], the first post-cursor's UI, and one of -h1 r two UI
+    // later. The aggressor rows carry none (the DFE cancels the victim's own ISI). GetWave applies the DFE itself,
+    // from its decisions, on the waveform: it does not use this row.
+    if (M.dfe && M.h1 != 0) {
+        const double t_fb[2] = {t_sample + 0.5 * bit_time, t_sample + 2.5 * bit_time};
+        const double area[2] = {M.h1 * (1 - in.fb_resid), M.h1 * in.fb_resid};
+        for (int q = 0; q < 2; ++q) {
+            long i = std::lround(t_fb[q] / sample_interval);
+            if (i >= 0 && i < row_size) imp[i] -= area[q] / sample_interval;
+        }
+    }
 
     M.chain.set(p, M.c, M.dt / M.k);
     M.chain.os_in = 0;

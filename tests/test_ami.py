@@ -152,8 +152,9 @@ def test_init_equalises_victim_and_aggressor(pyibis):
     m = init([hv, hf])
     out = np.array(m.initOut[:]).reshape(2, ROW)
     assert "aggressor" in (m.msg.decode() if isinstance(m.msg, bytes) else str(m.msg))
-    # The aggressor row is equalised too: it equals the victim row of a call given the aggressor as victim.
-    m1 = init([hf])
+    # The aggressor row is equalised too: it equals the victim row of a call given the aggressor as victim, with the
+    # DFE off (a victim row carries the DFE's tap, an aggressor row none).
+    m1 = init([hf], dfe_mode="off")
     alone = np.array(m1.initOut[:ROW])
     assert not np.allclose(out[1], hf)
     assert np.allclose(out[1], alone, rtol=1e-9, atol=1e-6 * np.abs(alone).max())
@@ -228,6 +229,109 @@ def test_getwave_prbs7_through_the_channel(pyibis, bits_per_call):
             e = int(np.count_nonzero(rx != tx))
             best = e if best is None else min(best, e)
     assert best == 0
+
+
+def init_rows(tap_code, dfe_mode="fixed"):
+    """AMI_Init through ctypes on the stand-in's victim row alone: (the returned row in V/s, Init's figures)."""
+    L = lib()
+    h = impulse("pulse_victim_v")
+    buf = (ctypes.c_double * ROW)(*h)
+    out, handle, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
+    s = GOOD.replace("(tap_code 24)", "(tap_code %d)(dfe_mode %s)" % (tap_code, dfe_mode))
+    rc = L.AMI_Init(buf, ROW, 0, TS, UI, s.encode(), ctypes.byref(out), ctypes.byref(handle), ctypes.byref(msg))
+    assert rc == 1, msg.value
+    f = {k: float(v) for k, v in re.findall(r"\((\w+) ([-+0-9.eE]+)\)", out.value.decode())}
+    assert L.AMI_Close(handle) == 1
+    return np.array(buf[:]), f
+
+
+def host_pulse(row):
+    """A host's pulse response from a returned impulse row: its integral over one UI, at each sample."""
+    c = np.cumsum(row) * TS
+    return c - np.concatenate((np.zeros(SPB), c[:-SPB]))
+
+
+def pd_height(p, t_s, cursors=range(-2, 30)):
+    """Peak-distortion height 2 (c0 - sum |c_k|) of a pulse response sampled at t_s + k UI."""
+    t = np.arange(p.size) * TS
+    c = {k: np.interp(t_s + k * UI, t, p) for k in cursors}
+    return 2 * (c[0] - sum(abs(v) for k, v in c.items() if k != 0))
+
+
+def test_init_impulse_carries_the_dfe_as_ideal_decisions():
+    """The returned victim row with dfe_mode fixed is the one of dfe_mode off less the tap: its pulse response one UI
+    after the sampling phase is lower by h1 (1 - r) (r the unsettled feedback, from the file's slicer_ckq_s and
+    dfe_loop_s), by h1 r three UI after, and equal at the main cursor and two UI after (a flipped sign doubles it)."""
+    tap = 40
+    row_on, f_on = init_rows(tap)
+    row_off, _ = init_rows(tap, "off")
+    h1 = f_on["h1_mv"] * 1e-3
+    assert h1 > 5e-3
+    ckq, loop = float(P["slicer_ckq_s"]), float(P["dfe_loop_s"])
+    r = np.exp(-(UI - ckq) / ((loop - ckq) / np.log(10)))
+    t_s = f_on["sample_phase_ps"] * 1e-12
+    t = np.arange(ROW) * TS
+    d = host_pulse(row_on) - host_pulse(row_off)
+    at = lambda k: float(np.interp(t_s + k * UI, t, d))         # noqa: E731
+    assert at(1) == pytest.approx(-h1 * (1 - r), abs=0.02 * h1)
+    assert at(3) == pytest.approx(-h1 * r, abs=0.02 * h1)
+    assert at(0) == pytest.approx(0.0, abs=1e-6) and at(2) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_init_eye_with_the_dfe_within_20_pct_of_getwave():
+    """An Init-only host's eye against GetWave's, on the same 1016 bits of PRBS7 of the stand-in's victim: the host
+    convolves the bits with the returned row (the DFE in it) and samples at Init's sampling phase; GetWave slices
+    its own waveform with its own decisions fed back. Each eye: the least one less the greatest zero at the instants
+    after the first 100 bits. Within 20 %. With the row of dfe_mode off the Init-only eye is more than 20 % apart:
+    the test tells the two apart. The tap at the channel's first post-cursor (the code whose h1 is nearest it)."""
+    row0, f0 = init_rows(0, "off")
+    t = np.arange(ROW) * TS
+    t0 = f0["sample_phase_ps"] * 1e-12
+    c1 = float(np.interp(t0 + UI, t, host_pulse(row0)))
+    tap_v = np.array([float(x) for x in P["tap_v"].split()])
+    tap = int(np.argmin(np.abs(tap_v - c1)))
+    row_on, f_on = init_rows(tap)
+    nbits = 1016
+    a = 2.0 * prbs(7, nbits, 0x7F) - 1
+    n = nbits * SPB
+
+    def eye(v):
+        ones, zeros = v[v > 0], v[v <= 0]
+        assert ones.size > 300 and zeros.size > 300
+        return ones.min() - zeros.max()
+
+    def host_eye(row, phase):
+        """The bits through the row (its one-UI integral, the pulse response of tx_amp_v, a bit each), sampled at
+        phase + j UI for j from 100 bits on."""
+        p = host_pulse(row)
+        y = np.zeros(n + ROW)
+        for k in range(nbits):
+            y[k * SPB:k * SPB + ROW] += a[k] * p
+        ts = phase + np.arange(100, nbits - 40) * UI
+        return eye(np.interp(ts, np.arange(y.size) * TS, y))     # the row is of the impulse times tx_amp_v
+
+    h_init = host_eye(row_on, f_on["sample_phase_ps"] * 1e-12 % UI)
+    h_nodfe = host_eye(row0, t0 % UI)
+    # GetWave on the same bits at the pads (the stand-in's victim pulse), its own DFE
+    L = lib()
+    rc, msg, handle = call_init(L, list(impulse("pulse_victim_v")), ROW, 0, TS, UI,
+                                GOOD.replace("(tap_code 24)", "(tap_code %d)" % tap))
+    assert rc == 1, msg
+    pv = pulse("pulse_victim_v")
+    w = np.zeros(n + ROW)
+    for k in range(nbits):
+        w[k * SPB:k * SPB + ROW] += TX_AMP * a[k] * pv
+    wave = (ctypes.c_double * n)(*w[:n])
+    clk = (ctypes.c_double * (nbits + 2))()
+    out = ctypes.c_char_p()
+    assert L.AMI_GetWave(wave, n, clk, ctypes.byref(out), handle) == 1
+    assert L.AMI_Close(handle) == 1
+    c = list(clk)
+    ts = np.array(c[:c.index(-1.0)]) + UI / 2
+    ts = ts[(ts > 100 * UI) & (ts < (nbits - 40) * UI)]
+    h_gw = eye(np.interp(ts, np.arange(n) * TS, np.array(wave[:])))
+    assert abs(h_init - h_gw) / h_gw < 0.20, (h_init, h_gw, h_nodfe)
+    assert abs(h_nodfe - h_gw) / h_gw > 0.20, (h_init, h_gw, h_nodfe)
 
 
 def test_dfe_mode_changes_the_wave(pyibis):

@@ -93,7 +93,14 @@ is the statistical eye's (the centre of the opening common to both paths, as rx_
 gives it, and the height at the least margin's offset beside it (the two offsets may differ); the main cursor's
 phase; the edge offsets swept (1 with no aggressor row) and the one of the least margin (`agg_edge_offset_ps`). msg
 names the parameter file read, its run and commit (its header's first `# run:` and `# commit:`) and the codes.
-The returned impulse holds the linear stages only: the DFE is a decision feedback and acts in GetWave.
+The returned impulse holds the linear stages and, in the victim's row, the DFE's tap as an ideal decision (dfe_mode
+fixed): an impulse of area -h1 (1 - r) at the sampling phase plus UI/2, and -h1 r two UI later (r the feedback not
+yet settled at the next instant, as in the statistical eye), so that a host working from Init alone (a statistical
+eye; PyBERT switches its own DFE off for an AMI model) sees the previous bit's h1 taken off the next instant's UI.
+The aggressor rows carry none. GetWave does not use the row: it applies the DFE from its own decisions. On the
+stand-in's channel (tests/test_ami.py) the Init-only eye (the bits convolved with the returned row, sampled at Init's
+phase) and GetWave's eye on the same 1016 bits of PRBS7 agree within 20 % (the test's bound; without the DFE in the row
+they are more than 20 % apart).
 
 ## AMI_GetWave
 The pad waveform through the same chain, then the half-rate DFE: at `t_j = j UI + phi` (phi the statistical
@@ -142,7 +149,9 @@ installed:
   given it as the victim) and the eye with it is lower than without; AMI_Init's eye agrees with `rx_stateye --edges
   1` within 5 %; AMI_GetWave on 1016 bits of PRBS7 (with the PRBS9 aggressor) through the stand-in parameter file's
   channel decides 800 bits with no error, in one call and in calls of 127 bits; dfe_mode off changes the wave; 15
-  bad AMI_Init calls and the bad AMI_GetWave and AMI_Close calls; seven values out of their range in the parameter
+  bad AMI_Init calls and the bad AMI_GetWave and AMI_Close calls; the returned row with dfe_mode fixed is the
+  one of dfe_mode off less h1 (1 - r) one UI after the sampling phase and h1 r three UI after; the Init-only eye
+  within 20 % of GetWave's on the same bits; seven values out of their range in the parameter
   file (jitter of 1 ns and 1 us rms, noise of 1 V in the chain and in a slicer, a slicer time constant and a loop of
   1 s, a clock-to-q of 1 ns), each refused naming its key in under a second, and the stand-in's own values accepted;
   a FIFO as the parameter file refused at once (the call in a child process, so that a blocking library fails the
