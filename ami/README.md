@@ -96,7 +96,7 @@ names the parameter file read, its run and commit (its header's first `# run:` a
 The returned impulse holds the linear stages and, in the victim's row, the DFE's tap as an ideal decision (dfe_mode
 fixed): an impulse of area -h1 (1 - r) at the sampling phase plus UI/2, and -h1 r two UI later (r the feedback not
 yet settled at the next instant, as in the statistical eye), so that a host working from Init alone (a statistical
-eye; PyBERT switches its own DFE off for an AMI model) sees the previous bit's h1 taken off the next instant's UI.
+eye, where the host may run no DFE of its own for an AMI model; PyBERT is not run here) sees the previous bit's h1 taken off the next instant's UI.
 The aggressor rows carry none. GetWave does not use the row: it applies the DFE from its own decisions. On the
 stand-in's channel (tests/test_ami.py) the Init-only eye (the bits convolved with the returned row, sampled at Init's
 phase) and GetWave's eye on the same 1016 bits of PRBS7 agree within 20 % (the test's bound; without the DFE in the row
