@@ -29,7 +29,8 @@
 //   both paths, as rx_stateye prints it; AMI_parameters_out gives it, sample_phase_ps, beside the main
 //   cursor's, cursor_phase_ps), the even (j even) or odd
 //   summer is sliced; its feedback from the other path settles as in the model (slicer_ckq_s, dfe_loop_s).
-//   The returned waveform is the input of the slicer of the nearest instant, its threshold removed:
+//   The returned waveform is the input of the slicer of the nearest instant, its threshold removed, blended
+//   linearly with the other summer's across the middle half of the UI (one continuous waveform):
 //     w(t) = y_main(t) + sum_k (os_v[os] + off_buf_v) - h1 g_other(t) + sum_k off_path - trim_path_v[trim_path],
 //   so a host's eye about 0 V at the clock times is the slicer's. clock_times: t_j - UI/2 (those >= 0), ended by -1.
 //   No noise or jitter is added (the host adds its own; the model's assumption is in AMI_Init's output).
@@ -544,10 +545,17 @@ long getwave_impl(double* wave, long n, double* clock_times, char** params_out, 
         M.x_prev = x;
         double t = static_cast<double>(M.n_in) * M.dt;
         ++M.n_in;
-        // The slicer whose instant is nearest: j = round((t - phi) / UI).
-        long j = std::lround((t - M.phi) / M.ui);
-        int path = static_cast<int>(((j % 2) + 2) % 2);
-        wave[i] = y + M.shift - M.h1 * fb_value(M, 1 - path, t) - M.thr[path];
+        // One continuous waveform: the input of the slicer whose instant is nearest, less its threshold, and across
+        // the clocks' crossing (the middle half of the UI between two instants) the two summers' blended linearly, so
+        // that the host sees no step where the sampling moves from one summer to the other (the summers differ by
+        // their feedback and thresholds: up to 2 h1); within UI/4 of an instant it is that instant's summer alone.
+        double u = (t - M.phi) / M.ui;
+        long j0 = static_cast<long>(std::floor(u));
+        double a = std::min(1.0, std::max(0.0, 2.0 * (u - j0) - 0.5));   // 0 up to UI/4 after t_j0, 1 from 3 UI/4
+        int pa = static_cast<int>(((j0 % 2) + 2) % 2), pb = 1 - pa;
+        double va = y + M.shift - M.h1 * fb_value(M, 1 - pa, t) - M.thr[pa];
+        double vb = y + M.shift - M.h1 * fb_value(M, 1 - pb, t) - M.thr[pb];
+        wave[i] = a <= 0 ? va : (a >= 1 ? vb : (1 - a) * va + a * vb);
     }
     if (clock_times) clock_times[nclk] = -1.0;
     // GetWave's output parameters: the root alone. PyBERT 11.2's GetWave mode reads every entry a GetWave returns as

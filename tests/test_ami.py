@@ -334,6 +334,29 @@ def test_init_eye_with_the_dfe_within_20_pct_of_getwave():
     assert abs(h_nodfe - h_gw) / h_gw > 0.20, (h_init, h_gw, h_nodfe)
 
 
+def test_getwave_is_one_continuous_waveform():
+    """GetWave on PRBS7 with the DFE at a tap of about 45 mV: where the sampling moves from one summer to the other
+    (their feedbacks differ by up to 2 h1) the output steps no more than the signal's own slope does: its largest
+    sample-to-sample step at most 1.5 times that of the same run with the DFE off (about 30 mV against 10 mV when the
+    output switched summers at the midpoint)."""
+    L = lib()
+    steps = {}
+    for dfe in ("fixed", "off"):
+        rc, msg, handle = call_init(L, list(impulse("pulse_victim_v")), ROW, 0, TS, UI,
+                                    GOOD.replace("(tap_code 24)", "(tap_code 40)(dfe_mode %s)" % dfe))
+        assert rc == 1, msg
+        w, _ = prbs_wave(508)
+        buf = (ctypes.c_double * w.size)(*w)
+        clk = (ctypes.c_double * 600)()
+        out = ctypes.c_char_p()
+        assert L.AMI_GetWave(buf, w.size, clk, ctypes.byref(out), handle) == 1
+        assert L.AMI_Close(handle) == 1
+        o = np.array(buf[:])[200 * SPB:]                   # after the chain's start
+        steps[dfe] = np.abs(np.diff(o)).max()
+    assert steps["off"] > 1e-3
+    assert steps["fixed"] <= 1.5 * steps["off"], steps
+
+
 def test_dfe_mode_changes_the_wave(pyibis):
     hv = impulse("pulse_victim_v")
     wave, _ = prbs_wave(254)

@@ -284,17 +284,18 @@ def wave_out(params_file, n=64 * SPB):
     assert L.AMI_GetWave(w.ctypes.data_as(ctypes.c_void_p), n, clk.ctypes.data_as(ctypes.c_void_p),
                          ctypes.byref(po), handle) == 1
     close(handle)
-    # instant j (j even: the even slicer) at clock_times[j] + UI/2 = j UI + phi; a sample is the slicer's of
-    # the nearest instant (those within 0.1 % of a UI of half-way are left out)
+    # instant j (j even: the even slicer) at clock_times[j] + UI/2 = j UI + phi; a sample within UI/4 of an
+    # instant is that slicer's alone (the middle half of the UI blends the two summers: those are left out, and
+    # those within 1 % of a UI of the blend's edges)
     phi = clk[0] + UI / 2
     x = (np.arange(n) * TS - phi) / UI
     path = np.floor(x + 0.5).astype(int) % 2
-    path[np.abs(x - np.floor(x) - 0.5) < 1e-3] = -1
+    path[np.abs(x - np.round(x)) > 0.24] = -1
     # 0 V at the pads and no feedback: each path's slicer input less its threshold is one constant
     levels = []
     for k in (0, 1):
         v = w[path == k]
-        assert v.size > 0.4 * n and np.ptp(v) < 1e-12
+        assert v.size > 0.2 * n and np.ptp(v) < 1e-12
         levels.append(v[0])
     return np.array(levels)
 

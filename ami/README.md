@@ -107,7 +107,11 @@ The pad waveform through the same chain, then the half-rate DFE: at `t_j = j UI 
 eye's sampling phase modulo UI, `sample_phase_ps`) the even (j even) or odd summer is sliced, and its decision feeds
 the other summer with the model's timing (slicer_ckq_s, dfe_loop_s). The returned waveform is the input of the slicer
 of the nearest instant less its threshold, `y_main + sum_k (os_v + off_buf_v) - h1 g_other + sum_k off_path -
-trim_path_v[trim_path]`, so that a host's eye about 0 V at the clock times is the slicer's. clock_times holds
+trim_path_v[trim_path]`, so that a host's eye about 0 V at the clock times is the slicer's; across the clocks'
+crossing (the middle half of the UI between two instants) the two summers' are blended linearly, so the host gets
+one continuous waveform (the summers differ by their feedback and thresholds, up to 2 h1: switching at the midpoint
+stepped the output by tens of mV and put a host's zero crossings there); within UI/4 of an instant it is that
+instant's summer alone. clock_times holds
 `t_j - UI/2`, ended by -1; the first instant's is left out when it would be negative (phi under UI/2), since a host
 reads a negative entry as an end mark (that instant is still sliced). No noise or jitter is added (the host adds its own). Its AMI_parameters_out is the root
 alone, `(ilinkctlerx_rx)`: PyBERT 11.2's GetWave mode reads every entry a GetWave returns as an adaptive figure of
@@ -151,7 +155,8 @@ installed:
   channel decides 800 bits with no error, in one call and in calls of 127 bits; dfe_mode off changes the wave; 15
   bad AMI_Init calls and the bad AMI_GetWave and AMI_Close calls; the returned row with dfe_mode fixed is the
   one of dfe_mode off less h1 (1 - r) one UI after the sampling phase and h1 r three UI after; the Init-only eye
-  within 20 % of GetWave's on the same bits; seven values out of their range in the parameter
+  within 20 % of GetWave's on the same bits; GetWave's output with the DFE steps no more than 1.5 times the DFE-off
+  output's largest step (one continuous waveform); seven values out of their range in the parameter
   file (jitter of 1 ns and 1 us rms, noise of 1 V in the chain and in a slicer, a slicer time constant and a loop of
   1 s, a clock-to-q of 1 ns), each refused naming its key in under a second, and the stand-in's own values accepted;
   a FIFO as the parameter file refused at once (the call in a child process, so that a blocking library fails the
