@@ -413,6 +413,13 @@ def deck_settle(text, name, tip=None):
 
 
 OP_OPTIONS = ".options gminsteps=0 srcsteps=0"
+# ...and no transient operating point either (ngspice's optran with a step of 0 turns it off; its first three fields
+# keep Newton on and the stepping off, as OP_OPTIONS does): in the clean-clone run at 0567099 no deck at any corner
+# (the model benches, the lanes' and the faults') found its operating point from the nodeset by the transient op, which
+# ran only where Newton had failed (ss_hot: static, slicer_sens, slicer_loop; ss_cold: slicer_sens) and failed there
+# too, after its own 25 to 30 CPU s (docs/failures.md, "the start's failed attempts"); where Newton succeeds the deck is
+# the same run (tt, slicer_sens: its output file byte for byte)
+OP_NO_OPTRAN = "optran 1 0 0 0 1e-6 0"
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
 STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from the settling pass's end state)
@@ -486,15 +493,16 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
                 "(generated data)\n" % name)
         f.write("\n".join(ns) + "\n")
         # Newton from the nodeset finds the operating point or nothing: gmin and source stepping never found one
-        # where it failed (ss_hot, ss_cold) and cost 2 to 4 min of CPU a deck; ngspice's transient op is left
+        # where it failed (ss_hot, ss_cold) and cost 2 to 4 min of CPU a deck; nor did the transient op (OP_NO_OPTRAN,
+        # in the deck's control section)
         f.write(OP_OPTIONS + "\n")
     lines = text.split("\n")
     i = lines.index(".control")
     t0 = time.time()
     if not (ic_deck is not None and FORCE_IC):
         try:
-            res = ng.run(rd, name, "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc)] + lines[i:]),
-                         outputs)
+            res = ng.run(rd, name, "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc), lines[i],
+                                                          OP_NO_OPTRAN] + lines[i + 1:]), outputs)
             STARTS[name] = "op"
             return res
         except ng.RunError as exc:

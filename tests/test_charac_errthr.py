@@ -379,6 +379,31 @@ def test_a_collapsed_step_from_the_operating_point_takes_the_start_with_uic(tmp_
         bench3.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
 
 
+def test_the_start_from_the_nodeset_is_newton_alone_and_its_failure_takes_the_other_start(tmp_path, monkeypatch):
+    bench = _bench()
+    texts = {}
+    names = _fake_runs(bench, monkeypatch, "static: ngspice reported: Error: The operating point could not be "
+                                           "simulated successfully.")
+    run = bench.ng.run
+
+    def keep(rd, name, text, outputs=(), end_s=None):
+        texts[name] = text
+        return run(rd, name, text, outputs, end_s)
+    monkeypatch.setattr(bench.ng, "run", keep)
+    bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
+    assert names == ["static_settle", "static", "static_ic"] and bench.STARTS["static"] == "uic"
+    assert bench.START_WHY["static"] == "no DC operating point was found from the settling pass's nodeset"
+    lines = texts["static"].split("\n")
+    i = lines.index(".control")
+    # the nodeset (with gmin and source stepping off) before the control section, the transient op off first in it
+    assert lines[i - 1].startswith(".include ") and lines[i - 1].endswith("static_nodeset.inc")
+    assert lines[i + 1] == bench.OP_NO_OPTRAN == "optran 1 0 0 0 1e-6 0"
+    assert "gminsteps=0 srcsteps=0" in open(os.path.join(str(tmp_path), "static_nodeset.inc")).read()
+    # the other starts keep ngspice's own operating-point steps, and the settling pass has no nodeset
+    assert "optran" not in texts["static_ic"] and "optran" not in texts["static_settle"]
+    assert texts["static"].count("optran") == 1
+
+
 def test_servo_and_holds_refuse_a_gain_or_a_step_under_the_floor():
     thr = -0.26 + 0.008 * np.arange(64)
     with pytest.raises(ValueError, match="floor|at least"):
