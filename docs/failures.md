@@ -2991,3 +2991,34 @@ params.txt of the clean-clone run of b100dcb, model).
   minutes for the lane (150), model (90), offset (40) and flow (90) benches.
 - Not shown: the whole `.ci/run` on the tree with these changes (the session's time); its wall is an estimate.
   The CPU itself (lane 23,043 CPU s, offset 5,854, model 4,395 in the rows) is not reduced by any of these.
+
+## The characterisation twice a corner in one sign-off run: the lane's model step now reads the model bench's
+- Seen: in the clean-clone run at 0567099 the model bench and the lane bench's own model step each ran benches/charac.py
+  at each corner (the lane's model folder beside the model bench's: about 700 CPU s at tt and 1,840 at ss_hot each
+  time, schematic), from the same header text and the same netlist but its first comment line ("* The cells of bench
+  model" / "... lane"): one computation done twice (the trim fault's model benches run on a patched copy, another
+  input, and stay their own).
+- Fix (b43b04d): py/ilink/charcache.py; benches/model.py's step 1 goes through it. The second of the two benches waits on
+  a lock (flock, held by the first while it computes; no timer) and copies the first one's parameter file when the
+  entry is whole: its key is a SHA-256 of the header, the netlist without comment lines, benches/charac.py,
+  py/ilink/*.py, parents/*.sp, channel/*.sp, every SIGNOFF_* setting but the three paths, PDK_ROOT, CHARAC_JOBS,
+  ngspice, Python and numpy, the command line, and the run's own `.signoff` mark (inode and time); the entry lives in
+  charac_cache/ of the run's folder (the nearest folder above SIGNOFF_DIR with that mark), which signoff empties when
+  a run starts (seen: `signoff sim ... channel --out` into the folder below left .signoff, spec and spice only). A
+  failed first run writes no entry; a missing or garbled entry (manifest, key, status, the file's SHA-256, a file
+  that charac.read_params refuses) is removed and recomputed, never read. The bench prints charac_reused (1 when read)
+  and, then, charac_source_cpu_s; charac_reused.txt in its folder names the folder whose decks and logs made the file.
+  tests/test_charcache.py: the two benches' inputs give one key, each input changed gives another (header, netlist,
+  each source kind, a new source file, six settings, the command line, numpy, another run's mark), a missing input
+  fails, the second reads the first's, a failed first run (and one that exits) is not reused, eight kinds of spoiled
+  entry are recomputed, the second waits on the lock, no run folder shares nothing.
+- Run: `taskset -c 2,3 signoff sim signoff/ilinkctlerx.toml model lane --corner tt -j 2 --out RUNFOLDER` at b43b04d
+  (schematic, ctle1 extracted): the model bench computed (charac_cpu_s 693.8, 524.8 s wall; cpu_s 747), the lane's
+  model step waited 524.6 s on the lock and read it (charac_cpu_s 0.0, charac_reused 1; its cpu_s 53 for the builds,
+  training and eye); both parameter files the same byte for byte, and the same as the run at 5e5c7f0 before (below)
+  key by key; both trained to the same codes (CTLE 0/7, 0/7, os 63, tap 33, trims 31 / 31 / 32, lvl 57; train_us 6.342,
+  margin_1e12_ui 0.4922, as the clean-clone run's). The lane was then stopped by hand in its transistor segments
+  (not this change's): so no lane figure from a reused file was judged by signoff in this run.
+- Saving: one characterisation a corner in each sign-off run (about 700 / 1,790 / 820 / 850 CPU s at tt / ss_hot /
+  ss_cold / ff_cold in the clean-clone run's model folders), about 70 CPU minutes of the run's 692; not the aim of 3
+  CPU minutes a characterisation, which no change here meets (the entries below).
