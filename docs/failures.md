@@ -3022,3 +3022,71 @@ params.txt of the clean-clone run of b100dcb, model).
 - Saving: one characterisation a corner in each sign-off run (about 700 / 1,790 / 820 / 850 CPU s at tt / ss_hot /
   ss_cold / ff_cold in the clean-clone run's model folders), about 70 CPU minutes of the run's 692; not the aim of 3
   CPU minutes a characterisation, which no change here meets (the entries below).
+
+## The characterisation's CPU at tt: where it goes, and three trials not taken (the aim of 3 CPU minutes not met)
+- Before: `taskset -c 2,3 signoff sim signoff/ilinkctlerx.toml model --corner tt --out RUNFOLDER` at 5e5c7f0
+  (schematic, ctle1 extracted; two ngspice runs at once, the machine shared with other work): charac_cpu_s 664.3
+  (434 s wall): static 103, errthr 102, slicer_loop 94, slicer_sens 91, dacs_trim_lvl_trimx 53, ac 48, pulse 38,
+  dacs_os 28, the three settling passes 27 + 27 + 24, noise 7, dc_os 6, dc_tap 2 CPU s; its parameter file the
+  clean-clone run's at 0567099 key by key, the same codes (CTLE 0/7, 0/7, os 63, tap 33, trims 31 / 31 / 32, lvl 57),
+  train_us 6.342, margin_1e12_ui 0.4922.
+- Where a deck's CPU goes (slicer_sens of that run by hand, `taskset -c 3 ngspice -b` with `rusage all`, core 3):
+  7,825 equations, 1,563 time points (the 2 ps step limit over 2.8 ns), 5,331 iterations; 78 of its 86 s in the
+  transient, 60 s of them loading the devices. perf (`perf record` of the same deck): psp103.osdi 35 %, libm 13 % (pow,
+  log, exp of the models), ngspice itself 44 % (the npn13G2's model and the matrix), r3_cmc.osdi 3 %. Of the deck's
+  about 850 MOS devices (PSP103) about 800 are in the DACs (os_dac 150, three trim_dac and lvl_dac 137 each, two
+  tap_dac 48 each), which hold static codes there; about 216 npn13G2. Fewer devices a deck, or fewer decks that carry
+  the whole dfe, is the lever; steps and tolerances move little.
+- Trial 1, slicer_sens with a 5 ps step limit (by hand, same deck): 76 CPU s against 86 (902 points accepted, 156
+  rejected). Not taken: 12 % of one deck for moved figures.
+- Trial 2, slicer_sens from .ic of its settling pass but the tap DACs' free nodes (the ss_hot start, ic_start) at tt
+  (by hand): ran through, 106 CPU s against 86 from the operating point; |d| at the 1 mV step 0.914 / 0.961 mV against
+  0.976 / 0.907, slicer_ckq_s 31.5 against 30.5 ps, slicer_tau_s 2.17 against 2.06 ps. Not taken as the one start
+  (more CPU at tt, other figures).
+- Trial 3, the slicer decks on the parts of the dfe they measure (benches/charac.py frontend variants, uncommitted
+  tree on top of 81f3fd5; `env SIGNOFF_HEADER=... SIGNOFF_NETLIST=... CHARAC_JOBS=2 taskset -c 2,3 .venv/bin/python
+  benches/charac.py --only slicer --dev-dir RUNFOLDER` on the tt header and netlist of the clean-clone run):
+  (a) the sensitivity deck with the even slicer, its trim DAC, both summers and tap DACs, epre_dummy in place of
+  the error slicer and of the odd slicer, the even summer's feedback inputs held at a decision: settling pass 12.1
+  CPU s (27.6), deck 48.4 (91); (b) the loop deck with both data slicers, epre_dummy in place of the error slicer:
+  18.0 (26.2) and 77.7 (94). The loop figure moved little (dfe_loop_s 35.40 against 35.49 ps), but at the
+  sensitivity deck's 3 mV and 1 mV steps the even slicer's input carried a residual of about 0.23 mV (|d| 1.17 /
+  0.72 mV at the 1 mV step; 0.98 / 0.91 in the whole dfe), and about 0.22 mV of the other sign with the odd slicer
+  kept and only the error slicer replaced (1.50 / 1.05 mV): slicer_sens_v 0.716 and 1.049 against 0.907 mV. So the
+  odd slicer's toggling output (on the even summer's feedback pair, at tap code 0) and the error slicer's own
+  decisions beside the even slicer (what epre_dummy does not copy) each reach the even slicer's input at that level:
+  they are loads of the measured slicer, not blocks to leave out. Withdrawn (the decks keep the whole dfe).
+
+## The start's failed attempts: the transient operating point off (81f3fd5), and why Newton fails from the nodeset
+- Seen: in the clean-clone run at 0567099, where Newton from the settling pass's nodeset failed (ss_hot: static,
+  slicer_sens, slicer_loop; ss_cold: slicer_sens) ngspice went on to its transient operating point, which failed
+  too ("Transient op failed"); it found no operating point at any corner of that run (the model benches, the lanes'
+  model folders, the faults'), and the decks that found one found it by plain Newton. Those failed attempts cost 80,
+  129 and 133 CPU s at ss_hot, 41 s at ss_cold, before each deck's other start.
+- Fix (81f3fd5): the deck run from the nodeset has `optran 1 0 0 0 1e-6 0` first in its control section (Newton on,
+  no gmin or source stepping, as before, and a transient-op step of 0, which turns it off); the other starts are as
+  they were. tests/test_charac_errthr.py: the deck from the nodeset carries it right after `.control`, the settling
+  pass and the .ic / uic starts do not, and ngspice's "operating point could not be simulated" takes the other start.
+- Runs: by hand on the clean-clone run's files (`taskset -c 2 ngspice -b`): tt slicer_sens with it, its output file
+  the same byte for byte; ss_hot static with it, failed at once with that message after 54 CPU s. Then `taskset -c 2,3
+  signoff sim signoff/ilinkctlerx.toml model --corner tt --out RUNFOLDER` at 01cc944 (code of 81f3fd5): its parameter
+  file the same as 5e5c7f0's key by key, the same codes, train_us 6.342, margin_1e12_ui 0.4922; and `... --corner
+  ss_hot` at 81f3fd5 (schematic, ctle1 extracted): the failed attempts 73.8 / 99.5 / 104.6 CPU s (static / slicer_sens
+  / slicer_loop; 79.6 / 129.1 / 132.8 before), the same starts after them; its parameter file the same as the clean-clone run's at 0567099 key by key, the same codes (CTLE 0/7, 0/7, os 62, tap 18, trims 33 / 34 / 34, lvl 51), train_us 6.394, margin_1e12_ui 0.5312 (charac_cpu_s 2184.5 there against 1786.1: the load below).
+  Both runs shared cores 2 and 3 with each other and with trials by hand (up to six ngspice processes on the two
+  cores, the machine at load 12 on 8): their decks' CPU ran 10 to 50 % over the same decks' in quieter runs (tt
+  charac_cpu_s 784.4 against 664.3 at 5e5c7f0 with nothing in it changed), so only the failed attempts' own figures
+  above compare.
+- Why Newton fails from the nodeset (by hand, `op` alone from each deck's nodeset of the clean-clone run, no stepping,
+  no transient op, one core): at tt, ss_cold and ff_cold every deck converges in 20 to 28 iterations at the decks'
+  reltol 1e-4, but slicer_sens at ss_cold runs to ngspice's limit (101 iterations, "temperature limiting function
+  received NaN") at reltol 1e-4 and converges in 27 at the default 1e-3; from that converged solution as the nodeset
+  (with or without the thermal nodes) Newton at 1e-4 again fails. At ss_hot slicer_sens and slicer_loop fail at 1e-3
+  too. So the tight tolerance (set for the smallest slicer inputs) is what fails ss_cold's start, and something else,
+  not found, ss_hot's; a failed Newton costs its full iteration limit, about 20 CPU s at ss_cold and 75 to 100 s at
+  ss_hot (NaN in the models' arithmetic). `.options itl1=50` in the nodeset's file did not shorten it (101 iterations
+  again; not taken).
+- Not met: one start at every corner, and 3 CPU minutes a corner. Next, in this order: the decks' operating point at
+  the default reltol and their transient at 1e-4 (two ngspice runs, or one run whose transient starts from the op),
+  which would give ss_cold its operating point; what stops Newton at ss_hot at any tolerance; decks whose circuits
+  hold fewer of the DACs' MOS devices without leaving out a load of the measured slicer (the entry above).
