@@ -3072,7 +3072,13 @@ params.txt of the clean-clone run of b100dcb, model).
   signoff sim signoff/ilinkctlerx.toml model --corner tt --out RUNFOLDER` at 01cc944 (code of 81f3fd5): its parameter
   file the same as 5e5c7f0's key by key, the same codes, train_us 6.342, margin_1e12_ui 0.4922; and `... --corner
   ss_hot` at 81f3fd5 (schematic, ctle1 extracted): the failed attempts 73.8 / 99.5 / 104.6 CPU s (static / slicer_sens
-  / slicer_loop; 79.6 / 129.1 / 132.8 before), the same starts after them; its parameter file the same as the clean-clone run's at 0567099 key by key, the same codes (CTLE 0/7, 0/7, os 62, tap 18, trims 33 / 34 / 34, lvl 51), train_us 6.394, margin_1e12_ui 0.5312 (charac_cpu_s 2184.5 there against 1786.1: the load below).
+  / slicer_loop; 79.6 / 129.1 / 132.8 before), the same starts after them; its parameter file the same as the
+  clean-clone run's at 0567099 key by key, the same codes (CTLE 0/7, 0/7, os 62, tap 18, trims 33 / 34 / 34, lvl 51),
+  train_us 6.394, margin_1e12_ui 0.5312 (charac_cpu_s 2184.5 there against 1786.1: the load below). Again at d7aa4b5
+  (`... --corner ss_hot`, cores 2 and 3 alone for this work, the machine at load 10 to 11): failed attempts 51.8 /
+  85.2 / 98.6 CPU s (static / slicer_sens / slicer_loop), charac_cpu_s 1663.8 against the clean-clone run's 1786.1
+  (903 s of wall; the bench's cpu_s 1730 against 1841), its parameter file again the same key by key, the same codes,
+  train_us 6.394, margin_1e12_ui 0.5312.
   Both runs shared cores 2 and 3 with each other and with trials by hand (up to six ngspice processes on the two
   cores, the machine at load 12 on 8): their decks' CPU ran 10 to 50 % over the same decks' in quieter runs (tt
   charac_cpu_s 784.4 against 664.3 at 5e5c7f0 with nothing in it changed), so only the failed attempts' own figures
