@@ -2992,7 +2992,7 @@ params.txt of the clean-clone run of b100dcb, model).
 - Not shown: the whole `.ci/run` on the tree with these changes (the session's time); its wall is an estimate.
   The CPU itself (lane 23,043 CPU s, offset 5,854, model 4,395 in the rows) is not reduced by any of these.
 
-## The characterisation twice a corner in one sign-off run: the lane's model step now reads the model bench's
+## The characterisation twice a corner in one sign-off run: a shared result tried, and withdrawn
 - Seen: in the clean-clone run at 0567099 the model bench and the lane bench's own model step each ran benches/charac.py
   at each corner (the lane's model folder beside the model bench's: about 700 CPU s at tt and 1,840 at ss_hot each
   time, schematic), from the same header text and the same netlist but its first comment line ("* The cells of bench
@@ -3022,6 +3022,11 @@ params.txt of the clean-clone run of b100dcb, model).
 - Saving: one characterisation a corner in each sign-off run (about 700 / 1,790 / 820 / 850 CPU s at tt / ss_hot /
   ss_cold / ff_cold in the clean-clone run's model folders), about 70 CPU minutes of the run's 692; not the aim of 3
   CPU minutes a characterisation, which no change here meets (the entries below).
+- Withdrawn, not merged: the project's conventions for its sign-off benches (the shared tool and kit notes beside the
+  project) say that benches share no results and write no cache, each run starting from the sources, and that the
+  lane script measures the blocks and runs the model itself (that much is the model bench). A result one bench reads
+  from another's folder breaks that, however it is keyed. b43b04d and 304176a stay on their branch only; the lane
+  bench keeps its own characterisation, and the run its two a corner.
 
 ## The characterisation's CPU at tt: where it goes, and three trials not taken (the aim of 3 CPU minutes not met)
 - Before: `taskset -c 2,3 signoff sim signoff/ilinkctlerx.toml model --corner tt --out RUNFOLDER` at 5e5c7f0
