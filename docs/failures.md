@@ -2998,7 +2998,7 @@ params.txt of the clean-clone run of b100dcb, model).
   time, schematic), from the same header text and the same netlist but its first comment line ("* The cells of bench
   model" / "... lane"): one computation done twice (the trim fault's model benches run on a patched copy, another
   input, and stay their own).
-- Fix (b43b04d): py/ilink/charcache.py; benches/model.py's step 1 goes through it. The second of the two benches waits on
+- Tried (b43b04d, on its own branch, not merged): py/ilink/charcache.py; benches/model.py's step 1 through it. The second of the two benches waits on
   a lock (flock, held by the first while it computes; no timer) and copies the first one's parameter file when the
   entry is whole: its key is a SHA-256 of the header, the netlist without comment lines, benches/charac.py,
   py/ilink/*.py, parents/*.sp, channel/*.sp, every SIGNOFF_* setting but the three paths, PDK_ROOT, CHARAC_JOBS,
