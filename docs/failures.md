@@ -2991,3 +2991,43 @@ params.txt of the clean-clone run of b100dcb, model).
   minutes for the lane (150), model (90), offset (40) and flow (90) benches.
 - Not shown: the whole `.ci/run` on the tree with these changes (the session's time); its wall is an estimate.
   The CPU itself (lane 23,043 CPU s, offset 5,854, model 4,395 in the rows) is not reduced by any of these.
+
+## The lane's NaN at larger step limits: its source found (the odd slicer's hold and slave pairs, Newton at a 5 ps step)
+- Runs: copies of the tt segment-0 deck of the clean-clone `.ci/run` at 0567099 (schematic; its header, netlist,
+  parents, pwl files and codes; only the `tran` line changed and `rusage all` added), ngspice alone in a run
+  folder, one core each, the machine at load 4 to 12.
+- **Where a segment's CPU goes** (3 ps, stopped at 12 ns): 415 CPU s, of which the devices' load 344 s (83 %), KLU's
+  factor and solve 29 + 9.5 s, truncation 14.6 s; 4,022 time points, 12,839 iterations (3.19 a point); 18,990
+  equations, 131,343 non-zeros after fill-in. A `perf record` of the same run (86,260 samples): psp103.osdi 46.0 %
+  (its eval 40.3 %, Jacobian load 4.0 %), libm 16.6 % (pow 9.2, log 2.7, exp 2.4: the models' own arithmetic, the
+  PSP MOSFETs' most), ngspice 31.2 % (VBIC load and eval 4.2 %, the rest KLU and the OSDI glue), r3_cmc 2.7 %. The
+  deck holds 2,048 PSP103 MOSFETs (the deserialiser 1,200: cmos_demux4 x9 882, cmos_div4 158, cml2cmos x10 160;
+  the DACs 796: trim x3 411, os 150, lvl 139, tap x2 96; ctle1 42), 502 npn13G2, 645 kit resistors, 162 MIM
+  capacitors. So about 60 % of a segment is MOSFET evaluation, every iteration at every point, the DACs' static
+  mirrors included; the HBTs about 5 to 8 %; the 50-section channel and the solver little. The lever is the
+  number of time points and iterations, not the solver or the channel.
+- **The first non-finite value** (5 ps, the deck stops at 15.5549 ns, "timestep too small ... xdut.xdes.xcck.xq2"
+  after "The temperature limiting function received NaN", 3,200 points, 479 CPU s): ngspice run with a preloaded
+  library of the run folder that unmasks FE_INVALID, FE_DIVBYZERO and FE_OVERFLOW after 30 CPU s (the start-up
+  raises one of its own in PSP's setup), under gdb. No trap until 15.5599 ns; the first is pow(-1.045e-6, 0.5) in
+  VBIC's self-heating evaluation (vbic_4T_et_cf_fj: qb = (q1 + sqrt(q1^2 + 4 q2)) / 2, NKF 0.5) of
+  xdut.xdfe.xslo.xqf_n (the odd slicer's clock follower), at Vbei -41 V, Vbe -11,668 V, Vbc +644 V and a thermal
+  rise of +198 K: q1 at its floor under the reverse bias, and Ifi = -IS at about 500 K large enough that
+  q1^2 + 4 q2 < 0. Not a model fault at a physical bias: the iterate was already absurd.
+- **Where the absurd iterate comes from** (the same deck under gdb, each iteration's node voltages read at the
+  VBIC load): the points to 15.5549 ns converge in 5 or 6 iterations, no node beyond 2.55 V. At 15.55994 ns (the
+  step 5 ps, just after the odd slicer's clock crossing) Newton runs 24 iterations without converging: from the
+  4th, the internal collector nodes (VBIC's CI, behind the epi resistance RCI of the quasi-saturation model) of the
+  odd slicer's hold pair (xslo.xqh_p/_n, Nx 4, cross-coupled) and slave pair (xqs_p/_n) swing with alternating
+  sign, +22, -87, +113, -138, +117, -143, +123, -151 V, while the hold pair's thermal nodes climb to 60 to 145 K;
+  at the 20th the hold pair's thermal node is at -7,449 K and its emitters at 400 V, at the 23rd the slave pair's
+  collector at -7e5 V, and the 24th iterate is NaN at 16,948 of the 18,990 unknowns. Every retried smaller step
+  then carries the NaN (the "trouble with" device is only the netlist's last self-heating HBT).
+- Reading: the hold and slave pairs regenerate with forward Vbc (their bases on the other side's collectors, the
+  0.3 V swing), where the epi resistance's current saturates in Vrci and the CI node has little conductance, and
+  a 5 ps step across the regeneration (slicer_tau_s of that run's characterisation: 2.06 ps at tt, 1.98 at
+  ss_cold, 1.22 at ff_cold, 12.1 at ss_hot) starts Newton too far from the solution; VBIC limits the junction
+  voltages but not Vrci, so the CI nodes oscillate and grow, and self-heating turns that into a negative
+  temperature and the NaN (with selft = 0 the 8 ps deck ran 19 ns further: "The lane's step limit"). The step
+  bound is set by the slicer's regeneration, so the remedy is a step that stays short across it; no kit option
+  limits Vrci, and selft = 0 changes the figures (the energy by 1.5 %, same entry).
