@@ -63,18 +63,23 @@ RST_RELEASE = 10.0e-9
 # least): the channel's and the AC coupling's start behind it
 EYE_AFTER_DATA = 5.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
-TMAX = "3p"                      # largest time step (5 ps, then 4 ps met a NaN at tt: docs/failures.md;
-#                                  with the sine clocks 4 ps saved 3 % of the CPU and 5 ps met it again;
-#                                  with today's blocks 5, 6 and 8 ps stop at tt between 9.7 and 13.6 ns, and
-#                                  8 ps also with self-heating off, at 29 ns. The HBT ngspice names there is
-#                                  the netlist's last npn13G2 with self-heating, where the NaN is read, not
-#                                  its source: docs/failures.md, "The lane's step limit"; with the bias's
-#                                  kick 4.5 and 5 ps stop within 6.3 ns, Gear's method at 4 and 5 ps too, each
-#                                  on the first or second step after the slicers' clock crossing, while 4 ps
-#                                  (trapezoidal) ran a whole tt segment with the eyes of 3 ps within 0.3 mV for
-#                                  20 % less CPU: "The lane's cost: attempt 3"; but at ff_cold 4 ps stopped
-#                                  both segments: "The lane's shorter start withdrawn". A segment whose step
-#                                  collapses still runs again with TMAX_RETRY and Gear's method)
+TMAX = "3p"                      # largest time step at tt, ss_cold and ff_cold (TMAX_CORNER below)
+#                                  Larger limits (4.5 to 8 ps at tt) stop with "timestep too small" a step or two
+#                                  after the slicers' clock crossing. Its source (docs/failures.md, "The lane's
+#                                  NaN at larger step limits: its source found"): at the step across a slicer's
+#                                  regeneration Newton oscillates on the hold and slave pairs' internal collector
+#                                  nodes (VBIC's epi-resistance node, not limited), their self-heating nodes go to
+#                                  absurd temperatures and VBIC's qb square root then gives the NaN that every
+#                                  retried smaller step carries. The bound is the slicers' regeneration time
+#                                  constant (the characterisation's slicer_tau_s: about 2 ps at tt and ss_cold,
+#                                  1.2 ps at ff_cold): 4 ps ran one tt segment, its eyes 0.9 to 1.0 mV off 3 ps's,
+#                                  and stopped at ff_cold ("The lane's shorter start withdrawn"), so 3 ps stays
+#                                  there. A segment whose step collapses still runs again with TMAX_RETRY and
+#                                  Gear's method.
+# TMAX_CORNER: the step limit where it differs from TMAX, with the reason: ss_hot's slicers regenerate about six
+# times slower (slicer_tau_s 12 ps), and 5 ps held both of its segments with the eyes of 3 ps within a fraction
+# of a mV, the same bits and energy (docs/failures.md, same entry).
+TMAX_CORNER = {"ss_hot": "5p"}
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
 SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong
 #                                  bits; the second was right at all four corners (docs/failures.md)
@@ -118,6 +123,13 @@ def ck_path_ps(corner):
         raise ValueError("lane: no clock path delay for corner %r (CK_PATH_PS has %s)"
                          % (corner, ", ".join(sorted(CK_PATH_PS))))
     return CK_PATH_PS[corner]
+
+
+def step_limit(corner):
+    """The transient's step limit at the corner (TMAX, or TMAX_CORNER's where it names the corner); a corner
+    that CK_PATH_PS does not know raises ValueError, as there."""
+    ck_path_ps(corner)
+    return TMAX_CORNER.get(corner, TMAX)
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
@@ -145,10 +157,12 @@ def code_pins(codes):
     return lanebench.code_pins(codes, CODE_ORDER)
 
 
-def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset=0, agg_offset=0, robust=False):
+def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset=0, agg_offset=0, robust=False,
+               tmax=TMAX):
     """Write the lane deck; returns (t_stop, t_data0, victim bits). plan: {"codes" (bus: (width, code)),
     "agg_delay_s" (0 .. UI: the aggressor's edges that much after the victim's, the model's worst alignment),
-    "ck_delay_ps" (the ck5i source's delay, lanebench.clock_delay_ps)}."""
+    "ck_delay_ps" (the ck5i source's delay, lanebench.clock_delay_ps)}. tmax: the step limit (step_limit of
+    the corner); the retry (robust) runs at TMAX_RETRY whatever it is."""
     t_data0 = IDLE_BITS * UI
     # rounded as the deck writes it (%.4e): a t_stop a rounding error past the last time point put the
     # energy's window outside the data
@@ -242,7 +256,7 @@ def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset
         "option numdgt=10",
         "save %s %s" % (dig, ana),
         "option method=gear gmin=1e-10" if robust else "* trapezoidal integration, default gmin",
-        "tran 10p %.4e 0 %s uic" % (t_stop, TMAX_RETRY if robust else TMAX),
+        "tran 10p %.4e 0 %s uic" % (t_stop, TMAX_RETRY if robust else tmax),
         "wrdata analog.txt %s" % ana,
         "linearize %s" % dig,
         "wrdata digital.txt %s" % dig,
@@ -260,14 +274,14 @@ def read_columns(path, names):
     return (w["time"] if "time" in w else w["t"]), w
 
 
-def run_segment(segdir, header, netlist, nbits, plan, extra, k, robust=False):
+def run_segment(segdir, header, netlist, nbits, plan, extra, k, robust=False, tmax=TMAX):
     """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
 
-    robust: integrate with Gear's method, gmin = 1e-10 and the step limit TMAX_RETRY (the retry after a
+    tmax: the step limit (step_limit of the corner). robust: integrate with Gear's method, gmin = 1e-10 and the step limit TMAX_RETRY (the retry after a
     time step collapsed)."""
     os.makedirs(segdir, exist_ok=True)
     facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, plan, extra,
-                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust)
+                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust, tmax=tmax)
     with open(os.path.join(segdir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
@@ -483,6 +497,7 @@ def main():
     # common to both paths at these codes), as a recovered clock would put them
     try:
         clock_plan(plan, os.environ.get("SIGNOFF_CORNER"), phase_ps)
+        tmax = step_limit(os.environ.get("SIGNOFF_CORNER"))
     except ValueError as exc:
         print(str(exc), file=sys.stderr)
         return 1
@@ -495,7 +510,7 @@ def main():
     runs = []
     for k in range(nseg):
         segdir = os.path.join(rundir, "seg%d" % k)
-        runs.append((segdir,) + run_segment(segdir, header, netlist, nbits, plan, args.extra_include, k))
+        runs.append((segdir,) + run_segment(segdir, header, netlist, nbits, plan, args.extra_include, k, tmax=tmax))
     # Wait for every segment at once: a segment whose time step collapsed (ngspice's "timestep too
     # small": a NaN accepted at one time point, docs/failures.md) runs once more, whole, with Gear's
     # method, gmin = 1e-10 and a step limit of TMAX_RETRY as soon as its first run ends, while the
@@ -516,7 +531,7 @@ def main():
             if "timestep too small" in logtxt and not robust[k]:
                 os.rename(os.path.join(segdir, "lane.log"), os.path.join(segdir, "lane.trap.log"))
                 runs[k] = (segdir,) + run_segment(segdir, header, netlist, nbits, plan, args.extra_include, k,
-                                                  robust=True)
+                                                  robust=True, tmax=tmax)
                 robust[k] = True
                 continue
             pending.remove(k)
@@ -553,10 +568,11 @@ def main():
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
     print("cpu_s = %.0f" % cpu)   # every ngspice run and tool of this bench, its model bench included
-    print("lane: wall %.0f s, cpu %.0f s, %d segments (rerun with Gear's method and a %s step limit: %s), "
+    print("lane: wall %.0f s, cpu %.0f s, %d segments at a %s step limit (rerun with Gear's method and a %s step "
+          "limit: %s), "
           "%d bits simulated, "
           "%d compared; per segment: %s"
-          % (wall, cpu, nseg, TMAX_RETRY, ", ".join("seg%d" % k for k in range(len(runs)) if robust[k]) or "none", nsim, fig["bits"],
+          % (wall, cpu, nseg, tmax, TMAX_RETRY, ", ".join("seg%d" % k for k in range(len(runs)) if robust[k]) or "none", nsim, fig["bits"],
              "; ".join("%d/%d errors, lags %s, e %s (aligned %.2f UI from the structure's), even instants %.1f ps "
                        "from the phase asked for, clock path %.1f ps"
                        % (r["errors"], r["bits"], r["lags"],

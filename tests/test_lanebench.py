@@ -292,6 +292,26 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
     assert set(lb.ANALOG) <= set(names)
 
 
+def test_lane_step_limit_by_corner(tmp_path):
+    """ss_hot's step limit is 5 ps, the other corners' 3 ps; an unknown or missing corner raises; the deck's tran
+    line carries the limit given, and the retry (robust) its own whatever it is."""
+    lane = load_lane()
+    assert [lane.step_limit(c) for c in ("tt", "ss_cold", "ff_cold", "ss_hot")] == ["3p", "3p", "3p", "5p"]
+    for bad in ("ss", None):
+        with pytest.raises(ValueError):
+            lane.step_limit(bad)
+    plan = {"codes": dict(lane.FIXED_CODES), "agg_delay_s": 0.0, "ck_delay_ps": 20.0}
+
+    def tran(**kw):
+        deck = tmp_path / "lane.sp"
+        lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, **kw)
+        return [ln for ln in deck.read_text().splitlines() if ln.startswith("tran ")][0].split()
+
+    assert tran(tmax="5p")[4] == "5p" and tran(tmax="3p")[4] == "3p"
+    assert tran()[4] == lane.TMAX
+    assert tran(tmax="5p", robust=True)[4] == lane.TMAX_RETRY
+
+
 def write_table(path, t, cols):
     with open(path, "w") as f:
         f.write("time " + " ".join("c%d" % i for i in range(len(cols))) + "\n")
