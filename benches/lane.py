@@ -73,12 +73,12 @@ TMAX = "3p"                      # largest time step at tt, ss_cold and ff_cold 
 #                                  retried smaller step carries. The bound is the slicers' regeneration time
 #                                  constant (the characterisation's slicer_tau_s: about 2 ps at tt and ss_cold,
 #                                  1.2 ps at ff_cold): 4 ps ran one tt segment, its eyes 0.9 to 1.0 mV off 3 ps's,
-#                                  and stopped at ff_cold ("The lane's shorter start withdrawn"), so 3 ps stays
-#                                  there. A segment whose step collapses still runs again with TMAX_RETRY and
-#                                  Gear's method.
+#                                  and stopped at ff_cold with the bias's kick ("The lane's shorter start
+#                                  withdrawn"), so 3 ps stays there. A segment whose step collapses still
+#                                  runs again with TMAX_RETRY and Gear's method.
 # TMAX_CORNER: the step limit where it differs from TMAX, with the reason: ss_hot's slicers regenerate about six
 # times slower (slicer_tau_s 12 ps), and 5 ps held both of its segments with the eyes of 3 ps within a fraction
-# of a mV, the same bits and energy (docs/failures.md, same entry).
+# of a mV, the same bits and energy (docs/failures.md, "The lane's step limit by corner").
 TMAX_CORNER = {"ss_hot": "5p"}
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
 SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong

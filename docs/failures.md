@@ -3037,14 +3037,14 @@ params.txt of the clean-clone run of b100dcb, model).
   step limit changed, ngspice alone, one core each, the machine at load about 11; the figures by benches/lane.py's
   own analyse_segment on each run's files with that run's model bench (its codes and plan), against the same
   run's 3 ps segments (the committed step, the same deck and bits; its own saved analog.txt and digital.txt).
-- tt, segment 0, 4 ps: ran through, 11,891 time points (15,690 at 3 ps), 48,913 iterations, 1,826 CPU s at that
-  load; 0 errors in 288 bits (both), eyes 198.22 / 203.75 mV against 199.20 / 204.65 mV at 3 ps (-0.97 / -0.91),
+- tt, segment 0, 4 ps: ran through, 11,807 accepted time points (15,690 at 3 ps), 48,913 iterations, 1,826 CPU s
+  at that load; 0 errors in 288 bits (both), eyes 198.22 / 203.75 mV against 199.20 / 204.65 mV at 3 ps (-0.97 / -0.91),
   widths 0.807 / 0.796 UI (both), 17.509 pJ/bit (both), error slicer 0 of 28 (both). Not taken: the eyes move by
   nearly 1 mV, and 4 ps is within 3 % of twice tt's slicer_tau_s (2.06 ps; 4.5 and 5 ps stop at tt), while
   ff_cold (1.22 ps) stopped at 4 ps in "The lane's shorter start withdrawn".
 - ss_hot, both segments, 5 ps (slicer_tau_s 12.1 ps there; 5 ps also ran through in "The lane's energy and cost:
-  attempt 1"): no NaN message, no stop; 9,754 and 9,764 time points (15,695 at 3 ps), 38,596 and 38,609
-  iterations, 1,515 and 1,455 CPU s at that load. Side by side with 3 ps (per segment, even / odd):
+  attempt 1"): no NaN message, no stop; 9,544 and 9,548 accepted time points (15,694 and 15,693 at 3 ps), 38,596 and
+  38,609 iterations, 1,515 and 1,455 CPU s at that load. Side by side with 3 ps (per segment, even / odd):
 
   | segment | step | errors | eyes (mV) | widths (UI) | pJ/bit | error slicer |
   |---|---|---|---|---|---|---|
@@ -3057,6 +3057,6 @@ params.txt of the clean-clone run of b100dcb, model).
   same bits and energy. Taken: benches/lane.py's step_limit gives 5 ps at ss_hot (TMAX_CORNER), 3 ps elsewhere; a
   segment whose step collapses still reruns at 2.5 ps with Gear's method.
 - Not run: the whole lane bench (`signoff sim ... lane --corner ss_hot`) with the change, so its cpu_s_per_bit at
-  ss_hot is not measured; from the time points, about 38 % fewer points a segment. Not met: 2.5 CPU s a bit
+  ss_hot is not measured; from the time points, about 39 % fewer a segment. Not met: 2.5 CPU s a bit
   simulated (the clean-clone run: 6.45 at tt to 8.10 at ff_cold, the model bench included); tt, ss_cold and
   ff_cold keep 3 ps, and about 60 % of each point is the 2,048 MOSFETs' evaluation.
