@@ -279,7 +279,8 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   and withdrawn: it broke the level DAC bench's DC sweep at ss_hot), e_pos taken from the deserialiser's header
   (the start-up bench shows it; the lane's error check now judges at that e_pos, so a wrong one would lower
   the row; the characterisation does not run the start-up bench),
-  and the lane's step limit (3 ps: a bias kick with 4 ps held at tt but stopped both ff_cold segments,
+  and the lane's step limit (3 ps, 5 ps at ss_hot where the slicers regenerate slower: larger steps meet
+  Newton's oscillation on the slicers' hold and slave pairs at their regeneration, then the self-heating NaN;
   docs/failures.md). The error slicer's agreement at ss_hot is judged on 21 and 22 clear decisions a segment
   (20 needed): met, with little room in the count.
 - **The first CTLE stage is drawn** (`layout/ctle1.py`, the kit's PCells; 7442.5 um2; DRC clean, LVS match,
