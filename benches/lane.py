@@ -130,6 +130,8 @@ def step_limit(corner):
     that CK_PATH_PS does not know raises ValueError, as there."""
     ck_path_ps(corner)
     return TMAX_CORNER.get(corner, TMAX)
+
+
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
@@ -277,8 +279,8 @@ def read_columns(path, names):
 def run_segment(segdir, header, netlist, nbits, plan, extra, k, robust=False, tmax=TMAX):
     """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
 
-    tmax: the step limit (step_limit of the corner). robust: integrate with Gear's method, gmin = 1e-10 and the step limit TMAX_RETRY (the retry after a
-    time step collapsed)."""
+    tmax: the step limit (step_limit of the corner). robust: integrate with Gear's method, gmin = 1e-10 and
+    the step limit TMAX_RETRY (the retry after a time step collapsed)."""
     os.makedirs(segdir, exist_ok=True)
     facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, plan, extra,
                        vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust, tmax=tmax)
@@ -512,7 +514,7 @@ def main():
         segdir = os.path.join(rundir, "seg%d" % k)
         runs.append((segdir,) + run_segment(segdir, header, netlist, nbits, plan, args.extra_include, k, tmax=tmax))
     # Wait for every segment at once: a segment whose time step collapsed (ngspice's "timestep too
-    # small": a NaN accepted at one time point, docs/failures.md) runs once more, whole, with Gear's
+    # small": the NaN of a Newton iteration that diverged at one time point, docs/failures.md) runs once more, whole, with Gear's
     # method, gmin = 1e-10 and a step limit of TMAX_RETRY as soon as its first run ends, while the
     # others go on; the log says so.
     results = [None] * len(runs)
