@@ -514,9 +514,9 @@ def main():
         segdir = os.path.join(rundir, "seg%d" % k)
         runs.append((segdir,) + run_segment(segdir, header, netlist, nbits, plan, args.extra_include, k, tmax=tmax))
     # Wait for every segment at once: a segment whose time step collapsed (ngspice's "timestep too
-    # small": the NaN of a Newton iteration that diverged at one time point, docs/failures.md) runs once more, whole, with Gear's
-    # method, gmin = 1e-10 and a step limit of TMAX_RETRY as soon as its first run ends, while the
-    # others go on; the log says so.
+    # small": the NaN of a Newton iteration that diverged at one time point, docs/failures.md) runs once
+    # more, whole, with Gear's method, gmin = 1e-10 and a step limit of TMAX_RETRY as soon as its first
+    # run ends, while the others go on; the log says so.
     results = [None] * len(runs)
     failed = []
     pending = list(range(len(runs)))
