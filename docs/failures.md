@@ -3019,7 +3019,7 @@ params.txt of the clean-clone run of b100dcb, model).
   step 5 ps, just after the odd slicer's clock crossing) Newton runs 24 iterations without converging: from the
   4th, the internal collector nodes (VBIC's CI, behind the epi resistance RCI of the quasi-saturation model) of the
   odd slicer's hold pair (xslo.xqh_p/_n, Nx 4, cross-coupled) and slave pair (xqs_p/_n) swing with alternating
-  sign, +22, -87, +113, -138, +117, -143, +123, -151 V, while the hold pair's thermal nodes climb to 60 to 145 K;
+  sign, +22, -87, +113, -138, +117, -143, +123, -151 V, while the two pairs' thermal nodes climb to 50 to 145 K;
   at the 20th the hold pair's thermal node is at -7,449 K and its emitters at 400 V, at the 23rd the slave pair's
   collector at -7e5 V, and the 24th iterate is NaN at 16,948 of the 18,990 unknowns. Every retried smaller step
   then carries the NaN (the "trouble with" device is only the netlist's last self-heating HBT).
