@@ -3056,7 +3056,10 @@ params.txt of the clean-clone run of b100dcb, model).
   The bench's figures (the worst segment's eyes): 213.30 / 216.04 mV against 213.51 / 215.64 (-0.21 / +0.40), the
   same bits and energy. Taken: benches/lane.py's step_limit gives 5 ps at ss_hot (TMAX_CORNER), 3 ps elsewhere; a
   segment whose step collapses still reruns at 2.5 ps with Gear's method.
+- CPU side by side (ss_hot segment 0 to 24 ns, the same deck at 3 and 5 ps on cores 0 and 1 at once): 3 ps 886
+  CPU s, 8,022 points, 27,883 iterations (3.48 a point); 5 ps 617 CPU s, 4,866 points, 18,366 iterations (3.77):
+  30 % less CPU.
 - Not run: the whole lane bench (`signoff sim ... lane --corner ss_hot`) with the change, so its cpu_s_per_bit at
-  ss_hot is not measured; from the time points, about 39 % fewer a segment. Not met: 2.5 CPU s a bit
+  ss_hot is not measured; with 30 % less on the segments, the clean-clone run's 7.30 would have been about 5.8. Not met: 2.5 CPU s a bit
   simulated (the clean-clone run: 6.45 at tt to 8.10 at ff_cold, the model bench included); tt, ss_cold and
   ff_cold keep 3 ps, and about 60 % of each point is the 2,048 MOSFETs' evaluation.
