@@ -3101,3 +3101,74 @@ params.txt of the clean-clone run of b100dcb, model).
   the default reltol and their transient at 1e-4 (two ngspice runs, or one run whose transient starts from the op),
   which would give ss_cold its operating point; what stops Newton at ss_hot at any tolerance; decks whose circuits
   hold fewer of the DACs' MOS devices without leaving out a load of the measured slicer (the entry above).
+## The lane's NaN at larger step limits: its source found (the odd slicer's hold and slave pairs, Newton at a 5 ps step)
+- Runs: copies of the tt segment-0 deck of the clean-clone `.ci/run` at 0567099 (schematic; its header, netlist,
+  parents, pwl files and codes; only the `tran` line changed and `rusage all` added), ngspice alone in a run
+  folder, one core each, the machine at load 4 to 12.
+- **Where a segment's CPU goes** (3 ps, stopped at 12 ns): 415 CPU s, of which the devices' load 344 s (83 %), KLU's
+  factor and solve 29 + 9.5 s, truncation 14.6 s; 4,022 time points, 12,839 iterations (3.19 a point); 18,990
+  equations, 131,343 non-zeros after fill-in. A `perf record` of the same run (86,260 samples): psp103.osdi 46.0 %
+  (its eval 40.3 %, Jacobian load 4.0 %), libm 16.6 % (pow 9.2, log 2.7, exp 2.4: the models' own arithmetic, the
+  PSP MOSFETs' most), ngspice 31.2 % (VBIC load and eval 4.2 %, the rest KLU and the OSDI glue), r3_cmc 2.7 %. The
+  deck holds 2,048 PSP103 MOSFETs (the deserialiser 1,200: cmos_demux4 x9 882, cmos_div4 158, cml2cmos x10 160;
+  the DACs 796: trim x3 411, os 150, lvl 139, tap x2 96; ctle1 42), 502 npn13G2, 645 kit resistors, 162 MIM
+  capacitors. So about 60 % of a segment is MOSFET evaluation, every iteration at every point, the DACs' static
+  mirrors included; the HBTs about 5 to 8 %; the 50-section channel and the solver little. The lever is the
+  number of time points and iterations, not the solver or the channel.
+- **The first non-finite value** (5 ps, the deck stops at 15.5549 ns, "timestep too small ... xdut.xdes.xcck.xq2"
+  after "The temperature limiting function received NaN", 3,200 points, 479 CPU s): ngspice run with a preloaded
+  library of the run folder that unmasks FE_INVALID, FE_DIVBYZERO and FE_OVERFLOW after 30 CPU s (the start-up
+  raises one of its own in PSP's setup), under gdb. No trap until 15.5599 ns; the first is pow(-1.045e-6, 0.5) in
+  VBIC's self-heating evaluation (vbic_4T_et_cf_fj: qb = (q1 + sqrt(q1^2 + 4 q2)) / 2, NKF 0.5) of
+  xdut.xdfe.xslo.xqf_n (the odd slicer's clock follower), at Vbei -41 V, Vbe -11,668 V, Vbc +644 V and a thermal
+  rise of +198 K: q1 at its floor under the reverse bias, and Ifi = -IS at about 500 K large enough that
+  q1^2 + 4 q2 < 0. Not a model fault at a physical bias: the iterate was already absurd.
+- **Where the absurd iterate comes from** (the same deck under gdb, each iteration's node voltages read at the
+  VBIC load): the points to 15.5549 ns converge in 5 or 6 iterations, no node beyond 2.55 V. At 15.55994 ns (the
+  step 5 ps, just after the odd slicer's clock crossing) Newton runs 24 iterations without converging: from the
+  4th, the internal collector nodes (VBIC's CI, behind the epi resistance RCI of the quasi-saturation model) of the
+  odd slicer's hold pair (xslo.xqh_p/_n, Nx 4, cross-coupled) and slave pair (xqs_p/_n) swing with alternating
+  sign, +22, -87, +113, -138, +117, -143, +123, -151 V, while the two pairs' thermal nodes climb to 50 to 145 K;
+  at the 20th the hold pair's thermal node is at -7,449 K and its emitters at 400 V, at the 23rd the slave pair's
+  collector at -7e5 V, and the 24th iterate is NaN at 16,948 of the 18,990 unknowns. Every retried smaller step
+  then carries the NaN (the "trouble with" device is only the netlist's last self-heating HBT).
+- Reading: the hold and slave pairs regenerate with forward Vbc (their bases on the other side's collectors, the
+  0.3 V swing), where the epi resistance's current saturates in Vrci and the CI node has little conductance, and
+  a 5 ps step across the regeneration (slicer_tau_s of that run's characterisation: 2.06 ps at tt, 1.98 at
+  ss_cold, 1.22 at ff_cold, 12.1 at ss_hot) starts Newton too far from the solution; VBIC limits the junction
+  voltages but not Vrci, so the CI nodes oscillate and grow, and self-heating turns that into a negative
+  temperature and the NaN (with selft = 0 the 8 ps deck ran 19 ns further: "The lane's step limit"). The step
+  bound is set by the slicer's regeneration, so the remedy is a step that stays short across it; no kit option
+  limits Vrci, and selft = 0 changes the figures (the energy by 1.5 %, same entry).
+
+## The lane's step limit by corner: 5 ps at ss_hot (taken), 4 ps at tt (not taken)
+- Runs: whole segments (47 ns) of the clean-clone `.ci/run` at 0567099 (schematic), its decks with only the `tran`
+  step limit changed, ngspice alone, one core each, the machine at load about 11; the figures by benches/lane.py's
+  own analyse_segment on each run's files with that run's model bench (its codes and plan), against the same
+  run's 3 ps segments (the committed step, the same deck and bits; its own saved analog.txt and digital.txt).
+- tt, segment 0, 4 ps: ran through, 11,807 accepted time points (15,690 at 3 ps), 48,913 iterations, 1,826 CPU s
+  at that load; 0 errors in 288 bits (both), eyes 198.22 / 203.75 mV against 199.20 / 204.65 mV at 3 ps (-0.97 / -0.91),
+  widths 0.807 / 0.796 UI (both), 17.509 pJ/bit (both), error slicer 0 of 28 (both). Not taken: the eyes move by
+  nearly 1 mV, and 4 ps is within 3 % of twice tt's slicer_tau_s (2.06 ps; 4.5 and 5 ps stop at tt), while
+  ff_cold (1.22 ps) stopped at 4 ps in "The lane's shorter start withdrawn".
+- ss_hot, both segments, 5 ps (slicer_tau_s 12.1 ps there; 5 ps also ran through in "The lane's energy and cost:
+  attempt 1"): no NaN message, no stop; 9,544 and 9,548 accepted time points (15,694 and 15,693 at 3 ps), 38,596 and
+  38,609 iterations, 1,515 and 1,455 CPU s at that load. Side by side with 3 ps (per segment, even / odd):
+
+  | segment | step | errors | eyes (mV) | widths (UI) | pJ/bit | error slicer |
+  |---|---|---|---|---|---|---|
+  | 0 | 3 ps | 0 / 288 | 222.27 / 220.44 | 0.779 / 0.765 | 15.374 | 1 of 23 |
+  | 0 | 5 ps | 0 / 288 | 222.22 / 220.04 | 0.777 / 0.765 | 15.374 | 1 of 23 |
+  | 1 | 3 ps | 0 / 288 | 213.51 / 215.64 | 0.794 / 0.772 | 15.373 | 1 of 25 |
+  | 1 | 5 ps | 0 / 288 | 213.30 / 216.04 | 0.793 / 0.772 | 15.373 | 1 of 25 |
+
+  The bench's figures (the worst segment's eyes): 213.30 / 216.04 mV against 213.51 / 215.64 (-0.21 / +0.40), the
+  same bits and energy. Taken: benches/lane.py's step_limit gives 5 ps at ss_hot (TMAX_CORNER), 3 ps elsewhere; a
+  segment whose step collapses still reruns at 2.5 ps with Gear's method.
+- CPU side by side (ss_hot segment 0 to 24 ns, the same deck at 3 and 5 ps on cores 0 and 1 at once): 3 ps 886
+  CPU s, 8,022 points, 27,883 iterations (3.48 a point); 5 ps 617 CPU s, 4,866 points, 18,366 iterations (3.77):
+  30 % less CPU.
+- Not run: the whole lane bench (`signoff sim ... lane --corner ss_hot`) with the change, so its cpu_s_per_bit at
+  ss_hot is not measured; with 30 % less on the segments, the clean-clone run's 7.30 would have been about 5.8. Not met: 2.5 CPU s a bit
+  simulated (the clean-clone run: 6.45 at tt to 8.10 at ff_cold, the model bench included); tt, ss_cold and
+  ff_cold keep 3 ps, and about 60 % of each point is the 2,048 MOSFETs' evaluation.
