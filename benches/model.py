@@ -139,8 +139,11 @@ def main():
     if rc != 0:
         fail("rx_stateye failed (exit %d):\n%s" % (rc, tail(out)))
     figs = figlines.parse(out)
+    # eye_height_1e12_mv: the least height over the aggressor's alignments, with its own alignment; the height at
+    # the least margin's alignment (agg_bit_phase, agg_edge_offset_ps) beside it
     for key, fmt in (("margin_1e12_ui", "%.4f"), ("eye_height_1e12_mv", "%.3f"), ("assumed_noise_v_rms", "%.4e"),
-                     ("assumed_jitter_s_rms", "%.4e"), ("agg_bit_phase", "%d"), ("agg_edge_offset_ps", "%.3f")):
+                     ("assumed_jitter_s_rms", "%.4e"), ("agg_bit_phase", "%d"), ("agg_edge_offset_ps", "%.3f"),
+                     ("eye_height_agg_edge_offset_ps", "%.3f"), ("eye_height_margin_alignment_1e12_mv", "%.3f")):
         print(("%s = " + fmt) % (key, number(figs, key, "rx_stateye")))
     # the sampling phase (the centre of the statistical eye's opening common to both paths; the lane's clocks
     # follow it), the height at the best phase, and the slicer's own noise (counted only when the parameter file
