@@ -73,7 +73,9 @@
 *     that level's part of pass 3 (ck 0: part 3, with the odd trim at mid code; ck 1: part 2, with
 *     the even and error trims at mid code, which sink into the other slicers only): the trimmed
 *     thresholds, as in pass 2 but the secant steps start from pass 2's gains (-D gain_*, pgain_*),
-*     all its points ops.
+*     all its points ops. An operating point that fails (in pass 2 or 4) ends the run at once with
+*     exit 1 (before, the pass went on through its 12 secant steps, each a failing op: tt sample 7's
+*     first ck 1 try ran 14 of them), so a trimmed pass's retry starts after one failed op.
 *   5 resettle (the retry of a trimmed pass that fails in any way, benches/offset.sh): a 60 ns
 *     transient at the codes found from that level's loop end state (its wrnodev lines as .ic, uic);
 *     wrnodev writes every node, and pass 4 runs once more from that node set (the same DC figures:
@@ -480,7 +482,15 @@ if dcm > 0
   while fin = 0
     if swept = 0
       alter vin dc = $&xv
+      * an operating point that fails ends the pass at once (its retry, benches/offset.sh, starts
+      * elsewhere): after a failed op the plot holds no node vector, so opok keeps const's 0
+      let opok = 0
       op
+      let opok = length(v(xdfe.xsle.mp))
+      if opok < 1
+        echo "ERROR: no operating point with the pads at $&xv V (slot $&slot, stage $&stage)"
+        quit 1
+      end
       let ta = v(xdfe.xsle.mp) - v(xdfe.xsle.mn)
       let tb = v(xdfe.xslx.mp) - v(xdfe.xslx.mn)
       let ua = v(xdfe.ite_p) - v(xdfe.ite_n)

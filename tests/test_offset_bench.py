@@ -44,9 +44,10 @@ if tag == os.environ.get("STANDIN_TSTEP_BOTH"):
 if tag == os.environ.get("STANDIN_RERUN_DROP") and d.get("offset_robust") == "1":
     os.environ["STANDIN_DROP"] = os.environ["STANDIN_RERUN_DROP_NAME"]
 if tag == os.environ.get("STANDIN_OPFAIL_BOTH") or (tag == os.environ.get("STANDIN_OPFAIL") and not deck.endswith("n.sp")):
+    # benches/offset.sp ends a pass at its first failed operating point (quit 1)
     print("Error: The operating point could not be simulated successfully.")
-    print("ERROR: slot 1: no threshold within 12 secant steps")
-    sys.exit(0)
+    print("ERROR: no operating point with the pads at 0 V (slot 1, stage 3)")
+    sys.exit(1)
 if p == "4" and deck.endswith("n.sp"):
     os.environ["STANDIN_DROP"] = os.environ.get("STANDIN_NDECK_DROP", "")
 if tag == os.environ.get("STANDIN_TRANOP"):

@@ -2991,3 +2991,39 @@ params.txt of the clean-clone run of b100dcb, model).
   minutes for the lane (150), model (90), offset (40) and flow (90) benches.
 - Not shown: the whole `.ci/run` on the tree with these changes (the session's time); its wall is an estimate.
   The CPU itself (lane 23,043 CPU s, offset 5,854, model 4,395 in the rows) is not reduced by any of these.
+
+## Offset bench: the loop's steps as DC points, each from the solution before (attempt, not usable)
+- Asked: at most 60 CPU s a sample with the same figures; the idea: each slicer's preamplifier and master
+  input are always on, so the loop's up/down steps could be DC points, each from the previous solution
+  (the code sources altered, then a DC point again, in one ngspice run), with no transient.
+- Runs: scratch decks in the run folder (not in the repository) on the clean-clone run's tt sample 1 at
+  0567099 (signoff's header and netlist, the settling pass's ck 0 node set), parents/dfe.sp and the circuit
+  of benches/offset.sp at 5e5c7f0, ngspice-45 on one core (core 4), schematic; figures from `rusage`.
+  - An `op` never starts from the solution before (junctions from their initial guesses, the node set held
+    in its first iterations: the entries above), so "from the previous solution" exists only inside one
+    `dc` sweep. Unpaused, a sweep's point takes 2 iterations of about 20 ms (50 unchanged points 2.0 s;
+    +-2 mV at the pads in 0.5 mV steps, 9 points, 32 iterations); an op from the full node set 21 iterations
+    of about 95 ms (2.0 s, nearly all in the matrix load, where each node-set row is cleared).
+  - Choosing each point from the last one needs a pause (stop, alter, resume): each resume of a `dc`
+    sweep took 0.75 to 1.0 s and 9 iterations, with or without an alter, as dear as the loop's transient
+    resumes. In such a sweep the pads set back to 0 after +2 mV diverged (KLU and the sparse solver alike):
+    "The temperature limiting function received NaN", a singular matrix at the even summer's xrcs_p,
+    "Timestep too small; trouble with xbias.xq1"; a resume after it ran 8.5 minutes (sparse solver).
+  - A code step inside one sweep (the os pins as bench B-sources of the swept value, a scratch copy):
+    64 -> 63 and 64 -> 65 (one bit) from the settled DC point diverged at once with the same messages,
+    also with `rshunt=1e8`, `gmin=1e-9` or `gshunt=1e-9`. Bit 0 alone swept 0 -> 1.2 V: with 100 and 300 mV
+    steps it diverged at the switching point; with 24 mV steps it crossed it (m moved by one LSB, 0.37 mV,
+    between 0.600 and 0.624 V) and diverged two points later.
+  - ngspice's transient op from the state a 20 ns settling transient left in the same run
+    (`optran 0 0 0 2e-14 1e-12 0`, then `dc`): Newton diverged and no DC point came out (m +1.45 mV against
+    the node-set op's -9.44 mV). The settling node set without the DACs' internal nodes (567 of 1147
+    lines, for a cheaper op not pinned to one code): no operating point even at mid codes.
+- Cause: a code step is a jump of the DAC decoders' CMOS nodes and switches; Newton from the old solution
+  (or from a node set at other codes) diverges, and the HBTs' self-heating turns the excursion into a
+  NaN. The transients' capacitors carry the loop across each step (why the bench uses transients).
+- Result: not adopted; the loop stays a transient and 60 CPU s a sample is not reached by this route: a
+  DC step would cost a resume (about 0.8 s) and a fine ramp of every bit that changes, where a transient
+  decision costs about 3 s (tt sample 14's three loop runs: 129 s of wall, 228 CPU s of 240 s for the whole
+  sample, for 30 decisions, the two pretrims and the resumes after the os jumps included).
+  Open: DC starts that know the codes (a node set for each DAC state), or another simulator's
+  continuation across a code step.
