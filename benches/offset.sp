@@ -101,7 +101,10 @@
 * from a node set costs some 100 ms (ngspice clears every .nodeset line's matrix row against every
 * node at each of an operating point's first iterations: about 2 s an operating point), a transient
 * iteration 10 to 14 ms, each resume 0.5 to 0.9 s. Large time steps after a code step (0.3 ns and
-* up) lose the time step to a NaN within some 30 ns, so the loop stays a transient at small steps.
+* up) lose the time step to a NaN within some 30 ns, so the loop stays a transient at small steps. Nor
+* can a step be a DC point: a code step from the DC point before (in one dc sweep) diverges at once,
+* and each resume of a paused dc sweep costs about 0.8 s and 9 iterations by itself (the failures
+* record, "the loop's steps as DC points").
 * Models and standard cells: signoff's header and netlist.
 .param vdd=2.5
 .param vddl=1.2
@@ -303,11 +306,13 @@ end
 * pass 3 with -D pretrim=1 before its loop part) and the trimmed pass (4); pass 5, the trimmed
 * pass's resettling transient, sets the same codes ----
 if $offset_pass > 3
-  * Newton's method from the loop's node set, or a clear failure: no gmin or source stepping, and a
-  * pass that falls to ngspice's transient op fails (benches/offset.sh; tt sample 7's ck 1 node set:
+  * Newton's method from the loop's node set, or a clear failure: no gmin or source stepping and no
+  * transient op (optran's step 0 deselects it: an op that does not converge by Newton fails, and the
+  * pass ends there; before, a 1 ps transient op gave it a state that voided the pass only later, tt
+  * sample 17 at ck 1 two such ops, 75 against 46 CPU s for the first try; tt sample 7's ck 1 node set:
   * a NaN in an HBT's self-heating at Newton's first step, then 6 minutes of homotopies that failed;
   * from pass 5's node set it converges, the header)
-  optran 1 0 0 1e-12 1e-12 0
+  optran 1 0 0 0 1e-12 0
   * the codes found (from -D)
   let cset = $code_os
   let k = 0

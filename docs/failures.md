@@ -3027,3 +3027,43 @@ params.txt of the clean-clone run of b100dcb, model).
   sample, for 30 decisions, the two pretrims and the resumes after the os jumps included).
   Open: DC starts that know the codes (a node set for each DAC state), or another simulator's
   continuation across a code step.
+
+## Offset bench: a failed operating point ends its DC pass at once (the retried samples' CPU)
+- Seen: in the clean-clone run at 0567099 (`signoff run`, offset, 30 tt samples, schematic) samples 7, 14 and
+  17 took 326, 341 and 292 CPU s (the other 27: 148 to 212): their ck 1 trimmed pass (final1) found no
+  operating point from the loop's node set and ran its second start (pass 5, then pass 4 again), and the
+  first try went on through the secant's 12 steps after its first failed op (sample 7: 14 failed ops, each
+  ending in ngspice's transient op, in final1.trap.log).
+- Fix (4f8cca1, benches/offset.sp): after each op of the DC passes (2 and 4, and the pretrim of pass 3) the
+  master's vector must exist (a failed op leaves a plot without it); if not, "ERROR: no operating point
+  with the pads at X V" and quit 1, so the retry starts after one failed op. The retry, its start and its
+  figures are as before; tests/test_offset_bench.py's stand-in fails an op the same way (exit 1).
+- Result: benches/offset.sh of 4f8cca1 (the same bench files, then uncommitted on top of 5e5c7f0) by hand on
+  that run's signoff header and netlist of tt samples 7, 14, 17, 1 and 2, one at a time on core 4
+  (schematic; the machine shared, load about 12 on 8 cores): every printed figure and code the same as in
+  that run to the last digit printed (trimmed_mv 2.72569, 2.7057, 4.30951, 1.19865, 2.1912; pretrim_mv
+  105.948, 88.6384, 59.2704, 66.4597, 114.515; offset_retries 1, 1, 1, 0, 0); cpu_s 231, 228, 283, 193, 216
+  against 326, 341, 292, 183, 189 in that run; final1 of samples 7 and 14 took 48 and 66 s of wall (201 and
+  219 s there). Sample 17's first try had already stopped after two ops (its op came out of the transient
+  op and the secant saw "the master's difference did not move"), so it gains little; samples 1 and 2 run
+  the same passes as before, and their cpu_s moved with the machine's load (+5 and +14 %).
+- Under signoff: `taskset -c 4 signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 7 -j 1 --out
+  <run folder>` at 4f8cca1 (schematic; 30.8 min of wall, 1480 CPU s): 7 of 7 samples with a value; every
+  printed figure of samples 1 to 7 the same as in the clean-clone run (trimmed_mv 1.19865, 2.1912, 2.28744,
+  3.46281, 3.59719, 2.14343, 2.72569; codes and pretrim figures alike; sample 7 offset_retries 1, counted);
+  cpu_s 219, 224, 194, 207, 220, 157, 265 against 183, 189, 173, 154, 173, 148, 326 there: the machine
+  shared throughout (other benches on the other cores, and scratch ngspice runs on core 4 itself during
+  samples 1 to 4), so only sample 7's retry shows the change.
+- Also (benches/offset.sp, the commit after 4f8cca1): the trimmed pass's ops without ngspice's transient op
+  (`optran 1 0 0 0 1e-12 0`: step 0 deselects it). tt sample 17's first ck 1 try had two ops whose Newton
+  stalled and whose 1 ps transient op "finished successfully" with a state that voids the pass (the
+  secant then saw no movement): that try alone 75 user s, 46 with the transient op deselected (the first
+  op fails after Newton's 100 iterations and the pass ends); the first tries of samples 7 and 14 fail at
+  a NaN either way (10 to 14 user s; scratch copies of the pass on the hand runs' files, core 4 shared).
+  Every op of the trimmed passes looked at took 25 to 30 Newton iterations (samples 1 and 2 at both
+  levels, the second tries of 7, 14 and 17, figures unchanged), so the iteration limit stays 100.
+  Result, benches/offset.sh with it by hand on tt sample 17 as above (core 4): every printed figure the same
+  (trimmed_mv 4.30951, codes 65 / 38 / 27 / 49, offset_retries 1), final1 72 s of wall against 110 with the
+  early exit alone and 179 in the clean-clone run, cpu_s 239 against 283 and 292.
+- Open: 60 CPU s a sample is not met: the three loop runs take 120 to 160 s of wall of a sample's 190 to
+  280 (about 3 s a transient decision, the entry above), the seven parses some 38 s.
