@@ -3054,7 +3054,7 @@ params.txt of the clean-clone run of b100dcb, model).
   cpu_s 219, 224, 194, 207, 220, 157, 265 against 183, 189, 173, 154, 173, 148, 326 there: the machine
   shared throughout (other benches on the other cores, and scratch ngspice runs on core 4 itself during
   samples 1 to 4), so only sample 7's retry shows the change.
-- Also (benches/offset.sp, the commit after 4f8cca1): the trimmed pass's ops without ngspice's transient op
+- Also (62cc6b0, benches/offset.sp): the trimmed pass's ops without ngspice's transient op
   (`optran 1 0 0 0 1e-12 0`: step 0 deselects it). tt sample 17's first ck 1 try had two ops whose Newton
   stalled and whose 1 ps transient op "finished successfully" with a state that voids the pass (the
   secant then saw no movement): that try alone 75 user s, 46 with the transient op deselected (the first
