@@ -3064,6 +3064,8 @@ params.txt of the clean-clone run of b100dcb, model).
   levels, the second tries of 7, 14 and 17, figures unchanged), so the iteration limit stays 100.
   Result, benches/offset.sh with it by hand on tt sample 17 as above (core 4): every printed figure the same
   (trimmed_mv 4.30951, codes 65 / 38 / 27 / 49, offset_retries 1), final1 72 s of wall against 110 with the
-  early exit alone and 179 in the clean-clone run, cpu_s 239 against 283 and 292.
+  early exit alone and 179 in the clean-clone run, cpu_s 239 against 283 and 292. Samples 8 to 12 the same
+  way at 62cc6b0 (no retry among them): every printed figure the same as in the clean-clone run, cpu_s 167,
+  190, 157, 178, 137 against 166, 198, 161, 202, 166 there.
 - Open: 60 CPU s a sample is not met: the three loop runs take 120 to 160 s of wall of a sample's 190 to
   280 (about 3 s a transient decision, the entry above), the seven parses some 38 s.
