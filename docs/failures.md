@@ -3172,3 +3172,80 @@ params.txt of the clean-clone run of b100dcb, model).
   ss_hot is not measured; with 30 % less on the segments, the clean-clone run's 7.30 would have been about 5.8. Not met: 2.5 CPU s a bit
   simulated (the clean-clone run: 6.45 at tt to 8.10 at ff_cold, the model bench included); tt, ss_cold and
   ff_cold keep 3 ps, and about 60 % of each point is the 2,048 MOSFETs' evaluation.
+## Offset bench: the loop's steps as DC points, each from the solution before (attempt, not usable)
+- Asked: at most 60 CPU s a sample with the same figures; the idea: each slicer's preamplifier and master
+  input are always on, so the loop's up/down steps could be DC points, each from the previous solution
+  (the code sources altered, then a DC point again, in one ngspice run), with no transient.
+- Runs: scratch decks in the run folder (not in the repository) on the clean-clone run's tt sample 1 at
+  0567099 (signoff's header and netlist, the settling pass's ck 0 node set), parents/dfe.sp and the circuit
+  of benches/offset.sp at 5e5c7f0, ngspice-45 on one core (core 4), schematic; figures from `rusage`.
+  - An `op` never starts from the solution before (junctions from their initial guesses, the node set held
+    in its first iterations: the entries above), so "from the previous solution" exists only inside one
+    `dc` sweep. Unpaused, a sweep's point takes 2 iterations of about 20 ms (50 unchanged points 2.0 s;
+    +-2 mV at the pads in 0.5 mV steps, 9 points, 32 iterations); an op from the full node set 21 iterations
+    of about 95 ms (2.0 s, nearly all in the matrix load, where each node-set row is cleared).
+  - Choosing each point from the last one needs a pause (stop, alter, resume): each resume of a `dc`
+    sweep took 0.75 to 1.0 s and 9 iterations, with or without an alter, as dear as the loop's transient
+    resumes. In such a sweep the pads set back to 0 after +2 mV diverged (KLU and the sparse solver alike):
+    "The temperature limiting function received NaN", a singular matrix at the even summer's xrcs_p,
+    "Timestep too small; trouble with xbias.xq1"; a resume after it ran 8.5 minutes (sparse solver).
+  - A code step inside one sweep (the os pins as bench B-sources of the swept value, a scratch copy):
+    64 -> 63 and 64 -> 65 (one bit) from the settled DC point diverged at once with the same messages,
+    also with `rshunt=1e8`, `gmin=1e-9` or `gshunt=1e-9`. Bit 0 alone swept 0 -> 1.2 V: with 100 and 300 mV
+    steps it diverged at the switching point; with 24 mV steps it crossed it (m moved by one LSB, 0.37 mV,
+    between 0.600 and 0.624 V) and diverged two points later.
+  - ngspice's transient op from the state a 20 ns settling transient left in the same run
+    (`optran 0 0 0 2e-14 1e-12 0`, then `dc`): Newton diverged and no DC point came out (m +1.45 mV against
+    the node-set op's -9.44 mV). The settling node set without the DACs' internal nodes (567 of 1147
+    lines, for a cheaper op not pinned to one code): no operating point even at mid codes.
+- Cause: a code step is a jump of the DAC decoders' CMOS nodes and switches; Newton from the old solution
+  (or from a node set at other codes) diverges, and the HBTs' self-heating turns the excursion into a
+  NaN. The transients' capacitors carry the loop across each step (why the bench uses transients).
+- Result: not adopted; the loop stays a transient and 60 CPU s a sample is not reached by this route: a
+  DC step would cost a resume (about 0.8 s) and a fine ramp of every bit that changes, where a transient
+  decision costs about 3 s (tt sample 14's three loop runs: 129 s of wall, 228 CPU s of 240 s for the whole
+  sample, for 30 decisions, the two pretrims and the resumes after the os jumps included).
+  Open: DC starts that know the codes (a node set for each DAC state), or another simulator's
+  continuation across a code step.
+
+## Offset bench: a failed operating point ends its DC pass at once (the retried samples' CPU)
+- Seen: in the clean-clone run at 0567099 (`signoff run`, offset, 30 tt samples, schematic) samples 7, 14 and
+  17 took 326, 341 and 292 CPU s (the other 27: 148 to 212): their ck 1 trimmed pass (final1) found no
+  operating point from the loop's node set and ran its second start (pass 5, then pass 4 again), and the
+  first try went on through the secant's 12 steps after its first failed op (sample 7: 14 failed ops, each
+  ending in ngspice's transient op, in final1.trap.log).
+- Fix (4f8cca1, benches/offset.sp): after each op of the DC passes (2 and 4, and the pretrim of pass 3) the
+  master's vector must exist (a failed op leaves a plot without it); if not, "ERROR: no operating point
+  with the pads at X V" and quit 1, so the retry starts after one failed op. The retry, its start and its
+  figures are as before; tests/test_offset_bench.py's stand-in fails an op the same way (exit 1).
+- Result: benches/offset.sh of 4f8cca1 (the same bench files, then uncommitted on top of 5e5c7f0) by hand on
+  that run's signoff header and netlist of tt samples 7, 14, 17, 1 and 2, one at a time on core 4
+  (schematic; the machine shared, load about 12 on 8 cores): every printed figure and code the same as in
+  that run to the last digit printed (trimmed_mv 2.72569, 2.7057, 4.30951, 1.19865, 2.1912; pretrim_mv
+  105.948, 88.6384, 59.2704, 66.4597, 114.515; offset_retries 1, 1, 1, 0, 0); cpu_s 231, 228, 283, 193, 216
+  against 326, 341, 292, 183, 189 in that run; final1 of samples 7 and 14 took 48 and 66 s of wall (201 and
+  219 s there). Sample 17's first try had already stopped after two ops (its op came out of the transient
+  op and the secant saw "the master's difference did not move"), so it gains little; samples 1 and 2 run
+  the same passes as before, and their cpu_s moved with the machine's load (+5 and +14 %).
+- Under signoff: `taskset -c 4 signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 7 -j 1 --out
+  <run folder>` at 4f8cca1 (schematic; 30.8 min of wall, 1480 CPU s): 7 of 7 samples with a value; every
+  printed figure of samples 1 to 7 the same as in the clean-clone run (trimmed_mv 1.19865, 2.1912, 2.28744,
+  3.46281, 3.59719, 2.14343, 2.72569; codes and pretrim figures alike; sample 7 offset_retries 1, counted);
+  cpu_s 219, 224, 194, 207, 220, 157, 265 against 183, 189, 173, 154, 173, 148, 326 there: the machine
+  shared throughout (other benches on the other cores, and scratch ngspice runs on core 4 itself during
+  samples 1 to 4), so only sample 7's retry shows the change.
+- Also (62cc6b0, benches/offset.sp): the trimmed pass's ops without ngspice's transient op
+  (`optran 1 0 0 0 1e-12 0`: step 0 deselects it). tt sample 17's first ck 1 try had two ops whose Newton
+  stalled and whose 1 ps transient op "finished successfully" with a state that voids the pass (the
+  secant then saw no movement): that try alone 75 user s, 46 with the transient op deselected (the first
+  op fails after Newton's 100 iterations and the pass ends); the first tries of samples 7 and 14 fail at
+  a NaN either way (10 to 14 user s; scratch copies of the pass on the hand runs' files, core 4 shared).
+  Every op of the trimmed passes looked at took 25 to 30 Newton iterations (samples 1 and 2 at both
+  levels, the second tries of 7, 14 and 17, figures unchanged), so the iteration limit stays 100.
+  Result, benches/offset.sh with it by hand on tt sample 17 as above (core 4): every printed figure the same
+  (trimmed_mv 4.30951, codes 65 / 38 / 27 / 49, offset_retries 1), final1 72 s of wall against 110 with the
+  early exit alone and 179 in the clean-clone run, cpu_s 239 against 283 and 292. Samples 8 to 12 the same
+  way at 62cc6b0 (no retry among them): every printed figure the same as in the clean-clone run, cpu_s 167,
+  190, 157, 178, 137 against 166, 198, 161, 202, 166 there.
+- Open: 60 CPU s a sample is not met: the three loop runs take 120 to 160 s of wall of a sample's 190 to
+  280 (about 3 s a transient decision, the entry above), the seven parses some 38 s.
