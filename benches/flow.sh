@@ -12,7 +12,8 @@
 # and the worst setup paths at the slow corner. Exits non-zero when a tool is missing, a stage of the flow
 # fails, or a report is missing or can't be read.
 # Works in its own folder ($SIGNOFF_DIR when signoff runs it, else a temporary one); the flow's threads
-# are the machine's cores, at most 4, under signoff, and nproc's count (at most 4) or FLOW_CORES outside it.
+# are the cores it may run on (its CPU affinity), at most 4, under signoff, and nproc's count (at most 4) or
+# FLOW_CORES outside it.
 # Priority: the flow starts last (its rows come last) and runs for about 20 minutes on its threads, while the
 # lane and model benches run several ngspice each on one core slot of signoff's: at the same priority it would get
 # a fraction of the cores and end the rows' part of the run late. So it runs at nice -10 where it may
@@ -36,7 +37,8 @@ fi
 mkdir -p "$W"
 echo "flow: work folder $W"
 
-# Threads: under signoff (SIGNOFF_DIR set) the machine's online cores, at most 4, whatever the environment says
+# Threads: under signoff (SIGNOFF_DIR set) the cores the bench may run on (its affinity: all online cores, or
+# taskset's list), at most 4, whatever the environment says
 # (FLOW_CORES is refused there: the environment can't change a signed run; signoff's OMP_NUM_THREADS=1, its one
 # core slot, would make the flow, the run's longest single process, start last and run for an hour on one thread
 # on a slow machine). The flow's results do not depend on its threads (flow/README.md: 1, 3 and 4 threads gave the
@@ -46,7 +48,9 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
     echo "flow: SIGNOFF_DIR is set (a signed run), so FLOW_CORES=$FLOW_CORES is refused"
     exit 2
   fi
-  n=$(getconf _NPROCESSORS_ONLN)
+  # the cores this process may run on (its affinity: taskset's list, or every online core), not nproc's
+  # count, which follows signoff's OMP_NUM_THREADS=1
+  n=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
   [ "$n" -gt 4 ] && n=4
   CORES=$n
   export OMP_NUM_THREADS=$CORES
@@ -55,6 +59,11 @@ else
   [ "$n" -gt 4 ] && n=4
   CORES=${FLOW_CORES:-$n}
 fi
+
+# signoff's SDC helper (at_mean_arrival, which flow/constraint.sdc sources), beside the signoff command
+so=$(command -v signoff) || { echo "flow: signoff not found on PATH (its SDC helper is needed)"; exit 1; }
+export SIGNOFF_SDC_TCL="$(dirname "$(dirname "$(readlink -f "$so")")")/sdc.tcl"
+[ -r "$SIGNOFF_SDC_TCL" ] || { echo "flow: signoff's SDC helper $SIGNOFF_SDC_TCL is missing"; exit 1; }
 
 # ---- the flow: synthesis to the final report (no GDS stream: the bench times and counts)
 t0=$(date +%s)

@@ -12,6 +12,16 @@ export PLATFORM        = ihp-sg13g2
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+# The same file under a name of the project's own: the flow unsets SDC_FILE before the clock tree, and
+# flow/post_cts.tcl reads it again there.
+export ILINK_SDC_FILE = $(FLOW_DIR)/constraint.sdc
+# signoff's SDC helper (at_mean_arrival: port budgets from the registers' mean clock arrival), beside
+# the installed signoff command; benches/flow.sh sets it the same way.
+SIGNOFF_CMD := $(realpath $(shell command -v signoff))
+export SIGNOFF_SDC_TCL ?= $(abspath $(dir $(SIGNOFF_CMD))/../sdc.tcl)
+ifeq ($(wildcard $(SIGNOFF_SDC_TCL)),)
+  $(error SIGNOFF_SDC_TCL ($(SIGNOFF_SDC_TCL)) is not signoff's SDC helper: is signoff on PATH?)
+endif
 
 # Both of the kit's outer corners (the platform's Liberty: slow 1.08 V 125 C, fast 1.32 V -40 C), so
 # that repair sees setup at the slow corner and hold at the fast one. Synthesis maps on the slow
@@ -37,10 +47,16 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
-# Repair: hold with 100 ps of margin (its misses are at the fast corner), setup to zero (the slow
-# corner), both after the clock tree. No repair after global routing: there the repair crashed (DRT-9419,
-# an instance it had just inserted unknown to the pin access) after cycling for minutes at one WNS
-# (docs/failures.md), so the margin covers the routed wires instead.
+# Repair: once, after the clock tree, in flow/post_cts.tcl instead of the stock step
+# (SKIP_CTS_REPAIR_TIMING): the SDC is read again there with the tree built, so that the register port's
+# and the outputs' budgets count from the registers' mean clock arrival before hold and setup are
+# repaired (the stock repair_timing_helper: hold with 100 ps of margin, its misses at the fast corner;
+# setup to zero, the slow corner). No repair after global routing: there the repair crashed (DRT-9419, an
+# instance it had just inserted unknown to the pin access) after cycling for minutes at one WNS
+# (docs/failures.md), so the hold margin covers the routed wires instead. A setup margin made the repair
+# insert chains of buffers and end worse (0.15 ns, docs/failures.md).
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 export TNS_END_PERCENT    = 100

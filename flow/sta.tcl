@@ -13,8 +13,12 @@ foreach v {STA_LIB STA_ODB STA_SPEF STA_SDC STA_OUT} {
 read_liberty $::env(STA_LIB)
 read_db $::env(STA_ODB)
 read_spef $::env(STA_SPEF)
+# The tree is built: the SDC's register port and ckw outputs count from the registers' mean clock arrival
+# (at_mean_arrival of signoff's SDC helper, SIGNOFF_SDC_TCL), which propagates the clocks itself.
+set ::clock_tree_built 1
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
+puts "sta.tcl: register port and ckw outputs counted from: $::at_mean"
 
 set out $::env(STA_OUT)
 report_worst_slack -max -digits 4 > $out.slack
