@@ -53,10 +53,13 @@ export CTS_BUF_DISTANCE  = 100
 # repaired (the stock repair_timing_helper: hold with 100 ps of margin, its misses at the fast corner;
 # setup to zero, the slow corner). No repair after global routing: there the repair crashed (DRT-9419, an
 # instance it had just inserted unknown to the pin access) after cycling for minutes at one WNS
-# (docs/failures.md), so the hold margin covers the routed wires instead. A setup margin made the repair
-# insert chains of buffers and end worse (0.15 ns, docs/failures.md).
+# (docs/failures.md), so the hold margin covers the routed wires instead. A setup margin in this pass made
+# the repair insert chains of buffers and end worse (0.15 ns, docs/failures.md). Then a second setup pass to
+# ILINK_SETUP_MARGIN2 without the buffering move (routing moves near-zero paths by about 0.1 ns), and hold
+# again (flow/post_cts.tcl).
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
+export ILINK_SETUP_MARGIN2 = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 export TNS_END_PERCENT    = 100
