@@ -216,62 +216,20 @@ module rx_train_seq #(
     // The window is conclusive when one position agrees in at least EPOS_MIN samples and in EPOS_GAP
     // more than every other: that position is then the only one and the best (all pairs compared at
     // once, no argmax chain).
-    // The test is formed a cycle ahead, on the counts as they stand after this cycle (this word added when
-    // the window counts, e_acc), and registered (e_okc_r): the cycle that decides reads registers only.
-    // The same outcome as the test on the counts in the deciding cycle: a cycle that decides (S_EPOS, ecnt
-    // at EPOS_W + 4, no override) follows one that added its word or left the counts as they were (the
-    // override's jump to EPOS_W + 4); after a clear ecnt starts again at 0 or 4, so no decision follows it.
-    // Each "count plus this word against a threshold" is the count against the threshold less the word's
-    // value, one constant compare each value, so that no add lies ahead of the compares.
-    function automatic logic ge_u(input logic [7:0] a, input logic [2:0] w, input int k);
-        logic r;
-        r = 1'b0;
-        for (int v = 0; v < 8; v++) if (w == 3'(v)) r = ({1'b0, a} >= 9'(k - v));   // a + w >= k
-        return r;
-    endfunction
-    function automatic logic lt_s(input logic signed [8:0] a, input logic signed [4:0] d, input int k);
-        logic r;
-        logic signed [9:0] ax;
-        ax = 10'(a);
-        r = 1'b0;
-        for (int v = -7; v <= 7; v++) if (d == 5'(v)) r = (ax < $signed(10'(k - v)));  // a + d < k
-        return r;
-    endfunction
-    function automatic logic gt_s(input logic signed [8:0] a, input logic signed [4:0] d, input int k);
-        logic r;
-        logic signed [9:0] ax;
-        ax = 10'(a);
-        r = 1'b0;
-        for (int v = -7; v <= 7; v++) if (d == 5'(v)) r = (ax > $signed(10'(k - v)));  // a + d > k
-        return r;
-    endfunction
-    logic       e_acc;
-    logic [2:0] e_w [4];
-    logic [3:0] e_okc_nx, e_okc_r;
+    logic [3:0] e_okc;
     logic       e_ok;
     logic [1:0] e_sel;
-    assign e_acc = st == S_EPOS && !ovr_epos && ecnt >= 6'd4 && ecnt < 6'(EPOS_W + 4);
     always_comb begin
-        logic signed [4:0] d;
-        for (int c = 0; c < 4; c++) e_w[c] = e_acc ? agree_w[c] : 3'd0;
         for (int c = 0; c < 4; c++) begin
-            e_okc_nx[c] = ge_u(agree[c], e_w[c], EPOS_MIN);
+            e_okc[c] = agree[c] >= 8'(EPOS_MIN);
             // agree[o] + EPOS_GAP > agree[c], i.e. agree[c] - agree[o] < EPOS_GAP
             for (int o = 0; o < 4; o++)
-                if (o > c) begin
-                    d = $signed({2'b0, e_w[c]}) - $signed({2'b0, e_w[o]});
-                    if (lt_s(adiff[pair(c, o)], d, EPOS_GAP)) e_okc_nx[c] = 1'b0;
-                end else if (o < c) begin
-                    d = $signed({2'b0, e_w[o]}) - $signed({2'b0, e_w[c]});
-                    if (gt_s(adiff[pair(o, c)], d, -EPOS_GAP)) e_okc_nx[c] = 1'b0;
-                end
+                if (o > c && adiff[pair(c, o)] < $signed(9'(EPOS_GAP))) e_okc[c] = 1'b0;
+                else if (o < c && adiff[pair(o, c)] > -$signed(9'(EPOS_GAP))) e_okc[c] = 1'b0;
         end
+        e_ok  = |e_okc;
+        e_sel = e_okc[1] ? 2'd1 : (e_okc[2] ? 2'd2 : (e_okc[3] ? 2'd3 : 2'd0));
     end
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) e_okc_r <= '0;
-        else        e_okc_r <= e_okc_nx;
-    assign e_ok  = |e_okc_r;
-    assign e_sel = e_okc_r[1] ? 2'd1 : (e_okc_r[2] ? 2'd2 : (e_okc_r[3] ? 2'd3 : 2'd0));
 
     assign phase = st;
     assign ctle1 = ovr_ctle ? ctle1_ovr : cur1;
