@@ -2991,3 +2991,53 @@ params.txt of the clean-clone run of b100dcb, model).
   minutes for the lane (150), model (90), offset (40) and flow (90) benches.
 - Not shown: the whole `.ci/run` on the tree with these changes (the session's time); its wall is an estimate.
   The CPU itself (lane 23,043 CPU s, offset 5,854, model 4,395 in the rows) is not reduced by any of these.
+
+## flow_setup_slow: the port budgets from the mean clock arrival routed, a second setup pass, the e_pos test a cycle ahead
+- **Before** (the clean-clone run at 0567099, rtl/ of 54a147c, `signoff sim signoff/ilinkctlerx.toml flow`, 1
+  thread): 0 violations, setup slow -0.195 ns (reg_addr[4] to u_regs.reg_rdata[10] through two delay gates of
+  the hold repair, 1.42 ns), hold slow +0.115, setup fast +1.216, hold fast +0.029; 9,126 cells. The same
+  routed design with its SPEF's capacitance x1.12 (max RC; flow/sta.tcl by hand, one corner, core 6): setup
+  slow -0.284 ns.
+- **Attempt 5 (93e42e5): the port budgets of f7a7b90 without its max/min RC or setup margin.** The register
+  port's inputs and the ckw outputs from the registers' mean clock arrival (at_mean_arrival, the SDC read
+  again after the tree in flow/post_cts.tcl, the flow's own repair there with margins 0 and 0.1 ns), the
+  asynchronous inputs' bound with -ignore_clock_latency, the bench timed on the one nominal SPEF as before.
+  Run: `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml flow --out <run folder>` at 93e42e5 (rtl/ of
+  54a147c), the bench's 2 threads from its affinity: 0 violations, setup slow -0.078 ns, hold slow +0.280,
+  setup fast +1.256, hold fast +0.085; 9,064 cells, 144,350 um2; 28.6 min wall, 48.4 CPU min (flow stages;
+  the cores shared with the CTS trials below for about 20 minutes). No delay gate is left on reg_addr; the
+  worst paths u_seq.f_idx[2] to u_seq.cur1[5] (-0.078, 10 cells, no repair cell), q[3] to u_ws.v_tap[2]
+  (-0.075, two delay gates of q's real hold repair, 1.41 ns), u_seq.adiff[20] to u_seq.phase[1] (-0.057),
+  u_lms.a_tap[0] to u_lms.tap[1] (-0.052, five chained buffers of the setup repair), reg_addr[2] to
+  u_regs.reg_rdata[0] (-0.034, now 1.0 ns behind the mean arrival). At max RC (the same check as above):
+  -0.174 ns. Not met.
+- **Repair after the tree, tried from attempt 5's placement** (`make -f flow/Makefile cts` in copies of its work
+  folder with POST_CTS_TCL set to each variant, one thread on core 5 or 6; the repair's own figure, both
+  corners, placement parasitics): attempt 5 itself -0.115 / hold +0.101; setup, hold, setup without the
+  buffering move (75d9bcb's passes) -0.121 after its second setup pass; the flow's repair then one more
+  setup pass with every move -0.070 but hold -0.010; the chained buffers of the setup repair removed
+  (remove_buffers) before a pass without buffering: -19.8 ns (the chains drive real wire), stopped. Kept:
+  the flow's repair, then setup to 0.1 ns without the buffering move, then hold again: -0.072 / +0.101
+  (91d392f). Its worst paths after the tree (slow corner alone, core 6): u_seq.adiff to u_seq.phase[1] and
+  u_seq.epos[0..1] (-0.072, -0.055, -0.051: the e_pos window's test), then reg_addr[0] (-0.023) and q[3]
+  (-0.022). The routed run of 91d392f was stopped in detailed routing to free the cores for the next one.
+- **The e_pos test a cycle ahead (9eddbeb).** rx_train_seq's window test (each agreement against EPOS_MIN,
+  each pair difference against EPOS_GAP) is formed on the counts with this word added and registered; each
+  "count plus word against a threshold" as constant compares picked by the word, so no add lies ahead of
+  them; the deciding cycle reads four flops. The same decisions in the same cycles: a deciding cycle follows
+  one that added its word or left the counts as they were (rtl/rx_train_seq.sv, the comment above the test).
+  Logic bench (`taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml logic --out <run folder>` at 9eddbeb):
+  its whole output identical to the clean-clone run's at 0567099 (checks 201, failures 0, cal_fail_caught 2,
+  reset_unknown_outputs 0, every case's train_us).
+  Beside it, the old and the new rx_train_seq side by side in Icarus on the same random inputs (agreement
+  counts with one clear, two close or no best position, the e_pos override, restart and idle toggled at
+  random; shortened time-outs; a bench outside the project, core 6): 300,000 and 200,000 cycles (two seeds,
+  the second with a restart every 1,500 cycles on average), no output differing in any cycle, 7 and 56 e_pos
+  decisions among them. Flow bench at 9eddbeb (`taskset -c 5,6 signoff sim
+  signoff/ilinkctlerx.toml flow --out <run folder>`): after the tree the registered test was itself the
+  worst path (u_seq.e_okc_r[1], -0.111 ns after the first setup pass, -0.253 ns after hold and
+  legalisation, against -0.072 without the change): the word's subtract and its decode into fifteen
+  compares ahead of the registers, with e_acc (the phase, the override and ecnt) gating every word. Stopped
+  there, with the model bench beside it (not finished); reverted (e5d8c43). Not tried for lack of time: the
+  test with and without the word formed side by side and e_acc taking one of them last, and the word's
+  values limited to 0 to 4 (rx_wordstat's range).

@@ -74,7 +74,10 @@ counts towards lock, counts as a bad word towards unlock, and its bits are not c
 
 ## Register map (rx_regs.sv)
 A synchronous port on ckw: reg_wr with reg_addr and reg_wdata writes; reg_rdata is the register at
-reg_addr one cycle after the address.
+reg_addr one cycle after the address. Its timing (flow/constraint.sdc), counted from the logic's
+registers' mean clock arrival (the host's registers see ckw through the chip's tree): reg_addr, reg_wr and
+reg_wdata change 0.1 to 1.0 ns after the edge; reg_rdata is stable from the edge (no hold beyond it) to
+1.0 ns before the next one.
 
 | addr | name | bits |
 |---|---|---|
