@@ -3041,3 +3041,16 @@ params.txt of the clean-clone run of b100dcb, model).
   there, with the model bench beside it (not finished); reverted (e5d8c43). Not tried for lack of time: the
   test with and without the word formed side by side and e_acc taking one of them last, and the word's
   values limited to 0 to 4 (rx_wordstat's range).
+- **After (e5d8c43, the tree of 91d392f: the port budgets and the second setup pass, rtl/ of 54a147c).** Run:
+  `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml flow --out <run folder>`, 2 threads: 0 violations, setup
+  slow -0.075 ns, hold slow +0.285, setup fast +1.255, hold fast +0.086; 9,065 cells, 144,980 um2; 33.6 min
+  wall, 59.7 CPU min (flow stages). Worst paths at the slow corner: q[3] to u_ws.v_tap[2] (-0.075 ns, 14 cells,
+  two delay gates of q's real hold repair, 1.41 ns), u_seq.sc_rel[0] to u_seq.best_thr[4] (-0.068 ns, 11
+  cells), u_lms.a_tap[0] to u_lms.tap[1] (-0.011 ns); the register port +0.002 ns; the e_pos test's paths no
+  longer among them. Max RC (the check above): -0.149 ns. Not met.
+- **Open.** q's hold padding (q changes 0.15 ns after the ckw port's edge, the registers see the clock about
+  1 ns later, and the unregistered word feeds rx_wordstat's counts, so the hold repair's delay gates sit on
+  paths of 14 cells); the CTLE score's compare into best_thr; the setup repair's chained buffers on
+  u_lms.tap. Next: q registered before rx_wordstat counts it (a word later for every loop: the training
+  moves, the model bench at four corners must show it), or the e_pos and score tests formed side by side
+  as above; the max-RC figure, if the row is to be timed there, is 0.07 ns further off.

@@ -90,6 +90,7 @@ platform and none is made here, so the margin those 60 mV would give is not coun
 | 54a147c (rtl/ of a053b10) | `.ci/run` at 0567099 (signoff, one thread; a slower machine, every core busy) | 0 | -0.195 / 1.216 | 0.115 / 0.029 | 145,424 | 9,126 | 54.6 min (one thread) |
 | 54a147c (rtl/ of a053b10) | `taskset -c 4-7 signoff sim signoff/ilinkctlerx.toml flow` at 82850a8 (4 threads under signoff) | 0 | -0.195 / 1.216 | 0.115 / 0.029 | 145,424 | 9,126 | 21.7 min (4 threads) |
 | 54a147c (rtl/ of a053b10) | `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml flow` at 93e42e5 (port budgets from the mean clock arrival; 2 threads) | 0 | -0.078 / 1.256 | 0.280 / 0.085 | 144,350 | 9,064 | 28.6 min, 48.4 min (2 threads, cores shared for 20 min) |
+| 54a147c (rtl/ of a053b10) | `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml flow` at e5d8c43 (the tree of 91d392f: and the second setup pass; 2 threads) | 0 | -0.075 / 1.255 | 0.285 / 0.086 | 144,980 | 9,065 | 33.6 min, 59.7 min (2 threads) |
 
 The flow's results do not depend on its threads. At 0d422ee, 4 threads: synthesis 16 s, floorplan 9 s, placement 41 s, clock tree 19 s, global routing 44 s,
 detailed routing 7.0 min (1,476 CPU s, most of the CPU time), final report 22 s. The worst setup paths at
@@ -109,4 +110,7 @@ u_lms.tap[1] (-0.052 ns), reg_addr[2] to u_regs.reg_rdata[0] (-0.034 ns).
 
 Max RC, a check outside the bench (the routed design's 6_final.spef with `*C_UNIT 1.12 PF`, flow/sta.tcl at the
 slow Liberty, one openroad session on core 6): setup slow -0.284 ns for the clean-clone run's design at 0567099
-(its own SDC and sta.tcl), -0.174 ns for 93e42e5's.
+(its own SDC and sta.tcl), -0.174 ns for 93e42e5's, -0.149 ns for e5d8c43's.
+At e5d8c43 the worst setup paths at the slow corner: q[3] to u_ws.v_tap[2] (-0.075 ns, 14 cells, two delay
+gates of q's hold repair), u_seq.sc_rel[0] to u_seq.best_thr[4] (-0.068 ns), u_lms.a_tap[0] to u_lms.tap[1]
+(-0.011 ns); the register port's worst +0.002 ns.
