@@ -231,8 +231,11 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   DAC's reference carries 350 uA (was 87.5 uA), so its current settles about 1.6 ns after vb instead of
   about 17 ns: the disagreements of the error slicer at the lane's start came from it (not the sampling
   instant, not self-heating). The odd summer carries the same input stage as a dummy (`epre_dummy`).
-- **The tap's range** is about 50 mV (was 0.3 V): at full tap the summer's main pair stays under its
-  base-collector limit at every corner, and the DFE loop bench (its loop with real latches as loads, not the
+- **The tap's range** is about 50 mV (was 0.3 V). At full tap the summer's main pair is **not** within the
+  conventions' 0.3 V base-collector rule: its internal Vbc reaches 0.399 / 0.393 / 0.434 / 0.402 V at tap code 63
+  and input +-0.2 V (tt / ss_hot / ss_cold / ff_cold; 0.345 / 0.347 / 0.391 / 0.339 V at code 0), the summer's block
+  bench (`signoff sim benches/blocks.toml blk_dfe_sum --corner tt,ss_hot,ss_cold,ff_cold` at 0cb8f09, schematic,
+  ext_vbc_max_v; not repaired, below). The DFE loop bench (its loop with real latches as loads, not the
   whole dfe parent) closes with the right sign at tap codes 8, 32 and 63 at four corners (the other slicer's
   input at its sampling instant at least +5.35 mV, ss_cold code 8). The logic's LMS phase runs 128 words coarse and 384 in all to reach the finer step.
 - **Offset**: the loop runs as the logic's counters in three transients, each at one clock level, in seven
@@ -274,7 +277,7 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
 - **Not repaired**: the clocked tails of the slicer and cml_latch at ss_cold (base-collector forward by 0.48
   to 0.62 V with the clocks static, over the conventions' 0.3 V: three stacked levels can't keep it at 2.375 V
   and -40 C), the rest of the slicer's thermal memory (above), the clock buffer's Vce while the bias starts
-  (1.62 V at tt around 9 ns), the summer's main pair against the 0.3 V rule (0.34 to 0.39 V at tap code 0),
+  (1.62 V at tt around 9 ns), the summer's main pair against the 0.3 V rule (0.39 to 0.43 V at tap code 63, 0.34 to 0.39 V at code 0, above),
   the bias block's slow start (vb within 10 mV only 11 to 15 ns after the supplies; a start-up pair was tried
   and withdrawn: it broke the level DAC bench's DC sweep at ss_hot), e_pos taken from the deserialiser's header
   (the start-up bench shows it; the lane's error check now judges at that e_pos, so a wrong one would lower
