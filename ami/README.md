@@ -24,8 +24,8 @@ the run: `# run:` (the command, and where in its run folder the file was), `# co
 tree) and the codes the logic's training found on the model at that corner (the lane bench's command.log).
 `scripts/ami_params.py REPO COMMAND` writes them (REPO the tree the run was made in, e.g. the clean clone of
 `.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code.
-The shipped files: `.ci/run` of commit 8beda61 (a clean clone, committed tree), the model bench's files under
-`build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run, written by
+The shipped files: `.ci/run` of commit 0cb8f09 (a clean clone, committed tree, on this machine's 8 cores), the model
+bench's files under `build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run, written by
 `scripts/ami_params.py CLONE .ci/run`.
 
 Trained codes (the logic on the model, that run's lane command.log; ctle code = rs + 8 cs):
@@ -33,17 +33,17 @@ Trained codes (the logic on the model, that run's lane command.log; ctle code = 
 | corner | ctle1_code | ctle2_code | tap_code | os_code | trime_code | trimo_code |
 |---|---|---|---|---|---|---|
 | tt | 56 | 56 | 33 | 63 | 31 | 31 |
-| ss_hot | 59 | 57 | 0 | 63 | 31 | 32 |
-| ss_cold | 56 | 56 | 11 | 63 | 30 | 30 |
-| ff_cold | 56 | 40 | 61 | 63 | 31 | 31 |
+| ss_hot | 56 | 56 | 18 | 62 | 33 | 34 |
+| ss_cold | 56 | 56 | 11 | 62 | 31 | 32 |
+| ff_cold | 58 | 56 | 41 | 63 | 31 | 31 |
 
-Agreement with the model bench (model, the shipped files and the library at c81c5d0, against the rx_stateye.log of the run they come from):
-AMI_Init on each file's own channel (its pad pulses `pulse_victim_v`, `pulse_fext_v` times `tx_amp_v` as the host's
-impulse rows) at its trained codes, agg_edges 64, gives the model bench's rx_stateye figures of that run: at 128
-samples a bit (the internal step UI/128, rx_stateye's) to their printed digits (eye_height_1e12_mv 78.417 tt,
-162.135 ss_hot, 206.129 ss_cold, 25.961 ff_cold; margins 0.4922, 0.6094, 0.5859, 0.2656 UI; sample_phase_ps 346.09,
-344.92, 342.97, 345.70); at 32 samples a bit (internal step UI/64) 75.9, 160.0, 190.0 and 24.9 mV (3.2, 1.3, 7.8 and
-4.1 % lower; ss_cold's sampling phase 4.7 ps apart).
+Agreement with the model: tests/test_ami_package.py runs AMI_Init on each shipped file's own channel (its pad pulses
+`pulse_victim_v`, `pulse_fext_v` times `tx_amp_v` as the host's impulse rows) at its trained codes and compares it with
+rx_stateye on the same file (the tt file at 128 samples a bit and 8 edge offsets: the same eye, margin, phase and
+h1 to the printed digits). For the files of c81c5d0 (older codes) the same comparison against that run's own
+rx_stateye.log at 64 edge offsets agreed to the printed digits at 128 samples a bit, and was 1.3 to 7.8 % lower at 32;
+it was not made again for these files. Since 35562cf, eye_height_1e12_mv is the least height over the aggressor's
+edge offsets (rx_stateye and AMI_Init alike), with the height at the least margin's offset beside it.
 
 ### The .ibs
 `Model_type Input`, one model for both pins of the pair (`[Diff Pin] 1p 1n`). Each leg is rx_term
