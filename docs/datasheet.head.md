@@ -93,7 +93,7 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 0ac77a2 (and at 8beda61, with the same figures):
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 0ac77a2 (and at 8beda61 and 0cb8f09, with the same figures: SIGNOFF PASS, return loss -12.79 dB at worst, ss_hot):
 drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
 return-loss row on the extracted stage:
@@ -130,7 +130,7 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 ## The IBIS-AMI package (ami/)
 `make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
 `.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
-file of that corner in the clean-clone `.ci/run` at 8beda61, written by `scripts/ami_params.py`, its header
+file of that corner in the clean-clone `.ci/run` at 0cb8f09, written by `scripts/ami_params.py`, its header
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
   beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 33, os 63, trims 31 / 31).
