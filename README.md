@@ -34,19 +34,19 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 0567099 (a fresh clone with the shared
+The figures below come from one clean-clone run of `.ci/run` at commit 0cb8f09 (a fresh clone with the shared
 folder beside it, an empty HOME, CI=true; its `signoff run` of `signoff/ctle1.toml` and
-`signoff/ilinkctlerx.toml` at -j 8 on this machine's 8 cores; for its first 35 minutes a run of the block benches
-at nice 19 shared the machine, and 55 minutes in the flow bench's process group was raised to nice -10 by hand,
-which changes no figure): ngspice on the blocks' netlists ("transistors" = every block of the data path as kit
+`signoff/ilinkctlerx.toml` at -j 16 on this machine's 8 cores, nothing else on the machine but a short block bench
+at nice 19 in its first ten minutes): ngspice on the blocks' netlists ("transistors" = every block of the data path as kit
 devices: the first CTLE stage **extracted from its layout** (capacitance), every other block its schematic with
 its estimated wire loads), and the model where the row says so (the C++ model of the corner's own
-characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec items met at every corner they run, the one open the pending flow_setup_slow (-0.195 ns), and the three faults caught (its tests: 436 passed); ctle1's was
-**SIGNOFF PASS**. The commits after it change the scheduling of the sign-off run only (twice as many slots as
-cores, the flow on up to 4 threads and at nice -10, the lane at nice -5, longer minutes for the benches;
-"What the run cost" below), the datasheet's budget machinery and documents: no bench's figures. The lane takes
+characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec
+items met at every corner they run, the one open the pending flow_setup_slow (-0.075 ns), and the three faults caught
+(its tests: 470 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, the datasheet, the
+eye plot and the AMI package's corner files (generated from that run): no bench. The lane takes
 its codes and its sampling phase from the logic trained on the model of its corner and runs two segments of
-390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate).
+390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of 3 ps
+(5 ps at ss_hot, where the slicers regenerate about six times slower).
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
@@ -54,10 +54,10 @@ its codes and its sampling phase from the logic trained on the model of its corn
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
 | prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors (ctle1 extracted) | met |
 | prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors (ctle1 extracted) | met |
-| eye_height_even / odd | >= 40 mV | 188.5 / 192.2 mV (worst, tt); ss_hot 213.5 / 215.6, ss_cold 291.8 / 290.1, ff_cold 189.8 / 195.8 | every corner | transistors (ctle1 extracted) | met |
-| eye_width_even / odd | >= 0.35 UI | 0.779 / 0.765 UI (worst, ss_hot); tt 0.807 / 0.793, ss_cold 0.791 / 0.786, ff_cold 0.807 / 0.790 | every corner | transistors (ctle1 extracted) | met |
+| eye_height_even / odd | >= 40 mV | 188.5 / 192.2 mV (worst, tt); ss_hot 213.3 / 216.0, ss_cold 291.8 / 290.1, ff_cold 189.8 / 195.8 | every corner | transistors (ctle1 extracted) | met |
+| eye_width_even / odd | >= 0.35 UI | 0.777 / 0.765 UI (worst, ss_hot); tt 0.807 / 0.793, ss_cold 0.791 / 0.786, ff_cold 0.807 / 0.790 | every corner | transistors (ctle1 extracted) | met |
 | energy | <= 18 pJ/bit | 17.51 pJ/bit (68.27 mA from vcc, 3.68 mA from vddl); ss_hot 15.37, ss_cold 16.08, ff_cold 19.78 (the row binds tt only) | tt | transistors (ctle1 extracted) | met |
-| ami_agreement | <= 20 % | 7.60 % (worst, ff_cold); tt 6.53, ss_hot 6.09, ss_cold 5.74 (ss_hot has its value again: the comparison's rounding at exactly half a UI repaired, docs/failures.md) | every corner | model against transistors | met |
+| ami_agreement | <= 20 % | 7.60 % (worst, ff_cold); tt 6.53, ss_hot 5.95, ss_cold 5.74 | every corner | model against transistors | met |
 | error_slicer_agreement | >= 90 % | 95.7 % (worst, ss_hot: 2 of 48 clear decisions disagree, 23 and 25 a segment); tt 100.0, ss_cold 96.0, ff_cold 100.0 | every corner | transistors (ctle1 extracted) | met |
 | return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.58, ss_cold -13.11, ff_cold -13.92 | every corner | ctle1 extracted (both configurations) | met |
 | ctle_boost_low | <= 4 dB | 1.48 dB (worst, ss_cold); tt 1.12, ss_hot 1.19, ff_cold 1.19 | every corner | transistors (ctle1 extracted) | met |
@@ -70,8 +70,8 @@ its codes and its sampling phase from the logic trained on the model of its corn
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
 | flow_violations | 0 | 0 markers | tt (the flow times the kit's slow and fast Liberty) | flow (routed) | met |
-| flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.195 ns, hold +0.115 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
-| flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.216 ns, hold +0.029 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met (hold with 0.029 ns to spare) |
+| flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.075 ns, hold +0.285 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
+| flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.255 ns, hold +0.086 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met |
 
 The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error,
 lvl): tt 0/7, 0/7, 63, 33, 31/31/32, 57; ss_hot 0/7, 0/7, 62, 18, 33/34/34, 51; ss_cold 0/7, 0/7, 62, 11,
@@ -85,48 +85,40 @@ Via1 left out (lvs).
 
 ### What the run cost
 
-The whole `.ci/run` at 0567099 took 137.7 minutes of wall time and 692 CPU minutes (41,289 s user, 260 s system) (`/usr/bin/time -v` around
-it), about 133 minutes (8,042 s for both sign-off runs) of it in `signoff run signoff/ilinkctlerx.toml` (its rows 109.2 minutes, signoff's spec check
-6549 s, then the faults 1,471 s), on this machine: **over CI's 120 minutes**. This machine's CPU second is
-about 1.7 times the one of the 0ac77a2 run (a lane segment took about 2,300 to 2,700 CPU s here against about
-1,300 there), and the run waited on its flow bench: signoff gives each command bench one slot and starts the
-runs in the order of the locked rows, the flow's last, so the flow (then one thread) began 48 minutes in, when
-the offset samples and the model benches had freed their slots, and ran for 54.6 minutes (at nice 0 until 55
-minutes in, then raised by hand). The commits after the run change only that scheduling, each without a figure
-changing, and each shown by its own bench run:
-- the flow bench on the machine's cores (at most 4) under signoff (82850a8): `taskset -c 4-7 signoff sim
-  signoff/ilinkctlerx.toml flow` gave the same routed design and slacks as the run's one thread (0 violations,
-  -0.1948 / +0.1154 / +1.2158 / +0.0289 ns, 9,126 cells) in 1,301 s against 3,275 s;
-- four characterisation runs at once (1cd2289): `taskset -c 0-3 signoff sim signoff/ilinkctlerx.toml model --corner
-  tt` gave the same parameter file and training (6.342 us, the same codes) in 370 s of wall against 866 s;
-- the flow at nice -10 and the lane at nice -5 (their runs are the longest chains; priority changes no figure),
-  twice as many signoff slots as cores (scripts/test.sh), and longer minutes for the lane, model, offset and flow
-  benches, so that a slow, busy machine does not end a bench.
-The whole `.ci/run` was not run again on the tree with these changes (the session's time): its wall on this
-machine is not known, only estimated (the CPU of the run above less the characterisation's and the flow's
-waits: about 100 to 110 minutes). By bench (wall from signoff's files, `scripts/bench_times.py`; CPU from the
-benches' own lines):
+The whole `.ci/run` at 0cb8f09 took **108.1 minutes** of wall time and **756.6 CPU minutes** (45,048 s user, 350 s
+system) (`/usr/bin/time -v` around it, exit 0) on this machine's 8 cores: within CI's 120 minutes, but not within
+the 60 minutes, nor the 180 CPU minutes, the project aims at, and far from a run on 2 cores (at this CPU, about six
+hours). The two sign-off runs took 6,240 s: ilinkctlerx's rows 5,517 s, its faults 689 s (the trim fault's model
+benches at four corners, 1,471 s at 0567099); ctle1's about 30 s. Against the run at 0567099 (137.7 minutes, 692
+CPU minutes): the wall is 30 minutes shorter (the flow on up to 4 threads, 1,427 s against 3,300; twice as many
+signoff slots as cores, so the flow started beside the lanes), while the CPU is 9 % higher: with 16 slots the machine
+ran at a load of 20 to 26 for the first 80 minutes, and each bench's CPU seconds grew with it (the model bench's at tt
+865 against 769 CPU s with the same codes and training). By bench (wall from signoff's files, `scripts/bench_times.py`, printed
+by `.ci/run`; CPU from the benches' own lines):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
-| channel | 4 corners | 1 to 2 | | ngspice AC |
-| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 1 to 5 | | ctle1 extracted |
-| ctle | 4 corners | tt 38, ss_cold 46, ff_cold 47, ss_hot 468 | | |
-| logic | 1 | 162 | | Verilator and Icarus, 22 cases |
-| flow | 1 | 3300 | about 3,275 (one thread) | the stock OpenROAD flow to the routed design, OpenSTA a corner; 1,301 s on 4 threads since 82850a8 |
-| model | 4 corners | tt 866, ss_hot 1681, ss_cold 903, ff_cold 982 | 4395 summed (769 / 1841 / 873 / 912) | characterisation, training, statistical eye; tt 370 s of wall at four runs at once since 1cd2289 |
-| lane | 4 corners | tt 4022, ss_hot 4421, ss_cold 4502, ff_cold 4752 | 5033 / 5691 / 6000 / 6319 (its model bench included) | 6.45 to 8.10 CPU s a bit simulated, 780 bits a corner |
-| offset | 30 samples | 213 to 496 (8810 summed) | 5854 summed, 148 to 341 a sample | seven ngspice runs a sample (eight with a retry: samples 7, 14, 17) |
-| faults | 3 (and 1 in ctle1.toml) | 1471 for the three (the trim fault's model benches two corners at a time); 4 in ctle1.toml | | the trim fault's model bench at four corners, two at a time |
+| channel | 4 corners | 3 to 6 | | ngspice AC |
+| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 4 to 48 | | ctle1 extracted |
+| ctle | 4 corners | tt 243, ss_cold 292, ff_cold 305, ss_hot 2,108 | | |
+| logic | 1 | 648 | | Verilator and Icarus, 22 cases (162 s at 0567099: the machine's load) |
+| flow | 1 | 1,427 | about 60 CPU min on 2 threads by hand at e5d8c43 | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
+| model | 4 corners | tt 2,207, ss_hot 2,602, ss_cold 2,199, ff_cold 2,222 | 865 / 2,056 / 960 / 1,033 (4,914) | characterisation (tt 802, ss_hot 1,996 CPU s), training, statistical eye |
+| lane | 4 corners | tt 4,859, ss_hot 4,031, ss_cold 5,321, ff_cold 5,514 | 5,539 / 5,222 / 6,562 / 6,961 (24,284; its model step included) | 6.7 to 8.9 CPU s a bit simulated, 780 bits a corner; ss_hot at 5 ps (5,691 CPU s at 3 ps at 0567099) |
+| offset | 30 samples | 870 to 1,541 | 185 to 287 a sample (6,560) | seven ngspice runs a sample (eight with a retry: samples 7, 14, 17) |
+| faults | 3 (and 1 in ctle1.toml) | 689 for the three | | the trim fault's model bench at four corners |
 
-Not met of the cost aimed at: the 60 minutes of wall and the 180 CPU minutes (692), the lane's 2.5 CPU s a
-bit (6.5 to 8.1 here; three attempts, docs/failures.md), the characterisation's 3 CPU minutes a corner (769 to
-1,841 CPU s; three attempts at one start a deck, docs/failures.md) and the offset bench's 60 CPU s a sample (148
-to 341).
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (108.1) and the
+180 CPU minutes (757); the lane's 2.5 CPU s a bit (6.7 to 8.9: the step limit is bound by the slicers' regeneration,
+2.06 ps at tt, 1.22 ps at ff_cold, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation); the
+characterisation's 3 CPU minutes a corner (802 to 1,996 CPU s); the offset bench's 60 CPU s a sample (185 to 287:
+its loop's steps as DC points diverge, docs/failures.md). A characterisation shared between the lane and the model
+bench (about 70 CPU minutes a run) was built and withdrawn: the project's conventions say benches share no results.
 
-Plots: the eyes at tt, the corner of the least eye height, from the run above (`docs/plots/eyes_tt.png`,
+Plots: the eyes at tt, the corner of the least eye height, from the run above at 0cb8f09 (`docs/plots/eyes_tt.png`,
 `scripts/plot_eyes.py` on the lane's eyes.npz of segment 1; transistors, ctle1 extracted); from the clean-clone
-run at 0ac77a2, whose codes, training and model figures the run above repeated to the last printed digit: the training trace at tt
+run at 0ac77a2, whose codes, training and margins the run above repeated to the last printed digit (its eye height at 1e-12 is
+now the least over the aggressor's alignments, a lower figure by definition): the training trace at tt
 (`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the bathtub of the model's statistical eye
 at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`, `scripts/plot_bathtub.py`; an
 estimate of the model, with the noise and jitter it assumed in its title), the channel's loss and crosstalk
@@ -269,11 +261,13 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   catch a restart without the offset loop's start and zero words counted toward the PRBS lock (each caught
   its slip planted in a copy); the lane's tests count three flipped bits as three errors and set the AMI's
   summers beside the lane's own.
-- **Not done**: the model bench's cost (about 900 to 2,040 CPU s a corner at load 10, against the 6 minutes
-  aimed at; one start per deck tried three times and withdrawn, docs/failures.md), the lane's cost (its step
-  limit), the flow's slow-corner setup (the port budgets from the registers' mean clock arrival and max/min-RC
-  timing tried, no routed run finished under load: withdrawn, the flow of 54a147c kept), and the per-corner
-  current budget (scripts/budget.py and its tests are in; `make blocks` has not finished at the four corners).
+- **Not done**: the model bench's cost (802 to 1,996 CPU s of characterisation a corner at 0cb8f09, against the 3
+  minutes aimed at; one start per deck tried three times and withdrawn, and the transient operating point after a
+  failed Newton start dropped: ss_hot 1,786 to 1,664 CPU s side by side, docs/failures.md), the lane's cost (its step
+  limit, bound by the slicers' regeneration: the NaN's source is found, below), the flow's slow-corner setup
+  (-0.075 ns: q's hold padding on the unregistered word into rx_wordstat, the CTLE score's compare; pending), and the
+  per-corner current budget (scripts/budget.py and its tests are in; `make blocks` has not finished at the four
+  corners: the slicer's bench alone takes about 40 CPU minutes a corner).
 - **Not repaired**: the clocked tails of the slicer and cml_latch at ss_cold (base-collector forward by 0.48
   to 0.62 V with the clocks static, over the conventions' 0.3 V: three stacked levels can't keep it at 2.375 V
   and -40 C), the rest of the slicer's thermal memory (above), the clock buffer's Vce while the bias starts
@@ -295,7 +289,17 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   ahead (rx_wordstat), with the training traces unchanged word for word on the shipped parameter files but
   ss_cold's (quiet_req's fix moves its codes). Each has its own case in the logic bench (docs/failures.md).
 - **The AMI package** runs from its own defaults (one parameter file a corner from a named run, the trained
-  tt codes) and refuses bad input with a message (the datasheet's section on it).
+  codes) and refuses bad input with a message (the datasheet's section on it). `corner` alone switches the corner
+  (its own file and its trained codes: the codes' default is -1); AMI_Init's victim row carries the DFE's tap as an
+  ideal decision for hosts that work from Init alone (the Init-only eye within 20 % of GetWave's in a test);
+  GetWave returns one continuous waveform (the summers blended across the clocks' crossing), no negative clock
+  time and the root alone as its output parameters; the parameter file's values are held to physical ranges
+  (jitter, noise, the slicer's and the loop's times) and a FIFO is refused; eye_height_1e12_mv is the least over the
+  aggressor's alignments (ami/README.md). PyBERT is not run here.
 - **The stock OpenROAD flow** on rx_digital (`flow/`, `make flow`; the bench `flow` prints the route's
-  violations and the setup and hold slack at the kit's slow and fast corners, one corner loaded at a time).
+  violations and the setup and hold slack at the kit's slow and fast corners, one corner loaded at a time). The
+  register port's inputs and the ckw outputs count from the registers' mean clock arrival, the SDC is read again
+  after the clock tree with the stock repair there and a second setup pass (flow/post_cts.tcl), the asynchronous
+  inputs carry -ignore_clock_latency: setup at the slow corner from -0.195 to -0.075 ns, hold +0.285 / +0.086 ns
+  (flow/README.md).
   Each open item is a row or key of `signoff/pending`, with its reason.
