@@ -135,8 +135,7 @@ estimate of the model, with the noise and jitter it assumed in its title), the c
 
 The main job, the transistor lane at the typical corner with its eye plot: the model bench first (the
 characterisation's short ngspice runs, four at a time), then two concurrent ngspice
-runs of 47 ns each (one core each; 67 minutes at tt in the run above with every core
-busy):
+runs of 47 ns each (one core each; 81 minutes at tt in the run above at a machine load of about 20):
 
     make venv && make lane
 
