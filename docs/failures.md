@@ -3311,3 +3311,16 @@ params.txt of the clean-clone run of b100dcb, model).
   u_lms.tap. Next: q registered before rx_wordstat counts it (a word later for every loop: the training
   moves, the model bench at four corners must show it), or the e_pos and score tests formed side by side
   as above; the max-RC figure, if the row is to be timed there, is 0.07 ns further off.
+
+## The sign-off run's cost at 0cb8f09: shorter, not cheaper
+- Seen: the clean-clone `.ci/run` at 0cb8f09 (8 cores, 16 signoff slots, empty HOME, CI=true; `/usr/bin/time -v`
+  around it) took 108.1 minutes and 756.6 CPU minutes, exit 0, every row met but the pending flow_setup_slow
+  (-0.075 ns). At 0567099: 137.7 minutes and 692 CPU minutes.
+- Cause of the shorter wall: the flow on up to 4 threads (1,427 s against 3,300 s) and started beside the lanes
+  (twice as many slots as cores); the trim fault's model benches 689 s for the three faults against 1,471 s.
+- Cause of the higher CPU: the machine ran at a load of 20 to 26 for its first 80 minutes (16 slots on 8 cores), and
+  each bench's CPU seconds grew with it: the model bench at tt 865 CPU s against 769 with the same codes and
+  training, the offset samples 185 to 287 CPU s against 148 to 341, the lane at ff_cold 6,961 against 6,319 at the
+  same 3 ps step. The one saving of this tree, ss_hot's lane at 5 ps, shows as 5,222 against 5,691 CPU s.
+- Not fixed: the 60 minutes, the 180 CPU minutes and the per-bench costs (README, "What the run cost"). Fewer slots
+  would cut the CPU the load adds but lengthen the wall; not tried in a whole run.
