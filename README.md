@@ -42,7 +42,7 @@ devices: the first CTLE stage **extracted from its layout** (capacitance), every
 its estimated wire loads), and the model where the row says so (the C++ model of the corner's own
 characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec
 items met at every corner they run, the one open the pending flow_setup_slow (-0.075 ns), and the three faults caught
-(its tests: 470 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, the datasheet, the
+(its tests: 470 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, a comment in signoff/ilinkctlerx.toml, the datasheet, the
 eye plot and the AMI package's corner files (generated from that run): no bench. The lane takes
 its codes and its sampling phase from the logic trained on the model of its corner and runs two segments of
 390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of 3 ps
