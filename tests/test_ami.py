@@ -321,15 +321,10 @@ def test_init_eye_with_the_dfe_within_20_pct_of_getwave():
     w = np.zeros(n + ROW)
     for k in range(nbits):
         w[k * SPB:k * SPB + ROW] += TX_AMP * a[k] * pv
-    wave = (ctypes.c_double * n)(*w[:n])
-    clk = (ctypes.c_double * (nbits + 2))()
-    out = ctypes.c_char_p()
-    assert L.AMI_GetWave(wave, n, clk, ctypes.byref(out), handle) == 1
-    assert L.AMI_Close(handle) == 1
-    c = list(clk)
-    ts = np.array(c[:c.index(-1.0)]) + UI / 2
+    wave, c = getwave_close(L, handle, w[:n], nbits + 2)
+    ts = c + UI / 2
     ts = ts[(ts > 100 * UI) & (ts < (nbits - 40) * UI)]
-    h_gw = eye(np.interp(ts, np.arange(n) * TS, np.array(wave[:])))
+    h_gw = eye(np.interp(ts, np.arange(n) * TS, wave))
     assert abs(h_init - h_gw) / h_gw < 0.20, (h_init, h_gw, h_nodfe)
     assert abs(h_nodfe - h_gw) / h_gw > 0.20, (h_init, h_gw, h_nodfe)
 
@@ -346,12 +341,8 @@ def test_getwave_is_one_continuous_waveform():
                                     GOOD.replace("(tap_code 24)", "(tap_code 40)(dfe_mode %s)" % dfe))
         assert rc == 1, msg
         w, _ = prbs_wave(508)
-        buf = (ctypes.c_double * w.size)(*w)
-        clk = (ctypes.c_double * 600)()
-        out = ctypes.c_char_p()
-        assert L.AMI_GetWave(buf, w.size, clk, ctypes.byref(out), handle) == 1
-        assert L.AMI_Close(handle) == 1
-        o = np.array(buf[:])[200 * SPB:]                   # after the chain's start
+        o, _ = getwave_close(L, handle, w, 600)
+        o = o[200 * SPB:]                                  # after the chain's start
         steps[dfe] = np.abs(np.diff(o)).max()
     assert steps["off"] > 1e-3
     assert steps["fixed"] <= 1.5 * steps["off"], steps
@@ -379,6 +370,18 @@ def call_init(L, h, row, aggr, ts, ui, s):
 
 
 GOOD = '(ilinkctlerx_rx (params_file "%s")(ctle1_code 36)(ctle2_code 36)(tap_code 24))' % STANDIN
+
+
+def getwave_close(L, handle, w, nclk):
+    """One AMI_GetWave on the samples w (the model's memory then closed): (the returned wave, the clock times before
+    the end mark). nclk: the clock_times buffer's length."""
+    buf = (ctypes.c_double * len(w))(*w)
+    clk = (ctypes.c_double * nclk)()
+    out = ctypes.c_char_p()
+    assert L.AMI_GetWave(buf, len(w), clk, ctypes.byref(out), handle) == 1
+    assert L.AMI_Close(handle) == 1
+    c = list(clk)
+    return np.array(buf[:]), np.array(c[:c.index(-1.0)])
 
 
 @pytest.mark.parametrize("case, args, word", [
@@ -484,17 +487,10 @@ def test_clock_times_never_negative():
         h = np.concatenate((np.zeros(shift), impulse("pulse_victim_v")[:ROW - shift]))
         rc, msg, handle = call_init(L, list(h), ROW, 0, TS, UI, GOOD)
         assert rc == 1, msg
-        out = ctypes.c_char_p()
-        n = SPB * 8
-        w = (ctypes.c_double * n)(*([0.1] * n))
-        clk = (ctypes.c_double * 16)()
-        assert L.AMI_GetWave(w, n, clk, ctypes.byref(out), handle) == 1
-        c = list(clk)
-        c = np.array(c[:c.index(-1.0)])
+        _, c = getwave_close(L, handle, [0.1] * (SPB * 8), 16)
         assert c.size >= 6 and np.all(c >= 0), c
         assert np.allclose(np.diff(c), UI, rtol=1e-9)
         got[shift] = c
-        assert L.AMI_Close(handle) == 1
     phi = {k: (v[0] + UI / 2) % UI for k, v in got.items()}          # the sampling phase, instants at j UI + phi
     assert phi[0] > UI / 2 and phi[24] < UI / 2
     assert got[0][0] == pytest.approx(phi[0] - UI / 2, abs=1e-15)       # t_0 kept
