@@ -513,6 +513,10 @@ long getwave_impl(double* wave, long n, double* clock_times, char** params_out, 
             return fail("AMI_GetWave: sample " + std::to_string(i) + " is not a finite voltage within 1 kV");
     const rx::Params& p = M.p;
     const double h = M.dt / M.k;
+    // a path's slicer input less its threshold, at the summer's linear output yv and time t
+    auto slicer_in = [&M](int path, double yv, double t) {
+        return yv + M.shift - M.h1 * fb_value(M, 1 - path, t) - M.thr[path];
+    };
     long nclk = 0;
     // At most one instant a UI: ceil(n dt / UI) of them, then the -1 (wave_size / samples per bit + 1 entries).
     long max_clk = static_cast<long>(std::ceil(n * M.dt / M.ui - 1e-9));
@@ -529,7 +533,7 @@ long getwave_impl(double* wave, long n, double* clock_times, char** params_out, 
                 double f = (tj - (t - h)) / h;
                 double ym = M.y_prev + (y - M.y_prev) * f;
                 int path = static_cast<int>(M.next_j & 1);
-                double v = ym + M.shift - M.h1 * fb_value(M, 1 - path, tj) - M.thr[path];
+                double v = slicer_in(path, ym, tj);
                 double ckq = p.slicer_ckq_s;
                 if (std::fabs(v) < p.slicer_sens_v && p.slicer_sens_v > 0)
                     ckq += p.slicer_tau_s * std::log(p.slicer_sens_v / std::max(std::fabs(v), 1e-12));
@@ -553,8 +557,7 @@ long getwave_impl(double* wave, long n, double* clock_times, char** params_out, 
         long j0 = static_cast<long>(std::floor(u));
         double a = std::min(1.0, std::max(0.0, 2.0 * (u - j0) - 0.5));   // 0 up to UI/4 after t_j0, 1 from 3 UI/4
         int pa = static_cast<int>(((j0 % 2) + 2) % 2), pb = 1 - pa;
-        double va = y + M.shift - M.h1 * fb_value(M, 1 - pa, t) - M.thr[pa];
-        double vb = y + M.shift - M.h1 * fb_value(M, 1 - pb, t) - M.thr[pb];
+        double va = slicer_in(pa, y, t), vb = slicer_in(pb, y, t);
         wave[i] = a <= 0 ? va : (a >= 1 ? vb : (1 - a) * va + a * vb);
     }
     if (clock_times) clock_times[nclk] = -1.0;
