@@ -43,7 +43,8 @@ its estimated wire loads), and the model where the row says so (the C++ model of
 characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec
 items met at every corner they run, the one open the pending flow_setup_slow (-0.075 ns), and the three faults caught
 (its tests: 470 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, a comment in signoff/ilinkctlerx.toml, the datasheet, the
-eye plot and the AMI package's corner files (generated from that run): no bench. The lane takes
+eye plot, the AMI package's corner files (generated from that run), signoff/pending, one test helper and one
+lambda in the AMI library (its GetWave output the same to the last bit on a PRBS7 run): no bench. The lane takes
 its codes and its sampling phase from the logic trained on the model of its corner and runs two segments of
 390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of 3 ps
 (5 ps at ss_hot, where the slicers regenerate about six times slower).
