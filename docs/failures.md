@@ -3324,3 +3324,23 @@ params.txt of the clean-clone run of b100dcb, model).
   same 3 ps step. The one saving of this tree, ss_hot's lane at 5 ps, shows as 5,222 against 5,691 CPU s.
 - Not fixed: the 60 minutes, the 180 CPU minutes and the per-bench costs (README, "What the run cost"). Fewer slots
   would cut the CPU the load adds but lengthen the wall; not tried in a whole run.
+
+## The lane's step: breakpoints at the clock edges and an 8 ps limit (attempt, withdrawn)
+- Idea: the NaN of larger steps comes at a latch's regeneration just after a clock crossing ("The lane's NaN at
+  larger step limits"); ngspice restarts its step small and at first order after each breakpoint, so an isolated
+  pulse source (into 1 kohm, connected to nothing of the slice) whose corners fall 1 ps before each clock source's
+  crossing and at the latches' clock crossing (17 ps after it at tt) might let the rest of each UI run at 8 ps.
+- Runs (tree of c8ea402, schematic with ctle1 extracted, one core each, the machine at load 8 to 11): copies of the
+  tt fixed-code deck (`benches/lane.py --fixed-codes`, ck5i source delay 20 ps), only the `tran` line and the
+  source changed, to 16 ns: 3 ps without the source 5,356 points, 18,171 iterations, 542.6 s of analysis; 8 ps
+  with corners at 29 / 47 / 79 / 97 ps of each 100 ps 3,995 points, 13,894 iterations, 367.2 s (32 % less); 6 ps
+  415.9 s; 12 ps 359.4 s; corners at 29 / 47 / 59 / 100 ps, 8 ps, 400.8 s. All ran through 16 ns.
+- The whole tt lane on the logic's codes (benches/lane.py in its development mode on the model bench of
+  `signoff sim signoff/ilinkctlerx.toml lane --corner tt`, the corners placed from each run's ck5i delay and
+  CK_PATH_PS, 8 ps): segment 0 stopped at 18.862 ns ("timestep too small" after "The temperature limiting
+  function received NaN"), 1.2 ps after the corner placed before ck5q's source crossing; its retry (Gear, 2.5 ps)
+  and segment 1 were stopped by hand, so the attempt has no lane figure.
+- Cause: a breakpoint shortens only the first step after it; the next one is the truncation error's, which can
+  reach the limit across the regeneration that follows. A corner placed at one instant guards only that instant,
+  and the instants move with the corner and the phase.
+- Fix: none; the lane keeps 3 ps (5 ps at ss_hot) and its sine clocks without breakpoints.
