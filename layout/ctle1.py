@@ -27,10 +27,33 @@ Why it is drawn so:
 - The pads are below the block, ctle2 above it: in_p and in_n enter at the bottom edge on Metal4, outside
   the arrays (no input wire runs under a MIM's bottom plate), up to the bases; out_n and out_p leave at
   the top edge on Metal3 from the collector/RL joints, crossing the vcc rail.
-- vcc runs along the top, vss along the bottom, each 4 um wide in Metal1 and Metal2 strapped together:
-  the stage draws about 5.2 mA, 2.6 mA each side, well under the width's current at the density assumed
-  here (about 1 mA per um of Metal1 or Metal2; the kit's documents were not read for it). RE lies beside
-  its tail, and a 2 um Metal1/Metal2 strap on each outer side takes its 2.5 mA down to the vss rail.
+- vcc runs along the top, vss along the bottom, each 4 um wide in Metal1 and Metal2 strapped together.
+  RE lies beside its tail, and a 2 um Metal1/Metal2 strap on each outer side takes its 2.5 mA down to the
+  vss rail.
+- Current density. The limits are the kit's process specification's (SG13G2 Process Specification, Rev. 1.2,
+  section 2.15 "Maximum Current Densities", 11 years at 105 C): Metal1 1 mA per um of width (w > 0.36 um),
+  Metal2 to Metal5 2 mA per um (w > 0.3 um), Via1 to Via4 0.4 mA a cut, Contact 0.3 mA a contact. The table
+  is given at 105 C; the slice's hot corners reach 125 C, where it gives no figure, so the margins below are
+  at 105 C. Each DC path of one half (the stage draws about 5.2 mA, 2.6 mA a side; the ctle bench prints
+  ctle1_ivcc_ma at each corner, 4.81 mA at ss_hot), the other half its mirror image:
+
+  | path | drawn as | current | its limit | use |
+  |---|---|---|---|---|
+  | vcc rail (both halves) | Metal1 4.3 um + Metal2 4 um, strapped | 5.2 mA | 4.3 + 8 mA | 42 % |
+  | the collector to RL's lower head | Metal1 3 um | 2.6 mA | 3 mA | 87 % |
+  | the pair's emitter strap to the tail's collector bar | Metal2 2.5 um | 2.6 mA | 5 mA | 52 % |
+  | the strap into the collector bar | Via1, 2 rows of 7 cuts | 0.19 mA a cut | 0.4 mA | 46 % |
+  | the tail's emitter to RE's inner head | Metal2 3 um | 2.6 mA | 6 mA | 43 % |
+  | onto RE's inner head | Via1, 1 x 8 cuts | 0.33 mA a cut | 0.4 mA | 81 % |
+  | RE's outer head to the outer strap | Metal1 + Metal2 3 um; Via1 2 x 6 | 2.6 mA; 0.22 mA a cut | 3 + 6 mA; 0.4 mA | 29 %; 54 % |
+  | outer vss strap to the vss rail | Metal1 + Metal2 2 um, Via1 2 x 2 every 4 um | 2.6 mA | 2 + 4 mA | 43 % |
+  | vss rail (both halves) | Metal1 4 um + Metal2 4 um, strapped | 5.2 mA | 4 + 8 mA | 43 % |
+
+  The strap once landed on the bar through 4 cuts (0.65 mA a cut, over the 0.4 mA): the bar's Metal1 is now
+  drawn 0.47 um higher for a second row and the strap widened over it (docs/failures.md). Not counted here:
+  the devices' own contacts and wiring as the kit's PCells draw them (npn13G2, rppd heads with bar contacts),
+  and the signal and bias nets (base currents of tens of uA, the branches' switches: no DC current between the
+  two emitter nodes, which sit at the same DC voltage).
 - Substrate ties (ptap1) beside every device, on the vss net: beside the npn13G2s and RL on the outer
   straps, under each nmos switch, and between the hv pmos switches on the axis, where a Metal2 vss spine
   down the axis joins them to the vss rail. Each hv pmos has an ntap1 in its own n-well, tied to its
@@ -315,9 +338,15 @@ q_m1 = boxes(q_cell, q_t[0], "M1")
 q_base, q_coll = q_m1[0], q_m1[-1]
 q_em = boxes(q_cell, q_t[0], "M2")[0]
 rect("M2", XT - 1.25, qt_coll.bottom + 0.03, XT + 1.25, q_em.bottom + 0.3, mirror=True)
-for i in range(4):
-    cx = XT - 0.72 + i * 0.48
-    rect("V1", cx - 0.095, qt_coll.center().y - 0.095, cx + 0.095, qt_coll.center().y + 0.095, mirror=True)
+# its 2.5 mA into the bar through 14 Via1 cuts (0.18 mA a cut; the table's 0.4 mA, see the header): the bar's Metal1
+# drawn 0.47 um higher for a second row, the strap widened over it to 0.3 um from RE's Metal2
+y_cut = qt_coll.center().y
+rect("M1", qt_coll.left, qt_coll.bottom, qt_coll.right, y_cut + 0.48 + 0.095 + 0.115, mirror=True)
+rect("M2", qt_em.left + 0.3, qt_coll.bottom + 0.03, qt_coll.right, y_cut + 0.48 + 0.095 + 0.115, mirror=True)
+for i in range(7):
+    cx = XT - 1.44 + i * 0.48
+    for cy in (y_cut, y_cut + 0.48):
+        rect("V1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095, mirror=True)
 # the base bar outward to the input's Metal4 riser, which runs down to the bottom edge
 rect("M1", XRISE - 0.25, q_base.bottom, q_base.right, q_base.top, mirror=True)
 stack(XRISE, q_base.center().y, "M1", "M4", mirror=True)

@@ -3344,3 +3344,18 @@ params.txt of the clean-clone run of b100dcb, model).
   reach the limit across the regeneration that follows. A corner placed at one instant guards only that instant,
   and the instants move with the corner and the phase.
 - Fix: none; the lane keeps 3 ps (5 ps at ss_hot) and its sine clocks without breakpoints.
+
+## ctle1's layout: the tail's collector bar fed through 4 Via1 cuts, over the kit's current per cut
+- Seen (a reading of layout/ctle1.py against the kit's process specification, SG13G2 Process Specification
+  Rev. 1.2, section 2.15 "Maximum Current Densities", 11 years at 105 C: Via1 0.4 mA a cut): the pair's
+  emitter strap (Metal2) landed its 2.5 to 2.6 mA on the tail's collector bar through one row of 4 Via1 cuts,
+  0.65 mA a cut. No deck checks current density, so DRC and LVS passed with it.
+- Cause: the bar is the PCell's, 0.44 um tall (one row of cuts), and the strap was drawn 2.5 um wide, so only 4
+  cuts fitted under it; the header assumed about 1 mA per um of metal and had not read the table.
+- Fix: the bar's Metal1 drawn 0.47 um higher and the strap widened over it (0.3 um from RE's Metal2), 2 rows of 7
+  cuts, 0.19 mA a cut; the script's header now tables every DC path of a half against the specification's limits
+  (the highest use 87 %, the collector's 3 um of Metal1). `signoff run -j 2 signoff/ctle1.toml` on the changed
+  tree (on top of 6c7d169): SIGNOFF PASS (drc, lvs, pex, return_loss at four corners, the Via1 fault caught);
+  ep's extracted wiring 17.94 fF against 17.67 (scripts/ctle1_caps.py). The table is at 105 C; the hot corners'
+  125 C has no figure there. The fault patch tests/faults/ctle1_tail_via_left_out.patch was made again by git
+  diff against the new script.
