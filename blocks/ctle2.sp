@@ -49,8 +49,10 @@
 *   The same zero range as ctle1, so both stages share one code map: the block benches give
 *   boosts within 0.05 dB of ctle1's at codes 37 and 63 at tt (5.22 / 9.24 dB against 5.22 /
 *   9.26 dB); at code 0 ctle2 has 0.2 dB less.
-* Wire loads (estimates): 10 fF on each output (to ugbuf), 4 fF on each emitter node, 2 fF
-*   on each tail collector.
+* Wire loads (estimates): 10 fF on each input (the parent's wire from the drawn ctle1's outputs: ctle1's
+*   extracted netlist holds only its own wiring up to its edge, 3 fF a leg, and the 10 fF its schematic
+*   carried for this wire before it was drawn now sit here), 10 fF on each output (to ugbuf), 4 fF on
+*   each emitter node, 2 fF on each tail collector.
 .subckt ctle2 in_p in_n out_p out_n rs0 rs1 rs2 cs0 cs1 cs2 vb vcc vddl vss
 * RL = 125 ohm, w = 5 um: l = (125 - 14.0)/51.87 um
 .param l_rl = 2.137u
@@ -115,6 +117,8 @@ xcb2n en cc2 cap_cmim w={s_cb2} l={s_cb2}
 xrh2a ca2 vss vss rhigh w=0.5u l={l_rh}
 xrh2c cc2 vss vss rhigh w=0.5u l={l_rh}
 * estimated wire loads
+cw_inp in_p vss 10f
+cw_inn in_n vss 10f
 cw_outp out_p vss 10f
 cw_outn out_n vss 10f
 cw_ep ep vss 4f

@@ -3359,3 +3359,12 @@ params.txt of the clean-clone run of b100dcb, model).
   ep's extracted wiring 17.94 fF against 17.67 (scripts/ctle1_caps.py). The table is at 105 C; the hot corners'
   125 C has no figure there. The fault patch tests/faults/ctle1_tail_via_left_out.patch was made again by git
   diff against the new script.
+
+## ctle2's input wire: modelled nowhere once ctle1 was drawn
+- Seen (a reading of blocks/ctle1.sp, blocks/ctle2.sp and ctle1's extraction): when ctle1 was drawn, its
+  schematic's 10 fF a leg of output wire (to ctle2) left with its other estimates, and its extracted netlist
+  holds only its own wiring to its edge (3.0 fF a leg): the parent's wire from ctle1 to ctle2 was in no
+  netlist.
+- Fix: ctle2 carries the estimate at its inputs (cw_inp, cw_inn, 10 fF a leg), said in its header.
+  `signoff sim signoff/ilinkctlerx.toml ctle frontend --corner tt` (ctle1 extracted, on top of 4192b19):
+  boost 1.105 to 18.709 dB over the codes (1.12 to 18.73 dB at 0cb8f09), return loss -13.58 dB (the same).
