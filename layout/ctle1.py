@@ -58,10 +58,13 @@ Why it is drawn so:
   straps, under each nmos switch, and between the hv pmos switches on the axis, where a Metal2 vss spine
   down the axis joins them to the vss rail. Each hv pmos has an ntap1 in its own n-well, tied to its
   terminal ra (the schematic's body), within the latch-up distance.
-- Every port is labelled on metal in the top cell: in_p/in_n on Metal4 at the bottom edge, out_p/out_n on
-  Metal3 at the top edge, vcc/vss on the rails, vb on the Metal3 line that joins the tails' bases, the six
-  codes on their switches' gate bars (Metal1), and vddl, which the stage does not draw from, on a Metal1
-  stub of its own on the axis above the arrays (an unconnected port: it matches the schematic's).
+- Every port is labelled on metal in the top cell and reaches the block's edge, where the parent routes it:
+  in_p/in_n on Metal4 at the bottom edge, out_p/out_n on Metal3 at the top edge, vcc/vss on the rails, vb on
+  the Metal3 line that joins the tails' bases, out to the left edge (the bias block's side), the codes at the
+  bottom edge, rs0..rs2 on Metal3 at x = -3 to -5 um and cs0..cs2 on Metal4 at x = 3 to 5 um, each drawn on
+  both sides of the axis (a cs wire crosses rs0's Metal1 to the emitter buses on its way down; on one side
+  alone it put 0.3 fF more on en than on ep), and vddl, which the stage does not draw from, on a Metal1 stub
+  of its own on the axis above the arrays (an unconnected port: it matches the schematic's).
 - Sizes the kit's 5 nm grid can't hold (the schematic's rppd lengths 2.276, 4.436, 2.083, 0.907 um) are
   drawn at the nearest grid value (2.275, 4.435, 2.085, 0.905 um: at most 0.25% of a length); LVS
   compares within 1%.
@@ -162,7 +165,7 @@ PTAP = {"w": "0.78u", "l": "0.78u"}
 def mos_wiring(cell, t, h, gate_label):
     """Combs of a switch on the axis: even S/D strips to a top comb, odd ones to a bottom comb, and the
     gate fingers joined by a poly bar below, with its contacts and Metal1 (labelled with the gate's port);
-    returns (top comb y, bottom comb y, the top comb's left end, the bottom comb's right end)."""
+    returns (top comb y, bottom comb y, the top comb's left end, the bottom comb's right end, the gate bar's y)."""
     strips = sorted(boxes(cell, t, "M1"), key=lambda b: b.left)
     fingers = sorted(boxes(cell, t, "GatPoly"), key=lambda b: b.left)
     y0 = strips[0].bottom
@@ -184,7 +187,7 @@ def mos_wiring(cell, t, h, gate_label):
         rect("Cont", x_first + i * 0.36 - 0.08, yg - 0.08, x_first + i * 0.36 + 0.08, yg + 0.08)
     rect("M1", min(x_first - 0.13, fingers[0].left), yg - 0.13, max(x_first + (n - 1) * 0.36 + 0.13, fingers[-1].right), yg + 0.13)
     label("M1", gate_label, (fingers[0].left + fingers[-1].right) / 2, yg)
-    return yt, yb, strips[0].left, strips[-2].right
+    return yt, yb, strips[0].left, strips[-2].right, yg
 
 
 spine_taps = []     # heights of the vss ties on the axis, which the Metal2 spine joins to the vss rail
@@ -208,7 +211,12 @@ for k in (2, 1, 0):
     wa = 0.78 * ng + 0.3
     y_mos = y + 2.0                        # Activ's bottom (Activ 5 um tall); the n-well starts at y
     p_cell, p_t = device("pmosHV", {"w": f"{PMOS_W[k]}u", "l": "0.4u", "ng": str(ng)}, -wa / 2, y_mos)
-    yt, yb, xl, xr = mos_wiring(p_cell, p_t[0], 5.0, f"rs{k}")
+    yt, yb, xl, xr, yg = mos_wiring(p_cell, p_t[0], 5.0, f"rs{k}")
+    # the code out to the bottom edge: from the gate bar up to Metal3, down at x = -(3 + k) (left of the axis)
+    rect("M1", -(3.0 + k) - 0.25, yg - 0.13, 0.0, yg + 0.13)
+    stack(-(3.0 + k), yg, "M1", "M3")
+    rect("M3", -(3.0 + k) - 0.2, 0.0, -(3.0 + k) + 0.2, yg)
+    label("M3", f"rs{k}", -(3.0 + k), 0.3)
     # its n-well tie (ntap1) above the top comb, on ra; n-well and thick oxide 0.62 um round it (NW.e1)
     device("ntap1", {"w": "1u", "l": "1u"}, -0.5, yt + 0.6)
     rect("M1", -0.42, yt, 0.42, yt + 1.0)
@@ -267,7 +275,15 @@ for k in (0, 1, 2):
     yc = y + height / 2
     y_mos = yc - 0.3                       # the nmos Activ's bottom (Activ 4 um tall)
     n_cell, n_t = device("nmos", {"w": f"{NMOS_W[k]}u", "l": "0.13u", "ng": str(ng)}, -wa / 2, y_mos)
-    yt, yb, xl, xr = mos_wiring(n_cell, n_t[0], 4.0, f"cs{k}")
+    yt, yb, xl, xr, yg = mos_wiring(n_cell, n_t[0], 4.0, f"cs{k}")
+    # the code out to the bottom edge: from the gate bar up to Metal4 at x = +-(3 + k), down both sides of the
+    # axis (mirror images: on its way down the wire crosses rs0's Metal1 to the emitter bus, and on one side
+    # alone that put 0.3 fF more on en than on ep in the extraction); upward, x = 3 + k meets the switch-side
+    # stacks of the rows above
+    rect("M1", -(3.0 + k) - 0.25, yg - 0.13, 3.0 + k + 0.25, yg + 0.13)
+    stack(3.0 + k, yg, "M1", "M4", mirror=True)
+    rect("M4", 3.0 + k - 0.2, 0.0, 3.0 + k + 0.2, yg, mirror=True)
+    label("M4", f"cs{k}", 3.0 + k, 0.3)
     x_stack, x_rh = wa / 2 + 1.0, wa / 2 + 2.1
     # rhigh holders: upper heads at the top comb's height, lower heads on the row's vss strip
     device("rhigh", {"w": "0.5u", "l": "8u"}, -x_rh - 0.5, yt - 8.28)
@@ -321,6 +337,9 @@ rect("M1", qt_base.left, qt_base.bottom, x_vb + 0.25, qt_base.top, mirror=True)
 stack(x_vb, qt_base.center().y, "M1", "M3", 1, 1, mirror=True)
 rect("M3", x_vb - 0.4, qt_base.center().y - 0.3, -x_vb + 0.4, qt_base.center().y + 0.3)
 label("M3", "vb", 0, qt_base.center().y)
+# vb out to the left edge on the same Metal3 (the bias block's wire comes in from that side)
+rect("M3", -XW, qt_base.center().y - 0.3, x_vb, qt_base.center().y + 0.3)
+label("M3", "vb", -XW + 0.3, qt_base.center().y)
 # the tail's collector bar inward to the emitter bus, which runs down to the branch halves
 rect("M1", qt_coll.left, qt_coll.bottom, XB + 0.25, qt_coll.top, mirror=True)
 stack(XB, qt_coll.center().y, "M1", "M2", 1, 1, mirror=True)

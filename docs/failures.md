@@ -3368,3 +3368,14 @@ params.txt of the clean-clone run of b100dcb, model).
 - Fix: ctle2 carries the estimate at its inputs (cw_inp, cw_inn, 10 fF a leg), said in its header.
   `signoff sim signoff/ilinkctlerx.toml ctle frontend --corner tt` (ctle1 extracted, on top of 4192b19):
   boost 1.105 to 18.709 dB over the codes (1.12 to 18.73 dB at 0cb8f09), return loss -13.58 dB (the same).
+
+## ctle1's layout: the code and bias ports did not reach the block's edge
+- Seen (a reading of layout/ctle1.py): rs0..rs2 and cs0..cs2 were labelled on their switches' gate bars (Metal1,
+  on the axis, inside the arrays) and vb on the Metal3 line between the tails' bases, so the parent could not
+  reach them without drawing into the block.
+- Fix: the codes to the bottom edge (rs on Metal3 at x = -3 to -5 um; cs on Metal4 at x = +-3 to +-5 um, both sides
+  of the axis), vb on its Metal3 out to the left edge. A first route of cs on one side crossed rs0's Metal1 to the
+  en bus alone: en 18.18 fF against ep 17.99 fF; a route upward met the switch-side stacks of the rows above
+  (LVS: cs0 shorted to ca/cc). Mirrored, ep / en are 18.33 / 18.19 fF (17.94 / 17.85 before the ports; 17.67 /
+  17.57 at 0cb8f09), scripts/ctle1_caps.py on `signoff run -j 2 signoff/ctle1.toml` (SIGNOFF PASS: drc, lvs,
+  pex, return_loss at four corners, the Via1 fault caught), on top of 8a6fe2c.
