@@ -57,7 +57,10 @@ Why it is drawn so:
 - Substrate ties (ptap1) beside every device, on the vss net: beside the npn13G2s and RL on the outer
   straps, under each nmos switch, and between the hv pmos switches on the axis, where a Metal2 vss spine
   down the axis joins them to the vss rail. Each hv pmos has an ntap1 in its own n-well, tied to its
-  terminal ra (the schematic's body), within the latch-up distance.
+  terminal ra (the schematic's body), within the latch-up distance. Each npn13G2's own substrate ring (the
+  PCell's p+ Activ ring in pSD, 0.5 um wide: the device's substrate terminal) is contacted along its outer side
+  (contacts every 0.36 um under Metal1) and joined to the ties beside it, so the pair and its tail are ringed
+  on vss next to the pads and the logic that will sit beside the block.
 - Every port is labelled on metal in the top cell and reaches the block's edge, where the parent routes it:
   in_p/in_n on Metal4 at the bottom edge, out_p/out_n on Metal3 at the top edge, vcc/vss on the rails, vb on
   the Metal3 line that joins the tails' bases, out to the left edge (the bias block's side), the codes at the
@@ -405,6 +408,29 @@ for yv in spine_taps:
 for yv, xdev in ((yn + 4.2, qt_ring.left), (yp, q_base.left - 2.4), (yr + 0.6, XT - 3.2)):
     device("ptap1", PTAP, xdev - 1.2 - 0.78, yv - 0.39, mirror=True)
     rect("M1", XSTRAP, yv - 0.25, xdev - 1.2 - 0.39, yv + 0.25, mirror=True)
+# the HBTs' own substrate rings (the PCells' p+ Activ rings in pSD, each device's substrate terminal, on vss):
+# contacted along their outer side, every 0.36 um, under Metal1 joined to the ties beside them; the pair's ring
+# in two pieces, round its base bar, which leaves across that side
+def ring_contacts(x_left, y_lo, y_hi):
+    """Contacts along a ring side of 0.5 um from x_left, from y_lo to y_hi (both inside the side), under Metal1."""
+    rect("M1", x_left, y_lo - 0.1, x_left + 0.5, y_hi + 0.1, mirror=True)
+    n = int((y_hi - y_lo - 0.16) / 0.36) + 1
+    for i in range(n):
+        cy = y_lo + 0.08 + i * 0.36
+        rect("Cont", x_left + 0.17, cy - 0.08, x_left + 0.33, cy + 0.08, mirror=True)
+
+
+qt_act = max(boxes(qt_cell, qt_t[0], "Activ"), key=lambda b: b.area())
+q_act = max(boxes(q_cell, q_t[0], "Activ"), key=lambda b: b.area())
+ring_contacts(qt_act.left, qt_act.bottom + 0.17, qt_act.top - 0.17)
+ring_contacts(q_act.left, q_act.bottom + 0.17, q_base.bottom - 0.37)
+ring_contacts(q_act.left, q_base.top + 0.37, q_act.top - 0.17)
+# joined: the tail's ring up to the tie beside it (yn + 4.2), that tie's Metal1 and the pair's lower piece; the
+# pair's upper piece to the tie beside the pair (yp)
+rect("M1", qt_act.left, qt_act.top - 0.2, qt_act.left + 0.5, yn + 4.2 + 0.25, mirror=True)
+rect("M1", qt_ring.left - 1.2 - 0.39 - 0.1, yn + 4.2 - 0.25, q_act.left + 0.5, yn + 4.2 + 0.25, mirror=True)
+rect("M1", q_act.left, yn + 4.2 - 0.25, q_act.left + 0.5, q_act.bottom + 0.3, mirror=True)
+rect("M1", q_base.left - 2.4 - 1.2 - 0.39 - 0.1, yp - 0.25, q_act.left + 0.5, yp + 0.25, mirror=True)
 for yv in (y_bus_lo + 3.0, y_bus_lo + 25.0):
     device("ptap1", PTAP, XSTRAP + 1.6, yv - 0.39, mirror=True)
     rect("M1", XSTRAP, yv - 0.25, XSTRAP + 2.0, yv + 0.25, mirror=True)

@@ -3379,3 +3379,13 @@ params.txt of the clean-clone run of b100dcb, model).
   (LVS: cs0 shorted to ca/cc). Mirrored, ep / en are 18.33 / 18.19 fF (17.94 / 17.85 before the ports; 17.67 /
   17.57 at 0cb8f09), scripts/ctle1_caps.py on `signoff run -j 2 signoff/ctle1.toml` (SIGNOFF PASS: drc, lvs,
   pex, return_loss at four corners, the Via1 fault caught), on top of 8a6fe2c.
+
+## ctle1's layout: the HBTs' own substrate rings left uncontacted
+- Seen (a reading of the drawing): each npn13G2 PCell draws its substrate terminal as a p+ Activ ring in pSD,
+  0.5 um wide, and the layout left all four rings without a contact; the block's substrate was tied by 17
+  single ptap1 cells only, with the pads and the logic to come beside it.
+- Fix: each ring contacted along its outer side (contacts every 0.36 um under Metal1; the pair's ring in two
+  pieces round its base bar) and joined to the ties beside the pair and the tail (66 contacts in all).
+  `signoff run -j 2 signoff/ctle1.toml` on the changed tree (on top of 2062346): SIGNOFF PASS (drc, lvs, pex,
+  return_loss at four corners, the Via1 fault caught); ep / en 18.34 / 18.20 fF of wiring. Not added: a
+  separate guard ring round the whole block (its area and the block's edge ports would need a new floor plan).
