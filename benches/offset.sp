@@ -35,8 +35,9 @@
 * RAILN = 4 windows and the next one flags it railed, and a railed counter never settles (the
 * logic's time-out and fail status: loop_status = 1). A rail in the even os phase, the first time,
 * flips the os direction and restarts os from mid code, as the logic does. The three trims run
-* side by side in the logic; each trim DAC sinks into its own slicer only, so they are run one after
-* the other here (even and error at ck 0, odd at ck 1) with the same codes.
+* side by side in the logic; each trim DAC sinks into its own slicer only, so the odd trim runs at
+* ck 1 (part 2 below) and the even and error trims side by side at ck 0 (part 3: in each window both
+* counters take their decisions, one step for the two).
 * Printed: pretrim_mv (the worst of the three |vth| at mid codes) and trimmed_mv (the worst |vth|
 * after the loop), in mV at the pads, and each slicer's figures and final codes.
 * CTLE code: c1 37 (rs 5, cs 4) and c2 37, the lane's code.
@@ -59,16 +60,19 @@
 *   3 loop, in three parts (-D loop_part), each one transient at one clock level from that level's
 *     pass-1 operating point at mid codes (its first 3 ns step at mid codes): part 1 (ck 0) the even
 *     os phase; part 2 (ck 1) the odd os phase from os_e (-D code_os_even, os_pol), os to the
-*     midpoint, the odd trim; part 3 (ck 0, os from -D code_os) the even and error trims (none with
-*     -D trims_run=0, after a railed os phase). At each new decision the code sources are altered
+*     midpoint, the odd trim; part 3 (ck 0, os from -D code_os) the even and error trims side by
+*     side (none with -D trims_run=0, after a railed os phase). At each new decision the code sources are altered
 *     and the transient resumes for TS = 3 ns, and m of the counter's slicer is read at its end (a
 *     code step from a DC point is a jump of the DAC switches that Newton's method does not follow;
 *     the transient does); after an os change outside a window (os_e, the midpoint) NSW = 8 steps. A
 *     decision already taken at a code in a phase is not simulated again (DC has no memory). At the
-*     part's end its codes settle for 15 ns and wrnodev writes every node. The stop of each resume is
-*     set just before it (the NSW steps and the closing 15 ns are one resume each: every resume
-*     re-runs each OSDI device's setup, some 0.5 to 0.9 CPU s here); largest step 300 ps (the
-*     settling passes 100 ps).
+*     end of parts 2 and 3 their codes settle for 15 ns and wrnodev writes every node (part 1's end
+*     state is no pass's start). The stop of each resume is set just before it, and steps at
+*     unchanged codes run in the next resume (the NSW steps with the next decision's step when that
+*     decision changes no code; part 1's first decision with the first step): every resume costs
+*     about 0.8 CPU s by itself (ngspice re-evaluates each temper expression of the kit's HBT
+*     models at each resume, each a CKTtemp of the whole circuit that re-runs every OSDI device's
+*     setup); largest step 300 ps (the settling passes 100 ps).
 *   4 trimmed (twice, ck 0 and ck 1): the DC operating point at the codes found, from a .nodeset of
 *     that level's part of pass 3 (ck 0: part 3, with the odd trim at mid code; ck 1: part 2, with
 *     the even and error trims at mid code, which sink into the other slicers only): the trimmed
@@ -100,7 +104,9 @@
 * "Offset bench: CPU a sample"): each run parses the netlist for about 5.5 s; each DC Newton iteration
 * from a node set costs some 100 ms (ngspice clears every .nodeset line's matrix row against every
 * node at each of an operating point's first iterations: about 2 s an operating point), a transient
-* iteration 10 to 14 ms, each resume 0.5 to 0.9 s. Large time steps after a code step (0.3 ns and
+* iteration 10 to 14 ms, each resume 0.5 to 0.9 s (its temper re-evaluation: the same loop part with
+* the HBT models' tf at its 27 C value, a scratch copy of the kit for diagnosis only, took 10.4 s
+* against 17.5 s, the same iterations and time points). Large time steps after a code step (0.3 ns and
 * up) lose the time step to a NaN within some 30 ns, so the loop stays a transient at small steps. Nor
 * can a step be a DC point: a code step from the DC point before (in one dc sweep) diverges at once,
 * and each resume of a paused dc sweep costs about 0.8 s and 9 iterations by itself (the failures
@@ -707,9 +713,14 @@ if $offset_pass = 3
   alter vckp dc = $&ckp_end
   alter vckn dc = $&ckn_end
   alter vin dc = 0
-  stop when time = $&ts
-  tran 10p $tstops 0 $tmxl
-  let nsteps = 1
+  * steps at unchanged codes are deferred (DEFER) and run in the next tran or resume, before a code
+  * change or together with the next decision's step: a stop with no alter after it is no stop at
+  * all, and each resume costs about 0.8 CPU s by itself (ngspice re-evaluates every temper
+  * expression of the kit's HBT models at each resume, a CKTtemp of the whole circuit each); the
+  * same times and the same alters as one stop a step, fewer stops. STARTED: the tran has run
+  let started = 0
+  let defer = 1
+  let nsteps = 0
   let osnew = 64
   if part = 2
     let osnew = os_e
@@ -718,6 +729,18 @@ if $offset_pass = 3
     let osnew = os_f
   end
   if osnew <> ap_os
+    let tk = (nsteps + defer + 0) * ts
+    if started = 0
+      stop when time = $&tk
+      tran 10p $tstops 0 $tmxl
+      let started = 1
+    else
+      delete all
+      stop when time = $&tk
+      resume
+    end
+    let nsteps = nsteps + defer + 0
+    let defer = 0
     let k = 0
     foreach bt 0 1 2 3 4 5 6
       let bit = floor(osnew / 2^k) - 2 * floor(osnew / 2^(k+1))
@@ -726,23 +749,17 @@ if $offset_pass = 3
       let k = k + 1
     end
     let ap_os = osnew
-    let tk = (nsteps + nsw) * ts
-    delete all
-    stop when time = $&tk
-    resume
-    let nsteps = nsteps + nsw
+    let defer = nsw
   end
   * the part's counter phases: part 1 os on the even slicer (1); part 2 os on the odd slicer from
-  * os_e (2), then the odd trim (4); part 3 the even trim (3), then the error trim (5)
+  * os_e (2), then the odd trim (4); part 3 the even trim (3) and the error trim (5) side by side
   set jobs = ( 1 )
   if part = 2
     set jobs = ( 2 4 )
   end
   if part = 3
-    set jobs = ( 3 5 )
-    if $trims_run = 0
-      set jobs = ( 0 )
-    end
+    * (the trims, jobs 3 and 5, run side by side below)
+    set jobs = ( 0 )
   end
   let skip = 0
   foreach job $jobs
@@ -778,7 +795,45 @@ if $offset_pass = 3
         end
         let ci = code
         if cache[ci] = 0
-          * a new decision: the counter's code on the circuit, one step TS, m of its slicer
+          * a new decision: the counter's code on the circuit, one step TS, m of its slicer; the
+          * deferred steps run first when the code changes
+          let chg = 0
+          if $job < 3
+            if code <> ap_os
+              let chg = 1
+            end
+          end
+          if $job = 3
+            if code <> ap_te
+              let chg = 1
+            end
+          end
+          if $job = 4
+            if code <> ap_to
+              let chg = 1
+            end
+          end
+          if $job = 5
+            if code <> ap_tx
+              let chg = 1
+            end
+          end
+          if chg = 1
+            if defer > 0
+              let tk = (nsteps + defer + 0) * ts
+              if started = 0
+                stop when time = $&tk
+                tran 10p $tstops 0 $tmxl
+                let started = 1
+              else
+                delete all
+                stop when time = $&tk
+                resume
+              end
+              let nsteps = nsteps + defer + 0
+              let defer = 0
+            end
+          end
           let k = 0
           if $job < 3
             if code <> ap_os
@@ -792,41 +847,54 @@ if $offset_pass = 3
             end
           end
           if $job = 3
-            foreach bt 0 1 2 3 4 5
-              let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-              let vv = bit * 1.2
-              alter vte$bt dc = $&vv
-              let k = k + 1
+            if code <> ap_te
+              foreach bt 0 1 2 3 4 5
+                let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+                let vv = bit * 1.2
+                alter vte$bt dc = $&vv
+                let k = k + 1
+              end
+              let ap_te = code
             end
-            let ap_te = code
           end
           if $job = 4
-            foreach bt 0 1 2 3 4 5
-              let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-              let vv = bit * 1.2
-              alter vto$bt dc = $&vv
-              let k = k + 1
+            if code <> ap_to
+              foreach bt 0 1 2 3 4 5
+                let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+                let vv = bit * 1.2
+                alter vto$bt dc = $&vv
+                let k = k + 1
+              end
+              let ap_to = code
             end
-            let ap_to = code
           end
           if $job = 5
-            foreach bt 0 1 2 3 4 5
-              let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-              let vv = bit * 1.2
-              alter vtx$bt dc = $&vv
-              let k = k + 1
+            if code <> ap_tx
+              foreach bt 0 1 2 3 4 5
+                let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
+                let vv = bit * 1.2
+                alter vtx$bt dc = $&vv
+                let k = k + 1
+              end
+              let ap_tx = code
             end
-            let ap_tx = code
           end
-          if nsteps >= nst - 12
+          if nsteps + defer >= nst - 12
             echo "ERROR: the loop's part $&part needs more than $&nst steps"
             quit 1
           end
-          let tk = (nsteps + 1) * ts
-          delete all
-          stop when time = $&tk
-          resume
-          let nsteps = nsteps + 1
+          let tk = (nsteps + defer + 1) * ts
+          if started = 0
+            stop when time = $&tk
+            tran 10p $tstops 0 $tmxl
+            let started = 1
+          else
+            delete all
+            stop when time = $&tk
+            resume
+          end
+          let nsteps = nsteps + defer + 1
+          let defer = 0
           let nsim = nsim + 1
           let n = length(time)
           let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
@@ -945,7 +1013,21 @@ if $offset_pass = 3
         let rails = rails + 1
         let loopfail = 1
       end
-      * the code the counter ends at, on the circuit
+      * the code the counter ends at, on the circuit (after any deferred steps)
+      if defer > 0
+        let tk = (nsteps + defer + 0) * ts
+        if started = 0
+          stop when time = $&tk
+          tran 10p $tstops 0 $tmxl
+          let started = 1
+        else
+          delete all
+          stop when time = $&tk
+          resume
+        end
+        let nsteps = nsteps + defer + 0
+        let defer = 0
+      end
       let k = 0
       if $job < 3
         if code <> ap_os
@@ -1007,11 +1089,7 @@ if $offset_pass = 3
           let k = k + 1
         end
         let ap_os = os_f
-        let tk = (nsteps + nsw) * ts
-        delete all
-        stop when time = $&tk
-        resume
-        let nsteps = nsteps + nsw
+        let defer = nsw
       end
       * a railed os phase ends the logic's run: no later phase
       if loopfail = 1
@@ -1021,23 +1099,343 @@ if $offset_pass = 3
       end
     end
   end
-  * the codes found settle for five steps (one resume), then every node is written for pass 4 at this level
-  let tk = (nsteps + 5) * ts
-  delete all
-  stop when time = $&tk
-  resume
-  let nsteps = nsteps + 5
-  let n = length(time)
-  let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
-  let b = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
-  let c = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
-  let tr_e = abs(a / $gev) * 1000
-  let tr_x = abs(b / $gxv) * 1000
-  let tr_o = abs(c / $gov) * 1000
-  if $offset_ck = 1
-    wrnodev offset_loop_ck1.ic
-  else
-    wrnodev offset_loop_ck0.ic
+  * part 3: the even trim (counter 0, job 3) and the error trim (counter 1, job 5) side by side, as
+  * the logic runs them: each window both counters take the decision at their own codes (each trim
+  * DAC sinks into its own slicer only), one step TS for the two when either has no decision at its
+  * code yet (a decision already taken at a code is not simulated again), then each moves as
+  * rx_updn does (the single counter above, trims: STEP0 4, mid code start, NREV 4, RAILN 4); a
+  * settled or railed counter holds its code while the other runs on
+  if part = 3
+    if $trims_run = 1
+      let tcache0 = vector(64) * 0
+      let code0 = 32
+      let step0 = 4
+      let havel0 = 0
+      let lastup0 = 0
+      let rev0 = 0
+      let railc0 = 0
+      let railed0 = 0
+      let settled0 = 0
+      let tdone0 = 0
+      let tcache1 = vector(64) * 0
+      let code1 = 32
+      let step1 = 4
+      let havel1 = 0
+      let lastup1 = 0
+      let rev1 = 0
+      let railc1 = 0
+      let railed1 = 0
+      let settled1 = 0
+      let tdone1 = 0
+      let twin = 0
+      while tdone0 + tdone1 < 2
+        let twin = twin + 1
+        if twin > nwin
+          echo "ERROR: the trim counters not settled within $&nwin windows"
+          quit 1
+        end
+        let need0 = 0
+        let need1 = 0
+        if tdone0 = 0
+          if tcache0[code0] = 0
+            let need0 = 1
+          else
+            let ncached = ncached + 1
+          end
+        end
+        if tdone1 = 0
+          if tcache1[code1] = 0
+            let need1 = 1
+          else
+            let ncached = ncached + 1
+          end
+        end
+        if need0 + need1 > 0
+          * a new decision: both counters' codes on the circuit (the deferred steps first when one
+          * changes), one step TS, m of the slicers whose counters need it
+          let chg = 0
+          if code0 <> ap_te
+            let chg = 1
+          end
+          if code1 <> ap_tx
+            let chg = 1
+          end
+          if chg = 1
+            if defer > 0
+              let tk = (nsteps + defer + 0) * ts
+              if started = 0
+                stop when time = $&tk
+                tran 10p $tstops 0 $tmxl
+                let started = 1
+              else
+                delete all
+                stop when time = $&tk
+                resume
+              end
+              let nsteps = nsteps + defer + 0
+              let defer = 0
+            end
+          end
+          if code0 <> ap_te
+            let k = 0
+            foreach bt 0 1 2 3 4 5
+              let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
+              let vv = bit * 1.2
+              alter vte$bt dc = $&vv
+              let k = k + 1
+            end
+            let ap_te = code0
+          end
+          if code1 <> ap_tx
+            let k = 0
+            foreach bt 0 1 2 3 4 5
+              let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
+              let vv = bit * 1.2
+              alter vtx$bt dc = $&vv
+              let k = k + 1
+            end
+            let ap_tx = code1
+          end
+          if nsteps + defer >= nst - 12
+            echo "ERROR: the loop's part $&part needs more than $&nst steps"
+            quit 1
+          end
+          let tk = (nsteps + defer + 1) * ts
+          if started = 0
+            stop when time = $&tk
+            tran 10p $tstops 0 $tmxl
+            let started = 1
+          else
+            delete all
+            stop when time = $&tk
+            resume
+          end
+          let nsteps = nsteps + defer + 1
+          let defer = 0
+          let nsim = nsim + 1
+          let n = length(time)
+          if need0 = 1
+            let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
+            let marg = abs(a / $gev) * 1000
+            if marg < minmargin
+              let minmargin = marg
+            end
+            let tcache0[code0] = 2
+            if a > 0
+              let tcache0[code0] = 1
+            end
+            if a < 0
+              let tcache0[code0] = -1
+            end
+          end
+          if need1 = 1
+            let a = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
+            let marg = abs(a / $gxv) * 1000
+            if marg < minmargin
+              let minmargin = marg
+            end
+            let tcache1[code1] = 2
+            if a > 0
+              let tcache1[code1] = 1
+            end
+            if a < 0
+              let tcache1[code1] = -1
+            end
+          end
+        end
+        * one window of each running counter
+        if tdone0 = 0
+          let dd = tcache0[code0]
+          if dd = 2
+            if step0 = 1
+              let rev0 = rev0 + 1
+              if rev0 >= 4
+                let settled0 = 1
+              end
+            else
+              let step0 = floor(step0 / 2)
+            end
+          else
+            let up = 0
+            if dd > 0
+              let up = 1
+            end
+            let stp = step0
+            if havel0 = 1
+              if up <> lastup0
+                if stp = 1
+                  let rev0 = rev0 + 1
+                  if rev0 >= 4
+                    let settled0 = 1
+                  end
+                else
+                  let step0 = floor(stp / 2)
+                end
+              end
+            end
+            let havel0 = 1
+            let lastup0 = up
+            if up = 1
+              if code0 = 63
+                if railc0 <> 4
+                  let railc0 = railc0 + 1
+                else
+                  let railed0 = 1
+                end
+              else
+                let railc0 = 0
+                let code0 = code0 + stp
+                if code0 > 63
+                  let code0 = 63
+                end
+              end
+            else
+              if code0 = 0
+                if railc0 <> 4
+                  let railc0 = railc0 + 1
+                else
+                  let railed0 = 1
+                end
+              else
+                let railc0 = 0
+                let code0 = code0 - stp
+                if code0 < 0
+                  let code0 = 0
+                end
+              end
+            end
+          end
+          if settled0 + railed0 > 0
+            let tdone0 = 1
+            if railed0 = 1
+              let rails = rails + 1
+              let loopfail = 1
+            end
+          end
+        end
+        if tdone1 = 0
+          let dd = tcache1[code1]
+          if dd = 2
+            if step1 = 1
+              let rev1 = rev1 + 1
+              if rev1 >= 4
+                let settled1 = 1
+              end
+            else
+              let step1 = floor(step1 / 2)
+            end
+          else
+            let up = 0
+            if dd > 0
+              let up = 1
+            end
+            let stp = step1
+            if havel1 = 1
+              if up <> lastup1
+                if stp = 1
+                  let rev1 = rev1 + 1
+                  if rev1 >= 4
+                    let settled1 = 1
+                  end
+                else
+                  let step1 = floor(stp / 2)
+                end
+              end
+            end
+            let havel1 = 1
+            let lastup1 = up
+            if up = 1
+              if code1 = 63
+                if railc1 <> 4
+                  let railc1 = railc1 + 1
+                else
+                  let railed1 = 1
+                end
+              else
+                let railc1 = 0
+                let code1 = code1 + stp
+                if code1 > 63
+                  let code1 = 63
+                end
+              end
+            else
+              if code1 = 0
+                if railc1 <> 4
+                  let railc1 = railc1 + 1
+                else
+                  let railed1 = 1
+                end
+              else
+                let railc1 = 0
+                let code1 = code1 - stp
+                if code1 < 0
+                  let code1 = 0
+                end
+              end
+            end
+          end
+          if settled1 + railed1 > 0
+            let tdone1 = 1
+            if railed1 = 1
+              let rails = rails + 1
+              let loopfail = 1
+            end
+          end
+        end
+      end
+      * the codes the counters end at, on the circuit (the closing steps follow)
+      let c_e = code0
+      let c_x = code1
+      if code0 <> ap_te
+        let k = 0
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
+          let vv = bit * 1.2
+          alter vte$bt dc = $&vv
+          let k = k + 1
+        end
+        let ap_te = code0
+      end
+      if code1 <> ap_tx
+        let k = 0
+        foreach bt 0 1 2 3 4 5
+          let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
+          let vv = bit * 1.2
+          alter vtx$bt dc = $&vv
+          let k = k + 1
+        end
+        let ap_tx = code1
+      end
+    end
+  end
+  * parts 2 and 3: the codes found settle for five steps (one resume, with any deferred steps before
+  * them), then every node is written for pass 4 at this level. Not part 1: its end state is no
+  * pass's start (the trimmed pass at ck 0 starts from part 3's, which writes the same file)
+  if part > 1
+    let tk = (nsteps + defer + 5) * ts
+    if started = 0
+      stop when time = $&tk
+      tran 10p $tstops 0 $tmxl
+      let started = 1
+    else
+      delete all
+      stop when time = $&tk
+      resume
+    end
+    let nsteps = nsteps + defer + 5
+    let defer = 0
+    let n = length(time)
+    let a = v(xdfe.xsle.mp)[n-1] - v(xdfe.xsle.mn)[n-1]
+    let b = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
+    let c = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
+    let tr_e = abs(a / $gev) * 1000
+    let tr_x = abs(b / $gxv) * 1000
+    let tr_o = abs(c / $gov) * 1000
+    if $offset_ck = 1
+      wrnodev offset_loop_ck1.ic
+    else
+      wrnodev offset_loop_ck0.ic
+    end
   end
   echo "loop_part = $&part"
   echo "loop_status = $&loopfail"
