@@ -104,9 +104,12 @@
 * "Offset bench: CPU a sample"): each run parses the netlist for about 5.5 s; each DC Newton iteration
 * from a node set costs some 100 ms (ngspice clears every .nodeset line's matrix row against every
 * node at each of an operating point's first iterations: about 2 s an operating point), a transient
-* iteration 10 to 14 ms, each resume 0.5 to 0.9 s (its temper re-evaluation: the same loop part with
-* the HBT models' tf at its 27 C value, a scratch copy of the kit for diagnosis only, took 10.4 s
-* against 17.5 s, the same iterations and time points). Large time steps after a code step (0.3 ns and
+* iteration 10 to 14 ms, each resume 0.5 to 0.9 s: ngspice re-evaluates each temper expression of the
+* kit's HBT models (tf) at every resume, and each is an altermod that runs CKTtemp on the whole circuit
+* (tt sample 1's loop part 1 with tf at its 27 C value, a scratch copy of the kit for diagnosis only,
+* took 10.4 s against 17.5 s for the same iterations and time points; rusage, the failures record,
+* "the loop's stops"). So a stop that changes no code is merged into the next one, and the even and
+* error trims share their windows. Large time steps after a code step (0.3 ns and
 * up) lose the time step to a NaN within some 30 ns, so the loop stays a transient at small steps. Nor
 * can a step be a DC point: a code step from the DC point before (in one dc sweep) diverges at once,
 * and each resume of a paused dc sweep costs about 0.8 s and 9 iterations by itself (the failures
@@ -768,6 +771,7 @@ if $offset_pass = 3
     end
     if skip = 0
       * rx_updn: STEP0 8 (os) or 4 (trims), mid code start (os_e for the odd phase), NREV 4, RAILN 4
+      * (jobs 1, 2 and 4 one at a time; the trims of part 3 side by side below)
       let cache = vector(128) * 0
       let cmax = 63
       let step = 4
@@ -803,18 +807,8 @@ if $offset_pass = 3
               let chg = 1
             end
           end
-          if $job = 3
-            if code <> ap_te
-              let chg = 1
-            end
-          end
           if $job = 4
             if code <> ap_to
-              let chg = 1
-            end
-          end
-          if $job = 5
-            if code <> ap_tx
               let chg = 1
             end
           end
@@ -846,17 +840,6 @@ if $offset_pass = 3
               let ap_os = code
             end
           end
-          if $job = 3
-            if code <> ap_te
-              foreach bt 0 1 2 3 4 5
-                let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-                let vv = bit * 1.2
-                alter vte$bt dc = $&vv
-                let k = k + 1
-              end
-              let ap_te = code
-            end
-          end
           if $job = 4
             if code <> ap_to
               foreach bt 0 1 2 3 4 5
@@ -866,17 +849,6 @@ if $offset_pass = 3
                 let k = k + 1
               end
               let ap_to = code
-            end
-          end
-          if $job = 5
-            if code <> ap_tx
-              foreach bt 0 1 2 3 4 5
-                let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-                let vv = bit * 1.2
-                alter vtx$bt dc = $&vv
-                let k = k + 1
-              end
-              let ap_tx = code
             end
           end
           if nsteps + defer >= nst - 12
@@ -906,10 +878,6 @@ if $offset_pass = 3
           if $job = 4
             let a = v(xdfe.xslo.mp)[n-1] - v(xdfe.xslo.mn)[n-1]
             let gj = $gov
-          end
-          if $job = 5
-            let a = v(xdfe.xslx.mp)[n-1] - v(xdfe.xslx.mn)[n-1]
-            let gj = $gxv
           end
           * decision 1 at zero input (the master's mp above mn): the threshold is below zero;
           * m = 0 exactly is the window with as many ones as zeros
@@ -1040,16 +1008,6 @@ if $offset_pass = 3
           let ap_os = code
         end
       end
-      if $job = 3
-        let c_e = code
-        foreach bt 0 1 2 3 4 5
-          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-          let vv = bit * 1.2
-          alter vte$bt dc = $&vv
-          let k = k + 1
-        end
-        let ap_te = code
-      end
       if $job = 4
         let c_o = code
         foreach bt 0 1 2 3 4 5
@@ -1059,16 +1017,6 @@ if $offset_pass = 3
           let k = k + 1
         end
         let ap_to = code
-      end
-      if $job = 5
-        let c_x = code
-        foreach bt 0 1 2 3 4 5
-          let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-          let vv = bit * 1.2
-          alter vtx$bt dc = $&vv
-          let k = k + 1
-        end
-        let ap_tx = code
       end
       if $job = 1
         let os_e = code
