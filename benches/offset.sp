@@ -253,11 +253,13 @@ option method=gear
 if $offset_robust = 0
   option klu
 end
-* the transients' largest step: 100 ps for the settling and resettling passes (1, 5), 300 ps for the
-* loop (pass 3: tt samples 1 and 2 gave the same codes as at 100 ps, the readings within 2 uV at the
-* pads, in 70 % of the CPU; over 30 samples one decision 0.5 uV from a tie at the pads came out the
-* other way, sample 28's odd trim 12 for 13, the failures record); 20 ps for every pass on the retry
-* (-D offset_robust=1, see the header)
+* the transients' largest step: 100 ps for the settling passes (1), 300 ps for the loop (pass 3: tt
+* samples 1 and 2 gave the same codes as at 100 ps, the readings within 2 uV at the pads, in 70 % of
+* the CPU; over 30 samples one decision 0.5 uV from a tie at the pads came out the other way, sample
+* 28's odd trim 12 for 13, the failures record) and for the resettling pass (5: its codes are those
+* of the loop's end state, no step; tt samples 7, 14 and 17 gave the same trimmed odd figure to the
+* last digit printed as at 100 ps; sample 17: 252 time points against 646, 12.3 against 22.7 CPU s);
+* 20 ps for every pass on the retry (-D offset_robust=1, see the header)
 set tmx = 100p
 set tmxl = 300p
 if $offset_robust = 1
@@ -362,7 +364,7 @@ if $offset_pass = 5
   * ---- pass 5: 60 ns at the codes found from the loop's end state (its .ic lines, uic), at this
   * level; wrnodev writes every node for pass 4's second try ----
   save v(xdfe.xslo.mp) v(xdfe.xslo.mn) v(xdfe.xsle.mp) v(xdfe.xsle.mn)
-  tran 10p 60n 0 $tmx uic
+  tran 10p 60n 0 $tmxl uic
   let n = length(time)
   let tend = time[n-1]
   if tend < 59.9e-9
