@@ -72,7 +72,7 @@
 *     decision changes no code; part 1's first decision with the first step): every resume costs
 *     about 0.8 CPU s by itself (ngspice re-evaluates each temper expression of the kit's HBT
 *     models at each resume, each a CKTtemp of the whole circuit that re-runs every OSDI device's
-*     setup); largest step 300 ps (the settling passes 200 ps).
+*     setup); largest step 300 ps (the settling passes 100 ps).
 *   4 trimmed (twice, ck 0 and ck 1): the DC operating point at the codes found, from a .nodeset of
 *     that level's part of pass 3 (ck 0: part 3, with the odd trim at mid code; ck 1: part 2, with
 *     the even and error trims at mid code, which sink into the other slicers only): the trimmed
@@ -90,7 +90,7 @@
 *     converges, trimmed odd 1.380 mV (1.380 after 300 ns as well); the failures record.
 * The clock is a pair of static sources through 25 ohm a leg, at one level a run.
 * Retry (benches/offset.sh): a pass whose transient stops with "timestep too small" runs once more,
-* whole, with -D offset_robust=1: a largest step of 20 ps in place of 200 or 300 ps, and the sparse solver in
+* whole, with -D offset_robust=1: a largest step of 20 ps in place of 100 or 300 ps, and the sparse solver in
 * place of KLU (another step sequence and another solver). A pass that fails again, or fails
 * otherwise, fails the run: no figure comes from a failed transient. (tt sample 3: a NaN in the
 * self-heating of lvl_dac's reference HBT at 8.53 ns of pass 1, as vb came up; tt samples 2 and 3: the
@@ -253,17 +253,14 @@ option method=gear
 if $offset_robust = 0
   option klu
 end
-* the transients' largest step: 200 ps for the settling passes (1: their 20 ns were bound by the step
-* limit, 220 time points at 100 ps, 132 and 643 against 789 iterations at 200 ps, tt sample 1; tt
-* samples 1 and 7 gave the same codes, the DC figures from their node sets within 1.1 uV at the
-* pads), 300 ps for the loop (pass 3: tt
+* the transients' largest step: 100 ps for the settling passes (1), 300 ps for the loop (pass 3: tt
 * samples 1 and 2 gave the same codes as at 100 ps, the readings within 2 uV at the pads, in 70 % of
 * the CPU; over 30 samples one decision 0.5 uV from a tie at the pads came out the other way, sample
 * 28's odd trim 12 for 13, the failures record) and for the resettling pass (5: its codes are those
 * of the loop's end state, no step; tt samples 7, 14 and 17 gave the same trimmed odd figure to the
 * last digit printed as at 100 ps; sample 17: 252 time points against 646, 12.3 against 22.7 CPU s);
 * 20 ps for every pass on the retry (-D offset_robust=1, see the header)
-set tmx = 200p
+set tmx = 100p
 set tmxl = 300p
 if $offset_robust = 1
   set tmx = 20p
