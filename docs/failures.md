@@ -3324,3 +3324,44 @@ params.txt of the clean-clone run of b100dcb, model).
   same 3 ps step. The one saving of this tree, ss_hot's lane at 5 ps, shows as 5,222 against 5,691 CPU s.
 - Not fixed: the 60 minutes, the 180 CPU minutes and the per-bench costs (README, "What the run cost"). Fewer slots
   would cut the CPU the load adds but lengthen the wall; not tried in a whole run.
+
+## Offset bench: the loop's stops (where a resume's CPU goes), the trims side by side, the resettling pass's step
+- Asked: the offset row (30 tt samples, seven ngspice runs a sample) in at most 60 CPU s a sample, 30 of 30 with a
+  value, each sample's figures unchanged; any large real cut.
+- **Where a resume goes.** ngspice-45's CKTdoJob re-evaluates every `temper` expression at each job start, a
+  `resume` included, and each one on a `.model` line is an altermod, which runs CKTtemp on the whole circuit
+  (every OSDI device's setup) once the time is past 0. The kit's HBT models carry `tf = '...((temper+273)/300)**0.7'`
+  inside npn13G2, so every HBT instance has such a model. Measured (`rusage all` in a scratch copy of
+  benches/offset.sp on tt sample 1's loop part 1, the header and netlist of a `signoff sim ... --samples 2` run at
+  c8ea402, core 4, schematic but ctle1 extracted): the loop after its first step 17.5 s; the same deck with tf's
+  temper replaced by its 27 C value in a scratch copy of the kit (diagnosis only) 10.4 s, the same 914 iterations
+  and 269 time points: about 0.8 s a resume, some 25 % of a sample. `.param temper=27` in the deck changes
+  nothing (16.2 s). The rest of that sample (about 150 s of wall, the machine loaded): seven parses of 2.9 to 3.4 s,
+  the settling passes 8.6 and 10.8 s (220 time points each, bound by the 100 ps limit), the operating points from
+  the full node sets about 1.7 s each (21 iterations), the transients about 20 time points a 3 ns window, 115 of
+  178 in the first third of their windows (part 1, the code step's edges).
+- **Change (fa51018, a4fa937, benches/offset.sp).** Fewer stops, the same times and alters: a stop after which no
+  code changes is merged into the next (part 1's first decision with the first step; the NSW steps after os_e
+  and after the midpoint with the next decision's step when it changes no code); part 1 no longer settles 15 ns
+  and writes its node set at its end (part 3 writes the same file, and no pass starts from part 1's). Part 3's
+  even and error trims run side by side, as rx_offset_loop runs them: each window both counters take their
+  decisions at their own codes, one step for the two when either needs a new one (each trim DAC sinks into its
+  own slicer only); each counter as rx_updn, a settled one holding its code. 09cc5da: the resettling pass (pass
+  5, a trimmed pass's second start) at the loop's 300 ps limit instead of 100 ps: its codes are the loop's end
+  codes, no step; tt sample 17's pass 5 took 252 time points and 12.3 CPU s against 646 and 22.7 s, and the
+  trimmed odd figure of samples 7, 14 and 17 came out the same to the last digit printed (0.918581, 0.400008,
+  0.142022 mV; scratch runs of pass 5 and pass 4 on the hand runs' files below, cores 4 and 5).
+- **Figures** (benches/offset.sh by hand on that run's header with seeds 1, 2, 7, 14, 17 and its netlist, the
+  tree of a4fa937's offset.sp against c8ea402's, cores 4 and 5; schematic but ctle1 extracted): every printed
+  pretrim and trimmed figure, every gain, code, loop_status and offset_retries the same to the last digit
+  printed in all five samples (trimmed_mv 1.19865, 2.1912, 2.72569, 2.7057, 4.30951 mV; 0.000 mV change);
+  only the loop's own counts moved: loop_steps of part 1 5 fewer, part 3's simulated windows 11 -> 7, 12 -> 8,
+  14 -> 9, 10 -> 5, 13 -> 8, the loops' least margins by 0.3 to 6 uV at the pads (tt sample 1's loop B
+  0.0811968 -> 0.0809186 mV: the stops' time points).
+- **Tried and withdrawn (9199ade, reverted in f03a33f): the settling passes at 200 ps.** Their 20 ns are bound by
+  the 100 ps limit (220 time points); at 200 ps tt sample 1's settle0 took 132 time points and 643 iterations
+  against 789 (7.2 against 9.6 s), samples 1 and 7 gave the same codes and DC figures within 1.1 uV (sample 7's
+  trimmed error 2.72569 -> 2.72464 mV), samples 3 and 20 settled at both levels. In the 30-sample run, sample
+  2's settle1 lost its time step at 8.9 ns ("trouble with xdfe.xlvl.xqref", the level DAC's reference HBT, as
+  sample 3 once did at 100 ps) and its rerun at 20 ps cost 61 s, more than the change saves in some ten samples:
+  the settling passes stay at 100 ps.
