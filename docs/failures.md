@@ -3351,8 +3351,9 @@ params.txt of the clean-clone run of b100dcb, model).
   codes, no step; tt sample 17's pass 5 took 252 time points and 12.3 CPU s against 646 and 22.7 s, and the
   trimmed odd figure of samples 7, 14 and 17 came out the same to the last digit printed (0.918581, 0.400008,
   0.142022 mV; scratch runs of pass 5 and pass 4 on the hand runs' files below, cores 4 and 5).
-- **Figures** (benches/offset.sh by hand on that run's header with seeds 1, 2, 7, 14, 17 and its netlist, the
-  tree of a4fa937's offset.sp against c8ea402's, cores 4 and 5; schematic but ctle1 extracted): every printed
+- **Figures** (benches/offset.sh by hand on that run's header with seeds 1, 2, 7, 14, 17 and its netlist,
+  fa51018's offset.sp against c8ea402's (a4fa937's on sample 1: the same output), cores 4 and 5; schematic but
+  ctle1 extracted): every printed
   pretrim and trimmed figure, every gain, code, loop_status and offset_retries the same to the last digit
   printed in all five samples (trimmed_mv 1.19865, 2.1912, 2.72569, 2.7057, 4.30951 mV; 0.000 mV change);
   only the loop's own counts moved: loop_steps of part 1 5 fewer, part 3's simulated windows 11 -> 7, 12 -> 8,
@@ -3365,3 +3366,20 @@ params.txt of the clean-clone run of b100dcb, model).
   2's settle1 lost its time step at 8.9 ns ("trouble with xdfe.xlvl.xqref", the level DAC's reference HBT, as
   sample 3 once did at 100 ps) and its rerun at 20 ps cost 61 s, more than the change saves in some ten samples:
   the settling passes stay at 100 ps.
+- **Result, 30 samples** (`taskset -c 4,5 signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 30 -j 2
+  --out <run folder>` at f03a33f, schematic but ctle1 extracted, the machine shared at a load of about 10 on 8
+  cores; 36.5 min of wall): 30 of 30 samples with a value, offset_trimmed 1.0636 to 4.30951 mV (worst sample 17),
+  offset_pretrim 26.495 to 161 mV. Every figure's least and greatest in docs/datasheet.md's offset table (the run at
+  0cb8f09) came out the same, samples included (code_trimx's greatest 54 in samples 16 and 19, a tie), sample 28's
+  odd trim too (2.539 mV, its loop B margin 0.50 against 0.46 uV); retries in samples 7, 14 and 17 as before.
+  Samples 1, 2, 7, 14 and 17 printed the same figures as the hand runs at c8ea402 to the last digit. cpu_s 116 to
+  182 a sample, 4,158 in all (mean 139); not comparable with the sign-off run's 185 to 287 (another load).
+- **CPU before and after, side by side** (benches/offset.sh by hand at c8ea402 on core 4 and at f03a33f on core 5,
+  at the same time, the same header and netlist; user s of the whole bench, wall s): tt sample 1 147 against 134
+  (wall 149 against 139, -9 %), sample 2 158 against 144 (fa51018, -9 %), sample 17 (its retry) 194 against 167
+  (wall 201 against 171, -14 %); every printed figure the same.
+- Open: 60 CPU s a sample is far off. What remains a sample (tt sample 1, loaded): seven parses (some 23 s), the
+  settling transients (some 19 s), the DC operating points from full node sets (some 26 s), about 29 resumes
+  (some 23 s of temper re-evaluation) and the loop's transient work (some 30 s). Not tried: the loop's counters
+  inside one transient (no resume: the logic as a co-simulated model driving the code pins), both settling
+  levels in one run (one parse less, about 3 s), a second trimmed slot started from the first slot's points.
