@@ -3368,7 +3368,7 @@ params.txt of the clean-clone run of b100dcb, model).
   the settling passes stay at 100 ps.
 - **Result, 30 samples** (`taskset -c 4,5 signoff sim signoff/ilinkctlerx.toml offset --corner tt --samples 30 -j 2
   --out <run folder>` at f03a33f, schematic but ctle1 extracted, the machine shared at a load of about 10 on 8
-  cores; 36.5 min of wall): 30 of 30 samples with a value, offset_trimmed 1.0636 to 4.30951 mV (worst sample 17),
+  cores; 35.4 min of wall): 30 of 30 samples with a value, offset_trimmed 1.0636 to 4.30951 mV (worst sample 17),
   offset_pretrim 26.495 to 161 mV. Every figure's least and greatest in docs/datasheet.md's offset table (the run at
   0cb8f09) came out the same, samples included (code_trimx's greatest 54 in samples 16 and 19, a tie), sample 28's
   odd trim too (2.539 mV, its loop B margin 0.50 against 0.46 uV); retries in samples 7, 14 and 17 as before.
