@@ -420,6 +420,12 @@ OP_OPTIONS = ".options gminsteps=0 srcsteps=0"
 # too, after its own 25 to 30 CPU s (docs/failures.md, "the start's failed attempts"); where Newton succeeds the deck is
 # the same run (tt, slicer_sens: its output file byte for byte)
 OP_NO_OPTRAN = "optran 1 0 0 0 1e-6 0"
+# The start from .ic without uic (ic_start): its initial operating point, the .ic nodes held, goes straight to ngspice's
+# gmin stepping. Without it Newton went first and failed at ss_hot (slicer_sens, slicer_loop: its full 100 iterations on
+# a NaN in an HBT's temperature limiting, the models' arithmetic on NaN about 100 times slower a load than a converging
+# iteration's), and gmin stepping then found the point, as it does here from the start (docs/failures.md, "The
+# characterisation's CPU: attempt 2")
+IC_NOOPITER = NOOPITER
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
 STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from the settling pass's end state)
@@ -536,8 +542,9 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
         lines = text.split("\n")
         i = lines.index(".control")
         STARTS[name] = "ic"
-        res = ng.run(rd, name + "_ic", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc)] + lines[i:]),
-                     outputs)
+        # its initial operating point (the .ic nodes held) straight from gmin stepping (IC_NOOPITER)
+        res = ng.run(rd, name + "_ic", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc), lines[i],
+                                                               IC_NOOPITER] + lines[i + 1:]), outputs)
         ng.CPU[name] = ng.CPU.pop(name + "_ic")
         return res
     # seen at ss_hot (static) and ss_cold (slicer_sens): Newton from the nodeset met a NaN in an HBT's
@@ -569,12 +576,38 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
 
 # decks ----------------------------------------------------------------------------------------
 
-def deck_ac(env):
-    """Both CTLE stages per code (the two stages at the same code), 10 MHz to 15 GHz."""
+# The ac deck's operating points: each of the 64 codes' by Newton from a .nodeset of every node (but the kit devices'
+# thermal nodes) from the operating point at the deck's own codes (the mid codes, MID), which a first run (ac_op, the
+# same circuit) finds by ngspice's gmin stepping (noopiter) and writes. The codes move a few switch nodes of the two
+# CTLE stages; from the nodeset Newton converged at every code in about 12 iterations (780 in all at tt) where gmin
+# stepping from ngspice's default start took about 117 (7,500); where Newton fails at a code ngspice goes on to its own
+# gmin stepping, as before. At tt the 64 responses were within 1.2e-7 (relative) of the gmin-stepped ones; the deck's
+# CPU 32 s against 41 (docs/failures.md, "The characterisation's CPU: attempt 2").
+AC_OP_IC = "ac_op.ic"
+
+
+def deck_ac_op(env):
+    """The ac deck's circuit at its own codes: its operating point by gmin stepping, written by wrnodev (AC_OP_IC)."""
+    lines = deck_ac_circuit(env)
+    c = [".control", "set num_threads=1", NOOPITER, "op", "wrnodev %s" % AC_OP_IC]
+    return "\n".join(lines + c + control_tail()) + "\n", [AC_OP_IC]
+
+
+def deck_ac_circuit(env):
     codes = dict(MID)
-    lines = frontend(env["header"], env["netlist"], codes, "static",
-                     "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums")
+    return frontend(env["header"], env["netlist"], codes, "static",
+                    "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums")
+
+
+def deck_ac(env, nodeset=None):
+    """Both CTLE stages per code (the two stages at the same code), 10 MHz to 15 GHz. nodeset: the file of .nodeset
+    lines (from deck_ac_op's operating point) included in the circuit; each operating point then starts with Newton
+    from it (no noopiter). Without one, every operating point comes from gmin stepping (noopiter)."""
+    lines = deck_ac_circuit(env)
     c = control_head()
+    if nodeset is not None:
+        lines = lines + [".include %s" % nodeset]
+        c = [x for x in c if x != NOOPITER]
     c += [
         "let code = 0",
         "while code < 64",
@@ -636,7 +669,20 @@ def deck_noise(env, dfe="preamps"):
 # measurements ---------------------------------------------------------------------------------
 
 def meas_ac(env, rd, log):
-    text, outs = deck_ac(env)
+    text, outs = deck_ac_op(env)
+    txt, wall = ng.run(rd, "ac_op", text, outs)
+    log("ac_op", wall)
+    try:
+        ictext = open(os.path.join(rd, AC_OP_IC)).read()
+        ns = charac.nodeset_from_ic(ictext, skip=charac.thermal_nodes(ictext))
+    except ValueError as exc:
+        raise ng.RunError("ac_op: %s" % exc) from None
+    inc = os.path.join(rd, "ac_nodeset.inc")
+    with open(inc, "w") as f:
+        f.write("* .nodeset of every node but the kit devices' thermal nodes, from the operating point of ac_op at the "
+                "mid codes (generated data)\n")
+        f.write("\n".join(ns) + "\n")
+    text, outs = deck_ac(env, nodeset=inc)
     txt, wall = ng.run(rd, "ac", text, outs)
     log("ac", wall)
     out = {}
@@ -660,7 +706,8 @@ def meas_ac(env, rd, log):
     out["_notes"] = ["ctle*: AC 10 MHz..15 GHz (20 points a decade), both stages at the code swept (ctle1 loaded by "
                      "ctle2, ctle2 by ugbuf with os_dac and both summers), pads from a 100 ohm source; fit of "
                      "k (1+s/wz)/((1+s/wp1)(1+s/wp2)) to the magnitude in dB (py/ilink/fit.py); a pole beyond "
-                     "150 GHz is out of the data's reach and reported at 150 GHz"]
+                     "150 GHz is out of the data's reach and reported at 150 GHz; each code's operating point by "
+                     "Newton from a .nodeset of the operating point at the mid codes (deck ac_op, gmin stepping)"]
     return out
 
 
@@ -1518,6 +1565,9 @@ SENS_AMPS = (0.03, 0.01, 0.003, 0.001)   # pad amplitudes (V differential) of th
 SENS_N = 2                       # decisions an amplitude, alternating in sign
 LOOP_AMP = 0.25                  # pad amplitude of the loop-time test (the main path must outweigh h1)
 LOOP_N = 4                       # decision changes in the loop-time test
+# the sensitivity deck ends this long after the period that follows its last decision's edge: its figures read q up to
+# that period's end (charac.decisions); it ran on for 0.5 ns after the last edge (0.29 ns more, about 10 % of the deck)
+SENS_TAIL = 20e-12
 # V: the least feedback step (2 h1 at TAP_LOOP) taken as the loop's step at the summer. Since the tap range is 50 mV
 # (tap_dac K = 2) the step at code 32 is 59 mV at tt and 47 mV at ss_cold, under the 50 mV it was; at code 63 from
 # the start the ss_cold loop deck found no operating point from its settling pass's nodeset
@@ -1551,7 +1601,7 @@ def slicer_schedule(part, ck0=None):
                 sens.append((te, a))
                 k += 1
         step(ck0 + k * T_CK - T_CK / 2, 0.0)
-        k += 1
+        t_stop = sens[-1][0] + T_CK + SENS_TAIL
     elif part == "loop":
         # a first change to -LOOP_AMP primes the odd decision at -1 (its state before is whatever the first
         # clock cycles left), so that each measured change flips it
@@ -1562,9 +1612,9 @@ def slicer_schedule(part, ck0=None):
             if j > 0:
                 loop.append(so + T_CK)          # the next odd edge decides it; the summer sees only fb then
             k += 2
+        t_stop = ck0 + k * T_CK + 0.1e-9
     else:
         raise ValueError("slicer schedule: part %r" % part)
-    t_stop = ck0 + k * T_CK + 0.1e-9
     pts.append((t_stop, pts[-1][1]))
     return pts, sens, loop, t_stop
 

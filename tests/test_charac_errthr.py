@@ -419,3 +419,67 @@ def test_servo_and_holds_refuse_a_gain_or_a_step_under_the_floor():
     t, a = _holds_run(holds, flat, 0.3)
     with pytest.raises(ValueError, match="rise"):
         charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+
+
+def test_the_ic_start_goes_straight_to_gmin_stepping_and_the_others_do_not(tmp_path, monkeypatch):
+    bench = _bench()
+    texts = {}
+
+    def run(rd, name, text, outputs=(), end_s=None):
+        texts[name] = text
+        bench.ng.CPU[name] = 1.0
+        if name.endswith("_settle"):
+            with open(os.path.join(rd, name + ".ic"), "w") as f:
+                f.write(".ic v(a) = 1.0\n.ic v(xq.t) = 0.1\n" + "".join(
+                    ".ic v(xdfe.xtap%s.%s) = 0.5\n" % (s, n) for s in "eo" for n in ("pf", "xcpf.1", "gno")))
+        elif name == "slicer_sens":
+            raise bench.ng.RunError("slicer_sens: ngspice reported: Error: The operating point could not be simulated "
+                                    "successfully.")
+        return "DONE", 1.0
+    monkeypatch.setattr(bench.ng, "run", run)
+    bench.run_settled(str(tmp_path), "slicer_sens", DECK, [], lambda *a: None, ic_start=True)
+    assert bench.STARTS["slicer_sens"] == "ic"
+    lines = texts["slicer_sens_ic"].split("\n")
+    i = lines.index(".control")
+    assert lines[i - 1].endswith("slicer_sens_ic.inc") and lines[i + 1] == bench.IC_NOOPITER == "option noopiter"
+    assert texts["slicer_sens_ic"].count("noopiter") == 1
+    # the start from the nodeset is Newton alone, the settling pass a transient from zero: neither has it
+    assert "noopiter" not in texts["slicer_sens"] and "noopiter" not in texts["slicer_sens_settle"]
+
+
+def test_the_ac_deck_starts_each_code_from_the_mid_codes_operating_point(tmp_path):
+    bench = _bench()
+    for n in ("header", "netlist"):
+        open(os.path.join(str(tmp_path), n), "w").write("* %s\n" % n)
+    env = {"header": os.path.join(str(tmp_path), "header"), "netlist": os.path.join(str(tmp_path), "netlist")}
+    op, outs = bench.deck_ac_op(env)
+    assert outs == [bench.AC_OP_IC]
+    c = op.split("\n")
+    i = c.index(".control")
+    # the same circuit as the ac deck, its operating point by gmin stepping alone, written for the nodeset
+    ac0, _ = bench.deck_ac(env)
+    assert c[:i] == ac0.split("\n")[:ac0.split("\n").index(".control")]
+    assert c[i + 1:i + 5] == ["set num_threads=1", "option noopiter", "op", "wrnodev %s" % bench.AC_OP_IC]
+    assert not any(x.split()[:1] == ["ac"] for x in c[i:])
+    inc = os.path.join(str(tmp_path), "ac_nodeset.inc")
+    ac, outs = bench.deck_ac(env, nodeset=inc)
+    lines = ac.split("\n")
+    j = lines.index(".control")
+    assert lines[j - 1] == ".include %s" % inc and "noopiter" not in ac
+    assert ac.count("\n  ac dec 20 ") == 1 and "while code < 64" in ac and len(outs) == 64
+    # without a nodeset each operating point comes from gmin stepping (noopiter), the deck otherwise the same
+    assert "option noopiter" in ac0 and ".include %s" % inc not in ac0
+    assert [x for x in ac0.split("\n") if x != "option noopiter"] == [x for x in lines if x != ".include %s" % inc]
+
+
+def test_the_sensitivity_deck_ends_a_period_after_its_last_decision():
+    bench = _bench()
+    pts, sens, loop, t_stop = bench.slicer_schedule("sens")
+    te = sens[-1][0]
+    # charac.decisions reads q up to te + T_CK; the deck ends SENS_TAIL later, with the pads back at 0
+    assert abs(t_stop - (te + bench.T_CK + bench.SENS_TAIL)) < 1e-15 and 0 < bench.SENS_TAIL <= 50e-12
+    assert pts[-1] == (t_stop, 0.0) and all(t1 <= t2 for (t1, _), (t2, _) in zip(pts, pts[1:]))
+    assert len(sens) == len(bench.SENS_AMPS) * bench.SENS_N and not loop
+    # the loop deck keeps its end (its last settling window reaches to about 0.2 ns after its last event)
+    _, _, loop, t_loop = bench.slicer_schedule("loop")
+    assert abs(t_loop - (loop[-1] + 0.2e-9)) < 1e-15
