@@ -426,7 +426,15 @@ OP_NO_OPTRAN = "optran 1 0 0 0 1e-6 0"
 # iteration's), and gmin stepping then found the point, as it does here from the start (docs/failures.md, "The
 # characterisation's CPU: attempt 2")
 IC_NOOPITER = NOOPITER
-OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+# The deck from the nodeset is Newton alone (OP_OPTIONS, OP_NO_OPTRAN): nothing in it retries an iterate, so once an
+# iterate holds a NaN it never converges (every node NaN at the end) and ngspice runs on to its iteration limit (NIiter
+# keeps at least 100, whatever itl1 says), each load on the NaN about 100 times slower than a converging one: 36 to 175
+# CPU s a deck at ss_hot, where Newton from the nodeset failed so in every run (static, slicer_sens, slicer_loop). The
+# run is stopped at the HBT model's message of it, printed at the first such iterate, and takes the deck's other start
+# as on the failure itself. (The message alone is no failure in a deck whose operating point has ngspice's own steps
+# or in a transient, which retry: dc_tap, dc_os, the dacs, errthr and pulse print it at ss_hot and converge.)
+NEWTON_NAN = re.compile(r"temperature limiting function received NaN", re.I)
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed|" + NEWTON_NAN.pattern, re.I)
 FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
 STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from the settling pass's end state)
 START_WHY = {}                  # deck -> why it did not start from the operating point (when it did not)
@@ -508,7 +516,7 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
     if not (ic_deck is not None and FORCE_IC):
         try:
             res = ng.run(rd, name, "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc), lines[i],
-                                                          OP_NO_OPTRAN] + lines[i + 1:]), outputs)
+                                                          OP_NO_OPTRAN] + lines[i + 1:]), outputs, stop_also=NEWTON_NAN)
             STARTS[name] = "op"
             return res
         except ng.RunError as exc:
@@ -518,8 +526,9 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             collapsed = ic_deck is not None and "timestep too small" in str(exc).lower()
             if (ic_deck is None and not ic_start) or not (OP_FAILED.search(str(exc)) or collapsed):
                 raise
-            START_WHY[name] = ("no DC operating point was found from the settling pass's nodeset"
-                               if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
+            START_WHY[name] = ("no DC operating point was found from the settling pass's nodeset%s" % (
+                " (Newton met a NaN in an HBT's temperature limiting; stopped there)" if NEWTON_NAN.search(str(exc))
+                else "") if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
         ng.CPU[name + "_noop"] = ng.CPU.pop(name, float("nan"))
         log(name + "_noop", time.time() - t0)
     if ic_start:

@@ -593,6 +593,35 @@ def test_run_stops_at_a_failed_operating_point(tmp_path, monkeypatch):
     assert "DONE" in txt
 
 
+def test_the_deck_from_the_nodeset_stops_at_a_nan_of_newton_and_no_other_run_does(tmp_path, monkeypatch):
+    """A stand-in ngspice that prints the HBT model's NaN message, then keeps running: with the nodeset deck's extra
+    stop (NEWTON_NAN) the run is stopped there and fails with a line OP_FAILED matches (its other start follows); any
+    other run, which retries its iterates, is not stopped by the message and ends well."""
+    import os
+    import stat
+    import time
+    from ilink import charac_ng as ng
+    bench = _bench()
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    fake = bindir / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'The temperature limiting function received NaN.'\necho 'Please check your power "
+                    "dissipation and improve your heat sink Rth!'\nif grep -q LONG \"$2\"; then sleep 3; fi\n"
+                    "echo DONE\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", str(bindir) + os.pathsep + os.environ["PATH"])
+    t0 = time.time()
+    with pytest.raises(ng.RunError) as exc:
+        ng.run(str(tmp_path), "ns", "* LONG\n.end\n", stop_also=bench.NEWTON_NAN)
+    assert time.time() - t0 < 2.5
+    assert "the run stopped there" in str(exc.value) and bench.OP_FAILED.search(str(exc.value))
+    txt, _ = ng.run(str(tmp_path), "other", "* LONG\n.end\n")
+    assert "DONE" in txt and "received NaN" in txt
+    # the failed operating point still stops a run that has the extra pattern
+    assert ng.stop_at(bench.NEWTON_NAN).search("Error: The operating point could not be simulated successfully.")
+    assert not ng.STOP.search("The temperature limiting function received NaN.")
+
+
 def test_noise_deck_has_no_latch_and_the_slicers_input_stages(tmp_path):
     """The noise deck's circuit (preamps): both summers, their tap DACs, the feedback inputs held at +1 through a
     slicer's output resistance, two input stages on each summer's outputs, and no slicer, latch or dfe; the noise

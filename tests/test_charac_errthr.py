@@ -332,7 +332,7 @@ def _fake_runs(bench, monkeypatch, fail_with):
     with uic (name + "_ic") ends well. Returns the names run, in order."""
     names = []
 
-    def run(rd, name, text, outputs=(), end_s=None):
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
         names.append(name)
         bench.ng.CPU[name] = 1.0
         if name.endswith("_settle"):
@@ -386,9 +386,9 @@ def test_the_start_from_the_nodeset_is_newton_alone_and_its_failure_takes_the_ot
                                            "simulated successfully.")
     run = bench.ng.run
 
-    def keep(rd, name, text, outputs=(), end_s=None):
+    def keep(rd, name, text, outputs=(), end_s=None, stop_also=None):
         texts[name] = text
-        return run(rd, name, text, outputs, end_s)
+        return run(rd, name, text, outputs, end_s, stop_also)
     monkeypatch.setattr(bench.ng, "run", keep)
     bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
     assert names == ["static_settle", "static", "static_ic"] and bench.STARTS["static"] == "uic"
@@ -425,7 +425,7 @@ def test_the_ic_start_goes_straight_to_gmin_stepping_and_the_others_do_not(tmp_p
     bench = _bench()
     texts = {}
 
-    def run(rd, name, text, outputs=(), end_s=None):
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
         texts[name] = text
         bench.ng.CPU[name] = 1.0
         if name.endswith("_settle"):
@@ -483,3 +483,22 @@ def test_the_sensitivity_deck_ends_a_period_after_its_last_decision():
     # the loop deck keeps its end (its last settling window reaches to about 0.2 ns after its last event)
     _, _, loop, t_loop = bench.slicer_schedule("loop")
     assert abs(t_loop - (loop[-1] + 0.2e-9)) < 1e-15
+
+
+def test_a_nan_of_newton_from_the_nodeset_takes_the_other_start_and_says_so(tmp_path, monkeypatch):
+    bench = _bench()
+    stops = {}
+    names = _fake_runs(bench, monkeypatch, "static: ngspice reported: The temperature limiting function received NaN. "
+                                           "(the run stopped there)")
+    run = bench.ng.run
+
+    def keep(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        stops[name] = stop_also
+        return run(rd, name, text, outputs, end_s, stop_also)
+    monkeypatch.setattr(bench.ng, "run", keep)
+    bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
+    assert names == ["static_settle", "static", "static_ic"] and bench.STARTS["static"] == "uic"
+    assert bench.START_WHY["static"].startswith("no DC operating point was found from the settling pass's nodeset")
+    assert "NaN" in bench.START_WHY["static"] and "received" not in bench.START_WHY["static"]
+    # only the deck from the nodeset (Newton alone) stops at the message
+    assert stops == {"static_settle": None, "static": bench.NEWTON_NAN, "static_ic": None}

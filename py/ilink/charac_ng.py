@@ -2,7 +2,7 @@
 
 ``run(rundir, name, text, outputs)`` writes the deck ``name.sp`` in ``rundir`` (with a .spiceinit
 that sets one thread and loads the kit's OSDI models), runs ``ngspice -b`` there (stopping it at the first
-failed operating point, STOP), and raises ``RunError`` when the run failed: a non-zero exit, an error line in the log, a time step that
+failed operating point, STOP, or at a line that its ``stop_also`` pattern matches), and raises ``RunError`` when the run failed: a non-zero exit, an error line in the log, a time step that
 collapsed (unless ``end_s`` is given and the step collapsed at the run's end, ``end_s``), a deck line reporting ``FAIL`` (the decks print one when a measurement failed: ngspice's
 meas keeps an old value), or a missing or empty output file. It returns the log's text. No clock of its own ends a
 run: a deck is bounded by what it counts (its simulated time, its points and ngspice's iteration limits).
@@ -89,7 +89,7 @@ def priority():
 STOP = re.compile(r"operating point could not be simulated", re.I)
 
 
-def _ngspice(cmd, cwd, log, log_path=None):
+def _ngspice(cmd, cwd, log, log_path=None, stop=STOP):
     """Run cmd; returns (exit code, CPU seconds of the process, the stopping line or None). With log_path, the log is
     read while the run goes and the run is stopped at the first line that STOP matches. No clock ends a run: each
     deck is bounded by what it counts (its simulated time and ngspice's own iteration and step limits), and the
@@ -111,7 +111,7 @@ def _ngspice(cmd, cwd, log, log_path=None):
             if nl < 0:
                 continue
             for ln in chunk[:nl].decode("utf-8", errors="replace").splitlines():
-                if STOP.search(ln):
+                if stop.search(ln):
                     stopped.append(ln.strip())
                     p.kill()
                     return
@@ -166,7 +166,12 @@ def end_collapse_only(bad, end_s):
     return True
 
 
-def run(rundir, name, text, outputs=(), end_s=None):
+def stop_at(extra):
+    """The stopping pattern of a run: STOP, or a line that extra (a pattern) matches."""
+    return re.compile("(?:%s)|(?:%s)" % (STOP.pattern, extra.pattern), re.I)
+
+
+def run(rundir, name, text, outputs=(), end_s=None, stop_also=None):
     deck = os.path.join(rundir, name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
@@ -179,7 +184,8 @@ def run(rundir, name, text, outputs=(), end_s=None):
     try:
         t0 = time.time()
         with open(os.path.join(rundir, name + ".log"), "w") as log:
-            rc, cpu, stop = _ngspice(["ngspice", "-b", name + ".sp"], rundir, log, os.path.join(rundir, name + ".log"))
+            rc, cpu, stop = _ngspice(["ngspice", "-b", name + ".sp"], rundir, log, os.path.join(rundir, name + ".log"),
+                                     STOP if stop_also is None else stop_at(stop_also))
         wall = time.time() - t0
     finally:
         slots.release()
