@@ -475,13 +475,14 @@ def collapse_why(msg):
         " at %.3f ns" % (float(t.group(1)) * 1e9) if t else "", " at %s" % dev.group(1) if dev else "")
 
 
-def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=False):
+def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=False, ic_text=None):
     """The settling pass, then the deck with a .nodeset of every node from it. When no operating point is
     found from it and ic_deck is given (a function giving the deck's text for a start with uic: the static deck,
     its first slot T_UIC_WAIT later), that deck runs from the pass's end state (.ic of every node, uic) instead;
     with ic_start (the slicer decks), the deck itself runs from .ic of every node of the pass but the tap DACs'
-    (ic_free), without uic: ngspice's initial operating point holds those nodes and finds the rest. STARTS says
-    which start each deck had ("op", "uic" or "ic")."""
+    (ic_free), without uic: ngspice's initial operating point holds those nodes and finds the rest (the deck's text
+    for that start from ic_text when given, else text). STARTS says which start each deck had ("op", "uic" or
+    "ic")."""
     st = deck_settle(text, name + "_settle", tip)
     try:
         txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
@@ -548,7 +549,7 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             f.write("* .ic of every node but the tap DACs' %s, from the settling pass %s_settle (generated data)\n"
                     % (", ".join(sorted(free)), name))
             f.write("\n".join(ic) + "\n")
-        lines = text.split("\n")
+        lines = (ic_text() if ic_text is not None else text).split("\n")
         i = lines.index(".control")
         STARTS[name] = "ic"
         # its initial operating point (the .ic nodes held) straight from gmin stepping (IC_NOOPITER)
@@ -1479,7 +1480,11 @@ def meas_codes(env, rd, log):
     return res
 
 
-PULSE_SLOTS = (("vic", 1, 1.0e-9), ("agg", 1, 1.0e-9 + SLOT))
+# the victim's pulse starts (50 %) at PULSE_T0, the aggressor's one SLOT later. The deck is at DC until the first pulse's
+# edge: at 1 ns (before) that was 1 ns of 2.5 ps steps, about 400 time points, and the run ended at 16 ns; from 0.08 ns
+# it ends at 15 ns (on a whole ns, see deck_pulse), the pulses' responses the same run shifted
+PULSE_T0 = 0.08e-9
+PULSE_SLOTS = (("vic", 1, PULSE_T0), ("agg", 1, PULSE_T0 + SLOT))
 
 
 def deck_pulse(env):
@@ -1569,7 +1574,11 @@ def meas_pulse(env, rd, log):
                           float(np.max(np.abs(ext))), tail)]}
 
 
-CK0 = 0.3e-9                     # first rising crossing of ck in the slicer deck
+CK0 = 0.3e-9                     # first rising crossing of ck in the slicer deck started from .ic (ic_start)
+# ... and in the slicer deck started from its DC operating point (the nodeset's): the deck is at DC until its first
+# clock edge (10 ps before this), where 0.3 ns of it cost about 145 time points at the 2 ps step limit; from .ic the
+# nodes left free move after t = 0, so that start keeps CK0
+CK0_OP = 0.05e-9
 SENS_AMPS = (0.03, 0.01, 0.003, 0.001)   # pad amplitudes (V differential) of the sensitivity test
 SENS_N = 2                       # decisions an amplitude, alternating in sign
 LOOP_AMP = 0.25                  # pad amplitude of the loop-time test (the main path must outweigh h1)
@@ -1628,10 +1637,12 @@ def slicer_schedule(part, ck0=None):
     return pts, sens, loop, t_stop
 
 
-def deck_slicer(env, part, uic=False):
-    """uic: the start from the initial conditions the deck is given, the clocks held (ck_p low, as in the settling
-    pass) until T_UIC_WAIT + CK0 - 10 ps and every time of the schedule T_UIC_WAIT later."""
-    ck0 = CK0 + (T_UIC_WAIT if uic else 0.0)
+def deck_slicer(env, part, uic=False, start="op"):
+    """The slicer deck for its start (STARTS' words): "op" (from the DC operating point found from the nodeset: the
+    first clock edge at CK0_OP), "ic" (from .ic without uic: at CK0); uic (or start "uic"): the start from the
+    initial conditions the deck is given, the clocks held (ck_p low, as in the settling pass) until T_UIC_WAIT + CK0 -
+    10 ps and every time of the schedule T_UIC_WAIT later."""
+    ck0 = start_ck0("uic" if uic else start)
     pts, sens, loop, t_stop = slicer_schedule(part, ck0)
     codes = dict(MID)
     codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": 0 if part == "sens" else TAP_LOOP})
@@ -1653,9 +1664,16 @@ def deck_slicer(env, part, uic=False):
     return "\n".join(lines + c + control_tail()) + "\n", ["slicer_%s.txt" % part]
 
 
+def start_ck0(start):
+    """The first rising crossing of ck in a slicer deck with that start ("op", "ic" or "uic")."""
+    if start not in ("op", "ic", "uic"):
+        raise ValueError("slicer deck: no start %r" % start)
+    return {"op": CK0_OP, "ic": CK0, "uic": CK0 + T_UIC_WAIT}[start]
+
+
 def slicer_ck0(name):
     """The first rising crossing of ck in the slicer deck name, after the start it had (STARTS)."""
-    return CK0 + (T_UIC_WAIT if STARTS.get(name) == "uic" else 0.0)
+    return start_ck0(STARTS.get(name, "op"))
 
 
 def meas_slicer(env, rd, log):
@@ -1668,7 +1686,8 @@ def meas_slicer(env, rd, log):
             # falling) and the regeneration check failed (slope 0 s); when no operating point is found the deck starts
             # from .ic of the pass's nodes but the tap DACs' (ic_start), without uic (deck_slicer's uic stays for the
             # comparison)
-            txt, wall = run_settled(rd, "slicer_" + name, text, outs, log, ic_start=True)
+            txt, wall = run_settled(rd, "slicer_" + name, text, outs, log, ic_start=True,
+                                    ic_text=lambda: deck_slicer(env, name, start="ic")[0])
             log("slicer_" + name, wall)
             return ng.read_table(os.path.join(rd, "slicer_%s.txt" % name), 4, rows)
         return f

@@ -256,6 +256,8 @@ def test_slicer_schedule_shift():
         assert all(abs(a - b - 15e-9) < 1e-18 for a, b in zip(l1, l0))
         assert [v for _, v in p1] == [v for _, v in p0]
     cb.STARTS.clear()
+    assert cb.slicer_ck0("slicer_sens") == cb.CK0_OP
+    cb.STARTS["slicer_sens"] = "ic"
     assert cb.slicer_ck0("slicer_sens") == cb.CK0
     cb.STARTS["slicer_sens"] = "uic"
     assert abs(cb.slicer_ck0("slicer_sens") - cb.CK0 - cb.T_UIC_WAIT) < 1e-18
@@ -724,3 +726,17 @@ def test_floors_refuse_rounding_level_figures():
             charac.threshold_and_offset(thr, sk)
     with pytest.raises(ValueError):
         charac.own_noise(f, np.full(f.size, 1e-8), np.full(f.size, 1e-9), np.full(f.size, 1e-20))
+
+
+def test_pulse_deck_starts_its_first_pulse_early_and_ends_on_a_whole_ns(tmp_path):
+    bench = _bench()
+    env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice")}
+    text, _ = bench.deck_pulse(env)
+    t_end = float([ln for ln in text.splitlines() if ln.startswith("tran 1p ")][0].split()[2])
+    t0 = bench.PULSE_SLOTS[0][2]
+    # the first edge after t = 0 (the deck is at DC before it), the baseline read before the pulse inside the run
+    assert 50e-12 < t0 <= 0.1e-9 and t0 - 50e-12 > 0
+    assert abs(bench.PULSE_SLOTS[1][2] - t0 - bench.SLOT) < 1e-18
+    # the run covers the aggressor's pulse list and ends on a whole ns (15 ns)
+    assert t_end >= bench.PULSE_SLOTS[-1][2] + bench.PULSE_LEN + 0.2e-9
+    assert abs(t_end - 15e-9) < 1e-15

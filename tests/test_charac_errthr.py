@@ -502,3 +502,45 @@ def test_a_nan_of_newton_from_the_nodeset_takes_the_other_start_and_says_so(tmp_
     assert "NaN" in bench.START_WHY["static"] and "received" not in bench.START_WHY["static"]
     # only the deck from the nodeset (Newton alone) stops at the message
     assert stops == {"static_settle": None, "static": bench.NEWTON_NAN, "static_ic": None}
+
+
+def test_the_slicer_decks_first_clock_edge_follows_their_start(tmp_path, monkeypatch):
+    bench = _bench()
+    for n in ("header", "netlist"):
+        open(os.path.join(str(tmp_path), n), "w").write("* %s\n" % n)
+    env = {"header": os.path.join(str(tmp_path), "header"), "netlist": os.path.join(str(tmp_path), "netlist")}
+
+    def td(text):
+        ln = [x for x in text.split("\n") if x.startswith("vck_p ")][0]
+        return float(ln.split("pulse(")[1].split()[2])
+    for part in ("sens", "loop"):
+        op, _ = bench.deck_slicer(env, part)
+        ic, _ = bench.deck_slicer(env, part, start="ic")
+        uic, _ = bench.deck_slicer(env, part, uic=True)
+        assert abs(td(op) - (bench.CK0_OP - 10e-12)) < 1e-16 and abs(td(ic) - (bench.CK0 - 10e-12)) < 1e-16
+        assert abs(td(uic) - (bench.CK0 + bench.T_UIC_WAIT - 10e-12)) < 1e-16
+        assert 10e-12 < bench.CK0_OP < bench.CK0
+        # the same schedule, shifted: the op deck ends CK0 - CK0_OP earlier
+        t_op = float([x for x in op.split("\n") if x.startswith("tran ")][0].split()[2])
+        t_ic = float([x for x in ic.split("\n") if x.startswith("tran ")][0].split()[2])
+        assert abs((t_ic - t_op) - (bench.CK0 - bench.CK0_OP)) < 1e-15
+    with pytest.raises(ValueError):
+        bench.start_ck0("nodeset")
+    # the .ic start runs the text ic_text gives
+    texts = {}
+
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        texts[name] = text
+        bench.ng.CPU[name] = 1.0
+        if name.endswith("_settle"):
+            with open(os.path.join(rd, name + ".ic"), "w") as f:
+                f.write(".ic v(a) = 1.0\n" + "".join(".ic v(xdfe.xtap%s.%s) = 0.5\n" % (s, n) for s in "eo"
+                                                     for n in ("pf", "xcpf.1", "gno")))
+        elif name == "slicer_sens":
+            raise bench.ng.RunError("slicer_sens: ngspice reported: The temperature limiting function received NaN.")
+        return "DONE", 1.0
+    monkeypatch.setattr(bench.ng, "run", run)
+    bench.run_settled(str(tmp_path), "slicer_sens", DECK, [], lambda *a: None, ic_start=True,
+                      ic_text=lambda: DECK.replace("tran 1p 1n", "tran 1p 2n"))
+    assert "tran 1p 2n" in texts["slicer_sens_ic"] and "tran 1p 1n" in texts["slicer_sens"]
+    assert bench.slicer_ck0("slicer_sens") == bench.CK0
