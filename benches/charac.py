@@ -349,7 +349,9 @@ def control_head():
 
 
 def control_tail():
-    return ["echo DONE", "quit", ".endc", ".end"]
+    # rusage all: ngspice's own account of the run in its log (iterations, time points, load and factor times), for
+    # finding where a deck's CPU goes; it changes no result
+    return ["rusage all", "echo DONE", "quit", ".endc", ".end"]
 
 
 # the settling pass ------------------------------------------------------------------------------
