@@ -332,19 +332,21 @@ def set_code(bus, var):
 NOOPITER = "option noopiter"
 
 
+# vl, the code pins' high level (vddl) as a vector of the control section (set_code's alter values), from the header's
+# .param vddl by ngspice's .csparam: the decks that step codes (ac, noise) once ran an operating point of their own only
+# to read v(vddl), one of 65 in the ac deck and of 7 in the noise deck (gmin stepped, about 3 CPU s each at ss_hot)
+CSPARAM_VL = ".csparam vl={vddl}"
+
+
 def control_head():
+    """The control section's first lines for the decks that step codes with set_code (their circuit carries
+    CSPARAM_VL) or run operating points: one thread, one-column tables, 10 digits, gmin stepping at once."""
     return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "option numdgt=10",
         NOOPITER,
-        "op",
-        "let vlx = v(vddl)",
-        "set vlv = $&vlx",
-        "destroy all",
-        "setplot const",
-        "let vl = $vlv",
     ]
 
 
@@ -434,7 +436,9 @@ IC_NOOPITER = NOOPITER
 # CPU s a deck at ss_hot, where Newton from the nodeset failed so in every run (static, slicer_sens, slicer_loop). The
 # run is stopped at the HBT model's message of it, printed at the first such iterate, and takes the deck's other start
 # as on the failure itself. (The message alone is no failure in a deck whose operating point has ngspice's own steps
-# or in a transient, which retry: dc_tap, dc_os, the dacs, errthr and pulse print it at ss_hot and converge.)
+# or in a transient, which retry: dc_tap, dc_os, the dacs, errthr and pulse print it at ss_hot, dc_tap, dc_os and errthr
+# at tt, and converge; in dc_tap at tt ngspice's gmin stepping starts right after it, the Newton it came from failed.
+# No deck from the nodeset printed it at tt, where Newton from the nodeset converges.)
 NEWTON_NAN = re.compile(r"temperature limiting function received NaN", re.I)
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed|" + NEWTON_NAN.pattern, re.I)
 FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
@@ -608,7 +612,7 @@ def deck_ac_op(env):
 def deck_ac_circuit(env):
     codes = dict(MID)
     return frontend(env["header"], env["netlist"], codes, "static",
-                    "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums")
+                    "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums") + [CSPARAM_VL]
 
 
 def deck_ac(env, nodeset=None):
@@ -651,6 +655,7 @@ def deck_noise(env, dfe="preamps"):
     codes = dict(MID)
     lines = frontend(env["header"], env["netlist"], codes, "static",
                      "noise at the even summer's output referred to its input; buffer and summer AC", dfe=dfe)
+    lines.append(CSPARAM_VL)
     se, so = ("se", "so") if dfe == "preamps" else ("xdfe.se", "xdfe.so")
     c = control_head()
     for tag, code in (("min", 0), ("mid", MID_CTLE), ("max", 63)):
@@ -1024,6 +1029,7 @@ def deck_os(env):
     lines = frontend(env["header"], env["netlist"], codes, "static", "os_dac at ugbuf's output, pads at 0 V",
                      dfe="sums", swept={"os": "os"})
     c = control_head() + [
+        "op",
         "let vbp = v(bo_p)",
         "let vbn = v(bo_n)",
         "echo \"R vnode 0 $&vbp $&vbn\"",
@@ -1031,8 +1037,6 @@ def deck_os(env):
         "dc vcode_os %d %d %d" % (OS_CODES[0], OS_CODES[-1], OS_CODES[1] - OS_CODES[0]),
         "wrdata dc_os.txt v(bo_p)-v(bo_n) v(ncode_os)",
     ]
-    # control_head ends in setplot const after op: redo an op for the node voltages
-    c.insert(c.index("let vbp = v(bo_p)"), "op")
     return "\n".join(lines + c + control_tail()) + "\n", ["dc_os.txt"]
 
 
