@@ -592,38 +592,18 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
 
 # decks ----------------------------------------------------------------------------------------
 
-# The ac deck's operating points: each of the 64 codes' by Newton from a .nodeset of every node (but the kit devices'
-# thermal nodes) from the operating point at the deck's own codes (the mid codes, MID), which a first run (ac_op, the
-# same circuit) finds by ngspice's gmin stepping (noopiter) and writes. The codes move a few switch nodes of the two
-# CTLE stages; from the nodeset Newton converged at every code in about 12 iterations (780 in all at tt) where gmin
-# stepping from ngspice's default start took about 117 (7,500); where Newton fails at a code ngspice goes on to its own
-# gmin stepping, as before. At tt the 64 responses were within 1.2e-7 (relative) of the gmin-stepped ones; the deck's
-# CPU 32 s against 41 (docs/failures.md, "The characterisation's CPU: attempt 2").
-AC_OP_IC = "ac_op.ic"
-
-
-def deck_ac_op(env):
-    """The ac deck's circuit at its own codes: its operating point by gmin stepping, written by wrnodev (AC_OP_IC)."""
-    lines = deck_ac_circuit(env)
-    c = [".control", "set num_threads=1", NOOPITER, "op", "wrnodev %s" % AC_OP_IC]
-    return "\n".join(lines + c + control_tail()) + "\n", [AC_OP_IC]
-
-
 def deck_ac_circuit(env):
     codes = dict(MID)
     return frontend(env["header"], env["netlist"], codes, "static",
                     "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums") + [CSPARAM_VL]
 
 
-def deck_ac(env, nodeset=None):
-    """Both CTLE stages per code (the two stages at the same code), 10 MHz to 15 GHz. nodeset: the file of .nodeset
-    lines (from deck_ac_op's operating point) included in the circuit; each operating point then starts with Newton
-    from it (no noopiter). Without one, every operating point comes from gmin stepping (noopiter)."""
+def deck_ac(env):
+    """Both CTLE stages per code (the two stages at the same code), 10 MHz to 15 GHz; every operating point from gmin
+    stepping (noopiter). (A .nodeset from the mid codes' operating point was tried: docs/failures.md, "The
+    characterisation's CPU: attempt 2".)"""
     lines = deck_ac_circuit(env)
     c = control_head()
-    if nodeset is not None:
-        lines = lines + [".include %s" % nodeset]
-        c = [x for x in c if x != NOOPITER]
     c += [
         "let code = 0",
         "while code < 64",
@@ -686,20 +666,7 @@ def deck_noise(env, dfe="preamps"):
 # measurements ---------------------------------------------------------------------------------
 
 def meas_ac(env, rd, log):
-    text, outs = deck_ac_op(env)
-    txt, wall = ng.run(rd, "ac_op", text, outs)
-    log("ac_op", wall)
-    try:
-        ictext = open(os.path.join(rd, AC_OP_IC)).read()
-        ns = charac.nodeset_from_ic(ictext, skip=charac.thermal_nodes(ictext))
-    except ValueError as exc:
-        raise ng.RunError("ac_op: %s" % exc) from None
-    inc = os.path.join(rd, "ac_nodeset.inc")
-    with open(inc, "w") as f:
-        f.write("* .nodeset of every node but the kit devices' thermal nodes, from the operating point of ac_op at the "
-                "mid codes (generated data)\n")
-        f.write("\n".join(ns) + "\n")
-    text, outs = deck_ac(env, nodeset=inc)
+    text, outs = deck_ac(env)
     txt, wall = ng.run(rd, "ac", text, outs)
     log("ac", wall)
     out = {}
@@ -723,8 +690,7 @@ def meas_ac(env, rd, log):
     out["_notes"] = ["ctle*: AC 10 MHz..15 GHz (20 points a decade), both stages at the code swept (ctle1 loaded by "
                      "ctle2, ctle2 by ugbuf with os_dac and both summers), pads from a 100 ohm source; fit of "
                      "k (1+s/wz)/((1+s/wp1)(1+s/wp2)) to the magnitude in dB (py/ilink/fit.py); a pole beyond "
-                     "150 GHz is out of the data's reach and reported at 150 GHz; each code's operating point by "
-                     "Newton from a .nodeset of the operating point at the mid codes (deck ac_op, gmin stepping)"]
+                     "150 GHz is out of the data's reach and reported at 150 GHz"]
     return out
 
 

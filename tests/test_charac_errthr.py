@@ -447,29 +447,29 @@ def test_the_ic_start_goes_straight_to_gmin_stepping_and_the_others_do_not(tmp_p
     assert "noopiter" not in texts["slicer_sens"] and "noopiter" not in texts["slicer_sens_settle"]
 
 
-def test_the_ac_deck_starts_each_code_from_the_mid_codes_operating_point(tmp_path):
+def test_the_code_stepping_decks_take_vl_from_the_header_and_run_no_operating_point_for_it(tmp_path):
     bench = _bench()
     for n in ("header", "netlist"):
         open(os.path.join(str(tmp_path), n), "w").write("* %s\n" % n)
     env = {"header": os.path.join(str(tmp_path), "header"), "netlist": os.path.join(str(tmp_path), "netlist")}
-    op, outs = bench.deck_ac_op(env)
-    assert outs == [bench.AC_OP_IC]
-    c = op.split("\n")
-    i = c.index(".control")
-    # the same circuit as the ac deck, its operating point by gmin stepping alone, written for the nodeset
-    ac0, _ = bench.deck_ac(env)
-    assert c[:i] == ac0.split("\n")[:ac0.split("\n").index(".control")]
-    assert c[i + 1:i + 5] == ["set num_threads=1", "option noopiter", "op", "wrnodev %s" % bench.AC_OP_IC]
-    assert not any(x.split()[:1] == ["ac"] for x in c[i:])
-    inc = os.path.join(str(tmp_path), "ac_nodeset.inc")
-    ac, outs = bench.deck_ac(env, nodeset=inc)
-    lines = ac.split("\n")
-    j = lines.index(".control")
-    assert lines[j - 1] == ".include %s" % inc and "noopiter" not in ac
+    ac, outs = bench.deck_ac(env)
+    noise, _ = bench.deck_noise(env)
+    dcos, _ = bench.deck_os(env)
+    for text in (ac, noise):
+        lines = text.split("\n")
+        i = lines.index(".control")
+        # vl is the header's vddl (.csparam, in the circuit), set_code's alter values use it
+        assert bench.CSPARAM_VL == ".csparam vl={vddl}" and lines.count(bench.CSPARAM_VL) == 1
+        assert lines.index(bench.CSPARAM_VL) < i and "*vl" in text
+        assert lines[i + 1:i + 5] == ["set num_threads=1", "set wr_singlescale", "option numdgt=10", "option noopiter"]
+        # no operating point of its own: no op command, nothing reads v(vddl)
+        assert not any(x.strip() == "op" for x in lines[i:]) and "v(vddl)" not in text
     assert ac.count("\n  ac dec 20 ") == 1 and "while code < 64" in ac and len(outs) == 64
-    # without a nodeset each operating point comes from gmin stepping (noopiter), the deck otherwise the same
-    assert "option noopiter" in ac0 and ".include %s" % inc not in ac0
-    assert [x for x in ac0.split("\n") if x != "option noopiter"] == [x for x in lines if x != ".include %s" % inc]
+    # dc_os: one operating point (the node voltages), then its DC sweep
+    c = dcos.split("\n")
+    j = c.index(".control")
+    assert [x.strip() for x in c[j:]].count("op") == 1 and c[c.index("op") + 1] == "let vbp = v(bo_p)"
+    assert bench.CSPARAM_VL not in dcos
 
 
 def test_the_sensitivity_deck_ends_a_period_after_its_last_decision():
