@@ -3324,3 +3324,55 @@ params.txt of the clean-clone run of b100dcb, model).
   same 3 ps step. The one saving of this tree, ss_hot's lane at 5 ps, shows as 5,222 against 5,691 CPU s.
 - Not fixed: the 60 minutes, the 180 CPU minutes and the per-bench costs (README, "What the run cost"). Fewer slots
   would cut the CPU the load adds but lengthen the wall; not tried in a whole run.
+
+## The characterisation's CPU: attempt 2 (what each deck simulates that no figure uses; the failed start's cost)
+- Aim: benches/charac.py at most 3 CPU minutes a corner, each deck from one stated start at every corner; else any
+  large real cut. Baselines at c8ea402 (schematic netlists of signoff, ctle1 extracted), cores 2 and 3 only, both runs
+  beside each other: tt `env SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=tt SIGNOFF_VDD=2.5
+  SIGNOFF_VDDL=1.2 CHARAC_JOBS=2 taskset -c 2,3 .venv/bin/python benches/charac.py --dev-dir RUNFOLDER` on the header
+  and netlist of a tt lane run: 573 CPU s, 707 s wall (static 90 + its pass 18, slicer_loop 100 + 19, slicer_sens 93 +
+  19, errthr 88, dacs_trim_lvl_trimx 43, pulse 37, ac 31, dacs_os 23, noise 6, dc_os 4, dc_tap 3); ss_hot `taskset -c
+  2,3 signoff sim -j 2 signoff/ilinkctlerx.toml model --corner ss_hot --out RUNFOLDER`: charac_cpu_s 1410 (2219 s
+  wall): slicer_sens 305 and slicer_loop 283 (their .ic starts), their failed starts from the nodeset 68 and 98,
+  static's 36 and its start with uic 111, ac 185, errthr 116, dacs 22 + 51, pulse 37, noise 25, dc_os 15, the passes
+  15 to 18 each. (This machine ran the same decks about 1.6 times faster than the one of ami/*.params: 905 / 2243.)
+- Where a failed start's CPU goes (ss_hot, by hand: the static deck's operating point alone from its nodeset, `rusage
+  all`): 101 iterations, each load about 1.3 s against about 0.02 s for a converging iteration of the same circuit:
+  from an early iterate on, every node is NaN (the HBT model's "temperature limiting function received NaN") and the
+  models' arithmetic on NaN is that slow. ngspice's NIiter keeps at least 100 iterations whatever itl1 says
+  (`option itl1=30` in the control section: 101 iterations again). Without the tap DACs' free nodes (pf, gno) in the
+  nodeset: the same NaN, 101 iterations.
+- Taken (b388caf): the deck from the nodeset is Newton alone (gminsteps=0 srcsteps=0, optran off), which never
+  retries an iterate, so the run is stopped at that message and takes its other start as on the failure itself. By hand
+  at ss_hot on the baseline's decks (charac_ng.run with the stop): static 7.9, slicer_sens 12.4, slicer_loop 12.8 CPU
+  s against 36.2, 67.9 and 98.2. The message alone is no failure elsewhere: at tt dc_os, dc_tap and errthr print it
+  and converge (in dc_tap ngspice's gmin stepping starts right after it), at ss_hot the dacs, pulse and errthr too;
+  no deck from the nodeset printed it at tt, where Newton from the nodeset converges. Not the aim: ss_hot's decks
+  still start a second time.
+- Taken (b388caf): the .ic start without uic (ss_hot's slicer decks) goes straight to gmin stepping (noopiter): its
+  log at ss_hot showed Newton failing first, silently, then "Dynamic gmin stepping completed".
+- Taken (d41c167): the sensitivity deck ends 20 ps after the period that follows its last decision (it ran 0.5 ns
+  after that edge; charac.decisions reads q to the period's end): 2.52 ns instead of 2.8. tt (run at d41c167): every
+  slicer figure the same to its last digit.
+- Taken (8a2a40f): the slicer decks from their DC operating point clock from 0.05 ns instead of 0.3 (at the 2 ps step
+  limit about 125 time points at DC before the first edge; the .ic start keeps 0.3 ns, its free nodes move after t =
+  0); the pulse deck's first pulse at 0.08 ns instead of 1 ns (the deck at DC before it: about 400 time points), its
+  run 15 ns instead of 16.
+- Taken (4237033): vl (the code pins' high level) from the header's vddl by `.csparam`, not from an operating point of
+  its own (one of 65 in the ac deck, of 7 in the noise deck); dc_os runs one operating point where it ran two. dc_os
+  and the noise deck's outputs by hand at tt: the same to the last digit.
+- Tried and withdrawn (d41c167, cb525d4): the ac deck's 64 operating points by Newton from a .nodeset of the mid codes'
+  operating point (a first run, ac_op, by gmin stepping). tt by hand: 780 iterations against 7,500, 32 against 41 CPU
+  s, the responses within 1.2e-7 (relative), ctle2's fit at code 24 on its other minimum (z 5.868 -> 5.883 GHz, p1
+  12.67 -> 12.74 GHz, the entry "The ctle fits at one code move with the data's last bits"). ss_hot by hand: Newton
+  from the nodeset met the NaN at the first codes and gmin stepping followed; with noopiter the dynamic gmin stepping
+  from the nodeset failed at 3 of the first 8 codes (true gmin stepping then), 3 codes in about 4 minutes of a
+  contended core against 185 CPU s for all 64 from ngspice's default start. The deck is as before.
+- Tried and withdrawn: `.options klu` on slicer_loop (tt): "KLU mode cannot create a new element" for the nodeset,
+  the run ended at once ("out of memory"). The DACs' transients at a 1 ns step limit instead of 200 ps (dacs_os, tt,
+  by hand): 20.5 against 23.0 CPU s, the per-code currents moved by up to 0.053 LSB. The pulse deck at a 5 ps step
+  limit instead of 2.5 ps (tt, by hand): 19.6 CPU s, but the victim's pulse moved by up to 0.50 mV (peak 148 mV) on
+  its edge. Neither taken: figures moved beyond numerical noise.
+- Not reached: the slicer decks (1,707 time points, 5,754 iterations for slicer_loop at tt, 73 % of its time the
+  devices' load, 16 % the factor: the 2 ps limit and reltol 1e-4 the figures need), the static deck's 95 held pad
+  levels, errthr's 128 holds of 20 ns; the DACs' 800 MOS devices at static codes in every deck that carries the dfe.
