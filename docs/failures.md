@@ -3349,7 +3349,7 @@ params.txt of the clean-clone run of b100dcb, model).
   and converge (in dc_tap ngspice's gmin stepping starts right after it), at ss_hot the dacs, pulse and errthr too;
   no deck from the nodeset printed it at tt, where Newton from the nodeset converges. Not the aim: ss_hot's decks
   still start a second time.
-- Taken (b388caf; after a NaN only since 7d0c0de): the .ic start without uic (ss_hot's slicer decks) goes straight to
+- Taken (b388caf; after a NaN only since da48652): the .ic start without uic (ss_hot's slicer decks) goes straight to
   gmin stepping (noopiter) when Newton from the nodeset met the NaN: its log at ss_hot showed Newton failing first,
   silently, then "Dynamic gmin stepping completed". After another failure of the nodeset's Newton (ss_cold's
   slicer_sens, at its iteration limit with no NaN, in earlier runs) the .ic start keeps Newton first (not run here).
