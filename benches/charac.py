@@ -1550,10 +1550,11 @@ def meas_pulse(env, rd, log):
 
 
 CK0 = 0.3e-9                     # first rising crossing of ck in the slicer deck started from .ic (ic_start)
-# ... and in the slicer deck started from its DC operating point (the nodeset's): the deck is at DC until its first
-# clock edge (10 ps before this), where 0.3 ns of it cost about 145 time points at the 2 ps step limit; from .ic the
-# nodes left free move after t = 0, so that start keeps CK0
-CK0_OP = 0.05e-9
+# ... and in the slicer deck started from its DC operating point (the nodeset's). The deck is at DC until its first clock
+# edge (10 ps before it); 0.05 ns there in place of 0.3 (about 125 time points fewer at the 2 ps step limit, some 5 % of
+# a slicer deck) moved slicer_ckq_s by -0.35 ps (-1.2 %) and slicer_tau_s by -1.2 % at tt (the same circuit shifted in
+# time, on another grid of time points: docs/failures.md, "The characterisation's CPU: attempt 2"), so it stays 0.3 ns
+CK0_OP = 0.3e-9
 SENS_AMPS = (0.03, 0.01, 0.003, 0.001)   # pad amplitudes (V differential) of the sensitivity test
 SENS_N = 2                       # decisions an amplitude, alternating in sign
 LOOP_AMP = 0.25                  # pad amplitude of the loop-time test (the main path must outweigh h1)

@@ -521,7 +521,7 @@ def test_the_slicer_decks_first_clock_edge_follows_their_start(tmp_path, monkeyp
         uic, _ = bench.deck_slicer(env, part, uic=True)
         assert abs(td(op) - (bench.CK0_OP - 10e-12)) < 1e-16 and abs(td(ic) - (bench.CK0 - 10e-12)) < 1e-16
         assert abs(td(uic) - (bench.CK0 + bench.T_UIC_WAIT - 10e-12)) < 1e-16
-        assert 10e-12 < bench.CK0_OP < bench.CK0
+        assert 10e-12 < bench.CK0_OP <= bench.CK0
         # the same schedule, shifted: the op deck ends CK0 - CK0_OP earlier
         t_op = float([x for x in op.split("\n") if x.startswith("tran ")][0].split()[2])
         t_ic = float([x for x in ic.split("\n") if x.startswith("tran ")][0].split()[2])
