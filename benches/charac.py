@@ -424,12 +424,6 @@ OP_OPTIONS = ".options gminsteps=0 srcsteps=0"
 # too, after its own 25 to 30 CPU s (docs/failures.md, "the start's failed attempts"); where Newton succeeds the deck is
 # the same run (tt, slicer_sens: its output file byte for byte)
 OP_NO_OPTRAN = "optran 1 0 0 0 1e-6 0"
-# The start from .ic without uic (ic_start) after Newton from the nodeset met a NaN (NEWTON_NAN): its initial operating
-# point, the .ic nodes held, goes straight to ngspice's gmin stepping. Without it Newton went first there too and failed
-# at ss_hot (slicer_sens, slicer_loop: its full 100 iterations, silently), and gmin stepping then found the point, as it
-# does here from the start (docs/failures.md, "The characterisation's CPU: attempt 2"). After another failure (ss_cold's
-# slicer_sens: Newton from the nodeset at its iteration limit with no NaN) the .ic start keeps Newton first.
-IC_NOOPITER = NOOPITER
 # The deck from the nodeset is Newton alone (OP_OPTIONS, OP_NO_OPTRAN): nothing in it retries an iterate, so once an
 # iterate holds a NaN it never converges (every node NaN at the end) and ngspice runs on to its iteration limit (NIiter
 # keeps at least 100, whatever itl1 says), each load on the NaN about 100 times slower than a converging one: 36 to 175
@@ -520,7 +514,6 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
     lines = text.split("\n")
     i = lines.index(".control")
     t0 = time.time()
-    nan_seen = False
     if not (ic_deck is not None and FORCE_IC):
         try:
             res = ng.run(rd, name, "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc), lines[i],
@@ -534,7 +527,6 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             collapsed = ic_deck is not None and "timestep too small" in str(exc).lower()
             if (ic_deck is None and not ic_start) or not (OP_FAILED.search(str(exc)) or collapsed):
                 raise
-            nan_seen = bool(NEWTON_NAN.search(str(exc)))
             START_WHY[name] = ("no DC operating point was found from the settling pass's nodeset%s" % (
                 " (Newton met a NaN in an HBT's temperature limiting; stopped there)" if NEWTON_NAN.search(str(exc))
                 else "") if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
@@ -560,10 +552,8 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
         lines = (ic_text() if ic_text is not None else text).split("\n")
         i = lines.index(".control")
         STARTS[name] = "ic"
-        # after a NaN of Newton from the nodeset, its initial operating point (the .ic nodes held) straight from gmin
-        # stepping (IC_NOOPITER)
-        res = ng.run(rd, name + "_ic", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc), lines[i]] +
-                                                  ([IC_NOOPITER] if nan_seen else []) + lines[i + 1:]), outputs)
+        res = ng.run(rd, name + "_ic", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc)] + lines[i:]),
+                     outputs)
         ng.CPU[name] = ng.CPU.pop(name + "_ic")
         return res
     # seen at ss_hot (static) and ss_cold (slicer_sens): Newton from the nodeset met a NaN in an HBT's

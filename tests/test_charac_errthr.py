@@ -421,34 +421,6 @@ def test_servo_and_holds_refuse_a_gain_or_a_step_under_the_floor():
         charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
 
 
-def test_the_ic_start_after_a_nan_goes_straight_to_gmin_stepping_and_no_other_start_does(tmp_path, monkeypatch):
-    for failure, noopiter in (("The temperature limiting function received NaN. (the run stopped there)", True),
-                              ("Error: The operating point could not be simulated successfully.", False)):
-        bench = _bench()
-        texts = {}
-
-        def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
-            texts[name] = text
-            bench.ng.CPU[name] = 1.0
-            if name.endswith("_settle"):
-                with open(os.path.join(rd, name + ".ic"), "w") as f:
-                    f.write(".ic v(a) = 1.0\n.ic v(xq.t) = 0.1\n" + "".join(
-                        ".ic v(xdfe.xtap%s.%s) = 0.5\n" % (s, n) for s in "eo" for n in ("pf", "xcpf.1", "gno")))
-            elif name == "slicer_sens":
-                raise bench.ng.RunError("slicer_sens: ngspice reported: " + failure)
-            return "DONE", 1.0
-        monkeypatch.setattr(bench.ng, "run", run)
-        bench.run_settled(str(tmp_path), "slicer_sens", DECK, [], lambda *a: None, ic_start=True)
-        assert bench.STARTS["slicer_sens"] == "ic"
-        lines = texts["slicer_sens_ic"].split("\n")
-        i = lines.index(".control")
-        assert lines[i - 1].endswith("slicer_sens_ic.inc")
-        assert (lines[i + 1] == bench.IC_NOOPITER == "option noopiter") is noopiter
-        assert texts["slicer_sens_ic"].count("noopiter") == (1 if noopiter else 0)
-        # the start from the nodeset is Newton alone, the settling pass a transient from zero: neither has it
-        assert "noopiter" not in texts["slicer_sens"] and "noopiter" not in texts["slicer_sens_settle"]
-
-
 def test_the_code_stepping_decks_take_vl_from_the_header_and_run_no_operating_point_for_it(tmp_path):
     bench = _bench()
     for n in ("header", "netlist"):

@@ -3349,17 +3349,23 @@ params.txt of the clean-clone run of b100dcb, model).
   and converge (in dc_tap ngspice's gmin stepping starts right after it), at ss_hot the dacs, pulse and errthr too;
   no deck from the nodeset printed it at tt, where Newton from the nodeset converges. Not the aim: ss_hot's decks
   still start a second time.
-- Taken (b388caf; after a NaN only since da48652): the .ic start without uic (ss_hot's slicer decks) goes straight to
-  gmin stepping (noopiter) when Newton from the nodeset met the NaN: its log at ss_hot showed Newton failing first,
-  silently, then "Dynamic gmin stepping completed". After another failure of the nodeset's Newton (ss_cold's
-  slicer_sens, at its iteration limit with no NaN, in earlier runs) the .ic start keeps Newton first (not run here).
+- Tried and withdrawn (b388caf, da48652; out at the commit after 79c1f45): the .ic start without uic (ss_hot's slicer
+  decks) straight to gmin stepping (noopiter), its log at ss_hot showing "Starting dynamic gmin stepping" first. In the
+  ss_hot run of the whole characterisation at cb525d4 (below) the slicer figures were the same to the last digit, but
+  slicer_sens took 345 CPU s against 305 and slicer_loop 271 against 283: no saving. Where their CPU goes (that run's
+  rusage): slicer_sens's initial operating point, the .ic nodes held, 168 iterations of gmin stepping whose load time
+  was 540 s of the log's 650 (wall, two runs a core), the 1,407 time points of its transient 109 s; slicer_loop 148
+  and 1,704 likewise. The operating point of the .ic start, not its transient, is ss_hot's cost.
 - Taken (d41c167): the sensitivity deck ends 20 ps after the period that follows its last decision (it ran 0.5 ns
   after that edge; charac.decisions reads q to the period's end): 2.52 ns instead of 2.8. tt (run at d41c167): every
   slicer figure the same to its last digit.
-- Taken (8a2a40f): the slicer decks from their DC operating point clock from 0.05 ns instead of 0.3 (at the 2 ps step
-  limit about 125 time points at DC before the first edge; the .ic start keeps 0.3 ns, its free nodes move after t =
-  0); the pulse deck's first pulse at 0.08 ns instead of 1 ns (the deck at DC before it: about 400 time points), its
-  run 15 ns instead of 16.
+- Taken (8a2a40f): the pulse deck's first pulse at 0.08 ns instead of 1 ns (the deck at DC before it: about 400 time
+  points at the 2.5 ps step limit), its run 15 ns instead of 16: pulse_victim_v and pulse_fext_v within 1e-10 V/V at
+  tt and 1e-9 at ss_hot (the file's last digit). Tried with it and withdrawn (79c1f45): the slicer decks from their DC
+  operating point clocked from 0.05 ns instead of 0.3 (about 125 time points at DC fewer at the 2 ps limit): the same
+  circuit shifted in time, yet at tt slicer_ckq_s moved by -0.35 ps (30.469 -> 30.117 ps, -1.2 %), slicer_tau_s by
+  -1.2 % (2.0595 -> 2.0347 ps), dfe_loop_s by -0.036 ps: another grid of time points, whose crossings are read by
+  linear interpolation between 2 ps points. Not numerical noise of a size to accept; the decks keep 0.3 ns.
 - Taken (4237033): vl (the code pins' high level) from the header's vddl by `.csparam`, not from an operating point of
   its own (one of 65 in the ac deck, of 7 in the noise deck); dc_os runs one operating point where it ran two. dc_os
   and the noise deck's outputs by hand at tt: the same to the last digit.
