@@ -3349,7 +3349,7 @@ params.txt of the clean-clone run of b100dcb, model).
   and converge (in dc_tap ngspice's gmin stepping starts right after it), at ss_hot the dacs, pulse and errthr too;
   no deck from the nodeset printed it at tt, where Newton from the nodeset converges. Not the aim: ss_hot's decks
   still start a second time.
-- Tried and withdrawn (b388caf, da48652; out at the commit after 79c1f45): the .ic start without uic (ss_hot's slicer
+- Tried and withdrawn (b388caf, da48652; out at e74d99d): the .ic start without uic (ss_hot's slicer
   decks) straight to gmin stepping (noopiter), its log at ss_hot showing "Starting dynamic gmin stepping" first. In the
   ss_hot run of the whole characterisation at cb525d4 (below) the slicer figures were the same to the last digit, but
   slicer_sens took 345 CPU s against 305 and slicer_loop 271 against 283: no saving. Where their CPU goes (that run's
