@@ -3352,7 +3352,9 @@ params.txt of the clean-clone run of b100dcb, model).
 - Tried and withdrawn (b388caf, da48652; out at e74d99d): the .ic start without uic (ss_hot's slicer
   decks) straight to gmin stepping (noopiter), its log at ss_hot showing "Starting dynamic gmin stepping" first. In the
   ss_hot run of the whole characterisation at cb525d4 (below) the slicer figures were the same to the last digit, but
-  slicer_sens took 345 CPU s against 305 and slicer_loop 271 against 283: no saving. Where their CPU goes (that run's
+  slicer_sens took 345 CPU s against 305 and slicer_loop 271 against 283: no saving shown (the same two decks without
+  it took 383 and 381 at fa528bb, a run whose unchanged decks took about 12 % more than the baseline's: the spread from
+  run to run is larger than what the change could save). Where their CPU goes (that run's
   rusage): slicer_sens's initial operating point, the .ic nodes held, 168 iterations of gmin stepping whose load time
   was 540 s of the log's 650 (wall, two runs a core), the 1,407 time points of its transient 109 s; slicer_loop 148
   and 1,704 likewise. The operating point of the .ic start, not its transient, is ss_hot's cost.
@@ -3384,3 +3386,26 @@ params.txt of the clean-clone run of b100dcb, model).
 - Not reached: the slicer decks (1,707 time points, 5,754 iterations for slicer_loop at tt, 73 % of its time the
   devices' load, 16 % the factor: the 2 ps limit and reltol 1e-4 the figures need), the static deck's 95 held pad
   levels, errthr's 128 holds of 20 ns; the DACs' 800 MOS devices at static codes in every deck that carries the dfe.
+- Figures of the tree as left (fa528bb: the stop at Newton's NaN, the sensitivity deck's end, the pulse deck's start,
+  vl by .csparam, dc_os's one operating point, rusage in every deck), each run beside the other on cores 2 and 3. tt:
+  `env SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=tt SIGNOFF_VDD=2.5 SIGNOFF_VDDL=1.2 CHARAC_JOBS=1
+  taskset -c 3 .venv/bin/python benches/charac.py --dev-dir RUNFOLDER` at fa528bb against the same on core 2 at
+  c8ea402: 638 against 655 CPU s (1197 / 1215 s wall): slicer_sens 91.5 against 105.4, pulse 28.3 / 31.8, ac 37.3 /
+  40.3, noise 4.8 / 5.6, dc_os 4.7 / 5.4, the rest within 3 %. ss_hot (`... SIGNOFF_CORNER=ss_hot SIGNOFF_VDD=2.375
+  SIGNOFF_VDDL=1.14 CHARAC_JOBS=2 taskset -c 2,3 ...` at fa528bb, beside the tt pair) against the baseline's model bench
+  above: 1457 against 1410 CPU s, 1589 against 2219 s wall; the failed starts 7.0 + 12.5 + 13.0 against 36.2 + 67.9 +
+  98.2 CPU s; the decks that did not change took 5 to 13 % more (static 124 / 111, errthr 131 / 116, dacs 26 + 57 /
+  22 + 51), the slicer decks' .ic starts 383 + 381 against 305 + 283.
+- The parameter files: at tt every key the same to its last digit but pulse_victim_v and pulse_fext_v (at most 1e-10
+  V/V: the shifted run's last digit); at ss_hot likewise (at most 1e-9 V/V); the slicer figures, thresholds, DAC
+  lists, ctle fits, noise and offsets the same to the last digit at both corners. The two baselines (tt at c8ea402 run
+  twice, 2 and 1 ngspice runs at once) the same key by key.
+- Not met: 3 CPU minutes a corner (tt 638, ss_hot about 1,300 to 1,460 CPU s on this machine), one start at every
+  corner (ss_hot's three decks still start a second time, now after 7 to 13 CPU s), and no large cut: tt -3 %, ss_hot
+  the 170 CPU s of the failed starts (about 12 %) within a run-to-run spread of the same size. What the CPU is: at tt the
+  static and slicer decks with their passes (about 370 s: 1,700 to 2,000 time points each at 3.4 iterations a point,
+  the 2 ps / 50 ps limits and reltol 1e-4 their figures need, 73 % of it the devices' load), errthr 96, the DACs alone
+  81, ac 37, pulse 28; at ss_hot the slicer decks' .ic start, whose operating point by gmin stepping (about 150
+  iterations on NaN-slow loads) costs more than their transients. Next: a DC operating point of the whole dfe at ss_hot
+  without the NaN of the HBT model's first iterates (the devices' internal nodes start from ngspice's junction guesses
+  while the thermal and external nodes are pinned), which would give ss_hot tt's start and cost.
