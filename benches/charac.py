@@ -332,24 +332,28 @@ def set_code(bus, var):
 NOOPITER = "option noopiter"
 
 
+# vl, the code pins' high level (vddl) as a vector of the control section (set_code's alter values), from the header's
+# .param vddl by ngspice's .csparam: the decks that step codes (ac, noise) once ran an operating point of their own only
+# to read v(vddl), one of 65 in the ac deck and of 7 in the noise deck (gmin stepped, about 3 CPU s each at ss_hot)
+CSPARAM_VL = ".csparam vl={vddl}"
+
+
 def control_head():
+    """The control section's first lines for the decks that step codes with set_code (their circuit carries
+    CSPARAM_VL) or run operating points: one thread, one-column tables, 10 digits, gmin stepping at once."""
     return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "option numdgt=10",
         NOOPITER,
-        "op",
-        "let vlx = v(vddl)",
-        "set vlv = $&vlx",
-        "destroy all",
-        "setplot const",
-        "let vl = $vlv",
     ]
 
 
 def control_tail():
-    return ["echo DONE", "quit", ".endc", ".end"]
+    # rusage all: ngspice's own account of the run in its log (iterations, time points, load and factor times), for
+    # finding where a deck's CPU goes; it changes no result
+    return ["rusage all", "echo DONE", "quit", ".endc", ".end"]
 
 
 # the settling pass ------------------------------------------------------------------------------
@@ -420,7 +424,17 @@ OP_OPTIONS = ".options gminsteps=0 srcsteps=0"
 # too, after its own 25 to 30 CPU s (docs/failures.md, "the start's failed attempts"); where Newton succeeds the deck is
 # the same run (tt, slicer_sens: its output file byte for byte)
 OP_NO_OPTRAN = "optran 1 0 0 0 1e-6 0"
-OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+# The deck from the nodeset is Newton alone (OP_OPTIONS, OP_NO_OPTRAN): nothing in it retries an iterate, so once an
+# iterate holds a NaN it never converges (every node NaN at the end) and ngspice runs on to its iteration limit (NIiter
+# keeps at least 100, whatever itl1 says), each load on the NaN about 100 times slower than a converging one: 36 to 175
+# CPU s a deck at ss_hot, where Newton from the nodeset failed so in every run (static, slicer_sens, slicer_loop). The
+# run is stopped at the HBT model's message of it, printed at the first such iterate, and takes the deck's other start
+# as on the failure itself. (The message alone is no failure in a deck whose operating point has ngspice's own steps
+# or in a transient, which retry: dc_tap, dc_os, the dacs, errthr and pulse print it at ss_hot, dc_tap, dc_os and errthr
+# at tt, and converge; in dc_tap at tt ngspice's gmin stepping starts right after it, the Newton it came from failed.
+# No deck from the nodeset printed it at tt, where Newton from the nodeset converges.)
+NEWTON_NAN = re.compile(r"temperature limiting function received NaN", re.I)
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed|" + NEWTON_NAN.pattern, re.I)
 FORCE_IC = False                # development (--start ic): the static deck starts from the pass's end state
 STARTS = {}                     # deck -> "op" (from the nodeset) or "uic" (from the settling pass's end state)
 START_WHY = {}                  # deck -> why it did not start from the operating point (when it did not)
@@ -461,13 +475,14 @@ def collapse_why(msg):
         " at %.3f ns" % (float(t.group(1)) * 1e9) if t else "", " at %s" % dev.group(1) if dev else "")
 
 
-def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=False):
+def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=False, ic_text=None):
     """The settling pass, then the deck with a .nodeset of every node from it. When no operating point is
     found from it and ic_deck is given (a function giving the deck's text for a start with uic: the static deck,
     its first slot T_UIC_WAIT later), that deck runs from the pass's end state (.ic of every node, uic) instead;
     with ic_start (the slicer decks), the deck itself runs from .ic of every node of the pass but the tap DACs'
-    (ic_free), without uic: ngspice's initial operating point holds those nodes and finds the rest. STARTS says
-    which start each deck had ("op", "uic" or "ic")."""
+    (ic_free), without uic: ngspice's initial operating point holds those nodes and finds the rest (the deck's text
+    for that start from ic_text when given, else text). STARTS says which start each deck had ("op", "uic" or
+    "ic")."""
     st = deck_settle(text, name + "_settle", tip)
     try:
         txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
@@ -502,7 +517,7 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
     if not (ic_deck is not None and FORCE_IC):
         try:
             res = ng.run(rd, name, "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc), lines[i],
-                                                          OP_NO_OPTRAN] + lines[i + 1:]), outputs)
+                                                          OP_NO_OPTRAN] + lines[i + 1:]), outputs, stop_also=NEWTON_NAN)
             STARTS[name] = "op"
             return res
         except ng.RunError as exc:
@@ -512,8 +527,9 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             collapsed = ic_deck is not None and "timestep too small" in str(exc).lower()
             if (ic_deck is None and not ic_start) or not (OP_FAILED.search(str(exc)) or collapsed):
                 raise
-            START_WHY[name] = ("no DC operating point was found from the settling pass's nodeset"
-                               if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
+            START_WHY[name] = ("no DC operating point was found from the settling pass's nodeset%s" % (
+                " (Newton met a NaN in an HBT's temperature limiting; stopped there)" if NEWTON_NAN.search(str(exc))
+                else "") if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
         ng.CPU[name + "_noop"] = ng.CPU.pop(name, float("nan"))
         log(name + "_noop", time.time() - t0)
     if ic_start:
@@ -533,7 +549,7 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             f.write("* .ic of every node but the tap DACs' %s, from the settling pass %s_settle (generated data)\n"
                     % (", ".join(sorted(free)), name))
             f.write("\n".join(ic) + "\n")
-        lines = text.split("\n")
+        lines = (ic_text() if ic_text is not None else text).split("\n")
         i = lines.index(".control")
         STARTS[name] = "ic"
         res = ng.run(rd, name + "_ic", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc)] + lines[i:]),
@@ -569,11 +585,17 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
 
 # decks ----------------------------------------------------------------------------------------
 
-def deck_ac(env):
-    """Both CTLE stages per code (the two stages at the same code), 10 MHz to 15 GHz."""
+def deck_ac_circuit(env):
     codes = dict(MID)
-    lines = frontend(env["header"], env["netlist"], codes, "static",
-                     "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums")
+    return frontend(env["header"], env["netlist"], codes, "static",
+                    "AC of ctle1 and ctle2 per code (both stages at the code), ugbuf loaded", dfe="sums") + [CSPARAM_VL]
+
+
+def deck_ac(env):
+    """Both CTLE stages per code (the two stages at the same code), 10 MHz to 15 GHz; every operating point from gmin
+    stepping (noopiter). (A .nodeset from the mid codes' operating point was tried: docs/failures.md, "The
+    characterisation's CPU: attempt 2".)"""
+    lines = deck_ac_circuit(env)
     c = control_head()
     c += [
         "let code = 0",
@@ -606,6 +628,7 @@ def deck_noise(env, dfe="preamps"):
     codes = dict(MID)
     lines = frontend(env["header"], env["netlist"], codes, "static",
                      "noise at the even summer's output referred to its input; buffer and summer AC", dfe=dfe)
+    lines.append(CSPARAM_VL)
     se, so = ("se", "so") if dfe == "preamps" else ("xdfe.se", "xdfe.so")
     c = control_head()
     for tag, code in (("min", 0), ("mid", MID_CTLE), ("max", 63)):
@@ -965,6 +988,7 @@ def deck_os(env):
     lines = frontend(env["header"], env["netlist"], codes, "static", "os_dac at ugbuf's output, pads at 0 V",
                      dfe="sums", swept={"os": "os"})
     c = control_head() + [
+        "op",
         "let vbp = v(bo_p)",
         "let vbn = v(bo_n)",
         "echo \"R vnode 0 $&vbp $&vbn\"",
@@ -972,8 +996,6 @@ def deck_os(env):
         "dc vcode_os %d %d %d" % (OS_CODES[0], OS_CODES[-1], OS_CODES[1] - OS_CODES[0]),
         "wrdata dc_os.txt v(bo_p)-v(bo_n) v(ncode_os)",
     ]
-    # control_head ends in setplot const after op: redo an op for the node voltages
-    c.insert(c.index("let vbp = v(bo_p)"), "op")
     return "\n".join(lines + c + control_tail()) + "\n", ["dc_os.txt"]
 
 
@@ -1423,7 +1445,11 @@ def meas_codes(env, rd, log):
     return res
 
 
-PULSE_SLOTS = (("vic", 1, 1.0e-9), ("agg", 1, 1.0e-9 + SLOT))
+# the victim's pulse starts (50 %) at PULSE_T0, the aggressor's one SLOT later. The deck is at DC until the first pulse's
+# edge: at 1 ns (before) that was 1 ns of 2.5 ps steps, about 400 time points, and the run ended at 16 ns; from 0.08 ns
+# it ends at 15 ns (on a whole ns, see deck_pulse), the pulses' responses the same run shifted
+PULSE_T0 = 0.08e-9
+PULSE_SLOTS = (("vic", 1, PULSE_T0), ("agg", 1, PULSE_T0 + SLOT))
 
 
 def deck_pulse(env):
@@ -1513,11 +1539,19 @@ def meas_pulse(env, rd, log):
                           float(np.max(np.abs(ext))), tail)]}
 
 
-CK0 = 0.3e-9                     # first rising crossing of ck in the slicer deck
+CK0 = 0.3e-9                     # first rising crossing of ck in the slicer deck started from .ic (ic_start)
+# ... and in the slicer deck started from its DC operating point (the nodeset's). The deck is at DC until its first clock
+# edge (10 ps before it); 0.05 ns there in place of 0.3 (about 125 time points fewer at the 2 ps step limit, some 5 % of
+# a slicer deck) moved slicer_ckq_s by -0.35 ps (-1.2 %) and slicer_tau_s by -1.2 % at tt (the same circuit shifted in
+# time, on another grid of time points: docs/failures.md, "The characterisation's CPU: attempt 2"), so it stays 0.3 ns
+CK0_OP = 0.3e-9
 SENS_AMPS = (0.03, 0.01, 0.003, 0.001)   # pad amplitudes (V differential) of the sensitivity test
 SENS_N = 2                       # decisions an amplitude, alternating in sign
 LOOP_AMP = 0.25                  # pad amplitude of the loop-time test (the main path must outweigh h1)
 LOOP_N = 4                       # decision changes in the loop-time test
+# the sensitivity deck ends this long after the period that follows its last decision's edge: its figures read q up to
+# that period's end (charac.decisions); it ran on for 0.5 ns after the last edge (0.29 ns more, about 10 % of the deck)
+SENS_TAIL = 20e-12
 # V: the least feedback step (2 h1 at TAP_LOOP) taken as the loop's step at the summer. Since the tap range is 50 mV
 # (tap_dac K = 2) the step at code 32 is 59 mV at tt and 47 mV at ss_cold, under the 50 mV it was; at code 63 from
 # the start the ss_cold loop deck found no operating point from its settling pass's nodeset
@@ -1551,7 +1585,7 @@ def slicer_schedule(part, ck0=None):
                 sens.append((te, a))
                 k += 1
         step(ck0 + k * T_CK - T_CK / 2, 0.0)
-        k += 1
+        t_stop = sens[-1][0] + T_CK + SENS_TAIL
     elif part == "loop":
         # a first change to -LOOP_AMP primes the odd decision at -1 (its state before is whatever the first
         # clock cycles left), so that each measured change flips it
@@ -1562,17 +1596,19 @@ def slicer_schedule(part, ck0=None):
             if j > 0:
                 loop.append(so + T_CK)          # the next odd edge decides it; the summer sees only fb then
             k += 2
+        t_stop = ck0 + k * T_CK + 0.1e-9
     else:
         raise ValueError("slicer schedule: part %r" % part)
-    t_stop = ck0 + k * T_CK + 0.1e-9
     pts.append((t_stop, pts[-1][1]))
     return pts, sens, loop, t_stop
 
 
-def deck_slicer(env, part, uic=False):
-    """uic: the start from the initial conditions the deck is given, the clocks held (ck_p low, as in the settling
-    pass) until T_UIC_WAIT + CK0 - 10 ps and every time of the schedule T_UIC_WAIT later."""
-    ck0 = CK0 + (T_UIC_WAIT if uic else 0.0)
+def deck_slicer(env, part, uic=False, start="op"):
+    """The slicer deck for its start (STARTS' words): "op" (from the DC operating point found from the nodeset: the
+    first clock edge at CK0_OP), "ic" (from .ic without uic: at CK0); uic (or start "uic"): the start from the
+    initial conditions the deck is given, the clocks held (ck_p low, as in the settling pass) until T_UIC_WAIT + CK0 -
+    10 ps and every time of the schedule T_UIC_WAIT later."""
+    ck0 = start_ck0("uic" if uic else start)
     pts, sens, loop, t_stop = slicer_schedule(part, ck0)
     codes = dict(MID)
     codes.update({"c1rs": 0, "c1cs": 0, "c2rs": 0, "c2cs": 0, "tap": 0 if part == "sens" else TAP_LOOP})
@@ -1594,9 +1630,16 @@ def deck_slicer(env, part, uic=False):
     return "\n".join(lines + c + control_tail()) + "\n", ["slicer_%s.txt" % part]
 
 
+def start_ck0(start):
+    """The first rising crossing of ck in a slicer deck with that start ("op", "ic" or "uic")."""
+    if start not in ("op", "ic", "uic"):
+        raise ValueError("slicer deck: no start %r" % start)
+    return {"op": CK0_OP, "ic": CK0, "uic": CK0 + T_UIC_WAIT}[start]
+
+
 def slicer_ck0(name):
     """The first rising crossing of ck in the slicer deck name, after the start it had (STARTS)."""
-    return CK0 + (T_UIC_WAIT if STARTS.get(name) == "uic" else 0.0)
+    return start_ck0(STARTS.get(name, "op"))
 
 
 def meas_slicer(env, rd, log):
@@ -1609,7 +1652,8 @@ def meas_slicer(env, rd, log):
             # falling) and the regeneration check failed (slope 0 s); when no operating point is found the deck starts
             # from .ic of the pass's nodes but the tap DACs' (ic_start), without uic (deck_slicer's uic stays for the
             # comparison)
-            txt, wall = run_settled(rd, "slicer_" + name, text, outs, log, ic_start=True)
+            txt, wall = run_settled(rd, "slicer_" + name, text, outs, log, ic_start=True,
+                                    ic_text=lambda: deck_slicer(env, name, start="ic")[0])
             log("slicer_" + name, wall)
             return ng.read_table(os.path.join(rd, "slicer_%s.txt" % name), 4, rows)
         return f

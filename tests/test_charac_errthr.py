@@ -332,7 +332,7 @@ def _fake_runs(bench, monkeypatch, fail_with):
     with uic (name + "_ic") ends well. Returns the names run, in order."""
     names = []
 
-    def run(rd, name, text, outputs=(), end_s=None):
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
         names.append(name)
         bench.ng.CPU[name] = 1.0
         if name.endswith("_settle"):
@@ -386,9 +386,9 @@ def test_the_start_from_the_nodeset_is_newton_alone_and_its_failure_takes_the_ot
                                            "simulated successfully.")
     run = bench.ng.run
 
-    def keep(rd, name, text, outputs=(), end_s=None):
+    def keep(rd, name, text, outputs=(), end_s=None, stop_also=None):
         texts[name] = text
-        return run(rd, name, text, outputs, end_s)
+        return run(rd, name, text, outputs, end_s, stop_also)
     monkeypatch.setattr(bench.ng, "run", keep)
     bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
     assert names == ["static_settle", "static", "static_ic"] and bench.STARTS["static"] == "uic"
@@ -419,3 +419,102 @@ def test_servo_and_holds_refuse_a_gain_or_a_step_under_the_floor():
     t, a = _holds_run(holds, flat, 0.3)
     with pytest.raises(ValueError, match="rise"):
         charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+
+
+def test_the_code_stepping_decks_take_vl_from_the_header_and_run_no_operating_point_for_it(tmp_path):
+    bench = _bench()
+    for n in ("header", "netlist"):
+        open(os.path.join(str(tmp_path), n), "w").write("* %s\n" % n)
+    env = {"header": os.path.join(str(tmp_path), "header"), "netlist": os.path.join(str(tmp_path), "netlist")}
+    ac, outs = bench.deck_ac(env)
+    noise, _ = bench.deck_noise(env)
+    dcos, _ = bench.deck_os(env)
+    for text in (ac, noise):
+        lines = text.split("\n")
+        i = lines.index(".control")
+        # vl is the header's vddl (.csparam, in the circuit), set_code's alter values use it
+        assert bench.CSPARAM_VL == ".csparam vl={vddl}" and lines.count(bench.CSPARAM_VL) == 1
+        assert lines.index(bench.CSPARAM_VL) < i and "*vl" in text
+        assert lines[i + 1:i + 5] == ["set num_threads=1", "set wr_singlescale", "option numdgt=10", "option noopiter"]
+        # no operating point of its own: no op command, nothing reads v(vddl)
+        assert not any(x.strip() == "op" for x in lines[i:]) and "v(vddl)" not in text
+    assert ac.count("\n  ac dec 20 ") == 1 and "while code < 64" in ac and len(outs) == 64
+    # dc_os: one operating point (the node voltages), then its DC sweep
+    c = dcos.split("\n")
+    j = c.index(".control")
+    assert [x.strip() for x in c[j:]].count("op") == 1 and c[c.index("op") + 1] == "let vbp = v(bo_p)"
+    assert bench.CSPARAM_VL not in dcos
+
+
+def test_the_sensitivity_deck_ends_a_period_after_its_last_decision():
+    bench = _bench()
+    pts, sens, loop, t_stop = bench.slicer_schedule("sens")
+    te = sens[-1][0]
+    # charac.decisions reads q up to te + T_CK; the deck ends SENS_TAIL later, with the pads back at 0
+    assert abs(t_stop - (te + bench.T_CK + bench.SENS_TAIL)) < 1e-15 and 0 < bench.SENS_TAIL <= 50e-12
+    assert pts[-1] == (t_stop, 0.0) and all(t1 <= t2 for (t1, _), (t2, _) in zip(pts, pts[1:]))
+    assert len(sens) == len(bench.SENS_AMPS) * bench.SENS_N and not loop
+    # the loop deck keeps its end (its last settling window reaches to about 0.2 ns after its last event)
+    _, _, loop, t_loop = bench.slicer_schedule("loop")
+    assert abs(t_loop - (loop[-1] + 0.2e-9)) < 1e-15
+
+
+def test_a_nan_of_newton_from_the_nodeset_takes_the_other_start_and_says_so(tmp_path, monkeypatch):
+    bench = _bench()
+    stops = {}
+    names = _fake_runs(bench, monkeypatch, "static: ngspice reported: The temperature limiting function received NaN. "
+                                           "(the run stopped there)")
+    run = bench.ng.run
+
+    def keep(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        stops[name] = stop_also
+        return run(rd, name, text, outputs, end_s, stop_also)
+    monkeypatch.setattr(bench.ng, "run", keep)
+    bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
+    assert names == ["static_settle", "static", "static_ic"] and bench.STARTS["static"] == "uic"
+    assert bench.START_WHY["static"].startswith("no DC operating point was found from the settling pass's nodeset")
+    assert "NaN" in bench.START_WHY["static"] and "received" not in bench.START_WHY["static"]
+    # only the deck from the nodeset (Newton alone) stops at the message
+    assert stops == {"static_settle": None, "static": bench.NEWTON_NAN, "static_ic": None}
+
+
+def test_the_slicer_decks_first_clock_edge_follows_their_start(tmp_path, monkeypatch):
+    bench = _bench()
+    for n in ("header", "netlist"):
+        open(os.path.join(str(tmp_path), n), "w").write("* %s\n" % n)
+    env = {"header": os.path.join(str(tmp_path), "header"), "netlist": os.path.join(str(tmp_path), "netlist")}
+
+    def td(text):
+        ln = [x for x in text.split("\n") if x.startswith("vck_p ")][0]
+        return float(ln.split("pulse(")[1].split()[2])
+    for part in ("sens", "loop"):
+        op, _ = bench.deck_slicer(env, part)
+        ic, _ = bench.deck_slicer(env, part, start="ic")
+        uic, _ = bench.deck_slicer(env, part, uic=True)
+        assert abs(td(op) - (bench.CK0_OP - 10e-12)) < 1e-16 and abs(td(ic) - (bench.CK0 - 10e-12)) < 1e-16
+        assert abs(td(uic) - (bench.CK0 + bench.T_UIC_WAIT - 10e-12)) < 1e-16
+        assert 10e-12 < bench.CK0_OP <= bench.CK0
+        # the same schedule, shifted: the op deck ends CK0 - CK0_OP earlier
+        t_op = float([x for x in op.split("\n") if x.startswith("tran ")][0].split()[2])
+        t_ic = float([x for x in ic.split("\n") if x.startswith("tran ")][0].split()[2])
+        assert abs((t_ic - t_op) - (bench.CK0 - bench.CK0_OP)) < 1e-15
+    with pytest.raises(ValueError):
+        bench.start_ck0("nodeset")
+    # the .ic start runs the text ic_text gives
+    texts = {}
+
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        texts[name] = text
+        bench.ng.CPU[name] = 1.0
+        if name.endswith("_settle"):
+            with open(os.path.join(rd, name + ".ic"), "w") as f:
+                f.write(".ic v(a) = 1.0\n" + "".join(".ic v(xdfe.xtap%s.%s) = 0.5\n" % (s, n) for s in "eo"
+                                                     for n in ("pf", "xcpf.1", "gno")))
+        elif name == "slicer_sens":
+            raise bench.ng.RunError("slicer_sens: ngspice reported: The temperature limiting function received NaN.")
+        return "DONE", 1.0
+    monkeypatch.setattr(bench.ng, "run", run)
+    bench.run_settled(str(tmp_path), "slicer_sens", DECK, [], lambda *a: None, ic_start=True,
+                      ic_text=lambda: DECK.replace("tran 1p 1n", "tran 1p 2n"))
+    assert "tran 1p 2n" in texts["slicer_sens_ic"] and "tran 1p 1n" in texts["slicer_sens"]
+    assert bench.slicer_ck0("slicer_sens") == bench.CK0

@@ -3447,3 +3447,87 @@ params.txt of the clean-clone run of b100dcb, model).
   (some 23 s of temper re-evaluation) and the loop's transient work (some 30 s). Not tried: the loop's counters
   inside one transient (no resume: the logic as a co-simulated model driving the code pins), both settling
   levels in one run (one parse less, about 3 s), a second trimmed slot started from the first slot's points.
+## The characterisation's CPU: attempt 2 (what each deck simulates that no figure uses; the failed start's cost)
+- Aim: benches/charac.py at most 3 CPU minutes a corner, each deck from one stated start at every corner; else any
+  large real cut. Baselines at c8ea402 (schematic netlists of signoff, ctle1 extracted), cores 2 and 3 only, both runs
+  beside each other: tt `env SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=tt SIGNOFF_VDD=2.5
+  SIGNOFF_VDDL=1.2 CHARAC_JOBS=2 taskset -c 2,3 .venv/bin/python benches/charac.py --dev-dir RUNFOLDER` on the header
+  and netlist of a tt lane run: 573 CPU s, 707 s wall (static 90 + its pass 18, slicer_loop 100 + 19, slicer_sens 93 +
+  19, errthr 88, dacs_trim_lvl_trimx 43, pulse 37, ac 31, dacs_os 23, noise 6, dc_os 4, dc_tap 3); ss_hot `taskset -c
+  2,3 signoff sim -j 2 signoff/ilinkctlerx.toml model --corner ss_hot --out RUNFOLDER`: charac_cpu_s 1410 (2219 s
+  wall): slicer_sens 305 and slicer_loop 283 (their .ic starts), their failed starts from the nodeset 68 and 98,
+  static's 36 and its start with uic 111, ac 185, errthr 116, dacs 22 + 51, pulse 37, noise 25, dc_os 15, the passes
+  15 to 18 each. (This machine ran the same decks about 1.6 times faster than the one of ami/*.params: 905 / 2243.)
+- Where a failed start's CPU goes (ss_hot, by hand: the static deck's operating point alone from its nodeset, `rusage
+  all`): 101 iterations, each load about 1.3 s against about 0.02 s for a converging iteration of the same circuit:
+  from an early iterate on, every node is NaN (the HBT model's "temperature limiting function received NaN") and the
+  models' arithmetic on NaN is that slow. ngspice's NIiter keeps at least 100 iterations whatever itl1 says
+  (`option itl1=30` in the control section: 101 iterations again). Without the tap DACs' free nodes (pf, gno) in the
+  nodeset: the same NaN, 101 iterations.
+- Taken (b388caf): the deck from the nodeset is Newton alone (gminsteps=0 srcsteps=0, optran off), which never
+  retries an iterate, so the run is stopped at that message and takes its other start as on the failure itself. By hand
+  at ss_hot on the baseline's decks (charac_ng.run with the stop): static 7.9, slicer_sens 12.4, slicer_loop 12.8 CPU
+  s against 36.2, 67.9 and 98.2. The message alone is no failure elsewhere: at tt dc_os, dc_tap and errthr print it
+  and converge (in dc_tap ngspice's gmin stepping starts right after it), at ss_hot the dacs, pulse and errthr too;
+  no deck from the nodeset printed it at tt, where Newton from the nodeset converges. Not the aim: ss_hot's decks
+  still start a second time.
+- Tried and withdrawn (b388caf, da48652; out at e74d99d): the .ic start without uic (ss_hot's slicer
+  decks) straight to gmin stepping (noopiter), its log at ss_hot showing "Starting dynamic gmin stepping" first. In the
+  ss_hot run of the whole characterisation at cb525d4 (below) the slicer figures were the same to the last digit, but
+  slicer_sens took 345 CPU s against 305 and slicer_loop 271 against 283: no saving shown (the same two decks without
+  it took 383 and 381 at fa528bb, a run whose unchanged decks took about 12 % more than the baseline's: the spread from
+  run to run is larger than what the change could save). Where their CPU goes (that run's
+  rusage): slicer_sens's initial operating point, the .ic nodes held, 168 iterations of gmin stepping whose load time
+  was 540 s of the log's 650 (wall, two runs a core), the 1,407 time points of its transient 109 s; slicer_loop 148
+  and 1,704 likewise. The operating point of the .ic start, not its transient, is ss_hot's cost.
+- Taken (d41c167): the sensitivity deck ends 20 ps after the period that follows its last decision (it ran 0.5 ns
+  after that edge; charac.decisions reads q to the period's end): 2.52 ns instead of 2.8. tt (run at d41c167): every
+  slicer figure the same to its last digit.
+- Taken (8a2a40f): the pulse deck's first pulse at 0.08 ns instead of 1 ns (the deck at DC before it: about 400 time
+  points at the 2.5 ps step limit), its run 15 ns instead of 16: pulse_victim_v and pulse_fext_v within 1e-10 V/V at
+  tt and 1e-9 at ss_hot (the file's last digit). Tried with it and withdrawn (79c1f45): the slicer decks from their DC
+  operating point clocked from 0.05 ns instead of 0.3 (about 125 time points at DC fewer at the 2 ps limit): the same
+  circuit shifted in time, yet at tt slicer_ckq_s moved by -0.35 ps (30.469 -> 30.117 ps, -1.2 %), slicer_tau_s by
+  -1.2 % (2.0595 -> 2.0347 ps), dfe_loop_s by -0.036 ps: another grid of time points, whose crossings are read by
+  linear interpolation between 2 ps points. Not numerical noise of a size to accept; the decks keep 0.3 ns.
+- Taken (4237033): vl (the code pins' high level) from the header's vddl by `.csparam`, not from an operating point of
+  its own (one of 65 in the ac deck, of 7 in the noise deck); dc_os runs one operating point where it ran two. dc_os
+  and the noise deck's outputs by hand at tt: the same to the last digit.
+- Tried and withdrawn (d41c167, cb525d4): the ac deck's 64 operating points by Newton from a .nodeset of the mid codes'
+  operating point (a first run, ac_op, by gmin stepping). tt by hand: 780 iterations against 7,500, 32 against 41 CPU
+  s, the responses within 1.2e-7 (relative), ctle2's fit at code 24 on its other minimum (z 5.868 -> 5.883 GHz, p1
+  12.67 -> 12.74 GHz, the entry "The ctle fits at one code move with the data's last bits"). ss_hot by hand: Newton
+  from the nodeset met the NaN at the first codes and gmin stepping followed; with noopiter the dynamic gmin stepping
+  from the nodeset failed at 3 of the first 8 codes (true gmin stepping then), 3 codes in about 4 minutes of a
+  contended core against 185 CPU s for all 64 from ngspice's default start. The deck is as before.
+- Tried and withdrawn: `.options klu` on slicer_loop (tt): "KLU mode cannot create a new element" for the nodeset,
+  the run ended at once ("out of memory"). The DACs' transients at a 1 ns step limit instead of 200 ps (dacs_os, tt,
+  by hand): 20.5 against 23.0 CPU s, the per-code currents moved by up to 0.053 LSB. The pulse deck at a 5 ps step
+  limit instead of 2.5 ps (tt, by hand): 19.6 CPU s, but the victim's pulse moved by up to 0.50 mV (peak 148 mV) on
+  its edge. Neither taken: figures moved beyond numerical noise.
+- Not reached: the slicer decks (1,707 time points, 5,754 iterations for slicer_loop at tt, 73 % of its time the
+  devices' load, 16 % the factor: the 2 ps limit and reltol 1e-4 the figures need), the static deck's 95 held pad
+  levels, errthr's 128 holds of 20 ns; the DACs' 800 MOS devices at static codes in every deck that carries the dfe.
+- Figures of the tree as left (fa528bb: the stop at Newton's NaN, the sensitivity deck's end, the pulse deck's start,
+  vl by .csparam, dc_os's one operating point, rusage in every deck), each run beside the other on cores 2 and 3. tt:
+  `env SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_CORNER=tt SIGNOFF_VDD=2.5 SIGNOFF_VDDL=1.2 CHARAC_JOBS=1
+  taskset -c 3 .venv/bin/python benches/charac.py --dev-dir RUNFOLDER` at fa528bb against the same on core 2 at
+  c8ea402: 638 against 655 CPU s (1197 / 1215 s wall): slicer_sens 91.5 against 105.4, pulse 28.3 / 31.8, ac 37.3 /
+  40.3, noise 4.8 / 5.6, dc_os 4.7 / 5.4, the rest within 3 %. ss_hot (`... SIGNOFF_CORNER=ss_hot SIGNOFF_VDD=2.375
+  SIGNOFF_VDDL=1.14 CHARAC_JOBS=2 taskset -c 2,3 ...` at fa528bb, beside the tt pair) against the baseline's model bench
+  above: 1457 against 1410 CPU s, 1589 against 2219 s wall; the failed starts 7.0 + 12.5 + 13.0 against 36.2 + 67.9 +
+  98.2 CPU s; the decks that did not change took 5 to 13 % more (static 124 / 111, errthr 131 / 116, dacs 26 + 57 /
+  22 + 51), the slicer decks' .ic starts 383 + 381 against 305 + 283.
+- The parameter files: at tt every key the same to its last digit but pulse_victim_v and pulse_fext_v (at most 1e-10
+  V/V: the shifted run's last digit); at ss_hot likewise (at most 1e-9 V/V); the slicer figures, thresholds, DAC
+  lists, ctle fits, noise and offsets the same to the last digit at both corners. The two baselines (tt at c8ea402 run
+  twice, 2 and 1 ngspice runs at once) the same key by key.
+- Not met: 3 CPU minutes a corner (tt 638, ss_hot about 1,300 to 1,460 CPU s on this machine), one start at every
+  corner (ss_hot's three decks still start a second time, now after 7 to 13 CPU s), and no large cut: tt -3 %, ss_hot
+  the 170 CPU s of the failed starts (about 12 %) within a run-to-run spread of the same size. What the CPU is: at tt the
+  static and slicer decks with their passes (about 370 s: 1,700 to 2,000 time points each at 3.4 iterations a point,
+  the 2 ps / 50 ps limits and reltol 1e-4 their figures need, 73 % of it the devices' load), errthr 96, the DACs alone
+  81, ac 37, pulse 28; at ss_hot the slicer decks' .ic start, whose operating point by gmin stepping (about 150
+  iterations on NaN-slow loads) costs more than their transients. Next: a DC operating point of the whole dfe at ss_hot
+  without the NaN of the HBT model's first iterates (the devices' internal nodes start from ngspice's junction guesses
+  while the thermal and external nodes are pinned), which would give ss_hot tt's start and cost.
