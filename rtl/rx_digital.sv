@@ -8,7 +8,7 @@
 //      (the offset loop is running: the transmitter must stay idle), aligned, prbs_lock, reg_rdata.
 // Every output is a register, cleared or set to its mid code by reset.
 //
-// Blocks: rx_wordstat (the loops' per-word counts and votes, a cycle ahead), rx_train_seq (sequencer),
+// Blocks: rx_wordstat (the loops' per-word counts and votes of the registered word), rx_train_seq (sequencer),
 // rx_offset_loop (os and trims), rx_sslms (tap and level), rx_gearbox (1:2, word alignment and its
 // re-check), rx_prbs_check (PRBS7 checker), rx_regs (registers).
 module rx_digital (
@@ -43,23 +43,32 @@ module rx_digital (
     end
     assign rst_s = rs[1];
 
-    // ---- input registers
+    // ---- input registers: q and e go to registers alone. cmos_demux4 launches them on ck4, the ckw
+    //      port's own net, ahead of this logic's clock tree, so their hold repair pads these paths with
+    //      delay gates; no logic follows the port before a register (the counts below take the
+    //      registered word, a word later).
     logic [31:0] q_r;
+    logic [3:0]  e_r;
+    logic        q_l;           // q_r[31] of the word before: the bit before q_r[0]
     logic        idle_r, idle_rr;
     always_ff @(posedge ckw or negedge rst_s) begin
         if (!rst_s) begin
             q_r      <= '0;
+            e_r      <= '0;
+            q_l      <= 1'b0;
             idle_r   <= 1'b1;
             idle_rr  <= 1'b1;
         end else begin
             q_r      <= q;
+            e_r      <= e;
+            q_l      <= q_r[31];
             idle_r   <= idle;
             idle_rr  <= idle_r;
         end
     end
 
-    // ---- the per-word counts of the loops, counted from q and e and registered beside q_r (e itself is
-    //      used only through its counts)
+    // ---- the per-word counts of the loops, counted from q_r and e_r and registered (a word after q_r;
+    //      e itself is used only through its counts)
     logic signed [5:0] d_even, d_odd, d_os;
     logic        os_odd;
     logic signed [3:0] d_err;
@@ -69,7 +78,7 @@ module rx_digital (
     logic [1:0]  epos;
     logic [1:0]  lms_mode;
     rx_wordstat u_ws (
-        .clk(ckw), .rst_n(rst_s), .q_in(q), .e_in(e), .q_last(q_r[31]), .epos, .mode(lms_mode), .os_odd,
+        .clk(ckw), .rst_n(rst_s), .q_in(q_r), .e_in(e_r), .q_last(q_l), .epos, .mode(lms_mode), .os_odd,
         .d_even, .d_odd, .d_os, .d_err, .agree(agree_n), .v_tap(v_tap_w), .v_lvl(v_lvl_w));
 
     // ---- registers

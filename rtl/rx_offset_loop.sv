@@ -26,7 +26,7 @@
 // of them. A counter at the end of its range that is asked to go further for RAILN windows is
 // flagged railed and never settles, so the sequencer's time-out ends the phase with a fail.
 module rx_offset_loop #(
-    parameter int SETTLE = 4          // words skipped after a step (code to DAC to model word to q)
+    parameter int SETTLE = 5          // words skipped after a step (code to DAC to model word to q_r to the count)
 ) (
     input  logic        clk,
     input  logic        rst_n,

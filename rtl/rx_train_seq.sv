@@ -19,20 +19,23 @@
 // to DONE (or FAIL).
 //
 // CTLE search (unless the register's code overrides it). Each candidate pair of stage codes is scored
-// by the eye: after SET_W words for the codes to take effect, MED_W words of sign-sign LMS of the tap
+// by the eye: after SET_W words for the codes to take effect (through the output registers, the DACs,
+// the deserialiser's word, rx_digital's input register and rx_wordstat's count register), MED_W words of sign-sign LMS of the tap
 // and the level (warm start: the tap follows from one candidate to the next), then QNT_W words with
 // the level tracking the lower 1/16 quantile of the summer's output over the samples decided 1 (the
 // inner edge of the upper eye, noise and residual ISI included) with the tap held. The score is the
-// sum of the level code over the last SUM_W words: a larger score is a wider-open eye. The candidates:
+// sum of the level code over the last SUM_W words: a larger score is a wider-open eye. It is judged
+// against the best in the cycle after its last word (from the registered sums: sign of sc_rel, no add in
+// front of the compare). The candidates:
 //   A  a grid of both stages alike, rs and cs each in {7, 5, 2, 0} (16 pairs, from the most boost
 //      down, so that the tap, which starts at 0, grows with the channel's h1 as the boost falls);
 //   C  coordinate steps from the best: each of c1rs, c1cs, c2rs, c2cs by -2 and +2, taken when it
 //      beats the best by more than MARGIN and then tried again from there; passes over the eight
 //      steps repeat while one pays, then the same with steps of 1; C_MAX candidates at most.
-// 16 + C_MAX candidates at most, SET_W + MED_W + QNT_W words each and one word to the next: about
-// 36 x 53 = 1,908 words, and at most 36 x 53 + 22 x 9 = 2,106 words with every one-word skip and pass
-// of stage C (at most C_MAX + 2 passes of 8 steps and a restart); the time-out T_CTLE (3,072) leaves a
-// margin of 45 % above that bound.
+// 16 + C_MAX candidates at most, SET_W + MED_W + QNT_W words each, one word to judge it and one to the
+// next: about 36 x 55 = 1,980 words, and at most 36 x 55 + 22 x 9 = 2,178 words with every one-word skip
+// and pass of stage C (at most C_MAX + 2 passes of 8 steps and a restart); the time-out T_CTLE (3,072)
+// leaves a margin of 41 % above that bound.
 // Every time-out counts in ptime, whose width follows from the longest time-out (it saturates above
 // every time-out, so none is ever truncated or missed).
 module rx_train_seq #(
@@ -40,7 +43,8 @@ module rx_train_seq #(
     parameter int T_EPOS = 128,
     parameter int T_CTLE = 3072,  // the search's bound is about 2,100 (below)
     parameter int T_LMS  = 1024,
-    parameter int SET_W  = 4,
+    parameter int SET_W  = 5,     // words for new codes to reach the counts (four stages of registers and the model's word)
+    parameter int SET_E  = 5,     // e_pos: words skipped after the offset phase (quiet_req's fall to the counts)
     parameter int MED_W  = 24,
     parameter int QNT_W  = 24,
     parameter int SUM_W  = 12,
@@ -128,6 +132,7 @@ module rx_train_seq #(
 
     // CTLE search
     logic [1:0]  gstage, estep;
+    logic        judge;             // E_NEXT's first cycle: the candidate just scored is judged
     logic [6:0]  ecyc;              // words in this evaluation step
     logic [3:0]  g_idx;             // stage A: grid point, rs = GRID[g_idx[1:0]], cs = GRID[g_idx[3:2]]
     logic        c_step2;           // stage C: steps of 2 (else 1)
@@ -142,8 +147,8 @@ module rx_train_seq #(
     logic        cand_better;
     logic [10:0] best_thr;          // best_score + MARGIN, a register beside best_score
     // sc_rel: score less (the score to beat + 1), kept with score through the quantile step (the score to
-    // beat, best_thr in stage C or best_score in stage A, stays put until the candidate is scored), so
-    // that "cand_score beats it" is the sign of sc_rel + lvl
+    // beat, best_thr in stage C or best_score in stage A, stays put until the candidate is judged), so
+    // that after the last word "the score beats it" is the sign of sc_rel
     logic signed [11:0] sc_rel, sc_sum;
     // x + lvl as a carry select: the low six bits' add, its carry taking the high bits plus one (formed
     // from the register alone) or not; the same sum as x + lvl
@@ -156,18 +161,10 @@ module rx_train_seq #(
     endfunction
     assign cand_score  = 10'(add_lvl({2'd0, score}, lvl));
     assign sc_sum      = $signed(add_lvl(sc_rel, lvl));
-    // the sign of sc_rel + lvl from the carry out of its low six bits (the high bits' sign without and
-    // with that carry formed from sc_rel alone): "cand_score beats it" without the whole add before it
-    function automatic logic carry6(input logic [5:0] x, input logic [5:0] y);
-        return 1'(({1'b0, x} + {1'b0, y}) >> 6);
-    endfunction
-    logic       sc_c6, sc_neg0, sc_neg1, sc_neg;
-    assign sc_c6   = carry6(sc_rel[5:0], lvl);
-    assign sc_neg0 = sc_rel[11];
-    assign sc_neg1 = sc_rel[11] ^ (&sc_rel[10:6]);     // the sign of sc_rel[11:6] + 1
-    assign sc_neg  = sc_c6 ? sc_neg1 : sc_neg0;
-    assign cand_better = !have_best || !sc_neg;
-    // score_m: score + MARGIN, a register beside score, so that best_thr takes cand_score + MARGIN in one add
+    // judged in the cycle after the candidate's last word, from the registers: the score beats the one to
+    // beat when sc_rel (score less that one, less 1) is not negative
+    assign cand_better = !have_best || !sc_rel[11];
+    // score_m: score + MARGIN, a register beside score, so that best_thr takes it as it is
     logic [10:0] score_m;
 
     // the grid's rs and cs values, most boost first
@@ -264,6 +261,7 @@ module rx_train_seq #(
             ecnt         <= '0;
             gstage       <= G_A;
             estep        <= E_SET;
+            judge        <= 1'b0;
             ecyc         <= '0;
             g_idx        <= '0;
             c_step2      <= 1'b1;
@@ -368,23 +366,24 @@ module rx_train_seq #(
                 S_EPOS: begin
                     if (ovr_epos) begin
                         epos <= epos_ovr;
-                        ecnt <= 6'(EPOS_W + 4);
-                    end else if (ecnt < 6'd4) begin
+                        ecnt <= 6'(EPOS_W + SET_E);
+                    end else if (ecnt < 6'(SET_E)) begin
                         ecnt <= ecnt + 6'd1;          // settling after the offset phase
-                    end else if (ecnt < 6'(EPOS_W + 4)) begin
+                    end else if (ecnt < 6'(EPOS_W + SET_E)) begin
                         ecnt <= ecnt + 6'd1;
                         for (int c = 0; c < 4; c++) agree[c] <= agree[c] + {5'd0, agree_w[c]};
                         for (int c = 0; c < 3; c++)
                             for (int o = c + 1; o < 4; o++)
                                 adiff[pair(c, o)] <= adiff[pair(c, o)] + $signed({6'd0, agree_w[c]}) - $signed({6'd0, agree_w[o]});
                     end
-                    if (ecnt >= 6'(EPOS_W + 4) && (ovr_epos || e_ok)) begin
+                    if (ecnt >= 6'(EPOS_W + SET_E) && (ovr_epos || e_ok)) begin
                         if (!ovr_epos) epos <= e_sel;
                         st       <= S_CTLE;
                         ptime    <= '0;
                         lvl_zero <= 1'b0;
                         gstage   <= G_A;
                         estep    <= E_SET;
+                        judge    <= 1'b0;
                         ecyc     <= '0;
                         have_best <= 1'b0;
                         g_idx    <= 4'd0;
@@ -394,10 +393,10 @@ module rx_train_seq #(
                         lms_fine <= 1'b0;
                         lms_clr  <= 1'b1;
                     end else begin
-                        if (ecnt >= 6'(EPOS_W + 4)) begin
+                        if (ecnt >= 6'(EPOS_W + SET_E)) begin
                             // no position agrees clearly best (an error slicer stuck or deciding
                             // elsewhere): another window, until the time-out
-                            ecnt <= 6'd4;
+                            ecnt <= 6'(SET_E);
                             for (int c = 0; c < 4; c++) agree[c] <= '0; for (int i = 0; i < 6; i++) adiff[i] <= '0;
                         end
                         if (ptime >= PW'(T_EPOS)) begin
@@ -444,26 +443,32 @@ module rx_train_seq #(
                                     sc_rel <= sc_sum;
                                 end
                                 if (ecyc == 7'(QNT_W - 1)) begin
-                                    // candidate scored: keep it if it is the best so far
+                                    // the candidate's last word: judged in the next cycle
                                     estep    <= E_NEXT;
+                                    judge    <= 1'b1;
                                     lms_mode <= M_HOLD;
-                                    if (cand_better) begin
-                                        best_score <= cand_score;
-                                        best_thr   <= 11'(add_lvl({1'b0, score_m}, lvl));   // cand_score + MARGIN
-                                        best1      <= cur1;
-                                        best2      <= cur2;
-                                        best_tap   <= med_tap;
-                                        best_lvl   <= med_lvl;
-                                        have_best  <= 1'b1;
-                                        if (gstage == G_C) begin
-                                            // a step that pays is tried again from the new best
-                                            f_idx      <= f_idx - 4'd1;
-                                            c_improved <= 1'b1;
-                                        end
-                                    end
                                 end
                             end
-                            default: begin
+                            default: if (judge) begin
+                                // E_NEXT, its first cycle: keep the candidate if it is the best so far
+                                // (score and score_m hold its score and the score plus MARGIN)
+                                judge <= 1'b0;
+                                ecyc  <= '0;
+                                if (cand_better) begin
+                                    best_score <= score;
+                                    best_thr   <= score_m;
+                                    best1      <= cur1;
+                                    best2      <= cur2;
+                                    best_tap   <= med_tap;
+                                    best_lvl   <= med_lvl;
+                                    have_best  <= 1'b1;
+                                    if (gstage == G_C) begin
+                                        // a step that pays is tried again from the new best
+                                        f_idx      <= f_idx - 4'd1;
+                                        c_improved <= 1'b1;
+                                    end
+                                end
+                            end else begin
                                 // E_NEXT: the next candidate (one cycle each; a candidate past a
                                 // code's end is skipped)
                                 ecyc <= '0;

@@ -1,7 +1,8 @@
-// rx_wordstat: the per-word counts that the loops accumulate, counted a cycle ahead: from the word at
-// rx_digital's input (q_in, e_in) and registered with it, so that each count is that of the registered
-// word q_r, e_r of the same cycle (the loops see what they saw when they counted q_r themselves, one
-// register stage shorter). Balanced adder trees; each count's sum of bits as one sum.
+// rx_wordstat: the per-word counts that the loops accumulate, counted from rx_digital's input registers
+// (q_in = q_r, e_in = e_r) and registered: each count is that of the word q_r of the cycle before (the
+// counts follow the deserialiser's word by two registers; the port's inputs meet no logic before a
+// register, so q's and e's hold repair at the port lies on paths without logic). Balanced adder trees;
+// each count's sum of bits as one sum.
 //   d_even, d_odd  ones minus zeros among the even bits (q0, q2, ..., 16 a word) and the odd bits of q
 //                                                                                           (offset loop)
 //   d_os           the os counter's: d_even or d_odd (os_odd; its reversed direction is taken in its counter,
@@ -18,15 +19,17 @@
 //                  the end of the e_pos phase, at least SET_W words before the votes are used; whenever the
 //                  mode becomes median or quantile the sequencer clears rx_sslms in that same cycle, which
 //                  then uses no vote. So whenever a vote is used it is that of its own cycle's e_pos and mode.
+// The inputs are registers of the cycle before the count's register, as epos, mode and os_odd are; the
+// loops' settling words (SETTLE, SET_W, SET_E) count this register stage.
 // Reset: the counts of the all-zero word that rx_digital's input registers reset to.
 module rx_wordstat #(
     parameter int QW = 15           // rx_sslms's quantile weight
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [31:0] q_in,       // the word that q_r takes at this edge
+    input  logic [31:0] q_in,       // the registered word q_r
     input  logic [3:0]  e_in,
-    input  logic        q_last,     // q_r[31]: the last bit of the word before q_in
+    input  logic        q_last,     // the last bit of the word before q_in (q_r[31] of the cycle before)
     input  logic [1:0]  epos,
     input  logic [1:0]  mode,       // rx_sslms's mode: 1 median, 2 quantile
     input  logic        os_odd,     // the offset loop's os runs on the odd bits
