@@ -5,8 +5,8 @@ released through two flops. Every output of `rx_digital` is a register.
 
 | module | file | what it does |
 |---|---|---|
-| rx_digital | rx_digital.sv | the top: registers q[31:0], e[3:0] and idle; drives every code bus (c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl), data[63:0] with data_vld and data_ck (156.25 MHz), done, fail, phase, quiet_req, aligned, prbs_lock and the register port |
-| rx_wordstat | rx_wordstat.sv | the per-word counts and votes of the loops (ones of the even and odd bits and of e, the e_pos agreements, the LMS votes), counted from the unregistered word and registered beside it |
+| rx_digital | rx_digital.sv | the top: registers q[31:0], e[3:0] and idle (q and e meet no logic before their registers); drives every code bus (c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl), data[63:0] with data_vld and data_ck (156.25 MHz), done, fail, phase, quiet_req, aligned, prbs_lock and the register port |
+| rx_wordstat | rx_wordstat.sv | the per-word counts and votes of the loops (ones of the even and odd bits and of e, the e_pos agreements, the LMS votes), counted from the registered word (q_r, e_r) and registered: a word after q_r |
 | rx_train_seq | rx_train_seq.sv | the sequencer: OFFSET, EPOS, CTLE, LMS, DONE (or FAIL), a time-out a phase, the offset rerun in idle, the CTLE search |
 | rx_offset_loop | rx_offset_loop.sv | up/down counters of os (7 bits) and the three trims (6 bits each), run with the transmitter idle |
 | rx_updn | rx_updn.sv | one gear-shifting up/down counter of the offset loop |
@@ -30,18 +30,21 @@ released through two flops. Every output of `rx_digital` is a register.
    once and the run goes on without it.
 2. EPOS (time-out 128): which even bit of each 8-bit group e[3:0] belongs to: with the level at zero
    the error and even slicers decide on the same summer output, so the right position agrees nearly
-   always. A window of 32 words (128 samples a position) is conclusive when the best position agrees
+   always. After 5 words of settling (quiet_req's fall to the counts), a window of 32 words (128 samples a position) is conclusive when the best position agrees
    in at least 80 samples (5/8) and in 16 (1/8) more than every other; otherwise it is measured again,
    and after three windows the time-out ends in FAIL (an error slicer stuck, or deciding elsewhere).
 3. CTLE (time-out 3072, 9.8 us): each candidate pair of stage codes is scored by the eye the error slicer
-   sees: 4 words for the codes to take effect, 24 words of sign-sign LMS of tap and level, 24 words of
+   sees: 5 words for the codes to take effect (through the output registers, the model's word, the
+   input register and the count's register), 24 words of sign-sign LMS of tap and level, 24 words of
    the level tracking the 1/16 quantile of the summer's output over the samples decided 1 (the inner
    edge of the upper eye, with noise and residual ISI); the score is the mean level over the last 12
    words. Candidates: a 4 x 4 grid of both stages alike (rs and cs each 7, 5, 2, 0), then coordinate
    steps of 2 and then 1 on c1rs, c1cs, c2rs, c2cs from the best, taken when they beat it by more than
-   half a level step; at most 36 candidates, 53 words each: about 1,910 words (6.1 us), at most
-   about 2,100 words with every one-word skip and pass of the coordinate steps; driven to its longest
-   path (tb/tb_units.sv: every step pays) it took 1,920 words, 62.5 % of the time-out. The register's
+   half a level step, each judged in the word after its last (from the registered sums); at most 36
+   candidates, 55 words each: about 1,980 words (6.3 us), at most about 2,180 words with every
+   one-word skip and pass of the coordinate steps; driven to its longest path (tb/tb_units.sv: every
+   step pays) it took 1,992 words, 64.8 % of the time-out (`signoff sim signoff/ilinkctlerx.toml logic`
+   at c4e4286). The register's
    CTLE code overrides the search.
 4. LMS (time-out 1024): 384 words of sign-sign LMS of the tap (vote s(e_k) s(d_k-1) over the samples
    decided 1) and of the level (vote s(e_k)), coarse thresholds for the first 128. It ends there unless
