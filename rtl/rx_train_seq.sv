@@ -5,7 +5,8 @@
 //   EPOS    which even bit of each 8-bit group the error decisions belong to: with the level at zero
 //           the error slicer and the even slicer decide on the same summer output at the same instant,
 //           so e_k agrees with that q bit nearly always and with the other even bits half the time.
-//           A window of EPOS_W words (128 samples a position) is conclusive when the best position
+//           After SET_E words of settling, a window of EPOS_W words (128 samples a position), tested in the
+//           word after its last, is conclusive when the best position
 //           agrees in at least EPOS_MIN samples and in EPOS_GAP more than every other; otherwise the
 //           window is measured again, and the time-out (T_EPOS: three windows) ends in FAIL.
 //   CTLE    the CTLE codes, chosen from what the error slicer sees of the eye (below).
@@ -213,9 +214,13 @@ module rx_train_seq #(
     // The window is conclusive when one position agrees in at least EPOS_MIN samples and in EPOS_GAP
     // more than every other: that position is then the only one and the best (all pairs compared at
     // once, no argmax chain).
-    logic [3:0] e_okc;
+    // The test is registered (e_okc_r) and decides in the word after the window's last: the window's
+    // counts stand still from its last word on, so the registered test is that of the whole window and
+    // the deciding cycle reads four flops.
+    logic [3:0] e_okc, e_okc_r;
     logic       e_ok;
     logic [1:0] e_sel;
+    localparam int E_END = EPOS_W + SET_E + 1;   // ecnt at the deciding word
     always_comb begin
         for (int c = 0; c < 4; c++) begin
             e_okc[c] = agree[c] >= 8'(EPOS_MIN);
@@ -224,8 +229,8 @@ module rx_train_seq #(
                 if (o > c && adiff[pair(c, o)] < $signed(9'(EPOS_GAP))) e_okc[c] = 1'b0;
                 else if (o < c && adiff[pair(o, c)] > -$signed(9'(EPOS_GAP))) e_okc[c] = 1'b0;
         end
-        e_ok  = |e_okc;
-        e_sel = e_okc[1] ? 2'd1 : (e_okc[2] ? 2'd2 : (e_okc[3] ? 2'd3 : 2'd0));
+        e_ok  = |e_okc_r;
+        e_sel = e_okc_r[1] ? 2'd1 : (e_okc_r[2] ? 2'd2 : (e_okc_r[3] ? 2'd3 : 2'd0));
     end
 
     assign phase = st;
@@ -259,6 +264,7 @@ module rx_train_seq #(
             fail         <= 1'b0;
             for (int c = 0; c < 4; c++) agree[c] <= '0; for (int i = 0; i < 6; i++) adiff[i] <= '0;
             ecnt         <= '0;
+            e_okc_r      <= '0;
             gstage       <= G_A;
             estep        <= E_SET;
             judge        <= 1'b0;
@@ -292,6 +298,7 @@ module rx_train_seq #(
             align_req    <= 1'b0;
             if (ptime != {PW{1'b1}}) ptime <= ptime + PW'(1);
             if (tcount && train_words != 16'hffff) train_words <= train_words + 16'd1;
+            e_okc_r <= e_okc;
 
             case (st)
                 S_WAIT: begin
@@ -366,7 +373,7 @@ module rx_train_seq #(
                 S_EPOS: begin
                     if (ovr_epos) begin
                         epos <= epos_ovr;
-                        ecnt <= 6'(EPOS_W + SET_E);
+                        ecnt <= 6'(E_END);
                     end else if (ecnt < 6'(SET_E)) begin
                         ecnt <= ecnt + 6'd1;          // settling after the offset phase
                     end else if (ecnt < 6'(EPOS_W + SET_E)) begin
@@ -375,8 +382,10 @@ module rx_train_seq #(
                         for (int c = 0; c < 3; c++)
                             for (int o = c + 1; o < 4; o++)
                                 adiff[pair(c, o)] <= adiff[pair(c, o)] + $signed({6'd0, agree_w[c]}) - $signed({6'd0, agree_w[o]});
+                    end else if (ecnt < 6'(E_END)) begin
+                        ecnt <= ecnt + 6'd1;          // the window's test registered (e_okc_r)
                     end
-                    if (ecnt >= 6'(EPOS_W + SET_E) && (ovr_epos || e_ok)) begin
+                    if (ecnt >= 6'(E_END) && (ovr_epos || e_ok)) begin
                         if (!ovr_epos) epos <= e_sel;
                         st       <= S_CTLE;
                         ptime    <= '0;
@@ -393,7 +402,7 @@ module rx_train_seq #(
                         lms_fine <= 1'b0;
                         lms_clr  <= 1'b1;
                     end else begin
-                        if (ecnt >= 6'(EPOS_W + SET_E)) begin
+                        if (ecnt >= 6'(E_END)) begin
                             // no position agrees clearly best (an error slicer stuck or deciding
                             // elsewhere): another window, until the time-out
                             ecnt <= 6'(SET_E);
