@@ -5,8 +5,8 @@
 // each count's sum of bits as one sum.
 //   d_even, d_odd  ones minus zeros among the even bits (q0, q2, ..., 16 a word) and the odd bits of q
 //                                                                                           (offset loop)
-//   d_os           the os counter's: d_even or d_odd (os_odd; its reversed direction is taken in its counter,
-//                  rx_updn's neg); os_odd is the offset loop's register of the cycle before: it changes only
+//   d_os           the os counter's: d_even or d_odd (os_odd, picked on the bits before a count of its own;
+//                  its reversed direction is taken in its counter, rx_updn's neg); os_odd is the offset loop's register of the cycle before: it changes only
 //                  with a start of the os counter, which then skips SETTLE words, so d_os is that of its own
 //                  cycle whenever it is counted                                               (offset loop)
 //   d_err          ones minus zeros of e[3:0]                                               (offset loop)
@@ -68,8 +68,8 @@ module rx_wordstat #(
         return {1'b0, e1[1], e1[0], e0[0], d0[0], c0[0]};
     endfunction
 
-    logic [15:0] ev, od;
-    logic [5:0]  ne, no;
+    logic [15:0] ev, od, os_b;
+    logic [5:0]  ne, no, ns;
     logic [2:0]  nx;
     logic [11:0] agree_c;
     logic [3:0]  dk, dm, ek;
@@ -82,6 +82,7 @@ module rx_wordstat #(
         for (int i = 0; i < 16; i++) begin
             ev[i] = q_in[2 * i];
             od[i] = q_in[2 * i + 1];
+            os_b[i] = os_odd ? q_in[2 * i + 1] : q_in[2 * i];   // os's bits, picked before their count
         end
         for (int c = 0; c < 4; c++) begin
             logic [3:0] ag;
@@ -90,6 +91,7 @@ module rx_wordstat #(
         end
         ne = cnt16(ev);
         no = cnt16(od);
+        ns = cnt16(os_b);   // its own tree: no net shared with the even and odd counts' loads
         nx = cnt4(e_in);
         // the votes at this e_pos: nd samples decided 1, ne0 of them with e_k = 0, ndis with e_k != d_(k-1)
         ek = e_in;
@@ -120,8 +122,8 @@ module rx_wordstat #(
         end else begin
             d_even   <= 6'($signed({1'b0, ne, 1'b0}) - 8'sd16);   // 2 n - 16, -16 .. 16
             d_odd    <= 6'($signed({1'b0, no, 1'b0}) - 8'sd16);
-            // os's: the even or the odd bits' count, taken after the counts
-            d_os     <= os_odd ? 6'($signed({1'b0, no, 1'b0}) - 8'sd16) : 6'($signed({1'b0, ne, 1'b0}) - 8'sd16);
+            // os's: the count of the odd or the even bits, picked by os_odd (a register) before the count
+            d_os     <= 6'($signed({1'b0, ns, 1'b0}) - 8'sd16);
             d_err    <= 4'($signed({1'b0, nx, 1'b0}) - 5'sd4);     // 2 n - 4, -4 .. 4
             agree  <= agree_c;
             v_tap  <= 4'(vt_c);
