@@ -30,8 +30,10 @@ released through two flops. Every output of `rx_digital` is a register.
    once and the run goes on without it.
 2. EPOS (time-out 128): which even bit of each 8-bit group e[3:0] belongs to: with the level at zero
    the error and even slicers decide on the same summer output, so the right position agrees nearly
-   always. After 5 words of settling (quiet_req's fall to the counts), a window of 32 words (128 samples a position) is conclusive when the best position agrees
-   in at least 80 samples (5/8) and in 16 (1/8) more than every other; otherwise it is measured again,
+   always. After 5 words of settling (quiet_req's fall to the counts), a window of 32 words (128
+   samples a position), its test registered and read in the word after its last, is conclusive when
+   the best position agrees in at least 80 samples (5/8) and in 16 (1/8) more than every other;
+   otherwise it is measured again,
    and after three windows the time-out ends in FAIL (an error slicer stuck, or deciding elsewhere).
 3. CTLE (time-out 3072, 9.8 us): each candidate pair of stage codes is scored by the eye the error slicer
    sees: 5 words for the codes to take effect (through the output registers, the model's word, the
