@@ -70,9 +70,7 @@ module rx_sslms #(
     logic signed [TAW-1:0] a_tap;
     logic signed [LAW-1:0] a_lvl;
     logic signed [NTW-1:0] n_tap;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic signed [NLW-1:0] n_lvl;     // the level's sum: a_lvl takes its low LAW bits (inside (-T, T))
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic signed [NLW-1:0] n_lvl;
     logic [3:0]        tap_rc, lvl_rc;
     logic              tap_up, tap_dn, lvl_up, lvl_dn;
 
@@ -101,21 +99,10 @@ module rx_sslms #(
     // a step up when the sum reaches +T, down when it reaches -T (T of this gear and mode)
     assign tap_up = fine ? (n_tap >= NTW'(TAP_TF)) : (n_tap >= NTW'(TAP_TC));
     assign tap_dn = fine ? (n_tap <= -NTW'(TAP_TF)) : (n_tap <= -NTW'(TAP_TC));
-    // The level's compares as signs: beside a_lvl, registers of a_lvl less each up threshold (lu_q, lu_f,
-    // lu_c = a_lvl - T) and of a_lvl plus each down threshold less 1 (ld_* = a_lvl + T - 1), kept with it
-    // (cleared to -T and T - 1 where a_lvl clears, the vote added where it takes the sum), so that
-    // n_lvl >= T is "lu + v_lvl not negative" and n_lvl <= -T is "ld + v_lvl negative": one add's sign
-    // between the vote and the decision, no compare behind the add. NLW bits hold every such sum.
-    logic signed [NLW-1:0] lu_q, lu_f, lu_c, ld_q, ld_f, ld_c;
-    logic signed [NLW-1:0] lu_q_s, lu_f_s, lu_c_s, ld_q_s, ld_f_s, ld_c_s;
-    assign lu_q_s = lu_q + NLW'(v_lvl);
-    assign lu_f_s = lu_f + NLW'(v_lvl);
-    assign lu_c_s = lu_c + NLW'(v_lvl);
-    assign ld_q_s = ld_q + NLW'(v_lvl);
-    assign ld_f_s = ld_f + NLW'(v_lvl);
-    assign ld_c_s = ld_c + NLW'(v_lvl);
-    assign lvl_up = (mode == M_QNT) ? !lu_q_s[NLW-1] : (fine ? !lu_f_s[NLW-1] : !lu_c_s[NLW-1]);
-    assign lvl_dn = (mode == M_QNT) ? ld_q_s[NLW-1] : (fine ? ld_f_s[NLW-1] : ld_c_s[NLW-1]);
+    assign lvl_up = (mode == M_QNT) ? (n_lvl >= NLW'(LVL_TQ)) :
+                    (fine ? (n_lvl >= NLW'(LVL_TF)) : (n_lvl >= NLW'(LVL_TC)));
+    assign lvl_dn = (mode == M_QNT) ? (n_lvl <= -NLW'(LVL_TQ)) :
+                    (fine ? (n_lvl <= -NLW'(LVL_TF)) : (n_lvl <= -NLW'(LVL_TC)));
 
     // Next state for each outcome of the compares (up, down, neither), formed from the registers alone,
     // then taken by the compares' outcome last. The same steps as written out: clr clears the sums, counts
@@ -131,7 +118,6 @@ module rx_sslms #(
     logic              tap_rl_nx, lvl_rl_nx;
     logic signed [TAW-1:0] a_tap_nx;
     logic signed [LAW-1:0] a_lvl_nx;
-    logic              a_lvl_clr, a_lvl_sum;   // a_lvl cleared; a_lvl takes n_lvl (else it stays)
     always_comb begin
         tap_act = !clr && mode == M_MED && tap_en;
         lvl_act = !clr && (mode == M_MED || mode == M_QNT) && lvl_en;
@@ -157,20 +143,15 @@ module rx_sslms #(
         lvl_d    = lvl_load ? lvl_val : ((lvl == 6'd0) ? lvl : lvl_m1);
         lvl_rc_d = (lvl == 6'd0) ? ((lvl_rc >= 4'(RAILN - 1)) ? lvl_rc : lvl_rc + 4'd1) : '0;
         lvl_rl_d = (lvl == 6'd0) ? ((lvl_rc >= 4'(RAILN - 1)) ? 1'b1 : lvl_railed) : 1'b0;
-        a_lvl_clr = 1'b0; a_lvl_sum = 1'b0;
         if (lvl_act && lvl_up) begin
             lvl_nx = lvl_u; lvl_rc_nx = '0; lvl_rl_nx = (lvl == 6'd63) ? lvl_railed : 1'b0; a_lvl_nx = '0;
-            a_lvl_clr = 1'b1;
         end else if (lvl_act && lvl_dn) begin
             lvl_nx = lvl_d; lvl_rc_nx = lvl_rc_d; lvl_rl_nx = lvl_rl_d; a_lvl_nx = '0;
-            a_lvl_clr = 1'b1;
         end else begin
             lvl_nx    = lvl_n;
             lvl_rc_nx = clr ? '0 : lvl_rc;
             lvl_rl_nx = clr ? 1'b0 : lvl_railed;
             a_lvl_nx  = clr ? '0 : (lvl_act ? LAW'(n_lvl) : a_lvl);   // inside (-T, T)
-            a_lvl_clr = clr;
-            a_lvl_sum = !clr && lvl_act;
         end
     end
 
@@ -180,8 +161,6 @@ module rx_sslms #(
             lvl <= 6'd32;
             a_tap <= '0;
             a_lvl <= '0;
-            lu_q <= -NLW'(LVL_TQ); lu_f <= -NLW'(LVL_TF); lu_c <= -NLW'(LVL_TC);
-            ld_q <= NLW'(LVL_TQ - 1); ld_f <= NLW'(LVL_TF - 1); ld_c <= NLW'(LVL_TC - 1);
             tap_rc <= '0;
             lvl_rc <= '0;
             tap_railed <= 1'b0;
@@ -191,14 +170,6 @@ module rx_sslms #(
             lvl        <= lvl_nx;
             a_tap      <= a_tap_nx;
             a_lvl      <= a_lvl_nx;
-            // a_lvl less or plus each threshold, as a_lvl: cleared, the vote added, or kept
-            if (a_lvl_clr) begin
-                lu_q <= -NLW'(LVL_TQ); lu_f <= -NLW'(LVL_TF); lu_c <= -NLW'(LVL_TC);
-                ld_q <= NLW'(LVL_TQ - 1); ld_f <= NLW'(LVL_TF - 1); ld_c <= NLW'(LVL_TC - 1);
-            end else if (a_lvl_sum) begin
-                lu_q <= lu_q_s; lu_f <= lu_f_s; lu_c <= lu_c_s;
-                ld_q <= ld_q_s; ld_f <= ld_f_s; ld_c <= ld_c_s;
-            end
             tap_rc     <= tap_rc_nx;
             lvl_rc     <= lvl_rc_nx;
             tap_railed <= tap_rl_nx;
