@@ -91,6 +91,7 @@ platform and none is made here, so the margin those 60 mV would give is not coun
 | 54a147c (rtl/ of a053b10) | `taskset -c 4-7 signoff sim signoff/ilinkctlerx.toml flow` at 82850a8 (4 threads under signoff) | 0 | -0.195 / 1.216 | 0.115 / 0.029 | 145,424 | 9,126 | 21.7 min (4 threads) |
 | 54a147c (rtl/ of a053b10) | `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml flow` at 93e42e5 (port budgets from the mean clock arrival; 2 threads) | 0 | -0.078 / 1.256 | 0.280 / 0.085 | 144,350 | 9,064 | 28.6 min, 48.4 min (2 threads, cores shared for 20 min) |
 | 54a147c (rtl/ of a053b10) | `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml flow` at e5d8c43 (the tree of 91d392f: and the second setup pass; 2 threads) | 0 | -0.075 / 1.255 | 0.285 / 0.086 | 144,980 | 9,065 | 33.6 min, 59.7 min (2 threads) |
+| 69c00bd (q and e registered at the port, the CTLE score judged a cycle later, the e_pos test registered, d_os on its own tree) | `taskset -c 6,7 signoff sim signoff/ilinkctlerx.toml flow` at 0b37c01 (rtl/*.sv of 69c00bd; 2 threads, the model bench beside it on the same cores) | 0 | -0.146 / 1.202 | 0.297 / 0.092 | 145,090 | 9,074 | 25.5 min (1,529 s), 39.2 CPU min (flow stages, user and sys; 2 threads) |
 
 The flow's results do not depend on its threads. At 0d422ee, 4 threads: synthesis 16 s, floorplan 9 s, placement 41 s, clock tree 19 s, global routing 44 s,
 detailed routing 7.0 min (1,476 CPU s, most of the CPU time), final report 22 s. The worst setup paths at
@@ -114,3 +115,11 @@ slow Liberty, one openroad session on core 6): setup slow -0.284 ns for the clea
 At e5d8c43 the worst setup paths at the slow corner: q[3] to u_ws.v_tap[2] (-0.075 ns, 14 cells, two delay
 gates of q's hold repair), u_seq.sc_rel[0] to u_seq.best_thr[4] (-0.068 ns), u_lms.a_tap[0] to u_lms.tap[1]
 (-0.011 ns); the register port's worst +0.002 ns.
+At 0b37c01 (rtl/*.sv of 69c00bd, the run in the last row): q's and e's paths from the port end in their
+registers (q_r[16] to u_ws.d_os[3] +0.051 ns from the register), the CTLE score's judging and the e_pos test
+are met (u_lms.lvl[0] to u_seq.score_m[10] +0.114, u_ws.agree[1] to u_seq.adiff[43] +0.138); the worst setup
+paths at the slow corner: reg_addr[2] to u_regs.reg_rdata[5] (-0.146 ns, 9 cells, from the register port),
+u_off.u_os.d_acc[2] to u_off.u_os.d_acc[6] (-0.131 ns, 18 cells: 9 sg13g2_buf_1 of the setup repair's
+rebuffering in series after the tree), u_ws.v_lvl[1] to u_lms.lvl[5] (-0.113 ns, 12 cells), u_lms.a_lvl[1] to
+u_lms.lvl_rc[1] (-0.095 ns, 12 cells); the others +0.04 ns or more. Stages: synthesis 25 s, placement 92 s,
+clock tree 101 s, global routing 152 s, detailed routing 17.6 min (1,812 CPU s), final report 50 s.
