@@ -3391,6 +3391,11 @@ params.txt of the clean-clone run of b100dcb, model).
   same but tap 33, lvl 57); margin_1e12 0.4922 UI (the same figure as main's README). The tap four codes
   higher: its sign-sign loop now a word longer (coarse threshold 2 with votes up to 4 a word); not looked
   into further.
+- **Model bench at ss_hot** (`taskset -c 6,7 signoff sim signoff/ilinkctlerx.toml model --corner ss_hot --out
+  <run folder>`, rtl/*.sv of 69c00bd): training done, train_us 6.656; codes c1rs 0, c1cs 7, c2rs 0, c2cs 7, os 63,
+  tap 18, trime 32, trimo 31, trimx 32, lvl 51; margin_1e12 0.5391 UI. Against the datasheet's ss_hot column
+  (the clean-clone run at 0567099, another tree's characterisation, not a same-tree run of main): train_us
+  6.394, os 62, tap 18, trime 33, trimo 34, trimx 34, lvl 51, margin 0.531. ss_cold and ff_cold not run.
 - **Open.** The register port's read path (reg_addr, 1.0 ns behind the mean arrival, into u_regs.reg_rdata),
   the os accumulator's path where the repair's rebuffering chains buf_1 (a placement of the offset loop's
   accumulator far from its consumers), and rx_sslms's level decision (the add and threshold compares, then
