@@ -3531,3 +3531,63 @@ params.txt of the clean-clone run of b100dcb, model).
   iterations on NaN-slow loads) costs more than their transients. Next: a DC operating point of the whole dfe at ss_hot
   without the NaN of the HBT model's first iterates (the devices' internal nodes start from ngspice's junction guesses
   while the thermal and external nodes are pinned), which would give ss_hot tt's start and cost.
+
+## flow_setup_slow: q registered at the port, the CTLE score judged a cycle later, the e_pos test registered
+- **Before** (e5d8c43, the routed run in "flow_setup_slow: the port budgets ..." above): setup slow -0.075 ns,
+  the worst q[3] to u_ws.v_tap[2] (two delay gates of q's hold repair ahead of rx_wordstat's count tree),
+  u_seq.sc_rel[0] to u_seq.best_thr[4] (-0.068, the CTLE score's compare), u_lms.a_tap[0] to u_lms.tap[1] (-0.011).
+- **Attempt 1 (c4e4286).** q and e registered in rx_digital (q_r, e_r; q_r[31] of the word before as q_l)
+  and rx_wordstat counting the registers, so no logic lies behind q's hold padding (the counts a word later
+  for every loop); the CTLE candidate judged in a cycle of its own after its last word (E_NEXT's first
+  cycle, from the registered sums: the sign of sc_rel, best_thr taking score_m as it is); the settling words
+  one longer for the new register (SETTLE 5 in rx_offset_loop, SET_W 5, the e_pos settling SET_E 5). Logic
+  bench (`taskset -c 6,7 signoff sim signoff/ilinkctlerx.toml logic --out <run folder>`): checks 201,
+  failures 0, cal_fail_caught 2, reset_unknown_outputs 0 (main's tree the same: 201, 0, 2, 0; train_us of the
+  cases 1.28 to 8.98 us against 1.28 to 8.99); CTLE search on its longest path 1,992 words (1,920). Flow
+  (`taskset -c 6,7 signoff sim signoff/ilinkctlerx.toml flow --out <run folder>`): after the tree -0.163 ns
+  (the flow's repair, placement parasitics), the worst u_seq.epos[1], u_seq.epos[0] and u_seq.ptime[*] (-0.16 to
+  -0.07): the e_pos window's test (u_seq.adiff through the constant compares, e_ok and e_sel to epos, and the
+  phase change into ptime and fail), then u_ws.d_os[4] (-0.05: q_r through the shared even/odd count tree
+  and os_odd's mux). q's and the score's paths no longer among the worst. Stopped in global routing.
+- **Attempt 2 (cef8279): the e_pos test registered.** e_okc registered every word and read in the word after
+  the window's last (the counts stand still from the last word on, so the registered test is the whole
+  window's; one word more a window; three windows still fit the time-out: 38 + 33 + 33 words against 128).
+  Logic bench: 201 checks, 0 failures. The flow run was stopped in placement for attempt 3 (no figure).
+- **Attempt 3 (69c00bd): d_os from its own tree**, the even or odd bits picked by os_odd (a register) before
+  the count instead of a mux behind the shared trees; the same counts (logic bench output identical to
+  attempt 2's, every case's train_us). After the tree -0.130 ns: u_regs.reg_rdata[2] (-0.13, through 8
+  sg13g2_buf_1 of the setup repair's rebuffering in series), u_off.u_os.d_acc[6] (-0.12, 9 of them in series),
+  u_lms.lvl_rc[1] (-0.11, 13 cells, no repair cell: a_lvl through the add and the threshold compares to the
+  decision's 17 loads), u_lms.lvl[*] and a_lvl (-0.08 to -0.02), u_ws.d_os[3] (-0.01). Routed: run 5 below.
+- **Attempt 4 (320ab75, reverted in 0b37c01): the level's compares as signs.** Registers of a_lvl less and
+  plus each threshold kept beside a_lvl, so that each compare is one add's sign. The same decisions (logic
+  bench identical; a random bench of the old and new rx_sslms side by side in Icarus, 400,000 cycles with
+  83,350 level steps, no output differing). After the tree -0.341 ns: u_ws.v_lvl[1] now drives six adders
+  (fanout 8), and v_lvl to u_lms.lvl[1] took 13 cells and 3.2 ns. Withdrawn.
+- **Run 5 (0b37c01, rtl/*.sv of 69c00bd), routed.** `taskset -c 6,7 signoff sim signoff/ilinkctlerx.toml flow
+  --out <run folder>` (2 threads; the model bench beside it on the same two cores): 0 violations, setup slow
+  -0.146 ns, hold slow +0.297, setup fast +1.202, hold fast +0.092; 9,074 cells, 145,090 um2; 1,529 s wall,
+  39.2 CPU min. q's paths now end in q_r (q_r[16] to u_ws.d_os[3] +0.051 ns), the score's judging and the
+  e_pos test are met (+0.114, +0.138). The worst: reg_addr[2] to u_regs.reg_rdata[5] (-0.146, 9 cells), the
+  os accumulator u_off.u_os.d_acc[2] to d_acc[6] (-0.131, 18 cells, 9 sg13g2_buf_1 of the setup repair's
+  rebuffering in series), u_ws.v_lvl[1] to u_lms.lvl[5] (-0.113), u_lms.a_lvl[1] to u_lms.lvl_rc[1] (-0.095).
+  Worse than e5d8c43's -0.075: not met, not for merging as a fix of the row.
+- **Model bench at tt** (`taskset -c 6,7 signoff sim signoff/ilinkctlerx.toml model --corner tt --out <run
+  folder>`, the working tree's rtl/*.sv those of 69c00bd when it built): training done, train_us 6.634 (main
+  6.342); codes c1rs 0, c1cs 7, c2rs 0, c2cs 7, os 63, tap 37, trime 31, trimo 31, trimx 32, lvl 56 (main: the
+  same but tap 33, lvl 57); margin_1e12 0.4922 UI (the same figure as main's README). The tap four codes
+  higher: its sign-sign loop now a word longer (coarse threshold 2 with votes up to 4 a word); not looked
+  into further.
+- **Model bench at ss_hot** (`taskset -c 6,7 signoff sim signoff/ilinkctlerx.toml model --corner ss_hot --out
+  <run folder>`, rtl/*.sv of 69c00bd): training done, train_us 6.656; codes c1rs 0, c1cs 7, c2rs 0, c2cs 7, os 63,
+  tap 18, trime 32, trimo 31, trimx 32, lvl 51; margin_1e12 0.5391 UI. Against the datasheet's ss_hot column
+  (the clean-clone run at 0567099, another tree's characterisation, not a same-tree run of main): train_us
+  6.394, os 62, tap 18, trime 33, trimo 34, trimx 34, lvl 51, margin 0.531. ss_cold and ff_cold not run.
+- **Open.** The register port's read path (reg_addr, 1.0 ns behind the mean arrival, into u_regs.reg_rdata),
+  the os accumulator's path where the repair's rebuffering chains buf_1 (a placement of the offset loop's
+  accumulator far from its consumers), and rx_sslms's level decision (the add and threshold compares, then
+  17 loads). Next: the level's decision with its loads split (one copy of the compare for the code, one for
+  the counts and accumulator) rather than more adders on v_lvl (attempt 4); the rebuffering chains as a
+  flow matter (the first pass's buffering move, failures above).
+- **Not merged.** The commits of these attempts are in the history (merged into main with their tree left out,
+  5e16609); main's rtl/ and flow/ stay as they were, with e5d8c43's figure: setup slow -0.075 ns, pending.
