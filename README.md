@@ -34,18 +34,18 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 0cb8f09 (a fresh clone with the shared
-folder beside it, an empty HOME, CI=true; its `signoff run` of `signoff/ctle1.toml` and
-`signoff/ilinkctlerx.toml` at -j 16 on this machine's 8 cores, nothing else on the machine but a short block bench
-at nice 19 in its first ten minutes): ngspice on the blocks' netlists ("transistors" = every block of the data path as kit
-devices: the first CTLE stage **extracted from its layout** (capacitance), every other block its schematic with
-its estimated wire loads), and the model where the row says so (the C++ model of the corner's own
-characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec
-items met at every corner they run, the one open the pending flow_setup_slow (-0.075 ns), and the three faults caught
-(its tests: 470 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, a comment in signoff/ilinkctlerx.toml, the datasheet, the
-eye plot, the AMI package's corner files (generated from that run), signoff/pending, one test helper and one
-lambda in the AMI library (its GetWave output the same to the last bit on a PRBS7 run): no bench. The lane takes
-its codes and its sampling phase from the logic trained on the model of its corner and runs two segments of
+The figures below come from one clean-clone run of `.ci/run` at commit 432aaac (a fresh clone with the shared
+folder beside it, an empty HOME, CI=true, its own session at nice 0; its `signoff run` of `signoff/ctle1.toml` and
+`signoff/ilinkctlerx.toml` at -j 16 on this machine's 8 cores; beside it only a block-bench run pinned to two
+cores in a session at nice 19, which the kernel's autogroups give a core only when the run leaves one idle):
+ngspice on the blocks' netlists ("transistors" = every block of the data path as kit devices: the first CTLE
+stage **extracted from its layout** (capacitance), every other block its schematic with its estimated wire
+loads), and the model where the row says so (the C++ model of the corner's own characterisation, with the
+logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec items met at every
+corner they run, the one open the pending flow_setup_slow (-0.075 ns), and the three faults caught (its tests:
+476 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, signoff/pending's text, the
+datasheet, the plots and the AMI package's corner files (generated from that run): no bench and no block. The lane
+takes its codes and its sampling phase from the logic trained on the model of its corner and runs two segments of
 390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of 3 ps
 (5 ps at ss_hot, where the slicers regenerate about six times slower).
 
@@ -55,18 +55,18 @@ its codes and its sampling phase from the logic trained on the model of its corn
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
 | prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors (ctle1 extracted) | met |
 | prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors (ctle1 extracted) | met |
-| eye_height_even / odd | >= 40 mV | 188.5 / 192.2 mV (worst, tt); ss_hot 213.3 / 216.0, ss_cold 291.8 / 290.1, ff_cold 189.8 / 195.8 | every corner | transistors (ctle1 extracted) | met |
-| eye_width_even / odd | >= 0.35 UI | 0.777 / 0.765 UI (worst, ss_hot); tt 0.807 / 0.793, ss_cold 0.791 / 0.786, ff_cold 0.807 / 0.790 | every corner | transistors (ctle1 extracted) | met |
-| energy | <= 18 pJ/bit | 17.51 pJ/bit (68.27 mA from vcc, 3.68 mA from vddl); ss_hot 15.37, ss_cold 16.08, ff_cold 19.78 (the row binds tt only) | tt | transistors (ctle1 extracted) | met |
-| ami_agreement | <= 20 % | 7.60 % (worst, ff_cold); tt 6.53, ss_hot 5.95, ss_cold 5.74 | every corner | model against transistors | met |
-| error_slicer_agreement | >= 90 % | 95.7 % (worst, ss_hot: 2 of 48 clear decisions disagree, 23 and 25 a segment); tt 100.0, ss_cold 96.0, ff_cold 100.0 | every corner | transistors (ctle1 extracted) | met |
-| return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.58, ss_cold -13.11, ff_cold -13.92 | every corner | ctle1 extracted (both configurations) | met |
-| ctle_boost_low | <= 4 dB | 1.48 dB (worst, ss_cold); tt 1.12, ss_hot 1.19, ff_cold 1.19 | every corner | transistors (ctle1 extracted) | met |
-| ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.73, ss_hot 19.29, ss_cold 19.81 | every corner | transistors (ctle1 extracted) | met |
+| eye_height_even / odd | >= 40 mV | 186.5 / 194.4 mV (worst, ff_cold); tt 187.7 / 191.4, ss_hot 226.4 / 232.1, ss_cold 292.5 / 291.6 | every corner | transistors (ctle1 extracted) | met |
+| eye_width_even / odd | >= 0.35 UI | 0.776 / 0.757 UI (worst, ff_cold); tt 0.803 / 0.792, ss_hot 0.804 / 0.791, ss_cold 0.784 / 0.795 | every corner | transistors (ctle1 extracted) | met |
+| energy | <= 18 pJ/bit | 17.51 pJ/bit (68.26 mA from vcc, 3.66 mA from vddl); ss_hot 15.31, ss_cold 16.06, ff_cold 19.85 (the row binds tt only) | tt | transistors (ctle1 extracted) | met |
+| ami_agreement | <= 20 % | 8.98 % (worst, ss_cold); tt 6.59, ss_hot 5.78, ff_cold 8.52 | every corner | model against transistors | met |
+| error_slicer_agreement | >= 90 % | 95.0 % (worst, ss_hot: 1 of 41 clear decisions disagrees, 20 and 21 a segment); tt 100.0, ss_cold 96.4, ff_cold 100.0 | every corner | transistors (ctle1 extracted) | met |
+| return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.57, ss_cold -13.11, ff_cold -13.91 | every corner | ctle1 extracted (both configurations) | met |
+| ctle_boost_low | <= 4 dB | 1.47 dB (worst, ss_cold); tt 1.11, ss_hot 1.18, ff_cold 1.18 | every corner | transistors (ctle1 extracted) | met |
+| ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.72, ss_hot 19.27, ss_cold 19.80 | every corner | transistors (ctle1 extracted) | met |
 | offset_trimmed | <= 6 mV, 30 samples | 4.31 mV (worst, sample 17); 1.06 to 4.31 mV over 30 of 30 samples (3 with one retry of a trimmed pass: 7, 14, 17) | tt | transistors (ctle1 extracted) | met |
 | offset_pretrim | reported | 26.5 to 161.0 mV at the pads (30 samples) | tt | transistors (ctle1 extracted) | stretch |
-| training_time | <= 20 us | 7.61 us (worst, ff_cold); tt 6.34, ss_hot 6.39, ss_cold 6.58 | every corner | model | met |
-| margin_1e12 | >= 0.2 UI | 0.477 UI (ff_cold); tt 0.492, ss_hot 0.531, ss_cold 0.586; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| training_time | <= 20 us | 8.25 us (worst, ff_cold); tt 6.39, ss_hot 7.12, ss_cold 7.44 | every corner | model | met |
+| margin_1e12 | >= 0.2 UI | 0.375 UI (ff_cold); tt 0.492, ss_hot 0.602, ss_cold 0.602; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
 | logic_bench | 0 failed checks | 0 of 201 (22 cases and 8 unit checks) | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
@@ -75,9 +75,14 @@ its codes and its sampling phase from the logic trained on the model of its corn
 | flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.255 ns, hold +0.086 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met |
 
 The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error,
-lvl): tt 0/7, 0/7, 63, 33, 31/31/32, 57; ss_hot 0/7, 0/7, 62, 18, 33/34/34, 51; ss_cold 0/7, 0/7, 62, 11,
-31/32/35, 59; ff_cold 2/7, 0/7, 63, 41, 31/31/32, 61. The model's sampling phase 339.1 to 348.1 ps into its
-pulse; the lane's even instants land within 0.5 ps of it (the clock path's delay of each corner).
+lvl): tt 0/7, 0/7, 63, 32, 31/31/32, 57; ss_hot 2/7, 2/7, 63, 0, 32/32/32, 50; ss_cold 0/7, 1/7, 63, 6,
+31/30/34, 59; ff_cold 0/7, 0/7, 63, 55, 30/31/32, 63. The model's sampling phase 343.4 to 346.9 ps into its
+pulse; the lane's even instants land within 0.6 ps of it (the clock path's delay of each corner). Against the
+run at 0cb8f09 the chain has changed: ctle2 now carries the 10 fF a leg of wire from ctle1 at its inputs, and
+ctle1's drawing its edge ports, contacted rings and a wider via landing (its emitter nodes 0.7 fF more). The
+training chose other codes at three corners (ss_hot more boost and no tap, ff_cold tap 55 for 41 and the
+level at its top code), and with them the model's margin at ff_cold fell from 0.477 to 0.375 UI and its
+training time rose from 7.61 to 8.25 us; every row stays met (docs/failures.md, "The rows that moved").
 
 Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all four caught. rx_term's
 termination sized for 100 ohm a leg (return loss); the SS-LMS sign slip (logic bench); the even trim DAC's
@@ -86,48 +91,49 @@ Via1 left out (lvs).
 
 ### What the run cost
 
-The whole `.ci/run` at 0cb8f09 took **108.1 minutes** of wall time and **756.6 CPU minutes** (45,048 s user, 350 s
+The whole `.ci/run` at 432aaac took **72.4 minutes** of wall time and **503 CPU minutes** (29,901 s user, 273 s
 system) (`/usr/bin/time -v` around it, exit 0) on this machine's 8 cores: within CI's 120 minutes, but not within
-the 60 minutes, nor the 180 CPU minutes, the project aims at, and far from a run on 2 cores (at this CPU, about six
-hours). The two sign-off runs took 6,240 s: ilinkctlerx's rows 5,517 s, its faults 689 s (the trim fault's model
-benches at four corners, 1,471 s at 0567099); ctle1's about 30 s. Against the run at 0567099 (137.7 minutes, 692
-CPU minutes): the wall is 30 minutes shorter (the flow on up to 4 threads, 1,427 s against 3,300; twice as many
-signoff slots as cores, so the flow started beside the lanes), while the CPU is 9 % higher: with 16 slots the machine
-ran at a load of 20 to 26 for the first 80 minutes, and each bench's CPU seconds grew with it (the model bench's at tt
-865 against 769 CPU s with the same codes and training). By bench (wall from signoff's files, `scripts/bench_times.py`, printed
-by `.ci/run`; CPU from the benches' own lines):
+the 60 minutes, nor the 180 CPU minutes, the project aims at, and not fit for a run on 2 cores (at this CPU, about
+four hours). This machine runs the same benches in about 0.6 of the CPU seconds of the one behind the run at
+0cb8f09 (108.1 minutes, 757 CPU minutes there): the tt lane bench at c8ea402 (`signoff sim
+signoff/ilinkctlerx.toml lane --corner tt`) gave that run's tt figures to the last digit here in 3,759 CPU s
+against 5,539. The two sign-off runs took 4,180 s: ilinkctlerx's rows 3,704 s, its faults 457 s; ctle1's about
+30 s. With 16 slots, the lanes' ngspice runs and each model bench's four at once the machine ran at a load of
+21 to 32 for its first hour, so the run is bound by its CPU, not by its longest bench. By bench (wall from
+signoff's files, `scripts/bench_times.py`, printed by `.ci/run`; CPU from the benches' own lines):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
-| channel | 4 corners | 3 to 6 | | ngspice AC |
-| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 4 to 48 | | ctle1 extracted |
-| ctle | 4 corners | tt 243, ss_cold 292, ff_cold 305, ss_hot 2,108 | | |
-| logic | 1 | 648 | | Verilator and Icarus, 22 cases (162 s at 0567099: the machine's load) |
-| flow | 1 | 1,427 | about 60 CPU min on 2 threads by hand at e5d8c43 | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
-| model | 4 corners | tt 2,207, ss_hot 2,602, ss_cold 2,199, ff_cold 2,222 | 865 / 2,056 / 960 / 1,033 (4,914) | characterisation (tt 802, ss_hot 1,996 CPU s), training, statistical eye |
-| lane | 4 corners | tt 4,859, ss_hot 4,031, ss_cold 5,321, ff_cold 5,514 | 5,539 / 5,222 / 6,562 / 6,961 (24,284; its model step included) | 6.7 to 8.9 CPU s a bit simulated, 780 bits a corner; ss_hot at 5 ps (5,691 CPU s at 3 ps at 0567099) |
-| offset | 30 samples | 870 to 1,541 | 185 to 287 a sample (6,560) | seven ngspice runs a sample (eight with a retry: samples 7, 14, 17) |
-| faults | 3 (and 1 in ctle1.toml) | 689 for the three | | the trim fault's model bench at four corners |
+| channel | 4 corners | 1 | | ngspice AC |
+| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 3 to 25 | | ctle1 extracted |
+| ctle | 4 corners | tt 153, ss_cold 188, ff_cold 192, ss_hot 1,250 | | ss_hot's 320 AC runs each reach their operating point only by gmin stepping |
+| logic | 1 | 338 | | Verilator and Icarus, 22 cases |
+| flow | 1 | 822 | 2,158 (the flow's stages) | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
+| model | 4 corners | tt 1,370, ss_hot 1,584, ss_cold 1,401, ff_cold 1,380 | 546 / 1,159 / 609 / 624 (2,938); of it the characterisation 498 / 1,123 / 559 / 580 | characterisation, training, statistical eye |
+| lane | 4 corners | tt 3,260, ss_hot 2,807, ss_cold 3,680, ff_cold 3,703 | 3,965 / 3,440 / 4,807 / 4,849 (17,061; its model step 665 / 1,306 / 758 / 763) | 4.4 to 6.2 CPU s a bit simulated, 780 bits a corner |
+| offset | 30 samples | 615 to 958 | 125 to 180 a sample (4,308) | seven ngspice runs a sample (eight with a retry: samples 7, 14, 17) |
+| faults | 3 (and 1 in ctle1.toml) | 457 for the three | | the trim fault's model bench at four corners |
 
-Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (108.1) and the
-180 CPU minutes (757); the lane's 2.5 CPU s a bit (6.7 to 8.9: the step limit is bound by the slicers' regeneration,
-2.06 ps at tt, 1.22 ps at ff_cold, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation); the
-characterisation's 3 CPU minutes a corner (802 to 1,996 CPU s); the offset bench's 60 CPU s a sample (185 to 287:
-its loop's steps as DC points diverge, docs/failures.md). A characterisation shared between the lane and the model
-bench (about 70 CPU minutes a run) was built and withdrawn: the project's conventions say benches share no results.
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (72.4) and the
+180 CPU minutes (503); the lane's 1.5 CPU s a bit (4.4 to 6.2: the step limit is bound by the slicers'
+regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation; breakpoints at the clock edges
+with an 8 ps limit were tried this round and withdrawn); the characterisation's 3 CPU minutes a corner (498 to
+1,123 CPU s; this round's attempt 2 cut about 3 % at tt and stops ss_hot's failed starts after 7 to 13 CPU s);
+the offset bench's 60 CPU s a sample (125 to 180; this round's cut 9 to 14 % a sample with the same figures: about
+a quarter of a sample is ngspice re-evaluating the kit's HBT temperature expression at every resume). A
+characterisation shared between the lane and the model bench (about 70 CPU minutes a run) was built and withdrawn:
+the project's conventions say benches share no results.
 
-Plots: the eyes at tt, the corner of the least eye height, from the run above at 0cb8f09 (`docs/plots/eyes_tt.png`,
-`scripts/plot_eyes.py` on the lane's eyes.npz of segment 1; transistors, ctle1 extracted); from the clean-clone
-run at 0ac77a2, whose codes, training and margins the run above repeated to the last printed digit (its eye height at 1e-12 is
-now the least over the aggressor's alignments, a lower figure by definition): the training trace at tt
-(`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the bathtub of the model's statistical eye
-at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`, `scripts/plot_bathtub.py`; an
-estimate of the model, with the noise and jitter it assumed in its title), the channel's loss and crosstalk
-(`docs/plots/channel_loss.png`, `scripts/plot_channel.py`), and the drawn ctle1
-(`docs/plots/ctle1_layout.png`, `scripts/plot_layout.py`).
+Plots, from the run above at 432aaac: the eyes at ff_cold, the corner of the least eye height
+(`docs/plots/eyes_ff_cold.png`, `scripts/plot_eyes.py` on the lane's eyes.npz of its worse segment; transistors,
+ctle1 extracted), the training trace at tt (`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the
+bathtub of the model's statistical eye at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`,
+`scripts/plot_bathtub.py`; an estimate of the model, with the noise and jitter it assumed in its title); the
+channel's loss and crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`), and the drawn ctle1
+at 89e5cf5, the tree of that run (`docs/plots/ctle1_layout.png`, `scripts/plot_layout.py`).
 
 ![channel](docs/plots/channel_loss.png)
-![eyes at tt](docs/plots/eyes_tt.png)
+![eyes at ff_cold](docs/plots/eyes_ff_cold.png)
 ![training at tt](docs/plots/training_tt.png)
 ![bathtub at ff_cold](docs/plots/bathtub_ff_cold.png)
 ![ctle1 layout](docs/plots/ctle1_layout.png)
@@ -136,7 +142,7 @@ estimate of the model, with the noise and jitter it assumed in its title), the c
 
 The main job, the transistor lane at the typical corner with its eye plot: the model bench first (the
 characterisation's short ngspice runs, four at a time), then two concurrent ngspice
-runs of 47 ns each (one core each; 81 minutes at tt in the run above at a machine load of about 20):
+runs of 47 ns each (one core each; 54 minutes at tt in the run above at a machine load of 21 to 32):
 
     make venv && make lane
 
@@ -261,13 +267,21 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   catch a restart without the offset loop's start and zero words counted toward the PRBS lock (each caught
   its slip planted in a copy); the lane's tests count three flipped bits as three errors and set the AMI's
   summers beside the lane's own.
-- **Not done**: the model bench's cost (802 to 1,996 CPU s of characterisation a corner at 0cb8f09, against the 3
-  minutes aimed at; one start per deck tried three times and withdrawn, and the transient operating point after a
-  failed Newton start dropped: ss_hot 1,786 to 1,664 CPU s side by side, docs/failures.md), the lane's cost (its step
-  limit, bound by the slicers' regeneration: the NaN's source is found, below), the flow's slow-corner setup
-  (-0.075 ns: q's hold padding on the unregistered word into rx_wordstat, the CTLE score's compare; pending), and the
-  per-corner current budget (scripts/budget.py and its tests are in; `make blocks` has not finished at the four
-  corners: the slicer's bench alone takes about 40 CPU minutes a corner).
+- **Not done**: the model bench's cost (498 to 1,123 CPU s of characterisation a corner in the run at 432aaac,
+  against the 3 minutes aimed at; one start per deck tried three times and withdrawn, the transient operating
+  point after a failed Newton start dropped, and this round's attempt 2: a start from the nodeset stops at the HBT
+  model's NaN message, the pulse and sensitivity decks no longer simulate time no figure uses, about 3 % at tt;
+  docs/failures.md), the lane's cost (its step limit, bound by the slicers' regeneration: the NaN's source is
+  found, below; breakpoints at the clock edges withdrawn this round), the flow's slow-corner setup (-0.075 ns;
+  this round q registered at the port, the CTLE score judged a cycle later and the e_pos test registered gave
+  -0.146 ns routed, the register port's read path, the os accumulator and the level's decision then the worst:
+  not merged; pending), and the per-corner current budget (scripts/budget.py and its tests are in; `make blocks`
+  has not finished at the four corners: this round's run, on two cores at nice 19 beside the work and the
+  sign-off run, finished the slicer and level DAC benches at four corners and cml_demux2 at two in about two
+  and a half hours and was stopped; no figure of it is used).
+- **ff_cold's level at its top code**: in the run at 432aaac the sign-sign LMS ended the level DAC at code 63 at
+  ff_cold (its range's end; 61 at 0cb8f09), with the error slicer's agreement at 100 %; the level's range has no
+  room left there for a lossier channel (not repaired).
 - **Not repaired**: the clocked tails of the slicer and cml_latch at ss_cold (base-collector forward by 0.48
   to 0.62 V with the clocks static, over the conventions' 0.3 V: three stacked levels can't keep it at 2.375 V
   and -40 C), the rest of the slicer's thermal memory (above), the clock buffer's Vce while the bias starts
@@ -282,7 +296,15 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   (20 needed): met, with little room in the count.
 - **The first CTLE stage is drawn** (`layout/ctle1.py`, the kit's PCells; 7442.5 um2; DRC clean, LVS match,
   capacitance extracted; the datasheet's section on it) and every bench of the lane's configuration that
-  holds ctle1 simulates its extracted netlist; a layout fault (a Via1 left out) is caught by lvs.
+  holds ctle1 simulates its extracted netlist; a layout fault (a Via1 left out) is caught by lvs. Its
+  script's header tables every DC path of a half against the kit's process specification (SG13G2 Process
+  Specification Rev. 1.2, section 2.15, "Maximum Current Densities", given at 105 C): the pair's emitter strap
+  reached the tail's collector bar through 4 Via1 cuts, 0.65 mA a cut against 0.4, and now through 14 (0.19 mA);
+  the highest use left is 87 % (the collector's 3 um of Metal1). The code ports (bottom edge) and vb (left
+  edge) now reach the block's edge, and the four HBTs' own substrate rings are contacted and joined to the
+  ties; the 125 C of the hot corners is beyond the table's temperature, and no ring round the whole block was
+  added. ctle2 carries at its inputs the 10 fF a leg of wire from ctle1 that was in no netlist once ctle1
+  was drawn.
 - **The logic's repairs**: a start in any phase of the training begins a new run; the PRBS checker does not
   lock on all-zero words; quiet_req agrees at reset; the 32-bit counters read whole (a snapshot); the framing
   is re-checked; every phase's time-out can fire; and the loops' per-word counts and votes are formed a cycle

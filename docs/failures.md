@@ -3591,3 +3591,19 @@ params.txt of the clean-clone run of b100dcb, model).
   flow matter (the first pass's buffering move, failures above).
 - **Not merged.** The commits of these attempts are in the history (merged into main with their tree left out,
   5e16609); main's rtl/ and flow/ stay as they were, with e5d8c43's figure: setup slow -0.075 ns, pending.
+
+## The rows that moved in the run at 432aaac (ctle2's input wire, ctle1's edge ports, rings and via landing)
+- Seen: the clean-clone `.ci/run` at 432aaac (8 cores, 16 slots; ctle1 extracted) against the one at 0cb8f09.
+  Every row met at every corner, but the training chose other codes at three corners: ss_hot CTLE 2/7, 2/7
+  (0/7, 0/7), tap 0 (18), lvl 50 (51); ss_cold stage 2 1/7 (0/7), tap 6 (11); ff_cold tap 55 (41), lvl 63 (61);
+  tt tap 32 (33). With them: training_time ff_cold 8.25 us (7.61), ss_hot 7.12 (6.39), ss_cold 7.44 (6.58);
+  margin_1e12 ff_cold 0.375 UI (0.477), ss_hot and ss_cold 0.602 (0.531, 0.586); the model's eye height at 1e-12
+  at ff_cold 52.5 mV (75.9); the lane's eyes ss_hot 226.4 / 232.1 mV (213.3 / 216.0), ff_cold 186.5 / 194.4
+  (189.8 / 195.8); ami_agreement ss_cold 8.98 % (5.74), ff_cold 8.52 (7.60); ctle_boost_low tt 1.11 dB (1.12).
+- Cause (read from the changes, not isolated by a run of each): the chain itself changed. ctle2 now carries the
+  10 fF a leg of wire from ctle1 (it was in no netlist), and ctle1's emitter nodes carry 0.7 fF more wiring (the
+  via landing, the code wires crossing rs0's Metal1): less bandwidth, so at ff_cold more post-cursor for the tap,
+  and at ss_hot a CTLE code with more boost won the training's search (its scores near a tie) and left the tap
+  nothing to do. The characterisation's own changes of this round gave the same parameter file to the last digit
+  at tt and ss_hot on the old tree (the pulse lists at 1e-10 V/V), so they are not the cause.
+- Fix: none needed for the rows; the level DAC at its top code at ff_cold is recorded in the README (no room left).
