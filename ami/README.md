@@ -24,7 +24,7 @@ the run: `# run:` (the command, and where in its run folder the file was), `# co
 tree) and the codes the logic's training found on the model at that corner (the lane bench's command.log).
 `scripts/ami_params.py REPO COMMAND` writes them (REPO the tree the run was made in, e.g. the clean clone of
 `.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code.
-The shipped files: `.ci/run` of commit 0cb8f09 (a clean clone, committed tree, on this machine's 8 cores), the model
+The shipped files: `.ci/run` of commit 432aaac (a clean clone, committed tree, on this machine's 8 cores), the model
 bench's files under `build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run, written by
 `scripts/ami_params.py CLONE .ci/run`.
 
@@ -32,10 +32,10 @@ Trained codes (the logic on the model, that run's lane command.log; ctle code = 
 
 | corner | ctle1_code | ctle2_code | tap_code | os_code | trime_code | trimo_code |
 |---|---|---|---|---|---|---|
-| tt | 56 | 56 | 33 | 63 | 31 | 31 |
-| ss_hot | 56 | 56 | 18 | 62 | 33 | 34 |
-| ss_cold | 56 | 56 | 11 | 62 | 31 | 32 |
-| ff_cold | 58 | 56 | 41 | 63 | 31 | 31 |
+| tt | 56 | 56 | 32 | 63 | 31 | 31 |
+| ss_hot | 58 | 58 | 0 | 63 | 32 | 32 |
+| ss_cold | 56 | 57 | 6 | 63 | 31 | 30 |
+| ff_cold | 56 | 56 | 55 | 63 | 30 | 31 |
 
 Agreement with the model: tests/test_ami_package.py runs AMI_Init on each shipped file's own channel (its pad pulses
 `pulse_victim_v`, `pulse_fext_v` times `tx_amp_v` as the host's impulse rows) at its trained codes and compares it with

@@ -5,15 +5,15 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
 layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 0567099**
+**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 432aaac**
 (every bench of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout
 in each of them; the model bench's figures are the model's; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
 with their commands, are in its note in docs/notes (`make blocks` was not rerun on today's tree). The current
 budget below is from the block benches of earlier commits, at tt only, before the error slicer's 1.6 mA
 preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's 350 uA reference (about
-3.2 mA more from vcc); the lane's own figures of the whole slice, 68.27 mA from vcc and 3.68 mA from vddl at
-tt (17.51 pJ/bit), 63.33 / 2.93 mA at ss_hot, 66.46 / 2.58 mA at ss_cold and 73.12 / 4.63 mA at ff_cold,
-are in the README's table; the current of each block at each corner is not tabulated.
+3.2 mA more from vcc); the lane's own figures of the whole slice in the run at 432aaac, 68.26 mA from vcc and
+3.66 mA from vddl at tt (17.51 pJ/bit), 63.20 / 2.64 mA at ss_hot, 66.43 / 2.50 mA at ss_cold and 73.26 / 4.94 mA
+at ff_cold, are in the README's table; the current of each block at each corner is not tabulated.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -26,7 +26,7 @@ are in the README's table; the current of each block at each corner is not tabul
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
 | os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero) |
-| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 41 mV (ss_cold) .. 59 mV (ff_cold) at the summer at code 63 (51 mV at tt; the characterisation's tap_v in the model bench of the clean-clone run at 0567099) |
+| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 41 mV (ss_cold) .. 59 mV (ff_cold) at the summer at code 63 (51 mV at tt, 44 mV at ss_hot; the characterisation's tap_v in the model bench of the clean-clone run at 432aaac) |
 | trime0..5, trimo0..5, trimx0..5 | in | trim DACs of the even, odd and error slicers, offset-binary (32 = zero) |
 | lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run) |
 | rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
@@ -93,17 +93,27 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 0ac77a2 (and at 8beda61 and 0cb8f09, with the same figures: SIGNOFF PASS, return loss -12.79 dB at worst, ss_hot):
-drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 432aaac (SIGNOFF
+PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 0ac77a2, 8beda61 and 0cb8f09 before the changes
+below): drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
 return-loss row on the extracted stage:
 
 | corner | return loss, extracted ctle1 (dB) | limit |
 |---|---|---|
-| tt | -13.58 | at most -10 |
+| tt | -13.57 | at most -10 |
 | ss_hot | -12.79 (the worst) | |
 | ss_cold | -13.11 | |
-| ff_cold | -13.92 | |
+| ff_cold | -13.91 | |
+
+Current density: the script's header tables every DC path of a half against the kit's process specification
+(SG13G2 Process Specification Rev. 1.2, section 2.15 "Maximum Current Densities", 11 years at 105 C: Metal1 1 mA
+per um, Metal2 to Metal5 2 mA per um, 0.4 mA a Via1 cut). The pair's emitter strap lands on the tail's collector
+bar through 14 Via1 cuts (0.19 mA a cut; it was 4 cuts, 0.65 mA a cut, until 4192b19); the highest use is 87 %
+(the collector's 3 um of Metal1 for 2.6 mA). The table gives no figure at the hot corners' 125 C. Every port
+reaches the block's edge: in_p / in_n (Metal4) and the codes (rs0..rs2 on Metal3, cs0..cs2 on Metal4, both
+sides of the axis) at the bottom, out_p / out_n (Metal3) at the top, vb (Metal3) at the left edge; the four
+npn13G2s' own substrate rings are contacted and joined to the ties beside them (no ring round the whole block).
 
 On the schematic (with its estimated wire loads, the run at 03d86b6) the worst was -13.10 dB at ss_hot.
 In signoff/ilinkctlerx.toml ctle1 has its layout with parasitics = "c", so every bench there that holds
@@ -111,18 +121,23 @@ ctle1 (the lane, the model bench's characterisation, the ctle, frontend and offs
 extracted netlist; the other blocks stay schematics.
 
 Extracted wiring capacitance against the wire loads the schematic held before the layout (`python3
-scripts/ctle1_caps.py build/extracted/ctle1.spice` after `signoff extract signoff/ctle1.toml ctle1`, at
-8beda61; extracted layout; the script prints every net):
+scripts/ctle1_caps.py build/signoff/ctle1/netlists/ctle1.spice` on the pex netlist of signoff/ctle1.toml's run
+in the clean-clone `.ci/run` at 432aaac; extracted layout; the script prints every net):
 
 | net | extracted, total (fF) | of it to vss (fF) | to other nets (fF) | schematic's estimate (fF) |
 |---|---|---|---|---|
-| out_p / out_n | 3.01 / 3.01 | 1.69 / 1.69 | 1.32 / 1.32 | 10 / 10 |
-| ep / en | 17.67 / 17.57 | 11.41 / 11.35 | 6.26 / 6.22 | 4 / 4 |
-| in_p / in_n | 10.71 / 10.71 | 10.12 / 10.12 | 0.59 / 0.59 | none |
-| et1 / et2 | 3.36 / 3.36 | 1.93 / 1.93 | 1.44 / 1.44 | none |
-| vb | 3.28 | 2.12 | 1.16 | none |
+| out_p / out_n | 3.02 / 3.02 | 1.70 / 1.70 | 1.31 / 1.31 | 10 / 10 (now at ctle2's inputs: the parent's wire) |
+| ep / en | 18.34 / 18.20 | 11.45 / 11.41 | 6.89 / 6.79 | 4 / 4 |
+| in_p / in_n | 10.92 / 10.82 | 10.19 / 10.24 | 0.73 / 0.58 | none |
+| et1 / et2 | 4.33 / 3.78 | 2.18 / 2.18 | 2.15 / 1.60 | none |
+| vb | 6.38 | 4.28 | 2.10 | none |
 
-The emitter nodes carry 4.4 times the estimate (the 55 um of bus that the branches need, and the MIM top
+Against the drawing at 0cb8f09 (ep / en 17.67 / 17.57 fF, et1 / et2 3.36 / 3.36, vb 3.28): the wider via landing
+and the code wires crossing rs0's Metal1 add 0.6 to 0.7 fF to the emitter nodes, and vb's wire to the left edge
+crosses the p half's tail emitter strap alone (et1 0.55 fF more than et2, at a node of the tail's low emitter
+impedance).
+
+The emitter nodes carry 4.6 times the estimate (the 55 um of bus that the branches need, and the MIM top
 plates' edges as Magic extracts them; docs/failures.md); the least boost it sets stays met (the table below).
 
 ![ctle1 layout](plots/ctle1_layout.png)
@@ -130,10 +145,10 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 ## The IBIS-AMI package (ami/)
 `make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
 `.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
-file of that corner in the clean-clone `.ci/run` at 0cb8f09, written by `scripts/ami_params.py`, its header
+file of that corner in the clean-clone `.ci/run` at 432aaac, written by `scripts/ami_params.py`, its header
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
-  beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 33, os 63, trims 31 / 31).
+  beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 32, os 63, trims 31 / 31).
   For another corner set `corner` alone: its own file and its trained codes are taken (the codes' default, -1,
   is the file's trained code); a code set to 0 or more overrides it (ami/README.md has the table).
 - The host's impulse is the differential voltage at the pads with the .ibs load: 50 ohm a leg to the

@@ -5,15 +5,15 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
 layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 0567099**
+**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 432aaac**
 (every bench of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout
 in each of them; the model bench's figures are the model's; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
 with their commands, are in its note in docs/notes (`make blocks` was not rerun on today's tree). The current
 budget below is from the block benches of earlier commits, at tt only, before the error slicer's 1.6 mA
 preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's 350 uA reference (about
-3.2 mA more from vcc); the lane's own figures of the whole slice, 68.27 mA from vcc and 3.68 mA from vddl at
-tt (17.51 pJ/bit), 63.33 / 2.93 mA at ss_hot, 66.46 / 2.58 mA at ss_cold and 73.12 / 4.63 mA at ff_cold,
-are in the README's table; the current of each block at each corner is not tabulated.
+3.2 mA more from vcc); the lane's own figures of the whole slice in the run at 432aaac, 68.26 mA from vcc and
+3.66 mA from vddl at tt (17.51 pJ/bit), 63.20 / 2.64 mA at ss_hot, 66.43 / 2.50 mA at ss_cold and 73.26 / 4.94 mA
+at ff_cold, are in the README's table; the current of each block at each corner is not tabulated.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -26,7 +26,7 @@ are in the README's table; the current of each block at each corner is not tabul
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
 | os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero) |
-| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 41 mV (ss_cold) .. 59 mV (ff_cold) at the summer at code 63 (51 mV at tt; the characterisation's tap_v in the model bench of the clean-clone run at 0567099) |
+| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 41 mV (ss_cold) .. 59 mV (ff_cold) at the summer at code 63 (51 mV at tt, 44 mV at ss_hot; the characterisation's tap_v in the model bench of the clean-clone run at 432aaac) |
 | trime0..5, trimo0..5, trimx0..5 | in | trim DACs of the even, odd and error slicers, offset-binary (32 = zero) |
 | lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run) |
 | rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
@@ -93,17 +93,27 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 0ac77a2 (and at 8beda61 and 0cb8f09, with the same figures: SIGNOFF PASS, return loss -12.79 dB at worst, ss_hot):
-drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 432aaac (SIGNOFF
+PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 0ac77a2, 8beda61 and 0cb8f09 before the changes
+below): drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
 return-loss row on the extracted stage:
 
 | corner | return loss, extracted ctle1 (dB) | limit |
 |---|---|---|
-| tt | -13.58 | at most -10 |
+| tt | -13.57 | at most -10 |
 | ss_hot | -12.79 (the worst) | |
 | ss_cold | -13.11 | |
-| ff_cold | -13.92 | |
+| ff_cold | -13.91 | |
+
+Current density: the script's header tables every DC path of a half against the kit's process specification
+(SG13G2 Process Specification Rev. 1.2, section 2.15 "Maximum Current Densities", 11 years at 105 C: Metal1 1 mA
+per um, Metal2 to Metal5 2 mA per um, 0.4 mA a Via1 cut). The pair's emitter strap lands on the tail's collector
+bar through 14 Via1 cuts (0.19 mA a cut; it was 4 cuts, 0.65 mA a cut, until 4192b19); the highest use is 87 %
+(the collector's 3 um of Metal1 for 2.6 mA). The table gives no figure at the hot corners' 125 C. Every port
+reaches the block's edge: in_p / in_n (Metal4) and the codes (rs0..rs2 on Metal3, cs0..cs2 on Metal4, both
+sides of the axis) at the bottom, out_p / out_n (Metal3) at the top, vb (Metal3) at the left edge; the four
+npn13G2s' own substrate rings are contacted and joined to the ties beside them (no ring round the whole block).
 
 On the schematic (with its estimated wire loads, the run at 03d86b6) the worst was -13.10 dB at ss_hot.
 In signoff/ilinkctlerx.toml ctle1 has its layout with parasitics = "c", so every bench there that holds
@@ -111,18 +121,23 @@ ctle1 (the lane, the model bench's characterisation, the ctle, frontend and offs
 extracted netlist; the other blocks stay schematics.
 
 Extracted wiring capacitance against the wire loads the schematic held before the layout (`python3
-scripts/ctle1_caps.py build/extracted/ctle1.spice` after `signoff extract signoff/ctle1.toml ctle1`, at
-8beda61; extracted layout; the script prints every net):
+scripts/ctle1_caps.py build/signoff/ctle1/netlists/ctle1.spice` on the pex netlist of signoff/ctle1.toml's run
+in the clean-clone `.ci/run` at 432aaac; extracted layout; the script prints every net):
 
 | net | extracted, total (fF) | of it to vss (fF) | to other nets (fF) | schematic's estimate (fF) |
 |---|---|---|---|---|
-| out_p / out_n | 3.01 / 3.01 | 1.69 / 1.69 | 1.32 / 1.32 | 10 / 10 |
-| ep / en | 17.67 / 17.57 | 11.41 / 11.35 | 6.26 / 6.22 | 4 / 4 |
-| in_p / in_n | 10.71 / 10.71 | 10.12 / 10.12 | 0.59 / 0.59 | none |
-| et1 / et2 | 3.36 / 3.36 | 1.93 / 1.93 | 1.44 / 1.44 | none |
-| vb | 3.28 | 2.12 | 1.16 | none |
+| out_p / out_n | 3.02 / 3.02 | 1.70 / 1.70 | 1.31 / 1.31 | 10 / 10 (now at ctle2's inputs: the parent's wire) |
+| ep / en | 18.34 / 18.20 | 11.45 / 11.41 | 6.89 / 6.79 | 4 / 4 |
+| in_p / in_n | 10.92 / 10.82 | 10.19 / 10.24 | 0.73 / 0.58 | none |
+| et1 / et2 | 4.33 / 3.78 | 2.18 / 2.18 | 2.15 / 1.60 | none |
+| vb | 6.38 | 4.28 | 2.10 | none |
 
-The emitter nodes carry 4.4 times the estimate (the 55 um of bus that the branches need, and the MIM top
+Against the drawing at 0cb8f09 (ep / en 17.67 / 17.57 fF, et1 / et2 3.36 / 3.36, vb 3.28): the wider via landing
+and the code wires crossing rs0's Metal1 add 0.6 to 0.7 fF to the emitter nodes, and vb's wire to the left edge
+crosses the p half's tail emitter strap alone (et1 0.55 fF more than et2, at a node of the tail's low emitter
+impedance).
+
+The emitter nodes carry 4.6 times the estimate (the 55 um of bus that the branches need, and the MIM top
 plates' edges as Magic extracts them; docs/failures.md); the least boost it sets stays met (the table below).
 
 ![ctle1 layout](plots/ctle1_layout.png)
@@ -130,10 +145,10 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 ## The IBIS-AMI package (ami/)
 `make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
 `.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
-file of that corner in the clean-clone `.ci/run` at 0cb8f09, written by `scripts/ami_params.py`, its header
+file of that corner in the clean-clone `.ci/run` at 432aaac, written by `scripts/ami_params.py`, its header
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
-  beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 33, os 63, trims 31 / 31).
+  beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 32, os 63, trims 31 / 31).
   For another corner set `corner` alone: its own file and its trained codes are taken (the codes' default, -1,
   is the file's trained code); a code set to 0 or more overrides it (ami/README.md has the table).
 - The host's impulse is the differential voltage at the pads with the .ibs load: 50 ohm a leg to the
@@ -168,7 +183,7 @@ vcm = 0.86 vcc.
 
 ## Sign-off run
 
-Generated by scripts/datasheet.py from the run `.ci/run on a clean clone (signoff run -j 16 signoff/ilinkctlerx.toml)` at commit 0cb8f09 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+Generated by scripts/datasheet.py from the run `.ci/run on a clean clone (signoff run -j 16 signoff/ilinkctlerx.toml)` at commit 432aaac (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
 
 ### channel
 
@@ -190,8 +205,8 @@ Generated by scripts/datasheet.py from the run `.ci/run on a clean clone (signof
 | ctle1_out_cm_below_vcc_mv | 257.8 | 293.3 | 263.4 | 249.1 |
 | ctle2_out_cm_below_vcc_mv | 254.5 | 289 | 262.6 | 243.3 |
 | ugbuf_out_cm_below_vcc_mv | 253.2 | 286.2 | 261.6 | 243.3 |
-| boost_min_db | 1.12 | 1.476 | 1.188 | 1.192 |
-| boost_max_db | 18.73 | 19.81 | 19.29 | 17.58 |
+| boost_min_db | 1.109 | 1.468 | 1.175 | 1.184 |
+| boost_max_db | 18.72 | 19.8 | 19.27 | 17.58 |
 | vce_min_v | 0.5807 | 0.6662 | 0.5607 | 0.573 |
 | vce_max_v | 1.332 | 1.362 | 1.25 | 1.395 |
 
@@ -212,51 +227,51 @@ Not run at: ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sdd11_max_db | -13.58 | -13.11 | -12.79 | -13.92 |
+| sdd11_max_db | -13.57 | -13.11 | -12.79 | -13.91 |
 
 ### lane
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model_train_us | 6.342 | 6.579 | 6.394 | 7.61 |
-| model_margin_1e12_ui | 0.4922 | 0.5859 | 0.5312 | 0.4766 |
-| model_agg_edge_offset_ps | 50 | 85.94 | 89.06 | 53.12 |
-| model_sample_phase_ps | 346.1 | 342.2 | 348.1 | 339.1 |
-| code_c1rs | 0 | 0 | 0 | 2 |
+| model_train_us | 6.394 | 7.437 | 7.123 | 8.25 |
+| model_margin_1e12_ui | 0.4922 | 0.6016 | 0.6016 | 0.375 |
+| model_agg_edge_offset_ps | 54.69 | 12.5 | 90.62 | 53.12 |
+| model_sample_phase_ps | 346.1 | 346.1 | 346.9 | 343.4 |
+| code_c1rs | 0 | 0 | 2 | 0 |
 | code_c1cs | 7 | 7 | 7 | 7 |
-| code_c2rs | 0 | 0 | 0 | 0 |
+| code_c2rs | 0 | 1 | 2 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 62 | 62 | 63 |
-| code_tap | 33 | 11 | 18 | 41 |
-| code_trime | 31 | 31 | 33 | 31 |
-| code_trimo | 31 | 32 | 34 | 31 |
-| code_trimx | 32 | 35 | 34 | 32 |
-| code_lvl | 57 | 59 | 51 | 61 |
-| sample_phase_ps | 346.1 | 342.2 | 348.1 | 339.1 |
-| ck5i_delay_ps | 25.99 | 20.49 | 24.85 | 20.86 |
+| code_os | 63 | 63 | 63 | 63 |
+| code_tap | 32 | 6 | 0 | 55 |
+| code_trime | 31 | 31 | 32 | 30 |
+| code_trimo | 31 | 30 | 32 | 31 |
+| code_trimx | 32 | 34 | 32 | 32 |
+| code_lvl | 57 | 59 | 50 | 63 |
+| sample_phase_ps | 346.1 | 346.1 | 346.9 | 343.4 |
+| ck5i_delay_ps | 25.99 | 24.39 | 23.68 | 25.16 |
 | errors | 0 | 0 | 0 | 0 |
 | bits | 576 | 576 | 576 | 640 |
-| latency_bits | 64.1 | 66.5 | 66.6 | 62.2 |
-| eye_height_even_mv | 188.5 | 291.8 | 213.3 | 189.8 |
-| eye_height_odd_mv | 192.2 | 290.1 | 216 | 195.8 |
-| eye_width_even_ui | 0.807 | 0.791 | 0.777 | 0.807 |
-| eye_width_odd_ui | 0.793 | 0.786 | 0.765 | 0.79 |
-| energy_pj_per_bit | 17.51 | 16.08 | 15.37 | 19.78 |
-| ivcc_ma | 68.27 | 66.46 | 63.33 | 73.12 |
-| ivddl_ma | 3.68 | 2.58 | 2.93 | 4.63 |
-| e_agree_pct | 100 | 96 | 95.7 | 100 |
-| e_errors | 0 | 1 | 2 | 0 |
-| e_checked | 56 | 53 | 48 | 66 |
-| e_align_ui | 0.47 | 0.42 | 0.48 | 0.39 |
-| lane_phase_ps | 46.54 | 42.63 | 48.62 | 39.48 |
-| lane_phase_error_ps | 0.45 | 0.44 | 0.57 | 0.42 |
-| ck_path_ps | 10.1 | 11.66 | 13.29 | 8.19 |
-| ami_eye_error_pct | 6.53 | 5.74 | 5.95 | 7.6 |
-| ami_eye_height_even_mv | 200.8 | 304.4 | 226 | 204.2 |
-| ami_eye_height_odd_mv | 203.7 | 306.7 | 227.8 | 208.8 |
-| ami_offset_even_ps | -2 | 1.9 | 1.4 | -1.2 |
+| latency_bits | 64.1 | 66.6 | 66.6 | 62.3 |
+| eye_height_even_mv | 187.7 | 292.5 | 226.4 | 186.5 |
+| eye_height_odd_mv | 191.4 | 291.6 | 232.1 | 194.4 |
+| eye_width_even_ui | 0.803 | 0.784 | 0.804 | 0.776 |
+| eye_width_odd_ui | 0.792 | 0.795 | 0.791 | 0.757 |
+| energy_pj_per_bit | 17.5 | 16.06 | 15.31 | 19.85 |
+| ivcc_ma | 68.26 | 66.43 | 63.2 | 73.26 |
+| ivddl_ma | 3.66 | 2.5 | 2.64 | 4.94 |
+| e_agree_pct | 100 | 96.4 | 95 | 100 |
+| e_errors | 0 | 1 | 1 | 0 |
+| e_checked | 58 | 55 | 41 | 65 |
+| e_align_ui | 0.47 | 0.46 | 0.47 | 0.44 |
+| lane_phase_ps | 46.54 | 46.53 | 47.46 | 43.77 |
+| lane_phase_error_ps | 0.45 | 0.44 | 0.58 | 0.41 |
+| ck_path_ps | 10.1 | 11.66 | 13.3 | 8.19 |
+| ami_eye_error_pct | 6.59 | 8.98 | 5.78 | 8.52 |
+| ami_eye_height_even_mv | 200.1 | 317.1 | 239.5 | 202.4 |
+| ami_eye_height_odd_mv | 203.1 | 317.8 | 240.3 | 208.7 |
+| ami_offset_even_ps | -0.4 | -1.2 | 1 | -2.4 |
 | bits_simulated | 780 | 780 | 780 | 780 |
-| cpu_s_per_bit | 7.102 | 8.412 | 6.695 | 8.924 |
+| cpu_s_per_bit | 5.083 | 6.162 | 4.41 | 6.216 |
 
 ### logic
 
@@ -273,26 +288,26 @@ Not run at: ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| train_us | 6.342 | 6.579 | 6.394 | 7.61 |
-| code_c1rs | 0 | 0 | 0 | 2 |
+| train_us | 6.394 | 7.437 | 7.123 | 8.25 |
+| code_c1rs | 0 | 0 | 2 | 0 |
 | code_c1cs | 7 | 7 | 7 | 7 |
-| code_c2rs | 0 | 0 | 0 | 0 |
+| code_c2rs | 0 | 1 | 2 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 62 | 62 | 63 |
-| code_tap | 33 | 11 | 18 | 41 |
-| code_trime | 31 | 31 | 33 | 31 |
-| code_trimo | 31 | 32 | 34 | 31 |
-| code_trimx | 32 | 35 | 34 | 32 |
-| code_lvl | 57 | 59 | 51 | 61 |
-| margin_1e12_ui | 0.4922 | 0.5859 | 0.5312 | 0.4766 |
-| eye_height_1e12_mv | 76.15 | 145.9 | 94.95 | 75.88 |
-| agg_edge_offset_ps | 50 | 85.94 | 89.06 | 53.12 |
-| eye_height_agg_edge_offset_ps | 56.25 | 53.12 | 54.69 | 56.25 |
-| eye_height_margin_alignment_1e12_mv | 78.42 | 198.2 | 133.2 | 76.46 |
-| sample_phase_ps | 346.1 | 342.2 | 348.1 | 339.1 |
-| best_phase_ps | 348.4 | 340.6 | 347.7 | 340.6 |
-| eye_height_best_1e12_mv | 78.9 | 199 | 133.3 | 76.87 |
-| chain_delay_ps | 2.369 | 1.729 | 2.349 | 2.714 |
+| code_os | 63 | 63 | 63 | 63 |
+| code_tap | 32 | 6 | 0 | 55 |
+| code_trime | 31 | 31 | 32 | 30 |
+| code_trimo | 31 | 30 | 32 | 31 |
+| code_trimx | 32 | 34 | 32 | 32 |
+| code_lvl | 57 | 59 | 50 | 63 |
+| margin_1e12_ui | 0.4922 | 0.6016 | 0.6016 | 0.375 |
+| eye_height_1e12_mv | 74.59 | 155.6 | 121.5 | 52.46 |
+| agg_edge_offset_ps | 54.69 | 12.5 | 90.62 | 53.12 |
+| eye_height_agg_edge_offset_ps | 56.25 | 51.56 | 51.56 | 56.25 |
+| eye_height_margin_alignment_1e12_mv | 74.69 | 213.7 | 165.4 | 53.95 |
+| sample_phase_ps | 346.1 | 346.1 | 346.9 | 343.4 |
+| best_phase_ps | 347.7 | 346.1 | 346.1 | 346.1 |
+| eye_height_best_1e12_mv | 74.88 | 213.7 | 165.4 | 54.93 |
+| chain_delay_ps | 2.381 | 2.168 | 3.053 | 3.4 |
 
 ### offset
 
@@ -314,9 +329,9 @@ Over 30 mismatch samples (tt); 0 printed no figure.
 | code_trime | 30 | 11 | 57 (25) |
 | code_trimo | 30 | 7 | 50 (20) |
 | code_trimx | 30 | 8 | 54 (19) |
-| loopa_loop_min_margin_mv | 30 | 0.09526 | 1 (30) |
-| loopb_loop_min_margin_mv | 30 | 0.000458 | 1 (11) |
-| loopc_loop_min_margin_mv | 30 | 0.02182 | 0.9835 (7) |
+| loopa_loop_min_margin_mv | 30 | 0.09547 | 1 (30) |
+| loopb_loop_min_margin_mv | 30 | 0.000702 | 1 (11) |
+| loopc_loop_min_margin_mv | 30 | 0.02124 | 0.9845 (7) |
 | trimmed_even_mv | 30 | 0.2991 | 3.149 (5) |
 | trimmed_err_mv | 30 | 0.6026 | 4.31 (17) |
 | trimmed_even_signed_mv | 30 | -3.149 | 2.38 (9) |
@@ -332,11 +347,11 @@ Over 30 mismatch samples (tt); 0 printed no figure.
 
 ## Drawn ctle1 (signoff/ctle1.toml)
 
-Generated by scripts/datasheet.py from the run `.ci/run on a clean clone (signoff run -j 16 signoff/ctle1.toml)` at commit 0cb8f09 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+Generated by scripts/datasheet.py from the run `.ci/run on a clean clone (signoff run -j 16 signoff/ctle1.toml)` at commit 432aaac (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
 
 ### frontend
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sdd11_max_db | -13.58 | -13.11 | -12.79 | -13.92 |
+| sdd11_max_db | -13.57 | -13.11 | -12.79 | -13.91 |
 
