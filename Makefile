@@ -89,16 +89,17 @@ SPEC_COMMIT   ?= $(shell git rev-parse --short HEAD)
 BLOCKS_SPEC   ?= $(BLOCKS)/spec
 BLOCKS_RUN    ?= make blocks (signoff sim benches/blocks.toml $(BLOCK_BENCHES) --corner $(BLOCK_CORNERS) -j $(J))
 BLOCKS_COMMIT ?= $(shell git rev-parse --short HEAD)
-LANE_REF      ?= tt=68.27/3.68,ss_hot=63.33/2.93,ss_cold=66.46/2.58,ff_cold=73.12/4.63
-LANE_REF_RUN  ?= the lane bench's ivcc_ma and ivddl_ma in the clean-clone .ci/run at 0ac77a2 (the README's table)
+LANE_REF      ?= tt=68.26/3.66,ss_hot=63.20/2.64,ss_cold=66.43/2.50,ff_cold=73.26/4.94
+LANE_REF_RUN  ?= the lane bench's ivcc_ma and ivddl_ma in the clean-clone .ci/run at 432aaac (the README's table)
 # BUDGET=1 puts the generated current budget in the head's marker line and adds the block benches' part (both
-# need a finished `make blocks` at the four corners); without it, the sign-off runs' parts only. CTLE1_SPEC is
+# need a finished `make blocks`; BUDGET_CORNERS=tt,ss_cold,... limits the budget to the corners where the run has every
+# figure); without it, the sign-off runs' parts only. CTLE1_SPEC is
 # the spec folder of signoff/ctle1.toml's run.
 CTLE1_SPEC    ?= build/signoff/ctle1/spec
 CTLE1_RUN     ?= make test (signoff run -j $(J) signoff/ctle1.toml)
 datasheet: venv
 	$(PY) scripts/datasheet.py docs/datasheet.md \
-	  $(if $(BUDGET),--budget $(BLOCKS_SPEC) "$(BLOCKS_RUN)" $(BLOCKS_COMMIT) "$(LANE_REF)" "$(LANE_REF_RUN)") \
+	  $(if $(BUDGET),$(if $(BUDGET_CORNERS),--budget-corners $(BUDGET_CORNERS)) --budget $(BLOCKS_SPEC) "$(BLOCKS_RUN)" $(BLOCKS_COMMIT) "$(LANE_REF)" "$(LANE_REF_RUN)") \
 	  "Sign-off run" $(SPEC) "$(SPEC_RUN)" $(SPEC_COMMIT) \
 	  "Drawn ctle1 (signoff/ctle1.toml)" $(CTLE1_SPEC) "$(CTLE1_RUN)" $(SPEC_COMMIT) \
 	  $(if $(BUDGET),"Block benches" $(BLOCKS_SPEC) "$(BLOCKS_RUN)" $(BLOCKS_COMMIT))

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the figures part of docs/datasheet.md from signoff runs' logs.
 
-usage: python3 scripts/datasheet.py OUT [--budget RUNDIR COMMAND COMMIT LANE LANE_RUN]
+usage: python3 scripts/datasheet.py OUT [--budget-corners LIST] [--budget RUNDIR COMMAND COMMIT LANE LANE_RUN]
                                   TITLE RUNDIR COMMAND COMMIT [TITLE RUNDIR COMMAND COMMIT ...]
   OUT      the file to write, e.g. docs/datasheet.md
   --budget the block benches' run for the current budget (scripts/budget.py: its usage), whose tables
@@ -123,6 +123,11 @@ def bench_lines(bdir):
 def main():
     args = sys.argv[1:]
     budget_args = None
+    # --budget-corners LIST (before --budget): the corners the budget tabulates (budget.py's --corners), where the
+    # block benches' run lacks a figure at another corner; the budget's text names the corners it holds
+    budget_corners = None
+    if len(args) > 2 and args[1] == "--budget-corners":
+        budget_corners, args = tuple(c for c in args[2].split(",") if c), args[:1] + args[3:]
     if len(args) > 1 and args[1] == "--budget":
         budget_args, args = args[2:7], args[:1] + args[7:]
         if len(budget_args) < 5:
@@ -143,7 +148,7 @@ def main():
         sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
         import budget
         try:
-            table = budget.budget(*budget_args, root=root)
+            table = budget.budget(*budget_args, root=root, **({"corners": budget_corners} if budget_corners else {}))
         except budget.BudgetError as e:
             raise SystemExit("budget: %s" % e)
         hl = head.split("\n")

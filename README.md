@@ -275,10 +275,10 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
   found, below; breakpoints at the clock edges withdrawn this round), the flow's slow-corner setup (-0.075 ns;
   this round q registered at the port, the CTLE score judged a cycle later and the e_pos test registered gave
   -0.146 ns routed, the register port's read path, the os accumulator and the level's decision then the worst:
-  not merged; pending), and the per-corner current budget (scripts/budget.py and its tests are in; `make blocks`
-  has not finished at the four corners: this round's run, on two cores at nice 19 beside the work and the
-  sign-off run, finished the slicer and level DAC benches at four corners and cml_demux2 at two in about two
-  and a half hours and was stopped; no figure of it is used).
+  not merged; pending), and the per-corner current budget at ss_hot: `make blocks J=8` at ce4f521 (29 minutes on this machine alone)
+  ran every block bench at every corner but the trim DAC's at ss_hot, which found no operating point, so the
+  datasheet's budget (`make datasheet BUDGET=1 BUDGET_CORNERS=tt,ss_cold,ff_cold`) holds tt, ss_cold and ff_cold:
+  the blocks' sum within 1 % of the lane's whole-slice vcc current (docs/failures.md).
 - **ff_cold's level at its top code**: in the run at 432aaac the sign-sign LMS ended the level DAC at code 63 at
   ff_cold (its range's end; 61 at 0cb8f09), with the error slicer's agreement at 100 %; the level's range has no
   room left there for a lossier channel (not repaired).

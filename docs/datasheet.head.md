@@ -8,12 +8,10 @@ layout once the run says so) or, where it says so, from the model, and names the
 **The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 432aaac**
 (every bench of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout
 in each of them; the model bench's figures are the model's; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
-with their commands, are in its note in docs/notes (`make blocks` was not rerun on today's tree). The current
-budget below is from the block benches of earlier commits, at tt only, before the error slicer's 1.6 mA
-preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's 350 uA reference (about
-3.2 mA more from vcc); the lane's own figures of the whole slice in the run at 432aaac, 68.26 mA from vcc and
+with their commands, are in its note in docs/notes; the tables under "Block benches" and the current budget below
+come from one run of `make blocks` at ce4f521 (the tree of the sign-off run's benches and blocks). The lane's own figures of the whole slice in the run at 432aaac, 68.26 mA from vcc and
 3.66 mA from vddl at tt (17.51 pJ/bit), 63.20 / 2.64 mA at ss_hot, 66.43 / 2.50 mA at ss_cold and 73.26 / 4.94 mA
-at ff_cold, are in the README's table; the current of each block at each corner is not tabulated.
+at ff_cold, are in the README's table, and the budget below sets the blocks' sum beside them.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -53,36 +51,11 @@ currents, which pass through the bias block in the slice (0.1 to 0.5 mA, blocks/
 lane's own whole-slice figures (the lane bench: the whole transistor slice, with ctle1 extracted),
 difference stated.
 
-**Not generated yet.** scripts/budget.py (with its tests) makes the tables described above, but no run of the
-block benches has finished at all four corners with every figure (the slicer bench ran past its minutes at three
-corners and the level DAC's bench did not finish at tt: docs/failures.md), so the datasheet still carries the
-older budget below: each block's bench current at tt from block benches of earlier commits, hand-typed, before
-the error slicer's 1.6 mA preamplifier, its dummy on the odd summer, cml2cmos's new tail and the level DAC's
-350 uA reference, and without the five clock buffers. Once `make blocks` has run at the four corners, this
-paragraph and the table below give way to the line `<!-- the current budget: scripts/budget.py -->` and `make datasheet BUDGET=1`
-puts the generated tables there.
+The budget holds tt, ss_cold and ff_cold, not ss_hot: in the block benches' run below the trim DAC's bench found no
+operating point at ss_hot ("Transient op failed, timestep too small"; docs/failures.md), so it printed no current
+there, and a figure missing at a corner fails that corner's budget rather than counting as zero.
 
-| block | count | vcc mA each (bench, tt) | vddl mA each | vcc mA in all |
-|---|---|---|---|---|
-| bias | 1 | 1.20 | 0 | 1.20 |
-| ctle1 | 1 | 5.16 | 0 | 5.16 |
-| ctle2 | 1 | 4.10 | 0 | 4.10 |
-| ugbuf | 1 | 2.53 | 0 | 2.53 |
-| os_dac | 1 | 0.30 | leakage | 0.30 |
-| dfe_sum (main pair) | 2 | 2.0 | 0 | 4.0 |
-| tap_dac (code 8, the lane's) | 2 | 0.19 | leakage | 0.38 |
-| slicer | 3 | 3.19 | 0 | 9.57 |
-| trim_dac | 3 | 0.16 | leakage | 0.48 |
-| lvl_dac | 1 | 0.40 | leakage | 0.40 |
-| cml_latch in cml_demux2 (5 each) | 30 | 0.73 | 0 | 21.8 |
-| cml_latch in cml_div2 and the error latch | 5 | 0.74 | 0 | 3.70 |
-| cml2cmos | 10 | 0.18 | 0.10 (data) to 0.24 (clock) | 1.81 |
-| cmos_demux4 | 9 | 0 | 0.09 | 0 |
-| cmos_div4 | 1 | 0 | 0.24 | 0 |
-| sum | | | about 2.2 | about 55.5 |
-
-About 139 mW from vcc and 2.7 mW from vddl: about 14.1 pJ/bit by the sum of the block benches; the
-lane's own figure (both supplies, the whole slice) is in the README's table.
+<!-- the current budget: scripts/budget.py -->
 
 
 ## The drawn first CTLE stage (ctle1)

@@ -3607,3 +3607,18 @@ params.txt of the clean-clone run of b100dcb, model).
   nothing to do. The characterisation's own changes of this round gave the same parameter file to the last digit
   at tt and ss_hot on the old tree (the pulse lists at 1e-10 V/V), so they are not the cause.
 - Fix: none needed for the rows; the level DAC at its top code at ff_cold is recorded in the README (no room left).
+
+## The block benches at four corners: the trim DAC's bench finds no operating point at ss_hot
+- Seen: `make blocks J=8` (signoff sim benches/blocks.toml, the 17 benches that print a supply current, four
+  corners, -j 8) at ce4f521, on this machine alone, 29 minutes: every bench ran at every corner but
+  blk_trim_dac at ss_hot, whose first analysis (`dc vin -0.01 0.01 0.01`, the slicers' threshold sweep with the
+  level DAC and the trim DAC on the error slicer) reached no operating point: gmin stepping, true gmin stepping,
+  source stepping and ngspice's transient op all failed ("trouble with xbias.xq1"), so the bench printed none of
+  its figures there and signoff sim exited 1.
+- Effect: scripts/budget.py refuses a corner with a missing figure (none counts as zero), so the datasheet's current
+  budget holds tt, ss_cold and ff_cold (`make datasheet BUDGET=1 BUDGET_CORNERS=tt,ss_cold,ff_cold`), where the
+  sum of the blocks is within 1.0 % of the lane's whole-slice vcc current (-0.5 % at tt) and 3.6 to 35 % over its
+  vddl current (the block benches hold their DACs' decoders at their largest current over the codes).
+- Not fixed: the bench's start at ss_hot (a .nodeset from a settling transient, as the characterisation's decks
+  do, is the likely repair; not tried). An earlier run on two cores at nice 19 beside the work of this round
+  finished the slicer and level-DAC benches at four corners and was stopped; nothing of it is used.
