@@ -44,7 +44,8 @@ loads), and the model where the row says so (the C++ model of the corner's own c
 logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec items met at every
 corner they run, the one open the pending flow_setup_slow (-0.075 ns), and the three faults caught (its tests:
 476 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, signoff/pending's text, the
-datasheet, the plots and the AMI package's corner files (generated from that run): no bench and no block. The lane
+datasheet, the plots and the AMI package's corner files (generated from that run), and the datasheet generator's
+budget-corners option with its Makefile defaults (scripts/datasheet.py, the datasheet target): no bench and no block. The lane
 takes its codes and its sampling phase from the logic trained on the model of its corner and runs two segments of
 390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of 3 ps
 (5 ps at ss_hot, where the slicers regenerate about six times slower).
