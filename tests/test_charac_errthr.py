@@ -379,29 +379,35 @@ def test_a_collapsed_step_from_the_operating_point_takes_the_start_with_uic(tmp_
         bench3.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
 
 
-def test_the_start_from_the_nodeset_is_newton_alone_and_its_failure_takes_the_other_start(tmp_path, monkeypatch):
-    bench = _bench()
-    texts = {}
-    names = _fake_runs(bench, monkeypatch, "static: ngspice reported: Error: The operating point could not be "
-                                           "simulated successfully.")
+def _record_runs(bench, monkeypatch):
+    """Pass every ng.run through (to the fake of _fake_runs) and record {name: (deck text, stop_also)}."""
+    seen = {}
     run = bench.ng.run
 
     def keep(rd, name, text, outputs=(), end_s=None, stop_also=None):
-        texts[name] = text
+        seen[name] = (text, stop_also)
         return run(rd, name, text, outputs, end_s, stop_also)
     monkeypatch.setattr(bench.ng, "run", keep)
+    return seen
+
+
+def test_the_start_from_the_nodeset_is_newton_alone_and_its_failure_takes_the_other_start(tmp_path, monkeypatch):
+    bench = _bench()
+    names = _fake_runs(bench, monkeypatch, "static: ngspice reported: Error: The operating point could not be "
+                                           "simulated successfully.")
+    seen = _record_runs(bench, monkeypatch)
     bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
     assert names == ["static_settle", "static", "static_ic"] and bench.STARTS["static"] == "uic"
     assert bench.START_WHY["static"] == "no DC operating point was found from the settling pass's nodeset"
-    lines = texts["static"].split("\n")
+    lines = seen["static"][0].split("\n")
     i = lines.index(".control")
     # the nodeset (with gmin and source stepping off) before the control section, the transient op off first in it
     assert lines[i - 1].startswith(".include ") and lines[i - 1].endswith("static_nodeset.inc")
     assert lines[i + 1] == bench.OP_NO_OPTRAN == "optran 1 0 0 0 1e-6 0"
     assert "gminsteps=0 srcsteps=0" in open(os.path.join(str(tmp_path), "static_nodeset.inc")).read()
     # the other starts keep ngspice's own operating-point steps, and the settling pass has no nodeset
-    assert "optran" not in texts["static_ic"] and "optran" not in texts["static_settle"]
-    assert texts["static"].count("optran") == 1
+    assert "optran" not in seen["static_ic"][0] and "optran" not in seen["static_settle"][0]
+    assert seen["static"][0].count("optran") == 1
 
 
 def test_servo_and_holds_refuse_a_gain_or_a_step_under_the_floor():
@@ -461,21 +467,15 @@ def test_the_sensitivity_deck_ends_a_period_after_its_last_decision():
 
 def test_a_nan_of_newton_from_the_nodeset_takes_the_other_start_and_says_so(tmp_path, monkeypatch):
     bench = _bench()
-    stops = {}
     names = _fake_runs(bench, monkeypatch, "static: ngspice reported: The temperature limiting function received NaN. "
                                            "(the run stopped there)")
-    run = bench.ng.run
-
-    def keep(rd, name, text, outputs=(), end_s=None, stop_also=None):
-        stops[name] = stop_also
-        return run(rd, name, text, outputs, end_s, stop_also)
-    monkeypatch.setattr(bench.ng, "run", keep)
+    seen = _record_runs(bench, monkeypatch)
     bench.run_settled(str(tmp_path), "static", DECK, [], lambda *a: None, ic_deck=lambda: DECK)
     assert names == ["static_settle", "static", "static_ic"] and bench.STARTS["static"] == "uic"
     assert bench.START_WHY["static"].startswith("no DC operating point was found from the settling pass's nodeset")
     assert "NaN" in bench.START_WHY["static"] and "received" not in bench.START_WHY["static"]
     # only the deck from the nodeset (Newton alone) stops at the message
-    assert stops == {"static_settle": None, "static": bench.NEWTON_NAN, "static_ic": None}
+    assert {k: v[1] for k, v in seen.items()} == {"static_settle": None, "static": bench.NEWTON_NAN, "static_ic": None}
 
 
 def test_the_slicer_decks_first_clock_edge_follows_their_start(tmp_path, monkeypatch):
