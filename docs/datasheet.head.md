@@ -131,9 +131,13 @@ naming the run, the corner, the commit and the codes trained there). How a board
   are offset-binary (64 and 32 the middle).
 - AMI_Init returns the statistical eye at 1e-12 (the DFE, every aggressor row swept over 64 edge offsets as
   the model bench does, the file's noise and jitter and the slicers' measured offsets) in its output
-  parameters; GetWave adds the half-rate DFE. From the shipped files, AMI_Init on each corner's own channel
-  gives the model bench's eye of that run (tt 78.4, ss_hot 162.1, ss_cold 206.1, ff_cold 26.0 mV at 128
-  samples a bit; model).
+  parameters; GetWave adds the half-rate DFE. Its eye_height_1e12_mv is the same quantity as the model bench's
+  eye_height_1e12_mv (the model table under "Sign-off run"): the least inner height at 1e-12 over the
+  aggressor's edge offsets, each at its own sampling phase; eye_height_margin_alignment_1e12_mv beside it is the
+  height at the edge offset of the least margin (the two may differ by tens of mV). AMI_Init on a corner's own channel (its file's pad pulses as the host's impulse, 128 samples a bit, the
+  trained codes) gives the model bench's figures of the run that wrote the file, so the model table's eyes are
+  the shipped files' only while both come from one run (432aaac for both here); tests/test_ami_package.py holds
+  the tt file's AMI_Init eye to rx_stateye's on the same file to its printed digits (at 8 edge offsets).
 - Limits: 2 to 1024 samples a bit, an integer number; the bit time is the UI (100 ps); rows x samples x
   aggressor edges at most 1e6 (about 10 s of one core at most); a parameter file of at most 4 MiB. Any input
   outside them (a sample interval of 1e-30 s, a non-finite or absurd impulse, /dev/zero as the parameter file,

@@ -10,8 +10,10 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   the logic's Verilator bench, train from idle exit, the statistical eye with the aggressor's worst edge
   offset, swept at 64 offsets, and the centre of the opening common to both paths as the sampling phase),
   then the transistor lane on the codes found, its clocks at that phase (the clock path's delay of the
-  corner: 10.1, 11.7, 13.2 and 8.2 ps at tt, ss_cold, ss_hot and ff_cold, measured by the lane's own runs;
-  its even instants then land within 0.5 ps of the phase asked for), the aggressor at the model's worst edge offset, then the AMI library's eyes on each segment's own
+  corner: 10.1, 11.7, 13.2 and 8.2 ps at tt, ss_cold, ss_hot and ff_cold, benches/lane.py's CK_PATH_PS, measured by
+  the lane's own runs in the clean-clone run at 9b2d03f; in the run at 432aaac the lane measured 10.1, 11.66, 13.3
+  and 8.19 ps, and its even instants landed within 0.58 ps of the phase asked for: lane_phase_error_ps 0.41 to 0.58,
+  the most at ss_hot), the aggressor at the model's worst edge offset, then the AMI library's eyes on each segment's own
   pad waveform. The error check judges e[3:0] at the deserialiser's structure's alignment (e_k is bit
   8k + e_pos) and searches none: a segment with too few clear decisions leaves the agreement unprinted (the
   row then has no value) and the lane's other figures standing. Development settings (LANE_*,
@@ -20,7 +22,8 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   lane's measurement is in `py/ilink/lanebench.py`, `lanemeas.py` and `lanefig.py` with tests; the
   characterisation's arithmetic in `py/ilink/charac.py`, `chaindelay.py` and `modelbench.py`, likewise.
 - **The model's chain carries the stages' excess delay** against their magnitude fits (the group delay of
-  each stage's measured AC over its fit, 1 to 5 GHz: 2.2 to 3.2 ps at the trained codes), so the sampling
+  each stage's measured AC over its fit, 1 to 5 GHz: 2.17 to 3.40 ps at the trained codes, the model bench's
+  chain_delay_ps in the run at 432aaac), so the sampling
   phase of the model, the AMI library and the lane is the one delayed chain's; **the slicers' own noise** is
   measured (the error slicer's input stage at d, 0.99 to 1.52 mV rms at the summer) and counted.
 - **ss_hot has a model.** The noise deck holds no latch (the summers with their tap DACs, the feedback held at
@@ -49,11 +52,14 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   trimmed pass that finds no operating point runs once more from a node set 60 ns further on at the same codes
   (pass 5; the bench prints only the messages of the pass whose figures it uses, and fails when both tries
   fail). 30 of 30 samples give figures, all under the 6 mV (see the table). Not met: the 60 CPU s a sample
-  (side by side on one core each, 290 to 175 and 260 to 173 CPU s; about 5.5 s of each run is the netlist's
+  (side by side on one core each, 290 to 175 and 260 to 173 CPU s, samples 1 and 28 by hand, 54a147c's bench against
+  956b414's: docs/failures.md, "Offset bench: CPU a sample, attempt 2"; about 5.5 s of each run is the netlist's
   parse and about 2 s each operating point from the full node set; the loop as long-step quasi-DC points
   stopped after code steps: docs/failures.md).
 - **The slicer's thermal memory** is measured in its bench: the tracking threshold moves 2.0 to 2.6 mV toward
-  a held bit after 3 ns and 6.8 to 9.2 mV after 20 ns (four corners); the clocked decision's shift, where the
+  a held bit after 3 ns and 6.8 to 9.2 mV after 20 ns (four corners: the slicer bench at tt and ss_hot on uncommitted trees on top of 33153ef and 2eac70a, the other corners
+  from stand-alone decks of the bench, schematic: docs/failures.md, "The slicer's threshold after a run of one bit");
+  the clocked decision's shift, where the
   hold pair dominated, fell from 7.0 to 8.7 / 17.4 to 20.9 mV to 5.2 / 14.0 to 15.7 mV (3 / 20 ns) with the hold
   pair at Nx=4 (no current added; clock-to-q 0.2 to 2.3 ps longer). The rest stays (docs/notes/slicer.md).
 - **Other repairs**: cml2cmos's input tail a current source at every corner; the 1.25 GHz clock buffer benched
@@ -99,8 +105,9 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   the row; the characterisation does not run the start-up bench),
   and the lane's step limit (3 ps, 5 ps at ss_hot where the slicers regenerate slower: larger steps meet
   Newton's oscillation on the slicers' hold and slave pairs at their regeneration, then the self-heating NaN;
-  docs/failures.md). The error slicer's agreement at ss_hot is judged on 21 and 22 clear decisions a segment
-  (20 needed): met, with little room in the count.
+  docs/failures.md). The error slicer's agreement at ss_hot is judged on 20 and 21 clear decisions a segment
+  in the run at 432aaac (41 in all, 20 needed; 21 and 22 in the clean-clone run at 2ec66e9 read again with b69bcfc's
+  code): met, with little room in the count.
 - **The first CTLE stage is drawn** (`layout/ctle1.py`, the kit's PCells; 7442.5 um2; DRC clean, LVS match,
   capacitance extracted; the datasheet's section on it) and every bench of the lane's configuration that
   holds ctle1 simulates its extracted netlist; a layout fault (a Via1 left out) is caught by lvs. Its
