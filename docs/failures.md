@@ -1,6 +1,11 @@
 # Design failures
 
-Each failure met while designing, with its cause and its fix. Figures name the run that showed them.
+Each failure met while designing, with its cause and its fix. Figures name the run that showed them. Each note is at
+most ten lines: what was seen, the cause, the fix or why it was withdrawn, and its run (command, corner, commit) where
+the entry names one; an attempt at a row that is not met keeps its number and figures. Where an entry's analysis was
+longer (its measurements, tables, every variant tried), the whole text is in docs/notes/failures-lane.md,
+failures-characterisation.md, failures-offset.md, failures-blocks.md, failures-logic.md, failures-measurement.md or
+failures-cost.md, under the entry's own heading, and the note says which.
 
 ## Benches and flow
 - **A block bench included itself.** A bench at `benches/blocks/dfe_sum.sp` included `../blocks/dfe_sum.sp`,
