@@ -1134,7 +1134,7 @@ now prints (Vbc where Ic of an Nx=1 device at 1 mA falls 1 % below its active li
 - Cause: the level DAC's 87.5 uA reference charges its mirror gate only once vb comes up (8 to 16 ns).
 - Fix: the level DAC's reference at 350 uA (qref Nx=4; 0436334) and the bias block's start-up pair (646293e,
   withdrawn later: next entry but one); with both, the lane's ss_hot deck gave the threshold within 4 mV from 13 ns.
-  Cost: 0.52 mA more from vcc at tt. Seen, not mended: the trim DACs' references settle over tens of ns.
+  Cost: the level DAC 0.80 mA from vcc instead of 0.28 (tt). Not mended: the trim DACs' references settle slowly.
 - Analysis: docs/notes/failures-blocks.md, under this title.
 
 ## Offset bench: sample 7's trimmed pass at ck 1 gives its figure from a second start (pass 5); the cause narrowed
@@ -1634,9 +1634,9 @@ params.txt of the clean-clone run of b100dcb, model).
   docs/notes/failures-logic.md, under this title.
 - **The e_pos test a cycle ahead (9eddbeb).** The window test formed on the counts with this word added and
   registered, the same decisions in the same cycles: logic bench (`taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml
-  logic --out <run folder>` at 9eddbeb) identical to the run at 0567099's, old and new side by side in Icarus on
-  500,000 random cycles with no output differing. Flow bench at 9eddbeb: the registered test itself the worst path
-  (-0.253 ns after hold and legalisation against -0.072): withdrawn (e5d8c43). Analysis:
+  logic --out <run folder>` at 9eddbeb) identical to the run at 0567099's; old and new side by side in Icarus on
+  300,000 and 200,000 random cycles, no output differing. Flow bench at 9eddbeb: the registered test itself the
+  worst path (-0.253 ns after hold and legalisation against -0.072): withdrawn (e5d8c43). Analysis:
   docs/notes/failures-logic.md, under this title.
 - **After (e5d8c43, the tree of 91d392f: the port budgets and the second setup pass, rtl/ of 54a147c).** Run:
   `taskset -c 5,6 signoff sim signoff/ilinkctlerx.toml flow --out <run folder>`, 2 threads: 0 violations, setup
