@@ -9,7 +9,8 @@ driven from the other path's slicer through an emitter follower, with no retimin
 the loop closes within one unit interval (100 ps; in the DFE loop bench, benches/blocks/dfe_loop.sp, the other
 slicer's input keeps the right sign at its sampling instant at tap codes 8, 32 and 63 at every corner, at least
 +5.35 mV, in `signoff sim benches/blocks.toml blk_dfe_loop --corner C` at the four corners on an uncommitted tree on
-top of 0b45a2c, schematic (docs/notes/dfe_sum.md, "The DFE loop at tap codes 8, 32 and 63"); that bench holds the loop with real latches as loads, not the whole dfe parent with the error slicer's
+top of 0b45a2c, schematic (docs/notes/dfe_sum.md, "The DFE loop at tap codes 8, 32 and 63"); that bench holds the
+loop with real latches as loads, not the whole dfe parent with the error slicer's
 sizes, its dummy and every DAC, which no project bench runs as a loop). Each slicer is an **always-on preamplifier ahead of a limiting master**, so a held bit can't be
 overpowered by the next input, with its **own trim DAC at the preamplifier's outputs**; an **error
 slicer** with a level DAC loads the even summer. Clock buffers, resettable CML dividers and a CML 1:2
@@ -119,8 +120,8 @@ signoff's files, `scripts/bench_times.py`, printed by `.ci/run`; CPU from the be
 Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (72.4) and the
 180 CPU minutes (503); the lane's 1.5 CPU s a bit (4.4 to 6.2: the step limit is bound by the slicers'
 regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation, in copies of the tt segment-0
-deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"; breakpoints at the clock edges
-with an 8 ps limit were tried this round and withdrawn); the characterisation's 3 CPU minutes a corner (498 to
+deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"; breakpoints at
+the clock edges with an 8 ps limit were tried this round and withdrawn); the characterisation's 3 CPU minutes a corner (498 to
 1,123 CPU s; this round's attempt 2 cut about 3 % at tt and stops ss_hot's failed starts after 7 to 13 CPU s,
 against the baselines at c8ea402 on cores 2 and 3: docs/failures.md, "The characterisation's CPU: attempt 2");
 the offset bench's 60 CPU s a sample (125 to 180; this round's cut 9 to 14 % a sample with the same figures, tt

@@ -57,9 +57,9 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   parse and about 2 s each operating point from the full node set; the loop as long-step quasi-DC points
   stopped after code steps: docs/failures.md).
 - **The slicer's thermal memory** is measured in its bench: the tracking threshold moves 2.0 to 2.6 mV toward
-  a held bit after 3 ns and 6.8 to 9.2 mV after 20 ns (four corners: the slicer bench at tt and ss_hot on uncommitted trees on top of 33153ef and 2eac70a, the other corners
-  from stand-alone decks of the bench, schematic: docs/failures.md, "The slicer's threshold after a run of one bit");
-  the clocked decision's shift, where the
+  a held bit after 3 ns and 6.8 to 9.2 mV after 20 ns (four corners: the slicer bench at tt and ss_hot on
+  uncommitted trees on top of 33153ef and 2eac70a, the other corners from stand-alone decks of the bench, schematic:
+  docs/failures.md, "The slicer's threshold after a run of one bit"); the clocked decision's shift, where the
   hold pair dominated, fell from 7.0 to 8.7 / 17.4 to 20.9 mV to 5.2 / 14.0 to 15.7 mV (3 / 20 ns) with the hold
   pair at Nx=4 (no current added; clock-to-q 0.2 to 2.3 ps longer). The rest stays (docs/notes/slicer.md).
 - **Other repairs**: cml2cmos's input tail a current source at every corner; the 1.25 GHz clock buffer benched
