@@ -210,7 +210,8 @@ each failure's cause, fix and attempts are in docs/failures.md. Each open item i
 with its reason, or an aim or rule not met:
 
 - **flow_setup_slow** (pending): setup -0.075 ns at the slow Liberty in the run at 432aaac; its attempts are in
-  `signoff/pending` and docs/failures.md ("flow_setup_slow: ...").
+  `signoff/pending` and docs/failures.md, "flow_setup_slow: the port budgets from the mean clock arrival routed"
+  and "flow_setup_slow: q registered at the port".
 - **dfe_tap2** and **tx_slice** (pending): the specification's second DFE tap and matching transmitter, not built.
 - **The cost aimed at** (the section "What the run cost" above): the 60 minutes of wall, the 180 CPU minutes, the
   lane's 1.5 CPU s a bit, the characterisation's 3 CPU minutes a corner and the offset bench's 60 CPU s a sample;
