@@ -25,7 +25,9 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   each stage's measured AC over its fit, 1 to 5 GHz: 2.17 to 3.40 ps at the trained codes, the model bench's
   chain_delay_ps in the run at 432aaac), so the sampling
   phase of the model, the AMI library and the lane is the one delayed chain's; **the slicers' own noise** is
-  measured (the error slicer's input stage at d, 0.99 to 1.52 mV rms at the summer) and counted.
+  measured (the error slicer's input stage at d, 0.99 to 1.52 mV rms at the summer: slicer_noise_v_rms of the model
+  benches on exports of 0a2b629 and 9d3ab93, docs/failures.md, "Error slicer: the level's threshold at every code
+  measured") and counted.
 - **ss_hot has a model.** The noise deck holds no latch (the summers with their tap DACs, the feedback held at
   a stated decision through a slicer's output resistance, the slicers' input stages as the load), so its
   operating point comes from gmin stepping at every corner. The slicer decks at ss_hot start from their
@@ -35,7 +37,8 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   300 ohm a side, 120 ohm loads) and its own trim DAC at 160 uA (trim_dac's ifs; 90 uA on the data
   slicers). Its threshold at every level and trim code is measured by the characterisation (deck errthr:
   one transient of the real DACs' code pins, each code held 20 ns, its settling and the mid code's return
-  checked; within 0.03 mV of single operating points), no longer interpolated from three codes. The level
+  checked; within 0.03 mV of single operating points on the cells of 0a2b629's tt and ss_hot model-bench runs,
+  docs/failures.md, "Error slicer's threshold at every code"), no longer interpolated from three codes. The level
   DAC's reference carries 350 uA (was 87.5 uA), so its current settles about 1.6 ns after vb instead of
   about 17 ns: the disagreements of the error slicer at the lane's start came from it (not the sampling
   instant, not self-heating). The odd summer carries the same input stage as a dummy (`epre_dummy`).
@@ -87,7 +90,7 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   docs/failures.md), the lane's cost (its step limit, bound by the slicers' regeneration: the NaN's source is
   found, below; breakpoints at the clock edges withdrawn this round), the flow's slow-corner setup (-0.075 ns;
   this round q registered at the port, the CTLE score judged a cycle later and the e_pos test registered gave
-  -0.146 ns routed, the register port's read path, the os accumulator and the level's decision then the worst:
+  -0.146 ns routed (run 5, 0b37c01 with 69c00bd's rtl/), the register port's read path, the os accumulator and the level's decision then the worst:
   not merged; pending), and the per-corner current budget at ss_hot: `make blocks J=8` at ce4f521 (29 minutes on this machine alone)
   ran every block bench at every corner but the trim DAC's at ss_hot, which found no operating point, so the
   datasheet's budget (`make datasheet BUDGET=1 BUDGET_CORNERS=tt,ss_cold,ff_cold`) holds tt, ss_cold and ff_cold:
@@ -136,6 +139,6 @@ are in docs/failures.md, the blocks' own figures in docs/notes/.
   violations and the setup and hold slack at the kit's slow and fast corners, one corner loaded at a time). The
   register port's inputs and the ckw outputs count from the registers' mean clock arrival, the SDC is read again
   after the clock tree with the stock repair there and a second setup pass (flow/post_cts.tcl), the asynchronous
-  inputs carry -ignore_clock_latency: setup at the slow corner from -0.195 to -0.075 ns, hold +0.285 / +0.086 ns
-  (flow/README.md).
+  inputs carry -ignore_clock_latency: setup at the slow corner from -0.195 (the clean-clone run at 0567099) to
+  -0.075 ns, hold +0.285 / +0.086 ns (the routed flow bench at e5d8c43; flow/README.md).
   Each open item is a row or key of `signoff/pending`, with its reason.
