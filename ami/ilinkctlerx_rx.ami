@@ -15,9 +15,9 @@
 
     (Model_Specific
         (params_file (Usage In) (Type String) (Value "")
-            (Description "Empty: the corner's own parameter file, ilinkctlerx_CORNER.params, shipped beside the library (a relative path is looked up in the host's working directory, then beside the library). Another file (the model's format) may be named here; its corner must be the corner parameter's."))
+            (Description "Empty: the corner's own parameter file, ilinkctlerx_CORNER.params, read from the library's own folder (never from the host's working directory). Another file (the model's format) may be named here: an absolute path, or a relative one looked up in the host's working directory, then beside the library (a name both hold as different files is refused). Its corner must be the corner parameter's; the message names the full path read."))
         (corner (Usage In) (Type String) (List "tt" "ss_hot" "ss_cold" "ff_cold") (Default "tt")
-            (Description "The corner: selects its parameter file, and with the codes at -1 its trained codes. This one parameter switches the corner."))
+            (Description "The corner: selects its parameter file, and with the codes at -1 its trained codes. This one parameter switches among the shipped corners. A file given in params_file may be of another corner (any name of letters, digits and underscores), sent with that corner's name."))
         (ctle1_code (Usage In) (Type Integer) (Range -1 -1 63)
             (Description "CTLE stage 1 code, rs + 8 cs. -1 (the default): the code the logic's training found on the model at the corner (the parameter file's trained codes)."))
         (ctle2_code (Usage In) (Type Integer) (Range -1 -1 63)

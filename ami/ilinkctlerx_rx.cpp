@@ -3,9 +3,13 @@
 //
 // Parameters (AMI_parameters_in, Model_Specific in ilinkctlerx_rx.ami, whose defaults are the codes the logic's
 // training found on the model at tt; a parameter absent from the string takes the model's mid-scale code):
-//   params_file  the corner's parameter file (ilinkctlerx_CORNER.params, shipped beside the library; a relative
-//                path is looked up in the host's working directory, then beside the library)
-//   corner       the corner that file must name (tt, ss_hot, ss_cold, ff_cold)
+//   params_file  empty: the corner's own parameter file, ilinkctlerx_CORNER.params, read from the library's own
+//                folder only (found by dladdr when the library is loaded; never from the host's working directory).
+//                Given: that file (the model's format); a relative path is looked up in the host's working
+//                directory, then beside the library, and refused when both hold a file of that name that differ.
+//                The message names the full path read.
+//   corner       a corner name (letters, digits, '_'; the shipped files: tt, ss_hot, ss_cold, ff_cold; a file
+//                given explicitly may name any corner): picks the corner's own file, and the file read must name it
 //   ctle1_code, ctle2_code  stage codes rs + 8 cs (0..63); os_code (0..127, offset-binary, 64 the middle);
 //   trime_code, trimo_code (0..63, offset-binary, 32 zero)
 //   dfe_mode     fixed: h1 = tap_v[tap_code]; off: no feedback
@@ -36,13 +40,19 @@
 //   No noise or jitter is added (the host adds its own; the model's assumption is in AMI_Init's output).
 //   AMI_parameters_out of GetWave is the root alone, (ilinkctlerx_rx): the figures are Init's.
 // Every failure returns 0 with a message in msg (AMI_Init) or AMI_parameters_out (both), quickly: the inputs are
-// bounded (ami/README.md, "Limits") before any work; the host's buffer (the impulse matrix, the waveform) is
-// zeroed and the reason printed on stderr, so a host that ignores the return code sees no signal. Nothing throws
-// across the C boundary.
+// bounded (ami/README.md, "Limits") before any work, and the reason is printed on stderr. The host's buffer (the
+// impulse matrix, the waveform) is zeroed, so that a host that ignores the return code sees no signal, only once
+// the call's sizes have passed every bound (the buffer a successful call would write): a call refused by a bound
+// on its sizes (row_size, aggressors, samples a bit, the work bound, wave_size), or before they could be checked
+// (a garbled parameter string), writes nothing there. Nothing throws across the C boundary.
 #include <cctype>
+#include <charconv>
+#include <climits>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
+#include <system_error>
 #include <exception>
 #include <map>
 #include <memory>
@@ -52,10 +62,21 @@
 
 #include <dlfcn.h>
 #include <sys/stat.h>
+#include <unistd.h>
 
 #include "../model/params.h"
 #include "../model/rx_model.h"
 #include "../model/stateye.h"
+
+// The glibc the library needs (ami/README.md, "Platform"): built on glibc 2.41, a call to fmod or hypot binds
+// to its newest symbol version (fmod@GLIBC_2.38, hypot@GLIBC_2.35: the same functions without the old SVID
+// error handling), which an older host's glibc lacks, so that the library would not load there. These two bind
+// to the versions every x86-64 glibc has (GLIBC_2.2.5, which on a new glibc call the same implementation; the
+// arguments here are finite, the divisor > 0). Integers are parsed with std::from_chars (header-only), not
+// strtol, which g++ (_GNU_SOURCE) redirects to __isoc23_strtol@GLIBC_2.38. tests/test_ami.py reads the versions
+// the built library needs (objdump -T).
+__asm__(".symver fmod,fmod@GLIBC_2.2.5");
+__asm__(".symver hypot,hypot@GLIBC_2.2.5");
 
 namespace {
 
@@ -135,17 +156,37 @@ bool parse_params_in(const char* in, std::map<std::string, std::string>& kv, std
     return true;
 }
 
+// Where a message about a parameter of AMI_parameters_in says it comes from (not from the parameter file).
+const char* kFromString = "the host's parameter string (AMI_parameters_in, the .ami's Model_Specific): ";
+
+// A decimal integer, the whole text (an optional '+' before a digit, or '-'): std::from_chars, no strtol.
+bool parse_long(const std::string& s, long& x) {
+    const char* b = s.data();
+    const char* e = b + s.size();
+    if (b != e && *b == '+' && b + 1 != e && std::isdigit(static_cast<unsigned char>(b[1]))) ++b;
+    if (b == e) return false;
+    auto r = std::from_chars(b, e, x, 10);
+    return r.ec == std::errc() && r.ptr == e;
+}
+
 bool get_int(const std::map<std::string, std::string>& kv, const char* name, int lo, int hi, int& v, std::string& err) {
     auto it = kv.find(name);
     if (it == kv.end()) return true;   // the .ami's default stands
-    char* end;
-    long x = std::strtol(it->second.c_str(), &end, 10);
-    if (it->second.empty() || *end || x < lo || x > hi) {
-        err = std::string("parameter ") + name + " = '" + it->second + "' is not an integer in " + std::to_string(lo) +
-              ".." + std::to_string(hi);
+    long x = 0;
+    if (!parse_long(it->second, x) || x < lo || x > hi) {
+        err = std::string(kFromString) + "parameter " + name + " = '" + it->second + "' is not an integer in " +
+              std::to_string(lo) + ".." + std::to_string(hi);
         return false;
     }
     v = static_cast<int>(x);
+    return true;
+}
+
+// A corner's name: 1 to 64 letters, digits and '_' (it becomes part of a file name: no '/', no '.').
+bool corner_name_ok(const std::string& c) {
+    if (c.empty() || c.size() > 64) return false;
+    for (unsigned char ch : c)
+        if (!std::isalnum(ch) && ch != '_') return false;
     return true;
 }
 
@@ -186,28 +227,60 @@ const long kMaxRow = 10000000;
 // work = internal samples of a row x (1 + agg_edges x aggressors), the statistical eye's cursors x phases: 1e6 is
 // about 8 to 15 s of one core (a row whose every cursor counts); with one aggressor swept over 64 edge offsets a
 // row of 15384 internal samples (240 UI, 24 ns, at UI/64), with agg_edges 1 of 250000 (3900 UI), with none 1e6
-const double kMaxWork = 1e6;
+const long long kMaxWork = 1000000;
 
-// The library's own directory (where the .ami, the .ibs and the corners' parameter files are shipped).
-std::string library_dir() {
+// The library's own folder (where the .ami, the .ibs and the corners' parameter files are shipped), as a full
+// path: dladdr of this library's own code gives the path it was loaded by, which may be relative to the host's
+// working directory at the load, so it is made absolute (realpath) once, when the library is loaded (a static
+// initialiser), before the host can change its working directory. Empty when it can't be found.
+std::string find_library_dir() {
     Dl_info info;
-    if (dladdr(reinterpret_cast<void*>(&library_dir), &info) == 0 || !info.dli_fname) return "";
+    if (dladdr(reinterpret_cast<void*>(&find_library_dir), &info) == 0 || !info.dli_fname) return "";
     std::string p = info.dli_fname;
     size_t slash = p.rfind('/');
-    return slash == std::string::npos ? "." : p.substr(0, slash);
+    std::string dir = slash == std::string::npos ? "." : (slash == 0 ? "/" : p.substr(0, slash));
+    char* full = realpath(dir.c_str(), nullptr);
+    if (!full) return "";
+    std::string out = full;
+    std::free(full);
+    return out;
+}
+const std::string g_lib_dir = find_library_dir();
+
+// A path in messages: the full path of an existing file (realpath), else the path as given, made absolute from
+// the host's working directory when it is relative.
+std::string full_path(const std::string& path) {
+    char* full = realpath(path.c_str(), nullptr);
+    if (!full) {
+        if (path.empty() || path[0] == '/') return path;
+        char* cwd = getcwd(nullptr, 0);
+        if (!cwd) return path;
+        std::string out = std::string(cwd) + "/" + path;
+        std::free(cwd);
+        return out;
+    }
+    std::string out = full;
+    std::free(full);
+    return out;
 }
 
-// A relative parameter file is looked up in the host's working directory, then beside the library.
-std::string resolve_params(const std::string& name) {
-    if (name.empty() || name[0] == '/') return name;
-    struct stat st;
-    if (stat(name.c_str(), &st) == 0) return name;
-    std::string lib = library_dir();
-    if (!lib.empty()) {
-        std::string beside = lib + "/" + name;
-        if (stat(beside.c_str(), &st) == 0) return beside;
+// A parameter file named explicitly: an absolute path as it is; a relative one in the host's working directory,
+// then beside the library. When both places hold a file of that name and they are not the same file, the call is
+// refused (a stale copy in the working directory must not be taken silently): false with err.
+bool resolve_params(const std::string& name, std::string& path, std::string& err) {
+    path = name;
+    if (name.empty() || name[0] == '/') return true;
+    struct stat here, beside;
+    bool in_cwd = stat(name.c_str(), &here) == 0;
+    std::string lib = g_lib_dir.empty() ? "" : g_lib_dir + "/" + name;
+    bool in_lib = !lib.empty() && stat(lib.c_str(), &beside) == 0;
+    if (in_cwd && in_lib && !(here.st_dev == beside.st_dev && here.st_ino == beside.st_ino)) {
+        err = "params_file '" + name + "' names two different files, " + full_path(name) + " (the host's working "
+              "directory) and " + lib + " (beside the library): give the full path of the one meant";
+        return false;
     }
-    return name;
+    if (!in_cwd && in_lib) path = lib;
+    return true;
 }
 
 // The trained codes of a parameter file's header: the line "# trained codes at this corner ...: ctle1_code 56 (c1rs 0
@@ -222,9 +295,8 @@ bool trained_codes(const std::vector<std::string>& header, std::map<std::string,
             if (prev.size() > 5 && prev.compare(prev.size() - 5, 5, "_code") == 0) {
                 std::string t = tok;
                 while (!t.empty() && (t.back() == ',' || t.back() == ')')) t.pop_back();
-                char* end;
-                long x = std::strtol(t.c_str(), &end, 10);
-                if (!t.empty() && !*end) out[prev] = static_cast<int>(x);
+                long x = 0;
+                if (parse_long(t, x) && x >= INT_MIN && x <= INT_MAX) out[prev] = static_cast<int>(x);
             }
             prev = tok;
         }
@@ -242,7 +314,8 @@ std::string ps(double s) {
 // A failed call must not look like a result to a host that ignores the return code (pyibis-ami 10.1 does):
 // the buffer the host gave (the impulse matrix, or the waveform) is zeroed, so the host sees no signal rather
 // than an unequalised one; the reason goes to AMI_parameters_out as (ilinkctlerx_rx (error "...")), and to
-// stderr.
+// stderr. n is 0 (nothing written) unless the call's sizes passed every bound: the host's row_size,
+// aggressors and wave_size are its claims, and a claim that was refused (or not yet checked) is not written to.
 const long kMaxWave = 100000000;
 thread_local std::string g_out;
 void fail_loudly(const std::string& why, double* buf, long n, char** params_out) {
@@ -256,8 +329,11 @@ void fail_loudly(const std::string& why, double* buf, long n, char** params_out)
     std::fprintf(stderr, "ilinkctlerx_rx: %s\n", why.c_str());
 }
 
+// sized: set once row_size, aggressors, the samples a bit and the work bound have all passed, so that the matrix
+// may be zeroed on a refusal from then on (it is the matrix a successful call equalises in place).
 long init_impl(double* imp, long row_size, long aggressors, double sample_interval, double bit_time,
-               const char* params_in, char** params_out, void** handle, char** msg) {
+               const char* params_in, char** params_out, void** handle, char** msg, bool& sized) {
+    sized = false;
     if (!msg) return 0;
     if (!handle) { set_msg(msg, g_msg, "AMI_Init: no memory handle pointer"); return 0; }
     *handle = nullptr;
@@ -286,18 +362,31 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     for (auto& e : kv) {
         bool ok = false;
         for (auto* n : known) ok = ok || e.first == n;
-        if (!ok) { set_msg(msg, g_msg, "AMI_Init: unknown parameter '" + e.first + "'"); return 0; }
+        if (!ok) { set_msg(msg, g_msg, std::string("AMI_Init: ") + kFromString + "unknown parameter '" + e.first + "'"); return 0; }
+    }
+    // The corner: any name (letters, digits, '_'), checked against the file read (its `corner =` line). The shipped
+    // files are tt, ss_hot, ss_cold and ff_cold; a file given explicitly may name another corner of the range.
+    if (kv.count("corner") && !corner_name_ok(kv["corner"])) {
+        set_msg(msg, g_msg, std::string("AMI_Init: ") + kFromString + "corner '" + kv["corner"] +
+                                "' is not a corner name (1 to 64 letters, digits and '_')");
+        return 0;
     }
     // params_file empty or absent: the corner's own file, ilinkctlerx_CORNER.params (corner tt when none is given),
-    // so that one parameter, corner, switches the corner (the codes then default to that file's trained codes)
-    static const char* corners[] = {"tt", "ss_hot", "ss_cold", "ff_cold"};
-    if (kv.count("corner")) {
-        bool ok = false;
-        for (auto* c : corners) ok = ok || kv["corner"] == c;
-        if (!ok) { set_msg(msg, g_msg, "AMI_Init: corner '" + kv["corner"] + "' is not tt, ss_hot, ss_cold or ff_cold"); return 0; }
+    // from the library's own folder alone, so that one parameter, corner, switches the corner (the codes then
+    // default to that file's trained codes) and no copy in the host's working directory is taken instead
+    const bool own_file = !kv.count("params_file") || kv["params_file"].empty();
+    std::string pfile;
+    if (own_file) {
+        if (g_lib_dir.empty()) {
+            set_msg(msg, g_msg, "AMI_Init: params_file is empty (the corner's own file beside the library), but the "
+                                "library's own folder could not be found (dladdr): give params_file");
+            return 0;
+        }
+        pfile = g_lib_dir + "/ilinkctlerx_" + (kv.count("corner") ? kv["corner"] : std::string("tt")) + ".params";
+    } else if (!resolve_params(kv["params_file"], pfile, err)) {
+        set_msg(msg, g_msg, "AMI_Init: " + err);
+        return 0;
     }
-    if (!kv.count("params_file") || kv["params_file"].empty())
-        kv["params_file"] = "ilinkctlerx_" + (kv.count("corner") ? kv["corner"] : std::string("tt")) + ".params";
     // agg_edges absent from the string: 1, the host's alignment (as the codes absent take the model's mid-scale,
     // rx_stateye's defaults); a host sends the .ami's value (64, the model bench's sweep)
     int n_edge = 1;
@@ -306,17 +395,19 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     const long S0 = std::lround(spb);
     const int k_steps = static_cast<int>((64 + S0 - 1) / S0);
     {
-        double work = static_cast<double>(row_size) * k_steps * (1.0 + static_cast<double>(n_edge) * aggressors);
+        // exact in 64 bits: at most 1e7 x 32 x (1 + 128 x 64), about 2.6e12
+        long long work = static_cast<long long>(row_size) * k_steps * (1 + static_cast<long long>(n_edge) * aggressors);
         if (work > kMaxWork) {
             char b[400];
             std::snprintf(b, sizeof b, "AMI_Init: %ld rows of %ld samples (%ld a bit, %d internal steps a sample) with "
-                          "%d aggressor edge offsets: work %.3g, beyond the bound %.3g (row_size x steps x (1 + "
+                          "%d aggressor edge offsets: work %lld, beyond the bound %lld (row_size x steps x (1 + "
                           "agg_edges x aggressors)); shorten the impulse or lower agg_edges",
                           aggressors + 1, row_size, S0, k_steps, n_edge, work, kMaxWork);
             set_msg(msg, g_msg, b);
             return 0;
         }
     }
+    sized = true;   // from here a refusal zeroes the matrix (the one a successful call equalises in place)
     for (long i = 0; i < row_size * (aggressors + 1); ++i) {
         if (!std::isfinite(imp[i])) { set_msg(msg, g_msg, "AMI_Init: the impulse matrix holds a non-finite number at " + std::to_string(i)); return 0; }
         if (std::fabs(imp[i]) * sample_interval > kMaxStepV) {
@@ -328,8 +419,19 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
         }
     }
     std::unique_ptr<Model> m(new Model());
-    const std::string pfile = resolve_params(kv["params_file"]);
-    if (!rx::read_params(pfile, m->p, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }
+    pfile = full_path(pfile);   // named in full in every message (the file read, wherever it was found)
+    if (!rx::read_params(pfile, m->p, err)) {
+        if (own_file)   // a corner with no shipped file (the shipped ones: tt, ss_hot, ss_cold, ff_cold) lands here
+            err = "corner '" + (kv.count("corner") ? kv["corner"] : std::string("tt")) +
+                  "' with params_file empty reads the corner's own file beside the library: " + err;
+        set_msg(msg, g_msg, "AMI_Init: " + err);
+        return 0;
+    }
+    if (!corner_name_ok(m->p.corner)) {
+        set_msg(msg, g_msg, "AMI_Init: " + pfile + ": key 'corner': '" + m->p.corner +
+                                "' is not a corner name (1 to 64 letters, digits and '_')");
+        return 0;
+    }
     if (kv.count("corner") && kv["corner"] != m->p.corner) {
         set_msg(msg, g_msg, "AMI_Init: corner '" + kv["corner"] + "' asked, but " + pfile + " is corner '" + m->p.corner +
                                 "' (the corner's own file is ilinkctlerx_" + kv["corner"] + ".params)");
@@ -368,7 +470,7 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     m->c.c1rs = c1 % 8; m->c.c1cs = c1 / 8; m->c.c2rs = c2 % 8; m->c.c2cs = c2 / 8;
     if (kv.count("dfe_mode")) {
         if (kv["dfe_mode"] == "off") m->dfe = false;
-        else if (kv["dfe_mode"] != "fixed") { set_msg(msg, g_msg, "AMI_Init: dfe_mode '" + kv["dfe_mode"] + "' is not fixed or off"); return 0; }
+        else if (kv["dfe_mode"] != "fixed") { set_msg(msg, g_msg, std::string("AMI_Init: ") + kFromString + "dfe_mode '" + kv["dfe_mode"] + "' is not fixed or off"); return 0; }
     }
 
     Model& M = *m;
@@ -577,10 +679,11 @@ __attribute__((visibility("default")))
 long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
               char* AMI_parameters_in, char** AMI_parameters_out, void** AMI_memory_handle, char** msg) {
     long rc = 0;
+    bool sized = false;   // the sizes passed every bound: the matrix may be zeroed
     g_msg.clear();
     try {
         rc = init_impl(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in,
-                       AMI_parameters_out, AMI_memory_handle, msg);
+                       AMI_parameters_out, AMI_memory_handle, msg, sized);
     } catch (const std::exception& e) {
         set_msg(msg, g_msg, std::string("AMI_Init: ") + e.what());
     } catch (...) {
@@ -589,8 +692,7 @@ long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sam
     if (rc == 1) return 1;
     if (AMI_memory_handle) *AMI_memory_handle = nullptr;
     fail_loudly(g_msg.empty() ? "AMI_Init failed" : g_msg, impulse_matrix,
-                impulse_matrix && row_size > 0 && row_size <= kMaxRow && aggressors >= 0 && aggressors <= 64
-                    ? row_size * (aggressors + 1) : 0, AMI_parameters_out);
+                sized && impulse_matrix ? row_size * (aggressors + 1) : 0, AMI_parameters_out);
     return 0;
 }
 

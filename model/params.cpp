@@ -103,14 +103,22 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
     std::map<std::string, Key*> by_name;
     for (auto& k : keys) by_name[k.name] = &k;
     std::set<std::string> seen;
+    std::map<std::string, int> line_of;   // the line each key was given on (1-based)
 
     std::istringstream in(text);
     std::string raw;
     int lineno = 0;
     bool in_header = true;
+    bool read_all = false;               // true once every line is read: the checks across keys that follow
+    // A message names the file and the line: while reading, the line read; in the checks made after the whole file
+    // is read (ranges against ui_s, lengths against another key, keys given in part), the line of the key named,
+    // and no line for a key that is missing.
     auto fail = [&](const std::string& key, const std::string& why) {
         std::ostringstream m;
-        m << where << ":" << lineno << ": ";
+        m << where;
+        if (!read_all) m << ":" << lineno;
+        else if (line_of.count(key)) m << ":" << line_of[key];
+        m << ": ";
         if (!key.empty()) m << "key '" << key << "': ";
         m << why;
         err = m.str();
@@ -136,6 +144,7 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         if (it == by_name.end()) return fail(name, "unknown key");
         if (seen.count(name)) return fail(name, "given twice");
         seen.insert(name);
+        line_of[name] = lineno;
         Key& k = *it->second;
         std::istringstream vs(value);
         std::vector<std::string> toks;
@@ -170,7 +179,7 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         if (k.length < 0 && xs.size() < 2) return fail(name, "list of " + std::to_string(xs.size()) + " numbers, expected at least 2");
         *k.v = xs;
     }
-    lineno = 0;
+    read_all = true;
     // slicer_noise_v_rms is the one optional key (parameter files written before the characterisation gave it):
     // absent, no slicer noise is counted and the programs that use it say so
     // the chain's four delay keys are optional as a group: all or none

@@ -211,7 +211,8 @@ def test_getwave_prbs7_through_the_channel(pyibis, bits_per_call):
     if bits_per_call == nbits:
         c = np.array(clocks)
         c = c[c > 0]
-        assert np.allclose(np.diff(c), UI, rtol=1e-9)
+        # one UI apart to 1 fs (np.allclose's default atol of 1e-8 s, 1e5 UI, could not fail)
+        assert np.allclose(np.diff(c), UI, rtol=0, atol=1e-15)
         t_s = c + UI / 2
     else:
         t_s = None
@@ -390,7 +391,12 @@ def getwave_close(L, handle, w, nclk):
     ("wrong root", dict(s='(other (ctle1_code 36))'), "root"),
     ("unknown parameter", dict(s=GOOD[:-1] + '(bogus 1))'), "bogus"),
     ("code out of range", dict(s=GOOD.replace("(ctle1_code 36)", "(ctle1_code 99)")), "ctle1_code"),
-    ("unknown corner", dict(s='(ilinkctlerx_rx (corner "sf_hot")(ctle1_code 36))'), "corner 'sf_hot'"),
+    ("code not an integer", dict(s=GOOD.replace("(ctle1_code 36)", "(ctle1_code 3x)")), "ctle1_code = '3x'"),
+    ("code beyond a long", dict(s=GOOD.replace("(ctle1_code 36)", "(ctle1_code 99999999999999999999)")),
+     "is not an integer in -1..63"),
+    ("a corner with no shipped file", dict(s='(ilinkctlerx_rx (corner "sf_hot")(ctle1_code 36))'), "corner 'sf_hot'"),
+    ("a corner that is not a name", dict(s='(ilinkctlerx_rx (corner "../sf_hot")(ctle1_code 36))'),
+     "is not a corner name"),
     ("trained code asked of a file without them", dict(s=GOOD[:-1] + '(os_code -1))'), "names no trained os_code"),
     ("code below -1", dict(s=GOOD.replace("(tap_code 24)", "(tap_code -2)")), "tap_code"),
     ("missing parameter file", dict(s=GOOD.replace(STANDIN, "/nonexistent.params")), "cannot open"),
@@ -440,12 +446,52 @@ def test_parameter_out_of_range_is_refused_quickly(tmp_path, key, value):
         text += "%s = %s\n" % (key, value)
     bad = tmp_path / "bad.params"
     bad.write_text(text)
+    line = [i for i, l in enumerate(text.splitlines(), 1) if l.startswith(key + " = ")]
+    assert len(line) == 1 and line[0] > 1
     t0 = time.perf_counter()
     rc, msg, handle = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD.replace(STANDIN, str(bad)))
     dt = time.perf_counter() - t0
     assert rc == 0 and key in msg, msg
+    # the range is checked once the whole file is read: the message still gives the key's own line
+    assert "%s:%d: key '%s': " % (os.path.realpath(str(bad)), line[0], key) in msg, msg
     assert not handle.value
     assert dt < 1.0, "refused after %.2f s" % dt
+
+
+def test_file_messages_give_the_line_and_string_messages_say_so(tmp_path):
+    """A parameter file's messages name its line (a key out of range: the key's; a key missing: no line, never line
+    0); a parameter of the host's string out of range says it comes from AMI_parameters_in, with no line."""
+    text = open(STANDIN).read()
+    lines = text.splitlines()
+    n = [i for i, l in enumerate(lines, 1) if l.startswith("pulse_fext_v = ")][0]
+    bad = tmp_path / "short_fext.params"
+    bad.write_text(re.sub(r"^pulse_fext_v = (\S+) (\S+) .*$", r"pulse_fext_v = \1 \2", text, flags=re.M))
+    rc, msg, _ = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD.replace(STANDIN, str(bad)))
+    assert rc == 0 and ("%s:%d: key 'pulse_fext_v': list of 2 numbers" % (os.path.realpath(str(bad)), n)) in msg, msg
+    miss = tmp_path / "missing.params"
+    miss.write_text(re.sub(r"^sum_p_hz = .*$", "", text, flags=re.M))
+    rc, msg, _ = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD.replace(STANDIN, str(miss)))
+    assert rc == 0 and ("%s: key 'sum_p_hz': missing" % os.path.realpath(str(miss))) in msg, msg
+    assert ":0:" not in msg
+    rc, msg, _ = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI,
+                           GOOD.replace("(ctle1_code 36)", "(ctle1_code 99)"))
+    assert rc == 0
+    assert ("the host's parameter string (AMI_parameters_in, the .ami's Model_Specific): parameter ctle1_code = '99' "
+            "is not an integer in -1..63") in msg, msg
+
+
+def test_the_library_loads_on_glibc_2_34():
+    """The symbol versions the built library needs (objdump -T): glibc at most 2.34 (dladdr@GLIBC_2.34; no
+    __isoc23_strtol, fmod@GLIBC_2.38 or hypot@GLIBC_2.35) and libstdc++ at most GLIBCXX_3.4.29 (gcc 11's), the
+    minimum ami/README.md states. A missing objdump fails the test."""
+    r = subprocess.run(["objdump", "-T", LIB], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "__isoc23_" not in r.stdout
+    ver = lambda tag: {tuple(int(x) for x in v.split(".")) for v in re.findall(r"\(%s_([0-9.]+)\)" % tag, r.stdout)}  # noqa: E731
+    glibc, cxx = ver("GLIBC"), ver("GLIBCXX")
+    assert glibc and cxx, r.stdout[:2000]
+    assert max(glibc) == (2, 34), sorted(glibc)
+    assert max(cxx) <= (3, 4, 29), sorted(cxx)
 
 
 def test_values_at_the_parameter_files_own_levels_are_accepted():
@@ -489,7 +535,7 @@ def test_clock_times_never_negative():
         assert rc == 1, msg
         _, c = getwave_close(L, handle, [0.1] * (SPB * 8), 16)
         assert c.size >= 6 and np.all(c >= 0), c
-        assert np.allclose(np.diff(c), UI, rtol=1e-9)
+        assert np.allclose(np.diff(c), UI, rtol=0, atol=1e-15)         # one UI apart, to 1 fs
         got[shift] = c
     phi = {k: (v[0] + UI / 2) % UI for k, v in got.items()}          # the sampling phase, instants at j UI + phi
     assert phi[0] > UI / 2 and phi[24] < UI / 2

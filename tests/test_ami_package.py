@@ -258,16 +258,77 @@ def test_one_parameter_switches_the_corner(pyibis, corner):
     assert figures(out2) == figures(out)
 
 
-def test_a_relative_file_in_the_working_directory_first(pyibis, tmp_path, monkeypatch):
+def test_a_stale_file_in_the_working_directory_is_not_read(pyibis, tmp_path, monkeypatch):
+    """params_file empty: the corner's own file is read from the library's folder alone, named in full. From a
+    working directory holding a garbled ilinkctlerx_tt.params (and a stand-in copy of ilinkctlerx_ss_hot.params)
+    the .ami's defaults and corner ss_hot give the figures of the shipped files, as from the repository's root."""
+    ref = {}
+    for corner in ("tt", "ss_hot"):
+        rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(corner=corner))
+        close(handle)
+        assert rc == 1, msg
+        ref[corner] = figures(out)
+    (tmp_path / "ilinkctlerx_tt.params").write_text(open(STANDIN).read().replace("sum_k = ", "sum_k = x"))
+    (tmp_path / "ilinkctlerx_ss_hot.params").write_text(open(STANDIN).read().replace("corner = tt", "corner = ss_hot"))
+    monkeypatch.chdir(tmp_path)
+    for corner in ("tt", "ss_hot"):
+        rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(corner=corner))
+        close(handle)
+        assert rc == 1, msg
+        want = os.path.join(os.path.realpath(BUILD), "ilinkctlerx_%s.params" % corner)
+        assert msg.startswith("ilinkctlerx_rx: %s (corner %s; run: .ci/run" % (want, corner)), msg
+        assert figures(out) == ref[corner]
+
+
+def test_an_explicit_relative_file_is_named_in_full_and_never_ambiguous(tmp_path, monkeypatch):
+    """params_file given as a relative name: the working directory's file, named by its full path; a name that both
+    the working directory and the library's folder hold as different files is refused, naming both."""
+    (tmp_path / "mine.params").write_text(open(STANDIN).read())
     (tmp_path / "ilinkctlerx_tt.params").write_text(open(STANDIN).read())
     monkeypatch.chdir(tmp_path)
-    # the stand-in names no trained codes: every code given
-    rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI,
-                                           string(ctle1_code=36, ctle2_code=36, tap_code=24, os_code=64,
-                                                  trime_code=32, trimo_code=32))
+    rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, GOOD.replace(STANDIN, "mine.params"))
     close(handle)
     assert rc == 1, msg
-    assert msg.startswith("ilinkctlerx_rx: ilinkctlerx_tt.params (corner tt; run: python3 tests/cases/model/")
+    assert msg.startswith("ilinkctlerx_rx: %s (corner tt; run: python3 tests/cases/model/"
+                          % os.path.join(os.path.realpath(str(tmp_path)), "mine.params")), msg
+    h = channel()
+    rc, msg, out, handle, m, _ = call_init(h, ROW, 0, TS, UI, GOOD.replace(STANDIN, "ilinkctlerx_tt.params"))
+    assert rc == 0 and not handle.value
+    assert "names two different files" in msg, msg
+    assert os.path.join(os.path.realpath(str(tmp_path)), "ilinkctlerx_tt.params") in msg
+    assert os.path.join(os.path.realpath(BUILD), "ilinkctlerx_tt.params") in msg
+
+
+def test_a_file_of_another_corner_loads(pyibis, tmp_path):
+    """A parameter file naming a corner that is not shipped (ff_hot: the shipped tt file with its `corner =` line
+    changed) loads when given explicitly with that corner, and gives the tt file's figures at the same codes; a
+    corner that is not a name is refused; corner ff_hot with params_file empty is refused naming the full path of
+    the file it would read beside the library."""
+    tt = os.path.join(AMI, "ilinkctlerx_tt.params")
+    text = open(tt).read()
+    assert text.count("\ncorner = tt\n") == 1
+    other = tmp_path / "ilinkctlerx_ff_hot.params"
+    other.write_text(text.replace("\ncorner = tt\n", "\ncorner = ff_hot\n"))
+    codes = {k: int(v) for k, v in header_codes(tt).items()}
+    rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI,
+                                           string(params_file=str(other), corner="ff_hot", **codes))
+    close(handle)
+    assert rc == 1, msg
+    assert ("%s (corner ff_hot;" % os.path.realpath(str(other))) in msg
+    rc, msg_tt, out_tt, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(params_file=tt, corner="tt", **codes))
+    close(handle)
+    assert rc == 1, msg_tt
+    assert figures(out) == figures(out_tt)
+    # the file's own corner must still be the one asked (any name, checked against the file)
+    rc, msg, _, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(params_file=str(other), corner="tt"))
+    assert rc == 0 and "corner 'tt' asked" in msg and "is corner 'ff_hot'" in msg
+    for bad in ("ff hot", "../tt", "tt.params", "", "x" * 65):
+        rc, msg, _, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(params_file=str(other), corner=bad))
+        assert rc == 0 and not handle.value
+        assert "is not a corner name" in msg and "AMI_parameters_in" in msg, (bad, msg)
+    rc, msg, _, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, string(corner="ff_hot"))
+    assert rc == 0 and "corner 'ff_hot'" in msg
+    assert os.path.join(os.path.realpath(BUILD), "ilinkctlerx_ff_hot.params") + ": cannot open" in msg, msg
 
 
 # ---- the slicers' own trims and measured offsets ------------------------------------------------------
@@ -354,15 +415,17 @@ def with_sample(i, x):
     return h
 
 
+# untouched: refused before the call's sizes passed their bounds (the samples a bit, the work bound), so the matrix
+# is left as the host gave it; every other refusal zeroes it.
 @pytest.mark.parametrize("case, args, word", [
-    ("sample interval 1e-30 s", dict(ts=1e-30), "sample interval 1e-18 ps is outside"),
-    ("sample interval 0", dict(ts=0.0), "sample interval must be a number > 0"),
-    ("negative sample interval", dict(ts=-TS), "sample interval must be a number > 0"),
-    ("NaN sample interval", dict(ts=float("nan")), "sample interval must be a number > 0"),
-    ("infinite sample interval", dict(ts=float("inf")), "sample interval must be a number > 0"),
-    ("sample interval larger than a UI", dict(ts=2 * UI), "is outside the bit time's 1/1024 to 1/2"),
-    ("one sample a UI", dict(ts=UI), "is outside"),
-    ("non-integer samples a bit", dict(ts=UI / 32.5), "integer number"),
+    ("sample interval 1e-30 s", dict(ts=1e-30, untouched=True), "sample interval 1e-18 ps is outside"),
+    ("sample interval 0", dict(ts=0.0, untouched=True), "sample interval must be a number > 0"),
+    ("negative sample interval", dict(ts=-TS, untouched=True), "sample interval must be a number > 0"),
+    ("NaN sample interval", dict(ts=float("nan"), untouched=True), "sample interval must be a number > 0"),
+    ("infinite sample interval", dict(ts=float("inf"), untouched=True), "sample interval must be a number > 0"),
+    ("sample interval larger than a UI", dict(ts=2 * UI, untouched=True), "is outside the bit time's 1/1024 to 1/2"),
+    ("one sample a UI", dict(ts=UI, untouched=True), "is outside"),
+    ("non-integer samples a bit", dict(ts=UI / 32.5, untouched=True), "integer number"),
     ("bit time not the UI", dict(ts=2 * TS, ui=2 * UI), "bit time 200 ps is not the model's UI 100 ps"),
     ("1e308 in the impulse", dict(h=with_sample(40, 1e308)), "absurd"),
     ("-1e308 in the impulse", dict(h=with_sample(40, -1e308)), "absurd"),
@@ -377,10 +440,12 @@ def with_sample(i, x):
     ("parameter file over 4 MiB", dict(file="huge"), "more than 4 MiB"),
     ("parameter file with a line over 1 MiB", dict(file="long_line"), "a line longer than 1 MiB"),
     ("parameter file garbled", dict(file="garbled"), "key 'ui_s'"),
-    ("2^18 samples and one aggressor", dict(h=np.zeros(2 << 18), row=1 << 18, aggr=1, edges=64), "beyond the bound"),
-    ("2^18 samples, one aggressor, agg_edges 1", dict(h=np.zeros(2 << 18), row=1 << 18, aggr=1, edges=1),
+    ("2^18 samples and one aggressor", dict(h=np.full(2 << 18, 1e9), row=1 << 18, aggr=1, edges=64, untouched=True),
      "beyond the bound"),
-    ("2^15 samples and 64 aggressors", dict(h=np.zeros(65 << 15), row=1 << 15, aggr=64), "beyond the bound"),
+    ("2^18 samples, one aggressor, agg_edges 1", dict(h=np.full(2 << 18, 1e9), row=1 << 18, aggr=1, edges=1,
+                                                      untouched=True), "beyond the bound"),
+    ("2^15 samples and 64 aggressors", dict(h=np.full(65 << 15, 1e9), row=1 << 15, aggr=64, untouched=True),
+     "beyond the bound"),
 ])
 def test_bad_input_fails_quickly_with_a_message(tmp_path, case, args, word):
     h = args.get("h", channel())
@@ -390,15 +455,56 @@ def test_bad_input_fails_quickly_with_a_message(tmp_path, case, args, word):
         s = GOOD.replace(STANDIN, f)
     if "edges" in args:
         s = s[:-1] + "(agg_edges %d))" % args["edges"]
+    h0 = np.array(h, dtype=float)                  # a copy: the call writes into h itself
     rc, msg, out, handle, m, dt = call_init(h, args.get("row", ROW), args.get("aggr", 0), args.get("ts", TS),
                                             args.get("ui", UI), s)
     assert rc == 0, case
     assert word in msg, (case, msg)
     assert not handle.value
     assert dt < 1.0, (case, dt)
-    # a host that ignores the return code sees the reason and no signal, not an unequalised channel
+    # a host that ignores the return code sees the reason, and no signal once the sizes were checked
     assert out.startswith('(ilinkctlerx_rx (error "AMI_Init: ') and word.split(" ")[0] in out
-    assert not np.any(m), case
+    if args.get("untouched"):
+        assert np.array_equal(m, h0), case           # the matrix as the host gave it: nothing written
+    else:
+        assert np.any(h0) and not np.any(m), case    # zeroed
+
+
+def test_a_refused_call_leaves_a_short_buffer_untouched():
+    """A host's buffer of 800 samples followed by a guard region, the call claiming 2 rows of 250016 samples (the
+    work 250016 x 2 steps x 2 = 1000064, beyond the bound): refused, and not one sample of the buffer or the guard
+    written (the region the claim spans is allocated here, so that a library that zeroes it fails this test
+    rather than crashing it). The same with a bad sample interval (the work can't be bounded) and with a garbled
+    parameter string (agg_edges unknown). The message gives the work and the bound as exact integers."""
+    row = 250016
+    h = np.concatenate([channel(), np.full(2 * row - ROW, 7.25)])   # the host's 800 samples, then the guard
+    before = h.copy()
+    s = GOOD[:-1] + "(agg_edges 1))"
+    rc, msg, out, handle, m, dt = call_init(h, row, 1, TS, UI, s)
+    assert rc == 0 and not handle.value and dt < 1.0
+    assert "work 1000064, beyond the bound 1000000 " in msg, msg
+    assert np.array_equal(m, before)
+    for ts, string_in in ((UI / 32.5, s), (TS, s[:-1])):
+        rc, msg, out, handle, m, _ = call_init(h, row, 1, ts, UI, string_in)
+        assert rc == 0 and not handle.value
+        assert np.array_equal(m, before), msg
+    # 250000 samples a row: the work 1000000 is the bound itself, within it; the sizes pass, and a refusal after
+    # them (a missing parameter file) zeroes the 2 x 250000 samples of the matrix and nothing after them
+    n = 2 * 250000
+    rc, msg, out, handle, m, _ = call_init(h, 250000, 1, TS, UI, s.replace(STANDIN, "/nonexistent/x.params"))
+    assert rc == 0 and "cannot open" in msg
+    assert not np.any(m[:n]) and np.array_equal(m[n:], before[n:])
+
+
+def test_the_work_bound_prints_exact_integers():
+    """Just over the bound by 64 and by 4 (2 rows at 2 internal steps a sample: 4 x row_size): the work printed as
+    the integer it is, never rounded to the bound's own figure."""
+    for row, work in ((250016, 1000064), (250001, 1000004)):
+        h = np.zeros(2 * row)
+        rc, msg, _, handle, _, _ = call_init(h, row, 1, TS, UI, GOOD[:-1] + "(agg_edges 1))")
+        assert rc == 0 and not handle.value
+        assert ("2 rows of %d samples (32 a bit, 2 internal steps a sample) with 1 aggressor edge offsets: work %d, "
+                "beyond the bound 1000000 " % (row, work)) in msg, msg
 
 
 def test_a_good_call_after_a_failed_one_is_unchanged():

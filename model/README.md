@@ -39,7 +39,7 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
 Plain text, `key = value` lines; a value is one number, a word, or numbers separated by spaces; `#` starts a
 comment, and the leading comment lines name the run that wrote it (`# run:`, `# corner:`, `# commit:`).
 Units SI. A stage code is `rs + 8*cs`. The reader refuses, with a message naming the file, the line and the
-key: an unknown key, a missing key (but `slicer_noise_v_rms`, `trimo_v`, `trimx_v` and the four chain delays together), a key given twice, a list of the wrong length (64 or 128 where fixed; the
+key (the line the key is on, also for the checks made once the whole file is read; a missing key has no line): an unknown key, a missing key (but `slicer_noise_v_rms`, `trimo_v`, `trimx_v` and the four chain delays together), a key given twice, a list of the wrong length (64 or 128 where fixed; the
 two pulse lists at least 2 long and equally long), a non-number, a value out of its range (gains, corner
 frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 0; `e_pos` even, 0 to 30;
 `pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI; `jitter_rms_s` at most UI/20; `noise_in_v_rms`
