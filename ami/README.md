@@ -131,7 +131,10 @@ g++ defines `_GNU_SOURCE`, under which glibc 2.38's headers turn `strtol` into `
 `fmod` and `hypot` bound to `fmod@GLIBC_2.38` and `hypot@GLIBC_2.35`. Now integers are parsed with `std::from_chars`
 (header-only), and `fmod` and `hypot` are bound to their `GLIBC_2.2.5` versions (`.symver` in ilinkctlerx_rx.cpp:
 the entry points every x86-64 glibc has, which on this glibc run the same functions with the old error handling;
-the arguments here are finite, the divisor > 0; the tests' figures are unchanged). The library was not loaded on an
+the arguments here are finite, the divisor > 0). On this machine the library's results did not move: AMI_Init's
+output string, the returned matrix and GetWave's wave and clock times from the four shipped corners' defaults, on a
+two-pole channel with an aggressor, were bit-identical between the builds of acd9509 and of its parent 776a86c
+(a one-off comparison, not a test). The library was not loaded on an
 older host here: the minimum is read from the symbol versions alone. Below 2.34 `dladdr` and `stat` would need older
 entry points too, and the libstdc++ of gcc 11 is needed anyway (a static libstdc++ inside a library broke a host's
 `std::ostream`): not done.
