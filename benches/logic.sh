@@ -2,7 +2,7 @@
 # The logic bench (the `logic` command of the sign-off configuration): the SystemVerilog logic of the
 # slice (rtl/) closed around the C++ model (model/) through DPI in Verilator, on the recorded cases of
 # tests/cases/logic/, then the reset test of rx_digital in Icarus, then the unit checks (tb/tb_units.sv,
-# Icarus: blocks driven where the cases cannot reach).
+# Icarus: blocks driven where the cases cannot reach, and rx_wordstat's counts against a reference).
 # Prints the case runner's report and the figures:
 #   checks = N, failures = N    (checks and failed checks of the cases and the unit checks)
 #   cal_fail_caught = N         (cases where calibration can't succeed that ended in the time-out's fail)

@@ -59,6 +59,24 @@
 // held CTLE codes from the file (Tables::channel_h1, the model's sampling instant): the residual
 // h1 - tap_v[tap] within a quarter of that h1 plus two tap steps of tap_v (a tap at half the h1, or of the
 // wrong sign, fails), h1 taken at the DAC's end when it lies beyond tap_v's range.
+// Every link also checks data_ck against the data word: data[63:0] changes in a word with data_ck low and
+// data_vld high, and data_ck is high in the next word (its rising edge a word clock after the change).
+// After every train, rerun and retrain, the loops as seen at rx_digital's outputs:
+//   the CTLE search (when it ran, no CTLE override): each candidate is a run of one pair of codes in the
+//     CTLE phase, scored by the bench as the search scores it (the sum of the level code over the words
+//     S_D0 .. S_D0 + 11 from the candidate's first word); the search's rule replayed over those scores (the
+//     16 grid candidates taken when they beat the best, the coordinate steps when they beat it by more
+//     than MARGIN) must give the codes chosen, and its score must be CTLE_SCORE (0x14): a search that keeps
+//     a worse candidate chooses other codes;
+//   the tap and the level move by at most one code a word inside the CTLE and LMS phases (from a phase's
+//     third word on: its loads take two words to the outputs): a tap that wraps from 0 to 63 fails;
+//   each step of os and of each trim in the offset phase goes the way the offset at the code before it
+//     says (more ones, an offset above the slicer's threshold, steps the code up), judged where that
+//     offset, as residuals() forms it, lies beyond three noise sigmas at the summer output (for os both
+//     data slicers' offsets, of one sign); a jump of os from an end to mid code is its reversal after a
+//     rail, from which its steps are judged the other way. Not judged for a code the register overrides.
+// `rerun full` also checks that the run after the restart is in the coarse gear: at least two os moves of
+// more than one code, the largest at least 4 (os's steps of 8, 4, 2 before 1).
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
@@ -76,6 +94,14 @@ constexpr long T_EPOS = 128;
 constexpr long T_CTLE = 3072;
 constexpr long T_LMS = 1024;
 constexpr long TRAIN_LIMIT = 12500; // 40 us: past every time-out of the sequencer
+// rx_train_seq's CTLE search: SET_W + MED_W + QNT_W words a candidate, the score the sum of the level over
+// the last SUM_W of them, 16 grid candidates (taken when they beat the best), then coordinate steps (taken
+// when they beat it by more than MARGIN)
+constexpr int S_SET_W = 4, S_MED_W = 24, S_QNT_W = 24, S_SUM_W = 12, S_MARGIN = 6, S_GRID = 16;
+// the score's words counted from the first word a candidate's codes show at the outputs: the level output
+// is the sslms's level a word later, the codes the sequencer's a word later
+constexpr int S_D0 = S_SET_W + S_MED_W + S_QNT_W - S_SUM_W;
+constexpr int OS_STEP0 = 8, TRIM_STEP0 = 4;   // rx_offset_loop's first steps (the largest a counter takes)
 
 struct Result {
     int checks = 0;
@@ -161,7 +187,7 @@ public:
             if (op == "reg") {
                 if (s.size() != 3) { err = "reg needs ADDR VALUE"; return false; }
                 if (!trained_once_) pre_regs.push_back(s);
-                else b_.reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
+                else reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
             } else if (op == "at" && s.size() >= 3 && !trained_once_) {
                 std::vector<std::string> a(s.begin() + 2, s.end());
                 if (!action_ok(a)) { err = "at: unknown action '" + a[0] + "' or wrong number of arguments"; return false; }
@@ -234,6 +260,7 @@ private:
     bool rerun_watch_ = false;     // an offset rerun in idle
     int os_prev_ = -1;
     long os_big_moves_ = 0;        // os moves of more than one code in it
+    int os_max_move_ = 0;          // its largest os move
     const Case& c_;
     const tb::Tables& t_;
     Result& r_;
@@ -250,6 +277,30 @@ private:
     uint32_t q_prev_ = 0;
     long st_n[2] = {0, 0}, st_e[2] = {0, 0};
     int last_phase_ = -1;
+    int ctrl_ = 0;                 // CTRL's override bits as the case wrote them
+    // the CTLE search as seen at rx_digital's outputs: one entry a candidate (a run of one pair of codes in
+    // the CTLE phase), its score the sum of the level code over the words the search sums (SCORE_D0 ..)
+    struct Cand {
+        int c1, c2;
+        long w0;
+        long score = 0;
+        int n = 0;
+    };
+    std::vector<Cand> cands_;
+    bool in_ctle_ = false;
+    // the tap and the level inside the CTLE and LMS phases: moves of more than one code a word
+    int ph_h_[2] = {-1, -1};
+    int tap_prev_ = -1, lvl_prev_ = -1;
+    long tap_jumps_ = 0, lvl_jumps_ = 0, tl_words_ = 0;
+    // the offset loop's steps against the offset's sign (offset phase)
+    tb::Codes off_prev_{};
+    bool off_have_ = false;
+    bool os_rev_ = false;          // os's direction taken as reversed (after a rail on its first run)
+    long dir_checked_ = 0, dir_wrong_ = 0, dir_steps_ = 0;
+    // data_ck against the data word's changes (while a link runs)
+    bool ck_watch_ = false, ck_pending_ = false;
+    uint64_t data_prev_ = 0;
+    long ck_changes_ = 0, ck_bad_ = 0;
 
     void check(bool ok, const std::string& what) {
         ++r_.checks;
@@ -313,7 +364,7 @@ private:
     }
     void act(const std::vector<std::string>& a) {
         if (a[0] == "reg") {
-            b_.reg_write(std::strtol(a[1].c_str(), nullptr, 0), std::strtol(a[2].c_str(), nullptr, 0));
+            reg_write(std::strtol(a[1].c_str(), nullptr, 0), std::strtol(a[2].c_str(), nullptr, 0));
         } else if (a[0] == "zero") {
             bool v = a[2] == "1";
             if (a[1] == "q") b_.top->q_zero = v;
@@ -366,10 +417,177 @@ private:
         if (rerun_watch_ && ph == tb::P_OFFSET) {
             int os = b_.top->os;
             if (os_prev_ >= 0 && std::abs(os - os_prev_) > 1) ++os_big_moves_;
+            if (os_prev_ >= 0) os_max_move_ = std::max(os_max_move_, std::abs(os - os_prev_));
             os_prev_ = os;
+        }
+        tb::Codes k = b_.codes();
+        // the CTLE search's candidates and the level summed as the search sums it
+        if (ph == tb::P_CTLE && !(ctrl_ & 0x01)) {   // the search runs (no CTLE override)
+            int c1 = k.c1rs + 8 * k.c1cs, c2 = k.c2rs + 8 * k.c2cs;
+            if (!in_ctle_ || cands_.empty() || c1 != cands_.back().c1 || c2 != cands_.back().c2) {
+                Cand c;
+                c.c1 = c1;
+                c.c2 = c2;
+                c.w0 = b_.word;
+                cands_.push_back(c);
+            }
+            in_ctle_ = true;
+            Cand& c = cands_.back();
+            long d = b_.word - c.w0;
+            if (d >= S_D0 && d < S_D0 + S_SUM_W) {
+                c.score += k.lvl;
+                ++c.n;
+            }
+        } else {
+            in_ctle_ = false;
+        }
+        // the tap and the level step by one code at most a word inside the CTLE and LMS phases (from the
+        // third word of a phase: the loads at a phase's start take two words to the outputs)
+        if ((ph == tb::P_CTLE || ph == tb::P_LMS) && ph_h_[0] == ph && ph_h_[1] == ph) {
+            ++tl_words_;
+            if (std::abs(k.tap - tap_prev_) > 1) {
+                if (tap_jumps_ < 4) std::printf("  tap %d -> %d at word %ld (phase %s)\n", tap_prev_, k.tap, b_.word, tb::phase_name(ph));
+                ++tap_jumps_;
+            }
+            if (std::abs(k.lvl - lvl_prev_) > 1) {
+                if (lvl_jumps_ < 4) std::printf("  lvl %d -> %d at word %ld (phase %s)\n", lvl_prev_, k.lvl, b_.word, tb::phase_name(ph));
+                ++lvl_jumps_;
+            }
+        }
+        ph_h_[1] = ph_h_[0];
+        ph_h_[0] = ph;
+        tap_prev_ = k.tap;
+        lvl_prev_ = k.lvl;
+        // the offset loop's steps in the offset phase against the sign of the offset each slicer saw
+        if (ph == tb::P_OFFSET) {
+            if (off_have_) offset_steps(off_prev_, k);
+            off_prev_ = k;
+            off_have_ = true;
+        } else {
+            off_have_ = false;
+        }
+        // data_ck: low in the word the data word changes, high in the next (its rising edge a word
+        // clock after the change, in the middle of the word)
+        if (ck_watch_) {
+            uint64_t dw = b_.top->data;
+            if (ck_pending_) {
+                if (!b_.top->data_ck) {
+                    if (ck_bad_ < 4) std::printf("  data_ck low a word after the data changed (word %ld)\n", b_.word);
+                    ++ck_bad_;
+                }
+                ck_pending_ = false;
+            }
+            if (dw != data_prev_) {
+                ++ck_changes_;
+                if (b_.top->data_ck || !b_.top->data_vld) {
+                    if (ck_bad_ < 4) std::printf("  data changed at word %ld with data_ck %d data_vld %d\n", b_.word,
+                                                 b_.top->data_ck, b_.top->data_vld);
+                    ++ck_bad_;
+                }
+                ck_pending_ = true;
+            }
+            data_prev_ = dw;
         }
         if (last_phase_ == tb::P_OFFSET && ph != tb::P_OFFSET && ph != tb::P_FAIL) residuals();
         last_phase_ = ph;
+    }
+
+    // The offset each slicer sees at the codes c (V at the summer output, as residuals() forms it): > 0 when
+    // it decides more ones than zeros there. which: 1 even, 2 odd, 3 error slicer.
+    double slicer_offset(const tb::Codes& c, int which) const {
+        const rx::Params& p = t_.p;
+        double u = t_.off_of(0) + off_[0] + p.os_v[c.os];
+        double thr = which == 1 ? p.trim_v[c.trime] : (which == 2 ? p.trimo_v[c.trimo] : p.trimx_v[c.trimx] + p.lvl_v[32]);
+        return p.sum_k * (u + t_.off_of(which) + off_[which]) - thr;
+    }
+
+    // One word of the offset phase, codes a before and b after: each step of os or a trim must go the way
+    // that the offset at the code before it says (a higher code moves every slicer towards 0: more ones
+    // step up), where that offset lies beyond three noise sigmas at the summer output (for os: both data
+    // slicers' offsets, of one sign, since os follows the even and then the odd slicer). A jump of os from
+    // an end to mid code is its reversal after a rail on its first run: the direction is reversed from there.
+    void offset_steps(const tb::Codes& a, const tb::Codes& b) {
+        const double m = 3 * t_.p.sum_k * t_.p.noise_in_v_rms;
+        auto judge = [&](int d, int lim, double r, bool rev, const char* what) {
+            if (d == 0 || std::abs(d) > lim) return;
+            ++dir_steps_;
+            if (std::fabs(r) <= m) return;
+            ++dir_checked_;
+            bool up_ok = (r > 0) != rev;
+            if ((d > 0) != up_ok) {
+                if (dir_wrong_ < 4)
+                    std::printf("  %s stepped %+d at word %ld against the offset %+.2f mV%s\n", what, d, b_.word, r * 1e3,
+                                rev ? " (direction reversed)" : "");
+                ++dir_wrong_;
+            }
+        };
+        if (!(ctrl_ & 0x08)) {
+            int d = b.os - a.os;
+            if (std::abs(d) > OS_STEP0 && b.os == 64 && (a.os == 0 || a.os == 127)) {
+                os_rev_ = !os_rev_;
+            } else {
+                double re = slicer_offset(a, 1), ro = slicer_offset(a, 2);
+                if ((re > 0) == (ro > 0)) judge(d, OS_STEP0, std::fabs(re) < std::fabs(ro) ? re : ro, os_rev_, "os");
+                else if (d != 0 && std::abs(d) <= OS_STEP0) ++dir_steps_;
+            }
+        }
+        if (!(ctrl_ & 0x10)) {
+            judge(b.trime - a.trime, TRIM_STEP0, slicer_offset(a, 1), false, "trime");
+            judge(b.trimo - a.trimo, TRIM_STEP0, slicer_offset(a, 2), false, "trimo");
+            judge(b.trimx - a.trimx, TRIM_STEP0, slicer_offset(a, 3), false, "trimx");
+        }
+    }
+
+    void reg_write(int addr, int v) {
+        if (addr == 0x00) {
+            ctrl_ = v & 0x7f;
+            if (v & 0x100) os_rev_ = false;   // a restart: a new run, os's direction the circuit's
+        }
+        b_.reg_write(addr, v);
+    }
+
+    // The checks of the loops since the last call (after train, rerun and retrain): the CTLE search's pick
+    // (when it ran), the tap and the level's moves (lms: a training that ran the LMS to done, else when any
+    // word was seen), the offset loop's steps (offset: the loop was free to step, else when any step was seen).
+    void loop_checks(bool lms, bool offset) {
+        char buf[320];
+        if (!cands_.empty()) {
+            // the search's rule over the scores the bench summed: the grid's candidates taken when they beat
+            // the best, the coordinate steps when they beat it by more than MARGIN
+            int best = -1, bad_n = 0;
+            long smax = -1, smin = -1;
+            for (size_t i = 0; i < cands_.size(); ++i) {
+                const Cand& c = cands_[i];
+                if (c.n != S_SUM_W) { ++bad_n; continue; }
+                smax = std::max(smax, c.score);
+                smin = smin < 0 ? c.score : std::min(smin, c.score);
+                if (best < 0 || c.score > cands_[best].score + (i < S_GRID ? 0 : S_MARGIN)) best = static_cast<int>(i);
+            }
+            tb::Codes k = b_.codes();
+            int c1 = k.c1rs + 8 * k.c1cs, c2 = k.c2rs + 8 * k.c2cs;
+            int reg = b_.reg_read(0x14) & 0x3ff;
+            bool ok = best >= 0 && bad_n == 0 && cands_.size() >= static_cast<size_t>(S_GRID) &&
+                      cands_[best].c1 == c1 && cands_[best].c2 == c2 && cands_[best].score == reg;
+            std::snprintf(buf, sizeof buf, "CTLE search: %zu candidates (%d not scored over %d words), scores %ld to %ld; "
+                          "the best by the search's rule %d/%d score %ld; chosen %d/%d, CTLE_SCORE %d", cands_.size(), bad_n,
+                          S_SUM_W, smin, smax, best >= 0 ? cands_[best].c1 : -1,
+                          best >= 0 ? cands_[best].c2 : -1, best >= 0 ? cands_[best].score : -1, c1, c2, reg);
+            check(ok, buf);
+            cands_.clear();
+        }
+        if (lms || tl_words_ > 0) {
+            std::snprintf(buf, sizeof buf, "tap and level inside the CTLE and LMS phases: %ld tap and %ld level moves of "
+                          "more than one code a word in %ld words (none)", tap_jumps_, lvl_jumps_, tl_words_);
+            check(tap_jumps_ == 0 && lvl_jumps_ == 0 && tl_words_ > 0, buf);
+        }
+        tap_jumps_ = lvl_jumps_ = tl_words_ = 0;
+        if (offset || dir_steps_ > 0) {
+            std::snprintf(buf, sizeof buf, "offset loop's steps against the offset's sign: %ld of %ld steps beyond 3 noise "
+                          "sigmas (%.2f mV) went the wrong way (%ld steps in all)", dir_wrong_, dir_checked_,
+                          3e3 * t_.p.sum_k * t_.p.noise_in_v_rms, dir_steps_);
+            check(dir_wrong_ == 0, buf);
+        }
+        dir_wrong_ = dir_checked_ = dir_steps_ = 0;
     }
 
     void residuals() {
@@ -394,13 +612,20 @@ private:
     void train(const std::vector<std::vector<std::string>>& pre_regs) {
         b_.reset(false);
         last_phase_ = -1;
+        cands_.clear();
+        in_ctle_ = false;
+        ph_h_[0] = ph_h_[1] = -1;
+        tap_jumps_ = lvl_jumps_ = tl_words_ = 0;
+        off_have_ = false;
+        os_rev_ = false;
+        dir_wrong_ = dir_checked_ = dir_steps_ = 0;
         for (auto& p : phase_start_) p = -1;
         quiet_watch_ = true;
         quiet_low_ = 0;
         quiet_prev_ = b_.top->quiet_req;
         for (int i = 0; i < 4; ++i) step();   // the reset's release through its two flops
         for (const auto& s : pre_regs)
-            b_.reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
+            reg_write(std::strtol(s[1].c_str(), nullptr, 0), std::strtol(s[2].c_str(), nullptr, 0));
         while (b_.word < TRAIN_LIMIT && !b_.top->done && !b_.top->fail) {
             for (auto& a : ats_) {
                 if (a.done) continue;
@@ -427,9 +652,11 @@ private:
         char buf[256];
         if (c_.cal_fail) {
             bool ok = b_.top->fail && !b_.top->done && fph == tb::P_OFFSET && w >= T_OFF && w < T_OFF + 16;
+            tb::Codes k = b_.codes();
             std::snprintf(buf, sizeof buf, "calibration can't succeed: %s at word %ld (%.2f us), fail phase %s, "
-                          "rails 0x%02x (time-out at word %ld)", b_.top->fail ? "fail" : (b_.top->done ? "done" : "neither"),
-                          w, w * tb::WORD_S * 1e6, tb::phase_name(fph), rails, T_OFF);
+                          "rails 0x%02x (time-out at word %ld; os %d trime %d trimo %d trimx %d)",
+                          b_.top->fail ? "fail" : (b_.top->done ? "done" : "neither"), w, w * tb::WORD_S * 1e6,
+                          tb::phase_name(fph), rails, T_OFF, k.os, k.trime, k.trimo, k.trimx);
             check(ok, buf);
             cal_fail_caught = ok;
         } else if (c_.expect_fail >= 0) {
@@ -452,6 +679,8 @@ private:
             check(ok, buf);
             if (!ok) std::printf("  fail phase %s, status 0x%04x\n", tb::phase_name(fph), st);
         }
+        // with (ctrl_ & 0x18) == 0x18 the offset loop has nothing to step: no offset check then
+        loop_checks(!c_.cal_fail && c_.expect_fail < 0, (ctrl_ & 0x18) != 0x18);
     }
 
     void link(long n) {
@@ -459,7 +688,9 @@ private:
         epos_ = 2 * ((b_.reg_read(0x09) >> 2) & 3);
         st_n[0] = st_n[1] = st_e[0] = st_e[1] = 0;
         b_.reg_write(0x00, b_.reg_read(0x00) | 0x400);   // clear the checker's counters
+        ck_start();
         for (long i = 0; i < n; ++i) step();
+        ck_check(n);
         int el = b_.reg_read(0x10), eh = b_.reg_read(0x11), bl = b_.reg_read(0x12), bh = b_.reg_read(0x13);
         long derr = (static_cast<long>(eh) << 16) | el, dbits = (static_cast<long>(bh) << 16) | bl;
         long bits = cmp_bits_ - b0, errs = cmp_errs_ - e0;
@@ -506,16 +737,43 @@ private:
         rerun_watch_ = true;
         os_prev_ = -1;
         os_big_moves_ = 0;
+        os_max_move_ = 0;
         while (b_.word - w0 < T_OFF + 64 && b_.top->phase != tb::P_IHOLD && !b_.top->fail) step();
         rerun_watch_ = false;
         char buf[160];
         std::snprintf(buf, sizeof buf, "offset rerun in idle: phase %s after %.2f us", tb::phase_name(b_.top->phase),
                       (b_.word - w0) * tb::WORD_S * 1e6);
         check(b_.top->phase == tb::P_IHOLD && !b_.top->fail, buf);
-        if (full) return;   // a restart made it a whole run, in the coarse gear
+        loop_checks(false, false);
+        if (full) {
+            // a restart made it a whole run: the gear back to coarse (os's steps of 8, 4, 2 before 1, in the
+            // even and again in the odd run), not the fine gear of the rerun it interrupted
+            std::snprintf(buf, sizeof buf, "offset run after a restart in idle in the coarse gear: %ld os moves of more "
+                          "than one code, the largest %d codes (at least 2 moves, the largest at least %d)", os_big_moves_,
+                          os_max_move_, OS_STEP0 / 2);
+            check(os_big_moves_ >= 2 && os_max_move_ >= OS_STEP0 / 2, buf);
+            return;
+        }
         std::snprintf(buf, sizeof buf, "offset rerun in the fine gear: %ld os moves of more than one code (at most 1, "
                       "the move to the midpoint)", os_big_moves_);
         check(os_big_moves_ <= 1, buf);
+    }
+
+    // data_ck's edges against the data word's changes over a link: from ck_start() on, every word in which
+    // data[63:0] changes has data_ck low and data_vld high, and the next word data_ck high (its rising edge one
+    // word clock after the change, in the middle of the word); a new word every second word clock.
+    void ck_start() {
+        ck_watch_ = true;
+        ck_pending_ = false;
+        data_prev_ = b_.top->data;
+        ck_changes_ = ck_bad_ = 0;
+    }
+    void ck_check(long n) {
+        ck_watch_ = false;
+        char buf[200];
+        std::snprintf(buf, sizeof buf, "data_ck against the data: %ld changes of data in %ld words, %ld without data_ck low "
+                      "then (with data_vld) and high a word later", ck_changes_, n, ck_bad_);
+        check(ck_bad_ == 0 && ck_changes_ >= n / 2 - 2, buf);
     }
 
     // A link with bit errors: one bit inverted every k words (a different bit each time).
@@ -528,9 +786,11 @@ private:
                 b_.top->q_flip = 1u << ((7 * inj + 3) % 32);
                 ++inj;
             }
+            if (i == 0) ck_start();
             step();
             b_.top->q_flip = 0;
         }
+        ck_check(n);
         int el = b_.reg_read(0x10), eh = b_.reg_read(0x11), bl = b_.reg_read(0x12), bh = b_.reg_read(0x13);
         long derr = (static_cast<long>(eh) << 16) | el, dbits = (static_cast<long>(bh) << 16) | bl;
         long bits = cmp_bits_ - b0, errs = cmp_errs_ - e0;
@@ -598,6 +858,7 @@ private:
         std::snprintf(buf, sizeof buf, "retrained after idle exit: %s after %.2f us (tap %d lvl %d)",
                       b_.top->done ? "done" : "not done", (b_.word - w0) * tb::WORD_S * 1e6, k.tap, k.lvl);
         check(b_.top->done && !b_.top->fail, buf);
+        loop_checks(true, false);
     }
 
     void expect_code(const std::string& bus, long v) {

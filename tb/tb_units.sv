@@ -16,6 +16,9 @@
 //   6 rx_prbs_check locked on PRBS7 words, then fed all-zero words (a dead input): the lock falls within
 //     UNLOCKN words and the pipeline, and stays low at every one of the next 50 zero words (zeros predict
 //     zeros, but a zero word never counts towards lock).
+//   7 rx_wordstat's per-word counts against a reference written here from its definitions: every pattern of
+//     e[3:0] with random words q (random q_last and epos, fixed seed; each mode; os_odd both ways), 4,096 words; one check a count
+//     (d_even, d_odd, d_os, d_err, agree, v_tap, v_lvl), each the number of words where it differs.
 `timescale 1ns / 1ps
 module tb_units;
     logic clk = 1'b0;
@@ -132,6 +135,56 @@ module tb_units;
         end
     endtask
 
+    // ---------------------------------------------------------------- 7: rx_wordstat's counts
+    logic        w_rst_n = 1'b0, w_qlast = 1'b0, w_osodd = 1'b0;
+    logic [31:0] w_q = '0;
+    logic [3:0]  w_e = '0;
+    logic [1:0]  w_epos = '0, w_mode = '0;
+    logic signed [5:0] w_deven, w_dodd, w_dos, w_vlvl;
+    logic signed [3:0] w_derr, w_vtap;
+    logic [11:0] w_agree;
+    rx_wordstat u_ws (.clk, .rst_n(w_rst_n), .q_in(w_q), .e_in(w_e), .q_last(w_qlast), .epos(w_epos), .mode(w_mode),
+                      .os_odd(w_osodd), .d_even(w_deven), .d_odd(w_dodd), .d_os(w_dos), .d_err(w_derr), .agree(w_agree),
+                      .v_tap(w_vtap), .v_lvl(w_vlvl));
+    // the reference: ones minus zeros of the even bits q[2i], the odd bits q[2i+1], of e; the agreements of
+    // e_k with q[8k + 2c]; over the samples d_k = q[8k + 2 epos] = 1: the tap's sum of s(e_k) s(d_(k-1))
+    // (d_(k-1) = q[8k + 2 epos - 1], q_last for k = 0 at epos 0), the level's sum of s(e_k) (median) or of
+    // +1 for e_k = 1 and -15 for e_k = 0, clamped at -32 (quantile, mode 2)
+    int r_even, r_odd, r_err, r_tap, r_lvl, r_nd, r_ne0;
+    int r_agree [4];
+    task automatic ws_ref(input logic [31:0] q, input logic [3:0] e, input logic ql, input logic [1:0] ep,
+                          input logic [1:0] md);
+        int dk, dm;
+        r_even = 0; r_odd = 0; r_err = 0; r_tap = 0; r_nd = 0; r_ne0 = 0;
+        for (int i = 0; i < 16; i++) begin
+            r_even += q[2 * i] ? 1 : -1;
+            r_odd  += q[2 * i + 1] ? 1 : -1;
+        end
+        for (int k = 0; k < 4; k++) r_err += e[k] ? 1 : -1;
+        for (int c = 0; c < 4; c++) begin
+            r_agree[c] = 0;
+            for (int k = 0; k < 4; k++) if (e[k] == q[8 * k + 2 * c]) r_agree[c]++;
+        end
+        for (int k = 0; k < 4; k++) begin
+            dk = q[8 * k + 2 * ep];
+            dm = (k == 0 && ep == 2'd0) ? ql : q[8 * k + 2 * ep - 1];
+            if (dk) begin
+                r_nd++;
+                if (!e[k]) r_ne0++;
+                r_tap += (e[k] == dm) ? 1 : -1;
+            end
+        end
+        if (md == 2'd2) begin
+            r_lvl = (r_nd - r_ne0) - 15 * r_ne0;
+            if (r_lvl < -32) r_lvl = -32;
+        end else begin
+            r_lvl = (r_nd - r_ne0) - r_ne0;
+        end
+    endtask
+    int ws_bad [7];
+    int ws_n;
+    int ws_seed = 7;                   // fixed seed of the random words
+
     int w, t0;
     int ws3, tl3, ws4, tc4, te4;
     bit st5a, st5b;
@@ -231,6 +284,37 @@ module tb_units;
         end
         check(lock6 == 1 && low6 == 50,
               $sformatf("rx_prbs_check: locked on PRBS7 (%0d), then low at %0d of the 50 zero words from the tenth on", lock6, low6));
+
+        // ---- 7: 4,096 words, e[3:0] through all 16 patterns; each word's counts read after the edge that
+        // registers them
+        w_rst_n = 1'b1;
+        for (int i = 0; i < 7; i++) ws_bad[i] = 0;
+        ws_n = 0;
+        for (int n = 0; n < 4096; n++) begin
+            w_q = 32'($random(ws_seed));
+            w_e = 4'(n);
+            w_qlast = 1'($random(ws_seed));
+            w_epos = 2'($random(ws_seed));
+            w_mode = 2'((n >> 4) % 3);
+            w_osodd = 1'(n >> 5);
+            ws_ref(w_q, w_e, w_qlast, w_epos, w_mode);
+            @(posedge clk); #0.5;
+            ws_n++;
+            if (w_deven != 6'(r_even)) ws_bad[0]++;
+            if (w_dodd != 6'(r_odd)) ws_bad[1]++;
+            if (w_dos != 6'(w_osodd ? r_odd : r_even)) ws_bad[2]++;
+            if (w_derr != 4'(r_err)) ws_bad[3]++;
+            if (w_agree != {3'(r_agree[3]), 3'(r_agree[2]), 3'(r_agree[1]), 3'(r_agree[0])}) ws_bad[4]++;
+            if (w_vtap != 4'(r_tap)) ws_bad[5]++;
+            if (w_vlvl != 6'(r_lvl)) ws_bad[6]++;
+        end
+        check(ws_n == 4096 && ws_bad[0] == 0, $sformatf("rx_wordstat d_even (ones minus zeros of q's even bits): %0d of %0d words differ from the reference", ws_bad[0], ws_n));
+        check(ws_n == 4096 && ws_bad[1] == 0, $sformatf("rx_wordstat d_odd (of q's odd bits): %0d of %0d words differ", ws_bad[1], ws_n));
+        check(ws_n == 4096 && ws_bad[2] == 0, $sformatf("rx_wordstat d_os (d_odd with os_odd, else d_even): %0d of %0d words differ", ws_bad[2], ws_n));
+        check(ws_n == 4096 && ws_bad[3] == 0, $sformatf("rx_wordstat d_err (ones minus zeros of e[3:0], all four bits): %0d of %0d words differ", ws_bad[3], ws_n));
+        check(ws_n == 4096 && ws_bad[4] == 0, $sformatf("rx_wordstat agree (e_k with q[8k + 2c]): %0d of %0d words differ", ws_bad[4], ws_n));
+        check(ws_n == 4096 && ws_bad[5] == 0, $sformatf("rx_wordstat v_tap (s(e_k) s(d_(k-1)) over d_k = 1): %0d of %0d words differ", ws_bad[5], ws_n));
+        check(ws_n == 4096 && ws_bad[6] == 0, $sformatf("rx_wordstat v_lvl (median and quantile votes over d_k = 1): %0d of %0d words differ", ws_bad[6], ws_n));
         $display("units: checks %0d failures %0d", checks, failures);
         $finish;
     end

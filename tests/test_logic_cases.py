@@ -142,3 +142,18 @@ def test_origin_refuses_an_uncommitted_or_missing_origin():
                 good.split("\n", 1)[1], "corner = tt\n", good + "# commit: %s\n" % ("b" * 40)):
         with pytest.raises(ValueError):
             origin(bad)
+
+
+def test_cal_fail_cases_check_the_rail_flags():
+    """Each calibration that can't succeed reads STATUS[11:8] (the offset rails {trimx, trimo, trime, os}) after
+    training with one flag set: a rail that is never flagged ends in the same time-out and fail, and only the
+    flags tell it apart."""
+    flagged = [p for p in case_files() if parse(p)[0].get("cal_fail") == "1"]
+    assert flagged
+    for p in flagged:
+        steps = parse(p)[2]
+        after = steps[[s[0] for s in steps].index("train") + 1:]
+        reads = [s for s in after if s[0] == "expect_reg" and int(s[1], 0) == 0x08 and int(s[2], 0) & 0x0F00 == 0x0F00]
+        assert reads, "%s does not read STATUS[11:8] after training" % p.name
+        v = (int(reads[0][3], 0) >> 8) & 0xF
+        assert v and v & (v - 1) == 0, "%s expects rail flags 0x%x, not one flag" % (p.name, v)

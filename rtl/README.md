@@ -139,13 +139,23 @@ rx_wordstat's counts (about 2.0 ns from the port, the block alone): the flow's i
 - `bash benches/logic.sh`: builds the model's library and rx_logic from the sources in its own folder,
   runs tests/cases/logic/*.case, then the reset test in Icarus (tb/tb_reset.sv), then the unit checks
   in Icarus (tb/tb_units.sv: the rail counts of rx_updn and rx_sslms, a time-out beyond 12 bits, the
-  CTLE search on its longest path); prints checks, failures (the cases' and the unit checks'),
-  cal_fail_caught and reset_unknown_outputs.
+  CTLE search on its longest path, restarts of the sequencer, the PRBS checker on a dead input, and
+  rx_wordstat's counts against a reference of their definitions); prints checks, failures (the cases' and
+  the unit checks'), cal_fail_caught and reset_unknown_outputs.
 - The cases' faults on the way to the logic (tb/tb_top.sv): bit errors, q all zeros (a dead input),
   e all zeros (a stuck error slicer), a one-bit slip of the stream; timed actions (`at WORD|PHASE`:
   a register write or a fault during training). Directed cases: restart_offset and restart_rerun (a
   restart in the offset run and in its rerun in idle), bit_errors, dead_input, slip, counters (torn
   reads of the 32-bit counters), epos_stuck and lms_rail (each phase's time-out into FAIL),
-  override_os, override_trim, override_taplvl, override_epos, and in every training the check that
-  quiet_req does not fall before the offset run ends; in `rerun`, that os moves in the fine gear.
+  override_os, override_trim, override_taplvl, override_epos, tap_floor (the CTLE codes held at 63/63,
+  where the channel's h1 is negative: the tap goes to 0 and stays), and in every training the check that
+  quiet_req does not fall before the offset run ends; in `rerun`, that os moves in the fine gear; in
+  restart_rerun, that the run after the restart is in the coarse gear again. The cal_fail cases read the
+  rail flags STATUS[11:8] (calfail_err: trimx railed at code 0; calfail_os: os railed at its top, reversed,
+  then railed at code 0).
+- Checks in every case, from rx_digital's outputs (tb/rx_logic.cpp's header): the CTLE search's pick
+  against its candidates' scores summed by the bench (the search's rule replayed; CTLE_SCORE), the tap and
+  the level moving by at most one code a word in the CTLE and LMS phases, each offset-loop step against the
+  sign of the offset the bench computes at the code before it, and in every link data_ck's rising edge a
+  word clock after each change of the data word.
 - The logic fault: tests/faults/logic_sslms_sign.patch (the tap vote's sign flipped, in rx_wordstat).
