@@ -79,7 +79,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 
-from ilink import charac, charac_ng as ng, fit, prbs, pwl  # noqa: E402,F401
+from ilink import charac, charac_meas as meas, charac_ng as ng, fit, prbs, pwl  # noqa: E402,F401
 
 UI = 100e-12
 T_CK = 200e-12
@@ -712,38 +712,18 @@ def meas_noise(env, rd, log, dfe="preamps"):
     else:
         txt, wall = run_settled(rd, "noise", text, outs, log, tip=NOISE_TIP)
     log("noise", wall)
-    vals = {}
-    out = {}
-    for tag in ("min", "mid", "max"):
-        n = ng.read_table(os.path.join(rd, "noise_%s" % tag), 2, 20)
-        a = ng.read_table(os.path.join(rd, "nsum_%s" % tag), 7, 20)
-        if abs(n[0, 0] / a[0, 0] - 1) > 0.01 or abs(n[-1, 0] / a[-1, 0] - 1) > 0.01:
-            raise ng.RunError("noise and AC frequency ranges differ at %s" % tag)
-        # ngspice's noise and AC grids differ slightly: the summer's power gain interpolated (log f)
-        hs2 = np.interp(np.log(n[:, 0]), np.log(a[:, 0]), a[:, 1] ** 2 + a[:, 2] ** 2)
-        vals[tag] = charac.integrate_noise(n[:, 0], n[:, 1], hs2)
-        if tag == "mid":
-            band = (a[:, 0] >= F_FIT[0] * 0.999) & (a[:, 0] <= F_FIT[1] * 1.001)
-            fr = a[band, 0]
-            rb = fit.fit_pole(fr, a[band, 3] + 1j * a[band, 4])
-            rs = fit.fit_pole(fr, a[band, 1] + 1j * a[band, 2])
-            ro = fit.fit_pole(fr, a[band, 5] + 1j * a[band, 6])
-            for who, r in (("buffer", rb), ("even summer", rs), ("odd summer", ro)):
-                # a gain under the floor is no stage (charac.GAIN_FLOOR); a pole under the band's lowest frequency was
-                # not within the data's reach
-                if not (r.k >= charac.GAIN_FLOOR and r.fp1 >= F_FIT[0]):
-                    raise ng.RunError("noise deck: the %s's one-pole fit gives k %.4g, pole %.4g Hz: a gain under %g or a "
-                                      "pole under %.0e Hz" % (who, r.k, r.fp1, charac.GAIN_FLOOR, F_FIT[0]))
-            out["buf_k"], out["buf_p_hz"] = rb.k, rb.fp1
-            out["sum_k"], out["sum_p_hz"] = rs.k, rs.fp1
-            notes.append("buf_*, sum_*: AC at CTLE codes %d/%d, 10 MHz..15 GHz, one-pole fits: buffer error %.2f dB, "
-                         "even summer (%s) %.2f dB; the odd summer (%s) k %.4f, pole %.3e Hz, not "
-                         "used" % (MID_CTLE, MID_CTLE, rb.err_db, LOAD_NOTE[dfe][0], rs.err_db, LOAD_NOTE[dfe][1],
-                                   ro.k, ro.fp1))
+    tabs = {tag: (ng.read_table(os.path.join(rd, "noise_%s" % tag), 2, 20),
+                  ng.read_table(os.path.join(rd, "nsum_%s" % tag), 7, 20)) for tag in ("min", "mid", "max")}
     try:
-        out["noise_in_v_rms"], _ = charac.worst_noise(vals)
+        nf = meas.noise_figures(tabs, F_FIT)
     except ValueError as exc:
         raise ng.RunError(str(exc)) from None
+    vals, rb, rs, ro = nf["vals"], nf["buf"], nf["sum"], nf["odd"]
+    out = {"buf_k": rb.k, "buf_p_hz": rb.fp1, "sum_k": rs.k, "sum_p_hz": rs.fp1, "noise_in_v_rms": nf["noise_in_v_rms"]}
+    notes.append("buf_*, sum_*: AC at CTLE codes %d/%d, 10 MHz..15 GHz, one-pole fits: buffer error %.2f dB, "
+                 "even summer (%s) %.2f dB; the odd summer (%s) k %.4f, pole %.3e Hz, not "
+                 "used" % (MID_CTLE, MID_CTLE, rb.err_db, LOAD_NOTE[dfe][0], rs.err_db, LOAD_NOTE[dfe][1],
+                           ro.k, ro.fp1))
     notes.append("noise_in_v_rms: .noise at the even summer's output (%s) referred to the summer input by the summer's "
                  "own AC gain, 1 MHz..20 GHz; the worst of CTLE codes 0/0 %.3e, %d/%d %.3e, 63/63 %.3e V rms%s" % (
                      LOAD_NOTE[dfe][0], vals["min"], MID_CTLE, MID_CTLE, vals["mid"], vals["max"],
@@ -893,35 +873,14 @@ def meas_errthr(env, rd, log):
     txt, wall = ng.run(rd, "errthr", text, outs)
     log("errthr", wall)
     h = ng.read_table(os.path.join(rd, "sln_h"), 3, 20)
-    hp = float(h[0, 1])               # the stage's gain from d to its outputs at the lowest frequency (real, > 0)
-    if not (hp >= charac.GAIN_FLOOR and abs(h[0, 2]) < 0.05 * hp):
-        raise ng.RunError("errthr: the input stage's gain at %.3g Hz is %.4g%+.4gj, not a real at or above the floor %g"
-                          % (h[0, 0], h[0, 1], h[0, 2], charac.GAIN_FLOOR))
     a = ng.read_table(os.path.join(rd, "errthr.txt"), 4, 100)
-    thr = {}
-    for key in ("lvl", "trimx"):
-        try:
-            j, worst, back = charac.hold_tables(a[:, 0], a[:, 1:], holds[key], hp, 32, 64, ERR_SETTLE_LSB, ERR_BACK_V)
-            thr[key] = charac.servo_thresholds(j, 64, hp, ERR_SERVO[1])
-        except ValueError as exc:
-            raise ng.RunError("errthr: %s: %s" % (key, exc)) from None
-        thr[key + "_res"] = float(np.max(np.abs(j[:, 2])))
-        thr[key + "_pads"] = (float(np.min(j[:, 3])), float(np.max(j[:, 3])))
-        thr[key + "_settle"] = worst
-        thr[key + "_back"] = back
     n_o = ng.read_table(os.path.join(rd, "sln_o"), 2, 20)
     n_s = ng.read_table(os.path.join(rd, "sln_s"), 2, 20)
-    if n_o.shape != n_s.shape or not np.allclose(n_o[:, 0], n_s[:, 0], rtol=1e-6):
-        raise ng.RunError("errthr: the two noise runs' frequencies differ")
-    if abs(n_o[0, 0] / h[0, 0] - 1) > 0.01 or abs(n_o[-1, 0] / h[-1, 0] - 1) > 0.01:
-        raise ng.RunError("errthr: noise and AC frequency ranges differ")
-    h2 = np.interp(np.log(n_o[:, 0]), np.log(h[:, 0]), h[:, 1] ** 2 + h[:, 2] ** 2)
     try:
-        sln = charac.own_noise(n_o[:, 0], n_o[:, 1], n_s[:, 1], h2)
-        whole = charac.integrate_noise(n_o[:, 0], n_o[:, 1], h2)
-        at_d = charac.integrate_noise(n_o[:, 0], n_s[:, 1], np.ones_like(h2))
+        thr = meas.errthr_figures(h, a, n_o, n_s, holds, ERR_SERVO[1], ERR_SETTLE_LSB, ERR_BACK_V)
     except ValueError as exc:
-        raise ng.RunError("errthr: %s" % exc) from None
+        raise ng.RunError(str(exc)) from None
+    hp, sln, whole, at_d = thr["hp"], thr["sln"], thr["whole"], thr["at_d"]
     res = {"_thr_lvl_dc": thr["lvl"], "_thr_trimx_dc": thr["trimx"], "slicer_noise_v_rms": sln}
     res["_notes"] = [
         "errthr (lvl_v, trimx_v): the error slicer's threshold at d at every level code (its trim at mid) and at every "
@@ -970,9 +929,11 @@ THR_GROUPS = (
     {"trime": 16, "trimo": 16, "lvl": 32, "trimx": 1},
     {"trime": 48, "trimo": 48, "lvl": 32, "trimx": 63},
 )
-# (figure, the groups it is read in, the summer output's column, the slicer's preamplifier column, the bus)
-THR_READS = (("trim", (0, 1, 2, 3, 4), 0, 1, "trime"), ("trimo", (0, 1, 2, 3, 4), 3, 4, "trimo"),
-             ("lvl", (0, 1, 2), 0, 2, "lvl"), ("trimx", (3, 1, 4), 0, 2, "trimx"))
+# (figure, the groups it is read in, the summer output's waveform, the slicer's preamplifier waveform, the bus; the
+# waveforms as charac_meas.static_figures names them: se / so the even / odd summer's output, ite / ito the even / odd
+# data slicer's preamplifier outputs, itx the error slicer's)
+THR_READS = (("trim", (0, 1, 2, 3, 4), "se", "ite", "trime"), ("trimo", (0, 1, 2, 3, 4), "so", "ito", "trimo"),
+             ("lvl", (0, 1, 2), "se", "itx", "lvl"), ("trimx", (3, 1, 4), "se", "itx", "trimx"))
 # h1 is measured at one tap code, TAP_H1, held from the deck's start (its settling pass brings the tap DAC up):
 # the tap DAC follows a code step only over several ns (at tt, after 1 ns at code 0 no h1 at all within 3 ns at
 # codes 21 to 63; from code 1 up to 63 in 1.5 ns steps still moving by 10 %% a slot), so h1 per code is h1 at TAP_H1
@@ -1104,13 +1065,6 @@ def deck_static(env, t_first=0.3e-9, uic=False):
         "wrdata static.txt %s" % nodes,
     ]
     return "\n".join(out + c + control_tail()) + "\n", ["static.txt"], slots
-
-
-def _last(t, v, t0, t1, frac=0.3):
-    w = (t >= t1 - frac * (t1 - t0)) & (t <= t1 - 5e-12)
-    if not np.any(w):
-        return float(np.interp(t1 - 10e-12, t, v))
-    return float(np.mean(v[w]))
 
 
 T_DAC = 2.8e-9                  # one slot of the DAC transient: one os code; a trim or level code holds two
@@ -1292,53 +1246,16 @@ def meas_codes(env, rd, log):
     if STARTS["static"] == "uic":
         slots = static_schedule(T_UIC_WAIT)[0]
     a = ng.read_table(os.path.join(rd, "static.txt"), 12, 100)
-    t = a[:, 0]
-    se, ite, itx, qo, so, ito = a[:, 1], a[:, 2], a[:, 3], a[:, 4], a[:, 10], a[:, 11]
-    t_op = slots[0][2] - 10e-12           # before the first slot: the operating point (tap TAP_H1, trims at mid)
-    for key, col in (("itap", 5), ("ite_p", 6), ("ite_n", 7), ("itx_p", 8), ("itx_n", 9)):
-        vn[key] = float(np.interp(t_op, t, a[:, col]))
-    nl = THR_LEVELS.size
-    th = np.zeros((len(THR_GROUPS), nl, 5))              # [code, level, (se, trim nodes, level nodes, so, odd trim nodes)]
-    holds = []
-    decs = {}
-    for kind, idx, t0, t1, cset, lev in slots:
-        if kind == "thr":
-            j = idx[0]
-            th[j, idx[1]] = [_last(t, se, t0, t1), _last(t, ite, t0, t1), _last(t, itx, t0, t1),
-                             _last(t, so, t0, t1), _last(t, ito, t0, t1)]
-        elif kind == "dec":
-            decs[idx] = _last(t, qo, t0, t1, frac=0.2)
-        else:
-            holds.append((idx[1], _last(t, se, t0, t1), _last(t, qo, t0, t1),
-                          float(np.interp(t0 + 0.7 * (t1 - t0), t, se))))
-    for (k, sign), q in decs.items():
-        if abs(q) < 0.05 or np.sign(q) != sign:
-            raise ng.RunError("static: the odd slicer's decision after the %+.2f V pulse is %.3f V, not %+d"
-                              % (DEC_AMP * sign, q, sign))
-    q = np.array([h[2] for h in holds])
-    if np.any(np.sign(q) != np.array([h[0] for h in holds])) or np.min(np.abs(q)) < 0.05:
-        raise ng.RunError("static: the odd slicer's decision is not held (q %s V)" % ", ".join("%.3f" % x for x in q))
-    qswing = float(np.min(np.abs(q)))
-    # v = m - h1 d: the two +1 holds (before and after the -1 one) averaged, so a slow drift cancels
+    # the static deck's wrdata columns (deck_static's nodes, in order) by name
+    wave = {name: a[:, col] for name, col in (("se", 1), ("ite", 2), ("itx", 3), ("qo", 4), ("itap", 5), ("ite_p", 6),
+                                              ("ite_n", 7), ("itx_p", 8), ("itx_n", 9), ("so", 10), ("ito", 11))}
     try:
-        h1_at = charac.h1_from_holds(holds[0][1], holds[1][1], holds[2][1])
+        st = meas.static_figures(a[:, 0], wave, slots, THR_GROUPS, THR_READS, THR_LEVELS.size)
     except ValueError as exc:
         raise ng.RunError("static: %s" % exc) from None
-    drift = max(abs(h[1] - h[3]) for h in holds)
-    thr_run = {}
-    thr_codes = {}
-    for key, groups, xcol, col, bus in THR_READS:
-        vals = []
-        thr_codes[key] = [THR_GROUPS[g][bus] for g in groups]
-        for j, cd in zip(groups, thr_codes[key]):
-            x = th[j, :, xcol]
-            o = np.argsort(x)
-            try:
-                vals.append(charac.zero_crossing(x[o], th[j, o, col]))
-            except ValueError as exc:
-                raise ng.RunError("static: %s code %d: %s" % (key, cd, exc)) from None
-        thr_run[key] = np.array(vals)
-    gain = np.polyfit(th[1, :, 0], th[1, :, 1], 1)[0]
+    vn.update(st["vn"])
+    h1_at, qswing, drift, gain = st["h1"], st["qswing"], st["drift"], st["gain"]
+    thr_run, thr_codes = st["thr_run"], st["thr_codes"]
     # the DACs' transients (TRAN_GROUPS, one deck each) and each DAC of DC_DACS in its own DC sweep: independent
     # runs, side by side
     def tran(keys):
@@ -1363,35 +1280,19 @@ def meas_codes(env, rd, log):
     tabs, err = runs[:-1], runs[-1]
     cur = {}
     settle = 0.0
-    worst = (0.0, "", 0)
     for keys, a in zip(TRAN_GROUPS, tabs):
-        t = a[:, 0]
         for col, key in enumerate(keys, 1):
-            sg = DAC_CUR[key][1]
-            cur[key] = []
-            per = 1 if key == "os" else 2                 # slots a code
-            lsb = np.max(np.abs(a[:, col])) / 64
-            if not lsb >= charac.CURRENT_FLOOR_A:
-                raise ng.RunError("dacs: %s's largest current %.4e A is under 64 x the floor %.1e A: no DAC" % (
-                    key, 64 * lsb, charac.CURRENT_FLOOR_A))
-            for j in range(128 // per):
-                t0 = 0.2e-9 + j * per * T_DAC
-                t1 = t0 + per * T_DAC
-                v = sg * _last(t, a[:, col], t0, t1, frac=0.1)
-                mid = sg * float(np.interp(t0 + 0.7 * per * T_DAC, t, a[:, col]))
-                m = abs(v - mid) / lsb
-                if m > worst[0]:
-                    worst = (m, key, dac_code(DAC_BUS[key], j * per))
-                cur[key].append(v)
-            cur[key] = np.array(cur[key])
-    settle = worst[0]
-    if settle > 0.5:
-        raise ng.RunError("dacs: %s's current moved by %.2f of an LSB over the last 30 %% of code %d's slot (%.1f ns)"
-                          % (worst[1], settle, worst[2], T_DAC * (1 if worst[1] == "os" else 2) * 1e9))
+            # slot j of the deck holds code dac_code(bus, j): os one slot a code, the others two
+            try:
+                cur[key], (m, _) = meas.dac_slots(a[:, 0], a[:, col], DAC_CUR[key][1], DAC_CODES[key], 128, 0.2e-9,
+                                                  T_DAC, name=key)
+            except ValueError as exc:
+                raise ng.RunError("dacs: %s" % exc) from None
+            settle = max(settle, m)
     dc_notes = []
     for key, tab in zip(DC_DACS, tabs[len(TRAN_GROUPS):]):
         try:
-            cur[key] = charac.dac_sweep(tab, DAC_CODES[key], DAC_CUR[key][1], monotonic_lsb=0.1)
+            cur[key] = meas.dc_currents(tab, DAC_CODES[key], DAC_CUR[key][1])
         except ValueError as exc:
             raise ng.RunError("dc_%s: %s" % (key, exc)) from None
         c = cur[key]
@@ -1400,14 +1301,12 @@ def meas_codes(env, rd, log):
                         "%.4e A at code %d" % (key, key, ", ".join("%.4f V" % vn[n] for n in DC_NODES[key]),
                                                DC_DACS[key], c[0], c[1], c[len(c) // 2], len(c) // 2, c[-1],
                                                len(c) - 1))
-    res = {
-        "os_v": list(charac.through(cur["os"][list(OS_CODES)], os_run, cur["os"])),
-        "tap_v": list(charac.scale_by_current(h1_at, cur["tap"], TAP_H1)),
-    }
-    # each slicer's threshold at d per code (the run codes' figures through the DAC's current), absolute: the mid
-    # code's threshold is the slicer's offset (threshold_and_offset, in main with the summer's gain)
-    for key, dac in (("trim", "trim"), ("lvl", "lvl"), ("trimo", "trim"), ("trimx", "trimx")):
-        res["_thr_" + key] = charac.through(cur[dac][thr_codes[key]], thr_run[key], cur[dac])
+    # os_v, tap_v and each slicer's threshold at d per code (the run codes' figures through the DAC's current),
+    # absolute: the mid code's threshold is the slicer's offset (charac_meas.slicer_lists, in main with the summer's gain)
+    try:
+        res = meas.code_lists(cur, OS_CODES, os_run, h1_at, TAP_H1, thr_codes, thr_run)
+    except ValueError as exc:
+        raise ng.RunError("codes: %s" % exc) from None
     res["_thr_lvl_dc"], res["_thr_trimx_dc"] = err.pop("_thr_lvl_dc"), err.pop("_thr_trimx_dc")
     res["slicer_noise_v_rms"] = err.pop("slicer_noise_v_rms")
     errnotes = err.pop("_notes")
@@ -1520,12 +1419,10 @@ def meas_pulse(env, rd, log):
     a = ng.read_table(os.path.join(rd, "pulse.txt"), 3, 1000)
     t, vpad = a[:, 0], a[:, 1]
     tpos = {ln: t0 for ln, sg, t0 in PULSE_SLOTS if sg > 0}
-    vic = charac.pulse_from_slots(t, vpad, tpos["vic"], None, TX_AMP, PULSE_DT, PULSE_LEN)
-    ext = charac.pulse_from_slots(t, vpad, tpos["agg"], None, TX_AMP, PULSE_DT, PULSE_LEN)
     try:
-        pk, tail = charac.pulse_decayed(vic, 0.02, 20)
+        vic, ext, pk, tail = meas.pulse_figures(t, vpad, tpos["vic"], tpos["agg"], TX_AMP, PULSE_DT, PULSE_LEN)
     except ValueError as exc:
-        raise ng.RunError("%s (victim, within %.1f ns)" % (exc, PULSE_LEN * 1e9)) from None
+        raise ng.RunError(str(exc)) from None
     x = np.arange(vic.size) * PULSE_DT
     ipk = int(np.argmax(vic))
     return {"pulse_dt_s": PULSE_DT, "pulse_victim_v": list(vic), "pulse_fext_v": list(ext), "tx_amp_v": TX_AMP,
@@ -1660,27 +1557,8 @@ def meas_slicer(env, rd, log):
     a, a_loop = parallel([part("sens", 1000), part("loop", 200)])
     t, ck, se, q = (a[:, i] for i in range(4))
     _, sens, _, _ = slicer_schedule("sens", slicer_ck0("slicer_sens"))
-    rising = charac.crossings(t, ck, 0.0, rising=True)
-    falling = charac.crossings(t, ck, 0.0, rising=False)
-
-    def nearest(arr, x):
-        i = int(np.argmin(np.abs(arr - x)))
-        if abs(arr[i] - x) > 40e-12:
-            raise ng.RunError("slicer: no clock crossing near %.3e s" % x)
-        return float(arr[i])
-
-    edges = [nearest(rising, te) for te, _ in sens]
-    # the full swing: q settled at the end of the period after the largest inputs
-    big = [e for e, (te, amp) in zip(edges, sens) if amp == max(SENS_AMPS)]
-    swing = float(np.median([abs(np.interp(e + T_CK - 5e-12, t, q)) for e in big]))
-    dec = charac.decisions(t, ck, se, q, edges, T_CK, swing)
-    rows = []
-    for (te, amp), e, (d, ckq, q_end) in zip(sens, edges, dec):
-        q_half = float(np.interp(e + T_CK / 2, t, q)) * (1 if d > 0 else -1)
-        ok = bool(q_half > 0 and q_end >= 0.9 and np.isfinite(ckq))
-        rows.append((amp, abs(d), ckq, ok))
     try:
-        sens_v, ckq_sens, tau, sens_amp, at_bound = charac.slicer_figures(rows)
+        rows, (sens_v, ckq_sens, tau, sens_amp, at_bound) = meas.slicer_sens_figures(t, ck, se, q, sens, T_CK)
     except ValueError as exc:
         raise ng.RunError(str(exc)) from None
     bound = " (the smallest amplitude tried: a bound)" if at_bound else ""
@@ -1691,39 +1569,20 @@ def meas_slicer(env, rd, log):
     # before the next input change
     t, ck, se, q = (a_loop[:, i] for i in range(4))
     _, _, loop, _ = slicer_schedule("loop", slicer_ck0("slicer_loop"))
-    rising = charac.crossings(t, ck, 0.0, rising=True)
-    falling = charac.crossings(t, ck, 0.0, rising=False)
-    edges_all = np.sort(np.concatenate((rising, falling)))
-    loops = []
-    steps = []
-    kinds = []
-    for ev in loop:
-        t_in = ev - T_CK + 50e-12           # the input's change at the pads
-        found = None
-        for e in edges_all[(edges_all > t_in + 30e-12) & (edges_all < ev + 10e-12)]:
-            step0 = float(np.mean(se[(t >= e + 150e-12) & (t <= e + 230e-12)]) - np.interp(e, t, se))
-            still = abs(np.interp(e, t, se) - np.interp(e - 20e-12, t, se)) < 0.25 * abs(step0)   # input settled
-            starts = abs(np.interp(e + 40e-12, t, se) - np.interp(e, t, se)) >= 0.3 * abs(step0)  # right after it
-            if abs(step0) >= LOOP_STEP_MIN and still and starts:
-                found = e
-                break
-        if found is None:
-            raise ng.RunError("loop: no feedback step after the input change at %.3e s" % t_in)
-        try:
-            dt, step = charac.settle_time(t, se, found, found + 150e-12, found + 230e-12, 0.10, min_step=LOOP_STEP_MIN)
-        except ValueError as exc:
-            raise ng.RunError("loop: %s" % exc) from None
-        loops.append(dt)
-        steps.append(step)
-        kinds.append("odd-slicer" if np.min(np.abs(falling - found)) < 1e-15 else "even-slicer")
-    res = {"slicer_sens_v": sens_v, "slicer_ckq_s": ckq_sens, "slicer_tau_s": tau, "dfe_loop_s": max(loops)}
+    try:
+        lf = meas.loop_figures(t, ck, se, loop, T_CK, LOOP_STEP_MIN)
+    except ValueError as exc:
+        raise ng.RunError(str(exc)) from None
+    loops, steps, kinds = lf["loops"], lf["steps"], lf["kinds"]
+    res = {"slicer_sens_v": sens_v, "slicer_ckq_s": ckq_sens, "slicer_tau_s": tau, "dfe_loop_s": lf["dfe_loop_s"]}
     res["_notes"] = [
         "slicer_*: the even slicer in the whole dfe (deserialiser's first stage on its outputs), 5 GHz clock from 25 ohm "
         "legs with 20 ps edges, inputs from the pads through the chain (CTLE 0/0, tap 0), alternating in sign at "
         "each decision; resolved right = q on the right side half a period after the edge and at 90 %% of its "
         "swing by the period's end. Per amplitude (|d| V, clock-to-q ps, right): %s. Sensitivity %.3e V%s; "
         "tau = slope of clock-to-q against ln(1/|d|) over the smallest amplitudes"
-        % ("; ".join("%.2e %.1f %s" % (r[1], r[2] * 1e12, "y" if r[3] else "n") for r in rows), sens_v, bound),
+        % ("; ".join("%.2e %s %s" % (r[1], "untimed" if r[2] is None else "%.1f" % (r[2] * 1e12), "y" if r[3] else "n")
+                     for r in rows), sens_v, bound),
         "dfe_loop_s: from the clock edge to the even summer's output within 10 %% of its step (tap code "
         "%d, the input held meanwhile), worst of %d changes: %s ps; steps %s V; the edge that started each "
         "(found from the step, not assumed): %s (ck falling = the odd slicer's own rising edge)" % (
@@ -1752,6 +1611,16 @@ def main():
     global FORCE_IC
     FORCE_IC = args.start == "ic"
     env = charac.environment(args.dev_dir)
+    # every failure of a run, a reading, a check or the parameter file ends here: a message and exit code 1
+    try:
+        return characterise(args, env)
+    except (ng.RunError, ValueError, OSError) as exc:
+        print("charac: FAILED: %s" % exc, file=sys.stderr)
+        return 1
+
+
+def characterise(args, env):
+    """The measurements side by side, then the parameter file; returns 0, raises on any failure."""
     rd = env["dir"]
     ng.spiceinit(rd, env["pdk"])
     ng.set_jobs(default_jobs())
@@ -1774,66 +1643,23 @@ def main():
     vals = {}
     notes = []
     run = [(name, fn) for name, fn in steps if not only or name in only]
-    try:
-        got = parallel([(lambda fn=fn, i=i: (ng.set_priority(i), fn(env, rd, log))[1])
-                        for i, (name, fn) in enumerate(run)])
-    except (ng.RunError, ValueError, OSError) as exc:
-        print("charac: FAILED: %s" % exc, file=sys.stderr)
-        return 1
+    got = parallel([(lambda fn=fn, i=i: (ng.set_priority(i), fn(env, rd, log))[1]) for i, (name, fn) in enumerate(run)])
     order = ["ac", "noise", "codes", "pulse", "slicer"]          # the notes in the parameter file's order
     for name, r in sorted(zip([n for n, _ in run], got), key=lambda x: order.index(x[0])):
         notes += r.pop("_notes", [])
         vals.update(r)
     if "_thr_trim" in vals:
         # each slicer's threshold at its mid code kept as its offset (off_*_v, at the summer input), the shift from it
-        # per code as its own list (trim_v the even slicer's, trimo_v the odd's, trimx_v the error slicer's, lvl_v
-        # the level's with the error slicer's trim at mid)
+        # per code as its own list (charac_meas.slicer_lists: trim_v the even slicer's, trimo_v the odd's, trimx_v
+        # the error slicer's, lvl_v the level's with the error slicer's trim at mid; the error slicer's lists from deck
+        # errthr where it ran)
         thr = {k: vals.pop("_thr_" + k) for k in ("trim", "lvl", "trimo", "trimx")}
         if "sum_k" in vals:
-            try:
-                vals["trim_v"], vals["off_even_v"] = charac.threshold_and_offset(thr["trim"], vals["sum_k"])
-                vals["lvl_v"], vals["off_err_v"] = charac.threshold_and_offset(thr["lvl"], vals["sum_k"])
-                vals["trimo_v"], vals["off_odd_v"] = charac.threshold_and_offset(thr["trimo"], vals["sum_k"])
-                vals["trimx_v"], _ = charac.threshold_and_offset(thr["trimx"], vals["sum_k"])
-            except ValueError as exc:
-                print("charac: FAILED: %s" % exc, file=sys.stderr)
-                return 1
-            # the error slicer's level and trim lists from deck errthr's thresholds at every code (their shifts from
-            # its threshold at level 32, trim 32, as lvl_v and trimx_v have always been); off_err_v stays the static
-            # deck's, the error slicer itself in the whole dfe
-            if "_thr_lvl_dc" in vals:
-                thr_dc = {k: np.asarray(vals.pop("_thr_%s_dc" % k)) for k in ("lvl", "trimx")}
-                old = {"lvl": vals["lvl_v"], "trimx": vals["trimx_v"]}
-                try:
-                    vals["lvl_v"], _ = charac.threshold_and_offset(thr_dc["lvl"], vals["sum_k"])
-                    vals["trimx_v"], _ = charac.threshold_and_offset(thr_dc["trimx"], vals["sum_k"])
-                except ValueError as exc:
-                    print("charac: FAILED: %s" % exc, file=sys.stderr)
-                    return 1
-                notes.append("lvl_v, trimx_v: from deck errthr at every code (above), not through the DAC's current from "
-                             "the static deck's codes; against the static deck's thresholds at level codes %s: %s mV, at "
-                             "trim codes %s: %s mV (errthr less static, each as its shift from the mid code's); against "
-                             "the static codes' figures through the current at every code: level %+.2f .. %+.2f mV, "
-                             "trim %+.2f .. %+.2f mV; errthr's threshold at mid %.4e V against the static deck's %.4e V "
-                             "(off_err_v's)" % (
-                                 list(LVL_CODES), ", ".join("%+.2f" % (((thr_dc["lvl"][c] - thr_dc["lvl"][32]) -
-                                                                      (thr["lvl"][c] - thr["lvl"][32])) * 1e3)
-                                                            for c in LVL_CODES),
-                                 [THR_GROUPS[g]["trimx"] for g in (3, 1, 4)],
-                                 ", ".join("%+.2f" % (((thr_dc["trimx"][c] - thr_dc["trimx"][32]) -
-                                                       (thr["trimx"][c] - thr["trimx"][32])) * 1e3)
-                                           for c in [THR_GROUPS[g]["trimx"] for g in (3, 1, 4)]),
-                                 np.min(vals["lvl_v"] - old["lvl"]) * 1e3, np.max(vals["lvl_v"] - old["lvl"]) * 1e3,
-                                 np.min(vals["trimx_v"] - old["trimx"]) * 1e3,
-                                 np.max(vals["trimx_v"] - old["trimx"]) * 1e3, thr_dc["lvl"][32], thr["lvl"][32]))
-            for k in ("trim_v", "lvl_v", "trimo_v", "trimx_v"):
-                vals[k] = list(vals[k])
-            notes.append("off_even_v, off_odd_v, off_err_v: each slicer's threshold at d at its mid code (trim 32; the "
-                         "error slicer at level 32, trim 32), %.4e / %.4e / %.4e V at the summer output, kept as its "
-                         "offset at the summer input (-threshold / sum_k); trim_v, trimo_v, trimx_v and lvl_v are the "
-                         "shifts from the mid code's threshold (trimx_v's and lvl_v's both from the error slicer's "
-                         "threshold at level 32, trim 32); off_buf_v 0: os_v is ugbuf's output itself, its own "
-                         "offset included" % (thr["trim"][32], thr["trimo"][32], thr["lvl"][32]))
+            thr_dc = ({k: vals.pop("_thr_%s_dc" % k) for k in ("lvl", "trimx")} if "_thr_lvl_dc" in vals else None)
+            lists, lnotes = meas.slicer_lists(thr, vals["sum_k"], thr_dc, LVL_CODES,
+                                              [THR_GROUPS[g]["trimx"] for g in (3, 1, 4)])
+            vals.update(lists)
+            notes += lnotes
         else:
             for k, v in thr.items():
                 vals["thr_%s_v" % k] = v
@@ -1855,11 +1681,7 @@ def main():
     print("charac: %d ngspice runs, %.0f CPU s in all, %.0f s wall, %d at once" % (
         len(ng.CPU), cpu_s, time.time() - t0, ng.jobs()), file=sys.stderr, flush=True)
     timings = [(n, w, ng.CPU.get(n, float("nan"))) for n, w in timings]
-    try:
-        vals["e_pos"], epos_note = charac.e_pos()
-    except ValueError as exc:
-        print("charac: FAILED: %s" % exc, file=sys.stderr)
-        return 1
+    vals["e_pos"], epos_note = charac.e_pos()
     notes.append(epos_note)
     vals["jitter_rms_s"] = JITTER_RMS
     notes.append("jitter_rms_s " + JITTER_REASON)
@@ -1869,13 +1691,9 @@ def main():
         for n in notes:
             print("#", n)
         return 0
-    try:
-        # the chain's excess delay against the fits, from the ac and noise decks' AC (py/ilink/chaindelay.py)
-        from ilink import chaindelay
-        delays, delay_note = chaindelay.from_run(rd, vals)
-    except ValueError as exc:
-        print("charac: FAILED: %s" % exc, file=sys.stderr)
-        return 1
+    # the chain's excess delay against the fits, from the ac and noise decks' AC (py/ilink/chaindelay.py)
+    from ilink import chaindelay
+    delays, delay_note = chaindelay.from_run(rd, vals)
     vals.update(delays)
     notes.append(delay_note)
     out = args.out or os.path.join(rd, "params.txt")
@@ -1884,8 +1702,7 @@ def main():
                             jobs=ng.jobs())
         charac.read_params(out)
     except (ValueError, OSError) as exc:
-        print("charac: FAILED writing the parameter file: %s" % exc, file=sys.stderr)
-        return 1
+        raise ValueError("writing the parameter file: %s" % exc) from None
     print("charac: wrote %s in %.0f s" % (out, time.time() - t0), file=sys.stderr)
     return 0
 

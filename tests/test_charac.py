@@ -72,10 +72,14 @@ def test_settle_time():
     tau = 10e-12
     v = np.where(t > 0.1e-9, 1 - np.exp(-(t - 0.1e-9) / tau), 0.0)
     dt, step = charac.settle_time(t, v, 0.1e-9, 0.8e-9, 0.9e-9, 0.1)
-    assert dt == pytest.approx(tau * np.log(10), rel=1e-3)
+    # seconds: the tolerance set in seconds (pytest.approx's default abs is 1e-12, a whole picosecond)
+    assert dt == pytest.approx(tau * np.log(10), rel=0, abs=0.03e-12)
     assert step == pytest.approx(1.0, rel=1e-6)
     dt2, _ = charac.settle_time(t, -2 * v, 0.1e-9, 0.8e-9, 0.9e-9, 0.1)
-    assert dt2 == pytest.approx(dt, rel=1e-3)
+    assert dt2 == pytest.approx(dt, rel=0, abs=0.03e-12)
+    # within 20 % instead of 10 %: tau ln 5, 7 ps sooner
+    assert charac.settle_time(t, v, 0.1e-9, 0.8e-9, 0.9e-9, 0.2)[0] == pytest.approx(tau * np.log(5), rel=0,
+                                                                                      abs=0.03e-12)
     with pytest.raises(ValueError):
         charac.settle_time(t, np.zeros_like(t), 0.1e-9, 0.8e-9, 0.9e-9, 0.1)
 
@@ -94,6 +98,23 @@ def test_decisions_clock_to_q():
     # a wrong decision: q the other way
     out = charac.decisions(t, ck, -d, q, edges, 200e-12, 0.3)
     assert np.isnan(out[0][1]) and out[0][2] < 0
+
+
+def test_decisions_take_the_last_crossing_and_time_no_decision_without_one():
+    t = np.linspace(0, 1e-9, 20001)
+    edges = [0.2e-9, 0.4e-9]
+    d = np.where(t < 0.3e-9, 0.01, -0.01)
+    ck = np.sin(2 * np.pi * 5e9 * (t - 0.2e-9))
+    # after the first edge q crosses into d's sign at 10 ps, back at 15 ps, and for good at 25 ps: clock-to-q 25 ps
+    q = np.where(t < 0.210e-9, -0.3, np.where(t < 0.215e-9, 0.3, np.where(t < 0.225e-9, -0.3,
+                                                                          np.where(t < 0.4e-9, 0.3, 0.3))))
+    out = charac.decisions(t, ck, d, q, edges, 200e-12, 0.3)
+    assert out[0][1] == pytest.approx(25e-12, rel=0, abs=0.1e-12)
+    # after the second edge q stays at +0.3 while d is negative: wrong (nan)
+    assert np.isnan(out[1][1])
+    # q already on d's side at the edge and never crossing: no clock-to-q (None), not a 0 ps one
+    out = charac.decisions(t, ck, np.full(t.size, 0.01), np.full(t.size, 0.3), edges, 200e-12, 0.3)
+    assert out[0][1] is None and out[0][2] == pytest.approx(1.0)
 
 
 def _vals(n=10):
@@ -139,18 +160,22 @@ def test_params_errors(tmp_path):
             charac.read_params(p)
 
 
-def test_params_own_trims_optional_on_reading(tmp_path):
+def test_params_own_trims_required_on_reading(tmp_path):
     p = str(tmp_path / "p.txt")
     v = _vals()
     v["trim_v"] = list(np.linspace(-0.03, 0.03, 64))
+    v["trimo_v"] = list(np.linspace(-0.04, 0.04, 64))
     v["trimx_v"] = list(np.linspace(-0.05, 0.05, 64))
     charac.write_params(p, ENV, v, [], [], 0, run_cmd="x", commit="abc")
     txt = open(p).read()
     r = charac.read_params(p)
-    assert np.allclose(r["trimx_v"], v["trimx_v"]) and not np.allclose(r["trimx_v"], r["trim_v"])
-    open(p, "w").write("\n".join(ln for ln in txt.splitlines() if not ln.startswith(("trimo_v", "trimx_v"))))
-    r = charac.read_params(p)
-    assert np.allclose(r["trimo_v"], r["trim_v"]) and np.allclose(r["trimx_v"], r["trim_v"])
+    assert np.allclose(r["trimx_v"], v["trimx_v"], atol=1e-9) and np.allclose(r["trimo_v"], v["trimo_v"], atol=1e-9)
+    assert not np.allclose(r["trimx_v"], r["trim_v"], atol=1e-3)
+    # a file without the odd or the error slicer's own list fails: the even slicer's does not stand for it
+    for k in ("trimo_v", "trimx_v"):
+        open(p, "w").write("\n".join(ln for ln in txt.splitlines() if not ln.startswith(k)))
+        with pytest.raises(ValueError, match=k):
+            charac.read_params(p)
     del v["trimo_v"]
     with pytest.raises(ValueError):                   # the characterisation writes every key
         charac.write_params(p, ENV, v, [], [], 0, run_cmd="x", commit="abc")
@@ -445,8 +470,9 @@ def test_slicer_figures_worst_clock_to_q_and_tau():
         sens, ckq, tau, amp, bound = charac.slicer_figures(_slicer_rows(order))
         assert amp == 0.001 and bound
         assert sens == pytest.approx(0.0009)                                   # the least |d| of that amplitude
-        assert ckq == pytest.approx(12e-12 + 3e-12 * np.log(1 / 0.0009))        # the WORST clock-to-q, not the best
-        assert tau == pytest.approx(3e-12, rel=1e-6)
+        # the WORST clock-to-q, not the best (0.6 ps less): a tolerance in seconds, not approx's default 1 ps
+        assert ckq == pytest.approx(12e-12 + 3e-12 * np.log(1 / 0.0009), rel=0, abs=1e-16)
+        assert tau == pytest.approx(3e-12, rel=0, abs=1e-16)
     # the smallest amplitude fails one decision: the sensitivity is the next one up, not a bound
     rows = _slicer_rows()
     rows[-1] = (rows[-1][0], rows[-1][1], float("nan"), False)
@@ -740,3 +766,92 @@ def test_pulse_deck_starts_its_first_pulse_early_and_ends_on_a_whole_ns(tmp_path
     # the run covers the aggressor's pulse list and ends on a whole ns (15 ns)
     assert t_end >= bench.PULSE_SLOTS[-1][2] + bench.PULSE_LEN + 0.2e-9
     assert abs(t_end - 15e-9) < 1e-15
+
+
+def test_slicer_figures_refuse_an_untimed_decision_they_would_use():
+    rows = _slicer_rows()
+    # the largest amplitude's first decision untimed (q already right at its edge): not among the figures' rows
+    first = [(rows[0][0], rows[0][1], None, True)] + rows[1:]
+    sens, ckq, tau, amp, bound = charac.slicer_figures(first)
+    assert amp == 0.001 and ckq == pytest.approx(12e-12 + 3e-12 * np.log(1 / 0.0009), rel=0, abs=1e-16)
+    # untimed at the sensitivity's amplitude, or among the tau fit's rows: refused, no 0 ps stands for it
+    for i in (6, 7, 3):
+        bad = list(rows)
+        bad[i] = (bad[i][0], bad[i][1], None, True)
+        with pytest.raises(ValueError, match="no clock-to-q"):
+            charac.slicer_figures(bad)
+    # 0.001 failing: the fit's rows are 0.03 .. 0.003, so the first decision untimed is now among them
+    last_bad = first[:-1] + [(0.001, 0.0011, float("nan"), False)]
+    with pytest.raises(ValueError, match="no clock-to-q"):
+        charac.slicer_figures(last_bad)
+
+
+def test_floors_at_their_bounds():
+    """Each physical floor just above (passes) and just below (fails), so a floor moved by a factor of 2 either way, or
+    by a decade, is seen."""
+    f = np.linspace(1e6, 20e9, 201)
+    g = charac.GAIN_FLOOR
+    assert g == pytest.approx(0.01, rel=0, abs=1e-15)
+    charac.integrate_noise(f, np.full(f.size, 10e-9), np.full(f.size, (1.05 * g) ** 2))
+    with pytest.raises(ValueError, match="floor"):
+        charac.integrate_noise(f, np.full(f.size, 10e-9), np.full(f.size, (0.95 * g) ** 2))
+    k = np.arange(64, dtype=float)
+    thr = 2.65e-3 + 1.1e-3 * (k - 32)
+    charac.threshold_and_offset(thr, 1.05 * g)
+    with pytest.raises(ValueError, match="floor"):
+        charac.threshold_and_offset(thr, 0.95 * g)
+    # the step of a settling: 1 mV (STEP_FLOOR_V)
+    assert charac.STEP_FLOOR_V == pytest.approx(1e-3, rel=0, abs=1e-15)
+    t = np.linspace(0, 1e-9, 10001)
+    for sign in (1, -1):
+        charac.settle_time(t, sign * 1.05e-3 * (t > 0.1e-9), 0.05e-9, 0.8e-9, 0.9e-9, 0.1)
+        with pytest.raises(ValueError, match="floor"):
+            charac.settle_time(t, sign * 0.95e-3 * (t > 0.1e-9), 0.05e-9, 0.8e-9, 0.9e-9, 0.1)
+    # the scale's ratio: the current at the code at least 10 % of the largest
+    cur = 1e-5 * k
+    scale = cur.copy()
+    scale[32] = 0.105 * cur[-1]
+    assert charac.scale_by_current(0.1, scale, 32)[63] == pytest.approx(0.1 / 0.105, rel=1e-12, abs=0)
+    scale[32] = 0.095 * cur[-1]
+    with pytest.raises(ValueError, match="too small"):
+        charac.scale_by_current(0.1, scale, 32)
+    # the DACs' current: 0.1 uA (CURRENT_FLOOR_A) at the largest
+    c = charac.CURRENT_FLOOR_A
+    charac.scale_by_current(0.1, 1.05 * c * k / 63, 32)
+    with pytest.raises(ValueError, match="floor"):
+        charac.scale_by_current(0.1, 0.95 * c * k / 63, 32)
+    charac.dac_sweep(np.column_stack([k, 1.05 * c * k, k]), 64, 1, monotonic_lsb=0.1)
+    with pytest.raises(ValueError):
+        charac.dac_sweep(np.column_stack([k, 0.95 * c * k, k]), 64, 1, monotonic_lsb=0.1)
+    # the pulse: a peak of 1e-3 V/V at least, a tail of at most 2 % of it
+    x = np.arange(1280) * 5e-12
+    shape = x / 50e-12 * np.exp(-x / 50e-12) / np.exp(-1)                  # peak 1
+    for pk in (1.05e-3, 0.95e-3):
+        if pk > charac.PULSE_PEAK_FLOOR:
+            charac.pulse_decayed(pk * shape)
+        else:
+            with pytest.raises(ValueError, match="floor"):
+                charac.pulse_decayed(pk * shape)
+    tailed = shape + 0.019 * (x > 2e-9)
+    assert charac.pulse_decayed(tailed)[1] == pytest.approx(0.019, rel=1e-9, abs=0)
+    with pytest.raises(ValueError, match="decayed"):
+        charac.pulse_decayed(shape + 0.021 * (x > 2e-9))
+    # the noise: 10 uV rms at least
+    charac.worst_noise({"min": 1.05e-5, "max": 2e-3})
+    with pytest.raises(ValueError, match="floor"):
+        charac.worst_noise({"min": 0.95e-5, "max": 2e-3})
+    # a decision's input: 10 uV at least
+    rows = [(a, (1.05e-5 if a == 0.001 and d == 0.0009 else d), c, ok) for a, d, c, ok in _slicer_rows()]
+    rows = [(a, d, 12e-12 + 3e-12 * np.log(1.0 / d), ok) for a, d, c, ok in rows]
+    charac.slicer_figures(rows)
+    rows = [(a, (0.95e-5 if a == 0.001 and d == 1.05e-5 else d), c, ok) for a, d, c, ok in rows]
+    with pytest.raises(ValueError, match="floor"):
+        charac.slicer_figures(rows)
+    # a threshold's mean step: 10 uV a code (THR_STEP_FLOOR_V)
+    for step, ok in ((1.05e-5, True), (0.95e-5, False)):
+        a = np.column_stack([k, step * k, np.zeros(64), 2 * step * k, k])
+        if ok:
+            charac.servo_thresholds(a, 64, 0.3, 1.0)
+        else:
+            with pytest.raises(ValueError, match="does not rise"):
+                charac.servo_thresholds(a, 64, 0.3, 1.0)

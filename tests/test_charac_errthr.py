@@ -193,11 +193,13 @@ def test_errthr_schedule_walks_the_codes_and_the_pins_follow():
     assert [h[0] for h in holds["lvl"]] == list(range(32, -1, -1)) + list(range(32, 64))
     assert [h[0] for h in holds["trimx"]] == list(range(32, -1, -1)) + list(range(32, 64))
     seq = holds["lvl"] + holds["trimx"]
-    assert all(a[2] == pytest.approx(b[1]) for a, b in zip(seq, seq[1:])) and t_stop > seq[-1][2]
+    assert all(a[2] == pytest.approx(b[1], rel=0, abs=1e-15) for a, b in zip(seq, seq[1:])) and t_stop > seq[-1][2]
     # a hold after a jump (back to mid, and the trim list's first with the level back from 63) is the long one
     lens = {(bus, i): h[2] - h[1] for bus in holds for i, h in enumerate(holds[bus])}
-    assert lens[("lvl", 33)] == pytest.approx(bench.T_ERR_JUMP) and lens[("trimx", 0)] == pytest.approx(bench.T_ERR_JUMP)
-    assert lens[("lvl", 5)] == pytest.approx(bench.T_ERR_HOLD) and lens[("trimx", 40)] == pytest.approx(bench.T_ERR_HOLD)
+    assert lens[("lvl", 33)] == pytest.approx(bench.T_ERR_JUMP, rel=0, abs=1e-15)
+    assert lens[("trimx", 0)] == pytest.approx(bench.T_ERR_JUMP, rel=0, abs=1e-15)
+    assert lens[("lvl", 5)] == pytest.approx(bench.T_ERR_HOLD, rel=0, abs=1e-15)
+    assert lens[("trimx", 40)] == pytest.approx(bench.T_ERR_HOLD, rel=0, abs=1e-15)
     text = bench.deck_errthr({"header": "h", "netlist": "n"})[0]
     # at the end of every hold the pins carry its code, the other bus at 32
     for bus, other in (("lvl", "trimx"), ("trimx", "lvl")):

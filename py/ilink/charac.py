@@ -11,7 +11,8 @@
 - ``e_pos()``: which bit of each 8-bit group of q the error decision e_k is, from the
   deserialiser's header (no default: a header that does not say fails).
 - ``h1_from_holds``, ``slicer_figures``, ``pulse_decayed``, ``worst_noise``, ``threshold_and_offset``: the
-  figures of the characterisation's decks from their waveforms' readings (benches/charac.py).
+  figures of the characterisation's decks from their waveforms' readings (py/ilink/charac_meas.py reads each
+  deck's tables with them for benches/charac.py).
 - ``write_params`` / ``read_params``: the parameter file (keys, list lengths, numbers checked).
 - ``dac_sweep(table, n, sign)``: a DAC's current per code from a DC sweep of its code (codes and
   monotonicity checked); ``scale_by_current(fig, cur, code)``: a figure proportional to that current at
@@ -73,10 +74,9 @@ KEYS = {
     "e_pos": 0, "agg_bit_phase": 0, "agg_edge_offset_s": 0,
 }
 ORDER = list(KEYS)
-# keys that a file may leave out on reading (write_params writes every key): key -> the key that stands for it
-OPTIONAL = {"trimo_v": "trim_v", "trimx_v": "trim_v"}
-# the slicers' own noise may be absent from a file written before it was measured: read_params leaves it out (nothing
-# stands for it; the model counts none and prints slicer_noise_counted = 0)
+# the slicers' own noise may be absent from a file written before it was measured (the hand-written test inputs under
+# tests/cases): read_params leaves it out of its dict (nothing stands for it). The model then counts none and prints
+# slicer_noise_counted = 0, which the model bench refuses (py/ilink/modelbench.py, stateye_lines)
 ABSENT_ALONE = ("slicer_noise_v_rms",)
 # the chain's excess delays (py/ilink/chaindelay.py) may be absent from a file written before they were measured:
 # read_params then leaves them out of its dict (nothing stands for them; the model counts no delay and says so)
@@ -167,9 +167,10 @@ def crossings(t, v, level=0.0, rising=True):
 def decisions(t, ck, d, q, t_edges, period, swing):
     """For each clock edge in t_edges: (d at the edge, clock-to-q, q at the end of the period).
 
-    clock-to-q: from the edge to q's last zero crossing into the sign of d within the period
-    (nan when q ends the period on the other side, 0 when it never left the right side); q_end: q just before the next edge (edge + period - 5 ps),
-    as a fraction of swing, signed by d (1: full swing the right way)."""
+    clock-to-q: from the edge to q's LAST zero crossing into the sign of d within the period (nan when q ends the
+    period on the other side; None when q never crossed, already on the right side at the edge: no clock-to-q was
+    measured, and slicer_figures refuses a figure taken from such a decision); q_end: q just before the next edge
+    (edge + period - 5 ps), as a fraction of swing, signed by d (1: full swing the right way)."""
     t = np.asarray(t, dtype=float)
     out = []
     for te in t_edges:
@@ -184,7 +185,7 @@ def decisions(t, ck, d, q, t_edges, period, swing):
         elif cr.size:
             ckq = float(cr[-1] - te)           # the last crossing into the right side
         else:
-            ckq = 0.0                          # no transition: q was already right
+            ckq = None                         # no transition: q was already right, nothing timed
         q_end = float(np.interp(te + period - 5e-12, t, q)) * sgn / swing
         out.append((de, ckq, q_end))
     return out
@@ -367,11 +368,7 @@ def read_params(path):
                 if n is not None and arr.size != n:
                     raise ValueError("%s: %s has %d values, expected %d" % (path, k, arr.size, n))
                 out[k] = arr
-    # each slicer's own trim transfer may be absent (files written before it was measured): trim_v stands for it,
-    # as in the model's reader
-    for k, instead in OPTIONAL.items():
-        if k not in out and instead in out:
-            out[k] = out[instead].copy()
+    # each slicer's own trim transfer (trimo_v, trimx_v) is required: no other slicer's list stands for it
     missing = [k for k in KEYS if k not in out and k not in ABSENT_OK and k not in ABSENT_ALONE]
     if missing:
         raise ValueError("%s: missing %s" % (path, ", ".join(missing)))
@@ -608,10 +605,12 @@ def slicer_figures(rows):
     figures are the least |d| among that amplitude's decisions and the WORST (largest) clock-to-q among them. tau is
     the slope of clock-to-q against ln(1/|d|) over the decisions of the three smallest amplitudes that passed.
     Returns (sens_v, ckq_s, tau_s, sens_amp, bound): bound is True when the sensitivity is the smallest amplitude
-    tried. Raises when the largest amplitude failed, fewer than two amplitudes passed, a figure is not finite, an
+    tried. A decision whose clock-to-q is None (q never crossed: charac.decisions) may stand among the larger
+    amplitudes' rows, which decide only whether they resolved right. Raises when such a decision is among the rows the
+    figures use, when the largest amplitude failed, fewer than two amplitudes passed, a figure is not finite, an
     input at a decision is under D_FLOOR_V, or tau is under TAU_FLOOR_S (half of 1 / (2 pi fT): no latch of the kit's
     devices regenerates faster; a smaller slope is a fit of noise, flat rows among them)."""
-    rows = [(float(a), float(d), float(c), bool(ok)) for a, d, c, ok in rows]
+    rows = [(float(a), float(d), None if c is None else float(c), bool(ok)) for a, d, c, ok in rows]
     if not rows:
         raise ValueError("slicer: no decisions")
     amps = sorted(set(r[0] for r in rows), reverse=True)
@@ -625,9 +624,13 @@ def slicer_figures(rows):
         else:
             break
     sel = [r for r in rows if r[0] == sens_amp]
+    small = [r for r in rows if r[0] in passing[-3:]]
+    untimed = [r for r in sel + small if r[2] is None]
+    if untimed:
+        raise ValueError("slicer: a decision the figures use has no clock-to-q (q never crossed: it was already on "
+                         "the right side at the edge): %s" % untimed)
     sens_v = min(r[1] for r in sel)
     ckq = max(r[2] for r in sel)
-    small = [r for r in rows if r[0] in passing[-3:]]
     if len(set(r[0] for r in small)) < 2:
         raise ValueError("slicer: fewer than two amplitudes passed, no regeneration slope")
     if min(r[1] for r in small) < D_FLOOR_V:

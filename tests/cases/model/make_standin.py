@@ -9,7 +9,8 @@ README, section "The parameter file"), picked from the block notes' designed val
 - ctle1: A(s) = RL / (re + Z/2), Z = Rs || 1/(s Cs), RL = 100 ohm, re = 10.5 ohm, Rs = 230..413 ohm over rs,
   Cs = 15 fF + 40 fF cs; output pole 30 GHz (the ctle1 note's designed values); ctle2 the same form with
   RL = 90 ohm, re = 12 ohm, Cs = 20 fF + 45 fF cs, output pole 28 GHz;
-- DACs offset-binary, linear: os 0.5 mV, tap 1.5 mV, trim 0.5 mV, lvl 4 mV a step;
+- DACs offset-binary, linear: os 0.5 mV, tap 1.5 mV, trim 0.5 mV (each slicer's own list, trim_v, trimo_v and
+  trimx_v, the same), lvl 4 mV a step;
 - slicer 2 mV sensitivity, 17 ps clock-to-q (the slicer note's tt figure), 3 ps regeneration; DFE loop 60 ps;
 - noise 1.0 mV rms at the summer input; jitter 0.5 ps rms.
 Run: python3 tests/cases/model/make_standin.py  (numpy)
@@ -88,6 +89,9 @@ def main():
         "os_v = " + fmt([(c - 64) * 0.5e-3 for c in range(128)]),
         "tap_v = " + fmt([(c - 32) * 1.5e-3 for c in range(64)]),
         "trim_v = " + fmt([(c - 32) * 0.5e-3 for c in range(64)]),
+        "# trimo_v, trimx_v: the odd and error slicers' own trim lists, the same steps as the even slicer's",
+        "trimo_v = " + fmt([(c - 32) * 0.5e-3 for c in range(64)]),
+        "trimx_v = " + fmt([(c - 32) * 0.5e-3 for c in range(64)]),
         "lvl_v = " + fmt([(c - 32) * 4e-3 for c in range(64)]),
         "slicer_sens_v = 2e-3", "slicer_ckq_s = 17e-12", "slicer_tau_s = 3e-12", "dfe_loop_s = 60e-12",
         "noise_in_v_rms = 1.0e-3",

@@ -1,0 +1,565 @@
+"""Tests of the characterisation's readings (py/ilink/charac_meas.py): each deck's tables with a known answer, made
+here on the bench's own schedules (benches/charac.py), tight enough to catch a factor of 2, a swapped edge or a sign;
+unequal values in both orders wherever a worst is picked; missing or garbled inputs, which must fail."""
+
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+from ilink import charac, charac_meas as meas
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PS = 1e-12
+
+
+def _bench():
+    spec = importlib.util.spec_from_file_location("charac_bench_meas", os.path.join(ROOT, "benches", "charac.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+BENCH = _bench()
+
+
+def test_last_mean_takes_the_slots_last_part():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where(t < 0.65e-9, 1.0, 2.0)
+    assert meas.last_mean(t, v, 0.0, 1e-9) == pytest.approx(2.0, abs=1e-12)           # the last 30 %: 0.7 .. 0.995 ns
+    assert meas.last_mean(t, v, 0.0, 1e-9, frac=0.5) == pytest.approx((150 * 1 + 346 * 2) / 496, abs=1e-9)
+
+
+# ---- the static deck ----------------------------------------------------------------------------------------------
+M, H1 = 0.012, 0.05            # the even summer's output m - h1 d over the holds
+A_PRE = 0.52                   # the preamplifiers' gain from the summer's output (their trim nodes' slope)
+S_GAIN = 0.5                   # the summers' output per V at the pads
+
+
+def _thresholds(grp):
+    """Each slicer's threshold at d (V at its summer's output) at a group's codes: even, odd, error."""
+    te = 2e-3 + 0.7e-3 * (grp["trime"] - 32)
+    to = -1.5e-3 + 0.9e-3 * (grp["trimo"] - 32)
+    tx = -1e-3 + 6e-3 * (grp["lvl"] - 32) + 0.8e-3 * (grp["trimx"] - 32)
+    return te, to, tx
+
+
+def _static_run(slots=None, h1=H1, dec_q=None, hold_q=None, drift=1e-3):
+    """The static deck's waveforms on its schedule: each slot's values held flat through it."""
+    if slots is None:
+        slots = BENCH.static_schedule()[0]
+    t_stop = slots[-1][3]
+    t = np.arange(0, t_stop + 5 * PS, 5 * PS)
+    w = {k: np.zeros(t.size) for k in meas.TH_COLS + ("qo",)}
+    for k, v in zip(meas.VN_KEYS, (1.90, 2.10, 2.05, 2.20, 2.15)):
+        w[k] = np.full(t.size, v)
+    holds = 0
+    for n, (kind, idx, t0, t1, cset, lev) in enumerate(slots):
+        s = (t >= t0) & (t < t1)
+        if kind == "dec":
+            w["qo"][s] = (dec_q or {}).get(idx[0], 0.3 * idx[1])
+            w["se"][s] = S_GAIN * lev
+        elif kind == "tap":
+            sign = idx[1]
+            w["qo"][s] = (hold_q or {}).get(idx[0], 0.3 * sign)
+            # v = m - h1 d, a slow drift over the holds (the two +1 holds each side of the -1 one)
+            w["se"][s] = M - h1 * sign + drift * (holds - 1)
+            holds += 1
+        else:
+            grp = BENCH.THR_GROUPS[idx[0]]
+            te, to, tx = _thresholds(grp)
+            se = so = S_GAIN * lev
+            w["se"][s], w["so"][s] = se, so
+            w["ite"][s], w["ito"][s], w["itx"][s] = A_PRE * (se - te), A_PRE * (so - to), A_PRE * (se - tx)
+    return t, w, slots
+
+
+def _static(**kw):
+    t, w, slots = _static_run(**kw)
+    return meas.static_figures(t, w, slots, BENCH.THR_GROUPS, BENCH.THR_READS, BENCH.THR_LEVELS.size)
+
+
+def test_static_known_answer():
+    st = _static()
+    assert st["h1"] == pytest.approx(H1, abs=1e-9)                       # the drift cancels
+    assert st["qswing"] == pytest.approx(0.3, abs=1e-12)
+    assert st["gain"] == pytest.approx(A_PRE, abs=1e-9)                  # the slope, not the intercept (-1.04e-3)
+    assert st["vn"] == pytest.approx({"itap": 1.90, "ite_p": 2.10, "ite_n": 2.05, "itx_p": 2.20, "itx_n": 2.15},
+                                     abs=1e-12)
+    assert st["drift"] == pytest.approx(0.0, abs=1e-12)
+    g = BENCH.THR_GROUPS
+    want = {"trim": [_thresholds(g[i])[0] for i in (0, 1, 2, 3, 4)],
+            "trimo": [_thresholds(g[i])[1] for i in (0, 1, 2, 3, 4)],
+            "lvl": [_thresholds(g[i])[2] for i in (0, 1, 2)],
+            "trimx": [_thresholds(g[i])[2] for i in (3, 1, 4)]}
+    for k, v in want.items():
+        assert st["thr_run"][k] == pytest.approx(v, abs=1e-7), k
+    assert st["thr_codes"] == {"trim": [1, 32, 63, 16, 48], "trimo": [1, 32, 63, 16, 48], "lvl": [8, 32, 56],
+                               "trimx": [1, 32, 63]}
+    # the even slicer's thresholds are not the odd's: each list from its own summer and preamplifier
+    assert not np.allclose(st["thr_run"]["trim"], st["thr_run"]["trimo"], atol=1e-4)
+
+
+def test_static_h1_sign_and_factor():
+    assert _static(h1=-H1)["h1"] == pytest.approx(-H1, abs=1e-9)
+    assert _static(h1=2 * H1)["h1"] == pytest.approx(2 * H1, abs=1e-9)
+
+
+def test_static_holds_must_be_plus_minus_plus():
+    # the holds' order swapped (the odd decision at -1, +1, -1): refused, not read as h1 of the other sign
+    slots = BENCH.static_schedule()[0]
+    swapped = [(k, (i[0], -i[1]), t0, t1, c, -lev) if k in ("dec", "tap") else (k, i, t0, t1, c, lev)
+               for k, i, t0, t1, c, lev in slots]
+    with pytest.raises(ValueError, match="holds for h1"):
+        _static(slots=swapped)
+
+
+def test_static_odd_decision_checked():
+    # the decision after a pulse the wrong way, or too small, or not held during its hold: each refused
+    for bad in ({1: 0.3}, {0: -0.3}, {2: 0.02}):
+        with pytest.raises(ValueError, match="decision after"):
+            _static(dec_q=bad)
+    for bad in ({1: 0.3}, {0: 0.01}):
+        with pytest.raises(ValueError, match="not held"):
+            _static(hold_q=bad)
+
+
+def test_static_garbled_fails():
+    t, w, slots = _static_run()
+    args = (slots, BENCH.THR_GROUPS, BENCH.THR_READS, BENCH.THR_LEVELS.size)
+    for k in ("se", "qo", "itap"):
+        with pytest.raises(ValueError):
+            meas.static_figures(t, {x: v for x, v in w.items() if x != k}, *args)
+    bad = dict(w, ito=w["ito"].copy())
+    bad["ito"][100] = np.nan
+    with pytest.raises(ValueError):
+        meas.static_figures(t, bad, *args)
+    with pytest.raises(ValueError):
+        meas.static_figures(t[::-1], w, *args)
+    # a threshold slot missing from the run
+    with pytest.raises(ValueError):
+        meas.static_figures(t, w, [s for s in slots if s[1] != (2, 5)], *args[1:])
+
+
+# ---- the DACs' transient and DC sweep ----------------------------------------------------------------------------
+T_SLOT = 1e-9
+T_FIRST = 0.2e-9
+
+
+def _dac_run(n_codes, cur, sign=1, extra=None):
+    """The dacs transient's current: code k = j // (128 / n_codes) held flat through slot j (extra(t, t0, t1, k): an
+    addition within a code's slots), its sign as the deck reads it (the DAC's figure is sign x the current)."""
+    per = 128 // n_codes
+    t = np.arange(0, T_FIRST + 128 * T_SLOT + 0.1e-9, 2 * PS)
+    i = np.zeros(t.size)
+    for k in range(n_codes):
+        t0 = T_FIRST + k * per * T_SLOT
+        t1 = t0 + per * T_SLOT
+        s = (t >= t0) & (t < t1)
+        i[s] = sign * cur[k]
+        if extra is not None:
+            i[s] += sign * extra(t[s], t0, t1, k)
+    return t, i
+
+
+def test_dac_slots_known_answer_one_and_two_slots_a_code():
+    # os: 128 codes, one slot each; the trim, level and error trim DACs: 64 codes, two slots each (the bench's counts)
+    assert BENCH.DAC_CODES["os"] == 128 and BENCH.DAC_CODES["trim"] == BENCH.DAC_CODES["lvl"] == 64
+    for key, sign in (("os", 1), ("trim", -1)):
+        n = BENCH.DAC_CODES[key]
+        cur = 2e-6 * np.arange(n) * (1 + 0.002 * np.arange(n)) - 60e-6
+        t, i = _dac_run(n, cur, sign)
+        got, worst = meas.dac_slots(t, i, sign, n, 128, T_FIRST, T_SLOT, name=key)
+        assert got.size == n and got == pytest.approx(cur, abs=1e-12)
+        assert worst[0] == pytest.approx(0, abs=1e-9)
+    # read with the other slot count, the codes come out wrong
+    cur = 2e-6 * np.arange(128)
+    t, i = _dac_run(128, cur)
+    got, _ = meas.dac_slots(t, i, 1, 64, 128, T_FIRST, T_SLOT)
+    assert not np.allclose(got, cur[:64], atol=1e-9)
+
+
+def _ramp(code, height, frm, to):
+    """A current still moving at one code: height (A) at frm of its slots, 0 from to on, linear between."""
+    def f(t, t0, t1, k):
+        if k != code:
+            return 0.0 * t
+        x = (t - t0) / (t1 - t0)
+        return height * np.clip((to - x) / (to - frm), 0, 1)
+    return f
+
+
+def test_dac_slots_settling_limit_and_window():
+    n = 64
+    cur = 2e-6 * np.arange(n)
+    lsb = cur[-1] / 64
+    # 0.4 LSB still moving at 70 % of the slots and flat over the last 10 %: passes, read from the flat part
+    t, i = _dac_run(n, cur, 1, _ramp(20, 0.4 * lsb, 0.7, 0.85))
+    got, worst = meas.dac_slots(t, i, 1, n, 128, T_FIRST, T_SLOT)
+    assert worst[1] == 20 and worst[0] == pytest.approx(0.4, abs=0.01)
+    assert got[20] == pytest.approx(cur[20], abs=0.01 * lsb)                # the mean of the last 10 %, not of 30 %
+    # 0.6 LSB: over the half LSB allowed
+    t, i = _dac_run(n, cur, 1, _ramp(20, 0.6 * lsb, 0.7, 0.85))
+    with pytest.raises(ValueError, match="moved by 0.6"):
+        meas.dac_slots(t, i, 1, n, 128, T_FIRST, T_SLOT)
+    # 2 LSB between 70 % and 88 % of the slots, flat from there: the last 30 % sees it (a last 10 % would not)
+    t, i = _dac_run(n, cur, 1, _ramp(33, 2 * lsb, 0.7, 0.88))
+    with pytest.raises(ValueError, match="code 33"):
+        meas.dac_slots(t, i, 1, n, 128, T_FIRST, T_SLOT)
+
+
+def test_dac_slots_garbled_fails():
+    cur = 2e-6 * np.arange(64)
+    t, i = _dac_run(64, cur)
+    with pytest.raises(ValueError, match="floor"):
+        meas.dac_slots(t, i * 1e-9, 1, 64, 128, T_FIRST, T_SLOT)         # no DAC
+    with pytest.raises(ValueError):
+        meas.dac_slots(t[: t.size // 2], i[: t.size // 2], 1, 64, 128, T_FIRST, T_SLOT)   # the run ends early
+    with pytest.raises(ValueError):
+        meas.dac_slots(t, i, 1, 48, 128, T_FIRST, T_SLOT)                # not a whole number of slots a code
+    with pytest.raises(ValueError):
+        meas.dac_slots(t, i, 0.5, 64, 128, T_FIRST, T_SLOT)
+    bad = i.copy()
+    bad[7] = np.inf
+    with pytest.raises(ValueError):
+        meas.dac_slots(t, bad, 1, 64, 128, T_FIRST, T_SLOT)
+
+
+def test_dc_currents_monotonic_check_and_sign():
+    k = np.arange(64, dtype=float)
+    lsb = 25e-6
+    cur = lsb * k * (1 + 0.002 * k)
+    tab = np.column_stack([k, -cur, k])                                 # the tap DAC's current reads negative
+    assert meas.dc_currents(tab, 64, -1) == pytest.approx(cur, abs=1e-15)
+    # a fall from code 19 to 20 of 0.2 LSB: over the 0.1 LSB allowed; of 0.05 LSB: passes
+    for fall, ok in ((0.2, False), (0.05, True)):
+        c = cur.copy()
+        c[20:] -= c[20] - c[19] + fall * lsb
+        dip = np.column_stack([k, -c, k])
+        if ok:
+            assert meas.dc_currents(dip, 64, -1) == pytest.approx(c, abs=1e-15)
+        else:
+            with pytest.raises(ValueError, match="falls"):
+                meas.dc_currents(dip, 64, -1)
+    with pytest.raises(ValueError):
+        meas.dc_currents(tab, 64, 1)                                    # the wrong sign: falling all the way
+    with pytest.raises(ValueError):
+        meas.dc_currents(tab[:63], 64, -1)
+
+
+def _cur():
+    c = np.arange(64, dtype=float)
+    return {"os": 1e-6 * np.arange(128) * (1 + 0.001 * np.arange(128)), "tap": 1e-5 * c * (1 - 0.003 * c),
+            "trim": 2e-6 * c * (1 + 0.004 * c) - 64e-6, "lvl": 5e-6 * c - 160e-6,
+            "trimx": 3e-6 * c * (1 - 0.002 * c) - 96e-6}
+
+
+def test_code_lists_known_answer():
+    cur = _cur()
+    os_codes = (1, 64, 127)
+    os_run = 0.3 * cur["os"][list(os_codes)] / cur["os"][127] - 0.15
+    thr_codes = {"trim": [1, 32, 63], "trimo": [1, 32, 63], "lvl": [8, 32, 56], "trimx": [1, 32, 63]}
+    lin = {"trim": (40.0, 2e-3, "trim"), "trimo": (-35.0, -1e-3, "trim"), "lvl": (1000.0, 5e-3, "lvl"),
+           "trimx": (30.0, 0.0, "trimx")}
+    thr_run = {k: a * cur[dac][thr_codes[k]] + b for k, (a, b, dac) in lin.items()}
+    res = meas.code_lists(cur, os_codes, os_run, H1, 32, thr_codes, thr_run)
+    assert np.allclose(res["os_v"], 0.3 * cur["os"] / cur["os"][127] - 0.15, atol=1e-12, rtol=0)
+    tap = np.array(res["tap_v"])
+    assert tap[32] == pytest.approx(H1, abs=1e-12) and tap[0] == 0.0
+    assert tap[63] == pytest.approx(H1 * cur["tap"][63] / cur["tap"][32], abs=1e-12)       # h1's sign and scale
+    for k, (a, b, dac) in lin.items():
+        # each through its own DAC's current: the odd slicer's trim through the trim DAC's, the error slicer's own
+        assert np.allclose(res["_thr_" + k], a * cur[dac] + b, atol=1e-12, rtol=0), k
+    assert np.allclose(meas.code_lists(cur, os_codes, os_run, -H1, 32, thr_codes, thr_run)["tap_v"], -tap, atol=1e-15)
+    with pytest.raises(ValueError):
+        meas.code_lists({k: v for k, v in cur.items() if k != "tap"}, os_codes, os_run, H1, 32, thr_codes, thr_run)
+    with pytest.raises(ValueError):
+        meas.code_lists(cur, os_codes, os_run, H1, 32, {k: v for k, v in thr_codes.items() if k != "trimo"}, thr_run)
+    with pytest.raises(ValueError):
+        meas.code_lists(cur, os_codes, os_run, H1, 0, thr_codes, thr_run)   # no tap current at code 0 to scale by
+
+
+def test_slicer_lists_each_slicer_its_own():
+    c = np.arange(64, dtype=float)
+    thr = {"trim": 2.65e-3 + 1.1e-3 * (c - 32), "trimo": -1.2e-3 + 0.9e-3 * (c - 32),
+           "lvl": 4e-3 + 6e-3 * (c - 32), "trimx": 4e-3 + 0.8e-3 * (c - 32)}
+    vals, notes = meas.slicer_lists(thr, 1.25)
+    assert np.allclose(vals["trim_v"], thr["trim"] - thr["trim"][32], atol=1e-15)           # the even slicer's
+    assert np.allclose(vals["trimo_v"], thr["trimo"] - thr["trimo"][32], atol=1e-15)
+    assert np.allclose(vals["lvl_v"], thr["lvl"] - thr["lvl"][32], atol=1e-15)
+    assert np.allclose(vals["trimx_v"], thr["trimx"] - thr["trimx"][32], atol=1e-15)
+    assert vals["off_even_v"] == pytest.approx(-2.65e-3 / 1.25, abs=1e-15)
+    assert vals["off_odd_v"] == pytest.approx(1.2e-3 / 1.25, abs=1e-15)
+    assert vals["off_err_v"] == pytest.approx(-4e-3 / 1.25, abs=1e-15)
+    assert len(notes) == 1 and "2.6500e-03 / -1.2000e-03 / 4.0000e-03 V" in notes[0]
+    # the error slicer's lists from deck errthr where it ran; its offset stays the static deck's
+    dc = {"lvl": 3e-3 + 6.1e-3 * (c - 32), "trimx": 3e-3 + 0.75e-3 * (c - 32)}
+    v2, notes2 = meas.slicer_lists(thr, 1.25, dc, (8, 32, 56), (1, 32, 63))
+    assert np.allclose(v2["lvl_v"], dc["lvl"] - dc["lvl"][32], atol=1e-15)
+    assert np.allclose(v2["trimx_v"], dc["trimx"] - dc["trimx"][32], atol=1e-15)
+    assert v2["off_err_v"] == vals["off_err_v"] and v2["trim_v"] == vals["trim_v"]
+    assert len(notes2) == 2 and "level -3.20 .. +3.10 mV" in notes2[0] and "trim -1.55 .. +1.60 mV" in notes2[0]
+    with pytest.raises(ValueError):
+        meas.slicer_lists({k: v for k, v in thr.items() if k != "trimo"}, 1.25)
+    with pytest.raises(ValueError):
+        meas.slicer_lists(thr, 0.0)
+
+
+# ---- the noise deck ------------------------------------------------------------------------------------------------
+F = 10 ** (6 + np.arange(0, int(20 * np.log10(20e9 / 1e6)) + 1) / 20)
+
+
+def _noise_tabs(n0, g=1.22, kb=1.07, fb=30e9, ks=1.22, fs=20e9, ko=1.2, fo=19e9):
+    """Output noise at the summer that is white at its input, n0[tag] / g (V/sqrt(Hz)); the summer's gain g flat in the
+    noise runs' AC but at mid, where the buffer's and both summers' are one-pole responses (and the output noise follows
+    the summer's)."""
+    tabs = {}
+    for tag in ("min", "mid", "max"):
+        if tag == "mid":
+            hs, hb, ho = (k / (1 + 1j * F / fp) for k, fp in ((ks, fs), (kb, fb), (ko, fo)))
+        else:
+            hs = hb = ho = np.full(F.size, g, dtype=complex)
+        n = np.column_stack([F, n0[tag] * np.abs(hs) / g])
+        tabs[tag] = (n, np.column_stack([F, hs.real, hs.imag, hb.real, hb.imag, ho.real, ho.imag]))
+    return tabs
+
+
+def test_noise_worst_code_in_both_orders_and_the_fits():
+    up = {"min": 1.1e-8, "mid": 1.3e-8, "max": 1.5e-8}
+    down = {"min": 1.5e-8, "mid": 1.3e-8, "max": 1.1e-8}
+    for n0, worst in ((up, "max"), (down, "min")):
+        r = meas.noise_figures(_noise_tabs(n0), (10e6, 15e9))
+        want = 1.5e-8 / 1.22 * np.sqrt(F[-1] - F[0])
+        assert r["worst"] == worst and r["noise_in_v_rms"] == pytest.approx(want, rel=1e-9, abs=0)
+        assert r["vals"]["min" if worst == "max" else "max"] == pytest.approx(want * 1.1 / 1.5, rel=1e-9, abs=0)
+    assert r["buf"].k == pytest.approx(1.07, rel=1e-3) and r["buf"].fp1 == pytest.approx(30e9, rel=1e-2)
+    assert r["sum"].k == pytest.approx(1.22, rel=1e-3) and r["sum"].fp1 == pytest.approx(20e9, rel=1e-2)
+    assert r["odd"].fp1 == pytest.approx(19e9, rel=1e-2)
+
+
+def test_noise_garbled_or_no_stage_fails():
+    n0 = {"min": 1.1e-8, "mid": 1.3e-8, "max": 1.5e-8}
+    good = _noise_tabs(n0)
+    with pytest.raises(ValueError):
+        meas.noise_figures({k: v for k, v in good.items() if k != "max"}, (10e6, 15e9))
+    short = dict(good, min=(good["min"][0][:-10], good["min"][1]))          # the noise run ends early
+    with pytest.raises(ValueError, match="ranges differ"):
+        meas.noise_figures(short, (10e6, 15e9))
+    with pytest.raises(ValueError, match="one-pole"):
+        meas.noise_figures(_noise_tabs(n0, kb=0.005), (10e6, 15e9))           # a buffer gain under the floor
+    with pytest.raises(ValueError):
+        meas.noise_figures(dict(good, mid=(good["mid"][0], good["mid"][1][:, :5])), (10e6, 15e9))
+
+
+# ---- deck errthr ---------------------------------------------------------------------------------------------------
+def _errthr_run(thr, hp=0.33):
+    holds = BENCH.errthr_schedule()[0]
+    t, d = [0.0], [thr["lvl"][32]]
+    for key in ("lvl", "trimx"):
+        for code, t0, t1 in holds[key]:
+            ts = np.linspace(t0, t1, 21)[1:]
+            t += list(ts)
+            d += [thr[key][code]] * ts.size
+    t, d = np.array(t), np.array(d)
+    a = np.column_stack([t, d, np.zeros(t.size), 2 * d])
+    fh = F[(F >= 1e6) & (F <= 20e9)]
+    h = np.column_stack([fh, np.full(fh.size, hp), np.zeros(fh.size)])
+    n_s = np.column_stack([fh, np.full(fh.size, 10e-9)])
+    n_o = np.column_stack([fh, hp * np.sqrt(10e-9 ** 2 + 4e-9 ** 2) * np.ones(fh.size)])
+    return h, a, n_o, n_s, holds
+
+
+def test_errthr_known_answer_and_gain_check():
+    c = np.arange(64, dtype=float)
+    thr = {"lvl": -0.2 + 6e-3 * c, "trimx": -0.02 + 0.7e-3 * c}
+    h, a, n_o, n_s, holds = _errthr_run(thr)
+    r = meas.errthr_figures(h, a, n_o, n_s, holds, 1.0, 0.02, 1e-4)
+    assert r["hp"] == pytest.approx(0.33, abs=1e-12)
+    assert np.allclose(r["lvl"], thr["lvl"], atol=1e-12) and np.allclose(r["trimx"], thr["trimx"], atol=1e-12)
+    df = h[-1, 0] - h[0, 0]
+    assert r["sln"] == pytest.approx(4e-9 * np.sqrt(df), rel=1e-6, abs=0)          # its own, the summer's taken out
+    assert r["at_d"] == pytest.approx(10e-9 * np.sqrt(df), rel=1e-6, abs=0)
+    for bad_h in (np.column_stack([h[:, 0], np.full(h.shape[0], 0.005), h[:, 2]]),        # a gain under the floor
+                  np.column_stack([h[:, 0], h[:, 1], 0.1 * np.ones(h.shape[0])])):          # not a real gain
+        with pytest.raises(ValueError, match="gain"):
+            meas.errthr_figures(bad_h, a, n_o, n_s, holds, 1.0, 0.02, 1e-4)
+    with pytest.raises(ValueError):
+        meas.errthr_figures(h, a[:, :3], n_o, n_s, holds, 1.0, 0.02, 1e-4)
+    with pytest.raises(ValueError):
+        meas.errthr_figures(h, a, n_o, n_s, {"lvl": holds["lvl"]}, 1.0, 0.02, 1e-4)
+    with pytest.raises(ValueError, match="frequencies"):
+        meas.errthr_figures(h, a, n_o, n_s[:-3], holds, 1.0, 0.02, 1e-4)
+
+
+# ---- the pulse deck ------------------------------------------------------------------------------------------------
+def _shape(x, tail=0.0):
+    p = np.where(x > 0, x / 50e-12 * np.exp(-x / 50e-12), 0.0)
+    return p + tail * np.exp(-1) * (x > 1e-9)
+
+
+def test_pulse_figures_known_answer_and_decay():
+    t = np.arange(0, 15e-9, 1 * PS)
+    amp = BENCH.TX_AMP
+    tv, ta = BENCH.PULSE_SLOTS[0][2], BENCH.PULSE_SLOTS[1][2]
+    v = 0.2 + amp * (0.3 * _shape(t - tv) - 0.04 * _shape(t - ta))
+    vic, ext, pk, tail = meas.pulse_figures(t, v, tv, ta, amp, BENCH.PULSE_DT, BENCH.PULSE_LEN)
+    x = np.arange(vic.size) * BENCH.PULSE_DT
+    assert vic.size == 1280 and np.max(np.abs(vic - 0.3 * _shape(x))) < 1e-4
+    assert np.max(np.abs(ext + 0.04 * _shape(x))) < 1e-4                 # the aggressor's, its sign kept
+    assert pk == pytest.approx(0.3 * np.exp(-1), rel=1e-3)
+    # a tail at 1 % of the peak passes; at 5 % the response has not decayed (the limit is 2 %)
+    meas.pulse_figures(t, 0.3 * amp * _shape(t - tv, 0.01), tv, ta, amp, BENCH.PULSE_DT, BENCH.PULSE_LEN)
+    with pytest.raises(ValueError, match="decayed"):
+        meas.pulse_figures(t, 0.3 * amp * _shape(t - tv, 0.05), tv, ta, amp, BENCH.PULSE_DT, BENCH.PULSE_LEN)
+    with pytest.raises(ValueError):
+        meas.pulse_figures(t[:5000], v[:5000], tv, ta, amp, BENCH.PULSE_DT, BENCH.PULSE_LEN)   # ends early
+
+
+# ---- the slicer decks ----------------------------------------------------------------------------------------------
+TAU, T0 = 3 * PS, 12 * PS
+D_OF = {0.03: (0.020, 0.022), 0.01: (0.008, 0.0085), 0.003: (0.0028, 0.0031), 0.001: (0.0009, 0.0011)}
+
+
+def _clock(t, ck0):
+    return np.sin(2 * np.pi * 5e9 * (t - ck0))
+
+
+def _sens_run(late=None, back=None, first_right=True, order=1):
+    """The sensitivity deck: d at each decision alternating in sign (|d| from D_OF, its two decisions in order or
+    reversed), q crossing into d's sign at T0 + TAU ln(1/|d|) after the edge in a 2 ps ramp; late: {decision: the
+    crossing's delay}; back: {decision}: q falls back to 0.5 of its swing before the period's end."""
+    _, sens, _, t_stop = BENCH.slicer_schedule("sens")
+    t = np.arange(0, t_stop, 0.5 * PS)
+    ck = _clock(t, BENCH.CK0)
+    se = np.zeros(t.size)
+    q = np.full(t.size, 0.3 if first_right else -0.3)
+    seen = {}
+    for n, (te, amp) in enumerate(sens):
+        j = seen.get(amp, 0)
+        seen[amp] = j + 1
+        d = D_OF[amp][::order][j] * (1 if n % 2 == 0 else -1)
+        s = (t >= te - 100 * PS) & (t < te + 100 * PS)
+        se[s] = d
+        tc = te + (late or {}).get(n, T0 + TAU * np.log(1 / abs(d)))
+        prev = q[np.searchsorted(t, te)]
+        if n == 0 and first_right and np.sign(prev) == np.sign(d):
+            continue                                    # already right: no crossing
+        w = t >= te
+        q[w] = np.sign(d) * 0.3 * np.clip((t[w] - tc) / (1 * PS), -1, 1)
+        if n in (back or ()):
+            q[t >= te + 150 * PS] = np.sign(d) * 0.15
+    return t, ck, se, q, sens
+
+
+def test_slicer_sens_known_answer_worst_clock_to_q_in_both_orders():
+    for order in (1, -1):
+        t, ck, se, q, sens = _sens_run(order=order)
+        rows, (sv, ckq, tau, amp, bound) = meas.slicer_sens_figures(t, ck, se, q, sens, BENCH.T_CK)
+        assert rows[0][2] is None and rows[0][3]                # the first decision: q already right, untimed
+        assert amp == 0.001 and bound and sv == pytest.approx(0.0009, abs=1e-12)
+        assert ckq == pytest.approx(T0 + TAU * np.log(1 / 0.0009), abs=0.01 * PS)     # the worst, not 0.6 ps less
+        assert tau == pytest.approx(TAU, abs=0.01 * PS)
+
+
+def test_slicer_sens_half_period_and_end_checks():
+    # the last decision crosses 120 ps after its edge (past half a period) but ends right: not resolved in time, so
+    # the sensitivity is the next amplitude up, no longer a bound (q starts on the wrong side: every decision timed)
+    t, ck, se, q, sens = _sens_run(late={7: 120 * PS}, first_right=False)
+    rows, (sv, ckq, tau, amp, bound) = meas.slicer_sens_figures(t, ck, se, q, sens, BENCH.T_CK)
+    assert not rows[7][3] and amp == 0.003 and not bound and sv == pytest.approx(0.0028, abs=1e-12)
+    assert ckq == pytest.approx(T0 + TAU * np.log(1 / 0.0028), abs=0.01 * PS)
+    # right at half a period, at half its swing by the period's end: not resolved either
+    t, ck, se, q, sens = _sens_run(back={6}, first_right=False)
+    rows, (sv, ckq, tau, amp, bound) = meas.slicer_sens_figures(t, ck, se, q, sens, BENCH.T_CK)
+    assert not rows[6][3] and amp == 0.003
+
+
+def test_slicer_sens_an_untimed_decision_in_the_fit_fails():
+    # the first decision untimed (q already right) among the tau fit's rows (the three smallest amplitudes that passed:
+    # 0.03 .. 0.003 when 0.001 fails): no figure from it, no 0 ps in the fit
+    t, ck, se, q, sens = _sens_run(late={7: 120 * PS})
+    with pytest.raises(ValueError, match="no clock-to-q"):
+        meas.slicer_sens_figures(t, ck, se, q, sens, BENCH.T_CK)
+
+
+def test_slicer_sens_edges_and_garbled_input():
+    t, ck, se, q, sens = _sens_run()
+    # a clock 50 ps off its schedule: no crossing near the edges
+    with pytest.raises(ValueError, match="crossing"):
+        meas.slicer_sens_figures(t, _clock(t, BENCH.CK0 + 50 * PS), se, q, sens, BENCH.T_CK)
+    with pytest.raises(ValueError):
+        meas.slicer_sens_figures(t, ck, se[:-1], q, sens, BENCH.T_CK)
+    with pytest.raises(ValueError):
+        meas.slicer_sens_figures(t, ck, se, q, [], BENCH.T_CK)
+    bad = q.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        meas.slicer_sens_figures(t, ck, se, bad, sens, BENCH.T_CK)
+
+
+RAMPS = (50 * PS, 70 * PS, 40 * PS, 60 * PS)
+
+
+def _loop_run(ramps=RAMPS):
+    """The loop deck: at each scheduled odd edge the even summer's output steps by 60 mV (alternating in sign) in a
+    linear ramp of ramps[k]: within 10 % of its step after 0.9 ramps[k]."""
+    _, _, loop, t_stop = BENCH.slicer_schedule("loop")
+    t = np.arange(0, t_stop, 0.5 * PS)
+    ck = _clock(t, BENCH.CK0)
+    se = np.full(t.size, -0.03)
+    for k, ev in enumerate(loop):
+        s0 = -0.03 if k % 2 == 0 else 0.03
+        w = t >= ev
+        se[w] = s0 - 2 * s0 * np.clip((t[w] - ev) / ramps[k], 0, 1)
+    return t, ck, se, loop
+
+
+def test_loop_known_answer_worst_in_both_orders():
+    for ramps in (RAMPS, RAMPS[::-1]):
+        t, ck, se, loop = _loop_run(ramps)
+        r = meas.loop_figures(t, ck, se, loop, BENCH.T_CK, BENCH.LOOP_STEP_MIN)
+        assert r["loops"] == pytest.approx([0.9 * x for x in ramps], abs=0.01 * PS)
+        assert r["dfe_loop_s"] == pytest.approx(0.9 * 70 * PS, abs=0.01 * PS)          # the worst, not 36 ps
+        assert r["steps"] == pytest.approx([0.06, -0.06, 0.06, -0.06], abs=1e-12)
+        assert r["kinds"] == ["odd-slicer"] * 4                                      # ck falling at each
+
+
+def test_loop_no_step_or_garbled_fails():
+    t, ck, se, loop = _loop_run()
+    with pytest.raises(ValueError, match="no feedback step"):
+        meas.loop_figures(t, ck, np.full(t.size, 0.01), loop, BENCH.T_CK, BENCH.LOOP_STEP_MIN)
+    # a 20 mV step: under the loop's least step
+    with pytest.raises(ValueError):
+        meas.loop_figures(t, ck, se / 3, loop, BENCH.T_CK, BENCH.LOOP_STEP_MIN)
+    with pytest.raises(ValueError):
+        meas.loop_figures(t, ck, se, [], BENCH.T_CK, BENCH.LOOP_STEP_MIN)
+    with pytest.raises(ValueError):
+        meas.loop_figures(t, ck[:-5], se, loop, BENCH.T_CK, BENCH.LOOP_STEP_MIN)
+
+
+def test_the_characterisation_exits_non_zero_on_a_failed_run(tmp_path):
+    """benches/charac.py with a stand-in ngspice that reports an error: 'charac: FAILED' and exit code 1, no parameter
+    file; the same with a stand-in that writes a garbled table."""
+    import stat
+    import subprocess
+    import sys
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    hdr, net = tmp_path / "h.spice", tmp_path / "n.spice"
+    hdr.write_text("*\n")
+    net.write_text("*\n")
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("SIGNOFF_", "CHARAC_"))}
+    env.update(PATH=str(bindir) + os.pathsep + os.environ["PATH"], SIGNOFF_HEADER=str(hdr), SIGNOFF_NETLIST=str(net),
+               PDK_ROOT=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_VDD="2.5", SIGNOFF_VDDL="1.2")
+    for n, script in enumerate(("echo 'Error: no such thing'\nexit 1\n",
+                                "echo 'not a table' > pulse.txt\necho DONE\n")):
+        fake = bindir / "ngspice"
+        fake.write_text("#!/bin/sh\n" + script)
+        fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+        out = tmp_path / ("p%d.txt" % n)
+        p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "charac.py"), "--only", "pulse", "--dev-dir",
+                            str(tmp_path / ("run%d" % n)), "--out", str(out)], env=env, capture_output=True, text=True,
+                           cwd=ROOT)
+        assert p.returncode == 1 and "charac: FAILED" in p.stderr, p.stderr
+        assert not out.exists()
