@@ -816,7 +816,7 @@ def test_floors_at_their_bounds():
     with pytest.raises(ValueError, match="too small"):
         charac.scale_by_current(0.1, scale, 32)
     # the DACs' current: 0.1 uA (CURRENT_FLOOR_A) at the largest
-    c = charac.CURRENT_FLOOR_A
+    c = 1e-7
     charac.scale_by_current(0.1, 1.05 * c * k / 63, 32)
     with pytest.raises(ValueError, match="floor"):
         charac.scale_by_current(0.1, 0.95 * c * k / 63, 32)
@@ -826,8 +826,8 @@ def test_floors_at_their_bounds():
     # the pulse: a peak of 1e-3 V/V at least, a tail of at most 2 % of it
     x = np.arange(1280) * 5e-12
     shape = x / 50e-12 * np.exp(-x / 50e-12) / np.exp(-1)                  # peak 1
-    for pk in (1.05e-3, 0.95e-3):
-        if pk > charac.PULSE_PEAK_FLOOR:
+    for pk, ok in ((1.05e-3, True), (0.95e-3, False)):
+        if ok:
             charac.pulse_decayed(pk * shape)
         else:
             with pytest.raises(ValueError, match="floor"):

@@ -563,3 +563,125 @@ def test_the_characterisation_exits_non_zero_on_a_failed_run(tmp_path):
                            cwd=ROOT)
         assert p.returncode == 1 and "charac: FAILED" in p.stderr, p.stderr
         assert not out.exists()
+
+
+# ---- the bench's readings end to end: benches/charac.py's meas_* on stand-in runs that write the decks' tables ------
+# (the stand-in replaces ngspice and the settling pass; each table in the column order the deck's wrdata writes, from
+# the generators above: so the bench's column names, signs, slot times and arguments to charac_meas are checked too)
+
+def _write(path, cols):
+    np.savetxt(path, np.column_stack(cols), fmt="%.12e")
+
+
+C64 = np.arange(64, dtype=float)
+DAC_FIG = {"os": 1e-6 * np.arange(128) - 64e-6, "trim": 2e-6 * C64 - 64e-6, "lvl": 5e-6 * C64 - 160e-6,
+           "trimx": 3e-6 * C64 - 96e-6, "tap": 1e-5 * C64 * (1 - 0.003 * C64)}
+OS_A, OS_B = 250.0, 0.004                  # ugbuf's output at an os code: OS_A x the DAC's current + OS_B
+
+
+def _tables(rd, name):
+    """Write the tables the deck `name` writes; returns the log's text."""
+    b = BENCH
+    if name == "dc_os":
+        cd = np.array(b.OS_CODES, dtype=float)
+        _write(os.path.join(rd, "dc_os.txt"), [cd, OS_A * DAC_FIG["os"][list(b.OS_CODES)] + OS_B, cd])
+        return "R vnode 0 2.31 2.29\nDONE\n"
+    if name == "static":
+        t, w, _ = _static_run()
+        cols = [t] + [w[k] for k in ("se", "ite", "itx", "qo", "itap", "ite_p", "ite_n", "itx_p", "itx_n", "so", "ito")]
+        _write(os.path.join(rd, "static.txt"), cols)
+    elif name.startswith("dacs_"):
+        keys = name[5:].split("_")
+        t = np.arange(0, 0.2e-9 + 128 * b.T_DAC + 0.05e-9, 20 * PS)
+        cols = [t]
+        for k in keys:
+            per = 128 // b.DAC_CODES[k]
+            j = np.clip(((t - 0.2e-9) // (per * b.T_DAC)).astype(int), 0, b.DAC_CODES[k] - 1)
+            cols.append(b.DAC_CUR[k][1] * DAC_FIG[k][j])
+        _write(os.path.join(rd, name + ".txt"), cols)
+    elif name == "dc_tap":
+        _write(os.path.join(rd, "dc_tap.txt"), [C64, b.DAC_CUR["tap"][1] * DAC_FIG["tap"], C64])
+    elif name == "errthr":
+        h, a, n_o, n_s, _ = _errthr_run(ERR_THR)
+        _write(os.path.join(rd, "errthr.txt"), [a[:, k] for k in range(4)])
+        _write(os.path.join(rd, "sln_h"), [h[:, k] for k in range(3)])
+        _write(os.path.join(rd, "sln_o"), [n_o[:, 0], n_o[:, 1]])
+        _write(os.path.join(rd, "sln_s"), [n_s[:, 0], n_s[:, 1]])
+    elif name == "slicer_sens":
+        t, ck, se, q, _ = _sens_run()
+        _write(os.path.join(rd, name + ".txt"), [t, ck, se, q])
+    elif name == "slicer_loop":
+        t, ck, se, _ = _loop_run()
+        _write(os.path.join(rd, name + ".txt"), [t, ck, se, np.zeros(t.size)])          # q is not read there
+    elif name == "pulse":
+        t = np.arange(0, 15e-9, 1 * PS)
+        tv, ta = b.PULSE_SLOTS[0][2], b.PULSE_SLOTS[1][2]
+        v = b.TX_AMP * (0.3 * _shape(t - tv) - 0.04 * _shape(t - ta))
+        _write(os.path.join(rd, "pulse.txt"), [t, v, 2 * v])
+    elif name == "noise":
+        for tag, (n, a) in _noise_tabs({"min": 1.1e-8, "mid": 1.3e-8, "max": 1.5e-8}).items():
+            _write(os.path.join(rd, "noise_" + tag), [n[:, 0], n[:, 1]])
+            _write(os.path.join(rd, "nsum_" + tag), [a[:, k] for k in range(7)])
+    else:
+        raise AssertionError("no stand-in for deck %s" % name)
+    return "DONE\n"
+
+
+ERR_THR = {"lvl": -0.2 + 6e-3 * C64, "trimx": -0.02 + 0.7e-3 * C64}
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    from ilink import charac_ng as ng
+    ran = []
+
+    def run(rundir, name, text, outputs=(), end_s=None, stop_also=None):
+        ran.append(name)
+        return _tables(rundir, name), 0.0
+
+    def settled(rd, name, text, outputs, log, **kw):
+        BENCH.STARTS[name] = "op"
+        return run(rd, name, text, outputs)
+    monkeypatch.setattr(ng, "run", run)
+    monkeypatch.setattr(BENCH, "run_settled", settled)
+    BENCH.STARTS.clear()
+    env = {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice")}
+    yield env, str(tmp_path), ran
+    BENCH.STARTS.clear()
+
+
+def test_bench_codes_readings(stand_in):
+    env, rd, ran = stand_in
+    res = BENCH.meas_codes(env, rd, lambda n, w: None)
+    assert ran == ["dc_os", "static", "dacs_os", "dacs_trim_lvl_trimx", "dc_tap", "errthr"]
+    assert np.allclose(res["os_v"], OS_A * DAC_FIG["os"] + OS_B, atol=1e-12, rtol=0)
+    tap = np.array(res["tap_v"])
+    assert np.allclose(tap, H1 * DAC_FIG["tap"] / DAC_FIG["tap"][BENCH.TAP_H1], atol=1e-12, rtol=0)   # h1's sign
+    te, to, tx = (np.array(x) for x in _thresholds({"trime": C64, "trimo": C64, "lvl": 32, "trimx": 32}))
+    assert np.allclose(res["_thr_trim"], te, atol=1e-7, rtol=0)                     # the even slicer's
+    assert np.allclose(res["_thr_trimo"], to, atol=1e-7, rtol=0)                    # the odd slicer's
+    assert np.allclose(res["_thr_lvl"], _thresholds({"trime": 0, "trimo": 0, "lvl": C64, "trimx": 32})[2], atol=1e-7)
+    assert np.allclose(res["_thr_trimx"], _thresholds({"trime": 0, "trimo": 0, "lvl": 32, "trimx": C64})[2],
+                       atol=1e-7)
+    assert np.allclose(res["_thr_lvl_dc"], ERR_THR["lvl"], atol=1e-12) and np.allclose(res["_thr_trimx_dc"],
+                                                                                         ERR_THR["trimx"], atol=1e-12)
+    assert res["slicer_noise_v_rms"] == pytest.approx(4e-9 * np.sqrt(F[-1] - F[0]), rel=1e-6, abs=0)
+    assert "h1 at tap code 32: 5.0000e-02 V" in res["_notes"][1] and "gain 0.520" in res["_notes"][2]
+
+
+def test_bench_slicer_pulse_and_noise_readings(stand_in):
+    env, rd, ran = stand_in
+    s = BENCH.meas_slicer(env, rd, lambda n, w: None)
+    assert s["slicer_sens_v"] == pytest.approx(0.0009, abs=1e-12)
+    assert s["slicer_ckq_s"] == pytest.approx(T0 + TAU * np.log(1 / 0.0009), rel=0, abs=0.01 * PS)
+    assert s["slicer_tau_s"] == pytest.approx(TAU, rel=0, abs=0.01 * PS)
+    assert s["dfe_loop_s"] == pytest.approx(0.9 * max(RAMPS), rel=0, abs=0.01 * PS)
+    assert "2.00e-02 untimed y" in s["_notes"][0]
+    p = BENCH.meas_pulse(env, rd, lambda n, w: None)
+    x = np.arange(len(p["pulse_victim_v"])) * BENCH.PULSE_DT
+    assert np.max(np.abs(np.array(p["pulse_victim_v"]) - 0.3 * _shape(x))) < 1e-4
+    assert np.max(np.abs(np.array(p["pulse_fext_v"]) + 0.04 * _shape(x))) < 1e-4
+    n = BENCH.meas_noise(env, rd, lambda n, w: None)
+    assert n["noise_in_v_rms"] == pytest.approx(1.5e-8 / 1.22 * np.sqrt(F[-1] - F[0]), rel=1e-9, abs=0)
+    assert n["buf_k"] == pytest.approx(1.07, rel=1e-3) and n["sum_k"] == pytest.approx(1.22, rel=1e-3)
+    assert n["sum_p_hz"] == pytest.approx(20e9, rel=1e-2) and n["buf_p_hz"] == pytest.approx(30e9, rel=1e-2)
