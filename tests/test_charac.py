@@ -774,16 +774,34 @@ def test_slicer_figures_refuse_an_untimed_decision_they_would_use():
     first = [(rows[0][0], rows[0][1], None, True)] + rows[1:]
     sens, ckq, tau, amp, bound = charac.slicer_figures(first)
     assert amp == 0.001 and ckq == pytest.approx(12e-12 + 3e-12 * np.log(1 / 0.0009), rel=0, abs=1e-16)
-    # untimed at the sensitivity's amplitude, or among the tau fit's rows: refused, no 0 ps stands for it
-    for i in (6, 7, 3):
+    # untimed at the sensitivity's amplitude: refused, no 0 ps stands for its clock-to-q
+    for i in (6, 7):
         bad = list(rows)
         bad[i] = (bad[i][0], bad[i][1], None, True)
         with pytest.raises(ValueError, match="no clock-to-q"):
             charac.slicer_figures(bad)
-    # 0.001 failing: the fit's rows are 0.03 .. 0.003, so the first decision untimed is now among them
-    last_bad = first[:-1] + [(0.001, 0.0011, float("nan"), False)]
-    with pytest.raises(ValueError, match="no clock-to-q"):
-        charac.slicer_figures(last_bad)
+    # untimed among the tau fit's rows: left out of the fit (tau 3 ps from the timed rows), never counted as 0 ps,
+    # which would give the fit another slope
+    one = list(rows)
+    one[3] = (one[3][0], one[3][1], None, True)
+    assert charac.slicer_figures(one)[2] == pytest.approx(3e-12, rel=0, abs=1e-16)
+    as_zero = list(rows)
+    as_zero[3] = (as_zero[3][0], as_zero[3][1], 0.0, True)
+    assert abs(charac.slicer_figures(as_zero)[2] - 3e-12) > 0.5e-12
+    # both decisions of an amplitude of the fit untimed: nothing timed there, refused
+    both = list(rows)
+    for i in (2, 3):
+        both[i] = (both[i][0], both[i][1], None, True)
+    with pytest.raises(ValueError, match="no timed decision"):
+        charac.slicer_figures(both)
+    # 0.001 failing (the ss_hot run at 432aaac): the fit's amplitudes are 0.03 .. 0.003 and the run's first decision,
+    # untimed, is among them: the fit takes the timed rows alone, the sensitivity is 0.003's worst decision
+    last_bad = first[:-2] + [(0.001, 0.0009, 12e-12 + 3e-12 * np.log(1 / 0.0009), True),
+                             (0.001, 0.0011, float("nan"), False)]
+    sens, ckq, tau, amp, bound = charac.slicer_figures(last_bad)
+    assert amp == 0.003 and not bound
+    assert tau == pytest.approx(3e-12, rel=0, abs=1e-16)
+    assert ckq == pytest.approx(12e-12 + 3e-12 * np.log(1 / 0.0028), rel=0, abs=1e-16)
 
 
 def test_floors_at_their_bounds():

@@ -475,12 +475,15 @@ def test_slicer_sens_half_period_and_end_checks():
     assert not rows[6][3] and amp == 0.003
 
 
-def test_slicer_sens_an_untimed_decision_in_the_fit_fails():
+def test_slicer_sens_an_untimed_decision_in_the_fit_is_left_out():
     # the first decision untimed (q already right) among the tau fit's rows (the three smallest amplitudes that passed:
-    # 0.03 .. 0.003 when 0.001 fails): no figure from it, no 0 ps in the fit
+    # 0.03 .. 0.003 when 0.001 fails, as at ss_hot in the run at 432aaac): left out of the fit, no 0 ps in it; the
+    # slope is the timed rows' (a 0 ps counted would have made it several times steeper)
     t, ck, se, q, sens = _sens_run(late={7: 120 * PS})
-    with pytest.raises(ValueError, match="no clock-to-q"):
-        meas.slicer_sens_figures(t, ck, se, q, sens, BENCH.T_CK)
+    rows, (sv, ckq, tau, amp, bound) = meas.slicer_sens_figures(t, ck, se, q, sens, BENCH.T_CK)
+    assert rows[0][2] is None and amp == 0.003 and not bound
+    assert tau == pytest.approx(TAU, abs=0.01 * PS)
+    assert ckq == pytest.approx(T0 + TAU * np.log(1 / 0.0028), abs=0.01 * PS)
 
 
 def test_slicer_sens_edges_and_garbled_input():

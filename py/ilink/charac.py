@@ -606,8 +606,9 @@ def slicer_figures(rows):
     the slope of clock-to-q against ln(1/|d|) over the decisions of the three smallest amplitudes that passed.
     Returns (sens_v, ckq_s, tau_s, sens_amp, bound): bound is True when the sensitivity is the smallest amplitude
     tried. A decision whose clock-to-q is None (q never crossed: charac.decisions) may stand among the larger
-    amplitudes' rows, which decide only whether they resolved right. Raises when such a decision is among the rows the
-    figures use, when the largest amplitude failed, fewer than two amplitudes passed, a figure is not finite, an
+    amplitudes' rows, which decide only whether they resolved right, and is left out of tau's fit (it times nothing);
+    raises when such a decision is at the sensitivity's amplitude (its clock-to-q is a figure) or leaves an amplitude of
+    the fit with no timed decision, when the largest amplitude failed, fewer than two amplitudes passed, a figure is not finite, an
     input at a decision is under D_FLOOR_V, or tau is under TAU_FLOOR_S (half of 1 / (2 pi fT): no latch of the kit's
     devices regenerates faster; a smaller slope is a fit of noise, flat rows among them)."""
     rows = [(float(a), float(d), None if c is None else float(c), bool(ok)) for a, d, c, ok in rows]
@@ -624,11 +625,19 @@ def slicer_figures(rows):
         else:
             break
     sel = [r for r in rows if r[0] == sens_amp]
-    small = [r for r in rows if r[0] in passing[-3:]]
-    untimed = [r for r in sel + small if r[2] is None]
+    untimed = [r for r in sel if r[2] is None]
     if untimed:
-        raise ValueError("slicer: a decision the figures use has no clock-to-q (q never crossed: it was already on "
-                         "the right side at the edge): %s" % untimed)
+        raise ValueError("slicer: a decision at the sensitivity's amplitude has no clock-to-q (q never crossed: it was "
+                         "already on the right side at the edge): %s" % untimed)
+    # the slope's rows: the timed decisions of the three smallest amplitudes that passed. A decision with no
+    # clock-to-q (q already on the right side at the edge: the run's first decision when the latch starts there)
+    # times nothing and is left out of the fit, never counted as 0; each of those amplitudes must keep at least one
+    # timed decision, or the fit fails below.
+    small_amps = passing[-3:]
+    small = [r for r in rows if r[0] in small_amps and r[2] is not None]
+    bare = [a for a in small_amps if not any(r[0] == a for r in small)]
+    if bare:
+        raise ValueError("slicer: no timed decision at amplitude(s) %s of the regeneration slope" % bare)
     sens_v = min(r[1] for r in sel)
     ckq = max(r[2] for r in sel)
     if len(set(r[0] for r in small)) < 2:
