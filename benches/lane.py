@@ -22,7 +22,11 @@ The bench, in the deck:
   source's corners are breakpoints at which ngspice restarts its step small: 40 a ns from the two
   clocks, 28 % of the time points; docs/failures.md); the slicers' sampling
   instants are read at their clock buffer's outputs (rx_slice's k5i_p/k5i_n); ck5q lags ck5i by 50 ps (90 degrees); the phase of
-  ck5i against the data puts the even slicers' instants at the model's sampling phase (CK_PATH_PS below);
+  ck5i against the data puts the even slicers' instants at the model's sampling phase, through the clock path's
+  delay measured at the corner first (write_ck_deck: the same source into the clock buffer and the three slicers'
+  clock inputs, a 2.4 ns transient from the DC operating point);
+- step limit: from the slicers' regeneration time constant that the model bench's characterisation measured at the
+  corner (slicer_tau_s of its parameter file; lanebench.step_limit_s);
 - codes: every code pin through 1 kohm to vddl (1) or vss (0): the codes that the logic found on the
   model of this corner (the model bench, run first), or FIXED_CODES with --fixed-codes (development);
 - development settings (--dev-dir, --bits, --segments, --phase-ps, --tap, --fixed-codes, --model-dir,
@@ -63,23 +67,19 @@ RST_RELEASE = 10.0e-9
 # least): the channel's and the AC coupling's start behind it
 EYE_AFTER_DATA = 5.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
-TMAX = "3p"                      # largest time step at tt, ss_cold and ff_cold (TMAX_CORNER below)
-#                                  Larger limits (4.5 to 8 ps at tt) stop with "timestep too small" a step or two
-#                                  after the slicers' clock crossing. Its source (docs/failures.md, "The lane's
-#                                  NaN at larger step limits: its source found"): at the step across a slicer's
-#                                  regeneration Newton oscillates on the hold and slave pairs' internal collector
-#                                  nodes (VBIC's epi-resistance node, not limited), their self-heating nodes go to
-#                                  absurd temperatures and VBIC's qb square root then gives the NaN that every
-#                                  retried smaller step carries. The bound is the slicers' regeneration time
-#                                  constant (the characterisation's slicer_tau_s: about 2 ps at tt and ss_cold,
-#                                  1.2 ps at ff_cold): 4 ps ran one tt segment, its eyes 0.9 to 1.0 mV off 3 ps's,
-#                                  and stopped at ff_cold with the bias's kick ("The lane's shorter start
-#                                  withdrawn"), so 3 ps stays there. A segment whose step collapses still
-#                                  runs again with TMAX_RETRY and Gear's method.
-# TMAX_CORNER: the step limit where it differs from TMAX, with the reason: ss_hot's slicers regenerate about six
-# times slower (slicer_tau_s 12 ps), and 5 ps held both of its segments with the eyes of 3 ps within a fraction
-# of a mV, the same bits and energy (docs/failures.md, "The lane's step limit by corner").
-TMAX_CORNER = {"ss_hot": "5p"}
+# The step limit of the transient: lanebench.step_limit_s of the slicers' regeneration time constant
+# (slicer_tau_s of the model bench's parameter file, measured at the corner): tau / 2 within 3 to 5 ps. Larger
+# limits (4.5 to 8 ps at tt) stop with "timestep too small" a step or two after the slicers' clock crossing. Its
+# source (docs/failures.md, "The lane's NaN at larger step limits: its source found"): at the step across a slicer's
+# regeneration Newton oscillates on the hold and slave pairs' internal collector nodes (VBIC's epi-resistance node,
+# not limited), their self-heating nodes go to absurd temperatures and VBIC's qb square root then gives the NaN
+# that every retried smaller step carries. The bound is the slicers' regeneration time constant (about 2 ps at tt
+# and ss_cold, 1.2 ps at ff_cold: 3 ps there; 4 ps ran one tt segment, its eyes 0.9 to 1.0 mV off 3 ps's, and
+# stopped at ff_cold with the bias's kick, "The lane's shorter start withdrawn"); ss_hot's slicers regenerate about
+# six times slower (12 ps), and 5 ps held both of its segments with the eyes of 3 ps within a fraction of a mV, the
+# same bits and energy ("The lane's step limit by corner"). A segment whose step collapses still runs again with
+# TMAX_RETRY and Gear's method. A development run on the fixed codes (no characterisation) runs at the rule's
+# floor, lanebench.STEP_MIN_S.
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
 SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong
 #                                  bits; the second was right at all four corners (docs/failures.md)
@@ -103,33 +103,20 @@ CODES_FROM_MODEL = True
 # The slicers' clock: the lane puts the even slicers' instants at the model's sampling phase (the model bench's
 # sample_phase_ps: the centre of its statistical eye's opening common to both paths at the codes found, ps after a bit's
 # start at the transmitter, modulo UI) by the delay of the ck5i source (lanebench.clock_delay_ps): the
-# source's rising crossing is CK_SRC_PS after its delay, the slicers' clock k5i crosses CK_PATH_PS after the
-# source's (the 25 ohm legs into the clock buffer, and the buffer), so the instants sit at delay + CK_SRC_PS +
-# CK_PATH_PS[corner]. CK_PATH_PS is the path's delay at each corner as the lane's own runs measured it from the
-# pins to k5i once the bias had settled (ck_path_ps in the lane's report: the clean-clone sign-off run at
-# 9b2d03f, schematic, both segments alike at each corner; the clock buffer is unchanged since, the slicers'
-# clock pairs too). Until then tt's 10.4 ps (an earlier tt run) stood for every corner: 1.3 ps short of the
-# path at ss_cold, 2.8 ps at ss_hot and 2.2 ps too long at ff_cold (docs/failures.md). Each run still measures
-# the path's delay and where its even instants fell (ck_path_ps, lane_phase_ps, lane_phase_error_ps).
+# source's EMF crosses (rising) CK_SRC_PS after its delay, and the slicers' clock k5i crosses the clock path's delay
+# after that, so the instants sit at delay + CK_SRC_PS + the path's delay. The path's delay is measured at the corner
+# before the segments start (run_ck_path: the clock path deck, write_ck_deck), from the source's EMF (its 25 ohm legs
+# into the clock buffer, and the buffer with its load). Each segment still measures the path's delay from the pins and
+# where its even instants fell (ck_path_ps, lane_phase_ps, lane_phase_error_ps).
 # CK_PHASE_PS is the source's delay of a development run on the fixed codes (docs/sweeps.md).
 CK_PHASE_PS = 20.0
 CK_SRC_PS = 10.0
-CK_PATH_PS = {"tt": 10.1, "ss_cold": 11.7, "ss_hot": 13.2, "ff_cold": 8.2}
-
-
-def ck_path_ps(corner):
-    """The clock path's delay (ps, pins to k5i) at the corner; a corner not in CK_PATH_PS raises ValueError."""
-    if corner not in CK_PATH_PS:
-        raise ValueError("lane: no clock path delay for corner %r (CK_PATH_PS has %s)"
-                         % (corner, ", ".join(sorted(CK_PATH_PS))))
-    return CK_PATH_PS[corner]
-
-
-def step_limit(corner):
-    """The transient's step limit at the corner (TMAX, or TMAX_CORNER's where it names the corner); a corner
-    that CK_PATH_PS does not know raises ValueError, as there."""
-    ck_path_ps(corner)
-    return TMAX_CORNER.get(corner, TMAX)
+# The clock path deck: its transient (from the DC operating point at the corner) and the edges it measures after
+# CK_T_AFTER (the delays are flat to 0.02 ps from 1 ns on at every corner tried: the operating point starts the
+# bias and the self-heating settled).
+CK_T_STOP = 2.4e-9
+CK_T_AFTER = 1.0e-9
+CK_TMAX = "1p"
 
 
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
@@ -154,17 +141,32 @@ ANALOG_VECTORS = [("se_p", "v(xdut.xdfe.se_p)"), ("se_n", "v(xdut.xdfe.se_n)"), 
                   ("ckpin_p", "v(ck5i_p)"), ("ckpin_n", "v(ck5i_n)")]
 
 
+def clock_source_lines(name, td):
+    """The bench clock source of one 5 GHz clock (ck5i or ck5q), as both decks write it: each leg a sine from ckdc
+    (the clock's level) down by 0.3 V through 25 ohm, the p leg's rising crossing over the n leg's at td (s, within
+    one period)."""
+    return [
+        "v%s_p %s_pe ckdc sin(-0.15 0.15 5e9 %.4e)" % (name, name, td),
+        "v%s_n %s_ne ckdc sin(-0.15 -0.15 5e9 %.4e)" % (name, name, td),
+        "r%s_p %s_pe %s_p 25" % (name, name, name),
+        "r%s_n %s_ne %s_n 25" % (name, name, name),
+    ]
+
+
 def code_pins(codes):
     """The code pins, LSB first (py/ilink/lanebench.py)."""
     return lanebench.code_pins(codes, CODE_ORDER)
 
 
 def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset=0, agg_offset=0, robust=False,
-               tmax=TMAX):
+               tmax=None):
     """Write the lane deck; returns (t_stop, t_data0, victim bits). plan: {"codes" (bus: (width, code)),
     "agg_delay_s" (0 .. UI: the aggressor's edges that much after the victim's, the model's worst alignment),
-    "ck_delay_ps" (the ck5i source's delay, lanebench.clock_delay_ps)}. tmax: the step limit (step_limit of
-    the corner); the retry (robust) runs at TMAX_RETRY whatever it is."""
+    "ck_delay_ps" (the ck5i source's delay, lanebench.clock_delay_ps)}. tmax: the step limit as the deck writes
+    it (lanebench.step_text of lanebench.step_limit_s; required); the retry (robust) runs at TMAX_RETRY whatever it
+    is."""
+    if not tmax:
+        raise ValueError("write_deck: no step limit given")
     t_data0 = IDLE_BITS * UI
     # rounded as the deck writes it (%.4e): a t_stop a rounding error past the last time point put the
     # energy's window outside the data
@@ -228,13 +230,7 @@ def write_deck(path, header, netlist, nbits, plan, extra_includes=(), vic_offset
     for name, td in (("ck5i", tck), ("ck5q", tck + 50e-12)):
         # the p leg's rising crossing (ck_p above ck_n) at td + CK_SRC_PS, where the 20 ps edge of the
         # pulse source these replace crossed
-        td = (td + CK_SRC_PS * 1e-12) % T_CK
-        lines += [
-            "v%s_p %s_pe ckdc sin(-0.15 0.15 5e9 %.4e)" % (name, name, td),
-            "v%s_n %s_ne ckdc sin(-0.15 -0.15 5e9 %.4e)" % (name, name, td),
-            "r%s_p %s_pe %s_p 25" % (name, name, name),
-            "r%s_n %s_ne %s_n 25" % (name, name, name),
-        ]
+        lines += clock_source_lines(name, (td + CK_SRC_PS * 1e-12) % T_CK)
     lines += ["* codes through 1 kohm"]
     for p, b in pins:
         lines.append("rc_%s %s %s 1k" % (p, p, "vddl" if b else "0"))
@@ -276,19 +272,24 @@ def read_columns(path, names):
     return (w["time"] if "time" in w else w["t"]), w
 
 
-def run_segment(segdir, header, netlist, nbits, plan, extra, k, robust=False, tmax=TMAX):
-    """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
-
-    tmax: the step limit (step_limit of the corner). robust: integrate with Gear's method, gmin = 1e-10 and
-    the step limit TMAX_RETRY (the retry after a time step collapsed)."""
-    os.makedirs(segdir, exist_ok=True)
-    facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, plan, extra,
-                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust, tmax=tmax)
-    with open(os.path.join(segdir, ".spiceinit"), "w") as f:
+def write_spiceinit(d):
+    """The run folder's .spiceinit: one thread, the kit's OSDI models from $PDK_ROOT."""
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for osdi in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
             f.write("osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s.osdi\n"
                     % (os.environ["PDK_ROOT"], osdi))
+
+
+def run_segment(segdir, header, netlist, nbits, plan, extra, k, robust=False, tmax=None):
+    """Write segment k's deck in segdir and start ngspice; returns (process, log file, deck facts).
+
+    tmax: the step limit (write_deck's). robust: integrate with Gear's method, gmin = 1e-10 and
+    the step limit TMAX_RETRY (the retry after a time step collapsed)."""
+    os.makedirs(segdir, exist_ok=True)
+    facts = write_deck(os.path.join(segdir, "lane.sp"), header, netlist, nbits, plan, extra,
+                       vic_offset=k * SEG_VIC_OFFSET, agg_offset=k * SEG_AGG_OFFSET, robust=robust, tmax=tmax)
+    write_spiceinit(segdir)
     for old in ("analog.txt", "digital.txt"):
         if os.path.exists(os.path.join(segdir, old)):
             os.remove(os.path.join(segdir, old))
@@ -297,9 +298,11 @@ def run_segment(segdir, header, netlist, nbits, plan, extra, k, robust=False, tm
     return proc, log, facts
 
 
-def check_log(segdir, rc):
-    logtxt = open(os.path.join(segdir, "lane.log"), errors="replace").read()
-    if rc != 0 or not os.path.exists(os.path.join(segdir, "digital.txt")):
+def check_log(segdir, rc, log="lane.log", out="digital.txt"):
+    """Raise RuntimeError when the ngspice run in segdir failed: a non-zero exit, no output file out, or a line of
+    its log that starts with "error" or holds "timestep too small" or "aborted"."""
+    logtxt = open(os.path.join(segdir, log), errors="replace").read()
+    if rc != 0 or not os.path.exists(os.path.join(segdir, out)):
         raise RuntimeError("ngspice failed in %s (exit %d):\n%s" % (segdir, rc, "\n".join(logtxt.splitlines()[-30:])))
     bad = [ln for ln in logtxt.splitlines()
            if ln.lower().startswith("error") or "timestep too small" in ln.lower() or "aborted" in ln.lower()]
@@ -313,7 +316,7 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
     t_stop, t_data0, victim = facts
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
     td, cols = read_columns(os.path.join(segdir, "digital.txt"), names)
-    t_min, t_max = max(RST_RELEASE + 3e-9, t_data0 + EYE_AFTER_DATA), t_stop - 1e-9
+    t_min, t_max = lanebench.segment_windows(t_data0, t_stop, RST_RELEASE, EYE_AFTER_DATA)
     t, a = read_columns(os.path.join(segdir, "analog.txt"), [k for k, _ in ANALOG_VECTORS])
     # the words counted: from the (SETTLE_WORDS + 1)-th after the reset release, and from the first whose error
     # decisions fall in the error check's window (t_min - E_LEAD on): the check aligns the e bits on the even
@@ -344,9 +347,7 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
             r_ami = amicmp.ami_summer_eyes(ami[0], ami[1], {k: v for k, (_, v) in plan["codes"].items()}, t,
                                            a["pad_p"] - a["pad_n"], victim, t_data0, UI, t_min, t_max, t_even,
                                            corner=os.environ.get("SIGNOFF_CORNER"))
-            ami_fig = {"ami_eye_height_even": r_ami["height_even"], "ami_eye_height_odd": r_ami["height_odd"],
-                       "ami_eye_error_pct": amicmp.eye_error_pct(r_ami, (e_even.height, e_odd.height)),
-                       "ami_offset_even_ps": r_ami["offset_even_s"] * 1e12, "ami_note": "ok"}
+            ami_fig = lanebench.ami_figures(r_ami, (e_even.height, e_odd.height))
         except (RuntimeError, ValueError) as exc:
             ami_fig["ami_note"] = "failed: %s" % exc
     epb, ivcc_ma, ivddl_ma = lanemeas.lane_energy(t, a["ivcc"], vdd, a["ivddl"], vddl, t_min, t_stop, UI)
@@ -364,9 +365,15 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
             "phase_error_ps": ph["phase_error_ps"], **ami_fig}
 
 
+# The model bench as the lane runs it (a test may set another command: a failed model bench must end the lane)
+MODEL_CMD = [sys.executable, os.path.join(ROOT, "benches", "model.py")]
+
+
 def run_model_bench(mdir, reuse=False):
-    """benches/model.py with SIGNOFF_DIR = mdir: returns (its figures, the parameter file, the lane's plan: the
-    codes, the aggressor's delay, the sampling phase and the error slicer's threshold) or None.
+    """benches/model.py (MODEL_CMD) with SIGNOFF_DIR = mdir: returns (its figures, the parameter file, the lane's
+    plan: the codes, the aggressor's delay, the sampling phase, the error slicer's threshold and position and the
+    slicers' regeneration time constant slicer_tau_s) or None when it failed (its exit code, its output or its
+    parameter file: the reason on stderr).
     reuse (development only, --model-dir): read the output (command.log or model.out) and params.txt of a
     model bench that already ran in mdir instead of running it."""
     if reuse:
@@ -379,7 +386,7 @@ def run_model_bench(mdir, reuse=False):
         os.makedirs(mdir, exist_ok=True)
         env = dict(os.environ, SIGNOFF_DIR=mdir)
         with open(os.path.join(mdir, "model.out"), "w") as out:
-            p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], cwd=ROOT, env=env,
+            p = subprocess.run(list(MODEL_CMD), cwd=ROOT, env=env,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             out.write(p.stdout)
         if p.returncode != 0:
@@ -401,24 +408,122 @@ def run_model_bench(mdir, reuse=False):
         pf = charac.read_params(params)
         plan["e_threshold"] = lanebench.error_threshold(pf, plan["codes"])
         plan["e_pos"] = int(pf["e_pos"])
+        plan["slicer_tau_s"] = lanebench.slicer_tau(pf)
     except (ValueError, KeyError) as exc:
         print("lane: the model bench's parameter file: %s" % exc, file=sys.stderr)
         return None
     return fig, params, plan
 
 
-def clock_plan(plan, corner, phase_ps=None):
+def clock_plan(plan, ck_path_src_ps, phase_ps=None):
     """The ck5i source's delay (plan["ck_delay_ps"]) and the phase the even slicers are to sample at
-    (plan["sample_phase_ps"]): the model's phase through the clock's offset at the corner (CK_SRC_PS +
-    CK_PATH_PS[corner]), or in a development run the source's delay phase_ps as given (CK_PHASE_PS on the
-    fixed codes) and the phase that follows from it."""
-    offset = CK_SRC_PS + ck_path_ps(corner)
+    (plan["sample_phase_ps"]): the model's phase through the clock's offset CK_SRC_PS + ck_path_src_ps (the clock
+    path's delay from the source's EMF to k5i, measured at the corner: run_ck_path), or in a development run the
+    source's delay phase_ps as given (CK_PHASE_PS on the fixed codes) and the phase that follows from it."""
+    if not (isinstance(ck_path_src_ps, (int, float)) and np.isfinite(ck_path_src_ps) and ck_path_src_ps > 0):
+        raise ValueError("lane: the clock path's delay %r is not a measured delay" % (ck_path_src_ps,))
+    offset = CK_SRC_PS + ck_path_src_ps
     if phase_ps is None and np.isfinite(plan["sample_phase_ps"]):
         plan["ck_delay_ps"] = lanebench.clock_delay_ps(plan["sample_phase_ps"], offset, UI)
     else:
         plan["ck_delay_ps"] = CK_PHASE_PS if phase_ps is None else phase_ps
         plan["sample_phase_ps"] = (plan["ck_delay_ps"] + offset) % (UI * 1e12)
     return plan
+
+
+def step_plan(plan):
+    """The segments' step limit as the deck writes it: lanebench.step_limit_s of plan["slicer_tau_s"] (the model
+    bench's characterisation at the corner); a plan without one (a development run on the fixed codes) takes the
+    rule's floor, lanebench.STEP_MIN_S. Returns (step text, the reason in words)."""
+    tau = plan.get("slicer_tau_s")
+    if tau is None:
+        return lanebench.step_text(lanebench.STEP_MIN_S), "the rule's floor (no characterisation: fixed codes)"
+    step = lanebench.step_limit_s(tau)
+    return lanebench.step_text(step), "slicer_tau_s %.3f ps" % (tau * 1e12)
+
+
+def write_ck_deck(path, header, netlist, extra_includes=()):
+    """The clock path deck: the lane's ck5i source (clock_source_lines, its rising EMF crossing at CK_SRC_PS) into
+    rx_slice's ck5i clock buffer, loaded as in the slice: rx_slice's 15 fF of wire a leg on k5i and the three slicers
+    of parents/dfe.sp on it (the even and error slicers on k5i_p/k5i_n, the odd one with them swapped; the error
+    slicer with its own instance parameters). The supplies at their levels and the bias block on its 100 uA
+    reference, as in the lane; the transient starts from the DC operating point at the corner, so the bias and the
+    devices' self-heating start settled (the lane measures its own path only once its bias has settled).
+    The slicers' data inputs sit at the summers' output common mode (vdd - 0.2 V) with a decision of +0.1 V,
+    through the summers' 200 ohm load resistance; their outputs carry the wire loads of dfe and rx_slice (33 fF a
+    leg) and not their next stages, their trim ports (it_p, it_n) no DAC: neither reaches the clock pins but through
+    the slicers' clock followers (at tt the opposite decision and 60 fF on the outputs moved the delay by under
+    0.01 ps). Returns the names of the columns of ck.txt: source EMF, pins and k5i, p and n each."""
+    lines = [
+        "* ilinkctlerx lane: the clock path at the corner (the ck5i source to the slicers' clock k5i)",
+        ".include %s" % header,
+        ".include %s" % netlist,
+    ]
+    lines += [".include %s" % f for f in extra_includes]
+    lines += [
+        "* supplies at their levels, the bias block from its 100 uA reference (the lane's bench)",
+        "vcc vcc 0 {vdd}",
+        "vddl vddl 0 {vddl}",
+        "iref vcc iref 100u",
+        "xbias iref vb vcm vcc vddl 0 bias",
+        "* the lane's ck5i source: a 5 GHz sine a leg from ckdc (vcc) down by 0.3 V through 25 ohm",
+        "vckdc ckdc 0 {vdd}",
+    ]
+    lines += clock_source_lines("ck5i", CK_SRC_PS * 1e-12)
+    lines += [
+        "* rx_slice's ck5i clock buffer and its wire load (rx_slice.sp: cw_k5i_p, cw_k5i_n)",
+        "xbck5i ck5i_p ck5i_n k5i_p k5i_n vb vcc 0 clkbuf",
+        "cw_k5i_p k5i_p 0 15f",
+        "cw_k5i_n k5i_n 0 15f",
+        "* the three slicers of parents/dfe.sp on k5i (xsle, xslo with the clock swapped, xslx), their inputs",
+        "* at the summers' output common mode with a +0.1 V decision through the summers' 200 ohm loads",
+        "vdp d_pe 0 {vdd-0.15}",
+        "vdn d_ne 0 {vdd-0.25}",
+        "rse_p d_pe se_p 200",
+        "rse_n d_ne se_n 200",
+        "rso_p d_pe so_p 200",
+        "rso_n d_ne so_n 200",
+        "xsle se_p se_n k5i_p k5i_n de_p de_n ite_p ite_n vb vcc 0 slicer",
+        "xslo so_p so_n k5i_n k5i_p do_p do_n ito_p ito_n vb vcc 0 slicer",
+        "xslx se_p se_n k5i_p k5i_n dx_p dx_n itx_p itx_n vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2",
+        "* the slicers' output wires (dfe's 18 fF and rx_slice's 15 fF a leg)",
+    ]
+    for n in ("de_p", "de_n", "do_p", "do_n", "dx_p", "dx_n"):
+        lines.append("cw_%s %s 0 33f" % (n, n))
+    vecs = ["v(ck5i_pe)", "v(ck5i_ne)", "v(ck5i_p)", "v(ck5i_n)", "v(k5i_p)", "v(k5i_n)"]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "save %s" % " ".join(vecs),
+        "tran 0.2p %.4e 0 %s" % (CK_T_STOP, CK_TMAX),
+        "wrdata ck.txt %s" % " ".join(vecs),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return ["src_p", "src_n", "pin_p", "pin_n", "k5i_p", "k5i_n"]
+
+
+def run_ck_path(ckdir, header, netlist, extra=()):
+    """Write and run the clock path deck in ckdir (one ngspice, one thread) and measure it
+    (lanebench.clock_path_delays). Returns its dict (src_ps, pins_ps, ...); raises RuntimeError when ngspice failed
+    and ValueError when its output can't be measured."""
+    os.makedirs(ckdir, exist_ok=True)
+    names = write_ck_deck(os.path.join(ckdir, "ck.sp"), header, netlist, extra)
+    write_spiceinit(ckdir)
+    if os.path.exists(os.path.join(ckdir, "ck.txt")):
+        os.remove(os.path.join(ckdir, "ck.txt"))
+    with open(os.path.join(ckdir, "ck.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "ck.sp"], cwd=ckdir, stdout=log, stderr=subprocess.STDOUT).returncode
+    check_log(ckdir, rc, log="ck.log", out="ck.txt")
+    t, w = read_columns(os.path.join(ckdir, "ck.txt"), names)
+    return lanebench.clock_path_delays(t, w["src_p"] - w["src_n"], w["pin_p"] - w["pin_n"], w["k5i_p"] - w["k5i_n"],
+                                       CK_T_AFTER, T_CK)
 
 
 def main():
@@ -495,14 +600,25 @@ def main():
         ami = (os.path.join(ami_b, "ilinkctlerx_rx.so"), params)
         for k in ("train_us", "margin_1e12_ui", "agg_edge_offset_ps", "sample_phase_ps"):
             print("model_%s = %s" % (k, mfig[k]))
-    # the slicers' sampling instants at the model's sampling phase (the centre of its statistical eye's opening
-    # common to both paths at these codes), as a recovered clock would put them
+    # the clock path's delay at this corner (a short run of the clock path: run_ck_path), then the slicers'
+    # sampling instants at the model's sampling phase (the centre of its statistical eye's opening common to both
+    # paths at these codes), as a recovered clock would put them, and the step limit from the slicers' regeneration
     try:
-        clock_plan(plan, os.environ.get("SIGNOFF_CORNER"), phase_ps)
-        tmax = step_limit(os.environ.get("SIGNOFF_CORNER"))
+        ck = run_ck_path(os.path.join(rundir, "ckpath"), header, netlist, args.extra_include)
+    except (RuntimeError, ValueError) as exc:
+        print("lane: the clock path's run: %s" % exc, file=sys.stderr)
+        return 1
+    try:
+        clock_plan(plan, ck["src_ps"], phase_ps)
+        tmax, tmax_why = step_plan(plan)
     except ValueError as exc:
         print(str(exc), file=sys.stderr)
         return 1
+    print("ckpath_src_ps = %.2f" % ck["src_ps"])
+    print("ckpath_pins_ps = %.2f" % ck["pins_ps"])
+    if "slicer_tau_s" in plan:
+        print("slicer_tau_ps = %.3f" % (plan["slicer_tau_s"] * 1e12))
+    print("step_limit_ps = %s" % tmax.rstrip("p"))
     if tap is not None:
         plan["codes"]["tap"] = (6, tap)
     for bus in CODE_ORDER:
@@ -570,6 +686,9 @@ def main():
     print("bits_simulated = %d" % nsim)
     print("cpu_s_per_bit = %.3f" % (cpu / nsim))
     print("cpu_s = %.0f" % cpu)   # every ngspice run and tool of this bench, its model bench included
+    print("lane: clock path %.2f ps from the source's EMF to k5i (%.2f ps from the pins; %d edges, spread %.3f ps), "
+          "step limit %s from %s" % (ck["src_ps"], ck["pins_ps"], ck["edges"], ck["spread_ps"], tmax, tmax_why),
+          file=sys.stderr)
     print("lane: wall %.0f s, cpu %.0f s, %d segments at a %s step limit (rerun with Gear's method and a %s step "
           "limit: %s), "
           "%d bits simulated, "

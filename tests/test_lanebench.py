@@ -252,7 +252,8 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
     codes["tap"] = (6, 0b000110)
     plan = {"codes": codes, "agg_delay_s": 30e-12, "ck_delay_ps": 37.0}
     deck = tmp_path / "lane.sp"
-    t_stop, t_data0, victim = lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, vic_offset=61, agg_offset=200)
+    t_stop, t_data0, victim = lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, vic_offset=61, agg_offset=200,
+                                              tmax="3.0p")
     text = deck.read_text().splitlines()
     assert "rc_tap0 tap0 0 1k" in text and "rc_tap1 tap1 vddl 1k" in text and "rc_tap2 tap2 vddl 1k" in text
     assert "rc_tap5 tap5 0 1k" in text
@@ -292,14 +293,42 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
     assert set(lb.ANALOG) <= set(names)
 
 
-def test_lane_step_limit_by_corner(tmp_path):
-    """ss_hot's step limit is 5 ps, the other corners' 3 ps; an unknown or missing corner raises; the deck's tran
-    line carries the limit given, and the retry (robust) its own whatever it is."""
-    lane = load_lane()
-    assert [lane.step_limit(c) for c in ("tt", "ss_cold", "ff_cold", "ss_hot")] == ["3p", "3p", "3p", "5p"]
-    for bad in ("ss", None):
+def ami_tau(corner):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    return charac.read_params(os.path.join(root, "ami", "ilinkctlerx_%s.params" % corner))["slicer_tau_s"]
+
+
+def test_step_limit_from_the_slicers_regeneration():
+    """The step limit from slicer_tau_s: the four corners' parameter files (ami/, the characterisation of a
+    sign-off run) give today's 3 ps at tt, ss_cold and ff_cold and 5 ps at ss_hot; between them tau / 2 (8 ps: 4 ps,
+    7 ps: 3.5 ps), 5 ps at most (20 ps), under 1 ps falling with tau (0.5 ps: 1.5 ps); not a number, zero, negative or
+    more than half a UI is refused."""
+    got = {c: lb.step_text(lb.step_limit_s(ami_tau(c))) for c in ("tt", "ss_cold", "ff_cold", "ss_hot")}
+    assert got == {"tt": "3.0p", "ss_cold": "3.0p", "ff_cold": "3.0p", "ss_hot": "5.0p"}
+    for tau, want in ((2.26e-12, 3.0e-12), (1.18e-12, 3.0e-12), (12.1e-12, 5.0e-12), (8e-12, 4.0e-12),
+                      (7e-12, 3.5e-12), (6.25e-12, 3.1e-12), (20e-12, 5.0e-12), (0.5e-12, 1.5e-12),
+                      (1.0e-12, 3.0e-12)):
+        assert lb.step_limit_s(tau) == pytest.approx(want, rel=0, abs=1e-18)
+    for bad in (float("nan"), 0.0, -2e-12, 51e-12, None, "x"):
         with pytest.raises(ValueError):
-            lane.step_limit(bad)
+            lb.step_limit_s(bad)
+    assert lb.slicer_tau({"slicer_tau_s": 2e-12}) == 2e-12
+    with pytest.raises(ValueError):
+        lb.slicer_tau({})
+    with pytest.raises(ValueError):
+        lb.step_text(float("nan"))
+
+
+def test_lane_step_plan_and_the_decks_tran_line(tmp_path):
+    """benches/lane.py's step: from the plan's slicer_tau_s (ss_hot's file: 5 ps; tt's: 3 ps), the rule's floor on
+    the fixed codes (no characterisation); the deck's tran line carries the limit given, the retry (robust) its
+    own whatever it is, and a deck with no limit is refused."""
+    lane = load_lane()
+    assert lane.step_plan({"slicer_tau_s": ami_tau("ss_hot")})[0] == "5.0p"
+    assert lane.step_plan({"slicer_tau_s": ami_tau("tt")})[0] == "3.0p"
+    assert lane.step_plan({})[0] == "3.0p"
+    with pytest.raises(ValueError):
+        lane.step_plan({"slicer_tau_s": float("nan")})
     plan = {"codes": dict(lane.FIXED_CODES), "agg_delay_s": 0.0, "ck_delay_ps": 20.0}
 
     def tran(**kw):
@@ -307,9 +336,91 @@ def test_lane_step_limit_by_corner(tmp_path):
         lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, **kw)
         return [ln for ln in deck.read_text().splitlines() if ln.startswith("tran ")][0].split()
 
-    assert tran(tmax="5p")[4] == "5p" and tran(tmax="3p")[4] == "3p"
-    assert tran()[4] == lane.TMAX
-    assert tran(tmax="5p", robust=True)[4] == lane.TMAX_RETRY
+    assert tran(tmax="5.0p")[4] == "5.0p" and tran(tmax="3.0p")[4] == "3.0p"
+    assert tran(tmax="5.0p", robust=True)[4] == lane.TMAX_RETRY
+    with pytest.raises(ValueError):
+        tran()
+
+
+def ck_waves(t, src_at, pin_lag, k5i_lag, duty=0.0, drift=0.0):
+    """Differential sines of the source (rising crossings at src_at + k T_CK), the pins pin_lag later and k5i
+    k5i_lag after the source; duty shifts k5i's rising crossings earlier and its falling ones later by
+    asin(duty) / (2 pi) of a period; drift adds a delay growing by drift s a second."""
+    def sine(lag):
+        return np.sin(2 * np.pi * (t - src_at - lag) / T_CK)
+    return sine(0.0), sine(pin_lag), np.sin(2 * np.pi * (t - src_at - k5i_lag - drift * t) / T_CK) + duty
+
+
+def test_clock_path_delays_known_answer():
+    """The source rising at 10 ps + k T_CK, the pins 0.45 ps later, k5i 10.5 ps after the source: 10.5 and 10.05 ps.
+    With k5i's duty cycle off (a DC offset), its rising crossings come 3.2 ps early: the delay follows the rising
+    ones (the falling ones would give 3.2 ps more). A delay that drifts, too few edges, NaN and unequal lengths are
+    refused."""
+    t = np.arange(0.0, 2.4e-9, 0.25e-12)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12)
+    r = lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)
+    assert r["src_ps"] == pytest.approx(10.5, abs=0.01) and r["pins_ps"] == pytest.approx(10.05, abs=0.01)
+    assert r["src_pins_ps"] == pytest.approx(0.45, abs=0.01) and r["edges"] == 7 and r["spread_ps"] < 0.01
+    off = np.sin(2 * np.pi * 3.2e-12 / T_CK)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12, duty=off)
+    r = lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)
+    assert r["src_ps"] == pytest.approx(10.5 - 3.2, abs=0.01)
+    # the source's crossing just before each k5i crossing, not the next one (nor the one a period earlier)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 150e-12)
+    assert lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)["src_ps"] == pytest.approx(150.0, abs=0.01)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12, drift=0.5e-3)      # 0.7 ps over the edges
+    with pytest.raises(ValueError, match="steady"):
+        lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12)
+    with pytest.raises(ValueError, match="crossings"):
+        lb.clock_path_delays(t, src, pins, k5i, 1.9e-9, T_CK)
+    bad = k5i.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        lb.clock_path_delays(t, src, pins, bad, 1e-9, T_CK)
+    with pytest.raises(ValueError):
+        lb.clock_path_delays(t, src, pins[:-1], k5i, 1e-9, T_CK)
+
+
+def test_ck_deck_loads_the_buffer_as_the_slice_does(tmp_path):
+    """The clock path deck: the lane deck's own ck5i source (its rising EMF crossing at CK_SRC_PS), rx_slice's
+    clock buffer with its k5i wire load, and the three slicers of parents/dfe.sp on k5i with the dfe's instance
+    parameters and clock pin order (a change there must reach this deck); supplies and reference as the lane's."""
+    lane = load_lane()
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    names = lane.write_ck_deck(str(tmp_path / "ck.sp"), "h.sp", "n.sp", ["x.sp"])
+    text = (tmp_path / "ck.sp").read_text().splitlines()
+    assert text[1:4] == [".include h.sp", ".include n.sp", ".include x.sp"]
+    src = [ln for ln in text if ln.startswith("vck5i_p ")][0]
+    assert float(src.split()[-1].rstrip(")")) == pytest.approx(lane.CK_SRC_PS * 1e-12, rel=0, abs=1e-16)
+    for ln in lane.clock_source_lines("ck5i", lane.CK_SRC_PS * 1e-12):
+        assert ln in text
+    lane_deck = tmp_path / "lane.sp"
+    lane.write_deck(str(lane_deck), "h.sp", "n.sp", 120, {"codes": dict(lane.FIXED_CODES), "agg_delay_s": 0.0,
+                                                           "ck_delay_ps": 0.0}, tmax="3.0p")
+    ltext = lane_deck.read_text().splitlines()
+    for ln in lane.clock_source_lines("ck5i", lane.CK_SRC_PS * 1e-12):
+        assert ln in ltext
+    assert "iref vcc iref 100u" in text and "xbias iref vb vcm vcc vddl 0 bias" in text
+    rx = open(os.path.join(root, "parents", "rx_slice.sp")).read().splitlines()
+    assert "xbck5i ck5i_p ck5i_n k5i_p k5i_n vb vcc vss clkbuf" in rx
+    assert "xbck5i ck5i_p ck5i_n k5i_p k5i_n vb vcc 0 clkbuf" in text
+    for leg in ("p", "n"):
+        assert "cw_k5i_%s k5i_%s vss 15f" % (leg, leg) in rx and "cw_k5i_%s k5i_%s 0 15f" % (leg, leg) in text
+    # parents/dfe.sp's slicers (ck_p/ck_n, its ports, are k5i here; vss is 0)
+    dfe = [ln.split() for ln in open(os.path.join(root, "parents", "dfe.sp")) if ln.split() and
+           "slicer" in ln.split() and ln.startswith("x")]
+    mine = {ln.split()[0]: ln.split() for ln in text if ln.startswith("xsl")}
+    assert len(dfe) == 3 and set(mine) == {d[0] for d in dfe}
+    for d in dfe:
+        m = mine[d[0]]
+        want = [{"ck_p": "k5i_p", "ck_n": "k5i_n", "vss": "0"}.get(x, x) for x in d]
+        assert m[3:5] == want[3:5] and m[9:] == want[9:]
+    ctl = text[text.index(".control"):]
+    assert "tran 0.2p %.4e 0 %s" % (lane.CK_T_STOP, lane.CK_TMAX) in ctl and not any("uic" in ln for ln in ctl)
+    wr = [ln for ln in ctl if ln.startswith("wrdata ck.txt ")][0].split()[2:]
+    assert dict(zip(names, wr)) == {"src_p": "v(ck5i_pe)", "src_n": "v(ck5i_ne)", "pin_p": "v(ck5i_p)",
+                                    "pin_n": "v(ck5i_n)", "k5i_p": "v(k5i_p)", "k5i_n": "v(k5i_n)"}
 
 
 def write_table(path, t, cols):
@@ -441,21 +552,20 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][20] - p["sum_k"] * 0.003)
     assert abs(p["trim_v"][20]) > 1e-3                 # the trim's sign shows
     assert plan["agg_delay_s"] == pytest.approx(6.25e-12, abs=1e-15) and plan["codes"]["lvl"] == (6, 53)
-    hot = lane.clock_plan(dict(plan), "ss_hot")
-    lane.clock_plan(plan, "ff_cold")
-    assert plan["ck_delay_ps"] == pytest.approx((1234.5 - lane.CK_SRC_PS - lane.CK_PATH_PS["ff_cold"]) % 100.0)
-    assert plan["sample_phase_ps"] == pytest.approx(1234.5)
-    # each corner's own path: the slower path (ss_hot) starts its source earlier by the difference
-    assert hot["ck_delay_ps"] - plan["ck_delay_ps"] == pytest.approx(
-        lane.CK_PATH_PS["ff_cold"] - lane.CK_PATH_PS["ss_hot"])
-    assert lane.CK_PATH_PS["ss_hot"] > lane.CK_PATH_PS["ff_cold"]
-    dev = lane.clock_plan(dict(plan), "tt", 25.0)
+    assert plan["slicer_tau_s"] == pytest.approx(1.837667e-12, rel=0, abs=1e-18)      # the file's
+    # the clock path's delay as measured at two corners (the lane's clock path deck at ss_hot and ff_cold)
+    hot = lane.clock_plan(dict(plan), 13.65)
+    lane.clock_plan(plan, 8.51)
+    assert plan["ck_delay_ps"] == pytest.approx((1234.5 - lane.CK_SRC_PS - 8.51) % 100.0, rel=0, abs=1e-9)
+    assert plan["sample_phase_ps"] == pytest.approx(1234.5, rel=0, abs=1e-9)
+    # the slower path (ss_hot) starts its source earlier by the difference
+    assert hot["ck_delay_ps"] - plan["ck_delay_ps"] == pytest.approx(8.51 - 13.65, rel=0, abs=1e-9)
+    dev = lane.clock_plan(dict(plan), 10.48, 25.0)
     assert dev["ck_delay_ps"] == 25.0
-    assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + lane.CK_PATH_PS["tt"]) % 100.0)
-    with pytest.raises(ValueError, match="nokit_corner"):
-        lane.clock_plan(dict(plan), "nokit_corner")
-    with pytest.raises(ValueError):
-        lane.clock_plan(dict(plan), None)
+    assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + 10.48) % 100.0, rel=0, abs=1e-9)
+    for bad in (float("nan"), None, -1.0, "tt"):
+        with pytest.raises(ValueError):
+            lane.clock_plan(dict(plan), bad)
     (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in dict(fig, train_done="0").items()))
     assert lane.run_model_bench(str(mdir), reuse=True) is None
 

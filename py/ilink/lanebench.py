@@ -21,6 +21,12 @@ so that a test reaches it (tests/test_lanebench.py).
   eyes at their slicers' instants and the error check, on the EVEN summer (the error slicer loads it);
 - ``worst_ami(results)`` and ``ami_lines(results)``: the AMI comparison of the segment whose eye error is the
   largest (the worse segment is the one printed).
+- ``step_limit_s(slicer_tau_s)``: the lane transient's step limit from the slicers' regeneration time constant
+  that the characterisation measured at the corner (tau / 2 within 3 to 5 ps), ``step_text``, ``slicer_tau``;
+- ``clock_path_delays(t, src, pins, k5i, t_after, period)``: the clock path's delay from the clock path deck's run
+  (the source's EMF and the pins to the slicers' clock k5i);
+- ``segment_windows(t_data0, t_stop, rst_release, eye_after_data)``: a segment's eye and energy window;
+- ``ami_figures(r_ami, lane_heights)``: a segment's AMI figures beside the lane's eye heights.
 
 Every function raises ValueError on input it can't use; nothing is returned as a silent zero.
 """
@@ -369,3 +375,134 @@ def e_alignment_lines(results):
             raise ValueError("segment figure e_align_ui missing or not a number")
     w = max(range(len(results)), key=lambda i: abs(results[i]["e_align_ui"]))
     return ["e_align_ui = %.2f" % results[w]["e_align_ui"]]
+
+
+# ---- The lane's step limit, from the slicers' regeneration ----
+# ngspice's Newton fails on a step that spans a slicer's regeneration: at the step across a latch's clock
+# crossing it oscillates on the hold and slave pairs' internal collector nodes, and self-heating turns that into
+# the NaN that every retried step carries (docs/failures.md, "The lane's NaN at larger step limits: its source
+# found"). So the step is bound by the slicers' regeneration time constant, the characterisation's slicer_tau_s
+# at the corner (the model bench's parameter file, measured at that corner): half of it, kept within
+# [STEP_MIN_S, STEP_MAX_S]:
+# - STEP_MAX_S 5 ps: the largest limit that has held at any corner (ss_hot, slicer_tau_s 12.1 ps: both segments,
+#   the eyes of 3 ps within 0.4 mV, "The lane's step limit by corner"); nothing above it has run through a lane
+#   (6 and 8 ps were run at tt only, and stopped there);
+# - STEP_MIN_S 3 ps: the step that held at every corner whose slicers regenerate fastest (tt 2.1 to 2.3 ps,
+#   ss_cold 2.0 ps, ff_cold 1.2 ps); 4.5 ps and more stop at tt, where tau / 2 is about 1.1 ps, so the floor is
+#   the evidence's, not tau / 2's; below it every segment costs more points;
+# - under TAU_FLOOR_S (1 ps: faster than ff_cold's 1.18 to 1.22 ps, the fastest corner of the specification's
+#   range, where 3 ps held at 2.5 times tau and 4 ps ran once at 3.3 times) the step falls with tau, at most
+#   STEP_MIN_S / TAU_FLOOR_S = 3 times it: no lane has run there.
+# The limit is rounded down to 0.1 ps (the deck writes it in ps with one decimal).
+STEP_MIN_S = 3e-12
+STEP_MAX_S = 5e-12
+TAU_FLOOR_S = 1e-12
+
+
+def step_limit_s(slicer_tau_s):
+    """The lane transient's step limit (s) from the slicers' regeneration time constant slicer_tau_s (s): tau / 2
+    within [STEP_MIN_S, STEP_MAX_S], and STEP_MIN_S * tau / TAU_FLOOR_S under TAU_FLOOR_S; rounded down to 0.1 ps.
+    Raises ValueError on a tau that is not a finite number > 0, or over 50 ps (half a UI: no latch's regeneration)."""
+    try:
+        tau = float(slicer_tau_s)
+    except (TypeError, ValueError):
+        raise ValueError("step_limit_s: slicer_tau_s %r is not a number" % (slicer_tau_s,)) from None
+    if not (math.isfinite(tau) and tau > 0):
+        raise ValueError("step_limit_s: slicer_tau_s %r is not a finite number > 0" % (slicer_tau_s,))
+    if tau > 50e-12:
+        raise ValueError("step_limit_s: slicer_tau_s %.4g s is over half a UI: not a latch's regeneration" % tau)
+    if tau < TAU_FLOOR_S:
+        s = STEP_MIN_S * tau / TAU_FLOOR_S
+    else:
+        s = min(STEP_MAX_S, max(STEP_MIN_S, tau / 2))
+    # rounded down to 0.1 ps (a hair of slack so that 3.0 ps computed as 2.9999999 ps stays 3.0)
+    return math.floor(s * 1e13 + 1e-6) / 1e13
+
+
+def step_text(step_s):
+    """The step limit as the deck writes it: picoseconds, one decimal ("3.0p")."""
+    if not (math.isfinite(step_s) and step_s > 0):
+        raise ValueError("step_text: %r is not a step" % (step_s,))
+    return "%.1fp" % (step_s * 1e12)
+
+
+def slicer_tau(params):
+    """slicer_tau_s of a parameter file (charac.read_params' dict), checked (step_limit_s's range)."""
+    if "slicer_tau_s" not in params:
+        raise ValueError("the parameter file holds no slicer_tau_s")
+    step_limit_s(params["slicer_tau_s"])
+    return float(params["slicer_tau_s"])
+
+
+# ---- The clock path's delay, measured at the corner before the lane runs ----
+CK_PATH_MAX_SPREAD_PS = 0.2        # the delays over the measured edges: more is no steady state
+CK_PATH_MIN_EDGES = 4
+
+
+def clock_path_delays(t, src, pins, k5i, t_after, period, max_spread_ps=CK_PATH_MAX_SPREAD_PS,
+                      min_edges=CK_PATH_MIN_EDGES):
+    """The clock path's delays from the clock path deck's run (benches/lane.py, write_ck_deck): src, pins and k5i
+    are the differential waveforms (p - n) on the time points t of the source's EMF, the slice's ck5i pins and the
+    slicers' clock at the buffer's outputs. For every rising crossing of k5i after t_after, the delay from the
+    latest rising crossing of src (and of pins) before it. Returns {"src_ps": median delay from the source's EMF,
+    "pins_ps": median delay from the pins (the lane's own ck_path_ps), "src_pins_ps": their difference, "edges",
+    "spread_ps": max - min of the delays from the source}. Raises ValueError on input it can't measure (NaN,
+    unequal lengths), fewer than min_edges k5i crossings after t_after, a k5i crossing with no source or pin
+    crossing before it within one period, or delays that spread over max_spread_ps (the path not in its steady
+    state)."""
+    t = np.asarray(t, dtype=float)
+    arrs = [np.asarray(x, dtype=float) for x in (src, pins, k5i)]
+    lanemeas._finite("clock_path_delays", t, *arrs, [t_after, period])
+    if any(a.shape != t.shape for a in arrs) or t.ndim != 1:
+        raise ValueError("clock_path_delays: t, src, pins and k5i must be 1-D of equal length")
+    if not period > 0:
+        raise ValueError("clock_path_delays: period must be > 0")
+    ts, tp, tk = (lanemeas.crossings(t, a, 0.0, rising=True) for a in arrs)
+    tk = tk[tk > t_after]
+    if tk.size < min_edges:
+        raise ValueError("clock_path_delays: %d rising crossings of k5i after %.4e s (at least %d)"
+                         % (tk.size, t_after, min_edges))
+    out = {}
+    for name, tc in (("src", ts), ("pins", tp)):
+        k = np.searchsorted(tc, tk) - 1
+        if np.any(k < 0):
+            raise ValueError("clock_path_delays: a k5i crossing has no %s crossing before it" % name)
+        d = tk - tc[k]
+        if np.any(d >= period):
+            raise ValueError("clock_path_delays: a k5i crossing is %.4g s after the last %s crossing (more than "
+                             "a period)" % (float(d.max()), name))
+        out[name] = d
+    spread = float(out["src"].max() - out["src"].min()) * 1e12
+    if spread > max_spread_ps:
+        raise ValueError("clock_path_delays: the delays spread %.3f ps over %d edges (at most %.2f): no steady state"
+                         % (spread, tk.size, max_spread_ps))
+    src_ps = float(np.median(out["src"])) * 1e12
+    pins_ps = float(np.median(out["pins"])) * 1e12
+    return {"src_ps": src_ps, "pins_ps": pins_ps, "src_pins_ps": src_ps - pins_ps, "edges": int(tk.size),
+            "spread_ps": spread}
+
+
+# ---- The segment's windows and the AMI figures beside the lane's ----
+def segment_windows(t_data0, t_stop, rst_release, eye_after_data, reset_margin=3e-9, end_margin=1e-9):
+    """The eye and energy window of a segment: (t_min, t_max), opening eye_after_data after the first bit and
+    reset_margin after the reset release, whichever is later, and closing end_margin before the run's end.
+    Raises ValueError when the window is empty or a value is not finite."""
+    lanemeas._finite("segment_windows", [t_data0, t_stop, rst_release, eye_after_data, reset_margin, end_margin])
+    t_min = max(rst_release + reset_margin, t_data0 + eye_after_data)
+    t_max = t_stop - end_margin
+    if not t_max > t_min:
+        raise ValueError("segment_windows: the window %.4e .. %.4e s is empty" % (t_min, t_max))
+    return t_min, t_max
+
+
+def ami_figures(r_ami, lane_heights):
+    """The segment's AMI figures from amicmp.ami_summer_eyes' result beside the lane's (even, odd) eye heights:
+    {"ami_eye_height_even", "ami_eye_height_odd" (V, the AMI's even summer beside the lane's even one),
+    "ami_eye_error_pct" (amicmp.eye_error_pct), "ami_offset_even_ps", "ami_note": "ok"}."""
+    from . import amicmp
+    for k in ("height_even", "height_odd", "offset_even_s"):
+        if k not in r_ami:
+            raise ValueError("the AMI comparison returned no %s" % k)
+    return {"ami_eye_height_even": float(r_ami["height_even"]), "ami_eye_height_odd": float(r_ami["height_odd"]),
+            "ami_eye_error_pct": amicmp.eye_error_pct(r_ami, lane_heights),
+            "ami_offset_even_ps": float(r_ami["offset_even_s"]) * 1e12, "ami_note": "ok"}
