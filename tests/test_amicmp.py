@@ -273,3 +273,27 @@ def test_ami_codes_stage_code_is_rs_plus_eight_cs():
             amicmp.ami_codes(codes)
     with pytest.raises(ValueError):
         amicmp.ami_codes({"c1rs": 0})
+
+
+def test_split_eyes_takes_one_instant_a_ui():
+    """Instants one UI apart (and within 0.1 % of it) are split; instants 1.5 UI apart, or one instant 2 ps off
+    its place, are refused as not one a UI."""
+    rng = np.random.default_rng(4)
+    bits = rng.integers(0, 2, 700).astype(np.uint8)
+    t_data0, lag = 1e-9, 5
+    k = np.arange(300)
+
+    def split(inst):
+        d = bits[np.round((inst - t_data0) / UI).astype(int) - lag]
+        v = (2.0 * d - 1) * 0.03
+        return amicmp.split_eyes(inst, v, k, bits, t_data0, UI, inst[10], inst[-10], inst[::2] + 15e-12)
+
+    inst = t_data0 + 12e-12 + (k + 20) * UI
+    assert split(inst)["height_even"] == pytest.approx(0.06, rel=0, abs=1e-12)
+    assert split(t_data0 + 12e-12 + (k + 20) * UI * (1 + 4e-4))["lag_even"] == lag
+    with pytest.raises(ValueError, match="one a UI"):
+        split(t_data0 + 12e-12 + (k + 20) * 1.5 * UI)
+    off = inst.copy()
+    off[100] += 2e-12
+    with pytest.raises(ValueError, match="one a UI"):
+        split(off)

@@ -92,3 +92,27 @@ def test_ngspice_supply_current_sign(tmp_path):
     with pytest.raises(ValueError, match="sign"):
         energy_pj_per_bit(w["t"], w["ivcc"], w["vvcc"], w["t"], w["ivddl"], w["vvddl"],
                           0.2e-9, 1.8e-9, 10e9, convention="delivered")
+
+
+@pytest.mark.parametrize("which", ["vcc", "vddl"])
+def test_sign_tolerance_at_one_microwatt(which):
+    """A supply that absorbs 0.5 uW on average (a numerical residue of an idle rail) is within the 1 uW sign
+    tolerance and counted as it is; 2 uW absorbed is refused as a wrong sign, on either supply. The other supply
+    delivers 25 mW."""
+    deliver = np.full_like(T, -10e-3)                        # 10 mA at 2.5 V (ngspice's sign)
+    for absorbed, ok in ((0.5e-6, True), (2e-6, False)):
+        idle = np.full_like(T, absorbed / 1.2)              # positive: into the source's + terminal
+        if which == "vcc":
+            args = (T, idle * 1.2 / 2.5, 2.5, T, deliver * 2.5 / 1.2, 1.2)
+        else:
+            args = (T, deliver, 2.5, T, idle, 1.2)
+        if ok:
+            e = energy_pj_per_bit(*args, 1e-9, 9e-9, 10e9)
+            assert e == pytest.approx((25e-3 - absorbed) / 10e9 * 1e12, rel=1e-9)
+        else:
+            with pytest.raises(ValueError, match="sign"):
+                energy_pj_per_bit(*args, 1e-9, 9e-9, 10e9)
+    # the tolerance given is the one used
+    idle = np.full_like(T, 2e-6 / 1.2)
+    e = energy_pj_per_bit(T, deliver, 2.5, T, idle, 1.2, 1e-9, 9e-9, 10e9, negative_tolerance=5e-6)
+    assert e == pytest.approx((25e-3 - 2e-6) / 10e9 * 1e12, rel=1e-9)

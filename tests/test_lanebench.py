@@ -430,11 +430,10 @@ def write_table(path, t, cols):
         np.savetxt(f, a, fmt="%.9e")
 
 
-def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
-    """benches/lane.py's analyse_segment on written digital.txt and analog.txt of known content: the PRBS in
-    q at a latency of 60 UI, the even summer at +-30 or +-100 mV, the odd one at +-80 mV, e following the even
-    summer at the plan's threshold of 50 mV, the slicers' clock 10 ps after the pins'. The figures come back;
-    the error check uses the plan's threshold (at 0 V, every small one would disagree)."""
+def segment_files(d, ivcc=lambda t: np.full_like(t, -0.060)):
+    """A segment's digital.txt and analog.txt of known content in folder d (test_lane_analyse_segment_from_its_files
+    says what they hold); ivcc(t): the vcc supply's current (ngspice's sign). Returns the lane module and what the
+    checks need."""
     lane = load_lane()
     ui, tck, vddl = lane.UI, lane.T_CK, 1.2
     nbits = 390
@@ -460,9 +459,9 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     ck = np.sin(2 * np.pi * (t - t0) / tck) * 0.15
     ckpin = np.sin(2 * np.pi * (t - t0 + 10e-12) / tck) * 0.15
     cols = {"se_p": se / 2 + 2.0, "se_n": -se / 2 + 2.0, "so_p": so / 2 + 2.0, "so_n": -so / 2 + 2.0,
-            "ck_p": 2.3 + ck, "ck_n": 2.3 - ck, "ivcc": np.full_like(t, -0.060), "ivddl": np.full_like(t, -0.003),
+            "ck_p": 2.3 + ck, "ck_n": 2.3 - ck, "ivcc": ivcc(t), "ivddl": np.full_like(t, -0.003),
             "pad_p": np.zeros_like(t), "pad_n": np.zeros_like(t), "ckpin_p": 2.3 + ckpin, "ckpin_n": 2.3 - ckpin}
-    write_table(tmp_path / "analog.txt", t, [cols[k] for k, _ in lane.ANALOG_VECTORS])
+    write_table(d / "analog.txt", t, [cols[k] for k, _ in lane.ANALOG_VECTORS])
     # the error decisions: every fourth even instant at 50 mV, e0 of the first counted word (its q0 is sent bit
     # 16, below) on sent bit 16 + e_pos (6), decided at t_data0 + (22 + 50) UI + 47 ps = 15.247 ns + sh
     t_ev = tk[even & ok]
@@ -488,9 +487,25 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
         e = np.array([eseq[4 * w + k] if 0 <= 4 * w + k < eseq.size else 0 for w in range(12)])
         dig["e%d" % k] = vddl * e[wordsel]
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
-    write_table(tmp_path / "digital.txt", td, [dig[k] for k in names])
+    write_table(d / "digital.txt", td, [dig[k] for k in names])
     plan = {"codes": dict(lane.FIXED_CODES), "e_threshold": 0.05, "sample_phase_ps": 47.0, "e_pos": 6}
     facts = (t_stop, t_data0, victim)
+    return {"lane": lane, "facts": facts, "plan": plan, "dig": dig, "names": names, "td": td, "widx": widx,
+            "vddl": vddl}
+
+
+def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
+    """benches/lane.py's analyse_segment on written digital.txt and analog.txt of known content: the PRBS in
+    q at a latency of 60 UI, the even summer at +-30 or +-100 mV, the odd one at +-80 mV, e following the even
+    summer at the plan's threshold of 50 mV, the slicers' clock 10 ps after the pins'. The figures come back;
+    the error check uses the plan's threshold (at 0 V, every small one would disagree)."""
+    # vcc's current: 100 mA before 12.5 ns, 80 mA from there to 14 ns, 60 mA after: the energy's window opens at
+    # 13 ns (the reset release plus 3 ns, and 5 ns after the first bit), so its energy is known and a window that
+    # opened at the first bit (8 ns) or a ns late would read another
+    seg = segment_files(tmp_path, lambda t: np.where(t < 12.5e-9, -0.100, np.where(t < 14e-9, -0.080, -0.060)))
+    lane, facts, plan, dig, names, td, widx, vddl = (seg[k] for k in ("lane", "facts", "plan", "dig", "names", "td",
+                                                                       "widx", "vddl"))
+    t_stop, t_data0, victim = facts
     r = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, plan)
     assert r["errors"] == 0 and r["bits"] > 200
     assert r["eye_height_even"] == pytest.approx(0.06, rel=1e-2)
@@ -503,8 +518,12 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     assert r4["e_agree"] < 0.9 and r4["e_align_ui"] == pytest.approx(0.47, abs=0.01)
     assert r["ck_path_ps"] == pytest.approx(10.0, abs=0.1)
     assert r["phase_error_ps"] == pytest.approx(0.0, abs=0.1)
-    assert r["energy"] == pytest.approx((2.5 * 0.060 + 1.2 * 0.003) / 10e9 * 1e12, rel=1e-3)
-    assert r["ivcc_ma"] == pytest.approx(60.0) and r["ivddl_ma"] == pytest.approx(3.0)
+    i_vcc = (0.080 * 1e-9 + 0.060 * (t_stop - 14e-9)) / (t_stop - 13e-9)     # over 13 ns .. t_stop
+    assert r["energy"] == pytest.approx((2.5 * i_vcc + 1.2 * 0.003) / 10e9 * 1e12, rel=1e-4)
+    assert r["ivcc_ma"] == pytest.approx(i_vcc * 1e3, rel=1e-4) and r["ivddl_ma"] == pytest.approx(3.0, rel=1e-4)
+    # the latency: a word's q0 was sent 60 + 32 UI before that word's falling ckw edge (the q bits above; the edge
+    # read half a 10 ps grid step off the written one, by the interpolation of its crossing)
+    assert r["latency_bits"] == pytest.approx(92.0, rel=0, abs=0.06)
     r0 = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, dict(plan, e_threshold=0.0))
     assert r0["e_agree"] < 0.95
     # three bits of one counted word flipped in q: the segment counts exactly three errors over the same bits
@@ -526,6 +545,35 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     assert ra["ami_note"] == "ok" and seen["n_even"] > 100
     assert ra["ami_eye_error_pct"] == pytest.approx(10.0, abs=1.5)
     assert ra["ami_offset_even_ps"] == pytest.approx(2.0, abs=1e-9)
+    # the AMI's even summer's height is the one printed as even (66 mV), the odd one's as odd (160 mV)
+    assert ra["ami_eye_height_even"] == 0.066 and ra["ami_eye_height_odd"] == 0.16
+    assert lb.ami_lines([ra])[1:3] == ["ami_eye_height_even_mv = 66.00", "ami_eye_height_odd_mv = 160.00"]
+
+
+def test_segment_windows_the_later_start_in_both_orders():
+    """The window opens at the later of the reset release plus 3 ns and the first bit plus eye_after_data, and
+    closes 1 ns before the end; an empty window is refused."""
+    assert lb.segment_windows(8e-9, 47e-9, 10e-9, 2e-9) == pytest.approx((13e-9, 46e-9), rel=0, abs=1e-15)
+    assert lb.segment_windows(8e-9, 47e-9, 6e-9, 5e-9) == pytest.approx((13e-9, 46e-9), rel=0, abs=1e-15)
+    assert lb.segment_windows(8e-9, 47e-9, 4e-9, 2e-9) == pytest.approx((10e-9, 46e-9), rel=0, abs=1e-15)
+    assert lb.segment_windows(8e-9, 47e-9, 12e-9, 2e-9) == pytest.approx((15e-9, 46e-9), rel=0, abs=1e-15)
+    with pytest.raises(ValueError):
+        lb.segment_windows(8e-9, 14e-9, 12e-9, 2e-9)
+    with pytest.raises(ValueError):
+        lb.segment_windows(float("nan"), 47e-9, 12e-9, 2e-9)
+
+
+def test_ami_figures_even_beside_even():
+    """The AMI's even height is the figure named even, in both orders of unequal heights; the error is the worse
+    summer's; a result without a height is refused."""
+    for he, ho in ((0.066, 0.16), (0.16, 0.066)):
+        f = lb.ami_figures({"height_even": he, "height_odd": ho, "offset_even_s": -3e-12}, (0.06, 0.16))
+        assert (f["ami_eye_height_even"], f["ami_eye_height_odd"]) == (he, ho)
+        assert f["ami_offset_even_ps"] == pytest.approx(-3.0, rel=0, abs=1e-9) and f["ami_note"] == "ok"
+        want = max(abs(he - 0.06) / 0.06, abs(ho - 0.16) / 0.16) * 100
+        assert f["ami_eye_error_pct"] == pytest.approx(want, rel=1e-9)
+    with pytest.raises(ValueError):
+        lb.ami_figures({"height_even": 0.06, "offset_even_s": 0.0}, (0.06, 0.16))
 
 
 def test_lane_plan_from_a_model_bench_folder(tmp_path):
@@ -650,6 +698,21 @@ def test_e_structure_j0():
         lb.e_structure_j0(t_even, 16, 50, 6, float("nan"), UI)
 
 
+def test_e_structure_j0_window_edges():
+    """The structure's e0 instant ts = t_data0 + (first_sent + e_pos + lag) UI (here 15.2 ns) takes the one even
+    instant within a UI of it, before or after (instants 2 UI apart: 0.99 UI before it, or 0.99 UI after it);
+    instants 1.01 UI either side leave none in the window, and instants a UI apart two: both fail."""
+    ts = 8e-9 + (16 + 6 + 50) * UI
+    grid = T_CK * np.arange(-5, 5)
+    assert lb.e_structure_j0(ts - 0.99 * UI + grid, 16, 50, 6, 8e-9, UI) == 5
+    assert lb.e_structure_j0(ts + 0.99 * UI + grid, 16, 50, 6, 8e-9, UI) == 5
+    assert lb.e_structure_j0(ts + 0.5 * UI + grid, 16, 50, 6, 8e-9, UI) == 5
+    with pytest.raises(ValueError):                       # two instants a UI apart: two in the window
+        lb.e_structure_j0(ts - 0.5 * UI + UI * np.arange(-5, 5), 16, 50, 6, 8e-9, UI)
+    with pytest.raises(ValueError):
+        lb.e_structure_j0(np.array([ts - 1.01 * UI, ts + 1.01 * UI]), 16, 50, 6, 8e-9, UI)
+
+
 def test_analyse_analog_judges_the_error_bits_at_the_structure():
     """With e_struct the check sits at the structure's instant, whatever alignment would agree best."""
     bits = prbs.prbs(7, 600, 0x7F)
@@ -701,3 +764,132 @@ def test_bench_sh_refuses_another_python_in_a_signed_run(tmp_path, bench):
     assert p.returncode == 2 and ("%s: " % bench) in p.stderr and "PY=/bin/true" in p.stderr
     assert "refused" in p.stderr
     assert os.listdir(tmp_path) == []
+
+
+# ---- benches/lane.py's main() on a stand-in ngspice: what ends the lane ----
+FAKE_NGSPICE = '''#!%s
+"""A stand-in for ngspice -b DECK in the lane's run folders: copies recorded outputs, or fails as FAKE_NG_<WHAT>
+says (CK: the clock path deck; SEG0, SEG1: the segments): ok, fail (exit 1, no output), rc (the outputs, then
+exit 1), garbage (a digital.txt and analog.txt that can't be read as the lane's)."""
+import os, shutil, sys
+deck = sys.argv[-1]
+what = "CK" if deck == "ck.sp" else os.path.basename(os.getcwd()).upper()
+mode = os.environ.get("FAKE_NG_" + what, "ok")
+src = os.environ["FAKE_NG_FILES"]
+print("fake ngspice %%s in %%s: %%s" %% (deck, what, mode))
+if mode == "fail":
+    print("Error: the stand-in failed")
+    sys.exit(1)
+if mode == "garbage":
+    open("digital.txt", "w").write("time q0\\n0 0\\n1e-12 0\\n")
+    open("analog.txt", "w").write("time se_p\\n0 0\\n")
+    sys.exit(0)
+for f in (["ck.txt"] if what == "CK" else ["analog.txt", "digital.txt"]):
+    shutil.copy(os.path.join(src, f), f)
+sys.exit(1 if mode == "rc" else 0)
+'''
+
+FAKE_MODEL = '''import os, shutil, sys
+d = os.environ["SIGNOFF_DIR"]
+shutil.copy(%r, os.path.join(d, "params.txt"))
+print(%r)
+sys.exit(int(os.environ.get("FAKE_MODEL_RC", "1")))
+'''
+
+
+def run_lane_main(tmp_path, monkeypatch, capsys, args, env=(), setup=None):
+    """benches/lane.py's main() in a development run folder, ngspice a stand-in (FAKE_NGSPICE) that copies a
+    segment's recorded files (segment_files) and a clock path run (the source's EMF crossing at CK_SRC_PS, the pins
+    0.45 ps later, k5i 10.5 ps after the source); setup(lane) before main(). Returns (exit code, stdout, stderr,
+    the lane module)."""
+    import sys
+    import time as time_mod
+    import types
+    files = tmp_path / "files"
+    files.mkdir()
+    segment_files(files)
+    lane = load_lane()
+    t = np.arange(0.0, 2.4e-9, 0.25e-12)
+    src, pins, k5i = ck_waves(t, lane.CK_SRC_PS * 1e-12, 0.45e-12, 10.5e-12)
+    write_table(files / "ck.txt", t, [2.5 + src / 2, 2.5 - src / 2, 2.5 + pins / 2, 2.5 - pins / 2, 2.3 + k5i / 2,
+                                      2.3 - k5i / 2])
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    ng = bindir / "ngspice"
+    ng.write_text(FAKE_NGSPICE % sys.executable)
+    ng.chmod(0o755)
+    for k in ("SIGNOFF_DIR",) + lb.DEV_ENV:
+        monkeypatch.delenv(k, raising=False)
+    for name in ("h.sp", "n.sp"):
+        (tmp_path / name).write_text("* stand-in\n")
+    (tmp_path / "pdk").mkdir()
+    run = tmp_path / "run"
+    run.mkdir()
+    for k, v in dict(PATH=str(bindir) + os.pathsep + os.environ["PATH"], SIGNOFF_HEADER=str(tmp_path / "h.sp"),
+                     SIGNOFF_NETLIST=str(tmp_path / "n.sp"), PDK_ROOT=str(tmp_path / "pdk"), SIGNOFF_VDD="2.5",
+                     SIGNOFF_VDDL="1.2", SIGNOFF_CORNER="tt", FAKE_NG_FILES=str(files), **dict(env)).items():
+        monkeypatch.setenv(k, v)
+    monkeypatch.setattr(lane, "time", types.SimpleNamespace(time=time_mod.time, sleep=lambda s: time_mod.sleep(0.05)))
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--dev-dir", str(run)] + list(args))
+    if setup is not None:
+        setup(lane)
+    rc = lane.main()
+    out, err = capsys.readouterr()
+    return rc, out, err, lane
+
+
+def test_lane_main_runs_through_on_good_runs(tmp_path, monkeypatch, capsys):
+    """On runs that succeed the lane exits 0 and prints the segment's figures: no errors, the latency of the
+    recorded q bits (92 UI), its eyes, the clock path's delay measured first (10.5 ps from the source) and the
+    fixed codes' step limit (the rule's floor)."""
+    from ilink import figlines
+    rc, out, err, lane = run_lane_main(tmp_path, monkeypatch, capsys, ["--fixed-codes", "--segments", "1"])
+    assert rc == 0, err
+    fig = figlines.parse(out)
+    assert fig["errors"] == "0" and int(fig["bits"]) > 200
+    assert float(fig["latency_bits"]) == pytest.approx(92.0, rel=0, abs=0.11)
+    assert float(fig["eye_height_even_mv"]) == pytest.approx(60.0, abs=0.6)
+    assert float(fig["eye_height_odd_mv"]) == pytest.approx(160.0, abs=1.6)
+    assert float(fig["ckpath_src_ps"]) == pytest.approx(10.5, abs=0.01)
+    assert float(fig["ckpath_pins_ps"]) == pytest.approx(10.05, abs=0.01)
+    assert fig["step_limit_ps"] == "3.0"
+    # the source placed with the measured delay: sampled at CK_PHASE_PS + CK_SRC_PS + 10.5 ps
+    assert float(fig["sample_phase_ps"]) == pytest.approx(lane.CK_PHASE_PS + lane.CK_SRC_PS + 10.5, abs=0.01)
+    deck = (tmp_path / "run" / "seg0" / "lane.sp").read_text()
+    assert "tran 10p 4.7000e-08 0 3.0p uic" in deck
+
+
+@pytest.mark.parametrize("args, env, why", [
+    (["--segments", "1"], {"FAKE_NG_CK": "fail"}, "clock path"),
+    (["--segments", "1"], {"FAKE_NG_SEG0": "fail"}, "ngspice failed"),
+    (["--segments", "1"], {"FAKE_NG_SEG0": "rc"}, "ngspice failed"),
+    (["--segments", "2"], {"FAKE_NG_SEG1": "garbage"}, "1 of 2 segments failed"),
+    (["--segments", "2"], {"FAKE_NG_SEG1": "rc"}, "1 of 2 segments failed"),
+])
+def test_lane_main_a_failed_run_ends_the_lane(tmp_path, monkeypatch, capsys, args, env, why):
+    """A failed ngspice run (the clock path's, or a segment's: no output, or its outputs written and a non-zero
+    exit) and a segment whose output can't be read each end the lane with exit 1, however good the other segment."""
+    rc, out, err, lane = run_lane_main(tmp_path, monkeypatch, capsys, ["--fixed-codes"] + args, env)
+    assert rc == 1 and why in err, err
+
+
+def test_lane_main_a_failed_model_bench_ends_the_lane(tmp_path, monkeypatch, capsys):
+    """A model bench that exits non-zero ends the lane with exit 1, even when it printed a whole plan and wrote its
+    parameter file first (the codes of a failed run are not run on)."""
+    import sys
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    params = os.path.join(root, "tests", "cases", "logic", "tt.params")
+    script = tmp_path / "fake_model.py"
+    script.write_text(FAKE_MODEL % (params, "".join("%s = %s\n" % kv for kv in model_fig().items())))
+
+    def setup(m):
+        m.MODEL_CMD = [sys.executable, str(script)]
+    rc, out, err, lane = run_lane_main(tmp_path, monkeypatch, capsys, ["--segments", "1"], setup=setup)
+    assert rc == 1 and "the model bench failed" in err, err
+    assert not (tmp_path / "run" / "seg0").exists() and not (tmp_path / "run" / "ckpath").exists()
+    # the same bench exiting 0 gives a plan (the codes and the step from its file's slicer_tau_s)
+    monkeypatch.setenv("FAKE_MODEL_RC", "0")
+    mdir = tmp_path / "m2"
+    got = lane.run_model_bench(str(mdir))
+    assert got is not None and got[2]["codes"]["lvl"] == (6, 53)
+    assert lane.step_plan(got[2])[0] == "3.0p"

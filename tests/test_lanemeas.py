@@ -422,3 +422,42 @@ def test_summer_eye_at_exactly_half_a_ui():
     e, got_lag = lm.summer_eye(t, se, t_even, bits, t_data0, t_even[2], t_even[-3], UI, T_CK)
     assert got_lag == lag
     assert e.height == pytest.approx(2 * a, abs=1e-4)
+
+
+def test_bit_index_phase_spread_at_its_bound():
+    """39 instants on the bit grid and one 0.2 UI off it (either side) are one sampling clock: their bits back;
+    one 0.3 UI off is over MAX_PHASE_SPREAD_UI (0.25) about the common phase and refused."""
+    k = np.arange(40)
+    for sign in (1, -1):
+        for d, ok in ((0.2, True), (0.3, False)):
+            x = k.astype(float)
+            x[7] += sign * d
+            if ok:
+                assert np.array_equal(lm.bit_index(x * UI, 0.0, UI), k)
+            else:
+                with pytest.raises(ValueError, match="spread"):
+                    lm.bit_index(x * UI, 0.0, UI)
+
+
+def half_rate_summer(n_inst, bits, lag=3, t0=0.4e-9):
+    """A half-rate summer at +-0.1 V at instants t0 + 2 k UI (bit n decided at t0 + n UI, lag bits late), linear
+    between its instants; returns t, vd, the instants."""
+    tk = t0 + 2 * UI * np.arange(n_inst)
+    n = np.round(tk / UI).astype(int) - lag
+    v = 0.1 * (2.0 * bits[n] - 1.0)
+    t = np.arange(tk[0] - 2 * UI, tk[-1] + 2 * UI, 1e-12)
+    return t, np.interp(t, tk, v), tk
+
+
+def test_summer_eye_needs_16_instants_in_its_window():
+    """16 instants inside the window give the eye (0.2 V, the lag); 15 are refused."""
+    bits = prbs.prbs(7, 200, 0x7F)
+    t, vd, tk = half_rate_summer(40, bits)
+    for n_in, ok in ((16, True), (15, False)):
+        t_min, t_max = tk[5] - 1e-12, tk[5 + n_in - 1] + 1e-12
+        if ok:
+            e, lag = lm.summer_eye(t, vd, tk, bits, 0.0, t_min, t_max, UI, 2 * UI)
+            assert lag == 3 and e.height == pytest.approx(0.2, rel=0, abs=1e-9) and e.n_samples == 16
+        else:
+            with pytest.raises(ValueError, match="too few"):
+                lm.summer_eye(t, vd, tk, bits, 0.0, t_min, t_max, UI, 2 * UI)

@@ -16,9 +16,11 @@ def test_known_file(tmp_path):
     lines = ["%.6e %.6e %.6e %.6e" % (ti, ai, ti, bi) for ti, ai, bi in zip(t, a, b)]
     p = write(tmp_path / "w.txt", "\n".join(lines) + "\n")
     w = read_wrdata(p, ["a", "b"])
-    assert np.allclose(w["t"], t) and np.allclose(w["a"], a) and np.allclose(w["b"], b)
-    assert sample(w["t"], w["a"], 2e-12) == pytest.approx(1.5)
-    assert np.allclose(sample(w["t"], w["b"], [0.0, 0.5e-12, 4e-12]), [5.0, 0.0, 1e-3])
+    # times in seconds: np.allclose's default atol of 1e-8 s would pass any time; the file holds 7 digits
+    assert np.allclose(w["t"], t, rtol=0, atol=1e-18)
+    assert np.allclose(w["a"], a, rtol=1e-6, atol=0) and np.allclose(w["b"], b, rtol=1e-6, atol=0)
+    assert sample(w["t"], w["a"], 2e-12) == pytest.approx(1.5, rel=0, abs=1e-12)
+    assert np.allclose(sample(w["t"], w["b"], [0.0, 0.5e-12, 4e-12]), [5.0, 0.0, 1e-3], rtol=1e-9, atol=1e-12)
 
 
 def test_single_scale_and_header(tmp_path):
