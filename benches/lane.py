@@ -580,6 +580,13 @@ def main():
         print("lane: --segments must be at least 1", file=sys.stderr)
         return 2
     t0 = time.time()
+    # the clock path's delay at this corner (a short run of the clock path, a few CPU seconds: run_ck_path), first,
+    # so that a failure there ends the lane before its model bench
+    try:
+        ck = run_ck_path(os.path.join(rundir, "ckpath"), header, netlist, args.extra_include)
+    except (RuntimeError, ValueError) as exc:
+        print("lane: the clock path's run: %s" % exc, file=sys.stderr)
+        return 1
     plan = {"codes": dict(FIXED_CODES), "agg_delay_s": 0.0, "e_threshold": 0.0, "e_pos": charac.e_pos()[0],
             "sample_phase_ps": float("nan"), "ck_delay_ps": float("nan")}
     ami = None
@@ -600,14 +607,9 @@ def main():
         ami = (os.path.join(ami_b, "ilinkctlerx_rx.so"), params)
         for k in ("train_us", "margin_1e12_ui", "agg_edge_offset_ps", "sample_phase_ps"):
             print("model_%s = %s" % (k, mfig[k]))
-    # the clock path's delay at this corner (a short run of the clock path: run_ck_path), then the slicers'
-    # sampling instants at the model's sampling phase (the centre of its statistical eye's opening common to both
-    # paths at these codes), as a recovered clock would put them, and the step limit from the slicers' regeneration
-    try:
-        ck = run_ck_path(os.path.join(rundir, "ckpath"), header, netlist, args.extra_include)
-    except (RuntimeError, ValueError) as exc:
-        print("lane: the clock path's run: %s" % exc, file=sys.stderr)
-        return 1
+    # the slicers' sampling instants at the model's sampling phase (the centre of its statistical eye's opening
+    # common to both paths at these codes) through the clock path's delay measured above, as a recovered clock would
+    # put them, and the step limit from the slicers' regeneration (the model bench's characterisation)
     try:
         clock_plan(plan, ck["src_ps"], phase_ps)
         tmax, tmax_why = step_plan(plan)

@@ -886,7 +886,7 @@ def test_lane_main_a_failed_model_bench_ends_the_lane(tmp_path, monkeypatch, cap
         m.MODEL_CMD = [sys.executable, str(script)]
     rc, out, err, lane = run_lane_main(tmp_path, monkeypatch, capsys, ["--segments", "1"], setup=setup)
     assert rc == 1 and "the model bench failed" in err, err
-    assert not (tmp_path / "run" / "seg0").exists() and not (tmp_path / "run" / "ckpath").exists()
+    assert not (tmp_path / "run" / "seg0").exists()
     # the same bench exiting 0 gives a plan (the codes and the step from its file's slicer_tau_s)
     monkeypatch.setenv("FAKE_MODEL_RC", "0")
     mdir = tmp_path / "m2"
