@@ -112,8 +112,9 @@ CODES_FROM_MODEL = True
 CK_PHASE_PS = 20.0
 CK_SRC_PS = 10.0
 # The clock path deck: its transient (from the DC operating point at the corner) and the edges it measures after
-# CK_T_AFTER (the delays are flat to 0.02 ps from 1 ns on at every corner tried: the operating point starts the
-# bias and the self-heating settled).
+# CK_T_AFTER (the delays of its 7 edges spread by 0.003 ps at most at tt, ss_cold, ss_hot, ff_cold and two corners
+# outside those, tt and ff at 125 C: the operating point starts the bias and the self-heating settled); 2 to 5 CPU s
+# a corner. At the lane's 3 ps step the same deck reads the path 0.07 ps longer at tt than at its 1 ps.
 CK_T_STOP = 2.4e-9
 CK_T_AFTER = 1.0e-9
 CK_TMAX = "1p"
