@@ -114,7 +114,8 @@ CK_SRC_PS = 10.0
 # The clock path deck: its transient (from the DC operating point at the corner) and the edges it measures after
 # CK_T_AFTER (the delays of its 7 edges spread by 0.003 ps at most at tt, ss_cold, ss_hot, ff_cold and two corners
 # outside those, tt and ff at 125 C: the operating point starts the bias and the self-heating settled); 2 to 5 CPU s
-# a corner. At the lane's 3 ps step the same deck reads the path 0.07 ps longer at tt than at its 1 ps.
+# a corner (run_ck_path on signoff's header and netlist of each corner, schematic, one core, at 0983268). At the
+# lane's 3 ps step a copy of the deck read the path 0.07 ps longer at tt than at its 1 ps (tt, schematic, 776a86c).
 CK_T_STOP = 2.4e-9
 CK_T_AFTER = 1.0e-9
 CK_TMAX = "1p"
@@ -454,7 +455,7 @@ def write_ck_deck(path, header, netlist, extra_includes=()):
     through the summers' 200 ohm load resistance; their outputs carry the wire loads of dfe and rx_slice (33 fF a
     leg) and not their next stages, their trim ports (it_p, it_n) no DAC: neither reaches the clock pins but through
     the slicers' clock followers (at tt the opposite decision and 60 fF on the outputs moved the delay by under
-    0.01 ps). Returns the names of the columns of ck.txt: source EMF, pins and k5i, p and n each."""
+    0.01 ps: copies of this deck, tt, schematic, 776a86c). Returns the names of the columns of ck.txt: source EMF, pins and k5i, p and n each."""
     lines = [
         "* ilinkctlerx lane: the clock path at the corner (the ck5i source to the slicers' clock k5i)",
         ".include %s" % header,
