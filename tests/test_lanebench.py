@@ -252,7 +252,8 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
     codes["tap"] = (6, 0b000110)
     plan = {"codes": codes, "agg_delay_s": 30e-12, "ck_delay_ps": 37.0}
     deck = tmp_path / "lane.sp"
-    t_stop, t_data0, victim = lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, vic_offset=61, agg_offset=200)
+    t_stop, t_data0, victim = lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, vic_offset=61, agg_offset=200,
+                                              tmax="3.0p")
     text = deck.read_text().splitlines()
     assert "rc_tap0 tap0 0 1k" in text and "rc_tap1 tap1 vddl 1k" in text and "rc_tap2 tap2 vddl 1k" in text
     assert "rc_tap5 tap5 0 1k" in text
@@ -292,14 +293,42 @@ def test_lane_deck_pins_aggressor_and_clock(tmp_path):
     assert set(lb.ANALOG) <= set(names)
 
 
-def test_lane_step_limit_by_corner(tmp_path):
-    """ss_hot's step limit is 5 ps, the other corners' 3 ps; an unknown or missing corner raises; the deck's tran
-    line carries the limit given, and the retry (robust) its own whatever it is."""
-    lane = load_lane()
-    assert [lane.step_limit(c) for c in ("tt", "ss_cold", "ff_cold", "ss_hot")] == ["3p", "3p", "3p", "5p"]
-    for bad in ("ss", None):
+def ami_tau(corner):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    return charac.read_params(os.path.join(root, "ami", "ilinkctlerx_%s.params" % corner))["slicer_tau_s"]
+
+
+def test_step_limit_from_the_slicers_regeneration():
+    """The step limit from slicer_tau_s: the four corners' parameter files (ami/, the characterisation of a
+    sign-off run) give today's 3 ps at tt, ss_cold and ff_cold and 5 ps at ss_hot; between them tau / 2 (8 ps: 4 ps,
+    7 ps: 3.5 ps), 5 ps at most (20 ps), under 1 ps falling with tau (0.5 ps: 1.5 ps); not a number, zero, negative or
+    more than half a UI is refused."""
+    got = {c: lb.step_text(lb.step_limit_s(ami_tau(c))) for c in ("tt", "ss_cold", "ff_cold", "ss_hot")}
+    assert got == {"tt": "3.0p", "ss_cold": "3.0p", "ff_cold": "3.0p", "ss_hot": "5.0p"}
+    for tau, want in ((2.26e-12, 3.0e-12), (1.18e-12, 3.0e-12), (12.1e-12, 5.0e-12), (8e-12, 4.0e-12),
+                      (7e-12, 3.5e-12), (6.25e-12, 3.1e-12), (20e-12, 5.0e-12), (0.5e-12, 1.5e-12),
+                      (1.0e-12, 3.0e-12)):
+        assert lb.step_limit_s(tau) == pytest.approx(want, rel=0, abs=1e-18)
+    for bad in (float("nan"), 0.0, -2e-12, 51e-12, None, "x"):
         with pytest.raises(ValueError):
-            lane.step_limit(bad)
+            lb.step_limit_s(bad)
+    assert lb.slicer_tau({"slicer_tau_s": 2e-12}) == 2e-12
+    with pytest.raises(ValueError):
+        lb.slicer_tau({})
+    with pytest.raises(ValueError):
+        lb.step_text(float("nan"))
+
+
+def test_lane_step_plan_and_the_decks_tran_line(tmp_path):
+    """benches/lane.py's step: from the plan's slicer_tau_s (ss_hot's file: 5 ps; tt's: 3 ps), the rule's floor on
+    the fixed codes (no characterisation); the deck's tran line carries the limit given, the retry (robust) its
+    own whatever it is, and a deck with no limit is refused."""
+    lane = load_lane()
+    assert lane.step_plan({"slicer_tau_s": ami_tau("ss_hot")})[0] == "5.0p"
+    assert lane.step_plan({"slicer_tau_s": ami_tau("tt")})[0] == "3.0p"
+    assert lane.step_plan({})[0] == "3.0p"
+    with pytest.raises(ValueError):
+        lane.step_plan({"slicer_tau_s": float("nan")})
     plan = {"codes": dict(lane.FIXED_CODES), "agg_delay_s": 0.0, "ck_delay_ps": 20.0}
 
     def tran(**kw):
@@ -307,9 +336,91 @@ def test_lane_step_limit_by_corner(tmp_path):
         lane.write_deck(str(deck), "h.sp", "n.sp", 120, plan, **kw)
         return [ln for ln in deck.read_text().splitlines() if ln.startswith("tran ")][0].split()
 
-    assert tran(tmax="5p")[4] == "5p" and tran(tmax="3p")[4] == "3p"
-    assert tran()[4] == lane.TMAX
-    assert tran(tmax="5p", robust=True)[4] == lane.TMAX_RETRY
+    assert tran(tmax="5.0p")[4] == "5.0p" and tran(tmax="3.0p")[4] == "3.0p"
+    assert tran(tmax="5.0p", robust=True)[4] == lane.TMAX_RETRY
+    with pytest.raises(ValueError):
+        tran()
+
+
+def ck_waves(t, src_at, pin_lag, k5i_lag, duty=0.0, drift=0.0):
+    """Differential sines of the source (rising crossings at src_at + k T_CK), the pins pin_lag later and k5i
+    k5i_lag after the source; duty shifts k5i's rising crossings earlier and its falling ones later by
+    asin(duty) / (2 pi) of a period; drift adds a delay growing by drift s a second."""
+    def sine(lag):
+        return np.sin(2 * np.pi * (t - src_at - lag) / T_CK)
+    return sine(0.0), sine(pin_lag), np.sin(2 * np.pi * (t - src_at - k5i_lag - drift * t) / T_CK) + duty
+
+
+def test_clock_path_delays_known_answer():
+    """The source rising at 10 ps + k T_CK, the pins 0.45 ps later, k5i 10.5 ps after the source: 10.5 and 10.05 ps.
+    With k5i's duty cycle off (a DC offset), its rising crossings come 3.2 ps early: the delay follows the rising
+    ones (the falling ones would give 3.2 ps more). A delay that drifts, too few edges, NaN and unequal lengths are
+    refused."""
+    t = np.arange(0.0, 2.4e-9, 0.25e-12)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12)
+    r = lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)
+    assert r["src_ps"] == pytest.approx(10.5, abs=0.01) and r["pins_ps"] == pytest.approx(10.05, abs=0.01)
+    assert r["src_pins_ps"] == pytest.approx(0.45, abs=0.01) and r["edges"] == 7 and r["spread_ps"] < 0.01
+    off = np.sin(2 * np.pi * 3.2e-12 / T_CK)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12, duty=off)
+    r = lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)
+    assert r["src_ps"] == pytest.approx(10.5 - 3.2, abs=0.01)
+    # the source's crossing just before each k5i crossing, not the next one (nor the one a period earlier)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 150e-12)
+    assert lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)["src_ps"] == pytest.approx(150.0, abs=0.01)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12, drift=0.5e-3)      # 0.7 ps over the edges
+    with pytest.raises(ValueError, match="steady"):
+        lb.clock_path_delays(t, src, pins, k5i, 1e-9, T_CK)
+    src, pins, k5i = ck_waves(t, 10e-12, 0.45e-12, 10.5e-12)
+    with pytest.raises(ValueError, match="crossings"):
+        lb.clock_path_delays(t, src, pins, k5i, 1.9e-9, T_CK)
+    bad = k5i.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        lb.clock_path_delays(t, src, pins, bad, 1e-9, T_CK)
+    with pytest.raises(ValueError):
+        lb.clock_path_delays(t, src, pins[:-1], k5i, 1e-9, T_CK)
+
+
+def test_ck_deck_loads_the_buffer_as_the_slice_does(tmp_path):
+    """The clock path deck: the lane deck's own ck5i source (its rising EMF crossing at CK_SRC_PS), rx_slice's
+    clock buffer with its k5i wire load, and the three slicers of parents/dfe.sp on k5i with the dfe's instance
+    parameters and clock pin order (a change there must reach this deck); supplies and reference as the lane's."""
+    lane = load_lane()
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    names = lane.write_ck_deck(str(tmp_path / "ck.sp"), "h.sp", "n.sp", ["x.sp"])
+    text = (tmp_path / "ck.sp").read_text().splitlines()
+    assert text[1:4] == [".include h.sp", ".include n.sp", ".include x.sp"]
+    src = [ln for ln in text if ln.startswith("vck5i_p ")][0]
+    assert float(src.split()[-1].rstrip(")")) == pytest.approx(lane.CK_SRC_PS * 1e-12, rel=0, abs=1e-16)
+    for ln in lane.clock_source_lines("ck5i", lane.CK_SRC_PS * 1e-12):
+        assert ln in text
+    lane_deck = tmp_path / "lane.sp"
+    lane.write_deck(str(lane_deck), "h.sp", "n.sp", 120, {"codes": dict(lane.FIXED_CODES), "agg_delay_s": 0.0,
+                                                           "ck_delay_ps": 0.0}, tmax="3.0p")
+    ltext = lane_deck.read_text().splitlines()
+    for ln in lane.clock_source_lines("ck5i", lane.CK_SRC_PS * 1e-12):
+        assert ln in ltext
+    assert "iref vcc iref 100u" in text and "xbias iref vb vcm vcc vddl 0 bias" in text
+    rx = open(os.path.join(root, "parents", "rx_slice.sp")).read().splitlines()
+    assert "xbck5i ck5i_p ck5i_n k5i_p k5i_n vb vcc vss clkbuf" in rx
+    assert "xbck5i ck5i_p ck5i_n k5i_p k5i_n vb vcc 0 clkbuf" in text
+    for leg in ("p", "n"):
+        assert "cw_k5i_%s k5i_%s vss 15f" % (leg, leg) in rx and "cw_k5i_%s k5i_%s 0 15f" % (leg, leg) in text
+    # parents/dfe.sp's slicers (ck_p/ck_n, its ports, are k5i here; vss is 0)
+    dfe = [ln.split() for ln in open(os.path.join(root, "parents", "dfe.sp")) if ln.split() and
+           "slicer" in ln.split() and ln.startswith("x")]
+    mine = {ln.split()[0]: ln.split() for ln in text if ln.startswith("xsl")}
+    assert len(dfe) == 3 and set(mine) == {d[0] for d in dfe}
+    for d in dfe:
+        m = mine[d[0]]
+        want = [{"ck_p": "k5i_p", "ck_n": "k5i_n", "vss": "0"}.get(x, x) for x in d]
+        assert m[3:5] == want[3:5] and m[9:] == want[9:]
+    ctl = text[text.index(".control"):]
+    assert "tran 0.2p %.4e 0 %s" % (lane.CK_T_STOP, lane.CK_TMAX) in ctl and not any("uic" in ln for ln in ctl)
+    wr = [ln for ln in ctl if ln.startswith("wrdata ck.txt ")][0].split()[2:]
+    assert dict(zip(names, wr)) == {"src_p": "v(ck5i_pe)", "src_n": "v(ck5i_ne)", "pin_p": "v(ck5i_p)",
+                                    "pin_n": "v(ck5i_n)", "k5i_p": "v(k5i_p)", "k5i_n": "v(k5i_n)"}
 
 
 def write_table(path, t, cols):
@@ -319,11 +430,10 @@ def write_table(path, t, cols):
         np.savetxt(f, a, fmt="%.9e")
 
 
-def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
-    """benches/lane.py's analyse_segment on written digital.txt and analog.txt of known content: the PRBS in
-    q at a latency of 60 UI, the even summer at +-30 or +-100 mV, the odd one at +-80 mV, e following the even
-    summer at the plan's threshold of 50 mV, the slicers' clock 10 ps after the pins'. The figures come back;
-    the error check uses the plan's threshold (at 0 V, every small one would disagree)."""
+def segment_files(d, ivcc=lambda t: np.full_like(t, -0.060)):
+    """A segment's digital.txt and analog.txt of known content in folder d (test_lane_analyse_segment_from_its_files
+    says what they hold); ivcc(t): the vcc supply's current (ngspice's sign). Returns the lane module and what the
+    checks need."""
     lane = load_lane()
     ui, tck, vddl = lane.UI, lane.T_CK, 1.2
     nbits = 390
@@ -349,9 +459,9 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     ck = np.sin(2 * np.pi * (t - t0) / tck) * 0.15
     ckpin = np.sin(2 * np.pi * (t - t0 + 10e-12) / tck) * 0.15
     cols = {"se_p": se / 2 + 2.0, "se_n": -se / 2 + 2.0, "so_p": so / 2 + 2.0, "so_n": -so / 2 + 2.0,
-            "ck_p": 2.3 + ck, "ck_n": 2.3 - ck, "ivcc": np.full_like(t, -0.060), "ivddl": np.full_like(t, -0.003),
+            "ck_p": 2.3 + ck, "ck_n": 2.3 - ck, "ivcc": ivcc(t), "ivddl": np.full_like(t, -0.003),
             "pad_p": np.zeros_like(t), "pad_n": np.zeros_like(t), "ckpin_p": 2.3 + ckpin, "ckpin_n": 2.3 - ckpin}
-    write_table(tmp_path / "analog.txt", t, [cols[k] for k, _ in lane.ANALOG_VECTORS])
+    write_table(d / "analog.txt", t, [cols[k] for k, _ in lane.ANALOG_VECTORS])
     # the error decisions: every fourth even instant at 50 mV, e0 of the first counted word (its q0 is sent bit
     # 16, below) on sent bit 16 + e_pos (6), decided at t_data0 + (22 + 50) UI + 47 ps = 15.247 ns + sh
     t_ev = tk[even & ok]
@@ -377,9 +487,25 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
         e = np.array([eseq[4 * w + k] if 0 <= 4 * w + k < eseq.size else 0 for w in range(12)])
         dig["e%d" % k] = vddl * e[wordsel]
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
-    write_table(tmp_path / "digital.txt", td, [dig[k] for k in names])
+    write_table(d / "digital.txt", td, [dig[k] for k in names])
     plan = {"codes": dict(lane.FIXED_CODES), "e_threshold": 0.05, "sample_phase_ps": 47.0, "e_pos": 6}
     facts = (t_stop, t_data0, victim)
+    return {"lane": lane, "facts": facts, "plan": plan, "dig": dig, "names": names, "td": td, "widx": widx,
+            "vddl": vddl}
+
+
+def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
+    """benches/lane.py's analyse_segment on written digital.txt and analog.txt of known content: the PRBS in
+    q at a latency of 60 UI, the even summer at +-30 or +-100 mV, the odd one at +-80 mV, e following the even
+    summer at the plan's threshold of 50 mV, the slicers' clock 10 ps after the pins'. The figures come back;
+    the error check uses the plan's threshold (at 0 V, every small one would disagree)."""
+    # vcc's current: 100 mA before 12.5 ns, 80 mA from there to 14 ns, 60 mA after: the energy's window opens at
+    # 13 ns (the reset release plus 3 ns, and 5 ns after the first bit), so its energy is known and a window that
+    # opened at the first bit (8 ns) or a ns late would read another
+    seg = segment_files(tmp_path, lambda t: np.where(t < 12.5e-9, -0.100, np.where(t < 14e-9, -0.080, -0.060)))
+    lane, facts, plan, dig, names, td, widx, vddl = (seg[k] for k in ("lane", "facts", "plan", "dig", "names", "td",
+                                                                       "widx", "vddl"))
+    t_stop, t_data0, victim = facts
     r = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, plan)
     assert r["errors"] == 0 and r["bits"] > 200
     assert r["eye_height_even"] == pytest.approx(0.06, rel=1e-2)
@@ -392,8 +518,12 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     assert r4["e_agree"] < 0.9 and r4["e_align_ui"] == pytest.approx(0.47, abs=0.01)
     assert r["ck_path_ps"] == pytest.approx(10.0, abs=0.1)
     assert r["phase_error_ps"] == pytest.approx(0.0, abs=0.1)
-    assert r["energy"] == pytest.approx((2.5 * 0.060 + 1.2 * 0.003) / 10e9 * 1e12, rel=1e-3)
-    assert r["ivcc_ma"] == pytest.approx(60.0) and r["ivddl_ma"] == pytest.approx(3.0)
+    i_vcc = (0.080 * 1e-9 + 0.060 * (t_stop - 14e-9)) / (t_stop - 13e-9)     # over 13 ns .. t_stop
+    assert r["energy"] == pytest.approx((2.5 * i_vcc + 1.2 * 0.003) / 10e9 * 1e12, rel=1e-4)
+    assert r["ivcc_ma"] == pytest.approx(i_vcc * 1e3, rel=1e-4) and r["ivddl_ma"] == pytest.approx(3.0, rel=1e-4)
+    # the latency: a word's q0 was sent 60 + 32 UI before that word's falling ckw edge (the q bits above; the edge
+    # read half a 10 ps grid step off the written one, by the interpolation of its crossing)
+    assert r["latency_bits"] == pytest.approx(92.0, rel=0, abs=0.06)
     r0 = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, dict(plan, e_threshold=0.0))
     assert r0["e_agree"] < 0.95
     # three bits of one counted word flipped in q: the segment counts exactly three errors over the same bits
@@ -415,6 +545,35 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     assert ra["ami_note"] == "ok" and seen["n_even"] > 100
     assert ra["ami_eye_error_pct"] == pytest.approx(10.0, abs=1.5)
     assert ra["ami_offset_even_ps"] == pytest.approx(2.0, abs=1e-9)
+    # the AMI's even summer's height is the one printed as even (66 mV), the odd one's as odd (160 mV)
+    assert ra["ami_eye_height_even"] == 0.066 and ra["ami_eye_height_odd"] == 0.16
+    assert lb.ami_lines([ra])[1:3] == ["ami_eye_height_even_mv = 66.00", "ami_eye_height_odd_mv = 160.00"]
+
+
+def test_segment_windows_the_later_start_in_both_orders():
+    """The window opens at the later of the reset release plus 3 ns and the first bit plus eye_after_data, and
+    closes 1 ns before the end; an empty window is refused."""
+    assert lb.segment_windows(8e-9, 47e-9, 10e-9, 2e-9) == pytest.approx((13e-9, 46e-9), rel=0, abs=1e-15)
+    assert lb.segment_windows(8e-9, 47e-9, 6e-9, 5e-9) == pytest.approx((13e-9, 46e-9), rel=0, abs=1e-15)
+    assert lb.segment_windows(8e-9, 47e-9, 4e-9, 2e-9) == pytest.approx((10e-9, 46e-9), rel=0, abs=1e-15)
+    assert lb.segment_windows(8e-9, 47e-9, 12e-9, 2e-9) == pytest.approx((15e-9, 46e-9), rel=0, abs=1e-15)
+    with pytest.raises(ValueError):
+        lb.segment_windows(8e-9, 14e-9, 12e-9, 2e-9)
+    with pytest.raises(ValueError):
+        lb.segment_windows(float("nan"), 47e-9, 12e-9, 2e-9)
+
+
+def test_ami_figures_even_beside_even():
+    """The AMI's even height is the figure named even, in both orders of unequal heights; the error is the worse
+    summer's; a result without a height is refused."""
+    for he, ho in ((0.066, 0.16), (0.16, 0.066)):
+        f = lb.ami_figures({"height_even": he, "height_odd": ho, "offset_even_s": -3e-12}, (0.06, 0.16))
+        assert (f["ami_eye_height_even"], f["ami_eye_height_odd"]) == (he, ho)
+        assert f["ami_offset_even_ps"] == pytest.approx(-3.0, rel=0, abs=1e-9) and f["ami_note"] == "ok"
+        want = max(abs(he - 0.06) / 0.06, abs(ho - 0.16) / 0.16) * 100
+        assert f["ami_eye_error_pct"] == pytest.approx(want, rel=1e-9)
+    with pytest.raises(ValueError):
+        lb.ami_figures({"height_even": 0.06, "offset_even_s": 0.0}, (0.06, 0.16))
 
 
 def test_lane_plan_from_a_model_bench_folder(tmp_path):
@@ -441,21 +600,20 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][20] - p["sum_k"] * 0.003)
     assert abs(p["trim_v"][20]) > 1e-3                 # the trim's sign shows
     assert plan["agg_delay_s"] == pytest.approx(6.25e-12, abs=1e-15) and plan["codes"]["lvl"] == (6, 53)
-    hot = lane.clock_plan(dict(plan), "ss_hot")
-    lane.clock_plan(plan, "ff_cold")
-    assert plan["ck_delay_ps"] == pytest.approx((1234.5 - lane.CK_SRC_PS - lane.CK_PATH_PS["ff_cold"]) % 100.0)
-    assert plan["sample_phase_ps"] == pytest.approx(1234.5)
-    # each corner's own path: the slower path (ss_hot) starts its source earlier by the difference
-    assert hot["ck_delay_ps"] - plan["ck_delay_ps"] == pytest.approx(
-        lane.CK_PATH_PS["ff_cold"] - lane.CK_PATH_PS["ss_hot"])
-    assert lane.CK_PATH_PS["ss_hot"] > lane.CK_PATH_PS["ff_cold"]
-    dev = lane.clock_plan(dict(plan), "tt", 25.0)
+    assert plan["slicer_tau_s"] == pytest.approx(1.837667e-12, rel=0, abs=1e-18)      # the file's
+    # the clock path's delay as measured at two corners (the lane's clock path deck at ss_hot and ff_cold)
+    hot = lane.clock_plan(dict(plan), 13.65)
+    lane.clock_plan(plan, 8.51)
+    assert plan["ck_delay_ps"] == pytest.approx((1234.5 - lane.CK_SRC_PS - 8.51) % 100.0, rel=0, abs=1e-9)
+    assert plan["sample_phase_ps"] == pytest.approx(1234.5, rel=0, abs=1e-9)
+    # the slower path (ss_hot) starts its source earlier by the difference
+    assert hot["ck_delay_ps"] - plan["ck_delay_ps"] == pytest.approx(8.51 - 13.65, rel=0, abs=1e-9)
+    dev = lane.clock_plan(dict(plan), 10.48, 25.0)
     assert dev["ck_delay_ps"] == 25.0
-    assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + lane.CK_PATH_PS["tt"]) % 100.0)
-    with pytest.raises(ValueError, match="nokit_corner"):
-        lane.clock_plan(dict(plan), "nokit_corner")
-    with pytest.raises(ValueError):
-        lane.clock_plan(dict(plan), None)
+    assert dev["sample_phase_ps"] == pytest.approx((25.0 + lane.CK_SRC_PS + 10.48) % 100.0, rel=0, abs=1e-9)
+    for bad in (float("nan"), None, -1.0, "tt"):
+        with pytest.raises(ValueError):
+            lane.clock_plan(dict(plan), bad)
     (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in dict(fig, train_done="0").items()))
     assert lane.run_model_bench(str(mdir), reuse=True) is None
 
@@ -540,6 +698,21 @@ def test_e_structure_j0():
         lb.e_structure_j0(t_even, 16, 50, 6, float("nan"), UI)
 
 
+def test_e_structure_j0_window_edges():
+    """The structure's e0 instant ts = t_data0 + (first_sent + e_pos + lag) UI (here 15.2 ns) takes the one even
+    instant within a UI of it, before or after (instants 2 UI apart: 0.99 UI before it, or 0.99 UI after it);
+    instants 1.01 UI either side leave none in the window, and instants a UI apart two: both fail."""
+    ts = 8e-9 + (16 + 6 + 50) * UI
+    grid = T_CK * np.arange(-5, 5)
+    assert lb.e_structure_j0(ts - 0.99 * UI + grid, 16, 50, 6, 8e-9, UI) == 5
+    assert lb.e_structure_j0(ts + 0.99 * UI + grid, 16, 50, 6, 8e-9, UI) == 5
+    assert lb.e_structure_j0(ts + 0.5 * UI + grid, 16, 50, 6, 8e-9, UI) == 5
+    with pytest.raises(ValueError):                       # two instants a UI apart: two in the window
+        lb.e_structure_j0(ts - 0.5 * UI + UI * np.arange(-5, 5), 16, 50, 6, 8e-9, UI)
+    with pytest.raises(ValueError):
+        lb.e_structure_j0(np.array([ts - 1.01 * UI, ts + 1.01 * UI]), 16, 50, 6, 8e-9, UI)
+
+
 def test_analyse_analog_judges_the_error_bits_at_the_structure():
     """With e_struct the check sits at the structure's instant, whatever alignment would agree best."""
     bits = prbs.prbs(7, 600, 0x7F)
@@ -591,3 +764,132 @@ def test_bench_sh_refuses_another_python_in_a_signed_run(tmp_path, bench):
     assert p.returncode == 2 and ("%s: " % bench) in p.stderr and "PY=/bin/true" in p.stderr
     assert "refused" in p.stderr
     assert os.listdir(tmp_path) == []
+
+
+# ---- benches/lane.py's main() on a stand-in ngspice: what ends the lane ----
+FAKE_NGSPICE = '''#!%s
+"""A stand-in for ngspice -b DECK in the lane's run folders: copies recorded outputs, or fails as FAKE_NG_<WHAT>
+says (CK: the clock path deck; SEG0, SEG1: the segments): ok, fail (exit 1, no output), rc (the outputs, then
+exit 1), garbage (a digital.txt and analog.txt that can't be read as the lane's)."""
+import os, shutil, sys
+deck = sys.argv[-1]
+what = "CK" if deck == "ck.sp" else os.path.basename(os.getcwd()).upper()
+mode = os.environ.get("FAKE_NG_" + what, "ok")
+src = os.environ["FAKE_NG_FILES"]
+print("fake ngspice %%s in %%s: %%s" %% (deck, what, mode))
+if mode == "fail":
+    print("Error: the stand-in failed")
+    sys.exit(1)
+if mode == "garbage":
+    open("digital.txt", "w").write("time q0\\n0 0\\n1e-12 0\\n")
+    open("analog.txt", "w").write("time se_p\\n0 0\\n")
+    sys.exit(0)
+for f in (["ck.txt"] if what == "CK" else ["analog.txt", "digital.txt"]):
+    shutil.copy(os.path.join(src, f), f)
+sys.exit(1 if mode == "rc" else 0)
+'''
+
+FAKE_MODEL = '''import os, shutil, sys
+d = os.environ["SIGNOFF_DIR"]
+shutil.copy(%r, os.path.join(d, "params.txt"))
+print(%r)
+sys.exit(int(os.environ.get("FAKE_MODEL_RC", "1")))
+'''
+
+
+def run_lane_main(tmp_path, monkeypatch, capsys, args, env=(), setup=None):
+    """benches/lane.py's main() in a development run folder, ngspice a stand-in (FAKE_NGSPICE) that copies a
+    segment's recorded files (segment_files) and a clock path run (the source's EMF crossing at CK_SRC_PS, the pins
+    0.45 ps later, k5i 10.5 ps after the source); setup(lane) before main(). Returns (exit code, stdout, stderr,
+    the lane module)."""
+    import sys
+    import time as time_mod
+    import types
+    files = tmp_path / "files"
+    files.mkdir()
+    segment_files(files)
+    lane = load_lane()
+    t = np.arange(0.0, 2.4e-9, 0.25e-12)
+    src, pins, k5i = ck_waves(t, lane.CK_SRC_PS * 1e-12, 0.45e-12, 10.5e-12)
+    write_table(files / "ck.txt", t, [2.5 + src / 2, 2.5 - src / 2, 2.5 + pins / 2, 2.5 - pins / 2, 2.3 + k5i / 2,
+                                      2.3 - k5i / 2])
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    ng = bindir / "ngspice"
+    ng.write_text(FAKE_NGSPICE % sys.executable)
+    ng.chmod(0o755)
+    for k in ("SIGNOFF_DIR",) + lb.DEV_ENV:
+        monkeypatch.delenv(k, raising=False)
+    for name in ("h.sp", "n.sp"):
+        (tmp_path / name).write_text("* stand-in\n")
+    (tmp_path / "pdk").mkdir()
+    run = tmp_path / "run"
+    run.mkdir()
+    for k, v in dict(PATH=str(bindir) + os.pathsep + os.environ["PATH"], SIGNOFF_HEADER=str(tmp_path / "h.sp"),
+                     SIGNOFF_NETLIST=str(tmp_path / "n.sp"), PDK_ROOT=str(tmp_path / "pdk"), SIGNOFF_VDD="2.5",
+                     SIGNOFF_VDDL="1.2", SIGNOFF_CORNER="tt", FAKE_NG_FILES=str(files), **dict(env)).items():
+        monkeypatch.setenv(k, v)
+    monkeypatch.setattr(lane, "time", types.SimpleNamespace(time=time_mod.time, sleep=lambda s: time_mod.sleep(0.05)))
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--dev-dir", str(run)] + list(args))
+    if setup is not None:
+        setup(lane)
+    rc = lane.main()
+    out, err = capsys.readouterr()
+    return rc, out, err, lane
+
+
+def test_lane_main_runs_through_on_good_runs(tmp_path, monkeypatch, capsys):
+    """On runs that succeed the lane exits 0 and prints the segment's figures: no errors, the latency of the
+    recorded q bits (92 UI), its eyes, the clock path's delay measured first (10.5 ps from the source) and the
+    fixed codes' step limit (the rule's floor)."""
+    from ilink import figlines
+    rc, out, err, lane = run_lane_main(tmp_path, monkeypatch, capsys, ["--fixed-codes", "--segments", "1"])
+    assert rc == 0, err
+    fig = figlines.parse(out)
+    assert fig["errors"] == "0" and int(fig["bits"]) > 200
+    assert float(fig["latency_bits"]) == pytest.approx(92.0, rel=0, abs=0.11)
+    assert float(fig["eye_height_even_mv"]) == pytest.approx(60.0, abs=0.6)
+    assert float(fig["eye_height_odd_mv"]) == pytest.approx(160.0, abs=1.6)
+    assert float(fig["ckpath_src_ps"]) == pytest.approx(10.5, abs=0.01)
+    assert float(fig["ckpath_pins_ps"]) == pytest.approx(10.05, abs=0.01)
+    assert fig["step_limit_ps"] == "3.0"
+    # the source placed with the measured delay: sampled at CK_PHASE_PS + CK_SRC_PS + 10.5 ps
+    assert float(fig["sample_phase_ps"]) == pytest.approx(lane.CK_PHASE_PS + lane.CK_SRC_PS + 10.5, abs=0.01)
+    deck = (tmp_path / "run" / "seg0" / "lane.sp").read_text()
+    assert "tran 10p 4.7000e-08 0 3.0p uic" in deck
+
+
+@pytest.mark.parametrize("args, env, why", [
+    (["--segments", "1"], {"FAKE_NG_CK": "fail"}, "clock path"),
+    (["--segments", "1"], {"FAKE_NG_SEG0": "fail"}, "ngspice failed"),
+    (["--segments", "1"], {"FAKE_NG_SEG0": "rc"}, "ngspice failed"),
+    (["--segments", "2"], {"FAKE_NG_SEG1": "garbage"}, "1 of 2 segments failed"),
+    (["--segments", "2"], {"FAKE_NG_SEG1": "rc"}, "1 of 2 segments failed"),
+])
+def test_lane_main_a_failed_run_ends_the_lane(tmp_path, monkeypatch, capsys, args, env, why):
+    """A failed ngspice run (the clock path's, or a segment's: no output, or its outputs written and a non-zero
+    exit) and a segment whose output can't be read each end the lane with exit 1, however good the other segment."""
+    rc, out, err, lane = run_lane_main(tmp_path, monkeypatch, capsys, ["--fixed-codes"] + args, env)
+    assert rc == 1 and why in err, err
+
+
+def test_lane_main_a_failed_model_bench_ends_the_lane(tmp_path, monkeypatch, capsys):
+    """A model bench that exits non-zero ends the lane with exit 1, even when it printed a whole plan and wrote its
+    parameter file first (the codes of a failed run are not run on)."""
+    import sys
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    params = os.path.join(root, "tests", "cases", "logic", "tt.params")
+    script = tmp_path / "fake_model.py"
+    script.write_text(FAKE_MODEL % (params, "".join("%s = %s\n" % kv for kv in model_fig().items())))
+
+    def setup(m):
+        m.MODEL_CMD = [sys.executable, str(script)]
+    rc, out, err, lane = run_lane_main(tmp_path, monkeypatch, capsys, ["--segments", "1"], setup=setup)
+    assert rc == 1 and "the model bench failed" in err, err
+    assert not (tmp_path / "run" / "seg0").exists()
+    # the same bench exiting 0 gives a plan (the codes and the step from its file's slicer_tau_s)
+    monkeypatch.setenv("FAKE_MODEL_RC", "0")
+    mdir = tmp_path / "m2"
+    got = lane.run_model_bench(str(mdir))
+    assert got is not None and got[2]["codes"]["lvl"] == (6, 53)
+    assert lane.step_plan(got[2])[0] == "3.0p"
