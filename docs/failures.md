@@ -1830,3 +1830,28 @@ params.txt of the clean-clone run of b100dcb, model).
   ff_cold (`make datasheet BUDGET=1 BUDGET_CORNERS=tt,ss_cold,ff_cold`): the blocks within 1.0 % of the lane's vcc.
 - Not fixed: the bench's start at ss_hot (a .nodeset from a settling transient, not tried).
 - Analysis: docs/notes/failures-cost.md, under this title.
+
+## The characterisation's clock-to-q: 0 ps for a decision that never crossed (a stand-in in the tau fit)
+- Seen: ss_hot's parameter file of the clean-clone run at 432aaac gives slicer_tau_s 12.09 ps; its own note lists
+  the first decision's clock-to-q as 0.0 ps (q already on the right side at the edge) and the 1 mV amplitude failed,
+  so the fit's three smallest passing amplitudes took that 0 ps in.
+- Cause: py/ilink/charac.py returned ckq = 0.0 when q never crossed, a stand-in for a figure not measured.
+- Fix: such a decision is untimed (None); refused at the sensitivity's amplitude, left out of the slope's fit
+  (605bcc7, with tests). `signoff sim signoff/ilinkctlerx.toml model --corner ss_hot` at 605bcc7: slicer_tau_s
+  4.59 ps; every other figure of that bench as in the run at 432aaac (training 7.123 us, margin 0.6016 UI, codes).
+- Effect: the lane's step rule (tau / 2 within 3 to 5 ps) now gives 3 ps at ss_hot too; its 5 ps had been chosen
+  on "six times slower" regeneration, which came from the 0 ps row.
+
+## The lane's clock path and step at corners outside the four: the characterisation stops at tt_hot and ff_hot
+- Tried: benches/charac.py's slicer decks at tt_hot (tt, 2.5 V, 125 C) and ff_hot (ff, 2.625 V, 125 C), two corners
+  of the specification's range that no configuration names, in a scratch configuration at 0983268 (core 7).
+- Seen: tt_hot's slicer_sens ran (tau 5.48 ps) but slicer_loop_settle's time step collapsed twice at 2.93 ns
+  ("trouble with xlx.xqf_n"); at ff_hot slicer_sens_settle collapsed at 2.07 ns on the same device.
+- Cause: not looked into (ss_hot, also at 125 C, runs). Not fixed: the model bench, and with it the lane, stops at
+  those two corners before its step rule is used; the clock-path deck ran there (11.32 and 9.64 ps).
+
+## Logic bench: the CTLE search's replay counted an override's word as a candidate
+- Seen: the bench's first replay of the CTLE search (tb/rx_logic.cpp, every case) failed in the three cases that
+  override the CTLE codes, on an uncommitted tree on top of 776a86c (case runner only, tt parameter set).
+- Cause: the one word of CTLE phase under the override was recorded as a candidate of the search.
+- Fix: no candidate is recorded while the override is set (c7fb480); the bench then gave 0 failed of 310 checks.
