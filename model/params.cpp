@@ -1,6 +1,6 @@
 // ilinkctlerx model: reader of the parameter file (format: the model's README, "The parameter file").
 // Lines `key = value`; a value is one number, a word, or numbers separated by spaces; `#` starts a comment.
-// A missing key (slicer_noise_v_rms, trimo_v and trimx_v alone may be absent, and the four chain delays together), an unknown key, a repeated key, a list of the wrong
+// A missing key (the four chain delays alone may be absent, together), an unknown key, a repeated key, a list of the wrong
 // length, a non-number or a value out of its physical range is an error whose message names the key.
 // read_params refuses what is not a regular file (a FIFO, a device, a directory), a file over 4 MiB, a line over 1 MiB,
 // an empty or unreadable file and one holding a NUL byte.
@@ -180,8 +180,8 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
         *k.v = xs;
     }
     read_all = true;
-    // slicer_noise_v_rms is the one optional key (parameter files written before the characterisation gave it):
-    // absent, no slicer noise is counted and the programs that use it say so
+    // slicer_noise_v_rms, trimo_v and trimx_v are required like every other key: no other figure stands for a
+    // slicer's own noise or trim transfer (a file that means no slicer noise says slicer_noise_v_rms = 0)
     // the chain's four delay keys are optional as a group: all or none
     static const char* delay_keys[] = {"ctle1_delay_s", "ctle2_delay_s", "buf_delay_s", "sum_delay_s"};
     int n_delay = 0;
@@ -193,9 +193,7 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
     for (auto& k : keys) {
         bool is_delay = false;
         for (auto* d : delay_keys) is_delay = is_delay || std::string(k.name) == d;
-        if (!seen.count(k.name) && !is_delay && std::string(k.name) != "slicer_noise_v_rms" &&
-            std::string(k.name) != "trimo_v" && std::string(k.name) != "trimx_v")
-            return fail(k.name, "missing");
+        if (!seen.count(k.name) && !is_delay) return fail(k.name, "missing");
     }
     if (!p.have_chain_delay) {
         p.ctle1_delay_s.assign(64, 0.0);
@@ -208,10 +206,6 @@ bool parse_params(const std::string& text, const std::string& where, Params& p, 
                 return fail(v == &p.ctle1_delay_s ? "ctle1_delay_s" : "ctle2_delay_s", "a delay beyond a quarter UI");
     if (std::fabs(p.buf_delay_s) > p.ui_s / 4) return fail("buf_delay_s", "a delay beyond a quarter UI");
     if (std::fabs(p.sum_delay_s) > p.ui_s / 4) return fail("sum_delay_s", "a delay beyond a quarter UI");
-    // trimo_v and trimx_v (each slicer's own trim transfer) are optional too: absent, the even slicer's trim_v
-    // stands for all three, as in the parameter files written before the characterisation measured them
-    if (!seen.count("trimo_v")) p.trimo_v = p.trim_v;
-    if (!seen.count("trimx_v")) p.trimx_v = p.trim_v;
     p.have_slicer_noise = seen.count("slicer_noise_v_rms") > 0;
     if (p.pulse_victim_v.size() != p.pulse_fext_v.size())
         return fail("pulse_fext_v", "list of " + std::to_string(p.pulse_fext_v.size()) + " numbers, expected " +

@@ -38,9 +38,9 @@ static std::string flat_text() {
     }
     t << "buf_k = 1\nbuf_p_hz = 1e15\nsum_k = 1\nsum_p_hz = 1e15\n";
     t << "os_v = " << list(128, 0) << "\ntap_v = " << list(64, 0) << "\ntrim_v = " << list(64, 0) << "\n";
-    t << "lvl_v = " << list(64, 0) << "\n";
+    t << "trimo_v = " << list(64, 0) << "\ntrimx_v = " << list(64, 0) << "\nlvl_v = " << list(64, 0) << "\n";
     t << "slicer_sens_v = 1e-3\nslicer_ckq_s = 17e-12\nslicer_tau_s = 3e-12\ndfe_loop_s = 60e-12\n";
-    t << "noise_in_v_rms = 0\njitter_rms_s = 0\noff_buf_v = 0\noff_even_v = 0\noff_odd_v = 0\noff_err_v = 0\n";
+    t << "noise_in_v_rms = 0\nslicer_noise_v_rms = 0\njitter_rms_s = 0\noff_buf_v = 0\noff_even_v = 0\noff_odd_v = 0\noff_err_v = 0\n";
     t << "e_pos = 0\nagg_bit_phase = 0\nagg_edge_offset_s = 0\n";
     return t.str();
 }

@@ -113,18 +113,21 @@ def test_own_noise_fails_when_the_input_exceeds_the_output_or_on_garbled_input()
         charac.own_noise(f, bad, at_in, h2)
 
 
-def test_parameter_file_slicer_noise_written_and_optional(tmp_path):
+def test_parameter_file_slicer_noise_written_and_required(tmp_path):
     env = {"corner": "tt", "vdd": 2.5, "vddl": 1.2}
     v = {k: (0.5 if n == 0 else list(np.linspace(0.1, 1, n or 40))) for k, n in charac.KEYS.items() if n != -1}
     v["slicer_noise_v_rms"] = 1.2e-3
     p = str(tmp_path / "a.txt")
     charac.write_params(p, env, v, [], [], 1.0, commit="test")
     assert charac.read_params(p)["slicer_noise_v_rms"] == pytest.approx(1.2e-3)
-    # a file without it (written before it was measured) reads, without the key
+    # a file without it fails: nothing stands for the slicers' own noise (a file that means none writes 0)
     lines = [ln for ln in open(p) if not ln.startswith("slicer_noise_v_rms")]
     q = str(tmp_path / "b.txt")
     open(q, "w").writelines(lines)
-    assert "slicer_noise_v_rms" not in charac.read_params(q)
+    with pytest.raises(ValueError, match="slicer_noise_v_rms"):
+        charac.read_params(q)
+    open(q, "w").writelines(lines + ["slicer_noise_v_rms = 0\n"])
+    assert charac.read_params(q)["slicer_noise_v_rms"] == 0.0
     # a garbled value fails
     open(q, "w").writelines(lines + ["slicer_noise_v_rms = 1e-3 2e-3\n"])
     with pytest.raises(ValueError):

@@ -81,12 +81,15 @@ def test_model_plan_refuses_a_missing_figure(key):
 
 def test_error_threshold_level_plus_trim():
     params = {"lvl_v": 0.01 * (np.arange(64) - 32), "trim_v": 0.001 * (np.arange(64) - 32), "sum_k": 1.25,
-              "off_err_v": 0.0}
+              "off_err_v": 0.0, "trimx_v": 0.001 * (np.arange(64) - 32)}
     codes = {"lvl": (6, 53), "trimx": (6, 20)}
-    # lvl_v[53] = +0.21 V, trim_v[20] = -0.012 V: the trim lowers the threshold
-    assert lb.error_threshold(params, codes) == pytest.approx(0.21 - 0.012)
-    assert lb.error_threshold(params, {"lvl": 20, "trimx": 53}) == pytest.approx(-0.12 + 0.021)
-    # the error slicer's own trim (trimx_v) where the file has it, not the even slicer's; its offset at the summer
+    # lvl_v[53] = +0.21 V, trimx_v[20] = -0.012 V: the trim lowers the threshold
+    assert lb.error_threshold(params, codes) == pytest.approx(0.21 - 0.012, rel=0, abs=1e-12)
+    assert lb.error_threshold(params, {"lvl": 20, "trimx": 53}) == pytest.approx(-0.12 + 0.021, rel=0, abs=1e-12)
+    # no trimx_v: refused (the even slicer's trim_v never stands for it)
+    with pytest.raises(KeyError):
+        lb.error_threshold({k: v for k, v in params.items() if k != "trimx_v"}, codes)
+    # the error slicer's own trim (trimx_v), not the even slicer's; its offset at the summer
     # input, off_err_v = +4 mV, lowers the threshold at the summer's output by sum_k * 4 mV = 5 mV
     own = dict(params, trimx_v=0.002 * (np.arange(64) - 32), off_err_v=0.004)
     assert lb.error_threshold(own, codes) == pytest.approx(0.21 - 0.024 - 0.005)

@@ -32,9 +32,10 @@ def flat_params(**over):
         "pulse_victim_v": [1.0 if i < 50 else 0.0 for i in range(n)],
         "pulse_fext_v": [0.0] * n,
         "buf_k": 1, "buf_p_hz": 1e15, "sum_k": 1, "sum_p_hz": 1e15,
-        "os_v": [0.0] * 128, "tap_v": [0.0] * 64, "trim_v": [0.0] * 64, "lvl_v": [0.0] * 64,
+        "os_v": [0.0] * 128, "tap_v": [0.0] * 64, "trim_v": [0.0] * 64, "trimo_v": [0.0] * 64,
+        "trimx_v": [0.0] * 64, "lvl_v": [0.0] * 64,
         "slicer_sens_v": 1e-3, "slicer_ckq_s": 17e-12, "slicer_tau_s": 3e-12, "dfe_loop_s": 60e-12,
-        "noise_in_v_rms": 0.0, "jitter_rms_s": 0.0,
+        "noise_in_v_rms": 0.0, "slicer_noise_v_rms": 0.0, "jitter_rms_s": 0.0,
         "off_buf_v": 0, "off_even_v": 0, "off_odd_v": 0, "off_err_v": 0,
         "e_pos": 0, "agg_bit_phase": 0, "agg_edge_offset_s": 0,
     }
@@ -168,7 +169,8 @@ def test_offset_and_trim_move_the_decision(tmp_path):
 
 
 def test_each_slicer_its_own_trim(tmp_path):
-    """trimo_v moves the odd slicer alone, trimx_v the error slicer alone; absent, trim_v stands for both."""
+    """trimo_v moves the odd slicer alone, trimx_v the error slicer alone, trim_v the even slicer alone; a file
+    without trimo_v or trimx_v fails (no other slicer's list stands for it)."""
     up = [0.2] * 64
     odd = words(run(write(tmp_path, flat_params(trimo_v=up)), 1, 6).stdout)
     assert all(w & 0xAAAAAAAA == 0 for w in odd[0])                  # every odd bit 0
@@ -176,8 +178,14 @@ def test_each_slicer_its_own_trim(tmp_path):
     assert any(x for x in odd[1])                                    # the error slicer still follows the data
     err = words(run(write(tmp_path, flat_params(trimx_v=up), "x.params"), 1, 6).stdout)
     assert all(x == 0 for x in err[1]) and any(w & 0xAAAAAAAA for w in err[0])
-    both = words(run(write(tmp_path, flat_params(trim_v=up), "t.params"), 1, 6).stdout)
-    assert all(w == 0 for w in both[0][1:]) and all(x == 0 for x in both[1][1:])
+    even = words(run(write(tmp_path, flat_params(trim_v=up), "t.params"), 1, 6).stdout)
+    assert all(w & 0x55555555 == 0 for w in even[0][1:])              # every even bit 0
+    assert any(w & 0xAAAAAAAA for w in even[0][1:]) and any(x for x in even[1][1:])
+    for key in ("trimo_v", "trimx_v"):
+        p = flat_params()
+        del p[key]
+        r = run(write(tmp_path, p, "m.params"), 1, 6)
+        assert r.returncode != 0 and key in r.stderr and "missing" in r.stderr
 
 
 def test_idle_gives_noise_only(tmp_path):
@@ -406,7 +414,7 @@ def test_stateye_sampling_phase_serves_both_paths(tmp_path):
     pv = list(p_of(2.0 * np.arange(200)))
     trim = [0.0] * 64
     trim[40] = 0.03
-    f = stateye(write(tmp_path, flat_params(pulse_victim_v=pv, trim_v=trim)), "--edges", 1, "--trimo", 40)
+    f = stateye(write(tmp_path, flat_params(pulse_victim_v=pv, trimo_v=trim)), "--edges", 1, "--trimo", 40)
     both = _open_centre(p_of, 0.31)
     even_only = _open_centre(p_of, 0.01)
     assert abs(both - even_only) > 5.0
@@ -416,9 +424,14 @@ def test_stateye_sampling_phase_serves_both_paths(tmp_path):
 def test_stateye_counts_the_slicers_own_noise(tmp_path):
     """No ISI, 1 mV at the summer input (sum_k 1): height 2 (A - Q sigma), Q(1e-12) = 7.034. With the slicer's
     own 1 mV the noise at the slicer is sqrt(2) mV: 180.1 mV instead of 185.9 mV; 2 mV of its own, sqrt(5) mV:
-    168.5 mV. Absent from the file, none is counted and the output says so."""
+    168.5 mV. Written as 0, none is counted; absent from the file, the file fails (nothing stands for it)."""
     f0 = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3)), "--edges", 1)
-    assert f0["slicer_noise_counted"] == 0 and f0["assumed_slicer_noise_v_rms"] == 0.0
+    assert f0["slicer_noise_counted"] == 1 and f0["assumed_slicer_noise_v_rms"] == 0.0
+    p = flat_params(noise_in_v_rms=1e-3)
+    del p["slicer_noise_v_rms"]
+    r = subprocess.run([os.path.join(BUILD, "rx_stateye"), write(tmp_path, p, "n.params"), "--edges", "1"],
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "slicer_noise_v_rms" in r.stderr and "missing" in r.stderr
     assert f0["eye_height_1e12_mv"] == pytest.approx(2 * (100 - 7.034), abs=0.5)
     for sn, sig in ((1e-3, 2 ** 0.5 * 1e-3), (2e-3, 5 ** 0.5 * 1e-3)):
         f = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3, slicer_noise_v_rms=sn)), "--edges", 1)

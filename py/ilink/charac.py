@@ -74,10 +74,9 @@ KEYS = {
     "e_pos": 0, "agg_bit_phase": 0, "agg_edge_offset_s": 0,
 }
 ORDER = list(KEYS)
-# the slicers' own noise may be absent from a file written before it was measured (the hand-written test inputs under
-# tests/cases): read_params leaves it out of its dict (nothing stands for it). The model then counts none and prints
-# slicer_noise_counted = 0, which the model bench refuses (py/ilink/modelbench.py, stateye_lines)
-ABSENT_ALONE = ("slicer_noise_v_rms",)
+# every key but the chain's delays is required: the slicers' own noise too (a file that means none says
+# slicer_noise_v_rms = 0, as the hand-written and recorded inputs under tests/cases do)
+ABSENT_ALONE = ()
 # the chain's excess delays (py/ilink/chaindelay.py) may be absent from a file written before they were measured:
 # read_params then leaves them out of its dict (nothing stands for them; the model counts no delay and says so)
 ABSENT_OK = ("ctle1_delay_s", "ctle2_delay_s", "buf_delay_s", "sum_delay_s")

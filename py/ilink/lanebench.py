@@ -104,15 +104,15 @@ def model_plan(fig, order, widths, ui):
 
 def error_threshold(params, codes):
     """The error slicer's threshold at the summer's output (V), as the model decides e (model/README.md):
-    lvl_v[lvl code] + trimx_v[trimx code] - sum_k * off_err_v of the parameter file (charac.read_params' dict;
-    trim_v stands for trimx_v in a file without it, and off_err_v, the error slicer's threshold at its mid codes
+    lvl_v[lvl code] + trimx_v[trimx code] - sum_k * off_err_v of the parameter file (charac.read_params' dict,
+    which requires trimx_v; off_err_v, the error slicer's threshold at its mid codes
     referred to the summer input, counts with the model's sign: the slicer decides y + sum_k off_err - shifts).
     codes[bus] = (width, value) or value."""
     def code(bus):
         c = codes[bus]
         return int(c[1] if isinstance(c, tuple) else c)
     lvl, trim = code("lvl"), code("trimx")
-    tkey = "trimx_v" if "trimx_v" in params else "trim_v"
+    tkey = "trimx_v"
     for key, c in (("lvl_v", lvl), (tkey, trim)):
         arr = np.asarray(params[key], dtype=float)
         if not 0 <= c < arr.size:

@@ -95,6 +95,8 @@ def main():
         "lvl_v = " + fmt([(c - 32) * 4e-3 for c in range(64)]),
         "slicer_sens_v = 2e-3", "slicer_ckq_s = 17e-12", "slicer_tau_s = 3e-12", "dfe_loop_s = 60e-12",
         "noise_in_v_rms = 1.0e-3",
+        "# slicer_noise_v_rms: none, stated (the stand-in's noise is all at the summer input)",
+        "slicer_noise_v_rms = 0",
         "# jitter: assumed, 0.5 ps rms for a clean 5 GHz bench clock (the bench clocks are noiseless)",
         "jitter_rms_s = 0.5e-12",
         "off_buf_v = 0", "off_even_v = 0", "off_odd_v = 0", "off_err_v = 0",

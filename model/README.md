@@ -63,13 +63,13 @@ FIFO, a device or a directory is refused without being opened).
 | `os_v` | added at the summer input per os code |
 | `tap_v` | h1 at the summer output per tap code |
 | `trim_v` | the even slicer's threshold per its trim code (a shift from its mid code's) |
-| `trimo_v`, `trimx_v` | optional: the odd and the error slicer's own; absent, `trim_v` stands for them |
+| `trimo_v`, `trimx_v` | required: the odd and the error slicer's own (no other slicer's list stands for them) |
 | `lvl_v` | the error slicer's level per lvl code (added to its trim) |
 | `slicer_sens_v` | below it a decision is a seeded coin toss (DPI) or an error (statistical eye) |
 | `slicer_ckq_s`, `slicer_tau_s` | when the feedback starts: `t_edge + slicer_ckq_s (+ slicer_tau_s ln(sens/|v|) below sens)` |
 | `dfe_loop_s` | the feedback settles as `exp(-t/tau_fb)`, `tau_fb = (dfe_loop_s - slicer_ckq_s) / ln 10` (10 % left at `dfe_loop_s`) |
 | `noise_in_v_rms` | Gaussian noise at the summer input, `sum_k * noise_in_v_rms` at the slicers, one draw a sampling instant |
-| `slicer_noise_v_rms` | optional (the one key that may be absent): the slicer's own input-referred noise at its input `d`, a draw of its own for each slicer and decision (DPI); added in quadrature to `sum_k * noise_in_v_rms` (statistical eye, AMI). Absent, none is counted, and rx_stateye prints `slicer_noise_counted = 0` beside its figures |
+| `slicer_noise_v_rms` | required (a file that means none writes 0, as the hand-written and recorded test inputs under tests/cases do): the slicer's own input-referred noise at its input `d`, a draw of its own for each slicer and decision (DPI); added in quadrature to `sum_k * noise_in_v_rms` (statistical eye, AMI). Absent, the file fails; rx_stateye prints `slicer_noise_counted = 1` beside its figures |
 | `jitter_rms_s` | Gaussian random jitter of each sampling instant: an assumption of the parameter file (its header gives the reason), printed by rx_stateye as `assumed_jitter_s_rms` beside the figures it enters (the widths, margin, sampling phase, heights, bathtub) |
 | `off_buf_v`, `off_even_v`, `off_odd_v`, `off_err_v` | offsets at the summer input; the DPI's `rx_model_add_offset` adds to them |
 | `e_pos` | `e[k]` is the error slicer's decision at bit `8k + e_pos` of the stream counted from the word's q0 (10: bit 2 of the next 8-bit group, so e[3] comes from the next word's bit 2) |
