@@ -30,7 +30,7 @@
 *   before).
 * Swing: gain about 1 (-1.1 to +0.1 dB over the corners in the block bench; 2 RL / (rdeg + 2 re') with
 *   re' the emitter side of each half); the main pair compresses gently at +-0.2 V at the input (its
-*   tails are 1.1 to 1.2 times the signal current there); tap range +-h1 with h1 = 0.17 to 0.18 V at
+*   tails are 1.1 to 1.2 times the signal current there); tap range +-h1 with h1 = 0.16 to 0.18 V at
 *   code 63 (the tap_dac bench, per corner). Output common mode vcc - (0.51 mA + itap/2) * RL.
 * Why this bias (the device limits at the extremes, the block bench's DC check: input +-0.2 V x tap
 *   code 0, 32, 63 x feedback +-1): the main pair's conducting device has its base at the input's top
@@ -40,7 +40,7 @@
 *   Nx=2 halves the collector resistance's part (0.07 V less at code 0); the main pair's share
 *   RL * (I + dI) is at least gain * (linear range) = 0.2 V * gain, so the gain comes down from 1.25
 *   (+1.6 dB) to about 1 (tails 0.51 mA, rdeg 280 ohm: 0.1 V less); and the tap_dac's h1 no longer
-*   follows vcc and the MOS corner (its reference is taken from vb: h1 at code 63 within 0.17 to 0.18 V
+*   follows vcc and the MOS corner (its reference is taken from vb: h1 at code 63 within 0.16 to 0.18 V
 *   at the four corners instead of a spread of 1.45), so the corner with the largest h1 (ff_cold)
 *   does not set the limit alone. The lower gain also lowers the main cursor at the error slicer by
 *   the same factor (the level DAC's range at ff_cold, docs/notes/dfe_sum.md), and the eye in mV at

@@ -8,7 +8,7 @@
 *   I(itap) = code * LSB, LSB = 12.0 to 15.2 uA over the corners (13.8 uA at tt; K = 7): 0 at code 0,
 *     0.75 to 0.95 mA at code 63 (the block bench's lsb_ua and full_scale_ua).
 *   vb: the bias block's tail line: the reference is a tail of the same kind (see Reference).
-*   Range: h1 = I(itap) * RL at code 63 is 165 to 178 mV over the four corners in the block bench (0.15 V at
+*   Range: h1 = I(itap) * RL at code 63 is 164 to 177 mV over the four corners in the block bench (0.15 V at
 *     least on the dfe parent, where the slicers' outputs drive the tap pair: benches/dfe_loop.sp). It was
 *     about 50 mV (K = 2, reference from vcc): the dfe_sum main pair's Vbc limit at the input's
 *     extremes set it; dfe_sum now has the room (its header), and the DFE needs about three times the

@@ -1,13 +1,184 @@
 # dfe_sum and the DFE loop
 
 Half-rate DFE summer (ports `in_p in_n fb_p fb_n out_p out_n itap vb vcc vss`), one per path. A
-degenerated main pair (2 x 1 mA, RL = 200 ohm, gain about 1.25) and a tap pair on the same loads,
-whose tail itap is sunk by the tap_dac: h1 = I(itap) * RL, subtracted according to the other path's
-last decision, which comes straight from that path's slicer (no retiming in the loop). The feedback
-reaches the tap pair through an emitter follower and a divider a side (tap base t = vcc - 0.6 Vbe at
-fb high, 0.18 V of swing at t).
+degenerated main pair (Nx=2, 2 x 0.5 mA, RL = 200 ohm, gain about 1) and a tap pair (Nx=2) on the same
+loads, whose tail itap is sunk by the tap_dac: h1 = I(itap) * RL, subtracted according to the other
+path's last decision, which comes straight from that path's slicer (no retiming in the loop). The
+feedback reaches the tap pair through an emitter follower and a divider a side (tap base t =
+vcc - 0.55 Vbe at fb high, 0.165 V of swing at t). The sections after the first are earlier revisions
+(main pair Nx=1 at 2 x 1 mA, k = 0.6, tap_dac K = 2 or 12), kept for the record.
 
-## Device check at the extremes (input +-0.2 V, full tap)
+## This revision: h1 of 150 mV or more at code 63 (commits 97a4af0, 29cdda7)
+
+### What changed and why
+The tap at code 63 reached only 41 to 59 mV on the parent (tap_dac K = 2), and the lane's training at
+ff_cold already chose code 55. Three times that range had two limits: the main pair's internal Vbc at
+the input's extremes (already 0.34 to 0.39 V at code 0 against the 0.3 V of the conventions, and rising
+1:1 with h1), and the loop's settling with three times the tap step.
+
+- **Where the main pair's Vbc goes** (the block bench's DC check, input +-0.2 V x code 0/32/63 x
+  feedback +-1, read from the kit model's internal junctions): its conducting device has its base at
+  the input's top (vcc - 0.15 V with the bench's vcc - 0.25 V common mode) and its collector at the
+  output's bottom, vcc - RL (I + dI) - h1, plus (rcx + rci) (I + dI), 103 ohm at Nx=1 (0.15 to 0.18 V
+  at 1.74 mA). A sweep of the summer's sizes (scratch decks of the block bench in the run folder, K = 7
+  on the old reference) gave at code 63: Nx=2 alone 0.45 to 0.49 V; Nx=2 with the gain down to about
+  -2 dB 0.32 to 0.34 V; Nx=3 0.30 to 0.32 V; with the tap's h1 spread over the corners (1.2 to 1.45)
+  ss_cold or ff_cold set the limit. The design: main pair Nx=2 (half the collector resistance), tails
+  2 x 0.51 mA (RE 350 ohm) and rdeg 280 ohm (gain about 1: the share RL (I + dI) is at least
+  0.2 V x gain), and a tap_dac whose h1 does not follow the corner (its reference from vb, the tap_dac
+  note): h1 at code 63 164 to 177 mV in the tap_dac bench, 156 to 176 mV on the parent.
+- **The tap pair's off device** (Vce = out_top - (t_high - Vbe(tap))) reached 1.39 to 1.40 V at ss_cold
+  and ff_cold in the block bench with 0.9 mA of tap at k = 0.6; k = 0.55 left 1.375 V there but 1.408 V
+  at ss_cold in the loop bench's transient (final_loop run of 97a4af0); k = 0.5 (rd = ru = 1.2 kohm)
+  raises t by 0.1 Vbe against 0.6, and the tap pair at Nx=2 has less Vbe and emitter resistance at
+  0.9 mA: 1.33 V or less in the block bench (table). The swing at t is 0.15 V (0.18 V before): h1 at
+  code 63 about 2 % lower at 125 C (the tap_dac bench, 167.9 -> 164.8 mV), and the held slicer's dip
+  reaches the tap pair a little more (the dip figures below).
+- **The follower tails** (qse) had 0.33 V of internal Vbc at ss_cold with fb low (block bench, Nx=1,
+  rcs 330 ohm; 0.38 V in the loop bench's transient): qse Nx=2 (half its collector resistance) and rcs
+  230 ohm (270 ohm with Nx=2 still gave 0.33 V in the loop bench's transient at ss_cold, 97a4af0); its
+  Vce at ff_cold is 1.36 V (the block bench's transient, vce_qsp).
+- **Gain and the level DAC at ff_cold:** the summer's gain falls from +1.6 / +2.1 dB (tt / ff_cold) to
+  -0.4 / +0.14 dB (the block bench's gain_db): the main cursor at the error slicer falls by the same
+  factor, 0.79 at ff_cold (10^((0.14 - 2.10)/20)). The level trained to its end code 63 at ff_cold
+  (+0.227 V at the error slicer, ami/ilinkctlerx_ff_cold.params lvl_v) with the old gain, so the old
+  cursor was at least 0.227 V there; scaled, at least 0.179 V, which the old lvl_v table reaches between
+  codes 56 and 57 (0.175 / 0.182 V), 6 codes and 0.045 V under its end. That is a bound from one side
+  only (the old cursor may have been larger than the range it saturated at): the model bench at ff_cold
+  (its trained lvl code on this revision) was not run (below).
+- **Current:** the main pair 2 x 0.51 mA instead of 2 x 1.0 mA, the follower tails about 0.08 mA
+  more a side (Nx=2 at the same RE), the tap_dac's reference 0.13 mA more from vcc; at the trained tap
+  (about 23 mV at tt with the lower gain) the tap current itself is a little smaller. Estimate at tt
+  from the block benches (non-tap current of the summer at code 42 in its bench, 3.58 -> 2.91 mA; the
+  tap_dac's vcc current 0.26 -> 0.39 mA; the tap_dac's vddl current at the trained code, mpo's 4 I_dac,
+  about 0.27 -> 0.07 mA): about -1.1 mA from vcc and -0.4 mA from vddl for the lane's two summers and
+  two DACs, some -0.3 pJ/bit. The loop bench's idd_dfe figures are the whole parent's.
+- **The held slicer's dip** was not reduced. Delaying the master's clock against the slave's
+  (300 ohm and 1 kohm in series with the hold and dump pair's bases, a copy of the slicer in the run
+  folder, an earlier version of the loop bench at tt with K = 7 on the old reference, uncommitted tree on
+  top of 776a86c) made it larger: the slave then opens onto a master that is still
+  tracking (its +-31 mV), and its output dipped by 80 / 121 mV peak-to-peak against 54 mV, the summers'
+  ripple 12 / 25 mV against 5 mV at code 63. What the loop sees is measured instead (dipsamp_mv_c63:
+  the sampled summer's largest excursion in the 40 ps after its slicer's instant, while the other
+  slicer's slave closes): see the table.
+
+### The loop bench on the parent: benches/dfe_loop.sp
+Run: `taskset -c 0-3 signoff sim signoff/ilinkctlerx.toml dfe_loop --corner tt,ss_hot,ss_cold,ff_cold -j 4
+--out <run folder>` on commit 29cdda7, schematic (ctle1's layout does not enter this deck), one ngspice run
+a corner: 539 / 547 / 603 / 621 CPU s (tt / ss_hot / ss_cold / ff_cold; wall the same, four at once on
+four cores of this machine). The rows dfe_h1_range (h1_mv_c63 >= 150 mV), dfe_loop_residual_c8/c32/c63
+(other_min_mv_cN >= 1 mV) and dfe_loop_decisions (wrong_decisions <= 0) in signoff/ilinkctlerx.toml are the
+project's own; signoff printed every one met at every corner.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| h1_mv_c63 | 169.2 | 156.2 | 160 | 175.9 |
+| h1_even_mv_c63 | 169.2 | 156.2 | 160 | 175.9 |
+| h1_odd_mv_c63 | 169.4 | 156.3 | 160.2 | 176 |
+| other_min_mv_c8_e2o | 8.235 | 5.176 | 7.753 | 8.469 |
+| other_min_mv_c8_o2e | 8.408 | 5.17 | 7.726 | 8.955 |
+| other_min_mv_c8 | 8.235 | 5.17 | 7.726 | 8.469 |
+| other_min_mv_c32_e2o | 6.665 | 3.758 | 6.229 | 7.008 |
+| other_min_mv_c32_o2e | 6.716 | 3.771 | 6.46 | 7.36 |
+| other_min_mv_c32 | 6.665 | 3.758 | 6.229 | 7.008 |
+| other_min_mv_c63_e2o | 5.013 | 1.721 | 3.914 | 6.295 |
+| other_min_mv_c63_o2e | 4.998 | 1.674 | 4.353 | 6.177 |
+| other_min_mv_c63 | 4.998 | 1.674 | 3.914 | 6.177 |
+| other_min_mv | 4.998 | 1.674 | 3.914 | 6.177 |
+| resid_max_mv_c8 | 1.765 | 4.83 | 2.274 | 1.531 |
+| resid_max_mv_c32 | 3.335 | 6.242 | 3.771 | 2.992 |
+| resid_max_mv_c63 | 5.002 | 8.326 | 6.086 | 3.823 |
+| margin_ps_c8 | 25.96 | 24.24 | 22.83 | 31.02 |
+| margin_ps_c32 | 16.62 | 10.3 | 14.83 | 20.32 |
+| margin_ps_c63_e2o | 9.71 | -8.44 | 5.98 | 15.91 |
+| margin_ps_c63_o2e | 9.65 | -8.51 | 7.11 | 16.46 |
+| margin_ps_c63 | 9.65 | -8.51 | 5.98 | 15.91 |
+| margin_ps | 9.65 | -8.51 | 5.98 | 15.91 |
+| wrong_c8 | 0 | 0 | 0 | 0 |
+| wrong_c32 | 0 | 0 | 0 | 0 |
+| wrong_c63 | 0 | 0 | 0 | 0 |
+| wrong_decisions | 0 | 0 | 0 | 0 |
+| dipq_mv_c63 | 58.2 | 70.2 | 55.74 | 48.97 |
+| dipsum_mv_c63 | 7.38 | 15.64 | 3.931 | 3.5 |
+| dipsamp_mv_c63 | 4.489 | 8.145 | 2.392 | 2.212 |
+| idd_dfe_vcc_ma_c8 | 24.92 | 23.8 | 25.23 | 25.91 |
+| idd_dfe_vcc_ma_c63 | 26.27 | 24.96 | 26.38 | 27.44 |
+| idd_dfe_vddl_ma_c8 | 0.7208 | 0.6952 | 0.5794 | 0.796 |
+| idd_dfe_vddl_ma_c63 | 1.591 | 1.466 | 1.352 | 1.763 |
+| input_outer_mv_c63 | 197.6 | 198.1 | 163.5 | 196.4 |
+| input_inner_mv_c63 | 175.4 | 174.2 | 143.7 | 175.2 |
+| vce_max_v | 1.256 | 1.164 | 1.352 | 1.344 |
+| vce_max_device | xsume.xqt1_c63 | xsume.xqs1_c63 | xsume.xqt1_c63 | xsume.xqt1_c63 |
+| vce_min_v | 0.5763 | 0.5069 | 0.5965 | 0.625 |
+| vbc_max_v | 0.2556 | 0.2476 | 0.2914 | 0.2561 |
+| vbc_max_device | xsume.xqm1_c63 | xsume.xqm1_c63 | xsume.xqse_p_c63 | xsume.xqm1_c63 |
+| measurement_failures | 0 | 0 | 0 | 0 |
+
+other_min_mv is 10 mV (the decision a) when the loop and the input path have settled; resid_max = 10 mV
+less it. vce/vbc are the kit model's internal junctions of every npn13G2 of both summers and both tap
+DACs over the loop windows and code 63's static holds; the device and the code where the worst sits.
+idd_dfe is the whole dfe parent (two summers, three slicers, the dummy, five DACs) over the loop window.
+
+### The block bench: benches/blocks/dfe_sum.sp
+Run: `taskset -c 0 signoff sim benches/blocks.toml blk_dfe_sum --corner tt,ss_hot,ss_cold,ff_cold -j 1
+--out <run folder>`, uncommitted tree on top of 97a4af0 whose two block files are, but for comments, those
+of 29cdda7; schematic; about 4 CPU s a corner. ext_* are the DC check at the extremes (internal junctions,
+limits 1.4 V and 0.3 V); vce_max_v / vbc_max_v the transient's (node voltages, the first summer at code 42).
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| i_vcc_sum_ma | 3.489 | 3.366 | 3.509 | 3.601 |
+| cm_out_v | 2.388 | 2.255 | 2.249 | 2.519 |
+| gain_db | -0.3989 | -1.106 | 0.1388 | 0.1389 |
+| bw_ghz | 17.82 | 15.28 | 16.1 | 20.46 |
+| tap_h1_mv | 121.8 | 118.7 | 113.8 | 123.6 |
+| fb_settle_90_ps | 22.4 | 25.1 | 22.59 | 20.18 |
+| ext_vbc_max_v | 0.2782 | 0.2738 | 0.2964 | 0.2764 |
+| ext_vbc_max_at | xsx.xqm1 c63_fb-1 | xsx.xqm1 c63_fb-1 | xsx.xqm2 c63_fb1 | xsx.xqm2 c63_fb1 |
+| ext_vce_max_v | 1.24 | 1.17 | 1.329 | 1.338 |
+| ext_vce_max_at | xsx.xqt2 c63_fb1 | xsx.xqs1 c0_fb1 | xsx.xqt2 c63_fb1 | xsx.xqs1 c0_fb1 |
+| ext_vce_min_v | 0.553 | 0.4806 | 0.5937 | 0.6038 |
+| vce_max_v | 1.245 | 1.18 | 1.269 | 1.358 |
+| vce_max_device | vce_qsp | vce_qs2 | vce_qt1 | vce_qsp |
+| vbc_max_v | -0.0002213 | -0.0007899 | 0.196 | -4.829e-05 |
+| vbc_max_device | vbc_qep | vbc_qep | vbc_qsn | vbc_qep |
+
+Before this revision (the same bench, K = 2): gain_db 1.59 / 0.98 / 1.74 / 2.10, bw_ghz 21.2 / 18.4 /
+19.3 / 24.2, ext_vbc_max_v 0.399 / 0.393 / 0.434 / 0.402 (the earlier revision's table below). The lower
+bandwidth (17.8 against 21.2 GHz at tt, from 150 ohm a leg) is the main pair's Nx=2 input capacitance.
+
+### Reading the loop bench
+- The loop closes at every code and corner: the sampled summer keeps the sign of its bit at its
+  slicer's instant (other_min_mv, the least over 20 decisions, 10 of each slicer, both tap-step cases),
+  every decision is right (wrong_decisions 0), and h1 at code 63 on the parent is 150 mV or more.
+  The shortfall against the 10 mV decision (resid_max_mv) grows with h1 and is largest at ss_hot at
+  code 63: that is the case where the bit equals the previous one, so the input's own step (0.35 V of
+  ISI here) and the tap's step cancel, and what is left is the difference of their settling through
+  the summer's output pole; it is about 2 % of the step 2 h1.
+- The bench's ISI term switches 30 ps after the previous instant (its header); with it half-way (t_n -
+  50 ps) the summer's own settling of that 0.35 V step left more than the decision at the instant and
+  the slicers locked into error propagation (a first version of the bench, run folder, uncommitted tree
+  on top of 776a86c): a channel's post-cursor is smooth about the instant, which the bench's sharp
+  step is not.
+- dipsamp_mv_c63 is what the held slicer's dip does to the other path while it regenerates; at ss_hot
+  it is a sizeable part of the 10 mV decision (the table), and no decision went wrong; the slicer
+  itself is unchanged (the dip's cause and the attempt above).
+- Cost: 539 to 621 CPU s a corner (above), three transients from power-up of 13.3, 13.3 and 14.8 ns at a 2 ps step limit; most of it is the start-up (the tap DAC within 1 % some 13 ns after the supplies).
+
+### Not run, and open
+- The model bench at ss_hot, ss_cold and ff_cold on this revision (the level DAC's trained code at
+  ff_cold, the figure that would show its margin directly); the lane; the offset bench; mismatch.
+- The slicer's dip is not reduced (above); a slave whose transparent window is shorter than the
+  master's hold (both edges at once), or a limiting stage between the slicer and the tap pair, are
+  the next things to try.
+- The summer's main pair sits 3 mV under its Vbc limit at ss_cold in the block bench's extremes
+  (input +-0.2 V with full tap on the same side); the real buffer's common mode there is 37 mV lower
+  than the bench's vcc - 0.25 V (ugbuf's note), which that check does not take.
+- The tap DAC's start-up now waits for vb (14 ns to 1 % at tt from power-up in a deck of its own): a
+  lane that starts comparing bits earlier sees a smaller h1 at first.
+
+
+## Earlier revision: device check at the extremes (input +-0.2 V, full tap)
 The summer bench (benches/blocks/dfe_sum.sp) now carries a second summer with its own tap_dac, swept at
 DC over input -0.2 .. +0.2 V differential x tap code 0, 32, 63 x feedback +1 / -1, and prints the worst
 internal Vce and Vbc of every npn13G2 of the summer and of the tap_dac's cascode and its diode. Run:
@@ -40,7 +211,7 @@ RL * (I + dI), is about gain * linear range / 2 whatever RL and I are. The range
 h1 the lane's training found (10 to 23 mV, codes 2 to 4 of the old LSB) with about twice that to
 spare, and the loop at the old full range did not close at ss_hot (below).
 
-## The DFE loop at tap codes 8, 32 and 63 (tap_dac K = 2)
+## Earlier revision: the DFE loop at tap codes 8, 32 and 63 (tap_dac K = 2)
 benches/blocks/dfe_loop.sp now runs each direction at tap codes 8, 32 and 63 (six transients), the
 decision amplitude a = min(10 mV, 0.8 h1), and judges the loop by the other summer's value at the other
 slicer's sampling instant (other_min_mv: it must keep the held +1's sign; other_resid_mv: its distance
@@ -114,7 +285,7 @@ most 0.28 V). No change to parents/dfe.sp or the slicer was needed for this rang
 output dip (30 to 45 mV as its slave closes) still reaches the tap pair in proportion to h1, and a range
 beyond about 0.1 V would need it flattened or a limiting follower between slicer and tap pair.
 
-## This revision: the loop closes at every corner in both directions
+## Earlier revision: the loop closes at every corner in both directions
 - **Why the odd slicer -> even summer loop "did not close" at ss_hot.** It was not the even summer's
   settling, nor the error slicer's load on se. The waveforms of the loop bench's deck at ss_hot
   (signoff's deck for the single-run blk_dfe_loop, uncommitted tree on top of 5d3ea48, run by ngspice
@@ -168,7 +339,7 @@ beyond about 0.1 V would need it flattened or a limiting follower between slicer
 - **tap_dac** is an lv NMOS DAC under one npn13G2 cascode, filtered, so a code step during data moves h1
   smoothly (its note).
 
-## Benches
+## Benches (earlier revisions; the loop bench is now benches/dfe_loop.sp, above)
 - `benches/blocks/dfe_sum.sp` (`blk_dfe_sum`): input from 150 ohm a leg, feedback from a 333 ohm
   CML source with 20 ps edges and 18 fF a leg, the real tap_dac at code 42, the real bias block, the
   slicer's input pair and 15 fF a leg as load. Gain, bandwidth, h1, the 90 % settling after a feedback

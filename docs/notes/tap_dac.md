@@ -1,11 +1,75 @@
 # tap_dac
 
-6-bit current DAC for the DFE tap weight h1 (ports `d0..d5 itap vb vddl vcc vss`): sinks code x LSB
-from the tail of a dfe_sum tap pair, 0 at code 0 to about 1.6 mA at code 63 (tt), monotonic, and moves
-smoothly when the code steps while data flows (the sign-sign LMS changes the tap one LSB at a time
-during data).
+6-bit current DAC for the DFE tap weight h1 (ports `d0..d5 itap vb vddl vcc vss`, unchanged): sinks
+code x LSB from the tail of a dfe_sum tap pair, 0 at code 0 to 0.75 to 0.95 mA at code 63 (0.87 mA at
+tt), monotonic, and moves smoothly when the code steps while data flows (the sign-sign LMS changes the
+tap one LSB at a time during data). The sections after the first are earlier revisions.
 
-## Topology
+## This revision: K = 7 and a reference from vb (commits 97a4af0, 29cdda7)
+- **Range.** The DFE needs about three times the old range (the lane's training chose code 55 of 63 at
+  ff_cold): the output mirror mno is 7 units instead of 2 (K = 7), the cascode xqc Nx=4 again (0.9 mA at
+  code 63, the same ln term in ce as at 100 uA). vddl's current does not grow with K (mpo's 4 I_dac feeds
+  mnd; only mno is larger).
+- **Reference from vb.** The old reference, (vcc - Vgs(mr)) / rref with rref rppd like the summer's RL,
+  moved h1 at code 63 by a factor of 1.45 over the corners (43 to 63 mV at K = 2; with K = 7 and rref
+  14 kohm 177.9 mV at tt and 148.5 mV at ss_hot in this block bench, and 137 to 140 mV at ss_hot on the
+  dfe parent, uncommitted trees on top of 776a86c), while the summer's main pair's Vbc limit, set by the
+  corner with the largest h1 (ff_cold), left no room to raise it. Now an npn13G2 (qref, Nx=2, base on vb, rer
+  1.80 kohm rppd to vss, rcr 1.2 kohm in its collector) sinks Iref = (vb - Vbe) / rer = 145 uA at tt from
+  a 1:1 hv pmos mirror on vcc (mpd2, mpo2, 80 um / 1 um each, lvl_dac's current density) whose output
+  feeds mr. vb - Vbe(100 uA) is 100 uA x 2.5 kohm rppd in the bias block, so h1 = I(itap) x RL is a ratio
+  of rppd resistors times the reference current: 164 to 177 mV at code 63 at the four corners (+-4 %).
+  vb was an unused port; it is used now (the port list is unchanged; every deck already connects it to
+  the bias block's vb: parents/dfe.sp, the block benches, benches/charac.py's DAC decks).
+- **Start-up.** The reference waits for vb, and the filter (cpf / gm(mpd)) settles a large step with
+  about 2 ns: from power-up at code 63 the output was at 89 % of its value 9 ns and within 1 % some 14 ns
+  after the supplies (a deck of this block, rer 1.76 kohm, and the bias block with the loop bench's
+  faster reference start, tt, run folder, uncommitted tree on top of 776a86c). The lane's and the loop bench's windows start later.
+- **Current:** from vcc 0.37 to 0.40 mA (Iref twice and vcas; 0.21 to 0.31 mA before); from vddl
+  0.14 mA at code 0 to 0.64 to 0.74 mA at code 63.
+
+Run: `taskset -c 1,2 signoff sim benches/blocks.toml blk_tap_dac --corner tt,ss_hot,ss_cold,ff_cold -j 2
+--out <run folder>`, uncommitted tree on top of 97a4af0 whose block files are, but for comments, those of
+29cdda7 (the summer at k = 0.5); schematic; 20 to 27 CPU s a corner.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lsb_ua | 13.83 | 12.68 | 11.95 | 15.15 |
+| full_scale_ua | 871.1 | 798.6 | 753.1 | 954.6 |
+| i_code0_ua | 0.07755 | 0.2186 | 0.04247 | 0.06861 |
+| monotonic | 1 | 1 | 1 | 1 |
+| min_step_ua | 8.883 | 8.31 | 6.415 | 8.986 |
+| dnl_max_lsb | 0.6252 | 0.8188 | 0.4634 | 0.548 |
+| inl_max_lsb | 2.907 | 3.977 | 2.06 | 2.588 |
+| h1_fs_mv | 173.5 | 164.8 | 164.5 | 177.3 |
+| h1_lsb_mv | 2.753 | 2.615 | 2.61 | 2.814 |
+| h1_over_itap_rl | 0.9956 | 1.032 | 1.092 | 0.9288 |
+| glitch_carry_max_lsb | 2.163 | 1.777 | 2.515 | 2.75 |
+| glitch_fullscale_max_lsb | 3.028 | 2.359 | 2.688 | 3.073 |
+| settle_31_32_ns | 0.2809 | 0.3764 | 0.3198 | 0.2206 |
+| settle_0_63_ns | 9.233 | 9.421 | 9.157 | 8.916 |
+| sum_glitch_31_32_mv | 5.564 | 4.495 | 6.396 | 5.577 |
+| ivcc_dac_max_ma | 0.3895 | 0.3792 | 0.3681 | 0.404 |
+| ivddl_dac_max_ma | 0.6959 | 0.657 | 0.6418 | 0.7398 |
+| ivddl_dac_min_ma | 0.1398 | 0.1328 | 0.1299 | 0.1478 |
+| vce_max_v | 1.243 | 1.178 | 1.229 | 1.355 |
+| vce_min_v | 0.7857 | 0.6947 | 0.7121 | 0.8395 |
+| vbc_max_v | 0.03627 | 0.03602 | 0.1943 | 0.03343 |
+| vce_cascode_max_v | 0.9375 | 0.9426 | 0.7548 | 0.971 |
+| vce_cascode_min_v | 0.934 | 0.9398 | 0.7505 | 0.967 |
+| vce_tap_off_max_v | 1.15 | 1.031 | 1.229 | 1.226 |
+| itap_node_min_v | 1.237 | 1.222 | 1.019 | 1.293 |
+| ce_min_v | 0.3032 | 0.2794 | 0.269 | 0.3263 |
+| lvmos_node_max_v | 1.2 | 1.14 | 1.14 | 1.26 |
+| tap_v_c8 | 0.02794 | 0.0287 | 0.0241 | 0.0278 |
+| tap_v_c32 | 0.09527 | 0.09409 | 0.08779 | 0.09614 |
+| tap_v_c63 | 0.1735 | 0.1648 | 0.1645 | 0.1773 |
+
+Monotonic at every corner; DNL at most 0.82 LSB; h1 at code 63 164 to 177 mV (h1_fs_mv), 2.6 to 2.8 mV a
+code. On the dfe parent (the loop bench, the dfe_sum note) h1 at code 63 is 156 to 176 mV.
+
+
+## Earlier revision: topology (reference from vcc, K = 12)
 - An lv NMOS binary DAC at 1/12 scale (unit 2.1 uA, bit k = 2^k unit sources, m = 2^k, L = 1 um, on the
   gate vbn of a reference diode fed from vcc by an rppd resistor). Each bit's current is **steered**
   by two equal switches (W = 4 um for every bit, so every bit's gate load and switching instant are
@@ -31,7 +95,7 @@ during data).
   after 31 -> 32) and slow at the lowest ones (a full-scale step down to 0 takes about 9 ns); an
   LMS step every word clock (3.2 ns) is fine at the codes in use, and the lane's codes are fixed.
 
-## This revision: the range 0.3 V -> about 50 mV (K = 12 -> 2)
+## Earlier revision: the range 0.3 V -> about 50 mV (K = 12 -> 2)
 The output mirror mno is 2 units instead of 12 (K = 2: LSB 4.2 uA at tt, 0.26 mA at code 63, h1 53 mV)
 and the cascode xqc Nx=1 instead of 4 (0.26 mA at full code). Why: the summer's device check at the
 extremes (input +-0.2 V with a full tap, the dfe_sum note) put its main pair 0.2 V beyond the Vbc
