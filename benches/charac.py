@@ -33,7 +33,7 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
 - dc_os: ugbuf's output at os codes 1, 64, 127 (no slicers: a DC sweep);
 - static: one transient of the whole dfe with the clocks held: h1 at tap code TAP_H1 (the odd slicer's decision
   set to +1, -1, +1 by single clock pulses and held), then each slicer's threshold at d (pad levels held in turn):
-  the even and odd slicers' at trim codes 1, 16, 32, 48, 63, the error slicer's at level codes 8, 32, 56 and at its
+  the even and odd slicers' at trim codes 1, 16, 32, 48, 63, the error slicer's at level codes 12, 32, 52 and at its
   own trim codes 1, 32, 63 (THR_GROUPS); each slicer's threshold at its mid code is kept as its offset (off_*_v),
   the shifts from it per code are trim_v, trimo_v, trimx_v and lvl_v;
 - dacs_os, dacs_trim_lvl, dc_tap: each DAC alone, its outputs held at its loads' voltages, its output current at
@@ -958,8 +958,10 @@ OS_CODES = (1, 64, 127)          # os codes run in the chain (dc vcode_os 1 127 
 THR_CODES = (1, 32, 63)          # trim codes run at the even slicer
 # level codes run at the error slicer, in the same slots as THR_CODES: at ss_hot the threshold at level code 63 lay
 # beyond the summer's output swing (-0.30 .. +0.26 V with +-0.45 V at the pads), so that no pad level crossed it;
-# codes 8 and 56 stay within it (about +-0.21 V at tt), the codes beyond come from the DAC's current
-LVL_CODES = (8, 32, 56)
+# codes 8 and 56 stayed within it (about +-0.21 V at tt), the codes beyond come from the DAC's current; with the
+# summer's gain 2 dB lower (dfe_sum at 2 x 0.5 mA) level code 56 lay beyond the swing at ss_hot (no pad level
+# crossed it), so the codes run are 12 and 52
+LVL_CODES = (12, 32, 52)
 # the threshold slots' codes, a group of pad levels each: the even and odd trims at five codes, the level at
 # LVL_CODES with the error slicer's trim at mid, then the error slicer's own trim at 1 and 63 with the level at mid
 # (each slicer's trim DAC and preamplifier are its own, so the three run side by side in the same slots)
