@@ -43,9 +43,17 @@ the input's extremes (already 0.34 to 0.39 V at code 0 against the 0.3 V of the 
   factor, 0.79 at ff_cold (10^((0.14 - 2.10)/20)). The level trained to its end code 63 at ff_cold
   (+0.227 V at the error slicer, ami/ilinkctlerx_ff_cold.params lvl_v) with the old gain, so the old
   cursor was at least 0.227 V there; scaled, at least 0.179 V, which the old lvl_v table reaches between
-  codes 56 and 57 (0.175 / 0.182 V), 6 codes and 0.045 V under its end. That is a bound from one side
-  only (the old cursor may have been larger than the range it saturated at): the model bench at ff_cold
-  (its trained lvl code on this revision) was not run (below).
+  codes 56 and 57 (0.175 / 0.182 V), 6 codes and 0.045 V under its end. Measured: the model bench at
+  four corners on 51c5b7f (`taskset -c 0-3 signoff sim signoff/ilinkctlerx.toml model --corner
+  tt,ss_hot,ss_cold,ff_cold -j 1`, the model, characterised from the schematic at each corner) trained
+  the level to code 55 of 63 at ff_cold, 0.169 V against 0.228 V at code 63 of its own lvl_v (8 codes
+  and 0.059 V of room), 50 / 47 / 53 at tt / ss_hot / ss_cold (57 / 50 / 59 before). The tap trained to
+  5 / 3 / 0 / 10 (tt / ss_hot / ss_cold / ff_cold; h1 18 mV at tt and 34 mV at ff_cold from the model's
+  tap_v, whose code 63 reads 172 / 174 mV there); training 8.5 / 6.6 / 7.0 / 7.7 us, margin_1e12 0.508 /
+  0.516 / 0.625 / 0.453 UI (0.492 / 0.602 / 0.602 / 0.375 in the README's run before), every row met.
+  The characterisation's level thresholds now run at level codes 12, 32, 52 (benches/charac.py's
+  LVL_CODES; 8, 32, 56 before): at ss_hot code 56's threshold lay beyond the lower-gain summer's swing
+  and no pad level crossed it (the model bench failed there, run folder, on 29cdda7).
 - **Current:** the main pair 2 x 0.51 mA instead of 2 x 1.0 mA, the follower tails about 0.08 mA
   more a side (Nx=2 at the same RE), the tap_dac's reference 0.13 mA more from vcc; at the trained tap
   (about 23 mV at tt with the lower gain) the tap current itself is a little smaller. Estimate at tt
@@ -166,8 +174,8 @@ bandwidth (17.8 against 21.2 GHz at tt, from 150 ohm a leg) is the main pair's N
 - Cost: 539 to 621 CPU s a corner (above), three transients from power-up of 13.3, 13.3 and 14.8 ns at a 2 ps step limit; most of it is the start-up (the tap DAC within 1 % some 13 ns after the supplies).
 
 ### Not run, and open
-- The model bench at ss_hot, ss_cold and ff_cold on this revision (the level DAC's trained code at
-  ff_cold, the figure that would show its margin directly); the lane; the offset bench; mismatch.
+- The lane (its eyes, energy and PRBS rows), the offset bench, mismatch; the AMI parameter files
+  (ami/*.params, whose tap_v and lvl_v tables are the old revision's).
 - The slicer's dip is not reduced (above); a slave whose transparent window is shorter than the
   master's hold (both edges at once), or a limiting stage between the slicer and the tap pair, are
   the next things to try.
