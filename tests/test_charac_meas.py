@@ -95,7 +95,7 @@ def test_static_known_answer():
             "trimx": [_thresholds(g[i])[2] for i in (3, 1, 4)]}
     for k, v in want.items():
         assert st["thr_run"][k] == pytest.approx(v, abs=1e-7), k
-    assert st["thr_codes"] == {"trim": [1, 32, 63, 16, 48], "trimo": [1, 32, 63, 16, 48], "lvl": [8, 32, 56],
+    assert st["thr_codes"] == {"trim": [1, 32, 63, 16, 48], "trimo": [1, 32, 63, 16, 48], "lvl": [12, 32, 52],
                                "trimx": [1, 32, 63]}
     # the even slicer's thresholds are not the odd's: each list from its own summer and preamplifier
     assert not np.allclose(st["thr_run"]["trim"], st["thr_run"]["trimo"], atol=1e-4)

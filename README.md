@@ -6,12 +6,12 @@ and the logic. Two cascaded RC-degenerated CTLE stages feed an **fT-doubler unit
 current-steering DAC cancels offset at the buffer's outputs**, so the CTLE's response is untouched
 by the offset correction. A **half-rate one-tap direct-feedback DFE** follows: each path's tap pair is
 driven from the other path's slicer through an emitter follower, with no retiming latch in the loop, so
-the loop closes within one unit interval (100 ps; in the DFE loop bench, benches/blocks/dfe_loop.sp, the other
-slicer's input keeps the right sign at its sampling instant at tap codes 8, 32 and 63 at every corner, at least
-+5.35 mV, in `signoff sim benches/blocks.toml blk_dfe_loop --corner C` at the four corners on an uncommitted tree on
-top of 0b45a2c, schematic (docs/notes/dfe_sum.md, "The DFE loop at tap codes 8, 32 and 63"); that bench holds the
-loop with real latches as loads, not the whole dfe parent with the error slicer's
-sizes, its dummy and every DAC, which no project bench runs as a loop). Each slicer is an **always-on preamplifier ahead of a limiting master**, so a held bit can't be
+the loop closes within one unit interval (100 ps). h1 at tap code 63 is 156 to 176 mV over the four corners, and
+the other slicer's input keeps the right sign at its sampling instant at tap codes 8, 32 and 63 at every corner (at
+least +1.67 mV of the +10 mV it decides, at ss_hot, code 63), in the DFE loop bench on the dfe parent itself (both
+summers, the three slicers with the error slicer's sizes and its dummy, every DAC: benches/dfe_loop.sp, rows of the
+project's own in signoff/ilinkctlerx.toml; `signoff sim signoff/ilinkctlerx.toml dfe_loop --corner
+tt,ss_hot,ss_cold,ff_cold` at 29cdda7, schematic; the sign-off run's figures are in Results). Each slicer is an **always-on preamplifier ahead of a limiting master**, so a held bit can't be
 overpowered by the next input, with its **own trim DAC at the preamplifier's outputs**; an **error
 slicer** with a level DAC loads the even summer. Clock buffers, resettable CML dividers and a CML 1:2
 tree take each path down to 1.25 Gb/s; CML-to-CMOS converters and CMOS 1:4 demultiplexers give
