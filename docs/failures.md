@@ -1855,3 +1855,44 @@ params.txt of the clean-clone run of b100dcb, model).
   override the CTLE codes, on an uncommitted tree on top of 776a86c (case runner only, tt parameter set).
 - Cause: the one word of CTLE phase under the override was recorded as a candidate of the search.
 - Fix: no candidate is recorded while the override is set (c7fb480); the bench then gave 0 failed of 310 checks.
+
+## DFE tap range: the held slicer's output dip, series resistors in the master's clock bases (attempt, withdrawn)
+- Tried: 300 ohm and 1 kohm in series with the master's hold and dump clock bases, in a scratch copy of the slicer,
+  on the dfe parent's loop bench at tt, tap code 63 (an uncommitted tree on top of 776a86c, schematic).
+- Seen: the held slicer's output dip grew from 54 to 80 / 121 mV and the summers' ripple from 5 to 12 / 25 mV.
+- Cause: the slave opens onto a master that is still tracking. Withdrawn: the dip is measured by the loop bench
+  (benches/dfe_loop.sp: 49 to 70 mV peak to peak, its effect on the sampled summer 2.2 to 8.1 mV) and not reduced.
+
+## DFE tap range: the loop bench's first drafts on the dfe parent
+- Seen (runs l1 to l3 at tt, an uncommitted tree on top of 776a86c): stepping the tap code within one transient
+  failed, the tap DAC's filter settling large steps over about 2 ns; a sharp ISI step half-way between instants,
+  with a 0.5 ns servo, locked the slicers into error propagation.
+- Fix: one transient a code from power-up; a 50 ps servo, the ISI step 30 ps after the previous instant and the
+  bits 1 1 1 0 0 1 0 0 (benches/dfe_loop.sp at 97a4af0).
+
+## DFE loop bench: the bias start and the time step at -40 C
+- Seen: `.ic` on the reference node with a supply step at t = 0 collapsed the time step in xbias.xq1; at ss_cold and
+  ff_cold (runs l4 to l9, uncommitted trees on top of 776a86c) the step collapsed on the calibration copies' tap_dac
+  diode xqr after "temperature limiting function received NaN": Gear at 4 ps (reltol 1e-3, 5e-4), trap, KLU,
+  gmin 1e-10, rshunt 1e9, a second servo copy and reordered copies all failed.
+- Fix: the bench's reference source adds up to 0.9 mA below 1.6 V in the first 3 ns only; Gear at a 2 ps step ran
+  clean at the four corners (97a4af0).
+
+## DFE tap range: K = 7 on the tap DAC's old reference, under 150 mV at ss_hot
+- Seen: h1 at code 63 of 148.5 mV at ss_hot in the tap DAC's block bench and 137 to 140 mV on the parent; the spread
+  148 to 210 mV over the corners used up the summer's Vbc room at ff_cold (uncommitted tree on top of 776a86c).
+- Cause: the reference (vcc - Vgs) / rref followed vcc and the MOS corner.
+- Fix: the reference from vb through an npn13G2 and an hv PMOS mirror: h1 a ratio of rppd resistors, 156 to 176 mV
+  on the parent (`signoff sim signoff/ilinkctlerx.toml dfe_loop --corner tt,ss_hot,ss_cold,ff_cold` at 29cdda7).
+
+## dfe_sum: the shifter at k = 0.55 and the follower tails' 270 ohm at ss_cold
+- Seen: the loop bench at four corners on 97a4af0: at ss_cold the tap pair's off device reached 1.408 V of Vce and
+  the follower tail's internal Vbc 0.330 V; in the block bench at RE 340 ohm (rer 1.76 kohm) the main pair's Vbc
+  was 0.305 V at ss_cold.
+- Fix: k = 0.5 (rd = ru = 1.2 kohm), rcs 230 ohm, RE 350 ohm with rer 1.80 kohm (29cdda7): Vce at most 1.352 V,
+  internal Vbc at most 0.291 V in the loop bench, 0.296 V in the block bench, at four corners.
+
+## Characterisation at ss_hot: the level code 56's threshold beyond the summer's swing
+- Seen: `signoff sim signoff/ilinkctlerx.toml model --corner ss_hot` on 29cdda7 failed: "static: lvl code 56: zero
+  crossing": with the summer's gain 2 dB lower, no pad level crossed that threshold.
+- Fix: the static deck's level codes 12, 32, 52 (51c5b7f); the model bench then met its rows at four corners.
