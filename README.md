@@ -219,12 +219,21 @@ with its reason, or an aim or rule not met:
 - **The current budget at ss_hot**: in `make blocks J=8` at ce4f521 the trim DAC's bench found no operating point
   at ss_hot, so the datasheet's budget holds tt, ss_cold and ff_cold (docs/failures.md, "The block benches at four
   corners: the trim DAC's bench finds no operating point at ss_hot").
-- **ff_cold's level at its top code**: the sign-sign LMS ended the level DAC at code 63 at ff_cold in the run at
-  432aaac, with no room left for a lossier channel (not repaired).
+- **The held slicer's output dip** (the slicer's output while its slave closes, which the direct feedback carries
+  to the other summer): measured by the loop bench on the dfe parent (49 to 70 mV peak to peak, its effect on the
+  sampled summer 2.2 to 8.1 mV at four corners at 29cdda7), not reduced: the one attempt, series resistors in the
+  master's clock bases, made it larger (docs/failures.md, "DFE tap range: the held slicer's output dip").
+- **The DFE loop's timing at ss_hot, code 63**: the other summer's output is right-signed at its slicer's instant
+  (+1.67 mV of +10 mV), but reaches a quarter of the decision 8.5 ps after that instant (loop bench at 29cdda7): the
+  thinnest point of the loop; the trained codes (0 to 10 of 63) sit far below it.
+- **Corners of the specification's range outside the four**: the characterisation stops at tt_hot and ff_hot
+  (125 C) on a slicer deck's time step, so the model bench and the lane do not run there (docs/failures.md, "The
+  lane's clock path and step at corners outside the four"); the AMI package's `corner` list offers the four shipped
+  corners only (a parameter file of another corner loads when given by name).
 - **The error slicer's agreement at ss_hot**: met, judged on 41 clear decisions in the run at 432aaac (20 and 21 a
   segment, 20 needed), with little room in the count.
 - **Not repaired** (docs/history.md, docs/failures.md): the clocked tails of the slicer and cml_latch at ss_cold
-  over the conventions' 0.3 V base-collector rule, the summer's main pair against the same rule, the clock buffer's
+  over the conventions' 0.3 V base-collector rule, the clock buffer's
   Vce while the bias starts, the bias block's slow start, the rest of the slicer's thermal memory, e_pos taken from
   the deserialiser's header (the characterisation does not run the start-up bench), and the lane's step limit
-  (3 ps, 5 ps at ss_hot, bound by the slicers' regeneration).
+  (half the slicers' regeneration time constant, within 3 to 5 ps: 3 ps at the four corners).
