@@ -76,8 +76,10 @@ T_RAMP = 1.0e-9                  # supply ramp from 0
 # that every retried smaller step carries. The bound is the slicers' regeneration time constant (about 2 ps at tt
 # and ss_cold, 1.2 ps at ff_cold: 3 ps there; 4 ps ran one tt segment, its eyes 0.9 to 1.0 mV off 3 ps's, and
 # stopped at ff_cold with the bias's kick, "The lane's shorter start withdrawn"); ss_hot's slicers regenerate about
-# six times slower (12 ps), and 5 ps held both of its segments with the eyes of 3 ps within a fraction of a mV, the
-# same bits and energy ("The lane's step limit by corner"). A segment whose step collapses still runs again with
+# twice as slowly (4.6 ps; the 12 ps once read there took in a decision that was never timed: docs/failures.md, "The
+# characterisation's clock-to-q: 0 ps for a decision that never crossed"), so the rule gives 3 ps there too, where
+# 5 ps had held both of its segments with the eyes of 3 ps within a fraction of a mV ("The lane's step limit by
+# corner"). A segment whose step collapses still runs again with
 # TMAX_RETRY and Gear's method. A development run on the fixed codes (no characterisation) runs at the rule's
 # floor, lanebench.STEP_MIN_S.
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
