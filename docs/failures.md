@@ -1896,3 +1896,13 @@ params.txt of the clean-clone run of b100dcb, model).
 - Seen: `signoff sim signoff/ilinkctlerx.toml model --corner ss_hot` on 29cdda7 failed: "static: lvl code 56: zero
   crossing": with the summer's gain 2 dB lower, no pad level crossed that threshold.
 - Fix: the static deck's level codes 12, 32, 52 (51c5b7f); the model bench then met its rows at four corners.
+
+## Offset: one sample beyond the os DAC's range after the summer's gain fell
+- Seen: the clean-clone `.ci/run` at 13f942a (tt, 30 mismatch samples, schematic with ctle1 extracted): 29 samples
+  trimmed to 1.84 to 5.11 mV, sample 11 to 348.5 mV: its even path 172.0 mV off at the pads (error slicer -168.5,
+  odd -61.9 mV), the loop's even os phase railed at the top, flipped its direction as the logic does after a first
+  rail, and railed at code 0 (loop_status 1).
+- Cause: the os DAC's range (about +-168 mV at the pads at tt, os_dac's header) was sized for the mean of the two
+  paths, but the loop's even phase targets the even path alone; the summer's gain, 2 dB lower since 29cdda7, refers
+  the slicers' offsets 25 % larger to the os node. In the run at 432aaac the worst pretrim was 161.0 mV.
+- Not fixed in that run: offset_trimmed pending; the next step is the os DAC's range up (iu 3.125 -> 4.0 uA).
