@@ -22,6 +22,25 @@ from ilink import figlines  # noqa: E402
 PAIRS = (("command.log.cmd", "command.log"), ("run.log.cmd", "run.log"))
 
 
+def cpu_seconds(text, where):
+    """The bench's own `cpu_s = N` line of a log (None when it prints none). Only that name is read: a deck's
+    measurements inside a control loop print their intermediate names once an iteration (the DFE loop bench's
+    tck, vx, ...), which are no figures of this table. cpu_s printed twice with different values, or not a number
+    of seconds, raises."""
+    vals = [m.group(2) for m in map(figlines.LINE.match, text.splitlines()) if m and m.group(1) == "cpu_s"]
+    if not vals:
+        return None
+    if len(set(vals)) > 1:
+        raise ValueError("%s: cpu_s printed twice: %s and %s" % (where, vals[0], vals[1]))
+    try:
+        cpu = float(vals[0])
+    except ValueError:
+        raise ValueError("%s: cpu_s = %s is not a number of seconds" % (where, vals[0]))
+    if not cpu >= 0:
+        raise ValueError("%s: cpu_s = %s is not a number of seconds" % (where, vals[0]))
+    return cpu
+
+
 def run_time(folder):
     """(wall s, CPU s or None) of one bench run's folder."""
     for cmd, log in PAIRS:
@@ -30,13 +49,7 @@ def run_time(folder):
             wall = os.path.getmtime(g) - os.path.getmtime(c)
             if wall < 0:
                 raise ValueError("%s: the log is older than its command" % folder)
-            fig = figlines.parse(open(g, errors="replace").read())
-            cpu = None
-            if "cpu_s" in fig:
-                cpu = float(fig["cpu_s"])
-                if not cpu >= 0:
-                    raise ValueError("%s: cpu_s = %s is not a number of seconds" % (folder, fig["cpu_s"]))
-            return wall, cpu
+            return wall, cpu_seconds(open(g, errors="replace").read(), folder)
     raise ValueError("%s holds no command file and log of a bench run" % folder)
 
 

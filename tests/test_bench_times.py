@@ -50,3 +50,20 @@ def test_holes_fail(tmp_path):
         m.table([str(spec)])
     with pytest.raises(ValueError):
         m.table([str(tmp_path / "missing")])
+
+
+def test_cpu_line_alone_is_read(tmp_path):
+    """A deck's loop prints its measurements' names once an iteration (the DFE loop bench's tck): not read. The
+    bench's own cpu_s is; printed twice with different values, or garbled, it fails."""
+    m = _mod()
+    loop = "tck = 1.100929e-08\nvx = 0.01\ntck = 1.110928e-08\nvx = -0.02\n"
+    assert m.cpu_seconds(loop, "deck") is None
+    assert m.cpu_seconds(loop + "cpu_s = 621\n", "deck") == pytest.approx(621.0, rel=0, abs=1e-9)
+    assert m.cpu_seconds("cpu_s = 621\n" + loop + "cpu_s = 621\n", "deck") == pytest.approx(621.0, rel=0, abs=1e-9)
+    for bad in ("cpu_s = 621\ncpu_s = 622\n", "cpu_s = fast\n", "cpu_s = -3\n"):
+        with pytest.raises(ValueError):
+            m.cpu_seconds(bad, "deck")
+    spec = tmp_path / "spec"
+    _run(str(spec / "dfe_loop" / "tt"), "run.log.cmd", "run.log", 10.0, 640.0, loop)
+    rows = {r[1]: r for r in m.table([str(spec)])}
+    assert rows["dfe_loop"][4] == pytest.approx(630.0) and rows["dfe_loop"][5] is None
