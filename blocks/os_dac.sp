@@ -71,7 +71,7 @@
 *     lvl_dac's unit (about 0.48 V of Vgs at tt). Its mismatch does not matter here: with
 *     mismatch in os_dac alone the offset at mid code was 0.1 to 0.8 mV at the pads (l = 3u,
 *     4 samples), against 16 to 22 mV rms from each of ctle1, ctle2 and ugbuf.
-*   Switches w = ws = 1u * (16 iu) / 25 uA = 2.56u, l = 0.13u: 50 uA (16 units) at the density of
+*   Switches w = ws = 1u * (16 iu) / 25 uA = 2.56u, l = 0.13u: 64 uA (16 units) at the density of
 *     the first sizing (25 uA a um: x near 0.65 V at vddl = 1.14 V); small, so the gate edges
 *     feed little charge (Cgd) into the emitter nodes.
 *   rref = (2.5 V - 0.49 V) / (16 iu) = 31.4 kohm (0.49 V: Vgs of the mirror at tt).
@@ -83,7 +83,7 @@
 .subckt os_dac d0 d1 d2 d3 d4 d5 d6 iout_p iout_n vb vddl vcc vss
 * unit current: 512 uA / 128 (the range, see Sizes)
 .param iu = 4.0u
-* reference: R = (2.5 - 0.49)/(16*iu) = 40.2 kohm (0.49 V: Vgs of the mirror at tt); l = (R - 140.2)/507.8 um
+* reference: R = (2.5 - 0.49)/(16*iu) = 31.4 kohm (0.49 V: Vgs of the mirror at tt); l = (R - 140.2)/507.8 um
 .param lref = {((2.5 - 0.49)/(16*iu) - 140.2)/507.8*1e-6}
 * unit source length: 1u * 4.6875u / iu (lvl_dac's current density), 1.5 um
 .param lu = {1u*4.6875u/iu}
