@@ -1905,4 +1905,7 @@ params.txt of the clean-clone run of b100dcb, model).
 - Cause: the os DAC's range (about +-168 mV at the pads at tt, os_dac's header) was sized for the mean of the two
   paths, but the loop's even phase targets the even path alone; the summer's gain, 2 dB lower since 29cdda7, refers
   the slicers' offsets 25 % larger to the os node. In the run at 432aaac the worst pretrim was 161.0 mV.
-- Not fixed in that run: offset_trimmed pending; the next step is the os DAC's range up (iu 3.125 -> 4.0 uA).
+- Fix (attempt 1, 2d4a67c): the os DAC's range 1.28 times (iu 4.0 uA, about +-215 mV at the pads at tt), sized
+  for the even path's whole offset. `signoff sim signoff/ilinkctlerx.toml offset --samples 30 -j 7` at cb0fdf8: 30
+  of 30 within 1.44 to 5.74 mV (sample 11 among them); `signoff sim benches/blocks.toml blk_os_dac --corner
+  tt,ss_hot,ss_cold,ff_cold` there: Vce at most 1.18 V, Vbc at most -0.17 V, DNL at most 0.35 LSB.
