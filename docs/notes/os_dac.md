@@ -115,3 +115,22 @@ With the preamplifier's decision (the same 30 draws, the run of attempt 2) the f
 - No noise run; the summers on ugbuf's outputs are a capacitance, not the real dfe_sum pair (the offset bench, above, has the real ones).
 - ugbuf's own bench stands the DAC in as two sinks of 150 uA at mid code moved by +-100 uA (its notes): with 400 uA the real DAC sinks 212 uA a side at mid code and +-200 uA about it, so that bench's stand-in is now below the real load (ugbuf's owner to update; not run here). ugbuf's devices' Vbc with the DAC at an end code and the full input swing was not rerun.
 - The model's parameter file takes os_v per code from the characterisation: it must be characterised again with this range.
+
+## The range 1.28 times: iu 4.0 uA (512 uA steered)
+
+Why: the offset loop's first phase moves os on the even slicer's decisions alone (the midpoint with the odd
+slicer's code comes after it), so the range must hold the even path's whole offset, not the mean of the two paths
+(the paragraph "Range (why 400 uA)" above assumed the mean). In the clean-clone `.ci/run` at 13f942a (tt, 30
+mismatch samples, the summer's gain 2 dB lower since 29cdda7) sample 11's even path sat 172.0 mV off at the pads,
+beyond the +-168 mV of 400 uA: its even phase railed, flipped its direction as the logic does after a first rail,
+and railed at code 0 (348.5 mV after trim). With iu = 4.0 uA the range is about +-215 mV at the pads at tt.
+
+Runs (schematic, at cb0fdf8):
+- `signoff sim benches/blocks.toml blk_os_dac --corner tt,ss_hot,ss_cold,ff_cold -j 1` (core 7): LSB 8.09 / 6.55 /
+  6.51 / 10.0 uA (tt / ss_hot / ss_cold / ff_cold), os at code 0 and 127 +92.0 / -90.5 mV at the buffer's output at
+  tt (+82.2 / -80.9 at ss_hot, +80.3 / -79.0 at ss_cold, +103.1 / -101.4 at ff_cold), DNL at most 0.35 LSB, the
+  major carry's glitch at most 3.4 LSB, every npn13G2 Vce 0.87 to 1.18 V and Vbc at most -0.17 V, the lv MOS' Vds at
+  most 0.99 V.
+- `signoff sim signoff/ilinkctlerx.toml offset --samples 30 -j 7`: 30 of 30 samples trimmed to 1.44 to 5.74 mV
+  (sample 28 the worst; sample 11 among the met), pretrim 27.6 to 172.2 mV.
+The current from ugbuf's loads rises by 112 uA (about 0.3 mW, 0.03 pJ/bit); ugbuf's outputs sit about 10 mV lower.
