@@ -1909,3 +1909,12 @@ params.txt of the clean-clone run of b100dcb, model).
   for the even path's whole offset. `signoff sim signoff/ilinkctlerx.toml offset --samples 30 -j 7` at cb0fdf8: 30
   of 30 within 1.44 to 5.74 mV (sample 11 among them); `signoff sim benches/blocks.toml blk_os_dac --corner
   tt,ss_hot,ss_cold,ff_cold` there: Vce at most 1.18 V, Vbc at most -0.17 V, DNL at most 0.35 LSB.
+
+## The clean-clone run at 13f942a: offset_trimmed and the bench-time table
+- Seen: `.ci/run` on a clean clone at 13f942a (8 cores, CI=true, empty HOME; 57.1 minutes, 24,728 CPU s) ended
+  non-zero: ilinkctlerx SIGNOFF FAIL, 29 of 31 spec items met, offset_trimmed missed (sample 11, the entry "Offset:
+  one sample beyond the os DAC's range") beside the pending flow_setup_slow; the three faults caught; and
+  scripts/bench_times.py refused the new DFE loop deck's log ("tck printed twice").
+- Cause of the second: the deck's measurements in its control loop print their names once an iteration, and the
+  table read every `name = value` of a log.
+- Fix: the os DAC's range (2d4a67c); bench_times reads the bench's own cpu_s line alone, with a test (0ff9243).
