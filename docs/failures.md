@@ -1918,3 +1918,11 @@ params.txt of the clean-clone run of b100dcb, model).
 - Cause of the second: the deck's measurements in its control loop print their names once an iteration, and the
   table read every `name = value` of a log.
 - Fix: the os DAC's range (2d4a67c); bench_times reads the bench's own cpu_s line alone, with a test (0ff9243).
+
+## Error slicer agreement at ss_hot: 19 clear decisions a segment
+- Seen: the clean-clone `.ci/run` at 9b48150: the lane at ss_hot printed no e_agree_pct ("at most 19 error
+  decisions lie more than 20 mV from the threshold in the window; 20 are needed"), so error_slicer_agreement had no
+  figure there; tt 95.5 %, ss_cold 95.7 %, ff_cold 100.0 % (43 to 65 clear decisions).
+- Cause: the count had little room already (20 and 21 a segment in the run at 432aaac); with the os DAC's wider
+  range (2d4a67c) ss_hot trained another level code (45) and fewer decisions lie clear of the threshold.
+- Not fixed: pending; next, longer segments at ss_hot or the window judged over both segments together.
