@@ -303,11 +303,11 @@ def ami_tau(corner):
 
 def test_step_limit_from_the_slicers_regeneration():
     """The step limit from slicer_tau_s: the four corners' parameter files (ami/, the characterisation of a
-    sign-off run) give today's 3 ps at tt, ss_cold and ff_cold and 5 ps at ss_hot; between them tau / 2 (8 ps: 4 ps,
+    sign-off run: tau 1.2 to 4.1 ps in the run at 9b48150) give 3 ps at each; between them tau / 2 (8 ps: 4 ps,
     7 ps: 3.5 ps), 5 ps at most (20 ps), under 1 ps falling with tau (0.5 ps: 1.5 ps); not a number, zero, negative or
     more than half a UI is refused."""
     got = {c: lb.step_text(lb.step_limit_s(ami_tau(c))) for c in ("tt", "ss_cold", "ff_cold", "ss_hot")}
-    assert got == {"tt": "3.0p", "ss_cold": "3.0p", "ff_cold": "3.0p", "ss_hot": "5.0p"}
+    assert got == {"tt": "3.0p", "ss_cold": "3.0p", "ff_cold": "3.0p", "ss_hot": "3.0p"}
     for tau, want in ((2.26e-12, 3.0e-12), (1.18e-12, 3.0e-12), (12.1e-12, 5.0e-12), (8e-12, 4.0e-12),
                       (7e-12, 3.5e-12), (6.25e-12, 3.1e-12), (20e-12, 5.0e-12), (0.5e-12, 1.5e-12),
                       (1.0e-12, 3.0e-12)):
@@ -323,11 +323,11 @@ def test_step_limit_from_the_slicers_regeneration():
 
 
 def test_lane_step_plan_and_the_decks_tran_line(tmp_path):
-    """benches/lane.py's step: from the plan's slicer_tau_s (ss_hot's file: 5 ps; tt's: 3 ps), the rule's floor on
+    """benches/lane.py's step: from the plan's slicer_tau_s (12 ps: 5 ps; tt's file: 3 ps), the rule's floor on
     the fixed codes (no characterisation); the deck's tran line carries the limit given, the retry (robust) its
     own whatever it is, and a deck with no limit is refused."""
     lane = load_lane()
-    assert lane.step_plan({"slicer_tau_s": ami_tau("ss_hot")})[0] == "5.0p"
+    assert lane.step_plan({"slicer_tau_s": 12e-12})[0] == "5.0p"
     assert lane.step_plan({"slicer_tau_s": ami_tau("tt")})[0] == "3.0p"
     assert lane.step_plan({})[0] == "3.0p"
     with pytest.raises(ValueError):

@@ -36,21 +36,20 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 432aaac (a fresh clone with the shared
-folder beside it, an empty HOME, CI=true, its own session at nice 0; its `signoff run` of `signoff/ctle1.toml` and
-`signoff/ilinkctlerx.toml` at -j 16 on this machine's 8 cores; beside it only a block-bench run pinned to two
-cores in a session at nice 19, which the kernel's autogroups give a core only when the run leaves one idle):
-ngspice on the blocks' netlists ("transistors" = every block of the data path as kit devices: the first CTLE
-stage **extracted from its layout** (capacitance), every other block its schematic with its estimated wire
-loads), and the model where the row says so (the C++ model of the corner's own characterisation, with the
-logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**: 25 of 26 spec items met at every
-corner they run, the one open the pending flow_setup_slow (-0.075 ns), and the three faults caught (its tests:
-476 passed); ctle1's was **SIGNOFF PASS**. The commits after it change documents, signoff/pending's text, the
-datasheet, the plots and the AMI package's corner files (generated from that run), and the datasheet generator's
-budget-corners option with its Makefile defaults (scripts/datasheet.py, the datasheet target): no bench and no block. The lane
-takes its codes and its sampling phase from the logic trained on the model of its corner and runs two segments of
-390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of 3 ps
-(5 ps at ss_hot, where the slicers regenerate about six times slower).
+The figures below come from one clean-clone run of `.ci/run` at commit 9b48150 (a fresh clone with the shared folder
+beside it, an empty HOME, CI=true, alone on this machine's 8 cores; its `signoff run` of `signoff/ctle1.toml` and
+`signoff/ilinkctlerx.toml` at -j 16): ngspice on the blocks' netlists ("transistors" = every block of the data path
+as kit devices: the first CTLE stage **extracted from its layout** (capacitance), every other block its schematic
+with its estimated wire loads), and the model where the row says so (the C++ model of the corner's own
+characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF FAIL**, 29 of 31 spec
+items met at every corner they run: flow_setup_slow (-0.075 ns, pending) and error_slicer_agreement, which had no
+figure at ss_hot (at most 19 clear error decisions a segment, 20 needed to judge it), now pending too, so the same
+tree and pending list give SIGNOFF OPEN (that run of the tree with both rows pending was not made here); ctle1's
+was **SIGNOFF PASS**. The commits after it change documents, signoff/pending, the datasheet, the plots and the AMI
+package's corner files (generated from that run): no bench and no block. The lane takes its codes and its sampling
+phase from the logic trained on the model of its corner and runs two segments of 390 bits (576 to 640 bits
+compared a corner; a short run: it proves no low error rate), at a step limit of half the slicers' regeneration
+time constant within 3 to 5 ps (3 ps at each of the four corners: tau 1.2 to 4.1 ps).
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
@@ -58,34 +57,37 @@ takes its codes and its sampling phase from the logic trained on the model of it
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
 | prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors (ctle1 extracted) | met |
 | prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors (ctle1 extracted) | met |
-| eye_height_even / odd | >= 40 mV | 186.5 / 194.4 mV (worst, ff_cold); tt 187.7 / 191.4, ss_hot 226.4 / 232.1, ss_cold 292.5 / 291.6 | every corner | transistors (ctle1 extracted) | met |
-| eye_width_even / odd | >= 0.35 UI | 0.776 / 0.757 UI (worst, ff_cold); tt 0.803 / 0.792, ss_hot 0.804 / 0.791, ss_cold 0.784 / 0.795 | every corner | transistors (ctle1 extracted) | met |
-| energy | <= 18 pJ/bit | 17.51 pJ/bit (68.26 mA from vcc, 3.66 mA from vddl); ss_hot 15.31, ss_cold 16.06, ff_cold 19.85 (the row binds tt only) | tt | transistors (ctle1 extracted) | met |
-| ami_agreement | <= 20 % | 8.98 % (worst, ss_cold); tt 6.59, ss_hot 5.78, ff_cold 8.52 | every corner | model against transistors | met |
-| error_slicer_agreement | >= 90 % | 95.0 % (worst, ss_hot: 1 of 41 clear decisions disagrees, 20 and 21 a segment); tt 100.0, ss_cold 96.4, ff_cold 100.0 | every corner | transistors (ctle1 extracted) | met |
+| eye_height_even / odd | >= 40 mV | 152.6 / 144.2 mV (worst, ff_cold); tt 184.8 / 180.7, ss_hot 158.0 / 162.2, ss_cold 231.7 / 232.6 | every corner | transistors (ctle1 extracted) | met |
+| eye_width_even / odd | >= 0.35 UI | 0.756 / 0.717 UI (worst, ff_cold); tt 0.762 / 0.756, ss_hot 0.809 / 0.794, ss_cold 0.788 / 0.786 | every corner | transistors (ctle1 extracted) | met |
+| energy | <= 18 pJ/bit | 17.17 pJ/bit (67.20 mA from vcc, 3.05 mA from vddl); ss_hot 15.17, ss_cold 15.82, ff_cold 19.36 (the row binds tt only) | tt | transistors (ctle1 extracted) | met |
+| ami_agreement | <= 20 % | 17.04 % (worst, ff_cold); tt 8.78, ss_hot 11.02, ss_cold 9.08 | every corner | model against transistors | met |
+| error_slicer_agreement | >= 90 % | tt 95.5 % (43 clear decisions), ss_cold 95.7 (49), ff_cold 100.0 (65); ss_hot not judged: at most 19 clear decisions a segment, 20 needed | every corner | transistors (ctle1 extracted) | **pending** (ss_hot) |
 | return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.57, ss_cold -13.11, ff_cold -13.91 | every corner | ctle1 extracted (both configurations) | met |
 | ctle_boost_low | <= 4 dB | 1.47 dB (worst, ss_cold); tt 1.11, ss_hot 1.18, ff_cold 1.18 | every corner | transistors (ctle1 extracted) | met |
 | ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.72, ss_hot 19.27, ss_cold 19.80 | every corner | transistors (ctle1 extracted) | met |
-| offset_trimmed | <= 6 mV, 30 samples | 4.31 mV (worst, sample 17); 1.06 to 4.31 mV over 30 of 30 samples (3 with one retry of a trimmed pass: 7, 14, 17) | tt | transistors (ctle1 extracted) | met |
-| offset_pretrim | reported | 26.5 to 161.0 mV at the pads (30 samples) | tt | transistors (ctle1 extracted) | stretch |
-| training_time | <= 20 us | 8.25 us (worst, ff_cold); tt 6.39, ss_hot 7.12, ss_cold 7.44 | every corner | model | met |
-| margin_1e12 | >= 0.2 UI | 0.375 UI (ff_cold); tt 0.492, ss_hot 0.602, ss_cold 0.602; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
-| logic_bench | 0 failed checks | 0 of 201 (22 cases and 8 unit checks) | tt | logic, model | met |
+| offset_trimmed | <= 6 mV, 30 samples | 5.74 mV (worst, sample 28); 1.44 to 5.74 mV over 30 of 30 samples, none retried | tt | transistors (ctle1 extracted) | met |
+| offset_pretrim | reported | 27.6 to 172.2 mV at the pads (30 samples) | tt | transistors (ctle1 extracted) | stretch |
+| training_time | <= 20 us | 8.49 us (worst, tt); ss_hot 8.37, ss_cold 6.36, ff_cold 6.52 | every corner | model | met |
+| margin_1e12 | >= 0.2 UI | 0.359 UI (ff_cold); tt 0.531, ss_hot 0.578, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| logic_bench | 0 failed checks | 0 of 310 (23 cases and 15 unit checks) | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
 | flow_violations | 0 | 0 markers | tt (the flow times the kit's slow and fast Liberty) | flow (routed) | met |
 | flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.075 ns, hold +0.285 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
 | flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.255 ns, hold +0.086 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met |
+| dfe_h1_range (the project's own) | >= 150 mV | 156.2 mV (worst, ss_hot); tt 169.2, ss_cold 160.0, ff_cold 175.9 | every corner | transistors (the dfe parent, benches/dfe_loop.sp) | met |
+| dfe_loop_residual_c8 / c32 / c63 (own) | >= 1 mV (right-signed) | 5.17 / 3.76 / 1.67 mV (worst, ss_hot); tt 8.24 / 6.66 / 5.00, ss_cold 7.73 / 6.23 / 3.91, ff_cold 8.47 / 7.01 / 6.18 | every corner | transistors (the dfe parent) | met |
+| dfe_loop_decisions (own) | 0 wrong | 0 of 60 at each corner | every corner | transistors (the dfe parent) | met |
 
 The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error,
-lvl): tt 0/7, 0/7, 63, 32, 31/31/32, 57; ss_hot 2/7, 2/7, 63, 0, 32/32/32, 50; ss_cold 0/7, 1/7, 63, 6,
-31/30/34, 59; ff_cold 0/7, 0/7, 63, 55, 30/31/32, 63. The model's sampling phase 343.4 to 346.9 ps into its
-pulse; the lane's even instants land within 0.6 ps of it (the clock path's delay of each corner). Against the
-run at 0cb8f09 the chain has changed: ctle2 now carries the 10 fF a leg of wire from ctle1 at its inputs, and
-ctle1's drawing its edge ports, contacted rings and a wider via landing (its emitter nodes 0.7 fF more). The
-training chose other codes at three corners (ss_hot more boost and no tap, ff_cold tap 55 for 41 and the
-level at its top code), and with them the model's margin at ff_cold fell from 0.477 to 0.375 UI and its
-training time rose from 7.61 to 8.25 us; every row stays met (docs/failures.md, "The rows that moved").
+lvl): tt 2/7, 0/7, 63, 4, 31/32/33, 50; ss_hot 2/7, 1/7, 64, 1, 31/31/33, 45; ss_cold 0/7, 0/7, 63, 3, 32/31/34,
+54; ff_cold 0/7, 0/7, 63, 12, 31/31/32, 57. The tap's LSB is about 3.3 times the earlier one (h1 at code 63 156 to
+176 mV), so the trained tap codes are small; the level ends at 57 of 63 at ff_cold (it ended at 63 in the run at
+432aaac). The model's sampling phase 344.1 to 348.8 ps into its pulse; the lane's even instants land within 0.1 ps
+of it (the clock path's delay measured at each corner by the lane's own clock-path deck). Against the run at
+432aaac: the summer's gain is 2 dB lower and the os DAC's range 1.28 times larger, the eyes at ff_cold fell from
+186.5 / 194.4 to 152.6 / 144.2 mV, the AMI's agreement there from 8.52 to 17.04 %, the model's margin at ff_cold
+from 0.375 to 0.359 UI; the energy at tt from 17.51 to 17.17 pJ/bit.
 
 Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all four caught. rx_term's
 termination sized for 100 ohm a leg (return loss); the SS-LMS sign slip (logic bench); the even trim DAC's
@@ -94,50 +96,42 @@ Via1 left out (lvs).
 
 ### What the run cost
 
-The whole `.ci/run` at 432aaac took **72.4 minutes** of wall time and **503 CPU minutes** (29,901 s user, 273 s
-system) (`/usr/bin/time -v` around it, exit 0) on this machine's 8 cores: within CI's 120 minutes, but not within
-the 60 minutes, nor the 180 CPU minutes, the project aims at, and not fit for a run on 2 cores (at this CPU, about
-four hours). This machine runs the same benches in about 0.6 of the CPU seconds of the one behind the run at
-0cb8f09 (108.1 minutes, 757 CPU minutes there): the tt lane bench at c8ea402 (`signoff sim
-signoff/ilinkctlerx.toml lane --corner tt`) gave that run's tt figures to the last digit here in 3,759 CPU s
-against 5,539. The two sign-off runs took 4,180 s: ilinkctlerx's rows 3,704 s, its faults 457 s; ctle1's about
-30 s. With 16 slots, the lanes' ngspice runs and each model bench's four at once the machine ran at a load of
-21 to 32 for its first hour, so the run is bound by its CPU, not by its longest bench. By bench (wall from
-signoff's files, `scripts/bench_times.py`, printed by `.ci/run`; CPU from the benches' own lines):
+The whole `.ci/run` at 9b48150 took **@WALL@ minutes** of wall time and **@CPUM@ CPU minutes** (@USER@ s user, @SYS@ s
+system) (`/usr/bin/time -v` around it, exit @EXIT@) on this machine's 8 cores, nothing else running: within CI's 120
+minutes and the 90 minutes the project keeps to, but not within the 60 minutes, nor the 180 CPU minutes, it aims
+at, and not fit for a run on 2 cores (not tried). By bench (wall from signoff's files, `scripts/bench_times.py`,
+printed by `.ci/run`; CPU from the benches' own lines; with 16 slots the machine ran at a load of about 20 to 30
+for most of the run, so each bench's wall is far above its CPU):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
-| channel | 4 corners | 1 | | ngspice AC |
-| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 3 to 25 | | ctle1 extracted |
-| ctle | 4 corners | tt 153, ss_cold 188, ff_cold 192, ss_hot 1,250 | | ss_hot's 320 AC runs each reach their operating point only by gmin stepping |
-| logic | 1 | 338 | | Verilator and Icarus, 22 cases |
-| flow | 1 | 822 | 2,158 (the flow's stages) | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
-| model | 4 corners | tt 1,370, ss_hot 1,584, ss_cold 1,401, ff_cold 1,380 | 546 / 1,159 / 609 / 624 (2,938); of it the characterisation 498 / 1,123 / 559 / 580 | characterisation, training, statistical eye |
-| lane | 4 corners | tt 3,260, ss_hot 2,807, ss_cold 3,680, ff_cold 3,703 | 3,965 / 3,440 / 4,807 / 4,849 (17,061; its model step 665 / 1,306 / 758 / 763) | 4.4 to 6.2 CPU s a bit simulated, 780 bits a corner |
-| offset | 30 samples | 615 to 958 | 125 to 180 a sample (4,308) | seven ngspice runs a sample (eight with a retry: samples 7, 14, 17) |
-| faults | 3 (and 1 in ctle1.toml) | 457 for the three | | the trim fault's model bench at four corners |
+| channel | 4 corners | 0 to 1 | | ngspice AC |
+| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 1 to 8 | | ctle1 extracted |
+| ctle | 4 corners | tt 80, ss_cold 84, ff_cold 99, ss_hot 690 | | ss_hot's AC runs reach their operating point only by gmin stepping |
+| dfe_loop | 4 corners | tt 1,472, ss_hot 1,410, ss_cold 1,482, ff_cold 1,489 | about 540 to 620 a corner (not printed; the loop bench's own run at 29cdda7, four at once on four cores) | one ngspice run a corner: six transients (codes 8, 32, 63, both directions) and the h1 holds |
+| logic | 1 | 263 | | Verilator and Icarus, 23 cases |
+| flow | 1 | 663 | | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
+| model | 4 corners | tt 1,192, ss_hot 1,437, ss_cold 1,215, ff_cold 1,216 | 419 / 871 / 453 / 479 (2,222); of it the characterisation 377 / 832 / 414 / 441 | characterisation, training, statistical eye |
+| lane | 4 corners | tt 2,363, ss_hot 2,317, ss_cold 2,582, ff_cold 2,672 | 2,709 / 2,887 / 3,196 / 3,346 (12,138, its model step included) | 3.5 to 4.3 CPU s a bit simulated, 780 bits a corner; ss_hot at 3 ps now |
+| offset | 30 samples | 372 to 637 | 79 to 111 a sample (2,756) | seven ngspice runs a sample, none retried |
+| faults | 3 (and 1 in ctle1.toml) | @FAULTS@ for the three | | the trim fault's model bench at four corners |
 
-Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (72.4) and the
-180 CPU minutes (503); the lane's 1.5 CPU s a bit (4.4 to 6.2: the step limit is bound by the slicers'
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (@WALL@) and the
+180 CPU minutes (@CPUM@); the lane's 1.5 CPU s a bit (3.5 to 4.3: the step limit is bound by the slicers'
 regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation, in copies of the tt segment-0
-deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"; breakpoints at
-the clock edges with an 8 ps limit were tried this round and withdrawn); the characterisation's 3 CPU minutes a corner (498 to
-1,123 CPU s; this round's attempt 2 cut about 3 % at tt and stops ss_hot's failed starts after 7 to 13 CPU s,
-against the baselines at c8ea402 on cores 2 and 3: docs/failures.md, "The characterisation's CPU: attempt 2");
-the offset bench's 60 CPU s a sample (125 to 180; this round's cut 9 to 14 % a sample with the same figures, tt
-samples 1, 2 and 17 by hand at c8ea402 and f03a33f side by side: about a quarter of a sample is ngspice re-evaluating
-the kit's HBT temperature expression at every resume, a scratch copy of tt sample 1's loop at c8ea402:
-docs/failures.md, "Offset bench: the loop's stops"). A characterisation shared between the lane and the model bench
-(about 70 CPU minutes a run, from the model folders of the clean-clone run at 0567099) was built and withdrawn:
-the project's conventions say benches share no results.
+deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"); the
+characterisation's 3 CPU minutes a corner (377 to 832 CPU s); the offset bench's 60 CPU s a sample (79 to 111).
+The first clean-clone run of this round, at 13f942a (57.1 minutes, 24,728 CPU s, exit 2), is in docs/failures.md,
+"The clean-clone run at 13f942a".
 
-Plots, from the run above at 432aaac: the eyes at ff_cold, the corner of the least eye height
+Plots, from the run above at 9b48150: the eyes at ff_cold, the corner of the least eye height
 (`docs/plots/eyes_ff_cold.png`, `scripts/plot_eyes.py` on the lane's eyes.npz of its worse segment; transistors,
 ctle1 extracted), the training trace at tt (`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the
 bathtub of the model's statistical eye at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`,
-`scripts/plot_bathtub.py`; an estimate of the model, with the noise and jitter it assumed in its title); the
+`scripts/plot_bathtub.py`; an estimate of the model, with the noise and jitter it assumed in its title; these
+three from the lane bench's folders of that run, the training and bathtub from its model step); the
 channel's loss and crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`), and the drawn ctle1
-at 89e5cf5, the tree of that run (`docs/plots/ctle1_layout.png`, `scripts/plot_layout.py`).
+at 89e5cf5 (its drawing unchanged since) (`docs/plots/ctle1_layout.png`, `scripts/plot_layout.py`).
 
 ![channel](docs/plots/channel_loss.png)
 ![eyes at ff_cold](docs/plots/eyes_ff_cold.png)
@@ -209,7 +203,7 @@ The history of the repairs up to the run at 432aaac (what each changed, with its
 each failure's cause, fix and attempts are in docs/failures.md. Each open item is a row or key of `signoff/pending`,
 with its reason, or an aim or rule not met:
 
-- **flow_setup_slow** (pending): setup -0.075 ns at the slow Liberty in the run at 432aaac; its attempts are in
+- **flow_setup_slow** (pending): setup -0.075 ns at the slow Liberty in the run at 9b48150; its attempts are in
   `signoff/pending` and docs/failures.md, "flow_setup_slow: the port budgets from the mean clock arrival routed"
   and "flow_setup_slow: q registered at the port".
 - **dfe_tap2** and **tx_slice** (pending): the specification's second DFE tap and matching transmitter, not built.
@@ -230,8 +224,9 @@ with its reason, or an aim or rule not met:
   (125 C) on a slicer deck's time step, so the model bench and the lane do not run there (docs/failures.md, "The
   lane's clock path and step at corners outside the four"); the AMI package's `corner` list offers the four shipped
   corners only (a parameter file of another corner loads when given by name).
-- **The error slicer's agreement at ss_hot**: met, judged on 41 clear decisions in the run at 432aaac (20 and 21 a
-  segment, 20 needed), with little room in the count.
+- **error_slicer_agreement** (pending): not judged at ss_hot in the run at 9b48150, at most 19 clear error
+  decisions a segment where the lane needs 20 (docs/failures.md, "Error slicer agreement at ss_hot: 19 clear
+  decisions a segment").
 - **Not repaired** (docs/history.md, docs/failures.md): the clocked tails of the slicer and cml_latch at ss_cold
   over the conventions' 0.3 V base-collector rule, the clock buffer's
   Vce while the bias starts, the bias block's slow start, the rest of the slicer's thermal memory, e_pos taken from

@@ -5,13 +5,15 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
 layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 432aaac**
+**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 9b48150**
 (every bench of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout
 in each of them; the model bench's figures are the model's; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
 with their commands, are in its note in docs/notes; the tables under "Block benches" and the current budget below
-come from one run of `make blocks` at ce4f521 (the tree of the sign-off run's benches and blocks). The lane's own figures of the whole slice in the run at 432aaac, 68.26 mA from vcc and
-3.66 mA from vddl at tt (17.51 pJ/bit), 63.20 / 2.64 mA at ss_hot, 66.43 / 2.50 mA at ss_cold and 73.26 / 4.94 mA
-at ff_cold, are in the README's table, and the budget below sets the blocks' sum beside them.
+came from one run of `make blocks` at ce4f521, before the summer, the tap DAC and the os DAC changed (29cdda7,
+2d4a67c): `make blocks` was not run again, so this datasheet carries no block-bench tables and no current budget
+(`make datasheet BUDGET=1` after `make blocks` adds them). The lane's own figures of the whole slice in the run at
+9b48150 are 67.20 mA from vcc and 3.05 mA from vddl at tt (17.17 pJ/bit), 62.58 / 2.67 mA at ss_hot, 65.46 /
+2.43 mA at ss_cold and 71.94 / 3.74 mA at ff_cold (the README's table).
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -24,9 +26,9 @@ at ff_cold, are in the README's table, and the budget below sets the blocks' sum
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
 | os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero) |
-| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 41 mV (ss_cold) .. 59 mV (ff_cold) at the summer at code 63 (51 mV at tt, 44 mV at ss_hot; the characterisation's tap_v in the model bench of the clean-clone run at 432aaac) |
+| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 163 mV (ss_cold) .. 174 mV (ff_cold) at the summer at code 63 (172 mV at tt, 165 mV at ss_hot; the characterisation's tap_v in the lane bench's model step of the clean-clone run at 9b48150; the DFE loop bench on the dfe parent gives 156 to 176 mV there) |
 | trime0..5, trimo0..5, trimx0..5 | in | trim DACs of the even, odd and error slicers, offset-binary (32 = zero) |
-| lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run) |
+| lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run; -287 to +280 mV at ss_hot, -234 to +228 mV at ff_cold) |
 | rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
 | iref | in | 100 uA reference current into the slice (the node sits near 1.9 V) |
 | vcc, vddl, vss | supply | 2.5 V +-5 % (CML), 1.2 V +-5 % (CMOS, codes), ground and substrate |
@@ -51,11 +53,9 @@ currents, which pass through the bias block in the slice (0.1 to 0.5 mA, blocks/
 lane's own whole-slice figures (the lane bench: the whole transistor slice, with ctle1 extracted),
 difference stated.
 
-The budget holds tt, ss_cold and ff_cold, not ss_hot: in the block benches' run below the trim DAC's bench found no
-operating point at ss_hot ("Transient op failed, timestep too small"; docs/failures.md), so it printed no current
-there, and a figure missing at a corner fails that corner's budget rather than counting as zero.
-
-<!-- the current budget: scripts/budget.py -->
+The budget's tables are not in this datasheet: the block benches were not run again after the summer, the tap
+DAC and the os DAC changed (29cdda7, 2d4a67c), and a budget from the earlier run (ce4f521) would not describe these
+blocks. The whole slice's currents from the lane are above.
 
 
 ## The drawn first CTLE stage (ctle1)
@@ -66,7 +66,7 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 432aaac (SIGNOFF
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 9b48150 (SIGNOFF
 PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 0ac77a2, 8beda61 and 0cb8f09 before the changes
 below): drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
@@ -95,7 +95,7 @@ extracted netlist; the other blocks stay schematics.
 
 Extracted wiring capacitance against the wire loads the schematic held before the layout (`python3
 scripts/ctle1_caps.py build/signoff/ctle1/netlists/ctle1.spice` on the pex netlist of signoff/ctle1.toml's run
-in the clean-clone `.ci/run` at 432aaac; extracted layout; the script prints every net):
+in the clean-clone `.ci/run` at 432aaac, the same drawing as at 9b48150; extracted layout; the script prints every net):
 
 | net | extracted, total (fF) | of it to vss (fF) | to other nets (fF) | schematic's estimate (fF) |
 |---|---|---|---|---|
@@ -118,10 +118,10 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 ## The IBIS-AMI package (ami/)
 `make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
 `.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
-file of that corner in the clean-clone `.ci/run` at 432aaac, written by `scripts/ami_params.py`, its header
+file of that corner in the clean-clone `.ci/run` at 9b48150, written by `scripts/ami_params.py`, its header
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
-  beside the library, the codes the logic trained at tt (ctle1 56, ctle2 56, tap 32, os 63, trims 31 / 31).
+  beside the library, the codes the logic trained at tt (ctle1 58, ctle2 56, tap 4, os 63, trims 31 / 32).
   For another corner set `corner` alone: its own file and its trained codes are taken (the codes' default, -1,
   is the file's trained code); a code set to 0 or more overrides it (ami/README.md has the table).
 - The host's impulse is the differential voltage at the pads with the .ibs load: 50 ohm a leg to the
@@ -136,7 +136,7 @@ naming the run, the corner, the commit and the codes trained there). How a board
   aggressor's edge offsets, each at its own sampling phase; eye_height_margin_alignment_1e12_mv beside it is the
   height at the edge offset of the least margin (the two may differ by tens of mV). AMI_Init on a corner's own channel (its file's pad pulses as the host's impulse, 128 samples a bit, the
   trained codes) gives the model bench's figures of the run that wrote the file, so the model table's eyes are
-  the shipped files' only while both come from one run (432aaac for both here); tests/test_ami_package.py holds
+  the shipped files' only while both come from one run (9b48150 for both here); tests/test_ami_package.py holds
   the tt file's AMI_Init eye to rx_stateye's on the same file to its printed digits (at 8 edge offsets).
 - Limits: 2 to 1024 samples a bit, an integer number; the bit time is the UI (100 ps); rows x samples x
   aggressor edges at most 1e6 (about 10 s of one core at most); a parameter file of at most 4 MiB. Any input
