@@ -45,8 +45,9 @@ characterisation, with the logic in Verilator). That run's verdict for ilinkctle
 items met at every corner they run: flow_setup_slow (-0.075 ns, pending) and error_slicer_agreement, which had no
 figure at ss_hot (at most 19 clear error decisions a segment, 20 needed to judge it), now pending too, so the same
 tree and pending list give SIGNOFF OPEN (that run of the tree with both rows pending was not made here); ctle1's
-was **SIGNOFF PASS**. The commits after it change documents, signoff/pending, the datasheet, the plots and the AMI
-package's corner files (generated from that run): no bench and no block. The lane takes its codes and its sampling
+was **SIGNOFF PASS**. The commits after it change documents, signoff/pending, the datasheet, the plots, the AMI
+package's corner files (generated from that run) and one test's expectation of the step those files' tau give
+(tests/test_lanebench.py): no bench and no block. The lane takes its codes and its sampling
 phase from the logic trained on the model of its corner and runs two segments of 390 bits (576 to 640 bits
 compared a corner; a short run: it proves no low error rate), at a step limit of half the slicers' regeneration
 time constant within 3 to 5 ps (3 ps at each of the four corners: tau 1.2 to 4.1 ps).
