@@ -97,8 +97,9 @@ Via1 left out (lvs).
 
 ### What the run cost
 
-The whole `.ci/run` at 9b48150 took **@WALL@ minutes** of wall time and **@CPUM@ CPU minutes** (@USER@ s user, @SYS@ s
-system) (`/usr/bin/time -v` around it, exit @EXIT@) on this machine's 8 cores, nothing else running: within CI's 120
+The whole `.ci/run` at 9b48150 took **56.4 minutes** of wall time and **403 CPU minutes** (23,965 s user, 198 s
+system) (`/usr/bin/time -v` around it, exit 2: the SIGNOFF FAIL above, its one unlisted row now pending; its
+tests 543 passed, its faults 3 of 3 and 1 of 1 caught) on this machine's 8 cores, nothing else running: within CI's 120
 minutes and the 90 minutes the project keeps to, but not within the 60 minutes, nor the 180 CPU minutes, it aims
 at, and not fit for a run on 2 cores (not tried). By bench (wall from signoff's files, `scripts/bench_times.py`,
 printed by `.ci/run`; CPU from the benches' own lines; with 16 slots the machine ran at a load of about 20 to 30
@@ -115,10 +116,10 @@ for most of the run, so each bench's wall is far above its CPU):
 | model | 4 corners | tt 1,192, ss_hot 1,437, ss_cold 1,215, ff_cold 1,216 | 419 / 871 / 453 / 479 (2,222); of it the characterisation 377 / 832 / 414 / 441 | characterisation, training, statistical eye |
 | lane | 4 corners | tt 2,363, ss_hot 2,317, ss_cold 2,582, ff_cold 2,672 | 2,709 / 2,887 / 3,196 / 3,346 (12,138, its model step included) | 3.5 to 4.3 CPU s a bit simulated, 780 bits a corner; ss_hot at 3 ps now |
 | offset | 30 samples | 372 to 637 | 79 to 111 a sample (2,756) | seven ngspice runs a sample, none retried |
-| faults | 3 (and 1 in ctle1.toml) | @FAULTS@ for the three | | the trim fault's model bench at four corners |
+| faults | 3 (and 1 in ctle1.toml) | 330 for the three | | the trim fault's model bench at four corners |
 
-Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (@WALL@) and the
-180 CPU minutes (@CPUM@); the lane's 1.5 CPU s a bit (3.5 to 4.3: the step limit is bound by the slicers'
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (56.4) and the
+180 CPU minutes (403); the lane's 1.5 CPU s a bit (3.5 to 4.3: the step limit is bound by the slicers'
 regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation, in copies of the tt segment-0
 deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"); the
 characterisation's 3 CPU minutes a corner (377 to 832 CPU s); the offset bench's 60 CPU s a sample (79 to 111).
