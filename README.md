@@ -221,7 +221,7 @@ with its reason, or an aim or rule not met:
   master's clock bases, made it larger (docs/failures.md, "DFE tap range: the held slicer's output dip").
 - **The DFE loop's timing at ss_hot, code 63**: the other summer's output is right-signed at its slicer's instant
   (+1.67 mV of +10 mV), but reaches a quarter of the decision 8.5 ps after that instant (loop bench at 29cdda7): the
-  thinnest point of the loop; the trained codes (0 to 10 of 63) sit far below it.
+  thinnest point of the loop; the trained codes (1 to 12 of 63 in the run at 9b48150) sit far below it.
 - **Corners of the specification's range outside the four**: the characterisation stops at tt_hot and ff_hot
   (125 C) on a slicer deck's time step, so the model bench and the lane do not run there (docs/failures.md, "The
   lane's clock path and step at corners outside the four"); the AMI package's `corner` list offers the four shipped
