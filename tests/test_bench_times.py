@@ -1,17 +1,14 @@
 """scripts/bench_times.py: known walls from set file times, CPU from the bench's own line, holes fail."""
-import importlib.util
 import os
 
 import pytest
+import scriptload  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def _mod():
-    spec = importlib.util.spec_from_file_location("bench_times", os.path.join(ROOT, "scripts", "bench_times.py"))
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    return m
+    return scriptload.load("scripts/bench_times.py", "bench_times")
 
 
 def _run(folder, cmd, log, t0, t1, text=""):

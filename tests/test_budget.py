@@ -1,17 +1,14 @@
 """scripts/budget.py: counts from a made-up netlist, a known sum, a missing figure or instance fails."""
-import importlib.util
 import os
 
 import pytest
+import scriptload  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def _mod():
-    spec = importlib.util.spec_from_file_location("budget", os.path.join(ROOT, "scripts", "budget.py"))
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    return m
+    return scriptload.load("scripts/budget.py", "budget")
 
 
 B = _mod()

@@ -2,22 +2,19 @@
 hold_tables, own_noise; benches/charac.py deck_errthr, errthr_schedule, dfe_params; the parameter file's
 slicer_noise_v_rms)."""
 
-import importlib.util
 import os
 
 import numpy as np
 import pytest
 
 from ilink import charac
+import scriptload  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("charac_bench_errthr", os.path.join(ROOT, "benches", "charac.py"))
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
+    return scriptload.load("benches/charac.py", "charac_bench_errthr")
 
 
 def _sweep(thr, gain=0.32, res=None, pads=None):

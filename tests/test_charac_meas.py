@@ -2,23 +2,20 @@
 here on the bench's own schedules (benches/charac.py), tight enough to catch a factor of 2, a swapped edge or a sign;
 unequal values in both orders wherever a worst is picked; missing or garbled inputs, which must fail."""
 
-import importlib.util
 import os
 
 import numpy as np
 import pytest
 
 from ilink import charac, charac_meas as meas
+import scriptload  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PS = 1e-12
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("charac_bench_meas", os.path.join(ROOT, "benches", "charac.py"))
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
+    return scriptload.load("benches/charac.py", "charac_bench_meas")
 
 
 BENCH = _bench()

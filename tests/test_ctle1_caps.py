@@ -1,6 +1,6 @@
 """scripts/ctle1_caps.py: known totals from a tiny netlist; a missing netlist and a garbled line fail."""
-import importlib.util
 import os
+import scriptload  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -22,10 +22,7 @@ Rfloat0 net_1_2 0 1e15
 
 
 def _mod():
-    spec = importlib.util.spec_from_file_location("ctle1_caps", os.path.join(ROOT, "scripts", "ctle1_caps.py"))
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    return m
+    return scriptload.load("scripts/ctle1_caps.py", "ctle1_caps")
 
 
 def _rows(text):

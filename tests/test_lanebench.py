@@ -4,7 +4,6 @@ Each would fail on one slip of the bench: the code pins MSB first, the trim's si
 a failed training accepted, the summers swapped, the error check on the odd summer, the best AMI segment
 printed, the aggressor's alignment dropped, the sampling phase's offset or sign, a development setting let
 into a signed run."""
-import importlib.util
 import os
 import re
 
@@ -15,6 +14,7 @@ from ilink import charac
 from ilink import lanebench as lb
 from ilink import lanemeas as lm
 from ilink import prbs
+import scriptload  # noqa: E402
 
 UI = 100e-12
 T_CK = 200e-12
@@ -24,11 +24,7 @@ WIDTHS = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime"
 
 
 def load_lane():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    spec = importlib.util.spec_from_file_location("lane_bench", os.path.join(root, "benches", "lane.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return scriptload.load("benches/lane.py", "lane_bench")
 
 
 def test_code_pins_lsb_first():
