@@ -112,12 +112,11 @@ def error_threshold(params, codes):
         c = codes[bus]
         return int(c[1] if isinstance(c, tuple) else c)
     lvl, trim = code("lvl"), code("trimx")
-    tkey = "trimx_v"
-    for key, c in (("lvl_v", lvl), (tkey, trim)):
+    for key, c in (("lvl_v", lvl), ("trimx_v", trim)):
         arr = np.asarray(params[key], dtype=float)
         if not 0 <= c < arr.size:
             raise ValueError("code %d is outside %s (%d codes)" % (c, key, arr.size))
-    thr = float(np.asarray(params["lvl_v"], dtype=float)[lvl] + np.asarray(params[tkey], dtype=float)[trim]
+    thr = float(np.asarray(params["lvl_v"], dtype=float)[lvl] + np.asarray(params["trimx_v"], dtype=float)[trim]
                 - float(params["sum_k"]) * float(params["off_err_v"]))
     if not math.isfinite(thr):
         raise ValueError("the error threshold is not a number")
