@@ -43,8 +43,22 @@ deck() {  # deck NAME NODESET-FILE-OR-EMPTY
 
 bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (an operating point from
                # ngspice's transient op is not a DC one)
-  # (a stop of the loop's transient prints "doAnalyses: pause requested": not a failure)
-  grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*singular matrix|.*gmin stepping failed|.*transient op)' "$1" \
+  # Not failures: a stop of the loop's transient ("doAnalyses: pause requested"); the same stop reported as
+  # "doAnalyses: Too many iterations without convergence" when it is followed by "tran simulation interrupted"
+  # (ss_hot: the transient resumes from its last accepted time point, the stop's, as after a pause); a
+  # singular matrix that the operating point's iterations get past ("Warning: singular matrix", ss_cold:
+  # the op converges; a failed one still fails here as no convergence, or in benches/offset.sp, which checks
+  # each op's result). Dynamic gmin stepping that completes is an operating point (ss_hot's DC points all
+  # come that way; "gmin stepping failed" still fails).
+  awk '{ l[NR] = $0 } END {
+         for (i = 1; i <= NR; i++) {
+           if (l[i] ~ /doAnalyses: Too many iterations without convergence/) {
+             j = i + 1; while (j <= NR && l[j] ~ /^[ \t]*$/) j++
+             if (j <= NR && l[j] ~ /^tran simulation interrupted/) continue
+           }
+           print l[i]
+         } }' "$1" \
+    | grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*gmin stepping failed|.*transient op)' \
     | grep -v 'doAnalyses: pause requested' || true
 }
 

@@ -40,7 +40,8 @@
 * counters take their decisions, one step for the two).
 * Printed: pretrim_mv (the worst of the three |vth| at mid codes) and trimmed_mv (the worst |vth|
 * after the loop), in mV at the pads, and each slicer's figures and final codes.
-* CTLE code: c1 37 (rs 5, cs 4) and c2 37, the lane's code.
+* CTLE code: c1 36 (rs 4, cs 4) and c2 36, the code the sequencer drives while its offset loop runs
+* (rtl/rx_train_seq.sv: the register's reset code).
 * Codes are pins through 1 kohm from bench sources at 0 or vddl (set by alter).
 * Run as a command bench (benches/offset.sh), seven ngspice runs a sample on the same netlist (the
 * same mismatch draw: signoff's header, its netlist, parents/dfe.sp, then this file): settle at each
@@ -115,8 +116,7 @@
 * and each resume of a paused dc sweep costs about 0.8 s and 9 iterations by itself (the failures
 * record, "the loop's steps as DC points").
 * Models and standard cells: signoff's header and netlist.
-.param vdd=2.5
-.param vddl=1.2
+* vdd and vddl: the corner's, from signoff's header (benches/offset.sh includes it first)
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 iref vcc iref 100u
@@ -138,14 +138,14 @@ rckn ckn_e ck_n 25
 * pass 3 still changed the clock level; no run changes it now)
 cckp ck_p 0 4p
 cckn ck_n 0 4p
-* CTLE codes 37 / 37 (rs = 5, cs = 4), fixed
-vc1r0 c1r0s 0 {vddl}
+* CTLE codes 36 / 36 (rs = 4, cs = 4), fixed
+vc1r0 c1r0s 0 0
 vc1r1 c1r1s 0 0
 vc1r2 c1r2s 0 {vddl}
 vc1c0 c1c0s 0 0
 vc1c1 c1c1s 0 0
 vc1c2 c1c2s 0 {vddl}
-vc2r0 c2r0s 0 {vddl}
+vc2r0 c2r0s 0 0
 vc2r1 c2r1s 0 0
 vc2r2 c2r2s 0 {vddl}
 vc2c0 c2c0s 0 0
@@ -246,6 +246,9 @@ cdx_n dx_n 0 20f
 .control
 set num_threads=1
 option method=gear
+* the corner's supplies (the sources' values: signoff's header's vdd and vddl), for the ramps and the code pins
+let vdd_v = @vcc[dc]
+let vddl_v = @vddl[dc]
 * KLU, every pass (the sparse solver on the retry): with a .nodeset KLU refuses one on a node that
 * only voltage sources touch (the pad source's common mode cmi), so benches/offset.sh leaves that
 * node out of the node sets (its value is set by ecm alone). KLU against the sparse solver on tt
@@ -278,21 +281,19 @@ if $offset_ck = 1
 end
 if $offset_pass = 1
   * ---- pass 1: settle from ramped supplies (uic), mid codes, static clocks at level offset_ck ----
-  alter @vcc[pwl] = [ 0 0 1e-9 2.5 ]
-  alter @vddl[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vcc[pwl] = [ 0 0 1e-9 $&vdd_v ]
+  alter @vddl[pwl] = [ 0 0 1e-9 $&vddl_v ]
   alter @iref[pwl] = [ 0 0 1e-9 100e-6 ]
   alter @vckp[pwl] = [ 0 0 1e-9 $&ckp_end ]
   alter @vckn[pwl] = [ 0 0 1e-9 $&ckn_end ]
-  alter @vc1r0[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vc1r2[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vc1c2[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vc2r0[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vc2r2[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vc2c2[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vos6[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vte5[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vto5[pwl] = [ 0 0 1e-9 1.2 ]
-  alter @vtx5[pwl] = [ 0 0 1e-9 1.2 ]
+  alter @vc1r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+  alter @vc1c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+  alter @vc2r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+  alter @vc2c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+  alter @vos6[pwl] = [ 0 0 1e-9 $&vddl_v ]
+  alter @vte5[pwl] = [ 0 0 1e-9 $&vddl_v ]
+  alter @vto5[pwl] = [ 0 0 1e-9 $&vddl_v ]
+  alter @vtx5[pwl] = [ 0 0 1e-9 $&vddl_v ]
   save v(xdfe.ite_p) v(xdfe.ite_n) v(vcc) v(os6) v(vb) v(ck_p) v(ck_n)
   stop when time = 20n
   tran 10p 21n 0 $tmx uic
@@ -329,7 +330,7 @@ if $offset_pass > 3
   let k = 0
   foreach bt 0 1 2 3 4 5 6
     let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
-    let vv = bit * 1.2
+    let vv = bit * vddl_v
     alter vos$bt dc = $&vv
     let k = k + 1
   end
@@ -337,7 +338,7 @@ if $offset_pass > 3
   let k = 0
   foreach bt 0 1 2 3 4 5
     let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
-    let vv = bit * 1.2
+    let vv = bit * vddl_v
     alter vte$bt dc = $&vv
     let k = k + 1
   end
@@ -345,7 +346,7 @@ if $offset_pass > 3
   let k = 0
   foreach bt 0 1 2 3 4 5
     let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
-    let vv = bit * 1.2
+    let vv = bit * vddl_v
     alter vto$bt dc = $&vv
     let k = k + 1
   end
@@ -353,7 +354,7 @@ if $offset_pass > 3
   let k = 0
   foreach bt 0 1 2 3 4 5
     let bit = floor(cset / 2^k) - 2 * floor(cset / 2^(k+1))
-    let vv = bit * 1.2
+    let vv = bit * vddl_v
     alter vtx$bt dc = $&vv
     let k = k + 1
   end
@@ -749,7 +750,7 @@ if $offset_pass = 3
     let k = 0
     foreach bt 0 1 2 3 4 5 6
       let bit = floor(osnew / 2^k) - 2 * floor(osnew / 2^(k+1))
-      let vv = bit * 1.2
+      let vv = bit * vddl_v
       alter vos$bt dc = $&vv
       let k = k + 1
     end
@@ -835,7 +836,7 @@ if $offset_pass = 3
             if code <> ap_os
               foreach bt 0 1 2 3 4 5 6
                 let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-                let vv = bit * 1.2
+                let vv = bit * vddl_v
                 alter vos$bt dc = $&vv
                 let k = k + 1
               end
@@ -846,7 +847,7 @@ if $offset_pass = 3
             if code <> ap_to
               foreach bt 0 1 2 3 4 5
                 let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-                let vv = bit * 1.2
+                let vv = bit * vddl_v
                 alter vto$bt dc = $&vv
                 let k = k + 1
               end
@@ -1003,7 +1004,7 @@ if $offset_pass = 3
         if code <> ap_os
           foreach bt 0 1 2 3 4 5 6
             let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-            let vv = bit * 1.2
+            let vv = bit * vddl_v
             alter vos$bt dc = $&vv
             let k = k + 1
           end
@@ -1014,7 +1015,7 @@ if $offset_pass = 3
         let c_o = code
         foreach bt 0 1 2 3 4 5
           let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
-          let vv = bit * 1.2
+          let vv = bit * vddl_v
           alter vto$bt dc = $&vv
           let k = k + 1
         end
@@ -1034,7 +1035,7 @@ if $offset_pass = 3
         let k = 0
         foreach bt 0 1 2 3 4 5 6
           let bit = floor(os_f / 2^k) - 2 * floor(os_f / 2^(k+1))
-          let vv = bit * 1.2
+          let vv = bit * vddl_v
           alter vos$bt dc = $&vv
           let k = k + 1
         end
@@ -1130,7 +1131,7 @@ if $offset_pass = 3
             let k = 0
             foreach bt 0 1 2 3 4 5
               let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
-              let vv = bit * 1.2
+              let vv = bit * vddl_v
               alter vte$bt dc = $&vv
               let k = k + 1
             end
@@ -1140,7 +1141,7 @@ if $offset_pass = 3
             let k = 0
             foreach bt 0 1 2 3 4 5
               let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
-              let vv = bit * 1.2
+              let vv = bit * vddl_v
               alter vtx$bt dc = $&vv
               let k = k + 1
             end
@@ -1340,7 +1341,7 @@ if $offset_pass = 3
         let k = 0
         foreach bt 0 1 2 3 4 5
           let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
-          let vv = bit * 1.2
+          let vv = bit * vddl_v
           alter vte$bt dc = $&vv
           let k = k + 1
         end
@@ -1350,7 +1351,7 @@ if $offset_pass = 3
         let k = 0
         foreach bt 0 1 2 3 4 5
           let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
-          let vv = bit * 1.2
+          let vv = bit * vddl_v
           alter vtx$bt dc = $&vv
           let k = k + 1
         end
