@@ -1,25 +1,22 @@
 #!/usr/bin/env bash
 # Bench `offset` (a signoff command bench, once a sample): the three slicers' offsets before and after
 # the offset loop, at each slicer's tracking master (benches/offset.sp's header says what is measured
-# and what each pass does), in seven ngspice runs of benches/offset.sp on the sample's netlist: settle
-# at ck 0 and ck 1 (the two static clock levels), the loop in three parts (A at ck 0: the even os
-# phase, after the pretrim of the even and error slicers; B at ck 1: the odd os phase, the midpoint,
-# the odd trim, after the odd slicer's pretrim; C at ck 0: the even and error trims), trimmed at ck 0
-# and ck 1; no run changes the clock level. Each run deck is signoff's header, its netlist,
-# parents/dfe.sp, the node set of the pass it starts from (written by ngspice's wrnodev in this run
-# folder, .ic lines read as .nodeset), then benches/offset.sp; the pass is chosen by -D offset_pass=N,
-# the clock level by -D offset_ck=0|1, the loop's part by -D loop_part=1|2|3, the pretrim before it by
-# -D pretrim=1.
-# A pass whose transient's time step collapsed ("timestep too small") runs once more with another step
-# limit and solver (-D offset_robust=1); offset_retries counts those reruns. A rerun pass prints only
-# its own outcome (the first try's messages stay in NAME.trap.txt and NAME.trap.log, and are printed
-# only when the rerun fails as well). A trimmed pass (pass 4) that fails in any way (tt sample 7 at ck 1: no
-# operating point from the loop's node set) runs once more from another start at the same codes: pass 5
-# (-D offset_pass=5, deck NAMEr.sp with the loop's end state as .ic) settles 60 ns from that state and writes
-# every node, then pass 4 runs again (deck NAMEn.sp) from that node set; it counts in offset_retries, prints
-# only its own outcome in the same way, and fails the run with both tries' messages when pass 5 or the second
-# pass 4 fails. Prints the figures as `name = value`; exits non-zero when any run fails, a retried one
-# included.
+# and what each pass does), in nine ngspice runs of benches/offset.sp on the sample's netlist, every
+# one a transient from a state written by an earlier one (wrnodev's .ic lines, uic): no run needs an
+# operating point. Settle at ck 0 and ck 1 (the two static clock levels, from ramped supplies, pass 1);
+# at each level the soak and the pretrim thresholds (pass 2: 1 us from the settled state, written for
+# the loop, then the threshold servo on each tracking master); the loop in three parts (pass 3: A at
+# ck 0, the even os phase; B at ck 1, the odd os phase, the midpoint, the odd trim; C at ck 0, the even
+# and error trims), each from its level's soaked state; the trimmed thresholds at each level (pass 4,
+# the servo from the loop's end state at that level). No run changes the clock level. Each run deck is
+# signoff's header, its netlist, parents/dfe.sp, the .ic lines of the state it starts from, then
+# benches/offset.sp; the pass is chosen by -D offset_pass=N, the clock level by -D offset_ck=0|1, the
+# loop's part by -D loop_part=1|2|3.
+# A pass whose transient's time step collapsed ("timestep too small") runs once more, whole, with
+# smaller step limits and the sparse solver (-D offset_robust=1); offset_retries counts those reruns. A
+# rerun pass prints only its own outcome (the first try's messages stay in NAME.trap.txt and
+# NAME.trap.log, and are printed only when the rerun fails as well). Prints the figures as
+# `name = value`; exits non-zero when any run fails, a retried one included.
 set -euo pipefail
 ROOT=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
@@ -30,7 +27,7 @@ cd "$SIGNOFF_DIR"
   for o in mosvar psp103 psp103_nqs r3_cmc; do echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi"; done
 } > .spiceinit
 
-deck() {  # deck NAME NODESET-FILE-OR-EMPTY
+deck() {  # deck NAME IC-FILE-OR-EMPTY
   {
     echo "* ilinkctlerx offset bench, run deck $1"
     echo ".include $SIGNOFF_HEADER"
@@ -63,49 +60,15 @@ bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (a
 }
 
 retries=0
-resettle() {  # resettle NAME ARGS...: pass 5 (deck NAMEr.sp, the loop's end state as .ic) at pass 4's codes and
-              # level, then deck NAMEn.sp with its node set; exits 1 when pass 5 fails
-  local name=$1 ck="" a=() x rc=0 bad; shift
-  for x in "$@"; do
-    case $x in offset_pass=4) x=offset_pass=5 ;; offset_ck=*) ck=${x#offset_ck=} ;; esac
-    a+=("$x")
-  done
-  [[ "$ck" =~ ^[01]$ ]] || { echo "offset: $name: no clock level for its resettling pass" >&2; exit 1; }
-  rm -f "offset_resettle_ck$ck.ic"
-  ngspice -b -D offset_robust=0 "${a[@]}" "${name}r.sp" > "${name}r.log" 2>&1 || rc=$?
-  bad=$(bad_lines "${name}r.log")
-  if [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "${name}r.log"; then
-    echo "offset: $name failed, and so did its resettling pass ${name}r (log ${name}r.log); the first try (log $name.trap.log) reported:" >&2
-    head -3 "$name.trap.txt" >&2
-    echo "offset: ${name}r (exit $rc) reported:" >&2
-    { [ -n "$bad" ] && echo "$bad" || tail -5 "${name}r.log"; } | head -5 >&2
-    exit 1
-  fi
-  nodeset "offset_resettle_ck$ck.ic" "nodeset_resettle_ck$ck.inc"
-  deck "${name}n" "nodeset_resettle_ck$ck.inc"
-}
-
-run() {  # run NAME ARGS...: one pass; a transient (settle*, loop*) whose time step collapsed is run once more, whole,
-         # with -D offset_robust=1 (benches/offset.sp's header); a trimmed pass (final*) that fails in any way runs
-         # once more from the node set of its resettling pass (resettle above); any other failure, or a second
-         # one, exits 1
+run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapsed is run once more, whole,
+         # with -D offset_robust=1 (benches/offset.sp's header); any other failure, or a second one, exits 1
   local name=$1; shift
-  local t0=$SECONDS robust=0 rob rc bad retry=0 deckf=$name.sp
-  case $name in settle*|loop*) retry=1 ;; final*) retry=2 ;; esac   # 1: a transient's pass; 2: a trimmed pass
+  local t0=$SECONDS robust=0 rc bad
   while :; do
     rc=0
-    rob=$robust; [ "$retry" = 2 ] && rob=0   # a trimmed pass's second try: the same pass from another node set
-    ngspice -b -D offset_robust=$rob "$@" "$deckf" > "$name.log" 2>&1 || rc=$?
+    ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
     bad=$(bad_lines "$name.log")
-    if [ $robust = 0 ] && [ "$retry" = 2 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
-      # the first try's messages as below; the second try from a node set 60 ns further on at the same codes
-      { [ -n "$bad" ] && echo "$bad" || tail -3 "$name.log"; } > "$name.trap.txt"
-      mv "$name.log" "$name.trap.log"
-      resettle "$name" "$@"
-      deckf=${name}n.sp; robust=1; retries=$((retries + 1))
-      continue
-    fi
-    if [ $robust = 0 ] && [ "$retry" = 1 ] && grep -qi 'timestep too small' "$name.log"; then
+    if [ $robust = 0 ] && grep -qi 'timestep too small' "$name.log"; then
       # the first try's messages go to $name.trap.txt, not to the output: only the pass whose figures
       # are used speaks there (signoff reads a simulator message in the output as the run's failure);
       # they are printed after all if the rerun fails too
@@ -129,9 +92,7 @@ run() {  # run NAME ARGS...: one pass; a transient (settle*, loop*) whose time s
     exit 1
   fi
   grep -qx 'DONE' "$name.log" || { echo "offset: $name did not reach its end" >&2; tail -25 "$name.log" >&2; exit 1; }
-  if [ $robust = 1 ] && [ "$retry" = 2 ]; then
-    echo "offset: $name took $((SECONDS - t0)) s (its second try, from the node set of ${name}r; the first is $name.trap.log)" >&2
-  elif [ $robust = 1 ]; then
+  if [ $robust = 1 ]; then
     echo "offset: $name took $((SECONDS - t0)) s (its second try, -D offset_robust=1; the first is $name.trap.log)" >&2
   else
     echo "offset: $name took $((SECONDS - t0)) s" >&2
@@ -145,51 +106,37 @@ fig() {  # fig LOG NAME: the value printed as `NAME = value`, or fail
   echo "$v"
 }
 
-nodeset() {  # nodeset IC-FILE INC-FILE: wrnodev's .ic lines as .nodeset lines, but the pads' common
-             # mode cmi (only voltage sources touch it: KLU refuses a .nodeset there, benches/offset.sp)
-             # and the kit resistors' thermal nodes (NAME.dt) at exactly 0, where Newton starts them
-             # anyway: ngspice clears each node set's matrix row against every node at each of an
-             # operating point's first iterations, so each .nodeset line costs (369 of 1516 lines:
-             # 12 % of an operating point's CPU)
-  [ -s "$1" ] || { echo "offset: no node set $1" >&2; exit 1; }
-  sed -n 's/^\.ic /.nodeset /p' "$1" | grep -v '^\.nodeset v(cmi) ' | grep -Ev '^\.nodeset v\([^ ]*\.dt\) = 0$' > "$2"
-  [ -s "$2" ] || { echo "offset: node set $1 has no .ic line" >&2; exit 1; }
+icset() {  # icset IC-FILE INC-FILE: wrnodev's .ic lines, for a transient from that state with uic, but the
+           # nodes that only voltage sources set (an .ic there and uic: ngspice stops with "out of memory"):
+           # the pads' common mode cmi, the servo's output srv and its switches sen, wa, wo, wx
+  [ -s "$1" ] || { echo "offset: no state $1" >&2; exit 1; }
+  grep '^\.ic ' "$1" | grep -Ev '^\.ic v\((cmi|srv|sen|wa|wo|wx)\) ' > "$2" || true
+  [ -s "$2" ] || { echo "offset: state $1 has no .ic line" >&2; exit 1; }
 }
 
-icset() {  # icset IC-FILE INC-FILE: wrnodev's .ic lines, for a transient from that state with uic (pass 5), but cmi
-  [ -s "$1" ] || { echo "offset: no node set $1" >&2; exit 1; }
-  grep '^\.ic ' "$1" | grep -v '^\.ic v(cmi) ' > "$2" || true
-  [ -s "$2" ] || { echo "offset: node set $1 has no .ic line" >&2; exit 1; }
-}
-
-rm -f offset_settle_ck0.ic offset_settle_ck1.ic offset_loop_ck0.ic offset_loop_ck1.ic
-for c in 0 1; do
-  deck settle$c ""
-  run settle$c -D offset_pass=1 -D offset_ck=$c
-  nodeset offset_settle_ck$c.ic nodeset_settle_ck$c.inc
-done
 val() {  # val LOG NAME: the figure, or exit 1 (a command substitution does not inherit set -e: each
          # one that reads a figure ends in `|| exit 1`)
   local v
   v=$(fig "$1" "$2") || exit 1
   echo "$v"
 }
-# the loop in three parts, each one transient at one clock level from that level's settled node set:
-# A (ck 0) os on the even slicer; B (ck 1) os on the odd slicer from os_e, os at the midpoint, the odd
-# trim; C (ck 0) at that os, the even and error trims (none if the os phases railed: the logic's fail).
-# The first run at each level (A at ck 0, B at ck 1) starts with that level's pretrim (-D pretrim=1:
-# the DC thresholds at mid codes from the same node set, benches/offset.sp) and gives its gains; a
-# gain not measured yet is handed on as 1 (offset.sp uses it in no decision)
-deck loopa nodeset_settle_ck0.inc
-run loopa -D offset_pass=3 -D offset_ck=0 -D loop_part=1 -D pretrim=1 -D code_os_even=64 -D os_pol=0 -D code_os=64 \
-  -D trims_run=1 -D gain_even=1 -D gain_err=1 -D gain_odd=1 -D pgain_even=1 -D pgain_err=1 -D pgain_odd=1
-ge=$(val loopa.log gain_even) || exit 1
-gx=$(val loopa.log gain_err) || exit 1
-pe=$(val loopa.log pgain_even) || exit 1
-px=$(val loopa.log pgain_err) || exit 1
-ose=$(val loopa.log code_os_even) || exit 1
-pol=$(val loopa.log os_pol) || exit 1
-sta=$(val loopa.log loop_status) || exit 1
+
+# the three runs, each one transient from power-up at one clock level (benches/offset.sp): 1 (ck 0) the
+# pretrim of the even and error slicers and the even os phase; 2 (ck 1) the odd slicer's pretrim, the odd
+# os phase from os_e, os at the midpoint, the odd trim and its trimmed threshold; 3 (ck 0) at that os, the
+# even and error trims and their trimmed thresholds (no trim if the os phases railed: the logic's fail).
+# A gain not measured yet is handed on as 1 (offset.sp uses it in no decision).
+deck run1 ""
+run run1 -D offset_run=1 -D offset_ck=0 -D loop_part=1 -D code_os_even=64 -D os_pol=0 -D code_os=64 \
+  -D trims_run=1 -D gain_even=1 -D gain_err=1 -D gain_odd=1 -D pgain_even=1 -D pgain_err=1 -D pgain_odd=1 \
+  -D code_trime=32 -D code_trimo=32 -D code_trimx=32
+ge=$(val run1.log gain_even) || exit 1
+gx=$(val run1.log gain_err) || exit 1
+pe=$(val run1.log pgain_even) || exit 1
+px=$(val run1.log pgain_err) || exit 1
+ose=$(val run1.log code_os_even) || exit 1
+pol=$(val run1.log os_pol) || exit 1
+sta=$(val run1.log loop_status) || exit 1
 trims=1
 part=2
 if [ "$sta" != 0 ]; then
@@ -197,44 +144,27 @@ if [ "$sta" != 0 ]; then
   # without trims at each level)
   part=3; trims=0
 fi
-deck loopb nodeset_settle_ck1.inc
-run loopb -D offset_pass=3 -D offset_ck=1 -D loop_part=$part -D pretrim=1 -D code_os_even=$ose -D os_pol=$pol \
+deck run2 ""
+run run2 -D offset_run=2 -D offset_ck=1 -D loop_part=$part -D code_os_even=$ose -D os_pol=$pol \
   -D code_os=$([ $part = 2 ] && echo 64 || echo "$ose") -D trims_run=$trims -D gain_even=$ge -D gain_err=$gx \
-  -D gain_odd=1 -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=1
-go=$(val loopb.log gain_odd) || exit 1
-po=$(val loopb.log pgain_odd) || exit 1
+  -D gain_odd=1 -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=1 -D code_trime=32 -D code_trimo=32 -D code_trimx=32
+go=$(val run2.log gain_odd) || exit 1
+po=$(val run2.log pgain_odd) || exit 1
 gains=(-D gain_even=$ge -D gain_err=$gx -D gain_odd=$go -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=$po)
 if [ $part = 3 ]; then
-  os=$ose; tre=32; tro=32; trx=32; stb=1
-  deck loopc nodeset_settle_ck0.inc
-  run loopc -D offset_pass=3 -D offset_ck=0 -D loop_part=3 -D pretrim=0 -D code_os_even=$ose -D os_pol=$pol \
-    -D code_os=$ose -D trims_run=0 "${gains[@]}"
+  os=$ose; tro=32; stb=1
 else
-  os=$(val loopb.log code_os) || exit 1
-  tro=$(val loopb.log code_trimo) || exit 1
-  stb=$(val loopb.log loop_status) || exit 1
+  os=$(val run2.log code_os) || exit 1
+  tro=$(val run2.log code_trimo) || exit 1
+  stb=$(val run2.log loop_status) || exit 1
   [ "$stb" = 0 ] || trims=0
-  deck loopc nodeset_settle_ck0.inc
-  run loopc -D offset_pass=3 -D offset_ck=0 -D loop_part=3 -D pretrim=0 -D code_os_even=$ose -D os_pol=$pol \
-    -D code_os=$os -D trims_run=$trims "${gains[@]}"
-  tre=$(val loopc.log code_trime) || exit 1
-  trx=$(val loopc.log code_trimx) || exit 1
 fi
-stc=$(val loopc.log loop_status) || exit 1
-# each trimmed pass at the codes of the node set it starts from: at ck 0 (part C) the odd trim is at
-# mid code, at ck 1 (part B) the even and error trims are (each trim DAC sinks into its own slicer only)
-nodeset offset_loop_ck0.ic nodeset_loop_ck0.inc
-icset offset_loop_ck0.ic ic_loop_ck0.inc
-deck final0 nodeset_loop_ck0.inc
-deck final0r ic_loop_ck0.inc
-run final0 -D offset_pass=4 -D offset_ck=0 -D code_os=$os -D code_trime=$tre -D code_trimo=32 -D code_trimx=$trx \
-  "${gains[@]}"
-nodeset offset_loop_ck1.ic nodeset_loop_ck1.inc
-icset offset_loop_ck1.ic ic_loop_ck1.inc
-deck final1 nodeset_loop_ck1.inc
-deck final1r ic_loop_ck1.inc
-run final1 -D offset_pass=4 -D offset_ck=1 -D code_os=$os -D code_trime=32 -D code_trimo=$tro -D code_trimx=32 \
-  "${gains[@]}"
+deck run3 ""
+run run3 -D offset_run=3 -D offset_ck=0 -D loop_part=3 -D code_os_even=$ose -D os_pol=$pol -D code_os=$os \
+  -D trims_run=$trims "${gains[@]}" -D code_trime=32 -D code_trimo=32 -D code_trimx=32
+tre=$(val run3.log code_trime) || exit 1
+trx=$(val run3.log code_trimx) || exit 1
+stc=$(val run3.log loop_status) || exit 1
 out() {  # out LOG NAME...: print each figure as `NAME = value`
   local log=$1 n v; shift
   for n in "$@"; do v=$(val "$log" "$n") || exit 1; echo "$n = $v"; done
@@ -242,29 +172,29 @@ out() {  # out LOG NAME...: print each figure as `NAME = value`
 worst() {  # worst A B C: the largest of three figures
   printf '%s\n' "$@" | awk 'NR == 1 || $1 > m {m = $1} END {print m}'
 }
-out loopa.log gain_even gain_err pgain_even pgain_err pretrim_even_mv pretrim_err_mv pretrim_even_signed_mv pretrim_err_signed_mv \
+out run1.log gain_even gain_err pgain_even pgain_err pretrim_even_mv pretrim_err_mv pretrim_even_signed_mv pretrim_err_signed_mv \
   preamp_pretrim_even_mv preamp_pretrim_err_mv
-out loopb.log gain_odd pgain_odd pretrim_odd_mv pretrim_odd_signed_mv preamp_pretrim_odd_mv
-out loopa.log code_os_even os_pol os_flipped
+out run2.log gain_odd pgain_odd pretrim_odd_mv pretrim_odd_signed_mv preamp_pretrim_odd_mv
+out run1.log code_os_even os_pol os_flipped
 echo "code_os = $os"
 echo "code_trime = $tre"
 echo "code_trimo = $tro"
 echo "code_trimx = $trx"
 echo "loop_status = $(worst "$sta" "$stb" "$stc")"
-for p in loopa loopb loopc; do
+for p in 1 2 3; do
   for n in dac_rails loop_steps_simulated loop_steps_cached loop_steps loop_min_margin_mv; do
-    v=$(val $p.log $n) || exit 1; echo "${p}_$n = $v"
+    v=$(val run$p.log $n) || exit 1; echo "loop${p}_$n = $v"
   done
 done
-out final0.log trimmed_even_mv trimmed_err_mv trimmed_even_signed_mv trimmed_err_signed_mv preamp_trimmed_even_mv \
+out run3.log trimmed_even_mv trimmed_err_mv trimmed_even_signed_mv trimmed_err_signed_mv preamp_trimmed_even_mv \
   preamp_trimmed_err_mv
-out final1.log trimmed_odd_mv trimmed_odd_signed_mv preamp_trimmed_odd_mv
-pe=$(val loopa.log pretrim_even_mv) || exit 1
-po=$(val loopb.log pretrim_odd_mv) || exit 1
-px=$(val loopa.log pretrim_err_mv) || exit 1
-te=$(val final0.log trimmed_even_mv) || exit 1
-to=$(val final1.log trimmed_odd_mv) || exit 1
-tx=$(val final0.log trimmed_err_mv) || exit 1
+out run2.log trimmed_odd_mv trimmed_odd_signed_mv preamp_trimmed_odd_mv
+pe=$(val run1.log pretrim_even_mv) || exit 1
+po=$(val run2.log pretrim_odd_mv) || exit 1
+px=$(val run1.log pretrim_err_mv) || exit 1
+te=$(val run3.log trimmed_even_mv) || exit 1
+to=$(val run2.log trimmed_odd_mv) || exit 1
+tx=$(val run3.log trimmed_err_mv) || exit 1
 echo "pretrim_mv = $(worst "$pe" "$po" "$px")"
 echo "trimmed_mv = $(worst "$te" "$to" "$tx")"
 echo "offset_retries = $retries"

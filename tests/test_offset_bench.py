@@ -52,6 +52,9 @@ if p == "4" and deck.endswith("n.sp"):
     os.environ["STANDIN_DROP"] = os.environ.get("STANDIN_NDECK_DROP", "")
 if tag == os.environ.get("STANDIN_TRANOP"):
     print("Note: Transient op started")
+if tag == os.environ.get("STANDIN_MSG_TAG"):
+    # simulator messages the pass prints on its way (STANDIN_MSG, lines split at '|')
+    print("\n".join(os.environ.get("STANDIN_MSG", "").split("|")))
 drop = os.environ.get("STANDIN_DROP", "")
 out = {}
 def need(k, v):
@@ -327,3 +330,30 @@ def test_a_second_trimmed_try_that_misses_a_figure_fails(tmp_path, name):
     r, figs, calls = _run(tmp_path, STANDIN_OPFAIL="p4_ck1", STANDIN_NDECK_DROP=name)
     assert r.returncode != 0 and "trimmed_mv" not in figs
     assert name in r.stderr
+
+
+# Messages that ngspice prints on a run that still ends in its figures, at the slow corners: none voids it
+@pytest.mark.parametrize("tag,msg", [
+    ("p3_ck0_part1", "Warning: singular matrix:  check node bo_p|Note: Dynamic gmin stepping completed"),
+    ("p4_ck1", "Note: Starting dynamic gmin stepping|Warning: singular matrix:  check node xc1.rb2|"
+               "Note: Dynamic gmin stepping completed"),
+    # a stop of the loop's transient that ngspice reports as an iteration limit, then as an interruption
+    ("p3_ck1_part2", " Reference value :  4.30960e-09 : condition met: stop  when time = 6e-09|"
+                     "doAnalyses: Too many iterations without convergence||tran simulation interrupted"),
+])
+def test_messages_of_a_run_that_ends_in_its_figures_do_not_fail_it(tmp_path, tag, msg):
+    r, figs, calls = _run(tmp_path, STANDIN_MSG_TAG=tag, STANDIN_MSG=msg)
+    assert r.returncode == 0, r.stderr
+    assert figs["trimmed_mv"] == "1.45"
+
+
+# ... but an iteration limit that is no stop, or gmin stepping that fails, does
+@pytest.mark.parametrize("tag,msg", [
+    ("p3_ck1_part2", "doAnalyses: Too many iterations without convergence|Doing analysis at TEMP = 125"),
+    ("p3_ck1_part2", "doAnalyses: Too many iterations without convergence"),
+    ("p4_ck0", "Warning: True gmin stepping failed"),
+])
+def test_an_iteration_limit_or_failed_gmin_stepping_fails(tmp_path, tag, msg):
+    r, figs, calls = _run(tmp_path, STANDIN_MSG_TAG=tag, STANDIN_MSG=msg)
+    assert r.returncode != 0
+    assert "reported" in r.stderr
