@@ -106,13 +106,6 @@ fig() {  # fig LOG NAME: the value printed as `NAME = value`, or fail
   echo "$v"
 }
 
-icset() {  # icset IC-FILE INC-FILE: wrnodev's .ic lines, for a transient from that state with uic, but the
-           # nodes that only voltage sources set (an .ic there and uic: ngspice stops with "out of memory"):
-           # the pads' common mode cmi, the servo's output srv and its switches sen, wa, wo, wx
-  [ -s "$1" ] || { echo "offset: no state $1" >&2; exit 1; }
-  grep '^\.ic ' "$1" | grep -Ev '^\.ic v\((cmi|srv|sen|wa|wo|wx)\) ' > "$2" || true
-  [ -s "$2" ] || { echo "offset: state $1 has no .ic line" >&2; exit 1; }
-}
 
 val() {  # val LOG NAME: the figure, or exit 1 (a command substitution does not inherit set -e: each
          # one that reads a figure ends in `|| exit 1`)
@@ -129,7 +122,7 @@ val() {  # val LOG NAME: the figure, or exit 1 (a command substitution does not 
 deck run1 ""
 run run1 -D offset_run=1 -D offset_ck=0 -D loop_part=1 -D code_os_even=64 -D os_pol=0 -D code_os=64 \
   -D trims_run=1 -D gain_even=1 -D gain_err=1 -D gain_odd=1 -D pgain_even=1 -D pgain_err=1 -D pgain_odd=1 \
-  -D code_trime=32 -D code_trimo=32 -D code_trimx=32
+ 
 ge=$(val run1.log gain_even) || exit 1
 gx=$(val run1.log gain_err) || exit 1
 pe=$(val run1.log pgain_even) || exit 1
@@ -147,7 +140,7 @@ fi
 deck run2 ""
 run run2 -D offset_run=2 -D offset_ck=1 -D loop_part=$part -D code_os_even=$ose -D os_pol=$pol \
   -D code_os=$([ $part = 2 ] && echo 64 || echo "$ose") -D trims_run=$trims -D gain_even=$ge -D gain_err=$gx \
-  -D gain_odd=1 -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=1 -D code_trime=32 -D code_trimo=32 -D code_trimx=32
+  -D gain_odd=1 -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=1
 go=$(val run2.log gain_odd) || exit 1
 po=$(val run2.log pgain_odd) || exit 1
 gains=(-D gain_even=$ge -D gain_err=$gx -D gain_odd=$go -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=$po)
@@ -161,7 +154,7 @@ else
 fi
 deck run3 ""
 run run3 -D offset_run=3 -D offset_ck=0 -D loop_part=3 -D code_os_even=$ose -D os_pol=$pol -D code_os=$os \
-  -D trims_run=$trims "${gains[@]}" -D code_trime=32 -D code_trimo=32 -D code_trimx=32
+  -D trims_run=$trims "${gains[@]}"
 tre=$(val run3.log code_trime) || exit 1
 trx=$(val run3.log code_trimx) || exit 1
 stc=$(val run3.log loop_status) || exit 1

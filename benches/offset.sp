@@ -1,25 +1,35 @@
 * offset bench: the three slicers' input-referred offsets before and after the offset loop (schematic, mismatch)
-* One mismatch sample a run (signoff's samples at the typical corner; a run keeps its mismatch across
+* One mismatch sample a run (signoff's samples at the row's corners; a run keeps its mismatch across
 * alter). Every block from the pads to the three slicers, as the lane has them: bias, rx_term,
 * ctle1, ctle2, ugbuf with os_dac at its outputs, and the dfe parent (both summers, the even, odd
-* and error slicers, the tap DACs, the three trim DACs and the level DAC).
+* and error slicers, the tap DACs, the three trim DACs and the level DAC). Supplies: the corner's vdd
+* and vddl (signoff's header; the ramps and the code pins take the sources' values).
 *
-* What is measured (DC): each slicer's decision is the state of its master latch when the clock
-* edge comes, and the master tracks its input while its clock is low (the hold tail dumped, the
-* input pair on the preamplifier's outputs it_p/it_n into the loads on mp/mn). So a slicer's
-* threshold is the pad input at which its TRACKING master's nodes cross:
-*     vth: m(vth) = 0,   m = v(mp) - v(mn) of that slicer's master,
-* with its clock held at the level where its master tracks: ck_p low for the even and error
-* slicers, ck_p high for the odd slicer (its clock pins are swapped in the dfe). The clock levels
-* are two operating points, each from its own settling pass's node set (the master that does not
-* track holds, a bistable with no DC state of its own). vth is found by secant steps on the pad
-* input from 0 and -m(0)/g, g = (m(+delta) - m(-delta)) / (2 delta) (2 mV differential), each
-* step an operating point, until two steps lie within 5 uV (the master is a limiter, so the
-* linear figure -m(0)/g is not the crossing when the offset is large). This takes in the whole
-* path (CTLE, buffer, summer, the preamplifier and the master's input pair and loads) at the CTLE
-* code below. Not in it: the hold pair's and the slave's mismatch (they act after the edge, on
-* the master's tracked difference), and noise. The preamplifier's threshold (its outputs it_p /
-* it_n crossing, linear from +-delta) is printed as well (preamp_*), for comparison only.
+* Thresholds: each slicer's decision is the state of its master latch when the clock edge comes, and
+* the master tracks its input while its clock is low (the hold tail dumped, the input pair on the
+* preamplifier's outputs it_p/it_n into the loads on mp/mn). So a slicer's threshold is the pad input
+* at which its TRACKING master's nodes are equal (m = v(mp) - v(mn) = 0), with its clock held at the
+* level where its master tracks: ck_p low for the even and error slicers, ck_p high for the odd
+* slicer (its clock pins are swapped in the dfe). It is read by a servo on the pads (bench only: an
+* integrator from m into a source in series with the pad source, 1 mA/V into 0.2 pF, about 2 ns with a
+* master's gain of 0.1 from the pads): the pads where it holds m at 0, read over the slot's last 2 ns,
+* after 300 ns for a trimmed threshold (the pads within 100 uV over the slot's last 50 ns, else the
+* run fails) and 150 ns for a pretrim one (within 500 uV: a reported figure). Then the servo is held
+* and the pads step 2 mV for 3 ns: the gains from the pads to the master (gain_*) and to the
+* preamplifier's outputs (pgain_*). The preamplifier's threshold (its outputs crossing) is printed
+* as well (preamp_*: from its difference at the master's threshold and its gain), for comparison
+* only. This takes in the whole path (CTLE, buffer, summer, the preamplifier and the master's input
+* pair and loads) at the CTLE code below. Not in it: the hold pair's and the slave's mismatch (they
+* act after the edge, on the master's tracked difference), and noise.
+* Why a servo on a transient and no DC point: at ss_cold 4 of 10 samples' DC points failed (gmin
+* stepping failed), at ss_hot every DC point needed gmin stepping and took minutes, and a transient
+* restarted from a written state (wrnodev, uic) failed at its first time point in 2 of 12 tries
+* (ss_hot sample 1 at ck 1, "trouble with xbias.xq1"); each run here is one transient from power-up.
+* Against DC where DC converges (tt sample 1, pretrim): 49.92 against 49.70 mV (even), -31.43 against
+* -31.59 mV (error). The self-heating's slow tail sets the times: at zero input the preamplifier's
+* output moved 4.2 mV between 20 ns and 1 us from power-up, 0.16 mV between 160 and 320 ns and 0.07 mV
+* between 320 and 640 ns (tt sample 1); the failures record, "Offset bench: never run at the slow
+* corners".
 *
 * The offset loop (rtl/rx_offset_loop.sv and its counters rtl/rx_updn.sv, with the transmitter idle
 * and the tap at zero), on the decisions at zero input, in the logic's order: os on the even slicer
@@ -36,85 +46,32 @@
 * logic's time-out and fail status: loop_status = 1). A rail in the even os phase, the first time,
 * flips the os direction and restarts os from mid code, as the logic does. The three trims run
 * side by side in the logic; each trim DAC sinks into its own slicer only, so the odd trim runs at
-* ck 1 (part 2 below) and the even and error trims side by side at ck 0 (part 3: in each window both
-* counters take their decisions, one step for the two).
-* Printed: pretrim_mv (the worst of the three |vth| at mid codes) and trimmed_mv (the worst |vth|
-* after the loop), in mV at the pads, and each slicer's figures and final codes.
+* ck 1 (run 2 below) and the even and error trims side by side at ck 0 (run 3: in each window both
+* counters take their decisions, one step for the two). At each new decision the code sources are
+* altered and the transient resumes for TS = 3 ns, and m of the counter's slicer is read at its end;
+* after an os change outside a window (os_e, the midpoint) NSW = 8 steps. A decision already taken at
+* a code in a phase is not simulated again. The stop of each resume is set just before it, and steps
+* at unchanged codes run in the next resume: every resume costs about 0.8 CPU s by itself (ngspice
+* re-evaluates each temper expression of the kit's HBT models at each resume, each a CKTtemp of the
+* whole circuit). Transient readings against DC (tt, sample 1, os 64 -> 65, at the preamplifier's
+* outputs): 5 uV at 2 ns, 10 uV at 4 ns, 3 uV at 20 ns (self-heating tail), against 377 uV a code step
+* of m: the loop's decisions are those of DC except within a few percent of an LSB of a tie.
+* Printed: pretrim_mv (the worst of the three |threshold| at mid codes) and trimmed_mv (the worst
+* after the loop), in mV at the pads, loop_status, and each slicer's figures and final codes.
 * CTLE code: c1 36 (rs 4, cs 4) and c2 36, the code the sequencer drives while its offset loop runs
 * (rtl/rx_train_seq.sv: the register's reset code).
 * Codes are pins through 1 kohm from bench sources at 0 or vddl (set by alter).
-* Run as a command bench (benches/offset.sh), seven ngspice runs a sample on the same netlist (the
-* same mismatch draw: signoff's header, its netlist, parents/dfe.sp, then this file): settle at each
-* level (1), the loop's three parts (3; the first at each level begins with that level's pretrim, 2),
-* trimmed at each level (4). The pass is chosen by -D offset_pass=N and the clock level by
-* -D offset_ck=0 (ck_p low) or 1 (ck_p high); no run changes the clock level:
-*   1 settle (twice, ck 0 and ck 1): a 20 ns transient from uic, supplies, reference, clock levels
-*     and code pins ramped from 0 over 1 ns (static clocks, mid codes); the latches take a state;
-*     wrnodev writes every node.
-*   2 pretrim (at each level, at the start of that level's first loop run: pass 3 with -D pretrim=1,
-*     from the same node set; -D offset_pass=2 runs it alone): DC points at mid codes from a .nodeset
-*     of every node of that level's pass 1 (plain Newton from near its answer: with static clocks the
-*     holding latches are bistable and gmin/source stepping do not pass their metastable point, see
-*     the failures record), then the thresholds of the slicers that track at that level, as above.
-*     The three points of the gains (-delta, 0, +delta) are one DC sweep of the pads (its first point
-*     Newton from the node set, the others each from the point before); each secant step is an op.
-*   3 loop, in three parts (-D loop_part), each one transient at one clock level from that level's
-*     pass-1 operating point at mid codes (its first 3 ns step at mid codes): part 1 (ck 0) the even
-*     os phase; part 2 (ck 1) the odd os phase from os_e (-D code_os_even, os_pol), os to the
-*     midpoint, the odd trim; part 3 (ck 0, os from -D code_os) the even and error trims side by
-*     side (none with -D trims_run=0, after a railed os phase). At each new decision the code sources are altered
-*     and the transient resumes for TS = 3 ns, and m of the counter's slicer is read at its end (a
-*     code step from a DC point is a jump of the DAC switches that Newton's method does not follow;
-*     the transient does); after an os change outside a window (os_e, the midpoint) NSW = 8 steps. A
-*     decision already taken at a code in a phase is not simulated again (DC has no memory). At the
-*     end of parts 2 and 3 their codes settle for 15 ns and wrnodev writes every node (part 1's end
-*     state is no pass's start). The stop of each resume is set just before it, and steps at
-*     unchanged codes run in the next resume (the NSW steps with the next decision's step when that
-*     decision changes no code; part 1's first decision with the first step): every resume costs
-*     about 0.8 CPU s by itself (ngspice re-evaluates each temper expression of the kit's HBT
-*     models at each resume, each a CKTtemp of the whole circuit that re-runs every OSDI device's
-*     setup); largest step 300 ps (the settling passes 100 ps).
-*   4 trimmed (twice, ck 0 and ck 1): the DC operating point at the codes found, from a .nodeset of
-*     that level's part of pass 3 (ck 0: part 3, with the odd trim at mid code; ck 1: part 2, with
-*     the even and error trims at mid code, which sink into the other slicers only): the trimmed
-*     thresholds, as in pass 2 but the secant steps start from pass 2's gains (-D gain_*, pgain_*),
-*     all its points ops. An operating point that fails (in pass 2 or 4) ends the run at once with
-*     exit 1 (before, the pass went on through its 12 secant steps, each a failing op: tt sample 7's
-*     first ck 1 try ran 14 of them), so a trimmed pass's retry starts after one failed op.
-*   5 resettle (the retry of a trimmed pass that fails in any way, benches/offset.sh): a 60 ns
-*     transient at the codes found from that level's loop end state (its wrnodev lines as .ic, uic);
-*     wrnodev writes every node, and pass 4 runs once more from that node set (the same DC figures:
-*     only Newton's start differs). tt sample 7 at ck 1 (os 90, odd trim 13): Newton diverges from
-*     the loop's node set (a NaN at its first step) and from the settling pass's at any os code but
-*     64 (66, 68, 80, 89, 91 tried); the part's end state is 15 ns after its last code step, and m
-*     still moves by some 20 uV over the next 100 ns (self-heating); from pass 5's node set it
-*     converges, trimmed odd 1.380 mV (1.380 after 300 ns as well); the failures record.
-* The clock is a pair of static sources through 25 ohm a leg, at one level a run.
-* Retry (benches/offset.sh): a pass whose transient stops with "timestep too small" runs once more,
-* whole, with -D offset_robust=1: a largest step of 20 ps in place of 100 or 300 ps, and the sparse solver in
-* place of KLU (another step sequence and another solver). A pass that fails again, or fails
-* otherwise, fails the run: no figure comes from a failed transient. (tt sample 3: a NaN in the
-* self-heating of lvl_dac's reference HBT at 8.53 ns of pass 1, as vb came up; tt samples 2 and 3: the
-* same HBT in pass 3 just after a change of clock level, with the 4 pF below; the failures record.)
-* Transient readings against DC (tt, sample 1, os 64 -> 65, at the preamplifier's outputs): 5 uV at
-* 2 ns, 10 uV at 4 ns, 3 uV at 20 ns (self-heating tail), against 377 uV a code step of m: the
-* loop's decisions are those of DC except within a few percent of an LSB of a tie. Pass 3 prints its
-* own readings after the loop (loop_tran_*: |m| over pass 2's gain at mid codes, an estimate) next to
-* pass 4's DC figures.
-* Where a sample's CPU goes (tt samples 1 and 2, ngspice-45, one core each; the failures record,
-* "Offset bench: CPU a sample"): each run parses the netlist for about 5.5 s; each DC Newton iteration
-* from a node set costs some 100 ms (ngspice clears every .nodeset line's matrix row against every
-* node at each of an operating point's first iterations: about 2 s an operating point), a transient
-* iteration 10 to 14 ms, each resume 0.5 to 0.9 s: ngspice re-evaluates each temper expression of the
-* kit's HBT models (tf) at every resume, and each is an altermod that runs CKTtemp on the whole circuit
-* (tt sample 1's loop part 1 with tf at its 27 C value, a scratch copy of the kit for diagnosis only,
-* took 10.4 s against 17.5 s for the same iterations and time points; rusage, the failures record,
-* "the loop's stops"). So a stop that changes no code is merged into the next one, and the even and
-* error trims share their windows. Large time steps after a code step (0.3 ns and
-* up) lose the time step to a NaN within some 30 ns, so the loop stays a transient at small steps. Nor
-* can a step be a DC point: a code step from the DC point before (in one dc sweep) diverges at once,
-* and each resume of a paused dc sweep costs about 0.8 s and 9 iterations by itself (the failures
-* record, "the loop's steps as DC points").
+* Run as a command bench (benches/offset.sh), three ngspice runs a sample on the same netlist (the
+* same mismatch draw: signoff's header, its netlist, parents/dfe.sp, then this file), each one
+* transient from power-up (uic from 0, supplies, reference and clock levels ramped over 1 ns) at one
+* clock level, stopped at each step (-D offset_run, offset_ck, loop_part; the control section's
+* header); no run changes the clock level. Largest step 300 ps throughout (larger steps after a code
+* step lost the time step to a NaN within some 30 ns); on the retry 20 ps and the sparse solver.
+* Retry (benches/offset.sh): a run whose transient stops with "timestep too small" runs once more,
+* whole, with -D offset_robust=1 (another step sequence and another solver). A run that fails again,
+* or fails otherwise, fails the sample: no figure comes from a failed transient.
+* Where a run's CPU goes: about 5.5 s to parse the netlist, a time point 10 to 14 ms, each resume 0.5
+* to 0.9 s.
 * Models and standard cells: signoff's header and netlist.
 * vdd and vddl: the corner's, from signoff's header (benches/offset.sh includes it first)
 vcc vcc 0 {vdd}
@@ -125,30 +82,33 @@ xterm pad_p pad_n vcm vcc 0 rx_term
 * pad source: differential DC vin through 50 ohm a leg, common mode at vcm
 ecm cmi 0 vcm 0 1
 vin sip srv dc 0
-* the threshold servo (bench only, passes 2 and 4; off in the others: sen at 0): in series with vin, it
+* the threshold servo (bench only, on while a threshold is read; off otherwise: sen at 0): in series with vin, it
 * moves the pads until the chosen tracking master's nodes are equal, an integrator (bsvi into csv, 1 mA/V
 * into 0.2 pF: 0.2 ns / G, about 2 ns with a master's gain G of 0.1 from the pads; rsv only gives the node
 * a DC path, a DC gain of 1e6), limited to +-0.45 V; wa, wo, wx choose the even, odd or error master
 bsrv srv cmi v = v(sen) * 0.45 * tanh(v(nsv) / 0.45)
+* (wz, after a pretrim: the servo's own output in place of a master's, so that the pads return to 0 along
+* an exponential, 4 ns at wz = 0.05, before the servo is switched off: a step of the pads by the
+* threshold, up to some 0.13 V, lost the time step in the bias block at ss_hot)
 bsvi nsv 0 i = 1e-3 * (v(wa) * (v(xdfe.xsle.mp) - v(xdfe.xsle.mn)) + v(wo) * (v(xdfe.xslo.mp) - v(xdfe.xslo.mn))
-+ + v(wx) * (v(xdfe.xslx.mp) - v(xdfe.xslx.mn)))
++ + v(wx) * (v(xdfe.xslx.mp) - v(xdfe.xslx.mn)) + v(wz) * (v(srv) - v(cmi)))
 rsv nsv 0 1g
 csv nsv 0 0.2p
 vsen sen 0 dc 0
 vwa wa 0 dc 0
 vwo wo 0 dc 0
 vwx wx 0 dc 0
+vwz wz 0 dc 0
 ein sin cmi sip cmi -1
 rsp sip pad_p 50
 rsn sin pad_n 50
-* clock: static, 25 ohm a leg, ck_p low (the even and error masters track); pass 2 and 4 at
-* -D offset_ck=1 and pass 3 between its jobs alter it to ck_p high (the odd master tracks)
+* clock: static, 25 ohm a leg, ck_p low (the even and error masters track); at -D offset_ck=1 ck_p
+* high (the odd master tracks)
 vckp ckp_e 0 {vdd-0.3}
 vckn ckn_e 0 {vdd}
 rckp ckp_e ck_p 25
 rckn ckn_e ck_n 25
-* 4 pF a leg with the 25 ohm, a 100 ps time constant: no DC effect (the edge the clock had when
-* pass 3 still changed the clock level; no run changes it now)
+* 4 pF a leg with the 25 ohm, a 100 ps time constant: no DC effect (no run changes the clock level)
 cckp ck_p 0 4p
 cckn ck_n 0 4p
 * CTLE codes 36 / 36 (rs = 4, cs = 4), fixed
@@ -262,25 +222,18 @@ option method=gear
 * the corner's supplies (the sources' values: signoff's header's vdd and vddl), for the ramps and the code pins
 let vdd_v = @vcc[dc]
 let vddl_v = @vddl[dc]
-* KLU, every pass (the sparse solver on the retry): with a .nodeset KLU refuses one on a node that
-* only voltage sources touch (the pad source's common mode cmi), so benches/offset.sh leaves that
-* node out of the node sets (its value is set by ecm alone). KLU against the sparse solver on tt
-* sample 15's loop pass: the same codes and readings to six digits, 110 s against 165 s
+* KLU, every run (the sparse solver on the retry). KLU against the sparse solver on tt sample 15's loop
+* pass (an earlier form of this bench): the same codes and readings to six digits, 110 s against 165 s
 if $offset_robust = 0
   option klu
 end
-* the transients' largest step: 100 ps for the settling passes (1), 300 ps for the loop (pass 3: tt
-* samples 1 and 2 gave the same codes as at 100 ps, the readings within 2 uV at the pads, in 70 % of
-* the CPU; over 30 samples one decision 0.5 uV from a tie at the pads came out the other way, sample
-* 28's odd trim 12 for 13, the failures record) and for the resettling pass (5: its codes are those
-* of the loop's end state, no step; tt samples 7, 14 and 17 gave the same trimmed odd figure to the
-* last digit printed as at 100 ps; sample 17: 252 time points against 646, 12.3 against 22.7 CPU s);
-* 20 ps for every pass on the retry (-D offset_robust=1, see the header)
-set tmx = 100p
+* the transient's largest step: 300 ps (the loop at 300 ps against 100 ps, an earlier form of this
+* bench: tt samples 1 and 2 gave the same codes, the readings within 2 uV at the pads, in 70 % of the
+* CPU; over 30 samples one decision 0.5 uV from a tie at the pads came out the other way, sample 28's
+* odd trim 12 for 13, the failures record); 100 ps on the retry (-D offset_robust=1, see the header)
 set tmxl = 300p
 if $offset_robust = 1
-  set tmx = 20p
-  set tmxl = 20p
+  set tmxl = 100p
 end
 * the clock's two static levels, from the sources' values: ck_p low (ck_lo on ck_p, ck_hi on ck_n)
 * or high (swapped)
@@ -476,11 +429,21 @@ if run < 3
       end
       alter vin dc = 0
     end
-    * the servo off, its switches open
-    alter vsen dc = 0
+    * after a pretrim the pads return to 0 along the servo's own exponential (40 ns, ten of its time
+    * constants), then the servo is off, its switches open
     alter vwa dc = 0
     alter vwo dc = 0
     alter vwx dc = 0
+    if dcm = 2
+      alter vwz dc = 0.05
+      let n = length(time)
+      let tz = time[n-1] + 40e-9
+      delete all
+      stop when time = $&tz
+      resume
+      alter vwz dc = 0
+    end
+    alter vsen dc = 0
     let tha_mv = abs(tha) * 1000
     let thb_mv = abs(thb) * 1000
     let tha_s = tha * 1000
@@ -537,9 +500,9 @@ end
 * ---- the loop's part ----
 let n = length(time)
 let tl0 = time[n-1]
-  * ---- pass 3: one part of the offset loop on one transient at one clock level (-D loop_part) ----
+  * ---- one part of the offset loop (-D loop_part) ----
   * the slicers' gains from the pads (the loop's margins and its own readings, loop_*): the pretrim
-  * passes' (pass 2 at each level), from -D
+  * thresholds (runs 1 and 2), from -D
   set gev = "$gain_even"
   set gov = "$gain_odd"
   set gxv = "$gain_err"
@@ -575,14 +538,13 @@ let tl0 = time[n-1]
   if part = 3
     let os_f = $code_os
   end
-  * the codes on the circuit (the settling pass's node set is at mid codes)
+  * the codes on the circuit (the run's start: mid codes, os at code_os in run 3)
   let ap_os = os_start
   let ap_te = 32
   let ap_to = 32
   let ap_tx = 32
-  * the clock held at this part's level (the settling pass's), the first step at mid codes (its
-  * operating point from that pass's node set), then the part's os: os_e (part 2) or os (part 3),
-  * NSW steps
+  * the clock held at this part's level (the run's), then the part's os: os_e (part 2; none when the
+  * run started there), NSW steps
   alter vckp dc = $&ckp_end
   alter vckn dc = $&ckn_end
   alter vin dc = 0
@@ -1190,8 +1152,7 @@ let tl0 = time[n-1]
     end
   end
   * parts 2 and 3: the codes found settle for five steps (one resume, with any deferred steps before
-  * them), then every node is written for pass 4 at this level. Not part 1: its end state is no
-  * pass's start (the trimmed pass at ck 0 starts from part 3's, which writes the same file)
+  * them) before the trimmed thresholds
   if part > 1
     let tk = tl0 + (nsteps + defer + 5) * ts
     delete all
@@ -1368,11 +1329,21 @@ if run > 1
       end
       alter vin dc = 0
     end
-    * the servo off, its switches open
-    alter vsen dc = 0
+    * after a pretrim the pads return to 0 along the servo's own exponential (40 ns, ten of its time
+    * constants), then the servo is off, its switches open
     alter vwa dc = 0
     alter vwo dc = 0
     alter vwx dc = 0
+    if dcm = 2
+      alter vwz dc = 0.05
+      let n = length(time)
+      let tz = time[n-1] + 40e-9
+      delete all
+      stop when time = $&tz
+      resume
+      alter vwz dc = 0
+    end
+    alter vsen dc = 0
     let tha_mv = abs(tha) * 1000
     let thb_mv = abs(thb) * 1000
     let tha_s = tha * 1000
