@@ -68,20 +68,27 @@ run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapse
     rc=0
     ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
     bad=$(bad_lines "$name.log")
-    if [ $robust = 0 ] && grep -qi 'timestep too small' "$name.log"; then
-      # the first try's messages go to $name.trap.txt, not to the output: only the pass whose figures
-      # are used speaks there (signoff reads a simulator message in the output as the run's failure);
-      # they are printed after all if the rerun fails too
-      echo "$bad" > "$name.trap.txt"
-      mv "$name.log" "$name.trap.log"
-      robust=1; retries=$((retries + 1))
+    if [ $robust -lt 2 ] && grep -qi 'timestep too small' "$name.log"; then
+      # the try's messages go to $name.trap.txt (the first) or $name.trap2.txt (the second), not to the output:
+      # only the try whose figures are used speaks there (signoff reads a simulator message in the output as the
+      # run's failure); they are printed after all if the last try fails too
+      if [ $robust = 0 ]; then
+        echo "$bad" > "$name.trap.txt"; mv "$name.log" "$name.trap.log"
+      else
+        echo "$bad" > "$name.trap2.txt"; mv "$name.log" "$name.trap2.log"
+      fi
+      robust=$((robust + 1)); retries=$((retries + 1))
       continue
     fi
     break
   done
-  if [ $robust = 1 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
-    echo "offset: $name failed at both tries; the first try (log $name.trap.log) reported:" >&2
+  if [ $robust -gt 0 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
+    echo "offset: $name failed at every try; the first try (log $name.trap.log) reported:" >&2
     head -3 "$name.trap.txt" >&2
+    if [ $robust = 2 ]; then
+      echo "offset: the second try (log $name.trap2.log) reported:" >&2
+      head -3 "$name.trap2.txt" >&2
+    fi
   fi
   if [ $rc != 0 ]; then
     echo "offset: ngspice $name failed (exit $rc):" >&2; tail -25 "$name.log" >&2; exit 1
@@ -92,7 +99,9 @@ run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapse
     exit 1
   fi
   grep -qx 'DONE' "$name.log" || { echo "offset: $name did not reach its end" >&2; tail -25 "$name.log" >&2; exit 1; }
-  if [ $robust = 1 ]; then
+  if [ $robust = 2 ]; then
+    echo "offset: $name took $((SECONDS - t0)) s (its third try, -D offset_robust=2; the first two are $name.trap.log, $name.trap2.log)" >&2
+  elif [ $robust = 1 ]; then
     echo "offset: $name took $((SECONDS - t0)) s (its second try, -D offset_robust=1; the first is $name.trap.log)" >&2
   else
     echo "offset: $name took $((SECONDS - t0)) s" >&2

@@ -85,8 +85,9 @@ vin sip srv dc 0
 * the threshold servo (bench only, on while a threshold is read; off otherwise: sen at 0): in series with vin, it
 * moves the pads until the chosen tracking master's nodes are equal, an integrator (bsvi into csv, 1 mA/V
 * into 0.2 pF: 0.2 ns / G, about 2 ns with a master's gain G of 0.1 from the pads; rsv only gives the node
-* a DC path, a DC gain of 1e6), limited to +-0.45 V; wa, wo, wx choose the even, odd or error master
-bsrv srv cmi v = v(sen) * 0.45 * tanh(v(nsv) / 0.45)
+* a DC path, a DC gain of 1e6), limited to +-0.6 V (a threshold is read within +-0.55 V: a railed sample's reaches
+* 0.43 V at ss_hot); wa, wo, wx choose the even, odd or error master
+bsrv srv cmi v = v(sen) * 0.6 * tanh(v(nsv) / 0.6)
 * (wz, after a pretrim: the servo's own output in place of a master's, so that the pads return to 0 along
 * an exponential, 4 ns at wz = 0.05, before the servo is switched off: a step of the pads by the
 * threshold, up to some 0.13 V, lost the time step in the bias block at ss_hot)
@@ -95,6 +96,11 @@ bsvi nsv 0 i = 1e-3 * (v(wa) * (v(xdfe.xsle.mp) - v(xdfe.xsle.mn)) + v(wo) * (v(
 rsv nsv 0 1g
 csv nsv 0 0.2p
 vsen sen 0 dc 0
+* bench only: 200 pulses of 100 ps from power-up into 1 Mohm, no load on the circuit; their edges are time
+* points of the transient, so its step stays within 50 ps over the first 20 ns (the supplies' ramp and the
+* bias's start); on the retry 1000 pulses of 20 ps (10 ps steps over the first 20 ns)
+vbrk brk 0 pulse(0 1m 0 50p 50p 0 100p 200)
+rbrk brk 0 1meg
 vwa wa 0 dc 0
 vwo wo 0 dc 0
 vwx wx 0 dc 0
@@ -219,12 +225,16 @@ cdx_n dx_n 0 20f
 .control
 set num_threads=1
 option method=gear
+* the third try (-D offset_robust=2): trapezoidal integration, KLU, the first try's steps
+if $offset_robust = 2
+  option method=trap
+end
 * the corner's supplies (the sources' values: signoff's header's vdd and vddl), for the ramps and the code pins
 let vdd_v = @vcc[dc]
 let vddl_v = @vddl[dc]
 * KLU, every run (the sparse solver on the retry). KLU against the sparse solver on tt sample 15's loop
 * pass (an earlier form of this bench): the same codes and readings to six digits, 110 s against 165 s
-if $offset_robust = 0
+if $offset_robust <> 1
   option klu
 end
 * the transient's largest step: 300 ps (the loop at 300 ps against 100 ps, an earlier form of this
@@ -234,6 +244,7 @@ end
 set tmxl = 300p
 if $offset_robust = 1
   set tmxl = 100p
+  alter @vbrk[pulse] = [ 0 1m 0 10p 10p 0 20p 1000 ]
 end
 * the clock's two static levels, from the sources' values: ck_p low (ck_lo on ck_p, ck_hi on ck_n)
 * or high (swapped)
@@ -263,9 +274,19 @@ let k = 0
 foreach bt 0 1 2 3 4 5 6
   let bit = floor(os_start / 2^k) - 2 * floor(os_start / 2^(k+1))
   let vv = bit * vddl_v
-  alter vos$bt dc = $&vv
+  alter vos$bt pwl = [ 0 0 1e-9 $&vv ]
   let k = k + 1
 end
+* the code pins at vddl (the CTLE code's ones and the trims' mid-code bit) ramp with vddl, as the os bits
+* above: with them at vddl from t = 0 lvl_dac's reference HBT lost the time step in the bias's start in 4 of
+* 90 samples at ss_hot and ss_cold, both tries (7703b32); ramped, those ran through
+alter @vc1r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vc1c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vc2r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vc2c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vte5[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vto5[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vtx5[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @vcc[pwl] = [ 0 0 1e-9 $&vdd_v ]
 alter @vddl[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @iref[pwl] = [ 0 0 1e-9 100e-6 ]
@@ -374,8 +395,8 @@ if run < 3
         echo "ERROR: slot $&sl: the servo has not settled (the pads moved $&drift V over its last 50 ns)"
         quit 1
       end
-      if abs(th) > 0.4
-        echo "ERROR: slot $&sl: the threshold lies beyond +-0.4 V at the pads ($&th V)"
+      if abs(th) > 0.55
+        echo "ERROR: slot $&sl: the threshold lies beyond +-0.55 V at the pads ($&th V)"
         quit 1
       end
       let m0 = mm[n-1]
@@ -573,7 +594,7 @@ let tl0 = time[n-1]
     foreach bt 0 1 2 3 4 5 6
       let bit = floor(osnew / 2^k) - 2 * floor(osnew / 2^(k+1))
       let vv = bit * vddl_v
-      alter vos$bt dc = $&vv
+      alter vos$bt pwl = [ 0 0 1e-9 $&vv ]
       let k = k + 1
     end
     let ap_os = osnew
@@ -653,7 +674,7 @@ let tl0 = time[n-1]
               foreach bt 0 1 2 3 4 5 6
                 let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
                 let vv = bit * vddl_v
-                alter vos$bt dc = $&vv
+                alter vos$bt pwl = [ 0 0 1e-9 $&vv ]
                 let k = k + 1
               end
               let ap_os = code
@@ -664,7 +685,7 @@ let tl0 = time[n-1]
               foreach bt 0 1 2 3 4 5
                 let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
                 let vv = bit * vddl_v
-                alter vto$bt dc = $&vv
+                alter vto$bt pwl = [ 0 0 1e-9 $&vv ]
                 let k = k + 1
               end
               let ap_to = code
@@ -809,7 +830,7 @@ let tl0 = time[n-1]
           foreach bt 0 1 2 3 4 5 6
             let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
             let vv = bit * vddl_v
-            alter vos$bt dc = $&vv
+            alter vos$bt pwl = [ 0 0 1e-9 $&vv ]
             let k = k + 1
           end
           let ap_os = code
@@ -820,7 +841,7 @@ let tl0 = time[n-1]
         foreach bt 0 1 2 3 4 5
           let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
           let vv = bit * vddl_v
-          alter vto$bt dc = $&vv
+          alter vto$bt pwl = [ 0 0 1e-9 $&vv ]
           let k = k + 1
         end
         let ap_to = code
@@ -840,7 +861,7 @@ let tl0 = time[n-1]
         foreach bt 0 1 2 3 4 5 6
           let bit = floor(os_f / 2^k) - 2 * floor(os_f / 2^(k+1))
           let vv = bit * vddl_v
-          alter vos$bt dc = $&vv
+          alter vos$bt pwl = [ 0 0 1e-9 $&vv ]
           let k = k + 1
         end
         let ap_os = os_f
@@ -930,7 +951,7 @@ let tl0 = time[n-1]
             foreach bt 0 1 2 3 4 5
               let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
               let vv = bit * vddl_v
-              alter vte$bt dc = $&vv
+              alter vte$bt pwl = [ 0 0 1e-9 $&vv ]
               let k = k + 1
             end
             let ap_te = code0
@@ -940,7 +961,7 @@ let tl0 = time[n-1]
             foreach bt 0 1 2 3 4 5
               let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
               let vv = bit * vddl_v
-              alter vtx$bt dc = $&vv
+              alter vtx$bt pwl = [ 0 0 1e-9 $&vv ]
               let k = k + 1
             end
             let ap_tx = code1
@@ -1134,7 +1155,7 @@ let tl0 = time[n-1]
         foreach bt 0 1 2 3 4 5
           let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
           let vv = bit * vddl_v
-          alter vte$bt dc = $&vv
+          alter vte$bt pwl = [ 0 0 1e-9 $&vv ]
           let k = k + 1
         end
         let ap_te = code0
@@ -1144,7 +1165,7 @@ let tl0 = time[n-1]
         foreach bt 0 1 2 3 4 5
           let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
           let vv = bit * vddl_v
-          alter vtx$bt dc = $&vv
+          alter vtx$bt pwl = [ 0 0 1e-9 $&vv ]
           let k = k + 1
         end
         let ap_tx = code1
@@ -1274,8 +1295,8 @@ if run > 1
         echo "ERROR: slot $&sl: the servo has not settled (the pads moved $&drift V over its last 50 ns)"
         quit 1
       end
-      if abs(th) > 0.4
-        echo "ERROR: slot $&sl: the threshold lies beyond +-0.4 V at the pads ($&th V)"
+      if abs(th) > 0.55
+        echo "ERROR: slot $&sl: the threshold lies beyond +-0.55 V at the pads ($&th V)"
         quit 1
       end
       let m0 = mm[n-1]

@@ -38,6 +38,9 @@ if tag == fail:
 if tag == os.environ.get("STANDIN_TSTEP") and d.get("offset_robust") == "0":
     print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in")
     sys.exit(1)
+if tag == os.environ.get("STANDIN_TSTEP1") and d.get("offset_robust") == "1":
+    print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in, its second try")
+    sys.exit(1)
 if tag == os.environ.get("STANDIN_TSTEP_BOTH"):
     print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in, try %s" % d.get("offset_robust"))
     sys.exit(1)
@@ -222,14 +225,27 @@ def test_a_run_without_a_rerun_prints_no_second_try(tmp_path):
     assert not list((tmp_path / "run").glob("*.trap.*"))
 
 
-def test_both_tries_failing_fails_loudly(tmp_path):
+def test_every_try_failing_fails_loudly(tmp_path):
     r, figs, calls = _run(tmp_path, STANDIN_TSTEP_BOTH="r3_ck0_part3")
     assert r.returncode != 0
     assert "trimmed_mv" not in figs and "code_trime" not in figs
-    assert [c.split()[0] for c in calls].count("r3_ck0_part3") == 2
-    # both tries' messages are printed: the first from its kept log, the second from the rerun's
-    assert "run3 failed at both tries" in r.stderr
-    assert "try 0" in r.stderr and "try 1" in r.stderr
+    tries = [c for c in calls if c.startswith("r3_ck0_part3 ")]
+    assert [t.split("offset_robust=")[1].split()[0] for t in tries] == ["0", "1", "2"]
+    # every try's messages are printed: the first two from their kept logs, the last from its own
+    assert "run3 failed at every try" in r.stderr
+    assert "try 0" in r.stderr and "try 1" in r.stderr and "try 2" in r.stderr
+
+
+def test_a_second_try_that_collapses_too_gets_a_third(tmp_path):
+    r, figs, calls = _run(tmp_path, STANDIN_TSTEP="r2_ck1_part2", STANDIN_TSTEP1="r2_ck1_part2")
+    assert r.returncode == 0, r.stderr
+    assert figs["offset_retries"] == "2" and float(figs["trimmed_mv"]) == pytest.approx(1.45)
+    tries = [c for c in calls if c.startswith("r2_ck1_part2 ")]
+    assert [t.split("offset_robust=")[1].split()[0] for t in tries] == ["0", "1", "2"]
+    assert _sim_messages(r) == [] and "third try" in r.stderr
+    run = tmp_path / "run"
+    assert "Timestep too small" in (run / "run2.trap.txt").read_text()
+    assert "Timestep too small" in (run / "run2.trap2.txt").read_text()
 
 
 def test_a_rerun_that_misses_a_figure_fails(tmp_path):

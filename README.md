@@ -52,6 +52,13 @@ phase from the logic trained on the model of its corner and runs two segments of
 compared a corner; a short run: it proves no low error rate), at a step limit of half the slicers' regeneration
 time constant within 3 to 5 ps (3 ps at each of the four corners: tau 1.2 to 4.1 ps).
 
+Since that run the locked offset rows bind at tt, ss_hot and ss_cold, read at the CTLE code the training leaves, and
+the offset bench reads each threshold by a servo on one transient from power-up (it had run at tt alone, at the
+typical supplies: docs/failures.md, "Offset bench: never run at the slow corners"). The offset rows' figures below
+come from that bench's own runs at 7703b32 (`signoff sim signoff/ilinkctlerx.toml offset --corner C --samples 30`,
+C = tt, ss_hot, ss_cold; schematic with ctle1 extracted), not from the run at 9b48150; the bench changed after them
+only at its start (the code pins ramped with the supply, a third try: the samples that gave no figure there).
+
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
@@ -66,8 +73,9 @@ time constant within 3 to 5 ps (3 ps at each of the four corners: tau 1.2 to 4.1
 | return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.57, ss_cold -13.11, ff_cold -13.91 | every corner | ctle1 extracted (both configurations) | met |
 | ctle_boost_low | <= 4 dB | 1.47 dB (worst, ss_cold); tt 1.11, ss_hot 1.18, ff_cold 1.18 | every corner | transistors (ctle1 extracted) | met |
 | ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.72, ss_hot 19.27, ss_cold 19.80 | every corner | transistors (ctle1 extracted) | met |
-| offset_trimmed | <= 6 mV, 30 samples | 5.74 mV (worst, sample 28); 1.44 to 5.74 mV over 30 of 30 samples, none retried | tt | transistors (ctle1 extracted) | met |
-| offset_pretrim | reported | 27.6 to 172.2 mV at the pads (30 samples) | tt | transistors (ctle1 extracted) | stretch |
+| offset_trimmed | <= 6 mV, 30 samples a corner | **at ss_hot some samples fail to calibrate**: 3 of 29 samples' error trim railed (39.59, 28.21 and 2.21 mV; the logic's offset loop ends in its fail status there), the rest 1.46 to 5.52 mV; ss_cold 1 of 27 railed (the error trim at 0, 1.76 mV), the rest 1.27 to 4.24 mV; tt 30 of 30 at 1.55 to 4.56 mV; 1 sample at ss_hot and 3 at ss_cold gave no figure (the bench's start); read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32, not the run at 9b48150 | **pending** |
+| offset_pretrim | reported | tt 19.0 to 149.5 mV at the pads, ss_hot 31.8 to 184.8, ss_cold 20.7 to 160.9 | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32 | stretch |
+| offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | ss_hot 3 of 29, ss_cold 1 of 27, tt 0 of 30 | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32 | **pending** |
 | training_time | <= 20 us | 8.49 us (worst, tt); ss_hot 8.37, ss_cold 6.36, ff_cold 6.52 | every corner | model | met |
 | margin_1e12 | >= 0.2 UI | 0.359 UI (ff_cold); tt 0.531, ss_hot 0.578, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
 | logic_bench | 0 failed checks | 0 of 310 (23 cases and 15 unit checks) | tt | logic, model | met |
@@ -115,7 +123,7 @@ for most of the run, so each bench's wall is far above its CPU):
 | flow | 1 | 663 | | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
 | model | 4 corners | tt 1,192, ss_hot 1,437, ss_cold 1,215, ff_cold 1,216 | 419 / 871 / 453 / 479 (2,222); of it the characterisation 377 / 832 / 414 / 441 | characterisation, training, statistical eye |
 | lane | 4 corners | tt 2,363, ss_hot 2,317, ss_cold 2,582, ff_cold 2,672 | 2,709 / 2,887 / 3,196 / 3,346 (12,138, its model step included) | 3.5 to 4.3 CPU s a bit simulated, 780 bits a corner; ss_hot at 3 ps now |
-| offset | 30 samples | 372 to 637 | 79 to 111 a sample (2,756) | seven ngspice runs a sample, none retried |
+| offset | 30 samples | 372 to 637 | 79 to 111 a sample (2,756) | seven ngspice runs a sample, none retried (the bench before its servo; at 7703b32, three runs a sample: 133 to 336 CPU s a sample, mean tt 155, ss_hot 211, ss_cold 195, 90 samples at three corners, not in this run) |
 | faults | 3 (and 1 in ctle1.toml) | 330 for the three | | the trim fault's model bench at four corners |
 
 Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (56.4) and the
@@ -205,6 +213,15 @@ The history of the repairs up to the run at 432aaac (what each changed, with its
 each failure's cause, fix and attempts are in docs/failures.md. Each open item is a row or key of `signoff/pending`,
 with its reason, or an aim or rule not met:
 
+- **offset_trimmed** and **offset_loop_railed** (pending): at ss_hot 3 of 29 samples and at ss_cold 1 of 27 the
+  error slicer's trim rails, so the offset loop (and the training) ends in its fail status for them; tt meets both
+  (the offset bench at 7703b32, `signoff sim signoff/ilinkctlerx.toml offset --corner tt|ss_hot|ss_cold --samples
+  30`). Cause: at ss_hot the gain from the pads to the slicers is about 0.7 times tt's, so the slicers' own offsets
+  reach the pads beyond the error trim's range (docs/failures.md, "Offset calibration at the slow corners: the error
+  slicer's trim rails"); not mended yet. The locked row reads the offset at the CTLE code the training leaves; the
+  bench reads it at the code the offset loop runs at (36/36): the loop's rerun at the trained code is not built.
+  Some samples gave no figure at the slow corners (lvl_dac's reference HBT losing the time step as the bias starts,
+  "Offset bench: never run at the slow corners").
 - **flow_setup_slow** (pending): setup -0.075 ns at the slow Liberty in the run at 9b48150; its attempts are in
   `signoff/pending` and docs/failures.md, "flow_setup_slow: the port budgets from the mean clock arrival routed"
   and "flow_setup_slow: q registered at the port".

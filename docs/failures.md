@@ -1926,3 +1926,37 @@ params.txt of the clean-clone run of b100dcb, model).
 - Cause: the count had little room already (20 and 21 a segment in the run at 432aaac); with the os DAC's wider
   range (2d4a67c) ss_hot trained another level code (45) and fewer decisions lie clear of the threshold.
 - Not fixed: pending; next, longer segments at ss_hot or the window judged over both segments together.
+
+## Offset bench: never run at the slow corners (the typical supplies at every corner, DC points that fail there)
+- Seen: with the lock's offset rows at tt, ss_hot and ss_cold, `signoff sim signoff/ilinkctlerx.toml offset --corner
+  ss_hot` and `--corner ss_cold` (30 samples each, f6d5940, schematic, ctle1 extracted): no sample gave a figure
+  (ss_cold: "singular matrix" in DC points that then converged, 4 of 10 "gmin stepping failed"; ss_hot: every DC
+  point by gmin stepping, minutes each). The deck's own `.param vdd=2.5` and `vddl=1.2` followed signoff's header
+  (ngspice keeps the last) and its ramps and code pins were typed as 2.5 V and 1.2 V: every corner ran at tt's.
+- Cause: the bench, not the circuit: typed supplies, and DC points by Newton from a 20 ns settle's node set.
+- Fix (18c5aef, 7703b32, and the code pins ramped after it): supplies from the header; each threshold read by a
+  servo on the pads on one transient from power-up a run (three runs a sample, no restart from a written state).
+  Against DC at tt sample 1: 49.92 / -31.43 mV against 49.70 / -31.59 mV. The analysis: docs/notes/failures-offset.md.
+
+## Offset calibration at the slow corners: the error slicer's trim rails (the lock's rows at ss_hot and ss_cold)
+- Seen: `signoff sim signoff/ilinkctlerx.toml offset --corner ss_hot|ss_cold|tt --samples 30` at 7703b32 (schematic,
+  ctle1 extracted, CTLE 36/36): ss_hot 3 of 29 samples railed, all the error trim (samples 1, 2, 16: 39.59, 28.21 and
+  2.21 mV), the rest 1.46 to 5.52 mV; ss_cold 1 of 27 railed (sample 2, the error trim at 0, 1.76 mV), the rest 1.27
+  to 4.24 mV; tt 30 of 30 at 1.55 to 4.56 mV. Samples 11 (ss_hot) and 18, 28, 30 (ss_cold) gave no figure (the
+  bench's start, the next note). Pretrim: 31.8 to 184.8 mV (ss_hot), 20.7 to 160.9 (ss_cold), 19.0 to 149.5 (tt).
+- Cause (the bench's gains, 6 samples at 18c5aef): pads to the preamplifier's outputs 0.17 to 0.18 at ss_hot against
+  0.24 to 0.26 at tt and ss_cold, and the masters' tracking gain 0.39 against 0.50 and 0.65: the slicers' own offsets
+  reach the pads 1.4 times larger there, beyond the error trim's +-101 mV. docs/notes/failures-offset.md.
+- Not mended (0 attempts). Next: the trims' range at the pads (a 7-bit trim, twice the range at the same step).
+
+## Offset bench: lvl_dac's reference HBT loses the time step as the bias starts
+- Seen: at 7703b32, 28 of 90 runs (30 samples at tt, ss_hot and ss_cold) reran once, and 4 samples failed on both
+  tries (ss_hot 11, ss_cold 18, 28, 30): lvl_dac's reference HBT lost the time step at 8.9 to 10.6 ns, as vb came
+  up ("The temperature limiting function received NaN"); at 300 ps and at 100 ps steps, with KLU and sparse.
+- Cause: numerical (its external nodes unremarkable there, ss_cold sample 28); which sample fails moves with any
+  change to the start. The code pins at vddl from t = 0 (not ramped with vddl, as the earlier settling pass had them).
+- Fix: the code pins ramped with vddl, the step under 50 ps over the first 20 ns (a pulse's edges; 10 ps on the
+  second try), and a third try (trapezoidal integration). Withdrawn: gmin 1e-10 (sample 18 failed both tries), the
+  supplies over 5 ns (sample 28 failed both). Run: the 8 samples of that run that had failed or been checked, by
+  hand on their netlists: every one gave figures (ss_cold 18, 28, 30: 1.14, 2.71, 3.09 mV); docs/notes/failures-offset.md.
+

@@ -537,3 +537,51 @@ cause, fix and run in a short note that points here.
   odd trim too (2.539 mV, its loop B margin 0.50 against 0.46 uV); retries in samples 7, 14 and 17 as before.
   Samples 1, 2, 7, 14 and 17 printed the same figures as the hand runs at c8ea402 to the last digit. cpu_s 116 to
   182 a sample, 4,158 in all (mean 139); not comparable with the sign-off run's 185 to 287 (another load).
+
+## Offset bench: never run at the slow corners (the typical supplies at every corner, DC points that fail there)
+- **What was seen.** The lock's offset rows now run at tt, ss_hot and ss_cold. `signoff sim
+  signoff/ilinkctlerx.toml offset --corner ss_hot --samples 30 -j 4` and the same at ss_cold (f6d5940 with the CTLE
+  code set to 36/36, schematic, ctle1 extracted): no sample gave a figure. At ss_cold the pretrim DC points printed
+  "Warning: singular matrix" and then converged, which the bench counted as a failure, and in 4 of the first 10
+  samples a DC point failed outright ("gmin stepping failed"); at ss_hot every DC point from the settled node set
+  fell back to dynamic gmin stepping (minutes a sample), and a stop of the loop's transient was reported as
+  "doAnalyses: Too many iterations without convergence" followed by "tran simulation interrupted".
+- **The supplies.** The deck defined `.param vdd=2.5` and `.param vddl=1.2` after signoff's header, and ngspice keeps
+  the last definition (a two-line deck: v(a) = 2.5 V with 2.375 V first); its settling pass ramped vcc to 2.5 V and
+  the code pins to 1.2 V, typed in. So every run, at every corner, was at the typical supplies; only tt had been run.
+  Now the deck defines neither: the header's values stand, and the ramps and code pins take the sources' values.
+- **The DC points.** With the supplies right, a 1 us soak before the DC points (the node set nearer its answer) did
+  not help ss_hot (gmin stepping at every point still). Where the DC points do converge by gmin stepping, they are the
+  static thresholds: at ss_hot sample 1 a servo held 600 ns gave 61.20 / -81.27 mV against 60.56 / -81.53 mV by DC
+  (even / error, pretrim), still moving toward DC.
+- **Restarts from a written state.** A transient from wrnodev's state (uic; six digits a node) failed at its first
+  time point in 2 of 12 tries at ss_hot ("initial timepoint: trouble with xbias.xq1"), and node sets with .ic lines on
+  nodes that only voltage sources set stop ngspice at once ("out of memory").
+- **The bench now.** Each threshold is read by a servo on the pads (bench only, in series with the pad source: an
+  integrator from the tracking master's difference, about 2 ns; the threshold is the pads where it holds the
+  master's nodes equal, the last 2 ns of a slot; 300 ns a trimmed slot, which must have settled within 100 uV over
+  its last 50 ns, 150 ns a pretrim slot within 500 uV; then a 2 mV step of the pads gives the gains). Each of three
+  runs a sample is one transient from power-up at one clock level: run 1 (ck 0) the pretrim of the even and error
+  slicers and the even os phase; run 2 (ck 1) the odd pretrim, the odd os phase, the midpoint, the odd trim and its
+  trimmed threshold; run 3 (ck 0) from os, the even and error trims and their thresholds. A 300 ns soak first: at
+  zero input the preamplifier's output moved 4.2 mV between 20 ns and 1 us from power-up, 0.16 mV between 160 and
+  320 ns and 0.07 mV between 320 and 640 ns (tt sample 1). After a pretrim the pads return to 0 along the servo's own
+  exponential: a step of the pads by the threshold lost the time step in the bias block at ss_hot sample 4.
+- **Checks.** At tt sample 1, where DC converges: pretrim 49.92 / -31.43 mV by the servo against 49.70 / -31.59 mV by
+  DC (even / error). Six samples (tt 1, ss_cold 1 to 3, ss_hot 1 and 2) ran through at 18c5aef; 213 to 227 CPU s a
+  sample with the longer slots then, 137 to 175 CPU s at 7703b32 for a run without a retry.
+- **The start (not solved by the step).** At 7703b32, 28 of 90 runs of three corners' 30 samples reran once (13 at
+  ss_hot), and 4 samples failed on both tries (ss_hot 11, ss_cold 18, 28, 30): each time lvl_dac's reference HBT
+  (xdfe.xlvl.xqref) lost the time step at 8.9 to 10.6 ns, as vb came up ("The temperature limiting function received
+  NaN"). At ss_cold sample 28 its external nodes were unremarkable there (vb 0.89 V, its collector at 2.14 V, the
+  mirror's gate at 0.11 V, its temperature rise 0.04 K). Changed one at a time on those samples: the step held under
+  50 ps over the first 20 ns (a pulse's edges as time points) ran samples 18 and 30 through, not 28; the supplies
+  ramped over 5 ns made 28 fail on both tries at 12.6 ns; the code pins ramped with vddl (as the old settling pass
+  had them) ran 28 through its start, but then tt sample 1, which had run through, failed its first try; gmin 1e-10
+  (the old settling pass's failure record: one of the changes that ran its NaN through) made sample 18 fail on both
+  tries, and was withdrawn. The bench now: the code pins ramped with vddl, the pulse's edges (under 50 ps over the
+  first 20 ns; 10 ps on the second try, with the sparse solver and 100 ps after), and a third try with trapezoidal
+  integration. Run by hand (benches/offset.sh on the run's sample netlists, one core each, uncommitted tree on top of
+  7703b32): ss_cold 18, 28 and 30 ran through on their first tries (trimmed 1.14, 2.71, 3.09 mV), ss_hot 1 gave
+  39.59 mV again, tt 19 1.60 mV (4.56 at 7703b32: its error trim ended a code further, 8 for 7); tt 1, ss_hot 9 and
+  ss_hot 11 took a second try in run 1.
