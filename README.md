@@ -73,9 +73,9 @@ only at its start (the code pins ramped with the supply, a third try: the sample
 | return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.57, ss_cold -13.11, ff_cold -13.91 | every corner | ctle1 extracted (both configurations) | met |
 | ctle_boost_low | <= 4 dB | 1.47 dB (worst, ss_cold); tt 1.11, ss_hot 1.18, ff_cold 1.18 | every corner | transistors (ctle1 extracted) | met |
 | ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.72, ss_hot 19.27, ss_cold 19.80 | every corner | transistors (ctle1 extracted) | met |
-| offset_trimmed | <= 6 mV, 30 samples a corner | **at ss_hot some samples fail to calibrate**: 3 of 29 samples' error trim railed (39.59, 28.21 and 2.21 mV; the logic's offset loop ends in its fail status there), the rest 1.46 to 5.52 mV; ss_cold 1 of 27 railed (the error trim at 0, 1.76 mV), the rest 1.27 to 4.24 mV; tt 30 of 30 at 1.55 to 4.56 mV; 1 sample at ss_hot and 3 at ss_cold gave no figure (the bench's start); read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32, not the run at 9b48150 | **pending** |
+| offset_trimmed | <= 6 mV, 30 samples a corner | **at ss_hot some samples fail to calibrate**: 3 of 29 samples' error trim railed (39.59, 28.21 and 2.21 mV; the logic's offset loop ends in its fail status there), the rest 1.46 to 5.52 mV, and sample 11, which gave no figure there (the bench's start), railed its os phase both ways when run again after the start's repair (428.4 mV, os at code 0): 4 of 30; ss_cold 1 of 27 railed (the error trim at 0, 1.76 mV), the rest 1.27 to 4.24 mV, 3 without a figure there (1.14, 2.71 and 3.09 mV when run again); tt 30 of 30 at 1.55 to 4.56 mV; read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32, not the run at 9b48150 | **pending** |
 | offset_pretrim | reported | tt 19.0 to 149.5 mV at the pads, ss_hot 31.8 to 184.8, ss_cold 20.7 to 160.9 | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32 | stretch |
-| offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | ss_hot 3 of 29, ss_cold 1 of 27, tt 0 of 30 | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32 | **pending** |
+| offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | ss_hot 3 of 29 (4 of 30 with sample 11 run again), ss_cold 1 of 27, tt 0 of 30 | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32 | **pending** |
 | training_time | <= 20 us | 8.49 us (worst, tt); ss_hot 8.37, ss_cold 6.36, ff_cold 6.52 | every corner | model | met |
 | margin_1e12 | >= 0.2 UI | 0.359 UI (ff_cold); tt 0.531, ss_hot 0.578, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
 | logic_bench | 0 failed checks | 0 of 310 (23 cases and 15 unit checks) | tt | logic, model | met |
@@ -214,7 +214,8 @@ each failure's cause, fix and attempts are in docs/failures.md. Each open item i
 with its reason, or an aim or rule not met:
 
 - **offset_trimmed** and **offset_loop_railed** (pending): at ss_hot 3 of 29 samples and at ss_cold 1 of 27 the
-  error slicer's trim rails, so the offset loop (and the training) ends in its fail status for them; tt meets both
+  error slicer's trim rails, and one more ss_hot sample's os (run again after the bench's start was repaired), so
+  the offset loop (and the training) ends in its fail status for them; tt meets both
   (the offset bench at 7703b32, `signoff sim signoff/ilinkctlerx.toml offset --corner tt|ss_hot|ss_cold --samples
   30`). Cause: at ss_hot the gain from the pads to the slicers is about 0.7 times tt's, so the slicers' own offsets
   reach the pads beyond the error trim's range (docs/failures.md, "Offset calibration at the slow corners: the error

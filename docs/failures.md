@@ -1941,7 +1941,7 @@ params.txt of the clean-clone run of b100dcb, model).
 ## Offset calibration at the slow corners: the error slicer's trim rails (the lock's rows at ss_hot and ss_cold)
 - Seen: `signoff sim signoff/ilinkctlerx.toml offset --corner ss_hot|ss_cold|tt --samples 30` at 7703b32 (schematic,
   ctle1 extracted, CTLE 36/36): ss_hot 3 of 29 samples railed, all the error trim (samples 1, 2, 16: 39.59, 28.21 and
-  2.21 mV), the rest 1.46 to 5.52 mV; ss_cold 1 of 27 railed (sample 2, the error trim at 0, 1.76 mV), the rest 1.27
+  2.21 mV), the rest 1.46 to 5.52 mV (and sample 11's os, run again: the next note); ss_cold 1 of 27 railed (sample 2, the error trim at 0, 1.76 mV), the rest 1.27
   to 4.24 mV; tt 30 of 30 at 1.55 to 4.56 mV. Samples 11 (ss_hot) and 18, 28, 30 (ss_cold) gave no figure (the
   bench's start, the next note). Pretrim: 31.8 to 184.8 mV (ss_hot), 20.7 to 160.9 (ss_cold), 19.0 to 149.5 (tt).
 - Cause (the bench's gains, 6 samples at 18c5aef): pads to the preamplifier's outputs 0.17 to 0.18 at ss_hot against
@@ -1957,6 +1957,7 @@ params.txt of the clean-clone run of b100dcb, model).
   change to the start. The code pins at vddl from t = 0 (not ramped with vddl, as the earlier settling pass had them).
 - Fix: the code pins ramped with vddl, the step under 50 ps over the first 20 ns (a pulse's edges; 10 ps on the
   second try), and a third try (trapezoidal integration). Withdrawn: gmin 1e-10 (sample 18 failed both tries), the
-  supplies over 5 ns (sample 28 failed both). Run: the 8 samples of that run that had failed or been checked, by
-  hand on their netlists: every one gave figures (ss_cold 18, 28, 30: 1.14, 2.71, 3.09 mV); docs/notes/failures-offset.md.
+  supplies over 5 ns (sample 28 failed both). Run (2314e42, by hand on that run's netlists): the 8 samples that had
+  failed or been checked gave figures (ss_cold 18, 28, 30: 1.14, 2.71, 3.09 mV; ss_hot 11: its os railed both
+  ways, 428.4 mV, once the servo reads to +-0.55 V); docs/notes/failures-offset.md.
 

@@ -584,4 +584,7 @@ cause, fix and run in a short note that points here.
   integration. Run by hand (benches/offset.sh on the run's sample netlists, one core each, uncommitted tree on top of
   7703b32): ss_cold 18, 28 and 30 ran through on their first tries (trimmed 1.14, 2.71, 3.09 mV), ss_hot 1 gave
   39.59 mV again, tt 19 1.60 mV (4.56 at 7703b32: its error trim ended a code further, 8 for 7); tt 1, ss_hot 9 and
-  ss_hot 11 took a second try in run 1.
+  ss_hot 11 took a second try in run 1. ss_hot 11 then failed in its last run: its os phase had railed both ways (os
+  at code 0), and the even slicer's threshold there, -0.428 V at the pads, lay beyond the servo's check of +-0.4 V;
+  the servo's reach is now +-0.6 V and its check +-0.55 V, and the sample gives 428.4 mV (even), 417.3 (error), 259.8
+  (odd), pretrim 219.0 mV, loop_status 1 (2314e42 with that change, by hand).
