@@ -1950,9 +1950,9 @@ params.txt of the clean-clone run of b100dcb, model).
 - Not mended (0 attempts). Next: the trims' range at the pads (a 7-bit trim, twice the range at the same step).
 
 ## Offset bench: lvl_dac's reference HBT loses the time step as the bias starts
-- Seen: at 7703b32, 28 of 90 runs (30 samples at tt, ss_hot and ss_cold) reran once, and 4 samples failed on both
-  tries (ss_hot 11, ss_cold 18, 28, 30): lvl_dac's reference HBT lost the time step at 8.9 to 10.6 ns, as vb came
-  up ("The temperature limiting function received NaN"); at 300 ps and at 100 ps steps, with KLU and sparse.
+- Seen: at 7703b32, 42 of the 270 runs (30 samples at tt, ss_hot, ss_cold) took a second try, 4 samples failed both
+  tries (ss_hot 11, ss_cold 18, 28, 30): lvl_dac's reference HBT lost the time step, all but two at 8.9 to 10.6
+  ns as vb came up ("The temperature limiting function received NaN"); at 300 and 100 ps steps, KLU and sparse.
 - Cause: numerical (its external nodes unremarkable there, ss_cold sample 28); which sample fails moves with any
   change to the start. The code pins at vddl from t = 0 (not ramped with vddl, as the earlier settling pass had them).
 - Fix: the code pins ramped with vddl, the step under 50 ps over the first 20 ns (a pulse's edges; 10 ps on the

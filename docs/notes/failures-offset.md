@@ -570,10 +570,10 @@ cause, fix and run in a short note that points here.
 - **Checks.** At tt sample 1, where DC converges: pretrim 49.92 / -31.43 mV by the servo against 49.70 / -31.59 mV by
   DC (even / error). Six samples (tt 1, ss_cold 1 to 3, ss_hot 1 and 2) ran through at 18c5aef; 213 to 227 CPU s a
   sample with the longer slots then, 137 to 175 CPU s at 7703b32 for a run without a retry.
-- **The start (not solved by the step).** At 7703b32, 28 of 90 runs of three corners' 30 samples reran once (13 at
+- **The start (not solved by the step).** At 7703b32, 42 of the 270 runs of three corners' 30 samples took a second try (22 at
   ss_hot), and 4 samples failed on both tries (ss_hot 11, ss_cold 18, 28, 30): each time lvl_dac's reference HBT
-  (xdfe.xlvl.xqref) lost the time step at 8.9 to 10.6 ns, as vb came up ("The temperature limiting function received
-  NaN"). At ss_cold sample 28 its external nodes were unremarkable there (vb 0.89 V, its collector at 2.14 V, the
+  (xdfe.xlvl.xqref) lost the time step, all but two of the 46 failed tries at 8.9 to 10.6 ns as vb came up (two at 0.68
+  and 0.81 us, in the loop; "The temperature limiting function received NaN"). At ss_cold sample 28 its external nodes were unremarkable there (vb 0.89 V, its collector at 2.14 V, the
   mirror's gate at 0.11 V, its temperature rise 0.04 K). Changed one at a time on those samples: the step held under
   50 ps over the first 20 ns (a pulse's edges as time points) ran samples 18 and 30 through, not 28; the supplies
   ramped over 5 ns made 28 fail on both tries at 12.6 ns; the code pins ramped with vddl (as the old settling pass
