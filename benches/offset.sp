@@ -257,8 +257,8 @@ if $offset_ck = 1
   let ckn_end = ck_lo
 end
 * ---- the run (-D offset_run = 1, 2 or 3; -D offset_ck its clock level, -D loop_part = offset_run): one
-* transient from power-up (uic, every node at 0, the supplies, the reference current and the clock
-* levels ramped over 1 ns; the codes at their values from the start), stopped at each step ----
+* transient from power-up (uic, every node at 0; the supplies, the reference current, the clock levels and
+* the code pins at vddl ramped over 1 ns), stopped at each step ----
 *   1 (ck 0): settle and soak (TSK) at mid codes; the pretrim thresholds of the even and error slicers
 *     (the servo, below); the pads back at 0, soaked again (TRS); the even os phase (loop part 1)
 *   2 (ck 1): the same with the odd slicer's pretrim; the odd os phase from os_e, os at the midpoint,

@@ -52,12 +52,16 @@ phase from the logic trained on the model of its corner and runs two segments of
 compared a corner; a short run: it proves no low error rate), at a step limit of half the slicers' regeneration
 time constant within 3 to 5 ps (3 ps at each of the four corners: tau 1.2 to 4.1 ps).
 
-Since that run the locked offset rows bind at tt, ss_hot and ss_cold, read at the CTLE code the training leaves, and
-the offset bench reads each threshold by a servo on one transient from power-up (it had run at tt alone, at the
-typical supplies: docs/failures.md, "Offset bench: never run at the slow corners"). The offset rows' figures below
-come from that bench's own runs at 7703b32 (`signoff sim signoff/ilinkctlerx.toml offset --corner C --samples 30`,
-C = tt, ss_hot, ss_cold; schematic with ctle1 extracted), not from the run at 9b48150; the bench changed after them
-only at its start (the code pins ramped with the supply, a third try: the samples that gave no figure there).
+**The latest clean-clone run, at 4ed183b** (the same set-up): the locked offset rows now bind at tt, ss_hot and
+ss_cold, read at the CTLE code the training leaves, and the offset bench reads each threshold by a servo on one
+transient from power-up (it had run at tt alone, at the typical supplies: docs/failures.md, "Offset bench: never run
+at the slow corners"). Its verdict for ilinkctlerx: **SIGNOFF OPEN**, 28 of 32 spec items met; open, each in
+signoff/pending: offset_trimmed and offset_loop_railed (ss_hot and ss_cold samples whose trims rail, below),
+flow_setup_slow (-0.0747 ns) and error_slicer_agreement (again no figure at ss_hot); ctle1's **SIGNOFF PASS**; faults
+3 of 3 and 1 of 1 caught; 551 tests passed; `.ci/run` exit 0. Every figure of the table below that is not an offset
+row is the same in both runs (no block, bench or model of theirs changed), so the table keeps the run at 9b48150 for
+them; the offset rows are the run at 4ed183b's. After that run only benches/offset.sp's comments, this README and the
+closing documents changed.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
@@ -73,9 +77,9 @@ only at its start (the code pins ramped with the supply, a third try: the sample
 | return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.57, ss_cold -13.11, ff_cold -13.91 | every corner | ctle1 extracted (both configurations) | met |
 | ctle_boost_low | <= 4 dB | 1.47 dB (worst, ss_cold); tt 1.11, ss_hot 1.18, ff_cold 1.18 | every corner | transistors (ctle1 extracted) | met |
 | ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.72, ss_hot 19.27, ss_cold 19.80 | every corner | transistors (ctle1 extracted) | met |
-| offset_trimmed | <= 6 mV, 30 samples a corner | **at ss_hot some samples fail to calibrate**: 3 of 29 samples' error trim railed (39.59, 28.21 and 2.21 mV; the logic's offset loop ends in its fail status there), the rest 1.46 to 5.52 mV, and sample 11, which gave no figure there (the bench's start), railed its os phase both ways when run again after the start's repair (428.4 mV, os at code 0): 4 of 30; ss_cold 1 of 27 railed (the error trim at 0, 1.76 mV), the rest 1.27 to 4.24 mV, 3 without a figure there (1.14, 2.71 and 3.09 mV when run again); tt 30 of 30 at 1.55 to 4.56 mV; read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32, not the run at 9b48150 | **pending** |
-| offset_pretrim | reported | tt 19.0 to 149.5 mV at the pads, ss_hot 31.8 to 184.8, ss_cold 20.7 to 160.9 | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32 | stretch |
-| offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | ss_hot 3 of 29 (4 of 30 with sample 11 run again), ss_cold 1 of 27, tt 0 of 30 | tt, ss_hot, ss_cold | transistors (ctle1 extracted): the offset bench at 7703b32 | **pending** |
+| offset_trimmed | <= 6 mV, 30 samples a corner | **at ss_hot some samples fail to calibrate**: 4 of 30 samples railed (the error trim in samples 1, 2 and 16: 39.59, 28.21 and 2.21 mV; the os phase both ways in sample 11: 428.40 mV; the logic's offset loop ends in its fail status there), the rest 1.23 to 5.52 mV; ss_cold 1 of 30 railed (sample 2, the error trim at 0: 1.76 mV), the rest 1.14 to 4.24 mV; tt 30 of 30 at 1.39 to 5.51 mV; read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves | tt, ss_hot, ss_cold | transistors (ctle1 extracted), the run at 4ed183b | **pending** |
+| offset_pretrim | reported | tt 19.0 to 149.5 mV at the pads, ss_hot 31.8 to 219.0, ss_cold 20.7 to 160.9 | tt, ss_hot, ss_cold | transistors (ctle1 extracted), the run at 4ed183b | stretch |
+| offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | ss_hot 4 of 30, ss_cold 1 of 30, tt 0 of 30 | tt, ss_hot, ss_cold | transistors (ctle1 extracted), the run at 4ed183b | **pending** |
 | training_time | <= 20 us | 8.49 us (worst, tt); ss_hot 8.37, ss_cold 6.36, ff_cold 6.52 | every corner | model | met |
 | margin_1e12 | >= 0.2 UI | 0.359 UI (ff_cold); tt 0.531, ss_hot 0.578, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
 | logic_bench | 0 failed checks | 0 of 310 (23 cases and 15 unit checks) | tt | logic, model | met |
@@ -123,14 +127,25 @@ for most of the run, so each bench's wall is far above its CPU):
 | flow | 1 | 663 | | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
 | model | 4 corners | tt 1,192, ss_hot 1,437, ss_cold 1,215, ff_cold 1,216 | 419 / 871 / 453 / 479 (2,222); of it the characterisation 377 / 832 / 414 / 441 | characterisation, training, statistical eye |
 | lane | 4 corners | tt 2,363, ss_hot 2,317, ss_cold 2,582, ff_cold 2,672 | 2,709 / 2,887 / 3,196 / 3,346 (12,138, its model step included) | 3.5 to 4.3 CPU s a bit simulated, 780 bits a corner; ss_hot at 3 ps now |
-| offset | 30 samples | 372 to 637 | 79 to 111 a sample (2,756) | seven ngspice runs a sample, none retried (the bench before its servo; at 7703b32, three runs a sample: 133 to 336 CPU s a sample, mean tt 155, ss_hot 211, ss_cold 195, 90 samples at three corners, not in this run) |
+| offset | 30 samples | 372 to 637 | 79 to 111 a sample (2,756) | seven ngspice runs a sample, none retried (the bench before its servo) |
 | faults | 3 (and 1 in ctle1.toml) | 330 for the three | | the trim fault's model bench at four corners |
 
-Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (56.4) and the
-180 CPU minutes (403); the lane's 1.5 CPU s a bit (3.5 to 4.3: the step limit is bound by the slicers'
+The clean-clone run at 4ed183b took **89.3 minutes** of wall time and **657 CPU minutes** (39,172 s user, 264 s
+system; `/usr/bin/time -v`, exit 0; the sign-off runs 5,260 s of it). By bench (`scripts/bench_times.py`, wall from
+signoff's files): offset 90 samples, 330 to 1,891 s wall each, 21,225 CPU s (mean 236 a sample; 36 of the 90 with a
+second try of a run, 19 at ss_hot); lane 1,667 to 1,966 s wall a corner, 10,088 CPU s; model 621 to 695 s, 1,903 CPU
+s; dfe_loop 905 to 1,003 s; ctle 74 to 604 s; flow 547 s; logic 149 s; faults 270 s. The offset samples (their rows
+come before the model's, the logic's and the flow's) held every slot for most of the run: those benches started
+between 50 and 69 minutes into it (the process list, read twice). Within
+CI's 120 minutes and, barely, the 90 minutes the project keeps to; far from the 60 minutes and 180 CPU minutes aimed
+at, and not tried on 2 cores.
+
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (89.3 at 4ed183b,
+56.4 at 9b48150) and the 180 CPU minutes (657; 403); the lane's 1.5 CPU s a bit (3.5 to 4.3: the step limit is bound by the slicers'
 regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation, in copies of the tt segment-0
 deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"); the
-characterisation's 3 CPU minutes a corner (377 to 832 CPU s); the offset bench's 60 CPU s a sample (79 to 111).
+characterisation's 3 CPU minutes a corner (377 to 832 CPU s); the offset bench's 60 CPU s a sample (236 on average at 4ed183b, docs/failures.md, "The clean-clone run at
+4ed183b: the offset rows at three corners"; 79 to 111 with the bench before its servo).
 The first clean-clone run of this round, at 13f942a (57.1 minutes, 24,728 CPU s, exit 2), is in docs/failures.md,
 "The clean-clone run at 13f942a".
 

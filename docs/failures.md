@@ -1961,3 +1961,14 @@ params.txt of the clean-clone run of b100dcb, model).
   failed or been checked gave figures (ss_cold 18, 28, 30: 1.14, 2.71, 3.09 mV; ss_hot 11: its os railed both
   ways, 428.4 mV, once the servo reads to +-0.55 V); docs/notes/failures-offset.md.
 
+## The clean-clone run at 4ed183b: the offset rows at three corners
+- Seen: the clean-clone `.ci/run` at 4ed183b (8 cores, CI=true, empty HOME) took 89.3 minutes and 657 CPU minutes
+  (56.4 and 403 at 9b48150), exit 0, SIGNOFF OPEN. The offset bench: 90 samples (30 at each of tt, ss_hot, ss_cold,
+  the lock's corners now), 21,225 CPU s, 236 a sample on average; 36 samples gave a run a second try (19 at ss_hot),
+  which costs about three times a first; the model, logic and flow benches, whose rows come after, started only 50 to
+  69 minutes into the run.
+- Cause: three corners of samples where there was one, and the bench's start (the note "lvl_dac's reference HBT loses
+  the time step as the bias starts"): most second tries come from a first try's collapse in the first 20 ns.
+- Not mended: the first try at the second try's start (10 ps steps over the first 20 ns) would cost some 25 s a run
+  against the three-fold second try; not tried. Within CI's 120 minutes and the project's 90, barely.
+
