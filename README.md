@@ -228,16 +228,14 @@ The history of the repairs up to the run at 432aaac (what each changed, with its
 each failure's cause, fix and attempts are in docs/failures.md. Each open item is a row or key of `signoff/pending`,
 with its reason, or an aim or rule not met:
 
-- **offset_trimmed** and **offset_loop_railed** (pending): at ss_hot 3 of 29 samples and at ss_cold 1 of 27 the
-  error slicer's trim rails, and one more ss_hot sample's os (run again after the bench's start was repaired), so
-  the offset loop (and the training) ends in its fail status for them; tt meets both
-  (the offset bench at 7703b32, `signoff sim signoff/ilinkctlerx.toml offset --corner tt|ss_hot|ss_cold --samples
-  30`). Cause: at ss_hot the gain from the pads to the slicers is about 0.7 times tt's, so the slicers' own offsets
-  reach the pads beyond the error trim's range (docs/failures.md, "Offset calibration at the slow corners: the error
-  slicer's trim rails"); not mended yet. The locked row reads the offset at the CTLE code the training leaves; the
-  bench reads it at the code the offset loop runs at (36/36): the loop's rerun at the trained code is not built.
-  Some samples gave no figure at the slow corners (lvl_dac's reference HBT losing the time step as the bias starts,
-  "Offset bench: never run at the slow corners").
+- **offset_trimmed** and **offset_loop_railed** (pending): at ss_hot 4 of 30 samples (the error trim in three, the
+  os in one) and at ss_cold 1 of 30 (the error trim) rail, so the offset loop (and the training) ends in its fail
+  status for them; tt meets both (the clean-clone run at 4ed183b). Cause: at ss_hot the gain from the pads to the
+  slicers is about 0.7 times tt's, so the slicers' own offsets reach the pads beyond the trims' range
+  (docs/failures.md, "Offset calibration at the slow corners: the error slicer's trim rails"); not mended yet. The
+  locked row reads the offset at the CTLE code the training leaves; the bench reads it at the code the offset loop
+  runs at (36/36): the loop's rerun at the trained code is not built. 36 of the 90 samples needed a second try of a
+  run (the bench's start: "Offset bench: lvl_dac's reference HBT loses the time step as the bias starts").
 - **flow_setup_slow** (pending): setup -0.075 ns at the slow Liberty in the run at 9b48150; its attempts are in
   `signoff/pending` and docs/failures.md, "flow_setup_slow: the port budgets from the mean clock arrival routed"
   and "flow_setup_slow: q registered at the port".

@@ -1939,11 +1939,11 @@ params.txt of the clean-clone run of b100dcb, model).
   Against DC at tt sample 1: 49.92 / -31.43 mV against 49.70 / -31.59 mV. The analysis: docs/notes/failures-offset.md.
 
 ## Offset calibration at the slow corners: the error slicer's trim rails (the lock's rows at ss_hot and ss_cold)
-- Seen: `signoff sim signoff/ilinkctlerx.toml offset --corner ss_hot|ss_cold|tt --samples 30` at 7703b32 (schematic,
-  ctle1 extracted, CTLE 36/36): ss_hot 3 of 29 samples railed, all the error trim (samples 1, 2, 16: 39.59, 28.21 and
-  2.21 mV), the rest 1.46 to 5.52 mV (and sample 11's os, run again: the next note); ss_cold 1 of 27 railed (sample 2, the error trim at 0, 1.76 mV), the rest 1.27
-  to 4.24 mV; tt 30 of 30 at 1.55 to 4.56 mV. Samples 11 (ss_hot) and 18, 28, 30 (ss_cold) gave no figure (the
-  bench's start, the next note). Pretrim: 31.8 to 184.8 mV (ss_hot), 20.7 to 160.9 (ss_cold), 19.0 to 149.5 (tt).
+- Seen: the clean-clone `.ci/run` at 4ed183b (30 samples a corner, schematic, ctle1 extracted, CTLE 36/36): ss_hot 4
+  of 30 railed (the error trim in samples 1, 2 and 16: 39.59, 28.21, 2.21 mV; the os both ways in 11: 428.40 mV), the
+  rest 1.23 to 5.52 mV; ss_cold 1 of 30 (sample 2, the error trim at 0: 1.76 mV), the rest 1.14 to 4.24 mV; tt 30 of
+  30 at 1.39 to 5.51 mV. Pretrim 31.8 to 219.0 mV (ss_hot), 20.7 to 160.9 (ss_cold), 19.0 to 149.5 (tt). The offset
+  bench's own runs at 7703b32 gave the same railed samples (sample 11 without a figure: the next note).
 - Cause (the bench's gains, 6 samples at 18c5aef): pads to the preamplifier's outputs 0.17 to 0.18 at ss_hot against
   0.24 to 0.26 at tt and ss_cold, and the masters' tracking gain 0.39 against 0.50 and 0.65: the slicers' own offsets
   reach the pads 1.4 times larger there, beyond the error trim's +-101 mV. docs/notes/failures-offset.md.
