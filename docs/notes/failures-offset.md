@@ -588,3 +588,22 @@ cause, fix and run in a short note that points here.
   at code 0), and the even slicer's threshold there, -0.428 V at the pads, lay beyond the servo's check of +-0.4 V;
   the servo's reach is now +-0.6 V and its check +-0.55 V, and the sample gives 428.4 mV (even), 417.3 (error), 259.8
   (odd), pretrim 219.0 mV, loop_status 1 (2314e42 with that change, by hand).
+
+## Offset at ss_hot: which blocks' mismatch reaches the pads (three railed samples)
+- Run: `scripts/offset_by_block.py SAMPLE OUT BLOCKS` at e34240c on the netlists of ss_hot samples 1, 2 and 16 of the
+  clean-clone run at 4ed183b (the offset bench whole, one core each), the kit's mismatch kept only in the blocks named
+  (mm_ok=0 on every other kit instance). Whether each such run draws the very mismatch of the whole sample was not
+  checked (the kit draws from the seed in the order of the instances): read each as a draw of those blocks alone.
+  The sums below do not add up to the whole sample's figures, which supports that reading.
+- Pretrim at the pads, even / odd / error slicer, mV (schematic, ctle1 extracted, CTLE 36/36):
+
+  | sample | no mismatch | ctle1, ctle2, ugbuf | dfe_sum | slicer | the whole sample |
+  |---|---|---|---|---|---|
+  | 1 | -0.65 / -0.65 / -3.67 | +98.4 / +99.2 / +95.5 | -12.2 / +22.6 / -15.3 | -14.5 / +39.5 / -90.9 | +61.4 / +132.2 / -81.0 |
+  | 2 | -0.65 / -0.65 / -3.67 | +32.9 / +32.9 / +29.8 | -9.8 / +8.8 / -12.8 | -64.0 / -32.4 / +15.2 | -100.8 / -79.3 / +87.6 |
+  | 16 | -0.65 / -0.65 / -3.67 | -38.2 / -38.2 / -41.2 | -45.2 / -10.0 / -48.2 | +25.9 / -12.2 / -32.2 | -48.7 / +52.0 / -140.2 |
+
+- What it shows: the front end's mismatch is common to the three slicers (the os DAC takes it); the summers' is
+  shared by a path's slicers (the even and error slicers move together); the slicers' own mismatch (the preamplifier
+  and the master) moves each slicer alone by up to 87 mV at the pads (sample 1's error slicer, -90.9 against
+  -3.67 without mismatch), which is what the trims must take. One of the slicer runs (sample 2) took a second try.
