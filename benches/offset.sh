@@ -38,24 +38,9 @@ deck() {  # deck NAME IC-FILE-OR-EMPTY
   } > "$1.sp"
 }
 
-bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (an operating point from
-               # ngspice's transient op is not a DC one)
-  # Not failures: a stop of the loop's transient ("doAnalyses: pause requested"); the same stop reported as
-  # "doAnalyses: Too many iterations without convergence" when it is followed by "tran simulation interrupted"
-  # (ss_hot: the transient resumes from its last accepted time point, the stop's, as after a pause); a
-  # singular matrix that the operating point's iterations get past ("Warning: singular matrix", ss_cold:
-  # the op converges; a failed one still fails here as no convergence, or in benches/offset.sp, which checks
-  # each op's result). Dynamic gmin stepping that completes is an operating point (ss_hot's DC points all
-  # come that way; "gmin stepping failed" still fails).
-  awk '{ l[NR] = $0 } END {
-         for (i = 1; i <= NR; i++) {
-           if (l[i] ~ /doAnalyses: Too many iterations without convergence/) {
-             j = i + 1; while (j <= NR && l[j] ~ /^[ \t]*$/) j++
-             if (j <= NR && l[j] ~ /^tran simulation interrupted/) continue
-           }
-           print l[i]
-         } }' "$1" \
-    | grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*gmin stepping failed|.*transient op)' \
+bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (a stop of the transient prints
+               # "doAnalyses: pause requested": not a failure)
+  grep -Ei '^(error|.*timestep too small|.*aborted|.*no convergence|.*could not find|.*unknown subckt|.*fatal|.*doanalyses|.*singular matrix|.*gmin stepping|.*transient op|.*measure .* failed)' "$1" \
     | grep -v 'doAnalyses: pause requested' || true
 }
 
@@ -130,8 +115,7 @@ val() {  # val LOG NAME: the figure, or exit 1 (a command substitution does not 
 # A gain not measured yet is handed on as 1 (offset.sp uses it in no decision).
 deck run1 ""
 run run1 -D offset_run=1 -D offset_ck=0 -D loop_part=1 -D code_os_even=64 -D os_pol=0 -D code_os=64 \
-  -D trims_run=1 -D gain_even=1 -D gain_err=1 -D gain_odd=1 -D pgain_even=1 -D pgain_err=1 -D pgain_odd=1 \
- 
+  -D trims_run=1 -D gain_even=1 -D gain_err=1 -D gain_odd=1 -D pgain_even=1 -D pgain_err=1 -D pgain_odd=1
 ge=$(val run1.log gain_even) || exit 1
 gx=$(val run1.log gain_err) || exit 1
 pe=$(val run1.log pgain_even) || exit 1
@@ -191,14 +175,15 @@ done
 out run3.log trimmed_even_mv trimmed_err_mv trimmed_even_signed_mv trimmed_err_signed_mv preamp_trimmed_even_mv \
   preamp_trimmed_err_mv
 out run2.log trimmed_odd_mv trimmed_odd_signed_mv preamp_trimmed_odd_mv
-pe=$(val run1.log pretrim_even_mv) || exit 1
-po=$(val run2.log pretrim_odd_mv) || exit 1
-px=$(val run1.log pretrim_err_mv) || exit 1
-te=$(val run3.log trimmed_even_mv) || exit 1
-to=$(val run2.log trimmed_odd_mv) || exit 1
-tx=$(val run3.log trimmed_err_mv) || exit 1
-echo "pretrim_mv = $(worst "$pe" "$po" "$px")"
-echo "trimmed_mv = $(worst "$te" "$to" "$tx")"
+worst_of() {  # worst_of LOG:NAME...: the largest of those figures, or exit 1
+  local a v vs=()
+  for a in "$@"; do v=$(val "${a%%:*}" "${a#*:}") || exit 1; vs+=("$v"); done
+  worst "${vs[@]}"
+}
+w=$(worst_of run1.log:pretrim_even_mv run2.log:pretrim_odd_mv run1.log:pretrim_err_mv) || exit 1
+echo "pretrim_mv = $w"
+w=$(worst_of run3.log:trimmed_even_mv run2.log:trimmed_odd_mv run3.log:trimmed_err_mv) || exit 1
+echo "trimmed_mv = $w"
 echo "offset_retries = $retries"
 # the CPU seconds of this sample's ngspice runs (user + system of the waited-for children, bash's times)
 # (written to a file: in a pipeline times would run in a subshell, which has no children)

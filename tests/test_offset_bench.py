@@ -256,29 +256,17 @@ def test_a_rerun_that_misses_a_figure_fails(tmp_path):
     assert [c.split()[0] for c in calls].count("r2_ck1_part2") == 2
 
 
-# Messages that ngspice prints on a run that still ends in its figures, at the slow corners: none voids it
-@pytest.mark.parametrize("tag,msg", [
-    ("r1_ck0_part1", "Warning: singular matrix:  check node bo_p|Note: Dynamic gmin stepping completed"),
-    ("r2_ck1_part2", "Note: Starting dynamic gmin stepping|Warning: singular matrix:  check node xc1.rb2|"
-                     "Note: Dynamic gmin stepping completed"),
-    # a stop of the loop's transient that ngspice reports as an iteration limit, then as an interruption
-    ("r3_ck0_part3", " Reference value :  4.30960e-09 : condition met: stop  when time = 6e-09|"
-                     "doAnalyses: Too many iterations without convergence||tran simulation interrupted"),
-])
-def test_messages_of_a_run_that_ends_in_its_figures_do_not_fail_it(tmp_path, tag, msg):
-    r, figs, calls = _run(tmp_path, STANDIN_MSG_TAG=tag, STANDIN_MSG=msg)
-    assert r.returncode == 0, r.stderr
-    assert figs["trimmed_mv"] == "1.45"
-
-
-# ... but an iteration limit that is no stop, gmin stepping that fails, or an error line does
+# A run takes no operating point: an iteration limit (even at a stop), a singular matrix, gmin stepping or an
+# error line in its log voids it
 @pytest.mark.parametrize("tag,msg", [
     ("r2_ck1_part2", "doAnalyses: Too many iterations without convergence|Doing analysis at TEMP = 125"),
-    ("r2_ck1_part2", "doAnalyses: Too many iterations without convergence"),
+    ("r2_ck1_part2", "doAnalyses: Too many iterations without convergence||tran simulation interrupted"),
+    ("r1_ck0_part1", "Warning: singular matrix:  check node bo_p"),
+    ("r3_ck0_part3", "Note: Starting dynamic gmin stepping|Note: Dynamic gmin stepping completed"),
     ("r3_ck0_part3", "Warning: True gmin stepping failed"),
     ("r1_ck0_part1", "Error: RHS \"time[n-1]\" invalid"),
 ])
-def test_an_iteration_limit_failed_gmin_stepping_or_an_error_fails(tmp_path, tag, msg):
+def test_an_iteration_limit_a_singular_matrix_gmin_stepping_or_an_error_fails(tmp_path, tag, msg):
     r, figs, calls = _run(tmp_path, STANDIN_MSG_TAG=tag, STANDIN_MSG=msg)
     assert r.returncode != 0
     assert "reported" in r.stderr and "trimmed_mv" not in figs

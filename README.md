@@ -113,9 +113,9 @@ The whole `.ci/run` at 9b48150 took **56.4 minutes** of wall time and **403 CPU 
 system) (`/usr/bin/time -v` around it, exit 2: the SIGNOFF FAIL above, its one unlisted row now pending; its
 tests 543 passed, its faults 3 of 3 and 1 of 1 caught) on this machine's 8 cores, nothing else running: within CI's 120
 minutes and the 90 minutes the project keeps to, but not within the 60 minutes, nor the 180 CPU minutes, it aims
-at, and not fit for a run on 2 cores (not tried). By bench (wall from signoff's files, `scripts/bench_times.py`,
-printed by `.ci/run`; CPU from the benches' own lines; with 16 slots the machine ran at a load of about 20 to 30
-for most of the run, so each bench's wall is far above its CPU):
+at, and not fit for a run on 2 cores (not tried). By bench, in that run (the run at 4ed183b's table follows; wall
+from signoff's files, `scripts/bench_times.py`, printed by `.ci/run`; CPU from the benches' own lines; with 16 slots
+the machine ran at a load of about 20 to 30 for most of the run, so each bench's wall is far above its CPU):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
@@ -131,10 +131,23 @@ for most of the run, so each bench's wall is far above its CPU):
 | faults | 3 (and 1 in ctle1.toml) | 330 for the three | | the trim fault's model bench at four corners |
 
 The clean-clone run at 4ed183b took **89.3 minutes** of wall time and **657 CPU minutes** (39,172 s user, 264 s
-system; `/usr/bin/time -v`, exit 0; the sign-off runs 5,260 s of it). By bench (`scripts/bench_times.py`, wall from
-signoff's files): offset 90 samples, 330 to 1,891 s wall each, 21,225 CPU s (mean 236 a sample; 36 of the 90 with a
-second try of a run, 19 at ss_hot); lane 1,667 to 1,966 s wall a corner, 10,088 CPU s; model 621 to 695 s, 1,903 CPU
-s; dfe_loop 905 to 1,003 s; ctle 74 to 604 s; flow 547 s; logic 149 s; faults 270 s. The offset samples (their rows
+system; `/usr/bin/time -v`, exit 0; the sign-off runs 5,260 s of it), by bench (wall from signoff's files,
+`scripts/bench_times.py` as `.ci/run` prints it; CPU from the benches' own lines):
+
+| bench | runs | wall s each | CPU s | note |
+|---|---|---|---|---|
+| channel | 4 corners | 0 | | ngspice AC |
+| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 0 to 6 | | ctle1 extracted |
+| ctle | 4 corners | tt 74, ss_cold 86, ff_cold 92, ss_hot 604 | | |
+| dfe_loop | 4 corners | tt 939, ss_hot 905, ss_cold 1,003, ff_cold 984 | | |
+| logic | 1 | 149 | | |
+| flow | 1 | 547 | | |
+| model | 4 corners | tt 630, ss_hot 695, ss_cold 629, ff_cold 621 | 369 / 719 / 397 / 418 (1,903) | |
+| lane | 4 corners | tt 1,667, ss_hot 1,667, ss_cold 1,915, ff_cold 1,966 | 2,216 / 2,401 / 2,672 / 2,799 (10,088) | its model step included |
+| offset | 90 samples (30 at tt, ss_hot, ss_cold) | 330 to 1,891 | 21,225 (236 a sample on average) | three runs a sample; 36 samples with a second try of a run, 19 at ss_hot |
+| faults | 3 (and 1 in ctle1.toml) | 270 for the three | | |
+
+The offset samples (their rows
 come before the model's, the logic's and the flow's) held every slot for most of the run: those benches started
 between 50 and 69 minutes into it (the process list, read twice). Within
 CI's 120 minutes and, barely, the 90 minutes the project keeps to; far from the 60 minutes and 180 CPU minutes aimed
