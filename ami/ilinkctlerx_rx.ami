@@ -28,10 +28,10 @@
             (Description "DFE tap DAC code: unipolar, code 0 is no tap and h1 grows with the code (the parameter file's tap_v; about 51 mV of h1 at 63 at tt, 41 to 59 mV over the corners). -1 (the default): the corner's trained code."))
         (os_code (Usage In) (Type Integer) (Range -1 -1 127)
             (Description "Offset DAC code at the buffer: offset-binary, 64 is the middle (about zero), code 0 about +72 mV and 127 about -71 mV at the summer input at tt (os_v). -1 (the default): the corner's trained code."))
-        (trime_code (Usage In) (Type Integer) (Range -1 -1 63)
-            (Description "Even slicer trim code: offset-binary, 32 is zero, code 0 about -35 mV and 63 about +34.5 mV of threshold at tt (trim_v). -1 (the default): the corner's trained code."))
-        (trimo_code (Usage In) (Type Integer) (Range -1 -1 63)
-            (Description "Odd slicer trim code: offset-binary, 32 is zero (trimo_v). -1 (the default): the corner's trained code."))
+        (trime_code (Usage In) (Type Integer) (Range -1 -1 127)
+            (Description "Even slicer trim code, 7 bits: offset-binary, 64 is zero, a higher code raises the slicer's threshold; the threshold shift per code is the corner's parameter file's trim_v (entry 0 and entry 127 bound its range). -1 (the default): the corner's trained code."))
+        (trimo_code (Usage In) (Type Integer) (Range -1 -1 127)
+            (Description "Odd slicer trim code, 7 bits: offset-binary, 64 is zero, a higher code raises the slicer's threshold (the parameter file's trimo_v). -1 (the default): the corner's trained code."))
         (agg_edges (Usage In) (Type Integer) (Range 64 1 128)
             (Description "AMI_Init's statistical eye sweeps each aggressor row's edge offset over one UI in this many steps and keeps the worst, as the model bench (64); 1: the host's alignment alone."))
     )

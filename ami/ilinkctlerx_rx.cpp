@@ -11,7 +11,8 @@
 //   corner       a corner name (letters, digits, '_'; the shipped files: tt, ss_hot, ss_cold, ff_cold; a file
 //                given explicitly may name any corner): picks the corner's own file, and the file read must name it
 //   ctle1_code, ctle2_code  stage codes rs + 8 cs (0..63); os_code (0..127, offset-binary, 64 the middle);
-//   trime_code, trimo_code (0..63, offset-binary, 32 zero)
+//   trime_code, trimo_code (0..127, 7 bits, offset-binary, 64 zero; a higher code a higher threshold: the
+//                parameter file's trim_v, trimo_v, 128 entries)
 //   dfe_mode     fixed: h1 = tap_v[tap_code]; off: no feedback
 //   tap_code     0..63, unipolar: code 0 is no tap, h1 grows with the code
 //   agg_edges    1..128: the aggressor rows' edge offsets swept over one UI in Init's eye (absent: 1)
@@ -284,7 +285,7 @@ bool resolve_params(const std::string& name, std::string& path, std::string& err
 }
 
 // The trained codes of a parameter file's header: the line "# trained codes at this corner ...: ctle1_code 56 (c1rs 0
-// c1cs 7), ctle2_code 40 (...), tap_code 61, os_code 63, trime_code 31, trimo_code 31 (...)"; every "NAME_code N"
+// c1cs 7), ctle2_code 40 (...), tap_code 61, os_code 63, trime_code 63, trimo_code 66 (...)"; every "NAME_code N"
 // pair on it. Returns false when there is no such line or it holds no pair.
 bool trained_codes(const std::vector<std::string>& header, std::map<std::string, int>& out) {
     for (const auto& h : header) {
@@ -448,7 +449,7 @@ long init_impl(double* imp, long row_size, long aggressors, double sample_interv
     bool have_trained = trained_codes(m->p.header, trained);
     struct CodeArg { const char* name; int hi; int* v; };
     CodeArg codes[] = {{"ctle1_code", 63, &c1}, {"ctle2_code", 63, &c2}, {"os_code", 127, &m->c.os},
-                       {"trime_code", 63, &m->c.trime}, {"trimo_code", 63, &m->c.trimo}, {"tap_code", 63, &m->c.tap}};
+                       {"trime_code", 127, &m->c.trime}, {"trimo_code", 127, &m->c.trimo}, {"tap_code", 63, &m->c.tap}};
     for (auto& a : codes) {
         int v = *a.v;
         if (!get_int(kv, a.name, -1, a.hi, v, err)) { set_msg(msg, g_msg, "AMI_Init: " + err); return 0; }

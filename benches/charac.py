@@ -33,9 +33,9 @@ Decks and what they give (the parameter file's keys, see the contract in the mod
 - dc_os: ugbuf's output at os codes 1, 64, 127 (no slicers: a DC sweep);
 - static: one transient of the whole dfe with the clocks held: h1 at tap code TAP_H1 (the odd slicer's decision
   set to +1, -1, +1 by single clock pulses and held), then each slicer's threshold at d (pad levels held in turn):
-  the even and odd slicers' at trim codes 1, 16, 32, 48, 63, the error slicer's at level codes 12, 32, 52 and at its
-  own trim codes 1, 32, 63 (THR_GROUPS); each slicer's threshold at its mid code is kept as its offset (off_*_v),
-  the shifts from it per code are trim_v, trimo_v, trimx_v and lvl_v;
+  the even and odd slicers' at trim codes 1, 32, 64, 96, 127, the error slicer's at level codes 12, 32, 52 and at
+  its own trim codes 1, 64, 127 (THR_GROUPS); each slicer's threshold at its mid code (trim 64, level 32) is kept as
+  its offset (off_*_v), the shifts from it per code are trim_v, trimo_v, trimx_v (128 codes each) and lvl_v (64);
 - dacs_os, dacs_trim_lvl, dc_tap: each DAC alone, its outputs held at its loads' voltages, its output current at
   every code: os, trim and level codes stepped in transients (each holds a code 2.8 / 5.6 ns and its settling is
   checked), the tap DAC in a DC sweep (DC_DACS: from no current its code steps settle over many ns); the per-code
@@ -96,10 +96,11 @@ TX_AMP = 2 * pwl.TX_LEG_EMF     # differential EMF amplitude of the bench transm
 JITTER_RMS = 0.3e-12
 JITTER_REASON = ("assumed: the bench clocks are noiseless and the slice's clock path has no phase-noise "
                  "run; 0.3 ps rms is typical of a clean 5 GHz LC-PLL clock distributed in CML")
+# the code buses and their widths: the three slicers' trims 7 bits (offset binary, mid code 64), the level 6 (mid 32)
 BUSES = [("c1rs", 3), ("c1cs", 3), ("c2rs", 3), ("c2cs", 3), ("os", 7), ("tap", 6),
-         ("trime", 6), ("trimo", 6), ("trimx", 6), ("lvl", 6)]
+         ("trime", 7), ("trimo", 7), ("trimx", 7), ("lvl", 6)]
 MID = {"c1rs": 4, "c1cs": 4, "c2rs": 4, "c2cs": 4, "os": 64, "tap": 0,
-       "trime": 32, "trimo": 32, "trimx": 32, "lvl": 32}
+       "trime": 64, "trimo": 64, "trimx": 64, "lvl": 32}
 
 
 def code_lines(codes, swept=None):
@@ -446,7 +447,8 @@ IC_EFFECT = {("slicer_sens", "ic"): "not compared at tt (tt takes the operating 
                                     "(docs/failures.md)",
              ("slicer_loop", "ic"): "not compared at tt (tt takes the operating point)",
              ("static", "uic"): "h1 within 0.13 mV, level thresholds within 0.3 mV, trim thresholds within 2.4 mV "
-                                "(trim code 1, the first after the start; 0.8 mV at code 63)"}
+                                "(trim code 1, the first after the start; 0.8 mV at the top code; compared with the "
+                                "6-bit trim DACs of the same step, top code 63)"}
 
 
 T_UIC_WAIT = 15e-9              # the static deck's first slot after a start with uic (see run_settled)
@@ -475,14 +477,15 @@ def collapse_why(msg):
         " at %.3f ns" % (float(t.group(1)) * 1e9) if t else "", " at %s" % dev.group(1) if dev else "")
 
 
-def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=False, ic_text=None):
+def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=False, ic_text=None, trap_retry=False):
     """The settling pass, then the deck with a .nodeset of every node from it. When no operating point is
     found from it and ic_deck is given (a function giving the deck's text for a start with uic: the static deck,
     its first slot T_UIC_WAIT later), that deck runs from the pass's end state (.ic of every node, uic) instead;
     with ic_start (the slicer decks), the deck itself runs from .ic of every node of the pass but the tap DACs'
     (ic_free), without uic: ngspice's initial operating point holds those nodes and finds the rest (the deck's text
-    for that start from ic_text when given, else text). STARTS says which start each deck had ("op", "uic" or
-    "ic")."""
+    for that start from ic_text when given, else text). With trap_retry, a time step that collapsed from the operating
+    point first has the same start once more with the trapezoidal rule (the deck's "option method=gear" so changed;
+    "op_trap") before the start with uic. STARTS says which start each deck had ("op", "op_trap", "uic" or "ic")."""
     st = deck_settle(text, name + "_settle", tip)
     try:
         txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
@@ -524,7 +527,8 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
             # seen at ss_cold (static, with the error slicer's trim DAC at 160 uA): from the operating point found from
             # the nodeset the time step collapsed at 0.33 ns at lvl_dac's reference HBT, as the .ic start without uic
             # did at ss_hot (below): a deck with a start with uic (ic_deck) takes that start then too
-            collapsed = ic_deck is not None and "timestep too small" in str(exc).lower()
+            first_err = str(exc)
+            collapsed = ic_deck is not None and "timestep too small" in first_err.lower()
             if (ic_deck is None and not ic_start) or not (OP_FAILED.search(str(exc)) or collapsed):
                 raise
             START_WHY[name] = ("no DC operating point was found from the settling pass's nodeset%s" % (
@@ -532,6 +536,30 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
                 else "") if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
         ng.CPU[name + "_noop"] = ng.CPU.pop(name, float("nan"))
         log(name + "_noop", time.time() - t0)
+        # seen at tt (static, with the error slicer's 7-bit trim DAC at 320 uA): from the operating point the transient
+        # met a NaN in lvl_dac's reference HBT's temperature limiting at 0.36 ns with Gear's method (run on past the
+        # message, its time step collapsed there; so also with a 10 ps step limit, without the gmin, with maxord 2 and
+        # with the sparse solver), and the start with uic then collapsed at 0.1 ps at ctle1's xq2; the same start with
+        # the trapezoidal rule ran through, with no such message (the deck by hand, one core). So a NaN or a collapse
+        # there takes that start once more with the trapezoidal rule before the start with uic (a NaN in Newton's
+        # operating point itself, which the message cannot tell apart, meets it again at once)
+        if trap_retry and (collapsed or NEWTON_NAN.search(first_err)) and "option method=gear" in text:
+            t1 = time.time()
+            try:
+                res = ng.run(rd, name + "_trap", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc),
+                                                                         lines[i], OP_NO_OPTRAN] + lines[i + 1:])
+                             .replace("option method=gear", "option method=trap"), outputs, stop_also=NEWTON_NAN)
+                STARTS[name] = "op_trap"
+                START_WHY[name] += "; the same start with the trapezoidal rule ran through"
+                ng.CPU[name] = ng.CPU.pop(name + "_trap")
+                return res
+            except ng.RunError as exc:
+                if not (OP_FAILED.search(str(exc)) or "timestep too small" in str(exc).lower()):
+                    raise
+                START_WHY[name] += "; with the trapezoidal rule too (%s)" % (
+                    "no operating point" if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
+            ng.CPU[name + "_noop_trap"] = ng.CPU.pop(name + "_trap", float("nan"))
+            log(name + "_noop_trap", time.time() - t1)
     if ic_start:
         # seen at ss_hot (slicer_sens, slicer_loop): no operating point from the nodeset; from .ic of the pass's nodes
         # but the tap DACs' (IC_FREE) without uic, both decks ran and passed their checks (docs/failures.md)
@@ -741,9 +769,9 @@ def meas_noise(env, rd, log, dfe="preamps"):
 # transient op failed at tt), and a DC sweep of a DAC's code fails Newton's method at almost every code step (55 of 64
 # points of lvl_dac alone at tt went to gmin stepping; in this circuit each such point cost 2 to 5 s: docs/failures.md).
 # So the codes are stepped in one transient from the operating point at the mid codes (found by gmin stepping with the
-# servo on): the level code 32, 31 .. 0, back to 32, 33 .. 63 with the error trim at 32, then the trim code likewise
-# with the level at 32 (errthr_schedule); each hold's last 10 % gives its code's figure and its settling is checked
-# (charac.hold_tables). A bench servo (bsrv, in series with the pad source, off for the noise runs) moves the pads
+# servo on): the level code 32, 31 .. 0, back to 32, 33 .. 63 with the error trim at its mid code 64, then the trim
+# code 64, 63 .. 0, back to 64, 65 .. 127 with the level at 32 (errthr_schedule); each hold's last 10 % gives its
+# code's figure and its settling is checked (charac.hold_tables). A bench servo (bsrv, in series with the pad source, off for the noise runs) moves the pads
 # until the stage's outputs are equal, as the lvl_dac bench's servo does at the master's nodes. The threshold at a code
 # is the even summer's output there (where the stage's outputs cross, as the static deck reads it), less the servo's
 # residual (o_p - o_n) over the stage's gain. The master behind the stage (an undegenerated pair on it_p / it_n, its own
@@ -777,21 +805,25 @@ ERR_TRTOL = 40                          # ngspice's truncation error factor (its
 
 
 def errthr_schedule():
-    """The errthr transient's codes: the level code 32, 31 .. 0, 32, 33 .. 63 with the error slicer's trim at 32, then
-    the trim code likewise with the level at 32. Returns ({bus: [(code, t0, t1), ..]}, {pin: Pwl}, t_stop)."""
-    bits = {"%s%d" % (bus, k): Pwl((32 >> k) & 1, edge=ERR_EDGE) for bus in ("lvl", "trimx") for k in range(6)}
+    """The errthr transient's codes: the level code 32, 31 .. 0, 32, 33 .. 63 with the error slicer's trim at its mid
+    code 64, then the trim code 64, 63 .. 0, 64, 65 .. 127 with the level at its mid code 32 (each bus its own width and
+    mid code, BUSES and MID). Returns ({bus: [(code, t0, t1), ..]}, {pin: Pwl}, t_stop)."""
+    width = dict(BUSES)
+    bits = {"%s%d" % (bus, k): Pwl((MID[bus] >> k) & 1, edge=ERR_EDGE) for bus in ("lvl", "trimx")
+            for k in range(width[bus])}
     holds = {}
     t = T_ERR_FIRST
-    cur = {"lvl": 32, "trimx": 32}
+    cur = {"lvl": MID["lvl"], "trimx": MID["trimx"]}
     for bus in ("lvl", "trimx"):
         holds[bus] = []
-        for code in list(range(32, -1, -1)) + list(range(32, 64)):
-            jump = abs(code - cur[bus]) > 1 or (bus == "trimx" and not holds[bus] and cur["lvl"] != 32)
-            if bus == "trimx" and cur["lvl"] != 32:
-                for k in range(6):
-                    bits["lvl%d" % k].set(t, (32 >> k) & 1)
-                cur["lvl"] = 32
-            for k in range(6):
+        mid, n = MID[bus], 1 << width[bus]
+        for code in list(range(mid, -1, -1)) + list(range(mid, n)):
+            jump = abs(code - cur[bus]) > 1 or (bus == "trimx" and not holds[bus] and cur["lvl"] != MID["lvl"])
+            if bus == "trimx" and cur["lvl"] != MID["lvl"]:
+                for k in range(width["lvl"]):
+                    bits["lvl%d" % k].set(t, (MID["lvl"] >> k) & 1)
+                cur["lvl"] = MID["lvl"]
+            for k in range(width[bus]):
                 bits["%s%d" % (bus, k)].set(t, (code >> k) & 1)
             cur[bus] = code
             dt = T_ERR_JUMP if jump else T_ERR_HOLD
@@ -834,8 +866,10 @@ def deck_errthr(env):
     lines += ["* the error slicer's trim DAC and the level DAC on its input stage's load nodes (the slicer's it_p / it_n)",
               ("xtrx %s %s %s vb vddl vcc 0 trim_dac %s" % (pins("trimx"), o_p, o_n, dfe_params("xtrx"))).rstrip(),
               ("xlvl %s %s %s vb vddl vcc 0 lvl_dac %s" % (pins("lvl"), o_p, o_n, dfe_params("xlvl"))).rstrip(),
-              "* their code pins through 1 kohm from sources at 0 or vddl, stepped through the codes (30 ps edges); at the",
-              "* operating point (t = 0) both at the mid code 32"]
+              "* their code pins through 1 kohm from sources at 0 or vddl, stepped through the codes (%.0f ps edges);"
+              % (ERR_EDGE * 1e12),
+              "* at the operating point (t = 0) each at its mid code (the level %d, the trim %d)"
+              % (MID["lvl"], MID["trimx"])]
     for pin, pw in bits.items():
         lines += ["vc_%s s_%s 0 %s" % (pin, pin, pw.text(lambda b: "{vddl}" if b else "0")),
                   "rc_%s s_%s %s 1k" % (pin, pin, pin)]
@@ -876,8 +910,11 @@ def meas_errthr(env, rd, log):
     a = ng.read_table(os.path.join(rd, "errthr.txt"), 4, 100)
     n_o = ng.read_table(os.path.join(rd, "sln_o"), 2, 20)
     n_s = ng.read_table(os.path.join(rd, "sln_s"), 2, 20)
+    width = dict(BUSES)
     try:
-        thr = meas.errthr_figures(h, a, n_o, n_s, holds, ERR_SERVO[1], ERR_SETTLE_LSB, ERR_BACK_V)
+        thr = meas.errthr_figures(h, a, n_o, n_s, holds, ERR_SERVO[1], ERR_SETTLE_LSB, ERR_BACK_V,
+                                  mid={b: MID[b] for b in ("lvl", "trimx")},
+                                  n={b: 1 << width[b] for b in ("lvl", "trimx")})
     except ValueError as exc:
         raise ng.RunError(str(exc)) from None
     hp, sln, whole, at_d = thr["hp"], thr["sln"], thr["whole"], thr["at_d"]
@@ -893,14 +930,16 @@ def meas_errthr(env, rd, log):
         "(level code %d / trim code %d) over its last 30 %% (%.2f allowed); the mid code read again after the "
         "code 0 hold within %.3f / %.3f mV; threshold = d less the residual over the stage's gain %.4f (residual at "
         "most %.3f / %.3f mV at the stage's outputs; pads within %.3f .. %.3f V for the level); %.4e V at level code 0, "
-        "%.4e at 32, %.4e at 63; %.4e V at trim code 0, %.4e at 63; the real slicer with its DACs and holding latch "
+        "%.4e at %d, %.4e at %d; %.4e V at trim code 0, %.4e at %d, %.4e at %d; the real slicer with its DACs and "
+        "holding latch "
         "found no operating point, and a DC sweep of the DACs' code pins went to gmin stepping at almost every code "
         "(docs/failures.md)"
         % (ERR_CTLE, ERR_CTLE, T_ERR_HOLD * 1e9, T_ERR_JUMP * 1e9, ERR_SERVO[0], ERR_SERVO_TAU * 1e9, ERR_SERVO[1],
            thr["lvl_settle"][0], thr["trimx_settle"][0], thr["lvl_settle"][1], thr["trimx_settle"][1],
            ERR_SETTLE_LSB, thr["lvl_back"] * 1e3, thr["trimx_back"] * 1e3, hp, thr["lvl_res"] * 1e3,
-           thr["trimx_res"] * 1e3, thr["lvl_pads"][0], thr["lvl_pads"][1], thr["lvl"][0], thr["lvl"][32],
-           thr["lvl"][63], thr["trimx"][0], thr["trimx"][63]),
+           thr["trimx_res"] * 1e3, thr["lvl_pads"][0], thr["lvl_pads"][1], thr["lvl"][0], thr["lvl"][MID["lvl"]],
+           MID["lvl"], thr["lvl"][-1], len(thr["lvl"]) - 1, thr["trimx"][0], thr["trimx"][MID["trimx"]],
+           MID["trimx"], thr["trimx"][-1], len(thr["trimx"]) - 1),
         "slicer_noise_v_rms: the error slicer's input stage's own noise referred to d (with the level and trim DACs at "
         "their mid codes on its loads, pads at 0): .noise at its outputs (o_p - o_n) less the even summer's output "
         "noise carried through the stage's gain, referred back by that gain, integrated %.0e .. %.0e Hz: %.4e V rms "
@@ -914,22 +953,23 @@ def meas_errthr(env, rd, log):
 
 THR_LEVELS = np.round(np.arange(-0.45, 0.4501, 0.05), 4)  # pad levels (V differential) of the threshold sweep
 OS_CODES = (1, 64, 127)          # os codes run in the chain (dc vcode_os 1 127 63)
-THR_CODES = (1, 32, 63)          # trim codes run at the even slicer
+THR_CODES = (1, 64, 127)         # trim codes run at the even slicer
 # level codes run at the error slicer, in the same slots as THR_CODES: at ss_hot the threshold at level code 63 lay
 # beyond the summer's output swing (-0.30 .. +0.26 V with +-0.45 V at the pads), so that no pad level crossed it;
 # codes 8 and 56 stayed within it (about +-0.21 V at tt), the codes beyond come from the DAC's current; with the
 # summer's gain 2 dB lower (dfe_sum at 2 x 0.5 mA) level code 56 lay beyond the swing at ss_hot (no pad level
 # crossed it), so the codes run are 12 and 52
 LVL_CODES = (12, 32, 52)
-# the threshold slots' codes, a group of pad levels each: the even and odd trims at five codes, the level at
-# LVL_CODES with the error slicer's trim at mid, then the error slicer's own trim at 1 and 63 with the level at mid
-# (each slicer's trim DAC and preamplifier are its own, so the three run side by side in the same slots)
+# the threshold slots' codes, a group of pad levels each: the even and odd trims at five codes (1, 64, 127, 32, 96 of
+# the 7-bit range), the level at LVL_CODES with the error slicer's trim at its mid code 64, then the error slicer's own
+# trim at 1 and 127 with the level at its mid code 32 (each slicer's trim DAC and preamplifier are its own, so the three
+# run side by side in the same slots); group 1 holds every mid code
 THR_GROUPS = (
-    {"trime": 1, "trimo": 1, "lvl": LVL_CODES[0], "trimx": 32},
-    {"trime": 32, "trimo": 32, "lvl": LVL_CODES[1], "trimx": 32},
-    {"trime": 63, "trimo": 63, "lvl": LVL_CODES[2], "trimx": 32},
-    {"trime": 16, "trimo": 16, "lvl": 32, "trimx": 1},
-    {"trime": 48, "trimo": 48, "lvl": 32, "trimx": 63},
+    {"trime": 1, "trimo": 1, "lvl": LVL_CODES[0], "trimx": 64},
+    {"trime": 64, "trimo": 64, "lvl": LVL_CODES[1], "trimx": 64},
+    {"trime": 127, "trimo": 127, "lvl": LVL_CODES[2], "trimx": 64},
+    {"trime": 32, "trimo": 32, "lvl": 32, "trimx": 1},
+    {"trime": 96, "trimo": 96, "lvl": 32, "trimx": 127},
 )
 # (figure, the groups it is read in, the summer output's waveform, the slicer's preamplifier waveform, the bus; the
 # waveforms as charac_meas.static_figures names them: se / so the even / odd summer's output, ite / ito the even / odd
@@ -1069,14 +1109,22 @@ def deck_static(env, t_first=0.3e-9, uic=False):
     return "\n".join(out + c + control_tail()) + "\n", ["static.txt"], slots
 
 
-T_DAC = 2.8e-9                  # one slot of the DAC transient: one os code; a trim or level code holds two
+T_DAC = 2.8e-9                  # one slot of the DAC transient: one os code; a trim or level code holds two (DAC_PER)
 # (at ss_cold a level DAC's major carry still moved by 2.3 LSB, an os carry by 1.1 LSB, over the last 30 % of a
 # 2.2 ns code)
 
 # The DACs alone: key -> (code bus, codes, instance and output-source lines from the load voltages vn, the current
 # (ngspice expression), its sign: positive is the direction the DAC's figure takes positive)
 DAC_BUS = {"os": "os", "tap": "tap", "trim": "trime", "lvl": "lvl", "trimx": "trimx"}
-DAC_CODES = {"os": 128, "tap": 64, "trim": 64, "lvl": 64, "trimx": 64}
+DAC_CODES = {"os": 128, "tap": 64, "trim": 128, "lvl": 64, "trimx": 128}
+# slots a code in the dacs transient (T_DAC each): os one, the others two; a deck runs as many slots as its longest DAC
+# needs (the os deck 128, the trim and level deck 256: the 7-bit trims' 128 codes), a DAC with fewer holding its last
+# code to the end
+DAC_PER = {"os": 1, "tap": 2, "trim": 2, "lvl": 2, "trimx": 2}
+# the settling check's LSB in the dacs transient: the DAC's largest current over this many codes
+# (charac_meas.dac_slots): the offset-binary trim and level DACs' own code counts (their largest current is half their
+# codes' steps, so the LSB is half a step), os 64 (its largest current is 64 of its steps: one step)
+DAC_LSB_CODES = {"os": 64, "trim": 128, "lvl": 64, "trimx": 128}
 DAC_CUR = {"os": ("i(von)-i(vop)", 1), "tap": ("i(vtp)", -1), "trim": ("i(vtrn)-i(vtrp)", 1),
            "trimx": ("i(vtxn)-i(vtxp)", 1),
            "lvl": ("i(vlvn)-i(vlvp)", 1)}
@@ -1123,22 +1171,27 @@ DC_DACS = {"tap": "swept upwards from code 0 in the dacs transient (5.6 ns a cod
                   "to 6 (7.9 LSB low at code 6, tt), which the settling check could not see: from no current its "
                   "output mirror's gates charge from the code's own current, over many ns at the low codes"}
 TRAN_DACS = tuple(k for k in ("os", "tap", "trim", "lvl", "trimx") if k not in DC_DACS)
-# the transient's decks: os alone (a code every 2.8 ns) and the trim and level DACs together (every 5.6 ns), side by
-# side; the same per-code currents (within 0.001 LSB at tt) as one deck of all three, 53 CPU s instead of 72
+# the transient's decks: os alone (a code every 2.8 ns, 128 slots) and the trim and level DACs together (every 5.6 ns,
+# 256 slots), side by side; with the 6-bit trims (both decks 128 slots) the same per-code currents (within 0.001 LSB
+# at tt) as one deck of all three, 53 CPU s instead of 72
 TRAN_GROUPS = tuple(g for g in (tuple(k for k in ("os",) if k in TRAN_DACS),
                                 tuple(k for k in ("tap", "trim", "lvl", "trimx") if k in TRAN_DACS)) if g)
 DC_NODES = {"os": ("bo_p", "bo_n"), "tap": ("itap",), "trim": ("ite_p", "ite_n"), "lvl": ("itx_p", "itx_n"),
             "trimx": ("itx_p", "itx_n")}
 
 
-def dac_code(bus, j):
-    """The code of slot j in the dacs deck: os 0..127; tap, trim and level j // 2 (two slots a code: from code 0,
-    where no current flows, the tap DAC comes up slowly: codes 11 to 15 still moved by up to 2.1 LSB at the end of
-    2.2 ns slots at tt; swept downwards instead, its current fell to zero so slowly that code 0 read 7 % of full
-    scale, which put a false h1 of 22 mV at tap code 0 and failed the logic's offset phase)."""
-    if bus == "os":
-        return j
-    return j // 2
+def dac_code(key, j):
+    """The code of slot j in the dacs deck for DAC key: j // DAC_PER[key], held at its last code past its own slots: os
+    j (0..127); tap, trim and level j // 2 (two slots a code: from code 0, where no current flows, the tap DAC comes up
+    slowly: codes 11 to 15 still moved by up to 2.1 LSB at the end of 2.2 ns slots at tt; swept downwards instead, its
+    current fell to zero so slowly that code 0 read 7 % of full scale, which put a false h1 of 22 mV at tap code 0 and
+    failed the logic's offset phase): the trims 0..127 over 256 slots, the level 0..63 over the first 128."""
+    return min(j // DAC_PER[key], DAC_CODES[key] - 1)
+
+
+def dac_n_slots(keys):
+    """The slots of a dacs deck of the DACs in keys: its longest DAC's codes times its slots a code."""
+    return max(DAC_CODES[k] * DAC_PER[k] for k in keys)
 
 
 def dac_head(env, title):
@@ -1155,17 +1208,19 @@ def dac_head(env, title):
 
 def deck_dacs(env, vn, keys=TRAN_DACS, out="dacs.txt"):
     """The DACs in keys alone, their outputs held at the voltages their loads give them (from the chain decks), every
-    code in one transient: slot j holds os code j and tap, trim and level code j // 2."""
-    n = 128
+    code in one transient of dac_n_slots(keys) slots: slot j holds DAC key's code dac_code(key, j) (os code j, tap,
+    trim and level code j // 2, a DAC past its codes at its last one)."""
+    n = dac_n_slots(keys)
     bits = {}
-    buses = [DAC_BUS[k] for k in keys]
-    for bus in buses:
+    for key in keys:
+        bus = DAC_BUS[key]
         for k in range(dict(BUSES)[bus]):
-            bits["%s%d" % (bus, k)] = Pwl((dac_code(bus, 0) >> k) & 1, edge=30e-12)
+            bits["%s%d" % (bus, k)] = Pwl((dac_code(key, 0) >> k) & 1, edge=30e-12)
     for j in range(n):
         t0 = 0.2e-9 + j * T_DAC
-        for bus in buses:
-            cd = dac_code(bus, j)
+        for key in keys:
+            bus = DAC_BUS[key]
+            cd = dac_code(key, j)
             for k in range(dict(BUSES)[bus]):
                 bits["%s%d" % (bus, k)].set(t0, (cd >> k) & 1)
     t_stop = 0.2e-9 + n * T_DAC
@@ -1243,7 +1298,7 @@ def meas_codes(env, rd, log):
     # the point before, and gmin / source stepping lose the holding latches' states)
     text, outs, slots = deck_static(env)
     txt, wall = run_settled(rd, "static", text, outs, log, tip=TAP_TIP,
-                            ic_deck=lambda: deck_static(env, t_first=T_UIC_WAIT, uic=True)[0])
+                            ic_deck=lambda: deck_static(env, t_first=T_UIC_WAIT, uic=True)[0], trap_retry=True)
     log("static", wall)
     if STARTS["static"] == "uic":
         slots = static_schedule(T_UIC_WAIT)[0]
@@ -1284,10 +1339,11 @@ def meas_codes(env, rd, log):
     settle = 0.0
     for keys, a in zip(TRAN_GROUPS, tabs):
         for col, key in enumerate(keys, 1):
-            # slot j of the deck holds code dac_code(bus, j): os one slot a code, the others two
+            # slot j of the deck holds code dac_code(key, j): os one slot a code, the others two
             try:
-                cur[key], (m, _) = meas.dac_slots(a[:, 0], a[:, col], DAC_CUR[key][1], DAC_CODES[key], 128, 0.2e-9,
-                                                  T_DAC, name=key)
+                cur[key], (m, _) = meas.dac_slots(a[:, 0], a[:, col], DAC_CUR[key][1], DAC_CODES[key],
+                                                  DAC_CODES[key] * DAC_PER[key], 0.2e-9, T_DAC, name=key,
+                                                  lsb_codes=DAC_LSB_CODES[key])
             except ValueError as exc:
                 raise ng.RunError("dacs: %s" % exc) from None
             settle = max(settle, m)
@@ -1665,7 +1721,11 @@ def characterise(args, env):
         else:
             for k, v in thr.items():
                 vals["thr_%s_v" % k] = v
-    ic = sorted(k for k, v in STARTS.items() if v != "op")
+    trap = sorted(k for k, v in STARTS.items() if v == "op_trap")
+    if trap:
+        notes.append("start: %s; from the operating point, with the trapezoidal rule in place of Gear's" % "; ".join(
+            "deck %s: %s" % (k, START_WHY.get(k, "")) for k in trap))
+    ic = sorted(k for k, v in STARTS.items() if v not in ("op", "op_trap"))
     if ic:
         notes.append("start: %s; %s "
                      "transient%s started from the pass's end state instead (.ic of every node: %s); that start "

@@ -6,10 +6,10 @@ dfe_loop bench: the dfe parent's direct-feedback loop at tap codes 8, 32 and 63,
 * Loads (rx_slice, deser): de and do each drive a cml_demux2 (the deserialiser's first stage, xs1e and
 *   xs1o), dx a cml_latch (the error path's first latch, xxx1), their clocks held (static CML levels:
 *   one latch of each demux transparent, one holding), and 15 fF of wire a leg (rx_slice's cw_de/do/dx).
-* Input: the buffer's output as 180 ohm a leg (ugbuf's RL) around vcc - 0.26 V (its common mode at tt with
-*   the os_dac at mid code), 10 fF a leg of wire (rx_slice's cw_bo) and 15 fF a leg for the buffer's own
+* Input: the buffer's output as 180 ohm a leg (ugbuf's RL) around vcc - 0.29 V (its common mode at tt with
+*   the os_dac at mid code: (1.25 mA + 0.36 mA) * 180 ohm, an estimate from the currents), 10 fF a leg of wire (rx_slice's cw_bo) and 15 fF a leg for the buffer's own
 *   output (collectors and wire).
-* Codes: CMOS levels 0 / vddl through 1 kohm. Trims and level at mid code (32). Tap: 8, 32 and 63, one
+* Codes: CMOS levels 0 / vddl through 1 kohm. Trims at mid code (64), level at mid code (32). Tap: 8, 32 and 63, one
 *   transient each from power-up (the tap DAC's filter settles a large code step with a time constant of
 *   about 2 ns, so a code change inside one transient would need some 10 ns; from power-up its output is
 *   near its value by the loop window).
@@ -111,26 +111,29 @@ rt2 ts2 tap2 1k
 rt3 ts3 tap3 1k
 rt4 ts4 tap4 1k
 rt5 ts5 tap5 1k
-* trims and level at mid code 32 (bit 5 high)
+* trims at mid code 64 (bit 6 high), level at mid code 32 (bit 5 high)
 bmh mh 0 v = v(vddl)
 rte0 0 trime0 1k
 rte1 0 trime1 1k
 rte2 0 trime2 1k
 rte3 0 trime3 1k
 rte4 0 trime4 1k
-rte5 mh trime5 1k
+rte5 0 trime5 1k
+rte6 mh trime6 1k
 rto0 0 trimo0 1k
 rto1 0 trimo1 1k
 rto2 0 trimo2 1k
 rto3 0 trimo3 1k
 rto4 0 trimo4 1k
-rto5 mh trimo5 1k
+rto5 0 trimo5 1k
+rto6 mh trimo6 1k
 rtx0 0 trimx0 1k
 rtx1 0 trimx1 1k
 rtx2 0 trimx2 1k
 rtx3 0 trimx3 1k
 rtx4 0 trimx4 1k
-rtx5 mh trimx5 1k
+rtx5 0 trimx5 1k
+rtx6 mh trimx6 1k
 rlv0 0 lvl0 1k
 rlv1 0 lvl1 1k
 rlv2 0 lvl2 1k
@@ -173,8 +176,8 @@ bh1c h1c 0 v = -(v(ao_p) - v(ao_n))
 * the input: P * (outer when S = P, inner when S = -P) in the pattern; X * F in the static windows,
 * X = 1.5 * outer level (at most 0.3 V): enough to force every decision
 bvid vid 0 v = v(wp)*v(pp)*(0.5*(1 + v(ss)*v(pp))*v(sbl) + 0.5*(1 - v(ss)*v(pp))*v(sdl)) + (1 - v(wp))*v(wf)*min(1.5*v(sbl), 0.3)
-bip ips 0 v = v(vcc)*(1 - 0.26/{vdd}) + 0.5*v(vid)*v(vcc)/{vdd}
-bin ins 0 v = v(vcc)*(1 - 0.26/{vdd}) - 0.5*v(vid)*v(vcc)/{vdd}
+bip ips 0 v = v(vcc)*(1 - 0.29/{vdd}) + 0.5*v(vid)*v(vcc)/{vdd}
+bin ins 0 v = v(vcc)*(1 - 0.29/{vdd}) - 0.5*v(vid)*v(vcc)/{vdd}
 rip ips in_p 180
 rin ins in_n 180
 cb_p in_p 0 15f
@@ -184,8 +187,8 @@ cw_bo_n in_n 0 10f
 
 * ---- DUT ----
 xdfe in_p in_n k5i_p k5i_n de_p de_n do_p do_n dx_p dx_n
-+ tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5
-+ trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddld vccd 0 dfe
++ tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trime6 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5
++ trimo6 trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 trimx6 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddld vccd 0 dfe
 
 * ---- next stages: the deserialiser's first stages, clocks held ----
 blh lh 0 v = v(vcc)
@@ -209,11 +212,11 @@ rbfp fh bfb_p 333
 rbfn fl bfb_n 333
 rafp fh afb_p 333
 rafn fl afb_n 333
-bbip bips 0 v = v(vcc)*(1 - 0.26/{vdd}) + 0.5*v(sbl)*v(vcc)/{vdd}
-bbin bins 0 v = v(vcc)*(1 - 0.26/{vdd}) - 0.5*v(sbl)*v(vcc)/{vdd}
+bbip bips 0 v = v(vcc)*(1 - 0.29/{vdd}) + 0.5*v(sbl)*v(vcc)/{vdd}
+bbin bins 0 v = v(vcc)*(1 - 0.29/{vdd}) - 0.5*v(sbl)*v(vcc)/{vdd}
 rbip bips bin_p 180
 rbin bins bin_n 180
-baic aics 0 v = v(vcc)*(1 - 0.26/{vdd})
+baic aics 0 v = v(vcc)*(1 - 0.29/{vdd})
 raip aics ain_p 180
 rain aics ain_n 180
 xcsa ain_p ain_n afb_p afb_n ao_p ao_n aitap vb vcc 0 dfe_sum

@@ -95,7 +95,7 @@ PRBS9_SEED = 0x1FF
 FIXED_CODES = {
     "c1rs": (3, 5), "c1cs": (3, 4), "c2rs": (3, 5), "c2cs": (3, 4),
     "os": (7, 64), "tap": (6, 8),
-    "trime": (6, 32), "trimo": (6, 32), "trimx": (6, 32), "lvl": (6, 32),
+    "trime": (7, 64), "trimo": (7, 64), "trimx": (7, 64), "lvl": (6, 32),
 }
 CODE_ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
 # The lane's codes: from the model bench (characterise the corner, train the logic on the model, the
@@ -489,7 +489,7 @@ def write_ck_deck(path, header, netlist, extra_includes=()):
         "rso_n d_ne so_n 200",
         "xsle se_p se_n k5i_p k5i_n de_p de_n ite_p ite_n vb vcc 0 slicer",
         "xslo so_p so_n k5i_n k5i_p do_p do_n ito_p ito_n vb vcc 0 slicer",
-        "xslx se_p se_n k5i_p k5i_n dx_p dx_n itx_p itx_n vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2",
+        "xslx se_p se_n k5i_p k5i_n dx_p dx_n itx_p itx_n vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2 wlp=8",
         "* the slicers' output wires (dfe's 18 fF and rx_slice's 15 fF a leg)",
     ]
     for n in ("de_p", "de_n", "do_p", "do_n", "dx_p", "dx_n"):

@@ -138,7 +138,7 @@ go=$(val run2.log gain_odd) || exit 1
 po=$(val run2.log pgain_odd) || exit 1
 gains=(-D gain_even=$ge -D gain_err=$gx -D gain_odd=$go -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=$po)
 if [ $part = 3 ]; then
-  os=$ose; tro=32; stb=1
+  os=$ose; tro=64; stb=1
 else
   os=$(val run2.log code_os) || exit 1
   tro=$(val run2.log code_trimo) || exit 1

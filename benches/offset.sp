@@ -38,7 +38,7 @@
 * at zero input with the slicer's clock at its tracking level: the loop's window of idle samples
 * counts the same sign when noise is small against the offset, and dithers about the same code when
 * it is not; m = 0 exactly is a window of as many ones as zeros. Each counter is rx_updn's: step
-* STEP0 (os 8, trims 4) from mid code (the odd os phase from os_e); at a change of direction after a
+* STEP0 (8, os and trims alike) from mid code (the odd os phase from os_e); at a change of direction after a
 * previous window a step above 1 halves and at step 1 the change is counted; in that same window the
 * code moves by the step it had (the register's old value), clipped to the range; settled at the 4th
 * count (NREV), after that window's move; at an end of the range and asked to go further it counts
@@ -66,7 +66,8 @@
 * transient from power-up (uic from 0, supplies, reference and clock levels ramped over 1 ns) at one
 * clock level, stopped at each step (-D offset_run, offset_ck, loop_part; the control section's
 * header); no run changes the clock level. Largest step 300 ps throughout (larger steps after a code
-* step lost the time step to a NaN within some 30 ns); on the retry 20 ps and the sparse solver.
+* step lost the time step to a NaN within some 30 ns), 10 ps over the first 20 ns (vbrk); on the retry
+* 100 ps and the sparse solver.
 * Retry (benches/offset.sh): a run whose transient stops with "timestep too small" runs once more,
 * whole, with -D offset_robust=1 (another step sequence and another solver). A run that fails again,
 * or fails otherwise, fails the sample: no figure comes from a failed transient.
@@ -96,10 +97,12 @@ bsvi nsv 0 i = 1e-3 * (v(wa) * (v(xdfe.xsle.mp) - v(xdfe.xsle.mn)) + v(wo) * (v(
 rsv nsv 0 1g
 csv nsv 0 0.2p
 vsen sen 0 dc 0
-* bench only: 200 pulses of 100 ps from power-up into 1 Mohm, no load on the circuit; their edges are time
-* points of the transient, so its step stays within 50 ps over the first 20 ns (the supplies' ramp and the
-* bias's start); on the retry 1000 pulses of 20 ps (10 ps steps over the first 20 ns)
-vbrk brk 0 pulse(0 1m 0 50p 50p 0 100p 200)
+* bench only: 1000 pulses of 20 ps from power-up into 1 Mohm, no load on the circuit; their edges are time
+* points of the transient, so its step stays within 10 ps over the first 20 ns (the supplies' ramp and the
+* bias's start, where lvl_dac's reference HBT met a NaN at about 9 ns in 18 of 30 ss_hot samples' first tries
+* with 50 ps steps there; with 10 ps, 6 of 7 of those first tries ran through, at about 4 CPU s more a run:
+* docs/failures.md, "Offset bench: the start's step")
+vbrk brk 0 pulse(0 1m 0 10p 10p 0 20p 1000)
 rbrk brk 0 1meg
 vwa wa 0 dc 0
 vwo wo 0 dc 0
@@ -142,8 +145,8 @@ rc2r2 c2r2s c2r2 1k
 rc2c0 c2c0s c2c0 1k
 rc2c1 c2c1s c2c1 1k
 rc2c2 c2c2s c2c2 1k
-* os code (7 bits) and the three trim codes (6 bits): a bench source a bit at 0 or vddl (set by
-* alter), each through 1 kohm to its pin; mid-codes 64 and 32 to start
+* os code and the three trim codes (7 bits each): a bench source a bit at 0 or vddl (set by
+* alter), each through 1 kohm to its pin; mid-code 64 to start
 vos0 os0s 0 0
 ros0 os0s os0 1k
 vos1 os1s 0 0
@@ -168,8 +171,10 @@ vte3 te3s 0 0
 rte3 te3s trime3 1k
 vte4 te4s 0 0
 rte4 te4s trime4 1k
-vte5 te5s 0 {vddl}
+vte5 te5s 0 0
 rte5 te5s trime5 1k
+vte6 te6s 0 {vddl}
+rte6 te6s trime6 1k
 vto0 to0s 0 0
 rto0 to0s trimo0 1k
 vto1 to1s 0 0
@@ -180,8 +185,10 @@ vto3 to3s 0 0
 rto3 to3s trimo3 1k
 vto4 to4s 0 0
 rto4 to4s trimo4 1k
-vto5 to5s 0 {vddl}
+vto5 to5s 0 0
 rto5 to5s trimo5 1k
+vto6 to6s 0 {vddl}
+rto6 to6s trimo6 1k
 vtx0 tx0s 0 0
 rtx0 tx0s trimx0 1k
 vtx1 tx1s 0 0
@@ -192,8 +199,10 @@ vtx3 tx3s 0 0
 rtx3 tx3s trimx3 1k
 vtx4 tx4s 0 0
 rtx4 tx4s trimx4 1k
-vtx5 tx5s 0 {vddl}
+vtx5 tx5s 0 0
 rtx5 tx5s trimx5 1k
+vtx6 tx6s 0 {vddl}
+rtx6 tx6s trimx6 1k
 * level at mid-code 32 (zero level), tap at code 0 (no tap current)
 rlv0 0 lvl0 1k
 rlv1 0 lvl1 1k
@@ -213,8 +222,8 @@ xc2 c1_p c1_n c2_p c2_n c2r0 c2r1 c2r2 c2c0 c2c1 c2c2 vb vcc vddl 0 ctle2
 xbuf c2_p c2_n bo_p bo_n vb vcc 0 ugbuf
 xosdac os0 os1 os2 os3 os4 os5 os6 bo_p bo_n vb vddl vcc 0 os_dac
 xdfe bo_p bo_n ck_p ck_n de_p de_n do_p do_n dx_p dx_n
-+ tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5
-+ trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddl vcc 0 dfe
++ tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trime6 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5
++ trimo6 trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 trimx6 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddl vcc 0 dfe
 * the slicers' outputs drive the 1:2 tree in the lane: estimated 20 fF a leg (no DC effect)
 cde_p de_p 0 20f
 cde_n de_n 0 20f
@@ -244,7 +253,6 @@ end
 set tmxl = 300p
 if $offset_robust = 1
   set tmxl = 100p
-  alter @vbrk[pulse] = [ 0 1m 0 10p 10p 0 20p 1000 ]
 end
 * the clock's two static levels, from the sources' values: ck_p low (ck_lo on ck_p, ck_hi on ck_n)
 * or high (swapped)
@@ -284,9 +292,9 @@ alter @vc1r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @vc1c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @vc2r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @vc2c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
-alter @vte5[pwl] = [ 0 0 1e-9 $&vddl_v ]
-alter @vto5[pwl] = [ 0 0 1e-9 $&vddl_v ]
-alter @vtx5[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vte6[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vto6[pwl] = [ 0 0 1e-9 $&vddl_v ]
+alter @vtx6[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @vcc[pwl] = [ 0 0 1e-9 $&vdd_v ]
 alter @vddl[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @iref[pwl] = [ 0 0 1e-9 100e-6 ]
@@ -562,9 +570,9 @@ while ph < 3
     let os_pol = 0
     let os_flipped = 0
     let os_f = 64
-    let c_e = 32
-    let c_o = 32
-    let c_x = 32
+    let c_e = 64
+    let c_o = 64
+    let c_x = 64
     let rails = 0
     let loopfail = 0
     let minmargin = 1
@@ -578,9 +586,9 @@ while ph < 3
     end
     * the codes on the circuit (the run's start: mid codes, os at code_os in run 3)
     let ap_os = os_start
-    let ap_te = 32
-    let ap_to = 32
-    let ap_tx = 32
+    let ap_te = 64
+    let ap_to = 64
+    let ap_tx = 64
     * the clock held at this part's level (the run's), then the part's os: os_e (part 2; none when the
     * run started there), NSW steps
     alter vckp dc = $&ckp_end
@@ -633,17 +641,12 @@ while ph < 3
         let skip = 1
       end
       if skip = 0
-        * rx_updn: STEP0 8 (os) or 4 (trims), mid code start (os_e for the odd phase), NREV 4, RAILN 4
+        * rx_updn: STEP0 8, mid code 64 start (os_e for the odd phase), NREV 4, RAILN 4
         * (jobs 1, 2 and 4 one at a time; the trims of part 3 side by side below)
         let cache = vector(128) * 0
-        let cmax = 63
-        let step = 4
-        let code = 32
-        if $job < 3
-          let cmax = 127
-          let step = 8
-          let code = 64
-        end
+        let cmax = 127
+        let step = 8
+        let code = 64
         if $job = 2
           let code = os_e
         end
@@ -699,7 +702,7 @@ while ph < 3
             end
             if $job = 4
               if code <> ap_to
-                foreach bt 0 1 2 3 4 5
+                foreach bt 0 1 2 3 4 5 6
                   let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
                   let vv = bit * vddl_v
                   alter vto$bt pwl = [ 0 0 1e-9 $&vv ]
@@ -855,7 +858,7 @@ while ph < 3
         end
         if $job = 4
           let c_o = code
-          foreach bt 0 1 2 3 4 5
+          foreach bt 0 1 2 3 4 5 6
             let bit = floor(code / 2^k) - 2 * floor(code / 2^(k+1))
             let vv = bit * vddl_v
             alter vto$bt pwl = [ 0 0 1e-9 $&vv ]
@@ -896,13 +899,13 @@ while ph < 3
     * the logic runs them: each window both counters take the decision at their own codes (each trim
     * DAC sinks into its own slicer only), one step TS for the two when either has no decision at its
     * code yet (a decision already taken at a code is not simulated again), then each moves as
-    * rx_updn does (the single counter above, trims: STEP0 4, mid code start, NREV 4, RAILN 4); a
+    * rx_updn does (the single counter above: STEP0 8, mid code 64 start, NREV 4, RAILN 4); a
     * settled or railed counter holds its code while the other runs on
     if part = 3
       if $trims_run = 1
-        let tcache0 = vector(64) * 0
-        let code0 = 32
-        let step0 = 4
+        let tcache0 = vector(128) * 0
+        let code0 = 64
+        let step0 = 8
         let havel0 = 0
         let lastup0 = 0
         let rev0 = 0
@@ -910,9 +913,9 @@ while ph < 3
         let railed0 = 0
         let settled0 = 0
         let tdone0 = 0
-        let tcache1 = vector(64) * 0
-        let code1 = 32
-        let step1 = 4
+        let tcache1 = vector(128) * 0
+        let code1 = 64
+        let step1 = 8
         let havel1 = 0
         let lastup1 = 0
         let rev1 = 0
@@ -965,7 +968,7 @@ while ph < 3
             end
             if code0 <> ap_te
               let k = 0
-              foreach bt 0 1 2 3 4 5
+              foreach bt 0 1 2 3 4 5 6
                 let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
                 let vv = bit * vddl_v
                 alter vte$bt pwl = [ 0 0 1e-9 $&vv ]
@@ -975,7 +978,7 @@ while ph < 3
             end
             if code1 <> ap_tx
               let k = 0
-              foreach bt 0 1 2 3 4 5
+              foreach bt 0 1 2 3 4 5 6
                 let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
                 let vv = bit * vddl_v
                 alter vtx$bt pwl = [ 0 0 1e-9 $&vv ]
@@ -1057,7 +1060,7 @@ while ph < 3
               let havel0 = 1
               let lastup0 = up
               if up = 1
-                if code0 = 63
+                if code0 = 127
                   if railc0 <> 4
                     let railc0 = railc0 + 1
                   else
@@ -1066,8 +1069,8 @@ while ph < 3
                 else
                   let railc0 = 0
                   let code0 = code0 + stp
-                  if code0 > 63
-                    let code0 = 63
+                  if code0 > 127
+                    let code0 = 127
                   end
                 end
               else
@@ -1126,7 +1129,7 @@ while ph < 3
               let havel1 = 1
               let lastup1 = up
               if up = 1
-                if code1 = 63
+                if code1 = 127
                   if railc1 <> 4
                     let railc1 = railc1 + 1
                   else
@@ -1135,8 +1138,8 @@ while ph < 3
                 else
                   let railc1 = 0
                   let code1 = code1 + stp
-                  if code1 > 63
-                    let code1 = 63
+                  if code1 > 127
+                    let code1 = 127
                   end
                 end
               else
@@ -1169,7 +1172,7 @@ while ph < 3
         let c_x = code1
         if code0 <> ap_te
           let k = 0
-          foreach bt 0 1 2 3 4 5
+          foreach bt 0 1 2 3 4 5 6
             let bit = floor(code0 / 2^k) - 2 * floor(code0 / 2^(k+1))
             let vv = bit * vddl_v
             alter vte$bt pwl = [ 0 0 1e-9 $&vv ]
@@ -1179,7 +1182,7 @@ while ph < 3
         end
         if code1 <> ap_tx
           let k = 0
-          foreach bt 0 1 2 3 4 5
+          foreach bt 0 1 2 3 4 5 6
             let bit = floor(code1 / 2^k) - 2 * floor(code1 / 2^(k+1))
             let vv = bit * vddl_v
             alter vtx$bt pwl = [ 0 0 1e-9 $&vv ]

@@ -19,18 +19,19 @@
 *   few per cent and would cost 0.8 mA).
 * Bias current: 1.6 mA at tt (the tail), from vcc through the loads; nothing from vddl.
 * Swing: o_p/o_n up to ipre * rlp = 0.19 V below vcc; not used.
-* Sizes (rppd from the kit's fit at tt: w = 2 um: R = 35.05 + 128.45*l[um] ohm; w = 4 um:
-*   R = 17.5 + 64.2*l[um] ohm), the error slicer's (the slicer's header gives the reasons):
-*   qp Nx=1, rdg 300 ohm a side, rlp 120 ohm, qtp Nx=2 with rep = (1.04 - 0.867)/1.6 mA = 108 ohm.
+* Sizes (rppd from the kit's fit at tt: R = (70.1 + 256.9*l[um]) / w[um] ohm, so at w = 2 um
+*   R = 35.05 + 128.45*l[um] and at w = 4 um R = 17.5 + 64.2*l[um]), the error slicer's (the slicer's
+*   header gives the reasons): qp Nx=1, rdg 300 ohm a side, rlp 120 ohm at w = 8 um (the error
+*   slicer's wlp), qtp Nx=2 with rep = (1.04 - 0.867)/1.6 mA = 108 ohm.
 .subckt epre_dummy d_p d_n vb vcc vss
-* load rlp = 120 ohm, l = (rlp - 35.05)/128.45 um at w = 2 um
-.param rlp_l = {(120 - 35.05)/128.45*1e-6}
+* load rlp = 120 ohm, l = (rlp * 8 - 70.1)/256.9 um at w = 8 um
+.param rlp_l = {(120*8 - 70.1)/256.9*1e-6}
 * degeneration rdg = 300 ohm, l = (rdg - 35.05)/128.45 um at w = 2 um
 .param rdg_l = {(300 - 35.05)/128.45*1e-6}
 * tail emitter resistor rep = 108 ohm, l = (rep - 17.5)/64.2 um at w = 4 um
 .param rep_l = {(108 - 17.5)/64.2*1e-6}
-xrlp_p vcc o_p vss rppd w=2u l={rlp_l}
-xrlp_n vcc o_n vss rppd w=2u l={rlp_l}
+xrlp_p vcc o_p vss rppd w=8u l={rlp_l}
+xrlp_n vcc o_n vss rppd w=8u l={rlp_l}
 xqp_p o_n d_p ep_p vss npn13G2 Nx=1
 xqp_n o_p d_n ep_n vss npn13G2 Nx=1
 xrdg_p ep_p ep vss rppd w=2u l={rdg_l}

@@ -5,19 +5,23 @@
 *   d0..d6: code, CMOS 0 / vddl, LSB first. Each port drives one inverter (2 to 4 fF).
 *   iout_p, iout_n: current sinks from ugbuf's out_p / out_n (level A, about vcc - 0.25 V).
 *   vb: not used (the DAC's reference comes from vcc through an rppd resistor, see Bias).
-*   Offset binary: I(iout_p) - I(iout_n) = (code - 64) * LSB, LSB = 2*Iu = 8.0 uA
-*   differential at the design value (range -512 uA at code 0 to +504 uA at code 127).
-*   Through ugbuf's 180 ohm loads that is about +-92 mV differential at the buffer's output
-*   at tt (the bench prints os_v per code), about +-215 mV referred to the pads through the
-*   CTLE at code 37/37 (DC gain about 0.43 from the pads to the buffer's output), 3.4 mV a
-*   step there. A higher code sinks more from iout_p and moves out_p - out_n negative.
+*   Offset binary: I(iout_p) - I(iout_n) = (code - 64) * LSB, LSB = 2*Iu = 11.0 uA
+*   differential at the design value (range -704 uA at code 0 to +693 uA at code 127).
+*   Through ugbuf's 180 ohm loads that is about +-127 mV differential at the buffer's output
+*   at tt (1.375 times the +-92 mV that the block bench read at iu = 4.0 uA; the bench prints os_v
+*   per code), about +-295 mV referred to the pads through the CTLE at code 37/37 (DC gain
+*   about 0.43 from the pads to the buffer's output), 4.6 mV a step there. A higher code sinks more from iout_p and moves out_p - out_n negative.
 *   Range: the loop's first phase moves os on the even slicer's decisions alone (the midpoint
 *   with the odd slicer's code comes after it), so the range must hold the even path's whole
 *   offset: the CTLE's, the buffer's, the even summer's and the even slicer's. Over signoff's 30
 *   tt mismatch samples in the clean-clone run at 13f942a that was 66 mV rms at the pads, 172 mV
 *   at most (sample 11, beyond the +-168 mV of iu = 3.125 uA: its even phase railed; the
-*   failures record, "Offset: one sample beyond the os DAC's range"); +-215 mV is 3.3 sigma of
-*   it at tt and 2.6 sigma at ss (-19 %), with the trims' range on top.
+*   failures record, "Offset: one sample beyond the os DAC's range"). At ss_hot the spread is
+*   wider: over signoff's 30 ss_hot samples (the offset bench at 023bd89, CTLE 36/36) the even
+*   slicer's pretrim offset was 83.5 mV sigma at the pads and 219 mV at most (sample 11, beyond
+*   the +-192 mV that iu = 4.0 uA reached there: its even phase railed both ways, the loop's
+*   fail). iu = 5.5 uA reaches about +-264 mV there, 3.2 sigma of that spread, with the trims'
+*   range on top.
 *
 * Topology: 128 units of Iu = 3.125 uA, each always on; the code steers each unit to
 *   iout_p or iout_n, so I(iout_p) + I(iout_n) = 128 Iu = 400 uA at every code. Segmented:
@@ -60,34 +64,34 @@
 *   below the lowest load node (Vbc < 0: forward active).
 *   rbl (100 kohm rhigh) from each emitter node to vss holds that node below 1.3 V while its
 *   side carries no steered current (code 0 or 127, or at power-up before vbn is up).
-* Current: 512 uA steered plus about 24 uA of bleed, both from the load nodes (268 uA a side
-*   at mid code: ugbuf's outputs sit 10 mV lower than with the 400 uA before); 100 uA divider
-*   and 64 uA reference from vcc; vddl: 11 x 6.7 uA = 74 uA in the gate dividers plus the
-*   drivers' switching. The range's 1.28 costs about 0.3 mW (0.03 pJ/bit at 10 Gb/s).
+* Current: 704 uA steered plus about 24 uA of bleed, both from the load nodes (364 uA a side
+*   at mid code: ugbuf's outputs sit 17 mV lower than with the 512 uA before); 100 uA divider
+*   and 88 uA reference from vcc; vddl: 11 x 6.7 uA = 74 uA in the gate dividers plus the
+*   drivers' switching. The range's 1.375 costs about 0.5 mW (0.05 pJ/bit at 10 Gb/s).
 * Swing: none of its own; the outputs are current sinks into ugbuf's loads.
 * Sizes:
-*   iu = 4.0 uA = 512 uA / 128 (the range above; 3.125 uA until the run at 13f942a).
-*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 1.17u: the current density of
+*   iu = 5.5 uA = 704 uA / 128 (the range above; 3.125 uA until the run at 13f942a, then 4.0 uA).
+*   Unit source w = 0.5u, l = lu = 1u * 4.6875 uA / iu = 0.85u: the current density of
 *     lvl_dac's unit (about 0.48 V of Vgs at tt). Its mismatch does not matter here: with
 *     mismatch in os_dac alone the offset at mid code was 0.1 to 0.8 mV at the pads (l = 3u,
 *     4 samples), against 16 to 22 mV rms from each of ctle1, ctle2 and ugbuf.
-*   Switches w = ws = 1u * (16 iu) / 25 uA = 2.56u, l = 0.13u: 64 uA (16 units) at the density of
+*   Switches w = ws = 1u * (16 iu) / 25 uA = 3.52u, l = 0.13u: 88 uA (16 units) at the density of
 *     the first sizing (25 uA a um: x near 0.65 V at vddl = 1.14 V); small, so the gate edges
 *     feed little charge (Cgd) into the emitter nodes.
-*   rref = (2.5 V - 0.49 V) / (16 iu) = 31.4 kohm (0.49 V: Vgs of the mirror at tt).
+*   rref = (2.5 V - 0.49 V) / (16 iu) = 22.8 kohm (0.49 V: Vgs of the mirror at tt).
 *   rdrv 60 kohm, rup 120 kohm, cdrv 15 fF: the edge above; each element draws vddl / 180 kohm
 *     (about 6.7 uA) from vddl through the divider of its low gate.
 *   Resistor fits (kit, tt): rppd w=0.5u R = 140.2 + 507.8*l[um]; rhigh w=0.5u R = 321 +
 *   3238*l[um]; cap_cmim about 1.5 fF/um^2.
 * Estimated wire loads: 5 fF on each emitter node (cw_sp, cw_sn).
 .subckt os_dac d0 d1 d2 d3 d4 d5 d6 iout_p iout_n vb vddl vcc vss
-* unit current: 512 uA / 128 (the range, see Sizes)
-.param iu = 4.0u
-* reference: R = (2.5 - 0.49)/(16*iu) = 31.4 kohm (0.49 V: Vgs of the mirror at tt); l = (R - 140.2)/507.8 um
+* unit current: 704 uA / 128 (the range, see Sizes)
+.param iu = 5.5u
+* reference: R = (2.5 - 0.49)/(16*iu) = 22.8 kohm (0.49 V: Vgs of the mirror at tt); l = (R - 140.2)/507.8 um
 .param lref = {((2.5 - 0.49)/(16*iu) - 140.2)/507.8*1e-6}
-* unit source length: 1u * 4.6875u / iu (lvl_dac's current density), 1.5 um
+* unit source length: 1u * 4.6875u / iu (lvl_dac's current density), 0.85 um
 .param lu = {1u*4.6875u/iu}
-* switch width: 1u * (16*iu) / 25u (25 uA a um: x near 0.65 V at vddl = 1.14 V), 2 um
+* switch width: 1u * (16*iu) / 25u (25 uA a um: x near 0.65 V at vddl = 1.14 V), 3.52 um
 .param ws = {1u*16*iu/25u}
 * gate divider: rdrv 60 kohm from the driver, rup 120 kohm to vddl (rhigh): l = (R - 321)/3238 um
 .param ldrv = 18.43u

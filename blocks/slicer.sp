@@ -2,7 +2,8 @@
 * slicer at 5 GHz
 *
 * Ports: d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss
-* Instance parameters: rdg, rlp, rep, ntp (the preamplifier; defaults: the data slicers' sizes)
+* Instance parameters: rdg, rlp, rep, ntp, wlp (the preamplifier; defaults: the data slicers' sizes;
+*   wlp is the load resistors' width in um)
 * Topology:
 *   Preamplifier (always on): the degenerated pair qp_p/qp_n (rdg to the common node ep, tail
 *     qtp) with loads rlp to vcc on its two output nodes, which are the ports it_p and it_n
@@ -45,7 +46,7 @@
 *   Neutralisation: qs_p's Cbc couples q_n into mp (qs_n's q_p into mn); as the slave turns
 *     transparent its outputs move toward the middle and would push the master toward the
 *     previous bit. The same capacitance (xcn, cap_cmim) from q_p to mp and q_n to mn cancels it.
-* Error slicer (the dfe's xslx: instance parameters rdg=300 rlp=120 rep=108 ntp=2; everything
+* Error slicer (the dfe's xslx: instance parameters rdg=300 rlp=120 rep=108 ntp=2 wlp=8; everything
 *   after the preamplifier is the data slicer's):
 *   Why: the level DAC steers 0.70 mA and the error slicer's trim (90 uA when this stage was
 *   sized: up to about 0.82 mA of difference, 0.87 mA on one side, at ff_cold with both at their
@@ -74,6 +75,13 @@
 *       input pair's Vbc under 0.3 V with d at vcc - 0.075 V. With rlp/(rdg + re) the
 *       preamplifier's gain is about 0.33 (0.52 for the data slicer) and the tracking gain to the
 *       master about 0.16 at tt, flat over the level range (0.160 at code 56, 0.162 at mid).
+*   wlp 8 um (l 3.46 um) for those 120 ohm: at the data slicer's 2 um the resistor was 0.66 um long
+*       (1.3 um2), and the kit's mismatch of so small an rppd, times the 1 to 1.5 mA that each load
+*       carries here, reached the pads divided by this slicer's small gain to its preamplifier's
+*       output (0.11 at ss_hot): with the loads' mismatch alone, 1 to 74 mV at the pads over four
+*       ss_hot samples (scripts/offset_by_block.py). 21 times the area is about 4.6 times less sigma;
+*       the larger resistor's capacitance sits on the error slicer's own output nodes, outside the
+*       DFE loop.
 *   Current: 0.7 mA more than a data slicer from vcc (about 5.1 mA at tt, the DACs' currents on top).
 * Bias current (tt, vb = 1.04 V): preamplifier 0.9 mA, master input 0.25 mA, hold 2.0 mA,
 *   slave 0.9 mA, followers 2 x 0.15 mA: about 4.35 mA (the DACs' currents come on top,
@@ -123,12 +131,13 @@
 *   xcn cap_cmim 1.14 x 1.14 um (about 2 fF): the Cbc of one Nx=1 npn13G2 (cbco + cjc +
 *       cjep, about 1.9 fF at zero bias).
 *   other npn13G2 Nx=1: 0.25 to 0.9 mA per device.
-.subckt slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss params: rdg=291.95 rlp=200 rep=181.85 ntp=1
+.subckt slicer d_p d_n ck_p ck_n q_p q_n it_p it_n vb vcc vss params: rdg=291.95 rlp=200 rep=181.85 ntp=1 wlp=2
 * preamplifier (instance parameters; the defaults are the data slicers' sizes, the error slicer's
-* instance sets its own, see Error slicer): load rlp, l = (rlp - 35.05)/128.45 um at w = 2 um;
+* instance sets its own, see Error slicer): load rlp at w = wlp um, l = (rlp * wlp - 70.1)/256.9 um
+* (the kit's fit R = (70.1 + 256.9 * l[um]) / w[um]; at w = 2 um that is (rlp - 35.05)/128.45 um);
 * degeneration rdg a side, l = (rdg - 35.05)/128.45 um at w = 2 um (291.95 ohm: l = 2.0 um);
 * tail emitter resistor rep, l = (rep - 17.5)/64.2 um at w = 4 um (181.85 ohm: l = 2.56 um)
-.param rlp_l = {(rlp - 35.05)/128.45*1e-6}
+.param rlp_l = {(rlp*wlp - 70.1)/256.9*1e-6}
 .param rdg_l = {(rdg - 35.05)/128.45*1e-6}
 .param rep_l = {(rep - 17.5)/64.2*1e-6}
 * master input tail: rei = (1.04 - 0.814)/0.25 mA; l = (rei - 70.1)/256.9 um at w = 1 um
@@ -150,8 +159,8 @@ xqf_n vcc ck_n ckf_n vss npn13G2 Nx=2
 xrf_p ckf_p vss vss rppd w=0.5u l=19u
 xrf_n ckf_n vss vss rppd w=0.5u l=19u
 * ---- preamplifier: its output nodes are it_p and it_n, where the trim DACs sink ----
-xrlp_p vcc it_p vss rppd w=2u l={rlp_l}
-xrlp_n vcc it_n vss rppd w=2u l={rlp_l}
+xrlp_p vcc it_p vss rppd w={wlp*1e-6} l={rlp_l}
+xrlp_n vcc it_n vss rppd w={wlp*1e-6} l={rlp_l}
 xqp_p it_n d_p ep_p vss npn13G2 Nx=1
 xqp_n it_p d_n ep_n vss npn13G2 Nx=1
 xrdg_p ep_p ep vss rppd w=2u l={rdg_l}

@@ -37,9 +37,10 @@ struct Params {
 
     std::vector<double> os_v;    // 128: offset at the summer input per os code, V
     std::vector<double> tap_v;   // 64: h1 at the summer output per tap code, V (positive: a previous 1 lowers it)
-    std::vector<double> trim_v;  // 64: slicer threshold shift at d per trim code, V (the even slicer's)
-    std::vector<double> trimo_v; // 64: the odd slicer's own (optional key: absent, trim_v)
-    std::vector<double> trimx_v; // 64: the error slicer's own (optional key: absent, trim_v)
+    std::vector<double> trim_v;  // 128: slicer threshold shift at d per 7-bit trim code from the mid code 64's, V
+                                 //      (the even slicer's; offset-binary, a higher code a higher threshold)
+    std::vector<double> trimo_v; // 128: the odd slicer's own (required: no other slicer's list stands for it)
+    std::vector<double> trimx_v; // 128: the error slicer's own (required, likewise)
     std::vector<double> lvl_v;   // 64: error slicer threshold shift at d per lvl code, V
 
     double slicer_sens_v = 0;    // smallest input resolved right at 5 GHz, V at d

@@ -55,7 +55,7 @@ uint64_t splitmix64(uint64_t x) {
 std::string check_codes(const Codes& c) {
     struct R { const char* n; int v, hi; } r[] = {
         {"c1rs", c.c1rs, 7}, {"c1cs", c.c1cs, 7}, {"c2rs", c.c2rs, 7}, {"c2cs", c.c2cs, 7}, {"os", c.os, 127},
-        {"tap", c.tap, 63}, {"trime", c.trime, 63}, {"trimo", c.trimo, 63}, {"trimx", c.trimx, 63}, {"lvl", c.lvl, 63}};
+        {"tap", c.tap, 63}, {"trime", c.trime, 127}, {"trimo", c.trimo, 127}, {"trimx", c.trimx, 127}, {"lvl", c.lvl, 63}};
     for (auto& x : r)
         if (x.v < 0 || x.v > x.hi) {
             std::ostringstream m;

@@ -14,7 +14,7 @@ namespace rx {
 
 struct Codes {
     int c1rs = 4, c1cs = 4, c2rs = 4, c2cs = 4;  // CTLE stage codes (3 bits each)
-    int os = 64, tap = 32, trime = 32, trimo = 32, trimx = 32, lvl = 32;  // DACs at mid-scale
+    int os = 64, tap = 32, trime = 64, trimo = 64, trimx = 64, lvl = 32;  // DACs at mid-scale (os and the trims 7 bits)
     int ctle1() const { return c1rs + 8 * c1cs; }
     int ctle2() const { return c2rs + 8 * c2cs; }
 };

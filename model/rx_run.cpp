@@ -1,6 +1,8 @@
 // ilinkctlerx model: a command-line run of the model through its DPI-level class, for tests and traces.
 //   rx_run PARAMS SEED NWORDS [--codes c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl] [--idle]
 //          [--offset WHICH VOLTS] [--trace FILE]
+// Codes: c1rs .. c2cs 0..7, os and the three trims (trime, trimo, trimx) 0..127, tap and lvl 0..63; without
+// --codes every DAC at mid-scale (os and the trims 64, tap and lvl 32).
 // Prints `bit_offset = N`, `sample_time_s = T`, then one line a word: `word = I q = 0x........ e = 0x.`.
 // The trace holds one line a decision: slot path(0 even, 1 odd, 2 error) t_s y_main_v y_sum_v y_d_v d.
 #include <cstdio>

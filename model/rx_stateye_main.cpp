@@ -1,7 +1,8 @@
 // ilinkctlerx model: rx_stateye, the statistical eye at 1e-12 with the DFE, the aggressor, noise and jitter.
 //   rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] [--trime N] [--trimo N] [--trimx N]
 //              [--edges N] [--ber X] [--bathtub FILE]
-// --c1/--c2: a stage's 6-bit code rs + 8 cs (default 36 = mid-scale rs 4, cs 4); the DACs default to mid-scale.
+// --c1/--c2: a stage's 6-bit code rs + 8 cs (default 36 = mid-scale rs 4, cs 4); the DACs default to mid-scale:
+// --os, --trime, --trimo, --trimx 0..127 (default 64), --tap, --lvl 0..63 (default 32).
 // Prints the worst aggressor alignment found (agg_bit_phase, agg_edge_offset_ps), sample_phase_ps (the centre of the
 // opening common to both paths, from a victim bit's start at the transmitter), margin_1e12_ui (the narrower
 // path's open width at the error rate, the slicer's sensitivity counted), eye_height_1e12_mv (the least inner

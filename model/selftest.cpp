@@ -37,8 +37,8 @@ static std::string flat_text() {
         t << s << "_fit_err_db = " << list(64, 0) << "\n";
     }
     t << "buf_k = 1\nbuf_p_hz = 1e15\nsum_k = 1\nsum_p_hz = 1e15\n";
-    t << "os_v = " << list(128, 0) << "\ntap_v = " << list(64, 0) << "\ntrim_v = " << list(64, 0) << "\n";
-    t << "trimo_v = " << list(64, 0) << "\ntrimx_v = " << list(64, 0) << "\nlvl_v = " << list(64, 0) << "\n";
+    t << "os_v = " << list(128, 0) << "\ntap_v = " << list(64, 0) << "\ntrim_v = " << list(128, 0) << "\n";
+    t << "trimo_v = " << list(128, 0) << "\ntrimx_v = " << list(128, 0) << "\nlvl_v = " << list(64, 0) << "\n";
     t << "slicer_sens_v = 1e-3\nslicer_ckq_s = 17e-12\nslicer_tau_s = 3e-12\ndfe_loop_s = 60e-12\n";
     t << "noise_in_v_rms = 0\nslicer_noise_v_rms = 0\njitter_rms_s = 0\noff_buf_v = 0\noff_even_v = 0\noff_odd_v = 0\noff_err_v = 0\n";
     t << "e_pos = 0\nagg_bit_phase = 0\nagg_edge_offset_s = 0\n";
@@ -146,6 +146,46 @@ int main() {
         bad = t;
         bad.replace(bad.find("e_pos = 0\n"), 10, "");
         CHECK(!rx::parse_params(bad, "bad", p, err) && err.find("e_pos") != std::string::npos, "a missing key is refused");
+    }
+    // The three slicer trims are 7-bit codes: 128-entry lists (a 64-entry list is refused, naming its key), codes
+    // 0..127 taken and 128 refused, the mid code 64 the default (entry 64 of a list whose entry c is c - 64 mV).
+    {
+        rx::Params p;
+        std::string err, t = flat_text();
+        for (const char* key : {"trim_v", "trimo_v", "trimx_v"}) {
+            std::string bad = t, head = std::string("\n") + key + " = ";
+            size_t a = bad.find(head) + head.size(), b = bad.find('\n', a);
+            bad.replace(a, b - a, list(64, 0));
+            CHECK(!rx::parse_params(bad, "bad", p, err) && err.find(key) != std::string::npos &&
+                      err.find("expected 128") != std::string::npos,
+                  (std::string("a 64-entry ") + key + " is refused (the trims take 128 codes)").c_str());
+        }
+        std::ostringstream ramp;
+        for (int c = 0; c < 128; ++c) ramp << (c ? " " : "") << (c - 64) * 1e-3;
+        std::string r = t;
+        size_t a = r.find("\ntrim_v = ") + 10, b = r.find('\n', a);
+        r.replace(a, b - a, ramp.str());
+        bool ok = rx::parse_params(r, "ramp", p, err);
+        rx::Codes c;
+        CHECK(ok && c.trime == 64 && c.trimo == 64 && c.trimx == 64 && p.trim_v[c.trime] == 0 &&
+                  std::fabs(p.trim_v[127] - 0.063) < 1e-12 && std::fabs(p.trim_v[0] + 0.064) < 1e-12,
+              "the trims' default is the mid code 64, entry 64 of the 128-entry list");
+        rx::Codes hi = c, lo = c;
+        hi.trime = hi.trimo = hi.trimx = 127;
+        lo.trime = lo.trimo = lo.trimx = 0;
+        bool refused = true;
+        for (int which = 0; which < 3; ++which) {
+            rx::Codes x = c;
+            (which == 0 ? x.trime : which == 1 ? x.trimo : x.trimx) = 128;
+            std::string m = rx::check_codes(x);
+            refused = refused && m.find(which == 0 ? "trime = 128" : which == 1 ? "trimo = 128" : "trimx = 128") !=
+                                     std::string::npos && m.find("0..127") != std::string::npos;
+        }
+        rx::Codes tap = c;
+        tap.tap = 64;
+        CHECK(rx::check_codes(hi).empty() && rx::check_codes(lo).empty() && refused &&
+                  rx::check_codes(tap).find("0..63") != std::string::npos,
+              "trim codes 0 and 127 are taken, 128 refused (tap stays 6 bits: 64 refused)");
     }
     // The chain's excess delay: a 7.3 ps delay (2.336 steps of UI/32) moves the chain's pulse by that much (its
     // 50 % crossing), the sampling phase with it; a negative sum counts as 0; given in part, the file is refused.

@@ -8,8 +8,8 @@
 * its threshold is moved by the level DAC and its own trim DAC, both at its trim
 * nodes; it is the slicer block with its error instance parameters (a 1.6 mA
 * preamplifier with 300 ohm a side of degeneration and 120 ohm loads, sized for the
-* level DAC's 0.70 mA plus its own trim DAC's 160 uA (trim_dac ifs=160u; the data
-* slicers' trim DACs carry 90 uA): blocks/slicer.sp, blocks/trim_dac.sp). Because it loads the
+* level DAC's 0.70 mA plus its own 7-bit trim DAC's 320 uA (trim_dac ifs=320u; the data
+* slicers' trim DACs carry 180 uA, both at the 6-bit design's step): blocks/slicer.sp, blocks/trim_dac.sp). Because it loads the
 * even summer beside the even slicer, the odd summer carries the same input stage as a
 * dummy (epre_dummy, 1.6 mA), so the two summers see the same load.
 * Both tap DACs take the one tap code (h1 is the same on both paths).
@@ -21,19 +21,20 @@
 * each summer to its slicer(s) (on top of the 12 fF inside dfe_sum, which is the summer's own
 * output wiring).
 .subckt dfe in_p in_n ck_p ck_n de_p de_n do_p do_n dx_p dx_n
-+ tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddl vcc vss
++ tap0 tap1 tap2 tap3 tap4 tap5 trime0 trime1 trime2 trime3 trime4 trime5 trime6 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimo6
++ trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 trimx6 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 vb vddl vcc vss
 xsume in_p in_n do_p do_n se_p se_n itape vb vcc vss dfe_sum
 xsumo in_p in_n de_p de_n so_p so_n itapo vb vcc vss dfe_sum
 xtape tap0 tap1 tap2 tap3 tap4 tap5 itape vb vddl vcc vss tap_dac
 xtapo tap0 tap1 tap2 tap3 tap4 tap5 itapo vb vddl vcc vss tap_dac
 xsle se_p se_n ck_p ck_n de_p de_n ite_p ite_n vb vcc vss slicer
 xslo so_p so_n ck_n ck_p do_p do_n ito_p ito_n vb vcc vss slicer
-xslx se_p se_n ck_p ck_n dx_p dx_n itx_p itx_n vb vcc vss slicer rdg=300 rlp=120 rep=108 ntp=2
+xslx se_p se_n ck_p ck_n dx_p dx_n itx_p itx_n vb vcc vss slicer rdg=300 rlp=120 rep=108 ntp=2 wlp=8
 * the error slicer's input stage as a dummy load on the odd summer (the even summer carries the error slicer)
 xdyo so_p so_n vb vcc vss epre_dummy
-xtre trime0 trime1 trime2 trime3 trime4 trime5 ite_p ite_n vb vddl vcc vss trim_dac
-xtro trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 ito_p ito_n vb vddl vcc vss trim_dac
-xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 itx_p itx_n vb vddl vcc vss trim_dac ifs=160u
+xtre trime0 trime1 trime2 trime3 trime4 trime5 trime6 ite_p ite_n vb vddl vcc vss trim_dac ifs=180u
+xtro trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimo6 ito_p ito_n vb vddl vcc vss trim_dac ifs=180u
+xtrx trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 trimx6 itx_p itx_n vb vddl vcc vss trim_dac ifs=320u
 xlvl lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 itx_p itx_n vb vddl vcc vss lvl_dac
 * estimated wire loads between blocks
 cw_de_p de_p vss 18f

@@ -26,7 +26,9 @@ module rx_digital (
     output logic        data_ck,
     output logic [2:0]  c1rs, c1cs, c2rs, c2cs,
     output logic [6:0]  os,
-    output logic [5:0]  tap, trime, trimo, trimx, lvl,
+    output logic [5:0]  tap,
+    output logic [6:0]  trime, trimo, trimx,
+    output logic [5:0]  lvl,
     output logic        done,
     output logic        fail,
     output logic [2:0]  phase,
@@ -75,8 +77,8 @@ module rx_digital (
     // ---- registers
     logic        ovr_ctle, ovr_tap, ovr_lvl, ovr_os, ovr_trim, ovr_epos, align_hold;
     logic        restart, realign, prbs_clr;
-    logic [5:0]  ctle1_ovr, ctle2_ovr, tap_ovr, lvl_ovr, trime_ovr, trimo_ovr, trimx_ovr;
-    logic [6:0]  os_ovr;
+    logic [5:0]  ctle1_ovr, ctle2_ovr, tap_ovr, lvl_ovr;
+    logic [6:0]  os_ovr, trime_ovr, trimo_ovr, trimx_ovr;
     logic [1:0]  epos_ovr;
 
     // ---- sequencer
@@ -104,7 +106,7 @@ module rx_digital (
 
     // ---- offset loop
     logic [6:0] os_l;
-    logic [5:0] trime_l, trimo_l, trimx_l;
+    logic [6:0] trime_l, trimo_l, trimx_l;
     rx_offset_loop u_off (
         .clk(ckw), .rst_n(rst_s), .start(off_start), .rerun(off_rerun),
         .hold_os(ovr_os), .hold_trim(ovr_trim), .d_even, .d_odd, .d_os, .d_err,
@@ -136,9 +138,9 @@ module rx_digital (
             {c2cs, c2rs} <= 6'd36;
             os    <= 7'd64;
             tap   <= 6'd0;
-            trime <= 6'd32;
-            trimo <= 6'd32;
-            trimx <= 6'd32;
+            trime <= 7'd64;
+            trimo <= 7'd64;
+            trimx <= 7'd64;
             lvl   <= 6'd32;
             done      <= 1'b0;
             fail      <= 1'b0;

@@ -7,9 +7,9 @@
 //         settles at the midpoint of the two, so that the even and odd trims share the difference
 //         (counting both paths' ones together would not do: with unequal slicer offsets the sum is
 //         balanced over the whole span between them);
-//   trime (6 bits, even slicer)  from the even bits of q (q[0], q[2], ..., 16 a word),
-//   trimo (6 bits, odd slicer)   from the odd bits of q (16 a word),
-//   trimx (6 bits, error slicer) from e[3:0] (4 a word), the level DAC held at its zero code,
+//   trime (7 bits, even slicer)  from the even bits of q (q[0], q[2], ..., 16 a word),
+//   trimo (7 bits, odd slicer)   from the odd bits of q (16 a word),
+//   trimx (7 bits, error slicer) from e[3:0] (4 a word), the level DAC held at its zero code,
 // the three trims together, after os. Offset-binary codes, mid code = zero offset. For every DAC a
 // higher code moves the slicer towards deciding 0 (os_dac sinks more from the buffer's p output;
 // a trim raises its slicer's threshold), so "more ones than zeros" steps the code up.
@@ -42,9 +42,9 @@ module rx_offset_loop #(
     input  logic signed [5:0] d_os,     // the os counter's: even or odd bits (os_odd)
     input  logic signed [3:0] d_err,
     output logic [6:0]  os,
-    output logic [5:0]  trime,
-    output logic [5:0]  trimo,
-    output logic [5:0]  trimx,
+    output logic [6:0]  trime,
+    output logic [6:0]  trimo,
+    output logic [6:0]  trimx,
     output logic        busy,
     output logic        done,         // level: the last run finished with every counter settled
     output logic [3:0]  railed,       // {trimx, trimo, trime, os}
@@ -156,20 +156,20 @@ module rx_offset_loop #(
         .dw(6'(d_os)), .cnt(7'd16), .load(os_load), .load_code(os_mid),
         .mid(7'd64),
         .code(os), .settled(cv_os), .railed(rl_os));
-    rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_te (
+    rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_te (
         .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
         .dw(6'(d_even)), .cnt(7'd16),
-        .mid(6'd32),
+        .mid(7'd64),
         .code(trime), .settled(cv_te), .railed(rl_te));
-    rx_updn #(.W(6), .STEP0(4), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_to (
+    rx_updn #(.W(7), .STEP0(8), .NMIN_C(32), .NMIN_F(128), .SETTLE(SETTLE)) u_to (
         .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
         .dw(6'(d_odd)), .cnt(7'd16),
-        .mid(6'd32),
+        .mid(7'd64),
         .code(trimo), .settled(cv_to), .railed(rl_to));
-    rx_updn #(.W(6), .STEP0(4), .NMIN_C(16), .NMIN_F(64), .SETTLE(SETTLE)) u_tx (
+    rx_updn #(.W(7), .STEP0(8), .NMIN_C(16), .NMIN_F(64), .SETTLE(SETTLE)) u_tx (
         .clk, .rst_n, .start(st_tr), .fine(fine_r), .to_mid(1'b0), .neg(1'b0), .run(ph_dec[0]), .load(1'b0), .load_code('0),
         .dw(6'(d_err)), .cnt(7'd4),
-        .mid(6'd32),
+        .mid(7'd64),
         .code(trimx), .settled(cv_tx), .railed(rl_tx));
 
     assign railed = {rl_tx, rl_to, rl_te, rl_os};

@@ -11,7 +11,9 @@ training found on the model at that corner (the code_* lines of the lane bench's
 The file keeps the model's format (model/params.cpp reads `#` lines as comments; the leading ones are the
 header). Refused, with a message and exit 1: REPO not a git tree, a tree with uncommitted changes to tracked
 files, a corner with no parameter file, a file whose own `# commit:` or `corner =` is not REPO's commit or the
-corner, a corner with no (or a partial) set of trained codes.
+corner, a file whose trim lists (trim_v, trimo_v, trimx_v) are not 128 entries each (the slicers' trims are 7-bit
+codes, 0..127, mid code 64; the AMI library refuses any other length), a corner with no (or a partial) set of
+trained codes, a code wider than its bus (the trims 7 bits, os 7, tap and lvl 6, the CTLE's 3).
 """
 import os
 import re
@@ -20,9 +22,12 @@ import sys
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BUSES = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
-WIDTH = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 6, "trimo": 6, "trimx": 6,
+WIDTH = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 7, "trimo": 7, "trimx": 7,
          "lvl": 6}
 SPEC = os.path.join("build", "signoff", "ilinkctlerx", "spec")
+# the slicers' trim transfers, one entry a 7-bit trim code
+TRIM_LISTS = ("trim_v", "trimo_v", "trimx_v")
+TRIM_CODES = 1 << WIDTH["trime"]
 
 
 class Refused(RuntimeError):
@@ -82,6 +87,14 @@ def check_source(text, rel, corner, sha):
     keys = re.findall(r"^corner *= *(\S+)", text, re.M)
     if keys != [corner]:
         raise Refused("%s: corner = %s, expected %s" % (rel, keys, corner))
+    for key in TRIM_LISTS:
+        vals = re.findall(r"^%s *= *(.*)$" % key, text, re.M)
+        if len(vals) != 1:
+            raise Refused("%s: %d '%s =' lines, expected one" % (rel, len(vals), key))
+        n = len(vals[0].split("#", 1)[0].split())
+        if n != TRIM_CODES:
+            raise Refused("%s: %s holds %d values, expected %d (the trims are %d-bit codes)"
+                          % (rel, key, n, TRIM_CODES, WIDTH["trime"]))
 
 
 def header(corner, command, sha, rel, codes, codes_rel):

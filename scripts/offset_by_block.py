@@ -4,6 +4,9 @@ with the kit's mismatch left on in some blocks only.
 
     scripts/offset_by_block.py SAMPLE_DIR OUT_DIR BLOCK[,BLOCK...]
 
+A BLOCK is a subcircuit's name (all its kit instances keep their mismatch) or NAME/PREFIX (only its instances whose
+names begin with PREFIX, e.g. slicer/xqi_ for the master's input pair of every slicer instance).
+
 SAMPLE_DIR is a sample's folder of a signoff run of the offset bench (its header.spice and cells.spice: the
 corner, the seed and the leaf blocks' netlist). OUT_DIR gets a copy of the header and a netlist in which every kit
 device instance (npn13G2, the resistors, the MOS and MIM capacitors) outside the named blocks' subcircuits carries
@@ -26,8 +29,26 @@ KIT = {"npn13g2", "npn13g2l", "npn13g2v", "rppd", "rsil", "rhigh", "sg13_lv_nmos
        "sg13_hv_pmos", "cap_cmim"}
 
 
+def parse_keep(spec):
+    """{subcircuit: None (all its instances) or a set of instance-name prefixes} from BLOCK[,BLOCK...]"""
+    keep = {}
+    for b in (w.strip().lower() for w in spec.split(",")):
+        if not b:
+            continue
+        sub, _, pre = b.partition("/")
+        if pre:
+            if keep.get(sub, set()) is not None:
+                keep.setdefault(sub, set()).add(pre)
+        else:
+            keep[sub] = None
+    return keep
+
+
 def confine(text, keep):
-    """The netlist with mm_ok=0 on every kit instance outside the subcircuits in keep; returns (text, counts)."""
+    """The netlist with mm_ok=0 on every kit instance outside keep (subcircuit names, or a parse_keep dict);
+    returns (text, counts)."""
+    if not isinstance(keep, dict):
+        keep = {b: None for b in keep}
     out, sub, seen, counts = [], None, set(), {"kept": 0, "off": 0}
     lines = text.split("\n")
     i = 0
@@ -48,7 +69,8 @@ def confine(text, keep):
             model = next((w for w in words[1:] if "=" not in w and w.lower() in KIT), None)
             out.extend(lines[i:j])
             if model is not None:
-                if sub in keep:
+                pre = keep.get(sub, ())
+                if sub in keep and (pre is None or any(f[0].lower().startswith(p) for p in pre)):
                     counts["kept"] += 1
                 else:
                     out.append("+ mm_ok=0")
@@ -67,7 +89,7 @@ def main(argv):
     if len(argv) != 4:
         sys.exit(__doc__)
     src, dst, blocks = argv[1], argv[2], argv[3]
-    keep = set() if blocks == "none" else {b.lower() for b in blocks.split(",") if b}
+    keep = {} if blocks == "none" else parse_keep(blocks)
     for name in ("header.spice", "cells.spice"):
         if not os.path.isfile(os.path.join(src, name)):
             sys.exit("offset_by_block: no %s in %s" % (name, src))

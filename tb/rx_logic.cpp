@@ -101,7 +101,7 @@ constexpr int S_SET_W = 4, S_MED_W = 24, S_QNT_W = 24, S_SUM_W = 12, S_MARGIN = 
 // the score's words counted from the first word a candidate's codes show at the outputs: the level output
 // is the sslms's level a word later, the codes the sequencer's a word later
 constexpr int S_D0 = S_SET_W + S_MED_W + S_QNT_W - S_SUM_W;
-constexpr int OS_STEP0 = 8, TRIM_STEP0 = 4;   // rx_offset_loop's first steps (the largest a counter takes)
+constexpr int OS_STEP0 = 8, TRIM_STEP0 = 8;   // rx_offset_loop's first steps (the largest a counter takes)
 
 struct Result {
     int checks = 0;
@@ -336,10 +336,10 @@ private:
             const std::vector<double>& tr = t_.trim_of(which);
             double total;
             if (std::fabs(x) <= 1) {
-                int code = x >= 0 ? 32 + static_cast<int>(std::lround(x * 31)) : 32 + static_cast<int>(std::lround(x * 32));
+                int code = x >= 0 ? 64 + static_cast<int>(std::lround(x * 63)) : 64 + static_cast<int>(std::lround(x * 64));
                 total = tr[code] / t_.p.sum_k;
             } else {
-                total = std::fabs(x) * (x > 0 ? tr[63] : tr[0]) / t_.p.sum_k;
+                total = std::fabs(x) * (x > 0 ? tr[127] : tr[0]) / t_.p.sum_k;
             }
             v = total - t_.off_of(which) - off_[which];
         } else {

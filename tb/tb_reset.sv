@@ -20,16 +20,17 @@ module tb_reset;
     wire         data_vld, data_ck;
     wire  [2:0]  c1rs, c1cs, c2rs, c2cs;
     wire  [6:0]  os;
-    wire  [5:0]  tap, trime, trimo, trimx, lvl;
+    wire  [5:0]  tap, lvl;
+    wire  [6:0]  trime, trimo, trimx;
     wire         done, fail, quiet_req, aligned, prbs_lock;
     wire  [2:0]  phase;
 
     rx_digital dut (.*);
 
     // every output, one vector
-    wire [164:0] outs = {reg_rdata, data, data_vld, data_ck, c1rs, c1cs, c2rs, c2cs, os, tap, trime, trimo,
+    wire [141:0] outs = {reg_rdata, data, data_vld, data_ck, c1rs, c1cs, c2rs, c2cs, os, tap, trime, trimo,
                          trimx, lvl, done, fail, phase, quiet_req, aligned, prbs_lock};
-    logic [164:0] bad;
+    logic [141:0] bad;
     logic         watching;
     longint       samples;
 

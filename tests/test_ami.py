@@ -85,7 +85,7 @@ def impulse(key):
 
 def params(**over):
     d = {"root_name": "ilinkctlerx_rx", "params_file": STANDIN, "corner": "tt", "ctle1_code": 36,
-         "ctle2_code": 36, "dfe_mode": "fixed", "tap_code": 24, "os_code": 64, "trime_code": 32, "trimo_code": 32,
+         "ctle2_code": 36, "dfe_mode": "fixed", "tap_code": 24, "os_code": 64, "trime_code": 64, "trimo_code": 64,
          "agg_edges": 1}
     d.update(over)
     return d
@@ -394,6 +394,9 @@ def getwave_close(L, handle, w, nclk):
     ("code not an integer", dict(s=GOOD.replace("(ctle1_code 36)", "(ctle1_code 3x)")), "ctle1_code = '3x'"),
     ("code beyond a long", dict(s=GOOD.replace("(ctle1_code 36)", "(ctle1_code 99999999999999999999)")),
      "is not an integer in -1..63"),
+    ("trim code out of range", dict(s=GOOD[:-1] + '(trime_code 128))'), "trime_code = '128' is not an integer in -1..127"),
+    ("odd trim code out of range", dict(s=GOOD[:-1] + '(trimo_code 128))'),
+     "trimo_code = '128' is not an integer in -1..127"),
     ("a corner with no shipped file", dict(s='(ilinkctlerx_rx (corner "sf_hot")(ctle1_code 36))'), "corner 'sf_hot'"),
     ("a corner that is not a name", dict(s='(ilinkctlerx_rx (corner "../sf_hot")(ctle1_code 36))'),
      "is not a corner name"),
@@ -424,6 +427,27 @@ def test_garbled_parameter_file_returns_an_error(tmp_path):
     bad.write_text(open(STANDIN).read().replace("sum_k = 1.2", "sum_k = 1.2.3"))
     rc, msg, _ = call_init(lib(), list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD.replace(STANDIN, str(bad)))
     assert rc == 0 and "sum_k" in msg
+
+
+def test_trims_take_7_bit_codes(tmp_path):
+    """trime_code and trimo_code take 0..127 (127 and 0 give an Init of 1; 128 is refused in the bad calls above);
+    a parameter file whose trim list has the 6-bit length (64 entries) is refused, naming the key and its line."""
+    L = lib()
+    for s in (GOOD[:-1] + "(trime_code 127)(trimo_code 0))", GOOD[:-1] + "(trime_code 0)(trimo_code 127))"):
+        rc, msg, handle = call_init(L, list(impulse("pulse_victim_v")), ROW, 0, TS, UI, s)
+        if rc:
+            L.AMI_Close(handle)
+        assert rc == 1, msg
+        assert "trims %s," % ("127/0" if "trime_code 127" in s else "0/127") in msg, msg
+    text = open(STANDIN).read()
+    for key in ("trim_v", "trimo_v"):
+        m = re.search(r"^%s = (.*)$" % key, text, re.M)
+        n = text[:m.start()].count("\n") + 1
+        short = tmp_path / ("%s.params" % key)
+        short.write_text(text.replace(m.group(0), "%s = %s" % (key, " ".join(m.group(1).split()[32:96]))))
+        rc, msg, _ = call_init(L, list(impulse("pulse_victim_v")), ROW, 0, TS, UI, GOOD.replace(STANDIN, str(short)))
+        assert rc == 0
+        assert ("%s:%d: key '%s': list of 64 numbers, expected 128" % (os.path.realpath(str(short)), n, key)) in msg, msg
 
 
 # Values out of each key's physical range (model/params.cpp says why each bound): refused with the key named, before
@@ -566,7 +590,11 @@ def test_good_init_then_bad_getwave_and_close():
 
 def test_getwave_agrees_with_the_time_domain_model(pyibis, tmp_path):
     """The same source in both: with no noise and no jitter, AMI_GetWave's slicer input at the sampling
-    instants equals the DPI model's (rx_run's trace) for the same pad waveform, codes and DFE."""
+    instants equals the DPI model's (rx_run's trace) for the same pad waveform, codes and DFE. Both trims at code
+    72, off the mid code 64 (+4 mV on the stand-in's 0.5 mV a code; entry 72 & 63 = 8 would be -28 mV), so that
+    both read the same entry of the 128-entry lists. The two trims are equal because the instants each slicer takes
+    differ: the DPI's even slicer takes the even bit slots, the AMI's the even instants of the host's time (j UI +
+    phi), which on this channel's delay are the DPI's odd slots."""
     quiet = tmp_path / "quiet.params"
     text = open(STANDIN).read()
     text = re.sub(r"^noise_in_v_rms = .*$", "noise_in_v_rms = 0", text, flags=re.M)
@@ -574,7 +602,7 @@ def test_getwave_agrees_with_the_time_domain_model(pyibis, tmp_path):
     quiet.write_text(text)
     trace = tmp_path / "trace.txt"
     r = subprocess.run([os.path.join(ROOT, "model", "build", "rx_run"), str(quiet), "4", "20", "--codes",
-                        "4", "4", "4", "4", "64", "24", "32", "32", "32", "32", "--trace", str(trace)],
+                        "4", "4", "4", "4", "64", "24", "72", "72", "64", "32", "--trace", str(trace)],
                        capture_output=True, text=True, check=True)
     boff = int(re.search(r"^bit_offset = (\d+)$", r.stdout, re.M).group(1))
     tr = np.loadtxt(trace)
@@ -588,7 +616,8 @@ def test_getwave_agrees_with_the_time_domain_model(pyibis, tmp_path):
         w[k * SPB:k * SPB + ROW] += TX_AMP * (a[k] * pv + b[k] * pf)
     m = AMIModel(LIB)
     h = np.concatenate([impulse("pulse_victim_v"), impulse("pulse_fext_v")])
-    ini = AMIModelInitializer(params(params_file=str(quiet)), channel_response=(ctypes.c_double * h.size)(*h),
+    ini = AMIModelInitializer(params(params_file=str(quiet), trime_code=72, trimo_code=72),
+                              channel_response=(ctypes.c_double * h.size)(*h),
                               row_size=ROW, num_aggressors=1, sample_interval=ctypes.c_double(TS),
                               bit_time=ctypes.c_double(UI))
     m.initialize(ini)

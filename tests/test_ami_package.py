@@ -332,11 +332,12 @@ def test_a_file_of_another_corner_loads(pyibis, tmp_path):
 
 
 # ---- the slicers' own trims and measured offsets ------------------------------------------------------
-def wave_out(params_file, n=64 * SPB):
-    """GetWave's slicer input (less its threshold) on 0 V at the pads, DFE off, and each sample's path."""
+def wave_out(params_file, n=64 * SPB, trime=100, trimo=30):
+    """GetWave's slicer input (less its threshold) on 0 V at the pads, DFE off: the even and the odd slicer's level.
+    The trims at 7-bit codes (100 past a 6-bit code's reach)."""
     L = amicmp.load_library(LIB)
-    s = ('(ilinkctlerx_rx (params_file "%s")(ctle1_code 36)(ctle2_code 36)(dfe_mode off)(trime_code 40)'
-         '(trimo_code 20))' % params_file)
+    s = ('(ilinkctlerx_rx (params_file "%s")(ctle1_code 36)(ctle2_code 36)(dfe_mode off)(trime_code %d)'
+         '(trimo_code %d))' % (params_file, trime, trimo))
     rc, msg, out, handle, _, _ = call_init(channel(), ROW, 0, TS, UI, s)
     assert rc == 1, msg
     w = np.zeros(n)
@@ -359,6 +360,22 @@ def wave_out(params_file, n=64 * SPB):
         assert v.size > 0.2 * n and np.ptp(v) < 1e-12
         levels.append(v[0])
     return np.array(levels)
+
+
+@pytest.mark.parametrize("trime, trimo", [(100, 30), (127, 0), (0, 127), (64, 64)])
+def test_trim_codes_read_their_own_entries(trime, trimo):
+    """On the stand-in (os at its mid code 64 and every offset 0: os_v[64] = 0), 0 V at the pads and no feedback,
+    each slicer's input less its threshold is -trim_v[trime] (even) and -trimo_v[trimo] (odd): the stand-in's
+    lists are 0.5 mV a code from the mid code 64, so -(code - 64) x 0.5 mV (a factor of 2 in the step, a sign, the
+    slicers swapped or a 6-bit mid code of 32 each show)."""
+    text = open(STANDIN).read()
+    lists = {k: [float(x) for x in re.search(r"^%s = (.*)$" % k, text, re.M).group(1).split()]
+             for k in ("trim_v", "trimo_v", "os_v")}
+    assert len(lists["trim_v"]) == len(lists["trimo_v"]) == 128 and lists["os_v"][64] == 0.0
+    assert lists["trim_v"][trime] == pytest.approx((trime - 64) * 0.5e-3, abs=1e-15)
+    got = wave_out(STANDIN, trime=trime, trimo=trimo)
+    assert got[0] == pytest.approx(-(trime - 64) * 0.5e-3, abs=1e-12)
+    assert got[1] == pytest.approx(-(trimo - 64) * 0.5e-3, abs=1e-12)
 
 
 def edited(tmp_path, name, key, fn):

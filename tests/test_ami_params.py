@@ -3,7 +3,8 @@
 
 The file written starts with the header naming the run (command, corner, commit, the trained codes), keeps the
 model bench's file unchanged after it, and is read by the model's reader (the AMI library's AMI_Init). A tree
-with uncommitted changes, a file of another commit or corner, a missing file and a missing code are refused.
+with uncommitted changes, a file of another commit or corner, a missing file, a missing code, a code wider than its
+bus and a file with 6-bit (64-entry) trim lists are refused.
 """
 import ctypes
 import os
@@ -20,7 +21,8 @@ SCRIPT = os.path.join(ROOT, "scripts", "ami_params.py")
 STANDIN = os.path.join(ROOT, "tests", "cases", "model", "standin_tt.params")
 LIB = os.path.join(ROOT, "ami", "build", "ilinkctlerx_rx.so")
 SPEC = os.path.join("build", "signoff", "ilinkctlerx", "spec")
-CODES = dict(c1rs=1, c1cs=6, c2rs=3, c2cs=5, os=60, tap=20, trime=33, trimo=30, trimx=34, lvl=50)
+# the trims are 7-bit codes: 100 and 127 are past a 6-bit bus, 70 too
+CODES = dict(c1rs=1, c1cs=6, c2rs=3, c2cs=5, os=60, tap=20, trime=100, trimo=70, trimx=127, lvl=50)
 
 
 def git(repo, *args):
@@ -71,7 +73,7 @@ def test_writes_the_header_and_the_file_unchanged(tmp_path, where):
         assert lines[2] == "# corner: %s" % c and lines[3] == "# commit: %s (committed tree)" % sha
         # the first code line of each bus (the later code_tap = 99 is not the training's), ctle codes rs + 8 cs
         assert ("ctle1_code 49 (c1rs 1 c1cs 6), ctle2_code 43 (c2rs 3 c2cs 5), tap_code 20, os_code 60, "
-                "trime_code 33, trimo_code 30 (trimx 34, lvl 50)") in lines[4]
+                "trime_code 100, trimo_code 70 (trimx 127, lvl 50)") in lines[4]
         src_text = (repo / SPEC / src).read_text()
         assert text.endswith(src_text) and text.index(src_text) == len(text) - len(src_text)
 
@@ -102,8 +104,10 @@ def test_the_file_written_is_read_by_the_model(tmp_path):
     ("other commit", "written at commit"),
     ("no file", "no model bench parameter file"),
     ("no code", "no code_trimo line"),
-    ("bad code", "is not a 6-bit code"),
+    ("bad code", "code_tap = 64 is not a 6-bit code"),
+    ("bad trim code", "code_trimo = 128 is not a 7-bit code"),
     ("other corner", "expected tt"),
+    ("6-bit trims", "trimx_v holds 64 values, expected 128"),
 ])
 def test_refused(tmp_path, case, word):
     codes = dict(CODES)
@@ -111,6 +115,8 @@ def test_refused(tmp_path, case, word):
         del codes["trimo"]
     if case == "bad code":
         codes["tap"] = 64
+    if case == "bad trim code":
+        codes["trimo"] = 128
     repo, sha = make_run(tmp_path, commit="0" * 40 if case == "other commit" else None, codes=codes)
     if case == "uncommitted":
         (repo / "a.txt").write_text("b\n")
@@ -119,6 +125,12 @@ def test_refused(tmp_path, case, word):
     if case == "other corner":
         p = repo / SPEC / "lane/tt/model/params.txt"
         p.write_text(p.read_text().replace("corner = tt", "corner = ss_hot"))
+    if case == "6-bit trims":
+        p = repo / SPEC / "lane/tt/model/params.txt"
+        text = p.read_text()
+        head, rest = text.split("\ntrimx_v = ", 1)
+        vals, tail = rest.split("\n", 1)
+        p.write_text(head + "\ntrimx_v = " + " ".join(vals.split()[32:96]) + "\n" + tail)
     out = tmp_path / "out"
     out.mkdir()
     r = run(repo, out, "--corners", "tt")

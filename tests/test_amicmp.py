@@ -24,7 +24,7 @@ TS = UI / SPB
 ROW = 1600
 NBITS = 600
 T_MIN, T_MAX = 10e-9, 58e-9
-CODES = dict(c1rs=4, c1cs=4, c2rs=4, c2cs=4, tap=24, os=64, trime=32, trimo=32)
+CODES = dict(c1rs=4, c1cs=4, c2rs=4, c2cs=4, tap=24, os=64, trime=64, trimo=64)
 P = charac.read_params(STANDIN)
 
 
@@ -262,12 +262,14 @@ def test_split_eyes_at_exactly_half_a_ui():
 
 
 def test_ami_codes_stage_code_is_rs_plus_eight_cs():
-    c = amicmp.ami_codes({"c1rs": 3, "c1cs": 5, "c2rs": 6, "c2cs": 1, "tap": 18, "os": 62, "trime": 33,
-                          "trimo": 34})
-    assert c == {"ctle1_code": 43, "ctle2_code": 14, "tap_code": 18, "os_code": 62, "trime_code": 33,
-                 "trimo_code": 34}
-    for bad in ({"c1rs": 8}, {"tap": 64}, {"os": -1}, {"trime": 1.0}, {"trimo": True}):
-        codes = {"c1rs": 0, "c1cs": 7, "c2rs": 0, "c2cs": 7, "tap": 1, "os": 64, "trime": 32, "trimo": 32}
+    # the trims are 7-bit codes (0..127): 100 and 127 are taken
+    c = amicmp.ami_codes({"c1rs": 3, "c1cs": 5, "c2rs": 6, "c2cs": 1, "tap": 18, "os": 62, "trime": 100,
+                          "trimo": 127})
+    assert c == {"ctle1_code": 43, "ctle2_code": 14, "tap_code": 18, "os_code": 62, "trime_code": 100,
+                 "trimo_code": 127}
+    for bad in ({"c1rs": 8}, {"tap": 64}, {"os": -1}, {"trime": 1.0}, {"trimo": True}, {"trime": 128},
+                {"trimo": 128}, {"trimo": -1}):
+        codes = {"c1rs": 0, "c1cs": 7, "c2rs": 0, "c2cs": 7, "tap": 1, "os": 64, "trime": 64, "trimo": 64}
         codes.update(bad)
         with pytest.raises(ValueError):
             amicmp.ami_codes(codes)

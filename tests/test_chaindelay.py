@@ -184,8 +184,8 @@ def smooth_params(delays=None):
              "pulse_fext_v = " + " ".join("0" for _ in range(n)),
              "buf_k = 1", "buf_p_hz = 8e9", "sum_k = 1", "sum_p_hz = 8e9",
              "os_v = " + " ".join(["0"] * 128), "tap_v = " + " ".join(["0"] * 64),
-             "trim_v = " + " ".join(["0"] * 64), "trimo_v = " + " ".join(["0"] * 64),
-             "trimx_v = " + " ".join(["0"] * 64), "lvl_v = " + " ".join(["0"] * 64),
+             "trim_v = " + " ".join(["0"] * 128), "trimo_v = " + " ".join(["0"] * 128),
+             "trimx_v = " + " ".join(["0"] * 128), "lvl_v = " + " ".join(["0"] * 64),
              "slicer_sens_v = 1e-3", "slicer_ckq_s = 17e-12", "slicer_tau_s = 3e-12", "dfe_loop_s = 60e-12",
              "noise_in_v_rms = 1e-3", "slicer_noise_v_rms = 0", "jitter_rms_s = 0", "off_buf_v = 0", "off_even_v = 0", "off_odd_v = 0",
              "off_err_v = 0", "e_pos = 0", "agg_bit_phase = 0", "agg_edge_offset_s = 0"]

@@ -135,6 +135,8 @@ def test_params_round_trip(tmp_path):
     r = charac.read_params(p)
     assert r["corner"] == "tt" and r["e_pos"] == 10
     assert r["os_v"].size == 128 and r["ctle1_k"].size == 64
+    # the three 7-bit trims' lists 128 codes each, the 6-bit level's and tap's 64
+    assert [r[k].size for k in ("trim_v", "trimo_v", "trimx_v", "lvl_v", "tap_v")] == [128, 128, 128, 64, 64]
     assert r["ui_s"] == pytest.approx(0.5)
 
 
@@ -163,14 +165,26 @@ def test_params_errors(tmp_path):
 def test_params_own_trims_required_on_reading(tmp_path):
     p = str(tmp_path / "p.txt")
     v = _vals()
-    v["trim_v"] = list(np.linspace(-0.03, 0.03, 64))
-    v["trimo_v"] = list(np.linspace(-0.04, 0.04, 64))
-    v["trimx_v"] = list(np.linspace(-0.05, 0.05, 64))
+    v["trim_v"] = list(np.linspace(-0.06, 0.06, 128))
+    v["trimo_v"] = list(np.linspace(-0.07, 0.07, 128))
+    v["trimx_v"] = list(np.linspace(-0.12, 0.12, 128))
     charac.write_params(p, ENV, v, [], [], 0, run_cmd="x", commit="abc")
     txt = open(p).read()
     r = charac.read_params(p)
     assert np.allclose(r["trimx_v"], v["trimx_v"], atol=1e-9) and np.allclose(r["trimo_v"], v["trimo_v"], atol=1e-9)
     assert not np.allclose(r["trimx_v"], r["trim_v"], atol=1e-3)
+    # a trim list of the 6-bit DACs' 64 codes (or one more than 128) fails, each list by name; the level's stays 64
+    for k in ("trim_v", "trimo_v", "trimx_v"):
+        for n in (64, 129):
+            line = [ln for ln in txt.splitlines() if ln.startswith(k + " = ")][0]
+            short = k + " = " + " ".join(["1.000000e-03"] * n)
+            open(p, "w").write(txt.replace(line, short))
+            with pytest.raises(ValueError, match="%s has %d values, expected 128" % (k, n)):
+                charac.read_params(p)
+    line = [ln for ln in txt.splitlines() if ln.startswith("lvl_v = ")][0]
+    open(p, "w").write(txt.replace(line, "lvl_v = " + " ".join(["1.000000e-03"] * 128)))
+    with pytest.raises(ValueError, match="lvl_v has 128 values, expected 64"):
+        charac.read_params(p)
     # a file without the odd or the error slicer's own list fails: the even slicer's does not stand for it
     for k in ("trimo_v", "trimx_v"):
         open(p, "w").write("\n".join(ln for ln in txt.splitlines() if not ln.startswith(k)))
@@ -532,23 +546,37 @@ def test_worst_noise_is_the_largest():
 
 
 def test_threshold_and_offset_keeps_the_mid_code():
-    codes = np.arange(64)
-    thr = 2.65e-3 + 1.1e-3 * (codes - 32)
-    shift, off = charac.threshold_and_offset(thr, 1.25)
-    assert shift[32] == 0.0 and shift[63] == pytest.approx(1.1e-3 * 31)
-    assert off == pytest.approx(-2.65e-3 / 1.25)                       # kept, at the summer input, the model's sign
-    assert charac.threshold_and_offset(thr, 2.5)[1] == pytest.approx(off / 2)
-    assert charac.threshold_and_offset(-thr, 1.25)[1] == pytest.approx(-off)
+    # a 7-bit trim: 128 codes, mid code 64
+    codes = np.arange(128)
+    thr = 2.65e-3 + 1.1e-3 * (codes - 64)
+    shift, off = charac.threshold_and_offset(thr, 1.25, 64)
+    assert shift[64] == 0.0 and shift[127] == pytest.approx(1.1e-3 * 63, rel=0, abs=1e-15)
+    assert shift[0] == pytest.approx(-1.1e-3 * 64, rel=0, abs=1e-15)
+    assert off == pytest.approx(-2.65e-3 / 1.25, rel=0, abs=1e-15)       # kept, at the summer input, the model's sign
+    assert charac.threshold_and_offset(thr, 2.5, 64)[1] == pytest.approx(off / 2, rel=0, abs=1e-15)
+    assert charac.threshold_and_offset(-thr, 1.25, 64)[1] == pytest.approx(-off, rel=0, abs=1e-15)
     # the model's even slicer: y + sum_k off - shift > 0 decides at y = thr (the measured threshold itself)
-    assert np.allclose(shift - 1.25 * off, thr)
+    assert np.allclose(shift - 1.25 * off, thr, rtol=0, atol=1e-15)
+    # the 6-bit mid code 32 on the same list is another offset (35.2 mV lower): the mid code is the list's own
+    s32, o32 = charac.threshold_and_offset(thr, 1.25, 32)
+    assert s32[32] == 0.0 and o32 == pytest.approx(-(2.65e-3 - 1.1e-3 * 32) / 1.25, rel=0, abs=1e-15)
+    # the 6-bit level: 64 codes, mid code 32
+    lvl = 4e-3 + 6e-3 * (np.arange(64) - 32)
+    ls, lo = charac.threshold_and_offset(lvl, 1.25, 32)
+    assert ls[32] == 0.0 and ls[0] == pytest.approx(-6e-3 * 32, rel=0, abs=1e-15)
+    assert lo == pytest.approx(-4e-3 / 1.25, rel=0, abs=1e-15)
     with pytest.raises(ValueError):
-        charac.threshold_and_offset(thr, 0.0)
+        charac.threshold_and_offset(lvl, 1.25, 64)                      # the level's list holds no code 64
+    with pytest.raises(TypeError):
+        charac.threshold_and_offset(thr, 1.25)                          # no default mid code
     with pytest.raises(ValueError):
-        charac.threshold_and_offset(thr[:20], 1.25)
+        charac.threshold_and_offset(thr, 0.0, 64)
+    with pytest.raises(ValueError):
+        charac.threshold_and_offset(thr[:60], 1.25, 64)
     bad = thr.copy()
     bad[5] = np.nan
     with pytest.raises(ValueError):
-        charac.threshold_and_offset(bad, 1.25)
+        charac.threshold_and_offset(bad, 1.25, 64)
 
 
 def test_through_known_answer_order_and_inputs():
@@ -749,7 +777,7 @@ def test_floors_refuse_rounding_level_figures():
     thr = 2.65e-3 + 1.1e-3 * (k - 32)
     for sk in (1e-20, -1.25):
         with pytest.raises(ValueError, match="floor"):
-            charac.threshold_and_offset(thr, sk)
+            charac.threshold_and_offset(thr, sk, 32)
     with pytest.raises(ValueError):
         charac.own_noise(f, np.full(f.size, 1e-8), np.full(f.size, 1e-9), np.full(f.size, 1e-20))
 
@@ -815,9 +843,9 @@ def test_floors_at_their_bounds():
         charac.integrate_noise(f, np.full(f.size, 10e-9), np.full(f.size, (0.95 * g) ** 2))
     k = np.arange(64, dtype=float)
     thr = 2.65e-3 + 1.1e-3 * (k - 32)
-    charac.threshold_and_offset(thr, 1.05 * g)
+    charac.threshold_and_offset(thr, 1.05 * g, 32)
     with pytest.raises(ValueError, match="floor"):
-        charac.threshold_and_offset(thr, 0.95 * g)
+        charac.threshold_and_offset(thr, 0.95 * g, 32)
     # the step of a settling: 1 mV (STEP_FLOOR_V)
     assert charac.STEP_FLOOR_V == pytest.approx(1e-3, rel=0, abs=1e-15)
     t = np.linspace(0, 1e-9, 10001)

@@ -146,21 +146,25 @@ def test_errthr_deck_circuit(tmp_path):
             inst[f[0].lower()] = f
     for bad in ("slicer", "cml_latch", "dfe", "cml_demux2"):
         assert bad not in [f[-1] for k, f in inst.items() if k.startswith("x")]
-    # each DAC as the dfe has it: its subcircuit, then the dfe instance's own parameters (the error trim's range)
-    for name, sub in (("xlvl", "lvl_dac"), ("xtrx", "trim_dac")):
-        assert inst[name][7:9] == ["xpre_x.o_p", "xpre_x.o_n"] and inst[name][13] == sub
-        assert inst[name][14:] == bench.dfe_params(name).split()
-        assert inst[name][1:7] == ["%s%d" % ("lvl" if name == "xlvl" else "trimx", k) for k in range(6)]
+    # each DAC as the dfe has it: its code pins (the level's 6, the 7-bit error trim's 7), its subcircuit, then the dfe
+    # instance's own parameters (the error trim's range)
+    for name, sub, bus, w in (("xlvl", "lvl_dac", "lvl", 6), ("xtrx", "trim_dac", "trimx", 7)):
+        assert inst[name][w + 1:w + 3] == ["xpre_x.o_p", "xpre_x.o_n"] and inst[name][w + 7] == sub
+        assert inst[name][w + 8:] == bench.dfe_params(name).split()
+        assert inst[name][1:w + 1] == ["%s%d" % (bus, k) for k in range(w)]
+    assert bench.dfe_params("xtrx") == "ifs=320u"
     # no bench source on the stage's nodes but the DACs, and no behavioural code
     for k, f in inst.items():
         if k[0] in "bv" and k not in ("bsrv", "bsvi"):
             assert not any("xpre_x" in w for w in f[1:3]), f
     assert "ncode" not in text and "bxl" not in text and "bxt" not in text
-    # each pin: a source stepping between 0 and {vddl} (pwl) through 1 kohm, at the mid code 32 at t = 0 (bit 5 high)
-    for bus in ("lvl", "trimx"):
-        for k in range(6):
+    # each pin: a source stepping between 0 and {vddl} (pwl) through 1 kohm, at t = 0 at its mid code: the level's 32
+    # (bit 5 high), the trim's 64 (bit 6 high)
+    for bus, w in (("lvl", 6), ("trimx", 7)):
+        assert "vc_%s%d" % (bus, w) not in inst
+        for k in range(w):
             v = " ".join(inst["vc_%s%d" % (bus, k)][3:])
-            assert v.startswith("pwl(0.00000e+00 %s " % ("{vddl}" if k == 5 else "0")), v
+            assert v.startswith("pwl(0.00000e+00 %s " % ("{vddl}" if k == w - 1 else "0")), v
             assert set(w for w in v[4:-1].split()[1::2]) <= {"0", "{vddl}"}
             assert inst["rc_%s%d" % (bus, k)][1:] == ["s_%s%d" % (bus, k), "%s%d" % (bus, k), "1k"]
     assert inst["vdp"][1:3] == ["sip", "srv"] and inst["bsrv"][1:3] == ["srv", "cmi"]
@@ -190,23 +194,30 @@ def _pin_level(text, pin, t):
 def test_errthr_schedule_walks_the_codes_and_the_pins_follow():
     bench = _bench()
     holds, bits, t_stop = bench.errthr_schedule()
+    # the 6-bit level about its mid code 32, the 7-bit error trim about its 64
     assert [h[0] for h in holds["lvl"]] == list(range(32, -1, -1)) + list(range(32, 64))
-    assert [h[0] for h in holds["trimx"]] == list(range(32, -1, -1)) + list(range(32, 64))
+    assert [h[0] for h in holds["trimx"]] == list(range(64, -1, -1)) + list(range(64, 128))
+    assert sorted(bits) == sorted(["lvl%d" % k for k in range(6)] + ["trimx%d" % k for k in range(7)])
     seq = holds["lvl"] + holds["trimx"]
     assert all(a[2] == pytest.approx(b[1], rel=0, abs=1e-15) for a, b in zip(seq, seq[1:])) and t_stop > seq[-1][2]
     # a hold after a jump (back to mid, and the trim list's first with the level back from 63) is the long one
     lens = {(bus, i): h[2] - h[1] for bus in holds for i, h in enumerate(holds[bus])}
     assert lens[("lvl", 33)] == pytest.approx(bench.T_ERR_JUMP, rel=0, abs=1e-15)
     assert lens[("trimx", 0)] == pytest.approx(bench.T_ERR_JUMP, rel=0, abs=1e-15)
+    assert lens[("trimx", 65)] == pytest.approx(bench.T_ERR_JUMP, rel=0, abs=1e-15)      # back to 64 from code 0
     assert lens[("lvl", 5)] == pytest.approx(bench.T_ERR_HOLD, rel=0, abs=1e-15)
     assert lens[("trimx", 40)] == pytest.approx(bench.T_ERR_HOLD, rel=0, abs=1e-15)
+    assert lens[("trimx", 66)] == pytest.approx(bench.T_ERR_HOLD, rel=0, abs=1e-15)
+    assert sum(1 for v in lens.values() if v > bench.T_ERR_HOLD * 1.5) == 3
     text = bench.deck_errthr({"header": "h", "netlist": "n"})[0]
-    # at the end of every hold the pins carry its code, the other bus at 32
+    # at the end of every hold the pins carry its code, the other bus at its mid code (the level 32, the trim 64)
+    width = {"lvl": 6, "trimx": 7}
+    mid = {"lvl": 32, "trimx": 64}
     for bus, other in (("lvl", "trimx"), ("trimx", "lvl")):
         for code, t0, t1 in holds[bus]:
-            got = sum(int(_pin_level(text, "%s%d" % (bus, k), t1 - 1e-12)) << k for k in range(6))
-            oth = sum(int(_pin_level(text, "%s%d" % (other, k), t1 - 1e-12)) << k for k in range(6))
-            assert (got, oth) == (code, 32), (bus, code)
+            got = sum(int(_pin_level(text, "%s%d" % (bus, k), t1 - 1e-12)) << k for k in range(width[bus]))
+            oth = sum(int(_pin_level(text, "%s%d" % (other, k), t1 - 1e-12)) << k for k in range(width[other]))
+            assert (got, oth) == (code, mid[other]), (bus, code)
 
 
 def _holds_run(holds, thr, gain=0.3, tau=None, res=None):
@@ -249,35 +260,40 @@ def test_hold_tables_known_answer():
 def test_hold_tables_fails_on_a_code_not_settled_and_a_mid_code_that_does_not_come_back():
     bench = _bench()
     holds = bench.errthr_schedule()[0]["trimx"]
-    thr = -0.06 + 0.0019 * np.arange(64)
+    # the 7-bit error trim: 128 codes about its mid code 64
+    thr = -0.12 + 0.0019 * np.arange(128)
     hold = bench.T_ERR_HOLD
     # settling with a time constant of a fifth of a hold: each code still moves over its hold's last 30 %: fails
     t, a = _holds_run(holds, thr, tau=hold / 5)
     with pytest.raises(ValueError, match="has not settled"):
-        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
-    # one code alone slow (code 40), the others at once: that code is named
+        charac.hold_tables(t, a, holds, 0.3, 64, 128, 0.02, 1e-4)
+    # one code alone slow (code 100), the others at once: that code is named
     t, a = _holds_run(holds, thr)
-    k = [i for i, h in enumerate(holds) if h[0] == 40][0]
+    k = [i for i, h in enumerate(holds) if h[0] == 100][0]
     w = (t > holds[k][1]) & (t <= holds[k][2])
-    a[w, 0] += (thr[39] - thr[40]) * np.exp(-(t[w] - holds[k][1]) / (hold / 4))
-    with pytest.raises(ValueError, match="code 40 has not settled"):
-        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    a[w, 0] += (thr[99] - thr[100]) * np.exp(-(t[w] - holds[k][1]) / (hold / 4))
+    with pytest.raises(ValueError, match="code 100 has not settled"):
+        charac.hold_tables(t, a, holds, 0.3, 64, 128, 0.02, 1e-4)
     # the same code moving by 0.01 of a mean step over its last 30 %: passes the check at 0.02, fails it at 0.005
     t, a = _holds_run(holds, thr)
-    s = (thr[-1] - thr[0]) / 63
+    s = (thr[-1] - thr[0]) / 127
     a[w, 0] += np.clip(0.012 * s * (t[w] - (holds[k][2] - 0.3 * hold)) / (0.3 * hold), 0, None)
-    j, worst, _ = charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
+    j, worst, _ = charac.hold_tables(t, a, holds, 0.3, 64, 128, 0.02, 1e-4)
+    assert j.shape == (128, 5) and np.array_equal(j[:, 0], np.arange(128))
     # (the row is the mean of the hold's last 10 %: 0.012 x 0.25 / 0.3 = 0.01 of a step above the 30 % point)
-    assert worst[1] == 40 and worst[0] == pytest.approx(0.01, rel=0.02)
-    with pytest.raises(ValueError, match="code 40 has not settled"):
-        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.005, 1e-4)
+    assert worst[1] == 100 and worst[0] == pytest.approx(0.01, rel=0.02)
+    with pytest.raises(ValueError, match="code 100 has not settled"):
+        charac.hold_tables(t, a, holds, 0.3, 64, 128, 0.005, 1e-4)
+    # the 7-bit holds read with the 6-bit mid code and count: not their codes
+    with pytest.raises(ValueError, match="codes"):
+        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
     # the mid code after code 0 0.2 mV off its first reading (a slow tail across the jump): fails at 0.1 mV
     t, a = _holds_run(holds, thr)
-    k = [i for i, h in enumerate(holds) if h[0] == 32][1]
+    k = [i for i, h in enumerate(holds) if h[0] == 64][1]
     a[(t > holds[k][1]) & (t <= holds[k][2]), 0] += 0.2e-3
-    with pytest.raises(ValueError, match="mid code 32"):
-        charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 1e-4)
-    charac.hold_tables(t, a, holds, 0.3, 32, 64, 0.02, 3e-4)
+    with pytest.raises(ValueError, match="mid code 64"):
+        charac.hold_tables(t, a, holds, 0.3, 64, 128, 0.02, 1e-4)
+    charac.hold_tables(t, a, holds, 0.3, 64, 128, 0.02, 3e-4)
 
 
 def test_hold_tables_fails_on_a_garbled_run_or_schedule():
@@ -520,3 +536,76 @@ def test_the_slicer_decks_first_clock_edge_follows_their_start(tmp_path, monkeyp
                       ic_text=lambda: DECK.replace("tran 1p 1n", "tran 1p 2n"))
     assert "tran 1p 2n" in texts["slicer_sens_ic"] and "tran 1p 1n" in texts["slicer_sens"]
     assert bench.slicer_ck0("slicer_sens") == bench.CK0
+
+
+TRAP_DECK = DECK.replace(".control\n", ".control\noption method=gear reltol=1e-4\n")
+
+
+def test_a_collapsed_step_takes_the_trapezoidal_rule_first_with_trap_retry(tmp_path, monkeypatch):
+    # the deck proper collapses with Gear's method; with trap_retry its second run is the same start with the
+    # trapezoidal rule (and nothing else changed), which ends well: no start with uic
+    bench = _bench()
+    names = []
+
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        names.append((name, "method=trap" in text, "method=gear" in text))
+        bench.ng.CPU[name] = 1.0
+        if name.endswith("_settle"):
+            with open(os.path.join(rd, name + ".ic"), "w") as f:
+                f.write(".ic v(a) = 1.0\n.ic v(xq.t) = 0.1\n")
+        elif name == "static":
+            raise bench.ng.RunError(COLLAPSE)
+        return "DONE", 1.0
+    monkeypatch.setattr(bench.ng, "run", run)
+    bench.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK, trap_retry=True)
+    assert [n for n, _, _ in names] == ["static_settle", "static", "static_trap"]
+    assert names[1][1:] == (False, True) and names[2][1:] == (True, False)
+    assert bench.STARTS["static"] == "op_trap"
+    assert bench.START_WHY["static"].endswith("at xdfe.xlvl.xqref; the same start with the trapezoidal rule ran through")
+    # without trap_retry the same failure takes the start with uic, as before
+    bench2 = _bench()
+    names2 = _fake_runs(bench2, monkeypatch, COLLAPSE)
+    bench2.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK)
+    assert names2 == ["static_settle", "static", "static_ic"] and bench2.STARTS["static"] == "uic"
+
+
+def test_the_trapezoidal_retry_that_collapses_too_takes_the_start_with_uic(tmp_path, monkeypatch):
+    bench = _bench()
+    names = _fake_runs(bench, monkeypatch, COLLAPSE)
+    bench.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK, trap_retry=True)
+    assert names == ["static_settle", "static", "static_trap", "static_ic"]
+    assert bench.STARTS["static"] == "uic"
+    assert "with the trapezoidal rule too (its transient" in bench.START_WHY["static"]
+    # any other failure of the trapezoidal retry fails the deck
+    bench2 = _bench()
+    seen = []
+
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        seen.append(name)
+        bench2.ng.CPU[name] = 1.0
+        if name.endswith("_settle"):
+            with open(os.path.join(rd, name + ".ic"), "w") as f:
+                f.write(".ic v(a) = 1.0\n")
+        elif name == "static":
+            raise bench2.ng.RunError(COLLAPSE)
+        elif name == "static_trap":
+            raise bench2.ng.RunError("static_trap: ngspice exited 1")
+        return "DONE", 1.0
+    monkeypatch.setattr(bench2.ng, "run", run)
+    with pytest.raises(bench2.ng.RunError, match="exited"):
+        bench2.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK,
+                           trap_retry=True)
+
+
+def test_a_nan_from_the_operating_point_takes_the_trapezoidal_rule_first_with_trap_retry(tmp_path, monkeypatch):
+    # the stop at the HBT model's NaN message (it may come from the transient after the operating point) is retried
+    # with the trapezoidal rule as a collapse is
+    bench = _bench()
+    nan = "static: ngspice reported: The temperature limiting function received NaN."
+    names = _fake_runs(bench, monkeypatch, nan)
+    bench.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK, trap_retry=True)
+    assert names == ["static_settle", "static", "static_trap", "static_ic"]
+    assert bench.STARTS["static"] == "uic"
+    assert bench.START_WHY["static"].startswith("no DC operating point was found from the settling pass's nodeset "
+                                                "(Newton met a NaN")
+    assert bench.START_WHY["static"].endswith("; with the trapezoidal rule too (no operating point)")

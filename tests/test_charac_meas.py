@@ -35,10 +35,11 @@ S_GAIN = 0.5                   # the summers' output per V at the pads
 
 
 def _thresholds(grp):
-    """Each slicer's threshold at d (V at its summer's output) at a group's codes: even, odd, error."""
-    te = 2e-3 + 0.7e-3 * (grp["trime"] - 32)
-    to = -1.5e-3 + 0.9e-3 * (grp["trimo"] - 32)
-    tx = -1e-3 + 6e-3 * (grp["lvl"] - 32) + 0.8e-3 * (grp["trimx"] - 32)
+    """Each slicer's threshold at d (V at its summer's output) at a group's codes: even, odd, error (the 7-bit trims
+    about their mid code 64, the 6-bit level about its 32)."""
+    te = 2e-3 + 0.7e-3 * (grp["trime"] - 64)
+    to = -1.5e-3 + 0.9e-3 * (grp["trimo"] - 64)
+    tx = -1e-3 + 6e-3 * (grp["lvl"] - 32) + 0.8e-3 * (grp["trimx"] - 64)
     return te, to, tx
 
 
@@ -92,8 +93,10 @@ def test_static_known_answer():
             "trimx": [_thresholds(g[i])[2] for i in (3, 1, 4)]}
     for k, v in want.items():
         assert st["thr_run"][k] == pytest.approx(v, abs=1e-7), k
-    assert st["thr_codes"] == {"trim": [1, 32, 63, 16, 48], "trimo": [1, 32, 63, 16, 48], "lvl": [12, 32, 52],
-                               "trimx": [1, 32, 63]}
+    assert st["thr_codes"] == {"trim": [1, 64, 127, 32, 96], "trimo": [1, 64, 127, 32, 96], "lvl": [12, 32, 52],
+                               "trimx": [1, 64, 127]}
+    # the mid codes' group (1) holds every slicer at its own mid code, the one the offsets are read at
+    assert BENCH.THR_GROUPS[1] == {"trime": 64, "trimo": 64, "lvl": 32, "trimx": 64}
     # the even slicer's thresholds are not the odd's: each list from its own summer and preamplifier
     assert not np.allclose(st["thr_run"]["trim"], st["thr_run"]["trimo"], atol=1e-4)
 
@@ -144,37 +147,107 @@ T_SLOT = 1e-9
 T_FIRST = 0.2e-9
 
 
-def _dac_run(n_codes, cur, sign=1, extra=None):
-    """The dacs transient's current: code k = j // (128 / n_codes) held flat through slot j (extra(t, t0, t1, k): an
-    addition within a code's slots), its sign as the deck reads it (the DAC's figure is sign x the current)."""
-    per = 128 // n_codes
-    t = np.arange(0, T_FIRST + 128 * T_SLOT + 0.1e-9, 2 * PS)
+def _dac_run(n_codes, cur, sign=1, extra=None, n_slots=128, run_slots=None):
+    """The dacs transient's current: code k = j // (n_slots / n_codes) held flat through slot j (extra(t, t0, t1, k): an
+    addition within a code's slots), its sign as the deck reads it (the DAC's figure is sign x the current); the run
+    goes on to run_slots slots (n_slots unless given), the last code held."""
+    per = n_slots // n_codes
+    run_slots = n_slots if run_slots is None else run_slots
+    t = np.arange(0, T_FIRST + run_slots * T_SLOT + 0.1e-9, 2 * PS)
     i = np.zeros(t.size)
     for k in range(n_codes):
         t0 = T_FIRST + k * per * T_SLOT
-        t1 = t0 + per * T_SLOT
+        t1 = t0 + per * T_SLOT if k < n_codes - 1 else t[-1] + 1.0
         s = (t >= t0) & (t < t1)
         i[s] = sign * cur[k]
         if extra is not None:
-            i[s] += sign * extra(t[s], t0, t1, k)
+            i[s] += sign * extra(t[s], t0, t0 + per * T_SLOT, k)
     return t, i
 
 
 def test_dac_slots_known_answer_one_and_two_slots_a_code():
-    # os: 128 codes, one slot each; the trim, level and error trim DACs: 64 codes, two slots each (the bench's counts)
-    assert BENCH.DAC_CODES["os"] == 128 and BENCH.DAC_CODES["trim"] == BENCH.DAC_CODES["lvl"] == 64
-    for key, sign in (("os", 1), ("trim", -1)):
+    # os: 128 codes, one slot each; the 7-bit trim and error trim DACs: 128 codes, two slots each (256 slots); the 6-bit
+    # level DAC: 64 codes, two slots each over the first 128 slots of that deck (the bench's counts)
+    assert BENCH.DAC_CODES == {"os": 128, "tap": 64, "trim": 128, "lvl": 64, "trimx": 128}
+    assert BENCH.DAC_PER == {"os": 1, "tap": 2, "trim": 2, "lvl": 2, "trimx": 2}
+    assert BENCH.dac_n_slots(("os",)) == 128 and BENCH.dac_n_slots(("trim", "lvl", "trimx")) == 256
+    for key, sign in (("os", 1), ("trim", -1), ("trimx", 1), ("lvl", -1)):
         n = BENCH.DAC_CODES[key]
-        cur = 2e-6 * np.arange(n) * (1 + 0.002 * np.arange(n)) - 60e-6
-        t, i = _dac_run(n, cur, sign)
-        got, worst = meas.dac_slots(t, i, sign, n, 128, T_FIRST, T_SLOT, name=key)
-        assert got.size == n and got == pytest.approx(cur, abs=1e-12)
+        n_slots = n * BENCH.DAC_PER[key]
+        cur = 2e-6 * np.arange(n) * (1 + 0.002 * np.arange(n)) - 2e-6 * (n // 2)
+        t, i = _dac_run(n, cur, sign, n_slots=n_slots, run_slots=256)
+        got, worst = meas.dac_slots(t, i, sign, n, n_slots, T_FIRST, T_SLOT, name=key)
+        assert got.size == n and got == pytest.approx(cur, rel=0, abs=1e-12)
         assert worst[0] == pytest.approx(0, abs=1e-9)
     # read with the other slot count, the codes come out wrong
     cur = 2e-6 * np.arange(128)
     t, i = _dac_run(128, cur)
     got, _ = meas.dac_slots(t, i, 1, 64, 128, T_FIRST, T_SLOT)
     assert not np.allclose(got, cur[:64], atol=1e-9)
+    # a 7-bit trim read as one slot a code over 128 slots: each code the one of half its code, wrong
+    cur = 2e-6 * np.arange(128) - 128e-6
+    t, i = _dac_run(128, cur, n_slots=256)
+    got, _ = meas.dac_slots(t, i, 1, 128, 128, T_FIRST, T_SLOT)
+    assert got[100] == pytest.approx(cur[50], rel=0, abs=1e-12)
+
+
+def test_dac_slots_lsb_is_the_largest_current_over_the_dacs_own_code_count():
+    # a 7-bit trim (128 codes, offset binary: the largest current 64 steps): its LSB for the check is the largest
+    # current over 128 (half a step); 0.3 of a step still moving at one code is 0.6 of that LSB: refused at the half LSB
+    # allowed, while the same run read with the LSB over 64 (one step, os's) passes at 0.3
+    n = 128
+    step = 2.8125e-6
+    cur = step * (np.arange(n) - 64)
+    big = np.max(np.abs(cur))
+    t, i = _dac_run(n, cur, 1, _ramp(90, 0.3 * step, 0.7, 0.85), n_slots=256)
+    with pytest.raises(ValueError, match="moved by 0.6"):
+        meas.dac_slots(t, i, 1, n, 256, T_FIRST, T_SLOT)
+    got, worst = meas.dac_slots(t, i, 1, n, 256, T_FIRST, T_SLOT, lsb_codes=64)
+    assert worst[1] == 90 and worst[0] == pytest.approx(0.3 * step / (big / 64), rel=0, abs=0.01)
+    # the bench's LSB code counts: each trim's and the level's own code count, os's 64
+    assert BENCH.DAC_LSB_CODES == {"os": 64, "trim": 128, "lvl": 64, "trimx": 128}
+    # the floor scales with the count: a largest current of 100 x the floor passes over 64, fails over 128
+    small = charac.CURRENT_FLOOR_A * 100 * np.linspace(-1, 1, 64)
+    t, i = _dac_run(64, small)
+    meas.dac_slots(t, i, 1, 64, 128, T_FIRST, T_SLOT)
+    with pytest.raises(ValueError, match="128 x the floor"):
+        meas.dac_slots(t, i, 1, 64, 128, T_FIRST, T_SLOT, lsb_codes=128)
+
+
+def _pwl_level(text, pin, t):
+    """The code source of pin at time t (0 or 1), from its pwl in a deck's text."""
+    ln = [l for l in text.splitlines() if l.startswith("vc_%s " % pin)][0]
+    w = ln[ln.index("pwl(") + 4:-1].split()
+    ts = np.array([float(x) for x in w[0::2]])
+    vs = np.array([1.0 if x == "{vddl}" else 0.0 for x in w[1::2]])
+    return float(np.interp(t, ts, vs))
+
+
+def test_dacs_decks_step_every_code_of_each_dac():
+    """The dacs transients: the os deck 128 slots of one os code each; the trim and level deck 256 slots, each 7-bit
+    trim (7 pins) at code j // 2 in slot j, the 6-bit level (6 pins) at j // 2 over the first 128 slots, then at 63."""
+    vn = {"bo_p": 2.3, "bo_n": 2.3, "itap": 1.9, "ite_p": 2.4, "ite_n": 2.4, "itx_p": 2.4, "itx_n": 2.4}
+    env = {"header": "h", "netlist": "n"}
+    for keys, n_slots in ((("os",), 128), (("trim", "lvl", "trimx"), 256)):
+        text, _, t_stop = BENCH.deck_dacs(env, vn, keys)
+        assert t_stop == pytest.approx(0.2e-9 + n_slots * BENCH.T_DAC, rel=0, abs=1e-15)
+        assert ("tran 5p %.4e " % t_stop) in text
+        for key in keys:
+            bus = BENCH.DAC_BUS[key]
+            width = 6 if key == "lvl" else 7
+            assert "vc_%s%d " % (bus, width - 1) in text and "vc_%s%d " % (bus, width) not in text
+            for j in range(n_slots):
+                t_end = 0.2e-9 + (j + 1) * BENCH.T_DAC - 1e-12
+                got = sum(int(_pwl_level(text, "%s%d" % (bus, k), t_end)) << k for k in range(width))
+                want = j if key == "os" else (j // 2 if key != "lvl" else min(j // 2, 63))
+                assert got == want, (key, j, got)
+    # each trim DAC's instance has its 7 code pins (the error slicer's with the dfe's own instance parameters)
+    text = BENCH.deck_dacs(env, vn, ("trim", "lvl", "trimx"))[0]
+    xtr = [l.split() for l in text.splitlines() if l.startswith(("xtr ", "xtx ", "xlv "))]
+    assert {f[0]: f[1:8] for f in xtr if f[0] != "xlv"} == {"xtr": ["trime%d" % k for k in range(7)],
+                                                          "xtx": ["trimx%d" % k for k in range(7)]}
+    assert [f[1:7] for f in xtr if f[0] == "xlv"] == [["lvl%d" % k for k in range(6)]]
+    assert [f for f in xtr if f[0] == "xtx"][0][-1] == "ifs=320u"
 
 
 def _ramp(code, height, frm, to):
@@ -247,16 +320,17 @@ def test_dc_currents_monotonic_check_and_sign():
 
 def _cur():
     c = np.arange(64, dtype=float)
+    c7 = np.arange(128, dtype=float)
     return {"os": 1e-6 * np.arange(128) * (1 + 0.001 * np.arange(128)), "tap": 1e-5 * c * (1 - 0.003 * c),
-            "trim": 2e-6 * c * (1 + 0.004 * c) - 64e-6, "lvl": 5e-6 * c - 160e-6,
-            "trimx": 3e-6 * c * (1 - 0.002 * c) - 96e-6}
+            "trim": 2e-6 * c7 * (1 + 0.002 * c7) - 128e-6, "lvl": 5e-6 * c - 160e-6,
+            "trimx": 3e-6 * c7 * (1 - 0.001 * c7) - 192e-6}
 
 
 def test_code_lists_known_answer():
     cur = _cur()
     os_codes = (1, 64, 127)
     os_run = 0.3 * cur["os"][list(os_codes)] / cur["os"][127] - 0.15
-    thr_codes = {"trim": [1, 32, 63], "trimo": [1, 32, 63], "lvl": [8, 32, 56], "trimx": [1, 32, 63]}
+    thr_codes = {"trim": [1, 64, 127], "trimo": [1, 64, 127], "lvl": [8, 32, 56], "trimx": [1, 64, 127]}
     lin = {"trim": (40.0, 2e-3, "trim"), "trimo": (-35.0, -1e-3, "trim"), "lvl": (1000.0, 5e-3, "lvl"),
            "trimx": (30.0, 0.0, "trimx")}
     thr_run = {k: a * cur[dac][thr_codes[k]] + b for k, (a, b, dac) in lin.items()}
@@ -268,6 +342,7 @@ def test_code_lists_known_answer():
     for k, (a, b, dac) in lin.items():
         # each through its own DAC's current: the odd slicer's trim through the trim DAC's, the error slicer's own
         assert np.allclose(res["_thr_" + k], a * cur[dac] + b, atol=1e-12, rtol=0), k
+        assert len(res["_thr_" + k]) == (64 if k == "lvl" else 128), k
     assert np.allclose(meas.code_lists(cur, os_codes, os_run, -H1, 32, thr_codes, thr_run)["tap_v"], -tap, atol=1e-15)
     with pytest.raises(ValueError):
         meas.code_lists({k: v for k, v in cur.items() if k != "tap"}, os_codes, os_run, H1, 32, thr_codes, thr_run)
@@ -279,24 +354,45 @@ def test_code_lists_known_answer():
 
 def test_slicer_lists_each_slicer_its_own():
     c = np.arange(64, dtype=float)
-    thr = {"trim": 2.65e-3 + 1.1e-3 * (c - 32), "trimo": -1.2e-3 + 0.9e-3 * (c - 32),
-           "lvl": 4e-3 + 6e-3 * (c - 32), "trimx": 4e-3 + 0.8e-3 * (c - 32)}
+    c7 = np.arange(128, dtype=float)
+    # the three 7-bit trims about their mid code 64, the 6-bit level about its 32
+    thr = {"trim": 2.65e-3 + 1.1e-3 * (c7 - 64), "trimo": -1.2e-3 + 0.9e-3 * (c7 - 64),
+           "lvl": 4e-3 + 6e-3 * (c - 32), "trimx": 4e-3 + 0.8e-3 * (c7 - 64)}
     vals, notes = meas.slicer_lists(thr, 1.25)
-    assert np.allclose(vals["trim_v"], thr["trim"] - thr["trim"][32], atol=1e-15)           # the even slicer's
-    assert np.allclose(vals["trimo_v"], thr["trimo"] - thr["trimo"][32], atol=1e-15)
-    assert np.allclose(vals["lvl_v"], thr["lvl"] - thr["lvl"][32], atol=1e-15)
-    assert np.allclose(vals["trimx_v"], thr["trimx"] - thr["trimx"][32], atol=1e-15)
-    assert vals["off_even_v"] == pytest.approx(-2.65e-3 / 1.25, abs=1e-15)
-    assert vals["off_odd_v"] == pytest.approx(1.2e-3 / 1.25, abs=1e-15)
-    assert vals["off_err_v"] == pytest.approx(-4e-3 / 1.25, abs=1e-15)
+    assert np.allclose(vals["trim_v"], thr["trim"] - thr["trim"][64], rtol=0, atol=1e-15)      # the even slicer's
+    assert np.allclose(vals["trimo_v"], thr["trimo"] - thr["trimo"][64], rtol=0, atol=1e-15)
+    assert np.allclose(vals["lvl_v"], thr["lvl"] - thr["lvl"][32], rtol=0, atol=1e-15)
+    assert np.allclose(vals["trimx_v"], thr["trimx"] - thr["trimx"][64], rtol=0, atol=1e-15)
+    assert [len(vals[k]) for k in ("trim_v", "trimo_v", "trimx_v", "lvl_v")] == [128, 128, 128, 64]
+    # the trim lists' ends: code 0 64 steps below the mid code, code 127 63 above (the sign: a higher code raises it)
+    assert vals["trim_v"][0] == pytest.approx(-64 * 1.1e-3, rel=0, abs=1e-15)
+    assert vals["trim_v"][127] == pytest.approx(63 * 1.1e-3, rel=0, abs=1e-15)
+    assert vals["trimx_v"][127] == pytest.approx(63 * 0.8e-3, rel=0, abs=1e-15)
+    assert vals["off_even_v"] == pytest.approx(-2.65e-3 / 1.25, rel=0, abs=1e-15)
+    assert vals["off_odd_v"] == pytest.approx(1.2e-3 / 1.25, rel=0, abs=1e-15)
+    assert vals["off_err_v"] == pytest.approx(-4e-3 / 1.25, rel=0, abs=1e-15)
     assert len(notes) == 1 and "2.6500e-03 / -1.2000e-03 / 4.0000e-03 V" in notes[0]
+    assert "(trim 64; the error slicer at level 32, trim 64)" in notes[0] and "trim 32" not in notes[0]
+    # each list's mid code the bench's (its MID and bus widths)
+    assert meas.MID_CODES == {"trim": BENCH.MID["trime"], "trimo": BENCH.MID["trimo"], "trimx": BENCH.MID["trimx"],
+                              "lvl": BENCH.MID["lvl"]} == {"trim": 64, "trimo": 64, "trimx": 64, "lvl": 32}
+    w = dict(BENCH.BUSES)
+    assert meas.N_CODES == {"trim": 1 << w["trime"], "trimo": 1 << w["trimo"], "trimx": 1 << w["trimx"],
+                            "lvl": 1 << w["lvl"]} == {"trim": 128, "trimo": 128, "trimx": 128, "lvl": 64}
     # the error slicer's lists from deck errthr where it ran; its offset stays the static deck's
-    dc = {"lvl": 3e-3 + 6.1e-3 * (c - 32), "trimx": 3e-3 + 0.75e-3 * (c - 32)}
-    v2, notes2 = meas.slicer_lists(thr, 1.25, dc, (8, 32, 56), (1, 32, 63))
-    assert np.allclose(v2["lvl_v"], dc["lvl"] - dc["lvl"][32], atol=1e-15)
-    assert np.allclose(v2["trimx_v"], dc["trimx"] - dc["trimx"][32], atol=1e-15)
+    dc = {"lvl": 3e-3 + 6.1e-3 * (c - 32), "trimx": 3e-3 + 0.75e-3 * (c7 - 64)}
+    v2, notes2 = meas.slicer_lists(thr, 1.25, dc, (8, 32, 56), (1, 64, 127))
+    assert np.allclose(v2["lvl_v"], dc["lvl"] - dc["lvl"][32], rtol=0, atol=1e-15)
+    assert np.allclose(v2["trimx_v"], dc["trimx"] - dc["trimx"][64], rtol=0, atol=1e-15)
     assert v2["off_err_v"] == vals["off_err_v"] and v2["trim_v"] == vals["trim_v"]
-    assert len(notes2) == 2 and "level -3.20 .. +3.10 mV" in notes2[0] and "trim -1.55 .. +1.60 mV" in notes2[0]
+    # errthr less static: level 0.1 mV a code from 32 (-3.20 at 0, +3.10 at 63), trim -0.05 mV a code from 64 (+3.20 at
+    # 0, -3.15 at 127); at the static codes 1, 64, 127 of the trim +3.15, +0.00, -3.15 mV
+    assert len(notes2) == 2 and "level -3.20 .. +3.10 mV" in notes2[0] and "trim -3.15 .. +3.20 mV" in notes2[0]
+    assert "at trim codes [1, 64, 127]: +3.15, +0.00, -3.15 mV" in notes2[0]
+    assert "threshold at mid 3.0000e-03 V against the static deck's 4.0000e-03 V" in notes2[0]
+    # 6-bit trim lists (64 codes) hold no mid code 64: refused
+    with pytest.raises(ValueError):
+        meas.slicer_lists(dict(thr, trim=thr["trim"][:64]), 1.25)
     with pytest.raises(ValueError):
         meas.slicer_lists({k: v for k, v in thr.items() if k != "trimo"}, 1.25)
     with pytest.raises(ValueError):
@@ -369,11 +465,21 @@ def _errthr_run(thr, hp=0.33):
 
 def test_errthr_known_answer_and_gain_check():
     c = np.arange(64, dtype=float)
-    thr = {"lvl": -0.2 + 6e-3 * c, "trimx": -0.02 + 0.7e-3 * c}
+    c7 = np.arange(128, dtype=float)
+    thr = {"lvl": -0.2 + 6e-3 * c, "trimx": -0.045 + 0.7e-3 * c7}
     h, a, n_o, n_s, holds = _errthr_run(thr)
+    assert [len(holds["lvl"]), len(holds["trimx"])] == [65, 129]
     r = meas.errthr_figures(h, a, n_o, n_s, holds, 1.0, 0.02, 1e-4)
     assert r["hp"] == pytest.approx(0.33, abs=1e-12)
     assert np.allclose(r["lvl"], thr["lvl"], atol=1e-12) and np.allclose(r["trimx"], thr["trimx"], atol=1e-12)
+    assert len(r["lvl"]) == 64 and len(r["trimx"]) == 128
+    # the bench's mid codes and counts given explicitly read the same; the trim read with the 6-bit mid and count fails
+    r2 = meas.errthr_figures(h, a, n_o, n_s, holds, 1.0, 0.02, 1e-4, mid={"lvl": 32, "trimx": 64},
+                             n={"lvl": 64, "trimx": 128})
+    assert np.array_equal(r2["trimx"], r["trimx"]) and np.array_equal(r2["lvl"], r["lvl"])
+    with pytest.raises(ValueError, match="trimx"):
+        meas.errthr_figures(h, a, n_o, n_s, holds, 1.0, 0.02, 1e-4, mid={"lvl": 32, "trimx": 32},
+                            n={"lvl": 64, "trimx": 64})
     df = h[-1, 0] - h[0, 0]
     assert r["sln"] == pytest.approx(4e-9 * np.sqrt(df), rel=1e-6, abs=0)          # its own, the summer's taken out
     assert r["at_d"] == pytest.approx(10e-9 * np.sqrt(df), rel=1e-6, abs=0)
@@ -574,8 +680,9 @@ def _write(path, cols):
 
 
 C64 = np.arange(64, dtype=float)
-DAC_FIG = {"os": 1e-6 * np.arange(128) - 64e-6, "trim": 2e-6 * C64 - 64e-6, "lvl": 5e-6 * C64 - 160e-6,
-           "trimx": 3e-6 * C64 - 96e-6, "tap": 1e-5 * C64 * (1 - 0.003 * C64)}
+C128 = np.arange(128, dtype=float)
+DAC_FIG = {"os": 1e-6 * C128 - 64e-6, "trim": 2e-6 * C128 - 128e-6, "lvl": 5e-6 * C64 - 160e-6,
+           "trimx": 3e-6 * C128 - 192e-6, "tap": 1e-5 * C64 * (1 - 0.003 * C64)}
 OS_A, OS_B = 250.0, 0.004                  # ugbuf's output at an os code: OS_A x the DAC's current + OS_B
 
 
@@ -592,10 +699,12 @@ def _tables(rd, name):
         _write(os.path.join(rd, "static.txt"), cols)
     elif name.startswith("dacs_"):
         keys = name[5:].split("_")
-        t = np.arange(0, 0.2e-9 + 128 * b.T_DAC + 0.05e-9, 20 * PS)
+        # each DAC at code (slot // slots a code) from the deck's first slot, its last code held to the run's end
+        n_slots = max(b.DAC_CODES[k] * b.DAC_PER[k] for k in keys)
+        t = np.arange(0, 0.2e-9 + n_slots * b.T_DAC + 0.05e-9, 20 * PS)
         cols = [t]
         for k in keys:
-            per = 128 // b.DAC_CODES[k]
+            per = b.DAC_PER[k]
             j = np.clip(((t - 0.2e-9) // (per * b.T_DAC)).astype(int), 0, b.DAC_CODES[k] - 1)
             cols.append(b.DAC_CUR[k][1] * DAC_FIG[k][j])
         _write(os.path.join(rd, name + ".txt"), cols)
@@ -627,7 +736,7 @@ def _tables(rd, name):
     return "DONE\n"
 
 
-ERR_THR = {"lvl": -0.2 + 6e-3 * C64, "trimx": -0.02 + 0.7e-3 * C64}
+ERR_THR = {"lvl": -0.2 + 6e-3 * C64, "trimx": -0.045 + 0.7e-3 * C128}
 
 
 @pytest.fixture
@@ -657,16 +766,26 @@ def test_bench_codes_readings(stand_in):
     assert np.allclose(res["os_v"], OS_A * DAC_FIG["os"] + OS_B, atol=1e-12, rtol=0)
     tap = np.array(res["tap_v"])
     assert np.allclose(tap, H1 * DAC_FIG["tap"] / DAC_FIG["tap"][BENCH.TAP_H1], atol=1e-12, rtol=0)   # h1's sign
-    te, to, tx = (np.array(x) for x in _thresholds({"trime": C64, "trimo": C64, "lvl": 32, "trimx": 32}))
+    te, to, tx = (np.array(x) for x in _thresholds({"trime": C128, "trimo": C128, "lvl": 32, "trimx": 64}))
+    assert len(res["_thr_trim"]) == len(res["_thr_trimo"]) == len(res["_thr_trimx"]) == 128
     assert np.allclose(res["_thr_trim"], te, atol=1e-7, rtol=0)                     # the even slicer's
     assert np.allclose(res["_thr_trimo"], to, atol=1e-7, rtol=0)                    # the odd slicer's
-    assert np.allclose(res["_thr_lvl"], _thresholds({"trime": 0, "trimo": 0, "lvl": C64, "trimx": 32})[2], atol=1e-7)
-    assert np.allclose(res["_thr_trimx"], _thresholds({"trime": 0, "trimo": 0, "lvl": 32, "trimx": C64})[2],
-                       atol=1e-7)
+    assert np.allclose(res["_thr_lvl"], _thresholds({"trime": 0, "trimo": 0, "lvl": C64, "trimx": 64})[2], atol=1e-7,
+                       rtol=0)
+    assert np.allclose(res["_thr_trimx"], _thresholds({"trime": 0, "trimo": 0, "lvl": 32, "trimx": C128})[2],
+                       atol=1e-7, rtol=0)
     assert np.allclose(res["_thr_lvl_dc"], ERR_THR["lvl"], atol=1e-12) and np.allclose(res["_thr_trimx_dc"],
                                                                                          ERR_THR["trimx"], atol=1e-12)
     assert res["slicer_noise_v_rms"] == pytest.approx(4e-9 * np.sqrt(F[-1] - F[0]), rel=1e-6, abs=0)
     assert "h1 at tap code 32: 5.0000e-02 V" in res["_notes"][1] and "gain 0.520" in res["_notes"][2]
+    # the static deck's trim codes, the errthr note's end and mid codes of each list (the 7-bit trim's 0, 64, 127)
+    assert "thresholds at d at trim codes [1, 64, 127, 32, 96]: " in res["_notes"][2]
+    assert "at the error slicer's own trim codes [1, 64, 127] (level at mid)" in res["_notes"][2]
+    err = [n for n in res["_notes"] if n.startswith("errthr (lvl_v, trimx_v)")]
+    assert len(err) == 1
+    assert ("%.4e V at level code 0, %.4e at 32, %.4e at 63; %.4e V at trim code 0, %.4e at 64, %.4e at 127;" % (
+        ERR_THR["lvl"][0], ERR_THR["lvl"][32], ERR_THR["lvl"][63], ERR_THR["trimx"][0], ERR_THR["trimx"][64],
+        ERR_THR["trimx"][127])) in err[0]
 
 
 def test_bench_slicer_pulse_and_noise_readings(stand_in):

@@ -19,7 +19,7 @@ import scriptload  # noqa: E402
 UI = 100e-12
 T_CK = 200e-12
 ORDER = ["c1rs", "c1cs", "c2rs", "c2cs", "os", "tap", "trime", "trimo", "trimx", "lvl"]
-WIDTHS = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 6, "trimo": 6, "trimx": 6,
+WIDTHS = {"c1rs": 3, "c1cs": 3, "c2rs": 3, "c2cs": 3, "os": 7, "tap": 6, "trime": 7, "trimo": 7, "trimx": 7,
           "lvl": 6}
 
 
@@ -46,13 +46,14 @@ def model_fig(**kw):
 
 
 def test_model_plan_takes_the_models_codes_alignment_and_phase():
-    p = lb.model_plan(model_fig(), ORDER, WIDTHS, UI)
+    p = lb.model_plan(model_fig(code_trime="100", code_trimx="127"), ORDER, WIDTHS, UI)
     assert p["codes"]["lvl"] == (6, 53) and p["codes"]["os"] == (7, 65) and p["codes"]["tap"] == (6, 2)
+    assert p["codes"]["trime"] == (7, 100) and p["codes"]["trimx"] == (7, 127) and p["codes"]["trimo"] == (7, 1)
     assert p["agg_delay_s"] == pytest.approx(6.25e-12, abs=1e-15)
     assert p["sample_phase_ps"] == pytest.approx(1234.5)
 
 
-@pytest.mark.parametrize("bad", [{"train_done": "0"}, {"code_tap": "64"}, {"code_lvl": "5.5"},
+@pytest.mark.parametrize("bad", [{"train_done": "0"}, {"code_tap": "64"}, {"code_trimo": "128"}, {"code_lvl": "5.5"},
                                  {"agg_edge_offset_ps": "100.0"}, {"agg_edge_offset_ps": "-1"},
                                  {"sample_phase_ps": "nan"}, {"margin_1e12_ui": "x"}])
 def test_model_plan_refuses(bad):
@@ -76,21 +77,26 @@ def test_model_plan_refuses_a_missing_figure(key):
 
 
 def test_error_threshold_level_plus_trim():
-    params = {"lvl_v": 0.01 * (np.arange(64) - 32), "trim_v": 0.001 * (np.arange(64) - 32), "sum_k": 1.25,
-              "off_err_v": 0.0, "trimx_v": 0.001 * (np.arange(64) - 32)}
-    codes = {"lvl": (6, 53), "trimx": (6, 20)}
-    # lvl_v[53] = +0.21 V, trimx_v[20] = -0.012 V: the trim lowers the threshold
+    # the level a 6-bit code (mid 32), the trim a 7-bit one (mid 64)
+    params = {"lvl_v": 0.01 * (np.arange(64) - 32), "trim_v": 0.001 * (np.arange(128) - 64), "sum_k": 1.25,
+              "off_err_v": 0.0, "trimx_v": 0.001 * (np.arange(128) - 64)}
+    codes = {"lvl": (6, 53), "trimx": (7, 52)}
+    # lvl_v[53] = +0.21 V, trimx_v[52] = -0.012 V: the trim lowers the threshold
     assert lb.error_threshold(params, codes) == pytest.approx(0.21 - 0.012, rel=0, abs=1e-12)
-    assert lb.error_threshold(params, {"lvl": 20, "trimx": 53}) == pytest.approx(-0.12 + 0.021, rel=0, abs=1e-12)
+    assert lb.error_threshold(params, {"lvl": 20, "trimx": 85}) == pytest.approx(-0.12 + 0.021, rel=0, abs=1e-12)
+    # a trim code past 63 reads its own entry: trimx_v[120] = +0.056 V
+    assert lb.error_threshold(params, {"lvl": 32, "trimx": 120}) == pytest.approx(0.056, rel=0, abs=1e-12)
     # no trimx_v: refused (the even slicer's trim_v never stands for it)
     with pytest.raises(KeyError):
         lb.error_threshold({k: v for k, v in params.items() if k != "trimx_v"}, codes)
     # the error slicer's own trim (trimx_v), not the even slicer's; its offset at the summer
     # input, off_err_v = +4 mV, lowers the threshold at the summer's output by sum_k * 4 mV = 5 mV
-    own = dict(params, trimx_v=0.002 * (np.arange(64) - 32), off_err_v=0.004)
+    own = dict(params, trimx_v=0.002 * (np.arange(128) - 64), off_err_v=0.004)
     assert lb.error_threshold(own, codes) == pytest.approx(0.21 - 0.024 - 0.005)
     with pytest.raises(ValueError):
-        lb.error_threshold(params, {"lvl": (6, 64), "trimx": (6, 1)})
+        lb.error_threshold(params, {"lvl": (6, 64), "trimx": (7, 1)})
+    with pytest.raises(ValueError):
+        lb.error_threshold(params, {"lvl": (6, 53), "trimx": (7, 128)})
 
 
 def test_clock_delay_puts_the_instants_at_the_phase():
@@ -243,6 +249,24 @@ def test_dev_setting():
     assert lb.dev_setting(50, "LANE_BITS", 390, int, {"LANE_BITS": "100"}) == 50
     with pytest.raises(ValueError):
         lb.dev_setting(None, "LANE_BITS", 390, int, {"LANE_BITS": "ten"})
+
+
+def test_lane_drives_7_bit_trims(tmp_path):
+    """The slicers' trims are 7-bit codes (0..127, mid 64): the fixed codes hold them at 64 in 7 bits, the deck pins
+    all 7 bits of each (64: bit 6 alone high), and a model bench's trim code past 63 reaches the plan in 7 bits."""
+    lane = load_lane()
+    for b in ("trime", "trimo", "trimx"):
+        assert lane.FIXED_CODES[b] == (7, 64), (b, lane.FIXED_CODES[b])
+    widths = {b: lane.FIXED_CODES[b][0] for b in lane.CODE_ORDER}
+    plan = lb.model_plan(model_fig(code_trime="100", code_trimx="127"), lane.CODE_ORDER, widths, UI)
+    assert plan["codes"]["trime"] == (7, 100) and plan["codes"]["trimx"] == (7, 127)
+    deck = tmp_path / "lane.sp"
+    lane.write_deck(str(deck), "h.sp", "n.sp", 120, {"codes": dict(lane.FIXED_CODES), "agg_delay_s": 0.0,
+                                                     "ck_delay_ps": 20.0}, vic_offset=61, agg_offset=200, tmax="3.0p")
+    text = deck.read_text().splitlines()
+    for b in ("trime", "trimo", "trimx"):
+        assert "rc_%s6 %s6 vddl 1k" % (b, b) in text
+        assert all("rc_%s%d %s%d 0 1k" % (b, k, b, k) in text for k in range(6))
 
 
 def test_lane_deck_pins_aggressor_and_clock(tmp_path):
@@ -577,7 +601,7 @@ def test_ami_figures_even_beside_even():
 
 def test_lane_plan_from_a_model_bench_folder(tmp_path):
     """run_model_bench on a model bench's folder (its output and parameter file): the codes, the aggressor's
-    delay, the model's phase and the error threshold lvl_v[lvl] + trim_v[trimx] of that file; the clock's
+    delay, the model's phase and the error threshold lvl_v[lvl] + trimx_v[trimx] of that file; the clock's
     delay from the phase; a failed training gives no plan."""
     lane = load_lane()
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -589,15 +613,15 @@ def test_lane_plan_from_a_model_bench_folder(tmp_path):
     assert "\ne_pos = 6\n" in text and len(re.findall(r"\noff_err_v = \S+\n", text)) == 1
     text = re.sub(r"\noff_err_v = \S+\n", "\noff_err_v = 0.003\n", text)
     (mdir / "params.txt").write_text(text)
-    fig = model_fig(code_lvl="53", code_trimx="20")
+    fig = model_fig(code_lvl="53", code_trimx="52")
     (mdir / "model.out").write_text("".join("%s = %s\n" % kv for kv in fig.items()))
     out = lane.run_model_bench(str(mdir), reuse=True)
     assert out is not None
     mfig, ppath, plan = out
     p = charac.read_params(str(mdir / "params.txt"))
     assert p["off_err_v"] == 0.003 and plan["e_pos"] == 6
-    assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][20] - p["sum_k"] * 0.003)
-    assert abs(p["trim_v"][20]) > 1e-3                 # the trim's sign shows
+    assert plan["e_threshold"] == pytest.approx(p["lvl_v"][53] + p["trimx_v"][52] - p["sum_k"] * 0.003)
+    assert abs(p["trimx_v"][52]) > 1e-3                # the trim's sign shows
     assert plan["agg_delay_s"] == pytest.approx(6.25e-12, abs=1e-15) and plan["codes"]["lvl"] == (6, 53)
     assert plan["slicer_tau_s"] == pytest.approx(1.837667e-12, rel=0, abs=1e-18)      # the file's
     # the clock path's delay as measured at two corners (the lane's clock path deck at ss_hot and ff_cold)

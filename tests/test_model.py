@@ -32,8 +32,8 @@ def flat_params(**over):
         "pulse_victim_v": [1.0 if i < 50 else 0.0 for i in range(n)],
         "pulse_fext_v": [0.0] * n,
         "buf_k": 1, "buf_p_hz": 1e15, "sum_k": 1, "sum_p_hz": 1e15,
-        "os_v": [0.0] * 128, "tap_v": [0.0] * 64, "trim_v": [0.0] * 64, "trimo_v": [0.0] * 64,
-        "trimx_v": [0.0] * 64, "lvl_v": [0.0] * 64,
+        "os_v": [0.0] * 128, "tap_v": [0.0] * 64, "trim_v": [0.0] * 128, "trimo_v": [0.0] * 128,
+        "trimx_v": [0.0] * 128, "lvl_v": [0.0] * 64,
         "slicer_sens_v": 1e-3, "slicer_ckq_s": 17e-12, "slicer_tau_s": 3e-12, "dfe_loop_s": 60e-12,
         "noise_in_v_rms": 0.0, "slicer_noise_v_rms": 0.0, "jitter_rms_s": 0.0,
         "off_buf_v": 0, "off_even_v": 0, "off_odd_v": 0, "off_err_v": 0,
@@ -137,7 +137,7 @@ def test_tap_factor_two_and_sign(tmp_path):
         tap = [0.01 * scale * (c - 32) / 32 for c in range(64)]
         path = write(tmp_path, flat_params(tap_v=tap, dfe_loop_s=30e-12), name + ".params")
         tr = str(tmp_path / (name + ".trace"))
-        r = run(path, 3, 10, "--codes", 4, 4, 4, 4, 64, 63, 32, 32, 32, 32, trace=tr)
+        r = run(path, 3, 10, "--codes", 4, 4, 4, 4, 64, 63, 64, 64, 64, 32, trace=tr)
         assert r.returncode == 0, r.stderr
         rows.append(trace_rows(tr))
     a, b = rows
@@ -153,25 +153,57 @@ def test_tap_factor_two_and_sign(tmp_path):
 
 
 def test_offset_and_trim_move_the_decision(tmp_path):
-    """Even slicer: q = [y + off - trim > 0]. A 0.2 V trim makes every even bit 0, -0.2 V every even bit 1;
-    an even offset drift of +0.2 V makes them 1 again."""
-    trim = [0.2 * (c - 32) / 31 for c in range(64)]
+    """Even slicer: q = [y + off - trim > 0], the trim a 7-bit code (mid code 64 zero). With trim_v[c] =
+    0.2 (c - 64) / 63 V, code 127 (+0.2 V) makes every even bit 0, code 1 (-0.2 V) every even bit 1, and the
+    default (mid) code reads 0 V: the PRBS comes back whole (at a mid code of 32 the trim would be -0.1 V, over
+    the 0.1 V data, and every even bit 1). An even offset drift of +0.4 V at code 127 makes them 1 again."""
+    trim = [0.2 * (c - 64) / 63 for c in range(128)]
     path = write(tmp_path, flat_params(trim_v=trim))
-    hi = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 63, 32, 32, 32).stdout)[0]
+    hi = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 127, 64, 64, 32).stdout)[0]
     assert all(w & 0x55555555 == 0 for w in hi)
     assert any(w & 0xAAAAAAAA for w in hi)
-    lo = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 1, 32, 32, 32).stdout)[0]
+    lo = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 1, 64, 64, 32).stdout)[0]
     assert all(w & 0x55555555 == 0x55555555 for w in lo[1:])
-    up = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 63, 32, 32, 32, "--offset", 1, 0.4).stdout)[0]
+    up = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 127, 64, 64, 32, "--offset", 1, 0.4).stdout)[0]
     assert all(w & 0x55555555 == 0x55555555 for w in up[1:])
     # odd path untouched by the even trim
     assert any(w & 0xAAAAAAAA != 0xAAAAAAAA for w in hi)
+    # the default codes: the trims at 64, entry 64 of the list (0 V)
+    q, _, boff = words(run(path, 1, 6).stdout)
+    got = words_to_bits(q, 32)
+    assert np.array_equal(got, expected_bits(boff, got.size))
+
+
+def test_trim_codes_are_7_bit(tmp_path):
+    """The three trims take codes 0..127 (rx_run's --codes and rx_stateye's options): 127 and 0 are taken, 128
+    and -1 are refused naming the code; tap stays 6 bits (64 refused). A code between 64 and 127 reads its own
+    entry of the 128-entry list: trim code 100 with +0.2 V at entry 100 alone makes every even bit 0."""
+    trim = [0.0] * 128
+    trim[100] = 0.2
+    path = write(tmp_path, flat_params(trim_v=trim))
+    ok = run(path, 1, 4, "--codes", 4, 4, 4, 4, 64, 32, 127, 0, 127, 32)
+    assert ok.returncode == 0, ok.stderr
+    for i, name in ((6, "trime"), (7, "trimo"), (8, "trimx")):
+        for bad in (128, -1):
+            codes = [4, 4, 4, 4, 64, 32, 64, 64, 64, 32]
+            codes[i] = bad
+            r = run(path, 1, 4, "--codes", *codes)
+            assert r.returncode != 0 and ("%s = %d is outside 0..127" % (name, bad)) in r.stderr, r.stderr
+    r = run(path, 1, 4, "--codes", 4, 4, 4, 4, 64, 64, 64, 64, 64, 32)
+    assert r.returncode != 0 and "tap = 64 is outside 0..63" in r.stderr
+    for opt in ("--trime", "--trimo", "--trimx"):
+        r = subprocess.run([os.path.join(BUILD, "rx_stateye"), path, opt, "128"], capture_output=True, text=True)
+        assert r.returncode != 0 and "= 128 is outside 0..127" in r.stderr
+    hi = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 100, 64, 64, 32).stdout)[0]
+    assert all(w & 0x55555555 == 0 for w in hi) and any(w & 0xAAAAAAAA for w in hi)
+    nxt = words(run(path, 1, 6, "--codes", 4, 4, 4, 4, 64, 32, 99, 64, 64, 32).stdout)[0]
+    assert any(w & 0x55555555 for w in nxt)                          # entry 99 is 0 V: the data again
 
 
 def test_each_slicer_its_own_trim(tmp_path):
     """trimo_v moves the odd slicer alone, trimx_v the error slicer alone, trim_v the even slicer alone; a file
     without trimo_v or trimx_v fails (no other slicer's list stands for it)."""
-    up = [0.2] * 64
+    up = [0.2] * 128
     odd = words(run(write(tmp_path, flat_params(trimo_v=up)), 1, 6).stdout)
     assert all(w & 0xAAAAAAAA == 0 for w in odd[0])                  # every odd bit 0
     assert any(w & 0x55555555 for w in odd[0])                       # the even bits still follow the data
@@ -210,6 +242,9 @@ def test_standin_runs_and_is_seeded(tmp_path):
     (lambda p: p.pop("e_pos"), "e_pos"),
     (lambda p: p.update(tap_v=[0.0] * 63), "tap_v"),
     (lambda p: p.update(os_v=[0.0] * 64), "os_v"),
+    (lambda p: p.update(trim_v=[0.0] * 64), "trim_v"),          # the trims take 7-bit codes: 128 entries
+    (lambda p: p.update(trimo_v=[0.0] * 64), "trimo_v"),
+    (lambda p: p.update(trimx_v=[0.0] * 127), "trimx_v"),
     (lambda p: p.update(pulse_fext_v=[0.0] * 10), "pulse_fext_v"),
     (lambda p: p.update(bogus_key=1), "bogus_key"),
     (lambda p: p.update(ui_s=0), "ui_s"),
@@ -318,6 +353,8 @@ def test_dpi_from_c(dpi_driver):
     r = subprocess.run([dpi_driver, STANDIN, "9", "60", "10"], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert "no model open" in r.stderr and "tap = 99" in r.stderr and "'which' = 7" in r.stderr
+    # the 7-bit trims: 127, 0 and 127 taken, trime 128 refused (two calls ignored in all: trime 128 and tap 99)
+    assert "trime = 128 is outside 0..127" in r.stderr and r.stderr.count("rx_model_set_codes ignored") == 2
     q = [int(x, 16) for x in re.findall(r"^q = 0x([0-9a-f]+)", r.stdout, re.M)]
     assert len(q) == 60
     bits = words_to_bits(q[14:], 32)          # after idle and the channel's delay
@@ -337,7 +374,7 @@ def test_dpi_open_fails_with_reason(dpi_driver, tmp_path):
 def test_stateye_bathtub(tmp_path):
     """No ISI, 1 mV of noise at the summer input against a 100 mV cursor: inside the UI the bathtub is under
     1e-12 on both paths, and its phases under 1e-12 add up to the printed widths. With the even path's
-    threshold at +95 mV (trim code 40), 4 sigma under the cursor, the even column reads about 1.6e-5 there
+    threshold at +95 mV (trim code 100, a 7-bit code past 63), 4 sigma under the cursor, the even column reads about 1.6e-5 there
     while the odd column stays under 1e-12 (a swapped column or a lost threshold shows)."""
     tub = tmp_path / "tub.txt"
 
@@ -354,9 +391,9 @@ def test_stateye_bathtub(tmp_path):
         assert sum(1 for r in rows if r[path] <= 1e-12) * step == pytest.approx(f[key], abs=0.5 * step)
     inside = [r for r in rows if abs(r[0]) < 0.1]
     assert inside and all(r[1] < 1e-12 and r[2] < 1e-12 for r in inside)
-    trim = [0.0] * 64
-    trim[40] = 0.095
-    f = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3, trim_v=trim)), "--edges", 1, "--trime", 40,
+    trim = [0.0] * 128
+    trim[100] = 0.095
+    f = stateye(write(tmp_path, flat_params(noise_in_v_rms=1e-3, trim_v=trim)), "--edges", 1, "--trime", 100,
                 "--bathtub", tub)
     inside = [r for r in rows_of(f) if abs(r[0]) < 0.1]
     assert all(5e-6 < r[1] < 5e-5 and r[2] < 1e-12 for r in inside)
@@ -405,16 +442,16 @@ def _open_centre(p_of, level, ui=100.0):
 
 def test_stateye_sampling_phase_serves_both_paths(tmp_path):
     """A linear rise over 30 ps and a cubic fall to 160 ps: the opening's centre depends on the level it is cut
-    at (52.6 ps at 1 mV, 41.5 ps at 31 mV). With the odd path's threshold 30 mV up (trim code 40), that path
+    at (52.6 ps at 1 mV, 41.5 ps at 31 mV). With the odd path's threshold 30 mV up (trim code 100), that path
     needs p - isi > 31 mV, the even one > 1 mV; the phase is the centre of the opening common to both (the odd
     one's), not the even path's alone."""
     def p_of(t):
         t = np.asarray(t, dtype=float)
         return np.where(t < 0, 0.0, np.where(t <= 30, t / 30, np.maximum(0.0, 1 - (t - 30) / 130) ** 3))
     pv = list(p_of(2.0 * np.arange(200)))
-    trim = [0.0] * 64
-    trim[40] = 0.03
-    f = stateye(write(tmp_path, flat_params(pulse_victim_v=pv, trimo_v=trim)), "--edges", 1, "--trimo", 40)
+    trim = [0.0] * 128
+    trim[100] = 0.03
+    f = stateye(write(tmp_path, flat_params(pulse_victim_v=pv, trimo_v=trim)), "--edges", 1, "--trimo", 100)
     both = _open_centre(p_of, 0.31)
     even_only = _open_centre(p_of, 0.01)
     assert abs(both - even_only) > 5.0

@@ -4,7 +4,8 @@ import pytest
 
 from ilink import modelbench as mb
 
-CODES = {"c1rs": 2, "c1cs": 7, "c2rs": 3, "c2cs": 5, "os": 65, "tap": 2, "trime": 30, "trimo": 31, "trimx": 29,
+# the trims are 7-bit codes (0..127, mid 64): 94 and 100 are past a 6-bit code
+CODES = {"c1rs": 2, "c1cs": 7, "c2rs": 3, "c2cs": 5, "os": 65, "tap": 2, "trime": 94, "trimo": 63, "trimx": 100,
          "lvl": 53}
 
 
@@ -49,7 +50,8 @@ def test_training_inputs_checked():
 
 
 @pytest.mark.parametrize("bus,good,bad", [("c1rs", 7, 8), ("c2cs", 0, -1), ("os", 127, 128), ("tap", 63, 64),
-                                          ("lvl", 63, 64), ("trimx", 0, 64)])
+                                          ("lvl", 63, 64), ("trime", 127, 128), ("trimo", 64, -1),
+                                          ("trimx", 100, 128)])
 def test_code_range(bus, good, bad):
     assert mb.training(figs(**{"code_" + bus: str(good)}))["codes"][bus] == good
     with pytest.raises(mb.BenchError):
@@ -62,8 +64,8 @@ def test_stateye_args_rs_and_cs_in_order():
     a = mb.stateye_args(CODES)
     assert a[:4] == ["--c1", "58", "--c2", "43"]                       # rs + 8 cs: 2 + 56, 3 + 40 (not 23, 29)
     d = dict(zip(a[::2], a[1::2]))
-    assert d == {"--c1": "58", "--c2": "43", "--tap": "2", "--lvl": "53", "--os": "65", "--trime": "30",
-                 "--trimo": "31", "--trimx": "29"}
+    assert d == {"--c1": "58", "--c2": "43", "--tap": "2", "--lvl": "53", "--os": "65", "--trime": "94",
+                 "--trimo": "63", "--trimx": "100"}
     with pytest.raises(mb.BenchError):
         mb.stateye_args({k: v for k, v in CODES.items() if k != "tap"})
 

@@ -84,7 +84,7 @@ elif run == "3":
     # the even and error trims at os, their trimmed thresholds
     need("offset_ck", "0"); need("loop_part", "3"); need("gain_odd", "0.143"); need("pgain_odd", "0.281")
     need("code_os", "56" if railed else "64"); need("trims_run", "0" if railed else "1")
-    out = dict(loop, code_trime=32 if railed else 21, code_trimx=32 if railed else 46, loop_tran_even_mv=1.1,
+    out = dict(loop, code_trime=64 if railed else 21, code_trimx=64 if railed else 46, loop_tran_even_mv=1.1,
                loop_tran_err_mv=0.5)
     out.update(trimmed_even_mv=fig.get("te", 1.16), trimmed_err_mv=fig.get("tx", 0.51), trimmed_even_signed_mv=-1.16,
                trimmed_err_signed_mv=0.51, preamp_trimmed_even_mv=22.3, preamp_trimmed_err_mv=6.5)
@@ -156,7 +156,7 @@ def test_railed_os_phase_skips_the_trims(tmp_path):
     assert float(figs["pretrim_odd_mv"]) == pytest.approx(23.8)
     # the figures at the codes as they stand (os at os_e, trims at mid code), the loop's fail reported
     assert r.returncode == 0, r.stderr + r.stdout
-    assert figs["loop_status"] == "1" and figs["code_os"] == "56" and figs["code_trimo"] == "32"
+    assert figs["loop_status"] == "1" and figs["code_os"] == "56" and figs["code_trimo"] == "64"
 
 
 @pytest.mark.parametrize("name", ["code_os_even", "code_trimo", "trimmed_odd_mv", "pretrim_err_mv", "loop_status",

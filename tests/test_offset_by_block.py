@@ -60,3 +60,16 @@ def test_none_kept_turns_every_kit_instance_off():
 def test_a_block_not_in_the_netlist_is_refused():
     with pytest.raises(ValueError, match="no subcircuit no_such_block"):
         obb.confine(NETLIST, {"slicer", "no_such_block"})
+
+
+def test_a_prefix_keeps_only_those_instances_of_the_block():
+    keep = obb.parse_keep("slicer/xq,dfe_sum/xm")
+    assert keep == {"slicer": {"xq"}, "dfe_sum": {"xm"}}
+    text, counts = obb.confine(NETLIST, keep)
+    inst = _instances(text)
+    assert "mm_ok=0" not in inst["xq1"] and inst["xr1"].endswith("mm_ok=0")
+    assert inst["xq2"].endswith("mm_ok=0") and "mm_ok=0" not in inst["xm1"]
+    assert counts == {"kept": 2, "off": 2}
+    # a whole block named beside one of its prefixes keeps the whole block
+    assert obb.parse_keep("slicer/xq,slicer") == {"slicer": None}
+    assert obb.parse_keep("slicer,slicer/xq") == {"slicer": None}

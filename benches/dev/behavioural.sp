@@ -60,7 +60,7 @@ ritap itap vss 1g
 rnc itap vss 1g
 .ends tap_dac
 
-.subckt trim_dac d0 d1 d2 d3 d4 d5 it_p it_n vb vddl vcc vss params: ifs=90u
+.subckt trim_dac d0 d1 d2 d3 d4 d5 d6 it_p it_n vb vddl vcc vss params: ifs=180u
 rnc it_p it_n 1g
 .ends trim_dac
 

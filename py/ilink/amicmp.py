@@ -45,7 +45,7 @@ import numpy as np
 from . import charac, lanemeas
 
 CODE_KEYS = ("c1rs", "c1cs", "c2rs", "c2cs", "tap", "os", "trime", "trimo")
-CODE_RANGE = {"c1rs": 8, "c1cs": 8, "c2rs": 8, "c2cs": 8, "tap": 64, "os": 128, "trime": 64, "trimo": 64}
+CODE_RANGE = {"c1rs": 8, "c1cs": 8, "c2rs": 8, "c2cs": 8, "tap": 64, "os": 128, "trime": 128, "trimo": 128}
 ROOT_NAME = "ilinkctlerx_rx"
 
 

@@ -50,7 +50,7 @@ STEP_FLOOR_V = 1e-3
 # ngspice's vntol is 1 uV: a threshold's mean step per code under 10 uV is no DAC (the trim DACs step about 0.7 mV a
 # code at d, the level DAC about 6 mV)
 THR_STEP_FLOOR_V = 1e-5
-# the DACs' LSBs are microamperes (the error slicer's trim DAC 160 uA over 64 codes, 2.5 uA): a current under 0.1 uA a
+# the DACs' LSBs are microamperes (the error slicer's trim DAC 320 uA over 128 codes, 2.5 uA): a current under 0.1 uA a
 # code, or a full scale under 0.1 uA, is no DAC (ngspice's abstol is 1 pA)
 CURRENT_FLOOR_A = 1e-7
 # the channel's pulse response peaks at tenths of a V/V at the pads: under a thousandth the pads saw no pulse
@@ -67,7 +67,7 @@ KEYS = {
     "ctle2_k": 64, "ctle2_z_hz": 64, "ctle2_p1_hz": 64, "ctle2_p2_hz": 64, "ctle2_fit_err_db": 64,
     "buf_k": 0, "buf_p_hz": 0, "sum_k": 0, "sum_p_hz": 0,
     "ctle1_delay_s": 64, "ctle2_delay_s": 64, "buf_delay_s": 0, "sum_delay_s": 0,
-    "os_v": 128, "tap_v": 64, "trim_v": 64, "trimo_v": 64, "trimx_v": 64, "lvl_v": 64,
+    "os_v": 128, "tap_v": 64, "trim_v": 128, "trimo_v": 128, "trimx_v": 128, "lvl_v": 64,
     "slicer_sens_v": 0, "slicer_ckq_s": 0, "slicer_tau_s": 0, "dfe_loop_s": 0,
     "noise_in_v_rms": 0, "slicer_noise_v_rms": 0, "jitter_rms_s": 0,
     "off_buf_v": 0, "off_even_v": 0, "off_odd_v": 0, "off_err_v": 0,
@@ -681,11 +681,12 @@ def worst_noise(vals):
     return float(vals[tag]), tag
 
 
-def threshold_and_offset(thr, sum_k, mid=32):
+def threshold_and_offset(thr, sum_k, mid):
     """A slicer's thresholds at d per code (thr, V at the summer output) as the model takes them: the shift from the
     mid code's threshold per code (thr - thr[mid]), and the mid code's threshold kept as the slicer's offset,
     referred to the summer input with the sign of the model's off_*_v (the slicer decides y + sum_k * off - shift,
-    so off = -thr[mid] / sum_k). Raises on a non-finite threshold or a summer gain that is not positive."""
+    so off = -thr[mid] / sum_k). mid: the list's own mid code (the 7-bit trims' 64, the 6-bit level's 32). Raises on a
+    non-finite threshold, a list that does not hold the mid code or a summer gain that is not positive."""
     thr = np.asarray(thr, dtype=float)
     if thr.ndim != 1 or not 0 <= mid < thr.size or not np.all(np.isfinite(thr)):
         raise ValueError("threshold: a list of finite thresholds holding the mid code is needed")

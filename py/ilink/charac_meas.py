@@ -35,6 +35,10 @@ DAC_SETTLE_AT = 0.7                   # = 1 - DAC_SETTLE_FRAC: where in the slot
 DAC_MEAN_FRAC = 0.1
 # a DAC's DC sweep may fall from one code to the next by at most this much of an LSB (monotonic by construction)
 DAC_MONOTONIC_LSB = 0.1
+# each slicer list's mid code (its zero) and code count: the three 7-bit trims (offset binary, mid 64) and the 6-bit
+# level (mid 32); the bench's codes (benches/charac.py MID, BUSES) are these
+MID_CODES = {"trim": 64, "trimo": 64, "trimx": 64, "lvl": 32}
+N_CODES = {"trim": 128, "trimo": 128, "trimx": 128, "lvl": 64}
 # the static deck: the odd slicer's decision after its pulse and while held must be at least DEC_Q_MIN (V) the
 # right way; a decision is read over its slot's last 20 %, a hold and a threshold level over the last 30 %
 DEC_Q_MIN = 0.05
@@ -138,11 +142,13 @@ def static_figures(t, w, slots, groups, reads, n_levels):
             "gain": gain}
 
 
-def dac_slots(t, i, sign, n_codes, n_slots=128, t_first=0.2e-9, t_slot=2.8e-9, limit_lsb=DAC_SETTLE_LSB, name="DAC"):
-    """A DAC's current per code from the dacs transient: slot j (t_first + j t_slot, t_slot long) of n_slots holds code
-    j // (n_slots / n_codes); each code's current (times sign) is the mean of its slots' last DAC_MEAN_FRAC, and may
-    have moved by at most limit_lsb of an LSB (the largest current over 64) from DAC_SETTLE_AT of its slots to that.
-    Returns (currents, (the largest movement in LSB, its code)). Raises on a garbled run, a current under 64 x
+def dac_slots(t, i, sign, n_codes, n_slots=128, t_first=0.2e-9, t_slot=2.8e-9, limit_lsb=DAC_SETTLE_LSB, name="DAC",
+              lsb_codes=None):
+    """A DAC's current per code from the dacs transient: slot j (t_first + j t_slot, t_slot long) of the first n_slots
+    holds code j // (n_slots / n_codes) (the run may go on past them); each code's current (times sign) is the mean of
+    its slots' last DAC_MEAN_FRAC, and may have moved by at most limit_lsb of an LSB (the largest current over
+    lsb_codes, the DAC's own code count n_codes unless given) from DAC_SETTLE_AT of its slots to that. Returns
+    (currents, (the largest movement in LSB, its code)). Raises on a garbled run, a largest current under lsb_codes x
     CURRENT_FLOOR_A, or a code that has not settled."""
     t, w = _check_wave(t, {"i": i}, ("i",), name)
     i = w["i"]
@@ -151,12 +157,16 @@ def dac_slots(t, i, sign, n_codes, n_slots=128, t_first=0.2e-9, t_slot=2.8e-9, l
     if not (isinstance(n_codes, int) and 0 < n_codes <= n_slots and n_slots % n_codes == 0):
         raise ValueError("%s: %r codes in %d slots" % (name, n_codes, n_slots))
     per = n_slots // n_codes                      # slots a code
+    lsb_codes = n_codes if lsb_codes is None else lsb_codes
+    if not (isinstance(lsb_codes, int) and lsb_codes > 0):
+        raise ValueError("%s: the LSB's code count %r is not a positive whole number" % (name, lsb_codes))
     if t[0] > t_first or t[-1] < t_first + n_slots * t_slot - 5e-12:
         raise ValueError("%s: the run (%.4g .. %.4g s) does not hold the %d slots" % (name, t[0], t[-1], n_slots))
-    lsb = np.max(np.abs(i)) / 64
+    w = t <= t_first + n_slots * t_slot
+    lsb = np.max(np.abs(i[w])) / lsb_codes
     if not lsb >= charac.CURRENT_FLOOR_A:
-        raise ValueError("%s's largest current %.4e A is under 64 x the floor %.1e A: no DAC" % (
-            name, 64 * lsb, charac.CURRENT_FLOOR_A))
+        raise ValueError("%s's largest current %.4e A is under %d x the floor %.1e A: no DAC" % (
+            name, lsb_codes * lsb, lsb_codes, charac.CURRENT_FLOOR_A))
     cur = []
     worst = (0.0, 0)
     for j in range(n_codes):
@@ -209,42 +219,45 @@ def slicer_lists(thr, sum_k, thr_dc=None, lvl_codes=(), trimx_codes=()):
             raise ValueError("slicer lists: no thresholds of %s" % k)
     vals = {}
     notes = []
-    vals["trim_v"], vals["off_even_v"] = charac.threshold_and_offset(thr["trim"], sum_k)
-    vals["lvl_v"], vals["off_err_v"] = charac.threshold_and_offset(thr["lvl"], sum_k)
-    vals["trimo_v"], vals["off_odd_v"] = charac.threshold_and_offset(thr["trimo"], sum_k)
-    vals["trimx_v"], _ = charac.threshold_and_offset(thr["trimx"], sum_k)
+    mc = MID_CODES
+    vals["trim_v"], vals["off_even_v"] = charac.threshold_and_offset(thr["trim"], sum_k, mc["trim"])
+    vals["lvl_v"], vals["off_err_v"] = charac.threshold_and_offset(thr["lvl"], sum_k, mc["lvl"])
+    vals["trimo_v"], vals["off_odd_v"] = charac.threshold_and_offset(thr["trimo"], sum_k, mc["trimo"])
+    vals["trimx_v"], _ = charac.threshold_and_offset(thr["trimx"], sum_k, mc["trimx"])
     # the error slicer's level and trim lists from deck errthr's thresholds at every code (their shifts from its
-    # threshold at level 32, trim 32, as lvl_v and trimx_v have always been); off_err_v stays the static deck's, the
-    # error slicer itself in the whole dfe
+    # threshold at level 32, trim 64, as lvl_v and trimx_v are); off_err_v stays the static deck's, the error slicer
+    # itself in the whole dfe
     if thr_dc is not None:
         thr_dc = {k: np.asarray(thr_dc[k]) for k in ("lvl", "trimx")}
         old = {"lvl": vals["lvl_v"], "trimx": vals["trimx_v"]}
-        vals["lvl_v"], _ = charac.threshold_and_offset(thr_dc["lvl"], sum_k)
-        vals["trimx_v"], _ = charac.threshold_and_offset(thr_dc["trimx"], sum_k)
+        vals["lvl_v"], _ = charac.threshold_and_offset(thr_dc["lvl"], sum_k, mc["lvl"])
+        vals["trimx_v"], _ = charac.threshold_and_offset(thr_dc["trimx"], sum_k, mc["trimx"])
         notes.append("lvl_v, trimx_v: from deck errthr at every code (above), not through the DAC's current from "
                      "the static deck's codes; against the static deck's thresholds at level codes %s: %s mV, at "
                      "trim codes %s: %s mV (errthr less static, each as its shift from the mid code's); against "
                      "the static codes' figures through the current at every code: level %+.2f .. %+.2f mV, "
                      "trim %+.2f .. %+.2f mV; errthr's threshold at mid %.4e V against the static deck's %.4e V "
                      "(off_err_v's)" % (
-                         list(lvl_codes), ", ".join("%+.2f" % (((thr_dc["lvl"][c] - thr_dc["lvl"][32]) -
-                                                              (thr["lvl"][c] - thr["lvl"][32])) * 1e3)
+                         list(lvl_codes), ", ".join("%+.2f" % (((thr_dc["lvl"][c] - thr_dc["lvl"][mc["lvl"]]) -
+                                                              (thr["lvl"][c] - thr["lvl"][mc["lvl"]])) * 1e3)
                                                     for c in lvl_codes),
                          list(trimx_codes),
-                         ", ".join("%+.2f" % (((thr_dc["trimx"][c] - thr_dc["trimx"][32]) -
-                                               (thr["trimx"][c] - thr["trimx"][32])) * 1e3)
+                         ", ".join("%+.2f" % (((thr_dc["trimx"][c] - thr_dc["trimx"][mc["trimx"]]) -
+                                               (thr["trimx"][c] - thr["trimx"][mc["trimx"]])) * 1e3)
                                    for c in trimx_codes),
                          np.min(vals["lvl_v"] - old["lvl"]) * 1e3, np.max(vals["lvl_v"] - old["lvl"]) * 1e3,
                          np.min(vals["trimx_v"] - old["trimx"]) * 1e3,
-                         np.max(vals["trimx_v"] - old["trimx"]) * 1e3, thr_dc["lvl"][32], thr["lvl"][32]))
+                         np.max(vals["trimx_v"] - old["trimx"]) * 1e3, thr_dc["lvl"][mc["lvl"]],
+                         thr["lvl"][mc["lvl"]]))
     for k in ("trim_v", "lvl_v", "trimo_v", "trimx_v"):
         vals[k] = list(vals[k])
-    notes.append("off_even_v, off_odd_v, off_err_v: each slicer's threshold at d at its mid code (trim 32; the "
-                 "error slicer at level 32, trim 32), %.4e / %.4e / %.4e V at the summer output, kept as its "
+    notes.append("off_even_v, off_odd_v, off_err_v: each slicer's threshold at d at its mid code (trim %d; the "
+                 "error slicer at level %d, trim %d), %.4e / %.4e / %.4e V at the summer output, kept as its "
                  "offset at the summer input (-threshold / sum_k); trim_v, trimo_v, trimx_v and lvl_v are the "
                  "shifts from the mid code's threshold (trimx_v's and lvl_v's both from the error slicer's "
-                 "threshold at level 32, trim 32); off_buf_v 0: os_v is ugbuf's output itself, its own "
-                 "offset included" % (thr["trim"][32], thr["trimo"][32], thr["lvl"][32]))
+                 "threshold at level %d, trim %d); off_buf_v 0: os_v is ugbuf's output itself, its own "
+                 "offset included" % (mc["trim"], mc["lvl"], mc["trimx"], thr["trim"][mc["trim"]],
+                                      thr["trimo"][mc["trimo"]], thr["lvl"][mc["lvl"]], mc["lvl"], mc["trimx"]))
     return vals, notes
 
 
@@ -285,11 +298,13 @@ def noise_figures(tabs, f_fit):
     return out
 
 
-def errthr_figures(h, a, n_o, n_s, holds, servo_limit, settle_lsb, back_v, mid=32, n=64):
+def errthr_figures(h, a, n_o, n_s, holds, servo_limit, settle_lsb, back_v, mid=None, n=None):
     """Deck errthr's figures. h: the AC of the input stage's gain from d (f, re, im); a: the transient (t, d, o_p - o_n,
     pads); n_o, n_s: the noise at the stage's outputs and at the even summer's output (f, V/sqrt(Hz)); holds: {"lvl",
-    "trimx"}: each bus's (code, t0, t1) list. Returns {"hp", "lvl", "trimx" (thresholds at every code), "<bus>_res",
-    "<bus>_pads", "<bus>_settle", "<bus>_back", "sln" (the stage's own noise at d), "whole", "at_d"}."""
+    "trimx"}: each bus's (code, t0, t1) list; mid, n: {bus: its mid code}, {bus: its code count} (MID_CODES, N_CODES
+    unless given: the level 32 of 64, the error trim 64 of 128). Returns {"hp", "lvl", "trimx" (thresholds at every
+    code), "<bus>_res", "<bus>_pads", "<bus>_settle", "<bus>_back", "sln" (the stage's own noise at d), "whole",
+    "at_d"}."""
     h, a, n_o, n_s = (np.asarray(x, dtype=float) for x in (h, a, n_o, n_s))
     if h.ndim != 2 or h.shape[1] < 3 or h.shape[0] < 2 or a.ndim != 2 or a.shape[1] < 4:
         raise ValueError("errthr: the AC table is %s, the transient %s: expected 3 and 4 columns" % (h.shape, a.shape))
@@ -298,10 +313,13 @@ def errthr_figures(h, a, n_o, n_s, holds, servo_limit, settle_lsb, back_v, mid=3
         raise ValueError("errthr: the input stage's gain at %.3g Hz is %.4g%+.4gj, not a real at or above the floor %g"
                          % (h[0, 0], h[0, 1], h[0, 2], charac.GAIN_FLOOR))
     out = {"hp": hp}
+    mid = MID_CODES if mid is None else mid
+    n = N_CODES if n is None else n
     for key in ("lvl", "trimx"):
         try:
-            j, worst, back = charac.hold_tables(a[:, 0], a[:, 1:4], holds[key], hp, mid, n, settle_lsb, back_v)
-            out[key] = charac.servo_thresholds(j, n, hp, servo_limit)
+            j, worst, back = charac.hold_tables(a[:, 0], a[:, 1:4], holds[key], hp, mid[key], n[key], settle_lsb,
+                                                back_v)
+            out[key] = charac.servo_thresholds(j, n[key], hp, servo_limit)
         except (KeyError, ValueError) as exc:
             raise ValueError("errthr: %s: %s" % (key, exc)) from None
         out[key + "_res"] = float(np.max(np.abs(j[:, 2])))

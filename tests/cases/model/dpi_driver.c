@@ -17,8 +17,10 @@ int main(int argc, char** argv) {
     rc = rx_model_open(argv[1], atoi(argv[2]));
     printf("open = %d\n", rc);
     if (rc) return 1;
-    rx_model_set_codes(4, 4, 4, 4, 64, 24, 32, 32, 32, 32);
-    rx_model_set_codes(4, 4, 4, 4, 64, 99, 32, 32, 32, 32); /* out of range: ignored with a message */
+    rx_model_set_codes(4, 4, 4, 4, 64, 24, 127, 0, 127, 32); /* the 7-bit trims at their ends: taken */
+    rx_model_set_codes(4, 4, 4, 4, 64, 24, 128, 64, 64, 32); /* trime out of range: ignored with a message */
+    rx_model_set_codes(4, 4, 4, 4, 64, 24, 64, 64, 64, 32);  /* the trims at their mid code */
+    rx_model_set_codes(4, 4, 4, 4, 64, 99, 64, 64, 64, 32);  /* tap out of range: ignored with a message */
     rx_model_add_offset(7, 0.1);                             /* no such offset: ignored with a message */
     for (w = 0; w < n; ++w) {
         rx_model_set_idle(w < idle);

@@ -25,7 +25,8 @@ Each is the model bench's `params.txt` of one corner of one sign-off run, copied
 the run: `# run:` (the command, and where in its run folder the file was), `# corner:`, `# commit:` (a committed
 tree) and the codes the logic's training found on the model at that corner (the lane bench's command.log).
 `scripts/ami_params.py REPO COMMAND` writes them (REPO the tree the run was made in, e.g. the clean clone of
-`.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code.
+`.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code, a
+code wider than its bus and a file whose trim lists (`trim_v`, `trimo_v`, `trimx_v`) are not 128 entries (the 7-bit trims).
 The shipped files: `.ci/run` of commit 432aaac (a clean clone, committed tree, on this machine's 8 cores), the model
 bench's files under `build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run, written by
 `scripts/ami_params.py CLONE .ci/run`.
@@ -65,13 +66,13 @@ impulse (AMI_Init's input) is the differential voltage at the pads with that loa
 | `dfe_mode` | List fixed off | fixed: h1 = the file's `tap_v[tap_code]`; off: no feedback |
 | `tap_code` | Range -1 -1 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (about 51 mV at 63, tt); -1: the trained code |
 | `os_code` | Range -1 -1 127 | the offset DAC at the buffer: offset-binary, 64 the middle (0.2 mV), code 0 +72 mV, 127 -71 mV at the summer input (tt); -1: the trained code |
-| `trime_code`, `trimo_code` | Range -1 -1 63 | the even and odd slicers' trims: offset-binary, 32 is zero, code 0 -35 mV, 63 +34.5 mV of threshold (tt); -1: the trained code |
+| `trime_code`, `trimo_code` | Range -1 -1 127 | the even and odd slicers' trims, 7 bits: offset-binary, 64 is zero, a higher code raises the slicer's threshold; the shift per code is the corner file's `trim_v` and `trimo_v` (128 entries each; entries 0 and 127 bound the range); -1: the trained code |
 | `agg_edges` | Range 64 1 128 | Init's eye sweeps each aggressor row's edge offset over one UI in this many steps and keeps the worst (the model bench's 64); 1: the host's alignment alone |
 
 The defaults are -1 for every code, so the corner's trained codes of the table above stand (the mV figures: the tt
 file); a file whose header names no trained codes (one of the user's own) refuses -1 with a message: give the codes.
 A parameter absent from the string (a direct caller's; a host sends every one) takes the model's mid-scale code
-(ctle 36, tap 32, os 64, trims 32, as rx_stateye), params_file the corner's own (tt when no corner is given) and
+(ctle 36, tap 32, os 64, trims 64, as rx_stateye), params_file the corner's own (tt when no corner is given) and
 agg_edges 1. Reserved: AMI_Version "7.1" (Info, String), Init_Returns_Impulse True,
 GetWave_Exists True, Max_Init_Aggressors 1. No Use_Init_Output.
 
@@ -197,8 +198,10 @@ installed:
   codes; the .ibs gives 50 ohm and 0.26 pF); AMI_Init equalises the aggressor row (equal to the victim row of a call
   given it as the victim) and the eye with it is lower than without; AMI_Init's eye agrees with `rx_stateye --edges
   1` within 5 %; AMI_GetWave on 1016 bits of PRBS7 (with the PRBS9 aggressor) through the stand-in parameter file's
-  channel decides 800 bits with no error, in one call and in calls of 127 bits; dfe_mode off changes the wave; 15
-  bad AMI_Init calls and the bad AMI_GetWave and AMI_Close calls; the returned row with dfe_mode fixed is the
+  channel decides 800 bits with no error, in one call and in calls of 127 bits; dfe_mode off changes the wave; 22
+  bad AMI_Init calls (among them trime_code and trimo_code 128) and the bad AMI_GetWave and AMI_Close calls; the
+  trims' 7-bit codes (127 and 0 taken and named in msg; a parameter file with a 64-entry trim_v or trimo_v refused
+  naming the key and its line); the returned row with dfe_mode fixed is the
   one of dfe_mode off less h1 (1 - r) one UI after the sampling phase and h1 r three UI after; the Init-only eye
   within 20 % of GetWave's on the same bits; GetWave's output with the DFE steps no more than 1.5 times the DFE-off
   output's largest step (one continuous waveform); seven values out of their range in the parameter
@@ -210,7 +213,7 @@ installed:
   a FIFO as the parameter file refused at once (the call in a child process, so that a blocking library fails the
   test rather than hanging it); GetWave's output parameters the root alone; no negative clock time with the sampling
   phase under UI/2 (the impulse delayed by 75 ps; one entry fewer than undelayed); GetWave's slicer input within 1.5 mV of the DPI
-  model's with the same decisions.
+  model's with the same decisions (both trims at code 72, off the mid code).
 - test_ami_package.py: AMI_Init from the .ami's own defaults (the parameter string pyibis-ami builds) returns 1 with
   an open eye on a lossy two-pole channel written by the test (and its aggressor), the tt file found beside the
   library, and the 64-edge sweep no better than the host's alignment; the same through pyibis-ami's host (the .ibs's
@@ -224,7 +227,8 @@ installed:
   named in full, and a name held by the working directory and the library's folder as different files refused; a
   file of a corner not shipped (ff_hot) loads given explicitly and gives the tt file's figures, corners that are not
   names (`ff hot`, `../tt`, `tt.params`, empty, 65 characters) are refused, and corner ff_hot with params_file empty
-  is refused naming the full path it would read; the odd slicer's trimo_v and each slicer's offset move its own
+  is refused naming the full path it would read; each slicer's input less its threshold on the stand-in is
+  -(code - 64) x 0.5 mV at trim codes 100/30, 127/0, 0/127 and 64/64; the odd slicer's trimo_v and each slicer's offset move its own
   path's slicer input by the expected volts and not the other's; 25 bad inputs (sample intervals of 1e-30 s, 0,
   negative, NaN, inf, 2 UI, 1 UI, a non-integer; a bit time not the UI, in ps; 1e308, -1e308, NaN and inf in the
   impulse; /dev/zero and a directory (not a regular file), missing, empty, binary, over 4 MiB, a 1.5 MiB line, garbled; 2^18 samples with
@@ -235,8 +239,9 @@ installed:
   the bound itself (2 x 250000, a missing file) zeroes exactly the 500000 samples claimed; the work bound's
   message gives 1000064 and 1000004 against 1000000; a good call after a failed one is unchanged; bad
   GetWave samples are refused with the wave zeroed and the state kept.
-- test_ami_params.py: the generator on a run tree made by the test (header, the file unchanged after it, read by
-  AMI_Init; an uncommitted tree, another commit, another corner, a missing file and a missing or bad code refused).
+- test_ami_params.py: the generator on a run tree made by the test (header with 7-bit trim codes, the file unchanged
+  after it, read by AMI_Init; an uncommitted tree, another commit, another corner, a missing file, a missing or bad
+  code (tap 64, trimo 128) and a file with a 64-entry trim list refused).
 
 ## Not done
 - The statistical eye's work grows with the impulse's length: a host that passes a long impulse (hundreds of ns

@@ -81,7 +81,10 @@ current: the tt lane drew 71.9 mA from vcc and 3.0 mA from vddl, 18.35 pJ/bit, o
 | cml_latch_r | d_p d_n ck_p ck_n q_p q_n rst_n vb vcc vss | cml_latch with a reset: rst_n low forces q = 1 (the dividers, cml_div2) |
 
 cmos_demux4's ports are now `d ck ck2 ck4 rst_n q0 q1 q2 q3 vddl vss`: rst_n low clears its slave
-nodes. cml_div2 and clkgen take rst_n before vb. Device limits used in every bench: npn13G2 Vce at or
+nodes. trim_dac is a 7-bit DAC, ports `d0 d1 d2 d3 d4 d5 d6 it_p it_n vb vddl vcc
+vss` (mid code 64), in place of the table's 6 bits: the trims need twice the 6-bit range at the same step at
+ss_hot (blocks/trim_dac.sp's header); so the dfe and rx_slice carry `trime0..trime6`, `trimo0..trimo6` and
+`trimx0..trimx6`, and rx_digital's trim codes are 7 bits. cml_div2 and clkgen take rst_n before vb. Device limits used in every bench: npn13G2 Vce at or
 under 1.4 V at ff_cold and out of saturation at ss_cold; lv MOS under 1.32 V.
 
 ## Benches

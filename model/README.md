@@ -23,7 +23,8 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
   runtime (`-lstdc++ -lm` when the linker is not g++).
 - `model/build/rx_stateye PARAMS [--c1 N] [--c2 N] [--tap N] [--lvl N] [--os N] [--trime N] [--trimo N]
   [--trimx N] [--edges N] [--ber X]`: `--c1`/`--c2` are a stage's 6-bit code rs + 8 cs (default 36, rs 4 cs 4);
-  every DAC defaults to mid-scale; `--edges` the aggressor edge offsets swept over one UI (16); `--ber` 1e-12.
+  every DAC defaults to mid-scale (`--os`, `--trime`, `--trimo`, `--trimx` 64 of 0..127; `--tap`, `--lvl` 32 of
+  0..63); `--edges` the aggressor edge offsets swept over one UI (16); `--ber` 1e-12.
   Prints `agg_bit_phase`, `agg_edge_offset_ps`, `width_even_1e12_ui`, `width_odd_1e12_ui`,
   `margin_1e12_ui`, `sample_phase_ps`, `eye_height_1e12_mv`, `best_phase_ps`, `eye_height_best_1e12_mv`,
   `eye_height_pd_mv`, `h1_mv`, `assumed_noise_v_rms`, `assumed_slicer_noise_v_rms`, `slicer_noise_counted`,
@@ -39,8 +40,9 @@ the logic's Verilator bench (the DPI entry points), the statistical eye (`rx_sta
 Plain text, `key = value` lines; a value is one number, a word, or numbers separated by spaces; `#` starts a
 comment, and the leading comment lines name the run that wrote it (`# run:`, `# corner:`, `# commit:`).
 Units SI. A stage code is `rs + 8*cs`. The reader refuses, with a message naming the file, the line and the
-key (the line the key is on, also for the checks made once the whole file is read; a missing key has no line): an unknown key, a missing key (but `slicer_noise_v_rms`, `trimo_v`, `trimx_v` and the four chain delays together), a key given twice, a list of the wrong length (64 or 128 where fixed; the
-two pulse lists at least 2 long and equally long), a non-number, a value out of its range (gains, corner
+key (the line the key is on, also for the checks made once the whole file is read; a missing key has no line): an unknown key, a missing key (but the four chain delays together), a key given twice, a list of the wrong length (128 for `os_v`,
+`trim_v`, `trimo_v` and `trimx_v`, 64 for the other lists of a fixed length; the two pulse lists at least 2 long and
+equally long), a non-number, a value out of its range (gains, corner
 frequencies, `ui_s`, `tx_amp_v`, `pulse_dt_s` > 0; times, noise, sensitivity >= 0; `e_pos` even, 0 to 30;
 `pulse_dt_s` at most UI/4; `|agg_edge_offset_s|` at most one UI; `jitter_rms_s` at most UI/20; `noise_in_v_rms`
 and `slicer_noise_v_rms` at most 50 mV; `slicer_ckq_s` and `dfe_loop_s` at most one UI; `slicer_tau_s` at most
@@ -60,11 +62,11 @@ FIFO, a device or a directory is refused without being opened).
 | `buf_k`, `buf_p_hz` | ugbuf: `buf_k / (1 + s/wb)` |
 | `sum_k`, `sum_p_hz` | a summer's main path: `sum_k / (1 + s/ws)`; `sum_k` also refers the summer-input offsets and noise to the slicer |
 | `ctle1_delay_s`, `ctle2_delay_s` (64 each), `buf_delay_s`, `sum_delay_s` | optional as a group (all four or none): each stage's excess delay against its fit (the fits take the magnitude only), the group delay of the measured AC over the fit's over 1 to 5 GHz (`py/ilink/chaindelay.py`); the summer's main path is delayed by `ctle1_delay_s[c1] + ctle2_delay_s[c2] + buf_delay_s + sum_delay_s` (0 when negative), so the pulses, the main cursor and `sample_phase_ps` carry it. Absent, no delay, and rx_stateye prints `chain_delay_counted = 0`; each value within a quarter UI |
-| `os_v` | added at the summer input per os code |
-| `tap_v` | h1 at the summer output per tap code |
-| `trim_v` | the even slicer's threshold per its trim code (a shift from its mid code's) |
-| `trimo_v`, `trimx_v` | required: the odd and the error slicer's own (no other slicer's list stands for them) |
-| `lvl_v` | the error slicer's level per lvl code (added to its trim) |
+| `os_v` (128) | added at the summer input per os code (7 bits, offset-binary, 64 the middle) |
+| `tap_v` (64) | h1 at the summer output per tap code |
+| `trim_v` (128) | the even slicer's threshold per its 7-bit trim code 0..127: offset-binary, entry c the shift from the mid code 64's threshold (entry 64 is 0), a higher code a higher threshold |
+| `trimo_v`, `trimx_v` (128 each) | required: the odd and the error slicer's own, in the same 7-bit scale (no other slicer's list stands for them) |
+| `lvl_v` (64) | the error slicer's level per lvl code (added to its trim) |
 | `slicer_sens_v` | below it a decision is a seeded coin toss (DPI) or an error (statistical eye) |
 | `slicer_ckq_s`, `slicer_tau_s` | when the feedback starts: `t_edge + slicer_ckq_s (+ slicer_tau_s ln(sens/|v|) below sens)` |
 | `dfe_loop_s` | the feedback settles as `exp(-t/tau_fb)`, `tau_fb = (dfe_loop_s - slicer_ckq_s) / ln 10` (10 % left at `dfe_loop_s`) |
@@ -85,7 +87,8 @@ void rx_model_add_offset(int which, double volts);      // drift of an offset: 0
 void rx_model_word(unsigned int* q, unsigned int* e);   // one word clock (32 UI): q[31:0] (q0 the earliest bit), e[3:0] (e0 earliest)
 ```
 Codes take effect from the next word (when e_pos >= 8, the first e_pos - 6 bits of a word were decided
-with the previous word, which needed them for its last error bit); a code out of range is refused with a message (the previous codes
+with the previous word, which needed them for its last error bit); the codes' ranges: `c1rs` .. `c2cs` 0..7, `os`, `trime`, `trimo`, `trimx` 0..127 (7 bits,
+offset-binary, 64 the middle), `tap`, `lvl` 0..63; a code out of range is refused with a message (the previous codes
 stay). Idle silences both transmitters (the pads at 0 V differential). The victim is PRBS7 (x^7 + x^6 + 1,
 seed 0x7f) and the aggressor PRBS9 (x^9 + x^5 + 1, seed 0x1ff), in the convention of the project's PRBS module (`ilink.prbs`).
 The seed sets the PRBS7's bit offset against the word boundary (the dividers start in any phase), the
@@ -149,26 +152,32 @@ alone). Because the aggressor's bits are independent of the victim's, a whole-bi
 eye: both bit phases give the same figures and the tie is printed as 0.
 
 ## Tests
-- `make -C model selftest`: 18 checks (bilinear DC gain, a stage at 5 GHz against `|H(jw)|`, the summer's pole,
-  PRBS7/PRBS9, an ideal channel gives the PRBS back in q and e, garbled text refused; the chain's delay: a 7.3 ps
-  delay moves the pulse's edge and its main cursor by 7.3 ps, a negative sum counts as 0, the delays given in part
-  or beyond a quarter UI refused). `tests/test_chaindelay.py`: the measurement's known answers and rx_stateye's
+- `make -C model selftest`: 28 checks (bilinear DC gain, a stage at 5 GHz against `|H(jw)|`, the summer's pole,
+  PRBS7/PRBS9, an ideal channel gives the PRBS back in q and e, garbled text refused; the 7-bit trims: a 64-entry
+  `trim_v`, `trimo_v` or `trimx_v` refused, the default trim codes 64 reading entry 64, codes 0 and 127 taken and 128
+  refused; the chain's delay: a 7.3 ps delay moves the pulse's edge and its main cursor by 7.3 ps, a negative sum
+  counts as 0, the delays given in part or beyond a quarter UI refused; the statistical eye's least height over the
+  aggressor's alignments against each alignment run alone). `tests/test_chaindelay.py`: the measurement's known answers and rx_stateye's
   sampling phase moving by the delay at the codes (each stage's list read at its own code).
 - `.venv/bin/python -m pytest -q tests/test_model.py`: an ideal channel and flat stages give the PRBS7 back
   (and the words read with q31 earliest do not); `e[k]` is bit `8k + e_pos` for e_pos 0, 2, 6, 10 (the other order
   and a neighbouring bit are caught); the error slicer's level sign; twice `tap_v` changes the summer by twice,
-  a previous 1 lowers it; trims and offset drift move the even decisions only; idle gives noise; seeded runs
-  repeat; garbled files (non-number, missing key, short lists, an unknown key, ui_s = 0, two words) fail in both
-  executables with the key's name; the statistical eye's known answers (no ISI with 1 and 2 mV of noise,
+  a previous 1 lowers it; trims and offset drift move the even decisions only, each slicer's own trim list its own
+  slicer, the default trim code 64 reads 0 V; the trims' 7-bit codes (0 and 127 taken, 128 and -1 refused in rx_run
+  and rx_stateye, tap 64 refused, code 100 reads its own entry); idle gives noise; seeded runs repeat; garbled files
+  (non-number, missing key, short lists, 6-bit trim lists of 64 entries, an unknown key, ui_s = 0, two words) fail in
+  both executables with the key's name; the statistical eye's known answers (no ISI with 1 and 2 mV of noise,
   a 30 % post-cursor with no, half, full and wrong-signed tap, two post-cursors in peak distortion and at 1e-12,
-  the worst aggressor edge for a blip at three places); the DPI entry points from a C program (34 tests).
+  the worst aggressor edge for a blip at three places, a trim at code 100 in the bathtub and the sampling phase);
+  the DPI entry points from a C program, the trims at 127, 0 and 128 among its calls (47 tests).
 
 ## Figures
 Model, stand-in parameter file `tests/cases/model/standin_tt.params` (a hand-written test input, not a
-characterisation), uncommitted tree on top of eb0d17c:
-`model/build/rx_stateye tests/cases/model/standin_tt.params --c1 36 --c2 36 --tap 24`: h1 -12.0 mV,
-agg_edge_offset_ps 68.75, margin_1e12_ui 0.2891, eye_height_1e12_mv 25.2, eye_height_pd_mv 33.6, noise 1 mV rms,
-jitter 0.5 ps rms.
+characterisation), uncommitted tree on top of 023bd89:
+`model/build/rx_stateye tests/cases/model/standin_tt.params --c1 36 --c2 36 --tap 24` (the trims at their mid code
+64): h1 -12.0 mV, agg_edge_offset_ps 68.75, margin_1e12_ui 0.2891, eye_height_1e12_mv 10.4 (the least over the
+aggressor's alignments, at edge offset 62.5 ps), eye_height_margin_alignment_1e12_mv 23.3, eye_height_best_1e12_mv
+25.2, eye_height_pd_mv 33.6, sample_phase_ps 345.31, noise 1 mV rms, jitter 0.5 ps rms.
 These say nothing of the slice until the characterisation writes the corner's file.
 
 ## Not done

@@ -8,7 +8,7 @@ released through two flops. Every output of `rx_digital` is a register.
 | rx_digital | rx_digital.sv | the top: registers q[31:0], e[3:0] and idle; drives every code bus (c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl), data[63:0] with data_vld and data_ck (156.25 MHz), done, fail, phase, quiet_req, aligned, prbs_lock and the register port |
 | rx_wordstat | rx_wordstat.sv | the per-word counts and votes of the loops (ones of the even and odd bits and of e, the e_pos agreements, the LMS votes), counted from the unregistered word and registered beside it |
 | rx_train_seq | rx_train_seq.sv | the sequencer: OFFSET, EPOS, CTLE, LMS, DONE (or FAIL), a time-out a phase, the offset rerun in idle, the CTLE search |
-| rx_offset_loop | rx_offset_loop.sv | up/down counters of os (7 bits) and the three trims (6 bits each), run with the transmitter idle |
+| rx_offset_loop | rx_offset_loop.sv | up/down counters of os and the three trims (7 bits each), run with the transmitter idle |
 | rx_updn | rx_updn.sv | one gear-shifting up/down counter of the offset loop |
 | rx_sslms | rx_sslms.sv | sign-sign LMS of the tap and the level from the error slicer; the level's quantile mode for the CTLE score |
 | rx_gearbox | rx_gearbox.sv | the final 1:2, q[31:0] to data[63:0], with word alignment on the PRBS7 and its re-check |
@@ -21,8 +21,8 @@ released through two flops. Every output of `rx_digital` is a register.
    output register both reset it high) until the first offset run ends, with no gap before it. The tap is held at 0 and the level at its zero
    code. os is found first: the code that balances the even slicer's decisions, then the one that
    balances the odd slicer's, and os settles at their midpoint; then the three trims together (even
-   bits, odd bits, e[3:0]). Each counter shifts gear (steps of 8 or 4 halving at each change of
-   direction) and settles after four changes of direction at step 1. A counter pushed past its end
+   bits, odd bits, e[3:0]). Each counter shifts gear (a first step of 8 codes, halving at each
+   change of direction) and settles after four changes of direction at step 1. A counter pushed past its end
    in four windows in a row is railed (flagged at the end of the fourth) and never settles, so the
    phase runs into its time-out and FAIL. If os rails on its first run, its direction is taken as
    reversed once (a second rail stands). A start in any phase of the loop (a register restart, the
@@ -85,15 +85,15 @@ reg_wdata change 0.1 to 1.0 ns after the edge; reg_rdata is stable from the edge
 | 0x01 | OVR_CTLE | [5:0] ctle1 code (rs + 8 cs), [13:8] ctle2 code (rw, reset 36/36) |
 | 0x02 | OVR_TAPLVL | [5:0] tap, [13:8] lvl (rw, reset 0/32) |
 | 0x03 | OVR_OS | [6:0] os, [9:8] e_pos / 2 (rw, reset 64/0) |
-| 0x04 | OVR_TRIMEO | [5:0] trime, [13:8] trimo (rw, reset 32/32) |
-| 0x05 | OVR_TRIMX | [5:0] trimx (rw, reset 32) |
+| 0x04 | OVR_TRIMEO | [6:0] trime, [14:8] trimo (rw, reset 64/64) |
+| 0x05 | OVR_TRIMX | [6:0] trimx (rw, reset 64) |
 | 0x08 | STATUS | [0] done [1] fail [4:2] phase [7:5] fail_phase [11:8] offset railed {trimx, trimo, trime, os} [12] tap railed [13] lvl railed |
 | 0x09 | STATUS2 | [0] aligned [1] prbs_lock [3:2] e_pos / 2 [4] quiet_req |
 | 0x0a | CODE_CTLE | [5:0] ctle1 [13:8] ctle2 (the codes driven) |
 | 0x0b | CODE_TAPLVL | [5:0] tap [13:8] lvl |
 | 0x0c | CODE_OS | [6:0] os |
-| 0x0d | CODE_TRIMEO | [5:0] trime [13:8] trimo |
-| 0x0e | CODE_TRIMX | [5:0] trimx |
+| 0x0d | CODE_TRIMEO | [6:0] trime [14:8] trimo |
+| 0x0e | CODE_TRIMX | [6:0] trimx |
 | 0x0f | TRAIN_WORDS | word clocks from the start of training to done or fail (saturating) |
 | 0x10, 0x11 | PRBS_ERR_LO, _HI | bit errors while locked (32 bits, saturating) |
 | 0x12, 0x13 | PRBS_BITS_LO, _HI | bits checked while locked (32 bits, saturating) |
@@ -124,12 +124,12 @@ sum by carry select with its zero test free of carries, and in both every regist
 for each outcome and taken by the decision last. rx_wordstat counts sixteen ones by a carry-save tree.
 Estimate (yosys with read_slang, synth, dfflibmap, abc onto the kit's slow-corner Liberty, 1.08 V 125 C,
 its liberty script and then buffer, upsize and dnsize, abc's stime; no wires): at abc's delay target of
-3.2 ns the longest path is 2.57 ns (3.18 ns before), mapped for the least delay (no target) 2.49 ns
+3.2 ns the longest path is 2.46 ns (3.18 ns before), mapped for the least delay (no target) 2.27 ns
 (2.99 before; 8.05 ns at 8beda61, whose placed flow had -4.16 ns of slack); abc's figures move by about
 0.1 ns with the netlist's structure alone (2.59 and 2.39 ns for the same logic with wider vote ports). At
 the 3.2 ns target abc trades delay for area up to the target, so that figure follows the target more
-than the logic. The longest now: the LMS level's accumulator through its add and compare into the level.
-6,846 cells, 1,093 flops, 112,700 um2 (stock `synth`; 6,526, 1,031 and 107,900 before). The inputs q and e feed
+than the logic. The longest now: the LMS level's vote and accumulator through its add and compare into the level.
+6,945 cells, 1,105 flops, 114,300 um2 (stock `synth`; 6,526, 1,031 and 107,900 before). The inputs q and e feed
 rx_wordstat's counts (about 2.0 ns from the port, the block alone): the flow's input delay on them must leave that.
 
 ## Benches
