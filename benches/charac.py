@@ -425,6 +425,12 @@ OP_OPTIONS = ".options gminsteps=0 srcsteps=0"
 # too, after its own 25 to 30 CPU s (docs/failures.md, "the start's failed attempts"); where Newton succeeds the deck is
 # the same run (tt, slicer_sens: its output file byte for byte)
 OP_NO_OPTRAN = "optran 1 0 0 0 1e-6 0"
+# The transient op (the sources ramped over 20 ns in 10 ps steps, no Newton from the nodeset first): the static deck's
+# third start with trap_retry (run_settled). Seen at ss_hot (static, the error slicer's 7-bit trim at 320 uA, the os
+# DAC at 704 uA): Newton from the nodeset met the HBT model's NaN with either rule, the start with uic collapsed at
+# 0.1 ps at os_dac's cascode (also with the trapezoidal rule, a 5 ps step limit and without the thermal nodes' .ic),
+# and this start found the operating point and ran the deck through (the deck by hand, one core)
+OP_TRAN_OP = "optran 0 0 0 10p 20n 0"
 # The deck from the nodeset is Newton alone (OP_OPTIONS, OP_NO_OPTRAN): nothing in it retries an iterate, so once an
 # iterate holds a NaN it never converges (every node NaN at the end) and ngspice runs on to its iteration limit (NIiter
 # keeps at least 100, whatever itl1 says), each load on the NaN about 100 times slower than a converging one: 36 to 175
@@ -485,7 +491,8 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
     (ic_free), without uic: ngspice's initial operating point holds those nodes and finds the rest (the deck's text
     for that start from ic_text when given, else text). With trap_retry, a time step that collapsed from the operating
     point first has the same start once more with the trapezoidal rule (the deck's "option method=gear" so changed;
-    "op_trap") before the start with uic. STARTS says which start each deck had ("op", "op_trap", "uic" or "ic")."""
+    "op_trap"), then with ngspice's transient op in place of Newton (OP_TRAN_OP; "op_tran"), before the start with
+    uic. STARTS says which start each deck had ("op", "op_trap", "op_tran", "uic" or "ic")."""
     st = deck_settle(text, name + "_settle", tip)
     try:
         txt, wall = ng.run(rd, name + "_settle", st, [name + "_settle.ic"])
@@ -560,6 +567,22 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
                     "no operating point" if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
             ng.CPU[name + "_noop_trap"] = ng.CPU.pop(name + "_trap", float("nan"))
             log(name + "_noop_trap", time.time() - t1)
+            t1 = time.time()
+            try:
+                res = ng.run(rd, name + "_tran", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc),
+                                                                         lines[i], OP_TRAN_OP] + lines[i + 1:]),
+                             outputs, stop_also=NEWTON_NAN)
+                STARTS[name] = "op_tran"
+                START_WHY[name] += "; the operating point from ngspice's transient op (%s) ran through" % OP_TRAN_OP
+                ng.CPU[name] = ng.CPU.pop(name + "_tran")
+                return res
+            except ng.RunError as exc:
+                if not (OP_FAILED.search(str(exc)) or "timestep too small" in str(exc).lower()):
+                    raise
+                START_WHY[name] += "; from the transient op too (%s)" % (
+                    "no operating point" if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
+            ng.CPU[name + "_noop_tran"] = ng.CPU.pop(name + "_tran", float("nan"))
+            log(name + "_noop_tran", time.time() - t1)
     if ic_start:
         # seen at ss_hot (slicer_sens, slicer_loop): no operating point from the nodeset; from .ic of the pass's nodes
         # but the tap DACs' (IC_FREE) without uic, both decks ran and passed their checks (docs/failures.md)
@@ -789,11 +812,12 @@ ERR_STAGE = "xpre_x"                    # the error slicer's input stage in the 
 # level code step's threshold still moving by about 1 % of the step some 10 ns after it, the stages' self-heating) left
 # each code of a walk behind by its predecessors' tails: with 4 ns a code the level's shifts were off the real DACs' DC
 # operating points by up to -0.44 mV (down) and +0.95 mV (up) at tt, with 20 ns within 0.03 mV at the 12 codes checked
-# (docs/failures.md). The code sources step with 300 ps edges (each pin's 1 kohm and its gate's charge are far
+# (docs/failures.md). With the 7-bit error trim (320 uA) at ss_cold, trim code 112's threshold still moved by 0.031 of
+# a mean step over the last 30 % of a 20 ns hold (0.02 allowed): 40 ns a code. The code sources step with 300 ps edges (each pin's 1 kohm and its gate's charge are far
 # faster); the servo's pole (ERR_SERVO_TAU) puts the loop's crossover near 0.7 GHz (its DC loop gain about 23 at
 # ss_hot), well under the chain's poles. The figures are read where the circuit has settled, so the time step is let
 # grow (ERR_TRTOL, ERR_MAXSTEP): a settled hold costs a few points, and the whole transient about 2,200 at tt.
-T_ERR_HOLD = 20e-9
+T_ERR_HOLD = 40e-9
 T_ERR_JUMP = 80e-9
 T_ERR_FIRST = 0.3e-9                    # the first hold (mid codes, from the operating point) starts here
 ERR_SERVO_TAU = 5e-9
@@ -1721,11 +1745,10 @@ def characterise(args, env):
         else:
             for k, v in thr.items():
                 vals["thr_%s_v" % k] = v
-    trap = sorted(k for k, v in STARTS.items() if v == "op_trap")
+    trap = sorted(k for k, v in STARTS.items() if v in ("op_trap", "op_tran"))
     if trap:
-        notes.append("start: %s; from the operating point, with the trapezoidal rule in place of Gear's" % "; ".join(
-            "deck %s: %s" % (k, START_WHY.get(k, "")) for k in trap))
-    ic = sorted(k for k, v in STARTS.items() if v not in ("op", "op_trap"))
+        notes.append("start: %s" % "; ".join("deck %s: %s" % (k, START_WHY.get(k, "")) for k in trap))
+    ic = sorted(k for k, v in STARTS.items() if v not in ("op", "op_trap", "op_tran"))
     if ic:
         notes.append("start: %s; %s "
                      "transient%s started from the pass's end state instead (.ic of every node: %s); that start "

@@ -573,9 +573,10 @@ def test_the_trapezoidal_retry_that_collapses_too_takes_the_start_with_uic(tmp_p
     bench = _bench()
     names = _fake_runs(bench, monkeypatch, COLLAPSE)
     bench.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK, trap_retry=True)
-    assert names == ["static_settle", "static", "static_trap", "static_ic"]
+    assert names == ["static_settle", "static", "static_trap", "static_tran", "static_ic"]
     assert bench.STARTS["static"] == "uic"
     assert "with the trapezoidal rule too (its transient" in bench.START_WHY["static"]
+    assert "; from the transient op too (its transient" in bench.START_WHY["static"]
     # any other failure of the trapezoidal retry fails the deck
     bench2 = _bench()
     seen = []
@@ -604,8 +605,33 @@ def test_a_nan_from_the_operating_point_takes_the_trapezoidal_rule_first_with_tr
     nan = "static: ngspice reported: The temperature limiting function received NaN."
     names = _fake_runs(bench, monkeypatch, nan)
     bench.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK, trap_retry=True)
-    assert names == ["static_settle", "static", "static_trap", "static_ic"]
+    assert names == ["static_settle", "static", "static_trap", "static_tran", "static_ic"]
     assert bench.STARTS["static"] == "uic"
     assert bench.START_WHY["static"].startswith("no DC operating point was found from the settling pass's nodeset "
                                                 "(Newton met a NaN")
-    assert bench.START_WHY["static"].endswith("; with the trapezoidal rule too (no operating point)")
+    assert bench.START_WHY["static"].endswith("; with the trapezoidal rule too (no operating point); from the "
+                                              "transient op too (no operating point)")
+
+
+def test_the_transient_op_is_the_third_start_with_trap_retry(tmp_path, monkeypatch):
+    # Newton from the nodeset fails with either rule; the transient op (OP_TRAN_OP in place of OP_NO_OPTRAN, Gear's
+    # rule as the deck has it) ends well: no start with uic
+    bench = _bench()
+    seen = []
+
+    def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        seen.append((name, bench.OP_TRAN_OP in text, bench.OP_NO_OPTRAN in text, "method=gear" in text))
+        bench.ng.CPU[name] = 1.0
+        if name.endswith("_settle"):
+            with open(os.path.join(rd, name + ".ic"), "w") as f:
+                f.write(".ic v(a) = 1.0\n")
+        elif name in ("static", "static_trap"):
+            raise bench.ng.RunError("%s: ngspice reported: The temperature limiting function received NaN." % name)
+        return "DONE", 1.0
+    monkeypatch.setattr(bench.ng, "run", run)
+    bench.run_settled(str(tmp_path), "static", TRAP_DECK, [], lambda *a: None, ic_deck=lambda: DECK, trap_retry=True)
+    assert [n for n, _, _, _ in seen] == ["static_settle", "static", "static_trap", "static_tran"]
+    assert seen[3][1:] == (True, False, True) and seen[1][1:] == (False, True, True)
+    assert bench.STARTS["static"] == "op_tran"
+    assert bench.START_WHY["static"].endswith("; the operating point from ngspice's transient op (%s) ran through"
+                                              % bench.OP_TRAN_OP)

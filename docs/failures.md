@@ -1947,7 +1947,7 @@ params.txt of the clean-clone run of b100dcb, model).
 - Cause (the bench's gains, 6 samples at 18c5aef): pads to the preamplifier's outputs 0.17 to 0.18 at ss_hot against
   0.24 to 0.26 at tt and ss_cold, and the masters' tracking gain 0.39 against 0.50 and 0.65: the slicers' own offsets
   reach the pads 1.4 times larger there, beyond the error trim's +-101 mV. docs/notes/failures-offset.md.
-- Not mended (0 attempts). Next: the trims' range at the pads (a 7-bit trim, twice the range at the same step).
+- Mend: attempt 1 withdrawn (it broke the DFE loop), attempt 2 (7-bit trims), the next two notes.
 
 ## Offset bench: lvl_dac's reference HBT loses the time step as the bias starts
 - Seen: at 7703b32, 42 of the 270 runs (30 samples at tt, ss_hot, ss_cold) took a second try, 4 samples failed both
@@ -1972,3 +1972,37 @@ params.txt of the clean-clone run of b100dcb, model).
 - Not mended: the first try at the second try's start (10 ps steps over the first 20 ns) would cost some 25 s a run
   against the three-fold second try; not tried. Within CI's 120 minutes and the project's 90, barely.
 
+## Offset calibration at the slow corners: attempt 1, the master's input pair as four devices a side (withdrawn)
+- Seen first (`scripts/offset_by_block.py` with the slicer's devices by name, ss_hot samples 1, 2, 16, 19 at 023bd89):
+  the master's undegenerated input pair (one draw of the kit's 10 % area mismatch a device) is the largest part of
+  each slicer's own offset, 20 to 58 mV at the pads; the error slicer's 0.66 um preamplifier loads add up to 74 mV.
+- Tried (uncommitted tree on top of 023bd89): that pair as four Nx=1 devices a side in every slicer, the error
+  slicer's loads 8 um wide, os_dac at 640 uA. `signoff sim signoff/ilinkctlerx.toml offset --corner ss_hot --samples
+  30`: 30 of 30 calibrated, 1.40 to 5.56 mV (schematic). But `signoff sim ... dfe_loop --corner ss_hot`: tap code 63
+  -301.4 mV, 8 wrong decisions (1.67 mV, 0 wrong before): 12 fF more on each data slicer's preamplifier output.
+- Withdrawn: the data slicers' nodes stay as they are; docs/notes/failures-offset.md.
+
+## Offset calibration at the slow corners: attempt 2, 7-bit trims at the same step
+- Change (e5fda5b): trim_dac 7 bits at the 6-bit step (180 uA data, 320 uA error: twice the range), the error
+  slicer's preamplifier loads 8 um wide (epre_dummy's too), os_dac at 704 uA; rtl, model, AMI library and
+  characterisation at 7-bit trim codes.
+- Run (the tree of e5fda5b before its commit, the same circuit): `signoff sim signoff/ilinkctlerx.toml offset
+  --corner ss_hot --samples 30 -j 5`: 30 of 30 calibrated, trimmed 0.89 to 3.21 mV, trim codes 34 to 96 and os 32
+  to 96 of 0 to 127; what the error trim must take fell from 83.5 to 67.7 mV sigma (the wider loads); `signoff sim
+  ... dfe_loop --corner ss_hot`: every row held (c63 1.64 mV). The other corners: the clean-clone run (README).
+
+## Offset bench: the start's step
+- Seen (the ss_hot run of attempt 2): 18 of 30 samples gave a run a second try; 16 of the first tries met lvl_dac's
+  reference HBT's NaN at 8.5 to 9.1 ns (2 at the bias block's q1), as vb comes up, with 50 ps steps there.
+- Fix: every try holds the step to 10 ps over the first 20 ns (the second try's start). Seven of those first tries
+  by hand: 6 ran through (43 to 49 CPU s against about 40), one (sample 8) still met it at 8.46 ns and takes its
+  second try. Tried first, not kept: 20 fF on the reference's collector node (6 of 10 ran through).
+
+## Characterisation: the static deck's start with the error slicer's 320 uA trim
+- Seen (`signoff sim signoff/ilinkctlerx.toml model --corner tt`, the tree of e5fda5b): from the operating point the
+  static deck's transient met the HBT model's NaN at lvl_dac's reference at 0.36 ns (run on by hand, its step
+  collapsed there, also at a 10 ps limit, without the gmin, with maxord 2 and with the sparse solver), and the start
+  with uic collapsed at 0.1 ps at ctle1's xq2.
+- Fix (benches/charac.py, run_settled's trap_retry): that start once more with the trapezoidal rule (by hand: it
+  ran through with no such message) before the start with uic; the parameter file's notes say which start ran. The
+  model bench at tt then ran through (training 7.70 us, margin 0.523 UI).

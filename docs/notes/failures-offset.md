@@ -607,3 +607,41 @@ cause, fix and run in a short note that points here.
   shared by a path's slicers (the even and error slicers move together); the slicers' own mismatch (the preamplifier
   and the master) moves each slicer alone by up to 87 mV at the pads (sample 1's error slicer, -90.9 against
   -3.67 without mismatch), which is what the trims must take. One of the slicer runs (sample 2) took a second try.
+
+## Offset at ss_hot: which of the slicer's devices reach the pads (the master's input pair, the error slicer's loads)
+- Run: `scripts/offset_by_block.py SAMPLE OUT slicer/PREFIX` (a BLOCK of NAME/PREFIX keeps the kit's mismatch in those
+  instances of the subcircuit only, in every instance of it: the three slicers alike) at 023bd89 with the script's
+  prefix form as committed with this note, on the netlists of ss_hot samples 1, 2, 16 and 19 of a 30-sample
+  `signoff sim signoff/ilinkctlerx.toml offset --corner ss_hot --samples 30 -j 8` at 023bd89 (the same railed samples
+  as the clean-clone run at 4ed183b: 1, 2, 11, 16), one core each, schematic, ctle1 extracted, CTLE 36/36. Each run is
+  one draw of the named devices' mismatch (read as such, as before). Without mismatch the pretrim is -0.65 / -0.65 /
+  -3.67 mV. Pretrim at the pads, even / odd / error slicer, mV:
+
+  | devices kept | sample 1 | sample 2 | sample 16 | sample 19 |
+  |---|---|---|---|---|
+  | the master's input pair (xqi_) | +44.6 / -32.0 / -29.6 | -21.2 / +2.6 / -27.3 | +29.6 / +31.0 / +54.0 | -45.3 / +31.8 / -39.5 |
+  | the preamplifier's pair and degeneration (xqp_, xrdg_) | +33.2 / -2.4 / -33.4 | -10.7 / -3.8 / -28.2 | +20.0 / -6.2 / +18.3 | -31.3 / +34.8 / -16.0 |
+  | the preamplifier's loads (xrlp_) | -1.1 / +3.6 / -5.0 | -1.7 / -8.6 / +4.2 | -15.6 / +1.2 / -77.5 | -4.4 / -15.6 / -29.5 |
+  | the master's loads (xrlm_) | -0.3 / +1.9 / -4.1 | -0.5 / -5.0 / -1.7 | no figure (its start failed three tries) | -2.1 / -7.6 / -10.4 |
+
+- What it shows: the master's undegenerated input pair (one Nx=1 device a side, the kit's one area draw of 10 % a
+  device) is the largest part of every slicer's own offset, 20 to 58 mV at the pads: its Vbe difference sits at the
+  preamplifier's output, 0.18 V/V from the pads for a data slicer and 0.11 for the error slicer at ss_hot. On the error
+  slicer the preamplifier's 120 ohm loads (rppd 2 x 0.66 um, each carrying 1 to 1.5 mA) add up to 74 mV (sample 16).
+
+## Offset calibration at the slow corners: attempt 1, the master's input pair as four devices a side (withdrawn)
+- Change (uncommitted tree on top of 023bd89): the slicer's master input pair as four Nx=1 instances a side in
+  parallel (four draws of the kit's mismatch a side: half the Vbe sigma), the error slicer's preamplifier loads at
+  w = 8 um (21 times the area) and epre_dummy's with them, os_dac at 640 uA (iu 5.0 uA); trims unchanged (6 bits).
+- Offset: `signoff sim signoff/ilinkctlerx.toml offset --corner ss_hot --samples 30 -j 7` (schematic, ctle1
+  extracted, CTLE 36/36): 30 of 30 calibrated, trimmed 1.40 to 5.56 mV (sample 25, the error slicer), pretrim 23.1
+  to 199.1 mV, no loop railed; what the trims must take fell from 41.2 to 26.0 mV sigma (a data slicer's: half the
+  even-odd difference) and from 83.5 to 40.0 mV sigma (the error slicer's: its pretrim less the even-odd midpoint)
+  against the 30 samples of 023bd89. (The instance list changed, so the kit's draws are not the same samples.)
+- But the DFE loop: `signoff sim signoff/ilinkctlerx.toml dfe_loop --corner ss_hot -j 1`: at tap code 63 the other
+  summer's residual was -301.4 mV with 8 wrong decisions (the run at 9b48150: +1.67 mV, 0 wrong); codes 8 and 32 held
+  (4.88 and 3.77 mV). Cause: the three more devices a side put about 12 fF more on each data slicer's preamplifier
+  output (200 ohm) and 6 fF on its master's nodes, inside the one-UI loop whose margin at code 63 at ss_hot was
+  1.67 mV.
+- Withdrawn: no more capacitance on a data slicer's nodes. What the data slicers' trims must take stays at 41.2 mV
+  sigma at ss_hot, beyond the 6-bit range of about +-85 mV there at their step; attempt 2 takes the range.
