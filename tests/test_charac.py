@@ -901,3 +901,26 @@ def test_floors_at_their_bounds():
         else:
             with pytest.raises(ValueError, match="does not rise"):
                 charac.servo_thresholds(a, 64, 0.3, 1.0)
+
+
+def test_slicer_figures_fit_stops_at_the_sensitivity():
+    # the 3 mV amplitude fails one decision; both 1 mV decisions "pass" below it with no clock-to-q (q already on the
+    # side of a residual offset): the sensitivity is 10 mV and the slope comes from 30 and 10 mV, not from 1 mV
+    rows = _slicer_rows()
+    rows[5] = (0.003, rows[5][1], float("nan"), False)
+    rows[6] = (0.001, 0.0013, None, True)
+    rows[7] = (0.001, 0.00016, None, True)
+    sens, ckq, tau, amp, bound = charac.slicer_figures(rows)
+    assert amp == 0.01 and not bound and sens == pytest.approx(0.008)
+    assert tau == pytest.approx(3e-12, rel=0, abs=1e-16)
+    # in the other order of each amplitude's decisions too
+    rev = []
+    for a in (0.03, 0.01, 0.003, 0.001):
+        rev += [r for r in rows if r[0] == a][::-1]
+    assert charac.slicer_figures(rev)[3] == 0.01
+    # with the 3 mV amplitude passing, the same untimed 1 mV rows at the sensitivity's amplitude still fail
+    rows2 = _slicer_rows()
+    rows2[6] = (0.001, 0.0013, None, True)
+    rows2[7] = (0.001, 0.00016, None, True)
+    with pytest.raises(ValueError, match="no clock-to-q"):
+        charac.slicer_figures(rows2)

@@ -602,7 +602,8 @@ def slicer_figures(rows):
 
     The sensitivity is the smallest amplitude from which every larger one resolved right at every decision; its
     figures are the least |d| among that amplitude's decisions and the WORST (largest) clock-to-q among them. tau is
-    the slope of clock-to-q against ln(1/|d|) over the decisions of the three smallest amplitudes that passed.
+    the slope of clock-to-q against ln(1/|d|) over the decisions of the three smallest amplitudes from the largest
+    down to the sensitivity's (every one of them passed).
     Returns (sens_v, ckq_s, tau_s, sens_amp, bound): bound is True when the sensitivity is the smallest amplitude
     tried. A decision whose clock-to-q is None (q never crossed: charac.decisions) may stand among the larger
     amplitudes' rows, which decide only whether they resolved right, and is left out of tau's fit (it times nothing);
@@ -628,11 +629,13 @@ def slicer_figures(rows):
     if untimed:
         raise ValueError("slicer: a decision at the sensitivity's amplitude has no clock-to-q (q never crossed: it was "
                          "already on the right side at the edge): %s" % untimed)
-    # the slope's rows: the timed decisions of the three smallest amplitudes that passed. A decision with no
-    # clock-to-q (q already on the right side at the edge: the run's first decision when the latch starts there)
-    # times nothing and is left out of the fit, never counted as 0; each of those amplitudes must keep at least one
-    # timed decision, or the fit fails below.
-    small_amps = passing[-3:]
+    # the slope's rows: the timed decisions of the three smallest amplitudes that passed, from the largest down to the
+    # sensitivity's (an amplitude that "passed" below one that failed is not among them: seen at ss_hot, a 3 mV
+    # decision wrong and both 1 mV decisions on the side of a 0.7 mV residual offset, so q never moved). A decision
+    # with no clock-to-q (q already on the right side at the edge: the run's first decision when the latch starts
+    # there) times nothing and is left out of the fit, never counted as 0; each of those amplitudes must keep at least
+    # one timed decision, or the fit fails below.
+    small_amps = [a for a in amps if a >= sens_amp][-3:]
     small = [r for r in rows if r[0] in small_amps and r[2] is not None]
     bare = [a for a in small_amps if not any(r[0] == a for r in small)]
     if bare:
