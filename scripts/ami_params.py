@@ -7,7 +7,8 @@ REPO is the repository tree a sign-off ran in (for `.ci/run`, the clean clone), 
 the run (e.g. ".ci/run"). For each corner the model bench's parameter file is copied unchanged from
 REPO/build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt (or .../spec/model/CORNER/params.txt), after
 a header that names the run: its command, the corner, the commit REPO is at, and the codes the logic's
-training found on the model at that corner (the code_* lines of the lane bench's command.log beside it).
+training found on the model at that corner (the code_* lines of the lane bench's command.log, or where the run has
+no lane, of the model bench's own command.log beside its parameter file: both print the codes of the same training).
 The file keeps the model's format (model/params.cpp reads `#` lines as comments; the leading ones are the
 header). Refused, with a message and exit 1: REPO not a git tree, a tree with uncommitted changes to tracked
 files, a corner with no parameter file, a file whose own `# commit:` or `corner =` is not REPO's commit or the
@@ -57,12 +58,16 @@ def params_file(repo, corner):
     raise Refused("corner %s: no model bench parameter file (%s)" % (corner, " or ".join(cands)))
 
 
-def codes_of(repo, corner):
-    """The trained codes at a corner: the first code_* line of each bus in the lane bench's command.log."""
-    rel = os.path.join(SPEC, "lane", corner, "command.log")
+def codes_of(repo, corner, params_rel=None):
+    """The trained codes at a corner: the first code_* line of each bus in the lane bench's command.log, else (no
+    lane at that corner) in the model bench's command.log beside its parameter file params_rel."""
+    cands = [os.path.join(SPEC, "lane", corner, "command.log")]
+    if params_rel is not None and os.path.dirname(params_rel) == os.path.join(SPEC, "model", corner):
+        cands.append(os.path.join(os.path.dirname(params_rel), "command.log"))
+    rel = next((c for c in cands if os.path.isfile(os.path.join(repo, c))), None)
+    if rel is None:
+        raise Refused("corner %s: no command.log (%s) for the trained codes" % (corner, " or ".join(cands)))
     path = os.path.join(repo, rel)
-    if not os.path.isfile(path):
-        raise Refused("corner %s: no lane command.log (%s) for the trained codes" % (corner, rel))
     codes = {}
     with open(path) as f:
         for ln in f:
@@ -121,7 +126,7 @@ def write(repo, command, corners, out):
         with open(os.path.join(repo, rel)) as f:
             text = f.read()
         check_source(text, rel, corner, sha)
-        codes, codes_rel = codes_of(repo, corner)
+        codes, codes_rel = codes_of(repo, corner, rel)
         files.append((os.path.join(out, "ilinkctlerx_%s.params" % corner),
                       header(corner, command, sha, rel, codes, codes_rel) + text, codes))
     for dst, text, _ in files:

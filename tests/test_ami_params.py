@@ -30,7 +30,7 @@ def git(repo, *args):
                           check=True, capture_output=True, text=True).stdout.strip()
 
 
-def make_run(tmp_path, corners=("tt",), commit=None, codes=CODES, where="lane"):
+def make_run(tmp_path, corners=("tt",), commit=None, codes=CODES, where="lane", codes_in="lane"):
     repo = tmp_path / "clone"
     repo.mkdir()
     git(repo, "init", "-q")
@@ -44,7 +44,7 @@ def make_run(tmp_path, corners=("tt",), commit=None, codes=CODES, where="lane"):
         d.mkdir(parents=True)
         (d / "params.txt").write_text("# run: signoff sim signoff/ilinkctlerx.toml model --corner %s\n# corner: %s\n"
                                       "# commit: %s\ncorner = %s\n%s" % (c, c, commit or sha, c, body))
-        lane = repo / SPEC / "lane" / c
+        lane = repo / SPEC / "lane" / c if codes_in == "lane" else d
         lane.mkdir(parents=True, exist_ok=True)
         (lane / "command.log").write_text("model_train_us = 7.1\n" + "".join(
             "code_%s = %d\n" % kv for kv in codes.items()) + "code_tap = 99\nsample_phase_ps = 300\n")
@@ -144,3 +144,24 @@ def test_usage(tmp_path):
     r = subprocess.run([sys.executable, SCRIPT, str(tmp_path), ".ci/run", "--corners", "typ"], capture_output=True,
                        text=True)
     assert r.returncode == 2 and "unknown corner" in r.stderr
+
+
+def test_the_codes_from_the_model_benchs_own_log_where_the_run_has_no_lane(tmp_path):
+    repo, sha = make_run(tmp_path, corners=("tt",), where="model", codes_in="model")
+    assert not (repo / SPEC / "lane").exists()
+    out = tmp_path / "out"
+    out.mkdir()
+    r = run(repo, out, "--corners", "tt")
+    assert r.returncode == 0, r.stderr
+    lines = (out / "ilinkctlerx_tt.params").read_text().splitlines()
+    assert "(the logic's training on the model, build/signoff/ilinkctlerx/spec/model/tt/command.log)" in lines[4]
+    assert "trime_code 100, trimo_code 70 (trimx 127, lvl 50)" in lines[4]
+    # with neither a lane log nor the model bench's log beside its parameter file: refused
+    tmp2 = tmp_path / "c"
+    tmp2.mkdir()
+    repo3, _ = make_run(tmp2, corners=("tt",), where="model", codes_in="model")
+    os.remove(repo3 / SPEC / "model/tt/command.log")
+    out3 = tmp2 / "out"
+    out3.mkdir()
+    r = run(repo3, out3, "--corners", "tt")
+    assert r.returncode == 1 and "no command.log" in r.stderr
