@@ -23,8 +23,8 @@
 *   fail). iu = 5.5 uA reaches about +-264 mV there, 3.2 sigma of that spread, with the trims'
 *   range on top.
 *
-* Topology: 128 units of Iu = 3.125 uA, each always on; the code steers each unit to
-*   iout_p or iout_n, so I(iout_p) + I(iout_n) = 128 Iu = 400 uA at every code. Segmented:
+* Topology: 128 units of Iu = 5.5 uA, each always on; the code steers each unit to
+*   iout_p or iout_n, so I(iout_p) + I(iout_n) = 128 Iu = 704 uA at every code. Segmented:
 *   - d0..d3 binary: elements of 1, 2, 4 and 8 units;
 *   - d4..d6 thermometer: 7 identical elements of 16 units, t1..t7 (t_k = (d6 d5 d4 >= k)),
 *     so the largest current that swaps at a major carry is 16 units against 15 (63 -> 64);

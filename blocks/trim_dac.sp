@@ -8,8 +8,9 @@
 *   vb: not used (the DAC's reference comes from vcc through an rppd resistor, see Bias).
 *   Offset binary: I(it_p) - I(it_n) = (code - 64) * LSB, LSB = 2*Iu = 2.8125 uA differential
 *   at the design value (range -180 uA at code 0 to +177.2 uA at code 127). With the slicer's
-*   threshold shift (about 0.38 mV/uA at tt) that is about +-69 mV of threshold at the
-*   slicer's input at tt, 1.1 mV a step (the bench prints trim_v per code), about +-128 mV
+*   threshold shift (about 0.38 mV/uA at tt) that is about +-70 mV of threshold at the
+*   slicer's input at tt (the block bench: -71.0 / +69.9 mV), 1.1 mV a step (the bench prints
+*   trim_v per code), about +-128 mV
 *   and 2.0 mV a step referred to the pads (0.54 V/V from the pads to the slicer's input at
 *   CTLE code 37/37). A higher code sinks more from it_p and raises the slicer's threshold.
 *   Range: the trim takes what os_dac leaves on its slicer: half the difference of the even and
@@ -38,8 +39,9 @@
 *   slicer), and its gain from the pads to its preamplifier's output is about 0.62 times a data
 *   slicer's, so its own offset reaches the pads larger (its share above); 320 uA over 128 codes is the
 *   step of the 6-bit 160 uA design (about 3.5 mV at the pads at tt, 4.4 mV at ss_hot) at twice its
-*   range: the block bench's instance x read -61.0 / +57.3 mV at the error slicer's input at tt with
-*   160 uA (docs/notes/trim_dac.md), so about -122 / +115 mV here. Every size that follows from iu
+*   range: the block bench's instance x reads -121.6 / +117.8 mV at the error slicer's input at tt
+*   (-106.4 / +102.5 at ss_cold to -131.6 / +127.9 at ff_cold; instance d -71.0 / +69.9 mV at tt:
+*   docs/notes/trim_dac.md). Every size that follows from iu
 *   scales with it (lu and ws keep the current density, rref keeps 32 iu), so the design is the same
 *   one at another current.
 *

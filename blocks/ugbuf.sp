@@ -1,9 +1,9 @@
 * ugbuf: unity-gain fT-doubler buffer between ctle2 and the two dfe_sum summers.
 *
 * Ports: in_p in_n out_p out_n vb vcc vss
-*   in_p/in_n: from ctle2, level A. out_p/out_n: level A, common mode about vcc - 0.26 V at
-*   tt with the os_dac's 0.21 mA per side at mid code included (0.2 mA steered and 12 uA of
-*   bleed a side, os_dac's header); they drive two dfe_sum main-pair inputs
+*   in_p/in_n: from ctle2, level A. out_p/out_n: level A, common mode about vcc - 0.29 V at
+*   tt with the os_dac's 0.36 mA per side at mid code included (0.35 mA steered and 12 uA of
+*   bleed a side, os_dac's header; an estimate from the currents); they drive two dfe_sum main-pair inputs
 *   and receive the os_dac's currents. Non-inverting.
 *
 * Topology (npn13G2 fT doubler, differential form): pair A = xq1 (base in_p) against xq2
@@ -32,19 +32,19 @@
 *   Vce 0.44 to 1.26 V (the tails at ff_cold), Vbc at most 0.44 V (an input device at the
 *   sweep's peak, ss_cold), at least 0.13 V under the kit device's saturation knee at every
 *   corner (ss_hot the least).
-* Bias: 2 tails x 1.25 mA = 2.5 mA from vcc at tt (plus the os_dac's 0.42 mA through RL).
-* Offset correction: RL = 180 ohm, so the os_dac's +-400 uA differential (code 0 and 127, os_dac's
-*   header) gives about +-70 mV differential at the output at tt (+-63 mV with the -10 %
-*   resistor corner), scaled from the +-35 mV per +-200 uA that this block's bench read with the
-*   earlier +-200 uA os_dac.
+* Bias: 2 tails x 1.25 mA = 2.5 mA from vcc at tt (plus the os_dac's 0.73 mA through RL).
+* Offset correction: RL = 180 ohm, so the os_dac's +-704 uA differential (code 0 and 127, os_dac's
+*   header) gives about +-127 mV differential at the output at tt (+-114 mV with the -10 %
+*   resistor corner), scaled from the +-35 mV per +-200 uA that this block's bench read with an
+*   earlier +-200 uA os_dac (the characterisation's os_v gives it per code and corner).
 * Swing: each pair stays linear to about +-(1.25 mA * (Rd + re')) = +-0.2 V across its own
 *   input (half the buffer's), 0.75 to 0.9 Vppd differential at the buffer's input to 1 dB
 *   compression in the block bench.
 * Sizes (resistor lengths from the kit's rppd fit at tt, R = heads + sheet * l):
 *   w = 1 um: R = 70.1 + 256.9 * l[um] ohm; w = 2 um: 35.1 + 129.2 * l[um];
 *   w = 4 um: 17.5 + 64.8 * l[um].
-*   RL = 180 ohm (rppd w=4u): +-63 mV for +-400 uA even at the -10 % resistor corner, with
-*     (1.25 + 0.21) mA * 180 ohm = 0.26 V below vcc; with about 55 fF at each output
+*   RL = 180 ohm (rppd w=4u): +-114 mV for +-704 uA even at the -10 % resistor corner, with
+*     (1.25 + 0.36) mA * 180 ohm = 0.29 V below vcc; with about 55 fF at each output
 *     (two dfe_sum bases, 2 x 10 fF wire, os_dac, own collectors) the bandwidth is 16.7 GHz.
 *   Rd (rppd w=2u): the shortest allowed here, l = 0.4 um, 86.8 ohm; with re' it sets the
 *     gain to about 0 dB against RL.

@@ -2,7 +2,9 @@ lvl_dac bench: transfer over every code into a real error slicer, major-carry an
 * vb from the real bias block (100 uA reference from vcc by an ideal current source), shared by
 *   the DAC's reference and the slicer's tails.
 * Load: the real slicer with the error instance parameters of parents/dfe.sp (its next stage, the
-*   error slicer) with its real trim_dac (x2, ifs=160u as parents/dfe.sp gives the error slicer) at the mid code (0 and 63 in the first sweeps) on the same nodes (both DACs' currents through the master's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
+*   error slicer) with its real 7-bit trim_dac (x2, ifs=320u as parents/dfe.sp gives the error
+*   slicer) at its mid code 64 (0 and 127 in the first sweeps) on the same nodes (both DACs' currents
+*   through the preamplifier's loads, as in dfe), clock held in tracking (ck_p = vcc - 0.3 V, ck_n = vcc
 *   through 25 ohm: the master follows d, the hold pair's tail goes to its dump), data inputs
 *   at vcc - 0.25 V (the summer's common mode, vin split evenly on the two legs by bench
 *   sources) through 300 ohm per leg, 10 fF of wire on each
@@ -16,7 +18,7 @@ lvl_dac bench: transfer over every code into a real error slicer, major-carry an
 * DC: ph = 0, ca swept 0..63: the transfer. lvl_code*_mv = -(v(it_p) - v(it_n)) / A, A = the
 *   preamplifier's tracking gain d(v(it_p) - v(it_n))/d(vin) at code 32: a linear estimate.
 *   First of all (servo on: at ss_hot an operating point was found only that way), thr_*: the
-*   error slicer's threshold at every level code with its trim at codes 32, 0 and 63 (the same
+*   error slicer's threshold at every level code with its trim at codes 64, 0 and 127 (the same
 *   servo; rows "thr trim T code K mV uA"; "op trim T dev N ..." rows of the error slicer's
 *   preamplifier and master input devices and both DACs' cascodes over each sweep).
 *   The level itself (lvl_v per code, level_*): a bench servo (bsrv, on only for that sweep)
@@ -88,21 +90,23 @@ cw_d5 d5 0 5f
 
 * ---- the DAC ----
 x1 d0 d1 d2 d3 d4 d5 it_p it_n vb vddl1 vcc1 0 lvl_dac
-* the error slicer's trim_dac, its codes through 1 kohm from static bench sources: code 32 (d5 high)
-* except in the first sweeps (codes 0 and 63)
+* the error slicer's trim_dac (7 bits), its codes through 1 kohm from static bench sources: code 64
+* (d6 high) except in the first sweeps (codes 0 and 127)
 vst0 st0 0 0
 vst1 st1 0 0
 vst2 st2 0 0
 vst3 st3 0 0
 vst4 st4 0 0
-vst5 st5 0 {vddl}
+vst5 st5 0 0
+vst6 st6 0 {vddl}
 rt0 st0 td0 1k
 rt1 st1 td1 1k
 rt2 st2 td2 1k
 rt3 st3 td3 1k
 rt4 st4 td4 1k
 rt5 st5 td5 1k
-x2 td0 td1 td2 td3 td4 td5 it2_p it2_n vb vddl vcc 0 trim_dac ifs=160u
+rt6 st6 td6 1k
+x2 td0 td1 td2 td3 td4 td5 td6 it2_p it2_n vb vddl vcc 0 trim_dac ifs=320u
 vtp sit_p it2_p 0
 vtn sit_n it2_n 0
 vmp sit_p it_p 0
@@ -126,7 +130,7 @@ bsrv srv 0 v = v(en) * 0.6 * tanh(-1e3 * (v(xsl.mp) - v(xsl.mn)) / 0.6)
 rdp sdp s_dp 300
 rdn sdn s_dn 300
 * the error slicer: the slicer block with its error instance parameters (as in parents/dfe.sp)
-xsl s_dp s_dn ck_p ck_n q_p q_n sit_p sit_n vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2
+xsl s_dp s_dn ck_p ck_n q_p q_n sit_p sit_n vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2 wlp=8
 cw_q_p q_p 0 10f
 cw_q_n q_n 0 10f
 
@@ -135,23 +139,24 @@ set num_threads=1
 set nc = 64
 set nm = 32
 * ==== first (servo on: at ss_hot only these operating points were found): the error slicer's
-* threshold at every level code, at trim codes 32, 0 and 63 ====
+* threshold at every level code, at trim codes 64, 0 and 127 ====
 alter ven dc = 1
 alter vin dc = 0
 set s_lmin = 9999
 set s_lmax = -9999
 set s_lmono = 1
-foreach tcode 32 0 63
+foreach tcode 64 0 127
   if $tcode eq 0
-    alter vst5 dc = 0
+    alter vst6 dc = 0
   end
-  if $tcode eq 63
+  if $tcode eq 127
     alter vst0 dc = $s_vddl
     alter vst1 dc = $s_vddl
     alter vst2 dc = $s_vddl
     alter vst3 dc = $s_vddl
     alter vst4 dc = $s_vddl
     alter vst5 dc = $s_vddl
+    alter vst6 dc = $s_vddl
   end
   dc vca 0 63 1
   let vl = v(vddl)[0]
@@ -234,7 +239,8 @@ alter vst1 dc = 0
 alter vst2 dc = 0
 alter vst3 dc = 0
 alter vst4 dc = 0
-alter vst5 dc = $s_vddl
+alter vst5 dc = 0
+alter vst6 dc = $s_vddl
 * ---- tracking gain at the mid code ----
 alter vca dc = 32
 dc vin -0.01 0.01 0.01

@@ -1,11 +1,11 @@
 trim_dac bench: transfer over every code into a real slicer, major-carry and full-scale steps, device voltages (both instances)
-* Two DACs, each with its own load, on the same code sources: instance d (xd, the default ifs = 90 uA:
-*   the even and odd slicers' trim, parents/dfe.sp's xtre and xtro) into a data slicer, and instance x
-*   (xx, ifs = 160 uA: the error slicer's trim, xtrx) into the error slicer (the slicer block with the
-*   error instance parameters rdg=300 rlp=120 rep=108 ntp=2, as in parents/dfe.sp) with the real
-*   lvl_dac on the same nodes at its mid code (its 0.70 mA of common mode through the loads, as in the
-*   dfe; d5 high through 1 kohm from a static bench source). Every figure is printed once for each
-*   instance, its name ending in _d or _x.
+* Two 7-bit DACs, each with its own load, on the same code sources: instance d (xd, the default ifs =
+*   180 uA: the even and odd slicers' trim, parents/dfe.sp's xtre and xtro) into a data slicer, and
+*   instance x (xx, ifs = 320 uA: the error slicer's trim, xtrx) into the error slicer (the slicer
+*   block with the error instance parameters rdg=300 rlp=120 rep=108 ntp=2 wlp=8, as in
+*   parents/dfe.sp) with the real lvl_dac on the same nodes at its mid code (its 0.70 mA of common
+*   mode through the loads, as in the dfe; d5 high through 1 kohm from a static bench source). Every
+*   figure is printed once for each instance, its name ending in _d or _x.
 * vb from the real bias block (100 uA reference from vcc by an ideal current source), one for both
 *   instances as one bias feeds the dfe (with a bias block each, the step transient's time step
 *   collapsed at 53 ps in the second one's xq1 at tt); the DAC does not use vb, the slicers (and
@@ -20,11 +20,12 @@ trim_dac bench: transfer over every code into a real slicer, major-carry and ful
 *   bit_k = vddl * (bit_k(ca) * (1 - ph) + bit_k(cb) * ph): ph ramps 0 -> 1 or 1 -> 0 over
 *   30 ps at each step, and ca (cb) changes only while its weight is zero, so every bit that
 *   changes at a step moves on the same 30 ps edge.
-* DC: ph = 0, ca swept 0..63: the transfer. trim_v = -(v(it_p) - v(it_n)) / A, A = the slicer's
-*   tracking gain d(v(it_p) - v(it_n))/d(vin) at code 32: the threshold at the slicer's input that
-*   the code sets (positive it_p - it_n raises the threshold).
-* Transient: codes 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0, a step every 4 ns from 4 ns:
-*   every major carry both ways, the LSB step 1 -> 0 and the full-scale steps 0 -> 63 -> 0.
+* DC: ph = 0, ca swept 0..127: the transfer. trim_v = -(v(it_p) - v(it_n)) / A, A = the slicer's
+*   tracking gain d(v(it_p) - v(it_n))/d(vin) between vin = -10 and +10 mV at the mid code 64 (two
+*   sweeps from vin = 0): the threshold at the slicer's input that the code sets (positive it_p - it_n
+*   raises the threshold). Each analysis starts from a fresh circuit (reset; the control section says why).
+* Transient: codes 63 64 63 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 127 0, a step every 4 ns from
+*   4 ns: every major carry both ways, the LSB step 1 -> 0 and the full-scale steps 0 -> 127 -> 0.
 *   glitch = the excursion of v(it_p) - v(it_n) outside the band between its values before and
 *   after the step (so a monotonic step gives 0), in LSB of the node's DC step; glitch_i the
 *   same on the ammeters' current I(it_p) - I(it_n) (it includes the cascodes' Cbc currents);
@@ -33,8 +34,8 @@ trim_dac bench: transfer over every code into a real slicer, major-carry and ful
 *   Vbc = vcas - it; lv MOS: the largest Vds (switches: emitter node - x; sources: x), the
 *   largest Vgs and the largest drain-to-gate / drain-to-bulk voltage (the emitter nodes
 *   against an off switch's grounded gate), over the DC sweep and the transient, and the
-*   emitter nodes' maximum in a power-up run (supplies stepped at t = 0, uic: the lv switches'
-*   drains while the reference and the cascode base come up).
+*   emitter nodes' maximum in a power-up run (supplies stepped at t = 0, uic, code 63: the lv
+*   switches' drains while the reference and the cascode base come up).
 * Models and standard cells: signoff's header and netlist (they replace a deck's own .lib and .include
 * lines); a stand-alone run includes the corner's .lib lines from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 * and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
@@ -49,19 +50,21 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * ---- codes (shared by both instances) ----
-vca ca 0 dc 0 pwl(0 31 14n 31 14.001n 16 22n 16 22.001n 7 38n 7 38.001n 4
-+ 46n 4 46.001n 1 62n 1 62.001n 63)
-vcb cb 0 dc 0 pwl(0 32 10n 32 10.001n 15 26n 15 26.001n 8 34n 8 34.001n 3
-+ 50n 3 50.001n 2 58n 2 58.001n 0)
+vca ca 0 dc 0 pwl(0 63 14n 63 14.001n 32 22n 32 22.001n 15 38n 15 38.001n 8 46n 8 46.001n 3
++ 62n 3 62.001n 2 70n 2 70.001n 0)
+vcb cb 0 dc 0 pwl(0 64 10n 64 10.001n 31 26n 31 26.001n 16 34n 16 34.001n 7 50n 7 50.001n 4
++ 58n 4 58.001n 1 74n 1 74.001n 127)
 vph ph 0 dc 0 pwl(0 0 4n 0 4.03n 1 8n 1 8.03n 0 12n 0 12.03n 1 16n 1 16.03n 0 20n 0 20.03n 1 24n 1
 + 24.03n 0 28n 0 28.03n 1 32n 1 32.03n 0 36n 0 36.03n 1 40n 1 40.03n 0 44n 0 44.03n 1 48n 1 48.03n 0
-+ 52n 0 52.03n 1 56n 1 56.03n 0 60n 0 60.03n 1 64n 1 64.03n 0 68n 0 68.03n 1)
++ 52n 0 52.03n 1 56n 1 56.03n 0 60n 0 60.03n 1 64n 1 64.03n 0 68n 0 68.03n 1 72n 1 72.03n 0 76n 0
++ 76.03n 1 80n 1 80.03n 0)
 bd0 ds0 0 v = {vddl} * ((floor((v(ca)+0.5)/1) - 2*floor((v(ca)+0.5)/2))*(1-v(ph)) + (floor((v(cb)+0.5)/1) - 2*floor((v(cb)+0.5)/2))*v(ph))
 bd1 ds1 0 v = {vddl} * ((floor((v(ca)+0.5)/2) - 2*floor((v(ca)+0.5)/4))*(1-v(ph)) + (floor((v(cb)+0.5)/2) - 2*floor((v(cb)+0.5)/4))*v(ph))
 bd2 ds2 0 v = {vddl} * ((floor((v(ca)+0.5)/4) - 2*floor((v(ca)+0.5)/8))*(1-v(ph)) + (floor((v(cb)+0.5)/4) - 2*floor((v(cb)+0.5)/8))*v(ph))
 bd3 ds3 0 v = {vddl} * ((floor((v(ca)+0.5)/8) - 2*floor((v(ca)+0.5)/16))*(1-v(ph)) + (floor((v(cb)+0.5)/8) - 2*floor((v(cb)+0.5)/16))*v(ph))
 bd4 ds4 0 v = {vddl} * ((floor((v(ca)+0.5)/16) - 2*floor((v(ca)+0.5)/32))*(1-v(ph)) + (floor((v(cb)+0.5)/16) - 2*floor((v(cb)+0.5)/32))*v(ph))
 bd5 ds5 0 v = {vddl} * ((floor((v(ca)+0.5)/32) - 2*floor((v(ca)+0.5)/64))*(1-v(ph)) + (floor((v(cb)+0.5)/32) - 2*floor((v(cb)+0.5)/64))*v(ph))
+bd6 ds6 0 v = {vddl} * ((floor((v(ca)+0.5)/64) - 2*floor((v(ca)+0.5)/128))*(1-v(ph)) + (floor((v(cb)+0.5)/64) - 2*floor((v(cb)+0.5)/128))*v(ph))
 
 * ---- one bias block for both instances' slicers (and lvl_dac), as one bias feeds the dfe ----
 iref vcc iref dc 100u
@@ -74,7 +77,7 @@ vdp sdp0 0 {vdd-0.25}
 vin sdp sdp0 0
 vdn sdn 0 {vdd-0.25}
 
-* ==== instance d: the default (ifs = 90 uA), into a data slicer ====
+* ==== instance d: the default (ifs = 180 uA), into a data slicer ====
 vmccd vcc vcc1d 0
 vmdld vddl vddl1d 0
 rd0d ds0 d0d 1k
@@ -83,13 +86,15 @@ rd2d ds2 d2d 1k
 rd3d ds3 d3d 1k
 rd4d ds4 d4d 1k
 rd5d ds5 d5d 1k
+rd6d ds6 d6d 1k
 cw_d0d d0d 0 5f
 cw_d1d d1d 0 5f
 cw_d2d d2d 0 5f
 cw_d3d d3d 0 5f
 cw_d4d d4d 0 5f
 cw_d5d d5d 0 5f
-xd d0d d1d d2d d3d d4d d5d it_pd it_nd vb vddl1d vcc1d 0 trim_dac
+cw_d6d d6d 0 5f
+xd d0d d1d d2d d3d d4d d5d d6d it_pd it_nd vb vddl1d vcc1d 0 trim_dac
 vmpd sit_pd it_pd 0
 vmnd sit_nd it_nd 0
 cw_it_pd it_pd 0 10f
@@ -102,7 +107,7 @@ xsld s_dpd s_dnd ck_pd ck_nd q_pd q_nd sit_pd sit_nd vb vcc 0 slicer
 cw_q_pd q_pd 0 10f
 cw_q_nd q_nd 0 10f
 
-* ==== instance x: the error slicer's (ifs = 160 uA, as xtrx in parents/dfe.sp), into the error
+* ==== instance x: the error slicer's (ifs = 320 uA, as xtrx in parents/dfe.sp), into the error
 * slicer with lvl_dac at its mid code on the same nodes ====
 vmccx vcc vcc1x 0
 vmdlx vddl vddl1x 0
@@ -112,13 +117,15 @@ rd2x ds2 d2x 1k
 rd3x ds3 d3x 1k
 rd4x ds4 d4x 1k
 rd5x ds5 d5x 1k
+rd6x ds6 d6x 1k
 cw_d0x d0x 0 5f
 cw_d1x d1x 0 5f
 cw_d2x d2x 0 5f
 cw_d3x d3x 0 5f
 cw_d4x d4x 0 5f
 cw_d5x d5x 0 5f
-xx d0x d1x d2x d3x d4x d5x it_px it_nx vb vddl1x vcc1x 0 trim_dac ifs=160u
+cw_d6x d6x 0 5f
+xx d0x d1x d2x d3x d4x d5x d6x it_px it_nx vb vddl1x vcc1x 0 trim_dac ifs=320u
 vmpx sit_px it_px 0
 vmnx sit_nx it_nx 0
 cw_it_px it_px 0 10f
@@ -127,10 +134,10 @@ rckpx sckp ck_px 25
 rcknx sckn ck_nx 25
 rdpx sdp s_dpx 300
 rdnx sdn s_dnx 300
-xslx s_dpx s_dnx ck_px ck_nx q_px q_nx sit_px sit_nx vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2
+xslx s_dpx s_dnx ck_px ck_nx q_px q_nx sit_px sit_nx vb vcc 0 slicer rdg=300 rlp=120 rep=108 ntp=2 wlp=8
 cw_q_px q_px 0 10f
 cw_q_nx q_nx 0 10f
-* the level DAC at mid code (32: d5 high), its pins through 1 kohm from static bench sources
+* the level DAC (6 bits) at its mid code (32: d5 high), its pins through 1 kohm from static bench sources
 vsl0 sl0 0 0
 vsl5 sl5 0 {vddl}
 rl0 sl0 l0 1k
@@ -142,18 +149,38 @@ rl5 sl5 l5 1k
 xlvl l0 l1 l2 l3 l4 l5 sit_px sit_nx vb vddl vcc 0 lvl_dac
 
 .control
-set nc = 64
-set nm = 32
-* ---- tracking gain at the mid code (both slicers share vin) ----
-alter vca dc = 32
-dc vin -0.01 0.01 0.01
+set nc = 128
+set nm = 64
+* Every analysis starts from a fresh circuit (reset): at ss_hot and ff_cold a DC analysis that had failed
+* (the time step collapsed in the bias block's xq1) left every later one without an operating point,
+* while the same analyses from a fresh circuit converged.
+* ---- tracking gain at the mid code (both slicers share vin): from vin = 0 up to +10 mV and down to
+* -10 mV in 2.5 mV steps (from scratch at -10 mV ss_hot found no operating point, and ff_cold none on a
+* 10 mV step from 0) ----
+alter vca dc = 64
+dc vin 0 0.01 0.0025
+let t = v(sit_pd)[4] - v(sit_nd)[4]
+set vup_d = "$&t"
+let t = v(sit_px)[4] - v(sit_nx)[4]
+set vup_x = "$&t"
+reset
+alter vca dc = 64
+dc vin 0 -0.01 -0.0025
+let t = v(sit_pd)[4] - v(sit_nd)[4]
+set vdn_d = "$&t"
+let t = v(sit_px)[4] - v(sit_nx)[4]
+set vdn_x = "$&t"
+reset
 foreach k 1 2
   set u = d
+  set vu = $vup_d
+  set vn = $vdn_d
   if $k = 2
     set u = x
+    set vu = $vup_x
+    set vn = $vdn_x
   end
-  let vdg = v(sit_p{$u}) - v(sit_n{$u})
-  let again = (vdg[2] - vdg[0])/0.02
+  let again = (($vu) - ($vn))/0.02
   if $k = 1
     set again_d = "$&again"
   else
@@ -162,8 +189,8 @@ foreach k 1 2
   echo "track_gain_{$u} = $&again"
 end
 * ---- transfer over every code ----
-dc vca 0 63 1
-let n = 64
+dc vca 0 127 1
+let n = 128
 foreach k 1 2
   set u = d
   set ag = $again_d
@@ -191,7 +218,7 @@ foreach k 1 2
     let mono = 1
   end
   let stepminl = stepmin/lsb
-  let mid = idf[32]/lsb
+  let mid = idf[64]/lsb
   let midabs = abs(mid)
   let iz = idf[0]
   let ifs = idf[n-1]
@@ -257,7 +284,7 @@ foreach k 1 2
     let dcvds = t
   end
   let dcvgs = vecmax(v(vddl))
-  foreach kk 0 1 2 3 4 5 6 7 8 9
+  foreach kk 0 1 2 3 4 5 6 7 8 9 10
     let t = vecmax(v(x{$u}.sp) - v(x{$u}.x$kk))
     if t > dcvds
       let dcvds = t
@@ -275,9 +302,9 @@ foreach k 1 2
       let dcvgs = t
     end
   end
-  let vcasv = v(x{$u}.vcas)[32]
-  let vsum = v(x{$u}.sp)[32]
-  let vbnv = v(x{$u}.vbn)[32]
+  let vcasv = v(x{$u}.vcas)[64]
+  let vsum = v(x{$u}.sp)[64]
+  let vbnv = v(x{$u}.vbn)[64]
   if $k = 1
     set s_vcemax_d = "$&dcvcemax"
     set s_vcemin_d = "$&dcvcemin"
@@ -312,7 +339,10 @@ foreach k 1 2
   end
 end
 * ---- steps ----
-tran 5p 72n 0 10p
+* 5 ps step limit: with 10 ps the time step collapsed at 63 ps in the bias block's xq1 at tt (no code had
+* changed yet); with 5 ps the same transient runs through
+reset
+tran 5p 84n 0 5p
 * linearize (below) makes a new plot current: each instance starts again from the transient's plot
 set tplot = $curplot
 foreach k 1 2
@@ -362,7 +392,7 @@ foreach k 1 2
   end
   let trvds = 0
   let trvgs = vecmax(v(vddl))
-  foreach kk 0 1 2 3 4 5 6 7 8 9
+  foreach kk 0 1 2 3 4 5 6 7 8 9 10
     let t = vecmax(v(x{$u}.sp) - v(x{$u}.x$kk))
     if t > trvds
       let trvds = t
@@ -411,15 +441,15 @@ foreach k 1 2
   echo "mos_vgs_max_v_{$u} = $&mosvgs"
   echo "mos_vdg_max_v_{$u} = $&mosvdg"
   linearize vd id
-  let cfrom = vector(17)
-  let cto = vector(17)
-  compose cfrom values 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63
-  compose cto values 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 63 0
+  let cfrom = vector(20)
+  let cto = vector(20)
+  compose cfrom values 63 64 63 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 127
+  compose cto values 64 63 31 32 31 15 16 15 7 8 7 3 4 3 1 2 1 0 127 0
   let gmax = 0
   let gimax = 0
   let smax = 0
   let j = 0
-  while j < 17
+  while j < 20
     let t0 = 4n + j*4n
     let i0 = floor(t0/5p + 0.5)
     let ib = i0 - 4
@@ -483,7 +513,7 @@ foreach k 1 2
   echo "glitch_i_max_lsb_{$u} = $&gimax"
   echo "settle_max_ns_{$u} = $&smax"
 end
-* ---- power-up: supplies and reference stepped at t = 0 from 0 V (uic), code 31 ----
+* ---- power-up: supplies and reference stepped at t = 0 from 0 V (uic), code 63 ----
 tran 5p 15n 0 20p uic
 foreach k 1 2
   set u = d

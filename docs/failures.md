@@ -1989,7 +1989,9 @@ params.txt of the clean-clone run of b100dcb, model).
 - Run (the tree of e5fda5b before its commit, the same circuit): `signoff sim signoff/ilinkctlerx.toml offset
   --corner ss_hot --samples 30 -j 5`: 30 of 30 calibrated, trimmed 0.89 to 3.21 mV, trim codes 34 to 96 and os 32
   to 96 of 0 to 127; what the error trim must take fell from 83.5 to 67.7 mV sigma (the wider loads); `signoff sim
-  ... dfe_loop --corner ss_hot`: every row held (c63 1.64 mV). The other corners: the clean-clone run (README).
+  ... dfe_loop --corner ss_hot`: every row held (c63 1.64 mV). `... offset --corner ss_cold --samples 30 -j 4` at
+  e5fda5b: 26 samples gave figures before the run was stopped (to free the cores for the clean-clone run), none
+  railed, trimmed 0.63 to 2.92 mV. Every corner of the rows: the clean-clone run (README).
 
 ## Offset bench: the start's step
 - Seen (the ss_hot run of attempt 2): 18 of 30 samples gave a run a second try; 16 of the first tries met lvl_dac's

@@ -9,7 +9,7 @@ The error slicer's input stage as a dummy load on the odd summer's outputs. Port
   xdyo).
 - Circuit: the error slicer's preamplifier, device for device (blocks/slicer.sp with its error
   instance parameters): the npn13G2 pair (Nx=1) with 300 ohm rppd a side of degeneration, the tail
-  npn13G2 (Nx=2) on vb with 108 ohm rppd, 120 ohm rppd loads to vcc on the collectors (internal nodes
+  npn13G2 (Nx=2) on vb with 108 ohm rppd, 120 ohm rppd loads (8 um wide, as the error slicer's) to vcc on the collectors (internal nodes
   o_p / o_n, not connected further). The loads are kept so that the collectors swing as the error
   slicer's do and the base-collector part of the input capacitance is the same; the DACs' 0.8 mA that
   the error slicer's loads also carry is not copied.

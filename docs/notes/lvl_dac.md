@@ -13,7 +13,7 @@ The slicer is unchanged (no error-slicer leaf): the preamplifier steers the larg
 64 units of Iu = 10.94 uA (lv NMOS, w = 1.17u, l = 1u, the trim_dac's current density), each always on, steered to it_p or it_n; d0..d2 binary elements of 1, 2 and 4 units, d3..d5 thermometer-decoded into 7 identical elements of 8 units; one fixed unit on it_n for the mid-code zero. Switches lv NMOS w = 2u, l = 0.13u (87.5 uA an element); the same gate divider (vddl/3 to vddl, 0.65 ns edge), cascodes (npn13G2 Nx=1, base at 0.787 vcc) and emitter-node bleeds as before. Reference: qref (npn13G2 Nx=1, base vb, rer = 2.90 kohm rppd) -> rcr 2.5 kohm -> sg13_hv_pmos diode (w 40u ng 4, l 1u) -> 1:1 hv PMOS mirror -> the 8-unit NMOS diode (87.5 uA).
 
 ## Bench
-`benches/blocks/lvl_dac.sp`: the real error slicer (clock held in tracking) and its real trim_dac at code 32 on the same nodes, vb from the real bias block, the summer's output through 300 ohm a leg with the differential input split evenly on the two legs. Figures:
+`benches/blocks/lvl_dac.sp`: the real error slicer (clock held in tracking) and its real trim_dac (the 7-bit DAC at the error slicer's ifs=320u) at its mid code 64 on the same nodes, vb from the real bias block, the summer's output through 300 ohm a leg with the differential input split evenly on the two legs. Figures:
 - The transfer at d = 0 (`lsb_ua`, `dnl`, `inl`, `monotonic` on the current; `lvl_code*_mv`: the linear estimate -(v(it_p) - v(it_n)) / tracking gain).
 - The level itself: a bench servo moves d until v(it_p) = v(it_n) at each code (swept up and down; each code takes the sweep whose DAC current matches the transfer's), and the level is the slicer's d input there: `level_code0_mv`, `level_codemax_mv`, `level_lsb_mean/max/min_mv`, `level_monotonic`, `level_bad_codes` (codes where neither sweep's current matched within 0.5 LSB), `servo_residual_mv`. The per-code rows `xfer code I_uA v_mV lvl_v` keep their format; lvl_v is now this real threshold (it was the linear estimate).
 - Slicer headroom at every code's threshold and at d = +-0.35 V at codes 0 and 63; the reference's qref Vce / Vbc.
@@ -108,12 +108,16 @@ Final bench at tt (`signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, un
 
 ## The error slicer's threshold at every level code, on the error slicer's own preamplifier
 The error slicer is now the slicer block with its error instance parameters (a 1.6 mA preamplifier,
-300 ohm a side, 120 ohm loads; blocks/slicer.sp): the DAC's 0.70 mA plus the trim's 90 uA stay under
-half of its tail, so the threshold is nearly linear in the code. The block itself is unchanged (the
+300 ohm a side, 120 ohm loads; blocks/slicer.sp): the DAC's 0.70 mA plus the trim's 90 uA (the run
+below) stayed under half of its tail, so the threshold was nearly linear in the code; with the 7-bit
+trim's 320 uA the two reach about 1.0 mA of its 1.6 mA at their end codes the same way (an estimate from
+the currents: blocks/trim_dac.sp; not run). The block itself is unchanged (the
 same 64 units of 10.94 uA, the same reference). The bench's load is that error slicer, and its first
-analyses (before the transfer and the steps) sweep the level code 0..63 with the servo on, at trim
-codes 32, 0 and 63; the servo now holds the master's nodes equal (v(mp) = v(mn), the master tracking),
-so each figure is the slicer's own threshold at the summer's output. Figures `thr_trim{32,0,63}_*`,
+analyses (before the transfer and the steps) sweep the level code 0..63 with the servo on, at the
+trim's mid and end codes (64, 0 and 127 of the 7-bit trim now; 32, 0 and 63 of the 6-bit trim in the
+runs below); the servo now holds the master's nodes equal (v(mp) = v(mn), the master tracking),
+so each figure is the slicer's own threshold at the summer's output. Figures `thr_trim{64,0,127}_*`
+(`thr_trim{32,0,63}_*` in the runs below),
 `thr_min_mv`, `thr_max_mv`, `thr_monotonic` (1 when every step of all three sweeps is positive and each
 sweep has 64 points), one row `thr trim T code K mV uA` a code, and `op trim T dev N vce_min vce_max
 vbc_max` rows for the error slicer's preamplifier and master input devices and the two DACs' cascodes
@@ -222,9 +226,9 @@ Vbc at most -0.346 V; worst step glitch 1.08 LSB, settling 2.1 ns; lv MOS drain-
   12 ns and 86 % at 14 ns: the lane's eye window (from 13 ns) still opens before the level has settled; vb's start is
   what is left.
 
-## The bench's error trim at 160 uA (as parents/dfe.sp gives the error slicer)
-The bench's trim_dac (x2) now has `ifs=160u`, the error slicer's own trim current; until then it ran at
-the data slicers' 90 uA, so the trim codes 0 and 63 of the sweeps were narrower than the lane's.
+## The bench's error trim at 160 uA (the 6-bit error trim)
+In the run below the bench's trim_dac (x2) had `ifs=160u`, the 6-bit error trim's current; before it
+ran at the data slicers' 90 uA, so the trim codes 0 and 63 of the sweeps were narrower than the lane's.
 Run: `signoff sim benches/blocks.toml blk_lvl_dac --corner ss_hot` on an export of 9a17efc, one core, 692 s
 of CPU, schematic; the whole bench ran through (exit 0):
 
@@ -237,5 +241,6 @@ of CPU, schematic; the whole bench ran through (exit 0):
 | preamplifier pair Vbc max / tail Vce min, V | 0.172 / 0.890 |
 | steps: glitch max / settling max | 1.16 LSB / 1.90 ns |
 
-So at ss_hot the threshold stays inside the summer's +-0.35 V at every level code with the trim at either end.
-The other corners were not rerun with the 160 uA trim.
+So at ss_hot the threshold stayed inside the summer's +-0.35 V at every level code with the 160 uA trim at either end.
+The other corners were not rerun with the 160 uA trim. The bench now carries the 7-bit trim_dac at
+`ifs=320u` (codes 64, 0 and 127); it has not been run with it.

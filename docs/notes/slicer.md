@@ -31,9 +31,13 @@ odd and error slicers), clocked at 5 GHz. Ports: `slicer d_p d_n ck_p ck_n q_p q
 - Current: about 4.4 mA at tt from vcc (3.4 mA before), the DACs' currents on top.
 
 ## Error slicer (instance parameters)
-The dfe's error slicer (xslx) is this block with `rdg=300 rlp=120 rep=108 ntp=2`: only its preamplifier
+The dfe's error slicer (xslx) is this block with `rdg=300 rlp=120 rep=108 ntp=2 wlp=8`: only its preamplifier
 differs (the master, the hold pair, the slave and the followers are the data slicer's, so the hold
-property is the same). Its tail is 1.6 mA (Nx=2), 300 ohm a side of degeneration, 120 ohm loads.
+property is the same). Its tail is 1.6 mA (Nx=2), 300 ohm a side of degeneration, 120 ohm loads 8 um wide (wlp; the data slicers' are
+2 um): at 2 um the 0.66 um long loads' mismatch, times their 1 to 1.5 mA, reached the pads at up to 74 mV through this
+slicer's small gain (docs/failures.md, "Offset calibration at the slow corners: attempt 1"). The slicer bench
+(benches/blocks/slicer.sp) has not been run since the loads were widened: its error-slicer figures below are those of
+the 2 um loads (the same resistance; the wider resistor adds its capacitance to the preamplifier's output nodes).
 - Why: lvl_dac steers 0.70 mA and the error slicer's trim_dac 90 uA into the preamplifier's loads, up to
   about 0.82 mA of difference (ff_cold, both at their end codes the same way). The 0.9 mA preamplifier
   balanced that with one side nearly off: at ss_hot its threshold reached +349 / -365 mV at the trim's
