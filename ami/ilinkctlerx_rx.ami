@@ -25,9 +25,9 @@
         (dfe_mode (Usage In) (Type String) (List "fixed" "off") (Default "fixed")
             (Description "fixed: the DFE tap is tap_code's h1 from the parameter file; off: no feedback."))
         (tap_code (Usage In) (Type Integer) (Range -1 -1 63)
-            (Description "DFE tap DAC code: unipolar, code 0 is no tap and h1 grows with the code (the parameter file's tap_v; about 51 mV of h1 at 63 at tt, 41 to 59 mV over the corners). -1 (the default): the corner's trained code."))
+            (Description "DFE tap DAC code: unipolar, code 0 is no tap and h1 grows with the code (the parameter file's tap_v: h1 at code 63 about 169 mV at tt, 161 to 172 mV over the four shipped corner files). -1 (the default): the corner's trained code."))
         (os_code (Usage In) (Type Integer) (Range -1 -1 127)
-            (Description "Offset DAC code at the buffer: offset-binary, 64 is the middle (about zero), code 0 about +72 mV and 127 about -71 mV at the summer input at tt (os_v). -1 (the default): the corner's trained code."))
+            (Description "Offset DAC code at the buffer: offset-binary, 64 is the middle (about zero), code 0 about +125 mV and 127 about -123 mV at the summer input at tt (the parameter file's os_v: +109 to +141 mV and -107 to -139 mV over the four shipped corner files). -1 (the default): the corner's trained code."))
         (trime_code (Usage In) (Type Integer) (Range -1 -1 127)
             (Description "Even slicer trim code, 7 bits: offset-binary, 64 is zero, a higher code raises the slicer's threshold; the threshold shift per code is the corner's parameter file's trim_v (entry 0 and entry 127 bound its range). -1 (the default): the corner's trained code."))
         (trimo_code (Usage In) (Type Integer) (Range -1 -1 127)

@@ -12,10 +12,11 @@
 # signoff's header, its netlist, parents/dfe.sp, the .ic lines of the state it starts from, then
 # benches/offset.sp; the pass is chosen by -D offset_pass=N, the clock level by -D offset_ck=0|1, the
 # loop's part by -D loop_part=1|2|3.
-# A pass whose transient's time step collapsed ("timestep too small") runs once more, whole, with
-# smaller step limits and the sparse solver (-D offset_robust=1); offset_retries counts those reruns. A
-# rerun pass prints only its own outcome (the first try's messages stay in NAME.trap.txt and
-# NAME.trap.log, and are printed only when the rerun fails as well). Prints the figures as
+# A pass whose transient's time step collapsed ("timestep too small") runs once more, whole, with the
+# trapezoidal rule (-D offset_robust=2), and after a second collapse with smaller step limits and the sparse
+# solver (-D offset_robust=1); offset_retries counts those reruns. A rerun pass prints only its own outcome
+# (the earlier tries' messages stay in NAME.trap.txt / NAME.trap2.txt and their logs, and are printed only
+# when the last try fails as well). Prints the figures as
 # `name = value`; exits non-zero when any run fails, a retried one included.
 set -euo pipefail
 ROOT=$(pwd)
@@ -46,31 +47,38 @@ bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (a
 
 retries=0
 run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapsed is run once more, whole,
-         # with -D offset_robust=1 (benches/offset.sp's header); any other failure, or a second one, exits 1
+         # with -D offset_robust=2 (the trapezoidal rule), and after a second collapse with -D offset_robust=1
+         # (the sparse solver, 100 ps steps; benches/offset.sp's header); any other failure, or a third one, exits 1.
+         # The order: in the clean-clone run at 4ff0b3d, 43 of 270 runs took a second try (then robust 1, at about
+         # three times a first try's CPU, 8,200 CPU s of the bench's 24,130); with the trapezoidal rule 5 of 6 such
+         # first tries by hand ran through, at about 1.3 times a first try (docs/failures.md, "Offset bench: the
+         # start's step")
   local name=$1; shift
-  local t0=$SECONDS robust=0 rc bad
+  local t0=$SECONDS try=0 robust=0 rc bad
+  local order=(0 2 1)
   while :; do
+    robust=${order[$try]}
     rc=0
     ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
     bad=$(bad_lines "$name.log")
-    if [ $robust -lt 2 ] && grep -qi 'timestep too small' "$name.log"; then
+    if [ $try -lt 2 ] && grep -qi 'timestep too small' "$name.log"; then
       # the try's messages go to $name.trap.txt (the first) or $name.trap2.txt (the second), not to the output:
       # only the try whose figures are used speaks there (signoff reads a simulator message in the output as the
       # run's failure); they are printed after all if the last try fails too
-      if [ $robust = 0 ]; then
+      if [ $try = 0 ]; then
         echo "$bad" > "$name.trap.txt"; mv "$name.log" "$name.trap.log"
       else
         echo "$bad" > "$name.trap2.txt"; mv "$name.log" "$name.trap2.log"
       fi
-      robust=$((robust + 1)); retries=$((retries + 1))
+      try=$((try + 1)); retries=$((retries + 1))
       continue
     fi
     break
   done
-  if [ $robust -gt 0 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
+  if [ $try -gt 0 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
     echo "offset: $name failed at every try; the first try (log $name.trap.log) reported:" >&2
     head -3 "$name.trap.txt" >&2
-    if [ $robust = 2 ]; then
+    if [ $try = 2 ]; then
       echo "offset: the second try (log $name.trap2.log) reported:" >&2
       head -3 "$name.trap2.txt" >&2
     fi
@@ -84,10 +92,10 @@ run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapse
     exit 1
   fi
   grep -qx 'DONE' "$name.log" || { echo "offset: $name did not reach its end" >&2; tail -25 "$name.log" >&2; exit 1; }
-  if [ $robust = 2 ]; then
-    echo "offset: $name took $((SECONDS - t0)) s (its third try, -D offset_robust=2; the first two are $name.trap.log, $name.trap2.log)" >&2
-  elif [ $robust = 1 ]; then
-    echo "offset: $name took $((SECONDS - t0)) s (its second try, -D offset_robust=1; the first is $name.trap.log)" >&2
+  if [ $try = 2 ]; then
+    echo "offset: $name took $((SECONDS - t0)) s (its third try, -D offset_robust=$robust; the first two are $name.trap.log, $name.trap2.log)" >&2
+  elif [ $try = 1 ]; then
+    echo "offset: $name took $((SECONDS - t0)) s (its second try, -D offset_robust=$robust; the first is $name.trap.log)" >&2
   else
     echo "offset: $name took $((SECONDS - t0)) s" >&2
   fi

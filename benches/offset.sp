@@ -66,11 +66,12 @@
 * transient from power-up (uic from 0, supplies, reference and clock levels ramped over 1 ns) at one
 * clock level, stopped at each step (-D offset_run, offset_ck, loop_part; the control section's
 * header); no run changes the clock level. Largest step 300 ps throughout (larger steps after a code
-* step lost the time step to a NaN within some 30 ns), 10 ps over the first 20 ns (vbrk); on the retry
-* 100 ps and the sparse solver.
+* step lost the time step to a NaN within some 30 ns), 10 ps over the first 20 ns (vbrk); on the second
+* try the trapezoidal rule (-D offset_robust=2), on the third 100 ps and the sparse solver (-D offset_robust=1).
 * Retry (benches/offset.sh): a run whose transient stops with "timestep too small" runs once more,
-* whole, with -D offset_robust=1 (another step sequence and another solver). A run that fails again,
-* or fails otherwise, fails the sample: no figure comes from a failed transient.
+* whole, with -D offset_robust=2 (the trapezoidal rule), and after a second such stop with
+* -D offset_robust=1 (another step sequence and another solver). A run that fails a third time, or
+* fails otherwise, fails the sample: no figure comes from a failed transient.
 * Where a run's CPU goes: about 5.5 s to parse the netlist, a time point 10 to 14 ms, each resume 0.5
 * to 0.9 s.
 * Models and standard cells: signoff's header and netlist.
@@ -234,14 +235,14 @@ cdx_n dx_n 0 20f
 .control
 set num_threads=1
 option method=gear
-* the third try (-D offset_robust=2): trapezoidal integration, KLU, the first try's steps
+* the second try (-D offset_robust=2): trapezoidal integration, KLU, the first try's steps
 if $offset_robust = 2
   option method=trap
 end
 * the corner's supplies (the sources' values: signoff's header's vdd and vddl), for the ramps and the code pins
 let vdd_v = @vcc[dc]
 let vddl_v = @vddl[dc]
-* KLU, every run (the sparse solver on the retry). KLU against the sparse solver on tt sample 15's loop
+* KLU, every run (the sparse solver on the third try, -D offset_robust=1). KLU against the sparse solver on tt sample 15's loop
 * pass (an earlier form of this bench): the same codes and readings to six digits, 110 s against 165 s
 if $offset_robust <> 1
   option klu
@@ -249,7 +250,7 @@ end
 * the transient's largest step: 300 ps (the loop at 300 ps against 100 ps, an earlier form of this
 * bench: tt samples 1 and 2 gave the same codes, the readings within 2 uV at the pads, in 70 % of the
 * CPU; over 30 samples one decision 0.5 uV from a tie at the pads came out the other way, sample 28's
-* odd trim 12 for 13, the failures record); 100 ps on the retry (-D offset_robust=1, see the header)
+* odd trim 12 for 13, the failures record); 100 ps on the third try (-D offset_robust=1, see the header)
 set tmxl = 300p
 if $offset_robust = 1
   set tmxl = 100p

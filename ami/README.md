@@ -27,18 +27,19 @@ tree) and the codes the logic's training found on the model at that corner (the 
 `scripts/ami_params.py REPO COMMAND` writes them (REPO the tree the run was made in, e.g. the clean clone of
 `.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code, a
 code wider than its bus and a file whose trim lists (`trim_v`, `trimo_v`, `trimx_v`) are not 128 entries (the 7-bit trims).
-The shipped files: `.ci/run` of commit 432aaac (a clean clone, committed tree, on this machine's 8 cores), the model
+The shipped files: `.ci/run` of commit 4ff0b3d (a clean clone, committed tree, on this machine's 8 cores), the model
 bench's files under `build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run, written by
 `scripts/ami_params.py CLONE .ci/run`.
 
-Trained codes (the logic on the model, that run's lane command.log; ctle code = rs + 8 cs):
+Trained codes (the logic on the model, that run's lane command.log; ctle code = rs + 8 cs; the trims are 7-bit codes,
+64 zero):
 
 | corner | ctle1_code | ctle2_code | tap_code | os_code | trime_code | trimo_code |
 |---|---|---|---|---|---|---|
-| tt | 56 | 56 | 32 | 63 | 31 | 31 |
-| ss_hot | 58 | 58 | 0 | 63 | 32 | 32 |
-| ss_cold | 56 | 57 | 6 | 63 | 31 | 30 |
-| ff_cold | 56 | 56 | 55 | 63 | 30 | 31 |
+| tt | 58 | 56 | 4 | 63 | 63 | 64 |
+| ss_hot | 58 | 58 | 0 | 63 | 65 | 65 |
+| ss_cold | 56 | 56 | 2 | 63 | 63 | 64 |
+| ff_cold | 56 | 56 | 14 | 63 | 63 | 64 |
 
 Agreement with the model: tests/test_ami_package.py runs AMI_Init on each shipped file's own channel (its pad pulses
 `pulse_victim_v`, `pulse_fext_v` times `tx_amp_v` as the host's impulse rows) at its trained codes and compares it with
@@ -64,8 +65,8 @@ impulse (AMI_Init's input) is the differential voltage at the pads with that loa
 | `corner` | List tt ss_hot ss_cold ff_cold, default tt | the corner: picks its file (when `params_file` is empty), which must name it on its `corner =` line (a mismatch is refused, naming the corner's own file), and its trained codes. Any corner name (1 to 64 letters, digits and `_`) is taken when the file read names it: the List is the shipped files' corners; a file given in `params_file` may be of any corner, sent with that name (a name that is not one, such as `../tt`, is refused) |
 | `ctle1_code`, `ctle2_code` | Range -1 -1 63 each | stage codes rs + 8 cs; -1: the file's trained code |
 | `dfe_mode` | List fixed off | fixed: h1 = the file's `tap_v[tap_code]`; off: no feedback |
-| `tap_code` | Range -1 -1 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (about 51 mV at 63, tt); -1: the trained code |
-| `os_code` | Range -1 -1 127 | the offset DAC at the buffer: offset-binary, 64 the middle (0.2 mV), code 0 +72 mV, 127 -71 mV at the summer input (tt); -1: the trained code |
+| `tap_code` | Range -1 -1 63 | the tap DAC: unipolar, code 0 is no tap, h1 grows with the code (`tap_v[63]` about 169 mV at tt, 161 to 172 mV over the four corner files); -1: the trained code |
+| `os_code` | Range -1 -1 127 | the offset DAC at the buffer: offset-binary, 64 the middle (0.4 mV), code 0 +125 mV, 127 -123 mV at the summer input at tt (`os_v`; +109 to +141 and -107 to -139 mV over the four corner files); -1: the trained code |
 | `trime_code`, `trimo_code` | Range -1 -1 127 | the even and odd slicers' trims, 7 bits: offset-binary, 64 is zero, a higher code raises the slicer's threshold; the shift per code is the corner file's `trim_v` and `trimo_v` (128 entries each; entries 0 and 127 bound the range); -1: the trained code |
 | `agg_edges` | Range 64 1 128 | Init's eye sweeps each aggressor row's edge offset over one UI in this many steps and keeps the worst (the model bench's 64); 1: the host's alignment alone |
 

@@ -1999,6 +1999,11 @@ params.txt of the clean-clone run of b100dcb, model).
 - Fix: every try holds the step to 10 ps over the first 20 ns (the second try's start). Seven of those first tries
   by hand: 6 ran through (43 to 49 CPU s against about 40), one (sample 8) still met it at 8.46 ns and takes its
   second try. Tried first, not kept: 20 fF on the reference's collector node (6 of 10 ran through).
+- Still seen (the clean-clone run at 4ff0b3d): 43 of 270 runs took a second try (5 at tt, 19 at ss_hot, 21 at ss_cold,
+  counted by sample), almost all at lvl_dac's reference at 8.5 to 12 ns; the second try (the sparse solver, 100 ps)
+  cost about 8,200 of the bench's 24,130 CPU s. By hand on six of those first tries with the trapezoidal rule (and the
+  10 ps start): five ran through at 56 to 62 CPU s (Gear's first try 44 s), one (ss_hot sample 8) stopped at 26.5 ns.
+  So the second try is now the trapezoidal rule's (-D offset_robust=2), the sparse solver's the third.
 
 ## Characterisation: the static deck's start with the error slicer's 320 uA trim
 - Seen (`signoff sim signoff/ilinkctlerx.toml model --corner tt`, the tree of e5fda5b): from the operating point the
@@ -2008,3 +2013,23 @@ params.txt of the clean-clone run of b100dcb, model).
 - Fix (benches/charac.py, run_settled's trap_retry): that start once more with the trapezoidal rule (by hand: it
   ran through with no such message) before the start with uic; the parameter file's notes say which start ran. The
   model bench at tt then ran through (training 7.70 us, margin 0.523 UI).
+
+## AMI agreement at ff_cold after the 7-bit trims: 21.88 %
+- Seen: the clean-clone `.ci/run` at 4ff0b3d: ami_agreement 21.88 % at ff_cold (the odd summer: the AMI's eye 169.18 mV
+  against the transistor lane's 138.82 mV; 17.04 % at 9b48150, its lane eyes 152.6 / 144.2 mV); 9.39 to 11.80 % at
+  the other corners. The lane's eyes at ff_cold fell by 3.2 (even) and 5.4 mV (odd); the model's parameters at ff_cold
+  are within 2 % of 9b48150's but for os_v and the trim lists, and the training left tap 14 (12 before).
+- Cause: not separated. The changes on the data path: the data slicers' trims carry 180 uA of common mode through
+  the preamplifier loads (90 uA before), the os DAC 704 uA through the buffer's loads (512 uA), the error slicer's and
+  its dummy's loads are 8 um wide; and the trained tap differs.
+- Not mended (0 attempts): pending. Next: the lane at ff_cold on this circuit at tap 12, then each change alone.
+
+## The clean-clone run at 4ff0b3d: 110 minutes
+- Seen: `.ci/run` at 4ff0b3d took about 110 minutes (its sign-off runs 6,509 s) and 743 CPU minutes, exit 2 (SIGNOFF FAIL:
+  ami_agreement at ff_cold, above, and the error slicer agreement's pending row, which nothing failed under any more;
+  17 tests failed on the AMI corner files, still 6-bit then). Not alone on the machine: for its first 40 minutes another
+  offset run (4 ngspice) and a block bench (1) ran beside it, and the block benches on one core until 59 minutes in.
+- Cause: CPU (743 minutes: at least 93 minutes on 8 cores however packed): the offset bench 24,130 CPU s (21,225 at
+  4ed183b), a third of it second tries; the lane 11,643; the model benches (each corner's, the lane's and the fault's)
+  slower with the 7-bit trims' characterisation (the 256-slot DAC deck, errthr's 128 trim codes at 40 ns).
+- Fix so far: the offset bench's second try with the trapezoidal rule (above). Over the project's 90 minutes.
