@@ -36,32 +36,31 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 9b48150 (a fresh clone with the shared folder
+The figures below come from one clean-clone run of `.ci/run` at commit 85e20e2 (a fresh clone with the shared folder
 beside it, an empty HOME, CI=true, alone on this machine's 8 cores; its `signoff run` of `signoff/ctle1.toml` and
 `signoff/ilinkctlerx.toml` at -j 16): ngspice on the blocks' netlists ("transistors" = every block of the data path
 as kit devices: the first CTLE stage **extracted from its layout** (capacitance), every other block its schematic
 with its estimated wire loads), and the model where the row says so (the C++ model of the corner's own
-characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF FAIL**, 29 of 31 spec
-items met at every corner they run: flow_setup_slow (-0.075 ns, pending) and error_slicer_agreement, which had no
-figure at ss_hot (at most 19 clear error decisions a segment, 20 needed to judge it), now pending too, so the same
-tree and pending list give SIGNOFF OPEN (that run of the tree with both rows pending was not made here); ctle1's
-was **SIGNOFF PASS**. The commits after it change documents, signoff/pending, the datasheet, the plots, the AMI
-package's corner files (generated from that run) and one test's expectation of the step those files' tau give
-(tests/test_lanebench.py): no bench and no block. The lane takes its codes and its sampling
-phase from the logic trained on the model of its corner and runs two segments of 390 bits (576 to 640 bits
-compared a corner; a short run: it proves no low error rate), at a step limit of half the slicers' regeneration
-time constant within 3 to 5 ps (3 ps at each of the four corners: tau 1.2 to 4.1 ps).
+characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**, 30 of 32 spec
+items met at every corner they run; open, each in signoff/pending: ami_agreement (21.88 % at ff_cold, over the 20 %)
+and flow_setup_slow (-0.3845 ns); ctle1's **SIGNOFF PASS**; faults 3 of 3 and 1 of 1 caught; 576 tests passed;
+`.ci/run` exit 0. Since that run only this README, the datasheet, docs/failures.md, signoff/pending's text, three
+plots and a block note changed.
 
-**The latest clean-clone run, at 4ed183b** (the same set-up): the locked offset rows now bind at tt, ss_hot and
-ss_cold, read at the CTLE code the training leaves, and the offset bench reads each threshold by a servo on one
-transient from power-up (it had run at tt alone, at the typical supplies: docs/failures.md, "Offset bench: never run
-at the slow corners"). Its verdict for ilinkctlerx: **SIGNOFF OPEN**, 28 of 32 spec items met; open, each in
-signoff/pending: offset_trimmed and offset_loop_railed (ss_hot and ss_cold samples whose trims rail, below),
-flow_setup_slow (-0.0747 ns) and error_slicer_agreement (again no figure at ss_hot); ctle1's **SIGNOFF PASS**; faults
-3 of 3 and 1 of 1 caught; 551 tests passed; `.ci/run` exit 0. Every figure of the table below that is not an offset
-row is the same in both runs (no block, bench or model of theirs changed), so the table keeps the run at 9b48150 for
-them; the offset rows are the run at 4ed183b's. After that run only benches/offset.sp's comments, this README and the
-closing documents changed.
+The slicers' trims are 7-bit codes in this run (twice the 6-bit range at the same step), the error slicer's
+preamplifier loads 8 um wide and the os DAC 704 uA (docs/failures.md, "Offset calibration at the slow corners:
+attempt 2"). The clean-clone run before them, at 4ed183b, railed the offset loop in 4 of 30 ss_hot samples and 1 of 30
+ss_cold samples; against it and the run at 9b48150 the lane's eyes at ff_cold fell 3.2 (even) and 5.4 mV (odd), and
+the AMI's agreement there went from 17.04 to 21.88 % (docs/failures.md, "AMI agreement at ff_cold after the 7-bit
+trims").
+
+The lane takes its codes and its sampling phase from the logic trained on the model of its corner and runs two
+segments of 390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of
+half the slicers' regeneration time constant within 3 to 5 ps (3 ps at each of the four corners). Its aggressor runs
+at the model's edge offset of least timing margin (the model bench's agg_edge_offset_ps, the lane's
+model_agg_edge_offset_ps: 92.19 ps after the victim's edges at tt, 85.94 at ss_hot, 89.06 at ss_cold, 54.69 at
+ff_cold); the eyes below hold at that alignment. The model's offset of least eye height (eye_height_agg_edge_offset_ps:
+54.69, 53.13, 53.13 and 56.25 ps) was not run on transistors.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
@@ -69,38 +68,34 @@ closing documents changed.
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
 | prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors (ctle1 extracted) | met |
 | prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors (ctle1 extracted) | met |
-| eye_height_even / odd | >= 40 mV | 152.6 / 144.2 mV (worst, ff_cold); tt 184.8 / 180.7, ss_hot 158.0 / 162.2, ss_cold 231.7 / 232.6 | every corner | transistors (ctle1 extracted) | met |
-| eye_width_even / odd | >= 0.35 UI | 0.756 / 0.717 UI (worst, ff_cold); tt 0.762 / 0.756, ss_hot 0.809 / 0.794, ss_cold 0.788 / 0.786 | every corner | transistors (ctle1 extracted) | met |
-| energy | <= 18 pJ/bit | 17.17 pJ/bit (67.20 mA from vcc, 3.05 mA from vddl); ss_hot 15.17, ss_cold 15.82, ff_cold 19.36 (the row binds tt only) | tt | transistors (ctle1 extracted) | met |
-| ami_agreement | <= 20 % | 17.04 % (worst, ff_cold); tt 8.78, ss_hot 11.02, ss_cold 9.08 | every corner | model against transistors | met |
-| error_slicer_agreement | >= 90 % | tt 95.5 % (43 clear decisions), ss_cold 95.7 (49), ff_cold 100.0 (65); ss_hot not judged: at most 19 clear decisions a segment, 20 needed | every corner | transistors (ctle1 extracted) | **pending** (ss_hot) |
+| eye_height_even / odd | >= 40 mV | 149.4 / 138.8 mV (worst, ff_cold); tt 186.9 / 183.4, ss_hot 162.0 / 164.5, ss_cold 231.7 / 232.7; each at the corner's least-margin aggressor alignment above (the least-height alignment not run on transistors) | every corner | transistors (ctle1 extracted) | met |
+| eye_width_even / odd | >= 0.35 UI | even 0.758 UI (worst, tt), odd 0.712 (worst, ff_cold); tt 0.758 / 0.755, ss_hot 0.801 / 0.790, ss_cold 0.785 / 0.781, ff_cold 0.768 / 0.712; at the same alignments | every corner | transistors (ctle1 extracted) | met |
+| energy | <= 18 pJ/bit | 17.30 pJ/bit (67.71 mA from vcc, 3.07 mA from vddl); ss_hot 15.26, ss_cold 15.91, ff_cold 19.55 (the row binds tt only); the slice's analog path, clocks, dividers and deserialiser to q[31:0], not the logic (rx_digital, its own supply and flow) | tt | transistors (ctle1 extracted) | met |
+| ami_agreement | <= 20 % | **21.88 % at ff_cold** (the odd summer: the AMI's 169.18 mV against the lane's 138.82); tt 9.41, ss_hot 11.80, ss_cold 9.39 | every corner | model against transistors | **pending** (ff_cold) |
+| error_slicer_agreement | >= 90 % | 90.9 % (worst, ss_hot, 45 decisions checked); tt 100.0 (42), ss_cold 95.8 (50), ff_cold 100.0 (64) | every corner | transistors (ctle1 extracted) | met |
 | return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.57, ss_cold -13.11, ff_cold -13.91 | every corner | ctle1 extracted (both configurations) | met |
 | ctle_boost_low | <= 4 dB | 1.47 dB (worst, ss_cold); tt 1.11, ss_hot 1.18, ff_cold 1.18 | every corner | transistors (ctle1 extracted) | met |
 | ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.72, ss_hot 19.27, ss_cold 19.80 | every corner | transistors (ctle1 extracted) | met |
-| offset_trimmed | <= 6 mV, 30 samples a corner | **at ss_hot some samples fail to calibrate**: 4 of 30 samples railed (the error trim in samples 1, 2 and 16: 39.59, 28.21 and 2.21 mV; the os phase both ways in sample 11: 428.40 mV; the logic's offset loop ends in its fail status there), the rest 1.23 to 5.52 mV; ss_cold 1 of 30 railed (sample 2, the error trim at 0: 1.76 mV), the rest 1.14 to 4.24 mV; tt 30 of 30 at 1.39 to 5.51 mV; read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves | tt, ss_hot, ss_cold | transistors (ctle1 extracted), the run at 4ed183b | **pending** |
-| offset_pretrim | reported | tt 19.0 to 149.5 mV at the pads, ss_hot 31.8 to 219.0, ss_cold 20.7 to 160.9 | tt, ss_hot, ss_cold | transistors (ctle1 extracted), the run at 4ed183b | stretch |
-| offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | ss_hot 4 of 30, ss_cold 1 of 30, tt 0 of 30 | tt, ss_hot, ss_cold | transistors (ctle1 extracted), the run at 4ed183b | **pending** |
-| training_time | <= 20 us | 8.49 us (worst, tt); ss_hot 8.37, ss_cold 6.36, ff_cold 6.52 | every corner | model | met |
-| margin_1e12 | >= 0.2 UI | 0.359 UI (ff_cold); tt 0.531, ss_hot 0.578, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
-| logic_bench | 0 failed checks | 0 of 310 (23 cases and 15 unit checks) | tt | logic, model | met |
+| offset_trimmed | <= 6 mV, 30 samples a corner | 5.10 mV (worst, ss_hot sample 17); ss_hot 0.89 to 5.10, ss_cold 0.30 to 3.08, tt 0.37 to 3.42 mV; every sample calibrated, trim codes 32 to 97 of 0 to 127; read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves (What is not done yet) | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | met |
+| offset_pretrim | reported | tt 4.3 to 149.3 mV at the pads, ss_hot 7.2 to 218.8, ss_cold 8.9 to 161.2 | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | stretch |
+| offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | 0 of 30 at each of tt, ss_hot, ss_cold | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | met |
+| training_time | <= 20 us | 7.70 us (worst, tt); ss_hot 7.33, ss_cold 6.48, ff_cold 6.60 | every corner | model | met |
+| margin_1e12 | >= 0.2 UI | 0.367 UI (ff_cold); tt 0.523, ss_hot 0.570, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| logic_bench | 0 failed checks | 0 of 310 (23 cases, 295 checks, and 15 unit checks) | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
 | flow_violations | 0 | 0 markers | tt (the flow times the kit's slow and fast Liberty) | flow (routed) | met |
-| flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.075 ns, hold +0.285 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
-| flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.255 ns, hold +0.086 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met |
+| flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.3845 ns, hold +0.283 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
+| flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.272 ns, hold +0.092 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met |
 | dfe_h1_range (the project's own) | >= 150 mV | 156.2 mV (worst, ss_hot); tt 169.2, ss_cold 160.0, ff_cold 175.9 | every corner | transistors (the dfe parent, benches/dfe_loop.sp) | met |
-| dfe_loop_residual_c8 / c32 / c63 (own) | >= 1 mV (right-signed) | 5.17 / 3.76 / 1.67 mV (worst, ss_hot); tt 8.24 / 6.66 / 5.00, ss_cold 7.73 / 6.23 / 3.91, ff_cold 8.47 / 7.01 / 6.18 | every corner | transistors (the dfe parent) | met |
+| dfe_loop_residual_c8 / c32 / c63 (own) | >= 1 mV (right-signed) | 5.15 / 3.73 / 1.64 mV (worst, ss_hot); tt 8.21 / 6.62 / 4.94, ss_cold 7.71 / 6.20 / 3.87, ff_cold 8.44 / 6.95 / 6.23 | every corner | transistors (the dfe parent) | met |
 | dfe_loop_decisions (own) | 0 wrong | 0 of 60 at each corner | every corner | transistors (the dfe parent) | met |
 
-The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error,
-lvl): tt 2/7, 0/7, 63, 4, 31/32/33, 50; ss_hot 2/7, 1/7, 64, 1, 31/31/33, 45; ss_cold 0/7, 0/7, 63, 3, 32/31/34,
-54; ff_cold 0/7, 0/7, 63, 12, 31/31/32, 57. The tap's LSB is about 3.3 times the earlier one (h1 at code 63 156 to
-176 mV), so the trained tap codes are small; the level ends at 57 of 63 at ff_cold (it ended at 63 in the run at
-432aaac). The model's sampling phase 344.1 to 348.8 ps into its pulse; the lane's even instants land within 0.1 ps
-of it (the clock path's delay measured at each corner by the lane's own clock-path deck). Against the run at
-432aaac: the summer's gain is 2 dB lower and the os DAC's range 1.28 times larger, the eyes at ff_cold fell from
-186.5 / 194.4 to 152.6 / 144.2 mV, the AMI's agreement there from 8.52 to 17.04 %, the model's margin at ff_cold
-from 0.375 to 0.359 UI; the energy at tt from 17.51 to 17.17 pJ/bit.
+The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error (7-bit,
+64 zero), lvl): tt 2/7, 0/7, 63, 4, 63/64/64, 51; ss_hot 2/7, 2/7, 63, 0, 65/65/65, 46; ss_cold 0/7, 0/7, 63, 2,
+63/64/65, 54; ff_cold 0/7, 0/7, 63, 14, 63/64/64, 56. The model's sampling phase 342.97 to 349.22 ps into its pulse;
+the lane's even instants land on it (the clock path's delay measured at each corner by the lane's own clock-path
+deck).
 
 Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all four caught. rx_term's
 termination sized for 100 ohm a leg (return loss); the SS-LMS sign slip (logic bench); the even trim DAC's
@@ -109,60 +104,40 @@ Via1 left out (lvs).
 
 ### What the run cost
 
-The whole `.ci/run` at 9b48150 took **56.4 minutes** of wall time and **403 CPU minutes** (23,965 s user, 198 s
-system) (`/usr/bin/time -v` around it, exit 2: the SIGNOFF FAIL above, its one unlisted row now pending; its
-tests 543 passed, its faults 3 of 3 and 1 of 1 caught) on this machine's 8 cores, nothing else running: within CI's 120
-minutes and the 90 minutes the project keeps to, but not within the 60 minutes, nor the 180 CPU minutes, it aims
-at, and not fit for a run on 2 cores (not tried). By bench, in that run (the run at 4ed183b's table follows; wall
-from signoff's files, `scripts/bench_times.py`, printed by `.ci/run`; CPU from the benches' own lines; with 16 slots
-the machine ran at a load of about 20 to 30 for most of the run, so each bench's wall is far above its CPU):
+The clean-clone run at 85e20e2 took **98.7 minutes** of wall time and **726 CPU minutes** (43,287 s user, 271 s
+system; `/usr/bin/time -v` around `.ci/run`, exit 0; its sign-off runs 5,818 s of it) on this machine's 8 cores,
+nothing else running: within CI's 120 minutes but **over the 90 minutes the project keeps to**, and far from the 60
+minutes and 180 CPU minutes aimed at; not tried on 2 cores. By bench (wall from signoff's files,
+`scripts/bench_times.py` as `.ci/run` prints it; CPU from the benches' own lines; with 16 slots the machine ran at a
+load of about 20 for most of the run, so each bench's wall is far above its CPU):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
 | channel | 4 corners | 0 to 1 | | ngspice AC |
-| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 1 to 8 | | ctle1 extracted |
-| ctle | 4 corners | tt 80, ss_cold 84, ff_cold 99, ss_hot 690 | | ss_hot's AC runs reach their operating point only by gmin stepping |
-| dfe_loop | 4 corners | tt 1,472, ss_hot 1,410, ss_cold 1,482, ff_cold 1,489 | about 540 to 620 a corner (not printed; the loop bench's own run at 29cdda7, four at once on four cores) | one ngspice run a corner: six transients (codes 8, 32, 63, both directions) and the h1 holds |
-| logic | 1 | 263 | | Verilator and Icarus, 23 cases |
-| flow | 1 | 663 | | the stock OpenROAD flow to the routed design, OpenSTA a corner; up to 4 threads |
-| model | 4 corners | tt 1,192, ss_hot 1,437, ss_cold 1,215, ff_cold 1,216 | 419 / 871 / 453 / 479 (2,222); of it the characterisation 377 / 832 / 414 / 441 | characterisation, training, statistical eye |
-| lane | 4 corners | tt 2,363, ss_hot 2,317, ss_cold 2,582, ff_cold 2,672 | 2,709 / 2,887 / 3,196 / 3,346 (12,138, its model step included) | 3.5 to 4.3 CPU s a bit simulated, 780 bits a corner; ss_hot at 3 ps now |
-| offset | 30 samples | 372 to 637 | 79 to 111 a sample (2,756) | seven ngspice runs a sample, none retried (the bench before its servo) |
-| faults | 3 (and 1 in ctle1.toml) | 330 for the three | | the trim fault's model bench at four corners |
+| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 1 to 9 | | ctle1 extracted |
+| ctle | 4 corners | tt 87, ss_cold 104, ff_cold 107, ss_hot 659 | | ss_hot's AC runs reach their operating point only by gmin stepping |
+| dfe_loop | 4 corners | tt 972, ss_hot 944, ss_cold 1,036, ff_cold 1,039 | | one ngspice run a corner |
+| logic | 1 | 129 | | Verilator and Icarus, 23 cases |
+| flow | 1 | 528 | | the stock OpenROAD flow to the routed design, OpenSTA a corner |
+| model | 4 corners | tt 693, ss_hot 789, ss_cold 680, ff_cold 639 | 2,259 (the characterisation 404 / 849 / 430 / 453) | characterisation, training, statistical eye |
+| lane | 4 corners | tt 2,182, ss_hot 2,198, ss_cold 2,413, ff_cold 2,494 | 12,853 (2,880 / 3,127 / 3,348 / 3,498, its model step included) | 780 bits a corner simulated |
+| offset | 90 samples (30 at tt, ss_hot, ss_cold) | 373 to 1,587 | 21,924 (244 a sample on average: tt 6,708, ss_hot 8,215, ss_cold 7,001) | three runs a sample; 30 samples with a second try of a run (4 at tt, 14 at ss_hot, 12 at ss_cold), some with a third |
+| faults | 3 (and 1 in ctle1.toml) | 316 for the three | | the trim fault's model bench at four corners |
 
-The clean-clone run at 4ed183b took **89.3 minutes** of wall time and **657 CPU minutes** (39,172 s user, 264 s
-system; `/usr/bin/time -v`, exit 0; the sign-off runs 5,260 s of it), by bench (wall from signoff's files,
-`scripts/bench_times.py` as `.ci/run` prints it; CPU from the benches' own lines):
+The run at 4ed183b took 89.3 minutes and 657 CPU minutes; the one at 4ff0b3d, the first with the 7-bit trims, about
+110 minutes with other runs beside it for its first hour (docs/failures.md, "The clean-clone run at 4ff0b3d: 110
+minutes"). Where the CPU went, and why the run is over 90 minutes: the lane's model step runs the characterisation a
+second time at each corner, the trim fault a third; the offset bench's runs that lose their time step at the bias's
+start take a second and sometimes a third try (about a third of the bench's CPU); the characterisation with the 7-bit
+trims (the error slicer's threshold at every one of its 128 codes, 40 ns a code) is slower.
 
-| bench | runs | wall s each | CPU s | note |
-|---|---|---|---|---|
-| channel | 4 corners | 0 | | ngspice AC |
-| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 0 to 6 | | ctle1 extracted |
-| ctle | 4 corners | tt 74, ss_cold 86, ff_cold 92, ss_hot 604 | | |
-| dfe_loop | 4 corners | tt 939, ss_hot 905, ss_cold 1,003, ff_cold 984 | | |
-| logic | 1 | 149 | | |
-| flow | 1 | 547 | | |
-| model | 4 corners | tt 630, ss_hot 695, ss_cold 629, ff_cold 621 | 369 / 719 / 397 / 418 (1,903) | |
-| lane | 4 corners | tt 1,667, ss_hot 1,667, ss_cold 1,915, ff_cold 1,966 | 2,216 / 2,401 / 2,672 / 2,799 (10,088) | its model step included |
-| offset | 90 samples (30 at tt, ss_hot, ss_cold) | 330 to 1,891 | 21,225 (236 a sample on average) | three runs a sample; 36 samples with a second try of a run, 19 at ss_hot |
-| faults | 3 (and 1 in ctle1.toml) | 270 for the three | | |
-
-The offset samples (their rows
-come before the model's, the logic's and the flow's) held every slot for most of the run: those benches started
-between 50 and 69 minutes into it (the process list, read twice). Within
-CI's 120 minutes and, barely, the 90 minutes the project keeps to; far from the 60 minutes and 180 CPU minutes aimed
-at, and not tried on 2 cores.
-
-Not met of the cost aimed at, each with its attempts in docs/failures.md: the 60 minutes of wall (89.3 at 4ed183b,
-56.4 at 9b48150) and the 180 CPU minutes (657; 403); the lane's 1.5 CPU s a bit (3.5 to 4.3: the step limit is bound by the slicers'
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 90 minutes (98.7), the 60 minutes of
+wall and the 180 CPU minutes (726); the lane's 1.5 CPU s a bit (3.7 to 4.5: the step limit is bound by the slicers'
 regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation, in copies of the tt segment-0
 deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"); the
-characterisation's 3 CPU minutes a corner (377 to 832 CPU s); the offset bench's 60 CPU s a sample (236 on average at 4ed183b, docs/failures.md, "The clean-clone run at
-4ed183b: the offset rows at three corners"; 79 to 111 with the bench before its servo).
-The first clean-clone run of this round, at 13f942a (57.1 minutes, 24,728 CPU s, exit 2), is in docs/failures.md,
-"The clean-clone run at 13f942a".
+characterisation's 3 CPU minutes a corner (404 to 849 CPU s); the offset bench's 60 CPU s a sample (244 on average).
 
-Plots, from the run above at 9b48150: the eyes at ff_cold, the corner of the least eye height
+Plots, from the run above at 85e20e2: the eyes at ff_cold, the corner of the least eye height
 (`docs/plots/eyes_ff_cold.png`, `scripts/plot_eyes.py` on the lane's eyes.npz of its worse segment; transistors,
 ctle1 extracted), the training trace at tt (`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the
 bathtub of the model's statistical eye at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`,
@@ -241,21 +216,29 @@ The history of the repairs up to the run at 432aaac (what each changed, with its
 each failure's cause, fix and attempts are in docs/failures.md. Each open item is a row or key of `signoff/pending`,
 with its reason, or an aim or rule not met:
 
-- **offset_trimmed** and **offset_loop_railed** (pending): at ss_hot 4 of 30 samples (the error trim in three, the
-  os in one) and at ss_cold 1 of 30 (the error trim) rail, so the offset loop (and the training) ends in its fail
-  status for them; tt meets both (the clean-clone run at 4ed183b). Cause: at ss_hot the gain from the pads to the
-  slicers is about 0.7 times tt's, so the slicers' own offsets reach the pads beyond the trims' range
-  (docs/failures.md, "Offset calibration at the slow corners: the error slicer's trim rails"); not mended yet. The
-  locked row reads the offset at the CTLE code the training leaves; the bench reads it at the code the offset loop
-  runs at (36/36): the loop's rerun at the trained code is not built. 36 of the 90 samples needed a second try of a
-  run (the bench's start: "Offset bench: lvl_dac's reference HBT loses the time step as the bias starts").
-- **flow_setup_slow** (pending): setup -0.075 ns at the slow Liberty in the run at 9b48150; its attempts are in
-  `signoff/pending` and docs/failures.md, "flow_setup_slow: the port budgets from the mean clock arrival routed"
-  and "flow_setup_slow: q registered at the port".
+- **The offset rows at the trained CTLE code**: the locked offset_trimmed row reads the trimmed offset "at the CTLE
+  code the training leaves"; the offset bench reads it at CTLE 36/36, the code the offset loop runs at (the row is
+  met there at every sample of tt, ss_hot and ss_cold in the run at 85e20e2). The slicers' pad-referred thresholds
+  move with the CTLE code (the switched stages' own offsets and their DC gain), and the loop does not run again at the
+  code the search chooses (it reruns only in idle); neither that rerun nor a bench that reads at the trained code is
+  built, and how far the trimmed offset moves there was not measured here.
+- **ami_agreement** (pending): 21.88 % at ff_cold in the run at 85e20e2 (17.04 % at 9b48150): the lane's eyes at
+  ff_cold fell 3.2 and 5.4 mV with the 7-bit trims, the larger os DAC and the error slicer's wider loads while the
+  model's did not; the cause not separated, 0 attempts (docs/failures.md, "AMI agreement at ff_cold after the 7-bit
+  trims").
+- **flow_setup_slow** (pending): setup -0.3845 ns at the slow Liberty in the run at 85e20e2 (-0.075 ns before the trim
+  codes went to 7 bits; the worst path now the sequencer's u_seq.sc_rel[1] to sc_rel[2], then the offset loop's trim
+  counters); its attempts are in `signoff/pending` and docs/failures.md, "flow_setup_slow: the port budgets from the
+  mean clock arrival routed" and "flow_setup_slow: q registered at the port".
 - **dfe_tap2** and **tx_slice** (pending): the specification's second DFE tap and matching transmitter, not built.
-- **The cost aimed at** (the section "What the run cost" above): the 60 minutes of wall, the 180 CPU minutes, the
-  lane's 1.5 CPU s a bit, the characterisation's 3 CPU minutes a corner and the offset bench's 60 CPU s a sample;
-  the attempts are in docs/failures.md.
+- **The run's cost** (the section "What the run cost" above): the clean-clone run took 98.7 minutes, over the 90 minutes
+  the project keeps to (and the 60 minutes and 180 CPU minutes aimed at); the lane's 1.5 CPU s a bit, the
+  characterisation's 3 CPU minutes a corner and the offset bench's 60 CPU s a sample; the attempts are in
+  docs/failures.md.
+- **Block benches not run again after the 7-bit trims**: the slicer's (the error slicer's loads 8 um wide now: its
+  notes' error-slicer figures are the 2 um loads'), lvl_dac's (its deck edited for the 7-bit error trim and parsed, not
+  run) and ugbuf's (its os DAC stand-in carries the 200 uA design's currents); trim_dac's and os_dac's were run at four
+  corners (their notes).
 - **The current budget at ss_hot**: in `make blocks J=8` at ce4f521 the trim DAC's bench found no operating point
   at ss_hot, so the datasheet's budget holds tt, ss_cold and ff_cold (docs/failures.md, "The block benches at four
   corners: the trim DAC's bench finds no operating point at ss_hot").
@@ -264,15 +247,13 @@ with its reason, or an aim or rule not met:
   sampled summer 2.2 to 8.1 mV at four corners at 29cdda7), not reduced: the one attempt, series resistors in the
   master's clock bases, made it larger (docs/failures.md, "DFE tap range: the held slicer's output dip").
 - **The DFE loop's timing at ss_hot, code 63**: the other summer's output is right-signed at its slicer's instant
-  (+1.67 mV of +10 mV), but reaches a quarter of the decision 8.5 ps after that instant (loop bench at 29cdda7): the
-  thinnest point of the loop; the trained codes (1 to 12 of 63 in the run at 9b48150) sit far below it.
+  (+1.64 mV of +10 mV in the run at 85e20e2), but reaches a quarter of the decision 8.5 ps after that instant (loop
+  bench at 29cdda7): the thinnest point of the loop; the trained codes (0 to 14 of 63 in the run at 85e20e2) sit far
+  below it.
 - **Corners of the specification's range outside the four**: the characterisation stops at tt_hot and ff_hot
   (125 C) on a slicer deck's time step, so the model bench and the lane do not run there (docs/failures.md, "The
   lane's clock path and step at corners outside the four"); the AMI package's `corner` list offers the four shipped
   corners only (a parameter file of another corner loads when given by name).
-- **error_slicer_agreement** (pending): not judged at ss_hot in the run at 9b48150, at most 19 clear error
-  decisions a segment where the lane needs 20 (docs/failures.md, "Error slicer agreement at ss_hot: 19 clear
-  decisions a segment").
 - **Not repaired** (docs/history.md, docs/failures.md): the clocked tails of the slicer and cml_latch at ss_cold
   over the conventions' 0.3 V base-collector rule, the clock buffer's
   Vce while the bias starts, the bias block's slow start, the rest of the slicer's thermal memory, e_pos taken from

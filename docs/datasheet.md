@@ -5,15 +5,19 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
 layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 9b48150**
+**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 85e20e2**
 (every bench of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout
 in each of them; the model bench's figures are the model's; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
 with their commands, are in its note in docs/notes; the tables under "Block benches" and the current budget below
 came from one run of `make blocks` at ce4f521, before the summer, the tap DAC and the os DAC changed (29cdda7,
 2d4a67c): `make blocks` was not run again, so this datasheet carries no block-bench tables and no current budget
 (`make datasheet BUDGET=1` after `make blocks` adds them). The lane's own figures of the whole slice in the run at
-9b48150 are 67.20 mA from vcc and 3.05 mA from vddl at tt (17.17 pJ/bit), 62.58 / 2.67 mA at ss_hot, 65.46 /
-2.43 mA at ss_cold and 71.94 / 3.74 mA at ff_cold (the README's table).
+85e20e2 are 67.71 mA from vcc and 3.07 mA from vddl at tt (17.30 pJ/bit), 62.96 / 2.67 mA at ss_hot, 65.84 /
+2.44 mA at ss_cold and 72.65 / 3.80 mA at ff_cold (the README's table): the slice's analog path, clocks, dividers
+and deserialiser to q[31:0]; the logic (rtl/rx_digital, its own supply and flow) is not in them. The lane's eyes and
+errors are taken with the aggressor at the model's edge offset of least timing margin (model_agg_edge_offset_ps in the
+lane table: 92.19 ps at tt, 85.94 at ss_hot, 89.06 at ss_cold, 54.69 at ff_cold), not at the model's offset of least
+eye height (eye_height_agg_edge_offset_ps in the model table), which was not run on transistors.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -25,9 +29,9 @@ came from one run of `make blocks` at ce4f521, before the summer, the tap DAC an
 | e0..e3 | out | four error-slicer decisions a word (one every fourth even decision), e0 the earliest; e_k is the decision at bit 8k+6 of the word |
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
-| os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero) |
-| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 163 mV (ss_cold) .. 174 mV (ff_cold) at the summer at code 63 (172 mV at tt, 165 mV at ss_hot; the characterisation's tap_v in the lane bench's model step of the clean-clone run at 9b48150; the DFE loop bench on the dfe parent gives 156 to 176 mV there) |
-| trime0..5, trimo0..5, trimx0..5 | in | trim DACs of the even, odd and error slicers, offset-binary (32 = zero) |
+| os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero): +125 mV at code 0 to -123 mV at code 127 at the buffer's output at tt (os_v of the AMI package's tt file, from the run at 4ff0b3d; +109 / -107 mV at ss_cold, +141 / -139 mV at ff_cold) |
+| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 161 mV (ss_cold) .. 172 mV (ff_cold) at the summer at code 63 (169 mV at tt, 162 mV at ss_hot; the characterisation's tap_v in the lane bench's model step of the clean-clone run at 4ff0b3d, the AMI package's files; the DFE loop bench on the dfe parent gives 156 to 176 mV in the run at 85e20e2) |
+| trime0..6, trimo0..6, trimx0..6 | in | trim DACs of the even, odd and error slicers, 7 bits, offset-binary (64 = zero): about -72 / +71 mV at a data slicer's input at tt (trim_v[0] / [127], the AMI package's tt file), -122 / +118 mV at the error slicer's (trim_dac's bench); 1.1 and 1.9 mV a code |
 | lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run; -287 to +280 mV at ss_hot, -234 to +228 mV at ff_cold) |
 | rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
 | iref | in | 100 uA reference current into the slice (the node sits near 1.9 V) |
@@ -66,8 +70,8 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 9b48150 (SIGNOFF
-PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 0ac77a2, 8beda61 and 0cb8f09 before the changes
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 85e20e2 (SIGNOFF
+PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 9b48150, 0ac77a2, 8beda61 and 0cb8f09 before the changes
 below): drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
 return-loss row on the extracted stage:
@@ -118,17 +122,17 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 ## The IBIS-AMI package (ami/)
 `make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
 `.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
-file of that corner in the clean-clone `.ci/run` at 9b48150, written by `scripts/ami_params.py`, its header
+file of that corner in the clean-clone `.ci/run` at 4ff0b3d, written by `scripts/ami_params.py`, its header
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
-  beside the library, the codes the logic trained at tt (ctle1 58, ctle2 56, tap 4, os 63, trims 31 / 32).
+  beside the library, the codes the logic trained at tt (ctle1 58, ctle2 56, tap 4, os 63, trims 63 / 64).
   For another corner set `corner` alone: its own file and its trained codes are taken (the codes' default, -1,
   is the file's trained code); a code set to 0 or more overrides it (ami/README.md has the table).
 - The host's impulse is the differential voltage at the pads with the .ibs load: 50 ohm a leg to the
   termination's common mode (100 ohm differential), C_comp 0.26 pF a leg (the 200 fF pad and the ESD
   diodes' estimate).
 - Codes as the DACs are: the tap DAC is unipolar (code 0 is no tap, h1 grows with the code); os and the trims
-  are offset-binary (64 and 32 the middle).
+  are offset-binary (64 the middle of each: os and the trims are 7-bit codes).
 - AMI_Init returns the statistical eye at 1e-12 (the DFE, every aggressor row swept over 64 edge offsets as
   the model bench does, the file's noise and jitter and the slicers' measured offsets) in its output
   parameters; GetWave adds the half-rate DFE. Its eye_height_1e12_mv is the same quantity as the model bench's
@@ -136,7 +140,7 @@ naming the run, the corner, the commit and the codes trained there). How a board
   aggressor's edge offsets, each at its own sampling phase; eye_height_margin_alignment_1e12_mv beside it is the
   height at the edge offset of the least margin (the two may differ by tens of mV). AMI_Init on a corner's own channel (its file's pad pulses as the host's impulse, 128 samples a bit, the
   trained codes) gives the model bench's figures of the run that wrote the file, so the model table's eyes are
-  the shipped files' only while both come from one run (9b48150 for both here); tests/test_ami_package.py holds
+  the shipped files' only while both come from the same characterisation (the files from the run at 4ff0b3d, the tables from the run at 85e20e2, whose model parameter files at the four corners are the same, line for line but their headers); tests/test_ami_package.py holds
   the tt file's AMI_Init eye to rx_stateye's on the same file to its printed digits (at 8 edge offsets).
 - Limits: 2 to 1024 samples a bit, an integer number; the bit time is the UI (100 ps); rows x samples x
   aggressor edges at most 1e6 (about 10 s of one core at most); a parameter file of at most 4 MiB. Any input
@@ -160,7 +164,7 @@ vcm = 0.86 vcc.
 
 ## Sign-off run
 
-Generated by scripts/datasheet.py from the run `the clean-clone .ci/run (make test: signoff run -j 16 signoff/ilinkctlerx.toml)` at commit 9b48150 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+Generated by scripts/datasheet.py from the run `.ci/run (a clean clone)` at commit 85e20e2 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
 
 ### channel
 
@@ -191,23 +195,23 @@ Generated by scripts/datasheet.py from the run `the clean-clone .ci/run (make te
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| other_min_mv | 4.998 | 3.914 | 1.674 | 6.177 |
-| margin_ps | 9.65 | 5.98 | -8.51 | 15.91 |
-| vce_max_v | 1.256 | 1.352 | 1.164 | 1.344 |
-| vce_min_v | 0.5763 | 0.5965 | 0.5069 | 0.625 |
-| vbc_max_v | 0.2556 | 0.2914 | 0.2476 | 0.2561 |
+| other_min_mv | 4.944 | 3.867 | 1.639 | 6.234 |
+| margin_ps | 9.53 | 5.87 | -8.73 | 15.84 |
+| vce_max_v | 1.256 | 1.352 | 1.134 | 1.344 |
+| vce_min_v | 0.6063 | 0.5965 | 0.5369 | 0.655 |
+| vbc_max_v | 0.2254 | 0.2914 | 0.2175 | 0.226 |
 | h1_mv | 169.2 | 160 | 156.2 | 175.9 |
 
 ### flow
 
 | figure | tt |
 |---|---|
-| setup_slack_slow_ns | -0.0747 |
-| hold_slack_slow_ns | 0.2845 |
-| setup_slack_fast_ns | 1.255 |
-| hold_slack_fast_ns | 0.0855 |
-| setup_slack_ns | -0.0747 |
-| hold_slack_ns | 0.0855 |
+| setup_slack_slow_ns | -0.3845 |
+| hold_slack_slow_ns | 0.2827 |
+| setup_slack_fast_ns | 1.272 |
+| hold_slack_fast_ns | 0.0916 |
+| setup_slack_ns | -0.3845 |
+| hold_slack_ns | 0.0916 |
 
 Not run at: ss_cold, ss_hot, ff_cold.
 
@@ -221,49 +225,49 @@ Not run at: ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model_train_us | 8.49 | 6.355 | 8.371 | 6.515 |
-| model_margin_1e12_ui | 0.5312 | 0.5781 | 0.5781 | 0.3594 |
-| model_agg_edge_offset_ps | 89.06 | 87.5 | 81.25 | 56.25 |
-| model_sample_phase_ps | 344.1 | 345.7 | 348.8 | 345.7 |
+| model_train_us | 7.699 | 6.477 | 7.334 | 6.598 |
+| model_margin_1e12_ui | 0.5234 | 0.5781 | 0.5703 | 0.3672 |
+| model_agg_edge_offset_ps | 92.19 | 89.06 | 85.94 | 54.69 |
+| model_sample_phase_ps | 344.5 | 346.5 | 349.2 | 343 |
 | ckpath_src_ps | 10.48 | 12.07 | 13.65 | 8.51 |
 | ckpath_pins_ps | 10.02 | 11.59 | 13.17 | 8.08 |
-| slicer_tau_ps | 1.972 | 1.898 | 4.077 | 1.201 |
+| slicer_tau_ps | 2.548 | 1.832 | 4.975 | 1.346 |
 | step_limit_ps | 3 | 3 | 3 | 3 |
 | code_c1rs | 2 | 0 | 2 | 0 |
 | code_c1cs | 7 | 7 | 7 | 7 |
-| code_c2rs | 0 | 0 | 1 | 0 |
+| code_c2rs | 0 | 0 | 2 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 63 | 64 | 63 |
-| code_tap | 4 | 3 | 1 | 12 |
-| code_trime | 31 | 32 | 31 | 31 |
-| code_trimo | 32 | 31 | 31 | 31 |
-| code_trimx | 33 | 34 | 33 | 32 |
-| code_lvl | 50 | 54 | 45 | 57 |
-| sample_phase_ps | 344.1 | 345.7 | 348.8 | 345.7 |
-| ck5i_delay_ps | 23.66 | 23.63 | 25.18 | 27.19 |
+| code_os | 63 | 63 | 63 | 63 |
+| code_tap | 4 | 2 | 0 | 14 |
+| code_trime | 63 | 63 | 65 | 63 |
+| code_trimo | 64 | 64 | 65 | 64 |
+| code_trimx | 64 | 65 | 65 | 64 |
+| code_lvl | 51 | 54 | 46 | 56 |
+| sample_phase_ps | 344.5 | 346.5 | 349.2 | 343 |
+| ck5i_delay_ps | 24.05 | 24.41 | 25.57 | 24.46 |
 | errors | 0 | 0 | 0 | 0 |
 | bits | 576 | 576 | 576 | 640 |
-| latency_bits | 64.1 | 66.5 | 66.6 | 62.3 |
-| eye_height_even_mv | 184.8 | 231.7 | 158 | 152.6 |
-| eye_height_odd_mv | 180.7 | 232.6 | 162.2 | 144.2 |
-| eye_width_even_ui | 0.762 | 0.788 | 0.809 | 0.756 |
-| eye_width_odd_ui | 0.756 | 0.786 | 0.794 | 0.717 |
-| energy_pj_per_bit | 17.17 | 15.82 | 15.17 | 19.36 |
-| ivcc_ma | 67.2 | 65.46 | 62.58 | 71.94 |
-| ivddl_ma | 3.05 | 2.43 | 2.67 | 3.74 |
-| e_agree_pct | 95.5 | 95.7 | not printed | 100 |
-| e_errors | 1 | 1 | not printed | 0 |
-| e_checked | 43 | 49 | not printed | 65 |
-| e_align_ui | 0.44 | 0.46 | 0.49 | 0.46 |
-| lane_phase_ps | 44.21 | 45.76 | 48.85 | 45.8 |
-| lane_phase_error_ps | 0.07 | 0.06 | 0.02 | 0.1 |
+| latency_bits | 64.1 | 66.6 | 66.7 | 62.3 |
+| eye_height_even_mv | 186.9 | 231.7 | 162 | 149.4 |
+| eye_height_odd_mv | 183.4 | 232.7 | 164.5 | 138.8 |
+| eye_width_even_ui | 0.758 | 0.785 | 0.801 | 0.768 |
+| eye_width_odd_ui | 0.755 | 0.781 | 0.79 | 0.712 |
+| energy_pj_per_bit | 17.3 | 15.91 | 15.26 | 19.55 |
+| ivcc_ma | 67.71 | 65.84 | 62.96 | 72.65 |
+| ivddl_ma | 3.07 | 2.44 | 2.67 | 3.8 |
+| e_agree_pct | 100 | 95.8 | 90.9 | 100 |
+| e_errors | 0 | 1 | 3 | 0 |
+| e_checked | 42 | 50 | 45 | 64 |
+| e_align_ui | 0.45 | 0.46 | 0.49 | 0.43 |
+| lane_phase_ps | 44.6 | 46.55 | 49.24 | 43.08 |
+| lane_phase_error_ps | 0.07 | 0.07 | 0.02 | 0.11 |
 | ck_path_ps | 10.1 | 11.66 | 13.19 | 8.19 |
-| ami_eye_error_pct | 8.78 | 9.08 | 11.02 | 17.04 |
-| ami_eye_height_even_mv | 193.6 | 250.7 | 175.4 | 169.6 |
-| ami_eye_height_odd_mv | 196.6 | 253.7 | 176.6 | 168.8 |
-| ami_offset_even_ps | 1.9 | 1.9 | 2.7 | -2.1 |
+| ami_eye_error_pct | 9.41 | 9.39 | 11.8 | 21.88 |
+| ami_eye_height_even_mv | 197.2 | 252 | 181.1 | 170 |
+| ami_eye_height_odd_mv | 200.7 | 254.5 | 181.6 | 169.2 |
+| ami_offset_even_ps | 1.5 | 1.9 | 2.3 | -0.9 |
 | bits_simulated | 780 | 780 | 780 | 780 |
-| cpu_s_per_bit | 3.473 | 4.097 | 3.702 | 4.289 |
+| cpu_s_per_bit | 3.692 | 4.292 | 4.009 | 4.484 |
 
 ### logic
 
@@ -280,66 +284,66 @@ Not run at: ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| train_us | 8.49 | 6.355 | 8.371 | 6.515 |
+| train_us | 7.699 | 6.477 | 7.334 | 6.598 |
 | code_c1rs | 2 | 0 | 2 | 0 |
 | code_c1cs | 7 | 7 | 7 | 7 |
-| code_c2rs | 0 | 0 | 1 | 0 |
+| code_c2rs | 0 | 0 | 2 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 63 | 64 | 63 |
-| code_tap | 4 | 3 | 1 | 12 |
-| code_trime | 31 | 32 | 31 | 31 |
-| code_trimo | 32 | 31 | 31 | 31 |
-| code_trimx | 33 | 34 | 33 | 32 |
-| code_lvl | 50 | 54 | 45 | 57 |
-| margin_1e12_ui | 0.5312 | 0.5781 | 0.5781 | 0.3594 |
-| eye_height_1e12_mv | 72.54 | 120.3 | 88.48 | 34.8 |
-| agg_edge_offset_ps | 89.06 | 87.5 | 81.25 | 56.25 |
-| eye_height_agg_edge_offset_ps | 56.25 | 51.56 | 50 | 57.81 |
-| eye_height_margin_alignment_1e12_mv | 108.1 | 164.3 | 112.8 | 34.99 |
-| sample_phase_ps | 344.1 | 345.7 | 348.8 | 345.7 |
-| best_phase_ps | 342.2 | 344.5 | 348.4 | 346.9 |
-| eye_height_best_1e12_mv | 108.6 | 164.5 | 112.9 | 35.14 |
-| chain_delay_ps | 2.833 | 1.927 | 3.282 | 3.333 |
+| code_os | 63 | 63 | 63 | 63 |
+| code_tap | 4 | 2 | 0 | 14 |
+| code_trime | 63 | 63 | 65 | 63 |
+| code_trimo | 64 | 64 | 65 | 64 |
+| code_trimx | 64 | 65 | 65 | 64 |
+| code_lvl | 51 | 54 | 46 | 56 |
+| margin_1e12_ui | 0.5234 | 0.5781 | 0.5703 | 0.3672 |
+| eye_height_1e12_mv | 72.19 | 115 | 90.31 | 44.4 |
+| agg_edge_offset_ps | 92.19 | 89.06 | 85.94 | 54.69 |
+| eye_height_agg_edge_offset_ps | 54.69 | 53.12 | 53.12 | 56.25 |
+| eye_height_margin_alignment_1e12_mv | 111.3 | 160 | 118.7 | 44.44 |
+| sample_phase_ps | 344.5 | 346.5 | 349.2 | 343 |
+| best_phase_ps | 343 | 344.5 | 348.4 | 343 |
+| eye_height_best_1e12_mv | 111.7 | 160.4 | 118.8 | 44.44 |
+| chain_delay_ps | 2.835 | 1.929 | 3.42 | 3.338 |
 
 ### offset
 
-Over 30 mismatch samples (tt); 0 printed no figure.
+Over 90 mismatch samples (ss_cold, ss_hot, tt); 0 printed no figure.
 
 | figure | samples | least | greatest (sample) |
 |---|---|---|---|
-| pretrim_even_mv | 30 | 2.394 | 172.2 (11) |
-| pretrim_err_mv | 30 | 4.991 | 168.7 (11) |
-| pretrim_even_signed_mv | 30 | -172.2 | 94.82 (5) |
-| pretrim_err_signed_mv | 30 | -168.7 | 138.2 (19) |
-| preamp_pretrim_even_mv | 30 | 5.466 | 159.2 (11) |
-| preamp_pretrim_err_mv | 30 | 6.47 | 148.2 (11) |
-| pretrim_odd_mv | 30 | 0.1345 | 109.9 (20) |
-| pretrim_odd_signed_mv | 30 | -81.13 | 109.9 (20) |
-| preamp_pretrim_odd_mv | 30 | 1.709 | 105.5 (2) |
-| code_os_even | 30 | 36 | 113 (11) |
-| code_os | 30 | 34 | 97 (11) |
-| code_trime | 30 | 10 | 53 (11) |
-| code_trimo | 30 | 11 | 52 (5) |
-| code_trimx | 30 | 4 | 60 (1) |
-| loopa_loop_min_margin_mv | 30 | 0.2063 | 1 (27) |
-| loopb_loop_min_margin_mv | 30 | 0.01369 | 1 (27) |
-| loopc_loop_min_margin_mv | 30 | 6.33e-05 | 1 (27) |
-| trimmed_even_mv | 30 | 0.1739 | 3.287 (30) |
-| trimmed_err_mv | 30 | 0.4886 | 5.737 (28) |
-| trimmed_even_signed_mv | 30 | -3.287 | 2.775 (17) |
-| trimmed_err_signed_mv | 30 | -5.55 | 5.737 (28) |
-| preamp_trimmed_even_mv | 30 | 0.1569 | 54.05 (22) |
-| preamp_trimmed_err_mv | 30 | 0.5192 | 67.63 (1) |
-| trimmed_odd_mv | 30 | 0.3317 | 3.152 (17) |
-| trimmed_odd_signed_mv | 30 | -3.152 | 2.827 (12) |
-| preamp_trimmed_odd_mv | 30 | 3.055 | 48.32 (27) |
-| pretrim_mv | 30 | 27.6 | 172.2 (11) |
-| trimmed_mv | 30 | 1.44 | 5.737 (28) |
-| offset_retries | 30 | 0 | 0 (30) |
+| pretrim_even_mv | 90 | 1.641 | 218.8 (11) |
+| pretrim_err_mv | 90 | 0.323 | 193.3 (11) |
+| pretrim_even_signed_mv | 90 | -218.8 | 131.5 (5) |
+| pretrim_err_signed_mv | 90 | -193.3 | 146.7 (19) |
+| preamp_pretrim_even_mv | 90 | 0.5252 | 198.9 (11) |
+| preamp_pretrim_err_mv | 90 | 0.2562 | 166.4 (11) |
+| pretrim_odd_mv | 90 | 0.02716 | 146 (20) |
+| pretrim_odd_signed_mv | 90 | -93.03 | 146 (20) |
+| preamp_pretrim_odd_mv | 90 | 0.1235 | 118.7 (2) |
+| code_os_even | 90 | 32 | 114 (11) |
+| code_os | 90 | 32 | 97 (11) |
+| code_trime | 90 | 34 | 92 (11) |
+| code_trimo | 90 | 37 | 93 (5) |
+| code_trimx | 90 | 38 | 96 (1) |
+| loop1_loop_min_margin_mv | 90 | 0.00357 | 0.3941 (26) |
+| loop2_loop_min_margin_mv | 90 | 3.44e-05 | 0.244 (21) |
+| loop3_loop_min_margin_mv | 90 | 0.00457 | 1 (29) |
+| trimmed_even_mv | 90 | 0.01864 | 3.093 (9) |
+| trimmed_err_mv | 90 | 0.02592 | 5.102 (17) |
+| trimmed_even_signed_mv | 90 | -3.093 | 2.659 (29) |
+| trimmed_err_signed_mv | 90 | -5.102 | 3.407 (19) |
+| preamp_trimmed_even_mv | 90 | 0.418 | 88.76 (22) |
+| preamp_trimmed_err_mv | 90 | 0.2944 | 102.2 (1) |
+| trimmed_odd_mv | 90 | 0.01694 | 2.627 (6) |
+| trimmed_odd_signed_mv | 90 | -2.206 | 2.627 (6) |
+| preamp_trimmed_odd_mv | 90 | 0.01981 | 79.36 (27) |
+| pretrim_mv | 90 | 4.318 | 218.8 (11) |
+| trimmed_mv | 90 | 0.2956 | 5.102 (17) |
+| offset_retries | 90 | 0 | 5 (8) |
 
 ## Drawn ctle1 (signoff/ctle1.toml)
 
-Generated by scripts/datasheet.py from the run `the clean-clone .ci/run (make test: signoff run -j 16 signoff/ctle1.toml)` at commit 9b48150 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+Generated by scripts/datasheet.py from the run `.ci/run (a clean clone)` at commit 85e20e2 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
 
 ### frontend
 

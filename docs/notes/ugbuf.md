@@ -22,16 +22,18 @@ currents enter its loads, so offset is cancelled without touching the CTLE's res
   at ss_hot, 0.78 Rd at ff_cold), which is the gain's spread over the corners (-0.25 to +0.83 dB).
 - os_dac figure: the os_dac of that bench run steered +-200 uA differential, which gave +-35 mV
   differential at the output at tt (+-32 mV at ff_cold with the -10 % resistor corner, +-38.6 mV at
-  ss_hot). Today's os_dac steers 400 uA (+-400 uA differential at codes 0 and 127, 0.21 mA a side at
-  mid code): about +-70 mV at tt by the same ratio (not rerun here).
-- Output common mode: vcc - (1.25 mA + 0.21 mA of os_dac) * 180 ohm = vcc - 0.26 V at tt (vcc - 0.25 V
-  with the 0.15 mA a side of the earlier os_dac).
+  ss_hot). Today's os_dac steers 704 uA (+-704 uA differential at codes 0 and 127, 0.36 mA a side at
+  mid code): its own bench reads +125.6 / -123.6 mV at the buffer's output at tt (docs/notes/os_dac.md);
+  this bench was not rerun with it.
+- Output common mode: vcc - (1.25 mA + 0.36 mA of os_dac) * 180 ohm = vcc - 0.29 V at tt (an estimate
+  from the currents; vcc - 0.25 V with the 0.15 mA a side of the os_dac of this bench's run).
 - Non-inverting; the delay is a few ps (one pole near 17 GHz).
 - Sizes that follow from a formula are `.param` lines in the block, each with its formula.
 
 ## Bench (benches/blocks/ugbuf.sp)
 Source: ctle2's output as 125 ohm per leg with 10 fF, common mode vcc - 0.25 V. Load: the os_dac
-as 150 uA sinks with 10 fF per output (moved by +-100 uA for its range), two dfe_sum main-pair
+as 150 uA sinks with 10 fF per output (moved by +-100 uA for its range: the 200 uA os_dac's currents,
+not today's 704 uA design's, whose sinks reach about 12 to 719 uA a side; the bench was not updated), two dfe_sum main-pair
 inputs (npn13G2 bases, 1 mA split tails, 200 ohm degeneration) with 10 fF of wire each. Bias
 block from its 100 uA reference. Device check: the buffer's six npn13G2 over a DC sweep of
 +-0.4 V differential at its input (0.78 Vppd: its own 1 dB linear range, more than ctle2 gives with
@@ -69,7 +71,7 @@ corner's saturation knee, which the bias bench prints: 0.64 / 0.51 / 0.72 / 0.72
 | ff_cold | 1.260 V (tail; 1.4 V) | 0.542 V | 0.388 V (0.62 V) | 2.68 mA |
 
 Current from vcc: 2.52 mA at tt (2.35 to 2.68 mA over the corners), plus the os_dac's current through
-the loads (0.3 mA in that run; 0.42 mA with today's os_dac). The largest Vbc is an input device at the peak of the sweep (base up, its collector down);
+the loads (0.3 mA in that run; 0.73 mA with today's os_dac). The largest Vbc is an input device at the peak of the sweep (base up, its collector down);
 ss_hot has the least margin, 26 mV under its limit. In the ctle bench's chain
 (0.8 Vppd at the pads, the buffer sees at most 0.6 Vppd) the tails reach 1.25 V at ff_cold (1.37 V
 before Rt; a copy of the chain deck outside the repository, codes 0/0, 37/37 and 63/63).
