@@ -551,38 +551,31 @@ def run_settled(rd, name, text, outputs, log, tip=None, ic_deck=None, ic_start=F
         # there takes that start once more with the trapezoidal rule before the start with uic (a NaN in Newton's
         # operating point itself, which the message cannot tell apart, meets it again at once)
         if trap_retry and (collapsed or NEWTON_NAN.search(first_err)) and "option method=gear" in text:
-            t1 = time.time()
-            try:
-                res = ng.run(rd, name + "_trap", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc),
-                                                                         lines[i], OP_NO_OPTRAN] + lines[i + 1:])
-                             .replace("option method=gear", "option method=trap"), outputs, stop_also=NEWTON_NAN)
-                STARTS[name] = "op_trap"
-                START_WHY[name] += "; the same start with the trapezoidal rule ran through"
-                ng.CPU[name] = ng.CPU.pop(name + "_trap")
-                return res
-            except ng.RunError as exc:
-                if not (OP_FAILED.search(str(exc)) or "timestep too small" in str(exc).lower()):
-                    raise
-                START_WHY[name] += "; with the trapezoidal rule too (%s)" % (
-                    "no operating point" if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
-            ng.CPU[name + "_noop_trap"] = ng.CPU.pop(name + "_trap", float("nan"))
-            log(name + "_noop_trap", time.time() - t1)
-            t1 = time.time()
-            try:
-                res = ng.run(rd, name + "_tran", "\n".join(lines[:i] + [".include %s" % os.path.join(rd, inc),
-                                                                         lines[i], OP_TRAN_OP] + lines[i + 1:]),
-                             outputs, stop_also=NEWTON_NAN)
-                STARTS[name] = "op_tran"
-                START_WHY[name] += "; the operating point from ngspice's transient op (%s) ran through" % OP_TRAN_OP
-                ng.CPU[name] = ng.CPU.pop(name + "_tran")
-                return res
-            except ng.RunError as exc:
-                if not (OP_FAILED.search(str(exc)) or "timestep too small" in str(exc).lower()):
-                    raise
-                START_WHY[name] += "; from the transient op too (%s)" % (
-                    "no operating point" if OP_FAILED.search(str(exc)) else collapse_why(str(exc)))
-            ng.CPU[name + "_noop_tran"] = ng.CPU.pop(name + "_tran", float("nan"))
-            log(name + "_noop_tran", time.time() - t1)
+            # the deck as the first start had it (the nodeset, .control), its optran line each start's own
+            head, tail = lines[:i] + [".include %s" % os.path.join(rd, inc), lines[i]], lines[i + 1:]
+            # (suffix, deck text, STARTS value, why it ran, why it did not): the trapezoidal rule from the operating
+            # point Newton finds, then Gear's from ngspice's transient op
+            for suffix, deck, start, ran, failed in (
+                    ("_trap", "\n".join(head + [OP_NO_OPTRAN] + tail).replace(
+                        "option method=gear", "option method=trap"), "op_trap",
+                     "; the same start with the trapezoidal rule ran through", "; with the trapezoidal rule too"),
+                    ("_tran", "\n".join(head + [OP_TRAN_OP] + tail), "op_tran",
+                     "; the operating point from ngspice's transient op (%s) ran through" % OP_TRAN_OP,
+                     "; from the transient op too")):
+                t1 = time.time()
+                try:
+                    res = ng.run(rd, name + suffix, deck, outputs, stop_also=NEWTON_NAN)
+                    STARTS[name] = start
+                    START_WHY[name] += ran
+                    ng.CPU[name] = ng.CPU.pop(name + suffix)
+                    return res
+                except ng.RunError as exc:
+                    if not (OP_FAILED.search(str(exc)) or "timestep too small" in str(exc).lower()):
+                        raise
+                    START_WHY[name] += "%s (%s)" % (failed, "no operating point" if OP_FAILED.search(str(exc))
+                                                    else collapse_why(str(exc)))
+                ng.CPU[name + "_noop" + suffix] = ng.CPU.pop(name + suffix, float("nan"))
+                log(name + "_noop" + suffix, time.time() - t1)
     if ic_start:
         # seen at ss_hot (slicer_sens, slicer_loop): no operating point from the nodeset; from .ic of the pass's nodes
         # but the tap DACs' (IC_FREE) without uic, both decks ran and passed their checks (docs/failures.md)

@@ -619,7 +619,10 @@ def test_the_transient_op_is_the_third_start_with_trap_retry(tmp_path, monkeypat
     bench = _bench()
     seen = []
 
+    texts = {}
+
     def run(rd, name, text, outputs=(), end_s=None, stop_also=None):
+        texts[name] = text
         seen.append((name, bench.OP_TRAN_OP in text, bench.OP_NO_OPTRAN in text, "method=gear" in text))
         bench.ng.CPU[name] = 1.0
         if name.endswith("_settle"):
@@ -635,3 +638,7 @@ def test_the_transient_op_is_the_third_start_with_trap_retry(tmp_path, monkeypat
     assert bench.STARTS["static"] == "op_tran"
     assert bench.START_WHY["static"].endswith("; the operating point from ngspice's transient op (%s) ran through"
                                               % bench.OP_TRAN_OP)
+    # each retried deck is the first one but for its one change (the rule, the optran line), .control kept
+    assert texts["static_trap"] == texts["static"].replace("option method=gear", "option method=trap")
+    assert texts["static_tran"] == texts["static"].replace(bench.OP_NO_OPTRAN, bench.OP_TRAN_OP)
+    assert texts["static_tran"].count(".control") == 1 and ".include" in texts["static_tran"]

@@ -1991,7 +1991,12 @@ params.txt of the clean-clone run of b100dcb, model).
   to 96 of 0 to 127; what the error trim must take fell from 83.5 to 67.7 mV sigma (the wider loads); `signoff sim
   ... dfe_loop --corner ss_hot`: every row held (c63 1.64 mV). `... offset --corner ss_cold --samples 30 -j 4` at
   e5fda5b: 26 samples gave figures before the run was stopped (to free the cores for the clean-clone run), none
-  railed, trimmed 0.63 to 2.92 mV. Every corner of the rows: the clean-clone run (README).
+  railed, trimmed 0.63 to 2.92 mV.
+- The clean-clone runs at 4ff0b3d and 85e20e2 (the same figures): every one of the 30 samples at each of tt, ss_hot
+  and ss_cold calibrated, trimmed 0.37 to 3.42 mV (tt), 0.89 to 5.10 (ss_hot, sample 17), 0.30 to 3.08 (ss_cold),
+  trim codes 32 to 97 of 0 to 127; offset_trimmed and offset_loop_railed met (read at CTLE 36/36: the README). The
+  mend cost ami_agreement at ff_cold (the note "AMI agreement at ff_cold after the 7-bit trims") and 0.31 ns of the
+  flow's setup slack (-0.3845 ns, the wider trim counters and register fields).
 
 ## Offset bench: the start's step
 - Seen (the ss_hot run of attempt 2): 18 of 30 samples gave a run a second try; 16 of the first tries met lvl_dac's
@@ -2004,6 +2009,8 @@ params.txt of the clean-clone run of b100dcb, model).
   cost about 8,200 of the bench's 24,130 CPU s. By hand on six of those first tries with the trapezoidal rule (and the
   10 ps start): five ran through at 56 to 62 CPU s (Gear's first try 44 s), one (ss_hot sample 8) stopped at 26.5 ns.
   So the second try is now the trapezoidal rule's (-D offset_robust=2), the sparse solver's the third.
+- Result (the clean-clone run at 85e20e2): 23 runs took a second try; 12 of them ran through with the trapezoidal rule,
+  11 took the third (the sparse solver's). The bench's CPU 21,924 s (24,130 at 4ff0b3d). Not mended: the start itself.
 
 ## Characterisation: the static deck's start with the error slicer's 320 uA trim
 - Seen (`signoff sim signoff/ilinkctlerx.toml model --corner tt`, the tree of e5fda5b): from the operating point the
@@ -2033,3 +2040,12 @@ params.txt of the clean-clone run of b100dcb, model).
   4ed183b), a third of it second tries; the lane 11,643; the model benches (each corner's, the lane's and the fault's)
   slower with the 7-bit trims' characterisation (the 256-slot DAC deck, errthr's 128 trim codes at 40 ns).
 - Fix so far: the offset bench's second try with the trapezoidal rule (above). Over the project's 90 minutes.
+
+## The clean-clone run at 85e20e2: 98.7 minutes
+- Seen: `.ci/run` at 85e20e2, alone on the 8 cores: 98.7 minutes, 726 CPU minutes, exit 0, SIGNOFF OPEN (ami_agreement
+  and flow_setup_slow pending), 576 tests passed. Over the 90 minutes the project keeps to.
+- Cause: CPU, as at 4ff0b3d (above): at least 91 minutes on 8 cores however packed. The offset bench 21,924 CPU s, the
+  lane 12,853 (each corner's model step repeats the model bench's characterisation), the model benches 2,259 and the
+  trim fault's four more.
+- Not mended. Next: the offset bench's start (lvl_dac's reference HBT at the bias's start), the lane's second
+  characterisation.
