@@ -225,7 +225,8 @@ with its reason, or an aim or rule not met:
   built, and how far the trimmed offset moves there was not measured here.
 - **ami_agreement** (pending): 21.88 % at ff_cold in the run at 85e20e2 (17.04 % at 9b48150): the lane's eyes at
   ff_cold fell 3.2 and 5.4 mV with the 7-bit trims, the larger os DAC and the error slicer's wider loads while the
-  model's did not; the cause not separated, 0 attempts (docs/failures.md, "AMI agreement at ff_cold after the 7-bit
+  model's did not; at tap 12 in place of the trained 14 (a development lane run on the same netlist) the agreement was
+  17.68 %, so the trained tap is most of it; 0 attempts (docs/failures.md, "AMI agreement at ff_cold after the 7-bit
   trims").
 - **flow_setup_slow** (pending): setup -0.3845 ns at the slow Liberty in the run at 85e20e2 (-0.075 ns before the trim
   codes went to 7 bits; the worst path now the sequencer's u_seq.sc_rel[1] to sc_rel[2], then the offset loop's trim

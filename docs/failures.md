@@ -2029,7 +2029,14 @@ params.txt of the clean-clone run of b100dcb, model).
 - Cause: not separated. The changes on the data path: the data slicers' trims carry 180 uA of common mode through
   the preamplifier loads (90 uA before), the os DAC 704 uA through the buffer's loads (512 uA), the error slicer's and
   its dummy's loads are 8 um wide; and the trained tap differs.
-- Not mended (0 attempts): pending. Next: the lane at ff_cold on this circuit at tap 12, then each change alone.
+- Seen next (a development run, not a mend): `benches/lane.py --dev-dir DIR --tap 12 --model-dir MODEL` with
+  SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD/VDDL/CORNER of the ff_cold lane of the clean-clone run at 85e20e2 and
+  MODEL its model step's folder (the same codes and alignment but the tap), tree 2c682ed (the same circuit), 4 cores,
+  1,353 s wall, 2,687 CPU s, 640 bits compared without error: eyes 149.33 / 142.01 mV (tap 14: 149.36 / 138.82), the
+  AMI's 169.71 / 168.92, agreement 17.68 %. So the trained tap (14, where the transistors' odd path wants less) is
+  most of the miss; the even eye's 3.2 mV below 9b48150's is the circuit's.
+- Not mended (0 attempts): pending. Next: the model's h1 against the transistors' odd path at ff_cold (its tap_v and
+  the odd summer's own response), then the data slicers' 180 uA of trim common mode and the buffer's 17 mV.
 
 ## The clean-clone run at 4ff0b3d: 110 minutes
 - Seen: `.ci/run` at 4ff0b3d took about 110 minutes (its sign-off runs 6,509 s) and 743 CPU minutes, exit 2 (SIGNOFF FAIL:
