@@ -13,8 +13,8 @@
 # benches/offset.sp; the pass is chosen by -D offset_pass=N, the clock level by -D offset_ck=0|1, the
 # loop's part by -D loop_part=1|2|3.
 # A pass whose transient's time step collapsed ("timestep too small") runs once more, whole, with the
-# trapezoidal rule (-D offset_robust=2), and after a second collapse with smaller step limits and the sparse
-# solver (-D offset_robust=1); offset_retries counts those reruns. A rerun pass prints only its own outcome
+# trapezoidal rule (-D offset_robust=1), and after a second collapse with smaller step limits and the sparse
+# solver (-D offset_robust=2); offset_retries counts those reruns. A rerun pass prints only its own outcome
 # (the earlier tries' messages stay in NAME.trap.txt / NAME.trap2.txt and their logs, and are printed only
 # when the last try fails as well). Prints the figures as
 # `name = value`; exits non-zero when any run fails, a retried one included.
@@ -47,38 +47,33 @@ bad_lines() {  # bad_lines LOG: the lines of an ngspice log that void its run (a
 
 retries=0
 run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapsed is run once more, whole,
-         # with -D offset_robust=2 (the trapezoidal rule), and after a second collapse with -D offset_robust=1
-         # (the sparse solver, 100 ps steps; benches/offset.sp's header); any other failure, or a third one, exits 1.
-         # The order: in the clean-clone run at 4ff0b3d, 43 of 270 runs took a second try (then robust 1, at about
-         # three times a first try's CPU, 8,200 CPU s of the bench's 24,130); with the trapezoidal rule 5 of 6 such
-         # first tries by hand ran through, at about 1.3 times a first try (docs/failures.md, "Offset bench: the
-         # start's step")
+         # with -D offset_robust=1 (the trapezoidal rule, about 1.3 times a first try's CPU), and after a second
+         # collapse with -D offset_robust=2 (the sparse solver, 100 ps steps, about three times; benches/offset.sp's
+         # header; docs/failures.md, "Offset bench: the start's step"); any other failure, or a third one, exits 1
   local name=$1; shift
-  local t0=$SECONDS try=0 robust=0 rc bad
-  local order=(0 2 1)
+  local t0=$SECONDS robust=0 rc bad
   while :; do
-    robust=${order[$try]}
     rc=0
     ngspice -b -D offset_robust=$robust "$@" "$name.sp" > "$name.log" 2>&1 || rc=$?
     bad=$(bad_lines "$name.log")
-    if [ $try -lt 2 ] && grep -qi 'timestep too small' "$name.log"; then
+    if [ $robust -lt 2 ] && grep -qi 'timestep too small' "$name.log"; then
       # the try's messages go to $name.trap.txt (the first) or $name.trap2.txt (the second), not to the output:
       # only the try whose figures are used speaks there (signoff reads a simulator message in the output as the
       # run's failure); they are printed after all if the last try fails too
-      if [ $try = 0 ]; then
+      if [ $robust = 0 ]; then
         echo "$bad" > "$name.trap.txt"; mv "$name.log" "$name.trap.log"
       else
         echo "$bad" > "$name.trap2.txt"; mv "$name.log" "$name.trap2.log"
       fi
-      try=$((try + 1)); retries=$((retries + 1))
+      robust=$((robust + 1)); retries=$((retries + 1))
       continue
     fi
     break
   done
-  if [ $try -gt 0 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
+  if [ $robust -gt 0 ] && { [ $rc != 0 ] || [ -n "$bad" ] || ! grep -qx 'DONE' "$name.log"; }; then
     echo "offset: $name failed at every try; the first try (log $name.trap.log) reported:" >&2
     head -3 "$name.trap.txt" >&2
-    if [ $try = 2 ]; then
+    if [ $robust = 2 ]; then
       echo "offset: the second try (log $name.trap2.log) reported:" >&2
       head -3 "$name.trap2.txt" >&2
     fi
@@ -92,9 +87,9 @@ run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapse
     exit 1
   fi
   grep -qx 'DONE' "$name.log" || { echo "offset: $name did not reach its end" >&2; tail -25 "$name.log" >&2; exit 1; }
-  if [ $try = 2 ]; then
+  if [ $robust = 2 ]; then
     echo "offset: $name took $((SECONDS - t0)) s (its third try, -D offset_robust=$robust; the first two are $name.trap.log, $name.trap2.log)" >&2
-  elif [ $try = 1 ]; then
+  elif [ $robust = 1 ]; then
     echo "offset: $name took $((SECONDS - t0)) s (its second try, -D offset_robust=$robust; the first is $name.trap.log)" >&2
   else
     echo "offset: $name took $((SECONDS - t0)) s" >&2

@@ -67,10 +67,10 @@
 * clock level, stopped at each step (-D offset_run, offset_ck, loop_part; the control section's
 * header); no run changes the clock level. Largest step 300 ps throughout (larger steps after a code
 * step lost the time step to a NaN within some 30 ns), 10 ps over the first 20 ns (vbrk); on the second
-* try the trapezoidal rule (-D offset_robust=2), on the third 100 ps and the sparse solver (-D offset_robust=1).
+* try the trapezoidal rule (-D offset_robust=1), on the third 100 ps and the sparse solver (-D offset_robust=2).
 * Retry (benches/offset.sh): a run whose transient stops with "timestep too small" runs once more,
-* whole, with -D offset_robust=2 (the trapezoidal rule), and after a second such stop with
-* -D offset_robust=1 (another step sequence and another solver). A run that fails a third time, or
+* whole, with -D offset_robust=1 (the trapezoidal rule), and after a second such stop with
+* -D offset_robust=2 (another step sequence and another solver). A run that fails a third time, or
 * fails otherwise, fails the sample: no figure comes from a failed transient.
 * Where a run's CPU goes: about 5.5 s to parse the netlist, a time point 10 to 14 ms, each resume 0.5
 * to 0.9 s.
@@ -235,24 +235,24 @@ cdx_n dx_n 0 20f
 .control
 set num_threads=1
 option method=gear
-* the second try (-D offset_robust=2): trapezoidal integration, KLU, the first try's steps
-if $offset_robust = 2
+* the second try (-D offset_robust=1): trapezoidal integration, KLU, the first try's steps
+if $offset_robust = 1
   option method=trap
 end
 * the corner's supplies (the sources' values: signoff's header's vdd and vddl), for the ramps and the code pins
 let vdd_v = @vcc[dc]
 let vddl_v = @vddl[dc]
-* KLU, every run (the sparse solver on the third try, -D offset_robust=1). KLU against the sparse solver on tt sample 15's loop
+* KLU, every run (the sparse solver on the third try, -D offset_robust=2). KLU against the sparse solver on tt sample 15's loop
 * pass (an earlier form of this bench): the same codes and readings to six digits, 110 s against 165 s
-if $offset_robust <> 1
+if $offset_robust <> 2
   option klu
 end
 * the transient's largest step: 300 ps (the loop at 300 ps against 100 ps, an earlier form of this
 * bench: tt samples 1 and 2 gave the same codes, the readings within 2 uV at the pads, in 70 % of the
 * CPU; over 30 samples one decision 0.5 uV from a tie at the pads came out the other way, sample 28's
-* odd trim 12 for 13, the failures record); 100 ps on the third try (-D offset_robust=1, see the header)
+* odd trim 12 for 13, the failures record); 100 ps on the third try (-D offset_robust=2, see the header)
 set tmxl = 300p
-if $offset_robust = 1
+if $offset_robust = 2
   set tmxl = 100p
 end
 * the clock's two static levels, from the sources' values: ck_p low (ck_lo on ck_p, ck_hi on ck_n)

@@ -38,13 +38,13 @@ if tag == fail:
 if tag == os.environ.get("STANDIN_TSTEP") and d.get("offset_robust") == "0":
     print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in")
     sys.exit(1)
-if tag == os.environ.get("STANDIN_TSTEP1") and d.get("offset_robust") == "2":
+if tag == os.environ.get("STANDIN_TSTEP1") and d.get("offset_robust") == "1":
     print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in, its second try")
     sys.exit(1)
 if tag == os.environ.get("STANDIN_TSTEP_BOTH"):
     print("doAnalyses: TRAN:  Timestep too small; trouble with a stand-in, try %s" % d.get("offset_robust"))
     sys.exit(1)
-if tag == os.environ.get("STANDIN_RERUN_DROP") and d.get("offset_robust") == "2":
+if tag == os.environ.get("STANDIN_RERUN_DROP") and d.get("offset_robust") == "1":
     os.environ["STANDIN_DROP"] = os.environ["STANDIN_RERUN_DROP_NAME"]
 if tag == os.environ.get("STANDIN_TRANOP"):
     print("Note: Transient op started")
@@ -192,8 +192,8 @@ def test_a_run_whose_time_step_collapsed_is_rerun_once(tmp_path):
     assert r.returncode == 0, r.stderr
     assert figs["offset_retries"] == "1"
     tries = [c for c in calls if c.startswith("r2_ck1_part2 ")]
-    # the second try is the trapezoidal rule's (robust 2); the sparse solver's (robust 1) comes third
-    assert len(tries) == 2 and "offset_robust=0" in tries[0] and "offset_robust=2" in tries[1]
+    # the second try is the trapezoidal rule's (robust 1); the sparse solver's (robust 2) comes third
+    assert len(tries) == 2 and "offset_robust=0" in tries[0] and "offset_robust=1" in tries[1]
 
 
 # what a simulator's failure looks like in the bench's output (signoff takes such a line as the run's failure)
@@ -231,7 +231,7 @@ def test_every_try_failing_fails_loudly(tmp_path):
     assert r.returncode != 0
     assert "trimmed_mv" not in figs and "code_trime" not in figs
     tries = [c for c in calls if c.startswith("r3_ck0_part3 ")]
-    assert [t.split("offset_robust=")[1].split()[0] for t in tries] == ["0", "2", "1"]
+    assert [t.split("offset_robust=")[1].split()[0] for t in tries] == ["0", "1", "2"]
     # every try's messages are printed: the first two from their kept logs, the last from its own
     assert "run3 failed at every try" in r.stderr
     assert "try 0" in r.stderr and "try 1" in r.stderr and "try 2" in r.stderr
@@ -242,7 +242,7 @@ def test_a_second_try_that_collapses_too_gets_a_third(tmp_path):
     assert r.returncode == 0, r.stderr
     assert figs["offset_retries"] == "2" and float(figs["trimmed_mv"]) == pytest.approx(1.45)
     tries = [c for c in calls if c.startswith("r2_ck1_part2 ")]
-    assert [t.split("offset_robust=")[1].split()[0] for t in tries] == ["0", "2", "1"]
+    assert [t.split("offset_robust=")[1].split()[0] for t in tries] == ["0", "1", "2"]
     assert _sim_messages(r) == [] and "third try" in r.stderr
     run = tmp_path / "run"
     assert "Timestep too small" in (run / "run2.trap.txt").read_text()

@@ -2008,7 +2008,7 @@ params.txt of the clean-clone run of b100dcb, model).
   counted by sample), almost all at lvl_dac's reference at 8.5 to 12 ns; the second try (the sparse solver, 100 ps)
   cost about 8,200 of the bench's 24,130 CPU s. By hand on six of those first tries with the trapezoidal rule (and the
   10 ps start): five ran through at 56 to 62 CPU s (Gear's first try 44 s), one (ss_hot sample 8) stopped at 26.5 ns.
-  So the second try is now the trapezoidal rule's (-D offset_robust=2), the sparse solver's the third.
+  So the second try is now the trapezoidal rule's, the sparse solver's the third.
 - Result (the clean-clone run at 85e20e2): 23 runs took a second try; 12 of them ran through with the trapezoidal rule,
   11 took the third (the sparse solver's). The bench's CPU 21,924 s (24,130 at 4ff0b3d). Not mended: the start itself.
 
