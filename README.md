@@ -46,7 +46,10 @@ items met at every corner they run; open, each in signoff/pending: ami_agreement
 and flow_setup_slow (-0.3845 ns); ctle1's **SIGNOFF PASS**; faults 3 of 3 and 1 of 1 caught; 576 tests passed;
 `.ci/run` exit 0. Since that run only this README, the datasheet, docs/failures.md, signoff/pending's text, three
 plots and a block note changed, and benches/charac.py's two further starts of the static deck became one loop (the
-same decks, tests/test_charac_errthr.py compares them; not run again in a clean clone).
+same decks, tests/test_charac_errthr.py compares them; not run again in a clean clone), and the offset bench's retry
+levels were renumbered in the order they are tried (the same decks: `signoff sim signoff/ilinkctlerx.toml offset
+--corner ss_cold --samples 2` at a1ea762 gave those two samples' figures of the run at 85e20e2 to the last digit, two of
+its runs through the trapezoidal second try).
 
 The slicers' trims are 7-bit codes in this run (twice the 6-bit range at the same step), the error slicer's
 preamplifier loads 8 um wide and the os DAC 704 uA (docs/failures.md, "Offset calibration at the slow corners:
