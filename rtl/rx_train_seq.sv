@@ -9,8 +9,15 @@
 //           agrees in at least EPOS_MIN samples and in EPOS_GAP more than every other; otherwise the
 //           window is measured again, and the time-out (T_EPOS: three windows) ends in FAIL.
 //   CTLE    the CTLE codes, chosen from what the error slicer sees of the eye (below).
+//   OFFSET  again once the search has chosen the codes: the offset loop reruns (fine gear) at the chosen
+//           CTLE codes, with quiet_req up again and the tap and level forced to zero, after Q_WAIT words
+//           for the far transmitter to go idle and the channel to fall quiet. The slicers' thresholds at
+//           the pads move with the CTLE codes (the switched stages' own offsets, and their DC gain scaling
+//           what lies behind them), so the trims found at the reset codes 36/36 do not hold at the codes
+//           the link then runs at.
 //   LMS     sign-sign LMS of the tap and the level (rx_sslms) at the chosen codes for LMS_W words
-//           (coarse gear first); it ends there unless a loop is railed, which runs on to the time-out.
+//           (coarse gear first), from the tap and level of the search's best candidate; it ends there
+//           unless a loop is railed, which runs on to the time-out.
 //   DONE    trained; the gearbox is told to align. On idle the offset loop reruns (tap at 0); at the
 //           next idle exit the tap and level are adapted again (LMS) and the CTLE code is kept.
 //   FAIL    a phase ran past its time-out (a loop railed or never settled); fail_phase names it.
@@ -48,6 +55,7 @@ module rx_train_seq #(
     parameter int C_MAX  = 20,    // stage C: at most this many candidates
     parameter int LMS_COARSE_W = 128,
     parameter int LMS_W        = 384,   // LMS run, word clocks (coarse gear for the first LMS_COARSE_W)
+    parameter int Q_WAIT = 16,    // words from quiet_req to the offset rerun after the search (51 ns)
     parameter int EPOS_W = 32,    // e_pos: words a window (4 samples a word)
     parameter int EPOS_MIN = 80,  // agreements of the chosen position in a window, at least (5/8 of 128)
     parameter int EPOS_GAP = 16   // and more than every other position's by at least this (1/8 of 128)
@@ -115,6 +123,7 @@ module rx_train_seq #(
     logic        trained;           // the CTLE code has been chosen since reset
     logic        tcount;            // train_words counting
     logic [1:0]  wait_cnt;
+    logic [4:0]  q_wait;            // S_OFFSET after the search: words left before the rerun starts
 
     // e_pos detection
     logic [7:0]  agree [4];
@@ -239,6 +248,7 @@ module rx_train_seq #(
         if (!rst_n) begin
             st           <= S_WAIT;
             wait_cnt     <= '0;
+            q_wait       <= '0;
             ptime        <= '0;
             trained      <= 1'b0;
             tcount       <= 1'b0;
@@ -317,7 +327,14 @@ module rx_train_seq #(
                         tcount      <= 1'b1;
                         train_words <= '0;
                     end
-                    if (off_done && !off_busy && !off_start) begin
+                    if (q_wait != '0) begin
+                        // after the search: the far transmitter going idle, then the rerun at the chosen codes
+                        q_wait <= q_wait - 5'd1;
+                        if (q_wait == 5'd1) begin
+                            off_start <= 1'b1;
+                            off_rerun <= 1'b1;
+                        end
+                    end else if (off_done && !off_busy && !off_start) begin
                         quiet_req <= 1'b0;
                         ptime     <= '0;
                         if (idle) begin
@@ -494,14 +511,20 @@ module rx_train_seq #(
                                         c_improved <= 1'b0;
                                         if (!c_improved) c_step2 <= 1'b0;
                                     end else begin
-                                        // search finished: the best codes, their tap and level, then LMS
+                                        // search finished: the best codes, their tap and level loaded (held
+                                        // while the tap and level are forced to zero), the offset loop again
+                                        // at these codes with the transmitter idle, then LMS (S_OFFSET)
                                         cur1         <= best1;
                                         cur2         <= best2;
-                                        st           <= S_LMS;
+                                        st           <= S_OFFSET;
                                         ptime        <= '0;
+                                        q_wait       <= 5'(Q_WAIT);
+                                        quiet_req    <= 1'b1;
+                                        tap_zero     <= 1'b1;
+                                        lvl_zero     <= 1'b1;
                                         trained      <= 1'b1;
                                         lms_clr      <= 1'b1;
-                                        lms_mode     <= M_MED;
+                                        lms_mode     <= M_HOLD;
                                         lms_fine     <= 1'b0;
                                         lms_tap_load <= 1'b1;
                                         lms_tap_val  <= best_tap;
@@ -562,6 +585,7 @@ module rx_train_seq #(
             end
             if (restart) begin
                 st          <= S_OFFSET;
+                q_wait      <= '0;
                 ptime       <= '0;
                 done        <= 1'b0;
                 fail        <= 1'b0;

@@ -23,7 +23,7 @@
 //                          time-out (from the word the phase began)
 //   step = reg ADDR VALUE  register write (before `train`: 4 word clocks after its reset release)
 //   step = at WHEN ACTION  before `train`: ACTION during the training, at word WHEN from the reset release
-//                          or when the phase named WHEN first begins (ACTION: reg ADDR VALUE, or a fault)
+//                          or when the phase named WHEN first begins (ACTION: reg ADDR VALUE, a fault, or drift WHICH X UNIT)
 //   step = train           reset with the link out of idle, then run to done or fail; checks that
 //                          quiet_req, from the reset release to the end of the offset phase, never falls
 //                          and is high in every word of the offset phase
@@ -47,6 +47,8 @@
 //                          `full`: the run is a whole one (a restart came in idle), not in the fine gear
 //   step = retrain         after idle 0: LMS again, to done
 //   step = expect_code BUS N     a code bus's value now (BUS = c1rs ... lvl, or ctle1 / ctle2 = rs + 8 cs)
+//   step = residual        each slicer's residual offset now, at the codes in use, checked as at the end of an
+//                          offset run (below)
 // In an offset rerun in idle (`rerun`) the counters run in the fine gear: os may move by more than one
 // code once only (to the midpoint of its even and odd balance codes).
 // At the end of every offset run that succeeds, the residual offset of each slicer is checked against
@@ -231,6 +233,8 @@ public:
                 rerun(s.size() == 2 && s[1] == "full");
             } else if (op == "retrain") {
                 retrain();
+            } else if (op == "residual" && s.size() == 1) {
+                residuals("now");
             } else if (op == "expect_code" && s.size() == 3) {
                 expect_code(s[1], std::strtol(s[2].c_str(), nullptr, 0));
             } else {
@@ -360,6 +364,7 @@ private:
         if (a[0] == "reg") return a.size() == 3;
         if (a[0] == "zero") return a.size() == 3 && (a[1] == "q" || a[1] == "e");
         if (a[0] == "slip") return a.size() == 1;
+        if (a[0] == "drift") return a.size() == 4;
         return false;
     }
     void act(const std::vector<std::string>& a) {
@@ -373,6 +378,13 @@ private:
         } else if (a[0] == "slip") {
             b_.top->slip = 1;
             std::printf("  at word %ld: the stream slips by one bit\n", b_.word);
+        } else if (a[0] == "drift") {
+            std::string err;
+            std::vector<std::string> o(a.begin() + 1, a.end());
+            bool ok = apply_offset(o, err);
+            std::printf("  at word %ld: drift %s %s %s%s%s\n", b_.word, a[1].c_str(), a[2].c_str(), a[3].c_str(),
+                        ok ? "" : ": ", ok ? "" : err.c_str());
+            check(ok, "drift " + a[1] + " " + a[2] + " " + a[3] + " applied");
         }
     }
 
@@ -590,7 +602,7 @@ private:
         dir_wrong_ = dir_checked_ = dir_steps_ = 0;
     }
 
-    void residuals() {
+    void residuals(const char* when = "offset run") {
         tb::Codes k = b_.codes();
         const rx::Params& p = t_.p;
         double sk = p.sum_k;
@@ -603,8 +615,8 @@ private:
         double tx = 2 * tb::Tables::lsb(p.trimx_v) + 0.3e-3;
         char buf[320];
         std::snprintf(buf, sizeof buf,
-                      "offset run at %.2f us: residual even %+.2f odd %+.2f error %+.2f mV (limits %.2f %.2f %.2f; os %d "
-                      "trime %d trimo %d trimx %d)", b_.word * tb::WORD_S * 1e6, re * 1e3, ro * 1e3, rx * 1e3, te * 1e3,
+                      "%s at %.2f us: residual even %+.2f odd %+.2f error %+.2f mV (limits %.2f %.2f %.2f; os %d "
+                      "trime %d trimo %d trimx %d)", when, b_.word * tb::WORD_S * 1e6, re * 1e3, ro * 1e3, rx * 1e3, te * 1e3,
                       to * 1e3, tx * 1e3, k.os, k.trime, k.trimo, k.trimx);
         check(std::fabs(re) <= te && std::fabs(ro) <= to && std::fabs(rx) <= tx, buf);
     }

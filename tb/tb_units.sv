@@ -9,7 +9,9 @@
 //     ends in FAIL 5000 words after it began, not at a truncated time-out.
 //   4 rx_train_seq's CTLE search driven to its longest path: the level (its score) rises with every
 //     candidate, so every step of stage C pays and is tried again, C_MAX candidates; the search must
-//     end (LMS, not FAIL) with at least 20 % of its time-out T_CTLE to spare.
+//     end (in the offset phase again, not FAIL) with at least 20 % of its time-out T_CTLE to spare; then
+//     quiet_req is high and the tap and level forced to zero from the search's end, the offset loop's start
+//     pulses once, with rerun, Q_WAIT words after it, and the sequencer goes on to LMS when the loop is done.
 //   5 rx_train_seq restarted in the middle of its offset phase (the offset loop still busy) and again in a
 //     later phase: each restart pulses the offset loop's start within two cycles, and the phase goes back to
 //     the offset phase (a stand-in for rx_offset_loop: busy for 40 cycles from each start, then done).
@@ -58,6 +60,7 @@ module tb_units;
     logic [2:0]  s3_phase, s4_phase;
     logic [1:0]  s4_mode;
     logic        s3_fail, s4_fail;
+    logic        s4_quiet, s4_start, s4_rerun, s4_tz, s4_lz;
     /* verilator lint_off PINCONNECTEMPTY */
     rx_train_seq #(.T_LMS(5000)) u_seq3 (
         .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .agree_n(12'd0),
@@ -70,10 +73,10 @@ module tb_units;
     rx_train_seq u_seq4 (
         .clk, .rst_n(s_rst_n), .idle(1'b0), .restart(1'b0), .agree_n(12'd0),
         .ovr_ctle(1'b0), .ctle1_ovr(6'd36), .ctle2_ovr(6'd36), .ovr_tap(1'b0), .ovr_lvl(1'b0),
-        .ovr_epos(1'b1), .epos_ovr(2'd3), .off_start(), .off_rerun(), .off_busy(1'b0), .off_done(1'b1),
+        .ovr_epos(1'b1), .epos_ovr(2'd3), .off_start(s4_start), .off_rerun(s4_rerun), .off_busy(1'b0), .off_done(1'b1),
         .lms_mode(s4_mode), .lms_fine(), .lms_clr(), .lms_tap_load(), .lms_tap_val(), .lms_lvl_load(),
         .lms_lvl_val(), .tap(6'd10), .lvl(s4_lvl), .tap_railed(1'b0), .lvl_railed(1'b0),
-        .ctle1(), .ctle2(), .epos(), .tap_zero(), .lvl_zero(), .quiet_req(), .align_req(),
+        .ctle1(), .ctle2(), .epos(), .tap_zero(s4_tz), .lvl_zero(s4_lz), .quiet_req(s4_quiet), .align_req(),
         .phase(s4_phase), .fail_phase(), .done(), .fail(s4_fail), .train_words(), .best_score());
     /* verilator lint_on PINCONNECTEMPTY */
     // the level rises by one with each candidate's quantile step: every candidate scores 13 more
@@ -186,7 +189,7 @@ module tb_units;
     int ws_seed = 7;                   // fixed seed of the random words
 
     int w, t0;
-    int ws3, tl3, ws4, tc4, te4;
+    int ws3, tl3, ws4, tc4, te4, tq4, nq4, bad4;
     bit st5a, st5b;
     int ph5a, ph5b, lock6, low6;
     initial begin
@@ -242,9 +245,22 @@ module tb_units;
                     if (s4_phase == 3'd3 && tc4 < 0) tc4 = ws4;
                     if (tc4 >= 0 && s4_phase != 3'd3) te4 = ws4;
                 end
-                check(te4 >= 0 && s4_phase == 3'd4 && !s4_fail && (te4 - tc4) * 5 <= u_seq4.T_CTLE * 4,
-                      $sformatf("CTLE search on its longest path: %0d candidates in %0d words, ended in phase %0d (time-out %0d, 20 %% spare needed)",
+                check(te4 >= 0 && s4_phase == 3'd1 && !s4_fail && (te4 - tc4) * 5 <= u_seq4.T_CTLE * 4,
+                      $sformatf("CTLE search on its longest path: %0d candidates in %0d words, ended in phase %0d (1: offset, the rerun at the chosen codes; time-out %0d, 20 %% spare needed)",
                                 s4_cands, te4 >= 0 ? te4 - tc4 : -1, s4_phase, u_seq4.T_CTLE));
+                // the rerun: quiet, tap and level at zero throughout, one start with rerun Q_WAIT words on, then LMS
+                tq4 = -1; nq4 = 0; bad4 = 0;
+                while (s4_phase == 3'd1 && ws4 < 20000) begin
+                    if (!s4_quiet || !s4_tz || !s4_lz) bad4++;
+                    if (s4_start) begin
+                        nq4++;
+                        if (s4_rerun && tq4 < 0) tq4 = ws4 - te4;
+                    end
+                    @(posedge clk); #0.5 ws4++;
+                end
+                check(nq4 == 1 && tq4 == u_seq4.Q_WAIT && bad4 == 0 && s4_phase == 3'd4,
+                      $sformatf("rx_train_seq after the search: %0d offset start(s), the rerun's %0d words after the search's end (Q_WAIT %0d), %0d words without quiet_req or the forced zeros, then phase %0d (4: LMS)",
+                                nq4, tq4, u_seq4.Q_WAIT, bad4, s4_phase));
             end
         join
 
