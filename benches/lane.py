@@ -66,6 +66,15 @@ RST_RELEASE = 10.0e-9
 # the eye and energy window opens EYE_AFTER_DATA after the first bit (and 3 ns after the reset release at
 # least): the channel's and the AC coupling's start behind it
 EYE_AFTER_DATA = 5.0e-9
+# ... and not before T_OPEN from power-up: the tap DAC's output current approaches its code's value slowly from
+# power-up (its filter's mirrors charge from the code's own current once the bias is up). The tap_dac start bench
+# (benches/blocks/tap_dac_start.sp; signoff sim benches/blocks.toml blk_tap_dac_start --corner
+# tt,ss_hot,ss_cold,ff_cold, schematic) read it, from power-up as the lane starts: at 20 ns 17 to 43 % short of its
+# final value at code 14 (tt, ss_hot, ss_cold, ff_cold), at 30 ns 1.0 to 5.1 % (0.5 to 2.3 mV of h1 at tap_v[14]
+# of about 45 mV), at code 4 2.3 to 7.7 % at 30 ns (0.3 to 1.1 mV). With the window from 13 ns (before) the lane
+# at ff_cold, trained to tap 14, took its eyes' worst instants from that short tap (docs/failures.md, "AMI agreement
+# at ff_cold after the 7-bit trims").
+T_OPEN = 30.0e-9
 T_RAMP = 1.0e-9                  # supply ramp from 0
 # The step limit of the transient: lanebench.step_limit_s of the slicers' regeneration time constant
 # (slicer_tau_s of the model bench's parameter file, measured at the corner): tau / 2 within 3 to 5 ps. Larger
@@ -83,6 +92,7 @@ T_RAMP = 1.0e-9                  # supply ramp from 0
 # TMAX_RETRY and Gear's method. A development run on the fixed codes (no characterisation) runs at the rule's
 # floor, lanebench.STEP_MIN_S.
 TMAX_RETRY = "2.5p"              # the retry's: another step sequence as well as another method
+WORD_TRIES = 12                  # the first words counted tried in turn (analyse_segment)
 SETTLE_WORDS = 1                 # words after reset release not counted: the first holds 3 to 7 wrong
 #                                  bits; the second was right at all four corners (docs/failures.md)
 PARENTS = ["cml_div2", "cml_demux2", "dfe", "clkgen", "deser", "rx_slice"]
@@ -126,12 +136,12 @@ CK_TMAX = "1p"
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
 # starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
 # put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
-# SEG_BITS: the second word after the reset release is sampled at 18.1 (ff_cold) to 20.1 ns (ss_cold);
-# nine words from there end by 45.7 ns, and t_stop = (IDLE_BITS + SEG_BITS) * UI = 47 ns leaves 1.3 ns
-# of margin: 9 words a segment, 576 bits compared at each corner (the row needs 500; 540 asked). The first
-# word counted is also the first whose error decisions fall in the error check's window (analyse_segment).
+# SEG_BITS: the eye window opens at T_OPEN (30 ns) and closes 1 ns before t_stop = (IDLE_BITS + SEG_BITS) * UI
+# = 64 ns: 33 ns, as long as the window from 13 to 46 ns of the 390 bits before (47 ns); the words counted are
+# those whose error decisions fall in the error check's window (analyse_segment), 9 or 10 a segment, 576 bits
+# compared at each corner or more (the row needs 500; 540 asked).
 SEGMENTS = 2
-SEG_BITS = 390
+SEG_BITS = 560
 SEG_VIC_OFFSET = 61
 SEG_AGG_OFFSET = 200
 
@@ -320,12 +330,13 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
     t_stop, t_data0, victim = facts
     names = ["q%d" % i for i in range(32)] + ["e%d" % i for i in range(4)] + ["ckw"]
     td, cols = read_columns(os.path.join(segdir, "digital.txt"), names)
-    t_min, t_max = lanebench.segment_windows(t_data0, t_stop, RST_RELEASE, EYE_AFTER_DATA)
+    t_min, t_max = lanebench.segment_windows(t_data0, t_stop, RST_RELEASE, EYE_AFTER_DATA, t_open=T_OPEN)
     t, a = read_columns(os.path.join(segdir, "analog.txt"), [k for k, _ in ANALOG_VECTORS])
     # the words counted: from the (SETTLE_WORDS + 1)-th after the reset release, and from the first whose error
     # decisions fall in the error check's window (t_min - E_LEAD on): the check aligns the e bits on the even
     # instants inside its window, so a first word decided before it would be aligned on the wrong instants
-    for settle in range(SETTLE_WORDS, SETTLE_WORDS + 4):
+    # (with the window from T_OPEN, the sixth to ninth word after the release: up to WORD_TRIES words are tried)
+    for settle in range(SETTLE_WORDS, SETTLE_WORDS + WORD_TRIES):
         tw, qbits, ebits = lanemeas.sample_words(td, cols, vddl, RST_RELEASE, settle)
         cmp = lanemeas.compare_stream(lanemeas.word_stream(qbits), victim, tw[0], t_data0, UI)
         r = lanebench.analyse_analog(t, a, victim, ebits, plan["e_threshold"], t_data0, t_min, t_max, UI, T_CK,
@@ -335,7 +346,7 @@ def analyse_segment(segdir, facts, vdd, vddl, plan, ami=None):
             break
     else:
         raise ValueError("the first %d words after the reset release are all decided before the error check's "
-                         "window (%.4e s)" % (SETTLE_WORDS + 4, t_min - lanebench.E_LEAD))
+                         "window (%.4e s)" % (SETTLE_WORDS + WORD_TRIES, t_min - lanebench.E_LEAD))
     e_even, e_odd, t_even, ec = r["even"], r["odd"], r["t_even"], r["echeck"]
     ph = lanebench.sampling_phase(t, a["ckpin_p"], a["ckpin_n"], t_even, t_data0, UI, plan["sample_phase_ps"],
                                   t_min, t_max)

@@ -21,6 +21,12 @@ missing and the row fails), train_done = 0, train_fail_at_us and train_limit_us,
 at the codes the failed training left (py/ilink/modelbench.py reads rx_train's lines).
 Everything it prints is `name = value`. It exits non-zero when a step fails, or when a figure is
 missing or not a number.
+
+Shared (py/ilink/modelstep.py): in a sign-off run the lane and the offset bench need the same run at their
+corners, so the steps above run once a corner and circuit, in the run's model_steps folder, for whichever of the
+three benches asks first; the others wait for it and print its output (model.out there), and its parameter file,
+bathtub and training trace are copied into their own $SIGNOFF_DIR. `--here` runs the steps in $SIGNOFF_DIR itself
+(what the shared step runs; also a run outside signoff, where there is no run folder to share, runs so).
 """
 
 import os
@@ -31,7 +37,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "py"))
-from ilink import modelbench  # noqa: E402
+from ilink import figlines, modelbench, modelstep  # noqa: E402
 # the steps, their checks and the figures' lines are py/ilink/modelbench.py's (bench): the seed, the aggressor's 64 edges
 # (AGG_EDGES), what is printed and in which format; here only the runner and the exit code
 
@@ -64,10 +70,36 @@ def cpu_s():
     return ru.ru_utime + ru.ru_stime
 
 
+def start_here(d, env):
+    """The shared step's run: this script with --here in d, its output in d/model.out (and d/model.err)."""
+    with open(os.path.join(d, "model.out"), "w") as out, open(os.path.join(d, "model.err"), "w") as err:
+        p = subprocess.run([sys.executable, os.path.abspath(__file__), "--here"], cwd=ROOT, env=env, stdout=out,
+                           stderr=err)
+    return p.returncode
+
+
 def main():
     rundir = os.environ.get("SIGNOFF_DIR")
     if not rundir or not os.path.isdir(rundir):
         fail("SIGNOFF_DIR is not set or names no folder", 2)
+    if "--here" not in sys.argv[1:] and modelstep.steps_root(rundir) is not None:
+        t0 = time.time()
+        try:
+            d = modelstep.shared(rundir, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), ROOT,
+                                 os.environ, start_here, log=lambda m: print("model: %s" % m, file=sys.stderr))
+        except modelstep.StepError as exc:
+            fail(str(exc))
+        modelstep.copy_outputs(d, rundir)
+        # the step's figures, but for its CPU: this bench's own is printed (the whole step where this bench ran it,
+        # next to nothing where it waited), so that no CPU is counted twice
+        for ln in open(os.path.join(d, "model.out"), errors="replace").read().splitlines():
+            m = figlines.LINE.match(ln)
+            if not (m and m.group(1) == "cpu_s"):
+                print(ln)
+        print("model_step_wait_s = %.1f" % (time.time() - t0))
+        print("cpu_s = %.0f" % cpu_s())
+        print("model: the shared step %s" % d, file=sys.stderr)
+        return 0
     t_all = time.time()
     try:
         modelbench.bench(rundir, ROOT, sys.executable, os.environ, run, cpu_s, print)

@@ -1,26 +1,28 @@
 #!/usr/bin/env bash
 # Bench `offset` (a signoff command bench, once a sample): the three slicers' offsets before and after
 # the offset loop, at each slicer's tracking master (benches/offset.sp's header says what is measured
-# and what each pass does), in nine ngspice runs of benches/offset.sp on the sample's netlist, every
-# one a transient from a state written by an earlier one (wrnodev's .ic lines, uic): no run needs an
-# operating point. Settle at ck 0 and ck 1 (the two static clock levels, from ramped supplies, pass 1);
-# at each level the soak and the pretrim thresholds (pass 2: 1 us from the settled state, written for
-# the loop, then the threshold servo on each tracking master); the loop in three parts (pass 3: A at
-# ck 0, the even os phase; B at ck 1, the odd os phase, the midpoint, the odd trim; C at ck 0, the even
-# and error trims), each from its level's soaked state; the trimmed thresholds at each level (pass 4,
-# the servo from the loop's end state at that level). No run changes the clock level. Each run deck is
-# signoff's header, its netlist, parents/dfe.sp, the .ic lines of the state it starts from, then
-# benches/offset.sp; the pass is chosen by -D offset_pass=N, the clock level by -D offset_ck=0|1, the
-# loop's part by -D loop_part=1|2|3.
-# A pass whose transient's time step collapsed ("timestep too small") runs once more, whole, with the
+# and what each run does), at the CTLE code the training leaves at this corner (the model bench's run at
+# the corner, shared by the samples: py/ilink/modelstep.py), in three ngspice runs of benches/offset.sp on
+# the sample's netlist, each one transient from power-up at one clock level (no operating point, no state
+# written by another run): 1 (ck 0) the pretrim thresholds of the even and error slicers and the even os
+# phase; 2 (ck 1) the odd slicer's pretrim, the odd os phase, os at the midpoint, the odd trim, the odd
+# slicer's trimmed threshold and then its threshold at the reset code 36 / 36; 3 (ck 0) at that os, the
+# even and error trims, their trimmed thresholds and then theirs at 36 / 36. No run changes the clock
+# level. Each run deck is signoff's header, its netlist, parents/dfe.sp, then benches/offset.sp; the run is
+# chosen by -D offset_run=N, the clock level by -D offset_ck=0|1, the loop's part by -D loop_part=1|2|3,
+# the CTLE codes by -D ctle1 and -D ctle2.
+# A run whose transient's time step collapsed ("timestep too small") runs once more, whole, with the
 # trapezoidal rule (-D offset_robust=1), and after a second collapse with smaller step limits and the sparse
-# solver (-D offset_robust=2); offset_retries counts those reruns. A rerun pass prints only its own outcome
+# solver (-D offset_robust=2); offset_retries counts those reruns. A rerun prints only its own outcome
 # (the earlier tries' messages stay in NAME.trap.txt / NAME.trap2.txt and their logs, and are printed only
 # when the last try fails as well). Prints the figures as
 # `name = value`; exits non-zero when any run fails, a retried one included.
 set -euo pipefail
 ROOT=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
+. benches/bench_env.sh
+project_python offset
+PY=$(cd "$(dirname "$PY")" && pwd)/$(basename "$PY")
 cd "$SIGNOFF_DIR"
 {
   echo "set num_threads=1"
@@ -96,9 +98,11 @@ run() {  # run NAME ARGS...: one pass, a transient; one whose time step collapse
   fi
 }
 
-fig() {  # fig LOG NAME: the value printed as `NAME = value`, or fail
+fig() {  # fig LOG NAME: the value printed as `NAME = value`, or fail. ngspice's progress lines ("Reference value :
+         # ...") end in a carriage return, not a newline, so a figure echoed after a resume may follow one on the
+         # same line: what precedes the line's last carriage return is left out first
   local v
-  v=$(awk -v n="$2" '$1 == n && $2 == "=" && NF == 3 {print $3}' "$1" | tail -1)
+  v=$(awk -v n="$2" '{ sub(/.*\r/, "") } $1 == n && $2 == "=" && NF == 3 {print $3}' "$1" | tail -1)
   [[ "$v" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || { echo "offset: no figure $2 in $1" >&2; exit 1; }
   echo "$v"
 }
@@ -111,13 +115,32 @@ val() {  # val LOG NAME: the figure, or exit 1 (a command substitution does not 
   echo "$v"
 }
 
+# The CTLE code the training leaves at this corner, where the loop runs and the offsets are read: the model
+# bench's run at this corner (its code_c1rs, code_c1cs, code_c2rs, code_c2cs). In a sign-off run that run is one a
+# corner, shared with the model bench and the lane (py/ilink/modelstep.py: the first bench to ask runs it, on the
+# nominal circuit: the sample's header without its mismatch sections), not one a sample.
+mkdir -p model
+if ! (cd "$ROOT" && SIGNOFF_DIR="$SIGNOFF_DIR/model" "$PY" benches/model.py > "$SIGNOFF_DIR/model/model.out" \
+      2> "$SIGNOFF_DIR/model/model.err"); then
+  echo "offset: the model bench (the trained CTLE code) failed:" >&2
+  tail -20 model/model.err >&2
+  exit 1
+fi
+c1rs=$(val model/model.out code_c1rs) || exit 1
+c1cs=$(val model/model.out code_c1cs) || exit 1
+c2rs=$(val model/model.out code_c2rs) || exit 1
+c2cs=$(val model/model.out code_c2cs) || exit 1
+ctle1=$((c1rs + 8 * c1cs))
+ctle2=$((c2rs + 8 * c2cs))
+ctle=(-D ctle1=$ctle1 -D ctle2=$ctle2)
+
 # the three runs, each one transient from power-up at one clock level (benches/offset.sp): 1 (ck 0) the
 # pretrim of the even and error slicers and the even os phase; 2 (ck 1) the odd slicer's pretrim, the odd
 # os phase from os_e, os at the midpoint, the odd trim and its trimmed threshold; 3 (ck 0) at that os, the
 # even and error trims and their trimmed thresholds (no trim if the os phases railed: the logic's fail).
 # A gain not measured yet is handed on as 1 (offset.sp uses it in no decision).
 deck run1 ""
-run run1 -D offset_run=1 -D offset_ck=0 -D loop_part=1 -D code_os_even=64 -D os_pol=0 -D code_os=64 \
+run run1 "${ctle[@]}" -D offset_run=1 -D offset_ck=0 -D loop_part=1 -D code_os_even=64 -D os_pol=0 -D code_os=64 \
   -D trims_run=1 -D gain_even=1 -D gain_err=1 -D gain_odd=1 -D pgain_even=1 -D pgain_err=1 -D pgain_odd=1
 ge=$(val run1.log gain_even) || exit 1
 gx=$(val run1.log gain_err) || exit 1
@@ -134,7 +157,7 @@ if [ "$sta" != 0 ]; then
   part=3; trims=0
 fi
 deck run2 ""
-run run2 -D offset_run=2 -D offset_ck=1 -D loop_part=$part -D code_os_even=$ose -D os_pol=$pol \
+run run2 "${ctle[@]}" -D offset_run=2 -D offset_ck=1 -D loop_part=$part -D code_os_even=$ose -D os_pol=$pol \
   -D code_os=$([ $part = 2 ] && echo 64 || echo "$ose") -D trims_run=$trims -D gain_even=$ge -D gain_err=$gx \
   -D gain_odd=1 -D pgain_even=$pe -D pgain_err=$px -D pgain_odd=1
 go=$(val run2.log gain_odd) || exit 1
@@ -149,7 +172,7 @@ else
   [ "$stb" = 0 ] || trims=0
 fi
 deck run3 ""
-run run3 -D offset_run=3 -D offset_ck=0 -D loop_part=3 -D code_os_even=$ose -D os_pol=$pol -D code_os=$os \
+run run3 "${ctle[@]}" -D offset_run=3 -D offset_ck=0 -D loop_part=3 -D code_os_even=$ose -D os_pol=$pol -D code_os=$os \
   -D trims_run=$trims "${gains[@]}"
 tre=$(val run3.log code_trime) || exit 1
 trx=$(val run3.log code_trimx) || exit 1
@@ -178,6 +201,20 @@ done
 out run3.log trimmed_even_mv trimmed_err_mv trimmed_even_signed_mv trimmed_err_signed_mv preamp_trimmed_even_mv \
   preamp_trimmed_err_mv
 out run2.log trimmed_odd_mv trimmed_odd_signed_mv preamp_trimmed_odd_mv
+echo "code_ctle1 = $ctle1"
+echo "code_ctle2 = $ctle2"
+out run3.log reset_even_signed_mv reset_err_signed_mv
+out run2.log reset_odd_signed_mv
+shift_of() {  # shift_of LOG SLICER: |threshold at the reset code - threshold at the trained code|, mV, the codes held
+  local a b
+  a=$(val "$1" "reset_$2_signed_mv") || exit 1
+  b=$(val "$1" "trimmed_$2_signed_mv") || exit 1
+  awk -v a="$a" -v b="$b" 'BEGIN { d = a - b; if (d < 0) d = -d; printf "%.4f\n", d }'
+}
+se=$(shift_of run3.log even) || exit 1
+sx=$(shift_of run3.log err) || exit 1
+so=$(shift_of run2.log odd) || exit 1
+echo "code_shift_mv = $(worst "$se" "$so" "$sx")"
 worst_of() {  # worst_of LOG:NAME...: the largest of those figures, or exit 1
   local a v vs=()
   for a in "$@"; do v=$(val "${a%%:*}" "${a#*:}") || exit 1; vs+=("$v"); done

@@ -58,15 +58,22 @@
 * of m: the loop's decisions are those of DC except within a few percent of an LSB of a tie.
 * Printed: pretrim_mv (the worst of the three |threshold| at mid codes) and trimmed_mv (the worst
 * after the loop), in mV at the pads, loop_status, and each slicer's figures and final codes.
-* CTLE code: c1 36 (rs 4, cs 4) and c2 36, the code the sequencer drives while its offset loop runs
-* (rtl/rx_train_seq.sv: the register's reset code).
+* CTLE code: the code the training leaves at this corner (-D ctle1, -D ctle2: benches/offset.sh takes them from
+* the training on the model of this corner, py/ilink/modelstep.py), where the sequencer runs the offset loop again
+* before LMS (rtl/rx_train_seq.sv) and where the slice then decides. The thresholds at the pads move with the CTLE
+* code (the switched stages' own offsets, and their DC gain scaling what lies behind them), so the offsets are read
+* there. The sequencer's first offset run, at the reset code 36 / 36, is not simulated: its codes are only the
+* rerun's start, and the rerun (the same counters in the fine gear) settles where this loop, from mid codes in the
+* coarse gear, settles. Runs 2 and 3 then read each slicer's threshold at 36 / 36 with the codes found held
+* (reset_*: how far trims made at one of the two codes are off at the other; a reported figure).
+* Pretrim: at mid codes, at the trained code.
 * Codes are pins through 1 kohm from bench sources at 0 or vddl (set by alter).
 * Run as a command bench (benches/offset.sh), three ngspice runs a sample on the same netlist (the
 * same mismatch draw: signoff's header, its netlist, parents/dfe.sp, then this file), each one
 * transient from power-up (uic from 0, supplies, reference and clock levels ramped over 1 ns) at one
 * clock level, stopped at each step (-D offset_run, offset_ck, loop_part; the control section's
 * header); no run changes the clock level. Largest step 300 ps throughout (larger steps after a code
-* step lost the time step to a NaN within some 30 ns), 10 ps over the first 20 ns (vbrk); on the second
+* step lost the time step to a NaN within some 30 ns), 100 ps at most from 5 to 13 ns (vbrk); on the second
 * try the trapezoidal rule (-D offset_robust=1), on the third 100 ps and the sparse solver (-D offset_robust=2).
 * Retry (benches/offset.sh): a run whose transient stops with "timestep too small" runs once more,
 * whole, with -D offset_robust=1 (the trapezoidal rule), and after a second such stop with
@@ -98,12 +105,13 @@ bsvi nsv 0 i = 1e-3 * (v(wa) * (v(xdfe.xsle.mp) - v(xdfe.xsle.mn)) + v(wo) * (v(
 rsv nsv 0 1g
 csv nsv 0 0.2p
 vsen sen 0 dc 0
-* bench only: 1000 pulses of 20 ps from power-up into 1 Mohm, no load on the circuit; their edges are time
-* points of the transient, so its step stays within 10 ps over the first 20 ns (the supplies' ramp and the
-* bias's start, where lvl_dac's reference HBT met a NaN at about 9 ns in 18 of 30 ss_hot samples' first tries
-* with 50 ps steps there; with 10 ps, 6 of 7 of those first tries ran through, at about 4 CPU s more a run:
-* docs/failures.md, "Offset bench: the start's step")
-vbrk brk 0 pulse(0 1m 0 10p 10p 0 20p 1000)
+* bench only: corners every 100 ps from 5 to 13 ns (a pulse of 100 ps edges and 100 ps tops, 20 periods of
+* 400 ps) into 1 Mohm, no load on the circuit: each corner is a breakpoint of the transient, so its step stays
+* at 100 ps or less while vb comes up (5 to 10 ns), where lvl_dac's reference HBT met a NaN in the first tries
+* of 23 of 270 runs at 85e20e2 (its steps 100 to 150 ps there). The earlier pulse of this bench had no width
+* (pw 0) and set no breakpoints: its "10 ps over the first 20 ns" was never in effect (docs/failures.md,
+* "Offset bench: the start's step")
+vbrk brk 0 pulse(0 1m 5n 100p 100p 100p 400p 20)
 rbrk brk 0 1meg
 vwa wa 0 dc 0
 vwo wo 0 dc 0
@@ -121,19 +129,20 @@ rckn ckn_e ck_n 25
 * 4 pF a leg with the 25 ohm, a 100 ps time constant: no DC effect (no run changes the clock level)
 cckp ck_p 0 4p
 cckn ck_n 0 4p
-* CTLE codes 36 / 36 (rs = 4, cs = 4), fixed
+* CTLE codes: the trained ones, -D ctle1 and -D ctle2 (rs + 8 cs; benches/offset.sh takes them from the training
+* on the model at this corner), set by alter; the reset code 36 / 36 for the last reading (runs 2 and 3)
 vc1r0 c1r0s 0 0
 vc1r1 c1r1s 0 0
-vc1r2 c1r2s 0 {vddl}
+vc1r2 c1r2s 0 0
 vc1c0 c1c0s 0 0
 vc1c1 c1c1s 0 0
-vc1c2 c1c2s 0 {vddl}
+vc1c2 c1c2s 0 0
 vc2r0 c2r0s 0 0
 vc2r1 c2r1s 0 0
-vc2r2 c2r2s 0 {vddl}
+vc2r2 c2r2s 0 0
 vc2c0 c2c0s 0 0
 vc2c1 c2c1s 0 0
-vc2c2 c2c2s 0 {vddl}
+vc2c2 c2c2s 0 0
 rc1r0 c1r0s c1r0 1k
 rc1r1 c1r1s c1r1 1k
 rc1r2 c1r2s c1r2 1k
@@ -289,10 +298,25 @@ end
 * the code pins at vddl (the CTLE code's ones and the trims' mid-code bit) ramp with vddl, as the os bits
 * above: with them at vddl from t = 0 lvl_dac's reference HBT lost the time step in the bias's start in 4 of
 * 90 samples at ss_hot and ss_cold, both tries (7703b32); ramped, those ran through
-alter @vc1r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
-alter @vc1c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
-alter @vc2r2[pwl] = [ 0 0 1e-9 $&vddl_v ]
-alter @vc2c2[pwl] = [ 0 0 1e-9 $&vddl_v ]
+* the CTLE codes (-D ctle1, -D ctle2: rs = code mod 8 on r0..r2, cs = code div 8 on c0..c2, LSB first)
+let c1code = $ctle1
+let c2code = $ctle2
+if c1code < 0 | c1code > 63 | c2code < 0 | c2code > 63
+  echo "ERROR: CTLE codes $&c1code / $&c2code outside 0..63"
+  quit 1
+end
+let k = 0
+foreach bt 0 1 2
+  let vv = (floor(c1code / 2^k) - 2 * floor(c1code / 2^(k+1))) * vddl_v
+  alter vc1r$bt pwl = [ 0 0 1e-9 $&vv ]
+  let vv = (floor(c1code / 2^(k+3)) - 2 * floor(c1code / 2^(k+4))) * vddl_v
+  alter vc1c$bt pwl = [ 0 0 1e-9 $&vv ]
+  let vv = (floor(c2code / 2^k) - 2 * floor(c2code / 2^(k+1))) * vddl_v
+  alter vc2r$bt pwl = [ 0 0 1e-9 $&vv ]
+  let vv = (floor(c2code / 2^(k+3)) - 2 * floor(c2code / 2^(k+4))) * vddl_v
+  alter vc2c$bt pwl = [ 0 0 1e-9 $&vv ]
+  let k = k + 1
+end
 alter @vte6[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @vto6[pwl] = [ 0 0 1e-9 $&vddl_v ]
 alter @vtx6[pwl] = [ 0 0 1e-9 $&vddl_v ]
@@ -326,7 +350,7 @@ echo "settle_ck = $&ck_end"
 * them (TRS); 2 the loop's part; 3 the trimmed thresholds at the codes found (runs 2 and 3). One servo block
 * reads the thresholds of phases 1 and 3 (dcm 2 and 4) ----
 let ph = 0
-while ph < 3
+while ph < 4
   let ph = ph + 1
   let dcm = 0
   if ph = 1
@@ -339,6 +363,23 @@ while ph < 3
       let dcm = 4
     end
   end
+  if ph = 4
+    if run > 1
+      let dcm = 6
+      * the reset code 36 / 36 (rs 4, cs 4: bit 2 of each field), the codes the loop found held: how far the
+      * thresholds move from the trained code to the code the first offset run trims at
+      foreach bt 0 1 2
+        let vv = 0
+        if $bt = 2
+          let vv = vddl_v
+        end
+        alter vc1r$bt pwl = [ 0 0 1e-9 $&vv ]
+        alter vc1c$bt pwl = [ 0 0 1e-9 $&vv ]
+        alter vc2r$bt pwl = [ 0 0 1e-9 $&vv ]
+        alter vc2c$bt pwl = [ 0 0 1e-9 $&vv ]
+      end
+    end
+  end
   if dcm > 0
       * Slot a: the even slicer (ck 0) or the odd slicer (ck 1); slot b: the error slicer (ck 0 only). Each slot:
       * the servo on that slicer's master for TSV (its threshold: the pads where it holds the master's nodes
@@ -349,12 +390,17 @@ while ph < 3
       if $offset_ck = 1
         let nslot = 1
       end
-      * TSV: 150 ns a pretrim slot (a reported figure: the pads within 500 uV over its last 50 ns), 300 ns
+      * TSV: 150 ns a pretrim slot and 80 ns a reset-code one (reported figures, the latter after a step of the
+      * CTLE code, not of the pads: the pads within 500 uV over its last 50 ns), 300 ns
       * a trimmed one (within 100 uV)
       let tsv = 300e-9
       let dtol = 100e-6
       if dcm = 2
         let tsv = 150e-9
+        let dtol = 500e-6
+      end
+      if dcm = 6
+        let tsv = 80e-9
         let dtol = 500e-6
       end
       let tgn = 3e-9
@@ -519,7 +565,19 @@ while ph < 3
           echo "preamp_pretrim_even_mv = $&pra_mv"
           echo "preamp_pretrim_err_mv = $&prb_mv"
         end
-      else
+      end
+      if dcm = 6
+        if $offset_ck = 1
+          echo "reset_odd_signed_mv = $&tha_s"
+          echo "reset_odd_settle_uv = $&sla_uv"
+        else
+          echo "reset_even_signed_mv = $&tha_s"
+          echo "reset_err_signed_mv = $&thb_s"
+          echo "reset_even_settle_uv = $&sla_uv"
+          echo "reset_err_settle_uv = $&slb_uv"
+        end
+      end
+      if dcm = 4
         if $offset_ck = 1
           echo "trimmed_odd_mv = $&tha_mv"
           echo "trimmed_odd_signed_mv = $&tha_s"

@@ -517,6 +517,21 @@ def segment_files(d, ivcc=lambda t: np.full_like(t, -0.060)):
             "vddl": vddl}
 
 
+def test_lane_analyse_segment_opens_its_window_at_t_open(tmp_path, monkeypatch):
+    """The eye and energy window opens at T_OPEN when that is later than 3 ns after the reset release and 5 ns after
+    the first bit: with T_OPEN at 20 ns, vcc's current (80 mA to 14 ns, 60 mA after) reads 60 mA exactly (from 13 ns
+    it would read more), and fewer bits are compared than with the window from 13 ns."""
+    seg = segment_files(tmp_path, lambda t: np.where(t < 12.5e-9, -0.100, np.where(t < 14e-9, -0.080, -0.060)))
+    lane, facts, plan, vddl = (seg[k] for k in ("lane", "facts", "plan", "vddl"))
+    monkeypatch.setattr(lane, "T_OPEN", 0.0)
+    r13 = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, plan)
+    monkeypatch.setattr(lane, "T_OPEN", 20e-9)
+    r20 = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, plan)
+    assert r20["ivcc_ma"] == pytest.approx(60.0, rel=1e-6) and r13["ivcc_ma"] > 60.1
+    assert r20["errors"] == 0 and 0 < r20["bits"] < r13["bits"]
+    assert r20["eye_height_even"] == pytest.approx(0.06, rel=1e-2)
+
+
 def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     """benches/lane.py's analyse_segment on written digital.txt and analog.txt of known content: the PRBS in
     q at a latency of 60 UI, the even summer at +-30 or +-100 mV, the odd one at +-80 mV, e following the even
@@ -529,6 +544,9 @@ def test_lane_analyse_segment_from_its_files(tmp_path, monkeypatch):
     lane, facts, plan, dig, names, td, widx, vddl = (seg[k] for k in ("lane", "facts", "plan", "dig", "names", "td",
                                                                        "widx", "vddl"))
     t_stop, t_data0, victim = facts
+    # the files are written for the window from 13 ns: the slice's start (T_OPEN, the tap DAC's from power-up) set
+    # before it here; T_OPEN's own test follows
+    monkeypatch.setattr(lane, "T_OPEN", 0.0)
     r = lane.analyse_segment(str(tmp_path), facts, 2.5, vddl, plan)
     assert r["errors"] == 0 and r["bits"] > 200
     assert r["eye_height_even"] == pytest.approx(0.06, rel=1e-2)
@@ -580,6 +598,11 @@ def test_segment_windows_the_later_start_in_both_orders():
     assert lb.segment_windows(8e-9, 47e-9, 6e-9, 5e-9) == pytest.approx((13e-9, 46e-9), rel=0, abs=1e-15)
     assert lb.segment_windows(8e-9, 47e-9, 4e-9, 2e-9) == pytest.approx((10e-9, 46e-9), rel=0, abs=1e-15)
     assert lb.segment_windows(8e-9, 47e-9, 12e-9, 2e-9) == pytest.approx((15e-9, 46e-9), rel=0, abs=1e-15)
+    # the slice's start, latest of the three, and not the latest
+    assert lb.segment_windows(8e-9, 64e-9, 10e-9, 5e-9, t_open=30e-9) == pytest.approx((30e-9, 63e-9), rel=0, abs=1e-15)
+    assert lb.segment_windows(8e-9, 64e-9, 30e-9, 5e-9, t_open=20e-9) == pytest.approx((33e-9, 63e-9), rel=0, abs=1e-15)
+    with pytest.raises(ValueError):
+        lb.segment_windows(8e-9, 30e-9, 10e-9, 5e-9, t_open=30e-9)
     with pytest.raises(ValueError):
         lb.segment_windows(8e-9, 14e-9, 12e-9, 2e-9)
     with pytest.raises(ValueError):
@@ -854,6 +877,9 @@ def run_lane_main(tmp_path, monkeypatch, capsys, args, env=(), setup=None):
         monkeypatch.setenv(k, v)
     monkeypatch.setattr(lane, "time", types.SimpleNamespace(time=time_mod.time, sleep=lambda s: time_mod.sleep(0.05)))
     monkeypatch.setattr(sys, "argv", ["lane.py", "--dev-dir", str(run)] + list(args))
+    # the recorded segment (segment_files) is 390 bits long, written for the window from 13 ns
+    monkeypatch.setattr(lane, "SEG_BITS", 390)
+    monkeypatch.setattr(lane, "T_OPEN", 0.0)
     if setup is not None:
         setup(lane)
     rc = lane.main()

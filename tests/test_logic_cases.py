@@ -16,9 +16,9 @@ KEYS = {"name", "params", "seed", "cal_fail", "expect_fail", "offset", "step"}
 # step name -> the numbers of arguments after it that the runner takes
 STEPS = {"reg": {2}, "train": {0}, "link": {1}, "idle": {1}, "drift": {3}, "rerun": {0, 1}, "retrain": {0},
          "expect_code": {2}, "run": {1}, "link_err": {2}, "counters": {1}, "expect_sig": {2}, "expect_reg": {3},
-         "zero": {2}, "slip": {0}, "at": {2, 4}}
+         "zero": {2}, "slip": {0}, "at": {2, 4, 5}, "residual": {0}}
 # the actions of `at WHEN ACTION ...` and their numbers of arguments
-ACTIONS = {"reg": 2, "zero": 2, "slip": 0}
+ACTIONS = {"reg": 2, "zero": 2, "slip": 0, "drift": 3}
 PHASES = {"wait", "offset", "epos", "ctle", "lms", "done", "fail", "idle_hold"}
 FAIL_PHASES = {"offset", "epos", "ctle", "lms"}
 WHICH = {"buf", "even", "odd", "err"}

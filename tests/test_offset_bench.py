@@ -1,6 +1,8 @@
 """benches/offset.sh's own logic, run on a stand-in ngspice (no simulation): the three runs it makes and the
 -D values it hands from one run to the next, the worst of three figures, the messages that void a run and those
-that do not, and a missing, garbled or failed run that must fail the bench."""
+that do not, and a missing, garbled or failed run that must fail the bench. The trained CTLE code comes from a
+model step written beforehand in the run's model_steps folder (py/ilink/modelstep.py: the shared run a corner,
+found done), so no characterisation runs here."""
 import os
 import pathlib
 import stat
@@ -10,9 +12,16 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "py"))
+from ilink import modelstep  # noqa: E402
+
+HEADER = "* ss_cold sample 3\n.lib /k/cornerMOSlv.lib mos_ss_mismatch\n.option seed=3\n.temp -40\n"
+NETLIST = "* The cells of bench offset\n.subckt a x y\nr1 x y 1k\n.ends a\n"
+# the trained codes the step gives: ctle1 = 0 + 8 * 7 = 56, ctle2 = 2 + 8 * 7 = 58
+MODEL_OUT = "train_us = 7.3\ncode_c1rs = 0\ncode_c1cs = 7\ncode_c2rs = 2\ncode_c2cs = 7\ncode_tap = 2\ncpu_s = 300\n"
 
 # The stand-in: prints each run's figures as benches/offset.sp would, and fails (exit 3) when a -D value the
-# bench should have handed over is wrong.
+# bench should have handed over is wrong (the CTLE codes 56 / 58 of MODEL_OUT in every run).
 STANDIN = r'''
 import os, sys
 args = sys.argv[1:]
@@ -56,6 +65,7 @@ def need(k, v):
     if d.get(k) != v:
         print("STANDIN: %s is %r, not %r" % (k, d.get(k), v))
         sys.exit(3)
+need("ctle1", "56"); need("ctle2", "58")
 railed = fig.get("st1") == "1"
 loop = dict(loop_status=fig.get("st" + run, 0), dac_rails=0, loop_steps_simulated=6, loop_steps_cached=5,
             loop_steps=12, loop_min_margin_mv=0.5)
@@ -79,7 +89,8 @@ elif run == "2":
     else:
         need("loop_part", "2"); need("trims_run", "1"); need("code_os", "64")
         out.update(code_os_odd=72, code_os=64, code_trimo=44, loop_tran_odd_mv=1.4)
-    out.update(trimmed_odd_mv=fig.get("to", 1.45), trimmed_odd_signed_mv=1.45, preamp_trimmed_odd_mv=25.2)
+    out.update(trimmed_odd_mv=fig.get("to", 1.45), trimmed_odd_signed_mv=1.45, preamp_trimmed_odd_mv=25.2,
+               reset_odd_signed_mv=fig.get("ro", 4.2), reset_odd_settle_uv=20)
 elif run == "3":
     # the even and error trims at os, their trimmed thresholds
     need("offset_ck", "0"); need("loop_part", "3"); need("gain_odd", "0.143"); need("pgain_odd", "0.281")
@@ -87,29 +98,45 @@ elif run == "3":
     out = dict(loop, code_trime=64 if railed else 21, code_trimx=64 if railed else 46, loop_tran_even_mv=1.1,
                loop_tran_err_mv=0.5)
     out.update(trimmed_even_mv=fig.get("te", 1.16), trimmed_err_mv=fig.get("tx", 0.51), trimmed_even_signed_mv=-1.16,
-               trimmed_err_signed_mv=0.51, preamp_trimmed_even_mv=22.3, preamp_trimmed_err_mv=6.5)
+               trimmed_err_signed_mv=0.51, preamp_trimmed_even_mv=22.3, preamp_trimmed_err_mv=6.5,
+               reset_even_signed_mv=fig.get("re", -3.0), reset_err_signed_mv=fig.get("rx", 2.0),
+               reset_even_settle_uv=20, reset_err_settle_uv=30)
 else:
     print("STANDIN: no run %r" % run)
     sys.exit(3)
 for k, v in out.items():
     if k == drop:
         continue
-    print("%s = %s" % (k, "garbled" if k == os.environ.get("STANDIN_GARBLE") else v))
+    # STANDIN_GLUE: ngspice's progress line (ended by a carriage return) just before this figure, on its line
+    glue = " Reference value :  1.25403e-06\r" if k == os.environ.get("STANDIN_GLUE") else ""
+    print("%s%s = %s" % (glue, k, "garbled" if k == os.environ.get("STANDIN_GARBLE") else v))
 print("DONE")
 '''
 
 
 def _run(tmp_path, **env_extra):
     bindir = tmp_path / "bin"
-    bindir.mkdir(exist_ok=True)
+    bindir.mkdir(parents=True, exist_ok=True)
     ng = bindir / "ngspice"
     ng.write_text("#!" + sys.executable + "\n" + STANDIN)
     ng.chmod(ng.stat().st_mode | stat.S_IEXEC)
+    top = tmp_path / "signoff"
     run = tmp_path / "run"
-    run.mkdir(exist_ok=True)
+    if not run.exists():
+        top.mkdir(exist_ok=True)
+        (top / ".signoff").write_text("")
+        (top / "run").mkdir()
+        run.symlink_to(top / "run")
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    step = top / "model_steps" / ("ss_cold_" + modelstep.step_key(HEADER, NETLIST, str(ROOT), "ss_cold"))
+    step.mkdir(parents=True, exist_ok=True)
+    (step / "model.out").write_text(env_extra.pop("MODEL_OUT", MODEL_OUT))
+    (step / "status").write_text(env_extra.pop("MODEL_STATUS", "ok") + "\n")
     env = dict(os.environ, PATH=str(bindir) + os.pathsep + os.environ["PATH"], SIGNOFF_DIR=str(run),
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-               PDK_ROOT=str(tmp_path / "pdk"))
+               PDK_ROOT=str(tmp_path / "pdk"), SIGNOFF_CORNER="ss_cold")
+    env.pop("PY", None)
     env.update(env_extra)
     r = subprocess.run(["bash", "benches/offset.sh"], cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     figs = {}
@@ -135,6 +162,32 @@ def test_runs_and_handover(tmp_path):
     for n in (1, 2, 3):
         text = (run / ("run%d.sp" % n)).read_text()
         assert ".include" in text and not any(w in text for w in (".ic", "nodeset", "ic_"))
+
+
+def test_the_trained_code_and_the_shift_at_the_reset_code(tmp_path):
+    r, figs, calls = _run(tmp_path)
+    assert r.returncode == 0, r.stderr + r.stdout
+    assert figs["code_ctle1"] == "56" and figs["code_ctle2"] == "58"
+    # |reset - trimmed| of each slicer: even |-3.0 - -1.16| = 1.84, err |2.0 - 0.51| = 1.49, odd |4.2 - 1.45| = 2.75
+    assert float(figs["code_shift_mv"]) == pytest.approx(2.75)
+    assert all("ctle1=56" in c and "ctle2=58" in c for c in calls)
+    # the model step's outputs copied beside the run
+    assert "code_c2rs = 2" in (tmp_path / "run" / "model" / "model.out").read_text()
+
+
+@pytest.mark.parametrize("ro,re,rx,worst", [(4.2, -3.0, 2.0, 2.75), (1.45, -6.0, 2.0, 4.84), (1.45, -1.16, 9.51, 9.0),
+                                            (-1.55, -1.16, 0.51, 3.0)])
+def test_the_shift_is_the_worst_slicer_in_every_order(tmp_path, ro, re, rx, worst):
+    r, figs, _ = _run(tmp_path, STANDIN_FIGS="ro:%s,re:%s,rx:%s" % (ro, re, rx))
+    assert r.returncode == 0, r.stderr
+    assert float(figs["code_shift_mv"]) == pytest.approx(worst)
+
+
+def test_a_failed_or_codeless_model_step_fails_the_bench(tmp_path):
+    r, figs, calls = _run(tmp_path, MODEL_STATUS="failed: exit 1")
+    assert r.returncode != 0 and calls == [] and "trimmed_mv" not in figs
+    r, figs, calls = _run(tmp_path / "b", MODEL_OUT="code_c1rs = 0\ncode_c1cs = 7\ncode_c2rs = 2\n")
+    assert r.returncode != 0 and calls == [] and "code_c2cs" in r.stderr
 
 
 @pytest.mark.parametrize("vals,worst", [((3.5, 1.0, 2.0), 3.5), ((1.0, 3.5, 2.0), 3.5), ((1.0, 2.0, 3.5), 3.5),
@@ -166,6 +219,13 @@ def test_missing_figure_fails(tmp_path, name):
     assert r.returncode != 0
     assert name in r.stderr
     assert "trimmed_mv" not in figs
+
+
+@pytest.mark.parametrize("name", ["reset_even_signed_mv", "trimmed_odd_signed_mv", "code_os_even"])
+def test_a_figure_after_a_progress_line_is_read(tmp_path, name):
+    r, figs, _ = _run(tmp_path, STANDIN_GLUE=name)
+    assert r.returncode == 0, r.stderr
+    assert float(figs["code_shift_mv"]) == pytest.approx(2.75) and figs["code_os"] == "64"
 
 
 def test_garbled_figure_fails(tmp_path):

@@ -25,7 +25,7 @@ so that a test reaches it (tests/test_lanebench.py).
   that the characterisation measured at the corner (tau / 2 within 3 to 5 ps), ``step_text``, ``slicer_tau``;
 - ``clock_path_delays(t, src, pins, k5i, t_after, period)``: the clock path's delay from the clock path deck's run
   (the source's EMF and the pins to the slicers' clock k5i);
-- ``segment_windows(t_data0, t_stop, rst_release, eye_after_data)``: a segment's eye and energy window;
+- ``segment_windows(t_data0, t_stop, rst_release, eye_after_data, t_open=...)``: a segment's eye and energy window;
 - ``ami_figures(r_ami, lane_heights)``: a segment's AMI figures beside the lane's eye heights.
 
 Every function raises ValueError on input it can't use; nothing is returned as a silent zero.
@@ -482,12 +482,14 @@ def clock_path_delays(t, src, pins, k5i, t_after, period, max_spread_ps=CK_PATH_
 
 
 # ---- The segment's windows and the AMI figures beside the lane's ----
-def segment_windows(t_data0, t_stop, rst_release, eye_after_data, reset_margin=3e-9, end_margin=1e-9):
-    """The eye and energy window of a segment: (t_min, t_max), opening eye_after_data after the first bit and
-    reset_margin after the reset release, whichever is later, and closing end_margin before the run's end.
-    Raises ValueError when the window is empty or a value is not finite."""
-    lanemeas._finite("segment_windows", [t_data0, t_stop, rst_release, eye_after_data, reset_margin, end_margin])
-    t_min = max(rst_release + reset_margin, t_data0 + eye_after_data)
+def segment_windows(t_data0, t_stop, rst_release, eye_after_data, reset_margin=3e-9, end_margin=1e-9, t_open=0.0):
+    """The eye and energy window of a segment: (t_min, t_max), opening eye_after_data after the first bit,
+    reset_margin after the reset release and not before t_open (the slice's start: the tap DAC's current from
+    power-up), whichever is latest, and closing end_margin before the run's end. Raises ValueError when the
+    window is empty or a value is not finite."""
+    lanemeas._finite("segment_windows", [t_data0, t_stop, rst_release, eye_after_data, reset_margin, end_margin,
+                                         t_open])
+    t_min = max(rst_release + reset_margin, t_data0 + eye_after_data, t_open)
     t_max = t_stop - end_margin
     if not t_max > t_min:
         raise ValueError("segment_windows: the window %.4e .. %.4e s is empty" % (t_min, t_max))

@@ -2011,6 +2011,13 @@ params.txt of the clean-clone run of b100dcb, model).
   So the second try is now the trapezoidal rule's, the sparse solver's the third.
 - Result (the clean-clone run at 85e20e2): 23 runs took a second try; 12 of them ran through with the trapezoidal rule,
   11 took the third (the sparse solver's). The bench's CPU 21,924 s (24,130 at 4ff0b3d). Not mended: the start itself.
+- Seen later (by hand, a copy of ss_cold sample 18's run 1 at 85e20e2 stopped at 20 ns): its step ran at 100 to 150 ps
+  through 5 to 11 ns; the pulse of 20 ps periods had no width (pw 0) and ngspice set no breakpoint on it, so the
+  "10 ps over the first 20 ns" was never in effect, and the figures above came from a step sequence moved by chance.
+- Fix: a pulse with 100 ps edges and tops from 5 to 13 ns (a breakpoint every 100 ps while vb comes up). By hand on
+  copies of run 1 of all 90 samples of that run, at both clock levels, to 20 ns: 180 of 180 ran through (9 of 9 first
+  tries that had collapsed there with the old pulse collapsed again without a change); about 440 time points over the
+  first 20 ns against 70. Result in a clean-clone run: "The offset trims at the reset code, the slice at the trained code".
 
 ## Characterisation: the static deck's start with the error slicer's 320 uA trim
 - Seen (`signoff sim signoff/ilinkctlerx.toml model --corner tt`, the tree of e5fda5b): from the operating point the
@@ -2035,8 +2042,15 @@ params.txt of the clean-clone run of b100dcb, model).
   1,353 s wall, 2,687 CPU s, 640 bits compared without error: eyes 149.33 / 142.01 mV (tap 14: 149.36 / 138.82), the
   AMI's 169.71 / 168.92, agreement 17.68 %. So the trained tap (14, where the transistors' odd path wants less) is
   most of the miss; the even eye's 3.2 mV below 9b48150's is the circuit's.
-- Not mended (0 attempts): pending. Next: the model's h1 against the transistors' odd path at ff_cold (its tap_v and
-  the odd summer's own response), then the data slicers' 180 uA of trim common mode and the buffer's 17 mV.
+- Cause (the lane's files of the run at 85e20e2 at ff_cold, read by hand: the summers' samples against the AMI's at
+  the same instants): the transistors' tap feedback was short in the window's first ns, by about as much as the
+  tap DAC's current still lacked there, and the worst instants of both eyes lay at 13 to 15.5 ns, the window's first
+  2.5 ns; with those instants left out the two eyes lay far closer (a reading by hand, no figure kept). The tap DAC's current approaches its
+  code's value slowly from power-up (benches/blocks/tap_dac_start.sp, `signoff sim benches/blocks.toml
+  blk_tap_dac_start --corner tt,ss_hot,ss_cold,ff_cold`, schematic: 17 to 43 % short at 20 ns at code 14, 1.0 to
+  5.1 % at 30 ns), and ff_cold's trained tap (14) is the largest of the four corners' (0 to 4 elsewhere).
+- Attempt 1 (a bench's fault, not the circuit's or the model's): the lane's window opens at 30 ns from power-up
+  (T_OPEN) and its segments are 560 bits long (64 ns), so the window is 33 ns as before. Result: see the README.
 
 ## The clean-clone run at 4ff0b3d: 110 minutes
 - Seen: `.ci/run` at 4ff0b3d took about 110 minutes (its sign-off runs 6,509 s) and 743 CPU minutes, exit 2 (SIGNOFF FAIL:
@@ -2056,3 +2070,17 @@ params.txt of the clean-clone run of b100dcb, model).
   trim fault's four more.
 - Not mended. Next: the offset bench's start (lvl_dac's reference HBT at the bias's start), the lane's second
   characterisation.
+
+## The offset trims at the reset code, the slice at the trained code
+- Seen: the sequencer trimmed the offsets only at the reset code 36/36, before the CTLE search, and ran at the code
+  the search chose (56/56 at ss_cold) with those trims; the slicers' thresholds at the pads move with the CTLE code.
+  The offset bench read them at 36/36 too. Read at 36/36 with the trims found at 56/56 (the bench's reset_* figures,
+  `signoff sim signoff/ilinkctlerx.toml offset --corner ss_cold --samples 2`, schematic): 5.5 and 2.4 mV.
+- Cause: the switched CTLE stages' own offsets, and their DC gain scaling what lies behind them, change with the code;
+  the three slicers move nearly alike.
+- Fix: rx_train_seq runs the offset loop again (fine gear, quiet_req up, the tap and level forced to zero, after 16
+  words) at the chosen codes before LMS (the logic bench's case ctle_offset: 7.78 / 9.07 mV of residual without it,
+  under 1.2 mV with it). The offset bench runs its loop and reads at the code the training leaves at its corner (the
+  model bench's run there, one a corner shared by the samples, the lane and the model bench: py/ilink/modelstep.py),
+  and reads 36/36 as well (the row offset_code_shift, reported). Result: see the README.
+

@@ -7,7 +7,7 @@ released through two flops. Every output of `rx_digital` is a register.
 |---|---|---|
 | rx_digital | rx_digital.sv | the top: registers q[31:0], e[3:0] and idle; drives every code bus (c1rs c1cs c2rs c2cs os tap trime trimo trimx lvl), data[63:0] with data_vld and data_ck (156.25 MHz), done, fail, phase, quiet_req, aligned, prbs_lock and the register port |
 | rx_wordstat | rx_wordstat.sv | the per-word counts and votes of the loops (ones of the even and odd bits and of e, the e_pos agreements, the LMS votes), counted from the unregistered word and registered beside it |
-| rx_train_seq | rx_train_seq.sv | the sequencer: OFFSET, EPOS, CTLE, LMS, DONE (or FAIL), a time-out a phase, the offset rerun in idle, the CTLE search |
+| rx_train_seq | rx_train_seq.sv | the sequencer: OFFSET, EPOS, CTLE, OFFSET again at the chosen codes, LMS, DONE (or FAIL), a time-out a phase, the offset rerun in idle, the CTLE search |
 | rx_offset_loop | rx_offset_loop.sv | up/down counters of os and the three trims (7 bits each), run with the transmitter idle |
 | rx_updn | rx_updn.sv | one gear-shifting up/down counter of the offset loop |
 | rx_sslms | rx_sslms.sv | sign-sign LMS of the tap and the level from the error slicer; the level's quantile mode for the CTLE score |
@@ -42,7 +42,14 @@ released through two flops. Every output of `rx_digital` is a register.
    half a level step; at most 36 candidates, 53 words each: about 1,910 words (6.1 us), at most
    about 2,100 words with every one-word skip and pass of the coordinate steps; driven to its longest
    path (tb/tb_units.sv: every step pays) it took 1,920 words, 62.5 % of the time-out. The register's
-   CTLE code overrides the search.
+   CTLE code overrides the search (and then goes straight to LMS).
+3a. OFFSET again, at the codes the search chose: `quiet_req` rises, the tap and the level are forced to
+   zero (the best candidate's tap and level loaded into rx_sslms and held), and after Q_WAIT = 16 words
+   (51 ns, for the far transmitter to go idle and the channel to fall quiet) the offset loop reruns in the
+   fine gear from the first run's codes (time-out 1536). The slicers' thresholds at the pads move with the
+   CTLE code (the switched stages' own offsets, and their DC gain scaling what lies behind them), so trims
+   found at the reset code 36/36 do not hold at the chosen code. It adds about 1 us to the training in the
+   logic bench's cases.
 4. LMS (time-out 1024): 384 words of sign-sign LMS of the tap (vote s(e_k) s(d_k-1) over the samples
    decided 1) and of the level (vote s(e_k)), coarse thresholds for the first 128. It ends there unless
    the tap is railed at 63 or the level at 0 (eight threshold crossings in a row past the end; then the
@@ -148,7 +155,9 @@ rx_wordstat's counts (about 2.0 ns from the port, the block alone): the flow's i
   restart in the offset run and in its rerun in idle), bit_errors, dead_input, slip, counters (torn
   reads of the 32-bit counters), epos_stuck and lms_rail (each phase's time-out into FAIL),
   override_os, override_trim, override_taplvl, override_epos, tap_floor (the CTLE codes held at 63/63,
-  where the channel's h1 is negative: the tap goes to 0 and stays), and in every training the check that
+  where the channel's h1 is negative: the tap goes to 0 and stays), ctle_offset (offsets that appear when the
+  search begins, as a CTLE code's own do; the residuals checked after training at the codes in use, which only
+  the rerun at the chosen codes meets), and in every training the check that
   quiet_req does not fall before the offset run ends; in `rerun`, that os moves in the fine gear; in
   restart_rerun, that the run after the restart is in the coarse gear again. The cal_fail cases read the
   rail flags STATUS[11:8] (calfail_err: trimx railed at code 0; calfail_os: os railed at its top, reversed,
