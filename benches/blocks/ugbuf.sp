@@ -1,10 +1,16 @@
 ugbuf bench: unity-gain fT-doubler buffer, gain, flatness, bandwidth, os_dac range (schematic)
 * Source: ctle2's output as a 125 ohm-per-leg source (its load resistor) with 10 fF of wire per
 *   leg, common mode vcc - 0.25 V (ctle2's output level), AC 1 V differential.
-* Load: the os_dac as two current sinks (150 uA each at mid code, 10 fF each; the bench moves
-*   them by +-100 uA for the +-200 uA differential range), and two dfe_sum main-pair inputs
-*   (npn13G2 bases, split tails at 1 mA per side, 200 ohm degeneration, 200 ohm collector
-*   loads) with 10 fF of wire each per input.
+* Load: the os_dac as two current sinks (10 fF each) at blocks/os_dac.sp's design currents:
+*   364 uA each at mid code (704 uA steered, 352 uA a side, plus about 12 uA of bleed a side,
+*   its header); for its range the bench moves them by dios = -352 uA (code 0: I(iout_p) -
+*   I(iout_n) = -704 uA) and +346.5 uA (code 127: +693 uA) about mid code. The sinks hold those
+*   design values at every corner (the real DAC's current follows its rppd reference: its own
+*   bench has it). Two dfe_sum main-pair inputs (npn13G2 bases, split tails at 1 mA per side,
+*   200 ohm degeneration, 200 ohm collector loads) with 10 fF of wire each per input.
+* ugbuf_ivcc_ma is the buffer's own current from vcc: the sinks' 2 x 364 uA taken out.
+* ugbuf_os_code0_mv / ugbuf_os_code127_mv: v(o_p) - v(o_n) at the two end codes' currents;
+*   ugbuf_os_range_mv is half their difference.
 * Bias: the bias block from a 100 uA reference.
 * Device check: vce_max_v, vce_min_v, vbc_max_v are the worst of the buffer's six npn13G2 over a
 *   +-0.4 V differential DC sweep at the input (limits: Vce at most 1.4 V at ff_cold; Vbc at
@@ -16,7 +22,7 @@ ugbuf bench: unity-gain fT-doubler buffer, gain, flatness, bandwidth, os_dac ran
 * and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice first.
 .param vdd=2.5
 .param vddl=1.2
-.param ios=150u
+.param ios=364u
 .param dios=0
 .include ../../blocks/ugbuf.sp
 .include ../../blocks/bias.sp
@@ -34,7 +40,7 @@ rin sin in_n 125
 cwi_p in_p 0 10f
 cwi_n in_n 0 10f
 xbuf in_p in_n o_p o_n vb vcc3 0 ugbuf
-* os_dac stand-in
+* os_dac stand-in: 364 uA a side at mid code, moved by dios
 ios_p o_p 0 {ios+dios}
 ios_n o_n 0 {ios-dios}
 cos_p o_p 0 10f
@@ -64,7 +70,7 @@ cwb_p o_p 0 10f
 cwb_n o_n 0 10f
 .control
 op
-let i3 = (-i(vcc3)-300e-6)*1000
+let i3 = (-i(vcc3)-728e-6)*1000
 let cm3 = (v(vcc) - (v(o_p)+v(o_n))/2)*1000
 let vos0 = v(o_p)-v(o_n)
 set vos0v = $&vos0
@@ -106,18 +112,22 @@ echo "ugbuf_gain_5g_db = $&g5"
 echo "ugbuf_flat_dev_to_5g_db = $&dev"
 echo "ugbuf_bw_ghz = $&bwg"
 destroy all
-* os_dac range: +-100 uA per side = +-200 uA differential
-alterparam dios=100u
+* os_dac range: code 127 (+693 uA differential, +346.5 uA a side) and code 0 (-704 uA, -352 uA a side)
+alterparam dios=346.5u
 reset
 op
 let vos1 = v(o_p)-v(o_n)
 set vos1v = $&vos1
-alterparam dios=-100u
+alterparam dios=-352u
 reset
 op
 let vos2 = v(o_p)-v(o_n)
 let osr = (vos2 - $vos1v)/2*1000
 let osr = abs(osr)
+let os0 = vos2*1000
+let os127 = $vos1v*1000
+echo "ugbuf_os_code0_mv = $&os0"
+echo "ugbuf_os_code127_mv = $&os127"
 echo "ugbuf_os_range_mv = $&osr"
 alterparam dios=0
 reset
