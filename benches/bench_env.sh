@@ -3,8 +3,9 @@
 #                         development only: under signoff (SIGNOFF_DIR set) the environment can't change a signed
 #                         run, so a PY other than the project's .venv is refused there (exit 2). A PY that is not
 #                         an executable, or not found on PATH, exits 2 with a message.
-#   raise_priority NAME N the calling shell (and what it starts) at nice N where it may (root); elsewhere it says
-#                         so and runs at its own. Priority changes no figure: it only orders who gets a core first.
+#   raise_priority NAME N the calling shell (and what it starts) at nice N where it may (below 0 only as root; a
+#                         positive N, a lower priority, anywhere); elsewhere it says so and runs at its own.
+#                         Priority changes no figure: it only orders who gets a core first.
 
 project_python() {
   local name=$1 default=.venv/bin/python

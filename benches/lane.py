@@ -134,14 +134,16 @@ CK_TMAX = "1p"
 
 
 # The lane runs as SEGMENTS ngspice runs at once (one thread each), each sending SEG_BITS bits; segment k
-# starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so the segments
-# put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
-# SEG_BITS: the eye window opens at T_OPEN (30 ns) and closes 1 ns before t_stop = (IDLE_BITS + SEG_BITS) * UI
-# = 64 ns: 33 ns, as long as the window from 13 to 46 ns of the 390 bits before (47 ns); the words counted are
-# those whose error decisions fall in the error check's window (analyse_segment), 9 or 10 a segment, 576 bits
-# compared at each corner or more (the row needs 500; 540 asked).
-SEGMENTS = 2
-SEG_BITS = 560
+# starts the PRBS7 k * SEG_VIC_OFFSET bits and the PRBS9 k * SEG_AGG_OFFSET bits later, so that more segments
+# would put different bits at each word position. Errors and bits add up; the eyes are the worst segment's.
+# One segment: every segment pays the 30 ns start before its window (T_OPEN), so one window of 59 ns costs 90 ns
+# of transient where two of 33 ns cost 128 (the clean-clone run at 0f9b196: two segments of 64 ns, 16,073 CPU s
+# at the four corners). SEG_BITS: the eye window opens at T_OPEN (30 ns) and closes 1 ns before t_stop =
+# (IDLE_BITS + SEG_BITS) * UI = 90 ns; the words counted are those whose error decisions fall in the error
+# check's window (analyse_segment), 17 or 18 in 59 ns, 544 to 576 bits compared at each corner (the row needs 500).
+# Its 18 words start at 18 positions of the PRBS7 (32 bits apart, modulo 127), as the two segments' 9 each did.
+SEGMENTS = 1
+SEG_BITS = 820
 SEG_VIC_OFFSET = 61
 SEG_AGG_OFFSET = 200
 

@@ -4,12 +4,14 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=${PY:-.venv/bin/python}
-# signoff's run slots: twice the cores. signoff gives each command bench one slot, and its runs start in the
-# order of the locked rows, the flow's last; with one slot a core the flow (one thread for about half an hour,
-# at nice -10: benches/flow.sh) started only when the offset samples and the model benches had freed their slots,
-# 48 minutes into the run at 0567099, and the run waited on it. With twice the slots it starts once the offset
-# samples are under way; the benches' CPU is the same, and their figures do not depend on the slots.
-J=${J:-$(( 2 * $(nproc) ))}
+# signoff's run slots: three times the cores. signoff gives each command bench one slot, and its runs start in the
+# order of the locked rows: the offset bench's 90 samples before the model, logic and flow benches, and the DFE
+# loop bench (whose rows are the project's own) after them. In the clean-clone run at 0f9b196, with twice the cores,
+# the flow and the DFE loop's four runs started only when the last offset samples did, 80 minutes into the run, and
+# the run waited 15 minutes on them at a load of 4. With three times the cores they start some 20 samples earlier,
+# and the offset samples run at nice 5 (benches/offset.sh), behind them; the benches' CPU is the same, and their
+# figures do not depend on the slots.
+J=${J:-$(( 3 * $(nproc) ))}
 status=0
 
 command -v signoff >/dev/null || { echo "signoff: not found on PATH"; exit 1; }

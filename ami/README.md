@@ -27,19 +27,19 @@ tree) and the codes the logic's training found on the model at that corner (the 
 `scripts/ami_params.py REPO COMMAND` writes them (REPO the tree the run was made in, e.g. the clean clone of
 `.ci/run`); it refuses a tree with uncommitted changes, a file of another commit or corner, a missing file or code, a
 code wider than its bus and a file whose trim lists (`trim_v`, `trimo_v`, `trimx_v`) are not 128 entries (the 7-bit trims).
-The shipped files: `.ci/run` of commit 4ff0b3d (a clean clone, committed tree, on this machine's 8 cores), the model
-bench's files under `build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run, written by
-`scripts/ami_params.py CLONE .ci/run`.
+The shipped files: `.ci/run` of commit 0f9b196 (a clean clone, committed tree, on this machine's 8 cores), the model
+bench's files under `build/signoff/ilinkctlerx/spec/lane/CORNER/model/params.txt` of that run (the lane's copy of the
+corner's one model bench run, py/ilink/modelstep.py), written by `scripts/ami_params.py CLONE .ci/run`.
 
 Trained codes (the logic on the model, that run's lane command.log; ctle code = rs + 8 cs; the trims are 7-bit codes,
-64 zero):
+64 zero; the offset codes those of the offset loop's rerun at the chosen CTLE codes):
 
 | corner | ctle1_code | ctle2_code | tap_code | os_code | trime_code | trimo_code |
 |---|---|---|---|---|---|---|
-| tt | 58 | 56 | 4 | 63 | 63 | 64 |
-| ss_hot | 58 | 58 | 0 | 63 | 65 | 65 |
-| ss_cold | 56 | 56 | 2 | 63 | 63 | 64 |
-| ff_cold | 56 | 56 | 14 | 63 | 63 | 64 |
+| tt | 58 | 56 | 4 | 64 | 62 | 63 |
+| ss_hot | 58 | 58 | 1 | 63 | 64 | 65 |
+| ss_cold | 56 | 56 | 2 | 63 | 64 | 63 |
+| ff_cold | 56 | 56 | 14 | 64 | 62 | 62 |
 
 Agreement with the model: tests/test_ami_package.py runs AMI_Init on each shipped file's own channel (its pad pulses
 `pulse_victim_v`, `pulse_fext_v` times `tx_amp_v` as the host's impulse rows) at its trained codes and compares it with

@@ -242,11 +242,31 @@ Reading the table:
   gave bit 5 a slower gate; switches of one size (first 1 um: bit 5 lost 3 %, a DNL of -1 and a
   non-monotonic step; then 4 um) made every bit switch at the same instant.
 
+## The start: from power-up and from code 0 (the start bench)
+benches/blocks/tap_dac_start.sp: four copies on the real bias block from power-up as the lane starts (supplies and
+reference ramped over 1 ns, uic), three at codes 4, 14 and 30 from t = 0, one at code 0 until 60 ns and 14 from
+there (the step the sequencer makes when the offset phase, which forces the tap to zero, ends); each output into
+1.3 V. Command: `signoff sim benches/blocks.toml blk_tap_dac_start --corner tt,ss_hot,ss_cold,ff_cold -j 4`, the
+deck of 0f9b196 on the blocks of ae53eae (the same since), schematic. The current's deficit against its value at
+120 ns, in %, the mean over the ns before each time:
+
+| corner | code 4 at 20 / 25 / 30 / 40 ns | code 14 | code 30 | 0 -> 14 at 5 / 10 / 15 / 20 ns after the step |
+|---|---|---|---|---|
+| tt | -8.9 / -4.9 / -2.7 / -0.8 | -24.9 / -8.3 / -2.6 / -0.2 | -17.8 / -3.4 / -0.6 / 0.0 | -72.2 / -30.9 / -10.7 / -3.4 |
+| ss_hot | -2.9 / -1.8 / -1.1 / -0.4 | -30.1 / -12.8 / -5.1 / -0.8 | -26.0 / -7.1 / -1.8 / -0.1 | -76.9 / -40.8 / -18.2 / -7.5 |
+| ss_cold | -25.2 / -14.1 / -7.7 / -2.2 | -42.5 / -14.5 / -4.3 / -0.3 | -34.5 / -6.5 / -1.0 / 0.0 | -72.5 / -29.5 / -9.5 / -2.8 |
+| ff_cold | -10.0 / -4.9 / -2.3 / -0.5 | -16.7 / -4.3 / -1.0 / 0.0 | -9.4 / -1.2 / -0.1 / 0.0 | -65.8 / -21.9 / -5.8 / -1.5 |
+
+From code 0 the filter's mirrors (pf and gno) start with no current and charge from the code's own: a step from 0 to
+14 is within 10 % only after 10 to 15 ns (3 to 5 word clocks), and from power-up (the reference waits for vb, about
+10 ns) within a few % after 30 ns. The lane's eye window opens at 30 ns for that (benches/lane.py, T_OPEN). Not
+repaired: the LMS after the offset phase starts on a tap current still rising for its first few words (the model's
+tap acts at once); a standing current in the filter, taken off at the output, would shorten it (not tried).
+
 ## Not run
 - No mismatch samples; no noise run.
-- Start-up is not measured in this bench. The loop bench (supplies ramped from 0) reads h1 at code 8
-  15 ns after power-up above this bench's DC table (the dfe_sum note's loop table against tap_v_c8
-  here): the output is still coming down from its power-up overshoot at that low code. A lane that
-  starts comparing bits earlier than some 20 ns sees a larger h1 at first.
+- Start-up from power-up in this bench (the DC table and the code steps): the start bench above. The loop bench
+  (supplies ramped from 0) reads h1 at code 8 15 ns after power-up above this bench's DC table (the dfe_sum note's
+  loop table against tap_v_c8 here).
 - The LSB's spread over the corners (18.8 to 32.3 uA) is larger than the old HBT DAC's; a reference
   that tracks the bias block's vb would narrow h1's part of it (not tried, above).
