@@ -2017,7 +2017,8 @@ params.txt of the clean-clone run of b100dcb, model).
 - Fix: a pulse with 100 ps edges and tops from 5 to 13 ns (a breakpoint every 100 ps while vb comes up). By hand on
   copies of run 1 of all 90 samples of that run, at both clock levels, to 20 ns: 180 of 180 ran through (9 of 9 first
   tries that had collapsed there with the old pulse collapsed again without a change); about 440 time points over the
-  first 20 ns against 70. Result in a clean-clone run: "The offset trims at the reset code, the slice at the trained code".
+  first 20 ns against 70. Result (the clean-clone `.ci/run` at 0f9b196): none of the 270 runs took a second try (23
+  at 85e20e2); the bench's CPU 22,758 s (21,924 at 85e20e2), with the readings at the reset code (about 30 s a sample).
 
 ## Characterisation: the static deck's start with the error slicer's 320 uA trim
 - Seen (`signoff sim signoff/ilinkctlerx.toml model --corner tt`, the tree of e5fda5b): from the operating point the
@@ -2050,7 +2051,9 @@ params.txt of the clean-clone run of b100dcb, model).
   blk_tap_dac_start --corner tt,ss_hot,ss_cold,ff_cold`, schematic: 17 to 43 % short at 20 ns at code 14, 1.0 to
   5.1 % at 30 ns), and ff_cold's trained tap (14) is the largest of the four corners' (0 to 4 elsewhere).
 - Attempt 1 (a bench's fault, not the circuit's or the model's): the lane's window opens at 30 ns from power-up
-  (T_OPEN) and its segments are 560 bits long (64 ns), so the window is 33 ns as before. Result: see the README.
+  (T_OPEN) and its segments are 560 bits long (64 ns), so the window is 33 ns as before. Result (the clean-clone
+  `.ci/run` at 0f9b196): ami_agreement 8.90 % at ff_cold (the lane's eyes 163.46 / 156.77 mV, the AMI's 178.01 /
+  167.17), 6.56 to 8.32 % at the other corners; met, out of pending. Not modelled still: the summer's output limit.
 
 ## The clean-clone run at 4ff0b3d: 110 minutes
 - Seen: `.ci/run` at 4ff0b3d took about 110 minutes (its sign-off runs 6,509 s) and 743 CPU minutes, exit 2 (SIGNOFF FAIL:
@@ -2082,5 +2085,17 @@ params.txt of the clean-clone run of b100dcb, model).
   words) at the chosen codes before LMS (the logic bench's case ctle_offset: 7.78 / 9.07 mV of residual without it,
   under 1.2 mV with it). The offset bench runs its loop and reads at the code the training leaves at its corner (the
   model bench's run there, one a corner shared by the samples, the lane and the model bench: py/ilink/modelstep.py),
-  and reads 36/36 as well (the row offset_code_shift, reported). Result: see the README.
+  and reads 36/36 as well (the row offset_code_shift, reported). Result (the clean-clone `.ci/run` at 0f9b196): at
+  the trained codes (58/56 tt, 58/58 ss_hot, 56/56 ss_cold) offset_trimmed 0.64 to 2.28 mV (tt), 1.08 to 3.79
+  (ss_hot), 0.19 to 2.33 (ss_cold), every sample calibrated; the same trims at 36/36 up to 20.02 mV off (tt sample
+  11), 12.07 (ss_hot 15), 22.34 (ss_cold 15); training_time 7.30 to 8.48 us; the logic bench 351 checks, 0 failed.
+
+## The clean-clone run at 0f9b196: 103 minutes
+- Seen: `.ci/run` at 0f9b196, alone on the 8 cores: 103.2 minutes, 770 CPU minutes, exit 2 (the pending row of
+  ami_agreement, met then, had nothing failing under it; flow_setup_slow open), 598 tests passed.
+- Cause: the lane's two segments of 64 ns, each paying the 30 ns start (16,073 CPU s at the four corners, 12,853 at
+  85e20e2), and the flow and the DFE loop's four runs starting only with the last offset samples, 80 minutes in: the
+  run then waited 15 minutes at a load of 4.
+- Fix: the lane as one segment of 90 ns (the same 576 bits compared), signoff's slots three a core with the offset
+  samples at nice 5. Result: the README's cost section.
 
