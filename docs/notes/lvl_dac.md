@@ -9,6 +9,9 @@ The old reference (rppd from vcc) moved the DAC's current 1.55 times from ss_col
 
 The slicer is unchanged (no error-slicer leaf): the preamplifier steers the larger current within its tail, and the bench checks its headroom with the DAC's 0.70 mA on its loads (pre_vbc_max, pre_tail_vce_min, min_tail_vce_min, min_vbc_max, it_min, below). The trim_dac is unchanged; its range is that of the slicer's preamplifier at mid level code (the steered total only moves the preamp's output common mode, not the threshold's slope at zero). The 6-bit code cannot give both +-250 mV at every corner and 8 mV steps everywhere (500 mV / 63 steps is 7.9 mV with no spread and no compression): the mean step is 8 to 9 mV, the largest (the end codes) 9 to 10 mV at tt. A 7-bit level code would need a port and the logic's code width to change.
 
+That reasoning is of the first sizing, on the data slicer's preamplifier; the error slicer now has its own
+preamplifier (the section on it below) and a 7-bit trim at 320 uA. The present figures are in Figures.
+
 ## Circuit
 64 units of Iu = 10.94 uA (lv NMOS, w = 1.17u, l = 1u, the trim_dac's current density), each always on, steered to it_p or it_n; d0..d2 binary elements of 1, 2 and 4 units, d3..d5 thermometer-decoded into 7 identical elements of 8 units; one fixed unit on it_n for the mid-code zero. Switches lv NMOS w = 2u, l = 0.13u (87.5 uA an element); the same gate divider (vddl/3 to vddl, 0.65 ns edge), cascodes (npn13G2 Nx=1, base at 0.787 vcc) and emitter-node bleeds as before. Reference: qref (npn13G2 Nx=1, base vb, rer = 2.90 kohm rppd) -> rcr 2.5 kohm -> sg13_hv_pmos diode (w 40u ng 4, l 1u) -> 1:1 hv PMOS mirror -> the 8-unit NMOS diode (87.5 uA).
 
@@ -20,7 +23,84 @@ The slicer is unchanged (no error-slicer leaf): the preamplifier steers the larg
 - Steps: every major carry both ways (31/32, 15/16, 7/8, 3/4, 1/2), the LSB step 1 -> 0 and both full-scale steps, a step every 4 ns; glitch in LSB of the node's DC step; device voltages over DC and transient; a power-up run.
 - `.options rshunt=1e9` was tried for ss_hot's DC operating point; it did not help and is not in the deck.
 
-## Figures (schematic, ngspice)
+## Figures (schematic, ngspice): the run at d45b83a
+Command: `signoff sim benches/blocks.toml blk_lvl_dac --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out <run folder>`
+at commit d45b83a (the bench and the blocks as committed at 0f9b196; d45b83a changed only the ugbuf bench),
+schematic: the error slicer (wlp=8) with its 7-bit trim_dac at ifs=320u (codes 64, 0 and 127). The four
+corners ran side by side, one core each, beside the slicer bench's four (eight processes on eight cores):
+314 s (tt), 726 s (ss_hot), 298 s (ss_cold), 406 s (ff_cold) of wall, CPU about the same. tt, ss_cold and
+ff_cold ran through; ss_hot failed (below): of it only the first sweeps (servo on) are figures. The tables
+were copied from the runs' logs by a small script outside the repository.
+
+The error slicer's threshold at every level code (servo on; the first analyses):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| threshold, code 0 / 32 / 63 at trim 64, mV | -256.8 / -1.1 / +248.0 | -286.6 / -1.3 / +276.8 | -258.6 / -1.3 / +249.7 | -232.6 / -1.1 / +224.6 |
+| threshold at code 32, trim 0 / 127, mV | -120.8 / +117.1 | -112.2 / +108.3 | -105.8 / +101.9 | -131.1 / +127.4 |
+| lowest: code 0 at trim 0, mV | -380.6 | -402.0 | -364.8 | -366.8 |
+| highest: code 63 at trim 127, mV | +369.9 | +390.4 | +354.5 | +356.7 |
+| code 63 at trim 0 / code 0 at trim 127, mV | +127.3 / -137.5 | +164.4 / -175.5 | +144.7 / -154.8 | +93.8 / -103.3 |
+| step per code, smallest / largest over the three sweeps, mV | 6.48 / 8.70 | 7.06 / 9.74 | 6.23 / 8.60 | 5.90 / 7.91 |
+| step per code, mean (trim 64), mV | 8.01 | 8.94 | 8.07 | 7.26 |
+| monotonic, all three sweeps (64 points each) | 1 | 1 | 1 | 1 |
+| servo residual (master nodes), mV | 0.27 to 0.45 | 0.31 to 0.49 | 0.28 to 0.42 | 0.25 to 0.43 |
+| preamplifier pair qp: Vce min..max / Vbc max, V | 0.793..1.101 / 0.102 | 0.715..1.028 / 0.119 | 0.855..1.157 / 0.105 | 0.841..1.149 / 0.089 |
+| master input pair qi: Vce min / Vbc max, V | 0.943 / -0.147 | 0.862 / -0.153 | 1.022 / -0.156 | 0.994 / -0.141 |
+| tails qtp, qti: Vce min / Vbc max, V | 0.967, 1.025 / -0.102 | 0.890, 0.933 / -0.093 | 0.719, 0.761 / +0.215 | 1.074, 1.146 / -0.169 |
+| lvl_dac cascodes: Vce min..max / Vbc max, V | 1.107..1.232 / -0.374 | 0.973..1.140 / -0.348 | 1.140..1.256 / -0.336 | 1.213..1.305 / -0.406 |
+| trim_dac cascodes: Vce min..max / Vbc max, V | 1.104..1.201 / -0.371 | 0.963..1.084 / -0.340 | 1.137..1.221 / -0.333 | 1.212..1.288 / -0.405 |
+
+The rest of the bench (ss_hot: failed, no figures):
+
+| figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| track_gain (code 32) | 0.3296 | 0.3339 | 0.3386 |
+| lsb_ua / lsb_load_mv | 21.90 / -2.646 | 20.57 / -2.702 | 22.51 / -2.459 |
+| i_code0_ua / i_codemax_ua | -701.2 / +678.5 | -658.6 / +637.1 | -720.8 / +697.5 |
+| lvl_code0_mv / lvl_codemax_mv (linear estimate) | -257.3 / +248.5 | -259.4 / +250.5 | -232.7 / +224.7 |
+| dnl_max_lsb / inl_max_lsb / step_min_lsb | 0.188 / 0.156 / 0.812 | 0.226 / 0.193 / 0.774 | 0.184 / 0.154 / 0.816 |
+| monotonic; mid_diff_lsb | 1; 0.114 | 1; 0.137 | 1; 0.112 |
+| iout_total, uA | 725.5..725.8 | 673.0..673.2 | 749.3..749.6 |
+| ivcc_max_ua / ivddl_max_ua | 804.0 / 66.1 | 788.1 / 43.3 | 812.8 / 79.5 |
+| level (servo) code 0 / 63, mV | -256.8 / +248.0 | -258.6 / +249.7 | -232.6 / +224.6 |
+| level step mean / max / min, mV | 8.01 / 8.41 / 6.48 | 8.07 / 8.50 / 6.23 | 7.26 / 7.60 / 5.90 |
+| level_monotonic; level_bad_codes; servo_residual_mv | 1; 0; 0.54 | 1; 0; 0.41 | 1; 0; 0.39 |
+| pre_vbc_max_v / pre_tail_vce_min_v | 0.186 / 0.967 | 0.199 / 0.719 | 0.179 / 1.074 |
+| min_tail_vce_min_v / min_vbc_max_v / it_min_v | 1.025 / -0.033 / 2.238 | 0.761 / -0.038 / 2.100 | 1.146 / -0.029 / 2.371 |
+| qref Vce / Vbc, V | 1.006 / -0.220 | 0.756 / +0.101 | 1.221 / -0.377 |
+| vcas_v / vsum_mid_v / vbn_v | 1.964 / 1.133 / 0.493 | 1.866 / 0.972 / 0.547 | 2.063 / 1.184 / 0.447 |
+| DAC cascodes Vce max / min, Vbc max (DC and transient), V | 1.210 / 1.125, -0.331 | 1.235 / 1.163, -0.293 | 1.292 / 1.229, -0.366 |
+| lv MOS Vds / Vgs / drain-to-gate max, V | 0.985 / 1.20 / 1.255 | 0.927 / 1.14 / 1.082 | 0.973 / 1.26 / 1.280 |
+| drain-to-gate max at power-up, V | 1.206 | 1.040 | 1.242 |
+| glitch_max_lsb / glitch_i_max_lsb | 0.954 / 0.951 | 1.059 / 1.054 | 0.905 / 0.902 |
+| settle_max_ns | 1.61 | 2.40 | 1.24 |
+
+ss_hot, failed: the three servo-on sweeps ran (the first table). The next analysis, the tracking gain at
+code 32 with the servo off, found no operating point (ngspice: "Transient op failed, timestep too small",
+trouble in the bias block's xq1), and neither did the transfer's and the servo's DC sweeps after it; the
+bench's later figures at ss_hot are empty or rest on those failed sweeps (the step transient's glitches
+are divided by the failed DC's step), so none is given. Not rerun.
+
+## Not met / not run
+- The error slicer's threshold with the 7-bit trim at an end code: -402 to +390 mV at ss_hot and at
+  least -365 / +354 mV at every corner, beyond the summer's +-0.35 V (the block header of blocks/slicer.sp
+  says about +-0.32 V at every corner; 320 uA of trim on top of the level's 0.70 mA is more than that
+  sizing took). Not met; the design was not changed here.
+- Range at mid trim: about +-250 mV or more is asked; ff_cold gives -232.6 / +224.6 mV and tt +248.0 mV at
+  code 63 (the earlier runs the same): not met at ff_cold, just short at tt's top code.
+- LSB: the mean step is 7.3 to 8.9 mV and the largest 9.7 mV (ss_hot, trim 0): above the 8 mV asked for at
+  the ends, as before (the 6-bit code; Range).
+- ss_hot: the run failed after its first sweeps (above): no transfer, steps or device voltages at ss_hot
+  in this run. The run of the 160 uA trim at ss_hot ran through (history, below).
+- No mismatch samples; no noise run. The slicer's clock is held in tracking here: its clocked decisions
+  at these currents are the slicer bench's (the slicer note, Figures).
+
+## Older runs (history)
+These are older runs, of the 6-bit design and older benches (the trim at 90 uA, the data slicer's
+preamplifier as the load); they are kept as history.
+
+### The final bench at ab65f88 (6-bit design)
 Schematic (transistor) figures, not the model; the tables were copied from the runs' logs by a script outside the repository. The four-corner run (`--corner tt,ss_hot,ss_cold,ff_cold -j 1`) was started and stopped: ss_hot found no DC operating point and the transient of the bench at that stage failed; its tt and the stand-alone ss_cold and ff_cold DC figures are given below.
 
 Final bench at tt (`signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, uncommitted tree on top of ab65f88, schematic). Its transient found no start (below), so the step figures (glitch, settle, and the transient's share of the device voltages) of this run are not valid and are left out; the DC figures are:
@@ -98,7 +178,7 @@ Final bench at tt (`signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, un
   - ff_cold (rcr 2.5 kohm; one servo sweep, upward only): level -251.3 / +242.0 mV, mean step 7.83 mV; code 2 settled with d1 low (the bench fault now handled by the up/down sweeps), so its step figures are not valid; preamplifier Vbc at most 0.244 V, tails' Vce at least 1.13 V; qref Vce 1.22 V.
 - `signoff sim benches/blocks.toml blk_lvl_dac --corner tt` with the bench before its servo (rcr then 4 kohm), uncommitted tree on top of ab65f88: steered 725 uA, linear level estimate -268.3 / +259.6 mV, worst one-LSB glitch 1.08 LSB (the LSB there is the node's 4.38 mV step), DNL 0.19 LSB, cascode Vce 1.14 to 1.21 V, Vbc at most -0.29 V, lv MOS Vds at most 0.98 V, drain-to-gate at most 1.255 V.
 
-## Not met / not run
+### Not met / not run at that time
 - ss_hot: no DC operating point ("Transient op failed, timestep too small" on the first DC analysis), as in trim_dac's bench; `.options rshunt=1e9` did not help. That ngspice process was stopped once its first DC analysis had failed, so ss_hot has no figure. Next to try: a .nodeset of the slave's outputs, or the transfer from a short transient from ramped supplies.
 - LSB: the mean step is 7.8 to 8.7 mV and the end codes' steps reach about 10 mV at tt (the preamplifier's compression): above the 8 mV asked for at the ends. With 6 bits, +-250 mV at every corner leaves no room for it; 7 bits would need the port list and the logic's level code to change.
 - The ff_cold range is the smallest (about -251 / +242 mV in the earlier run): +242 mV is just under +250 mV at the top code there.
@@ -110,12 +190,12 @@ Final bench at tt (`signoff sim benches/blocks.toml blk_lvl_dac --corner tt`, un
 The error slicer is now the slicer block with its error instance parameters (a 1.6 mA preamplifier,
 300 ohm a side, 120 ohm loads; blocks/slicer.sp): the DAC's 0.70 mA plus the trim's 90 uA (the run
 below) stayed under half of its tail, so the threshold was nearly linear in the code; with the 7-bit
-trim's 320 uA the two reach about 1.0 mA of its 1.6 mA at their end codes the same way (an estimate from
-the currents: blocks/trim_dac.sp; not run). The block itself is unchanged (the
+trim's 320 uA the two reach about 1.0 to 1.1 mA of its 1.6 mA at their end codes the same way (Figures,
+the run at d45b83a, has the thresholds). The block itself is unchanged (the
 same 64 units of 10.94 uA, the same reference). The bench's load is that error slicer, and its first
 analyses (before the transfer and the steps) sweep the level code 0..63 with the servo on, at the
 trim's mid and end codes (64, 0 and 127 of the 7-bit trim now; 32, 0 and 63 of the 6-bit trim in the
-runs below); the servo now holds the master's nodes equal (v(mp) = v(mn), the master tracking),
+older runs below); the servo now holds the master's nodes equal (v(mp) = v(mn), the master tracking),
 so each figure is the slicer's own threshold at the summer's output. Figures `thr_trim{64,0,127}_*`
 (`thr_trim{32,0,63}_*` in the runs below),
 `thr_min_mv`, `thr_max_mv`, `thr_monotonic` (1 when every step of all three sweeps is positive and each
@@ -146,7 +226,7 @@ The servo's residual is the master's difference it needs to hold the input (its 
 the figures are 0.5 to 0.9 % short of the true threshold (the residual over the tracking gain, 0.11 to
 0.22: 1.5 to 2.8 mV at +-0.3 V).
 
-Reading it: every code's threshold, with the trim at either end code, lies within -315 to +305 mV at
+Reading it (that run, the 90 uA trim): every code's threshold, with the trim at either end code, lies within -315 to +305 mV at
 every corner (inside the summer's +-0.35 V, 35 mV or more to spare at ss_hot, the widest), monotonic,
 with steps of 6 to 9.4 mV; code 63 at mid trim reaches +227 mV at ff_cold (the narrowest), above the
 data levels the training found (180 mV at tt, 213 mV at ss_cold, lvl codes 53 and 57 of the old range).
@@ -243,4 +323,4 @@ of CPU, schematic; the whole bench ran through (exit 0):
 
 So at ss_hot the threshold stayed inside the summer's +-0.35 V at every level code with the 160 uA trim at either end.
 The other corners were not rerun with the 160 uA trim. The bench now carries the 7-bit trim_dac at
-`ifs=320u` (codes 64, 0 and 127); it has not been run with it.
+`ifs=320u` (codes 64, 0 and 127); its run is in Figures (the run at d45b83a).

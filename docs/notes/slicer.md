@@ -36,36 +36,131 @@ differs (the master, the hold pair, the slave and the followers are the data sli
 property is the same). Its tail is 1.6 mA (Nx=2), 300 ohm a side of degeneration, 120 ohm loads 8 um wide (wlp; the data slicers' are
 2 um): at 2 um the 0.66 um long loads' mismatch, times their 1 to 1.5 mA, reached the pads at up to 74 mV through this
 slicer's small gain (docs/failures.md, "Offset calibration at the slow corners: attempt 1"). The slicer bench
-(benches/blocks/slicer.sp) has not been run since the loads were widened: its error-slicer figures below are those of
-the 2 um loads (the same resistance; the wider resistor adds its capacitance to the preamplifier's output nodes).
+(benches/blocks/slicer.sp) was run again with the 8 um loads and the 7-bit error trim (trim_dac ifs=320u) at the four
+corners (Figures, the run at d45b83a, below); the error-slicer figures of this section are from that run and from the
+lvl_dac bench's run at the same commit (the lvl_dac note, Figures).
 - Why: lvl_dac steers 0.70 mA and the error slicer's trim_dac 90 uA into the preamplifier's loads, up to
   about 0.82 mA of difference (ff_cold, both at their end codes the same way). The 0.9 mA preamplifier
   balanced that with one side nearly off: at ss_hot its threshold reached +349 / -365 mV at the trim's
   end codes, the steps grew to 12 mV a code at the ends, and the gain near the threshold fell where
   the sign-sign LMS puts the level. With 1.6 mA the weak side keeps 0.39 mA or more, and the threshold
   (rdg * I plus a small Vt term) is nearly linear in the code.
-- Range (lvl_dac bench, real DACs): -315 to +305 mV at ss_hot over every level code with the trim at
-  either end code, -291 / +281 at tt, -288 / +278 at ss_cold, -272 / +263 at ff_cold; code 63 at mid trim
-  +248 mV at tt and +227 mV at ff_cold; 6 to 9.4 mV a code, monotonic.
-- Trim on the error slicer: rdg + 2 Vt / ipre = 332 ohm at tt, so trim_dac's +-90 uA gives about +-30 mV
-  (+-35 mV on a data slicer).
+- With the 7-bit error trim (320 uA) the level and the trim at their end codes the same way put about
+  1.0 to 1.1 mA of difference on the loads (the slicer bench's sink table: 1041 / 38 uA at tt, 1140 / 44 uA
+  at ff_cold), more than the 0.82 mA this stage was sized for.
+- Range (lvl_dac bench, real DACs, the run at d45b83a): over every level code with the 7-bit trim at
+  either end code -381 / +370 mV at tt, -402 / +390 mV at ss_hot, -365 / +354 mV at ss_cold, -367 / +357 mV
+  at ff_cold: beyond the summer's +-0.35 V at every corner. Not met: the block's header says about +-0.32 V
+  at every corner. At mid trim (code 64) code 0 / 63 give -257 / +248 mV at tt and -233 / +225 mV at
+  ff_cold; 5.9 to 9.7 mV a code, monotonic in every sweep.
+- Trim on the error slicer (lvl_dac bench, level code 32): the trim's codes 0 / 127 move the threshold by
+  -120 / +118 mV at tt, -111 / +110 mV at ss_hot, -105 / +103 mV at ss_cold, -130 / +128 mV at ff_cold.
 - Gain: the tracking gain (input to master) is 0.16 at tt and 0.11 at ss_hot, the same at the level
-  near the data level as at mid (0.160 / 0.162 at tt), against 0.25 / 0.17 for a data slicer: the
+  near the data level as at mid (0.161 / 0.163 at tt), against 0.25 / 0.17 for a data slicer: the
   preamplifier's gain is rlp / (rdg + re), and rlp is held to 120 ohm by the headroom (the loads carry
   the tail plus both DACs, up to about 2.6 mA on one side at the data's extremes).
-- Input capacitance (one leg, differential drive at 5 GHz, the slicer bench): 3.60 fF at tt, 4.20 fF at
-  ss_hot, against 4.06 / 4.71 fF for a data slicer (the larger degeneration more than cancels the
+- Input capacitance (one leg, differential drive at 5 GHz, the slicer bench): 3.61 fF at tt, 4.25 fF at
+  ss_hot, against 4.07 / 4.71 fF for a data slicer (the larger degeneration more than cancels the
   larger current). The even summer carries the even slicer and the error slicer; the odd summer carries
   the odd slicer and an epre_dummy (the error slicer's input stage as a dummy load, 1.6 mA, outputs on
-  their own loads to vcc): 3.59 fF at tt, 4.17 fF at ss_hot, within 0.03 fF of the error slicer's.
-- Current from vcc: 0.65 mA more than a data slicer at tt (5.06 against 4.42 mA, the slicer bench's
-  idd_err_ma and idd_ma, the DACs' currents out), plus 1.6 mA for the dummy: about 2.2 mA more for
-  the lane at tt, about 0.56 pJ/bit at 10 Gb/s and 2.5 V.
+  their own loads to vcc): 3.59 fF at tt, 4.21 fF at ss_hot, within 0.04 fF of the error slicer's.
+- Current from vcc: 0.64 mA more than a data slicer at tt (5.06 against 4.42 mA, the slicer bench's
+  idd_err_ma and idd_ma, the DACs' currents out), plus 1.50 mA for the dummy (epre_dummy_ivcc_ma): about
+  2.1 mA more for the lane at tt, about 0.54 pJ/bit at 10 Gb/s and 2.5 V.
 
-## Figures (schematic, ngspice): the bench with the error slicer
+## Figures (schematic, ngspice): the run at d45b83a
 
-These tables are of the hold pair at Nx=2; the hold pair is Nx=4 now (Thermal memory, below, has what
-that changed).
+Command: `signoff sim benches/blocks.toml blk_slicer --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out <run folder>`
+at commit d45b83a (the slicer bench and the blocks as committed at 0f9b196; d45b83a changed only the ugbuf
+bench), schematic: the error slicer with wlp=8 and its sinks at the 7-bit trims' currents (the bench's header),
+the hold pair Nx=4. The four corners ran side by side, one core each, beside the lvl_dac bench's four (eight
+processes on eight cores): 362 s (tt), 810 s (ss_hot), 1026 s (ss_cold), 1112 s (ff_cold) of wall, CPU about
+the same; every run exited clean. The tables were copied from the runs' logs by a small script outside the
+repository.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| wrong / decisions, a0 (trim 64), +-0.35 V | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, trim 127 (ap) / trim 0 (an) | 0 / 13, 0 / 13 | 0 / 13, 0 / 13 | 0 / 13, 0 / 13 | 0 / 13, 0 / 13 |
+| wrong / decisions, error slicer level 63 + trim 127 (ep) | 7 / 13 | 7 / 13 | 7 / 13 | 7 / 13 |
+| wrong / decisions, error slicer level 0 + trim 0 (en) | 6 / 13 | 6 / 13 | 6 / 13 | 6 / 13 |
+| wrong / decisions, error slicer at its code-56 threshold +-20 mV (ez) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| wrong / decisions, +-10 mV (m) | 0 / 13 | 0 / 13 | 0 / 13 | 0 / 13 |
+| error slicer threshold at ep / en / ez currents, mV | 371.8 / -382.2 / 190.7 | 397.2 / -409.1 / 214.6 | 355.5 / -365.5 / 191.9 | 357.0 / -367.2 / 172.2 |
+| tracking gain, error slicer at ez / at mid codes | 0.161 / 0.163 | 0.114 / 0.116 | 0.219 / 0.220 | 0.211 / 0.213 |
+| tracking gain, data slicer | 0.246 | 0.171 | 0.334 | 0.324 |
+| input capacitance a leg, data / error slicer / epre_dummy, fF | 4.07 / 3.61 / 3.59 | 4.71 / 4.25 / 4.21 | 4.19 / 3.69 / 3.68 | 3.55 / 3.12 / 3.11 |
+| smallest input resolved (data slicer), mV | 0.05 | 0.50 | 0.20 | 0.20 |
+| clock-to-q max: +-0.35 V (a0) / 10 mV (m), ps | 19.6 / 25.2 | 28.1 / 40.1 | 20.8 / 25.0 | 14.5 / 17.4 |
+| clock-to-q max: error slicer ez (20 mV), ps | 26.6 | 41.7 | 26.6 | 19.0 |
+| other summer settled (90 %) / setup / DFE loop, ps | 44.9 / -5.0 / 39.9 | 72.6 / -7.5 / 65.1 | 44.7 / -5.0 / 39.7 | 31.5 / -5.0 / 26.5 |
+| q swing a side, data / error slicer, mV | 302 / 296 | 288 / 281 | 341 / 333 | 294 / 289 |
+| idd from vcc, data / error slicer (sinks out), mA | 4.42 / 5.06 | 4.00 / 4.57 | 4.54 / 5.22 | 4.66 / 5.35 |
+| error slicer minus data slicer / epre_dummy, mA | 0.64 / 1.50 | 0.56 / 1.27 | 0.68 / 1.58 | 0.68 / 1.63 |
+| Vce max / min (a0, ep, en, ez), V | 1.213 / 0.395 | 1.131 / 0.310 | 1.275 / 0.301 | 1.266 / 0.466 |
+| Vbc max, switching devices / tails, V | 0.297 / 0.269 | 0.287 / 0.130 | 0.340 / 0.613 | 0.293 / 0.304 |
+| error slicer: Vce max / min, Vbc max, V | 1.213 / 0.395 / 0.297 | 1.131 / 0.310 / 0.287 | 1.275 / 0.302 / 0.613 | 1.266 / 0.466 / 0.304 |
+| data slicer threshold at +-300 uA, mV | +-115.1 | +-137.9 | +-120.8 | +-97.9 |
+| data slicer threshold per uA, mV/uA | 0.384 | 0.460 | 0.403 | 0.326 |
+| vb, V | 1.033 | 0.958 | 1.126 | 1.070 |
+| measurement failures (meas_fails) | 26 | 26 | 26 | 26 |
+
+Error slicer's op table (ep, en, ez over the transient from 0.5 ns on, the worst of the three), Vce
+min..max / Vbc max, V:
+
+| device | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| qf_p | 0.763..1.079 / 0.018 | 0.679..0.967 / 0.013 | 0.828..1.142 / 0.017 | 0.819..1.143 / 0.016 |
+| qf_n | 0.776..1.079 / 0.018 | 0.693..0.966 / 0.018 | 0.842..1.141 / 0.019 | 0.839..1.143 / 0.011 |
+| qp_p | 0.687..1.206 / 0.205 | 0.622..1.125 / 0.203 | 0.742..1.268 / 0.217 | 0.728..1.257 / 0.202 |
+| qp_n | 0.694..1.213 / 0.202 | 0.627..1.131 / 0.200 | 0.748..1.275 / 0.213 | 0.736..1.266 / 0.198 |
+| qi_p | 0.567..0.984 / 0.251 | 0.493..0.888 / 0.243 | 0.605..1.069 / 0.281 | 0.619..1.038 / 0.250 |
+| qi_n | 0.571..0.985 / 0.248 | 0.496..0.888 / 0.240 | 0.609..1.071 / 0.278 | 0.623..1.040 / 0.247 |
+| qh_p | 0.557..0.859 / 0.293 | 0.492..0.781 / 0.283 | 0.584..0.927 / 0.332 | 0.611..0.907 / 0.285 |
+| qh_n | 0.558..0.859 / 0.292 | 0.492..0.781 / 0.283 | 0.584..0.927 / 0.332 | 0.611..0.907 / 0.285 |
+| qm_h | 0.667..1.061 / 0.183 | 0.598..0.971 / 0.176 | 0.717..1.098 / 0.199 | 0.714..1.115 / 0.183 |
+| qm_d | 0.742..1.072 / 0.104 | 0.651..0.963 / 0.122 | 0.807..1.112 / 0.104 | 0.812..1.129 / 0.081 |
+| qdd | 0.650..0.882 / 0.000 | 0.574..0.815 / 0.000 | 0.739..0.949 / 0.000 | 0.709..0.921 / 0.000 |
+| qs_p | 0.395..0.951 / 0.297 | 0.310..0.852 / 0.287 | 0.447..1.027 / 0.339 | 0.466..1.003 / 0.293 |
+| qs_n | 0.396..0.952 / 0.296 | 0.311..0.851 / 0.282 | 0.448..1.031 / 0.340 | 0.467..1.007 / 0.293 |
+| qk_p | 0.399..0.876 / 0.294 | 0.321..0.804 / 0.282 | 0.451..0.947 / 0.335 | 0.466..0.919 / 0.288 |
+| qk_n | 0.398..0.876 / 0.294 | 0.321..0.803 / 0.282 | 0.451..0.946 / 0.335 | 0.466..0.919 / 0.288 |
+| qs_t | 0.638..1.054 / 0.204 | 0.562..0.954 / 0.201 | 0.689..1.093 / 0.220 | 0.690..1.113 / 0.202 |
+| qs_h | 0.735..1.049 / 0.107 | 0.631..0.941 / 0.131 | 0.800..1.092 / 0.106 | 0.804..1.116 / 0.084 |
+| qtp | 0.981..0.988 / -0.118 | 0.937..0.945 / -0.146 | 0.733..0.737 / 0.199 | 1.077..1.083 / -0.172 |
+| qti | 1.041..1.144 / -0.224 | 0.990..1.084 / -0.257 | 0.776..0.883 / 0.108 | 1.149..1.257 / -0.280 |
+| qtm | 0.579..0.702 / 0.268 | 0.643..0.736 / 0.128 | 0.302..0.421 / 0.613 | 0.588..0.734 / 0.304 |
+| qts | 0.610..0.734 / 0.262 | 0.681..0.776 / 0.118 | 0.334..0.455 / 0.608 | 0.613..0.759 / 0.301 |
+
+Reading it:
+- Not met, ep and en, at every corner: with level 63 and the trim at 127 (ep) or both at 0 (en) the error
+  slicer's threshold at the sinks' currents is +372 / -382 mV at tt (+397 / -409 mV at ss_hot), beyond the
+  pattern's +-0.35 V, so q keeps one sign: the 7 (ep) and 6 (en) decisions of the other sign are wrong, and
+  the 26 clock-to-q measurements of these two cases find no crossing (meas_fails 26; the bench's
+  ck_to_q_level_max_ps and hold_diff_min_mv read these two cases and are not figures in this run). The
+  older run below (6-bit trim at 90 uA, 2 um loads) had +282 / -292 mV there and every decision right. So
+  this run does not check the error slicer's hold at its largest level plus trim; ez (level 56, trim 64, the
+  input 20 mV either side of its threshold, the next opposite bit mid-hold) is right in every decision at
+  every corner. The design was not changed here.
+- Every data-slicer case (a0, ap, an, m) is right at every corner; the DFE loop is 65 ps at ss_hot,
+  within the 100 ps.
+- Against the older run (2 um loads, hold pair Nx=2) and the Nx=4 column of Thermal memory (2 um loads,
+  Nx=4): the error slicer's ez clock-to-q is 26.6 / 41.7 / 26.6 / 19.0 ps against 26.6 / 41.2 / 26.2 /
+  19.2 ps there; its tracking gain and input capacitance moved by at most 0.007 and 0.05 fF.
+- Not met at ss_cold, for every slicer (the master and slave are unchanged): the hold pair (qh, 0.332 V),
+  the slave's pairs (qk 0.335 V, qs 0.340 V) of forward Vbc, over the 0.3 V asked, and the clocked stacks'
+  tails (qtm, qts) 0.61 V forward at the clock's crossing; ff_cold's tails 0.30 V.
+- The error slicer's own devices (qp, qtp) stay under 1.28 V of Vce with at most 0.22 V of forward Vbc
+  (qp at ss_cold) and 0.20 V (qtp at ss_cold).
+- Thermal memory (the bench's second transient, this run): tracking shift 2.34 / 1.94 / 2.36 / 2.64 mV after
+  3 ns and 8.10 / 6.76 / 8.18 / 9.14 mV after 20 ns; clocked shift 5.2 mV after 3 ns at every corner and
+  14.0 / 14.0 / 14.0 / 15.7 mV after 20 ns (one ramp step is 1.74 mV); thermal_meas_fails 0.
+
+## Older run (history): the bench with the error slicer at 2 um loads
+
+These tables are an older run, before the 8 um loads and the 7-bit trims: of the hold pair at Nx=2 (the
+hold pair is Nx=4 now; Thermal memory, below, has what that changed) and of the 6-bit trims (trim codes
+32 / 63 / 0).
 
 Command: `signoff sim benches/blocks.toml blk_slicer --corner C --out RUNFOLDER` for each of tt, ss_hot,
 ss_cold and ff_cold, one core, on the blocks and bench of commit 0b1e209 (after it only the deck's header comments and two
@@ -154,7 +249,7 @@ Reading it:
   them: q swings 340 mV a side at ss_cold (314 mV before). Not fixed here (it is the data slicers'
   master and slave: a smaller rlm and rls would change the hold margin and the DFE loop of all three).
 
-## Figures (schematic, ngspice): the data slicer, earlier run
+## Older run (history): the data slicer
 
 Command: `signoff sim benches/blocks.toml blk_slicer --corner tt,ss_hot,ss_cold,ff_cold -j 1`
 (pinned to one core), on the uncommitted tree on top of c8d8db9 (the loads dfe_sum, cml_latch and

@@ -16,65 +16,96 @@ currents enter its loads, so offset is cancelled without touching the CTLE's res
   less than 0.1 V of Vce at ss_cold.
 - Gain: vod/vid = RL / (Rd + re'), where re' is the input device's whole emitter-side resistance
   at 0.63 mA: 1/gm (41 ohm at tt) plus the kit model's emitter resistance (28.5 ohm at Nx=1), rb/beta
-  and the high-injection term, 83 ohm at tt by the bench (`ugbuf_re_over_rd` = 0.957 of Rd). With
-  RL = 180 ohm: 180 / (86.8 + 83) = 1.06 (+0.5 dB); the midpoint resistors take 2.5 % of the
-  input from ctle2's 125 ohm, so the bench reads +0.36 dB at tt. re' rises with temperature (1.18 Rd
-  at ss_hot, 0.78 Rd at ff_cold), which is the gain's spread over the corners (-0.25 to +0.83 dB).
-- os_dac figure: the os_dac of that bench run steered +-200 uA differential, which gave +-35 mV
-  differential at the output at tt (+-32 mV at ff_cold with the -10 % resistor corner, +-38.6 mV at
-  ss_hot). Today's os_dac steers 704 uA (+-704 uA differential at codes 0 and 127, 0.36 mA a side at
-  mid code): its own bench reads +125.6 / -123.6 mV at the buffer's output at tt (docs/notes/os_dac.md);
-  this bench was not rerun with it.
-- Output common mode: vcc - (1.25 mA + 0.36 mA of os_dac) * 180 ohm = vcc - 0.29 V at tt (an estimate
-  from the currents; vcc - 0.25 V with the 0.15 mA a side of the os_dac of this bench's run).
+  and the high-injection term, 83 ohm at tt by the bench (`ugbuf_re_over_rd` = 0.953 of Rd, the run at
+  d45b83a). With RL = 180 ohm: 180 / (86.8 + 83) = 1.06 (+0.5 dB); the midpoint resistors take 2.5 % of
+  the input from ctle2's 125 ohm, so the bench reads +0.38 dB at tt. re' rises with temperature (1.17 Rd
+  at ss_hot, 0.78 Rd at ff_cold), which is the gain's spread over the corners (-0.23 to +0.85 dB).
+- os_dac figure: with the os_dac's design currents at its end codes (-704 uA differential at code 0,
+  +693 uA at code 127; the bench's stand-in, below) the output moves +124.5 / -122.5 mV at tt (the run
+  at d45b83a, below). The os_dac's own bench, with the real DAC, reads +125.6 / -123.6 mV at tt (the
+  os_dac note, Figures). At the other corners the stand-in keeps the design currents while the real
+  DAC's current follows its rppd reference, so this bench overstates the range at ss_hot (+136.0 /
+  -133.9 mV here, +112.1 / -110.3 mV in the os_dac bench) and understates it at ff_cold (+113.2 /
+  -111.4 mV here, +141.0 / -138.7 mV there). An older run of this bench, with a +-200 uA stand-in,
+  gave +-35 mV at tt.
+- Output common mode: vcc - (1.25 mA + 0.364 mA of os_dac) * 180 ohm = vcc - 0.29 V at tt; the bench
+  reads vcc - 0.292 V at tt, 0.305 V at ss_hot, 0.329 V at ss_cold, 0.278 V at ff_cold (the run at
+  d45b83a; vcc - 0.25 V at tt in the older run with 0.15 mA a side).
 - Non-inverting; the delay is a few ps (one pole near 17 GHz).
 - Sizes that follow from a formula are `.param` lines in the block, each with its formula.
 
 ## Bench (benches/blocks/ugbuf.sp)
 Source: ctle2's output as 125 ohm per leg with 10 fF, common mode vcc - 0.25 V. Load: the os_dac
-as 150 uA sinks with 10 fF per output (moved by +-100 uA for its range: the 200 uA os_dac's currents,
-not today's 704 uA design's, whose sinks reach about 12 to 719 uA a side; the bench was not updated), two dfe_sum main-pair
+as two sinks with 10 fF per output at blocks/os_dac.sp's design currents: 364 uA a side at mid code
+(704 uA steered plus about 12 uA of bleed a side), moved by -352 / +346.5 uA a side for codes 0 and
+127 (`ugbuf_os_code0_mv`, `ugbuf_os_code127_mv`; `ugbuf_os_range_mv` is half their difference), the
+same at every corner; `ugbuf_ivcc_ma` takes the sinks' 728 uA out. Two dfe_sum main-pair
 inputs (npn13G2 bases, 1 mA split tails, 200 ohm degeneration) with 10 fF of wire each. Bias
 block from its 100 uA reference. Device check: the buffer's six npn13G2 over a DC sweep of
 +-0.4 V differential at its input (0.78 Vppd: its own 1 dB linear range, more than ctle2 gives with
 0.8 Vppd at the pads, 0.52 Vppd at tt and 0.6 Vppd at ff_cold at the codes of least boost).
 
-Schematic, ngspice, uncommitted tree on top of c8d8db9:
-`taskset -c 3 signoff sim benches/blocks.toml blk_ugbuf --corner tt,ss_hot,ss_cold,ff_cold -j 1`
+Schematic, ngspice: `signoff sim benches/blocks.toml blk_ugbuf --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out <run folder>`
+at commit d45b83a (the stand-in above), the four corners side by side, 1.6 s of wall for all four;
+every run exited clean. The table was copied from the command's printout.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | ugbuf_ivcc_ma | 2.515 | 2.345 | 2.631 | 2.676 |
-| ugbuf_out_cm_below_vcc_mv | 253.3 | 262.2 | 286.7 | 243.2 |
-| ugbuf_gain_1m_db | 0.3578 | -0.2452 | 0.8337 | 0.7507 |
-| ugbuf_re_over_rd | 0.9573 | 1.175 | 0.8694 | 0.7825 |
-| ugbuf_gain_5g_db | 0.2073 | -0.6066 | 0.5755 | 0.7765 |
-| ugbuf_flat_dev_to_5g_db | 0.6252 | 0.5942 | 1.08 | 1.093 |
-| ugbuf_bw_ghz | 16.69 | 14.13 | 15.05 | 19.58 |
-| ugbuf_os_range_mv | 35.35 | 38.64 | 38.38 | 32.16 |
-| ugbuf_linear_1db_vppd_mv | 815.9 | 895 | 881 | 746.9 |
+| ugbuf_out_cm_below_vcc_mv | 291.8 | 304.7 | 328.6 | 278.2 |
+| ugbuf_gain_1m_db | 0.3779 | -0.2256 | 0.8537 | 0.7715 |
+| ugbuf_re_over_rd | 0.9529 | 1.170 | 0.8651 | 0.7783 |
+| ugbuf_gain_5g_db | 0.2098 | -0.6035 | 0.5774 | 0.7788 |
+| ugbuf_flat_dev_to_5g_db | 0.6273 | 0.5911 | 1.082 | 1.095 |
+| ugbuf_bw_ghz | 16.63 | 14.09 | 14.99 | 19.51 |
+| ugbuf_os_code0_mv | 124.45 | 136.03 | 135.12 | 113.20 |
+| ugbuf_os_code127_mv | -122.51 | -133.90 | -133.00 | -111.44 |
+| ugbuf_os_range_mv | 123.48 | 134.96 | 134.06 | 112.32 |
+| ugbuf_linear_1db_vppd_mv (see below) | 816.7 | 893.5 | 882.0 | 747.7 |
 | vce_sweep_vppd_mv | 780.1 | 781.4 | 781.6 | 778.1 |
-| vce_min_v | 0.5003 | 0.4386 | 0.515 | 0.542 |
-| vce_max_v | 1.174 | 1.117 | 1.235 | 1.26 |
-| vbc_max_v | 0.3905 | 0.3862 | 0.4436 | 0.3876 |
-| vce_tail_min_v | 0.9819 | 0.9203 | 0.7406 | 1.071 |
-| vce_tail_max_v | 1.174 | 1.117 | 0.9324 | 1.26 |
+| vce_min_v | 0.4624 | 0.3968 | 0.4739 | 0.5076 |
+| vce_max_v | 1.173 | 1.117 | 1.193 | 1.260 |
+| vbc_max_v | 0.4288 | 0.4284 | 0.4852 | 0.4223 |
+| vce_tail_min_v | 0.9816 | 0.9201 | 0.7404 | 1.071 |
+| vce_tail_max_v | 1.173 | 1.117 | 0.9321 | 1.260 |
 
-Device check per corner (limits: Vce at most 1.4 V at ff_cold; Vbc at least 0.1 V under the
-corner's saturation knee, which the bias bench prints: 0.64 / 0.51 / 0.72 / 0.72 V):
+Device check per corner, os_dac at mid code (limits: Vce at most 1.4 V at ff_cold; Vbc at least 0.1 V
+under the corner's saturation knee, which the bias bench prints: 0.64 / 0.51 / 0.72 / 0.72 V, the bias
+note, Bench, `npn_knee_vbc_v`):
 
 | corner | Vce max | Vce min | Vbc max (limit) | current from vcc |
 |---|---|---|---|---|
-| tt | 1.174 V (tail) | 0.500 V | 0.391 V (0.54 V) | 2.52 mA |
-| ss_hot | 1.117 V (tail) | 0.439 V | 0.386 V (0.41 V) | 2.35 mA |
-| ss_cold | 1.235 V (input pair) | 0.515 V | 0.444 V (0.62 V) | 2.63 mA |
-| ff_cold | 1.260 V (tail; 1.4 V) | 0.542 V | 0.388 V (0.62 V) | 2.68 mA |
+| tt | 1.173 V (tail) | 0.462 V | 0.429 V (0.54 V) | 2.51 mA |
+| ss_hot | 1.117 V (tail) | 0.397 V | 0.428 V (0.41 V): not met | 2.35 mA |
+| ss_cold | 1.193 V (input pair) | 0.474 V | 0.485 V (0.62 V) | 2.63 mA |
+| ff_cold | 1.260 V (tail; 1.4 V) | 0.508 V | 0.422 V (0.62 V) | 2.68 mA |
 
-Current from vcc: 2.52 mA at tt (2.35 to 2.68 mA over the corners), plus the os_dac's current through
-the loads (0.3 mA in that run; 0.73 mA with today's os_dac). The largest Vbc is an input device at the peak of the sweep (base up, its collector down);
-ss_hot has the least margin, 26 mV under its limit. In the ctle bench's chain
-(0.8 Vppd at the pads, the buffer sees at most 0.6 Vppd) the tails reach 1.25 V at ff_cold (1.37 V
-before Rt; a copy of the chain deck outside the repository, codes 0/0, 37/37 and 63/63).
+Not met: at ss_hot the largest Vbc (an input device at the peak of the sweep, base up, its collector
+down) is 0.428 V, 16 mV over its limit (0.412 V: the knee 0.512 V less 0.1 V). The os_dac's 364 uA a
+side lowers the outputs by about 38 mV more than the older run's 150 uA (Vbc 0.386 V at ss_hot there,
+26 mV under the limit). The block's header still gives that older run's device voltages (Vbc at least
+0.13 V under the knee, Vce from 0.44 V); this is the run with the present os_dac's currents. The design
+was not changed here.
+
+Current from vcc: 2.51 mA at tt (2.35 to 2.68 mA over the corners), plus the os_dac's current through
+the loads (the stand-in's 0.728 mA; the real DAC's 0.58 to 0.90 mA over the corners, the os_dac note).
+In the ctle bench's chain (0.8 Vppd at the pads, the buffer sees at most 0.6 Vppd) the tails reached
+1.25 V at ff_cold (1.37 V before Rt; a copy of the chain deck outside the repository, codes 0/0, 37/37
+and 63/63; an older run, with the older os_dac).
+
+`ugbuf_linear_1db_vppd_mv` is not the 1 dB point its name says: the deck's line `let inlin = rr > 0.891`
+is read by ngspice as `let inlin = rr` with its output redirected to a file named 0.891 (ngspice takes
+`>` in a command as redirection; the empty file is in each corner's run folder), so the figure is twice
+the sweep's largest output over the small-signal gain. The same line is in the older run. Not fixed here.
+A copy of each corner's run deck with `gt` in place of `>` (outside the repository, ngspice -b on that
+run's own netlist and models) puts the 1 dB point at 770 / 801 / 889 / 729 mVppd (tt / ss_hot / ss_cold /
+ff_cold).
+
+Older run (history): `taskset -c 3 signoff sim benches/blocks.toml blk_ugbuf --corner tt,ss_hot,ss_cold,ff_cold -j 1`,
+uncommitted tree on top of c8d8db9, schematic, with the older stand-in (150 uA a side, moved by +-100 uA):
+the same gain, bandwidth and tail figures within 0.03 dB / 0.1 GHz / 1 mV; output common mode 253 mV below vcc
+at tt; os range +-35.4 mV at tt (+-38.6 ss_hot, +-38.4 ss_cold, +-32.2 ff_cold); Vbc at most 0.391 / 0.386 /
+0.444 / 0.388 V; Vce min 0.500 / 0.439 / 0.515 / 0.542 V.
 
 ## Design failures
 - First sizing, RL = 160 ohm: +-31 mV at tt, only +-28 mV at the -10 % resistor corner. Fix:
@@ -90,4 +121,6 @@ before Rt; a copy of the chain deck outside the repository, codes 0/0, 37/37 and
   ss_cold and 0.53 V at ss_hot, within 15 mV of the ss_hot knee. The device check is now +-0.4 V
   (0.78 Vppd), the buffer's linear range and 1.3 times the most the chain gives it.
 
-Not run: mismatch, transient eye, the real os_dac (its bench is its own), extracted layout.
+Not run: mismatch, transient eye, the real os_dac (its bench is its own; here two sinks at its design
+currents), the device check with the os_dac at an end code (one output's sink at 716 uA, about 63 mV
+lower than at mid code: an estimate from the currents), extracted layout.
