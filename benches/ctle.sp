@@ -269,7 +269,7 @@ while ic < 3
   let vod = v(o_p)-v(o_n)
   let g0 = vod[0]/vid[0]
   let rr = vod/(vid*g0)
-  let inlin = rr > 0.891
+  let inlin = rr gt 0.891
   let lin = 2000*vecmax(vid*inlin)
   let vtop = 2000*vecmax(vid)
   if lin >= vtop

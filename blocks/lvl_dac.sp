@@ -15,7 +15,7 @@
 *   the 0.68 mA of code 63 gives about +0.25 V at tt, and with the trim at its end code the same
 *   way the threshold stays within about +-0.32 V at every corner. I stays under half of ipre,
 *   so the pair steers linearly (its weak side keeps 0.39 mA or more) and the threshold is
-*   nearly linear in the code (7 to 9.3 mV a code at ss_hot, the lvl_dac bench). With the data
+*   nearly linear in the code (up to 9.7 mV a code at ss_hot, the lvl_dac bench at d45b83a). With the data
 *   slicer's 0.9 mA preamplifier (before) the same current left 0.1 mA on the weak side and the
 *   slope rose from 0.35 to 0.45 mV/uA at the ends.
 *   Because I must stay a fixed fraction of ipre at every corner, the reference is a copy of

@@ -50,8 +50,8 @@
 *   after the preamplifier is the data slicer's):
 *   Why: the level DAC steers 0.70 mA and the error slicer's trim (90 uA when this stage was
 *   sized: up to about 0.82 mA of difference, 0.87 mA on one side, at ff_cold with both at their
-*   end codes; its own trim DAC now carries 160 uA, trim_dac ifs=160u in parents/dfe.sp, about
-*   0.07 mA more at its end codes) into the preamplifier's loads. The data slicer's 0.9 mA preamplifier can balance that only with one
+*   end codes; its own trim DAC now carries 320 uA, trim_dac ifs=320u in parents/dfe.sp, about
+*   0.16 mA more at its end codes) into the preamplifier's loads. The data slicer's 0.9 mA preamplifier can balance that only with one
 *   side of its pair nearly off: its threshold grew fast near the ends (0.35 to 0.45 mV/uA),
 *   reached +0.35 V of the summer's range at ss_hot and had no threshold at all once the level
 *   plus trim passed the tail, and its gain near the threshold, where the sign-sign LMS puts the
@@ -64,8 +64,10 @@
 *       capacitance stays small (the bench: 3.6 fF a leg against 4.1 fF for the data slicer).
 *   rdg 300 ohm a side: the level's range. Vth = rdg * I + Vt ln((ipre + I)/(ipre - I)): 0.68 mA
 *       gives about 0.25 V at tt (the data level found at tt, 0.18 V, lies near code 55), and the
-*       ends with the trim at its end code the same way stay within about +-0.32 V at every corner
-*       (the summer's swing is +-0.35 V; 342 ohm reached 0.337 V at ss_hot). Trim: rdg + 2 Vt/ipre
+*       ends with the trim at its end code the same way reach -0.38 / +0.37 V at tt and -0.40 / +0.39 V
+*       at ss_hot with the 320 uA trim (the lvl_dac bench at d45b83a; +-0.32 V with the 90 uA trim),
+*       beyond the summer's swing of +-0.35 V: levels and trims together at their ends give thresholds
+*       no data reaches (342 ohm reached 0.337 V at ss_hot with the 90 uA trim). Trim: rdg + 2 Vt/ipre
 *       = 332 ohm at tt, so a +-90 uA trim would move this slicer's threshold by about +-30 mV
 *       (+-35 mV on a data slicer): short of the error slicer's own offset in two of 30 offset
 *       samples, so its trim DAC carries 160 uA (-61 / +57 mV at its input at tt, the trim DAC's

@@ -28,10 +28,10 @@
 *   ff_cold with 0.6 V differential at the input, over the 1.4 V limit of npn13G2.
 *   The Darlington form of the doubler was not used: its two stacked Vbe below a level-A
 *   input leave the tail under 0.1 V of Vce at ss_cold.
-* Device voltages (block bench, +-0.4 V differential at the input, four corners): npn13G2
-*   Vce 0.44 to 1.26 V (the tails at ff_cold), Vbc at most 0.44 V (an input device at the
-*   sweep's peak, ss_cold), at least 0.13 V under the kit device's saturation knee at every
-*   corner (ss_hot the least).
+* Device voltages (block bench, +-0.4 V differential at the input, four corners, with the os_dac's 704 uA
+*   through RL: benches/blocks/ugbuf.sp at d45b83a): at ss_hot an input device's Vbc reaches 0.428 V at
+*   the sweep's peak, 16 mV over the conventions' limit there (0.412 V; 0.485 V at ss_cold against 0.62 V);
+*   with the os_dac's earlier 300 uA it stayed 0.13 V under the knee (docs/notes/ugbuf.md). Not repaired.
 * Bias: 2 tails x 1.25 mA = 2.5 mA from vcc at tt (plus the os_dac's 0.73 mA through RL).
 * Offset correction: RL = 180 ohm, so the os_dac's +-704 uA differential (code 0 and 127, os_dac's
 *   header) gives about +-127 mV differential at the output at tt (+-114 mV with the -10 %

@@ -50,7 +50,7 @@ ROWS = [
     ("ctle2", "ctle2", ["xctle2"], 1,
      [("blk_ctle2", "ctle2_ivcc_ma", 1)], [("blk_ctle2", "ctle2_ivddl_ma", 1)], "DC point, bench codes"),
     ("ugbuf", "ugbuf", ["xbuf"], 1,
-     [("blk_ugbuf", "ugbuf_ivcc_ma", 1)], NOPIN, "the os_dac's 0.3 mA taken out (in os_dac's row)"),
+     [("blk_ugbuf", "ugbuf_ivcc_ma", 1)], NOPIN, "the os_dac's 0.728 mA taken out (in os_dac's row)"),
     ("os_dac", "os_dac", ["xosdac"], 1,
      [("blk_os_dac", "ivcc_max_ua", 1e-3), ("blk_os_dac", "iout_total_max_ua", 1e-3)],
      [("blk_os_dac", "ivddl_max_ua", 1e-3)],

@@ -137,7 +137,7 @@ let vid = v(in_p)-v(in_n)
 let vod = v(o_p)-v(o_n)
 let g0 = vod[0]/vid[0]
 let rr = vod/(vid*g0)
-let inlin = rr > 0.891
+let inlin = rr gt 0.891
 let lin = 2000*vecmax(vid*inlin)
 echo "ugbuf_linear_1db_vppd_mv = $&lin"
 * Vce and Vbc of the buffer's six npn13G2 over +-0.4 V differential at the input (vdp +-0.2 V
