@@ -61,7 +61,7 @@ every run exited clean. The table was copied from the command's printout.
 | ugbuf_os_code0_mv | 124.45 | 136.03 | 135.12 | 113.20 |
 | ugbuf_os_code127_mv | -122.51 | -133.90 | -133.00 | -111.44 |
 | ugbuf_os_range_mv | 123.48 | 134.96 | 134.06 | 112.32 |
-| ugbuf_linear_1db_vppd_mv (see below) | 816.7 | 893.5 | 882.0 | 747.7 |
+| ugbuf_linear_1db_vppd_mv (see below) | 770.3 | 800.9 | 889.1 | 729.5 |
 | vce_sweep_vppd_mv | 780.1 | 781.4 | 781.6 | 778.1 |
 | vce_min_v | 0.4624 | 0.3968 | 0.4739 | 0.5076 |
 | vce_max_v | 1.173 | 1.117 | 1.193 | 1.260 |
@@ -93,13 +93,11 @@ In the ctle bench's chain (0.8 Vppd at the pads, the buffer sees at most 0.6 Vpp
 1.25 V at ff_cold (1.37 V before Rt; a copy of the chain deck outside the repository, codes 0/0, 37/37
 and 63/63; an older run, with the older os_dac).
 
-`ugbuf_linear_1db_vppd_mv` is not the 1 dB point its name says: the deck's line `let inlin = rr > 0.891`
-is read by ngspice as `let inlin = rr` with its output redirected to a file named 0.891 (ngspice takes
-`>` in a command as redirection; the empty file is in each corner's run folder), so the figure is twice
-the sweep's largest output over the small-signal gain. The same line is in the older run. Not fixed here.
-A copy of each corner's run deck with `gt` in place of `>` (outside the repository, ngspice -b on that
-run's own netlist and models) puts the 1 dB point at 770 / 801 / 889 / 729 mVppd (tt / ss_hot / ss_cold /
-ff_cold).
+`ugbuf_linear_1db_vppd_mv`: in the run above the deck's line read `let inlin = rr > 0.891`, which ngspice takes as
+`let inlin = rr` with its output redirected to a file named 0.891 (`>` in a command is redirection), so the printed
+figure was not the 1 dB point (816.7 / 893.5 / 882.0 / 747.7 mVppd). The line now reads `gt`; the row above is the
+same command's rerun at 12e3580 (the deck with that fix, the same blocks): 770 / 801 / 889 / 729 mVppd. The older run's figure had the same fault. The ctle bench's chain figure (benches/ctle.sp) had the
+same line, fixed with it.
 
 Older run (history): `taskset -c 3 signoff sim benches/blocks.toml blk_ugbuf --corner tt,ss_hot,ss_cold,ff_cold -j 1`,
 uncommitted tree on top of c8d8db9, schematic, with the older stand-in (150 uA a side, moved by +-100 uA):
