@@ -36,70 +36,76 @@ Every block is hand-written SPICE on the kit's devices (`blocks/`), the parents 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 85e20e2 (a fresh clone with the shared folder
+The figures below come from one clean-clone run of `.ci/run` at commit 47b6646 (a fresh clone with the shared folder
 beside it, an empty HOME, CI=true, alone on this machine's 8 cores; its `signoff run` of `signoff/ctle1.toml` and
-`signoff/ilinkctlerx.toml` at -j 16): ngspice on the blocks' netlists ("transistors" = every block of the data path
+`signoff/ilinkctlerx.toml` at -j 24): ngspice on the blocks' netlists ("transistors" = every block of the data path
 as kit devices: the first CTLE stage **extracted from its layout** (capacitance), every other block its schematic
 with its estimated wire loads), and the model where the row says so (the C++ model of the corner's own
-characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**, 30 of 32 spec
-items met at every corner they run; open, each in signoff/pending: ami_agreement (21.88 % at ff_cold, over the 20 %)
-and flow_setup_slow (-0.3845 ns); ctle1's **SIGNOFF PASS**; faults 3 of 3 and 1 of 1 caught; 576 tests passed;
-`.ci/run` exit 0. Since that run only this README, the datasheet, docs/failures.md, signoff/pending's text, three
-plots and a block note changed, and benches/charac.py's two further starts of the static deck became one loop (the
-same decks, tests/test_charac_errthr.py compares them; not run again in a clean clone), and the offset bench's retry
-levels were renumbered in the order they are tried (the same decks: `signoff sim signoff/ilinkctlerx.toml offset
---corner ss_cold --samples 2` at a1ea762 gave those two samples' figures of the run at 85e20e2 to the last digit, two of
-its runs through the trapezoidal second try).
+characterisation, with the logic in Verilator). That run's verdict for ilinkctlerx: **SIGNOFF OPEN**, 31 of 32 spec items met at every corner they run; open, in signoff/pending: flow_setup_slow (-0.1044 ns); ctle1's
+**SIGNOFF PASS**; faults 3 of 3 and 1 of 1 caught; 598 tests passed; `.ci/run` exit 0. The run before it, at 0f9b196 (the
+same circuits, benches and logic but for the lane's segments, signoff's slots and the offset samples' priority, and
+the decks' 1 dB linear-range test), gave the same figures for every row but the lane's, its ami_agreement at
+6.56 to 8.90 %, and failed only on the pending row of ami_agreement, met by then (removed since).
 
-The slicers' trims are 7-bit codes in this run (twice the 6-bit range at the same step), the error slicer's
-preamplifier loads 8 um wide and the os DAC 704 uA (docs/failures.md, "Offset calibration at the slow corners:
-attempt 2"). The clean-clone run before them, at 4ed183b, railed the offset loop in 4 of 30 ss_hot samples and 1 of 30
-ss_cold samples; against it and the run at 9b48150 the lane's eyes at ff_cold fell 3.2 (even) and 5.4 mV (odd), and
-the AMI's agreement there went from 17.04 to 21.88 % (docs/failures.md, "AMI agreement at ff_cold after the 7-bit
-trims").
+What changed since the clean-clone run at 85e20e2 (docs/failures.md, "The offset trims at the reset code, the slice at the trained code",
+"AMI agreement at ff_cold after the 7-bit trims" and "Offset bench: the start's step"):
+- The sequencer runs the offset loop again at the CTLE codes its search chose, before LMS (rtl/README.md,
+  Training, 3a): the slicers' thresholds at the pads move with the CTLE code, up to 22.34 mV between the trained code
+  and the reset code 36/36 with the codes held (the row offset_code_shift below).
+- The offset bench runs its loop and reads the offsets at the CTLE code the training leaves at its corner (58/56 at
+  tt, 58/58 at ss_hot, 56/56 at ss_cold), from the model bench's run at that corner.
+- The model bench runs once a corner in a sign-off run (py/ilink/modelstep.py): the first of the model bench, the
+  lane and the offset bench to ask runs it on the nominal circuit, the others wait for it and take its output.
+- The lane's eye window opens at 30 ns from power-up, where the tap DAC's current has come to within a few % of its
+  code's value (benches/blocks/tap_dac_start.sp; the window had opened at 13 ns, inside that start, and the lane's
+  eyes at ff_cold, trained to the largest tap of the four corners, took their worst instants from it), in one segment
+  of 820 bits (90 ns).
+- The offset bench's start: breakpoints every 100 ps from 5 to 13 ns (its earlier pulse had no width and set none):
+  none of the 270 runs took a second try.
 
-The lane takes its codes and its sampling phase from the logic trained on the model of its corner and runs two
-segments of 390 bits (576 to 640 bits compared a corner; a short run: it proves no low error rate), at a step limit of
+The lane takes its codes and its sampling phase from the logic trained on the model of its corner and runs one
+segment of 820 bits (544 to 576 bits compared a corner; a short run: it proves no low error rate), at a step limit of
 half the slicers' regeneration time constant within 3 to 5 ps (3 ps at each of the four corners). Its aggressor runs
 at the model's edge offset of least timing margin (the model bench's agg_edge_offset_ps, the lane's
-model_agg_edge_offset_ps: 92.19 ps after the victim's edges at tt, 85.94 at ss_hot, 89.06 at ss_cold, 54.69 at
+model_agg_edge_offset_ps: 92.19 ps after the victim's edges at tt, 95.31 at ss_hot, 89.06 at ss_cold, 54.69 at
 ff_cold); the eyes below hold at that alignment. The model's offset of least eye height (eye_height_agg_edge_offset_ps:
-54.69, 53.13, 53.13 and 56.25 ps) was not run on transistors.
+54.69, 45.31, 53.13 and 56.25 ps) was not run on transistors.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | channel_loss | 15.0 to 15.5 dB | 15.253 dB | every corner (a board model: the same at each) | channel model, ngspice AC | met |
 | channel_fext | -30.0 to -29.0 dB | -29.506 dB | every corner (the same at each) | channel model, ngspice AC | met |
-| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 576 bits | tt | transistors (ctle1 extracted) | met |
-| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 576 bits (tt, ss_hot, ss_cold), 640 (ff_cold) | every corner | transistors (ctle1 extracted) | met |
-| eye_height_even / odd | >= 40 mV | 149.4 / 138.8 mV (worst, ff_cold); tt 186.9 / 183.4, ss_hot 162.0 / 164.5, ss_cold 231.7 / 232.7; each at the corner's least-margin aggressor alignment above (the least-height alignment not run on transistors) | every corner | transistors (ctle1 extracted) | met |
-| eye_width_even / odd | >= 0.35 UI | even 0.758 UI (worst, tt), odd 0.712 (worst, ff_cold); tt 0.758 / 0.755, ss_hot 0.801 / 0.790, ss_cold 0.785 / 0.781, ff_cold 0.768 / 0.712; at the same alignments | every corner | transistors (ctle1 extracted) | met |
-| energy | <= 18 pJ/bit | 17.30 pJ/bit (67.71 mA from vcc, 3.07 mA from vddl); ss_hot 15.26, ss_cold 15.91, ff_cold 19.55 (the row binds tt only); the slice's analog path, clocks, dividers and deserialiser to q[31:0], not the logic (rx_digital, its own supply and flow) | tt | transistors (ctle1 extracted) | met |
-| ami_agreement | <= 20 % | **21.88 % at ff_cold** (the odd summer: the AMI's 169.18 mV against the lane's 138.82); tt 9.41, ss_hot 11.80, ss_cold 9.39 | every corner | model against transistors | **pending** (ff_cold) |
-| error_slicer_agreement | >= 90 % | 90.9 % (worst, ss_hot, 45 decisions checked); tt 100.0 (42), ss_cold 95.8 (50), ff_cold 100.0 (64) | every corner | transistors (ctle1 extracted) | met |
+| prbs_typical, prbs_typical_bits | 0 errors, >= 500 bits | 0 errors in 544 bits | tt | transistors (ctle1 extracted) | met |
+| prbs, prbs_bits | 0 errors, >= 500 bits, every corner | 0 errors at each: 544 bits at tt, ss_cold and ff_cold, 576 at ss_hot | every corner | transistors (ctle1 extracted) | met |
+| eye_height_even / odd | >= 40 mV | 163.7 / 156.8 mV (worst, ff_cold); tt 189.6 / 185.6, ss_hot 179.0 / 179.8, ss_cold 244.0 / 238.0; each at the corner's least-margin aggressor alignment above (the least-height alignment not run on transistors) | every corner | transistors (ctle1 extracted) | met |
+| eye_width_even / odd | >= 0.35 UI | even 0.742 UI (worst, tt), odd 0.747 (worst, ff_cold); tt 0.742 / 0.754, ss_hot 0.774 / 0.788, ss_cold 0.765 / 0.776, ff_cold 0.755 / 0.747; at the same alignments | every corner | transistors (ctle1 extracted) | met |
+| energy | <= 18 pJ/bit | 17.37 pJ/bit (68.02 mA from vcc, 3.06 mA from vddl); ss_hot 15.36, ss_cold 16.07, ff_cold 19.63 (the row binds tt only); the slice's analog path, clocks, dividers and deserialiser to q[31:0], not the logic (rx_digital, its own supply and flow) | tt | transistors (ctle1 extracted) | met |
+| ami_agreement | <= 20 % | 10.21 % (worst, tt: the AMI's even eye 208.93 mV against the lane's 189.57); ss_hot 7.39, ss_cold 8.05, ff_cold 6.79 (21.88 % at ff_cold at 85e20e2, with the window from 13 ns) | every corner | model against transistors | met |
+| error_slicer_agreement | >= 90 % | 100 % at every corner (50, 46, 49 and 61 clear decisions checked at tt, ss_hot, ss_cold and ff_cold) | every corner | transistors (ctle1 extracted) | met |
 | return_loss | <= -10 dB | -12.79 dB (worst, ss_hot); tt -13.57, ss_cold -13.11, ff_cold -13.91 | every corner | ctle1 extracted (both configurations) | met |
 | ctle_boost_low | <= 4 dB | 1.47 dB (worst, ss_cold); tt 1.11, ss_hot 1.18, ff_cold 1.18 | every corner | transistors (ctle1 extracted) | met |
 | ctle_boost_high | >= 12 dB | 17.58 dB (worst, ff_cold); tt 18.72, ss_hot 19.27, ss_cold 19.80 | every corner | transistors (ctle1 extracted) | met |
-| offset_trimmed | <= 6 mV, 30 samples a corner | 5.10 mV (worst, ss_hot sample 17); ss_hot 0.89 to 5.10, ss_cold 0.30 to 3.08, tt 0.37 to 3.42 mV; every sample calibrated, trim codes 32 to 97 of 0 to 127; read at CTLE 36/36, the code the offset loop runs at, not at the code the training leaves (What is not done yet) | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | met |
-| offset_pretrim | reported | tt 4.3 to 149.3 mV at the pads, ss_hot 7.2 to 218.8, ss_cold 8.9 to 161.2 | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | stretch |
+| offset_trimmed | <= 6 mV, 30 samples a corner | 3.79 mV (worst, ss_hot sample 18); ss_hot 1.08 to 3.79, ss_cold 0.19 to 2.33, tt 0.64 to 2.28 mV; every sample calibrated; read at the CTLE code the training leaves (58/56 tt, 58/58 ss_hot, 56/56 ss_cold), where the loop ran | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | met |
+| offset_pretrim | reported | at the trained code: tt 13.3 to 113.0 mV at the pads, ss_hot 13.0 to 175.5, ss_cold 9.1 to 114.5 | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | stretch |
 | offset_loop_railed (the project's own) | 0 railed loops, 30 samples a corner | 0 of 30 at each of tt, ss_hot, ss_cold | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | met |
-| training_time | <= 20 us | 7.70 us (worst, tt); ss_hot 7.33, ss_cold 6.48, ff_cold 6.60 | every corner | model | met |
-| margin_1e12 | >= 0.2 UI | 0.367 UI (ff_cold); tt 0.523, ss_hot 0.570, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
-| logic_bench | 0 failed checks | 0 of 310 (23 cases, 295 checks, and 15 unit checks) | tt | logic, model | met |
+| offset_code_shift (the project's own) | reported | the worst slicer's threshold at 36/36 with the trims of the trained code: tt 0.81 to 20.02 mV (sample 11), ss_hot 0.62 to 12.07 (sample 15), ss_cold 0.70 to 22.34 (sample 15) | tt, ss_hot, ss_cold | transistors (ctle1 extracted) | stretch |
+| training_time | <= 20 us | 8.48 us (worst, tt); ss_hot 8.37, ss_cold 7.30, ff_cold 7.45 (the offset loop run twice) | every corner | model | met |
+| margin_1e12 | >= 0.2 UI | 0.367 UI (ff_cold); tt 0.523, ss_hot 0.563, ss_cold 0.578; the model's noise (the corner's .noise run at the summer input, and the slicers' own, measured and counted) and jitter 0.3 ps rms (assumed: the bench clocks are noiseless) | every corner | model (an estimate) | stretch |
+| logic_bench | 0 failed checks | 0 of 351 (24 cases, 335 checks, and 16 unit checks) | tt | logic, model | met |
 | logic_cal_fail | >= 1 case | 2 cases | tt | logic, model | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | met |
 | flow_violations | 0 | 0 markers | tt (the flow times the kit's slow and fast Liberty) | flow (routed) | met |
-| flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.3845 ns, hold +0.283 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
-| flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.272 ns, hold +0.092 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met |
+| flow_setup_slow, flow_hold_slow | >= 0 ns | setup -0.1044 ns, hold +0.274 ns | slow Liberty (1.08 V, 125 C), 5 % derate | flow (routed) | setup **pending**, hold met |
+| flow_setup_fast, flow_hold_fast | >= 0 ns | setup +1.283 ns, hold +0.097 ns | fast Liberty (1.32 V, -40 C), 5 % derate | flow (routed) | met |
 | dfe_h1_range (the project's own) | >= 150 mV | 156.2 mV (worst, ss_hot); tt 169.2, ss_cold 160.0, ff_cold 175.9 | every corner | transistors (the dfe parent, benches/dfe_loop.sp) | met |
 | dfe_loop_residual_c8 / c32 / c63 (own) | >= 1 mV (right-signed) | 5.15 / 3.73 / 1.64 mV (worst, ss_hot); tt 8.21 / 6.62 / 4.94, ss_cold 7.71 / 6.20 / 3.87, ff_cold 8.44 / 6.95 / 6.23 | every corner | transistors (the dfe parent) | met |
 | dfe_loop_decisions (own) | 0 wrong | 0 of 60 at each corner | every corner | transistors (the dfe parent) | met |
 
 The codes the logic found on the model (CTLE stage 1 rs/cs and stage 2 rs/cs, os, tap, trims even/odd/error (7-bit,
-64 zero), lvl): tt 2/7, 0/7, 63, 4, 63/64/64, 51; ss_hot 2/7, 2/7, 63, 0, 65/65/65, 46; ss_cold 0/7, 0/7, 63, 2,
-63/64/65, 54; ff_cold 0/7, 0/7, 63, 14, 63/64/64, 56. The model's sampling phase 342.97 to 349.22 ps into its pulse;
-the lane's even instants land on it (the clock path's delay measured at each corner by the lane's own clock-path
-deck).
+64 zero), lvl; the offset codes those of the rerun at the chosen CTLE codes): tt 2/7, 0/7, 64, 4, 62/63/65, 50;
+ss_hot 2/7, 2/7, 63, 1, 64/65/64, 46; ss_cold 0/7, 0/7, 63, 2, 64/63/66, 54; ff_cold 0/7, 0/7, 64, 14, 62/62/64, 56.
+The model's sampling phase 342.97 to 348.83 ps into its pulse; the lane's even instants land on it (the clock path's
+delay measured at each corner by the lane's own clock-path deck).
 
 Faults (`[[fault]]`, each planted by signoff in a copy, in the same run): all four caught. rx_term's
 termination sized for 100 ohm a leg (return loss); the SS-LMS sign slip (logic bench); the even trim DAC's
@@ -108,45 +114,46 @@ Via1 left out (lvs).
 
 ### What the run cost
 
-The clean-clone run at 85e20e2 took **98.7 minutes** of wall time and **726 CPU minutes** (43,287 s user, 271 s
-system; `/usr/bin/time -v` around `.ci/run`, exit 0; its sign-off runs 5,818 s of it) on this machine's 8 cores,
+The clean-clone run at 47b6646 took **94.7 minutes** of wall time and **703 CPU minutes** (41,868 s user, 283 s
+system; `/usr/bin/time -v` around `.ci/run`, exit 0; its sign-off runs 5,579 s of it) on this machine's 8 cores,
 nothing else running: within CI's 120 minutes but **over the 90 minutes the project keeps to**, and far from the 60
 minutes and 180 CPU minutes aimed at; not tried on 2 cores. By bench (wall from signoff's files,
-`scripts/bench_times.py` as `.ci/run` prints it; CPU from the benches' own lines; with 16 slots the machine ran at a
-load of about 20 for most of the run, so each bench's wall is far above its CPU):
+`scripts/bench_times.py` as `.ci/run` prints it; CPU from the benches' own lines; with 24 slots the machine ran at a
+load of about 24 for most of the run, so each bench's wall is far above its CPU):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
 | channel | 4 corners | 0 to 1 | | ngspice AC |
-| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 1 to 9 | | ctle1 extracted |
-| ctle | 4 corners | tt 87, ss_cold 104, ff_cold 107, ss_hot 659 | | ss_hot's AC runs reach their operating point only by gmin stepping |
-| dfe_loop | 4 corners | tt 972, ss_hot 944, ss_cold 1,036, ff_cold 1,039 | | one ngspice run a corner |
-| logic | 1 | 129 | | Verilator and Icarus, 23 cases |
-| flow | 1 | 528 | | the stock OpenROAD flow to the routed design, OpenSTA a corner |
-| model | 4 corners | tt 693, ss_hot 789, ss_cold 680, ff_cold 639 | 2,259 (the characterisation 404 / 849 / 430 / 453) | characterisation, training, statistical eye |
-| lane | 4 corners | tt 2,182, ss_hot 2,198, ss_cold 2,413, ff_cold 2,494 | 12,853 (2,880 / 3,127 / 3,348 / 3,498, its model step included) | 780 bits a corner simulated |
-| offset | 90 samples (30 at tt, ss_hot, ss_cold) | 373 to 1,587 | 21,924 (244 a sample on average: tt 6,708, ss_hot 8,215, ss_cold 7,001) | three runs a sample; 30 samples with a second try of a run (4 at tt, 14 at ss_hot, 12 at ss_cold), some with a third |
-| faults | 3 (and 1 in ctle1.toml) | 316 for the three | | the trim fault's model bench at four corners |
+| frontend | 4 corners (and 4 in signoff/ctle1.toml) | 1 to 3 | | ctle1 extracted |
+| ctle | 4 corners | tt 51, ss_cold 60, ff_cold 66, ss_hot 319 | | ss_hot's AC runs reach their operating point only by gmin stepping |
+| dfe_loop | 4 corners | tt 776, ss_hot 749, ss_cold 859, ff_cold 841 | | one ngspice run a corner, from 73 minutes into the run |
+| logic | 1 | 46 | | Verilator and Icarus, 24 cases |
+| flow | 1 | 634 | | the stock OpenROAD flow to the routed design, OpenSTA a corner, from 72 minutes in |
+| model | 4 corners | 0 (each takes the corner's one model bench run) | 0 | the runs themselves: 518 / 928 / 515 / 518 CPU s at tt / ss_hot / ss_cold / ff_cold (characterisation, training, statistical eye), counted in the bench that ran them: the lane at ss_hot, ss_cold and ff_cold, tt's offset sample 5 at tt |
+| lane | 4 corners | tt 2,705, ss_hot 2,642, ss_cold 3,155, ff_cold 3,255 | 12,250 (2,257 / 3,150 / 3,365 / 3,478, the model run included but at tt) | one segment of 820 bits a corner, 2.8 to 4.2 CPU s a bit |
+| offset | 90 samples (30 at tt, ss_hot, ss_cold) | 585 to 1,741 | 22,819 (tt 8,047, ss_hot 7,272, ss_cold 7,500; about 245 a sample) | three runs a sample, none with a second try |
+| faults | 3 (and 1 in ctle1.toml) | 294 for the three | | the trim fault's model bench at four corners |
 
-The run at 4ed183b took 89.3 minutes and 657 CPU minutes; the one at 4ff0b3d, the first with the 7-bit trims, about
-110 minutes with other runs beside it for its first hour (docs/failures.md, "The clean-clone run at 4ff0b3d: 110
-minutes"). Where the CPU went, and why the run is over 90 minutes: the lane's model step runs the characterisation a
-second time at each corner, the trim fault a third; the offset bench's runs that lose their time step at the bias's
-start take a second and sometimes a third try (about a third of the bench's CPU); the characterisation with the 7-bit
-trims (the error slicer's threshold at every one of its 128 codes, 40 ns a code) is slower.
+The run at 0f9b196 (two lane segments of 64 ns, 16 slots) took 103.2 minutes and 770 CPU minutes; the one at 85e20e2
+98.7 minutes and 726 CPU minutes (docs/failures.md, "The clean-clone run at 0f9b196: 103 minutes"). Where the time
+goes: the offset bench's 90 samples (about a third of the CPU), the lane (each corner's single transient of 90 ns, 30
+ns of it the slice's start before the eye window), and the DFE loop's and the flow's long single runs, which start
+only once the offset samples have all been given a slot (72 minutes in) and end the run: they ran from 72 to about 87
+minutes, then the faults' 5 minutes.
 
-Not met of the cost aimed at, each with its attempts in docs/failures.md: the 90 minutes (98.7), the 60 minutes of
-wall and the 180 CPU minutes (726); the lane's 1.5 CPU s a bit (3.7 to 4.5: the step limit is bound by the slicers'
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 90 minutes (94.7), the 60 minutes of
+wall and the 180 CPU minutes (703); the lane's 1.5 CPU s a bit (2.8 to 4.2: the step limit is bound by the slicers'
 regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation, in copies of the tt segment-0
 deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"); the
-characterisation's 3 CPU minutes a corner (404 to 849 CPU s); the offset bench's 60 CPU s a sample (244 on average).
+characterisation's 3 CPU minutes a corner (about 480 to 900 CPU s); the offset bench's 60 CPU s a sample (245).
 
-Plots, from the run above at 85e20e2: the eyes at ff_cold, the corner of the least eye height
-(`docs/plots/eyes_ff_cold.png`, `scripts/plot_eyes.py` on the lane's eyes.npz of its worse segment; transistors,
+Plots, from the run above at 47b6646: the eyes at ff_cold, the corner of the least eye height
+(`docs/plots/eyes_ff_cold.png`, `scripts/plot_eyes.py` on the lane's eyes.npz of its one segment; transistors,
 ctle1 extracted), the training trace at tt (`docs/plots/training_tt.png`, `scripts/plot_training.py`; model), the
 bathtub of the model's statistical eye at ff_cold, the corner of the least margin (`docs/plots/bathtub_ff_cold.png`,
-`scripts/plot_bathtub.py`; an estimate of the model, with the noise and jitter it assumed in its title; these
-three from the lane bench's folders of that run, the training and bathtub from its model step); the
+`scripts/plot_bathtub.py`; an estimate of the model, with the noise and jitter it assumed in its title; the eyes
+from the lane bench's folder of that run, the training and bathtub from the model bench's folders, the corners' one
+model run); the
 channel's loss and crosstalk (`docs/plots/channel_loss.png`, `scripts/plot_channel.py`), and the drawn ctle1
 at 89e5cf5 (its drawing unchanged since) (`docs/plots/ctle1_layout.png`, `scripts/plot_layout.py`).
 
@@ -159,8 +166,8 @@ at 89e5cf5 (its drawing unchanged since) (`docs/plots/ctle1_layout.png`, `script
 ## Fresh machine
 
 The main job, the transistor lane at the typical corner with its eye plot: the model bench first (the
-characterisation's short ngspice runs, four at a time), then two concurrent ngspice
-runs of 47 ns each (one core each; 54 minutes at tt in the run above at a machine load of 21 to 32):
+characterisation's short ngspice runs, four at a time), then one ngspice
+run of 90 ns (one core; 45 minutes at tt in the run above at a machine load of about 24):
 
     make venv && make lane
 
@@ -178,7 +185,7 @@ The datasheet's tables from a sign-off run and the block benches (`make blocks` 
 
     make datasheet SPEC=build/signoff/ilinkctlerx/spec SPEC_RUN="..." SPEC_COMMIT=...
 
-A short run proves no low error rate: the lane compares 576 to 640 bits a corner, no more.
+A short run proves no low error rate: the lane compares 544 to 576 bits a corner, no more.
 
 ## Tools
 
@@ -209,7 +216,7 @@ A short run proves no low error rate: the lane compares 576 to 640 bits a corner
 | `model/` | the C++ model of the slice (rx_model), its DPI entry points and its statistical eye |
 | `ami/` | the IBIS-AMI library built from the model's source, its .ami and .ibs, and one parameter file a corner (from a named sign-off run, written by `scripts/ami_params.py`); how to use it: ami/README.md |
 | `channel/` | the project's coupled stripline model (generated by `py/ilink/channel.py`) |
-| `py/ilink/` | measurement code: PRBS, PWL transmitter, wrdata reader, eye, energy, the lane's measurements (lanemeas), the AMI comparison (amicmp), channel analysis, characterisation and fits |
+| `py/ilink/` | measurement code: PRBS, PWL transmitter, wrdata reader, eye, energy, the lane's measurements (lanemeas), the AMI comparison (amicmp), channel analysis, characterisation and fits; the model bench's one run a corner shared by the benches (modelstep) |
 | `signoff/` | the sign-off configurations (`ilinkctlerx.toml`, kind models, every row; `ctle1.toml`, kind analog, the drawn ctle1 and its return-loss row), the locked limits (a copy), the pending list |
 | `docs/` | datasheet, conventions, design failures (and their long analyses in notes/failures-*.md), block notes, the history of the repairs (history.md), plots |
 | `tests/` | pytest tests; `cases/` (inputs the project writes), `fixtures/`, `faults/` (the planted slips) |
@@ -220,30 +227,32 @@ The history of the repairs up to the run at 432aaac (what each changed, with its
 each failure's cause, fix and attempts are in docs/failures.md. Each open item is a row or key of `signoff/pending`,
 with its reason, or an aim or rule not met:
 
-- **The offset rows at the trained CTLE code**: the locked offset_trimmed row reads the trimmed offset "at the CTLE
-  code the training leaves"; the offset bench reads it at CTLE 36/36, the code the offset loop runs at (the row is
-  met there at every sample of tt, ss_hot and ss_cold in the run at 85e20e2). The slicers' pad-referred thresholds
-  move with the CTLE code (the switched stages' own offsets and their DC gain), and the loop does not run again at the
-  code the search chooses (it reruns only in idle); neither that rerun nor a bench that reads at the trained code is
-  built, and how far the trimmed offset moves there was not measured here.
-- **ami_agreement** (pending): 21.88 % at ff_cold in the run at 85e20e2 (17.04 % at 9b48150): the lane's eyes at
-  ff_cold fell 3.2 and 5.4 mV with the 7-bit trims, the larger os DAC and the error slicer's wider loads while the
-  model's did not; at tap 12 in place of the trained 14 (a development lane run on the same netlist) the agreement was
-  17.68 %, so the trained tap is most of it; 0 attempts (docs/failures.md, "AMI agreement at ff_cold after the 7-bit
-  trims").
-- **flow_setup_slow** (pending): setup -0.3845 ns at the slow Liberty in the run at 85e20e2 (-0.075 ns before the trim
-  codes went to 7 bits; the worst path now the sequencer's u_seq.sc_rel[1] to sc_rel[2], then the offset loop's trim
-  counters); its attempts are in `signoff/pending` and docs/failures.md, "flow_setup_slow: the port budgets from the
-  mean clock arrival routed" and "flow_setup_slow: q registered at the port".
+- **flow_setup_slow** (pending): setup -0.1044 ns at the slow Liberty in the run at 47b6646 (-0.3845 ns in the runs at
+  4ff0b3d and 85e20e2, -0.075 ns before the trim codes went to 7 bits; the worst path now the LMS level's
+  accumulator into the level, then the os counter's step logic); its attempts are in `signoff/pending` and
+  docs/failures.md, "flow_setup_slow: the port budgets from the mean clock arrival routed" and "flow_setup_slow: q
+  registered at the port".
 - **dfe_tap2** and **tx_slice** (pending): the specification's second DFE tap and matching transmitter, not built.
-- **The run's cost** (the section "What the run cost" above): the clean-clone run took 98.7 minutes, over the 90 minutes
-  the project keeps to (and the 60 minutes and 180 CPU minutes aimed at); the lane's 1.5 CPU s a bit, the
-  characterisation's 3 CPU minutes a corner and the offset bench's 60 CPU s a sample; the attempts are in
-  docs/failures.md.
-- **Block benches not run again after the 7-bit trims**: the slicer's (the error slicer's loads 8 um wide now: its
-  notes' error-slicer figures are the 2 um loads'), lvl_dac's (its deck edited for the 7-bit error trim and parsed, not
-  run) and ugbuf's (its os DAC stand-in carries the 200 uA design's currents); trim_dac's and os_dac's were run at four
-  corners (their notes).
+- **The run's cost** (the section "What the run cost" above): the clean-clone run took 94.7 minutes, over the 90 minutes the project keeps
+  to (and the 60 minutes and 180 CPU minutes aimed at); the lane's 1.5 CPU s a bit, the characterisation's 3 CPU
+  minutes a corner and the offset bench's 60 CPU s a sample; the attempts are in docs/failures.md.
+- **The offset bench's first run is the rerun's**: the bench runs the offset loop at the trained CTLE code from mid
+  codes in the coarse gear; the sequencer runs it first at 36/36 and then again at the trained code in the fine gear
+  from the first run's codes. The first run at 36/36 is not simulated on transistors (its codes are only the rerun's
+  start); the logic bench's case ctle_offset checks the rerun on the model.
+- **The tap DAC's start**: its current comes within 10 % of a new code's only 10 to 15 ns after a step from code 0 (the
+  offset phase's forced zero) and within a few % 30 ns after power-up (benches/blocks/tap_dac_start.sp, the tap_dac
+  note): the LMS after each offset run starts on a tap still rising for a few words, which the model's tap (at once)
+  does not show; the lane opens its window at 30 ns for it. Not repaired.
+- **The model's summer has no output limit**: the transistors' summer limits its output at about +-0.2 V (seen in the
+  lane's waveforms at ff_cold by hand, not a committed measurement); the model's and the AMI's summer are linear.
+- **Block benches after the 7-bit trims** (run again at d45b83a, their notes): the error slicer's threshold with its
+  level and trim DACs both at their end codes reaches -0.38 / +0.37 V at tt and -0.40 / +0.39 V at ss_hot, beyond the
+  summer's +-0.35 V, so the slicer bench's cases at those codes (ep, en) never toggle and their hold and clock-to-q are
+  not measured; ugbuf's input devices reach a Vbc of 0.428 V at ss_hot with the 704 uA os DAC, 16 mV over the
+  conventions' limit (not repaired); lvl_dac's bench found no operating point at ss_hot after its threshold sweeps (its
+  tracking gain and transfer not measured there); its range at mid trim is short of +-250 mV at ff_cold (-233 / +225
+  mV), as before.
 - **The current budget at ss_hot**: in `make blocks J=8` at ce4f521 the trim DAC's bench found no operating point
   at ss_hot, so the datasheet's budget holds tt, ss_cold and ff_cold (docs/failures.md, "The block benches at four
   corners: the trim DAC's bench finds no operating point at ss_hot").
@@ -252,8 +261,8 @@ with its reason, or an aim or rule not met:
   sampled summer 2.2 to 8.1 mV at four corners at 29cdda7), not reduced: the one attempt, series resistors in the
   master's clock bases, made it larger (docs/failures.md, "DFE tap range: the held slicer's output dip").
 - **The DFE loop's timing at ss_hot, code 63**: the other summer's output is right-signed at its slicer's instant
-  (+1.64 mV of +10 mV in the run at 85e20e2), but reaches a quarter of the decision 8.5 ps after that instant (loop
-  bench at 29cdda7): the thinnest point of the loop; the trained codes (0 to 14 of 63 in the run at 85e20e2) sit far
+  (+1.64 mV of +10 mV in the run at 47b6646), but reaches a quarter of the decision 8.5 ps after that instant (loop
+  bench at 29cdda7): the thinnest point of the loop; the trained codes (1 to 14 of 63 in the run at 47b6646) sit far
   below it.
 - **Corners of the specification's range outside the four**: the characterisation stops at tt_hot and ff_hot
   (125 C) on a slicer deck's time step, so the model bench and the lane do not run there (docs/failures.md, "The

@@ -5,19 +5,22 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
 layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 85e20e2**
+**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 47b6646**
 (every bench of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout
-in each of them; the model bench's figures are the model's; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
+in each of them; the model bench's figures are the model's, from its one run a corner that the lane and the offset
+bench share; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
 with their commands, are in its note in docs/notes; the tables under "Block benches" and the current budget below
 came from one run of `make blocks` at ce4f521, before the summer, the tap DAC and the os DAC changed (29cdda7,
 2d4a67c): `make blocks` was not run again, so this datasheet carries no block-bench tables and no current budget
 (`make datasheet BUDGET=1` after `make blocks` adds them). The lane's own figures of the whole slice in the run at
-85e20e2 are 67.71 mA from vcc and 3.07 mA from vddl at tt (17.30 pJ/bit), 62.96 / 2.67 mA at ss_hot, 65.84 /
-2.44 mA at ss_cold and 72.65 / 3.80 mA at ff_cold (the README's table): the slice's analog path, clocks, dividers
-and deserialiser to q[31:0]; the logic (rtl/rx_digital, its own supply and flow) is not in them. The lane's eyes and
-errors are taken with the aggressor at the model's edge offset of least timing margin (model_agg_edge_offset_ps in the
-lane table: 92.19 ps at tt, 85.94 at ss_hot, 89.06 at ss_cold, 54.69 at ff_cold), not at the model's offset of least
-eye height (eye_height_agg_edge_offset_ps in the model table), which was not run on transistors.
+47b6646 are 68.02 mA from vcc and 3.06 mA from vddl at tt (17.37 pJ/bit), 63.41 / 2.65 mA at ss_hot, 66.47 /
+2.44 mA at ss_cold and 72.95 / 3.81 mA at ff_cold (the README's table), over its eye window from 30 ns: the slice's
+analog path, clocks, dividers and deserialiser to q[31:0]; the logic (rtl/rx_digital, its own supply and flow) is not
+in them. The lane's eyes and errors are taken with the aggressor at the model's edge offset of least timing margin
+(model_agg_edge_offset_ps in the lane table: 92.19 ps at tt, 95.31 at ss_hot, 89.06 at ss_cold, 54.69 at ff_cold),
+not at the model's offset of least eye height (eye_height_agg_edge_offset_ps in the model table), which was not run
+on transistors. The offset bench's figures are read at the CTLE code the training leaves at each corner (58/56 at tt,
+58/58 at ss_hot, 56/56 at ss_cold), where its loop ran; its reset_* figures at 36/36 with the same codes.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -29,8 +32,8 @@ eye height (eye_height_agg_edge_offset_ps in the model table), which was not run
 | e0..e3 | out | four error-slicer decisions a word (one every fourth even decision), e0 the earliest; e_k is the decision at bit 8k+6 of the word |
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
-| os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero): +125 mV at code 0 to -123 mV at code 127 at the buffer's output at tt (os_v of the AMI package's tt file, from the run at 4ff0b3d; +109 / -107 mV at ss_cold, +141 / -139 mV at ff_cold) |
-| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 161 mV (ss_cold) .. 172 mV (ff_cold) at the summer at code 63 (169 mV at tt, 162 mV at ss_hot; the characterisation's tap_v in the lane bench's model step of the clean-clone run at 4ff0b3d, the AMI package's files; the DFE loop bench on the dfe parent gives 156 to 176 mV in the run at 85e20e2) |
+| os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero): +125 mV at code 0 to -123 mV at code 127 at the buffer's output at tt (os_v of the AMI package's tt file, from the run at 0f9b196; +109 / -107 mV at ss_cold, +141 / -139 mV at ff_cold) |
+| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 161 mV (ss_cold) .. 172 mV (ff_cold) at the summer at code 63 (169 mV at tt, 162 mV at ss_hot; the characterisation's tap_v in the corner's model bench run of the clean-clone run at 0f9b196, the AMI package's files; the DFE loop bench on the dfe parent gives 156 to 176 mV in the run at 47b6646) |
 | trime0..6, trimo0..6, trimx0..6 | in | trim DACs of the even, odd and error slicers, 7 bits, offset-binary (64 = zero): about -72 / +71 mV at a data slicer's input at tt (trim_v[0] / [127], the AMI package's tt file), -122 / +118 mV at the error slicer's (trim_dac's bench); 1.1 and 1.9 mV a code |
 | lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run; -287 to +280 mV at ss_hot, -234 to +228 mV at ff_cold) |
 | rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
@@ -70,8 +73,8 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 85e20e2 (SIGNOFF
-PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 9b48150, 0ac77a2, 8beda61 and 0cb8f09 before the changes
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 47b6646 (SIGNOFF
+PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 85e20e2, 9b48150, 0ac77a2, 8beda61 and 0cb8f09 before the changes
 below): drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
 return-loss row on the extracted stage:
@@ -122,7 +125,7 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 ## The IBIS-AMI package (ami/)
 `make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
 `.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
-file of that corner in the clean-clone `.ci/run` at 4ff0b3d, written by `scripts/ami_params.py`, its header
+file of that corner in the clean-clone `.ci/run` at 0f9b196, written by `scripts/ami_params.py`, its header
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
   beside the library, the codes the logic trained at tt (ctle1 58, ctle2 56, tap 4, os 63, trims 63 / 64).
@@ -140,7 +143,7 @@ naming the run, the corner, the commit and the codes trained there). How a board
   aggressor's edge offsets, each at its own sampling phase; eye_height_margin_alignment_1e12_mv beside it is the
   height at the edge offset of the least margin (the two may differ by tens of mV). AMI_Init on a corner's own channel (its file's pad pulses as the host's impulse, 128 samples a bit, the
   trained codes) gives the model bench's figures of the run that wrote the file, so the model table's eyes are
-  the shipped files' only while both come from the same characterisation (the files from the run at 4ff0b3d, the tables from the run at 85e20e2, whose model parameter files at the four corners are the same, line for line but their headers); tests/test_ami_package.py holds
+  the shipped files' only while both come from the same characterisation (the files from the run at 0f9b196, the tables from the run at 47b6646, whose model parameter files at the four corners are the same, line for line but their headers); tests/test_ami_package.py holds
   the tt file's AMI_Init eye to rx_stateye's on the same file to its printed digits (at 8 edge offsets).
 - Limits: 2 to 1024 samples a bit, an integer number; the bit time is the UI (100 ps); rows x samples x
   aggressor edges at most 1e6 (about 10 s of one core at most); a parameter file of at most 4 MiB. Any input

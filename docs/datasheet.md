@@ -5,19 +5,22 @@ final 1:2 to 64 bits at 156.25 MHz (rtl/rx_digital, with the training sequencer,
 sign-sign LMS). Every figure here comes from the netlists in ngspice (the schematics, and the first CTLE stage's extracted
 layout once the run says so) or, where it says so, from the model, and names the run that made it.
 
-**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 85e20e2**
+**The tables under "Sign-off run" and "Drawn ctle1" are generated from the clean-clone `.ci/run` at 47b6646**
 (every bench of the lane's configuration at every corner it ran, the first CTLE stage extracted from its layout
-in each of them; the model bench's figures are the model's; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
+in each of them; the model bench's figures are the model's, from its one run a corner that the lane and the offset
+bench share; ami_agreement has its value at every corner). Each block's own bench figures at all four corners,
 with their commands, are in its note in docs/notes; the tables under "Block benches" and the current budget below
 came from one run of `make blocks` at ce4f521, before the summer, the tap DAC and the os DAC changed (29cdda7,
 2d4a67c): `make blocks` was not run again, so this datasheet carries no block-bench tables and no current budget
 (`make datasheet BUDGET=1` after `make blocks` adds them). The lane's own figures of the whole slice in the run at
-85e20e2 are 67.71 mA from vcc and 3.07 mA from vddl at tt (17.30 pJ/bit), 62.96 / 2.67 mA at ss_hot, 65.84 /
-2.44 mA at ss_cold and 72.65 / 3.80 mA at ff_cold (the README's table): the slice's analog path, clocks, dividers
-and deserialiser to q[31:0]; the logic (rtl/rx_digital, its own supply and flow) is not in them. The lane's eyes and
-errors are taken with the aggressor at the model's edge offset of least timing margin (model_agg_edge_offset_ps in the
-lane table: 92.19 ps at tt, 85.94 at ss_hot, 89.06 at ss_cold, 54.69 at ff_cold), not at the model's offset of least
-eye height (eye_height_agg_edge_offset_ps in the model table), which was not run on transistors.
+47b6646 are 68.02 mA from vcc and 3.06 mA from vddl at tt (17.37 pJ/bit), 63.41 / 2.65 mA at ss_hot, 66.47 /
+2.44 mA at ss_cold and 72.95 / 3.81 mA at ff_cold (the README's table), over its eye window from 30 ns: the slice's
+analog path, clocks, dividers and deserialiser to q[31:0]; the logic (rtl/rx_digital, its own supply and flow) is not
+in them. The lane's eyes and errors are taken with the aggressor at the model's edge offset of least timing margin
+(model_agg_edge_offset_ps in the lane table: 92.19 ps at tt, 95.31 at ss_hot, 89.06 at ss_cold, 54.69 at ff_cold),
+not at the model's offset of least eye height (eye_height_agg_edge_offset_ps in the model table), which was not run
+on transistors. The offset bench's figures are read at the CTLE code the training leaves at each corner (58/56 at tt,
+58/58 at ss_hot, 56/56 at ss_cold), where its loop ran; its reset_* figures at 36/36 with the same codes.
 
 ## Pins (rx_slice)
 | pin | dir | what |
@@ -29,8 +32,8 @@ eye height (eye_height_agg_edge_offset_ps in the model table), which was not run
 | e0..e3 | out | four error-slicer decisions a word (one every fourth even decision), e0 the earliest; e_k is the decision at bit 8k+6 of the word |
 | ckw | out | word clock, 312.5 MHz CMOS |
 | c1rs0..2, c1cs0..2, c2rs0..2, c2cs0..2 | in | CTLE codes of stage 1 and 2 (stage code = rs + 8 cs); boost rises with both |
-| os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero): +125 mV at code 0 to -123 mV at code 127 at the buffer's output at tt (os_v of the AMI package's tt file, from the run at 4ff0b3d; +109 / -107 mV at ss_cold, +141 / -139 mV at ff_cold) |
-| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 161 mV (ss_cold) .. 172 mV (ff_cold) at the summer at code 63 (169 mV at tt, 162 mV at ss_hot; the characterisation's tap_v in the lane bench's model step of the clean-clone run at 4ff0b3d, the AMI package's files; the DFE loop bench on the dfe parent gives 156 to 176 mV in the run at 85e20e2) |
+| os0..os6 | in | offset DAC at the buffer's outputs, offset-binary (64 = zero): +125 mV at code 0 to -123 mV at code 127 at the buffer's output at tt (os_v of the AMI package's tt file, from the run at 0f9b196; +109 / -107 mV at ss_cold, +141 / -139 mV at ff_cold) |
+| tap0..tap5 | in | DFE tap h1 (both paths), unipolar: 0 at code 0 to 161 mV (ss_cold) .. 172 mV (ff_cold) at the summer at code 63 (169 mV at tt, 162 mV at ss_hot; the characterisation's tap_v in the corner's model bench run of the clean-clone run at 0f9b196, the AMI package's files; the DFE loop bench on the dfe parent gives 156 to 176 mV in the run at 47b6646) |
 | trime0..6, trimo0..6, trimx0..6 | in | trim DACs of the even, odd and error slicers, 7 bits, offset-binary (64 = zero): about -72 / +71 mV at a data slicer's input at tt (trim_v[0] / [127], the AMI package's tt file), -122 / +118 mV at the error slicer's (trim_dac's bench); 1.1 and 1.9 mV a code |
 | lvl0..lvl5 | in | data level of the error slicer, offset-binary (32 = zero), -258 to +251 mV at the summer at tt (lvl_v, the same run; -287 to +280 mV at ss_hot, -234 to +228 mV at ff_cold) |
 | rst_n | in | active low: resets the CML dividers (q = 1), the CMOS word-clock divider and the CMOS demultiplexers' slave nodes |
@@ -70,8 +73,8 @@ the two halves mirrored about the block's axis, the emitter buses 7 um from the 
 resistor branches along them, the inputs from the pad side (bottom) and the outputs toward ctle2 (top).
 62.0 x 120.0 um, **7442.5 um2** (signoff's ctle1.area_um2).
 
-Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 85e20e2 (SIGNOFF
-PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 9b48150, 0ac77a2, 8beda61 and 0cb8f09 before the changes
+Signed off by `signoff run signoff/ctle1.toml` (kind analog) in the clean-clone `.ci/run` at 47b6646 (SIGNOFF
+PASS; return loss -12.79 dB at worst, ss_hot, as in the runs at 85e20e2, 9b48150, 0ac77a2, 8beda61 and 0cb8f09 before the changes
 below): drc 0 errors in the kit's KLayout deck (density and antenna rules not run, as signoff notes), lvs match
 (Magic and Netgen), pex capacitance only, the layout fault (a Via1 left out) caught by lvs, and the
 return-loss row on the extracted stage:
@@ -122,7 +125,7 @@ plates' edges as Magic extracts them; docs/failures.md); the least boost it sets
 ## The IBIS-AMI package (ami/)
 `make -C ami` gives `ami/build/`: `ilinkctlerx_rx.so` (Linux x86-64, built from the model's own source), its
 `.ami` and `.ibs`, and one parameter file a corner (`ilinkctlerx_<corner>.params`: the model bench's parameter
-file of that corner in the clean-clone `.ci/run` at 4ff0b3d, written by `scripts/ami_params.py`, its header
+file of that corner in the clean-clone `.ci/run` at 0f9b196, written by `scripts/ami_params.py`, its header
 naming the run, the corner, the commit and the codes trained there). How a board team uses it:
 - Load the .ibs in an IBIS-AMI 7.1 host. The defaults run as they are: corner tt, its parameter file found
   beside the library, the codes the logic trained at tt (ctle1 58, ctle2 56, tap 4, os 63, trims 63 / 64).
@@ -140,7 +143,7 @@ naming the run, the corner, the commit and the codes trained there). How a board
   aggressor's edge offsets, each at its own sampling phase; eye_height_margin_alignment_1e12_mv beside it is the
   height at the edge offset of the least margin (the two may differ by tens of mV). AMI_Init on a corner's own channel (its file's pad pulses as the host's impulse, 128 samples a bit, the
   trained codes) gives the model bench's figures of the run that wrote the file, so the model table's eyes are
-  the shipped files' only while both come from the same characterisation (the files from the run at 4ff0b3d, the tables from the run at 85e20e2, whose model parameter files at the four corners are the same, line for line but their headers); tests/test_ami_package.py holds
+  the shipped files' only while both come from the same characterisation (the files from the run at 0f9b196, the tables from the run at 47b6646, whose model parameter files at the four corners are the same, line for line but their headers); tests/test_ami_package.py holds
   the tt file's AMI_Init eye to rx_stateye's on the same file to its printed digits (at 8 edge offsets).
 - Limits: 2 to 1024 samples a bit, an integer number; the bit time is the UI (100 ps); rows x samples x
   aggressor edges at most 1e6 (about 10 s of one core at most); a parameter file of at most 4 MiB. Any input
@@ -164,7 +167,7 @@ vcm = 0.86 vcc.
 
 ## Sign-off run
 
-Generated by scripts/datasheet.py from the run `.ci/run (a clean clone)` at commit 85e20e2 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+Generated by scripts/datasheet.py from the run `.ci/run (a clean clone)` at commit 47b6646 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
 
 ### channel
 
@@ -206,12 +209,12 @@ Generated by scripts/datasheet.py from the run `.ci/run (a clean clone)` at comm
 
 | figure | tt |
 |---|---|
-| setup_slack_slow_ns | -0.3845 |
-| hold_slack_slow_ns | 0.2827 |
-| setup_slack_fast_ns | 1.272 |
-| hold_slack_fast_ns | 0.0916 |
-| setup_slack_ns | -0.3845 |
-| hold_slack_ns | 0.0916 |
+| setup_slack_slow_ns | -0.1044 |
+| hold_slack_slow_ns | 0.2736 |
+| setup_slack_fast_ns | 1.283 |
+| hold_slack_fast_ns | 0.0968 |
+| setup_slack_ns | -0.1044 |
+| hold_slack_ns | 0.0968 |
 
 Not run at: ss_cold, ss_hot, ff_cold.
 
@@ -225,10 +228,10 @@ Not run at: ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model_train_us | 7.699 | 6.477 | 7.334 | 6.598 |
-| model_margin_1e12_ui | 0.5234 | 0.5781 | 0.5703 | 0.3672 |
-| model_agg_edge_offset_ps | 92.19 | 89.06 | 85.94 | 54.69 |
-| model_sample_phase_ps | 344.5 | 346.5 | 349.2 | 343 |
+| model_train_us | 8.483 | 7.299 | 8.374 | 7.446 |
+| model_margin_1e12_ui | 0.5234 | 0.5781 | 0.5625 | 0.3672 |
+| model_agg_edge_offset_ps | 92.19 | 89.06 | 95.31 | 54.69 |
+| model_sample_phase_ps | 344.5 | 346.5 | 348.8 | 343 |
 | ckpath_src_ps | 10.48 | 12.07 | 13.65 | 8.51 |
 | ckpath_pins_ps | 10.02 | 11.59 | 13.17 | 8.08 |
 | slicer_tau_ps | 2.548 | 1.832 | 4.975 | 1.346 |
@@ -237,44 +240,44 @@ Not run at: ss_cold, ss_hot, ff_cold.
 | code_c1cs | 7 | 7 | 7 | 7 |
 | code_c2rs | 0 | 0 | 2 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 63 | 63 | 63 |
-| code_tap | 4 | 2 | 0 | 14 |
-| code_trime | 63 | 63 | 65 | 63 |
-| code_trimo | 64 | 64 | 65 | 64 |
-| code_trimx | 64 | 65 | 65 | 64 |
-| code_lvl | 51 | 54 | 46 | 56 |
-| sample_phase_ps | 344.5 | 346.5 | 349.2 | 343 |
-| ck5i_delay_ps | 24.05 | 24.41 | 25.57 | 24.46 |
+| code_os | 64 | 63 | 63 | 64 |
+| code_tap | 4 | 2 | 1 | 14 |
+| code_trime | 62 | 64 | 64 | 62 |
+| code_trimo | 63 | 63 | 65 | 62 |
+| code_trimx | 65 | 66 | 64 | 64 |
+| code_lvl | 50 | 54 | 46 | 56 |
+| sample_phase_ps | 344.5 | 346.5 | 348.8 | 343 |
+| ck5i_delay_ps | 24.05 | 24.41 | 25.18 | 24.46 |
 | errors | 0 | 0 | 0 | 0 |
-| bits | 576 | 576 | 576 | 640 |
+| bits | 544 | 544 | 576 | 544 |
 | latency_bits | 64.1 | 66.6 | 66.7 | 62.3 |
-| eye_height_even_mv | 186.9 | 231.7 | 162 | 149.4 |
-| eye_height_odd_mv | 183.4 | 232.7 | 164.5 | 138.8 |
-| eye_width_even_ui | 0.758 | 0.785 | 0.801 | 0.768 |
-| eye_width_odd_ui | 0.755 | 0.781 | 0.79 | 0.712 |
-| energy_pj_per_bit | 17.3 | 15.91 | 15.26 | 19.55 |
-| ivcc_ma | 67.71 | 65.84 | 62.96 | 72.65 |
-| ivddl_ma | 3.07 | 2.44 | 2.67 | 3.8 |
-| e_agree_pct | 100 | 95.8 | 90.9 | 100 |
-| e_errors | 0 | 1 | 3 | 0 |
-| e_checked | 42 | 50 | 45 | 64 |
-| e_align_ui | 0.45 | 0.46 | 0.49 | 0.43 |
-| lane_phase_ps | 44.6 | 46.55 | 49.24 | 43.08 |
-| lane_phase_error_ps | 0.07 | 0.07 | 0.02 | 0.11 |
-| ck_path_ps | 10.1 | 11.66 | 13.19 | 8.19 |
-| ami_eye_error_pct | 9.41 | 9.39 | 11.8 | 21.88 |
-| ami_eye_height_even_mv | 197.2 | 252 | 181.1 | 170 |
-| ami_eye_height_odd_mv | 200.7 | 254.5 | 181.6 | 169.2 |
-| ami_offset_even_ps | 1.5 | 1.9 | 2.3 | -0.9 |
-| bits_simulated | 780 | 780 | 780 | 780 |
-| cpu_s_per_bit | 3.692 | 4.292 | 4.009 | 4.484 |
+| eye_height_even_mv | 189.6 | 244 | 179 | 163.7 |
+| eye_height_odd_mv | 185.6 | 238 | 179.8 | 156.8 |
+| eye_width_even_ui | 0.742 | 0.765 | 0.774 | 0.755 |
+| eye_width_odd_ui | 0.754 | 0.776 | 0.788 | 0.747 |
+| energy_pj_per_bit | 17.37 | 16.07 | 15.36 | 19.63 |
+| ivcc_ma | 68.02 | 66.47 | 63.41 | 72.95 |
+| ivddl_ma | 3.06 | 2.44 | 2.65 | 3.81 |
+| e_agree_pct | 100 | 100 | 100 | 100 |
+| e_errors | 0 | 0 | 0 | 0 |
+| e_checked | 50 | 49 | 46 | 61 |
+| e_align_ui | 0.45 | 0.47 | 0.49 | 0.43 |
+| lane_phase_ps | 44.61 | 46.56 | 48.86 | 43.08 |
+| lane_phase_error_ps | 0.08 | 0.08 | 0.03 | 0.11 |
+| ck_path_ps | 10.1 | 11.68 | 13.2 | 8.19 |
+| ami_eye_error_pct | 10.21 | 8.05 | 7.39 | 6.79 |
+| ami_eye_height_even_mv | 208.9 | 263.7 | 192.2 | 174.8 |
+| ami_eye_height_odd_mv | 199.5 | 253.6 | 187.1 | 166.2 |
+| ami_offset_even_ps | 1.5 | 1.9 | 1.1 | -0.9 |
+| bits_simulated | 820 | 820 | 820 | 820 |
+| cpu_s_per_bit | 2.753 | 4.103 | 3.841 | 4.242 |
 
 ### logic
 
 | figure | tt |
 |---|---|
 | reset_unknown_outputs | 0 |
-| checks | 310 |
+| checks | 351 |
 | failures | 0 |
 | cal_fail_caught | 2 |
 
@@ -284,25 +287,25 @@ Not run at: ss_cold, ss_hot, ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| train_us | 7.699 | 6.477 | 7.334 | 6.598 |
+| train_us | 8.483 | 7.299 | 8.374 | 7.446 |
 | code_c1rs | 2 | 0 | 2 | 0 |
 | code_c1cs | 7 | 7 | 7 | 7 |
 | code_c2rs | 0 | 0 | 2 | 0 |
 | code_c2cs | 7 | 7 | 7 | 7 |
-| code_os | 63 | 63 | 63 | 63 |
-| code_tap | 4 | 2 | 0 | 14 |
-| code_trime | 63 | 63 | 65 | 63 |
-| code_trimo | 64 | 64 | 65 | 64 |
-| code_trimx | 64 | 65 | 65 | 64 |
-| code_lvl | 51 | 54 | 46 | 56 |
-| margin_1e12_ui | 0.5234 | 0.5781 | 0.5703 | 0.3672 |
-| eye_height_1e12_mv | 72.19 | 115 | 90.31 | 44.4 |
-| agg_edge_offset_ps | 92.19 | 89.06 | 85.94 | 54.69 |
-| eye_height_agg_edge_offset_ps | 54.69 | 53.12 | 53.12 | 56.25 |
-| eye_height_margin_alignment_1e12_mv | 111.3 | 160 | 118.7 | 44.44 |
-| sample_phase_ps | 344.5 | 346.5 | 349.2 | 343 |
-| best_phase_ps | 343 | 344.5 | 348.4 | 343 |
-| eye_height_best_1e12_mv | 111.7 | 160.4 | 118.8 | 44.44 |
+| code_os | 64 | 63 | 63 | 64 |
+| code_tap | 4 | 2 | 1 | 14 |
+| code_trime | 62 | 64 | 64 | 62 |
+| code_trimo | 63 | 63 | 65 | 62 |
+| code_trimx | 65 | 66 | 64 | 64 |
+| code_lvl | 50 | 54 | 46 | 56 |
+| margin_1e12_ui | 0.5234 | 0.5781 | 0.5625 | 0.3672 |
+| eye_height_1e12_mv | 72.21 | 115 | 87.52 | 44.37 |
+| agg_edge_offset_ps | 92.19 | 89.06 | 95.31 | 54.69 |
+| eye_height_agg_edge_offset_ps | 54.69 | 53.12 | 45.31 | 56.25 |
+| eye_height_margin_alignment_1e12_mv | 111.3 | 160 | 125.8 | 44.45 |
+| sample_phase_ps | 344.5 | 346.5 | 348.8 | 343 |
+| best_phase_ps | 343 | 344.5 | 345.3 | 343 |
+| eye_height_best_1e12_mv | 111.7 | 160.5 | 130.9 | 44.45 |
 | chain_delay_ps | 2.835 | 1.929 | 3.42 | 3.338 |
 
 ### offset
@@ -311,39 +314,45 @@ Over 90 mismatch samples (ss_cold, ss_hot, tt); 0 printed no figure.
 
 | figure | samples | least | greatest (sample) |
 |---|---|---|---|
-| pretrim_even_mv | 90 | 1.641 | 218.8 (11) |
-| pretrim_err_mv | 90 | 0.323 | 193.3 (11) |
-| pretrim_even_signed_mv | 90 | -218.8 | 131.5 (5) |
-| pretrim_err_signed_mv | 90 | -193.3 | 146.7 (19) |
-| preamp_pretrim_even_mv | 90 | 0.5252 | 198.9 (11) |
-| preamp_pretrim_err_mv | 90 | 0.2562 | 166.4 (11) |
-| pretrim_odd_mv | 90 | 0.02716 | 146 (20) |
-| pretrim_odd_signed_mv | 90 | -93.03 | 146 (20) |
-| preamp_pretrim_odd_mv | 90 | 0.1235 | 118.7 (2) |
-| code_os_even | 90 | 32 | 114 (11) |
-| code_os | 90 | 32 | 97 (11) |
-| code_trime | 90 | 34 | 92 (11) |
-| code_trimo | 90 | 37 | 93 (5) |
-| code_trimx | 90 | 38 | 96 (1) |
-| loop1_loop_min_margin_mv | 90 | 0.00357 | 0.3941 (26) |
-| loop2_loop_min_margin_mv | 90 | 3.44e-05 | 0.244 (21) |
-| loop3_loop_min_margin_mv | 90 | 0.00457 | 1 (29) |
-| trimmed_even_mv | 90 | 0.01864 | 3.093 (9) |
-| trimmed_err_mv | 90 | 0.02592 | 5.102 (17) |
-| trimmed_even_signed_mv | 90 | -3.093 | 2.659 (29) |
-| trimmed_err_signed_mv | 90 | -5.102 | 3.407 (19) |
-| preamp_trimmed_even_mv | 90 | 0.418 | 88.76 (22) |
-| preamp_trimmed_err_mv | 90 | 0.2944 | 102.2 (1) |
-| trimmed_odd_mv | 90 | 0.01694 | 2.627 (6) |
-| trimmed_odd_signed_mv | 90 | -2.206 | 2.627 (6) |
-| preamp_trimmed_odd_mv | 90 | 0.01981 | 79.36 (27) |
-| pretrim_mv | 90 | 4.318 | 218.8 (11) |
-| trimmed_mv | 90 | 0.2956 | 5.102 (17) |
-| offset_retries | 90 | 0 | 5 (8) |
+| pretrim_even_mv | 90 | 0.05994 | 175.5 (11) |
+| pretrim_err_mv | 90 | 1.861 | 156 (11) |
+| pretrim_even_signed_mv | 90 | -175.5 | 105.3 (5) |
+| pretrim_err_signed_mv | 90 | -156 | 115.9 (19) |
+| preamp_pretrim_even_mv | 90 | 0.8269 | 154.8 (11) |
+| preamp_pretrim_err_mv | 90 | 1.494 | 127.8 (11) |
+| pretrim_odd_mv | 90 | 0.1264 | 116.5 (20) |
+| pretrim_odd_signed_mv | 90 | -68.13 | 116.5 (20) |
+| preamp_pretrim_odd_mv | 90 | 0.8952 | 90.27 (2) |
+| code_os_even | 90 | 31 | 117 (11) |
+| code_os | 90 | 31 | 103 (11) |
+| code_trime | 90 | 34 | 91 (11) |
+| code_trimo | 90 | 36 | 92 (5) |
+| code_trimx | 90 | 39 | 96 (1) |
+| loop1_loop_min_margin_mv | 90 | 0.00201 | 0.4439 (1) |
+| loop2_loop_min_margin_mv | 90 | 0.000562 | 0.1959 (22) |
+| loop3_loop_min_margin_mv | 90 | 0.00371 | 1 (25) |
+| trimmed_even_mv | 90 | 0.00607 | 2.036 (17) |
+| trimmed_err_mv | 90 | 0.00219 | 3.794 (18) |
+| trimmed_even_signed_mv | 90 | -2.036 | 1.803 (12) |
+| trimmed_err_signed_mv | 90 | -3.259 | 3.794 (18) |
+| preamp_trimmed_even_mv | 90 | 0.07122 | 68.15 (22) |
+| preamp_trimmed_err_mv | 90 | 0.3415 | 78.49 (1) |
+| trimmed_odd_mv | 90 | 0.000884 | 1.809 (13) |
+| trimmed_odd_signed_mv | 90 | -1.809 | 1.767 (19) |
+| preamp_trimmed_odd_mv | 90 | 0.2048 | 59.1 (27) |
+| code_ctle1 | 90 | 56 | 58 (30) |
+| code_ctle2 | 90 | 56 | 58 (30) |
+| reset_even_signed_mv | 90 | -21.14 | 19.22 (11) |
+| reset_err_signed_mv | 90 | -22.36 | 19.59 (11) |
+| reset_odd_signed_mv | 90 | -22.75 | 21.21 (11) |
+| code_shift_mv | 90 | 0.6187 | 22.34 (15) |
+| pretrim_mv | 90 | 9.048 | 175.5 (11) |
+| trimmed_mv | 90 | 0.1855 | 3.794 (18) |
+| offset_retries | 90 | 0 | 0 (30) |
 
 ## Drawn ctle1 (signoff/ctle1.toml)
 
-Generated by scripts/datasheet.py from the run `.ci/run (a clean clone)` at commit 85e20e2 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
+Generated by scripts/datasheet.py from the run `.ci/run (a clean clone)` at commit 47b6646 (ngspice on the netlists that run's configuration gives: the schematics, with ctle1 extracted from its layout where the configuration holds it; the model bench's figures are the model's). Every figure a bench printed with a unit in its name, at every corner that ran; the locked rows and their limits are in the README's table.
 
 ### frontend
 

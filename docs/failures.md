@@ -2053,7 +2053,8 @@ params.txt of the clean-clone run of b100dcb, model).
 - Attempt 1 (a bench's fault, not the circuit's or the model's): the lane's window opens at 30 ns from power-up
   (T_OPEN) and its segments are 560 bits long (64 ns), so the window is 33 ns as before. Result (the clean-clone
   `.ci/run` at 0f9b196): ami_agreement 8.90 % at ff_cold (the lane's eyes 163.46 / 156.77 mV, the AMI's 178.01 /
-  167.17), 6.56 to 8.32 % at the other corners; met, out of pending. Not modelled still: the summer's output limit.
+  167.17), 6.56 to 8.32 % at the other corners; met, out of pending. With one segment of 90 ns (47b6646): 6.79 to
+  10.21 % (tt the worst). Not modelled still: the summer's output limit.
 
 ## The clean-clone run at 4ff0b3d: 110 minutes
 - Seen: `.ci/run` at 4ff0b3d took about 110 minutes (its sign-off runs 6,509 s) and 743 CPU minutes, exit 2 (SIGNOFF FAIL:
@@ -2096,6 +2097,8 @@ params.txt of the clean-clone run of b100dcb, model).
 - Cause: the lane's two segments of 64 ns, each paying the 30 ns start (16,073 CPU s at the four corners, 12,853 at
   85e20e2), and the flow and the DFE loop's four runs starting only with the last offset samples, 80 minutes in: the
   run then waited 15 minutes at a load of 4.
-- Fix: the lane as one segment of 90 ns (the same 576 bits compared), signoff's slots three a core with the offset
-  samples at nice 5. Result: the README's cost section.
+- Fix: the lane as one segment of 90 ns (544 to 576 bits compared), signoff's slots three a core with the offset
+  samples at nice 5. Result (the clean-clone `.ci/run` at 47b6646): 94.7 minutes, 703 CPU minutes, exit 0; the lane
+  12,250 CPU s; the flow and the DFE loop from 72 minutes in (80 before), ending the run at about 87 minutes before
+  the faults. Still over the 90 minutes: they start only once every offset sample has had a slot.
 

@@ -94,9 +94,9 @@ Schematic, ngspice, uncommitted tree on top of c8d8db9:
 | ugbuf_gain_1m_db_mid | 0.3544 | -0.259 | 0.8116 | 0.7555 |
 | ugbuf_bw_ghz_mid | 16.69 | 14.15 | 15.11 | 19.56 |
 | chain_gain_5g_db_mid | 1.306 | 0.9541 | 2.751 | 1.227 |
-| linear_1db_vppd_mv_min | 943.1 | 1056 | 1174 | 765.5 |
-| linear_1db_vppd_mv_mid | 1370 | 1385 | 1435 | 1290 |
-| linear_1db_vppd_mv_max | 1493 | 1511 | 1552 | 1442 |
+| linear_1db_vppd_mv_min (not the 1 dB point: below) | 943.1 | 1056 | 1174 | 765.5 |
+| linear_1db_vppd_mv_mid (not the 1 dB point) | 1370 | 1385 | 1435 | 1290 |
+| linear_1db_vppd_mv_max (not the 1 dB point) | 1493 | 1511 | 1552 | 1442 |
 | compression_800mvppd_db_min | -0.8715 | -0.7345 | -0.6731 | -1.394 |
 | vce_min_v | 0.5808 | 0.5607 | 0.6663 | 0.573 |
 | vce_max_v | 1.332 | 1.25 | 1.362 | 1.397 |
@@ -110,9 +110,14 @@ Schematic, ngspice, uncommitted tree on top of c8d8db9:
 Rows ctle_boost_low (at most 4 dB) and ctle_boost_high (at least 12 dB): met, least boost 1.33 dB
 (ss_cold), most boost 17.33 dB (ff_cold); at tt 1.04 / 18.52 dB. Codes: least boost ctle1 0 / ctle2 0,
 most boost 63 / 63 at every corner; mid 37 / 37.
-Linear range (1 dB compression of the low-frequency gain, at the pads): 0.94 Vppd at code 0/0 at tt,
-0.77 Vppd at ff_cold (-1.39 dB at 0.8 Vppd there: the code of least boost has the most DC gain and the
-least degeneration); 1.29 Vppd or more at codes 37/37 and 63/63 at every corner.
+Linear range (1 dB compression of the low-frequency gain, at the pads): the linear_1db rows above are not that
+point. The bench's line `let inlin = rr > 0.891` was read by ngspice as `let inlin = rr` with its output redirected
+to a file named 0.891 (`>` in a command is redirection), so those figures were twice the largest input of the sweep
+weighted by the gain ratio. With `gt` (benches/ctle.sp at 12e3580), in the ctle bench of the clean-clone `.ci/run`
+at 47b6646 (schematic, the same chain): 0.84 Vppd at code 0/0 at tt, 0.90 at ss_hot, 0.97 at ss_cold, 0.70 at
+ff_cold (-1.39 dB at 0.8 Vppd there in the run above: the code of least boost has the most DC gain and the least
+degeneration); 1.36 Vppd or more at codes 37/37 and 1.52 or more at 63/63 at every corner (tt 1.42 / 1.60, ss_hot
+1.38 / 1.68, ss_cold 1.46 / 1.66, ff_cold 1.36 / 1.52).
 
 The ctle bench's `vce_max_v` reads ctle2's tails as v(ep) - v(et1), which since the change also holds
 Rt's 0.1 V: its 1.397 V at ff_cold (codes 0/0) is not any device's Vce. The tail's own Vce is
