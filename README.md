@@ -45,7 +45,9 @@ characterisation, with the logic in Verilator). That run's verdict for ilinkctle
 **SIGNOFF PASS**; faults 3 of 3 and 1 of 1 caught; 598 tests passed; `.ci/run` exit 0. The run before it, at 0f9b196 (the
 same circuits, benches and logic but for the lane's segments, signoff's slots and the offset samples' priority, and
 the decks' 1 dB linear-range test), gave the same figures for every row but the lane's, its ami_agreement at
-6.56 to 8.90 %, and failed only on the pending row of ami_agreement, met by then (removed since).
+6.56 to 8.90 %, and failed only on the pending row of ami_agreement, met by then (removed since). Since the run at
+47b6646 only this README, the datasheet, docs/failures.md, docs/notes/ctle2.md (its 1 dB figures from that run's ctle
+bench), docs/notes/failures-lane.md and three plots (from that run) changed.
 
 What changed since the clean-clone run at 85e20e2 (docs/failures.md, "The offset trims at the reset code, the slice at the trained code",
 "AMI agreement at ff_cold after the 7-bit trims" and "Offset bench: the start's step"):

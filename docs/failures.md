@@ -2030,32 +2030,16 @@ params.txt of the clean-clone run of b100dcb, model).
   model bench at tt then ran through (training 7.70 us, margin 0.523 UI).
 
 ## AMI agreement at ff_cold after the 7-bit trims: 21.88 %
-- Seen: the clean-clone `.ci/run` at 4ff0b3d: ami_agreement 21.88 % at ff_cold (the odd summer: the AMI's eye 169.18 mV
-  against the transistor lane's 138.82 mV; 17.04 % at 9b48150, its lane eyes 152.6 / 144.2 mV); 9.39 to 11.80 % at
-  the other corners. The lane's eyes at ff_cold fell by 3.2 (even) and 5.4 mV (odd); the model's parameters at ff_cold
-  are within 2 % of 9b48150's but for os_v and the trim lists, and the training left tap 14 (12 before).
-- Cause: not separated. The changes on the data path: the data slicers' trims carry 180 uA of common mode through
-  the preamplifier loads (90 uA before), the os DAC 704 uA through the buffer's loads (512 uA), the error slicer's and
-  its dummy's loads are 8 um wide; and the trained tap differs.
-- Seen next (a development run, not a mend): `benches/lane.py --dev-dir DIR --tap 12 --model-dir MODEL` with
-  SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD/VDDL/CORNER of the ff_cold lane of the clean-clone run at 85e20e2 and
-  MODEL its model step's folder (the same codes and alignment but the tap), tree 2c682ed (the same circuit), 4 cores,
-  1,353 s wall, 2,687 CPU s, 640 bits compared without error: eyes 149.33 / 142.01 mV (tap 14: 149.36 / 138.82), the
-  AMI's 169.71 / 168.92, agreement 17.68 %. So the trained tap (14, where the transistors' odd path wants less) is
-  most of the miss; the even eye's 3.2 mV below 9b48150's is the circuit's.
-- Cause (the lane's files of the run at 85e20e2 at ff_cold, read by hand: the summers' samples against the AMI's at
-  the same instants): the transistors' tap feedback was short in the window's first ns, by about as much as the
-  tap DAC's current still lacked there, and the worst instants of both eyes lay at 13 to 15.5 ns, the window's first
-  2.5 ns; with those instants left out the two eyes lay far closer (a reading by hand, no figure kept). The tap DAC's current approaches its
-  code's value slowly from power-up (benches/blocks/tap_dac_start.sp, `signoff sim benches/blocks.toml
-  blk_tap_dac_start --corner tt,ss_hot,ss_cold,ff_cold`, schematic: 17 to 43 % short at 20 ns at code 14, 1.0 to
-  5.1 % at 30 ns), and ff_cold's trained tap (14) is the largest of the four corners' (0 to 4 elsewhere).
-- Attempt 1 (a bench's fault, not the circuit's or the model's): the lane's window opens at 30 ns from power-up
-  (T_OPEN) and its segments are 560 bits long (64 ns), so the window is 33 ns as before. Result (the clean-clone
-  `.ci/run` at 0f9b196): ami_agreement 8.90 % at ff_cold (the lane's eyes 163.46 / 156.77 mV, the AMI's 178.01 /
-  167.17), 6.56 to 8.32 % at the other corners; met, out of pending. With one segment of 90 ns (47b6646): 6.79 to
-  10.21 % (tt the worst). Not modelled still: the summer's output limit.
-
+- Seen: the clean-clone `.ci/run`s at 4ff0b3d and 85e20e2: ami_agreement 21.88 % at ff_cold (the AMI's odd eye 169.18
+  mV against the lane's 138.82; 17.04 % at 9b48150), 9.39 to 11.80 % elsewhere; the trained tap 14 (12 before).
+- Cause (the lane's files at ff_cold of the run at 85e20e2, read by hand against the AMI's samples): the lane's eye
+  window opened at 13 ns, while the tap DAC's current was still rising from power-up (benches/blocks/tap_dac_start.sp:
+  17 to 43 % short at 20 ns at code 14, 1.0 to 5.1 % at 30 ns); the worst instants of both eyes lay in its first
+  2.5 ns, and ff_cold's trained tap is the largest of the four corners'. A bench's fault, not the circuit's.
+- Fix (attempt 1): the window opens at 30 ns (T_OPEN), the segments lengthened to keep 33 ns of window; then one
+  segment of 90 ns. Result: 6.56 to 8.90 % at 0f9b196 (two segments), 6.79 to 10.21 % at 47b6646 (one); met, out of
+  pending. The development lane run at tap 12 and the analysis: docs/notes/failures-lane.md. Not modelled: the
+  summer's output limit.
 ## The clean-clone run at 4ff0b3d: 110 minutes
 - Seen: `.ci/run` at 4ff0b3d took about 110 minutes (its sign-off runs 6,509 s) and 743 CPU minutes, exit 2 (SIGNOFF FAIL:
   ami_agreement at ff_cold, above, and the error slicer agreement's pending row, which nothing failed under any more;
@@ -2076,20 +2060,29 @@ params.txt of the clean-clone run of b100dcb, model).
   characterisation.
 
 ## The offset trims at the reset code, the slice at the trained code
-- Seen: the sequencer trimmed the offsets only at the reset code 36/36, before the CTLE search, and ran at the code
-  the search chose (56/56 at ss_cold) with those trims; the slicers' thresholds at the pads move with the CTLE code.
-  The offset bench read them at 36/36 too. Read at 36/36 with the trims found at 56/56 (the bench's reset_* figures,
-  `signoff sim signoff/ilinkctlerx.toml offset --corner ss_cold --samples 2`, schematic): 5.5 and 2.4 mV.
-- Cause: the switched CTLE stages' own offsets, and their DC gain scaling what lies behind them, change with the code;
-  the three slicers move nearly alike.
-- Fix: rx_train_seq runs the offset loop again (fine gear, quiet_req up, the tap and level forced to zero, after 16
-  words) at the chosen codes before LMS (the logic bench's case ctle_offset: 7.78 / 9.07 mV of residual without it,
-  under 1.2 mV with it). The offset bench runs its loop and reads at the code the training leaves at its corner (the
-  model bench's run there, one a corner shared by the samples, the lane and the model bench: py/ilink/modelstep.py),
-  and reads 36/36 as well (the row offset_code_shift, reported). Result (the clean-clone `.ci/run` at 0f9b196): at
-  the trained codes (58/56 tt, 58/58 ss_hot, 56/56 ss_cold) offset_trimmed 0.64 to 2.28 mV (tt), 1.08 to 3.79
-  (ss_hot), 0.19 to 2.33 (ss_cold), every sample calibrated; the same trims at 36/36 up to 20.02 mV off (tt sample
-  11), 12.07 (ss_hot 15), 22.34 (ss_cold 15); training_time 7.30 to 8.48 us; the logic bench 351 checks, 0 failed.
+- Seen: the sequencer trimmed only at the reset code 36/36, before the CTLE search, and ran at the code it chose with
+  those trims; the offset bench read at 36/36 too. The slicers' thresholds at the pads move with the CTLE code: read
+  at 36/36 with the trims of the trained code, up to 22.34 mV off (ss_cold sample 15, the run at 0f9b196).
+- Cause: the switched CTLE stages' own offsets, and their DC gain scaling what lies behind them.
+- Fix: rx_train_seq reruns the offset loop at the chosen codes before LMS (the logic case ctle_offset: 7.78 / 9.07 mV
+  of residual without it, under 1.2 mV with it); the offset bench loops and reads at the trained code, from the
+  corner's one model bench run (py/ilink/modelstep.py), and reads 36/36 too (offset_code_shift, reported).
+- Result (the clean-clone runs at 0f9b196 and 47b6646, the same figures): offset_trimmed 0.64 to 2.28 mV (tt), 1.08
+  to 3.79 (ss_hot), 0.19 to 2.33 (ss_cold), every sample calibrated; training_time 7.30 to 8.48 us.
+
+## The block benches after the 7-bit trims and the 704 uA os DAC
+- Seen (slicer, lvl_dac and ugbuf benches at d45b83a, four corners; their notes): ugbuf's input devices reach a Vbc
+  of 0.428 V at ss_hot, 16 mV over the conventions' limit (the os DAC's 364 uA a side on its loads, 150 uA before);
+  the error slicer's threshold with its level and 320 uA trim both at their ends reaches -0.40 / +0.39 V at ss_hot,
+  beyond the summer's +-0.35 V, so the slicer bench's cases there never toggle; lvl_dac's bench finds no operating
+  point at ss_hot after its threshold sweeps.
+- Cause: the offset mend's larger os DAC and error trim ("Offset calibration at the slow corners: attempt 2").
+- Not repaired (0 attempts): the README's "What is not done yet".
+
+## The 1 dB linear range of the ctle and ugbuf benches
+- Seen: `let inlin = rr > 0.891` in an ngspice control block is `let inlin = rr` with its output redirected to a file
+  named 0.891: the printed linear_1db figures were not the 1 dB point (an empty file 0.891 in each run folder).
+- Fix: `gt` (12e3580); the figures in the ctle2 and ugbuf notes from runs with it.
 
 ## The clean-clone run at 0f9b196: 103 minutes
 - Seen: `.ci/run` at 0f9b196, alone on the 8 cores: 103.2 minutes, 770 CPU minutes, exit 2 (the pending row of

@@ -711,3 +711,31 @@ entry's cause, fix and run in a short note that points here.
   nothing to do. The characterisation's own changes of this round gave the same parameter file to the last digit
   at tt and ss_hot on the old tree (the pulse lists at 1e-10 V/V), so they are not the cause.
 - Fix: none needed for the rows; the level DAC at its top code at ff_cold is recorded in the README (no room left).
+
+## AMI agreement at ff_cold after the 7-bit trims (the long form)
+- Seen: the clean-clone `.ci/run` at 4ff0b3d: ami_agreement 21.88 % at ff_cold (the odd summer: the AMI's eye 169.18 mV
+  against the transistor lane's 138.82 mV; 17.04 % at 9b48150, its lane eyes 152.6 / 144.2 mV); 9.39 to 11.80 % at
+  the other corners. The lane's eyes at ff_cold fell by 3.2 (even) and 5.4 mV (odd); the model's parameters at ff_cold
+  are within 2 % of 9b48150's but for os_v and the trim lists, and the training left tap 14 (12 before).
+- Cause: not separated. The changes on the data path: the data slicers' trims carry 180 uA of common mode through
+  the preamplifier loads (90 uA before), the os DAC 704 uA through the buffer's loads (512 uA), the error slicer's and
+  its dummy's loads are 8 um wide; and the trained tap differs.
+- Seen next (a development run, not a mend): `benches/lane.py --dev-dir DIR --tap 12 --model-dir MODEL` with
+  SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD/VDDL/CORNER of the ff_cold lane of the clean-clone run at 85e20e2 and
+  MODEL its model step's folder (the same codes and alignment but the tap), tree 2c682ed (the same circuit), 4 cores,
+  1,353 s wall, 2,687 CPU s, 640 bits compared without error: eyes 149.33 / 142.01 mV (tap 14: 149.36 / 138.82), the
+  AMI's 169.71 / 168.92, agreement 17.68 %. So the trained tap (14, where the transistors' odd path wants less) is
+  most of the miss; the even eye's 3.2 mV below 9b48150's is the circuit's.
+- Cause (the lane's files of the run at 85e20e2 at ff_cold, read by hand: the summers' samples against the AMI's at
+  the same instants): the transistors' tap feedback was short in the window's first ns, by about as much as the
+  tap DAC's current still lacked there, and the worst instants of both eyes lay at 13 to 15.5 ns, the window's first
+  2.5 ns; with those instants left out the two eyes lay far closer (a reading by hand, no figure kept). The tap DAC's current approaches its
+  code's value slowly from power-up (benches/blocks/tap_dac_start.sp, `signoff sim benches/blocks.toml
+  blk_tap_dac_start --corner tt,ss_hot,ss_cold,ff_cold`, schematic: 17 to 43 % short at 20 ns at code 14, 1.0 to
+  5.1 % at 30 ns), and ff_cold's trained tap (14) is the largest of the four corners' (0 to 4 elsewhere).
+- Attempt 1 (a bench's fault, not the circuit's or the model's): the lane's window opens at 30 ns from power-up
+  (T_OPEN) and its segments are 560 bits long (64 ns), so the window is 33 ns as before. Result (the clean-clone
+  `.ci/run` at 0f9b196): ami_agreement 8.90 % at ff_cold (the lane's eyes 163.46 / 156.77 mV, the AMI's 178.01 /
+  167.17), 6.56 to 8.32 % at the other corners; met, out of pending. With one segment of 90 ns (47b6646): 6.79 to
+  10.21 % (tt the worst). Not modelled still: the summer's output limit.
+
