@@ -141,7 +141,8 @@ CK_TMAX = "1p"
 # at the four corners). SEG_BITS: the eye window opens at T_OPEN (30 ns) and closes 1 ns before t_stop =
 # (IDLE_BITS + SEG_BITS) * UI = 90 ns; the words counted are those whose error decisions fall in the error
 # check's window (analyse_segment), 17 or 18 in 59 ns, 544 to 576 bits compared at each corner (the row needs 500).
-# Its 18 words start at 18 positions of the PRBS7 (32 bits apart, modulo 127), as the two segments' 9 each did.
+# Its 17 or 18 words start at as many positions of the PRBS7 (32 bits apart, modulo 127), as the two segments' 9
+# each did.
 SEGMENTS = 1
 SEG_BITS = 820
 SEG_VIC_OFFSET = 61

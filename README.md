@@ -47,7 +47,9 @@ same circuits, benches and logic but for the lane's segments, signoff's slots an
 the decks' 1 dB linear-range test), gave the same figures for every row but the lane's, its ami_agreement at
 6.56 to 8.90 %, and failed only on the pending row of ami_agreement, met by then (removed since). Since the run at
 47b6646 only this README, the datasheet, docs/failures.md, docs/notes/ctle2.md (its 1 dB figures from that run's ctle
-bench), docs/notes/failures-lane.md and three plots (from that run) changed.
+bench), docs/notes/failures-lane.md and three plots (from that run) changed; a clean-clone run of that tree, at
+8954d7a, gave every figure the same (its cost below), and after it only the cost section and lines of this README,
+its failures note and a comment in benches/lane.py changed.
 
 What changed since the clean-clone run at 85e20e2 (docs/failures.md, "The offset trims at the reset code, the slice at the trained code",
 "AMI agreement at ff_cold after the 7-bit trims" and "Offset bench: the start's step"):
@@ -116,38 +118,43 @@ Via1 left out (lvs).
 
 ### What the run cost
 
-The clean-clone run at 47b6646 took **94.7 minutes** of wall time and **703 CPU minutes** (41,868 s user, 283 s
-system; `/usr/bin/time -v` around `.ci/run`, exit 0; its sign-off runs 5,579 s of it) on this machine's 8 cores,
-nothing else running: within CI's 120 minutes but **over the 90 minutes the project keeps to**, and far from the 60
-minutes and 180 CPU minutes aimed at; not tried on 2 cores. By bench (wall from signoff's files,
-`scripts/bench_times.py` as `.ci/run` prints it; CPU from the benches' own lines; with 24 slots the machine ran at a
-load of about 24 for most of the run, so each bench's wall is far above its CPU):
+Two clean-clone runs of the same work (the same benches, circuits and logic; their figures the same to the last
+digit): the run at **8954d7a** (this tree but for this section, the cost lines of "What is not done yet", its
+failures note and a code comment of benches/lane.py) took **80.5 minutes** of wall time and **599 CPU minutes**
+(35,724 s user, 234 s system; `/usr/bin/time -v` around `.ci/run`, exit 0; its sign-off runs 4,726 s of it), and the
+run at 47b6646 **94.7 minutes** and 703 CPU minutes (41,868 s user, 283 s system; sign-off runs 5,579 s), both on
+this machine's 8 cores with nothing else running: the same runs took 15 % less CPU in the later run (every bench
+alike), so the wall's margin under the 90 minutes the project keeps to is not one a slower hour keeps. Far from the
+60 minutes and 180 CPU minutes aimed at; not tried on 2 cores. By bench in the run at 8954d7a (wall from signoff's
+files, `scripts/bench_times.py` as `.ci/run` prints it; CPU from the benches' own lines; with 24 slots the machine
+ran at a load of about 24 for most of the run, so each bench's wall is far above its CPU):
 
 | bench | runs | wall s each | CPU s | note |
 |---|---|---|---|---|
-| channel | 4 corners | 0 to 1 | | ngspice AC |
+| channel | 4 corners | 0 | | ngspice AC |
 | frontend | 4 corners (and 4 in signoff/ctle1.toml) | 1 to 3 | | ctle1 extracted |
-| ctle | 4 corners | tt 51, ss_cold 60, ff_cold 66, ss_hot 319 | | ss_hot's AC runs reach their operating point only by gmin stepping |
-| dfe_loop | 4 corners | tt 776, ss_hot 749, ss_cold 859, ff_cold 841 | | one ngspice run a corner, from 73 minutes into the run |
-| logic | 1 | 46 | | Verilator and Icarus, 24 cases |
-| flow | 1 | 634 | | the stock OpenROAD flow to the routed design, OpenSTA a corner, from 72 minutes in |
-| model | 4 corners | 0 (each takes the corner's one model bench run) | 0 | the runs themselves: 518 / 928 / 515 / 518 CPU s at tt / ss_hot / ss_cold / ff_cold (characterisation, training, statistical eye), counted in the bench that ran them: the lane at ss_hot, ss_cold and ff_cold, tt's offset sample 5 at tt |
-| lane | 4 corners | tt 2,705, ss_hot 2,642, ss_cold 3,155, ff_cold 3,255 | 12,250 (2,257 / 3,150 / 3,365 / 3,478, the model run included but at tt) | one segment of 820 bits a corner, 2.8 to 4.2 CPU s a bit |
-| offset | 90 samples (30 at tt, ss_hot, ss_cold) | 585 to 1,741 | 22,819 (tt 8,047, ss_hot 7,272, ss_cold 7,500; about 245 a sample) | three runs a sample, none with a second try |
-| faults | 3 (and 1 in ctle1.toml) | 294 for the three | | the trim fault's model bench at four corners |
+| ctle | 4 corners | tt 44, ss_cold 53, ff_cold 62, ss_hot 231 | | ss_hot's AC runs reach their operating point only by gmin stepping |
+| dfe_loop | 4 corners | tt 581, ss_hot 565, ss_cold 630, ff_cold 627 | | one ngspice run a corner, from 62 minutes into the run |
+| logic | 1 | 51 | | Verilator and Icarus, 24 cases |
+| flow | 1 | 492 | | the stock OpenROAD flow to the routed design, OpenSTA a corner, from 62 minutes in |
+| model | 4 corners | 0 (each takes the corner's one model bench run) | 0 | the runs themselves: 321 / 612 / 356 / 370 CPU s at tt / ss_hot / ss_cold / ff_cold (characterisation, training, statistical eye), counted in the bench that ran them: the lane at ss_hot, ss_cold and ff_cold, tt's offset sample 1 at tt |
+| lane | 4 corners | tt 2,211, ss_hot 2,196, ss_cold 2,672, ff_cold 2,751 | 10,176 (1,901 / 2,551 / 2,811 / 2,913, the model run included but at tt) | one segment of 820 bits a corner, 2.3 to 3.6 CPU s a bit |
+| offset | 90 samples (30 at tt, ss_hot, ss_cold) | 427 to 1,366 | 19,878 (tt 6,652, ss_hot 6,797, ss_cold 6,429; about 220 a sample) | three runs a sample, none with a second try |
+| faults | 3 (and 1 in ctle1.toml) | 321 for the three | | the trim fault's model bench at four corners |
 
 The run at 0f9b196 (two lane segments of 64 ns, 16 slots) took 103.2 minutes and 770 CPU minutes; the one at 85e20e2
 98.7 minutes and 726 CPU minutes (docs/failures.md, "The clean-clone run at 0f9b196: 103 minutes"). Where the time
 goes: the offset bench's 90 samples (about a third of the CPU), the lane (each corner's single transient of 90 ns, 30
 ns of it the slice's start before the eye window), and the DFE loop's and the flow's long single runs, which start
-only once the offset samples have all been given a slot (72 minutes in) and end the run: they ran from 72 to about 87
-minutes, then the faults' 5 minutes.
+only once the offset samples have all been given a slot (62 minutes in at 8954d7a, 72 at 47b6646) and end the run
+(at 73 and 87 minutes), then the faults' 5 minutes.
 
-Not met of the cost aimed at, each with its attempts in docs/failures.md: the 90 minutes (94.7), the 60 minutes of
-wall and the 180 CPU minutes (703); the lane's 1.5 CPU s a bit (2.8 to 4.2: the step limit is bound by the slicers'
-regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs' evaluation, in copies of the tt segment-0
-deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at larger step limits"); the
-characterisation's 3 CPU minutes a corner (about 480 to 900 CPU s); the offset bench's 60 CPU s a sample (245).
+Not met of the cost aimed at, each with its attempts in docs/failures.md: the 90 minutes in the run at 47b6646 (94.7;
+80.5 at 8954d7a), the 60 minutes of wall and the 180 CPU minutes (599 to 703); the lane's 1.5 CPU s a bit (2.3 to 4.2:
+the step limit is bound by the slicers' regeneration, and about 60 % of a time point is the 2,048 PSP MOSFETs'
+evaluation, in copies of the tt segment-0 deck of the clean-clone run at 0567099: docs/failures.md, "The lane's NaN at
+larger step limits"); the characterisation's 3 CPU minutes a corner (about 300 to 900 CPU s); the offset bench's 60
+CPU s a sample (220 to 245).
 
 Plots, from the run above at 47b6646: the eyes at ff_cold, the corner of the least eye height
 (`docs/plots/eyes_ff_cold.png`, `scripts/plot_eyes.py` on the lane's eyes.npz of its one segment; transistors,
@@ -235,9 +242,10 @@ with its reason, or an aim or rule not met:
   docs/failures.md, "flow_setup_slow: the port budgets from the mean clock arrival routed" and "flow_setup_slow: q
   registered at the port".
 - **dfe_tap2** and **tx_slice** (pending): the specification's second DFE tap and matching transmitter, not built.
-- **The run's cost** (the section "What the run cost" above): the clean-clone run took 94.7 minutes, over the 90 minutes the project keeps
-  to (and the 60 minutes and 180 CPU minutes aimed at); the lane's 1.5 CPU s a bit, the characterisation's 3 CPU
-  minutes a corner and the offset bench's 60 CPU s a sample; the attempts are in docs/failures.md.
+- **The run's cost** (the section "What the run cost" above): the clean-clone runs took 94.7 minutes (47b6646) and
+  80.5 minutes (8954d7a) for the same work, the first over the 90 minutes the project keeps to; the 60 minutes and 180
+  CPU minutes aimed at, the lane's 1.5 CPU s a bit, the characterisation's 3 CPU minutes a corner and the offset
+  bench's 60 CPU s a sample are not met; the attempts are in docs/failures.md.
 - **The offset bench's first run is the rerun's**: the bench runs the offset loop at the trained CTLE code from mid
   codes in the coarse gear; the sequencer runs it first at 36/36 and then again at the trained code in the fine gear
   from the first run's codes. The first run at 36/36 is not simulated on transistors (its codes are only the rerun's

@@ -2093,5 +2093,6 @@ params.txt of the clean-clone run of b100dcb, model).
 - Fix: the lane as one segment of 90 ns (544 to 576 bits compared), signoff's slots three a core with the offset
   samples at nice 5. Result (the clean-clone `.ci/run` at 47b6646): 94.7 minutes, 703 CPU minutes, exit 0; the lane
   12,250 CPU s; the flow and the DFE loop from 72 minutes in (80 before), ending the run at about 87 minutes before
-  the faults. Still over the 90 minutes: they start only once every offset sample has had a slot.
+  the faults. Still over the 90 minutes: they start only once every offset sample has had a slot. The same work
+  again at 8954d7a: 80.5 minutes, 599 CPU minutes (every bench about 15 % less CPU than at 47b6646).
 
