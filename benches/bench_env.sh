@@ -3,7 +3,7 @@
 #                         development only: under signoff (SIGNOFF_DIR set) the environment can't change a signed
 #                         run, so a PY other than the project's .venv is refused there (exit 2). A PY that is not
 #                         an executable, or not found on PATH, exits 2 with a message.
-#   raise_priority NAME N the calling shell (and what it starts) at nice N where it may (below 0 only as root; a
+#   set_priority NAME N the calling shell (and what it starts) at nice N where it may (below 0 only as root; a
 #                         positive N, a lower priority, anywhere); elsewhere it says so and runs at its own.
 #                         Priority changes no figure: it only orders who gets a core first.
 
@@ -18,7 +18,7 @@ project_python() {
   [ -n "$PY" ] && [ -x "$PY" ] || { echo "$name: the project's Python ($default) was not found (run make venv)" >&2; exit 2; }
 }
 
-raise_priority() {
+set_priority() {
   local name=$1 n=$2
   if renice -n "$n" -p $$ >/dev/null 2>&1; then
     echo "$name: running at nice $n" >&2

@@ -22,7 +22,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 ROOT=$(pwd)
 . benches/bench_env.sh
-raise_priority flow -10
+set_priority flow -10
 
 for t in openroad yosys make python3; do
   command -v "$t" >/dev/null || { echo "flow: $t not found on PATH"; exit 1; }

@@ -7,5 +7,5 @@
 set -euo pipefail
 . benches/bench_env.sh
 project_python lane
-raise_priority lane -5
+set_priority lane -5
 exec "$PY" benches/lane.py "$@"

@@ -24,7 +24,7 @@ ROOT=$(pwd)
 project_python offset
 # at nice 5: the offset samples are many short runs that fill the cores behind the long single runs (the lane, the
 # DFE loop bench's decks, the flow); the priority changes no figure
-raise_priority offset 5
+set_priority offset 5
 PY=$(cd "$(dirname "$PY")" && pwd)/$(basename "$PY")
 cd "$SIGNOFF_DIR"
 {

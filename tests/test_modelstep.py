@@ -86,6 +86,7 @@ def test_one_run_for_two_callers_the_second_waits(tmp_path):
         calls.append((d, env["SIGNOFF_DIR"], open(env["SIGNOFF_HEADER"]).read()))
         time.sleep(0.5)
         open(os.path.join(d, "model.out"), "w").write("code_c1rs = 0\n")
+        open(os.path.join(d, "params.txt"), "w").write("ui_s = 1e-10\n")
         return 0
 
     got = []
@@ -104,7 +105,8 @@ def test_one_run_for_two_callers_the_second_waits(tmp_path):
     assert sd == d and "_mismatch" not in hdr
     dest = tmp_path / "dest"
     ms.copy_outputs(got[0], str(dest))
-    assert (dest / "model.out").read_text() == "code_c1rs = 0\n"
+    # the small outputs, not model.out (each bench's caller writes its own output there)
+    assert (dest / "params.txt").read_text() == "ui_s = 1e-10\n" and not (dest / "model.out").exists()
 
 
 def test_a_failed_run_fails_every_caller(tmp_path):

@@ -26,7 +26,10 @@ one training a corner, not one a bench (nor one a mismatch sample of the offset 
   status and the process that owns it has ended, or when there is no steps_root (the caller then runs the bench
   on its own). No clock of its own ends the wait: a step that never ends is ended by signoff's minutes.
 - ``copy_outputs(step_dir, dest)``: the step's small outputs that the plots and the AMI's parameter script read
-  from a bench's folder (params.txt, bathtub.txt, rx_train_trace.txt, model.out), copied into dest.
+  from a bench's folder (params.txt, bathtub.txt, rx_train_trace.txt), copied into dest. Not model.out: the step's
+  figures reach each bench through its own output (benches/model.py prints them), which its caller writes where it
+  keeps it (the lane and the offset bench into dest/model.out, while the bench still runs: a copy there would be a
+  second writer of the same file).
 """
 
 import hashlib
@@ -36,7 +39,7 @@ import shutil
 import time
 
 MARK = ".signoff"
-OUTPUTS = ("params.txt", "bathtub.txt", "rx_train_trace.txt", "model.out")
+OUTPUTS = ("params.txt", "bathtub.txt", "rx_train_trace.txt")
 POLL_S = 5.0
 
 
