@@ -1999,27 +1999,13 @@ params.txt of the clean-clone run of b100dcb, model).
   flow's setup slack (-0.3845 ns, the wider trim counters and register fields).
 
 ## Offset bench: the start's step
-- Seen (the ss_hot run of attempt 2): 18 of 30 samples gave a run a second try; 16 of the first tries met lvl_dac's
-  reference HBT's NaN at 8.5 to 9.1 ns (2 at the bias block's q1), as vb comes up, with 50 ps steps there.
-- Fix: every try holds the step to 10 ps over the first 20 ns (the second try's start). Seven of those first tries
-  by hand: 6 ran through (43 to 49 CPU s against about 40), one (sample 8) still met it at 8.46 ns and takes its
-  second try. Tried first, not kept: 20 fF on the reference's collector node (6 of 10 ran through).
-- Still seen (the clean-clone run at 4ff0b3d): 43 of 270 runs took a second try (5 at tt, 19 at ss_hot, 21 at ss_cold,
-  counted by sample), almost all at lvl_dac's reference at 8.5 to 12 ns; the second try (the sparse solver, 100 ps)
-  cost about 8,200 of the bench's 24,130 CPU s. By hand on six of those first tries with the trapezoidal rule (and the
-  10 ps start): five ran through at 56 to 62 CPU s (Gear's first try 44 s), one (ss_hot sample 8) stopped at 26.5 ns.
-  So the second try is now the trapezoidal rule's, the sparse solver's the third.
-- Result (the clean-clone run at 85e20e2): 23 runs took a second try; 12 of them ran through with the trapezoidal rule,
-  11 took the third (the sparse solver's). The bench's CPU 21,924 s (24,130 at 4ff0b3d). Not mended: the start itself.
-- Seen later (by hand, a copy of ss_cold sample 18's run 1 at 85e20e2 stopped at 20 ns): its step ran at 100 to 150 ps
-  through 5 to 11 ns; the pulse of 20 ps periods had no width (pw 0) and ngspice set no breakpoint on it, so the
-  "10 ps over the first 20 ns" was never in effect, and the figures above came from a step sequence moved by chance.
-- Fix: a pulse with 100 ps edges and tops from 5 to 13 ns (a breakpoint every 100 ps while vb comes up). By hand on
-  copies of run 1 of all 90 samples of that run, at both clock levels, to 20 ns: 180 of 180 ran through (9 of 9 first
-  tries that had collapsed there with the old pulse collapsed again without a change); about 440 time points over the
-  first 20 ns against 70. Result (the clean-clone `.ci/run` at 0f9b196): none of the 270 runs took a second try (23
-  at 85e20e2); the bench's CPU 22,758 s (21,924 at 85e20e2), with the readings at the reset code (about 30 s a sample).
-
+- Seen: 18 of 30 ss_hot samples (attempt 2), then 43 and 23 of 270 runs at 4ff0b3d and 85e20e2, gave a run a second
+  try: lvl_dac's reference HBT met a NaN at 8.5 to 12 ns as vb came up, at steps of 100 to 150 ps there.
+- Cause: numerical, with large steps through the bias's start. The bench's pulse meant to hold the step to 10 ps there
+  had no width (pw 0) and set no breakpoint: it was never in effect.
+- Fix: a pulse of 100 ps edges and tops from 5 to 13 ns (a breakpoint every 100 ps while vb comes up); second tries
+  with the trapezoidal rule, third with the sparse solver. Result (the clean-clone runs at 0f9b196, 47b6646 and
+  8954d7a): none of the 270 runs took a second try. The attempts in between: docs/notes/failures-offset.md.
 ## Characterisation: the static deck's start with the error slicer's 320 uA trim
 - Seen (`signoff sim signoff/ilinkctlerx.toml model --corner tt`, the tree of e5fda5b): from the operating point the
   static deck's transient met the HBT model's NaN at lvl_dac's reference at 0.36 ns (run on by hand, its step
