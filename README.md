@@ -48,8 +48,11 @@ the decks' 1 dB linear-range test), gave the same figures for every row but the 
 6.56 to 8.90 %, and failed only on the pending row of ami_agreement, met by then (removed since). Since the run at
 47b6646 only this README, the datasheet, docs/failures.md, docs/notes/ctle2.md (its 1 dB figures from that run's ctle
 bench), docs/notes/failures-lane.md and three plots (from that run) changed; a clean-clone run of that tree, at
-8954d7a, gave every figure the same (its cost below), and after it only the cost section and lines of this README,
-its failures note and a comment in benches/lane.py changed.
+8954d7a, gave every figure the same (its cost below). After it: the cost section and lines of this README, failures
+notes and a comment in benches/lane.py; and ed29165, which stops the shared model run's copy of model.out into the
+asking bench's folder (the bench writes its own output there) and names bench_env's raise_priority set_priority. That
+commit was not run in a clean clone: the tests pass, and `signoff sim signoff/ilinkctlerx.toml offset --corner tt
+--samples 2` on it gave those two samples' figures of the run at 8954d7a to the last digit.
 
 What changed since the clean-clone run at 85e20e2 (docs/failures.md, "The offset trims at the reset code, the slice at the trained code",
 "AMI agreement at ff_cold after the 7-bit trims" and "Offset bench: the start's step"):
